@@ -1,0 +1,58 @@
+* mdll_bias: beta-multiplier (constant-gm) bias with start-up and enable
+* Ports: VDD VSS EN VBN VBP
+*   EN=1 runs; EN=0 cuts every branch, pulls VBN to VSS and VBP to VDD.
+*   VBN: gate voltage at which nfet_01v8 w=2 l=1 (source VSS) sinks the unit current I_u.
+*   VBP: gate voltage at which pfet_01v8 w=4 l=1 (source VDD) sources I_u.
+*   I_u = 10 uA at tt (docs/interfaces.md).
+* Topology
+*   Core (two branches of I_u each): xmn1 (w=2 l=1, diode, drives VBN) is fed by xmp1; xmn2
+*   (K = 8 units of w=2 l=1) with its source on resistor xr (res_high_po) feeds the diode xmp2.
+*   The core pfets xmp1/xmp2 are 4 units of w=4 l=1 each, so their VSG is about 0.15 V below
+*   that of the reference pfet: this leaves xmn2 in saturation at every corner (with w=4 pfets
+*   its drain fell near 0.4 V, it went into triode and the loop had a second, high-current
+*   operating point). I_u is set by xr: VGS(xmn1) - VGS(xmn2) = I_u * R.
+*   Output branch: xmn3 (w=2 l=1, gate VBN) mirrors I_u into the diode xmp3 (w=4 l=1), which is
+*   the reference pfet of the interface, so VBP is by construction its gate voltage at I_u;
+*   xmn1 is the reference nfet, so VBN is too. Long channels (l=1) for matching and ro.
+*   Start-up: xms1 (very weak long pfet, enabled by ENB low) pulls SU high while VBN is low
+*   (xms2 off); xms3 then pulls the core pfet gate PB toward VBN and injects current into
+*   VBN until VBN passes about 0.5 V, where xms2 pulls SU low and xms3 turns off (VGS < 0).
+*   Enable: EN=0 pulls PB and VBP to VDD (xmpu0, xmpu) and VBN to VSS (xmpd); xms4 holds SU
+*   low and xms1 is off, so no branch draws static current in standby. ENB from an inverter.
+*   Decoupling: MIM caps VBN-VSS and VBP-VDD (about 0.14 pF) keep the lines quiet against the
+*   consumers' gate kick-back and still settle well within 200 ns.
+.subckt mdll_bias VDD VSS EN VBN VBP
+* enable inverter (near minimum; EN comes from a kit buffer)
+xmie ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmip ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* core pfet mirror: 4 units of w=4 l=1 each (headroom for xmn2)
+xmp1 VBN PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp2 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* core nfets: xmn1 is the reference nfet of the interface, xmn2 is K=8 units of it
+xmn1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn2 PB VBN NR VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* degeneration resistor, res_high_po w=1 l=36.5 (about 12.6 kOhm; wide for matching): sets I_u
+xr NR VSS VSS sky130_fd_pr__res_high_po w=1 l=36.5
+* output branch: VBP from the reference pfet at I_u
+xmn3 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp3 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* start-up
+xms1 SU ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms2 SU VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms3 PB SU VBN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms4 SU ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* standby clamps
+xmpu0 PB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpu VBP EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpd VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* decoupling, cap_mim_m3_1 8 x 8 um (about 0.14 pF each)
+xcn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xcp VBP VDD sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* estimated wire loads
+cw_enb ENB VSS 1f
+cw_nr NR VSS 2f
+cw_su SU VSS 1f
+cw_pb PB VSS 2f
+cw_vbn VBN VSS 3f
+cw_vbp VBP VSS 3f
+.ends mdll_bias

@@ -1,0 +1,33 @@
+* mdll_core: the analog top of the agilerelockmdll clock multiplier (no leaf: benches .include it).
+*
+* Topology: the blocks of the block table wired together.
+*   mdll_bias   EN -> VBN, VBP (unit current for the ring and the DAC's string)
+*   mdll_dac    D4..D0, EN, VBP -> VCTRL (string DAC with its RC filter)
+*   mdll_ring   REF, SEL gated by INJ, RUN, VCTRL, VBN, VBP, B3..B0 -> RING
+*   mdll_count  RING, RSTB, N1 N0 -> SEL (the injection window), DIV (RING/N for the logic)
+*   mdll_tspc   CLK = REF, D = RING -> EARLY (the one-bit phase quantizer)
+*   mdll_buf    RING -> CKOUT (into the serializer's clock input)
+* INJ gates SEL with a kit and2 gate: injection is enabled only when the logic asks for it. The gate's
+* delay (tens of ps) shifts the SEL window by the same amount at both of its edges; the counter's window
+* margins hold it.
+* The core's own nets that benches probe: xcore.ring, xcore.vctrl, xcore.sel (the gated SEL at the mux).
+* ngspice names a port by the net outside, so CKOUT, DIV and EARLY are probed at the bench's level.
+*
+* Ports: VDD VSS REF CKOUT EN RUN INJ RSTB N0 N1 D0 D1 D2 D3 D4 B0 B1 B2 B3 EARLY DIV
+* Needs the kit's standard-cell netlist (sky130_fd_sc_hd.spice) and the six leaf blocks.
+.subckt mdll_core VDD VSS REF CKOUT EN RUN INJ RSTB N0 N1 D0 D1 D2 D3 D4 B0 B1 B2 B3 EARLY DIV
+xbias VDD VSS EN vbn vbp mdll_bias
+xdac VDD VSS EN D0 D1 D2 D3 D4 vbp vctrl mdll_dac
+xring VDD VSS REF sel RUN vctrl vbn vbp B0 B1 B2 B3 ring mdll_ring
+xcount VDD VSS ring RSTB N0 N1 selc DIV mdll_count
+xgate selc INJ VSS VSS VDD VDD sel sky130_fd_sc_hd__and2_1
+xtspc VDD VSS REF ring EARLY mdll_tspc
+xbuf VDD VSS ring CKOUT mdll_buf
+* estimated wire loads of the nets that run between blocks
+cw_ring ring VSS 6f
+cw_vctrl vctrl VSS 4f
+cw_vbn vbn VSS 3f
+cw_vbp vbp VSS 3f
+cw_sel sel VSS 2f
+cw_selc selc VSS 2f
+.ends mdll_core

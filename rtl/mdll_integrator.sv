@@ -1,0 +1,118 @@
+// mdll_integrator: the loop's digital integrator at the reference rate, with gear shifting.
+//
+// Function
+//   A 13-bit unsigned accumulator acc = {code[4:0], frac[7:0]}: 5 integer bits (the DAC code, 0..31)
+//   and 8 fractional bits (1/256 DAC LSB). Each REF rising edge while enabled it adds
+//       -step  when early = 1 (the ring edge came before REF: the ring is too fast, lower the code)
+//       +step  when early = 0 (the ring is late: raise the code; a higher code makes the ring faster),
+//   saturating at 0 and at all-ones (31 + 255/256). The delta-sigma modulator after it (mdll_dsm) turns
+//   the fraction into the density of the DAC's LSB toggling. This is the bang-bang (single-bit phase
+//   quantizer) loop of Ferriss, "Fractional-N Synthesizer Architectures with Digital Phase Detection",
+//   sections 2.3-2.4: a digital integrator behind a one-flip-flop phase quantizer, its output fed back to
+//   the frequency control; the dither that linearises the quantizer is the DAC's LSB toggling.
+//
+// Gear shifting (fast acquisition, small steady-state step)
+//   The step is 2^shift / 256 LSB. shift starts at 6 (64/256 = 1/4 LSB) and drops by one (the step
+//   halves) each time early differs from the previous sample taken while enabled, down to gain_final.
+//   The update that sees the sign change already uses the halved step. Effective shift is
+//   max(shift, gain_final), so gain_final = 7 gives a fixed 1/2-LSB step. at_final = 1 once the step
+//   has reached its final value.
+//   Why 1/32 LSB (gain_final = 3, the register block's default) as the final step: one DAC LSB moves the
+//   ring period by dT (a few ps); over the N-1 free-running cycles between injections the ring edge
+//   moves by about (N-1)*dT, of order 30-45 ps at the sampler. A 1/32-LSB step is then ~1-1.5 ps at the
+//   sampler; with a few REF cycles of loop delay (sampler, this register, the delta-sigma register,
+//   the DAC filter) the bang-bang limit cycle stays a few ps, well inside the 15 ps lock tolerance, and
+//   with the quantizer gain 1/(sqrt(2*pi)*sigma) set by a few ps of dither the linearised loop
+//   bandwidth comes out near 2 MHz (a fiftieth of the 100 MHz reference rate).
+//   Why 1/4 LSB as the first step: ~8-11 ps a sample at the sampler, so a start a few LSB off the
+//   right code is acquired within a few tens of REF cycles, while a single step is still below the
+//   lock tolerance.
+//
+// Widths
+//   5 integer bits: the 5-bit string DAC (mdll_dac). 8 fractional bits: the final step 1/32 LSB needs
+//   5; 8 leave room down to gain_final = 0 (1/256 LSB). The delta-sigma's pattern then repeats within
+//   256 REF cycles; for a fraction f its main tone is at min(f, 1-f) x 100 MHz, above the DAC's RC pole
+//   (3-5 MHz) except for f within ~1/25 of an integer, where the loop's own correction dominates.
+//   shift is 3 bits (0..7) to match gain_final[2:0].
+//
+// Ports (clock REF only)
+//   clk         REF, rising edge
+//   rst_n       active-low asynchronous reset: acc = RESET_VALUE ({0, 8'h80}), shift = 6, no history
+//   load        synchronous preset, priority over everything: acc = {preset_code, 8'h80} (half an LSB,
+//               so the delta-sigma dithers between preset_code and preset_code+1 from the start),
+//               shift = 6, the previous-sample history cleared. The preset is synchronous (not the
+//               async reset value) so that every flop resets to a constant; mdll_ctrl holds load high
+//               from reset until it closes the loop, so the preset is in place from the first REF edge.
+//   preset_code start code
+//   freeze      hold acc, shift and the history (standby); above en, below load
+//   en          accumulate (the loop is closed)
+//   early       sampler output (1: ring early); seen one REF cycle after its sample, as expected
+//   gain_final  final step exponent: final step = 2^gain_final / 256 LSB
+//   acc         accumulator, to mdll_dsm
+//   shift       effective step exponent now (step = 2^shift / 256 LSB), for status and tests
+//   at_final    1 once the step is the final step
+module mdll_integrator (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        load,
+    input  logic [4:0]  preset_code,
+    input  logic        freeze,
+    input  logic        en,
+    input  logic        early,
+    input  logic [2:0]  gain_final,
+    output logic [12:0] acc,
+    output logic [2:0]  shift,
+    output logic        at_final
+);
+  localparam logic [2:0]  SHIFT_START = 3'd6;           // 64/256 = 1/4 LSB
+  localparam logic [12:0] ACC_MAX     = 13'h1FFF;       // 31 + 255/256
+  localparam logic [12:0] RESET_VALUE = 13'h0080;       // code 0 + half an LSB
+
+  logic [2:0]  sh_q;        // gear register: 6 down to gain_final
+  logic        prev_q;      // previous early sample used
+  logic        have_prev_q; // prev_q holds a sample taken while enabled
+
+  // Gear: the sample that changes sign already uses the halved step.
+  logic        sign_change;
+  logic [2:0]  sh_next;
+  logic [2:0]  sh_eff;
+  logic [12:0] step;
+  logic [13:0] sum_up;      // one extra bit to see the overflow
+  logic [12:0] acc_next;
+
+  assign sign_change = have_prev_q && (early != prev_q);
+  assign sh_next     = (sign_change && (sh_q > gain_final)) ? sh_q - 3'd1 : sh_q;
+  assign sh_eff      = (sh_next > gain_final) ? sh_next : gain_final;
+  assign step        = 13'd1 << sh_eff;
+  assign sum_up      = {1'b0, acc} + {1'b0, step};
+
+  // saturate at 0 going down, at all-ones going up
+  assign acc_next = early      ? ((acc > step) ? acc - step : 13'd0)
+                  : sum_up[13] ? ACC_MAX
+                  :              sum_up[12:0];
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      acc         <= RESET_VALUE;
+      sh_q        <= SHIFT_START;
+      prev_q      <= 1'b0;
+      have_prev_q <= 1'b0;
+    end else if (load) begin
+      acc         <= {preset_code, 8'h80};
+      sh_q        <= SHIFT_START;
+      prev_q      <= 1'b0;
+      have_prev_q <= 1'b0;
+    end else if (freeze) begin
+      // hold everything
+    end else if (en) begin
+      acc         <= acc_next;
+      sh_q        <= sh_next;
+      prev_q      <= early;
+      have_prev_q <= 1'b1;
+    end
+  end
+
+  assign shift    = (sh_q > gain_final) ? sh_q : gain_final;
+  assign at_final = (sh_q <= gain_final);
+
+endmodule

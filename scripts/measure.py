@@ -1,0 +1,209 @@
+"""Measurements of the MDLL benches: edges, periods, the injected cycle's error, lock, jitter and power.
+
+Product code: every figure a bench prints is computed here from simulated waveforms, and
+tests/test_measure.py holds it to signals with known answers. Every function fails (raises
+MeasureError) on a missing, garbled or too short input rather than returning a zero.
+
+Definitions follow the specification's limits (signoff/mdll.limits.toml):
+- lock_cycles: reference cycles from the start of the run until the injected cycle's period error
+  stays within 15 ps for good.
+- dj_pp_ps: peak-to-peak spread of the output periods over 20 reference cycles after lock.
+- power_mw: mean supply power over a window.
+The injected cycle is the output period that begins at the ring's rising edge inside the SEL window:
+the reference edge that the mux passes ends that period, so its length carries the phase error that the
+ring gathered over its N-1 free-running cycles.
+"""
+
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A measurement that cannot be made from its input."""
+
+
+def read_wrdata(path, names):
+    """Read an ngspice `wrdata` file written with wr_singlescale and wr_vecnames.
+
+    Returns a dict with 'time' and one array per name in `names` (matched case-insensitively against
+    the header). Raises MeasureError on a missing file, a missing column or a garbled line.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no waveform file {path}")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+    header = lines[0].split()
+    lower = [word.lower() for word in header]
+    if not lower or lower[0] != "time":
+        raise MeasureError(f"{path} has no header starting with 'time' (write it with wr_vecnames and wr_singlescale)")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(words)} columns where the header has {len(header)}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {line.strip()[:60]}") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path} holds fewer than two samples")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not rise monotonically")
+    out = {"time": data[:, 0]}
+    for name in names:
+        key = name.lower()
+        if key not in lower:
+            raise MeasureError(f"{path} has no column {name} (it has {', '.join(header[1:])})")
+        out[name] = data[:, lower.index(key)]
+    return out
+
+
+def crossings(time, value, level, edge):
+    """Times at which `value` crosses `level`, linearly interpolated; edge is 'rise' or 'fall'."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or time.ndim != 1 or len(time) < 2:
+        raise MeasureError("time and value must be one-dimensional arrays of equal length, two samples or more")
+    above = value >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def high_windows(time, value, level):
+    """(start, end) pairs of the intervals where value is above level; an interval cut by the record's
+    start or end is dropped."""
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    windows = []
+    for start in rises:
+        later = falls[falls > start]
+        if len(later):
+            windows.append((float(start), float(later[0])))
+    return windows
+
+
+def injected_errors(out_rises, ring_rises, sel_windows, t_nominal):
+    """Period error of the injected output cycle, one per SEL window, as (time, error) pairs.
+
+    out_rises: rising-edge times of the output; ring_rises: rising-edge times of the ring node that the
+    mux feeds back; sel_windows: (start, end) of each SEL pulse; t_nominal: the nominal output period.
+    The injected cycle starts at the first output rise after the ring's rise inside the window. A window
+    with no ring rise in it, or one whose output period is not complete in the record, gives an error of
+    +inf (the ring was not where injection expects it): it is never a zero.
+    """
+    if t_nominal <= 0:
+        raise MeasureError("the nominal period must be positive")
+    out_rises, ring_rises = np.asarray(out_rises, float), np.asarray(ring_rises, float)
+    result = []
+    for start, end in sel_windows:
+        inside = ring_rises[(ring_rises > start) & (ring_rises < end)]
+        if len(inside) != 1:
+            result.append((start, math.inf))
+            continue
+        after = out_rises[out_rises > inside[0]]
+        if len(after) < 2:
+            result.append((start, math.inf))
+            continue
+        result.append((start, float(after[1] - after[0] - t_nominal)))
+    return result
+
+
+def lock_time(errors, tolerance, settled=10):
+    """Time of the first injected cycle after which every error stays within tolerance.
+
+    errors: (time, error) pairs in time order. At least `settled` cycles must follow inside tolerance
+    (the lock cycle itself included); otherwise the loop did not lock within the record: None.
+    """
+    if tolerance <= 0:
+        raise MeasureError("the tolerance must be positive")
+    if not errors:
+        raise MeasureError("no injected cycle to judge")
+    times = [time for time, _ in errors]
+    if any(b <= a for a, b in zip(times, times[1:])):
+        raise MeasureError("injected cycles are not in time order")
+    inside = [abs(error) <= tolerance for _, error in errors]
+    first = len(inside)
+    while first > 0 and inside[first - 1]:
+        first -= 1
+    if len(inside) - first < settled:
+        return None
+    return errors[first][0]
+
+
+def lock_cycles(errors, tolerance, t_reference, t_start=0.0, settled=10):
+    """Reference cycles from t_start until lock (see lock_time), to the nearest cycle; None when not locked."""
+    if t_reference <= 0:
+        raise MeasureError("the reference period must be positive")
+    when = lock_time(errors, tolerance, settled)
+    if when is None:
+        return None
+    return int(round((when - t_start) / t_reference))
+
+
+def peak_to_peak_periods(rises, t_from, t_to):
+    """Peak-to-peak spread of the periods between rising edges that lie within [t_from, t_to]."""
+    rises = np.asarray(rises, float)
+    chosen = rises[(rises >= t_from) & (rises <= t_to)]
+    if len(chosen) < 3:
+        raise MeasureError(f"fewer than three edges between {t_from:.4g} s and {t_to:.4g} s")
+    periods = np.diff(chosen)
+    return float(periods.max() - periods.min()), periods
+
+
+def mean_power(time, current, volts, t_from, t_to):
+    """Mean power delivered by a supply over [t_from, t_to]: volts times the mean of current.
+
+    current is the current out of the supply's positive terminal (the sign that makes a load positive);
+    ngspice's i(vsource) is the opposite, so pass its negative.
+    """
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if t_to <= t_from:
+        raise MeasureError("the power window is empty")
+    if t_from < time[0] or t_to > time[-1]:
+        raise MeasureError("the power window lies outside the record")
+    grid = np.linspace(t_from, t_to, 20001)
+    mean = np.trapezoid(np.interp(grid, time, current), grid) / (t_to - t_from)
+    return float(volts * mean)
+
+
+def mean_frequency(rises, t_from, t_to):
+    """Mean frequency from the rising edges within [t_from, t_to]: (edges - 1) over their span."""
+    rises = np.asarray(rises, float)
+    chosen = rises[(rises >= t_from) & (rises <= t_to)]
+    if len(chosen) < 3:
+        raise MeasureError(f"fewer than three edges between {t_from:.4g} s and {t_to:.4g} s: no oscillation")
+    return float((len(chosen) - 1) / (chosen[-1] - chosen[0]))
+
+
+def band_figures(f_min, f_max):
+    """The band bench's figures from each band's lowest and highest frequency (band 0 the slowest).
+
+    Returns (f_low, f_high, overlap_pct, worst_band): f_low is band 0's lowest frequency, f_high the
+    last band's highest, overlap_pct the least over adjacent bands of
+    (f_max[k] - f_min[k+1]) / f_min[k+1] * 100, and worst_band the k where it is least.
+    """
+    f_min, f_max = list(f_min), list(f_max)
+    if len(f_min) != len(f_max) or len(f_min) < 2:
+        raise MeasureError("band figures need two bands or more, each with its lowest and highest frequency")
+    if any(not (math.isfinite(a) and math.isfinite(b) and 0 < a < b) for a, b in zip(f_min, f_max)):
+        raise MeasureError("each band needs finite frequencies with its highest above its lowest")
+    overlaps = [(f_max[k] - f_min[k + 1]) / f_min[k + 1] * 100 for k in range(len(f_min) - 1)]
+    worst = min(range(len(overlaps)), key=lambda k: overlaps[k])
+    return f_min[0], f_max[-1], overlaps[worst], worst

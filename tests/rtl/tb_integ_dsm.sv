@@ -1,0 +1,209 @@
+// tb_integ_dsm: self-checking Icarus test of mdll_integrator, mdll_dsm and the mdll_ctrl sequencer.
+//   iverilog -g2012 -Wall -o build/rtl_tests/tb_integ_dsm tests/rtl/tb_integ_dsm.sv \
+//       rtl/mdll_integrator.sv rtl/mdll_dsm.sv rtl/mdll_ctrl.sv
+//   vvp -n build/rtl_tests/tb_integ_dsm
+// Prints "N passed, M failed" and ends with $fatal on any failure.
+`timescale 1ns / 1ps
+module tb_integ_dsm;
+  int n_pass = 0, n_fail = 0;
+
+  task automatic check(input bit cond, input string what);
+    if (cond) n_pass++;
+    else begin
+      n_fail++;
+      $display("FAIL: %s (t = %0t)", what, $time);
+    end
+  endtask
+
+  // ------------------------------------------------------------------ clock and stimulus
+  logic clk = 1'b0;
+  always #5 clk = ~clk;            // 100 MHz REF
+  logic rst_n = 1'b1;
+  initial #0.5 rst_n = 1'b0;      // a real falling edge for the asynchronous resets
+
+  // integrator under test
+  logic        load, freeze, en, early;
+  logic [4:0]  preset_code;
+  logic [2:0]  gain_final;
+  logic [12:0] acc;
+  logic [2:0]  shift;
+  logic        at_final;
+  mdll_integrator dut_i (.clk(clk), .rst_n(rst_n), .load(load), .preset_code(preset_code),
+                         .freeze(freeze), .en(en), .early(early), .gain_final(gain_final),
+                         .acc(acc), .shift(shift), .at_final(at_final));
+
+  // delta-sigma behind the integrator (as in mdll_ctrl)
+  logic [4:0] code_i;
+  mdll_dsm dut_di (.clk(clk), .rst_n(rst_n), .freeze(1'b0), .x(acc), .code(code_i));
+
+  // delta-sigma driven directly
+  logic [12:0] x;
+  logic        dfreeze;
+  logic [4:0]  code_d;
+  mdll_dsm dut_d (.clk(clk), .rst_n(rst_n), .freeze(dfreeze), .x(x), .code(code_d));
+
+  // controller
+  logic       c_early;
+  logic [1:0] nsel;
+  logic [3:0] pband, settle;
+  logic [4:0] c_preset;
+  logic [2:0] c_gain;
+  logic [4:0] c_dac;
+  logic [3:0] c_band, c_divcnt;
+  logic       c_en, c_run, c_inj, c_cnt_rstb, c_n0, c_n1, c_lock;
+  logic       div_clk = 1'b0;
+  always #4.7 div_clk = ~div_clk;  // unrelated DIV
+  mdll_ctrl dut_c (.ref_clk(clk), .div_clk(div_clk), .rst_n(rst_n), .early(c_early), .nsel(nsel),
+                   .preset_band(pband), .preset_code(c_preset), .gain_final(c_gain), .settle(settle),
+                   .dac(c_dac), .band(c_band), .en(c_en), .run(c_run), .inj(c_inj),
+                   .cnt_rstb(c_cnt_rstb), .n0(c_n0), .n1(c_n1), .locked_hint(c_lock),
+                   .div_count(c_divcnt));
+
+  // Inputs change on the falling edge, the design samples on the rising edge.
+  task automatic tick(input int n = 1);
+    repeat (n) @(negedge clk);
+  endtask
+
+  function automatic bit no_x_all();
+    // XOR reduction is X when any bit is X or Z ($isunknown of a long concatenation misreports in
+    // this Icarus build: see docs/failures/rtl-icarus-isunknown.md)
+    return (^{acc, shift, at_final, code_i, code_d, c_dac, c_band, c_en, c_run, c_inj,
+              c_cnt_rstb, c_n0, c_n1, c_lock, c_divcnt}) !== 1'bx;
+  endfunction
+
+  // ------------------------------------------------------------------ tests
+  int   sum, k, ref_edge;
+  logic [12:0] prev_acc;
+  int   steps[$];
+  logic [12:0] xs [6] = '{13'h0340, 13'h1180, 13'h0000, 13'h0A0A, 13'h1EFF, 13'h0001};
+
+  initial begin
+    load = 0; freeze = 0; en = 0; early = 0; preset_code = 5'd16; gain_final = 3'd3;
+    x = '0; dfreeze = 0;
+    c_early = 0; nsel = 2'd1; pband = 4'd9; settle = 4'd2; c_preset = 5'd12; c_gain = 3'd3;
+
+    // --- reset: every output defined
+    #1;
+    check(no_x_all(), "no X on any output during reset");
+    check(acc == 13'h0080 && code_i == 0 && code_d == 0, "reset values");
+    check(c_en == 1 && c_run == 0 && c_inj == 0 && c_cnt_rstb == 0 && c_dac == 5'd12 && c_band == 4'd9,
+          "ctrl in reset: bias and DAC on, ring stopped, injection off, preset codes at the pins");
+    tick(2);
+    rst_n = 1'b1;                  // released between edges (at a falling edge)
+    tick(1);
+    check(no_x_all(), "no X on any output after reset");
+
+    // --- load preset
+    load = 1; tick(1); load = 0;
+    check(acc == {5'd16, 8'h80}, "load presets {code, 8'h80}");
+    check(shift == 3'd6 && !at_final, "gear starts at 64/256 LSB");
+
+    // --- constant EARLY = 0: step stays 64 (no sign change), acc rises
+    en = 1; early = 0;
+    prev_acc = acc; tick(1);
+    check(acc == prev_acc + 64, "first step is +64/256");
+    prev_acc = acc; tick(1);
+    check(acc == prev_acc + 64 && shift == 6, "no halving without a sign change");
+    // --- EARLY alternates: step halves on each sign change, stops at 2^gain_final
+    steps.delete();
+    for (k = 0; k < 8; k++) begin
+      early = ~early;
+      prev_acc = acc; tick(1);
+      steps.push_back(early ? int'(prev_acc) - int'(acc) : int'(acc) - int'(prev_acc));
+    end
+    check(steps[0] == 32 && steps[1] == 16 && steps[2] == 8 && steps[3] == 8 && steps[7] == 8,
+          $sformatf("steps halve 32,16,8 and stop at 8 (got %0d %0d %0d %0d .. %0d)", steps[0], steps[1], steps[2], steps[3], steps[7]));
+    check(at_final && shift == 3, "at_final at gain_final 3");
+    // the same run with gain_final = 5 stops at 32
+    load = 1; gain_final = 3'd5; tick(1); load = 0;
+    steps.delete();
+    for (k = 0; k < 6; k++) begin
+      early = ~early;
+      prev_acc = acc; tick(1);
+      steps.push_back(early ? int'(prev_acc) - int'(acc) : int'(acc) - int'(prev_acc));
+    end
+    // the first sample after a load has no history: full step 64
+    check(steps[0] == 64 && steps[1] == 32 && steps[2] == 32 && steps[5] == 32,
+          $sformatf("gain_final 5: 64 then 32 (got %0d %0d %0d .. %0d)", steps[0], steps[1], steps[2], steps[5]));
+    gain_final = 3'd3;
+
+    // --- freeze holds
+    freeze = 1; prev_acc = acc; early = ~early; tick(3);
+    check(acc == prev_acc, "freeze holds the accumulator");
+    freeze = 0;
+
+    // --- saturation at all-ones and 31
+    load = 1; preset_code = 5'd30; tick(1); load = 0;
+    early = 0; tick(20);           // 30.5 + 20 x 1/4 > 31.99
+    check(acc == 13'h1FFF, "saturates at all-ones");
+    tick(2);
+    check(code_i == 5'd31, "delta-sigma output 31 at the top");
+    // --- saturation at 0
+    load = 1; preset_code = 5'd1; tick(1); load = 0;
+    early = 1; tick(12);           // 1.5 - 12 x 1/4 < 0
+    check(acc == 13'd0, "saturates at 0");
+    tick(2);
+    check(code_i == 5'd0, "delta-sigma output 0 at the bottom");
+    en = 0;
+
+    // --- delta-sigma mean over 256 cycles equals x within 1/256 LSB: |sum - x| <= 1 (x in 1/256 LSB)
+    // 3.25, 17.5, 0, 10 + 10/256, 30 + 255/256, 1/256
+    for (int i = 0; i < 6; i++) begin
+      x = xs[i];
+      tick(2);                     // let the registered output follow
+      sum = 0;
+      for (k = 0; k < 256; k++) begin
+        tick(1);
+        sum += code_d;
+      end
+      check((sum - int'(x)) <= 1 && (int'(x) - sum) <= 1,
+            $sformatf("mean of code for x = %0d/256: sum %0d over 256 cycles", x, sum));
+    end
+    // the dither: x = 3.25 toggles between 3 and 4 only
+    x = 13'h0340; tick(2);
+    k = 1;
+    repeat (16) begin tick(1); if (code_d != 3 && code_d != 4) k = 0; end
+    check(k == 1, "3.25 gives codes 3 and 4 only");
+    // saturation of the output: x = 31.5 gives 31 always
+    x = 13'h1F80; tick(2);
+    k = 1;
+    repeat (16) begin tick(1); if (code_d != 31) k = 0; end
+    check(k == 1, "31.5 gives 31 (no wrap to 0)");
+    // freeze of the delta-sigma
+    x = 13'h0A80; tick(3); dfreeze = 1; tick(1); k = code_d; tick(4);
+    check(code_d == k, "delta-sigma freeze holds the code");
+    dfreeze = 0;
+
+    // --- controller sequencer: reset again, count REF edges from the first after release
+    rst_n = 0; tick(1);
+    check(c_en == 1 && c_run == 0 && c_inj == 0 && c_lock == 0, "ctrl back in reset");
+    rst_n = 1; c_early = 0;
+    for (ref_edge = 1; ref_edge <= 12; ref_edge++) begin
+      @(posedge clk); #1;
+      case (ref_edge)
+        1: check(c_en && !c_run && !c_inj, "e1: en = 1");
+        2: check(c_en && !c_run, "e2: run still 0 (settle = 2)");
+        3: check(c_run && c_cnt_rstb && !c_inj, "e3: run = cnt_rstb = 1");
+        4: check(c_inj, "e4: inj = 1");
+        6: check(dut_c.acc == {5'd12, 8'h80}, "e6: integrator still at its preset");
+        7: check(dut_c.acc == {5'd12, 8'h80} + 64, "e7: first integrator update (3 edges after inj)");
+        default: ;
+      endcase
+    end
+    check(c_band == 4'd9 && c_n0 == 1 && c_n1 == 0, "band = preset_band, nsel 1 -> n1 n0 = 01");
+    tick(1);                       // back to a falling edge
+    nsel = 2'd2; tick(1);
+    check(c_n0 == 0 && c_n1 == 1, "nsel 2 -> n1 n0 = 10");
+    nsel = 2'd0; tick(1);
+    check(c_n0 == 0 && c_n1 == 0, "nsel 0 -> n1 n0 = 00");
+    check(!c_lock, "locked_hint 0 before the step is final");
+    repeat (6) begin c_early = ~c_early; tick(1); end
+    check(c_lock, "locked_hint 1 once the step is final");
+    check(c_divcnt == 4'hF, "DIV-domain counter counts (saturated)");
+    check(no_x_all(), "no X at the end");
+
+    $display("%0d passed, %0d failed", n_pass, n_fail);
+    if (n_fail != 0) $fatal(1, "tb_integ_dsm: %0d failed", n_fail);
+    $finish;
+  end
+endmodule

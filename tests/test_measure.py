@@ -1,0 +1,181 @@
+"""Tests of scripts/measure.py on signals with known answers, swapped edges and signs, and bad input."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import measure as m  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def square(period, duty, t_end, delay=0.0, step=1e-12, vdd=1.8, edge=20e-12):
+    """A trapezoidal clock: rises at delay + k*period, high for duty*period."""
+    time = np.arange(0.0, t_end, step)
+    phase = np.mod(time - delay, period)
+    high = duty * period
+    value = np.clip(np.minimum(phase / edge, (high + edge - phase) / edge), 0, 1) * vdd
+    return time, value
+
+
+def test_crossings_known_period_and_edge_sense():
+    time, value = square(1e-9, 0.5, 10.5e-9, delay=0.1e-9)
+    rises = m.crossings(time, value, 0.9, "rise")
+    falls = m.crossings(time, value, 0.9, "fall")
+    assert np.allclose(np.diff(rises), 1e-9, atol=1e-14)
+    # rise at mid-edge: delay + edge/2; fall half a period later
+    assert rises[0] == pytest.approx(0.1e-9 + 10e-12, abs=1e-14)
+    assert falls[0] == pytest.approx(0.1e-9 + 0.5e-9 + 10e-12, abs=1e-14)
+    with pytest.raises(m.MeasureError):
+        m.crossings(time, value, 0.9, "up")
+
+
+def test_crossings_factor_of_two():
+    time, value = square(2e-9, 0.5, 20e-9)
+    assert np.median(np.diff(m.crossings(time, value, 0.9, "rise"))) == pytest.approx(2e-9, rel=1e-6)
+
+
+def test_high_windows_duty():
+    time, value = square(1e-9, 0.3, 5.5e-9, delay=0.2e-9)
+    windows = m.high_windows(time, value, 0.9)
+    assert len(windows) == 5
+    assert windows[0][1] - windows[0][0] == pytest.approx(0.3e-9, abs=1e-14)
+
+
+def make_injection(errors_ps, n=10, t_nom=1e-9):
+    """Edges of an ideal MDLL whose injected cycle (the first of each reference cycle) is off by errors."""
+    ring, sel, t = [], [], 0.05e-9
+    for error in errors_ps:
+        sel.append((t - 0.3e-9, t + 0.2e-9))
+        ring.append(t)
+        t += t_nom + error * 1e-12
+        for _ in range(n - 1):
+            ring.append(t)
+            t += t_nom
+    ring.append(t)
+    out = [edge + 0.1e-9 for edge in ring]  # the output buffer's delay
+    return np.array(out), np.array(ring), sel
+
+
+def test_injected_errors_sign_and_size():
+    out, ring, sel = make_injection([20.0, -7.0, 3.0])
+    errors = m.injected_errors(out, ring, sel, 1e-9)
+    assert [round(e * 1e12, 6) for _, e in errors] == [20.0, -7.0, 3.0]
+
+
+def test_injected_errors_no_ring_edge_is_infinite_not_zero():
+    out, ring, sel = make_injection([0.0, 0.0])
+    sel[1] = (sel[1][0] + 0.6e-9, sel[1][1] + 0.35e-9)  # a window that misses the ring edge
+    errors = m.injected_errors(out, ring, sel, 1e-9)
+    assert errors[0][1] == pytest.approx(0.0, abs=1e-15)
+    assert math.isinf(errors[1][1])
+
+
+def test_lock_cycles_counts_from_start():
+    errors_ps = [200, 120, 60, 30, 16, 14, -12, 9, 5, -3, 2, 1, -1, 0, 1]
+    out, ring, sel = make_injection(errors_ps)
+    errors = m.injected_errors(out, ring, sel, 1e-9)
+    # the error first stays within 15 ps at the 6th injected cycle (index 5), 5 reference periods of
+    # 10 ns after the first window
+    t_ref = 10e-9
+    start = sel[0][0]
+    assert m.lock_cycles(errors, 15e-12, t_ref, t_start=start, settled=5) == 5
+    # a 30 ps tolerance locks one cycle earlier: catches a tolerance taken as half or double
+    assert m.lock_cycles(errors, 30e-12, t_ref, t_start=start, settled=5) == 4
+    assert m.lock_cycles(errors, 7.5e-12, t_ref, t_start=start, settled=5) == 8
+
+
+def test_lock_needs_settled_cycles_and_rejects_relapse():
+    out, ring, sel = make_injection([50, 5, 5, 40, 5, 5])
+    errors = m.injected_errors(out, ring, sel, 1e-9)
+    assert m.lock_time(errors, 15e-12, settled=2) == sel[4][0]
+    assert m.lock_time(errors, 15e-12, settled=3) is None
+    with pytest.raises(m.MeasureError):
+        m.lock_time([], 15e-12)
+    with pytest.raises(m.MeasureError):
+        m.lock_time(list(reversed(errors)), 15e-12)
+
+
+def test_peak_to_peak_both_orders():
+    rises_a = np.cumsum([0, 1.00e-9, 1.02e-9, 0.99e-9, 1.00e-9])
+    rises_b = np.cumsum([0, 0.99e-9, 1.00e-9, 1.02e-9, 1.00e-9])
+    pp_a, _ = m.peak_to_peak_periods(rises_a, 0, 1)
+    pp_b, _ = m.peak_to_peak_periods(rises_b, 0, 1)
+    assert pp_a == pytest.approx(30e-12, abs=1e-16)
+    assert pp_b == pytest.approx(30e-12, abs=1e-16)
+    with pytest.raises(m.MeasureError):
+        m.peak_to_peak_periods(rises_a[:2], 0, 1)
+
+
+def test_mean_power_known_and_sign():
+    time = np.linspace(0, 10e-9, 1001)
+    current = np.where(np.mod(time, 2e-9) < 1e-9, 4e-3, 0.0)  # 4 mA half the time: 2 mA mean
+    assert m.mean_power(time, current, 1.8, 0, 10e-9) == pytest.approx(3.6e-3, rel=2e-3)
+    assert m.mean_power(time, -current, 1.8, 0, 10e-9) == pytest.approx(-3.6e-3, rel=2e-3)
+    with pytest.raises(m.MeasureError):
+        m.mean_power(time, current, 1.8, 0, 20e-9)
+
+
+def test_read_wrdata_good_missing_and_garbled(tmp_path):
+    good = m.read_wrdata(CASES / "wrdata_good.txt", ["v(ring)", "v(sel)"])
+    assert len(good["time"]) == 4 and good["v(sel)"][2] == pytest.approx(1.8)
+    with pytest.raises(m.MeasureError):
+        m.read_wrdata(CASES / "wrdata_good.txt", ["v(ckout)"])
+    with pytest.raises(m.MeasureError):
+        m.read_wrdata(CASES / "wrdata_garbled.txt", ["v(ring)"])
+    with pytest.raises(m.MeasureError):
+        m.read_wrdata(tmp_path / "absent.txt", ["v(ring)"])
+
+
+def test_mean_frequency_known():
+    rises = np.arange(0, 20e-9, 1.25e-9)
+    assert m.mean_frequency(rises, 0, 20e-9) == pytest.approx(800e6, rel=1e-9)
+    with pytest.raises(m.MeasureError):
+        m.mean_frequency(rises[:2], 0, 20e-9)
+
+
+def test_band_figures_least_overlap_in_both_orders():
+    f_min = [700, 760, 820, 880]
+    f_max = [800, 850, 930, 990]
+    # overlaps: (800-760)/760 = 5.26%, (850-820)/820 = 3.66%, (930-880)/880 = 5.68%
+    low, high, overlap, worst = m.band_figures(f_min, f_max)
+    assert (low, high, worst) == (700, 990, 1)
+    assert overlap == pytest.approx(3.6585, abs=1e-3)
+    f_max_b = [790, 870, 940, 990]   # the least overlap now at the first pair: (790-760)/760 = 3.95%
+    _, _, overlap_b, worst_b = m.band_figures(f_min, f_max_b)
+    assert worst_b == 0 and overlap_b == pytest.approx(3.947, abs=1e-3)
+    gap = m.band_figures([700, 810], [800, 900])[2]   # a gap is a negative overlap, never clipped to zero
+    assert gap < 0
+    with pytest.raises(m.MeasureError):
+        m.band_figures([700], [800])
+    with pytest.raises(m.MeasureError):
+        m.band_figures([800, 900], [700, 1000])
+
+
+def test_choose_presets_band_nearest_mid_scale_and_offset_direction():
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import loop
+    # band b spans 700 + 20 b MHz (code 0) to 820 + 20 b MHz (code 31), linear through code 16
+    freq = {}
+    for band in range(16):
+        low, high = 700e6 + 20e6 * band, 820e6 + 20e6 * band
+        freq[band, 0], freq[band, 16], freq[band, 31] = low, low + (high - low) * 16 / 31, high
+    band, lock_code, preset = loop.choose_presets(freq, 1000e6)
+    # 1000 MHz sits at code 31 (300 - 20 b) / 120: band 12 at code 15.5, the nearest to mid-scale
+    assert band == 12 and lock_code == pytest.approx(15.5, abs=1e-6)
+    assert preset == 12            # round(15.5) = 16, moved 4 LSB toward mid-scale from above
+    band, lock_code, preset = loop.choose_presets(freq, 801e6)
+    # band 2 meets 801 MHz at code 31 * 61 / 120 = 15.76
+    assert band == 2 and lock_code == pytest.approx(15.758, abs=1e-3) and preset == 12
+    band, lock_code, preset = loop.choose_presets(freq, 1062e6)
+    # only bands 13 to 15 reach it; band 15 (1000-1120) at code 15.5 exactly, band 14 at 23.25
+    assert band == 15 and preset == 12
+    band, lock_code, preset = loop.choose_presets(freq, 995e6)
+    # band 12 at code 31 * 55 / 120 = 14.21, below mid-scale: the preset moves up, to 18
+    assert band == 12 and lock_code == pytest.approx(14.208, abs=1e-3) and preset == 18
+    with pytest.raises(Exception):
+        loop.choose_presets(freq, 2000e6)

@@ -1,0 +1,93 @@
+# agilerelockmdll
+
+A transistor-level multiplying delay-locked loop (MDLL) on SKY130 that makes the 0.8, 0.9 and 1.0 GHz
+half-rate transmit clock of a 2 Gb/s burst-mode serial link from a 100 MHz reference (N = 8, 9, 10), and is
+meant to sleep between bursts and wake in under a microsecond. Its technique is bang-bang injection locking
+with a dithered DAC: a three-stage current-starved ring whose first stage is an injection mux passes the
+reference's edge once every N cycles; a TSPC flip-flop samples the ring's edge against the reference as a
+one-bit phase quantizer; a digital integrator at the reference rate feeds a first-order delta-sigma modulator
+and a 5-bit res_high_po string DAC with an RC filter on the ring's control voltage, and the DAC's LSB toggling
+is the quantizer's dither. Circuits are hand-written SPICE on the kit's devices, the logic is synthesisable
+SystemVerilog (co-simulated in ngspice through d_cosim and Verilator), the benches and measurements Python.
+
+```
+ REF 100 MHz ──┬──────────────────────────────► mdll_tspc CLK ── EARLY ─────────┐
+               │                                                                ▼
+               │      ┌──────────── mdll_ring ─────────────┐              mdll_ctrl (SystemVerilog)
+               └─────►│ mux ─► stage ─► stage ──┬──────────┼─ RING ─┬─►   integrator ─► 1st-order ΔΣ ─ D[4:0]
+                 SEL ►│  ▲ (stage 1)            │          │        │     preset band ─ BAND[3:0]
+                 RUN ►│  └───── feedback ───────┘          │        │     sequencer ─ RUN INJ EN
+               BAND ─►│  band bank on every ring node      │        │
+              VCTRL ─►│  VCTRL starves every stage lightly │        │       clocks: REF and DIV only
+                      └────────────────────────────────────┘        │
+   mdll_bias ─ VBN VBP ─► ring, DAC        mdll_count ◄─ RING ──────┤
+   mdll_dac  ◄─ D[4:0] EN ; ─► VCTRL       ─► SEL (via the INJ gate, to the mux), DIV ──► logic
+                                           mdll_buf ◄─ RING ─► CKOUT (to the serializer's load)
+```
+
+## Results
+
+RESULTS_TABLE
+
+Every figure above is printed by `signoff run signoff/mdll.toml` (the CI run named under the table); "schematic"
+means the transistor netlists of circuits/ with estimated wire loads, not an extracted layout. The loop's figures
+are from noiseless transient runs: dj_pp_ps is deterministic jitter, not random jitter. Rows still unmet or not
+built stand in [signoff/pending](signoff/pending), which every CI run prints.
+
+## Set-up
+
+    make lock     # the main job: one closed-loop transistor run at typical, N = 10, with its figures and
+                  # the lock transient (docs/plots/lock_tt_n10.png)
+    make test     # builds everything from source (the Verilator library of the logic for d_cosim too),
+                  # runs the project's own tests, then `signoff run signoff/mdll.toml`, whole, prints
+                  # signoff/pending, and fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN
+
+`make test` is the test command that CI (`.ci/run`) calls. Other targets: `make bands` (the transistor band
+bench and its tuning curves, `CORNER=ss` for another corner), `make bench-ring` and likewise `bench-tspc`,
+`bench-count`, `bench-dac`, `bench-bias`, `bench-buf` (each block's own bench), `make behavioural` (the loop
+on behavioural stand-ins, `REAL="count tspc"` to take those blocks as transistors), `make cosim`, `make unit`,
+`make rtl-test`.
+
+The project needs these tools, which it does not build: ngspice 45 (with XSPICE d_cosim and vlnggen),
+Verilator, Icarus Verilog, Yosys, the sky130A kit under `PDK_ROOT`, Python 3 with the packages of
+requirements.txt, and **signoff**, the project's sign-off command (`signoff help`). signoff's last line is its
+verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on
+signoff/pending.
+
+## Blocks
+
+| subckt | file | ports | what it is |
+|---|---|---|---|
+| mdll_ring | circuits/mdll_ring.sp (+ mdll_mux.sp, mdll_stage.sp, mdll_band.sp) | VDD VSS REF SEL RUN VCTRL VBN VBP B0 B1 B2 B3 RING | three-stage current-starved ring, stage 1 the injection mux, binary switched-MIM band bank |
+| mdll_tspc | circuits/mdll_tspc.sp | VDD VSS CLK D Q | TSPC flip-flop, the one-bit phase quantizer (Q = 1: ring early) |
+| mdll_count | circuits/mdll_count.sp | VDD VSS CLK RSTB N0 N1 SEL DIV | TSPC select counter, divide by 8, 9, 10; SEL window and DIV |
+| mdll_dac | circuits/mdll_dac.sp | VDD VSS EN D0 D1 D2 D3 D4 VBP VCTRL | 5-bit res_high_po string DAC, transmission-gate tree, RC filter, EN gating |
+| mdll_bias | circuits/mdll_bias.sp | VDD VSS EN VBN VBP | beta-multiplier bias with start-up, EN gating |
+| mdll_buf | circuits/mdll_buf.sp | VDD VSS IN OUT | inverter-chain output buffer |
+| mdll_core | circuits/mdll_core.sp | VDD VSS REF CKOUT EN RUN INJ RSTB N0 N1 D0..D4 B0..B3 EARLY DIV | the analog top (no leaf); INJ gates SEL with a kit and2 |
+
+The ports are those of the block interface; no port has changed. The levels and timing each block holds to its
+neighbours are in [docs/interfaces.md](docs/interfaces.md). Benches probe xcore.ring, xcore.vctrl and xcore.sel
+inside the core; ngspice names a port by the net outside it, so CKOUT, DIV and EARLY are probed as the
+bench's nets ckout, div and early.
+
+Logic (rtl/): mdll_integrator.sv (gear-shifted bang-bang integrator, 5 integer and 8 fractional bits),
+mdll_dsm.sv (first-order delta-sigma to the 5-bit code), mdll_ctrl.sv (the first-cut top: sequencer, preset
+codes), mdll_wrap.v (one input and one output vector for d_cosim).
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| circuits/ | one hand-written SPICE subcircuit a block, header comments giving topology, ports and sizes |
+| rtl/ | the logic, one module a file |
+| benches/ | block benches (`*.sp`), the command benches `bands.py` and `loop.py`, the behavioural stand-ins |
+| scripts/measure.py | the measurements every bench figure comes from (tested in tests/test_measure.py) |
+| signoff/ | mdll.toml (the configuration), mdll.limits.toml (the specification's limits, locked), pending |
+| tests/ | unit tests of the measurements and the logic's Icarus test; tests/cases holds the project's own inputs |
+| docs/ | interfaces.md, failures/ (each design failure met, its cause and fix), plots/ |
+
+The references are cited by title and section: Ferriss, "Fractional-N Synthesizer Architectures with Digital
+Phase Detection" (doctoral dissertation, University of Michigan), sections 2.3-2.4 (single-bit phase
+quantizer), 3.2-3.3 (quantizer gain with dither) and 5.2 (first-order delta-sigma and 5-bit string DAC with RC
+filter).
