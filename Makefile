@@ -1,8 +1,9 @@
 # agilerelockmdll: build, benches and sign-off.
 #   make lock    the main job: one closed-loop transistor run at typical, N = 10 (figures and lock transient)
 #   make test    build everything from source, the project's own tests, then signoff run, whole
-#   make bands   the transistor band bench at typical (tuning curves)
+#   make bands   the transistor band bench at typical (tuning curves); CORNER=ss for another corner
 #   make bench-BLOCK   one block's own bench at typical (ring tspc count dac bias buf); CORNER=ss for another
+#   make behavioural   the loop on behavioural stand-ins; REAL="count tspc" takes those blocks as transistors
 SHELL := /bin/bash
 .ONESHELL:
 .SHELLFLAGS := -eu -o pipefail -c
@@ -26,44 +27,46 @@ $(COSIM): rtl/mdll_wrap.v $(RTL)
 
 cosim: $(COSIM)
 
+# The logic's self-checking Icarus test of the integrator, the delta-sigma and the sequencer.
 rtl-test:
 	mkdir -p build/rtl_tests
 	iverilog -g2012 -Wall -Wno-timescale -o build/rtl_tests/tb_integ_dsm tests/rtl/tb_integ_dsm.sv $(RTL)
 	vvp -n build/rtl_tests/tb_integ_dsm
 
+# The measurements' unit tests.
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# signoff's own verdict is its last line; SIGNOFF OPEN means that everything failing is on signoff/pending.
+# signoff's verdict is its last line; SIGNOFF OPEN means that everything failing is on signoff/pending.
 signoff: cosim
 	mkdir -p build
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
 	echo "--- signoff/pending (open items, printed by every run)"
 	cat signoff/pending
 	verdict=$$(tail -n 1 build/signoff.log)
-	case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) echo "verdict: $$verdict";; *) echo "verdict: $$verdict"; exit 1;; esac
+	echo "verdict: $$verdict"
+	case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) exit 1;; esac
 
 test: cosim rtl-test unit signoff
 
 lock: cosim
 	mkdir -p docs/plots
 	signoff sim $(CONFIG) loop --corner tt --at nsel=10
-	cp build/signoff/mdll.sim.loop/spec/loop/tt*/loop_n10.png docs/plots/lock_tt_n10.png 2>/dev/null || cp $$(find build/signoff/mdll.sim.loop -name loop_n10.png | head -1) docs/plots/lock_tt_n10.png
+	cp "$$(find build/signoff/mdll.sim.loop -name loop_n10.png -newer $(COSIM) | head -1)" docs/plots/lock_tt_n10.png
 
 bands:
 	mkdir -p docs/plots
-	signoff sim $(CONFIG) bands --corner $(CORNER)
-	cp $$(find build/signoff/mdll.sim.bands -name bands.png | head -1) docs/plots/bands_$(CORNER).png
+	signoff sim $(CONFIG) bands --corner $(CORNER) -j 2
+	for t in -40 125; do cp "$$(find build/signoff/mdll.sim.bands -path "*$(CORNER)_temp_$$t*" -name bands.png | head -1)" docs/plots/bands_$(CORNER)_$${t}C.png; done
 
 $(addprefix bench-,$(BLOCKS)): bench-%:
 	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+behavioural: cosim
+	REAL="$(REAL)" NSEL="$(or $(NSEL),10)" $(PYTHON) benches/loop_behavioural.py
 
 pending:
 	cat signoff/pending
 
 clean:
 	rm -rf build
-
-# The closed loop on behavioural stand-ins (REAL="ring dac" takes those blocks as transistors).
-behavioural: cosim
-	REAL="$(REAL)" NSEL="$(or $(NSEL),10)" $(PYTHON) benches/loop_behavioural.py

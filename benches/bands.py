@@ -4,7 +4,7 @@ The whole analog core in transistors at this corner: ring with its band bank and
 counter (counting, its SEL gated off by INJ=0), quantizer and output buffer into the serializer's load.
 For every band code 0..15 and the DAC codes 0, 16 and 31 it starts the ring from its stopped state (RUN
 rises at 1 ns, after an operating point in which the DAC's filter has settled) and measures the ring's
-mean frequency over 8 to 24 ns. It prints:
+mean frequency over 4 to 16 ns. It prints:
   f_low_mhz    band 0 (the slowest) at DAC code 0
   f_high_mhz   band 15 (the fastest) at DAC code 31
   overlap_pct  least over adjacent bands of (f_max of band k - f_min of band k+1) / f_min of band k+1
@@ -23,8 +23,8 @@ from mdllbench import measure
 BANDS = range(16)
 CODES = (0, 16, 31)
 T_RUN = 1e-9            # RUN rises here
-T_FROM, T_TO = 8e-9, 24e-9
-T_STOP = 24.5e-9
+T_FROM, T_TO = 4e-9, 16e-9
+T_STOP = 16.5e-9
 T_MAX = 10e-12          # at least 70 steps a cycle at 1.4 GHz
 
 
@@ -39,7 +39,7 @@ def deck(corner):
     lines = [line for line in lines if not line.startswith("v_run ")]
     lines.append(f"v_run run_l 0 pulse(0 {vdd} {T_RUN:.3e} 50p 50p 1 2)")
     lines += mb.core_instance() + mb.logic_loads() + mb.serializer_load()
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
+    control = [".control", "set num_threads=1", mb.OP_CONTROL, "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
     for band in BANDS:
         for code in CODES:
             for pin, bit in zip(("b0", "b1", "b2", "b3"), mb.bits(band, 4)):

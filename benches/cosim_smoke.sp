@@ -9,10 +9,11 @@
 * Stimulus: REF 100 MHz (50 ps edges, through a kit inv_2; rising edges at 5 ns + k 10 ns);
 * DIV a stand-in 100 MHz square wave; rst_n rises at 22 ns; nsel = 1 (N = 9), preset_band = 9,
 * preset_code = 12 from DC levels; EARLY = 0 until 150 ns, then a 40 ns square wave starting high.
-* Expected (settle = 2, LOOP_DELAY = 3, gain_final = 3): en at the 25 ns edge, run and cnt_rstb at 45 ns,
-* inj at 55 ns, first integrator update at 85 ns; 7 updates of +1/4 LSB to 14.25 LSB at 145 ns; then the
-* step halves on each sign change (1/8, 1/16, 1/32 LSB) and locked_hint rises at 195 ns; afterwards the
-* integrator alternates 14 + 1/16 and 14 + 1/8 LSB (mean 14.09), which the DAC code's mean follows.
+* Expected (settle = 2, LOOP_DELAY = 3, gain_final = 3, DWELL = 2): en high from t = 0 (the logic holds the
+* bias and DAC on from power-up; its pin comes through an inverter from en_n), run and cnt_rstb at 45 ns, inj
+* at 55 ns, first integrator update at 85 ns; 7 updates of +1/4 LSB to 14.25 LSB at 145 ns; then the step
+* halves on a sign change, at most every third sample (1/8, 1/16, 1/32 LSB), and locked_hint rises at
+* 235 ns. Last run: t_run 45.15 ns, t_inj 55.15 ns, t_lock 235.1 ns, mean code 305-405 ns 14.20.
 * Printed: the edge times, n1 n0, band, the DAC code at a few instants, its mean over whole REF cycles.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -50,7 +51,8 @@ actrl [d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0]
 .model ctrl d_cosim simulation="./mdll_wrap.so" delay=10p
 
 * Out of the logic: dout[15:0], MSB first, each through a dac_bridge into a kit buf_2 (the analog pin)
-* dout: [15] locked_hint, [14] n1, [13] n0, [12] cnt_rstb, [11] inj, [10] run, [9] en, [8:5] band, [4:0] dac
+* dout: [15] locked_hint, [14] n1, [13] n0, [12] cnt_rstb, [11] inj, [10] run, [9] en_n, [8:5] band, [4:0] dac
+* (en_n drives the EN pin through an inverting kit cell, so EN is 1 from t = 0)
 adac [q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0]
 +    [b15 b14 b13 b12 b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0] dacb
 .model dacb dac_bridge out_low=0 out_high=1.8 out_undef=0.9 t_rise=50p t_fall=50p
@@ -60,7 +62,7 @@ xo13 b13 0 0 vdd vdd n0    sky130_fd_sc_hd__buf_2
 xo12 b12 0 0 vdd vdd rstb  sky130_fd_sc_hd__buf_2
 xo11 b11 0 0 vdd vdd inj   sky130_fd_sc_hd__buf_2
 xo10 b10 0 0 vdd vdd run   sky130_fd_sc_hd__buf_2
-xo9  b9  0 0 vdd vdd en    sky130_fd_sc_hd__buf_2
+xo9  b9  0 0 vdd vdd en    sky130_fd_sc_hd__inv_2
 xo8  b8  0 0 vdd vdd band3 sky130_fd_sc_hd__buf_2
 xo7  b7  0 0 vdd vdd band2 sky130_fd_sc_hd__buf_2
 xo6  b6  0 0 vdd vdd band1 sky130_fd_sc_hd__buf_2
@@ -95,7 +97,7 @@ xl0 dac0 pinload
 set num_threads=1
 tran 5p 410n
 meas tran t_ref1  when v(ref)=0.9 rise=3
-meas tran t_en    when v(en)=0.9 rise=1
+meas tran t_en    find v(en) at=1n
 meas tran t_run   when v(run)=0.9 rise=1
 meas tran t_rstb  when v(rstb)=0.9 rise=1
 meas tran t_inj   when v(inj)=0.9 rise=1
@@ -111,7 +113,7 @@ meas tran code_150 find code at=150n
 meas tran code_160 find code at=160n
 meas tran code_avg_a avg code from=65.2n to=85.2n
 meas tran code_avg_b avg code from=305.2n to=405.2n
-echo "SMOKE t_ref3=$&t_ref1 t_en=$&t_en t_run=$&t_run t_rstb=$&t_rstb t_inj=$&t_inj t_lock=$&t_lock"
+echo "SMOKE t_ref3=$&t_ref1 en_at_1ns=$&t_en t_run=$&t_run t_rstb=$&t_rstb t_inj=$&t_inj t_lock=$&t_lock"
 echo "SMOKE band=$&band_code n1=$&n1_at_100 n0=$&n0_at_100"
 echo "SMOKE code@20n=$&code_20 code@80n=$&code_80 code@150n=$&code_150 code@160n=$&code_160"
 echo "SMOKE mean code 65.2-85.2 ns=$&code_avg_a mean code 305.2-405.2 ns=$&code_avg_b"

@@ -4,14 +4,18 @@ Every analog block in transistors (circuits/mdll_core.sp and the six leaf cells)
 through d_cosim and Verilator (build/cosim/mdll_wrap.so, made by `make cosim` from rtl/). Parameter nsel
 is the multiplication N (8, 9 or 10). Three steps, all at this corner and in this run folder:
 
-1. Presets (open loop): the core with injection off, started from its stopped phase at every band code
-   and DAC codes 0, 16 and 31. The band whose interpolated lock code lies nearest mid-scale is the preset
-   band; the preset DAC code is that lock code moved 4 LSB away from lock (toward mid-scale).
-2. Phase probe: the closed-loop deck run only until the first injected reference edge, to find the ring's
-   rising edge t0 inside that SEL window. The real run shifts the reference once, just before that edge,
-   so that it arrives a quarter ring period off t0 (on the side that lies inside the window).
-3. The lock run: the closed loop from reset on the preset codes, for RUN_CYCLES reference cycles, with at
-   most T/200 time steps (jitter is read). Figures, from the output (CKOUT) and the ring node:
+1. Presets (open loop): the core with injection off, started from its stopped phase, at DAC code 16 in
+   every band, then at codes 0 and 31 in the two bands nearest the target. Of those, the band whose
+   interpolated lock code lies nearest mid-scale is the preset band; the preset DAC code is PRESET_OFFSET
+   LSB above that lock code.
+2. Phase probe: the closed-loop deck with injection held off, run until a little after INJ rises, to find
+   the free-running ring's rising edges t0 inside the counter's SEL windows. The lock run moves the
+   reference once, smoothly, in the half period before the edge that raises INJ, so that the next edge,
+   the first injected one, arrives a quarter ring period after a window's t0: the ring starts a quarter
+   period early, with its DAC code above lock.
+3. The lock run: the closed loop from reset on the preset codes and voltages (the operating point holds
+   the core's digital pins at the logic's reset values), for RUN_CYCLES reference cycles, with at most
+   T/200 time steps (jitter is read). Figures, from the output (CKOUT) and the ring node:
      lock_cycles  reference cycles from the start until the injected cycle's period error stays within
                   15 ps (to the end of the run, at least 10 cycles)
      dj_pp_ps     peak-to-peak spread of the output periods over the last 20 reference cycles, printed
@@ -26,7 +30,6 @@ Run: signoff sim signoff/mdll.toml loop --corner tt --at nsel=10
 from __future__ import annotations
 
 import math
-import os
 import sys
 
 import numpy as np
@@ -67,7 +70,7 @@ def preset_deck(corner, n, points):
     lines += [line for line in mb.static_inputs(vdd, levels) if not line.startswith("v_run ")]
     lines.append(f"v_run run_l 0 pulse(0 {vdd} 1e-9 50p 50p 1 2)")
     lines += mb.core_instance() + mb.logic_loads() + mb.serializer_load()
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    control = [".control", "set num_threads=1", mb.OP_CONTROL, "set wr_singlescale", "set wr_vecnames"]
     for band, code in points:
         for pin, bit in zip(("b0", "b1", "b2", "b3"), mb.bits(band, 4)):
             control.append(f"alter v_{pin} dc = {vdd if bit else 0}")
@@ -101,9 +104,11 @@ def choose_presets(freq, target, bands=range(16)):
     """Preset band and code from the open-loop frequencies freq[band, code] (codes SWEEP_CODES).
 
     The lock code of a band is the code at which its piecewise-linear tuning curve meets the target.
-    The preset band is the one whose lock code lies nearest mid-scale (15.5); the preset code is 4 LSB
-    away from that lock code, toward mid-scale. Returns (band, lock_code, preset_code) or raises
-    BenchError when no band reaches the target.
+    The preset band is the one whose lock code lies nearest mid-scale (15.5); the preset code is
+    PRESET_OFFSET LSB above the lock code (rounded down first), so the ring starts fast: its edge then
+    comes early and the reference late inside the SEL window, the side where the window has more room
+    (the INJ gate delays both window edges). Returns (band, lock_code, preset_code) or raises BenchError
+    when no band reaches the target.
     """
     best = None
     for band in bands:
@@ -118,38 +123,41 @@ def choose_presets(freq, target, bands=range(16)):
     if best is None:
         raise mb.BenchError(f"no band reaches {target / 1e6:.0f} MHz between DAC codes 0 and 31")
     band, code = best
-    preset = int(round(code)) + (PRESET_OFFSET if code < 15.5 else -PRESET_OFFSET)
-    return band, code, min(31, max(0, preset))
+    preset = int(math.floor(code)) + PRESET_OFFSET
+    return band, code, min(31, preset)
 
 
 # ---------------------------------------------------------------- steps 2 and 3: the closed loop
 
-def first_injection(wave, half):
-    """From the phase probe's waveforms: the first window that injection will use, the free-running ring's
-    rising edge t0 in it, and the reference edge that will be injected there.
+def first_injection(wave, half, t_nom):
+    """Where to put the reference so that the first injection finds the ring a quarter period early.
 
-    INJ rises at the logic's output (v(dl11)) at t_inj; the window is the first gated window that opens
-    after t_inj whose nearest reference edge also comes after t_inj. Returns (first_ref, t0, start, end).
+    From the phase probe's waveforms (injection held off at the pin): INJ rises at the logic's output
+    (v(dl11)) at t_inj, on a falling reference edge. The first counter window (xcore.selc) that opens after
+    t_inj is the first that injection will use; t0 is the free-running ring's rising edge in it. The
+    reference's rising edge e_m nearest t0 + T/4 after t_inj is to move by one shift, so that it falls at
+    t0 + T/4. Returns (e_m, shift, t0, window start, window end, t_inj).
     """
     time = wave["time"]
     inj = measure.crossings(time, wave["v(dl11)"], half, "rise")
     if len(inj) == 0:
         raise mb.BenchError("the logic never raised INJ in the phase probe")
-    t_inj = inj[0]
-    ring = measure.crossings(time, wave["v(xcore.ring)"], half, "rise")
+    t_inj = float(inj[0])
     refs = measure.crossings(time, wave["v(ref)"], half, "rise")
-    for start, end in measure.high_windows(time, wave["v(selg_probe)"], half):
+    ring = measure.crossings(time, wave["v(xcore.ring)"], half, "rise")
+    for start, end in measure.high_windows(time, wave["v(xcore.selc)"], half):
         if start <= t_inj:
             continue
         inside = ring[(ring > start) & (ring < end)]
-        if len(inside) != 1 or len(refs) == 0:
-            continue
+        if len(inside) != 1:
+            raise mb.BenchError(f"the counter window at {start * 1e9:.3f} ns holds {len(inside)} ring edges, not one")
         t0 = float(inside[0])
-        nearest = float(refs[np.argmin(np.abs(refs - t0))])
-        if nearest <= t_inj:
-            continue
-        return nearest, t0, start, end
-    raise mb.BenchError("no full SEL window with one ring edge after INJ rose in the phase probe")
+        later = refs[refs > t_inj]
+        if len(later) == 0:
+            break
+        e_m = float(later[np.argmin(np.abs(later - (t0 + t_nom / 4)))])
+        return e_m, t0 + t_nom / 4 - e_m, t0, start, end, t_inj
+    raise mb.BenchError("no counter window after INJ rose in the phase probe")
 
 
 def cosim_library():
@@ -182,9 +190,8 @@ def loop_deck(corner, n, band, code, t_stop, t_max, shift_at=None, shift=0.0, pr
               phase_probe=False):
     """The closed loop: core, logic through d_cosim, the logic's interface through kit buffers.
 
-    phase_probe: the deck of step 2. INJ's buffer is held low, so no injection disturbs the ring, and a
-    copy of the core's INJ gate with its input high, on the counter's ungated SEL (xcore.selc), shows
-    where the gated window would lie.
+    phase_probe: the deck of step 2. INJ's buffer is held low, so no injection disturbs the ring; the
+    counter's ungated SEL (xcore.selc) shows its windows.
     """
     vdd = corner.vdd
     lines = mb.deck_head(corner, f"closed loop, N = {n}")
@@ -213,14 +220,22 @@ def loop_deck(corner, n, band, code, t_stop, t_max, shift_at=None, shift=0.0, pr
     out_map = ["d0", "d1", "d2", "d3", "d4", "b0", "b1", "b2", "b3", "en", "run", "inj", "rstb", "n0", "n1", "lockhint"]
     for index, pin in enumerate(out_map):
         source = "0" if (phase_probe and pin == "inj") else f"dl{index}"
-        lines.append(f"xbuf_{pin} {source} 0 0 vdd vdd {pin} sky130_fd_sc_hd__buf_2")
-    if phase_probe:
-        lines.append("xprobe_gate xcore.selc vdd 0 0 vddb vddb selg_probe sky130_fd_sc_hd__and2_1")
+        # EN comes as its complement through an inverter (see rtl/mdll_wrap.v): no glitch at t = 0
+        cell = "sky130_fd_sc_hd__inv_2" if pin == "en" else "sky130_fd_sc_hd__buf_2"
+        lines.append(f"xbuf_{pin} {source} 0 0 vdd vdd {pin} {cell}")
     lines.append("cw_lockhint lockhint 0 2f")
     lines += mb.core_instance() + mb.serializer_load()
+    # The start from preset codes and voltages: XSPICE gives the bridges' outputs as 0 at the operating
+    # point (the co-simulated logic is first evaluated just after t = 0), so the core's digital pins are
+    # held at the logic's reset values for the operating point only (.ic without uic); the bridges take
+    # over within one edge after t = 0.
+    reset_levels = {"en": 1, "run": 0, "inj": 0, "rstb": 0, "n0": (n - 8) & 1, "n1": (n - 8) >> 1 & 1}
+    reset_levels |= {f"d{i}": bit for i, bit in enumerate(mb.bits(code, 5))}
+    reset_levels |= {f"b{i}": bit for i, bit in enumerate(mb.bits(band, 4))}
+    lines.append(".ic " + " ".join(f"v({pin})={vdd if bit else 0}" for pin, bit in reset_levels.items()))
     probes = probes or ["v(ref)", "v(xcore.ring)", "v(xcore.sel)", "v(ckout)", "v(xcore.vctrl)", "v(inj)",
                         "v(d0)", "v(d1)", "v(d2)", "v(d3)", "v(d4)", "i(vip)"]
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    control = [".control", "set num_threads=1", mb.OP_CONTROL, "set wr_singlescale", "set wr_vecnames",
                f"tran 5p {t_stop:.6e} 0 {t_max:.3e}", f"wrdata {data} " + " ".join(probes), "quit", ".endc"]
     return lines + control
 
@@ -236,30 +251,31 @@ def main(corner=None):
     band, lock_code, code = find_presets(corner, n, target)
     print(f"presets: band {band}, lock code {lock_code:.2f} (open loop), preset DAC code {code}")
 
-    # 2. phase probe: the free-running ring's edge in the first window that injection will use
-    probe_stop = T_RESET + 8 * mb.T_REF
-    names = ["v(ref)", "v(xcore.ring)", "v(selg_probe)", "v(dl11)"]
+    # 2. phase probe: the free-running ring's edges, to place the first injected reference edge
+    probe_stop = T_RESET + 9 * mb.T_REF
+    names = ["v(ref)", "v(xcore.ring)", "v(xcore.selc)", "v(dl11)"]
     mb.run_ngspice(loop_deck(corner, n, band, code, probe_stop, t_nom / 100, probes=names, data="probe.txt",
                              phase_probe=True), folder, "probe", minutes=20)
     wave = measure.read_wrdata(folder / "probe.txt", names)
-    first_ref, t0, start, end = first_injection(wave, corner.vdd / 2)
-    quarter = t_nom / 4
-    # a quarter period off t0, on the side that needs the smaller move of the reference
-    goal = min((t0 + quarter, t0 - quarter), key=lambda when: abs(when - first_ref))
-    shift = goal - first_ref
+    e_m, shift, t0, start, end, t_inj = first_injection(wave, corner.vdd / 2, t_nom)
+    start_phase = t_nom / 4
     if abs(shift) > MAX_SHIFT:
-        print(f"note: the reference can move by {MAX_SHIFT * 1e9:.1f} ns at most within its half period; "
-              f"the start phase is not a quarter period")
+        start_phase -= shift - math.copysign(MAX_SHIFT, shift)
         shift = math.copysign(MAX_SHIFT, shift)
-        goal = first_ref + shift
-    print(f"phase probe: window {start * 1e9:.4f}-{end * 1e9:.4f} ns, free-running ring edge t0 {t0 * 1e9:.4f} ns, "
-          f"reference edge {first_ref * 1e9:.4f} ns moved by {shift * 1e12:.1f} ps to t0 {'+' if goal > t0 else '-'} T/4")
-    mb.emit("start_phase_ps", (goal - t0) * 1e12, "reference edge minus the free-running ring edge at the first injection")
+        print(f"note: the reference moves by {MAX_SHIFT * 1e9:.1f} ns at most inside its half period; "
+              f"the start phase is {start_phase * 1e12:.0f} ps, not a quarter period")
+    shift_at = e_m + shift / 2 - mb.T_REF / 4
+    if shift_at - 0.3e-9 < t_inj:
+        raise mb.BenchError("the reference's move would overlap INJ's rise")
+    print(f"phase probe: INJ rises at {t_inj * 1e9:.4f} ns; first counter window {start * 1e9:.4f}-{end * 1e9:.4f} ns "
+          f"around the free-running ring edge t0 {t0 * 1e9:.4f} ns; the reference edge at {e_m * 1e9:.4f} ns "
+          f"and those after it move by {shift * 1e12:.1f} ps")
+    mb.emit("start_phase_ps", start_phase * 1e12, "first injected reference edge minus the free-running ring edge")
     half = corner.vdd / 2
 
     # 3. the lock run
     t_stop = REF_DELAY + RUN_CYCLES * mb.T_REF
-    mb.run_ngspice(loop_deck(corner, n, band, code, t_stop, t_nom / 200, shift_at=first_ref + shift / 2 - mb.T_REF / 4, shift=shift),
+    mb.run_ngspice(loop_deck(corner, n, band, code, t_stop, t_nom / 200, shift_at=shift_at, shift=shift),
                    folder, "loop", minutes=50)
     names = ["v(ref)", "v(xcore.ring)", "v(xcore.sel)", "v(ckout)", "v(xcore.vctrl)", "i(vip)",
              "v(d0)", "v(d1)", "v(d2)", "v(d3)", "v(d4)"]
@@ -275,7 +291,7 @@ def main(corner=None):
     if cycles is None:
         # not locked within the run: the run's length in cycles is a lower bound, printed as such
         bound = int(round(t_end / mb.T_REF))
-        print(f"not locked: the injected cycle's error never stayed within 15 ps; lock_cycles printed as the run's length")
+        print("not locked: the injected cycle's error never stayed within 15 ps; lock_cycles printed as the run's length")
         mb.emit("lock_cycles", bound, "lower bound: not locked within the run")
         locked_at = math.inf
     else:

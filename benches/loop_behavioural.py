@@ -11,9 +11,7 @@ loaded directly; it writes build/behavioural/REAL/ and prints the same figures.
 from __future__ import annotations
 
 import os
-import subprocess
 import sys
-from pathlib import Path
 
 import mdllbench as mb
 import loop

@@ -69,8 +69,16 @@ def deck_head(corner, title):
         f".include {corner.netlist}",
         f".include {ROOT / 'circuits/mdll_core.sp'}",
         f".include {STDCELLS}",
-        ".option method=trap",
+        # KLU: about twice as fast as Sparse 1.3 on the core's transient (measured on the band deck)
+        ".option method=trap klu",
     ]
+
+
+# The operating point: a plain Newton iteration first, then, if it fails, 100 ns of pseudo-transient
+# in 1 ns steps, skipping gmin and source stepping. At 125 C those two failed on the core and took
+# about 7 minutes before ngspice's own pseudo-transient found the same point, which this finds in
+# seconds (docs/failures/loop-op-125c.md).
+OP_CONTROL = "optran 1 0 0 1n 100n 0"
 
 
 def supplies(vdd):

@@ -1,21 +1,34 @@
-* ring bench: mdll_ring alone. Frequency of every band at both VCTRL ends, ring current near 1 GHz,
-* RUN stop and restart, and injection (SEL pulsed around a REF edge: the ring's phase follows REF).
+* ring bench: mdll_ring with the real bias (mdll_bias) and DAC (mdll_dac) of circuits/, their files included.
+* 1. tuning curves: bands 7..14 at every even DAC code (lines "B band C code F MHz VC vctrl VR vref SW lo hi",
+*    with "GEN" lines of the generator's nodes and the ring current), from which the period change per LSB
+*    (T(c-4) - T(c+4))/8 is read around a lock code; other temperatures with --at temp=-40 or temp=125.
+* 2. ring current near 1 GHz (band 13, code 16), 3. RUN stop and restart, 4. injection (SEL pulsed around a
+*    REF edge: the ring's phase follows REF).
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.param vctl=0.55 pb0=0 pb1=0 pb2=0 pb3=0 trun=1 tref=20n tsel=1
+.include $ROOT/circuits/mdll_bias.sp
+.include $ROOT/circuits/mdll_dac.sp
+.param pb0=0 pb1=0 pb2=0 pb3=0 pd0=0 pd1=0 pd2=0 pd3=0 pd4=0 trun=1 tref=20n tsel=1
 .option method=trap
 
 vdd vdd 0 {vdd}
 * the ring has its own supply source so that its current is read alone
 vddr vddr 0 {vdd}
-* bias contract: 10 uA into nfet w=2 l=1 diode (VBN), mirrored into pfet w=4 l=1 diode (VBP)
-ibias vdd vbn dc 10u
-xbd1 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbd2 vbp vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbd3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* VCTRL: DC through a source resistor (the DAC's filter output impedance)
-vctl vcs 0 dc {vctl}
-rctl vcs vctrl 10k
-* band bits through kit inverters (each source holds the complement)
+* bias and DAC, enabled
+xbias vdd 0 en vbn vbp mdll_bias
+xdac vdd 0 en d0 d1 d2 d3 d4 vbp vctrl mdll_dac
+ven ens 0 dc 0
+xien ens 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
+* DAC code and band bits through kit inverters (each source holds the complement)
+vd0 d0s 0 dc {(1-pd0)*vdd}
+vd1 d1s 0 dc {(1-pd1)*vdd}
+vd2 d2s 0 dc {(1-pd2)*vdd}
+vd3 d3s 0 dc {(1-pd3)*vdd}
+vd4 d4s 0 dc {(1-pd4)*vdd}
+xid0 d0s 0 0 vdd vdd d0 sky130_fd_sc_hd__inv_1
+xid1 d1s 0 0 vdd vdd d1 sky130_fd_sc_hd__inv_1
+xid2 d2s 0 0 vdd vdd d2 sky130_fd_sc_hd__inv_1
+xid3 d3s 0 0 vdd vdd d3 sky130_fd_sc_hd__inv_1
+xid4 d4s 0 0 vdd vdd d4 sky130_fd_sc_hd__inv_1
 vb0 b0s 0 dc {(1-pb0)*vdd}
 vb1 b1s 0 dc {(1-pb1)*vdd}
 vb2 b2s 0 dc {(1-pb2)*vdd}
@@ -45,11 +58,9 @@ cw_l3 l3 0 2f
 
 .control
 set num_threads=1
-* ---- 1. every band at both VCTRL ends (SEL low, RUN high); 2 periods after 12 ns
 alterparam tsel = 0
-let fl = vector(16)
-let fh = vector(16)
-foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+* ---- 1. tuning curves: bands x codes, 4 periods from 5 ns after RUN (RUN rises at 1 ns)
+foreach b 7 8 9 10 11 12 13 14
   let x = $b
   let c0 = x - 2*floor(x/2)
   let x = floor(x/2)
@@ -61,92 +72,88 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam pb1 = $&c1
   alterparam pb2 = $&c2
   alterparam pb3 = $&c3
-  foreach v 0.55 1.05
-    alterparam vctl = $v
+  foreach code 0 2 4 6 8 10 12 14 16 18 20 22 24 26 28 30
+    let x = $code
+    let e0 = x - 2*floor(x/2)
+    let x = floor(x/2)
+    let e1 = x - 2*floor(x/2)
+    let x = floor(x/2)
+    let e2 = x - 2*floor(x/2)
+    let x = floor(x/2)
+    let e3 = x - 2*floor(x/2)
+    let e4 = floor(x/2)
+    alterparam pd0 = $&e0
+    alterparam pd1 = $&e1
+    alterparam pd2 = $&e2
+    alterparam pd3 = $&e3
+    alterparam pd4 = $&e4
     reset
-    tran 20p 40n
-    meas tran tp trig v(ring) val=0.9 td=12n rise=1 targ v(ring) val=0.9 td=12n rise=3
-    let f = 2/tp/1e6
-    if $v < 0.8
-      let fl[$b] = f
-      echo f_lo_mhz_b$b = $&f
-    else
-      let fh[$b] = f
-      echo f_hi_mhz_b$b = $&f
-    end
+    tran 10p 22n
+    let vh = v(vdd)[0]/2
+    meas tran tp trig v(ring) val=$&vh td=5n rise=1 targ v(ring) val=$&vh td=5n rise=5
+    meas tran vc avg v(vctrl) from=2n to=20n
+    meas tran vr avg v(xring.vref) from=2n to=20n
+    meas tran vlo min v(ring) from=6n to=20n
+    meas tran vhi max v(ring) from=6n to=20n
+    meas tran vs1 avg v(xring.na) from=2n to=20n
+    meas tran vs2 avg v(xring.nb) from=2n to=20n
+    meas tran vp1 avg v(xring.vcp1) from=2n to=20n
+    meas tran vcn avg v(xring.vcn) from=2n to=20n
+    meas tran iring avg i(vddr) from=6n to=20n
+    let f = 4/tp/1e6
+    let dsv = vs1 - vs2
+    let iua = -iring*1e6
+    echo GEN $&dsv $&vp1 $&vcn $&vs1 I $&iua
+    echo B $b C $code F $&f VC $&vc VR $&vr SW $&vlo $&vhi
   end
-end
-let ovmin = 1000
-let kmin = 0
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-  let o = 100*(fh[$k] - fl[$k+1])/fl[$k+1]
-  if o < ovmin
-    let ovmin = o
-    let kmin = $k
-  end
-end
-echo "overlap_min_pct = $&ovmin"
-echo "overlap_min_band = $&kmin"
-let flow = fl[0]
-let fhigh = fh[15]
-echo "f_low_mhz = $&flow"
-echo "f_high_mhz = $&fhigh"
-* period change per DAC LSB (span/31) in the fastest and slowest bands
-let lsb15 = (1/fl[15] - 1/fh[15])*1e6/31
-let lsb0 = (1/fl[0] - 1/fh[0])*1e6/31
-echo "lsb_b15_ps = $&lsb15"
-echo "lsb_b0_ps = $&lsb0"
-
-* ---- 2. ring current and duty near 1 GHz: bands 9 and 12 at mid VCTRL
-foreach b 9 12
-  let x = $b
-  let c0 = x - 2*floor(x/2)
-  let x = floor(x/2)
-  let c1 = x - 2*floor(x/2)
-  let x = floor(x/2)
-  let c2 = x - 2*floor(x/2)
-  let c3 = floor(x/2)
-  alterparam pb0 = $&c0
-  alterparam pb1 = $&c1
-  alterparam pb2 = $&c2
-  alterparam pb3 = $&c3
-  alterparam vctl = 0.8
-  reset
-  tran 20p 40n
-  meas tran tp trig v(ring) val=0.9 td=12n rise=1 targ v(ring) val=0.9 td=12n rise=11
-  meas tran tr1 when v(ring)=0.9 td=12n rise=1
-  meas tran tf1 when v(ring)=0.9 td=12n fall=1
-  meas tran ir avg i(vddr) from=15n to=35n
-  meas tran vsup avg v(vddr) from=15n to=35n
-  meas tran vlo min v(ring) from=15n to=35n
-  meas tran vhi max v(ring) from=15n to=35n
-  let t1 = tp/10
-  let th = tf1 - tr1
-  if th < 0
-    let th = th + t1
-  end
-  let f = 1/t1/1e6
-  let duty = 100*th/t1
-  let iua = -ir*1e6
-  let pmw = -ir*vsup*1e3
-  echo f_mid_mhz_b$b = $&f
-  echo i_ring_ua_b$b = $&iua
-  echo p_ring_mw_b$b = $&pmw
-  echo duty_pct_b$b = $&duty
-  echo swing_lo_v_b$b = $&vlo
-  echo swing_hi_v_b$b = $&vhi
 end
 
-* ---- 3. RUN stop and restart (band 12, VCTRL 0.8 V): RUN low 20..30 ns
+* ---- 2. ring current (its own supply) and duty at band 13, code 16 (near 1 GHz at tt)
+alterparam pb0 = 1
+alterparam pb1 = 0
+alterparam pb2 = 1
+alterparam pb3 = 1
+alterparam pd0 = 0
+alterparam pd1 = 0
+alterparam pd2 = 0
+alterparam pd3 = 0
+alterparam pd4 = 1
+reset
+tran 10p 40n
+let vh = v(vdd)[0]/2
+meas tran tp trig v(ring) val=$&vh td=12n rise=1 targ v(ring) val=$&vh td=12n rise=11
+meas tran tr1 when v(ring)=$&vh td=12n rise=1
+meas tran tf1 when v(ring)=$&vh td=12n fall=1
+meas tran ir avg i(vddr) from=15n to=35n
+meas tran vlo min v(ring) from=15n to=35n
+meas tran vhi max v(ring) from=15n to=35n
+let t1 = tp/10
+let th = tf1 - tr1
+if th < 0
+  let th = th + t1
+end
+let f = 1/t1/1e6
+let duty = 100*th/t1
+let iua = -ir*1e6
+let pmw = -ir*v(vdd)[0]*1e3
+echo f_mid_mhz_b13 = $&f
+echo i_ring_ua_b13 = $&iua
+echo p_ring_mw_b13 = $&pmw
+echo duty_pct_b13 = $&duty
+echo swing_lo_v_b13 = $&vlo
+echo swing_hi_v_b13 = $&vhi
+
+* ---- 3. RUN stop and restart (band 13, code 16): RUN low 20..30 ns
 alterparam trun = 0
 reset
-tran 20p 45n
+tran 10p 45n
+let vh = v(vdd)[0]/2
 meas tran vstop avg v(ring) from=24n to=30n
 meas tran vstop_n1 avg v(xring.n1) from=24n to=30n
-meas tran trun_r when v(run)=0.9 rise=2
-meas tran tfirst when v(ring)=0.9 td=30n fall=1
-meas tran tp1 trig v(ring) val=0.9 td=30n fall=1 targ v(ring) val=0.9 td=30n fall=2
-meas tran tpss trig v(ring) val=0.9 td=37n fall=1 targ v(ring) val=0.9 td=37n fall=2
+meas tran trun_r when v(run)=$&vh rise=2
+meas tran tfirst when v(ring)=$&vh td=30n fall=1
+meas tran tp1 trig v(ring) val=$&vh td=30n fall=1 targ v(ring) val=$&vh td=30n fall=2
+meas tran tpss trig v(ring) val=$&vh td=37n fall=1 targ v(ring) val=$&vh td=37n fall=2
 let restart_ps = (tfirst - trun_r)*1e12
 let first_period_err_pct = 100*(tp1 - tpss)/tpss
 echo "stop_ring_v = $&vstop"
@@ -155,27 +162,29 @@ echo "restart_delay_ps = $&restart_ps"
 echo "first_period_err_pct = $&first_period_err_pct"
 alterparam trun = 1
 
-* ---- 4. injection (band 12, VCTRL 0.8 V): SEL high 19.6..20.4 ns (source times) around REF's rising edge.
+* ---- 4. injection (band 13, code 16): SEL high 19.6..20.4 ns (source times) around REF's rising edge.
 * REF's rising edge at the mux takes the place of RING's rising edge, so RING falls three stage delays after it.
-* Two REF phases 200 ps apart: that delay, and the edge three cycles on, must move with REF.
+* Two REF phases 150 ps apart: that delay, and the edge three cycles on, must move with REF (errors near 0).
 alterparam tsel = 1
 alterparam tref = 20n
 reset
-tran 20p 30n
-meas tran tra when v(ref)=0.9 td=19n rise=1
-meas tran tga when v(ring)=0.9 td=20.25n fall=1
-meas tran tga3 when v(ring)=0.9 td=20.25n fall=4
+tran 10p 30n
+let vh = v(vdd)[0]/2
+meas tran tra when v(ref)=$&vh td=19n rise=1
+meas tran tga when v(ring)=$&vh td=20.25n fall=1
+meas tran tga3 when v(ring)=$&vh td=20.25n fall=4
 let da = (tga - tra)*1e12
 let da3 = (tga3 - tra)*1e12
 echo inj_delay_ps_a = $&da
 set da_s = "$&da"
 set da3_s = "$&da3"
-alterparam tref = 19.8n
+alterparam tref = 20.15n
 reset
-tran 20p 30n
-meas tran trb when v(ref)=0.9 td=19n rise=1
-meas tran tgb when v(ring)=0.9 td=20.05n fall=1
-meas tran tgb3 when v(ring)=0.9 td=20.05n fall=4
+tran 10p 30n
+let vh = v(vdd)[0]/2
+meas tran trb when v(ref)=$&vh td=19n rise=1
+meas tran tgb when v(ring)=$&vh td=20.4n fall=1
+meas tran tgb3 when v(ring)=$&vh td=20.4n fall=4
 let db = (tgb - trb)*1e12
 let db3 = (tgb3 - trb)*1e12
 echo inj_delay_ps_b = $&db

@@ -7,7 +7,8 @@
 *   mdll_count  RING, RSTB, N1 N0 -> SEL (the injection window), DIV (RING/N for the logic)
 *   mdll_tspc   CLK = REF, D = RING -> EARLY (the one-bit phase quantizer)
 *   mdll_buf    RING -> CKOUT (into the serializer's clock input)
-* INJ gates SEL with a kit and2 gate: injection is enabled only when the logic asks for it. The gate's
+* INJ gates SEL with a kit and2_4 gate (4x drive: the mux's select inputs are some 40 fF of gate; an and2_1
+* there delayed both window edges by about 300 ps): injection is enabled only when the logic asks. Its
 * delay (tens of ps) shifts the SEL window by the same amount at both of its edges; the counter's window
 * margins hold it.
 * The core's own nets that benches probe: xcore.ring, xcore.vctrl, xcore.sel (the gated SEL at the mux).
@@ -20,7 +21,7 @@ xbias VDD VSS EN vbn vbp mdll_bias
 xdac VDD VSS EN D0 D1 D2 D3 D4 vbp vctrl mdll_dac
 xring VDD VSS REF sel RUN vctrl vbn vbp B0 B1 B2 B3 ring mdll_ring
 xcount VDD VSS ring RSTB N0 N1 selc DIV mdll_count
-xgate selc INJ VSS VSS VDD VDD sel sky130_fd_sc_hd__and2_1
+xgate selc INJ VSS VSS VDD VDD sel sky130_fd_sc_hd__and2_4
 xtspc VDD VSS REF ring EARLY mdll_tspc
 xbuf VDD VSS ring CKOUT mdll_buf
 * estimated wire loads of the nets that run between blocks

@@ -1,12 +1,12 @@
 * mdll_mux: current-starved inverting 2:1 mux with a run gate (stage 1 of the ring)
-* ports: VDD VSS REF FB SEL RUN VCN VCP VBN VBP OUT
+* ports: VDD VSS REF FB SEL RUN VCN VCP OUT
 * OUT = NOT( RUN AND ((SEL AND REF) OR (SELB AND FB)) ): inverting, so the ring has three inversions
 * SEL=1 passes REF's edge, SEL=0 the ring's feedback FB (=RING); RUN=0 opens the pull-down and pulls OUT high
 * (ring stops with n1 high, n2 low, RING high); RUN rising releases it and the first edge is n1 falling.
 * data nmos (lvt, in a 4-high stack) and pmos 1.5x the stage's widths so the mux delay matches a stage;
 * select/run devices at l=0.15 (static while the ring runs); starving identical to mdll_stage
-.subckt mdll_mux VDD VSS REF FB SEL RUN VCN VCP VBN VBP OUT
-* SELB inverter: w=3/6 so SELB follows SEL within about 0.1 ns into the select gates (about 150 fF);
+.subckt mdll_mux VDD VSS REF FB SEL RUN VCN VCP OUT
+* SELB inverter: w=3/6 so SELB follows SEL within about 0.1 ns into the select gates (about 40 fF);
 * a minimum inverter here lagged SEL by about 1 ns and the window passed neither input (docs/failures/ring-selb-lag.md)
 xmsn selb SEL VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmsp selb SEL VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -23,11 +23,9 @@ xmpb OUT FB yb VDD sky130_fd_pr__pfet_01v8 w=15 l=0.2 ad=4.35 as=4.35 pd=30.58 p
 xmpsb yb SEL vp VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * RUN=0 holds OUT high (static, not starved)
 xmpr OUT RUN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* starving: fixed part mirrors VBN/VBP at l=1 (bias contract), VCTRL part trims it
-xmnf vn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=20
-xmnv vn VCN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=24
-xmpf vp VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=20
-xmpv vp VCP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=24
+* starving: identical to mdll_stage (m=12 units on VCN/VCP from mdll_ring's generator)
+xmnv vn VCN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=12
+xmpv vp VCP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12
 * estimated wire loads
 cw_vn vn VSS 2.0f
 cw_vp vp VSS 2.0f

@@ -7,7 +7,8 @@
 //                        operating point starts at the preset codes and voltages. The integrator is
 //                        held at its preset {preset_code, 1/2 LSB} until the loop closes.
 //     e(1+settle)        run = 1 (ring starts with a clean first edge), cnt_rstb = 1 (counter released)
-//     e(2+settle) = k    inj = 1 (INJ gates the counter's SEL window: injection from edge k+1 at latest)
+//     e(2+settle) = k    inj requested; INJ = 1 at the pin from REF's falling edge after k (it gates the
+//                        counter's SEL window: injection from edge k+1 on)
 //     k + LOOP_DELAY     first integrator update (loop closed; preset load released one edge before)
 //   Why LOOP_DELAY = 3 (first update at k+3, using the sample taken at k+2): the sampler (mdll_tspc)
 //   compares REF with the ring's own feedback edge, the one an injection replaces. INJ reaches the pins
@@ -68,31 +69,47 @@ module mdll_ctrl #(
   // ---------------------------------------------------------------- sequencer (REF)
   logic [3:0]          settle_cnt;  // REF cycles since en rose, up to settle
   logic                loop_on;     // integrator enabled: inj delayed by LOOP_DELAY-1 cycles
+  logic                inj_r;       // injection request, REF rising edge
+
+  // INJ reaches the pin on REF's falling edge, half a reference period after the request: in lock the
+  // SEL windows sit around REF's rising edges, so injection starts between windows and the first window
+  // that it opens is a whole one, around the next rising edge (a request on the rising edge itself
+  // would open the window that is already around that edge, part of the way through).
+  always_ff @(negedge ref_clk or negedge rst_n) begin
+    if (!rst_n) inj <= 1'b0;
+    else        inj <= inj_r;
+  end
+
+  // en is the complement of a sleep register that resets to 0 (standby sets it, later): the bias and
+  // DAC are on from power-up, also before the first reset edge reaches the registers, so the loop
+  // starts from its preset codes and voltages.
+  logic sleep;
+  assign en = !sleep;
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
-      en         <= 1'b1;   // bias and DAC on from power-up: the loop starts from preset codes and voltages
+      sleep      <= 1'b0;
       run        <= 1'b0;
-      inj        <= 1'b0;
+      inj_r      <= 1'b0;
       settle_cnt <= 4'd0;
     end else begin
-      en <= 1'b1;
+      sleep <= 1'b0;
       if (!run) begin
         if (settle_cnt >= settle) run <= 1'b1;
         else                      settle_cnt <= settle_cnt + 4'd1;
       end
-      inj <= run;
+      inj_r <= run;
     end
   end
 
   if (LOOP_DELAY == 1) begin : g_no_pipe
-    assign loop_on = inj;
+    assign loop_on = inj_r;
   end else begin : g_pipe
     logic [LOOP_DELAY-2:0] inj_pipe;  // inj_pipe[i] = inj delayed by i+1 REF cycles
     always_ff @(posedge ref_clk or negedge rst_n) begin
       if (!rst_n) inj_pipe <= '0;
       else begin
-        inj_pipe[0] <= inj;
+        inj_pipe[0] <= inj_r;
         for (int i = 1; i < LOOP_DELAY - 1; i++) inj_pipe[i] <= inj_pipe[i-1];
       end
     end

@@ -13,8 +13,10 @@
 //
 // Gear shifting (fast acquisition, small steady-state step)
 //   The step is 2^shift / 256 LSB. shift starts at 6 (64/256 = 1/4 LSB) and drops by one (the step
-//   halves) each time early differs from the previous sample taken while enabled, down to gain_final.
-//   The update that sees the sign change already uses the halved step. Effective shift is
+//   halves) when early differs from the previous sample taken while enabled, down to gain_final; after
+//   a halving the next one waits DWELL samples, the loop's own delay (sampler, registers, DAC filter),
+//   so that sign changes that only echo the last correction do not shrink the step at once. The update
+//   that sees the sign change already uses the halved step. Effective shift is
 //   max(shift, gain_final), so gain_final = 7 gives a fixed 1/2-LSB step. at_final = 1 once the step
 //   has reached its final value.
 //   Why 1/32 LSB (gain_final = 3, the register block's default) as the final step: one DAC LSB moves the
@@ -67,10 +69,12 @@ module mdll_integrator (
   localparam logic [2:0]  SHIFT_START = 3'd6;           // 64/256 = 1/4 LSB
   localparam logic [12:0] ACC_MAX     = 13'h1FFF;       // 31 + 255/256
   localparam logic [12:0] RESET_VALUE = 13'h0080;       // code 0 + half an LSB
+  localparam logic [1:0]  DWELL       = 2'd2;           // samples after a halving before the next one
 
   logic [2:0]  sh_q;        // gear register: 6 down to gain_final
   logic        prev_q;      // previous early sample used
   logic        have_prev_q; // prev_q holds a sample taken while enabled
+  logic [1:0]  dwell_q;     // samples left before the next halving may happen
 
   // Gear: the sample that changes sign already uses the halved step.
   logic        sign_change;
@@ -81,7 +85,9 @@ module mdll_integrator (
   logic [12:0] acc_next;
 
   assign sign_change = have_prev_q && (early != prev_q);
-  assign sh_next     = (sign_change && (sh_q > gain_final)) ? sh_q - 3'd1 : sh_q;
+  logic        halve;
+  assign halve       = sign_change && (sh_q > gain_final) && (dwell_q == 2'd0);
+  assign sh_next     = halve ? sh_q - 3'd1 : sh_q;
   assign sh_eff      = (sh_next > gain_final) ? sh_next : gain_final;
   assign step        = 13'd1 << sh_eff;
   assign sum_up      = {1'b0, acc} + {1'b0, step};
@@ -97,11 +103,13 @@ module mdll_integrator (
       sh_q        <= SHIFT_START;
       prev_q      <= 1'b0;
       have_prev_q <= 1'b0;
+      dwell_q     <= 2'd0;
     end else if (load) begin
       acc         <= {preset_code, 8'h80};
       sh_q        <= SHIFT_START;
       prev_q      <= 1'b0;
       have_prev_q <= 1'b0;
+      dwell_q     <= 2'd0;
     end else if (freeze) begin
       // hold everything
     end else if (en) begin
@@ -109,6 +117,7 @@ module mdll_integrator (
       sh_q        <= sh_next;
       prev_q      <= early;
       have_prev_q <= 1'b1;
+      dwell_q     <= halve ? DWELL : (dwell_q != 2'd0 ? dwell_q - 2'd1 : 2'd0);
     end
   end
 

@@ -22,7 +22,10 @@
 // dout[15:0]
 //   [4:0]   dac           DAC code D4..D0
 //   [8:5]   band          B3..B0
-//   [9]     en
+//   [9]     en_n          the complement of en: the deck drives the analog EN pin through an
+//                         inverting kit cell. The co-simulation's outputs start at 0 before the
+//                         model's first evaluation just after t = 0, so EN is 1 from the start, with no
+//                         glitch (a glitch low on EN opens the DAC's hold switch for some 200 ns).
 //   [10]    run
 //   [11]    inj
 //   [12]    cnt_rstb
@@ -65,7 +68,7 @@ module mdll_wrap (
   );
   /* verilator lint_on PINCONNECTEMPTY */
 
-  assign dout = {locked_hint, n1, n0, cnt_rstb, inj, run, en, band, dac};
+  assign dout = {locked_hint, n1, n0, cnt_rstb, inj, run, ~en, band, dac};
 
   // din[15] is a spare input.
   /* verilator lint_off UNUSEDSIGNAL */

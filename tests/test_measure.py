@@ -156,7 +156,7 @@ def test_band_figures_least_overlap_in_both_orders():
         m.band_figures([800, 900], [700, 1000])
 
 
-def test_choose_presets_band_nearest_mid_scale_and_offset_direction():
+def test_choose_presets_band_nearest_mid_scale_and_preset_above_lock():
     sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
     import loop
     # band b spans 700 + 20 b MHz (code 0) to 820 + 20 b MHz (code 31), linear through code 16
@@ -167,15 +167,64 @@ def test_choose_presets_band_nearest_mid_scale_and_offset_direction():
     band, lock_code, preset = loop.choose_presets(freq, 1000e6)
     # 1000 MHz sits at code 31 (300 - 20 b) / 120: band 12 at code 15.5, the nearest to mid-scale
     assert band == 12 and lock_code == pytest.approx(15.5, abs=1e-6)
-    assert preset == 12            # round(15.5) = 16, moved 4 LSB toward mid-scale from above
+    assert preset == 19            # 4 LSB above the lock code (rounded down): the ring starts fast
     band, lock_code, preset = loop.choose_presets(freq, 801e6)
     # band 2 meets 801 MHz at code 31 * 61 / 120 = 15.76
-    assert band == 2 and lock_code == pytest.approx(15.758, abs=1e-3) and preset == 12
+    assert band == 2 and lock_code == pytest.approx(15.758, abs=1e-3) and preset == 19
     band, lock_code, preset = loop.choose_presets(freq, 1062e6)
-    # only bands 13 to 15 reach it; band 15 (1000-1120) at code 15.5 exactly, band 14 at 23.25
-    assert band == 15 and preset == 12
+    # only bands 13 to 15 reach it; band 15 (1000-1120) meets it at code 31 * 62 / 120 = 16.02
+    assert band == 15 and lock_code == pytest.approx(16.017, abs=1e-3) and preset == 20
     band, lock_code, preset = loop.choose_presets(freq, 995e6)
-    # band 12 at code 31 * 55 / 120 = 14.21, below mid-scale: the preset moves up, to 18
+    # band 12 at code 31 * 55 / 120 = 14.21: the preset is 14 + 4
     assert band == 12 and lock_code == pytest.approx(14.208, abs=1e-3) and preset == 18
     with pytest.raises(Exception):
         loop.choose_presets(freq, 2000e6)
+
+
+def test_first_injection_places_reference_a_quarter_period_after_the_ring_edge():
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import loop
+    step = 2e-12
+    time = np.arange(0, 80e-9, step)
+
+    def clock(edges, width):
+        value = np.zeros_like(time)
+        for edge in edges:
+            value[(time >= edge) & (time < edge + width)] = 1.8
+        return value
+
+    refs = [5e-9 + 10e-9 * k for k in range(8)]
+    ring = [35.6e-9 + 1.02e-9 * k for k in range(43)]       # free-running, 980 MHz
+    windows = [edge - 0.4e-9 for edge in ring[9::10]]        # a window around every 10th ring edge
+    wave = {"time": time, "v(ref)": clock(refs, 5e-9), "v(xcore.ring)": clock(ring, 0.5e-9),
+            "v(xcore.selc)": clock(windows, 0.6e-9), "v(dl11)": clock([50.2e-9], 30e-9)}
+    e_m, shift, t0, start, end, t_inj = loop.first_injection(wave, 0.9, 1e-9)
+    assert t_inj == pytest.approx(50.2e-9, abs=2 * step)
+    # ring edges 9, 19, 29 sit at 44.78, 54.98, 65.18 ns: the first window after INJ is around 54.98 ns,
+    # and 55 ns is the reference edge nearest 54.98 + 0.25 ns
+    assert t0 == pytest.approx(ring[19], abs=2 * step)
+    assert e_m == pytest.approx(55e-9, abs=2 * step)
+    assert shift == pytest.approx(ring[19] + 0.25e-9 - 55e-9, abs=3 * step)
+    assert start < t0 < end
+    # a quarter of a 1.25 ns period moves the reference by 62.5 ps more: catches T/4 taken as T/2
+    assert loop.first_injection(wave, 0.9, 1.25e-9)[1] - shift == pytest.approx(62.5e-12, abs=3 * step)
+    with pytest.raises(Exception):
+        loop.first_injection(wave | {"v(dl11)": np.zeros_like(time)}, 0.9, 1e-9)
+
+
+def test_readme_results_keeps_signoffs_rows_and_rejects_a_short_table():
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+    import readme_results
+    import tomllib
+    limits = {"spec": [{"name": "range_low"}, {"name": "power"}]}
+    table = ("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+             "| lowest frequency | at most 800 | 700 | MHz | tt | 690 | 700 | met on the schematic |\n"
+             "| power | at most 12 | 13 | mW | tt | 13 | 13 | missed on the schematic |\n")
+    text = readme_results.render(table, limits, "make test", "abc123")
+    assert "| range_low | lowest frequency | at most 800 | 700 |" in text
+    assert "| power | power | at most 12 | 13 | mW | tt | 13 | 13 | missed on the schematic |" in text
+    with pytest.raises(ValueError):
+        readme_results.render(table, {"spec": [{"name": "range_low"}]}, "make test", "abc123")
+    with pytest.raises(ValueError):
+        readme_results.render("no table here", limits, "make test", "abc123")
+    assert tomllib  # the script reads the limits with tomllib

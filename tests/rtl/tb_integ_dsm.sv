@@ -104,15 +104,18 @@ module tb_integ_dsm;
     check(acc == prev_acc + 64, "first step is +64/256");
     prev_acc = acc; tick(1);
     check(acc == prev_acc + 64 && shift == 6, "no halving without a sign change");
-    // --- EARLY alternates: step halves on each sign change, stops at 2^gain_final
+    // --- EARLY alternates: the step halves on a sign change, at most every third sample (DWELL = 2),
+    //     and stops at 2^gain_final
     steps.delete();
     for (k = 0; k < 8; k++) begin
       early = ~early;
       prev_acc = acc; tick(1);
       steps.push_back(early ? int'(prev_acc) - int'(acc) : int'(acc) - int'(prev_acc));
     end
-    check(steps[0] == 32 && steps[1] == 16 && steps[2] == 8 && steps[3] == 8 && steps[7] == 8,
-          $sformatf("steps halve 32,16,8 and stop at 8 (got %0d %0d %0d %0d .. %0d)", steps[0], steps[1], steps[2], steps[3], steps[7]));
+    check(steps[0] == 32 && steps[1] == 32 && steps[2] == 32 && steps[3] == 16 && steps[5] == 16 &&
+          steps[6] == 8 && steps[7] == 8,
+          $sformatf("steps 32 32 32 16 16 16 8 8 (got %0d %0d %0d %0d %0d %0d %0d %0d)", steps[0], steps[1],
+                    steps[2], steps[3], steps[4], steps[5], steps[6], steps[7]));
     check(at_final && shift == 3, "at_final at gain_final 3");
     // the same run with gain_final = 5 stops at 32
     load = 1; gain_final = 3'd5; tick(1); load = 0;
@@ -184,7 +187,11 @@ module tb_integ_dsm;
         1: check(c_en && !c_run && !c_inj, "e1: en = 1");
         2: check(c_en && !c_run, "e2: run still 0 (settle = 2)");
         3: check(c_run && c_cnt_rstb && !c_inj, "e3: run = cnt_rstb = 1");
-        4: check(c_inj, "e4: inj = 1");
+        4: begin
+             check(!c_inj && dut_c.inj_r, "e4: injection requested, INJ still 0 at the pin");
+             @(negedge clk); #1;
+             check(c_inj, "e4 + half a period: INJ = 1 at the pin, on REF's falling edge");
+           end
         6: check(dut_c.acc == {5'd12, 8'h80}, "e6: integrator still at its preset");
         7: check(dut_c.acc == {5'd12, 8'h80} + 64, "e7: first integrator update (3 edges after inj)");
         default: ;
@@ -197,7 +204,7 @@ module tb_integ_dsm;
     nsel = 2'd0; tick(1);
     check(c_n0 == 0 && c_n1 == 0, "nsel 0 -> n1 n0 = 00");
     check(!c_lock, "locked_hint 0 before the step is final");
-    repeat (6) begin c_early = ~c_early; tick(1); end
+    repeat (9) begin c_early = ~c_early; tick(1); end   // three halvings, DWELL = 2 samples apart
     check(c_lock, "locked_hint 1 once the step is final");
     check(c_divcnt == 4'hF, "DIV-domain counter counts (saturated)");
     check(no_x_all(), "no X at the end");

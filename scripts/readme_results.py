@@ -1,0 +1,61 @@
+"""Write the README's table of results from a signoff run's own table (generator of README.md's Results).
+
+    python3 scripts/readme_results.py build/signoff/mdll/spec/table.md "make test" COMMIT
+
+It reads the table that `signoff run` left (its rows in the order of signoff/mdll.limits.toml, with signoff's
+own status of each) and puts each row's name in front of it, with the run that made the figures, between the
+README's RESULTS markers. It judges nothing: every limit, worst figure and status is signoff's.
+"""
+
+from __future__ import annotations
+
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+BEGIN, END = "<!-- RESULTS BEGIN (written by scripts/readme_results.py) -->", "<!-- RESULTS END -->"
+
+
+def rows_of(table_text):
+    """The data rows of a Markdown table, as lists of cells; fails on a table with no rows."""
+    lines = [line for line in table_text.splitlines() if line.startswith("|")]
+    if len(lines) < 3 or not re.fullmatch(r"\|(\s*-+\s*\|)+", lines[1].replace(":", "-")):
+        raise ValueError("not a Markdown table with a header and rows")
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    return header, [[cell.strip() for cell in line.strip("|").split("|")] for line in lines[2:]]
+
+
+def render(table_text, limits, command, commit):
+    header, rows = rows_of(table_text)
+    specs = limits["spec"]
+    if len(rows) != len(specs):
+        raise ValueError(f"signoff's table has {len(rows)} rows where the limits have {len(specs)}")
+    out = [f"Made by `{command}` at commit {commit} (the whole `signoff run signoff/mdll.toml`); every status is",
+           "signoff's own. 'schematic' is the transistor netlists of circuits/ with estimated wire loads; no row",
+           "comes from an extracted layout yet, and the model rows have no model yet.", "",
+           "| row | " + " | ".join(header) + " |", "|---|" + "---|" * len(header)]
+    for spec, row in zip(specs, rows):
+        out.append(f"| {spec['name']} | " + " | ".join(row) + " |")
+    return "\n".join(out)
+
+
+def main(argv):
+    if len(argv) != 4:
+        raise SystemExit(__doc__)
+    table, command, commit = Path(argv[1]), argv[2], argv[3]
+    if not table.is_file():
+        raise SystemExit(f"no table {table}: run signoff first")
+    limits = tomllib.loads((ROOT / "signoff/mdll.limits.toml").read_text())
+    readme = ROOT / "README.md"
+    text = readme.read_text()
+    if BEGIN not in text or END not in text:
+        raise SystemExit("README.md has no RESULTS markers")
+    head, rest = text.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    readme.write_text(head + BEGIN + "\n" + render(table.read_text(), limits, command, commit) + "\n" + END + tail)
+
+
+if __name__ == "__main__":
+    main(sys.argv)

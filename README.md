@@ -27,7 +27,9 @@ SystemVerilog (co-simulated in ngspice through d_cosim and Verilator), the bench
 
 ## Results
 
-RESULTS_TABLE
+<!-- RESULTS BEGIN (written by scripts/readme_results.py) -->
+(no run recorded yet)
+<!-- RESULTS END -->
 
 Every figure above is printed by `signoff run signoff/mdll.toml` (the CI run named under the table); "schematic"
 means the transistor netlists of circuits/ with estimated wire loads, not an extracted layout. The loop's figures
