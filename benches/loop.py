@@ -10,9 +10,10 @@ is the multiplication N (8, 9 or 10). Three steps, all at this corner and in thi
    LSB above that lock code.
 2. Phase probe: the closed-loop deck with injection held off, run until a little after INJ rises, to find
    the free-running ring's rising edges t0 inside the counter's SEL windows. The lock run moves the
-   reference once, smoothly, in the half period before the edge that raises INJ, so that the next edge,
-   the first injected one, arrives a quarter ring period after a window's t0: the ring starts a quarter
-   period early, with its DAC code above lock.
+   reference once, smoothly, in the half period before the first injected edge, so that it arrives a
+   quarter ring period before the window's t0: the ring starts a quarter period late, with its DAC code
+   PRESET_OFFSET LSB above lock (so it runs fast and its phase error shrinks from the first cycle on).
+   A reference edge that comes before the window opens is injected at the window's opening, in part.
 3. The lock run: the closed loop from reset on the preset codes and voltages (the operating point holds
    the core's digital pins at the logic's reset values), for RUN_CYCLES reference cycles, with at most
    T/200 time steps (jitter is read). Figures, from the output (CKOUT) and the ring node:
@@ -38,7 +39,7 @@ import mdllbench as mb
 from mdllbench import measure
 
 LOCK_TOLERANCE = 15e-12      # the locked rows' period-error tolerance
-PRESET_OFFSET = 4            # DAC LSBs away from lock at the start
+PRESET_OFFSET = 2            # DAC LSBs above lock at the start (the ring fast)
 RUN_CYCLES = 72              # reference cycles in the lock run
 DJ_CYCLES = 20               # cycles over which deterministic jitter and power are read
 T_RESET = 12e-9              # the logic's reset is released here, after REF's first rising edge at 5 ns
@@ -130,7 +131,7 @@ def choose_presets(freq, target, bands=range(16)):
 # ---------------------------------------------------------------- steps 2 and 3: the closed loop
 
 def first_injection(wave, half, t_nom):
-    """Where to put the reference so that the first injection finds the ring a quarter period early.
+    """Where to put the reference so that the first injection finds the ring a quarter period late.
 
     From the phase probe's waveforms (injection held off at the pin): INJ rises at the logic's output
     (v(dl11)) at t_inj, on a falling reference edge. The first counter window (xcore.selc) that opens after
@@ -155,8 +156,8 @@ def first_injection(wave, half, t_nom):
         later = refs[refs > t_inj]
         if len(later) == 0:
             break
-        e_m = float(later[np.argmin(np.abs(later - (t0 + t_nom / 4)))])
-        return e_m, t0 + t_nom / 4 - e_m, t0, start, end, t_inj
+        e_m = float(later[np.argmin(np.abs(later - (t0 - t_nom / 4)))])
+        return e_m, t0 - t_nom / 4 - e_m, t0, start, end, t_inj
     raise mb.BenchError("no counter window after INJ rose in the phase probe")
 
 
@@ -258,7 +259,7 @@ def main(corner=None):
                              phase_probe=True), folder, "probe", minutes=20)
     wave = measure.read_wrdata(folder / "probe.txt", names)
     e_m, shift, t0, start, end, t_inj = first_injection(wave, corner.vdd / 2, t_nom)
-    start_phase = t_nom / 4
+    start_phase = -t_nom / 4
     if abs(shift) > MAX_SHIFT:
         start_phase -= shift - math.copysign(MAX_SHIFT, shift)
         shift = math.copysign(MAX_SHIFT, shift)

@@ -167,16 +167,16 @@ def test_choose_presets_band_nearest_mid_scale_and_preset_above_lock():
     band, lock_code, preset = loop.choose_presets(freq, 1000e6)
     # 1000 MHz sits at code 31 (300 - 20 b) / 120: band 12 at code 15.5, the nearest to mid-scale
     assert band == 12 and lock_code == pytest.approx(15.5, abs=1e-6)
-    assert preset == 19            # 4 LSB above the lock code (rounded down): the ring starts fast
+    assert preset == 15 + loop.PRESET_OFFSET   # above the lock code (rounded down): the ring starts fast
     band, lock_code, preset = loop.choose_presets(freq, 801e6)
     # band 2 meets 801 MHz at code 31 * 61 / 120 = 15.76
-    assert band == 2 and lock_code == pytest.approx(15.758, abs=1e-3) and preset == 19
+    assert band == 2 and lock_code == pytest.approx(15.758, abs=1e-3) and preset == 15 + loop.PRESET_OFFSET
     band, lock_code, preset = loop.choose_presets(freq, 1062e6)
     # only bands 13 to 15 reach it; band 15 (1000-1120) meets it at code 31 * 62 / 120 = 16.02
-    assert band == 15 and lock_code == pytest.approx(16.017, abs=1e-3) and preset == 20
+    assert band == 15 and lock_code == pytest.approx(16.017, abs=1e-3) and preset == 16 + loop.PRESET_OFFSET
     band, lock_code, preset = loop.choose_presets(freq, 995e6)
-    # band 12 at code 31 * 55 / 120 = 14.21: the preset is 14 + 4
-    assert band == 12 and lock_code == pytest.approx(14.208, abs=1e-3) and preset == 18
+    # band 12 at code 31 * 55 / 120 = 14.21: the preset is 14 + PRESET_OFFSET
+    assert band == 12 and lock_code == pytest.approx(14.208, abs=1e-3) and preset == 14 + loop.PRESET_OFFSET
     with pytest.raises(Exception):
         loop.choose_presets(freq, 2000e6)
 
@@ -201,13 +201,13 @@ def test_first_injection_places_reference_a_quarter_period_after_the_ring_edge()
     e_m, shift, t0, start, end, t_inj = loop.first_injection(wave, 0.9, 1e-9)
     assert t_inj == pytest.approx(50.2e-9, abs=2 * step)
     # ring edges 9, 19, 29 sit at 44.78, 54.98, 65.18 ns: the first window after INJ is around 54.98 ns,
-    # and 55 ns is the reference edge nearest 54.98 + 0.25 ns
+    # and 55 ns is the reference edge nearest 54.98 - 0.25 ns
     assert t0 == pytest.approx(ring[19], abs=2 * step)
     assert e_m == pytest.approx(55e-9, abs=2 * step)
-    assert shift == pytest.approx(ring[19] + 0.25e-9 - 55e-9, abs=3 * step)
+    assert shift == pytest.approx(ring[19] - 0.25e-9 - 55e-9, abs=3 * step)
     assert start < t0 < end
-    # a quarter of a 1.25 ns period moves the reference by 62.5 ps more: catches T/4 taken as T/2
-    assert loop.first_injection(wave, 0.9, 1.25e-9)[1] - shift == pytest.approx(62.5e-12, abs=3 * step)
+    # a quarter of a 1.25 ns period moves the reference 62.5 ps earlier: catches T/4 taken as T/2
+    assert loop.first_injection(wave, 0.9, 1.25e-9)[1] - shift == pytest.approx(-62.5e-12, abs=3 * step)
     with pytest.raises(Exception):
         loop.first_injection(wave | {"v(dl11)": np.zeros_like(time)}, 0.9, 1e-9)
 

@@ -21,11 +21,15 @@ VDD = 1.8 V +-5% (1.71 V at ss, 1.89 V at ff), VSS = 0 V. Temperature -40 to 125
 - First-order RC filter (res_high_po and cap_mim_m3_1), pole 3 to 5 MHz: it smooths the delta-sigma
   modulator's LSB toggling at the 100 MHz reference rate.
 - EN=0 gates the string current and isolates the filter capacitor, which holds VCTRL for a fast wake.
-- Load: the gates of the ring's VCTRL devices (tens of fF).
+- Load: the ring's voltage-to-current stage, a few tens of fF and a DC current of about -0.3 to +1.5 uA
+  (a few mV at VCTRL), through a switch that RUN opens in standby so that the held VCTRL is not drained.
 
 ## Ring (mdll_ring)
 - Higher VCTRL -> more current -> higher frequency. Band code B3..B0: 0 is the slowest band (all MIM switched
-  in), 15 the fastest; bit Bi=1 switches out a capacitor of weight 2^i.
+  in), 15 the fastest; bit Bi=1 switches out a capacitor of weight 2^i (and adds a current leg).
+- The ring's starving current comes from its own generator: a fixed part from a res_high_po resistor and a
+  DAC part from VCTRL against a replica of the DAC's mid-code level; VBP feeds the replica and the
+  generator's bias legs. VBN is a port that the ring does not use now (kept for the block interface).
 - RUN=0 stops the ring at a fixed phase; RUN rising restarts it with a clean first edge.
 - SEL=1 makes stage 1 (the injection mux) pass REF, SEL=0 the ring's feedback.
 - RING is the feedback edge at the mux. In lock, REF's rising edge lines up with RING's rising edge.
@@ -37,6 +41,9 @@ Call t0 the RING rising edge, every N-th, that the reference edge lines up with,
   both low.
 - SEL falls after t0: inside (t0, t0 + T/2), where RING and REF are both high.
 - DIV = RING / N clocks the logic. N1 N0 = 00, 01, 10 give N = 8, 9, 10. RSTB=0 resets the counter.
+- INJ gates SEL in the core with a kit and2_4 (the mux's select inputs are some 40 fF of gate); the gate
+  delays both window edges (about 180 ps at tt), so at the mux the window reaches further after t0
+  than before it. The logic raises INJ on REF's falling edge, between windows.
 
 ## Phase quantizer (mdll_tspc)
 - CLK = REF, D = RING. Q = 1 when RING was already high at REF's rising edge: the ring is early (too fast),
