@@ -11,9 +11,11 @@ is the multiplication N (8, 9 or 10). Three steps, all at this corner and in thi
 2. Phase probe: the closed-loop deck with injection held off, run until a little after INJ rises, to find
    the free-running ring's rising edges t0 inside the counter's SEL windows. The lock run moves the
    reference once, smoothly, in the half period before the first injected edge, so that it arrives a
-   quarter ring period before the window's t0: the ring starts a quarter period late, with its DAC code
-   PRESET_OFFSET LSB above lock (so it runs fast and its phase error shrinks from the first cycle on).
-   A reference edge that comes before the window opens is injected at the window's opening, in part.
+   quarter ring period after the window's t0: the ring starts a quarter period early, with its DAC code
+   PRESET_OFFSET LSB above lock. The late side is the one inside the window: the INJ gate delays both
+   window edges, so the window reaches about 350 ps after t0 at tt but only about 190 ps before it, and
+   a reference edge before the window's opening swallows the ring's pending edge and stalls it for half
+   a reference period (docs/failures/loop-early-reference-stall.md).
 3. The lock run: the closed loop from reset on the preset codes and voltages (the operating point holds
    the core's digital pins at the logic's reset values), for RUN_CYCLES reference cycles, with at most
    T/200 time steps (jitter is read). Figures, from the output (CKOUT) and the ring node:
@@ -131,7 +133,7 @@ def choose_presets(freq, target, bands=range(16)):
 # ---------------------------------------------------------------- steps 2 and 3: the closed loop
 
 def first_injection(wave, half, t_nom):
-    """Where to put the reference so that the first injection finds the ring a quarter period late.
+    """Where to put the reference so that the first injection finds the ring a quarter period early.
 
     From the phase probe's waveforms (injection held off at the pin): INJ rises at the logic's output
     (v(dl11)) at t_inj, on a falling reference edge. The first counter window (xcore.selc) that opens after
@@ -156,8 +158,8 @@ def first_injection(wave, half, t_nom):
         later = refs[refs > t_inj]
         if len(later) == 0:
             break
-        e_m = float(later[np.argmin(np.abs(later - (t0 - t_nom / 4)))])
-        return e_m, t0 - t_nom / 4 - e_m, t0, start, end, t_inj
+        e_m = float(later[np.argmin(np.abs(later - (t0 + t_nom / 4)))])
+        return e_m, t0 + t_nom / 4 - e_m, t0, start, end, t_inj
     raise mb.BenchError("no counter window after INJ rose in the phase probe")
 
 
@@ -259,7 +261,7 @@ def main(corner=None):
                              phase_probe=True), folder, "probe", minutes=20)
     wave = measure.read_wrdata(folder / "probe.txt", names)
     e_m, shift, t0, start, end, t_inj = first_injection(wave, corner.vdd / 2, t_nom)
-    start_phase = -t_nom / 4
+    start_phase = t_nom / 4
     if abs(shift) > MAX_SHIFT:
         start_phase -= shift - math.copysign(MAX_SHIFT, shift)
         shift = math.copysign(MAX_SHIFT, shift)

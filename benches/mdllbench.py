@@ -145,7 +145,23 @@ def bits(value, count):
 
 
 def run_ngspice(deck_lines, folder, name, minutes=30):
-    """Write deck `name`.sp into folder and run ngspice on it in batch mode; return the log's text."""
+    """Write deck `name`.sp into folder and run ngspice on it in batch mode; return the log's text.
+
+    Where the short pseudo-transient operating point of OP_CONTROL fails (it skips gmin and source
+    stepping, which some corners need), the deck runs once more with ngspice's own operating-point
+    sequence, and the log says so.
+    """
+    try:
+        return _run_once(deck_lines, folder, name, minutes)
+    except BenchError as error:
+        if "Transient op failed" not in str(error) or OP_CONTROL not in deck_lines:
+            raise
+        print(f"note: {name}: the short pseudo-transient operating point failed; rerun with ngspice's own "
+              "gmin and source stepping", flush=True)
+        return _run_once([line for line in deck_lines if line != OP_CONTROL], folder, name, minutes)
+
+
+def _run_once(deck_lines, folder, name, minutes):
     folder = Path(folder)
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(deck_lines) + "\n.end\n")

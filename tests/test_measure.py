@@ -201,13 +201,13 @@ def test_first_injection_places_reference_a_quarter_period_after_the_ring_edge()
     e_m, shift, t0, start, end, t_inj = loop.first_injection(wave, 0.9, 1e-9)
     assert t_inj == pytest.approx(50.2e-9, abs=2 * step)
     # ring edges 9, 19, 29 sit at 44.78, 54.98, 65.18 ns: the first window after INJ is around 54.98 ns,
-    # and 55 ns is the reference edge nearest 54.98 - 0.25 ns
+    # and 55 ns is the reference edge nearest 54.98 + 0.25 ns
     assert t0 == pytest.approx(ring[19], abs=2 * step)
     assert e_m == pytest.approx(55e-9, abs=2 * step)
-    assert shift == pytest.approx(ring[19] - 0.25e-9 - 55e-9, abs=3 * step)
+    assert shift == pytest.approx(ring[19] + 0.25e-9 - 55e-9, abs=3 * step)
     assert start < t0 < end
-    # a quarter of a 1.25 ns period moves the reference 62.5 ps earlier: catches T/4 taken as T/2
-    assert loop.first_injection(wave, 0.9, 1.25e-9)[1] - shift == pytest.approx(-62.5e-12, abs=3 * step)
+    # a quarter of a 1.25 ns period moves the reference 62.5 ps later: catches T/4 taken as T/2 or a sign
+    assert loop.first_injection(wave, 0.9, 1.25e-9)[1] - shift == pytest.approx(62.5e-12, abs=3 * step)
     with pytest.raises(Exception):
         loop.first_injection(wave | {"v(dl11)": np.zeros_like(time)}, 0.9, 1e-9)
 

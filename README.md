@@ -60,22 +60,24 @@ signoff/pending.
 
 | subckt | file | ports | what it is |
 |---|---|---|---|
-| mdll_ring | circuits/mdll_ring.sp (+ mdll_mux.sp, mdll_stage.sp, mdll_band.sp) | VDD VSS REF SEL RUN VCTRL VBN VBP B0 B1 B2 B3 RING | three-stage current-starved ring, stage 1 the injection mux, binary switched-MIM band bank |
+| mdll_ring | circuits/mdll_ring.sp (+ mdll_mux.sp, mdll_stage.sp, mdll_band.sp) | VDD VSS REF SEL RUN VCTRL VBN VBP B0 B1 B2 B3 RING | three-stage current-starved ring, stage 1 the injection mux (low-threshold NMOS there only), binary switched-MIM band bank; its starving current comes from its own generator (a res_high_po fixed part, a VCTRL part against a replica of the DAC's mid-code level, band-scaled legs); VBN is kept as a port and not used inside now |
 | mdll_tspc | circuits/mdll_tspc.sp | VDD VSS CLK D Q | TSPC flip-flop, the one-bit phase quantizer (Q = 1: ring early) |
 | mdll_count | circuits/mdll_count.sp | VDD VSS CLK RSTB N0 N1 SEL DIV | TSPC select counter, divide by 8, 9, 10; SEL window and DIV |
 | mdll_dac | circuits/mdll_dac.sp | VDD VSS EN D0 D1 D2 D3 D4 VBP VCTRL | 5-bit res_high_po string DAC, transmission-gate tree, RC filter, EN gating |
 | mdll_bias | circuits/mdll_bias.sp | VDD VSS EN VBN VBP | beta-multiplier bias with start-up, EN gating |
 | mdll_buf | circuits/mdll_buf.sp | VDD VSS IN OUT | inverter-chain output buffer |
-| mdll_core | circuits/mdll_core.sp | VDD VSS REF CKOUT EN RUN INJ RSTB N0 N1 D0..D4 B0..B3 EARLY DIV | the analog top (no leaf); INJ gates SEL with a kit and2 |
+| mdll_core | circuits/mdll_core.sp | VDD VSS REF CKOUT EN RUN INJ RSTB N0 N1 D0..D4 B0..B3 EARLY DIV | the analog top (no leaf); INJ gates SEL with a kit and2_4 |
 
 The ports are those of the block interface; no port has changed. The levels and timing each block holds to its
 neighbours are in [docs/interfaces.md](docs/interfaces.md). Benches probe xcore.ring, xcore.vctrl and xcore.sel
 inside the core; ngspice names a port by the net outside it, so CKOUT, DIV and EARLY are probed as the
 bench's nets ckout, div and early.
 
-Logic (rtl/): mdll_integrator.sv (gear-shifted bang-bang integrator, 5 integer and 8 fractional bits),
-mdll_dsm.sv (first-order delta-sigma to the 5-bit code), mdll_ctrl.sv (the first-cut top: sequencer, preset
-codes), mdll_wrap.v (one input and one output vector for d_cosim).
+Logic (rtl/): mdll_integrator.sv (gear-shifted bang-bang integrator, 5 integer and 8 fractional bits, final
+step 1/32 LSB), mdll_dsm.sv (first-order delta-sigma to the 5-bit code), mdll_ctrl.sv (the first-cut top:
+sequencer, preset codes; INJ on REF's falling edge), mdll_wrap.v (one input and one output vector for
+d_cosim; EN leaves it as its complement, through an inverting kit cell). The logic's outputs reach the core
+through kit standard cells (sky130_fd_sc_hd__buf_2, inv_2 for EN); EARLY and DIV reach it through buf_2.
 
 ## Layout of the repository
 
