@@ -22,35 +22,17 @@ from mdllbench import measure
 
 BANDS = range(16)
 CODES = (0, 16, 31)
-T_RUN = 1e-9            # RUN rises here
 T_FROM, T_TO = 4e-9, 16e-9
 T_STOP = 16.5e-9
 T_MAX = 10e-12          # at least 70 steps a cycle at 1.4 GHz
 
 
 def deck(corner):
-    vdd = corner.vdd
-    levels = dict.fromkeys(mb.CORE_INPUTS, 0) | {"en": 1, "rstb": 1, "n1": 1}  # N = 10: the counter loads the ring as in use
-    lines = mb.deck_head(corner, "transistor band bench")
-    lines += mb.supplies(vdd)
-    lines += mb.reference(vdd, 2e-9)
-    lines += mb.static_inputs(vdd, levels)
-    # RUN starts the ring from its fixed stopped phase
-    lines = [line for line in lines if not line.startswith("v_run ")]
-    lines.append(f"v_run run_l 0 pulse(0 {vdd} {T_RUN:.3e} 50p 50p 1 2)")
-    lines += mb.core_instance() + mb.logic_loads() + mb.serializer_load()
-    control = [".control", "set num_threads=1", mb.OP_CONTROL, "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
-    for band in BANDS:
-        for code in CODES:
-            for pin, bit in zip(("b0", "b1", "b2", "b3"), mb.bits(band, 4)):
-                control.append(f"alter v_{pin} dc = {vdd if bit else 0}")
-            for pin, bit in zip(("d0", "d1", "d2", "d3", "d4"), mb.bits(code, 5)):
-                control.append(f"alter v_{pin} dc = {vdd if bit else 0}")
-            control.append(f"tran 5p {T_STOP:.4e} 0 {T_MAX:.3e}")
-            control.append(f"wrdata band{band}_code{code}.txt v(xcore.ring) v(xcore.vctrl)")
-            control.append("destroy all")
-    control += ["quit", ".endc"]
-    return lines + control
+    # N = 10: the counter counts, so it loads the ring as in use; its SEL is gated off by INJ = 0
+    levels = dict.fromkeys(mb.CORE_INPUTS, 0) | {"en": 1, "rstb": 1, "n1": 1}
+    points = [(band, code) for band in BANDS for code in CODES]
+    return mb.open_loop_deck(corner, "transistor band bench", levels, points, T_STOP, T_MAX, "band",
+                             ["v(xcore.ring)", "v(xcore.vctrl)"], extra_control=["option numdgt=9"])
 
 
 def main():
@@ -59,7 +41,7 @@ def main():
     freq, vctrl = {}, {}
     for band in BANDS:
         for code in CODES:
-            wave = measure.read_wrdata(corner.folder / f"band{band}_code{code}.txt", ["v(xcore.ring)", "v(xcore.vctrl)"])
+            wave = measure.read_wrdata(corner.folder / f"band{band}_c{code}.txt", ["v(xcore.ring)", "v(xcore.vctrl)"])
             rises = measure.crossings(wave["time"], wave["v(xcore.ring)"], corner.vdd / 2, "rise")
             freq[band, code] = measure.mean_frequency(rises, T_FROM, T_TO)
             vctrl[band, code] = float(wave["v(xcore.vctrl)"][-1])

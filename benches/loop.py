@@ -65,22 +65,10 @@ def nsel_from_environment(corner):
 
 def preset_deck(corner, n, points):
     """Open-loop runs of the core at (band, code) points: RUN rises at 1 ns from the stopped phase."""
-    vdd = corner.vdd
     n0, n1 = mb.bits(n - 8, 2)
     levels = dict.fromkeys(mb.CORE_INPUTS, 0) | {"en": 1, "rstb": 1, "n0": n0, "n1": n1}
-    lines = mb.deck_head(corner, f"loop presets, N = {n}")
-    lines += mb.supplies(vdd) + mb.reference(vdd, 2e-9)
-    lines += [line for line in mb.static_inputs(vdd, levels) if not line.startswith("v_run ")]
-    lines.append(f"v_run run_l 0 pulse(0 {vdd} 1e-9 50p 50p 1 2)")
-    lines += mb.core_instance() + mb.logic_loads() + mb.serializer_load()
-    control = [".control", "set num_threads=1", mb.OP_CONTROL, "set wr_singlescale", "set wr_vecnames"]
-    for band, code in points:
-        for pin, bit in zip(("b0", "b1", "b2", "b3"), mb.bits(band, 4)):
-            control.append(f"alter v_{pin} dc = {vdd if bit else 0}")
-        for pin, bit in zip(("d0", "d1", "d2", "d3", "d4"), mb.bits(code, 5)):
-            control.append(f"alter v_{pin} dc = {vdd if bit else 0}")
-        control += [f"tran 5p {SWEEP_STOP:.4e} 0 10e-12", f"wrdata pre_b{band}_c{code}.txt v(xcore.ring)", "destroy all"]
-    return lines + control + ["quit", ".endc"]
+    return mb.open_loop_deck(corner, f"loop presets, N = {n}", levels, points, SWEEP_STOP, 10e-12, "pre_b",
+                             ["v(xcore.ring)"])
 
 
 def sweep(corner, n, points, name):

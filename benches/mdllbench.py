@@ -140,6 +140,30 @@ def logic_loads():
     ]
 
 
+def open_loop_deck(corner, title, levels, points, t_stop, t_max, data_prefix, probes, extra_control=()):
+    """The core started open loop (injection off) from its stopped phase at each (band, DAC code) point.
+
+    levels: the static logic levels (CORE_INPUTS; RUN is replaced by a step at 1 ns); each point alters
+    the band and code sources, runs a transient to t_stop with steps of at most t_max, and writes
+    `data_prefix`{band}_c{code}.txt with the probes.
+    """
+    vdd = corner.vdd
+    lines = deck_head(corner, title) + supplies(vdd) + reference(vdd, 2e-9)
+    lines += [line for line in static_inputs(vdd, levels) if not line.startswith("v_run ")]
+    # RUN starts the ring from its fixed stopped phase, after an operating point with the DAC settled
+    lines.append(f"v_run run_l 0 pulse(0 {vdd} 1e-9 50p 50p 1 2)")
+    lines += core_instance() + logic_loads() + serializer_load()
+    control = [".control", "set num_threads=1", OP_CONTROL, "set wr_singlescale", "set wr_vecnames", *extra_control]
+    for band, code in points:
+        for pin, bit in zip(("b0", "b1", "b2", "b3"), bits(band, 4)):
+            control.append(f"alter v_{pin} dc = {vdd if bit else 0}")
+        for pin, bit in zip(("d0", "d1", "d2", "d3", "d4"), bits(code, 5)):
+            control.append(f"alter v_{pin} dc = {vdd if bit else 0}")
+        control += [f"tran 5p {t_stop:.4e} 0 {t_max:.3e}", f"wrdata {data_prefix}{band}_c{code}.txt {' '.join(probes)}",
+                    "destroy all"]
+    return lines + control + ["quit", ".endc"]
+
+
 def bits(value, count):
     return [(value >> index) & 1 for index in range(count)]
 

@@ -25,6 +25,15 @@ SystemVerilog (co-simulated in ngspice through d_cosim and Verilator), the bench
                                            mdll_buf ◄─ RING ─► CKOUT (to the serializer's load)
 ```
 
+## Status
+
+First cut, schematic only. Every analog block is transistors, the loop's logic is co-simulated, and every
+locked row is run and printed. Met: power at typical, 1.0 GHz. Not met yet, with the reasons in
+signoff/pending: the transistor loop does not lock (its SEL window stalls the ring when the reference edge
+comes before the ring's own edge; three attempts are recorded in docs/attempts/), the band rows at the
+corners (the ring's corner spread and band steps), and every row whose part is not built yet (standby and
+wake, the watchdog, the model, the cocotb bench, the flow, the ring's layout).
+
 ## Results
 
 <!-- RESULTS BEGIN (written by scripts/readme_results.py) -->
@@ -47,8 +56,10 @@ built stand in [signoff/pending](signoff/pending), which every CI run prints.
 `make test` is the test command that CI (`.ci/run`) calls. Other targets: `make bands` (the transistor band
 bench and its tuning curves, `CORNER=ss` for another corner), `make bench-ring` and likewise `bench-tspc`,
 `bench-count`, `bench-dac`, `bench-bias`, `bench-buf` (each block's own bench), `make behavioural` (the loop
-on behavioural stand-ins, `REAL="count tspc"` to take those blocks as transistors), `make cosim`, `make unit`,
-`make rtl-test`.
+on behavioural stand-ins, `REAL="count tspc"` to take those blocks as transistors; benches/loop_behavioural.py
+writes the deck, the signed-off loop bench's own, into build/behavioural/), `make cosim`, `make unit`,
+`make rtl-test`. benches/cosim_smoke.sp is a smoke deck of the co-simulated logic (its header gives the
+command).
 
 The project needs these tools, which it does not build: ngspice 45 (with XSPICE d_cosim and vlnggen),
 Verilator, Icarus Verilog, Yosys, the sky130A kit under `PDK_ROOT`, Python 3 with the packages of
