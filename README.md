@@ -37,7 +37,36 @@ wake, the watchdog, the model, the cocotb bench, the flow, the ring's layout).
 ## Results
 
 <!-- RESULTS BEGIN (written by scripts/readme_results.py) -->
-(no run recorded yet)
+Made by `make test (.ci/run on a clean clone, 1667 s on 8 cores)` at commit a9b1b34 (the whole `signoff run signoff/mdll.toml`); every status is
+signoff's own. 'schematic' is the transistor netlists of circuits/ with estimated wire loads; no row
+comes from an extracted layout yet, and the model rows have no model yet.
+
+| row | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|---|
+| range_low | lowest frequency: slowest band at the lowest DAC code | at most 800 | 1124.2 | MHz | ff temp=125 | 256.3 | 1124.2 | missed on the schematic |
+| range_high | highest frequency: fastest band at the highest DAC code | at least 1000 | 784.72 | MHz | ss temp=-40 | 784.72 | 2001.5 | missed on the schematic |
+| band_overlap | least overlap of any two adjacent bands, (f_max of band k - f_min of band k+1) / f_min of band k+1 | at least 5 | -3.2983 | % | ss temp=125 | -3.2983 | 11.74 | missed on the schematic |
+| lock_typical | reference cycles from the start (preset codes, ring a quarter period off) until the injected cycle's period error stays within 15 ps | at most 50 | 72 | cycles | tt nsel=8 | 72 | 72 | missed on the schematic |
+| lock_corners | the same lock at every corner, at both ends of the multiplication | at most 50 | 72 | cycles | tt nsel=8 | 72 | 72 | missed on the schematic |
+| relock | reference cycles from injection re-enable after wake until the injected cycle's period error stays within 15 ps | at most 12 |  | cycles |  |  |  | not measured |
+| det_jitter | reference-rate deterministic jitter after lock, before trim: peak-to-peak spread of the output periods over 20 reference cycles | at most 30 |  | ps |  |  |  | not measured |
+| min_phase | shortest high or low phase at the output, as a share of the nominal period, through standby entry, wake and reference loss | at least 40 |  | % |  |  |  | not measured |
+| refloss_flag | nominal reference periods from the last reference edge until reference loss is flagged | at most 4 |  | cycles |  |  |  | not measured |
+| holdover | largest output frequency error on frozen codes after reference loss, as a share of N times the reference | at most 3 |  | % |  |  |  | not measured |
+| power | supply power while locked at 1.0 GHz, output buffer and logic's analog interface included | at most 12 | 1.695 | mW | tt nsel=10 | 1.695 | 1.695 | met on the schematic |
+| standby_power | supply power in standby | at most 50 |  | uW |  |  |  | not measured (stretch) |
+| cold_start | power-up to lock, band search included, worst of N = 8, 9 and 10 | at most 20 |  | us |  |  |  | not measured |
+| wake | standby release to lock on retained codes, worst of N = 8, 9 and 10 | at most 1 |  | us |  |  |  | not measured |
+| jitter | integrated rms jitter, 100 kHz to 50 MHz, at 1.0 GHz: an estimate from device noise (.noise and impulse-sensitivity runs), not a noise simulation | at most 8 |  | ps |  |  |  | not measured |
+| model_agreement | the model's settling time after a phase step against the transistors', as a share of the transistors'; the step is in the quantizer's phase error (the phase the ring gathers over its N-1 free-running cycles), made by a DAC code kick | at most 20 |  | % |  |  |  | not measured |
+| duty | output duty cycle under mismatch, ring and buffer bench | at least 48, at most 52 |  | % |  |  |  | not measured (stretch) |
+| logic_failures | failed cases of the self-checking bench that closes the logic's loops around the model, a calibration that can't succeed among them | at most 0 |  | cases |  |  |  | not measured |
+| logic_cases | self-checking cases run: cold start with band search, wake, standby, reference loss, lock detection, a failed calibration | at least 6 |  | cases |  |  |  | not measured |
+| reset_unknown | output bits unknown after reset, Icarus reset test | at most 0 |  | bits |  |  |  | not measured |
+| flow_setup | worst setup slack of the routed logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| flow_hold | worst hold slack of the routed logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| flow_violations | detailed-route DRC and antenna violations of the routed logic | at most 0 |  | markers |  |  |  | not measured |
+| flow_derate | on-chip derate that the flow's timing applied, early and late, on cells and nets | at least 5 |  | % |  |  |  | not measured |
 <!-- RESULTS END -->
 
 Every figure above is printed by `signoff run signoff/mdll.toml` (the CI run named under the table); "schematic"

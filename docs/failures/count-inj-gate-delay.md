@@ -10,5 +10,7 @@ At the counter's own SEL pin every margin is at least 98 ps at every corner up t
 **Cause:** an extra gate (and2_1: a NAND and an inverter, small drive) outside the counter.
 
 **Fix (not in the counter's files):** take INJ into mdll_count (NAND4 of q1, q2b, ckb, INJ in place
-of the NAND3; a port change that the core and the block table must agree to), or let the core use
-a faster gate. Open until the core owner decides.
+of the NAND3; a port change that the core and the block table must agree to), or a faster gate in the
+core. Done so far: the core's gate is an and2_4, since the mux's select inputs turned out to be some
+40 fF of gate (with an and2_1 the window moved about 300 ps late); it still delays both window edges by
+about 180 ps at tt. Taking INJ into the counter stays open (docs/failures/loop-early-reference-stall.md).
