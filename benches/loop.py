@@ -23,8 +23,9 @@ is the multiplication N (8, 9 or 10). Three steps, all at this corner and in thi
                   15 ps (to the end of the run, at least 10 cycles)
      dj_pp_ps     peak-to-peak spread of the output periods over the last 20 reference cycles, printed
                   only when those lie after lock
-     power_mw     mean power of the IP's supply over the same 20 cycles (the core and the logic's
-                  interface cells; the bench's reference driver and load are on their own supply)
+     power_mw     mean power of the IP's supply over the same 20 cycles, printed only when those lie
+                  after lock (the core and the logic's interface cells; the bench's reference driver
+                  and load are on their own supply); an unlocked run prints power_unlocked_mw instead
    and draws the lock transient into loop_n<N>.png in the run folder (make lock copies it to docs/plots).
 These are noiseless transistor runs: dj_pp_ps is deterministic jitter, never random jitter.
 Run: signoff sim signoff/mdll.toml loop --corner tt --at nsel=10
@@ -297,7 +298,12 @@ def main(corner=None):
     else:
         print("dj_pp_ps not measured: the last 20 reference cycles do not all lie after lock")
     power = measure.mean_power(time, -wave["i(vip)"], corner.vdd, dj_from, t_end)
-    mb.emit("power_mw", power * 1e3)
+    if locked_at <= dj_from:
+        mb.emit("power_mw", power * 1e3)
+    else:
+        # the row's figure is the power while locked: an unlocked run's power is printed under another name
+        print("power_mw not measured: the last 20 reference cycles do not all lie after lock")
+        mb.emit("power_unlocked_mw", power * 1e3, "mean supply power over the last 20 cycles, not locked")
     code_trace = sum((wave[f"v(d{i})"] > half).astype(int) << i for i in range(5))
     mb.emit("final_code_mean", float(np.mean(code_trace[time >= dj_from])), "mean DAC code over the last 20 cycles")
     draw(corner, n, time, wave, errors, code_trace)

@@ -28,10 +28,10 @@ SystemVerilog (co-simulated in ngspice through d_cosim and Verilator), the bench
 ## Status
 
 First cut, schematic only. Every analog block is transistors, the loop's logic is co-simulated, and every
-locked row is run and printed. Met: power at typical, 1.0 GHz. Not met yet, with the reasons in
-signoff/pending: the transistor loop does not lock (its SEL window stalls the ring when the reference edge
+locked row is run and printed. Not met yet, with the reasons in signoff/pending: the transistor loop does not lock (its SEL window stalls the ring when the reference edge
 comes before the ring's own edge; three attempts are recorded in docs/attempts/), the band rows at the
-corners (the ring's corner spread and band steps), and every row whose part is not built yet (standby and
+corners (the ring's corner spread and band steps), power (its row reads it while locked; the unlocked
+loop draws about 1.7 mW at tt, N = 10), and every row whose part is not built yet (standby and
 wake, the watchdog, the model, the cocotb bench, the flow, the ring's layout).
 
 ## Results
