@@ -28,8 +28,9 @@ SystemVerilog (co-simulated in ngspice through d_cosim and Verilator), the bench
 ## Status
 
 First cut, schematic only. Every analog block is transistors, the loop's logic is co-simulated, and every
-locked row is run and printed. Not met yet, with the reasons in signoff/pending: the transistor loop does not lock (its SEL window stalls the ring when the reference edge
-comes before the ring's own edge; three attempts are recorded in docs/attempts/), the band rows at the
+locked row is run and printed. Not met yet, with the reasons in signoff/pending: the transistor loop
+does not lock (its SEL window stalls the ring when the reference edge comes before the ring's own edge,
+and at tt it settles into a two-cycle orbit; three attempts are recorded in docs/attempts/), the band rows at the
 corners (the ring's corner spread and band steps), power (its row reads it while locked; the unlocked
 loop draws about 1.7 mW at tt, N = 10), and every row whose part is not built yet (standby and
 wake, the watchdog, the model, the cocotb bench, the flow, the ring's layout).
@@ -37,7 +38,7 @@ wake, the watchdog, the model, the cocotb bench, the flow, the ring's layout).
 ## Results
 
 <!-- RESULTS BEGIN (written by scripts/readme_results.py) -->
-Made by `make test (.ci/run on a clean clone, 1667 s on 8 cores)` at commit a9b1b34 (the whole `signoff run signoff/mdll.toml`); every status is
+Made by `make test (.ci/run on a clean clone, 1916 s on 8 cores)` at commit 1a38100 (the whole `signoff run signoff/mdll.toml`); every status is
 signoff's own. 'schematic' is the transistor netlists of circuits/ with estimated wire loads; no row
 comes from an extracted layout yet, and the model rows have no model yet.
 
@@ -53,7 +54,7 @@ comes from an extracted layout yet, and the model rows have no model yet.
 | min_phase | shortest high or low phase at the output, as a share of the nominal period, through standby entry, wake and reference loss | at least 40 |  | % |  |  |  | not measured |
 | refloss_flag | nominal reference periods from the last reference edge until reference loss is flagged | at most 4 |  | cycles |  |  |  | not measured |
 | holdover | largest output frequency error on frozen codes after reference loss, as a share of N times the reference | at most 3 |  | % |  |  |  | not measured |
-| power | supply power while locked at 1.0 GHz, output buffer and logic's analog interface included | at most 12 | 1.695 | mW | tt nsel=10 | 1.695 | 1.695 | met on the schematic |
+| power | supply power while locked at 1.0 GHz, output buffer and logic's analog interface included | at most 12 |  | mW |  |  |  | not measured |
 | standby_power | supply power in standby | at most 50 |  | uW |  |  |  | not measured (stretch) |
 | cold_start | power-up to lock, band search included, worst of N = 8, 9 and 10 | at most 20 |  | us |  |  |  | not measured |
 | wake | standby release to lock on retained codes, worst of N = 8, 9 and 10 | at most 1 |  | us |  |  |  | not measured |
