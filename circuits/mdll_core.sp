@@ -9,8 +9,9 @@
 *   mdll_buf    RING -> CKOUT (into the serializer's clock input)
 * INJ gates SEL with a kit and2_4 gate (4x drive: the mux's select inputs are some 40 fF of gate; an and2_1
 * there delayed both window edges by about 300 ps): injection is enabled only when the logic asks. Its
-* delay (tens of ps) shifts the SEL window by the same amount at both of its edges; the counter's window
-* margins hold it.
+* delay (about 180 ps at tt) shifts both window edges late, so at the mux the window opens only about
+* 190 ps before the ring's aligned edge and closes about 350 ps after it; moving INJ into the counter
+* is open (docs/failures/count-inj-gate-delay.md, loop-early-reference-stall.md).
 * The core's own nets that benches probe: xcore.ring, xcore.vctrl, xcore.sel (the gated SEL at the mux).
 * ngspice names a port by the net outside, so CKOUT, DIV and EARLY are probed at the bench's level.
 *
