@@ -25,6 +25,8 @@ T_REF = 1 / F_REF
 REF_EDGE = 50e-12      # the reference source's 10-90% edge, before the kit inverter that squares it
 REF_SOURCE_OHM = 50    # the reference source's impedance
 
+BAND_BITS = 4          # the ring's band code B0..B3 (band 0 the slowest)
+
 # Logic pins the bench drives through kit buffers: the core's digital inputs.
 CORE_INPUTS = ["en", "run", "inj", "rstb", "n0", "n1", "d0", "d1", "d2", "d3", "d4", "b0", "b1", "b2", "b3"]
 

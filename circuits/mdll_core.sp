@@ -21,8 +21,7 @@
 xbias VDD VSS EN vbn vbp mdll_bias
 xdac VDD VSS EN D0 D1 D2 D3 D4 vbp vctrl mdll_dac
 xring VDD VSS REF sel RUN vctrl vbn vbp B0 B1 B2 B3 ring mdll_ring
-xcount VDD VSS ring RSTB N0 N1 selc DIV mdll_count
-xgate selc INJ VSS VSS VDD VDD sel sky130_fd_sc_hd__and2_4
+xcount VDD VSS ring RSTB N0 N1 INJ sel DIV mdll_count
 xtspc VDD VSS REF ring EARLY mdll_tspc
 xbuf VDD VSS ring CKOUT mdll_buf
 * estimated wire loads of the nets that run between blocks
@@ -31,5 +30,4 @@ cw_vctrl vctrl VSS 4f
 cw_vbn vbn VSS 3f
 cw_vbp vbp VSS 3f
 cw_sel sel VSS 2f
-cw_selc selc VSS 2f
 .ends mdll_core

@@ -136,7 +136,7 @@ cw_n3 n3 VSS 0.5f
 cw_n4 n4 VSS 0.5f
 .ends mdll_count_dff
 
-.subckt mdll_count VDD VSS CLK RSTB N0 N1 SEL DIV
+.subckt mdll_count VDD VSS CLK RSTB N0 N1 INJ SEL DIV
 * clock buffer: ckb = NOT RING, ckp = RING delayed
 xickb VDD VSS CLK ckb mdll_count_inv wn=1.2 wp=2.4
 xickp VDD VSS ckb ckp mdll_count_inv wn=1.5 wp=3.0
@@ -153,8 +153,9 @@ xg3i VDD VSS d3b d3 mdll_count_inv wn=0.42 wp=0.84
 xf3 VDD VSS ckp d3 RSTB q3 q3b mdll_count_dff
 xf4 VDD VSS ckp q3 RSTB q4 q4b mdll_count_dff
 xf5 VDD VSS ckp q4 RSTB q5 q5b mdll_count_dff
-* window: SEL = q1 AND NOT q2 AND ckb (state 10000 gated by the RING low phase)
-xgs VDD VSS q1 q2b ckb selb mdll_count_nand3 wn=1.26 wp=0.84
+* window: SEL = q1 AND NOT q2 AND INJ (state 10000, one ring cycle t0 - T .. t0, gated by injection enable);
+* the mux's select latch times the opening on RING's falling edge itself
+xgs VDD VSS INJ q2b q1 selb mdll_count_nand3 wn=1.26 wp=0.84
 xis VDD VSS selb SEL mdll_count_inv wn=1.0 wp=2.0
 * divided clock for the logic
 xid VDD VSS q3 DIV mdll_count_inv wn=0.65 wp=1.3

@@ -1,38 +1,178 @@
-* mdll_mux: current-starved inverting 2:1 mux with a run gate (stage 1 of the ring)
+* mdll_mux: stage 1 of the ring: a current-starved inverting 2:1 mux with its own select latch and run latch
 * ports: VDD VSS REF FB SEL RUN VCN VCP OUT
-* OUT = NOT( RUN AND ((SEL AND REF) OR (SELB AND FB)) ): inverting, so the ring has three inversions
-* SEL=1 passes REF's edge, SEL=0 the ring's feedback FB (=RING); RUN=0 opens the pull-down and pulls OUT high
-* (ring stops with n1 high, n2 low, RING high); RUN rising releases it and the first edge is n1 falling.
-* data nmos (lvt, in a 4-high stack) and pmos 1.5x the stage's widths so the mux delay matches a stage;
-* select/run devices at l=0.15 (static while the ring runs); starving identical to mdll_stage
+*   REF  the reference (from the core's REF pin); FB = RING, the ring's feedback edge; OUT = n1 (the ring's node 1)
+*   SEL  the window request W from mdll_count (already gated by INJ): high from just after the RING falling edge
+*        that precedes t0 until just after t0 (t0: the ring's own rising edge that the reference replaces)
+*   RUN  1 runs the ring, 0 stops it at a fixed phase (n1 high, n2 low, RING high)
+*   VCN, VCP  the starving gate lines from mdll_ring's generator (identical starving to mdll_stage)
+*
+* Data path: OUT = NOT( RUNE AND ((SM AND REF) OR (SMB AND FB)) ), inverting, so the ring has three inversions.
+*   data and select nmos lvt w=7.5 (4-high stack), pmos w=22.5 (3-high): the pmos stack is 1.5x wider than the
+*   nmos' share would give, because with w=15 the mux's rising edge took 273 ps against 101 ps falling (tt),
+*   and the short OUT pulse of an early reference was swallowed by stage 2.
+*
+* Select latch (why: a window with fixed edges cannot serve both sides of t0. A reference edge after t0 needs the
+* window open until it comes; one before t0 needs the window shut before the injected RING falling edge comes
+* back, half a period after the reference. A first design closed the window a fixed delay after t0 and stalled
+* the ring for early references and lost late ones: docs/failures/loop-early-reference-stall.md,
+* loop-period-two.md.) The latch SM is set and cleared only where the mux's two inputs agree, so opening and
+* closing never make an edge of their own:
+*   set    S = SEL AND NOT REF         the window opens while RING is low and REF is still low (both inputs say
+*                                      OUT high). A reference already high at the opening (far too early, or stuck
+*                                      high) does not open it: the ring free-runs that cycle, no runt, no stall.
+*   clear  R = FB AND (NOT OUT OR TO)  once the reference has made OUT fall and RING is high (both say OUT low):
+*                                      for a late reference at once after its edge, for an early one when the
+*                                      ring's pending RING rise arrives. TO is the time-out: FB delayed by a
+*                                      chain of five slow inverters (about 0.4 ns at tt); if RING has been high
+*                                      that long with no reference edge, the window shuts and the feedback takes
+*                                      over (a reference lost or stuck low costs the ring at most that delay a
+*                                      window, and the ring never stops).
+*   hold   SM = S OR (SM AND NOT R)    (AOI21 into an inverter).
+*   Capture range (design): reference edges from the opening (about T/6 to T/5 after the RING falling edge before
+*   t0) to the time-out after t0 are injected; the early side is also limited by the ring's shortest pulse.
+*   SM drives the select devices through one inverter (SMB through two): the skew of one small inverter does not
+*   matter because the select only changes while both data inputs ask for the same OUT level.
+*
+* Run latch (why: RUN comes from the logic at any phase of the ring; cutting the pull-down while OUT falls would
+* leave a runt): RUNE = RUN OR (RUNE AND NOT OUT). RUN falling takes effect only once OUT is high, so the ring
+* stops with OUT high after a whole phase; RUN rising acts at once (RING is high in the stopped state, so OUT
+* falls: a clean first edge). The hold-up device xmpr pulls OUT high only while RUNE = 0 (it is high then anyway).
+*
+* Sizes (um, l=0.15 for the logic): latch and run-latch gates near minimum (n 0.42-0.84, p 0.84-1.68), they load
+* OUT with about 2 fF and FB with about 3 fF; the SM/SMB drivers n 2 / p 4 drive the select gates (about 35 fF each
+* side with junctions) in about 40 ps at tt; the time-out chain l=0.5 inverters n 0.42 / p 0.84 (slow on purpose).
+* --- local gates of the latches (sizes as parameters; junction areas from the widths)
+.subckt mdll_mux_inv VDD VSS A Y wn=0.42 wp=0.84 l=0.15
+xmn Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmp Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends mdll_mux_inv
+* NAND2: Y = NOT(A AND B); B next to the output
+.subckt mdll_mux_nand2 VDD VSS A B Y wn=0.84 wp=0.84
+xmnb Y B n1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmna n1 A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmpa Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmpb Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+cw_n1 n1 VSS 0.3f
+.ends mdll_mux_nand2
+* NAND3: Y = NOT(A AND B AND C); C next to the output (the timing input)
+.subckt mdll_mux_nand3 VDD VSS A B C Y wn=1.26 wp=0.84
+xmnc Y C n1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmnb n1 B n2 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmna n2 A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmpa Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmpb Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmpc Y C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+cw_n1 n1 VSS 0.3f
+cw_n2 n2 VSS 0.3f
+.ends mdll_mux_nand3
+* AOI21: Y = NOT(A1 AND A2 OR B)
+.subckt mdll_mux_aoi21 VDD VSS A1 A2 B Y wn=0.84 wp=1.68
+xmna1 Y A1 na VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmna2 na A2 VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmnb Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn/2} l=0.15 ad={wn*0.145} as={wn*0.145} pd={wn+0.58} ps={wn+0.58}
+xmpa1 pm A1 VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmpa2 pm A2 VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmpb Y B pm VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+cw_na na VSS 0.3f
+cw_pm pm VSS 0.3f
+.ends mdll_mux_aoi21
+* OAI21: Y = NOT((A1 OR A2) AND B)
+.subckt mdll_mux_oai21 VDD VSS A1 A2 B Y wn=0.84 wp=1.68
+xmna1 Y B nm VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmna2 nm A1 VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmna3 nm A2 VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmpb Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp/2} l=0.15 ad={wp*0.145} as={wp*0.145} pd={wp+0.58} ps={wp+0.58}
+xmpa1 pa A1 VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmpa2 Y A2 pa VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+cw_nm nm VSS 0.3f
+cw_pa pa VSS 0.3f
+.ends mdll_mux_oai21
+
 .subckt mdll_mux VDD VSS REF FB SEL RUN VCN VCP OUT
-* SELB inverter: w=3/6 so SELB follows SEL within about 0.1 ns into the select gates (about 40 fF);
-* a minimum inverter here lagged SEL by about 1 ns and the window passed neither input (docs/failures/ring-selb-lag.md)
-xmsn selb SEL VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmsp selb SEL VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* pull-down: input device next to OUT, then select, then run, then the starve node
-xmna OUT REF xa VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.2 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xmnsa xa SEL xs VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xmnb OUT FB xb VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.2 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xmnsb xb selb xs VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xmnr xs RUN vn VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
-* pull-up
-xmpa OUT REF ya VDD sky130_fd_pr__pfet_01v8 w=15 l=0.2 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xmpsa ya selb vp VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xmpb OUT FB yb VDD sky130_fd_pr__pfet_01v8 w=15 l=0.2 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xmpsb yb SEL vp VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-* RUN=0 holds OUT high (static, not starved)
-xmpr OUT RUN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* starving: identical to mdll_stage (m=12 units on VCN/VCP from mdll_ring's generator)
-xmnv vn VCN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=12
-xmpv vp VCP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12
+* ---- select latch: SM = S OR (SM AND NOT R); S = SEL AND NOT REF AND NOT FB; R = FB AND (NOT OUT OR TO)
+xirb VDD VSS REF refb mdll_mux_inv wn=0.42 wp=0.84
+xifb VDD VSS FB ringb mdll_mux_inv wn=0.65 wp=1.3
+xiob VDD VSS OUT outb mdll_mux_inv wn=0.65 wp=1.3
+xs VDD VSS SEL refb ringb sb mdll_mux_nand3 wn=1.26 wp=0.84
+* time-out TO: FB delayed by eight slow inverters (l=0.5), about 0.5 ns at tt: a window still open that long
+* after RING rose gets no reference edge (late beyond reach, or the reference lost): it shuts
+xt1 VDD VSS FB t1 mdll_mux_inv wn=0.42 wp=0.84 l=0.5
+xt2 VDD VSS t1 t2 mdll_mux_inv wn=0.42 wp=0.84 l=0.5
+xt3 VDD VSS t2 t3 mdll_mux_inv wn=0.42 wp=0.84 l=0.5
+xt4 VDD VSS t3 t4 mdll_mux_inv wn=0.42 wp=0.84 l=0.5
+xt5 VDD VSS t4 t5 mdll_mux_inv wn=0.42 wp=0.84 l=0.5
+xt6 VDD VSS t5 t6 mdll_mux_inv wn=0.42 wp=0.84 l=0.5
+xt7 VDD VSS t6 t7 mdll_mux_inv wn=0.42 wp=0.84 l=0.5
+xt8 VDD VSS t7 to mdll_mux_inv wn=0.42 wp=0.84 l=0.5
+* T1B = NOT(FB AND (NOT OUT OR TO)): the normal close (FB next to the output: an early reference's close
+* follows RING's rise)
+xr VDD VSS outb to FB rb mdll_mux_oai21 wn=0.84 wp=1.68
+* T2B = NOT(NOT FB AND NOT OUT AND OUTD): the escape. A reference edge too soon after the ring's own OUT rise
+* makes an OUT pulse that stage 2 swallows; RING then never rises, and the latch would hold OUT low (the
+* reference is high for 5 ns). OUTD is NOT OUT delayed by four slow inverters (about 0.25 ns): OUT low with RING
+* low for that long never happens in a running ring (it lasts one stage delay), so the window shuts and the
+* feedback restarts the ring.
+xo1 VDD VSS outb o1 mdll_mux_inv wn=0.42 wp=0.84 l=0.5
+xo2 VDD VSS o1 o2 mdll_mux_inv wn=0.42 wp=0.84 l=0.5
+xo3 VDD VSS o2 o3 mdll_mux_inv wn=0.42 wp=0.84 l=0.5
+xo4 VDD VSS o3 outd mdll_mux_inv wn=0.42 wp=0.84 l=0.5
+xe VDD VSS outd outb ringb eb mdll_mux_nand3 wn=0.84 wp=0.84
+* the latch: SM = NAND(SB, HB), HB = NAND(SM, T1B, T2B) = NOT(SM AND NOT R)
+xh VDD VSS eb rb sm hb mdll_mux_nand3 wn=1.26 wp=0.84
+xq VDD VSS hb sb sm mdll_mux_nand2 wn=2 wp=2
+* select drivers: SMBX = NOT SM (one stage: it switches the feedback's pull-down), SMX = SM (two stages)
+xdsb VDD VSS sm smbx mdll_mux_inv wn=3 wp=6
+xdi VDD VSS sm smi mdll_mux_inv wn=1.5 wp=3
+xds VDD VSS smi smx mdll_mux_inv wn=3 wp=6
+* ---- run latch: RUNE = RUN OR (RUNE AND NOT OUT)
+xrl VDD VSS outb rune RUN runeb mdll_mux_aoi21 wn=0.84 wp=1.68
+xre VDD VSS runeb rune mdll_mux_inv wn=1.5 wp=3
+* ---- data path: each input has its own stack, the select device next to OUT, so a deselected input's nodes
+* (and the reference's edges on them) stay off OUT; each stack has its own run device and starve mirrors
+* REF pull-down: OUT - select - data - run - starve
+xmnsa OUT smx xa VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmna xa REF xra VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.2 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmnra xra rune vna VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmnva vna VCN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=12
+* FB pull-down
+xmnsb OUT smbx xb VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmnb xb FB xrb VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.2 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmnrb xrb rune vnb VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmnvb vnb VCN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=12
+* REF pull-up: OUT - select - data - starve
+xmpsa OUT smbx ya VDD sky130_fd_pr__pfet_01v8 w=22.5 l=0.15 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xmpa ya REF vpa VDD sky130_fd_pr__pfet_01v8 w=22.5 l=0.2 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xmpva vpa VCP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12
+* FB pull-up
+xmpsb OUT smx yb VDD sky130_fd_pr__pfet_01v8 w=22.5 l=0.15 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xmpb yb FB vpb VDD sky130_fd_pr__pfet_01v8 w=22.5 l=0.2 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xmpvb vpb VCP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12
+* RUNE=0 holds OUT high (static, not starved)
+xmpr OUT rune VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * estimated wire loads
-cw_vn vn VSS 2.0f
-cw_vp vp VSS 2.0f
-cw_xa xa VSS 2.0f
-cw_xb xb VSS 2.0f
-cw_xs xs VSS 2.0f
-cw_ya ya VSS 2.0f
-cw_yb yb VSS 2.0f
-cw_selb selb VSS 1.0f
+cw_vna vna VSS 2.0f
+cw_vnb vnb VSS 2.0f
+cw_vpa vpa VSS 2.0f
+cw_vpb vpb VSS 2.0f
+cw_xa xa VSS 1.0f
+cw_xb xb VSS 1.0f
+cw_xra xra VSS 1.0f
+cw_xrb xrb VSS 1.0f
+cw_ya ya VSS 1.0f
+cw_yb yb VSS 1.0f
+cw_smx smx VSS 3.0f
+cw_smbx smbx VSS 3.0f
+cw_smi smi VSS 0.5f
+cw_outb outb VSS 0.5f
+cw_refb refb VSS 0.5f
+cw_ringb ringb VSS 0.5f
+cw_sb sb VSS 0.5f
+cw_rb rb VSS 0.5f
+cw_hb hb VSS 0.5f
+cw_sm sm VSS 0.5f
+cw_to to VSS 0.5f
+cw_outd outd VSS 0.5f
+cw_eb eb VSS 0.5f
+cw_rune rune VSS 1.0f
+cw_runeb runeb VSS 0.5f
 .ends mdll_mux
