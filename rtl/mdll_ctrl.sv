@@ -1,15 +1,68 @@
-// mdll_ctrl: logic top of the MDLL (first cut): start-up sequencer, integrator, delta-sigma to the DAC.
+// mdll_ctrl: logic top of the MDLL. Start-up sequencer, band search, integrator and delta-sigma to the
+// DAC, lock detector, loss-of-reference watchdog, standby and wake, register block.
+// Clocks: REF (ref_clk) and DIV (div_clk = RING/N from mdll_count) only, never the ring. Every flop has
+// an asynchronous reset to 0 (reset synchronisers release each domain on its own clock), no latches.
+// docs/logic.md describes the states, the band search, the lock detector, the watchdog, standby and
+// wake, the registers and the co-simulation wrapper's bit map.
 //
-// Function
-//   Sequencer (REF domain), REF rising edges counted from the first one after rst_n rises (e1):
-//     reset              en = 1 (bias and DAC on from power-up); dac = preset_code, band =
-//                        preset_band and n1 n0 from nsel straight from the inputs, so the core's
-//                        operating point starts at the preset codes and voltages. The integrator is
-//                        held at its preset {preset_code, 1/2 LSB} until the loop closes.
-//     e(1+settle)        run = 1 (ring starts with a clean first edge), cnt_rstb = 1 (counter released)
-//     e(2+settle) = k    inj requested; INJ = 1 at the pin from REF's falling edge after k (it gates the
-//                        counter's SEL window: injection from edge k+1 on)
-//     k + LOOP_DELAY     first integrator update (loop closed; preset load released one edge before)
+// Ports
+//   ref_clk        REF, 100 MHz; clocks everything but the watchdog and the DIV counter
+//   div_clk        DIV = RING/N from mdll_count; clocks the watchdog and the DIV edge counter. It runs
+//                  only while RUN = 1 (the DIV domain is held in reset while RUN = 0)
+//   rst_n          active-low asynchronous reset. While low, and from power-up in a simulator that
+//                  starts flops at 0: en = 1, run = inj = 0, cnt_rstb = 0, dac and band = the strap
+//                  values in manual mode (else 0 and 0), n1 n0 from strap_nsel, status bits 0. The
+//                  REF domain leaves reset on the second REF rising edge after rst_n rises.
+//   early          the quantizer's decision from mdll_tspc (1 = ring early); read at REF rising edges
+//   standby_req    standby request from the link controller, asynchronous (two-flop synchronised
+//                  inside), ORed with CTRL.standby
+//   strap_nsel[1:0]   reset value of CTRL.nsel (0, 1, 2 -> N = 8, 9, 10)
+//   strap_manual      reset value of CTRL.manual (1: manual band and start code, no band search)
+//   strap_band[4:0]   reset value of MBAND (manual band)
+//   strap_code[4:0]   reset value of MCODE (manual DAC start code)
+//   strap_settle[7:0] reset value of SETTLE (bias-settle count, REF cycles)
+//                  (a strap acts, also while rst_n is low, until its register is first written)
+//   we, addr[3:0], wdata[7:0]   register write port, REF domain, written on the REF rising edge
+//   rdata[7:0]     register read port, registered: the register at addr one REF edge later
+//   dac[4:0]       DAC code D4..D0
+//   band[4:0]      band code B4..B0 (band 0 the slowest)
+//   en             bias and DAC enable
+//   run            ring run (0 stops the ring at a fixed phase)
+//   inj            injection enable (gates SEL in the core); changes on REF's falling edge, and falls
+//                  at a DIV edge when the reference is lost
+//   cnt_rstb       the select counter's reset, active low (= run: the counter restarts with the ring)
+//   n0, n1         N select to the counter: N1 N0 = 00, 01, 10 for N = 8, 9, 10 (nsel 3 gives 00)
+//   lock           lock detector's flag (0 while ref_lost)
+//   ref_lost       the watchdog's flag (DIV domain, registered)
+//   cal_fail       the band search found no band that holds the target
+//   state[3:0]     the sequencer's state (below)
+//
+// Sequencer (REF domain; every count in REF cycles; k is the edge at which the injection request rises)
+//   0 BIAS     en = 1, run = 0; wait SETTLE (register) cycles: run rises SETTLE + 1 edges after the
+//              domain leaves reset (bias ~0.2 us: SETTLE = 24 leaves margin; the transistor bench
+//              starts from a settled operating point and may strap a small value)
+//   1 SEARCH   run = 1, the band search (mdll_bandsearch) at DAC code 0 (31 for band 31's top check)
+//   2 DACSET   run = 0 (the ring stops), band = the chosen band, dac = ACODE (16, mid-scale), wait 32
+//              cycles for the DAC's RC filter (pole 3 to 5 MHz: more than 6 time constants); the ring
+//              then restarts from its stopped phase at a REF edge, exactly as after a preset start or
+//              a wake, so the first injection meets the ring at the phase these starts have
+//   3 START    run = 1 (open loop; cnt_rstb released with it)
+//   4 CLOSE    injection requested at k (the edge after run rose); INJ = 1 at the pin from REF's
+//              falling edge after k; the integrator's first update at k + LOOP_DELAY
+//   5 TRACK    the closed loop; the lock detector runs
+//   6 HOLD     the reference was lost: injection off, integrator and band frozen, DAC on the held code;
+//              when ref_lost clears: back to CLOSE (INJ again, integrator after LOOP_DELAY)
+//   7 SB_INJOFF standby entry: integrator frozen, DAC on a static integer code (the integrator
+//              rounded), injection request off (INJ = 0 at the next falling edge)
+//   8 SB_STOP  run = 0 (the ring stops at a fixed phase; the counter is reset)
+//   9 STANDBY  en = 0 (bias and DAC gated; the DAC's filter capacitor holds VCTRL)
+//  10 WAKE     on release: en = 1, wait SETTLE cycles, then START (run = 1 on the retained codes),
+//              CLOSE and TRACK as above
+//  11 FAIL     cal_fail = 1, run = 0, inj = 0; left by CTRL.recal or reset
+//   CTRL.recal (any state) restarts at BIAS with the integrator to be preset again.
+//   Manual mode (CTRL.manual): BIAS -> START directly, band = MBAND, integrator preset to MCODE.
+//   A standby request is acted on in TRACK (after a cold start or a wake has closed the loop); in
+//   WAKE a new request returns to STANDBY.
 //   Why LOOP_DELAY = 3 (first update at k+3, using the sample taken at k+2): the sampler (mdll_tspc)
 //   compares REF with the ring's own feedback edge, the one an injection replaces. INJ reaches the pins
 //   after edge k, so the first injection that is sure to happen is at k+1; the sample taken at k+1 still
@@ -17,154 +70,381 @@
 //   followed an injection (N-1 free cycles). The logic sees a sample one REF cycle after it is taken
 //   (the sampler is clocked by the same REF edge), so that sample is used at k+3. LOOP_DELAY = 2 would
 //   use the sample taken at k+1 (when INJ was already high, but before any sure injection).
-//   band = preset_band (the band search comes later). {n1, n0} from nsel: 0 -> 00 (N = 8),
-//   1 -> 01 (N = 9), 2 -> 10 (N = 10), 3 (not a valid N) -> 00 (N = 8).
-//   locked_hint = 1 once the loop is closed and the integrator's step is the final step.
-//   DIV domain: a 4-bit counter of DIV rising edges, saturating at 15, on div_count (status only: it
-//   tells the ring and counter are running, and keeps the DIV clock pin in the netlist).
+//   The same holds when the loop re-closes after HOLD (the ring free-ran on frozen codes).
 //
-// Ports
-//   ref_clk      REF (100 MHz), clocks everything but div_count
-//   div_clk      DIV = RING/N from mdll_count, clocks div_count only
-//   rst_n        active-low asynchronous reset; every output defined while low (en = 1, run = inj = 0,
-//                dac, band, n1 n0 from the presets)
-//   early        sampler output, 1 = ring early (too fast)
-//   nsel[1:0]    N select (0, 1, 2 -> N = 8, 9, 10)
-//   preset_band  band code while the band search is absent
-//   preset_code  integrator's start code
-//   gain_final   final integrator step exponent (step = 2^gain_final/256 LSB; the default is 3)
-//   settle[3:0]  REF cycles from en to run (bias/DAC settling; 0..15)
-//   dac[4:0]     DAC code: the preset until the loop closes, then the delta-sigma output (registered)
-//   band[3:0]    ring band code (the preset)
-//   en           bias and DAC enable
-//   run          ring run (0 stops it at a fixed phase)
-//   inj          injection enable (gates SEL)
-//   cnt_rstb     counter reset, active low (released with run)
-//   n0, n1       counter's N select
-//   locked_hint  1 once the integrator's step reached its final value with the loop closed
-//   div_count    DIV-domain cycle counter (status)
+// The integrator and the codes
+//   Before the loop first closes (cold) the integrator is preset to {start code, 1/2 LSB}, the DAC shows
+//   the start code itself and the band the search's or MBAND. Once closed (warm) the DAC shows the
+//   delta-sigma output while the loop is closed and otherwise the held code: the integrator rounded to
+//   an integer, taken at every closed-loop edge, static whenever the loop is open. While the loop is
+//   open after being closed, the integrator holds its value and its gear is set to GAIN.wake_shift
+//   (1/8 LSB by default), so that re-closing after a standby or a reference loss corrects a drift of
+//   the held VCTRL at 1/8 LSB a cycle before the step halves down to the final step again.
+//
+// Reference loss (watchdog: mdll_watchdog, DIV domain)
+//   REF's rising and falling edges toggle two REF-domain flops; the DIV domain synchronises both and
+//   flags ref_lost at the first DIV period with no REF edge (tight, in the loop's states) or the fourth
+//   in a row (band search, where DIV may be far faster than REF). In lock this is 3.6 to 3.7 reference
+//   periods after a last rising edge, 3.1 to 3.2 after a last falling edge (header of mdll_watchdog).
+//   While REF is gone the REF domain does not clock, so what must happen then is driven from the DIV
+//   flop lost itself, through gates that are glitch-free because everything else at their inputs is
+//   static (REF-domain flops that no longer clock):
+//     inj = inj_q & ~lost          injection off at the DIV edge that flags the loss
+//     dac = lost ? hold_code : ..  the DAC on the held integer code
+//     lock = lock_q & ~lost
+//   and the integrator, the delta-sigma and the band register are frozen by the absence of their
+//   clock. When REF returns, the REF domain sees lost through its own two-flop synchroniser two REF
+//   edges later (the integrator may take up to two steps from the samples of those edges), enters
+//   HOLD, takes its injection request down, and acknowledges (ack, synchronised into the DIV domain);
+//   the watchdog clears lost only after that acknowledgement and two DIV periods with REF, so INJ
+//   never pulses on the way back. Then the REF domain sees lost fall and re-closes through CLOSE.
+//   A count that crosses from DIV to REF (the band search's DIV edge count) is gray-coded; single
+//   levels cross through two-flop synchronisers (standby_req, lost, tight, ack, the DIV domain's reset
+//   release). Flow notes: the crossings are asynchronous paths (false paths between REF and DIV, with
+//   matched delays on the gray bus); lost reaches inj, dac and lock through one gate each.
 module mdll_ctrl #(
-    parameter int LOOP_DELAY = 3   // REF edges from inj rising to the first integrator update (>= 1)
+    parameter int LOOP_DELAY = 3,   // REF edges from the injection request to the first integrator update
+    parameter int DAC_SETTLE = 32   // REF cycles for the DAC's filter after the search sets the start code
 ) (
     input  logic       ref_clk,
     input  logic       div_clk,
     input  logic       rst_n,
     input  logic       early,
-    input  logic [1:0] nsel,
-    input  logic [3:0] preset_band,
-    input  logic [4:0] preset_code,
-    input  logic [2:0] gain_final,
-    input  logic [3:0] settle,
+    input  logic       standby_req,
+    input  logic [1:0] strap_nsel,
+    input  logic       strap_manual,
+    input  logic [4:0] strap_band,
+    input  logic [4:0] strap_code,
+    input  logic [7:0] strap_settle,
+    input  logic       we,
+    input  logic [3:0] addr,
+    input  logic [7:0] wdata,
+    output logic [7:0] rdata,
     output logic [4:0] dac,
-    output logic [3:0] band,
+    output logic [4:0] band,
     output logic       en,
     output logic       run,
     output logic       inj,
     output logic       cnt_rstb,
     output logic       n0,
     output logic       n1,
-    output logic       locked_hint,
-    output logic [3:0] div_count
+    output logic       lock,
+    output logic       ref_lost,
+    output logic       cal_fail,
+    output logic [3:0] state
 );
-  // ---------------------------------------------------------------- sequencer (REF)
-  logic [3:0]          settle_cnt;  // REF cycles since en rose, up to settle
-  logic                loop_on;     // integrator enabled: inj delayed by LOOP_DELAY-1 cycles
-  logic                inj_r;       // injection request, REF rising edge
+  typedef enum logic [3:0] {
+    S_BIAS      = 4'd0,
+    S_SEARCH    = 4'd1,
+    S_DACSET    = 4'd2,
+    S_START     = 4'd3,
+    S_CLOSE     = 4'd4,
+    S_TRACK     = 4'd5,
+    S_HOLD      = 4'd6,
+    S_SB_INJOFF = 4'd7,
+    S_SB_STOP   = 4'd8,
+    S_STANDBY   = 4'd9,
+    S_WAKE      = 4'd10,
+    S_FAIL      = 4'd11
+  } state_t;
 
-  // INJ reaches the pin on REF's falling edge, half a reference period after the request: in lock the
-  // SEL windows sit around REF's rising edges, so injection starts between windows and the first window
-  // that it opens is a whole one, around the next rising edge (a request on the rising edge itself
-  // would open the window that is already around that edge, part of the way through).
-  always_ff @(negedge ref_clk or negedge rst_n) begin
-    if (!rst_n) inj <= 1'b0;
-    else        inj <= inj_r;
+  // ---------------------------------------------------------------- resets
+  logic rst_ref_n;   // REF domain
+  logic rst_div_n;   // DIV domain: held while RUN = 0, released on the second DIV edge after RUN rises
+  logic run_q;
+  logic div_arst_n;
+
+  mdll_rst_sync u_rst_ref (.clk(ref_clk), .arst_n(rst_n), .rst_n(rst_ref_n));
+  assign div_arst_n = rst_n & run_q;
+  mdll_rst_sync u_rst_div (.clk(div_clk), .arst_n(div_arst_n), .rst_n(rst_div_n));
+
+  // ---------------------------------------------------------------- register block
+  logic [1:0] nsel;
+  logic       manual, reg_standby, recal;
+  logic [2:0] gain_final, wake_shift;
+  logic [7:0] settle;
+  logic [4:0] mband, mcode, acode;
+  logic [5:0] st_flags;
+  logic [4:0] dac_ref;       // the DAC code as the REF domain drives it
+
+  mdll_regs u_regs (
+      .clk(ref_clk), .rst_n(rst_ref_n), .we(we), .addr(addr), .wdata(wdata), .rdata(rdata),
+      .strap_nsel(strap_nsel), .strap_manual(strap_manual), .strap_band(strap_band),
+      .strap_code(strap_code), .strap_settle(strap_settle),
+      .st_flags(st_flags), .st_band(band), .st_state(state), .st_dac(dac_ref),
+      .nsel(nsel), .manual(manual), .standby(reg_standby), .recal(recal),
+      .gain_final(gain_final), .wake_shift(wake_shift), .settle(settle),
+      .mband(mband), .mcode(mcode), .acode(acode)
+  );
+
+  // ---------------------------------------------------------------- crossings
+  logic stby_pin_s, stby;
+  logic lost_div, lost_s;
+  logic tight_q, ack_q;
+  logic tog_r, tog_f;
+  logic [9:0] div_gray, gray_s;
+
+  mdll_sync u_sync_stby (.clk(ref_clk), .rst_n(rst_ref_n), .d(standby_req), .q(stby_pin_s));
+  mdll_sync u_sync_lost (.clk(ref_clk), .rst_n(rst_ref_n), .d(lost_div), .q(lost_s));
+  assign stby = stby_pin_s | reg_standby;
+
+  // REF's edges for the watchdog: one toggle flop on each edge
+  always_ff @(posedge ref_clk or negedge rst_ref_n) begin
+    if (!rst_ref_n) tog_r <= 1'b0;
+    else            tog_r <= ~tog_r;
+  end
+  always_ff @(negedge ref_clk or negedge rst_ref_n) begin
+    if (!rst_ref_n) tog_f <= 1'b0;
+    else            tog_f <= ~tog_f;
   end
 
-  // en is the complement of a sleep register that resets to 0 (standby sets it, later): the bias and
-  // DAC are on from power-up, also before the first reset edge reaches the registers, so the loop
-  // starts from its preset codes and voltages.
-  logic sleep;
-  assign en = !sleep;
+  // ---------------------------------------------------------------- DIV domain
+  /* verilator lint_off PINCONNECTEMPTY */
+  mdll_watchdog u_watchdog (
+      .clk(div_clk), .rst_n(rst_div_n), .tog_r(tog_r), .tog_f(tog_f), .tight(tight_q), .ack(ack_q),
+      .lost(lost_div), .armed()
+  );
+  /* verilator lint_on PINCONNECTEMPTY */
+  mdll_graycnt #(.W(10)) u_divcnt (.clk(div_clk), .rst_n(rst_div_n), .gray(div_gray));
+  mdll_sync #(.W(10)) u_sync_cnt (.clk(ref_clk), .rst_n(rst_ref_n), .d(div_gray), .q(gray_s));
 
-  always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n) begin
-      sleep      <= 1'b0;
-      run        <= 1'b0;
+  // ---------------------------------------------------------------- band search
+  logic       bs_start, bs_done, bs_fail;
+  logic [4:0] bs_band, bs_code;
+
+  /* verilator lint_off PINCONNECTEMPTY */
+  mdll_bandsearch u_search (
+      .clk(ref_clk), .rst_n(rst_ref_n), .start(bs_start), .restart(lost_s), .count_gray(gray_s),
+      .band(bs_band), .code(bs_code), .busy(), .done(bs_done), .fail(bs_fail)
+  );
+  /* verilator lint_on PINCONNECTEMPTY */
+
+  // ---------------------------------------------------------------- sequencer
+  state_t     st;
+  logic [7:0] cnt;
+  logic       inj_r;      // injection request (REF rising edge)
+  logic       inj_q;      // injection at the pin side, REF falling edge
+  logic       sleep_q;    // en = ~sleep_q: 0 at reset, so en = 1 from power-up
+  logic       warm;       // the loop has closed once since reset or recal
+  logic       cal_fail_q;
+  logic       loop_on;    // the integrator is enabled
+  logic       stuck_st;   // a state code that the sequencer never uses
+
+  assign stuck_st = (st > S_FAIL);
+
+  always_ff @(posedge ref_clk or negedge rst_ref_n) begin
+    if (!rst_ref_n) begin
+      st         <= S_BIAS;
+      cnt        <= 8'd0;
+      run_q      <= 1'b0;
       inj_r      <= 1'b0;
-      settle_cnt <= 4'd0;
+      sleep_q    <= 1'b0;
+      warm       <= 1'b0;
+      cal_fail_q <= 1'b0;
+      bs_start   <= 1'b0;
+    end else if (recal || stuck_st) begin
+      st         <= S_BIAS;
+      cnt        <= 8'd0;
+      run_q      <= 1'b0;
+      inj_r      <= 1'b0;
+      sleep_q    <= 1'b0;
+      warm       <= 1'b0;
+      cal_fail_q <= 1'b0;
+      bs_start   <= 1'b0;
     end else begin
-      sleep <= 1'b0;
-      if (!run) begin
-        if (settle_cnt >= settle) run <= 1'b1;
-        else                      settle_cnt <= settle_cnt + 4'd1;
-      end
-      inj_r <= run;
+      bs_start <= 1'b0;
+      if (loop_on) warm <= 1'b1;
+      case (st)
+        S_BIAS: begin
+          if (cnt >= settle) begin
+            cnt   <= 8'd0;
+            run_q <= 1'b1;
+            if (manual) st <= S_START;
+            else begin
+              st       <= S_SEARCH;
+              bs_start <= 1'b1;
+            end
+          end else cnt <= cnt + 8'd1;
+        end
+        S_SEARCH: begin
+          if (!bs_start && bs_fail) begin
+            st         <= S_FAIL;
+            run_q      <= 1'b0;
+            cal_fail_q <= 1'b1;
+          end else if (!bs_start && bs_done) begin
+            st    <= S_DACSET;
+            run_q <= 1'b0;
+            cnt   <= 8'd0;
+          end
+        end
+        S_DACSET: begin
+          if (cnt >= 8'(DAC_SETTLE - 1)) begin
+            st    <= S_START;
+            run_q <= 1'b1;
+            cnt   <= 8'd0;
+          end else cnt <= cnt + 8'd1;
+        end
+        S_START: begin
+          st    <= S_CLOSE;
+          inj_r <= 1'b1;
+        end
+        S_CLOSE: begin
+          if (lost_s) begin
+            st    <= S_HOLD;
+            inj_r <= 1'b0;
+          end else if (loop_on) st <= S_TRACK;
+        end
+        S_TRACK: begin
+          if (lost_s) begin
+            st    <= S_HOLD;
+            inj_r <= 1'b0;
+          end else if (stby) begin
+            st    <= S_SB_INJOFF;
+            inj_r <= 1'b0;
+          end
+        end
+        S_HOLD: begin
+          if (!lost_s) begin
+            st    <= S_CLOSE;
+            inj_r <= 1'b1;
+          end
+        end
+        S_SB_INJOFF: begin
+          st    <= S_SB_STOP;
+          run_q <= 1'b0;
+        end
+        S_SB_STOP: begin
+          st      <= S_STANDBY;
+          sleep_q <= 1'b1;
+        end
+        S_STANDBY: begin
+          if (!stby) begin
+            st      <= S_WAKE;
+            sleep_q <= 1'b0;
+            cnt     <= 8'd0;
+          end
+        end
+        S_WAKE: begin
+          if (stby) begin
+            st      <= S_STANDBY;
+            sleep_q <= 1'b1;
+          end else if (cnt >= settle) begin
+            st    <= S_START;
+            run_q <= 1'b1;
+            cnt   <= 8'd0;
+          end else cnt <= cnt + 8'd1;
+        end
+        default: ;   // S_FAIL: until recal or reset
+      endcase
     end
   end
 
-  if (LOOP_DELAY == 1) begin : g_no_pipe
+  // INJ reaches the pin on REF's falling edge, half a reference period after the request: in lock the
+  // SEL windows sit around REF's rising edges, so injection starts (and stops) between windows.
+  always_ff @(negedge ref_clk or negedge rst_ref_n) begin
+    if (!rst_ref_n) inj_q <= 1'b0;
+    else            inj_q <= inj_r;
+  end
+
+  // loop_on: the request has been high for LOOP_DELAY - 1 edges (falls with it at once)
+  if (LOOP_DELAY <= 1) begin : g_no_pipe
     assign loop_on = inj_r;
   end else begin : g_pipe
-    logic [LOOP_DELAY-2:0] inj_pipe;  // inj_pipe[i] = inj delayed by i+1 REF cycles
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-      if (!rst_n) inj_pipe <= '0;
+    logic [LOOP_DELAY-2:0] inj_pipe;  // inj_pipe[i] = inj_r delayed by i+1 REF edges
+    always_ff @(posedge ref_clk or negedge rst_ref_n) begin
+      if (!rst_ref_n) inj_pipe <= '0;
       else begin
         inj_pipe[0] <= inj_r;
         for (int i = 1; i < LOOP_DELAY - 1; i++) inj_pipe[i] <= inj_pipe[i-1];
       end
     end
-    assign loop_on = inj_pipe[LOOP_DELAY-2];
+    assign loop_on = inj_r && (&inj_pipe);
   end
 
-  assign cnt_rstb = run;
+  // To the DIV domain: the watchdog's mode and the acknowledgement of a loss
+  always_ff @(posedge ref_clk or negedge rst_ref_n) begin
+    if (!rst_ref_n) begin
+      tight_q <= 1'b0;
+      ack_q   <= 1'b0;
+    end else begin
+      tight_q <= (st == S_START) || (st == S_CLOSE) || (st == S_TRACK) || (st == S_HOLD) ||
+                 (st == S_SB_INJOFF);
+      ack_q   <= lost_s && !inj_r && !inj_q;
+    end
+  end
 
-  // ---------------------------------------------------------------- static codes
-  // The preset band and the N select reach the pins as they are (no band search yet), from reset on,
-  // so that the analog core's operating point at power-up already has them.
-  assign band = preset_band;
-  assign n0   = (nsel == 2'd1);
-  assign n1   = (nsel == 2'd2);
-
-  // ---------------------------------------------------------------- integrator and delta-sigma (REF)
+  // ---------------------------------------------------------------- integrator, delta-sigma, codes
   logic [12:0] acc;
   logic        at_final;
+  logic [4:0]  dsm_code;
+  logic [4:0]  cold_code, cold_band;
+  logic [4:0]  hold_code, band_q;
+  logic [4:0]  acc_round;
 
+  assign cold_code = manual ? mcode : (bs_done ? acode : bs_code);
+  assign cold_band = manual ? mband : bs_band;
+
+  /* verilator lint_off PINCONNECTEMPTY */
   mdll_integrator u_integrator (
-      .clk        (ref_clk),
-      .rst_n      (rst_n),
-      .load       (!loop_on),
-      .preset_code(preset_code),
-      .freeze     (1'b0),
-      .en         (loop_on),
-      .early      (early),
-      .gain_final (gain_final),
-      .acc        (acc),
-      /* verilator lint_off PINCONNECTEMPTY */
-      .shift      (),  // step exponent: status for the register block, later
-      /* verilator lint_on PINCONNECTEMPTY */
-      .at_final   (at_final)
+      .clk         (ref_clk),
+      .rst_n       (rst_ref_n),
+      .load        (!warm && !loop_on),
+      .preset_code (cold_code),
+      .regear      (warm && !loop_on),
+      .regear_shift(wake_shift),
+      .freeze      (1'b0),        // while the loop is open the integrator is not enabled: it holds
+      .en          (loop_on),
+      .early       (early),
+      .gain_final  (gain_final),
+      .acc         (acc),
+      .shift       (),
+      .at_final    (at_final)
   );
-
-  logic [4:0] dsm_code;
+  /* verilator lint_on PINCONNECTEMPTY */
 
   mdll_dsm u_dsm (
       .clk   (ref_clk),
-      .rst_n (rst_n),
+      .rst_n (rst_ref_n),
       .freeze(1'b0),
       .x     (acc),
       .code  (dsm_code)
   );
 
-  // Until the loop closes the DAC holds the preset code itself, from reset on: the DAC's filter then
-  // starts settled at the preset voltage, and the modulator takes over when the integrator does.
-  assign dac = loop_on ? dsm_code : preset_code;
+  // the integrator rounded to an integer code (saturating at 31)
+  assign acc_round = (acc[12:8] == 5'd31) ? 5'd31 : acc[12:8] + {4'd0, acc[7]};
 
-  assign locked_hint = loop_on && at_final;
-
-  // ---------------------------------------------------------------- DIV-domain status counter
-  always_ff @(posedge div_clk or negedge rst_n) begin
-    if (!rst_n)                 div_count <= 4'd0;
-    else if (div_count != 4'hF) div_count <= div_count + 4'd1;
+  always_ff @(posedge ref_clk or negedge rst_ref_n) begin
+    if (!rst_ref_n) begin
+      hold_code <= 5'd0;
+      band_q    <= 5'd0;
+    end else begin
+      if (loop_on)    hold_code <= acc_round;
+      else if (!warm) hold_code <= cold_code;
+      if (!warm) band_q <= cold_band;
+    end
   end
+
+  assign dac_ref = loop_on ? dsm_code : (warm ? hold_code : cold_code);
+  assign dac     = lost_div ? hold_code : dac_ref;
+  assign band    = warm ? band_q : cold_band;
+
+  // ---------------------------------------------------------------- lock detector
+  logic lock_q;
+  mdll_lockdet u_lockdet (
+      .clk(ref_clk), .rst_n(rst_ref_n), .en(loop_on), .early(early), .at_final(at_final), .lock(lock_q)
+  );
+
+  // ---------------------------------------------------------------- pins
+  assign en       = ~sleep_q;
+  assign run      = run_q;
+  assign cnt_rstb = run_q;
+  assign inj      = inj_q & ~lost_div;
+  assign n0       = (nsel == 2'd1);
+  assign n1       = (nsel == 2'd2);
+  assign lock     = lock_q & ~lost_div;
+  assign ref_lost = lost_div;
+  assign cal_fail = cal_fail_q;
+  assign state    = st;
+  assign st_flags = {at_final, loop_on, st == S_STANDBY, cal_fail_q, lost_s, lock_q};
 
 endmodule

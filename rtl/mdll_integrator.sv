@@ -46,7 +46,11 @@
 //               async reset value) so that every flop resets to a constant; mdll_ctrl holds load high
 //               from reset until it closes the loop, so the preset is in place from the first REF edge.
 //   preset_code start code
-//   freeze      hold acc, shift and the history (standby); above en, below load
+//   regear      set the gear to regear_shift and clear the history, acc held (mdll_ctrl holds it while
+//               the loop is open after it has been closed once: standby, wake, reference loss); below
+//               load, above freeze
+//   regear_shift step exponent on re-closing (the effective step is max(regear_shift, gain_final))
+//   freeze      hold acc, shift and the history (standby); above en, below load and regear
 //   en          accumulate (the loop is closed)
 //   early       sampler output (1: ring early); seen one REF cycle after its sample, as expected
 //   gain_final  final step exponent: final step = 2^gain_final / 256 LSB
@@ -58,6 +62,8 @@ module mdll_integrator (
     input  logic        rst_n,
     input  logic        load,
     input  logic [4:0]  preset_code,
+    input  logic        regear,
+    input  logic [2:0]  regear_shift,
     input  logic        freeze,
     input  logic        en,
     input  logic        early,
@@ -107,6 +113,11 @@ module mdll_integrator (
     end else if (load) begin
       acc         <= {preset_code, 8'h80};
       sh_q        <= SHIFT_START;
+      prev_q      <= 1'b0;
+      have_prev_q <= 1'b0;
+      dwell_q     <= 2'd0;
+    end else if (regear) begin
+      sh_q        <= regear_shift;
       prev_q      <= 1'b0;
       have_prev_q <= 1'b0;
       dwell_q     <= 2'd0;
