@@ -81,10 +81,9 @@ module mdll_bandsearch #(
   logic [5:0]    wait_cnt;
   logic          top;           // measuring band 31 at code 31
 
-  // gray to binary
-  always_comb begin
-    count[CW-1] = count_gray[CW-1];
-    for (int i = CW - 2; i >= 0; i--) count[i] = count[i+1] ^ count_gray[i];
+  // gray to binary: bit i is the parity of the gray bits i and above
+  for (genvar i = 0; i < CW; i++) begin : g_bin
+    assign count[i] = ^count_gray[CW-1:i];
   end
 
   // K (j + 1) is kept as an accumulator kj (+K at every edge) instead of a multiplier, and the three

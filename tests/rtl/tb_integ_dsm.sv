@@ -1,6 +1,7 @@
-// tb_integ_dsm: self-checking Icarus test of mdll_integrator, mdll_dsm and the mdll_ctrl sequencer.
+// tb_integ_dsm: self-checking Icarus test of mdll_integrator and mdll_dsm (the sequencer around them is
+// tested in tb_ctrl.sv).
 //   iverilog -g2012 -Wall -o build/rtl_tests/tb_integ_dsm tests/rtl/tb_integ_dsm.sv \
-//       rtl/mdll_integrator.sv rtl/mdll_dsm.sv rtl/mdll_ctrl.sv
+//       rtl/mdll_integrator.sv rtl/mdll_dsm.sv
 //   vvp -n build/rtl_tests/tb_integ_dsm
 // Prints "N passed, M failed" and ends with $fatal on any failure.
 `timescale 1ns / 1ps
@@ -22,14 +23,15 @@ module tb_integ_dsm;
   initial #0.5 rst_n = 1'b0;      // a real falling edge for the asynchronous resets
 
   // integrator under test
-  logic        load, freeze, en, early;
+  logic        load, freeze, en, early, regear;
+  logic [2:0]  regear_shift;
   logic [4:0]  preset_code;
   logic [2:0]  gain_final;
   logic [12:0] acc;
   logic [2:0]  shift;
   logic        at_final;
   mdll_integrator dut_i (.clk(clk), .rst_n(rst_n), .load(load), .preset_code(preset_code),
-                         .freeze(freeze), .en(en), .early(early), .gain_final(gain_final),
+                         .regear(regear), .regear_shift(regear_shift), .freeze(freeze), .en(en), .early(early), .gain_final(gain_final),
                          .acc(acc), .shift(shift), .at_final(at_final));
 
   // delta-sigma behind the integrator (as in mdll_ctrl)
@@ -42,23 +44,6 @@ module tb_integ_dsm;
   logic [4:0]  code_d;
   mdll_dsm dut_d (.clk(clk), .rst_n(rst_n), .freeze(dfreeze), .x(x), .code(code_d));
 
-  // controller
-  logic       c_early;
-  logic [1:0] nsel;
-  logic [3:0] pband, settle;
-  logic [4:0] c_preset;
-  logic [2:0] c_gain;
-  logic [4:0] c_dac;
-  logic [3:0] c_band, c_divcnt;
-  logic       c_en, c_run, c_inj, c_cnt_rstb, c_n0, c_n1, c_lock;
-  logic       div_clk = 1'b0;
-  always #4.7 div_clk = ~div_clk;  // unrelated DIV
-  mdll_ctrl dut_c (.ref_clk(clk), .div_clk(div_clk), .rst_n(rst_n), .early(c_early), .nsel(nsel),
-                   .preset_band(pband), .preset_code(c_preset), .gain_final(c_gain), .settle(settle),
-                   .dac(c_dac), .band(c_band), .en(c_en), .run(c_run), .inj(c_inj),
-                   .cnt_rstb(c_cnt_rstb), .n0(c_n0), .n1(c_n1), .locked_hint(c_lock),
-                   .div_count(c_divcnt));
-
   // Inputs change on the falling edge, the design samples on the rising edge.
   task automatic tick(input int n = 1);
     repeat (n) @(negedge clk);
@@ -67,27 +52,24 @@ module tb_integ_dsm;
   function automatic bit no_x_all();
     // XOR reduction is X when any bit is X or Z ($isunknown of a long concatenation misreports in
     // this Icarus build: see docs/failures/rtl-icarus-isunknown.md)
-    return (^{acc, shift, at_final, code_i, code_d, c_dac, c_band, c_en, c_run, c_inj,
-              c_cnt_rstb, c_n0, c_n1, c_lock, c_divcnt}) !== 1'bx;
+    return (^{acc, shift, at_final, code_i, code_d}) !== 1'bx;
   endfunction
 
   // ------------------------------------------------------------------ tests
-  int   sum, k, ref_edge;
+  int   sum, k;
   logic [12:0] prev_acc;
   int   steps[$];
   logic [12:0] xs [6] = '{13'h0340, 13'h1180, 13'h0000, 13'h0A0A, 13'h1EFF, 13'h0001};
 
   initial begin
     load = 0; freeze = 0; en = 0; early = 0; preset_code = 5'd16; gain_final = 3'd3;
+    regear = 0; regear_shift = 3'd5;
     x = '0; dfreeze = 0;
-    c_early = 0; nsel = 2'd1; pband = 4'd9; settle = 4'd2; c_preset = 5'd12; c_gain = 3'd3;
 
     // --- reset: every output defined
     #1;
     check(no_x_all(), "no X on any output during reset");
     check(acc == 13'h0080 && code_i == 0 && code_d == 0, "reset values");
-    check(c_en == 1 && c_run == 0 && c_inj == 0 && c_cnt_rstb == 0 && c_dac == 5'd12 && c_band == 4'd9,
-          "ctrl in reset: bias and DAC on, ring stopped, injection off, preset codes at the pins");
     tick(2);
     rst_n = 1'b1;                  // released between edges (at a falling edge)
     tick(1);
@@ -135,6 +117,17 @@ module tb_integ_dsm;
     check(acc == prev_acc, "freeze holds the accumulator");
     freeze = 0;
 
+    // --- regear: the gear goes to regear_shift, the accumulator holds, the history is cleared
+    regear = 1; regear_shift = 3'd5; prev_acc = acc; early = ~early; tick(2);
+    check(acc == prev_acc && shift == 3'd5 && !at_final, "regear sets shift 5 and holds acc");
+    regear = 0; early = 0;
+    prev_acc = acc; tick(1);
+    check(acc == prev_acc + 32, "after regear: step 32/256 (no history, no halving)");
+    early = 1; prev_acc = acc; tick(1);
+    check(int'(prev_acc) - int'(acc) == 16, "after regear: a sign change halves to 16/256");
+    regear = 1; regear_shift = 3'd1; tick(1); regear = 0;
+    check(shift == 3'd3 && at_final, "regear below gain_final: the effective step is the final one");
+
     // --- saturation at all-ones and 31
     load = 1; preset_code = 5'd30; tick(1); load = 0;
     early = 0; tick(20);           // 30.5 + 20 x 1/4 > 31.99
@@ -177,36 +170,6 @@ module tb_integ_dsm;
     check(code_d == k, "delta-sigma freeze holds the code");
     dfreeze = 0;
 
-    // --- controller sequencer: reset again, count REF edges from the first after release
-    rst_n = 0; tick(1);
-    check(c_en == 1 && c_run == 0 && c_inj == 0 && c_lock == 0, "ctrl back in reset");
-    rst_n = 1; c_early = 0;
-    for (ref_edge = 1; ref_edge <= 12; ref_edge++) begin
-      @(posedge clk); #1;
-      case (ref_edge)
-        1: check(c_en && !c_run && !c_inj, "e1: en = 1");
-        2: check(c_en && !c_run, "e2: run still 0 (settle = 2)");
-        3: check(c_run && c_cnt_rstb && !c_inj, "e3: run = cnt_rstb = 1");
-        4: begin
-             check(!c_inj && dut_c.inj_r, "e4: injection requested, INJ still 0 at the pin");
-             @(negedge clk); #1;
-             check(c_inj, "e4 + half a period: INJ = 1 at the pin, on REF's falling edge");
-           end
-        6: check(dut_c.acc == {5'd12, 8'h80}, "e6: integrator still at its preset");
-        7: check(dut_c.acc == {5'd12, 8'h80} + 64, "e7: first integrator update (3 edges after inj)");
-        default: ;
-      endcase
-    end
-    check(c_band == 4'd9 && c_n0 == 1 && c_n1 == 0, "band = preset_band, nsel 1 -> n1 n0 = 01");
-    tick(1);                       // back to a falling edge
-    nsel = 2'd2; tick(1);
-    check(c_n0 == 0 && c_n1 == 1, "nsel 2 -> n1 n0 = 10");
-    nsel = 2'd0; tick(1);
-    check(c_n0 == 0 && c_n1 == 0, "nsel 0 -> n1 n0 = 00");
-    check(!c_lock, "locked_hint 0 before the step is final");
-    repeat (9) begin c_early = ~c_early; tick(1); end   // three halvings, DWELL = 2 samples apart
-    check(c_lock, "locked_hint 1 once the step is final");
-    check(c_divcnt == 4'hF, "DIV-domain counter counts (saturated)");
     check(no_x_all(), "no X at the end");
 
     $display("%0d passed, %0d failed", n_pass, n_fail);

@@ -1,0 +1,312 @@
+// tb_units: self-checking Icarus test of the logic's small modules: mdll_sync, mdll_rst_sync,
+// mdll_graycnt, mdll_lockdet (hysteresis), mdll_watchdog (timing in reference periods, no false flag,
+// the acknowledged clear) and mdll_bandsearch (its decision on made-up DIV clocks).
+//   iverilog -g2012 -Wall -Wno-timescale -o build/rtl_tests/tb_units tests/rtl/tb_units.sv rtl/mdll_*.sv
+//   vvp -n build/rtl_tests/tb_units
+// Prints "N passed, M failed" and ends with $fatal on any failure; also prints the watchdog's flag
+// times and the band search's cycle counts it measured.
+`timescale 1ns / 1ps
+module tb_units;
+  int n_pass = 0, n_fail = 0;
+
+  task automatic check(input bit cond, input string what);
+    if (cond) n_pass++;
+    else begin
+      n_fail++;
+      $display("FAIL: %s (t = %0t)", what, $time);
+    end
+  endtask
+
+  // ------------------------------------------------------------------ REF: 100 MHz, stoppable
+  localparam real T_REF = 10.0;
+  logic ref_clk = 1'b0;
+  bit   ref_on = 1'b1;
+  real  t_ref_last_rise = 0.0, t_ref_last_fall = 0.0;
+  initial forever begin
+    #(T_REF / 2);
+    if (ref_on) begin
+      ref_clk = ~ref_clk;
+      if (ref_clk) t_ref_last_rise = $realtime; else t_ref_last_fall = $realtime;
+    end
+  end
+  logic rst_n = 1'b1;
+  initial #0.5 rst_n = 1'b0;
+
+  // ------------------------------------------------------------------ mdll_sync, mdll_rst_sync
+  logic s_d = 1'b0, s_q;
+  mdll_sync #(.W(1)) u_sync (.clk(ref_clk), .rst_n(rst_n), .d(s_d), .q(s_q));
+  logic rs_arst_n = 1'b1, rs_q;
+  mdll_rst_sync u_rsync (.clk(ref_clk), .arst_n(rs_arst_n), .rst_n(rs_q));
+
+  // ------------------------------------------------------------------ mdll_graycnt
+  logic       g_clk = 1'b0;
+  logic [9:0] g_gray;
+  mdll_graycnt #(.W(10)) u_gray (.clk(g_clk), .rst_n(rst_n), .gray(g_gray));
+
+  // ------------------------------------------------------------------ mdll_lockdet
+  logic ld_en = 1'b0, ld_early = 1'b0, ld_final = 1'b0, ld_lock;
+  mdll_lockdet u_ld (.clk(ref_clk), .rst_n(rst_n), .en(ld_en), .early(ld_early), .at_final(ld_final),
+                     .lock(ld_lock));
+
+  // ------------------------------------------------------------------ mdll_watchdog with its REF toggles
+  logic tog_r = 1'b0, tog_f = 1'b0;
+  always @(posedge ref_clk) tog_r <= ~tog_r;
+  always @(negedge ref_clk) tog_f <= ~tog_f;
+  logic wd_div = 1'b0, wd_rst_n = 1'b1, wd_tight = 1'b1, wd_ack = 1'b0, wd_lost, wd_armed;
+  mdll_watchdog u_wd (.clk(wd_div), .rst_n(wd_rst_n), .tog_r(tog_r), .tog_f(tog_f), .tight(wd_tight),
+                      .ack(wd_ack), .lost(wd_lost), .armed(wd_armed));
+  // DIV for the watchdog: period wd_T, its rising edges at wd_phase after REF's rising edges while
+  // wd_locked (the ring injection-locked), else free-running
+  real wd_T = 10.0;
+  bit  wd_run = 1'b0;
+  initial forever begin
+    if (!wd_run) wait (wd_run);
+    else begin #(wd_T / 2) wd_div = ~wd_div; end
+  end
+
+  // ------------------------------------------------------------------ mdll_bandsearch on a made-up ring
+  logic       bs_div = 1'b0, bs_start = 1'b0, bs_restart = 1'b0;
+  logic [9:0] bs_gray, bs_gray_s;
+  logic [4:0] bs_band, bs_code;
+  logic       bs_busy, bs_done, bs_fail;
+  mdll_graycnt #(.W(10)) u_bs_cnt (.clk(bs_div), .rst_n(rst_n), .gray(bs_gray));
+  mdll_sync #(.W(10)) u_bs_sync (.clk(ref_clk), .rst_n(rst_n), .d(bs_gray), .q(bs_gray_s));
+  mdll_bandsearch u_bs (.clk(ref_clk), .rst_n(rst_n), .start(bs_start), .restart(bs_restart),
+                        .count_gray(bs_gray_s), .band(bs_band), .code(bs_code), .busy(bs_busy),
+                        .done(bs_done), .fail(bs_fail));
+  // ring model: f(k, code) = f0 * step^k * (1 + span * code / 31); rho = f / (N f_REF)
+  real bs_f0 = 600.0, bs_step = 1.03, bs_span = 0.085, bs_target = 1000.0;
+  function automatic real ring_mhz(input int k, input int code);
+    return bs_f0 * (bs_step ** k) * (1.0 + bs_span * code / 31.0);
+  endfunction
+  initial forever begin
+    #(T_REF * bs_target / ring_mhz(bs_band, bs_code) / 2.0) bs_div = ~bs_div;
+  end
+
+  // ------------------------------------------------------------------ helpers
+  task automatic tick(input int n = 1);
+    repeat (n) @(negedge ref_clk);
+  endtask
+
+  real wd_phases[7] = '{0.05, 0.25, 0.5, 0.56, 0.62, 0.67, 0.95};
+  real wd_ratios[6] = '{0.5, 0.8, 0.97, 1.0, 1.03, 1.9};
+
+  // band-search cases: name, band 0's frequency at code 0 (MHz), band step, DAC span, target (MHz)
+  string bs_name[9] = '{"N=8 typical", "N=9 typical", "N=10 typical", "N=10 slow ring", "N=8 fast ring",
+                        "N=10 2% steps", "band 31 (top check)", "fail low (reference under band 0)",
+                        "fail high (reference over band 31)"};
+  real bs_c_f0[9]     = '{600.0, 600.0, 600.0, 450.0, 760.0, 600.0, 380.0, 850.0, 200.0};
+  real bs_c_step[9]   = '{1.03, 1.03, 1.03, 1.03, 1.03, 1.02, 1.03, 1.03, 1.03};
+  real bs_c_span[9]   = '{0.085, 0.085, 0.085, 0.085, 0.085, 0.07, 0.085, 0.085, 0.085};
+  real bs_c_target[9] = '{800.0, 900.0, 1000.0, 1000.0, 800.0, 1000.0, 1000.0, 800.0, 1000.0};
+
+  real t_flag, lat, lat_max;
+  int  k, cyc, exp_band;
+  real rho0, thr;
+
+  // expected band of the model: the highest k with rho(k, 0) < 125/128 (the decision's own margin)
+  function automatic int model_band();
+    int b = -1;
+    for (int i = 0; i < 32; i++) if (ring_mhz(i, 0) / bs_target < 125.0 / 128.0) b = i;
+    return b;
+  endfunction
+
+  task automatic run_search(output int cycles);
+    @(negedge ref_clk); bs_start = 1'b1; @(negedge ref_clk); bs_start = 1'b0;
+    cycles = 1;
+    while (bs_busy && cycles < 10000) begin @(negedge ref_clk); cycles++; end
+  endtask
+
+  task automatic check_choice(input string name);
+    int b, c;
+    real lo, hi;
+    run_search(c);
+    b = model_band();
+    if (b < 0 || (b == 31 && ring_mhz(31, 31) / bs_target < 131.0 / 128.0)) begin
+      check(bs_fail && !bs_done, $sformatf("%s: fail flagged (band %0d)", name, bs_band));
+      $display("band search %s: fail after %0d REF cycles", name, c);
+    end else begin
+      lo = bs_target / ring_mhz(bs_band, 0) - 1.0;       // bottom margin
+      hi = ring_mhz(bs_band, 31) / bs_target - 1.0;      // top margin
+      check(bs_done && !bs_fail && (bs_band == b || bs_band == b - 1 || bs_band == b + 1),
+            $sformatf("%s: chose band %0d, model %0d", name, bs_band, b));
+      check(lo > 0.015 && hi > 0.015, $sformatf("%s: margins %.2f%% %.2f%%", name, 100 * lo, 100 * hi));
+      $display("band search %s: band %0d after %0d REF cycles, margins %.2f%% (bottom) %.2f%% (top)",
+               name, bs_band, c, 100 * lo, 100 * hi);
+    end
+    check(c < 1000, $sformatf("%s: search within 1000 REF cycles (%0d)", name, c));
+  endtask
+
+  initial begin
+    #1;
+    tick(2);
+    rst_n = 1'b1;
+    tick(1);
+
+    // ---------------- mdll_sync: two edges
+    s_d = 1'b1;
+    @(posedge ref_clk); #0.1 check(s_q == 1'b0, "sync: not after one edge");
+    @(posedge ref_clk); #0.1 check(s_q == 1'b1, "sync: after two edges");
+    // ---------------- mdll_rst_sync: asynchronous assertion, release on the second edge
+    tick(3);
+    #1 rs_arst_n = 1'b0; #0.1 check(rs_q == 1'b0, "rst_sync: asserts at once");
+    #1 rs_arst_n = 1'b1;
+    @(posedge ref_clk); #0.1 check(rs_q == 1'b0, "rst_sync: held after one edge");
+    @(posedge ref_clk); #0.1 check(rs_q == 1'b1, "rst_sync: released on the second edge");
+
+    // ---------------- mdll_graycnt: one bit a step, the count decodes
+    begin : graytest
+      logic [9:0] prev, bin, diff;
+      int bad, ones;
+      bad = 0;
+      prev = g_gray;
+      for (int i = 1; i <= 1100; i++) begin
+        #1 g_clk = 1'b1; #1 g_clk = 1'b0;
+        diff = g_gray ^ prev;
+        ones = 0;
+        for (int b = 0; b < 10; b++) ones += int'(diff[b]);
+        if (ones != 1) bad++;
+        bin[9] = g_gray[9];
+        for (int b = 8; b >= 0; b--) bin[b] = bin[b+1] ^ g_gray[b];
+        if (bin != 10'(i)) bad++;
+        prev = g_gray;
+      end
+      check(bad == 0, $sformatf("graycnt: one bit per edge and the count decodes over a wrap (%0d bad)", bad));
+    end
+
+    // ---------------- mdll_lockdet
+    tick(1);
+    ld_en = 1'b1; ld_final = 1'b0;
+    for (k = 0; k < 128; k++) begin ld_early = k[0]; tick(1); end
+    check(!ld_lock, "lockdet: no lock while the step is not final");
+    ld_final = 1'b1;
+    cyc = 0;
+    while (!ld_lock && cyc < 200) begin ld_early = cyc[0]; tick(1); cyc++; end
+    check(ld_lock && cyc >= 64 && cyc <= 96, $sformatf("lockdet: lock after two balanced blocks (%0d cycles)", cyc));
+    // imbalance 12 per block (22 early of 32): between BAL = 8 and UNBAL = 24: lock holds
+    for (k = 0; k < 32 * 4; k++) begin ld_early = ((k % 32) < 22); tick(1); end
+    check(ld_lock, "lockdet: hysteresis: imbalance 12 keeps lock");
+    // imbalance 24 (28 early of 32): lock drops at the end of the block
+    for (k = 0; k < 32 * 2; k++) begin ld_early = ((k % 32) < 28); tick(1); end
+    check(!ld_lock, "lockdet: imbalance 24 drops lock");
+    // imbalance 12 does not declare lock (needs <= 8)
+    for (k = 0; k < 32 * 4; k++) begin ld_early = ((k % 32) < 22); tick(1); end
+    check(!ld_lock, "lockdet: imbalance 12 does not declare lock");
+    // balanced again, then en = 0 clears at once
+    for (k = 0; k < 32 * 3; k++) begin ld_early = k[0]; tick(1); end
+    check(ld_lock, "lockdet: balanced again: lock");
+    ld_en = 1'b0; tick(1);
+    check(!ld_lock, "lockdet: en = 0 clears lock");
+
+    // ---------------- mdll_watchdog: the flag's time after the last REF edge, in reference periods
+    // DIV locked to REF at phase ph (DIV rising edge ph after REF's rising edge), REF stops high
+    // (after a rising edge) or low (after a falling edge).
+    lat_max = 0.0;
+    foreach (wd_phases[i]) begin
+      for (int stop_low = 0; stop_low < 2; stop_low++) begin
+        wd_measure(wd_phases[i], stop_low, 10.0, lat);
+        $display("watchdog: DIV phase %.2f T, REF stopped %s: flagged %.2f reference periods after the last edge",
+                 wd_phases[i], stop_low ? "low " : "high", lat);
+        if (wd_phases[i] >= 0.55 && wd_phases[i] <= 0.70) begin
+          check(lat <= 4.0, $sformatf("watchdog: flag within 4 periods at the lock phase %.2f (%.2f)", wd_phases[i], lat));
+          if (lat > lat_max) lat_max = lat;
+        end
+        check(lat <= 4.0 + 0.01, $sformatf("watchdog: flag within 4 DIV periods at any phase (%.2f)", lat));
+      end
+    end
+    // holdover: DIV 3% slow (the ring free-running on frozen codes), the lock phase
+    wd_measure(0.62, 0, 10.3, lat);
+    $display("watchdog: DIV 3%% slow, phase 0.62 T, REF stopped high: %.2f reference periods", lat);
+    check(lat <= 4.0, $sformatf("watchdog: 3%% slow DIV at the lock phase within 4 periods (%.2f)", lat));
+    // no false flag with REF running: DIV from 0.5x to 1.9x REF, tight
+    foreach (wd_ratios[i]) begin
+      wd_free(wd_ratios[i], 1'b1, 400, k);
+      check(k == 0, $sformatf("watchdog: no false flag, tight, DIV %.2f x REF (%0d)", wd_ratios[i], k));
+    end
+    // loose (band search): DIV at 2.5 x REF: no false flag, but a real loss is flagged
+    wd_free(2.5, 1'b0, 400, k);
+    check(k == 0, $sformatf("watchdog: no false flag, loose, DIV 2.5 x REF (%0d)", k));
+    check(u_wd.armed, "watchdog: armed after REF was seen");
+    @(posedge ref_clk); #0.2 ref_on = 1'b0;
+    #(T_REF * 4);
+    check(wd_lost, "watchdog: loose: a real loss is flagged");
+    // clear: REF back, no ack: stays; ack: clears
+    ref_on = 1'b1;
+    #(T_REF * 10);
+    check(wd_lost, "watchdog: no clear without the REF domain's ack");
+    wd_ack = 1'b1;
+    #(T_REF * 4);
+    check(!wd_lost, "watchdog: clears after ack and REF seen");
+    wd_ack = 1'b0;
+    wd_run = 1'b0;
+
+    // ---------------- mdll_bandsearch
+    tick(2);
+    check(!bs_busy && bs_band == 0 && bs_code == 0 && !bs_done && !bs_fail, "bandsearch: idle at reset");
+    // N = 8, 9, 10 on a typical ring (band 0 at 600 MHz, 3% steps, 8.5% span), then a slow and a fast ring
+    for (int i = 0; i < 9; i++) begin
+      bs_f0 = bs_c_f0[i]; bs_step = bs_c_step[i]; bs_span = bs_c_span[i]; bs_target = bs_c_target[i];
+      check_choice(bs_name[i]);
+    end
+    // restart (reference loss) during a measurement: measured again, the same choice
+    bs_f0 = 600.0; bs_step = 1.03; bs_span = 0.085; bs_target = 900.0;
+    @(negedge ref_clk); bs_start = 1'b1; @(negedge ref_clk); bs_start = 1'b0;
+    tick(40);
+    bs_restart = 1'b1; tick(6); bs_restart = 1'b0;
+    cyc = 0;
+    while (bs_busy && cyc < 10000) begin tick(1); cyc++; end
+    check(bs_done && bs_band == model_band(), $sformatf("bandsearch: restart keeps the choice (band %0d)", bs_band));
+
+    $display("%0d passed, %0d failed", n_pass, n_fail);
+    if (n_fail != 0) $fatal(1, "tb_units: %0d failed", n_fail);
+    $finish;
+  end
+
+  // DIV locked to REF at phase ph, period t_div after REF stops; returns the flag's time after the last
+  // REF edge in reference periods
+  task automatic wd_measure(input real ph, input int stop_low, input real t_div, output real latency);
+    real t_last, t_stop;
+    wd_run = 1'b0; wd_rst_n = 1'b0; wd_tight = 1'b1; wd_ack = 1'b0;
+    ref_on = 1'b1;
+    #(T_REF * 2);
+    @(posedge ref_clk);
+    #0.5 wd_rst_n = 1'b1;
+    // DIV locked: rising edges ph * T after REF's rising edges (period T while REF runs)
+    @(posedge ref_clk);
+    #(ph * T_REF);
+    wd_T = T_REF;
+    wd_div = 1'b1;
+    wd_run = 1'b1;
+    #(T_REF * 12);
+    check(wd_armed === 1'b1 && wd_lost === 1'b0,
+          $sformatf("watchdog: armed (%b), no flag (%b) while REF runs", wd_armed, wd_lost));
+    // stop REF after the edge that is to be the last one; DIV goes on at period t_div from its phase
+    if (stop_low) @(negedge ref_clk); else @(posedge ref_clk);
+    #0.2 ref_on = 1'b0;
+    t_last = stop_low ? t_ref_last_fall : t_ref_last_rise;
+    wd_T = t_div;
+    t_stop = $realtime;
+    fork
+      @(posedge wd_lost);
+      #(T_REF * 20);
+    join_any
+    disable fork;
+    latency = ($realtime - t_last) / T_REF;
+    wd_run = 1'b0;
+    ref_on = 1'b1;
+  endtask
+
+  // DIV free-running at ratio x REF with REF running; counts flags over n DIV periods
+  task automatic wd_free(input real ratio, input bit tight, input int n, output int flags);
+    wd_rst_n = 1'b0; wd_tight = tight; wd_ack = 1'b0; ref_on = 1'b1;
+    wd_T = T_REF / ratio;
+    #3.3 wd_rst_n = 1'b1;
+    wd_run = 1'b1;
+    flags = 0;
+    repeat (n) begin
+      @(posedge wd_div);
+      if (wd_lost) flags++;
+    end
+  endtask
+
+endmodule
