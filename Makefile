@@ -11,11 +11,13 @@ export OMP_NUM_THREADS := 1
 PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/mdll.toml
-RTL := rtl/mdll_integrator.sv rtl/mdll_dsm.sv rtl/mdll_ctrl.sv
+# The logic, every module of mdll_ctrl (one module a file); the wrapper rtl/mdll_wrap.v goes first to vlnggen.
+RTL := rtl/mdll_integrator.sv rtl/mdll_dsm.sv rtl/mdll_sync.sv rtl/mdll_rst_sync.sv rtl/mdll_graycnt.sv \
+       rtl/mdll_watchdog.sv rtl/mdll_lockdet.sv rtl/mdll_bandsearch.sv rtl/mdll_regs.sv rtl/mdll_ctrl.sv
 COSIM := build/cosim/mdll_wrap.so
 BLOCKS := ring tspc count dac bias buf
 
-.PHONY: all cosim rtl-test unit test lock bands behavioural signoff pending $(addprefix bench-,$(BLOCKS)) clean
+.PHONY: all cosim rtl-test reset-test lint synth unit test lock bands behavioural signoff pending $(addprefix bench-,$(BLOCKS)) clean
 
 all: cosim
 
@@ -27,11 +29,37 @@ $(COSIM): rtl/mdll_wrap.v $(RTL)
 
 cosim: $(COSIM)
 
-# The logic's self-checking Icarus test of the integrator, the delta-sigma and the sequencer.
+# The logic's self-checking Icarus tests: the integrator and the delta-sigma, the small modules
+# (synchronisers, gray counter, lock detector, watchdog, band search), and the whole of mdll_ctrl around
+# a behavioural ring. Each prints "N passed, M failed" and ends with $$fatal on a failure.
+RTL_TESTS := tb_integ_dsm tb_units tb_ctrl
 rtl-test:
 	mkdir -p build/rtl_tests
-	iverilog -g2012 -Wall -Wno-timescale -o build/rtl_tests/tb_integ_dsm tests/rtl/tb_integ_dsm.sv $(RTL)
-	vvp -n build/rtl_tests/tb_integ_dsm
+	for tb in $(RTL_TESTS); do
+	  iverilog -g2012 -Wall -Wno-timescale -o build/rtl_tests/$$tb tests/rtl/$$tb.sv $(RTL) 2> build/rtl_tests/$$tb.log || { cat build/rtl_tests/$$tb.log; exit 1; }
+	  echo "--- $$tb"
+	  vvp -n build/rtl_tests/$$tb | tee build/rtl_tests/$$tb.out
+	  grep -q " passed, 0 failed" build/rtl_tests/$$tb.out
+	done
+
+# The Icarus reset test of the whole logic: prints exactly one line, reset_x = N (unknown output bits).
+reset-test:
+	@mkdir -p build/rtl_tests
+	iverilog -g2012 -Wall -Wno-timescale -o build/rtl_tests/tb_reset tests/rtl/tb_reset.sv $(RTL) 2> build/rtl_tests/tb_reset.log || { cat build/rtl_tests/tb_reset.log >&2; exit 1; }
+	vvp -n build/rtl_tests/tb_reset
+
+# Verilator lint (-Wall) of the logic and of the co-simulation wrapper.
+lint:
+	verilator --lint-only -Wall --top-module mdll_ctrl $(RTL)
+	verilator --lint-only -Wall --top-module mdll_wrap rtl/mdll_wrap.v $(RTL)
+
+# Generic Yosys synthesis of mdll_ctrl (read_slang is built in): shows it synthesises, no latches;
+# the cell count is in build/synth/stat.txt.
+synth:
+	mkdir -p build/synth
+	yosys -q -l build/synth/yosys.log -p "read_slang $(RTL); synth -top mdll_ctrl; check -assert; tee -o build/synth/stat.txt stat"
+	if grep -qi "latch" build/synth/stat.txt; then echo "latches inferred"; exit 1; fi
+	grep -E "cells$$|cells *$$" build/synth/stat.txt | head -1 || true
 
 # The measurements' unit tests.
 unit:
@@ -47,7 +75,7 @@ signoff: cosim
 	echo "verdict: $$verdict"
 	case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) exit 1;; esac
 
-test: cosim rtl-test unit signoff
+test: cosim lint rtl-test reset-test unit signoff
 
 lock: cosim
 	mkdir -p docs/plots

@@ -82,7 +82,8 @@
 //   the held VCTRL at 1/8 LSB a cycle before the step halves down to the final step again.
 //
 // Reference loss (watchdog: mdll_watchdog, DIV domain)
-//   REF's rising and falling edges toggle two REF-domain flops; the DIV domain synchronises both and
+//   REF's rising and falling edges are counted in two REF-domain gray counters; the DIV domain
+//   synchronises both and
 //   flags ref_lost at the first DIV period with no REF edge (tight, in the loop's states) or the fourth
 //   in a row (band search, where DIV may be far faster than REF). In lock this is 3.6 to 3.7 reference
 //   periods after a last rising edge, 3.1 to 3.2 after a last falling edge (header of mdll_watchdog).
@@ -181,27 +182,21 @@ module mdll_ctrl #(
   logic stby_pin_s, stby;
   logic lost_div, lost_s;
   logic tight_q, ack_q;
-  logic tog_r, tog_f;
+  logic [3:0] ref_cnt_r, ref_cnt_f;
   logic [9:0] div_gray, gray_s;
 
   mdll_sync u_sync_stby (.clk(ref_clk), .rst_n(rst_ref_n), .d(standby_req), .q(stby_pin_s));
   mdll_sync u_sync_lost (.clk(ref_clk), .rst_n(rst_ref_n), .d(lost_div), .q(lost_s));
   assign stby = stby_pin_s | reg_standby;
 
-  // REF's edges for the watchdog: one toggle flop on each edge
-  always_ff @(posedge ref_clk or negedge rst_ref_n) begin
-    if (!rst_ref_n) tog_r <= 1'b0;
-    else            tog_r <= ~tog_r;
-  end
-  always_ff @(negedge ref_clk or negedge rst_ref_n) begin
-    if (!rst_ref_n) tog_f <= 1'b0;
-    else            tog_f <= ~tog_f;
-  end
+  // REF's edges for the watchdog: a gray count of each polarity
+  mdll_graycnt #(.W(4), .NEG(1'b0)) u_refcnt_r (.clk(ref_clk), .rst_n(rst_ref_n), .gray(ref_cnt_r));
+  mdll_graycnt #(.W(4), .NEG(1'b1)) u_refcnt_f (.clk(ref_clk), .rst_n(rst_ref_n), .gray(ref_cnt_f));
 
   // ---------------------------------------------------------------- DIV domain
   /* verilator lint_off PINCONNECTEMPTY */
   mdll_watchdog u_watchdog (
-      .clk(div_clk), .rst_n(rst_div_n), .tog_r(tog_r), .tog_f(tog_f), .tight(tight_q), .ack(ack_q),
+      .clk(div_clk), .rst_n(rst_div_n), .cnt_r(ref_cnt_r), .cnt_f(ref_cnt_f), .tight(tight_q), .ack(ack_q),
       .lost(lost_div), .armed()
   );
   /* verilator lint_on PINCONNECTEMPTY */

@@ -8,12 +8,16 @@
 //   change only at DIV edges, which lie a whole DIV period apart). Flow note: the W bits of the
 //   crossing need matched delays (a max-delay or skew constraint well under a DIV period).
 //
+//   The same module counts REF's rising and falling edges for the watchdog (W = 4, NEG = 1 for the
+//   falling edges: negative-edge flops, no inverted clock).
+//
 // Ports
-//   clk    DIV, rising edge
-//   rst_n  the DIV domain's reset (active low, asynchronous): bin = gray = 0
+//   clk    DIV (or REF for the watchdog's counts), rising edge (falling edge when NEG = 1)
+//   rst_n  the domain's reset (active low, asynchronous): bin = gray = 0
 //   gray   gray-coded count
 module mdll_graycnt #(
-    parameter int W = 10
+    parameter int W   = 10,
+    parameter bit NEG = 1'b0
 ) (
     input  logic         clk,
     input  logic         rst_n,
@@ -24,13 +28,25 @@ module mdll_graycnt #(
 
   assign bin_next = bin + 1'b1;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      bin  <= '0;
-      gray <= '0;
-    end else begin
-      bin  <= bin_next;
-      gray <= bin_next ^ (bin_next >> 1);
+  if (NEG) begin : g_neg
+    always_ff @(negedge clk or negedge rst_n) begin
+      if (!rst_n) begin
+        bin  <= '0;
+        gray <= '0;
+      end else begin
+        bin  <= bin_next;
+        gray <= bin_next ^ (bin_next >> 1);
+      end
+    end
+  end else begin : g_pos
+    always_ff @(posedge clk or negedge rst_n) begin
+      if (!rst_n) begin
+        bin  <= '0;
+        gray <= '0;
+      end else begin
+        bin  <= bin_next;
+        gray <= bin_next ^ (bin_next >> 1);
+      end
     end
   end
 

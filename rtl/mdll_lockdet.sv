@@ -9,8 +9,10 @@
 //                    splits its decisions about evenly; one that still slews gives mostly one sign.
 //     drop lock      one block with imbalance >= UNBAL (hysteresis: BAL < UNBAL), or en = 0 (the loop
 //                    opened: standby, reference loss, re-calibration).
-//   Defaults WIN = 32, BAL = 8 (early share 37.5% to 62.5%), UNBAL = 24 (12.5% / 87.5% or beyond),
-//   IN_BLOCKS = 2: lock is declared at the earliest 64 REF cycles after the step became final.
+//   Defaults WIN = 16, BAL = 4 (early share 37.5% to 62.5%), UNBAL = 12 (2 of 16 or fewer of one
+//   sign), IN_BLOCKS = 2: lock is declared at the earliest 32 REF cycles after the step became final
+//   (short enough for a wake under 1 us: some 30 cycles of synchroniser and bias settling, a few of
+//   gear shifting, 32 of detection).
 //   Limit: it sees only the sign of the phase error, not its size: a steady alternation of early and
 //   late reads as lock whatever its amplitude (the step being final bounds that amplitude in the
 //   integrator, not in the analog loop).
@@ -22,9 +24,9 @@
 //   at_final    the integrator's step is final
 //   lock        lock flag (registered)
 module mdll_lockdet #(
-    parameter int WIN       = 32,
-    parameter int BAL       = 8,
-    parameter int UNBAL     = 24,
+    parameter int WIN       = 16,
+    parameter int BAL       = 4,
+    parameter int UNBAL     = 12,
     parameter int IN_BLOCKS = 2
 ) (
     input  logic clk,

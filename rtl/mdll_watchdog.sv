@@ -2,10 +2,15 @@
 // REF is gone.
 //
 // Function
-//   The REF domain toggles tog_r on every REF rising edge and tog_f on every REF falling edge. Each is
-//   synchronised here by two DIV flops (r[1:0], f[1:0]) and compared with its value one DIV edge
-//   before (r[2], f[2]):
-//       seen = (r[1] ^ r[2]) | (f[1] ^ f[2])     a REF edge, of either polarity, reached this DIV period
+//   The REF domain counts REF's rising edges (cnt_r) and falling edges (cnt_f) in two 4-bit gray
+//   counters (mdll_graycnt). Each is synchronised here by two DIV flops per bit (r1, r2; f1, f2) and
+//   compared with its value one DIV edge before (r3, f3):
+//       seen = (r2 != r3) | (f2 != f3)     a REF edge, of either polarity, reached this DIV period
+//   A gray count, not a toggle: a DIV period slower than REF holds several REF edges, and an even
+//   number of toggles would read as none; a 4-bit count only aliases when a DIV period holds a
+//   multiple of 16 REF edges of one polarity (DIV under REF/16; the slowest band runs at about REF/4).
+//   Only one bit of a gray count changes at a REF edge and REF's edges lie 5 ns apart, so a DIV edge
+//   reads either the old or the new count, never a mixture.
 //   Any interval longer than half a reference period (plus the flops' metastability window) holds a
 //   REF edge, so while REF runs every DIV period shows seen = 1 whenever DIV is slower than about twice
 //   REF. Metastability only moves an edge to the next DIV period; two REF edges half a period apart
@@ -15,7 +20,7 @@
 //   the band search, where DIV may run at up to about 2.5 times REF and one DIV period can hold no REF
 //   edge).
 //   Timing (tight): let the last REF edge be at 0 and the next DIV rising edge at d (0 < d <= T_div).
-//   r[0]/f[0] take the toggle at d, r[1]/f[1] at d + T_div, seen = 1 over (d + T_div, d + 2 T_div) and
+//   r1/f1 take the count at d, r2/f2 at d + T_div, seen = 1 over (d + T_div, d + 2 T_div) and
 //   0 after d + 2 T_div, so lost rises at d + 3 T_div. In lock the DIV rising edge comes about 0.56 to
 //   0.67 of a reference period after REF's rising edge (DIV = NOT q3 of the counter's Johnson state:
 //   5 or 6 ring cycles after t0, circuits/mdll_count.sp) and 0.06 to 0.17 of a period after REF's falling
@@ -33,8 +38,8 @@
 // Ports (DIV domain unless stated)
 //   clk     DIV, rising edge
 //   rst_n   the DIV domain's reset (active low; asserted while RUN = 0 or rst_n)
-//   tog_r   REF-domain toggle of REF's rising edges (asynchronous here)
-//   tog_f   REF-domain toggle of REF's falling edges (asynchronous here)
+//   cnt_r   REF-domain gray count of REF's rising edges (asynchronous here)
+//   cnt_f   REF-domain gray count of REF's falling edges (asynchronous here)
 //   tight   REF-domain level: 1 = the loop's states, a single empty DIV period flags loss
 //   ack     REF-domain level: the REF domain has seen lost and holds injection off
 //   lost    reference lost (registered, DIV domain)
@@ -46,14 +51,14 @@ module mdll_watchdog #(
 ) (
     input  logic clk,
     input  logic rst_n,
-    input  logic tog_r,
-    input  logic tog_f,
+    input  logic [3:0] cnt_r,
+    input  logic [3:0] cnt_f,
     input  logic tight,
     input  logic ack,
     output logic lost,
     output logic armed
 );
-  logic [2:0] r, f;          // [0], [1]: synchroniser; [2]: the value one DIV edge before
+  logic [3:0] r1, r2, r3, f1, f2, f3;   // 1, 2: synchroniser; 3: the value one DIV edge before
   logic       tight_s, ack_s;
   logic [2:0] miss;          // consecutive periods without a REF edge (saturating)
   logic [2:0] hits;          // consecutive periods with a REF edge (saturating)
@@ -61,7 +66,7 @@ module mdll_watchdog #(
 
   mdll_sync #(.W(2)) u_sync (.clk(clk), .rst_n(rst_n), .d({tight, ack}), .q({tight_s, ack_s}));
 
-  assign seen = (r[1] ^ r[2]) | (f[1] ^ f[2]);
+  assign seen = (r2 != r3) | (f2 != f3);
 
   logic set_lost, clr_lost;
   assign set_lost = armed && !seen && (tight_s || (miss >= 3'(LOOSE - 1)));
@@ -69,15 +74,23 @@ module mdll_watchdog #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      r     <= '0;
-      f     <= '0;
+      r1    <= '0;
+      r2    <= '0;
+      r3    <= '0;
+      f1    <= '0;
+      f2    <= '0;
+      f3    <= '0;
       miss  <= '0;
       hits  <= '0;
       lost  <= 1'b0;
       armed <= 1'b0;
     end else begin
-      r <= {r[1:0], tog_r};
-      f <= {f[1:0], tog_f};
+      r1 <= cnt_r;
+      r2 <= r1;
+      r3 <= r2;
+      f1 <= cnt_f;
+      f2 <= f1;
+      f3 <= f2;
       if (seen) begin
         miss <= '0;
         if (hits != 3'd7) hits <= hits + 3'd1;

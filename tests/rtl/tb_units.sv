@@ -49,11 +49,11 @@ module tb_units;
                      .lock(ld_lock));
 
   // ------------------------------------------------------------------ mdll_watchdog with its REF toggles
-  logic tog_r = 1'b0, tog_f = 1'b0;
-  always @(posedge ref_clk) tog_r <= ~tog_r;
-  always @(negedge ref_clk) tog_f <= ~tog_f;
+  logic [3:0] cnt_r, cnt_f;
+  mdll_graycnt #(.W(4), .NEG(1'b0)) u_cnt_r (.clk(ref_clk), .rst_n(rst_n), .gray(cnt_r));
+  mdll_graycnt #(.W(4), .NEG(1'b1)) u_cnt_f (.clk(ref_clk), .rst_n(rst_n), .gray(cnt_f));
   logic wd_div = 1'b0, wd_rst_n = 1'b1, wd_tight = 1'b1, wd_ack = 1'b0, wd_lost, wd_armed;
-  mdll_watchdog u_wd (.clk(wd_div), .rst_n(wd_rst_n), .tog_r(tog_r), .tog_f(tog_f), .tight(wd_tight),
+  mdll_watchdog u_wd (.clk(wd_div), .rst_n(wd_rst_n), .cnt_r(cnt_r), .cnt_f(cnt_f), .tight(wd_tight),
                       .ack(wd_ack), .lost(wd_lost), .armed(wd_armed));
   // DIV for the watchdog: period wd_T, its rising edges at wd_phase after REF's rising edges while
   // wd_locked (the ring injection-locked), else free-running
@@ -89,7 +89,7 @@ module tb_units;
   endtask
 
   real wd_phases[7] = '{0.05, 0.25, 0.5, 0.56, 0.62, 0.67, 0.95};
-  real wd_ratios[6] = '{0.5, 0.8, 0.97, 1.0, 1.03, 1.9};
+  real wd_ratios[8] = '{0.1, 0.25, 0.5, 0.8, 0.97, 1.0, 1.03, 1.9};
 
   // band-search cases: name, band 0's frequency at code 0 (MHz), band step, DAC span, target (MHz)
   string bs_name[9] = '{"N=8 typical", "N=9 typical", "N=10 typical", "N=10 slow ring", "N=8 fast ring",
@@ -182,18 +182,21 @@ module tb_units;
     ld_final = 1'b1;
     cyc = 0;
     while (!ld_lock && cyc < 200) begin ld_early = cyc[0]; tick(1); cyc++; end
-    check(ld_lock && cyc >= 64 && cyc <= 96, $sformatf("lockdet: lock after two balanced blocks (%0d cycles)", cyc));
-    // imbalance 12 per block (22 early of 32): between BAL = 8 and UNBAL = 24: lock holds
-    for (k = 0; k < 32 * 4; k++) begin ld_early = ((k % 32) < 22); tick(1); end
-    check(ld_lock, "lockdet: hysteresis: imbalance 12 keeps lock");
-    // imbalance 24 (28 early of 32): lock drops at the end of the block
-    for (k = 0; k < 32 * 2; k++) begin ld_early = ((k % 32) < 28); tick(1); end
-    check(!ld_lock, "lockdet: imbalance 24 drops lock");
-    // imbalance 12 does not declare lock (needs <= 8)
-    for (k = 0; k < 32 * 4; k++) begin ld_early = ((k % 32) < 22); tick(1); end
-    check(!ld_lock, "lockdet: imbalance 12 does not declare lock");
+    check(ld_lock && cyc >= 32 && cyc <= 48, $sformatf("lockdet: lock after two balanced blocks (%0d cycles)", cyc));
+    // imbalance 6 per block (11 early of 16): between BAL = 4 and UNBAL = 12: lock holds
+    for (k = 0; k < 16 * 4; k++) begin ld_early = ((k % 16) < 11); tick(1); end
+    check(ld_lock, "lockdet: hysteresis: imbalance 6 keeps lock");
+    // imbalance 10 (13 early of 16): still held
+    for (k = 0; k < 16 * 2; k++) begin ld_early = ((k % 16) < 13); tick(1); end
+    check(ld_lock, "lockdet: hysteresis: imbalance 10 keeps lock");
+    // imbalance 12 (14 early of 16): lock drops at the end of the block
+    for (k = 0; k < 16 * 2; k++) begin ld_early = ((k % 16) < 14); tick(1); end
+    check(!ld_lock, "lockdet: imbalance 12 drops lock");
+    // imbalance 6 does not declare lock (needs <= 4)
+    for (k = 0; k < 16 * 4; k++) begin ld_early = ((k % 16) < 11); tick(1); end
+    check(!ld_lock, "lockdet: imbalance 6 does not declare lock");
     // balanced again, then en = 0 clears at once
-    for (k = 0; k < 32 * 3; k++) begin ld_early = k[0]; tick(1); end
+    for (k = 0; k < 16 * 3; k++) begin ld_early = k[0]; tick(1); end
     check(ld_lock, "lockdet: balanced again: lock");
     ld_en = 1'b0; tick(1);
     check(!ld_lock, "lockdet: en = 0 clears lock");
