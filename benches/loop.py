@@ -125,13 +125,13 @@ def first_injection(wave, half, t_nom):
     """Where to put the reference so that the first injection finds the ring a quarter period early.
 
     From the phase probe's waveforms (injection held off at the pin): INJ rises at the logic's output
-    (v(dl11)) at t_inj, on a falling reference edge. The first counter window (xcore.selc) that opens after
+    (v(dl12)) at t_inj, on a falling reference edge. The first counter window (xcore.selc) that opens after
     t_inj is the first that injection will use; t0 is the free-running ring's rising edge in it. The
     reference's rising edge e_m nearest t0 + T/4 after t_inj is to move by one shift, so that it falls at
     t0 + T/4. Returns (e_m, shift, t0, window start, window end, t_inj).
     """
     time = wave["time"]
-    inj = measure.crossings(time, wave["v(dl11)"], half, "rise")
+    inj = measure.crossings(time, wave["v(dl12)"], half, "rise")
     if len(inj) == 0:
         raise mb.BenchError("the logic never raised INJ in the phase probe")
     t_inj = float(inj[0])
@@ -188,20 +188,23 @@ def loop_deck(corner, n, band, code, t_stop, t_max, shift_at=None, shift=0.0, pr
     vdd = corner.vdd
     lines = mb.deck_head(corner, f"closed loop, N = {n}")
     lines += mb.supplies(vdd) + reference_smooth(vdd, shift_at, shift)
-    # Static inputs of the logic: reset, the multiplication and the preset codes (bench settings).
-    static = {"nsel0": (n - 8) & 1, "nsel1": (n - 8) >> 1 & 1}
-    static |= {f"pb{i}": bit for i, bit in enumerate(mb.bits(band, 4))}
+    # Static inputs of the logic (its straps, rtl/mdll_wrap.v): the multiplication, manual mode with the
+    # preset band and code (no band search), the bias-settle count 0 (the operating point is settled: RUN
+    # rises on the third REF edge after the reset's release), and no standby request.
+    static = {"nsel0": (n - 8) & 1, "nsel1": (n - 8) >> 1 & 1, "manual": 1, "stby": 0}
+    static |= {f"pb{i}": bit for i, bit in enumerate(mb.bits(band, 5))}
     static |= {f"pc{i}": bit for i, bit in enumerate(mb.bits(code, 5))}
+    static |= {f"ps{i}": 0 for i in range(5)}
     for name, bit in static.items():
         lines.append(f"v_{name} {name} 0 {vdd if bit else 0}")
     # the reset is released between reference edges, smoothly (no source breakpoint)
     lines.append(f"b_rstn rstn 0 v = {vdd / 2:.4f}*(1 + tanh((time - {T_RESET:.6e})/50e-12))")
     # Analog to digital: the logic's inputs. EARLY and DIV come through kit buffers (their loads).
     lines += mb.logic_loads()
-    din = ["ref", "div_l", "rstn", "early_l", "nsel0", "nsel1", "pb0", "pb1", "pb2", "pb3",
-           "pc0", "pc1", "pc2", "pc3", "pc4", "0"]
-    # d_cosim takes a vector's nodes most significant bit first: din[15] ... din[0]
-    msb = list(range(15, -1, -1))
+    din = ["ref", "div_l", "rstn", "early_l", "stby", "nsel0", "nsel1", "manual", "pb0", "pb1", "pb2", "pb3",
+           "pb4", "pc0", "pc1", "pc2", "pc3", "pc4", "ps0", "ps1", "ps2", "ps3", "ps4", "0"]
+    # d_cosim takes a vector's nodes most significant bit first: din[23] ... din[0]
+    msb = list(range(23, -1, -1))
     lines.append("a_in [" + " ".join(din[i] for i in msb) + "] [" + " ".join(f"din{i}" for i in msb) + "] adc_in")
     lines.append(f".model adc_in adc_bridge(in_low={0.5 * vdd:.4f} in_high={0.5 * vdd:.4f} rise_delay=10e-12 fall_delay=10e-12)")
     lines.append("a_logic [" + " ".join(f"din{i}" for i in msb) + "] [" + " ".join(f"dout{i}" for i in msb) + "] logic")
@@ -209,13 +212,16 @@ def loop_deck(corner, n, band, code, t_stop, t_max, shift_at=None, shift=0.0, pr
     lines.append("a_out [" + " ".join(f"dout{i}" for i in msb) + "] [" + " ".join(f"dl{i}" for i in msb) + "] dac_out")
     lines.append(f".model dac_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1e-15 t_rise=50e-12 t_fall=50e-12)")
     # Digital to analog: each output of the logic drives the core through a kit buffer.
-    out_map = ["d0", "d1", "d2", "d3", "d4", "b0", "b1", "b2", "b3", "en", "run", "inj", "rstb", "n0", "n1", "lockhint"]
+    out_map = ["d0", "d1", "d2", "d3", "d4", "b0", "b1", "b2", "b3", "b4", "en", "run", "inj", "rstb", "n0", "n1",
+               "lock", "reflost", "calfail", "st0", "st1", "st2", "st3", "spare"]
     for index, pin in enumerate(out_map):
         source = "0" if (phase_probe and pin == "inj") else f"dl{index}"
         # EN comes as its complement through an inverter (see rtl/mdll_wrap.v): no glitch at t = 0
         cell = "sky130_fd_sc_hd__inv_2" if pin == "en" else "sky130_fd_sc_hd__buf_2"
         lines.append(f"xbuf_{pin} {source} 0 0 vdd vdd {pin} {cell}")
-    lines.append("cw_lockhint lockhint 0 2f")
+    # pins that the core does not take (B4: the core's band bank has four bits; the status bits) get a wire load
+    for pin in ("b4", "lock", "reflost", "calfail", "st0", "st1", "st2", "st3", "spare"):
+        lines.append(f"cw_{pin} {pin} 0 2f")
     lines += mb.core_instance() + mb.serializer_load()
     # The start from preset codes and voltages: XSPICE gives the bridges' outputs as 0 at the operating
     # point (the co-simulated logic is first evaluated just after t = 0), so the core's digital pins are
@@ -245,7 +251,7 @@ def main(corner=None):
 
     # 2. phase probe: the free-running ring's edges, to place the first injected reference edge
     probe_stop = T_RESET + 9 * mb.T_REF
-    names = ["v(ref)", "v(xcore.ring)", "v(xcore.selc)", "v(dl11)"]
+    names = ["v(ref)", "v(xcore.ring)", "v(xcore.selc)", "v(dl12)"]
     mb.run_ngspice(loop_deck(corner, n, band, code, probe_stop, t_nom / 100, probes=names, data="probe.txt",
                              phase_probe=True), folder, "probe", minutes=20)
     wave = measure.read_wrdata(folder / "probe.txt", names)
