@@ -114,11 +114,18 @@ neighbours are in [docs/interfaces.md](docs/interfaces.md). Benches probe xcore.
 inside the core; ngspice names a port by the net outside it, so CKOUT, DIV and EARLY are probed as the
 bench's nets ckout, div and early.
 
-Logic (rtl/): mdll_integrator.sv (gear-shifted bang-bang integrator, 5 integer and 8 fractional bits, final
-step 1/32 LSB), mdll_dsm.sv (first-order delta-sigma to the 5-bit code), mdll_ctrl.sv (the first-cut top:
-sequencer, preset codes; INJ on REF's falling edge), mdll_wrap.v (one input and one output vector for
-d_cosim; EN leaves it as its complement, through an inverting kit cell). The logic's outputs reach the core
-through kit standard cells (sky130_fd_sc_hd__buf_2, inv_2 for EN); EARLY and DIV reach it through buf_2.
+Logic (rtl/, one module a file; [docs/logic.md](docs/logic.md) gives the states, the band search, the
+lock detector, the watchdog, standby and wake, the registers and the wrapper's bit map): mdll_ctrl.sv
+(the top: start-up sequencer, code multiplexers, crossings), mdll_integrator.sv (gear-shifted bang-bang
+integrator, 5 integer and 8 fractional bits, final step 1/32 LSB), mdll_dsm.sv (first-order delta-sigma
+to the 5-bit code), mdll_bandsearch.sv (DIV cycles counted against REF, upward from band 0 at code 0;
+cal_fail when no band holds the target), mdll_lockdet.sv, mdll_watchdog.sv (loss of reference, DIV
+domain), mdll_regs.sv (register block with reset-value straps), mdll_graycnt.sv, mdll_sync.sv,
+mdll_rst_sync.sv, and mdll_wrap.v (one 24-bit input and one 24-bit output vector for d_cosim; EN leaves
+it as its complement, through an inverting kit cell). The logic's outputs reach the core through kit
+standard cells (sky130_fd_sc_hd__buf_2, inv_2 for EN); EARLY and DIV reach it through buf_2. The logic
+drives five band bits (B4..B0); the core takes B3..B0 today. `make rtl-test` (Icarus self-checking
+benches), `make reset-test` (prints `reset_x = N`), `make lint` (Verilator -Wall), `make synth` (Yosys).
 
 ## Layout of the repository
 

@@ -124,8 +124,8 @@ gates is a REF-domain flop that no longer clocks); the integrator, delta-sigma a
 frozen by the absence of their clock. On REF's return the REF domain sees lost through a two-flop
 synchroniser (up to two integrator updates in between), enters HOLD and acknowledges; lost clears only
 after that acknowledgement and two DIV periods with REF, so INJ never pulses; the loop then re-closes
-through CLOSE. In tests/rtl/tb_ctrl.sv, counting from REF's first returning edge: ref_lost clears at
-about 8 cycles, INJ returns and the loop re-closes a few cycles later, lock after about 43.
+through CLOSE. In tests/rtl/tb_ctrl.sv, counting from REF's first returning edge: ref_lost clears
+after 7 cycles, INJ returns after 9, the integrator runs again after 12, the lock flag after 43.
 
 ## Standby and wake
 
