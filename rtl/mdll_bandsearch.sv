@@ -33,9 +33,9 @@
 //   every band).
 // Time (REF cycles): a band far from the threshold costs SETTLE + 1 + about 1/|rho - 0.977| + 1
 //   cycles (about 10 cycles at 25% off), the one or two bands nearest the threshold up to
-//   SETTLE + WMAX + 2 = 134 each. With 32 bands of a few percent each the whole search is some
-//   400 to 700 REF cycles (4 to 7 us); every band at its worst would be 32 x 134 = 4288 cycles, which
-//   monotonic bands cannot reach (see docs/logic.md for measured figures on made-up band tables).
+//   SETTLE + WMAX + 2 = 134 each. On made-up tables of 32 bands 2 to 3% apart the whole search took
+//   165 to 493 REF cycles (1.7 to 4.9 us; tests/rtl/tb_units.sv, docs/logic.md); every band at its
+//   worst would be 32 x 134 = 4288 cycles, which monotonic bands of a few percent cannot reach.
 //   The first wait after start also holds until the DIV count is nonzero: the DIV domain leaves its
 //   reset two DIV edges after the ring starts, which at the slowest band (rho about 0.25) takes some
 //   eight REF cycles.
