@@ -1,19 +1,22 @@
 count bench: division ratio, SEL window and supply current of the select counter mdll_count
 * CLK (the ring's RING) comes from a pulse source (80 ps edges) through a kit inverter chain
 * (inv_1 -> inv_2) onto a net that also carries the ring net's wire (6 fF). RSTB, N0 and N1 come
-* from kit buf_2 cells (the logic's output buffers). SEL drives the kit and2_1 that gates it with INJ
-* in mdll_core (INJ = 1 here); the and2 drives the mux select (5 fF wire plus a kit inv_1 input).
+* from kit buf_2 cells (the logic's output buffers); INJ (the counter's injection enable, 1 here) too.
+* SEL drives the mux's select latch: one NAND3 input (a kit nand3_1 stands for it) and 3 fF of wire.
 * DIV drives a kit buf_2 (the logic's clock input) and its wire.
 *
 * The .control loop runs N = 8, 9, 10 at 800, 1000 and 1300 MHz. Figures per case (suffix
 * _nN_fMHZ):
 *   div_ratio     DIV period / CLK period (DIV rising edges 2 to 3 after reset release)
 *   sel_ratio     SEL period / CLK period (one SEL pulse per N cycles)
-*   sel_rise_before_t0_ps   t0 - SEL rise, t0 = the RING rising edge that the SEL pulse brackets
-*   sel_rise_after_fall_ps  SEL rise - the RING falling edge before t0
+*   SEL is the counter's state window (state 10000, one ring cycle); t0 = the first RING rising edge after
+*   SEL rises, the edge that the reference replaces. The mux's latch opens on the RING falling edge before t0
+*   and must not see SEL at the RING falling edge after t0:
+*   sel_rise_after_t0m_ps   SEL rise - (t0 - T), the rising edge that starts the state
+*   sel_rise_before_fall_ps the RING falling edge before t0 - SEL rise
 *   sel_fall_after_t0_ps    SEL fall - t0
 *   sel_fall_before_fall_ps the RING falling edge after t0 - SEL fall
-*       (all four positive inside the window; the contract asks at least ~60 ps each)
+*       (the two "before" margins positive; the contract asks at least ~60 ps each)
 *   sel_idle_max_v          highest SEL between two pulses (glitch check)
 *   i_vdd_ua                the counter's mean supply current over one DIV period
 * All times are at 50 % of VDD at the counter's pins; the window is the second SEL pulse after
@@ -44,14 +47,15 @@ vn1 n1s 0 {n1v*vdd}
 xbn0 n0s 0 0 vdd vdd n0 sky130_fd_sc_hd__buf_2
 xbn1 n1s 0 0 vdd vdd n1 sky130_fd_sc_hd__buf_2
 
-xdut vddc 0 clk rstb n0 n1 sel div mdll_count
+xdut vddc 0 clk rstb n0 n1 inj sel div mdll_count
 * an illegal start state, q1..q5 = 01010, for the recovery run (the sweep's reset overrides it)
 .ic v(xdut.q1b)={vdd} v(xdut.q2b)=0 v(xdut.q3b)={vdd} v(xdut.q4b)=0 v(xdut.q5b)={vdd}
 
-* SEL's next stage: the core's INJ gate (kit and2_1, INJ = 1) into the mux select
-xgate sel vdd 0 0 vdd vdd selg sky130_fd_sc_hd__and2_1
-xmuxs selg 0 0 vdd vdd selgb sky130_fd_sc_hd__inv_1
-cw_selg selg 0 5f
+* INJ from a kit buf_2 (static 1); SEL's next stage: the mux latch's NAND3 input (kit nand3_1 for it)
+vinj injs 0 {vdd}
+xbinj injs 0 0 vdd vdd inj sky130_fd_sc_hd__buf_2
+xmuxs sel vdd vdd 0 0 vdd vdd selgb sky130_fd_sc_hd__nand3_1
+cw_selw sel 0 3f
 * DIV's next stage: the logic's kit buf_2
 xbdiv div 0 0 vdd vdd divb sky130_fd_sc_hd__buf_2
 cw_divb divb 0 2f
@@ -64,6 +68,7 @@ cw_rstb rstb 0 2f
 cw_n0 n0 0 1f
 cw_n1 n1 0 1f
 cw_selgb selgb 0 1f
+cw_inj inj 0 1f
 
 .option method=trap
 
@@ -147,8 +152,8 @@ while i < 3
     meas tran tfp when v(clk)=$&vh fall=1 from=$&tlo
     let tlo = t0
     meas tran tfn when v(clk)=$&vh fall=1 from=$&tlo
-    let rb = (t0 - ts2)*1e12
-    let ra = (ts2 - tfp)*1e12
+    let rb = (ts2 - t0 + per)*1e12
+    let ra = (tfp - ts2)*1e12
     let fa = (tsf - t0)*1e12
     let fb = (tfn - tsf)*1e12
     * SEL between pulses 2 and 3, away from both
@@ -162,19 +167,12 @@ while i < 3
     let iua = -ivdd*1e6
     echo "div_ratio_{$nl}_{$fl} = $&ratio"
     echo "sel_ratio_{$nl}_{$fl} = $&sratio"
-    echo "sel_rise_before_t0_ps_{$nl}_{$fl} = $&rb"
-    echo "sel_rise_after_fall_ps_{$nl}_{$fl} = $&ra"
+    echo "sel_rise_after_t0m_ps_{$nl}_{$fl} = $&rb"
+    echo "sel_rise_before_fall_ps_{$nl}_{$fl} = $&ra"
     echo "sel_fall_after_t0_ps_{$nl}_{$fl} = $&fa"
     echo "sel_fall_before_fall_ps_{$nl}_{$fl} = $&fb"
     echo "sel_idle_max_v_{$nl}_{$fl} = $&selidle"
     echo "i_vdd_ua_{$nl}_{$fl} = $&iua"
-    * the same window after the core's INJ gate (kit and2_1), at the mux select
-    meas tran tg2 when v(selg)=$&vh rise=2
-    meas tran tgf when v(selg)=$&vh fall=2
-    let rb = (t0 - tg2)*1e12
-    let fb = (tfn - tgf)*1e12
-    echo "selg_rise_before_t0_ps_{$nl}_{$fl} = $&rb"
-    echo "selg_fall_before_fall_ps_{$nl}_{$fl} = $&fb"
     let j = j + 1
   end
   let i = i + 1

@@ -74,7 +74,7 @@ def deck(corner, n, band, code, ref_delays, inj_window, t_stop, t_max, prefix):
         rise, fall = inj_window
         lines.append(f"v_inj inj_l 0 pulse(0 {vdd} {rise:.6e} 50p 50p {fall - rise:.6e} 1)")
     lines += mb.core_instance() + mb.logic_loads() + mb.serializer_load()
-    probes = ["v(ref)", "v(xcore.ring)", "v(xcore.sel)", "v(early)", "v(xcore.xring.n1)",
+    probes = ["v(xcore.refi)", "v(xcore.ring)", "v(xcore.sel)", "v(early)", "v(xcore.xring.n1)",
               "v(xcore.xring.xmux.smx)", "v(xcore.xcount.q1)", "v(xcore.xcount.q2)"]
     control = [".control", "set num_threads=1", mb.OP_CONTROL, "set wr_singlescale", "set wr_vecnames"]
     for index, delay in enumerate(ref_delays):
@@ -106,7 +106,7 @@ def classify(wave, half, t0, t_free, t_ref, n):
     time = wave["time"]
     ring_r = measure.crossings(time, wave["v(xcore.ring)"], half, "rise")
     ring_f = measure.crossings(time, wave["v(xcore.ring)"], half, "fall")
-    refs = measure.crossings(time, wave["v(ref)"], half, "rise")
+    refs = measure.crossings(time, wave["v(xcore.refi)"], half, "rise")
     near = refs[np.abs(refs - t0) < t_free]
     if len(near) != 1:
         raise mb.BenchError(f"{len(near)} reference edges within a ring period of t0, not one")
@@ -163,7 +163,7 @@ def main():
     mb.run_ngspice(lines, corner.folder, "free", minutes=10)
     wave = measure.read_wrdata(corner.folder / "free0.txt", probes)
     t0, t_free, _ = free_running_window(wave, half)
-    refs = measure.crossings(wave["time"], wave["v(ref)"], half, "rise")
+    refs = measure.crossings(wave["time"], wave["v(xcore.refi)"], half, "rise")
     lag = float(refs[0] - 5e-9)           # source fall to REF rise (edge and inverter)
     print(f"free-running: t0 {t0 * 1e9:.4f} ns, period {t_free * 1e12:.1f} ps ({1e-6 / t_free:.1f} MHz), "
           f"reference lag {lag * 1e12:.1f} ps")

@@ -1,32 +1,42 @@
-"""Closed-loop transistor bench (locked rows lock_typical, lock_corners, det_jitter, power, ...).
+"""Closed-loop transistor bench (locked rows lock_typical, lock_corners, relock, det_jitter, min_phase,
+refloss_flag, holdover, power, standby_power).
 
 Every analog block in transistors (circuits/mdll_core.sp and the six leaf cells), the logic co-simulated
 through d_cosim and Verilator (build/cosim/mdll_wrap.so, made by `make cosim` from rtl/). Parameter nsel
 is the multiplication N (8, 9 or 10). Three steps, all at this corner and in this run folder:
 
 1. Presets (open loop): the core with injection off, started from its stopped phase, at DAC code 16 in
-   every band, then at codes 0 and 31 in the two bands nearest the target. Of those, the band whose
+   every band (a short run), then at codes 0 and 31 in the two bands nearest the target, measured only
+   after the generator, VCTRL and the bias have settled with the ring running (SETTLED_FROM: the log prints
+   the frequency in an early and a late window, so the settling shows). Of those, the band whose
    interpolated lock code lies nearest mid-scale is the preset band; the preset DAC code is PRESET_OFFSET
    LSB above that lock code.
-2. Phase probe: the closed-loop deck with injection held off, run until a little after INJ rises, to find
-   the free-running ring's rising edges t0 inside the counter's SEL windows. The lock run moves the
-   reference once, smoothly, in the half period before the first injected edge, so that it arrives a
-   quarter ring period after the window's t0: the ring starts a quarter period early, with its DAC code
-   PRESET_OFFSET LSB above lock. The late side is the one inside the window: the INJ gate delays both
-   window edges, so the window reaches about 350 ps after t0 at tt but only about 190 ps before it, and
-   a reference edge before the window's opening swallows the ring's pending edge and stalls it for half
-   a reference period (docs/failures/loop-early-reference-stall.md).
-3. The lock run: the closed loop from reset on the preset codes and voltages (the operating point holds
-   the core's digital pins at the logic's reset values), for RUN_CYCLES reference cycles, with at most
-   T/200 time steps (jitter is read). Figures, from the output (CKOUT) and the ring node:
-     lock_cycles  reference cycles from the start until the injected cycle's period error stays within
-                  15 ps (to the end of the run, at least 10 cycles)
-     dj_pp_ps     peak-to-peak spread of the output periods over the last 20 reference cycles, printed
-                  only when those lie after lock
-     power_mw     mean power of the IP's supply over the same 20 cycles, printed only when those lie
-                  after lock (the core and the logic's interface cells; the bench's reference driver
-                  and load are on their own supply); an unlocked run prints power_unlocked_mw instead
-   and draws the lock transient into loop_n<N>.png in the run folder (make lock copies it to docs/plots).
+2. Phase probe: the closed-loop deck with injection held off at the pin, run until a little after INJ
+   rises, to find the free-running ring's rising edge t0 in the counter's first window (state 10000) after
+   INJ rises. The main run moves the reference once, smoothly, in the half period before that edge, so that
+   it arrives a quarter ring period after t0: the ring starts a quarter period early, with its DAC code
+   PRESET_OFFSET LSB above lock (the ring fast).
+3. The main run, with at most T/50 time steps: the closed loop from reset on the preset codes and voltages
+   (the logic's manual mode: straps), lock, then standby entry (the standby request at LOCK_SPAN reference
+   cycles after the first injection, held for STANDBY_SPAN cycles), wake (the logic restarts the bias, then
+   the ring open loop on the retained codes, then injection), then reference loss (the reference source held
+   at its rail WAKE_SPAN cycles after the release) for LOSS_SPAN cycles. Figures, from the output (CKOUT),
+   the ring node and the logic's pins:
+     lock_cycles     reference cycles from the first injection (preset codes, the ring a quarter period off)
+                     until the injected cycle's period error stays within 15 ps (at least 10 cycles)
+     dj_pp_ps        peak-to-peak spread of the output periods over the 20 reference cycles before standby,
+                     printed only when those lie after lock
+     power_mw        mean power of the IP's supply over the same 20 cycles, only when locked (the core and the
+                     logic's interface cells; the bench's reference driver and loads are on their own supply)
+     standby_uw      mean power of the IP's supply over the last STANDBY_READ of standby (EN low)
+     relock_cycles   reference cycles from injection's re-enable after wake until the injected cycle's error
+                     stays within 15 ps (at least 10 cycles)
+     min_phase_pct   the shortest high or low phase of CKOUT from the standby request to the run's end, as a
+                     share of the nominal period N f_REF
+     refloss_cycles  nominal reference periods from the reference's last edge until ref_lost rises
+     holdover_pct    the largest frequency error of CKOUT over groups of N cycles after ref_lost rises, as a
+                     share of N f_REF
+   and draws the run into loop_n<N>.png in the run folder (make lock copies it to docs/plots).
 These are noiseless transistor runs: dj_pp_ps is deterministic jitter, never random jitter.
 Run: signoff sim signoff/mdll.toml loop --corner tt --at nsel=10
 """
@@ -43,13 +53,19 @@ from mdllbench import measure
 
 LOCK_TOLERANCE = 15e-12      # the locked rows' period-error tolerance
 PRESET_OFFSET = 2            # DAC LSBs above lock at the start (the ring fast)
-RUN_CYCLES = 72              # reference cycles in the lock run
+LOCK_SPAN = 72               # reference cycles from the first injection to the standby request
+STANDBY_SPAN = 12            # reference cycles the standby request is held
+STANDBY_READ = 5e-8          # standby power is read over the last 50 ns of standby
+WAKE_SPAN = 48               # reference cycles from the standby release to the reference's loss
+LOSS_SPAN = 16               # reference cycles after the reference's loss
 DJ_CYCLES = 20               # cycles over which deterministic jitter and power are read
+SETTLE = 20                  # the logic's bias-settle strap (REF cycles from EN to RUN; the bias restarts after standby)
 T_RESET = 12e-9              # the logic's reset is released here, after REF's first rising edge at 5 ns
 REF_DELAY = 5e-9             # the reference source's first falling edge (REF's first rising edge)
 SWEEP_CODES = (0, 16, 31)
 MAX_SHIFT = 4.3e-9            # the largest move of the reference edge inside its flat half period
-SWEEP_FROM, SWEEP_STOP = 5e-9, 13e-9   # open-loop window: RUN rises at 1 ns
+SWEEP_FROM, SWEEP_STOP = 5e-9, 13e-9   # mid-code survey window: RUN rises at 1 ns
+SETTLED_FROM, SETTLED_STOP = 40e-9, 52e-9   # the settled window of the preset's end points
 
 
 def nsel_from_environment(corner):
@@ -64,31 +80,40 @@ def nsel_from_environment(corner):
 
 # ---------------------------------------------------------------- step 1: presets, open loop
 
-def preset_deck(corner, n, points):
+def preset_deck(corner, n, points, stop=SWEEP_STOP):
     """Open-loop runs of the core at (band, code) points: RUN rises at 1 ns from the stopped phase."""
     n0, n1 = mb.bits(n - 8, 2)
     levels = dict.fromkeys(mb.CORE_INPUTS, 0) | {"en": 1, "rstb": 1, "n0": n0, "n1": n1}
-    return mb.open_loop_deck(corner, f"loop presets, N = {n}", levels, points, SWEEP_STOP, 10e-12, "pre_b",
+    return mb.open_loop_deck(corner, f"loop presets, N = {n}", levels, points, stop, 10e-12, "pre_b",
                              ["v(xcore.ring)"])
 
 
-def sweep(corner, n, points, name):
-    """Open-loop ring frequency at each (band, code) point."""
-    mb.run_ngspice(preset_deck(corner, n, points), corner.folder, name, minutes=20)
+def sweep(corner, n, points, name, settled=False):
+    """Open-loop ring frequency at each (band, code) point; settled: read over SETTLED_FROM..SETTLED_STOP, and
+    print the early window's frequency beside it, so that the settling shows in the log."""
+    stop = SETTLED_STOP if settled else SWEEP_STOP
+    mb.run_ngspice(preset_deck(corner, n, points, stop), corner.folder, name, minutes=20)
     freq = {}
     for band, code in points:
         wave = measure.read_wrdata(corner.folder / f"pre_b{band}_c{code}.txt", ["v(xcore.ring)"])
         rises = measure.crossings(wave["time"], wave["v(xcore.ring)"], corner.vdd / 2, "rise")
-        freq[band, code] = measure.mean_frequency(rises, SWEEP_FROM, SWEEP_STOP)
+        early = measure.mean_frequency(rises, SWEEP_FROM, SWEEP_STOP)
+        if settled:
+            freq[band, code] = measure.mean_frequency(rises, SETTLED_FROM, SETTLED_STOP)
+            print(f"preset point band {band} code {code}: {early / 1e6:.2f} MHz at 5-13 ns, "
+                  f"{freq[band, code] / 1e6:.2f} MHz settled ({SETTLED_FROM * 1e9:.0f}-{SETTLED_STOP * 1e9:.0f} ns)")
+        else:
+            freq[band, code] = early
     return freq
 
 
 def find_presets(corner, n, target):
-    """Mid-code frequency of every band, then both ends of the two bands nearest the target."""
-    mid = sweep(corner, n, [(band, 16) for band in range(16)], "presets_mid")
-    near = sorted(range(16), key=lambda band: abs(mid[band, 16] - target))[:2]
-    ends = sweep(corner, n, [(band, code) for band in near for code in (0, 31)], "presets_ends")
-    freq = {key: value for key, value in (mid | ends).items() if key[0] in near}
+    """Mid-code frequency of every band, then both ends of the two bands nearest the target, settled."""
+    bands = range(2 ** mb.BAND_BITS)
+    mid = sweep(corner, n, [(band, 16) for band in bands], "presets_mid")
+    near = sorted(bands, key=lambda band: abs(mid[band, 16] - target))[:2]
+    ends = sweep(corner, n, [(band, code) for band in near for code in SWEEP_CODES], "presets_ends", settled=True)
+    freq = {key: value for key, value in ends.items() if key[0] in near}
     return choose_presets(freq, target, bands=near)
 
 
@@ -121,14 +146,20 @@ def choose_presets(freq, target, bands=range(16)):
 
 # ---------------------------------------------------------------- steps 2 and 3: the closed loop
 
+def state_windows(time, q1, q2, half):
+    """The counter's state-10000 windows, (start, end) pairs: q1 high and q2 low (its SEL before INJ gates it)."""
+    inside = (np.asarray(q1) > half) & (np.asarray(q2) < half)
+    return measure.high_windows(time, inside.astype(float), 0.5)
+
+
 def first_injection(wave, half, t_nom):
     """Where to put the reference so that the first injection finds the ring a quarter period early.
 
     From the phase probe's waveforms (injection held off at the pin): INJ rises at the logic's output
-    (v(dl12)) at t_inj, on a falling reference edge. The first counter window (xcore.selc) that opens after
-    t_inj is the first that injection will use; t0 is the free-running ring's rising edge in it. The
-    reference's rising edge e_m nearest t0 + T/4 after t_inj is to move by one shift, so that it falls at
-    t0 + T/4. Returns (e_m, shift, t0, window start, window end, t_inj).
+    (v(dl12)) at t_inj, on a falling reference edge. The first counter window (state 10000 of q1 and q2)
+    after t_inj is the first that injection will use; t0 is the free-running ring's rising edge that ends
+    it. The reference's rising edge e_m nearest t0 + T/4 after t_inj is to move by one shift, so that it
+    rises at t0 + T/4. Returns (e_m, shift, t0, window start, window end, t_inj).
     """
     time = wave["time"]
     inj = measure.crossings(time, wave["v(dl12)"], half, "rise")
@@ -137,12 +168,12 @@ def first_injection(wave, half, t_nom):
     t_inj = float(inj[0])
     refs = measure.crossings(time, wave["v(ref)"], half, "rise")
     ring = measure.crossings(time, wave["v(xcore.ring)"], half, "rise")
-    for start, end in measure.high_windows(time, wave["v(xcore.selc)"], half):
+    for start, end in state_windows(time, wave["v(xcore.xcount.q1)"], wave["v(xcore.xcount.q2)"], half):
         if start <= t_inj:
             continue
-        inside = ring[(ring > start) & (ring < end)]
-        if len(inside) != 1:
-            raise mb.BenchError(f"the counter window at {start * 1e9:.3f} ns holds {len(inside)} ring edges, not one")
+        inside = ring[(ring > start) & (ring < end + 0.5 * t_nom)]
+        if len(inside) == 0:
+            raise mb.BenchError(f"no ring edge ends the counter window at {start * 1e9:.3f} ns")
         t0 = float(inside[0])
         later = refs[refs > t_inj]
         if len(later) == 0:
@@ -159,7 +190,7 @@ def cosim_library():
     return library
 
 
-def reference_smooth(vdd, shift_at, shift):
+def reference_smooth(vdd, shift_at, shift, loss_at=None):
     """The reference source for the co-simulated loop: a smooth waveform with 50 ps edges behind 50 ohm,
     squared by a kit inverter. The source falls (REF rises) at REF_DELAY + k T_REF.
 
@@ -167,36 +198,50 @@ def reference_smooth(vdd, shift_at, shift):
     docs/failures/rtl-cosim-breakpoints.md), so the source is tanh(K sin(phase)): its 10-90% edge is
     2.2 / (K 2 pi F_REF) = 50 ps. At shift_at its phase moves by `shift` seconds, smoothly over about
     0.3 ns, in a half period where the source sits at a rail both before and after the move (the caller
-    places shift_at there).
+    places shift_at there). At loss_at (the middle of a half period in which the source is low, REF high)
+    the source is blended smoothly, over about 0.4 ns, into its low rail and stays there: the reference is
+    lost, REF stuck high, with no runt.
     """
     k = 2.2 / (2 * math.pi * mb.F_REF * mb.REF_EDGE)
     phase = f"2*pi*{mb.F_REF:.6e}*(time - {REF_DELAY:.6e})"
     if shift_at is not None:
         phase += f" - 2*pi*{mb.F_REF:.6e}*{shift:.6e}*0.5*(1 + tanh((time - {shift_at:.6e})/0.1e-9))"
-    return [f"brefsrc refsrc 0 v = {vdd / 2:.4f}*(1 - tanh({k:.4f}*sin({phase})))",
+    clock = f"(1 - tanh({k:.4f}*sin({phase})))"
+    if loss_at is not None:
+        keep = f"0.5*(1 - tanh((time - {loss_at:.6e})/0.1e-9))"
+        clock = f"({keep})*{clock}"
+    return [f"brefsrc refsrc 0 v = {vdd / 2:.4f}*{clock}",
             f"rrefsrc refsrc refin {mb.REF_SOURCE_OHM}",
             "xrefinv refin 0 0 vddb vddb ref sky130_fd_sc_hd__inv_2"]
 
 
+def smooth_pulse(name, vdd, t_on, t_off):
+    """A logic level that rises at t_on and falls at t_off, with tanh edges (no source breakpoints)."""
+    if t_on is None:
+        return [f"v_{name} {name} 0 0"]
+    return [f"b_{name} {name} 0 v = {vdd / 2:.4f}*(tanh((time - {t_on:.6e})/50e-12) - tanh((time - {t_off:.6e})/50e-12))"]
+
+
 def loop_deck(corner, n, band, code, t_stop, t_max, shift_at=None, shift=0.0, probes=None, data="loop.txt",
-              phase_probe=False):
+              phase_probe=False, standby=(None, None), loss_at=None):
     """The closed loop: core, logic through d_cosim, the logic's interface through kit buffers.
 
     phase_probe: the deck of step 2. INJ's buffer is held low, so no injection disturbs the ring; the
-    counter's ungated SEL (xcore.selc) shows its windows.
+    counter's state (q1, q2) shows its windows. standby: (request, release) times of the standby request;
+    loss_at: when the reference is lost.
     """
     vdd = corner.vdd
     lines = mb.deck_head(corner, f"closed loop, N = {n}")
-    lines += mb.supplies(vdd) + reference_smooth(vdd, shift_at, shift)
+    lines += mb.supplies(vdd) + reference_smooth(vdd, shift_at, shift, loss_at)
     # Static inputs of the logic (its straps, rtl/mdll_wrap.v): the multiplication, manual mode with the
-    # preset band and code (no band search), the bias-settle count 0 (the operating point is settled: RUN
-    # rises on the third REF edge after the reset's release), and no standby request.
-    static = {"nsel0": (n - 8) & 1, "nsel1": (n - 8) >> 1 & 1, "manual": 1, "stby": 0}
+    # preset band and code (no band search), the bias-settle count SETTLE (the bias restarts after standby).
+    static = {"nsel0": (n - 8) & 1, "nsel1": (n - 8) >> 1 & 1, "manual": 1}
     static |= {f"pb{i}": bit for i, bit in enumerate(mb.bits(band, 5))}
     static |= {f"pc{i}": bit for i, bit in enumerate(mb.bits(code, 5))}
-    static |= {f"ps{i}": 0 for i in range(5)}
+    static |= {f"ps{i}": bit for i, bit in enumerate(mb.bits(SETTLE, 5))}
     for name, bit in static.items():
         lines.append(f"v_{name} {name} 0 {vdd if bit else 0}")
+    lines += smooth_pulse("stby", vdd, *standby)
     # the reset is released between reference edges, smoothly (no source breakpoint)
     lines.append(f"b_rstn rstn 0 v = {vdd / 2:.4f}*(1 + tanh((time - {T_RESET:.6e})/50e-12))")
     # Analog to digital: the logic's inputs. EARLY and DIV come through kit buffers (their loads).
@@ -219,8 +264,9 @@ def loop_deck(corner, n, band, code, t_stop, t_max, shift_at=None, shift=0.0, pr
         # EN comes as its complement through an inverter (see rtl/mdll_wrap.v): no glitch at t = 0
         cell = "sky130_fd_sc_hd__inv_2" if pin == "en" else "sky130_fd_sc_hd__buf_2"
         lines.append(f"xbuf_{pin} {source} 0 0 vdd vdd {pin} {cell}")
-    # pins that the core does not take (B4: the core's band bank has four bits; the status bits) get a wire load
-    for pin in ("b4", "lock", "reflost", "calfail", "st0", "st1", "st2", "st3", "spare"):
+    # pins that the core does not take (band bits above the bank's, the status bits) get a wire load
+    unused = [f"b{i}" for i in range(mb.BAND_BITS, 5)] + ["lock", "reflost", "calfail", "st0", "st1", "st2", "st3", "spare"]
+    for pin in unused:
         lines.append(f"cw_{pin} {pin} 0 2f")
     lines += mb.core_instance() + mb.serializer_load()
     # The start from preset codes and voltages: XSPICE gives the bridges' outputs as 0 at the operating
@@ -229,13 +275,86 @@ def loop_deck(corner, n, band, code, t_stop, t_max, shift_at=None, shift=0.0, pr
     # over within one edge after t = 0.
     reset_levels = {"en": 1, "run": 0, "inj": 0, "rstb": 0, "n0": (n - 8) & 1, "n1": (n - 8) >> 1 & 1}
     reset_levels |= {f"d{i}": bit for i, bit in enumerate(mb.bits(code, 5))}
-    reset_levels |= {f"b{i}": bit for i, bit in enumerate(mb.bits(band, 4))}
+    reset_levels |= {f"b{i}": bit for i, bit in enumerate(mb.bits(band, mb.BAND_BITS))}
     lines.append(".ic " + " ".join(f"v({pin})={vdd if bit else 0}" for pin, bit in reset_levels.items()))
-    probes = probes or ["v(ref)", "v(xcore.ring)", "v(xcore.sel)", "v(ckout)", "v(xcore.vctrl)", "v(inj)",
-                        "v(d0)", "v(d1)", "v(d2)", "v(d3)", "v(d4)", "i(vip)"]
+    probes = probes or MAIN_PROBES
     control = [".control", "set num_threads=1", mb.OP_CONTROL, "set wr_singlescale", "set wr_vecnames",
                f"tran 5p {t_stop:.6e} 0 {t_max:.3e}", f"wrdata {data} " + " ".join(probes), "quit", ".endc"]
     return lines + control
+
+
+MAIN_PROBES = ["v(ref)", "v(xcore.ring)", "v(xcore.sel)", "v(ckout)", "v(xcore.vctrl)", "v(inj)", "v(en)",
+               "v(run)", "v(reflost)", "v(stby)", "v(d0)", "v(d1)", "v(d2)", "v(d3)", "v(d4)", "i(vip)"]
+
+
+def figures(corner, n, wave, t_first, standby, t_loss):
+    """Every figure of the main run from its waveforms; returns (printed figures, errors, locked_at)."""
+    half = corner.vdd / 2
+    t_nom = 1 / (n * mb.F_REF)
+    time = wave["time"]
+    ring_rises = measure.crossings(time, wave["v(xcore.ring)"], half, "rise")
+    out_rises = measure.crossings(time, wave["v(ckout)"], half, "rise")
+    windows = measure.high_windows(time, wave["v(xcore.sel)"], half)
+    errors = measure.injected_errors(out_rises, ring_rises, windows, t_nom)
+    t_sb, t_release = standby
+    out = {}
+    # lock: from the first injection to the standby request
+    lock_part = [(when, error) for when, error in errors if t_first - 0.5 * mb.T_REF <= when < t_sb]
+    if not lock_part:
+        raise mb.BenchError("no injected cycle between the first injection and the standby request")
+    cycles = measure.lock_cycles(lock_part, LOCK_TOLERANCE, mb.T_REF, t_start=t_first)
+    locked_at = measure.lock_time(lock_part, LOCK_TOLERANCE)
+    if cycles is None:
+        print("not locked before standby: the injected cycle's error never stayed within 15 ps; lock_cycles "
+              "is not printed (the rows read it as unmeasured)")
+        finite = [abs(e) for _, e in lock_part if math.isfinite(e)]
+        if finite:
+            mb.emit("lock_final_error_ps", max(finite[-10:]) * 1e12, "largest injected-cycle error, last 10 cycles before standby")
+        locked_at = math.inf
+    else:
+        out["lock_cycles"] = cycles
+    dj_from = t_sb - DJ_CYCLES * mb.T_REF
+    power = measure.mean_power(time, -wave["i(vip)"], corner.vdd, dj_from, t_sb)
+    if locked_at <= dj_from:
+        pp, _ = measure.peak_to_peak_periods(out_rises, dj_from, t_sb)
+        out["dj_pp_ps"] = pp * 1e12
+        out["power_mw"] = power * 1e3
+    else:
+        print("dj_pp_ps and power_mw not measured: the 20 reference cycles before standby do not all lie after lock")
+        mb.emit("power_unlocked_mw", power * 1e3, "mean supply power over the 20 cycles before standby, not locked")
+    # standby power: EN low over the last STANDBY_READ before the release
+    en_falls = measure.crossings(time, wave["v(en)"], half, "fall")
+    en_falls = en_falls[(en_falls > t_sb) & (en_falls < t_release)]
+    if len(en_falls) == 0:
+        raise mb.BenchError("EN never fell in standby")
+    read_from = max(float(en_falls[0]) + 20e-9, t_release - STANDBY_READ)
+    out["standby_uw"] = measure.mean_power(time, -wave["i(vip)"], corner.vdd, read_from, t_release) * 1e6
+    # relock: from injection's re-enable after the release
+    inj_rises = measure.crossings(time, wave["v(inj)"], half, "rise")
+    inj_rises = inj_rises[(inj_rises > t_release) & (inj_rises < t_loss)]
+    if len(inj_rises) == 0:
+        print("relock_cycles not measured: injection was not re-enabled after wake")
+    else:
+        t_inj2 = float(inj_rises[0])
+        relock_part = [(when, error) for when, error in errors if t_inj2 <= when < t_loss]
+        relock = measure.lock_cycles(relock_part, LOCK_TOLERANCE, mb.T_REF, t_start=t_inj2) if relock_part else None
+        if relock is None:
+            print("relock_cycles not measured: the injected cycle's error did not stay within 15 ps after wake")
+        else:
+            out["relock_cycles"] = relock
+    # the output's phases through standby, wake and the reference's loss
+    out["min_phase_pct"] = measure.min_phase_share(time, wave["v(ckout)"], half, t_sb, time[-1], t_nom)
+    # reference loss: the flag, and the frequency on frozen codes after it
+    flags = measure.crossings(time, wave["v(reflost)"], half, "rise")
+    flags = flags[flags > t_loss - mb.T_REF]
+    if len(flags) == 0:
+        print("refloss_cycles and holdover_pct not measured: ref_lost never rose after the reference was lost")
+    else:
+        ref_edges = np.sort(np.concatenate([measure.crossings(time, wave["v(ref)"], half, "rise"),
+                                            measure.crossings(time, wave["v(ref)"], half, "fall")]))
+        out["refloss_cycles"] = measure.flag_delay(ref_edges, float(flags[0]), mb.T_REF)
+        out["holdover_pct"] = measure.worst_frequency_error(out_rises, float(flags[0]), time[-1], n, n * mb.F_REF)
+    return out, errors, locked_at
 
 
 def main(corner=None):
@@ -244,18 +363,19 @@ def main(corner=None):
     target = n * mb.F_REF
     t_nom = 1 / target
     folder = corner.folder
+    half = corner.vdd / 2
 
     # 1. presets
     band, lock_code, code = find_presets(corner, n, target)
-    print(f"presets: band {band}, lock code {lock_code:.2f} (open loop), preset DAC code {code}")
+    print(f"presets: band {band}, lock code {lock_code:.2f} (open loop, settled), preset DAC code {code}")
 
     # 2. phase probe: the free-running ring's edges, to place the first injected reference edge
-    probe_stop = T_RESET + 9 * mb.T_REF
-    names = ["v(ref)", "v(xcore.ring)", "v(xcore.selc)", "v(dl12)"]
-    mb.run_ngspice(loop_deck(corner, n, band, code, probe_stop, t_nom / 100, probes=names, data="probe.txt",
+    probe_stop = T_RESET + (SETTLE + 8) * mb.T_REF
+    names = ["v(ref)", "v(xcore.ring)", "v(xcore.xcount.q1)", "v(xcore.xcount.q2)", "v(dl12)"]
+    mb.run_ngspice(loop_deck(corner, n, band, code, probe_stop, t_nom / 50, probes=names, data="probe.txt",
                              phase_probe=True), folder, "probe", minutes=20)
     wave = measure.read_wrdata(folder / "probe.txt", names)
-    e_m, shift, t0, start, end, t_inj = first_injection(wave, corner.vdd / 2, t_nom)
+    e_m, shift, t0, start, end, t_inj = first_injection(wave, half, t_nom)
     start_phase = t_nom / 4
     if abs(shift) > MAX_SHIFT:
         start_phase -= shift - math.copysign(MAX_SHIFT, shift)
@@ -266,52 +386,29 @@ def main(corner=None):
     if shift_at - 0.3e-9 < t_inj:
         raise mb.BenchError("the reference's move would overlap INJ's rise")
     print(f"phase probe: INJ rises at {t_inj * 1e9:.4f} ns; first counter window {start * 1e9:.4f}-{end * 1e9:.4f} ns "
-          f"around the free-running ring edge t0 {t0 * 1e9:.4f} ns; the reference edge at {e_m * 1e9:.4f} ns "
+          f"ends at the free-running ring edge t0 {t0 * 1e9:.4f} ns; the reference edge at {e_m * 1e9:.4f} ns "
           f"and those after it move by {shift * 1e12:.1f} ps")
     mb.emit("start_phase_ps", start_phase * 1e12, "first injected reference edge minus the free-running ring edge")
-    half = corner.vdd / 2
 
-    # 3. the lock run
-    t_stop = REF_DELAY + RUN_CYCLES * mb.T_REF
-    mb.run_ngspice(loop_deck(corner, n, band, code, t_stop, t_nom / 200, shift_at=shift_at, shift=shift),
-                   folder, "loop", minutes=50)
-    names = ["v(ref)", "v(xcore.ring)", "v(xcore.sel)", "v(ckout)", "v(xcore.vctrl)", "i(vip)",
-             "v(d0)", "v(d1)", "v(d2)", "v(d3)", "v(d4)"]
-    wave = measure.read_wrdata(folder / "loop.txt", names)
+    # 3. the main run: lock, standby, wake, reference loss
+    t_first = e_m + shift                       # the first injected reference edge
+    t_sb = t_first + (LOCK_SPAN + 0.5) * mb.T_REF
+    t_release = t_sb + STANDBY_SPAN * mb.T_REF
+    # the loss a quarter period after a REF rise: REF high (the source low), so it stays stuck high
+    t_loss = t_first + (LOCK_SPAN + STANDBY_SPAN + WAKE_SPAN + 0.25) * mb.T_REF
+    t_stop = t_loss + LOSS_SPAN * mb.T_REF
+    mb.run_ngspice(loop_deck(corner, n, band, code, t_stop, t_nom / 50, shift_at=shift_at, shift=shift,
+                             standby=(t_sb, t_release), loss_at=t_loss), folder, "loop", minutes=60)
+    wave = measure.read_wrdata(folder / "loop.txt", MAIN_PROBES)
+    out, errors, locked_at = figures(corner, n, wave, t_first, (t_sb, t_release), t_loss)
+    for name in ("lock_cycles", "dj_pp_ps", "power_mw", "standby_uw", "relock_cycles", "min_phase_pct",
+                 "refloss_cycles", "holdover_pct"):
+        if name in out:
+            mb.emit(name, out[name])
     time = wave["time"]
-    ring_rises = measure.crossings(time, wave["v(xcore.ring)"], half, "rise")
-    out_rises = measure.crossings(time, wave["v(ckout)"], half, "rise")
-    windows = measure.high_windows(time, wave["v(xcore.sel)"], half)
-    errors = measure.injected_errors(out_rises, ring_rises, windows, t_nom)
-    cycles = measure.lock_cycles(errors, LOCK_TOLERANCE, mb.T_REF, t_start=0.0)
-    t_end = time[-1]
-    dj_from = t_end - DJ_CYCLES * mb.T_REF
-    if cycles is None:
-        # not locked within the run: the run's length in cycles is a lower bound, printed as such
-        bound = int(round(t_end / mb.T_REF))
-        print("not locked: the injected cycle's error never stayed within 15 ps; lock_cycles printed as the run's length")
-        mb.emit("lock_cycles", bound, "lower bound: not locked within the run")
-        locked_at = math.inf
-    else:
-        mb.emit("lock_cycles", cycles)
-        locked_at = measure.lock_time(errors, LOCK_TOLERANCE)
-    final = [error for when, error in errors if when >= dj_from]
-    if final:
-        mb.emit("final_error_ps", max(abs(e) for e in final) * 1e12, "largest injected-cycle error over the last 20 cycles")
-    if locked_at <= dj_from:
-        pp, _ = measure.peak_to_peak_periods(out_rises, dj_from, t_end)
-        mb.emit("dj_pp_ps", pp * 1e12)
-    else:
-        print("dj_pp_ps not measured: the last 20 reference cycles do not all lie after lock")
-    power = measure.mean_power(time, -wave["i(vip)"], corner.vdd, dj_from, t_end)
-    if locked_at <= dj_from:
-        mb.emit("power_mw", power * 1e3)
-    else:
-        # the row's figure is the power while locked: an unlocked run's power is printed under another name
-        print("power_mw not measured: the last 20 reference cycles do not all lie after lock")
-        mb.emit("power_unlocked_mw", power * 1e3, "mean supply power over the last 20 cycles, not locked")
     code_trace = sum((wave[f"v(d{i})"] > half).astype(int) << i for i in range(5))
-    mb.emit("final_code_mean", float(np.mean(code_trace[time >= dj_from])), "mean DAC code over the last 20 cycles")
+    lock_window = (time >= t_sb - DJ_CYCLES * mb.T_REF) & (time < t_sb)
+    mb.emit("final_code_mean", float(np.mean(code_trace[lock_window])), "mean DAC code over the 20 cycles before standby")
     draw(corner, n, time, wave, errors, code_trace)
 
 
@@ -319,7 +416,7 @@ def draw(corner, n, time, wave, errors, code_trace):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    figure, axes = plt.subplots(3, 1, figsize=(6.4, 6), dpi=90, sharex=True)
+    figure, axes = plt.subplots(4, 1, figsize=(6.4, 7), dpi=90, sharex=True)
     t_us = time * 1e6
     when = np.array([t for t, e in errors]) * 1e6
     error = np.array([e for t, e in errors]) * 1e12
@@ -332,7 +429,10 @@ def draw(corner, n, time, wave, errors, code_trace):
     axes[1].set_ylabel("DAC code")
     axes[2].plot(t_us, wave["v(xcore.vctrl)"], lw=0.8)
     axes[2].set_ylabel("VCTRL (V)")
-    axes[2].set_xlabel("time (us)")
+    for offset, name in enumerate(("en", "run", "inj", "stby", "reflost")):
+        axes[3].plot(t_us, wave[f"v({name})"] / corner.vdd * 0.8 + 1.2 * offset, lw=0.8)
+    axes[3].set_yticks([0.4 + 1.2 * k for k in range(5)], ["EN", "RUN", "INJ", "standby", "ref_lost"], fontsize=7)
+    axes[3].set_xlabel("time (us)")
     axes[0].set_title(f"Lock transient, transistors (schematic), N = {n}, {corner.name} {corner.vdd} V {corner.temp:g} C", fontsize=9)
     for ax in axes:
         ax.grid(alpha=0.3)

@@ -18,11 +18,14 @@
 * Ports: VDD VSS REF CKOUT EN RUN INJ RSTB N0 N1 D0 D1 D2 D3 D4 B0 B1 B2 B3 EARLY DIV
 * Needs the kit's standard-cell netlist (sky130_fd_sc_hd.spice) and the six leaf blocks.
 .subckt mdll_core VDD VSS REF CKOUT EN RUN INJ RSTB N0 N1 D0 D1 D2 D3 D4 B0 B1 B2 B3 EARLY DIV
+* the reference's input buffer (kit clkbuf_4): one sharp edge for the mux's reference input (about 35 fF of gate)
+* and the quantizer's clock, so both see the same edge; a bench's inverter straight into the mux gave 300 ps edges
+xrefbuf REF VSS VSS VDD VDD refi sky130_fd_sc_hd__clkbuf_4
 xbias VDD VSS EN vbn vbp mdll_bias
 xdac VDD VSS EN D0 D1 D2 D3 D4 vbp vctrl mdll_dac
-xring VDD VSS REF sel RUN vctrl vbn vbp B0 B1 B2 B3 ring mdll_ring
+xring VDD VSS refi sel RUN vctrl vbn vbp B0 B1 B2 B3 ring mdll_ring
 xcount VDD VSS ring RSTB N0 N1 INJ sel DIV mdll_count
-xtspc VDD VSS REF ring EARLY mdll_tspc
+xtspc VDD VSS refi ring EARLY mdll_tspc
 xbuf VDD VSS ring CKOUT mdll_buf
 * estimated wire loads of the nets that run between blocks
 cw_ring ring VSS 6f
@@ -30,4 +33,5 @@ cw_vctrl vctrl VSS 4f
 cw_vbn vbn VSS 3f
 cw_vbp vbp VSS 3f
 cw_sel sel VSS 2f
+cw_refi refi VSS 4f
 .ends mdll_core

@@ -7,9 +7,8 @@
 *   VCN, VCP  the starving gate lines from mdll_ring's generator (identical starving to mdll_stage)
 *
 * Data path: OUT = NOT( RUNE AND ((SM AND REF) OR (SMB AND FB)) ), inverting, so the ring has three inversions.
-*   data and select nmos lvt w=7.5 (4-high stack), pmos w=22.5 (3-high): the pmos stack is 1.5x wider than the
-*   nmos' share would give, because with w=15 the mux's rising edge took 273 ps against 101 ps falling (tt),
-*   and the short OUT pulse of an early reference was swallowed by stage 2.
+*   select and data nmos lvt w=7.5, pmos w=15 (each stack 3 high with its starve mirror): 1.5x the stage's widths
+*   for the extra series switch, so the mux's delay matches a stage's.
 *
 * Select latch (why: a window with fixed edges cannot serve both sides of t0. A reference edge after t0 needs the
 * window open until it comes; one before t0 needs the window shut before the injected RING falling edge comes
@@ -17,7 +16,8 @@
 * the ring for early references and lost late ones: docs/failures/loop-early-reference-stall.md,
 * loop-period-two.md.) The latch SM is set and cleared only where the mux's two inputs agree, so opening and
 * closing never make an edge of their own:
-*   set    S = SEL AND NOT REF         the window opens while RING is low and REF is still low (both inputs say
+*   set    S = SEL AND NOT REF AND NOT FB AND RUNE (running)
+*                   the window opens while RING is low and REF is still low (both inputs say
 *                                      OUT high). A reference already high at the opening (far too early, or stuck
 *                                      high) does not open it: the ring free-runs that cycle, no runt, no stall.
 *   clear  R = FB AND (NOT OUT OR TO)  once the reference has made OUT fall and RING is high (both say OUT low):
@@ -46,6 +46,14 @@
 xmn Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xmp Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends mdll_mux_inv
+* NOR2: Y = NOT(A OR B)
+.subckt mdll_mux_nor2 VDD VSS A B Y wn=0.84 wp=3.36
+xmna Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmnb Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmpa pm A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmpb Y B pm VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+cw_pm pm VSS 0.3f
+.ends mdll_mux_nor2
 * NAND2: Y = NOT(A AND B); B next to the output
 .subckt mdll_mux_nand2 VDD VSS A B Y wn=0.84 wp=0.84
 xmnb Y B n1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
@@ -76,6 +84,20 @@ xmpb Y B pm VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} 
 cw_na na VSS 0.3f
 cw_pm pm VSS 0.3f
 .ends mdll_mux_aoi21
+* NAND4: Y = NOT(A AND B AND C AND D); D next to the output (the timing input)
+.subckt mdll_mux_nand4 VDD VSS A B C D Y wn=1.68 wp=0.84
+xmnd Y D n1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmnc n1 C n2 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmnb n2 B n3 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmna n3 A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmpa Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmpb Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmpc Y C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmpd Y D VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+cw_n1 n1 VSS 0.3f
+cw_n2 n2 VSS 0.3f
+cw_n3 n3 VSS 0.3f
+.ends mdll_mux_nand4
 * OAI21: Y = NOT((A1 OR A2) AND B)
 .subckt mdll_mux_oai21 VDD VSS A1 A2 B Y wn=0.84 wp=1.68
 xmna1 Y B nm VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
@@ -93,7 +115,7 @@ cw_pa pa VSS 0.3f
 xirb VDD VSS REF refb mdll_mux_inv wn=0.42 wp=0.84
 xifb VDD VSS FB ringb mdll_mux_inv wn=0.65 wp=1.3
 xiob VDD VSS OUT outb mdll_mux_inv wn=0.65 wp=1.3
-xs VDD VSS SEL refb ringb sb mdll_mux_nand3 wn=1.26 wp=0.84
+xs VDD VSS rune SEL refb ringb sb mdll_mux_nand4 wn=1.68 wp=0.84
 * time-out TO: FB delayed by eight slow inverters (l=0.5), about 0.5 ns at tt: a window still open that long
 * after RING rose gets no reference edge (late beyond reach, or the reference lost): it shuts
 xt1 VDD VSS FB t1 mdll_mux_inv wn=0.42 wp=0.84 l=0.5
@@ -120,32 +142,34 @@ xe VDD VSS outd outb ringb eb mdll_mux_nand3 wn=0.84 wp=0.84
 * the latch: SM = NAND(SB, HB), HB = NAND(SM, T1B, T2B) = NOT(SM AND NOT R)
 xh VDD VSS eb rb sm hb mdll_mux_nand3 wn=1.26 wp=0.84
 xq VDD VSS hb sb sm mdll_mux_nand2 wn=2 wp=2
-* select drivers: SMBX = NOT SM (one stage: it switches the feedback's pull-down), SMX = SM (two stages)
-xdsb VDD VSS sm smbx mdll_mux_inv wn=3 wp=6
+* select drivers: SMBR = NOT SM AND RUNE (the feedback's pull-down select, one stage from SM: it is also the run
+* gate, so no stack holds a run device), SMBX = NOT SM (the reference's pull-up select), SMX = SM (two stages)
+xdsr VDD VSS sm runeb smbr mdll_mux_nor2 wn=2 wp=6
+xdsb VDD VSS sm smbx mdll_mux_inv wn=2 wp=4
 xdi VDD VSS sm smi mdll_mux_inv wn=1.5 wp=3
 xds VDD VSS smi smx mdll_mux_inv wn=3 wp=6
 * ---- run latch: RUNE = RUN OR (RUNE AND NOT OUT)
 xrl VDD VSS outb rune RUN runeb mdll_mux_aoi21 wn=0.84 wp=1.68
 xre VDD VSS runeb rune mdll_mux_inv wn=1.5 wp=3
 * ---- data path: each input has its own stack, the select device next to OUT, so a deselected input's nodes
-* (and the reference's edges on them) stay off OUT; each stack has its own run device and starve mirrors
-* REF pull-down: OUT - select - data - run - starve
+* (and the reference's edges on them) stay off OUT: with a shared stack the ring's period moved 60 ps with REF's
+* level (docs/failures/ring-mux-reference-level.md). Each stack has its own starve mirrors; no stack holds a run
+* device (the feedback's select is the run gate, the reference's select only opens while running).
+* REF pull-down: OUT - select - data - starve
 xmnsa OUT smx xa VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xmna xa REF xra VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.2 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xmnra xra rune vna VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmna xa REF vna VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.2 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xmnva vna VCN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=12
 * FB pull-down
-xmnsb OUT smbx xb VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xmnb xb FB xrb VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.2 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xmnrb xrb rune vnb VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmnsb OUT smbr xb VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmnb xb FB vnb VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.2 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xmnvb vnb VCN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=12
 * REF pull-up: OUT - select - data - starve
-xmpsa OUT smbx ya VDD sky130_fd_pr__pfet_01v8 w=22.5 l=0.15 ad=6.525 as=6.525 pd=45.58 ps=45.58
-xmpa ya REF vpa VDD sky130_fd_pr__pfet_01v8 w=22.5 l=0.2 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xmpsa OUT smbx ya VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xmpa ya REF vpa VDD sky130_fd_pr__pfet_01v8 w=15 l=0.2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xmpva vpa VCP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12
 * FB pull-up
-xmpsb OUT smx yb VDD sky130_fd_pr__pfet_01v8 w=22.5 l=0.15 ad=6.525 as=6.525 pd=45.58 ps=45.58
-xmpb yb FB vpb VDD sky130_fd_pr__pfet_01v8 w=22.5 l=0.2 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xmpsb OUT smx yb VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xmpb yb FB vpb VDD sky130_fd_pr__pfet_01v8 w=15 l=0.2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xmpvb vpb VCP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12
 * RUNE=0 holds OUT high (static, not starved)
 xmpr OUT rune VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -156,12 +180,11 @@ cw_vpa vpa VSS 2.0f
 cw_vpb vpb VSS 2.0f
 cw_xa xa VSS 1.0f
 cw_xb xb VSS 1.0f
-cw_xra xra VSS 1.0f
-cw_xrb xrb VSS 1.0f
 cw_ya ya VSS 1.0f
 cw_yb yb VSS 1.0f
 cw_smx smx VSS 3.0f
-cw_smbx smbx VSS 3.0f
+cw_smbx smbx VSS 2.0f
+cw_smbr smbr VSS 2.0f
 cw_smi smi VSS 0.5f
 cw_outb outb VSS 0.5f
 cw_refb refb VSS 0.5f

@@ -207,3 +207,65 @@ def band_figures(f_min, f_max):
     overlaps = [(f_max[k] - f_min[k + 1]) / f_min[k + 1] * 100 for k in range(len(f_min) - 1)]
     worst = min(range(len(overlaps)), key=lambda k: overlaps[k])
     return f_min[0], f_max[-1], overlaps[worst], worst
+
+
+def phases(time, value, level, t_from, t_to):
+    """Durations of the complete high and low phases of a clock within [t_from, t_to].
+
+    A phase counts only when both its bounding crossings of `level` lie inside the interval. Returns two
+    arrays (high, low). Raises when the interval holds fewer than two crossings.
+    """
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    rises = rises[(rises >= t_from) & (rises <= t_to)]
+    falls = falls[(falls >= t_from) & (falls <= t_to)]
+    edges = sorted([(t, 1) for t in rises] + [(t, 0) for t in falls])
+    if len(edges) < 2:
+        raise MeasureError(f"fewer than two edges between {t_from:.4g} s and {t_to:.4g} s")
+    high, low = [], []
+    for (t_a, kind_a), (t_b, kind_b) in zip(edges, edges[1:]):
+        if kind_a == kind_b:
+            raise MeasureError(f"two {'rising' if kind_a else 'falling'} crossings in a row at {t_a:.6g} s")
+        (high if kind_a == 1 else low).append(t_b - t_a)
+    return np.array(high), np.array(low)
+
+
+def min_phase_share(time, value, level, t_from, t_to, t_nominal):
+    """The shortest complete high or low phase within [t_from, t_to], as a share of t_nominal (percent)."""
+    if t_nominal <= 0:
+        raise MeasureError("the nominal period must be positive")
+    high, low = phases(time, value, level, t_from, t_to)
+    both = np.concatenate([high, low])
+    if len(both) == 0:
+        raise MeasureError("no complete phase in the interval")
+    return float(both.min() / t_nominal * 100)
+
+
+def flag_delay(ref_edges, flag_rise, t_reference):
+    """Nominal reference periods from the last reference edge (rising or falling) before a flag's rise
+    until the flag rises. ref_edges: the reference's edge times; raises when no edge precedes the flag."""
+    if t_reference <= 0:
+        raise MeasureError("the reference period must be positive")
+    ref_edges = np.asarray(ref_edges, float)
+    before = ref_edges[ref_edges < flag_rise]
+    if len(before) == 0:
+        raise MeasureError("no reference edge before the flag")
+    return float((flag_rise - before.max()) / t_reference)
+
+
+def worst_frequency_error(rises, t_from, t_to, cycles, f_nominal):
+    """Largest |f - f_nominal| / f_nominal (percent) over consecutive groups of `cycles` periods of the
+    rising edges within [t_from, t_to]; raises when fewer than one whole group lies inside."""
+    if cycles < 1 or f_nominal <= 0:
+        raise MeasureError("cycles must be at least 1 and the nominal frequency positive")
+    rises = np.asarray(rises, float)
+    chosen = rises[(rises >= t_from) & (rises <= t_to)]
+    groups = (len(chosen) - 1) // cycles
+    if groups < 1:
+        raise MeasureError(f"fewer than {cycles + 1} edges between {t_from:.4g} s and {t_to:.4g} s")
+    worst = 0.0
+    for k in range(groups):
+        span = chosen[(k + 1) * cycles] - chosen[k * cycles]
+        error = abs(cycles / span - f_nominal) / f_nominal * 100
+        worst = max(worst, error)
+    return float(worst)

@@ -195,9 +195,12 @@ def test_first_injection_places_reference_a_quarter_period_after_the_ring_edge()
 
     refs = [5e-9 + 10e-9 * k for k in range(8)]
     ring = [35.6e-9 + 1.02e-9 * k for k in range(43)]       # free-running, 980 MHz
-    windows = [edge - 0.4e-9 for edge in ring[9::10]]        # a window around every 10th ring edge
+    # the counter's state 10000 (q1 high, q2 low) lasts one ring cycle and ends just after every 10th ring edge
+    windows = [edge - 1.02e-9 + 0.3e-9 for edge in ring[9::10]]
+    q1 = clock(windows, 1.02e-9)
+    q2 = clock([edge + 1.02e-9 for edge in windows], 1.02e-9)
     wave = {"time": time, "v(ref)": clock(refs, 5e-9), "v(xcore.ring)": clock(ring, 0.5e-9),
-            "v(xcore.selc)": clock(windows, 0.6e-9), "v(dl11)": clock([50.2e-9], 30e-9)}
+            "v(xcore.xcount.q1)": np.maximum(q1, q2), "v(xcore.xcount.q2)": q2, "v(dl12)": clock([50.2e-9], 30e-9)}
     e_m, shift, t0, start, end, t_inj = loop.first_injection(wave, 0.9, 1e-9)
     assert t_inj == pytest.approx(50.2e-9, abs=2 * step)
     # ring edges 9, 19, 29 sit at 44.78, 54.98, 65.18 ns: the first window after INJ is around 54.98 ns,
@@ -209,7 +212,7 @@ def test_first_injection_places_reference_a_quarter_period_after_the_ring_edge()
     # a quarter of a 1.25 ns period moves the reference 62.5 ps later: catches T/4 taken as T/2 or a sign
     assert loop.first_injection(wave, 0.9, 1.25e-9)[1] - shift == pytest.approx(62.5e-12, abs=3 * step)
     with pytest.raises(Exception):
-        loop.first_injection(wave | {"v(dl11)": np.zeros_like(time)}, 0.9, 1e-9)
+        loop.first_injection(wave | {"v(dl12)": np.zeros_like(time)}, 0.9, 1e-9)
 
 
 def test_readme_results_keeps_signoffs_rows_and_rejects_a_short_table():
@@ -228,3 +231,52 @@ def test_readme_results_keeps_signoffs_rows_and_rejects_a_short_table():
     with pytest.raises(ValueError):
         readme_results.render("no table here", limits, "make test", "abc123")
     assert tomllib  # the script reads the limits with tomllib
+
+
+def test_phases_and_min_phase_share_known_duty_and_both_orders():
+    time, value = square(1e-9, 0.4, 10.5e-9, delay=0.1e-9)
+    high, low = m.phases(time, value, 0.9, 0.0, 10.5e-9)
+    assert np.allclose(high, 0.4e-9, atol=1e-13) and np.allclose(low, 0.6e-9, atol=1e-13)
+    assert m.min_phase_share(time, value, 0.9, 0.0, 10.5e-9, 1e-9) == pytest.approx(40, abs=0.05)
+    # a swapped duty (60% high) reads the low phase: 40 % again, from the other side
+    time2, value2 = square(1e-9, 0.6, 10.5e-9, delay=0.1e-9)
+    high2, low2 = m.phases(time2, value2, 0.9, 0.0, 10.5e-9)
+    assert np.allclose(high2, 0.6e-9, atol=1e-13) and np.allclose(low2, 0.4e-9, atol=1e-13)
+    # a runt: one short high phase of 0.1 ns among normal ones is the minimum (10 %), in either position
+    for where in (2.7e-9, 7.7e-9):
+        runt = value.copy()
+        runt[(time > where) & (time < where + 0.1e-9)] = 1.8
+        # the runt splits a low phase into two and adds a high phase of about 0.1 ns
+        assert m.min_phase_share(time, runt, 0.9, 0.0, 10.5e-9, 1e-9) < 15
+    with pytest.raises(m.MeasureError):
+        m.phases(time, value, 0.9, 3.0e-9, 3.05e-9)
+    with pytest.raises(m.MeasureError):
+        m.min_phase_share(time, value, 0.9, 0.0, 10e-9, 0.0)
+
+
+def test_flag_delay_counts_from_the_last_edge_of_either_sense():
+    edges = [0.0, 5e-9, 10e-9, 15e-9]          # rises at 0 and 10 ns, falls at 5 and 15 ns
+    assert m.flag_delay(edges, 15e-9 + 35e-9, 10e-9) == pytest.approx(3.5)
+    # a factor of 2 in the reference period halves the count
+    assert m.flag_delay(edges, 50e-9, 20e-9) == pytest.approx(1.75)
+    # the flag before any edge cannot be measured
+    with pytest.raises(m.MeasureError):
+        m.flag_delay(edges, -1e-9, 10e-9)
+    with pytest.raises(m.MeasureError):
+        m.flag_delay(edges, 50e-9, 0.0)
+
+
+def test_worst_frequency_error_picks_the_worst_group_in_both_orders():
+    nominal = 1e9
+    fast = np.arange(0, 11) * 0.99e-9                       # 1.0101 GHz: +1.01 %
+    slow = fast[-1] + np.arange(1, 11) * 1.03e-9            # 0.9709 GHz: -2.91 %
+    rises = np.concatenate([fast, slow])
+    assert m.worst_frequency_error(rises, 0, 1, 10, nominal) == pytest.approx(2.9126, abs=1e-3)
+    # the same groups in the other order
+    rises2 = np.concatenate([np.arange(0, 11) * 1.03e-9, 10 * 1.03e-9 + np.arange(1, 11) * 0.99e-9])
+    assert m.worst_frequency_error(rises2, 0, 1, 10, nominal) == pytest.approx(2.9126, abs=1e-3)
+    # exact frequency: zero error; a factor of 2 in frequency is 100 %
+    assert m.worst_frequency_error(np.arange(0, 21) * 1e-9, 0, 1, 10, nominal) == pytest.approx(0, abs=1e-9)
+    assert m.worst_frequency_error(np.arange(0, 21) * 0.5e-9, 0, 1, 10, nominal) == pytest.approx(100, abs=1e-6)
+    with pytest.raises(m.MeasureError):
+        m.worst_frequency_error(np.arange(0, 5) * 1e-9, 0, 1, 10, nominal)
