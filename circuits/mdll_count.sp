@@ -35,7 +35,14 @@
 *     (A first version sampled q1 with a flop on ckb and gated it with q2b: five stages per edge,
 *     240/330 ps at tt, too slow for the window at ss; see docs/failures/count-sel-path.md.)
 *   DIV = NOT q3 through a sized inverter (clean full-swing edges, period N ring cycles).
-*   reset: RSTB=0 pulls each flop's stage-3 node high (Q = 0) and opens its stage-3 pull-down.
+*   reset: RSTB=0 puts the counter in state 11000: q1 and q2 are set (flops mdll_count_dffs: the stage-3 node
+*     pulled low, its pull-up opened), q3..q5 reset (stage-3 node pulled high, its pull-down opened). From 11000
+*     the state 10000 comes after exactly N-1 rising edges at N = 8, 9 and 10 (11000, 11100, 11110, ..., 00001,
+*     [00000,] 10000), so after a restart the first window ends on the ring's N-th rising edge: the ring's
+*     first edge follows a reference edge (mdll_mux: the ring waits for the reference when RUN rises), so that
+*     window's t0 lies one reference period later, next to the next reference edge. (With the old reset state
+*     00000 the first window ended on the ring's second edge, far from any reference edge: after a wake no
+*     reference edge fell inside a window until the phase slipped in, some 2 us in the time-step model.)
 *
 * Sizes (um, l=0.15): see the helper subcircuits. Clock: ickb n 1.2 / p 2.4 (about 5 fF on RING;
 *   drives ickp, the NAND3 and wire, about 15 fF, so SEL's edges come 50 ps after RING's at tt);
@@ -136,6 +143,32 @@ cw_n3 n3 VSS 0.5f
 cw_n4 n4 VSS 0.5f
 .ends mdll_count_dff
 
+* --- the same flop with an asynchronous set (RSTB=0: Q=1, QB=0), for the two bits that the reset sets
+*   set: mns 0.84 (gate RST = NOT RSTB) pulls QB low and mps 1.0 (gate RST) in series with mp4 opens the pull-up
+.subckt mdll_count_dffs VDD VSS CK D RSTB RST Q QB
+xmp1 n1 D VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp2 x CK n1 VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn1 x D VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmp3 y CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn2 y x n2 VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xmn3 n2 CK VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xmps p4 RST VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp4 QB y p4 VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn4 QB CK n3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn5 n3 y VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmns QB RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmno Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xmpo Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* estimated wire loads (short local nets)
+cw_n1 n1 VSS 0.5f
+cw_x x VSS 1f
+cw_y y VSS 1f
+cw_n2 n2 VSS 0.5f
+cw_QB QB VSS 1f
+cw_n3 n3 VSS 0.5f
+cw_p4 p4 VSS 0.5f
+.ends mdll_count_dffs
+
 .subckt mdll_count VDD VSS CLK RSTB N0 N1 INJ SEL DIV
 * clock buffer: ckb = NOT RING, ckp = RING delayed
 xickb VDD VSS CLK ckb mdll_count_inv wn=1.2 wp=2.4
@@ -146,8 +179,11 @@ xin1 VDD VSS N1 en4 mdll_count_inv wn=0.42 wp=0.84
 xen5 VDD VSS n0b en4 en5 mdll_count_nand2 wn=0.42 wp=0.42
 * Johnson counter with the N select and the self-correction
 xg1 VDD VSS q4 en4 q5 en5 d1 mdll_count_aoi22 wn=0.84 wp=1.68
-xf1 VDD VSS ckp d1 RSTB q1 q1b mdll_count_dff
-xf2 VDD VSS ckp q1 RSTB q2 q2b mdll_count_dff
+* reset state 11000 (q1 and q2 set): from it the state 10000 comes after N-1 rising edges in every mode, so
+* the first window after a restart ends on the ring's N-th rising edge (see the header)
+xirst VDD VSS RSTB rst mdll_count_inv wn=0.65 wp=1.3
+xf1 VDD VSS ckp d1 RSTB rst q1 q1b mdll_count_dffs
+xf2 VDD VSS ckp q1 RSTB rst q2 q2b mdll_count_dffs
 xg3 VDD VSS q1 q3 q2 d3b mdll_count_oai21 wn=0.65 wp=1.3
 xg3i VDD VSS d3b d3 mdll_count_inv wn=0.42 wp=0.84
 xf3 VDD VSS ckp d3 RSTB q3 q3b mdll_count_dff
@@ -179,4 +215,5 @@ cw_q4b q4b VSS 0.5f
 cw_q5 q5 VSS 1.5f
 cw_q5b q5b VSS 0.5f
 cw_selb selb VSS 1f
+cw_rst rst VSS 1.5f
 .ends mdll_count

@@ -54,6 +54,10 @@ xie2 ENB ENX VDD VSS mdll_dac_inv
 * RC-delayed enable for the isolation gate
 xrd ENX ND VSS sky130_fd_pr__res_high_po w=0.35 l=200
 xcd ND VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+* ND is emptied at once when EN falls (nfet gate ENB), so the isolation delay after a wake always starts from 0 V
+* (a short standby once left ND high: the gate closed before the bias was back and VCTRL collapsed on wake,
+* docs/failures/dac-wake-hold-lost.md)
+xndd ND ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ISOB = NAND(ENX, ND); ISO = not ISOB
 xna1 ISOB ENX NA VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xna2 NA ND VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -139,12 +139,22 @@ xo2 VDD VSS o1 o2 mdll_mux_inv wn=0.42 wp=0.84 l=0.5
 xo3 VDD VSS o2 o3 mdll_mux_inv wn=0.42 wp=0.84 l=0.5
 xo4 VDD VSS o3 outd mdll_mux_inv wn=0.42 wp=0.84 l=0.5
 xe VDD VSS outd outb ringb eb mdll_mux_nand3 wn=0.84 wp=0.84
-* the latch: SM = NAND(SB, HB), HB = NAND(SM, T1B, T2B) = NOT(SM AND NOT R)
+* start through the reference: ST = RUN AND (ST OR NOT OUT) marks that the ring has made its first edge since
+* RUN rose; until then, with REF low, SB2 = NAND(RUN, REFB, NOT ST) sets the latch, so a ring restarted
+* while REF is low (the logic raises RUN on REF's falling edge) makes its first edge on REF's rising edge
+xst VDD VSS st outb RUN stb mdll_mux_oai21 wn=0.84 wp=1.68
+xsti VDD VSS stb st mdll_mux_inv wn=0.42 wp=0.84
+xs2 VDD VSS RUN refb stb sb2 mdll_mux_nand3 wn=1.26 wp=0.84
+* the latch: SM = NAND(SB, SB2, HB), HB = NAND(SM, T1B, T2B) = NOT(SM AND NOT R)
 xh VDD VSS eb rb sm hb mdll_mux_nand3 wn=1.26 wp=0.84
-xq VDD VSS hb sb sm mdll_mux_nand2 wn=2 wp=2
+xq VDD VSS sb2 sb hb sm mdll_mux_nand3 wn=2.5 wp=2
 * select drivers: SMBR = NOT SM AND RUNE (the feedback's pull-down select, one stage from SM: it is also the run
 * gate, so no stack holds a run device), SMBX = NOT SM (the reference's pull-up select), SMX = SM (two stages)
-xdsr VDD VSS sm runeb smbr mdll_mux_nor2 wn=2 wp=6
+* (RUNE's complement reaches the NOR two inverters late, so that at a start through the reference SM
+* rises before the feedback's select could open)
+xrd1 VDD VSS runeb rd1 mdll_mux_inv wn=0.42 wp=0.84
+xrd2 VDD VSS rd1 runebd mdll_mux_inv wn=0.84 wp=1.68
+xdsr VDD VSS sm runebd smbr mdll_mux_nor2 wn=2 wp=6
 xdsb VDD VSS sm smbx mdll_mux_inv wn=2 wp=4
 xdi VDD VSS sm smi mdll_mux_inv wn=1.5 wp=3
 xds VDD VSS smi smx mdll_mux_inv wn=3 wp=6
@@ -198,4 +208,9 @@ cw_outd outd VSS 0.5f
 cw_eb eb VSS 0.5f
 cw_rune rune VSS 1.0f
 cw_runeb runeb VSS 0.5f
+cw_rd1 rd1 VSS 0.3f
+cw_runebd runebd VSS 0.5f
+cw_st st VSS 0.5f
+cw_stb stb VSS 0.5f
+cw_sb2 sb2 VSS 0.5f
 .ends mdll_mux

@@ -27,7 +27,7 @@
 //   dac[4:0]       DAC code D4..D0
 //   band[4:0]      band code B4..B0 (band 0 the slowest)
 //   en             bias and DAC enable
-//   run            ring run (0 stops the ring at a fixed phase)
+//   run            ring run (0 stops the ring at a fixed phase); it changes on REF's falling edge
 //   inj            injection enable (gates SEL in the core); changes on REF's falling edge, and falls
 //                  at a DIV edge when the reference is lost
 //   cnt_rstb       the select counter's reset, active low (= run: the counter restarts with the ring)
@@ -334,6 +334,16 @@ module mdll_ctrl #(
     end
   end
 
+  // RUN reaches the pin on REF's falling edge, half a reference period after run_q: a ring restarted while
+  // REF is low makes its first edge on REF's next rising edge (mdll_mux starts through the reference), and
+  // the select counter, released with it, ends its first window on the ring's N-th rising edge, next to the
+  // reference edge after that: the first injection after a start or a wake meets the ring in phase.
+  logic run_pin;
+  always_ff @(negedge ref_clk or negedge rst_ref_n) begin
+    if (!rst_ref_n) run_pin <= 1'b0;
+    else            run_pin <= run_q;
+  end
+
   // INJ reaches the pin on REF's falling edge, half a reference period after the request: in lock the
   // SEL windows sit around REF's rising edges, so injection starts (and stops) between windows.
   always_ff @(negedge ref_clk or negedge rst_ref_n) begin
@@ -431,8 +441,8 @@ module mdll_ctrl #(
 
   // ---------------------------------------------------------------- pins
   assign en       = ~sleep_q;
-  assign run      = run_q;
-  assign cnt_rstb = run_q;
+  assign run      = run_pin;
+  assign cnt_rstb = run_pin;
   assign inj      = inj_q & ~lost_div;
   assign n0       = (nsel == 2'd1);
   assign n1       = (nsel == 2'd2);

@@ -139,9 +139,14 @@ module tb_ctrl;
     e_rel = n_ref;                       // REF edges before the release
     // run rises SETTLE + 1 edges after the REF domain leaves reset (two edges after rst_n)
     c = 0;
-    while (!run && c < 100) begin @(posedge ref_clk); #0.1; c++; end
+    // (the sequencer's run request, dut.run_q, changes on REF's rising edge; the pin follows it on the falling edge)
+    while (!dut.run_q && c < 100) begin @(posedge ref_clk); #0.1; c++; end
     e_run1 = n_ref;
     check(e_run1 - e_rel == 2 + 24 + 1, $sformatf("N=%0d: run rises 27 edges after the release (%0d)", n, e_run1 - e_rel));
+    check(!run, $sformatf("N=%0d: the run pin still low at the rising edge of the request", n));
+    @(posedge run);
+    check(!ref_clk, $sformatf("N=%0d: the run pin rises on REF's falling edge", n));
+    @(posedge ref_clk); #0.1;
     check(state == 4'd1 && en, $sformatf("N=%0d: band search with en = 1", n));
     // the search: band 0 at code 0, steps upward
     b_prev = 0; b_max = 0; band_ok = 1'b1; n_down = 0;
@@ -151,19 +156,19 @@ module tb_ctrl;
         if (int'(band) < b_prev) n_down++;      // the choice itself: the last band tried minus one
         if (int'(band) < b_prev - 1 || n_down > 1) band_ok = 1'b0;
         if (dut.u_search.busy && dac != 5'd0 && !(band == 5'd31 && dac == 5'd31)) band_ok = 1'b0;
-        if (!run) band_ok = 1'b0;
+        if (!dut.run_q) band_ok = 1'b0;
         b_prev = band;
         if (band > b_max) b_max = band;
       end
     end
     e_search_end = n_ref;
     check(band_ok, $sformatf("N=%0d: the search steps upward at code 0 with the ring running", n));
-    check(state == 4'd2 && !run && dac == 5'd16 && int'(band) == b_max - 1,
+    check(state == 4'd2 && !dut.run_q && dac == 5'd16 && int'(band) == b_max - 1,
           $sformatf("N=%0d: DACSET: ring stopped, start code 16, band %0d (the last tried minus one)", n, band));
     check(lock_code(band) > 2.0 && lock_code(band) < 29.0,
           $sformatf("N=%0d: the chosen band holds the target (lock code %.1f)", n, lock_code(band)));
     c = 0;
-    while (!run && c < 100) begin @(posedge ref_clk); #0.1; c++; end
+    while (!dut.run_q && c < 100) begin @(posedge ref_clk); #0.1; c++; end
     e_run2 = n_ref;
     check(e_run2 - e_search_end == 32, $sformatf("N=%0d: 32 cycles of DAC settling (%0d)", n, e_run2 - e_search_end));
     @(posedge ref_clk); #0.1;
@@ -229,10 +234,10 @@ module tb_ctrl;
     e0 = n_ref;
     @(negedge inj); e_inj_off = n_ref; dac_held = dac;
     check(run && en, "standby: INJ falls first (run and en still 1)");
-    @(negedge run); e_run_off = n_ref;
+    @(negedge dut.run_q); e_run_off = n_ref;
     check(en && !inj, "standby: then RUN falls (en still 1)");
     @(negedge en); e_en_off = n_ref;
-    check(!run && !inj && state == 4'd9, "standby: then EN falls; STANDBY");
+    check(!dut.run_q && !run && !inj && state == 4'd9, "standby: then EN falls; STANDBY");
     check(e_run_off == e_inj_off + 1 && e_en_off == e_run_off + 1,
           $sformatf("standby: one REF cycle apart (inj %0d, run %0d, en %0d edges after the request)",
                     e_inj_off - e0, e_run_off - e0, e_en_off - e0));
@@ -248,7 +253,7 @@ module tb_ctrl;
     @(posedge en); e_en_on = n_ref;
     check(!run && !inj, "wake: EN first");
     held_ok = 1'b1;
-    while (!run) begin @(posedge ref_clk); #0.1; if (dac != dac_held || band != band_held) held_ok = 1'b0; end
+    while (!dut.run_q) begin @(posedge ref_clk); #0.1; if (dac != dac_held || band != band_held) held_ok = 1'b0; end
     e_run_on = n_ref;
     check(e_run_on - e_en_on == 24 + 1, $sformatf("wake: RUN the settle count after EN (%0d edges)", e_run_on - e_en_on));
     while (!inj) begin @(posedge ref_clk or negedge ref_clk); #0.1; if (dac != dac_held || band != band_held) held_ok = 1'b0; end
@@ -336,7 +341,7 @@ module tb_ctrl;
     rst_n = 1'b1;
     e0 = n_ref;
     c2 = 0;
-    while (!run && c2 < 50) begin @(posedge ref_clk); #0.1; c2++; end
+    while (!dut.run_q && c2 < 50) begin @(posedge ref_clk); #0.1; c2++; end
     check(n_ref - e0 == 2 + 2 + 1 && state == 4'd3, $sformatf("manual: run 5 edges after the release, no search (%0d)", n_ref - e0));
     wait_state(4'd5, 20, c2);
     check(band == 5'd12, "manual: the strap band kept");
@@ -357,7 +362,7 @@ module tb_ctrl;
     while (state != 4'd11 && c < 5000) begin
       @(posedge ref_clk); #0.1; c++;
     end
-    check(state == 4'd11 && cal_fail && !run && !inj && en,
+    check(state == 4'd11 && cal_fail && !dut.run_q && !inj && en,
           $sformatf("N=%0d, f0 %.0f MHz: cal_fail, ring stopped, injection off (%0d cycles)", n, f0, c));
     reg_read(4'h8, rd);
     check(rd[2] == 1'b1, "STATUS.cal_fail");
