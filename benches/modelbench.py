@@ -1,0 +1,454 @@
+"""Model bench (locked rows cold_start, wake, jitter): block simulations at this corner, then the time-step model.
+
+A command bench (signoff runs it once a corner, in its own run folder, with $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST). Everything the model needs is simulated here, in this run, at this corner; nothing is
+read from another bench or cached. The block simulations (ngspice, one thread, one at a time):
+
+  tune     the core open loop (injection off), started from its stopped phase at each band code and the
+           DAC codes TUNE_CODES: the ring's mean period (the ring's gain per band), the DAC's settled VCTRL
+           at those codes and the delay from RUN rising to the ring's first rising edge. The band count is
+           read from the core's ports (B0..Bk), so the deck follows the ring's band bank.
+  dac      the core with the ring held at RUN = 1 from its operating point: VCTRL at every DAC code (the
+           DAC's levels, loaded by the ring's control input), a step in code (the RC filter's pole, fitted),
+           then standby and wake with the ring stopped (EN falling and rising): the bias start-up time
+           (EN rising until VBN and VBP are settled), the DAC's hold during standby and its wake.
+  tspc     the quantizer mdll_tspc: the D-CLK offset at which Q flips (a fixed-count bisection).
+
+The injection's transfer (reference edge in, injected edge out, over the window) is not measured here yet:
+the model takes the injection as a parameter set (full phase reset, a static offset, the window's edges) and
+the bench says so. Then the model (model/) runs cold start (power-up, band search, lock) and wake (standby
+release to lock on retained codes) at N = 8, 9, 10 and prints:
+  cold_start_us   power-up to lock, band search included, worst of N = 8, 9, 10
+  wake_us         standby release to lock on retained codes, worst of N = 8, 9, 10
+"Lock" is the transistor bench's: the injected cycle's period error stays within 15 ps (at least 10 cycles).
+jitter_ps is printed once the jitter estimate (model/jitter.py) is in the project; until then it is not.
+Run: signoff sim signoff/mdll.toml model --corner tt
+"""
+
+from __future__ import annotations
+
+import json
+import math
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+import mdllbench as mb
+from mdllbench import measure
+
+sys.path.insert(0, str(mb.ROOT))
+
+from model import fit, loop, params as mparams  # noqa: E402
+
+TUNE_CODES = (0, 16, 31)
+TUNE_RUN_AT = 1e-9          # RUN rises here (the source's edge; the pin follows through a kit buffer)
+TUNE_FROM = 3e-9            # mean period read from here to the end of the run
+TUNE_STOP = 11e-9
+TUNE_TMAX = 10e-12          # at least 70 steps a cycle at 1.4 GHz
+CORE = mb.ROOT / "circuits/mdll_core.sp"
+
+
+# ---------------------------------------------------------------- the core's ports
+
+def core_ports(path=CORE):
+    """The ports of .subckt mdll_core, in order (read from the core's netlist, so a band bit added is seen)."""
+    text = Path(path).read_text()
+    match = re.search(r"^\.subckt\s+mdll_core\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise mb.BenchError(f"no .subckt mdll_core in {path}")
+    return match.group(1).split()
+
+
+def band_bits(ports):
+    bits = sorted(int(port[1:]) for port in ports if re.fullmatch(r"[Bb]\d+", port))
+    if not bits or bits != list(range(len(bits))):
+        raise mb.BenchError(f"the core's band ports are not B0..Bk: {ports}")
+    return len(bits)
+
+
+def core_inputs(ports):
+    """The core's digital inputs, the pins a bench drives through kit buffers."""
+    skip = {"VDD", "VSS", "REF", "CKOUT", "EARLY", "DIV"}
+    return [port.lower() for port in ports if port.upper() not in skip]
+
+
+def core_instance(ports):
+    nets = {"VDD": "vdd", "VSS": "0"}
+    return ["xcore " + " ".join(nets.get(port.upper(), port.lower()) for port in ports) + " mdll_core"]
+
+
+def static_inputs(vdd, inputs, levels, dynamic=()):
+    """DC logic levels into the core's pins, each a source v_<pin> through a kit buf_2 (the logic's cell).
+
+    Pins in `dynamic` are left out (the caller drives them)."""
+    lines = []
+    for pin in inputs:
+        if pin in dynamic:
+            continue
+        level = levels.get(pin, 0)
+        if level not in (0, 1):
+            raise mb.BenchError(f"{pin} must be 0 or 1, not {level!r}")
+        lines.append(f"v_{pin} {pin}_l 0 {vdd if level else 0}")
+        lines.append(f"xbuf_{pin} {pin}_l 0 0 vdd vdd {pin} sky130_fd_sc_hd__buf_2")
+    return lines
+
+
+def driven_input(pin, source):
+    """A pin driven by a given source line (named v_<pin>, node <pin>_l) through a kit buf_2."""
+    return [source, f"xbuf_{pin} {pin}_l 0 0 vdd vdd {pin} sky130_fd_sc_hd__buf_2"]
+
+
+def alter_code(vdd, prefix, value, count):
+    return [f"alter v_{prefix}{index} dc = {vdd if bit else 0}" for index, bit in enumerate(mb.bits(value, count))]
+
+
+# ---------------------------------------------------------------- tune: the ring's period per band and code
+
+REF_FIRST = 2e-9            # the reference's first rising edge in the tune decks
+FIRST_LEAD = 5e-9           # the first band's window starts here
+BAND_SETTLE = 2e-9          # each later band settles this long before its window of one reference period
+SWEEP_TAIL = 4e-9           # the run goes on this long after the last window (an edge after its end)
+START_STOP = 24e-9          # the start-up run: RUN rises at TUNE_RUN_AT, read to here
+
+
+def band_schedule(bands):
+    """(band, t_switch, window start, window end) for a sweep of bands in one transient.
+
+    The first band runs from the start and is read over the whole reference period from FIRST_LEAD on
+    (the ring leaves its operating point first); each later band is switched in (at its kit buffer's
+    input) at the end of the previous window and read over the whole reference period that follows
+    BAND_SETTLE later, so the reference's pull on the ring within its period averages out."""
+    rows = []
+    t_switch, start = 0.0, FIRST_LEAD
+    for band in bands:
+        rows.append((band, t_switch, start, start + mb.T_REF))
+        t_switch = start + mb.T_REF
+        start = t_switch + BAND_SETTLE
+    return rows
+
+
+def band_sources(vdd, nbits, schedule):
+    """PWL sources for the band bits that follow the schedule (50 ps edges), each through a kit buf_2."""
+    lines = []
+    for bit in range(nbits):
+        points = []
+        level = None
+        for band, t_switch, _, _ in schedule:
+            new = vdd if (band >> bit) & 1 else 0.0
+            if level is None:
+                points.append(f"0 {new}")
+            elif new != level:
+                points += [f"{t_switch:.6e} {level}", f"{t_switch + 50e-12:.6e} {new}"]
+            level = new
+        lines += driven_input(f"b{bit}", f"v_b{bit} b{bit}_l 0 pwl({' '.join(points)})")
+    return lines
+
+
+def sweep_deck(corner, ports, code, bands):
+    """The core open loop (INJ = 0, N = 10, the counter counting) with the ring running from its operating
+    point (RUN = 1 there: the ring's current generator and the DAC's loaded VCTRL start settled), the DAC at
+    `code`, the bands switched in turn (band_schedule)."""
+    vdd = corner.vdd
+    nbits = band_bits(ports)
+    schedule = band_schedule(bands)
+    levels = {"en": 1, "rstb": 1, "n1": 1, "run": 1} | {f"d{i}": bit for i, bit in enumerate(mb.bits(code, 5))}
+    lines = mb.deck_head(corner, f"model bench: ring tuning at DAC code {code}") + mb.supplies(vdd)
+    lines += mb.reference(vdd, REF_FIRST)
+    lines += static_inputs(vdd, core_inputs(ports), levels, dynamic=[f"b{i}" for i in range(nbits)])
+    lines += band_sources(vdd, nbits, schedule)
+    lines += core_instance(ports) + mb.logic_loads() + mb.serializer_load()
+    t_stop = schedule[-1][3] + SWEEP_TAIL
+    control = [".control", "set num_threads=1", mb.OP_CONTROL, "set wr_singlescale", "set wr_vecnames",
+               "option numdgt=9", f"tran 5p {t_stop:.6e} 0 {TUNE_TMAX:.3e}",
+               f"wrdata sweep_c{code}.txt v(xcore.ring) v(xcore.vctrl) v(ref)", "quit", ".endc"]
+    return lines + control, schedule
+
+
+def start_deck(corner, ports, code, band):
+    """The ring started from its stopped phase (RUN = 0 at the operating point, as after standby): RUN
+    rises at TUNE_RUN_AT. Gives the delay to the first ring edge and the start-up drift of the period."""
+    vdd = corner.vdd
+    nbits = band_bits(ports)
+    levels = {"en": 1, "rstb": 1, "n1": 1} | {f"d{i}": bit for i, bit in enumerate(mb.bits(code, 5))}
+    levels |= {f"b{i}": bit for i, bit in enumerate(mb.bits(band, nbits))}
+    lines = mb.deck_head(corner, "model bench: ring start from its stopped phase") + mb.supplies(vdd)
+    lines += mb.reference(vdd, REF_FIRST)
+    lines += static_inputs(vdd, core_inputs(ports), levels, dynamic=("run",))
+    lines += driven_input("run", f"v_run run_l 0 pulse(0 {vdd} {TUNE_RUN_AT:.3e} 50p 50p 1 2)")
+    lines += core_instance(ports) + mb.logic_loads() + mb.serializer_load()
+    control = [".control", "set num_threads=1", mb.OP_CONTROL, "set wr_singlescale", "set wr_vecnames",
+               "option numdgt=9", f"tran 5p {START_STOP:.4e} 0 {TUNE_TMAX:.3e}",
+               "wrdata start.txt v(xcore.ring) v(xcore.vctrl) v(run)", "quit", ".endc"]
+    return lines + control
+
+
+# ---------------------------------------------------------------- dac: levels, pole, standby and wake
+
+DAC_STEP_FROM, DAC_STEP_TO = 16, 24
+DAC_STEP_AT = 10e-9          # the code steps here (D3 rises at its buffer's input)
+DAC_STEP_END = 300e-9        # the step is read until here
+STANDBY_AT = 300e-9          # EN falls (standby): the ring is stopped (RUN = 0) all through this deck
+WAKE_AT = 1300e-9            # EN rises (wake), after 1 us of standby (the model's standby is no shorter)
+DAC_STOP = 2300e-9
+
+
+def dac_deck(corner, ports):
+    """The core with the ring stopped (RUN = 0: the ring's VCTRL input switch open), bias and DAC running.
+
+    1. an operating point at every DAC code: VCTRL's levels (unloaded by the ring; the tune sweeps give the
+       loaded levels at their codes, from which the bench corrects these);
+    2. one transient: the code steps from DAC_STEP_FROM to DAC_STEP_TO at DAC_STEP_AT (the filter's pole),
+       EN falls at STANDBY_AT (standby: bias and string gated, the filter capacitor isolated) and rises at
+       WAKE_AT (wake: the bias starts up, the filter reconnects)."""
+    vdd = corner.vdd
+    inputs = core_inputs(ports)
+    levels = {"en": 1, "rstb": 1, "n1": 1} | {f"d{i}": bit for i, bit in enumerate(mb.bits(DAC_STEP_FROM, 5))}
+    lines = mb.deck_head(corner, "model bench: DAC levels, filter and wake; bias start-up") + mb.supplies(vdd)
+    # the reference is held low (its source high before the kit inverter): the ring is stopped here
+    lines += [line.split(" pulse(")[0] + f" {vdd}" if line.startswith("vrefsrc") else line
+              for line in mb.reference(vdd, REF_FIRST)]
+    lines += static_inputs(vdd, inputs, levels, dynamic=("en", "d3"))
+    lines += driven_input("en", f"v_en en_l 0 pwl(0 {vdd} {STANDBY_AT:.4e} {vdd} {STANDBY_AT + 50e-12:.6e} 0 "
+                                f"{WAKE_AT:.4e} 0 {WAKE_AT + 50e-12:.6e} {vdd})")
+    d3_from = (DAC_STEP_FROM >> 3) & 1
+    d3_to = (DAC_STEP_TO >> 3) & 1
+    lines += driven_input("d3", f"v_d3 d3_l 0 pwl(0 {vdd * d3_from} {DAC_STEP_AT:.4e} {vdd * d3_from} "
+                                f"{DAC_STEP_AT + 50e-12:.6e} {vdd * d3_to})")
+    if [(DAC_STEP_FROM >> i) & 1 for i in (0, 1, 2, 4)] != [(DAC_STEP_TO >> i) & 1 for i in (0, 1, 2, 4)]:
+        raise mb.BenchError("the DAC step must change D3 alone")
+    lines += core_instance(ports) + mb.logic_loads() + mb.serializer_load()
+    control = [".control", "set num_threads=1", mb.OP_CONTROL, "set wr_singlescale", "set wr_vecnames",
+               "option numdgt=9"]
+    for code in range(32):
+        control += [f"alter v_d{i} dc = {vdd if bit else 0}" for i, bit in enumerate(mb.bits(code, 5)) if i != 3]
+        control += [f"alter v_d3 pwl = [ 0 {vdd * ((code >> 3) & 1)} 1 {vdd * ((code >> 3) & 1)} ]",
+                    "op", f"echo dac_level {code} $&v(xcore.vctrl)", "destroy all"]
+    control += [f"alter v_d{i} dc = {vdd if bit else 0}" for i, bit in enumerate(mb.bits(DAC_STEP_FROM, 5)) if i != 3]
+    control += [f"alter v_d3 pwl = [ 0 {vdd * d3_from} {DAC_STEP_AT:.4e} {vdd * d3_from} "
+                f"{DAC_STEP_AT + 50e-12:.6e} {vdd * d3_to} ]",
+                f"tran 0.1n {DAC_STOP:.4e} 0 0.5n",
+                "wrdata dac.txt v(xcore.vctrl) v(xcore.vbn) v(xcore.vbp) v(en)", "quit", ".endc"]
+    return lines + control
+
+
+# ---------------------------------------------------------------- tspc: the quantizer's offset
+
+def tspc_deck(corner):
+    """The quantizer's own bench (benches/tspc.sp: CLK and D through kit inverters, Q into a kit buf_2,
+    a coarse sweep then a fixed-count bisection of the D-CLK offset at which Q flips), run here at this
+    corner on this run's netlist."""
+    text = (mb.ROOT / "benches/tspc.sp").read_text().splitlines()
+    body = [line for line in text[1:] if not line.lower().startswith(".end") or line.lower().startswith(".endc")]
+    deck = [f"* model bench: quantizer offset at {corner.name}", f".include {corner.header}",
+            f".include {corner.netlist}", ".param vdd = " + f"{corner.vdd}"] + [
+        line.replace("$PDK_ROOT", str(mb.STDCELLS.parents[4])) for line in body] + [".end"]
+    return [line if line.strip().lower() != ".control" else ".control\nset num_threads=1" for line in deck]
+
+
+# ---------------------------------------------------------------- reading the runs
+
+WAKE_GRID = 2e-9            # the DAC's wake response is kept on this grid
+BIAS_TOLERANCE = 2e-3       # VBN and VBP settled: within 2 mV of their final values
+COLD_SLOTS = 3000           # the cold start runs 30 us
+WAKE_AFTER_SLOTS = 400      # the wake is watched for 4 us after the release
+TARGET_MID = 900e6          # the gain bands: the slowest, the fastest and the one nearest 900 MHz
+
+
+def read_sweep(corner, code, schedule):
+    wave = measure.read_wrdata(corner.folder / f"sweep_c{code}.txt", ["v(xcore.ring)", "v(xcore.vctrl)", "v(ref)"])
+    rises = measure.crossings(wave["time"], wave["v(xcore.ring)"], corner.vdd / 2, "rise")
+    periods = {band: fit.mean_period(rises, start, end) for band, _, start, end in schedule}
+    return periods, float(np.mean(wave["v(xcore.vctrl)"]))
+
+
+def read_start(corner, steady):
+    wave = measure.read_wrdata(corner.folder / "start.txt", ["v(xcore.ring)", "v(xcore.vctrl)", "v(run)"])
+    half = corner.vdd / 2
+    rises = measure.crossings(wave["time"], wave["v(xcore.ring)"], half, "rise")
+    run = measure.crossings(wave["time"], wave["v(run)"], half, "rise")
+    if len(run) != 1 or len(rises) < 4:
+        raise mb.BenchError("the start run shows no clean RUN edge or no oscillation")
+    t_run, first = float(run[0]), float(rises[rises > run[0]][0])
+    width = mb.T_REF
+    means = [fit.mean_period(rises, first + i * width, first + (i + 1) * width) for i in range(2)]
+    amplitude, tau = fit.start_drift(means, steady, width)
+    # referred to RUN rising: T = T_ss (1 + A exp(-(t - t_run)/tau))
+    amplitude *= math.exp((first - t_run) / tau)
+    return first - t_run - steady, amplitude, tau, means
+
+
+def read_dac(corner, log):
+    levels = {}
+    for line in log.splitlines():
+        match = re.match(r"\s*dac_level\s+(\d+)\s+(\S+)", line)
+        if match:
+            levels[int(match.group(1))] = float(match.group(2))
+    if sorted(levels) != list(range(32)):
+        raise mb.BenchError(f"the DAC deck printed levels for codes {sorted(levels)}, not 0..31")
+    wave = measure.read_wrdata(corner.folder / "dac.txt", ["v(xcore.vctrl)", "v(xcore.vbn)", "v(xcore.vbp)", "v(en)"])
+    time, vctrl = wave["time"], wave["v(xcore.vctrl)"]
+    half = corner.vdd / 2
+    en_rises = measure.crossings(time, wave["v(en)"], half, "rise")
+    en_falls = measure.crossings(time, wave["v(en)"], half, "fall")
+    if len(en_rises) != 1 or len(en_falls) != 1:
+        raise mb.BenchError("the DAC deck's EN does not fall and rise once")
+    t_wake = float(en_rises[0])
+    tau_open, _, _ = fit.first_order_step(time, vctrl, DAC_STEP_AT, DAC_STEP_END - 1e-9)
+    held = float(np.interp(t_wake, time, vctrl))
+    grid = np.arange(0.0, time[-1] - t_wake, WAKE_GRID)
+    ratio = np.interp(t_wake + grid, time, vctrl) / held
+    settle = max(fit.settle_time(time, wave[name], t_wake, BIAS_TOLERANCE) for name in ("v(xcore.vbn)", "v(xcore.vbp)"))
+    droop = held - float(np.interp(float(en_falls[0]) + 5e-9, time, vctrl))
+    vctrl_wake = fit.settle_time(time, vctrl, t_wake, 1e-3)
+    return [levels[c] for c in range(32)], tau_open, list(grid), list(ratio), settle, droop, vctrl_wake, \
+        float(np.min(vctrl[time > t_wake]))
+
+
+def read_tspc(log):
+    match = re.search(r"tspc_off_flip_ps\s*=\s*(\S+)", log)
+    if not match:
+        raise mb.BenchError("the quantizer deck printed no tspc_off_flip_ps")
+    return float(match.group(1)) * 1e-12
+
+
+# ---------------------------------------------------------------- the injection (a parameter set until measured)
+
+def injection_parameters(corner):
+    """The injection's transfer from benches/injection.py (measure_transfer) once it is in the project;
+    until then a parameter set, said so: a full phase reset with no static offset, and the SEL window as
+    the core's header gives it at tt (about 190 ps before the ring's edge to 350 ps after it)."""
+    if (mb.ROOT / "benches/injection.py").is_file():
+        print("note: benches/injection.py is in the project but the model does not read its transfer yet")
+    print("note: the injection's transfer is not yet measured: the model takes a full phase reset with a "
+          "0 ps static offset and a window from 190 ps before to 350 ps after the ring's edge (a parameter "
+          "set, not a measurement)")
+    return {"measured": False, "strength": 1.0, "offset": 0.0, "open": 190e-12, "close": 350e-12}
+
+
+# ---------------------------------------------------------------- main
+
+def extract(corner):
+    ports = core_ports()
+    nbits = band_bits(ports)
+    bands = 2 ** nbits
+    print(f"the core has {nbits} band bits: {bands} bands")
+    timing = {}
+
+    def timed(name, deck):
+        start = time.monotonic()
+        log = mb.run_ngspice(deck, corner.folder, name, minutes=15)
+        timing[name] = time.monotonic() - start
+        print(f"block simulation {name}: {timing[name]:.0f} s", flush=True)
+        return log
+
+    deck, schedule = sweep_deck(corner, ports, 16, list(range(bands)))
+    timed("sweep_c16", deck)
+    mid_periods, vctrl16 = read_sweep(corner, 16, schedule)
+    mid_band = min(range(bands), key=lambda b: abs(1 / mid_periods[b] - TARGET_MID))
+    gain_bands = sorted({0, mid_band, bands - 1})
+    gain = {16: mid_periods}
+    tune_vctrl = {16: vctrl16}
+    for code in (0, 31):
+        deck, schedule = sweep_deck(corner, ports, code, gain_bands)
+        timed(f"sweep_c{code}", deck)
+        gain[code], tune_vctrl[code] = read_sweep(corner, code, schedule)
+    timed("start", start_deck(corner, ports, 16, mid_band))
+    first_edge, drift, drift_tau, start_means = read_start(corner, mid_periods[mid_band])
+    dac_log = timed("dac", dac_deck(corner, ports))
+    levels_open, tau_open, wake_t, wake_ratio, settle, droop, vctrl_wake, vctrl_min = read_dac(corner, dac_log)
+    tspc_log = timed("tspc", tspc_deck(corner))
+    offset = read_tspc(tspc_log)
+
+    # The DAC's levels loaded by the ring's control input (RUN = 1 in the sweeps), from the unloaded levels
+    # and the loaded ones at the sweep codes; the loaded source resistance scales the time constant alike.
+    codes = list(TUNE_CODES)
+    delta = [tune_vctrl[c] - levels_open[c] for c in codes]
+    levels = [levels_open[c] + float(np.interp(c, codes, delta)) for c in range(32)]
+    slope = (levels[31] - levels[0]) / (levels_open[31] - levels_open[0])
+    tau = tau_open * slope
+    data = {
+        "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
+        "ring": {"bands": bands, "period_mid": [mid_periods[b] for b in range(bands)], "gain_bands": gain_bands,
+                 "gain_codes": codes, "gain_period": [[gain[c][b] for c in codes] for b in gain_bands],
+                 "tune_vctrl": [tune_vctrl[c] for c in codes], "first_edge": first_edge, "drift": drift,
+                 "drift_tau": drift_tau},
+        "dac": {"levels": levels, "tau": tau, "wake_t": wake_t, "wake_ratio": wake_ratio},
+        "bias": {"settle": settle},
+        "tspc": {"offset": offset},
+        "injection": injection_parameters(corner),
+    }
+    params = mparams.validate(data)
+    mparams.save(params, corner.folder / "params.json")
+
+    print("parameters (measured at this corner in this run, but the injection):")
+    for band in range(bands):
+        print(f"  band {band:2d}: {1e-6 / mid_periods[band]:8.2f} MHz at code 16" + "".join(
+            f", {1e-6 / gain[c][band]:8.2f} MHz at code {c}" for c in (0, 31) if band in gain[c]))
+    print(f"  VCTRL at codes 0, 16, 31 (ring running): " + ", ".join(f"{tune_vctrl[c]:.4f} V" for c in codes))
+    print(f"  DAC LSB {(levels[31] - levels[0]) / 31 * 1e3:.2f} mV; filter tau {tau_open * 1e9:.1f} ns unloaded, "
+          f"{tau * 1e9:.1f} ns loaded (pole {1e-6 / (2 * math.pi * tau):.2f} MHz)")
+    print(f"  ring start: first edge {first_edge * 1e12:.0f} ps after RUN plus a period; drift {drift * 100:.2f} % "
+          f"decaying in {drift_tau * 1e9:.1f} ns (window means {start_means[0] * 1e12:.1f}, {start_means[1] * 1e12:.1f} ps, "
+          f"steady {mid_periods[mid_band] * 1e12:.1f} ps)")
+    print(f"  wake: VCTRL held {droop * 1e3:+.2f} mV on standby entry; after EN rises it dips to {vctrl_min:.4f} V "
+          f"and is back within 1 mV after {vctrl_wake * 1e9:.0f} ns")
+    print(f"  quantizer offset {offset * 1e12:.2f} ps")
+    mb.emit("bias_settle_ns", settle * 1e9, "EN rising to VBN and VBP within 2 mV")
+    mb.emit("dac_pole_mhz", 1e-6 / (2 * math.pi * tau), "the DAC filter's pole, loaded by the ring")
+    mb.emit("dac_wake_ns", vctrl_wake * 1e9, "EN rising to VCTRL back within 1 mV of its retained level")
+    mb.emit("tspc_offset_ps", offset * 1e12)
+    mb.emit("block_sim_s", sum(timing.values()), "all block simulations, one ngspice at a time")
+    return params
+
+
+def figures(params):
+    start = time.monotonic()
+    cold, wakes = {}, {}
+    for nsel in (0, 1, 2):
+        n = 8 + nsel
+        t_lock, record, ctrl = loop.cold_start(params, nsel, slots=COLD_SLOTS)
+        if t_lock is None:
+            print(f"N {n}: no lock within {len(record.trace) * mb.T_REF * 1e6:.0f} us of cold start "
+                  f"(band {ctrl.band}, state {ctrl.state}, cal_fail {ctrl.cal_fail})")
+            cold[n] = None
+        else:
+            cold[n] = t_lock
+            print(f"N {n}: cold start locked at {t_lock * 1e6:.3f} us (band {ctrl.band}, DAC code about "
+                  f"{ctrl.integ.acc / 256:.2f})")
+        t_wake, _, record, ctrl = loop.wake(params, nsel, after_slots=WAKE_AFTER_SLOTS)
+        wakes[n] = t_wake
+        print(f"N {n}: wake " + ("did not lock" if t_wake is None else f"locked {t_wake * 1e6:.3f} us after the release"))
+    elapsed = time.monotonic() - start
+    # Not locked within its run: the run's length is printed as a lower bound (as the loop bench does)
+    for name, values, bound in (("cold_start_us", cold, COLD_SLOTS * mb.T_REF),
+                                ("wake_us", wakes, WAKE_AFTER_SLOTS * mb.T_REF)):
+        missing = [n for n, value in values.items() if value is None]
+        if missing:
+            print(f"{name}: not locked within the run at N {', '.join(map(str, missing))}; the run's length is printed")
+            mb.emit(name, bound * 1e6, "lower bound: not locked within the run (model)")
+        else:
+            worst = max(values, key=values.get)
+            mb.emit(name, values[worst] * 1e6, f"model, worst N {worst}")
+    jitter = mb.ROOT / "model/jitter.py"
+    if jitter.is_file():
+        print("note: model/jitter.py is in the project; the bench does not call it yet")
+    else:
+        print("jitter_ps not printed: the jitter estimate (model/jitter.py) is not in the project yet")
+    mb.emit("model_run_s", elapsed, "the model's own run time, every scenario")
+
+
+def main():
+    corner = mb.Corner.from_environment()
+    params = extract(corner)
+    figures(params)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (mb.BenchError, measure.MeasureError, fit.FitError, mparams.ParamError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
