@@ -4,6 +4,7 @@
 #   make bands   the transistor band bench at typical (tuning curves); CORNER=ss for another corner
 #   make bench-BLOCK   one block's own bench at typical (ring tspc count dac bias buf); CORNER=ss for another
 #   make behavioural   the loop on behavioural stand-ins; REAL="count tspc" takes those blocks as transistors
+#   make model   the model bench (block simulations, then the time-step model) at typical; CORNER=ss for another
 SHELL := /bin/bash
 .ONESHELL:
 .SHELLFLAGS := -eu -o pipefail -c
@@ -15,7 +16,7 @@ RTL := rtl/mdll_integrator.sv rtl/mdll_dsm.sv rtl/mdll_ctrl.sv
 COSIM := build/cosim/mdll_wrap.so
 BLOCKS := ring tspc count dac bias buf
 
-.PHONY: all cosim rtl-test unit test lock bands behavioural signoff pending $(addprefix bench-,$(BLOCKS)) clean
+.PHONY: all cosim rtl-test unit test lock bands model behavioural signoff pending $(addprefix bench-,$(BLOCKS)) clean
 
 all: cosim
 
@@ -61,6 +62,9 @@ bands:
 
 $(addprefix bench-,$(BLOCKS)): bench-%:
 	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 behavioural: cosim
 	REAL="$(REAL)" NSEL="$(or $(NSEL),10)" $(PYTHON) benches/loop_behavioural.py

@@ -1,0 +1,115 @@
+# The time-step model
+
+`model/` is a Python model of the MDLL at the reference rate, built as a plant (the analog parts,
+model/plant.py) and a controller (the logic, model/controller.py) joined by one interface, and closed by
+model/loop.py. Its parameters come from block simulations of the transistor netlists that the model bench
+(benches/modelbench.py, bench `model` in signoff/mdll.toml) runs at the corner, in its own run folder, in the
+same run; nothing is read from another bench or cached. Every figure below comes from the model with
+parameters measured on the schematic (circuits/ with estimated wire loads), not from an extracted layout.
+
+    signoff sim signoff/mdll.toml model --corner tt      # or: make model CORNER=tt
+
+## The interface
+
+One call a reference slot, the nominal reference period [t_k, t_k + T_REF), T_REF = 10 ns:
+
+    slot = plant.step(dac, band, en, run, inj, nsel)   ->  slot.early, slot.div_edges, slot.windows, ...
+
+The controller sets the pins at the slot's opening REF edge (INJ reaches the pin at REF's falling edge,
+mid-slot, as the logic's INJ register does). `slot.early` is the quantizer's output as the logic samples it
+at the slot's closing edge (the decision taken at the opening edge), `slot.div_edges` the DIV rising edges
+within the slot (for the band search's count and the watchdog), `slot.windows` the gated SEL windows with
+the injected cycle's period error. A reference loss is the plant's input `ref_present(k)`: the controller's
+REF domain then gets no edge and only the DIV edges reach it. The controller is model/controller.py now;
+the same interface takes the RTL through cocotb (not built yet, see the end).
+
+## The equations
+
+| symbol | equation | parameter and where it comes from |
+|---|---|---|
+| V_c | the DAC's level at code c | `dac.levels`: deck `dac`, an operating point of the core at every code with the ring stopped (RUN = 0 opens the ring's VCTRL input), plus the ring's load measured at codes 0, 16 and 31 in the tune sweeps (RUN = 1), interpolated over the codes |
+| a, tau | v_{k+1} = V_c + (v_k - V_c) a, a = exp(-T_REF / tau); the slot's mean vbar_k = V_c + (v_k - V_c)(tau / T_REF)(1 - a) | `dac.tau`: deck `dac`, a step of code 16 to 24 with the ring stopped, tau = (t90 - t10) / ln 9, scaled by the ring's load (the slope of the loaded levels over the unloaded ones) |
+| f(b, v) | T = 1 / f(b, vbar), f(b, v) = f_mid[b] rho_b(v) | `ring.period_mid`: deck `sweep_c16`, the core open loop with the ring running from its operating point at DAC code 16, the bands switched in turn in one transient, each band's mean period over one whole reference period (the reference pulls the ring within its period: docs/failures/ring-reference-pull.md); `ring.gain_period`, `ring.tune_vctrl`: decks `sweep_c0`, `sweep_c31`, codes 0 and 31 in the slowest band, the fastest and the one nearest 900 MHz; rho_b is the frequency over its code-16 value, piecewise linear in VCTRL, interpolated between those bands |
+| first_edge, drift, drift_tau | the first rising edge comes first_edge + T after RUN rises; T(t) = T_ss (1 + drift exp(-(t - t_run) / drift_tau)) | deck `start`: the ring started from its stopped phase (RUN = 0 at the operating point, as after standby) in the band nearest 900 MHz at code 16; the drift from its mean periods over the first two reference periods against the sweep's steady period |
+| e, x | at the window's ring edge t0 with INJ = 1 and a reference edge t_r in (t0 - open, t0 + close): e = t0 - t_r, x = offset + (1 - strength) e, the next ring edge at t_r + x + T; so e_{k+1} = x_k + N T - T_REF, the phase the ring gathers over its N-1 free-running cycles and the injected cycle's remainder | `injection.*`: a parameter set, not measured: full reset (strength 1), offset 0, window from 190 ps before to 350 ps after t0 (the core's header at tt). The bench says so in its log. benches/injection.py (measure_transfer) is to replace it |
+| epsilon | the injected cycle's period error: (t_r + x + T) - t0 - T_REF / N; with no reference edge in the window, T - T_REF / N | the lock criterion's figure |
+| Q | Q = 1 (early) when RING is high at t_r + offset_q, RING high for T/2 after each rising edge; a stopped ring rests high | `tspc.offset`: deck `tspc`, the quantizer's own bench (benches/tspc.sp: a coarse sweep and a fixed-count bisection of the D-CLK offset at which Q flips) run on this run's netlist |
+| counter | mdll_count's five-bit self-correcting Johnson counter, clocked by RING, reset while RUN = 0; the window is state 10000 (the next rising edge is t0); DIV = NOT q3 | circuits/mdll_count.sp (logic, no parameter) |
+| t_bias | the ring starts no earlier than t_bias after EN rises | `bias.settle`: deck `dac`, EN rising (after 1 us of standby) until VBN and VBP stay within 2 mV of their final values |
+| wake | EN = 0 holds VCTRL; after EN rises VCTRL = v_held r(t - t_en) for the measured response r, then the filter law | `dac.wake_t`, `dac.wake_ratio`: deck `dac`, VCTRL over its retained level after EN rises, every 2 ns |
+| integrator, delta-sigma | bit for bit rtl/mdll_integrator.sv and rtl/mdll_dsm.sv: a 13-bit accumulator, steps 2^shift / 256 LSB, shift from 6 down to gain_final = 3 on sign changes with a dwell of 2; code = xi + carry(xf + res) | the logic (Ferriss, "Fractional-N Synthesizer Architectures with Digital Phase Detection", sections 2.3-2.4 for the single-bit quantizer loop, 3.2-3.3 for the quantizer's gain with the DAC's LSB toggling as its dither, 5.2 for the first-order delta-sigma into a 5-bit string DAC with an RC filter) |
+| sequencer | BIAS (settle cycles) -> SEARCH (band search at code 0, the sequential count rule of rtl/mdll_bandsearch.sv with K = 125/128) -> CODE (a binary search of the DAC code by DIV counts over 64 cycles) -> CLOSE (INJ, the integrator LOOP_DELAY = 3 edges later); STANDBY freezes the codes, RUN = 0, EN = 0; WAKE: EN, settle cycles, RUN, 2 cycles, INJ, the loop on the retained codes; the watchdog flags ref_lost after 3 DIV edges with no REF edge and freezes the codes | model/controller.py; not yet the RTL's sequencer (see below) |
+
+Lock is the transistor loop bench's own criterion, through the same function (scripts/measure.py
+`lock_time`): the injected cycle's period error stays within 15 ps from that cycle to the end of the record,
+at least 10 cycles. cold_start_us is the time from power-up (EN from the first slot, every node at rest)
+to lock, band search included, the worst of N = 8, 9, 10, over a 30 us run; wake_us is the time from the
+standby release (after 2 us of standby, 3 us after the cold start's lock) to lock, the worst N, over 4 us.
+A run that does not lock prints its length as a lower bound, as the loop bench does.
+
+## Figures
+
+Runs: `signoff sim signoff/mdll.toml model --corner tt` (with `--out build/signoff/model_tt`), the same at
+ss and ff (`--out build/signoff/model_ff`), commit 5511758, schematic, model. The block simulations took
+675 s (tt) and 637 s (ss); at ff the bench failed after 492 s of block simulations (below) on a machine shared with other runs (one ngspice at a time;
+about 500 s at tt on a quieter machine); the model's own scenarios take about 1 s.
+
+Parameters measured in those runs (the injection is the parameter set above at every corner):
+
+| parameter | tt | ss | ff |
+|---|---|---|---|
+| band 0, code 0 / 16 / 31 (MHz) | 399.6 / 517.0 / 631.2 | 337.6 / 436.7 / 517.3 | not read (failed) |
+| band 15, code 0 / 16 / 31 (MHz) | 1173.7 / 1367.8 / 1460.0 | 1096.9 / 1184.2 / 1232.1 | not read (failed) |
+| gain band (nearest 900 MHz), code 0 / 16 / 31 (MHz) | band 8: 778.6 / 892.3 / 991.8 | band 11: 831.1 / 897.8 / 950.2 | not read (failed) |
+| VCTRL at codes 0 / 16 / 31, ring running (V) | 0.5560 / 0.7965 / 1.0078 | 0.6460 / 0.9209 / 1.1869 | not read (failed) |
+| DAC LSB (mV) | 14.58 | 17.45 | not read (failed) |
+| filter tau, unloaded / loaded (ns); pole (MHz) | 43.1 / 39.0; 4.08 | 47.5 / 43.7; 3.64 | not read (failed) |
+| ring start: first edge after RUN, beyond one period (ps) | 730 | 946 | not read (failed) |
+| ring start drift, amplitude at RUN / decay (%, ns) | 37.7 / 3.1 | 24.6 / 4.0 | not read (failed) |
+| bias start-up, EN to VBN and VBP within 2 mV (ns) | 104.8 | 127.7 | not read (failed) |
+| VCTRL after a 1 us standby: back within 1 mV of its retained level (ns) | 177 | 0 | not read (failed) |
+| quantizer offset, D minus CLK where Q flips (ps) | +2.06 | -1.72 | not read (failed) |
+
+Figures (model; "lower bound" where a run did not lock, which prints the run's length):
+
+| figure | tt | ss | ff | the specification's limit |
+|---|---|---|---|---|
+| cold_start_us (worst N) | 30 (lower bound: N = 9 not locked in 30 us; N = 8 6.94, N = 10 6.74) | 7.68 (N = 10; N = 8 7.59, N = 9 6.36) | none: the bench failed | at most 20 |
+| wake_us (worst N) | 4 (lower bound: N = 9 has no lock to wake from; N = 8 2.01, N = 10 1.75) | 2.38 (N = 9; N = 8 2.10, N = 10 2.24) | not read (failed)F | at most 1 |
+| jitter_ps | not printed: model/jitter.py is not in the project | | | at most 8 |
+
+What the runs show:
+- At ff the bench failed (exit 1, no figure): the ring's start-up drift did not decay over the first two
+  reference periods after RUN (their mean periods 2.8 % and then 4.6 % over the sweep's steady period), so
+  the two-window fit of `fit.start_drift` has no decaying exponential to give
+  (docs/failures/model-ff-start-drift.md).
+- At tt, N = 9 (band 9, code near 10.9) the loop holds phase but the delta-sigma's toggling between two
+  codes moves the ring by about 9 ps a period per LSB (band 8 spans 778.6 to 991.8 MHz over 31 codes) and
+  the injected cycle by up to 19 ps through the filter, past the 15 ps tolerance, so the lock criterion is
+  never met to the end of the run. The ring's gain per DAC LSB is too high for the dither that the
+  specification's technique uses (Ferriss, "Fractional-N Synthesizer Architectures with Digital Phase
+  Detection", sections 3.2-3.3: the dither sets the quantizer's gain and adds its own phase error).
+- Wake takes 1.7 to 2.4 us at every N that locks, against the specification's 1 us. After RUN the select
+  counter's first window brackets the ring's second rising edge, some 2.7 to 3 ring periods after the REF
+  edge that raised RUN, and every window after it lies N periods on, so no reference edge falls inside a
+  window until the phase slips in; on retained codes the ring is within about 1 ps a period of its target,
+  so the slip takes some 2 us, and its first injection is a large correction that the loop then settles.
+  The cold start meets the same wait when the code search leaves the ring close to its target. A select counter (or a RUN release) that puts
+  the first window on the reference edge would remove this wait.
+- The bias settles 105 to 128 ns after EN: the logic's settle count must cover that (15 cycles here).
+
+## What the model does not carry
+
+- The injection's transfer is a parameter set (full reset, no offset, a fixed window), not measured; the
+  transistors' late-reference delay and early-reference stall (docs/failures/loop-period-two.md,
+  loop-early-reference-stall.md) are not in it.
+- The reference's pull on the ring within a reference period (docs/failures/ring-reference-pull.md): the
+  model's ring has one period a slot, the mean over a whole reference period.
+- Noise of any kind (the model is noiseless; jitter_ps comes from model/jitter.py, not in the project yet).
+- The ring's duty cycle (RING is taken high for half a period), the counter's and quantizer's delays, the
+  band switch's transient, the bias start-up's shape (the ring waits for t_bias), the DAC's droop in
+  standby (measured about 0 mV at tt over 1 us, not carried), the DAC's wake after a standby shorter than
+  1 us (docs/failures/dac-wake-hold-lost.md).
+- The tuning curves between the three measured codes and between the three gain bands are interpolated.
+- The controller is a Python copy of the first-cut logic plus a provisional sequencer; it is not yet shown
+  equal to the logic's RTL (the cocotb bench `logic` is not built).
