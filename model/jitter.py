@@ -43,6 +43,7 @@ from __future__ import annotations
 import json
 import math
 import os
+import re
 import sys
 import threading
 import time
@@ -70,14 +71,15 @@ KICK_SPACING = 2            # ring cycles between kicks
 KICK_SKIP = 1               # rising edges left out after each kick (its amplitude transient)
 KICK_LEAD = 16              # ring cycles before the first kick (the start-up settles)
 LINE_CURRENT = 0.5e-6       # DC current into a starving line for its sensitivity (A)
-NOISE_PHASES = 20           # frozen phases of the cycle for .noise
+NOISE_PHASES = 16           # frozen phases of the cycle for .noise
+NOISE_DECKS = 4             # decks the frozen phases are shared among (two run at a time)
 ISF_GRID = 240              # points of the cycle on which ISF and noise are combined
 MAX_HARMONIC = 30           # harmonics of f0 whose noise folds to the offset
 ALIAS_SPAN = 10             # reference-rate aliases folded into the sampled phase (|f + m f_ref| < 1 GHz)
 T_MAX = 10e-12              # largest time step of the transients (about T/100 at 1 GHz)
-SWEEP_STOP, SWEEP_FROM = 24e-9, 18e-9   # after the start-up's fast settling (a time constant of about 8 ns)
+SWEEP_STOP, SWEEP_FROM = 24.0037e-9, 18e-9   # after the start-up's fast settling (a time constant of about 8 ns)
 T_MAX_SWEEP = 20e-12        # 50 steps a cycle for the sweeps' frequencies
-LINE_STOP, LINE_FROM = 13e-9, 6e-9
+LINE_STOP, LINE_FROM = 13.0037e-9, 6e-9   # stop times off the step grid (see _run_tran)
 
 
 RECORD = "jitter_runs.json"     # what estimate() ran, for analyse()
@@ -423,6 +425,24 @@ def _run(deck_lines, folder, name, minutes=15):
         raise JitterError(str(error)) from None
 
 
+END_STEP = re.compile(r"Timestep too small; time = ([0-9.eE+-]+)")
+
+
+def _run_tran(build, t_stop, folder, name, minutes=15, log=print):
+    """_run(build(t_stop)); once more with the stop time 7.3 ps later if ngspice's transient failed on a
+    vanishing last step exactly at the stop time (seen at 24 ns and 71.2 ns: 'Timestep too small' at the
+    stop time itself, the whole run before it sound). Any other failure, or a second one, raises."""
+    try:
+        return _run(build(t_stop), folder, name, minutes)
+    except JitterError as error:
+        found = END_STEP.search(str(error))
+        if not found or abs(float(found.group(1)) - t_stop) > 1e-13:
+            raise
+        log(f"note: {name}: ngspice's last time step vanished at the stop time {t_stop:.4e} s; "
+            "run again with the stop 7.3 ps later")
+        return _run(build(t_stop + 7.3e-12), folder, name, minutes)
+
+
 def _parallel(jobs):
     """Run callables on at most two threads (two ngspice processes); re-raise the first failure."""
     results, errors = [None] * len(jobs), []
@@ -456,12 +476,13 @@ def find_operating_point(info, corner, stdcells, folder, log):
     codes = 2 ** len(info.code_pins)
     mid = codes // 2
     freq = {}
+    ring_net = jd.top(info, corner, stdcells, jd.levels_for(info, 0, 0), True, "names")[1].nodes[-1]
 
     def probe(band, code):
         tag = f"b{band}_c{code}"
-        deck, probes = jd.sweep_deck(info, corner, stdcells, [(tag, band, code, {})], SWEEP_STOP, T_MAX_SWEEP, "op_")
-        _run(deck, folder, f"op_{tag}")
-        return _frequency(folder / f"op_{tag}.txt", probes.nodes[-1], corner.vdd, SWEEP_FROM, SWEEP_STOP)
+        _run_tran(lambda stop: jd.sweep_deck(info, corner, stdcells, [(tag, band, code, {})], stop, T_MAX_SWEEP,
+                                             "op_")[0], SWEEP_STOP, folder, f"op_{tag}", log=log)
+        return _frequency(folder / f"op_{tag}.txt", ring_net, corner.vdd, SWEEP_FROM, SWEEP_STOP)
 
     low, high = -1, bands           # bracket: f(low) <= F0 < f(high); the ends stand for -inf, +inf
     while high - low > 1:
@@ -507,22 +528,20 @@ def find_operating_point(info, corner, stdcells, folder, log):
 
 
 def kick_schedule(nodes, period, t_start, per_node=KICKS_PER_NODE, spacing=KICK_SPACING, charge=KICK_CHARGE):
-    """Kicks on `nodes` in turn, every `spacing` cycles, alternately +q and -q.
+    """Kicks on `nodes` in turn, alternately +q and -q, `spacing` cycles and a little more apart.
 
-    The phase within the cycle sweeps up from 0 to 1 and back down over the run (a triangle), so that two
-    consecutive kicks are never much less than `spacing` cycles apart (each has a settled edge before
-    the next) while every node's kicks cover the cycle (gaps of about 0.1 cycle for 20 a node).
+    Kick m comes (spacing + (1 + 1/per_node) / len(nodes)) m periods after t_start: each node's kicks then
+    step through the cycle by 1/per_node of a period (20 a node: every 0.05 cycle), and two kicks are
+    always more than `spacing` cycles apart, so that each has a settled edge before the next even where
+    the ring runs some 10% slower than `period` (its start-up).
     Returns {node: [(start time, charge)]} and the list of (centre time, charge, node) in time order.
     """
-    total = per_node * len(nodes)
-    sweep = total / 2 + 0.5
+    step = spacing + (1 + 1 / per_node) / len(nodes)
     by_node = {node: [] for node in nodes}
     ordered = []
-    for m in range(total):
+    for m in range(per_node * len(nodes)):
         node = nodes[m % len(nodes)]
-        phase = 1 - abs(1 - 2 * ((m / sweep / 2) % 1.0))
-        phase = 0.02 + 0.96 * phase
-        start = t_start + (m * spacing + phase) * period
+        start = t_start + m * step * period
         q = charge if m % 2 == 0 else -charge
         by_node[node].append((start, q))
         ordered.append((start + 5e-12, q, node))    # the pulse's centre (2 ps edges, 6 ps flat)
@@ -575,26 +594,32 @@ def estimate(corner_env, folder, beta=BETA, f_loop=LOOP_BANDWIDTH, log=print):
     t_start = KICK_LEAD * period_guess + 1e-9
     by_node, ordered = kick_schedule(ring_nodes, period_guess, t_start)
     last_kick = max(t for t, _, _ in ordered)
-    t_stop = round((last_kick + (KICK_SPACING + 2) * period_guess) / 1e-11) * 1e-11
+    t_stop = round((last_kick + (KICK_SPACING + 2) * period_guess) / 1e-11) * 1e-11 + 3.7e-12
     all_nets = ring_nodes + lines
 
     def kicked_then_lines():
-        deck, _ = jd.kick_deck(info, corner, stdcells, band, code, by_node, t_stop, T_MAX, "kick.txt", [ring_nodes[-1]])
-        _run(deck, folder, "kick", minutes=20)
+        _run_tran(lambda stop: jd.kick_deck(info, corner, stdcells, band, code, by_node, stop, T_MAX, "kick.txt",
+                                            [ring_nodes[-1]])[0], t_stop, folder, "kick", minutes=20, log=log)
         runs = [(f"i_{net}", band, code, {net: LINE_CURRENT}) for net in lines]
-        deck, _ = jd.sweep_deck(info, corner, stdcells, runs, LINE_STOP, T_MAX, "line_", impedance_nets=lines)
-        _run(deck, folder, "lines")
+        _run_tran(lambda stop: jd.sweep_deck(info, corner, stdcells, runs, stop, T_MAX, "line_",
+                                             impedance_nets=lines)[0], LINE_STOP, folder, "lines", log=log)
 
     def free_then_noise():
-        deck, _ = jd.kick_deck(info, corner, stdcells, band, code, {}, t_stop, T_MAX, "free.txt", all_nets)
-        _run(deck, folder, "free", minutes=20)
+        _run_tran(lambda stop: jd.kick_deck(info, corner, stdcells, band, code, {}, stop, T_MAX, "free.txt",
+                                            all_nets)[0], t_stop, folder, "free", minutes=20, log=log)
         wave = measure.read_wrdata(folder / "free.txt", [f"v({n})" for n in all_nets])
         phases, period = _phase_voltages(wave, all_nets, corner.vdd, NOISE_PHASES, ring_nodes[-1], LINE_FROM)
-        deck, _ = jd.noise_deck(info, corner, stdcells, band, code, phases, "nz_")
-        _run(deck, folder, "noise", minutes=15)
-        return wave, period
+        return phases
 
-    _parallel([kicked_then_lines, free_then_noise])
+    _, phases = _parallel([kicked_then_lines, free_then_noise])
+    # .noise at the frozen phases: a few phases a deck (each noise analysis makes its own operating point;
+    # a deck whose operating point fails is run again with ngspice's gmin and source stepping)
+    groups = [list(enumerate(phases))[start::NOISE_DECKS] for start in range(NOISE_DECKS)]
+
+    def noise_job(number, group):
+        deck, _ = jd.noise_deck(info, corner, stdcells, band, code, group, "nz_")
+        return lambda: _run(deck, folder, f"noise{number}", minutes=10)
+    _parallel([noise_job(number, group) for number, group in enumerate(groups)])
     record = {"corner": corner.name, "vdd": corner.vdd, "band": band, "code": code, "hz_per_lsb": hz_per_lsb,
               "ring_nodes": ring_nodes, "lines": lines, "kicks": [[t, q, node] for t, q, node in ordered],
               "stage_instances": info.stage_instances,
@@ -642,7 +667,8 @@ def analyse(folder, beta=BETA, f_loop=LOOP_BANDWIDTH, log=print):
     isf = {node: (phase[node_of == node], gamma[node_of == node]) for node in ring_nodes}
     for node in ring_nodes:
         x, g = isf[node]
-        log(f"ISF {node}: {len(x)} kicks, gamma rms {np.sqrt(np.mean(g ** 2)):.4g} rad/C, dc {np.mean(g):.4g} rad/C")
+        log(f"ISF {node}: {len(x)} kicks, gamma rms {np.sqrt(np.mean(g ** 2)) * 1e-15:.4g} rad/fC, "
+            f"dc {np.mean(g) * 1e-15:.4g} rad/fC (Gamma/q_max)")
     pre_kick_ps = float(np.max(np.abs(kicked_edges[:5] - free_edges[:5]))) * 1e12
     log(f"kicked and free runs before the first kick: {pre_kick_ps:.4f} ps apart at most (numerical)")
     f_base = f_settled
@@ -815,23 +841,33 @@ def report(result, commit="", log=print):
 
 
 def draw(result, path, title):
+    """Phase noise by source at the output (and the free ring's total), and the ISF per node."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=80)
+    figure, (axes, isf_axes) = plt.subplots(1, 2, figsize=(9, 3.8), dpi=80, gridspec_kw={"width_ratios": [2, 1]})
     f = result["f"]
+    axes.semilogx(f, result["L_out_total"], color="0.75", lw=4, label=f"total at the output ({result['jitter_ps']:.2f} ps)")
     order = sorted(result["sources_ps"], key=lambda k: -result["sources_ps"][k])
     for name in order:
         if result["sources_ps"][name] < 1e-3 * result["jitter_ps"]:
             continue
         axes.semilogx(f, result["L_out"][name], lw=1, label=f"{name} ({result['sources_ps'][name]:.2f} ps)")
-    axes.semilogx(f, result["L_out_total"], "k", lw=2, label=f"total at the output ({result['jitter_ps']:.2f} ps)")
-    axes.semilogx(f, result["L_free_total"], "k--", lw=1, label=f"free ring, no injection ({result['free_jitter_ps']:.1f} ps)")
+    axes.semilogx(f, result["L_free_total"], "k--", lw=1, label="free ring, no injection")
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title(title, fontsize=8)
+    axes.set_title(title, fontsize=7)
     axes.grid(alpha=0.3, which="both")
     axes.legend(fontsize=6, loc="lower left")
+    for node, (x, g) in result["isf"].items():
+        order_x = np.argsort(x)
+        isf_axes.plot(x[order_x], g[order_x] * 1e-15, "o-", ms=2.5, lw=1, label=node)
+    isf_axes.axhline(0, color="0.5", lw=0.5)
+    isf_axes.set_xlabel("phase (cycles after RING rises)")
+    isf_axes.set_ylabel("ISF gamma = dphi/dq (rad/fC)")
+    isf_axes.set_title("charge-kick ISF", fontsize=7)
+    isf_axes.grid(alpha=0.3)
+    isf_axes.legend(fontsize=6)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)

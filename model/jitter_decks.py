@@ -406,7 +406,8 @@ def kick_deck(info, corner, stdcells, band, code, kicks_by_node, t_stop, t_max, 
 def noise_deck(info, corner, stdcells, band, code, phases, data_prefix, freqs=(2, 1e3, 3e10)):
     """.noise of the ring frozen at phases of its cycle.
 
-    phases = [{top net: volts}] for the ring's nodes and starving lines. Each net is held by a DC source
+    phases = [(index, {top net: volts})] for the ring's nodes and starving lines; the starving lines'
+    noise and the AC analysis are run at the phase of index 0 only (if it is among them). Each net is held by a DC source
     vf_<net>; hs_<net> (a noiseless current-controlled source, 1 V/A) gives that source's current, the
     node's short-circuit noise current, as the output of one .noise each. The first phase also gets an AC
     analysis with a 1 A probe into VCTRL (the DAC filter's impedance). Writes `data_prefix`<j>_<net>.raw
@@ -416,7 +417,7 @@ def noise_deck(info, corner, stdcells, band, code, phases, data_prefix, freqs=(2
     lines, probes = top(info, corner, stdcells, levels_for(info, band, code), False, "frozen-ring .noise",
                         options="method=trap sparse")
     held = probes.nodes + probes.lines
-    first = phases[0]
+    first = phases[0][1]
     for net in held:
         if net not in first:
             raise DeckError(f"no voltage for {net} in the frozen phases")
@@ -425,7 +426,7 @@ def noise_deck(info, corner, stdcells, band, code, phases, data_prefix, freqs=(2
     lines.append(f"iprobe 0 {probes.vctrl} dc 0 ac 0")
     control = [".control", "set num_threads=1", OP_CONTROL, "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
                "set filetype=binary"]
-    for index, phase in enumerate(phases):
+    for index, phase in phases:
         for net in held:
             control.append(f"alter vf_{net} dc = {phase[net]:.6f}")
         for net in held:

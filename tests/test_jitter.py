@@ -389,3 +389,45 @@ def test_kick_source_charge():
     assert trapz(i, t) == pytest.approx(1e-15, rel=1e-9)
     with pytest.raises(D.DeckError):
         D.kick_source("ik", "n1", [(1e-9, 1e-15), (1.005e-9, 1e-15)])
+
+
+def test_a_vanishing_last_step_is_run_again_once_and_nothing_else(monkeypatch, tmp_path):
+    calls = []
+
+    def fake_run(deck, folder, name, minutes=15):
+        calls.append(deck)
+        if len(calls) == 1 or deck == "fail twice":
+            raise J.JitterError(f"ngspice on {name}.sp: doAnalyses: TRAN:  Timestep too small; time = {deck_stop[0]:.6e}, "
+                                "timestep = 2.5e-23")
+        return "ok"
+    deck_stop = [2.4e-08]
+    monkeypatch.setattr(J, "_run", fake_run)
+    assert J._run_tran(lambda stop: f"deck {stop:.6e}", 2.4e-08, tmp_path, "t", log=lambda *a: None) == "ok"
+    assert calls == ["deck 2.400000e-08", "deck 2.400730e-08"]
+    # a failure before the stop time is a failure
+    calls.clear()
+    deck_stop[0] = 1.7e-08
+    with pytest.raises(J.JitterError):
+        J._run_tran(lambda stop: f"deck {stop:.6e}", 2.4e-08, tmp_path, "t", log=lambda *a: None)
+    assert len(calls) == 1
+    # and a second vanishing step too
+    calls.clear()
+    deck_stop[0] = 2.4e-08
+    with pytest.raises(J.JitterError):
+        J._run_tran(lambda stop: "fail twice", 2.4e-08, tmp_path, "t", log=lambda *a: None)
+
+
+def test_kick_schedule_covers_the_cycle_and_keeps_kicks_apart():
+    period = 1e-9
+    by_node, ordered = J.kick_schedule(["a", "b", "c"], period, 20e-9, per_node=20, spacing=2)
+    assert len(ordered) == 60 and all(len(v) == 20 for v in by_node.values())
+    times = np.array([t for t, _, _ in ordered])
+    assert np.all(np.diff(times) > 2.3 * period)
+    assert [q > 0 for _, q, _ in ordered[:4]] == [True, False, True, False]
+    for node in "abc":
+        phases = np.sort([((t - 20e-9) / period) % 1 for t, _, n in ordered if n == node])
+        assert np.max(np.diff(np.r_[phases, phases[0] + 1])) < 0.06
+    # a ring 10% slower still leaves a settled edge between kicks
+    free = 0.1e-9 + np.arange(200) * 1.1e-9
+    kicked = free.copy()
+    J.kick_shifts(kicked, free, times)
