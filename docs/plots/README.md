@@ -1,9 +1,11 @@
 # Plots
 
 Each plot names the run that made it; all are from transistor schematics (circuits/ with estimated wire
-loads), none from a model or an extracted layout.
+loads), none from an extracted layout; phase_noise_tt.png is an estimate computed from the schematics'
+simulated sensitivities and device noise (not a noise simulation).
 
 | plot | what | run |
 |---|---|---|
 | lock_tt_n10.png | the loop's lock transient at tt, N = 10: the injected cycle's period error per reference cycle, the DAC code and VCTRL. It does not lock: every other injected cycle is hundreds of ps off (off the plot), the others about -40 ps (docs/attempts/lock_typical-3.md) | the loop bench of `make test` (.ci/run on a clean clone) at commit 1a38100, tt, N = 10 |
 | bands_tt_-40C.png | tuning curves: every band at DAC codes 0, 16 and 31, with the real bias, DAC and loads, tt at -40 C | the band bench of `make test` (.ci/run on a clean clone) at commit 1a38100, tt at -40 C |
+| phase_noise_tt.png | the jitter estimate at tt, 1.0 GHz (band 10, code 15): L(f) by noise source at the output (after the injection and the loop) with each source's rms jitter over 100 kHz..50 MHz, the free ring's total, and the charge-kick ISF of the three ring nodes (docs/jitter.md); an estimate, not a noise simulation | `signoff sim signoff/mdll.toml jitter --corner tt` at commit 911f5b9, tt, schematic |

@@ -1,0 +1,143 @@
+# Integrated jitter: an estimate from device noise and impulse sensitivities
+
+The specification's row jitter holds the integrated rms jitter from 100 kHz to 50 MHz at 1.0 GHz, at
+typical, to at most 8 ps, as an estimate from device noise (.noise and impulse-sensitivity runs), not a
+noise simulation. ngspice has no periodic noise analysis and its devices are silent in transient, so every
+figure on this page is an **estimate** computed from simulated sensitivities and device noise of the
+transistor **schematics** (circuits/ with estimated wire loads); none is a noise simulation, and the jitter
+of a noiseless transient (the loop bench's dj_pp_ps) is never used as random jitter.
+
+Code: model/jitter.py (the API and the arithmetic), model/jitter_decks.py (the decks), tests/test_jitter.py.
+API: `estimate(corner_env, folder) -> dict` (corner_env a mapping like os.environ holding SIGNOFF_HEADER,
+SIGNOFF_NETLIST, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_CORNER; folder the run folder) returns jitter_ps,
+sources_ps (per source), the offsets f and L(f) per source at the output and of the free ring (L_out,
+L_free, dBc/Hz), the ISF samples, the starving lines' sensitivities, the operating point (band, code,
+f_ring_hz, hz_per_lsb), beta, loop_bandwidth_hz and seconds. `analyse(folder)` recomputes the figures from
+a finished run's data. Alone: `signoff sim signoff/mdll.toml jitter --corner tt` (bench `jitter`,
+command `python3 -m model.jitter`), which prints jitter_ps, jitter_<source>_ps and draws
+phase_noise.png into its run folder.
+
+## Method
+
+Every deck is the whole analog core in transistors (mdll_core over the six leaf cells of
+$SIGNOFF_NETLIST), open loop (INJ = 0; N = 10 so that the counter loads the ring as in use), with the
+reference held low by its kit inverter, so that the ISF and the noise are the free-running ring's. The
+ring's inner nodes are reached through copies of mdll_ring and mdll_core that only list more ports
+(mdll_ring_x, mdll_core_x, written from the netlists of the run: the ring's nodes are the outputs of its
+mdll_mux and mdll_stage instances in loop order, the starving lines the nets on their VCN and VCP ports,
+the band and code pins the core's B<k> and D<k> ports, so 32 bands on B0..B4 need no change). No element
+of the IP is added, removed or replaced; the analysis elements are bench elements (listed in the header of
+model/jitter_decks.py).
+
+1. **Operating point.** Open-loop runs from the stopped ring (RUN rises at 1 ns) at code 16, two bands at a
+   time, bracket the band whose frequency lies nearest 1.0 GHz; codes 8 and 24 in it then give the code
+   nearest 1.0 GHz by piecewise-linear interpolation and the frequency step per code (hz_per_lsb). The
+   frequency is read 18 to 24 ns after the start: the ring settles with a time constant of about 8 ns
+   after RUN rises (docs/failures/ring-start-settling.md).
+2. **ISF.** Two transients of about 150 ring cycles from the same stopped ring at that point: one with 60
+   charge kicks (current pulses of 1 fC, 2 ps edges and 6 ps flat, alternately +q and -q), 20 on each ring
+   node in turn, 2.35 cycles apart so that each node's kicks step through the cycle by 0.05 cycle; one
+   without. Both start alike, so their rising edges of RING pair up; kick k shifts the edges by
+   D_k = d[j_(k+1) - 1] - d[j_k - 1], d = kicked - free, read on the edge just before the next kick (the
+   first edge after a kick is its amplitude transient). Then
+       gamma(x) = -2 pi D / (T q)            (rad/C; Hajimiri's Gamma(x)/q_max),
+   x the kick's phase in cycles after RING's rising crossing. The starving lines VCN and VCP, which all
+   stages share, are slow nodes (poles near 63 and 32 MHz): their sensitivity is the quasi-static
+   gamma_line = 2 pi df/dI from a 0.5 uA DC current into each (a short run each, against the free run's
+   same window), with the line's own pole |Z(f)/Z(0)| from an AC analysis at the stopped ring's operating
+   point.
+3. **Device noise.** The free run's last (settled) cycle is sampled at 16 phases; for each, DC sources hold
+   the ring's three nodes and the two starving lines at those voltages (the ring frozen at that phase of its
+   cycle), and .noise (`.option sparse`) reads, for each held node, every device's contribution to the
+   holding source's current (its short-circuit noise current, through a noiseless current-controlled
+   source): white and flicker, per device. The lines' noise does not depend on the ring's phase and is read
+   at one phase. Through the held VCN come the ring's current generator, the bias (VBP), the DAC's string,
+   switches and filter resistor (onto VCTRL, through the generator's V-to-I) and the logic pins' buffers.
+   An AC analysis with a probe current into VCTRL gives the DAC filter's impedance and the current the
+   V-to-I sends into VCN per ampere into VCTRL.
+4. **Free ring** (Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators", sections
+   III-IV, with the cyclostationary extension of section V). For node k and device d, with the noise
+   amplitude taken as one process modulated over the cycle, g(x, F) = gamma_k(x) sqrt(S_dk(x, F)) and
+   C_n(F) its n-th Fourier coefficient over the cycle:
+       S_phi(f) = [ |C_0(f)|^2 + sum_{n=1..30} 2 |C_n(n f0)|^2 ] / (2 pi f)^2      (rad^2/Hz, one-sided)
+       L(f) = S_phi(f) / 2.
+   The n = 0 term carries the flicker (through the ISF's dc value), the harmonics the white noise near
+   n f0 (both sidebands). For a flat ISF and white noise this is the textbook
+   L = Gamma_rms^2 i_n^2/df / (2 q_max^2 (2 pi f)^2) (tested). A line's device adds
+   gamma_line^2 |Z(f)/Z(0)|^2 S(f) / (2 pi f)^2. Devices and sources are taken as uncorrelated (their
+   powers add); a device's noise reaching two held nodes is added in power too.
+5. **Delta-sigma quantization** (a quantization term, kept as a source of its own, not device noise): the
+   first-order modulator's code error, taken white and uniform (1/12 LSB^2) and shaped by (1 - z^-1), held
+   for a reference period by the DAC, through the DAC filter and the V-to-I (the AC transfer of step 3,
+   normalised) and VCN's pole, times hz_per_lsb, is frequency noise S_f; S_phi = S_f / f^2. The dither of
+   the bang-bang quantizer (its limit cycle) is deterministic and is left to the row det_jitter.
+6. **MDLL.** The injection replaces the ring's edge by the reference's every reference cycle (strength beta,
+   1 for a mux that passes the reference's edge: an assumption, not measured) and the loop trims the ring's
+   frequency (bandwidth f_L = 2 MHz, the design figure). With w[k] the free ring's phase gathered over
+   reference cycle k and u[k] the loop's correction, the phase error at the last edge before each injection
+   is
+       theta[k] = (1 - beta) theta[k-1] + w[k] + u[k],   u[k] = u[k-1] - K theta[k-1]
+       H(z) = Theta/Phi_free = (1 - z^-1)^2 / ((1 - z^-1)(1 - (1 - beta) z^-1) + K z^-1),
+   K set so that the loop factor |1 - z^-1|^2 / |1 - (1 - K) z^-1|^2 is 1/2 at f_L (K = 0.118 at 2 MHz;
+   a negative K, positive feedback, is refused as unstable). With beta = 1 and no loop, |H|^2 =
+   4 sin^2(pi f / f_ref): the ring's noise is high-passed at about f_ref / (2 pi). The free phase is sampled
+   at the reference rate, so its aliases fold in: S_theta(f) = |H|^2 sum_{|m|<=10} S_phi(|f + m f_ref|)
+   (offsets up to about 1 GHz), for 0 < f <= f_ref/2 = 50 MHz. This is the phase at the last edge before
+   each injection, the cycle's largest accumulation: the other N - 1 edges gather less, so for the
+   ring's own noise the figure is an upper bound of this model.
+7. **Jitter**: jitter_ps = sqrt(2 * integral of L(f) over 100 kHz..50 MHz) / (2 pi f0), f0 = 1.0 GHz,
+   integrated in log-log segments (exact for power laws).
+
+## Results
+
+Run: `signoff sim signoff/mdll.toml jitter --corner tt` at commit 911f5b9, tt (1.8 V, 27 C), schematic;
+every figure an estimate. Operating point: band 10, code 15 (1002 MHz 18..24 ns after the start; 1009 MHz
+at the end of the free run, 10.7 MHz per code). ISF: gamma rms 0.022, 0.031 and 0.024 rad/fC at n1, n2
+and RING, dc -0.006, -0.004 and -0.005 rad/fC (nearly sinusoidal, 120 degrees apart). Starving lines:
+6.6e13 rad/C (VCN, +5.2 MHz per 0.5 uA) and 2.0e13 rad/C (VCP). Free ring: L(1 MHz) = -64 dBc/Hz.
+
+| source | rms jitter (ps), estimate |
+|---|---|
+| ring's current generator (its V-to-I diodes, their copies and quarter-unit sources, VCN/VCP diodes) | 25.8 |
+| bias (VBP into the generator's quarter-unit sources and the replica string) | 6.5 |
+| delta-sigma quantization through the DAC filter (quantization term) | 5.4 |
+| starving mirrors of the stages | 2.1 |
+| stage devices (inverters and the mux) | 1.3 |
+| DAC string and switches | 0.44 |
+| DAC filter resistor | 0.22 |
+| logic pins' kit buffers | 0.14 |
+| band bank | 0.10 |
+| ring loads (counter, quantizer, output buffer inputs) | 0.03 |
+| **total (root-sum-square)** | **27.3** |
+
+The estimate misses the specification's 8 ps by more than three times. The ring's own devices give about
+2.5 ps; the rest is the current generator's low-frequency noise, which reaches every stage at once through
+VCN: at 1 MHz, about 86% of VCN's noise current comes from the V-to-I diodes xda and xdb (nfet w=2 l=1, a
+few uA each, flicker), copied 24 times into VCP1 and then into the band legs, and most of the rest from the
+quarter-unit VBP sources xiba and xibb (pfet w=1 l=1) and the x24 copies xma and xmb
+(docs/failures/jitter-generator-flicker.md). Sensitivity on the same run's data (`analyse`): beta = 0.5
+gives 40.8 ps; a loop bandwidth of 0.5 or 4 MHz gives 28.5 or 26.4 ps.
+
+Plot: docs/plots/phase_noise_tt.png (L(f) by source at the output, the free ring's total, and the ISF).
+
+## What is not covered
+
+- The reference's own phase noise (the benches' reference is an ideal pulse source behind 50 ohm and a kit
+  inverter), the supply's noise, and substrate coupling.
+- The injected edge's own noise: the mux's REF path while SEL = 1, the INJ gate and the counter's SEL
+  timing are not in the frozen ring (injection is off in every deck); nor is the output buffer's (mdll_buf)
+  additive noise on CKOUT, nor the quantizer's (mdll_tspc) aperture noise, which the loop's bang-bang gain
+  would scale.
+- beta is assumed 1 (the mux replaces the ring's edge), not measured; the loop is taken as linear with a
+  2 MHz bandwidth, not derived from the bang-bang quantizer's dithered gain.
+- Deterministic terms: the quantizer's limit cycle, the delta-sigma's tones (its quantization is modelled
+  as white), reference spurs (the row det_jitter holds them).
+- Cyclostationary noise is taken as one process per device whose amplitude follows the cycle (sampled at
+  16 phases of a settled cycle, the ring held at each phase by DC sources; the starving nodes of each stage
+  settle to their DC values there); correlations between devices and between nodes are neglected; the
+  lines' ISF is quasi-static (their dc value), with the line's pole measured at the stopped ring.
+- The ISF is measured in the run's first 150 cycles, while the ring still settles (its frequency about 4%
+  low at the first kick, 1% at the last); aliases beyond |m| = 10 are left out.
+- Other corners, mismatch, and the extracted layout: only tt on the schematic was run.
+- Wall time: 393 s at tt (two ngspice processes at a time, on a machine shared with other runs): a little over
+  the 6 minutes aimed at; the two 150-cycle transients take about 4 of them.
