@@ -29,6 +29,7 @@ from __future__ import annotations
 
 import json
 import math
+import os
 import re
 import sys
 import time
@@ -42,6 +43,7 @@ from mdllbench import measure
 sys.path.insert(0, str(mb.ROOT))
 
 from model import fit, loop, params as mparams  # noqa: E402
+from model.jitter import JitterError  # noqa: E402
 
 TUNE_CODES = (0, 16, 31)
 TUNE_RUN_AT = 1e-9          # RUN rises here (the source's edge; the pin follows through a kit buffer)
@@ -422,33 +424,43 @@ def figures(params):
         wakes[n] = t_wake
         print(f"N {n}: wake " + ("did not lock" if t_wake is None else f"locked {t_wake * 1e6:.3f} us after the release"))
     elapsed = time.monotonic() - start
-    # Not locked within its run: the run's length is printed as a lower bound (as the loop bench does)
+    # Not locked within its run: the row's figure is not printed (the row then fails as unmeasured); the run's
+    # length is printed under another name, as a lower bound
     for name, values, bound in (("cold_start_us", cold, COLD_SLOTS * mb.T_REF),
                                 ("wake_us", wakes, WAKE_AFTER_SLOTS * mb.T_REF)):
         missing = [n for n, value in values.items() if value is None]
         if missing:
-            print(f"{name}: not locked within the run at N {', '.join(map(str, missing))}; the run's length is printed")
-            mb.emit(name, bound * 1e6, "lower bound: not locked within the run (model)")
+            print(f"{name} not printed: not locked within the run at N {', '.join(map(str, missing))}")
+            mb.emit(name.replace("_us", "_bound_us"), bound * 1e6, "lower bound: not locked within the run (model)")
         else:
             worst = max(values, key=values.get)
             mb.emit(name, values[worst] * 1e6, f"model, worst N {worst}")
-    jitter = mb.ROOT / "model/jitter.py"
-    if jitter.is_file():
-        print("note: model/jitter.py is in the project; the bench does not call it yet")
-    else:
-        print("jitter_ps not printed: the jitter estimate (model/jitter.py) is not in the project yet")
     mb.emit("model_run_s", elapsed, "the model's own run time, every scenario")
+
+
+def jitter_estimate(corner):
+    """The integrated-jitter estimate (model/jitter.py) at typical, the corner its row names: an estimate from
+    charge-kick ISF runs and .noise at frozen phases, not a noise simulation."""
+    if corner.name != "tt":
+        print(f"jitter_ps not estimated at {corner.name}: the specification's row is at typical only")
+        return
+    from model import jitter
+    folder = corner.folder / "jitter"
+    folder.mkdir(exist_ok=True)
+    result = jitter.estimate(os.environ, folder)
+    mb.emit("jitter_ps", result["jitter_ps"], "estimate from device noise (.noise, charge-kick ISF), 100 kHz-50 MHz at 1.0 GHz")
 
 
 def main():
     corner = mb.Corner.from_environment()
     params = extract(corner)
     figures(params)
+    jitter_estimate(corner)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (mb.BenchError, measure.MeasureError, fit.FitError, mparams.ParamError) as error:
+    except (mb.BenchError, measure.MeasureError, fit.FitError, mparams.ParamError, JitterError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
