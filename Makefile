@@ -1,6 +1,7 @@
 # agilerelockmdll: build, benches and sign-off.
 #   make lock    the main job: one closed-loop transistor run at typical, N = 10 (figures and lock transient)
 #   make test    build everything from source, the project's own tests, then signoff run, whole
+#   make injection  the injection transfer bench at typical, N = 10 (docs/plots/injection_tt.png)
 #   make bands   the transistor band bench at typical (tuning curves); CORNER=ss for another corner
 #   make bench-BLOCK   one block's own bench at typical (ring tspc count dac bias buf); CORNER=ss for another
 #   make behavioural   the loop on behavioural stand-ins; REAL="count tspc" takes those blocks as transistors
@@ -82,6 +83,12 @@ lock: cosim
 	mkdir -p docs/plots
 	signoff sim $(CONFIG) loop --corner tt --at nsel=10
 	cp "$$(find build/signoff/mdll.sim.loop -name loop_n10.png -newer $(COSIM) | head -1)" docs/plots/lock_tt_n10.png
+
+# The injection's transfer (reference edge in, injected edge out, over the window) at N = 10; CORNER=ss for another
+injection:
+	mkdir -p docs/plots
+	signoff sim $(CONFIG) injection --corner $(CORNER) --at nsel=10
+	cp "$$(find build/signoff/mdll.sim.injection -path "*$(CORNER)_nsel_10*" -name injection.png | head -1)" docs/plots/injection_$(CORNER).png
 
 bands:
 	mkdir -p docs/plots

@@ -76,11 +76,12 @@ def deck_head(corner, title):
     ]
 
 
-# The operating point: a plain Newton iteration first, then, if it fails, 100 ns of pseudo-transient
-# in 1 ns steps, skipping gmin and source stepping. At 125 C those two failed on the core and took
-# about 7 minutes before ngspice's own pseudo-transient found the same point, which this finds in
-# seconds (docs/failures/loop-op-125c.md).
-OP_CONTROL = "optran 1 0 0 1n 100n 0"
+# The operating point: ngspice's own sequence (a plain Newton iteration, then dynamic gmin stepping, then source
+# stepping), and only if all three fail, 100 ns of pseudo-transient in 1 ns steps. With the ring stopped (RUN = 0)
+# the core converges directly at every corner (Newton at ss 125 C, gmin stepping in about a second at tt, ff and
+# ss -40 C). The pseudo-transient alone, which these decks once used first, no longer converged on the core with
+# the mux's latches, and stopped 100 ns into the DAC's 200 ns hold timer (docs/failures/bands-op-not-unique.md).
+OP_CONTROL = "optran 1 1 1 1n 100n 0"
 
 
 def supplies(vdd):
@@ -172,19 +173,8 @@ def bits(value, count):
 
 def run_ngspice(deck_lines, folder, name, minutes=30):
     """Write deck `name`.sp into folder and run ngspice on it in batch mode; return the log's text.
-
-    Where the short pseudo-transient operating point of OP_CONTROL fails (it skips gmin and source
-    stepping, which some corners need), the deck runs once more with ngspice's own operating-point
-    sequence, and the log says so.
-    """
-    try:
-        return _run_once(deck_lines, folder, name, minutes)
-    except BenchError as error:
-        if "Transient op failed" not in str(error) or OP_CONTROL not in deck_lines:
-            raise
-        print(f"note: {name}: the short pseudo-transient operating point failed; rerun with ngspice's own "
-              "gmin and source stepping", flush=True)
-        return _run_once([line for line in deck_lines if line != OP_CONTROL], folder, name, minutes)
+    A failed operating point fails the run (no second try: a deck must converge directly)."""
+    return _run_once(deck_lines, folder, name, minutes)
 
 
 def _run_once(deck_lines, folder, name, minutes):
