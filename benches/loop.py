@@ -97,7 +97,14 @@ def sweep(corner, n, points, name, settled=False):
     for band, code in points:
         wave = measure.read_wrdata(corner.folder / f"pre_b{band}_c{code}.txt", ["v(xcore.ring)"])
         rises = measure.crossings(wave["time"], wave["v(xcore.ring)"], corner.vdd / 2, "rise")
-        early = measure.mean_frequency(rises, SWEEP_FROM, SWEEP_STOP)
+        try:
+            early = measure.mean_frequency(rises, SWEEP_FROM, SWEEP_STOP)
+        except measure.MeasureError:
+            if settled:
+                raise
+            # a slow band gives too few edges in the survey's window: read it from the start (it only ranks the
+            # bands by their distance from the target); a ring that makes fewer than three edges still fails
+            early = measure.mean_frequency(rises, 0.0, SWEEP_STOP)
         if settled:
             freq[band, code] = measure.mean_frequency(rises, SETTLED_FROM, SETTLED_STOP)
             print(f"preset point band {band} code {code}: {early / 1e6:.2f} MHz at 5-13 ns, "
