@@ -5,6 +5,8 @@
 #   make bench-BLOCK   one block's own bench at typical (ring tspc count dac bias buf); CORNER=ss for another
 #   make behavioural   the loop on behavioural stand-ins; REAL="count tspc" takes those blocks as transistors
 #   make model   the model bench (block simulations, then the time-step model) at typical; CORNER=ss for another
+#   make logic   the logic bench: the RTL (cocotb, Icarus) closed around the model's plant; make model-params
+#                writes its parameter file
 SHELL := /bin/bash
 .ONESHELL:
 .SHELLFLAGS := -eu -o pipefail -c
@@ -18,7 +20,7 @@ RTL := rtl/mdll_integrator.sv rtl/mdll_dsm.sv rtl/mdll_sync.sv rtl/mdll_rst_sync
 COSIM := build/cosim/mdll_wrap.so
 BLOCKS := ring tspc count dac bias buf
 
-.PHONY: all cosim rtl-test reset-test lint synth unit test lock bands model injection behavioural signoff pending $(addprefix bench-,$(BLOCKS)) clean
+.PHONY: all cosim rtl-test reset-test lint synth unit test lock bands model model-params logic injection behavioural signoff pending $(addprefix bench-,$(BLOCKS)) clean
 
 all: cosim
 
@@ -93,6 +95,17 @@ $(addprefix bench-,$(BLOCKS)): bench-%:
 
 model:
 	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# The logic bench's plant parameters: the model bench's block simulations at tt (bench model_params), written to
+# tests/cases/model_params_tt.json with the command and commit in its first key. Commit the file it writes.
+model-params:
+	rm -rf build/signoff/mdll.sim.model_params
+	signoff sim $(CONFIG) model_params --corner tt
+	$(PYTHON) scripts/model_params.py build/signoff/mdll.sim.model_params tests/cases/model_params_tt.json
+
+# The logic bench: the RTL (cocotb on Icarus) closed around the model's plant, then the reset test.
+logic:
+	signoff sim $(CONFIG) logic
 
 behavioural: cosim
 	REAL="$(REAL)" NSEL="$(or $(NSEL),10)" $(PYTHON) benches/loop_behavioural.py

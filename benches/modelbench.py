@@ -183,7 +183,7 @@ def start_deck(corner, ports, code, band):
     lines += core_instance(ports) + mb.logic_loads() + mb.serializer_load()
     control = [".control", "set num_threads=1", mb.OP_CONTROL, "set wr_singlescale", "set wr_vecnames",
                "option numdgt=9", f"tran 5p {START_STOP:.4e} 0 {TUNE_TMAX:.3e}",
-               "wrdata start.txt v(xcore.ring) v(xcore.vctrl) v(run)", "quit", ".endc"]
+               "wrdata start.txt v(xcore.ring) v(xcore.vctrl) v(run) v(ref)", "quit", ".endc"]
     return lines + control
 
 
@@ -267,19 +267,35 @@ def read_sweep(corner, code, schedule):
 
 
 def read_start(corner, steady):
-    wave = measure.read_wrdata(corner.folder / "start.txt", ["v(xcore.ring)", "v(xcore.vctrl)", "v(run)"])
+    """The ring's start from its stopped phase: (first_edge, drift, drift_tau, window means).
+
+    RUN rises at TUNE_RUN_AT with REF low (REF's first rising edge is at REF_FIRST), so the ring starts
+    through the reference (circuits/mdll_mux.sp): its first edge comes at REF's next rising edge. The start is
+    that REF edge (RUN's own edge when REF is high at RUN); first_edge is the first RING rising edge after the
+    start, less one steady period, and the drift is referred to the start."""
+    wave = measure.read_wrdata(corner.folder / "start.txt", ["v(xcore.ring)", "v(xcore.vctrl)", "v(run)", "v(ref)"])
     half = corner.vdd / 2
     rises = measure.crossings(wave["time"], wave["v(xcore.ring)"], half, "rise")
     run = measure.crossings(wave["time"], wave["v(run)"], half, "rise")
+    ref_rises = measure.crossings(wave["time"], wave["v(ref)"], half, "rise")
     if len(run) != 1 or len(rises) < 4:
         raise mb.BenchError("the start run shows no clean RUN edge or no oscillation")
-    t_run, first = float(run[0]), float(rises[rises > run[0]][0])
+    t_run = float(run[0])
+    ref_high = float(np.interp(t_run, wave["time"], wave["v(ref)"])) > half
+    later = ref_rises[ref_rises > t_run]
+    if not ref_high and not len(later):
+        raise mb.BenchError("the start run shows no reference edge after RUN rose")
+    t_start = t_run if ref_high else float(later[0])
+    after = rises[rises > t_start]
+    if len(after) < 4:
+        raise mb.BenchError("the start run shows no oscillation after the reference edge that starts the ring")
+    first = float(after[0])
     width = mb.T_REF
     means = [fit.mean_period(rises, first + i * width, first + (i + 1) * width) for i in range(2)]
     amplitude, tau = fit.start_drift(means, steady, width)
-    # referred to RUN rising: T = T_ss (1 + A exp(-(t - t_run)/tau))
-    amplitude *= math.exp((first - t_run) / tau)
-    return first - t_run - steady, amplitude, tau, means
+    # referred to the start: T = T_ss (1 + A exp(-(t - t_start)/tau))
+    amplitude *= math.exp((first - t_start) / tau)
+    return first - t_start - steady, amplitude, tau, means
 
 
 def read_dac(corner, log):
@@ -320,14 +336,17 @@ def read_tspc(log):
 
 def injection_parameters(corner):
     """The injection's transfer from benches/injection.py (measure_transfer) once it is in the project;
-    until then a parameter set, said so: a full phase reset with no static offset, and the SEL window as
-    the core's header gives it at tt (about 190 ps before the ring's edge to 350 ps after it)."""
+    until then a parameter set, said so: a full phase reset with no static offset, and the select latch's
+    capture range as circuits/mdll_mux.sp gives it at tt: reference edges from about 0.17 of a ring period
+    before the ring's own edge t0 (the window opens on RING's fall before t0; a reference already high then is
+    not injected) up to the time-out about 0.5 ns after t0 (a later reference is not injected, and the ring's
+    edge then comes at the time-out)."""
     if (mb.ROOT / "benches/injection.py").is_file():
         print("note: benches/injection.py is in the project but the model does not read its transfer yet")
     print("note: the injection's transfer is not yet measured: the model takes a full phase reset with a "
-          "0 ps static offset and a window from 190 ps before to 350 ps after the ring's edge (a parameter "
-          "set, not a measurement)")
-    return {"measured": False, "strength": 1.0, "offset": 0.0, "open": 190e-12, "close": 350e-12}
+          "0 ps static offset, a capture range from 0.17 of a ring period before the ring's edge to a 0.5 ns "
+          "time-out after it (a parameter set, not a measurement)")
+    return {"measured": False, "strength": 1.0, "offset": 0.0, "open_share": 0.17, "timeout": 0.5e-9}
 
 
 # ---------------------------------------------------------------- main
@@ -392,7 +411,7 @@ def extract(corner):
     print(f"  VCTRL at codes 0, 16, 31 (ring running): " + ", ".join(f"{tune_vctrl[c]:.4f} V" for c in codes))
     print(f"  DAC LSB {(levels[31] - levels[0]) / 31 * 1e3:.2f} mV; filter tau {tau_open * 1e9:.1f} ns unloaded, "
           f"{tau * 1e9:.1f} ns loaded (pole {1e-6 / (2 * math.pi * tau):.2f} MHz)")
-    print(f"  ring start: first edge {first_edge * 1e12:.0f} ps after RUN plus a period; drift {drift * 100:.2f} % "
+    print(f"  ring start: first edge {first_edge * 1e12:.0f} ps after the starting reference edge plus a period; drift {drift * 100:.2f} % "
           f"decaying in {drift_tau * 1e9:.1f} ns (window means {start_means[0] * 1e12:.1f}, {start_means[1] * 1e12:.1f} ps, "
           f"steady {mid_periods[mid_band] * 1e12:.1f} ps)")
     print(f"  wake: VCTRL held {droop * 1e3:+.2f} mV on standby entry; after EN rises it dips to {vctrl_min:.4f} V "
@@ -451,9 +470,16 @@ def jitter_estimate(corner):
     mb.emit("jitter_ps", result["jitter_ps"], "estimate from device noise (.noise, charge-kick ISF), 100 kHz-50 MHz at 1.0 GHz")
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv not in ([], ["--params-only"]):
+        raise mb.BenchError(f"usage: modelbench.py [--params-only], not {' '.join(argv)}")
     corner = mb.Corner.from_environment()
     params = extract(corner)
+    if argv == ["--params-only"]:
+        # bench model_params (make model-params): the block simulations and the parameter file alone
+        print(f"parameter file: {corner.folder / 'params.json'}")
+        return
     figures(params)
     jitter_estimate(corner)
 

@@ -24,8 +24,10 @@ Keys (SI units: seconds, volts):
   injection.measured            false while the injection's transfer is a parameter set, not measured
   injection.strength            share of the phase error that one injection removes (1: full reset)
   injection.offset              the injected edge's static offset from the reference edge
-  injection.open, .close        the SEL window at the mux: it opens `open` before the ring's edge and
-                                closes `close` after it
+  injection.open_share          the select latch's capture range opens this share of the ring's period
+                                before the ring's own edge t0 (a reference already high then is not injected)
+  injection.timeout             and closes this long after t0: a later reference is not injected, and with
+                                the window open and no reference edge the ring's edge comes at the time-out
 """
 
 from __future__ import annotations
@@ -48,7 +50,7 @@ SCHEMA = {
     "dac": {"levels": [float], "tau": float, "wake_t": [float], "wake_ratio": [float]},
     "bias": {"settle": float},
     "tspc": {"offset": float},
-    "injection": {"measured": bool, "strength": float, "offset": float, "open": float, "close": float},
+    "injection": {"measured": bool, "strength": float, "offset": float, "open_share": float, "timeout": float},
 }
 
 
@@ -135,8 +137,8 @@ def validate(data):
     inj = data["injection"]
     if not 0 < inj["strength"] <= 1:
         raise ParamError("injection.strength must lie in (0, 1]")
-    if inj["open"] <= 0 or inj["close"] <= 0:
-        raise ParamError("injection.open and injection.close must be positive")
+    if not 0 < inj["open_share"] < 0.5 or inj["timeout"] <= 0:
+        raise ParamError("injection.open_share must lie in (0, 0.5) and injection.timeout be positive")
     return Params(data)
 
 

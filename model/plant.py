@@ -1,41 +1,55 @@
-"""The plant: the MDLL's analog parts, one reference slot at a time.
+"""The plant: the MDLL's analog parts in continuous time, one ring edge at a time.
 
-A slot is one nominal reference period [t_k, t_k + T_REF). The controller sets the core's pins at the slot's
-opening reference edge (dac, band, en, run, inj, nsel; INJ reaches the pin at the reference's falling edge,
-mid-slot, as the logic's INJ register does); Plant.step() runs the slot and returns the quantizer's output
-as the logic samples it at the slot's closing edge, the DIV rising edges within the slot, and the injected
-cycles' period errors. The equations (docs/model.md names each symbol and where its value comes from):
+The logic (the RTL, through cocotb: model/rtl_loop.py) sets the core's pins whenever they change
+(Plant.set_pins: dac, band, en, run, inj, nsel at a time t), and advances the plant to its next clock event
+(Plant.advance: it stops at each DIV edge, which clocks the logic's DIV domain, so a pin that changes there,
+INJ on a reference loss, acts on the ring's next edges). The reference is a Reference: rising edges at
+k T_REF, falling edges at k T_REF + T_REF / 2, each present unless a stop removes it. The equations
+(docs/model.md names each symbol and where its value comes from):
 
-  DAC and filter   V_k = levels[code_k];  v_{k+1} = V_k + (v_k - V_k) a,  a = exp(-T_REF / tau)
-                   mean over the slot  vbar_k = V_k + (v_k - V_k) (tau / T_REF) (1 - a)
-  ring gain        T = 1 / f(band, vbar),  f(b, v) = f_mid[b] rho_b(v)  (rho: the band's frequency against
-                   VCTRL over its frequency at code 16, piecewise linear, interpolated between gain bands)
-  start-up         T(t) = T_ss (1 + drift exp(-(t - t_run) / drift_tau)); the first rising edge comes
-                   first_edge + T after RUN rises
-  injection        at the window's ring edge t0 (the select counter's state 10000), with INJ = 1 and a
-                   reference edge t_r inside (t0 - open, t0 + close):
-                   e = t0 - t_r,  x = offset + (1 - strength) e,  next ring edge at t_r + x + T
-                   so the quantizer, N cycles on, sees e_{k+1} = x_k + N T - T_REF: the phase the ring
-                   gathers over its N-1 free-running cycles and the injected cycle's remainder
-  injected period  P = (t_r + x + T) - t0,  error P - T_REF / N (the lock criterion's figure)
+  DAC and filter   dv/dt = (levels[code] - v) / tau while EN = 1; VCTRL held (the filter capacitor isolated)
+                   while EN = 0; after a standby, for the span of the measured wake response r(t) after EN
+                   rises, v adds v_held (r(t) - r_end) to the filter law (the bias and DAC restarting)
+  ring gain        T = 1 / f(band, v),  f(b, v) = f_mid[b] rho_b(v)  (rho: the band's frequency against
+                   VCTRL over its frequency at code 16, piecewise linear, interpolated between gain bands),
+                   taken at each rising edge for the cycle that follows; the core takes the band bits its
+                   band bank has (B3..B0 for 16 bands): the logic's higher band bits are not connected
+  start-up         RUN rising with REF low (the logic raises RUN at REF's falling edge): the ring starts at
+                   REF's next rising edge (circuits/mdll_mux.sp, START_THROUGH_REFERENCE); RUN rising with REF
+                   high starts it at once; never before bias.settle after EN rose. The first rising edge comes
+                   first_edge + T after the start, T(t) = T_ss (1 + drift exp(-(t - t_start) / drift_tau))
+  select counter   circuits/mdll_count.sp: five-bit self-correcting Johnson counter clocked by RING, held in
+                   its reset state 11000 (COUNTER_RESET_STATE) while RUN = 0 (RSTB follows RUN), so after a
+                   restart the first window's edge t0 is the ring's N-th rising edge; the window is state
+                   10000 (its next rising edge is t0); DIV = NOT q3
+  injection        at a window's edge t0 with INJ = 1 (at the window's opening): the select latch opens
+                   open_share T before t0; a reference already high then is not injected (the ring runs
+                   free); a reference rising edge t_r after the opening and before the time-out t0 + timeout
+                   is injected: e = t0 - t_r, x = offset + (1 - strength) e, the next rising edge at
+                   t_r + x + T; with no reference edge by the time-out the ring's edge comes at the time-out,
+                   the next rising edge at t0 + timeout + T
+  injected period  P = (next rising edge) - t0 - T, against T_REF / N (the lock criterion's figure:
+                   the injected cycle's period error P + T - T_REF / N)
   quantizer        Q = 1 (early) when RING is high at t_ref + offset_q (the D-CLK offset at which Q flips),
-                   RING high for T/2 after each rising edge; a stopped ring rests high
-  select counter   five-bit self-correcting Johnson counter of mdll_count, clocked by RING, reset while
-                   RUN = 0 (RSTB follows RUN); DIV = NOT q3
-  bias             the ring starts no earlier than bias.settle after EN rises
-  standby, wake    EN = 0 holds VCTRL (the filter capacitor isolated); after EN rises VCTRL follows the
-                   measured wake response (ratio to its retained value) before the filter law resumes
+                   RING high from each rising edge until half a period before the next one (so a window that
+                   waits for a late reference or its time-out keeps RING high the longer); a stopped ring
+                   rests high
+  disturbance      Plant.disturb multiplies the ring's frequency (a test's made-up step, 1.0 normally)
 """
 
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
 T_REF = 10e-9
 LOWEST_RHO = 0.2      # the ring's frequency law is not extrapolated below this share of its code-16 value
+
+# Today's analog behaviour of the ring's mux and the select counter, as named constants
+COUNTER_RESET_STATE = 0b00011     # q1..q5 as bits 0..4: q1 = q2 = 1, q3..q5 = 0 (state 11000)
+START_THROUGH_REFERENCE = True    # RUN rising with REF low: the ring's first edge is REF's next rising edge
 
 
 class RingLaw:
@@ -50,12 +64,17 @@ class RingLaw:
         i16 = codes.index(16)
         periods = np.asarray(ring["gain_period"], float)
         self.rho = periods[:, i16:i16 + 1] / periods       # f(code) / f(16), per gain band
-        self.vt = np.asarray(ring["tune_vctrl"], float)
+        self.vt = [float(v) for v in ring["tune_vctrl"]]
+        self._rho_cache = {}
 
     def rho_band(self, band):
-        if len(self.gain_bands) == 1:
-            return self.rho[0]
-        return np.array([np.interp(band, self.gain_bands, self.rho[:, j]) for j in range(self.rho.shape[1])])
+        if band not in self._rho_cache:
+            if len(self.gain_bands) == 1:
+                r = self.rho[0]
+            else:
+                r = [np.interp(band, self.gain_bands, self.rho[:, j]) for j in range(self.rho.shape[1])]
+            self._rho_cache[band] = [float(x) for x in r]
+        return self._rho_cache[band]
 
     def frequency(self, band, v):
         if not 0 <= band < self.bands:
@@ -67,7 +86,8 @@ class RingLaw:
         elif v >= vt[-1]:
             r = rho[-1] + (v - vt[-1]) * (rho[-1] - rho[-2]) / (vt[-1] - vt[-2])
         else:
-            r = float(np.interp(v, vt, rho))
+            i = min(int(np.searchsorted(vt, v)) - 1, len(vt) - 2)
+            r = rho[i] + (v - vt[i]) * (rho[i + 1] - rho[i]) / (vt[i + 1] - vt[i])
         return float(self.f_mid[band] * max(r, LOWEST_RHO * rho[0]))
 
 
@@ -86,143 +106,249 @@ def is_window(state):
     return (state & 1) == 1 and (state >> 1) & 1 == 0
 
 
+class Reference:
+    """The 100 MHz reference: rising edges at k T_REF, falling at k T_REF + T_REF / 2, less those that a stop
+    removes. stop(t_from, t_to) removes every edge with t_from < t < t_to (REF then holds the level of the
+    last edge before t_from); t_to = inf stops it for good."""
+
+    def __init__(self):
+        self.gaps = []
+
+    def stop(self, t_from, t_to=math.inf):
+        self.gaps.append((t_from, t_to))
+
+    def present(self, t):
+        return not any(a < t < b for a, b in self.gaps)
+
+    def rise_present(self, k):
+        return self.present(k * T_REF)
+
+    def fall_present(self, k):
+        return self.present(k * T_REF + T_REF / 2)
+
+    def edges(self, t_from, t_to):
+        """Present edges (t, level after it) with t_from < t <= t_to, in order."""
+        out = []
+        k = math.floor(t_from / (T_REF / 2))
+        while True:
+            t = k * T_REF / 2
+            if t > t_to:
+                return out
+            if t > t_from and self.present(t):
+                out.append((t, 1 if k % 2 == 0 else 0))
+            k += 1
+
+    def level(self, t):
+        """REF's level just after t (the last present edge at or before t; low before the first)."""
+        k = math.floor(t / (T_REF / 2) + 1e-9)
+        for _ in range(100000):
+            if k < 0:
+                return 0
+            edge = k * T_REF / 2
+            if self.present(edge):
+                return 1 if k % 2 == 0 else 0
+            k -= 1
+        raise RuntimeError("no reference edge found before t")
+
+    def next_rise(self, t):
+        """The first present rising edge at or after t (inf if none within 1 ms)."""
+        k = math.ceil(t / T_REF - 1e-9)
+        for _ in range(100000):
+            if self.present(k * T_REF):
+                return k * T_REF
+            k += 1
+        return math.inf
+
+
 @dataclass
-class Slot:
-    early: int                       # the quantizer's output during the slot (the logic samples it at the end)
-    div_edges: list = field(default_factory=list)
-    windows: list = field(default_factory=list)     # (t0, injected-cycle error, injected?) per gated window
-    vctrl: float = 0.0               # VCTRL at the slot's end
-    period: float = math.nan         # the ring's period in the slot (nan when stopped)
+class Window:
+    t0: float            # the ring's own edge in the window
+    error: float         # the injected cycle's period error (s)
+    injected: bool       # a reference edge was injected
+    timed_out: bool      # the window stayed open with no reference edge until the time-out
+
+
+@dataclass
+class Event:
+    t: float
+    kind: str            # "div_rise" or "div_fall"
 
 
 class Plant:
     """The analog core at one corner (params), started powered down: EN = 0, the ring stopped, VCTRL at 0."""
 
-    def __init__(self, params, ref_present=None, v_start=0.0):
+    def __init__(self, params, reference=None, v_start=0.0):
         self.p = params
         self.law = RingLaw(params)
+        self.bands = self.law.bands
         self.levels = np.asarray(params["dac"]["levels"], float)
         self.tau = params["dac"]["tau"]
-        self.a = math.exp(-T_REF / self.tau)
         self.wake_t = np.asarray(params["dac"]["wake_t"], float)
         self.wake_ratio = np.asarray(params["dac"]["wake_ratio"], float)
         self.bias_settle = params["bias"]["settle"]
         self.q_offset = params["tspc"]["offset"]
         inj = params["injection"]
         self.strength, self.inj_offset = inj["strength"], inj["offset"]
-        self.open, self.close = inj["open"], inj["close"]
+        self.open_share, self.timeout = inj["open_share"], inj["timeout"]
         ring = params["ring"]
         self.first_edge, self.drift, self.drift_tau = ring["first_edge"], ring["drift"], ring["drift_tau"]
-        self.ref_present = ref_present or (lambda k: True)
-        self.k = 0
-        self.v = v_start
-        self.en = 0
+        self.ref = reference or Reference()
+        self.disturb = 1.0
+        self.t = 0.0
+        # pins
+        self.dac, self.band, self.en, self.run, self.inj, self.nsel = 0, 0, 0, 0, 0, 0
+        # VCTRL: v(t) from (t_v, v_v) by the filter law at the present code
+        self.t_v, self.v_v = 0.0, v_start
         self.t_en = None
-        self.v_held = v_start
-        self.bias_powered = False     # EN has been high once (the DAC's wake law applies after a standby)
+        self.bias_powered = False
         self.wake_from = None
+        self.v_held = v_start
+        # the ring
         self.running = False
-        self.t_run = None
+        self.start_at = None           # a pending start (RUN high, waiting for REF or the bias)
+        self.t_start = None
         self.next_rise = None
-        self.last_rise = None
+        self.rises = []                # the last few rising edges (t, RING's fall after it)
+        self.state = COUNTER_RESET_STATE
+        self.div = 1                   # DIV = NOT q3: high in the reset state
+        self.windows = []
         self.period = math.nan
-        self.state = 0
-        self.q = 1                    # a stopped ring rests high: the quantizer reads early
-        self.inj_pin = 0
 
-    @property
-    def t(self):
-        return self.k * T_REF
+    # ------------------------------------------------------------------ VCTRL
+    def vctrl(self, t):
+        if not self.en:
+            return self.v_v
+        level = self.levels[self.dac]
+        v = level + (self.v_v - level) * math.exp(-(t - self.t_v) / self.tau)
+        if self.wake_from is not None:
+            since = t - self.wake_from
+            if 0 <= since <= self.wake_t[-1]:
+                v += self.v_held * (float(np.interp(since, self.wake_t, self.wake_ratio)) - float(self.wake_ratio[-1]))
+        return v
 
-    def step(self, dac, band, en, run, inj, nsel):
-        t0_slot, t1_slot = self.t, self.t + T_REF
+    def _rebase(self, t):
+        if self.en:
+            level = self.levels[self.dac]
+            self.v_v = level + (self.v_v - level) * math.exp(-(t - self.t_v) / self.tau)
+        self.t_v = t
+
+    # ------------------------------------------------------------------ pins
+    def set_pins(self, t, dac, band, en, run, inj, nsel):
+        """The logic's pins from time t on (t not before the plant's time)."""
         if not 0 <= dac < 32:
             raise ValueError(f"DAC code {dac} outside 0..31")
-        if nsel not in (0, 1, 2):
-            raise ValueError(f"nsel {nsel} is not 0, 1 or 2")
-        n = 8 + nsel
-        # ---- bias, DAC and filter
+        if nsel not in (0, 1, 2, 3):
+            raise ValueError(f"nsel {nsel} outside 0..3")
+        t = max(t, self.t)
+        self._rebase(t)
         if en and not self.en:
-            self.t_en = t0_slot
-            self.wake_from = t0_slot if self.bias_powered else None   # a wake, not the first power-up
-            self.v_held = self.v
+            self.t_en = t
+            self.wake_from = t if self.bias_powered else None   # a wake, not the first power-up
+            self.v_held = self.v_v
             self.bias_powered = True
         if not en:
             self.t_en = None
-            self.wake_from = None
-        self.en = en
-        level = self.levels[dac]
-        if not en:
-            v_mean = v_end = self.v                     # the filter capacitor is isolated: VCTRL held
-        elif self.wake_from is not None and t1_slot - self.wake_from <= self.wake_t[-1]:
-            since = t0_slot - self.wake_from
-            v_mean = self.v_held * float(np.interp(since + T_REF / 2, self.wake_t, self.wake_ratio))
-            v_end = self.v_held * float(np.interp(since + T_REF, self.wake_t, self.wake_ratio))
-        else:
-            v_mean = level + (self.v - level) * (self.tau / T_REF) * (1 - self.a)
-            v_end = level + (self.v - level) * self.a
-        # ---- the ring: start, stop, period
-        bias_ok_at = None if self.t_en is None else self.t_en + self.bias_settle
-        if not run or not en:
+        self.dac, self.band, self.en, self.inj = dac, band, en, inj
+        self.nsel = 0 if nsel == 3 else nsel      # the counter reads N1 N0 = 11 as 00 (N = 8)
+        if (not run or not en) and (self.running or self.start_at is not None):
             self.running = False
-            self.state = 0
-            self.last_rise = None
+            self.start_at = None
             self.next_rise = None
-        elif not self.running:
-            start = max(t0_slot, bias_ok_at)
-            if start < t1_slot:
-                self.running = True
-                self.t_run = start
-                self.state = 0
-                self.next_rise = start + self.first_edge + self._period(band, v_mean, start)
-        slot = Slot(early=self.q, vctrl=v_end)
-        if self.running:
-            period = self._period(band, v_mean, 0.5 * (t0_slot + t1_slot))
-            slot.period = period
-            ref_now = self.ref_present(self.k)
-            ref_next = self.ref_present(self.k + 1)
-            t_nominal = T_REF / n
-            while self.next_rise < t1_slot:
-                t0 = self.next_rise
-                window = is_window(self.state)
-                old_q3 = (self.state >> 2) & 1
-                self.state = counter_next(self.state, nsel)
-                if old_q3 == 1 and (self.state >> 2) & 1 == 0:
-                    slot.div_edges.append(t0)
-                self.last_rise = t0
-                nxt = t0 + period
-                inj_level = self.inj_pin if t0 < t0_slot + T_REF / 2 else inj
-                if window and inj_level:
-                    t_ref = None
-                    for present, edge in ((ref_now, t0_slot), (ref_next, t1_slot)):
-                        if present and -self.open < edge - t0 < self.close:
-                            t_ref = edge
-                    injected = t_ref is not None
-                    if injected:
-                        e = t0 - t_ref
-                        x = self.inj_offset + (1 - self.strength) * e
-                        nxt = t_ref + x + period
-                    slot.windows.append((t0, nxt - t0 - t_nominal, injected))
-                self.next_rise = nxt
-            self.period = period
-        # ---- the quantizer at the closing reference edge
-        if self.ref_present(self.k + 1):
-            self.q = self._ring_high(t1_slot + self.q_offset)
-        self.inj_pin = inj
-        self.v = v_end
-        self.k += 1
-        return slot
+            self.rises = []
+            self.state = COUNTER_RESET_STATE      # RSTB = RUN: the counter held in reset
+            self.period = math.nan
+        rising = run and not self.run
+        self.run = run
+        if run and en and not self.running and (rising or self.start_at is None):
+            self._schedule_start(t)
 
-    def _period(self, band, v, when):
-        period = 1.0 / self.law.frequency(band, v)
-        if self.t_run is not None and when >= self.t_run:
-            period *= 1 + self.drift * math.exp(-(when - self.t_run) / self.drift_tau)
+    def _schedule_start(self, t):
+        if START_THROUGH_REFERENCE and not self.ref.level(t):
+            start = self.ref.next_rise(t)
+        else:
+            start = t
+        bias_ok = self.t_en + self.bias_settle
+        if start < bias_ok:
+            start = bias_ok if self.ref.level(bias_ok) or not START_THROUGH_REFERENCE else self.ref.next_rise(bias_ok)
+        self.start_at = start
+
+    # ------------------------------------------------------------------ time
+    def _ring_period(self, t):
+        band = self.band % self.bands      # the core's band bank takes the low band bits only
+        period = 1.0 / (self.law.frequency(band, self.vctrl(t)) * self.disturb)
+        if self.t_start is not None and t >= self.t_start:
+            period *= 1 + self.drift * math.exp(-(t - self.t_start) / self.drift_tau)
         return period
 
-    def _ring_high(self, ts):
+    def advance(self, t_stop):
+        """Run the plant to t_stop, or to the first DIV edge before it: returns that Event (the plant's time is
+        then the edge's) or None (the plant's time is t_stop)."""
+        while True:
+            if self.start_at is not None and self.start_at <= t_stop and (
+                    self.next_rise is None or self.start_at <= self.next_rise):
+                t = self.start_at
+                self.start_at = None
+                self.running = True
+                self.t_start = t
+                self.state = COUNTER_RESET_STATE
+                period = self._ring_period(t)
+                self.next_rise = t + self.first_edge + period
+                self.period = period
+                continue
+            if not self.running or self.next_rise is None or self.next_rise > t_stop:
+                self.t = max(self.t, t_stop)
+                return None
+            event = self._rise()
+            if event is not None:
+                return event
+
+    def _rise(self):
+        t0 = self.next_rise
+        self.t = t0
+        window = is_window(self.state)
+        old_q3 = (self.state >> 2) & 1
+        self.state = counter_next(self.state, self.nsel)
+        new_q3 = (self.state >> 2) & 1
+        period = self._ring_period(t0)
+        self.period = period
+        nxt = t0 + period
+        if window:
+            t_open = t0 - self.open_share * period
+            if self.inj:
+                n = 8 + self.nsel
+                t_nominal = T_REF / n
+                if self.ref.level(t_open):
+                    self.windows.append(Window(t0, period - t_nominal, False, False))
+                else:
+                    rises = [t for t, level in self.ref.edges(t_open, t0 + self.timeout) if level == 1]
+                    if rises:
+                        t_r = rises[0]
+                        x = self.inj_offset + (1 - self.strength) * (t0 - t_r)
+                        nxt = t_r + x + period
+                        self.windows.append(Window(t0, nxt - t0 - t_nominal, True, False))
+                    else:
+                        nxt = t0 + self.timeout + period
+                        self.windows.append(Window(t0, nxt - t0 - t_nominal, False, True))
+        self.rises.append((t0, nxt - period / 2))      # RING high from t0 until half a period before its next rise
+        if len(self.rises) > 4:
+            self.rises.pop(0)
+        self.next_rise = nxt
+        if old_q3 == 1 and new_q3 == 0:
+            self.div = 1
+            return Event(t0, "div_rise")
+        if old_q3 == 0 and new_q3 == 1:
+            self.div = 0
+            return Event(t0, "div_fall")
+        return None
+
+    # ------------------------------------------------------------------ the quantizer
+    def early(self, t_ref):
+        """The quantizer's decision at a reference edge t_ref (the plant advanced to t_ref + offset_q, no
+        further than its next DIV edge): 1 when RING is high at t_ref + offset_q."""
+        ts = t_ref + self.q_offset
         if not self.running:
-            return 1
-        rise = self.next_rise if self.next_rise <= ts else self.last_rise
-        if rise is None:
-            return 1     # still in the stopped phase's first half period, which rests high
-        return 1 if ts - rise < self.period / 2 else 0
+            return 1                     # a stopped ring rests high
+        before = [(t, fall) for t, fall in self.rises if t <= ts]
+        if not before:
+            return 1                     # still in the stopped phase's high level before the first edge
+        return 1 if ts < before[-1][1] else 0

@@ -1,0 +1,508 @@
+"""Logic bench (rows logic_failures, logic_cases, reset_unknown): the RTL's loops closed around the model's plant.
+
+A command bench with no corner (RTL simulation). Each case is one or more explicit checks on a simulation of
+rtl/mdll_ctrl.sv on Icarus, through cocotb, closed around the time-step model's plant (model/plant.py;
+model/rtl_loop.py drives the logic's clocks and reads its pins). The plant's parameters are the committed
+tests/cases/model_params_tt.json (written by `make model-params` from the model bench's own block
+simulations at tt); the cold starts also run on two made-up variants of it, every ring frequency x0.85 (a
+slower ring) and x1.15 (a faster one), and the failed calibrations on rings far outside the reference's reach.
+Every limit is a count of reference cycles. docs/logic.md (section "The logic bench") lists the cases, their
+checks and the bounds' derivation.
+
+Prints one line per case (pass or FAIL with the reasons), then `failures = N` and `cases = M`, then runs the
+Icarus reset test (`make reset-test`) and prints its `reset_x = N`. A case whose simulation cannot run (a
+crash, a missing file, the hang guard) is a failure; the bench then also exits non-zero, as it does when the
+reset test cannot run.
+Run: signoff sim signoff/mdll.toml logic      (or: python3 benches/logicbench.py [CASE ...])
+"""
+
+from __future__ import annotations
+
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import rtl_loop  # noqa: E402
+from model.params import ParamError  # noqa: E402
+from model.plant import T_REF, RingLaw  # noqa: E402
+
+PARAMS = "tests/cases/model_params_tt.json"
+SETTLE = 24               # the SETTLE strap (REF cycles from EN to RUN): the bias settles in about 11 (tt)
+JOBS = 2                  # simulations at a time
+VARIANTS = {"typ": 1.0, "slow": 0.85, "fast": 1.15}
+COLD_MAX = 2000           # cycles: the specification's cold-start limit (20 us)
+AFTER = 200               # cycles watched after a lock
+
+# the logic's constants (rtl/): the bounds below are derived from them
+K_LOW = 125 / 128          # mdll_bandsearch: a band is "above" when its code-0 rho is at least this
+BS_SETTLE, BS_WMAX = 4, 128
+DAC_SETTLE, LOOP_DELAY, ACODE = 32, 3, 16
+STEP_START = 1 / 4         # LSB a cycle, the integrator's first step
+STEP_WAKE = 1 / 8          # GAIN.wake_shift = 5
+LIMIT_CYCLE = 14           # cycles: the bang-bang limit cycle, 2 x (LOOP_DELAY + the filter's lag of about 4)
+LOCK_DETECT = 48           # cycles: block alignment (16) and two balanced blocks (32)
+REFLOSS_FLAG = 4           # reference periods: the specification's reference-loss limit
+RECOVER = 100              # cycles from REF's return to the lock flag (the watchdog's clearing, CLOSE, gear)
+
+S_BIAS, S_SEARCH, S_DACSET, S_START, S_CLOSE, S_TRACK, S_HOLD = 0, 1, 2, 3, 4, 5, 6
+S_SB_INJOFF, S_SB_STOP, S_STANDBY, S_WAKE, S_FAIL = 7, 8, 9, 10, 11
+
+
+class Rec:
+    """A simulation's record (model/rtl_loop.py run_case) with column and pin-change views."""
+
+    def __init__(self, raw):
+        self.raw = raw
+        self.names = raw["pins"]
+        self.rows = raw["cycles"]
+        self.col = {name: [row[i] for row in self.rows] for i, name in enumerate(self.names)}
+        self.marks = raw["marks"]
+        self.windows = raw["windows"]
+
+    def changes(self, pin, t_from=0, t_to=math.inf):
+        return [(t, v) for t, name, v in self.raw["changes"] if name == pin and t_from <= t < t_to]
+
+    def value_at(self, pin, t_ps):
+        value = None
+        for t, name, v in self.raw["changes"]:
+            if name == pin and t <= t_ps:
+                value = v
+        if value is None:
+            raise ValueError(f"{pin} has no value at {t_ps} ps")
+        return value
+
+    def first(self, pin, value, t_from=0):
+        for t, v in self.changes(pin, t_from):
+            if v == value:
+                return t
+        return None
+
+    def mark(self, index):
+        return self.marks[index]
+
+
+def ps(cycles):
+    return int(round(cycles * T_REF * 1e12))
+
+
+def cyc(t_ps):
+    return t_ps / (T_REF * 1e12)
+
+
+# ---------------------------------------------------------------- bounds (derived from the logic's constants)
+
+def rho(law, params, band, code, nsel, scale=1.0):
+    level = params["dac"]["levels"][code]
+    return law.frequency(band % law.bands, level) / ((8 + nsel) / T_REF)
+
+
+def target_code(law, params, band, nsel):
+    """The DAC code (fractional) at which the band's static frequency equals N f_REF, or None."""
+    levels = params["dac"]["levels"]
+    f = [law.frequency(band % law.bands, levels[c]) for c in range(32)]
+    target = (8 + nsel) / T_REF
+    for c in range(31):
+        if f[c] <= target <= f[c + 1]:
+            return c + (target - f[c]) / (f[c + 1] - f[c])
+    return None
+
+
+def search_bound(law, params, nsel, chosen):
+    """REF cycles of the band search from band 0 to the decision on band chosen + 1 (the first band "above").
+
+    Per band: BS_SETTLE cycles of wait, then the sequential count: |c - j rho| < 1 makes "below" sure once
+    j >= 2 / (K - rho) and "above" once j >= 2 / (rho - K), at most BS_WMAX, and two cycles more for the
+    decision and the band step. The first band also waits until the DIV count is nonzero (the DIV domain's
+    reset release, two DIV edges, then the two-flop synchroniser): 3 / rho + 3 cycles."""
+    total = 0
+    for band in range(chosen + 2):
+        r = rho(law, params, band, 0, nsel)
+        gap = abs(r - K_LOW)
+        j = BS_WMAX if gap == 0 else min(BS_WMAX, math.ceil(2 / gap) + 1)
+        total += BS_SETTLE + j + 2
+        if band == 0:
+            total += math.ceil(3 / r) + 3
+    return total
+
+
+def cold_bound(law, params, nsel, chosen):
+    """REF cycles from power-up to the lock flag: the reset's release and synchroniser (3), BIAS (SETTLE + 1),
+    the search, DACSET (1 + DAC_SETTLE), START (1), LOOP_DELAY, the integrator's walk from ACODE to the code
+    that holds the target at 1/4 LSB a cycle plus the filter's lag (4), three halvings of the step (1/4 to
+    1/32 LSB), each within LIMIT_CYCLE, and the lock detector (LOCK_DETECT)."""
+    c_star = target_code(law, params, chosen, nsel)
+    walk = (abs(c_star - ACODE) / STEP_START if c_star is not None else 31 / STEP_START) + 4
+    return (3 + SETTLE + 1 + search_bound(law, params, nsel, chosen) + 1 + DAC_SETTLE + 1 + LOOP_DELAY
+            + math.ceil(walk) + 3 * LIMIT_CYCLE + LOCK_DETECT)
+
+
+def wake_bound():
+    """REF cycles from the standby release to the lock flag: the request's synchroniser and the state (3),
+    WAKE (SETTLE + 1), START (1), LOOP_DELAY, one LSB of drift at 1/8 LSB a cycle (8), two halvings of the
+    step (1/8 to 1/32 LSB) within LIMIT_CYCLE each, and the lock detector."""
+    return 3 + SETTLE + 1 + 1 + LOOP_DELAY + math.ceil(1 / STEP_WAKE) + 2 * LIMIT_CYCLE + LOCK_DETECT
+
+
+# ---------------------------------------------------------------- checks
+
+def check_cold(rec, params, nsel, scale):
+    law = RingLaw(params)
+    why, info = [], []
+    m = rec.mark(0)
+    t_lock = rec.first("lock", 1)
+    if not m.get("reached") or t_lock is None:
+        return [f"no lock flag within {m['max']} cycles"], info
+    band = rec.value_at("band", t_lock)
+    f0 = law.frequency(band % law.bands, params["dac"]["levels"][0])
+    f31 = law.frequency(band % law.bands, params["dac"]["levels"][31])
+    target = (8 + nsel) / T_REF
+    if not f0 < target < f31:
+        why.append(f"band {band} spans {f0 / 1e6:.1f} to {f31 / 1e6:.1f} MHz, not the target {target / 1e6:.0f} MHz")
+    info.append(f"band {band} ({(target / f0 - 1) * 100:.1f}% over code 0, {(1 - target / f31) * 100:.1f}% under code 31)")
+    bound = cold_bound(law, params, nsel, band)
+    k_lock = cyc(t_lock)
+    info.append(f"lock flag at cycle {k_lock:.1f} (bound {bound})")
+    if k_lock > bound:
+        why.append(f"lock flag at cycle {k_lock:.1f}, past the bound {bound}")
+    if k_lock > COLD_MAX:
+        why.append(f"lock flag at cycle {k_lock:.1f}, past {COLD_MAX} (20 us)")
+    states = [v for _, v in rec.changes("state")]
+    if states != [S_BIAS, S_SEARCH, S_DACSET, S_START, S_CLOSE, S_TRACK]:
+        why.append(f"states {states}, not BIAS SEARCH DACSET START CLOSE TRACK")
+    if rec.changes("lock", t_lock + 1):
+        why.append(f"lock fell again after {cyc(t_lock):.0f}: {rec.changes('lock', t_lock + 1)[:3]}")
+    for pin in ("cal_fail", "ref_lost"):
+        if any(v for _, v in rec.changes(pin)):
+            why.append(f"{pin} rose")
+    why += check_injected(rec, t_lock * 1e-12, info)
+    return why, info
+
+
+def check_injected(rec, t_from, info, share=0.9):
+    """After t_from the gated windows are injection-locked: at least `share` of them took a reference edge."""
+    gated = [w for w in rec.windows if w[0] >= t_from]
+    if not gated:
+        return ["no gated window after the lock flag"]
+    injected = sum(1 for w in gated if w[2])
+    timed_out = sum(1 for w in gated if w[3])
+    info.append(f"{injected} of {len(gated)} windows injected after the flag ({timed_out} timed out)")
+    if injected < share * len(gated):
+        return [f"only {injected} of {len(gated)} windows after the lock flag took a reference edge"]
+    return []
+
+
+def check_standby(rec, params, nsel):
+    why, info = [], []
+    m_on = next(m for m in rec.marks if m.get("standby") == 1)
+    m_off = next(m for m in rec.marks if m.get("standby") == 0)
+    t_req, t_rel = ps(m_on["k"]) + ps(0.25), ps(m_off["k"]) + ps(0.25)
+    if rec.value_at("lock", t_req) != 1 or rec.value_at("state", t_req) != S_TRACK:
+        return ["not locked in TRACK when standby was requested"], info
+    t_inj = rec.first("inj", 0, t_req)
+    t_run = rec.first("run", 0, t_req)
+    t_en = rec.first("en", 0, t_req)
+    if None in (t_inj, t_run, t_en):
+        return [f"INJ, RUN or EN did not fall (INJ {t_inj}, RUN {t_run}, EN {t_en})"], info
+    info.append(f"INJ falls {cyc(t_inj - t_req):.2f}, RUN {cyc(t_run - t_req):.2f}, EN {cyc(t_en - t_req):.2f} cycles after the request")
+    if not t_inj < t_run < t_en < t_rel:
+        why.append("the entry order is not INJ, RUN, EN")
+    if t_en - t_req > ps(6):
+        why.append(f"EN fell {cyc(t_en - t_req):.1f} cycles after the request (more than 6)")
+    if rec.value_at("state", t_en) != S_STANDBY:
+        why.append(f"state {rec.value_at('state', t_en)} at EN's fall, not STANDBY")
+    # codes frozen from INJ's fall to the release
+    for pin in ("dac", "band"):
+        moved = rec.changes(pin, t_inj + 1, t_rel)
+        if moved:
+            why.append(f"{pin} changed during standby entry or standby: {moved[:3]}")
+    k0, k1 = int(cyc(t_en)) + 2, int(cyc(t_rel))
+    if any(rec.col["running"][k] for k in range(k0, k1)):
+        why.append("the ring ran during standby")
+    if any(rec.col["inj"][k] or rec.col["run"][k] or rec.col["en"][k] for k in range(k0, k1)):
+        why.append("INJ, RUN or EN high during standby")
+    if rec.changes("lock", t_inj, t_rel) and rec.value_at("lock", t_en) != 0:
+        why.append("lock still flagged in standby")
+    info.append(f"codes held: dac {rec.value_at('dac', t_en)}, band {rec.value_at('band', t_en)}")
+    return why, info
+
+
+def check_wake(rec, params, nsel):
+    why, info = [], []
+    m_off = next(m for m in rec.marks if m.get("standby") == 0)
+    m_lock = rec.marks[rec.marks.index(m_off) + 1]
+    t_rel = ps(m_off["k"]) + ps(0.25)
+    dac_held, band_held = rec.value_at("dac", t_rel), rec.value_at("band", t_rel)
+    t_en = rec.first("en", 1, t_rel)
+    t_run = rec.first("run", 1, t_rel)
+    t_inj = rec.first("inj", 1, t_rel)
+    t_lock = rec.first("lock", 1, t_rel)
+    if None in (t_en, t_run, t_inj):
+        return [f"EN, RUN or INJ did not rise after the release (EN {t_en}, RUN {t_run}, INJ {t_inj})"], info
+    info.append(f"EN {cyc(t_en - t_rel):.2f}, RUN {cyc(t_run - t_rel):.2f}, INJ {cyc(t_inj - t_rel):.2f} cycles after the release")
+    if not t_en < t_run < t_inj:
+        why.append("the wake order is not EN, RUN, INJ")
+    if t_en - t_rel > ps(3.5):
+        why.append(f"EN rose {cyc(t_en - t_rel):.1f} cycles after the release (more than 3.5)")
+    if t_run - t_en < ps(SETTLE):
+        why.append(f"RUN {cyc(t_run - t_en):.1f} cycles after EN, under the SETTLE count {SETTLE}")
+    if rec.value_at("dac", t_run) != dac_held or rec.value_at("band", t_run) != band_held:
+        why.append(f"RUN rose on dac {rec.value_at('dac', t_run)} band {rec.value_at('band', t_run)}, not the retained "
+                   f"{dac_held} {band_held}")
+    if rec.changes("band", t_rel, math.inf):
+        why.append("the band changed after the wake")
+    if rec.changes("dac", t_rel, t_inj):
+        why.append("the DAC code changed before INJ")
+    bound = wake_bound()
+    if t_lock is None or not m_lock.get("reached"):
+        why.append(f"no lock flag within {m_lock.get('max')} cycles of the release")
+    else:
+        info.append(f"lock flag {cyc(t_lock - t_rel):.1f} cycles after the release (bound {bound})")
+        if t_lock - t_rel > ps(bound):
+            why.append(f"lock flag {cyc(t_lock - t_rel):.1f} cycles after the release, past the bound {bound}")
+        why += check_injected(rec, t_lock * 1e-12, info)
+    return why, info
+
+
+def check_refloss(rec, params, nsel, level):
+    why, info = [], []
+    m_stop = next(m for m in rec.marks if m.get("ref", "").startswith("stop"))
+    m_res = next(m for m in rec.marks if m.get("ref") == "resume")
+    m_lock = rec.marks[rec.marks.index(m_res) + 1]
+    k = m_stop["k"]
+    t_last = ps(k) if level == "high" else ps(k) + ps(0.5)      # the last reference edge
+    t_back = ps(m_res["k"]) + ps(0.5) if level == "high" else ps(m_res["k"] + 1)   # its first returning edge
+    if rec.value_at("lock", t_last) != 1:
+        return ["not locked when the reference stopped"], info
+    t_flag = rec.first("ref_lost", 1, t_last)
+    if t_flag is None or t_flag > t_back:
+        return ["ref_lost not flagged while the reference was gone"], info
+    latency = cyc(t_flag - t_last)
+    info.append(f"ref_lost {latency:.2f} reference periods after the last edge (REF stopped {level})")
+    if latency > REFLOSS_FLAG:
+        why.append(f"ref_lost {latency:.2f} periods after the last edge, past {REFLOSS_FLAG}")
+    t_clear = rec.first("ref_lost", 0, t_flag)
+    if t_clear is None:
+        return why + ["ref_lost never cleared after the reference returned"], info
+    if t_clear < t_back:
+        why.append("ref_lost cleared before the reference returned")
+    if rec.value_at("inj", t_flag) != 0 or rec.changes("inj", t_flag + 1, t_clear):
+        why.append("INJ not held low while ref_lost")
+    if rec.value_at("lock", t_flag) != 0:
+        why.append("lock still flagged with ref_lost")
+    for pin in ("dac", "band"):
+        moved = rec.changes(pin, t_flag + 1, t_back)
+        if moved:
+            why.append(f"{pin} moved while the reference was gone: {moved[:3]}")
+    states = [v for _, v in rec.changes("state", t_last, t_clear + ps(20))]
+    if S_HOLD not in states:
+        why.append(f"no HOLD on the reference's return (states {states})")
+    t_inj = rec.first("inj", 1, t_clear)
+    t_lock = rec.first("lock", 1, t_clear)
+    if t_inj is None or t_lock is None or not m_lock.get("reached"):
+        return why + ["no injection or no lock flag after the reference returned"], info
+    info.append(f"after REF returns: ref_lost clears {cyc(t_clear - t_back):.1f}, INJ {cyc(t_inj - t_back):.1f}, "
+                f"lock {cyc(t_lock - t_back):.1f} cycles")
+    if t_lock - t_back > ps(RECOVER):
+        why.append(f"lock flag {cyc(t_lock - t_back):.1f} cycles after REF returned, past {RECOVER}")
+    why += check_injected(rec, t_lock * 1e-12, info)
+    return why, info
+
+
+def block_imbalances(early, k0, k1, width=16):
+    """|early - late| of every 16-cycle window of decisions in [k0, k1)."""
+    out = []
+    for k in range(k0, k1 - width + 1):
+        n = sum(early[k:k + width])
+        out.append(abs(2 * n - width))
+    return out
+
+
+def check_lockdet(rec, params, nsel):
+    why, info = [], []
+    marks = {m.get("name"): m for m in rec.marks if m.get("name")}
+    early = rec.col["early"]
+    lock = rec.col["lock"]
+    if not rec.mark(0).get("reached"):
+        return ["no lock before the disturbances"], info
+    # 1. a slow drift: the decisions lean to one side (every 16-cycle window more unbalanced than the
+    #    declaring threshold of 4) but under the dropping threshold of 12: lock holds (hysteresis)
+    m = marks["drift"]
+    k0, k1 = m["k"] + 48, m["k"] + m["cycles"]
+    imb = block_imbalances(early, k0, k1)
+    info.append(f"drift: 16-cycle imbalance {min(imb)} to {max(imb)}")
+    if min(imb) <= 4:
+        why.append(f"the drift did not unbalance every window past 4 (least {min(imb)}): hysteresis not shown")
+    if max(imb) >= 12:
+        why.append(f"the drift unbalanced a window to {max(imb)}: not within the hysteresis")
+    if not all(lock[k] for k in range(m["k"], k1)):
+        why.append("lock dropped during the slow drift (within the hysteresis)")
+    # 2. a step of the ring's frequency: the decisions go one way, lock drops
+    m = marks["step"]
+    drop = next((k for k in range(m["k"], m["k"] + m["cycles"]) if not lock[k]), None)
+    if drop is None:
+        why.append("lock did not drop after the frequency step")
+    else:
+        info.append(f"step: lock dropped {drop - m['k']} cycles after it")
+        if drop - m["k"] > 2 * 16 + 2:
+            why.append(f"lock dropped {drop - m['k']} cycles after the step (more than two blocks)")
+    # 3. the loop corrects the step: lock again
+    back = next((k for k in range(drop or m["k"], len(lock)) if lock[k]), None)
+    if back is None:
+        why.append("lock not flagged again after the step was corrected")
+    else:
+        info.append(f"lock again {back - m['k']} cycles after the step")
+    return why, info
+
+
+def check_calfail(rec, params, nsel, side):
+    why, info = [], []
+    m = rec.mark(0)
+    t_fail = rec.first("cal_fail", 1)
+    if not m.get("reached") or t_fail is None:
+        return [f"no cal_fail within {m['max']} cycles"], info
+    info.append(f"cal_fail at cycle {cyc(t_fail):.0f}")
+    k = int(cyc(t_fail)) + 2
+    if rec.value_at("state", t_fail) != S_FAIL:
+        why.append("state not FAIL at cal_fail")
+    if any(rec.col["run"][j] or rec.col["running"][j] for j in range(k, len(rec.rows))):
+        why.append("the ring not stopped after cal_fail")
+    if any(v for _, v in rec.changes("inj")):
+        why.append("INJ rose during the failed calibration")
+    if any(v for _, v in rec.changes("lock")):
+        why.append("lock rose during the failed calibration")
+    bands = sorted({v for _, v in rec.changes("band")})
+    if side == "under" and bands != [0]:
+        why.append(f"bands {bands} tried: a reference under band 0 should fail at band 0")
+    if side == "over":
+        if max(bands) != 31 or 31 not in [v for _, v in rec.changes("dac")]:
+            why.append("the search did not reach band 31's check at code 31")
+    info.append(f"bands tried {bands[0]}..{bands[-1]}")
+    return why, info
+
+
+# ---------------------------------------------------------------- the cases
+
+def sims():
+    """(simulation name, case description, [(case name, check)])"""
+    out = []
+    for variant, scale in VARIANTS.items():
+        for nsel in (0, 1, 2):
+            n = 8 + nsel
+            case = {"params": PARAMS, "scale": scale, "nsel": nsel, "settle": SETTLE,
+                    "phases": [{"until": "lock", "max": COLD_MAX}, {"cycles": AFTER}]}
+            out.append((f"cold_{variant}_n{n}", case,
+                        [(f"cold_start_{variant}_n{n}", lambda r, p, nsel=nsel, s=scale: check_cold(r, p, nsel, s))]))
+    for nsel in (0, 1, 2):
+        n = 8 + nsel
+        case = {"params": PARAMS, "scale": 1.0, "nsel": nsel, "settle": SETTLE,
+                "phases": [{"until": "lock", "max": COLD_MAX}, {"cycles": 100}, {"standby": 1}, {"cycles": 100},
+                           {"standby": 0}, {"until": "lock", "max": 400}, {"cycles": AFTER}]}
+        out.append((f"standby_wake_n{n}", case,
+                    [(f"standby_n{n}", lambda r, p, nsel=nsel: check_standby(r, p, nsel)),
+                     (f"wake_n{n}", lambda r, p, nsel=nsel: check_wake(r, p, nsel))]))
+    for level in ("high", "low"):
+        case = {"params": PARAMS, "scale": 1.0, "nsel": 2, "settle": SETTLE,
+                "phases": [{"until": "lock", "max": COLD_MAX}, {"cycles": 100}, {"ref": f"stop_{level}"},
+                           {"cycles": 20}, {"ref": "resume"}, {"until": "lock", "max": 400}, {"cycles": AFTER}]}
+        out.append((f"refloss_{level}_n10", case,
+                    [(f"reference_loss_{level}_n10", lambda r, p, level=level: check_refloss(r, p, 2, level))]))
+    out.append(("lockdet_n10", None, [("lock_detect_n10", check_lockdet)]))
+    for side, scale, nsel in (("under", 3.0, 0), ("over", 0.5, 0)):
+        case = {"params": PARAMS, "scale": scale, "nsel": nsel, "settle": SETTLE,
+                "phases": [{"until": "cal_fail", "max": 8000}, {"cycles": 100}]}
+        out.append((f"calfail_{side}", case,
+                    [(f"cal_fail_reference_{side}_every_band", lambda r, p, side=side, nsel=nsel: check_calfail(r, p, nsel, side))]))
+    return out
+
+
+def lockdet_case(params):
+    """The lock detector's case at N = 10, typical: its drift rate is set from the ring's gain at the code that
+    holds the target (half of the final step's correction a cycle leans the decisions to about 8 of 16)."""
+    law = RingLaw(params)
+    nsel = 2
+    # the band the search chooses: the one under the first band whose code 0 reaches K_LOW
+    band = next(b for b in range(law.bands) if rho(law, params, b, 0, nsel) >= K_LOW) - 1
+    c = target_code(law, params, band, nsel)
+    c0 = min(int(c), 30)
+    lsb = rho(law, params, band, c0 + 1, nsel) / rho(law, params, band, c0, nsel) - 1
+    rate = 0.5 * lsb / 32
+    return {"params": PARAMS, "scale": 1.0, "nsel": nsel, "settle": SETTLE,
+            "phases": [{"until": "lock", "max": COLD_MAX}, {"cycles": 100},
+                       {"name": "drift", "ramp": rate, "cycles": 200},
+                       {"name": "step", "disturb_by": 1.01, "cycles": 300}]}
+
+
+def main(argv):
+    start = time.monotonic()
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/logic").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    build_dir = folder / "sim_build"
+    failures, cases, broken = 0, 0, False
+    try:
+        params = rtl_loop.load_params(PARAMS)
+    except ParamError as error:
+        params = None
+        print(f"logic bench: {error}", file=sys.stderr)
+    plan = sims()
+    if argv:
+        plan = [s for s in plan if s[0] in argv or any(c[0] in argv for c in s[2])]
+    try:
+        rtl_loop.build(build_dir)
+        built = True
+    except (Exception, SystemExit) as error:        # a compile error: every case fails
+        print(f"logic bench: the RTL did not build: {error}", file=sys.stderr)
+        built = False
+
+    def one(sim):
+        name, case, _ = sim
+        if params is None or not built:
+            return None, "no parameters or no build"
+        if case is None:
+            case = lockdet_case(params)
+        return rtl_loop.simulate(case, folder / name, build_dir)
+
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        results = list(pool.map(one, plan))
+    for (name, case, checks), (record, why_not) in zip(plan, results):
+        for case_name, check in checks:
+            cases += 1
+            if record is None:
+                failures += 1
+                broken = True
+                print(f"case {case_name}: FAIL: the simulation did not run: {why_not}")
+                continue
+            scale = (case or {}).get("scale", 1.0)
+            try:
+                why, info = check(Rec(record), rtl_loop.load_params(PARAMS, scale), )
+            except Exception as error:    # a check that cannot read its record fails
+                why, info = [f"the check could not run: {type(error).__name__}: {error}"], []
+            if why:
+                failures += 1
+                print(f"case {case_name}: FAIL: {'; '.join(why)}" + (f" ({'; '.join(info)})" if info else ""))
+            else:
+                print(f"case {case_name}: pass ({'; '.join(info)})")
+    print(f"logic bench: {len(plan)} simulations in {time.monotonic() - start:.0f} s")
+    print(f"failures = {failures}")
+    print(f"cases = {cases}")
+    sys.stdout.flush()
+    done = subprocess.run(["make", "-s", "--no-print-directory", "reset-test"], cwd=ROOT, capture_output=True, text=True)
+    lines = [line for line in done.stdout.splitlines() if re.fullmatch(r"reset_x = \d+", line.strip())]
+    if done.returncode != 0 or len(lines) != 1:
+        print(f"logic bench: the reset test did not run (exit {done.returncode}): {done.stderr.strip()[-400:]}",
+              file=sys.stderr)
+        broken = True
+    else:
+        print(lines[0].strip())
+    return 1 if broken else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

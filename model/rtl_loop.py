@@ -1,0 +1,358 @@
+"""The logic's RTL (rtl/mdll_ctrl.sv on Icarus, through cocotb) closed around the plant (model/plant.py).
+
+This is the controller side of the model: the model bench's figures and the logic bench's cases both come
+from the RTL itself, not from a copy of it. One simulation runs one case, a JSON description (see run_case)
+read from $LOGIC_CASE; the record (every REF cycle's pins, every pin change with its time, the gated
+windows with their injected-cycle errors, the marks of the case's phases) is written to $LOGIC_RECORD.
+
+Time: the simulator counts picoseconds; the plant counts seconds from the same origin. REF's rising edges
+are at k T_REF, its falling edges half a period later (each present unless the case stops the reference).
+At each REF rising edge the logic's REF domain clocks; the pins are read 1 ps after every clock edge that
+the plant makes (REF rising and falling, DIV rising and falling) and handed to the plant from then on. The
+quantizer's decision at REF's rising edge k (plant.early) reaches the logic's `early` input EARLY_DELAY
+later (mdll_tspc's clock-to-output), so the logic's flops take it at edge k + 1, as in the core.
+
+Driving the logic's inputs: rst_n low from time 0 until RESET_RELEASE (over two REF rising edges),
+straps automatic mode (strap_manual = 0) with the case's settle count and N, standby_req set and cleared at
+a quarter of a reference period after a REF rising edge (it is asynchronous), the register port idle.
+"""
+
+from __future__ import annotations
+
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model import params as mparams  # noqa: E402
+from model.plant import T_REF, Plant, Reference  # noqa: E402
+
+PINS = ("dac", "band", "en", "run", "inj", "lock", "ref_lost", "cal_fail", "state")
+EARLY_DELAY = 100e-12          # mdll_tspc's clock-to-output, about 100 ps
+READ_DELAY = 1e-12             # pins read this long after a clock edge
+RESET_RELEASE = 13e-9          # rst_n rises here (REF rising edges at 0 and 10 ns while it is low)
+STANDBY_PHASE = T_REF / 4      # standby_req changes this long after a REF rising edge
+RTL = ["mdll_integrator.sv", "mdll_dsm.sv", "mdll_sync.sv", "mdll_rst_sync.sv", "mdll_graycnt.sv",
+       "mdll_watchdog.sv", "mdll_lockdet.sv", "mdll_bandsearch.sv", "mdll_regs.sv", "mdll_ctrl.sv"]
+
+
+class CaseError(RuntimeError):
+    """A case that cannot run: a garbled description, an unknown pin value."""
+
+
+def load_params(path, scale=1.0):
+    """A parameter file (tests/cases/model_params_tt.json or a model bench's params.json). A committed file's
+    first key, "generated", says where it came from and is not a parameter. scale multiplies every ring
+    frequency (a made-up slower or faster ring)."""
+    path = Path(path)
+    if not path.is_absolute():
+        path = ROOT / path
+    if not path.is_file():
+        raise mparams.ParamError(f"parameter file {path} is missing")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise mparams.ParamError(f"parameter file {path} is not JSON: {error}") from None
+    if isinstance(data, dict):
+        data.pop("generated", None)
+    params = mparams.validate(data)
+    if scale != 1.0:
+        if not 0 < scale:
+            raise mparams.ParamError(f"ring scale {scale} must be positive")
+        data = json.loads(json.dumps(params.data))
+        data["ring"]["period_mid"] = [p / scale for p in data["ring"]["period_mid"]]
+        data["ring"]["gain_period"] = [[p / scale for p in row] for row in data["ring"]["gain_period"]]
+        params = mparams.validate(data)
+    return params
+
+
+class Loop:
+    """The RTL (dut) and the plant, closed."""
+
+    def __init__(self, dut, plant, nsel, settle):
+        self.dut, self.plant, self.nsel, self.settle = dut, plant, nsel, settle
+        self.k = 0
+        self.pins = None
+        self.cycles = []            # per REF cycle: [k, dac, band, en, run, inj, lock, ref_lost, cal_fail, state, early]
+        self.changes = []           # (t_ps, pin, value)
+        self.early = 1
+        self.standby = 0
+        self.standby_next = None
+
+    # ------------------------------------------------------------------ simulator time
+    async def _wait_until(self, t):
+        from cocotb.triggers import Timer
+        from cocotb.utils import get_sim_time
+        target = int(round(t * 1e12))
+        now = int(get_sim_time("ps"))
+        if target > now:
+            await Timer(target - now, "ps")
+
+    def _read(self):
+        values = {}
+        for name in PINS:
+            value = getattr(self.dut, name).value
+            if not value.is_resolvable:
+                raise CaseError(f"pin {name} is {value} (unknown) at {self._now_ps()} ps")
+            values[name] = int(value)
+        return values
+
+    def _now_ps(self):
+        from cocotb.utils import get_sim_time
+        return int(get_sim_time("ps"))
+
+    async def _edge_done(self):
+        """Read the pins READ_DELAY after a clock edge and hand them to the plant."""
+        from cocotb.triggers import Timer
+        await Timer(int(round(READ_DELAY * 1e12)), "ps")
+        pins = self._read()
+        now = self._now_ps()
+        if self.pins is None or pins != self.pins:
+            for name in PINS:
+                if self.pins is None or pins[name] != self.pins[name]:
+                    self.changes.append((now, name, pins[name]))
+            self.pins = pins
+        self.plant.set_pins(now * 1e-12, pins["dac"], pins["band"], pins["en"], pins["run"], pins["inj"], self.nsel)
+
+    async def _to(self, t):
+        """Advance the plant and the simulator to t, clocking the logic's DIV domain at each DIV edge."""
+        while True:
+            event = self.plant.advance(t)
+            if event is None:
+                break
+            await self._wait_until(event.t)
+            self.dut.div_clk.value = 1 if event.kind == "div_rise" else 0
+            await self._edge_done()
+        await self._wait_until(t)
+
+    # ------------------------------------------------------------------ start
+    async def start(self):
+        from cocotb.triggers import Timer
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.ref_clk.value = 0
+        dut.div_clk.value = 0
+        dut.early.value = 1
+        dut.standby_req.value = 0
+        dut.strap_nsel.value = self.nsel
+        dut.strap_manual.value = 0
+        dut.strap_band.value = 0
+        dut.strap_code.value = 0
+        dut.strap_settle.value = self.settle
+        dut.we.value = 0
+        dut.addr.value = 0
+        dut.wdata.value = 0
+        await Timer(1, "ps")
+        self.pins = None
+        pins = self._read()
+        self.pins = pins
+        for name in PINS:
+            self.changes.append((self._now_ps(), name, pins[name]))
+        self.plant.set_pins(0.0, pins["dac"], pins["band"], pins["en"], pins["run"], pins["inj"], self.nsel)
+
+    # ------------------------------------------------------------------ one reference cycle
+    async def cycle(self):
+        k = self.k
+        t_k = k * T_REF
+        ref = self.plant.ref
+        dut = self.dut
+        await self._to(t_k)
+        if ref.rise_present(k):
+            dut.ref_clk.value = 1
+        await self._edge_done()
+        snapshot = [k] + [self.pins[name] for name in PINS]
+        await self._to(t_k + EARLY_DELAY)
+        if ref.rise_present(k):
+            self.early = self.plant.early(t_k)
+            dut.early.value = self.early
+        snapshot += [self.early, int(self.plant.running), self.plant.vctrl(self.plant.t), self.plant.period,
+                     self.plant.disturb]
+        if self.standby_next is not None:
+            await self._to(t_k + STANDBY_PHASE)
+            self.standby = self.standby_next
+            self.standby_next = None
+            dut.standby_req.value = self.standby
+            self.changes.append((self._now_ps(), "standby_req", self.standby))
+        if t_k + STANDBY_PHASE < RESET_RELEASE < t_k + T_REF / 2:
+            await self._to(RESET_RELEASE)
+            dut.rst_n.value = 1
+            await self._edge_done()
+        await self._to(t_k + T_REF / 2)
+        if ref.fall_present(k):
+            dut.ref_clk.value = 0
+        await self._edge_done()
+        self.cycles.append(snapshot)
+        self.k += 1
+
+    def cycle_of(self, t):
+        return int(math.floor(t / T_REF))
+
+
+async def run_case(dut, case):
+    """Run one case on the RTL. case: {"params": path, "scale": ring frequency factor, "nsel": 0..2,
+    "settle": SETTLE strap, "phases": [...]} with phases, in order:
+      {"cycles": n}                   run n REF cycles
+      {"until": "lock", "max": n}     run until the lock pin is high (at most n cycles)
+      {"until": "cal_fail", "max": n} likewise for cal_fail
+      {"standby": 0 or 1}             set or clear the standby request (at the next cycle's quarter period)
+      {"ref": "stop_high"}            the reference stops after its next rising edge (REF held high)
+      {"ref": "stop_low"}             the reference stops after its next falling edge (REF held low)
+      {"ref": "resume"}               the reference's edges return from the next REF period on
+      {"disturb": f, "cycles": n}     the ring's frequency is multiplied by f from now on (then n cycles)
+      {"disturb_by": f, "cycles": n}  the ring's frequency factor is multiplied by f (then n cycles)
+      {"ramp": r, "cycles": n}        for n cycles the ring's frequency factor grows by r a cycle
+    Returns the record."""
+    params = load_params(case["params"], case.get("scale", 1.0))
+    nsel, settle = int(case["nsel"]), int(case["settle"])
+    reference = Reference()
+    plant = Plant(params, reference=reference)
+    loop = Loop(dut, plant, nsel, settle)
+    await loop.start()
+    marks = []
+    stop_from = None
+    for index, phase in enumerate(case["phases"]):
+        marks.append({"phase": index, "k": loop.k, **phase})
+        if "ramp" in phase:
+            for _ in range(int(phase["cycles"])):
+                plant.disturb *= 1 + float(phase["ramp"])
+                await loop.cycle()
+        elif "disturb" in phase or "disturb_by" in phase:
+            if "disturb" in phase:
+                plant.disturb = float(phase["disturb"])
+            else:
+                plant.disturb *= float(phase["disturb_by"])
+            for _ in range(int(phase.get("cycles", 0))):
+                await loop.cycle()
+        elif "cycles" in phase:
+            for _ in range(int(phase["cycles"])):
+                await loop.cycle()
+        elif "until" in phase:
+            pin = phase["until"]
+            if pin not in PINS:
+                raise CaseError(f"phase {index}: unknown pin {pin}")
+            reached = False
+            for _ in range(int(phase["max"])):
+                await loop.cycle()
+                if loop.pins[pin]:
+                    reached = True
+                    break
+            marks[-1]["reached"] = reached
+            marks[-1]["k_end"] = loop.k
+        elif "standby" in phase:
+            loop.standby_next = int(phase["standby"])
+        elif "ref" in phase:
+            k = loop.k
+            if phase["ref"] == "stop_high":
+                stop_from = k * T_REF + T_REF / 4          # after the rising edge of cycle k
+            elif phase["ref"] == "stop_low":
+                stop_from = k * T_REF + 3 * T_REF / 4      # after the falling edge of cycle k
+            elif phase["ref"] == "resume":
+                if stop_from is None:
+                    raise CaseError(f"phase {index}: resume without a stop")
+                reference.stop(stop_from, k * T_REF + T_REF / 4)
+                reference.gaps = [g for g in reference.gaps if g[1] != math.inf]
+                stop_from = None
+            else:
+                raise CaseError(f"phase {index}: unknown reference action {phase['ref']}")
+            if stop_from is not None:
+                reference.stop(stop_from)
+            marks[-1]["t_stop"] = stop_from
+        elif "disturb" in phase:
+            plant.disturb = float(phase["disturb"])
+        else:
+            raise CaseError(f"phase {index}: unknown phase {phase}")
+    return {
+        "case": case,
+        "pins": ["k"] + list(PINS) + ["early", "running", "vctrl", "period", "disturb"],
+        "cycles": loop.cycles,
+        "changes": loop.changes,
+        "windows": [[w.t0, w.error, int(w.injected), int(w.timed_out)] for w in plant.windows],
+        "marks": marks,
+        "gaps": reference.gaps,
+        "nominal_period": T_REF / (8 + nsel),
+    }
+
+
+# ---------------------------------------------------------------- the runner side (outside the simulator)
+
+SIM_GUARD_S = 900      # a simulation still running after this is ended and its case fails (a hang guard)
+
+
+def build(build_dir):
+    """Compile the RTL for Icarus (cocotb's runner) into build_dir; raises on a compile error."""
+    from cocotb_tools.runner import get_runner
+    runner = get_runner("icarus")
+    runner.build(verilog_sources=[ROOT / "rtl" / name for name in RTL], hdl_toplevel="mdll_ctrl",
+                 build_dir=build_dir, timescale=("1ps", "1ps"), build_args=["-g2012"], always=True,
+                 log_file=Path(build_dir) / "build.log")
+
+
+def simulate(case, folder, build_dir):
+    """Run one case in its own simulator process: returns (record or None, why not). A crash, a time-out, a
+    missing record or a failed cocotb test is a case that did not run."""
+    import subprocess
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    case_path, record_path = folder / "case.json", folder / "record.json"
+    case_path.write_text(json.dumps(case, indent=1))
+    record_path.unlink(missing_ok=True)
+    command = [sys.executable, "-m", "model.rtl_loop", str(case_path), str(record_path), str(Path(build_dir).resolve())]
+    env = dict(os.environ, PYTHONPATH=str(ROOT) + os.pathsep + os.environ.get("PYTHONPATH", ""))
+    try:
+        done = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True, timeout=SIM_GUARD_S)
+    except subprocess.TimeoutExpired:
+        return None, f"the simulation ran past {SIM_GUARD_S} s"
+    (folder / "sim.log").write_text(done.stdout + done.stderr)
+    results = folder / "results.xml"
+    if done.returncode != 0:
+        return None, f"the simulation exited {done.returncode} (log {folder / 'sim.log'})"
+    if not results.is_file() or "<failure" in results.read_text() or "<error" in results.read_text():
+        return None, f"the cocotb test failed (log {folder / 'sim.log'})"
+    if not record_path.is_file():
+        return None, "the simulation wrote no record"
+    return json.loads(record_path.read_text()), ""
+
+
+def _main(argv):
+    """python3 -m model.rtl_loop CASE RECORD BUILD_DIR: one case in the simulator (called by simulate)."""
+    from cocotb_tools.runner import get_runner
+    case_path, record_path, build_dir = (Path(a) for a in argv)
+    runner = get_runner("icarus")
+    runner.test(test_module="model.rtl_loop", hdl_toplevel="mdll_ctrl", hdl_toplevel_lang="verilog", build_dir=build_dir,
+                test_dir=record_path.parent, results_xml=str(record_path.parent / "results.xml"),
+                extra_env={"LOGIC_CASE": str(case_path), "LOGIC_RECORD": str(record_path),
+                           "PYTHONPATH": str(ROOT)},
+                seed=1, timescale=("1ps", "1ps"))
+
+
+def _record_path():
+    path = os.environ.get("LOGIC_RECORD")
+    if not path:
+        raise CaseError("LOGIC_RECORD is not set")
+    return Path(path)
+
+
+try:
+    import cocotb
+
+    @cocotb.test()
+    async def logic_case(dut):
+        """One case ($LOGIC_CASE) of the RTL closed around the plant; the record goes to $LOGIC_RECORD."""
+        case_path = os.environ.get("LOGIC_CASE")
+        if not case_path:
+            raise CaseError("LOGIC_CASE is not set")
+        case = json.loads(Path(case_path).read_text())
+        record = await run_case(dut, case)
+        out = _record_path()
+        out.write_text(json.dumps(record))
+except ImportError:        # imported outside a simulation (the runner side) without cocotb installed
+    pass
+
+
+if __name__ == "__main__":
+    _main(sys.argv[1:])

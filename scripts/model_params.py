@@ -1,0 +1,57 @@
+"""Writes tests/cases/model_params_tt.json, the logic bench's plant parameters, from a model_params run.
+
+Usage (make model-params runs both steps):
+    signoff sim signoff/mdll.toml model_params --corner tt
+    python3 scripts/model_params.py build/signoff/mdll.sim.model_params tests/cases/model_params_tt.json
+
+The run is the model bench's own block simulations (benches/modelbench.py --params-only: the same extract()
+as bench model) at tt on the schematic; its params.json is checked (model/params.py) and written with a first
+key "generated" that names the command, the commit and the source. The logic bench has no corner and shares
+no result with another bench's run, so it reads this committed file.
+"""
+
+from __future__ import annotations
+
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import params as mparams  # noqa: E402
+
+COMMAND = "make model-params (signoff sim signoff/mdll.toml model_params --corner tt; scripts/model_params.py)"
+
+
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if head.returncode != 0:
+        raise SystemExit("model_params: not in a git work tree")
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", "circuits", "benches", "model"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    return head.stdout.strip() + (" with uncommitted changes to circuits/, benches/ or model/" if dirty else "")
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise SystemExit("usage: model_params.py RUN_FOLDER OUTPUT")
+    run, out = Path(argv[0]), Path(argv[1])
+    found = sorted(run.rglob("params.json"), key=lambda p: p.stat().st_mtime)
+    if not found:
+        raise SystemExit(f"model_params: no params.json under {run}")
+    source = found[-1]
+    params = mparams.load(source)
+    if params["corner"] != "tt":
+        raise SystemExit(f"model_params: {source} is at corner {params['corner']}, not tt")
+    data = {"generated": {"by": COMMAND, "commit": commit(),
+                          "from": "the model bench's block simulations (benches/modelbench.py, extract) on the "
+                                  "schematic at tt; generated file, do not edit"}}
+    data.update(params.data)
+    out.write_text(json.dumps(data, indent=1) + "\n")
+    print(f"wrote {out} from {source}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
