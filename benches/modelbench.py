@@ -17,7 +17,8 @@ read from another bench or cached. The block simulations (ngspice, one thread, o
 The injection's transfer (reference edge in, injected edge out, over the window) is not measured here yet:
 the model takes the injection as a parameter set (full phase reset, a static offset, the window's edges) and
 the bench says so. Then the model (model/) runs cold start (power-up, band search, lock) and wake (standby
-release to lock on retained codes) at N = 8, 9, 10 and prints:
+release to lock on retained codes) at N = 8, 9, 10, its plant closed by the logic's RTL itself (Icarus through
+cocotb, model/rtl_loop.py), and prints:
   cold_start_us   power-up to lock, band search included, worst of N = 8, 9, 10
   wake_us         standby release to lock on retained codes, worst of N = 8, 9, 10
 "Lock" is the transistor bench's: the injected cycle's period error stays within 15 ps (at least 10 cycles).
@@ -425,23 +426,39 @@ def extract(corner):
     return params
 
 
-def figures(params):
+def figures(corner):
+    """Cold start and wake at N = 8, 9, 10: the plant closed by the logic's RTL itself (rtl/mdll_ctrl.sv on
+    Icarus through cocotb, model/rtl_loop.py), on this run's parameter file."""
     start = time.monotonic()
+    params_path = corner.folder / "params.json"
+    cases = {}
+    for nsel in (0, 1, 2):
+        cases[f"cold_n{8 + nsel}"] = loop.cold_start_case(params_path, nsel, COLD_SLOTS)
+        cases[f"wake_n{8 + nsel}"] = loop.wake_case(params_path, nsel, COLD_SLOTS, after_slots=WAKE_AFTER_SLOTS)
+    records = loop.run_cases(cases, corner.folder / "rtl_loop", jobs=2)
     cold, wakes = {}, {}
     for nsel in (0, 1, 2):
         n = 8 + nsel
-        t_lock, record, ctrl = loop.cold_start(params, nsel, slots=COLD_SLOTS)
+        record = records[f"cold_n{n}"]
+        last = record["cycles"][-1]
+        pins = dict(zip(record["pins"], last))
+        t_lock = loop.lock_after(record["windows"], 0.0)
+        cold[n] = t_lock
         if t_lock is None:
-            print(f"N {n}: no lock within {len(record.trace) * mb.T_REF * 1e6:.0f} us of cold start "
-                  f"(band {ctrl.band}, state {ctrl.state}, cal_fail {ctrl.cal_fail})")
-            cold[n] = None
+            print(f"N {n}: no lock within {len(record['cycles']) * mb.T_REF * 1e6:.0f} us of cold start "
+                  f"(band {pins['band']}, state {pins['state']}, cal_fail {pins['cal_fail']}, lock flag {pins['lock']})")
         else:
-            cold[n] = t_lock
-            print(f"N {n}: cold start locked at {t_lock * 1e6:.3f} us (band {ctrl.band}, DAC code about "
-                  f"{ctrl.integ.acc / 256:.2f})")
-        t_wake, _, record, ctrl = loop.wake(params, nsel, after_slots=WAKE_AFTER_SLOTS)
-        wakes[n] = t_wake
-        print(f"N {n}: wake " + ("did not lock" if t_wake is None else f"locked {t_wake * 1e6:.3f} us after the release"))
+            print(f"N {n}: cold start locked at {t_lock * 1e6:.3f} us (band {pins['band']}, DAC code {pins['dac']} "
+                  f"at the end, lock flag {pins['lock']})")
+        record = records[f"wake_n{n}"]
+        t_release = loop.release_time(record)
+        if loop.lock_after([w for w in record["windows"] if w[0] < t_release - 500 * mb.T_REF], 0.0) is None:
+            wakes[n] = None
+            print(f"N {n}: wake not measured: no lock to wake from")
+            continue
+        t_wake = loop.lock_after(record["windows"], t_release)
+        wakes[n] = None if t_wake is None else t_wake - t_release
+        print(f"N {n}: wake " + ("did not lock" if t_wake is None else f"locked {(t_wake - t_release) * 1e6:.3f} us after the release"))
     elapsed = time.monotonic() - start
     # Not locked within its run: the row's figure is not printed (the row then fails as unmeasured); the run's
     # length is printed under another name, as a lower bound
@@ -454,7 +471,7 @@ def figures(params):
         else:
             worst = max(values, key=values.get)
             mb.emit(name, values[worst] * 1e6, f"model, worst N {worst}")
-    mb.emit("model_run_s", elapsed, "the model's own run time, every scenario")
+    mb.emit("model_run_s", elapsed, "the model's own run time, every scenario (the RTL through cocotb)")
 
 
 def jitter_estimate(corner):
@@ -480,13 +497,13 @@ def main(argv=None):
         # bench model_params (make model-params): the block simulations and the parameter file alone
         print(f"parameter file: {corner.folder / 'params.json'}")
         return
-    figures(params)
+    figures(corner)
     jitter_estimate(corner)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (mb.BenchError, measure.MeasureError, fit.FitError, mparams.ParamError, JitterError) as error:
+    except (mb.BenchError, measure.MeasureError, fit.FitError, mparams.ParamError, JitterError, loop.LoopError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -346,6 +346,8 @@ class Plant:
         """The quantizer's decision at a reference edge t_ref (the plant advanced to t_ref + offset_q, no
         further than its next DIV edge): 1 when RING is high at t_ref + offset_q."""
         ts = t_ref + self.q_offset
+        if self.t < ts and self.running and self.next_rise is not None and self.next_rise <= ts:
+            raise ValueError(f"the plant is at {self.t:.4e} s, before the quantizer's sample at {ts:.4e} s")
         if not self.running:
             return 1                     # a stopped ring rests high
         before = [(t, fall) for t, fall in self.rises if t <= ts]

@@ -14,9 +14,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import fit, loop, params as mparams  # noqa: E402
-from model.controller import Controller, DeltaSigma, Integrator  # noqa: E402
-from model.plant import T_REF, Plant, counter_next, is_window  # noqa: E402
+from model import fit, params as mparams  # noqa: E402
+from model.plant import COUNTER_RESET_STATE, T_REF, Plant, Reference, counter_next, is_window  # noqa: E402
 
 LEVEL0, LSB = 0.55, 0.016
 
@@ -36,73 +35,98 @@ def table(period=1e-9, tau=50e-9, bands=4, band_ratio=1.08, gain=0.3):
         "dac": {"levels": levels, "tau": tau, "wake_t": [0.0, 100e-9], "wake_ratio": [1.0, 1.0]},
         "bias": {"settle": 0.0},
         "tspc": {"offset": 0.0},
-        "injection": {"measured": False, "strength": 1.0, "offset": 0.0, "open": 190e-12, "close": 350e-12},
+        "injection": {"measured": False, "strength": 1.0, "offset": 0.0, "open_share": 0.17, "timeout": 0.5e-9},
     }
 
 
-def flat(period, n=10, offset=0.0):
-    """Every band and code at one period (the ring's frequency does not move with VCTRL). The ring starts
-    so that the counter's first window (its second edge after the start) meets the first reference edge."""
+def flat(period, n=10, offset=0.0, first_edge=0.0):
+    """Every band and code at one period (the ring's frequency does not move with VCTRL)."""
     data = table()
     data["ring"]["period_mid"] = [period] * 4
     data["ring"]["gain_period"] = [[period] * 3, [period] * 3]
-    data["ring"]["first_edge"] = T_REF - 2 * T_REF / n
+    data["ring"]["first_edge"] = first_edge
     data["tspc"]["offset"] = offset
     return mparams.validate(data)
+
+
+def run(plant, t_end, pins=(16, 1, 1, 1, 1, 2), at=0.0):
+    """Set the pins (dac, band, en, run, inj, nsel) at `at`, run to t_end; returns the DIV events."""
+    plant.set_pins(at, *pins)
+    events = []
+    while (event := plant.advance(t_end)) is not None:
+        events.append(event)
+    return events
+
+
+def early_readings(plant, cycles, pins):
+    """The quantizer at each REF rising edge, the plant run edge by edge."""
+    plant.set_pins(0.0, *pins)
+    out = []
+    for k in range(1, cycles):
+        while plant.advance(k * T_REF + 100e-12) is not None:
+            pass
+        out.append(plant.early(k * T_REF))
+    return out
 
 
 # ---------------------------------------------------------------- the RC filter's step
 
 def test_rc_filter_step_follows_its_time_constant():
     plant = Plant(mparams.validate(table(tau=50e-9)), v_start=LEVEL0)
-    v = []
-    for _ in range(20):
-        v.append(plant.step(31, 1, 1, 0, 0, 2).vctrl)
+    run(plant, 200e-9, pins=(31, 1, 1, 0, 0, 2))
     target = LEVEL0 + 31 * LSB
-    # after 5 slots (50 ns = one tau) the step is 63.2 % done, after 10 slots 86.5 %
-    assert (v[4] - LEVEL0) / (target - LEVEL0) == pytest.approx(1 - math.exp(-1), abs=1e-6)
-    assert (v[9] - LEVEL0) / (target - LEVEL0) == pytest.approx(1 - math.exp(-2), abs=1e-6)
+    assert (plant.vctrl(50e-9) - LEVEL0) / (target - LEVEL0) == pytest.approx(1 - math.exp(-1), abs=1e-6)
+    assert (plant.vctrl(100e-9) - LEVEL0) / (target - LEVEL0) == pytest.approx(1 - math.exp(-2), abs=1e-6)
 
 
 def test_rc_filter_holds_in_standby():
     plant = Plant(mparams.validate(table()), v_start=0.8)
-    for _ in range(5):
-        assert plant.step(0, 1, 0, 0, 0, 2).vctrl == 0.8
+    run(plant, 50e-9, pins=(0, 1, 0, 0, 0, 2))
+    assert plant.vctrl(50e-9) == 0.8
 
 
-# ---------------------------------------------------------------- the delta-sigma modulator's mean
+# ---------------------------------------------------------------- the ring's start, the counter's first window
 
-@pytest.mark.parametrize("code, fraction", [(10, 77), (3, 200), (30, 1)])
-def test_delta_sigma_mean_is_its_input(code, fraction):
-    dsm = DeltaSigma()
-    out = []
-    for _ in range(256):
-        dsm.clock(False, (code << 8) | fraction)
-        out.append(dsm.code)
-    assert np.mean(out) == pytest.approx(code + fraction / 256, abs=1 / 256)
-    assert set(out) <= {code, code + 1}
-
-
-def test_delta_sigma_saturates_at_the_top_code():
-    dsm = DeltaSigma()
-    for _ in range(10):
-        dsm.clock(False, (31 << 8) | 255)
-        assert dsm.code == 31
+def test_ring_started_with_ref_low_waits_for_refs_rise():
+    """RUN at REF's falling edge (5 ns): the first rising edge is first_edge + T after REF's rise at 10 ns."""
+    period = 1.05e-9
+    plant = Plant(flat(period, first_edge=30e-12))
+    plant.set_pins(0.0, 16, 1, 1, 0, 0, 2)
+    plant.set_pins(5e-9, 16, 1, 1, 1, 0, 2)
+    plant.advance(12e-9)
+    assert plant.t_start == pytest.approx(10e-9)
+    assert plant.rises[0][0] == pytest.approx(10e-9 + 30e-12 + period)
 
 
-# ---------------------------------------------------------------- the integrator's gear shifting
-
-def test_integrator_steps_and_halves_on_a_sign_change():
-    integ = Integrator()
-    integ.clock(True, 16, False, False, 0, 3)
-    assert integ.acc == (16 << 8) | 0x80
-    integ.clock(False, 16, False, True, 0, 3)          # late: up by 1/4 LSB
-    assert integ.acc == (16 << 8) + 0x80 + 64
-    integ.clock(False, 16, False, True, 1, 3)          # early, a sign change: the halved step, 1/8 LSB
-    assert integ.acc == (16 << 8) + 0x80 + 64 - 32
+def test_ring_started_with_ref_high_starts_at_once():
+    plant = Plant(flat(1.05e-9))
+    plant.set_pins(0.0, 16, 1, 1, 0, 0, 2)
+    plant.set_pins(12e-9, 16, 1, 1, 1, 0, 2)
+    plant.advance(14e-9)
+    assert plant.t_start == pytest.approx(12e-9)
 
 
-# ---------------------------------------------------------------- the phase over the N-1 free cycles
+@pytest.mark.parametrize("n", [8, 9, 10])
+def test_first_window_after_a_restart_is_the_nth_edge(n):
+    """The counter resets to 11000: after a start the first window's edge t0 is the ring's N-th rising edge."""
+    period = T_REF / n
+    plant = Plant(flat(period, n))
+    run(plant, 40e-9, pins=(16, 1, 1, 1, 1, n - 8), at=5e-9)
+    first = plant.windows[0]
+    assert first.t0 == pytest.approx(10e-9 + n * period, abs=1e-15)
+    assert first.injected
+
+
+def test_high_band_bits_are_not_connected():
+    """The core takes the band bits its bank has: with 4 bands, band 5 runs as band 1."""
+    p = mparams.validate(table())
+    a, b = Plant(p), Plant(p)
+    run(a, 30e-9, pins=(16, 1, 1, 1, 0, 2), at=5e-9)
+    run(b, 30e-9, pins=(16, 5, 1, 1, 0, 2), at=5e-9)
+    assert a.period == b.period
+
+
+# ---------------------------------------------------------------- the injection's capture range
 
 @pytest.mark.parametrize("n, slow_ps", [(10, 2.0), (8, -3.0), (9, 1.5)])
 def test_injected_error_is_the_phase_of_the_free_cycles(n, slow_ps):
@@ -111,58 +135,85 @@ def test_injected_error_is_the_phase_of_the_free_cycles(n, slow_ps):
     t0 = T_REF / n
     period = t0 + slow_ps * 1e-12
     plant = Plant(flat(period, n))
-    errors = []
-    for _ in range(40):
-        slot = plant.step(16, 1, 1, 1, 1, n - 8)
-        errors += [error for _, error, injected in slot.windows if injected]
-    assert len(errors) > 20
+    run(plant, 400e-9, pins=(16, 1, 1, 1, 1, n - 8), at=5e-9)
+    errors = [w.error for w in plant.windows if w.injected]
+    assert len(errors) > 20 and all(w.injected for w in plant.windows)
     assert np.median(errors[-10:]) == pytest.approx(-(n - 1) * slow_ps * 1e-12, abs=0.05e-12)
 
+
+def test_a_reference_past_the_time_out_is_not_injected():
+    """A ring 0.7 ns early at its first window (REF beyond the 0.5 ns time-out): the window times out and the
+    ring's next edge comes at t0 + timeout + T."""
+    n, period = 10, (T_REF - 0.7e-9) / 10
+    plant = Plant(flat(period, n))
+    run(plant, 21e-9, pins=(16, 1, 1, 1, 1, 2), at=5e-9)
+    w = plant.windows[0]
+    assert w.timed_out and not w.injected
+    after = [t for t, _ in plant.rises if t > w.t0]
+    assert after[0] == pytest.approx(w.t0 + 0.5e-9 + period, abs=1e-15)
+
+
+def test_a_reference_high_at_the_opening_is_not_injected():
+    """A ring 0.25 T late at its first window: REF rose before the capture range opened (0.17 T before t0)."""
+    n = 10
+    period = T_REF / n / (1 - 0.25 / n)
+    plant = Plant(flat(period, n))
+    run(plant, 40e-9, pins=(16, 1, 1, 1, 1, 2), at=5e-9)
+    w = plant.windows[0]
+    assert not w.injected and not w.timed_out
+    assert w.t0 - 20e-9 == pytest.approx(0.25 * period, rel=1e-6)
+
+
+def test_a_lost_reference_times_every_window_out():
+    n = 10
+    ref = Reference()
+    ref.stop(25e-9)
+    plant = Plant(flat(T_REF / n, n), reference=ref)
+    run(plant, 100e-9, pins=(16, 1, 1, 1, 1, 2), at=5e-9)
+    late = [w for w in plant.windows if w.t0 > 26e-9]
+    assert late and all(w.timed_out for w in late)
+
+
+# ---------------------------------------------------------------- the quantizer
 
 @pytest.mark.parametrize("slow_ps, early", [(3.0, 0), (-3.0, 1)])
 def test_quantizer_reads_the_sign_of_the_phase(slow_ps, early):
     """A slow ring's edge comes after the reference: late (0); a fast ring's before it: early (1)."""
     plant = Plant(flat(T_REF / 10 + slow_ps * 1e-12))
-    readings = [plant.step(16, 1, 1, 1, 1, 2).early for _ in range(40)]
+    plant.set_pins(0.0, 16, 1, 1, 0, 1, 2)
+    readings = early_readings(plant, 40, (16, 1, 1, 1, 1, 2))
     assert readings[-10:] == [early] * 10
+
+
+def test_quantizer_needs_the_plant_advanced_to_its_sample():
+    plant = Plant(flat(T_REF / 10, offset=40e-12))
+    run(plant, 19.99e-9, at=5e-9)             # the ring's edge at 20 ns not reached
+    with pytest.raises(ValueError):
+        plant.early(20e-9)
 
 
 def test_quantizer_offset_moves_the_decision():
     """With the flip point 40 ps after the reference edge, a ring 30 ps late still reads early."""
     plant = Plant(flat(T_REF / 10 + 3e-12, offset=40e-12))
-    readings = [plant.step(16, 1, 1, 1, 1, 2).early for _ in range(40)]
+    readings = early_readings(plant, 40, (16, 1, 1, 1, 1, 2))
     assert readings[-10:] == [1] * 10
-
-
-class SwappedSign(Controller):
-    def ref_edge(self, early):
-        return super().ref_edge(1 - early)
-
-
-def test_closed_loop_locks_and_a_swapped_quantizer_sign_is_caught():
-    p = mparams.validate(table())
-    plant = Plant(p)
-    record = loop.run(plant, Controller(2, 4), 1500)
-    assert loop.lock_after(record.errors, 0.0) is not None
-    plant = Plant(p)
-    record = loop.run(plant, SwappedSign(2, 4), 1500)
-    assert loop.lock_after(record.errors, 0.0) is None
 
 
 # ---------------------------------------------------------------- the select counter
 
 @pytest.mark.parametrize("nsel", [0, 1, 2])
 def test_counter_windows_every_n_edges(nsel):
-    state, windows, div = 0, [], []
-    for edge in range(60):
+    state, windows, div = COUNTER_RESET_STATE, [], []
+    for edge in range(1, 60):
         if is_window(state):
             windows.append(edge)
         old = (state >> 2) & 1
         state = counter_next(state, nsel)
         if old and not (state >> 2) & 1:
             div.append(edge)
-    assert set(np.diff(windows[1:])) == {8 + nsel}
-    assert set(np.diff(div[1:])) == {8 + nsel}
+    assert windows[0] == 8 + nsel
+    assert set(np.diff(windows)) == {8 + nsel}
+    assert set(np.diff(div)) == {8 + nsel}
 
 
 # ---------------------------------------------------------------- the measurements
