@@ -114,7 +114,7 @@ REF_FIRST = 2e-9            # the reference's first rising edge in the tune deck
 FIRST_LEAD = 5e-9           # the first band's window starts here
 BAND_SETTLE = 2e-9          # each later band settles this long before its window of one reference period
 SWEEP_TAIL = 4e-9           # the run goes on this long after the last window (an edge after its end)
-START_STOP = 24e-9          # the start-up run: RUN rises at TUNE_RUN_AT, read to here
+START_STOP = 27e-9          # the start-up run: RUN rises at TUNE_RUN_AT (REF low), the ring starts at REF_FIRST; read to here
 
 
 def band_schedule(bands):
