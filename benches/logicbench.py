@@ -414,13 +414,26 @@ def sims():
                            {"cycles": 20}, {"ref": "resume"}, {"until": "lock", "max": 400}, {"cycles": AFTER}]}
         out.append((f"refloss_{level}_n10", case,
                     [(f"reference_loss_{level}_n10", lambda r, p, level=level: check_refloss(r, p, 2, level))]))
-    out.append(("lockdet_n10", None, [("lock_detect_n10", check_lockdet)]))
-    for side, scale, nsel in (("under", 3.0, 0), ("over", 0.5, 0)):
-        case = {"params": PARAMS, "scale": scale, "nsel": nsel, "settle": SETTLE,
-                "phases": [{"until": "cal_fail", "max": 8000}, {"cycles": 100}]}
-        out.append((f"calfail_{side}", case,
+    out.append(("lockdet_n10", "lockdet", [("lock_detect_n10", lambda r, p: check_lockdet(r, p, 2))]))
+    for side, nsel in (("under", 0), ("over", 2)):
+        out.append((f"calfail_{side}", f"calfail_{side}_{nsel}",
                     [(f"cal_fail_reference_{side}_every_band", lambda r, p, side=side, nsel=nsel: check_calfail(r, p, nsel, side))]))
     return out
+
+
+def calfail_case(params, side, nsel):
+    """A ring scaled so that the reference lies outside every band: band 0 at code 0 a quarter over the
+    target (side "under": the target lies under every band), or the fastest band at code 31 a fifth under it
+    (side "over")."""
+    law = RingLaw(params)
+    levels = params["dac"]["levels"]
+    target = (8 + nsel) / T_REF
+    if side == "under":
+        scale = 1.25 * target / law.frequency(0, levels[0])
+    else:
+        scale = 0.8 * target / max(law.frequency(b, levels[31]) for b in range(law.bands))
+    return {"params": PARAMS, "scale": scale, "nsel": nsel, "settle": SETTLE,
+            "phases": [{"until": "cal_fail", "max": 8000}, {"cycles": 100}]}
 
 
 def lockdet_case(params):
@@ -465,8 +478,11 @@ def main(argv):
         name, case, _ = sim
         if params is None or not built:
             return None, "no parameters or no build"
-        if case is None:
+        if case == "lockdet":
             case = lockdet_case(params)
+        elif isinstance(case, str) and case.startswith("calfail_"):
+            _, side, nsel = case.split("_")
+            case = calfail_case(params, side, int(nsel))
         return rtl_loop.simulate(case, folder / name, build_dir)
 
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
@@ -479,7 +495,7 @@ def main(argv):
                 broken = True
                 print(f"case {case_name}: FAIL: the simulation did not run: {why_not}")
                 continue
-            scale = (case or {}).get("scale", 1.0)
+            scale = record["case"].get("scale", 1.0)
             try:
                 why, info = check(Rec(record), rtl_loop.load_params(PARAMS, scale), )
             except Exception as error:    # a check that cannot read its record fails

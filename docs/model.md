@@ -11,17 +11,20 @@ parameters measured on the schematic (circuits/ with estimated wire loads), not 
 
 ## The interface
 
-One call a reference slot, the nominal reference period [t_k, t_k + T_REF), T_REF = 10 ns:
+The plant runs in continuous time, one ring edge at a time (model/plant.py). The controller is the logic's RTL
+itself, rtl/mdll_ctrl.sv on Icarus through cocotb (model/rtl_loop.py): no copy of the logic stands in for it.
 
-    slot = plant.step(dac, band, en, run, inj, nsel)   ->  slot.early, slot.div_edges, slot.windows, ...
+    plant.set_pins(t, dac, band, en, run, inj, nsel)   # the logic's pins from time t on
+    event = plant.advance(t_stop)                      # to t_stop, or to the next DIV edge (returned)
+    q = plant.early(t_ref)                             # the quantizer's decision at a REF rising edge
 
-The controller sets the pins at the slot's opening REF edge (INJ reaches the pin at REF's falling edge,
-mid-slot, as the logic's INJ register does). `slot.early` is the quantizer's output as the logic samples it
-at the slot's closing edge (the decision taken at the opening edge), `slot.div_edges` the DIV rising edges
-within the slot (for the band search's count and the watchdog), `slot.windows` the gated SEL windows with
-the injected cycle's period error. A reference loss is the plant's input `ref_present(k)`: the controller's
-REF domain then gets no edge and only the DIV edges reach it. The controller is model/controller.py now;
-the same interface takes the RTL through cocotb (not built yet, see the end).
+model/rtl_loop.py drives REF's edges (rising at k T_REF, falling half a period later, each present unless a
+case stops the reference) and each DIV edge that the plant makes into the RTL, reads the pins 1 ps after every
+clock edge and hands them to the plant, and gives the quantizer's decision at REF's rising edge k to the
+logic's `early` input 100 ps later (mdll_tspc's clock-to-output), so the logic takes it at edge k + 1 as in
+the core. A pin that changes at a DIV edge (INJ and the held code on a reference loss) acts on the ring's next
+edges. The model bench runs its scenarios (cold start and wake at N = 8, 9, 10) this way, and so does the logic
+bench (docs/logic.md, "The logic bench").
 
 ## The equations
 
@@ -30,15 +33,16 @@ the same interface takes the RTL through cocotb (not built yet, see the end).
 | V_c | the DAC's level at code c | `dac.levels`: deck `dac`, an operating point of the core at every code with the ring stopped (RUN = 0 opens the ring's VCTRL input), plus the ring's load measured at codes 0, 16 and 31 in the tune sweeps (RUN = 1), interpolated over the codes |
 | a, tau | v_{k+1} = V_c + (v_k - V_c) a, a = exp(-T_REF / tau); the slot's mean vbar_k = V_c + (v_k - V_c)(tau / T_REF)(1 - a) | `dac.tau`: deck `dac`, a step of code 16 to 24 with the ring stopped, tau = (t90 - t10) / ln 9, scaled by the ring's load (the slope of the loaded levels over the unloaded ones) |
 | f(b, v) | T = 1 / f(b, vbar), f(b, v) = f_mid[b] rho_b(v) | `ring.period_mid`: deck `sweep_c16`, the core open loop with the ring running from its operating point at DAC code 16, the bands switched in turn in one transient, each band's mean period over one whole reference period (the reference pulls the ring within its period: docs/failures/ring-reference-pull.md); `ring.gain_period`, `ring.tune_vctrl`: decks `sweep_c0`, `sweep_c31`, codes 0 and 31 in the slowest band, the fastest and the one nearest 900 MHz; rho_b is the frequency over its code-16 value, piecewise linear in VCTRL, interpolated between those bands |
-| first_edge, drift, drift_tau | the first rising edge comes first_edge + T after RUN rises; T(t) = T_ss (1 + drift exp(-(t - t_run) / drift_tau)) | deck `start`: the ring started from its stopped phase (RUN = 0 at the operating point, as after standby) in the band nearest 900 MHz at code 16; the drift from its mean periods over the first two reference periods against the sweep's steady period |
-| e, x | at the window's ring edge t0 with INJ = 1 and a reference edge t_r in (t0 - open, t0 + close): e = t0 - t_r, x = offset + (1 - strength) e, the next ring edge at t_r + x + T; so e_{k+1} = x_k + N T - T_REF, the phase the ring gathers over its N-1 free-running cycles and the injected cycle's remainder | `injection.*`: a parameter set, not measured: full reset (strength 1), offset 0, window from 190 ps before to 350 ps after t0 (the core's header at tt). The bench says so in its log. benches/injection.py (measure_transfer) is to replace it |
-| epsilon | the injected cycle's period error: (t_r + x + T) - t0 - T_REF / N; with no reference edge in the window, T - T_REF / N | the lock criterion's figure |
-| Q | Q = 1 (early) when RING is high at t_r + offset_q, RING high for T/2 after each rising edge; a stopped ring rests high | `tspc.offset`: deck `tspc`, the quantizer's own bench (benches/tspc.sp: a coarse sweep and a fixed-count bisection of the D-CLK offset at which Q flips) run on this run's netlist |
-| counter | mdll_count's five-bit self-correcting Johnson counter, clocked by RING, reset while RUN = 0; the window is state 10000 (the next rising edge is t0); DIV = NOT q3 | circuits/mdll_count.sp (logic, no parameter) |
+| start | RUN rising with REF low (the logic raises RUN on REF's falling edge) starts the ring at REF's next rising edge, the mux starting through the reference (`START_THROUGH_REFERENCE`); RUN rising with REF high starts it at once; never before t_bias after EN | circuits/mdll_mux.sp (logic, no parameter) |
+| first_edge, drift, drift_tau | the first rising edge comes first_edge + T after the start; T(t) = T_ss (1 + drift exp(-(t - t_start) / drift_tau)) | deck `start`: the ring started from its stopped phase (RUN = 0 at the operating point, as after standby) in the band nearest 900 MHz at code 16, RUN rising with REF low; the start is REF's next rising edge; the drift from its mean periods over the first two reference periods against the sweep's steady period |
+| e, x | at the window's ring edge t0 with INJ = 1: the select latch opens open_share T before t0; a reference already high then is not injected (the ring runs free); a reference rising edge t_r after the opening and before the time-out t0 + timeout is injected: e = t0 - t_r, x = offset + (1 - strength) e, the next ring edge at t_r + x + T; with no reference edge by the time-out the ring's edge comes at the time-out, the next at t0 + timeout + T | `injection.*`: a parameter set, not measured: full reset (strength 1), offset 0, open_share 0.17, timeout 0.5 ns (circuits/mdll_mux.sp's header at tt). The bench says so in its log. benches/injection.py (measure_transfer) is to replace it |
+| epsilon | the injected cycle's period error: (next ring edge) - t0 - T_REF / N | the lock criterion's figure |
+| Q | Q = 1 (early) when RING is high at t_r + offset_q, RING high from each rising edge until half a period before the next (a window waiting for a late reference or its time-out keeps RING high the longer); a stopped ring rests high | `tspc.offset`: deck `tspc`, the quantizer's own bench (benches/tspc.sp: a coarse sweep and a fixed-count bisection of the D-CLK offset at which Q flips) run on this run's netlist |
+| counter | mdll_count's five-bit self-correcting Johnson counter, clocked by RING, held in its reset state 11000 while RUN = 0 (`COUNTER_RESET_STATE`), so the first window after a start ends on the ring's N-th rising edge; the window is state 10000 (the next rising edge is t0); DIV = NOT q3 | circuits/mdll_count.sp (logic, no parameter) |
+| band | the core takes the band bits its band bank has (B3..B0 for 16 bands); the logic's B4 is not connected | circuits/mdll_core.sp |
 | t_bias | the ring starts no earlier than t_bias after EN rises | `bias.settle`: deck `dac`, EN rising (after 1 us of standby) until VBN and VBP stay within 2 mV of their final values |
-| wake | EN = 0 holds VCTRL; after EN rises VCTRL = v_held r(t - t_en) for the measured response r, then the filter law | `dac.wake_t`, `dac.wake_ratio`: deck `dac`, VCTRL over its retained level after EN rises, every 2 ns |
-| integrator, delta-sigma | bit for bit rtl/mdll_integrator.sv and rtl/mdll_dsm.sv: a 13-bit accumulator, steps 2^shift / 256 LSB, shift from 6 down to gain_final = 3 on sign changes with a dwell of 2; code = xi + carry(xf + res) | the logic (Ferriss, "Fractional-N Synthesizer Architectures with Digital Phase Detection", sections 2.3-2.4 for the single-bit quantizer loop, 3.2-3.3 for the quantizer's gain with the DAC's LSB toggling as its dither, 5.2 for the first-order delta-sigma into a 5-bit string DAC with an RC filter) |
-| sequencer | BIAS (settle cycles) -> SEARCH (band search at code 0, the sequential count rule of rtl/mdll_bandsearch.sv with K = 125/128) -> CODE (a binary search of the DAC code by DIV counts over 64 cycles) -> CLOSE (INJ, the integrator LOOP_DELAY = 3 edges later); STANDBY freezes the codes, RUN = 0, EN = 0; WAKE: EN, settle cycles, RUN, 2 cycles, INJ, the loop on the retained codes; the watchdog flags ref_lost after 3 DIV edges with no REF edge and freezes the codes | model/controller.py; not yet the RTL's sequencer (see below) |
+| wake | EN = 0 holds VCTRL; after EN rises (after a standby) VCTRL follows the filter law plus v_held (r(t - t_en) - r_end) over the measured response r | `dac.wake_t`, `dac.wake_ratio`: deck `dac`, VCTRL over its retained level after EN rises, every 2 ns |
+| the logic | the RTL itself (rtl/, Icarus through cocotb): sequencer, band search, integrator and delta-sigma, lock detector, watchdog, standby and wake, with SETTLE = 24 | rtl/ (Ferriss, "Fractional-N Synthesizer Architectures with Digital Phase Detection", sections 2.3-2.4 for the single-bit quantizer loop, 3.2-3.3 for the quantizer's gain with the DAC's LSB toggling as its dither, 5.2 for the first-order delta-sigma into a 5-bit string DAC with an RC filter) |
 
 Lock is the transistor loop bench's own criterion, through the same function (scripts/measure.py
 `lock_time`): the injected cycle's period error stays within 15 ps from that cycle to the end of the record,
@@ -111,5 +115,5 @@ What the runs show:
   standby (measured about 0 mV at tt over 1 us, not carried), the DAC's wake after a standby shorter than
   1 us (docs/failures/dac-wake-hold-lost.md).
 - The tuning curves between the three measured codes and between the three gain bands are interpolated.
-- The controller is a Python copy of the first-cut logic plus a provisional sequencer; it is not yet shown
-  equal to the logic's RTL (the cocotb bench `logic` is not built).
+- The logic's pins reach the plant at once (no cell or wire delay); the quantizer's clock-to-output is taken
+  as 100 ps.
