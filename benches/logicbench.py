@@ -325,34 +325,57 @@ def block_imbalances(early, k0, k1, width=16):
     return out
 
 
+def detector_blocks(rec, k0, k1, width=16):
+    """The lock detector's own blocks ending in [k0, k1): (cycle, |early - late|), read from its counters
+    (probes u_lockdet.n_cyc and n_early after each REF edge) and the decision the logic takes at the next edge
+    (the early driven in that cycle)."""
+    n_cyc, n_early, early = rec.col["u_lockdet.n_cyc"], rec.col["u_lockdet.n_early"], rec.col["early"]
+    out = []
+    for k in range(max(k0, 0), min(k1, len(early))):
+        if n_cyc[k] == width - 1 and rec.col["loop_on"][k]:
+            out.append((k, abs(2 * (n_early[k] + early[k]) - width)))
+    return out
+
+
+BAL, UNBAL = 4, 12         # mdll_lockdet: lock declared at imbalance <= BAL (twice), dropped at >= UNBAL
+
+
 def check_lockdet(rec, params, nsel):
     why, info = [], []
     marks = {m.get("name"): m for m in rec.marks if m.get("name")}
-    early = rec.col["early"]
     lock = rec.col["lock"]
     if not rec.mark(0).get("reached"):
         return ["no lock before the disturbances"], info
-    # 1. a slow drift: the decisions lean to one side (every 16-cycle window more unbalanced than the
-    #    declaring threshold of 4) but under the dropping threshold of 12: lock holds (hysteresis)
+    # 1. a slow drift of the ring's frequency: the decisions lean to one side; blocks more unbalanced than the
+    #    declaring threshold (BAL) but under the dropping one (UNBAL) leave lock high (hysteresis)
     m = marks["drift"]
-    k0, k1 = m["k"] + 48, m["k"] + m["cycles"]
-    imb = block_imbalances(early, k0, k1)
-    info.append(f"drift: 16-cycle imbalance {min(imb)} to {max(imb)}")
-    if min(imb) <= 4:
-        why.append(f"the drift did not unbalance every window past 4 (least {min(imb)}): hysteresis not shown")
-    if max(imb) >= 12:
-        why.append(f"the drift unbalanced a window to {max(imb)}: not within the hysteresis")
-    if not all(lock[k] for k in range(m["k"], k1)):
-        why.append("lock dropped during the slow drift (within the hysteresis)")
-    # 2. a step of the ring's frequency: the decisions go one way, lock drops
+    k0, k1 = m["k"], m["k"] + m["cycles"]
+    blocks = detector_blocks(rec, k0, k1)
+    values = [b for _, b in blocks]
+    if not values:
+        return ["no lock-detector block during the drift"], info
+    info.append(f"drift: blocks {values}")
+    if not any(BAL < b < UNBAL for b in values):
+        why.append("no block between the thresholds during the drift: hysteresis not shown")
+    if not all(lock[k] for k in range(k0, k1)):
+        if max(values) < UNBAL:
+            why.append("lock dropped during the drift with every block under the dropping threshold")
+        else:
+            why.append("the drift unbalanced a block past the dropping threshold: not within the hysteresis")
+    # 2. a step of the ring's frequency: the decisions go one way, lock drops at the block that shows it
     m = marks["step"]
+    if not lock[m["k"]]:
+        return why + ["lock not high when the frequency step came"], info
     drop = next((k for k in range(m["k"], m["k"] + m["cycles"]) if not lock[k]), None)
     if drop is None:
         why.append("lock did not drop after the frequency step")
     else:
-        info.append(f"step: lock dropped {drop - m['k']} cycles after it")
+        blocks = detector_blocks(rec, m["k"], drop)
+        info.append(f"step: lock dropped {drop - m['k']} cycles after it (blocks {[b for _, b in blocks]})")
         if drop - m["k"] > 2 * 16 + 2:
             why.append(f"lock dropped {drop - m['k']} cycles after the step (more than two blocks)")
+        if not blocks or blocks[-1][1] < UNBAL:
+            why.append("lock dropped without a block at the dropping threshold")
     # 3. the loop corrects the step: lock again
     back = next((k for k in range(drop or m["k"], len(lock)) if lock[k]), None)
     if back is None:
@@ -438,15 +461,17 @@ def calfail_case(params, side, nsel):
 
 def lockdet_case(params):
     """The lock detector's case at N = 10, typical: its drift rate is set from the ring's gain at the code that
-    holds the target (half of the final step's correction a cycle leans the decisions to about 8 of 16)."""
+    holds the target: a tenth of the final step's correction a cycle leans the decisions by about 2 of 16
+    on top of the loop's own limit cycle."""
     law = RingLaw(params)
     nsel = 2
-    # the band the search chooses: the one under the first band whose code 0 reaches K_LOW
-    band = next(b for b in range(law.bands) if rho(law, params, b, 0, nsel) >= K_LOW) - 1
+    # the band the search chooses: the one under the first band whose code 0 reaches K_LOW, or band 31 (the
+    # logic's five band bits; the core takes the low four)
+    band = next((b - 1 for b in range(1, 32) if rho(law, params, b, 0, nsel) >= K_LOW), 31)
     c = target_code(law, params, band, nsel)
     c0 = min(int(c), 30)
     lsb = rho(law, params, band, c0 + 1, nsel) / rho(law, params, band, c0, nsel) - 1
-    rate = 0.5 * lsb / 32
+    rate = 0.1 * lsb / 32
     return {"params": PARAMS, "scale": 1.0, "nsel": nsel, "settle": SETTLE,
             "phases": [{"until": "lock", "max": COLD_MAX}, {"cycles": 100},
                        {"name": "drift", "ramp": rate, "cycles": 200},
@@ -475,6 +500,12 @@ def main(argv):
         built = False
 
     def one(sim):
+        try:
+            return one_sim(sim)
+        except Exception as error:     # a case that cannot be set up or run fails
+            return None, f"{type(error).__name__}: {error}"
+
+    def one_sim(sim):
         name, case, _ = sim
         if params is None or not built:
             return None, "no parameters or no build"

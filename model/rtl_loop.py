@@ -33,6 +33,8 @@ from model import params as mparams  # noqa: E402
 from model.plant import T_REF, Plant, Reference  # noqa: E402
 
 PINS = ("dac", "band", "en", "run", "inj", "lock", "ref_lost", "cal_fail", "state")
+# internal nets of mdll_ctrl recorded each cycle (for reading a record, not checked against the pins)
+PROBES = ("loop_on", "at_final", "u_lockdet.n_cyc", "u_lockdet.n_early", "u_lockdet.n_good", "acc")
 EARLY_DELAY = 100e-12          # mdll_tspc's clock-to-output, about 100 ps
 READ_DELAY = 1e-12             # pins read this long after a clock edge
 RESET_RELEASE = 13e-9          # rst_n rises here (REF rising edges at 0 and 10 ns while it is low)
@@ -101,6 +103,13 @@ class Loop:
                 raise CaseError(f"pin {name} is {value} (unknown) at {self._now_ps()} ps")
             values[name] = int(value)
         return values
+
+    def _probe(self, name):
+        handle = self.dut
+        for part in name.split("."):
+            handle = getattr(handle, part)
+        value = handle.value
+        return int(value) if value.is_resolvable else -1
 
     def _now_ps(self):
         from cocotb.utils import get_sim_time
@@ -171,7 +180,7 @@ class Loop:
             self.early = self.plant.early(t_k)
             dut.early.value = self.early
         snapshot += [self.early, int(self.plant.running), self.plant.vctrl(self.plant.t), self.plant.period,
-                     self.plant.disturb]
+                     self.plant.disturb] + [self._probe(name) for name in PROBES]
         if self.standby_next is not None:
             await self._to(t_k + STANDBY_PHASE)
             self.standby = self.standby_next
@@ -268,7 +277,7 @@ async def run_case(dut, case):
             raise CaseError(f"phase {index}: unknown phase {phase}")
     return {
         "case": case,
-        "pins": ["k"] + list(PINS) + ["early", "running", "vctrl", "period", "disturb"],
+        "pins": ["k"] + list(PINS) + ["early", "running", "vctrl", "period", "disturb"] + list(PROBES),
         "cycles": loop.cycles,
         "changes": loop.changes,
         "windows": [[w.t0, w.error, int(w.injected), int(w.timed_out)] for w in plant.windows],

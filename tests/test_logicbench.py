@@ -17,7 +17,7 @@ P = 10000   # ps a reference period
 
 
 def record(changes, marks, cycles=600, windows=None):
-    names = ["k"] + list(lb.rtl_loop.PINS) + ["early", "running", "vctrl", "period", "disturb"]
+    names = ["k"] + list(lb.rtl_loop.PINS) + ["early", "running", "vctrl", "period", "disturb"] + list(lb.rtl_loop.PROBES)
     rows = [[k] + [0] * (len(names) - 1) for k in range(cycles)]
     return lb.Rec({"pins": names, "cycles": rows, "changes": changes, "marks": marks,
                    "windows": windows if windows is not None else [[k * 1e-8, 0.0, 1, 0] for k in range(cycles)]})
