@@ -153,10 +153,33 @@ def wake_bound():
 
 # ---------------------------------------------------------------- checks
 
+def reachable(law, params, nsel):
+    """Whether the band search must find a band ("lock"), must fail ("fail"), or may do either ("either": the
+    target within 1% of a threshold, inside the search's count error): it fails when band 0 at code 0 reads
+    above (f >= 125/128 of the target) or the fastest band at code 31 reads below 131/128 of it."""
+    levels = params["dac"]["levels"]
+    target = (8 + nsel) / T_REF
+    low = law.frequency(0, levels[0]) / (K_LOW * target)
+    high = max(law.frequency(b, levels[31]) for b in range(law.bands)) / (131 / 128 * target)
+    if low > 1.01 or high < 0.99:
+        return "fail"
+    if low < 0.99 and high > 1.01:
+        return "lock"
+    return "either"
+
+
 def check_cold(rec, params, nsel, scale):
     law = RingLaw(params)
     why, info = [], []
     m = rec.mark(0)
+    expect = reachable(law, params, nsel)
+    t_fail = rec.first("cal_fail", 1)
+    if expect == "fail" or (expect == "either" and t_fail is not None):
+        info.append(f"N {8 + nsel} x {scale}: the reference lies outside every band: cal_fail expected")
+        if t_fail is None:
+            return [f"no cal_fail for a reference outside every band"], info
+        more, extra = check_calfail(rec, params, nsel, None)
+        return more, info + extra
     t_lock = rec.first("lock", 1)
     if not m.get("reached") or t_lock is None:
         return [f"no lock flag within {m['max']} cycles"], info
@@ -271,14 +294,21 @@ def check_wake(rec, params, nsel):
     return why, info
 
 
-def check_refloss(rec, params, nsel, level):
-    why, info = [], []
+def _refloss_times(rec, level):
     m_stop = next(m for m in rec.marks if m.get("ref", "").startswith("stop"))
     m_res = next(m for m in rec.marks if m.get("ref") == "resume")
     m_lock = rec.marks[rec.marks.index(m_res) + 1]
     k = m_stop["k"]
     t_last = ps(k) if level == "high" else ps(k) + ps(0.5)      # the last reference edge
     t_back = ps(m_res["k"]) + ps(0.5) if level == "high" else ps(m_res["k"] + 1)   # its first returning edge
+    return t_last, t_back, m_lock
+
+
+def check_refloss(rec, params, nsel, level):
+    """Reference loss and holdover: ref_lost within REFLOSS_FLAG periods of the last edge, INJ low and lock
+    low from the flag on, the band and DAC codes frozen while the reference is gone."""
+    why, info = [], []
+    t_last, t_back, _ = _refloss_times(rec, level)
     if rec.value_at("lock", t_last) != 1:
         return ["not locked when the reference stopped"], info
     t_flag = rec.first("ref_lost", 1, t_last)
@@ -289,11 +319,10 @@ def check_refloss(rec, params, nsel, level):
     if latency > REFLOSS_FLAG:
         why.append(f"ref_lost {latency:.2f} periods after the last edge, past {REFLOSS_FLAG}")
     t_clear = rec.first("ref_lost", 0, t_flag)
-    if t_clear is None:
-        return why + ["ref_lost never cleared after the reference returned"], info
-    if t_clear < t_back:
+    t_end = t_back if t_clear is None else min(t_clear, t_back)
+    if t_clear is not None and t_clear < t_back:
         why.append("ref_lost cleared before the reference returned")
-    if rec.value_at("inj", t_flag) != 0 or rec.changes("inj", t_flag + 1, t_clear):
+    if rec.value_at("inj", t_flag) != 0 or rec.changes("inj", t_flag + 1, t_end):
         why.append("INJ not held low while ref_lost")
     if rec.value_at("lock", t_flag) != 0:
         why.append("lock still flagged with ref_lost")
@@ -301,13 +330,34 @@ def check_refloss(rec, params, nsel, level):
         moved = rec.changes(pin, t_flag + 1, t_back)
         if moved:
             why.append(f"{pin} moved while the reference was gone: {moved[:3]}")
+    info.append(f"held dac {rec.value_at('dac', t_flag)}, band {rec.value_at('band', t_flag)}")
+    return why, info
+
+
+def check_recovery(rec, params, nsel, level):
+    """Recovery when the reference returns: ref_lost clears (after REF is back), HOLD, INJ again (never while
+    ref_lost), the lock flag within RECOVER cycles, the windows injection-locked."""
+    why, info = [], []
+    t_last, t_back, m_lock = _refloss_times(rec, level)
+    t_flag = rec.first("ref_lost", 1, t_last)
+    if t_flag is None or t_flag > t_back:
+        return ["ref_lost not flagged while the reference was gone"], info
+    t_clear = rec.first("ref_lost", 0, t_flag)
+    if t_clear is None:
+        return ["ref_lost never cleared after the reference returned"], info
+    if t_clear < t_back:
+        why.append("ref_lost cleared before the reference returned")
+    if rec.changes("inj", t_flag + 1, t_clear):
+        why.append("INJ rose while ref_lost")
     states = [v for _, v in rec.changes("state", t_last, t_clear + ps(20))]
     if S_HOLD not in states:
         why.append(f"no HOLD on the reference's return (states {states})")
     t_inj = rec.first("inj", 1, t_clear)
     t_lock = rec.first("lock", 1, t_clear)
-    if t_inj is None or t_lock is None or not m_lock.get("reached"):
-        return why + ["no injection or no lock flag after the reference returned"], info
+    if t_inj is None:
+        return why + ["no injection after the reference returned"], info
+    if t_lock is None or not m_lock.get("reached"):
+        return why + [f"no lock flag within {m_lock.get('max')} cycles of the reference's return"], info
     info.append(f"after REF returns: ref_lost clears {cyc(t_clear - t_back):.1f}, INJ {cyc(t_inj - t_back):.1f}, "
                 f"lock {cyc(t_lock - t_back):.1f} cycles")
     if t_lock - t_back > ps(RECOVER):
@@ -389,7 +439,7 @@ def check_calfail(rec, params, nsel, side):
     why, info = [], []
     m = rec.mark(0)
     t_fail = rec.first("cal_fail", 1)
-    if not m.get("reached") or t_fail is None:
+    if t_fail is None:
         return [f"no cal_fail within {m['max']} cycles"], info
     info.append(f"cal_fail at cycle {cyc(t_fail):.0f}")
     k = int(cyc(t_fail)) + 2
@@ -436,7 +486,8 @@ def sims():
                 "phases": [{"until": "lock", "max": COLD_MAX}, {"cycles": 100}, {"ref": f"stop_{level}"},
                            {"cycles": 20}, {"ref": "resume"}, {"until": "lock", "max": 400}, {"cycles": AFTER}]}
         out.append((f"refloss_{level}_n10", case,
-                    [(f"reference_loss_{level}_n10", lambda r, p, level=level: check_refloss(r, p, 2, level))]))
+                    [(f"reference_loss_{level}_n10", lambda r, p, level=level: check_refloss(r, p, 2, level)),
+                     (f"reference_return_{level}_n10", lambda r, p, level=level: check_recovery(r, p, 2, level))]))
     out.append(("lockdet_n10", "lockdet", [("lock_detect_n10", lambda r, p: check_lockdet(r, p, 2))]))
     for side, nsel in (("under", 0), ("over", 2)):
         out.append((f"calfail_{side}", f"calfail_{side}_{nsel}",

@@ -45,6 +45,8 @@ def test_reference_loss_delay_from_the_last_edge(level):
     why, info = lb.check_refloss(refloss_record(3.6, level), None, 2, level)
     assert why == []
     assert f"ref_lost 3.60 reference periods after the last edge (REF stopped {level})" in info[0]
+    why, info = lb.check_recovery(refloss_record(3.6, level), None, 2, level)
+    assert why == [] and "lock 40.0 cycles" in info[0]
 
 
 def test_a_late_reference_loss_flag_fails():
