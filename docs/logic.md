@@ -188,3 +188,113 @@ ring. Keep rst_n low over at least one REF rising edge and give d_cosim delay=10
 passing), `make reset-test` (prints `reset_x = 0`), `make lint` (Verilator 5.046 -Wall, no warning),
 `make synth` (Yosys 0.69 generic synth of mdll_ctrl: no latch, `check -assert` clean, 1481 cells of
 which 274 flops), `make cosim` and benches/cosim_smoke.sp (ngspice 45, the wrapper between kit cells).
+
+## The logic bench (bench `logic`: rows logic_failures, logic_cases, reset_unknown)
+
+    signoff sim signoff/mdll.toml logic            # or: make logic; python3 benches/logicbench.py [CASE ...]
+
+benches/logicbench.py closes the RTL's loops around the time-step model's plant: rtl/mdll_ctrl.sv (the top,
+no wrapper) on Icarus 13 through cocotb 2.1 (model/rtl_loop.py), one simulator process a case (two at a time),
+the plant model/plant.py in the same Python process as cocotb. It is a command bench with no corner (the
+configuration's `no_corners`): it simulates the RTL on one committed parameter set. It prints one line a case
+(pass, or FAIL with every reason), then `failures = N` and `cases = M`, then runs `make reset-test`
+(tests/rtl/tb_reset.sv) and prints its `reset_x = N`. A simulation that cannot run (a compile error, a crash,
+a cocotb test that raises, a missing record, a pin read as X or Z, the 900 s hang guard) fails every case it
+serves and makes the bench exit 1; so does a reset test that does not run. Every limit is a count of
+reference cycles; the simulations are deterministic (no noise; cocotb's seed is fixed at 1).
+
+**Closing the loop.** REF rises at k x 10 ns and falls 5 ns later (a case may stop it high or low and bring
+it back). The plant runs ring edge by ring edge and stops at each DIV edge, which the bench drives into
+`div_clk`; the pins (dac, band, en, run, inj, and lock, ref_lost, cal_fail, state for the checks) are read 1 ps
+after every clock edge and handed to the plant from then on, so RUN and INJ act from REF's falling edge and a
+pin that changes at a DIV edge (INJ and the held code on a reference loss) acts on the ring's next edges. The
+quantizer's decision at REF's rising edge k reaches `early` 100 ps later and is taken by the logic at edge
+k + 1. rst_n is low from 0 to 13 ns (REF rising edges at 0 and 10 ns), the straps are automatic mode with
+SETTLE = 24 (the bias settles in 104 ns at tt) and the case's N, standby_req changes a quarter period after a
+REF rising edge, the register port is idle. Each cycle's pins, every pin change with its time (ps), the gated
+windows (t0, injected-cycle error, injected, timed out) and a few internal nets (loop_on, at_final, the lock
+detector's counters, the integrator) are recorded in the case's record.json.
+
+**The plant** (docs/model.md) carries today's analog behaviour as named parameters: the ring restarted with
+REF low starts on REF's next rising edge (`START_THROUGH_REFERENCE`; the logic raises RUN on REF's falling
+edge); the select counter is held in its reset state 11000 while RUN = 0 (`COUNTER_RESET_STATE`), so the first
+window after a restart ends on the ring's N-th rising edge; the mux's select latch takes a reference edge from
+`injection.open_share` = 0.17 of a ring period before the ring's own edge t0 to the time-out
+`injection.timeout` = 0.5 ns after it, a reference high when the window opens is not injected, and a window
+with no reference edge by the time-out makes the ring's edge at the time-out. The logic drives five band bits;
+the core's bank takes B3..B0, so bands 16 to 31 run as bands 0 to 15.
+
+**The parameter file.** tests/cases/model_params_tt.json is generated, not written by hand: `make
+model-params` runs bench `model_params` (`python3 benches/modelbench.py --params-only`: the model bench's own
+block simulations, the same extract(), on the schematic at tt) and scripts/model_params.py writes its
+params.json with a first key `generated` naming the command and the commit. The logic bench reads no other
+bench's run. The cold starts also run on two made-up variants of it, every ring frequency x0.85 (slow) and
+x1.15 (fast); the failed calibrations scale the ring so that band 0 at code 0 is 25% over the target, or the
+fastest band at code 31 20% under it.
+
+### Cases and their checks
+
+| case | scenario | checks |
+|---|---|---|
+| cold_start_{typ,slow,fast}_n{8,9,10} | power-up, until the lock flag (at most 2000 cycles), 200 cycles more | the chosen band holds the target (f(band, code 0) < N f_REF < f(band, code 31) on the plant's static tuning curve); states BIAS SEARCH DACSET START CLOSE TRACK in that order; the lock flag within the bound below and within 2000 cycles (20 us), not falling again; no cal_fail, no ref_lost; at least 90% of the gated windows after the flag take a reference edge (the lock is an injection lock, not a flag on balanced decisions of a slipping phase). A target that lies outside every band (on the tuning curve, by more than 1% past the search's thresholds) must give cal_fail instead, with the failed-calibration checks |
+| standby_n{8,9,10} | locked, 100 cycles, standby requested for 100 cycles | locked in TRACK at the request; INJ falls, then RUN, then EN (strictly in that order, EN within 6 cycles), STANDBY at EN's fall; the DAC code and band do not change from INJ's fall to the release; the ring stopped and INJ, RUN, EN low through standby |
+| wake_n{8,9,10} | the release after that standby, until the lock flag (at most 400 cycles), 200 more | EN, then RUN, then INJ (EN within 3.5 cycles, RUN at least SETTLE cycles after EN); RUN rises on the retained DAC code and band; no band change after the wake, no DAC change before INJ; the lock flag within the wake bound below; 90% of the windows after it injected |
+| reference_loss_{high,low}_n10 | locked, 100 cycles, REF stopped after a rising (high) or a falling (low) edge for 20 cycles | ref_lost within 4 reference periods of the last edge (the specification's limit); from the flag until REF returns INJ low, lock low, DAC code and band frozen; ref_lost not cleared before REF returns |
+| reference_return_{high,low}_n10 | REF back, until the lock flag (at most 400 cycles), 200 more | ref_lost clears only after REF is back; INJ never rises while ref_lost; HOLD on the way back; INJ again; the lock flag within 100 cycles of REF's first returning edge; 90% of the windows after it injected |
+| lock_detect_n10 | locked, 100 cycles; the ring's frequency drifts at a tenth of the final step's correction rate for 200 cycles; then a 1% step for 300 cycles | read from the detector's own blocks (its counters and the decision it takes): during the drift at least one block lies between the thresholds (imbalance over 4, under 12) and lock stays high (hysteresis); after the step lock drops within two blocks, at a block of imbalance 12 or more; lock again once the loop has corrected the step |
+| cal_fail_reference_{under,over}_every_band | the ring scaled so that the reference lies under band 0 or over every band; until cal_fail (at most 8000 cycles), 100 more | cal_fail, state FAIL, RUN low and the ring stopped after it, INJ and lock never high; under: only band 0 tried; over: the search reached band 31 and its check at code 31 |
+
+**Bounds** (REF cycles, derived from the logic's constants in benches/logicbench.py):
+- Cold start, from power-up to the lock flag: 3 (reset release and its synchroniser) + SETTLE + 1 (BIAS) +
+  the search + 1 + 32 (DACSET) + 1 (START) + 3 (LOOP_DELAY) + the integrator's walk from ACODE = 16 to the code
+  that holds the target at 1/4 LSB a cycle, plus 4 for the filter's lag + 3 x 14 (three halvings of the step,
+  1/4 to 1/32 LSB, each within one bang-bang limit cycle of 2 x (LOOP_DELAY + about 4)) + 48 (the lock
+  detector: block alignment and two balanced blocks). The search: for each band up to the first one that reads
+  "above", 4 (its wait) + j + 2, where j = min(128, ceil(2 / |rho - 125/128|) + 1) is the window after which the
+  sequential count is sure (|c - j rho| < 1), rho the band's code-0 frequency over N f_REF; the first band adds
+  3 / rho + 3 (the DIV domain's reset release and synchroniser). 501 to 855 cycles on the cases above.
+- Wake, from the release to the lock flag: 3 (synchroniser) + SETTLE + 1 + 1 (START) + 3 + 8 (one LSB of drift
+  at 1/8 LSB a cycle) + 2 x 14 (two halvings, 1/8 to 1/32 LSB) + 48 = 116.
+- Reference return, from REF's first returning edge to the lock flag: 100 (the watchdog's clearing, about 6;
+  CLOSE and LOOP_DELAY, about 12; two halvings from 1/8 LSB and the detector, about 76).
+
+### Results
+
+Run: `signoff sim signoff/mdll.toml logic` at commit 89cd67b, the model's plant with the parameters measured on
+the schematic at tt (tests/cases/model_params_tt.json, generated at db8acf7; bands 0, 13 and 15 span 270-498,
+780-1013 and 817-1125 MHz over the DAC's codes), 21 s wall on 8 shared cores: **failures = 12, cases = 22,
+reset_x = 0**. The row logic_failures is missed; logic_cases and reset_unknown are met.
+
+| case | result | what the record shows |
+|---|---|---|
+| cold_start_typ_n8 | FAIL | band 12 holds 800 MHz (9.7% over code 0); lock flag at 369 (bound 532), but 7 of 207 windows after it injected |
+| cold_start_typ_n9 | FAIL | band 31 (the core's 15; no band reaches 125/128 of 900 MHz at code 0, so the search walks bands 0-31 to band 31's top check); flag at 486 (bound 741); 20 of 220 windows injected |
+| cold_start_typ_n10 | pass | band 31; flag at 531 (bound 613); 201 of 201 windows injected |
+| cold_start_slow_n8, _n9 | FAIL | band 31; flags at 459 and 451; 8 of 208 and 10 of 191 windows injected |
+| cold_start_slow_n10 | pass | the slow ring tops out at 956 MHz: cal_fail at 348 after bands 0-31, ring stopped |
+| cold_start_fast_n8, _n9, _n10 | FAIL | bands 11, 12, 31; flags at 280, 292, 532; 22 of 223, 12 of 213, 12 of 228 windows injected |
+| standby_n8, _n9, _n10 | pass | INJ 3.25, RUN 4.25, EN 4.75 cycles after the request; codes held |
+| wake_n8, _n9 | FAIL | EN 2.75, RUN 28.25, INJ 29.25 cycles after the release, flag at 62.8, but 6 of 206 and 20 of 220 windows injected (the loop was not injection-locked before the standby either) |
+| wake_n10 | FAIL | the same order and times; flag 174.8 cycles after the release (bound 116); every window injected after it |
+| reference_loss_high_n10, _low_n10 | pass | ref_lost 3.60 (REF stopped high) and 3.25 (low) periods after the last edge; INJ low, codes held (dac 14, band 31) |
+| reference_return_high_n10 | FAIL | no lock flag within 400 cycles of REF's return, though every window is injected |
+| reference_return_low_n10 | FAIL | ref_lost clears 5.8, INJ 8.5, lock flag 154 cycles after REF's return (limit 100) |
+| lock_detect_n10 | pass | drift: blocks 2 to 10 with lock held; step: blocks 6, 16 and lock dropped 19 cycles after it; lock again 51 cycles after the step |
+| cal_fail_reference_under_every_band | pass | cal_fail at 36, band 0 only |
+| cal_fail_reference_over_every_band | pass | cal_fail at 338 after bands 0-31 and band 31 at code 31 |
+
+What fails, and why (each has its note): the start code ACODE = 16 leaves the ring 4 to 13% off the target,
+outside the injection's capture range, and the lock detector flags the slipping phase's balanced decisions
+as lock (docs/failures/logic-start-code-capture.md); after a restart the ring's first window comes about
+1.35 ns after the reference edge, beyond the capture range's early side, so a wake waits for the phase to
+come in (docs/failures/logic-restart-first-window.md); after a reference loss the loop settles into a
+48-cycle limit cycle that aliases with the detector's 16-cycle blocks, and lock is never declared
+(docs/failures/logic-lockdet-limit-cycle.md). These are findings on the logic and the analog start-up, not on
+the bench; no check was eased for them.
+
+**The fault** tests/faults/watchdog_tight_ignored.patch (the watchdog waits for four empty DIV periods in the
+loop's states too, as in the band search): on a copy of commit 89cd67b with the patch applied,
+`python3 benches/logicbench.py` printed failures = 14, cases = 22: reference_loss_high_n10 and
+reference_loss_low_n10, which pass on the clean copy, fail with ref_lost 6.61 and 6.41 periods after the last
+edge (past 4). Its [[fault]] entry (fails = "spec:logic_failures") can only show as caught by signoff once the
+clean row passes.
