@@ -1,11 +1,11 @@
 # logic: after a reference loss the lock detector never declares lock
 
 **Seen:** logic bench at commit 89cd67b, reference_return_high_n10: after REF returns every gated window is
-injected (the injected cycle's error swings within about 16 ps), but no lock flag comes within 400 cycles.
+injected (the injected cycle's error swings between -24 and +27 ps), but no lock flag comes within 400 cycles.
 **Cause:** the loop settles into a bang-bang limit cycle 48 cycles long (runs of about 12 decisions of each
 sign: the loop delay of three edges, the DAC filter's 39 ns and the 1/32-LSB step), exactly three of the
-detector's 16-cycle blocks. The blocks then repeat with imbalances 2, 6, 4 (in the detector's alignment, one
-block at most 4 followed by one over 4), so two balanced blocks in a row never happen. In this noiseless model
+detector's 16-cycle blocks. The detector's blocks (read from its counters) then repeat with imbalances 0, 6,
+6: one balanced block is always followed by one over the threshold of 4, so two in a row never happen. In this noiseless model
 the cycle repeats exactly; the cold start at N = 10, in another alignment, was declared.
 **Fix (not made; for the logic):** a detector window several limit cycles long (e.g. 64 decisions), or a rule on
 the sum over two blocks, rather than two short blocks in a row.
