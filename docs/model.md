@@ -53,6 +53,15 @@ A run that does not lock prints its length as a lower bound, as the loop bench d
 
 ## Figures
 
+With the RTL as the controller (this version) the model bench has not been run whole yet. Its scenarios alone
+(benches/modelbench.py `figures()`, called on the committed tt parameter file tests/cases/model_params_tt.json,
+at commit 89cd67b; model, parameters from the schematic) gave no lock by the 15 ps criterion within 30 us at
+N = 8, 9 or 10 (cold_start_bound_us = 30, wake_bound_us = 4; 18 s for the six scenarios): at N = 8 and 9 the
+ring starts outside the injection's capture range and is never captured (docs/failures/logic-start-code-capture.md);
+at N = 10 it is captured, but its limit cycle swings the injected cycle's error by about +-25 ps
+(docs/failures/logic-lockdet-limit-cycle.md). The tables below are from the earlier version (the Python copy
+of the logic, the mux and counter before the restart through the reference).
+
 Runs: `signoff sim signoff/mdll.toml model --corner tt` (with `--out build/signoff/model_tt`), the same at
 ss and ff (`--out build/signoff/model_ff`), commit 5511758, schematic, model. The block simulations took
 675 s (tt) and 637 s (ss); at ff the bench failed after 492 s of block simulations (below) on a machine shared with other runs (one ngspice at a time;
