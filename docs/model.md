@@ -58,7 +58,8 @@ With the RTL as the controller (this version) the model bench has not been run w
 at commit 89cd67b; model, parameters from the schematic) gave no lock by the 15 ps criterion within 30 us at
 N = 8, 9 or 10 (cold_start_bound_us = 30, wake_bound_us = 4; 18 s for the six scenarios): at N = 8 and 9 the
 ring starts outside the injection's capture range and is never captured (docs/failures/logic-start-code-capture.md);
-at N = 10 it is captured, but its limit cycle swings the injected cycle's error by about +-25 ps
+at N = 10 it is captured (every window after 10 us injected), but its limit cycle swings the injected cycle's
+error between -21 and +18 ps
 (docs/failures/logic-lockdet-limit-cycle.md). The tables below are from the earlier version (the Python copy
 of the logic, the mux and counter before the restart through the reference).
 
