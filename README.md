@@ -88,7 +88,9 @@ bench and its tuning curves, `CORNER=ss` for another corner), `make bench-ring` 
 `bench-count`, `bench-dac`, `bench-bias`, `bench-buf` (each block's own bench), `make behavioural` (the loop
 on behavioural stand-ins, `REAL="count tspc"` to take those blocks as transistors; benches/loop_behavioural.py
 writes the deck, the signed-off loop bench's own, into build/behavioural/), `make cosim`, `make unit`,
-`make rtl-test`. benches/cosim_smoke.sp is a smoke deck of the co-simulated logic (its header gives the
+`make rtl-test`, `make logic` (the logic bench: the RTL through cocotb on Icarus closed around the model's
+plant, then the reset test; docs/logic.md), `make model-params` (its plant parameters, from the model bench's
+block simulations at tt, into tests/cases/model_params_tt.json). benches/cosim_smoke.sp is a smoke deck of the co-simulated logic (its header gives the
 command).
 
 The project needs these tools, which it does not build: ngspice 45 (with XSPICE d_cosim and vlnggen),
