@@ -8,3 +8,5 @@ integrator never walked the code down.
 after t0 with a 0.5 ns time-out finds RING still high (early), where the plant said low (late).
 **Fix:** RING is high from each rising edge until half a period before the next one, so a stretched window
 keeps it high the longer (model/plant.py, tests/test_model.py).
+In the next run on the same made-up table the windows still timed out: the ring at the start code lay outside
+the injection's capture range, which this fix does not change (docs/failures/logic-start-code-capture.md).
