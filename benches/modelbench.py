@@ -17,7 +17,8 @@ read from another bench or cached. The block simulations (ngspice, one thread, o
 The injection's transfer (reference edge in, injected edge out, over the window) is not measured here yet:
 the model takes the injection as a parameter set (full phase reset, a static offset, the window's edges) and
 the bench says so. Then the model (model/) runs cold start (power-up, band search, lock) and wake (standby
-release to lock on retained codes) at N = 8, 9, 10 and prints:
+release to lock on retained codes) at N = 8, 9, 10, its plant closed by the logic's RTL itself (Icarus through
+cocotb, model/rtl_loop.py), and prints:
   cold_start_us   power-up to lock, band search included, worst of N = 8, 9, 10
   wake_us         standby release to lock on retained codes, worst of N = 8, 9, 10
 "Lock" is the transistor bench's: the injected cycle's period error stays within 15 ps (at least 10 cycles).
@@ -113,7 +114,7 @@ REF_FIRST = 2e-9            # the reference's first rising edge in the tune deck
 FIRST_LEAD = 5e-9           # the first band's window starts here
 BAND_SETTLE = 2e-9          # each later band settles this long before its window of one reference period
 SWEEP_TAIL = 4e-9           # the run goes on this long after the last window (an edge after its end)
-START_STOP = 24e-9          # the start-up run: RUN rises at TUNE_RUN_AT, read to here
+START_STOP = 27e-9          # the start-up run: RUN rises at TUNE_RUN_AT (REF low), the ring starts at REF_FIRST; read to here
 
 
 def band_schedule(bands):
@@ -183,7 +184,7 @@ def start_deck(corner, ports, code, band):
     lines += core_instance(ports) + mb.logic_loads() + mb.serializer_load()
     control = [".control", "set num_threads=1", mb.OP_CONTROL, "set wr_singlescale", "set wr_vecnames",
                "option numdgt=9", f"tran 5p {START_STOP:.4e} 0 {TUNE_TMAX:.3e}",
-               "wrdata start.txt v(xcore.ring) v(xcore.vctrl) v(run)", "quit", ".endc"]
+               "wrdata start.txt v(xcore.ring) v(xcore.vctrl) v(run) v(ref)", "quit", ".endc"]
     return lines + control
 
 
@@ -267,19 +268,35 @@ def read_sweep(corner, code, schedule):
 
 
 def read_start(corner, steady):
-    wave = measure.read_wrdata(corner.folder / "start.txt", ["v(xcore.ring)", "v(xcore.vctrl)", "v(run)"])
+    """The ring's start from its stopped phase: (first_edge, drift, drift_tau, window means).
+
+    RUN rises at TUNE_RUN_AT with REF low (REF's first rising edge is at REF_FIRST), so the ring starts
+    through the reference (circuits/mdll_mux.sp): its first edge comes at REF's next rising edge. The start is
+    that REF edge (RUN's own edge when REF is high at RUN); first_edge is the first RING rising edge after the
+    start, less one steady period, and the drift is referred to the start."""
+    wave = measure.read_wrdata(corner.folder / "start.txt", ["v(xcore.ring)", "v(xcore.vctrl)", "v(run)", "v(ref)"])
     half = corner.vdd / 2
     rises = measure.crossings(wave["time"], wave["v(xcore.ring)"], half, "rise")
     run = measure.crossings(wave["time"], wave["v(run)"], half, "rise")
+    ref_rises = measure.crossings(wave["time"], wave["v(ref)"], half, "rise")
     if len(run) != 1 or len(rises) < 4:
         raise mb.BenchError("the start run shows no clean RUN edge or no oscillation")
-    t_run, first = float(run[0]), float(rises[rises > run[0]][0])
+    t_run = float(run[0])
+    ref_high = float(np.interp(t_run, wave["time"], wave["v(ref)"])) > half
+    later = ref_rises[ref_rises > t_run]
+    if not ref_high and not len(later):
+        raise mb.BenchError("the start run shows no reference edge after RUN rose")
+    t_start = t_run if ref_high else float(later[0])
+    after = rises[rises > t_start]
+    if len(after) < 4:
+        raise mb.BenchError("the start run shows no oscillation after the reference edge that starts the ring")
+    first = float(after[0])
     width = mb.T_REF
     means = [fit.mean_period(rises, first + i * width, first + (i + 1) * width) for i in range(2)]
     amplitude, tau = fit.start_drift(means, steady, width)
-    # referred to RUN rising: T = T_ss (1 + A exp(-(t - t_run)/tau))
-    amplitude *= math.exp((first - t_run) / tau)
-    return first - t_run - steady, amplitude, tau, means
+    # referred to the start: T = T_ss (1 + A exp(-(t - t_start)/tau))
+    amplitude *= math.exp((first - t_start) / tau)
+    return first - t_start - steady, amplitude, tau, means
 
 
 def read_dac(corner, log):
@@ -320,14 +337,17 @@ def read_tspc(log):
 
 def injection_parameters(corner):
     """The injection's transfer from benches/injection.py (measure_transfer) once it is in the project;
-    until then a parameter set, said so: a full phase reset with no static offset, and the SEL window as
-    the core's header gives it at tt (about 190 ps before the ring's edge to 350 ps after it)."""
+    until then a parameter set, said so: a full phase reset with no static offset, and the select latch's
+    capture range as circuits/mdll_mux.sp gives it at tt: reference edges from about 0.17 of a ring period
+    before the ring's own edge t0 (the window opens on RING's fall before t0; a reference already high then is
+    not injected) up to the time-out about 0.5 ns after t0 (a later reference is not injected, and the ring's
+    edge then comes at the time-out)."""
     if (mb.ROOT / "benches/injection.py").is_file():
         print("note: benches/injection.py is in the project but the model does not read its transfer yet")
     print("note: the injection's transfer is not yet measured: the model takes a full phase reset with a "
-          "0 ps static offset and a window from 190 ps before to 350 ps after the ring's edge (a parameter "
-          "set, not a measurement)")
-    return {"measured": False, "strength": 1.0, "offset": 0.0, "open": 190e-12, "close": 350e-12}
+          "0 ps static offset, a capture range from 0.17 of a ring period before the ring's edge to a 0.5 ns "
+          "time-out after it (a parameter set, not a measurement)")
+    return {"measured": False, "strength": 1.0, "offset": 0.0, "open_share": 0.17, "timeout": 0.5e-9}
 
 
 # ---------------------------------------------------------------- main
@@ -392,7 +412,7 @@ def extract(corner):
     print(f"  VCTRL at codes 0, 16, 31 (ring running): " + ", ".join(f"{tune_vctrl[c]:.4f} V" for c in codes))
     print(f"  DAC LSB {(levels[31] - levels[0]) / 31 * 1e3:.2f} mV; filter tau {tau_open * 1e9:.1f} ns unloaded, "
           f"{tau * 1e9:.1f} ns loaded (pole {1e-6 / (2 * math.pi * tau):.2f} MHz)")
-    print(f"  ring start: first edge {first_edge * 1e12:.0f} ps after RUN plus a period; drift {drift * 100:.2f} % "
+    print(f"  ring start: first edge {first_edge * 1e12:.0f} ps after the starting reference edge plus a period; drift {drift * 100:.2f} % "
           f"decaying in {drift_tau * 1e9:.1f} ns (window means {start_means[0] * 1e12:.1f}, {start_means[1] * 1e12:.1f} ps, "
           f"steady {mid_periods[mid_band] * 1e12:.1f} ps)")
     print(f"  wake: VCTRL held {droop * 1e3:+.2f} mV on standby entry; after EN rises it dips to {vctrl_min:.4f} V "
@@ -406,23 +426,39 @@ def extract(corner):
     return params
 
 
-def figures(params):
+def figures(corner):
+    """Cold start and wake at N = 8, 9, 10: the plant closed by the logic's RTL itself (rtl/mdll_ctrl.sv on
+    Icarus through cocotb, model/rtl_loop.py), on this run's parameter file."""
     start = time.monotonic()
+    params_path = corner.folder / "params.json"
+    cases = {}
+    for nsel in (0, 1, 2):
+        cases[f"cold_n{8 + nsel}"] = loop.cold_start_case(params_path, nsel, COLD_SLOTS)
+        cases[f"wake_n{8 + nsel}"] = loop.wake_case(params_path, nsel, COLD_SLOTS, after_slots=WAKE_AFTER_SLOTS)
+    records = loop.run_cases(cases, corner.folder / "rtl_loop", jobs=2)
     cold, wakes = {}, {}
     for nsel in (0, 1, 2):
         n = 8 + nsel
-        t_lock, record, ctrl = loop.cold_start(params, nsel, slots=COLD_SLOTS)
+        record = records[f"cold_n{n}"]
+        last = record["cycles"][-1]
+        pins = dict(zip(record["pins"], last))
+        t_lock = loop.lock_after(record["windows"], 0.0)
+        cold[n] = t_lock
         if t_lock is None:
-            print(f"N {n}: no lock within {len(record.trace) * mb.T_REF * 1e6:.0f} us of cold start "
-                  f"(band {ctrl.band}, state {ctrl.state}, cal_fail {ctrl.cal_fail})")
-            cold[n] = None
+            print(f"N {n}: no lock within {len(record['cycles']) * mb.T_REF * 1e6:.0f} us of cold start "
+                  f"(band {pins['band']}, state {pins['state']}, cal_fail {pins['cal_fail']}, lock flag {pins['lock']})")
         else:
-            cold[n] = t_lock
-            print(f"N {n}: cold start locked at {t_lock * 1e6:.3f} us (band {ctrl.band}, DAC code about "
-                  f"{ctrl.integ.acc / 256:.2f})")
-        t_wake, _, record, ctrl = loop.wake(params, nsel, after_slots=WAKE_AFTER_SLOTS)
-        wakes[n] = t_wake
-        print(f"N {n}: wake " + ("did not lock" if t_wake is None else f"locked {t_wake * 1e6:.3f} us after the release"))
+            print(f"N {n}: cold start locked at {t_lock * 1e6:.3f} us (band {pins['band']}, DAC code {pins['dac']} "
+                  f"at the end, lock flag {pins['lock']})")
+        record = records[f"wake_n{n}"]
+        t_release = loop.release_time(record)
+        if loop.lock_after([w for w in record["windows"] if w[0] < t_release - 500 * mb.T_REF], 0.0) is None:
+            wakes[n] = None
+            print(f"N {n}: wake not measured: no lock to wake from")
+            continue
+        t_wake = loop.lock_after(record["windows"], t_release)
+        wakes[n] = None if t_wake is None else t_wake - t_release
+        print(f"N {n}: wake " + ("did not lock" if t_wake is None else f"locked {(t_wake - t_release) * 1e6:.3f} us after the release"))
     elapsed = time.monotonic() - start
     # Not locked within its run: the row's figure is not printed (the row then fails as unmeasured); the run's
     # length is printed under another name, as a lower bound
@@ -435,7 +471,7 @@ def figures(params):
         else:
             worst = max(values, key=values.get)
             mb.emit(name, values[worst] * 1e6, f"model, worst N {worst}")
-    mb.emit("model_run_s", elapsed, "the model's own run time, every scenario")
+    mb.emit("model_run_s", elapsed, "the model's own run time, every scenario (the RTL through cocotb)")
 
 
 def jitter_estimate(corner):
@@ -451,16 +487,23 @@ def jitter_estimate(corner):
     mb.emit("jitter_ps", result["jitter_ps"], "estimate from device noise (.noise, charge-kick ISF), 100 kHz-50 MHz at 1.0 GHz")
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv not in ([], ["--params-only"]):
+        raise mb.BenchError(f"usage: modelbench.py [--params-only], not {' '.join(argv)}")
     corner = mb.Corner.from_environment()
     params = extract(corner)
-    figures(params)
+    if argv == ["--params-only"]:
+        # bench model_params (make model-params): the block simulations and the parameter file alone
+        print(f"parameter file: {corner.folder / 'params.json'}")
+        return
+    figures(corner)
     jitter_estimate(corner)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (mb.BenchError, measure.MeasureError, fit.FitError, mparams.ParamError, JitterError) as error:
+    except (mb.BenchError, measure.MeasureError, fit.FitError, mparams.ParamError, JitterError, loop.LoopError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
