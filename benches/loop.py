@@ -64,8 +64,9 @@ T_RESET = 12e-9              # the logic's reset is released here, after REF's f
 REF_DELAY = 5e-9             # the reference source's first falling edge (REF's first rising edge)
 SWEEP_CODES = (0, 16, 31)
 MAX_SHIFT = 4.3e-9            # the largest move of the reference edge inside its flat half period
-SWEEP_FROM, SWEEP_STOP = 5e-9, 13e-9   # mid-code survey window: RUN rises at 1 ns
-SETTLED_FROM, SETTLED_STOP = 40e-9, 52e-9   # the settled window of the preset's end points
+SWEEP_FROM, SWEEP_STOP = 3e-9, 8.5e-9   # mid-code survey window: RUN rises at 1 ns, the ring starts on REF's rise at 2 ns
+SETTLED_FROM, SETTLED_STOP = 22e-9, 30e-9   # the settled window of the preset's end points
+PRESET_TMAX = 20e-12         # presets' time step: 50 a cycle at 1 GHz (they read frequency only)
 
 
 def nsel_from_environment(corner):
@@ -84,7 +85,7 @@ def preset_deck(corner, n, points, stop=SWEEP_STOP):
     """Open-loop runs of the core at (band, code) points: RUN rises at 1 ns from the stopped phase."""
     n0, n1 = mb.bits(n - 8, 2)
     levels = dict.fromkeys(mb.CORE_INPUTS, 0) | {"en": 1, "rstb": 1, "n0": n0, "n1": n1}
-    return mb.open_loop_deck(corner, f"loop presets, N = {n}", levels, points, stop, 10e-12, "pre_b",
+    return mb.open_loop_deck(corner, f"loop presets, N = {n}", levels, points, stop, PRESET_TMAX, "pre_b",
                              ["v(xcore.ring)"])
 
 
@@ -107,7 +108,7 @@ def sweep(corner, n, points, name, settled=False):
             early = measure.mean_frequency(rises, 0.0, SWEEP_STOP)
         if settled:
             freq[band, code] = measure.mean_frequency(rises, SETTLED_FROM, SETTLED_STOP)
-            print(f"preset point band {band} code {code}: {early / 1e6:.2f} MHz at 5-13 ns, "
+            print(f"preset point band {band} code {code}: {early / 1e6:.2f} MHz at {SWEEP_FROM * 1e9:g}-{SWEEP_STOP * 1e9:g} ns, "
                   f"{freq[band, code] / 1e6:.2f} MHz settled ({SETTLED_FROM * 1e9:.0f}-{SETTLED_STOP * 1e9:.0f} ns)")
         else:
             freq[band, code] = early

@@ -73,7 +73,22 @@ def deck_head(corner, title):
         f".include {STDCELLS}",
         # KLU: about twice as fast as Sparse 1.3 on the core's transient (measured on the band deck)
         ".option method=trap klu",
+        stopped_state(corner.vdd),
     ]
+
+
+def stopped_state(vdd):
+    """An .ic of the core's stopped state (RUN = 0): the ring at its fixed phase (n1 high, n2 low, RING high) and
+    the mux's latches released (select latch, run latch and start flag at 0). The operating point is solved with
+    these nodes held (.ic without uic), so it is the stopped state and no other: with RUN = 0 the run latch and
+    the ring also have a second solution (the latch set, the ring at its mid-rail balance), which the solver
+    found at ff with a .nodeset alone. At t = 0 the nodes are released in a state consistent with RUN = 0."""
+    nodes = {"xcore.xring.n1": vdd, "xcore.xring.n2": 0, "xcore.ring": vdd,
+             "xcore.xring.xmux.sm": 0, "xcore.xring.xmux.hb": vdd, "xcore.xring.xmux.smx": 0,
+             "xcore.xring.xmux.smi": vdd, "xcore.xring.xmux.smbx": vdd, "xcore.xring.xmux.smbr": 0,
+             "xcore.xring.xmux.rune": 0, "xcore.xring.xmux.runeb": vdd, "xcore.xring.xmux.st": 0,
+             "xcore.xring.xmux.stb": vdd, "xcore.xring.xmux.outb": 0}
+    return ".ic " + " ".join(f"v({node})={value:g}" for node, value in nodes.items())
 
 
 # The operating point: ngspice's own sequence (a plain Newton iteration, then dynamic gmin stepping, then source
