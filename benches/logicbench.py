@@ -387,7 +387,7 @@ def detector_blocks(rec, k0, k1, width=16):
     return out
 
 
-BAL, UNBAL = 4, 12         # mdll_lockdet: lock declared at imbalance <= BAL (twice), dropped at >= UNBAL
+BAL, UNBAL = 8, 16         # mdll_lockdet: lock declared at imbalance <= BAL (two blocks), dropped at >= UNBAL
 
 
 def check_lockdet(rec, params, nsel):

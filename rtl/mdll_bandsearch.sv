@@ -1,6 +1,7 @@
-// mdll_bandsearch: band search, REF domain. Counts divided-ring cycles (DIV = RING/N) against REF,
-// stepping upward from the slowest band (band 0) at the lowest DAC code, and flags a reference
-// outside every band.
+// mdll_bandsearch: band search, then DAC code search, REF domain. Counts divided-ring cycles (DIV =
+// RING/N) against REF, stepping upward from the slowest band (band 0) at the lowest DAC code, flags a
+// reference outside every band, and in the chosen band searches the DAC code (binary, by the same
+// count) so that the loop closes with the ring inside the injection's capture range.
 //
 // What is measured
 //   rho = f_DIV / f_REF = f_ring / (N f_REF): rho = 1 when the ring runs at the target N x REF. The DIV
@@ -40,37 +41,71 @@
 //   reset two DIV edges after the ring starts, which at the slowest band (rho about 0.25) takes some
 //   eight REF cycles.
 //   restart (the reference was lost: the window is void) holds the module in its wait at the current
-//   band and measures it again once restart falls.
+//   band (or code) and measures it again once restart falls.
+//
+// The code search (code_search = 1; after the band is chosen, in that band)
+//   Why: the injection captures a reference edge only inside the mux's window, from open_share = 0.17
+//   of a ring period T before the ring's own edge t0 to the time-out (0.5 ns) after it. With the phase
+//   reset by each injection, the next window's edge lands N T - T_REF = T_REF (rho^-1 - 1) away from the
+//   reference edge (the (N-1) free cycles and the injected one), so the ring is captured from about
+//   0.5 ns / T_REF = 5% fast to 0.17 T / T_REF = 0.17 / N (2.1% at N = 8, 1.7% at N = 10) slow. A band's
+//   DAC span is about 26% (the bands at 0.8 to 1 GHz, schematic at tt): mid-scale (code 16) leaves the
+//   ring up to 13% off, outside that range; one DAC LSB moves the ring by about 1% (up to 1.5%).
+//   How: successive approximation of the largest code that reads "below" (rho < 1, K = 128), from code
+//   16 down to bit 0: trial t = r | bit; "below" keeps the bit (r = t); five trials. The start code is
+//   r + 1 (saturating at 31), the first code that reads "above". Each trial waits CS_SETTLE = 16 cycles
+//   (160 ns: three to four time constants of the DAC's 3 to 5 MHz filter; the count over the window
+//   averages the rest: a 16-LSB step leaves under 1 LSB after 16 cycles, and its share of a window of
+//   j cycles is tau / (j T_REF) of that) and decides sequentially as above, at j = WMAX (128) on the
+//   side of c / 128: a code is misread only within 1/128 = 0.8% (eps) of the target.
+//   Accuracy: rho(r) < 1 + eps and rho(r + 1) > 1 - eps; the integrator then starts at {r + 1, 1/2 LSB}
+//   and the delta-sigma dithers the DAC between r + 1 and r + 2, so the ring starts between rho(r + 1)
+//   (the static code before the loop closes) and rho(r + 1.5): from 1 - eps = -0.8% to
+//   (1 + eps)(1 + 1.5 LSB) - 1 = +3.1% with a 1.5% LSB, inside the capture range (-1.7%, +5%) with
+//   about 0.9% to spare on the slow side and 1.9% on the fast side. (A start at {r, 1/2} would centre
+//   the ring on the target, +-1.6%, with 0.1% to spare on the slow side at N = 10.)
+//   Time: per trial CS_SETTLE + j + 2 cycles, j = min(128, about 2 / |rho(t) - 1| + 1): far trials
+//   take some 20 cycles, the one or two nearest the target up to 146; 350 to 600 cycles in all on the
+//   bands at 0.8 to 1 GHz (docs/logic.md).
+//   code_search = 0 ends the search with the band alone (done; the caller then sets its own start
+//   code, ACODE).
 //
 // Ports (REF domain)
 //   clk, rst_n   REF, active-low asynchronous reset (idle, band 0, code 0, no flags)
 //   start        one-cycle pulse: search from band 0 at code 0 (clears done and fail)
 //   restart      level: void the current window and wait (reference loss)
+//   code_search  1: search the DAC code in the chosen band (level, read when the band is chosen)
 //   count_gray   the DIV domain's gray-coded edge count, synchronised to REF
 //   band         band code under test, then the chosen band
-//   code         DAC code of the search: 0, or 31 for the top check of band 31
+//   code         DAC code of the search: 0 in the band search, 31 for the top check of band 31, the
+//                trial code in the code search, then (done) the start code it found (0 without it)
 //   busy         searching
-//   done         the search chose band (level, until the next start)
+//   coding       in the code search
+//   done         the search chose band (and code) (level, until the next start)
 //   fail         no band holds the target with the margins (level, until the next start)
 module mdll_bandsearch #(
     parameter int SETTLE     = 4,
     parameter int WMAX       = 128,
     parameter int DAC_SETTLE = 32,
+    parameter int CS_SETTLE  = 16,
     parameter int CW         = 10
 ) (
     input  logic          clk,
     input  logic          rst_n,
     input  logic          start,
     input  logic          restart,
+    input  logic          code_search,
     input  logic [CW-1:0] count_gray,
     output logic [4:0]    band,
     output logic [4:0]    code,
     output logic          busy,
+    output logic          coding,
     output logic          done,
     output logic          fail
 );
   localparam int K_LOW  = 125;  // code-0 threshold, x/128
   localparam int K_HIGH = 131;  // code-31 threshold of band 31, x/128
+  localparam int K_CODE = 128;  // the code search's threshold: rho = 1
 
   typedef enum logic [1:0] {S_IDLE = 2'd0, S_WAIT = 2'd1, S_MEAS = 2'd2} state_t;
   state_t state;
@@ -80,6 +115,12 @@ module mdll_bandsearch #(
   logic [7:0]    j;             // REF periods since c0, before this edge (0 .. WMAX-1)
   logic [5:0]    wait_cnt;
   logic          top;           // measuring band 31 at code 31
+  logic          cs;            // in the code search
+  logic [4:0]    cs_res;        // the code search's result so far (bits above cs_bit decided)
+  logic [4:0]    cs_bit;        // the bit under trial (one-hot), 0 when the search is over
+  logic [4:0]    cs_trial;
+  logic [4:0]    cs_keep;       // cs_res after a "below" at this trial
+  logic [4:0]    cs_start;      // the start code from a result r: r + 1, saturating at 31
 
   // gray to binary: bit i is the parity of the gray bits i and above
   for (genvar i = 0; i < CW; i++) begin : g_bin
@@ -97,7 +138,7 @@ module mdll_bandsearch #(
   logic                 below, above, at_end;
 
   assign c      = count - c0;
-  assign rhs    = kj + (CW + 8)'(top ? K_HIGH : K_LOW);
+  assign rhs    = kj + (CW + 8)'(top ? K_HIGH : (cs ? K_CODE : K_LOW));
   assign e      = $signed({2'b00, c, 7'd0}) - $signed({1'b0, rhs});
   assign at_end = (j >= 8'(WMAX - 1));
   localparam logic signed [CW+8:0] ONE   = 128;    // one count, in units of 1/128
@@ -105,14 +146,21 @@ module mdll_bandsearch #(
   assign below  = at_end ? (e < ZERO) : (e <= -ONE);
   assign above  = at_end ? !(e < ZERO) : (e >= ONE);
 
-  assign code = top ? 5'd31 : 5'd0;
-  assign busy = (state != S_IDLE);
+  assign cs_trial = cs_res | cs_bit;
+  assign cs_keep  = below ? cs_trial : cs_res;
+  assign cs_start = (cs_keep == 5'd31) ? 5'd31 : cs_keep + 5'd1;
+  assign code   = top ? 5'd31 : (cs ? cs_trial : cs_res);
+  assign busy   = (state != S_IDLE);
+  assign coding = cs;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state    <= S_IDLE;
       band     <= 5'd0;
       top      <= 1'b0;
+      cs       <= 1'b0;
+      cs_res   <= '0;
+      cs_bit   <= '0;
       c0       <= '0;
       j        <= '0;
       kj       <= '0;
@@ -123,6 +171,9 @@ module mdll_bandsearch #(
       state    <= S_WAIT;
       band     <= 5'd0;
       top      <= 1'b0;
+      cs       <= 1'b0;
+      cs_res   <= '0;
+      cs_bit   <= '0;
       j        <= '0;
       wait_cnt <= 6'(SETTLE);
       done     <= 1'b0;
@@ -145,6 +196,20 @@ module mdll_bandsearch #(
           if (restart) begin
             wait_cnt <= 6'(SETTLE);
             state    <= S_WAIT;
+          end else if (cs && (below || above)) begin
+            // the code search: keep the bit on "below", then the next bit or the start code
+            if (cs_bit == 5'd1) begin
+              cs     <= 1'b0;
+              cs_res <= cs_start;
+              cs_bit <= '0;
+              done   <= 1'b1;
+              state  <= S_IDLE;
+            end else begin
+              cs_res   <= cs_keep;
+              cs_bit   <= cs_bit >> 1;
+              wait_cnt <= 6'(CS_SETTLE);
+              state    <= S_WAIT;
+            end
           end else if (below) begin
             if (top) begin
               fail  <= 1'b1;              // the target lies over band 31 at code 31
@@ -159,17 +224,23 @@ module mdll_bandsearch #(
               state    <= S_WAIT;
             end
           end else if (above) begin
-            if (top) begin
-              top   <= 1'b0;
-              done  <= 1'b1;              // band 31 holds the target
-              state <= S_IDLE;
-            end else if (band == 5'd0) begin
+            if (!top && band == 5'd0) begin
               fail  <= 1'b1;              // the target lies under band 0
               state <= S_IDLE;
             end else begin
-              band  <= band - 5'd1;
-              done  <= 1'b1;
-              state <= S_IDLE;
+              // the band is chosen: band 31 (its top check), else the band under this one
+              top <= 1'b0;
+              if (!top) band <= band - 5'd1;
+              if (code_search) begin
+                cs       <= 1'b1;         // its code next, from code 16
+                cs_res   <= '0;
+                cs_bit   <= 5'd16;
+                wait_cnt <= 6'(CS_SETTLE);
+                state    <= S_WAIT;
+              end else begin
+                done  <= 1'b1;
+                state <= S_IDLE;
+              end
             end
           end else begin
             j  <= j + 8'd1;

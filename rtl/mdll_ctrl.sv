@@ -165,6 +165,8 @@ module mdll_ctrl #(
   logic [2:0] gain_final, wake_shift;
   logic [7:0] settle;
   logic [4:0] mband, mcode, acode;
+  logic       acode_fixed;
+  logic [1:0] boost;          // acquisition: DAC code offset while the loop waits for a capture
   logic [5:0] st_flags;
   logic [4:0] dac_ref;       // the DAC code as the REF domain drives it
 
@@ -175,7 +177,7 @@ module mdll_ctrl #(
       .st_flags(st_flags), .st_band(band), .st_state(state), .st_dac(dac_ref),
       .nsel(nsel), .manual(manual), .standby(reg_standby), .recal(recal),
       .gain_final(gain_final), .wake_shift(wake_shift), .settle(settle),
-      .mband(mband), .mcode(mcode), .acode(acode)
+      .mband(mband), .mcode(mcode), .acode(acode), .acode_fixed(acode_fixed), .boost(boost)
   );
 
   // ---------------------------------------------------------------- crossings
@@ -209,8 +211,9 @@ module mdll_ctrl #(
 
   /* verilator lint_off PINCONNECTEMPTY */
   mdll_bandsearch u_search (
-      .clk(ref_clk), .rst_n(rst_ref_n), .start(bs_start), .restart(lost_s), .count_gray(gray_s),
-      .band(bs_band), .code(bs_code), .busy(), .done(bs_done), .fail(bs_fail)
+      .clk(ref_clk), .rst_n(rst_ref_n), .start(bs_start), .restart(lost_s), .code_search(!acode_fixed),
+      .count_gray(gray_s), .band(bs_band), .code(bs_code), .busy(), .coding(), .done(bs_done),
+      .fail(bs_fail)
   );
   /* verilator lint_on PINCONNECTEMPTY */
 
@@ -351,9 +354,12 @@ module mdll_ctrl #(
     else            inj_q <= inj_r;
   end
 
-  // loop_on: the request has been high for LOOP_DELAY - 1 edges (falls with it at once)
+  // loop_ready: the request has been high for LOOP_DELAY - 1 edges (falls with it at once); acq_show: the
+  // request has been high for one edge (the acquisition code's window, from the edge after the request)
+  logic loop_ready, acq_show;
   if (LOOP_DELAY <= 1) begin : g_no_pipe
-    assign loop_on = inj_r;
+    assign loop_ready = inj_r;
+    assign acq_show   = inj_r;
   end else begin : g_pipe
     logic [LOOP_DELAY-2:0] inj_pipe;  // inj_pipe[i] = inj_r delayed by i+1 REF edges
     always_ff @(posedge ref_clk or negedge rst_ref_n) begin
@@ -363,8 +369,58 @@ module mdll_ctrl #(
         for (int i = 1; i < LOOP_DELAY - 1; i++) inj_pipe[i] <= inj_pipe[i-1];
       end
     end
-    assign loop_on = inj_r && (&inj_pipe);
+    assign loop_ready = inj_r && (&inj_pipe);
+    assign acq_show   = inj_r && inj_pipe[0];
   end
+
+  // Acquisition (every close: a cold start, a wake, the reference's return): INJ on, the integrator not yet
+  // enabled, the DAC on the base code (the start code, or the held code once warm) plus BOOST, so that the
+  // ring runs some 2% fast and its window's edge walks earlier against REF by some 0.2 ns a cycle until a
+  // reference edge falls in the window; it then stays captured (the fast side of the capture range is
+  // 5%). Captured and fast, the quantizer reads early at every sample; walking uncaptured it reads RING's
+  // level, high for about half of a ring period, so at 0.1 ns a cycle or more a run of ACQ_RUN = 8 early
+  // samples in a row comes only from a capture. After that run (or after ACQ_MAX = 96 samples whatever
+  // they are) the DAC returns to the base code and the loop waits ACQ_SETTLE = 8 cycles more (two time
+  // constants of the DAC's filter: the ring slows to the base code's frequency, still captured from the
+  // fast side) before it closes (loop_on), so that the integrator does not chase the boost's decay. With
+  // BOOST = 0 the loop closes at once. The samples counted are those the integrator would take (from
+  // LOOP_DELAY edges after the request). mdll_ctrl's header gives the analog assumptions.
+  localparam int ACQ_RUN    = 8;
+  localparam int ACQ_MAX    = 96;
+  localparam int ACQ_SETTLE = 8;
+  logic [3:0] acq_run;      // early samples in a row, then the settling cycles
+  logic [6:0] acq_t;        // samples taken in acquisition
+  logic       acq_cap;      // captured (or timed out): the boost is off
+  logic       acq_ok;       // acquisition over: the loop may close
+  logic       acq_on;       // the DAC shows the acquisition code
+  always_ff @(posedge ref_clk or negedge rst_ref_n) begin
+    if (!rst_ref_n) begin
+      acq_run <= '0;
+      acq_t   <= '0;
+      acq_cap <= 1'b0;
+      acq_ok  <= 1'b0;
+    end else if (!inj_r) begin
+      acq_run <= '0;
+      acq_t   <= '0;
+      acq_cap <= 1'b0;
+      acq_ok  <= 1'b0;
+    end else if (loop_ready && !acq_ok) begin
+      if (boost == 2'd0) acq_ok <= 1'b1;
+      else if (!acq_cap) begin
+        acq_t   <= acq_t + 7'd1;
+        acq_run <= early ? acq_run + 4'd1 : 4'd0;
+        if ((early && acq_run == 4'(ACQ_RUN - 1)) || acq_t == 7'(ACQ_MAX - 1)) begin
+          acq_cap <= 1'b1;
+          acq_run <= '0;
+        end
+      end else begin
+        acq_run <= acq_run + 4'd1;
+        if (acq_run == 4'(ACQ_SETTLE - 1)) acq_ok <= 1'b1;
+      end
+    end
+  end
+  assign loop_on = loop_ready && acq_ok;
+  assign acq_on  = acq_show && !acq_cap && (boost != 2'd0);
 
   // To the DIV domain: the watchdog's mode and the acknowledgement of a loss
   always_ff @(posedge ref_clk or negedge rst_ref_n) begin
@@ -386,7 +442,7 @@ module mdll_ctrl #(
   logic [4:0]  hold_code, band_q;
   logic [4:0]  acc_round;
 
-  assign cold_code = manual ? mcode : (bs_done ? acode : bs_code);
+  assign cold_code = manual ? mcode : ((bs_done && acode_fixed) ? acode : bs_code);
   assign cold_band = manual ? mband : bs_band;
 
   /* verilator lint_off PINCONNECTEMPTY */
@@ -429,14 +485,22 @@ module mdll_ctrl #(
     end
   end
 
-  assign dac_ref = loop_on ? dsm_code : (warm ? hold_code : cold_code);
+  // the acquisition code: the base code plus BOOST, saturating at 31
+  logic [4:0] base_code, acq_code;
+  logic [5:0] acq_sum;
+  assign base_code = warm ? hold_code : cold_code;
+  assign acq_sum   = {1'b0, base_code} + {4'd0, boost};
+  assign acq_code  = acq_sum[5] ? 5'd31 : acq_sum[4:0];
+
+  assign dac_ref = loop_on ? dsm_code : (acq_on ? acq_code : base_code);
   assign dac     = lost_div ? hold_code : dac_ref;
   assign band    = warm ? band_q : cold_band;
 
   // ---------------------------------------------------------------- lock detector
   logic lock_q;
   mdll_lockdet u_lockdet (
-      .clk(ref_clk), .rst_n(rst_ref_n), .en(loop_on), .early(early), .at_final(at_final), .lock(lock_q)
+      .clk(ref_clk), .rst_n(rst_ref_n), .en(loop_on), .early(early), .at_final(at_final), .count_gray(gray_s),
+      .lock(lock_q)
   );
 
   // ---------------------------------------------------------------- pins

@@ -19,7 +19,11 @@
 //   0x2 SETTLE  rw  [7:0] bias-settle count, REF cycles from EN = 1 to RUN = 1         [strap_settle]
 //   0x3 MBAND   rw  [4:0] manual band                                                  [strap_band]
 //   0x4 MCODE   rw  [4:0] manual DAC start code                                        [strap_code]
-//   0x5 ACODE   rw  [4:0] DAC start code after a band search                           [16]
+//   0x5 ACODE   rw  [4:0] DAC start code after a band search when bit 5 is set          [16]
+//                   [5]   fixed     1: no code search, the loop starts at ACODE[4:0];
+//                                   0: the code search chooses the start code          [0]
+//                   [7:6] boost     acquisition: DAC code offset (LSB) while the loop waits for
+//                                   injection to capture after each close; 0: none    [2]
 //   0x8 STATUS  ro  [0] lock  [1] ref_lost (synchronised to REF)  [2] cal_fail  [3] in standby
 //                   [4] loop closed  [5] integrator step final
 //   0x9 BAND    ro  [4:0] band code at the pins
@@ -33,7 +37,7 @@
 //   rdata          read port
 //   strap_*        reset-value straps (static pins)
 //   st_*           status inputs for the read-only registers
-//   nsel .. acode  the fields as the logic uses them
+//   nsel .. acode_fixed  the fields as the logic uses them
 //   recal          one-cycle pulse on a write of CTRL with bit 4 set
 module mdll_regs (
     input  logic       clk,
@@ -60,7 +64,9 @@ module mdll_regs (
     output logic [7:0] settle,
     output logic [4:0] mband,
     output logic [4:0] mcode,
-    output logic [4:0] acode
+    output logic [4:0] acode,
+    output logic       acode_fixed,
+    output logic [1:0] boost
 );
   localparam logic [3:0] A_CTRL = 4'h0, A_GAIN = 4'h1, A_SETTLE = 4'h2, A_MBAND = 4'h3,
                          A_MCODE = 4'h4, A_ACODE = 4'h5, A_STATUS = 4'h8, A_BAND = 4'h9,
@@ -74,10 +80,10 @@ module mdll_regs (
   logic       settle_wr;
   logic [4:0] mband_q, mcode_q;
   logic       mband_wr, mcode_wr;
-  logic [4:0] acode_x;      // acode ^ 16
+  logic [7:0] acode_x;      // {boost, acode_fixed, acode} ^ {2, 0, 16}
 
   localparam logic [5:0] GAIN_RESET  = {3'd5, 3'd3};
-  localparam logic [4:0] ACODE_RESET = 5'd16;
+  localparam logic [7:0] ACODE_RESET = {2'd2, 1'b0, 5'd16};
 
   assign nsel       = ctrl_wr ? ctrl_q[1:0] : strap_nsel;
   assign manual     = ctrl_wr ? ctrl_q[2] : strap_manual;
@@ -86,7 +92,7 @@ module mdll_regs (
   assign settle     = settle_wr ? settle_q : strap_settle;
   assign mband      = mband_wr ? mband_q : strap_band;
   assign mcode      = mcode_wr ? mcode_q : strap_code;
-  assign acode      = acode_x ^ ACODE_RESET;
+  assign {boost, acode_fixed, acode} = acode_x ^ ACODE_RESET;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -115,7 +121,7 @@ module mdll_regs (
           A_SETTLE: begin settle_q <= wdata;      settle_wr <= 1'b1; end
           A_MBAND:  begin mband_q  <= wdata[4:0]; mband_wr  <= 1'b1; end
           A_MCODE:  begin mcode_q  <= wdata[4:0]; mcode_wr  <= 1'b1; end
-          A_ACODE:  acode_x <= wdata[4:0] ^ ACODE_RESET;
+          A_ACODE:  acode_x <= wdata ^ ACODE_RESET;
           default: ;
         endcase
       end
@@ -125,7 +131,7 @@ module mdll_regs (
         A_SETTLE: rdata <= settle;
         A_MBAND:  rdata <= {3'd0, mband};
         A_MCODE:  rdata <= {3'd0, mcode};
-        A_ACODE:  rdata <= {3'd0, acode};
+        A_ACODE:  rdata <= {boost, acode_fixed, acode};
         A_STATUS: rdata <= {2'd0, st_flags};
         A_BAND:   rdata <= {3'd0, st_band};
         A_STATE:  rdata <= {4'd0, st_state};
