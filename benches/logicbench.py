@@ -45,6 +45,9 @@ AFTER = 200               # cycles watched after a lock
 K_LOW = 125 / 128          # mdll_bandsearch: a band is "above" when its code-0 rho is at least this
 BS_SETTLE, BS_WMAX = 4, 128
 DAC_SETTLE, LOOP_DELAY, ACODE = 32, 3, 16
+CS_SETTLE = 16             # mdll_bandsearch: the code search's wait at each trial code
+BOOST, ACQ_RUN, ACQ_MAX, ACQ_SETTLE = 2, 8, 96, 8   # mdll_ctrl: acquisition (code boost, capture run, cap, settle)
+FILTER_LAG = 4             # cycles: the DAC filter's time constant (39 ns at tt) in REF cycles
 STEP_START = 1 / 4         # LSB a cycle, the integrator's first step
 STEP_WAKE = 1 / 8          # GAIN.wake_shift = 5
 LIMIT_CYCLE = 14           # cycles: the bang-bang limit cycle, 2 x (LOOP_DELAY + the filter's lag of about 4)
@@ -133,15 +136,46 @@ def search_bound(law, params, nsel, chosen):
     return total
 
 
+def code_search_bound(law, params, nsel, band):
+    """REF cycles of the code search in the chosen band, and the start code it gives, on the static tuning curve:
+    five trials (16, 8, 4, 2, 1 from the bits decided so far), each CS_SETTLE cycles of wait, then the
+    sequential count against rho = 1 (sure once j >= 2 / |rho - 1|, at most BS_WMAX) and two cycles more; a
+    trial below the target keeps its bit; the start code is the result plus one (at most 31)."""
+    total, r = 0, 0
+    for bit in (16, 8, 4, 2, 1):
+        t = r | bit
+        x = rho(law, params, band, t, nsel)
+        gap = abs(x - 1)
+        j = BS_WMAX if gap == 0 else min(BS_WMAX, math.ceil(2 / gap) + 1)
+        total += CS_SETTLE + j + 2
+        if x < 1:
+            r = t
+    return total, min(r + 1, 31)
+
+
+def acquisition_bound(law, params, nsel, band, base):
+    """REF cycles from the injection request to the loop's closing after a restart: LOOP_DELAY, the window's
+    walk from the ring's start lateness (the plant's first_edge plus the start drift's integral, drift x
+    drift_tau) into the capture window at T_REF (rho - 1) a cycle on the boosted code, FILTER_LAG for the
+    boost to reach the ring, the capture run ACQ_RUN and ACQ_SETTLE (at most ACQ_MAX samples before the cap)."""
+    ring = params["ring"]
+    late = ring["first_edge"] + ring["drift"] * ring["drift_tau"]
+    fast = rho(law, params, band, min(base + BOOST, 31), nsel) - 1
+    walk = ACQ_MAX if fast <= 0 else min(ACQ_MAX, math.ceil(late / (T_REF * fast)) + FILTER_LAG)
+    return LOOP_DELAY + walk + ACQ_RUN + ACQ_SETTLE
+
+
 def cold_bound(law, params, nsel, chosen):
     """REF cycles from power-up to the lock flag: the reset's release and synchroniser (3), BIAS (SETTLE + 1),
-    the search, DACSET (1 + DAC_SETTLE), START (1), LOOP_DELAY, the integrator's walk from ACODE to the code
-    that holds the target at 1/4 LSB a cycle plus the filter's lag (4), three halvings of the step (1/4 to
-    1/32 LSB), each within LIMIT_CYCLE, and the lock detector (LOCK_DETECT)."""
+    the search, the code search, DACSET (1 + DAC_SETTLE), START (1), the acquisition, the integrator's walk
+    from the start code (half an LSB over it with the delta-sigma) to the code that holds the target at 1/4
+    LSB a cycle plus the filter's lag (4), three halvings of the step (1/4 to 1/32 LSB), each within
+    LIMIT_CYCLE, and the lock detector (LOCK_DETECT)."""
     c_star = target_code(law, params, chosen, nsel)
-    walk = (abs(c_star - ACODE) / STEP_START if c_star is not None else 31 / STEP_START) + 4
-    return (3 + SETTLE + 1 + search_bound(law, params, nsel, chosen) + 1 + DAC_SETTLE + 1 + LOOP_DELAY
-            + math.ceil(walk) + 3 * LIMIT_CYCLE + LOCK_DETECT)
+    cs, start = code_search_bound(law, params, nsel, chosen)
+    walk = (abs(c_star - (start + 0.5)) / STEP_START if c_star is not None else 31 / STEP_START) + 4
+    return (3 + SETTLE + 1 + search_bound(law, params, nsel, chosen) + cs + 1 + DAC_SETTLE + 1
+            + acquisition_bound(law, params, nsel, chosen, start) + math.ceil(walk) + 3 * LIMIT_CYCLE + LOCK_DETECT)
 
 
 def wake_bound():

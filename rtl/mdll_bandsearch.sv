@@ -65,8 +65,9 @@
 //   about 0.9% to spare on the slow side and 1.9% on the fast side. (A start at {r, 1/2} would centre
 //   the ring on the target, +-1.6%, with 0.1% to spare on the slow side at N = 10.)
 //   Time: per trial CS_SETTLE + j + 2 cycles, j = min(128, about 2 / |rho(t) - 1| + 1): far trials
-//   take some 20 cycles, the one or two nearest the target up to 146; 350 to 600 cycles in all on the
-//   bands at 0.8 to 1 GHz (docs/logic.md).
+//   take some 20 cycles, the one or two nearest the target up to 146; 221 to 383 cycles in all on the
+//   logic bench's plant (schematic parameters at tt and the x0.85 and x1.15 rings, N = 8 to 10), 520 to
+//   668 on tests/rtl/tb_units.sv's made-up bands with a 0.27% LSB (docs/logic.md).
 //   code_search = 0 ends the search with the band alone (done; the caller then sets its own start
 //   code, ACODE).
 //

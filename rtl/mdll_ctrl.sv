@@ -41,14 +41,18 @@
 //   0 BIAS     en = 1, run = 0; wait SETTLE (register) cycles: run rises SETTLE + 1 edges after the
 //              domain leaves reset (bias ~0.2 us: SETTLE = 24 leaves margin; the transistor bench
 //              starts from a settled operating point and may strap a small value)
-//   1 SEARCH   run = 1, the band search (mdll_bandsearch) at DAC code 0 (31 for band 31's top check)
-//   2 DACSET   run = 0 (the ring stops), band = the chosen band, dac = ACODE (16, mid-scale), wait 32
+//   1 SEARCH   run = 1, the band search (mdll_bandsearch) at DAC code 0 (31 for band 31's top check),
+//              then the DAC code search in the chosen band (binary, by the same count; ACODE.fixed = 1
+//              skips it and starts at ACODE)
+//   2 DACSET   run = 0 (the ring stops), band = the chosen band, dac = the start code, wait 32
 //              cycles for the DAC's RC filter (pole 3 to 5 MHz: more than 6 time constants); the ring
 //              then restarts from its stopped phase at a REF edge, exactly as after a preset start or
 //              a wake, so the first injection meets the ring at the phase these starts have
 //   3 START    run = 1 (open loop; cnt_rstb released with it)
 //   4 CLOSE    injection requested at k (the edge after run rose); INJ = 1 at the pin from REF's
-//              falling edge after k; the integrator's first update at k + LOOP_DELAY
+//              falling edge after k; acquisition from k + 1: the DAC on the base code + BOOST until a run
+//              of 8 early samples (a capture) or 96 samples, then 8 cycles on the base code; the
+//              integrator's first update at the close (at least k + LOOP_DELAY + 16)
 //   5 TRACK    the closed loop; the lock detector runs
 //   6 HOLD     the reference was lost: injection off, integrator and band frozen, DAC on the held code;
 //              when ref_lost clears: back to CLOSE (INJ again, integrator after LOOP_DELAY)
@@ -63,6 +67,20 @@
 //   Manual mode (CTRL.manual): BIAS -> START directly, band = MBAND, integrator preset to MCODE.
 //   A standby request is acted on in TRACK (after a cold start or a wake has closed the loop); in
 //   WAKE a new request returns to STANDBY.
+//   What the acquisition assumes of the analog side (the plant's parameters, measured on the schematic
+//   at tt, tests/cases/model_params_tt.json): the injection captures a reference edge from 0.17 of a
+//   ring period before the window's edge to 0.5 ns after it, and resets the phase there (strength 1);
+//   after a restart through the reference the ring's first edge comes 0.52 ns (plus a period) after
+//   the REF edge and its periods start 15% long, decaying in 7.1 ns, so the first window's edge lies
+//   1.3 ns after its reference edge and the later ones 1.5 ns: no window captures, and a loop closed
+//   at once locks the quantizer on the ring edge one period before the window's edge (a balanced,
+//   stable state with no injection). After a reference loss the window's phase is arbitrary. BOOST =
+//   2 LSB makes the ring 1.7 to 3% fast (LSB 0.85 to 1.5% in the bands at 0.8 to 1 GHz), inside the
+//   capture range's fast side (5%), so the window walks 0.17 to 0.3 ns a cycle earlier, less than the
+//   window's width (0.5 ns + 0.17 T), and stops at the first capture; from a restart that takes some
+//   5 to 10 cycles, after a reference loss up to about 55. The acquisition costs at least 16 cycles
+//   after LOOP_DELAY, so it cannot give a relock within 12 cycles of INJ: that needs the first window
+//   after a restart on its reference edge (the counter's or the mux's start), not logic.
 //   Why LOOP_DELAY = 3 (first update at k+3, using the sample taken at k+2): the sampler (mdll_tspc)
 //   compares REF with the ring's own feedback edge, the one an injection replaces. INJ reaches the pins
 //   after edge k, so the first injection that is sure to happen is at k+1; the sample taken at k+1 still
@@ -74,7 +92,9 @@
 //
 // The integrator and the codes
 //   Before the loop first closes (cold) the integrator is preset to {start code, 1/2 LSB}, the DAC shows
-//   the start code itself and the band the search's or MBAND. Once closed (warm) the DAC shows the
+//   the start code itself (plus BOOST in the acquisition) and the band the search's or MBAND. The start
+//   code is the code search's (the first code that reads at or over the target), ACODE with
+//   ACODE.fixed, or MCODE in manual mode. Once closed (warm) the DAC shows the
 //   delta-sigma output while the loop is closed and otherwise the held code: the integrator rounded to
 //   an integer, taken at every closed-loop edge, static whenever the loop is open. While the loop is
 //   open after being closed, the integrator holds its value and its gear is set to GAIN.wake_shift
@@ -499,8 +519,8 @@ module mdll_ctrl #(
   // ---------------------------------------------------------------- lock detector
   logic lock_q;
   mdll_lockdet u_lockdet (
-      .clk(ref_clk), .rst_n(rst_ref_n), .en(loop_on), .early(early), .at_final(at_final), .count_gray(gray_s),
-      .lock(lock_q)
+      .clk(ref_clk), .rst_n(rst_ref_n), .en(loop_on), .count_en(loop_ready), .early(early), .at_final(at_final),
+      .count_gray(gray_s), .lock(lock_q)
   );
 
   // ---------------------------------------------------------------- pins

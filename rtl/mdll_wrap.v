@@ -41,7 +41,8 @@
 //   [23]     0
 // The register write port is tied inactive (we = 0): the registers keep their reset values, which are
 // the straps for CTRL.nsel, CTRL.manual, MBAND, MCODE and SETTLE, and gain_final = 3 (final step
-// 1/32 LSB), wake_shift = 5, ACODE = 16; standby comes from standby_req.
+// 1/32 LSB), wake_shift = 5, ACODE = 16 with the code search on and the acquisition's boost 2; standby
+// comes from standby_req.
 // Deck notes: give d_cosim delay=10p (its default output delay is 1 ns); keep rst_n low over at least one
 // REF rising edge (Verilator sees no negedge of an input that is low from t = 0, so the asynchronous
 // reset only acts on the REF edges it sees while rst_n is low). The REF domain leaves reset on the

@@ -131,6 +131,7 @@ module tb_ctrl;
   // cold start: from the release of reset to lock, with the order of its steps checked
   task automatic cold_start(input int n, output int cycles);
     int  e_rel, e_run1, e_search_end, e_run2, e_inj_req, e_track, e_lock, c, b_prev, b_max, n_down;
+    logic [4:0] code_start;
     bit  order_ok, band_ok;
     real t_inj;
     nmul = n;
@@ -155,16 +156,21 @@ module tb_ctrl;
       if (state == 4'd1) begin
         if (int'(band) < b_prev) n_down++;      // the choice itself: the last band tried minus one
         if (int'(band) < b_prev - 1 || n_down > 1) band_ok = 1'b0;
-        if (dut.u_search.busy && dac != 5'd0 && !(band == 5'd31 && dac == 5'd31)) band_ok = 1'b0;
+        if (dut.u_search.busy && !dut.u_search.coding && dac != 5'd0 && !(band == 5'd31 && dac == 5'd31)) band_ok = 1'b0;
         if (!dut.run_q) band_ok = 1'b0;
         b_prev = band;
         if (band > b_max) b_max = band;
       end
     end
     e_search_end = n_ref;
-    check(band_ok, $sformatf("N=%0d: the search steps upward at code 0 with the ring running", n));
-    check(state == 4'd2 && !dut.run_q && dac == 5'd16 && int'(band) == b_max - 1,
-          $sformatf("N=%0d: DACSET: ring stopped, start code 16, band %0d (the last tried minus one)", n, band));
+    check(band_ok, $sformatf("N=%0d: the search steps upward at code 0 (then searches the code) with the ring running", n));
+    // the start code from the code search: the first code at or over the target, within the count's 1/128
+    check(state == 4'd2 && !dut.run_q && int'(band) == b_max - 1 &&
+          ring_mhz(band, dac) / (nmul * 100.0) >= 1.0 - 1.0 / 128 &&
+          (dac == 5'd0 || ring_mhz(band, dac - 1) / (nmul * 100.0) < 1.0 + 1.0 / 128),
+          $sformatf("N=%0d: DACSET: ring stopped, start code %0d (lock code %.1f), band %0d (the last tried minus one)",
+                    n, dac, lock_code(band), band));
+    code_start = dac;
     check(lock_code(band) > 2.0 && lock_code(band) < 29.0,
           $sformatf("N=%0d: the chosen band holds the target (lock code %.1f)", n, lock_code(band)));
     c = 0;
@@ -176,9 +182,14 @@ module tb_ctrl;
     check(!inj && state == 4'd4, $sformatf("N=%0d: injection requested the edge after run", n));
     @(posedge inj); t_inj = $realtime;
     check(t_inj - t_last_fall < 1.0 && !ref_clk, $sformatf("N=%0d: INJ rises on REF's falling edge", n));
-    // the first integrator update at k + LOOP_DELAY: the accumulator leaves its preset there
-    while (dut.u_integrator.acc == {5'd16, 8'h80} && n_ref - e_inj_req < 20) begin @(posedge ref_clk); #0.1; end
-    check(n_ref - e_inj_req == LOOP_DELAY, $sformatf("N=%0d: first integrator update %0d edges after the request", n, n_ref - e_inj_req));
+    // acquisition: the DAC on the start code plus BOOST (2) from the edge after the request; the loop closes
+    // after a run of 8 early samples (from k + LOOP_DELAY) and 8 cycles more; the first integrator update
+    // comes at the close: the accumulator leaves its preset there
+    @(posedge ref_clk); #0.1;
+    check(dac == code_start + 5'd2, $sformatf("N=%0d: acquisition code %0d (start code + 2)", n, dac));
+    while (dut.u_integrator.acc == {code_start, 8'h80} && n_ref - e_inj_req < 200) begin @(posedge ref_clk); #0.1; end
+    check(n_ref - e_inj_req >= LOOP_DELAY + 16 && n_ref - e_inj_req <= LOOP_DELAY + 96 + 8,
+          $sformatf("N=%0d: first integrator update %0d edges after the request (acquisition)", n, n_ref - e_inj_req));
     while (!lock && n_ref - e_rel < 3000) begin @(posedge ref_clk); #0.1; end
     e_lock = n_ref;
     check(lock && state == 4'd5, $sformatf("N=%0d: lock in TRACK", n));
@@ -225,7 +236,7 @@ module tb_ctrl;
     check(rd == 8'h43, "GAIN written and read back");
     reg_write(4'h1, 8'h53);
     reg_read(4'h5, rd);
-    check(rd == 8'd16, "ACODE resets to 16");
+    check(rd == 8'h90, $sformatf("ACODE resets to code 16, code search on, boost 2 (%h)", rd));
 
     // ---------------- standby through the pin: the order of entry, then wake
     standby_test = 1'b1;
@@ -258,11 +269,15 @@ module tb_ctrl;
     check(e_run_on - e_en_on == 24 + 1, $sformatf("wake: RUN the settle count after EN (%0d edges)", e_run_on - e_en_on));
     while (!inj) begin @(posedge ref_clk or negedge ref_clk); #0.1; if (dac != dac_held || band != band_held) held_ok = 1'b0; end
     check(!ref_clk && n_ref == e_run_on + 1, "wake: INJ on the falling edge after the request, one edge after RUN");
-    while (!dut.loop_on) begin @(posedge ref_clk); #0.1; if (!dut.loop_on && (dac != dac_held || band != band_held)) held_ok = 1'b0; end
-    check(held_ok, "wake: open loop on the retained codes until the loop closes");
+    // acquisition: the retained code plus 2 until the capture, then the retained code until the loop closes
+    while (!dut.loop_on) begin
+      @(posedge ref_clk); #0.1;
+      if (!dut.loop_on && (band != band_held || (dac != dac_held && dac != dac_held + 5'd2))) held_ok = 1'b0;
+    end
+    check(held_ok, "wake: open loop on the retained codes (plus the acquisition's boost) until the loop closes");
     @(posedge ref_clk); #0.1;
-    check(n_ref - (e_run_on + 1) == LOOP_DELAY && state == 4'd5,
-          $sformatf("wake: the first integrator update LOOP_DELAY after the request (%0d)", n_ref - e_run_on - 1));
+    check(n_ref - (e_run_on + 1) >= LOOP_DELAY + 16 && state == 4'd5,
+          $sformatf("wake: the first integrator update after the acquisition (%0d edges after the request)", n_ref - e_run_on - 1));
     while (!lock && n_ref - e_rel_sb < 2000) begin @(posedge ref_clk); #0.1; end
     check(lock, "wake: lock again");
     $display("wake: REF cycles from the release: en %0d, run %0d, inj %0d, lock %0d (%.2f us)",

@@ -1,6 +1,7 @@
 // tb_units: self-checking Icarus test of the logic's small modules: mdll_sync, mdll_rst_sync,
-// mdll_graycnt, mdll_lockdet (hysteresis), mdll_watchdog (timing in reference periods, no false flag,
-// the acknowledged clear) and mdll_bandsearch (its decision on made-up DIV clocks).
+// mdll_graycnt, mdll_lockdet (hysteresis, the DIV count, the code range, a limit cycle of three blocks),
+// mdll_watchdog (timing in reference periods, no false flag, the acknowledged clear) and mdll_bandsearch
+// (its band decision and its DAC code search on made-up DIV clocks).
 //   iverilog -g2012 -Wall -Wno-timescale -o build/rtl_tests/tb_units tests/rtl/tb_units.sv rtl/mdll_*.sv
 //   vvp -n build/rtl_tests/tb_units
 // Prints "N passed, M failed" and ends with $fatal on any failure; also prints the watchdog's flag
@@ -45,8 +46,23 @@ module tb_units;
 
   // ------------------------------------------------------------------ mdll_lockdet
   logic ld_en = 1'b0, ld_early = 1'b0, ld_final = 1'b0, ld_lock;
-  mdll_lockdet u_ld (.clk(ref_clk), .rst_n(rst_n), .en(ld_en), .early(ld_early), .at_final(ld_final),
-                     .lock(ld_lock));
+  logic ld_div = 1'b0;
+  logic [9:0] ld_gray, ld_gray_s;
+  bit   ld_slip = 1'b0;          // DIV free-running 3% slow (a ring that slips), else locked to REF
+  mdll_graycnt #(.W(10)) u_ld_cnt (.clk(ld_div), .rst_n(rst_n), .gray(ld_gray));
+  mdll_sync #(.W(10)) u_ld_sync (.clk(ref_clk), .rst_n(rst_n), .d(ld_gray), .q(ld_gray_s));
+  mdll_lockdet u_ld (.clk(ref_clk), .rst_n(rst_n), .en(ld_en), .count_en(ld_en), .early(ld_early), .at_final(ld_final),
+                     .count_gray(ld_gray_s), .lock(ld_lock));
+  // DIV for the lock detector: rising 0.6 T after each REF rising edge (injection-locked), or period 10.3 ns
+  initial forever begin
+    if (!ld_slip) begin
+      @(posedge ref_clk);
+      #(0.6 * T_REF) ld_div = 1'b1;
+      #(0.2 * T_REF) ld_div = 1'b0;
+    end else begin
+      #(1.03 * T_REF / 2) ld_div = ~ld_div;
+    end
+  end
 
   // ------------------------------------------------------------------ mdll_watchdog with its REF toggles
   logic [3:0] cnt_r, cnt_f;
@@ -65,15 +81,15 @@ module tb_units;
   end
 
   // ------------------------------------------------------------------ mdll_bandsearch on a made-up ring
-  logic       bs_div = 1'b0, bs_start = 1'b0, bs_restart = 1'b0;
+  logic       bs_div = 1'b0, bs_start = 1'b0, bs_restart = 1'b0, bs_cs = 1'b0, bs_coding;
   logic [9:0] bs_gray, bs_gray_s;
   logic [4:0] bs_band, bs_code;
   logic       bs_busy, bs_done, bs_fail;
   mdll_graycnt #(.W(10)) u_bs_cnt (.clk(bs_div), .rst_n(rst_n), .gray(bs_gray));
   mdll_sync #(.W(10)) u_bs_sync (.clk(ref_clk), .rst_n(rst_n), .d(bs_gray), .q(bs_gray_s));
   mdll_bandsearch u_bs (.clk(ref_clk), .rst_n(rst_n), .start(bs_start), .restart(bs_restart),
-                        .count_gray(bs_gray_s), .band(bs_band), .code(bs_code), .busy(bs_busy),
-                        .done(bs_done), .fail(bs_fail));
+                        .code_search(bs_cs), .count_gray(bs_gray_s), .band(bs_band), .code(bs_code),
+                        .busy(bs_busy), .coding(bs_coding), .done(bs_done), .fail(bs_fail));
   // ring model: f(k, code) = f0 * step^k * (1 + span * code / 31); rho = f / (N f_REF)
   real bs_f0 = 600.0, bs_step = 1.03, bs_span = 0.085, bs_target = 1000.0;
   function automatic real ring_mhz(input int k, input int code);
@@ -174,7 +190,7 @@ module tb_units;
       check(bad == 0, $sformatf("graycnt: one bit per edge and the count decodes over a wrap (%0d bad)", bad));
     end
 
-    // ---------------- mdll_lockdet
+    // ---------------- mdll_lockdet (BAL 8, UNBAL 16, RANGE 16; DIV locked to REF unless ld_slip)
     tick(1);
     ld_en = 1'b1; ld_final = 1'b0;
     for (k = 0; k < 128; k++) begin ld_early = k[0]; tick(1); end
@@ -183,21 +199,49 @@ module tb_units;
     cyc = 0;
     while (!ld_lock && cyc < 200) begin ld_early = cyc[0]; tick(1); cyc++; end
     check(ld_lock && cyc >= 32 && cyc <= 48, $sformatf("lockdet: lock after two balanced blocks (%0d cycles)", cyc));
-    // imbalance 6 per block (11 early of 16): between BAL = 4 and UNBAL = 12: lock holds
+    // imbalance 6, 10 and 14 per block (11, 13, 15 early of 16): under UNBAL = 16: lock holds
     for (k = 0; k < 16 * 4; k++) begin ld_early = ((k % 16) < 11); tick(1); end
     check(ld_lock, "lockdet: hysteresis: imbalance 6 keeps lock");
-    // imbalance 10 (13 early of 16): still held
     for (k = 0; k < 16 * 2; k++) begin ld_early = ((k % 16) < 13); tick(1); end
     check(ld_lock, "lockdet: hysteresis: imbalance 10 keeps lock");
-    // imbalance 12 (14 early of 16): lock drops at the end of the block
-    for (k = 0; k < 16 * 2; k++) begin ld_early = ((k % 16) < 14); tick(1); end
-    check(!ld_lock, "lockdet: imbalance 12 drops lock");
-    // imbalance 6 does not declare lock (needs <= 4)
-    for (k = 0; k < 16 * 4; k++) begin ld_early = ((k % 16) < 11); tick(1); end
-    check(!ld_lock, "lockdet: imbalance 6 does not declare lock");
-    // balanced again, then en = 0 clears at once
-    for (k = 0; k < 16 * 3; k++) begin ld_early = k[0]; tick(1); end
-    check(ld_lock, "lockdet: balanced again: lock");
+    for (k = 0; k < 16 * 2; k++) begin ld_early = ((k % 16) < 15); tick(1); end
+    check(ld_lock, "lockdet: hysteresis: imbalance 14 keeps lock");
+    // a whole block of one sign (imbalance 16): lock drops at the end of the block
+    for (k = 0; k < 16 * 2; k++) begin ld_early = 1'b1; tick(1); end
+    check(!ld_lock, "lockdet: imbalance 16 drops lock");
+    // imbalance 10 does not declare lock (needs <= 8)
+    for (k = 0; k < 16 * 4; k++) begin ld_early = ((k % 16) < 13); tick(1); end
+    check(!ld_lock, "lockdet: imbalance 10 does not declare lock");
+    // imbalance 8 in every block but a slew inside the window: runs of 12 early then 4 late, so the walk
+    // over two blocks spans 20 steps (> RANGE 16): not declared
+    for (k = 0; k < 16 * 6; k++) begin ld_early = ((k % 16) < 12); tick(1); end
+    check(!ld_lock, "lockdet: imbalance 8 with a code range of 20 steps does not declare lock");
+    // the 48-cycle limit cycle of three blocks with imbalances 0, 6, 6 (alternating; 11 early then 5 late;
+    // 5 early then 11 late): two blocks in a row at or under BAL, the range 11 steps: declared
+    cyc = 0;
+    while (!ld_lock && cyc < 48 * 4) begin
+      case ((cyc / 16) % 3)
+        0: ld_early = cyc[0];
+        1: ld_early = ((cyc % 16) < 11);
+        default: ld_early = ((cyc % 16) < 5);
+      endcase
+      tick(1); cyc++;
+    end
+    check(ld_lock && cyc <= 64, $sformatf("lockdet: a limit cycle of blocks 0, 6, 6 is declared (%0d cycles)", cyc));
+    // balanced decisions of a ring that slips (DIV 3% slow, a count short every 34 cycles): lock drops at the
+    // first short block and is not declared again
+    ld_slip = 1'b1;
+    cyc = 0;
+    while (ld_lock && cyc < 100) begin ld_early = cyc[0]; tick(1); cyc++; end
+    check(!ld_lock && cyc <= 70, $sformatf("lockdet: a slip (DIV count off) drops lock (%0d cycles)", cyc));
+    for (k = 0; k < 16 * 12; k++) begin ld_early = k[0]; tick(1); if (ld_lock) break; end
+    check(!ld_lock, "lockdet: balanced decisions on a slipping ring do not declare lock");
+    ld_slip = 1'b0;
+    // balanced again on a locked DIV: lock once the count has been exact for 48 cycles (CSPAN), then
+    // en = 0 clears at once
+    cyc = 0;
+    while (!ld_lock && cyc < 200) begin ld_early = cyc[0]; tick(1); cyc++; end
+    check(ld_lock && cyc >= 48 && cyc <= 48 + 32, $sformatf("lockdet: balanced again on a locked DIV: lock (%0d cycles)", cyc));
     ld_en = 1'b0; tick(1);
     check(!ld_lock, "lockdet: en = 0 clears lock");
 
@@ -251,6 +295,32 @@ module tb_units;
       bs_f0 = bs_c_f0[i]; bs_step = bs_c_step[i]; bs_span = bs_c_span[i]; bs_target = bs_c_target[i];
       check_choice(bs_name[i]);
     end
+    // the code search in the chosen band (code_search = 1): the start code s is the first code at or over
+    // the target within the count's 1/128: rho(s) >= 1 - 1/128 and rho(s - 1) < 1 + 1/128, and its trials
+    // cost at most 5 x (16 + 128 + 2) cycles more than the band search
+    bs_cs = 1'b1;
+    for (int i = 0; i < 7; i++) begin
+      int cb, cc;
+      real r_s, r_m;
+      bs_f0 = bs_c_f0[i]; bs_step = bs_c_step[i]; bs_span = bs_c_span[i]; bs_target = bs_c_target[i];
+      bs_cs = 1'b0;
+      run_search(cb);
+      bs_cs = 1'b1;
+      run_search(cc);
+      r_s = ring_mhz(bs_band, bs_code) / bs_target;
+      r_m = (bs_code == 0) ? 0.0 : ring_mhz(bs_band, bs_code - 1) / bs_target;
+      check(bs_done && !bs_fail && !bs_coding, $sformatf("codesearch %s: done", bs_name[i]));
+      check(r_s >= 1.0 - 1.0 / 128 && r_m < 1.0 + 1.0 / 128,
+            $sformatf("codesearch %s: code %0d at %.4f, code - 1 at %.4f", bs_name[i], bs_code, r_s, r_m));
+      check(cc - cb <= 5 * (16 + 128 + 2), $sformatf("codesearch %s: %0d cycles", bs_name[i], cc - cb));
+      $display("code search %s: band %0d code %0d (rho %.4f, code - 1 %.4f) after %0d REF cycles more",
+               bs_name[i], bs_band, bs_code, r_s, r_m, cc - cb);
+    end
+    // a fail stays a fail with the code search on (no code is searched)
+    bs_f0 = bs_c_f0[7]; bs_step = bs_c_step[7]; bs_span = bs_c_span[7]; bs_target = bs_c_target[7];
+    run_search(cyc);
+    check(bs_fail && !bs_done && bs_code == 0, "codesearch: a reference under band 0 still fails");
+    bs_cs = 1'b0;
     // restart (reference loss) during a measurement: measured again, the same choice
     bs_f0 = 600.0; bs_step = 1.03; bs_span = 0.085; bs_target = 900.0;
     @(negedge ref_clk); bs_start = 1'b1; @(negedge ref_clk); bs_start = 1'b0;
