@@ -12,8 +12,8 @@ in REF cycles unless it says DIV.
 | rtl/mdll_ctrl.sv | mdll_ctrl | top: sequencer, code multiplexers, crossings, pins |
 | rtl/mdll_integrator.sv | mdll_integrator | gear-shifted bang-bang integrator (5 integer, 8 fractional bits); regear input |
 | rtl/mdll_dsm.sv | mdll_dsm | first-order delta-sigma to the 5-bit DAC code |
-| rtl/mdll_bandsearch.sv | mdll_bandsearch | band search (REF domain) |
-| rtl/mdll_lockdet.sv | mdll_lockdet | lock detector |
+| rtl/mdll_bandsearch.sv | mdll_bandsearch | band search, then the DAC code search (REF domain) |
+| rtl/mdll_lockdet.sv | mdll_lockdet | lock detector (decisions, code range, DIV count) |
 | rtl/mdll_watchdog.sv | mdll_watchdog | loss-of-reference watchdog (DIV domain) |
 | rtl/mdll_regs.sv | mdll_regs | register block with reset-value straps |
 | rtl/mdll_graycnt.sv | mdll_graycnt | gray-coded edge counter (DIV's edges; REF's rising and falling edges) |
@@ -39,10 +39,10 @@ ref_lost, cal_fail 0; state 0; rdata 0.
 | code | state | pins | leaves when |
 |---|---|---|---|
 | 0 | BIAS | en 1, run 0 | SETTLE cycles passed: run = 1, to SEARCH (auto) or START (manual) |
-| 1 | SEARCH | run 1, dac 0 (31 in band 31's top check), band under test | the search is done (run = 0, DACSET) or fails (FAIL) |
-| 2 | DACSET | run 0, band chosen, dac = ACODE | 32 cycles (the DAC's RC filter): run = 1, START |
+| 1 | SEARCH | run 1, dac 0 (31 in band 31's top check), band under test; then, in the chosen band, the code search's trial codes | the search is done (run = 0, DACSET) or fails (FAIL) |
+| 2 | DACSET | run 0, band chosen, dac = the start code (the code search's, or ACODE with ACODE.fixed) | 32 cycles (the DAC's RC filter): run = 1, START |
 | 3 | START | run 1, open loop | next edge: injection request, CLOSE |
-| 4 | CLOSE | INJ 1 from the next REF falling edge | integrator on (LOOP_DELAY = 3 edges after the request): TRACK; ref loss: HOLD |
+| 4 | CLOSE | INJ 1 from the next REF falling edge; acquisition: dac = base code + BOOST from the edge after the request, then the base code | integrator on (after the acquisition, at least LOOP_DELAY + 16 edges after the request): TRACK; ref loss: HOLD |
 | 5 | TRACK | closed loop, lock detector | ref loss: HOLD; standby request: SB_INJOFF |
 | 6 | HOLD | INJ 0, integrator, band and DAC code frozen | ref_lost clears: CLOSE |
 | 7 | SB_INJOFF | INJ request 0 (pin falls at the next falling edge), DAC on the rounded integrator | next edge: SB_STOP |
@@ -51,12 +51,30 @@ ref_lost, cal_fail 0; state 0; rdata 0.
 | 10 | WAKE | en 1, codes retained | SETTLE cycles: run = 1, START; a new request: STANDBY |
 | 11 | FAIL | cal_fail 1, run 0, inj 0 | CTRL.recal or reset |
 
-Cold start in automatic mode: BIAS, SEARCH, DACSET, START, CLOSE, TRACK. The ring is stopped after the
-search and restarted at a REF edge, so the first injection meets it at the same phase as after a
-preset start or a wake. Manual mode (CTRL.manual, strap_manual): BIAS, START, CLOSE, TRACK on MBAND and
+Cold start in automatic mode: BIAS, SEARCH (band search, then code search), DACSET, START, CLOSE, TRACK.
+The ring is stopped after the search and restarted at a REF edge, so the first injection meets it at the
+same phase as after a preset start or a wake. Manual mode (CTRL.manual, strap_manual): BIAS, START, CLOSE, TRACK on MBAND and
 MCODE. A standby request is acted on in TRACK. CTRL.recal restarts from BIAS in any state.
 Loop closing (LOOP_DELAY = 3, the reasoning in mdll_ctrl's header): the request rises at edge k, INJ at
-the pin half a cycle later, the integrator's first update at k + 3.
+the pin half a cycle later; the acquisition (below) takes the samples from k + 3 on and the integrator's
+first update comes when it ends.
+
+**Acquisition** (every close: cold start, wake, the reference's return; mdll_ctrl). After a restart through
+the reference the ring's window lies about 1.3 ns (first window) to 1.5 ns (later ones) after its reference
+edge (the plant's first_edge 0.52 ns and the start drift, 15% decaying in 7.1 ns, schematic at tt), outside
+the capture window (0.17 T before the window's edge to 0.5 ns after it): no window captures, and a loop
+closed at once holds the quantizer on the ring edge one period before the window's edge, a balanced state
+with no injection (docs/failures/logic-wrong-edge.md). After a reference loss the window's phase is
+arbitrary. So the loop waits: INJ on, the integrator not enabled, the DAC on the base code (the start code
+cold, the held code warm) plus BOOST (ACODE[7:6], 2 LSB by default: the ring 1.7 to 3% fast), so the window
+walks 0.17 to 0.3 ns a cycle earlier (less than the window's width) until a reference edge falls in it;
+captured and fast, the quantizer then reads early at every sample, while walking uncaptured it reads RING's
+level, high for about half a ring period: a run of 8 early samples ends the boost (or 96 samples, whatever
+they are), then 8 cycles on the base code (two time constants of the DAC's filter) before the integrator is
+enabled. BOOST = 0 closes at once (the earlier behaviour). On the logic bench's plant the acquisition took
+24 to 37 cycles from the request to the close at a cold start. It cannot give the specification's relock
+(12 cycles from INJ's re-enable): that needs the first window after a restart on its reference edge, which
+is the counter's or the mux's start, not the logic.
 Codes: until the loop first closes, the integrator is preset to {start code, 1/2 LSB} and the DAC shows
 the start code; once closed the DAC shows the delta-sigma output while the loop is closed and the held
 code (the integrator rounded, saturating at 31) while it is open. While open after a first close the
@@ -76,10 +94,21 @@ band's code-0 frequency lies at least 2.34% under the target, and with adjacent 
 least 5% its code-31 frequency lies at least 2.5% over it (both less the 0.8% count error of a full
 window). Band 0 "above": cal_fail (the reference is under every band). Band 31 "below": DAC to 31, wait
 32 cycles, measure again against 131/128: above chooses band 31, below is cal_fail (the reference is over
-every band). A reference loss during the search voids the window (the band is measured again). DAC start
-code after the search: ACODE, 16 (mid-scale) by default: with the margins above the target sits inside
-the band's DAC range, and the integrator's first step (1/4 LSB a cycle) reaches any code of the band
-within about 60 cycles.
+every band). A reference loss during the search voids the window (the band is measured again).
+
+**The code search** (in the chosen band, after the band search; mdll_bandsearch's header has the
+arithmetic). Mid-scale (code 16, the earlier start) left the ring 4 to 13% off its target, outside the
+injection's capture range: with the phase reset by each injection the next window's edge lands
+T_REF (1/rho - 1) from its reference edge, so the ring is captured from 0.5 ns / T_REF = 5% fast to
+0.17 T / T_REF = 0.17 / N (2.1% at N = 8, 1.7% at N = 10) slow (docs/failures/logic-start-code-capture.md).
+Successive approximation of the largest code that reads "below" (rho < 1, the count's threshold
+K = 128/128): trials 16, then r | 8, r | 4, r | 2, r | 1; each waits 16 cycles for the DAC's filter and
+decides sequentially (at j = 128 on the side of c/128: a code is misread only within eps = 1/128 = 0.8% of the
+target). The start code is r + 1 (at most 31), the first code that reads at or over the target: the ring
+starts between rho(r + 1) > 1 - eps and, once the delta-sigma dithers r + 1 and r + 2, (1 + eps)(1 + 1.5 LSB):
+-0.8% to +3.1% with a 1.5% LSB, inside the capture range with about 0.9% to spare on the slow side. Per trial
+16 + j + 2 cycles, j about 2 / |rho - 1| (far trials some 20 cycles, the nearest up to 146). ACODE.fixed = 1
+skips it and starts at ACODE (16 by default).
 
 Measured on made-up ring tables (tests/rtl/tb_units.sv, Icarus, `make rtl-test`; band 0 at code 0 f0,
 3% band steps, 8.5% DAC span unless stated), REF cycles of the search alone:
@@ -96,16 +125,44 @@ Measured on made-up ring tables (tests/rtl/tb_units.sv, Icarus, `make rtl-test`;
 | reference under band 0 (f0 850 MHz, N = 8) | fail | 21 | |
 | reference over band 31 (f0 200 MHz, N = 10) | fail | 287 | |
 
+The code search on the same tables (its cycles after the band search; the LSB of these tables, 0.27%, is
+far finer than the core's, so most trials are near the target and take whole windows): N = 8: code 19
+(rho 0.9996), 627 cycles; N = 9: code 17 (0.9948), 646; N = 10: code 12 (0.9945), 557; slow ring: code 11,
+668; fast ring: code 19, 606; 2% steps: code 14, 520; band 31: code 19, 627. Every start code reads at or
+over the target within 1/128 and the code under it under the target within 1/128. On the logic bench's
+plant (the schematic's bands, LSB about 1%) the code search took 221 to 383 cycles.
+
 Whole cold start on the behavioural ring of tests/rtl/tb_ctrl.sv (f0 600 MHz; SETTLE 24; release of
-reset to the lock flag): N = 8: 405 cycles (4.05 us), N = 9: 445 (4.45 us), N = 10: 461 (4.61 us). These
-come from an RTL bench with a crude ring (the lock there is the code's bang-bang alone), not from the
-model or the transistors.
+reset to the lock flag), code search and acquisition included: N = 8: 1048 cycles (10.48 us), N = 9: 1119
+(11.19 us), N = 10: 1013 (10.13 us). These come from an RTL bench with a crude ring (the lock there is the
+code's bang-bang alone) and made-up bands with a 0.27% LSB, not from the model or the transistors.
 
 ## Lock detector (mdll_lockdet)
 
-Over blocks of 16 REF cycles while the loop is closed it counts the early decisions: imbalance
-|early - late| <= 4 in two blocks in a row, with the integrator's step final, declares lock; one block
-with imbalance >= 12 (or the loop opening) drops it. lock is gated by ref_lost at the pin.
+Blocks of 16 REF cycles while the loop is closed. Per block: the imbalance |early - late| of the
+decisions the integrator takes; the walk (the running sum of the decisions, which is the integrator's code
+in units of its final step) and its range over the last two blocks; and, from LOOP_DELAY edges after the
+injection request on (the acquisition included), the DIV count against REF at every edge: the DIV edges
+counted since the span began against the REF cycles of the span (mod 1024). Injected at every window
+DIV's period is REF's and the two agree; a ring that slips (not injection-locked) gains or loses an edge
+every 1/|rho - 1| cycles; an error restarts the span and marks the block.
+
+- declare: two blocks in a row with imbalance <= 8 and the step final at their end, the walk's range over
+  the two <= 16 steps (1/2 LSB at 1/32), and the count exact over at least 48 cycles;
+- hold: any block with imbalance under 16 and no count error;
+- drop: a block of one sign throughout (imbalance 16), a count error (a slip), or the loop opening.
+
+Why (docs/failures/logic-lockdet-limit-cycle.md, logic-start-code-capture.md): the balance alone flagged
+a slipping phase as lock; two 16-cycle blocks at 4 never declared a 48-cycle limit cycle that read 0, 6, 6
+(its alignment to the blocks is fixed); a limit cycle with runs of R decisions of each sign gives blocks of
+imbalance up to 2 R - 16 at the worst alignment and a range of R steps, so 8 and 16 accept runs up to 12 at
+any alignment and a slew (imbalance 16, range 32) never; the N = 9 limit cycle on the logic bench has runs
+of 14 (blocks up to 12), which dropped lock at the earlier threshold of 12 (docs/failures/logic-lockdet-drop-runs.md).
+The count span of 48 cycles catches a ring 2.1% off or more (the capture range's slow edge is 2.1% at N = 8);
+a ring 1.7 to 2.1% slow at N = 10 (1.9 to 2.1% at N = 9) slips less often and may be flagged between two
+slips, the next slip dropping it; 64 would close that gap at 16 cycles of every lock time. Lock is declared
+at the earliest 32 cycles after the step became final (48 with the blocks' alignment). lock is gated by
+ref_lost at the pin.
 
 ## Loss-of-reference watchdog (mdll_watchdog, DIV domain)
 
@@ -132,9 +189,9 @@ after 7 cycles, INJ returns after 9, the integrator runs again after 12, the loc
 Entry (from TRACK): SB_INJOFF (integrator frozen, DAC on the rounded code, INJ falls at the next falling
 edge), then one cycle later RUN = 0, one cycle later EN = 0. Release: EN = 1 two to three cycles after
 the pin falls (its synchroniser), RUN = 1 SETTLE + 1 cycles later on the retained codes, INJ at the
-falling edge after the next rising edge, the integrator's first update LOOP_DELAY edges after the
-request. tests/rtl/tb_ctrl.sv (SETTLE 24): EN 3, RUN 28, INJ 29 cycles after the release, lock flag 63
-(0.63 us on that crude ring).
+falling edge after the next rising edge, the acquisition (the held code plus BOOST from the edge after
+the request), the integrator's first update when it ends. tests/rtl/tb_ctrl.sv (SETTLE 24): EN 3, RUN 28,
+INJ 29 cycles after the release, lock flag 95 (0.95 us on that crude ring).
 
 ## Registers (mdll_regs; REF domain; write on the REF edge with we = 1; rdata registered)
 
@@ -145,7 +202,7 @@ request. tests/rtl/tb_ctrl.sv (SETTLE 24): EN 3, RUN 28, INJ 29 cycles after the
 | 0x2 | SETTLE | [7:0] bias-settle count (REF cycles, EN to RUN) | strap_settle |
 | 0x3 | MBAND | [4:0] manual band | strap_band |
 | 0x4 | MCODE | [4:0] manual DAC start code | strap_code |
-| 0x5 | ACODE | [4:0] DAC start code after a search | 16 |
+| 0x5 | ACODE | [4:0] DAC start code after a band search when [5] is set; [5] fixed (1: no code search); [7:6] BOOST, the acquisition's code offset (0: none) | 16, 0, 2 |
 | 0x8 | STATUS (ro) | [0] lock, [1] ref_lost (synchronised), [2] cal_fail, [3] standby, [4] loop closed, [5] step final | |
 | 0x9 | BAND (ro) | [4:0] band at the pins | |
 | 0xA | STATE (ro) | [3:0] state | |
@@ -184,10 +241,16 @@ ring. Keep rst_n low over at least one REF rising edge and give d_cosim delay=10
 
 ## How it was checked
 
-`make rtl-test` (Icarus 13: tests/rtl/tb_integ_dsm.sv 29 checks, tb_units.sv 90, tb_ctrl.sv 85, all
+`make rtl-test` (Icarus 13: tests/rtl/tb_integ_dsm.sv 29 checks, tb_units.sv 117, tb_ctrl.sv 94, all
 passing), `make reset-test` (prints `reset_x = 0`), `make lint` (Verilator 5.046 -Wall, no warning),
-`make synth` (Yosys 0.69 generic synth of mdll_ctrl: no latch, `check -assert` clean, 1481 cells of
-which 274 flops), `make cosim` and benches/cosim_smoke.sp (ngspice 45, the wrapper between kit cells).
+`make synth` (Yosys 0.69 generic synth of mdll_ctrl: no latch, `check -assert` clean, 2186 cells of
+which 366 flops), `make cosim` (rebuilt; benches/cosim_smoke.sp not rerun with this logic).
+tb_units.sv's checks of the new parts: the code search on seven made-up tables (the start code at or
+over the target within 1/128, the code under it under; its time), a failed calibration with it on; the
+lock detector's thresholds 8 / 16, a block range of 20 steps not declared, the 0, 6, 6 limit cycle
+declared, a slipping DIV (3% slow) with balanced decisions dropping lock and not declaring it, the count
+span. tb_ctrl.sv: the search's code phase, the start code, the acquisition code (start code + 2), the
+close after the acquisition, ACODE's reset value 0x90, the wake's codes (retained plus the boost).
 
 ## The logic bench (bench `logic`: rows logic_failures, logic_cases, reset_unknown)
 
@@ -241,18 +304,26 @@ fastest band at code 31 20% under it.
 | wake_n{8,9,10} | the release after that standby, until the lock flag (at most 400 cycles), 200 more | EN, then RUN, then INJ (EN within 3.5 cycles, RUN at least SETTLE cycles after EN); RUN rises on the retained DAC code and band; no band change after the wake, no DAC change before INJ; the lock flag within the wake bound below; 90% of the windows after it injected |
 | reference_loss_{high,low}_n10 | locked, 100 cycles, REF stopped after a rising (high) or a falling (low) edge for 20 cycles | ref_lost within 4 reference periods of the last edge (the specification's limit); from the flag until REF returns INJ low, lock low, DAC code and band frozen; ref_lost not cleared before REF returns |
 | reference_return_{high,low}_n10 | REF back, until the lock flag (at most 400 cycles), 200 more | ref_lost clears only after REF is back; INJ never rises while ref_lost; HOLD on the way back; INJ again; the lock flag within 100 cycles of REF's first returning edge; 90% of the windows after it injected |
-| lock_detect_n10 | locked, 100 cycles; the ring's frequency drifts at a tenth of the final step's correction rate for 200 cycles; then a 1% step for 300 cycles | read from the detector's own blocks (its counters and the decision it takes): during the drift at least one block lies between the thresholds (imbalance over 4, under 12) and lock stays high (hysteresis); after the step lock drops within two blocks, at a block of imbalance 12 or more; lock again once the loop has corrected the step |
+| lock_detect_n10 | locked, 100 cycles; the ring's frequency drifts at a tenth of the final step's correction rate for 200 cycles; then a 1% step for 300 cycles | read from the detector's own blocks (its counters and the decision it takes): during the drift at least one block lies between the thresholds (imbalance over 8, under 16; until commit 9232b42 over 4, under 12, the detector's thresholds then) and lock stays high (hysteresis); after the step lock drops within two blocks, at a block of imbalance 16 (12 until 9232b42); lock again once the loop has corrected the step |
 | cal_fail_reference_{under,over}_every_band | the ring scaled so that the reference lies under band 0 or over every band; until cal_fail (at most 8000 cycles), 100 more | cal_fail, state FAIL, RUN low and the ring stopped after it, INJ and lock never high; under: only band 0 tried; over: the search reached band 31 and its check at code 31 |
 
 **Bounds** (REF cycles, derived from the logic's constants in benches/logicbench.py):
 - Cold start, from power-up to the lock flag: 3 (reset release and its synchroniser) + SETTLE + 1 (BIAS) +
-  the search + 1 + 32 (DACSET) + 1 (START) + 3 (LOOP_DELAY) + the integrator's walk from ACODE = 16 to the code
-  that holds the target at 1/4 LSB a cycle, plus 4 for the filter's lag + 3 x 14 (three halvings of the step,
-  1/4 to 1/32 LSB, each within one bang-bang limit cycle of 2 x (LOOP_DELAY + about 4)) + 48 (the lock
-  detector: block alignment and two balanced blocks). The search: for each band up to the first one that reads
-  "above", 4 (its wait) + j + 2, where j = min(128, ceil(2 / |rho - 125/128|) + 1) is the window after which the
-  sequential count is sure (|c - j rho| < 1), rho the band's code-0 frequency over N f_REF; the first band adds
-  3 / rho + 3 (the DIV domain's reset release and synchroniser). 501 to 855 cycles on the cases above.
+  the search + the code search + 1 + 32 (DACSET) + 1 (START) + the acquisition + the integrator's walk from
+  the start code (half an LSB over it with the delta-sigma) to the code that holds the target at 1/4 LSB a
+  cycle, plus 4 for the filter's lag + 3 x 14 (three halvings of the step, 1/4 to 1/32 LSB, each within one
+  bang-bang limit cycle of 2 x (LOOP_DELAY + about 4)) + 48 (the lock detector: block alignment and two
+  balanced blocks). The search: for each band up to the first one that reads "above", 4 (its wait) + j + 2,
+  where j = min(128, ceil(2 / |rho - 125/128|) + 1) is the window after which the sequential count is sure
+  (|c - j rho| < 1), rho the band's code-0 frequency over N f_REF; the first band adds 3 / rho + 3 (the DIV
+  domain's reset release and synchroniser). The code search: its five trials on the plant's static tuning
+  curve, each 16 (its wait) + j + 2 with j = min(128, ceil(2 / |rho - 1|) + 1), a trial under the target
+  keeping its bit; the start code is the result plus one. The acquisition: LOOP_DELAY + the window's walk
+  from the start's lateness (the plant's first_edge + drift x drift_tau) at T_REF (rho(start + BOOST) - 1) a
+  cycle + 4 (the filter) + 8 (the capture run) + 8 (the settling), at most 96 samples. 993 to 1307 cycles on
+  the cases above. (Until commit 9232b42 the bound had no code search or acquisition and walked from ACODE
+  = 16: 501 to 855 cycles; the bound follows the logic's sequence, the 2000-cycle limit is the
+  specification's.)
 - Wake, from the release to the lock flag: 3 (synchroniser) + SETTLE + 1 + 1 (START) + 3 + 8 (one LSB of drift
   at 1/8 LSB a cycle) + 2 x 14 (two halvings, 1/8 to 1/32 LSB) + 48 = 116.
 - Reference return, from REF's first returning edge to the lock flag: 100 (the watchdog's clearing, about 6;
@@ -260,39 +331,47 @@ fastest band at code 31 20% under it.
 
 ### Results
 
-Run: `signoff sim signoff/mdll.toml logic` at commit 89cd67b, the model's plant with the parameters measured on
-the schematic at tt (tests/cases/model_params_tt.json, generated at db8acf7; bands 0, 13 and 15 span 270-498,
-780-1013 and 817-1125 MHz over the DAC's codes), 21 s wall on 8 shared cores: **failures = 12, cases = 22,
-reset_x = 0**. The row logic_failures is missed; logic_cases and reset_unknown are met.
+Run: `signoff sim signoff/mdll.toml logic` at commit 8ded77f, the model's plant with the parameters measured on
+the schematic at tt (tests/cases/model_params_tt.json, generated at db8acf7), 22 s wall on 8 shared cores:
+**failures = 4, cases = 22, reset_x = 0**. The row logic_failures is missed; logic_cases and reset_unknown
+are met. (At commit 9232b42, before the code search, the acquisition and the new lock detector: failures =
+12, cases = 22, reset_x = 0, the table of that run is in the history of this file.)
 
 | case | result | what the record shows |
 |---|---|---|
-| cold_start_typ_n8 | FAIL | band 12 holds 800 MHz (9.7% over code 0); lock flag at 369 (bound 532), but 7 of 207 windows after it injected |
-| cold_start_typ_n9 | FAIL | band 31 (the core's 15; no band reaches 125/128 of 900 MHz at code 0, so the search walks bands 0-31 to band 31's top check); flag at 486 (bound 741); 20 of 220 windows injected |
-| cold_start_typ_n10 | pass | band 31; flag at 531 (bound 613); 201 of 201 windows injected |
-| cold_start_slow_n8, _n9 | FAIL | band 31; flags at 459 and 451; 8 of 208 and 10 of 191 windows injected |
+| cold_start_typ_n8, _n9, _n10 | pass | bands 12, 31, 31; lock flag at 800, 954, 794 (bounds 1102, 1247, 1173); every window after the flag injected (201, 200, 200) |
+| cold_start_slow_n8, _n9 | pass | band 31; flags at 878 and 754 (bounds 1195, 1268); every window injected |
 | cold_start_slow_n10 | pass | the slow ring tops out at 956 MHz: cal_fail at 348 after bands 0-31, ring stopped |
-| cold_start_fast_n8, _n9, _n10 | FAIL | bands 11, 12, 31; flags at 280, 292, 532; 22 of 223, 12 of 213, 12 of 228 windows injected |
-| standby_n8, _n9, _n10 | pass | INJ 3.25, RUN 4.25, EN 4.75 cycles after the request; codes held |
-| wake_n8, _n9 | FAIL | EN 2.75, RUN 28.25, INJ 29.25 cycles after the release, flag at 62.8, but 6 of 206 and 20 of 220 windows injected (the loop was not injection-locked before the standby either) |
-| wake_n10 | FAIL | the same order and times; flag 174.8 cycles after the release (bound 116); every window injected after it |
-| reference_loss_high_n10, _low_n10 | pass | ref_lost 3.60 (REF stopped high) and 3.25 (low) periods after the last edge; INJ low, codes held (dac 14, band 31) |
-| reference_return_high_n10 | FAIL | no lock flag within 400 cycles of REF's return, though every window is injected |
-| reference_return_low_n10 | FAIL | ref_lost clears 5.8, INJ 8.5, lock flag 154 cycles after REF's return (limit 100) |
-| lock_detect_n10 | pass | drift: blocks 2 to 10 with lock held; step: blocks 6, 16 and lock dropped 19 cycles after it; lock again 51 cycles after the step |
+| cold_start_fast_n8, _n9, _n10 | pass | bands 11, 12, 31; flags at 701, 602, 886 (bounds 993, 1096, 1307); every window injected |
+| standby_n8, _n9, _n10 | pass | INJ 3.25, RUN 4.25, EN 4.75 cycles after the request; codes held (dac 9, 7, 14) |
+| wake_n8, _n9, _n10 | FAIL | EN 2.75, RUN 28.25, INJ 29.25 cycles after the release; every window injected after the flag, but the flag comes 120.8, 116.8 and 121.8 cycles after the release, past the bench's bound of 116 |
+| reference_loss_high_n10, _low_n10 | pass | ref_lost 3.61 (REF stopped high) and 3.26 (low) periods after the last edge; INJ low, codes held (dac 14, band 31) |
+| reference_return_high_n10 | pass | ref_lost clears 6.2, INJ 9.0, lock flag 99.5 cycles after REF's return; every window injected |
+| reference_return_low_n10 | FAIL | ref_lost clears 5.8, INJ 8.5, lock flag 106.0 cycles after REF's return (the bench's limit 100); every window injected |
+| lock_detect_n10 | pass | drift: blocks 6, 2, 0, 6, 4, 10, 12, 4, 2, 6, 2, 2 with lock held (10 and 12 between the thresholds 8 and 16); step: lock dropped 19 cycles after it at a block of 16; lock again 67 cycles after the step |
 | cal_fail_reference_under_every_band | pass | cal_fail at 36, band 0 only |
 | cal_fail_reference_over_every_band | pass | cal_fail at 338 after bands 0-31 and band 31 at code 31 |
 
-What fails, and why (each has its note): the start code ACODE = 16 leaves the ring 4 to 13% off the target,
-outside the injection's capture range, and the lock detector flags the slipping phase's balanced decisions
-as lock (docs/failures/logic-start-code-capture.md); after a restart the ring's first window comes about
-1.35 ns after the reference edge, beyond the capture range's early side, so a wake waits for the phase to
-come in (docs/failures/logic-restart-first-window.md); after a reference loss the loop settles into a
-48-cycle limit cycle that aliases with the detector's 16-cycle blocks, and lock is never declared
-(docs/failures/logic-lockdet-limit-cycle.md). These are findings on the logic and the analog start-up, not on
-the bench; no check was eased for them.
+On the cold starts the code search took 221 to 383 cycles and the acquisition 24 to 37 from the injection
+request to the close. What still fails, and why (docs/failures/logic-wake-flag-bound.md): the wake and the
+reference's return now wait for the acquisition (a capture run of 8 and 8 cycles of settling after LOOP_DELAY)
+before the integrator runs, which the wake bound (116, from the logic's constants before the acquisition) and
+the reference return's 100 do not carry; the wake's flag then comes some 60 cycles after the close (the step
+halving down from 1/8 LSB through the loop's limit cycle of runs up to 14, and the detector's two blocks). The
+bounds are left as they were: these are listed misses.
 
-**The fault** tests/faults/watchdog_tight_ignored.patch (the watchdog waits for four empty DIV periods in the
+**The model's figures with this logic** (not the model bench: its scenarios alone, model/loop.py
+cold_start_case and wake_case over 30 us and 4 us, on the committed tt parameter file, the RTL at commit
+8ded77f through cocotb; model, parameters from the schematic): N = 8: cold start locked by the 15 ps
+criterion at 7.61 us, wake 1.058 us after the release; N = 9 and 10: every window injected after 15 us
+(cold) and after 1 us from the release (wake), but the loop's limit cycle swings the injected cycle's error
+to 22.6 and 20.8 ps (cold) and 32.9 and 20.8 ps (wake), past the 15 ps tolerance, so no lock time (the
+ring's gain per DAC LSB against the dither: docs/model.md). So cold_start (at most 20 us) would be met at N = 8
+only and wake (at most 1 us) at none. The specification's relock (12 cycles from INJ's re-enable,
+transistors) cannot come from the acquisition, which takes at least 16 cycles after LOOP_DELAY; the loop bench
+was not run with this logic.
+
+**The fault** (run at commit 89cd67b, not rerun with this logic; the patch still applies) tests/faults/watchdog_tight_ignored.patch (the watchdog waits for four empty DIV periods in the
 loop's states too, as in the band search): on a copy of commit 89cd67b with the patch applied,
 `python3 benches/logicbench.py` printed failures = 14, cases = 22: reference_loss_high_n10 and
 reference_loss_low_n10, which pass on the clean copy, fail with ref_lost 6.61 and 6.41 periods after the last

@@ -9,3 +9,7 @@ detector's 16-cycle blocks. The detector's blocks (read from its counters) then 
 the cycle repeats exactly; the cold start at N = 10, in another alignment, was declared.
 **Fix (not made; for the logic):** a detector window several limit cycles long (e.g. 64 decisions), or a rule on
 the sum over two blocks, rather than two short blocks in a row.
+**Fix (made, commit 8ded77f):** declare on two blocks with imbalance <= 8 each, the integrator's code range
+over them within 16 final steps and the DIV count exact (rtl/mdll_lockdet.sv). Logic bench at 8ded77f:
+reference_return_high_n10 flags lock 99.5 cycles after REF's return, _low_n10 106.0 (the bench's limit
+100: docs/failures/logic-wake-flag-bound.md).

@@ -15,3 +15,8 @@ balance, declares lock. The loop has no frequency detector that would walk the c
 in the chosen band after the band search (the earlier Python model of the controller had one), or a start
 code computed from the search's count; and make lock conditional on frequency (the DIV count over a window
 equal to N times the reference's), so that a slipping phase is never flagged as lock.
+**Fix (made, commit 7b1660e):** a DAC code search after the band search (rtl/mdll_bandsearch.sv: binary, by
+the same DIV count against REF, K = 128/128, windows up to 128 cycles, the start code the first code at or
+over the target) and a lock detector that requires the DIV count to match REF's over 48 cycles
+(rtl/mdll_lockdet.sv). Logic bench at commit 8ded77f: every cold start injects every window after its lock
+flag (200 or 201 of 200 or 201), flags at 602 to 954 cycles.
