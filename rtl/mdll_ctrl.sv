@@ -41,14 +41,18 @@
 //   0 BIAS     en = 1, run = 0; wait SETTLE (register) cycles: run rises SETTLE + 1 edges after the
 //              domain leaves reset (bias ~0.2 us: SETTLE = 24 leaves margin; the transistor bench
 //              starts from a settled operating point and may strap a small value)
-//   1 SEARCH   run = 1, the band search (mdll_bandsearch) at DAC code 0 (31 for band 31's top check)
-//   2 DACSET   run = 0 (the ring stops), band = the chosen band, dac = ACODE (16, mid-scale), wait 32
+//   1 SEARCH   run = 1, the band search (mdll_bandsearch) at DAC code 0 (31 for band 31's top check),
+//              then the DAC code search in the chosen band (binary, by the same count; ACODE.fixed = 1
+//              skips it and starts at ACODE)
+//   2 DACSET   run = 0 (the ring stops), band = the chosen band, dac = the start code, wait 32
 //              cycles for the DAC's RC filter (pole 3 to 5 MHz: more than 6 time constants); the ring
 //              then restarts from its stopped phase at a REF edge, exactly as after a preset start or
 //              a wake, so the first injection meets the ring at the phase these starts have
 //   3 START    run = 1 (open loop; cnt_rstb released with it)
 //   4 CLOSE    injection requested at k (the edge after run rose); INJ = 1 at the pin from REF's
-//              falling edge after k; the integrator's first update at k + LOOP_DELAY
+//              falling edge after k; acquisition from k + 1: the DAC on the base code + BOOST until a run
+//              of 8 early samples (a capture) or 96 samples, then 8 cycles on the base code; the
+//              integrator's first update at the close (at least k + LOOP_DELAY + 16)
 //   5 TRACK    the closed loop; the lock detector runs
 //   6 HOLD     the reference was lost: injection off, integrator and band frozen, DAC on the held code;
 //              when ref_lost clears: back to CLOSE (INJ again, integrator after LOOP_DELAY)
@@ -63,6 +67,20 @@
 //   Manual mode (CTRL.manual): BIAS -> START directly, band = MBAND, integrator preset to MCODE.
 //   A standby request is acted on in TRACK (after a cold start or a wake has closed the loop); in
 //   WAKE a new request returns to STANDBY.
+//   What the acquisition assumes of the analog side (the plant's parameters, measured on the schematic
+//   at tt, tests/cases/model_params_tt.json): the injection captures a reference edge from 0.17 of a
+//   ring period before the window's edge to 0.5 ns after it, and resets the phase there (strength 1);
+//   after a restart through the reference the ring's first edge comes 0.52 ns (plus a period) after
+//   the REF edge and its periods start 15% long, decaying in 7.1 ns, so the first window's edge lies
+//   1.3 ns after its reference edge and the later ones 1.5 ns: no window captures, and a loop closed
+//   at once locks the quantizer on the ring edge one period before the window's edge (a balanced,
+//   stable state with no injection). After a reference loss the window's phase is arbitrary. BOOST =
+//   2 LSB makes the ring 1.7 to 3% fast (LSB 0.85 to 1.5% in the bands at 0.8 to 1 GHz), inside the
+//   capture range's fast side (5%), so the window walks 0.17 to 0.3 ns a cycle earlier, less than the
+//   window's width (0.5 ns + 0.17 T), and stops at the first capture; from a restart that takes some
+//   5 to 10 cycles, after a reference loss up to about 55. The acquisition costs at least 16 cycles
+//   after LOOP_DELAY, so it cannot give a relock within 12 cycles of INJ: that needs the first window
+//   after a restart on its reference edge (the counter's or the mux's start), not logic.
 //   Why LOOP_DELAY = 3 (first update at k+3, using the sample taken at k+2): the sampler (mdll_tspc)
 //   compares REF with the ring's own feedback edge, the one an injection replaces. INJ reaches the pins
 //   after edge k, so the first injection that is sure to happen is at k+1; the sample taken at k+1 still
@@ -74,7 +92,9 @@
 //
 // The integrator and the codes
 //   Before the loop first closes (cold) the integrator is preset to {start code, 1/2 LSB}, the DAC shows
-//   the start code itself and the band the search's or MBAND. Once closed (warm) the DAC shows the
+//   the start code itself (plus BOOST in the acquisition) and the band the search's or MBAND. The start
+//   code is the code search's (the first code that reads at or over the target), ACODE with
+//   ACODE.fixed, or MCODE in manual mode. Once closed (warm) the DAC shows the
 //   delta-sigma output while the loop is closed and otherwise the held code: the integrator rounded to
 //   an integer, taken at every closed-loop edge, static whenever the loop is open. While the loop is
 //   open after being closed, the integrator holds its value and its gear is set to GAIN.wake_shift
@@ -165,6 +185,8 @@ module mdll_ctrl #(
   logic [2:0] gain_final, wake_shift;
   logic [7:0] settle;
   logic [4:0] mband, mcode, acode;
+  logic       acode_fixed;
+  logic [1:0] boost;          // acquisition: DAC code offset while the loop waits for a capture
   logic [5:0] st_flags;
   logic [4:0] dac_ref;       // the DAC code as the REF domain drives it
 
@@ -175,7 +197,7 @@ module mdll_ctrl #(
       .st_flags(st_flags), .st_band(band), .st_state(state), .st_dac(dac_ref),
       .nsel(nsel), .manual(manual), .standby(reg_standby), .recal(recal),
       .gain_final(gain_final), .wake_shift(wake_shift), .settle(settle),
-      .mband(mband), .mcode(mcode), .acode(acode)
+      .mband(mband), .mcode(mcode), .acode(acode), .acode_fixed(acode_fixed), .boost(boost)
   );
 
   // ---------------------------------------------------------------- crossings
@@ -209,8 +231,9 @@ module mdll_ctrl #(
 
   /* verilator lint_off PINCONNECTEMPTY */
   mdll_bandsearch u_search (
-      .clk(ref_clk), .rst_n(rst_ref_n), .start(bs_start), .restart(lost_s), .count_gray(gray_s),
-      .band(bs_band), .code(bs_code), .busy(), .done(bs_done), .fail(bs_fail)
+      .clk(ref_clk), .rst_n(rst_ref_n), .start(bs_start), .restart(lost_s), .code_search(!acode_fixed),
+      .count_gray(gray_s), .band(bs_band), .code(bs_code), .busy(), .coding(), .done(bs_done),
+      .fail(bs_fail)
   );
   /* verilator lint_on PINCONNECTEMPTY */
 
@@ -351,9 +374,12 @@ module mdll_ctrl #(
     else            inj_q <= inj_r;
   end
 
-  // loop_on: the request has been high for LOOP_DELAY - 1 edges (falls with it at once)
+  // loop_ready: the request has been high for LOOP_DELAY - 1 edges (falls with it at once); acq_show: the
+  // request has been high for one edge (the acquisition code's window, from the edge after the request)
+  logic loop_ready, acq_show;
   if (LOOP_DELAY <= 1) begin : g_no_pipe
-    assign loop_on = inj_r;
+    assign loop_ready = inj_r;
+    assign acq_show   = inj_r;
   end else begin : g_pipe
     logic [LOOP_DELAY-2:0] inj_pipe;  // inj_pipe[i] = inj_r delayed by i+1 REF edges
     always_ff @(posedge ref_clk or negedge rst_ref_n) begin
@@ -363,8 +389,58 @@ module mdll_ctrl #(
         for (int i = 1; i < LOOP_DELAY - 1; i++) inj_pipe[i] <= inj_pipe[i-1];
       end
     end
-    assign loop_on = inj_r && (&inj_pipe);
+    assign loop_ready = inj_r && (&inj_pipe);
+    assign acq_show   = inj_r && inj_pipe[0];
   end
+
+  // Acquisition (every close: a cold start, a wake, the reference's return): INJ on, the integrator not yet
+  // enabled, the DAC on the base code (the start code, or the held code once warm) plus BOOST, so that the
+  // ring runs some 2% fast and its window's edge walks earlier against REF by some 0.2 ns a cycle until a
+  // reference edge falls in the window; it then stays captured (the fast side of the capture range is
+  // 5%). Captured and fast, the quantizer reads early at every sample; walking uncaptured it reads RING's
+  // level, high for about half of a ring period, so at 0.1 ns a cycle or more a run of ACQ_RUN = 8 early
+  // samples in a row comes only from a capture. After that run (or after ACQ_MAX = 96 samples whatever
+  // they are) the DAC returns to the base code and the loop waits ACQ_SETTLE = 8 cycles more (two time
+  // constants of the DAC's filter: the ring slows to the base code's frequency, still captured from the
+  // fast side) before it closes (loop_on), so that the integrator does not chase the boost's decay. With
+  // BOOST = 0 the loop closes at once. The samples counted are those the integrator would take (from
+  // LOOP_DELAY edges after the request). mdll_ctrl's header gives the analog assumptions.
+  localparam int ACQ_RUN    = 8;
+  localparam int ACQ_MAX    = 96;
+  localparam int ACQ_SETTLE = 8;
+  logic [3:0] acq_run;      // early samples in a row, then the settling cycles
+  logic [6:0] acq_t;        // samples taken in acquisition
+  logic       acq_cap;      // captured (or timed out): the boost is off
+  logic       acq_ok;       // acquisition over: the loop may close
+  logic       acq_on;       // the DAC shows the acquisition code
+  always_ff @(posedge ref_clk or negedge rst_ref_n) begin
+    if (!rst_ref_n) begin
+      acq_run <= '0;
+      acq_t   <= '0;
+      acq_cap <= 1'b0;
+      acq_ok  <= 1'b0;
+    end else if (!inj_r) begin
+      acq_run <= '0;
+      acq_t   <= '0;
+      acq_cap <= 1'b0;
+      acq_ok  <= 1'b0;
+    end else if (loop_ready && !acq_ok) begin
+      if (boost == 2'd0) acq_ok <= 1'b1;
+      else if (!acq_cap) begin
+        acq_t   <= acq_t + 7'd1;
+        acq_run <= early ? acq_run + 4'd1 : 4'd0;
+        if ((early && acq_run == 4'(ACQ_RUN - 1)) || acq_t == 7'(ACQ_MAX - 1)) begin
+          acq_cap <= 1'b1;
+          acq_run <= '0;
+        end
+      end else begin
+        acq_run <= acq_run + 4'd1;
+        if (acq_run == 4'(ACQ_SETTLE - 1)) acq_ok <= 1'b1;
+      end
+    end
+  end
+  assign loop_on = loop_ready && acq_ok;
+  assign acq_on  = acq_show && !acq_cap && (boost != 2'd0);
 
   // To the DIV domain: the watchdog's mode and the acknowledgement of a loss
   always_ff @(posedge ref_clk or negedge rst_ref_n) begin
@@ -386,7 +462,7 @@ module mdll_ctrl #(
   logic [4:0]  hold_code, band_q;
   logic [4:0]  acc_round;
 
-  assign cold_code = manual ? mcode : (bs_done ? acode : bs_code);
+  assign cold_code = manual ? mcode : ((bs_done && acode_fixed) ? acode : bs_code);
   assign cold_band = manual ? mband : bs_band;
 
   /* verilator lint_off PINCONNECTEMPTY */
@@ -429,14 +505,22 @@ module mdll_ctrl #(
     end
   end
 
-  assign dac_ref = loop_on ? dsm_code : (warm ? hold_code : cold_code);
+  // the acquisition code: the base code plus BOOST, saturating at 31
+  logic [4:0] base_code, acq_code;
+  logic [5:0] acq_sum;
+  assign base_code = warm ? hold_code : cold_code;
+  assign acq_sum   = {1'b0, base_code} + {4'd0, boost};
+  assign acq_code  = acq_sum[5] ? 5'd31 : acq_sum[4:0];
+
+  assign dac_ref = loop_on ? dsm_code : (acq_on ? acq_code : base_code);
   assign dac     = lost_div ? hold_code : dac_ref;
   assign band    = warm ? band_q : cold_band;
 
   // ---------------------------------------------------------------- lock detector
   logic lock_q;
   mdll_lockdet u_lockdet (
-      .clk(ref_clk), .rst_n(rst_ref_n), .en(loop_on), .early(early), .at_final(at_final), .lock(lock_q)
+      .clk(ref_clk), .rst_n(rst_ref_n), .en(loop_on), .count_en(loop_ready), .early(early), .at_final(at_final),
+      .count_gray(gray_s), .lock(lock_q)
   );
 
   // ---------------------------------------------------------------- pins
