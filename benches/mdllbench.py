@@ -167,13 +167,16 @@ def open_loop_deck(corner, title, levels, points, t_stop, t_max, data_prefix, pr
     """
     vdd = corner.vdd
     lines = deck_head(corner, title) + supplies(vdd) + reference(vdd, 2e-9)
-    lines += [line for line in static_inputs(vdd, levels) if not line.startswith("v_run ")]
-    # RUN starts the ring from its fixed stopped phase, after an operating point with the DAC settled
+    lines += [line for line in static_inputs(vdd, levels) if not line.startswith(("v_run ", "v_rstb "))]
+    # RUN starts the ring from its fixed stopped phase, after an operating point with the DAC settled; the
+    # counter is held in reset over the operating point (its dynamic nodes have no DC state with the clock
+    # static) and released at 0.5 ns
+    lines.append(f"v_rstb rstb_l 0 pulse(0 {vdd if levels.get('rstb', 1) else 0} 0.5e-9 50p 50p 1 2)")
     lines.append(f"v_run run_l 0 pulse(0 {vdd} 1e-9 50p 50p 1 2)")
     lines += core_instance() + logic_loads() + serializer_load()
     control = [".control", "set num_threads=1", OP_CONTROL, "set wr_singlescale", "set wr_vecnames", *extra_control]
     for band, code in points:
-        for pin, bit in zip(("b0", "b1", "b2", "b3"), bits(band, 4)):
+        for pin, bit in zip([f"b{i}" for i in range(BAND_BITS)], bits(band, BAND_BITS)):
             control.append(f"alter v_{pin} dc = {vdd if bit else 0}")
         for pin, bit in zip(("d0", "d1", "d2", "d3", "d4"), bits(code, 5)):
             control.append(f"alter v_{pin} dc = {vdd if bit else 0}")
