@@ -26,7 +26,7 @@ REF_EDGE = 50e-12      # the reference source's 10-90% edge, before the kit inve
 REF_SOURCE_OHM = 50    # the reference source's impedance
 
 # Logic pins the bench drives through kit buffers: the core's digital inputs.
-CORE_INPUTS = ["en", "run", "inj", "rstb", "n0", "n1", "d0", "d1", "d2", "d3", "d4", "b0", "b1", "b2", "b3"]
+CORE_INPUTS = ["en", "run", "inj", "rstb", "n0", "n1", "d0", "d1", "d2", "d3", "d4", "b0", "b1", "b2", "b3", "b4"]
 
 
 class BenchError(RuntimeError):
@@ -129,7 +129,7 @@ def static_inputs(vdd, levels):
 
 def core_instance():
     """The core, with the nets named as the benches probe them (ckout, div and early at this level)."""
-    return ["xcore vdd 0 ref ckout en run inj rstb n0 n1 d0 d1 d2 d3 d4 b0 b1 b2 b3 early div mdll_core"]
+    return ["xcore vdd 0 ref ckout en run inj rstb n0 n1 d0 d1 d2 d3 d4 b0 b1 b2 b3 b4 early div mdll_core"]
 
 
 def logic_loads():
@@ -155,7 +155,7 @@ def open_loop_deck(corner, title, levels, points, t_stop, t_max, data_prefix, pr
     lines += core_instance() + logic_loads() + serializer_load()
     control = [".control", "set num_threads=1", OP_CONTROL, "set wr_singlescale", "set wr_vecnames", *extra_control]
     for band, code in points:
-        for pin, bit in zip(("b0", "b1", "b2", "b3"), bits(band, 4)):
+        for pin, bit in zip(("b0", "b1", "b2", "b3", "b4"), bits(band, 5)):
             control.append(f"alter v_{pin} dc = {vdd if bit else 0}")
         for pin, bit in zip(("d0", "d1", "d2", "d3", "d4"), bits(code, 5)):
             control.append(f"alter v_{pin} dc = {vdd if bit else 0}")

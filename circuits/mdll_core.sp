@@ -3,7 +3,7 @@
 * Topology: the blocks of the block table wired together.
 *   mdll_bias   EN -> VBN, VBP (unit current for the ring and the DAC's string)
 *   mdll_dac    D4..D0, EN, VBP -> VCTRL (string DAC with its RC filter)
-*   mdll_ring   REF, SEL gated by INJ, RUN, VCTRL, VBN, VBP, B3..B0 -> RING
+*   mdll_ring   REF, SEL gated by INJ, RUN, VCTRL, VBN, VBP, B4..B0 -> RING
 *   mdll_count  RING, RSTB, N1 N0 -> SEL (the injection window), DIV (RING/N for the logic)
 *   mdll_tspc   CLK = REF, D = RING -> EARLY (the one-bit phase quantizer)
 *   mdll_buf    RING -> CKOUT (into the serializer's clock input)
@@ -15,12 +15,12 @@
 * The core's own nets that benches probe: xcore.ring, xcore.vctrl, xcore.sel (the gated SEL at the mux).
 * ngspice names a port by the net outside, so CKOUT, DIV and EARLY are probed at the bench's level.
 *
-* Ports: VDD VSS REF CKOUT EN RUN INJ RSTB N0 N1 D0 D1 D2 D3 D4 B0 B1 B2 B3 EARLY DIV
+* Ports: VDD VSS REF CKOUT EN RUN INJ RSTB N0 N1 D0 D1 D2 D3 D4 B0 B1 B2 B3 B4 EARLY DIV
 * Needs the kit's standard-cell netlist (sky130_fd_sc_hd.spice) and the six leaf blocks.
-.subckt mdll_core VDD VSS REF CKOUT EN RUN INJ RSTB N0 N1 D0 D1 D2 D3 D4 B0 B1 B2 B3 EARLY DIV
+.subckt mdll_core VDD VSS REF CKOUT EN RUN INJ RSTB N0 N1 D0 D1 D2 D3 D4 B0 B1 B2 B3 B4 EARLY DIV
 xbias VDD VSS EN vbn vbp mdll_bias
 xdac VDD VSS EN D0 D1 D2 D3 D4 vbp vctrl mdll_dac
-xring VDD VSS REF sel RUN vctrl vbn vbp B0 B1 B2 B3 ring mdll_ring
+xring VDD VSS REF sel RUN vctrl vbn vbp B0 B1 B2 B3 B4 ring mdll_ring
 xcount VDD VSS ring RSTB N0 N1 selc DIV mdll_count
 xgate selc INJ VSS VSS VDD VDD sel sky130_fd_sc_hd__and2_4
 xtspc VDD VSS REF ring EARLY mdll_tspc

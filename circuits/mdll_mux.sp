@@ -23,12 +23,14 @@ xmpb OUT FB yb VDD sky130_fd_pr__pfet_01v8 w=15 l=0.2 ad=4.35 as=4.35 pd=30.58 p
 xmpsb yb SEL vp VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * RUN=0 holds OUT high (static, not starved)
 xmpr OUT RUN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* starving: identical to mdll_stage (m=12 units on VCN/VCP from mdll_ring's generator)
-xmnv vn VCN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=12
-xmpv vp VCP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12
+* starving: identical to mdll_stage (m=16 units, nfet w=2 l=0.5 / pfet w=4 l=0.5, on VCN/VCP from mdll_ring's
+* generator); the data devices above are 1.5x the stage's widths at the stage's l=0.2 (the stack), so the mux's
+* delay matches a stage's
+xmnv vn VCN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16
+xmpv vp VCP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
 * estimated wire loads
-cw_vn vn VSS 2.0f
-cw_vp vp VSS 2.0f
+cw_vn vn VSS 3.0f
+cw_vp vp VSS 3.0f
 cw_xa xa VSS 2.0f
 cw_xb xb VSS 2.0f
 cw_xs xs VSS 2.0f

@@ -1,130 +1,121 @@
-* mdll_ring: three-stage current-starved ring; stage 1 is the injection mux
-* ports: VDD VSS REF SEL RUN VCTRL VBN VBP B0 B1 B2 B3 RING
-* n1 = mdll_mux(REF, RING, SEL, RUN); n2 = stage(n1); RING = stage(n2); mdll_band loads n1, n2 and RING
-* Every stage is starved by mirrors of VCN/VCP only (m=12 units a side); one current generator here sets them:
-*   I_unit = I_gen * (25 + band)/(30 * 2)   (VCP1 diode m=30, band legs 25 + B0..B3 x 1/2/4/8, VCN diode m=2)
-*   I_gen  = VCP1/R_fix + 24 * (VCTRL - vref)/R_L
-* Fixed part: xrf, res_high_po w=0.35 l=25 (about 26 kOhm) from the diode VCP1 to VSS, about 30 uA at tt. It is
-*   not a VBN mirror (VBN is now unused here, the port stays): the bias unit varies 6.8..15.4 uA over the
-*   corners, (VDD - VSG)/R varies less and in the direction that helps (more at ss cold, less at ff hot).
-* DAC part (resistive V-to-I; an nmos pair had no headroom at the DAC's low end, docs/failures/ring-pair-headroom.md):
-*   VCTRL (through the RUN-gated gate xtn/xtp, so standby does not load the held VCTRL) and vref each drive
-*   R_L = 3 x res_high_po w=0.35 l=110 (about 330 kOhm) into the nmos diodes na/nb (w=2 l=1), each also fed by
-*   a quarter-unit VBP source (pfet w=1 l=1, about 2.5 uA) so its current stays positive at every code. The diode
-*   currents are copied x24 (xma sinks from VCP1; xmb through the pmos diode VCQ, m=4, sources into VCP1), so
-*   the diode VGS cancels: I_gen moves by about +-18 uA over the codes, linear in the code, and its gain follows
-*   I_dac*R_dac/R_L, a multiple of the bias unit. VCTRL carries a DC load of about -0.3..+1.5 uA (a few mV).
-* Replica reference (vref): one VBP unit pfet (w=4 l=1) into 51 res_high_po units w=0.35 l=1.15 (about 2.1 kOhm
-*   each, the same head/body share as the DAC's units, so it follows their temperature law); vref is 39 units
-*   up, the DAC's code-16 level (0.79-0.81 V at tt, measured), so the DAC part is zero at mid code.
-* Band legs: pmos w=4 l=1 mirrors of VCP1 into VCN, the switched ones through nfet drain switches (w=1 l=0.15,
-*   gate Bi: Bi=1 adds the leg, as it removes the bit's MIM), so the band code scales the current by (25+k)/25
-*   as the bank lowers the capacitance.
-.subckt mdll_ring VDD VSS REF SEL RUN VCTRL VBN VBP B0 B1 B2 B3 RING
-* replica of the DAC's string (current-fed by one VBP unit)
+
+.subckt mdll_ring VDD VSS REF SEL RUN VCTRL VBN VBP B0 B1 B2 B3 B4 RING
+* replica of the DAC's string (current-fed by one VBP unit): vref, the DAC's code-16 level
 xrp rtop VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrtr1 rtop rt1 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrtr2 rt1 rt2 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrtr3 rt2 rt3 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrtr4 rt3 rt4 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrtr5 rt4 rt5 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrtr6 rt5 rt6 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrtr7 rt6 rt7 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrtr8 rt7 rt8 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrtr9 rt8 rt9 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrtr10 rt9 rt10 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrtr11 rt10 rt11 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrtr12 rt11 vref VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr1 vref rb1 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr2 rb1 rb2 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr3 rb2 rb3 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr4 rb3 rb4 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr5 rb4 rb5 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr6 rb5 rb6 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr7 rb6 rb7 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr8 rb7 rb8 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr9 rb8 rb9 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr10 rb9 rb10 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr11 rb10 rb11 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr12 rb11 rb12 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr13 rb12 rb13 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr14 rb13 rb14 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr15 rb14 rb15 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr16 rb15 rb16 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr17 rb16 rb17 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr18 rb17 rb18 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr19 rb18 rb19 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr20 rb19 rb20 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr21 rb20 rb21 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr22 rb21 rb22 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr23 rb22 rb23 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr24 rb23 rb24 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr25 rb24 rb25 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr26 rb25 rb26 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr27 rb26 rb27 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr28 rb27 rb28 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr29 rb28 rb29 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr30 rb29 rb30 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr31 rb30 rb31 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr32 rb31 rb32 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr33 rb32 rb33 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr34 rb33 rb34 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr35 rb34 rb35 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr36 rb35 rb36 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr37 rb36 rb37 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr38 rb37 rb38 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr39 rb38 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-* resistive V-to-I (no MOS gate on VCTRL, so no VGS headroom at the DAC's low end, 0.47 V at ff -40 C):
-* ra (VCTRL -> na) and rb (vref -> nb), res_high_po w=0.35 l=3x110 (about 330 kOhm each), into the nmos diodes
-* xda/xdb (w=2 l=1), each also fed by a quarter-unit VBP source (pfet w=1 l=1, about 2.5 uA)
-* so its current stays positive at every code. RUN=0 opens xtn/xtp so that VCTRL is not loaded in standby.
+xr1 rtop rt1 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr2 rt1 rt2 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr3 rt2 rt3 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr4 rt3 rt4 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr5 rt4 rt5 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr6 rt5 rt6 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr7 rt6 rt7 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr8 rt7 rt8 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr9 rt8 rt9 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr10 rt9 rt10 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr11 rt10 rt11 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr12 rt11 vref VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr13 vref rb1 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr14 rb1 rb2 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr15 rb2 rb3 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr16 rb3 rb4 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr17 rb4 rb5 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr18 rb5 rb6 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr19 rb6 rb7 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr20 rb7 rb8 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr21 rb8 rb9 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr22 rb9 rb10 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr23 rb10 rb11 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr24 rb11 rb12 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr25 rb12 rb13 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr26 rb13 rb14 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr27 rb14 rb15 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr28 rb15 rb16 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr29 rb16 rb17 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr30 rb17 rb18 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr31 rb18 rb19 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr32 rb19 rb20 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr33 rb20 rb21 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr34 rb21 rb22 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr35 rb22 rb23 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr36 rb23 rb24 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr37 rb24 rb25 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr38 rb25 rb26 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr39 rb26 rb27 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr40 rb27 rb28 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr41 rb28 rb29 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr42 rb29 rb30 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr43 rb30 rb31 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr44 rb31 rb32 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr45 rb32 rb33 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr46 rb33 rb34 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr47 rb34 rb35 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr48 rb35 rb36 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr49 rb36 rb37 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr50 rb37 rb38 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr51 rb38 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+* RUN-gated VCTRL input (standby does not load the held VCTRL)
 xiun runb RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xiup runb RUN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xtn VCTRL RUN vcs VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtp VCTRL runb vcs VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xra1 vcs la1 VSS sky130_fd_pr__res_high_po w=0.35 l=110.0
-xra2 la1 la2 VSS sky130_fd_pr__res_high_po w=0.35 l=110.0
-xra3 la2 na VSS sky130_fd_pr__res_high_po w=0.35 l=110.0
-xrb1 vref lb1 VSS sky130_fd_pr__res_high_po w=0.35 l=110.0
-xrb2 lb1 lb2 VSS sky130_fd_pr__res_high_po w=0.35 l=110.0
-xrb3 lb2 nb VSS sky130_fd_pr__res_high_po w=0.35 l=110.0
+* resistive V-to-I: VCTRL and vref each through 3 x res_high_po w=0.35 l=203.0 into an nmos diode
+xra1 vcs la1 VSS sky130_fd_pr__res_high_po w=0.35 l=203.0
+xra2 la1 la2 VSS sky130_fd_pr__res_high_po w=0.35 l=203.0
+xra3 la2 na VSS sky130_fd_pr__res_high_po w=0.35 l=203.0
 xiba na VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xibb nb VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xda na na VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrb1 vref lb1 VSS sky130_fd_pr__res_high_po w=0.35 l=203.0
+xrb2 lb1 lb2 VSS sky130_fd_pr__res_high_po w=0.35 l=203.0
+xrb3 lb2 nb VSS sky130_fd_pr__res_high_po w=0.35 l=203.0
+xibb nb VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdb nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* copies x24: side a sinks from VCP1; side b through the pmos diode VCQ sources into VCP1 (subtracts)
+* copies x16: side a sinks from VCP1; side b, through the pmos diode VCQ, sources into VCP1
 xma VCP1 na VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=24
 xmb VCQ nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=24
+xka0 ka0 na VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
+xsa0 VCP1 B0 ka0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkb0 kb0 nb VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
+xsb0 VCQ B0 kb0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xka1 ka1 na VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2
+xsa1 VCP1 B1 ka1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkb1 kb1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2
+xsb1 VCQ B1 kb1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xka2 ka2 na VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4
+xsa2 VCP1 B2 ka2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkb2 kb2 nb VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4
+xsb2 VCQ B2 kb2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xka3 ka3 na VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=8
+xsa3 VCP1 B3 ka3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkb3 kb3 nb VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=8
+xsb3 VCQ B3 kb3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xka4 ka4 na VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=16
+xsa4 VCP1 B4 ka4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkb4 kb4 nb VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=16
+xsb4 VCQ B4 kb4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgq1 VCQ VCQ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
 xgq2 VCP1 VCQ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-* fixed part into the diode VCP1 (see header): I_gen = VCP1/R_fix + 24*(VCTRL - vref)/R_L
-xrf VCP1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=25
-xgp VCP1 VCP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=30
-* band legs into VCN: 25 units always, 1/2/4/8 units switched in by B0..B3 (nfet drain switches)
-xlb VCN VCP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=25
-xl0 d0 VCP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-xw0 d0 B0 VCN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl1 d1 VCP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
-xw1 d1 B1 VCN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl2 d2 VCP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-xw2 d2 B2 VCN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl3 d3 VCP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
-xw3 d3 B3 VCN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* VCN diode and its copy into the VCP diode
-xgn2 VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
-xgq VCP VCN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
-xgp2 VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+* fixed part: 6 VBN units (the bias's reference nfet w=2 l=1) sink 6 x I_u from VCP1
+xmf VCP1 RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1.0 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
+xgp VCP1 VCP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=28
+* band legs into VCN: 40 units always, 1/2/4/8/16 units switched in by B0..B4 (nfet drain switches)
+xlb VCN VCP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=40
+* VCN diode (m=2 starve units) and its copy into the VCP diode
+xgn VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+xgc VCP VCN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+xgd VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
 * the ring
 xmux VDD VSS REF RING SEL RUN VCN VCP n1 mdll_mux
 xs2 VDD VSS n1 n2 VCN VCP mdll_stage
 xs3 VDD VSS n2 RING VCN VCP mdll_stage
-xband VDD VSS B0 B1 B2 B3 n1 n2 RING mdll_band
+xband VDD VSS B0 B1 B2 B3 B4 n1 n2 mdll_band
 * estimated wire loads
-cw_n1 n1 VSS 3f
-cw_n2 n2 VSS 3f
-cw_VCP VCP VSS 5f
-cw_VCN VCN VSS 5f
-cw_VCP1 VCP1 VSS 5f
+cw_n1 n1 VSS 4f
+cw_n2 n2 VSS 4f
+cw_ring RING VSS 3f
+cw_vcp VCP VSS 8f
+cw_vcn VCN VSS 8f
+cw_vcp1 VCP1 VSS 6f
+cw_vcq VCQ VSS 2f
 cw_runb runb VSS 1f
 cw_vcs vcs VSS 1f
 cw_la1 la1 VSS 1f
@@ -133,13 +124,18 @@ cw_lb1 lb1 VSS 1f
 cw_lb2 lb2 VSS 1f
 cw_na na VSS 1f
 cw_nb nb VSS 1f
-cw_VCQ VCQ VSS 2f
 cw_rtop rtop VSS 1f
 cw_vref vref VSS 2f
-cw_d0 d0 VSS 1f
-cw_d1 d1 VSS 1f
-cw_d2 d2 VSS 1f
-cw_d3 d3 VSS 1f
+cw_ka0 ka0 VSS 0.5f
+cw_ka1 ka1 VSS 0.5f
+cw_ka2 ka2 VSS 0.5f
+cw_ka3 ka3 VSS 0.5f
+cw_ka4 ka4 VSS 0.5f
+cw_kb0 kb0 VSS 0.5f
+cw_kb1 kb1 VSS 0.5f
+cw_kb2 kb2 VSS 0.5f
+cw_kb3 kb3 VSS 0.5f
+cw_kb4 kb4 VSS 0.5f
 cw_rt1 rt1 VSS 0.5f
 cw_rt2 rt2 VSS 0.5f
 cw_rt3 rt3 VSS 0.5f

@@ -1,18 +1,25 @@
 * mdll_stage: current-starved inverter (stages 2 and 3 of the ring)
 * ports: VDD VSS IN OUT VCN VCP
-* inverter nmos w=5.0 pmos w=10.0 l=0.2: pmos twice nmos for equal edges; l=0.2 not 0.3,
-*   because at l=0.3 the fastest band stays under 1.1 GHz at ss -40 C (docs/failures/ring-speed-length.md);
-*   the current-setting devices (the starve mirrors) are l=1, and they set the flicker of a starved stage
-* starve: m=12 x (nfet w=2 l=1 on VCN | pfet w=4 l=1 on VCP); mdll_ring's generator sets the unit's current
-*   (fixed part + VCTRL part, scaled by the band code), about 12.5..20 uA a unit at tt mid code;
-*   VBN/VBP no longer reach the stages (ports removed: mdll_stage is a leaf inside mdll_ring only)
+* Topology: starve pfet (gate VCP) - inverter pfet - OUT - inverter nfet - starve nfet (gate VCN).
+* Inverter: nfet w=5 / pfet w=10, l=0.2. pfet twice the nfet for about equal edges. l=0.2, not 0.3 (twice
+*   minimum): with l=0.3 the bare, unstarved ring ran 1.10-1.17 GHz at ss (125 C / -40 C), no room for the band
+*   bank's residual load, the ring's loads and the layout's wiring (docs/failures/ring-speed-length.md); l=0.2
+*   gives 1.8-1.9 GHz bare at ss. The devices that set the current (the starve mirrors) are the longer ones.
+* Starve: m=16 x (nfet w=2 l=0.5 on VCN | pfet w=4 l=0.5 on VCP), unit-matched to mdll_ring's VCN/VCP diodes
+*   (nfet w=2 l=0.5, pfet w=4 l=0.5). Wide on purpose (light starving): 32 um / 64 um a side, so the starve
+*   device needs little headroom and the stage swings rail to rail at every band; at m=8 the same current left
+*   the fastest band at ss -40 C some 13% slower (1142 against 1306 MHz, exploration with an ideal current).
+*   l=0.5: 2.5x minimum for flicker and matching; l=1 doubles the area and the starve nodes' charge reservoir.
+*   Per unit 25-70 uA (band and code), so the stage's peak current is held to 0.4-1.1 mA.
+* Junction areas: ad/as = w x 0.29 um, pd/ps = 2w + 0.58 um (each finger its own diffusion).
+* Estimated wire loads: 3 fF on each starve node (the 16-finger strap), 1 fF on the inner nodes.
 .subckt mdll_stage VDD VSS IN OUT VCN VCP
 xmn OUT IN vn VSS sky130_fd_pr__nfet_01v8 w=5 l=0.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmp OUT IN vp VDD sky130_fd_pr__pfet_01v8 w=10 l=0.2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* starving mirrors (l=1: they set the flicker)
-xmnv vn VCN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=12
-xmpv vp VCP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12
+* starving mirrors
+xmnv vn VCN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16
+xmpv vp VCP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
 * estimated wire loads
-cw_vn vn VSS 2.0f
-cw_vp vp VSS 2.0f
+cw_vn vn VSS 3.0f
+cw_vp vp VSS 3.0f
 .ends mdll_stage

@@ -192,6 +192,26 @@ def mean_frequency(rises, t_from, t_to):
     return float((len(chosen) - 1) / (chosen[-1] - chosen[0]))
 
 
+def window_frequency(rises, t_from, t_to):
+    """Mean frequency over exactly [t_from, t_to]: the cycles the rising edges count in it, over its length.
+
+    The cycle count at a time between two rising edges is interpolated linearly between them, so a window of
+    whole periods of a slower modulation (the reference's, at 100 MHz) weighs every part of it once, however
+    many ring cycles fit. Needs a rising edge at or before t_from and one at or after t_to.
+    """
+    rises = np.asarray(rises, float)
+    if t_to <= t_from:
+        raise MeasureError("the frequency window is empty")
+    if len(rises) < 2 or np.any(np.diff(rises) <= 0):
+        raise MeasureError("window frequency needs two or more rising edges in increasing order")
+    if rises[0] > t_from or rises[-1] < t_to:
+        raise MeasureError(f"the edges ({rises[0]:.4g}..{rises[-1]:.4g} s) do not cover the window "
+                           f"{t_from:.4g}..{t_to:.4g} s: no oscillation there")
+    count = np.arange(len(rises), dtype=float)
+    cycles = np.interp(t_to, rises, count) - np.interp(t_from, rises, count)
+    return float(cycles / (t_to - t_from))
+
+
 def band_figures(f_min, f_max):
     """The band bench's figures from each band's lowest and highest frequency (band 0 the slowest).
 

@@ -138,6 +138,29 @@ def test_mean_frequency_known():
         m.mean_frequency(rises[:2], 0, 20e-9)
 
 
+def test_window_frequency_known_and_modulated():
+    rises = np.arange(0, 40e-9, 1.25e-9)            # 800 MHz
+    assert m.window_frequency(rises, 1.3e-9, 31.1e-9) == pytest.approx(800e6, rel=1e-9)
+    # periods 0.9 ns and 1.1 ns alternating by halves of a 10 ns window: the mean period is 1 ns, 1 GHz;
+    # edges counted from the first to the last inside the window would read about 1.5% off
+    periods = np.concatenate([np.full(50, 0.9e-9), np.full(50, 1.1e-9)] * 4)[:400]
+    rises = np.concatenate([[0.0], np.cumsum(periods)])
+    assert m.window_frequency(rises, 45e-9, 145e-9) == pytest.approx(1e9, rel=2e-3)
+    assert m.window_frequency(rises, 45e-9, 145e-9) != pytest.approx(0.5e9, rel=0.1)
+
+
+def test_window_frequency_rejects_short_or_garbled_edges():
+    rises = np.arange(0, 10e-9, 1e-9)
+    with pytest.raises(m.MeasureError):
+        m.window_frequency(rises, 2e-9, 12e-9)      # the edges stop before the window ends
+    with pytest.raises(m.MeasureError):
+        m.window_frequency(rises[::-1], 2e-9, 5e-9)  # not increasing
+    with pytest.raises(m.MeasureError):
+        m.window_frequency(rises, 5e-9, 5e-9)        # empty window
+    with pytest.raises(m.MeasureError):
+        m.window_frequency([], 0, 1e-9)
+
+
 def test_band_figures_least_overlap_in_both_orders():
     f_min = [700, 760, 820, 880]
     f_max = [800, 850, 930, 990]
