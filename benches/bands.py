@@ -41,8 +41,8 @@ from mdllbench import measure
 BANDS = range(32)
 CODES = (0, 31)
 T_SEL = 1e-9                           # SEL falls: the ring starts
-SLOT = 15e-9                           # each band's time: a band change, 7 ns to settle, two 4 ns windows
-SETTLE, WINDOW = 7e-9, 4e-9
+SLOT = 22e-9                           # each band's time: a band change, 14 ns to settle, two 4 ns windows
+SETTLE, WINDOW = 14e-9, 4e-9
 T_STOP = len(BANDS) * SLOT + 2e-9
 T_MAX = 20e-12                         # at least 33 steps a cycle at 1.5 GHz; the step control refines every edge
 DRIFT_MAX_PCT = 0.5

@@ -48,6 +48,7 @@ DJ_CYCLES = 20               # cycles over which deterministic jitter and power 
 T_RESET = 12e-9              # the logic's reset is released here, after REF's first rising edge at 5 ns
 REF_DELAY = 5e-9             # the reference source's first falling edge (REF's first rising edge)
 SWEEP_CODES = (0, 16, 31)
+BANDS = range(32)      # the band code, five bits (B4..B0)
 MAX_SHIFT = 4.3e-9            # the largest move of the reference edge inside its flat half period
 SWEEP_FROM, SWEEP_STOP = 5e-9, 13e-9   # open-loop window: RUN rises at 1 ns
 
@@ -85,14 +86,14 @@ def sweep(corner, n, points, name):
 
 def find_presets(corner, n, target):
     """Mid-code frequency of every band, then both ends of the two bands nearest the target."""
-    mid = sweep(corner, n, [(band, 16) for band in range(16)], "presets_mid")
-    near = sorted(range(16), key=lambda band: abs(mid[band, 16] - target))[:2]
+    mid = sweep(corner, n, [(band, 16) for band in BANDS], "presets_mid")
+    near = sorted(BANDS, key=lambda band: abs(mid[band, 16] - target))[:2]
     ends = sweep(corner, n, [(band, code) for band in near for code in (0, 31)], "presets_ends")
     freq = {key: value for key, value in (mid | ends).items() if key[0] in near}
     return choose_presets(freq, target, bands=near)
 
 
-def choose_presets(freq, target, bands=range(16)):
+def choose_presets(freq, target, bands=range(32)):
     """Preset band and code from the open-loop frequencies freq[band, code] (codes SWEEP_CODES).
 
     The lock code of a band is the code at which its piecewise-linear tuning curve meets the target.
@@ -190,7 +191,10 @@ def loop_deck(corner, n, band, code, t_stop, t_max, shift_at=None, shift=0.0, pr
     lines += mb.supplies(vdd) + reference_smooth(vdd, shift_at, shift)
     # Static inputs of the logic: reset, the multiplication and the preset codes (bench settings).
     static = {"nsel0": (n - 8) & 1, "nsel1": (n - 8) >> 1 & 1}
-    static |= {f"pb{i}": bit for i, bit in enumerate(mb.bits(band, 4))}
+    # the preset band, five bits: the logic takes bits 0..3 (pb0..pb3) and drives B0..B3; B4, the band
+    # bank's fifth bit, comes from the bench's preset level through a kit buffer until the logic's band
+    # register has five bits
+    static |= {f"pb{i}": bit for i, bit in enumerate(mb.bits(band, 5))}
     static |= {f"pc{i}": bit for i, bit in enumerate(mb.bits(code, 5))}
     for name, bit in static.items():
         lines.append(f"v_{name} {name} 0 {vdd if bit else 0}")
@@ -216,6 +220,7 @@ def loop_deck(corner, n, band, code, t_stop, t_max, shift_at=None, shift=0.0, pr
         cell = "sky130_fd_sc_hd__inv_2" if pin == "en" else "sky130_fd_sc_hd__buf_2"
         lines.append(f"xbuf_{pin} {source} 0 0 vdd vdd {pin} {cell}")
     lines.append("cw_lockhint lockhint 0 2f")
+    lines.append("xbuf_b4 pb4 0 0 vdd vdd b4 sky130_fd_sc_hd__buf_2")
     lines += mb.core_instance() + mb.serializer_load()
     # The start from preset codes and voltages: XSPICE gives the bridges' outputs as 0 at the operating
     # point (the co-simulated logic is first evaluated just after t = 0), so the core's digital pins are
@@ -223,7 +228,7 @@ def loop_deck(corner, n, band, code, t_stop, t_max, shift_at=None, shift=0.0, pr
     # over within one edge after t = 0.
     reset_levels = {"en": 1, "run": 0, "inj": 0, "rstb": 0, "n0": (n - 8) & 1, "n1": (n - 8) >> 1 & 1}
     reset_levels |= {f"d{i}": bit for i, bit in enumerate(mb.bits(code, 5))}
-    reset_levels |= {f"b{i}": bit for i, bit in enumerate(mb.bits(band, 4))}
+    reset_levels |= {f"b{i}": bit for i, bit in enumerate(mb.bits(band, 5))}
     lines.append(".ic " + " ".join(f"v({pin})={vdd if bit else 0}" for pin, bit in reset_levels.items()))
     probes = probes or ["v(ref)", "v(xcore.ring)", "v(xcore.sel)", "v(ckout)", "v(xcore.vctrl)", "v(inj)",
                         "v(d0)", "v(d1)", "v(d2)", "v(d3)", "v(d4)", "i(vip)"]

@@ -1,13 +1,13 @@
 * ring bench: mdll_ring with the real bias (mdll_bias) and DAC (mdll_dac) of circuits/, their files included.
-* 1. tuning curves: bands 7..14 at every even DAC code (lines "B band C code F MHz VC vctrl VR vref SW lo hi",
+* 1. tuning curves: bands 18, 21 and 24 (near 800, 900 and 1000 MHz at tt) at every even DAC code (lines "B band C code F MHz VC vctrl VR vref SW lo hi",
 *    with "GEN" lines of the generator's nodes and the ring current), from which the period change per LSB
 *    (T(c-4) - T(c+4))/8 is read around a lock code; other temperatures with --at temp=-40 or temp=125.
-* 2. ring current near 1 GHz (band 13, code 16), 3. RUN stop and restart, 4. injection (SEL pulsed around a
+* 2. ring current near 1 GHz (band 24, code 16), 3. RUN stop and restart, 4. injection (SEL pulsed around a
 *    REF edge: the ring's phase follows REF).
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/circuits/mdll_bias.sp
 .include $ROOT/circuits/mdll_dac.sp
-.param pb0=0 pb1=0 pb2=0 pb3=0 pd0=0 pd1=0 pd2=0 pd3=0 pd4=0 trun=1 tref=20n tsel=1
+.param pb0=0 pb1=0 pb2=0 pb3=0 pb4=0 pd0=0 pd1=0 pd2=0 pd3=0 pd4=0 trun=1 tref=20n tsel=1
 .option method=trap
 
 vdd vdd 0 {vdd}
@@ -33,10 +33,12 @@ vb0 b0s 0 dc {(1-pb0)*vdd}
 vb1 b1s 0 dc {(1-pb1)*vdd}
 vb2 b2s 0 dc {(1-pb2)*vdd}
 vb3 b3s 0 dc {(1-pb3)*vdd}
+vb4 b4s 0 dc {(1-pb4)*vdd}
 xib0 b0s 0 0 vdd vdd b0 sky130_fd_sc_hd__inv_1
 xib1 b1s 0 0 vdd vdd b1 sky130_fd_sc_hd__inv_1
 xib2 b2s 0 0 vdd vdd b2 sky130_fd_sc_hd__inv_1
 xib3 b3s 0 0 vdd vdd b3 sky130_fd_sc_hd__inv_1
+xib4 b4s 0 0 vdd vdd b4 sky130_fd_sc_hd__inv_1
 * REF 100 MHz (rising edge at tref), SEL window around it, RUN: 80 ps edges through kit buffers
 vref refs 0 pulse(0 {vdd} {tref-10n} 80p 80p 4.92n 10n)
 xbref refs 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
@@ -45,7 +47,7 @@ xbsel sels 0 0 vdd vdd sel sky130_fd_sc_hd__buf_2
 * RUN rises at 1 ns; with trun=0 it falls at 20 ns and rises again at 30 ns
 vrun runs 0 pwl(0 0 1n 0 1.08n {vdd} 20n {vdd} 20.08n {trun*vdd} 30n {trun*vdd} 30.08n {vdd})
 xbrun runs 0 0 vdd vdd run sky130_fd_sc_hd__buf_2
-xring vddr 0 ref sel run vctrl vbn vbp b0 b1 b2 b3 ring mdll_ring
+xring vddr 0 ref sel run vctrl vbn vbp b0 b1 b2 b3 b4 ring mdll_ring
 * faithful RING load: counter clock (inv_1), TSPC D (inv_1), output buffer (inv_2), wire
 xl1 ring 0 0 vdd vdd l1 sky130_fd_sc_hd__inv_1
 xl2 ring 0 0 vdd vdd l2 sky130_fd_sc_hd__inv_1
@@ -60,18 +62,21 @@ cw_l3 l3 0 2f
 set num_threads=1
 alterparam tsel = 0
 * ---- 1. tuning curves: bands x codes, 4 periods from 5 ns after RUN (RUN rises at 1 ns)
-foreach b 7 8 9 10 11 12 13 14
+foreach b 18 21 24
   let x = $b
   let c0 = x - 2*floor(x/2)
   let x = floor(x/2)
   let c1 = x - 2*floor(x/2)
   let x = floor(x/2)
   let c2 = x - 2*floor(x/2)
-  let c3 = floor(x/2)
+  let x = floor(x/2)
+  let c3 = x - 2*floor(x/2)
+  let c4 = floor(x/2)
   alterparam pb0 = $&c0
   alterparam pb1 = $&c1
   alterparam pb2 = $&c2
   alterparam pb3 = $&c3
+  alterparam pb4 = $&c4
   foreach code 0 2 4 6 8 10 12 14 16 18 20 22 24 26 28 30
     let x = $code
     let e0 = x - 2*floor(x/2)
@@ -98,21 +103,23 @@ foreach b 7 8 9 10 11 12 13 14
     meas tran vs1 avg v(xring.na) from=2n to=20n
     meas tran vs2 avg v(xring.nb) from=2n to=20n
     meas tran vp1 avg v(xring.vcp1) from=2n to=20n
+    meas tran vcq avg v(xring.vcq) from=2n to=20n
     meas tran vcn avg v(xring.vcn) from=2n to=20n
     meas tran iring avg i(vddr) from=6n to=20n
     let f = 4/tp/1e6
     let dsv = vs1 - vs2
     let iua = -iring*1e6
-    echo GEN $&dsv $&vp1 $&vcn $&vs1 I $&iua
+    echo GEN $&dsv $&vp1 $&vcn $&vs1 VCQ $&vcq I $&iua
     echo B $b C $code F $&f VC $&vc VR $&vr SW $&vlo $&vhi
   end
 end
 
-* ---- 2. ring current (its own supply) and duty at band 13, code 16 (near 1 GHz at tt)
-alterparam pb0 = 1
+* ---- 2. ring current (its own supply) and duty at band 24, code 16 (near 1 GHz at tt)
+alterparam pb0 = 0
 alterparam pb1 = 0
-alterparam pb2 = 1
+alterparam pb2 = 0
 alterparam pb3 = 1
+alterparam pb4 = 1
 alterparam pd0 = 0
 alterparam pd1 = 0
 alterparam pd2 = 0
@@ -136,14 +143,14 @@ let f = 1/t1/1e6
 let duty = 100*th/t1
 let iua = -ir*1e6
 let pmw = -ir*v(vdd)[0]*1e3
-echo f_mid_mhz_b13 = $&f
-echo i_ring_ua_b13 = $&iua
-echo p_ring_mw_b13 = $&pmw
-echo duty_pct_b13 = $&duty
-echo swing_lo_v_b13 = $&vlo
-echo swing_hi_v_b13 = $&vhi
+echo f_mid_mhz_b24 = $&f
+echo i_ring_ua_b24 = $&iua
+echo p_ring_mw_b24 = $&pmw
+echo duty_pct_b24 = $&duty
+echo swing_lo_v_b24 = $&vlo
+echo swing_hi_v_b24 = $&vhi
 
-* ---- 3. RUN stop and restart (band 13, code 16): RUN low 20..30 ns
+* ---- 3. RUN stop and restart (band 24, code 16): RUN low 20..30 ns
 alterparam trun = 0
 reset
 tran 10p 45n
@@ -162,7 +169,7 @@ echo "restart_delay_ps = $&restart_ps"
 echo "first_period_err_pct = $&first_period_err_pct"
 alterparam trun = 1
 
-* ---- 4. injection (band 13, code 16): SEL high 19.6..20.4 ns (source times) around REF's rising edge.
+* ---- 4. injection (band 24, code 16): SEL high 19.6..20.4 ns (source times) around REF's rising edge.
 * REF's rising edge at the mux takes the place of RING's rising edge, so RING falls three stage delays after it.
 * Two REF phases 150 ps apart: that delay, and the edge three cycles on, must move with REF (errors near 0).
 alterparam tsel = 1

@@ -4,14 +4,15 @@
 * of mdll_dac at code 31 (the DAC's highest level), on their own nets and not connected to the ring, is solved
 * first (op) and the three sources are set to its VBN, VBP and VCTRL. The DAC copy is unloaded: the ring's V-to-I
 * draws up to about 1.5 uA from VCTRL in the core, which lowers VCTRL there by up to about 35 mV (the DAC's
-* 20-25 kOhm output), so this VCTRL reads high by that much (under 1% in frequency, measured 0.3-0.6%/10 mV).
+* 20-25 kOhm output), so this VCTRL reads high by that much (under 1% in frequency: the DAC moves it by about 0.3% per 10 mV at tt).
 * Band code 31 (B4..B0 = 11111, the fastest band, all MIM out), SEL = 0, REF held low, all through kit cells.
 * RUN = 0 through the operating point (the ring stopped at its fixed phase, a unique DC state) and 1 from 1 ns
-* on: the frequency is measured from 6 ns, with RUN = 1.
+* on: the frequency is measured from 25 ns, with RUN = 1 (the generator starts from zero current at RUN's rise and
+* its VCP1 node settles with a time constant of about 3 ns).
 * RING is loaded as in the core: the select counter's clock input (its clock buffer ickb/ickp as in
 * mdll_count, with about 6 fF and 15 fF of the loads it drives there), the quantizer mdll_tspc (D = RING,
 * CLK = REF), the output buffer mdll_buf into the serializer's clock input (about 40 fF), and the core's 6 fF
-* of wire. Prints f_high_mhz (mean over 8 periods from 6 ns), the ring's supply current and power, and the
+* of wire. Prints f_high_mhz (mean over 16 periods from 25 ns), the ring's supply current and power, and the
 * levels used. Run: signoff sim signoff/ring.toml ring --corner tt (each corner at temp -40 and 125).
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/circuits/mdll_bias.sp
@@ -68,13 +69,13 @@ echo levels: vbn $&lvbn vbp $&lvbp vctrl $&lvc (bias and DAC copies, code 31)
 alter vvbn dc = $&lvbn
 alter vvbp dc = $&lvbp
 alter vvctrl dc = $&lvc
-tran 5p 16n 0 10p
+tran 5p 40n 0 10p
 let vh = v(vdd)[0]/2
-meas tran tp trig v(ring) val=$&vh td=6n rise=1 targ v(ring) val=$&vh td=6n rise=9
-meas tran ir avg i(vddr) from=6n to=15n
-meas tran vlo min v(ring) from=6n to=15n
-meas tran vhi max v(ring) from=6n to=15n
-let f = 8/tp/1e6
+meas tran tp trig v(ring) val=$&vh td=25n rise=1 targ v(ring) val=$&vh td=25n rise=17
+meas tran ir avg i(vddr) from=25n to=38n
+meas tran vlo min v(ring) from=25n to=38n
+meas tran vhi max v(ring) from=25n to=38n
+let f = 16/tp/1e6
 let iua = -ir*1e6
 let pmw = -ir*v(vdd)[0]*1e3
 echo f_high_mhz = $&f

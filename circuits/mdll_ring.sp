@@ -1,4 +1,57 @@
-
+* mdll_ring: three-stage current-starved ring; stage 1 is the injection mux; five-bit switched-MIM band bank
+* ports: VDD VSS REF SEL RUN VCTRL VBN VBP B0 B1 B2 B3 B4 RING
+*   REF: the reference (mux input A). SEL=1: the mux passes REF, SEL=0: the ring's feedback RING.
+*   RUN=0: the mux holds n1 high (n2 low, RING high: a fixed stopped phase), the drive replica is off (no
+*     generator current), and the VCTRL input gate opens (the held VCTRL is not loaded in standby).
+*   VCTRL: the DAC's filtered level; higher VCTRL -> more starve current -> higher frequency.
+*   VBP: the bias's pfet line; it feeds the replica of the DAC's string (vref) and the two quarter-unit
+*     sources of the V-to-I's diodes. VBN: not used inside (kept for the block interface; the fixed part is a
+*     drive replica, not a VBN mirror, see below).
+*   B4..B0: band code (B0 the LSB), 0 the slowest band (all MIM in), 31 the fastest (all out).
+*   RING: the feedback node (mux FB input) and the ring's output (counter clock, quantizer D, output buffer).
+* Topology: n1 = mdll_mux(REF, RING, SEL, RUN); n2 = mdll_stage(n1); RING = mdll_stage(n2); mdll_band on n1, n2.
+*   Every stage (the mux too) is starved by 16 units a side (nfet w=2 l=0.5 on VCN, pfet w=4 l=0.5 on VCP),
+*   lightly: wide starve devices that need little headroom, so each node swings rail to rail in every band.
+*   The range is the band bank's (about 3.1x from band 0 to band 31 at tt); the DAC trims by 11-19% in a band.
+* Starve current: I_VCN = (40/28) x I_gen into the VCN diode (2 starve units), so a starve unit carries
+*   I_gen x 40/56, and a stage's limit is 16 units, I_gen x 11.4.
+*   I_gen = I_rep + K(band) x (VCTRL - vref) / R_L     (the VCP1 diode, 28 pfet units w=4 l=1)
+* Fixed part I_rep: a drive replica, nfet w=0.5 l=1 with its gate on RUN (= VDD while running) and its drain
+*   on VCP1: a device in strong inversion at full gate drive, so its current follows the process, the supply and
+*   the temperature the way the stages' own drive does. That keeps the stages equally starved at every
+*   corner, which keeps the DAC's share of the frequency (its span in a band) nearly the same over the corners.
+*   A bias-unit (VBN) fixed part was tried first: I_u is lowest at ss -40 C and highest at ff 125 C (6.7 and
+*   15.2 uA against 9.9 at tt), the opposite of what the ring needs, and the band-0 spread over the corners
+*   was 2.7x with DAC spans from 3% (ff 125 C) to 12% (ss -40 C) (docs/failures/ring-bias-unit-corners.md).
+* DAC part: resistive V-to-I (an nmos pair has no headroom at the DAC's low end, docs/failures/ring-pair-
+*   headroom.md). VCTRL (through the RUN gate xtn/xtp) and vref each drive R_L = 3 x res_high_po w=0.35
+*   l=203 (about 610 kOhm at tt) into an nmos diode (na, nb: w=2 l=1), each also fed by a quarter-unit VBP source
+*   (pfet w=1 l=1, about 2.5 uA at tt) so that its current stays positive at every code and corner. The diode
+*   currents are copied K times: side a sinks from VCP1, side b through the pmos diode VCQ sources into VCP1,
+*   so the diode VGS and the quarter units cancel and the DAC part is K (VCTRL - vref)/R_L, linear in the code
+*   and zero at mid code (vref = the DAC's code-16 level). Its gain is I_dac R_unit/R_L times K: a multiple of
+*   the bias unit, like the span that the DAC's string gives.
+* K(band) = 17 + 0.75 x band + 7.5 x B3 x B4, in copies of the diode (w=2 l=1): K0 = 17 copies; band legs
+*   w=1.5 l=1 m = 1, 2, 4, 8, 16 (0.75 copies a band), each through an nfet drain switch w=1 l=0.15 with its
+*   gate on Bi; and 5 x w=3 (7.5 copies) through two series switches on B3 and B4 (bands 24-31 only); both sides
+*   alike.
+*   Why: a binary bank of equal units steps by one unit against what is left, about 2% at band 0 and 6-8% at
+*   band 31, and the fast bands are the least starved; the DAC's gain grows 2.8x from band 0 to band 31 so that
+*   its span stays above the step plus 5% there too.
+* Replica reference (vref): one VBP unit pfet (w=4 l=1) into 51 res_high_po units w=0.35 l=1.15 (about
+*   2.1 kOhm each, the same head/body share as the DAC's units, so it follows their corner and temperature law);
+*   vref is 39 units up, the DAC's code-16 level.
+* DC load on VCTRL: (VCTRL - V(na)) / R_L, with V(na) 0.5-0.75 V over the corners: -0.5 .. +1.4 uA (code 0 at
+*   ss -40 C to code 31 at ff 125 C); through the DAC's output (tap, switches and the 14 kOhm filter resistor,
+*   20-25 kOhm) it lowers VCTRL by up to about 35 mV at the top code, a monotonic gain loss of a few %.
+* Sizes and reasons:
+*   VCN diode 2 units, VCP diode 2 units (w=4 l=0.5), copy xgc 2 units: unit-matched to the starve devices.
+*   VCP1 diode 28 units w=4 l=1 and 40 band-leg units into VCN: a current gain of 40/28 from I_gen to I_VCN,
+*     so the generator runs at a third of the ring's unit current (its area and power).
+*   VCQ diode/copy 12 units w=4 l=1 each: they carry K x I(nb), up to about 200 uA at band 31, and VCQ must stay
+*     high enough (above about 0.4 V at ss) for side b's copies to stay saturated. 
+*   The RUN gate (xtn w=1 / xtp w=2, l=0.15) and its inverter (0.42/0.84).
+* Estimated wire loads on every net (cw_*), junction areas ad/as = w x 0.29 um, pd/ps = 2w + 0.58 um.
 .subckt mdll_ring VDD VSS REF SEL RUN VCTRL VBN VBP B0 B1 B2 B3 B4 RING
 * replica of the DAC's string (current-fed by one VBP unit): vref, the DAC's code-16 level
 xrp rtop VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -69,35 +122,41 @@ xrb2 lb1 lb2 VSS sky130_fd_pr__res_high_po w=0.35 l=203.0
 xrb3 lb2 nb VSS sky130_fd_pr__res_high_po w=0.35 l=203.0
 xibb nb VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdb nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* copies x16: side a sinks from VCP1; side b, through the pmos diode VCQ, sources into VCP1
-xma VCP1 na VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=24
-xmb VCQ nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=24
-xka0 ka0 na VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
+* copies (K0 = 17, then the band legs of K(band)): side a sinks from VCP1; side b, through the pmos diode VCQ, sources into VCP1
+xma VCP1 na VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=17
+xmb VCQ nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=17
+xka0 ka0 na VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
 xsa0 VCP1 B0 ka0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkb0 kb0 nb VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
+xkb0 kb0 nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
 xsb0 VCQ B0 kb0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xka1 ka1 na VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2
+xka1 ka1 na VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2
 xsa1 VCP1 B1 ka1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkb1 kb1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2
+xkb1 kb1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2
 xsb1 VCQ B1 kb1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xka2 ka2 na VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4
+xka2 ka2 na VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4
 xsa2 VCP1 B2 ka2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkb2 kb2 nb VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4
+xkb2 kb2 nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4
 xsb2 VCQ B2 kb2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xka3 ka3 na VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=8
+xka3 ka3 na VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=8
 xsa3 VCP1 B3 ka3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkb3 kb3 nb VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=8
+xkb3 kb3 nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=8
 xsb3 VCQ B3 kb3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xka4 ka4 na VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=16
+xka4 ka4 na VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=16
 xsa4 VCP1 B4 ka4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkb4 kb4 nb VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=16
+xkb4 kb4 nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=16
 xsb4 VCQ B4 kb4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgq1 VCQ VCQ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-xgq2 VCP1 VCQ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-* fixed part: 6 VBN units (the bias's reference nfet w=2 l=1) sink 6 x I_u from VCP1
+xkat kat na VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=5
+xsat3 kau B3 kat VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsat4 VCP1 B4 kau VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkbt kbt nb VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=5
+xsbt3 kbu B3 kbt VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsbt4 VCQ B4 kbu VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgq1 VCQ VCQ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12
+xgq2 VCP1 VCQ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12
+* fixed part: the drive replica (nfet w=0.5 l=1, gate on RUN: full drive while running, off in standby)
 xmf VCP1 RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1.0 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
 xgp VCP1 VCP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=28
-* band legs into VCN: 40 units always, 1/2/4/8/16 units switched in by B0..B4 (nfet drain switches)
+* VCP1 mirrored into VCN: 40 units (a gain of 40/28; the band code acts on the DAC's copies above, not here)
 xlb VCN VCP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=40
 * VCN diode (m=2 starve units) and its copy into the VCP diode
 xgn VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
@@ -136,6 +195,10 @@ cw_kb1 kb1 VSS 0.5f
 cw_kb2 kb2 VSS 0.5f
 cw_kb3 kb3 VSS 0.5f
 cw_kb4 kb4 VSS 0.5f
+cw_kat kat VSS 0.5f
+cw_kau kau VSS 0.5f
+cw_kbt kbt VSS 0.5f
+cw_kbu kbu VSS 0.5f
 cw_rt1 rt1 VSS 0.5f
 cw_rt2 rt2 VSS 0.5f
 cw_rt3 rt3 VSS 0.5f

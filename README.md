@@ -15,10 +15,10 @@ SystemVerilog (co-simulated in ngspice through d_cosim and Verilator), the bench
                │                                                                ▼
                │      ┌──────────── mdll_ring ─────────────┐              mdll_ctrl (SystemVerilog)
                └─────►│ mux ─► stage ─► stage ──┬──────────┼─ RING ─┬─►   integrator ─► 1st-order ΔΣ ─ D[4:0]
-                 SEL ►│  ▲ (stage 1)            │          │        │     preset band ─ BAND[3:0]
+                 SEL ►│  ▲ (stage 1)            │          │        │     preset band ─ BAND[4:0]
                  RUN ►│  └───── feedback ───────┘          │        │     sequencer ─ RUN INJ EN
                BAND ─►│  band bank on every ring node      │        │
-              VCTRL ─►│  VCTRL starves every stage lightly │        │       clocks: REF and DIV only
+              VCTRL ─►│  VCTRL trims the stages' starving  │        │       clocks: REF and DIV only
                       └────────────────────────────────────┘        │
    mdll_bias ─ VBN VBP ─► ring, DAC        mdll_count ◄─ RING ──────┤
    mdll_dac  ◄─ D[4:0] EN ; ─► VCTRL       ─► SEL (via the INJ gate, to the mux), DIV ──► logic
@@ -101,15 +101,16 @@ signoff/pending.
 
 | subckt | file | ports | what it is |
 |---|---|---|---|
-| mdll_ring | circuits/mdll_ring.sp (+ mdll_mux.sp, mdll_stage.sp, mdll_band.sp) | VDD VSS REF SEL RUN VCTRL VBN VBP B0 B1 B2 B3 RING | three-stage current-starved ring, stage 1 the injection mux (low-threshold NMOS there only), binary switched-MIM band bank; its starving current comes from its own generator (a res_high_po fixed part, a VCTRL part against a replica of the DAC's mid-code level, band-scaled legs); VBN is kept as a port and not used inside now |
+| mdll_ring | circuits/mdll_ring.sp (+ mdll_mux.sp, mdll_stage.sp, mdll_band.sp) | VDD VSS REF SEL RUN VCTRL VBN VBP B0 B1 B2 B3 B4 RING | three-stage lightly starved ring, stage 1 the injection mux (low-threshold NMOS there only), five-bit binary switched-MIM band bank (B4 added: 32 bands of 2-7% instead of 16 of 6-10%, so the DAC's span in a band can exceed the band step by 5% with a finer DAC step); its starve current comes from its own generator: a drive replica (follows the stages' drive over the corners) plus a VCTRL part against a replica of the DAC's mid-code level, with a band-scaled gain; VBN is kept as a port and not used inside |
 | mdll_tspc | circuits/mdll_tspc.sp | VDD VSS CLK D Q | TSPC flip-flop, the one-bit phase quantizer (Q = 1: ring early) |
 | mdll_count | circuits/mdll_count.sp | VDD VSS CLK RSTB N0 N1 SEL DIV | TSPC select counter, divide by 8, 9, 10; SEL window and DIV |
 | mdll_dac | circuits/mdll_dac.sp | VDD VSS EN D0 D1 D2 D3 D4 VBP VCTRL | 5-bit res_high_po string DAC, transmission-gate tree, RC filter, EN gating |
 | mdll_bias | circuits/mdll_bias.sp | VDD VSS EN VBN VBP | beta-multiplier bias with start-up, EN gating |
 | mdll_buf | circuits/mdll_buf.sp | VDD VSS IN OUT | inverter-chain output buffer |
-| mdll_core | circuits/mdll_core.sp | VDD VSS REF CKOUT EN RUN INJ RSTB N0 N1 D0..D4 B0..B3 EARLY DIV | the analog top (no leaf); INJ gates SEL with a kit and2_4 |
+| mdll_core | circuits/mdll_core.sp | VDD VSS REF CKOUT EN RUN INJ RSTB N0 N1 D0..D4 B0..B4 EARLY DIV | the analog top (no leaf); INJ gates SEL with a kit and2_4; B4 (after B3) is the band bank's fifth bit |
 
-The ports are those of the block interface; no port has changed. The levels and timing each block holds to its
+The ports are those of the block interface. mdll_ring and mdll_core gained B4, the band bank's fifth bit (after B3); the
+logic's band register still has four bits, so the loop bench drives B4 from its preset band through a kit buffer. The levels and timing each block holds to its
 neighbours are in [docs/interfaces.md](docs/interfaces.md). Benches probe xcore.ring, xcore.vctrl and xcore.sel
 inside the core; ngspice names a port by the net outside it, so CKOUT, DIV and EARLY are probed as the
 bench's nets ckout, div and early.

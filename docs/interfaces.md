@@ -21,17 +21,31 @@ VDD = 1.8 V +-5% (1.71 V at ss, 1.89 V at ff), VSS = 0 V. Temperature -40 to 125
 - First-order RC filter (res_high_po and cap_mim_m3_1), pole 3 to 5 MHz: it smooths the delta-sigma
   modulator's LSB toggling at the 100 MHz reference rate.
 - EN=0 gates the string current and isolates the filter capacitor, which holds VCTRL for a fast wake.
-- Load: the ring's voltage-to-current stage, a few tens of fF and a DC current of about -0.3 to +1.5 uA
-  (a few mV at VCTRL), through a switch that RUN opens in standby so that the held VCTRL is not drained.
+- Load: the ring's voltage-to-current stage, a few tens of fF and a DC current of about -0.5 to +1.4 uA
+  (up to about 35 mV at VCTRL at the top code), through a switch that RUN opens in standby so that the held
+  VCTRL is not drained.
 
 ## Ring (mdll_ring)
-- Higher VCTRL -> more current -> higher frequency. Band code B3..B0: 0 is the slowest band (all MIM switched
-  in), 15 the fastest; bit Bi=1 switches out a capacitor of weight 2^i (and adds a current leg).
-- The ring's starving current comes from its own generator: a fixed part from a res_high_po resistor and a
-  DAC part from VCTRL against a replica of the DAC's mid-code level; VBP feeds the replica and the
-  generator's bias legs. VBN is a port that the ring does not use now (kept for the block interface).
-- RUN=0 stops the ring at a fixed phase; RUN rising restarts it with a clean first edge.
-- SEL=1 makes stage 1 (the injection mux) pass REF, SEL=0 the ring's feedback.
+- Higher VCTRL -> more current -> higher frequency. Band code B4..B0: 0 is the slowest band (all MIM switched
+  in), 31 the fastest; bit Bi=1 switches out 2^i MIM units on each of the mux's and stage 2's outputs (and,
+  through the generator, raises the DAC's gain in that band).
+- The ring is lightly starved: its range (about 3.1x at tt, 2.2x-4x over the corners from band 0 to band 31)
+  is the band bank's; the DAC trims 11-19% within a band. Every stage and the mux are starved by 16 units a side
+  (nfet w=2 l=0.5 / pfet w=4 l=0.5) from the ring's own generator: I_gen = I_rep + K(band)(VCTRL - vref)/R_L.
+- VCTRL: drives R_L = 3 x res_high_po w=0.35 l=203 (about 610 kOhm) into an nmos diode, through a transmission
+  gate that RUN opens in standby. DC load on VCTRL: -0.5 .. +1.4 uA over codes and corners (negative: current
+  out of the ring's input at code 0 when cold), a few tens of fF of gate and wire. Through the DAC's 20-25 kOhm
+  output this lowers VCTRL by up to about 35 mV at the top code (a monotonic gain loss of a few %).
+- VBP: feeds the ring's replica of the DAC's string (one unit pfet, vref = the DAC's code-16 level) and two
+  quarter-unit sources (pfet w=1 l=1); gate load only (about 30 fF).
+- VBN: not used inside the ring (a port of the block interface). The fixed part of the current is a drive
+  replica (nfet w=0.5 l=1, gate on RUN), not a bias-unit mirror: the bias unit moves against the ring's needs
+  over the corners (docs/failures/ring-bias-unit-corners.md).
+- RUN=0 stops the ring at a fixed phase (n1 high, n2 low, RING high), turns the drive replica off and opens the
+  VCTRL gate; RUN rising restarts it with a clean first edge. The ring then draws no static current but the
+  replica string's and the quarter units' (gated by the bias's EN through VBP).
+- SEL=1 makes stage 1 (the injection mux) pass REF, SEL=0 the ring's feedback. REF's level moves the mux's
+  delay by a few % while SEL=0 (docs/failures/ring-ref-level.md).
 - RING is the feedback edge at the mux. In lock, REF's rising edge lines up with RING's rising edge.
 - The ring's output RING loads: mdll_count CLK, mdll_tspc D and mdll_buf IN.
 
