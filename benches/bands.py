@@ -2,29 +2,32 @@
 
 The deck: the ring (mux, stages, band bank and its current generator), the DAC, the bias, and the ring's real
 loads as transistors at this corner: the select counter's clock input (its two-inverter clock buffer, with
-the loads that buffer drives in the counter), the quantizer (clocked by the 100 MHz reference, its EARLY into
-a kit buffer) and the output buffer into the serializer's load. The ring's SEL input is driven by the bench through a kit buffer (it is the INJ gate's
-output in the core), so that the start is a known state.
-For every band code 0..31 and the DAC codes 0, 16 and 31 it:
-  1. solves the operating point with SEL = 1 and the reference held low: the mux passes REF, so the ring is an
-     open chain with one DC solution, and RUN = 1, EN = 1, so the bias, the DAC's string and filter (VCTRL
-     under the ring's DC load) and the ring's generator are at their running levels. The operating point is
-     plain Newton: gmin and source stepping are switched off (options gminsteps=0 srcsteps=0), so a point
-     that does not converge directly fails the bench;
-  2. releases SEL at 1 ns (the mux then passes the ring's feedback) and runs to 25 ns;
-  3. measures the mean frequency over 5..15 ns and over 15..25 ns, each window one whole reference period (the
-     reference's level moves the mux's delay, so a ring period depends on where in the reference cycle it
-     falls; measure.window_frequency counts the cycles in exactly the window), and takes the second as the
-     band's frequency; the two must agree within 0.5% (bias, VCTRL and VCN/VCP settled with the ring
-     running), else the bench fails.
+the loads that buffer drives in the counter), the quantizer mdll_tspc (its EARLY into a kit buffer) and the
+output buffer mdll_buf (its output into the serializer's clock input, about 40 fF). The ring's SEL input is
+driven by the bench through a kit buffer (it is the INJ gate's output in the core), REF is held low.
+For each DAC code (0 and 31) it:
+  1. solves one operating point with SEL = 1 and REF low: the mux passes REF, so the ring is an open chain with
+     one DC solution, and RUN = 1, EN = 1, so the bias, the DAC's string and filter (VCTRL under the ring's DC
+     load) and the ring's generator are at their running levels. Source stepping is off; the point is plain
+     Newton or ngspice's gmin stepping (plain Newton does not converge on the DAC at -40 C), never the
+     pseudo-transient (it can end off the DC solution); the bench checks VCTRL against the DAC's own tap and
+     the log says which method converged (docs/failures/bands-op-dac-cold.md);
+  2. releases SEL at 1 ns and runs one transient through bands 0..31 in turn, SLOT (22 ns) each: the band
+     code steps (through kit buffers, as the band search steps it) at the start of a slot, the ring settles for
+     10 ns, two 4 ns windows follow, and 4 ns are left before the next change (a window must end at least one
+     ring period before it: window_frequency interpolates the cycle count up to the next edge);
+  3. takes the second window's mean frequency (measure.window_frequency: the cycles counted over exactly the
+     window) as the band's; the two windows must agree within 0.5% (bias, VCTRL and VCN/VCP settled with the
+     ring running), else the bench fails.
 It prints:
-  f_low_mhz    band 0 (the slowest) at DAC code 0
-  f_high_mhz   band 31 (the fastest) at DAC code 31
-  overlap_pct  least over adjacent bands of (f_max of band k - f_min of band k+1) / f_min of band k+1
+  f_low_mhz        band 0 (the slowest) at DAC code 0
+  f_high_mhz       band 31 (the fastest) at DAC code 31
+  overlap_pct      least over adjacent bands of (f_max of band k - f_min of band k+1) / f_min of band k+1
   span_margin_pct  least over bands of (the DAC's span in the band) - (the step to the next band) - 5, in %
-and, for the datasheet, each band's frequencies, VCTRL at the three codes, the period change per DAC LSB of
-every band (both halves of the code range), and the settling drift. It draws the tuning curves into bands.png
-in its run folder (make bands copies them to docs/plots).
+  lsb_period_ps, lsb_period_min_ps: the largest and smallest mean ring-period change per DAC LSB over the bands
+and, for the datasheet, each band's frequencies, span, step, overlap and mean period change per LSB, VCTRL at
+both codes, the settling drift. It draws the tuning curves into bands.png in its run folder (make bands
+copies them to docs/plots). One run takes about 5-7 minutes on one core.
 Run: signoff sim signoff/mdll.toml bands --corner tt   (each corner at temp -40 and 125)
 """
 
@@ -41,8 +44,8 @@ from mdllbench import measure
 BANDS = range(32)
 CODES = (0, 31)
 T_SEL = 1e-9                           # SEL falls: the ring starts
-SLOT = 22e-9                           # each band's time: a band change, 14 ns to settle, two 4 ns windows
-SETTLE, WINDOW = 14e-9, 4e-9
+SLOT = 22e-9                           # each band's time: a band change, 10 ns to settle, two 4 ns windows, 4 ns spare
+SETTLE, WINDOW = 10e-9, 4e-9     # the last window ends a slowest ring period (3.4 ns) before the next change
 T_STOP = len(BANDS) * SLOT + 2e-9
 T_MAX = 20e-12                         # at least 33 steps a cycle at 1.5 GHz; the step control refines every edge
 DRIFT_MAX_PCT = 0.5

@@ -31,12 +31,12 @@
 *   so the diode VGS and the quarter units cancel and the DAC part is K (VCTRL - vref)/R_L, linear in the code
 *   and zero at mid code (vref = the DAC's code-16 level). Its gain is I_dac R_unit/R_L times K: a multiple of
 *   the bias unit, like the span that the DAC's string gives.
-* K(band) = 17 + 0.75 x band + 7.5 x B3 x B4, in copies of the diode (w=2 l=1): K0 = 17 copies; band legs
+* K(band) = 22 + 0.75 x band + 7.5 x B3 x B4, in copies of the diode (w=2 l=1): K0 = 22 copies; band legs
 *   w=1.5 l=1 m = 1, 2, 4, 8, 16 (0.75 copies a band), each through an nfet drain switch w=1 l=0.15 with its
 *   gate on Bi; and 5 x w=3 (7.5 copies) through two series switches on B3 and B4 (bands 24-31 only); both sides
 *   alike.
 *   Why: a binary bank of equal units steps by one unit against what is left, about 2% at band 0 and 6-8% at
-*   band 31, and the fast bands are the least starved; the DAC's gain grows 2.8x from band 0 to band 31 so that
+*   band 31, and the fast bands are the least starved; the DAC's gain grows 2.4x from band 0 to band 31 so that
 *   its span stays above the step plus 5% there too.
 * Replica reference (vref): one VBP unit pfet (w=4 l=1) into 51 res_high_po units w=0.35 l=1.15 (about
 *   2.1 kOhm each, the same head/body share as the DAC's units, so it follows their corner and temperature law);
@@ -122,9 +122,9 @@ xrb2 lb1 lb2 VSS sky130_fd_pr__res_high_po w=0.35 l=203.0
 xrb3 lb2 nb VSS sky130_fd_pr__res_high_po w=0.35 l=203.0
 xibb nb VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdb nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* copies (K0 = 17, then the band legs of K(band)): side a sinks from VCP1; side b, through the pmos diode VCQ, sources into VCP1
-xma VCP1 na VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=17
-xmb VCQ nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=17
+* copies (K0 = 22, then the band legs of K(band)): side a sinks from VCP1; side b, through the pmos diode VCQ, sources into VCP1
+xma VCP1 na VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=22
+xmb VCQ nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=22
 xka0 ka0 na VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
 xsa0 VCP1 B0 ka0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkb0 kb0 nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
