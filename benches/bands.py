@@ -46,7 +46,7 @@ CODES = (0, 31)
 T_SEL = 1e-9                           # SEL falls: the ring starts
 SLOT = 22e-9                           # each band's time: a band change, 10 ns to settle, two 4 ns windows, 4 ns spare
 SETTLE, WINDOW = 10e-9, 4e-9     # the last window ends a slowest ring period (3.4 ns) before the next change
-T_STOP = len(BANDS) * SLOT + 2e-9
+T_STOP = len(BANDS) * SLOT + 2e-9 + 60e-9   # with band 24's extra settling
 T_MAX = 20e-12                         # at least 33 steps a cycle at 1.5 GHz; the step control refines every edge
 DRIFT_MAX_PCT = 0.5
 PROBES = ["v(ring)", "v(vctrl)"]
@@ -56,13 +56,23 @@ EDGE = 200e-12                          # the band bits through their kit buffer
 SEL_EDGE = 50e-12
 
 
+# Band 24 switches in the generator's extra DAC-gain leg (bands 24-31); at 125 C its code-0 frequency settles
+# with a time constant of about 10 ns (docs/failures/bands-settling.md), so its slot is EXTRA longer.
+EXTRA = {24: 60e-9}
+
+
+def band_start(band):
+    """Start of band `band`'s slot: SLOT each, and the EXTRA settling of the bands before and at it."""
+    return band * SLOT + sum(extra for b, extra in EXTRA.items() if b < band)
+
+
 def band_pwl(bit, vdd):
-    """PWL of band bit `bit` stepping through bands 0..31, one SLOT each (band k from k * SLOT)."""
+    """PWL of band bit `bit` stepping through bands 0..31, band k from band_start(k)."""
     points, level = [(0.0, 0.0)], 0
     for band in BANDS:
         new = (band >> bit) & 1
         if new != level:
-            t = band * SLOT
+            t = band_start(band)
             points += [(t, level * vdd), (t + EDGE, new * vdd)]
             level = new
     return "pwl(" + " ".join(f"{t:.4e} {v:g}" for t, v in points) + ")"
@@ -121,7 +131,7 @@ def deck(corner, codes=CODES):
 
 
 def windows(band):
-    start = band * SLOT + SETTLE
+    start = band_start(band) + EXTRA.get(band, 0.0) + SETTLE
     return (start, start + WINDOW), (start + WINDOW, start + 2 * WINDOW)
 
 
@@ -160,7 +170,7 @@ def check_operating_points(log, codes=CODES):
     segments = re.split(r"^code \d+ operating point:.*$", log, flags=re.M)[:len(codes)]
     stepped = sum("gmin stepping" in segment for segment in segments)
     print(f"operating point: {len(codes) - stepped} of {len(codes)} by plain Newton, {stepped} by ngspice's gmin "
-          "stepping (plain Newton fails on the DAC at -40 C); each checked against the DAC's tap")
+          "stepping (plain Newton does not converge on the DAC at some corners at -40 C); each checked against the DAC's tap")
 
 
 def main():

@@ -187,21 +187,32 @@ def test_choose_presets_band_nearest_mid_scale_and_preset_above_lock():
     for band in range(16):
         low, high = 700e6 + 20e6 * band, 820e6 + 20e6 * band
         freq[band, 0], freq[band, 16], freq[band, 31] = low, low + (high - low) * 16 / 31, high
-    band, lock_code, preset = loop.choose_presets(freq, 1000e6)
+    bands = range(16)
+    band, lock_code, preset = loop.choose_presets(freq, 1000e6, bands)
     # 1000 MHz sits at code 31 (300 - 20 b) / 120: band 12 at code 15.5, the nearest to mid-scale
     assert band == 12 and lock_code == pytest.approx(15.5, abs=1e-6)
     assert preset == 15 + loop.PRESET_OFFSET   # above the lock code (rounded down): the ring starts fast
-    band, lock_code, preset = loop.choose_presets(freq, 801e6)
+    band, lock_code, preset = loop.choose_presets(freq, 801e6, bands)
     # band 2 meets 801 MHz at code 31 * 61 / 120 = 15.76
     assert band == 2 and lock_code == pytest.approx(15.758, abs=1e-3) and preset == 15 + loop.PRESET_OFFSET
-    band, lock_code, preset = loop.choose_presets(freq, 1062e6)
+    band, lock_code, preset = loop.choose_presets(freq, 1062e6, bands)
     # only bands 13 to 15 reach it; band 15 (1000-1120) meets it at code 31 * 62 / 120 = 16.02
     assert band == 15 and lock_code == pytest.approx(16.017, abs=1e-3) and preset == 16 + loop.PRESET_OFFSET
-    band, lock_code, preset = loop.choose_presets(freq, 995e6)
+    band, lock_code, preset = loop.choose_presets(freq, 995e6, bands)
     # band 12 at code 31 * 55 / 120 = 14.21: the preset is 14 + PRESET_OFFSET
     assert band == 12 and lock_code == pytest.approx(14.208, abs=1e-3) and preset == 14 + loop.PRESET_OFFSET
     with pytest.raises(Exception):
-        loop.choose_presets(freq, 2000e6)
+        loop.choose_presets(freq, 2000e6, bands)
+    # the five-bit bank: by default all 32 bands; band b spans 700 + 10 b to 820 + 10 b MHz, so 1000 MHz sits at
+    # code 31 (300 - 10 b) / 120, code 15.5 in band 24
+    freq = {}
+    for band in range(32):
+        low, high = 700e6 + 10e6 * band, 820e6 + 10e6 * band
+        freq[band, 0], freq[band, 16], freq[band, 31] = low, low + (high - low) * 16 / 31, high
+    band, lock_code, preset = loop.choose_presets(freq, 1000e6)
+    assert band == 24 and lock_code == pytest.approx(15.5, abs=1e-6)
+    with pytest.raises(KeyError):
+        loop.choose_presets({key: value for key, value in freq.items() if key[0] < 16}, 1000e6)
 
 
 def test_first_injection_places_reference_a_quarter_period_after_the_ring_edge():

@@ -10,3 +10,8 @@ and 367.84 MHz when that run's own deck was run again with its first point alone
 high-impedance nodes, docs/failures/ring-op-125c.md), or let each point settle for a few filter time
 constants before it is measured. Until then a band-bench figure can move by about 10 MHz (one to two
 DAC LSBs at band 0) between runs.
+
+Update (five-bit band bank ring: wide starve devices, a drive-replica fixed current, band-scaled DAC gain): see
+docs/bands.md for the band bench at every corner and temperature with this ring; the band bench now solves one
+operating point a DAC code (plain Newton or gmin stepping, never the pseudo-transient) and checks it against the
+DAC's tap (docs/failures/bands-op-dac-cold.md).

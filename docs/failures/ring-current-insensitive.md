@@ -21,3 +21,8 @@ Final state (fixed part VCP1/R with R = w=0.35 l=25, K=24), tt 27 C ring bench: 
 linear (band 8: 769..851 MHz in steps of 2.5-3.2 MHz/LSB; band 11: 939..1022 MHz, 2.5-3.3 MHz/LSB), but adjacent
 bands meet by only 2-5% (band 10 ends at 970, band 11 starts at 939 MHz). 800 MHz: band 8 code 10 (4.3 ps/LSB);
 900 MHz: band 10 code 5.6 (4.2 ps/LSB), just under the wanted code 6; 1000 MHz: band 11 code 21 (2.5 ps/LSB).
+
+Update (five-bit band bank ring: wide starve devices, a drive-replica fixed current, band-scaled DAC gain): see
+docs/bands.md for the band bench at every corner and temperature with this ring; the band bench now solves one
+operating point a DAC code (plain Newton or gmin stepping, never the pseudo-transient) and checks it against the
+DAC's tap (docs/failures/bands-op-dac-cold.md).

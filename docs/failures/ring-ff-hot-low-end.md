@@ -12,3 +12,8 @@ Update (current-generator ring, unit 1.0 um bank, 12 starve units): the ring ben
 DAC) at ff 1.89 V 125 C ran in the small-swing mode in every band (band 0: 0.59-1.25 V, about 1.08-1.26 GHz at
 every code, so the band search would start above 1 GHz); narrower inverters (w=3/6) did not restore full swing.
 The ff 125 C run of the bands bench could not be completed (see ring-op-125c.md). Still open.
+
+Update (five-bit band bank ring: wide starve devices, a drive-replica fixed current, band-scaled DAC gain): see
+docs/bands.md for the band bench at every corner and temperature with this ring; the band bench now solves one
+operating point a DAC code (plain Newton or gmin stepping, never the pseudo-transient) and checks it against the
+DAC's tap (docs/failures/bands-op-dac-cold.md).

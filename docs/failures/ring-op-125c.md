@@ -11,3 +11,8 @@ subtraction at VCP1 (VCP1/R_fix + 24*I_na - 24*I_nb), whose net current comes ne
 Next: keep VCP1's net current well positive at every code (a larger fixed part or K below 16), give the
 switched-off leg drains a defined level (a leg switch at the source side instead of the drain), and test the
 op alone at 125 C before a bands run.
+
+Update (five-bit band bank ring: wide starve devices, a drive-replica fixed current, band-scaled DAC gain): see
+docs/bands.md for the band bench at every corner and temperature with this ring; the band bench now solves one
+operating point a DAC code (plain Newton or gmin stepping, never the pseudo-transient) and checks it against the
+DAC's tap (docs/failures/bands-op-dac-cold.md).

@@ -9,3 +9,8 @@ of 16 steps of 6-10% can absorb once the band must also overlap its neighbour by
 Next: make the fixed part carry more of the current (a larger VDD-referenced part, which moves the other way
 from I_u over the corners) and the DAC part a smaller share; a faster unstarved ring (shorter starve-node
 wiring, fewer mirror units) so that ss cold still has headroom.
+
+Update (five-bit band bank ring: wide starve devices, a drive-replica fixed current, band-scaled DAC gain): see
+docs/bands.md for the band bench at every corner and temperature with this ring; the band bench now solves one
+operating point a DAC code (plain Newton or gmin stepping, never the pseudo-transient) and checks it against the
+DAC's tap (docs/failures/bands-op-dac-cold.md).
