@@ -2,18 +2,22 @@
 * ports: VDD VSS B0 B1 B2 B3 B4 NA NB
 * Bi=1 switches the bit's capacitors OUT (switch off, bottom plate floating), Bi=0 puts them IN (switch on): band
 *   code 0 (all bits 0) is the slowest band, 31 the fastest. Band code = B4..B0 (B0 the LSB).
-* Unit: one cap_mim_m3_1 1.0 x 1.0 um (the kit's smallest MIM, capm.1; about 2.4 fF with its perimeter at tt) on
-*   each of NA and NB; bit i has 2^i units on each node (weights 1, 2, 4, 8, 16: 31 units a node).
-* Why two nodes (n1, n2) and not three: one unit on each of three nodes (3 x 2.4 fF a step) made a band step of
-*   about 5% against the ring's own node capacitance; on two nodes the step is about 2/3 of that. RING, the third
-*   node, carries the counter, quantizer and buffer inputs and the core's wire instead.
-* Switch: nfet l=0.15, w = 0.42 um per unit (0.42, 0.84, 1.68, 3.36, 6.72): Ron x C about 3 kOhm x 2.4 fF = 7 ps
-*   a unit, whatever the bit, well under a stage delay. Its gate is the bit's own inverter output (Bi inverted:
+* Unit: one cap_mim_m3_1 1.65 x 1.65 um on each of NA and NB (about 6.5 fF at tt; the kit's corners move a MIM by
+*   about +-20% at this size against +-30% at 1 x 1 um, measured 2.0/2.6/3.5 fF and 7.5/9.2/11.2 fF for 1 x 1 and
+*   2 x 2 um at ff/tt/ss); bit i has 2^i units on each node (weights 1, 2, 4, 8, 16: 31 units a node).
+* Why this unit: band 0 (all 62 units in) must stay under 800 MHz at ff with margin (720 MHz at ff -40 C) while
+*   band 31 keeps its residual small; 1.45 um left band 0 at 756 MHz at ff 125 C and 857 MHz at ff -40 C.
+* Why two nodes (n1 = the mux's output, n2 = stage 2's): RING, the third node, carries the counter, quantizer
+*   and buffer inputs and the core's wire instead; the step of a unit is then one unit on two of three nodes.
+* The steps of equal binary units are uneven: one unit against what is left, about 2% a band at band 0 and 5-8%
+*   at band 31 over the corners; mdll_ring's generator raises the DAC's gain toward the fast bands to match.
+* Switch: nfet l=0.15, w = 0.6 um per unit (0.6, 1.2, 2.4, 4.8, 9.6): Ron x C about 2.2 kOhm x 6.5 fF = 14 ps a
+*   unit, whatever the bit, well under a stage delay. Its gate is the bit's own inverter output (Bi inverted:
 *   Bi=0 -> gate high -> switch on). Junction areas: ad/as = w x 0.29 um, pd/ps = 2w + 0.58 um.
-* Switched out, a unit leaves its MIM in series with the switch's drain junction and the bottom plate's wire
-*   (about 0.6 fF a unit): the residual load of the fastest band, about 0.5 fF a unit, 15 fF a node.
-* Bit inverters: nfet 0.42 / pfet 0.84 l=0.15 (static while the ring runs; bit 4 drives 2 x 6.72 um of gate,
-*   about 20 fF, in under 0.2 ns at a band change).
+* Switched out, a unit leaves its MIM in series with the switch's drain junction and the bottom plate's wire:
+*   the residual load of the fastest band.
+* Bit inverters: nfet 0.42 / pfet 0.84 l=0.15 (static while the ring runs; bit 4 drives 2 x 9.6 um of gate,
+*   about 30 fF, in under 0.3 ns at a band change).
 * Estimated wire loads: 0.3 fF a unit on each bottom plate (its own short strap), 2 fF on each bit's gate line.
 .subckt mdll_band VDD VSS B0 B1 B2 B3 B4 NA NB
 * bit 0: weight 1

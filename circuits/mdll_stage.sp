@@ -10,7 +10,8 @@
 *   device needs little headroom and the stage swings rail to rail at every band; at m=8 the same current left
 *   the fastest band at ss -40 C some 13% slower (1142 against 1306 MHz, exploration with an ideal current).
 *   l=0.5: 2.5x minimum for flicker and matching; l=1 doubles the area and the starve nodes' charge reservoir.
-*   Per unit 25-70 uA (band and code), so the stage's peak current is held to 0.4-1.1 mA.
+*   The whole ring (three stages, generator, replica string) draws 1.0-2.0 mA at band 31, code 31 over the
+*   corners (benches/ring_alone.sp), about half of that in band 0.
 * Junction areas: ad/as = w x 0.29 um, pd/ps = 2w + 0.58 um (each finger its own diffusion).
 * Estimated wire loads: 3 fF on each starve node (the 16-finger strap), 1 fF on the inner nodes.
 .subckt mdll_stage VDD VSS IN OUT VCN VCP

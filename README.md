@@ -28,10 +28,11 @@ SystemVerilog (co-simulated in ngspice through d_cosim and Verilator), the bench
 ## Status
 
 First cut, schematic only. Every analog block is transistors, the loop's logic is co-simulated, and every
-locked row is run and printed. Not met yet, with the reasons in signoff/pending: the transistor loop
-does not lock (its SEL window stalls the ring when the reference edge comes before the ring's own edge,
-and at tt it settles into a two-cycle orbit; three attempts are recorded in docs/attempts/), the band rows at the
-corners (the ring's corner spread and band steps), power (its row reads it while locked; the unlocked
+locked row is run and printed. The band rows (range_low, range_high, band_overlap) are met on the schematic at
+tt, ss and ff, -40 and 125 C, with the five-bit band bank ring (docs/bands.md). Not met yet, with the reasons in
+signoff/pending: the transistor loop does not lock (its SEL window stalls the ring when the reference edge comes
+before the ring's own edge, and at tt it settles into a two-cycle orbit; three attempts are recorded in
+docs/attempts/, made with the earlier four-bit ring), power (its row reads it while locked; the unlocked
 loop draws about 1.7 mW at tt, N = 10), and every row whose part is not built yet (standby and
 wake, the watchdog, the model, the cocotb bench, the flow, the ring's layout).
 
@@ -101,7 +102,7 @@ signoff/pending.
 
 | subckt | file | ports | what it is |
 |---|---|---|---|
-| mdll_ring | circuits/mdll_ring.sp (+ mdll_mux.sp, mdll_stage.sp, mdll_band.sp) | VDD VSS REF SEL RUN VCTRL VBN VBP B0 B1 B2 B3 B4 RING | three-stage lightly starved ring, stage 1 the injection mux (low-threshold NMOS there only), five-bit binary switched-MIM band bank (B4 added: 32 bands of 2-7% instead of 16 of 6-10%, so the DAC's span in a band can exceed the band step by 5% with a finer DAC step); its starve current comes from its own generator: a drive replica (follows the stages' drive over the corners) plus a VCTRL part against a replica of the DAC's mid-code level, with a band-scaled gain; VBN is kept as a port and not used inside |
+| mdll_ring | circuits/mdll_ring.sp (+ mdll_mux.sp, mdll_stage.sp, mdll_band.sp) | VDD VSS REF SEL RUN VCTRL VBN VBP B0 B1 B2 B3 B4 RING | three-stage lightly starved ring, stage 1 the injection mux (low-threshold NMOS there only), five-bit binary switched-MIM band bank (B4 added: 32 bands of 2-7% instead of 16 of 6-10%, so that the DAC's span in a band exceeds the band step by 5%); its starve current comes from its own generator: a drive replica (follows the stages' drive over the corners) plus a VCTRL part against a replica of the DAC's mid-code level, with a band-scaled gain; VBN is kept as a port and not used inside |
 | mdll_tspc | circuits/mdll_tspc.sp | VDD VSS CLK D Q | TSPC flip-flop, the one-bit phase quantizer (Q = 1: ring early) |
 | mdll_count | circuits/mdll_count.sp | VDD VSS CLK RSTB N0 N1 SEL DIV | TSPC select counter, divide by 8, 9, 10; SEL window and DIV |
 | mdll_dac | circuits/mdll_dac.sp | VDD VSS EN D0 D1 D2 D3 D4 VBP VCTRL | 5-bit res_high_po string DAC, transmission-gate tree, RC filter, EN gating |
