@@ -12,14 +12,16 @@
 * Topology: n1 = mdll_mux(REF, RING, SEL, RUN); n2 = mdll_stage(n1); RING = mdll_stage(n2); mdll_band on n1, n2.
 *   Every stage (the mux too) is starved by 16 units a side (nfet w=2 l=0.5 on VCN, pfet w=4 l=0.5 on VCP),
 *   lightly: wide starve devices that need little headroom, so each node swings rail to rail in every band.
-*   The range is the band bank's (about 3.1x from band 0 to band 31 at tt); the DAC trims by 11-19% in a band.
+*   The range is the band bank's (3.3-3.5x from band 0 code 0 to band 31 code 31 at tt, 2.8-4.2x over the
+*   corners); the DAC trims 7.5-32% in a band (8.5-16% at tt -40 C, 18.5-26% at tt 125 C; docs/bands.md).
 * Starve current: I_VCN = (40/28) x I_gen into the VCN diode (2 starve units), so a starve unit carries
 *   I_gen x 40/56, and a stage's limit is 16 units, I_gen x 11.4.
 *   I_gen = I_rep + K(band) x (VCTRL - vref) / R_L     (the VCP1 diode, 28 pfet units w=4 l=1)
 * Fixed part I_rep: a drive replica, nfet w=0.5 l=1 with its gate on RUN (= VDD while running) and its drain
 *   on VCP1: a device in strong inversion at full gate drive, so its current follows the process, the supply and
 *   the temperature the way the stages' own drive does. That keeps the stages equally starved at every
-*   corner, which keeps the DAC's share of the frequency (its span in a band) nearly the same over the corners.
+*   corner, which keeps the DAC's share of the frequency (its span in a band) closer over the process corners; it
+*   still grows with temperature, as the DAC part follows the bias unit (which rises with it) and the replica falls.
 *   A bias-unit (VBN) fixed part was tried first: I_u is lowest at ss -40 C and highest at ff 125 C (6.7 and
 *   15.2 uA against 9.9 at tt), the opposite of what the ring needs, and the band-0 spread over the corners
 *   was 2.7x with DAC spans from 3% (ff 125 C) to 12% (ss -40 C) (docs/failures/ring-bias-unit-corners.md).
@@ -41,7 +43,7 @@
 * Replica reference (vref): one VBP unit pfet (w=4 l=1) into 51 res_high_po units w=0.35 l=1.15 (about
 *   2.1 kOhm each, the same head/body share as the DAC's units, so it follows their corner and temperature law);
 *   vref is 39 units up, the DAC's code-16 level.
-* DC load on VCTRL: (VCTRL - V(na)) / R_L, with V(na) 0.5-0.75 V over the corners: -0.5 .. +1.4 uA (code 0 at
+* DC load on VCTRL (estimated): (VCTRL - V(na)) / R_L, with V(na) 0.5-0.75 V over the corners: -0.5 .. +1.4 uA (code 0 at
 *   ss -40 C to code 31 at ff 125 C); through the DAC's output (tap, switches and the 14 kOhm filter resistor,
 *   20-25 kOhm) it lowers VCTRL by up to about 35 mV at the top code, a monotonic gain loss of a few %.
 * Sizes and reasons:

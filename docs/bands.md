@@ -27,7 +27,8 @@ What the table shows:
 - The range covers 800-1000 MHz at every corner with margin: the slowest band at code 0 is at most 720 MHz
   (ff -40 C), the fastest band at code 31 at least 1143 MHz (ss -40 C).
 - The least overlap is at the slow end (bands 0/1) when cold and at the fast end (bands 30/31) when hot.
-- The DAC's span in a band grows with temperature (at tt: about 6-14% at -40 C, 19-26% at 125 C): the DAC's
+- The DAC's span in a band grows with temperature (8.5-16% at tt -40 C, 18.5-26% at tt 125 C; 7.5-32% over all six runs, against band steps of
+  1.8-8.2%): the DAC's
   level and the V-to-I follow the bias unit, which rises with temperature, while the drive replica falls. The
   period step per DAC LSB is therefore 3-5 ps at tt -40 C but 4.5-12 ps at tt 125 C, more than the loop's
   2-4 ps target (see the report of benches/ring.sp at tt 27 C for the steps near 800, 900 and 1000 MHz).

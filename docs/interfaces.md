@@ -29,8 +29,9 @@ VDD = 1.8 V +-5% (1.71 V at ss, 1.89 V at ff), VSS = 0 V. Temperature -40 to 125
 - Higher VCTRL -> more current -> higher frequency. Band code B4..B0: 0 is the slowest band (all MIM switched
   in), 31 the fastest; bit Bi=1 switches out 2^i MIM units on each of the mux's and stage 2's outputs (and,
   through the generator, raises the DAC's gain in that band).
-- The ring is lightly starved: its range (about 3.1x at tt, 2.2x-4x over the corners from band 0 to band 31)
-  is the band bank's; the DAC trims 11-19% within a band. Every stage and the mux are starved by 16 units a side
+- The ring is lightly starved: its range (3.3-3.5x at tt, 2.8-4.2x over the corners, band 0 code 0 to band 31
+  code 31) is the band bank's; the DAC trims 7.5-32% within a band over the corners (8.5-16% at tt -40 C,
+  18.5-26% at tt 125 C), against band steps of 1.8-8.2% (docs/bands.md). Every stage and the mux are starved by 16 units a side
   (nfet w=2 l=0.5 / pfet w=4 l=0.5) from the ring's own generator: I_gen = I_rep + K(band)(VCTRL - vref)/R_L.
 - VCTRL: drives R_L = 3 x res_high_po w=0.35 l=203 (about 610 kOhm) into an nmos diode, through a transmission
   gate that RUN opens in standby. DC load on VCTRL: -0.5 .. +1.4 uA over codes and corners (negative: current

@@ -9,6 +9,7 @@ ring with its fixed part as 7 VBN units): band 0 ran 387-434 MHz at ss -40 C and
 already 2.3x faster at ff 125 C than at ss -40 C in band 0, and so much less starved there that the current
 (and the DAC) moves its frequency little.
 **Fix:** the fixed part is a drive replica (an nfet w=0.5 l=1 at full gate drive, gate on RUN), whose current
-follows the stages' own drive over process, supply and temperature; the stages stay equally starved, and the
-DAC's span in a band stays within about 11-19% at every corner. A Vth-referenced source (VGS/R) was also tried
+follows the stages' own drive over process, supply and temperature; the stages stay closer to equally starved over the
+process corners (docs/bands.md: the DAC's span is 7.5-13.5% in every band at ff -40 C and 10.5-20% at ss -40 C);
+it still grows with temperature (the DAC part follows the bias unit). A Vth-referenced source (VGS/R) was also tried
 in an exploration deck: the res_high_po corner (high at ss) turns it the wrong way too.
