@@ -61,7 +61,8 @@ cw_l3 l3 0 2f
 .control
 set num_threads=1
 alterparam tsel = 0
-* ---- 1. tuning curves: bands x codes, 4 periods from 5 ns after RUN (RUN rises at 1 ns)
+* ---- 1. tuning curves: bands x codes, 4 periods from 25 ns (RUN rises at 1 ns; the generator starts from zero
+* current then and its VCP1 node settles with a time constant of about 3 ns, docs/failures/bands-settling.md)
 foreach b 18 21 24
   let x = $b
   let c0 = x - 2*floor(x/2)
@@ -93,19 +94,19 @@ foreach b 18 21 24
     alterparam pd3 = $&e3
     alterparam pd4 = $&e4
     reset
-    tran 10p 22n
+    tran 10p 40n
     let vh = v(vdd)[0]/2
-    meas tran tp trig v(ring) val=$&vh td=5n rise=1 targ v(ring) val=$&vh td=5n rise=5
+    meas tran tp trig v(ring) val=$&vh td=25n rise=1 targ v(ring) val=$&vh td=25n rise=5
     meas tran vc avg v(vctrl) from=2n to=20n
     meas tran vr avg v(xring.vref) from=2n to=20n
-    meas tran vlo min v(ring) from=6n to=20n
-    meas tran vhi max v(ring) from=6n to=20n
+    meas tran vlo min v(ring) from=25n to=38n
+    meas tran vhi max v(ring) from=25n to=38n
     meas tran vs1 avg v(xring.na) from=2n to=20n
     meas tran vs2 avg v(xring.nb) from=2n to=20n
     meas tran vp1 avg v(xring.vcp1) from=2n to=20n
     meas tran vcq avg v(xring.vcq) from=2n to=20n
     meas tran vcn avg v(xring.vcn) from=2n to=20n
-    meas tran iring avg i(vddr) from=6n to=20n
+    meas tran iring avg i(vddr) from=25n to=38n
     let f = 4/tp/1e6
     let dsv = vs1 - vs2
     let iua = -iring*1e6

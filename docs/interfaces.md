@@ -43,7 +43,9 @@ VDD = 1.8 V +-5% (1.71 V at ss, 1.89 V at ff), VSS = 0 V. Temperature -40 to 125
   replica (nfet w=0.5 l=1, gate on RUN), not a bias-unit mirror: the bias unit moves against the ring's needs
   over the corners (docs/failures/ring-bias-unit-corners.md).
 - RUN=0 stops the ring at a fixed phase (n1 high, n2 low, RING high), turns the drive replica off and opens the
-  VCTRL gate; RUN rising restarts it with a clean first edge. The ring then draws no static current but the
+  VCTRL gate; RUN rising restarts it with a clean first edge, but the generator restarts from zero current: the
+  first period is about 60% long and the frequency settles over 10-20 ns (docs/failures/ring-restart-generator.md,
+  open for wake). The ring then draws no static current but the
   replica string's and the quarter units' (gated by the bias's EN through VBP).
 - SEL=1 makes stage 1 (the injection mux) pass REF, SEL=0 the ring's feedback. REF's level moves the mux's
   delay by a few % while SEL=0 (docs/failures/ring-ref-level.md).
