@@ -21,6 +21,13 @@ three runs side by side on the shared machine.
 | ff | -40 | 720.3 | 2026 | 5.598 | 0, 1 | 0.6965 | 2.07..3.217 | -0.040% | 0 of 2 by plain Newton, 2 by ngspice's gmin stepping | 440.05 |
 | ff | 125 | 625.5 | 1857 | 12.71 | 30, 31 | 8.423 | 3.156..7.36 | -0.128% | 2 of 2 by plain Newton, 0 by ngspice's gmin stepping | 461.18 |
 
+Also run at tt 27 C (`--at temp=27`, not a condition of the rows; same commit): f_low_mhz 445.0, f_high_mhz 1506.1,
+overlap_pct 10.65, 395 s. The mean period step per DAC LSB there (code 0 to 31, over the band whose range is
+centred nearest the frequency): 6.59 ps near 800 MHz (band 20, 743-876 MHz), 5.94 ps near 900 MHz (band 23,
+834-986 MHz), 6.32 ps near 1000 MHz (band 25, 899-1091 MHz): 1.5-1.7x the loop's 2-4 ps target. In every run
+each band's frequency at code 31 is above that at code 0; the code-by-code steps are not measured by this bench
+(benches/ring.sp sweeps bands 18, 21 and 24 at every even code).
+
 The tuning curves of each run are in docs/plots/bands_CORNER_TEMPC.png (copies of the run's bands.png).
 
 What the table shows:
