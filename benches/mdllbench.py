@@ -25,10 +25,10 @@ T_REF = 1 / F_REF
 REF_EDGE = 50e-12      # the reference source's 10-90% edge, before the kit inverter that squares it
 REF_SOURCE_OHM = 50    # the reference source's impedance
 
-BAND_BITS = 4          # the ring's band code B0..B3 (band 0 the slowest)
+BAND_BITS = 5          # the ring's band code B0..B4 (band 0 the slowest)
 
 # Logic pins the bench drives through kit buffers: the core's digital inputs.
-CORE_INPUTS = ["en", "run", "inj", "rstb", "n0", "n1", "d0", "d1", "d2", "d3", "d4", "b0", "b1", "b2", "b3"]
+CORE_INPUTS = ["en", "run", "inj", "rstb", "n0", "n1", "d0", "d1", "d2", "d3", "d4", "b0", "b1", "b2", "b3", "b4"]
 
 
 class BenchError(RuntimeError):
@@ -147,7 +147,7 @@ def static_inputs(vdd, levels):
 
 def core_instance():
     """The core, with the nets named as the benches probe them (ckout, div and early at this level)."""
-    return ["xcore vdd 0 ref ckout en run inj rstb n0 n1 d0 d1 d2 d3 d4 b0 b1 b2 b3 early div mdll_core"]
+    return ["xcore vdd 0 ref ckout en run inj rstb n0 n1 d0 d1 d2 d3 d4 b0 b1 b2 b3 b4 early div mdll_core"]
 
 
 def logic_loads():

@@ -4,7 +4,8 @@
 *   SEL  the window request W from mdll_count (already gated by INJ): high from just after the RING falling edge
 *        that precedes t0 until just after t0 (t0: the ring's own rising edge that the reference replaces)
 *   RUN  1 runs the ring, 0 stops it at a fixed phase (n1 high, n2 low, RING high)
-*   VCN, VCP  the starving gate lines from mdll_ring's generator (identical starving to mdll_stage)
+*   VCN, VCP  the starving gate lines from mdll_ring's generator (identical starving to mdll_stage: 16 units
+*        nfet w=2 l=0.5 / pfet w=4 l=0.5 on each stack)
 *
 * Data path: OUT = NOT( RUNE AND ((SM AND REF) OR (SMB AND FB)) ), inverting, so the ring has three inversions.
 *   select and data nmos lvt w=7.5, pmos w=15 (each stack 3 high with its starve mirror): 1.5x the stage's widths
@@ -168,26 +169,26 @@ xre VDD VSS runeb rune mdll_mux_inv wn=1.5 wp=3
 * REF pull-down: OUT - select - data - starve
 xmnsa OUT smx xa VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xmna xa REF vna VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.2 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xmnva vna VCN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=12
+xmnva vna VCN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16
 * FB pull-down
 xmnsb OUT smbr xb VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xmnb xb FB vnb VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.2 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xmnvb vnb VCN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=12
+xmnvb vnb VCN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16
 * REF pull-up: OUT - select - data - starve
 xmpsa OUT smbx ya VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xmpa ya REF vpa VDD sky130_fd_pr__pfet_01v8 w=15 l=0.2 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xmpva vpa VCP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12
+xmpva vpa VCP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
 * FB pull-up
 xmpsb OUT smx yb VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xmpb yb FB vpb VDD sky130_fd_pr__pfet_01v8 w=15 l=0.2 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xmpvb vpb VCP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12
+xmpvb vpb VCP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
 * RUNE=0 holds OUT high (static, not starved)
 xmpr OUT rune VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * estimated wire loads
-cw_vna vna VSS 2.0f
-cw_vnb vnb VSS 2.0f
-cw_vpa vpa VSS 2.0f
-cw_vpb vpb VSS 2.0f
+cw_vna vna VSS 3.0f
+cw_vnb vnb VSS 3.0f
+cw_vpa vpa VSS 3.0f
+cw_vpb vpb VSS 3.0f
 cw_xa xa VSS 1.0f
 cw_xb xb VSS 1.0f
 cw_ya ya VSS 1.0f

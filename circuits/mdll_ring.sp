@@ -1,130 +1,182 @@
-* mdll_ring: three-stage current-starved ring; stage 1 is the injection mux
-* ports: VDD VSS REF SEL RUN VCTRL VBN VBP B0 B1 B2 B3 RING
-* n1 = mdll_mux(REF, RING, SEL, RUN); n2 = stage(n1); RING = stage(n2); mdll_band loads n1, n2 and RING
-* Every stage is starved by mirrors of VCN/VCP only (m=12 units a side); one current generator here sets them:
-*   I_unit = I_gen * (25 + band)/(30 * 2)   (VCP1 diode m=30, band legs 25 + B0..B3 x 1/2/4/8, VCN diode m=2)
-*   I_gen  = VCP1/R_fix + 24 * (VCTRL - vref)/R_L
-* Fixed part: xrf, res_high_po w=0.35 l=25 (about 26 kOhm) from the diode VCP1 to VSS, about 30 uA at tt. It is
-*   not a VBN mirror (VBN is now unused here, the port stays): the bias unit varies 6.8..15.4 uA over the
-*   corners, (VDD - VSG)/R varies less and in the direction that helps (more at ss cold, less at ff hot).
-* DAC part (resistive V-to-I; an nmos pair had no headroom at the DAC's low end, docs/failures/ring-pair-headroom.md):
-*   VCTRL (through the RUN-gated gate xtn/xtp, so standby does not load the held VCTRL) and vref each drive
-*   R_L = 3 x res_high_po w=0.35 l=110 (about 330 kOhm) into the nmos diodes na/nb (w=2 l=1), each also fed by
-*   a quarter-unit VBP source (pfet w=1 l=1, about 2.5 uA) so its current stays positive at every code. The diode
-*   currents are copied x24 (xma sinks from VCP1; xmb through the pmos diode VCQ, m=4, sources into VCP1), so
-*   the diode VGS cancels: I_gen moves by about +-18 uA over the codes, linear in the code, and its gain follows
-*   I_dac*R_dac/R_L, a multiple of the bias unit. VCTRL carries a DC load of about -0.3..+1.5 uA (a few mV).
-* Replica reference (vref): one VBP unit pfet (w=4 l=1) into 51 res_high_po units w=0.35 l=1.15 (about 2.1 kOhm
-*   each, the same head/body share as the DAC's units, so it follows their temperature law); vref is 39 units
-*   up, the DAC's code-16 level (0.79-0.81 V at tt, measured), so the DAC part is zero at mid code.
-* Band legs: pmos w=4 l=1 mirrors of VCP1 into VCN, the switched ones through nfet drain switches (w=1 l=0.15,
-*   gate Bi: Bi=1 adds the leg, as it removes the bit's MIM), so the band code scales the current by (25+k)/25
-*   as the bank lowers the capacitance.
-.subckt mdll_ring VDD VSS REF SEL RUN VCTRL VBN VBP B0 B1 B2 B3 RING
-* replica of the DAC's string (current-fed by one VBP unit)
+* mdll_ring: three-stage current-starved ring; stage 1 is the injection mux; five-bit switched-MIM band bank
+* ports: VDD VSS REF SEL RUN VCTRL VBN VBP B0 B1 B2 B3 B4 RING
+*   REF: the reference (mux input A). SEL=1: the mux passes REF, SEL=0: the ring's feedback RING.
+*   RUN=0: the mux holds n1 high (n2 low, RING high: a fixed stopped phase), the drive replica is off (no
+*     generator current), and the VCTRL input gate opens (the held VCTRL is not loaded in standby).
+*   VCTRL: the DAC's filtered level; higher VCTRL -> more starve current -> higher frequency.
+*   VBP: the bias's pfet line; it feeds the replica of the DAC's string (vref) and the two quarter-unit
+*     sources of the V-to-I's diodes. VBN: not used inside (kept for the block interface; the fixed part is a
+*     drive replica, not a VBN mirror, see below).
+*   B4..B0: band code (B0 the LSB), 0 the slowest band (all MIM in), 31 the fastest (all out).
+*   RING: the feedback node (mux FB input) and the ring's output (counter clock, quantizer D, output buffer).
+* Topology: n1 = mdll_mux(REF, RING, SEL, RUN); n2 = mdll_stage(n1); RING = mdll_stage(n2); mdll_band on n1, n2.
+*   Every stage (the mux too) is starved by 16 units a side (nfet w=2 l=0.5 on VCN, pfet w=4 l=0.5 on VCP),
+*   lightly: wide starve devices that need little headroom, so each node swings rail to rail in every band.
+*   The range is the band bank's (3.3-3.5x from band 0 code 0 to band 31 code 31 at tt, 2.8-4.2x over the
+*   corners); the DAC trims 7.5-32% in a band (8.5-16% at tt -40 C, 18.5-26% at tt 125 C; docs/bands.md).
+* Starve current: I_VCN = (40/28) x I_gen into the VCN diode (2 starve units), so a starve unit carries
+*   I_gen x 40/56, and a stage's limit is 16 units, I_gen x 11.4.
+*   I_gen = I_rep + K(band) x (VCTRL - vref) / R_L     (the VCP1 diode, 28 pfet units w=4 l=1)
+* Fixed part I_rep: a drive replica, nfet w=0.5 l=1 with its gate on RUN (= VDD while running) and its drain
+*   on VCP1: a device in strong inversion at full gate drive, so its current follows the process, the supply and
+*   the temperature the way the stages' own drive does. That keeps the stages equally starved at every
+*   corner, which keeps the DAC's share of the frequency (its span in a band) closer over the process corners; it
+*   still grows with temperature, as the DAC part follows the bias unit (which rises with it) and the replica falls.
+*   A bias-unit (VBN) fixed part was tried first: I_u is lowest at ss -40 C and highest at ff 125 C (6.7 and
+*   15.2 uA against 9.9 at tt), the opposite of what the ring needs, and the band-0 spread over the corners
+*   was 2.7x with DAC spans from 3% (ff 125 C) to 12% (ss -40 C) (docs/failures/ring-bias-unit-corners.md).
+* DAC part: resistive V-to-I (an nmos pair has no headroom at the DAC's low end, docs/failures/ring-pair-
+*   headroom.md). VCTRL (through the RUN gate xtn/xtp) and vref each drive R_L = 3 x res_high_po w=0.35
+*   l=203 (about 610 kOhm at tt) into an nmos diode (na, nb: w=2 l=1), each also fed by a quarter-unit VBP source
+*   (pfet w=1 l=1, about 2.5 uA at tt) so that its current stays positive at every code and corner. The diode
+*   currents are copied K times: side a sinks from VCP1, side b through the pmos diode VCQ sources into VCP1,
+*   so the diode VGS and the quarter units cancel and the DAC part is K (VCTRL - vref)/R_L, linear in the code
+*   and zero at mid code (vref = the DAC's code-16 level). Its gain is I_dac R_unit/R_L times K: a multiple of
+*   the bias unit, like the span that the DAC's string gives.
+* K(band) = 22 + 0.75 x band + 7.5 x B3 x B4, in copies of the diode (w=2 l=1): K0 = 22 copies; band legs
+*   w=1.5 l=1 m = 1, 2, 4, 8, 16 (0.75 copies a band), each through an nfet drain switch w=1 l=0.15 with its
+*   gate on Bi; and 5 x w=3 (7.5 copies) through two series switches on B3 and B4 (bands 24-31 only); both sides
+*   alike.
+*   Why: a binary bank of equal units steps by one unit against what is left, about 2% at band 0 and 6-8% at
+*   band 31, and the fast bands are the least starved; the DAC's gain grows 2.4x from band 0 to band 31 so that
+*   its span stays above the step plus 5% there too.
+* Replica reference (vref): one VBP unit pfet (w=4 l=1) into 51 res_high_po units w=0.35 l=1.15 (about
+*   2.1 kOhm each, the same head/body share as the DAC's units, so it follows their corner and temperature law);
+*   vref is 39 units up, the DAC's code-16 level.
+* DC load on VCTRL (estimated): (VCTRL - V(na)) / R_L, with V(na) 0.5-0.75 V over the corners: -0.5 .. +1.4 uA (code 0 at
+*   ss -40 C to code 31 at ff 125 C); through the DAC's output (tap, switches and the 14 kOhm filter resistor,
+*   20-25 kOhm) it lowers VCTRL by up to about 35 mV at the top code, a monotonic gain loss of a few %.
+* Sizes and reasons:
+*   VCN diode 2 units, VCP diode 2 units (w=4 l=0.5), copy xgc 2 units: unit-matched to the starve devices.
+*   VCP1 diode 28 units w=4 l=1 and 40 band-leg units into VCN: a current gain of 40/28 from I_gen to I_VCN,
+*     so the generator runs at a third of the ring's unit current (its area and power).
+*   VCQ diode/copy 12 units w=4 l=1 each: they carry K x I(nb), up to about 200 uA at band 31, and VCQ must stay
+*     high enough (above about 0.4 V at ss) for side b's copies to stay saturated. 
+*   The RUN gate (xtn w=1 / xtp w=2, l=0.15) and its inverter (0.42/0.84).
+* Estimated wire loads on every net (cw_*), junction areas ad/as = w x 0.29 um, pd/ps = 2w + 0.58 um.
+.subckt mdll_ring VDD VSS REF SEL RUN VCTRL VBN VBP B0 B1 B2 B3 B4 RING
+* replica of the DAC's string (current-fed by one VBP unit): vref, the DAC's code-16 level
 xrp rtop VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrtr1 rtop rt1 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrtr2 rt1 rt2 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrtr3 rt2 rt3 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrtr4 rt3 rt4 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrtr5 rt4 rt5 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrtr6 rt5 rt6 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrtr7 rt6 rt7 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrtr8 rt7 rt8 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrtr9 rt8 rt9 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrtr10 rt9 rt10 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrtr11 rt10 rt11 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrtr12 rt11 vref VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr1 vref rb1 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr2 rb1 rb2 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr3 rb2 rb3 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr4 rb3 rb4 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr5 rb4 rb5 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr6 rb5 rb6 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr7 rb6 rb7 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr8 rb7 rb8 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr9 rb8 rb9 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr10 rb9 rb10 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr11 rb10 rb11 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr12 rb11 rb12 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr13 rb12 rb13 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr14 rb13 rb14 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr15 rb14 rb15 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr16 rb15 rb16 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr17 rb16 rb17 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr18 rb17 rb18 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr19 rb18 rb19 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr20 rb19 rb20 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr21 rb20 rb21 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr22 rb21 rb22 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr23 rb22 rb23 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr24 rb23 rb24 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr25 rb24 rb25 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr26 rb25 rb26 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr27 rb26 rb27 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr28 rb27 rb28 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr29 rb28 rb29 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr30 rb29 rb30 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr31 rb30 rb31 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr32 rb31 rb32 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr33 rb32 rb33 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr34 rb33 rb34 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr35 rb34 rb35 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr36 rb35 rb36 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr37 rb36 rb37 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr38 rb37 rb38 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-xrbr39 rb38 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-* resistive V-to-I (no MOS gate on VCTRL, so no VGS headroom at the DAC's low end, 0.47 V at ff -40 C):
-* ra (VCTRL -> na) and rb (vref -> nb), res_high_po w=0.35 l=3x110 (about 330 kOhm each), into the nmos diodes
-* xda/xdb (w=2 l=1), each also fed by a quarter-unit VBP source (pfet w=1 l=1, about 2.5 uA)
-* so its current stays positive at every code. RUN=0 opens xtn/xtp so that VCTRL is not loaded in standby.
+xr1 rtop rt1 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr2 rt1 rt2 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr3 rt2 rt3 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr4 rt3 rt4 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr5 rt4 rt5 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr6 rt5 rt6 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr7 rt6 rt7 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr8 rt7 rt8 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr9 rt8 rt9 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr10 rt9 rt10 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr11 rt10 rt11 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr12 rt11 vref VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr13 vref rb1 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr14 rb1 rb2 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr15 rb2 rb3 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr16 rb3 rb4 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr17 rb4 rb5 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr18 rb5 rb6 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr19 rb6 rb7 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr20 rb7 rb8 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr21 rb8 rb9 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr22 rb9 rb10 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr23 rb10 rb11 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr24 rb11 rb12 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr25 rb12 rb13 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr26 rb13 rb14 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr27 rb14 rb15 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr28 rb15 rb16 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr29 rb16 rb17 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr30 rb17 rb18 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr31 rb18 rb19 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr32 rb19 rb20 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr33 rb20 rb21 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr34 rb21 rb22 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr35 rb22 rb23 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr36 rb23 rb24 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr37 rb24 rb25 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr38 rb25 rb26 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr39 rb26 rb27 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr40 rb27 rb28 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr41 rb28 rb29 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr42 rb29 rb30 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr43 rb30 rb31 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr44 rb31 rb32 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr45 rb32 rb33 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr46 rb33 rb34 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr47 rb34 rb35 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr48 rb35 rb36 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr49 rb36 rb37 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr50 rb37 rb38 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xr51 rb38 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+* RUN-gated VCTRL input (standby does not load the held VCTRL)
 xiun runb RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xiup runb RUN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xtn VCTRL RUN vcs VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtp VCTRL runb vcs VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xra1 vcs la1 VSS sky130_fd_pr__res_high_po w=0.35 l=110.0
-xra2 la1 la2 VSS sky130_fd_pr__res_high_po w=0.35 l=110.0
-xra3 la2 na VSS sky130_fd_pr__res_high_po w=0.35 l=110.0
-xrb1 vref lb1 VSS sky130_fd_pr__res_high_po w=0.35 l=110.0
-xrb2 lb1 lb2 VSS sky130_fd_pr__res_high_po w=0.35 l=110.0
-xrb3 lb2 nb VSS sky130_fd_pr__res_high_po w=0.35 l=110.0
+* resistive V-to-I: VCTRL and vref each through 3 x res_high_po w=0.35 l=203.0 into an nmos diode
+xra1 vcs la1 VSS sky130_fd_pr__res_high_po w=0.35 l=203.0
+xra2 la1 la2 VSS sky130_fd_pr__res_high_po w=0.35 l=203.0
+xra3 la2 na VSS sky130_fd_pr__res_high_po w=0.35 l=203.0
 xiba na VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xibb nb VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xda na na VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrb1 vref lb1 VSS sky130_fd_pr__res_high_po w=0.35 l=203.0
+xrb2 lb1 lb2 VSS sky130_fd_pr__res_high_po w=0.35 l=203.0
+xrb3 lb2 nb VSS sky130_fd_pr__res_high_po w=0.35 l=203.0
+xibb nb VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdb nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* copies x24: side a sinks from VCP1; side b through the pmos diode VCQ sources into VCP1 (subtracts)
-xma VCP1 na VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=24
-xmb VCQ nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=24
-xgq1 VCQ VCQ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-xgq2 VCP1 VCQ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-* fixed part into the diode VCP1 (see header): I_gen = VCP1/R_fix + 24*(VCTRL - vref)/R_L
-xrf VCP1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=25
-xgp VCP1 VCP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=30
-* band legs into VCN: 25 units always, 1/2/4/8 units switched in by B0..B3 (nfet drain switches)
-xlb VCN VCP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=25
-xl0 d0 VCP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-xw0 d0 B0 VCN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl1 d1 VCP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
-xw1 d1 B1 VCN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl2 d2 VCP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-xw2 d2 B2 VCN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl3 d3 VCP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
-xw3 d3 B3 VCN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* VCN diode and its copy into the VCP diode
-xgn2 VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
-xgq VCP VCN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
-xgp2 VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+* copies (K0 = 22, then the band legs of K(band)): side a sinks from VCP1; side b, through the pmos diode VCQ, sources into VCP1
+xma VCP1 na VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=22
+xmb VCQ nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=22
+xka0 ka0 na VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
+xsa0 VCP1 B0 ka0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkb0 kb0 nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
+xsb0 VCQ B0 kb0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xka1 ka1 na VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2
+xsa1 VCP1 B1 ka1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkb1 kb1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2
+xsb1 VCQ B1 kb1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xka2 ka2 na VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4
+xsa2 VCP1 B2 ka2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkb2 kb2 nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4
+xsb2 VCQ B2 kb2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xka3 ka3 na VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=8
+xsa3 VCP1 B3 ka3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkb3 kb3 nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=8
+xsb3 VCQ B3 kb3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xka4 ka4 na VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=16
+xsa4 VCP1 B4 ka4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkb4 kb4 nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=16
+xsb4 VCQ B4 kb4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkat kat na VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=5
+xsat3 kau B3 kat VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsat4 VCP1 B4 kau VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkbt kbt nb VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=5
+xsbt3 kbu B3 kbt VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsbt4 VCQ B4 kbu VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgq1 VCQ VCQ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12
+xgq2 VCP1 VCQ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12
+* fixed part: the drive replica (nfet w=0.5 l=1, gate on RUN: full drive while running, off in standby)
+xmf VCP1 RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1.0 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
+xgp VCP1 VCP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=28
+* VCP1 mirrored into VCN: 40 units (a gain of 40/28; the band code acts on the DAC's copies above, not here)
+xlb VCN VCP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=40
+* VCN diode (m=2 starve units) and its copy into the VCP diode
+xgn VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+xgc VCP VCN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+xgd VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
 * the ring
 xmux VDD VSS REF RING SEL RUN VCN VCP n1 mdll_mux
 xs2 VDD VSS n1 n2 VCN VCP mdll_stage
 xs3 VDD VSS n2 RING VCN VCP mdll_stage
-xband VDD VSS B0 B1 B2 B3 n1 n2 RING mdll_band
+xband VDD VSS B0 B1 B2 B3 B4 n1 n2 mdll_band
 * estimated wire loads
-cw_n1 n1 VSS 3f
-cw_n2 n2 VSS 3f
-cw_VCP VCP VSS 5f
-cw_VCN VCN VSS 5f
-cw_VCP1 VCP1 VSS 5f
+cw_n1 n1 VSS 4f
+cw_n2 n2 VSS 4f
+cw_ring RING VSS 3f
+cw_vcp VCP VSS 8f
+cw_vcn VCN VSS 8f
+cw_vcp1 VCP1 VSS 6f
+cw_vcq VCQ VSS 2f
 cw_runb runb VSS 1f
 cw_vcs vcs VSS 1f
 cw_la1 la1 VSS 1f
@@ -133,13 +185,22 @@ cw_lb1 lb1 VSS 1f
 cw_lb2 lb2 VSS 1f
 cw_na na VSS 1f
 cw_nb nb VSS 1f
-cw_VCQ VCQ VSS 2f
 cw_rtop rtop VSS 1f
 cw_vref vref VSS 2f
-cw_d0 d0 VSS 1f
-cw_d1 d1 VSS 1f
-cw_d2 d2 VSS 1f
-cw_d3 d3 VSS 1f
+cw_ka0 ka0 VSS 0.5f
+cw_ka1 ka1 VSS 0.5f
+cw_ka2 ka2 VSS 0.5f
+cw_ka3 ka3 VSS 0.5f
+cw_ka4 ka4 VSS 0.5f
+cw_kb0 kb0 VSS 0.5f
+cw_kb1 kb1 VSS 0.5f
+cw_kb2 kb2 VSS 0.5f
+cw_kb3 kb3 VSS 0.5f
+cw_kb4 kb4 VSS 0.5f
+cw_kat kat VSS 0.5f
+cw_kau kau VSS 0.5f
+cw_kbt kbt VSS 0.5f
+cw_kbu kbu VSS 0.5f
 cw_rt1 rt1 VSS 0.5f
 cw_rt2 rt2 VSS 0.5f
 cw_rt3 rt3 VSS 0.5f
