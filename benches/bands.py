@@ -4,15 +4,18 @@ The deck: the ring (mux, stages, band bank and its current generator), the DAC, 
 loads as transistors at this corner: the select counter's clock input (its two-inverter clock buffer, with
 the loads that buffer drives in the counter), the quantizer mdll_tspc (its EARLY into a kit buffer) and the
 output buffer mdll_buf (its output into the serializer's clock input, about 40 fF). The ring's SEL input is
-driven by the bench through a kit buffer (it is the INJ gate's output in the core), REF is held low.
+driven by the bench through a kit buffer (the counter's window in the core) and held low; REF is held high
+(a reference high when the mux's window would open keeps it shut, and RUN rising with REF high starts the ring
+through its feedback at once).
 For each DAC code (0 and 31) it:
-  1. solves one operating point with SEL = 1 and REF low: the mux passes REF, so the ring is an open chain with
-     one DC solution, and RUN = 1, EN = 1, so the bias, the DAC's string and filter (VCTRL under the ring's DC
-     load) and the ring's generator are at their running levels. Source stepping is off; the point is plain
+  1. solves one operating point with RUN = 0 (the ring stopped at its fixed phase, n1 high, n2 low, RING high, the
+     mux's latches released: an .ic holds these, so the point has one solution) and EN = 1, so the bias, the
+     DAC's string and filter (VCTRL under the ring's DC load) and the ring's generator (enabled by EN) are at
+     their running levels. Source stepping is off; the point is plain
      Newton or ngspice's gmin stepping (plain Newton does not converge on the DAC at -40 C), never the
      pseudo-transient (it can end off the DC solution); the bench checks VCTRL against the DAC's own tap and
      the log says which method converged (docs/failures/bands-op-dac-cold.md);
-  2. releases SEL at 1 ns and runs one transient through bands 0..31 in turn, SLOT (22 ns) each: the band
+  2. raises RUN at 1 ns and runs one transient through bands 0..31 in turn, SLOT (22 ns) each: the band
      code steps (through kit buffers, as the band search steps it) at the start of a slot, the ring settles for
      10 ns, two 4 ns windows follow, and 4 ns are left before the next change (a window must end at least one
      ring period before it: window_frequency interpolates the cycle count up to the next edge);
@@ -43,7 +46,7 @@ from mdllbench import measure
 
 BANDS = range(32)
 CODES = (0, 31)
-T_SEL = 1e-9                           # SEL falls: the ring starts
+T_SEL = 1e-9                           # RUN rises: the ring starts
 SLOT = 22e-9                           # each band's time: a band change, 10 ns to settle, two 4 ns windows, 4 ns spare
 SETTLE, WINDOW = 10e-9, 4e-9     # the last window ends a slowest ring period (3.4 ns) before the next change
 T_STOP = len(BANDS) * SLOT + 2e-9 + 60e-9   # with band 24's extra settling
@@ -84,25 +87,25 @@ def deck(corner, codes=CODES):
              f".include {corner.header}", f".include {corner.netlist}", f".include {mb.STDCELLS}",
              ".option method=trap klu srcsteps=0"]
     lines += mb.supplies(vdd)
-    # the reference held low: a DC level behind the source's 50 ohm, squared by the kit inverter (REF's level
-    # moves the mux's delay, docs/failures/ring-ref-level.md; the bands are measured with REF low, as the ring
-    # runs between injections)
-    lines += [f"vrefsrc refsrc 0 {vdd}", f"rrefsrc refsrc refin {mb.REF_SOURCE_OHM}",
+    # the reference held high: a DC level behind the source's 50 ohm, squared by the kit inverter
+    lines += [f"vrefsrc refsrc 0 0", f"rrefsrc refsrc refin {mb.REF_SOURCE_OHM}",
               "xrefinv refin 0 0 vddb vddb ref sky130_fd_sc_hd__inv_2"]
     # logic levels through kit buffers (the logic's output cells): EN, RUN and the DAC code static, the band
     # code stepping 0..31, SEL stepping 1 -> 0 at T_SEL
-    for pin in ("en", "run") + CODE_PINS:
-        lines += [f"v_{pin} {pin}_l 0 {vdd if pin in ('en', 'run') else 0}",
+    for pin in ("en",) + CODE_PINS:
+        lines += [f"v_{pin} {pin}_l 0 {vdd if pin == 'en' else 0}",
                   f"xbuf_{pin} {pin}_l 0 0 vdd vdd {pin} sky130_fd_sc_hd__buf_2"]
+    lines += [f"v_run run_l 0 pwl(0 0 {T_SEL:.3e} 0 {T_SEL + SEL_EDGE:.3e} {vdd})",
+              "xbuf_run run_l 0 0 vdd vdd run sky130_fd_sc_hd__buf_2"]
     for bit, pin in enumerate(BAND_PINS):
         lines += [f"v_{pin} {pin}_l 0 {band_pwl(bit, vdd)}",
                   f"xbuf_{pin} {pin}_l 0 0 vdd vdd {pin} sky130_fd_sc_hd__buf_2"]
-    lines += [f"v_sel sel_l 0 pwl(0 {vdd} {T_SEL:.3e} {vdd} {T_SEL + SEL_EDGE:.3e} 0)",
-              "xbuf_sel sel_l 0 0 vdd vdd sel sky130_fd_sc_hd__buf_2"]
+    lines += ["v_sel sel_l 0 0", "xbuf_sel sel_l 0 0 vdd vdd sel sky130_fd_sc_hd__buf_2",
+              mb.stopped_state(vdd).replace("v(xcore.ring)", "v(ring)").replace("v(xcore.", "v(")]
     lines += [
         "xbias vdd 0 en vbn vbp mdll_bias",
         "xdac vdd 0 en d0 d1 d2 d3 d4 vbp vctrl mdll_dac",
-        "xring vdd 0 ref sel run vctrl vbn vbp b0 b1 b2 b3 b4 ring mdll_ring",
+        "xring vdd 0 ref sel run en vctrl vbn vbp b0 b1 b2 b3 b4 ring mdll_ring",
         # the select counter's clock input: its clock buffer (ickb, ickp as in mdll_count) with the loads they
         # drive there: the window NAND3 and wire on ckb (about 6 fF), five flip-flops' clock pins and the clock
         # wire on ckp (about 15 fF). The counter's flip-flops are not simulated (their dynamic nodes cost the

@@ -47,7 +47,7 @@ xbsel sels 0 0 vdd vdd sel sky130_fd_sc_hd__buf_2
 * RUN rises at 1 ns; with trun=0 it falls at 20 ns and rises again at 30 ns
 vrun runs 0 pwl(0 0 1n 0 1.08n {vdd} 20n {vdd} 20.08n {trun*vdd} 30n {trun*vdd} 30.08n {vdd})
 xbrun runs 0 0 vdd vdd run sky130_fd_sc_hd__buf_2
-xring vddr 0 ref sel run vctrl vbn vbp b0 b1 b2 b3 b4 ring mdll_ring
+xring vddr 0 ref sel run en vctrl vbn vbp b0 b1 b2 b3 b4 ring mdll_ring
 * faithful RING load: counter clock (inv_1), TSPC D (inv_1), output buffer (inv_2), wire
 xl1 ring 0 0 vdd vdd l1 sky130_fd_sc_hd__inv_1
 xl2 ring 0 0 vdd vdd l2 sky130_fd_sc_hd__inv_1

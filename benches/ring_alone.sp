@@ -5,10 +5,10 @@
 * first (op) and the three sources are set to its VBN, VBP and VCTRL. The DAC copy is unloaded: the ring's V-to-I
 * draws up to about 1.5 uA from VCTRL in the core, which lowers VCTRL there by up to about 35 mV (the DAC's
 * 20-25 kOhm output), so this VCTRL reads high by that much (under 1% in frequency: the DAC moves it by about 0.3% per 10 mV at tt).
-* Band code 31 (B4..B0 = 11111, the fastest band, all MIM out), SEL = 0, REF held low, all through kit cells.
-* RUN = 0 through the operating point (the ring stopped at its fixed phase, a unique DC state) and 1 from 1 ns
-* on: the frequency is measured from 25 ns, with RUN = 1 (the generator starts from zero current at RUN's rise and
-* its VCP1 node settles with a time constant of about 3 ns).
+* Band code 31 (B4..B0 = 11111, the fastest band, all MIM out), SEL = 0, EN = 1, REF held high (RUN rising with
+* REF high starts the ring through its feedback at once), all through kit cells.
+* RUN = 0 through the operating point (the ring stopped at its fixed phase and the mux's latches released, held by
+* an .ic: a unique DC state) and 1 from 1 ns on: the frequency is measured from 25 ns, with RUN = 1.
 * RING is loaded as in the core: the select counter's clock input (its clock buffer ickb/ickp as in
 * mdll_count, with about 6 fF and 15 fF of the loads it drives there), the quantizer mdll_tspc (D = RING,
 * CLK = REF), the output buffer mdll_buf into the serializer's clock input (about 40 fF), and the core's 6 fF
@@ -41,11 +41,15 @@ vbs bs 0 0
 xib bs 0 0 vdd vdd bh sky130_fd_sc_hd__inv_1
 vss sels 0 0
 xbs sels 0 0 vdd vdd sel sky130_fd_sc_hd__buf_2
-vrs refs 0 0
+vrs refs 0 {vdd}
 xbr refs 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
+vrn rens 0 {vdd}
+xbrn rens 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 vrun runs 0 pwl(0 0 1n 0 1.05n {vdd})
 xbrun runs 0 0 vdd vdd run sky130_fd_sc_hd__buf_2
-xring vddr 0 ref sel run vctrl vbn vbp bh bh bh bh bh ring mdll_ring
+xring vddr 0 ref sel run en vctrl vbn vbp bh bh bh bh bh ring mdll_ring
+* the stopped state over the operating point (the ring at its fixed phase, the mux's latches released)
+.ic v(xring.n1)={vdd} v(xring.n2)=0 v(ring)={vdd} v(xring.xmux.sm)=0 v(xring.xmux.hb)={vdd} v(xring.xmux.rune)=0 v(xring.xmux.runeb)={vdd} v(xring.xmux.st)=0 v(xring.xmux.stb)={vdd}
 * RING's loads as in the core
 xck1 vdd 0 ring ckb mdll_count_inv wn=1.2 wp=2.4
 xck2 vdd 0 ckb ckp mdll_count_inv wn=1.5 wp=3.0

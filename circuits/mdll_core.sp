@@ -23,7 +23,7 @@
 xrefbuf REF VSS VSS VDD VDD refi sky130_fd_sc_hd__clkbuf_4
 xbias VDD VSS EN vbn vbp mdll_bias
 xdac VDD VSS EN D0 D1 D2 D3 D4 vbp vctrl mdll_dac
-xring VDD VSS refi sel RUN vctrl vbn vbp B0 B1 B2 B3 B4 ring mdll_ring
+xring VDD VSS refi sel RUN EN vctrl vbn vbp B0 B1 B2 B3 B4 ring mdll_ring
 xcount VDD VSS ring RSTB N0 N1 INJ sel DIV mdll_count
 xtspc VDD VSS refi ring EARLY mdll_tspc
 xbuf VDD VSS ring CKOUT mdll_buf

@@ -1,8 +1,13 @@
 * mdll_ring: three-stage current-starved ring; stage 1 is the injection mux; five-bit switched-MIM band bank
-* ports: VDD VSS REF SEL RUN VCTRL VBN VBP B0 B1 B2 B3 B4 RING
+* ports: VDD VSS REF SEL RUN EN VCTRL VBN VBP B0 B1 B2 B3 B4 RING
 *   REF: the reference (mux input A). SEL=1: the mux passes REF, SEL=0: the ring's feedback RING.
-*   RUN=0: the mux holds n1 high (n2 low, RING high: a fixed stopped phase), the drive replica is off (no
-*     generator current), and the VCTRL input gate opens (the held VCTRL is not loaded in standby).
+*   RUN=0: the mux holds n1 high (n2 low, RING high: a fixed stopped phase); RUN rising while REF is low makes
+*     the ring's first edge on REF's rise (mdll_mux).
+*   EN=0 (standby, with the bias off): the drive replica is off (no generator current) and the VCTRL input gate
+*     opens (the held VCTRL is not loaded). EN, not RUN, gates the generator: it keeps running while the ring is
+*     stopped with the bias on, so the ring restarts at its settled frequency (with RUN gating it the first
+*     period after a restart was 61% long, docs/failures/ring-restart-generator.md). EN is a port added for this
+*     (README block table).
 *   VCTRL: the DAC's filtered level; higher VCTRL -> more starve current -> higher frequency.
 *   VBP: the bias's pfet line; it feeds the replica of the DAC's string (vref) and the two quarter-unit
 *     sources of the V-to-I's diodes. VBN: not used inside (kept for the block interface; the fixed part is a
@@ -17,7 +22,7 @@
 * Starve current: I_VCN = (40/28) x I_gen into the VCN diode (2 starve units), so a starve unit carries
 *   I_gen x 40/56, and a stage's limit is 16 units, I_gen x 11.4.
 *   I_gen = I_rep + K(band) x (VCTRL - vref) / R_L     (the VCP1 diode, 28 pfet units w=4 l=1)
-* Fixed part I_rep: a drive replica, nfet w=0.5 l=1 with its gate on RUN (= VDD while running) and its drain
+* Fixed part I_rep: a drive replica, nfet w=0.5 l=1 with its gate on EN (= VDD while enabled) and its drain
 *   on VCP1: a device in strong inversion at full gate drive, so its current follows the process, the supply and
 *   the temperature the way the stages' own drive does. That keeps the stages equally starved at every
 *   corner, which keeps the DAC's share of the frequency (its span in a band) closer over the process corners; it
@@ -26,7 +31,7 @@
 *   15.2 uA against 9.9 at tt), the opposite of what the ring needs, and the band-0 spread over the corners
 *   was 2.7x with DAC spans from 3% (ff 125 C) to 12% (ss -40 C) (docs/failures/ring-bias-unit-corners.md).
 * DAC part: resistive V-to-I (an nmos pair has no headroom at the DAC's low end, docs/failures/ring-pair-
-*   headroom.md). VCTRL (through the RUN gate xtn/xtp) and vref each drive R_L = 3 x res_high_po w=0.35
+*   headroom.md). VCTRL (through the EN gate xtn/xtp) and vref each drive R_L = 3 x res_high_po w=0.35
 *   l=203 (about 610 kOhm at tt) into an nmos diode (na, nb: w=2 l=1), each also fed by a quarter-unit VBP source
 *   (pfet w=1 l=1, about 2.5 uA at tt) so that its current stays positive at every code and corner. The diode
 *   currents are copied K times: side a sinks from VCP1, side b through the pmos diode VCQ sources into VCP1,
@@ -52,9 +57,9 @@
 *     so the generator runs at a third of the ring's unit current (its area and power).
 *   VCQ diode/copy 12 units w=4 l=1 each: they carry K x I(nb), up to about 200 uA at band 31, and VCQ must stay
 *     high enough (above about 0.4 V at ss) for side b's copies to stay saturated. 
-*   The RUN gate (xtn w=1 / xtp w=2, l=0.15) and its inverter (0.42/0.84).
+*   The EN gate (xtn w=1 / xtp w=2, l=0.15) and its inverter (0.42/0.84).
 * Estimated wire loads on every net (cw_*), junction areas ad/as = w x 0.29 um, pd/ps = 2w + 0.58 um.
-.subckt mdll_ring VDD VSS REF SEL RUN VCTRL VBN VBP B0 B1 B2 B3 B4 RING
+.subckt mdll_ring VDD VSS REF SEL RUN EN VCTRL VBN VBP B0 B1 B2 B3 B4 RING
 * replica of the DAC's string (current-fed by one VBP unit): vref, the DAC's code-16 level
 xrp rtop VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xr1 rtop rt1 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
@@ -108,11 +113,12 @@ xr48 rb35 rb36 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
 xr49 rb36 rb37 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
 xr50 rb37 rb38 VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
 xr51 rb38 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
-* RUN-gated VCTRL input (standby does not load the held VCTRL)
-xiun runb RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xiup runb RUN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtn VCTRL RUN vcs VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtp VCTRL runb vcs VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* EN-gated VCTRL input (standby does not load the held VCTRL). EN, not RUN: the generator runs while the ring is
+* stopped with the bias on, so that it is settled when RUN rises (docs/failures/ring-restart-generator.md)
+xiun enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xiup enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtn VCTRL EN vcs VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtp VCTRL enb vcs VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * resistive V-to-I: VCTRL and vref each through 3 x res_high_po w=0.35 l=203.0 into an nmos diode
 xra1 vcs la1 VSS sky130_fd_pr__res_high_po w=0.35 l=203.0
 xra2 la1 la2 VSS sky130_fd_pr__res_high_po w=0.35 l=203.0
@@ -155,8 +161,8 @@ xsbt3 kbu B3 kbt VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xsbt4 VCQ B4 kbu VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgq1 VCQ VCQ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12
 xgq2 VCP1 VCQ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12
-* fixed part: the drive replica (nfet w=0.5 l=1, gate on RUN: full drive while running, off in standby)
-xmf VCP1 RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1.0 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
+* fixed part: the drive replica (nfet w=0.5 l=1, gate on EN: full drive while enabled, off in standby)
+xmf VCP1 EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1.0 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
 xgp VCP1 VCP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=28
 * VCP1 mirrored into VCN: 40 units (a gain of 40/28; the band code acts on the DAC's copies above, not here)
 xlb VCN VCP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=40
@@ -177,7 +183,7 @@ cw_vcp VCP VSS 8f
 cw_vcn VCN VSS 8f
 cw_vcp1 VCP1 VSS 6f
 cw_vcq VCQ VSS 2f
-cw_runb runb VSS 1f
+cw_enb enb VSS 1f
 cw_vcs vcs VSS 1f
 cw_la1 la1 VSS 1f
 cw_la2 la2 VSS 1f

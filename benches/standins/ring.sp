@@ -4,7 +4,7 @@
 * target the transistor ring was sized to: f = F0 * R^band * (1 + KV (VCTRL - 0.55 V)), band 0 slowest (32 bands, about
 * 3.1x from band 0 to band 31 at tt, as the five-bit bank).
 * Stage 1 is the mux (SEL=1 passes REF, else the feedback RING); RUN=0 holds stage 1 high.
-.subckt mdll_ring VDD VSS REF SEL RUN VCTRL VBN VBP B0 B1 B2 B3 B4 RING
+.subckt mdll_ring VDD VSS REF SEL RUN EN VCTRL VBN VBP B0 B1 B2 B3 B4 RING
 .param cst=10f f0=0.45e9 rband=1.037 kv=0.32
 bcode code 0 v = u(v(B0)-0.9) + 2*u(v(B1)-0.9) + 4*u(v(B2)-0.9) + 8*u(v(B3)-0.9) + 16*u(v(B4)-0.9)
 bfreq fr 0 v = 1e-9*f0*pow(rband, v(code))*(1 + kv*(v(VCTRL)-0.55))
