@@ -104,16 +104,17 @@ signoff/pending.
 
 | subckt | file | ports | what it is |
 |---|---|---|---|
-| mdll_ring | circuits/mdll_ring.sp (+ mdll_mux.sp, mdll_stage.sp, mdll_band.sp) | VDD VSS REF SEL RUN VCTRL VBN VBP B0 B1 B2 B3 B4 RING | three-stage lightly starved ring, stage 1 the injection mux (low-threshold NMOS there only), five-bit binary switched-MIM band bank (B4 added: 32 bands of 2-7% instead of 16 of 6-10%, so that the DAC's span in a band exceeds the band step by 5%); its starve current comes from its own generator: a drive replica (follows the stages' drive over the corners) plus a VCTRL part against a replica of the DAC's mid-code level, with a band-scaled gain; VBN is kept as a port and not used inside |
+| mdll_ring | circuits/mdll_ring.sp (+ mdll_mux.sp, mdll_stage.sp, mdll_band.sp) | VDD VSS REF SEL RUN EN VCTRL VBN VBP B0 B1 B2 B3 B4 RING | three-stage lightly starved ring, stage 1 the injection mux (low-threshold NMOS there only) with its own select latch (opens on RING's fall while REF is low, holds until the reference has taken the mux's output, or a time-out) and run latch (RUN stops it after a whole phase; RUN rising with REF low makes the first edge on REF's rise), five-bit binary switched-MIM band bank (B4 added: 32 bands of 2-7% instead of 16 of 6-10%, so that the DAC's span in a band exceeds the band step by 5%); its starve current comes from its own generator: a drive replica (follows the stages' drive over the corners) plus a VCTRL part against a replica of the DAC's mid-code level, with a band-scaled gain; EN (added) gates that generator, so it stays settled while RUN stops the ring; VBN is kept as a port and not used inside |
 | mdll_tspc | circuits/mdll_tspc.sp | VDD VSS CLK D Q | TSPC flip-flop, the one-bit phase quantizer (Q = 1: ring early) |
-| mdll_count | circuits/mdll_count.sp | VDD VSS CLK RSTB N0 N1 SEL DIV | TSPC select counter, divide by 8, 9, 10; SEL window and DIV |
+| mdll_count | circuits/mdll_count.sp | VDD VSS CLK RSTB N0 N1 INJ SEL DIV | TSPC select counter, divide by 8, 9, 10; SEL = its state window gated by INJ (added: the gate outside it delayed the window by 180 ps), DIV; reset to state 11000, so the first window after a restart ends on the N-th edge |
 | mdll_dac | circuits/mdll_dac.sp | VDD VSS EN D0 D1 D2 D3 D4 VBP VCTRL | 5-bit res_high_po string DAC, transmission-gate tree, RC filter, EN gating |
 | mdll_bias | circuits/mdll_bias.sp | VDD VSS EN VBN VBP | beta-multiplier bias with start-up, EN gating |
 | mdll_buf | circuits/mdll_buf.sp | VDD VSS IN OUT | inverter-chain output buffer |
-| mdll_core | circuits/mdll_core.sp | VDD VSS REF CKOUT EN RUN INJ RSTB N0 N1 D0..D4 B0..B4 EARLY DIV | the analog top (no leaf); INJ gates SEL with a kit and2_4; B4 (after B3) is the band bank's fifth bit |
+| mdll_core | circuits/mdll_core.sp | VDD VSS REF CKOUT EN RUN INJ RSTB N0 N1 D0..D4 B0..B4 EARLY DIV | the analog top (no leaf); a kit clkbuf_4 drives REF into the mux and the quantizer; B4 (after B3) is the band bank's fifth bit |
 
-The ports are those of the block interface. mdll_ring and mdll_core gained B4, the band bank's fifth bit (after B3); the
-logic's band register still has four bits, so the loop bench drives B4 from its preset band through a kit buffer. The levels and timing each block holds to its
+Port changes from the block interface, with their reasons: mdll_ring and mdll_core gained B4, the band bank's fifth
+bit (after B3; the logic drives five band bits); mdll_ring gained EN (after RUN: the generator is gated by the bias's
+enable, not by RUN); mdll_count gained INJ (after N1: injection enable inside the counter, no gate after it). The levels and timing each block holds to its
 neighbours are in [docs/interfaces.md](docs/interfaces.md). Benches probe xcore.ring, xcore.vctrl and xcore.sel
 inside the core; ngspice names a port by the net outside it, so CKOUT, DIV and EARLY are probed as the
 bench's nets ckout, div and early.
@@ -128,7 +129,7 @@ domain), mdll_regs.sv (register block with reset-value straps), mdll_graycnt.sv,
 mdll_rst_sync.sv, and mdll_wrap.v (one 24-bit input and one 24-bit output vector for d_cosim; EN leaves
 it as its complement, through an inverting kit cell). The logic's outputs reach the core through kit
 standard cells (sky130_fd_sc_hd__buf_2, inv_2 for EN); EARLY and DIV reach it through buf_2. The logic
-drives five band bits (B4..B0); the core takes B3..B0 today. `make rtl-test` (Icarus self-checking
+drives five band bits (B4..B0), which the core takes. `make rtl-test` (Icarus self-checking
 benches), `make reset-test` (prints `reset_x = N`), `make lint` (Verilator -Wall), `make synth` (Yosys).
 
 ## Layout of the repository
