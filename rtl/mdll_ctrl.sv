@@ -16,6 +16,12 @@
 //   early          the quantizer's decision from mdll_tspc (1 = ring early); read at REF rising edges
 //   standby_req    standby request from the link controller, asynchronous (two-flop synchronised
 //                  inside), ORed with CTRL.standby
+//   kick           test input, asynchronous (two-flop synchronised to REF inside): on its rising edge,
+//                  for exactly one REF cycle while the loop is closed (the integrator enabled), the DAC
+//                  code at the pins is the delta-sigma's code plus KICK.amount LSB, saturating at 31
+//                  (the integrator and the modulator do not see it). The cycle runs from the second
+//                  REF rising edge at which kick is high to the next rising edge. A phase step for the
+//                  loop's step response (the agreement bench); a rise while the loop is open does nothing.
 //   strap_nsel[1:0]   reset value of CTRL.nsel (0, 1, 2 -> N = 8, 9, 10)
 //   strap_manual      reset value of CTRL.manual (1: manual band and start code, no band search)
 //   strap_band[4:0]   reset value of MBAND (manual band)
@@ -105,13 +111,15 @@
 //   matched delays on the gray bus); lost reaches inj, dac and lock through one gate each.
 module mdll_ctrl #(
     parameter int LOOP_DELAY = 3,   // REF edges from the injection request to the first integrator update
-    parameter int DAC_SETTLE = 32   // REF cycles for the DAC's filter after the search sets the start code
+    parameter int DAC_SETTLE = 32,  // REF cycles for the DAC's filter after the search sets the start code
+    parameter int KICK = 4          // reset value of KICK.amount: LSB added to the DAC code by a kick
 ) (
     input  logic       ref_clk,
     input  logic       div_clk,
     input  logic       rst_n,
     input  logic       early,
     input  logic       standby_req,
+    input  logic       kick,
     input  logic [1:0] strap_nsel,
     input  logic       strap_manual,
     input  logic [4:0] strap_band,
@@ -165,17 +173,18 @@ module mdll_ctrl #(
   logic [2:0] gain_final, wake_shift;
   logic [7:0] settle;
   logic [4:0] mband, mcode, acode;
+  logic [4:0] kick_amount;
   logic [5:0] st_flags;
   logic [4:0] dac_ref;       // the DAC code as the REF domain drives it
 
-  mdll_regs u_regs (
+  mdll_regs #(.KICK_RESET(5'(KICK))) u_regs (
       .clk(ref_clk), .rst_n(rst_ref_n), .we(we), .addr(addr), .wdata(wdata), .rdata(rdata),
       .strap_nsel(strap_nsel), .strap_manual(strap_manual), .strap_band(strap_band),
       .strap_code(strap_code), .strap_settle(strap_settle),
       .st_flags(st_flags), .st_band(band), .st_state(state), .st_dac(dac_ref),
       .nsel(nsel), .manual(manual), .standby(reg_standby), .recal(recal),
       .gain_final(gain_final), .wake_shift(wake_shift), .settle(settle),
-      .mband(mband), .mcode(mcode), .acode(acode)
+      .mband(mband), .mcode(mcode), .acode(acode), .kick(kick_amount)
   );
 
   // ---------------------------------------------------------------- crossings
@@ -429,7 +438,20 @@ module mdll_ctrl #(
     end
   end
 
-  assign dac_ref = loop_on ? dsm_code : (warm ? hold_code : cold_code);
+  // the kick (a test input): one REF cycle of the delta-sigma's code plus kick_amount, saturating at 31
+  logic       kick_s, kick_d, kick_rise;
+  logic [5:0] kick_sum;
+  logic [4:0] loop_code;
+  mdll_sync u_sync_kick (.clk(ref_clk), .rst_n(rst_ref_n), .d(kick), .q(kick_s));
+  always_ff @(posedge ref_clk or negedge rst_ref_n) begin
+    if (!rst_ref_n) kick_d <= 1'b0;
+    else            kick_d <= kick_s;
+  end
+  assign kick_rise = kick_s & ~kick_d;
+  assign kick_sum  = {1'b0, dsm_code} + {1'b0, kick_amount};
+  assign loop_code = !kick_rise ? dsm_code : (kick_sum[5] ? 5'd31 : kick_sum[4:0]);
+
+  assign dac_ref = loop_on ? loop_code : (warm ? hold_code : cold_code);
   assign dac     = lost_div ? hold_code : dac_ref;
   assign band    = warm ? band_q : cold_band;
 

@@ -20,6 +20,7 @@
 //   0x3 MBAND   rw  [4:0] manual band                                                  [strap_band]
 //   0x4 MCODE   rw  [4:0] manual DAC start code                                        [strap_code]
 //   0x5 ACODE   rw  [4:0] DAC start code after a band search                           [16]
+//   0x6 KICK    rw  [4:0] amount: LSB a kick adds to the DAC code for one REF cycle    [KICK_RESET]
 //   0x8 STATUS  ro  [0] lock  [1] ref_lost (synchronised to REF)  [2] cal_fail  [3] in standby
 //                   [4] loop closed  [5] integrator step final
 //   0x9 BAND    ro  [4:0] band code at the pins
@@ -33,9 +34,11 @@
 //   rdata          read port
 //   strap_*        reset-value straps (static pins)
 //   st_*           status inputs for the read-only registers
-//   nsel .. acode  the fields as the logic uses them
+//   nsel .. kick   the fields as the logic uses them
 //   recal          one-cycle pulse on a write of CTRL with bit 4 set
-module mdll_regs (
+module mdll_regs #(
+    parameter logic [4:0] KICK_RESET = 5'd4   // reset value of KICK.amount (mdll_ctrl's parameter KICK)
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       we,
@@ -60,13 +63,14 @@ module mdll_regs (
     output logic [7:0] settle,
     output logic [4:0] mband,
     output logic [4:0] mcode,
-    output logic [4:0] acode
+    output logic [4:0] acode,
+    output logic [4:0] kick
 );
   localparam logic [3:0] A_CTRL = 4'h0, A_GAIN = 4'h1, A_SETTLE = 4'h2, A_MBAND = 4'h3,
-                         A_MCODE = 4'h4, A_ACODE = 4'h5, A_STATUS = 4'h8, A_BAND = 4'h9,
+                         A_MCODE = 4'h4, A_ACODE = 4'h5, A_KICK = 4'h6, A_STATUS = 4'h8, A_BAND = 4'h9,
                          A_STATE = 4'hA, A_DAC = 4'hB;
 
-  // GAIN and ACODE hold their value XORed with its reset value, so that their flops reset to 0 too.
+  // GAIN, ACODE and KICK hold their value XORed with its reset value, so that their flops reset to 0 too.
   logic [3:0] ctrl_q;       // {standby, manual, nsel}
   logic       ctrl_wr;
   logic [5:0] gain_x;       // {wake_shift, gain_final} ^ reset value
@@ -75,6 +79,7 @@ module mdll_regs (
   logic [4:0] mband_q, mcode_q;
   logic       mband_wr, mcode_wr;
   logic [4:0] acode_x;      // acode ^ 16
+  logic [4:0] kick_x;       // kick ^ KICK_RESET
 
   localparam logic [5:0] GAIN_RESET  = {3'd5, 3'd3};
   localparam logic [4:0] ACODE_RESET = 5'd16;
@@ -87,6 +92,7 @@ module mdll_regs (
   assign mband      = mband_wr ? mband_q : strap_band;
   assign mcode      = mcode_wr ? mcode_q : strap_code;
   assign acode      = acode_x ^ ACODE_RESET;
+  assign kick       = kick_x ^ KICK_RESET;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -101,6 +107,7 @@ module mdll_regs (
       mcode_q   <= '0;
       mcode_wr  <= 1'b0;
       acode_x   <= '0;
+      kick_x    <= '0;
       rdata     <= '0;
     end else begin
       recal <= 1'b0;
@@ -116,6 +123,7 @@ module mdll_regs (
           A_MBAND:  begin mband_q  <= wdata[4:0]; mband_wr  <= 1'b1; end
           A_MCODE:  begin mcode_q  <= wdata[4:0]; mcode_wr  <= 1'b1; end
           A_ACODE:  acode_x <= wdata[4:0] ^ ACODE_RESET;
+          A_KICK:   kick_x  <= wdata[4:0] ^ KICK_RESET;
           default: ;
         endcase
       end
@@ -126,6 +134,7 @@ module mdll_regs (
         A_MBAND:  rdata <= {3'd0, mband};
         A_MCODE:  rdata <= {3'd0, mcode};
         A_ACODE:  rdata <= {3'd0, acode};
+        A_KICK:   rdata <= {3'd0, kick};
         A_STATUS: rdata <= {2'd0, st_flags};
         A_BAND:   rdata <= {3'd0, st_band};
         A_STATE:  rdata <= {4'd0, st_state};

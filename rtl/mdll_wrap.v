@@ -21,7 +21,9 @@
 //   [12:8]   strap_band     manual band B4..B0
 //   [17:13]  strap_code     manual DAC start code D4..D0
 //   [22:18]  strap_settle   bias-settle count, REF cycles (0..31; the register's bits 7:5 are 0 here)
-//   [23]     spare          ignored
+//   [23]     kick           test input: on its rising edge (synchronised to REF), for one REF cycle while
+//                           the loop is closed, the DAC code is the delta-sigma's plus KICK.amount LSB
+//                           (4 at reset), saturating at 31 (mdll_ctrl header); 0 in normal use
 // dout[23:0]
 //   [4:0]    dac            DAC code D4..D0
 //   [9:5]    band           B4..B0
@@ -61,6 +63,7 @@ module mdll_wrap (
       .rst_n       (din[2]),
       .early       (din[3]),
       .standby_req (din[4]),
+      .kick        (din[23]),
       .strap_nsel  (din[6:5]),
       .strap_manual(din[7]),
       .strap_band  (din[12:8]),
@@ -86,10 +89,5 @@ module mdll_wrap (
   /* verilator lint_on PINCONNECTEMPTY */
 
   assign dout = {1'b0, state, cal_fail, ref_lost, lock, n1, n0, cnt_rstb, inj, run, ~en, band, dac};
-
-  // din[23] is a spare input.
-  /* verilator lint_off UNUSEDSIGNAL */
-  wire unused_spare = din[23];
-  /* verilator lint_on UNUSEDSIGNAL */
 
 endmodule

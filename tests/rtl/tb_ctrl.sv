@@ -41,6 +41,7 @@ module tb_ctrl;
   end
 
   // ------------------------------------------------------------------ the logic
+  logic       kick = 1'b0;
   logic       rst_n = 1'b1, early = 1'b0, standby_req = 1'b0, div_clk = 1'b1;
   logic [1:0] strap_nsel = 2'd2;
   logic       strap_manual = 1'b0;
@@ -54,7 +55,7 @@ module tb_ctrl;
   logic [3:0] state;
 
   mdll_ctrl #(.LOOP_DELAY(LOOP_DELAY)) dut (
-      .ref_clk(ref_clk), .div_clk(div_clk), .rst_n(rst_n), .early(early), .standby_req(standby_req),
+      .ref_clk(ref_clk), .div_clk(div_clk), .rst_n(rst_n), .early(early), .standby_req(standby_req), .kick(kick),
       .strap_nsel(strap_nsel), .strap_manual(strap_manual), .strap_band(strap_band),
       .strap_code(strap_code), .strap_settle(strap_settle), .we(we), .addr(addr), .wdata(wdata),
       .rdata(rdata), .dac(dac), .band(band), .en(en), .run(run), .inj(inj), .cnt_rstb(cnt_rstb),
@@ -348,10 +349,61 @@ module tb_ctrl;
     while (!lock && c2 < 2000) begin @(posedge ref_clk); #0.1; c2++; end
     check(lock, "manual: lock");
 
+    // ---------------- the kick (test input): one REF cycle of the modulator's code plus KICK.amount
+    reg_read(4'h6, rd);
+    check(rd == 8'd4, $sformatf("KICK resets to 4 (%0d)", rd));
+    kick_test(4);
+    reg_write(4'h6, 8'd31);
+    reg_read(4'h6, rd);
+    check(rd == 8'd31, "KICK written and read back");
+    kick_test(31);                       // saturates at 31
+    reg_write(4'h6, 8'd4);
+    // a kick while the loop is open does nothing: in standby the DAC holds its code
+    reg_write(4'h0, 8'h0D);              // nsel 1, manual (as the straps), standby
+    standby_test = 1'b1;
+    wait_state(4'd9, 20, c2);
+    dac_held = dac;
+    held_ok = (state == 4'd9);
+    @(negedge ref_clk); kick = 1'b1;
+    repeat (6) begin @(posedge ref_clk); #0.1; if (dac != dac_held) held_ok = 1'b0; end
+    kick = 1'b0;
+    check(held_ok, $sformatf("kick in standby (loop open): the DAC holds code %0d (%0d, state %0d)", dac_held, dac, state));
+    reg_write(4'h0, 8'h05);              // nsel 1, manual, release
+    wait_state(4'd5, 100, c2);
+    standby_test = 1'b0;
+    check(state == 4'd5, "after standby: TRACK again");
+
     $display("%0d passed, %0d failed", n_pass, n_fail);
     if (n_fail != 0) $fatal(1, "tb_ctrl: %0d failed", n_fail);
     $finish;
   end
+
+  // kick: raised at a falling REF edge and held for 8 cycles; exactly one REF cycle, from the second
+  // rising edge on, has the DAC at the delta-sigma's code plus `amount` (saturating at 31)
+  task automatic kick_test(input int amount);
+    int e_rise, n_kicked, at, c;
+    bit value_ok, mid_ok;
+    logic [4:0] want;
+    while (!(state == 4'd5 && dut.loop_on && dut.dsm_code + amount <= 31 + 31)) begin @(posedge ref_clk); #0.1; end
+    @(negedge ref_clk); kick = 1'b1; e_rise = n_ref;
+    n_kicked = 0; at = -1; value_ok = 1'b1; mid_ok = 1'b1;
+    for (c = 0; c < 8; c++) begin
+      @(posedge ref_clk); #0.1;
+      want = (int'(dut.dsm_code) + amount > 31) ? 5'd31 : 5'(int'(dut.dsm_code) + amount);
+      if (dac != dut.dsm_code) begin
+        n_kicked++;
+        at = n_ref - e_rise;
+        if (dac != want) value_ok = 1'b0;
+        @(negedge ref_clk);
+        if (dac != want) mid_ok = 1'b0;     // steady through the cycle
+      end
+    end
+    kick = 1'b0;
+    check(n_kicked == 1 && at == 2, $sformatf("kick %0d: one kicked REF cycle (%0d), at the second rising edge (%0d)",
+          amount, n_kicked, at));
+    check(value_ok && mid_ok, $sformatf("kick %0d: the DAC at the modulator's code plus %0d, saturating at 31", amount, amount));
+    tick(4);
+  endtask
 
   task automatic cold_start_fail(input int n);
     int c;

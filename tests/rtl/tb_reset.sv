@@ -14,6 +14,7 @@ module tb_reset;
   logic       ref_clk = 1'b0;
   always #5 ref_clk = ~ref_clk;
 
+  logic       kick = 1'b0;
   logic       rst_n = 1'b1, div_clk = 1'b1, early = 1'b0, standby_req = 1'b0;
   logic [1:0] strap_nsel = 2'd2;
   logic       strap_manual = 1'b0;
@@ -28,7 +29,7 @@ module tb_reset;
   logic [3:0] state;
 
   mdll_ctrl dut (
-      .ref_clk(ref_clk), .div_clk(div_clk), .rst_n(rst_n), .early(early), .standby_req(standby_req),
+      .ref_clk(ref_clk), .div_clk(div_clk), .rst_n(rst_n), .early(early), .standby_req(standby_req), .kick(kick),
       .strap_nsel(strap_nsel), .strap_manual(strap_manual), .strap_band(strap_band),
       .strap_code(strap_code), .strap_settle(strap_settle), .we(we), .addr(addr), .wdata(wdata),
       .rdata(rdata), .dac(dac), .band(band), .en(en), .run(run), .inj(inj), .cnt_rstb(cnt_rstb),
