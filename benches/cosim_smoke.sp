@@ -43,7 +43,7 @@ brst   rstn  0 v = 0.9 + 0.9*tanh((time - 22n)/20p)
 bearly early 0 v = 1.8*(0.5 + 0.5*tanh(50*sin(1.570796327e8*(time - 150n))))*(0.5 + 0.5*tanh((time - 150n)/20p))
 
 * Into the logic: din[23:0], listed MSB first (d_cosim's first node is din[23]).
-* din: [23] spare, [22:18] settle = 2 = 00010, [17:13] code = 12 = 01100, [12:8] band = 9 = 01001,
+* din: [23] kick = 0, [22:18] settle = 2 = 00010, [17:13] code = 12 = 01100, [12:8] band = 9 = 01001,
 *      [7] manual = 1, [6:5] nsel = 01, [4] standby_req = 0, [3] early, [2] rst_n, [1] div_clk, [0] ref_clk
 aadc [lo  lo lo lo hi lo  lo hi hi lo lo  lo hi lo lo hi  hi  lo hi  lo  early rstn div ref]
 +    [d23 d22 d21 d20 d19 d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] adcb

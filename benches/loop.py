@@ -215,6 +215,13 @@ def reference_smooth(vdd, shift_at, shift, loss_at=None):
             "xrefinv refin 0 0 vddb vddb ref sky130_fd_sc_hd__inv_2"]
 
 
+def smooth_step(name, vdd, t_on):
+    """A logic level that rises at t_on, with a tanh edge (no source breakpoint); 0 when t_on is None."""
+    if t_on is None:
+        return [f"v_{name} {name} 0 0"]
+    return [f"b_{name} {name} 0 v = {vdd / 2:.4f}*(1 + tanh((time - {t_on:.6e})/50e-12))"]
+
+
 def smooth_pulse(name, vdd, t_on, t_off):
     """A logic level that rises at t_on and falls at t_off, with tanh edges (no source breakpoints)."""
     if t_on is None:
@@ -223,12 +230,13 @@ def smooth_pulse(name, vdd, t_on, t_off):
 
 
 def loop_deck(corner, n, band, code, t_stop, t_max, shift_at=None, shift=0.0, probes=None, data="loop.txt",
-              phase_probe=False, standby=(None, None), loss_at=None):
+              phase_probe=False, standby=(None, None), loss_at=None, kick_at=None):
     """The closed loop: core, logic through d_cosim, the logic's interface through kit buffers.
 
     phase_probe: the deck of step 2. INJ's buffer is held low, so no injection disturbs the ring; the
     counter's state (q1, q2) shows its windows. standby: (request, release) times of the standby request;
-    loss_at: when the reference is lost.
+    loss_at: when the reference is lost; kick_at: when the logic's kick input (din[23]) rises, a smooth
+    step (the agreement bench's phase step; held low when None).
     """
     vdd = corner.vdd
     lines = mb.deck_head(corner, f"closed loop, N = {n}")
@@ -242,12 +250,13 @@ def loop_deck(corner, n, band, code, t_stop, t_max, shift_at=None, shift=0.0, pr
     for name, bit in static.items():
         lines.append(f"v_{name} {name} 0 {vdd if bit else 0}")
     lines += smooth_pulse("stby", vdd, *standby)
+    lines += smooth_step("kick", vdd, kick_at)
     # the reset is released between reference edges, smoothly (no source breakpoint)
     lines.append(f"b_rstn rstn 0 v = {vdd / 2:.4f}*(1 + tanh((time - {T_RESET:.6e})/50e-12))")
     # Analog to digital: the logic's inputs. EARLY and DIV come through kit buffers (their loads).
     lines += mb.logic_loads()
     din = ["ref", "div_l", "rstn", "early_l", "stby", "nsel0", "nsel1", "manual", "pb0", "pb1", "pb2", "pb3",
-           "pb4", "pc0", "pc1", "pc2", "pc3", "pc4", "ps0", "ps1", "ps2", "ps3", "ps4", "0"]
+           "pb4", "pc0", "pc1", "pc2", "pc3", "pc4", "ps0", "ps1", "ps2", "ps3", "ps4", "kick"]
     # d_cosim takes a vector's nodes most significant bit first: din[23] ... din[0]
     msb = list(range(23, -1, -1))
     lines.append("a_in [" + " ".join(din[i] for i in msb) + "] [" + " ".join(f"din{i}" for i in msb) + "] adc_in")
@@ -357,19 +366,12 @@ def figures(corner, n, wave, t_first, standby, t_loss):
     return out, errors, locked_at
 
 
-def main(corner=None):
-    corner = corner or mb.Corner.from_environment()
-    n = nsel_from_environment(corner)
-    target = n * mb.F_REF
-    t_nom = 1 / target
+def phase_probe(corner, n, band, code):
+    """Step 2: the phase probe run and the reference's move. Returns (shift_at, shift, t_first): the move's
+    time and size, and the first injected reference edge."""
+    t_nom = 1 / (n * mb.F_REF)
     folder = corner.folder
     half = corner.vdd / 2
-
-    # 1. presets
-    band, lock_code, code = find_presets(corner, n, target)
-    print(f"presets: band {band}, lock code {lock_code:.2f} (open loop, settled), preset DAC code {code}")
-
-    # 2. phase probe: the free-running ring's edges, to place the first injected reference edge
     probe_stop = T_RESET + (SETTLE + 8) * mb.T_REF
     names = ["v(ref)", "v(xcore.ring)", "v(xcore.xcount.q1)", "v(xcore.xcount.q2)", "v(dl12)"]
     mb.run_ngspice(loop_deck(corner, n, band, code, probe_stop, t_nom / 50, probes=names, data="probe.txt",
@@ -389,9 +391,25 @@ def main(corner=None):
           f"ends at the free-running ring edge t0 {t0 * 1e9:.4f} ns; the reference edge at {e_m * 1e9:.4f} ns "
           f"and those after it move by {shift * 1e12:.1f} ps")
     mb.emit("start_phase_ps", start_phase * 1e12, "first injected reference edge minus the free-running ring edge")
+    return shift_at, shift, e_m + shift
+
+
+def main(corner=None):
+    corner = corner or mb.Corner.from_environment()
+    n = nsel_from_environment(corner)
+    target = n * mb.F_REF
+    t_nom = 1 / target
+    folder = corner.folder
+    half = corner.vdd / 2
+
+    # 1. presets
+    band, lock_code, code = find_presets(corner, n, target)
+    print(f"presets: band {band}, lock code {lock_code:.2f} (open loop, settled), preset DAC code {code}")
+
+    # 2. phase probe: the free-running ring's edges, to place the first injected reference edge
+    shift_at, shift, t_first = phase_probe(corner, n, band, code)
 
     # 3. the main run: lock, standby, wake, reference loss
-    t_first = e_m + shift                       # the first injected reference edge
     t_sb = t_first + (LOCK_SPAN + 0.5) * mb.T_REF
     t_release = t_sb + STANDBY_SPAN * mb.T_REF
     # the loss a quarter period after a REF rise: REF high (the source low), so it stays stuck high

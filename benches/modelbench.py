@@ -332,7 +332,11 @@ def injection_parameters(corner):
 
 # ---------------------------------------------------------------- main
 
-def extract(corner):
+def extract(corner, after_tune=None):
+    """The block simulations at this corner, in this run folder, one ngspice at a time; returns the checked
+    parameter set (also saved as params.json). after_tune(ring), when given, is called once the tune
+    sweeps are read, with the ring's table of params.json (ring.bands .. ring.tune_vctrl, before the start
+    run): a caller may start other simulations from it while the rest of the block simulations run."""
     ports = core_ports()
     nbits = band_bits(ports)
     bands = 2 ** nbits
@@ -357,6 +361,11 @@ def extract(corner):
         deck, schedule = sweep_deck(corner, ports, code, gain_bands)
         timed(f"sweep_c{code}", deck)
         gain[code], tune_vctrl[code] = read_sweep(corner, code, schedule)
+    if after_tune is not None:
+        after_tune({"bands": bands, "period_mid": [mid_periods[b] for b in range(bands)], "gain_bands": gain_bands,
+                    "gain_codes": list(TUNE_CODES),
+                    "gain_period": [[gain[c][b] for c in TUNE_CODES] for b in gain_bands],
+                    "tune_vctrl": [tune_vctrl[c] for c in TUNE_CODES]})
     timed("start", start_deck(corner, ports, 16, mid_band))
     first_edge, drift, drift_tau, start_means = read_start(corner, mid_periods[mid_band])
     dac_log = timed("dac", dac_deck(corner, ports))

@@ -23,6 +23,11 @@ dwell of 2 samples; first-order error-feedback modulator). Controller holds the 
 
 Per REF edge the controller takes the quantizer's output as sampled at that edge (early) and the DIV
 edges since the last edge, and sets the pins for the next slot (dac, band, en, run, inj, nsel).
+
+Inputs a scenario sets before a REF edge: standby (the request) and kick (the logic's test input, as
+rtl/mdll_ctrl.sv has it: two flops synchronise it to REF; for the one slot that follows the second REF edge
+at which it is high, and only while the loop is closed, the DAC code is the delta-sigma's plus kick_amount
+LSB, saturating at 31; the integrator and the modulator do not see it).
 """
 
 from __future__ import annotations
@@ -94,7 +99,7 @@ class Controller:
     LOOP_DELAY = 3
 
     def __init__(self, nsel, bands, settle=15, gain_final=3, preset_code=16, search_settle=4, search_wmax=128,
-                 wake_run=2, lock_hold=16, refloss_div=3, code_window=64, code_settle=8):
+                 wake_run=2, lock_hold=16, refloss_div=3, code_window=64, code_settle=8, kick_amount=4):
         self.nsel, self.bands, self.settle, self.gain_final = nsel, bands, settle, gain_final
         self.preset_code, self.search_settle, self.search_wmax = preset_code, search_settle, search_wmax
         self.wake_run, self.lock_hold, self.refloss_div = wake_run, lock_hold, refloss_div
@@ -102,6 +107,8 @@ class Controller:
         self.preset = preset_code
         self.integ, self.dsm = Integrator(), DeltaSigma()
         self.standby = 0
+        self.kick, self.kick_amount = 0, kick_amount
+        self.kick_sync = [0, 0, 0]      # the two synchroniser flops and the edge detector's flop
         self.state = "BIAS"
         self.count = 0
         self.band = 0
@@ -136,6 +143,8 @@ class Controller:
     def ref_edge(self, early):
         """One REF rising edge; early is the quantizer's output just before it."""
         self.div_since_ref = 0
+        self.kick_sync = [self.kick, self.kick_sync[0], self.kick_sync[1]]
+        kick_rise = self.kick_sync[1] and not self.kick_sync[2]
         loop_on = self.pipe[-1]
         frozen = self.state in ("STANDBY", "WAKE") or self.ref_lost
         closed = self.state == "CLOSE" and loop_on and not self.ref_lost
@@ -238,6 +247,8 @@ class Controller:
             dac = self.search_code
         elif self.state in ("STANDBY", "WAKE") or in_loop or self.wake_closing:
             dac = self.dsm.code
+            if in_loop and kick_rise:
+                dac = min(dac + self.kick_amount, 31)
         else:
             dac = self.preset
         if self.state == "CLOSE" and self.pipe[-1]:

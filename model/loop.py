@@ -114,3 +114,37 @@ def reference_loss(params, nsel, lock_slots=3000, locked_slots=200, lost_slots=1
             if controller.ref_lost and math.isfinite(period):
                 worst = max(worst, abs(period - target) / target)
     return flagged, worst * 100, record
+
+
+class ManualController(Controller):
+    """The logic's manual mode (strap_manual): after BIAS the loop closes on a given band and start code,
+    with no band or code search (the transistor loop bench starts the same way, on its presets)."""
+
+    def __init__(self, nsel, bands, band, code, **options):
+        super().__init__(nsel, bands, preset_code=code, **options)
+        if not 0 <= band < bands:
+            raise ValueError(f"band {band} outside 0..{bands - 1}")
+        self.band = band
+
+    def ref_edge(self, early):
+        if self.state == "BIAS" and self.count >= self.settle:
+            self.state, self.run = "CLOSE", 1
+        return super().ref_edge(early)
+
+
+def kick_step(params, nsel, band, code, kick_slot=600, after_slots=60, kick_amount=4):
+    """A manual start on (band, code), then the kick input raised before slot kick_slot's opening edge and
+    held: the logic's synchroniser puts the kicked slot (DAC code plus kick_amount for one slot) at
+    kick_slot + 1. Returns (record, t_kick: the kicked slot's opening edge, controller); record.events
+    holds the kicked slot's code step (its code minus the slot before it)."""
+    plant = Plant(params)
+    controller = ManualController(nsel, params["ring"]["bands"], band, code, kick_amount=kick_amount)
+
+    def kick(k, ctrl):
+        ctrl.kick = 1 if k >= kick_slot else 0
+
+    record = run(plant, controller, kick_slot + after_slots, on_slot=kick)
+    kicked = kick_slot + 1
+    record.events.update(kick_code_step=record.trace[kicked][1] - record.trace[kicked - 1][1],
+                         kick_code_after=record.trace[kicked + 1][1] - record.trace[kicked - 1][1])
+    return record, kicked * T_REF, controller

@@ -269,3 +269,65 @@ def worst_frequency_error(rises, t_from, t_to, cycles, f_nominal):
         error = abs(cycles / span - f_nominal) / f_nominal * 100
         worst = max(worst, error)
     return float(worst)
+
+
+def step_settle(errors, t_kick, t_reference, before=10, settled=10, share=math.exp(-1)):
+    """Settling of the injected cycle's period error after a phase step at t_kick (the agreement bench).
+
+    errors: (time, error) pairs of the injected cycles, in time order, one a reference cycle. Each cycle is
+    numbered by the reference edge nearest it, k = round((time - t_kick) / t_reference): cycle 0 is the
+    window at the kicked cycle's opening edge (it carries the cycle before the kick), cycle 1 the first
+    that the kick moves. The baseline is the mean error over cycles -before+1 .. 0; the response is
+    d_k = e_k - baseline for k >= 1, and its peak p the d_k of largest magnitude, at cycle k_p. The
+    settling time is the time from t_kick until |d| first falls to share * |p| (1/e by default) after the
+    peak: the first cycle j > k_p with |d_j| <= share |p|, interpolated linearly between cycles j - 1 and
+    j, in reference periods (a fraction of a cycle, not rounded). At least `settled` cycles must follow
+    cycle j, and over the record's last `settled` cycles |d| must stay below half the peak (the response
+    has died away and does not come back). Returns (cycles, peak, baseline).
+
+    Raises MeasureError on too few cycles before or after the kick, a missing or doubled cycle, a cycle
+    that is not finite (no ring edge where the injection expects it), a response whose peak does not
+    reach twice the baseline's own spread (no step), or a response that does not fall to share |p|, or
+    does not stay below half the peak at the record's end (not settled).
+    """
+    if t_reference <= 0 or not 0 < share < 1:
+        raise MeasureError("the reference period must be positive and the share inside (0, 1)")
+    if before < 2 or settled < 1:
+        raise MeasureError("at least two cycles before the kick and one after the crossing are needed")
+    times = [time for time, _ in errors]
+    if any(b <= a for a, b in zip(times, times[1:])):
+        raise MeasureError("injected cycles are not in time order")
+    numbered = [(int(round((time - t_kick) / t_reference)), error) for time, error in errors]
+    numbers = [k for k, _ in numbered]
+    if len(set(numbers)) != len(numbers):
+        raise MeasureError("two injected cycles fall on one reference edge")
+    pre = [error for k, error in numbered if -before < k <= 0]
+    post = [(k, error) for k, error in numbered if k >= 1]
+    if len(pre) < before or numbers.count(0) != 1:
+        raise MeasureError(f"{len(pre)} injected cycles up to the kick, {before} needed for the baseline")
+    if len(post) < settled + 2:
+        raise MeasureError(f"{len(post)} injected cycles after the kick: too few to judge the settling")
+    if [k for k, _ in post] != list(range(1, len(post) + 1)):
+        raise MeasureError("an injected cycle after the kick is missing")
+    if not all(math.isfinite(error) for error in pre) or not all(math.isfinite(error) for _, error in post):
+        raise MeasureError("an injected cycle around the kick is not finite (no ring edge in its window)")
+    baseline = float(np.mean(pre))
+    spread = max(abs(error - baseline) for error in pre)
+    dev = np.array([error - baseline for _, error in post])
+    peak = float(dev[np.argmax(np.abs(dev))])
+    if abs(peak) <= 2 * spread:
+        raise MeasureError(f"no step: the response's peak {abs(peak):.3g} does not reach twice the baseline's "
+                           f"spread {spread:.3g}")
+    level = share * abs(peak)
+    k_peak = int(np.argmax(np.abs(dev)))
+    below = np.nonzero(np.abs(dev[k_peak + 1:]) <= level)[0]
+    if len(below) == 0:
+        raise MeasureError(f"the response has not settled: it does not fall to {share:.3g} of its peak in the record")
+    j = k_peak + 1 + int(below[0])
+    if len(dev) - (j + 1) < settled:
+        raise MeasureError("the response has not settled: too few cycles in the record after it falls")
+    if np.max(np.abs(dev[-settled:])) >= 0.5 * abs(peak):
+        raise MeasureError("the response has not settled: at the record's end it is back above half its peak")
+    a, b = abs(dev[j - 1]), abs(dev[j])
+    # cycle j is numbered j + 1 (the response starts at cycle 1)
+    return float(j + (a - level) / (a - b)), peak, baseline

@@ -1,0 +1,278 @@
+"""Agreement bench (locked row model_agreement): the model's step response against the transistors'.
+
+A command bench (signoff runs it once a corner, in its own run folder). N = 10. Everything is simulated
+here, in this run, at this corner; nothing is read from another bench or cached:
+
+1. The model's parameters: the model bench's block simulations (benches/modelbench.py extract: the ring's
+   tuning, the DAC's levels and filter, the ring's start, the bias, the quantizer) at this corner, in this
+   run folder.
+2. The transistors: the loop bench's preset rule (benches/loop.py choose_presets: the band whose lock code
+   lies nearest mid-scale, the DAC code PRESET_OFFSET LSB above it) on the ring's tuning that the tune
+   sweeps of 1 measured at this corner (code 16 in every band, codes 0 and 31 in the slowest, the fastest
+   and the band nearest 900 MHz, interpolated between them as the model's ring law does), in place of the
+   loop bench's own open-loop preset runs, which take longer than this whole bench; then the loop bench's
+   phase probe and its closed-loop deck (every analog block in transistors, the logic co-simulated through
+   d_cosim) from the preset codes, the first injected reference edge a quarter ring period after the
+   ring's edge; the logic's kick input (din[23] of rtl/mdll_wrap.v) rises, a smooth tanh step, KICK_AFTER
+   reference cycles after the first injection, and the run goes on for SETTLE_SPAN cycles after it.
+3. The model (model/): the same manual start on the transistors' preset band and code, the kick input
+   raised before slot MODEL_KICK_SLOT (the model locks from its own start; the kick comes long after).
+The decks of 2 start once the tune sweeps of 1 are read, and run beside the rest of 1 (the ring's start,
+the DAC, the quantizer): two ngspice processes at a time at most, each on one thread.
+
+The kick (rtl/mdll_ctrl.sv, and the same in model/controller.py): for the one REF cycle that starts at the
+second REF rising edge at which the kick input is high, while the loop is closed, the DAC code is the
+delta-sigma's code plus KICK = 4 LSB (saturating at 31); the integrator does not see it. The extra charge on
+the DAC's RC filter speeds the ring for some filter time constants: a step in the phase that the ring
+gathers over its N-1 free-running cycles, which the quantizer sees and the injected cycle carries.
+
+Settling time (scripts/measure.py step_settle): t_kick is the opening REF edge of the kicked cycle (found
+in the transistor run from the reference's edges and checked on the DAC's pins). The injected cycle's
+period error e_k is read at every SEL window (measure.injected_errors, the loop bench's own), each window
+numbered by its nearest REF edge; the baseline is the mean over the 10 cycles up to t_kick, the response
+d_k = e_k - baseline, its peak p. The settling time is the time from t_kick until |d| first falls to 1/e
+of |p| after the peak, linearly interpolated between reference cycles, in reference periods; the response
+counts as settled when at least 10 cycles follow and |d| stays below |p| / 2 over the record's last 10.
+This, not the locked rows' 15 ps criterion, is the row's figure: the kick's peak is some tens of ps, and
+the delta-sigma's LSB toggling alone moves the injected cycle by up to some 19 ps in lock (docs/model.md),
+so a 15 ps band is as wide as the response itself and counts whole cycles of the dither; the 1/e time is
+set by the loop's dynamics (the filter's pole, the ring's gain, the injection). The 15 ps figure
+(measure.lock_cycles from t_kick) is printed beside it under another name when it is met.
+
+Printed:
+  settle_model_cycles   the model's settling time, reference periods
+  settle_tran_cycles    the transistors' settling time, reference periods
+  step_err_pct          100 |model - transistors| / transistors
+  peak_model_ps, peak_tran_ps, settle15_model_cycles, settle15_tran_cycles, kick_code_step (the DAC code
+  of the kicked cycle minus the cycle before it, at the core's pins), lock_before_kick_cycles
+If the transistor loop does not lock before the kick, or its response does not settle within the run (or
+shows no step), settle_tran_cycles and step_err_pct are not printed and the log says why: the row then
+fails as unmeasured. The figures come from the model and from the schematic.
+Run: signoff sim signoff/mdll.toml agree --corner tt
+"""
+
+from __future__ import annotations
+
+import math
+import sys
+import threading
+import time
+
+import numpy as np
+
+import loop as tloop
+import mdllbench as mb
+import modelbench
+from mdllbench import measure
+
+sys.path.insert(0, str(mb.ROOT))
+
+from model import fit, loop as mloop, params as mparams  # noqa: E402
+from model.plant import RingLaw  # noqa: E402
+
+N = 10
+KICK = 4                    # rtl/mdll_ctrl.sv's parameter KICK (KICK.amount at reset): LSB added for one cycle
+KICK_AFTER = 60             # reference cycles from the first injection to the kick input's rise (transistors)
+SETTLE_SPAN = 40            # reference cycles the transistor run goes on after the kick
+MODEL_KICK_SLOT = 600       # the model's kick input rises before this reference slot (6 us)
+MODEL_AFTER = 60            # slots the model runs after it
+BEFORE = 10                 # cycles of the baseline before the kick
+SETTLED = 10                # cycles that must follow the 1/e crossing
+TOLERANCE = 15e-12          # the locked rows' tolerance, for the 15 ps figure
+PROBES = ["v(ref)", "v(xcore.ring)", "v(xcore.sel)", "v(ckout)", "v(xcore.vctrl)", "v(kick)",
+          "v(d0)", "v(d1)", "v(d2)", "v(d3)", "v(d4)"]
+
+
+def kick_edge(ref_rises, t_pin):
+    """The opening REF edge of the kicked cycle: the second REF rising edge after the kick input rises
+    (the logic's two-flop synchroniser). Raises when the record holds no such edge."""
+    later = np.asarray(ref_rises, float)
+    later = later[later > t_pin]
+    if len(later) < 2:
+        raise measure.MeasureError("the record ends before the kicked cycle")
+    return float(later[1])
+
+
+def code_at(time, code_trace, when):
+    """The DAC code at the core's pins at `when` (the sample before it)."""
+    index = int(np.searchsorted(time, when)) - 1
+    if index < 0 or when > time[-1]:
+        raise measure.MeasureError(f"{when:.4g} s lies outside the record")
+    return int(code_trace[index])
+
+
+def presets_from_tune(ring, target):
+    """The loop bench's preset rule (loop.choose_presets) on the ring's table of the tune sweeps: every
+    band's frequency at the codes of loop.SWEEP_CODES, from the model's ring law. Returns (band, lock code,
+    preset code); raises BenchError when no band reaches the target."""
+    if tuple(ring["gain_codes"]) != tuple(tloop.SWEEP_CODES):
+        raise mb.BenchError(f"the tune sweeps ran codes {ring['gain_codes']}, the preset rule needs {tloop.SWEEP_CODES}")
+    law = RingLaw({"ring": ring})
+    freq = {(band, code): law.frequency(band, v) for band in range(ring["bands"])
+            for code, v in zip(ring["gain_codes"], ring["tune_vctrl"])}
+    return tloop.choose_presets(freq, target, bands=range(ring["bands"]))
+
+
+def response(errors, t_kick, label):
+    """The settling figures of one record: (1/e cycles, peak, baseline, 15 ps cycles or None)."""
+    cycles, peak, baseline = measure.step_settle(errors, t_kick, mb.T_REF, BEFORE, SETTLED)
+    after = [(when, error) for when, error in errors if when >= t_kick]
+    within = measure.lock_cycles(after, TOLERANCE, mb.T_REF, t_start=t_kick, settled=SETTLED)
+    print(f"{label}: baseline {baseline * 1e12:+.2f} ps, peak {peak * 1e12:+.2f} ps, 1/e settling "
+          f"{cycles:.2f} cycles, back within 15 ps " + ("never for good" if within is None else f"after {within} cycles"))
+    return cycles, peak, baseline, within
+
+
+# ---------------------------------------------------------------- the transistors
+
+def transistors(corner, band, code):
+    t_nom = 1 / (N * mb.F_REF)
+    half = corner.vdd / 2
+    shift_at, shift, t_first = tloop.phase_probe(corner, N, band, code)
+    t_pin = t_first + (KICK_AFTER + 0.25) * mb.T_REF       # a quarter period after a REF rising edge
+    t_stop = t_first + (KICK_AFTER + 2 + SETTLE_SPAN) * mb.T_REF
+    start = time.monotonic()
+    mb.run_ngspice(tloop.loop_deck(corner, N, band, code, t_stop, t_nom / 50, shift_at=shift_at, shift=shift,
+                                   probes=PROBES, data="agree.txt", kick_at=t_pin), corner.folder, "agree", minutes=40)
+    print(f"transistor closed loop: {time.monotonic() - start:.0f} s", flush=True)
+    wave = measure.read_wrdata(corner.folder / "agree.txt", PROBES)
+    tm = wave["time"]
+    ring_rises = measure.crossings(tm, wave["v(xcore.ring)"], half, "rise")
+    out_rises = measure.crossings(tm, wave["v(ckout)"], half, "rise")
+    windows = measure.high_windows(tm, wave["v(xcore.sel)"], half)
+    errors = measure.injected_errors(out_rises, ring_rises, windows, t_nom)
+    kick_rises = measure.crossings(tm, wave["v(kick)"], half, "rise")
+    if len(kick_rises) != 1:
+        raise mb.BenchError(f"the kick input rose {len(kick_rises)} times, not once")
+    t_kick = kick_edge(measure.crossings(tm, wave["v(ref)"], half, "rise"), float(kick_rises[0]))
+    codes = sum((wave[f"v(d{i})"] > half).astype(int) << i for i in range(5))
+    # the pins follow the logic's REF edge through d_cosim, a bridge and a kit buffer: read mid-cycle
+    step = code_at(tm, codes, t_kick + mb.T_REF / 2) - code_at(tm, codes, t_kick - mb.T_REF / 2)
+    return {"t_first": t_first, "t_kick": t_kick, "errors": errors,
+            "kick_code_step": step, "time": tm, "codes": codes}
+
+
+# ---------------------------------------------------------------- the model
+
+def model(params, band, code):
+    start = time.monotonic()
+    record, t_kick, ctrl = mloop.kick_step(params, N - 8, band, code, MODEL_KICK_SLOT, MODEL_AFTER, KICK)
+    print(f"model: kicked slot at {t_kick * 1e6:.2f} us, its DAC code step {record.events['kick_code_step']:+d} "
+          f"({time.monotonic() - start:.1f} s)")
+    before = [(when, error) for when, error in record.errors if when < t_kick]
+    t_lock = mloop.lock_after(before, 0.0) if before else None
+    if t_lock is None or t_lock > t_kick - BEFORE * mb.T_REF:
+        raise mb.BenchError("the model is not locked before its kick: no model settling time")
+    print(f"model: locked at {t_lock * 1e6:.3f} us (band {ctrl.band}, DAC code about {ctrl.integ.acc / 256:.2f})")
+    return record, t_kick
+
+
+def draw(corner, curves):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, ax = plt.subplots(figsize=(6.4, 3.4), dpi=90)
+    for label, (errors, t_kick, baseline, marker) in curves.items():
+        k = [(when - t_kick) / mb.T_REF for when, error in errors if -BEFORE * mb.T_REF <= when - t_kick]
+        d = [(error - baseline) * 1e12 for when, error in errors if -BEFORE * mb.T_REF <= when - t_kick]
+        ax.plot(k, d, marker=marker, lw=0.8, label=label)
+    ax.axvline(0, color="0.5", lw=0.6)
+    ax.set_xlabel("reference cycles from the kicked cycle")
+    ax.set_ylabel("injected-cycle error\nminus baseline (ps)")
+    ax.set_title(f"Kick response, N = {N}, {corner.name} {corner.vdd} V {corner.temp:g} C", fontsize=9)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(corner.folder / f"agree_n{N}.png")
+
+
+def main():
+    corner = mb.Corner.from_environment()
+    start = time.monotonic()
+    results, failures, threads = {}, {}, []
+
+    def run_transistors(band, code):
+        try:
+            results["tran"] = transistors(corner, band, code)
+        except BaseException as error:          # reported and re-raised in the main thread
+            failures["tran"] = error
+
+    def after_tune(ring):
+        band, lock_code, code = presets_from_tune(ring, N * mb.F_REF)
+        print(f"presets (from the tune sweeps): band {band}, lock code {lock_code:.2f}, preset DAC code {code}",
+              flush=True)
+        results["presets"] = band, code
+        threads.append(threading.Thread(target=run_transistors, args=(band, code)))
+        threads[-1].start()
+
+    try:
+        params = modelbench.extract(corner, after_tune=after_tune)
+    finally:
+        for thread in threads:
+            thread.join()
+    if failures:
+        print(f"agree bench: the transistor run failed: {failures['tran']}", file=sys.stderr)
+        raise failures["tran"]
+    tran = results["tran"]
+    tran["band"], tran["code"] = results["presets"]
+    print(f"simulations: {time.monotonic() - start:.0f} s wall")
+
+    curves = {}
+    settle_model = settle_tran = None
+    try:
+        record, t_kick_model = model(params, tran["band"], tran["code"])
+        mb.emit("kick_code_step_model", record.events["kick_code_step"], "DAC code of the kicked slot minus the slot before")
+        settle_model, peak_model, base_model, within_model = response(record.errors, t_kick_model, "model")
+        curves["model"] = (record.errors, t_kick_model, base_model, ".")
+        mb.emit("settle_model_cycles", settle_model, "model: kick to 1/e of the peak, reference periods")
+        mb.emit("peak_model_ps", peak_model * 1e12)
+        if within_model is not None:
+            mb.emit("settle15_model_cycles", within_model, "model: kick until within 15 ps for good")
+    except (mb.BenchError, measure.MeasureError) as error:
+        print(f"settle_model_cycles and step_err_pct not printed: {error}")
+
+    mb.emit("kick_code_step", tran["kick_code_step"], "transistors: DAC code at the pins, kicked cycle minus the one before")
+    errors, t_kick = tran["errors"], tran["t_kick"]
+    try:
+        settle_tran = transistor_settling(tran, curves)
+        mb.emit("settle_tran_cycles", settle_tran, "transistors: kick to 1/e of the peak, reference periods")
+    except measure.MeasureError as error:
+        print(f"settle_tran_cycles and step_err_pct not printed: {error}; the row is unmeasured")
+        finite = [(when, e) for when, e in errors if math.isfinite(e) and when >= t_kick - BEFORE * mb.T_REF]
+        if finite:
+            curves["transistors (schematic), not settled"] = (finite, t_kick, 0.0, "x")
+    if settle_model is not None and settle_tran is not None:
+        mb.emit("step_err_pct", 100 * abs(settle_model - settle_tran) / settle_tran, "model against transistors")
+    draw(corner, curves)
+    print(f"agree bench: {time.monotonic() - start:.0f} s wall")
+
+
+def transistor_settling(tran, curves):
+    """The transistors' settling time, or MeasureError with the reason it can't be read."""
+    errors, t_kick = tran["errors"], tran["t_kick"]
+    if tran["kick_code_step"] <= 0:
+        raise measure.MeasureError(f"the DAC code at the pins did not step up at the kicked cycle "
+                                   f"({tran['kick_code_step']:+d})")
+    before = [(when, error) for when, error in errors if tran["t_first"] - 0.5 * mb.T_REF <= when < t_kick]
+    locked_at = measure.lock_time(before, TOLERANCE, SETTLED) if before else None
+    if locked_at is None:
+        finite = [abs(error) for _, error in before if math.isfinite(error)]
+        worst = f"; the largest error of the last 10 cycles before it {max(finite[-10:]) * 1e12:.1f} ps" if finite else ""
+        raise measure.MeasureError("the transistor loop is not locked before the kick (the injected cycle's "
+                                   f"error never stayed within 15 ps for 10 cycles{worst})")
+    mb.emit("lock_before_kick_cycles", round((locked_at - tran["t_first"]) / mb.T_REF),
+            "transistors: first injection to lock (15 ps)")
+    settle, peak, baseline, within = response(errors, t_kick, "transistors")
+    curves["transistors (schematic)"] = (errors, t_kick, baseline, "x")
+    mb.emit("peak_tran_ps", peak * 1e12)
+    if within is not None:
+        mb.emit("settle15_tran_cycles", within, "transistors: kick until within 15 ps for good")
+    return settle
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (mb.BenchError, measure.MeasureError, fit.FitError, mparams.ParamError) as error:
+        print(f"agree bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
