@@ -24,7 +24,8 @@ in REF cycles unless it says DIV.
 ## Ports of mdll_ctrl
 
 Inputs: `ref_clk`, `div_clk`, `rst_n` (active low, asynchronous), `early` (mdll_tspc's Q: 1 = ring
-early), `standby_req` (asynchronous, synchronised inside, ORed with CTRL.standby), straps
+early), `standby_req` (asynchronous, synchronised inside, ORed with CTRL.standby), `kick` (a test
+input, below), straps
 `strap_nsel[1:0]`, `strap_manual`, `strap_band[4:0]`, `strap_code[4:0]`, `strap_settle[7:0]`, register
 port `we`, `addr[3:0]`, `wdata[7:0]`.
 Outputs: `rdata[7:0]`, to the core `dac[4:0]` (D4..D0), `band[4:0]` (B4..B0, band 0 the slowest), `en`,
@@ -62,6 +63,20 @@ the start code; once closed the DAC shows the delta-sigma output while the loop 
 code (the integrator rounded, saturating at 31) while it is open. While open after a first close the
 integrator holds and its gear is set to GAIN.wake_shift (step 2^5/256 = 1/8 LSB by default), so a
 re-close corrects a drift of the held VCTRL before the step halves down to the final one.
+
+## The kick (test input)
+
+`kick` is asynchronous and passes a two-flop synchroniser into the REF domain. On its rising edge, for
+exactly one REF cycle, the one that starts at the second REF rising edge at which `kick` is high, and
+only while the loop is closed (the integrator enabled), the DAC code at the pins is the delta-sigma's
+code plus KICK.amount LSB (register 0x6, reset value the parameter `KICK`, 4), saturating at 31. The
+integrator and the modulator do not see it; holding `kick` high gives one kicked cycle, and a rise while
+the loop is open (search, standby, hold) gives none. The extra charge on the DAC's RC filter speeds the
+ring for a few filter time constants: a step in the phase the ring gathers over its N-1 free-running
+cycles, which the loop then removes. The agreement bench (benches/agree.py) kicks the transistor loop
+through the wrapper's din[23] and the model's controller (model/controller.py, input `kick`) the same way.
+tests/rtl/tb_ctrl.sv checks one kicked cycle at the second edge with KICK = 4 and 31 (saturating), the
+register's reset value and write, and no kick in standby.
 
 ## Band search (mdll_bandsearch)
 
@@ -146,6 +161,7 @@ request. tests/rtl/tb_ctrl.sv (SETTLE 24): EN 3, RUN 28, INJ 29 cycles after the
 | 0x3 | MBAND | [4:0] manual band | strap_band |
 | 0x4 | MCODE | [4:0] manual DAC start code | strap_code |
 | 0x5 | ACODE | [4:0] DAC start code after a search | 16 |
+| 0x6 | KICK | [4:0] amount: LSB a kick adds to the DAC code for one REF cycle | parameter KICK (4) |
 | 0x8 | STATUS (ro) | [0] lock, [1] ref_lost (synchronised), [2] cal_fail, [3] standby, [4] loop closed, [5] step final | |
 | 0x9 | BAND (ro) | [4:0] band at the pins | |
 | 0xA | STATE (ro) | [3:0] state | |
@@ -170,7 +186,7 @@ build/cosim/mdll_wrap.so. The write port is tied idle.
 | 12:8 | strap_band | 15 | n1 |
 | 17:13 | strap_code | 16 | lock |
 | 22:18 | strap_settle (0..31) | 17 | ref_lost |
-| 23 | spare | 18 | cal_fail |
+| 23 | kick (test input; 0 in normal use) | 18 | cal_fail |
 | | | 22:19 | state |
 | | | 23 | 0 |
 
@@ -184,7 +200,8 @@ ring. Keep rst_n low over at least one REF rising edge and give d_cosim delay=10
 
 ## How it was checked
 
-`make rtl-test` (Icarus 13: tests/rtl/tb_integ_dsm.sv 29 checks, tb_units.sv 90, tb_ctrl.sv 85, all
+`make rtl-test` (Icarus 13: tests/rtl/tb_integ_dsm.sv 29 checks, tb_units.sv 90, tb_ctrl.sv 99, all
 passing), `make reset-test` (prints `reset_x = 0`), `make lint` (Verilator 5.046 -Wall, no warning),
-`make synth` (Yosys 0.69 generic synth of mdll_ctrl: no latch, `check -assert` clean, 1481 cells of
-which 274 flops), `make cosim` and benches/cosim_smoke.sp (ngspice 45, the wrapper between kit cells).
+`make synth` (Yosys 0.69 generic synth of mdll_ctrl: no latch, `check -assert` clean, 1548 cells of
+which 283 flops, the kick's synchroniser, edge flop and KICK register among them), `make cosim` and
+benches/cosim_smoke.sp (ngspice 45, the wrapper between kit cells).
