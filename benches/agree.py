@@ -72,8 +72,11 @@ from model.plant import RingLaw  # noqa: E402
 
 N = 10
 KICK = 4                    # rtl/mdll_ctrl.sv's parameter KICK (KICK.amount at reset): LSB added for one cycle
-KICK_AFTER = 60             # reference cycles from the first injection to the kick input's rise (transistors)
-SETTLE_SPAN = 40            # reference cycles the transistor run goes on after the kick
+KICK_AFTER = 55             # reference cycles from the first injection to the kick input's rise (transistors);
+                            # the specification's lock limit is 50 cycles
+SETTLE_SPAN = 30            # reference cycles the transistor run goes on after the kick
+BIAS_SETTLE = 2             # the logic's bias-settle strap: the deck starts from an operating point with the
+                            # bias settled, and this run has no standby (the loop bench's 20 covers its wake)
 MODEL_KICK_SLOT = 600       # the model's kick input rises before this reference slot (6 us)
 MODEL_AFTER = 60            # slots the model runs after it
 BEFORE = 10                 # cycles of the baseline before the kick
@@ -128,12 +131,13 @@ def response(errors, t_kick, label):
 def transistors(corner, band, code):
     t_nom = 1 / (N * mb.F_REF)
     half = corner.vdd / 2
-    shift_at, shift, t_first = tloop.phase_probe(corner, N, band, code)
+    shift_at, shift, t_first = tloop.phase_probe(corner, N, band, code, settle=BIAS_SETTLE)
     t_pin = t_first + (KICK_AFTER + 0.25) * mb.T_REF       # a quarter period after a REF rising edge
     t_stop = t_first + (KICK_AFTER + 2 + SETTLE_SPAN) * mb.T_REF
     start = time.monotonic()
     mb.run_ngspice(tloop.loop_deck(corner, N, band, code, t_stop, t_nom / 50, shift_at=shift_at, shift=shift,
-                                   probes=PROBES, data="agree.txt", kick_at=t_pin), corner.folder, "agree", minutes=40)
+                                   probes=PROBES, data="agree.txt", kick_at=t_pin, settle=BIAS_SETTLE),
+                   corner.folder, "agree", minutes=40)
     print(f"transistor closed loop: {time.monotonic() - start:.0f} s", flush=True)
     wave = measure.read_wrdata(corner.folder / "agree.txt", PROBES)
     tm = wave["time"]
@@ -205,14 +209,23 @@ def main():
         threads.append(threading.Thread(target=run_transistors, args=(band, code)))
         threads[-1].start()
 
+    extraction_error = None
+    params = None
     try:
-        params = modelbench.extract(corner, after_tune=after_tune)
+        # the ring's start-up drift shapes only the first reference periods after RUN, long before the kick
+        params = modelbench.extract(corner, after_tune=after_tune, drift_optional=True)
+    except (mb.BenchError, measure.MeasureError, fit.FitError, mparams.ParamError) as error:
+        extraction_error = error
+        print(f"agree bench: the model's block simulations failed: {error}; no model figure (the transistor "
+              "run, if started, is still read)", file=sys.stderr, flush=True)
     finally:
         for thread in threads:
             thread.join()
     if failures:
         print(f"agree bench: the transistor run failed: {failures['tran']}", file=sys.stderr)
         raise failures["tran"]
+    if "tran" not in results:
+        raise extraction_error
     tran = results["tran"]
     tran["band"], tran["code"] = results["presets"]
     print(f"simulations: {time.monotonic() - start:.0f} s wall")
@@ -220,6 +233,8 @@ def main():
     curves = {}
     settle_model = settle_tran = None
     try:
+        if params is None:
+            raise mb.BenchError("no parameter set")
         record, t_kick_model = model(params, tran["band"], tran["code"])
         mb.emit("kick_code_step_model", record.events["kick_code_step"], "DAC code of the kicked slot minus the slot before")
         settle_model, peak_model, base_model, within_model = response(record.errors, t_kick_model, "model")
@@ -245,6 +260,8 @@ def main():
         mb.emit("step_err_pct", 100 * abs(settle_model - settle_tran) / settle_tran, "model against transistors")
     draw(corner, curves)
     print(f"agree bench: {time.monotonic() - start:.0f} s wall")
+    if extraction_error is not None:
+        raise extraction_error          # a block simulation failed: the bench fails
 
 
 def transistor_settling(tran, curves):

@@ -230,13 +230,13 @@ def smooth_pulse(name, vdd, t_on, t_off):
 
 
 def loop_deck(corner, n, band, code, t_stop, t_max, shift_at=None, shift=0.0, probes=None, data="loop.txt",
-              phase_probe=False, standby=(None, None), loss_at=None, kick_at=None):
+              phase_probe=False, standby=(None, None), loss_at=None, kick_at=None, settle=SETTLE):
     """The closed loop: core, logic through d_cosim, the logic's interface through kit buffers.
 
     phase_probe: the deck of step 2. INJ's buffer is held low, so no injection disturbs the ring; the
     counter's state (q1, q2) shows its windows. standby: (request, release) times of the standby request;
     loss_at: when the reference is lost; kick_at: when the logic's kick input (din[23]) rises, a smooth
-    step (the agreement bench's phase step; held low when None).
+    step (the agreement bench's phase step; held low when None); settle: the logic's bias-settle strap.
     """
     vdd = corner.vdd
     lines = mb.deck_head(corner, f"closed loop, N = {n}")
@@ -246,7 +246,7 @@ def loop_deck(corner, n, band, code, t_stop, t_max, shift_at=None, shift=0.0, pr
     static = {"nsel0": (n - 8) & 1, "nsel1": (n - 8) >> 1 & 1, "manual": 1}
     static |= {f"pb{i}": bit for i, bit in enumerate(mb.bits(band, 5))}
     static |= {f"pc{i}": bit for i, bit in enumerate(mb.bits(code, 5))}
-    static |= {f"ps{i}": bit for i, bit in enumerate(mb.bits(SETTLE, 5))}
+    static |= {f"ps{i}": bit for i, bit in enumerate(mb.bits(settle, 5))}
     for name, bit in static.items():
         lines.append(f"v_{name} {name} 0 {vdd if bit else 0}")
     lines += smooth_pulse("stby", vdd, *standby)
@@ -366,16 +366,17 @@ def figures(corner, n, wave, t_first, standby, t_loss):
     return out, errors, locked_at
 
 
-def phase_probe(corner, n, band, code):
-    """Step 2: the phase probe run and the reference's move. Returns (shift_at, shift, t_first): the move's
-    time and size, and the first injected reference edge."""
+def phase_probe(corner, n, band, code, settle=SETTLE):
+    """Step 2: the phase probe run and the reference's move, with the logic's bias-settle strap `settle`
+    (the main run must use the same). Returns (shift_at, shift, t_first): the move's time and size, and the
+    first injected reference edge."""
     t_nom = 1 / (n * mb.F_REF)
     folder = corner.folder
     half = corner.vdd / 2
-    probe_stop = T_RESET + (SETTLE + 8) * mb.T_REF
+    probe_stop = T_RESET + (settle + 8) * mb.T_REF
     names = ["v(ref)", "v(xcore.ring)", "v(xcore.xcount.q1)", "v(xcore.xcount.q2)", "v(dl12)"]
     mb.run_ngspice(loop_deck(corner, n, band, code, probe_stop, t_nom / 50, probes=names, data="probe.txt",
-                             phase_probe=True), folder, "probe", minutes=20)
+                             phase_probe=True, settle=settle), folder, "probe", minutes=20)
     wave = measure.read_wrdata(folder / "probe.txt", names)
     e_m, shift, t0, start, end, t_inj = first_injection(wave, half, t_nom)
     start_phase = t_nom / 4

@@ -266,7 +266,10 @@ def read_sweep(corner, code, schedule):
     return periods, float(np.mean(wave["v(xcore.vctrl)"]))
 
 
-def read_start(corner, steady):
+def read_start(corner, steady, drift_optional=False):
+    """The start run: (first edge after RUN beyond one steady period, drift amplitude referred to RUN rising,
+    drift time constant, the two window means). drift_optional: a drift that does not fit the decaying law
+    (fit.FitError) is left out (amplitude 0), said so in the log, for a caller that does not use the start."""
     wave = measure.read_wrdata(corner.folder / "start.txt", ["v(xcore.ring)", "v(xcore.vctrl)", "v(run)"])
     half = corner.vdd / 2
     rises = measure.crossings(wave["time"], wave["v(xcore.ring)"], half, "rise")
@@ -276,7 +279,13 @@ def read_start(corner, steady):
     t_run, first = float(run[0]), float(rises[rises > run[0]][0])
     width = mb.T_REF
     means = [fit.mean_period(rises, first + i * width, first + (i + 1) * width) for i in range(2)]
-    amplitude, tau = fit.start_drift(means, steady, width)
+    try:
+        amplitude, tau = fit.start_drift(means, steady, width)
+    except fit.FitError as error:
+        if not drift_optional:
+            raise
+        print(f"note: the ring's start-up drift is left out of the model (amplitude 0): {error}")
+        amplitude, tau = 0.0, width
     # referred to RUN rising: T = T_ss (1 + A exp(-(t - t_run)/tau))
     amplitude *= math.exp((first - t_run) / tau)
     return first - t_run - steady, amplitude, tau, means
@@ -298,6 +307,11 @@ def read_dac(corner, log):
     if len(en_rises) != 1 or len(en_falls) != 1:
         raise mb.BenchError("the DAC deck's EN does not fall and rise once")
     t_wake = float(en_rises[0])
+    # the step is read from a settled level: VCTRL still rising from the operating point is no step response
+    lead = abs(float(np.interp(DAC_STEP_AT, time, vctrl)) - float(np.interp(DAC_STEP_AT - 5e-9, time, vctrl)))
+    if lead > 2e-3:
+        raise mb.BenchError(f"VCTRL moves by {lead * 1e3:.1f} mV over the 5 ns before the DAC's code step: it has not "
+                            "settled from the operating point, so the step gives no filter time constant")
     tau_open, _, _ = fit.first_order_step(time, vctrl, DAC_STEP_AT, DAC_STEP_END - 1e-9)
     held = float(np.interp(t_wake, time, vctrl))
     grid = np.arange(0.0, time[-1] - t_wake, WAKE_GRID)
@@ -332,11 +346,12 @@ def injection_parameters(corner):
 
 # ---------------------------------------------------------------- main
 
-def extract(corner, after_tune=None):
+def extract(corner, after_tune=None, drift_optional=False):
     """The block simulations at this corner, in this run folder, one ngspice at a time; returns the checked
     parameter set (also saved as params.json). after_tune(ring), when given, is called once the tune
     sweeps are read, with the ring's table of params.json (ring.bands .. ring.tune_vctrl, before the start
-    run): a caller may start other simulations from it while the rest of the block simulations run."""
+    run): a caller may start other simulations from it while the rest of the block simulations run.
+    drift_optional: see read_start (for a caller whose figures do not depend on the ring's start)."""
     ports = core_ports()
     nbits = band_bits(ports)
     bands = 2 ** nbits
@@ -367,9 +382,14 @@ def extract(corner, after_tune=None):
                     "gain_period": [[gain[c][b] for c in TUNE_CODES] for b in gain_bands],
                     "tune_vctrl": [tune_vctrl[c] for c in TUNE_CODES]})
     timed("start", start_deck(corner, ports, 16, mid_band))
-    first_edge, drift, drift_tau, start_means = read_start(corner, mid_periods[mid_band])
+    first_edge, drift, drift_tau, start_means = read_start(corner, mid_periods[mid_band], drift_optional)
     dac_log = timed("dac", dac_deck(corner, ports))
     levels_open, tau_open, wake_t, wake_ratio, settle, droop, vctrl_wake, vctrl_min = read_dac(corner, dac_log)
+    # the loaded levels and the loaded time constant scale from these: they must step with the code
+    if any(b <= a for a, b in zip(levels_open, levels_open[1:])):
+        raise mb.BenchError("the DAC deck's operating points do not rise with the code (VCTRL "
+                            f"{levels_open[0] * 1e3:.2f} mV at code 0, {levels_open[16] * 1e3:.2f} at 16, "
+                            f"{levels_open[31] * 1e3:.2f} at 31): no DAC levels or filter load to read")
     tspc_log = timed("tspc", tspc_deck(corner))
     offset = read_tspc(tspc_log)
 
