@@ -6,6 +6,7 @@
 #   make bench-BLOCK   one block's own bench at typical (ring tspc count dac bias buf); CORNER=ss for another
 #   make behavioural   the loop on behavioural stand-ins; REAL="count tspc" takes those blocks as transistors
 #   make model   the model bench (block simulations, then the time-step model) at typical; CORNER=ss for another
+#   make agree   the agreement bench (the model against the transistors on a DAC code kick, N = 10) at typical
 SHELL := /bin/bash
 .ONESHELL:
 .SHELLFLAGS := -eu -o pipefail -c
@@ -19,7 +20,7 @@ RTL := rtl/mdll_integrator.sv rtl/mdll_dsm.sv rtl/mdll_sync.sv rtl/mdll_rst_sync
 COSIM := build/cosim/mdll_wrap.so
 BLOCKS := ring tspc count dac bias buf
 
-.PHONY: all cosim rtl-test reset-test lint synth unit test lock bands model injection behavioural signoff pending $(addprefix bench-,$(BLOCKS)) clean
+.PHONY: all cosim rtl-test reset-test lint synth unit test lock bands model agree injection behavioural signoff pending $(addprefix bench-,$(BLOCKS)) clean
 
 all: cosim
 
@@ -100,6 +101,11 @@ $(addprefix bench-,$(BLOCKS)): bench-%:
 
 model:
 	signoff sim $(CONFIG) model --corner $(CORNER)
+
+agree: cosim
+	mkdir -p docs/plots
+	signoff sim $(CONFIG) agree --corner $(CORNER) --out build/signoff/agree_$(CORNER)
+	cp build/signoff/agree_$(CORNER)/spec/agree/$(CORNER)/agree_n10.png docs/plots/agree_$(CORNER)_n10.png
 
 behavioural: cosim
 	REAL="$(REAL)" NSEL="$(or $(NSEL),10)" $(PYTHON) benches/loop_behavioural.py

@@ -139,6 +139,13 @@ def transistors(corner, band, code):
                                    probes=PROBES, data="agree.txt", kick_at=t_pin, settle=BIAS_SETTLE),
                    corner.folder, "agree", minutes=40)
     print(f"transistor closed loop: {time.monotonic() - start:.0f} s", flush=True)
+    return read_transistors(corner, t_first)
+
+
+def read_transistors(corner, t_first):
+    """The transistor run's injected-cycle errors, the kicked cycle's edge and the code step at the pins."""
+    t_nom = 1 / (N * mb.F_REF)
+    half = corner.vdd / 2
     wave = measure.read_wrdata(corner.folder / "agree.txt", PROBES)
     tm = wave["time"]
     ring_rises = measure.crossings(tm, wave["v(xcore.ring)"], half, "rise")

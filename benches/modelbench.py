@@ -294,7 +294,8 @@ def read_start(corner, steady, drift_optional=False):
 def read_dac(corner, log):
     levels = {}
     for line in log.splitlines():
-        match = re.match(r"\s*dac_level\s+(\d+)\s+(\S+)", line)
+        # the number alone: ngspice may run a note of its own onto the echo's line
+        match = re.match(r"\s*dac_level\s+(\d+)\s+([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", line)
         if match:
             levels[int(match.group(1))] = float(match.group(2))
     if sorted(levels) != list(range(32)):

@@ -113,3 +113,82 @@ What the runs show:
 - The tuning curves between the three measured codes and between the three gain bands are interpolated.
 - The controller is a Python copy of the first-cut logic plus a provisional sequencer; it is not yet shown
   equal to the logic's RTL (the cocotb bench `logic` is not built).
+
+## Agreement with the transistors (bench `agree`, row model_agreement)
+
+    signoff sim signoff/mdll.toml agree --corner tt      # benches/agree.py, N = 10
+
+The specification compares the model with the transistors on the loop's response to a phase step, the
+model taking its parameters from block simulations made in the same run at the same corner. The bench:
+
+1. runs the model bench's block simulations (benches/modelbench.py `extract`) in its own run folder;
+2. once the tune sweeps are read, picks the preset band and code by the loop bench's rule
+   (benches/loop.py `choose_presets`: the band whose lock code lies nearest mid-scale, the code
+   PRESET_OFFSET = 2 LSB above it) on the ring law of those sweeps, and runs the loop bench's phase probe
+   and its closed-loop deck (every analog block in transistors, the logic co-simulated through d_cosim)
+   from those presets, beside the remaining block simulations (two ngspice processes at a time at most);
+   the logic's bias-settle strap is 2 (the deck starts from a settled operating point, and has no standby);
+   the kick input (din[23]) rises, a tanh step, 55 reference cycles after the first injection, a quarter
+   period after a REF edge; the run goes on 30 cycles after the kick;
+3. runs the model on the same preset band and code in the logic's manual mode (model/loop.py
+   `ManualController`, `kick_step`), its kick input raised before slot 600 (6 us), long after its lock.
+
+**The kick** (rtl/mdll_ctrl.sv, the same in model/controller.py): for the one REF cycle that starts at
+the second REF rising edge at which the kick input is high (its two-flop synchroniser), and only while
+the loop is closed, the DAC code at the pins is the delta-sigma's code plus KICK.amount = 4 LSB
+(register 0x6, reset value the parameter KICK), saturating at 31; the integrator does not see it. The
+filter's extra charge speeds the ring for a few of its time constants: a step in the phase the ring gathers
+over its N-1 free-running cycles, which the quantizer sees and the injected cycle carries. The bench
+checks that the code at the core's pins steps up at that cycle (`kick_code_step`).
+
+**Settling time** (scripts/measure.py `step_settle`, tests in tests/test_agree.py): each injected cycle's
+period error e_k (measure.injected_errors, the loop bench's own) is numbered by its nearest REF edge from
+the kicked cycle's opening edge; the baseline is the mean of the 10 cycles up to the kick, d_k = e_k minus
+it, p its peak. The settling time is the time from the kick until |d| first falls to |p| / e after the
+peak, interpolated linearly between reference cycles, in reference periods; the response counts as
+settled when 10 cycles follow and |d| stays below |p| / 2 over the record's last 10. step_err_pct =
+100 |settle_model_cycles - settle_tran_cycles| / settle_tran_cycles. The locked rows' 15 ps criterion
+(printed beside it as settle15_*_cycles when met) is too coarse here: the kick's peak is some 80 ps, and
+the delta-sigma's toggling and the integrator's answer move the injected cycle by 15 to 25 ps for tens of
+cycles after it, so the 15 ps band counts the dither, not the loop's dynamics. If the transistor loop is
+not locked before the kick (15 ps, 10 cycles) or its response shows no step or does not settle, the bench
+prints no settle_tran_cycles and no step_err_pct and says why: the row then fails as unmeasured.
+
+### Results
+
+Run: `signoff sim signoff/mdll.toml agree --corner tt --out build/signoff/agree_tt` (tt, 1.8 V, 27 C,
+schematic), at commit 25f5372 (the bench as committed there; the model bench's DAC level parse fixed
+after it). Wall time 1173 s (19.6 min) on a machine shared with other runs, 1646 s of CPU: tune sweeps
+245 + 64 + 60 s, then the phase probe and the closed loop (734 s) beside the start (36 s) and DAC (444 s)
+decks. The bench then stopped, exit 1, in the model bench's DAC deck (ngspice ran a note onto an echoed
+level, "0.004579Note:", which the parse did not take; fixed since). The transistor run's waveforms were
+read afterwards by the bench's own functions (benches/agree.py `read_transistors`, `transistor_settling`)
+in that run folder.
+
+| figure | model | schematic |
+|---|---|---|
+| presets (tune sweeps, loop bench's rule) | band 15, lock code 14.25, preset 16 | the same |
+| kick_code_step (code at the core's pins, kicked cycle minus the one before) | | +4 (15 to 19) |
+| lock before the kick (15 ps, 10 cycles) | | not locked: from the first injection the error falls from 493 ps to within about 25 ps in 15 cycles, then sits at -9 to -21 ps with +18 to +27 ps cycles every 5 to 7 cycles (largest of the last 10 before the kick 21.4 ps) |
+| settle_model_cycles | not printed: the DAC deck's parameters are not readable | |
+| settle_tran_cycles, step_err_pct | | not printed (not locked before the kick) |
+
+What the run shows:
+- The mechanics work: the kick reaches the DAC's pins exactly in the cycle after the synchroniser (+4 LSB
+  for one cycle), the closed loop runs to its end with the kick, the settling measure and its refusals run.
+- The model gets no parameter set at this commit: the model bench's DAC deck reads VCTRL at about 5 mV at
+  every code (its operating point finds the filter isolated) and took VCTRL's start-up rise for the code
+  step (docs/failures/model-dac-deck-levels.md); the model bench now stops there instead of writing a
+  1.15 ms filter time constant. The start-up drift no longer fits a decay at tt
+  (docs/failures/model-tt-start-drift.md; the agreement bench leaves it out).
+- In the transistors the kicked cycle's VCTRL first dips (783 mV against 788), then rises to 793 mV and
+  decays over some 10 cycles; the ring runs some 5 ps a period faster for 4 cycles, but no step stands out
+  of the injected cycle's -9 to -21 ps and +20 ps pattern. The code 15 to 16 toggle dips VCTRL by some
+  14 mV (docs/failures/dac-major-carry-dip.md). The transistors' injected-cycle error sits near the ring's
+  own period error (about 985 ps against 1000 ps), which suggests that measure.injected_errors reads the
+  cycle after the injected edge rather than the one the reference ends; that is to be checked before the
+  transistors' response can be compared with the model's.
+- A mechanics check of the model part alone on this run's ring law, with the filter's time constant set by
+  hand to the 39 ns of the model bench's earlier run (not a figure: the parameter is not this run's): locked
+  at 5.90 us, kick code step +3, peak +82.9 ps two cycles after the kick, 1/e settling 4.74 cycles, the
+  15 ps criterion never met again for good (the integrator's answer swings the error to -26 ps 15 cycles on).
