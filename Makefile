@@ -8,6 +8,7 @@
 #   make model   the model bench (block simulations, then the time-step model) at typical; CORNER=ss for another
 #   make logic   the logic bench: the RTL (cocotb, Icarus) closed around the model's plant; make model-params
 #                writes its parameter file
+#   make agree   the agreement bench (the model against the transistors on a DAC code kick, N = 10) at typical
 SHELL := /bin/bash
 .ONESHELL:
 .SHELLFLAGS := -eu -o pipefail -c
@@ -21,7 +22,7 @@ RTL := rtl/mdll_integrator.sv rtl/mdll_dsm.sv rtl/mdll_sync.sv rtl/mdll_rst_sync
 COSIM := build/cosim/mdll_wrap.so
 BLOCKS := ring tspc count dac bias buf
 
-.PHONY: all cosim rtl-test reset-test lint synth unit test lock bands model model-params logic injection behavioural signoff pending $(addprefix bench-,$(BLOCKS)) clean
+.PHONY: all cosim rtl-test reset-test lint synth unit test lock bands model model-params logic agree injection behavioural signoff pending $(addprefix bench-,$(BLOCKS)) clean
 
 all: cosim
 
@@ -113,6 +114,11 @@ model-params:
 # The logic bench: the RTL (cocotb on Icarus) closed around the model's plant, then the reset test.
 logic:
 	signoff sim $(CONFIG) logic
+
+agree: cosim
+	mkdir -p docs/plots
+	signoff sim $(CONFIG) agree --corner $(CORNER) --out build/signoff/agree_$(CORNER)
+	cp build/signoff/agree_$(CORNER)/spec/agree/$(CORNER)/agree_n10.png docs/plots/agree_$(CORNER)_n10.png
 
 behavioural: cosim
 	REAL="$(REAL)" NSEL="$(or $(NSEL),10)" $(PYTHON) benches/loop_behavioural.py

@@ -71,3 +71,45 @@ def run_cases(cases, folder, jobs=2):
             raise LoopError(f"scenario {name}: {why}")
         out[name] = record
     return out
+
+
+KICK_RESET = 4               # rtl/mdll_ctrl.sv's parameter KICK: KICK.amount at reset
+A_KICK = 0x6                 # rtl/mdll_regs.sv: register KICK
+
+
+def kick_case(params_path, nsel, band, code, kick_slot=600, after_slots=60, kick_amount=KICK_RESET):
+    """The logic's manual mode (strap_manual: no band or code search, band and start code from the straps, as
+    the transistor loop bench starts on its presets), then the kick input raised a quarter period after the
+    REF rising edge of cycle kick_slot - 1 and held: the logic's synchroniser puts the kicked cycle (the
+    DAC code plus kick_amount for one REF cycle) at kick_slot + 1. A kick_amount other than KICK.amount's
+    reset value is written to register KICK once the logic is out of reset (rtl_loop.WRITE_FROM)."""
+    if not 0 <= kick_amount <= 31:
+        raise ValueError(f"kick amount {kick_amount} outside 0..31")
+    if kick_slot < rtl_loop.WRITE_FROM + 2:
+        raise ValueError(f"kick slot {kick_slot} must be at least {rtl_loop.WRITE_FROM + 2} (after the reset)")
+    phases = [{"cycles": rtl_loop.WRITE_FROM}]
+    if kick_amount != KICK_RESET:
+        phases += [{"write": [A_KICK, int(kick_amount)]}]
+    phases += [{"cycles": kick_slot - 1 - rtl_loop.WRITE_FROM}, {"kick": 1}, {"cycles": after_slots + 1}]
+    return {"params": str(params_path), "nsel": nsel, "settle": SETTLE, "manual": [int(band), int(code)],
+            "phases": phases}
+
+
+def kick_response(record):
+    """A kick record's figures: (t_kick, the kicked cycle's opening REF edge in s; the gated windows as
+    (t0, injected-cycle error); events: kick_code_step, the kicked cycle's DAC code minus the cycle before
+    it, and kick_code_after, the cycle after it minus the cycle before). Raises LoopError when the record
+    holds no single kick or ends before the cycle after the kicked one."""
+    rises = [t for t, name, value in record["changes"] if name == "kick" and value == 1]
+    if len(rises) != 1:
+        raise LoopError(f"the kick record has {len(rises)} rises of the kick input, not one")
+    kicked = int(rises[0] * 1e-12 // T_REF) + 2          # the second REF rising edge after the rise
+    pins = record["pins"]
+    dac = pins.index("dac")
+    rows = {row[0]: row for row in record["cycles"]}
+    if any(k not in rows for k in (kicked - 1, kicked, kicked + 1)):
+        raise LoopError(f"the kick record ends before cycle {kicked + 1} (the cycle after the kicked one)")
+    events = {"kick_code_step": rows[kicked][dac] - rows[kicked - 1][dac],
+              "kick_code_after": rows[kicked + 1][dac] - rows[kicked - 1][dac]}
+    errors = [(w[0], w[1]) for w in record["windows"]]
+    return kicked * T_REF, errors, events
