@@ -19,8 +19,9 @@ here, in this run, at this corner; nothing is read from another bench or cached:
    cocotb, model/rtl_loop.py) on this run's parameter file, in the logic's manual mode on the transistors'
    preset band and code (model/loop.py kick_case), the kick input raised a quarter period after the REF
    edge that opens slot MODEL_KICK_SLOT - 1 (the model locks from its own start; the kick comes long after).
-The decks of 2 start once the tune sweeps of 1 are read, and run beside the rest of 1 (the ring's start,
-the DAC, the quantizer): two ngspice processes at a time at most, each on one thread.
+The block simulations of 1 run two at a time up to the tune sweeps (the DAC and the quantizer with them); the
+decks of 2 start once the sweeps are read and run beside the rest of 1 (the ring's start): two ngspice
+processes at a time at most, each on one thread.
 
 The kick (rtl/mdll_ctrl.sv, which both the transistor run and the model run): for the one REF cycle that starts at the
 second REF rising edge at which the kick input is high, while the loop is closed, the DAC code is the

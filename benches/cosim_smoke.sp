@@ -10,15 +10,18 @@
 * levels: manual mode, nsel = 1 (N = 9), band 9, code 12, settle 2; no standby request; EARLY = 0 until
 * 150 ns, then a 40 ns square wave starting high.
 * Expected (the REF domain leaves reset on the second REF edge after rst_n, 35 ns; settle = 2,
-* LOOP_DELAY = 3, gain_final = 3, wake_shift unused): en high from t = 0 (its pin comes through an
-* inverter from en_n), band 9 and code 12 and n1 n0 = 01 from the start; run and cnt_rstb at 65 ns,
-* the injection request at 75 ns and INJ at 80 ns (REF's falling edge); the first integrator update at
-* 105 ns; the state 3 (START) at 70 ns, 5 (TRACK) from 105 ns; lock rises once the step is final and two
-* blocks of 16 decisions are balanced; ref_lost and cal_fail stay 0.
+* LOOP_DELAY = 3, BOOST = 2, kick (din[23]) held at 0): en high from t = 0 (its pin comes through an
+* inverter from en_n), band 9 and code 12 and n1 n0 = 01 from the start; run and cnt_rstb at 70 ns (REF's
+* falling edge), INJ at 80 ns; the state 3 (START) at 70 ns, then 4 (CLOSE): the acquisition holds the
+* DAC at code 12 + BOOST = 14 until a run of 8 early samples or 96 samples. The stand-in EARLY (4 cycles
+* high, 4 low) gives no run of 8, so over this run the state stays 4, the code 14, lock low; ref_lost and
+* cal_fail stay 0.
 * Printed: the edge times, n1 n0, band, the state, the DAC code at a few instants, its mean.
-* Last run (ngspice 45, tt, 27 C, from build/cosim after make cosim; 178 s): t_run 65.15 ns, t_inj 80.14 ns,
-* t_lock 415.1 ns; band 9 and code 12 at 1 ns; n1 n0 = 01; state 3 at 70 ns, 4 at 90 ns, 5 at 120 ns;
-* mean code 505-695 ns 13.74; ref_lost and cal_fail stay 0.
+* Last run (ngspice 45, tt, 27 C, from build/cosim after make cosim, the logic with the code search, the
+* acquisition, the lock detector and the kick): t_run 70.14 ns, t_inj 80.14 ns, t_lock not reached (the
+* measure prints an error); band 9 and code 12 at 1 ns; n1 n0 = 01; state 3 at 70 ns, 4 at 90 and 120 ns;
+* code 14 at 150 ns, mean code 505-695 ns 14; ref_lost and cal_fail stay 0. (Before the acquisition: t_run 65.15 ns,
+* state 5 from 120 ns, t_lock 415.1 ns, mean code 13.74.)
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

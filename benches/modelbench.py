@@ -2,16 +2,23 @@
 
 A command bench (signoff runs it once a corner, in its own run folder, with $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST). Everything the model needs is simulated here, in this run, at this corner; nothing is
-read from another bench or cached. The block simulations (ngspice, one thread, one at a time):
+read from another bench or cached. The block simulations (ngspice, one thread each, two at a time; one at a
+time when a caller runs simulations of its own beside them):
 
   tune     the core open loop (injection off), started from its stopped phase at each band code and the
            DAC codes TUNE_CODES: the ring's mean period (the ring's gain per band), the DAC's settled VCTRL
            at those codes and the delay from RUN rising to the ring's first rising edge. The band count is
            read from the core's ports (B0..Bk), so the deck follows the ring's band bank.
-  dac      the core with the ring held at RUN = 1 from its operating point: VCTRL at every DAC code (the
-           DAC's levels, loaded by the ring's control input), a step in code (the RC filter's pole, fitted),
-           then standby and wake with the ring stopped (EN falling and rising): the bias start-up time
-           (EN rising until VBN and VBP are settled), the DAC's hold during standby and its wake.
+Every deck starts from the operating point of the stopped core (RUN = 0, the stopped ring's .ic) with EN
+high (the bias, the DAC past its hold timer, the ring's current generator and its VCTRL input all settled:
+EN, not RUN, gates the generator) and the select counter held in reset over it (with the ring stopped its
+dynamic nodes have no DC state, and the operating point would not converge). A deck whose operating point
+falls back to ngspice's pseudo-transient fails the bench: it ends 100 ns in, inside the DAC's hold timer.
+  dac      the core with the ring stopped (RUN = 0) and EN high, from its operating point: VCTRL at every
+           DAC code (the DAC's levels, loaded by the ring's control input, which EN connects), a step in
+           code (the RC filter's pole, fitted), then standby and wake (EN falling and rising): the bias
+           start-up time (EN rising until VBN and VBP are settled), the DAC's hold during standby and its
+           wake.
   tspc     the quantizer mdll_tspc: the D-CLK offset at which Q flips (a fixed-count bisection).
 
 The injection's transfer (reference edge in, injected edge out, over the window) is not measured here yet:
@@ -33,7 +40,9 @@ import math
 import os
 import re
 import sys
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -47,10 +56,11 @@ from model import fit, loop, params as mparams  # noqa: E402
 from model.jitter import JitterError  # noqa: E402
 
 TUNE_CODES = (0, 16, 31)
+RSTB_RELEASE = 0.5e-9       # the counter's reset (held over the operating point) is released here
 TUNE_RUN_AT = 1e-9          # RUN rises here (the source's edge; the pin follows through a kit buffer)
 TUNE_FROM = 3e-9            # mean period read from here to the end of the run
 TUNE_STOP = 11e-9
-TUNE_TMAX = 10e-12          # at least 70 steps a cycle at 1.4 GHz
+TUNE_TMAX = 10e-12          # at least 70 steps a cycle at 1.4 GHz (at 20 ps a sweep stopped with "Timestep too small")
 CORE = mb.ROOT / "circuits/mdll_core.sp"
 
 
@@ -111,10 +121,16 @@ def alter_code(vdd, prefix, value, count):
 # ---------------------------------------------------------------- tune: the ring's period per band and code
 
 REF_FIRST = 2e-9            # the reference's first rising edge in the tune decks
-FIRST_LEAD = 5e-9           # the first band's window starts here
-BAND_SETTLE = 2e-9          # each later band settles this long before its window of one reference period
+FIRST_LEAD = 8e-9           # the first band's window starts here (6 ns after the ring's start: its drift, some
+                            # 2 ns at tt, has decayed)
+BAND_SETTLE = 6e-9          # each later band settles this long before its window of one reference period: two
+                            # time constants of the generator's VCP1 node (about 3 ns), whose current a band
+                            # step moves (docs/failures/bands-settling.md)
 SWEEP_TAIL = 4e-9           # the run goes on this long after the last window (an edge after its end)
-START_STOP = 27e-9          # the start-up run: RUN rises at TUNE_RUN_AT (REF low), the ring starts at REF_FIRST; read to here
+SWEEP_GROUP = 8             # bands a code-16 deck sweeps; each deck starts from the operating point, so that no
+                            # deck crosses the switch of the generator's extra DAC-gain leg (bands 24-31)
+START_STOP = 37e-9          # the start-up run: RUN rises at TUNE_RUN_AT (REF low), the ring starts at REF_FIRST;
+                            # read to here (its last reference period gives the start run's own settled period)
 
 
 def band_schedule(bands):
@@ -150,37 +166,48 @@ def band_sources(vdd, nbits, schedule):
     return lines
 
 
-def sweep_deck(corner, ports, code, bands):
-    """The core open loop (INJ = 0, N = 10, the counter counting) with the ring running from its operating
-    point (RUN = 1 there: the ring's current generator and the DAC's loaded VCTRL start settled), the DAC at
-    `code`, the bands switched in turn (band_schedule)."""
+def start_inputs(vdd, ports, levels, dynamic=()):
+    """The core's pins for a deck that starts the ring: the stopped core's operating point (RUN = 0, EN
+    high, the counter held in reset), then the counter released at RSTB_RELEASE and RUN rising at
+    TUNE_RUN_AT, REF low (its first rising edge at REF_FIRST starts the ring through the mux)."""
+    lines = static_inputs(vdd, core_inputs(ports), levels, dynamic=("run", "rstb") + tuple(dynamic))
+    lines += driven_input("rstb", f"v_rstb rstb_l 0 pulse(0 {vdd} {RSTB_RELEASE:.3e} 50p 50p 1 2)")
+    lines += driven_input("run", f"v_run run_l 0 pulse(0 {vdd} {TUNE_RUN_AT:.3e} 50p 50p 1 2)")
+    return lines
+
+
+def sweep_deck(corner, ports, code, bands, name=None):
+    """The core open loop (INJ = 0, N = 10, the counter counting), the ring started from its stopped phase
+    (start_inputs: the generator and the DAC's loaded VCTRL settled at the operating point), the DAC at
+    `code`, the bands switched in turn (band_schedule). Its waveforms go to NAME.txt (sweep_cCODE)."""
     vdd = corner.vdd
     nbits = band_bits(ports)
     schedule = band_schedule(bands)
-    levels = {"en": 1, "rstb": 1, "n1": 1, "run": 1} | {f"d{i}": bit for i, bit in enumerate(mb.bits(code, 5))}
+    name = name or f"sweep_c{code}"
+    levels = {"en": 1, "n1": 1} | {f"d{i}": bit for i, bit in enumerate(mb.bits(code, 5))}
     lines = mb.deck_head(corner, f"model bench: ring tuning at DAC code {code}") + mb.supplies(vdd)
     lines += mb.reference(vdd, REF_FIRST)
-    lines += static_inputs(vdd, core_inputs(ports), levels, dynamic=[f"b{i}" for i in range(nbits)])
+    lines += start_inputs(vdd, ports, levels, dynamic=[f"b{i}" for i in range(nbits)])
     lines += band_sources(vdd, nbits, schedule)
     lines += core_instance(ports) + mb.logic_loads() + mb.serializer_load()
     t_stop = schedule[-1][3] + SWEEP_TAIL
     control = [".control", "set num_threads=1", mb.OP_CONTROL, "set wr_singlescale", "set wr_vecnames",
                "option numdgt=9", f"tran 5p {t_stop:.6e} 0 {TUNE_TMAX:.3e}",
-               f"wrdata sweep_c{code}.txt v(xcore.ring) v(xcore.vctrl) v(ref)", "quit", ".endc"]
+               f"wrdata {name}.txt v(xcore.ring) v(xcore.vctrl) v(ref)", "quit", ".endc"]
     return lines + control, schedule
 
 
 def start_deck(corner, ports, code, band):
-    """The ring started from its stopped phase (RUN = 0 at the operating point, as after standby): RUN
-    rises at TUNE_RUN_AT. Gives the delay to the first ring edge and the start-up drift of the period."""
+    """The ring started from its stopped phase (RUN = 0 at the operating point, as after standby; EN high,
+    so the generator is settled): RUN rises at TUNE_RUN_AT (start_inputs). Gives the delay to the first
+    ring edge and the start-up drift of the period."""
     vdd = corner.vdd
     nbits = band_bits(ports)
-    levels = {"en": 1, "rstb": 1, "n1": 1} | {f"d{i}": bit for i, bit in enumerate(mb.bits(code, 5))}
+    levels = {"en": 1, "n1": 1} | {f"d{i}": bit for i, bit in enumerate(mb.bits(code, 5))}
     levels |= {f"b{i}": bit for i, bit in enumerate(mb.bits(band, nbits))}
     lines = mb.deck_head(corner, "model bench: ring start from its stopped phase") + mb.supplies(vdd)
     lines += mb.reference(vdd, REF_FIRST)
-    lines += static_inputs(vdd, core_inputs(ports), levels, dynamic=("run",))
-    lines += driven_input("run", f"v_run run_l 0 pulse(0 {vdd} {TUNE_RUN_AT:.3e} 50p 50p 1 2)")
+    lines += start_inputs(vdd, ports, levels)
     lines += core_instance(ports) + mb.logic_loads() + mb.serializer_load()
     control = [".control", "set num_threads=1", mb.OP_CONTROL, "set wr_singlescale", "set wr_vecnames",
                "option numdgt=9", f"tran 5p {START_STOP:.4e} 0 {TUNE_TMAX:.3e}",
@@ -199,16 +226,25 @@ DAC_STOP = 2300e-9
 
 
 def dac_deck(corner, ports):
-    """The core with the ring stopped (RUN = 0: the ring's VCTRL input switch open), bias and DAC running.
+    """The core with the ring stopped (RUN = 0, REF held low) and EN high, bias and DAC running.
 
-    1. an operating point at every DAC code: VCTRL's levels (unloaded by the ring; the tune sweeps give the
-       loaded levels at their codes, from which the bench corrects these);
-    2. one transient: the code steps from DAC_STEP_FROM to DAC_STEP_TO at DAC_STEP_AT (the filter's pole),
-       EN falls at STANDBY_AT (standby: bias and string gated, the filter capacitor isolated) and rises at
-       WAKE_AT (wake: the bias starts up, the filter reconnects)."""
+    EN is high at every operating point, so each is the settled state: the DAC's isolation gate closed (its
+    RC-delayed enable ND at VDD, circuits/mdll_dac.sp), the filter at the code's tap, the ring's VCTRL input
+    connected (EN, not RUN, gates it: circuits/mdll_ring.sp), the ring's generator running. The counter is
+    held in reset all through (the ring is stopped, so it has no clock; with its reset released its dynamic
+    nodes have no DC state and the operating point does not converge: it then falls back to a pseudo-
+    transient that ends inside the DAC's hold timer, with the filter isolated and VCTRL near 0 V).
+
+    1. an operating point at every DAC code: VCTRL's levels (loaded by the stopped ring's control input; the
+       tune sweeps give the levels with the ring running at their codes, from which the bench corrects these);
+    2. one transient from the operating point at DAC_STEP_FROM: the code steps to DAC_STEP_TO at
+       DAC_STEP_AT (the filter's pole), EN falls at STANDBY_AT (standby: bias and string gated, the filter
+       capacitor isolated, the ring's input open) and rises at WAKE_AT (wake: the bias starts up, the ring's
+       input connects, the filter reconnects after the hold timer)."""
     vdd = corner.vdd
     inputs = core_inputs(ports)
-    levels = {"en": 1, "rstb": 1, "n1": 1} | {f"d{i}": bit for i, bit in enumerate(mb.bits(DAC_STEP_FROM, 5))}
+    # rstb (the counter's reset, active low) is left out of the levels: 0, held in reset
+    levels = {"en": 1, "n1": 1} | {f"d{i}": bit for i, bit in enumerate(mb.bits(DAC_STEP_FROM, 5))}
     lines = mb.deck_head(corner, "model bench: DAC levels, filter and wake; bias start-up") + mb.supplies(vdd)
     # the reference is held low (its source high before the kit inverter): the ring is stopped here
     lines += [line.split(" pulse(")[0] + f" {vdd}" if line.startswith("vrefsrc") else line
@@ -260,8 +296,8 @@ WAKE_AFTER_SLOTS = 400      # the wake is watched for 4 us after the release
 TARGET_MID = 900e6          # the gain bands: the slowest, the fastest and the one nearest 900 MHz
 
 
-def read_sweep(corner, code, schedule):
-    wave = measure.read_wrdata(corner.folder / f"sweep_c{code}.txt", ["v(xcore.ring)", "v(xcore.vctrl)", "v(ref)"])
+def read_sweep(corner, name, schedule):
+    wave = measure.read_wrdata(corner.folder / f"{name}.txt", ["v(xcore.ring)", "v(xcore.vctrl)", "v(ref)"])
     rises = measure.crossings(wave["time"], wave["v(xcore.ring)"], corner.vdd / 2, "rise")
     periods = {band: fit.mean_period(rises, start, end) for band, _, start, end in schedule}
     return periods, float(np.mean(wave["v(xcore.vctrl)"]))
@@ -273,9 +309,12 @@ def read_start(corner, steady, drift_optional=False):
     RUN rises at TUNE_RUN_AT with REF low (REF's first rising edge is at REF_FIRST), so the ring starts
     through the reference (circuits/mdll_mux.sp): its first edge comes at REF's next rising edge. The start is
     that REF edge (RUN's own edge when REF is high at RUN); first_edge is the first RING rising edge after the
-    start, less one steady period, and the drift is referred to the start. drift_optional: a drift that does
-    not fit the decaying law (fit.FitError) is left out (amplitude 0), said so in the log, for a caller that
-    does not use the start."""
+    start, less one steady period (the sweep's). The drift is fitted period by period (fit.start_drift_periods)
+    against the start run's own settled period (its mean over the run's last reference period), referred to
+    the start: it is the shape of the start, the sweep's period its level. The window means are the mean
+    periods over the two reference periods from the first edge, for the log. drift_optional: a drift that
+    does not fit the decaying law (fit.FitError) is left out (amplitude 0), said so in the log, for a caller
+    that does not use the start."""
     wave = measure.read_wrdata(corner.folder / "start.txt", ["v(xcore.ring)", "v(xcore.vctrl)", "v(run)", "v(ref)"])
     half = corner.vdd / 2
     rises = measure.crossings(wave["time"], wave["v(xcore.ring)"], half, "rise")
@@ -295,19 +334,33 @@ def read_start(corner, steady, drift_optional=False):
     first = float(after[0])
     width = mb.T_REF
     means = [fit.mean_period(rises, first + i * width, first + (i + 1) * width) for i in range(2)]
+    if rises[-1] < first + 3 * width:
+        raise mb.BenchError("the start run ends before three reference periods after the ring's first edge")
+    own = fit.mean_period(rises, float(rises[-1]) - width, float(rises[-1]))
     try:
-        amplitude, tau = fit.start_drift(means, steady, width)
+        # T = T_ss (1 + A exp(-(t - t_start)/tau)), referred to the start
+        amplitude, tau = fit.start_drift_periods(rises, t_start, own)
     except fit.FitError as error:
         if not drift_optional:
             raise
         print(f"note: the ring's start-up drift is left out of the model (amplitude 0): {error}")
         amplitude, tau = 0.0, width
-    # referred to the start: T = T_ss (1 + A exp(-(t - t_start)/tau))
-    amplitude *= math.exp((first - t_start) / tau)
+    print(f"  start run: settled period {own * 1e12:.1f} ps over its last reference period, the sweep's "
+          f"{steady * 1e12:.1f} ps ({(own / steady - 1) * 100:+.2f} %)")
     return first - t_start - steady, amplitude, tau, means
 
 
+def check_operating_point(name, log):
+    """A deck's operating point must converge directly (Newton, gmin or source stepping): one that fell back
+    to ngspice's pseudo-transient (OP_CONTROL's optran) is no settled state, since it ends 100 ns in, inside
+    the DAC's hold timer (the filter isolated, VCTRL near 0 V). Raises BenchError."""
+    if "Transient op started" in log:
+        raise mb.BenchError(f"an operating point of deck {name} did not converge and fell back to the pseudo-"
+                            "transient: it is not the settled state")
+
+
 def read_dac(corner, log):
+    check_operating_point("dac", log)
     levels = {}
     for line in log.splitlines():
         # the number alone: ngspice may run a note of its own onto the echo's line
@@ -366,55 +419,93 @@ def injection_parameters(corner):
 
 # ---------------------------------------------------------------- main
 
-def extract(corner, after_tune=None, drift_optional=False):
-    """The block simulations at this corner, in this run folder, one ngspice at a time; returns the checked
-    parameter set (also saved as params.json). after_tune(ring), when given, is called once the tune
-    sweeps are read, with the ring's table of params.json (ring.bands .. ring.tune_vctrl, before the start
-    run): a caller may start other simulations from it while the rest of the block simulations run.
-    drift_optional: see read_start (for a caller whose figures do not depend on the ring's start)."""
+def extract(corner, after_tune=None, drift_optional=False, jobs=2):
+    """The block simulations at this corner, in this run folder, `jobs` ngspice at a time (1 or 2); returns
+    the checked parameter set (also saved as params.json). after_tune(ring), when given, is called once the
+    tune sweeps are read, with the ring's table of params.json (ring.bands .. ring.tune_vctrl, before the
+    start run): a caller may start other simulations from it while the rest of the block simulations run
+    (the start run alone, one ngspice). drift_optional: see read_start (for a caller whose figures do not depend
+    on the ring's start)."""
+    if jobs not in (1, 2):
+        raise mb.BenchError(f"the block simulations run one or two at a time, not {jobs}")
     ports = core_ports()
     nbits = band_bits(ports)
     bands = 2 ** nbits
     print(f"the core has {nbits} band bits: {bands} bands")
     timing = {}
+    wall = time.monotonic()
 
     def timed(name, deck):
         start = time.monotonic()
         log = mb.run_ngspice(deck, corner.folder, name, minutes=15)
         timing[name] = time.monotonic() - start
         print(f"block simulation {name}: {timing[name]:.0f} s", flush=True)
+        check_operating_point(name, log)
         return log
 
-    deck, schedule = sweep_deck(corner, ports, 16, list(range(bands)))
-    timed("sweep_c16", deck)
-    mid_periods, vctrl16 = read_sweep(corner, 16, schedule)
+    def batch(decks, width):
+        """{name: deck} run `width` at a time; returns {name: log}. The first failure is raised."""
+        names = list(decks)
+        with ThreadPoolExecutor(max_workers=width) as pool:
+            futures = {name: pool.submit(timed, name, decks[name]) for name in names}
+        return {name: futures[name].result() for name in names}
+
+    def sweep_decks(code, groups):
+        """Decks sweep_cCODE_G, one a group of bands (G its first band), each from the operating point:
+        {name: (deck, schedule)}."""
+        return {f"sweep_c{code}_{group[0]}": sweep_deck(corner, ports, code, group, f"sweep_c{code}_{group[0]}")
+                for group in groups}
+
+    def read_sweeps(built):
+        """({band: period}, VCTRL's mean over the decks) of sweep decks run."""
+        periods, means = {}, []
+        for name, (_, schedule) in built.items():
+            read, mean = read_sweep(corner, name, schedule)
+            periods |= read
+            means.append(mean)
+        return periods, float(np.mean(means))
+
+    # First, everything that needs no figure of another deck: code 16 in every band (SWEEP_GROUP bands a deck),
+    # codes 0 and 31 in the slowest and the fastest band (one deck a band), the DAC and the quantizer.
+    ends = sorted({0, bands - 1})
+    c16 = sweep_decks(16, [list(range(bands))[i:i + SWEEP_GROUP] for i in range(0, bands, SWEEP_GROUP)])
+    c0 = sweep_decks(0, [[band] for band in ends])
+    c31 = sweep_decks(31, [[band] for band in ends])
+    decks = {name: deck for built in (c16, c0, c31) for name, (deck, _) in built.items()}
+    logs = batch(decks | {"dac": dac_deck(corner, ports), "tspc": tspc_deck(corner)}, jobs)
+    mid_periods, vctrl16 = read_sweeps(c16)
     mid_band = min(range(bands), key=lambda b: abs(1 / mid_periods[b] - TARGET_MID))
-    gain_bands = sorted({0, mid_band, bands - 1})
+    gain_bands = sorted(set(ends) | {mid_band})
+    # then codes 0 and 31 in the band nearest TARGET_MID
+    if mid_band not in ends:
+        more0, more31 = sweep_decks(0, [[mid_band]]), sweep_decks(31, [[mid_band]])
+        batch({name: deck for built in (more0, more31) for name, (deck, _) in built.items()}, jobs)
+        c0 |= more0
+        c31 |= more31
     gain = {16: mid_periods}
     tune_vctrl = {16: vctrl16}
-    for code in (0, 31):
-        deck, schedule = sweep_deck(corner, ports, code, gain_bands)
-        timed(f"sweep_c{code}", deck)
-        gain[code], tune_vctrl[code] = read_sweep(corner, code, schedule)
+    for code, built in ((0, c0), (31, c31)):
+        gain[code], tune_vctrl[code] = read_sweeps(built)
     if after_tune is not None:
         after_tune({"bands": bands, "period_mid": [mid_periods[b] for b in range(bands)], "gain_bands": gain_bands,
                     "gain_codes": list(TUNE_CODES),
                     "gain_period": [[gain[c][b] for c in TUNE_CODES] for b in gain_bands],
                     "tune_vctrl": [tune_vctrl[c] for c in TUNE_CODES]})
-    timed("start", start_deck(corner, ports, 16, mid_band))
+    # last the start run in the band nearest TARGET_MID (after after_tune the caller's own simulations run beside it)
+    logs |= batch({"start": start_deck(corner, ports, 16, mid_band)}, 1)
     first_edge, drift, drift_tau, start_means = read_start(corner, mid_periods[mid_band], drift_optional)
-    dac_log = timed("dac", dac_deck(corner, ports))
+    dac_log = logs["dac"]
     levels_open, tau_open, wake_t, wake_ratio, settle, droop, vctrl_wake, vctrl_min = read_dac(corner, dac_log)
     # the loaded levels and the loaded time constant scale from these: they must step with the code
     if any(b <= a for a, b in zip(levels_open, levels_open[1:])):
         raise mb.BenchError("the DAC deck's operating points do not rise with the code (VCTRL "
                             f"{levels_open[0] * 1e3:.2f} mV at code 0, {levels_open[16] * 1e3:.2f} at 16, "
                             f"{levels_open[31] * 1e3:.2f} at 31): no DAC levels or filter load to read")
-    tspc_log = timed("tspc", tspc_deck(corner))
-    offset = read_tspc(tspc_log)
+    offset = read_tspc(logs["tspc"])
 
-    # The DAC's levels loaded by the ring's control input (RUN = 1 in the sweeps), from the unloaded levels
-    # and the loaded ones at the sweep codes; the loaded source resistance scales the time constant alike.
+    # The DAC's levels with the ring running (RUN = 1 in the sweeps), from the DAC deck's levels (the ring
+    # stopped, its control input connected) and the sweeps' levels at their codes; the source resistance
+    # scales the time constant alike.
     codes = list(TUNE_CODES)
     delta = [tune_vctrl[c] - levels_open[c] for c in codes]
     levels = [levels_open[c] + float(np.interp(c, codes, delta)) for c in range(32)]
@@ -439,8 +530,8 @@ def extract(corner, after_tune=None, drift_optional=False):
         print(f"  band {band:2d}: {1e-6 / mid_periods[band]:8.2f} MHz at code 16" + "".join(
             f", {1e-6 / gain[c][band]:8.2f} MHz at code {c}" for c in (0, 31) if band in gain[c]))
     print(f"  VCTRL at codes 0, 16, 31 (ring running): " + ", ".join(f"{tune_vctrl[c]:.4f} V" for c in codes))
-    print(f"  DAC LSB {(levels[31] - levels[0]) / 31 * 1e3:.2f} mV; filter tau {tau_open * 1e9:.1f} ns unloaded, "
-          f"{tau * 1e9:.1f} ns loaded (pole {1e-6 / (2 * math.pi * tau):.2f} MHz)")
+    print(f"  DAC LSB {(levels[31] - levels[0]) / 31 * 1e3:.2f} mV; filter tau {tau_open * 1e9:.1f} ns with the ring stopped, "
+          f"{tau * 1e9:.1f} ns with it running (pole {1e-6 / (2 * math.pi * tau):.2f} MHz)")
     print(f"  ring start: first edge {first_edge * 1e12:.0f} ps after the starting reference edge plus a period; drift {drift * 100:.2f} % "
           f"decaying in {drift_tau * 1e9:.1f} ns (window means {start_means[0] * 1e12:.1f}, {start_means[1] * 1e12:.1f} ps, "
           f"steady {mid_periods[mid_band] * 1e12:.1f} ps)")
@@ -451,13 +542,15 @@ def extract(corner, after_tune=None, drift_optional=False):
     mb.emit("dac_pole_mhz", 1e-6 / (2 * math.pi * tau), "the DAC filter's pole, loaded by the ring")
     mb.emit("dac_wake_ns", vctrl_wake * 1e9, "EN rising to VCTRL back within 1 mV of its retained level")
     mb.emit("tspc_offset_ps", offset * 1e12)
-    mb.emit("block_sim_s", sum(timing.values()), "all block simulations, one ngspice at a time")
+    mb.emit("block_sim_s", sum(timing.values()), "all block simulations, the sum of their run times")
+    mb.emit("block_wall_s", time.monotonic() - wall, f"all block simulations, wall time (at most {jobs} ngspice at a time)")
     return params
 
 
-def figures(corner):
-    """Cold start and wake at N = 8, 9, 10: the plant closed by the logic's RTL itself (rtl/mdll_ctrl.sv on
-    Icarus through cocotb, model/rtl_loop.py), on this run's parameter file."""
+def scenarios(corner):
+    """Cold start and wake at N = 8, 9, 10 simulated: the plant closed by the logic's RTL itself
+    (rtl/mdll_ctrl.sv on Icarus through cocotb, model/rtl_loop.py), on this run's parameter file; returns
+    (records, seconds). Prints nothing (it may run beside the jitter estimate)."""
     start = time.monotonic()
     params_path = corner.folder / "params.json"
     cases = {}
@@ -465,6 +558,11 @@ def figures(corner):
         cases[f"cold_n{8 + nsel}"] = loop.cold_start_case(params_path, nsel, COLD_SLOTS)
         cases[f"wake_n{8 + nsel}"] = loop.wake_case(params_path, nsel, COLD_SLOTS, after_slots=WAKE_AFTER_SLOTS)
     records = loop.run_cases(cases, corner.folder / "rtl_loop", jobs=2)
+    return records, time.monotonic() - start
+
+
+def figures(corner, records, elapsed):
+    """The cold-start and wake figures from the scenarios' records (scenarios)."""
     cold, wakes = {}, {}
     for nsel in (0, 1, 2):
         n = 8 + nsel
@@ -488,7 +586,6 @@ def figures(corner):
         t_wake = loop.lock_after(record["windows"], t_release)
         wakes[n] = None if t_wake is None else t_wake - t_release
         print(f"N {n}: wake " + ("did not lock" if t_wake is None else f"locked {(t_wake - t_release) * 1e6:.3f} us after the release"))
-    elapsed = time.monotonic() - start
     # Not locked within its run: the row's figure is not printed (the row then fails as unmeasured); the run's
     # length is printed under another name, as a lower bound
     for name, values, bound in (("cold_start_us", cold, COLD_SLOTS * mb.T_REF),
@@ -526,8 +623,25 @@ def main(argv=None):
         # bench model_params (make model-params): the block simulations and the parameter file alone
         print(f"parameter file: {corner.folder / 'params.json'}")
         return
-    figures(corner)
-    jitter_estimate(corner)
+    # the scenarios (Icarus, no ngspice) run beside the jitter estimate (two ngspice at a time); only this
+    # thread prints
+    result = {}
+
+    def run():
+        try:
+            result["done"] = scenarios(corner)
+        except BaseException as error:          # re-raised below
+            result["error"] = error
+
+    worker = threading.Thread(target=run)
+    worker.start()
+    try:
+        jitter_estimate(corner)
+    finally:
+        worker.join()
+    if "error" in result:
+        raise result["error"]
+    figures(corner, *result["done"])
 
 
 if __name__ == "__main__":

@@ -83,6 +83,42 @@ def settle_time(time, value, t_from, tolerance):
     return float(t[last + 1] - t_from)
 
 
+def start_drift_periods(rises, t_start, steady, floor=1e-3, span=20e-9):
+    """Start-up drift of the ring period, T(t) = T_ss (1 + A exp(-(t - t_start) / tau)), from the periods
+    themselves: the period from each rising edge r_k (t_start <= r_k < t_start + span) to the next is taken
+    as T(r_k); its deviation m_k = T_k / steady - 1 is fitted, ln|m_k| = ln|A| - (r_k - t_start) / tau, by
+    least squares over the periods from the first one on while |m_k| stays at or above `floor` with the
+    first one's sign (the tail below the floor is the settled ring's own scatter). Returns (A, tau); no
+    drift when the first period lies within the floor: (0, the first period). A drift that does not decay,
+    or is read from fewer than two periods, is an error."""
+    rises = np.asarray(rises, float)
+    if steady <= 0 or floor <= 0 or span <= 0:
+        raise FitError("the steady period, the floor and the span must be positive")
+    if len(rises) < 2 or np.any(np.diff(rises) <= 0):
+        raise FitError("the rising edges are fewer than two or not in time order")
+    edges = rises[(rises >= t_start) & (rises < t_start + span)]
+    following = rises[rises > t_start]
+    if len(edges) < 1 or len(following) <= len(edges):
+        raise FitError(f"no whole period after the start at {t_start:.4g} s")
+    periods = following[1:len(edges) + 1] - edges
+    dev = periods / steady - 1
+    if abs(dev[0]) < floor:
+        return 0.0, float(periods[0])
+    sign = 1.0 if dev[0] > 0 else -1.0
+    count = 0
+    while count < len(dev) and sign * dev[count] >= floor:
+        count += 1
+    if count < 2:
+        raise FitError(f"the start-up drift lies over the floor for one period only ({dev[0]:+.4f}, then "
+                       f"{dev[1] if len(dev) > 1 else float('nan'):+.4f}): no time constant to read")
+    t = edges[:count] - t_start
+    slope, intercept = np.polyfit(t, np.log(sign * dev[:count]), 1)
+    if not slope < 0:
+        raise FitError(f"the start-up drift does not decay over its first {count} periods "
+                       f"({dev[0]:+.4f} to {dev[count - 1]:+.4f})")
+    return float(sign * math.exp(intercept)), float(-1.0 / slope)
+
+
 def start_drift(window_means, steady, window):
     """Start-up drift of the ring period, T(t) = T_ss (1 + A exp(-t / tau)), from the mean periods over two
     consecutive windows of length `window` after the start: m_i = mean_i / T_ss - 1 = A tau/W (1 - r) r^i,

@@ -2,8 +2,9 @@
 
 Every deck simulates the whole analog core in transistors (circuits/mdll_core.sp over the six leaf cells of
 $SIGNOFF_NETLIST) at the corner of $SIGNOFF_HEADER, open loop (INJ = 0, N = 10 so that the counter loads
-the ring as in use), with the reference held low by its kit inverter: the ISF and the device noise are the
-free-running ring's, without the reference's deterministic kick at its edges.
+the ring as in use), with the reference held high by its kit inverter (static: the ring restarted with REF
+low would wait for a rising edge): the ISF and the device noise are the free-running ring's, without the
+reference's deterministic kick at its edges.
 
 The ring's nodes are inner nets of mdll_ring. The decks reach them through copies of mdll_ring and
 mdll_core that only list more ports (mdll_ring_x, mdll_core_x: the same bodies, the ring's nodes, its
@@ -274,8 +275,10 @@ def top(info, corner, stdcells, levels, run_step, title, options="method=trap kl
              f".include {corner.header}", f".include {corner.netlist}", f".include {stdcells}", text,
              f".option {options}",
              f"vip vdd 0 {vdd}", f"vbench vddb 0 {vdd}",
-             # the reference held low: its pulse source held high behind 50 ohm into the kit inverter
-             f"vrefsrc refsrc 0 {vdd}", "rrefsrc refsrc refin 50", "xrefinv refin 0 0 vddb vddb ref sky130_fd_sc_hd__inv_2"]
+             # the reference held high: its source held low behind 50 ohm into the kit inverter. High, not low:
+             # the ring restarted with REF low waits for REF's next rising edge (circuits/mdll_mux.sp), which a
+             # static reference never gives; with REF high RUN starts it at once
+             f"vrefsrc refsrc 0 0", "rrefsrc refsrc refin 50", "xrefinv refin 0 0 vddb vddb ref sky130_fd_sc_hd__inv_2"]
     nets = []
     inputs = set(CORE_INPUT_NAMES) | {pin.upper() for pin in info.band_pins + info.code_pins}
     ring_net_of = {f"jx_{net.lower()}": f"t_{net.lower()}" for net in extra_ring}

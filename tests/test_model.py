@@ -258,6 +258,48 @@ def test_start_drift_known_answer(amplitude, tau):
         fit.start_drift([1.02e-9, 1.03e-9], 1e-9, w)
 
 
+def drift_rises(amplitude, tau, period=1.1e-9, t_start=2e-9, first=0.3e-9, count=40, scatter=0.0):
+    """Rising edges from t_start + first on, each period T(r_k) = period (1 + amplitude exp(-(r_k - t_start)
+    / tau)), and an alternating scatter (a share of the period) on every period."""
+    rises = [t_start + first]
+    for k in range(count):
+        t = rises[-1] - t_start
+        rises.append(rises[-1] + period * (1 + amplitude * math.exp(-t / tau) + scatter * (-1) ** k))
+    return rises
+
+
+@pytest.mark.parametrize("amplitude, tau", [(-0.04, 2e-9), (-0.04, 4e-9), (0.06, 3e-9)])
+def test_start_drift_periods_known_answer(amplitude, tau):
+    a, t = fit.start_drift_periods(drift_rises(amplitude, tau), 2e-9, 1.1e-9)
+    assert a == pytest.approx(amplitude, rel=1e-6) and t == pytest.approx(tau, rel=1e-6)
+
+
+def test_start_drift_periods_ignores_the_scatter_below_the_floor_and_reads_from_the_start():
+    # a scatter of 0.02 % (0.2 ps) on every period: the tail under the 0.1 % floor is left out
+    a, t = fit.start_drift_periods(drift_rises(-0.04, 2e-9, scatter=2e-4), 2e-9, 1.1e-9)
+    assert a == pytest.approx(-0.04, rel=0.05) and t == pytest.approx(2e-9, rel=0.1)
+    # the same edges judged from a start one period earlier: the amplitude read is larger by exp(T / tau)
+    rises = drift_rises(-0.04, 2e-9)
+    later, _ = fit.start_drift_periods(rises, 2e-9 - 1.1e-9, 1.1e-9)
+    assert later == pytest.approx(-0.04 * math.exp(1.1e-9 / 2e-9), rel=0.01)
+
+
+def test_start_drift_periods_refuses_bad_input():
+    assert fit.start_drift_periods(drift_rises(0.0005, 2e-9), 2e-9, 1.1e-9) == (0.0, pytest.approx(1.1e-9, rel=1e-3))
+    with pytest.raises(fit.FitError, match="does not decay"):
+        fit.start_drift_periods(drift_rises(-0.01, -20e-9), 2e-9, 1.1e-9)
+    with pytest.raises(fit.FitError, match="one period only"):
+        fit.start_drift_periods(drift_rises(-0.04, 0.2e-9), 2e-9, 1.1e-9)
+    with pytest.raises(fit.FitError):
+        fit.start_drift_periods([3e-9], 2e-9, 1.1e-9)
+    with pytest.raises(fit.FitError):
+        fit.start_drift_periods(list(reversed(drift_rises(-0.04, 2e-9))), 2e-9, 1.1e-9)
+    with pytest.raises(fit.FitError):
+        fit.start_drift_periods(drift_rises(-0.04, 2e-9), 2e-9, 0.0)
+    with pytest.raises(fit.FitError, match="no whole period"):
+        fit.start_drift_periods(drift_rises(-0.04, 2e-9), 80e-9, 1.1e-9)
+
+
 # ---------------------------------------------------------------- the parameter file
 
 def test_parameter_file_round_trip(tmp_path):

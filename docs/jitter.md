@@ -21,7 +21,9 @@ phase_noise.png into its run folder.
 
 Every deck is the whole analog core in transistors (mdll_core over the six leaf cells of
 $SIGNOFF_NETLIST), open loop (INJ = 0; N = 10 so that the counter loads the ring as in use), with the
-reference held low by its kit inverter, so that the ISF and the noise are the free-running ring's. The
+reference held high by its kit inverter (static; not low, since the ring restarted with REF low waits for
+REF's next rising edge, which a static reference never gives), so that the ISF and the noise are the
+free-running ring's. The
 ring's inner nodes are reached through copies of mdll_ring and mdll_core that only list more ports
 (mdll_ring_x, mdll_core_x, written from the netlists of the run: the ring's nodes are the outputs of its
 mdll_mux and mdll_stage instances in loop order, the starving lines the nets on their VCN and VCP ports,

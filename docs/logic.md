@@ -263,8 +263,10 @@ ring. Keep rst_n low over at least one REF rising edge and give d_cosim delay=10
 passing), `make reset-test` (prints `reset_x = 0`), `make lint` (Verilator 5.046 -Wall, no warning),
 `make synth` (Yosys 0.69 generic synth of mdll_ctrl: no latch, `check -assert` clean, 2236 cells of
 which 374 flops; without the kick 2186 and 366: the kick's synchroniser, edge flop and KICK register are
-the 8 flops more), `make cosim` (rebuilt; benches/cosim_smoke.sp not rerun with this logic), at the merge
-of the kick into the logic with the code search, the acquisition and the lock detector.
+the 8 flops more), `make cosim` and benches/cosim_smoke.sp (ngspice 45, rerun from build/cosim: RUN at
+70.1 ns, INJ at 80.1 ns, the acquisition on code 14 through the run, no lock within it, as its header
+expects with this logic), at the merge of the kick into the logic with the code search, the acquisition and
+the lock detector (commit 56527a5).
 tb_units.sv's checks of the new parts: the code search on seven made-up tables (the start code at or
 over the target within 1/128, the code under it under; its time), a failed calibration with it on; the
 lock detector's thresholds 8 / 16, a block range of 20 steps not declared, the 0, 6, 6 limit cycle

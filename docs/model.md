@@ -30,11 +30,11 @@ bench (docs/logic.md, "The logic bench").
 
 | symbol | equation | parameter and where it comes from |
 |---|---|---|
-| V_c | the DAC's level at code c | `dac.levels`: deck `dac`, an operating point of the core at every code with the ring stopped (RUN = 0 opens the ring's VCTRL input), plus the ring's load measured at codes 0, 16 and 31 in the tune sweeps (RUN = 1), interpolated over the codes |
-| a, tau | v_{k+1} = V_c + (v_k - V_c) a, a = exp(-T_REF / tau); the slot's mean vbar_k = V_c + (v_k - V_c)(tau / T_REF)(1 - a) | `dac.tau`: deck `dac`, a step of code 16 to 24 with the ring stopped, tau = (t90 - t10) / ln 9, scaled by the ring's load (the slope of the loaded levels over the unloaded ones) |
-| f(b, v) | T = 1 / f(b, vbar), f(b, v) = f_mid[b] rho_b(v) | `ring.period_mid`: deck `sweep_c16`, the core open loop with the ring running from its operating point at DAC code 16, the bands switched in turn in one transient, each band's mean period over one whole reference period (the reference pulls the ring within its period: docs/failures/ring-reference-pull.md); `ring.gain_period`, `ring.tune_vctrl`: decks `sweep_c0`, `sweep_c31`, codes 0 and 31 in the slowest band, the fastest and the one nearest 900 MHz; rho_b is the frequency over its code-16 value, piecewise linear in VCTRL, interpolated between those bands |
+| V_c | the DAC's level at code c | `dac.levels`: deck `dac`, an operating point of the core at every code with the ring stopped (RUN = 0) and EN high (the DAC's hold timer passed, its isolation gate closed, the ring's VCTRL input connected: EN gates it), the counter held in reset, plus the difference to the ring running measured at codes 0, 16 and 31 in the tune sweeps (RUN = 1), interpolated over the codes |
+| a, tau | v_{k+1} = V_c + (v_k - V_c) a, a = exp(-T_REF / tau); the slot's mean vbar_k = V_c + (v_k - V_c)(tau / T_REF)(1 - a) | `dac.tau`: deck `dac`, a step of code 16 to 24 with the ring stopped, from the operating point at code 16, tau = (t90 - t10) / ln 9, scaled by the slope of the levels with the ring running over the deck's own |
+| f(b, v) | T = 1 / f(b, vbar), f(b, v) = f_mid[b] rho_b(v) | `ring.period_mid`: decks `sweep_c16_0` to `sweep_c16_3` (8 bands each, two at a time, each from the operating point, so that none crosses the switch of the generator's extra DAC-gain leg at band 24), the core open loop at DAC code 16 with the ring started from its stopped phase (the operating point with EN high: generator and VCTRL settled; the counter released at 0.5 ns, RUN at 1 ns, the ring's start on REF's rise at 2 ns), the bands switched in turn in one transient, each band's mean period over one whole reference period (the reference pulls the ring within its period: docs/failures/ring-reference-pull.md) from 8 ns for the first band and 6 ns after each band change (the generator's VCP1 settles in about 3 ns: docs/failures/bands-settling.md); `ring.gain_period`, `ring.tune_vctrl`: decks `sweep_c0_*`, `sweep_c31_*`, codes 0 and 31 in the slowest band, the fastest and the one nearest 900 MHz, one deck a band; rho_b is the frequency over its code-16 value, piecewise linear in VCTRL, interpolated between those bands |
 | start | RUN rising with REF low (the logic raises RUN on REF's falling edge) starts the ring at REF's next rising edge, the mux starting through the reference (`START_THROUGH_REFERENCE`); RUN rising with REF high starts it at once; never before t_bias after EN | circuits/mdll_mux.sp (logic, no parameter) |
-| first_edge, drift, drift_tau | the first rising edge comes first_edge + T after the start; T(t) = T_ss (1 + drift exp(-(t - t_start) / drift_tau)) | deck `start`: the ring started from its stopped phase (RUN = 0 at the operating point, as after standby) in the band nearest 900 MHz at code 16, RUN rising with REF low; the start is REF's next rising edge; the drift from its mean periods over the first two reference periods against the sweep's steady period |
+| first_edge, drift, drift_tau | the first rising edge comes first_edge + T after the start; T(t) = T_ss (1 + drift exp(-(t - t_start) / drift_tau)) | deck `start`: the ring started from its stopped phase (RUN = 0 and EN high at the operating point, the counter held in reset over it) in the band nearest 900 MHz at code 16, RUN rising with REF low; the start is REF's next rising edge; the drift fitted period by period (`fit.start_drift_periods`: ln of each period's deviation from the start run's own settled period, least squares over the periods from the first while the deviation stays over 0.1 %) |
 | e, x | at the window's ring edge t0 with INJ = 1: the select latch opens open_share T before t0; a reference already high then is not injected (the ring runs free); a reference rising edge t_r after the opening and before the time-out t0 + timeout is injected: e = t0 - t_r, x = offset + (1 - strength) e, the next ring edge at t_r + x + T; with no reference edge by the time-out the ring's edge comes at the time-out, the next at t0 + timeout + T | `injection.*`: a parameter set, not measured: full reset (strength 1), offset 0, open_share 0.17, timeout 0.5 ns (circuits/mdll_mux.sp's header at tt). The bench says so in its log. benches/injection.py (measure_transfer) is to replace it |
 | epsilon | the injected cycle's period error: (next ring edge) - t0 - T_REF / N | the lock criterion's figure |
 | Q | Q = 1 (early) when RING is high at t_r + offset_q, RING high from each rising edge until half a period before the next (a window waiting for a late reference or its time-out keeps RING high the longer); a stopped ring rests high | `tspc.offset`: deck `tspc`, the quantizer's own bench (benches/tspc.sp: a coarse sweep and a fixed-count bisection of the D-CLK offset at which Q flips) run on this run's netlist |
