@@ -29,7 +29,7 @@ cocotb, model/rtl_loop.py), and prints:
   cold_start_us   power-up to lock, band search included, worst of N = 8, 9, 10
   wake_us         standby release to lock on retained codes, worst of N = 8, 9, 10
 "Lock" is the transistor bench's: the injected cycle's period error stays within 15 ps (at least 10 cycles).
-jitter_ps is printed once the jitter estimate (model/jitter.py) is in the project; until then it is not.
+  jitter_ps       at tt, the integrated-jitter estimate (model/jitter.py), run beside the RTL scenarios
 Run: signoff sim signoff/mdll.toml model --corner tt
 """
 

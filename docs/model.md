@@ -53,7 +53,45 @@ A run that does not lock prints its length as a lower bound, as the loop bench d
 
 ## Figures
 
-With the RTL as the controller (this version) the model bench has not been run whole yet. Its scenarios alone
+Run: `signoff sim signoff/mdll.toml model --corner tt --out build/signoff/model_tt` at commit 00a809f (tt,
+1.8 V, 27 C; parameters from block simulations of the schematic in that run; the model's controller the RTL
+through cocotb). Wall time 783 s (13.1 min) on a machine shared with other runs: the block simulations
+456 s wall (858 s of ngspice, two at a time: the four code-16 sweeps 126-174 s each, the six code-0/31
+sweeps 18-23 s, the DAC 38 s, the quantizer 26 s, the start run 44 s), then the jitter estimate (about
+320 s, two ngspice at a time) with the six RTL scenarios beside it (15 s).
+
+| figure | tt | the specification's limit |
+|---|---|---|
+| cold_start_us (worst N) | 29.86 (N = 9; N = 8 8.86, N = 10 29.66): row cold_start missed | at most 20 |
+| wake_us (worst N) | not printed: N = 10 did not lock within 4 us of the release (wake_bound_us = 4); N = 8 0.988, N = 9 1.478: row wake not measured | at most 1 |
+| jitter_ps | 28.49 (estimate, model/jitter.py): row jitter missed | at most 8 |
+
+Parameters of that run (the injection is the parameter set above): code 16 from 436.6 MHz (band 0) to
+1197.9 MHz (band 31), band 25 nearest 900 MHz (891.4 MHz; 749.2 and 972.1 MHz at codes 0 and 31); band 0
+400.3 / 463.4 MHz and band 31 1011.5 / 1301.4 MHz at codes 0 / 31; VCTRL at codes 0, 16, 31 with the ring
+running 0.5523, 0.8000, 1.0238 V (LSB 15.21 mV); the DAC's levels with the ring stopped 0.5523 to 1.0238 V,
+in order; the filter's time constant 39.9 ns (pole 3.99 MHz); the ring's first edge 283 ps after the
+starting reference edge plus a period, its drift -3.21 % decaying in 2.1 ns; the bias settled 124.8 ns
+after EN; VCTRL after a 1 us standby held within +0.23 mV, then dipping to 0.828 V on wake (from about
+0.919 V) and back within 1 mV after 374 ns (docs/failures/dac-wake-ring-load.md); the quantizer's offset
++2.06 ps.
+
+What the run shows:
+- The cold starts at N = 9 and 10 meet the 15 ps criterion only in the last 14 and 34 cycles of the 30 us
+  run, in bands 28 and 30 with the DAC toggling between codes 3 and 4 (3 to 5 at N = 10) and the lock flag
+  high: from 20 us on every window is injected, but the injected cycle's error spans -16.7 to +12.2 ps at
+  N = 9 (2.3 % of the windows past 15 ps) and -20.1 to +24.2 ps at N = 10 (5.7 %), so the criterion is met
+  for good only by the record's end. N = 8 locks at 8.86 us in band 25.
+- The wake at N = 10 does not meet the criterion within 4 us; N = 9's 1.48 us is past the 1 us limit.
+- The code-16 sweep reads the bands some 0.3 to 0.45 % faster than settled single-band runs of the same
+  band and code (band 25: 1121.9 ps against the start run's 1126.3 ps; the jitter estimate's open-loop runs
+  read bands 10, 21, 25, 28 at 543.2, 752.2, 887.3, 1018.9 MHz against the sweep's 544.7, 754.6, 891.4,
+  1023.1 MHz): 6 ns after a band change the generator has not quite settled.
+- The earlier run at this commit's parent with the DAC deck fixed alone stopped in the start run's drift
+  fit (docs/failures/model-tt-start-drift.md); the one after it in the jitter estimate
+  (docs/failures/jitter-reference-held-low.md).
+
+Earlier, with the RTL as the controller, the model bench had not been run whole. Its scenarios alone
 (benches/modelbench.py `figures()`, called on the committed tt parameter file tests/cases/model_params_tt.json,
 at commit 89cd67b; model, parameters from the schematic) gave no lock by the 15 ps criterion within 30 us at
 N = 8, 9 or 10 (cold_start_bound_us = 30, wake_bound_us = 4; 18 s for the six scenarios): at N = 8 and 9 the
