@@ -64,7 +64,7 @@ T_RESET = 12e-9              # the logic's reset is released here, after REF's f
 REF_DELAY = 5e-9             # the reference source's first falling edge (REF's first rising edge)
 SWEEP_CODES = (0, 16, 31)
 MAX_SHIFT = 4.3e-9            # the largest move of the reference edge inside its flat half period
-SWEEP_FROM, SWEEP_STOP = 3e-9, 8.5e-9   # mid-code survey window: RUN rises at 1 ns, the ring starts on REF's rise at 2 ns
+SWEEP_FROM, SWEEP_STOP = 3e-9, 14e-9    # mid-code survey window: RUN rises at 1 ns, the ring starts on REF's rise at 2 ns
 SETTLED_FROM, SETTLED_STOP = 22e-9, 30e-9   # the settled window of the preset's end points
 PRESET_TMAX = 20e-12         # presets' time step: 50 a cycle at 1 GHz (they read frequency only)
 
@@ -116,16 +116,25 @@ def sweep(corner, n, points, name, settled=False):
 
 
 def find_presets(corner, n, target):
-    """Mid-code frequency of every band, then both ends of the two bands nearest the target, settled."""
-    bands = range(2 ** mb.BAND_BITS)
-    mid = sweep(corner, n, [(band, 16) for band in bands], "presets_mid")
-    near = sorted(bands, key=lambda band: abs(mid[band, 16] - target))[:2]
+    """The two bands nearest the target at code 16 (a survey of every fourth band, then the bands of the bracket
+    that holds the target), then both ends and the middle of those two bands, settled."""
+    count = 2 ** mb.BAND_BITS
+    coarse = sorted(set(range(0, count, 4)) | {count - 1})
+    mid = sweep(corner, n, [(band, 16) for band in coarse], "presets_coarse")
+    above = [band for band in coarse if mid[band, 16] >= target]
+    upper = above[0] if above else coarse[-1]
+    lower = max([band for band in coarse if band < upper], default=upper)
+    fine = [band for band in range(lower + 1, upper) if (band, 16) not in mid]
+    if fine:
+        mid |= sweep(corner, n, [(band, 16) for band in fine], "presets_fine")
+    surveyed = sorted(band for band, _ in mid)
+    near = sorted(surveyed, key=lambda band: abs(mid[band, 16] - target))[:2]
     ends = sweep(corner, n, [(band, code) for band in near for code in SWEEP_CODES], "presets_ends", settled=True)
     freq = {key: value for key, value in ends.items() if key[0] in near}
     return choose_presets(freq, target, bands=near)
 
 
-def choose_presets(freq, target, bands=range(16)):
+def choose_presets(freq, target, bands=None):
     """Preset band and code from the open-loop frequencies freq[band, code] (codes SWEEP_CODES).
 
     The lock code of a band is the code at which its piecewise-linear tuning curve meets the target.
@@ -136,7 +145,7 @@ def choose_presets(freq, target, bands=range(16)):
     when no band reaches the target.
     """
     best = None
-    for band in bands:
+    for band in (range(2 ** mb.BAND_BITS) if bands is None else bands):
         curve = [freq[band, code] for code in SWEEP_CODES]
         if not all(b > a for a, b in zip(curve, curve[1:])):
             continue
