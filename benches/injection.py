@@ -56,8 +56,11 @@ def deck(corner, n, band, code, ref_delays, inj_window, t_stop, t_max, prefix):
     vdd = corner.vdd
     lines = mb.deck_head(corner, f"injection transfer, N = {n}") + mb.supplies(vdd)
     high = mb.T_REF / 2 - mb.REF_EDGE
+    # REF is high (the source low) from the start until the source first rises at refdel, so RUN rises with REF
+    # high and the ring starts through its feedback at RUN_AT, whatever the sweep does to REF's phase; REF's
+    # rising edges come at refdel + T_REF/2 + k T_REF (plus the inverter's lag)
     lines += [".param refdel=5n",
-              f"vrefsrc refsrc 0 pulse({vdd} 0 {{refdel}} {mb.REF_EDGE:.3e} {mb.REF_EDGE:.3e} {high:.6e} {mb.T_REF:.6e})",
+              f"vrefsrc refsrc 0 pulse(0 {vdd} {{refdel}} {mb.REF_EDGE:.3e} {mb.REF_EDGE:.3e} {high:.6e} {mb.T_REF:.6e})",
               f"rrefsrc refsrc refin {mb.REF_SOURCE_OHM}",
               "xrefinv refin 0 0 vddb vddb ref sky130_fd_sc_hd__inv_2"]
     lv = levels(n, band, code)
@@ -164,12 +167,13 @@ def main():
     wave = measure.read_wrdata(corner.folder / "free0.txt", probes)
     t0, t_free, _ = free_running_window(wave, half)
     refs = measure.crossings(wave["time"], wave["v(xcore.refi)"], half, "rise")
-    lag = float(refs[0] - 5e-9)           # source fall to REF rise (edge and inverter)
+    lag = float(refs[0] - 5e-9 - mb.T_REF / 2)     # source fall to REF rise (edge and inverter)
     print(f"free-running: t0 {t0 * 1e9:.4f} ns, period {t_free * 1e12:.1f} ps ({1e-6 / t_free:.1f} MHz), "
           f"reference lag {lag * 1e12:.1f} ps")
     # 2. the sweep: the reference's edge nearest t0 at t0 + x; INJ high for this window only
     xs = np.linspace(-0.5, 0.5, POINTS) * t_free
-    delays = [t0 + x - lag - mb.T_REF * math.floor((t0 + x - lag) / mb.T_REF) for x in xs]
+    # the source's first rise (REF's first fall) at 2..12 ns, so REF is high when RUN rises at RUN_AT
+    delays = [2e-9 + math.fmod(t0 + x - lag - mb.T_REF / 2 - 2e-9, mb.T_REF) for x in xs]
     t_stop = t0 + (n + 3) * t_free + 1e-9
     inj = (t0 - 0.5 * mb.T_REF, t0 + 0.5 * mb.T_REF)
     chunks = [list(range(k, POINTS, PARALLEL)) for k in range(PARALLEL)]

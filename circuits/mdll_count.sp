@@ -119,7 +119,7 @@ cw_pa pa VSS 0.5f
 *     The stage-2 pull-down (two 1.2 in series) outruns the stage-3 pull-down (three 0.84): the
 *     dip of QB while y is still precharged stays small; the output inverter does not pass it.
 *   output inverter: Q = NOT QB, n 0.65 / p 1.0 (switching point a little below mid-rail)
-.subckt mdll_count_dff VDD VSS CK D RSTB Q QB
+.subckt mdll_count_dff VDD VSS CK D RSTB RST Q QB
 xmp1 n1 D VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp2 x CK n1 VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn1 x D VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -131,6 +131,10 @@ xmn4 QB CK n3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 xmn5 n3 y n4 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmnr n4 RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmpr QB RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* in reset stage 2's node y is also pulled low (mny, gate RST = NOT RSTB), so that a release while CK is high
+* (the ring stops with RING high) finds y low and stage 3 keeps Q = 0; left floating, y kept whatever it held
+* and the flop could take D at the release, a count ahead (docs/failures/count-release-capture.md)
+xmny y RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmno Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xmpo Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * estimated wire loads (short local nets)
@@ -157,6 +161,8 @@ xmp4 QB y p4 VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 xmn4 QB CK n3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmn5 n3 y VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmns QB RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* in set, y is pulled high (mpy, gate RSTB), so a release while CK is high keeps Q = 1
+xmpy y RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmno Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xmpo Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * estimated wire loads (short local nets)
@@ -181,14 +187,14 @@ xen5 VDD VSS n0b en4 en5 mdll_count_nand2 wn=0.42 wp=0.42
 xg1 VDD VSS q4 en4 q5 en5 d1 mdll_count_aoi22 wn=0.84 wp=1.68
 * reset state 11000 (q1 and q2 set): from it the state 10000 comes after N-1 rising edges in every mode, so
 * the first window after a restart ends on the ring's N-th rising edge (see the header)
-xirst VDD VSS RSTB rst mdll_count_inv wn=0.65 wp=1.3
+xirst VDD VSS RSTB rst mdll_count_inv wn=0.84 wp=1.68
 xf1 VDD VSS ckp d1 RSTB rst q1 q1b mdll_count_dffs
 xf2 VDD VSS ckp q1 RSTB rst q2 q2b mdll_count_dffs
 xg3 VDD VSS q1 q3 q2 d3b mdll_count_oai21 wn=0.65 wp=1.3
 xg3i VDD VSS d3b d3 mdll_count_inv wn=0.42 wp=0.84
-xf3 VDD VSS ckp d3 RSTB q3 q3b mdll_count_dff
-xf4 VDD VSS ckp q3 RSTB q4 q4b mdll_count_dff
-xf5 VDD VSS ckp q4 RSTB q5 q5b mdll_count_dff
+xf3 VDD VSS ckp d3 RSTB rst q3 q3b mdll_count_dff
+xf4 VDD VSS ckp q3 RSTB rst q4 q4b mdll_count_dff
+xf5 VDD VSS ckp q4 RSTB rst q5 q5b mdll_count_dff
 * window: SEL = q1 AND NOT q2 AND INJ (state 10000, one ring cycle t0 - T .. t0, gated by injection enable);
 * the mux's select latch times the opening on RING's falling edge itself
 xgs VDD VSS INJ q2b q1 selb mdll_count_nand3 wn=1.26 wp=0.84
