@@ -17,7 +17,7 @@
 *             N=8: NOT q4 (4-bit Johnson); N=10: NOT q5; N=9: NOR(q4, q5) (one state skipped)
 *       q2' = q1, q4' = q3, q5' = q4
 *       q3' = q2 AND (q1 OR q3)                   (OAI21 + inverter) self-correction: any of the 32
-*             states reaches the legal cycle within 10 clocks in every mode (checked by enumeration),
+*             states reaches the legal cycle within 10 clocks in every mode (enumerated by tests/test_counter_logic.py),
 *             so a stopped ring (RUN=0: the dynamic nodes leak) or a change of N needs no reset
 *             (SEL may sit on a wrong edge for up to 10 ring cycles meanwhile: keep INJ low).
 *             RUN=0 stops RING high: ckb = 0 holds SEL low whatever the state.
