@@ -129,6 +129,19 @@ def test_read_wrdata_good_missing_and_garbled(tmp_path):
         m.read_wrdata(CASES / "wrdata_garbled.txt", ["v(ring)"])
     with pytest.raises(m.MeasureError):
         m.read_wrdata(tmp_path / "absent.txt", ["v(ring)"])
+    # columns are picked by name, whatever their order
+    swapped = tmp_path / "swapped.txt"
+    swapped.write_text(" time v(sel) v(ring)\n 0 0.0 0.5\n 1e-11 1.8 0.9\n")
+    picked = m.read_wrdata(swapped, ["v(ring)", "v(sel)"])
+    assert picked["v(ring)"][1] == pytest.approx(0.9) and picked["v(sel)"][1] == pytest.approx(1.8)
+    # a NaN, a time that does not rise, and a missing column each fail
+    for name, text in (("nan.txt", " time v(ring)\n 0 0.0\n 1e-11 nan\n"),
+                       ("back.txt", " time v(ring)\n 0 0.0\n 2e-11 0.9\n 1e-11 1.8\n"),
+                       ("short.txt", " time v(ring)\n 0 0.0\n 1e-11\n")):
+        path = tmp_path / name
+        path.write_text(text)
+        with pytest.raises(m.MeasureError):
+            m.read_wrdata(path, ["v(ring)"])
 
 
 def test_mean_frequency_known():
@@ -252,7 +265,6 @@ def test_first_injection_places_reference_a_quarter_period_after_the_ring_edge()
 def test_readme_results_keeps_signoffs_rows_and_rejects_a_short_table():
     sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
     import readme_results
-    import tomllib
     limits = {"spec": [{"name": "range_low"}, {"name": "power"}]}
     table = ("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
              "| lowest frequency | at most 800 | 700 | MHz | tt | 690 | 700 | met on the schematic |\n"
@@ -264,7 +276,6 @@ def test_readme_results_keeps_signoffs_rows_and_rejects_a_short_table():
         readme_results.render(table, {"spec": [{"name": "range_low"}]}, "make test", "abc123")
     with pytest.raises(ValueError):
         readme_results.render("no table here", limits, "make test", "abc123")
-    assert tomllib  # the script reads the limits with tomllib
 
 
 def test_phases_and_min_phase_share_known_duty_and_both_orders():

@@ -91,8 +91,7 @@ on behavioural stand-ins, `REAL="count tspc"` to take those blocks as transistor
 writes the deck, the signed-off loop bench's own, into build/behavioural/), `make cosim`, `make unit`,
 `make rtl-test`, `make logic` (the logic bench: the RTL through cocotb on Icarus closed around the model's
 plant, then the reset test; docs/logic.md), `make model-params` (its plant parameters, from the model bench's
-block simulations at tt, into tests/cases/model_params_tt.json). benches/cosim_smoke.sp is a smoke deck of the co-simulated logic (its header gives the
-command).
+block simulations at tt, into tests/cases/model_params_tt.json).
 
 The project needs these tools, which it does not build: ngspice 45 (with XSPICE d_cosim and vlnggen),
 Verilator, Icarus Verilog, Yosys, the sky130A kit under `PDK_ROOT`, Python 3 with the packages of

@@ -244,7 +244,7 @@ ring. Keep rst_n low over at least one REF rising edge and give d_cosim delay=10
 `make rtl-test` (Icarus 13: tests/rtl/tb_integ_dsm.sv 29 checks, tb_units.sv 117, tb_ctrl.sv 94, all
 passing), `make reset-test` (prints `reset_x = 0`), `make lint` (Verilator 5.046 -Wall, no warning),
 `make synth` (Yosys 0.69 generic synth of mdll_ctrl: no latch, `check -assert` clean, 2186 cells of
-which 366 flops), `make cosim` (rebuilt; benches/cosim_smoke.sp not rerun with this logic).
+which 366 flops), `make cosim` (rebuilt).
 tb_units.sv's checks of the new parts: the code search on seven made-up tables (the start code at or
 over the target within 1/128, the code under it under; its time), a failed calibration with it on; the
 lock detector's thresholds 8 / 16, a block range of 20 steps not declared, the 0, 6, 6 limit cycle

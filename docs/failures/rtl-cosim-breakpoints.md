@@ -1,6 +1,6 @@
 # d_cosim smoke deck: "Timestep too small" at source breakpoints
 
-- Seen in: benches/cosim_smoke.sp (ngspice 45, d_cosim + Verilator library, kit inv/buf cells, trap).
+- Seen in: a smoke deck of the co-simulated logic, since removed (ngspice 45, d_cosim + Verilator library, kit inv/buf cells, trap).
 - Symptom: `doAnalyses: TRAN: Timestep too small; time = 3e-08, timestep = 6.25e-24: trouble with node
   "vrefs#branch"`. The stop is always exactly at a breakpoint of a pulse/PWL source (REF's rising source
   edge at 30 ns; with other phases or time steps 277 ns, 390 ns). Not the edge rate: 200 ps edges stop at the
