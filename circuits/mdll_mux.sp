@@ -21,13 +21,17 @@
 *                   the window opens while RING is low and REF is still low (both inputs say
 *                                      OUT high). A reference already high at the opening (far too early, or stuck
 *                                      high) does not open it: the ring free-runs that cycle, no runt, no stall.
-*   clear  R = FB AND (NOT OUT OR TO)  once the reference has made OUT fall and RING is high (both say OUT low):
-*                                      for a late reference at once after its edge, for an early one when the
-*                                      ring's pending RING rise arrives. TO is the time-out: FB delayed by a
-*                                      chain of five slow inverters (about 0.4 ns at tt); if RING has been high
-*                                      that long with no reference edge, the window shuts and the feedback takes
-*                                      over (a reference lost or stuck low costs the ring at most that delay a
-*                                      window, and the ring never stops).
+*   clear  R = FB AND (REF OR TO)      once REF and RING are both high (both say OUT low): for a late reference
+*                                      at its edge (its own path has already begun to pull OUT down), for an
+*                                      early one when the ring's pending RING rise arrives. Taken from the two
+*                                      inputs, not from OUT, so that the feedback's pull-up is back before the
+*                                      injected RING fall: closed from OUT's fall, six gates, it came 146 ps
+*                                      after that fall and held the next OUT rise 51 ps late
+*                                      (docs/failures/injection-late-close.md). TO is the time-out: FB delayed
+*                                      by a chain of eight slow inverters (about 0.5 ns at tt); if RING has been
+*                                      high that long with no reference edge, the window shuts and the feedback
+*                                      takes over (a reference lost or stuck low costs the ring at most that
+*                                      delay a window, and the ring never stops).
 *   hold   SM = S OR (SM AND NOT R)    (AOI21 into an inverter).
 *   Capture range (design): reference edges from the opening (about T/6 to T/5 after the RING falling edge before
 *   t0) to the time-out after t0 are injected; the early side is also limited by the ring's shortest pulse.
@@ -112,7 +116,7 @@ cw_pa pa VSS 0.3f
 .ends mdll_mux_oai21
 
 .subckt mdll_mux VDD VSS REF FB SEL RUN VCN VCP OUT
-* ---- select latch: SM = S OR (SM AND NOT R); S = SEL AND NOT REF AND NOT FB; R = FB AND (NOT OUT OR TO)
+* ---- select latch: SM = S OR (SM AND NOT R); S = SEL AND NOT REF AND NOT FB AND RUNE; R = FB AND (REF OR TO)
 xirb VDD VSS REF refb mdll_mux_inv wn=0.42 wp=0.84
 xifb VDD VSS FB ringb mdll_mux_inv wn=0.65 wp=1.3
 xiob VDD VSS OUT outb mdll_mux_inv wn=0.65 wp=1.3
@@ -127,9 +131,9 @@ xt5 VDD VSS t4 t5 mdll_mux_inv wn=0.42 wp=0.84 l=0.5
 xt6 VDD VSS t5 t6 mdll_mux_inv wn=0.42 wp=0.84 l=0.5
 xt7 VDD VSS t6 t7 mdll_mux_inv wn=0.42 wp=0.84 l=0.5
 xt8 VDD VSS t7 to mdll_mux_inv wn=0.42 wp=0.84 l=0.5
-* T1B = NOT(FB AND (NOT OUT OR TO)): the normal close (FB next to the output: an early reference's close
-* follows RING's rise)
-xr VDD VSS outb to FB rb mdll_mux_oai21 wn=0.84 wp=1.68
+* T1B = NOT(FB AND (REF OR TO)): the normal close (FB next to the output: an early reference's close follows
+* RING's rise)
+xr VDD VSS REF to FB rb mdll_mux_oai21 wn=1.26 wp=2.5
 * T2B = NOT(NOT FB AND NOT OUT AND OUTD): the escape. A reference edge too soon after the ring's own OUT rise
 * makes an OUT pulse that stage 2 swallows; RING then never rises, and the latch would hold OUT low (the
 * reference is high for 5 ns). OUTD is NOT OUT delayed by four slow inverters (about 0.25 ns): OUT low with RING
