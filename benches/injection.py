@@ -23,6 +23,7 @@ Run: signoff sim signoff/mdll.toml injection --corner tt --at nsel=10
 
 from __future__ import annotations
 
+import concurrent.futures as cf
 import math
 import os
 import sys
@@ -38,6 +39,11 @@ RUN_AT = 1e-9               # RUN rises here (the ring starts from its stopped p
 WINDOW_AFTER = 18e-9        # the bracketed window is the first whose t0 lies after this
 T_MAX_FRACTION = 100        # time step: at most T/100
 PARALLEL = 3                # ngspice processes for the sweep (one thread each)
+FINE_POINTS = 6             # points of the finer sweep across the quantizer's flip
+
+
+PROBES = ["v(xcore.refi)", "v(xcore.ring)", "v(xcore.sel)", "v(early)", "v(xcore.xring.n1)",
+          "v(xcore.xring.xmux.smx)", "v(xcore.xcount.q1)", "v(xcore.xcount.q2)"]
 
 
 def levels(n, band, code):
@@ -77,8 +83,7 @@ def deck(corner, n, band, code, ref_delays, inj_window, t_stop, t_max, prefix):
         rise, fall = inj_window
         lines.append(f"v_inj inj_l 0 pulse(0 {vdd} {rise:.6e} 50p 50p {fall - rise:.6e} 1)")
     lines += mb.core_instance() + mb.logic_loads() + mb.serializer_load()
-    probes = ["v(xcore.refi)", "v(xcore.ring)", "v(xcore.sel)", "v(early)", "v(xcore.xring.n1)",
-              "v(xcore.xring.xmux.smx)", "v(xcore.xcount.q1)", "v(xcore.xcount.q2)"]
+    probes = PROBES
     control = [".control", "set num_threads=1", mb.OP_CONTROL, "set wr_singlescale", "set wr_vecnames"]
     for index, delay in enumerate(ref_delays):
         control += [f"alterparam refdel = {delay:.6e}", "reset",
@@ -171,26 +176,41 @@ def main():
     print(f"free-running: t0 {t0 * 1e9:.4f} ns, period {t_free * 1e12:.1f} ps ({1e-6 / t_free:.1f} MHz), "
           f"reference lag {lag * 1e12:.1f} ps")
     # 2. the sweep: the reference's edge nearest t0 at t0 + x; INJ high for this window only
-    xs = np.linspace(-0.5, 0.5, POINTS) * t_free
-    # the source's first rise (REF's first fall) at 2..12 ns, so REF is high when RUN rises at RUN_AT
-    delays = [2e-9 + math.fmod(t0 + x - lag - mb.T_REF / 2 - 2e-9, mb.T_REF) for x in xs]
     t_stop = t0 + (n + 3) * t_free + 1e-9
     inj = (t0 - 0.5 * mb.T_REF, t0 + 0.5 * mb.T_REF)
-    chunks = [list(range(k, POINTS, PARALLEL)) for k in range(PARALLEL)]
-    import concurrent.futures as cf
-    with cf.ThreadPoolExecutor(PARALLEL) as pool:
-        jobs = []
+
+    def sweep(xs, name):
+        """One transient per x, PARALLEL decks at a time; returns the classified points."""
+        # the source's first rise (REF's first fall) at 2..12 ns, so REF is high when RUN rises at RUN_AT
+        delays = [2e-9 + math.fmod(t0 + x - lag - mb.T_REF / 2 - 2e-9, mb.T_REF) for x in xs]
+        chunks = [list(range(k, len(xs), PARALLEL)) for k in range(PARALLEL)]
+        chunks = [chunk for chunk in chunks if chunk]
+        with cf.ThreadPoolExecutor(PARALLEL) as pool:
+            jobs = []
+            for k, chunk in enumerate(chunks):
+                lines, probes = deck(corner, n, band, code, [delays[i] for i in chunk], inj, t_stop, t_max,
+                                     f"{name}{k}_")
+                jobs.append(pool.submit(mb.run_ngspice, lines, corner.folder, f"{name}{k}", 30))
+            for job in jobs:
+                job.result()
+        out = []
         for k, chunk in enumerate(chunks):
-            lines, probes = deck(corner, n, band, code, [delays[i] for i in chunk], inj, t_stop, t_max, f"sweep{k}_")
-            jobs.append(pool.submit(mb.run_ngspice, lines, corner.folder, f"sweep{k}", 30))
-        for job in jobs:
-            job.result()
-    rows = []
-    for k, chunk in enumerate(chunks):
-        for j, i in enumerate(chunk):
-            wave = measure.read_wrdata(corner.folder / f"sweep{k}_{j}.txt", probes)
-            rows.append(classify(wave, half, t0, t_free, mb.T_REF, n))
+            for j, _ in enumerate(chunk):
+                wave = measure.read_wrdata(corner.folder / f"{name}{k}_{j}.txt", PROBES)
+                out.append(classify(wave, half, t0, t_free, mb.T_REF, n))
+        return out
+
+    rows = sweep(np.linspace(-0.5, 0.5, POINTS) * t_free, "sweep")
     rows.sort(key=lambda row: row["x"])
+    # 3. a finer sweep across the quantizer's flip (between the last 0 and the first 1 of the coarse one), so
+    # that the static error at lock is read to a few ps
+    decided = [row for row in rows if row["injected"] and not row["bad"]]
+    ones = [row["x"] for row in decided if row["early"] == 1]
+    zeros = [row["x"] for row in decided if row["early"] == 0 and (not ones or row["x"] < min(ones))]
+    if ones and zeros:
+        lo_x, hi_x = max(zeros), min(ones)
+        rows += sweep(np.linspace(lo_x, hi_x, FINE_POINTS + 2)[1:-1], "fine")
+        rows.sort(key=lambda row: row["x"])
     print("      x/T     x(ps)     D(ps)     e(ps)  e-x(ps)  early  injected  bad")
     for row in rows:
         print(f"  {row['x'] / t_free:+7.3f} {row['x'] * 1e12:9.1f} {row['D'] * 1e12:9.1f} {row['e'] * 1e12:9.1f} "
