@@ -1,18 +1,19 @@
 * mdll_core: the analog top of the agilerelockmdll clock multiplier (no leaf: benches .include it).
 *
 * Topology: the blocks of the block table wired together.
+*   xrefbuf     REF -> refi (a kit clkbuf_4): one sharp reference edge for the mux's reference input (about
+*               35 fF of gate) and the quantizer's clock, so both see the same edge (a bench's inverter straight
+*               into the mux gave 300 ps edges, docs/failures/injection-small-swing.md)
 *   mdll_bias   EN -> VBN, VBP (unit current for the ring and the DAC's string)
 *   mdll_dac    D4..D0, EN, VBP -> VCTRL (string DAC with its RC filter)
-*   mdll_ring   REF, SEL gated by INJ, RUN, VCTRL, VBN, VBP, B4..B0 -> RING
-*   mdll_count  RING, RSTB, N1 N0 -> SEL (the injection window), DIV (RING/N for the logic)
-*   mdll_tspc   CLK = REF, D = RING -> EARLY (the one-bit phase quantizer)
+*   mdll_ring   refi, SEL, RUN, EN, VCTRL, VBN, VBP, B4..B0 -> RING (the mux's own select latch times the
+*               window's opening and closing on RING and REF; EN gates the ring's current generator)
+*   mdll_count  RING, RSTB, N1 N0, INJ -> SEL (its state window gated by INJ), DIV (RING/N for the logic)
+*   mdll_tspc   CLK = refi, D = RING -> EARLY (the one-bit phase quantizer)
 *   mdll_buf    RING -> CKOUT (into the serializer's clock input)
-* INJ gates SEL with a kit and2_4 gate (4x drive: the mux's select inputs are some 40 fF of gate; an and2_1
-* there delayed both window edges by about 300 ps): injection is enabled only when the logic asks. Its
-* delay (about 180 ps at tt) shifts both window edges late, so at the mux the window opens only about
-* 190 ps before the ring's aligned edge and closes about 350 ps after it; moving INJ into the counter
-* is open (docs/failures/count-inj-gate-delay.md, loop-early-reference-stall.md).
-* The core's own nets that benches probe: xcore.ring, xcore.vctrl, xcore.sel (the gated SEL at the mux).
+* INJ enables injection inside the counter (it once gated SEL with a kit and2_4 here, whose 180 ps moved both
+* window edges late: docs/failures/count-inj-gate-delay.md).
+* The core's own nets that benches probe: xcore.ring, xcore.vctrl, xcore.sel (the counter's window), xcore.refi.
 * ngspice names a port by the net outside, so CKOUT, DIV and EARLY are probed at the bench's level.
 *
 * Ports: VDD VSS REF CKOUT EN RUN INJ RSTB N0 N1 D0 D1 D2 D3 D4 B0 B1 B2 B3 B4 EARLY DIV
