@@ -1,51 +1,61 @@
 * mdll_mux: stage 1 of the ring: a current-starved inverting 2:1 mux with its own select latch and run latch
 * ports: VDD VSS REF FB SEL RUN VCN VCP OUT
-*   REF  the reference (from the core's REF pin); FB = RING, the ring's feedback edge; OUT = n1 (the ring's node 1)
-*   SEL  the window request W from mdll_count (already gated by INJ): high from just after the RING falling edge
-*        that precedes t0 until just after t0 (t0: the ring's own rising edge that the reference replaces)
+*   REF  the reference (the core's buffered refi); FB = RING, the ring's feedback edge; OUT = n1 (the ring's node 1)
+*   SEL  the counter's window: its state 10000 gated by INJ, one ring cycle from just after the ring's rising edge
+*        t0 - T to just after t0 (t0: the ring's own rising edge that the reference replaces)
 *   RUN  1 runs the ring, 0 stops it at a fixed phase (n1 high, n2 low, RING high)
 *   VCN, VCP  the starving gate lines from mdll_ring's generator (identical starving to mdll_stage: 16 units
 *        nfet w=2 l=0.5 / pfet w=4 l=0.5 on each stack)
 *
-* Data path: OUT = NOT( RUNE AND ((SM AND REF) OR (SMB AND FB)) ), inverting, so the ring has three inversions.
-*   select and data nmos lvt w=7.5, pmos w=15 (each stack 3 high with its starve mirror): 1.5x the stage's widths
-*   for the extra series switch, so the mux's delay matches a stage's.
+* Data path: OUT = NOT( (SM AND REF) OR (NOT SM AND RUNE AND FB) ), inverting, so the ring has three inversions.
+*   Each input has its own stacks, the select device next to OUT and its own starve mirrors, so a deselected
+*   input's nodes hang off OUT behind an off device (with one shared stack the ring's period moved 60 ps with
+*   REF's level, docs/failures/ring-mux-reference-level.md). No stack holds a run device: the feedback's
+*   pull-down select is also its run gate (SMBR = NOT SM AND RUNE), and the reference's select only opens while
+*   running. Select and data nmos lvt w=7.5, pmos w=15 (three high with the starve mirror): 1.5x the stage's
+*   widths for the extra series switch.
 *
 * Select latch (why: a window with fixed edges cannot serve both sides of t0. A reference edge after t0 needs the
 * window open until it comes; one before t0 needs the window shut before the injected RING falling edge comes
-* back, half a period after the reference. A first design closed the window a fixed delay after t0 and stalled
-* the ring for early references and lost late ones: docs/failures/loop-early-reference-stall.md,
-* loop-period-two.md.) The latch SM is set and cleared only where the mux's two inputs agree, so opening and
-* closing never make an edge of their own:
-*   set    S = SEL AND NOT REF AND NOT FB AND RUNE (running)
-*                   the window opens while RING is low and REF is still low (both inputs say
-*                                      OUT high). A reference already high at the opening (far too early, or stuck
-*                                      high) does not open it: the ring free-runs that cycle, no runt, no stall.
-*   clear  R = FB AND (REF OR TO)      once REF and RING are both high (both say OUT low): for a late reference
-*                                      at its edge (its own path has already begun to pull OUT down), for an
-*                                      early one when the ring's pending RING rise arrives. Taken from the two
-*                                      inputs, not from OUT, so that the feedback's pull-up is back before the
-*                                      injected RING fall: closed from OUT's fall, six gates, it came 146 ps
-*                                      after that fall and held the next OUT rise 51 ps late
-*                                      (docs/failures/injection-late-close.md). TO is the time-out: FB delayed
-*                                      by a chain of eight slow inverters (about 0.5 ns at tt); if RING has been
-*                                      high that long with no reference edge, the window shuts and the feedback
-*                                      takes over (a reference lost or stuck low costs the ring at most that
-*                                      delay a window, and the ring never stops).
-*   hold   SM = S OR (SM AND NOT R)    (AOI21 into an inverter).
-*   Capture range (design): reference edges from the opening (about T/6 to T/5 after the RING falling edge before
-*   t0) to the time-out after t0 are injected; the early side is also limited by the ring's shortest pulse.
-*   SM drives the select devices through one inverter (SMB through two): the skew of one small inverter does not
-*   matter because the select only changes while both data inputs ask for the same OUT level.
+* back, half a period after the reference. A window closed a fixed delay after t0 stalled the ring for early
+* references and lost late ones: docs/failures/loop-early-reference-stall.md, loop-period-two.md.) The latch SM
+* is set and cleared only where the mux's two inputs agree, so opening and closing make no edge of their own:
+*   set    S = SEL AND NOT REF AND NOT FB AND RUNE: the window opens on RING's fall while REF is still low (both
+*          inputs say OUT high). A reference already high at the opening (far too early, or stuck high) does not
+*          open it: the ring free-runs that cycle, no runt, no stall.
+*   clear  R = FB AND (REF OR TO): once REF and RING are both high (both say OUT low): for a late reference at its
+*          edge (its own path has already begun to pull OUT down), for an early one when the ring's pending RING
+*          rise arrives. Taken from the two inputs, not from OUT, so that the feedback's pull-up is back before
+*          the injected RING fall (closed from OUT's fall, six gates, it held the next OUT rise 51 ps late:
+*          docs/failures/injection-late-close.md). TO is the time-out: FB delayed by eight slow inverters (about
+*          0.5 ns at tt); if RING has been high that long with no reference edge, the window shuts and the
+*          feedback takes over (a reference lost or stuck low costs the ring at most that delay a window, and the
+*          ring never stops).
+*   escape R2 = NOT FB AND NOT OUT AND OUTD (OUTD: NOT OUT delayed about 0.25 ns): a reference edge too soon after
+*          the ring's own OUT rise makes a pulse that stage 2 swallows; RING then never rises and the latch would
+*          hold OUT low for the reference's high phase. OUT low with RING low that long never happens in a running
+*          ring, so the window shuts and the feedback restarts the ring (docs/failures/injection-window-opening.md).
+*   start  S2 = RUN AND NOT REF AND NOT ST (ST: the ring has made its first edge since RUN rose): a ring restarted
+*          while REF is low (the logic raises RUN on REF's falling edge) makes its first edge on REF's rise, so a
+*          start or a wake begins in phase with the reference.
+*   hold   SM = S OR S2 OR (SM AND NOT R AND NOT R2) (NAND latch).
+*   Measured (docs/injection.md, tt, 1.0 GHz): references from -0.126 T to +0.5 T of t0 injected cleanly; earlier
+*   ones make a short pulse that the escape turns into one stretched cycle; at the quantizer's flip the injected
+*   cycle is 6.8 ps short.
+*   SMBX = NOT SM through one inverter, SMX = SM through two: the skew does not matter, because the select only
+*   changes while both data inputs ask for the same OUT level.
 *
 * Run latch (why: RUN comes from the logic at any phase of the ring; cutting the pull-down while OUT falls would
 * leave a runt): RUNE = RUN OR (RUNE AND NOT OUT). RUN falling takes effect only once OUT is high, so the ring
 * stops with OUT high after a whole phase; RUN rising acts at once (RING is high in the stopped state, so OUT
-* falls: a clean first edge). The hold-up device xmpr pulls OUT high only while RUNE = 0 (it is high then anyway).
+* falls, or waits for REF through S2). The hold-up device xmpr pulls OUT high only while RUNE = 0 (it is high then
+* anyway). RUNE's complement reaches the feedback's select two inverters late, so that at a start through the
+* reference SM rises first.
 *
-* Sizes (um, l=0.15 for the logic): latch and run-latch gates near minimum (n 0.42-0.84, p 0.84-1.68), they load
-* OUT with about 2 fF and FB with about 3 fF; the SM/SMB drivers n 2 / p 4 drive the select gates (about 35 fF each
-* side with junctions) in about 40 ps at tt; the time-out chain l=0.5 inverters n 0.42 / p 0.84 (slow on purpose).
+* Sizes (um, l=0.15 for the logic): latch gates near minimum (n 0.42-1.26, p 0.84-2.5); they load OUT with about
+* 2 fF, FB with about 4 fF and REF with about 5 fF. The select drivers (n 2-3 / p 4-6) drive the select gates,
+* about 35 fF a side with junctions. The time-out and escape delay chains are l=0.5 inverters n 0.42 / p 0.84
+* (slow on purpose).
 * --- local gates of the latches (sizes as parameters; junction areas from the widths)
 .subckt mdll_mux_inv VDD VSS A Y wn=0.42 wp=0.84 l=0.15
 xmn Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
