@@ -267,13 +267,15 @@ def read_sweep(corner, code, schedule):
     return periods, float(np.mean(wave["v(xcore.vctrl)"]))
 
 
-def read_start(corner, steady):
+def read_start(corner, steady, drift_optional=False):
     """The ring's start from its stopped phase: (first_edge, drift, drift_tau, window means).
 
     RUN rises at TUNE_RUN_AT with REF low (REF's first rising edge is at REF_FIRST), so the ring starts
     through the reference (circuits/mdll_mux.sp): its first edge comes at REF's next rising edge. The start is
     that REF edge (RUN's own edge when REF is high at RUN); first_edge is the first RING rising edge after the
-    start, less one steady period, and the drift is referred to the start."""
+    start, less one steady period, and the drift is referred to the start. drift_optional: a drift that does
+    not fit the decaying law (fit.FitError) is left out (amplitude 0), said so in the log, for a caller that
+    does not use the start."""
     wave = measure.read_wrdata(corner.folder / "start.txt", ["v(xcore.ring)", "v(xcore.vctrl)", "v(run)", "v(ref)"])
     half = corner.vdd / 2
     rises = measure.crossings(wave["time"], wave["v(xcore.ring)"], half, "rise")
@@ -293,7 +295,13 @@ def read_start(corner, steady):
     first = float(after[0])
     width = mb.T_REF
     means = [fit.mean_period(rises, first + i * width, first + (i + 1) * width) for i in range(2)]
-    amplitude, tau = fit.start_drift(means, steady, width)
+    try:
+        amplitude, tau = fit.start_drift(means, steady, width)
+    except fit.FitError as error:
+        if not drift_optional:
+            raise
+        print(f"note: the ring's start-up drift is left out of the model (amplitude 0): {error}")
+        amplitude, tau = 0.0, width
     # referred to the start: T = T_ss (1 + A exp(-(t - t_start)/tau))
     amplitude *= math.exp((first - t_start) / tau)
     return first - t_start - steady, amplitude, tau, means
@@ -302,7 +310,8 @@ def read_start(corner, steady):
 def read_dac(corner, log):
     levels = {}
     for line in log.splitlines():
-        match = re.match(r"\s*dac_level\s+(\d+)\s+(\S+)", line)
+        # the number alone: ngspice may run a note of its own onto the echo's line
+        match = re.match(r"\s*dac_level\s+(\d+)\s+([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", line)
         if match:
             levels[int(match.group(1))] = float(match.group(2))
     if sorted(levels) != list(range(32)):
@@ -315,6 +324,11 @@ def read_dac(corner, log):
     if len(en_rises) != 1 or len(en_falls) != 1:
         raise mb.BenchError("the DAC deck's EN does not fall and rise once")
     t_wake = float(en_rises[0])
+    # the step is read from a settled level: VCTRL still rising from the operating point is no step response
+    lead = abs(float(np.interp(DAC_STEP_AT, time, vctrl)) - float(np.interp(DAC_STEP_AT - 5e-9, time, vctrl)))
+    if lead > 2e-3:
+        raise mb.BenchError(f"VCTRL moves by {lead * 1e3:.1f} mV over the 5 ns before the DAC's code step: it has not "
+                            "settled from the operating point, so the step gives no filter time constant")
     tau_open, _, _ = fit.first_order_step(time, vctrl, DAC_STEP_AT, DAC_STEP_END - 1e-9)
     held = float(np.interp(t_wake, time, vctrl))
     grid = np.arange(0.0, time[-1] - t_wake, WAKE_GRID)
@@ -352,7 +366,12 @@ def injection_parameters(corner):
 
 # ---------------------------------------------------------------- main
 
-def extract(corner):
+def extract(corner, after_tune=None, drift_optional=False):
+    """The block simulations at this corner, in this run folder, one ngspice at a time; returns the checked
+    parameter set (also saved as params.json). after_tune(ring), when given, is called once the tune
+    sweeps are read, with the ring's table of params.json (ring.bands .. ring.tune_vctrl, before the start
+    run): a caller may start other simulations from it while the rest of the block simulations run.
+    drift_optional: see read_start (for a caller whose figures do not depend on the ring's start)."""
     ports = core_ports()
     nbits = band_bits(ports)
     bands = 2 ** nbits
@@ -377,10 +396,20 @@ def extract(corner):
         deck, schedule = sweep_deck(corner, ports, code, gain_bands)
         timed(f"sweep_c{code}", deck)
         gain[code], tune_vctrl[code] = read_sweep(corner, code, schedule)
+    if after_tune is not None:
+        after_tune({"bands": bands, "period_mid": [mid_periods[b] for b in range(bands)], "gain_bands": gain_bands,
+                    "gain_codes": list(TUNE_CODES),
+                    "gain_period": [[gain[c][b] for c in TUNE_CODES] for b in gain_bands],
+                    "tune_vctrl": [tune_vctrl[c] for c in TUNE_CODES]})
     timed("start", start_deck(corner, ports, 16, mid_band))
-    first_edge, drift, drift_tau, start_means = read_start(corner, mid_periods[mid_band])
+    first_edge, drift, drift_tau, start_means = read_start(corner, mid_periods[mid_band], drift_optional)
     dac_log = timed("dac", dac_deck(corner, ports))
     levels_open, tau_open, wake_t, wake_ratio, settle, droop, vctrl_wake, vctrl_min = read_dac(corner, dac_log)
+    # the loaded levels and the loaded time constant scale from these: they must step with the code
+    if any(b <= a for a, b in zip(levels_open, levels_open[1:])):
+        raise mb.BenchError("the DAC deck's operating points do not rise with the code (VCTRL "
+                            f"{levels_open[0] * 1e3:.2f} mV at code 0, {levels_open[16] * 1e3:.2f} at 16, "
+                            f"{levels_open[31] * 1e3:.2f} at 31): no DAC levels or filter load to read")
     tspc_log = timed("tspc", tspc_deck(corner))
     offset = read_tspc(tspc_log)
 

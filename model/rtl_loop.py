@@ -13,8 +13,11 @@ quantizer's decision at REF's rising edge k (plant.early) reaches the logic's `e
 later (mdll_tspc's clock-to-output), so the logic's flops take it at edge k + 1, as in the core.
 
 Driving the logic's inputs: rst_n low from time 0 until RESET_RELEASE (over two REF rising edges),
-straps automatic mode (strap_manual = 0) with the case's settle count and N, standby_req set and cleared at
-a quarter of a reference period after a REF rising edge (it is asynchronous), the register port idle.
+straps automatic mode (strap_manual = 0) with the case's settle count and N, or manual mode on the case's
+band and start code when it gives "manual"; standby_req and the kick test input held at 0 unless a phase
+sets them, each set and cleared at a quarter of a reference period after a REF rising edge (they are
+asynchronous); the register port idle unless a phase writes a register (we, addr and wdata from a quarter
+period after one REF rising edge to a quarter period after the next, which takes the write).
 """
 
 from __future__ import annotations
@@ -39,6 +42,9 @@ EARLY_DELAY = 100e-12          # mdll_tspc's clock-to-output, about 100 ps
 READ_DELAY = 1e-12             # pins read this long after a clock edge
 RESET_RELEASE = 13e-9          # rst_n rises here (REF rising edges at 0 and 10 ns while it is low)
 STANDBY_PHASE = T_REF / 4      # standby_req changes this long after a REF rising edge
+WRITE_FROM = 3                 # first cycle whose register write the logic takes: the REF domain leaves reset
+                               # at REF's second rising edge after RESET_RELEASE (edge 3); a write driven in
+                               # cycle k is taken at edge k + 1
 RTL = ["mdll_integrator.sv", "mdll_dsm.sv", "mdll_sync.sv", "mdll_rst_sync.sv", "mdll_graycnt.sv",
        "mdll_watchdog.sv", "mdll_lockdet.sv", "mdll_bandsearch.sv", "mdll_regs.sv", "mdll_ctrl.sv"]
 
@@ -85,6 +91,10 @@ class Loop:
         self.early = 1
         self.standby = 0
         self.standby_next = None
+        self.kick = 0
+        self.kick_next = None
+        self.write_next = None      # (addr, data) to put on the register port at the next quarter period
+        self.writing = False
 
     # ------------------------------------------------------------------ simulator time
     async def _wait_until(self, t):
@@ -140,7 +150,8 @@ class Loop:
         await self._wait_until(t)
 
     # ------------------------------------------------------------------ start
-    async def start(self):
+    async def start(self, manual=None):
+        """Reset and straps; manual: None (automatic mode) or (band, start code) for the manual mode."""
         from cocotb.triggers import Timer
         dut = self.dut
         dut.rst_n.value = 0
@@ -148,10 +159,11 @@ class Loop:
         dut.div_clk.value = 0
         dut.early.value = 1
         dut.standby_req.value = 0
+        dut.kick.value = 0
         dut.strap_nsel.value = self.nsel
-        dut.strap_manual.value = 0
-        dut.strap_band.value = 0
-        dut.strap_code.value = 0
+        dut.strap_manual.value = 0 if manual is None else 1
+        dut.strap_band.value = 0 if manual is None else manual[0]
+        dut.strap_code.value = 0 if manual is None else manual[1]
         dut.strap_settle.value = self.settle
         dut.we.value = 0
         dut.addr.value = 0
@@ -181,12 +193,30 @@ class Loop:
             dut.early.value = self.early
         snapshot += [self.early, int(self.plant.running), self.plant.vctrl(self.plant.t), self.plant.period,
                      self.plant.disturb] + [self._probe(name) for name in PROBES]
-        if self.standby_next is not None:
+        if self.standby_next is not None or self.kick_next is not None or self.write_next is not None \
+                or self.writing:
             await self._to(t_k + STANDBY_PHASE)
-            self.standby = self.standby_next
-            self.standby_next = None
-            dut.standby_req.value = self.standby
-            self.changes.append((self._now_ps(), "standby_req", self.standby))
+            if self.standby_next is not None:
+                self.standby = self.standby_next
+                self.standby_next = None
+                dut.standby_req.value = self.standby
+                self.changes.append((self._now_ps(), "standby_req", self.standby))
+            if self.kick_next is not None:
+                self.kick = self.kick_next
+                self.kick_next = None
+                dut.kick.value = self.kick
+                self.changes.append((self._now_ps(), "kick", self.kick))
+            if self.writing:                      # the REF edge since the last quarter period took it
+                dut.we.value = 0
+                self.writing = False
+            if self.write_next is not None:
+                addr, data = self.write_next
+                self.write_next = None
+                dut.addr.value = addr
+                dut.wdata.value = data
+                dut.we.value = 1
+                self.writing = True
+                self.changes.append((self._now_ps(), "write", [addr, data]))
         if t_k + STANDBY_PHASE < RESET_RELEASE < t_k + T_REF / 2:
             await self._to(RESET_RELEASE)
             dut.rst_n.value = 1
@@ -204,11 +234,16 @@ class Loop:
 
 async def run_case(dut, case):
     """Run one case on the RTL. case: {"params": path, "scale": ring frequency factor, "nsel": 0..2,
-    "settle": SETTLE strap, "phases": [...]} with phases, in order:
+    "settle": SETTLE strap, "manual": [band, start code] (optional: the logic's manual mode on the straps),
+    "phases": [...]} with phases, in order:
       {"cycles": n}                   run n REF cycles
       {"until": "lock", "max": n}     run until the lock pin is high (at most n cycles)
       {"until": "cal_fail", "max": n} likewise for cal_fail
       {"standby": 0 or 1}             set or clear the standby request (at the next cycle's quarter period)
+      {"kick": 0 or 1}                set or clear the kick test input (at the next cycle's quarter period)
+      {"write": [addr, data]}         write a register: the port is driven from the next cycle's quarter
+                                      period, the REF rising edge after it takes the write (from cycle
+                                      WRITE_FROM on; earlier is refused)
       {"ref": "stop_high"}            the reference stops after its next rising edge (REF held high)
       {"ref": "stop_low"}             the reference stops after its next falling edge (REF held low)
       {"ref": "resume"}               the reference's edges return from the next REF period on
@@ -218,10 +253,15 @@ async def run_case(dut, case):
     Returns the record."""
     params = load_params(case["params"], case.get("scale", 1.0))
     nsel, settle = int(case["nsel"]), int(case["settle"])
+    manual = case.get("manual")
+    if manual is not None:
+        if len(manual) != 2 or not all(isinstance(v, int) and 0 <= v <= 31 for v in manual):
+            raise CaseError(f"manual {manual}: needs [band, start code], each 0..31")
+        manual = (int(manual[0]), int(manual[1]))
     reference = Reference()
     plant = Plant(params, reference=reference)
     loop = Loop(dut, plant, nsel, settle)
-    await loop.start()
+    await loop.start(manual)
     marks = []
     stop_from = None
     for index, phase in enumerate(case["phases"]):
@@ -254,6 +294,18 @@ async def run_case(dut, case):
             marks[-1]["k_end"] = loop.k
         elif "standby" in phase:
             loop.standby_next = int(phase["standby"])
+        elif "kick" in phase:
+            if phase["kick"] not in (0, 1):
+                raise CaseError(f"phase {index}: kick must be 0 or 1, not {phase['kick']}")
+            loop.kick_next = int(phase["kick"])
+        elif "write" in phase:
+            addr, data = phase["write"]
+            if not (0 <= int(addr) <= 15 and 0 <= int(data) <= 255):
+                raise CaseError(f"phase {index}: register write {phase['write']} outside addr 0..15, data 0..255")
+            if loop.k < WRITE_FROM:
+                raise CaseError(f"phase {index}: a register write at cycle {loop.k} would be lost in the REF "
+                                f"domain's reset (writes from cycle {WRITE_FROM} on)")
+            loop.write_next = (int(addr), int(data))
         elif "ref" in phase:
             k = loop.k
             if phase["ref"] == "stop_high":

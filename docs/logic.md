@@ -24,7 +24,8 @@ in REF cycles unless it says DIV.
 ## Ports of mdll_ctrl
 
 Inputs: `ref_clk`, `div_clk`, `rst_n` (active low, asynchronous), `early` (mdll_tspc's Q: 1 = ring
-early), `standby_req` (asynchronous, synchronised inside, ORed with CTRL.standby), straps
+early), `standby_req` (asynchronous, synchronised inside, ORed with CTRL.standby), `kick` (a test
+input, below), straps
 `strap_nsel[1:0]`, `strap_manual`, `strap_band[4:0]`, `strap_code[4:0]`, `strap_settle[7:0]`, register
 port `we`, `addr[3:0]`, `wdata[7:0]`.
 Outputs: `rdata[7:0]`, to the core `dac[4:0]` (D4..D0), `band[4:0]` (B4..B0, band 0 the slowest), `en`,
@@ -80,6 +81,22 @@ the start code; once closed the DAC shows the delta-sigma output while the loop 
 code (the integrator rounded, saturating at 31) while it is open. While open after a first close the
 integrator holds and its gear is set to GAIN.wake_shift (step 2^5/256 = 1/8 LSB by default), so a
 re-close corrects a drift of the held VCTRL before the step halves down to the final one.
+
+## The kick (test input)
+
+`kick` is asynchronous and passes a two-flop synchroniser into the REF domain. On its rising edge, for
+exactly one REF cycle, the one that starts at the second REF rising edge at which `kick` is high, and
+only while the loop is closed (the integrator enabled), the DAC code at the pins is the delta-sigma's
+code plus KICK.amount LSB (register 0x6, reset value the parameter `KICK`, 4), saturating at 31. The
+integrator and the modulator do not see it; holding `kick` high gives one kicked cycle, and a rise while
+the loop is open (search, standby, hold) gives none. The extra charge on the DAC's RC filter speeds the
+ring for a few filter time constants: a step in the phase the ring gathers over its N-1 free-running
+cycles, which the loop then removes. The agreement bench (benches/agree.py) kicks the transistor loop
+through the wrapper's din[23], and the model's run of the same RTL (model/rtl_loop.py drives `kick`;
+model/loop.py kick_case) the same way; the logic bench and the model's other scenarios hold `kick` at 0.
+The kick adds to the delta-sigma's code only while the loop is closed: the acquisition's boosted code
+(before the close) is not kicked. tests/rtl/tb_ctrl.sv checks one kicked cycle at the second edge with
+KICK = 4 and 31 (saturating), the register's reset value and write, and no kick in standby.
 
 ## Band search (mdll_bandsearch)
 
@@ -203,6 +220,7 @@ INJ 29 cycles after the release, lock flag 95 (0.95 us on that crude ring).
 | 0x3 | MBAND | [4:0] manual band | strap_band |
 | 0x4 | MCODE | [4:0] manual DAC start code | strap_code |
 | 0x5 | ACODE | [4:0] DAC start code after a band search when [5] is set; [5] fixed (1: no code search); [7:6] BOOST, the acquisition's code offset (0: none) | 16, 0, 2 |
+| 0x6 | KICK | [4:0] amount: LSB a kick adds to the DAC code for one REF cycle | parameter KICK (4) |
 | 0x8 | STATUS (ro) | [0] lock, [1] ref_lost (synchronised), [2] cal_fail, [3] standby, [4] loop closed, [5] step final | |
 | 0x9 | BAND (ro) | [4:0] band at the pins | |
 | 0xA | STATE (ro) | [3:0] state | |
@@ -227,7 +245,7 @@ build/cosim/mdll_wrap.so. The write port is tied idle.
 | 12:8 | strap_band | 15 | n1 |
 | 17:13 | strap_code | 16 | lock |
 | 22:18 | strap_settle (0..31) | 17 | ref_lost |
-| 23 | spare | 18 | cal_fail |
+| 23 | kick (test input; 0 in normal use) | 18 | cal_fail |
 | | | 22:19 | state |
 | | | 23 | 0 |
 
@@ -241,10 +259,12 @@ ring. Keep rst_n low over at least one REF rising edge and give d_cosim delay=10
 
 ## How it was checked
 
-`make rtl-test` (Icarus 13: tests/rtl/tb_integ_dsm.sv 29 checks, tb_units.sv 117, tb_ctrl.sv 94, all
+`make rtl-test` (Icarus 13: tests/rtl/tb_integ_dsm.sv 29 checks, tb_units.sv 117, tb_ctrl.sv 102, all
 passing), `make reset-test` (prints `reset_x = 0`), `make lint` (Verilator 5.046 -Wall, no warning),
-`make synth` (Yosys 0.69 generic synth of mdll_ctrl: no latch, `check -assert` clean, 2186 cells of
-which 366 flops), `make cosim` (rebuilt).
+`make synth` (Yosys 0.69 generic synth of mdll_ctrl: no latch, `check -assert` clean, 2236 cells of
+which 374 flops; without the kick 2186 and 366: the kick's synchroniser, edge flop and KICK register are
+the 8 flops more), `make cosim` (rebuilt), at the merge
+of the kick into the logic with the code search, the acquisition and the lock detector.
 tb_units.sv's checks of the new parts: the code search on seven made-up tables (the start code at or
 over the target within 1/128, the code under it under; its time), a failed calibration with it on; the
 lock detector's thresholds 8 / 16, a block range of 20 steps not declared, the 0, 6, 6 limit cycle
