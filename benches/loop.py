@@ -183,7 +183,8 @@ def first_injection(wave, half, t_nom):
     if len(inj) == 0:
         raise mb.BenchError("the logic never raised INJ in the phase probe")
     t_inj = float(inj[0])
-    refs = measure.crossings(time, wave["v(ref)"], half, "rise")
+    # the reference as the mux and the quantizer see it: the core's buffered refi
+    refs = measure.crossings(time, wave["v(xcore.refi)"], half, "rise")
     ring = measure.crossings(time, wave["v(xcore.ring)"], half, "rise")
     for start, end in state_windows(time, wave["v(xcore.xcount.q1)"], wave["v(xcore.xcount.q2)"], half):
         if start <= t_inj:
@@ -391,7 +392,7 @@ def phase_probe(corner, n, band, code, settle=SETTLE):
     folder = corner.folder
     half = corner.vdd / 2
     probe_stop = T_RESET + (settle + 8) * mb.T_REF
-    names = ["v(ref)", "v(xcore.ring)", "v(xcore.xcount.q1)", "v(xcore.xcount.q2)", "v(dl12)"]
+    names = ["v(ref)", "v(xcore.refi)", "v(xcore.ring)", "v(xcore.xcount.q1)", "v(xcore.xcount.q2)", "v(dl12)"]
     mb.run_ngspice(loop_deck(corner, n, band, code, probe_stop, t_nom / 50, probes=names, data="probe.txt",
                              phase_probe=True, settle=settle), folder, "probe", minutes=20)
     wave = measure.read_wrdata(folder / "probe.txt", names)

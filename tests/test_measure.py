@@ -246,7 +246,7 @@ def test_first_injection_places_reference_a_quarter_period_after_the_ring_edge()
     windows = [edge - 1.02e-9 + 0.3e-9 for edge in ring[9::10]]
     q1 = clock(windows, 1.02e-9)
     q2 = clock([edge + 1.02e-9 for edge in windows], 1.02e-9)
-    wave = {"time": time, "v(ref)": clock(refs, 5e-9), "v(xcore.ring)": clock(ring, 0.5e-9),
+    wave = {"time": time, "v(ref)": clock(refs, 5e-9), "v(xcore.refi)": clock(refs, 5e-9), "v(xcore.ring)": clock(ring, 0.5e-9),
             "v(xcore.xcount.q1)": np.maximum(q1, q2), "v(xcore.xcount.q2)": q2, "v(dl12)": clock([50.2e-9], 30e-9)}
     e_m, shift, t0, start, end, t_inj = loop.first_injection(wave, 0.9, 1e-9)
     assert t_inj == pytest.approx(50.2e-9, abs=2 * step)
