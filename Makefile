@@ -71,14 +71,20 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # signoff's verdict is its last line; SIGNOFF OPEN means that everything failing is on signoff/pending.
+# Both configurations, whole: the IP's (signoff/mdll.toml) and the drawn ring's (signoff/ring.toml).
 signoff: cosim
 	mkdir -p build
-	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
+	status=0
+	for config in $(CONFIG) signoff/ring.toml; do
+	  name=$$(basename $$config .toml)
+	  signoff run $$config 2>&1 | tee build/signoff_$$name.log
+	  verdict=$$(tail -n 1 build/signoff_$$name.log)
+	  echo "verdict of $$config: $$verdict"
+	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1;; esac
+	done
 	echo "--- signoff/pending (open items, printed by every run)"
 	cat signoff/pending
-	verdict=$$(tail -n 1 build/signoff.log)
-	echo "verdict: $$verdict"
-	case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) exit 1;; esac
+	exit $$status
 
 test: cosim lint rtl-test reset-test unit signoff
 
