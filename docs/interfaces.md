@@ -22,7 +22,7 @@ VDD = 1.8 V +-5% (1.71 V at ss, 1.89 V at ff), VSS = 0 V. Temperature -40 to 125
   modulator's LSB toggling at the 100 MHz reference rate.
 - EN=0 gates the string current and isolates the filter capacitor, which holds VCTRL for a fast wake.
 - Load: the ring's voltage-to-current stage, a few tens of fF and a DC current of about -0.5 to +1.4 uA
-  (up to about 35 mV at VCTRL at the top code), through a switch that RUN opens in standby so that the held
+  (up to about 35 mV at VCTRL at the top code), through a switch that EN opens in standby so that the held
   VCTRL is not drained.
 
 ## Ring (mdll_ring)
@@ -34,36 +34,42 @@ VDD = 1.8 V +-5% (1.71 V at ss, 1.89 V at ff), VSS = 0 V. Temperature -40 to 125
   18.5-26% at tt 125 C), against band steps of 1.8-8.2% (docs/bands.md). Every stage and the mux are starved by 16 units a side
   (nfet w=2 l=0.5 / pfet w=4 l=0.5) from the ring's own generator: I_gen = I_rep + K(band)(VCTRL - vref)/R_L.
 - VCTRL: drives R_L = 3 x res_high_po w=0.35 l=203 (about 610 kOhm) into an nmos diode, through a transmission
-  gate that RUN opens in standby. DC load on VCTRL: -0.5 .. +1.4 uA over codes and corners (negative: current
+  gate that EN opens in standby (open item: the gate closes as soon as EN rises, while the DAC's filter is still
+  isolated by its hold timer, so the held VCTRL sags on wake: docs/failures/dac-wake-ring-load.md). DC load on VCTRL: -0.5 .. +1.4 uA over codes and corners (negative: current
   out of the ring's input at code 0 when cold), a few tens of fF of gate and wire. Through the DAC's 20-25 kOhm
   output this lowers VCTRL by up to about 35 mV at the top code (a monotonic gain loss of a few %).
 - VBP: feeds the ring's replica of the DAC's string (one unit pfet, vref = the DAC's code-16 level) and two
   quarter-unit sources (pfet w=1 l=1); gate load only (about 30 fF).
 - VBN: not used inside the ring (a port of the block interface). The fixed part of the current is a drive
-  replica (nfet w=0.5 l=1, gate on RUN), not a bias-unit mirror: the bias unit moves against the ring's needs
+  replica (nfet w=0.5 l=1, gate on EN), not a bias-unit mirror: the bias unit moves against the ring's needs
   over the corners (docs/failures/ring-bias-unit-corners.md).
-- RUN=0 stops the ring at a fixed phase (n1 high, n2 low, RING high), turns the drive replica off and opens the
-  VCTRL gate; RUN rising restarts it with a clean first edge, but the generator restarts from zero current: the
-  first period is about 60% long and the frequency settles over 10-20 ns (docs/failures/ring-restart-generator.md,
-  open for wake). The ring then draws no static current but the
-  replica string's and the quarter units' (gated by the bias's EN through VBP).
-- SEL=1 makes stage 1 (the injection mux) pass REF, SEL=0 the ring's feedback. REF's level moves the mux's
-  delay by a few % while SEL=0 (docs/failures/ring-ref-level.md).
+- EN (the bias's enable, a port added to mdll_ring) gates the ring's generator: with EN=1 and RUN=0 the generator
+  runs and the ring restarts at its settled frequency (first periods within 2% of the settled one at tt; with RUN
+  gating it they were 60% long, docs/failures/ring-restart-generator.md). EN=0 (standby) leaves only the replica
+  string's and the quarter units' branches, which VBP (the bias off) cuts too.
+- RUN=0 stops the ring at a fixed phase (n1 high, n2 low, RING high) after a whole phase (the mux's run latch).
+  RUN rising with REF high restarts it at once through its feedback; RUN rising with REF low (the logic raises RUN
+  on REF's falling edge) makes its first edge on REF's next rise (the mux's start through the reference).
+- SEL (from the counter) and the mux's select latch: see below. With the select latch's own stacks, REF's level no
+  longer moves the free-running ring's period (docs/failures/ring-mux-reference-level.md).
 - RING is the feedback edge at the mux. In lock, REF's rising edge lines up with RING's rising edge.
 - The ring's output RING loads: mdll_count CLK, mdll_tspc D and mdll_buf IN.
 
-## SEL window (mdll_count -> mdll_ring SEL)
+## SEL window (mdll_count -> mdll_ring SEL, and the mux's select latch)
 Call t0 the RING rising edge, every N-th, that the reference edge lines up with, and T the ring period.
-- SEL rises after the RING falling edge that precedes t0: inside (t0 - T/2, t0), where RING and REF are
-  both low.
-- SEL falls after t0: inside (t0, t0 + T/2), where RING and REF are both high.
-- DIV = RING / N clocks the logic. N1 N0 = 00, 01, 10 give N = 8, 9, 10. RSTB=0 resets the counter.
-- INJ gates SEL in the core with a kit and2_4 (the mux's select inputs are some 40 fF of gate); the gate
-  delays both window edges (about 180 ps at tt), so at the mux the window reaches further after t0
-  than before it. The logic raises INJ on REF's falling edge, between windows.
+- SEL is the counter's state 10000 gated by INJ (INJ enters the counter): high from just after t0 - T (about
+  350 ps at tt) to just after t0. It must be high at the RING falling edge before t0 (t0 - T/2): 163 ps of margin
+  at 1.0 GHz, 288 ps at 0.8 GHz at tt (benches/count.sp).
+- The mux's select latch opens on that RING falling edge while REF is still low, and closes once REF and RING are
+  both high (or on a time-out of about 0.5 ns after RING's rise, or by its escape): its timing, not SEL's, sets the
+  window at the mux. Measured capture range at tt, 1.0 GHz: -0.126 T to +0.5 T (docs/injection.md).
+- The counter resets to state 11000, so after a restart the first window ends on the ring's N-th rising edge.
+- DIV = RING / N clocks the logic. N1 N0 = 00, 01, 10 give N = 8, 9, 10. RSTB=0 resets the counter. The logic
+  raises INJ and RUN on REF's falling edge.
 
 ## Phase quantizer (mdll_tspc)
-- CLK = REF, D = RING. Q = 1 when RING was already high at REF's rising edge: the ring is early (too fast),
+- CLK = the core's buffered reference refi (the same edge the mux sees), D = RING. Q = 1 when RING was already
+  high at REF's rising edge: the ring is early (too fast),
   so the integrator lowers the DAC code.
 - Q holds for the whole reference period; it feeds the logic through a kit buffer.
 
