@@ -12,7 +12,7 @@
 * RING is loaded as in the core: the select counter's clock input (its clock buffer ickb/ickp as in
 * mdll_count, with about 6 fF and 15 fF of the loads it drives there), the quantizer mdll_tspc (D = RING,
 * CLK = REF), the output buffer mdll_buf into the serializer's clock input (about 40 fF), and the core's 6 fF
-* of wire. Prints f_high_mhz (mean over 16 periods from 25 ns), the ring's supply current and power, and the
+* of wire. Prints f_high_mhz (mean over 16 periods from 25 ns, in a 48 ns run), the ring's supply current and power, and the
 * levels used. Run: signoff sim signoff/ring.toml ring --corner tt (each corner at temp -40 and 125).
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/circuits/mdll_bias.sp
@@ -73,12 +73,12 @@ echo levels: vbn $&lvbn vbp $&lvbp vctrl $&lvc (bias and DAC copies, code 31)
 alter vvbn dc = $&lvbn
 alter vvbp dc = $&lvbp
 alter vvctrl dc = $&lvc
-tran 5p 40n 0 10p
+tran 5p 48n 0 10p
 let vh = v(vdd)[0]/2
 meas tran tp trig v(ring) val=$&vh td=25n rise=1 targ v(ring) val=$&vh td=25n rise=17
-meas tran ir avg i(vddr) from=25n to=38n
-meas tran vlo min v(ring) from=25n to=38n
-meas tran vhi max v(ring) from=25n to=38n
+meas tran ir avg i(vddr) from=25n to=46n
+meas tran vlo min v(ring) from=25n to=46n
+meas tran vhi max v(ring) from=25n to=46n
 let f = 16/tp/1e6
 let iua = -ir*1e6
 let pmw = -ir*v(vdd)[0]*1e3
