@@ -11,30 +11,34 @@ is the quantizer's dither. Circuits are hand-written SPICE on the kit's devices,
 SystemVerilog (co-simulated in ngspice through d_cosim and Verilator), the benches and measurements Python.
 
 ```
- REF 100 MHz ──┬──────────────────────────────► mdll_tspc CLK ── EARLY ─────────┐
-               │                                                                ▼
-               │      ┌──────────── mdll_ring ─────────────┐              mdll_ctrl (SystemVerilog)
-               └─────►│ mux ─► stage ─► stage ──┬──────────┼─ RING ─┬─►   integrator ─► 1st-order ΔΣ ─ D[4:0]
-                 SEL ►│  ▲ (stage 1)            │          │        │     preset band ─ BAND[4:0]
-                 RUN ►│  └───── feedback ───────┘          │        │     sequencer ─ RUN INJ EN
-               BAND ─►│  band bank on every ring node      │        │
-              VCTRL ─►│  VCTRL trims the stages' starving  │        │       clocks: REF and DIV only
-                      └────────────────────────────────────┘        │
-   mdll_bias ─ VBN VBP ─► ring, DAC        mdll_count ◄─ RING ──────┤
-   mdll_dac  ◄─ D[4:0] EN ; ─► VCTRL       ─► SEL (via the INJ gate, to the mux), DIV ──► logic
+ REF 100 MHz ─► clkbuf ─┬────────────────────────────► mdll_tspc CLK ── EARLY ─────────┐
+                        │                                                              ▼
+                        │   ┌──────────── mdll_ring ─────────────┐              mdll_ctrl (SystemVerilog)
+                        └──►│ mux ─► stage ─► stage ──┬──────────┼─ RING ─┬─►   integrator ─► 1st-order ΔΣ ─ D[4:0]
+                      SEL ─►│  ▲ select latch, run    │          │        │     band and code search ─ BAND[4:0]
+                  RUN, EN ─►│  └── latch ─ feedback ──┘          │        │     sequencer ─ RUN INJ EN, lock,
+                 BAND[4:0]►│  band bank on n1, n2               │        │     watchdog, registers
+                    VCTRL ─►│  VCTRL trims the stages' starving  │        │       clocks: REF and DIV only
+                            └────────────────────────────────────┘        │
+   mdll_bias ─ VBN VBP ─► ring, DAC        mdll_count ◄─ RING, INJ ───────┤
+   mdll_dac  ◄─ D[4:0] EN ; ─► VCTRL       ─► SEL (its window, to the mux's latch), DIV ──► logic
                                            mdll_buf ◄─ RING ─► CKOUT (to the serializer's load)
 ```
 
 ## Status
 
 First cut, schematic only. Every analog block is transistors, the loop's logic is co-simulated, and every
-locked row is run and printed. The band rows (range_low, range_high, band_overlap) are met on the schematic at
-tt, ss and ff, -40 and 125 C, with the five-bit band bank ring (docs/bands.md). Not met yet, with the reasons in
-signoff/pending: the transistor loop does not lock (its SEL window stalls the ring when the reference edge comes
-before the ring's own edge, and at tt it settles into a two-cycle orbit; three attempts are recorded in
-docs/attempts/, made with the earlier four-bit ring), power (its row reads it while locked; the unlocked
-loop draws about 1.7 mW at tt, N = 10), and every row whose part is not built yet (standby and
-wake, the watchdog, the model, the cocotb bench, the flow, the ring's layout).
+locked row is run and printed (the results table below is the CI run's). Met on the schematic: the band rows
+(range_low, range_high, band_overlap) at tt, ss and ff, -40 and 125 C, with the five-bit band bank ring
+(docs/bands.md); the logic bench's case count and its reset test; the reference-loss flag and the holdover in the
+loop bench where it ran. The injection is a clean phase reset now: the mux's own select latch opens on the
+ring's fall and closes once the reference has taken the mux, and the injected cycle's error at the quantizer's
+flip is -6.8 ps at tt (docs/injection.md). Not met yet, with the reasons in signoff/pending: the transistor loop
+does not lock within 50 reference cycles (every window is injected, but the bang-bang integrator's step schedule
+and the 8 ps DAC step leave a slow oscillation of tens of ps: docs/attempts/lock_typical-4.md, -5.md), so the
+rows read after lock are unmeasured; min_phase; the model's cold start, wake and jitter estimate; the logic
+bench's four wake and return cases; and the parts not built yet (the flow, the duty bench, the ring's layout,
+the datasheet, a circuit fault that moves a model row, the layout fault).
 
 ## Results
 
