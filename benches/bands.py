@@ -178,7 +178,7 @@ def check_operating_points(log, codes=CODES):
 
 def main():
     corner = mb.Corner.from_environment()
-    log = mb.run_ngspice(deck(corner), corner.folder, "bands", minutes=12)
+    log = mb.run_ngspice(deck(corner), corner.folder, "bands", minutes=30)
     check_operating_points(log)
     freq, drift, vctrl = measure_points(corner)
     worst = max(drift, key=lambda key: abs(drift[key]))

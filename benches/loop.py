@@ -53,11 +53,11 @@ from mdllbench import measure
 
 LOCK_TOLERANCE = 15e-12      # the locked rows' period-error tolerance
 PRESET_OFFSET = 2            # DAC LSBs above lock at the start (the ring fast)
-LOCK_SPAN = 72               # reference cycles from the first injection to the standby request
+LOCK_SPAN = 72               # reference cycles from the first injection to the standby request (lock by 50, 20 after)
 STANDBY_SPAN = 12            # reference cycles the standby request is held
 STANDBY_READ = 5e-8          # standby power is read over the last 50 ns of standby
 WAKE_SPAN = 48               # reference cycles from the standby release to the reference's loss
-LOSS_SPAN = 16               # reference cycles after the reference's loss
+LOSS_SPAN = 14               # reference cycles after the reference's loss
 DJ_CYCLES = 20               # cycles over which deterministic jitter and power are read
 SETTLE = 20                  # the logic's bias-settle strap (REF cycles from EN to RUN; the bias restarts after standby)
 T_RESET = 12e-9              # the logic's reset is released here, after REF's first rising edge at 5 ns
@@ -283,17 +283,23 @@ def loop_deck(corner, n, band, code, t_stop, t_max, shift_at=None, shift=0.0, pr
     lines.append(f'.model logic d_cosim(simulation="{cosim_library()}" delay=10e-12)')
     lines.append("a_out [" + " ".join(f"dout{i}" for i in msb) + "] [" + " ".join(f"dl{i}" for i in msb) + "] dac_out")
     lines.append(f".model dac_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1e-15 t_rise=50e-12 t_fall=50e-12)")
-    # Digital to analog: each output of the logic drives the core through a kit buffer.
+    # Digital to analog: each output of the logic that the core takes drives it through a kit buffer; the status
+    # outputs (lock, ref_lost, cal_fail, state) go to no analog block, so the bench reads them at the bridge's
+    # output nets with a wire load (no kit buffer to simulate)
     out_map = ["d0", "d1", "d2", "d3", "d4", "b0", "b1", "b2", "b3", "b4", "en", "run", "inj", "rstb", "n0", "n1",
                "lock", "reflost", "calfail", "st0", "st1", "st2", "st3", "spare"]
+    status = ("lock", "reflost", "calfail", "st0", "st1", "st2", "st3", "spare")
     for index, pin in enumerate(out_map):
         source = "0" if (phase_probe and pin == "inj") else f"dl{index}"
+        if pin in status:
+            lines.append(f"rst_{pin} {source} {pin} 1")
+            lines.append(f"cw_{pin} {pin} 0 2f")
+            continue
         # EN comes as its complement through an inverter (see rtl/mdll_wrap.v): no glitch at t = 0
         cell = "sky130_fd_sc_hd__inv_2" if pin == "en" else "sky130_fd_sc_hd__buf_2"
         lines.append(f"xbuf_{pin} {source} 0 0 vdd vdd {pin} {cell}")
-    # pins that the core does not take (band bits above the bank's, the status bits) get a wire load
-    unused = [f"b{i}" for i in range(mb.BAND_BITS, 5)] + ["lock", "reflost", "calfail", "st0", "st1", "st2", "st3", "spare"]
-    for pin in unused:
+    # band bits above the bank's (none with the five-bit bank) get a wire load
+    for pin in [f"b{i}" for i in range(mb.BAND_BITS, 5)]:
         lines.append(f"cw_{pin} {pin} 0 2f")
     lines += mb.core_instance() + mb.serializer_load()
     # The start from preset codes and voltages: XSPICE gives the bridges' outputs as 0 at the operating

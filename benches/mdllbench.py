@@ -122,11 +122,11 @@ def reference(vdd, delay, name="ref"):
 
 
 def serializer_load(net="ckout"):
-    """The serializer's clock input on CKOUT: four kit flip-flops' clock pins and 30 fF of wire."""
-    lines = [f"cwire_{net} {net} 0 30f"]
-    for index in range(4):
-        lines.append(f"xload{index} {net} 0 0 0 vddb vddb qload{index} sky130_fd_sc_hd__dfxtp_1")
-    return lines
+    """The serializer's clock input on CKOUT: a kit flip-flop's clock pin and its wire (30 fF), with 6 fF more
+    for three further clock pins of the serializer's first stage (about 2 fF each), as capacitance: one
+    simulated flip-flop keeps the clock pin's own charge and Miller load, the others' do not change the ring."""
+    return [f"cwire_{net} {net} 0 36f",
+            f"xload0 {net} 0 0 0 vddb vddb qload0 sky130_fd_sc_hd__dfxtp_1"]
 
 
 def static_inputs(vdd, levels):

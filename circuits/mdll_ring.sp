@@ -19,8 +19,9 @@
 *   lightly: wide starve devices that need little headroom, so each node swings rail to rail in every band.
 *   The range is the band bank's (3.3-3.5x from band 0 code 0 to band 31 code 31 at tt, 2.8-4.2x over the
 *   corners); the DAC trims 7.5-32% in a band (8.5-16% at tt -40 C, 18.5-26% at tt 125 C; docs/bands.md).
-* Starve current: I_VCN = (40/28) x I_gen into the VCN diode (2 starve units), so a starve unit carries
-*   I_gen x 40/56, and a stage's limit is 16 units, I_gen x 11.4.
+* Starve current: I_VCN = (46/28) x I_gen into the VCN diode (2 starve units), so a starve unit carries
+*   I_gen x 46/56, and a stage's limit is 16 units, I_gen x 13.1 (46, not 40: with the mux's select latch and
+*   separate stacks the fastest band read 975 MHz at ss -40 C at 40, docs/failures/ring-mux-latch-speed.md).
 *   I_gen = I_rep + K(band) x (VCTRL - vref) / R_L     (the VCP1 diode, 28 pfet units w=4 l=1)
 * Fixed part I_rep: a drive replica, nfet w=0.5 l=1 with its gate on EN (= VDD while enabled) and its drain
 *   on VCP1: a device in strong inversion at full gate drive, so its current follows the process, the supply and
@@ -53,7 +54,7 @@
 *   20-25 kOhm) it lowers VCTRL by up to about 35 mV at the top code, a monotonic gain loss of a few %.
 * Sizes and reasons:
 *   VCN diode 2 units, VCP diode 2 units (w=4 l=0.5), copy xgc 2 units: unit-matched to the starve devices.
-*   VCP1 diode 28 units w=4 l=1 and 40 band-leg units into VCN: a current gain of 40/28 from I_gen to I_VCN,
+*   VCP1 diode 28 units w=4 l=1 and 46 band-leg units into VCN: a current gain of 46/28 from I_gen to I_VCN,
 *     so the generator runs at a third of the ring's unit current (its area and power).
 *   VCQ diode/copy 12 units w=4 l=1 each: they carry K x I(nb), up to about 200 uA at band 31, and VCQ must stay
 *     high enough (above about 0.4 V at ss) for side b's copies to stay saturated. 
@@ -164,8 +165,8 @@ xgq2 VCP1 VCQ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 * fixed part: the drive replica (nfet w=0.5 l=1, gate on EN: full drive while enabled, off in standby)
 xmf VCP1 EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1.0 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
 xgp VCP1 VCP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=28
-* VCP1 mirrored into VCN: 40 units (a gain of 40/28; the band code acts on the DAC's copies above, not here)
-xlb VCN VCP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=40
+* VCP1 mirrored into VCN: 46 units (a gain of 46/28; the band code acts on the DAC's copies above, not here)
+xlb VCN VCP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=46
 * VCN diode (m=2 starve units) and its copy into the VCP diode
 xgn VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
 xgc VCP VCN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
