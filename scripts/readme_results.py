@@ -34,7 +34,8 @@ def render(table_text, limits, command, commit):
         raise ValueError(f"signoff's table has {len(rows)} rows where the limits have {len(specs)}")
     out = [f"Made by `{command}` at commit {commit} (the whole `signoff run signoff/mdll.toml`); every status is",
            "signoff's own. 'schematic' is the transistor netlists of circuits/ with estimated wire loads; no row",
-           "comes from an extracted layout yet, and the model rows have no model yet.", "",
+           "comes from an extracted layout yet; the model rows (cold_start, wake, jitter, model_agreement) come from",
+           "the Python time-step model on this corner's block simulations (jitter: an estimate from device noise).", "",
            "| row | " + " | ".join(header) + " |", "|---|" + "---|" * len(header)]
     for spec, row in zip(specs, rows):
         out.append(f"| {spec['name']} | " + " | ".join(row) + " |")
