@@ -25,7 +25,9 @@ For each DAC code (0 and 31) it:
 It prints:
   f_low_mhz        band 0 (the slowest) at DAC code 0
   f_high_mhz       band 31 (the fastest) at DAC code 31
-  overlap_pct      least over adjacent bands of (f_max of band k - f_min of band k+1) / f_min of band k+1
+  overlap_pct      least over adjacent bands of the part of their ranges they share, over f_min of band k+1:
+                   (f_max of band k - f_min of band k+1) / f_min of band k+1 where band k+1 continues band k
+                   (measure.band_figures)
   span_margin_pct  least over bands of (the DAC's span in the band) - (the step to the next band) - 5, in %
   lsb_period_ps, lsb_period_min_ps: the largest and smallest mean ring-period change per DAC LSB over the bands
 and, for the datasheet, each band's frequencies, span, step, overlap and mean period change per LSB, VCTRL at

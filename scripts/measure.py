@@ -216,15 +216,20 @@ def band_figures(f_min, f_max):
     """The band bench's figures from each band's lowest and highest frequency (band 0 the slowest).
 
     Returns (f_low, f_high, overlap_pct, worst_band): f_low is band 0's lowest frequency, f_high the
-    last band's highest, overlap_pct the least over adjacent bands of
-    (f_max[k] - f_min[k+1]) / f_min[k+1] * 100, and worst_band the k where it is least.
+    last band's highest, overlap_pct the least over adjacent bands of the shared part of their two ranges,
+    (min(f_max[k], f_max[k+1]) - max(f_min[k], f_min[k+1])) / f_min[k+1] * 100, and worst_band the k where
+    it is least. Where band k+1 continues band k (it starts and ends higher), that is the specification's
+    (f_max[k] - f_min[k+1]) / f_min[k+1]; where band k+1 falls back below band k (a bank bit with the wrong
+    weight) the two ranges share only what they really share, so a band that does not continue the one
+    below counts as the gap it leaves, never as a large overlap.
     """
     f_min, f_max = list(f_min), list(f_max)
     if len(f_min) != len(f_max) or len(f_min) < 2:
         raise MeasureError("band figures need two bands or more, each with its lowest and highest frequency")
     if any(not (math.isfinite(a) and math.isfinite(b) and 0 < a < b) for a, b in zip(f_min, f_max)):
         raise MeasureError("each band needs finite frequencies with its highest above its lowest")
-    overlaps = [(f_max[k] - f_min[k + 1]) / f_min[k + 1] * 100 for k in range(len(f_min) - 1)]
+    overlaps = [(min(f_max[k], f_max[k + 1]) - max(f_min[k], f_min[k + 1])) / f_min[k + 1] * 100
+                for k in range(len(f_min) - 1)]
     worst = min(range(len(overlaps)), key=lambda k: overlaps[k])
     return f_min[0], f_max[-1], overlaps[worst], worst
 

@@ -186,6 +186,20 @@ def test_band_figures_least_overlap_in_both_orders():
     assert worst_b == 0 and overlap_b == pytest.approx(3.947, abs=1e-3)
     gap = m.band_figures([700, 810], [800, 900])[2]   # a gap is a negative overlap, never clipped to zero
     assert gap < 0
+    # a band that falls back below the one before it: band 2 back at band 0's range. Bands 1 and 2 share
+    # (min(850, 800) - max(760, 700)) / 700 = 5.7%; bands 2 and 3 leave a gap, (800 - 880) / 880 = -9.1%
+    low, high, back, worst_back = m.band_figures([700, 760, 700, 880], [800, 850, 800, 990])
+    assert worst_back == 2 and back == pytest.approx((800 - 880) / 880 * 100, abs=1e-3)
+    # with the shared part, not f_max[k] - f_min[k+1]: band 2 back at 600-700 MHz, below band 1's 760-850,
+    # is the gap (700 - 760) / 600 = -10%, where (850 - 600) / 600 = 42% would hide it
+    _, _, back_b, worst_b2 = m.band_figures([700, 760, 600], [800, 850, 700])
+    assert worst_b2 == 1 and back_b == pytest.approx((700 - 760) / 600 * 100, abs=1e-3)
+    # the bank's bit 4 with bit 3's weight: band 16 back at band 8's range (20 MHz steps, 80 MHz spans),
+    # below band 15's: (min(1080, 940) - max(1000, 860)) / 860 = -7.0%
+    f_lo = [700 + 20 * b for b in range(16)] + [700 + 20 * (b - 8) for b in range(16, 32)]
+    f_hi = [f + 80 for f in f_lo]
+    _, _, fault, worst_f = m.band_figures(f_lo, f_hi)
+    assert worst_f == 15 and fault == pytest.approx((940 - 1000) / 860 * 100, abs=1e-3)
     with pytest.raises(m.MeasureError):
         m.band_figures([700], [800])
     with pytest.raises(m.MeasureError):
