@@ -46,14 +46,18 @@ K_LOW = 125 / 128          # mdll_bandsearch: a band is "above" when its code-0 
 BS_SETTLE, BS_WMAX = 4, 128
 DAC_SETTLE, LOOP_DELAY, ACODE = 32, 3, 16
 CS_SETTLE = 16             # mdll_bandsearch: the code search's wait at each trial code
-BOOST, ACQ_RUN, ACQ_MAX, ACQ_SETTLE = 2, 8, 96, 8   # mdll_ctrl: acquisition (code boost, capture run, cap, settle)
+BOOST, ACQ_RUN, ACQ_MAX, ACQ_SETTLE = 2, 4, 96, 4   # mdll_ctrl: acquisition (code boost, capture run, cap, settle)
 FILTER_LAG = 4             # cycles: the DAC filter's time constant (39 ns at tt) in REF cycles
 STEP_START = 1 / 4         # LSB a cycle, the integrator's first step
 STEP_WAKE = 1 / 8          # GAIN.wake_shift = 5
 LIMIT_CYCLE = 14           # cycles: the bang-bang limit cycle, 2 x (LOOP_DELAY + the filter's lag of about 4)
+HALVINGS_COLD = 4          # the integrator's step from 1/4 LSB (shift 6) to the final GAIN.gain_final = 2 (1/64 LSB)
+HALVINGS_WAKE = 3          # from GAIN.wake_shift = 5 (1/8 LSB) to the final 1/64 LSB
 LOCK_DETECT = 48           # cycles: block alignment (16) and two balanced blocks (32)
 REFLOSS_FLAG = 4           # reference periods: the specification's reference-loss limit
-RECOVER = 100              # cycles from REF's return to the lock flag (the watchdog's clearing, CLOSE, gear)
+# cycles from REF's return to the lock flag: the watchdog's clearing and CLOSE with LOOP_DELAY (about 12), one LSB
+# of drift at 1/8 LSB a cycle (8), the halvings from wake_shift to the final step, and the lock detector
+RECOVER = 12 + 8 + HALVINGS_WAKE * LIMIT_CYCLE + LOCK_DETECT
 
 S_BIAS, S_SEARCH, S_DACSET, S_START, S_CLOSE, S_TRACK, S_HOLD = 0, 1, 2, 3, 4, 5, 6
 S_SB_INJOFF, S_SB_STOP, S_STANDBY, S_WAKE, S_FAIL = 7, 8, 9, 10, 11
@@ -169,20 +173,20 @@ def cold_bound(law, params, nsel, chosen):
     """REF cycles from power-up to the lock flag: the reset's release and synchroniser (3), BIAS (SETTLE + 1),
     the search, the code search, DACSET (1 + DAC_SETTLE), START (1), the acquisition, the integrator's walk
     from the start code (half an LSB over it with the delta-sigma) to the code that holds the target at 1/4
-    LSB a cycle plus the filter's lag (4), three halvings of the step (1/4 to 1/32 LSB), each within
+    LSB a cycle plus the filter's lag (4), HALVINGS_COLD halvings of the step (1/4 to 1/64 LSB), each within
     LIMIT_CYCLE, and the lock detector (LOCK_DETECT)."""
     c_star = target_code(law, params, chosen, nsel)
     cs, start = code_search_bound(law, params, nsel, chosen)
     walk = (abs(c_star - (start + 0.5)) / STEP_START if c_star is not None else 31 / STEP_START) + 4
     return (3 + SETTLE + 1 + search_bound(law, params, nsel, chosen) + cs + 1 + DAC_SETTLE + 1
-            + acquisition_bound(law, params, nsel, chosen, start) + math.ceil(walk) + 3 * LIMIT_CYCLE + LOCK_DETECT)
+            + acquisition_bound(law, params, nsel, chosen, start) + math.ceil(walk) + HALVINGS_COLD * LIMIT_CYCLE + LOCK_DETECT)
 
 
 def wake_bound():
     """REF cycles from the standby release to the lock flag: the request's synchroniser and the state (3),
-    WAKE (SETTLE + 1), START (1), LOOP_DELAY, one LSB of drift at 1/8 LSB a cycle (8), two halvings of the
-    step (1/8 to 1/32 LSB) within LIMIT_CYCLE each, and the lock detector."""
-    return 3 + SETTLE + 1 + 1 + LOOP_DELAY + math.ceil(1 / STEP_WAKE) + 2 * LIMIT_CYCLE + LOCK_DETECT
+    WAKE (SETTLE + 1), START (1), LOOP_DELAY, one LSB of drift at 1/8 LSB a cycle (8), HALVINGS_WAKE halvings
+    of the step (1/8 to 1/64 LSB) within LIMIT_CYCLE each, and the lock detector."""
+    return 3 + SETTLE + 1 + 1 + LOOP_DELAY + math.ceil(1 / STEP_WAKE) + HALVINGS_WAKE * LIMIT_CYCLE + LOCK_DETECT
 
 
 # ---------------------------------------------------------------- checks

@@ -52,7 +52,8 @@ import mdllbench as mb
 from mdllbench import measure
 
 LOCK_TOLERANCE = 15e-12      # the locked rows' period-error tolerance
-PRESET_OFFSET = 2            # DAC LSBs above lock at the start (the ring fast)
+PRESET_OFFSET = 1            # DAC LSBs over the lock code rounded down: the start code the logic's code search gives
+                             # (the first code at or over the target), so the ring starts fast by up to an LSB
 LOCK_SPAN = 72               # reference cycles from the first injection to the standby request (lock by 50, 20 after)
 STANDBY_SPAN = 12            # reference cycles the standby request is held
 STANDBY_READ = 5e-8          # standby power is read over the last 50 ns of standby

@@ -408,16 +408,19 @@ module mdll_ctrl #(
   // ring runs some 2% fast and its window's edge walks earlier against REF by some 0.2 ns a cycle until a
   // reference edge falls in the window; it then stays captured (the fast side of the capture range is
   // 5%). Captured and fast, the quantizer reads early at every sample; walking uncaptured it reads RING's
-  // level, high for about half of a ring period, so at 0.1 ns a cycle or more a run of ACQ_RUN = 8 early
-  // samples in a row comes only from a capture. After that run (or after ACQ_MAX = 96 samples whatever
-  // they are) the DAC returns to the base code and the loop waits ACQ_SETTLE = 8 cycles more (two time
-  // constants of the DAC's filter: the ring slows to the base code's frequency, still captured from the
-  // fast side) before it closes (loop_on), so that the integrator does not chase the boost's decay. With
-  // BOOST = 0 the loop closes at once. The samples counted are those the integrator would take (from
-  // LOOP_DELAY edges after the request). mdll_ctrl's header gives the analog assumptions.
-  localparam int ACQ_RUN    = 8;
+  // level, high for about half of a ring period, so at 0.2 ns a cycle (2% of a 1 ns period over ten
+  // cycles) it can read early at most three samples in a row, and a run of ACQ_RUN = 4 early samples
+  // comes only from a capture. After that run (or after ACQ_MAX = 96 samples whatever they are) the DAC
+  // returns to the base code and the loop waits ACQ_SETTLE = 4 cycles more (about one time constant of the
+  // DAC's filter: the ring slows toward the base code's frequency, still captured from the fast side)
+  // before it closes (loop_on); the integrator's step-back at the end of its first slew (mdll_integrator)
+  // takes up what is left of the boost's decay. Eight and eight cycles, as first built, spent a third of
+  // the 50-cycle lock budget before the first update. With BOOST = 0 the loop closes at once. The samples
+  // counted are those the integrator would take (from LOOP_DELAY edges after the request). mdll_ctrl's
+  // header gives the analog assumptions.
+  localparam int ACQ_RUN    = 4;
   localparam int ACQ_MAX    = 96;
-  localparam int ACQ_SETTLE = 8;
+  localparam int ACQ_SETTLE = 4;
   logic [3:0] acq_run;      // early samples in a row, then the settling cycles
   logic [6:0] acq_t;        // samples taken in acquisition
   logic       acq_cap;      // captured (or timed out): the boost is off

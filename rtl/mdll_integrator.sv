@@ -14,25 +14,34 @@
 // Gear shifting (fast acquisition, small steady-state step)
 //   The step is 2^shift / 256 LSB. shift starts at 6 (64/256 = 1/4 LSB) and drops by one (the step
 //   halves) when early differs from the previous sample taken while enabled, down to gain_final; after
-//   a halving the next one waits DWELL samples, the loop's own delay (sampler, registers, DAC filter),
-//   so that sign changes that only echo the last correction do not shrink the step at once. The update
-//   that sees the sign change already uses the halved step. Effective shift is
-//   max(shift, gain_final), so gain_final = 7 gives a fixed 1/2-LSB step. at_final = 1 once the step
-//   has reached its final value.
-//   Why 1/32 LSB (gain_final = 3, the register block's default) as the final step: one DAC LSB moves the
-//   ring period by dT (a few ps); over the N-1 free-running cycles between injections the ring edge
-//   moves by about (N-1)*dT, of order 30-45 ps at the sampler. A 1/32-LSB step is then ~1-1.5 ps at the
-//   sampler; with a few REF cycles of loop delay (sampler, this register, the delta-sigma register,
-//   the DAC filter) the bang-bang limit cycle stays a few ps, well inside the 15 ps lock tolerance, and
-//   with the quantizer gain 1/(sqrt(2*pi)*sigma) set by a few ps of dither the linearised loop
-//   bandwidth comes out near 2 MHz (a fiftieth of the 100 MHz reference rate).
-//   Why 1/4 LSB as the first step: ~8-11 ps a sample at the sampler, so a start a few LSB off the
-//   right code is acquired within a few tens of REF cycles, while a single step is still below the
-//   lock tolerance.
+//   a halving the next one waits DWELL samples, so that sign changes that only echo the last correction
+//   do not shrink the step at once. The update that sees the sign change already uses the halved step.
+//   Effective shift is max(shift, gain_final), so gain_final = 7 gives a fixed 1/2-LSB step. at_final = 1
+//   once the step has reached its final value.
+//   The end of a slew: the quantizer reads the frequency error (the injection resets the phase every REF
+//   cycle), so the plant is a gain behind the loop's delay: the delta-sigma's register, the DAC code, the
+//   DAC's RC filter (a 4-5 cycle time constant at tt) and the sampler, some five to six samples in all.
+//   After a run of one sign (a slew) the first sample of the other sign comes when the code is already
+//   about that many steps past the right one, and the error overshoots by as much again while the filter
+//   follows. So a halving that ends a run of at least RUN_MIN samples of one sign (a slew, not the
+//   alternation of a settled loop) also steps back 2^JUMP_SHIFT = 4 of the old steps at once, in the new
+//   direction: four, not the full five or six, so that the correction stays short of the right code over
+//   the corners (the filter's time constant falls to about 2.5 cycles at ff). Measured in the time-step
+//   model (tt parameters, N = 8 to 10, preset one LSB above lock): lock in 30-35 reference cycles after
+//   the first window with the step-back, against 69 cycles and more without it (docs/model.md).
+//   Why 1/64 LSB (gain_final = 2, the register block's default) as the final step: one DAC LSB moves the
+//   ring period by dT (4 to 14 ps over the bands at tt, docs/bands.md); over the N-1 free-running cycles
+//   between injections the ring edge moves by about (N-1)*dT, some 70 ps at the sampler at 1 GHz, N = 10.
+//   A bang-bang loop behind a delay of about six samples limit-cycles with an amplitude of about six
+//   steps: 6 x 70 / 64 = 7 ps with a 1/64-LSB step, inside the 15 ps lock tolerance, where 1/32 LSB
+//   (13 ps) is not. The quantizer gain 1/(sqrt(2*pi)*sigma) set by a few ps of dither then puts the
+//   linearised loop bandwidth near 2 MHz (a fiftieth of the 100 MHz reference rate).
+//   Why 1/4 LSB as the first step: ~18 ps a sample at the sampler, so a start a few LSB off the right
+//   code is acquired within about ten REF cycles.
 //
 // Widths
 //   5 integer bits: the 5-bit string DAC (mdll_dac). 8 fractional bits: the final step 1/32 LSB needs
-//   5; 8 leave room down to gain_final = 0 (1/256 LSB). The delta-sigma's pattern then repeats within
+//   6; 8 leave room down to gain_final = 0 (1/256 LSB). The delta-sigma's pattern then repeats within
 //   256 REF cycles; for a fraction f its main tone is at min(f, 1-f) x 100 MHz, above the DAC's RC pole
 //   (3-5 MHz) except for f within ~1/25 of an integer, where the loop's own correction dominates.
 //   shift is 3 bits (0..7) to match gain_final[2:0].
@@ -76,11 +85,14 @@ module mdll_integrator (
   localparam logic [12:0] ACC_MAX     = 13'h1FFF;       // 31 + 255/256
   localparam logic [12:0] RESET_VALUE = 13'h0080;       // code 0 + half an LSB
   localparam logic [1:0]  DWELL       = 2'd2;           // samples after a halving before the next one
+  localparam int          RUN_MIN     = 4;              // a slew: at least this many samples of one sign
+  localparam int          JUMP_SHIFT  = 2;              // the step-back at a slew's end: 2^2 old steps
 
   logic [2:0]  sh_q;        // gear register: 6 down to gain_final
   logic        prev_q;      // previous early sample used
   logic        have_prev_q; // prev_q holds a sample taken while enabled
   logic [1:0]  dwell_q;     // samples left before the next halving may happen
+  logic [3:0]  run_q;       // samples of one sign in a row (saturates at 15)
 
   // Gear: the sample that changes sign already uses the halved step.
   logic        sign_change;
@@ -95,7 +107,10 @@ module mdll_integrator (
   assign halve       = sign_change && (sh_q > gain_final) && (dwell_q == 2'd0);
   assign sh_next     = halve ? sh_q - 3'd1 : sh_q;
   assign sh_eff      = (sh_next > gain_final) ? sh_next : gain_final;
-  assign step        = 13'd1 << sh_eff;
+  // the end of a slew: the halving sample steps back 2^JUMP_SHIFT old steps (1 LSB after the first step)
+  logic        jump;
+  assign jump        = halve && (run_q >= 4'(RUN_MIN));
+  assign step        = jump ? (13'd1 << ({1'b0, sh_q} + 4'(JUMP_SHIFT))) : (13'd1 << sh_eff);
   assign sum_up      = {1'b0, acc} + {1'b0, step};
 
   // saturate at 0 going down, at all-ones going up
@@ -110,17 +125,20 @@ module mdll_integrator (
       prev_q      <= 1'b0;
       have_prev_q <= 1'b0;
       dwell_q     <= 2'd0;
+      run_q       <= '0;
     end else if (load) begin
       acc         <= {preset_code, 8'h80};
       sh_q        <= SHIFT_START;
       prev_q      <= 1'b0;
       have_prev_q <= 1'b0;
       dwell_q     <= 2'd0;
+      run_q       <= '0;
     end else if (regear) begin
       sh_q        <= regear_shift;
       prev_q      <= 1'b0;
       have_prev_q <= 1'b0;
       dwell_q     <= 2'd0;
+      run_q       <= '0;
     end else if (freeze) begin
       // hold everything
     end else if (en) begin
@@ -129,6 +147,7 @@ module mdll_integrator (
       prev_q      <= early;
       have_prev_q <= 1'b1;
       dwell_q     <= halve ? DWELL : (dwell_q != 2'd0 ? dwell_q - 2'd1 : 2'd0);
+      run_q       <= sign_change ? 4'd1 : (run_q != 4'd15 ? run_q + 4'd1 : run_q);
     end
   end
 

@@ -25,7 +25,7 @@
 //     drop lock      one block with imbalance >= UNBAL, or a count error (a slip), or en = 0 (the loop
 //                    opened: standby, reference loss, re-calibration)
 //   Hysteresis: declaring needs |early - late| <= BAL = 8 (early share 25% to 75%) in each of two blocks,
-//   a code range within RANGE = 16 steps (1/2 LSB at the final 1/32 LSB) and an exact count; holding
+//   a code range within RANGE = 16 steps (1/4 LSB at the final 1/64 LSB) and an exact count; holding
 //   tolerates any block under UNBAL = 16 (at least one decision of the other sign in a block) with an
 //   exact count. UNBAL = 16 rather than 12: the loop's limit cycle at N = 9 has runs of 14 decisions
 //   (blocks up to 12), which is lock.

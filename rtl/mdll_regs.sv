@@ -13,7 +13,7 @@
 //                   [2]   manual    1: manual band and DAC start code, no band search  [strap_manual]
 //                   [3]   standby   standby request (ORed with the standby_req pin)   [0]
 //                   [4]   recal     write 1: restart the start-up sequence (reads 0)  [0]
-//   0x1 GAIN    rw  [2:0] gain_final  final integrator step exponent (2^g / 256 LSB)  [3]
+//   0x1 GAIN    rw  [2:0] gain_final  final integrator step exponent (2^g / 256 LSB)  [2]
 //                   [6:4] wake_shift  integrator step exponent on re-closing after wake
 //                                     or reference loss                                [5]
 //   0x2 SETTLE  rw  [7:0] bias-settle count, REF cycles from EN = 1 to RUN = 1         [strap_settle]
@@ -87,7 +87,7 @@ module mdll_regs #(
   logic [7:0] acode_x;      // {boost, acode_fixed, acode} ^ {2, 0, 16}
   logic [4:0] kick_x;       // kick ^ KICK_RESET
 
-  localparam logic [5:0] GAIN_RESET  = {3'd5, 3'd3};
+  localparam logic [5:0] GAIN_RESET  = {3'd5, 3'd2};
   localparam logic [7:0] ACODE_RESET = {2'd2, 1'b0, 5'd16};
 
   assign nsel       = ctrl_wr ? ctrl_q[1:0] : strap_nsel;

@@ -42,8 +42,8 @@
 //   [22:19]  state          the sequencer's state (mdll_ctrl header, docs/logic.md)
 //   [23]     0
 // The register write port is tied inactive (we = 0): the registers keep their reset values, which are
-// the straps for CTRL.nsel, CTRL.manual, MBAND, MCODE and SETTLE, and gain_final = 3 (final step
-// 1/32 LSB), wake_shift = 5, ACODE = 16 with the code search on and the acquisition's boost 2; standby
+// the straps for CTRL.nsel, CTRL.manual, MBAND, MCODE and SETTLE, and gain_final = 2 (final step
+// 1/64 LSB), wake_shift = 5, ACODE = 16 with the code search on and the acquisition's boost 2; standby
 // comes from standby_req.
 // Deck notes: give d_cosim delay=10p (its default output delay is 1 ns); keep rst_n low over at least one
 // REF rising edge (Verilator sees no negedge of an input that is low from t = 0, so the asynchronous

@@ -184,12 +184,12 @@ module tb_ctrl;
     @(posedge inj); t_inj = $realtime;
     check(t_inj - t_last_fall < 1.0 && !ref_clk, $sformatf("N=%0d: INJ rises on REF's falling edge", n));
     // acquisition: the DAC on the start code plus BOOST (2) from the edge after the request; the loop closes
-    // after a run of 8 early samples (from k + LOOP_DELAY) and 8 cycles more; the first integrator update
+    // after a run of 4 early samples (from k + LOOP_DELAY) and 4 cycles more; the first integrator update
     // comes at the close: the accumulator leaves its preset there
     @(posedge ref_clk); #0.1;
     check(dac == code_start + 5'd2, $sformatf("N=%0d: acquisition code %0d (start code + 2)", n, dac));
     while (dut.u_integrator.acc == {code_start, 8'h80} && n_ref - e_inj_req < 200) begin @(posedge ref_clk); #0.1; end
-    check(n_ref - e_inj_req >= LOOP_DELAY + 16 && n_ref - e_inj_req <= LOOP_DELAY + 96 + 8,
+    check(n_ref - e_inj_req >= LOOP_DELAY + 8 && n_ref - e_inj_req <= LOOP_DELAY + 96 + 4,
           $sformatf("N=%0d: first integrator update %0d edges after the request (acquisition)", n, n_ref - e_inj_req));
     while (!lock && n_ref - e_rel < 3000) begin @(posedge ref_clk); #0.1; end
     e_lock = n_ref;
@@ -231,7 +231,7 @@ module tb_ctrl;
     reg_read(4'h0, rd);
     check(rd == 8'h02, $sformatf("CTRL reads the straps nsel = 2, manual = 0 (%h)", rd));
     reg_read(4'h1, rd);
-    check(rd == 8'h53, $sformatf("GAIN resets to gain_final 3, wake_shift 5 (%h)", rd));
+    check(rd == 8'h52, $sformatf("GAIN resets to gain_final 2, wake_shift 5 (%h)", rd));
     reg_write(4'h1, 8'h43);
     reg_read(4'h1, rd);
     check(rd == 8'h43, "GAIN written and read back");
@@ -277,7 +277,7 @@ module tb_ctrl;
     end
     check(held_ok, "wake: open loop on the retained codes (plus the acquisition's boost) until the loop closes");
     @(posedge ref_clk); #0.1;
-    check(n_ref - (e_run_on + 1) >= LOOP_DELAY + 16 && state == 4'd5,
+    check(n_ref - (e_run_on + 1) >= LOOP_DELAY + 8 && state == 4'd5,
           $sformatf("wake: the first integrator update after the acquisition (%0d edges after the request)", n_ref - e_run_on - 1));
     while (!lock && n_ref - e_rel_sb < 2000) begin @(posedge ref_clk); #0.1; end
     check(lock, "wake: lock again");

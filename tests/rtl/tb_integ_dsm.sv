@@ -112,6 +112,29 @@ module tb_integ_dsm;
           $sformatf("gain_final 5: 64 then 32 (got %0d %0d %0d .. %0d)", steps[0], steps[1], steps[2], steps[5]));
     gain_final = 3'd3;
 
+    // --- the end of a slew: a sign change after a run of at least 4 samples of one sign halves the step and
+    //     steps back 4 of the old steps at once; a sign change after a shorter run only halves
+    load = 1; gain_final = 3'd2; tick(1); load = 0;
+    early = 0;
+    repeat (5) tick(1);            // a slew of 5 samples at +64
+    early = 1; prev_acc = acc; tick(1);
+    check(int'(prev_acc) - int'(acc) == 256 && shift == 3'd5,
+          $sformatf("end of a slew: back 4 x 64 = 256, gear 32 (got %0d, shift %0d)", int'(prev_acc) - int'(acc), shift));
+    prev_acc = acc; tick(1);
+    check(int'(prev_acc) - int'(acc) == 32, "after the step-back: the halved step 32");
+    early = 0; prev_acc = acc; tick(1);   // run of 2 (early = 1 twice) and the dwell: no halving, no step-back
+    check(int'(acc) - int'(prev_acc) == 32 && shift == 3'd5, "a sign change inside the dwell: step 32, gear kept");
+    repeat (4) tick(1);            // a run of 5 samples at +32
+    early = 1; prev_acc = acc; tick(1);
+    check(int'(prev_acc) - int'(acc) == 128 && shift == 3'd4, "end of the second slew: back 4 x 32 = 128, gear 16");
+    early = 0; tick(3); early = 1; prev_acc = acc; tick(1);   // a run of 3 only, dwell over: halve, no step-back
+    check(int'(prev_acc) - int'(acc) == 8 && shift == 3'd3, "a run of 3 then a sign change: halved to 8, no step-back");
+    // at the final step a run's end only keeps the step (no halving, so no step-back)
+    early = 1; tick(3); repeat (6) begin early = ~early; tick(1); end
+    early = 0; repeat (6) tick(1); early = 1; prev_acc = acc; tick(1);
+    check(at_final && shift == 3'd2 && int'(prev_acc) - int'(acc) == 4, "at the final step: a run's end steps 4, no step-back");
+    gain_final = 3'd3;
+
     // --- freeze holds
     freeze = 1; prev_acc = acc; early = ~early; tick(3);
     check(acc == prev_acc, "freeze holds the accumulator");

@@ -30,15 +30,16 @@ SystemVerilog (co-simulated in ngspice through d_cosim and Verilator), the bench
 First cut, schematic only. Every analog block is transistors, the loop's logic is co-simulated, and every
 locked row is run and printed (the results table below is the CI run's). Met on the schematic: the band rows
 (range_low, range_high, band_overlap) at tt, ss and ff, -40 and 125 C, with the five-bit band bank ring
-(docs/bands.md); the logic bench's case count and its reset test; the reference-loss flag and the holdover in the
-loop bench where it ran. The injection is a clean phase reset now: the mux's own select latch opens on the
-ring's fall and closes once the reference has taken the mux, and the injected cycle's error at the quantizer's
-flip is -6.8 ps at tt (docs/injection.md). Not met yet, with the reasons in signoff/pending: the transistor loop
-does not lock within 50 reference cycles (every window is injected, but the bang-bang integrator's step schedule
-and the 8 ps DAC step leave a slow oscillation of tens of ps: docs/attempts/lock_typical-4.md, -5.md), so the
-rows read after lock are unmeasured; min_phase; the model's cold start, wake and jitter estimate; the logic
-bench's four wake and return cases; and the parts not built yet (the flow, the duty bench, the ring's layout,
-the datasheet, a circuit fault that moves a model row, the layout fault).
+(docs/bands.md); the reference-loss flag and the holdover in the loop bench; the model's cold start at tt, ss
+and ff (docs/model.md); the logic bench's case count and its reset test. The injection is a clean phase reset:
+the mux's own select latch opens on the ring's fall and closes once the reference has taken the mux, and the
+injected cycle's error at the quantizer's flip is -6.8 ps at tt (docs/injection.md). The integrator steps back
+at the end of each slew and ends at a 1/64-LSB step (rtl/mdll_integrator.sv). Not met yet, with the reasons in
+signoff/pending: the transistor loop does not lock within 50 reference cycles (every window is injected, but one
+DAC LSB is worth some 75 ps at the quantizer at tt and the loop's delay is seven to nine samples:
+docs/attempts/lock_typical-4.md to -6.md), so the rows read after lock are unmeasured; min_phase; the model's
+wake at ss and its jitter estimate; one logic bench case (the return of a low reference); and the parts not
+built yet (the flow, the duty bench, the ring's layout, the datasheet, the layout fault).
 
 ## Results
 
@@ -126,7 +127,7 @@ bench's nets ckout, div and early.
 Logic (rtl/, one module a file; [docs/logic.md](docs/logic.md) gives the states, the band search, the
 lock detector, the watchdog, standby and wake, the registers and the wrapper's bit map): mdll_ctrl.sv
 (the top: start-up sequencer, code multiplexers, crossings), mdll_integrator.sv (gear-shifted bang-bang
-integrator, 5 integer and 8 fractional bits, final step 1/32 LSB), mdll_dsm.sv (first-order delta-sigma
+integrator, 5 integer and 8 fractional bits, final step 1/64 LSB, a step-back at the end of a slew), mdll_dsm.sv (first-order delta-sigma
 to the 5-bit code), mdll_bandsearch.sv (DIV cycles counted against REF, upward from band 0 at code 0;
 cal_fail when no band holds the target), mdll_lockdet.sv, mdll_watchdog.sv (loss of reference, DIV
 domain), mdll_regs.sv (register block with reset-value straps), mdll_graycnt.sv, mdll_sync.sv,
@@ -146,7 +147,17 @@ benches), `make reset-test` (prints `reset_x = N`), `make lint` (Verilator -Wall
 | scripts/measure.py | the measurements every bench figure comes from (tested in tests/test_measure.py) |
 | signoff/ | mdll.toml (the configuration), mdll.limits.toml (the specification's limits, locked), pending |
 | tests/ | unit tests of the measurements and the logic's Icarus test; tests/cases holds the project's own inputs |
-| docs/ | interfaces.md, failures/ (each design failure met, its cause and fix), plots/ |
+| tests/faults/ | the deliberate test bugs of signoff/mdll.toml's [[fault]] entries, patches that signoff applies to a copy |
+| docs/ | interfaces.md, failures/ (each design failure met, its cause and fix), attempts/ (each recorded attempt at a row), plots/ |
+
+Faults (signoff/mdll.toml, each a slip a designer could make, with the part it tests):
+
+| fault | the slip | the row that must catch it |
+|---|---|---|
+| watchdog_tight_ignored | the watchdog waits for four empty DIV periods in the loop's states too, as in the band search (logic) | logic_failures (caught by the logic bench, but the row fails on the clean logic too, so it stands in signoff/pending) |
+| band_bit4_weight | the band bank's bit 4 with bit 3's weight (circuit) | band_overlap (the band bench) |
+| dac_filter_cap_small | the DAC's filter capacitor a hundredth of its area, a misplaced decimal point (circuit) | cold_start (the model, on the DAC's measured filter) |
+| (layout) | not built yet: comes with the ring's layout | |
 
 The references are cited by title and section: Ferriss, "Fractional-N Synthesizer Architectures with Digital
 Phase Detection" (doctoral dissertation, University of Michigan), sections 2.3-2.4 (single-bit phase

@@ -70,12 +70,19 @@ arbitrary. So the loop waits: INJ on, the integrator not enabled, the DAC on the
 cold, the held code warm) plus BOOST (ACODE[7:6], 2 LSB by default: the ring 1.7 to 3% fast), so the window
 walks 0.17 to 0.3 ns a cycle earlier (less than the window's width) until a reference edge falls in it;
 captured and fast, the quantizer then reads early at every sample, while walking uncaptured it reads RING's
-level, high for about half a ring period: a run of 8 early samples ends the boost (or 96 samples, whatever
-they are), then 8 cycles on the base code (two time constants of the DAC's filter) before the integrator is
-enabled. BOOST = 0 closes at once (the earlier behaviour). On the logic bench's plant the acquisition took
-24 to 37 cycles from the request to the close at a cold start. It cannot give the specification's relock
+level, high for about half a ring period: a run of 4 early samples ends the boost (or 96 samples, whatever
+they are), then 4 cycles on the base code (about one time constant of the DAC's filter) before the integrator
+is enabled; the integrator's step-back at the end of its first slew takes up the rest of the boost's decay.
+BOOST = 0 closes at once (the earlier behaviour). With 8 and 8 cycles, as first built, the acquisition took
+24 to 37 cycles from the request to the close at a cold start on the logic bench's plant, a third of the
+lock row's 50 cycles. It cannot give the specification's relock
 (12 cycles from INJ's re-enable): that needs the first window after a restart on its reference edge, which
 is the counter's or the mux's start, not the logic.
+Gear: the integrator's step starts at 1/4 LSB and halves at each sign change of the quantizer (at most every
+third sample) down to GAIN.gain_final (1/64 LSB by default; 1/32 LSB until the step-back came). A sign change
+that ends a run of at least 4 samples of one sign (a slew) also steps the code back by 4 of the old steps at
+once: the loop's delay (the delta-sigma's register, the DAC's filter, the sampler) is some five to six
+samples, so at the end of a slew the code is that many steps past the right one (mdll_integrator's header).
 Codes: until the loop first closes, the integrator is preset to {start code, 1/2 LSB} and the DAC shows
 the start code; once closed the DAC shows the delta-sigma output while the loop is closed and the held
 code (the integrator rounded, saturating at 31) while it is open. While open after a first close the
@@ -165,7 +172,7 @@ DIV's period is REF's and the two agree; a ring that slips (not injection-locked
 every 1/|rho - 1| cycles; an error restarts the span and marks the block.
 
 - declare: two blocks in a row with imbalance <= 8 and the step final at their end, the walk's range over
-  the two <= 16 steps (1/2 LSB at 1/32), and the count exact over at least 48 cycles;
+  the two <= 16 steps (1/4 LSB at the final 1/64), and the count exact over at least 48 cycles;
 - hold: any block with imbalance under 16 and no count error;
 - drop: a block of one sign throughout (imbalance 16), a count error (a slip), or the loop opening.
 
@@ -215,7 +222,7 @@ INJ 29 cycles after the release, lock flag 95 (0.95 us on that crude ring).
 | addr | name | bits | reset |
 |---|---|---|---|
 | 0x0 | CTRL | [1:0] nsel, [2] manual, [3] standby, [4] recal (write 1, reads 0) | nsel, manual from the straps; 0 |
-| 0x1 | GAIN | [2:0] gain_final (final step 2^g/256 LSB), [6:4] wake_shift | 3, 5 |
+| 0x1 | GAIN | [2:0] gain_final (final step 2^g/256 LSB), [6:4] wake_shift | 2, 5 |
 | 0x2 | SETTLE | [7:0] bias-settle count (REF cycles, EN to RUN) | strap_settle |
 | 0x3 | MBAND | [4:0] manual band | strap_band |
 | 0x4 | MCODE | [4:0] manual DAC start code | strap_code |
@@ -331,7 +338,7 @@ fastest band at code 31 20% under it.
 - Cold start, from power-up to the lock flag: 3 (reset release and its synchroniser) + SETTLE + 1 (BIAS) +
   the search + the code search + 1 + 32 (DACSET) + 1 (START) + the acquisition + the integrator's walk from
   the start code (half an LSB over it with the delta-sigma) to the code that holds the target at 1/4 LSB a
-  cycle, plus 4 for the filter's lag + 3 x 14 (three halvings of the step, 1/4 to 1/32 LSB, each within one
+  cycle, plus 4 for the filter's lag + 4 x 14 (four halvings of the step, 1/4 to 1/64 LSB, each within one
   bang-bang limit cycle of 2 x (LOOP_DELAY + about 4)) + 48 (the lock detector: block alignment and two
   balanced blocks). The search: for each band up to the first one that reads "above", 4 (its wait) + j + 2,
   where j = min(128, ceil(2 / |rho - 125/128|) + 1) is the window after which the sequential count is sure
@@ -340,14 +347,16 @@ fastest band at code 31 20% under it.
   curve, each 16 (its wait) + j + 2 with j = min(128, ceil(2 / |rho - 1|) + 1), a trial under the target
   keeping its bit; the start code is the result plus one. The acquisition: LOOP_DELAY + the window's walk
   from the start's lateness (the plant's first_edge + drift x drift_tau) at T_REF (rho(start + BOOST) - 1) a
-  cycle + 4 (the filter) + 8 (the capture run) + 8 (the settling), at most 96 samples. 993 to 1307 cycles on
+  cycle + 4 (the filter) + 4 (the capture run) + 4 (the settling), at most 96 samples (8 and 8 until the
+  acquisition was shortened: see mdll_ctrl's header). 993 to 1307 cycles on
   the cases above. (Until commit 9232b42 the bound had no code search or acquisition and walked from ACODE
   = 16: 501 to 855 cycles; the bound follows the logic's sequence, the 2000-cycle limit is the
   specification's.)
 - Wake, from the release to the lock flag: 3 (synchroniser) + SETTLE + 1 + 1 (START) + 3 + 8 (one LSB of drift
-  at 1/8 LSB a cycle) + 2 x 14 (two halvings, 1/8 to 1/32 LSB) + 48 = 116.
-- Reference return, from REF's first returning edge to the lock flag: 100 (the watchdog's clearing, about 6;
-  CLOSE and LOOP_DELAY, about 12; two halvings from 1/8 LSB and the detector, about 76).
+  at 1/8 LSB a cycle) + 3 x 14 (three halvings, 1/8 to 1/64 LSB) + 48 = 130 (116 with the final step 1/32 LSB).
+- Reference return, from REF's first returning edge to the lock flag: 12 (the watchdog's clearing, about 6,
+  CLOSE and LOOP_DELAY) + 8 (one LSB of drift at 1/8 LSB a cycle) + 3 x 14 (three halvings, 1/8 to 1/64 LSB)
+  + 48 = 110 (100, a rounded 96, with the final step 1/32 LSB).
 
 ### Results
 
@@ -391,7 +400,9 @@ only and wake (at most 1 us) at none. The specification's relock (12 cycles from
 transistors) cannot come from the acquisition, which takes at least 16 cycles after LOOP_DELAY; the loop bench
 was not run with this logic.
 
-**The fault** (run at commit 89cd67b, not rerun with this logic; the patch still applies) tests/faults/watchdog_tight_ignored.patch (the watchdog waits for four empty DIV periods in the
+**The fault** (rerun with the logic of lock_typical attempt 6 on a copy of commit cbf18c8 with it: failures = 2 of 22,
+reference_loss_high_n10 and reference_loss_low_n10 with ref_lost 6.61 and 6.41 periods after the last edge, while
+the clean logic fails only reference_return_low_n10; the first run, below, was at commit 89cd67b) tests/faults/watchdog_tight_ignored.patch (the watchdog waits for four empty DIV periods in the
 loop's states too, as in the band search): on a copy of commit 89cd67b with the patch applied,
 `python3 benches/logicbench.py` printed failures = 14, cases = 22: reference_loss_high_n10 and
 reference_loss_low_n10, which pass on the clean copy, fail with ref_lost 6.61 and 6.41 periods after the last

@@ -53,6 +53,27 @@ A run that does not lock prints its length as a lower bound, as the loop bench d
 
 ## Figures
 
+Runs: `signoff sim signoff/mdll.toml model --corner tt` (and `--corner ss`, `--corner ff`, each with its own
+`--out`), on a copy of commit cbf18c8 with the integrator's step-back at a slew's end, the acquisition's 4 + 4
+cycles and the final step 1/64 LSB (the logic of lock_typical attempt 6, docs/attempts/lock_typical-6.md);
+schematic blocks, model; the three side by side with the transistor loop runs on one machine. Block
+simulations 623 s (tt), 617 s (ss) and 863 s (ff) wall, two ngspice at a time; the model's own scenarios
+16-20 s.
+
+| figure | tt | ss | ff | the specification's limit |
+|---|---|---|---|---|
+| cold_start_us (worst N) | 9.28 (N = 10; N = 8 8.74, N = 9 8.13) | 8.62 (N = 10; 6.31, 7.07) | 10.02 (N = 8; N = 9 8.91, N = 10 9.54) | at most 20: met at every corner |
+| wake_us (worst N) | 0.677 (N = 10; 0.588, 0.588) | 1.217 (N = 10; N = 8 0.837, N = 9 1.058) | 0.598 (N = 9; N = 8 0.377, N = 10 0.478) | at most 1: missed at ss |
+| jitter_ps | 24.48 (estimate) | (row at tt only) | (row at tt only) | at most 8: missed |
+| DAC filter pole (MHz), VCTRL back after EN (ns), bias settle (ns) | 3.99, 374, 125 | 3.42, 509, 155 | 7.20, 223, 99 | |
+
+At ss the wake waits on the DAC: its isolation gate closes only when the RC-delayed enable passes the NAND
+threshold (509 ns after EN at ss, the res_high_po high), and the held VCTRL then settles to the string's tap;
+the N = 10 ring (band 31 at ss) is the last to lock. Before the step-back (commit 00a809f, the table below) the
+cold start missed at tt (29.9 us) and the wake did not lock at N = 10 within 4 us.
+
+Earlier figures:
+
 Run: `signoff sim signoff/mdll.toml model --corner tt --out build/signoff/model_tt` at commit 00a809f (tt,
 1.8 V, 27 C; parameters from block simulations of the schematic in that run; the model's controller the RTL
 through cocotb). Wall time 783 s (13.1 min) on a machine shared with other runs: the block simulations
