@@ -28,6 +28,15 @@ overshoots to -97 ps at cycle 20 although the step-back came at the crossing (cy
 +30 ps (cycle 36) and -49 ps (cycle 53) before it settles near 0 by cycle 74: the transistor loop's delay is
 seven to nine samples (VCTRL's settling through the DAC's tap and switch resistance is slower than the 40 ns the
 model takes), so the second and third step-backs overshoot too.
+A fourth variant, the step halving only at the end of a run of four samples or more (so that a short sign change
+around a crossing does not halve it), run at N = 8, 9 and 10 on a copy of commit c887584: not locked; 27.1, 43.2 and
+38.2 ps (N = 9 and 10 the same to the digit as without it, N = 8 worse than the 19.9 ps of the product's logic),
+so it was not taken.
+The product's logic of this attempt, run at every corner the lock rows name (commit c887584's logic, the same
+command with `--corner` and `--at nsel=`): not locked anywhere; the last 10 cycles before standby at most 19.9,
+43.2 and 38.2 ps at tt, N = 8, 9, 10; 66.9 and 31.5 ps at ss, N = 8 and 10; 39.4 and 17.6 ps at ff, N = 8 and 10.
+The same runs met refloss_flag (3.18-3.70 periods) and holdover (0.32-0.98%) everywhere, and relock at ss,
+N = 8 (12 cycles; 13 at ss, N = 10).
 The boost 0 variant settles best, but the logic bench then misses its wake bound at N = 8 (the model's ring is
 not captured within the bound after a restart), so the product keeps the boost of 2 LSB.
 
