@@ -57,8 +57,8 @@
 //   3 START    run = 1 (open loop; cnt_rstb released with it)
 //   4 CLOSE    injection requested at k (the edge after run rose); INJ = 1 at the pin from REF's
 //              falling edge after k; acquisition from k + 1: the DAC on the base code + BOOST until a run
-//              of 8 early samples (a capture) or 96 samples, then 8 cycles on the base code; the
-//              integrator's first update at the close (at least k + LOOP_DELAY + 16)
+//              of 4 early samples (a capture) or 96 samples, then 4 cycles on the base code; the
+//              integrator's first update at the close (at least k + LOOP_DELAY + 8)
 //   5 TRACK    the closed loop; the lock detector runs
 //   6 HOLD     the reference was lost: injection off, integrator and band frozen, DAC on the held code;
 //              when ref_lost clears: back to CLOSE (INJ again, integrator after LOOP_DELAY)
@@ -84,8 +84,8 @@
 //   2 LSB makes the ring 1.7 to 3% fast (LSB 0.85 to 1.5% in the bands at 0.8 to 1 GHz), inside the
 //   capture range's fast side (5%), so the window walks 0.17 to 0.3 ns a cycle earlier, less than the
 //   window's width (0.5 ns + 0.17 T), and stops at the first capture; from a restart that takes some
-//   5 to 10 cycles, after a reference loss up to about 55. The acquisition costs at least 16 cycles
-//   after LOOP_DELAY, so it cannot give a relock within 12 cycles of INJ: that needs the first window
+//   5 to 10 cycles, after a reference loss up to about 55. The acquisition costs at least 8 cycles
+//   after LOOP_DELAY, so it can hardly give a relock within 12 cycles of INJ: that needs the first window
 //   after a restart on its reference edge (the counter's or the mux's start), not logic.
 //   Why LOOP_DELAY = 3 (first update at k+3, using the sample taken at k+2): the sampler (mdll_tspc)
 //   compares REF with the ring's own feedback edge, the one an injection replaces. INJ reaches the pins

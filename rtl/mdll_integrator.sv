@@ -40,7 +40,7 @@
 //   code is acquired within about ten REF cycles.
 //
 // Widths
-//   5 integer bits: the 5-bit string DAC (mdll_dac). 8 fractional bits: the final step 1/32 LSB needs
+//   5 integer bits: the 5-bit string DAC (mdll_dac). 8 fractional bits: the final step 1/64 LSB needs
 //   6; 8 leave room down to gain_final = 0 (1/256 LSB). The delta-sigma's pattern then repeats within
 //   256 REF cycles; for a fraction f its main tone is at min(f, 1-f) x 100 MHz, above the DAC's RC pole
 //   (3-5 MHz) except for f within ~1/25 of an integer, where the loop's own correction dominates.

@@ -44,32 +44,33 @@ built yet (the flow, the duty bench, the ring's layout, the datasheet, the layou
 ## Results
 
 <!-- RESULTS BEGIN (written by scripts/readme_results.py) -->
-Made by `make test (.ci/run on a clean clone, 1916 s on 8 cores)` at commit 1a38100 (the whole `signoff run signoff/mdll.toml`); every status is
+Made by `make test (.ci/run on a clean clone, 6578 s on 8 cores)` at commit c2fe6d3 (the whole `signoff run signoff/mdll.toml`); every status is
 signoff's own. 'schematic' is the transistor netlists of circuits/ with estimated wire loads; no row
-comes from an extracted layout yet, and the model rows have no model yet.
+comes from an extracted layout yet; the model rows (cold_start, wake, jitter, model_agreement) come from
+the Python time-step model on this corner's block simulations (jitter: an estimate from device noise).
 
 | row | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| range_low | lowest frequency: slowest band at the lowest DAC code | at most 800 | 1124.2 | MHz | ff temp=125 | 256.3 | 1124.2 | missed on the schematic |
-| range_high | highest frequency: fastest band at the highest DAC code | at least 1000 | 784.72 | MHz | ss temp=-40 | 784.72 | 2001.5 | missed on the schematic |
-| band_overlap | least overlap of any two adjacent bands, (f_max of band k - f_min of band k+1) / f_min of band k+1 | at least 5 | -3.2983 | % | ss temp=125 | -3.2983 | 11.74 | missed on the schematic |
-| lock_typical | reference cycles from the start (preset codes, ring a quarter period off) until the injected cycle's period error stays within 15 ps | at most 50 | 72 | cycles | tt nsel=8 | 72 | 72 | missed on the schematic |
-| lock_corners | the same lock at every corner, at both ends of the multiplication | at most 50 | 72 | cycles | tt nsel=8 | 72 | 72 | missed on the schematic |
+| range_low | lowest frequency: slowest band at the lowest DAC code | at most 800 | 697.47 | MHz | ff temp=-40 | 266.85 | 697.47 | met on the schematic |
+| range_high | highest frequency: fastest band at the highest DAC code | at least 1000 | 1021.8 | MHz | ss temp=-40 | 1021.8 | 1793.4 | met on the schematic |
+| band_overlap | least overlap of any two adjacent bands, (f_max of band k - f_min of band k+1) / f_min of band k+1 | at least 5 | 6.2614 | % | ff temp=-40 | 6.2614 | 23.994 | met on the schematic |
+| lock_typical | reference cycles from the start (preset codes, ring a quarter period off) until the injected cycle's period error stays within 15 ps | at most 50 |  | cycles |  |  |  | not measured |
+| lock_corners | the same lock at every corner, at both ends of the multiplication | at most 50 |  | cycles |  |  |  | not measured |
 | relock | reference cycles from injection re-enable after wake until the injected cycle's period error stays within 15 ps | at most 12 |  | cycles |  |  |  | not measured |
 | det_jitter | reference-rate deterministic jitter after lock, before trim: peak-to-peak spread of the output periods over 20 reference cycles | at most 30 |  | ps |  |  |  | not measured |
-| min_phase | shortest high or low phase at the output, as a share of the nominal period, through standby entry, wake and reference loss | at least 40 |  | % |  |  |  | not measured |
-| refloss_flag | nominal reference periods from the last reference edge until reference loss is flagged | at most 4 |  | cycles |  |  |  | not measured |
-| holdover | largest output frequency error on frozen codes after reference loss, as a share of N times the reference | at most 3 |  | % |  |  |  | not measured |
+| min_phase | shortest high or low phase at the output, as a share of the nominal period, through standby entry, wake and reference loss | at least 40 | 26.078 | % | ss nsel=10 | 26.078 | 45.024 | missed on the schematic |
+| refloss_flag | nominal reference periods from the last reference edge until reference loss is flagged | at most 4 | 3.7015 | cycles | tt nsel=8 | 3.1762 | 3.7015 | met on the schematic |
+| holdover | largest output frequency error on frozen codes after reference loss, as a share of N times the reference | at most 3 | 0.98346 | % | tt nsel=8 | 0.32127 | 0.98346 | met on the schematic |
 | power | supply power while locked at 1.0 GHz, output buffer and logic's analog interface included | at most 12 |  | mW |  |  |  | not measured |
-| standby_power | supply power in standby | at most 50 |  | uW |  |  |  | not measured (stretch) |
-| cold_start | power-up to lock, band search included, worst of N = 8, 9 and 10 | at most 20 |  | us |  |  |  | not measured |
-| wake | standby release to lock on retained codes, worst of N = 8, 9 and 10 | at most 1 |  | us |  |  |  | not measured |
-| jitter | integrated rms jitter, 100 kHz to 50 MHz, at 1.0 GHz: an estimate from device noise (.noise and impulse-sensitivity runs), not a noise simulation | at most 8 |  | ps |  |  |  | not measured |
+| standby_power | supply power in standby | at most 50 | 189.55 | uW | tt nsel=10 | 189.55 | 189.55 | missed on the schematic (stretch) |
+| cold_start | power-up to lock, band search included, worst of N = 8, 9 and 10 | at most 20 | 10.02 | us | ff | 8.62 | 10.02 | met on the schematic |
+| wake | standby release to lock on retained codes, worst of N = 8, 9 and 10 | at most 1 | 1.2175 | us | ss | 0.59751 | 1.2175 | missed on the schematic |
+| jitter | integrated rms jitter, 100 kHz to 50 MHz, at 1.0 GHz: an estimate from device noise (.noise and impulse-sensitivity runs), not a noise simulation | at most 8 | 24.481 | ps | tt | 24.481 | 24.481 | missed on the schematic |
 | model_agreement | the model's settling time after a phase step against the transistors', as a share of the transistors'; the step is in the quantizer's phase error (the phase the ring gathers over its N-1 free-running cycles), made by a DAC code kick | at most 20 |  | % |  |  |  | not measured |
 | duty | output duty cycle under mismatch, ring and buffer bench | at least 48, at most 52 |  | % |  |  |  | not measured (stretch) |
-| logic_failures | failed cases of the self-checking bench that closes the logic's loops around the model, a calibration that can't succeed among them | at most 0 |  | cases |  |  |  | not measured |
-| logic_cases | self-checking cases run: cold start with band search, wake, standby, reference loss, lock detection, a failed calibration | at least 6 |  | cases |  |  |  | not measured |
-| reset_unknown | output bits unknown after reset, Icarus reset test | at most 0 |  | bits |  |  |  | not measured |
+| logic_failures | failed cases of the self-checking bench that closes the logic's loops around the model, a calibration that can't succeed among them | at most 0 | 1 | cases | tt | 1 | 1 | missed |
+| logic_cases | self-checking cases run: cold start with band search, wake, standby, reference loss, lock detection, a failed calibration | at least 6 | 22 | cases | tt | 22 | 22 | met |
+| reset_unknown | output bits unknown after reset, Icarus reset test | at most 0 | 0 | bits | tt | 0 | 0 | met |
 | flow_setup | worst setup slack of the routed logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | flow_hold | worst hold slack of the routed logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | flow_violations | detailed-route DRC and antenna violations of the routed logic | at most 0 |  | markers |  |  |  | not measured |
@@ -89,7 +90,9 @@ built stand in [signoff/pending](signoff/pending), which every CI run prints.
                   # runs the project's own tests, then `signoff run signoff/mdll.toml`, whole, prints
                   # signoff/pending, and fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN
 
-`make test` is the test command that CI (`.ci/run`) calls. Other targets: `make bands` (the transistor band
+`make test` is the test command that CI (`.ci/run`) calls. It takes 6578 s on a clean clone on 8 cores at commit
+c2fe6d3 (the specification's runs 4481 s, the faults' 2018 s), against an aim of 30 minutes: the seven
+transistor loop runs take 32 to 49 minutes each under that load, the three agreement runs 16 to 30. Other targets: `make bands` (the transistor band
 bench and its tuning curves, `CORNER=ss` for another corner), `make bench-ring` and likewise `bench-tspc`,
 `bench-count`, `bench-dac`, `bench-bias`, `bench-buf` (each block's own bench), `make behavioural` (the loop
 on behavioural stand-ins, `REAL="count tspc"` to take those blocks as transistors; benches/loop_behavioural.py

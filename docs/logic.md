@@ -397,8 +397,8 @@ criterion at 7.61 us, wake 1.058 us after the release; N = 9 and 10: every windo
 to 22.6 and 20.8 ps (cold) and 32.9 and 20.8 ps (wake), past the 15 ps tolerance, so no lock time (the
 ring's gain per DAC LSB against the dither: docs/model.md). So cold_start (at most 20 us) would be met at N = 8
 only and wake (at most 1 us) at none. The specification's relock (12 cycles from INJ's re-enable,
-transistors) cannot come from the acquisition, which takes at least 16 cycles after LOOP_DELAY; the loop bench
-was not run with this logic.
+transistors) cannot come from the acquisition, which took at least 16 cycles after LOOP_DELAY then (8 since
+lock_typical attempt 6); the loop bench was not run with this logic.
 
 **The fault** (rerun with the logic of lock_typical attempt 6 on a copy of commit cbf18c8 with it: failures = 2 of 22,
 reference_loss_high_n10 and reference_loss_low_n10 with ref_lost 6.61 and 6.41 periods after the last edge, while

@@ -197,7 +197,8 @@ model taking its parameters from block simulations made in the same run at the s
 1. runs the model bench's block simulations (benches/modelbench.py `extract`) in its own run folder;
 2. once the tune sweeps are read, picks the preset band and code by the loop bench's rule
    (benches/loop.py `choose_presets`: the band whose lock code lies nearest mid-scale, the code
-   PRESET_OFFSET = 2 LSB above it) on the ring law of those sweeps, and runs the loop bench's phase probe
+   PRESET_OFFSET LSB above it rounded down: 2 when this was written, 1 since lock_typical attempt 6) on the
+   ring law of those sweeps, and runs the loop bench's phase probe
    and its closed-loop deck (every analog block in transistors, the logic co-simulated through d_cosim)
    from those presets, beside the remaining block simulations (two ngspice processes at a time at most);
    the logic's bias-settle strap is 2 (the deck starts from a settled operating point, and has no standby);

@@ -52,3 +52,12 @@ moved the right way but one (the model's cold start and wake at tt met; the tran
 49 to 38 ps; the logic bench on the same plant parameters 2 failures to 1: wake_n10, 164 cycles to the flag
 against a bound of 116 with the old logic, passes; reference_return_low_n10 fails both ways, 103 cycles against
 100 before and 130 against 110 now, the finer final step taking longer to settle the held code's error).
+
+Next, with a model run behind it: the same model and preset (tt parameters of this attempt, manual mode, 150
+cycles), with every DAC level moved halfway to mid-scale (the DAC's span, and so its LSB at the ring, halved),
+locks at N = 8, 9 and 10 in 16, 30 and 42 cycles after the first window, its last 20 cycles within 3-8 ps pp
+(0.4 of the span: 11, 29, 45 cycles). The DAC's span grows with temperature (docs/bands.md: 8.5-16% of the band's
+frequency at tt -40 C, 18.5-26% at 125 C) while the least overlap sits at the slow bands when cold and the fast
+bands when hot; a string current that falls with temperature would hold the span near its cold value at every
+temperature, about half of it at 27 C.
+
