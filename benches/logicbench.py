@@ -48,16 +48,19 @@ DAC_SETTLE, LOOP_DELAY, ACODE = 32, 3, 16
 CS_SETTLE = 16             # mdll_bandsearch: the code search's wait at each trial code
 BOOST, ACQ_RUN, ACQ_MAX, ACQ_SETTLE = 2, 4, 96, 4   # mdll_ctrl: acquisition (code boost, capture run, cap, settle)
 FILTER_LAG = 4             # cycles: the DAC filter's time constant (39 ns at tt) in REF cycles
-STEP_START = 1 / 4         # LSB a cycle, the integrator's first step
-STEP_WAKE = 1 / 8          # GAIN.wake_shift = 5
+# mdll_integrator and mdll_regs: step exponents (step = 2^shift / 256 LSB) at the start, at GAIN.wake_shift's and
+# GAIN.gain_final's reset values
+SHIFT_START, WAKE_SHIFT, GAIN_FINAL = 6, 5, 2
+STEP_START = 2 ** SHIFT_START / 256    # LSB a cycle, the integrator's first step (1/4)
+STEP_WAKE = 2 ** WAKE_SHIFT / 256      # LSB a cycle on re-closing (1/8)
 LIMIT_CYCLE = 14           # cycles: the bang-bang limit cycle, 2 x (LOOP_DELAY + the filter's lag of about 4)
-HALVINGS_COLD = 4          # the integrator's step from 1/4 LSB (shift 6) to the final GAIN.gain_final = 2 (1/64 LSB)
-HALVINGS_WAKE = 3          # from GAIN.wake_shift = 5 (1/8 LSB) to the final 1/64 LSB
+HALVINGS_COLD = SHIFT_START - GAIN_FINAL   # the step's halvings from 1/4 LSB to the final 1/64 LSB (4)
+HALVINGS_WAKE = WAKE_SHIFT - GAIN_FINAL    # from 1/8 LSB on re-closing to the final step (3)
 LOCK_DETECT = 48           # cycles: block alignment (16) and two balanced blocks (32)
 REFLOSS_FLAG = 4           # reference periods: the specification's reference-loss limit
 # cycles from REF's return to the lock flag: the watchdog's clearing and CLOSE with LOOP_DELAY (about 12), one LSB
 # of drift at 1/8 LSB a cycle (8), the halvings from wake_shift to the final step, and the lock detector
-RECOVER = 12 + 8 + HALVINGS_WAKE * LIMIT_CYCLE + LOCK_DETECT
+RECOVER = 12 + math.ceil(1 / STEP_WAKE) + HALVINGS_WAKE * LIMIT_CYCLE + LOCK_DETECT
 
 S_BIAS, S_SEARCH, S_DACSET, S_START, S_CLOSE, S_TRACK, S_HOLD = 0, 1, 2, 3, 4, 5, 6
 S_SB_INJOFF, S_SB_STOP, S_STANDBY, S_WAKE, S_FAIL = 7, 8, 9, 10, 11
