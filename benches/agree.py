@@ -3,25 +3,25 @@
 A command bench (signoff runs it once a corner, in its own run folder). N = 10. Everything is simulated
 here, in this run, at this corner; nothing is read from another bench or cached:
 
-1. The model's parameters: the model bench's block simulations (benches/modelbench.py extract: the ring's
+1. The transistors first: the loop bench's presets (benches/loop.py find_presets: its open-loop runs of the
+   core at this corner and its rule, the band whose lock code lies nearest mid-scale, the DAC code
+   PRESET_OFFSET LSB above it), its phase probe and its closed-loop deck (every analog block in transistors,
+   the logic co-simulated through d_cosim) from the preset codes, the first injected reference edge a quarter
+   ring period after the ring's edge: the same start as the loop bench's at N = 10. The logic's kick input
+   (din[23] of rtl/mdll_wrap.v) rises, a smooth tanh step, KICK_AFTER reference cycles after the first
+   injection. The run pauses a quarter period after the kicked cycle opens (mdllbench.run_ngspice_with_checkpoint)
+   and its record so far is read: if the loop did not lock before the kick there is no settling to compare,
+   and the bench ends there, the row unmeasured (the model's side is not run: its own figures come from the
+   model bench); if it did, the run goes on for SETTLE_SPAN cycles after the kick, with 2 and 3 beside it.
+2. The model's parameters: the model bench's block simulations (benches/modelbench.py extract: the ring's
    tuning, the DAC's levels and filter, the ring's start, the bias, the quantizer) at this corner, in this
-   run folder.
-2. The transistors: the loop bench's preset rule (benches/loop.py choose_presets: the band whose lock code
-   lies nearest mid-scale, the DAC code PRESET_OFFSET LSB above it) on the ring's tuning that the tune
-   sweeps of 1 measured at this corner (code 16 in every band, codes 0 and 31 in the slowest, the fastest
-   and the band nearest 900 MHz, interpolated between them as the model's ring law does), in place of the
-   loop bench's own open-loop preset runs, which take longer than this whole bench; then the loop bench's
-   phase probe and its closed-loop deck (every analog block in transistors, the logic co-simulated through
-   d_cosim) from the preset codes, the first injected reference edge a quarter ring period after the
-   ring's edge; the logic's kick input (din[23] of rtl/mdll_wrap.v) rises, a smooth tanh step, KICK_AFTER
-   reference cycles after the first injection, and the run goes on for SETTLE_SPAN cycles after it.
+   run folder, two at a time, or four where the machine has the idle cores for them (modelbench.block_jobs).
 3. The model (model/): the plant closed by the logic's RTL itself (rtl/mdll_ctrl.sv on Icarus through
    cocotb, model/rtl_loop.py) on this run's parameter file, in the logic's manual mode on the transistors'
    preset band and code (model/loop.py kick_case), the kick input raised a quarter period after the REF
    edge that opens slot MODEL_KICK_SLOT - 1 (the model locks from its own start; the kick comes long after).
-The block simulations of 1 run two at a time up to the tune sweeps (the DAC and the quantizer with them); the
-decks of 2 start once the sweeps are read and run beside the rest of 1 (the ring's start): two ngspice
-processes at a time at most, each on one thread.
+Each ngspice runs on one thread, and the parallelism changes only the wall time: every deck is simulated
+alone, to the same result.
 
 The kick (rtl/mdll_ctrl.sv, which both the transistor run and the model run): for the one REF cycle that starts at the
 second REF rising edge at which the kick input is high, while the loop is closed, the DAC code is the
@@ -48,9 +48,10 @@ Printed:
   step_err_pct          100 |model - transistors| / transistors
   peak_model_ps, peak_tran_ps, settle15_model_cycles, settle15_tran_cycles, kick_code_step (the DAC code
   of the kicked cycle minus the cycle before it, at the core's pins), lock_before_kick_cycles
-If the transistor loop does not lock before the kick, or its response does not settle within the run (or
-shows no step), settle_tran_cycles and step_err_pct are not printed and the log says why: the row then
-fails as unmeasured. The figures come from the model and from the schematic.
+If the transistor loop does not lock before the kick (the run then stops at its pause, and the model's side is
+not run), or its response does
+not settle within the run (or shows no step), settle_tran_cycles and step_err_pct are not printed and the log
+says why: the row then fails as unmeasured. The figures come from the model and from the schematic.
 Run: signoff sim signoff/mdll.toml agree --corner tt
 """
 
@@ -71,13 +72,15 @@ from mdllbench import measure
 sys.path.insert(0, str(mb.ROOT))
 
 from model import fit, loop as mloop, params as mparams  # noqa: E402
-from model.plant import RingLaw  # noqa: E402
 
 N = 10
 KICK = 4                    # rtl/mdll_ctrl.sv's parameter KICK (KICK.amount at reset): LSB added for one cycle
 KICK_AFTER = 55             # reference cycles from the first injection to the kick input's rise (transistors);
                             # the specification's lock limit is 50 cycles
 SETTLE_SPAN = 30            # reference cycles the transistor run goes on after the kick
+CHECK_AFTER = 2.25          # the transistor run pauses KICK_AFTER + CHECK_AFTER cycles after the first injection,
+                            # a quarter period after the kicked cycle's opening REF edge (the second after the kick
+                            # input rises), and goes on only if the loop locked before the kick
 BIAS_SETTLE = 2             # the logic's bias-settle strap: the deck starts from an operating point with the
                             # bias settled, and this run has no standby (the loop bench's 20 covers its wake)
 MODEL_KICK_SLOT = 600       # the model's kick input rises before this reference slot (6 us)
@@ -107,18 +110,6 @@ def code_at(time, code_trace, when):
     return int(code_trace[index])
 
 
-def presets_from_tune(ring, target):
-    """The loop bench's preset rule (loop.choose_presets) on the ring's table of the tune sweeps: every
-    band's frequency at the codes of loop.SWEEP_CODES, from the model's ring law. Returns (band, lock code,
-    preset code); raises BenchError when no band reaches the target."""
-    if tuple(ring["gain_codes"]) != tuple(tloop.SWEEP_CODES):
-        raise mb.BenchError(f"the tune sweeps ran codes {ring['gain_codes']}, the preset rule needs {tloop.SWEEP_CODES}")
-    law = RingLaw({"ring": ring})
-    freq = {(band, code): law.frequency(band, v) for band in range(ring["bands"])
-            for code, v in zip(ring["gain_codes"], ring["tune_vctrl"])}
-    return tloop.choose_presets(freq, target, bands=range(ring["bands"]))
-
-
 def response(errors, t_kick, label):
     """The settling figures of one record: (1/e cycles, peak, baseline, 15 ps cycles or None)."""
     cycles, peak, baseline = measure.step_settle(errors, t_kick, mb.T_REF, BEFORE, SETTLED)
@@ -131,25 +122,48 @@ def response(errors, t_kick, label):
 
 # ---------------------------------------------------------------- the transistors
 
-def transistors(corner, band, code):
+def transistors(corner, band, code, on_locked=None):
+    """The transistor run, paused at CHECK_AFTER cycles (a quarter period after the kicked cycle opens): when the
+    loop is not locked before the kick there is no settling to compare, and the run stops there (the record so
+    far is read and the reason kept); when it is, on_locked() is called (the model's side starts beside) and the
+    run goes on to SETTLE_SPAN cycles after the kick."""
     t_nom = 1 / (N * mb.F_REF)
-    half = corner.vdd / 2
     shift_at, shift, t_first = tloop.phase_probe(corner, N, band, code, settle=BIAS_SETTLE)
     t_pin = t_first + (KICK_AFTER + 0.25) * mb.T_REF       # a quarter period after a REF rising edge
+    t_check = t_first + (KICK_AFTER + CHECK_AFTER) * mb.T_REF
     t_stop = t_first + (KICK_AFTER + 2 + SETTLE_SPAN) * mb.T_REF
+    seen = {}
+
+    def locked_before_kick(part):
+        seen["tran"] = read_transistors(corner, t_first, part, code_step=False)
+        try:
+            seen["locked_at"] = lock_before_kick(seen["tran"])
+        except measure.MeasureError as error:
+            seen["error"] = error
+            return False
+        if on_locked is not None:
+            on_locked()
+        return True
+
     start = time.monotonic()
-    mb.run_ngspice(tloop.loop_deck(corner, N, band, code, t_stop, t_nom / 50, shift_at=shift_at, shift=shift,
-                                   probes=PROBES, data="agree.txt", kick_at=t_pin, settle=BIAS_SETTLE),
-                   corner.folder, "agree", minutes=40)
-    print(f"transistor closed loop: {time.monotonic() - start:.0f} s", flush=True)
-    return read_transistors(corner, t_first)
+    go_on = mb.run_ngspice_with_checkpoint(
+        tloop.loop_deck(corner, N, band, code, t_stop, t_nom / 50, shift_at=shift_at, shift=shift, probes=PROBES,
+                        data="agree.txt", kick_at=t_pin, settle=BIAS_SETTLE),
+        corner.folder, "agree", t_check, "agree_before_kick.txt", locked_before_kick, minutes=40)
+    print(f"transistor closed loop: {time.monotonic() - start:.0f} s"
+          + ("" if go_on else f", stopped {CHECK_AFTER - 2:g} cycles after the kicked cycle opened: {seen['error']}"),
+          flush=True)
+    if not go_on:
+        return seen["tran"] | {"stopped": seen["error"]}
+    return read_transistors(corner, t_first, corner.folder / "agree.txt")
 
 
-def read_transistors(corner, t_first):
-    """The transistor run's injected-cycle errors, the kicked cycle's edge and the code step at the pins."""
+def read_transistors(corner, t_first, path, code_step=True):
+    """The transistor run's injected-cycle errors, the kicked cycle's edge and (code_step) the code step at the
+    pins, from the record at `path`."""
     t_nom = 1 / (N * mb.F_REF)
     half = corner.vdd / 2
-    wave = measure.read_wrdata(corner.folder / "agree.txt", PROBES)
+    wave = measure.read_wrdata(path, PROBES)
     tm = wave["time"]
     ring_rises = measure.crossings(tm, wave["v(xcore.ring)"], half, "rise")
     out_rises = measure.crossings(tm, wave["v(ckout)"], half, "rise")
@@ -160,10 +174,11 @@ def read_transistors(corner, t_first):
         raise mb.BenchError(f"the kick input rose {len(kick_rises)} times, not once")
     t_kick = kick_edge(measure.crossings(tm, wave["v(ref)"], half, "rise"), float(kick_rises[0]))
     codes = sum((wave[f"v(d{i})"] > half).astype(int) << i for i in range(5))
-    # the pins follow the logic's REF edge through d_cosim, a bridge and a kit buffer: read mid-cycle
-    step = code_at(tm, codes, t_kick + mb.T_REF / 2) - code_at(tm, codes, t_kick - mb.T_REF / 2)
-    return {"t_first": t_first, "t_kick": t_kick, "errors": errors,
-            "kick_code_step": step, "time": tm, "codes": codes}
+    tran = {"t_first": t_first, "t_kick": t_kick, "errors": errors, "time": tm, "codes": codes}
+    if code_step:
+        # the pins follow the logic's REF edge through d_cosim, a bridge and a kit buffer: read mid-cycle
+        tran["kick_code_step"] = code_at(tm, codes, t_kick + mb.T_REF / 2) - code_at(tm, codes, t_kick - mb.T_REF / 2)
+    return tran
 
 
 # ---------------------------------------------------------------- the model
@@ -211,46 +226,43 @@ def draw(corner, curves):
 def main():
     corner = mb.Corner.from_environment()
     start = time.monotonic()
-    results, failures, threads = {}, {}, []
+    band, lock_code, code = tloop.find_presets(corner, N, N * mb.F_REF)
+    print(f"presets (the loop bench's open-loop runs and rule): band {band}, lock code {lock_code:.2f}, preset DAC "
+          f"code {code}", flush=True)
+    side = {}
 
-    def run_transistors(band, code):
+    def extract():
         try:
-            results["tran"] = transistors(corner, band, code)
-        except BaseException as error:          # reported and re-raised in the main thread
-            failures["tran"] = error
+            # two at a time, or modelbench.WIDE_JOBS on a machine with the idle cores for them beside the
+            # transistor run (modelbench.block_jobs): only the wall time differs
+            side["params"] = modelbench.extract(corner, drift_optional=True,
+                                                jobs=modelbench.block_jobs(mb.idle_cores(), beside=1))
+        except (mb.BenchError, measure.MeasureError, fit.FitError, mparams.ParamError) as error:
+            side["error"] = error
+            print(f"agree bench: the model's block simulations failed: {error}; no model figure", file=sys.stderr,
+                  flush=True)
 
-    def after_tune(ring):
-        band, lock_code, code = presets_from_tune(ring, N * mb.F_REF)
-        print(f"presets (from the tune sweeps): band {band}, lock code {lock_code:.2f}, preset DAC code {code}",
-              flush=True)
-        results["presets"] = band, code
-        threads.append(threading.Thread(target=run_transistors, args=(band, code)))
-        threads[-1].start()
-
-    extraction_error = None
-    params = None
-    try:
+    def start_model_side():
         # the ring's start-up drift shapes only the first reference periods after RUN, long before the kick
-        params = modelbench.extract(corner, after_tune=after_tune, drift_optional=True)
-    except (mb.BenchError, measure.MeasureError, fit.FitError, mparams.ParamError) as error:
-        extraction_error = error
-        print(f"agree bench: the model's block simulations failed: {error}; no model figure (the transistor "
-              "run, if started, is still read)", file=sys.stderr, flush=True)
+        side["thread"] = threading.Thread(target=extract)
+        side["thread"].start()
+
+    try:
+        tran = transistors(corner, band, code, on_locked=start_model_side)
     finally:
-        for thread in threads:
-            thread.join()
-    if failures:
-        print(f"agree bench: the transistor run failed: {failures['tran']}", file=sys.stderr)
-        raise failures["tran"]
-    if "tran" not in results:
-        raise extraction_error
-    tran = results["tran"]
-    tran["band"], tran["code"] = results["presets"]
+        if "thread" in side:
+            side["thread"].join()
+    tran["band"], tran["code"] = band, code
+    extraction_error = side.get("error")
+    params = side.get("params")
     print(f"simulations: {time.monotonic() - start:.0f} s wall")
 
     curves = {}
     settle_model = settle_tran = None
     try:
+        if "stopped" in tran:
+            raise mb.BenchError("the model's block simulations and kick run are made only once the transistor loop "
+                                "has locked before the kick")
         if params is None:
             raise mb.BenchError("no parameter set")
         errors_model, t_kick_model, events_model = model(corner, tran["band"], tran["code"])
@@ -264,7 +276,8 @@ def main():
     except (mb.BenchError, measure.MeasureError) as error:
         print(f"settle_model_cycles and step_err_pct not printed: {error}")
 
-    mb.emit("kick_code_step", tran["kick_code_step"], "transistors: DAC code at the pins, kicked cycle minus the one before")
+    if "kick_code_step" in tran:
+        mb.emit("kick_code_step", tran["kick_code_step"], "transistors: DAC code at the pins, kicked cycle minus the one before")
     errors, t_kick = tran["errors"], tran["t_kick"]
     try:
         settle_tran = transistor_settling(tran, curves)
@@ -273,7 +286,8 @@ def main():
         print(f"settle_tran_cycles and step_err_pct not printed: {error}; the row is unmeasured")
         finite = [(when, e) for when, e in errors if math.isfinite(e) and when >= t_kick - BEFORE * mb.T_REF]
         if finite:
-            curves["transistors (schematic), not settled"] = (finite, t_kick, 0.0, "x")
+            label = "not locked before the kick: run stopped there" if "stopped" in tran else "not settled"
+            curves[f"transistors (schematic), {label}"] = (finite, t_kick, 0.0, "x")
     if settle_model is not None and settle_tran is not None:
         mb.emit("step_err_pct", 100 * abs(settle_model - settle_tran) / settle_tran, "model against transistors")
     draw(corner, curves)
@@ -282,12 +296,10 @@ def main():
         raise extraction_error          # a block simulation failed: the bench fails
 
 
-def transistor_settling(tran, curves):
-    """The transistors' settling time, or MeasureError with the reason it can't be read."""
+def lock_before_kick(tran):
+    """When the transistor loop locked (15 ps, 10 cycles) between its first injection and the kicked cycle;
+    MeasureError, with the last 10 cycles' largest error, when it did not."""
     errors, t_kick = tran["errors"], tran["t_kick"]
-    if tran["kick_code_step"] <= 0:
-        raise measure.MeasureError(f"the DAC code at the pins did not step up at the kicked cycle "
-                                   f"({tran['kick_code_step']:+d})")
     before = [(when, error) for when, error in errors if tran["t_first"] - 0.5 * mb.T_REF <= when < t_kick]
     locked_at = measure.lock_time(before, TOLERANCE, SETTLED) if before else None
     if locked_at is None:
@@ -295,6 +307,18 @@ def transistor_settling(tran, curves):
         worst = f"; the largest error of the last 10 cycles before it {max(finite[-10:]) * 1e12:.1f} ps" if finite else ""
         raise measure.MeasureError("the transistor loop is not locked before the kick (the injected cycle's "
                                    f"error never stayed within 15 ps for 10 cycles{worst})")
+    return locked_at
+
+
+def transistor_settling(tran, curves):
+    """The transistors' settling time, or MeasureError with the reason it can't be read."""
+    if "stopped" in tran:
+        raise tran["stopped"]
+    errors, t_kick = tran["errors"], tran["t_kick"]
+    if tran["kick_code_step"] <= 0:
+        raise measure.MeasureError(f"the DAC code at the pins did not step up at the kicked cycle "
+                                   f"({tran['kick_code_step']:+d})")
+    locked_at = lock_before_kick(tran)
     mb.emit("lock_before_kick_cycles", round((locked_at - tran["t_first"]) / mb.T_REF),
             "transistors: first injection to lock (15 ps)")
     settle, peak, baseline, within = response(errors, t_kick, "transistors")

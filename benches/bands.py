@@ -7,7 +7,7 @@ output buffer mdll_buf (its output into the serializer's clock input, about 40 f
 driven by the bench through a kit buffer (the counter's window in the core) and held low; REF is held high
 (a reference high when the mux's window would open keeps it shut, and RUN rising with REF high starts the ring
 through its feedback at once).
-For each DAC code (0 and 31) it:
+For each DAC code (0 and 31), in a deck of its own (the two decks run side by side, one ngspice thread each), it:
   1. solves one operating point with RUN = 0 (the ring stopped at its fixed phase, n1 high, n2 low, RING high, the
      mux's latches released: an .ic holds these, so the point has one solution) and EN = 1, so the bias, the
      DAC's string and filter (VCTRL under the ring's DC load) and the ring's generator (enabled by EN) are at
@@ -32,7 +32,8 @@ It prints:
   lsb_period_ps, lsb_period_min_ps: the largest and smallest mean ring-period change per DAC LSB over the bands
 and, for the datasheet, each band's frequencies, span, step, overlap and mean period change per LSB, VCTRL at
 both codes, the settling drift. It draws the tuning curves into bands.png in its run folder (make bands
-copies them to docs/plots). One run takes about 5-7 minutes on one core.
+copies them to docs/plots). Each code's deck takes about 9.5 minutes on one core (766 ns of transient at a
+20 ps step), on a machine busy with other runs.
 Run: signoff sim signoff/mdll.toml bands --corner tt   (each corner at temp -40 and 125)
 """
 
@@ -178,9 +179,19 @@ def check_operating_points(log, codes=CODES):
           "stepping (plain Newton does not converge on the DAC at some corners at -40 C); each checked against the DAC's tap")
 
 
+def run_codes(corner, codes=CODES):
+    """One deck a DAC code (bands_cCODE), all at once, each ngspice on one thread: each code's operating point
+    and transient are solved on their own, so running them side by side changes only the wall time. Returns
+    the logs, joined in the order of `codes`; the first failure is raised."""
+    logs = mb.run_side_by_side({code: (lambda code=code: mb.run_ngspice(deck(corner, codes=(code,)), corner.folder,
+                                                                       f"bands_c{code}", minutes=30))
+                                for code in codes}, len(codes))
+    return "".join(logs[code] for code in codes)
+
+
 def main():
     corner = mb.Corner.from_environment()
-    log = mb.run_ngspice(deck(corner), corner.folder, "bands", minutes=30)
+    log = run_codes(corner)
     check_operating_points(log)
     freq, drift, vctrl = measure_points(corner)
     worst = max(drift, key=lambda key: abs(drift[key]))

@@ -46,6 +46,10 @@ K_LOW = 125 / 128          # mdll_bandsearch: a band is "above" when its code-0 
 BS_SETTLE, BS_WMAX = 4, 128
 DAC_SETTLE, LOOP_DELAY, ACODE = 32, 3, 16
 CS_SETTLE = 16             # mdll_bandsearch: the code search's wait at each trial code
+COUNT_LAT = 1              # mdll_ctrl: the DIV count's binary register after its synchroniser (div_cnt); the band
+                           # search adds it to each of its waits (CNT_LAT)
+DECIDE_LAT = 1             # mdll_bandsearch: the band or code decision registered, acted on one edge later
+LOCKDET_LAT = 1            # mdll_lockdet: the block's decision one edge after its end (DEC_LAT)
 BOOST, ACQ_RUN, ACQ_MAX, ACQ_SETTLE = 2, 4, 96, 4   # mdll_ctrl: acquisition (code boost, capture run, cap, settle)
 FILTER_LAG = 4             # cycles: the DAC filter's time constant (39 ns at tt) in REF cycles
 # mdll_integrator and mdll_regs: step exponents (step = 2^shift / 256 LSB) at the start, at GAIN.wake_shift's and
@@ -56,7 +60,7 @@ STEP_WAKE = 2 ** WAKE_SHIFT / 256      # LSB a cycle on re-closing (1/8)
 LIMIT_CYCLE = 14           # cycles: the bang-bang limit cycle, 2 x (LOOP_DELAY + the filter's lag of about 4)
 HALVINGS_COLD = SHIFT_START - GAIN_FINAL   # the step's halvings from 1/4 LSB to the final 1/64 LSB (4)
 HALVINGS_WAKE = WAKE_SHIFT - GAIN_FINAL    # from 1/8 LSB on re-closing to the final step (3)
-LOCK_DETECT = 48           # cycles: block alignment (16) and two balanced blocks (32)
+LOCK_DETECT = 48 + LOCKDET_LAT   # cycles: block alignment (16), two balanced blocks (32), the decision's edge
 REFLOSS_FLAG = 4           # reference periods: the specification's reference-loss limit
 # cycles from REF's return to the lock flag: the watchdog's clearing and CLOSE with LOOP_DELAY (about 12), one LSB
 # of drift at 1/8 LSB a cycle (8), the halvings from wake_shift to the final step, and the lock detector
@@ -128,25 +132,27 @@ def target_code(law, params, band, nsel):
 def search_bound(law, params, nsel, chosen):
     """REF cycles of the band search from band 0 to the decision on band chosen + 1 (the first band "above").
 
-    Per band: BS_SETTLE cycles of wait, then the sequential count: |c - j rho| < 1 makes "below" sure once
-    j >= 2 / (K - rho) and "above" once j >= 2 / (rho - K), at most BS_WMAX, and two cycles more for the
-    decision and the band step. The first band also waits until the DIV count is nonzero (the DIV domain's
-    reset release, two DIV edges, then the two-flop synchroniser): 3 / rho + 3 cycles."""
+    Per band: BS_SETTLE + COUNT_LAT cycles of wait, then the sequential count: |c - j rho| < 1 makes "below"
+    sure once j >= 2 / (K - rho) and "above" once j >= 2 / (rho - K), at most BS_WMAX, two cycles more for the
+    decision and the band step, and DECIDE_LAT for the registered decision. The first band also waits until
+    the DIV count is nonzero (the DIV domain's reset release, two DIV edges, then the two-flop synchroniser and
+    the binary register): 3 / rho + 3 + COUNT_LAT cycles."""
     total = 0
     for band in range(chosen + 2):
         r = rho(law, params, band, 0, nsel)
         gap = abs(r - K_LOW)
         j = BS_WMAX if gap == 0 else min(BS_WMAX, math.ceil(2 / gap) + 1)
-        total += BS_SETTLE + j + 2
+        total += BS_SETTLE + COUNT_LAT + j + 2 + DECIDE_LAT
         if band == 0:
-            total += math.ceil(3 / r) + 3
+            total += math.ceil(3 / r) + 3 + COUNT_LAT
     return total
 
 
 def code_search_bound(law, params, nsel, band):
     """REF cycles of the code search in the chosen band, and the start code it gives, on the static tuning curve:
-    five trials (16, 8, 4, 2, 1 from the bits decided so far), each CS_SETTLE cycles of wait, then the
-    sequential count against rho = 1 (sure once j >= 2 / |rho - 1|, at most BS_WMAX) and two cycles more; a
+    five trials (16, 8, 4, 2, 1 from the bits decided so far), each CS_SETTLE + COUNT_LAT cycles of wait, then
+    the sequential count against rho = 1 (sure once j >= 2 / |rho - 1|, at most BS_WMAX), two cycles more and
+    DECIDE_LAT; a
     trial below the target keeps its bit; the start code is the result plus one (at most 31)."""
     total, r = 0, 0
     for bit in (16, 8, 4, 2, 1):
@@ -154,7 +160,7 @@ def code_search_bound(law, params, nsel, band):
         x = rho(law, params, band, t, nsel)
         gap = abs(x - 1)
         j = BS_WMAX if gap == 0 else min(BS_WMAX, math.ceil(2 / gap) + 1)
-        total += CS_SETTLE + j + 2
+        total += CS_SETTLE + COUNT_LAT + j + 2 + DECIDE_LAT
         if x < 1:
             r = t
     return total, min(r + 1, 31)
@@ -463,8 +469,8 @@ def check_lockdet(rec, params, nsel):
     else:
         blocks = detector_blocks(rec, m["k"], drop)
         info.append(f"step: lock dropped {drop - m['k']} cycles after it (blocks {[b for _, b in blocks]})")
-        if drop - m["k"] > 2 * 16 + 2:
-            why.append(f"lock dropped {drop - m['k']} cycles after the step (more than two blocks)")
+        if drop - m["k"] > 2 * 16 + 2 + LOCKDET_LAT:
+            why.append(f"lock dropped {drop - m['k']} cycles after the step (more than two blocks and the decision's edge)")
         if not blocks or blocks[-1][1] < UNBAL:
             why.append("lock dropped without a block at the dropping threshold")
     # 3. the loop corrects the step: lock again

@@ -17,7 +17,8 @@ is the multiplication N (8, 9 or 10). Three steps, all at this corner and in thi
    it arrives a quarter ring period after t0: the ring starts a quarter period early, with its DAC code
    PRESET_OFFSET LSB above lock (the ring fast).
 3. The main run, with at most T/50 time steps: the closed loop from reset on the preset codes and voltages
-   (the logic's manual mode: straps), lock, then standby entry (the standby request at LOCK_SPAN reference
+   (the logic's manual mode: straps; the bias-settle strap SETTLE_START until the ring has started, as the deck
+   starts from a settled operating point, then SETTLE for the wake), lock, then standby entry (the standby request at LOCK_SPAN reference
    cycles after the first injection, held for STANDBY_SPAN cycles), wake (the logic restarts the bias, then
    the ring open loop on the retained codes, then injection), then reference loss (the reference source held
    at its rail WAKE_SPAN cycles after the release) for LOSS_SPAN cycles. Figures, from the output (CKOUT),
@@ -61,6 +62,10 @@ WAKE_SPAN = 48               # reference cycles from the standby release to the 
 LOSS_SPAN = 14               # reference cycles after the reference's loss
 DJ_CYCLES = 20               # cycles over which deterministic jitter and power are read
 SETTLE = 20                  # the logic's bias-settle strap (REF cycles from EN to RUN; the bias restarts after standby)
+SETTLE_START = 2             # the strap until the ring has started: the deck starts from an operating point with the
+                             # bias settled (as the agreement bench's), so the first RUN need not wait 20 cycles
+SETTLE_SWITCH = 6            # reference cycles after the reset's release at which the strap goes to SETTLE (the logic
+                             # reads it only in BIAS and WAKE: by then it is in START or later, and the wake is far off)
 T_RESET = 12e-9              # the logic's reset is released here, after REF's first rising edge at 5 ns
 REF_DELAY = 5e-9             # the reference source's first falling edge (REF's first rising edge)
 SWEEP_CODES = (0, 16, 31)
@@ -249,13 +254,16 @@ def smooth_pulse(name, vdd, t_on, t_off):
 
 
 def loop_deck(corner, n, band, code, t_stop, t_max, shift_at=None, shift=0.0, probes=None, data="loop.txt",
-              phase_probe=False, standby=(None, None), loss_at=None, kick_at=None, settle=SETTLE):
+              phase_probe=False, standby=(None, None), loss_at=None, kick_at=None, settle=SETTLE,
+              settle_start=None):
     """The closed loop: core, logic through d_cosim, the logic's interface through kit buffers.
 
     phase_probe: the deck of step 2. INJ's buffer is held low, so no injection disturbs the ring; the
     counter's state (q1, q2) shows its windows. standby: (request, release) times of the standby request;
     loss_at: when the reference is lost; kick_at: when the logic's kick input (din[23]) rises, a smooth
-    step (the agreement bench's phase step; held low when None); settle: the logic's bias-settle strap.
+    step (the agreement bench's phase step; held low when None); settle: the logic's bias-settle strap;
+    settle_start: its value from the start until SETTLE_SWITCH reference cycles after the reset's release, when
+    it moves (smooth tanh edges, between reference edges) to settle (None: settle throughout).
     """
     vdd = corner.vdd
     lines = mb.deck_head(corner, f"closed loop, N = {n}")
@@ -265,9 +273,16 @@ def loop_deck(corner, n, band, code, t_stop, t_max, shift_at=None, shift=0.0, pr
     static = {"nsel0": (n - 8) & 1, "nsel1": (n - 8) >> 1 & 1, "manual": 1}
     static |= {f"pb{i}": bit for i, bit in enumerate(mb.bits(band, 5))}
     static |= {f"pc{i}": bit for i, bit in enumerate(mb.bits(code, 5))}
-    static |= {f"ps{i}": bit for i, bit in enumerate(mb.bits(settle, 5))}
+    start = settle if settle_start is None else settle_start
+    strap = list(zip(mb.bits(start, 5), mb.bits(settle, 5)))     # (bit at the start, bit after the switch)
+    static |= {f"ps{i}": bit for i, (bit, later) in enumerate(strap) if bit == later}
     for name, bit in static.items():
         lines.append(f"v_{name} {name} 0 {vdd if bit else 0}")
+    t_switch = T_RESET + (SETTLE_SWITCH + 0.5) * mb.T_REF
+    for i, (bit, later) in enumerate(strap):
+        if bit != later:
+            sign = 1 if later else -1
+            lines.append(f"b_ps{i} ps{i} 0 v = {vdd / 2:.4f}*(1 + {sign}*tanh((time - {t_switch:.6e})/50e-12))")
     lines += smooth_pulse("stby", vdd, *standby)
     lines += smooth_step("kick", vdd, kick_at)
     # the reset is released between reference edges, smoothly (no source breakpoint)
@@ -391,17 +406,17 @@ def figures(corner, n, wave, t_first, standby, t_loss):
     return out, errors, locked_at
 
 
-def phase_probe(corner, n, band, code, settle=SETTLE):
+def phase_probe(corner, n, band, code, settle=SETTLE, settle_start=None):
     """Step 2: the phase probe run and the reference's move, with the logic's bias-settle strap `settle`
     (the main run must use the same). Returns (shift_at, shift, t_first): the move's time and size, and the
     first injected reference edge."""
     t_nom = 1 / (n * mb.F_REF)
     folder = corner.folder
     half = corner.vdd / 2
-    probe_stop = T_RESET + (settle + 8) * mb.T_REF
+    probe_stop = T_RESET + ((settle if settle_start is None else settle_start) + 8) * mb.T_REF
     names = ["v(ref)", "v(xcore.refi)", "v(xcore.ring)", "v(xcore.xcount.q1)", "v(xcore.xcount.q2)", "v(dl12)"]
     mb.run_ngspice(loop_deck(corner, n, band, code, probe_stop, t_nom / 50, probes=names, data="probe.txt",
-                             phase_probe=True, settle=settle), folder, "probe", minutes=20)
+                             phase_probe=True, settle=settle, settle_start=settle_start), folder, "probe", minutes=20)
     wave = measure.read_wrdata(folder / "probe.txt", names)
     e_m, shift, t0, start, end, t_inj = first_injection(wave, half, t_nom)
     start_phase = t_nom / 4
@@ -433,7 +448,7 @@ def main(corner=None):
     print(f"presets: band {band}, lock code {lock_code:.2f} (open loop, settled), preset DAC code {code}")
 
     # 2. phase probe: the free-running ring's edges, to place the first injected reference edge
-    shift_at, shift, t_first = phase_probe(corner, n, band, code)
+    shift_at, shift, t_first = phase_probe(corner, n, band, code, settle_start=SETTLE_START)
 
     # 3. the main run: lock, standby, wake, reference loss
     t_sb = t_first + (LOCK_SPAN + 0.5) * mb.T_REF
@@ -442,7 +457,7 @@ def main(corner=None):
     t_loss = t_first + (LOCK_SPAN + STANDBY_SPAN + WAKE_SPAN + 0.25) * mb.T_REF
     t_stop = t_loss + LOSS_SPAN * mb.T_REF
     mb.run_ngspice(loop_deck(corner, n, band, code, t_stop, t_nom / 50, shift_at=shift_at, shift=shift,
-                             standby=(t_sb, t_release), loss_at=t_loss), folder, "loop", minutes=60)
+                             standby=(t_sb, t_release), loss_at=t_loss, settle_start=SETTLE_START), folder, "loop", minutes=70)
     wave = measure.read_wrdata(folder / "loop.txt", MAIN_PROBES)
     out, errors, locked_at = figures(corner, n, wave, t_first, (t_sb, t_release), t_loss)
     for name in ("lock_cycles", "dj_pp_ps", "power_mw", "standby_uw", "relock_cycles", "min_phase_pct",

@@ -11,6 +11,8 @@ from __future__ import annotations
 import os
 import subprocess
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -209,12 +211,109 @@ def _run_once(deck_lines, folder, name, minutes):
     text = log.read_text(errors="replace")
     if done.returncode != 0:
         raise BenchError(f"ngspice on {deck.name} exited {done.returncode}; see {log}")
-    for bad in ("Error:", "error:", "Timestep too small", "could not find a valid modelname", "Cannot open",
-                "failed to load", "No such file"):
-        if bad in text:
-            line = next(row for row in text.splitlines() if bad in row)
-            raise BenchError(f"ngspice on {deck.name}: {line.strip()} (see {log})")
+    bad = _first_bad_line(text)
+    if bad:
+        raise BenchError(f"ngspice on {deck.name}: {bad} (see {log})")
     return text
+
+
+BAD_LOG_LINES = ("Error:", "error:", "Timestep too small", "could not find a valid modelname", "Cannot open",
+                 "failed to load", "No such file")
+CHECKPOINT = "@@checkpoint reached@@"
+
+
+def _first_bad_line(text):
+    for bad in BAD_LOG_LINES:
+        if bad in text:
+            return next(row for row in text.splitlines() if bad in row).strip()
+    return None
+
+
+def run_ngspice_with_checkpoint(deck_lines, folder, name, pause_at, part_data, decide, minutes=30):
+    """Run deck `name`.sp (a deck of one `tran` and one `wrdata`, as the benches write them) with a checkpoint.
+
+    ngspice (interactive, its commands from a pipe) pauses the transient at `pause_at` seconds, writes the
+    probes so far into `part_data` and waits; decide(path of part_data) then says whether the run is worth
+    finishing. If it is, the transient resumes to its stop time and the deck's own wrdata file is written;
+    if not, ngspice quits there. Returns decide's answer. The pause is a breakpoint of the transient (its
+    step restarts there), so a deck run with a checkpoint is its own deck: the bench always runs it this way.
+    A failed operating point, an error in the log, an exit before the checkpoint or the time-out fails."""
+    folder = Path(folder)
+    tran = [index for index, line in enumerate(deck_lines) if line.startswith("tran ")]
+    writes = [index for index, line in enumerate(deck_lines) if line.startswith("wrdata ")]
+    quits = [index for index, line in enumerate(deck_lines) if line == "quit"]
+    if len(tran) != 1 or len(writes) != 1 or len(quits) != 1 or not tran[0] < writes[0] < quits[0]:
+        raise BenchError(f"deck {name}: a checkpoint needs one tran, then one wrdata, then quit")
+    write_rest = deck_lines[writes[0]].split()
+    lines = list(deck_lines)
+    lines[quits[0]] = f"echo {CHECKPOINT}"
+    lines[writes[0]] = " ".join(["wrdata", str(part_data)] + write_rest[2:])
+    lines[tran[0]:tran[0]] = ["set noaskquit", f"stop when time > {pause_at:.6e}"]
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n.end\n")
+    log = folder / f"{name}.log"
+    deadline = time.monotonic() + minutes * 60
+    with open(log, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-i", str(deck)], cwd=folder, stdin=subprocess.PIPE, stdout=stream,
+                                   stderr=subprocess.STDOUT, text=True, env=os.environ | {"OMP_NUM_THREADS": "1"})
+        seen, text = 0, ""
+        try:
+            # an interactive ngspice prints its progress into the log: read only what is new, a line at a time
+            while CHECKPOINT not in text:
+                with open(log, "rb") as reader:
+                    reader.seek(seen)
+                    new = reader.read()
+                cut = max(new.rfind(b"\n"), new.rfind(b"\r")) + 1     # whole lines (progress ends in a return)
+                seen += cut
+                text = new[:cut].decode(errors="replace")
+                bad = _first_bad_line(text)       # an interactive ngspice waits at its prompt after an error
+                if bad:
+                    raise BenchError(f"ngspice on {deck.name}: {bad} (see {log})")
+                if CHECKPOINT in text:
+                    break
+                if process.poll() is not None:
+                    raise BenchError(f"ngspice on {deck.name} exited {process.returncode} before its checkpoint; "
+                                     f"see {log}")
+                if time.monotonic() > deadline:
+                    raise BenchError(f"ngspice on {deck.name} timed out after {minutes} minutes")
+                time.sleep(1.0)
+            go_on = bool(decide(folder / part_data))
+            commands = ["delete all", "resume", " ".join(write_rest), "quit"] if go_on else ["quit"]
+            process.stdin.write("\n".join(commands) + "\n")
+            process.stdin.flush()
+            try:
+                returncode = process.wait(timeout=max(1.0, deadline - time.monotonic()))
+            except subprocess.TimeoutExpired:
+                raise BenchError(f"ngspice on {deck.name} timed out after {minutes} minutes") from None
+        finally:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+    text = log.read_text(errors="replace")
+    if returncode != 0:
+        raise BenchError(f"ngspice on {deck.name} exited {returncode}; see {log}")
+    bad = _first_bad_line(text)
+    if bad:
+        raise BenchError(f"ngspice on {deck.name}: {bad} (see {log})")
+    return go_on
+
+
+def run_side_by_side(calls, width):
+    """{name: call} with `width` of them at a time (each call runs its own ngspice); returns {name: result}.
+    Every call runs to its end; the first failure, in the order given, is then raised."""
+    names = list(calls)
+    with ThreadPoolExecutor(max_workers=width) as pool:
+        futures = {name: pool.submit(calls[name]) for name in names}
+    return {name: futures[name].result() for name in names}
+
+
+def idle_cores():
+    """Cores of this machine (those this process may run on) less its 1-minute load average: how many more
+    one-thread simulations would find a core of their own now. A bench may widen its own parallel runs on it;
+    parallelism changes only the wall time, never a figure (every deck is simulated alone, to the same
+    result)."""
+    cores = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1)
+    return cores - os.getloadavg()[0]
 
 
 def emit(name, value, unit_note=""):

@@ -2,8 +2,9 @@
 
 A command bench (signoff runs it once a corner, in its own run folder, with $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST). Everything the model needs is simulated here, in this run, at this corner; nothing is
-read from another bench or cached. The block simulations (ngspice, one thread each, two at a time; one at a
-time when a caller runs simulations of its own beside them):
+read from another bench or cached. The block simulations (ngspice, one thread each, two at a time, or four
+where the machine has the idle cores for them when the bench starts, block_jobs; the parallelism changes only
+the wall time, every deck being simulated alone to the same result):
 
   tune     the core open loop (injection off), started from its stopped phase at each band code and the
            DAC codes TUNE_CODES: the ring's mean period (the ring's gain per band), the DAC's settled VCTRL
@@ -29,7 +30,8 @@ cocotb, model/rtl_loop.py), and prints:
   cold_start_us   power-up to lock, band search included, worst of N = 8, 9, 10
   wake_us         standby release to lock on retained codes, worst of N = 8, 9, 10
 "Lock" is the transistor bench's: the injected cycle's period error stays within 15 ps (at least 10 cycles).
-  jitter_ps       at tt, the integrated-jitter estimate (model/jitter.py), run beside the RTL scenarios
+  jitter_ps       at tt, the integrated-jitter estimate (model/jitter.py), which finds its own operating point:
+                  it runs beside the block simulations and the RTL scenarios (its log printed after them)
 Run: signoff sim signoff/mdll.toml model --corner tt
 """
 
@@ -42,7 +44,6 @@ import re
 import sys
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -62,6 +63,8 @@ TUNE_FROM = 3e-9            # mean period read from here to the end of the run
 TUNE_STOP = 11e-9
 TUNE_TMAX = 10e-12          # at least 70 steps a cycle at 1.4 GHz (at 20 ps a sweep stopped with "Timestep too small")
 CORE = mb.ROOT / "circuits/mdll_core.sp"
+WIDE_JOBS = 4               # block simulations at a time where the machine has the idle cores (block_jobs)
+JITTER_CORES = 2            # ngspice processes of the jitter estimate (model/jitter.py runs two at a time)
 
 
 # ---------------------------------------------------------------- the core's ports
@@ -419,19 +422,25 @@ def injection_parameters(corner):
 
 # ---------------------------------------------------------------- main
 
-def extract(corner, after_tune=None, drift_optional=False, jobs=2):
-    """The block simulations at this corner, in this run folder, `jobs` ngspice at a time (1 or 2); returns
-    the checked parameter set (also saved as params.json). after_tune(ring), when given, is called once the
-    tune sweeps are read, with the ring's table of params.json (ring.bands .. ring.tune_vctrl, before the
-    start run): a caller may start other simulations from it while the rest of the block simulations run
-    (the start run alone, one ngspice). drift_optional: see read_start (for a caller whose figures do not depend
-    on the ring's start)."""
-    if jobs not in (1, 2):
-        raise mb.BenchError(f"the block simulations run one or two at a time, not {jobs}")
+def block_jobs(spare, beside=0):
+    """How many block simulations to run at a time, from `spare` idle cores (mdllbench.idle_cores) of which
+    `beside` go to the caller's own simulations: WIDE_JOBS where that many find a core of their own (a run
+    that starts on a quiet machine, as at the end of a sign-off run), else 2. It changes the wall time only:
+    each deck is simulated alone, to the same result."""
+    return WIDE_JOBS if spare - beside >= WIDE_JOBS else 2
+
+
+def extract(corner, drift_optional=False, jobs=2):
+    """The block simulations at this corner, in this run folder, `jobs` ngspice at a time (1, 2 or 4: the
+    callers take 4 only where the machine has the idle cores for it, block_jobs); returns
+    the checked parameter set (also saved as params.json). drift_optional: see read_start (for a caller whose
+    figures do not depend on the ring's start)."""
+    if jobs not in (1, 2, WIDE_JOBS):
+        raise mb.BenchError(f"the block simulations run one, two or {WIDE_JOBS} at a time, not {jobs}")
     ports = core_ports()
     nbits = band_bits(ports)
     bands = 2 ** nbits
-    print(f"the core has {nbits} band bits: {bands} bands")
+    print(f"the core has {nbits} band bits: {bands} bands; block simulations {jobs} at a time")
     timing = {}
     wall = time.monotonic()
 
@@ -445,10 +454,7 @@ def extract(corner, after_tune=None, drift_optional=False, jobs=2):
 
     def batch(decks, width):
         """{name: deck} run `width` at a time; returns {name: log}. The first failure is raised."""
-        names = list(decks)
-        with ThreadPoolExecutor(max_workers=width) as pool:
-            futures = {name: pool.submit(timed, name, decks[name]) for name in names}
-        return {name: futures[name].result() for name in names}
+        return mb.run_side_by_side({name: (lambda name=name: timed(name, decks[name])) for name in decks}, width)
 
     def sweep_decks(code, groups):
         """Decks sweep_cCODE_G, one a group of bands (G its first band), each from the operating point:
@@ -486,12 +492,7 @@ def extract(corner, after_tune=None, drift_optional=False, jobs=2):
     tune_vctrl = {16: vctrl16}
     for code, built in ((0, c0), (31, c31)):
         gain[code], tune_vctrl[code] = read_sweeps(built)
-    if after_tune is not None:
-        after_tune({"bands": bands, "period_mid": [mid_periods[b] for b in range(bands)], "gain_bands": gain_bands,
-                    "gain_codes": list(TUNE_CODES),
-                    "gain_period": [[gain[c][b] for c in TUNE_CODES] for b in gain_bands],
-                    "tune_vctrl": [tune_vctrl[c] for c in TUNE_CODES]})
-    # last the start run in the band nearest TARGET_MID (after after_tune the caller's own simulations run beside it)
+    # last the start run in the band nearest TARGET_MID
     logs |= batch({"start": start_deck(corner, ports, 16, mid_band)}, 1)
     first_edge, drift, drift_tau, start_means = read_start(corner, mid_periods[mid_band], drift_optional)
     dac_log = logs["dac"]
@@ -600,17 +601,18 @@ def figures(corner, records, elapsed):
     mb.emit("model_run_s", elapsed, "the model's own run time, every scenario (the RTL through cocotb)")
 
 
-def jitter_estimate(corner):
+def jitter_estimate(corner, log=print):
     """The integrated-jitter estimate (model/jitter.py) at typical, the corner its row names: an estimate from
-    charge-kick ISF runs and .noise at frozen phases, not a noise simulation."""
-    if corner.name != "tt":
-        print(f"jitter_ps not estimated at {corner.name}: the specification's row is at typical only")
-        return
+    charge-kick ISF runs and .noise at frozen phases, not a noise simulation. Returns jitter_ps; its own
+    simulations find their own operating point, so it needs nothing of the block simulations."""
     from model import jitter
     folder = corner.folder / "jitter"
     folder.mkdir(exist_ok=True)
-    result = jitter.estimate(os.environ, folder)
-    mb.emit("jitter_ps", result["jitter_ps"], "estimate from device noise (.noise, charge-kick ISF), 100 kHz-50 MHz at 1.0 GHz")
+    return jitter.estimate(os.environ, folder, log=log)["jitter_ps"]
+
+
+def emit_jitter(value):
+    mb.emit("jitter_ps", value, "estimate from device noise (.noise, charge-kick ISF), 100 kHz-50 MHz at 1.0 GHz")
 
 
 def main(argv=None):
@@ -618,30 +620,43 @@ def main(argv=None):
     if argv not in ([], ["--params-only"]):
         raise mb.BenchError(f"usage: modelbench.py [--params-only], not {' '.join(argv)}")
     corner = mb.Corner.from_environment()
-    params = extract(corner)
     if argv == ["--params-only"]:
         # bench model_params (make model-params): the block simulations and the parameter file alone
+        extract(corner)
         print(f"parameter file: {corner.folder / 'params.json'}")
         return
-    # the scenarios (Icarus, no ngspice) run beside the jitter estimate (two ngspice at a time); only this
-    # thread prints
-    result = {}
+    if corner.name != "tt":
+        extract(corner, jobs=block_jobs(mb.idle_cores()))
+        print(f"jitter_ps not estimated at {corner.name}: the specification's row is at typical only")
+        figures(corner, *scenarios(corner))
+        return
+    # At tt the jitter estimate runs too, beside the block simulations (it finds its own operating point), its
+    # log held and printed after them, so that the bench takes about the block simulations' time rather than
+    # their sum with the estimate's. Every simulation is the same as one after the other, and so is every
+    # figure; only the wall time differs.
+    spare = mb.idle_cores()
+    held, box = [], {}
 
-    def run():
+    def run_jitter():
         try:
-            result["done"] = scenarios(corner)
+            box["jitter"] = jitter_estimate(corner, log=lambda *words, **_: held.append(" ".join(map(str, words))))
         except BaseException as error:          # re-raised below
-            result["error"] = error
+            box["error"] = error
 
-    worker = threading.Thread(target=run)
+    worker = threading.Thread(target=run_jitter)
     worker.start()
     try:
-        jitter_estimate(corner)
+        print(f"the jitter estimate runs beside the block simulations ({spare:.1f} idle cores)", flush=True)
+        extract(corner, jobs=block_jobs(spare, beside=JITTER_CORES))
+        done = scenarios(corner)
     finally:
         worker.join()
-    if "error" in result:
-        raise result["error"]
-    figures(corner, *result["done"])
+        for line in held:
+            print(line)
+    if "error" in box:
+        raise box["error"]
+    emit_jitter(box["jitter"])
+    figures(corner, *done)
 
 
 if __name__ == "__main__":

@@ -12,8 +12,9 @@
 * RING is loaded as in the core: the select counter's clock input (its clock buffer ickb/ickp as in
 * mdll_count, with about 6 fF and 15 fF of the loads it drives there), the quantizer mdll_tspc (D = RING,
 * CLK = REF), the output buffer mdll_buf into the serializer's clock input (about 40 fF), and the core's 6 fF
-* of wire. Prints f_high_mhz (mean over 16 periods from 25 ns, in a 48 ns run), the ring's supply current and power, and the
-* levels used. Run: signoff sim signoff/ring.toml ring --corner tt (each corner at temp -40 and 125).
+* of wire. Prints f_high_mhz (mean over 8 periods from 25 ns, in a 48 ns run: a window that the slowest
+* corner fills, down to about 350 MHz), the ring's supply current and power, and the levels used.
+* Run: signoff sim signoff/ring.toml ring --corner tt (each corner at temp -40 and 125).
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/circuits/mdll_bias.sp
 .include $ROOT/circuits/mdll_dac.sp
@@ -75,11 +76,13 @@ alter vvbp dc = $&lvbp
 alter vvctrl dc = $&lvc
 tran 5p 48n 0 10p
 let vh = v(vdd)[0]/2
-meas tran tp trig v(ring) val=$&vh td=25n rise=1 targ v(ring) val=$&vh td=25n rise=17
+* eight periods from 25 ns (the ring settled): a figure down to about 350 MHz, so that a slow corner of the
+* extracted ring reads one (sixteen needed 700 MHz and more)
+meas tran tp trig v(ring) val=$&vh td=25n rise=1 targ v(ring) val=$&vh td=25n rise=9
 meas tran ir avg i(vddr) from=25n to=46n
 meas tran vlo min v(ring) from=25n to=46n
 meas tran vhi max v(ring) from=25n to=46n
-let f = 16/tp/1e6
+let f = 8/tp/1e6
 let iua = -ir*1e6
 let pmw = -ir*v(vdd)[0]*1e3
 echo f_high_mhz = $&f

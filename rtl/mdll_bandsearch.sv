@@ -6,9 +6,11 @@
 // What is measured
 //   rho = f_DIV / f_REF = f_ring / (N f_REF): rho = 1 when the ring runs at the target N x REF. The DIV
 //   domain counts its edges in a gray-coded counter (mdll_graycnt); this module reads it through a
-//   two-flop synchroniser (count_gray) at every REF edge. After a band change it waits SETTLE REF cycles
-//   (the ring's frequency settles within a few ns; the synchroniser's pipeline is two REF edges), takes
-//   the count c0, then at each REF edge j = 1, 2, ... the count c = count - c0 of DIV edges seen in j
+//   two-flop synchroniser and mdll_ctrl's gray-to-binary register (count, CNT_LAT = 1 edge after the
+//   synchroniser) at every REF edge. After a band change it waits SETTLE + CNT_LAT REF cycles (the ring's
+//   frequency settles within a few ns; the synchroniser's pipeline is two REF edges, the binary register
+//   CNT_LAT more: the window starts as long after the change as it would on the synchroniser's output),
+//   takes the count c0, then at each REF edge j = 1, 2, ... the count c = count - c0 of DIV edges seen in j
 //   reference periods. Each read is the count either just before or just after the DIV edge nearest
 //   the REF edge (gray code), and a window of j periods holds floor or ceil of j rho DIV edges, so
 //   |c - j rho| < 1 at every j.
@@ -27,19 +29,23 @@
 //   margin). Both margins shrink by at most the 0.8% count error of a WMAX window. 125/128 splits the
 //   5% overlap about evenly between the two ends.
 //   Band 0 reading "above": the target lies under band 0 (or within 2.34% of its bottom): fail.
+//   The decision is registered (below_q, above_q: DEC_LAT = 1): the count's arithmetic at one edge, the
+//   state's next values (band, code, the next wait) at the next, so that no path runs from the count through
+//   the subtraction and the 18-bit compare into the state in one REF cycle. The band or code changes one
+//   edge after the window's last count; the count seen at that edge is not used.
 //   Band 31 reading "below": the DAC is set to 31 (wait DAC_SETTLE cycles: a full-scale step through
 //   the DAC's 3 to 5 MHz RC filter settles within a few tens of ns per time constant, 32 cycles = 320
 //   ns is more than 6 time constants) and band 31 is measured again with K = 131 (rho >= 131/128: the
 //   top at least 2.34% over the target): "above" chooses band 31, "below" fails (the target lies over
 //   every band).
-// Time (REF cycles): a band far from the threshold costs SETTLE + 1 + about 1/|rho - 0.977| + 1
-//   cycles (about 10 cycles at 25% off), the one or two bands nearest the threshold up to
-//   SETTLE + WMAX + 2 = 134 each. On made-up tables of 32 bands 2 to 3% apart the whole search took
-//   165 to 493 REF cycles (1.7 to 4.9 us; tests/rtl/tb_units.sv, docs/logic.md); every band at its
-//   worst would be 32 x 134 = 4288 cycles, which monotonic bands of a few percent cannot reach.
+// Time (REF cycles): a band far from the threshold costs SETTLE + CNT_LAT + 1 + about 1/|rho - 0.977|
+//   + 1 + DEC_LAT cycles (about 12 cycles at 25% off), the one or two bands nearest the threshold up to
+//   SETTLE + CNT_LAT + WMAX + 2 + DEC_LAT = 136 each. On made-up tables of 32 bands 2 to 3% apart the
+//   whole search took 168 to 543 REF cycles (1.7 to 5.4 us; tests/rtl/tb_units.sv, docs/logic.md); every
+//   band at its worst would be 32 x 136 = 4352 cycles, which monotonic bands of a few percent cannot reach.
 //   The first wait after start also holds until the DIV count is nonzero: the DIV domain leaves its
 //   reset two DIV edges after the ring starts, which at the slowest band (rho about 0.25) takes some
-//   eight REF cycles.
+//   eight REF cycles (CNT_LAT more for the binary count).
 //   restart (the reference was lost: the window is void) holds the module in its wait at the current
 //   band (or code) and measures it again once restart falls.
 //
@@ -64,10 +70,11 @@
 //   (1 + eps)(1 + 1.5 LSB) - 1 = +3.1% with a 1.5% LSB, inside the capture range (-1.7%, +5%) with
 //   about 0.9% to spare on the slow side and 1.9% on the fast side. (A start at {r, 1/2} would centre
 //   the ring on the target, +-1.6%, with 0.1% to spare on the slow side at N = 10.)
-//   Time: per trial CS_SETTLE + j + 2 cycles, j = min(128, about 2 / |rho(t) - 1| + 1): far trials
-//   take some 20 cycles, the one or two nearest the target up to 146; 221 to 383 cycles in all on the
-//   logic bench's plant (schematic parameters at tt and the x0.85 and x1.15 rings, N = 8 to 10), 520 to
-//   668 on tests/rtl/tb_units.sv's made-up bands with a 0.27% LSB (docs/logic.md).
+//   Time: per trial CS_SETTLE + CNT_LAT + j + 2 + DEC_LAT cycles (CNT_LAT and DEC_LAT 1 each), j =
+//   min(128, about 2 / |rho(t) - 1| + 1): far trials take some 22 cycles, the one or two nearest the
+//   target up to 148; 221 to 383 cycles in all on the logic bench's plant before the register stages
+//   (schematic parameters at tt and the x0.85 and x1.15 rings, N = 8 to 10), 510 to 651 on
+//   tests/rtl/tb_units.sv's made-up bands with a 0.27% LSB (docs/logic.md).
 //   code_search = 0 ends the search with the band alone (done; the caller then sets its own start
 //   code, ACODE).
 //
@@ -76,7 +83,8 @@
 //   start        one-cycle pulse: search from band 0 at code 0 (clears done and fail)
 //   restart      level: void the current window and wait (reference loss)
 //   code_search  1: search the DAC code in the chosen band (level, read when the band is chosen)
-//   count_gray   the DIV domain's gray-coded edge count, synchronised to REF
+//   count        the DIV domain's edge count, synchronised to REF and in binary (mdll_ctrl's div_cnt),
+//                CNT_LAT REF edges after the synchroniser's output
 //   band         band code under test, then the chosen band
 //   code         DAC code of the search: 0 in the band search, 31 for the top check of band 31, the
 //                trial code in the code search, then (done) the start code it found (0 without it)
@@ -89,14 +97,15 @@ module mdll_bandsearch #(
     parameter int WMAX       = 128,
     parameter int DAC_SETTLE = 32,
     parameter int CS_SETTLE  = 16,
-    parameter int CW         = 10
+    parameter int CW         = 10,
+    parameter int CNT_LAT    = 1    // REF edges from the synchroniser's output to count (added to each wait)
 ) (
     input  logic          clk,
     input  logic          rst_n,
     input  logic          start,
     input  logic          restart,
     input  logic          code_search,
-    input  logic [CW-1:0] count_gray,
+    input  logic [CW-1:0] count,
     output logic [4:0]    band,
     output logic [4:0]    code,
     output logic          busy,
@@ -111,10 +120,9 @@ module mdll_bandsearch #(
   typedef enum logic [1:0] {S_IDLE = 2'd0, S_WAIT = 2'd1, S_MEAS = 2'd2} state_t;
   state_t state;
 
-  logic [CW-1:0] count;         // binary count
-  logic [CW-1:0] c0;
-  logic [7:0]    j;             // REF periods since c0, before this edge (0 .. WMAX-1)
-  logic [5:0]    wait_cnt;
+  logic [CW-1:0] c0;            // the count at the window's start
+  logic [7:0]    j;             // REF periods since c0, before this edge (0 .. WMAX)
+  logic [5:0]    wait_cnt;      // REF cycles left to wait before the window's first count
   logic          top;           // measuring band 31 at code 31
   logic          cs;            // in the code search
   logic [4:0]    cs_res;        // the code search's result so far (bits above cs_bit decided)
@@ -123,23 +131,19 @@ module mdll_bandsearch #(
   logic [4:0]    cs_keep;       // cs_res after a "below" at this trial
   logic [4:0]    cs_start;      // the start code from a result r: r + 1, saturating at 31
 
-  // gray to binary: bit i is the parity of the gray bits i and above
-  for (genvar i = 0; i < CW; i++) begin : g_bin
-    assign count[i] = ^count_gray[CW-1:i];
-  end
-
-  // K (j + 1) is kept as an accumulator kj (+K at every edge) instead of a multiplier, and the three
-  // comparisons share one difference e = 128 c - K (j + 1):
+  // K (j + 1) is kept as an accumulator rhs (K at the window's start, +K at every edge) instead of a
+  // multiplier, and the three comparisons share one difference e = 128 c - K (j + 1):
   //   below: 128 (c + 1) <= K (j + 1)  <=>  e <= -128;   above: 128 (c - 1) >= K (j + 1)  <=>  e >= 128
   //   (c = 0 gives e < 0: never above); at WMAX: below <=> e < 0.
   logic [CW-1:0]        c;
-  logic [CW+7:0]        kj;     // K j, j the periods before this edge
-  logic [CW+7:0]        rhs;    // K (j + 1)
+  logic [CW+7:0]        k_sel;  // K of this window
+  logic [CW+7:0]        rhs;    // K (j + 1), j the periods before this edge (a register: +K an edge)
   logic signed [CW+8:0] e;
   logic                 below, above, at_end;
+  logic                 below_q, above_q;   // the decision on the count of the last edge (registered)
 
   assign c      = count - c0;
-  assign rhs    = kj + (CW + 8)'(top ? K_HIGH : (cs ? K_CODE : K_LOW));
+  assign k_sel  = (CW + 8)'(top ? K_HIGH : (cs ? K_CODE : K_LOW));
   assign e      = $signed({2'b00, c, 7'd0}) - $signed({1'b0, rhs});
   assign at_end = (j >= 8'(WMAX - 1));
   localparam logic signed [CW+8:0] ONE   = 128;    // one count, in units of 1/128
@@ -148,11 +152,33 @@ module mdll_bandsearch #(
   assign above  = at_end ? !(e < ZERO) : (e >= ONE);
 
   assign cs_trial = cs_res | cs_bit;
-  assign cs_keep  = below ? cs_trial : cs_res;
+  assign cs_keep  = below_q ? cs_trial : cs_res;
   assign cs_start = (cs_keep == 5'd31) ? 5'd31 : cs_keep + 5'd1;
   assign code   = top ? 5'd31 : (cs ? cs_trial : cs_res);
   assign busy   = (state != S_IDLE);
   assign coding = cs;
+
+  // The waits, each CNT_LAT longer than its settling time: the window's first count then comes as long after a
+  // band or code change as it would without the binary count's register.
+  localparam logic [5:0] W_SETTLE = 6'(SETTLE + CNT_LAT);
+  localparam logic [5:0] W_DAC    = 6'(DAC_SETTLE + CNT_LAT);
+  localparam logic [5:0] W_CS     = 6'(CS_SETTLE + CNT_LAT);
+
+  // The decision, registered: taken on the count at each edge of a window, acted on at the next edge. Cleared
+  // outside the window, on a restart, and at the edge that acts on it (the state leaves S_MEAS there, and the
+  // count of that edge is not used).
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      below_q <= 1'b0;
+      above_q <= 1'b0;
+    end else if (start || restart || state != S_MEAS || below_q || above_q) begin
+      below_q <= 1'b0;
+      above_q <= 1'b0;
+    end else begin
+      below_q <= below;
+      above_q <= above;
+    end
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -164,7 +190,7 @@ module mdll_bandsearch #(
       cs_bit   <= '0;
       c0       <= '0;
       j        <= '0;
-      kj       <= '0;
+      rhs      <= '0;
       wait_cnt <= '0;
       done     <= 1'b0;
       fail     <= 1'b0;
@@ -176,28 +202,28 @@ module mdll_bandsearch #(
       cs_res   <= '0;
       cs_bit   <= '0;
       j        <= '0;
-      wait_cnt <= 6'(SETTLE);
+      wait_cnt <= W_SETTLE;
       done     <= 1'b0;
       fail     <= 1'b0;
     end else begin
       case (state)
         S_WAIT: begin
           if (restart) begin
-            wait_cnt <= 6'(SETTLE);
+            wait_cnt <= W_SETTLE;
           end else if (wait_cnt != '0) begin
             wait_cnt <= wait_cnt - 6'd1;
           end else if (count != '0) begin   // the DIV domain is out of reset and counting
             c0    <= count;
             j     <= '0;
-            kj    <= '0;
+            rhs   <= k_sel;                 // K (0 + 1)
             state <= S_MEAS;
           end
         end
         S_MEAS: begin
           if (restart) begin
-            wait_cnt <= 6'(SETTLE);
+            wait_cnt <= W_SETTLE;
             state    <= S_WAIT;
-          end else if (cs && (below || above)) begin
+          end else if (cs && (below_q || above_q)) begin
             // the code search: keep the bit on "below", then the next bit or the start code
             if (cs_bit == 5'd1) begin
               cs     <= 1'b0;
@@ -208,23 +234,23 @@ module mdll_bandsearch #(
             end else begin
               cs_res   <= cs_keep;
               cs_bit   <= cs_bit >> 1;
-              wait_cnt <= 6'(CS_SETTLE);
+              wait_cnt <= W_CS;
               state    <= S_WAIT;
             end
-          end else if (below) begin
+          end else if (below_q) begin
             if (top) begin
               fail  <= 1'b1;              // the target lies over band 31 at code 31
               state <= S_IDLE;
             end else if (band == 5'd31) begin
               top      <= 1'b1;           // band 31 at code 31 next
-              wait_cnt <= 6'(DAC_SETTLE);
+              wait_cnt <= W_DAC;
               state    <= S_WAIT;
             end else begin
               band     <= band + 5'd1;
-              wait_cnt <= 6'(SETTLE);
+              wait_cnt <= W_SETTLE;
               state    <= S_WAIT;
             end
-          end else if (above) begin
+          end else if (above_q) begin
             if (!top && band == 5'd0) begin
               fail  <= 1'b1;              // the target lies under band 0
               state <= S_IDLE;
@@ -236,7 +262,7 @@ module mdll_bandsearch #(
                 cs       <= 1'b1;         // its code next, from code 16
                 cs_res   <= '0;
                 cs_bit   <= 5'd16;
-                wait_cnt <= 6'(CS_SETTLE);
+                wait_cnt <= W_CS;
                 state    <= S_WAIT;
               end else begin
                 done  <= 1'b1;
@@ -244,8 +270,10 @@ module mdll_bandsearch #(
               end
             end
           end else begin
-            j  <= j + 8'd1;
-            kj <= rhs;
+            // no decision on the last edge's count: the window goes on (j reaches WMAX at most, the edge
+            // after the forced decision at WMAX - 1)
+            j   <= j + 8'd1;
+            rhs <= rhs + k_sel;
           end
         end
         default: ;

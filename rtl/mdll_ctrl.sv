@@ -125,7 +125,8 @@
 //   HOLD, takes its injection request down, and acknowledges (ack, synchronised into the DIV domain);
 //   the watchdog clears lost only after that acknowledgement and two DIV periods with REF, so INJ
 //   never pulses on the way back. Then the REF domain sees lost fall and re-closes through CLOSE.
-//   A count that crosses from DIV to REF (the band search's DIV edge count) is gray-coded; single
+//   A count that crosses from DIV to REF (the band search's DIV edge count) is gray-coded (and turned to
+//   binary in a REF register of its own after its synchroniser, div_cnt); single
 //   levels cross through two-flop synchronisers (standby_req, lost, tight, ack, the DIV domain's reset
 //   release). Flow notes: the crossings are asynchronous paths (false paths between REF and DIV, with
 //   matched delays on the gray bus); lost reaches inj, dac and lock through one gate each.
@@ -235,14 +236,32 @@ module mdll_ctrl #(
   mdll_graycnt #(.W(10)) u_divcnt (.clk(div_clk), .rst_n(rst_div_n), .gray(div_gray));
   mdll_sync #(.W(10)) u_sync_cnt (.clk(ref_clk), .rst_n(rst_ref_n), .d(div_gray), .q(gray_s));
 
+  // The synchronised DIV count in binary, in a register of its own (div_cnt). The gray-to-binary parity tree
+  // (bit 0 is the parity of all ten gray bits) then ends at this register rather than heading the band
+  // search's and the lock detector's count arithmetic within the same REF cycle. It costs one REF edge on
+  // every sample: div_cnt at an edge holds the count that u_sync_cnt's first flop took three edges before
+  // (two before for gray_s). Both users only take differences of the count against a copy of it (c0,
+  // c_ref), which a constant latency leaves unchanged; the band search adds CNT_LAT = 1 to each of its waits,
+  // so its windows start as long after a band or code change as before, and the lock detector's count check
+  // is enabled one edge later (count_chk), so its span covers the same DIV edges as before.
+  logic [9:0] gray_bin;       // gray_s in binary: bit i is the parity of the gray bits i and above
+  logic [9:0] div_cnt;        // gray_bin registered: the count the band search and the lock detector read
+  for (genvar i = 0; i < 10; i++) begin : g_bin
+    assign gray_bin[i] = ^gray_s[9:i];
+  end
+  always_ff @(posedge ref_clk or negedge rst_ref_n) begin
+    if (!rst_ref_n) div_cnt <= '0;
+    else            div_cnt <= gray_bin;
+  end
+
   // ---------------------------------------------------------------- band search
   logic       bs_start, bs_done, bs_fail;
   logic [4:0] bs_band, bs_code;
 
   /* verilator lint_off PINCONNECTEMPTY */
-  mdll_bandsearch u_search (
+  mdll_bandsearch #(.CNT_LAT(1)) u_search (
       .clk(ref_clk), .rst_n(rst_ref_n), .start(bs_start), .restart(lost_s), .code_search(!acode_fixed),
-      .count_gray(gray_s), .band(bs_band), .code(bs_code), .busy(), .coding(), .done(bs_done),
+      .count(div_cnt), .band(bs_band), .code(bs_code), .busy(), .coding(), .done(bs_done),
       .fail(bs_fail)
   );
   /* verilator lint_on PINCONNECTEMPTY */
@@ -543,10 +562,17 @@ module mdll_ctrl #(
   assign band    = warm ? band_q : cold_band;
 
   // ---------------------------------------------------------------- lock detector
+  // count_chk: loop_ready one REF edge late, the lock detector's count check. div_cnt lags gray_s by one edge,
+  // so the check enabled one edge later spans the same DIV edges as loop_ready on gray_s did.
   logic lock_q;
+  logic count_chk;
+  always_ff @(posedge ref_clk or negedge rst_ref_n) begin
+    if (!rst_ref_n) count_chk <= 1'b0;
+    else            count_chk <= loop_ready;
+  end
   mdll_lockdet u_lockdet (
-      .clk(ref_clk), .rst_n(rst_ref_n), .en(loop_on), .count_en(loop_ready), .early(early), .at_final(at_final),
-      .count_gray(gray_s), .lock(lock_q)
+      .clk(ref_clk), .rst_n(rst_ref_n), .en(loop_on), .count_en(count_chk), .early(early), .at_final(at_final),
+      .count(div_cnt), .lock(lock_q)
   );
 
   // ---------------------------------------------------------------- pins

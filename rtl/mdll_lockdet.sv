@@ -7,8 +7,9 @@
 //                    in units of its step (at the final step, away from saturation): its range over the
 //                    last two blocks (max - min) is the integrator's code range over 2 WIN cycles;
 //     the DIV count  while count_en = 1 (injection on: mdll_ctrl raises it LOOP_DELAY edges after the
-//                    injection request, so it covers the acquisition too) the DIV edges counted (the DIV
-//                    domain's gray count, synchronised) since count_en rose or since the last count
+//                    injection request, one edge later than loop_ready to match its binary count's register,
+//                    so it covers the acquisition too) the DIV edges counted (the DIV domain's gray count,
+//                    synchronised and turned to binary in mdll_ctrl) since count_en rose or since the last count
 //                    error, against the REF cycles of the same span (mod 1024 both), at every edge: with
 //                    every window injected DIV's period is REF's, its edge some 0.6 T after REF's (far
 //                    from the sampling edge), and the two are equal; a ring that slips against REF (not
@@ -37,8 +38,15 @@
 //     of each sign gives blocks of imbalance up to 2 R - 16 for 8 <= R <= 16 at the worst alignment and a
 //     code range of R steps: BAL = 8 and RANGE = 16 accept runs up to 12 at any alignment, while a slew at
 //     the final step (one sign throughout: imbalance 16, range 32 over two blocks) is never accepted.
-//   Lock is declared at the earliest 2 WIN = 32 REF cycles after the step became final, at most 48
-//   (the block alignment), and no earlier than CSPAN cycles after the span began.
+//   The block's decision is taken one REF cycle after its last sample (DEC_LAT = 1): at the block's end the
+//   walk's two-block extremes, the block's imbalance checks and the count's state are registered, and the next
+//   edge declares or drops lock from those registers. The walk's arithmetic (the step, its extremes over two
+//   blocks) and the decision (the range, the compare with RANGE, lock's conditions) then lie in separate REF
+//   cycles. The two-block range is kept as running extremes (u, u_max, u_min: the walk since the previous
+//   block's start), so no add lies between the walk and the range.
+//   Lock is declared at the earliest 2 WIN + DEC_LAT = 33 REF cycles after the step became final, at most 49
+//   (the block alignment), and no earlier than CSPAN cycles after the span began; a drop comes DEC_LAT after the
+//   block's end too (en = 0 clears lock at once).
 //   Limit: it sees only the sign of the phase error and the count, not the size of the error.
 //
 // Ports (REF domain)
@@ -47,7 +55,7 @@
 //   count_en    check the DIV count (injection on, at least while en = 1); 0 restarts the span
 //   early       the quantizer's decision, as the integrator sees it
 //   at_final    the integrator's step is final
-//   count_gray  the DIV domain's gray-coded edge count, synchronised to REF (mdll_ctrl's gray_s)
+//   count       the DIV domain's edge count, synchronised to REF and in binary (mdll_ctrl's div_cnt)
 //   lock        lock flag (registered)
 module mdll_lockdet #(
     parameter int WIN       = 16,
@@ -63,7 +71,7 @@ module mdll_lockdet #(
     input  logic          count_en,
     input  logic          early,
     input  logic          at_final,
-    input  logic [CW-1:0] count_gray,
+    input  logic [CW-1:0] count,
     output logic          lock
 );
   localparam int NW = $clog2(WIN + 1);
@@ -71,20 +79,19 @@ module mdll_lockdet #(
 
   logic [NW-1:0] n_cyc;      // samples taken in this block
   logic [NW-1:0] n_early;    // samples with early = 1 in this block
-  logic [1:0]    n_good;     // good blocks in a row (saturating)
+  logic [1:0]    n_good;     // good blocks in a row (saturating), updated at each block's end
 
-  // the walk within this block (from 0 at its start) and its extremes; the previous block's
+  // the walk within this block (from 0 at its start) and its extremes
   logic signed [SW-1:0] w, w_max, w_min;
-  logic signed [SW-1:0] p_end, p_max, p_min;
+  // the walk since the previous block's start (0 there) and its extremes since then: over the previous block
+  // and this one (running extremes: the two-block range needs no add at the block's end)
+  logic signed [SW-1:0] u, u_max, u_min;
 
-  // the DIV count (binary), its value at the start of the span, and the REF cycles of the span
-  logic [CW-1:0] count, c_ref, span, span_next;
+  // the DIV count's value at the start of the span, and the REF cycles of the span
+  logic [CW-1:0] c_ref, span, span_next;
   logic          span_long;   // the span reaches CSPAN cycles
   logic          err_q;       // a count error in this block
   logic          mismatch;
-  for (genvar i = 0; i < CW; i++) begin : g_bin
-    assign count[i] = ^count_gray[CW-1:i];
-  end
   assign span_next = span + CW'(1);     // REF periods from c_ref's edge to this one
 
   logic [NW-1:0] n_early_next;
@@ -92,8 +99,7 @@ module mdll_lockdet #(
   logic [NW:0]   twice;      // 2 n_early (after this sample)
   logic [NW:0]   imbalance;
   logic signed [SW-1:0] w_next, w_max_next, w_min_next;
-  logic signed [SW-1:0] r_max, r_min;
-  logic [SW-1:0] range2;     // the walk's range over the previous block and this one
+  logic signed [SW-1:0] u_next, u_max_next, u_min_next;
   logic          count_ok, good;
 
   assign n_early_next = n_early + {{(NW - 1) {1'b0}}, early};
@@ -103,10 +109,9 @@ module mdll_lockdet #(
   assign w_next       = early ? w - SW'(1) : w + SW'(1);
   assign w_max_next   = (w_next > w_max) ? w_next : w_max;
   assign w_min_next   = (w_next < w_min) ? w_next : w_min;
-  // over both blocks, from the previous block's start: max(p_max, p_end + w_max), min likewise
-  assign r_max        = (p_max > p_end + w_max_next) ? p_max : p_end + w_max_next;
-  assign r_min        = (p_min < p_end + w_min_next) ? p_min : p_end + w_min_next;
-  assign range2       = SW'(r_max - r_min);
+  assign u_next       = early ? u - SW'(1) : u + SW'(1);
+  assign u_max_next   = (u_next > u_max) ? u_next : u_max;
+  assign u_min_next   = (u_next < u_min) ? u_next : u_min;
   assign mismatch     = (count - c_ref != span_next);
   assign count_ok     = !err_q && !mismatch;
 
@@ -135,6 +140,7 @@ module mdll_lockdet #(
   end
   assign good         = (imbalance <= (NW + 1)'(BAL)) && at_final;
 
+  // the walk and the block's counters
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       n_cyc   <= '0;
@@ -143,10 +149,9 @@ module mdll_lockdet #(
       w       <= '0;
       w_max   <= '0;
       w_min   <= '0;
-      p_end   <= '0;
-      p_max   <= '0;
-      p_min   <= '0;
-      lock    <= 1'b0;
+      u       <= '0;
+      u_max   <= '0;
+      u_min   <= '0;
     end else if (!en) begin
       n_cyc   <= '0;
       n_early <= '0;
@@ -154,32 +159,75 @@ module mdll_lockdet #(
       w       <= '0;
       w_max   <= '0;
       w_min   <= '0;
-      p_end   <= '0;
-      p_max   <= '0;
-      p_min   <= '0;
-      lock    <= 1'b0;
+      u       <= '0;
+      u_max   <= '0;
+      u_min   <= '0;
     end else if (block_end) begin
       n_cyc   <= '0;
       n_early <= '0;
       w       <= '0;
       w_max   <= '0;
       w_min   <= '0;
-      p_end   <= w_next;
-      p_max   <= w_max_next;
-      p_min   <= w_min_next;
+      // the block that ends becomes the previous one: the walk from its start, its extremes
+      u       <= w_next;
+      u_max   <= w_max_next;
+      u_min   <= w_min_next;
       n_good  <= good ? ((n_good == 2'd3) ? n_good : n_good + 2'd1) : 2'd0;
-      if (!lock) begin
-        if (good && n_good != 2'd0 && range2 <= SW'(RANGE) && count_ok && (span_long || span_next >= CW'(CSPAN)))
-          lock <= 1'b1;
-      end else if (imbalance >= (NW + 1)'(UNBAL) || !count_ok) begin
-        lock <= 1'b0;
-      end
     end else begin
       n_cyc   <= n_cyc + 1'b1;
       n_early <= n_early_next;
       w       <= w_next;
       w_max   <= w_max_next;
       w_min   <= w_min_next;
+      u       <= u_next;
+      u_max   <= u_max_next;
+      u_min   <= u_min_next;
+    end
+  end
+
+  // The block's decision, one REF cycle after its end (DEC_LAT = 1), from what its end registered:
+  logic                 dec_q;        // the block ended at the last edge: decide at this one
+  logic signed [SW-1:0] r_max, r_min; // the walk's extremes over the block and the one before it
+  logic                 unbal_q;      // the block's imbalance reached UNBAL
+  logic                 cnt_ok_q;     // no count error in the block, nor at its last sample
+  logic                 cnt_decl_q;   // and the count exact over at least CSPAN cycles
+  logic [SW-1:0]        range2;       // the walk's range over the two blocks
+  assign range2 = SW'(r_max - r_min);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      dec_q      <= 1'b0;
+      r_max      <= '0;
+      r_min      <= '0;
+      unbal_q    <= 1'b0;
+      cnt_ok_q   <= 1'b0;
+      cnt_decl_q <= 1'b0;
+      lock       <= 1'b0;
+    end else if (!en) begin
+      dec_q      <= 1'b0;
+      r_max      <= '0;
+      r_min      <= '0;
+      unbal_q    <= 1'b0;
+      cnt_ok_q   <= 1'b0;
+      cnt_decl_q <= 1'b0;
+      lock       <= 1'b0;
+    end else begin
+      dec_q <= block_end;
+      if (block_end) begin
+        r_max      <= u_max_next;
+        r_min      <= u_min_next;
+        unbal_q    <= (imbalance >= (NW + 1)'(UNBAL));
+        cnt_ok_q   <= count_ok;
+        cnt_decl_q <= count_ok && (span_long || span_next >= CW'(CSPAN));
+      end
+      if (dec_q) begin
+        // n_good counts this block: n_good >= 2 is "this block good and the one before it too"
+        if (!lock) begin
+          if (n_good >= 2'd2 && range2 <= SW'(RANGE) && cnt_decl_q) lock <= 1'b1;
+        end else if (unbal_q || !cnt_ok_q) begin
+          lock <= 1'b0;
+        end
+      end
     end
   end
 

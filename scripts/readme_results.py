@@ -19,19 +19,37 @@ BEGIN, END = "<!-- RESULTS BEGIN (written by scripts/readme_results.py) -->", "<
 
 
 def rows_of(table_text):
-    """The data rows of a Markdown table, as lists of cells; fails on a table with no rows."""
+    """The data rows of a Markdown table, as lists of cells; fails on a table with no rows, or on a row whose
+    number of cells is not the header's."""
     lines = [line for line in table_text.splitlines() if line.startswith("|")]
     if len(lines) < 3 or not re.fullmatch(r"\|(\s*-+\s*\|)+", lines[1].replace(":", "-")):
         raise ValueError("not a Markdown table with a header and rows")
     header = [cell.strip() for cell in lines[0].strip("|").split("|")]
-    return header, [[cell.strip() for cell in line.strip("|").split("|")] for line in lines[2:]]
+    rows = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines[2:]]
+    for number, row in enumerate(rows, 1):
+        if len(row) != len(header):
+            raise ValueError(f"row {number} of the table has {len(row)} cells where its header has {len(header)}")
+    return header, rows
+
+
+def spec_rows(table_text, specs):
+    """signoff's spec table (spec/table.md) row by row beside the limits' [[spec]] rows, whose order it keeps.
+    Fails unless it has one row for each limit row, and, where a limit row has an 'about', unless the table's
+    Row cell is that text (so that no row is put beside another's name). Returns the header and the rows."""
+    header, rows = rows_of(table_text)
+    if len(rows) != len(specs):
+        raise ValueError(f"signoff's table has {len(rows)} rows where the limits have {len(specs)}")
+    if "Row" in header:
+        for spec, row in zip(specs, rows):
+            if "about" in spec and row[header.index("Row")] != spec["about"]:
+                raise ValueError(f"the table's row {row[header.index('Row')]!r} stands where the limits have "
+                                 f"{spec['name']} ({spec['about']!r})")
+    return header, rows
 
 
 def render(table_text, limits, command, commit):
-    header, rows = rows_of(table_text)
     specs = limits["spec"]
-    if len(rows) != len(specs):
-        raise ValueError(f"signoff's table has {len(rows)} rows where the limits have {len(specs)}")
+    header, rows = spec_rows(table_text, specs)
     out = [f"Made by `{command}` at commit {commit} (the whole `signoff run signoff/mdll.toml`); every status is",
            "signoff's own. 'schematic' is the transistor netlists of circuits/ with estimated wire loads; no row",
            "comes from an extracted layout yet; the model rows (cold_start, wake, jitter, model_agreement) come from",

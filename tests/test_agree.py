@@ -209,18 +209,3 @@ def test_kick_on_the_rtl_kicks_one_cycle_and_the_ring_answers(tmp_path):
     # KICK written to 9 (register 0x6): a step about twice as large
     _, _, events9 = loop.kick_response(records["kick9"])
     assert events9["kick_code_step"] in (8, 9, 10)
-
-
-def test_presets_from_tune_takes_the_band_nearest_mid_scale_from_the_ring_law():
-    import agree
-    import loop as tloop
-    ring = mparams.validate(table())["ring"]
-    # band b runs at 1 GHz * 1.08^(b - 1) at code 16: 1 GHz meets band 1 at code 16, band 0 near 24.3, band 2 near 8.3
-    band, lock_code, preset = agree.presets_from_tune(ring, 1e9)
-    assert band == 1 and lock_code == pytest.approx(16.0, abs=1e-6) and preset == 16 + tloop.PRESET_OFFSET
-    band, lock_code, _ = agree.presets_from_tune(ring, 1.08e9)
-    assert band == 2 and lock_code == pytest.approx(16.0, abs=1e-6)
-    with pytest.raises(Exception):
-        agree.presets_from_tune(ring, 2e9)
-    with pytest.raises(Exception):
-        agree.presets_from_tune(ring | {"gain_codes": [0, 16, 30]}, 1e9)

@@ -1,5 +1,5 @@
 """Tests of the model bench's DAC deck reading (benches/modelbench.py read_dac): a deck whose operating point
-fell back to the pseudo-transient, or whose levels are missing, fails."""
+fell back to the pseudo-transient, or whose levels are missing, fails; and how many block simulations run at a time."""
 
 from __future__ import annotations
 
@@ -65,3 +65,42 @@ def test_the_sweep_and_start_decks_release_the_counter_then_raise_run(tmp_path):
     (b0, _, s0, e0), (b1, t1, s1, e1) = schedule
     assert (b0, s0, b1) == (24, modelbench.FIRST_LEAD, 25)
     assert t1 == pytest.approx(e0) and s1 - t1 == pytest.approx(modelbench.BAND_SETTLE)
+
+
+def test_block_jobs_widens_only_with_the_idle_cores_for_it():
+    assert modelbench.block_jobs(8.0) == modelbench.WIDE_JOBS
+    assert modelbench.block_jobs(modelbench.WIDE_JOBS - 0.1) == 2
+    # the caller's own simulations take their cores first
+    assert modelbench.block_jobs(6.0, beside=2) == modelbench.WIDE_JOBS
+    assert modelbench.block_jobs(5.9, beside=2) == 2
+    assert modelbench.block_jobs(-3.0) == 2
+
+
+def test_idle_cores_is_the_machine_less_its_load(monkeypatch):
+    monkeypatch.setattr(mb.os, "getloadavg", lambda: (2.5, 0.0, 0.0))
+    monkeypatch.setattr(mb.os, "sched_getaffinity", lambda pid: set(range(8)))
+    assert mb.idle_cores() == pytest.approx(5.5)
+    monkeypatch.setattr(mb.os, "getloadavg", lambda: (11.0, 0.0, 0.0))
+    assert mb.idle_cores() == pytest.approx(-3.0)
+    assert modelbench.block_jobs(mb.idle_cores()) == 2
+
+
+def test_extract_refuses_a_width_it_does_not_know(tmp_path):
+    corner = SimpleNamespace(folder=tmp_path, vdd=1.8)
+    with pytest.raises(mb.BenchError, match="at a time"):
+        modelbench.extract(corner, jobs=3)
+
+
+def test_run_side_by_side_returns_every_result_and_raises_the_first_failure():
+    assert mb.run_side_by_side({"a": lambda: 1, "b": lambda: 2}, 2) == {"a": 1, "b": 2}
+    ran = []
+
+    def fails(word):
+        def call():
+            ran.append(word)
+            raise mb.BenchError(word)
+        return call
+
+    with pytest.raises(mb.BenchError, match="first"):
+        mb.run_side_by_side({"x": fails("first"), "y": fails("second"), "z": lambda: ran.append("z")}, 1)
+    assert sorted(ran) == ["first", "second", "z"]       # every call ran to its end

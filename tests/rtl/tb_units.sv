@@ -18,6 +18,11 @@ module tb_units;
     end
   endtask
 
+  // the logic's latencies that the timings below carry: the binary count's register after the synchroniser
+  // (mdll_ctrl's div_cnt, here ld_count and bs_count), the band search's registered decision, the lock detector's decision one
+  // cycle after the block's end
+  localparam int CNT_LAT = 1, BS_DEC_LAT = 1, LD_DEC_LAT = 1;
+
   // ------------------------------------------------------------------ REF: 100 MHz, stoppable
   localparam real T_REF = 10.0;
   logic ref_clk = 1'b0;
@@ -47,12 +52,18 @@ module tb_units;
   // ------------------------------------------------------------------ mdll_lockdet
   logic ld_en = 1'b0, ld_early = 1'b0, ld_final = 1'b0, ld_lock;
   logic ld_div = 1'b0;
-  logic [9:0] ld_gray, ld_gray_s;
+  logic [9:0] ld_gray, ld_gray_s, ld_count;
   bit   ld_slip = 1'b0;          // DIV free-running 3% slow (a ring that slips), else locked to REF
   mdll_graycnt #(.W(10)) u_ld_cnt (.clk(ld_div), .rst_n(rst_n), .gray(ld_gray));
   mdll_sync #(.W(10)) u_ld_sync (.clk(ref_clk), .rst_n(rst_n), .d(ld_gray), .q(ld_gray_s));
+  // the synchronised gray count to binary in a register, as mdll_ctrl does it (div_cnt)
+  logic [9:0] ld_bin;
+  for (genvar i = 0; i < 10; i++) begin : g_ld_bin
+    assign ld_bin[i] = ^ld_gray_s[9:i];
+  end
+  always_ff @(posedge ref_clk or negedge rst_n) ld_count <= !rst_n ? 10'd0 : ld_bin;
   mdll_lockdet u_ld (.clk(ref_clk), .rst_n(rst_n), .en(ld_en), .count_en(ld_en), .early(ld_early), .at_final(ld_final),
-                     .count_gray(ld_gray_s), .lock(ld_lock));
+                     .count(ld_count), .lock(ld_lock));
   // DIV for the lock detector: rising 0.6 T after each REF rising edge (injection-locked), or period 10.3 ns
   initial forever begin
     if (!ld_slip) begin
@@ -82,13 +93,18 @@ module tb_units;
 
   // ------------------------------------------------------------------ mdll_bandsearch on a made-up ring
   logic       bs_div = 1'b0, bs_start = 1'b0, bs_restart = 1'b0, bs_cs = 1'b0, bs_coding;
-  logic [9:0] bs_gray, bs_gray_s;
+  logic [9:0] bs_gray, bs_gray_s, bs_count;
   logic [4:0] bs_band, bs_code;
   logic       bs_busy, bs_done, bs_fail;
   mdll_graycnt #(.W(10)) u_bs_cnt (.clk(bs_div), .rst_n(rst_n), .gray(bs_gray));
   mdll_sync #(.W(10)) u_bs_sync (.clk(ref_clk), .rst_n(rst_n), .d(bs_gray), .q(bs_gray_s));
-  mdll_bandsearch u_bs (.clk(ref_clk), .rst_n(rst_n), .start(bs_start), .restart(bs_restart),
-                        .code_search(bs_cs), .count_gray(bs_gray_s), .band(bs_band), .code(bs_code),
+  logic [9:0] bs_bin;        // as ld_bin
+  for (genvar i = 0; i < 10; i++) begin : g_bs_bin
+    assign bs_bin[i] = ^bs_gray_s[9:i];
+  end
+  always_ff @(posedge ref_clk or negedge rst_n) bs_count <= !rst_n ? 10'd0 : bs_bin;
+  mdll_bandsearch #(.CNT_LAT(CNT_LAT)) u_bs (.clk(ref_clk), .rst_n(rst_n), .start(bs_start), .restart(bs_restart),
+                        .code_search(bs_cs), .count(bs_count), .band(bs_band), .code(bs_code),
                         .busy(bs_busy), .coding(bs_coding), .done(bs_done), .fail(bs_fail));
   // ring model: f(k, code) = f0 * step^k * (1 + span * code / 31); rho = f / (N f_REF)
   real bs_f0 = 600.0, bs_step = 1.03, bs_span = 0.085, bs_target = 1000.0;
@@ -198,7 +214,8 @@ module tb_units;
     ld_final = 1'b1;
     cyc = 0;
     while (!ld_lock && cyc < 200) begin ld_early = cyc[0]; tick(1); cyc++; end
-    check(ld_lock && cyc >= 32 && cyc <= 48, $sformatf("lockdet: lock after two balanced blocks (%0d cycles)", cyc));
+    check(ld_lock && cyc >= 32 + LD_DEC_LAT && cyc <= 48 + LD_DEC_LAT,
+          $sformatf("lockdet: lock after two balanced blocks (%0d cycles)", cyc));
     // imbalance 6, 10 and 14 per block (11, 13, 15 early of 16): under UNBAL = 16: lock holds
     for (k = 0; k < 16 * 4; k++) begin ld_early = ((k % 16) < 11); tick(1); end
     check(ld_lock, "lockdet: hysteresis: imbalance 6 keeps lock");
@@ -227,13 +244,13 @@ module tb_units;
       endcase
       tick(1); cyc++;
     end
-    check(ld_lock && cyc <= 64, $sformatf("lockdet: a limit cycle of blocks 0, 6, 6 is declared (%0d cycles)", cyc));
+    check(ld_lock && cyc <= 64 + LD_DEC_LAT, $sformatf("lockdet: a limit cycle of blocks 0, 6, 6 is declared (%0d cycles)", cyc));
     // balanced decisions of a ring that slips (DIV 3% slow, a count short every 34 cycles): lock drops at the
     // first short block and is not declared again
     ld_slip = 1'b1;
     cyc = 0;
     while (ld_lock && cyc < 100) begin ld_early = cyc[0]; tick(1); cyc++; end
-    check(!ld_lock && cyc <= 70, $sformatf("lockdet: a slip (DIV count off) drops lock (%0d cycles)", cyc));
+    check(!ld_lock && cyc <= 70 + LD_DEC_LAT, $sformatf("lockdet: a slip (DIV count off) drops lock (%0d cycles)", cyc));
     for (k = 0; k < 16 * 12; k++) begin ld_early = k[0]; tick(1); if (ld_lock) break; end
     check(!ld_lock, "lockdet: balanced decisions on a slipping ring do not declare lock");
     ld_slip = 1'b0;
@@ -241,7 +258,8 @@ module tb_units;
     // en = 0 clears at once
     cyc = 0;
     while (!ld_lock && cyc < 200) begin ld_early = cyc[0]; tick(1); cyc++; end
-    check(ld_lock && cyc >= 48 && cyc <= 48 + 32, $sformatf("lockdet: balanced again on a locked DIV: lock (%0d cycles)", cyc));
+    check(ld_lock && cyc >= 48 && cyc <= 48 + 32 + LD_DEC_LAT,
+          $sformatf("lockdet: balanced again on a locked DIV: lock (%0d cycles)", cyc));
     ld_en = 1'b0; tick(1);
     check(!ld_lock, "lockdet: en = 0 clears lock");
 
@@ -297,7 +315,7 @@ module tb_units;
     end
     // the code search in the chosen band (code_search = 1): the start code s is the first code at or over
     // the target within the count's 1/128: rho(s) >= 1 - 1/128 and rho(s - 1) < 1 + 1/128, and its trials
-    // cost at most 5 x (16 + 128 + 2) cycles more than the band search
+    // cost at most 5 x (16 + CNT_LAT + 128 + 2 + BS_DEC_LAT) cycles more than the band search
     bs_cs = 1'b1;
     for (int i = 0; i < 7; i++) begin
       int cb, cc;
@@ -312,7 +330,7 @@ module tb_units;
       check(bs_done && !bs_fail && !bs_coding, $sformatf("codesearch %s: done", bs_name[i]));
       check(r_s >= 1.0 - 1.0 / 128 && r_m < 1.0 + 1.0 / 128,
             $sformatf("codesearch %s: code %0d at %.4f, code - 1 at %.4f", bs_name[i], bs_code, r_s, r_m));
-      check(cc - cb <= 5 * (16 + 128 + 2), $sformatf("codesearch %s: %0d cycles", bs_name[i], cc - cb));
+      check(cc - cb <= 5 * (16 + CNT_LAT + 128 + 2 + BS_DEC_LAT), $sformatf("codesearch %s: %0d cycles", bs_name[i], cc - cb));
       $display("code search %s: band %0d code %0d (rho %.4f, code - 1 %.4f) after %0d REF cycles more",
                bs_name[i], bs_band, bs_code, r_s, r_m, cc - cb);
     end

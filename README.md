@@ -27,24 +27,35 @@ SystemVerilog (co-simulated in ngspice through d_cosim and Verilator), the bench
 
 ## Status
 
-First cut, schematic only. Every analog block is transistors, the loop's logic is co-simulated, and every
-locked row is run and printed (the results table below is the CI run's). Met on the schematic: the band rows
-(range_low, range_high, band_overlap) at tt, ss and ff, -40 and 125 C, with the five-bit band bank ring
-(docs/bands.md); the reference-loss flag and the holdover in the loop bench; the model's cold start at tt, ss
-and ff (docs/model.md); the logic bench's case count and its reset test. The injection is a clean phase reset:
-the mux's own select latch opens on the ring's fall and closes once the reference has taken the mux, and the
-injected cycle's error at the quantizer's flip is -6.8 ps at tt (docs/injection.md). The integrator steps back
-at the end of each slew and ends at a 1/64-LSB step (rtl/mdll_integrator.sv). Not met yet, with the reasons in
-signoff/pending: the transistor loop does not lock within 50 reference cycles (every window is injected, but one
-DAC LSB is worth some 75 ps at the quantizer at tt and the loop's delay is seven to nine samples:
-docs/attempts/lock_typical-4.md to -6.md), so the rows read after lock are unmeasured; min_phase; the model's
-wake at ss and its jitter estimate; one logic bench case (the return of a low reference); and the parts not
-built yet (the flow, the duty bench, the ring's layout, the datasheet, the layout fault).
+First cut. Every analog block is transistors, the loop's logic is co-simulated, and every locked row is run and
+printed (the results table below is the CI run's). The ring (mdll_ring: mux, stages, band bank and its current
+generator) is drawn by layout/ring.py (klayout.db) and signed off in signoff/ring.toml: DRC clean in the kit's
+KLayout deck and in Magic's rules, capacitance extracted, and ring_high judged on the extracted netlist
+(docs/layout.md); every other row is judged on the schematic (signoff/mdll.toml), with estimated wire loads.
+Met on the schematic: the band rows (range_low, range_high, band_overlap) at tt, ss and ff, -40 and 125 C, with
+the five-bit band bank ring (docs/bands.md); the reference-loss flag and the holdover in the loop bench; the
+model's cold start at tt, ss and ff (docs/model.md); the logic bench's case count and its reset test. The
+injection is a clean phase reset: the mux's own select latch opens on the ring's fall and closes once the
+reference has taken the mux, and the injected cycle's error at the quantizer's flip is -6.8 ps at tt
+(docs/injection.md). The integrator steps back at the end of each slew and ends at a 1/64-LSB step
+(rtl/mdll_integrator.sv). Not met yet, with the reasons in signoff/pending: the transistor loop does not lock
+within 50 reference cycles (every window is injected, but one DAC LSB is worth some 75 ps at the quantizer at tt
+and the loop's delay is seven to nine samples: docs/attempts/lock_typical-4.md to -7.md), so the rows read after
+lock are unmeasured; min_phase; the model's wake at ss and its jitter estimate; one logic bench case (the return
+of a low reference; docs/attempts/logic_failures-1.md); the drawn ring's ring_high (834.8 MHz at ss -40 C
+extracted, 0.80-0.82 of its schematic) and its LVS match, which waits for the leaf files to lose their estimated
+wire loads (the layout matches them without those lines: `make layout-check`). The logic goes through the stock
+OpenROAD flow (flow/run.sh, sky130hd, slow and fast corners, 5% derate) with setup +0.2135 ns and hold +0.0867 ns,
+0 violations and the 5% derate (`signoff sim signoff/mdll.toml flow` at commit 7037199, routed and extracted
+layout; the REF domain's count arithmetic has register stages, docs/flow.md). The stretch row duty (output duty cycle, 48-52 % on three sigma of 20 mismatch samples)
+is missed on the schematic at every corner (`make duty` at each corner, commit 1ca6b61): 41.0-51.7 % at tt,
+38.5-53.2 % at ss and 43.1-50.5 % at ff, and 45.3-46.7 % with no mismatch. The ring's stages pull up more slowly
+than they pull down, and the output buffer's near-minimum first stage adds most of the spread (docs/duty.md).
 
 ## Results
 
 <!-- RESULTS BEGIN (written by scripts/readme_results.py) -->
-Made by `make test (.ci/run on a clean clone, 6578 s on 8 cores)` at commit c2fe6d3 (the whole `signoff run signoff/mdll.toml`); every status is
+Made by `CI=true bash .ci/run on a clean clone (make test; its specification check, 5920 s)` at commit 9b22ffd (the whole `signoff run signoff/mdll.toml`); every status is
 signoff's own. 'schematic' is the transistor netlists of circuits/ with estimated wire loads; no row
 comes from an extracted layout yet; the model rows (cold_start, wake, jitter, model_agreement) come from
 the Python time-step model on this corner's block simulations (jitter: an estimate from device noise).
@@ -58,23 +69,23 @@ the Python time-step model on this corner's block simulations (jitter: an estima
 | lock_corners | the same lock at every corner, at both ends of the multiplication | at most 50 |  | cycles |  |  |  | not measured |
 | relock | reference cycles from injection re-enable after wake until the injected cycle's period error stays within 15 ps | at most 12 |  | cycles |  |  |  | not measured |
 | det_jitter | reference-rate deterministic jitter after lock, before trim: peak-to-peak spread of the output periods over 20 reference cycles | at most 30 |  | ps |  |  |  | not measured |
-| min_phase | shortest high or low phase at the output, as a share of the nominal period, through standby entry, wake and reference loss | at least 40 | 26.078 | % | ss nsel=10 | 26.078 | 45.024 | missed on the schematic |
-| refloss_flag | nominal reference periods from the last reference edge until reference loss is flagged | at most 4 | 3.7015 | cycles | tt nsel=8 | 3.1762 | 3.7015 | met on the schematic |
-| holdover | largest output frequency error on frozen codes after reference loss, as a share of N times the reference | at most 3 | 0.98346 | % | tt nsel=8 | 0.32127 | 0.98346 | met on the schematic |
+| min_phase | shortest high or low phase at the output, as a share of the nominal period, through standby entry, wake and reference loss | at least 40 | 25.885 | % | ss nsel=10 | 25.885 | 45.018 | missed on the schematic |
+| refloss_flag | nominal reference periods from the last reference edge until reference loss is flagged | at most 4 | 3.7015 | cycles | tt nsel=8 | 3.1742 | 3.7015 | met on the schematic |
+| holdover | largest output frequency error on frozen codes after reference loss, as a share of N times the reference | at most 3 | 0.98346 | % | tt nsel=8 | 0.32402 | 0.98346 | met on the schematic |
 | power | supply power while locked at 1.0 GHz, output buffer and logic's analog interface included | at most 12 |  | mW |  |  |  | not measured |
-| standby_power | supply power in standby | at most 50 | 189.55 | uW | tt nsel=10 | 189.55 | 189.55 | missed on the schematic (stretch) |
-| cold_start | power-up to lock, band search included, worst of N = 8, 9 and 10 | at most 20 | 10.02 | us | ff | 8.62 | 10.02 | met on the schematic |
-| wake | standby release to lock on retained codes, worst of N = 8, 9 and 10 | at most 1 | 1.2175 | us | ss | 0.59751 | 1.2175 | missed on the schematic |
+| standby_power | supply power in standby | at most 50 | 189.5 | uW | tt nsel=10 | 189.5 | 189.5 | missed on the schematic (stretch) |
+| cold_start | power-up to lock, band search included, worst of N = 8, 9 and 10 | at most 20 | 9.48 | us | tt | 9.39 | 9.48 | met on the schematic |
+| wake | standby release to lock on retained codes, worst of N = 8, 9 and 10 | at most 1 | 1.3575 | us | ss | 0.48751 | 1.3575 | missed on the schematic |
 | jitter | integrated rms jitter, 100 kHz to 50 MHz, at 1.0 GHz: an estimate from device noise (.noise and impulse-sensitivity runs), not a noise simulation | at most 8 | 24.481 | ps | tt | 24.481 | 24.481 | missed on the schematic |
 | model_agreement | the model's settling time after a phase step against the transistors', as a share of the transistors'; the step is in the quantizer's phase error (the phase the ring gathers over its N-1 free-running cycles), made by a DAC code kick | at most 20 |  | % |  |  |  | not measured |
-| duty | output duty cycle under mismatch, ring and buffer bench | at least 48, at most 52 |  | % |  |  |  | not measured (stretch) |
+| duty | output duty cycle under mismatch, ring and buffer bench | at least 48, at most 52 | 41.018 | % | tt, 3sigma of 20 samples | 41.018 | 51.682 | missed on the schematic (stretch) |
 | logic_failures | failed cases of the self-checking bench that closes the logic's loops around the model, a calibration that can't succeed among them | at most 0 | 1 | cases | tt | 1 | 1 | missed |
 | logic_cases | self-checking cases run: cold start with band search, wake, standby, reference loss, lock detection, a failed calibration | at least 6 | 22 | cases | tt | 22 | 22 | met |
 | reset_unknown | output bits unknown after reset, Icarus reset test | at most 0 | 0 | bits | tt | 0 | 0 | met |
-| flow_setup | worst setup slack of the routed logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| flow_hold | worst hold slack of the routed logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| flow_violations | detailed-route DRC and antenna violations of the routed logic | at most 0 |  | markers |  |  |  | not measured |
-| flow_derate | on-chip derate that the flow's timing applied, early and late, on cells and nets | at least 5 |  | % |  |  |  | not measured |
+| flow_setup | worst setup slack of the routed logic at the slow and fast corners, 5% derate | at least 0 | 0.2135 | ns | tt | 0.2135 | 0.2135 | met |
+| flow_hold | worst hold slack of the routed logic at the slow and fast corners, 5% derate | at least 0 | 0.0867 | ns | tt | 0.0867 | 0.0867 | met |
+| flow_violations | detailed-route DRC and antenna violations of the routed logic | at most 0 | 0 | markers | tt | 0 | 0 | met |
+| flow_derate | on-chip derate that the flow's timing applied, early and late, on cells and nets | at least 5 | 5 | % | tt | 5 | 5 | met |
 <!-- RESULTS END -->
 
 Every figure above is printed by `signoff run signoff/mdll.toml` (the CI run named under the table); "schematic"
@@ -86,18 +97,30 @@ built stand in [signoff/pending](signoff/pending), which every CI run prints.
 
     make lock     # the main job: one closed-loop transistor run at typical, N = 10, with its figures and
                   # the lock transient (docs/plots/lock_tt_n10.png)
-    make test     # builds everything from source (the Verilator library of the logic for d_cosim too),
-                  # runs the project's own tests, then `signoff run signoff/mdll.toml`, whole, prints
-                  # signoff/pending, and fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN
+    make test     # builds everything from source (the Verilator library of the logic for d_cosim, the
+                  # ring's GDS), runs the project's own tests, then `signoff run` on signoff/mdll.toml and
+                  # signoff/ring.toml, whole, prints signoff/pending, and fails unless each verdict is
+                  # SIGNOFF PASS or SIGNOFF OPEN
 
-`make test` is the test command that CI (`.ci/run`) calls. It takes 6578 s on a clean clone on 8 cores at commit
-c2fe6d3 (the specification's runs 4481 s, the faults' 2018 s), against an aim of 30 minutes: the seven
-transistor loop runs take 32 to 49 minutes each under that load, the three agreement runs 16 to 30. Other targets: `make bands` (the transistor band
+`make test` is the test command that CI (`.ci/run`) calls. Its time is set by the sum of its simulations, not by
+its longest run: eight busy cores of this machine do the work of about 4.8 idle ones (the loop bench's probe
+deck: 54 s alone, 88-94 s each with eight copies at once), and the loop bench's seven transistor runs alone
+(25.5 minutes each at tt alone) are some 180 minutes of that work. The last green clean-clone run on record is
+commit c2fe6d3's, 6578 s on 8 cores; CI's runs of c7a0bb7 and 4ee5784 (with the flow, the duty bench and the
+ring's configuration added since) stopped at CI's 7200 s (docs/failures/ci-landing-timeout.md). Since then the
+agreement bench runs its transistors first and stops at a checkpoint after the kick when the loop has not locked
+(docs/model.md, The checkpoint). A clean-clone run of commit 5fd45e6 (the checkpoint alone) passed the
+specification's check as OPEN in 4936 s and was stopped in the faults' part. A clean-clone run of commit 9b22ffd
+(the transistors first) passed it as OPEN in 5920 s (the machine ran some 25% slower that time); its faults' part,
+which runs each fault's conditions two at a time, took over 40 minutes, the band fault's six band runs in three
+rounds, so that run too went past CI's 7200 s: the table above is its specification check's. CI's aim of 30
+minutes is far off: the seven loop runs alone need some 37 minutes of this machine at full load. Other targets: `make bands` (the transistor band
 bench and its tuning curves, `CORNER=ss` for another corner), `make bench-ring` and likewise `bench-tspc`,
 `bench-count`, `bench-dac`, `bench-bias`, `bench-buf` (each block's own bench), `make behavioural` (the loop
 on behavioural stand-ins, `REAL="count tspc"` to take those blocks as transistors; benches/loop_behavioural.py
 writes the deck, the signed-off loop bench's own, into build/behavioural/), `make cosim`, `make unit`,
-`make rtl-test`, `make logic` (the logic bench: the RTL through cocotb on Icarus closed around the model's
+`make rtl-test`, `make flow` (the stock OpenROAD flow on the logic, through its bench; docs/flow.md), `make layout` (the ring's GDS and its PNG), `make layout-check`, `make datasheet` (docs/datasheet.md from the last whole run of both configurations), `make duty` (the duty bench: the free ring through the output buffer, 20 mismatch samples,
+`CORNER=ss` for another; the record Duty bench), `make logic` (the logic bench: the RTL through cocotb on Icarus closed around the model's
 plant, then the reset test; docs/logic.md), `make model-params` (its plant parameters, from the model bench's
 block simulations at tt, into tests/cases/model_params_tt.json), `make agree` (the agreement bench: the model,
 on the RTL through cocotb, against the transistors on a DAC code kick at N = 10; docs/model.md).
@@ -148,19 +171,22 @@ benches), `make reset-test` (prints `reset_x = N`), `make lint` (Verilator -Wall
 | rtl/ | the logic, one module a file |
 | benches/ | block benches (`*.sp`), the command benches `bands.py` and `loop.py`, the behavioural stand-ins |
 | scripts/measure.py | the measurements every bench figure comes from (tested in tests/test_measure.py) |
-| signoff/ | mdll.toml (the configuration), mdll.limits.toml (the specification's limits, locked), pending |
+| layout/ring.py | the ring's layout (klayout.db; `make layout` writes build/gds/mdll_ring.gds and docs/plots/ring_layout.png); layout/ring_drawn.toml and `make layout-check`: the same checks against the leaf files without their estimated wire loads; layout/ring_test.toml: one stage and one MIM unit |
+| scripts/net_caps.py | a net's capacitance in an extracted netlist (tested in tests/test_net_caps.py) |
+| scripts/datasheet.py | the datasheet's generator (`make datasheet`): docs/datasheet.md from a whole signoff run's reports of both configurations, every status signoff's (tested in tests/test_datasheet.py) |
+| signoff/ | mdll.toml and ring.toml (the configurations), mdll.limits.toml and ring.limits.toml (the specification's limits, locked), pending |
 | tests/ | unit tests of the measurements and the logic's Icarus test; tests/cases holds the project's own inputs |
-| tests/faults/ | the deliberate test bugs of signoff/mdll.toml's [[fault]] entries, patches that signoff applies to a copy |
+| tests/faults/ | the deliberate test bugs of the [[fault]] entries of signoff/mdll.toml and signoff/ring.toml, patches that signoff applies to a copy |
 | docs/ | interfaces.md, failures/ (each design failure met, its cause and fix), attempts/ (each recorded attempt at a row), plots/ |
 
-Faults (signoff/mdll.toml, each a slip a designer could make, with the part it tests):
+Faults (signoff/mdll.toml and signoff/ring.toml, each a slip a designer could make, with the part it tests):
 
 | fault | the slip | the row that must catch it |
 |---|---|---|
 | watchdog_tight_ignored | the watchdog waits for four empty DIV periods in the loop's states too, as in the band search (logic) | logic_failures (caught by the logic bench, but the row fails on the clean logic too, so it stands in signoff/pending) |
 | band_bit4_weight | the band bank's bit 4 with bit 3's weight (circuit) | band_overlap (the band bench) |
 | dac_filter_cap_small | the DAC's filter capacitor a hundredth of its area, a misplaced decimal point (circuit) | cold_start (the model, on the DAC's measured filter) |
-| (layout) | not built yet: comes with the ring's layout | |
+| ring_layout_tap_missing (signoff/ring.toml) | the n-tap strip under the ring's PMOS sections not drawn (layout) | drc (Magic's n-well tap and latch-up rules) |
 
 The references are cited by title and section: Ferriss, "Fractional-N Synthesizer Architectures with Digital
 Phase Detection" (doctoral dissertation, University of Michigan), sections 2.3-2.4 (single-bit phase

@@ -108,16 +108,18 @@ KICK = 4 and 31 (saturating), the register's reset value and write, and no kick 
 ## Band search (mdll_bandsearch)
 
 DIV's edges are counted in a free-running 10-bit gray counter (DIV domain), read in the REF domain
-through a two-flop synchroniser at every REF edge; a read is the count just before or just after the
-DIV edge nearest the REF edge, so the count c over j REF periods obeys |c - j rho| < 1, rho =
-f_ring / (N f_REF). Per band (from band 0, DAC code 0): wait 4 cycles (and until the count is nonzero
-after a ring start), then at each edge decide, sequentially:
+through a two-flop synchroniser and turned to binary in a REF register of its own (mdll_ctrl's div_cnt,
+one edge more: see "Register stages for the flow" below) at every REF edge; a read is the count just
+before or just after the DIV edge nearest the REF edge, so the count c over j REF periods obeys
+|c - j rho| < 1, rho = f_ring / (N f_REF). Per band (from band 0, DAC code 0): wait 4 + 1 cycles (the 1
+for the binary register, so the window starts as long after the band change as before it; and until the
+count is nonzero after a ring start), then at each edge decide, sequentially:
 below if 128 (c + 1) <= 125 j, above if 128 (c - 1) >= 125 j, else go on; at j = 128 the side of
-c / 128. "Below" steps to the next band; the first "above" band k chooses band k - 1. So the chosen
+c / 128. The decision is registered and acted on at the next edge. "Below" steps to the next band; the first "above" band k chooses band k - 1. So the chosen
 band's code-0 frequency lies at least 2.34% under the target, and with adjacent bands overlapping by at
 least 5% its code-31 frequency lies at least 2.5% over it (both less the 0.8% count error of a full
 window). Band 0 "above": cal_fail (the reference is under every band). Band 31 "below": DAC to 31, wait
-32 cycles, measure again against 131/128: above chooses band 31, below is cal_fail (the reference is over
+32 + 1 cycles, measure again against 131/128: above chooses band 31, below is cal_fail (the reference is over
 every band). A reference loss during the search voids the window (the band is measured again).
 
 **The code search** (in the chosen band, after the band search; mdll_bandsearch's header has the
@@ -126,39 +128,47 @@ injection's capture range: with the phase reset by each injection the next windo
 T_REF (1/rho - 1) from its reference edge, so the ring is captured from 0.5 ns / T_REF = 5% fast to
 0.17 T / T_REF = 0.17 / N (2.1% at N = 8, 1.7% at N = 10) slow (docs/failures/logic-start-code-capture.md).
 Successive approximation of the largest code that reads "below" (rho < 1, the count's threshold
-K = 128/128): trials 16, then r | 8, r | 4, r | 2, r | 1; each waits 16 cycles for the DAC's filter and
+K = 128/128): trials 16, then r | 8, r | 4, r | 2, r | 1; each waits 16 + 1 cycles for the DAC's filter and
 decides sequentially (at j = 128 on the side of c/128: a code is misread only within eps = 1/128 = 0.8% of the
 target). The start code is r + 1 (at most 31), the first code that reads at or over the target: the ring
 starts between rho(r + 1) > 1 - eps and, once the delta-sigma dithers r + 1 and r + 2, (1 + eps)(1 + 1.5 LSB):
 -0.8% to +3.1% with a 1.5% LSB, inside the capture range with about 0.9% to spare on the slow side. Per trial
-16 + j + 2 cycles, j about 2 / |rho - 1| (far trials some 20 cycles, the nearest up to 146). ACODE.fixed = 1
+16 + 1 + j + 2 + 1 cycles, j about 2 / |rho - 1| (far trials some 22 cycles, the nearest up to 148). ACODE.fixed = 1
 skips it and starts at ACODE (16 by default).
 
 Measured on made-up ring tables (tests/rtl/tb_units.sv, Icarus, `make rtl-test`; band 0 at code 0 f0,
-3% band steps, 8.5% DAC span unless stated), REF cycles of the search alone:
+3% band steps, 8.5% DAC span unless stated), REF cycles of the search alone, with the register stages
+(commit 7037199) and, for comparison, without them (commit c7a0bb7):
 
-| case | band | cycles | margins bottom / top |
-|---|---|---|---|
-| N = 8, f0 600 MHz | 8 | 306 | 5.25% / 3.08% |
-| N = 9, f0 600 MHz | 12 | 335 | 5.21% / 3.13% |
-| N = 10, f0 600 MHz | 16 | 346 | 3.86% / 4.47% |
-| N = 10, f0 450 MHz (slow ring) | 26 | 493 | 3.04% / 5.30% |
-| N = 8, f0 760 MHz (fast ring) | 0 | 165 | 5.26% / 3.08% |
-| N = 10, 2% steps, 7% span | 24 | 472 | 3.62% / 3.26% |
-| N = 10, f0 380 MHz (band 31, top check) | 31 | 445 | 5.26% / 3.08% |
-| reference under band 0 (f0 850 MHz, N = 8) | fail | 21 | |
-| reference over band 31 (f0 200 MHz, N = 10) | fail | 287 | |
+| case | band | cycles | cycles at c7a0bb7 | margins bottom / top |
+|---|---|---|---|---|
+| N = 8, f0 600 MHz | 8 | 312 | 299 | 5.25% / 3.08% |
+| N = 9, f0 600 MHz | 12 | 368 | 298 | 5.21% / 3.13% |
+| N = 10, f0 600 MHz | 16 | 370 | 343 | 3.86% / 4.47% |
+| N = 10, f0 450 MHz (slow ring) | 26 | 533 | 493 | 3.04% / 5.30% |
+| N = 8, f0 760 MHz (fast ring) | 0 | 168 | 165 | 5.26% / 3.08% |
+| N = 10, 2% steps, 7% span | 24 | 511 | 472 | 3.62% / 3.26% |
+| N = 10, f0 380 MHz (band 31, top check) | 31 | 543 | 445 | 5.26% / 3.08% |
+| reference under band 0 (f0 850 MHz, N = 8) | fail | 17 | 21 | |
+| reference over band 31 (f0 200 MHz, N = 10) | fail | 352 | 287 | |
+
+Each band costs two cycles more (the wait's one and the registered decision's one); the rest of the
+differences is the count's phase: a window near a threshold decides when the floor or ceiling of j rho
+first makes it sure, which depends on where the DIV edges fall against REF's, and that moved with the
+search's timing (hence also the 4 cycles fewer of the band-0 fail).
 
 The code search on the same tables (its cycles after the band search; the LSB of these tables, 0.27%, is
 far finer than the core's, so most trials are near the target and take whole windows): N = 8: code 19
-(rho 0.9996), 627 cycles; N = 9: code 17 (0.9948), 646; N = 10: code 12 (0.9945), 557; slow ring: code 11,
-668; fast ring: code 19, 606; 2% steps: code 14, 520; band 31: code 19, 627. Every start code reads at or
-over the target within 1/128 and the code under it under the target within 1/128. On the logic bench's
-plant (the schematic's bands, LSB about 1%) the code search took 221 to 383 cycles.
+(rho 0.9996), 623 cycles; N = 9: code 17 (0.9948), 651; N = 10: code 12 (0.9945), 569; slow ring: code 10
+(0.9971; code 11, chosen at c7a0bb7, reads 0.9997, within the count's 1/128 of the target, a side that
+the count's phase decides), 510; fast ring: code 19, 602; 2% steps: code 14, 520; band 31: code 19, 536.
+Every start code reads at or over the target within 1/128 and the code under it under the target within
+1/128. On the logic bench's plant (the schematic's bands, LSB about 1%) the code search took 221 to 383
+cycles (before the register stages).
 
 Whole cold start on the behavioural ring of tests/rtl/tb_ctrl.sv (f0 600 MHz; SETTLE 24; release of
-reset to the lock flag), code search and acquisition included: N = 8: 1048 cycles (10.48 us), N = 9: 1119
-(11.19 us), N = 10: 1013 (10.13 us). These come from an RTL bench with a crude ring (the lock there is the
+reset to the lock flag), code search and acquisition included: N = 8: 1060 cycles (10.60 us), N = 9: 1136
+(11.36 us), N = 10: 1190 (11.90 us); at c7a0bb7 1040, 1111 and 1041. These come from an RTL bench with a crude ring (the lock there is the
 code's bang-bang alone) and made-up bands with a 0.27% LSB, not from the model or the transistors.
 
 ## Lock detector (mdll_lockdet)
@@ -184,9 +194,36 @@ any alignment and a slew (imbalance 16, range 32) never; the N = 9 limit cycle o
 of 14 (blocks up to 12), which dropped lock at the earlier threshold of 12 (docs/failures/logic-lockdet-drop-runs.md).
 The count span of 48 cycles catches a ring 2.1% off or more (the capture range's slow edge is 2.1% at N = 8);
 a ring 1.7 to 2.1% slow at N = 10 (1.9 to 2.1% at N = 9) slips less often and may be flagged between two
-slips, the next slip dropping it; 64 would close that gap at 16 cycles of every lock time. Lock is declared
-at the earliest 32 cycles after the step became final (48 with the blocks' alignment). lock is gated by
+slips, the next slip dropping it; 64 would close that gap at 16 cycles of every lock time. The block's decision is
+taken one REF edge after its last sample, from registers (see "Register stages for the flow"): lock is
+declared at the earliest 33 cycles after the step became final (49 with the blocks' alignment), and a
+drop on a block of one sign or a count error comes one edge after that block's end. lock is gated by
 ref_lost at the pin.
+
+## Register stages for the flow (REF domain latencies)
+
+The stock flow (docs/flow.md) missed setup in the REF domain at the slow corner by 1.62 ns: the band
+search and the lock detector each ran the synchronised DIV count's arithmetic and the state's next values
+in one REF cycle (docs/failures/flow-ref-setup.md). Three register stages split those paths; every one
+adds a fixed latency, which changes no result of the arithmetic:
+
+| stage | where | what is registered | latency | what moved |
+|---|---|---|---|---|
+| binary count | mdll_ctrl, div_cnt | the synchronised gray count in binary (the parity tree: bit 0 the parity of all ten bits) | 1 edge on every count sample: div_cnt holds the count the synchroniser's first flop took 3 edges before (2 for gray_s) | the band search's waits are 1 cycle longer (CNT_LAT = 1: SETTLE 4 + 1, CS_SETTLE 16 + 1, DAC_SETTLE 32 + 1), so a window's first count still comes 3 cycles after a band or code change; the lock detector's count check (count_chk) is loop_ready one edge late, so its span covers the same DIV edges; the first band's wait for a nonzero count is 1 cycle longer |
+| band decision | mdll_bandsearch, below_q / above_q | the sequential decision on each edge's count (c = count - c0, e = 128 c - K (j + 1), the compares) | 1 edge (DEC_LAT = 1): the band or code changes one edge after the window's last count | each band and each code trial costs 2 cycles more (this and the wait's 1): the band search some 2 x (bands + 1) cycles, the code search 10 |
+| block decision | mdll_lockdet, r_max / r_min, unbal_q, cnt_ok_q, cnt_decl_q, dec_q | at a block's end: the walk's extremes over two blocks (kept as running extremes u, u_max, u_min from the previous block's start, so no add lies between the walk and the range), the block's imbalance check and the count's state | 1 edge (DEC_LAT = 1): lock is declared or dropped one edge after the block's end; en = 0 still clears it at once | lock 1 cycle later in every scenario; a drop 1 cycle later |
+
+K (j + 1) is a register (rhs: K at the window's start, +K an edge), so the decision's cycle holds only the
+count's subtraction, the 18-bit difference and the compares. The lock detector's decision is the old one
+delayed by one edge: the two versions run side by side on 400,000 edges of random decisions, DIV counts
+with slips, count checks and enables gave the same lock flag one edge apart at every edge (1583 lock
+declarations; an Icarus check of the version at commit c7a0bb7 against the one at commit 7037199, not
+committed). benches/logicbench.py derives its bounds from these latencies (COUNT_LAT, DECIDE_LAT,
+LOCKDET_LAT): the cold-start bound gains 2 cycles a band and a code trial, 1 for the first band's nonzero
+count and 1 for the lock detector (993 to 1307 cycles before, now the figures below); the wake bound is
+131 (130), the reference return's 111 (110), the lock-detect case's drop at most 2 x 16 + 2 + 1 cycles
+after the step. tests/rtl/tb_units.sv's lock detector timings are 1 cycle wider (LD_DEC_LAT) and its code
+search's cycle bound 5 x (16 + 1 + 128 + 2 + 1).
 
 ## Loss-of-reference watchdog (mdll_watchdog, DIV domain)
 
@@ -206,7 +243,7 @@ frozen by the absence of their clock. On REF's return the REF domain sees lost t
 synchroniser (up to two integrator updates in between), enters HOLD and acknowledges; lost clears only
 after that acknowledgement and two DIV periods with REF, so INJ never pulses; the loop then re-closes
 through CLOSE. In tests/rtl/tb_ctrl.sv, counting from REF's first returning edge: ref_lost clears
-after 7 cycles, INJ returns after 9, the integrator runs again after 12, the lock flag after 43.
+after 7 cycles, INJ returns after 9, the loop closes after 20, the lock flag after 68 (67 at c7a0bb7).
 
 ## Standby and wake
 
@@ -215,7 +252,7 @@ edge), then one cycle later RUN = 0, one cycle later EN = 0. Release: EN = 1 two
 the pin falls (its synchroniser), RUN = 1 SETTLE + 1 cycles later on the retained codes, INJ at the
 falling edge after the next rising edge, the acquisition (the held code plus BOOST from the edge after
 the request), the integrator's first update when it ends. tests/rtl/tb_ctrl.sv (SETTLE 24): EN 3, RUN 28,
-INJ 29 cycles after the release, lock flag 95 (0.95 us on that crude ring).
+INJ 29 cycles after the release, lock flag 88 (0.88 us on that crude ring; 87 at c7a0bb7).
 
 ## Registers (mdll_regs; REF domain; write on the REF edge with we = 1; rdata registered)
 
@@ -266,6 +303,13 @@ ring. Keep rst_n low over at least one REF rising edge and give d_cosim delay=10
 
 ## How it was checked
 
+With the register stages (commit 7037199 and its comment-only follow-up): `make lint` (Verilator 5.046 -Wall,
+no warning), `make rtl-test` (Icarus 13: tb_integ_dsm.sv 35 checks, tb_units.sv 117, tb_ctrl.sv 102, all
+passing), `make reset-test` (`reset_x = 0`), `make synth` (Yosys generic synth: no latch, `check -assert`
+clean, 2346 cells of which 410 flops; 2274 and 378 at commit c7a0bb7: the binary count's 10 flops and
+count_chk, the band search's 2 decision flops, the lock detector's two-block extremes (14) and 4 decision
+flags), `make unit`
+(163 passed), `make cosim` (rebuilt). Before them:
 `make rtl-test` (Icarus 13: tests/rtl/tb_integ_dsm.sv 29 checks, tb_units.sv 117, tb_ctrl.sv 102, all
 passing), `make reset-test` (prints `reset_x = 0`), `make lint` (Verilator 5.046 -Wall, no warning),
 `make synth` (Yosys 0.69 generic synth of mdll_ctrl: no latch, `check -assert` clean, 2236 cells of
@@ -330,7 +374,7 @@ fastest band at code 31 20% under it.
 | standby_n{8,9,10} | locked, 100 cycles, standby requested for 100 cycles | locked in TRACK at the request; INJ falls, then RUN, then EN (strictly in that order, EN within 6 cycles), STANDBY at EN's fall; the DAC code and band do not change from INJ's fall to the release; the ring stopped and INJ, RUN, EN low through standby |
 | wake_n{8,9,10} | the release after that standby, until the lock flag (at most 400 cycles), 200 more | EN, then RUN, then INJ (EN within 3.5 cycles, RUN at least SETTLE cycles after EN); RUN rises on the retained DAC code and band; no band change after the wake, no DAC change before INJ; the lock flag within the wake bound below; 90% of the windows after it injected |
 | reference_loss_{high,low}_n10 | locked, 100 cycles, REF stopped after a rising (high) or a falling (low) edge for 20 cycles | ref_lost within 4 reference periods of the last edge (the specification's limit); from the flag until REF returns INJ low, lock low, DAC code and band frozen; ref_lost not cleared before REF returns |
-| reference_return_{high,low}_n10 | REF back, until the lock flag (at most 400 cycles), 200 more | ref_lost clears only after REF is back; INJ never rises while ref_lost; HOLD on the way back; INJ again; the lock flag within 100 cycles of REF's first returning edge; 90% of the windows after it injected |
+| reference_return_{high,low}_n10 | REF back, until the lock flag (at most 400 cycles), 200 more | ref_lost clears only after REF is back; INJ never rises while ref_lost; HOLD on the way back; INJ again; the lock flag within the reference return's bound below (111 cycles) of REF's first returning edge; 90% of the windows after it injected |
 | lock_detect_n10 | locked, 100 cycles; the ring's frequency drifts at a tenth of the final step's correction rate for 200 cycles; then a 1% step for 300 cycles | read from the detector's own blocks (its counters and the decision it takes): during the drift at least one block lies between the thresholds (imbalance over 8, under 16; until commit 9232b42 over 4, under 12, the detector's thresholds then) and lock stays high (hysteresis); after the step lock drops within two blocks, at a block of imbalance 16 (12 until 9232b42); lock again once the loop has corrected the step |
 | cal_fail_reference_{under,over}_every_band | the ring scaled so that the reference lies under band 0 or over every band; until cal_fail (at most 8000 cycles), 100 more | cal_fail, state FAIL, RUN low and the ring stopped after it, INJ and lock never high; under: only band 0 tried; over: the search reached band 31 and its check at code 31 |
 
@@ -339,55 +383,90 @@ fastest band at code 31 20% under it.
   the search + the code search + 1 + 32 (DACSET) + 1 (START) + the acquisition + the integrator's walk from
   the start code (half an LSB over it with the delta-sigma) to the code that holds the target at 1/4 LSB a
   cycle, plus 4 for the filter's lag + 4 x 14 (four halvings of the step, 1/4 to 1/64 LSB, each within one
-  bang-bang limit cycle of 2 x (LOOP_DELAY + about 4)) + 48 (the lock detector: block alignment and two
-  balanced blocks). The search: for each band up to the first one that reads "above", 4 (its wait) + j + 2,
+  bang-bang limit cycle of 2 x (LOOP_DELAY + about 4)) + 48 + 1 (the lock detector: block alignment, two
+  balanced blocks and the decision's edge). The search: for each band up to the first one that reads
+  "above", 4 + 1 (its wait, with the binary count's edge) + j + 2 + 1 (the registered decision),
   where j = min(128, ceil(2 / |rho - 125/128|) + 1) is the window after which the sequential count is sure
-  (|c - j rho| < 1), rho the band's code-0 frequency over N f_REF; the first band adds 3 / rho + 3 (the DIV
-  domain's reset release and synchroniser). The code search: its five trials on the plant's static tuning
-  curve, each 16 (its wait) + j + 2 with j = min(128, ceil(2 / |rho - 1|) + 1), a trial under the target
+  (|c - j rho| < 1), rho the band's code-0 frequency over N f_REF; the first band adds 3 / rho + 3 + 1 (the
+  DIV domain's reset release, the synchroniser and the binary register). The code search: its five trials on
+  the plant's static tuning curve, each 16 + 1 (its wait) + j + 2 + 1 with j = min(128, ceil(2 / |rho - 1|)
+  + 1), a trial under the target
   keeping its bit; the start code is the result plus one. The acquisition: LOOP_DELAY + the window's walk
   from the start's lateness (the plant's first_edge + drift x drift_tau) at T_REF (rho(start + BOOST) - 1) a
   cycle + 4 (the filter) + 4 (the capture run) + 4 (the settling), at most 96 samples (8 and 8 until the
-  acquisition was shortened: see mdll_ctrl's header). 993 to 1307 cycles on
-  the cases above. (Until commit 9232b42 the bound had no code search or acquisition and walked from ACODE
+  acquisition was shortened: see mdll_ctrl's header). 1314 to 1442 cycles on the cases above (1236 to 1386
+  at commit c7a0bb7, before the register stages; 993 to 1307 on the older plant parameters). (Until commit 9232b42 the bound had no code search or acquisition and walked from ACODE
   = 16: 501 to 855 cycles; the bound follows the logic's sequence, the 2000-cycle limit is the
   specification's.)
 - Wake, from the release to the lock flag: 3 (synchroniser) + SETTLE + 1 + 1 (START) + 3 + 8 (one LSB of drift
-  at 1/8 LSB a cycle) + 3 x 14 (three halvings, 1/8 to 1/64 LSB) + 48 = 130 (116 with the final step 1/32 LSB).
+  at 1/8 LSB a cycle) + 3 x 14 (three halvings, 1/8 to 1/64 LSB) + 48 + 1 = 131 (130 before the lock
+  detector's decision was registered; 116 with the final step 1/32 LSB).
 - Reference return, from REF's first returning edge to the lock flag: 12 (the watchdog's clearing, about 6,
   CLOSE and LOOP_DELAY) + 8 (one LSB of drift at 1/8 LSB a cycle) + 3 x 14 (three halvings, 1/8 to 1/64 LSB)
-  + 48 = 110 (100, a rounded 96, with the final step 1/32 LSB).
+  + 48 + 1 = 111 (110 before the lock detector's decision was registered; 100, a rounded 96, with the final
+  step 1/32 LSB).
 
 ### Results
 
-Run: `signoff sim signoff/mdll.toml logic` at commit 8ded77f, the model's plant with the parameters measured on
-the schematic at tt (tests/cases/model_params_tt.json, generated at db8acf7), 22 s wall on 8 shared cores:
-**failures = 4, cases = 22, reset_x = 0**. The row logic_failures is missed; logic_cases and reset_unknown
-are met. (At commit 9232b42, before the code search, the acquisition and the new lock detector: failures =
-12, cases = 22, reset_x = 0, the table of that run is in the history of this file.)
+Run: `signoff sim signoff/mdll.toml logic --out /work/runs/flow2_logic` at commit 7037199 (the register
+stages), the model's plant with the parameters measured on the schematic at tt
+(tests/cases/model_params_tt.json), 46 s wall on 8 shared cores: **failures = 1, cases = 22, reset_x = 0**.
+The row logic_failures is missed (one case); logic_cases and reset_unknown are met. The same bench at commit
+c7a0bb7 (before the stages; `--out /work/runs/flow2_logic_base`) also gave failures = 1 of 22, the same case,
+for another reason (below).
 
-| case | result | what the record shows |
+| case | result | what the record shows (at c7a0bb7 in brackets) |
 |---|---|---|
-| cold_start_typ_n8, _n9, _n10 | pass | bands 12, 31, 31; lock flag at 800, 954, 794 (bounds 1102, 1247, 1173); every window after the flag injected (201, 200, 200) |
-| cold_start_slow_n8, _n9 | pass | band 31; flags at 878 and 754 (bounds 1195, 1268); every window injected |
-| cold_start_slow_n10 | pass | the slow ring tops out at 956 MHz: cal_fail at 348 after bands 0-31, ring stopped |
-| cold_start_fast_n8, _n9, _n10 | pass | bands 11, 12, 31; flags at 701, 602, 886 (bounds 993, 1096, 1307); every window injected |
-| standby_n8, _n9, _n10 | pass | INJ 3.25, RUN 4.25, EN 4.75 cycles after the request; codes held (dac 9, 7, 14) |
-| wake_n8, _n9, _n10 | FAIL | EN 2.75, RUN 28.25, INJ 29.25 cycles after the release; every window injected after the flag, but the flag comes 120.8, 116.8 and 121.8 cycles after the release, past the bench's bound of 116 |
-| reference_loss_high_n10, _low_n10 | pass | ref_lost 3.61 (REF stopped high) and 3.26 (low) periods after the last edge; INJ low, codes held (dac 14, band 31) |
-| reference_return_high_n10 | pass | ref_lost clears 6.2, INJ 9.0, lock flag 99.5 cycles after REF's return; every window injected |
-| reference_return_low_n10 | FAIL | ref_lost clears 5.8, INJ 8.5, lock flag 106.0 cycles after REF's return (the bench's limit 100); every window injected |
-| lock_detect_n10 | pass | drift: blocks 6, 2, 0, 6, 4, 10, 12, 4, 2, 6, 2, 2 with lock held (10 and 12 between the thresholds 8 and 16); step: lock dropped 19 cycles after it at a block of 16; lock again 67 cycles after the step |
-| cal_fail_reference_under_every_band | pass | cal_fail at 36, band 0 only |
-| cal_fail_reference_over_every_band | pass | cal_fail at 338 after bands 0-31 and band 31 at code 31 |
+| cold_start_typ_n8, _n9, _n10 | pass | bands 24, 26, 29; lock flag at 963, 925, 976 (905, 839, 955); bounds 1416, 1424, 1428; every window after the flag injected |
+| cold_start_slow_n8, _n9, _n10 | pass | bands 27, 30, 31; flags at 903, 998, 957 (791, 942, 821); bounds 1429, 1434, 1314; every window injected |
+| cold_start_fast_n8, _n9, _n10 | pass | bands 20, 23, 26; flags at 934, 935, 967 (889, 817, 963); bounds 1442, 1436, 1422; every window injected |
+| standby_n8, _n9, _n10 | pass | INJ 3.25, RUN 4.25, EN 4.75 cycles after the request; codes held (dac 3, 7, 3) |
+| wake_n8, _n9, _n10 | pass | EN 2.75, RUN 28.25, INJ 29.25 cycles after the release; lock flag 92.8, 89.8, 92.8 cycles after it (107.8, 88.8, 91.8; bound 131, 130 before); every window injected |
+| reference_loss_high_n10, _low_n10 | pass | ref_lost 3.60 and 3.25 periods after the last edge; INJ low, codes held (dac 3, band 29) |
+| reference_return_high_n10 | pass | ref_lost clears 6.1, INJ 9.0, lock flag 71.5 cycles after REF's return (70.5); every window injected |
+| reference_return_low_n10 | FAIL | ref_lost clears 5.8, INJ 8.5, lock flag 83.0 cycles after REF's return (bound 111), but only 176 of the 200 windows after it injected (8 timed out); at c7a0bb7 every window injected but the flag came at 130.0, past the bound 110 |
+| lock_detect_n10 | pass | drift: blocks 2, 4, 14, 10, 10, 2, 4, 2, 2, 6, 2, 6 with lock held; step: lock dropped 19 cycles after it at a block of 16; lock again 99 cycles after the step |
+| cal_fail_reference_under_every_band | pass | cal_fail at 41 (39), band 0 only |
+| cal_fail_reference_over_every_band | pass | cal_fail at 397 (327) after bands 0-31 and band 31 at code 31 |
 
-On the cold starts the code search took 221 to 383 cycles and the acquisition 24 to 37 from the injection
-request to the close. What still fails, and why (docs/failures/logic-wake-flag-bound.md): the wake and the
-reference's return now wait for the acquisition (a capture run of 8 and 8 cycles of settling after LOOP_DELAY)
-before the integrator runs, which the wake bound (116, from the logic's constants before the acquisition) and
-the reference return's 100 do not carry; the wake's flag then comes some 60 cycles after the close (the step
-halving down from 1/8 LSB through the loop's limit cycle of runs up to 14, and the detector's two blocks). The
-bounds are left as they were: these are listed misses.
+The cold starts lock 21 to 136 cycles later than at c7a0bb7: 2 cycles a band and a code trial and 1 for the
+lock detector, the rest the count's phase in the windows near a threshold (a decision comes when the floor or
+ceiling of j rho first makes it sure), which shifts the whole timing after the search, and with it the loop's
+state 100 cycles after the flag, when the reference-loss cases stop REF.
+
+**reference_return_low_n10** (the case that also fails at c7a0bb7, a listed miss): REF's first returning
+edge comes at cycle 1098, INJ at 1106.5, and the acquisition's boost (code 3 + 2) is on from 1107. The window then lies inside REF's
+high phase (REF already high when the select latch opens: not injected), and the ring, still on the held
+code's frequency (the boost reaches it through the DAC's filter, some 4 cycles), keeps its phase against REF,
+so the quantizer reads early four times in a row (1109 to 1112). The acquisition takes that run for a capture
+(its premise, that an uncaptured window walks and reads early at most three times in a row, holds only once
+the boost has moved the ring), drops the boost and closes at 1116; the loop then balances its decisions on the
+ring edge one period before the window's edge, a slipping-free state with no injection
+(docs/failures/logic-wrong-edge.md) 0.8% slow, and the lock detector, whose count does not slip within its
+48-cycle span, flags lock at 1181. The first slip (windows timed out from 1197) drops the flag at 1197, the
+window walks into the reference and captures at 1206, and lock returns; the flag of 1181 counts as the first
+one, so 24 of the 200 windows after it are not injected. At c7a0bb7 the loop's state at the stop was another
+one (the held code's fraction, the window's phase), the false capture did not happen, and the case failed on
+the flag's time instead. The register stages leave the acquisition and the lock detector's criteria as they
+were; the false capture is the acquisition's own weakness after a reference loss, met here at another phase.
+
+**The model bench with the register stages**: `signoff sim signoff/mdll.toml model --corner tt --out
+/work/runs/flow2_model` at commit 7037199 (the model, on block parameters from its own simulations of the
+schematic at tt; the RTL through cocotb; 27 min wall beside the loop bench): cold_start_us = 9.48 (worst
+N = 10; N = 8 9.21, N = 9 8.73) and wake_us = 0.697 (worst N = 10; N = 8 0.538, N = 9 0.687), both rows met,
+against 9.28 and 0.677 us before the stages: 20 and 2 reference cycles later, the search's two cycles a band
+and a code trial, the lock detector's one, and the count's phase in the search's windows. Its jitter row
+(24.48 ps) does not depend on the logic.
+
+**The closed-loop transistor bench with the register stages**: `signoff sim signoff/mdll.toml loop --corner tt
+--at nsel=10 --out /work/runs/flow2_loop` at commit 7037199 (schematic, the RTL co-simulated through
+build/cosim/mdll_wrap.so rebuilt from it; 42 min wall beside the model bench): start_phase_ps 250,
+lock_final_error_ps 37.35, power_unlocked_mw 2.964, standby_uw 189.5, min_phase_pct 39.13, refloss_cycles
+3.687, holdover_pct 0.858, final_code_mean 12.55, the same figures as before the stages to the digits
+printed (refloss_flag and holdover met; min_phase and standby_power missed as before; the loop does not lock
+within its window, so lock_cycles, relock_cycles, dj_pp_ps and power_mw are not printed, as before). The
+bench runs in manual mode on a preset band and code (no band search), and no printed figure reads the lock
+flag, which is all that the binary count and the lock detector's stage change there.
 
 **The model's figures with this logic** (not the model bench: its scenarios alone, model/loop.py
 cold_start_case and wake_case over 30 us and 4 us, on the committed tt parameter file, the RTL at commit

@@ -53,6 +53,17 @@ A run that does not lock prints its length as a lower bound, as the loop bench d
 
 ## Figures
 
+With the logic's register stages for the flow (commit 7037199: the DIV count registered, the band search's
+decision and the lock detector's block decision one REF edge later; docs/flow.md), `signoff sim
+signoff/mdll.toml model --corner C` gives (schematic blocks, model): at tt (commit 8c95c85's bench, the
+logic of 7037199) cold_start_us 9.48 (N = 8 9.21, N = 9 8.73), wake_us 0.697 (0.538, 0.687), jitter_ps 24.48,
+14.9 min wall with the jitter estimate beside the block simulations (27.2 min for the same figures at 7037199,
+the estimate after them); at ff (commit 8c95c85) cold_start_us 9.39 (N = 9; N = 8 9.06, N = 10 6.67), wake_us
+0.488 (N = 9; 0.377, 0.478), 12.3 min wall with four block simulations at a time. At ss, in the clean-clone
+run of commit 2efc978 (`.ci/run`), cold_start_us 9.41 (N = 10; N = 8 7.07, N = 9 7.06) and wake_us 1.358
+(N = 8; N = 9 0.957, N = 10 1.247): the wake is missed at ss as before (1.217 us at N = 10 with the logic
+before the register stages). Every run was on the machine beside other simulations.
+
 Runs: `signoff sim signoff/mdll.toml model --corner tt` (and `--corner ss`, `--corner ff`, each with its own
 `--out`), on a copy of commit cbf18c8 with the integrator's step-back at a slew's end, the acquisition's 4 + 4
 cycles and the final step 1/64 LSB (the logic of lock_typical attempt 6, docs/attempts/lock_typical-6.md);
@@ -194,21 +205,27 @@ What the runs show:
 The specification compares the model with the transistors on the loop's response to a phase step, the
 model taking its parameters from block simulations made in the same run at the same corner. The bench:
 
-1. runs the model bench's block simulations (benches/modelbench.py `extract`) in its own run folder;
-2. once the tune sweeps are read, picks the preset band and code by the loop bench's rule
-   (benches/loop.py `choose_presets`: the band whose lock code lies nearest mid-scale, the code
-   PRESET_OFFSET LSB above it rounded down: 2 when this was written, 1 since lock_typical attempt 6) on the
-   ring law of those sweeps, and runs the loop bench's phase probe
-   and its closed-loop deck (every analog block in transistors, the logic co-simulated through d_cosim)
-   from those presets, beside the remaining block simulations (two ngspice processes at a time at most);
-   the logic's bias-settle strap is 2 (the deck starts from a settled operating point, and has no standby);
-   the kick input (din[23]) rises, a tanh step, 55 reference cycles after the first injection, a quarter
-   period after a REF edge; the run goes on 30 cycles after the kick;
-3. runs the model on the same preset band and code in the logic's manual mode: the plant closed by the
+1. starts with the transistors: the loop bench's presets (benches/loop.py `find_presets`: its open-loop runs
+   at this corner and its rule, the band whose lock code lies nearest mid-scale, the code PRESET_OFFSET LSB
+   above it rounded down), its phase probe and its closed-loop deck (every analog block in transistors, the
+   logic co-simulated through d_cosim), the same start as the loop bench's at N = 10; the logic's
+   bias-settle strap is 2 (the deck starts from a settled operating point, and has no standby); the kick
+   input (din[23]) rises, a tanh step, 55 reference cycles after the first injection, a quarter period after
+   a REF edge; the run pauses a quarter period after the kicked cycle opens (The checkpoint, below) and goes
+   on 30 cycles after the kick only if the loop locked before it;
+2. then, beside the rest of that run, the model bench's block simulations (benches/modelbench.py `extract`)
+   in its own run folder;
+3. and the model on the same preset band and code in the logic's manual mode: the plant closed by the
    logic's RTL itself (model/loop.py `kick_case`, through model/rtl_loop.py, which drives the RTL's `kick`
    input and its manual straps), on this run's params.json, its kick input raised a quarter period after
    the REF edge of slot 599, so the kicked cycle is slot 601 (6.01 us), long after its lock; model/loop.py
    `kick_response` reads the kicked cycle and its code step from the record.
+
+When the transistor loop does not lock before the kick, 2 and 3 are not run: there is nothing to compare
+with, and the model's own figures at the corner are the model bench's. (Until commit ca878ad the block
+simulations came first and the transistor run took its presets from their tune sweeps; on CI's loaded
+machine those sweeps alone took 18-27 minutes, so the transistor run started late and set the end of the
+specification's part.)
 
 **The kick** (rtl/mdll_ctrl.sv, which the transistor run co-simulates and the model runs on Icarus): for the one REF cycle that starts at
 the second REF rising edge at which the kick input is high (its two-flop synchroniser), and only while
@@ -230,6 +247,29 @@ the delta-sigma's toggling and the integrator's answer move the injected cycle b
 cycles after it, so the 15 ps band counts the dither, not the loop's dynamics. If the transistor loop is
 not locked before the kick (15 ps, 10 cycles) or its response shows no step or does not settle, the bench
 prints no settle_tran_cycles and no step_err_pct and says why: the row then fails as unmeasured.
+
+**The checkpoint.** The transistor run pauses a quarter period after the kicked cycle's opening REF edge
+(57.25 reference cycles after the first injection; benches/mdllbench.py `run_ngspice_with_checkpoint`:
+ngspice runs interactively, its commands from a pipe, `stop when time > ...`, the record so far written
+and read). If the loop did not lock before the kick, the run ends there, since there is no settling to
+compare; if it did, it resumes to its 30 cycles after the kick, with the model's side beside it. The pause is a breakpoint of the transient,
+so its steps after the pause differ from a run without one: on the phase probe's deck (tt, N = 10) paused at
+60 ns and resumed, the ring's rising edges moved by at most 4.9 ps against an uninterrupted run, the
+reference's by 1.5 ps, the grid's own scatter. Before the checkpoint each of CI's three agreement runs went
+its whole 30 minutes and was stopped by signoff with no figure; with it, `signoff sim signoff/mdll.toml
+agree --corner tt` (the working tree that became commit ca878ad; only the plot's label and the log's
+polling were changed after the run) took 15.0 min wall beside one loop run (27 CPU minutes: block
+simulations 326 s wall, four at a time; the phase probe; the transistor run 537 s to its pause), and
+printed settle_model_cycles 6.26 (model, peak +61.1 ps, back within 15 ps after 24 cycles; locked at
+0.650 us, band 27) and, from the schematic, no settle_tran_cycles: not locked before the kick, the largest
+injected-cycle error of the last 10 cycles before it 38.1 ps.
+
+With the transistors first (commit 9b22ffd, in its clean-clone CI run, every bench of the configuration on the
+machine at once): at tt, ss and ff the presets were the loop bench's at N = 10 (bands 27, 31 and 15, preset
+codes 14, 23 and 19), the transistor run reached its pause in 943, 794 and 1284 s, the benches took 1646,
+1431 and 2125 s wall (within their 45 minutes), and each printed no settle_tran_cycles: not locked before the
+kick, the largest injected-cycle error of the last 10 cycles before it 38.1, 34.7 and 23.4 ps (schematic). The
+row failed as measured-and-missing there, where the run of 5fd45e6 had ended in three time-outs.
 
 ### Results
 
