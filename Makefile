@@ -95,14 +95,29 @@ layout-check: layout
 	done
 	signoff run layout/ring_drawn.toml $(if $(ONLY),--only $(ONLY),)
 
+# Both configurations run at once, each whole, each with its own log: the drawn ring's (a few minutes of DRC,
+# extraction and six short runs) beside the IP's, so that it adds nothing to CI's time. The IP's run gets
+# SIGNOFF_JOBS = three times the cores: signoff starts that many of its specification runs at once (all 22 of them
+# on 8 cores, so the longest start first and no core idles while work waits), and each of its three [[fault]]
+# entries reruns its conditions on SIGNOFF_JOBS / 3 cores, the whole machine, all at once, instead of two at a
+# time (docs/ci.md). Every run is simulated alone, one ngspice thread each: the parallelism changes only the
+# wall time, never a figure.
+SIGNOFF_JOBS ?= $(shell echo $$(( 3 * $$(nproc) )))
 signoff: cosim layout
 	mkdir -p build
 	status=0
-	for config in $(CONFIG) signoff/ring.toml; do
-	  name=$$(basename $$config .toml)
-	  signoff run $$config 2>&1 | tee build/signoff_$$name.log
+	start=$$(date +%s)
+	signoff run signoff/ring.toml > build/signoff_ring.log 2>&1 &
+	ring=$$!
+	signoff run $(CONFIG) -j $(SIGNOFF_JOBS) 2>&1 | tee build/signoff_mdll.log
+	echo "signoff run $(CONFIG): $$(( $$(date +%s) - start )) s"
+	ring_status=0
+	wait $$ring || ring_status=$$?
+	echo "--- signoff run signoff/ring.toml (beside the IP's; exit $$ring_status)"
+	cat build/signoff_ring.log
+	for name in mdll ring; do
 	  verdict=$$(tail -n 1 build/signoff_$$name.log)
-	  echo "verdict of $$config: $$verdict"
+	  echo "verdict of signoff/$$name.toml: $$verdict"
 	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1;; esac
 	done
 	echo "--- signoff/pending (open items, printed by every run)"

@@ -22,6 +22,13 @@ For each DAC code (0 and 31), in a deck of its own (the two decks run side by si
   3. takes the second window's mean frequency (measure.window_frequency: the cycles counted over exactly the
      window) as the band's; the two windows must agree within 0.5% (bias, VCTRL and VCN/VCP settled with the
      ring running), else the bench fails.
+The step follows each band's frequency (the step rule: at least 50 time points a ring cycle wherever a
+frequency is read): a pacer of three B-sources, each across its own 1 pF and connected to nothing else, holds
+ngspice's step near 1/(54 f) around the read windows and 1/(32 f) in the settling, f a bound on the band's
+frequency that the deck's own script sets at each band change (the transient stops there and resumes) from the
+band before's frequency, measured in the same run. The bench counts the time points in every ring cycle each
+read window touches, from the run's own time points (measure.points_per_cycle), prints the least as
+steps_per_cycle_min and fails below 50.
 It prints:
   f_low_mhz        band 0 (the slowest) at DAC code 0
   f_high_mhz       band 31 (the fastest) at DAC code 31
@@ -30,10 +37,10 @@ It prints:
                    (measure.band_figures)
   span_margin_pct  least over bands of (the DAC's span in the band) - (the step to the next band) - 5, in %
   lsb_period_ps, lsb_period_min_ps: the largest and smallest mean ring-period change per DAC LSB over the bands
+  steps_per_cycle_min  the fewest time points in a ring cycle over all read windows (the step rule: 50)
 and, for the datasheet, each band's frequencies, span, step, overlap and mean period change per LSB, VCTRL at
 both codes, the settling drift. It draws the tuning curves into bands.png in its run folder (make bands
-copies them to docs/plots). Each code's deck takes about 9.5 minutes on one core (766 ns of transient at a
-20 ps step), on a machine busy with other runs.
+copies them to docs/plots). CPU time: docs/bands.md (the pacer's run against the 20 ps step it replaced).
 Run: signoff sim signoff/mdll.toml bands --corner tt   (each corner at temp -40 and 125)
 """
 
@@ -50,10 +57,7 @@ from mdllbench import measure
 BANDS = range(32)
 CODES = (0, 31)
 T_SEL = 1e-9                           # RUN rises: the ring starts
-SLOT = 22e-9                           # each band's time: a band change, 10 ns to settle, two 4 ns windows, 4 ns spare
-SETTLE, WINDOW = 10e-9, 4e-9     # the last window ends a slowest ring period (3.4 ns) before the next change
-T_STOP = len(BANDS) * SLOT + 2e-9 + 60e-9   # with band 24's extra settling
-T_MAX = 20e-12                         # at least 33 steps a cycle at 1.5 GHz; the step control refines every edge
+SETTLE, WINDOW = 10e-9, 4e-9           # after a band change: 10 ns to settle (VCP1, about 3 ns), two 4 ns windows
 DRIFT_MAX_PCT = 0.5
 PROBES = ["v(ring)", "v(vctrl)"]
 BAND_PINS = ("b0", "b1", "b2", "b3", "b4")
@@ -61,10 +65,43 @@ CODE_PINS = ("d0", "d1", "d2", "d3", "d4")
 EDGE = 200e-12                          # the band bits through their kit buffers: a band change
 SEL_EDGE = 50e-12
 
-
 # Band 24 switches in the generator's extra DAC-gain leg (bands 24-31); at 125 C its code-0 frequency settles
 # with a time constant of about 10 ns (docs/failures/bands-settling.md), so its slot is EXTRA longer.
 EXTRA = {24: 60e-9}
+
+SLOT = 22e-9                           # each band's time: a band change, 10 ns to settle, two 4 ns windows, 4 ns spare
+T_STOP = len(BANDS) * SLOT + 2e-9 + 60e-9   # with band 24's extra settling
+
+# The step rule: at least 50 time points a ring cycle wherever a frequency is read, counted from the run's own
+# time points over every cycle a read window touches (measure.points_per_cycle), printed as steps_per_cycle_min.
+STEPS_PER_CYCLE_MIN = 50
+
+# The step follows each band's own frequency through a pacer: three B-sources sin(2 pi (phi + k/3)), k = 0, 1, 2,
+# each across its own 1 pF to ground and connected to nothing else. Their charges' truncation error holds
+# ngspice's step near PACER_STEP / fp, fp the phase's rate (measured at this deck's trtol 7 on a toy deck: a
+# mean step of 0.128 / fp; on the band deck 50 points a cycle of a bound 4.5-10% above the band's frequency gave
+# 51-53, so FINE_POINTS is 54, room for a band step up to STEP_UP). Three phases, not
+# sin and cos: the largest of their truncation errors then varies by 5% over a cycle (12% with two), inside
+# ngspice's 10% allowance, so the step it predicts is seldom rejected (3% of the steps on the toy deck, against
+# 41% with two; on the band deck 9% against 30-42%).
+# The phase phi integrates fp (a current into 1 nF): fp = PACER_STEP * FINE_POINTS * (the band's bound) between
+# the pacer's on and off times around the read windows, COARSE of that elsewhere (settling). The bound and the
+# times are DC sources the deck's own script alters at each band change (a stop of the transient, which then
+# resumes): band k's bound is STEP_UP times band k-1's frequency, measured there (one period from the start of
+# band k-1's second window, ngspice's meas), since no band at any corner is more than 8.2% faster than the
+# one before it (docs/bands.md); band 0's is F0_BOUND (band 0 is at most 753 MHz: ff -40 C, code 31). The fine step
+# starts LEAD band k-1 periods before the first window and ends LEAD after the second (window_frequency
+# interpolates the cycle count between the edges either side of a window; a band slower than the one before
+# it, as with a bank bit of the wrong weight, still has its bracketing edges inside while it is under 2.5 times
+# slower); band 0's lead is LEAD_0.
+PACER_STEP = 0.128
+FINE_POINTS = 54
+COARSE = 0.6                           # the settling's step: 0.3 took as many Newton iterations (the ring's edges)
+STEP_UP = 1.12
+F0_BOUND = 1.0e9
+LEAD, LEAD_0 = 2.5, 4e-9
+PACER_START = 0.2e-9                   # the pacer off at the operating point, on from here
+T_MAX = 50e-12                         # a cap only: the pacer holds the step
 
 
 def band_start(band):
@@ -84,7 +121,53 @@ def band_pwl(bit, vdd):
     return "pwl(" + " ".join(f"{t:.4e} {v:g}" for t, v in points) + ")"
 
 
-def deck(corner, codes=CODES):
+def windows(band):
+    start = band_start(band) + EXTRA.get(band, 0.0) + SETTLE
+    return (start, start + WINDOW), (start + WINDOW, start + 2 * WINDOW)
+
+
+def pacer_lines():
+    """The pacer's elements: its bound (GHz), on and off times as DC sources, the phase integrator, the three
+    phases each across its own 1 pF."""
+    (a, _), (_, d) = windows(0)
+    rate = f"{PACER_STEP * FINE_POINTS:g}*v(pacer_f)"
+    window = "0.5*(tanh((time-v(pacer_on))/20p)-tanh((time-v(pacer_off))/20p))"
+    lines = [f"vpacer_f pacer_f 0 {F0_BOUND / 1e9:g}", f"vpacer_on pacer_on 0 {a - LEAD_0:.6e}",
+             f"vpacer_off pacer_off 0 {d + LEAD_0:.6e}",
+             f"vpacer_en pacer_en 0 pwl(0 0 {PACER_START:.3e} 0 {PACER_START + 0.1e-9:.3e} 1)",
+             # dphi/dt = i / 1 nF: with i in A and the bound in GHz, phi counts the pacer's cycles
+             f"bpacer_int 0 pacer_phi i = v(pacer_en)*{rate}*({COARSE:g}+{1 - COARSE:g}*{window})",
+             "cpacer_phi pacer_phi 0 1n", "rpacer_phi pacer_phi 0 1e12"]
+    for k in range(3):
+        lines += [f"bpacer{k} pacer{k} 0 v = sin(6.283185307179586*(v(pacer_phi)+{k}/3))", f"cpacer{k} pacer{k} 0 1p"]
+    return lines
+
+
+def pacer_script(vdd):
+    """The control lines of the transient with its stops: at each band change, band k-1's period from the start of
+    its second window, band k's bound and fine-step times from it; then the transient resumes."""
+    level = f"{vdd / 2:g}"
+    lines = [f"stop when time > {band_start(1):.6e}", f"tran 5p {T_STOP:.4e} 0 {T_MAX:.3e}"]
+    for band in list(BANDS)[1:]:
+        (_, _), (c, _) = windows(band - 1)
+        (a, _), (_, d) = windows(band)
+        lines += [f"meas tran pacer_t{band - 1} trig v(ring) val={level} rise=1 td={c:.6e} "
+                  f"targ v(ring) val={level} rise=2 td={c:.6e}",
+                  f"let pacer_fb = {STEP_UP:g} / pacer_t{band - 1} / 1e9",
+                  f"let pacer_ton = {a:.6e} - {LEAD:g} * pacer_t{band - 1}",
+                  f"let pacer_toff = {d:.6e} + {LEAD:g} * pacer_t{band - 1}",
+                  "alter vpacer_f dc = $&pacer_fb", "alter vpacer_on dc = $&pacer_ton",
+                  "alter vpacer_off dc = $&pacer_toff",
+                  f"echo pacer band {band}: bound $&pacer_fb GHz, fine from $&pacer_ton to $&pacer_toff s",
+                  "delete all"]
+        if band + 1 < len(BANDS):
+            lines.append(f"stop when time > {band_start(band + 1):.6e}")
+        lines.append("resume")
+    return lines
+
+
+def deck(corner, code):
+    """The band deck at DAC code `code`: bands 0..31 in one transient, the pacer setting the step."""
     vdd = corner.vdd
     lines = [f"* transistor band bench at {corner.name}, {vdd} V, {corner.temp} C",
              f".include {corner.header}", f".include {corner.netlist}", f".include {mb.STDCELLS}",
@@ -124,26 +207,25 @@ def deck(corner, codes=CODES):
     # the logic reads EARLY through a kit buffer; CKOUT's load is the serializer's clock input (four flip-flop
     # clock pins and 30 fF of wire, about 40 fF), as one capacitance: it loads the buffer's output, not the ring
     lines += ["xbuf_early early 0 0 vdd vdd early_l sky130_fd_sc_hd__buf_2", "cl_ckout ckout 0 40f"]
+    lines += pacer_lines()
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
-    for code in codes:
-        for pin, bit in zip(CODE_PINS, mb.bits(code, 5)):
-            control.append(f"alter v_{pin} dc = {vdd if bit else 0}")
-        control += ["op", f"echo code {code} operating point: vctrl $&v(vctrl) vbn $&v(vbn) vbp $&v(vbp) "
-                    "tout $&v(xdac.tout) vcn $&v(xring.vcn)",
-                    f"tran 5p {T_STOP:.4e} 0 {T_MAX:.3e}",
-                    f"echo code {code}: transient done",
-                    f"wrdata code{code}.txt {' '.join(PROBES)}", "destroy all"]
+    for pin, bit in zip(CODE_PINS, mb.bits(code, 5)):
+        control.append(f"alter v_{pin} dc = {vdd if bit else 0}")
+    control += ["op", f"echo code {code} operating point: vctrl $&v(vctrl) vbn $&v(vbn) vbp $&v(vbp) "
+                "tout $&v(xdac.tout) vcn $&v(xring.vcn)"]
+    # only the probes are kept (the bench reads nothing else after the operating point): a few MB a run, not the
+    # near 1 GB of every node and branch over the whole transient
+    control += ["save " + " ".join(PROBES)]
+    control += pacer_script(vdd)
+    control += [f"echo code {code}: transient done", f"wrdata code{code}.txt {' '.join(PROBES)}", "rusage all",
+                "destroy all"]
     return lines + control + ["quit", ".endc"]
 
 
-def windows(band):
-    start = band_start(band) + EXTRA.get(band, 0.0) + SETTLE
-    return (start, start + WINDOW), (start + WINDOW, start + 2 * WINDOW)
-
-
 def measure_points(corner, codes=CODES):
-    """Frequency (second window of each band's slot) and settling drift, from each code's waveform file."""
-    freq, drift, vctrl = {}, {}, {}
+    """Frequency (second window of each band's slot), settling drift, and the fewest time points in a ring cycle
+    over each band's two read windows (measure.points_per_cycle), from each code's waveform file."""
+    freq, drift, vctrl, steps = {}, {}, {}, {}
     for code in codes:
         wave = measure.read_wrdata(corner.folder / f"code{code}.txt", PROBES)
         rises = measure.crossings(wave["time"], wave["v(ring)"], corner.vdd / 2, "rise")
@@ -153,8 +235,35 @@ def measure_points(corner, codes=CODES):
             late = measure.window_frequency(rises, c, d)
             freq[band, code] = late
             drift[band, code] = (late - early) / late * 100
+            steps[band, code] = min(measure.points_per_cycle(wave["time"], rises, a, b),
+                                    measure.points_per_cycle(wave["time"], rises, c, d))
         vctrl[code] = float(np.interp(windows(0)[1][1], wave["time"], wave["v(vctrl)"]))
-    return freq, drift, vctrl
+    return freq, drift, vctrl, steps
+
+
+def check_steps(steps):
+    """Print steps_per_cycle_min, the fewest time points in a ring cycle over all read windows ({(band, code):
+    count}), and fail below the step rule's STEPS_PER_CYCLE_MIN. Returns the (band, code) of the fewest."""
+    if not steps:
+        raise mb.BenchError("no read window's points per cycle: nothing to check the step rule on")
+    fewest = min(steps, key=steps.get)
+    mb.emit("steps_per_cycle_min", steps[fewest],
+            f"fewest time points in a ring cycle over the read windows (band {fewest[0]}, code {fewest[1]}; "
+            f"the step rule: at least {STEPS_PER_CYCLE_MIN})")
+    if steps[fewest] < STEPS_PER_CYCLE_MIN:
+        raise mb.BenchError(f"band {fewest[0]} at code {fewest[1]}: a ring cycle of {steps[fewest]} time points in a "
+                            f"read window, under the step rule's {STEPS_PER_CYCLE_MIN}")
+    return fewest
+
+
+def run_codes(corner, codes=CODES):
+    """One deck a DAC code (bands_cCODE), all at once, each ngspice on one thread: each code's operating point
+    and transient are solved on their own, so running them side by side changes only the wall time. Returns
+    the logs, joined in the order of `codes`; the first failure is raised."""
+    logs = mb.run_side_by_side({code: (lambda code=code: mb.run_ngspice(deck(corner, code), corner.folder,
+                                                                       f"bands_c{code}", minutes=30))
+                                for code in codes}, len(codes))
+    return "".join(logs[code] for code in codes)
 
 
 def check_operating_points(log, codes=CODES):
@@ -179,21 +288,12 @@ def check_operating_points(log, codes=CODES):
           "stepping (plain Newton does not converge on the DAC at some corners at -40 C); each checked against the DAC's tap")
 
 
-def run_codes(corner, codes=CODES):
-    """One deck a DAC code (bands_cCODE), all at once, each ngspice on one thread: each code's operating point
-    and transient are solved on their own, so running them side by side changes only the wall time. Returns
-    the logs, joined in the order of `codes`; the first failure is raised."""
-    logs = mb.run_side_by_side({code: (lambda code=code: mb.run_ngspice(deck(corner, codes=(code,)), corner.folder,
-                                                                       f"bands_c{code}", minutes=30))
-                                for code in codes}, len(codes))
-    return "".join(logs[code] for code in codes)
-
-
 def main():
     corner = mb.Corner.from_environment()
     log = run_codes(corner)
     check_operating_points(log)
-    freq, drift, vctrl = measure_points(corner)
+    freq, drift, vctrl, steps = measure_points(corner)
+    check_steps(steps)
     worst = max(drift, key=lambda key: abs(drift[key]))
     print(f"settling: each band's second 4 ns window against its first differs by at most {drift[worst]:+.3f}% "
           f"(band {worst[0]}, code {worst[1]}; limit {DRIFT_MAX_PCT}%)")

@@ -16,11 +16,13 @@
 * Measure: from 10 ns (9 ns and some 9 cycles after the start), over 20 whole cycles at VDD/2: the high time of
 * each cycle (its rise to the next fall) summed, over the time of the 20 cycles (rise 1 to rise 21); the edges
 * must alternate, or no figure is printed.
-* Time step: at most 20 ps in the duty run (50 a cycle at 1 GHz; parameter tmax_ps), 40 ps in the probes (they only
-* pick the band); against 5 ps the figure moved by 0.02-0.03 % (the bench's record, Duty bench, Time step).
+* Time step: at most 18 ps in the duty run (55 a cycle at 1 GHz; parameter tmax_ps), 10 ps in the probes (50 a
+* cycle up to 2 GHz: they read a frequency to pick the band); against 5 ps a 20 ps step moved the figure by
+* 0.02-0.03 % (the bench's record, Duty bench, Time step). The run's own time points in each cycle read are counted:
+* steps_per_cycle_min, the least over the 20 cycles of CKOUT and RING; under 50 (the step rule) no figure is printed.
 * Prints: duty_pct (the row's figure, CKOUT), duty_ring_pct (RING, the buffer's input, same window), the buffer's
 * share duty_shift_pct, duty_drift_pct (the last 10 cycles' duty less the first 10's), freq_mhz (CKOUT over
-* the window), band, tmax_ps; the probes' frequencies and the levels at the start in the log.
+* the window), band, tmax_ps, steps_per_cycle_min; the probes' frequencies and the levels at the start in the log.
 * Mismatch: signoff supplies the kit's models with their mismatch and a seed for each sample; a sample keeps its
 * mismatch across the runs of one deck (alter).
 * Run: signoff sim signoff/mdll.toml duty --corner tt --samples 20 -j 2   (make duty; CORNER=ss for another)
@@ -37,8 +39,9 @@ vrefsrc refsrc 0 0
 rrefsrc refsrc refin 50
 xrefinv refin 0 0 vddb vddb ref sky130_fd_sc_hd__inv_2
 * logic levels through kit buffers: EN = 1, SEL = 0, DAC code 16 (D4 = 1), the band code set by the script (alter)
-* the duty run's largest time step in ps (20: 50 a cycle at 1 GHz); --at tmax_ps=5 for the step check
-.param tmax_ps=20
+* the duty run's largest time step in ps (18: 55 a cycle at 1 GHz, 52 at the band's 1.05 GHz at most); --at
+* tmax_ps=5 for the step check
+.param tmax_ps=18
 .csparam tmax_ps_c = {tmax_ps}
 v_en en_l 0 {vdd}
 xbuf_en en_l 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
@@ -147,6 +150,8 @@ let drift_ckout = 0
 let per_ckout = 0
 let freq_mhz = 0
 let shift = 0
+let smin = 1e9
+let npts = 0
 * ---- duty measurement, vectors: end
 let vc0 = 0
 let vcn0 = 0
@@ -180,7 +185,7 @@ foreach ipr 0 1
   alter v_b2 dc = $&vb2
   alter v_b3 dc = $&vb3
   alter v_b4 dc = $&vb4
-  tran 10p 9n 0 40p
+  tran 5p 9n 0 10p
   meas tran tps trig v(ring) val=$&vh td=2.5n rise=1 targ v(ring) val=$&vh td=2.5n rise=2
   let tps_v = tps
   let pper[ip] = tps_v
@@ -260,6 +265,12 @@ foreach node ckout ring
     if rnv <= fkv
       let ok = 0
     end
+    * the step rule: the run's own time points in this cycle (rise k to rise k+1), the least of all kept
+    let inw = (time ge rprev) and (time lt rnv)
+    let npts = floor(mean(inw)*length(inw) + 0.5)
+    if npts < smin
+      let smin = npts
+    end
     let hsum = hsum + fkv - rprev
     if $k = 10
       let hhalf = hsum
@@ -285,6 +296,11 @@ foreach node ckout ring
       let duty_ring = dnode
     end
   end
+end
+echo steps_per_cycle_min = $&smin
+if smin < 50
+  let ok = 0
+  echo duty: $&smin time points in a cycle, under the 50 the step rule needs, so no figure is printed
 end
 if ok = 1
   let freq_mhz = 1e-6/per_ckout

@@ -15,8 +15,9 @@ is the multiplication N (8, 9 or 10). Three steps, all at this corner and in thi
    rises, to find the free-running ring's rising edge t0 in the counter's first window (state 10000) after
    INJ rises. The main run moves the reference once, smoothly, in the half period before that edge, so that
    it arrives a quarter ring period after t0: the ring starts a quarter period early, with its DAC code
-   PRESET_OFFSET LSB above lock (the ring fast).
-3. The main run, with at most T/50 time steps: the closed loop from reset on the preset codes and voltages
+   PRESET_OFFSET LSB above lock (the ring fast). The probe pauses at a checkpoint 2.5 reference cycles after
+   RUN's rise and ends there when its record already holds what it reads.
+3. The main run: the closed loop from reset on the preset codes and voltages
    (the logic's manual mode: straps; the bias-settle strap SETTLE_START until the ring has started, as the deck
    starts from a settled operating point, then SETTLE for the wake), lock, then standby entry (the standby request at LOCK_SPAN reference
    cycles after the first injection, held for STANDBY_SPAN cycles), wake (the logic restarts the bias, then
@@ -37,14 +38,32 @@ is the multiplication N (8, 9 or 10). Three steps, all at this corner and in thi
      refloss_cycles  nominal reference periods from the reference's last edge until ref_lost rises
      holdover_pct    the largest frequency error of CKOUT over groups of N cycles after ref_lost rises, as a
                      share of N f_REF
-   and draws the run into loop_n<N>.png in the run folder (make lock copies it to docs/plots).
+   and draws the run into loop_n<N>.png in the run folder (make lock copies it to docs/plots). At N = 9 (read
+   only by lock_typical) the run ends at the standby request's time: lock_cycles (or lock_final_error_ps), and
+   the 20 cycles before standby, but no standby, wake or reference-loss figures.
+Time steps (the project's step rules): at least STEP_RULE (50) time points a ring cycle wherever frequency or
+phase is read, and at least DJ_STEP_RULE (200) in the det_jitter window whenever dj_pp_ps is printed. The probe
+and the main run have a coarse largest step (PACED_TMAX) and step pacers (pacer()): bench-side numerical devices,
+not part of the IP, sources across their own capacitors that drive the truncation-error control. Pacer A runs
+wherever the ring runs (windows from the logic's schedule with PACE_MARGIN reference cycles to spare, checked
+against the run's own RUN edges), and over standby power's read window; the ring's stopped spans (the
+reset's preamble, standby, the wake's bias settle) take the largest step. Pacer B (finer) covers the det_jitter window:
+the main run pauses at a checkpoint CHECK_BEFORE_DJ before it, and B's control source is altered on unless the
+latest injected cycle shows that dj_pp_ps can no longer be printed; while B is on the run pauses after each
+reference edge of the window, and B goes off at the first injected cycle there outside 15 ps (dj_pp_ps is then
+not printed either: figures prints it only when every cycle of the window is inside). The bench prints, from the run's own time
+points, steps_per_cycle_min (least points in a ring cycle from the first injection to the end),
+dj_steps_per_cycle_min (in the det_jitter window, when dj_pp_ps is printed) and probe_steps_per_cycle_min, and
+fails when one is below its rule. Each deck's CPU seconds are printed ("cpu <deck>").
 These are noiseless transistor runs: dj_pp_ps is deterministic jitter, never random jitter.
 Run: signoff sim signoff/mdll.toml loop --corner tt --at nsel=10
 """
 
 from __future__ import annotations
 
+import contextlib
 import math
+import resource
 import sys
 
 import numpy as np
@@ -73,6 +92,29 @@ MAX_SHIFT = 4.3e-9            # the largest move of the reference edge inside it
 SWEEP_FROM, SWEEP_STOP = 3e-9, 14e-9    # mid-code survey window: RUN rises at 1 ns, the ring starts on REF's rise at 2 ns
 SETTLED_FROM, SETTLED_STOP = 22e-9, 30e-9   # the settled window of the preset's end points
 PRESET_TMAX = 20e-12         # presets' time step: 50 a cycle at 1 GHz (they read frequency only)
+# The pacers (bench-side numerical devices, not part of the IP; see pacer()): the step rules, the pacers' frequencies
+# in units of the nominal output frequency, and the largest step where no pacer is on.
+STEP_RULE = 50               # time points a ring cycle, at least, where frequency or phase is read
+DJ_STEP_RULE = 200           # time points a ring cycle, at least, in the window that dj_pp_ps reads
+PACE_STEP = 0.102            # a pacer's mean step times its frequency (three phases on PACE_C at PACE_AMPLITUDE, trtol 1)
+PACE_C, PACE_AMPLITUDE = 1e-18, 3e3   # its charge, 3e-15 C, ten times the least that drives the error control
+PACE_A = 5.5                 # pacer A: a step of about 0.102 / (5.5 f_nom), some 54 a ring cycle, while the ring runs
+PACE_B = 22.0                # pacer B: some 215 a ring cycle, in the det_jitter window only when it can be read
+PACE_EDGE = 0.3e-9           # the pacers' tanh windows (their gate is below 1e-7 from 2.4 ns outside a window)
+PACED_TMAX = 0.25e-9         # the largest step of the paced decks: the error control takes the stopped spans
+PACE_MARGIN = 1.5            # reference cycles of pacer A before RUN rises and after it falls (the ring stops then)
+CHECK_BEFORE_DJ = 2e-9       # the main run's checkpoint, this long before the det_jitter window: pacer B on or off
+
+
+@contextlib.contextmanager
+def cpu_account(label):
+    """Print the CPU seconds (user and system) of the ngspice runs made inside, this process's waited-for children
+    (the bench runs its decks one after another), so that the log shows each deck's cost."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    yield
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    print(f"cpu {label}: {cpu:.1f} s", flush=True)
 
 
 def nsel_from_environment(corner):
@@ -99,7 +141,8 @@ def sweep(corner, n, points, name, settled=False):
     """Open-loop ring frequency at each (band, code) point; settled: read over SETTLED_FROM..SETTLED_STOP, and
     print the early window's frequency beside it, so that the settling shows in the log."""
     stop = SETTLED_STOP if settled else SWEEP_STOP
-    mb.run_ngspice(preset_deck(corner, n, points, stop), corner.folder, name, minutes=20)
+    with cpu_account(name):
+        mb.run_ngspice(preset_deck(corner, n, points, stop), corner.folder, name, minutes=20)
     freq = {}
     for band, code in points:
         wave = measure.read_wrdata(corner.folder / f"pre_b{band}_c{code}.txt", ["v(xcore.ring)"])
@@ -253,9 +296,46 @@ def smooth_pulse(name, vdd, t_on, t_off):
     return [f"b_{name} {name} 0 v = {vdd / 2:.4f}*(tanh((time - {t_on:.6e})/50e-12) - tanh((time - {t_off:.6e})/50e-12))"]
 
 
+def pacer(name, f_pace, windows, control=None):
+    """A step pacer: a bench-side numerical device, not part of the IP. Three B-sources, g(t) A sin(2 pi f t +
+    2 pi k / 3), k = 0, 1, 2, each across its own PACE_C to ground and connected to nothing else, so that the
+    transient's truncation-error control takes a step of about PACE_STEP / f wherever g is not tiny, and its
+    largest step elsewhere (measured with an XSPICE device in the deck, where ngspice lowers trtol to 1: a mean
+    step of 0.102 / f, within 3 % of it, and 0.5 % of the steps rejected on a toy deck; docs/ci.md, The step
+    pacer). The charge A PACE_C stays under ngspice's chgtol, so the error's tolerance does not follow the sine,
+    and of three phases the largest error varies little over a cycle: the step the control predicts holds (a sine
+    and a cosine on 1 pF each had 27-35 % of their steps rejected). ngspice cannot change tmax during a run, and a
+    PULSE or PWL source's breakpoints stop the co-simulation, so this is how the paced decks take fine steps only
+    where the ring runs. g is a sum of tanh windows (a, b), which go to exactly 0 far outside them (below some
+    3e-16 C of amplitude the pacer does nothing: it is gated off, not made small); with `control`, g is also
+    multiplied by the DC source v_<name>ctl (0 in the deck), which the bench alters to 1 at a checkpoint to turn
+    the pacer on (and to 0 at a later one to turn it off)."""
+    if not windows:
+        return []
+    terms = [f"0.5*(1 + tanh((time - {a:.6e})/{PACE_EDGE:.2e}))*0.5*(1 - tanh((time - {b:.6e})/{PACE_EDGE:.2e}))"
+             for a, b in windows]
+    gate = " + ".join(terms)
+    lines = []
+    if control:
+        lines.append(f"v_{name}ctl {name}ctl 0 0")
+        gate = f"v({name}ctl)*({gate})"
+    for k in range(3):
+        lines += [f"b_{name}_{k} {name}_{k} 0 v = {PACE_AMPLITUDE:g}*({gate})*sin(2*pi*{f_pace:.6e}*time + {2 * math.pi * k / 3:.6f})",
+                  f"c_{name}_{k} {name}_{k} 0 {PACE_C:g}"]
+    return lines
+
+
+def ring_start(settle_start):
+    """When RUN first rises, from the logic's schedule (rtl/mdll_ctrl.sv, manual mode): the REF domain leaves
+    reset on the second REF rising edge after the reset's release, RUN is set settle + 1 REF edges later and
+    reaches the pin on REF's falling edge after that (at tt, N = 10: 60 ns, measured 60.15 ns)."""
+    first = math.ceil((T_RESET - REF_DELAY) / mb.T_REF)
+    return REF_DELAY + (first + 1 + settle_start + 1.5) * mb.T_REF
+
+
 def loop_deck(corner, n, band, code, t_stop, t_max, shift_at=None, shift=0.0, probes=None, data="loop.txt",
               phase_probe=False, standby=(None, None), loss_at=None, kick_at=None, settle=SETTLE,
-              settle_start=None):
+              settle_start=None, pacers=()):
     """The closed loop: core, logic through d_cosim, the logic's interface through kit buffers.
 
     phase_probe: the deck of step 2. INJ's buffer is held low, so no injection disturbs the ring; the
@@ -263,7 +343,8 @@ def loop_deck(corner, n, band, code, t_stop, t_max, shift_at=None, shift=0.0, pr
     loss_at: when the reference is lost; kick_at: when the logic's kick input (din[23]) rises, a smooth
     step (the agreement bench's phase step; held low when None); settle: the logic's bias-settle strap;
     settle_start: its value from the start until SETTLE_SWITCH reference cycles after the reset's release, when
-    it moves (smooth tanh edges, between reference edges) to settle (None: settle throughout).
+    it moves (smooth tanh edges, between reference edges) to settle (None: settle throughout); pacers: the
+    bench's step pacers (pacer()'s lines each; none by default: the step is then t_max throughout).
     """
     vdd = corner.vdd
     lines = mb.deck_head(corner, f"closed loop, N = {n}")
@@ -318,6 +399,10 @@ def loop_deck(corner, n, band, code, t_stop, t_max, shift_at=None, shift=0.0, pr
     for pin in [f"b{i}" for i in range(mb.BAND_BITS, 5)]:
         lines.append(f"cw_{pin} {pin} 0 2f")
     lines += mb.core_instance() + mb.serializer_load()
+    if pacers:
+        lines.append("* the bench's step pacers: numerical devices of the bench, not part of the IP (loop.pacer)")
+        for block in pacers:
+            lines += block
     # The start from preset codes and voltages: XSPICE gives the bridges' outputs as 0 at the operating
     # point (the co-simulated logic is first evaluated just after t = 0), so the core's digital pins are
     # held at the logic's reset values for the operating point only (.ic without uic); the bridges take
@@ -328,6 +413,8 @@ def loop_deck(corner, n, band, code, t_stop, t_max, shift_at=None, shift=0.0, pr
     lines.append(".ic " + " ".join(f"v({pin})={vdd if bit else 0}" for pin, bit in reset_levels.items()))
     probes = probes or MAIN_PROBES
     control = [".control", "set num_threads=1", mb.OP_CONTROL, "set wr_singlescale", "set wr_vecnames",
+               # only the probes are kept: ngspice keeps every node and branch otherwise (2.2 GB by the main run's end)
+               "save " + " ".join(probes),
                f"tran 5p {t_stop:.6e} 0 {t_max:.3e}", f"wrdata {data} " + " ".join(probes), "quit", ".endc"]
     return lines + control
 
@@ -336,8 +423,10 @@ MAIN_PROBES = ["v(ref)", "v(xcore.ring)", "v(xcore.sel)", "v(ckout)", "v(xcore.v
                "v(run)", "v(reflost)", "v(stby)", "v(d0)", "v(d1)", "v(d2)", "v(d3)", "v(d4)", "i(vip)"]
 
 
-def figures(corner, n, wave, t_first, standby, t_loss):
-    """Every figure of the main run from its waveforms; returns (printed figures, errors, locked_at)."""
+def figures(corner, n, wave, t_first, standby, t_loss, lock_only=False):
+    """Every figure of the main run from its waveforms; returns (printed figures, errors, locked_at).
+    lock_only: a run that ends at the standby request (N = 9, read only by lock_typical): the lock figures and
+    those of the 20 cycles before standby, no standby, wake or reference-loss figures."""
     half = corner.vdd / 2
     t_nom = 1 / (n * mb.F_REF)
     time = wave["time"]
@@ -371,6 +460,8 @@ def figures(corner, n, wave, t_first, standby, t_loss):
     else:
         print("dj_pp_ps and power_mw not measured: the 20 reference cycles before standby do not all lie after lock")
         mb.emit("power_unlocked_mw", power * 1e3, "mean supply power over the 20 cycles before standby, not locked")
+    if lock_only:
+        return out, errors, locked_at
     # standby power: EN low over the last STANDBY_READ before the release
     en_falls = measure.crossings(time, wave["v(en)"], half, "fall")
     en_falls = en_falls[(en_falls > t_sb) & (en_falls < t_release)]
@@ -406,19 +497,55 @@ def figures(corner, n, wave, t_first, standby, t_loss):
     return out, errors, locked_at
 
 
-def phase_probe(corner, n, band, code, settle=SETTLE, settle_start=None):
+def phase_probe(corner, n, band, code, settle=SETTLE, settle_start=None, paced=False):
     """Step 2: the phase probe run and the reference's move, with the logic's bias-settle strap `settle`
     (the main run must use the same). Returns (shift_at, shift, t_first): the move's time and size, and the
-    first injected reference edge."""
+    first injected reference edge. paced: the probe with pacer A from PACE_MARGIN reference cycles before RUN
+    rises and the largest step PACED_TMAX (the main run of this bench; its steps before the reference's move
+    are then the probe's); otherwise at most t_nom / 50 throughout (the agreement bench's deck)."""
     t_nom = 1 / (n * mb.F_REF)
     folder = corner.folder
     half = corner.vdd / 2
-    probe_stop = T_RESET + ((settle if settle_start is None else settle_start) + 8) * mb.T_REF
-    names = ["v(ref)", "v(xcore.refi)", "v(xcore.ring)", "v(xcore.xcount.q1)", "v(xcore.xcount.q2)", "v(dl12)"]
-    mb.run_ngspice(loop_deck(corner, n, band, code, probe_stop, t_nom / 50, probes=names, data="probe.txt",
-                             phase_probe=True, settle=settle, settle_start=settle_start), folder, "probe", minutes=20)
-    wave = measure.read_wrdata(folder / "probe.txt", names)
+    start_strap = settle if settle_start is None else settle_start
+    probe_stop = T_RESET + (start_strap + 8) * mb.T_REF
+    names = ["v(ref)", "v(xcore.refi)", "v(xcore.ring)", "v(xcore.xcount.q1)", "v(xcore.xcount.q2)", "v(dl12)", "v(dl11)"]
+    pace_from = ring_start(start_strap) - PACE_MARGIN * mb.T_REF
+    pacers = [pacer("pace_a", PACE_A / t_nom, [(pace_from, probe_stop + 1e-9)])] if paced else []
+    deck = loop_deck(corner, n, band, code, probe_stop, PACED_TMAX if paced else t_nom / 50, probes=names,
+                     data="probe.txt", phase_probe=True, settle=settle, settle_start=settle_start, pacers=pacers)
+    data = folder / "probe.txt"
+    with cpu_account("probe"):
+        if not paced:
+            mb.run_ngspice(deck, folder, "probe", minutes=20)
+        else:
+            # paced: a checkpoint a few reference cycles after INJ's rise (from the schedule: the edge after RUN's
+            # rise, then REF's falling edge); the probe ends there when the record so far already holds all that
+            # first_injection reads, and runs on to probe_stop otherwise
+            def enough(part):
+                try:
+                    part_wave = measure.read_wrdata(part, names)
+                    found = first_injection(part_wave, half, t_nom)
+                except (mb.BenchError, measure.MeasureError):
+                    return True
+                # the reference edge nearest t0 + T/4 is sure only with the record half a reference period past it
+                return part_wave["time"][-1] < found[2] + t_nom / 4 + 0.6 * mb.T_REF
+
+            pause = min(ring_start(start_strap) + 2.5 * mb.T_REF, probe_stop - 1e-9)
+            if not mb.run_ngspice_with_checkpoint(deck, folder, "probe", pause, "probe_part.txt", enough, minutes=20):
+                data = folder / "probe_part.txt"
+    wave = measure.read_wrdata(data, names)
+    print(f"probe: {len(wave['time'])} time points")
     e_m, shift, t0, start, end, t_inj = first_injection(wave, half, t_nom)
+    if paced:
+        runs = measure.crossings(wave["time"], wave["v(dl11)"], half, "rise")
+        if len(runs) == 0 or runs[0] < pace_from + mb.T_REF:
+            raise mb.BenchError(f"pacer A starts at {pace_from * 1e9:.1f} ns, not a reference cycle before RUN rises "
+                                "(the logic's schedule is not ring_start's)")
+        ring = measure.crossings(wave["time"], wave["v(xcore.ring)"], half, "rise")
+        least, _ = measure.steps_per_cycle(wave["time"], ring, runs[0], wave["time"][-1])
+        mb.emit("probe_steps_per_cycle_min", least, "time points a ring cycle in the probe, from RUN's rise")
+        if least < STEP_RULE:
+            raise mb.BenchError(f"the probe takes {least} time points in a ring cycle, fewer than {STEP_RULE}")
     start_phase = t_nom / 4
     if abs(shift) > MAX_SHIFT:
         start_phase -= shift - math.copysign(MAX_SHIFT, shift)
@@ -435,6 +562,136 @@ def phase_probe(corner, n, band, code, settle=SETTLE, settle_start=None):
     return shift_at, shift, e_m + shift
 
 
+STANDBY_STOP = 4              # reference cycles from the standby request to RUN's fall (two synchroniser flops,
+                              # SB_INJOFF, SB_STOP; RUN changes on REF's falling edge; measured 4.0 cycles, and the
+                              # ring stops at its next rising edge)
+WAKE_RUN = SETTLE + 4         # reference cycles from the standby release to RUN's rise (synchronisers, STANDBY's
+                              # exit, WAKE's SETTLE cycles, START; measured at tt, N = 10: 24.0 cycles)
+
+
+def main_schedule(t_first, lock_only):
+    """The main run's times from the first injected reference edge: (standby request, release, reference loss,
+    stop). lock_only: the run ends just after the standby request's time, with no request."""
+    t_sb = t_first + (LOCK_SPAN + 0.5) * mb.T_REF
+    t_release = t_sb + STANDBY_SPAN * mb.T_REF
+    # the loss a quarter period after a REF rise: REF high (the source low), so it stays stuck high
+    t_loss = t_first + (LOCK_SPAN + STANDBY_SPAN + WAKE_SPAN + 0.25) * mb.T_REF
+    t_stop = t_sb + 1e-9 if lock_only else t_loss + LOSS_SPAN * mb.T_REF
+    return t_sb, t_release, t_loss, t_stop
+
+
+def pacer_a_windows(t_sb, t_release, t_stop, lock_only):
+    """Pacer A's windows in the main run, from the logic's schedule: from PACE_MARGIN reference cycles before RUN
+    rises to as many after it falls for standby, and again from as many before RUN rises after the wake's bias
+    settle to the run's end; and over standby power's read window (the last STANDBY_READ of standby): read at
+    the largest step instead, standby_uw fell from 189.50 to 188.83 uW (docs/loop.md). The run's own RUN edges
+    are checked against the windows (cover())."""
+    margin = PACE_MARGIN * mb.T_REF
+    start = ring_start(SETTLE_START) - margin
+    if lock_only:
+        return [(start, t_stop + 1e-9)]
+    return [(start, t_sb + STANDBY_STOP * mb.T_REF + margin),
+            (t_release - STANDBY_READ - 1e-9, t_release + 1e-9),
+            (t_release + WAKE_RUN * mb.T_REF - margin, t_stop + 1e-9)]
+
+
+def cover(windows, time, run, half, t_stop):
+    """Raise unless each interval of RUN high (the ring running) lies inside one pacer window with at least a
+    reference cycle to spare at each end (the end of the run excepted)."""
+    rises = measure.crossings(time, run, half, "rise")
+    falls = measure.crossings(time, run, half, "fall")
+    for rise in rises:
+        later = falls[falls > rise]
+        fall = float(later[0]) if len(later) else None
+        for a, b in windows:
+            if a + mb.T_REF <= rise and (b >= t_stop if fall is None else fall + mb.T_REF <= b):
+                break
+        else:
+            span = f"{rise * 1e9:.1f}-" + ("end" if fall is None else f"{fall * 1e9:.1f} ns")
+            raise mb.BenchError(f"RUN is high over {span}, not inside a pacer A window with a reference cycle to spare: "
+                                "the logic's schedule is not the bench's (STANDBY_STOP, WAKE_RUN, ring_start)")
+
+
+def known_errors(errors, t_record, t_nom):
+    """The injected cycles of a record that ends at t_record whose errors are known: a window whose output
+    period may not be complete in the record (it opened less than two periods and a nanosecond before the
+    record's end, and reads +inf) is not known yet."""
+    return [(when, error) for when, error in errors if math.isfinite(error) or when < t_record - 2 * t_nom - 1e-9]
+
+
+def dj_window_readable(errors, t_first, t_check, dj_from, t_nom):
+    """Whether dj_pp_ps may still be printed, from the injected cycles (time, error) of a record that ends at
+    t_check, before the det_jitter window: (answer, the latest known cycle or None). The answer is False only
+    when the latest known cycle is outside LOCK_TOLERANCE (or had no ring edge) and the next window, at least 0.9
+    of the recent window spacing later, opens after dj_from: lock_time then comes after dj_from, and figures()
+    does not print dj_pp_ps."""
+    known = [(when, error) for when, error in known_errors(errors, t_check, t_nom) if when >= t_first - 0.5 * mb.T_REF]
+    if not known:
+        return True, None
+    starts = [when for when, _ in errors]
+    spacing = float(min(np.diff(starts[-6:]))) if len(starts) >= 3 else 0.0
+    when, error = known[-1]
+    return not (abs(error) > LOCK_TOLERANCE and when + 0.9 * spacing > dj_from), known[-1]
+
+
+def dj_window_broken(errors, t_pause, dj_from, t_nom):
+    """The first known injected cycle at or after dj_from outside LOCK_TOLERANCE (or with no ring edge), from a
+    record that ends at t_pause inside the det_jitter window, or None. Once there is one, lock_time comes after
+    dj_from and dj_pp_ps is not printed."""
+    for when, error in known_errors(errors, t_pause, t_nom):
+        if when >= dj_from and not abs(error) <= LOCK_TOLERANCE:
+            return when, error
+    return None
+
+
+def dj_pacer_decision(corner, n, t_first, t_check, dj_from, t_sb):
+    """decide() of the main run's checkpoints around the det_jitter window [dj_from, t_sb]. At t_check, just
+    before it, pacer B goes on (its control source altered to 1) unless dj_pp_ps can no longer be printed
+    (dj_window_readable); while it is on, the run pauses again 3 ns after each reference rising edge inside the
+    window, and B goes off (altered to 0) for the rest of the run at the first injected cycle in the window
+    outside 15 ps (dj_window_broken): dj_pp_ps is then not printed. Returns (decide, note)."""
+    half = corner.vdd / 2
+    t_nom = 1 / (n * mb.F_REF)
+    first_k = math.floor((dj_from - t_first) / mb.T_REF) + 1
+    pauses = [t_first + k * mb.T_REF + 3e-9 for k in range(first_k, first_k + DJ_CYCLES + 1)]
+    pauses = [when for when in pauses if when < t_sb - 1e-9]
+    note = {"on": False, "pauses": 0}
+
+    def errors_of(part):
+        wave = measure.read_wrdata(part, ["v(xcore.ring)", "v(ckout)", "v(xcore.sel)"])
+        time = wave["time"]
+        ring_rises = measure.crossings(time, wave["v(xcore.ring)"], half, "rise")
+        out_rises = measure.crossings(time, wave["v(ckout)"], half, "rise")
+        windows = measure.high_windows(time, wave["v(xcore.sel)"], half)
+        return measure.injected_errors(out_rises, ring_rises, windows, t_nom), float(time[-1])
+
+    def decide(part):
+        errors, t_end = errors_of(part)
+        note["pauses"] += 1
+        if note["pauses"] == 1:
+            on, last = dj_window_readable(errors, t_first, t_check, dj_from, t_nom)
+            note["on"] = on
+            what = "on" if on else "off (the latest injected cycle is outside 15 ps: dj_pp_ps cannot be printed)"
+            latest = "none" if last is None else f"{last[1] * 1e12:+.1f} ps at {last[0] * 1e9:.1f} ns"
+            print(f"checkpoint at {t_end * 1e9:.1f} ns: latest injected-cycle error {latest}; pacer B {what}",
+                  flush=True)
+            if not on:
+                return True
+            return mb.Resume(["alter v_pace_bctl dc = 1"], pause_at=pauses[0] if pauses else None)
+        broken = dj_window_broken(errors, t_end, dj_from, t_nom)
+        if broken is not None:
+            note["on"] = False
+            note["off_at"] = t_end
+            print(f"checkpoint at {t_end * 1e9:.1f} ns: injected-cycle error {broken[1] * 1e12:+.1f} ps at "
+                  f"{broken[0] * 1e9:.1f} ns in the det_jitter window: dj_pp_ps cannot be printed; pacer B off",
+                  flush=True)
+            return mb.Resume(["alter v_pace_bctl dc = 0"])
+        later = [when for when in pauses if when > t_end + 1e-12]
+        return mb.Resume([], pause_at=later[0] if later else None)
+
+    return decide, note
+
+
 def main(corner=None):
     corner = corner or mb.Corner.from_environment()
     n = nsel_from_environment(corner)
@@ -448,27 +705,51 @@ def main(corner=None):
     print(f"presets: band {band}, lock code {lock_code:.2f} (open loop, settled), preset DAC code {code}")
 
     # 2. phase probe: the free-running ring's edges, to place the first injected reference edge
-    shift_at, shift, t_first = phase_probe(corner, n, band, code, settle_start=SETTLE_START)
+    shift_at, shift, t_first = phase_probe(corner, n, band, code, settle_start=SETTLE_START, paced=True)
 
-    # 3. the main run: lock, standby, wake, reference loss
-    t_sb = t_first + (LOCK_SPAN + 0.5) * mb.T_REF
-    t_release = t_sb + STANDBY_SPAN * mb.T_REF
-    # the loss a quarter period after a REF rise: REF high (the source low), so it stays stuck high
-    t_loss = t_first + (LOCK_SPAN + STANDBY_SPAN + WAKE_SPAN + 0.25) * mb.T_REF
-    t_stop = t_loss + LOSS_SPAN * mb.T_REF
-    mb.run_ngspice(loop_deck(corner, n, band, code, t_stop, t_nom / 50, shift_at=shift_at, shift=shift,
-                             standby=(t_sb, t_release), loss_at=t_loss, settle_start=SETTLE_START), folder, "loop", minutes=70)
+    # 3. the main run: lock, standby, wake, reference loss (N = 9: lock only, the only row that reads it)
+    lock_only = n == 9
+    t_sb, t_release, t_loss, t_stop = main_schedule(t_first, lock_only)
+    dj_from = t_sb - DJ_CYCLES * mb.T_REF
+    windows_a = pacer_a_windows(t_sb, t_release, t_stop, lock_only)
+    pacers = [pacer("pace_a", PACE_A / t_nom, windows_a),
+              pacer("pace_b", PACE_B / t_nom, [(dj_from - 1e-9, t_sb + 1e-9)], control=True)]
+    deck = loop_deck(corner, n, band, code, t_stop, PACED_TMAX, shift_at=shift_at, shift=shift,
+                     standby=(None, None) if lock_only else (t_sb, t_release), loss_at=None if lock_only else t_loss,
+                     settle_start=SETTLE_START, pacers=pacers)
+    t_check = dj_from - CHECK_BEFORE_DJ
+    decide, note = dj_pacer_decision(corner, n, t_first, t_check, dj_from, t_sb)
+    with cpu_account("loop"):
+        mb.run_ngspice_with_checkpoint(deck, folder, "loop", t_check, "loop_part.txt", decide, minutes=70)
     wave = measure.read_wrdata(folder / "loop.txt", MAIN_PROBES)
-    out, errors, locked_at = figures(corner, n, wave, t_first, (t_sb, t_release), t_loss)
+    time = wave["time"]
+    print(f"loop: {len(time)} time points" + (" (N = 9: the run ends at the standby request's time)" if lock_only else ""))
+    out, errors, locked_at = figures(corner, n, wave, t_first, (t_sb, t_release), t_loss, lock_only=lock_only)
     for name in ("lock_cycles", "dj_pp_ps", "power_mw", "standby_uw", "relock_cycles", "min_phase_pct",
                  "refloss_cycles", "holdover_pct"):
         if name in out:
             mb.emit(name, out[name])
-    time = wave["time"]
     code_trace = sum((wave[f"v(d{i})"] > half).astype(int) << i for i in range(5))
     lock_window = (time >= t_sb - DJ_CYCLES * mb.T_REF) & (time < t_sb)
     mb.emit("final_code_mean", float(np.mean(code_trace[lock_window])), "mean DAC code over the 20 cycles before standby")
+    # the step rules, from the run's own time points: every span that a figure reads (from the first injection to
+    # the run's end: lock, min_phase, relock, holdover), and the det_jitter window whenever dj_pp_ps is printed
+    ring = measure.crossings(time, wave["v(xcore.ring)"], half, "rise")
+    least, _ = measure.steps_per_cycle(time, ring, t_first - 0.5 * mb.T_REF, time[-1])
+    mb.emit("steps_per_cycle_min", least, "time points a ring cycle, least, from the first injection to the end")
+    broken = []
+    if least < STEP_RULE:
+        broken.append(f"{least} time points in a ring cycle where the figures read, fewer than {STEP_RULE}")
+    if "dj_pp_ps" in out:
+        dj_least, _ = measure.steps_per_cycle(time, ring, dj_from, t_sb)
+        mb.emit("dj_steps_per_cycle_min", dj_least, "time points a ring cycle, least, in the det_jitter window")
+        if dj_least < DJ_STEP_RULE:
+            broken.append(f"{dj_least} time points in a ring cycle of the det_jitter window, fewer than {DJ_STEP_RULE}"
+                          + ("" if note.get("on") else " (pacer B was off)"))
     draw(corner, n, time, wave, errors, code_trace)
+    cover(windows_a, time, wave["v(run)"], half, t_stop)
+    if broken:
+        raise mb.BenchError("the step rules are broken: " + "; ".join(broken))
 
 
 def draw(corner, n, time, wave, errors, code_trace):

@@ -176,7 +176,8 @@ def open_loop_deck(corner, title, levels, points, t_stop, t_max, data_prefix, pr
     lines.append(f"v_rstb rstb_l 0 pulse(0 {vdd if levels.get('rstb', 1) else 0} 0.5e-9 50p 50p 1 2)")
     lines.append(f"v_run run_l 0 pulse(0 {vdd} 1e-9 50p 50p 1 2)")
     lines += core_instance() + logic_loads() + serializer_load()
-    control = [".control", "set num_threads=1", OP_CONTROL, "set wr_singlescale", "set wr_vecnames", *extra_control]
+    control = [".control", "set num_threads=1", OP_CONTROL, "set wr_singlescale", "set wr_vecnames", *extra_control,
+               "save " + " ".join(probes)]      # only the probes are kept, not every node of the core
     for band, code in points:
         for pin, bit in zip([f"b{i}" for i in range(BAND_BITS)], bits(band, BAND_BITS)):
             control.append(f"alter v_{pin} dc = {vdd if bit else 0}")
@@ -197,7 +198,14 @@ def run_ngspice(deck_lines, folder, name, minutes=30):
     return _run_once(deck_lines, folder, name, minutes)
 
 
+# A deck's own time-out is never under DECK_MINUTES: CI starts every specification run at once, so a deck can run
+# at a fifth of its idle speed until near the end; the time-out is there to end a hung ngspice, and signoff's budget
+# for the bench (signoff/mdll.toml minutes) is the limit that binds (docs/ci.md).
+DECK_MINUTES = 85
+
+
 def _run_once(deck_lines, folder, name, minutes):
+    minutes = max(minutes, DECK_MINUTES)
     folder = Path(folder)
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(deck_lines) + "\n.end\n")
@@ -229,15 +237,29 @@ def _first_bad_line(text):
     return None
 
 
+@dataclass
+class Resume:
+    """decide()'s answer at a checkpoint when ngspice is to run `commands` (e.g. `alter` of a DC source) before
+    the transient resumes: the run goes on with them, as with True; with pause_at (before the deck's stop time),
+    the transient pauses again there, writes the record so far into the same part file, and decide() is asked
+    again."""
+    commands: list
+    pause_at: float | None = None
+
+
 def run_ngspice_with_checkpoint(deck_lines, folder, name, pause_at, part_data, decide, minutes=30):
     """Run deck `name`.sp (a deck of one `tran` and one `wrdata`, as the benches write them) with a checkpoint.
 
     ngspice (interactive, its commands from a pipe) pauses the transient at `pause_at` seconds, writes the
     probes so far into `part_data` and waits; decide(path of part_data) then says whether the run is worth
-    finishing. If it is, the transient resumes to its stop time and the deck's own wrdata file is written;
-    if not, ngspice quits there. Returns decide's answer. The pause is a breakpoint of the transient (its
-    step restarts there), so a deck run with a checkpoint is its own deck: the bench always runs it this way.
-    A failed operating point, an error in the log, an exit before the checkpoint or the time-out fails."""
+    finishing: False quits there; True resumes; Resume(commands) runs the commands (such as `alter v_x dc = 1`,
+    which changes a DC source for the rest of the run) and then resumes; Resume(commands, pause_at=t) also
+    pauses again at t, where decide() is called again. A resumed run goes on to its stop time, and the deck's
+    own wrdata file is written, then any lines the deck has between its wrdata and its quit. Returns True when
+    the run resumed to its end, False when it quit. Each pause is a breakpoint of the transient (its step
+    restarts there), so a deck run with a checkpoint is its own deck: the bench always runs it this way.
+    A failed operating point, an error in the log, an exit before a checkpoint or the time-out fails."""
+    minutes = max(minutes, DECK_MINUTES)
     folder = Path(folder)
     tran = [index for index, line in enumerate(deck_lines) if line.startswith("tran ")]
     writes = [index for index, line in enumerate(deck_lines) if line.startswith("wrdata ")]
@@ -245,9 +267,10 @@ def run_ngspice_with_checkpoint(deck_lines, folder, name, pause_at, part_data, d
     if len(tran) != 1 or len(writes) != 1 or len(quits) != 1 or not tran[0] < writes[0] < quits[0]:
         raise BenchError(f"deck {name}: a checkpoint needs one tran, then one wrdata, then quit")
     write_rest = deck_lines[writes[0]].split()
-    lines = list(deck_lines)
-    lines[quits[0]] = f"echo {CHECKPOINT}"
-    lines[writes[0]] = " ".join(["wrdata", str(part_data)] + write_rest[2:])
+    write_part = " ".join(["wrdata", str(part_data)] + write_rest[2:])
+    after_write = list(deck_lines[writes[0] + 1:quits[0]])        # the deck's end (e.g. rusage): after the resume
+    lines = list(deck_lines[:writes[0] + 1]) + [f"echo {CHECKPOINT}"] + list(deck_lines[quits[0] + 1:])
+    lines[writes[0]] = write_part
     lines[tran[0]:tran[0]] = ["set noaskquit", f"stop when time > {pause_at:.6e}"]
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n.end\n")
@@ -256,10 +279,12 @@ def run_ngspice_with_checkpoint(deck_lines, folder, name, pause_at, part_data, d
     with open(log, "w") as stream:
         process = subprocess.Popen(["ngspice", "-i", str(deck)], cwd=folder, stdin=subprocess.PIPE, stdout=stream,
                                    stderr=subprocess.STDOUT, text=True, env=os.environ | {"OMP_NUM_THREADS": "1"})
-        seen, text = 0, ""
-        try:
+        seen = 0
+
+        def wait_for(marker):
             # an interactive ngspice prints its progress into the log: read only what is new, a line at a time
-            while CHECKPOINT not in text:
+            nonlocal seen
+            while True:
                 with open(log, "rb") as reader:
                     reader.seek(seen)
                     new = reader.read()
@@ -269,18 +294,35 @@ def run_ngspice_with_checkpoint(deck_lines, folder, name, pause_at, part_data, d
                 bad = _first_bad_line(text)       # an interactive ngspice waits at its prompt after an error
                 if bad:
                     raise BenchError(f"ngspice on {deck.name}: {bad} (see {log})")
-                if CHECKPOINT in text:
-                    break
+                if marker in text:
+                    return
                 if process.poll() is not None:
                     raise BenchError(f"ngspice on {deck.name} exited {process.returncode} before its checkpoint; "
                                      f"see {log}")
                 if time.monotonic() > deadline:
                     raise BenchError(f"ngspice on {deck.name} timed out after {minutes} minutes")
                 time.sleep(1.0)
-            go_on = bool(decide(folder / part_data))
-            commands = ["delete all", "resume", " ".join(write_rest), "quit"] if go_on else ["quit"]
-            process.stdin.write("\n".join(commands) + "\n")
-            process.stdin.flush()
+
+        try:
+            marker, count = CHECKPOINT, 0
+            while True:
+                wait_for(marker)
+                answer = decide(folder / part_data)
+                first = list(answer.commands) if isinstance(answer, Resume) else []
+                go_on = isinstance(answer, Resume) or bool(answer)
+                if not go_on:
+                    commands = ["quit"]
+                elif isinstance(answer, Resume) and answer.pause_at is not None:
+                    count += 1
+                    marker = f"@@checkpoint {count} reached@@"
+                    commands = first + ["delete all", f"stop when time > {answer.pause_at:.6e}", "resume", write_part,
+                                        f"echo {marker}"]
+                else:
+                    commands = first + ["delete all", "resume", " ".join(write_rest)] + after_write + ["quit"]
+                process.stdin.write("\n".join(commands) + "\n")
+                process.stdin.flush()
+                if commands[-1] == "quit":
+                    break
             try:
                 returncode = process.wait(timeout=max(1.0, deadline - time.monotonic()))
             except subprocess.TimeoutExpired:

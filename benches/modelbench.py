@@ -195,7 +195,7 @@ def sweep_deck(corner, ports, code, bands, name=None):
     lines += core_instance(ports) + mb.logic_loads() + mb.serializer_load()
     t_stop = schedule[-1][3] + SWEEP_TAIL
     control = [".control", "set num_threads=1", mb.OP_CONTROL, "set wr_singlescale", "set wr_vecnames",
-               "option numdgt=9", f"tran 5p {t_stop:.6e} 0 {TUNE_TMAX:.3e}",
+               "option numdgt=9", "save v(xcore.ring) v(xcore.vctrl) v(ref)", f"tran 5p {t_stop:.6e} 0 {TUNE_TMAX:.3e}",
                f"wrdata {name}.txt v(xcore.ring) v(xcore.vctrl) v(ref)", "quit", ".endc"]
     return lines + control, schedule
 
@@ -213,7 +213,8 @@ def start_deck(corner, ports, code, band):
     lines += start_inputs(vdd, ports, levels)
     lines += core_instance(ports) + mb.logic_loads() + mb.serializer_load()
     control = [".control", "set num_threads=1", mb.OP_CONTROL, "set wr_singlescale", "set wr_vecnames",
-               "option numdgt=9", f"tran 5p {START_STOP:.4e} 0 {TUNE_TMAX:.3e}",
+               "option numdgt=9", "save v(xcore.ring) v(xcore.vctrl) v(run) v(ref)",
+               f"tran 5p {START_STOP:.4e} 0 {TUNE_TMAX:.3e}",
                "wrdata start.txt v(xcore.ring) v(xcore.vctrl) v(run) v(ref)", "quit", ".endc"]
     return lines + control
 
@@ -271,7 +272,7 @@ def dac_deck(corner, ports):
     control += [f"alter v_d{i} dc = {vdd if bit else 0}" for i, bit in enumerate(mb.bits(DAC_STEP_FROM, 5)) if i != 3]
     control += [f"alter v_d3 pwl = [ 0 {vdd * d3_from} {DAC_STEP_AT:.4e} {vdd * d3_from} "
                 f"{DAC_STEP_AT + 50e-12:.6e} {vdd * d3_to} ]",
-                f"tran 0.1n {DAC_STOP:.4e} 0 0.5n",
+                "save v(xcore.vctrl) v(xcore.vbn) v(xcore.vbp) v(en)", f"tran 0.1n {DAC_STOP:.4e} 0 0.5n",
                 "wrdata dac.txt v(xcore.vctrl) v(xcore.vbn) v(xcore.vbp) v(en)", "quit", ".endc"]
     return lines + control
 
@@ -299,9 +300,24 @@ WAKE_AFTER_SLOTS = 400      # the wake is watched for 4 us after the release
 TARGET_MID = 900e6          # the gain bands: the slowest, the fastest and the one nearest 900 MHz
 
 
+# The project's step rule: at least STEP_RULE time points a ring cycle where a period is read. Each tune and start
+# deck's fewest points in a ring cycle over its read windows (measure.points_per_cycle, from the run's own time
+# points), by deck name; extract prints the least as steps_per_cycle_min, and a deck under the rule fails.
+STEP_RULE = 50
+STEPS_READ = {}
+
+
+def check_steps(name, steps):
+    STEPS_READ[name] = steps
+    if steps < STEP_RULE:
+        raise mb.BenchError(f"deck {name}: {steps} time points in a ring cycle where a period is read, under the "
+                            f"step rule's {STEP_RULE}")
+
+
 def read_sweep(corner, name, schedule):
     wave = measure.read_wrdata(corner.folder / f"{name}.txt", ["v(xcore.ring)", "v(xcore.vctrl)", "v(ref)"])
     rises = measure.crossings(wave["time"], wave["v(xcore.ring)"], corner.vdd / 2, "rise")
+    check_steps(name, min(measure.points_per_cycle(wave["time"], rises, start, end) for _, _, start, end in schedule))
     periods = {band: fit.mean_period(rises, start, end) for band, _, start, end in schedule}
     return periods, float(np.mean(wave["v(xcore.vctrl)"]))
 
@@ -336,6 +352,7 @@ def read_start(corner, steady, drift_optional=False):
         raise mb.BenchError("the start run shows no oscillation after the reference edge that starts the ring")
     first = float(after[0])
     width = mb.T_REF
+    check_steps("start", measure.points_per_cycle(wave["time"], rises, t_start, float(rises[-1])))
     means = [fit.mean_period(rises, first + i * width, first + (i + 1) * width) for i in range(2)]
     if rises[-1] < first + 3 * width:
         raise mb.BenchError("the start run ends before three reference periods after the ring's first edge")
@@ -543,6 +560,10 @@ def extract(corner, drift_optional=False, jobs=2):
     mb.emit("dac_pole_mhz", 1e-6 / (2 * math.pi * tau), "the DAC filter's pole, loaded by the ring")
     mb.emit("dac_wake_ns", vctrl_wake * 1e9, "EN rising to VCTRL back within 1 mV of its retained level")
     mb.emit("tspc_offset_ps", offset * 1e12)
+    print("  time points in a ring cycle, fewest over each deck's read windows: "
+          + ", ".join(f"{name} {steps}" for name, steps in sorted(STEPS_READ.items())))
+    mb.emit("steps_per_cycle_min", min(STEPS_READ.values()),
+            f"fewest time points in a ring cycle where a tune or start deck reads a period (rule: {STEP_RULE})")
     mb.emit("block_sim_s", sum(timing.values()), "all block simulations, the sum of their run times")
     mb.emit("block_wall_s", time.monotonic() - wall, f"all block simulations, wall time (at most {jobs} ngspice at a time)")
     return params

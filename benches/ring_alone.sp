@@ -13,7 +13,9 @@
 * mdll_count, with about 6 fF and 15 fF of the loads it drives there), the quantizer mdll_tspc (D = RING,
 * CLK = REF), the output buffer mdll_buf into the serializer's clock input (about 40 fF), and the core's 6 fF
 * of wire. Prints f_high_mhz (mean over 8 periods from 25 ns, in a 48 ns run: a window that the slowest
-* corner fills, down to about 350 MHz), the ring's supply current and power, and the levels used.
+* corner fills, down to about 350 MHz), the ring's supply current and power, the levels used, and
+* steps_per_cycle_min: the least number of the run's time points in any of those eight periods (the step rule
+* is 50; below it f_high_mhz is not printed, so the row fails as unmeasured).
 * Run: signoff sim signoff/ring.toml ring --corner tt (each corner at temp -40 and 125).
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/circuits/mdll_bias.sp
@@ -85,7 +87,30 @@ meas tran vhi max v(ring) from=25n to=46n
 let f = 8/tp/1e6
 let iua = -ir*1e6
 let pmw = -ir*v(vdd)[0]*1e3
-echo f_high_mhz = $&f
+* the step rule (at least 50 time points a ring cycle where frequency is read): the run's own time points in
+* each of the eight periods read, the least of them printed; below 50 the frequency is not printed
+let smin = 1e9
+foreach k 1 2 3 4 5 6 7 8
+  let ta = -1
+  let tb = -1
+  meas tran ta when v(ring)=$&vh rise=$k td=25n
+  let kk = $k + 1
+  meas tran tb when v(ring)=$&vh rise=$&kk td=25n
+  let inw = (time ge ta) and (time lt tb)
+  let npts = floor(mean(inw)*length(inw) + 0.5)
+  if tb <= ta
+    let npts = 0
+  end
+  if npts < smin
+    let smin = npts
+  end
+end
+echo steps_per_cycle_min = $&smin
+if smin >= 50
+  echo f_high_mhz = $&f
+else
+  echo f_high_mhz not printed: $&smin time points in a ring period, under the 50 the step rule needs
+end
 echo i_ring_ua = $&iua
 echo p_ring_mw = $&pmw
 echo swing_lo_v = $&vlo

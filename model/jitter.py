@@ -78,8 +78,18 @@ MAX_HARMONIC = 30           # harmonics of f0 whose noise folds to the offset
 ALIAS_SPAN = 10             # reference-rate aliases folded into the sampled phase (|f + m f_ref| < 1 GHz)
 T_MAX = 10e-12              # largest time step of the transients (about T/100 at 1 GHz)
 SWEEP_STOP, SWEEP_FROM = 24.0037e-9, 18e-9   # after the start-up's fast settling (a time constant of about 8 ns)
-T_MAX_SWEEP = 20e-12        # 50 steps a cycle for the sweeps' frequencies
+T_MAX_SWEEP = 16e-12        # the operating-point runs: 55 steps a cycle at 1.14 GHz (their frequencies unknown)
+STEP_RULE = 50              # the project's step rule: at least 50 time points a ring cycle where a frequency, a
+                            # period or a phase is read, 200 where jitter is (a period spread: no run here reads one)
+ISF_STEP_RULE = STEP_RULE   # the kicked and free runs read each kick's phase shift (the ISF), the rule's 50: at
+                            # 208 points a cycle (ISF_STEPS 210, a pacer) jitter_ps was 24.4822 against 24.4809 at
+                            # 99 (10 ps), the same run at tt: the finer step changes no figure
+STEPS_FREQUENCY = 55        # a run at a known frequency f that reads a frequency: largest step 1/(55 f)
+ISF_STEPS = STEPS_FREQUENCY # the kicked and free runs: 1/(ISF_STEPS f), at most T_MAX; finer than T_MAX, a pacer
+                            # gives it from FINE_LEAD cycles before the first kick (jitter_decks.pacer)
+STEP_MARGIN = 1.1           # over the operating point's frequency (the start-up runs some 10 % off it)
 LINE_STOP, LINE_FROM = 13.0037e-9, 6e-9   # stop times off the step grid (see _run_tran)
+FINE_LEAD = 2               # ring cycles before the first kick from which the kicked and free runs take fine steps
 
 
 RECORD = "jitter_runs.json"     # what estimate() ran, for analyse()
@@ -463,14 +473,32 @@ def _parallel(jobs):
     return results
 
 
-def _frequency(path, node, vdd, t_from, t_to):
+def _frequency(path, node, vdd, t_from, t_to, steps=None):
+    """The mean frequency over [t_from, t_to]; with a dict `steps`, steps[path's stem] is set to the fewest
+    time points of the run in one ring cycle there (measure.points_per_cycle)."""
     wave = measure.read_wrdata(path, [f"v({node})"])
     rises = measure.crossings(wave["time"], wave[f"v({node})"], vdd / 2, "rise")
+    if steps is not None:
+        steps[Path(path).stem] = measure.points_per_cycle(wave["time"], rises, t_from, t_to)
     return measure.mean_frequency(rises, t_from, t_to)
 
 
-def find_operating_point(info, corner, stdcells, folder, log):
-    """The band whose code-16 frequency lies nearest F0 (ternary search, two runs at a time) and the code."""
+def check_steps(steps, rule, what):
+    """The fewest of `steps` ({run: time points in a ring cycle}) must meet `rule`; returns it, or raises."""
+    if not steps:
+        raise JitterError(f"no time points counted where {what}")
+    name = min(steps, key=steps.get)
+    if steps[name] < rule:
+        raise JitterError(f"run {name}: {steps[name]} time points in a ring cycle where {what}, fewer than the "
+                          f"rule's {rule}")
+    return steps[name]
+
+
+def find_operating_point(info, corner, stdcells, folder, log, steps=None):
+    """The band whose code-16 frequency lies nearest F0 (ternary search, two runs at a time) and the code.
+    steps (a dict): each run's fewest time points in a ring cycle of its read window; a run under STEP_RULE
+    (a band faster than T_MAX_SWEEP's 1.14 GHz) is run again at a step from its own frequency."""
+    steps = {} if steps is None else steps
     import model.jitter_decks as jd
     bands = 2 ** len(info.band_pins)
     codes = 2 ** len(info.code_pins)
@@ -480,9 +508,18 @@ def find_operating_point(info, corner, stdcells, folder, log):
 
     def probe(band, code):
         tag = f"b{band}_c{code}"
-        _run_tran(lambda stop: jd.sweep_deck(info, corner, stdcells, [(tag, band, code, {})], stop, T_MAX_SWEEP,
-                                             "op_")[0], SWEEP_STOP, folder, f"op_{tag}", log=log)
-        return _frequency(folder / f"op_{tag}.txt", ring_net, corner.vdd, SWEEP_FROM, SWEEP_STOP)
+        t_max, counted = T_MAX_SWEEP, {}
+        for attempt in range(2):
+            _run_tran(lambda stop: jd.sweep_deck(info, corner, stdcells, [(tag, band, code, {})], stop, t_max,
+                                                 "op_")[0], SWEEP_STOP, folder, f"op_{tag}", log=log)
+            value = _frequency(folder / f"op_{tag}.txt", ring_net, corner.vdd, SWEEP_FROM, SWEEP_STOP, counted)
+            if counted[f"op_{tag}"] >= STEP_RULE or attempt:
+                break
+            log(f"note: op_{tag}: {counted[f'op_{tag}']} time points in a ring cycle, under the rule's {STEP_RULE}; "
+                "run again at a step from its frequency")
+            t_max = 1 / (STEPS_FREQUENCY * STEP_MARGIN * value)
+        steps[f"op_{tag}"] = check_steps(counted, STEP_RULE, "a frequency is read")
+        return value
 
     low, high = -1, bands           # bracket: f(low) <= F0 < f(high); the ends stand for -inf, +inf
     while high - low > 1:
@@ -585,7 +622,8 @@ def estimate(corner_env, folder, beta=BETA, f_loop=LOOP_BANDWIDTH, log=print):
     except jd.DeckError as error:
         raise JitterError(str(error)) from None
 
-    band, code, hz_per_lsb, f_guess = find_operating_point(info, corner, stdcells, folder, log)
+    op_steps = {}
+    band, code, hz_per_lsb, f_guess = find_operating_point(info, corner, stdcells, folder, log, op_steps)
     log(f"operating point: band {band}, code {code} (about {f_guess / 1e6:.1f} MHz), {hz_per_lsb / 1e6:.2f} MHz per LSB")
     period_guess = 1 / f_guess
     probes_preview = jd.top(info, corner, stdcells, jd.levels_for(info, band, code), True, "preview")[1]
@@ -596,17 +634,32 @@ def estimate(corner_env, folder, beta=BETA, f_loop=LOOP_BANDWIDTH, log=print):
     last_kick = max(t for t, _, _ in ordered)
     t_stop = round((last_kick + (KICK_SPACING + 2) * period_guess) / 1e-11) * 1e-11 + 3.7e-12
     all_nets = ring_nodes + lines
+    # The kicked and free runs give the ISF from their edges (ISF_STEP_RULE); the line runs read frequencies
+    # (STEP_RULE) against the free run's over the same window, before any pacer starts, so at the same step.
+    # With ISF_STEPS finer than T_MAX the kicked and free runs take it from FINE_LEAD cycles before the first
+    # kick on (a pacer), the line runs' step before it (the start-up, where nothing is read, alike in both).
+    t_max = min(T_MAX, period_guess / ISF_STEPS)
+    t_line = min(T_MAX, period_guess / (STEPS_FREQUENCY * STEP_MARGIN))
+    fine = None
+    if t_max < t_line:
+        fine = (max(LINE_STOP, t_start - FINE_LEAD * period_guess), t_max)
+        if fine[0] > t_start - period_guess:
+            raise JitterError(f"the kicks start at {t_start * 1e9:.2f} ns, too soon after the line window's end "
+                              f"({LINE_STOP * 1e9:.2f} ns) for fine steps a cycle before them")
+    log(f"kicked and free runs: steps of {t_max * 1e12:.2f} ps ({period_guess / t_max:.0f} a cycle at the operating "
+        f"point)" + (f" from {fine[0] * 1e9:.2f} ns, {t_line * 1e12:.2f} ps before" if fine else "") +
+        f"; line runs {t_line * 1e12:.2f} ps")
 
     def kicked_then_lines():
-        _run_tran(lambda stop: jd.kick_deck(info, corner, stdcells, band, code, by_node, stop, T_MAX, "kick.txt",
-                                            [ring_nodes[-1]])[0], t_stop, folder, "kick", minutes=20, log=log)
+        _run_tran(lambda stop: jd.kick_deck(info, corner, stdcells, band, code, by_node, stop, t_line, "kick.txt",
+                                            [ring_nodes[-1]], fine)[0], t_stop, folder, "kick", minutes=30, log=log)
         runs = [(f"i_{net}", band, code, {net: LINE_CURRENT}) for net in lines]
-        _run_tran(lambda stop: jd.sweep_deck(info, corner, stdcells, runs, stop, T_MAX, "line_",
+        _run_tran(lambda stop: jd.sweep_deck(info, corner, stdcells, runs, stop, t_line, "line_",
                                              impedance_nets=lines)[0], LINE_STOP, folder, "lines", log=log)
 
     def free_then_noise():
-        _run_tran(lambda stop: jd.kick_deck(info, corner, stdcells, band, code, {}, stop, T_MAX, "free.txt",
-                                            all_nets)[0], t_stop, folder, "free", minutes=20, log=log)
+        _run_tran(lambda stop: jd.kick_deck(info, corner, stdcells, band, code, {}, stop, t_line, "free.txt",
+                                            all_nets, fine)[0], t_stop, folder, "free", minutes=30, log=log)
         wave = measure.read_wrdata(folder / "free.txt", [f"v({n})" for n in all_nets])
         phases, period = _phase_voltages(wave, all_nets, corner.vdd, NOISE_PHASES, ring_nodes[-1], LINE_FROM)
         return phases
@@ -624,7 +677,7 @@ def estimate(corner_env, folder, beta=BETA, f_loop=LOOP_BANDWIDTH, log=print):
               "ring_nodes": ring_nodes, "lines": lines, "kicks": [[t, q, node] for t, q, node in ordered],
               "stage_instances": info.stage_instances,
               "starve_devices": {k: sorted(v) for k, v in info.starve_devices.items()},
-              "dac_filter_resistors": info.dac_filter_resistors}
+              "dac_filter_resistors": info.dac_filter_resistors, "op_steps": op_steps}
     (folder / RECORD).write_text(json.dumps(record, indent=1))
     result = analyse(folder, beta, f_loop, log)
     result["seconds"] = time.time() - started
@@ -644,17 +697,19 @@ def analyse(folder, beta=BETA, f_loop=LOOP_BANDWIDTH, log=print):
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise JitterError(f"{folder / RECORD}: missing or garbled ({error})") from None
     all_nets = ring_nodes + lines
+    frequency_steps = {str(k): int(v) for k, v in record.get("op_steps", {}).items()}
     free_wave = measure.read_wrdata(folder / "free.txt", [f"v({n})" for n in all_nets])
     _, period_base = _phase_voltages(free_wave, all_nets, vdd, NOISE_PHASES, ring_nodes[-1], LINE_FROM)
     ring_v = f"v({ring_nodes[-1]})"
     free_edges = np.array(measure.crossings(free_wave["time"], free_wave[ring_v], vdd / 2, "rise"))
     f_base = measure.mean_frequency(free_edges, LINE_FROM, LINE_STOP)
+    frequency_steps["free"] = measure.points_per_cycle(free_wave["time"], free_edges, LINE_FROM, LINE_STOP)
     f_settled = 1 / period_base
     log(f"ring at the operating point: {f_settled / 1e6:.2f} MHz at the end of the free run "
         f"({f_base / 1e6:.2f} MHz over {LINE_FROM * 1e9:.0f}..{LINE_STOP * 1e9:.0f} ns after the start)")
     line_gamma = {}
     for net in lines:
-        f_i = _frequency(folder / f"line_i_{net}.txt", ring_nodes[-1], vdd, LINE_FROM, LINE_STOP)
+        f_i = _frequency(folder / f"line_i_{net}.txt", ring_nodes[-1], vdd, LINE_FROM, LINE_STOP, frequency_steps)
         line_gamma[net] = 2 * math.pi * (f_i - f_base) / LINE_CURRENT
         log(f"starving line {net}: {line_gamma[net]:.4g} rad/C ({(f_i - f_base) / 1e6:+.3f} MHz for "
             f"{LINE_CURRENT * 1e6:.2f} uA in)")
@@ -663,6 +718,14 @@ def analyse(folder, beta=BETA, f_loop=LOOP_BANDWIDTH, log=print):
     kicked_wave = measure.read_wrdata(folder / "kick.txt", [ring_v])
     kicked_edges = np.array(measure.crossings(kicked_wave["time"], kicked_wave[ring_v], vdd / 2, "rise"))
     phase, gamma = kick_isf(kicked_edges, free_edges, [(t, q) for t, q, _ in ordered])
+    # the ISF is read from the edges of both runs, from the cycle before the first kick to their ends
+    first_kick = min(t for t, _, _ in ordered)
+    jitter_steps = {name: measure.points_per_cycle(wave["time"], edges, first_kick, float(edges[-1]))
+                    for name, wave, edges in (("kick", kicked_wave, kicked_edges), ("free", free_wave, free_edges))}
+    steps_min = check_steps(frequency_steps, STEP_RULE, "a frequency is read")
+    jitter_steps_min = check_steps(jitter_steps, ISF_STEP_RULE, "the ISF (each kick's phase shift) is read")
+    log("time points in a ring cycle, fewest over each run's read window: " +
+        ", ".join(f"{k} {v}" for k, v in (frequency_steps | {f"{k} (ISF)": v for k, v in jitter_steps.items()}).items()))
     node_of = np.array([node for _, _, node in ordered])
     isf = {node: (phase[node_of == node], gamma[node_of == node]) for node in ring_nodes}
     for node in ring_nodes:
@@ -746,7 +809,7 @@ def analyse(folder, beta=BETA, f_loop=LOOP_BANDWIDTH, log=print):
         "line_gamma": line_gamma,
         "band": band, "code": code, "f_ring_hz": f_base, "period_s": period_base, "hz_per_lsb": hz_per_lsb,
         "beta": beta, "loop_bandwidth_hz": f_loop, "pre_kick_ps": pre_kick_ps,
-        "corner": record["corner"],
+        "corner": record["corner"], "steps_per_cycle_min": steps_min, "isf_steps_per_cycle_min": jitter_steps_min,
     }
 
 
@@ -891,6 +954,10 @@ def main():
         key = "jitter_" + "".join(ch if ch.isalnum() else "_" for ch in name.lower()).strip("_") + "_ps"
         print(f"{key} = {value:.6g}")
     print(f"free_ring_l1mhz_dbc = {result['free_1mhz_dbc']:.6g}")
+    print(f"steps_per_cycle_min = {result['steps_per_cycle_min']}   fewest time points in a ring cycle where a "
+          f"frequency is read (rule: {STEP_RULE})")
+    print(f"isf_steps_per_cycle_min = {result['isf_steps_per_cycle_min']}   fewest in the kicked and free runs, "
+          f"where the ISF is read (rule: {ISF_STEP_RULE})")
     print(f"wall_s = {result['seconds']:.6g}")
     title = (f"Phase noise by source, estimate (ISF + .noise), schematic, {result['corner']}, "
              f"band {result['band']} code {result['code']}, {commit}")

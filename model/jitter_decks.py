@@ -18,11 +18,14 @@ Bench elements (not part of the IP) in these decks: the supplies, the reference'
 charge kicks (current pulses of a fixed charge, zero between kicks), a small DC current into a starving
 line (its frequency sensitivity), the DC sources that hold the ring's nodes at one phase of its cycle for
 .noise (their current is the nodes' short-circuit noise current, read through noiseless current-controlled
-sources) and an AC current probe at VCTRL (the DAC filter's impedance).
+sources), an AC current probe at VCTRL (the DAC filter's impedance) and, in the kicked and free runs, a
+step pacer (pacer: two B sources on their own 1 pF capacitors, connected to nothing else, that set ngspice's
+step where the ISF is read).
 """
 
 from __future__ import annotations
 
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -379,6 +382,26 @@ def sweep_deck(info, corner, stdcells, runs, t_stop, t_max, prefix, impedance_ne
     return lines + control + ["quit", ".endc"], probes
 
 
+PACER_STEP = 0.125          # a pacer's mean step over its period, measured (ngspice 45, trap, trtol 7; 0.139 at most)
+
+
+def pacer(t_step, quiet_from, quiet_to, edge=0.05e-9, name="pace"):
+    """Bench elements that hold ngspice's step to about t_step outside [quiet_from, quiet_to] and leave it to
+    the deck's tmax inside: a pair of B sources g(t) sin(2 pi fp t) and g(t) cos(2 pi fp t), each across its
+    own 1 pF to ground and connected to nothing else, g a tanh window that is 1 outside the quiet span, and a
+    PWL source with a corner 1 ps before quiet_to (into its own resistor), so that ngspice's step restarts
+    small there and its error control sees g rise. That control on the capacitors' charge then takes steps
+    of 0.125/fp on average, 0.139/fp at most (a toy deck, trap, trtol 7: an RC, tmax 20 ns, fp 1 GHz; in the
+    free ring run at tt, 4.04 ps steps for fp = 0.139/4.545 ps), so fp = PACER_STEP / t_step gives t_step on
+    average: a ring cycle of period T then holds about T / t_step time points."""
+    fp = PACER_STEP / t_step
+    gate = f"(1 - 0.5 * (tanh((time - ({quiet_from:.6e})) / {edge:.3e}) - tanh((time - ({quiet_to:.6e})) / {edge:.3e})))"
+    corner = quiet_to - 1e-12
+    return [f"b{name}_s {name}_s 0 v = {gate} * sin({2 * math.pi * fp:.9e} * time)", f"c{name}_s {name}_s 0 1p",
+            f"b{name}_c {name}_c 0 v = {gate} * cos({2 * math.pi * fp:.9e} * time)", f"c{name}_c {name}_c 0 1p",
+            f"v{name}_b {name}_b 0 pwl(0 0 {corner:.6e} 0 {corner + 1e-12:.6e} 1)", f"r{name}_b {name}_b 0 1k"]
+
+
 def kick_source(name, net, kicks, width=6e-12, edge=2e-12):
     """A current pulse train into `net`: kicks = [(time, charge in C)], trapezoids of flat `width`."""
     points = ["0 0"]
@@ -393,10 +416,13 @@ def kick_source(name, net, kicks, width=6e-12, edge=2e-12):
     return f"{name} 0 {net} pwl({' '.join(points)})"
 
 
-def kick_deck(info, corner, stdcells, band, code, kicks_by_node, t_stop, t_max, data, nets):
+def kick_deck(info, corner, stdcells, band, code, kicks_by_node, t_stop, t_max, data, nets, fine=None):
     """One open-loop run from the stopped ring with charge kicks: kicks_by_node = {top net: [(t, q)]}
-    (none: the same run unkicked). Writes the top-level `nets` into `data`."""
+    (none: the same run unkicked). Writes the top-level `nets` into `data`. fine = (t_from, t_step): the step
+    t_max until t_from, then about t_step (a pacer), the same in the kicked and the free run."""
     lines, probes = top(info, corner, stdcells, levels_for(info, band, code), True, "charge-kick ISF run")
+    if fine is not None:
+        lines += pacer(fine[1], -1e-9, fine[0])
     for index, (net, kicks) in enumerate(sorted(kicks_by_node.items())):
         if kicks:
             lines.append(kick_source(f"ikick{index}", net, kicks))

@@ -356,3 +356,44 @@ def step_settle(errors, t_kick, t_reference, before=10, settled=10, share=math.e
     a, b = abs(dev[j - 1]), abs(dev[j])
     # cycle j is numbered j + 1 (the response starts at cycle 1)
     return float(j + (a - level) / (a - b)), peak, baseline
+
+
+def steps_per_cycle(time, rises, t_from, t_to):
+    """Time points a cycle, from a run's own time points: for each pair of consecutive rising edges that both
+    lie within [t_from, t_to], the number of time points t with rise_k < t <= rise_k+1. Returns (the least
+    count, the array of counts). The step rules (at least 50 points a ring cycle where frequency or phase is
+    read, at least 200 where deterministic jitter is) compare the least count. Raises on time points that do
+    not rise, or when the span holds no complete cycle."""
+    time, rises = np.asarray(time, float), np.asarray(rises, float)
+    if time.ndim != 1 or len(time) < 2 or np.any(np.diff(time) <= 0):
+        raise MeasureError("the time points must be one-dimensional, two or more, rising")
+    if rises.ndim != 1 or np.any(np.diff(rises) <= 0):
+        raise MeasureError("the rising edges must be one-dimensional and in increasing order")
+    chosen = rises[(rises >= t_from) & (rises <= t_to)]
+    if len(chosen) < 2:
+        raise MeasureError(f"no complete cycle between {t_from:.4g} s and {t_to:.4g} s")
+    # the index of the first time point after each edge: points in (edge_k, edge_k+1] are its cycle's
+    index = np.searchsorted(time, chosen, side="right")
+    counts = np.diff(index)
+    return int(counts.min()), counts
+
+
+def points_per_cycle(time, rises, t_from, t_to):
+    """The fewest simulator time points in one ring cycle over a read window: for every cycle (from one rising
+    edge to the next) that overlaps [t_from, t_to], the number of the run's own time points t with
+    r_k <= t < r_(k+1). `time` is the run's time axis as written (wrdata, one row per accepted step), `rises`
+    the ring's rising edges. Fails on an unordered time axis, unordered edges or a window that no whole cycle
+    overlaps (no cycle read there)."""
+    time, rises = np.asarray(time, float), np.asarray(rises, float)
+    if time.ndim != 1 or len(time) < 2 or not np.all(np.isfinite(time)) or np.any(np.diff(time) < 0):
+        raise MeasureError("the time axis must be one-dimensional, finite and in order, two points or more")
+    if t_to <= t_from:
+        raise MeasureError("the read window is empty")
+    if rises.ndim != 1 or not np.all(np.isfinite(rises)) or np.any(np.diff(rises) <= 0):
+        raise MeasureError("the rising edges must be finite and in increasing order")
+    starts, ends = rises[:-1], rises[1:]
+    chosen = (ends > t_from) & (starts < t_to)
+    if not np.any(chosen):
+        raise MeasureError(f"no whole ring cycle overlaps {t_from:.4g}..{t_to:.4g} s: no points per cycle to count")
+    counts = np.searchsorted(time, ends[chosen], "left") - np.searchsorted(time, starts[chosen], "left")
+    return int(np.min(counts))

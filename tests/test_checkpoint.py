@@ -58,7 +58,61 @@ def test_a_deck_without_one_tran_and_wrdata_fails(tmp_path):
                                        "part.txt", lambda part: True)
 
 
-def test_a_run_past_its_minutes_fails(tmp_path):
+def test_a_run_past_its_minutes_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(mb, "DECK_MINUTES", 0)     # the benches' floor under a deck's time-out, off for this test
     slow = [line.replace("tran 10p 50n 0 100p", "tran 1p 200u 0 1p") for line in RC]
     with pytest.raises(mb.BenchError, match="timed out"):
         mb.run_ngspice_with_checkpoint(slow, tmp_path, "rc", 150e-6, "part.txt", lambda part: True, minutes=0.05)
+
+
+def test_commands_from_decide_run_before_the_resume(tmp_path):
+    """decide() answers Resume([...]): its commands run at the pause, then the run goes on with them. Here an
+    `alter` turns on a test pacer (a B-source gated by a DC source, across its own 1 pF, connected to nothing
+    else), and the transient's step falls from its largest (100 ps) to a few ps after the pause only."""
+    pacer = ["vctl ctl 0 0", "bpace pace 0 v = v(ctl)*sin(2*pi*10e9*time)", "cpace pace 0 1p"]
+    deck = RC[:4] + pacer + RC[4:]
+    seen = []
+
+    def decide(part):
+        seen.append(np.diff(np.loadtxt(part, skiprows=1, ndmin=2)[:, 0]))
+        return mb.Resume(["alter vctl dc = 1"])
+
+    assert mb.run_ngspice_with_checkpoint(deck, tmp_path, "rc", 25e-9, "part.txt", decide, minutes=1) is True
+    time = np.loadtxt(tmp_path / "full.txt", skiprows=1)[:, 0]
+    steps = np.diff(time)
+    before, after = steps[(time[1:] > 5e-9) & (time[1:] < 24e-9)], steps[time[1:] > 27e-9]
+    assert np.median(seen[0][-50:]) == pytest.approx(100e-12, rel=0.05)       # the largest step until the pause
+    assert np.median(before) == pytest.approx(100e-12, rel=0.05)
+    assert np.max(after) < 25e-12                                               # the pacer sets the step after it
+    assert last_time(tmp_path / "full.txt") == pytest.approx(50e-9)
+
+
+def test_a_second_checkpoint_turns_the_pacer_off_again(tmp_path):
+    """Resume(commands, pause_at): the run pauses again there and decide() is asked again; the pacer turned on at
+    the first pause (25 ns) and off at the second (35 ns) sets the step only in between."""
+    pacer = ["vctl ctl 0 0", "bpace pace 0 v = v(ctl)*sin(2*pi*10e9*time)", "cpace pace 0 1p"]
+    deck = RC[:4] + pacer + RC[4:]
+    ends = []
+
+    def decide(part):
+        ends.append(last_time(part))
+        if len(ends) == 1:
+            return mb.Resume(["alter vctl dc = 1"], pause_at=35e-9)
+        return mb.Resume(["alter vctl dc = 0"])
+
+    assert mb.run_ngspice_with_checkpoint(deck, tmp_path, "rc", 25e-9, "part.txt", decide, minutes=1) is True
+    assert len(ends) == 2 and 25e-9 <= ends[0] < 26e-9 and 35e-9 <= ends[1] < 36e-9
+    time = np.loadtxt(tmp_path / "full.txt", skiprows=1)[:, 0]
+    steps, at = np.diff(time), time[1:]
+    assert np.max(steps[(at > 27e-9) & (at < 34e-9)]) < 25e-12
+    assert np.median(steps[at > 40e-9]) == pytest.approx(100e-12, rel=0.05)
+    assert last_time(tmp_path / "full.txt") == pytest.approx(50e-9)
+    record = np.loadtxt(tmp_path / "full.txt", skiprows=1)
+    assert np.max(np.abs(record[record[:, 0] > 40e-9, 1])) == pytest.approx(0.847, abs=0.01)
+
+
+def test_a_deck_time_out_is_never_under_the_floor(tmp_path, monkeypatch):
+    # a bench's short time-out is raised to DECK_MINUTES: the run below would time out at 0.05 minutes (3 s), but
+    # ends within its floor of 1 minute
+    monkeypatch.setattr(mb, "DECK_MINUTES", 1)
+    assert mb.run_ngspice_with_checkpoint(RC, tmp_path, "rc", 20e-9, "part.txt", lambda part: True, minutes=0.0001) is True

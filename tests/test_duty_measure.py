@@ -105,3 +105,19 @@ def test_static_ring_gives_no_figure(tmp_path):
     log = run(tmp_path, pulse(1e-9, 0.5e-9), f"dc {VDD}")
     with pytest.raises(NoFigure):
         read_figures(log)
+
+
+def test_step_rule_counts_points_and_refuses_a_coarse_run(tmp_path):
+    # sine sources (no breakpoints, so the step is the run's 20 ps): a 1.25 ns cycle holds 62 or 63 time points,
+    # printed; a 2 GHz cycle holds 25, under the step rule's 50, so no figure is printed (a count over a half or a
+    # double period would give about 31 or 125)
+    sine = lambda f: f"sin({VDD / 2} {VDD / 2} {f:.4e})"
+    log = run(tmp_path, sine(800e6), sine(800e6))
+    steps = float(re.search(r"^steps_per_cycle_min = (\S+)$", log, re.M).group(1))
+    assert 61 <= steps <= 64
+    assert read_figures(log)["duty_pct"] == pytest.approx(50.0, abs=0.1)
+    log = run(tmp_path, sine(2e9), sine(2e9))
+    steps = float(re.search(r"^steps_per_cycle_min = (\S+)$", log, re.M).group(1))
+    assert 24 <= steps <= 26
+    with pytest.raises(NoFigure):
+        read_figures(log)

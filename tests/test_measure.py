@@ -339,3 +339,61 @@ def test_worst_frequency_error_picks_the_worst_group_in_both_orders():
     assert m.worst_frequency_error(np.arange(0, 21) * 0.5e-9, 0, 1, 10, nominal) == pytest.approx(100, abs=1e-6)
     with pytest.raises(m.MeasureError):
         m.worst_frequency_error(np.arange(0, 5) * 1e-9, 0, 1, 10, nominal)
+
+
+def test_steps_per_cycle_counts_the_runs_own_points_and_takes_the_least():
+    # 1 ns cycles sampled every 10 ps (100 points a cycle), then every 40 ps from 5 ns (25 a cycle)
+    time = np.concatenate([np.arange(500) * 10e-12, 5e-9 + np.arange(126) * 40e-12])
+    rises = (np.arange(10) + 0.05) * 1e-9
+    least, counts = m.steps_per_cycle(time, rises, 0.0, 4.9e-9)
+    assert least == 100 and len(counts) == 4
+    least, counts = m.steps_per_cycle(time, rises, 0.0, 10e-9)
+    assert least == 25                      # the coarse part sets the least (a factor of 4, not 2 or 1)
+    assert counts[0] == 100
+    # a span with one edge only, falling time points, a garbled edge list: no figure
+    with pytest.raises(m.MeasureError):
+        m.steps_per_cycle(time, rises, 2.01e-9, 2.9e-9)
+    with pytest.raises(m.MeasureError):
+        m.steps_per_cycle(time[::-1], rises, 0.0, 10e-9)
+    with pytest.raises(m.MeasureError):
+        m.steps_per_cycle(time, rises[::-1], 0.0, 10e-9)
+
+
+def test_dj_window_readable_keeps_pacer_b_on_unless_the_window_cannot_be_read():
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import loop
+    t_ref, t_nom, t_first = 10e-9, 1e-9, 75e-9
+    dj_from = t_first + 52.5 * t_ref
+    t_check = dj_from - loop.CHECK_BEFORE_DJ
+    starts = [t_first - 0.5e-9 + k * t_ref for k in range(53)]      # the last at t_first + 52 T, before t_check
+    good = [(when, 3e-12) for when in starts]
+    assert loop.dj_window_readable(good, t_first, t_check, dj_from, t_nom)[0] is True
+    bad_last = good[:-1] + [(starts[-1], 40e-12)]
+    on, last = loop.dj_window_readable(bad_last, t_first, t_check, dj_from, t_nom)
+    assert on is False and last == (starts[-1], 40e-12)
+    # no ring edge in the last window: +inf, known bad
+    assert loop.dj_window_readable(good[:-1] + [(starts[-1], math.inf)], t_first, t_check, dj_from, t_nom)[0] is False
+    # a bad cycle a whole window before: the last window may still start the lock before dj_from
+    assert loop.dj_window_readable(good[:-2] + [(starts[-2], 40e-12), good[-1]], t_first, t_check, dj_from,
+                                   t_nom)[0] is True
+    # the record ends a window early (checkpoint 12 ns before dj_from): a bad latest cycle does not rule it out
+    assert loop.dj_window_readable(good[:-2] + [(starts[-2], 40e-12)], t_first, dj_from - 12e-9, dj_from,
+                                   t_nom)[0] is True
+    # a window that opened just before the checkpoint with its period not yet complete is not known
+    late = good + [(t_check - 1.5e-9, math.inf)]
+    assert loop.dj_window_readable(late, t_first, t_check, dj_from, t_nom) == (True, good[-1])
+    assert loop.dj_window_readable([], t_first, t_check, dj_from, t_nom) == (True, None)
+
+
+def test_dj_window_broken_finds_the_first_known_bad_cycle_in_the_window():
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import loop
+    dj_from, t_nom = 600e-9, 1e-9
+    errors = [(590e-9, 40e-12), (600.5e-9, 2e-12), (610.5e-9, -16e-12), (620.5e-9, 1e-12)]
+    # the cycle before the window does not count; -16 ps does (outside 15 ps)
+    assert loop.dj_window_broken(errors, 625e-9, dj_from, t_nom) == (610.5e-9, -16e-12)
+    assert loop.dj_window_broken(errors[:2], 615e-9, dj_from, t_nom) is None
+    # no ring edge in a window (+inf): bad once its period would be complete, unknown before
+    late = errors[:2] + [(610.5e-9, math.inf)]
+    assert loop.dj_window_broken(late, 611.5e-9, dj_from, t_nom) is None
+    assert loop.dj_window_broken(late, 614e-9, dj_from, t_nom) == (610.5e-9, math.inf)

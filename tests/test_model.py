@@ -335,3 +335,37 @@ def test_incomplete_or_wrong_parameters_fail(tmp_path, edit, word):
     path.write_text(json.dumps(data).replace("NaN", "NaN"))
     with pytest.raises(mparams.ParamError, match=word):
         mparams.load(path)
+
+
+# ---------------------------------------------------------------- the jitter estimate's step rules
+
+def test_jitter_frequency_reads_count_their_points_per_cycle_and_the_rules_fail_below(tmp_path):
+    from model import jitter as J
+    # 1 GHz on a 16 ps grid: 62 or 63 points a cycle
+    time = np.arange(0, 24.5e-9, 16e-12)
+    (tmp_path / "op_b1_c16.txt").write_text(" time v(ring)\n" + "\n".join(
+        f" {t:.9e} {0.9 + 0.9 * math.sin(2 * math.pi * 1e9 * t):.6f}" for t in time) + "\n")
+    steps = {}
+    f = J._frequency(tmp_path / "op_b1_c16.txt", "ring", 1.8, 18e-9, 24e-9, steps)
+    assert f == pytest.approx(1e9, rel=1e-4)
+    assert steps == {"op_b1_c16": 62}
+    assert J.check_steps(steps, J.STEP_RULE, "a frequency is read") == 62
+    with pytest.raises(J.JitterError, match="op_b1_c16: 62 time points"):
+        J.check_steps(steps, 200, "jitter is read")
+    with pytest.raises(J.JitterError):
+        J.check_steps({}, J.STEP_RULE, "a frequency is read")
+
+
+def test_the_pacer_sets_its_frequency_from_the_step_and_is_quiet_only_in_its_span():
+    from model import jitter_decks as D
+    lines = D.pacer(4e-12, 1e-9, 10e-9)
+    sources = [line for line in lines if line.startswith("bpace_")]
+    assert len(sources) == 2 and all(" 1p" in line for line in lines if line.startswith("cpace_"))
+    omega = float(sources[0].split("sin(")[1].split("*")[0])
+    assert omega / (2 * math.pi) == pytest.approx(D.PACER_STEP / 4e-12, rel=1e-6)     # 31.25 GHz for 4 ps
+    # the gate, evaluated as the B source does: 1 outside [1 ns, 10 ns], 0 inside
+    gate = sources[0].split("v = ")[1].rsplit(" * sin(", 1)[0]
+    for t, expected in ((0.5e-9, 1.0), (5e-9, 0.0), (12e-9, 1.0)):
+        assert eval(gate, {"tanh": math.tanh, "time": t}) == pytest.approx(expected, abs=1e-6)
+    # a PWL corner just before the span's end restarts ngspice's step there
+    assert any(line.startswith("vpace_b pace_b 0 pwl(0 0 9.999000e-09 0 1.000000e-08 1)") for line in lines)

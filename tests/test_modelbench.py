@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -14,6 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 import mdllbench as mb  # noqa: E402
+from mdllbench import measure  # noqa: E402
 import modelbench  # noqa: E402
 
 
@@ -104,3 +106,73 @@ def test_run_side_by_side_returns_every_result_and_raises_the_first_failure():
     with pytest.raises(mb.BenchError, match="first"):
         mb.run_side_by_side({"x": fails("first"), "y": fails("second"), "z": lambda: ran.append("z")}, 1)
     assert sorted(ran) == ["first", "second", "z"]       # every call ran to its end
+
+
+def deck_corner(tmp_path):
+    return SimpleNamespace(name="tt", vdd=1.8, temp=27.0, header=tmp_path / "h.spice", netlist=tmp_path / "n.spice",
+                           folder=tmp_path)
+
+
+def test_the_rule_fails_below_fifty_points_a_cycle():
+    modelbench.STEPS_READ.clear()
+    modelbench.check_steps("sweep_c16_0", 50)
+    assert modelbench.STEPS_READ == {"sweep_c16_0": 50}
+    with pytest.raises(mb.BenchError, match="under the step rule's 50"):
+        modelbench.check_steps("sweep_c16_8", 49)
+
+
+def test_the_tune_read_counts_points_per_cycle_from_the_run(tmp_path):
+    # a 1 GHz ring on a 10 ps grid (100 points a cycle) read over two band windows
+    corner = deck_corner(tmp_path)
+    time = np.arange(0, 60e-9, 10e-12)
+    ring = 0.9 + 0.9 * np.sin(2 * np.pi * 1e9 * time)
+    rows = "\n".join(f" {t:.9e} {r:.6f} 0.8 0" for t, r in zip(time, ring))
+    (tmp_path / "s.txt").write_text(" time v(xcore.ring) v(xcore.vctrl) v(ref)\n" + rows + "\n")
+    modelbench.STEPS_READ.clear()
+    periods, mean = modelbench.read_sweep(corner, "s", [(0, 0.0, 8e-9, 18e-9), (1, 18e-9, 24e-9, 34e-9)])
+    assert periods[0] == pytest.approx(1e-9, rel=1e-6) and periods[1] == pytest.approx(1e-9, rel=1e-6)
+    assert modelbench.STEPS_READ["s"] == 100
+    # the same ring on a 25 ps grid: 40 points a cycle, under the rule
+    coarse = time[::5]
+    rows = "\n".join(f" {t:.9e} {0.9 + 0.9 * np.sin(2 * np.pi * 1e9 * t):.6f} 0.8 0" for t in coarse)
+    (tmp_path / "s.txt").write_text(" time v(xcore.ring) v(xcore.vctrl) v(ref)\n" + rows + "\n")
+    with pytest.raises(mb.BenchError):
+        modelbench.read_sweep(corner, "s", [(0, 0.0, 8e-9, 18e-9)])
+    (tmp_path / "s.txt").write_text(" time v(xcore.ring) v(xcore.vctrl) v(ref)\n")
+    with pytest.raises(Exception):
+        modelbench.read_sweep(corner, "s", [(0, 0.0, 8e-9, 18e-9)])
+
+
+# ---------------------------------------------------------------- scripts/measure.py points_per_cycle
+
+def test_points_per_cycle_known_answer():
+    # a 1 GHz sine on a 10 ps grid: 100 time points in every cycle; 20 ps in the second half: 50 there
+    fine = np.arange(0, 20e-9, 10e-12)
+    coarse = np.arange(20e-9, 40e-9 + 1e-15, 20e-12)
+    time = np.concatenate([fine, coarse])
+    ring = np.sin(2 * np.pi * 1e9 * time - 0.3)
+    rises = measure.crossings(time, ring, 0.0, "rise")
+    assert measure.points_per_cycle(time, rises, 2e-9, 18e-9) == 100
+    assert measure.points_per_cycle(time, rises, 22e-9, 38e-9) == 50
+    assert measure.points_per_cycle(time, rises, 2e-9, 38e-9) == 50     # the fewest over the window
+    # extra points around each edge (as ngspice's error control puts them) add to a cycle's count
+    extra = np.sort(np.concatenate([fine, rises[rises < 19e-9] + 1e-13]))
+    assert measure.points_per_cycle(extra, rises, 2e-9, 18e-9) == 101
+
+
+def test_points_per_cycle_rejects_garbled_or_missing_input():
+    time = np.arange(0, 10e-9, 10e-12)
+    rises = np.arange(0.5e-9, 10e-9, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.points_per_cycle(time[::-1], rises, 1e-9, 5e-9)          # time out of order
+    with pytest.raises(measure.MeasureError):
+        measure.points_per_cycle(time, rises[::-1], 1e-9, 5e-9)          # edges out of order
+    with pytest.raises(measure.MeasureError):
+        measure.points_per_cycle(time, rises, 20e-9, 30e-9)              # no cycle in the window
+    with pytest.raises(measure.MeasureError):
+        measure.points_per_cycle(time, rises, 5e-9, 5e-9)                # empty window
+    with pytest.raises(measure.MeasureError):
+        measure.points_per_cycle(time, [], 1e-9, 5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.points_per_cycle(np.array([0.0, np.nan, 1e-9]), rises, 1e-9, 5e-9)
+

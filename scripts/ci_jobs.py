@@ -1,0 +1,206 @@
+"""Where CI's time went: one row per simulation deck of a whole `signoff run` (generator of docs/ci.md's tables).
+
+    python3 scripts/ci_jobs.py build/signoff/mdll build/signoff/ring > build/ci_jobs.md
+
+It reads the run folders that signoff left (spec/BENCH/CONDITION/ and the faults' copies under faults/), and for
+each ngspice deck there (NAME.sp beside its log NAME.log) gives:
+  span_ns       the transient's stop time, from the deck's `tran` lines (several `tran` lines, as in a sweep of
+                operating points, add up)
+  tmax_ps       the largest step the deck allows (its `tran` lines' fourth field; the smallest where several)
+  points        the time points the run kept, from ngspice's 'No. of Data Rows' lines (summed over its runs)
+  mosfets       the kit transistors in the deck, its subcircuits flattened (the deck, the cells' netlist
+                cells.spice of its folder, circuits/*.sp and the kit's standard cells it names)
+  wall_s        the deck's own time: its log's last write less the deck's (signoff's folders keep both)
+and for each run folder its wall time (its newest file less its oldest) and the bench's printed step figures
+(`... steps_per_cycle_min = N` lines of command.log). It judges nothing: it reads what the run left.
+Fails when a folder has no command.log, a deck has no log or a log has no data rows where its deck has a tran.
+"""
+
+from __future__ import annotations
+
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+FET = re.compile(r"^\s*[xm]\S*\s.*\bsky130_fd_pr__[np]fet\w*", re.I)
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+class JobsError(RuntimeError):
+    """A run folder that cannot be read."""
+
+
+def number(word):
+    """A SPICE number (1.5n, 20p, 3e-9) in base units."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnum]?)\w*", word.strip().lower())
+    if not match:
+        raise JobsError(f"not a number: {word!r}")
+    scale = 1e6 if match.group(2) == "meg" else UNITS[match.group(2)]
+    return float(match.group(1)) * scale
+
+
+def tran_lines(deck_text):
+    """(stop, tmax or None) of each `tran` line of a deck (control lines, not .tran cards with parameters)."""
+    out = []
+    for line in deck_text.splitlines():
+        words = line.split()
+        if words and words[0].lower() in ("tran", ".tran"):
+            fields = [w for w in words[1:] if not w.lower().startswith("uic")]
+            if len(fields) < 2:
+                raise JobsError(f"a tran line without a stop time: {line.strip()!r}")
+            out.append((number(fields[1]), number(fields[3]) if len(fields) > 3 else None))
+    return out
+
+
+def data_rows(log_text):
+    return [int(n) for n in re.findall(r"No\. of Data Rows\s*:\s*(\d+)", log_text)]
+
+
+def subcircuits(text):
+    """{name: body lines} of every .subckt in a netlist text (lower-case names)."""
+    out, name, body = {}, None, []
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1:
+            name, body = words[1].lower(), []
+        elif head == ".ends" and name:
+            out[name] = body
+            name = None
+        elif name:
+            body.append(line)
+    return out
+
+
+def top_level(text):
+    """The lines of a netlist outside its .subckt definitions."""
+    out, inside = [], False
+    for line in text.splitlines():
+        head = line.split()[0].lower() if line.split() else ""
+        if head == ".subckt":
+            inside = True
+        elif head == ".ends":
+            inside = False
+        elif not inside:
+            out.append(line)
+    return out
+
+
+def count_fets(lines, library, seen=()):
+    """Kit transistors in `lines`, every instance of a subcircuit of `library` flattened."""
+    total = 0
+    for line in lines:
+        if line.lstrip().startswith(("*", "+", ".")):
+            continue
+        if FET.match(line):
+            total += 1
+            continue
+        words = line.split()
+        if words and words[0][0].lower() == "x":
+            cell = next((w.lower() for w in reversed(words[1:]) if "=" not in w), None)
+            if cell in library and cell not in seen:
+                total += count_fets(library[cell], library, seen + (cell,))
+    return total
+
+
+def library_of(folder, deck_text):
+    texts = [deck_text]
+    for path in [folder / "cells.spice", *sorted((ROOT / "circuits").glob("*.sp"))]:
+        if path.is_file():
+            texts.append(path.read_text(errors="replace"))
+    for include in re.findall(r"^\.include\s+(\S+)", deck_text, flags=re.M | re.I):
+        path = Path(include)
+        if "sky130_fd_sc" in include and path.is_file():
+            texts.append(path.read_text(errors="replace"))
+    library = {}
+    for text in texts:
+        library.update(subcircuits(text))
+    return library
+
+
+@dataclass
+class Deck:
+    folder: Path
+    name: str
+    span_ns: float
+    tmax_ps: float | None
+    points: int
+    mosfets: int
+    wall_s: float
+
+
+def decks_of(folder):
+    out = []
+    for deck in sorted(folder.glob("*.sp")):
+        text = deck.read_text(errors="replace")
+        trans = tran_lines(text)
+        if not trans:
+            continue
+        log = deck.with_suffix(".log")
+        if not log.is_file():
+            raise JobsError(f"{deck} has no log {log.name}")
+        rows = data_rows(log.read_text(errors="replace"))
+        if not rows:
+            raise JobsError(f"{log} has no 'No. of Data Rows' line, though its deck runs a transient")
+        maxes = [t for _, t in trans if t is not None]
+        body = top_level(text)
+        out.append(Deck(folder, deck.stem, sum(stop for stop, _ in trans) * 1e9, min(maxes) * 1e12 if maxes else None,
+                        sum(rows), count_fets(body, library_of(folder, text)), log.stat().st_mtime - deck.stat().st_mtime))
+    return out
+
+
+def run_folders(top):
+    """Every folder under top that holds a command.log (one bench run at one condition)."""
+    return sorted(path.parent for path in Path(top).rglob("command.log"))
+
+
+def folder_wall(folder):
+    times = [path.stat().st_mtime for path in folder.iterdir() if path.is_file()]
+    return max(times) - min(times)
+
+
+def step_figures(folder):
+    text = (folder / "command.log").read_text(errors="replace")
+    return dict(re.findall(r"^(\w*steps_per_cycle\w*) = ([-+\d.eE]+)", text, flags=re.M))
+
+
+def render(tops):
+    lines = ["| run folder | wall s | deck | span ns | tmax ps | points | MOSFETs | deck wall s | step figures |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    total = 0.0
+    for top in tops:
+        folders = run_folders(top)
+        if not folders:
+            raise JobsError(f"no run folder (no command.log) under {top}")
+        for folder in folders:
+            where = folder.relative_to(Path(top).parent)
+            steps = ", ".join(f"{k} {v}" for k, v in step_figures(folder).items()) or "-"
+            decks = decks_of(folder)
+            total += sum(deck.wall_s for deck in decks)
+            if not decks:
+                lines.append(f"| {where} | {folder_wall(folder):.0f} | (no transient deck) | | | | | | {steps} |")
+            for deck in decks:
+                tmax = f"{deck.tmax_ps:.3g}" if deck.tmax_ps is not None else "-"
+                lines.append(f"| {where} | {folder_wall(folder):.0f} | {deck.name} | {deck.span_ns:.4g} | {tmax} | "
+                             f"{deck.points} | {deck.mosfets} | {deck.wall_s:.0f} | {steps} |")
+    lines.append("")
+    lines.append(f"Sum of the decks' own wall times: {total:.0f} s.")
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) < 2:
+        raise SystemExit(__doc__)
+    try:
+        print("<!-- generated by scripts/ci_jobs.py from " + " ".join(argv[1:]) + " -->")
+        print(render([Path(a) for a in argv[1:]]))
+    except JobsError as error:
+        raise SystemExit(f"ci_jobs: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

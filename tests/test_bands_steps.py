@@ -1,0 +1,109 @@
+"""The band bench's step rule: points a ring cycle over its read windows (measure.points_per_cycle, as the bench
+calls it), its check, and the pacer's deck lines (stops, measurements and times in order)."""
+
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "benches"))
+import measure as m  # noqa: E402
+import bands  # noqa: E402
+import mdllbench as mb  # noqa: E402
+
+
+def ring(period, t_end, step, delay=0.0):
+    """Time points every `step` and the rising edges of a ring of `period` on them."""
+    time = np.arange(int(round(t_end / step))) * step
+    rises = np.arange(delay, t_end - period, period)
+    return time, rises
+
+
+def test_points_per_cycle_counts_the_cycles_around_a_read_window():
+    # 1 ns cycles at a 20 ps step: 50 points a cycle; at 40 ps from 20 ns: 25
+    time = np.concatenate([np.arange(1000) * 20e-12, 20e-9 + np.arange(500) * 40e-12])
+    rises = 0.305e-9 + np.arange(39) * 1e-9
+    assert m.points_per_cycle(time, rises, 5e-9, 9e-9) == 50
+    # a window ending at 20.1 ns reads the cycle from 19.305 to 20.305 ns (its interpolated count), part coarse:
+    # 34 fine points (19.32..19.98 ns) and 8 coarse (20.00..20.28 ns), not 50
+    assert m.points_per_cycle(time, rises, 10e-9, 20.1e-9) == 42
+    assert m.points_per_cycle(time, rises, 25e-9, 30e-9) == 25      # a factor of 2 below the fine part
+
+
+def test_points_per_cycle_sees_the_cycle_before_the_window():
+    # the cycle that brackets the window's start is read (window_frequency interpolates in it): coarse there
+    time = np.concatenate([np.arange(250) * 40e-12, 10e-9 + np.arange(1000) * 10e-12])
+    rises = np.arange(0.505e-9, 19e-9, 2e-9)                         # 2 ns cycles: ..., 8.505, 10.505, 12.505 ns
+    assert m.points_per_cycle(time, rises, 11e-9, 15e-9) == 200      # fine throughout: 2 ns / 10 ps
+    # from 10.2 ns the cycle 8.505..10.505 ns counts: 37 coarse points (8.52..9.96 ns) and 51 fine (10.00..10.50)
+    assert m.points_per_cycle(time, rises, 10.2e-9, 15e-9) == 88
+
+
+def test_points_per_cycle_refuses_garbled_input():
+    time, rises = ring(1e-9, 20e-9, 20e-12)
+    with pytest.raises(m.MeasureError):
+        m.points_per_cycle(time[::-1], rises, 2e-9, 5e-9)           # time does not rise
+    with pytest.raises(m.MeasureError):
+        m.points_per_cycle(time, rises[::-1], 2e-9, 5e-9)           # edges out of order
+    with pytest.raises(m.MeasureError):
+        m.points_per_cycle(time, rises, 5e-9, 5e-9)                 # an empty window
+    with pytest.raises(m.MeasureError):
+        m.points_per_cycle(time, [], 2e-9, 5e-9)                    # no edges: no cycle read
+    with pytest.raises(m.MeasureError):
+        m.points_per_cycle(time, rises, 30e-9, 35e-9)               # no cycle reaches the window
+
+
+def test_check_steps_prints_the_least_and_fails_below_50(capsys):
+    steps = {(band, code): 60 + band for band in bands.BANDS for code in bands.CODES}
+    steps[31, 31] = 52
+    assert bands.check_steps(steps) == (31, 31)
+    assert re.search(r"^steps_per_cycle_min = 52 ", capsys.readouterr().out, flags=re.M)
+    steps[30, 0] = 28
+    with pytest.raises(mb.BenchError, match="band 30 at code 0"):
+        bands.check_steps(steps)
+    assert "steps_per_cycle_min = 28" in capsys.readouterr().out
+    with pytest.raises(mb.BenchError):
+        bands.check_steps({})
+
+
+def test_pacer_script_stops_at_every_band_change_and_reads_the_band_before():
+    lines = bands.pacer_script(1.8)
+    stops = [float(line.split()[-1]) for line in lines if line.startswith("stop when time >")]
+    assert stops == pytest.approx([bands.band_start(band) for band in list(bands.BANDS)[1:]])
+    assert sum(line == "resume" for line in lines) == len(bands.BANDS) - 1
+    assert lines.index(next(line for line in lines if line.startswith("tran "))) == 1
+    # each band's period is measured from the start of the band before's second window, before its change
+    for band in list(bands.BANDS)[1:]:
+        meas = next(line for line in lines if line.startswith(f"meas tran pacer_t{band - 1} "))
+        td = float(re.search(r"td=(\S+)", meas).group(1))
+        assert td == pytest.approx(bands.windows(band - 1)[1][0])
+        assert td + 2 * 3.7e-9 < bands.band_start(band)          # two edges of the slowest band before the change
+    # band k's fine step covers its windows with LEAD band k-1 periods either side
+    for band in list(bands.BANDS)[1:]:
+        (a, _), (_, d) = bands.windows(band)
+        ton = next(line for line in lines if line.startswith("let pacer_ton") and f"{a:.6e}" in line)
+        toff = next(line for line in lines if line.startswith("let pacer_toff") and f"{d:.6e}" in line)
+        assert f"- {bands.LEAD:g} * pacer_t{band - 1}" in ton and f"+ {bands.LEAD:g} * pacer_t{band - 1}" in toff
+    # band 0's: LEAD_0 either side; the pacer starts at band 0's bound, off at the operating point
+    pacer = "\n".join(bands.pacer_lines())
+    (a, _), (_, d) = bands.windows(0)
+    assert float(re.search(r"vpacer_on pacer_on 0 (\S+)", pacer).group(1)) == pytest.approx(a - bands.LEAD_0)
+    assert float(re.search(r"vpacer_off pacer_off 0 (\S+)", pacer).group(1)) == pytest.approx(d + bands.LEAD_0)
+    assert float(re.search(r"vpacer_f pacer_f 0 (\S+)", pacer).group(1)) == pytest.approx(bands.F0_BOUND / 1e9)
+    assert re.search(r"vpacer_en pacer_en 0 pwl\(0 0 ", pacer)
+    rate = float(re.search(r"i = v\(pacer_en\)\*(\S+?)\*v\(pacer_f\)", pacer).group(1))
+    assert rate == pytest.approx(bands.PACER_STEP * bands.FINE_POINTS)
+    assert bands.FINE_POINTS * bands.STEP_UP / 1.082 >= 54            # room for the largest band step, 8.2%
+    assert pacer.count("sin(6.283185307179586*(v(pacer_phi)+") == 3
+
+
+def test_windows_end_a_slowest_period_before_the_next_change():
+    for band in list(bands.BANDS)[:-1]:
+        (a, b), (c, d) = bands.windows(band)
+        assert bands.band_start(band) < a < b == c < d
+        assert bands.band_start(band + 1) - d >= 3.6e-9
+    assert bands.windows(31)[1][1] < bands.T_STOP

@@ -1,0 +1,82 @@
+"""Tests of scripts/ci_jobs.py (docs/ci.md's table of decks): a known folder, and folders that must fail."""
+
+import os
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+
+import ci_jobs  # noqa: E402
+
+DECK = """* a test deck
+.subckt pair a b vdd vss
+xn a b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xp a b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+.ends
+.subckt quad a b vdd vss
+x1 a m vdd vss pair
+x2 m b vdd vss pair
+.ends
+xq in out vdd 0 quad
+xn1 out in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.control
+tran 5p 20n 0 40p
+tran 5p 1.5u 0 2e-10
+.endc
+"""
+
+
+def make_folder(tmp_path, log="No. of Data Rows : 501\nNo. of Data Rows : 1200\n", deck=DECK):
+    folder = tmp_path / "mdll" / "spec" / "loop" / "tt_nsel_10.0"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("lock_cycles = 12\nsteps_per_cycle_min = 57\ndj_steps_per_cycle_min = 231\n")
+    (folder / "d.sp").write_text(deck)
+    if log is not None:
+        (folder / "d.log").write_text(log)
+        os.utime(folder / "d.sp", (1000, 1000))
+        os.utime(folder / "d.log", (1090, 1090))
+    return folder
+
+
+def test_known_folder(tmp_path):
+    folder = make_folder(tmp_path)
+    [deck] = ci_jobs.decks_of(folder)
+    assert deck.span_ns == pytest.approx(1520.0)      # two tran lines add up: 20 ns + 1.5 us
+    assert deck.tmax_ps == pytest.approx(40.0)        # the smaller largest step
+    assert deck.points == 1701
+    assert deck.mosfets == 5                          # quad: two pairs of two, flattened; and one more
+    assert deck.wall_s == pytest.approx(90.0)
+    assert ci_jobs.step_figures(folder) == {"steps_per_cycle_min": "57", "dj_steps_per_cycle_min": "231"}
+    text = ci_jobs.render([tmp_path / "mdll"])
+    assert "| mdll/spec/loop/tt_nsel_10.0 |" in text and "| 1701 | 5 | 90 |" in text
+
+
+def test_numbers():
+    assert ci_jobs.number("1.5n") == pytest.approx(1.5e-9)
+    assert ci_jobs.number("20p") == pytest.approx(2e-11)
+    assert ci_jobs.number("3e-9") == pytest.approx(3e-9)
+    assert ci_jobs.number("2meg") == pytest.approx(2e6)
+    with pytest.raises(ci_jobs.JobsError):
+        ci_jobs.number("fast")
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(ci_jobs.JobsError):
+        ci_jobs.decks_of(make_folder(tmp_path, log=None))
+
+
+def test_log_without_rows_fails(tmp_path):
+    with pytest.raises(ci_jobs.JobsError):
+        ci_jobs.decks_of(make_folder(tmp_path, log="ngspice-45 done\n"))
+
+
+def test_tran_without_stop_fails(tmp_path):
+    with pytest.raises(ci_jobs.JobsError):
+        ci_jobs.decks_of(make_folder(tmp_path, deck=".control\ntran 5p\n.endc\n"))
+
+
+def test_empty_top_fails(tmp_path):
+    with pytest.raises(ci_jobs.JobsError):
+        ci_jobs.render([tmp_path])

@@ -56,3 +56,99 @@ run's log):
 The ff, N = 10 run is the first in which the transistor loop met the lock criterion (15 ps for 10 cycles), at
 57 cycles; its deterministic jitter and power are not printed because the 20 cycles before standby begin
 before cycle 57.
+
+## Step pacers, the step rules, and the lock-only run at N = 9
+
+The project's step rules: at least 50 time points a ring cycle wherever frequency or phase is read (the lock
+span, the relock span, min_phase's span, holdover's span), and at least 200 in the det_jitter window whenever
+dj_pp_ps is printed. The bench used a fixed largest step T/50 everywhere instead: 51-52 points a ring cycle
+where the ring runs, about 51-70 in the det_jitter window, and 23% of the main run's points (18,800 of 80,890)
+spent with the ring stopped (the reset's preamble, standby, the wake's 20-cycle bias settle).
+
+ngspice cannot change tmax during a run, and a PULSE or PWL source's breakpoints stop the co-simulation, so the
+probe and the main run now have a coarse largest step (0.25 ns) and *step pacers*: bench-side numerical
+devices, not part of the IP (benches/loop.py pacer()). The runs below (v1 to v3) had a pacer of two B-sources,
+g(t) sin(2 pi f t) and g(t) cos(2 pi f t), each across its own 1 pF to ground and connected to nothing else; the
+truncation-error control then takes a step of about 0.052 / f (at most about 0.067 / f) wherever the gate g is
+not tiny, and the largest step elsewhere, but rejects 27-35 % of its steps (the step follows the sine's phase).
+The bench now has three phases, 3 kV on 1 aF each (PACE_STEP 0.102 / f, PACE_A = 5.5 / T and PACE_B = 22 / T for
+the same points a cycle; docs/ci.md, The step pacer): on the paced probe deck at tt, N = 10 (presets given, band 27,
+code 14; scratch harness calling loop.phase_probe) 2552 time points against 2588, the fewest and the median in a
+ring cycle 54 and 55 in both, t0 75.1907 against 75.1991 ns, and 38.9 against 63.1 CPU seconds; on a copy of the
+probe deck 242 steps rejected against 1840 and 18846 Newton iterations against 23681. Pacer A (f = 2.7 / T then) is on from 1.5 reference cycles before RUN rises to 1.5 after it falls,
+and again from 1.5 before it rises after the wake; its windows come from the logic's schedule (ring_start,
+STANDBY_STOP, WAKE_RUN) and the bench checks them against the run's own RUN edges (cover()). Pacer B (f = 13 / T then,
+some 250 points a cycle) covers the det_jitter window, gated by a DC source: the main run pauses 2 ns before the
+window (mdllbench.run_ngspice_with_checkpoint, whose decide() may now return Resume(commands, pause_at)), and B
+is altered on unless the latest injected cycle is outside 15 ps with no window left before the det_jitter
+window (dj_pp_ps can then no longer be printed); while B is on, the run pauses 3 ns after each reference edge of
+the window and B goes off at the first injected cycle there outside 15 ps. The phase probe pauses 2.5 reference
+cycles after RUN's rise and ends there when its record holds what first_injection reads. The bench prints,
+counted from the run's own time points (measure.steps_per_cycle: points between consecutive ring rising edges,
+the least over the span), `steps_per_cycle_min` (from the first injection to the end), `dj_steps_per_cycle_min`
+(whenever dj_pp_ps is printed) and `probe_steps_per_cycle_min`, and fails below the rules. At N = 9, which
+only lock_typical reads, the main run ends at the standby request's time (lock figures and the 20 cycles before
+standby; no standby, wake or reference-loss figures).
+
+Pacer B was tested on a slice (tests and build/scratch, not kept): the main() of the bench at tt, N = 9 with a
+14-cycle lock span and a 3-cycle det_jitter window; with the lock tolerance forced to 1 s (every cycle
+"locked") the checkpoint turned B on, the step fell from 18 ps to 4.1 ps, and the bench printed
+dj_steps_per_cycle_min = 250; with B forced on at the first checkpoint and the real 15 ps rule, the next pause
+turned it off at the first cycle outside 15 ps (+89.9 ps) and the step went back to 18 ps.
+
+The comparison at tt, N = 10 (`signoff sim signoff/mdll.toml loop --corner tt --at nsel=10`, schematic). The
+baseline is commit cf5610c (its own worktree); the variants are the working tree of cf5610c with these changes:
+v1 with pacer A at 2.8 / T and margins of 2 reference cycles; v2 at 2.7 / T, margins of 1.5 cycles and standby
+power's read window at the largest step; v3 (the bench as it stands) v2 with that window paced again (run by
+a scratch harness that calls main() with find_presets' answer given, the presets being unchanged decks). CPU
+seconds are ngspice's user and system time per deck, on the shared machine under different loads (the load
+average was 13 to 21): the identical presets_ends deck took 212, 207 and 129 s in the three runs, so the time
+points are the fairer measure of the simulator's work.
+
+| deck | cf5610c | v1 | v2 | v3 |
+|---|---|---|---|---|
+| presets (coarse, fine, ends; unchanged) | 175 + 212 s (coarse and fine by difference) | 116 + 45 + 207 s | 107 + 34 + 129 s | not run (given) |
+| phase probe | 117 s, 5,775 points | 89 s, 3,435 | 48 s, 2,588 | 52 s, 2,588 |
+| main run | 1,763 s, 80,890 points | 1,910 s, 80,379 | 1,806 s, 74,251 | 1,509 s, 76,983 |
+| main run: points before RUN / ring running to standby / stopped (standby, wake's settle) / after the wake | 3,035 / 41,787 / 16,086 / 19,982 | 1,696 / 49,398 / 7,583 / 21,702 | 1,175 / 48,326 / 3,667 / 21,083 | 1,181 / 48,397 / 6,186 / 21,219 |
+| whole bench (/usr/bin/time, user + system; wall) | 2,267 s; 38.9 min | 2,380 s; 40.6 min | 2,135 s; 35.6 min | 1,569 s; 26.2 min (no presets) |
+
+| figure | cf5610c | v1 | v2 | v3 |
+|---|---|---|---|---|
+| presets (band, lock code, preset code) | 27, 13.76, 14 | 27, 13.76, 14 | 27, 13.76, 14 | (given) |
+| first injected reference edge | 75.4514 ns | 75.4448 ns | 75.4469 ns | 75.4491 ns |
+| start_phase_ps | 250 | 250 | 250 | 250 |
+| lock_final_error_ps (not locked) | 37.3519 | 36.4057 | 36.9595 | 37.3784 |
+| power_unlocked_mw | 2.96389 | 2.96294 | 2.96321 | 2.96289 |
+| standby_uw | 189.500 | 189.496 | 188.835 | 189.487 |
+| min_phase_pct | 39.1287 | 39.1678 | 39.3171 | 39.2546 |
+| refloss_cycles | 3.68725 | 3.68591 | 3.68448 | 3.6859 |
+| holdover_pct | 0.858268 | 0.850664 | 0.829321 | 0.849765 |
+| final_code_mean | 12.5498 | 12.4604 | 12.4581 | 12.4585 |
+| relock_cycles, lock_cycles, dj_pp_ps | not measured (not locked) | the same | the same | the same |
+| points a ring cycle, least (median), first injection to the end | 51 (52) | 54 (57) | 53 (56) | 53 (56) |
+| points a ring cycle in the det_jitter window, least | 52 | 56 (B on for 2 cycles, then off at a -24.3 ps cycle) | 54 (B on for 2 cycles, off at -24.9 ps) | 54 (B on for 2 cycles, off at -25.1 ps) |
+| probe_steps_per_cycle_min | 51 | 56 | 54 | 54 |
+
+Edges against cf5610c (rising edges of the ring node and CKOUT, paired in order): v1 moved the first injected
+edge by -6.6 ps (the probe's free-running edge t0 moved with the pacer's steps, and the placement follows it);
+over the first 30 injected cycles the edges differ by -6.9 ps on average and at most 8.6 ps, over the whole
+run (1,146 edges) by at most 15.0 ps, and over the relock span by at most 15.0 ps. v2: -4.5 ps, at most 6.1 ps
+over the first 30 cycles, but from about 1.2 us (after the wake, in the closed loop) its DAC dither sequence
+parts from the baseline's (VCTRL 1.2 mV apart at 1.3 us), and the edges drift apart by up to 61 ps by the run's
+end; VCTRL through standby and the wake stays within 37 uV of the baseline's. v3: -2.3 ps, at most 3.7 ps over
+the first 30 injected cycles, 8.9 ps over the whole run and over the relock span. The loop is not locked and
+its limit cycle is sensitive: the same paced probe deck run from two folders (only the include paths differ)
+gave t0 75.1982 and 75.1949 ns, 3.3 ps apart (v2 and v3, the same probe deck: 75.1969 and 75.1991 ns), so
+differences of a few ps are at the runs' own noise. The one
+loosening measured is standby power at the largest step (v2: -0.35%), so its read window is paced again (v3).
+
+What this buys: the stopped spans' 19,100 points (23.6%) become 4,800, but pacer A puts 56 points in a running
+ring cycle where T/50 put 52 (its step varies, so the least, 53, needs the higher median), pacer B costs
+some 4,000 points for each two reference cycles it is on (here until the second cycle of the window showed
+dj_pp_ps could not be printed; the rule needs it on whenever the latest cycle is inside 15 ps), and standby
+power's paced read window 2,500. Net (v3): the main run 4.8% fewer points, the probe 55% fewer (its CPU 117 to
+52 s). At N = 9 the main run ends at the standby request (47,400 of v3's 77,000 points lie before it): 38% of
+that run's points. Not cut: the presets (their 18 transients
+read frequency from 3 ns and from 22 ns on, with the ring running from 2 ns: no stopped span; a two-stage
+survey could skip about three of the twelve code-16 points, some 35 CPU seconds, and was not done).

@@ -51,6 +51,50 @@ to lock, band search included, the worst of N = 8, 9, 10, over a 30 us run; wake
 standby release (after 2 us of standby, 3 us after the cold start's lock) to lock, the worst N, over 4 us.
 A run that does not lock prints its length as a lower bound, as the loop bench does.
 
+## The block simulations' time steps
+
+The project's rule (shared notes, toolchain): at least 50 time points a ring cycle where a frequency, a
+period or a phase is read, 200 where jitter (a spread of periods) is. What each deck reads:
+
+| deck | reads | rule | step |
+|---|---|---|---|
+| `sweep_c16_*`, `sweep_c0_*`, `sweep_c31_*` | mean periods over a reference period | 50 | 10 ps (70 a cycle at 1.4 GHz) |
+| `start` | every period from the start (the drift fit) | 50 | 10 ps |
+| `dac` | VCTRL, VBN, VBP: no ring cycle (the ring is stopped) | none | 0.5 ns |
+| `tspc` | the flip offset (its own clock, no ring) | none | benches/tspc.sp's own |
+| jitter `op_*` (model/jitter.py) | mean frequency 18-24 ns | 50 | 16 ps (55 a cycle at 1.14 GHz; at 20 ps band 28 at 1.07 GHz had 46) |
+| jitter `kick`, `free` | each kick's phase shift (the ISF), from the cycle before the first kick | 50 | 10 ps (99 points a cycle at 1.007 GHz) |
+| jitter `lines` | mean frequency 6-13 ns against the free run's over the same window | 50 | 10 ps |
+
+Every tune and start deck's read windows are counted from the run's own time points (scripts/measure.py
+`points_per_cycle`: the points t with r_k <= t < r_(k+1) for every cycle that overlaps a window); a deck under 50
+fails the bench, and the fewest is printed as `steps_per_cycle_min` (the jitter estimate's as
+`jitter_freq_steps_per_cycle_min` and `jitter_isf_steps_per_cycle_min`, model/jitter.py, which fails under them).
+Only the vectors a deck writes are saved (`save` before its transient), so a deck holds a few MB of waveforms, not
+every node of the core over the whole run.
+
+No deck of this bench reads a spread of periods: jitter_ps is an estimate from the ISF and .noise, and the kicked
+and free runs read each kick's phase shift, so they are held to the rule of 50. Held to 200 points a cycle anyway
+(ISF_STEPS 210, 208 points a cycle at the fewest), the same run at tt gave jitter_ps 24.4822 against 24.4809 at 99
+points (10 ps), the kicked and free runs costing twice as much (31900 time points each against 15900): the finer
+step changes no figure (`signoff sim signoff/mdll.toml model --corner tt`, working tree of cf5610c, model).
+
+**Tried and not taken: a step that follows each band.** The tune decks at 1/(55 f) of each deck's fastest band
+(the end bands first, the code-16 groups from them), the DAC deck with a pacer (0.5 ns where read, 10 ns through
+its standby) and the quantizer deck cut after its flip offset took the block decks from 76377 to 43273 time points
+at tt and the run's CPU from 2398 to 2080 s (13 %, two runs side by side, load 9-19), with the code-16 periods
+within 0.072 % of the 10 ps runs'. But the model's lock is a discrete event that so small a change can move a
+whole lock attempt: at ss the cold start at N = 9 went from 7.06 us (10 ps decks: cold_start_us 9.41, worst N
+10, met) to 29.84 us (cold_start_us 29.84, missed), and at tt the base run's parameters with every period scaled
+by 1 +- 0.0003 or 1 +- 0.0007 give cold_start_us 9.40 to 9.56 and a wake at N = 10 that does not lock within 4 us
+at 1 - 0.0007 (`signoff sim signoff/mdll.toml model --corner ss`, working trees of cf5610c with and without the
+change). A row once met must not be lost to a time step, so the tune decks keep their 10 ps until the model's
+lock is less brittle (the plant's and the model's repairs). Found on the way, and kept in mind for any coarser
+step: after a breakpoint ngspice restarts its step at a tenth of tmax and doubles it, so the time points are
+b + 1.5 tmax + n tmax after each breakpoint b; at 20 ps the reference's corners 122.05 ns and 127 ns lie 1.5 + 246
+steps apart, the time arrives one rounding error short of 127 ns and the step left (2.5e-23 s) is under ngspice's
+smallest: the 'Timestep too small' that all four code-16 sweeps met at 20 ps.
+
 ## Figures
 
 With the logic's register stages for the flow (commit 7037199: the DIV count registered, the band search's
