@@ -102,7 +102,8 @@ layout-check: layout
 # entries reruns its conditions on SIGNOFF_JOBS / 3 cores, the whole machine, all at once, instead of two at a
 # time (docs/ci.md). Every run is simulated alone, one ngspice thread each: the parallelism changes only the
 # wall time, never a figure.
-SIGNOFF_JOBS ?= $(shell echo $$(( 3 * $$(nproc) )))
+# (the cores this process may run on, as signoff itself counts them: nproc would read OMP_NUM_THREADS, set to 1 above)
+SIGNOFF_JOBS ?= $(shell $(PYTHON) -c "import os; print(3 * len(os.sched_getaffinity(0)))")
 signoff: cosim layout
 	mkdir -p build
 	status=0
