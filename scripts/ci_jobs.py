@@ -7,13 +7,15 @@ each ngspice deck there (NAME.sp beside its log NAME.log) gives:
   span_ns       the transient's stop time, from the deck's `tran` lines (several `tran` lines, as in a sweep of
                 operating points, add up)
   tmax_ps       the largest step the deck allows (its `tran` lines' fourth field; the smallest where several)
-  points        the time points the run kept, from ngspice's 'No. of Data Rows' lines (summed over its runs)
+  points        the time points the run kept, from ngspice's 'No. of Data Rows' lines (summed over its runs); for a
+                deck that its bench ended at a checkpoint, the rows of the file its wrdata wrote there
   mosfets       the kit transistors in the deck, its subcircuits flattened (the deck, the cells' netlist
                 cells.spice of its folder, circuits/*.sp and the kit's standard cells it names)
   wall_s        the deck's own time: its log's last write less the deck's (signoff's folders keep both)
 and for each run folder its wall time (its newest file less its oldest) and the bench's printed step figures
 (`... steps_per_cycle_min = N` lines of command.log). It judges nothing: it reads what the run left.
-Fails when a folder has no command.log, a deck has no log or a log has no data rows where its deck has a tran.
+Fails when a top folder holds no run folder (command.log or run.log), a deck has no log, or a log has no data rows
+where its deck has a tran (unless its bench ended it at its checkpoint).
 """
 
 from __future__ import annotations
@@ -50,12 +52,27 @@ def tran_lines(deck_text):
             fields = [w for w in words[1:] if not w.lower().startswith("uic")]
             if len(fields) < 2:
                 raise JobsError(f"a tran line without a stop time: {line.strip()!r}")
+            if any(word.startswith(("$", "{")) for word in fields[1:4]):
+                out.append((None, None))      # set by the deck's own script (a duty run's stop and step): unknown here
+                continue
             out.append((number(fields[1]), number(fields[3]) if len(fields) > 3 else None))
     return out
 
 
 def data_rows(log_text):
     return [int(n) for n in re.findall(r"No\. of Data Rows\s*:\s*(\d+)", log_text)]
+
+
+CHECKPOINT = "@@checkpoint reached@@"      # benches/mdllbench.py's mark of a deck paused at its checkpoint
+
+
+def written_rows(folder, deck_text, log):
+    """The data rows of the file a deck's wrdata wrote (its header line aside): a deck that a bench ended at its
+    checkpoint prints no 'No. of Data Rows' line."""
+    names = re.findall(r"^wrdata\s+(\S+)", deck_text, flags=re.M)
+    if not names or not (folder / names[-1]).is_file():
+        raise JobsError(f"{log} stopped at its checkpoint and its deck's wrdata file is missing")
+    return max(0, sum(1 for _ in open(folder / names[-1], errors="replace")) - 1)
 
 
 def subcircuits(text):
@@ -143,19 +160,24 @@ def decks_of(folder):
         log = deck.with_suffix(".log")
         if not log.is_file():
             raise JobsError(f"{deck} has no log {log.name}")
-        rows = data_rows(log.read_text(errors="replace"))
+        log_text = log.read_text(errors="replace")
+        rows = data_rows(log_text)
+        if not rows and CHECKPOINT in log_text:
+            rows = [written_rows(folder, text, log)]      # stopped at its checkpoint: the rows it wrote there
         if not rows:
             raise JobsError(f"{log} has no 'No. of Data Rows' line, though its deck runs a transient")
         maxes = [t for _, t in trans if t is not None]
         body = top_level(text)
-        out.append(Deck(folder, deck.stem, sum(stop for stop, _ in trans) * 1e9, min(maxes) * 1e12 if maxes else None,
+        out.append(Deck(folder, deck.stem, sum(stop for stop, _ in trans if stop is not None) * 1e9,
+                        min(maxes) * 1e12 if maxes else None,
                         sum(rows), count_fets(body, library_of(folder, text)), log.stat().st_mtime - deck.stat().st_mtime))
     return out
 
 
 def run_folders(top):
-    """Every folder under top that holds a command.log (one bench run at one condition)."""
-    return sorted(path.parent for path in Path(top).rglob("command.log"))
+    """Every folder under top that holds a command.log (a command bench's run at one condition) or a run.log (a
+    deck bench's run, its deck run.sp)."""
+    return sorted({path.parent for name in ("command.log", "run.log") for path in Path(top).rglob(name)})
 
 
 def folder_wall(folder):
@@ -164,7 +186,8 @@ def folder_wall(folder):
 
 
 def step_figures(folder):
-    text = (folder / "command.log").read_text(errors="replace")
+    log = folder / "command.log" if (folder / "command.log").is_file() else folder / "run.log"
+    text = log.read_text(errors="replace")
     return dict(re.findall(r"^(\w*steps_per_cycle\w*) = ([-+\d.eE]+)", text, flags=re.M))
 
 
@@ -175,7 +198,7 @@ def render(tops):
     for top in tops:
         folders = run_folders(top)
         if not folders:
-            raise JobsError(f"no run folder (no command.log) under {top}")
+            raise JobsError(f"no run folder (no command.log or run.log) under {top}")
         for folder in folders:
             where = folder.relative_to(Path(top).parent)
             steps = ", ".join(f"{k} {v}" for k, v in step_figures(folder).items()) or "-"

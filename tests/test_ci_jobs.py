@@ -80,3 +80,14 @@ def test_tran_without_stop_fails(tmp_path):
 def test_empty_top_fails(tmp_path):
     with pytest.raises(ci_jobs.JobsError):
         ci_jobs.render([tmp_path])
+
+
+def test_a_deck_ended_at_its_checkpoint_counts_the_rows_it_wrote(tmp_path):
+    deck = DECK.replace("tran 5p 1.5u 0 2e-10\n", "tran 5p 1.5u 0 2e-10\nwrdata part.txt v(out)\n")
+    folder = make_folder(tmp_path, log="@@checkpoint reached@@\n", deck=deck)
+    (folder / "part.txt").write_text(" time v(out)\n" + "".join(f" {k}e-12 0.5\n" for k in range(37)))
+    [found] = ci_jobs.decks_of(folder)
+    assert found.points == 37
+    (folder / "part.txt").unlink()
+    with pytest.raises(ci_jobs.JobsError):
+        ci_jobs.decks_of(folder)

@@ -102,19 +102,13 @@ built stand in [signoff/pending](signoff/pending), which every CI run prints.
                   # signoff/ring.toml, whole, prints signoff/pending, and fails unless each verdict is
                   # SIGNOFF PASS or SIGNOFF OPEN
 
-`make test` is the test command that CI (`.ci/run`) calls. Its time is set by the sum of its simulations, not by
-its longest run: eight busy cores of this machine do the work of about 4.8 idle ones (the loop bench's probe
-deck: 54 s alone, 88-94 s each with eight copies at once), and the loop bench's seven transistor runs alone
-(25.5 minutes each at tt alone) are some 180 minutes of that work. The last green clean-clone run on record is
-commit c2fe6d3's, 6578 s on 8 cores; CI's runs of c7a0bb7 and 4ee5784 (with the flow, the duty bench and the
-ring's configuration added since) stopped at CI's 7200 s (docs/failures/ci-landing-timeout.md). Since then the
-agreement bench runs its transistors first and stops at a checkpoint after the kick when the loop has not locked
-(docs/model.md, The checkpoint). A clean-clone run of commit 5fd45e6 (the checkpoint alone) passed the
-specification's check as OPEN in 4936 s and was stopped in the faults' part. A clean-clone run of commit 9b22ffd
-(the transistors first) passed it as OPEN in 5920 s (the machine ran some 25% slower that time); its faults' part,
-which runs each fault's conditions two at a time, took over 40 minutes, the band fault's six band runs in three
-rounds, so that run too went past CI's 7200 s: the table above is its specification check's. CI's aim of 30
-minutes is far off: the seven loop runs alone need some 37 minutes of this machine at full load. Other targets: `make bands` (the transistor band
+`make test` is the test command that CI (`.ci/run`) calls. `make signoff` runs the drawn ring's configuration
+beside the IP's, and the IP's with `-j` at three times the cores (SIGNOFF_JOBS: every specification run at once,
+and each of the three faults on the whole machine); decks keep only the vectors they write, and every bench counts
+its own time points a ring cycle and fails under the step rules (docs/ci.md). CI's time is set by the sum of its
+simulations: eight busy cores of this machine do the work of about 4.8 idle ones, and the seven closed-loop
+transistor runs are the largest part of it. The clean-clone run of commit 05d82a5 (8 cores, empty HOME): the IP's specification check OPEN in 3969 s after some four minutes of install, build and tests, the drawn ring's configuration beside it (about five minutes, SIGNOFF OPEN); its faults' part was still running 16 minutes in when this was written, so its total is some 5300-5600 s: still far over the 2700 s this project holds itself to (signoff/pending, ci_time). Where the time goes, deck by deck, and what was cut and
+tried: docs/ci.md. Other targets: `make bands` (the transistor band
 bench and its tuning curves, `CORNER=ss` for another corner), `make bench-ring` and likewise `bench-tspc`,
 `bench-count`, `bench-dac`, `bench-bias`, `bench-buf` (each block's own bench), `make behavioural` (the loop
 on behavioural stand-ins, `REAL="count tspc"` to take those blocks as transistors; benches/loop_behavioural.py
