@@ -55,30 +55,30 @@ than they pull down, and the output buffer's near-minimum first stage adds most 
 ## Results
 
 <!-- RESULTS BEGIN (written by scripts/readme_results.py) -->
-Made by `CI=true bash .ci/run on a clean clone (make test; its specification check, 5920 s)` at commit 9b22ffd (the whole `signoff run signoff/mdll.toml`); every status is
+Made by `CI=true bash .ci/run on a clean clone (make test, 5322 s)` at commit 05d82a5 (the whole `signoff run signoff/mdll.toml`); every status is
 signoff's own. 'schematic' is the transistor netlists of circuits/ with estimated wire loads; no row
 comes from an extracted layout yet; the model rows (cold_start, wake, jitter, model_agreement) come from
 the Python time-step model on this corner's block simulations (jitter: an estimate from device noise).
 
 | row | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| range_low | lowest frequency: slowest band at the lowest DAC code | at most 800 | 697.47 | MHz | ff temp=-40 | 266.85 | 697.47 | met on the schematic |
-| range_high | highest frequency: fastest band at the highest DAC code | at least 1000 | 1021.8 | MHz | ss temp=-40 | 1021.8 | 1793.4 | met on the schematic |
-| band_overlap | least overlap of any two adjacent bands, (f_max of band k - f_min of band k+1) / f_min of band k+1 | at least 5 | 6.2614 | % | ff temp=-40 | 6.2614 | 23.994 | met on the schematic |
+| range_low | lowest frequency: slowest band at the lowest DAC code | at most 800 | 697.54 | MHz | ff temp=-40 | 266.85 | 697.54 | met on the schematic |
+| range_high | highest frequency: fastest band at the highest DAC code | at least 1000 | 1023.4 | MHz | ss temp=-40 | 1023.4 | 1799.1 | met on the schematic |
+| band_overlap | least overlap of any two adjacent bands, (f_max of band k - f_min of band k+1) / f_min of band k+1 | at least 5 | 6.2962 | % | ff temp=-40 | 6.2962 | 24.04 | met on the schematic |
 | lock_typical | reference cycles from the start (preset codes, ring a quarter period off) until the injected cycle's period error stays within 15 ps | at most 50 |  | cycles |  |  |  | not measured |
 | lock_corners | the same lock at every corner, at both ends of the multiplication | at most 50 |  | cycles |  |  |  | not measured |
 | relock | reference cycles from injection re-enable after wake until the injected cycle's period error stays within 15 ps | at most 12 |  | cycles |  |  |  | not measured |
 | det_jitter | reference-rate deterministic jitter after lock, before trim: peak-to-peak spread of the output periods over 20 reference cycles | at most 30 |  | ps |  |  |  | not measured |
-| min_phase | shortest high or low phase at the output, as a share of the nominal period, through standby entry, wake and reference loss | at least 40 | 25.885 | % | ss nsel=10 | 25.885 | 45.018 | missed on the schematic |
-| refloss_flag | nominal reference periods from the last reference edge until reference loss is flagged | at most 4 | 3.7015 | cycles | tt nsel=8 | 3.1742 | 3.7015 | met on the schematic |
-| holdover | largest output frequency error on frozen codes after reference loss, as a share of N times the reference | at most 3 | 0.98346 | % | tt nsel=8 | 0.32402 | 0.98346 | met on the schematic |
+| min_phase | shortest high or low phase at the output, as a share of the nominal period, through standby entry, wake and reference loss | at least 40 | 26.421 | % | ss nsel=10 | 26.421 | 45.026 | missed on the schematic |
+| refloss_flag | nominal reference periods from the last reference edge until reference loss is flagged | at most 4 | 3.7017 | cycles | tt nsel=8 | 3.1736 | 3.7017 | met on the schematic |
+| holdover | largest output frequency error on frozen codes after reference loss, as a share of N times the reference | at most 3 | 0.89644 | % | ss nsel=8 | 0.31698 | 0.89644 | met on the schematic |
 | power | supply power while locked at 1.0 GHz, output buffer and logic's analog interface included | at most 12 |  | mW |  |  |  | not measured |
-| standby_power | supply power in standby | at most 50 | 189.5 | uW | tt nsel=10 | 189.5 | 189.5 | missed on the schematic (stretch) |
+| standby_power | supply power in standby | at most 50 | 189.54 | uW | tt nsel=10 | 189.54 | 189.54 | missed on the schematic (stretch) |
 | cold_start | power-up to lock, band search included, worst of N = 8, 9 and 10 | at most 20 | 9.48 | us | tt | 9.39 | 9.48 | met on the schematic |
 | wake | standby release to lock on retained codes, worst of N = 8, 9 and 10 | at most 1 | 1.3575 | us | ss | 0.48751 | 1.3575 | missed on the schematic |
-| jitter | integrated rms jitter, 100 kHz to 50 MHz, at 1.0 GHz: an estimate from device noise (.noise and impulse-sensitivity runs), not a noise simulation | at most 8 | 24.481 | ps | tt | 24.481 | 24.481 | missed on the schematic |
+| jitter | integrated rms jitter, 100 kHz to 50 MHz, at 1.0 GHz: an estimate from device noise (.noise and impulse-sensitivity runs), not a noise simulation | at most 8 | 24.482 | ps | tt | 24.482 | 24.482 | missed on the schematic |
 | model_agreement | the model's settling time after a phase step against the transistors', as a share of the transistors'; the step is in the quantizer's phase error (the phase the ring gathers over its N-1 free-running cycles), made by a DAC code kick | at most 20 |  | % |  |  |  | not measured |
-| duty | output duty cycle under mismatch, ring and buffer bench | at least 48, at most 52 | 41.018 | % | tt, 3sigma of 20 samples | 41.018 | 51.682 | missed on the schematic (stretch) |
+| duty | output duty cycle under mismatch, ring and buffer bench | at least 48, at most 52 | 41.022 | % | tt, 3sigma of 20 samples | 41.022 | 51.722 | missed on the schematic (stretch) |
 | logic_failures | failed cases of the self-checking bench that closes the logic's loops around the model, a calibration that can't succeed among them | at most 0 | 1 | cases | tt | 1 | 1 | missed |
 | logic_cases | self-checking cases run: cold start with band search, wake, standby, reference loss, lock detection, a failed calibration | at least 6 | 22 | cases | tt | 22 | 22 | met |
 | reset_unknown | output bits unknown after reset, Icarus reset test | at most 0 | 0 | bits | tt | 0 | 0 | met |
@@ -107,7 +107,7 @@ beside the IP's, and the IP's with `-j` at three times the cores (SIGNOFF_JOBS: 
 and each of the three faults on the whole machine); decks keep only the vectors they write, and every bench counts
 its own time points a ring cycle and fails under the step rules (docs/ci.md). CI's time is set by the sum of its
 simulations: eight busy cores of this machine do the work of about 4.8 idle ones, and the seven closed-loop
-transistor runs are the largest part of it. The clean-clone run of commit 05d82a5 (8 cores, empty HOME): the IP's specification check OPEN in 3969 s after some four minutes of install, build and tests, the drawn ring's configuration beside it (about five minutes, SIGNOFF OPEN); its faults' part was still running 16 minutes in when this was written, so its total is some 5300-5600 s: still far over the 2700 s this project holds itself to (signoff/pending, ci_time). Where the time goes, deck by deck, and what was cut and
+transistor runs are the largest part of it. The clean-clone run of commit 05d82a5 (`CI=true bash .ci/run`, 8 cores, empty HOME) was green in **5322 s**: the IP's specification check OPEN in 3969 s, its faults' part in 1313 s, the drawn ring's configuration beside them (SIGNOFF OPEN), some four minutes of install, build and tests; still far over the 2700 s this project holds itself to (signoff/pending, ci_time). Where the time goes, deck by deck, and what was cut and
 tried: docs/ci.md. Other targets: `make bands` (the transistor band
 bench and its tuning curves, `CORNER=ss` for another corner), `make bench-ring` and likewise `bench-tspc`,
 `bench-count`, `bench-dac`, `bench-bias`, `bench-buf` (each block's own bench), `make behavioural` (the loop

@@ -91,8 +91,8 @@ See "The runs" below: one row per deck of a whole clean-clone run (scripts/ci_jo
 ## The runs
 
 **Clean-clone run of commit 05d82a5** (`CI=true bash .ci/run` in a fresh clone, empty HOME, 8 cores, nothing else
-on the machine; started 19:02:40 UTC): its install, build and tests took about four minutes. The IP's specification check: OPEN, 12 of 22 items passed
-(every failing one on signoff/pending), 3969 s; its faults' part started at about 20:09 (the band fault's six band runs and the capacitor fault's three model runs all at once) and was still running at 20:25, when this was written; the drawn ring's configuration,
+on the machine; started 19:02:40 UTC): green, both verdicts SIGNOFF OPEN, **5322 s** (88.7 minutes; `CI wall time: 5322 s`); its install, build and tests took about four minutes. The IP's specification check: OPEN, 12 of 22 items passed
+(every failing one on signoff/pending), 3969 s; its faults' part (the band fault's six band runs and the capacitor fault's three model runs all at once): OPEN, 2 of 3 (watchdog_tight_ignored pending as before), 1313 s against 2594 s in the run of 9b22ffd; the drawn ring's configuration,
 beside it: SIGNOFF OPEN (lvs and spec open as listed), about five minutes. Memory: at most 21.5 GB used of 23.5 (41
 ngspice at once in the first 25 minutes, 0.4-0.64 GB each: the kit's models), no process killed.
 
