@@ -3,7 +3,8 @@
 #   make test    build everything from source, the project's own tests, then signoff run, whole
 #   make injection  the injection transfer bench at typical, N = 10 (docs/plots/injection_tt.png)
 #   make bands   the transistor band bench at typical (tuning curves); CORNER=ss for another corner
-#   make bench-BLOCK   one block's own bench at typical (ring tspc count dac bias buf); CORNER=ss for another
+#   make bench-BLOCK   one block's own bench at typical (ring tspc count dac bias buf, and the block checks bank and
+#                dacfilter that catch the planted circuit faults); CORNER=ss for another
 #   make behavioural   the loop on behavioural stand-ins; REAL="count tspc" takes those blocks as transistors
 #   make model   the model bench (block simulations, then the time-step model) at typical; CORNER=ss for another
 #   make logic   the logic bench: the RTL (cocotb, Icarus) closed around the model's plant; make model-params
@@ -27,7 +28,7 @@ CONFIG := signoff/mdll.toml
 RTL := rtl/mdll_integrator.sv rtl/mdll_dsm.sv rtl/mdll_sync.sv rtl/mdll_rst_sync.sv rtl/mdll_graycnt.sv \
        rtl/mdll_watchdog.sv rtl/mdll_lockdet.sv rtl/mdll_bandsearch.sv rtl/mdll_regs.sv rtl/mdll_ctrl.sv
 COSIM := build/cosim/mdll_wrap.so
-BLOCKS := ring tspc count dac bias buf
+BLOCKS := ring tspc count dac bias buf bank dacfilter
 
 .PHONY: layout layout-check datasheet duty flow print-rtl all cosim rtl-test reset-test lint synth unit test lock bands model model-params logic agree injection behavioural signoff pending $(addprefix bench-,$(BLOCKS)) clean
 

@@ -1,0 +1,136 @@
+"""Band-bank bench: the switched capacitance of each bit of mdll_band, against its binary weight.
+
+The ring's band bank (circuits/mdll_band.sp) is a five-bit binary bank of switched MIM units on two of the
+ring's nodes (NA, NB): bit i switches 2^i units out of each node. The bands continue one another (the band
+bench's overlap row) only while each bit removes twice the capacitance of the bit below it; a bit drawn with
+the wrong number of units breaks the bank's ladder long before the band bench's 32 bands show it. This bench
+measures that ladder directly, on the bank alone, in a few seconds:
+
+The deck: mdll_band at this corner, its bit inputs B0..B4 driven by DC sources through 1 kOhm (static levels:
+the bank's own bit inverters drive its switches), NA and NB each held at VDD / 2 (the ring nodes' mid-swing)
+by a DC source with an AC amplitude of 1 V. For the band codes 0 (every unit in), 2^i (bit i out alone,
+i = 0..4) and 31 (every unit out), an AC analysis at F_AC (1 GHz, the ring's frequency) gives each node's
+capacitance C = -Im(I) / (2 pi f), I the current into the node from its source (the kit's MIM, the switch's
+channel and junctions, the wires). Figures (each node, the worst of the two printed):
+  unit_ff           C(0) - C(1): the capacitance bit 0 removes (one unit less its switched-out residual)
+  weight_bI         (C(0) - C(2^I)) / unit: bit I's weight in units, I = 1..4 (2^I by design)
+  weight_err_pct    the largest |weight_bI / 2^I - 1| over the bits and both nodes, in %
+  residual_ff       C(31): the fastest band's residual load on the node
+The bench fails when weight_err_pct exceeds WEIGHT_ERR_MAX_PCT (the design's bound: the equal units and the
+switches scaled with them give binary weights to within a few %; the band bench's least overlap is some 6 %
+against the specification's 5 %, so a bit 10 % off its weight already eats most of that margin) and prints
+"band bank weights off their binary values", with the bit and its weight.
+Run: signoff sim signoff/mdll.toml bank --corner tt
+"""
+
+from __future__ import annotations
+
+import math
+import re
+import sys
+
+import mdllbench as mb
+from mdllbench import measure
+
+F_AC = 1e9                  # the ring's frequency: the capacitance the ring sees
+BITS = 5
+CODES = (0, 1, 2, 4, 8, 16, 31)
+NODES = ("na", "nb")
+WEIGHT_ERR_MAX_PCT = 10.0   # the largest error of a bit's weight against 2^i that the design allows
+MISSED = "band bank weights off their binary values"
+
+
+def deck(corner):
+    """The bank alone: DC bit levels through 1 kOhm, NA and NB at VDD / 2 with an AC amplitude of 1 V."""
+    vdd = corner.vdd
+    lines = [f"* band-bank bench at {corner.name}, {vdd} V, {corner.temp} C",
+             f".include {corner.header}", f".include {corner.netlist}", ".option method=trap klu",
+             f"vdd vdd 0 {vdd}"]
+    for bit in range(BITS):
+        lines += [f"vb{bit} sb{bit} 0 dc 0", f"rb{bit} sb{bit} b{bit} 1k"]
+    lines += [f"vna na 0 dc {vdd / 2:g} ac 1", f"vnb nb 0 dc {vdd / 2:g} ac 1",
+              "xbank vdd 0 b0 b1 b2 b3 b4 na nb mdll_band"]
+    control = [".control", "set num_threads=1", "option numdgt=9"]
+    for code in CODES:
+        for bit in range(BITS):
+            control.append(f"alter vb{bit} dc = {vdd if (code >> bit) & 1 else 0}")
+        control.append(f"ac lin 1 {F_AC:g} {F_AC:g}")
+        for node in NODES:
+            control += [f"let c_{node}_{code} = -imag(i(v{node})) / (2 * pi * {F_AC:g})",
+                        f"echo cap {node} {code} = $&c_{node}_{code}"]
+        control.append("destroy all")
+    return lines + control + ["quit", ".endc"]
+
+
+CAP_LINE = re.compile(r"^cap (na|nb) (\d+) = (\S+)\s*$", re.MULTILINE)
+
+
+def read_caps(text):
+    """{(node, code): farads} from the deck's 'cap NODE CODE = VALUE' lines; every node and code of CODES
+    must be there once, with a positive value."""
+    caps = {}
+    for node, code, value in CAP_LINE.findall(text):
+        key = (node, int(code))
+        if key in caps:
+            raise mb.BenchError(f"the log gives the capacitance of {node} at code {code} twice")
+        try:
+            caps[key] = float(value)
+        except ValueError:
+            raise mb.BenchError(f"unreadable capacitance {value!r} of {node} at code {code}") from None
+    missing = [f"{node} {code}" for node in NODES for code in CODES if (node, code) not in caps]
+    if missing:
+        raise mb.BenchError("the log lacks the capacitance of " + ", ".join(missing))
+    bad = [f"{node} {code}" for (node, code), value in caps.items() if not (value > 0 and math.isfinite(value))]
+    if bad:
+        raise mb.BenchError("not a positive capacitance: " + ", ".join(bad))
+    return caps
+
+
+def weights(caps, node):
+    """(unit, {bit: weight in units}, residual) of one node: bit i's weight is C(0) - C(2^i) over C(0) - C(1)."""
+    unit = caps[node, 0] - caps[node, 1]
+    if not unit > 0:
+        raise mb.BenchError(f"bit 0 removes no capacitance from {node} ({unit * 1e15:.3f} fF)")
+    return unit, {bit: (caps[node, 0] - caps[node, 1 << bit]) / unit for bit in range(1, BITS)}, caps[node, 31]
+
+
+def weight_errors(caps):
+    """{(node, bit): |weight / 2^bit - 1| in %} over both nodes and bits 1..4."""
+    errors = {}
+    for node in NODES:
+        _, bit_weights, _ = weights(caps, node)
+        for bit, weight in bit_weights.items():
+            errors[node, bit] = abs(weight / (1 << bit) - 1) * 100
+    return errors
+
+
+def main():
+    corner = mb.Corner.from_environment()
+    text = mb.run_ngspice(deck(corner), corner.folder, "bank", minutes=10)
+    caps = read_caps(text)
+    for node in NODES:
+        unit, bit_weights, residual = weights(caps, node)
+        print(f"{node}: C(code 0) {caps[node, 0] * 1e15:.2f} fF, unit {unit * 1e15:.3f} fF, weights "
+              + ", ".join(f"bit {bit} {weight:.3f}" for bit, weight in bit_weights.items())
+              + f", residual (code 31) {residual * 1e15:.2f} fF")
+    units = [weights(caps, node)[0] for node in NODES]
+    mb.emit("unit_ff", min(units) * 1e15, "the capacitance bit 0 removes, the smaller of NA and NB")
+    for bit in range(1, BITS):
+        worst = max(NODES, key=lambda node: abs(weights(caps, node)[1][bit] / (1 << bit) - 1))
+        mb.emit(f"weight_b{bit}", weights(caps, worst)[1][bit], f"units, node {worst} (the one further from {1 << bit})")
+    mb.emit("residual_ff", max(caps[node, 31] for node in NODES) * 1e15, "every unit switched out, the larger node")
+    errors = weight_errors(caps)
+    (node, bit), worst = max(errors.items(), key=lambda item: item[1])
+    mb.emit("weight_err_pct", worst, f"bit {bit}, node {node}")
+    if worst > WEIGHT_ERR_MAX_PCT:
+        weight = weights(caps, node)[1][bit]
+        raise mb.BenchError(f"{MISSED}: bit {bit} on {node} weighs {weight:.2f} units against {1 << bit} "
+                            f"({worst:.1f} % off, more than {WEIGHT_ERR_MAX_PCT:g} %)")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (mb.BenchError, measure.MeasureError) as error:
+        print(f"bank bench failed: {error}", flush=True)
+        sys.exit(1)

@@ -1,0 +1,101 @@
+"""The band-bank and DAC-filter benches' measurements (benches/bank.py, benches/dacfilter.py): known answers."""
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import bank  # noqa: E402
+import dacfilter  # noqa: E402
+import mdllbench as mb  # noqa: E402
+from mdllbench import measure  # noqa: E402
+
+UNIT = 5e-15
+RESIDUAL = 20e-15
+
+
+def log_of(caps):
+    return "\n".join(f"cap {node} {code} = {value:.9e}" for (node, code), value in caps.items()) + "\n"
+
+
+def binary_caps(bit4_units=16, node_b_bit2_units=4):
+    """A bank whose units are UNIT each: code c switches the units of its set bits out."""
+    caps = {}
+    for node in bank.NODES:
+        weights = {0: 1, 1: 2, 2: 4 if node == "na" else node_b_bit2_units, 3: 8, 4: bit4_units}
+        total = sum(weights.values())
+        for code in bank.CODES:
+            out = sum(weights[bit] for bit in range(5) if (code >> bit) & 1)
+            caps[node, code] = RESIDUAL + (total - out) * UNIT
+    return caps
+
+
+def test_binary_bank_reads_its_weights():
+    caps = bank.read_caps(log_of(binary_caps()))
+    unit, weights, residual = bank.weights(caps, "na")
+    assert unit == pytest.approx(UNIT, rel=1e-6)
+    assert weights == pytest.approx({1: 2, 2: 4, 3: 8, 4: 16}, rel=1e-6)
+    assert residual == pytest.approx(RESIDUAL, rel=1e-6)
+    assert max(bank.weight_errors(caps).values()) == pytest.approx(0, abs=1e-6)
+
+
+def test_bit4_with_bit3s_weight_is_half_off():
+    errors = bank.weight_errors(bank.read_caps(log_of(binary_caps(bit4_units=8))))
+    (node, bit), worst = max(errors.items(), key=lambda item: item[1])
+    assert bit == 4 and worst == pytest.approx(50, rel=1e-6)
+
+
+def test_the_worse_node_is_found_either_way():
+    # node nb's bit 2 at 5 units (25 % off) against na's exact 4: the error is nb's, whichever node is read first
+    caps = bank.read_caps(log_of(binary_caps(node_b_bit2_units=5)))
+    errors = bank.weight_errors(caps)
+    assert max(errors, key=errors.get) == ("nb", 2)
+    assert errors["nb", 2] == pytest.approx(25, rel=1e-6)
+    assert errors["na", 2] == pytest.approx(0, abs=1e-6)
+
+
+def test_missing_duplicate_or_garbled_capacitance_fails():
+    caps = binary_caps()
+    text = log_of(caps)
+    with pytest.raises(mb.BenchError, match="lacks"):
+        bank.read_caps(text.replace("cap nb 16 =", "cap nb 17 ="))
+    with pytest.raises(mb.BenchError, match="twice"):
+        bank.read_caps(text + "cap na 0 = 1e-13\n")
+    with pytest.raises(mb.BenchError, match="unreadable"):
+        bank.read_caps(text.replace(f"cap na 4 = {caps['na', 4]:.9e}", "cap na 4 = 1.2.3e-14"))
+    with pytest.raises(mb.BenchError, match="positive"):
+        bank.read_caps(text.replace(f"cap na 31 = {caps['na', 31]:.9e}", "cap na 31 = -2e-14"))
+    with pytest.raises(mb.BenchError, match="lacks"):
+        bank.read_caps("")
+
+
+def first_order(tau, t_step, delay=0.0, start=0.8, step=0.225, t_stop=800e-9, dt=0.5e-9):
+    time = [i * dt for i in range(int(t_stop / dt) + 1)]
+    value = [start + (step * (1 - math.exp(-(t - t_step - delay) / tau)) if t > t_step + delay else 0.0)
+             for t in time]
+    return time, value
+
+
+def test_step_response_gives_the_time_constant():
+    tau, tau63, step = dacfilter.step_response(*first_order(50e-9, 20e-9), 20e-9)
+    assert tau == pytest.approx(50e-9, rel=0.01)
+    assert tau63 == pytest.approx(50e-9, rel=0.01)
+    assert step == pytest.approx(0.225, rel=0.001)
+    # a delay before the response moves t63 but not the 10-90 % fit; a faster filter reads faster
+    tau, tau63, _ = dacfilter.step_response(*first_order(25e-9, 20e-9, delay=3e-9), 20e-9)
+    assert tau == pytest.approx(25e-9, rel=0.02)
+    assert tau63 == pytest.approx(28e-9, rel=0.02)
+
+
+def test_a_falling_or_missing_step_fails():
+    time, value = first_order(50e-9, 20e-9, step=-0.1)
+    with pytest.raises(measure.MeasureError, match="does not rise"):
+        dacfilter.step_response(time, value, 20e-9)
+    time, value = first_order(50e-9, 20e-9)
+    with pytest.raises(measure.MeasureError, match="before the step"):
+        dacfilter.step_response(time, value, -1e-9)
+    with pytest.raises(measure.MeasureError, match="short"):
+        dacfilter.step_response(time[:5], value[:5], 20e-9)

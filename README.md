@@ -163,7 +163,7 @@ benches), `make reset-test` (prints `reset_x = N`), `make lint` (Verilator -Wall
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, header comments giving topology, ports and sizes |
 | rtl/ | the logic, one module a file |
-| benches/ | block benches (`*.sp`), the command benches `bands.py` and `loop.py`, the behavioural stand-ins |
+| benches/ | block benches (`*.sp`), the command benches (`bands.py`, `loop.py`, `modelbench.py`, `agree.py`, `logicbench.py`, `flowbench.py`, `injection.py`), the block checks `bank.py` (the band bank's binary weights) and `dacfilter.py` (the DAC filter's time constant), the behavioural stand-ins |
 | scripts/measure.py | the measurements every bench figure comes from (tested in tests/test_measure.py) |
 | layout/ring.py | the ring's layout (klayout.db; `make layout` writes build/gds/mdll_ring.gds and docs/plots/ring_layout.png); layout/ring_drawn.toml and `make layout-check`: the same checks against the leaf files without their estimated wire loads; layout/ring_test.toml: one stage and one MIM unit |
 | scripts/net_caps.py | a net's capacitance in an extracted netlist (tested in tests/test_net_caps.py) |
@@ -175,11 +175,11 @@ benches), `make reset-test` (prints `reset_x = N`), `make lint` (Verilator -Wall
 
 Faults (signoff/mdll.toml and signoff/ring.toml, each a slip a designer could make, with the part it tests):
 
-| fault | the slip | the row that must catch it |
+| fault | the slip | the check that must catch it |
 |---|---|---|
 | watchdog_tight_ignored | the watchdog waits for four empty DIV periods in the loop's states too, as in the band search (logic) | logic_failures (caught by the logic bench, but the row fails on the clean logic too, so it stands in signoff/pending) |
-| band_bit4_weight | the band bank's bit 4 with bit 3's weight (circuit) | band_overlap (the band bench) |
-| dac_filter_cap_small | the DAC's filter capacitor a hundredth of its area, a misplaced decimal point (circuit) | cold_start (the model, on the DAC's measured filter) |
+| band_bit4_weight | the band bank's bit 4 with bit 3's weight (circuit) | the band-bank bench (benches/bank.py, seconds): bit 4's switched capacitance 7.22 units against 16; band_overlap misses with it too (-17.1 % at tt -40 C) |
+| dac_filter_cap_small | the DAC's filter capacitor a hundredth of its area, a misplaced decimal point (circuit) | the DAC-filter bench (benches/dacfilter.py, seconds): the filter's time constant 7.97 ns against its 20 ns bound; cold_start misses with it too (the model, on the DAC's measured filter) |
 | ring_layout_tap_missing (signoff/ring.toml) | the n-tap strip under the ring's PMOS sections not drawn (layout) | drc (Magic's n-well tap and latch-up rules) |
 
 The references are cited by title and section: Ferriss, "Fractional-N Synthesizer Architectures with Digital
