@@ -255,8 +255,10 @@ model taking its parameters from block simulations made in the same run at the s
    logic co-simulated through d_cosim), the same start as the loop bench's at N = 10; the logic's
    bias-settle strap is 2 (the deck starts from a settled operating point, and has no standby); the kick
    input (din[23]) rises, a tanh step, 55 reference cycles after the first injection, a quarter period after
-   a REF edge; the run pauses a quarter period after the kicked cycle opens (The checkpoint, below) and goes
-   on 30 cycles after the kick only if the loop locked before it;
+   a REF edge; the run pauses after each of the 10 cycles up to the kick and stops at the first of them
+   outside 15 ps, else pauses a quarter period after the kicked cycle opens (The checkpoints, below) and goes
+   on 30 cycles after the kick only if the loop locked before it; the probe and the closed loop are paced as
+   the loop bench's (Time steps, below);
 2. then, beside the rest of that run, the model bench's block simulations (benches/modelbench.py `extract`)
    in its own run folder;
 3. and the model on the same preset band and code in the logic's manual mode: the plant closed by the
@@ -292,11 +294,23 @@ cycles after it, so the 15 ps band counts the dither, not the loop's dynamics. I
 not locked before the kick (15 ps, 10 cycles) or its response shows no step or does not settle, the bench
 prints no settle_tran_cycles and no step_err_pct and says why: the row then fails as unmeasured.
 
-**The checkpoint.** The transistor run pauses a quarter period after the kicked cycle's opening REF edge
-(57.25 reference cycles after the first injection; benches/mdllbench.py `run_ngspice_with_checkpoint`:
-ngspice runs interactively, its commands from a pipe, `stop when time > ...`, the record so far written
-and read). If the loop did not lock before the kick, the run ends there, since there is no settling to
-compare; if it did, it resumes to its 30 cycles after the kick, with the model's side beside it. The pause is a breakpoint of the transient,
+**The checkpoints.** The loop can count as locked before the kick only if the injected cycle's error stays
+within 15 ps over the 10 cycles up to it (lock_before_kick: measure.lock_time's last run of cycles inside 15 ps
+must hold 10). Those are the cycles on REF edges 48 to 57 from the first injection (edge 0; the kicked cycle
+opens on edge 57, and its own SEL window opens 0.3 to 0.7 ns before that edge, so it counts). The transistor
+run (benches/mdllbench.py `run_ngspice_with_checkpoint`: ngspice runs interactively, its commands from a pipe,
+`stop when time > ...`, the record so far written and read) pauses 3 ns after edge 48 and after each
+following edge to 56 (benches/agree.py `kick_check_decision`, `early_miss`), and stops at the first of those
+cycles outside 15 ps; the log gives the cycle and its error. While every one is inside it goes on to its pause a
+quarter period after the kicked cycle's opening edge (57.25 reference cycles after the first injection), where
+lock_before_kick decides on the record so far, as it did before. The decision is the same as lock_before_kick's
+alone on any record that reaches that pause: an early stop names a cycle that lock_before_kick counts among its
+last 10, outside 15 ps, provided the windows come one a reference edge; early_miss gives no verdict unless the
+record shows that so far (a doubled window needs the ring's 10 cycles in under half a reference period), and an
+injected cycle's error does not change as the record grows (the argument in `kick_check_decision`'s docstring;
+tests/test_agree_checkpoints.py holds it to lock_before_kick on synthetic records: locked, a miss at cycle 48, at
+56, at 57, at 47 only, none). If the loop did not lock before the kick, the run ends there, since there is no settling to
+compare; if it did, it resumes to its 30 cycles after the kick, with the model's side beside it. Each pause is a breakpoint of the transient,
 so its steps after the pause differ from a run without one: on the phase probe's deck (tt, N = 10) paused at
 60 ns and resumed, the ring's rising edges moved by at most 4.9 ps against an uninterrupted run, the
 reference's by 1.5 ps, the grid's own scatter. Before the checkpoint each of CI's three agreement runs went
@@ -314,6 +328,69 @@ codes 14, 23 and 19), the transistor run reached its pause in 943, 794 and 1284 
 1431 and 2125 s wall (within their 45 minutes), and each printed no settle_tran_cycles: not locked before the
 kick, the largest injected-cycle error of the last 10 cycles before it 38.1, 34.7 and 23.4 ps (schematic). The
 row failed as measured-and-missing there, where the run of 5fd45e6 had ended in three time-outs.
+
+**Time steps.** The phase probe is the loop bench's paced probe (benches/loop.py `phase_probe(..., paced=True)`:
+the largest step PACED_TMAX, 0.25 ns, pacer A from 1.5 reference cycles before RUN rises, a pause 2.5 cycles
+after RUN's rise where it ends once it holds what it reads). The closed-loop deck has the largest step
+PACED_TMAX and pacer A (loop.pacer: a bench-side numerical device, not part of the IP) from 1.5 reference cycles
+before RUN rises (benches/loop.py `ring_start` with the bias-settle strap 2) to its end, since the ring runs
+throughout (no standby); the reset's preamble, with the ring stopped, takes the largest step, and the run's own
+RUN edges are checked against the window (loop.cover). The bench prints, from the runs' own time points
+(measure.steps_per_cycle), `probe_steps_per_cycle_min` (from RUN's rise in the probe) and `steps_per_cycle_min`
+(from the first injection to where the closed loop ends, at a stop or at its end), and fails below 50. Each deck's
+CPU seconds are printed: `cpu probe` (loop.cpu_account) and `cpu agree`, the closed loop's ngspice read from
+/proc (at every pause, where it is idle, and each half second), since the model's block simulations run in the
+same process beside it once the loop has locked.
+
+### The transistor run paced, and its early stop
+
+Run: `signoff sim signoff/mdll.toml agree --corner tt --out build/signoff/agreework_tt` (tt, 1.8 V, 27 C,
+schematic, N = 10), the bench of commit 25bea5b (branch agree-cut), in its own worktree; beside it, started three
+minutes earlier on the same shared machine (load average 22-24 on 8 cores), the unchanged bench of commit 8aefdff
+(`--out build/signoff/agreebase_tt`, its own worktree), for a fair CPU comparison. CPU is ngspice's user and system
+time; the whole bench's is /usr/bin/time's user + system. The unchanged bench prints no cpu line for its closed
+loop: its figure is by difference (the whole bench less its other decks' cpu lines; it holds the bench's own
+Python, some 8 s in the new run, where the same difference gives 636 s against the 628 s read from /proc). Only
+tt was run; ss and ff were not (their decisions below are replayed on CI's records).
+
+| | before (8aefdff, unchanged bench) | after (25bea5b) |
+|---|---|---|
+| presets (unchanged decks) | 107.8 + 35.1 + 162.6 CPU s | 115.2 + 44.9 + 178.0 CPU s |
+| phase probe | 105.9 CPU s, 5,775 time points (step T/50) | 55.5 CPU s, 2,550 time points (paced) |
+| closed loop | 719 CPU s (by difference), 798 s wall, 34,534 time points to its pause at 57.25 cycles | 628.0 CPU s (636 by difference), 707 s wall, 32,150 time points to its stop 3 ns after edge 53 |
+| closed loop: points before RUN's rise | 3,043 | 1,160 |
+| whole bench | 1,130.3 CPU s, 20:46 wall (1,243 s in its log) | 1,029.8 CPU s, 19:03 wall (1,140 s in its log) |
+
+| figure or log line | before | after |
+|---|---|---|
+| presets (band, lock code, preset code) | 27, 13.76, 14 | 27, 13.76, 14 |
+| probe: INJ's rise, first counter window, t0 | 70.0720 ns, 74.4675-75.4579 ns, 75.2014 ns | 70.0698 ns, 74.4692-75.4506 ns, 75.1917 ns |
+| probe: the reference edge moved, the shift, the first injected edge | 75.1976 ns, 253.8 ps, 75.4514 ns | 75.1981 ns (the same edge), 243.6 ps, 75.4417 ns |
+| start_phase_ps | 250 | 250 |
+| the loop bench's paced probe at tt, N = 10 (CI's run of 05d82a5) | | the same: 2,550 points, t0 75.1917 ns, shift 243.6 ps, probe_steps_per_cycle_min 54 |
+| decision | not locked before the kick (at 57.25 cycles: the largest error of the last 10 cycles before it 38.1 ps) | not locked before the kick (stopped at cycle 53: -20.5 ps, outside 15 ps) |
+| injected-cycle errors, cycles 48 to 53 | -1.70, -6.43, -4.17, -13.89, -12.83, -21.27 ps | -1.29, -6.77, -3.78, -12.26, -12.88, -20.47 ps |
+| injected-cycle errors, cycles 0 to 53 | | within 3.5 ps of before's (0.9 ps on average) |
+| settle_tran_cycles, step_err_pct, model figures | not printed (not locked; the model's side not run) | the same |
+| probe_steps_per_cycle_min | not printed (51 counted afterwards from probe.txt, from RUN's rise) | 54 |
+| steps_per_cycle_min (closed loop, first injection to the end) | not printed (51 counted afterwards; median 52) | 54 (median 55) |
+
+The unchanged bench's record is CI's (commit 05d82a5) to the last digit (every injected-cycle error the same),
+so the table's "before" is also CI's run at tt. The closed loop's cut is 13 % of its CPU (719 to 628 s; 12 % by
+the same difference for both, 719 to 636 s): the early stop ends it 3.95 reference cycles sooner (at 608.4 ns
+against 647.9 ns, 6 % of its span), pacer A's steps cost less than T/50's, and its preamble takes some 1,900
+fewer points. The probe's cut is 48 %. The whole bench's CPU fell by 9 %, its wall time by 8 %: the presets'
+338 CPU s, unchanged, are now a third of it. The pacer puts more points in a running ring cycle (median 55 against 52), so
+the step rule has more margin.
+
+The decision replayed on CI's records of 05d82a5 (`agree_before_kick.txt` of each corner, cut at each pause,
+read by `early_miss`; not a run of the new bench): tt stops at cycle 53 (-21.3 ps), ss at cycle 48 (-34.7 ps),
+ff at cycle 52 (-17.7 ps), each not locked, as lock_before_kick found on the whole record (38.1, 34.7 and
+23.4 ps, CI's log lines). Counted afterwards from the same records, the unpaced closed loops had 51, 49 and 57
+points in their fewest ring cycle, the probes 51, 48 and 57: at ss under the rule of 50, unprinted
+(docs/failures/agree-unpaced-steps-ss.md).
+The loop bench's paced decks at ss, N = 10 had 51 (steps_per_cycle_min) and 52 (probe) in CI's run; the paced
+agreement bench at ss has not been run.
 
 ### Results
 
