@@ -66,18 +66,22 @@ BAND_LOW, BAND_HIGH = 100e3, 50e6   # the specification's integration band
 LOOP_BANDWIDTH = 2e6        # the loop's bandwidth (design figure), the corner of the loop's high-pass
 BETA = 1.0                  # injection strength: the mux replaces the ring's edge by the reference's
 KICK_CHARGE = 1.0e-15       # charge of a kick on a ring node (C): about 1% of a node's swing charge
-KICKS_PER_NODE = 20
-KICK_SPACING = 2            # ring cycles between kicks
+KICKS_PER_NODE = 10         # each node's kicks step through its cycle by 1/10 (jitter_ps moved by 0.01 %
+                            # against 20 a node, the ISF-borne parts by 2 to 4 %: docs/jitter.md)
+KICK_SPACING = 2            # whole ring cycles between kicks (a kick then 1/KICKS_PER_NODE of a cycle more)
 KICK_SKIP = 1               # rising edges left out after each kick (its amplitude transient)
-KICK_LEAD = 16              # ring cycles before the first kick (the start-up settles)
+KICK_LEAD = 8               # ring cycles before the first kick (the start-up settles within about 8 ns)
 LINE_CURRENT = 0.5e-6       # DC current into a starving line for its sensitivity (A)
 NOISE_PHASES = 16           # frozen phases of the cycle for .noise
-NOISE_DECKS = 4             # decks the frozen phases are shared among (two run at a time)
+NOISE_DECKS = 1             # decks the frozen phases are shared among (each deck reads the kit's models anew,
+                            # some 10 to 17 s of CPU: one deck)
 ISF_GRID = 240              # points of the cycle on which ISF and noise are combined
 MAX_HARMONIC = 30           # harmonics of f0 whose noise folds to the offset
 ALIAS_SPAN = 10             # reference-rate aliases folded into the sampled phase (|f + m f_ref| < 1 GHz)
 T_MAX = 10e-12              # largest time step of the transients (about T/100 at 1 GHz)
-SWEEP_STOP, SWEEP_FROM = 24.0037e-9, 18e-9   # after the start-up's fast settling (a time constant of about 8 ns)
+SWEEP_STOP, SWEEP_FROM = 24.0037e-9, 18e-9   # the chosen band's codes: after the start-up's settling
+SEEK_STOP, SEEK_FROM = 10.0037e-9, 6e-9     # the band search's short runs (their period within some 0.1 % of the
+                                            # settled one: 993.0..994.2 ps against 994.2 ps at tt)
 T_MAX_SWEEP = 16e-12        # the operating-point runs: 55 steps a cycle at 1.14 GHz (their frequencies unknown)
 STEP_RULE = 50              # the project's step rule: at least 50 time points a ring cycle where a frequency, a
                             # period or a phase is read, 200 where jitter is (a period spread: no run here reads one)
@@ -441,16 +445,20 @@ END_STEP = re.compile(r"Timestep too small; time = ([0-9.eE+-]+)")
 def _run_tran(build, t_stop, folder, name, minutes=15, log=print):
     """_run(build(t_stop)); once more with the stop time 7.3 ps later if ngspice's transient failed on a
     vanishing last step exactly at the stop time (seen at 24 ns and 71.2 ns: 'Timestep too small' at the
-    stop time itself, the whole run before it sound). Any other failure, or a second one, raises."""
+    stop time itself, the whole run before it sound). Any other failure, or a second one, raises.
+    t_stop may be a tuple (a deck of several transients, build(*t_stop)): the stop the failure names moves."""
+    stops = tuple(t_stop) if isinstance(t_stop, (tuple, list)) else (t_stop,)
     try:
-        return _run(build(t_stop), folder, name, minutes)
+        return _run(build(*stops), folder, name, minutes)
     except JitterError as error:
         found = END_STEP.search(str(error))
-        if not found or abs(float(found.group(1)) - t_stop) > 1e-13:
+        hit = [k for k, stop in enumerate(stops) if found and abs(float(found.group(1)) - stop) <= 1e-13]
+        if not hit:
             raise
-        log(f"note: {name}: ngspice's last time step vanished at the stop time {t_stop:.4e} s; "
+        log(f"note: {name}: ngspice's last time step vanished at the stop time {stops[hit[0]]:.4e} s; "
             "run again with the stop 7.3 ps later")
-        return _run(build(t_stop + 7.3e-12), folder, name, minutes)
+        moved = tuple(stop + 7.3e-12 if k == hit[0] else stop for k, stop in enumerate(stops))
+        return _run(build(*moved), folder, name, minutes)
 
 
 def _parallel(jobs):
@@ -494,8 +502,91 @@ def check_steps(steps, rule, what):
     return steps[name]
 
 
+def next_bands(freq, low, high, f0=F0):
+    """The bands to probe next in the search for the band whose code-16 frequency lies nearest f0.
+
+    freq: {band: frequency} probed so far; (low, high): the bracket, f(low) <= f0 < f(high), its ends -1 and
+    the band count standing for -inf and +inf. The ring's period falls about linearly with the band (its
+    legs add current), so the period is interpolated (or extrapolated) linearly between the two probes
+    nearest f0 in period, and the two bands around that estimate are picked, inside the bracket and not
+    probed yet; with fewer than two probes, or nothing new there, the bracket's thirds (or its middle)."""
+    inside = [b for b in range(low + 1, high) if b not in freq]
+    if not inside:
+        return []
+    known = sorted(freq, key=lambda b: abs(1 / freq[b] - 1 / f0))
+    picks = []
+    if len(known) >= 2:
+        (b1, b2) = known[:2]
+        t1, t2 = 1 / freq[b1], 1 / freq[b2]
+        if b1 != b2 and t1 != t2:
+            estimate = b1 + (1 / f0 - t1) * (b2 - b1) / (t2 - t1)
+            if math.isfinite(estimate):
+                base = math.floor(min(max(estimate, low + 1), high - 1))
+                picks = sorted({b for b in (base, base + 1) if low < b < high and b not in freq})
+    if not picks:
+        if len(inside) <= 2:
+            return inside
+        step = (high - low) / 3
+        picks = sorted({low + max(1, int(round(step))), low + max(1, int(round(2 * step)))} - {low, high})
+        picks = [b for b in picks if b not in freq] or [inside[len(inside) // 2]]
+    return picks
+
+
+def band_search(read, bands, f0=F0):
+    """The band whose frequency lies nearest f0 (in log), of `bands` bands whose frequency rises with the band.
+
+    read(list of bands) -> their frequencies, one call a round (next_bands picks them), until two
+    neighbouring bands bracket f0 (or the lowest or the highest band is found to lie beyond it).
+    Returns (band, {band: frequency} of every band read)."""
+    freq = {}
+    low, high = -1, bands           # bracket: f(low) <= f0 < f(high); the ends stand for -inf, +inf
+    while high - low > 1:
+        picks = next_bands(freq, low, high, f0)
+        if not picks:
+            raise JitterError(f"the band search found nothing to read between {low} and {high}")
+        values = read(picks)
+        if len(values) != len(picks) or not all(np.isfinite(v) and v > 0 for v in values):
+            raise JitterError(f"the band search read {values} for bands {picks}")
+        for b, value in zip(picks, values):
+            freq[b] = float(value)
+        for b in picks:
+            if freq[b] <= f0:
+                low = max(low, b)
+            else:
+                high = min(high, b)
+        if low >= high:
+            raise JitterError(f"the ring's frequency does not rise with the band: {dict(sorted(freq.items()))}")
+    candidates = [b for b in (low, high) if b in freq]
+    if not candidates:
+        raise JitterError("no band read")
+    return min(candidates, key=lambda b: abs(math.log(freq[b] / f0))), freq
+
+
+def code_for(curve, f0=F0, codes=32):
+    """The DAC code nearest f0 from three (code, frequency) points of one band, piecewise-linear (extrapolated
+    linearly at the ends), the slope (Hz per code) of the segment used and the frequency at that code."""
+    xs = sorted(curve)
+    ys = [curve[x] for x in xs]
+    if len(xs) != 3 or not all(b > a for a, b in zip(ys, ys[1:])):
+        raise JitterError(f"the ring's frequency does not rise with the code: {curve}")
+    if f0 <= ys[1]:
+        slope = (ys[1] - ys[0]) / (xs[1] - xs[0])
+        code_f = xs[0] + (f0 - ys[0]) / slope
+    else:
+        slope = (ys[2] - ys[1]) / (xs[2] - xs[1])
+        code_f = xs[1] + (f0 - ys[1]) / slope
+    code = int(min(codes - 1, max(0, round(code_f))))
+    f_code = float(np.interp(code, xs, ys, left=ys[0] + (code - xs[0]) * slope, right=ys[2] + (code - xs[2]) * slope))
+    return code, slope, f_code
+
+
 def find_operating_point(info, corner, stdcells, folder, log, steps=None):
-    """The band whose code-16 frequency lies nearest F0 (ternary search, two runs at a time) and the code.
+    """The band whose code-16 frequency lies nearest F0 and, in it, the code nearest F0.
+
+    The search over bands reads short open-loop runs (SEEK_FROM..SEEK_STOP, the ring settled within some
+    0.1 %), the bands of each round in one deck (next_bands: the thirds first, then the two bands around the
+    period's linear interpolation), until two neighbouring bands bracket F0. The chosen band's codes 16, 8
+    and 24 are then read as before (SWEEP_FROM..SWEEP_STOP), in one deck; code_for() gives the code.
     steps (a dict): each run's fewest time points in a ring cycle of its read window; a run under STEP_RULE
     (a band faster than T_MAX_SWEEP's 1.14 GHz) is run again at a step from its own frequency."""
     steps = {} if steps is None else steps
@@ -503,81 +594,73 @@ def find_operating_point(info, corner, stdcells, folder, log, steps=None):
     bands = 2 ** len(info.band_pins)
     codes = 2 ** len(info.code_pins)
     mid = codes // 2
-    freq = {}
     ring_net = jd.top(info, corner, stdcells, jd.levels_for(info, 0, 0), True, "names")[1].nodes[-1]
 
-    def probe(band, code):
-        tag = f"b{band}_c{code}"
-        t_max, counted = T_MAX_SWEEP, {}
+    def probe(name, prefix, runs, stop, t_from):
+        """runs = [(tag, band, code)] in one deck; returns {tag: frequency}."""
+        t_max, todo, values = T_MAX_SWEEP, list(runs), {}
         for attempt in range(2):
-            _run_tran(lambda stop: jd.sweep_deck(info, corner, stdcells, [(tag, band, code, {})], stop, t_max,
-                                                 "op_")[0], SWEEP_STOP, folder, f"op_{tag}", log=log)
-            value = _frequency(folder / f"op_{tag}.txt", ring_net, corner.vdd, SWEEP_FROM, SWEEP_STOP, counted)
-            if counted[f"op_{tag}"] >= STEP_RULE or attempt:
+            deck = name if attempt == 0 else f"{name}_fine"
+            _run_tran(lambda t_stop: jd.sweep_deck(info, corner, stdcells, [(tag, b, c, {}) for tag, b, c in todo],
+                                                   t_stop, t_max, prefix)[0], stop, folder, deck, log=log)
+            counted, fastest = {}, 0.0
+            for tag, _, _ in todo:
+                values[tag] = _frequency(folder / f"{prefix}{tag}.txt", ring_net, corner.vdd, t_from, stop, counted)
+                fastest = max(fastest, values[tag])
+            short = [run for run in todo if counted[f"{prefix}{run[0]}"] < STEP_RULE]
+            for key, value in counted.items():
+                if value >= STEP_RULE or attempt:
+                    steps[key] = value
+            if not short or attempt:
                 break
-            log(f"note: op_{tag}: {counted[f'op_{tag}']} time points in a ring cycle, under the rule's {STEP_RULE}; "
-                "run again at a step from its frequency")
-            t_max = 1 / (STEPS_FREQUENCY * STEP_MARGIN * value)
-        steps[f"op_{tag}"] = check_steps(counted, STEP_RULE, "a frequency is read")
-        return value
+            log(f"note: {deck}: " + ", ".join(f"{prefix}{tag} {counted[f'{prefix}{tag}']}" for tag, _, _ in short) +
+                f" time points in a ring cycle, under the rule's {STEP_RULE}; run again at a step from its frequency")
+            t_max = 1 / (STEPS_FREQUENCY * STEP_MARGIN * fastest)
+            todo = short
+        check_steps({f"{prefix}{tag}": steps[f"{prefix}{tag}"] for tag, _, _ in runs}, STEP_RULE, "a frequency is read")
+        return values
 
-    low, high = -1, bands           # bracket: f(low) <= F0 < f(high); the ends stand for -inf, +inf
-    while high - low > 1:
-        if high - low == 2:
-            picks = [low + 1]
-        else:
-            step = (high - low) / 3
-            picks = sorted({low + max(1, int(round(step))), low + max(1, int(round(2 * step)))} - {low, high})
-        values = _parallel([lambda b=b: probe(b, mid) for b in picks])
-        for band, value in zip(picks, values):
-            freq[band] = value
-            log(f"band {band} code {mid}: {value / 1e6:.1f} MHz (open loop, from the stopped ring)")
-        for band in picks:
-            if freq[band] <= F0:
-                low = max(low, band)
-            else:
-                high = min(high, band)
-    candidates = [b for b in (low, high) if b in freq]
-    if not candidates:
-        raise JitterError("no band probed")
-    band = min(candidates, key=lambda b: abs(math.log(freq[b] / F0)))
-    # the code: two more points in that band, then piecewise-linear interpolation
+    rounds = []
+
+    def read(picks):
+        rounds.append(picks)
+        values = probe(f"seek{len(rounds)}", "seek_", [(f"b{b}", b, mid) for b in picks], SEEK_STOP, SEEK_FROM)
+        for b in picks:
+            log(f"band {b} code {mid}: {values[f'b{b}'] / 1e6:.1f} MHz (open loop, {SEEK_FROM * 1e9:.0f}.."
+                f"{SEEK_STOP * 1e9:.0f} ns after the start)")
+        return [values[f"b{b}"] for b in picks]
+    band, _ = band_search(read, bands)
+    # the code: codes 16, 8 and 24 in that band, then piecewise-linear interpolation
     spread = codes // 4
-    more = [mid - spread, mid + spread]
-    values = _parallel([lambda c=c: probe(band, c) for c in more])
-    curve = {mid: freq[band], more[0]: values[0], more[1]: values[1]}
-    for code in more:
-        log(f"band {band} code {code}: {curve[code] / 1e6:.1f} MHz")
-    xs = sorted(curve)
-    ys = [curve[x] for x in xs]
-    if not all(b > a for a, b in zip(ys, ys[1:])):
-        raise JitterError(f"the ring's frequency does not rise with the code in band {band}: {curve}")
-    # linear extrapolation at the ends
-    if F0 <= ys[1]:
-        slope = (ys[1] - ys[0]) / (xs[1] - xs[0])
-        code_f = xs[0] + (F0 - ys[0]) / slope
-    else:
-        slope = (ys[2] - ys[1]) / (xs[2] - xs[1])
-        code_f = xs[1] + (F0 - ys[1]) / slope
-    code = int(min(codes - 1, max(0, round(code_f))))
-    f_code = float(np.interp(code, xs, ys, left=ys[0] + (code - xs[0]) * slope, right=ys[2] + (code - xs[2]) * slope))
+    chosen = [mid, mid - spread, mid + spread]
+    values = probe(f"op_b{band}", "op_", [(f"b{band}_c{c}", band, c) for c in chosen], SWEEP_STOP, SWEEP_FROM)
+    curve = {c: values[f"b{band}_c{c}"] for c in chosen}
+    for c in chosen:
+        log(f"band {band} code {c}: {curve[c] / 1e6:.1f} MHz ({SWEEP_FROM * 1e9:.0f}..{SWEEP_STOP * 1e9:.0f} ns)")
+    try:
+        code, slope, f_code = code_for(curve, F0, codes)
+    except JitterError as error:
+        raise JitterError(f"band {band}: {error}") from None
     return band, code, slope, f_code
 
 
 def kick_schedule(nodes, period, t_start, per_node=KICKS_PER_NODE, spacing=KICK_SPACING, charge=KICK_CHARGE):
-    """Kicks on `nodes` in turn, alternately +q and -q, `spacing` cycles and a little more apart.
+    """Kicks on `nodes`, one node after the other, alternately +q and -q, `spacing` cycles and a little more apart.
 
-    Kick m comes (spacing + (1 + 1/per_node) / len(nodes)) m periods after t_start: each node's kicks then
-    step through the cycle by 1/per_node of a period (20 a node: every 0.05 cycle), and two kicks are
-    always more than `spacing` cycles apart, so that each has a settled edge before the next even where
-    the ring runs some 10% slower than `period` (its start-up).
+    Kick m comes (spacing + 1/per_node) m periods after t_start, on node m // per_node: each node's kicks
+    then step through the cycle by 1/per_node of a period (10 a node: every 0.1 cycle), and two kicks are
+    always spacing + 1/per_node cycles apart, so that each has a settled edge (the one before the next kick,
+    after KICK_SKIP = 1 left out) wherever the ring runs up to 1/(spacing per_node) slower than `period`
+    (5 % at 2 and 10; the operating point's estimate of the period is within some 0.3 % of the ring's).
     Returns {node: [(start time, charge)]} and the list of (centre time, charge, node) in time order.
     """
-    step = spacing + (1 + 1 / per_node) / len(nodes)
+    if per_node < 1 or spacing < 1 or period <= 0:
+        raise JitterError(f"no kick schedule for {per_node} kicks a node, {spacing} cycles apart, period {period}")
+    step = spacing + 1 / per_node
     by_node = {node: [] for node in nodes}
     ordered = []
     for m in range(per_node * len(nodes)):
-        node = nodes[m % len(nodes)]
+        node = nodes[m // per_node]
         start = t_start + m * step * period
         q = charge if m % 2 == 0 else -charge
         by_node[node].append((start, q))
@@ -629,7 +712,11 @@ def estimate(corner_env, folder, beta=BETA, f_loop=LOOP_BANDWIDTH, log=print):
     probes_preview = jd.top(info, corner, stdcells, jd.levels_for(info, band, code), True, "preview")[1]
     ring_nodes = probes_preview.nodes
     lines = probes_preview.lines
+    t_max = min(T_MAX, period_guess / ISF_STEPS)
+    t_line = min(T_MAX, period_guess / (STEPS_FREQUENCY * STEP_MARGIN))
     t_start = KICK_LEAD * period_guess + 1e-9
+    if t_max < t_line:      # fine steps from FINE_LEAD cycles before the first kick, after the line window
+        t_start = max(t_start, LINE_STOP + (FINE_LEAD + 1) * period_guess)
     by_node, ordered = kick_schedule(ring_nodes, period_guess, t_start)
     last_kick = max(t for t, _, _ in ordered)
     t_stop = round((last_kick + (KICK_SPACING + 2) * period_guess) / 1e-11) * 1e-11 + 3.7e-12
@@ -638,8 +725,6 @@ def estimate(corner_env, folder, beta=BETA, f_loop=LOOP_BANDWIDTH, log=print):
     # (STEP_RULE) against the free run's over the same window, before any pacer starts, so at the same step.
     # With ISF_STEPS finer than T_MAX the kicked and free runs take it from FINE_LEAD cycles before the first
     # kick on (a pacer), the line runs' step before it (the start-up, where nothing is read, alike in both).
-    t_max = min(T_MAX, period_guess / ISF_STEPS)
-    t_line = min(T_MAX, period_guess / (STEPS_FREQUENCY * STEP_MARGIN))
     fine = None
     if t_max < t_line:
         fine = (max(LINE_STOP, t_start - FINE_LEAD * period_guess), t_max)
@@ -650,21 +735,22 @@ def estimate(corner_env, folder, beta=BETA, f_loop=LOOP_BANDWIDTH, log=print):
         f"point)" + (f" from {fine[0] * 1e9:.2f} ns, {t_line * 1e12:.2f} ps before" if fine else "") +
         f"; line runs {t_line * 1e12:.2f} ps")
 
-    def kicked_then_lines():
+    def kicked():
         _run_tran(lambda stop: jd.kick_deck(info, corner, stdcells, band, code, by_node, stop, t_line, "kick.txt",
                                             [ring_nodes[-1]], fine)[0], t_stop, folder, "kick", minutes=30, log=log)
-        runs = [(f"i_{net}", band, code, {net: LINE_CURRENT}) for net in lines]
-        _run_tran(lambda stop: jd.sweep_deck(info, corner, stdcells, runs, stop, t_line, "line_",
-                                             impedance_nets=lines)[0], LINE_STOP, folder, "lines", log=log)
 
-    def free_then_noise():
-        _run_tran(lambda stop: jd.kick_deck(info, corner, stdcells, band, code, {}, stop, t_line, "free.txt",
-                                            all_nets, fine)[0], t_stop, folder, "free", minutes=30, log=log)
+    def free_and_lines_then_phases():
+        # the free run and, after it in the same deck (one reading of the kit's models), the line runs
+        runs = [(f"i_{net}", band, code, {net: LINE_CURRENT}) for net in lines]
+        _run_tran(lambda stop, line_stop: jd.merged_deck(
+            jd.kick_deck(info, corner, stdcells, band, code, {}, stop, t_line, "free.txt", all_nets, fine)[0],
+            jd.sweep_deck(info, corner, stdcells, runs, line_stop, t_line, "line_", impedance_nets=lines)[0]),
+            (t_stop, LINE_STOP), folder, "free", minutes=30, log=log)
         wave = measure.read_wrdata(folder / "free.txt", [f"v({n})" for n in all_nets])
         phases, period = _phase_voltages(wave, all_nets, corner.vdd, NOISE_PHASES, ring_nodes[-1], LINE_FROM)
         return phases
 
-    _, phases = _parallel([kicked_then_lines, free_then_noise])
+    _, phases = _parallel([kicked, free_and_lines_then_phases])
     # .noise at the frozen phases: a few phases a deck (each noise analysis makes its own operating point;
     # a deck whose operating point fails is run again with ngspice's gmin and source stepping)
     groups = [list(enumerate(phases))[start::NOISE_DECKS] for start in range(NOISE_DECKS)]

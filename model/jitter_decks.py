@@ -432,6 +432,31 @@ def kick_deck(info, corner, stdcells, band, code, kicks_by_node, t_stop, t_max, 
     return lines + control, probes
 
 
+def merged_deck(first, second):
+    """One deck of two decks of the same circuit (both from top() at the same levels): the elements of both
+    (the second's that the first lacks added after the first's), the first's analyses, then the second's
+    (after its control preamble), so that the kit's models are read once. Raises if the circuits differ
+    in more than added elements or if either deck is not of the form top() + .control ... quit .endc."""
+    def split(deck):
+        if ".control" not in deck or deck[-2:] != ["quit", ".endc"]:
+            raise DeckError("a deck to merge must end in .control ... quit .endc")
+        at = deck.index(".control")
+        return deck[:at], deck[at + 1:-2]
+    head1, control1 = split(first)
+    head2, control2 = split(second)
+    known = set(head1[1:])
+    missing = [line for line in head1[1:] if line not in set(head2)]
+    extra = [line for line in head2[1:] if line not in known]
+    if any(not line.split()[0].lower().startswith(("ikick", "bpace", "cpace", "vpace", "rpace")) for line in missing):
+        raise DeckError(f"the decks to merge are not of the same circuit: {missing[:3]}")
+    common = 0
+    while common < min(len(control1), len(control2)) and control1[common] == control2[common]:
+        common += 1
+    if common == 0:
+        raise DeckError("the decks to merge share no control preamble")
+    return head1 + extra + [".control"] + control1 + ["destroy all"] + control2[common:] + ["quit", ".endc"]
+
+
 def noise_deck(info, corner, stdcells, band, code, phases, data_prefix, freqs=(2, 1e3, 3e10)):
     """.noise of the ring frozen at phases of its cycle.
 

@@ -422,12 +422,12 @@ def test_kick_schedule_covers_the_cycle_and_keeps_kicks_apart():
     by_node, ordered = J.kick_schedule(["a", "b", "c"], period, 20e-9, per_node=20, spacing=2)
     assert len(ordered) == 60 and all(len(v) == 20 for v in by_node.values())
     times = np.array([t for t, _, _ in ordered])
-    assert np.all(np.diff(times) > 2.3 * period)
+    assert np.all(np.diff(times) > 2.04 * period)
     assert [q > 0 for _, q, _ in ordered[:4]] == [True, False, True, False]
     for node in "abc":
         phases = np.sort([((t - 20e-9) / period) % 1 for t, _, n in ordered if n == node])
         assert np.max(np.diff(np.r_[phases, phases[0] + 1])) < 0.06
-    # a ring 10% slower still leaves a settled edge between kicks
-    free = 0.1e-9 + np.arange(200) * 1.1e-9
+    # a ring 2% slower still leaves a settled edge between kicks (1/(spacing per_node) = 2.5 % at 20 a node)
+    free = 0.1e-9 + np.arange(200) * 1.02e-9
     kicked = free.copy()
     J.kick_shifts(kicked, free, times)
