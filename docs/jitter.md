@@ -31,15 +31,19 @@ the band and code pins the core's B<k> and D<k> ports, so 32 bands on B0..B4 nee
 of the IP is added, removed or replaced; the analysis elements are bench elements (listed in the header of
 model/jitter_decks.py).
 
-1. **Operating point.** Open-loop runs from the stopped ring (RUN rises at 1 ns) at code 16, two bands at a
-   time, bracket the band whose frequency lies nearest 1.0 GHz; codes 8 and 24 in it then give the code
-   nearest 1.0 GHz by piecewise-linear interpolation and the frequency step per code (hz_per_lsb). The
-   frequency is read 18 to 24 ns after the start: the ring settles with a time constant of about 8 ns
-   after RUN rises (docs/failures/ring-start-settling.md).
-2. **ISF.** Two transients of about 150 ring cycles from the same stopped ring at that point: one with 60
-   charge kicks (current pulses of 1 fC, 2 ps edges and 6 ps flat, alternately +q and -q), 20 on each ring
-   node in turn, 2.35 cycles apart so that each node's kicks step through the cycle by 0.05 cycle; one
-   without. Both start alike, so their rising edges of RING pair up; kick k shifts the edges by
+1. **Operating point.** Short open-loop runs from the stopped ring (RUN rises at 1 ns) at code 16, read 6
+   to 11 ns after the start (the ring's period is then within some 0.1 % of its settled value), bracket the
+   band whose frequency lies nearest 1.0 GHz: the bands at a third and two thirds first, then the two bands
+   around the linear interpolation of the period in the band (the band's legs add current, so the period
+   falls about linearly with the band), the bands of a round in one deck, until two neighbouring bands
+   bracket 1.0 GHz (model/jitter.py band_search, next_bands). Codes 16, 8 and 24 in that band, read 18 to
+   24 ns after the start (docs/failures/ring-start-settling.md), in one deck, then give the code nearest
+   1.0 GHz by piecewise-linear interpolation and the frequency step per code (hz_per_lsb; code_for).
+2. **ISF.** Two transients of about 73 ring cycles from the same stopped ring at that point: one with 30
+   charge kicks (current pulses of 1 fC, 2 ps edges and 6 ps flat, alternately +q and -q) from 9 ns on, 10
+   on each ring node, one node after the other, 2.1 cycles apart so that each node's kicks step through
+   the cycle by 0.1 cycle; one without. Both start alike, so their rising edges of RING pair up; kick k
+   shifts the edges by
    D_k = d[j_(k+1) - 1] - d[j_k - 1], d = kicked - free, read on the edge just before the next kick (the
    first edge after a kick is its amplitude transient). Then
        gamma(x) = -2 pi D / (T q)            (rad/C; Hajimiri's Gamma(x)/q_max),
@@ -138,8 +142,73 @@ Plot: docs/plots/phase_noise_tt.png (L(f) by source at the output, the free ring
   16 phases of a settled cycle, the ring held at each phase by DC sources; the starving nodes of each stage
   settle to their DC values there); correlations between devices and between nodes are neglected; the
   lines' ISF is quasi-static (their dc value), with the line's pole measured at the stopped ring.
-- The ISF is measured in the run's first 150 cycles, while the ring still settles (its frequency about 4%
-  low at the first kick, 1% at the last); aliases beyond |m| = 10 are left out.
+- The ISF is measured from 9 ns to about 73 ns after the start, the ring settled (its period 994.2 ps at
+  9 ns, 993.8 ps at the end at tt); aliases beyond |m| = 10 are left out.
 - Other corners, mismatch, and the extracted layout: only tt on the schematic was run.
-- Wall time: 393 s at tt (two ngspice processes at a time, on a machine shared with other runs): a little over
-  the 6 minutes aimed at; the two 150-cycle transients take about 4 of them.
+- Wall time and CPU: see "The estimate's simulated work" below.
+
+## The estimate's simulated work (commit 11916c3)
+
+What changed (model/jitter.py, model/jitter_decks.py): the band search reads short runs (6..10 ns after
+the start, code 16), the bands of a round in one deck, and picks its next bands around the linear
+interpolation of the period in the band (4 short runs at tt instead of 6 runs of 24 ns); only the chosen
+band's codes 16, 8 and 24 are read as before (18..24 ns, 16 ps, now in one deck: their data files are
+byte for byte those of the run before). The kicked and free runs carry 10 kicks a node instead of 20, one
+node after the other, 2.1 cycles apart (5 % slack for a ring slower than the operating point's estimate),
+from 9 ns on instead of 17 ns: 73.6 ns instead of 159.7 ns. The line runs share the free run's deck and
+the 16 frozen phases one noise deck. Unchanged: the 10 ps step of the kicked, free and line runs, trap
+integration, the step rules and their figures, the 16 frozen phases, the API and the command line.
+
+Runs, each `/usr/bin/time -v signoff sim signoff/mdll.toml jitter --corner tt --out build/signoff/jitterwork_NAME`
+at tt (1.8 V, 27 C), schematic, alone, on the shared 8-core machine (load average about 24 during the
+first, 9 to 24 during the second):
+
+| | before: commit 8aefdff (jitterwork_base) | after: commit 11916c3 (jitterwork_c2) |
+|---|---|---|
+| CPU (user + system) | 1151.1 s | 720.9 s (62.6 %) |
+| wall | 724 s | 567 s |
+| transient time points (rows of the decks' data files) | 47734 | 25064 (52.5 %) |
+| operating-point runs | 8 x 1516 | 4 x 641 (search) + 3 x 1516 (codes) |
+| kicked, free run | 17054, 15922 | 7943, 7379 |
+| line runs | 2 x 1315 | 2 x 1315 |
+| ngspice decks | 15 | 6 |
+
+The CPU came to 62.6 % of the run before, not the 60 % aimed at: the time points fell to 52.5 %, but the
+frozen-phase .noise analyses, which were not cut, take some 150 s of CPU alone (one deck of 16 phases ran
+154 s). An intermediate run of the same code with 2 noise decks and separate line runs took 720.6 s.
+
+Figures, before and after (printed by the runs; differences against jitter_ps 24.4816 ps):
+
+| figure | before | after | difference | of jitter_ps |
+|---|---|---|---|---|
+| jitter_ps | 24.4816 | 24.4803 | -0.0013 | -0.005 % |
+| current generator (ps) | 24.0356 | 24.0356 | 0 | 0 |
+| bias | 3.41179 | 3.41179 | 0 | 0 |
+| delta-sigma quantization | 2.99044 | 2.99044 | 0 | 0 |
+| starving mirrors | 0.793649 | 0.766140 | -0.0275 | -0.11 % |
+| stage devices | 0.576109 | 0.555794 | -0.0203 | -0.08 % |
+| DAC string and switches | 0.251892 | 0.251892 | 0 | 0 |
+| DAC filter resistor | 0.127456 | 0.127456 | 0 | 0 |
+| bench and logic pins | 0.105710 | 0.105710 | 0 | 0 |
+| band bank | 0.049223 | 0.047237 | -0.0020 | -0.008 % |
+| ring loads | 0.008459 | 0.007962 | -0.0005 | -0.002 % |
+| free ring L(1 MHz) (dBc/Hz) | -63.22 | -63.2202 | | |
+| operating point | band 27, code 14, 7.84 MHz per code | the same (the same three code runs) | | |
+| ring at the end of the free run | 1006.66 MHz | 1006.27 MHz (its slow drift: the end is now at 73 ns) | | |
+| starving lines | 2.565e13, -6.316e12 rad/C | the same (the same 6..13 ns window, byte for byte) | | |
+| ISF gamma rms n1, n2, RING (rad/fC) | 0.00756, 0.00900, 0.00708 | 0.00812, 0.00855, 0.00692 | | |
+| ISF dc n1, n2, RING (rad/fC) | 0.00067, 0.00229, -0.00156 | 0.00103, -0.00037, -0.00007 | | |
+| steps_per_cycle_min (rule 50) | 58 | 58 | | |
+| isf_steps_per_cycle_min (rule 50) | 99 | 99 | | |
+
+The estimate's resolution: jitter_ps rests on the VCN line's sensitivity (24.04 of 24.48 ps), whose
+frequency shift read over halves of its window (6..9.5 and 9.5..13 ns) of the run before spreads by
++-0.4 % (2.039 to 2.050 MHz): about +-0.1 ps of jitter_ps. The ISF's kicks scatter about a smooth
+three-harmonic curve by 0.0007 to 0.001 rad/fC a kick (10 to 13 % of its rms) in the run before, so each
+node's rms from 10 kicks is known to some +-4 % and its dc to some +-0.001 rad/fC; the +q and -q halves of
+the run before gave 0.546 and 0.558 ps (stage devices) and 0.754 and 0.775 ps (starving mirrors) against
+0.576 and 0.794 ps from all 20. Every difference above lies inside that: jitter_ps moved by 0.005 %, the
+largest part by 0.11 % of jitter_ps (the ISF-borne parts by 3.5 % of their own value, the sparser sampling
+of the ISF: re-sampling the 20-kick ISF of the run before at 10 phases gave 3 to 5 % less).
+
+Not run: other corners, the model bench around the estimate, the whole CI.
