@@ -93,3 +93,71 @@ pacer's tt run (1081 s against 989 s, -9%) is the fair pair. Scaled by that pair
 0.89), ff -40 C, where every band is fast and the old step broke the rule most, costs about 4% more (1208 against
 1255 s) and ss 125 C about 34% less (985 against 651 s). The fault run exits non-zero as
 signoff marks band_overlap missed; its steps_per_cycle_min is 56 (the bands that fall back get a finer step).
+
+## Tried and not taken: band changes placed by the deck's script (CPU time)
+
+The band bench keeps its fixed 22 ns slots. A working copy of it (local commits of a branch, not merged; the
+bench's code on record is unchanged) gave every band its own length instead. Band 0 was as before (windows 10-14 and 14-18 ns
+after RUN's rise at 1 ns, band 1 from 22 ns). Every later change was placed by the deck's own script at a pause
+of the transient: the band bits stay plain PWL sources into the same kit buffers, and at the pause each bit
+that changes gets a new PWL (its old level up to the change, a 200 ps ramp to the new one), so the operating
+point and the edges are those of the fixed PWL (the first try, the bits as B-sources, lost the operating
+point's gmin stepping at tt -40 C and fell back to the pseudo-transient, which the bench refuses). The two
+windows are three periods of the band before long (1-4 ns), their centres 4 ns apart as before, the read
+centred 16 ns after the change as before (band 24's 60 ns later); the next change follows 1.5 periods after
+the read (at most 4 ns; it was 4 ns), and the bench checks that each window's next rising edge comes before
+it. The script prints each band's change, period and windows, and the bench checks them against band_plan.
+A drift guard in the script reads a band again 3 ns later (once) when one ring period at the start of each
+window differs by more than 0.3 %; it moved no read in the runs below. The step rule and the pacer are
+unchanged; trap integration; the 0.5 % check compares the two windows 4 ns apart as before.
+
+Runs: `signoff sim signoff/mdll.toml bands --corner CORNER --at temp=-40 --out build/signoff/bandwork_NAME`,
+CPU s from /usr/bin/time (user + system of the whole command), on the shared machine (load average 4-25: the
+CPU seconds per transient Newton iteration were 3.2-3.5 ms in every run, so the iterations, which do not
+depend on the load, are the fair measure). "before": the bench of 05d82a5 (working tree of 8aefdff, unchanged),
+bandwork_base_*; "after": the working copy at its local commit f9b4307, bandwork_v3_*. Run at tt and ff -40 C only;
+ss and 125 C were not run with the changed bench.
+
+| corner | CPU s before | CPU s after | transient iterations before / after (both decks) | wall s before / after |
+|---|---|---|---|---|
+| tt -40 | 959 | 855 (-11 %) | 288.8k / 262.0k (-9 %) | 956 / 476 |
+| ff -40 | 1254 | 1048 (-16 %) | 384.0k / 330.7k (-14 %) | 1181 / 577 |
+
+| corner | f_low_mhz | f_high_mhz | overlap_pct | span_margin_pct | lsb_period_ps | lsb_period_min_ps | settling drift % | steps_per_cycle_min |
+|---|---|---|---|---|---|---|---|---|
+| tt -40 | 463.97 / 463.97 | 1376.39 / 1373.15 | 6.87576 / 6.90884 | 1.99554 / 2.02701 | 5.84576 / 5.80447 | 4.15506 / 4.09299 | -0.053 / -0.057 | 56 / 56 |
+| ff -40 | 697.545 / 697.545 | 1799.12 / 1800.63 | 6.29624 / 6.2917 | 1.39528 / 1.39094 | 3.75216 / 3.75103 | 2.92649 / 2.93406 | -0.053 / -0.056 | 57 / 57 |
+
+Each band's frequency, after against before: ff -40 C within -0.03..+0.08 % at code 0 and -0.10..+0.09 % at
+code 31 (overlaps within 0.12 points, period steps per LSB within 0.04 ps); tt -40 C within -0.11..+0.09 % at
+code 0 and bands 0-15 of code 31 within 0.06 %, but bands 16-31 of code 31 0.20-0.30 % low (f_high_mhz -0.24 %,
+lsb_period_min_ps -1.5 %, overlaps within 0.33 points). That step at band 16 is the ring's phase at the band-16
+change (0.37 of a cycle after a rising edge, 0.73 before): the same deck with that change half a period later
+read bands 16-18 -0.03 % (docs/failures/bands-dwell-memory.md). VCTRL is unchanged (0.4469 / 0.8306 V at tt,
+0.4792 / 0.8928 V at ff).
+
+The band fault (tests/faults/band_bit4_weight.patch applied to a copy of the tree at f9b4307, tt -40 C,
+bandwork_fault_v3_tt_m40): overlap_pct -17.2782 (bands 15, 16: band_overlap missed; before -17.1241),
+steps_per_cycle_min 56, 269k iterations (300k before), exit non-zero.
+
+This is short of the 40 % aimed at. What stands in the way, measured:
+- **The settling is a time, not a count of ring cycles.** From the waveforms of the clean-clone run of 05d82a5
+  (all six runs): a band's frequency settles with the generator's time constants, about 3 ns at -40 C and
+  about 10 ns at 125 C (at 125 C, code 0, it still falls by about 0.05 %/ns 16 ns after a change); band 24 at
+  -40 C is still 0.2-0.9 % off its read 14 ns after its change. Settling counted in ring cycles would cut the fast
+  bands' settling below what they need.
+- **Shorter bands move the frequencies** (docs/failures/bands-dwell-memory.md). Tried, commit f5d30cc (read
+  10 ns after each change at -40 C, the rest as above): 660 s at tt (-31 %, 201k iterations) and 876 s at ff
+  (-30 %, 253k); tt -40 C every band within 0.1 %, but ff -40 C code 0 from band 8 up high, growing to +0.51 %
+  at band 31 (lsb_period_ps 3.66 against 3.75, lsb_period_min_ps 2.82 against 2.93). Tried, commit c441329
+  (read 8 ns after each change, two-period windows, the drift guard): 618 s at tt (-36 %, 185k); code 0 up to
+  +0.44 %, code 31 down to -0.32 % (lsb_period_min_ps 3.97 against 4.16), the guard moving 20 of 64 reads.
+  Neither kept the figures within the step's own error, so that copy kept the read at 16 ns.
+- **Where a band changes in the ring's cycle moves its frequency** by up to 0.2 % for the bands that follow
+  (tt -40 C, code 31, band 16): any bench that moves the changes moves the figures by that much.
+- Not tried: more decks side by side (bands 16-31 in decks of their own): it shortens only the wall time, and
+  a deck starting at band 16 starts from another operating point and without the bands before it, which the
+  frequencies remember.
+
+Not taken: the 11-16 % of CPU it saves (about 90 s of CI's wall time) came with figures moved by up to 0.3 %
+(more than the step's own error at tt -40 C code 31), and ss and 125 C were not run with it.
