@@ -5,12 +5,17 @@ Every analog block in transistors (circuits/mdll_core.sp and the six leaf cells)
 through d_cosim and Verilator (build/cosim/mdll_wrap.so, made by `make cosim` from rtl/). Parameter nsel
 is the multiplication N (8, 9 or 10). Three steps, all at this corner and in this run folder:
 
-1. Presets (open loop): the core with injection off, started from its stopped phase, at DAC code 16 in
-   every band (a short run), then at codes 0 and 31 in the two bands nearest the target, measured only
-   after the generator, VCTRL and the bias have settled with the ring running (SETTLED_FROM: the log prints
-   the frequency in an early and a late window, so the settling shows). Of those, the band whose
-   interpolated lock code lies nearest mid-scale is the preset band; the preset DAC code is PRESET_OFFSET
-   LSB above that lock code.
+1. Presets (open loop): the core with injection off, started from its stopped phase, at DAC code 16 (a short
+   run, read over SWEEP_FROM..SWEEP_STOP) in the bands a bisection visits (search_pair: band 31 first, then the
+   middle of the bracket that holds the target, then the one neighbour that can still take the second place;
+   the two bands nearest the target are the pair that a survey of every fourth band and band 31, then of the
+   bracket's bands, finds), then at codes 0, 16 and 31 in those two bands, measured only after the generator,
+   VCTRL and the bias have settled with the ring running (SETTLED_FROM: the log prints the frequency in an
+   early and a late window, so the settling shows). Of those, the band whose interpolated lock code lies
+   nearest mid-scale is the preset band; the preset DAC code is PRESET_OFFSET LSB above that lock code. Every
+   point is its own operating point and transient, all in one interactive ngspice (PresetSession), at a
+   largest step of 1/(PRESET_PACE f), f a safe bound on the point's frequency (a faster band surveyed before
+   it; F_CEILING for band 31; CODE31_SPAN over the band's survey at code 31), never over PRESET_TMAX.
 2. Phase probe: the closed-loop deck with injection held off at the pin, run until a little after INJ
    rises, to find the free-running ring's rising edge t0 in the counter's first window (state 10000) after
    INJ rises. The main run moves the reference once, smoothly, in the half period before that edge, so that
@@ -53,8 +58,8 @@ latest injected cycle shows that dj_pp_ps can no longer be printed; while B is o
 reference edge of the window, and B goes off at the first injected cycle there outside 15 ps (dj_pp_ps is then
 not printed either: figures prints it only when every cycle of the window is inside). The bench prints, from the run's own time
 points, steps_per_cycle_min (least points in a ring cycle from the first injection to the end),
-dj_steps_per_cycle_min (in the det_jitter window, when dj_pp_ps is printed) and probe_steps_per_cycle_min, and
-fails when one is below its rule. Each deck's CPU seconds are printed ("cpu <deck>").
+dj_steps_per_cycle_min (in the det_jitter window, when dj_pp_ps is printed), probe_steps_per_cycle_min and
+presets_steps_per_cycle_min (every window the presets read), and fails when one is below its rule. Each deck's CPU seconds are printed ("cpu <deck>").
 These are noiseless transistor runs: dj_pp_ps is deterministic jitter, never random jitter.
 Run: signoff sim signoff/mdll.toml loop --corner tt --at nsel=10
 """
@@ -63,8 +68,12 @@ from __future__ import annotations
 
 import contextlib
 import math
+import os
 import resource
+import subprocess
 import sys
+import time
+from pathlib import Path
 
 import numpy as np
 
@@ -89,9 +98,16 @@ T_RESET = 12e-9              # the logic's reset is released here, after REF's f
 REF_DELAY = 5e-9             # the reference source's first falling edge (REF's first rising edge)
 SWEEP_CODES = (0, 16, 31)
 MAX_SHIFT = 4.3e-9            # the largest move of the reference edge inside its flat half period
+SEARCH_CODE = 16             # the DAC code at which the presets' search surveys the bands
 SWEEP_FROM, SWEEP_STOP = 3e-9, 14e-9    # mid-code survey window: RUN rises at 1 ns, the ring starts on REF's rise at 2 ns
 SETTLED_FROM, SETTLED_STOP = 22e-9, 30e-9   # the settled window of the preset's end points
-PRESET_TMAX = 20e-12         # presets' time step: 50 a cycle at 1 GHz (they read frequency only)
+PRESET_PROBES = ["v(xcore.ring)"]
+PRESET_TMAX = 20e-12         # presets' largest step, never exceeded (the step of every point before the search)
+PRESET_PACE = 55             # a preset point's step: 1 / (55 f), f a safe bound on its frequency (STEP_RULE, 10 % spare)
+F_CEILING = 2.0e9            # the bound for the search's first point, band 31 at code 16 (ff: 1.71 GHz in the survey)
+PRESET_TMAX_FIRST = 1 / (PRESET_PACE * F_CEILING)   # that point's step, 9.1 ps: every later point has a faster band's bound
+CODE31_SPAN = 1.13           # a band's code-31 frequency over its code-16 survey frequency, at most (1.108 the most
+                             # in the survey: ss band 27, early window; the step count checks it at every point)
 # The pacers (bench-side numerical devices, not part of the IP; see pacer()): the step rules, the pacers' frequencies
 # in units of the nominal output frequency, and the largest step where no pacer is on.
 STEP_RULE = 50               # time points a ring cycle, at least, where frequency or phase is read
@@ -129,57 +145,269 @@ def nsel_from_environment(corner):
 
 # ---------------------------------------------------------------- step 1: presets, open loop
 
-def preset_deck(corner, n, points, stop=SWEEP_STOP):
-    """Open-loop runs of the core at (band, code) points: RUN rises at 1 ns from the stopped phase."""
+def preset_step(f_bound):
+    """The largest step of a preset point whose ring frequency is at most f_bound: PRESET_PACE time points a cycle
+    at f_bound, and never over PRESET_TMAX."""
+    if f_bound is None or not f_bound > 0:
+        raise mb.BenchError(f"no frequency bound for a preset point's step ({f_bound})")
+    return min(PRESET_TMAX, 1.0 / (PRESET_PACE * f_bound))
+
+
+def preset_deck(corner, n, points=(), stop=SWEEP_STOP, session=False):
+    """Open-loop runs of the core at (band, code) points: RUN rises at 1 ns from the stopped phase. session: the
+    deck of the presets' interactive ngspice (PresetSession), which is given its points one by one."""
     n0, n1 = mb.bits(n - 8, 2)
     levels = dict.fromkeys(mb.CORE_INPUTS, 0) | {"en": 1, "rstb": 1, "n0": n0, "n1": n1}
-    return mb.open_loop_deck(corner, f"loop presets, N = {n}", levels, points, stop, PRESET_TMAX, "pre_b",
-                             ["v(xcore.ring)"])
+    return mb.open_loop_deck(corner, f"loop presets, N = {n}", levels, list(points), stop, PRESET_TMAX, "pre_b",
+                             PRESET_PROBES, extra_control=("set noaskquit",) if session else (), session=session)
 
 
-def sweep(corner, n, points, name, settled=False):
-    """Open-loop ring frequency at each (band, code) point; settled: read over SETTLED_FROM..SETTLED_STOP, and
-    print the early window's frequency beside it, so that the settling shows in the log."""
-    stop = SETTLED_STOP if settled else SWEEP_STOP
-    with cpu_account(name):
-        mb.run_ngspice(preset_deck(corner, n, points, stop), corner.folder, name, minutes=20)
-    freq = {}
-    for band, code in points:
-        wave = measure.read_wrdata(corner.folder / f"pre_b{band}_c{code}.txt", ["v(xcore.ring)"])
-        rises = measure.crossings(wave["time"], wave["v(xcore.ring)"], corner.vdd / 2, "rise")
-        try:
-            early = measure.mean_frequency(rises, SWEEP_FROM, SWEEP_STOP)
-        except measure.MeasureError:
-            if settled:
-                raise
-            # a slow band gives too few edges in the survey's window: read it from the start (it only ranks the
-            # bands by their distance from the target); a ring that makes fewer than three edges still fails
-            early = measure.mean_frequency(rises, 0.0, SWEEP_STOP)
+class PresetSession:
+    """One interactive ngspice (its commands from a pipe) for every preset point: the deck (the core, its options,
+    the probes) is read once, and each point is then its own operating point and transient (mb.open_loop_point:
+    the band and code sources altered, tran from the operating point, wrdata, destroy all), with its own stop
+    time and largest step. The search picks each point from the ones before it, so one deck of fixed points would
+    not do, and a deck a point would read the kit's models and cells again for each (some 13 CPU seconds).
+    `name`.sp is the deck, `name`.cmd the commands given, `name`.log ngspice's output. An error in the log, an
+    exit, a missing record or the time-out fails the bench. cpu() is the process's own CPU seconds so far (user
+    and system, from /proc), so that the log gives each phase's cost."""
+
+    def __init__(self, corner, n, name="presets", minutes=mb.DECK_MINUTES):
+        self.corner, self.folder, self.name = corner, Path(corner.folder), name
+        self.deck = self.folder / f"{name}.sp"
+        self.deck.write_text("\n".join(preset_deck(corner, n, session=True)) + "\n.end\n")
+        self.log = self.folder / f"{name}.log"
+        self.transcript = self.folder / f"{name}.cmd"
+        self.transcript.write_text("")
+        self.deadline = time.monotonic() + minutes * 60
+        self.minutes, self.seen, self.count = minutes, 0, 0
+        self.stream = open(self.log, "w")
+        self.process = subprocess.Popen(["ngspice", "-i", str(self.deck)], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=self.stream, stderr=subprocess.STDOUT, text=True,
+                                        env=os.environ | {"OMP_NUM_THREADS": "1"})
+
+    def _send(self, lines):
+        with open(self.transcript, "a") as stream:
+            stream.write("\n".join(lines) + "\n")
+        self.process.stdin.write("\n".join(lines) + "\n")
+        self.process.stdin.flush()
+
+    def _wait_for(self, marker):
+        while True:
+            with open(self.log, "rb") as reader:
+                reader.seek(self.seen)
+                new = reader.read()
+            cut = max(new.rfind(b"\n"), new.rfind(b"\r")) + 1
+            self.seen += cut
+            text = new[:cut].decode(errors="replace")
+            bad = mb._first_bad_line(text)
+            if bad:
+                raise mb.BenchError(f"ngspice on {self.deck.name}: {bad} (see {self.log})")
+            if marker in text:
+                return
+            if self.process.poll() is not None:
+                raise mb.BenchError(f"ngspice on {self.deck.name} exited {self.process.returncode} before {marker}; "
+                                    f"see {self.log}")
+            if time.monotonic() > self.deadline:
+                raise mb.BenchError(f"ngspice on {self.deck.name} timed out after {self.minutes} minutes")
+            time.sleep(0.2)
+
+    def run(self, band, code, t_stop, t_max):
+        """Simulate one point; returns its record (time and PRESET_PROBES)."""
+        self.count += 1
+        marker = f"@@preset point {self.count} done@@"
+        path = self.folder / f"pre_b{band}_c{code}.txt"
+        path.unlink(missing_ok=True)
+        self._send(mb.open_loop_point(self.corner.vdd, band, code, t_stop, t_max, "pre_b", PRESET_PROBES)
+                   + [f"echo {marker}"])
+        self._wait_for(marker)
+        if not path.is_file():
+            raise mb.BenchError(f"ngspice on {self.deck.name} wrote no {path.name}; see {self.log}")
+        wave = measure.read_wrdata(path, PRESET_PROBES)
+        if not wave["time"][-1] >= t_stop * (1 - 1e-6):
+            raise mb.BenchError(f"{path.name} ends at {wave['time'][-1] * 1e9:.3f} ns, not {t_stop * 1e9:g} ns")
+        return wave
+
+    def cpu(self):
+        fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+    def close(self):
+        if self.process.poll() is None:
+            self._send(["quit"])
+            try:
+                self.process.wait(timeout=max(1.0, self.deadline - time.monotonic()))
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+                raise mb.BenchError(f"ngspice on {self.deck.name} did not quit") from None
+        self.stream.close()
+        if self.process.returncode != 0:
+            raise mb.BenchError(f"ngspice on {self.deck.name} exited {self.process.returncode}; see {self.log}")
+        bad = mb._first_bad_line(self.log.read_text(errors="replace"))
+        if bad:
+            raise mb.BenchError(f"ngspice on {self.deck.name}: {bad} (see {self.log})")
+
+    def abort(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        self.stream.close()
+
+
+def read_point(wave, vdd, settled):
+    """A preset point's frequencies and the least time points a ring cycle in each window it reads: the early
+    window SWEEP_FROM..SWEEP_STOP (for a ring too slow for three edges there, 0..SWEEP_STOP: the survey only
+    ranks the bands, and a ring that makes fewer than three edges still fails) and, settled, SETTLED_FROM..
+    SETTLED_STOP. Returns (early, settled or None, least points a cycle)."""
+    time_points = wave["time"]
+    rises = measure.crossings(time_points, wave["v(xcore.ring)"], vdd / 2, "rise")
+    try:
+        early = measure.mean_frequency(rises, SWEEP_FROM, SWEEP_STOP)
+        windows = [(SWEEP_FROM, SWEEP_STOP)]
+    except measure.MeasureError:
         if settled:
-            freq[band, code] = measure.mean_frequency(rises, SETTLED_FROM, SETTLED_STOP)
-            print(f"preset point band {band} code {code}: {early / 1e6:.2f} MHz at {SWEEP_FROM * 1e9:g}-{SWEEP_STOP * 1e9:g} ns, "
-                  f"{freq[band, code] / 1e6:.2f} MHz settled ({SETTLED_FROM * 1e9:.0f}-{SETTLED_STOP * 1e9:.0f} ns)")
+            raise
+        early = measure.mean_frequency(rises, 0.0, SWEEP_STOP)
+        windows = [(0.0, SWEEP_STOP)]
+    late = None
+    if settled:
+        late = measure.mean_frequency(rises, SETTLED_FROM, SETTLED_STOP)
+        windows.append((SETTLED_FROM, SETTLED_STOP))
+    least = min(measure.steps_per_cycle(time_points, rises, a, b)[0] for a, b in windows)
+    return early, late, least
+
+
+def search_pair(survey, target, count=2 ** mb.BAND_BITS):
+    """The two bands nearest the target at code SEARCH_CODE, as the full survey finds them, from far fewer points.
+
+    survey(band, f_bound) gives a band's frequency at SEARCH_CODE; f_bound is a bound on it (the frequency of the
+    nearest band above already surveyed; None for the first point, band count - 1). Returns (pair, surveyed):
+    the pair nearest first, and {band: frequency} of the bands surveyed, in the order surveyed.
+
+    The rule kept (find_presets before the search): survey every fourth band and the top band (the coarse set
+    C = 0, 4, ..., 28, 31); upper = the first band of C at or above the target (the top band if none), lower =
+    the band of C before it (upper itself if none); survey the bands between them; the pair is the two surveyed
+    bands (S = C and lower..upper) nearest the target by |f - target|, a tie to the lower band. Why the search
+    returns the same pair: the bands' frequency rises strictly with the band code (it held at every band of
+    every baseline survey, and the search fails when its own points break it), so with k the last band below the
+    target (f(k) < target <= f(k + 1)), upper is the first band of C at or above k + 1 and lower the one before
+    it, and S holds every band from lower to upper. The bands of S nearest the target are then neighbours in S
+    around it: the nearest is k or k + 1, and the second is the other one, or the next band of S on the
+    nearest's outer side (pred: k - 1 when k > lower, else the band of C before lower; succ: k + 2 when
+    k + 2 <= upper, else the band of C after upper); every other band of S lies farther. The search finds k
+    by bisection (band count - 1 first, then the middle of the bracket), then surveys that outer neighbour only
+    when the frequencies surveyed do not already place it farther than the other. With no band below the target
+    (k = -1) S is C and the pair is 0 and 4; with every band below it (upper the top band, lower 28) the pair is
+    the top band and the one below it.
+    """
+    freq = {}
+    coarse = sorted(set(range(0, count, 4)) | {count - 1})
+
+    def probe(band):
+        if band not in freq:
+            value = survey(band, band_bound(freq, band) if any(other > band for other in freq) else None)
+            for other, f in freq.items():
+                if (other < band and not f < value) or (other > band and not f > value):
+                    raise mb.BenchError(f"band {band} runs at {value / 1e6:.2f} MHz and band {other} at {f / 1e6:.2f} "
+                                        f"MHz at code {SEARCH_CODE}: the frequency does not rise with the band code, "
+                                        "which the presets' search needs")
+            freq[band] = value
+        return freq[band]
+
+    top = count - 1
+    if probe(top) < target:
+        return [top, top - 1], freq
+    lo, hi = -1, top                # f(lo) < target <= f(hi); band -1 stands below every band
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if probe(mid) < target:
+            lo = mid
         else:
-            freq[band, code] = early
-    return freq
+            hi = mid
+    k = lo
+    if k < 0:
+        return [0, coarse[1]], freq
+    upper = min(band for band in coarse if band >= k + 1)
+    lower = max([band for band in coarse if band < upper], default=upper)
+
+    def key(band):
+        return (abs(freq[band] - target), band)
+
+    if key(k) < key(k + 1):
+        nearest, other = k, k + 1
+        rival = k - 1 if k > lower else max([band for band in coarse if band < lower], default=None)
+    else:
+        nearest, other = k + 1, k
+        rival = k + 2 if k + 2 <= upper else min([band for band in coarse if band > upper], default=None)
+    if rival is None:
+        return [nearest, other], freq
+    if rival not in freq:
+        # a band surveyed between the rival and the nearest lies on the rival's side of the target, so the rival is
+        # farther than it (the frequency rises with the band code): when that band is already no nearer than
+        # `other`, the rival cannot take the second place, and it is not surveyed
+        between = [band for band in freq if min(rival, nearest) < band < max(rival, nearest)]
+        if between and max(abs(freq[band] - target) for band in between) >= abs(freq[other] - target):
+            return [nearest, other], freq
+        probe(rival)
+    return [nearest, min(other, rival, key=key)], freq
+
+
+def band_bound(freq, band):
+    """A safe bound on a band's frequency at SEARCH_CODE from a survey {band: frequency}: that of the band itself
+    or of the nearest faster band surveyed (the frequency rises with the band code)."""
+    faster = [other for other in freq if other >= band]
+    if not faster:
+        raise mb.BenchError(f"no band at or above band {band} was surveyed: no bound for its step")
+    return freq[min(faster)]
 
 
 def find_presets(corner, n, target):
-    """The two bands nearest the target at code 16 (a survey of every fourth band, then the bands of the bracket
-    that holds the target), then both ends and the middle of those two bands, settled."""
-    count = 2 ** mb.BAND_BITS
-    coarse = sorted(set(range(0, count, 4)) | {count - 1})
-    mid = sweep(corner, n, [(band, 16) for band in coarse], "presets_coarse")
-    above = [band for band in coarse if mid[band, 16] >= target]
-    upper = above[0] if above else coarse[-1]
-    lower = max([band for band in coarse if band < upper], default=upper)
-    fine = [band for band in range(lower + 1, upper) if (band, 16) not in mid]
-    if fine:
-        mid |= sweep(corner, n, [(band, 16) for band in fine], "presets_fine")
-    surveyed = sorted(band for band, _ in mid)
-    near = sorted(surveyed, key=lambda band: abs(mid[band, 16] - target))[:2]
-    ends = sweep(corner, n, [(band, code) for band in near for code in SWEEP_CODES], "presets_ends", settled=True)
-    freq = {key: value for key, value in ends.items() if key[0] in near}
+    """The two bands nearest the target at code SEARCH_CODE (search_pair: a bisection over the bands, the same
+    pair as the survey of every fourth band and the bracket's bands found), then both ends and the middle of
+    those two bands, settled; every point its own operating point and transient in one interactive ngspice
+    (PresetSession), at a largest step that follows its band (preset_step). Prints each point, the least time
+    points a ring cycle over every window read (presets_steps_per_cycle_min) and the CPU seconds of the search
+    and of the end points; fails below STEP_RULE. Returns choose_presets' (band, lock_code, preset_code)."""
+    vdd = corner.vdd
+    least = []
+    session = PresetSession(corner, n)
+    try:
+        with cpu_account("presets"):
+            def survey(band, f_bound):
+                t_max = PRESET_TMAX_FIRST if f_bound is None else preset_step(f_bound)
+                early, _, steps = read_point(session.run(band, SEARCH_CODE, SWEEP_STOP, t_max), vdd, settled=False)
+                least.append(steps)
+                print(f"preset survey band {band} code {SEARCH_CODE}: {early / 1e6:.2f} MHz at {SWEEP_FROM * 1e9:g}-"
+                      f"{SWEEP_STOP * 1e9:g} ns, step {t_max * 1e12:.2f} ps, {steps} points a cycle", flush=True)
+                return early
+
+            near, mid = search_pair(survey, target)
+            print(f"cpu presets_survey: {session.cpu():.1f} s ({len(mid)} points, the deck's load included)", flush=True)
+            cpu_before = session.cpu()
+            freq = {}
+            for band in near:
+                for code in SWEEP_CODES:
+                    # a safe bound on the point's frequency: its band's survey frequency (or the nearest faster
+                    # band's), and CODE31_SPAN over it at code 31 (codes 0 and 16 run no faster than code 16)
+                    bound = band_bound(mid, band) * (CODE31_SPAN if code > SEARCH_CODE else 1.0)
+                    t_max = preset_step(bound)
+                    early, late, steps = read_point(session.run(band, code, SETTLED_STOP, t_max), vdd, settled=True)
+                    least.append(steps)
+                    freq[band, code] = late
+                    print(f"preset point band {band} code {code}: {early / 1e6:.2f} MHz at {SWEEP_FROM * 1e9:g}-"
+                          f"{SWEEP_STOP * 1e9:g} ns, {late / 1e6:.2f} MHz settled ({SETTLED_FROM * 1e9:.0f}-"
+                          f"{SETTLED_STOP * 1e9:.0f} ns), step {t_max * 1e12:.2f} ps, {steps} points a cycle",
+                          flush=True)
+            print(f"cpu presets_ends: {session.cpu() - cpu_before:.1f} s (6 points)", flush=True)
+            session.close()
+    except BaseException:
+        session.abort()
+        raise
+    mb.emit("presets_steps_per_cycle_min", min(least), "time points a ring cycle, least, in every preset read window")
+    if min(least) < STEP_RULE:
+        raise mb.BenchError(f"the presets take {min(least)} time points in a ring cycle where they read, fewer than "
+                            f"{STEP_RULE}")
     return choose_presets(freq, target, bands=near)
 
 

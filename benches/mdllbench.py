@@ -160,12 +160,15 @@ def logic_loads():
     ]
 
 
-def open_loop_deck(corner, title, levels, points, t_stop, t_max, data_prefix, probes, extra_control=()):
+def open_loop_deck(corner, title, levels, points, t_stop, t_max, data_prefix, probes, extra_control=(), session=False):
     """The core started open loop (injection off) from its stopped phase at each (band, DAC code) point.
 
     levels: the static logic levels (CORE_INPUTS; RUN is replaced by a step at 1 ns); each point alters
     the band and code sources, runs a transient to t_stop with steps of at most t_max, and writes
-    `data_prefix`{band}_c{code}.txt with the probes.
+    `data_prefix`{band}_c{code}.txt with the probes (open_loop_point's lines). session: the deck of an interactive
+    ngspice that is given its points one by one on its input (open_loop_point's lines, each with its own t_stop
+    and t_max): the control block ends after the save, without quit (points, t_stop and t_max may then be empty
+    or None).
     """
     vdd = corner.vdd
     lines = deck_head(corner, title) + supplies(vdd) + reference(vdd, 2e-9)
@@ -178,14 +181,23 @@ def open_loop_deck(corner, title, levels, points, t_stop, t_max, data_prefix, pr
     lines += core_instance() + logic_loads() + serializer_load()
     control = [".control", "set num_threads=1", OP_CONTROL, "set wr_singlescale", "set wr_vecnames", *extra_control,
                "save " + " ".join(probes)]      # only the probes are kept, not every node of the core
+    if session:
+        return lines + control + [".endc"]
     for band, code in points:
-        for pin, bit in zip([f"b{i}" for i in range(BAND_BITS)], bits(band, BAND_BITS)):
-            control.append(f"alter v_{pin} dc = {vdd if bit else 0}")
-        for pin, bit in zip(("d0", "d1", "d2", "d3", "d4"), bits(code, 5)):
-            control.append(f"alter v_{pin} dc = {vdd if bit else 0}")
-        control += [f"tran 5p {t_stop:.4e} 0 {t_max:.3e}", f"wrdata {data_prefix}{band}_c{code}.txt {' '.join(probes)}",
-                    "destroy all"]
+        control += open_loop_point(vdd, band, code, t_stop, t_max, data_prefix, probes)
     return lines + control + ["quit", ".endc"]
+
+
+def open_loop_point(vdd, band, code, t_stop, t_max, data_prefix, probes):
+    """One point of an open-loop deck: the band and code sources altered, a transient from its own operating
+    point to t_stop with steps of at most t_max, the probes written to `data_prefix`{band}_c{code}.txt."""
+    lines = []
+    for pin, bit in zip([f"b{i}" for i in range(BAND_BITS)], bits(band, BAND_BITS)):
+        lines.append(f"alter v_{pin} dc = {vdd if bit else 0}")
+    for pin, bit in zip(("d0", "d1", "d2", "d3", "d4"), bits(code, 5)):
+        lines.append(f"alter v_{pin} dc = {vdd if bit else 0}")
+    return lines + [f"tran 5p {t_stop:.4e} 0 {t_max:.3e}", f"wrdata {data_prefix}{band}_c{code}.txt {' '.join(probes)}",
+                    "destroy all"]
 
 
 def bits(value, count):
