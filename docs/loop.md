@@ -152,3 +152,151 @@ power's paced read window 2,500. Net (v3): the main run 4.8% fewer points, the p
 that run's points. Not cut: the presets (their 18 transients
 read frequency from 3 ns and from 22 ns on, with the ring running from 2 ns: no stopped span; a two-stage
 survey could skip about three of the twelve code-16 points, some 35 CPU seconds, and was not done).
+
+## The presets: a bisection over the bands, steps that follow the band
+
+The presets (benches/loop.py, step 1; the agreement and injection benches call the same find_presets) at commit
+554cf43 against the baseline, commit 05d82a5 (its clean-clone CI run, /work/ci1: each run's command.log and
+pre_b*_c*.txt):
+
+- **Search.** The old survey ran code 16 in every fourth band and band 31 (9 points of 14 ns, deck
+  presets_coarse), then the bands of the bracket that holds the target (up to 3, presets_fine), and took the
+  two surveyed bands nearest the target. search_pair finds the same two bands from fewer points: band 31
+  first, then a bisection for k, the last band below the target, then at most one more band, the one that can
+  still take the second place (the next band of the old survey's set on the nearest band's outer side), and
+  only when the bands already surveyed do not place it farther. Its docstring argues why the pair is the old
+  rule's: it rests on the frequency rising strictly with the band code at code 16, which held at every band of
+  every baseline survey (its 11 or 12 bands at each of the seven (corner, N) pairs) and which the search checks at every
+  point it takes (it fails otherwise). tests/test_presets.py compares it with the old rule on 3,000 random
+  rising tables (near ties included), on the baseline's own tables (tt, N = 8: band 20 is 28.14 MHz off the
+  target and band 22 28.22 MHz; ff, N = 8: band 6 15.08 MHz, band 4 15.50 MHz), with every band below or
+  above the target, an exact tie, a falling band and a NaN.
+- **Steps.** Each point's largest step is 1/(55 f), never over the old 20 ps (PRESET_TMAX): f is the code-16
+  frequency of the nearest faster band already surveyed (band 31, the first point: F_CEILING = 2 GHz, 9.09 ps;
+  ff's band 31 runs at 1.71 GHz), and at the end points the band's own survey frequency, times CODE31_SPAN =
+  1.13 at code 31 (the most in the baseline: 1.108, ss band 27). The 20 ps cap keeps every point whose
+  bound is under 909 MHz at the baseline's own numerics: the near ties above and the tt, N = 8 lock code
+  (17.0084: band 21's code-16 point 0.033 MHz faster would give preset code 17, not 18) need them. So the slow bands run at 20 ps,
+  not coarser; a search visits two or three of them, and a coarser step buys little (one 30 ns point, the
+  deck's load taken off: 0.53, 0.79 and 1.2 CPU s a nanosecond at 40, 20 and 10 ps, on the loaded machine).
+- **One ngspice.** Every point is still its own operating point and transient (trap, the deck's optran, no
+  second try), but all in one interactive ngspice (PresetSession; presets.sp, the commands in presets.cmd, the
+  log presets.log): the kit's models and cells are read once, not three times (a deck that only loads took
+  13.5 CPU s). The log gives `cpu presets_survey` (ngspice's own CPU seconds up to the end of the search, the
+  load included), `cpu presets_ends` and `cpu presets` (the whole process), a `preset survey band B code 16`
+  line for each survey point and the step and points a cycle on each line.
+- **Step rule.** `presets_steps_per_cycle_min` is the least number of the run's own time points in a ring
+  cycle (measure.steps_per_cycle) over every window the presets read (3-14 ns at every point, or 0-14 ns for a
+  ring too slow for three edges there, and 22-30 ns at the end points); the bench fails below 50. The
+  baseline broke the rule: 29 points a cycle at ff band 31 (1.71 GHz at 20 ps), 39 at tt band 31, 45 to 49 at
+  the N = 10 end points over 1 GHz.
+- Kept: SWEEP_FROM..SWEEP_STOP = 3-14 ns for the survey reads (the pair's near ties need the same read; a
+  3-10 ns read already turns ff, N = 8's pair into bands 4 and 5) and the end points' 30 ns settle (below).
+
+What was run. The presets alone: find_presets at commit 554cf43 through a scratch driver outside the
+repository, with the environment signoff gives a command bench (SIGNOFF_CORNER, _VDD, _TEMP, _DIR, _NSEL;
+SIGNOFF_HEADER and SIGNOFF_NETLIST from the baseline's run folder of the same bench and pair, whose header
+and cells hold no path of their own; SPICE_USERINIT_DIR at the spice folder of this worktree's `signoff sim`
+run, whose .spiceinit sets ngbehavior=hsa), one ngspice each, at most three at a time, on the shared machine
+(load average 8 to 24). Without that .spiceinit the ff points ran 0.03 % slower than the baseline's (band 4:
+784.22 against 784.50 MHz) while tt agreed to the digit: the runs in the tables all have it. The pair tt,
+N = 10 of the loop bench is the presets of the whole bench run below. The old find_presets (commit 8aefdff,
+whose presets are 05d82a5's) ran again beside the new one at ff, N = 8 and ss, N = 10, started together, for
+a CPU comparison under one load, and alone at tt, N = 10. The 10 ps references: the preset band's end points
+that the lock code reads, re-run at a 10 ps largest step (one deck of those points). Not run: CI (`make
+test`), the loop bench at the other six pairs and the agreement and injection benches beyond their presets.
+
+| run | baseline: survey points, pair (nearest first), preset (band, lock code, preset code) | 554cf43: survey points, pair, preset | lock code unrounded: baseline (20 ps), 554cf43, 10 ps reference | presets_steps_per_cycle_min: baseline (least in its records), 554cf43 |
+|---|---|---|---|---|
+| loop tt, N = 8 | 12; 21, 20; 21, 17.01, 18 | 7; 21, 20; 21, 17.01, 18 | 17.0084, 17.0084 (every point at 20 ps: the baseline's numerics) | 39, 58 |
+| loop tt, N = 9 | 12; 24, 23; 24, 16.31, 17 | 6; 24, 23; 24, 16.31, 17 | 16.3111, 16.3103, about 16.307 (code 31 at 10 ps) | 39, 55 |
+| loop tt, N = 10 | 12; 26, 27; 27, 13.76, 14 | 6; 26, 27; 27, 13.74, 14 | 13.7634, 13.7388, 13.6788 | 39, 54 |
+| loop ss, N = 8 | 12; 28, 27; 28, 16.40, 17 | 6; 28, 27; 28, 16.40, 17 | 16.4031, 16.4031 (every end point at 20 ps) | 51, 55 |
+| loop ss, N = 10 | 11; 31, 30; 31, 22.66, 23 | 1; 31, 30; 31, 22.62, 23 | 22.6614, 22.6244, 22.5302 | 46, 53 |
+| loop ff, N = 8 | 12; 5, 6; 5, 16.89, 17 | 7; 5, 6; 5, 16.89, 17 | 16.8895, 16.8895 (band 5 at 20 ps; identical to all 17 digits) | 29, 59 |
+| loop ff, N = 10 | 12; 15, 16; 15, 18.38, 19 | 7; 15, 16; 15, 18.32, 19 | 18.3767, 18.3172, 18.1012 | 29, 55 |
+| agree tt, N = 10 | 12; 26, 27; 27, 13.76, 14 | 6; 26, 27; 27, 13.74, 14 | as loop tt, N = 10 | 39, 54 |
+| agree ss, N = 10 | 11; 31, 30; 31, 22.66, 23 | 1; 31, 30; 31, 22.62, 23 | as loop ss, N = 10 | 46, 53 |
+| agree ff, N = 10 | 12; 15, 16; 15, 18.38, 19 | 7; 15, 16; 15, 18.32, 19 | as loop ff, N = 10 | 29, 55 |
+
+(Baseline lock codes from its own records, read as the bench reads them; the 10 ps references from the
+reference points and, where the reference ran only one end point, the baseline's other.) The preset band, the pair
+and the integer preset code are the baseline's at all ten. Where every point the lock code reads stays under
+909 MHz (tt, N = 8; ss, N = 8; ff, N = 8) the step stays at 20 ps and the lock code is the baseline's; at the
+N = 10 pairs and tt, N = 9 the end points over 909 MHz take the finer steps the step rule needs, and the lock
+code moves by 0.025 to 0.060 (0.0008 at tt, N = 9): towards the 10 ps reference, and by less than a third of
+the baseline's own step error (the baseline's lock code lies 0.085, 0.131 and 0.276 from the reference at
+tt, ss and ff, N = 10). That is within the step's own error; the preset code, read from the lock code rounded
+down, is the same.
+
+CPU and work. Baseline: ngspice's CPU seconds of the three preset decks in CI's run (under CI's load: 24
+jobs on 8 cores). 554cf43: the scratch runs' `cpu presets` (the whole session; survey + ends), under the
+shared machine's varying load, so the absolute seconds of the two columns do not compare: the side-by-side
+runs and the time points do.
+
+| run | baseline CPU (coarse + fine + ends) | 554cf43 CPU (survey + ends) | time points (all preset transients), baseline, 554cf43 | decks loaded |
+|---|---|---|---|---|
+| loop tt, N = 8 | 135 + 42 + 169 = 346 s | 141 + 181 = 322 s | 18,108, 15,812 | 3, 1 |
+| loop tt, N = 9 | 132 + 42 + 174 = 348 s | 124 + 177 = 301 s | 18,108, 15,777 | 3, 1 |
+| loop tt, N = 10 | 134 + 42 + 174 = 350 s | 125 + 187 = 312 s (the whole bench run) | 18,117, 16,959 | 3, 1 |
+| loop ss, N = 8 | 125 + 41 + 162 = 328 s | 114 + 177 = 291 s | 18,108, 14,741 | 3, 1 |
+| loop ss, N = 10 | 124 + 29 + 172 = 325 s | 32 + 168 = 200 s | 17,373, 11,910 | 3, 1 |
+| loop ff, N = 8 | 187 + 61 + 224 = 472 s | 170 + 207 = 377 s | 18,180, 16,050 | 3, 1 |
+| loop ff, N = 10 | 181 + 63 + 224 = 467 s | 191 + 196 = 388 s | 18,152, 18,610 | 3, 1 |
+| agree tt, N = 10 | 133 + 43 + 175 = 351 s | 73 + 126 = 199 s (a lighter load) | 18,117, 16,959 | 3, 1 |
+| agree ss, N = 10 | 123 + 29 + 165 = 317 s | 19 + 113 = 132 s (a lighter load) | 17,373, 11,910 | 3, 1 |
+| agree ff, N = 10 | 185 + 63 + 224 = 472 s | 103 + 176 = 280 s (a lighter load) | 18,152, 18,610 | 3, 1 |
+
+Side by side, started together (one load): ff, N = 8: the old presets 338.6 s (139.0 + 49.4 + 150.1), the
+new 272.1 s (127.9 + 144.1), 80 %; ss, N = 10: the old 249.7 s (90.2 + 26.7 + 132.7), the new 160.1 s (17.7 + 142.2), 64 %. The old presets alone
+at tt, N = 10 took 384.3 s (133.6 + 47.9 + 202.6).
+
+Not met: at most half the CPU. Side by side the cut is 20 % (ff, N = 8) and 36 % (ss, N = 10, one survey
+point); by time points 6 to 31 % fewer at six pairs and 3 % more at ff, N = 10, where the rule's finer steps
+outweigh the fewer points; never 50 %. The end points bind: six 30 ns transients, read from 3 ns and from
+22 ns, at least 50 points a cycle wherever they read, are by themselves 42 to 57 % of the old presets' CPU
+(144 of 339 s at ff, N = 8, and 142 of 250 s at ss, N = 10, side by side), and at N = 10 the rule makes them finer than the old 20 ps (the old end points
+had 45 to 49 points a cycle over 1 GHz). The search cannot pay for more than the rest: a first point at a
+fine step (band 31, 9.09 ps, 14 ns) and five or six more, the first two or three bounded only by band 31's
+frequency. Measured and not taken:
+
+- A 20 ns settle (the settled read at 12-20 ns, the same phase of the 100 MHz reference as 22-30 ns): from
+  the baseline's own records, the same band and preset code at all seven loop pairs, but lock codes moved by
+  up to 0.043 (ss, N = 10: 22.6614 to 22.7042; ff, N = 10 18.3767 to 18.4050; ss, N = 8 16.4031 to 16.3650;
+  tt, N = 9 16.3111 to 16.3043; tt, N = 8 17.0084 to 17.0017, 0.0017 above the edge where its preset code
+  would change); the ss bias is still settling at 20 ns (band 30 code 0: 712.06 MHz at 12-20 ns, 710.72 at
+  22-30). Not the same figures, so the 30 ns settle stays. It would take a third off the end points.
+- A shorter survey read: 3-10 ns instead of 3-14 ns turns ff, N = 8's pair from 5, 6 into 4, 5 (band 4 and
+  band 6 are 0.4 MHz apart in distance from the target). A short scouting read for the search's far points
+  only (3-7 ns, a point re-run whole when it lands near the target) would save some 8 % by estimate; not done.
+
+CI was not run on this commit. By the side-by-side runs the ten preset runs would take some 15 to 35 % less
+CPU than before (of some 4,000 CPU s in CI's run, perhaps 600 to 1,300 s): an estimate, and by itself far from
+bringing CI's 5,322 s under 2,700 s.
+
+The whole loop bench at tt, N = 10 on commit 554cf43: `signoff sim signoff/mdll.toml loop --corner tt --at
+nsel=10 --out build/signoff/presetwork_tt10` in this worktree (after `make cosim`; 35.7 minutes wall, 1,875
+CPU s, beside two or three presets runs), against the baseline's tt_nsel_10 run (CI, commit 05d82a5). The
+preset is unchanged (band 27, preset code 14; lock code 13.74 against 13.76, which the main run does not
+read), and every figure is the baseline's to its printed digits:
+
+| figure | baseline (05d82a5, CI) | 554cf43 |
+|---|---|---|
+| presets (band, lock code, preset code) | 27, 13.76, 14 | 27, 13.74, 14 |
+| presets_steps_per_cycle_min | (not printed; 39 in its records) | 54 |
+| probe_steps_per_cycle_min | 54 | 54 |
+| start_phase_ps | 250 | 250 |
+| lock_final_error_ps (not locked) | 36.4732 | 36.4732 |
+| power_unlocked_mw | 2.96343 | 2.96343 |
+| standby_uw | 189.539 | 189.539 |
+| min_phase_pct | 38.9901 | 38.9901 |
+| refloss_cycles | 3.68397 | 3.68397 |
+| holdover_pct | 0.827173 | 0.827173 |
+| final_code_mean | 12.4731 | 12.4731 |
+| steps_per_cycle_min | 54 | 54 |
+| main run time points | 75,500 | 75,500 |
+| lock_cycles, relock_cycles, dj_pp_ps, power_mw | not printed (not locked) | not printed (not locked) |
+| CPU: presets, probe, main run | 350, 50.5, 1,273 s | 312, 50.9, 1,502 s (another load) |
+
+signoff's rows from this one run: lock_typical, lock_corners, relock, det_jitter and power not measured,
+min_phase and standby_power missed, refloss_flag and holdover met; `signoff sim` exits 1 on it.
