@@ -71,6 +71,30 @@ XSPICE device in the deck, where ngspice lowers trtol to 1):
 At the band bench's trtol of 7 (no XSPICE device) the three-phase pacer on 1 pF holds the step near 0.128 / f
 (docs/bands.md).
 
+## The faults, each on the shortest bench that catches it
+
+signoff's faults part runs after its specification part, and reruns, in a patched copy of the project, the check
+each [[fault]] names. Aimed at a specification row, a fault reruns every run of the row's bench: the band fault's
+six band runs (12 ngspice) and the capacitor fault's three model runs, beside the watchdog fault's logic bench,
+took 1313 s of the clean-clone run of 05d82a5 (2594 s in that of 9b22ffd). Each circuit fault is now caught by a
+block check that measures the very transfer the slip breaks, in seconds, at tt (`command` and `says` in
+signoff/mdll.toml):
+
+| fault | its check | clean (tt, ss, ff) | with the fault (tt) | wall alone |
+|---|---|---|---|---|
+| band_bit4_weight | benches/bank.py: the band bank alone, each bit's switched capacitance at 1 GHz (AC), its weight against 2^i, at most 10 % off | weight_err_pct 0.49, 1.34, 0.42 | bit 4 weighs 7.22 units against 16 (54.8 % off): caught | about 10 s |
+| dac_filter_cap_small | benches/dacfilter.py: the DAC and bias, a code step 16 to 30 from the operating point, the filter's 10-90 % time constant within 20-120 ns | 51.21, 47.23, 25.61 ns (benches/dac.sp at tt: 51.22) | 7.97 ns: caught | about 9 s |
+
+Runs: `signoff sim signoff/mdll.toml bank --corner C` and `... dacfilter --corner C` on the working tree of
+commit e29ac18, and the same in a copy with each patch applied; then signoff's own faults part on that tree
+(`signoff run signoff/mdll.toml --only faults`), whose two command faults printed their catches as above. (That
+run was stopped after its command faults: with `--only faults` and no specification results at hand, signoff
+reruns the whole specification check for the watchdog fault's clean side, which a whole run takes from its
+specification part.) The rows these faults were first aimed at miss with them too, as measured before: band_overlap
+-17.1 % at tt -40 C (docs/bands.md), cold_start not locked within the 30 us run at tt (the model bench on the
+patched copy). The watchdog fault still reruns the logic bench (about 2 minutes); it stays pending, as its row
+fails on the clean logic.
+
 ## What each bench spends, and what was cut
 
 See "The runs" below: one row per deck of a whole clean-clone run (scripts/ci_jobs.py).
