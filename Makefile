@@ -98,18 +98,20 @@ layout-check: layout
 
 # Both configurations run at once, each whole, each with its own log: the drawn ring's (a few minutes of DRC,
 # extraction and six short runs) beside the IP's, so that it adds nothing to CI's time. The IP's run gets
-# SIGNOFF_JOBS = three times the cores: signoff starts that many of its specification runs at once (all 22 of them
-# on 8 cores, so the longest start first and no core idles while work waits), and each of its three [[fault]]
-# entries reruns its conditions on SIGNOFF_JOBS / 3 cores, the whole machine, all at once, instead of two at a
-# time (docs/ci.md). Every run is simulated alone, one ngspice thread each: the parallelism changes only the
-# wall time, never a figure.
+# SIGNOFF_JOBS = three times the cores: signoff starts that many of its specification runs at once (24 of its 41
+# on 8 cores, in the order of the limits' rows, so the closed-loop runs start at once and no core idles while work
+# waits); the band and model benches step aside for the closed-loop runs (mdllbench.step_aside, a lower CPU
+# priority), which are CI's longest chains. The drawn ring's configuration runs beside with -j 2: its six ring
+# runs at once (0.64 GB each) left 0.35 GB of the machine's memory free at the start (docs/ci.md). Every run is
+# simulated alone, one ngspice thread each: the parallelism and the priorities change only the wall time, never a
+# figure.
 # (the cores this process may run on, as signoff itself counts them: nproc would read OMP_NUM_THREADS, set to 1 above)
 SIGNOFF_JOBS ?= $(shell $(PYTHON) -c "import os; print(3 * len(os.sched_getaffinity(0)))")
 signoff: cosim layout
 	mkdir -p build
 	status=0
 	start=$$(date +%s)
-	signoff run signoff/ring.toml > build/signoff_ring.log 2>&1 &
+	signoff run signoff/ring.toml -j 2 > build/signoff_ring.log 2>&1 &
 	ring=$$!
 	signoff run $(CONFIG) -j $(SIGNOFF_JOBS) 2>&1 | tee build/signoff_mdll.log
 	echo "signoff run $(CONFIG): $$(( $$(date +%s) - start )) s"

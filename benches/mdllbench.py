@@ -361,6 +361,21 @@ def run_side_by_side(calls, width):
     return {name: futures[name].result() for name in names}
 
 
+# CI's longest chains are the closed-loop transistor runs (the loop and agreement benches): their presets, phase
+# probe and main run go one after another, and under CI's full load, where every run starts at once and each
+# process gets an equal share of the cores, they started their main runs some 45 minutes in and ended last
+# (docs/ci.md). The benches off that path that run many simulations side by side (the band and model benches)
+# take a lower CPU priority, STEP_ASIDE_NICE, so that the chains get the cores first and these benches the
+# cores the chains leave. A bench run alone is not slowed: priority only orders processes that wait for a core.
+STEP_ASIDE_NICE = 10
+
+
+def step_aside():
+    """Lower this process's CPU priority by STEP_ASIDE_NICE (os.nice; its ngspice children inherit it). The
+    priority changes only the wall time, never a figure: every deck is simulated alone, to the same result."""
+    return os.nice(STEP_ASIDE_NICE)
+
+
 def idle_cores():
     """Cores of this machine (those this process may run on) less its 1-minute load average: how many more
     one-thread simulations would find a core of their own now. A bench may widen its own parallel runs on it;

@@ -641,6 +641,7 @@ def main(argv=None):
     if argv not in ([], ["--params-only"]):
         raise mb.BenchError(f"usage: modelbench.py [--params-only], not {' '.join(argv)}")
     corner = mb.Corner.from_environment()
+    mb.step_aside()         # off CI's critical path: the closed-loop runs get the cores first (mdllbench)
     if argv == ["--params-only"]:
         # bench model_params (make model-params): the block simulations and the parameter file alone
         extract(corner)
