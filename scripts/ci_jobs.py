@@ -154,6 +154,9 @@ def decks_of(folder):
     out = []
     for deck in sorted(folder.glob("*.sp")):
         text = deck.read_text(errors="replace")
+        commands = deck.with_suffix(".cmd")
+        if commands.is_file():      # an interactive ngspice (the loop bench's presets): the commands it was given
+            text += "\n" + commands.read_text(errors="replace")
         trans = tran_lines(text)
         if not trans:
             continue

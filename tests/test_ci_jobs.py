@@ -91,3 +91,16 @@ def test_a_deck_ended_at_its_checkpoint_counts_the_rows_it_wrote(tmp_path):
     (folder / "part.txt").unlink()
     with pytest.raises(ci_jobs.JobsError):
         ci_jobs.decks_of(folder)
+
+
+def test_an_interactive_decks_commands_count(tmp_path):
+    # the loop bench's presets: the deck holds no tran line, its commands file (NAME.cmd) holds them
+    deck = DECK.replace("tran 5p 20n 0 40p\n", "").replace("tran 5p 1.5u 0 2e-10\n", "")
+    folder = make_folder(tmp_path, deck=deck)
+    assert ci_jobs.decks_of(folder) == []                     # no tran anywhere: not a transient deck
+    (folder / "d.cmd").write_text("alter v_b0 dc = 1.8\ntran 5p 14n 0 9.091e-12\nwrdata a.txt v(x)\n"
+                                  "tran 5p 30n 0 2e-11\n")
+    [read] = ci_jobs.decks_of(folder)
+    assert read.span_ns == pytest.approx(44.0)
+    assert read.tmax_ps == pytest.approx(9.091)
+    assert read.points == 1701
