@@ -55,7 +55,7 @@ than they pull down, and the output buffer's near-minimum first stage adds most 
 ## Results
 
 <!-- RESULTS BEGIN (written by scripts/readme_results.py) -->
-Made by `CI=true bash .ci/run on a clean clone (make test, 5322 s)` at commit 05d82a5 (the whole `signoff run signoff/mdll.toml`); every status is
+Made by `CI=true bash .ci/run on a clean clone (make test, 4446 s)` at commit 4a6f983 (the whole `signoff run signoff/mdll.toml`); every status is
 signoff's own. 'schematic' is the transistor netlists of circuits/ with estimated wire loads; no row
 comes from an extracted layout yet; the model rows (cold_start, wake, jitter, model_agreement) come from
 the Python time-step model on this corner's block simulations (jitter: an estimate from device noise).
@@ -76,7 +76,7 @@ the Python time-step model on this corner's block simulations (jitter: an estima
 | standby_power | supply power in standby | at most 50 | 189.54 | uW | tt nsel=10 | 189.54 | 189.54 | missed on the schematic (stretch) |
 | cold_start | power-up to lock, band search included, worst of N = 8, 9 and 10 | at most 20 | 9.48 | us | tt | 9.39 | 9.48 | met on the schematic |
 | wake | standby release to lock on retained codes, worst of N = 8, 9 and 10 | at most 1 | 1.3575 | us | ss | 0.48751 | 1.3575 | missed on the schematic |
-| jitter | integrated rms jitter, 100 kHz to 50 MHz, at 1.0 GHz: an estimate from device noise (.noise and impulse-sensitivity runs), not a noise simulation | at most 8 | 24.482 | ps | tt | 24.482 | 24.482 | missed on the schematic |
+| jitter | integrated rms jitter, 100 kHz to 50 MHz, at 1.0 GHz: an estimate from device noise (.noise and impulse-sensitivity runs), not a noise simulation | at most 8 | 24.48 | ps | tt | 24.48 | 24.48 | missed on the schematic |
 | model_agreement | the model's settling time after a phase step against the transistors', as a share of the transistors'; the step is in the quantizer's phase error (the phase the ring gathers over its N-1 free-running cycles), made by a DAC code kick | at most 20 |  | % |  |  |  | not measured |
 | duty | output duty cycle under mismatch, ring and buffer bench | at least 48, at most 52 | 41.022 | % | tt, 3sigma of 20 samples | 41.022 | 51.722 | missed on the schematic (stretch) |
 | logic_failures | failed cases of the self-checking bench that closes the logic's loops around the model, a calibration that can't succeed among them | at most 0 | 1 | cases | tt | 1 | 1 | missed |
@@ -103,14 +103,19 @@ built stand in [signoff/pending](signoff/pending), which every CI run prints.
                   # SIGNOFF PASS or SIGNOFF OPEN
 
 `make test` is the test command that CI (`.ci/run`) calls. `make signoff` runs the drawn ring's configuration
-beside the IP's, and the IP's with `-j` at three times the cores (SIGNOFF_JOBS: every specification run at once,
-and each of the three faults on the whole machine); decks keep only the vectors they write, and every bench counts
-its own time points a ring cycle and fails under the step rules (docs/ci.md). CI's time is set by the sum of its
-simulations: eight busy cores of this machine do the work of about 4.8 idle ones, and the seven closed-loop
-transistor runs are the largest part of it. The clean-clone run of commit 05d82a5 (`CI=true bash .ci/run`, 8 cores, empty HOME) was green in **5322 s**: the IP's specification check OPEN in 3969 s, its faults' part in 1313 s, the drawn ring's configuration beside them (SIGNOFF OPEN), some four minutes of install, build and tests; still far over the 2700 s this project holds itself to (signoff/pending, ci_time). Where the time goes, deck by deck, and what was cut and
+beside the IP's (with `-j 2`), and the IP's with `-j` at three times the cores (SIGNOFF_JOBS: 24 of its 41
+specification runs at once); the band and model benches take a lower CPU priority than the closed-loop runs, and
+the circuit faults are caught by block checks of seconds (benches/bank.py, benches/dacfilter.py); decks keep only
+the vectors they write, and every bench counts its own time points a ring cycle and fails under the step rules
+(docs/ci.md). CI's time is set by the sum of its simulations over what this machine's eight busy cores deliver,
+and the ten closed-loop transistor runs are the largest part of it. The clean-clone run of commit 4a6f983
+(`CI=true bash .ci/run`, 8 cores, empty HOME) was green in **4446 s** (74 minutes): the IP's specification check
+OPEN in 4347 s, its faults' part in 37 s (1313 s in the run of 05d82a5, 5322 s in all), the drawn ring's
+configuration beside them (SIGNOFF OPEN), about a minute of install, build and tests; still far over the 2700 s
+this project holds itself to (signoff/pending, ci_time). Where the time goes, deck by deck, and what was cut and
 tried: docs/ci.md. Other targets: `make bands` (the transistor band
 bench and its tuning curves, `CORNER=ss` for another corner), `make bench-ring` and likewise `bench-tspc`,
-`bench-count`, `bench-dac`, `bench-bias`, `bench-buf` (each block's own bench), `make behavioural` (the loop
+`bench-count`, `bench-dac`, `bench-bias`, `bench-buf` (each block's own bench), `bench-bank` and `bench-dacfilter` (the block checks that catch the circuit faults), `make behavioural` (the loop
 on behavioural stand-ins, `REAL="count tspc"` to take those blocks as transistors; benches/loop_behavioural.py
 writes the deck, the signed-off loop bench's own, into build/behavioural/), `make cosim`, `make unit`,
 `make rtl-test`, `make flow` (the stock OpenROAD flow on the logic, through its bench; docs/flow.md), `make layout` (the ring's GDS and its PNG), `make layout-check`, `make datasheet` (docs/datasheet.md from the last whole run of both configurations), `make duty` (the duty bench: the free ring through the output buffer, 20 mismatch samples,

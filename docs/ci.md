@@ -11,16 +11,29 @@ The clean-clone runs on record, their wall times and where the time went: the se
 ## How the work is scheduled (make signoff)
 
 - **Both configurations at once.** The drawn ring's run (DRC in KLayout and Magic, Magic's extraction, Netgen, six
-  short ring runs on the extracted netlist, its layout fault) starts in the background beside the IP's and is waited
-  for at the end: it adds nothing to the wall time. Each prints into its own log (build/signoff_ring.log is printed
-  when it is done).
-- **SIGNOFF_JOBS = 3 x nproc** for the IP's run (24 on 8 cores). signoff starts that many of its specification runs
-  at once: all 41 of them (6 band runs, 7 loop runs, 3 model runs, 3 agreement runs, 20 duty samples, the logic
-  bench, the flow) on 8 cores, in the order of the limits' rows, so the longest runs (the loop's) start at once
-  and no core idles while work waits. In its faults' part signoff gives each of the three [[fault]] entries
-  `SIGNOFF_JOBS / 3` cores (`-j`: 8 on 8 cores), so the band fault's six band runs and the capacitor fault's three
-  model runs all run at once; with the default `-j` (the cores) each fault had 2, and the band fault took three
-  rounds of band runs one after the other (the clean-clone run of 9b22ffd: 2594 s in the faults' part).
+  short ring runs on the extracted netlist, its layout fault) starts in the background beside the IP's, with
+  `-j 2` (two ring runs at a time: six at once, 0.64 GB each, left 0.35 GB of the machine's memory free at the
+  start of the run of a1f53d3), and is waited for at the end. Each prints into its own log (build/signoff_ring.log
+  is printed when it is done).
+- **SIGNOFF_JOBS = 3 x nproc** for the IP's run (24 on 8 cores). signoff starts that many of its 41 specification
+  runs (6 band runs, 7 loop runs, 3 model runs, 3 agreement runs, 20 duty samples, the logic bench, the flow) at
+  once, in the order of the limits' rows, so the closed-loop runs start at once and no core idles while work
+  waits.
+- **The closed-loop runs first.** The loop and agreement runs are CI's longest chains: presets, phase probe and
+  main run one after another, some 1000-2000 CPU s each under load. Under an equal share of the cores they
+  starved: in the run of a1f53d3 their presets ended 35-42 minutes in and their main runs were still running when
+  everything else was done (docs/failures/ci-chains-starved.md). The band and model benches now step aside
+  (mdllbench.step_aside: nice 10, inherited by their ngspice), so the chains get the cores first and those
+  benches the cores the chains leave. The duty samples (decks that signoff runs itself), the flow and the logic
+  bench keep the normal priority: they are short. Measured (the run of 4a6f983): the closed-loop runs ended
+  2527-3712 s in (3228-3968 s in the run of 05d82a5), but their main runs took 27-41 % more CPU for the same time
+  points, and the band and model runs were then the tail: the specification check took 4347 s against 3969 s
+  (with less work: the cuts below), the whole CI 4446 s against 5322 s only because the faults' part fell from
+  1313 s to 37 s. The priority is no clear gain; it stays as measured until a schedule is measured that beats it.
+- **Faults on block checks.** signoff's faults' part runs after its specification part. Each circuit fault is now
+  caught by a block check of seconds (section "The faults" below), so the part is the watchdog fault's logic
+  bench and four short commands; aimed at rows, the band fault reran all six band runs and the capacitor fault
+  the three model runs (1313 s in the run of 05d82a5, 2594 s in that of 9b22ffd).
 - **Memory.** A deck keeps only the vectors it writes (`save` before its transient): ngspice keeps every node and
   branch of the core otherwise, some 0.8 GB for a band deck and 2.2 GB for the loop's main run by the end, and some
   40 ngspice at once would not fit in the machine's 24 GB. With `save`, a band deck peaks at 0.41 GB (tt -40 C).
@@ -99,7 +112,27 @@ fails on the clean logic.
 
 See "The runs" below: one row per deck of a whole clean-clone run (scripts/ci_jobs.py).
 
+Cut since the run of 05d82a5, each measured on one bench at one corner against the unchanged bench beside it
+(the figures: the docs named):
+
+| bench | what changed | CPU before / after (alone or side by side) | figures |
+|---|---|---|---|
+| the faults' part | the two circuit faults on block checks of seconds (benches/bank.py, benches/dacfilter.py) | six band runs and three model runs / four runs of some 10 s | every fault caught as before, the watchdog fault pending as before |
+| agree (docs/model.md) | the phase probe and the closed-loop deck paced as the loop bench's; the run stops at the first cycle outside 15 ps of the ten before the kick; steps_per_cycle_min and probe_steps_per_cycle_min printed and held to 50 | tt: probe 105.9 / 55.5 s, closed loop 719 / 628 s, the bench 1130 / 1030 s | the same decision (not locked before the kick), the same presets and first injected edge within 9.7 ps |
+| loop presets (docs/loop.md) | a bisection over the bands at code 16 (the same pair of bands as the survey of every fourth band), a step that follows each point's band (at least 50 points a cycle, printed as presets_steps_per_cycle_min; before, 29-51), every point in one interactive ngspice (the kit's models read once) | ff N = 8 338.6 / 272.1 s, ss N = 10 249.7 / 160.1 s | the same band and preset code at all ten (corner, N) pairs; the loop run at tt N = 10 equal to every printed digit |
+| jitter estimate (docs/jitter.md) | a band search of short runs, half the kicks, shorter kicked and free runs, fewer decks | tt: 1151 / 721 s | jitter_ps 24.4816 / 24.4803 |
+| make signoff | the band and model benches step aside for the closed-loop runs; the drawn ring's configuration with -j 2 | (wall time only) | every deck the same |
+
 ### Tried and not taken
+
+- The band bench with each band change placed by its deck's script (windows of three periods, the next change
+  1.5 periods after the read): 11 % less CPU at tt -40 C and 16 % at ff -40 C with the read still 16 ns after each
+  change, 30-36 % with the read 8-10 ns after it; but a band's frequency remembers how long the bands before it
+  lasted and at which phase of the ring they changed, so every such schedule moved the figures by up to 0.3-0.5 %,
+  more than the step's own error (docs/bands.md; docs/failures/bands-dwell-memory.md). The bench keeps its 22 ns
+  slots.
+- The presets' settled end points at 20 ns instead of 30: every band and preset code kept, but lock codes moved
+  by up to 0.043 (tt N = 8 to 17.0017, at the edge of its preset code) (docs/loop.md).
 
 - The model bench's tune decks at a step that follows each band (1/(55 f) of the deck's fastest band): 43 % fewer
   time points in its block decks and 13 % less CPU at tt, but the model's cold start at ss moved from 9.41 us
@@ -114,170 +147,178 @@ See "The runs" below: one row per deck of a whole clean-clone run (scripts/ci_jo
 
 ## The runs
 
-**Clean-clone run of commit 05d82a5** (`CI=true bash .ci/run` in a fresh clone, empty HOME, 8 cores, nothing else
-on the machine; started 19:02:40 UTC): green, both verdicts SIGNOFF OPEN, **5322 s** (88.7 minutes; `CI wall time: 5322 s`); its install, build and tests took about four minutes. The IP's specification check: OPEN, 12 of 22 items passed
-(every failing one on signoff/pending), 3969 s; its faults' part (the band fault's six band runs and the capacitor fault's three model runs all at once): OPEN, 2 of 3 (watchdog_tight_ignored pending as before), 1313 s against 2594 s in the run of 9b22ffd; the drawn ring's configuration,
-beside it: SIGNOFF OPEN (lvs and spec open as listed), about five minutes. Memory: at most 21.5 GB used of 23.5 (41
-ngspice at once in the first 25 minutes, 0.4-0.64 GB each: the kit's models), no process killed.
+**Clean-clone run of commit 4a6f983** (`CI=true bash .ci/run` in a fresh clone, empty HOME, 8 cores, nothing else
+on the machine; started 00:30 UTC on 21 December): green, both verdicts SIGNOFF OPEN, **4446 s** (74 minutes;
+`CI wall time: 4446 s`); install, build and tests took about a minute. The IP's specification check: OPEN, 12 of 22
+items passed (every failing one on signoff/pending), 4347 s; its faults' part: OPEN, 2 of 3 (both circuit faults
+caught by their block checks, watchdog_tight_ignored pending as before), 37 s; the drawn ring's configuration,
+beside it with -j 2: SIGNOFF OPEN (lvs and spec open as listed). Every row printed at every corner as in the run of
+05d82a5, to the figure (the loop runs' time points to the point), but jitter 24.48 ps against 24.482 (the
+estimate's own change, docs/jitter.md); ff N = 10 locked in 57 cycles.
 
-Where the specification check's 3969 s went (run folders' times; CPU seconds from the loop bench's own log):
-- The seven loop runs, started at once at 19:03: their presets (18 open-loop transients, each from its own
-  operating point, in three decks) took 25 minutes under the full load (some 330 CPU s a run), their probes 3, and
-  their main runs the rest (1030-1273 CPU s each; the last two, ff, ended at about 20:08, when the check ended).
-  ff N = 10 locked in 58 cycles (limit 50); every other run not locked, as before.
-- The three agreement runs: 50-57 minutes each (their transistors stop at the checkpoint: not locked before
-  the kick).
-- The six band runs: 26-42 minutes each, their two decks side by side; the three model runs: 42-49 minutes; the
-  20 duty samples (4-5 minutes each), the flow (25 minutes) and the logic bench (2 minutes) fitted between.
-- The step figures printed: loop 51-65 (ss N = 10 the least, 51: its ring ran fast of nominal), probes 52-65,
-  bands 56-57, model 74-94, duty 58, ring (extracted) as printed by its runs.
+Where its 4347 s went:
+- The closed-loop runs, at the normal priority: presets 222-484 CPU s (a run's own `cpu presets` line), probes
+  101-158 s of wall; their main runs 1026-2024 CPU s (1030-1430 in the run of 05d82a5: some 27-41 % more CPU for the
+  same time points, the price of sharing every core with the band and model benches' twenty processes at the
+  lower priority). The loop runs ended 2527-3712 s in (3228-3968 before), the agreement runs 1872-2660 s.
+- The band runs (3611-4062 s) and the model runs (4123-4347 s), at the lower priority, then had the machine and
+  were the tail: the last 635 s of the check were theirs alone (the model runs' block simulations two at a time, as
+  their rule chose at the start).
+- The step figures printed: loop 51-65 (ss N = 10 the least), probes 52-65, presets 53-59, agree 51-60, bands
+  56-57, model 55-94, duty 55-59, ring (extracted) as printed by its runs.
 
-The sum of the specification check's decks' own wall times, 83428 s, over its 3969 s: some 21 decks running at a
-time on average (the sum counts a deck's wall time under load, not its CPU). The critical path is the loop runs: presets, probe and main run one after the other, each under
-the whole load until the lighter runs end.
+**A run stopped, of commit a1f53d3** (the cuts without the priorities, the ring's configuration at -j 6): stopped at
+61 minutes, with the loop runs' presets ended 35-42 minutes in and their main runs at 40 %: it would have ended near
+85-90 minutes (docs/failures/ci-chains-starved.md).
 
-Deck by deck (the specification check's run folders; generated by scripts/ci_jobs.py from
-build/signoff/mdll/spec and build/signoff/ring/spec of that clone; span_ns sums a deck's transients, tmax_ps is its
-largest step, points the rows it kept, MOSFETs its kit transistors flattened, deck wall s its own time under the
-load):
-
-<!-- generated by scripts/ci_jobs.py from /work/ci1/build/signoff/mdll/spec /work/ci1/build/signoff/ring/spec -->
-| run folder | wall s | deck | span ns | tmax ps | points | MOSFETs | deck wall s | step figures |
-|---|---|---|---|---|---|---|---|---|
-| spec/agree/ff | 3443 | agree | 945.4 | 20 | 39121 | 626 | 1093 | - |
-| spec/agree/ff | 3443 | presets_coarse | 126 | 20 | 6642 | 628 | 936 | - |
-| spec/agree/ff | 3443 | presets_ends | 180 | 20 | 9294 | 628 | 797 | - |
-| spec/agree/ff | 3443 | presets_fine | 42 | 20 | 2216 | 628 | 276 | - |
-| spec/agree/ff | 3443 | probe | 112 | 20 | 6122 | 626 | 335 | - |
-| spec/agree/ss | 2994 | agree | 945.5 | 20 | 33136 | 626 | 1163 | - |
-| spec/agree/ss | 2994 | presets_coarse | 126 | 20 | 6615 | 628 | 625 | - |
-| spec/agree/ss | 2994 | presets_ends | 180 | 20 | 9288 | 628 | 706 | - |
-| spec/agree/ss | 2994 | presets_fine | 28 | 20 | 1470 | 628 | 149 | - |
-| spec/agree/ss | 2994 | probe | 112 | 20 | 5670 | 626 | 345 | - |
-| spec/agree/tt | 3138 | agree | 945.5 | 20 | 34534 | 626 | 1151 | - |
-| spec/agree/tt | 3138 | presets_coarse | 126 | 20 | 6615 | 628 | 692 | - |
-| spec/agree/tt | 3138 | presets_ends | 180 | 20 | 9297 | 628 | 711 | - |
-| spec/agree/tt | 3138 | presets_fine | 42 | 20 | 2205 | 628 | 215 | - |
-| spec/agree/tt | 3138 | probe | 112 | 20 | 5775 | 626 | 363 | - |
-| spec/bands/ff_temp_-40 | 2500 | bands_c0 | 766 | 50 | 38205 | 468 | 2373 | steps_per_cycle_min 57 |
-| spec/bands/ff_temp_-40 | 2500 | bands_c31 | 766 | 50 | 42258 | 468 | 2495 | steps_per_cycle_min 57 |
-| spec/bands/ff_temp_125 | 2250 | bands_c0 | 766 | 50 | 31584 | 468 | 2008 | steps_per_cycle_min 56 |
-| spec/bands/ff_temp_125 | 2250 | bands_c31 | 766 | 50 | 39067 | 468 | 2241 | steps_per_cycle_min 56 |
-| spec/bands/ss_temp_-40 | 1631 | bands_c0 | 766 | 50 | 20825 | 468 | 1563 | steps_per_cycle_min 56 |
-| spec/bands/ss_temp_-40 | 1631 | bands_c31 | 766 | 50 | 23149 | 468 | 1623 | steps_per_cycle_min 56 |
-| spec/bands/ss_temp_125 | 1577 | bands_c0 | 766 | 50 | 19232 | 468 | 1348 | steps_per_cycle_min 56 |
-| spec/bands/ss_temp_125 | 1577 | bands_c31 | 766 | 50 | 23678 | 468 | 1569 | steps_per_cycle_min 56 |
-| spec/bands/tt_temp_-40 | 2084 | bands_c0 | 766 | 50 | 28459 | 468 | 1996 | steps_per_cycle_min 56 |
-| spec/bands/tt_temp_-40 | 2084 | bands_c31 | 766 | 50 | 31495 | 468 | 2079 | steps_per_cycle_min 56 |
-| spec/bands/tt_temp_125 | 1904 | bands_c0 | 766 | 50 | 24561 | 468 | 1637 | steps_per_cycle_min 56 |
-| spec/bands/tt_temp_125 | 1904 | bands_c31 | 766 | 50 | 30504 | 468 | 1897 | steps_per_cycle_min 56 |
-| spec/duty/tt_sample_1 | 309 | run | 9 | 10 | 3677 | 488 | 309 | steps_per_cycle_min 58 |
-| spec/duty/tt_sample_10 | 317 | run | 9 | 10 | 3652 | 488 | 317 | steps_per_cycle_min 55 |
-| spec/duty/tt_sample_11 | 264 | run | 9 | 10 | 3671 | 488 | 264 | steps_per_cycle_min 57 |
-| spec/duty/tt_sample_12 | 251 | run | 9 | 10 | 3636 | 488 | 251 | steps_per_cycle_min 56 |
-| spec/duty/tt_sample_13 | 259 | run | 9 | 10 | 3668 | 488 | 259 | steps_per_cycle_min 56 |
-| spec/duty/tt_sample_14 | 258 | run | 9 | 10 | 3680 | 488 | 258 | steps_per_cycle_min 59 |
-| spec/duty/tt_sample_15 | 260 | run | 9 | 10 | 3672 | 488 | 260 | steps_per_cycle_min 56 |
-| spec/duty/tt_sample_16 | 255 | run | 9 | 10 | 3680 | 488 | 255 | steps_per_cycle_min 57 |
-| spec/duty/tt_sample_17 | 237 | run | 9 | 10 | 3652 | 488 | 237 | steps_per_cycle_min 56 |
-| spec/duty/tt_sample_18 | 242 | run | 9 | 10 | 3667 | 488 | 242 | steps_per_cycle_min 56 |
-| spec/duty/tt_sample_19 | 245 | run | 9 | 10 | 3663 | 488 | 245 | steps_per_cycle_min 56 |
-| spec/duty/tt_sample_2 | 320 | run | 9 | 10 | 3677 | 488 | 320 | steps_per_cycle_min 58 |
-| spec/duty/tt_sample_20 | 246 | run | 9 | 10 | 3669 | 488 | 246 | steps_per_cycle_min 56 |
-| spec/duty/tt_sample_3 | 304 | run | 9 | 10 | 3657 | 488 | 304 | steps_per_cycle_min 55 |
-| spec/duty/tt_sample_4 | 315 | run | 9 | 10 | 3661 | 488 | 315 | steps_per_cycle_min 56 |
-| spec/duty/tt_sample_5 | 298 | run | 9 | 10 | 3658 | 488 | 298 | steps_per_cycle_min 56 |
-| spec/duty/tt_sample_6 | 317 | run | 9 | 10 | 3647 | 488 | 317 | steps_per_cycle_min 56 |
-| spec/duty/tt_sample_7 | 304 | run | 9 | 10 | 3640 | 488 | 304 | steps_per_cycle_min 55 |
-| spec/duty/tt_sample_8 | 314 | run | 9 | 10 | 3661 | 488 | 314 | steps_per_cycle_min 56 |
-| spec/duty/tt_sample_9 | 307 | run | 9 | 10 | 3644 | 488 | 307 | steps_per_cycle_min 55 |
-| spec/flow/tt | 1476 | (no transient deck) | | | | | | - |
-| spec/logic/tt | 118 | (no transient deck) | | | | | | - |
-| spec/loop/ff_nsel_10 | 3968 | loop | 1538 | 250 | 80222 | 626 | 1791 | probe_steps_per_cycle_min 60, steps_per_cycle_min 60 |
-| spec/loop/ff_nsel_10 | 3968 | presets_coarse | 126 | 20 | 6642 | 628 | 926 | probe_steps_per_cycle_min 60, steps_per_cycle_min 60 |
-| spec/loop/ff_nsel_10 | 3968 | presets_ends | 180 | 20 | 9294 | 628 | 802 | probe_steps_per_cycle_min 60, steps_per_cycle_min 60 |
-| spec/loop/ff_nsel_10 | 3968 | presets_fine | 42 | 20 | 2216 | 628 | 268 | probe_steps_per_cycle_min 60, steps_per_cycle_min 60 |
-| spec/loop/ff_nsel_10 | 3968 | probe | 112 | 250 | 2684 | 626 | 177 | probe_steps_per_cycle_min 60, steps_per_cycle_min 60 |
-| spec/loop/ff_nsel_8 | 3911 | loop | 1538 | 250 | 72165 | 626 | 1744 | probe_steps_per_cycle_min 65, steps_per_cycle_min 65 |
-| spec/loop/ff_nsel_8 | 3911 | presets_coarse | 126 | 20 | 6642 | 628 | 952 | probe_steps_per_cycle_min 65, steps_per_cycle_min 65 |
-| spec/loop/ff_nsel_8 | 3911 | presets_ends | 180 | 20 | 9318 | 628 | 802 | probe_steps_per_cycle_min 65, steps_per_cycle_min 65 |
-| spec/loop/ff_nsel_8 | 3911 | presets_fine | 42 | 20 | 2220 | 628 | 260 | probe_steps_per_cycle_min 65, steps_per_cycle_min 65 |
-| spec/loop/ff_nsel_8 | 3911 | probe | 112 | 250 | 2335 | 626 | 148 | probe_steps_per_cycle_min 65, steps_per_cycle_min 65 |
-| spec/loop/ss_nsel_10 | 3551 | loop | 1538 | 250 | 73303 | 626 | 1858 | probe_steps_per_cycle_min 52, steps_per_cycle_min 51 |
-| spec/loop/ss_nsel_10 | 3551 | presets_coarse | 126 | 20 | 6615 | 628 | 645 | probe_steps_per_cycle_min 52, steps_per_cycle_min 51 |
-| spec/loop/ss_nsel_10 | 3551 | presets_ends | 180 | 20 | 9288 | 628 | 721 | probe_steps_per_cycle_min 52, steps_per_cycle_min 51 |
-| spec/loop/ss_nsel_10 | 3551 | presets_fine | 28 | 20 | 1470 | 628 | 149 | probe_steps_per_cycle_min 52, steps_per_cycle_min 51 |
-| spec/loop/ss_nsel_10 | 3551 | probe | 112 | 250 | 2496 | 626 | 173 | probe_steps_per_cycle_min 52, steps_per_cycle_min 51 |
-| spec/loop/ss_nsel_8 | 3408 | loop | 1538 | 250 | 57593 | 626 | 1717 | probe_steps_per_cycle_min 53, steps_per_cycle_min 52 |
-| spec/loop/ss_nsel_8 | 3408 | presets_coarse | 126 | 20 | 6615 | 628 | 651 | probe_steps_per_cycle_min 53, steps_per_cycle_min 52 |
-| spec/loop/ss_nsel_8 | 3408 | presets_ends | 180 | 20 | 9288 | 628 | 679 | probe_steps_per_cycle_min 53, steps_per_cycle_min 52 |
-| spec/loop/ss_nsel_8 | 3408 | presets_fine | 42 | 20 | 2205 | 628 | 204 | probe_steps_per_cycle_min 53, steps_per_cycle_min 52 |
-| spec/loop/ss_nsel_8 | 3408 | probe | 112 | 250 | 2081 | 626 | 152 | probe_steps_per_cycle_min 53, steps_per_cycle_min 52 |
-| spec/loop/tt_nsel_10 | 3686 | loop | 1538 | 250 | 75500 | 626 | 1896 | probe_steps_per_cycle_min 54, steps_per_cycle_min 54 |
-| spec/loop/tt_nsel_10 | 3686 | presets_coarse | 126 | 20 | 6615 | 628 | 698 | probe_steps_per_cycle_min 54, steps_per_cycle_min 54 |
-| spec/loop/tt_nsel_10 | 3686 | presets_ends | 180 | 20 | 9297 | 628 | 710 | probe_steps_per_cycle_min 54, steps_per_cycle_min 54 |
-| spec/loop/tt_nsel_10 | 3686 | presets_fine | 42 | 20 | 2205 | 628 | 208 | probe_steps_per_cycle_min 54, steps_per_cycle_min 54 |
-| spec/loop/tt_nsel_10 | 3686 | probe | 112 | 250 | 2550 | 626 | 170 | probe_steps_per_cycle_min 54, steps_per_cycle_min 54 |
-| spec/loop/tt_nsel_8 | 3612 | loop | 1538 | 250 | 64950 | 626 | 1856 | probe_steps_per_cycle_min 57, steps_per_cycle_min 57 |
-| spec/loop/tt_nsel_8 | 3612 | presets_coarse | 126 | 20 | 6615 | 628 | 696 | probe_steps_per_cycle_min 57, steps_per_cycle_min 57 |
-| spec/loop/tt_nsel_8 | 3612 | presets_ends | 180 | 20 | 9288 | 628 | 685 | probe_steps_per_cycle_min 57, steps_per_cycle_min 57 |
-| spec/loop/tt_nsel_8 | 3612 | presets_fine | 42 | 20 | 2205 | 628 | 214 | probe_steps_per_cycle_min 57, steps_per_cycle_min 57 |
-| spec/loop/tt_nsel_8 | 3612 | probe | 112 | 250 | 2191 | 626 | 157 | probe_steps_per_cycle_min 57, steps_per_cycle_min 57 |
-| spec/loop/tt_nsel_9 | 3228 | loop | 801.5 | 250 | 40030 | 626 | 1453 | probe_steps_per_cycle_min 56, steps_per_cycle_min 55 |
-| spec/loop/tt_nsel_9 | 3228 | presets_coarse | 126 | 20 | 6615 | 628 | 678 | probe_steps_per_cycle_min 56, steps_per_cycle_min 55 |
-| spec/loop/tt_nsel_9 | 3228 | presets_ends | 180 | 20 | 9288 | 628 | 714 | probe_steps_per_cycle_min 56, steps_per_cycle_min 55 |
-| spec/loop/tt_nsel_9 | 3228 | presets_fine | 42 | 20 | 2205 | 628 | 211 | probe_steps_per_cycle_min 56, steps_per_cycle_min 55 |
-| spec/loop/tt_nsel_9 | 3228 | probe | 112 | 250 | 2366 | 626 | 168 | probe_steps_per_cycle_min 56, steps_per_cycle_min 55 |
-| spec/model/ff | 2918 | dac | 2300 | 500 | 4701 | 628 | 430 | steps_per_cycle_min 55 |
-| spec/model/ff | 2918 | start | 37 | 10 | 3763 | 628 | 92 | steps_per_cycle_min 55 |
-| spec/model/ff | 2918 | sweep_c0_0 | 22 | 10 | 2245 | 628 | 122 | steps_per_cycle_min 55 |
-| spec/model/ff | 2918 | sweep_c0_11 | 22 | 10 | 2245 | 628 | 54 | steps_per_cycle_min 55 |
-| spec/model/ff | 2918 | sweep_c0_31 | 22 | 10 | 2245 | 628 | 118 | steps_per_cycle_min 55 |
-| spec/model/ff | 2918 | sweep_c16_0 | 134 | 10 | 13619 | 628 | 1202 | steps_per_cycle_min 55 |
-| spec/model/ff | 2918 | sweep_c16_16 | 134 | 10 | 13619 | 628 | 874 | steps_per_cycle_min 55 |
-| spec/model/ff | 2918 | sweep_c16_24 | 134 | 10 | 13619 | 628 | 864 | steps_per_cycle_min 55 |
-| spec/model/ff | 2918 | sweep_c16_8 | 134 | 10 | 13619 | 628 | 1193 | steps_per_cycle_min 55 |
-| spec/model/ff | 2918 | sweep_c31_0 | 22 | 10 | 2245 | 628 | 121 | steps_per_cycle_min 55 |
-| spec/model/ff | 2918 | sweep_c31_11 | 22 | 10 | 2245 | 628 | 61 | steps_per_cycle_min 55 |
-| spec/model/ff | 2918 | sweep_c31_31 | 22 | 10 | 2245 | 628 | 132 | steps_per_cycle_min 55 |
-| spec/model/ff | 2918 | tspc | 115 | 5 | 87849 | 54 | 114 | steps_per_cycle_min 55 |
-| spec/model/ss | 2539 | dac | 2300 | 500 | 4695 | 628 | 187 | steps_per_cycle_min 94 |
-| spec/model/ss | 2539 | start | 37 | 10 | 3763 | 628 | 151 | steps_per_cycle_min 94 |
-| spec/model/ss | 2539 | sweep_c0_0 | 22 | 10 | 2245 | 628 | 139 | steps_per_cycle_min 94 |
-| spec/model/ss | 2539 | sweep_c0_30 | 22 | 10 | 2245 | 628 | 112 | steps_per_cycle_min 94 |
-| spec/model/ss | 2539 | sweep_c0_31 | 22 | 10 | 2245 | 628 | 136 | steps_per_cycle_min 94 |
-| spec/model/ss | 2539 | sweep_c16_0 | 134 | 10 | 13619 | 628 | 1038 | steps_per_cycle_min 94 |
-| spec/model/ss | 2539 | sweep_c16_16 | 134 | 10 | 13619 | 628 | 762 | steps_per_cycle_min 94 |
-| spec/model/ss | 2539 | sweep_c16_24 | 134 | 10 | 13619 | 628 | 790 | steps_per_cycle_min 94 |
-| spec/model/ss | 2539 | sweep_c16_8 | 134 | 10 | 13619 | 628 | 1034 | steps_per_cycle_min 94 |
-| spec/model/ss | 2539 | sweep_c31_0 | 22 | 10 | 2245 | 628 | 112 | steps_per_cycle_min 94 |
-| spec/model/ss | 2539 | sweep_c31_30 | 22 | 10 | 2245 | 628 | 112 | steps_per_cycle_min 94 |
-| spec/model/ss | 2539 | sweep_c31_31 | 22 | 10 | 2245 | 628 | 116 | steps_per_cycle_min 94 |
-| spec/model/ss | 2539 | tspc | 115 | 5 | 87819 | 54 | 112 | steps_per_cycle_min 94 |
-| spec/model/tt | 2611 | dac | 2300 | 500 | 4700 | 628 | 175 | steps_per_cycle_min 74 |
-| spec/model/tt | 2611 | start | 37 | 10 | 3763 | 628 | 142 | steps_per_cycle_min 74 |
-| spec/model/tt | 2611 | sweep_c0_0 | 22 | 10 | 2245 | 628 | 122 | steps_per_cycle_min 74 |
-| spec/model/tt | 2611 | sweep_c0_24 | 22 | 10 | 2245 | 628 | 114 | steps_per_cycle_min 74 |
-| spec/model/tt | 2611 | sweep_c0_31 | 22 | 10 | 2245 | 628 | 126 | steps_per_cycle_min 74 |
-| spec/model/tt | 2611 | sweep_c16_0 | 134 | 10 | 13619 | 628 | 1089 | steps_per_cycle_min 74 |
-| spec/model/tt | 2611 | sweep_c16_16 | 134 | 10 | 13619 | 628 | 831 | steps_per_cycle_min 74 |
-| spec/model/tt | 2611 | sweep_c16_24 | 134 | 10 | 13619 | 628 | 832 | steps_per_cycle_min 74 |
-| spec/model/tt | 2611 | sweep_c16_8 | 134 | 10 | 13619 | 628 | 1096 | steps_per_cycle_min 74 |
-| spec/model/tt | 2611 | sweep_c31_0 | 22 | 10 | 2245 | 628 | 103 | steps_per_cycle_min 74 |
-| spec/model/tt | 2611 | sweep_c31_24 | 22 | 10 | 2245 | 628 | 108 | steps_per_cycle_min 74 |
-| spec/model/tt | 2611 | sweep_c31_31 | 22 | 10 | 2245 | 628 | 109 | steps_per_cycle_min 74 |
-| spec/model/tt | 2611 | tspc | 115 | 5 | 87843 | 54 | 114 | steps_per_cycle_min 74 |
-| spec/ring/ff_temp_-40 | 925 | run | 48 | 10 | 4816 | 416 | 924 | steps_per_cycle_min 69 |
-| spec/ring/ff_temp_125 | 799 | run | 48 | 10 | 4816 | 416 | 798 | steps_per_cycle_min 74 |
-| spec/ring/ss_temp_-40 | 818 | run | 48 | 10 | 4816 | 416 | 818 | steps_per_cycle_min 119 |
-| spec/ring/ss_temp_125 | 776 | run | 48 | 10 | 4816 | 416 | 776 | steps_per_cycle_min 115 |
-| spec/ring/tt_temp_-40 | 843 | run | 48 | 10 | 4816 | 416 | 843 | steps_per_cycle_min 89 |
-| spec/ring/tt_temp_125 | 789 | run | 48 | 10 | 4816 | 416 | 788 | steps_per_cycle_min 91 |
-
-Sum of the decks' own wall times: 83428 s.
-
+**Clean-clone run of commit 05d82a5**: green, 5322 s (specification check 3969 s, faults 1313 s: the band fault's
+six band runs and the capacitor fault's three model runs all at once). Its deck-by-deck table is in this file's
+history (git log -p docs/ci.md).
 
 **Earlier runs, for comparison:** the clean-clone run of commit 9b22ffd (the same benches before these changes, the
 two configurations one after the other, signoff's default -j): 8824 s, specification check 5920 s, faults 2594 s
 (the band fault's six band runs in three rounds). bf8ccba (without the flow, the duty bench and the ring's
 configuration): 5183 s.
+
+Deck by deck (the specification check's run folders of the run of 4a6f983; generated by scripts/ci_jobs.py from
+build/signoff/mdll/spec and build/signoff/ring/spec of that clone; span_ns sums a deck's transients, tmax_ps is its
+largest step, points the rows it kept, MOSFETs its kit transistors flattened, deck wall s its own time under the
+load):
+
+<!-- generated by scripts/ci_jobs.py from build/signoff/mdll/spec build/signoff/ring/spec -->
+| run folder | wall s | deck | span ns | tmax ps | points | MOSFETs | deck wall s | step figures |
+|---|---|---|---|---|---|---|---|---|
+| spec/agree/ff | 2660 | agree | 945.4 | 250 | 36424 | 626 | 1442 | presets_steps_per_cycle_min 55, probe_steps_per_cycle_min 60, steps_per_cycle_min 60 |
+| spec/agree/ff | 2660 | presets | 278 | 9.09 | 18610 | 628 | 1076 | presets_steps_per_cycle_min 55, probe_steps_per_cycle_min 60, steps_per_cycle_min 60 |
+| spec/agree/ff | 2660 | probe | 112 | 250 | 2684 | 626 | 136 | presets_steps_per_cycle_min 55, probe_steps_per_cycle_min 60, steps_per_cycle_min 60 |
+| spec/agree/ss | 1872 | agree | 945.5 | 250 | 28381 | 626 | 1201 | presets_steps_per_cycle_min 53, probe_steps_per_cycle_min 52, steps_per_cycle_min 51 |
+| spec/agree/ss | 1872 | presets | 194 | 9.09 | 11910 | 628 | 536 | presets_steps_per_cycle_min 53, probe_steps_per_cycle_min 52, steps_per_cycle_min 51 |
+| spec/agree/ss | 1872 | probe | 112 | 250 | 2496 | 626 | 128 | presets_steps_per_cycle_min 53, probe_steps_per_cycle_min 52, steps_per_cycle_min 51 |
+| spec/agree/tt | 2272 | agree | 945.4 | 250 | 32150 | 626 | 1337 | presets_steps_per_cycle_min 54, probe_steps_per_cycle_min 54, steps_per_cycle_min 54 |
+| spec/agree/tt | 2272 | presets | 264 | 9.09 | 16959 | 628 | 792 | presets_steps_per_cycle_min 54, probe_steps_per_cycle_min 54, steps_per_cycle_min 54 |
+| spec/agree/tt | 2272 | probe | 112 | 250 | 2550 | 626 | 136 | presets_steps_per_cycle_min 54, probe_steps_per_cycle_min 54, steps_per_cycle_min 54 |
+| spec/bands/ff_temp_-40 | 4062 | bands_c0 | 766 | 50 | 38205 | 468 | 4032 | steps_per_cycle_min 57 |
+| spec/bands/ff_temp_-40 | 4062 | bands_c31 | 766 | 50 | 42258 | 468 | 4058 | steps_per_cycle_min 57 |
+| spec/bands/ff_temp_125 | 3967 | bands_c0 | 766 | 50 | 31584 | 468 | 3847 | steps_per_cycle_min 56 |
+| spec/bands/ff_temp_125 | 3967 | bands_c31 | 766 | 50 | 39067 | 468 | 3963 | steps_per_cycle_min 56 |
+| spec/bands/ss_temp_-40 | 3665 | bands_c0 | 766 | 50 | 20825 | 468 | 3617 | steps_per_cycle_min 56 |
+| spec/bands/ss_temp_-40 | 3665 | bands_c31 | 766 | 50 | 23149 | 468 | 3660 | steps_per_cycle_min 56 |
+| spec/bands/ss_temp_125 | 3611 | bands_c0 | 766 | 50 | 19232 | 468 | 3397 | steps_per_cycle_min 56 |
+| spec/bands/ss_temp_125 | 3611 | bands_c31 | 766 | 50 | 23678 | 468 | 3604 | steps_per_cycle_min 56 |
+| spec/bands/tt_temp_-40 | 3886 | bands_c0 | 766 | 50 | 28459 | 468 | 3841 | steps_per_cycle_min 56 |
+| spec/bands/tt_temp_-40 | 3886 | bands_c31 | 766 | 50 | 31495 | 468 | 3882 | steps_per_cycle_min 56 |
+| spec/bands/tt_temp_125 | 3818 | bands_c0 | 766 | 50 | 24561 | 468 | 3666 | steps_per_cycle_min 56 |
+| spec/bands/tt_temp_125 | 3818 | bands_c31 | 766 | 50 | 30504 | 468 | 3815 | steps_per_cycle_min 56 |
+| spec/duty/tt_sample_1 | 135 | run | 9 | 10 | 3677 | 488 | 135 | steps_per_cycle_min 58 |
+| spec/duty/tt_sample_10 | 131 | run | 9 | 10 | 3652 | 488 | 131 | steps_per_cycle_min 55 |
+| spec/duty/tt_sample_11 | 139 | run | 9 | 10 | 3671 | 488 | 139 | steps_per_cycle_min 57 |
+| spec/duty/tt_sample_12 | 150 | run | 9 | 10 | 3636 | 488 | 150 | steps_per_cycle_min 56 |
+| spec/duty/tt_sample_13 | 151 | run | 9 | 10 | 3668 | 488 | 151 | steps_per_cycle_min 56 |
+| spec/duty/tt_sample_14 | 162 | run | 9 | 10 | 3680 | 488 | 162 | steps_per_cycle_min 59 |
+| spec/duty/tt_sample_15 | 164 | run | 9 | 10 | 3672 | 488 | 164 | steps_per_cycle_min 56 |
+| spec/duty/tt_sample_16 | 131 | run | 9 | 10 | 3680 | 488 | 131 | steps_per_cycle_min 57 |
+| spec/duty/tt_sample_17 | 135 | run | 9 | 10 | 3652 | 488 | 135 | steps_per_cycle_min 56 |
+| spec/duty/tt_sample_18 | 119 | run | 9 | 10 | 3667 | 488 | 119 | steps_per_cycle_min 56 |
+| spec/duty/tt_sample_19 | 141 | run | 9 | 10 | 3663 | 488 | 141 | steps_per_cycle_min 56 |
+| spec/duty/tt_sample_2 | 132 | run | 9 | 10 | 3677 | 488 | 132 | steps_per_cycle_min 58 |
+| spec/duty/tt_sample_20 | 146 | run | 9 | 10 | 3669 | 488 | 146 | steps_per_cycle_min 56 |
+| spec/duty/tt_sample_3 | 133 | run | 9 | 10 | 3657 | 488 | 133 | steps_per_cycle_min 55 |
+| spec/duty/tt_sample_4 | 126 | run | 9 | 10 | 3661 | 488 | 126 | steps_per_cycle_min 56 |
+| spec/duty/tt_sample_5 | 132 | run | 9 | 10 | 3658 | 488 | 132 | steps_per_cycle_min 56 |
+| spec/duty/tt_sample_6 | 135 | run | 9 | 10 | 3647 | 488 | 135 | steps_per_cycle_min 56 |
+| spec/duty/tt_sample_7 | 135 | run | 9 | 10 | 3640 | 488 | 135 | steps_per_cycle_min 55 |
+| spec/duty/tt_sample_8 | 140 | run | 9 | 10 | 3661 | 488 | 140 | steps_per_cycle_min 56 |
+| spec/duty/tt_sample_9 | 131 | run | 9 | 10 | 3644 | 488 | 131 | steps_per_cycle_min 55 |
+| spec/flow/tt | 1190 | (no transient deck) | | | | | | - |
+| spec/logic/tt | 94 | (no transient deck) | | | | | | - |
+| spec/loop/ff_nsel_10 | 3712 | loop | 1538 | 250 | 80222 | 626 | 2487 | presets_steps_per_cycle_min 55, probe_steps_per_cycle_min 60, steps_per_cycle_min 60 |
+| spec/loop/ff_nsel_10 | 3712 | presets | 278 | 9.09 | 18610 | 628 | 1076 | presets_steps_per_cycle_min 55, probe_steps_per_cycle_min 60, steps_per_cycle_min 60 |
+| spec/loop/ff_nsel_10 | 3712 | probe | 112 | 250 | 2684 | 626 | 143 | presets_steps_per_cycle_min 55, probe_steps_per_cycle_min 60, steps_per_cycle_min 60 |
+| spec/loop/ff_nsel_8 | 3489 | loop | 1538 | 250 | 72165 | 626 | 2360 | presets_steps_per_cycle_min 59, probe_steps_per_cycle_min 65, steps_per_cycle_min 65 |
+| spec/loop/ff_nsel_8 | 3489 | presets | 278 | 9.09 | 16050 | 628 | 966 | presets_steps_per_cycle_min 59, probe_steps_per_cycle_min 65, steps_per_cycle_min 65 |
+| spec/loop/ff_nsel_8 | 3489 | probe | 112 | 250 | 2335 | 626 | 158 | presets_steps_per_cycle_min 59, probe_steps_per_cycle_min 65, steps_per_cycle_min 65 |
+| spec/loop/ss_nsel_10 | 2928 | loop | 1538 | 250 | 73303 | 626 | 2238 | presets_steps_per_cycle_min 53, probe_steps_per_cycle_min 52, steps_per_cycle_min 51 |
+| spec/loop/ss_nsel_10 | 2928 | presets | 194 | 9.09 | 11910 | 628 | 544 | presets_steps_per_cycle_min 53, probe_steps_per_cycle_min 52, steps_per_cycle_min 51 |
+| spec/loop/ss_nsel_10 | 2928 | probe | 112 | 250 | 2496 | 626 | 139 | presets_steps_per_cycle_min 53, probe_steps_per_cycle_min 52, steps_per_cycle_min 51 |
+| spec/loop/ss_nsel_8 | 2781 | loop | 1538 | 250 | 57593 | 626 | 1995 | presets_steps_per_cycle_min 55, probe_steps_per_cycle_min 53, steps_per_cycle_min 52 |
+| spec/loop/ss_nsel_8 | 2781 | presets | 264 | 9.09 | 14741 | 628 | 679 | presets_steps_per_cycle_min 55, probe_steps_per_cycle_min 53, steps_per_cycle_min 52 |
+| spec/loop/ss_nsel_8 | 2781 | probe | 112 | 250 | 2081 | 626 | 101 | presets_steps_per_cycle_min 55, probe_steps_per_cycle_min 53, steps_per_cycle_min 52 |
+| spec/loop/tt_nsel_10 | 3240 | loop | 1538 | 250 | 75500 | 626 | 2284 | presets_steps_per_cycle_min 54, probe_steps_per_cycle_min 54, steps_per_cycle_min 54 |
+| spec/loop/tt_nsel_10 | 3240 | presets | 264 | 9.09 | 16959 | 628 | 810 | presets_steps_per_cycle_min 54, probe_steps_per_cycle_min 54, steps_per_cycle_min 54 |
+| spec/loop/tt_nsel_10 | 3240 | probe | 112 | 250 | 2550 | 626 | 141 | presets_steps_per_cycle_min 54, probe_steps_per_cycle_min 54, steps_per_cycle_min 54 |
+| spec/loop/tt_nsel_8 | 3092 | loop | 1538 | 250 | 64950 | 626 | 2226 | presets_steps_per_cycle_min 58, probe_steps_per_cycle_min 57, steps_per_cycle_min 57 |
+| spec/loop/tt_nsel_8 | 3092 | presets | 278 | 9.09 | 15812 | 628 | 745 | presets_steps_per_cycle_min 58, probe_steps_per_cycle_min 57, steps_per_cycle_min 57 |
+| spec/loop/tt_nsel_8 | 3092 | probe | 112 | 250 | 2191 | 626 | 116 | presets_steps_per_cycle_min 58, probe_steps_per_cycle_min 57, steps_per_cycle_min 57 |
+| spec/loop/tt_nsel_9 | 2527 | loop | 801.5 | 250 | 40030 | 626 | 1648 | presets_steps_per_cycle_min 55, probe_steps_per_cycle_min 56, steps_per_cycle_min 55 |
+| spec/loop/tt_nsel_9 | 2527 | presets | 264 | 9.09 | 15777 | 628 | 746 | presets_steps_per_cycle_min 55, probe_steps_per_cycle_min 56, steps_per_cycle_min 55 |
+| spec/loop/tt_nsel_9 | 2527 | probe | 112 | 250 | 2366 | 626 | 129 | presets_steps_per_cycle_min 55, probe_steps_per_cycle_min 56, steps_per_cycle_min 55 |
+| spec/model/ff | 4347 | dac | 2300 | 500 | 4701 | 628 | 212 | steps_per_cycle_min 55 |
+| spec/model/ff | 4347 | start | 37 | 10 | 3763 | 628 | 64 | steps_per_cycle_min 55 |
+| spec/model/ff | 4347 | sweep_c0_0 | 22 | 10 | 2245 | 628 | 49 | steps_per_cycle_min 55 |
+| spec/model/ff | 4347 | sweep_c0_11 | 22 | 10 | 2245 | 628 | 37 | steps_per_cycle_min 55 |
+| spec/model/ff | 4347 | sweep_c0_31 | 22 | 10 | 2245 | 628 | 55 | steps_per_cycle_min 55 |
+| spec/model/ff | 4347 | sweep_c16_0 | 134 | 10 | 13619 | 628 | 3221 | steps_per_cycle_min 55 |
+| spec/model/ff | 4347 | sweep_c16_16 | 134 | 10 | 13619 | 628 | 659 | steps_per_cycle_min 55 |
+| spec/model/ff | 4347 | sweep_c16_24 | 134 | 10 | 13619 | 628 | 636 | steps_per_cycle_min 55 |
+| spec/model/ff | 4347 | sweep_c16_8 | 134 | 10 | 13619 | 628 | 3257 | steps_per_cycle_min 55 |
+| spec/model/ff | 4347 | sweep_c31_0 | 22 | 10 | 2245 | 628 | 59 | steps_per_cycle_min 55 |
+| spec/model/ff | 4347 | sweep_c31_11 | 22 | 10 | 2245 | 628 | 54 | steps_per_cycle_min 55 |
+| spec/model/ff | 4347 | sweep_c31_31 | 22 | 10 | 2245 | 628 | 61 | steps_per_cycle_min 55 |
+| spec/model/ff | 4347 | tspc | 115 | 5 | 87849 | 54 | 57 | steps_per_cycle_min 55 |
+| spec/model/ss | 4123 | dac | 2300 | 500 | 4695 | 628 | 88 | steps_per_cycle_min 94 |
+| spec/model/ss | 4123 | start | 37 | 10 | 3763 | 628 | 62 | steps_per_cycle_min 94 |
+| spec/model/ss | 4123 | sweep_c0_0 | 22 | 10 | 2245 | 628 | 77 | steps_per_cycle_min 94 |
+| spec/model/ss | 4123 | sweep_c0_30 | 22 | 10 | 2245 | 628 | 46 | steps_per_cycle_min 94 |
+| spec/model/ss | 4123 | sweep_c0_31 | 22 | 10 | 2245 | 628 | 61 | steps_per_cycle_min 94 |
+| spec/model/ss | 4123 | sweep_c16_0 | 134 | 10 | 13619 | 628 | 3062 | steps_per_cycle_min 94 |
+| spec/model/ss | 4123 | sweep_c16_16 | 134 | 10 | 13619 | 628 | 706 | steps_per_cycle_min 94 |
+| spec/model/ss | 4123 | sweep_c16_24 | 134 | 10 | 13619 | 628 | 712 | steps_per_cycle_min 94 |
+| spec/model/ss | 4123 | sweep_c16_8 | 134 | 10 | 13619 | 628 | 3078 | steps_per_cycle_min 94 |
+| spec/model/ss | 4123 | sweep_c31_0 | 22 | 10 | 2245 | 628 | 49 | steps_per_cycle_min 94 |
+| spec/model/ss | 4123 | sweep_c31_30 | 22 | 10 | 2245 | 628 | 49 | steps_per_cycle_min 94 |
+| spec/model/ss | 4123 | sweep_c31_31 | 22 | 10 | 2245 | 628 | 46 | steps_per_cycle_min 94 |
+| spec/model/ss | 4123 | tspc | 115 | 5 | 87819 | 54 | 58 | steps_per_cycle_min 94 |
+| spec/model/tt | 4140 | dac | 2300 | 500 | 4700 | 628 | 82 | steps_per_cycle_min 74 |
+| spec/model/tt | 4140 | start | 37 | 10 | 3763 | 628 | 70 | steps_per_cycle_min 74 |
+| spec/model/tt | 4140 | sweep_c0_0 | 22 | 10 | 2245 | 628 | 45 | steps_per_cycle_min 74 |
+| spec/model/tt | 4140 | sweep_c0_24 | 22 | 10 | 2245 | 628 | 47 | steps_per_cycle_min 74 |
+| spec/model/tt | 4140 | sweep_c0_31 | 22 | 10 | 2245 | 628 | 50 | steps_per_cycle_min 74 |
+| spec/model/tt | 4140 | sweep_c16_0 | 134 | 10 | 13619 | 628 | 3113 | steps_per_cycle_min 74 |
+| spec/model/tt | 4140 | sweep_c16_16 | 134 | 10 | 13619 | 628 | 716 | steps_per_cycle_min 74 |
+| spec/model/tt | 4140 | sweep_c16_24 | 134 | 10 | 13619 | 628 | 682 | steps_per_cycle_min 74 |
+| spec/model/tt | 4140 | sweep_c16_8 | 134 | 10 | 13619 | 628 | 3137 | steps_per_cycle_min 74 |
+| spec/model/tt | 4140 | sweep_c31_0 | 22 | 10 | 2245 | 628 | 41 | steps_per_cycle_min 74 |
+| spec/model/tt | 4140 | sweep_c31_24 | 22 | 10 | 2245 | 628 | 48 | steps_per_cycle_min 74 |
+| spec/model/tt | 4140 | sweep_c31_31 | 22 | 10 | 2245 | 628 | 45 | steps_per_cycle_min 74 |
+| spec/model/tt | 4140 | tspc | 115 | 5 | 87843 | 54 | 67 | steps_per_cycle_min 74 |
+| spec/ring/ff_temp_-40 | 459 | run | 48 | 10 | 4816 | 416 | 459 | steps_per_cycle_min 69 |
+| spec/ring/ff_temp_125 | 360 | run | 48 | 10 | 4816 | 416 | 360 | steps_per_cycle_min 74 |
+| spec/ring/ss_temp_-40 | 400 | run | 48 | 10 | 4816 | 416 | 400 | steps_per_cycle_min 119 |
+| spec/ring/ss_temp_125 | 374 | run | 48 | 10 | 4816 | 416 | 374 | steps_per_cycle_min 115 |
+| spec/ring/tt_temp_-40 | 401 | run | 48 | 10 | 4816 | 416 | 401 | steps_per_cycle_min 89 |
+| spec/ring/tt_temp_125 | 379 | run | 48 | 10 | 4816 | 416 | 379 | steps_per_cycle_min 91 |
+
+Sum of the decks' own wall times: 103701 s.
+
+## What stands between this and 2700 s
+
+The specification check's work does not fit in 2700 s on this machine, whatever its order. The run of 4a6f983 kept
+all eight cores busy for most of its 4347 s. Its simulations, each alone on an idle machine, would take roughly
+23,000 CPU s (an estimate from the benches' own CPU lines and the runs on record beside lighter loads in
+docs/loop.md, docs/bands.md, docs/model.md and docs/jitter.md, not a measurement of this run: the
+closed-loop runs about 11,800: seven loop runs of presets 160-390 s, probe some 50 s and a main run of some
+900-1100 s, three agreement runs of some 800 s; the band runs some 5,400; the model runs some 3,400; the duty
+samples, the flow, the logic bench and the drawn ring's runs some 2,500), and eight busy cores of this machine do
+the work of about 4.8 idle ones (docs/loop.md): some 80 minutes by that estimate, 72 in the run. Ordering moves where the idle cores fall (the stopped run of a1f53d3 would have
+lost them at the end to the closed-loop chains, the run of 4a6f983 lost them to the band and model runs), not the sum. What would cut the sum:
+- The closed-loop runs are half of it, and each spends its length on spans a locked loop would not need: 72
+  reference cycles before standby (lock by 50, then the det_jitter window) though six of the seven runs do not lock,
+  so no row reads their last 20 cycles before standby. A loop that locks lets each span follow the lock (the loop bench's
+  checkpoint can move standby earlier once the lock's figure is known); that is the plant's redesign
+  (signoff/pending lock_typical, lock_corners), not a change of the benches.
+- The model's tune decks (55,000 of its some 100,000 time points at tt) at a step that follows the band: not taken, as
+  the model's cold start at ss moved from 9.41 to 29.84 us on a 0.07 % change of the periods (docs/model.md):
+  the model's lock is that brittle, which is itself a finding for the loop's design.
+- Fewer simulations at once where they slow each other: the loop runs' main runs took 27-41 % more CPU for the
+  same time points beside the lower-priority benches than in the run of 05d82a5. A schedule with fewer
+  simulations at once was not measured.

@@ -147,7 +147,7 @@ Plot: docs/plots/phase_noise_tt.png (L(f) by source at the output, the free ring
 - Other corners, mismatch, and the extracted layout: only tt on the schematic was run.
 - Wall time and CPU: see "The estimate's simulated work" below.
 
-## The estimate's simulated work (commit 11916c3)
+## The estimate's simulated work (commit 3abe291)
 
 What changed (model/jitter.py, model/jitter_decks.py): the band search reads short runs (6..10 ns after
 the start, code 16), the bands of a round in one deck, and picks its next bands around the linear
@@ -163,7 +163,7 @@ Runs, each `/usr/bin/time -v signoff sim signoff/mdll.toml jitter --corner tt --
 at tt (1.8 V, 27 C), schematic, alone, on the shared 8-core machine (load average about 24 during the
 first, 9 to 24 during the second):
 
-| | before: commit 8aefdff (jitterwork_base) | after: commit 11916c3 (jitterwork_c2) |
+| | before: commit 8aefdff (jitterwork_base) | after: commit 3abe291 (jitterwork_c2) |
 |---|---|---|
 | CPU (user + system) | 1151.1 s | 720.9 s (62.6 %) |
 | wall | 724 s | 567 s |

@@ -156,7 +156,7 @@ survey could skip about three of the twelve code-16 points, some 35 CPU seconds,
 ## The presets: a bisection over the bands, steps that follow the band
 
 The presets (benches/loop.py, step 1; the agreement and injection benches call the same find_presets) at commit
-554cf43 against the baseline, commit 05d82a5 (its clean-clone CI run, /work/ci1: each run's command.log and
+b4dc86d against the baseline, commit 05d82a5 (its clean-clone CI run: each run's command.log and
 pre_b*_c*.txt):
 
 - **Search.** The old survey ran code 16 in every fourth band and band 31 (9 points of 14 ns, deck
@@ -193,7 +193,7 @@ pre_b*_c*.txt):
 - Kept: SWEEP_FROM..SWEEP_STOP = 3-14 ns for the survey reads (the pair's near ties need the same read; a
   3-10 ns read already turns ff, N = 8's pair into bands 4 and 5) and the end points' 30 ns settle (below).
 
-What was run. The presets alone: find_presets at commit 554cf43 through a scratch driver outside the
+What was run. The presets alone: find_presets at commit b4dc86d through a scratch driver outside the
 repository, with the environment signoff gives a command bench (SIGNOFF_CORNER, _VDD, _TEMP, _DIR, _NSEL;
 SIGNOFF_HEADER and SIGNOFF_NETLIST from the baseline's run folder of the same bench and pair, whose header
 and cells hold no path of their own; SPICE_USERINIT_DIR at the spice folder of this worktree's `signoff sim`
@@ -206,7 +206,7 @@ a CPU comparison under one load, and alone at tt, N = 10. The 10 ps references: 
 that the lock code reads, re-run at a 10 ps largest step (one deck of those points). Not run: CI (`make
 test`), the loop bench at the other six pairs and the agreement and injection benches beyond their presets.
 
-| run | baseline: survey points, pair (nearest first), preset (band, lock code, preset code) | 554cf43: survey points, pair, preset | lock code unrounded: baseline (20 ps), 554cf43, 10 ps reference | presets_steps_per_cycle_min: baseline (least in its records), 554cf43 |
+| run | baseline: survey points, pair (nearest first), preset (band, lock code, preset code) | b4dc86d: survey points, pair, preset | lock code unrounded: baseline (20 ps), b4dc86d, 10 ps reference | presets_steps_per_cycle_min: baseline (least in its records), b4dc86d |
 |---|---|---|---|---|
 | loop tt, N = 8 | 12; 21, 20; 21, 17.01, 18 | 7; 21, 20; 21, 17.01, 18 | 17.0084, 17.0084 (every point at 20 ps: the baseline's numerics) | 39, 58 |
 | loop tt, N = 9 | 12; 24, 23; 24, 16.31, 17 | 6; 24, 23; 24, 16.31, 17 | 16.3111, 16.3103, about 16.307 (code 31 at 10 ps) | 39, 55 |
@@ -230,11 +230,11 @@ tt, ss and ff, N = 10). That is within the step's own error; the preset code, re
 down, is the same.
 
 CPU and work. Baseline: ngspice's CPU seconds of the three preset decks in CI's run (under CI's load: 24
-jobs on 8 cores). 554cf43: the scratch runs' `cpu presets` (the whole session; survey + ends), under the
+jobs on 8 cores). b4dc86d: the scratch runs' `cpu presets` (the whole session; survey + ends), under the
 shared machine's varying load, so the absolute seconds of the two columns do not compare: the side-by-side
 runs and the time points do.
 
-| run | baseline CPU (coarse + fine + ends) | 554cf43 CPU (survey + ends) | time points (all preset transients), baseline, 554cf43 | decks loaded |
+| run | baseline CPU (coarse + fine + ends) | b4dc86d CPU (survey + ends) | time points (all preset transients), baseline, b4dc86d | decks loaded |
 |---|---|---|---|---|
 | loop tt, N = 8 | 135 + 42 + 169 = 346 s | 141 + 181 = 322 s | 18,108, 15,812 | 3, 1 |
 | loop tt, N = 9 | 132 + 42 + 174 = 348 s | 124 + 177 = 301 s | 18,108, 15,777 | 3, 1 |
@@ -274,13 +274,13 @@ CI was not run on this commit. By the side-by-side runs the ten preset runs woul
 CPU than before (of some 4,000 CPU s in CI's run, perhaps 600 to 1,300 s): an estimate, and by itself far from
 bringing CI's 5,322 s under 2,700 s.
 
-The whole loop bench at tt, N = 10 on commit 554cf43: `signoff sim signoff/mdll.toml loop --corner tt --at
+The whole loop bench at tt, N = 10 on commit b4dc86d: `signoff sim signoff/mdll.toml loop --corner tt --at
 nsel=10 --out build/signoff/presetwork_tt10` in this worktree (after `make cosim`; 35.7 minutes wall, 1,875
 CPU s, beside two or three presets runs), against the baseline's tt_nsel_10 run (CI, commit 05d82a5). The
 preset is unchanged (band 27, preset code 14; lock code 13.74 against 13.76, which the main run does not
 read), and every figure is the baseline's to its printed digits:
 
-| figure | baseline (05d82a5, CI) | 554cf43 |
+| figure | baseline (05d82a5, CI) | b4dc86d |
 |---|---|---|
 | presets (band, lock code, preset code) | 27, 13.76, 14 | 27, 13.74, 14 |
 | presets_steps_per_cycle_min | (not printed; 39 in its records) | 54 |

@@ -345,7 +345,7 @@ same process beside it once the loop has locked.
 ### The transistor run paced, and its early stop
 
 Run: `signoff sim signoff/mdll.toml agree --corner tt --out build/signoff/agreework_tt` (tt, 1.8 V, 27 C,
-schematic, N = 10), the bench of commit 25bea5b (branch agree-cut), in its own worktree; beside it, started three
+schematic, N = 10), the bench of commit ce929f4, in its own worktree; beside it, started three
 minutes earlier on the same shared machine (load average 22-24 on 8 cores), the unchanged bench of commit 8aefdff
 (`--out build/signoff/agreebase_tt`, its own worktree), for a fair CPU comparison. CPU is ngspice's user and system
 time; the whole bench's is /usr/bin/time's user + system. The unchanged bench prints no cpu line for its closed
@@ -353,7 +353,7 @@ loop: its figure is by difference (the whole bench less its other decks' cpu lin
 Python, some 8 s in the new run, where the same difference gives 636 s against the 628 s read from /proc). Only
 tt was run; ss and ff were not (their decisions below are replayed on CI's records).
 
-| | before (8aefdff, unchanged bench) | after (25bea5b) |
+| | before (8aefdff, unchanged bench) | after (ce929f4) |
 |---|---|---|
 | presets (unchanged decks) | 107.8 + 35.1 + 162.6 CPU s | 115.2 + 44.9 + 178.0 CPU s |
 | phase probe | 105.9 CPU s, 5,775 time points (step T/50) | 55.5 CPU s, 2,550 time points (paced) |

@@ -10,7 +10,7 @@ cycle of the nominal 1 ns and fewer in a shorter one: at ss the free-running rin
 its lock code 22.66) ran cycles down to 966 ps in the probe, and the closed loop's shortest cycles were 914 ps
 (tt: 978 and 923 ps, where the error control's own steps at the edges kept 51).
 
-**Fix:** the decks are paced as the loop bench's (benches/agree.py, commit 25bea5b): the largest step
+**Fix:** the decks are paced as the loop bench's (benches/agree.py, commit ce929f4): the largest step
 loop.PACED_TMAX with pacer A wherever the ring runs, some 55 points in a nominal ring cycle, and the bench
 counts `probe_steps_per_cycle_min` and `steps_per_cycle_min` from its own time points and fails below 50. At tt
 the paced run printed 54 and 54 (docs/model.md, The transistor run paced). ss has not been run with the paced

@@ -19,4 +19,8 @@ sum over the cores bounds CI's time only when the longest chains are not left fo
 priority (mdllbench.step_aside, nice 10), so the closed-loop runs get the cores first and those benches what the
 chains leave; the drawn ring's configuration runs beside with -j 2 (two ring runs at a time, 1.3 GB instead of
 3.8 GB). Priority and parallelism change only the wall time: every deck is simulated alone, to the same result.
-The clean-clone run of the fix: docs/ci.md, The runs.
+**Outcome** (the clean-clone run of the fix, commit 4a6f983, 4446 s: docs/ci.md, The runs): the closed-loop runs
+ended 2527-3712 s in, their presets by 16 minutes, but their main runs took 27-41 % more CPU for the same time
+points beside the twenty lower-priority processes, and the band and model runs became the tail (the check 4347 s
+against 3969 s in the run of 05d82a5). The sum of the work, not its order, sets the time (docs/ci.md, What stands
+between this and 2700 s).
