@@ -211,4 +211,5 @@ the run before gave 0.546 and 0.558 ps (stage devices) and 0.754 and 0.775 ps (s
 largest part by 0.11 % of jitter_ps (the ISF-borne parts by 3.5 % of their own value, the sparser sampling
 of the ISF: re-sampling the 20-kick ISF of the run before at 10 phases gave 3 to 5 % less).
 
-Not run: other corners, the model bench around the estimate, the whole CI.
+Not run then: other corners, the model bench around the estimate, the whole CI; the clean-clone CI of 4a6f983
+ran the model bench with this estimate at tt afterwards: jitter_ps 24.4803, steps as above (docs/ci.md, The runs).

@@ -204,7 +204,8 @@ N = 10 of the loop bench is the presets of the whole bench run below. The old fi
 whose presets are 05d82a5's) ran again beside the new one at ff, N = 8 and ss, N = 10, started together, for
 a CPU comparison under one load, and alone at tt, N = 10. The 10 ps references: the preset band's end points
 that the lock code reads, re-run at a 10 ps largest step (one deck of those points). Not run: CI (`make
-test`), the loop bench at the other six pairs and the agreement and injection benches beyond their presets.
+test`), the loop bench at the other six pairs and the agreement and injection benches beyond their presets. The clean-clone CI of 4a6f983 ran them all
+afterwards with these presets (docs/ci.md, The runs: presets_steps_per_cycle_min 53-59 at every pair).
 
 | run | baseline: survey points, pair (nearest first), preset (band, lock code, preset code) | b4dc86d: survey points, pair, preset | lock code unrounded: baseline (20 ps), b4dc86d, 10 ps reference | presets_steps_per_cycle_min: baseline (least in its records), b4dc86d |
 |---|---|---|---|---|

@@ -351,7 +351,10 @@ minutes earlier on the same shared machine (load average 22-24 on 8 cores), the 
 time; the whole bench's is /usr/bin/time's user + system. The unchanged bench prints no cpu line for its closed
 loop: its figure is by difference (the whole bench less its other decks' cpu lines; it holds the bench's own
 Python, some 8 s in the new run, where the same difference gives 636 s against the 628 s read from /proc). Only
-tt was run; ss and ff were not (their decisions below are replayed on CI's records).
+tt was run; ss and ff were not then (their decisions below are replayed on CI's records). The clean-clone CI of
+4a6f983 ran the bench at all three corners afterwards: not locked before the kick at each, stopped at cycle 53
+(tt), 48 (ss) and 54 (ff; the replay on the old records gave 52: the paced probe moves ff's first injected edge),
+steps_per_cycle_min 54, 51 and 60, probe_steps_per_cycle_min 54, 52 and 60 (docs/ci.md, The runs).
 
 | | before (8aefdff, unchanged bench) | after (ce929f4) |
 |---|---|---|
