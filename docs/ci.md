@@ -42,9 +42,13 @@ The clean-clone runs on record, their wall times and where the time went: the se
   is set to catch a hung run, not a slow one: 90-100 minutes for the simulation benches, 60 for the flow. A run
   that beside other heavy jobs had passed its old budget (docs/failures/ci-overload-timeouts.md) no longer fails.
 
-The machine: 8 vCPUs, and eight busy ones do the work of about 4.8 idle ones (the loop bench's probe deck, 54 s
-alone, 88-94 s each with eight copies at once: docs/loop.md), so CI's time is set by the sum of its simulations
-over about 4.8, and by its longest run under load, not by its longest run alone.
+The machine: 8 vCPUs. Two measurements of what they deliver at once, on different decks: the loop bench's probe
+deck (the logic co-simulated), 54 s alone, took 88-94 s each with eight copies at once (docs/loop.md: about 4.8
+idle copies' worth); the duty bench's deck of tt sample 1 (no co-simulation; `ngspice -b` on copies of the run of
+4a6f983's deck, each in its own folder, on the otherwise idle machine after that run), 61-66 s alone, gave 3.7,
+7.0, 7.8, 6.9 and 6.9 idle copies' worth with 4, 8, 12, 16 and 24 copies at once (the CPU seconds of a copy 61, 63,
+61, 70 and 70). So CI's time is set by the sum of its simulations over some 5 to 7.8, and by its longest run under
+load, not by its longest run alone.
 
 ## The step rules, printed and met
 
@@ -308,8 +312,10 @@ all eight cores busy for most of its 4347 s. Its simulations, each alone on an i
 docs/loop.md, docs/bands.md, docs/model.md and docs/jitter.md, not a measurement of this run: the
 closed-loop runs about 11,800: seven loop runs of presets 160-390 s, probe some 50 s and a main run of some
 900-1100 s, three agreement runs of some 800 s; the band runs some 5,400; the model runs some 3,400; the duty
-samples, the flow, the logic bench and the drawn ring's runs some 2,500), and eight busy cores of this machine do
-the work of about 4.8 idle ones (docs/loop.md): some 80 minutes by that estimate, 72 in the run. Ordering moves where the idle cores fall (the stopped run of a1f53d3 would have
+samples, the flow, the logic bench and the drawn ring's runs some 2,500). At the 7-7.8 idle decks' worth that
+eight to twelve duty decks at once get from this machine (How the work is scheduled, above) that is some 50-55
+minutes if perfectly packed, at the 4.8 of the co-simulated probe deck some 80; the run took 72, with its tail
+and the closed-loop main runs' 27-41 % of extra CPU. A perfect schedule would still be near twice 2700 s. Ordering moves where the idle cores fall (the stopped run of a1f53d3 would have
 lost them at the end to the closed-loop chains, the run of 4a6f983 lost them to the band and model runs), not the sum. What would cut the sum:
 - The closed-loop runs are half of it, and each spends its length on spans a locked loop would not need: 72
   reference cycles before standby (lock by 50, then the det_jitter window) though six of the seven runs do not lock,
