@@ -315,7 +315,7 @@ closed-loop runs about 11,800: seven loop runs of presets 160-390 s, probe some 
 samples, the flow, the logic bench and the drawn ring's runs some 2,500). At the 7-7.8 idle decks' worth that
 eight to twelve duty decks at once get from this machine (How the work is scheduled, above) that is some 50-55
 minutes if perfectly packed, at the 4.8 of the co-simulated probe deck some 80; the run took 72, with its tail
-and the closed-loop main runs' 27-41 % of extra CPU. A perfect schedule would still be near twice 2700 s. Ordering moves where the idle cores fall (the stopped run of a1f53d3 would have
+and the closed-loop main runs' 27-41 % of extra CPU. A perfect schedule of this work would still take some 3000-3300 s. Ordering moves where the idle cores fall (the stopped run of a1f53d3 would have
 lost them at the end to the closed-loop chains, the run of 4a6f983 lost them to the band and model runs), not the sum. What would cut the sum:
 - The closed-loop runs are half of it, and each spends its length on spans a locked loop would not need: 72
   reference cycles before standby (lock by 50, then the det_jitter window) though six of the seven runs do not lock,
