@@ -193,24 +193,8 @@ class PresetSession:
         self.process.stdin.flush()
 
     def _wait_for(self, marker):
-        while True:
-            with open(self.log, "rb") as reader:
-                reader.seek(self.seen)
-                new = reader.read()
-            cut = max(new.rfind(b"\n"), new.rfind(b"\r")) + 1
-            self.seen += cut
-            text = new[:cut].decode(errors="replace")
-            bad = mb._first_bad_line(text)
-            if bad:
-                raise mb.BenchError(f"ngspice on {self.deck.name}: {bad} (see {self.log})")
-            if marker in text:
-                return
-            if self.process.poll() is not None:
-                raise mb.BenchError(f"ngspice on {self.deck.name} exited {self.process.returncode} before {marker}; "
-                                    f"see {self.log}")
-            if time.monotonic() > self.deadline:
-                raise mb.BenchError(f"ngspice on {self.deck.name} timed out after {self.minutes} minutes")
-            time.sleep(0.2)
+        self.seen = mb.wait_for_marker(self.log, self.seen, marker, self.process, self.deck.name, self.deadline,
+                                       self.minutes, 0.2, marker)
 
     def run(self, band, code, t_stop, t_max):
         """Simulate one point; returns its record (time and PRESET_PROBES)."""

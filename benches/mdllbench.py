@@ -259,6 +259,31 @@ class Resume:
     pause_at: float | None = None
 
 
+def wait_for_marker(log, seen, marker, process, deck_name, deadline, minutes, poll, before):
+    """Wait until an interactive ngspice prints `marker` into its log; returns how much of the log is read.
+
+    The log is read from byte `seen` on, whole lines only (its progress lines end in a return), every `poll`
+    seconds. An error line in it, the process's exit (before `before`, as the message says) or the monotonic
+    `deadline` (the deck's `minutes`) fails: an interactive ngspice waits at its prompt after an error."""
+    while True:
+        with open(log, "rb") as reader:
+            reader.seek(seen)
+            new = reader.read()
+        cut = max(new.rfind(b"\n"), new.rfind(b"\r")) + 1
+        seen += cut
+        text = new[:cut].decode(errors="replace")
+        bad = _first_bad_line(text)
+        if bad:
+            raise BenchError(f"ngspice on {deck_name}: {bad} (see {log})")
+        if marker in text:
+            return seen
+        if process.poll() is not None:
+            raise BenchError(f"ngspice on {deck_name} exited {process.returncode} before {before}; see {log}")
+        if time.monotonic() > deadline:
+            raise BenchError(f"ngspice on {deck_name} timed out after {minutes} minutes")
+        time.sleep(poll)
+
+
 def run_ngspice_with_checkpoint(deck_lines, folder, name, pause_at, part_data, decide, minutes=30):
     """Run deck `name`.sp (a deck of one `tran` and one `wrdata`, as the benches write them) with a checkpoint.
 
@@ -294,26 +319,8 @@ def run_ngspice_with_checkpoint(deck_lines, folder, name, pause_at, part_data, d
         seen = 0
 
         def wait_for(marker):
-            # an interactive ngspice prints its progress into the log: read only what is new, a line at a time
             nonlocal seen
-            while True:
-                with open(log, "rb") as reader:
-                    reader.seek(seen)
-                    new = reader.read()
-                cut = max(new.rfind(b"\n"), new.rfind(b"\r")) + 1     # whole lines (progress ends in a return)
-                seen += cut
-                text = new[:cut].decode(errors="replace")
-                bad = _first_bad_line(text)       # an interactive ngspice waits at its prompt after an error
-                if bad:
-                    raise BenchError(f"ngspice on {deck.name}: {bad} (see {log})")
-                if marker in text:
-                    return
-                if process.poll() is not None:
-                    raise BenchError(f"ngspice on {deck.name} exited {process.returncode} before its checkpoint; "
-                                     f"see {log}")
-                if time.monotonic() > deadline:
-                    raise BenchError(f"ngspice on {deck.name} timed out after {minutes} minutes")
-                time.sleep(1.0)
+            seen = wait_for_marker(log, seen, marker, process, deck.name, deadline, minutes, 1.0, "its checkpoint")
 
         try:
             marker, count = CHECKPOINT, 0
