@@ -238,7 +238,7 @@ def _run_once(deck_lines, folder, name, minutes):
 
 
 BAD_LOG_LINES = ("Error:", "error:", "Timestep too small", "could not find a valid modelname", "Cannot open",
-                 "failed to load", "No such file")
+                 "failed to load", "No such file", "no such command")   # the last: a mistyped control command
 CHECKPOINT = "@@checkpoint reached@@"
 
 

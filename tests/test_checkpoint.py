@@ -116,3 +116,12 @@ def test_a_deck_time_out_is_never_under_the_floor(tmp_path, monkeypatch):
     # ends within its floor of 1 minute
     monkeypatch.setattr(mb, "DECK_MINUTES", 1)
     assert mb.run_ngspice_with_checkpoint(RC, tmp_path, "rc", 20e-9, "part.txt", lambda part: True, minutes=0.0001) is True
+
+
+def test_a_mistyped_command_fails(tmp_path):
+    # ngspice ignores a control command it does not know ("no such command available in ngspice") and goes on:
+    # the run's record would then lack what the command was to do
+    deck = [line for line in RC]
+    deck.insert(deck.index(next(line for line in deck if line.startswith("tran "))), "altr v1 dc = 1")
+    with pytest.raises(mb.BenchError, match="no such command"):
+        mb.run_ngspice_with_checkpoint(deck, tmp_path, "rc", 20e-9, "part.txt", lambda part: True, minutes=1)
