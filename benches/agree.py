@@ -317,18 +317,6 @@ def expected_kick_edge(ref_rises, t_pin):
     return kick_edge(extended, t_pin)
 
 
-def proc_cpu_seconds(stat_line, ticks_per_second):
-    """User plus system CPU seconds of a process from its /proc/<pid>/stat line (fields 14 and 15; the command
-    name, field 2, is in parentheses and may hold spaces). Raises MeasureError on a garbled line."""
-    if ticks_per_second <= 0:
-        raise measure.MeasureError("the clock's ticks a second must be positive")
-    close = stat_line.rfind(")")
-    rest = stat_line[close + 1:].split() if close > 0 else []
-    if len(rest) < 13 or not rest[11].isdigit() or not rest[12].isdigit():
-        raise measure.MeasureError(f"not a /proc/<pid>/stat line: {stat_line[:60]!r}")
-    return (int(rest[11]) + int(rest[12])) / ticks_per_second
-
-
 class DeckCpu:
     """CPU seconds (user and system) of this process's ngspice child on one deck file, read from /proc: at every
     checkpoint (sampling(decide); the run is idle there, so a run stopped at a checkpoint is read whole) and every
@@ -366,7 +354,7 @@ class DeckCpu:
             if self.pid is None:
                 return
         try:
-            self.seconds = max(self.seconds, proc_cpu_seconds(Path(f"/proc/{self.pid}/stat").read_text(), self.ticks))
+            self.seconds = max(self.seconds, mb.proc_cpu_seconds(Path(f"/proc/{self.pid}/stat").read_text(), self.ticks))
         except (OSError, measure.MeasureError):
             pass                                # the run has ended: its last sample stands
 

@@ -383,6 +383,18 @@ def step_aside():
     return os.nice(STEP_ASIDE_NICE)
 
 
+def proc_cpu_seconds(stat_line, ticks_per_second):
+    """User plus system CPU seconds of a process from its /proc/<pid>/stat line (fields 14 and 15; the command
+    name, field 2, is in parentheses and may hold spaces). Raises MeasureError on a garbled line."""
+    if ticks_per_second <= 0:
+        raise measure.MeasureError("the clock's ticks a second must be positive")
+    close = stat_line.rfind(")")
+    rest = stat_line[close + 1:].split() if close > 0 else []
+    if len(rest) < 13 or not rest[11].isdigit() or not rest[12].isdigit():
+        raise measure.MeasureError(f"not a /proc/<pid>/stat line: {stat_line[:60]!r}")
+    return (int(rest[11]) + int(rest[12])) / ticks_per_second
+
+
 def idle_cores():
     """Cores of this machine (those this process may run on) less its 1-minute load average: how many more
     one-thread simulations would find a core of their own now. A bench may widen its own parallel runs on it;

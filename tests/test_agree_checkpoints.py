@@ -218,17 +218,17 @@ def test_expected_kick_edge_extends_the_reference():
 def test_proc_cpu_seconds_reads_user_and_system():
     fields = ["S", "1", "1", "1", "0", "-1", "4194304", "100", "0", "0", "0", "250", "50", "0", "0", "20", "0"]
     line = "4242 (ngspice -i x) " + " ".join(fields)
-    assert agree.proc_cpu_seconds(line, 100) == pytest.approx(3.0)        # 250 + 50 ticks
-    assert agree.proc_cpu_seconds(line, 50) == pytest.approx(6.0)
+    assert mb.proc_cpu_seconds(line, 100) == pytest.approx(3.0)        # 250 + 50 ticks
+    assert mb.proc_cpu_seconds(line, 50) == pytest.approx(6.0)
     swapped = fields[:11] + ["50", "250"] + fields[13:]
-    assert agree.proc_cpu_seconds("4242 (ngspice) " + " ".join(swapped), 100) == pytest.approx(3.0)
+    assert mb.proc_cpu_seconds("4242 (ngspice) " + " ".join(swapped), 100) == pytest.approx(3.0)
     with pytest.raises(m.MeasureError):
-        agree.proc_cpu_seconds("4242 (ngspice) S 1 2", 100)
+        mb.proc_cpu_seconds("4242 (ngspice) S 1 2", 100)
     with pytest.raises(m.MeasureError):
-        agree.proc_cpu_seconds("no such line", 100)
+        mb.proc_cpu_seconds("no such line", 100)
     with pytest.raises(m.MeasureError):
-        agree.proc_cpu_seconds(line, 0)
-    assert agree.proc_cpu_seconds(Path("/proc/self/stat").read_text(), 100) >= 0
+        mb.proc_cpu_seconds(line, 0)
+    assert mb.proc_cpu_seconds(Path("/proc/self/stat").read_text(), 100) >= 0
 
 
 def test_deck_cpu_reads_its_child_alone(tmp_path):
