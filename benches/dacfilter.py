@@ -16,22 +16,24 @@ by sources through 1 kOhm, VCTRL loaded by the ring's control input (50 fF), VBN
 wires' estimates on VBN and VBP (benches/dac.sp's loads). From the operating point at code 16 (EN high, the
 bias and the string settled, the isolation gate closed), the code steps to 30 at T_STEP (real edges: the
 sources' 100 ps ramps through the kit buffers) and the run goes on to T_STOP at a step of at most 0.5 ns
-(under a hundredth of the time constant). Figures:
+(under a hundredth of the time constant). Figures (model/fit.py first_order_step, which the model bench's DAC
+deck uses too; it fails when the record ends before the step has settled):
   tau_1090_ns   (t90 - t10) / ln 9 of VCTRL's step response (the fitted first-order time constant)
-  tau_63_ns     t63 - T_STEP (includes the buffers' and the switch tree's delay)
-  step_mv       VCTRL's settled step, code 16 to 30 (14 LSB)
+  step_mv       VCTRL's step, code 16 to 30 (14 LSB), from T_STEP to T_STOP
 The bench fails outside the bounds and prints "DAC filter time constant outside its design bounds".
 Run: signoff sim signoff/mdll.toml dacfilter --corner tt
 """
 
 from __future__ import annotations
 
-import math
-import re
 import sys
 
 import mdllbench as mb
 from mdllbench import measure
+
+sys.path.insert(0, str(mb.ROOT))
+
+from model import fit  # noqa: E402
 
 TAU_MIN_NS = 20.0
 TAU_MAX_NS = 120.0
@@ -67,41 +69,18 @@ def deck(corner):
     return lines + control + ["quit", ".endc"]
 
 
-def step_response(time, v, t_step):
-    """(tau_1090, tau_63, step) of a rising first-order step that starts at t_step: the level just before
-    t_step and the final level (the mean of the record's last 2 %), the 10 %, 63.2 % and 90 % crossings after
-    t_step. Fails on a step that does not rise, or a crossing missing."""
-    if len(time) < 10 or len(time) != len(v):
-        raise measure.MeasureError("too short or mismatched a record")
-    before = [value for t, value in zip(time, v) if t <= t_step]
-    if not before:
-        raise measure.MeasureError("no sample before the step")
-    start = before[-1]
-    tail = [value for t, value in zip(time, v) if t >= time[-1] - 0.02 * (time[-1] - t_step)]
-    final = sum(tail) / len(tail)
-    step = final - start
-    if not step > 0:
-        raise measure.MeasureError(f"the step does not rise ({step * 1e3:.3f} mV)")
-
-    def crossing(fraction):
-        level = start + fraction * step
-        for (t0, v0), (t1, v1) in zip(zip(time, v), zip(time[1:], v[1:])):
-            if t1 > t_step and v0 < level <= v1:
-                return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-        raise measure.MeasureError(f"VCTRL never crosses {fraction:.0%} of its step")
-
-    t10, t63, t90 = crossing(0.1), crossing(1 - math.exp(-1)), crossing(0.9)
-    return (t90 - t10) / math.log(9), t63 - t_step, step
-
-
 def main():
     corner = mb.Corner.from_environment()
     mb.run_ngspice(deck(corner), corner.folder, "dacfilter", minutes=10)
     wave = measure.read_wrdata(corner.folder / "dacfilter.txt", ["v(vctrl)"])
-    tau, tau63, step = step_response(list(wave["time"]), list(wave["v(vctrl)"]), T_STEP)
+    try:
+        tau, start, end = fit.first_order_step(wave["time"], wave["v(vctrl)"], T_STEP, T_STOP)
+    except fit.FitError as error:
+        raise mb.BenchError(f"VCTRL's step: {error}") from None
+    if not end > start:
+        raise mb.BenchError(f"VCTRL's step does not rise ({(end - start) * 1e3:.3f} mV)")
     mb.emit("tau_1090_ns", tau * 1e9, "fitted first-order time constant, code 16 to 30")
-    mb.emit("tau_63_ns", tau63 * 1e9, "63.2 % of the step after the code's change")
-    mb.emit("step_mv", step * 1e3, "VCTRL's settled step, 14 LSB")
+    mb.emit("step_mv", (end - start) * 1e3, "VCTRL's settled step, 14 LSB")
     if not TAU_MIN_NS <= tau * 1e9 <= TAU_MAX_NS:
         raise mb.BenchError(f"{MISSED}: {tau * 1e9:.2f} ns, not within {TAU_MIN_NS:g}-{TAU_MAX_NS:g} ns")
 

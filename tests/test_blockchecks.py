@@ -1,6 +1,5 @@
 """The band-bank and DAC-filter benches' measurements (benches/bank.py, benches/dacfilter.py): known answers."""
 
-import math
 import sys
 from pathlib import Path
 
@@ -72,30 +71,8 @@ def test_missing_duplicate_or_garbled_capacitance_fails():
         bank.read_caps("")
 
 
-def first_order(tau, t_step, delay=0.0, start=0.8, step=0.225, t_stop=800e-9, dt=0.5e-9):
-    time = [i * dt for i in range(int(t_stop / dt) + 1)]
-    value = [start + (step * (1 - math.exp(-(t - t_step - delay) / tau)) if t > t_step + delay else 0.0)
-             for t in time]
-    return time, value
-
-
-def test_step_response_gives_the_time_constant():
-    tau, tau63, step = dacfilter.step_response(*first_order(50e-9, 20e-9), 20e-9)
-    assert tau == pytest.approx(50e-9, rel=0.01)
-    assert tau63 == pytest.approx(50e-9, rel=0.01)
-    assert step == pytest.approx(0.225, rel=0.001)
-    # a delay before the response moves t63 but not the 10-90 % fit; a faster filter reads faster
-    tau, tau63, _ = dacfilter.step_response(*first_order(25e-9, 20e-9, delay=3e-9), 20e-9)
-    assert tau == pytest.approx(25e-9, rel=0.02)
-    assert tau63 == pytest.approx(28e-9, rel=0.02)
-
-
-def test_a_falling_or_missing_step_fails():
-    time, value = first_order(50e-9, 20e-9, step=-0.1)
-    with pytest.raises(measure.MeasureError, match="does not rise"):
-        dacfilter.step_response(time, value, 20e-9)
-    time, value = first_order(50e-9, 20e-9)
-    with pytest.raises(measure.MeasureError, match="before the step"):
-        dacfilter.step_response(time, value, -1e-9)
-    with pytest.raises(measure.MeasureError, match="short"):
-        dacfilter.step_response(time[:5], value[:5], 20e-9)
+def test_the_filter_check_reads_its_step_with_the_models_fit():
+    # benches/dacfilter.py reads VCTRL's step with model/fit.py first_order_step (tested with the model): the
+    # bounds it holds the time constant to
+    assert dacfilter.TAU_MIN_NS == 20.0 and dacfilter.TAU_MAX_NS == 120.0
+    assert dacfilter.T_STOP - dacfilter.T_STEP > 6 * dacfilter.TAU_MAX_NS * 1e-9
