@@ -25,7 +25,7 @@ here, in this run, at this corner; nothing is read from another bench or cached:
    ends), and fails below STEP_RULE (50); "cpu probe" and "cpu agree" give each deck's CPU seconds.
 2. The model's parameters: the model bench's block simulations (benches/modelbench.py extract: the ring's
    tuning, the DAC's levels and filter, the ring's start, the bias, the quantizer) at this corner, in this
-   run folder, two at a time, or four where the machine has the idle cores for them (modelbench.block_jobs).
+   run folder, modelbench.BLOCK_JOBS at a time.
 3. The model (model/): the plant closed by the logic's RTL itself (rtl/mdll_ctrl.sv on Icarus through
    cocotb, model/rtl_loop.py) on this run's parameter file, in the logic's manual mode on the transistors'
    preset band and code (model/loop.py kick_case), the kick input raised a quarter period after the REF
@@ -464,10 +464,8 @@ def main():
 
     def extract():
         try:
-            # two at a time, or modelbench.WIDE_JOBS on a machine with the idle cores for them beside the
-            # transistor run (modelbench.block_jobs): only the wall time differs
-            side["params"] = modelbench.extract(corner, drift_optional=True,
-                                                jobs=modelbench.block_jobs(mb.idle_cores(), beside=1))
+            # modelbench.BLOCK_JOBS at a time beside the transistor run: only the wall time differs
+            side["params"] = modelbench.extract(corner, drift_optional=True)
         except (mb.BenchError, measure.MeasureError, fit.FitError, mparams.ParamError) as error:
             side["error"] = error
             print(f"agree bench: the model's block simulations failed: {error}; no model figure", file=sys.stderr,

@@ -290,7 +290,6 @@ def check_operating_points(log, codes=CODES):
 
 def main():
     corner = mb.Corner.from_environment()
-    mb.step_aside()         # off CI's critical path: the closed-loop runs get the cores first (mdllbench)
     log = run_codes(corner)
     check_operating_points(log)
     freq, drift, vctrl, steps = measure_points(corner)

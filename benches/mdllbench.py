@@ -210,10 +210,11 @@ def run_ngspice(deck_lines, folder, name, minutes=30):
     return _run_once(deck_lines, folder, name, minutes)
 
 
-# A deck's own time-out is never under DECK_MINUTES: CI starts every specification run at once, so a deck can run
-# at a fifth of its idle speed until near the end; the time-out is there to end a hung ngspice, and signoff's budget
-# for the bench (signoff/mdll.toml minutes) is the limit that binds (docs/ci.md).
-DECK_MINUTES = 85
+# A deck's own time-out is never under DECK_MINUTES, which is never under signoff's budget for any bench that
+# runs decks through this module (signoff/mdll.toml minutes, at most 100; tests/test_schedule.py holds the two
+# together): the time-out is there to end a hung ngspice, and signoff's budget for the bench is the limit that
+# binds. No bench chooses a time-out, a parallelism or an order from the machine's load (docs/ci.md).
+DECK_MINUTES = 100
 
 
 def _run_once(deck_lines, folder, name, minutes):
@@ -368,21 +369,6 @@ def run_side_by_side(calls, width):
     return {name: futures[name].result() for name in names}
 
 
-# CI's longest chains are the closed-loop transistor runs (the loop and agreement benches): their presets, phase
-# probe and main run go one after another, and under CI's full load, where every run starts at once and each
-# process gets an equal share of the cores, they started their main runs some 45 minutes in and ended last
-# (docs/ci.md). The benches off that path that run many simulations side by side (the band and model benches)
-# take a lower CPU priority, STEP_ASIDE_NICE, so that the chains get the cores first and these benches the
-# cores the chains leave. A bench run alone is not slowed: priority only orders processes that wait for a core.
-STEP_ASIDE_NICE = 10
-
-
-def step_aside():
-    """Lower this process's CPU priority by STEP_ASIDE_NICE (os.nice; its ngspice children inherit it). The
-    priority changes only the wall time, never a figure: every deck is simulated alone, to the same result."""
-    return os.nice(STEP_ASIDE_NICE)
-
-
 def proc_cpu_seconds(stat_line, ticks_per_second):
     """User plus system CPU seconds of a process from its /proc/<pid>/stat line (fields 14 and 15; the command
     name, field 2, is in parentheses and may hold spaces). Raises MeasureError on a garbled line."""
@@ -393,15 +379,6 @@ def proc_cpu_seconds(stat_line, ticks_per_second):
     if len(rest) < 13 or not rest[11].isdigit() or not rest[12].isdigit():
         raise measure.MeasureError(f"not a /proc/<pid>/stat line: {stat_line[:60]!r}")
     return (int(rest[11]) + int(rest[12])) / ticks_per_second
-
-
-def idle_cores():
-    """Cores of this machine (those this process may run on) less its 1-minute load average: how many more
-    one-thread simulations would find a core of their own now. A bench may widen its own parallel runs on it;
-    parallelism changes only the wall time, never a figure (every deck is simulated alone, to the same
-    result)."""
-    cores = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1)
-    return cores - os.getloadavg()[0]
 
 
 def emit(name, value, unit_note=""):

@@ -2,9 +2,9 @@
 
 A command bench (signoff runs it once a corner, in its own run folder, with $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST). Everything the model needs is simulated here, in this run, at this corner; nothing is
-read from another bench or cached. The block simulations (ngspice, one thread each, two at a time, or four
-where the machine has the idle cores for them when the bench starts, block_jobs; the parallelism changes only
-the wall time, every deck being simulated alone to the same result):
+read from another bench or cached. The block simulations (ngspice, one thread each, BLOCK_JOBS = 2 at a time
+whatever the machine's load; the parallelism changes only the wall time, every deck being simulated alone to the
+same result):
 
   tune     the core open loop (injection off), started from its stopped phase at each band code and the
            DAC codes TUNE_CODES: the ring's mean period (the ring's gain per band), the DAC's settled VCTRL
@@ -63,7 +63,7 @@ TUNE_FROM = 3e-9            # mean period read from here to the end of the run
 TUNE_STOP = 11e-9
 TUNE_TMAX = 10e-12          # at least 70 steps a cycle at 1.4 GHz (at 20 ps a sweep stopped with "Timestep too small")
 CORE = mb.ROOT / "circuits/mdll_core.sp"
-WIDE_JOBS = 4               # block simulations at a time where the machine has the idle cores (block_jobs)
+BLOCK_JOBS = 2              # block simulations at a time: a fixed count, never one chosen from the machine's load
 JITTER_CORES = 2            # ngspice processes of the jitter estimate (model/jitter.py runs two at a time)
 
 
@@ -439,21 +439,12 @@ def injection_parameters(corner):
 
 # ---------------------------------------------------------------- main
 
-def block_jobs(spare, beside=0):
-    """How many block simulations to run at a time, from `spare` idle cores (mdllbench.idle_cores) of which
-    `beside` go to the caller's own simulations: WIDE_JOBS where that many find a core of their own (a run
-    that starts on a quiet machine, as at the end of a sign-off run), else 2. It changes the wall time only:
-    each deck is simulated alone, to the same result."""
-    return WIDE_JOBS if spare - beside >= WIDE_JOBS else 2
-
-
-def extract(corner, drift_optional=False, jobs=2):
-    """The block simulations at this corner, in this run folder, `jobs` ngspice at a time (1, 2 or 4: the
-    callers take 4 only where the machine has the idle cores for it, block_jobs); returns
+def extract(corner, drift_optional=False, jobs=BLOCK_JOBS):
+    """The block simulations at this corner, in this run folder, `jobs` ngspice at a time (1 or BLOCK_JOBS); returns
     the checked parameter set (also saved as params.json). drift_optional: see read_start (for a caller whose
     figures do not depend on the ring's start)."""
-    if jobs not in (1, 2, WIDE_JOBS):
-        raise mb.BenchError(f"the block simulations run one, two or {WIDE_JOBS} at a time, not {jobs}")
+    if jobs not in (1, BLOCK_JOBS):
+        raise mb.BenchError(f"the block simulations run one or {BLOCK_JOBS} at a time, not {jobs}")
     ports = core_ports()
     nbits = band_bits(ports)
     bands = 2 ** nbits
@@ -641,14 +632,13 @@ def main(argv=None):
     if argv not in ([], ["--params-only"]):
         raise mb.BenchError(f"usage: modelbench.py [--params-only], not {' '.join(argv)}")
     corner = mb.Corner.from_environment()
-    mb.step_aside()         # off CI's critical path: the closed-loop runs get the cores first (mdllbench)
     if argv == ["--params-only"]:
         # bench model_params (make model-params): the block simulations and the parameter file alone
         extract(corner)
         print(f"parameter file: {corner.folder / 'params.json'}")
         return
     if corner.name != "tt":
-        extract(corner, jobs=block_jobs(mb.idle_cores()))
+        extract(corner)
         print(f"jitter_ps not estimated at {corner.name}: the specification's row is at typical only")
         figures(corner, *scenarios(corner))
         return
@@ -656,7 +646,6 @@ def main(argv=None):
     # log held and printed after them, so that the bench takes about the block simulations' time rather than
     # their sum with the estimate's. Every simulation is the same as one after the other, and so is every
     # figure; only the wall time differs.
-    spare = mb.idle_cores()
     held, box = [], {}
 
     def run_jitter():
@@ -668,8 +657,9 @@ def main(argv=None):
     worker = threading.Thread(target=run_jitter)
     worker.start()
     try:
-        print(f"the jitter estimate runs beside the block simulations ({spare:.1f} idle cores)", flush=True)
-        extract(corner, jobs=block_jobs(spare, beside=JITTER_CORES))
+        print(f"the jitter estimate runs beside the block simulations ({JITTER_CORES} ngspice beside {BLOCK_JOBS})",
+              flush=True)
+        extract(corner)
         done = scenarios(corner)
     finally:
         worker.join()

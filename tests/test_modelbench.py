@@ -69,24 +69,6 @@ def test_the_sweep_and_start_decks_release_the_counter_then_raise_run(tmp_path):
     assert t1 == pytest.approx(e0) and s1 - t1 == pytest.approx(modelbench.BAND_SETTLE)
 
 
-def test_block_jobs_widens_only_with_the_idle_cores_for_it():
-    assert modelbench.block_jobs(8.0) == modelbench.WIDE_JOBS
-    assert modelbench.block_jobs(modelbench.WIDE_JOBS - 0.1) == 2
-    # the caller's own simulations take their cores first
-    assert modelbench.block_jobs(6.0, beside=2) == modelbench.WIDE_JOBS
-    assert modelbench.block_jobs(5.9, beside=2) == 2
-    assert modelbench.block_jobs(-3.0) == 2
-
-
-def test_idle_cores_is_the_machine_less_its_load(monkeypatch):
-    monkeypatch.setattr(mb.os, "getloadavg", lambda: (2.5, 0.0, 0.0))
-    monkeypatch.setattr(mb.os, "sched_getaffinity", lambda pid: set(range(8)))
-    assert mb.idle_cores() == pytest.approx(5.5)
-    monkeypatch.setattr(mb.os, "getloadavg", lambda: (11.0, 0.0, 0.0))
-    assert mb.idle_cores() == pytest.approx(-3.0)
-    assert modelbench.block_jobs(mb.idle_cores()) == 2
-
-
 def test_extract_refuses_a_width_it_does_not_know(tmp_path):
     corner = SimpleNamespace(folder=tmp_path, vdd=1.8)
     with pytest.raises(mb.BenchError, match="at a time"):
