@@ -96,36 +96,41 @@ layout-check: layout
 	done
 	signoff run layout/ring_drawn.toml $(if $(ONLY),--only $(ONLY),)
 
-# Both configurations run at once, each whole, each with its own log: the drawn ring's (a few minutes of DRC,
-# extraction and six short runs) beside the IP's, so that it adds nothing to CI's time. The IP's run gets
-# SIGNOFF_JOBS = three times the cores: signoff starts that many of its specification runs at once (24 of its 41
-# on 8 cores, in the order of the limits' rows, so the closed-loop runs start at once and no core idles while work
-# waits); the band and model benches step aside for the closed-loop runs (mdllbench.step_aside, a lower CPU
-# priority), which are CI's longest chains. The drawn ring's configuration runs beside with -j 2: its six ring
-# runs at once (0.64 GB each) left 0.35 GB of the machine's memory free at the start (docs/ci.md). Every run is
-# simulated alone, one ngspice thread each: the parallelism and the priorities change only the wall time, never a
-# figure.
+# Both configurations run at once, each whole, each with its own log: the drawn ring's (DRC, extraction and six
+# short runs) beside the IP's, so that it adds little to CI's time, with -j 2 (its six ring runs at once, 0.64 GB
+# each, left too little memory free beside the IP's runs: docs/ci.md). The IP's run gets SIGNOFF_JOBS = three times
+# the cores: signoff starts that many of its specification runs at once, in the order of the locked limits' rows
+# (the six band runs, the seven loop runs, the three model runs, the three agreement runs, then the duty samples,
+# the logic bench and the flow), so every long chain (band, loop, model and agreement runs) starts at once and the
+# short runs fill the cores as they free; every process has the same priority and no bench reads the machine's
+# load (docs/ci.md, How the work is scheduled). Every run is simulated alone, one ngspice thread each: the
+# parallelism changes only the wall time, never a figure.
+# The report is printed whatever the verdicts: the IP's log as it runs, then the drawn ring's log, both verdict
+# lines and signoff/pending; only then does the recipe exit, non-zero unless each verdict is SIGNOFF PASS or
+# SIGNOFF OPEN (a missing or empty log is neither).
 # (the cores this process may run on, as signoff itself counts them: nproc would read OMP_NUM_THREADS, set to 1 above)
 SIGNOFF_JOBS ?= $(shell $(PYTHON) -c "import os; print(3 * len(os.sched_getaffinity(0)))")
 signoff: cosim layout
 	mkdir -p build
-	status=0
+	rm -f build/signoff_mdll.log build/signoff_ring.log
 	start=$$(date +%s)
 	signoff run signoff/ring.toml -j 2 > build/signoff_ring.log 2>&1 &
 	ring=$$!
-	signoff run $(CONFIG) -j $(SIGNOFF_JOBS) 2>&1 | tee build/signoff_mdll.log
-	echo "signoff run $(CONFIG): $$(( $$(date +%s) - start )) s"
+	mdll_status=0
+	signoff run $(CONFIG) -j $(SIGNOFF_JOBS) 2>&1 | tee build/signoff_mdll.log || mdll_status=$$?
+	echo "signoff run $(CONFIG): $$(( $$(date +%s) - start )) s (exit $$mdll_status)"
 	ring_status=0
 	wait $$ring || ring_status=$$?
-	echo "--- signoff run signoff/ring.toml (beside the IP's; exit $$ring_status)"
-	cat build/signoff_ring.log
+	echo "--- signoff run signoff/ring.toml (beside the IP's; exit $$ring_status; $$(( $$(date +%s) - start )) s from the start)"
+	cat build/signoff_ring.log || true
+	status=0
 	for name in mdll ring; do
-	  verdict=$$(tail -n 1 build/signoff_$$name.log)
-	  echo "verdict of signoff/$$name.toml: $$verdict"
+	  verdict=$$(tail -n 1 build/signoff_$$name.log 2>/dev/null || true)
+	  echo "verdict of signoff/$$name.toml: $${verdict:-(no verdict: the log is missing or empty)}"
 	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1;; esac
 	done
 	echo "--- signoff/pending (open items, printed by every run)"
-	cat signoff/pending
+	cat signoff/pending || status=1
 	exit $$status
 
 test: cosim lint rtl-test reset-test unit signoff
