@@ -36,6 +36,9 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import mdllbench  # noqa: E402,F401  (the bench's CPU line at its end under signoff: docs/ci.md)
+
 CORNERS = ("slow", "fast")
 SUB = Path("sky130hd") / "mdll_ctrl" / "base"   # ORFS's platform / design / variant folders
 

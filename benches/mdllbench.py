@@ -369,6 +369,27 @@ def run_side_by_side(calls, width):
     return {name: futures[name].result() for name in names}
 
 
+def cpu_line(self_usage, child_usage):
+    """The bench's closing line on CPU: user plus system seconds of the bench's own process and of every child it
+    waited for (ngspice, Icarus, OpenROAD), as resource.getrusage gives them. scripts/ci_jobs.py reads it."""
+    own = self_usage.ru_utime + self_usage.ru_stime
+    children = child_usage.ru_utime + child_usage.ru_stime
+    return f"bench cpu: {own + children:.1f} s ({own:.1f} s the bench's own process, {children:.1f} s its children)"
+
+
+def _print_cpu_at_exit():
+    import resource
+    print(cpu_line(resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)),
+          flush=True)
+
+
+def report_cpu_at_exit():
+    """Under signoff (SIGNOFF_DIR set), print cpu_line when the bench's process ends, whatever its outcome."""
+    import atexit
+    if os.environ.get("SIGNOFF_DIR"):
+        atexit.register(_print_cpu_at_exit)
+
+
 def proc_cpu_seconds(stat_line, ticks_per_second):
     """User plus system CPU seconds of a process from its /proc/<pid>/stat line (fields 14 and 15; the command
     name, field 2, is in parentheses and may hold spaces). Raises MeasureError on a garbled line."""
@@ -384,3 +405,7 @@ def proc_cpu_seconds(stat_line, ticks_per_second):
 def emit(name, value, unit_note=""):
     """Print one figure the way signoff reads it."""
     print(f"{name} = {value:.6g}" + (f"   {unit_note}" if unit_note else ""), flush=True)
+
+
+# Every command bench that imports this module prints its CPU line at its end under signoff (docs/ci.md).
+report_cpu_at_exit()

@@ -1,6 +1,7 @@
 """Where CI's time went: one row per simulation deck of a whole `signoff run` (generator of docs/ci.md's tables).
 
     python3 scripts/ci_jobs.py build/signoff/mdll build/signoff/ring > build/ci_jobs.md
+    python3 scripts/ci_jobs.py --schedule 8 build/signoff/mdll/spec build/signoff/ring/spec > build/ci_schedule.md
 
 It reads the run folders that signoff left (spec/BENCH/CONDITION/ and the faults' copies under faults/), and for
 each ngspice deck there (NAME.sp beside its log NAME.log) gives:
@@ -13,7 +14,13 @@ each ngspice deck there (NAME.sp beside its log NAME.log) gives:
                 cells.spice of its folder, circuits/*.sp and the kit's standard cells it names)
   wall_s        the deck's own time: its log's last write less the deck's (signoff's folders keep both)
 and for each run folder its wall time (its newest file less its oldest) and the bench's printed step figures
-(`... steps_per_cycle_min = N` lines of command.log). It judges nothing: it reads what the run left.
+(`... steps_per_cycle_min = N` lines of command.log). A second table (schedule) gives one row a run folder: its
+start and end (its oldest and newest file, in seconds from the oldest file of every folder read), its wall time
+and its CPU seconds (a command bench's closing `bench cpu: X s` line, mdllbench.cpu_line; a deck that signoff ran
+itself prints none, as ngspice's own time lines are wall time, and is written down as such), then the critical path (the run that ended last, with its
+decks in order) and what an idle machine would take: the CPU seconds over the cores, and the longest run's CPU
+seconds, of which the larger bounds it from below (CPU seconds under load are higher than alone: an upper
+estimate of that bound). It judges nothing: it reads what the run left.
 Fails when a top folder holds no run folder (command.log or run.log), a deck has no log, or a log has no data rows
 where its deck has a tran (unless its bench ended it at its checkpoint).
 """
@@ -194,6 +201,68 @@ def step_figures(folder):
     return dict(re.findall(r"^(\w*steps_per_cycle\w*) = ([-+\d.eE]+)", text, flags=re.M))
 
 
+CPU_LINE = re.compile(r"^bench cpu: ([-+\d.eE]+) s\b", re.M)
+
+
+def folder_cpu(folder):
+    """The run's CPU seconds, or None where it printed none. A garbled or repeated CPU line fails."""
+    command = folder / "command.log"
+    if command.is_file():
+        text = command.read_text(errors="replace")
+        found = CPU_LINE.findall(text)
+        if len(found) > 1:
+            raise JobsError(f"{command} has {len(found)} 'bench cpu' lines")
+        if not found and "bench cpu:" in text:
+            raise JobsError(f"{command} has a garbled 'bench cpu' line")
+        return float(found[0]) if found else None
+    return None           # a deck that signoff ran itself (run.log): ngspice prints no CPU seconds
+
+
+def folder_span(folder):
+    times = [path.stat().st_mtime for path in folder.iterdir() if path.is_file()]
+    return min(times), max(times)
+
+
+def schedule(tops, cores):
+    """The schedule table's lines (see the module's doc)."""
+    if cores < 1:
+        raise JobsError(f"cores must be at least 1, not {cores}")
+    folders = [(top, folder) for top in tops for folder in run_folders(top)]
+    if not folders:
+        raise JobsError("no run folder to schedule")
+    spans = {folder: folder_span(folder) for _, folder in folders}
+    zero = min(start for start, _ in spans.values())
+    lines = ["| run folder | start s | end s | wall s | CPU s |", "|---|---|---|---|---|"]
+    cpus, missing = {}, []
+    for top, folder in sorted(folders, key=lambda pair: spans[pair[1]]):
+        where = folder.relative_to(Path(top).parent)
+        start, end = spans[folder]
+        cpu = folder_cpu(folder)
+        if cpu is None:
+            missing.append(str(where))
+        else:
+            cpus[folder] = cpu
+        lines.append(f"| {where} | {start - zero:.0f} | {end - zero:.0f} | {end - start:.0f} | "
+                     f"{'not printed' if cpu is None else f'{cpu:.0f}'} |")
+    top, last = max(folders, key=lambda pair: spans[pair[1]][1])
+    chain = ", ".join(f"{deck.name} {deck.folder.joinpath(deck.name + '.sp').stat().st_mtime - zero:.0f}-"
+                      f"{deck.folder.joinpath(deck.name + '.log').stat().st_mtime - zero:.0f} s"
+                      for deck in sorted(decks_of(last), key=lambda d: d.folder.joinpath(d.name + ".sp").stat().st_mtime))
+    total = sum(cpus.values())
+    longest = max(cpus.items(), key=lambda item: item[1]) if cpus else None
+    lines += ["", f"Runs: {len(folders)}; the last to end: {last.relative_to(Path(top).parent)} at "
+                  f"{spans[last][1] - zero:.0f} s (its decks: {chain or 'none'})."]
+    lines.append(f"CPU: {total:.0f} s in the {len(cpus)} runs that print it"
+                 + (f" (not printed by {len(missing)}: {', '.join(missing[:6])}{' ...' if len(missing) > 6 else ''})"
+                    if missing else "") + ".")
+    if longest:
+        bound = max(total / cores, longest[1])
+        lines.append(f"An idle machine of {cores} cores: at least {bound:.0f} s (CPU over the cores {total / cores:.0f} s; "
+                     f"the longest run, {longest[0].relative_to(longest[0].parents[2])}, {longest[1]:.0f} CPU s), "
+                     "from CPU seconds taken under this run's load.")
+    return lines
+
+
 def render(tops):
     lines = ["| run folder | wall s | deck | span ns | tmax ps | points | MOSFETs | deck wall s | step figures |",
              "|---|---|---|---|---|---|---|---|---|"]
@@ -219,11 +288,24 @@ def render(tops):
 
 
 def main(argv):
-    if len(argv) < 2:
+    args = argv[1:]
+    cores = None
+    if args[:1] == ["--schedule"]:
+        if len(args) < 3:
+            raise SystemExit(__doc__)
+        try:
+            cores = int(args[1])
+        except ValueError:
+            raise SystemExit(f"ci_jobs: --schedule takes the cores, not {args[1]!r}") from None
+        args = args[2:]
+    if not args:
         raise SystemExit(__doc__)
     try:
         print("<!-- generated by scripts/ci_jobs.py from " + " ".join(argv[1:]) + " -->")
-        print(render([Path(a) for a in argv[1:]]))
+        if cores is not None:
+            print("\n".join(schedule([Path(a) for a in args], cores)))
+        else:
+            print(render([Path(a) for a in args]))
     except JobsError as error:
         raise SystemExit(f"ci_jobs: {error}")
 

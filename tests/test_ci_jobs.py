@@ -104,3 +104,48 @@ def test_an_interactive_decks_commands_count(tmp_path):
     assert read.span_ns == pytest.approx(44.0)
     assert read.tmax_ps == pytest.approx(9.091)
     assert read.points == 1701
+
+
+def test_schedule_known_runs(tmp_path):
+    loop = make_folder(tmp_path)
+    with open(loop / "command.log", "a") as stream:
+        stream.write("bench cpu: 300.0 s (1.0 s the bench's own process, 299.0 s its children)\n")
+    os.utime(loop / "command.log", (1100, 1100))
+    duty = tmp_path / "mdll" / "spec" / "duty" / "tt_sample_1"
+    duty.mkdir(parents=True)
+    (duty / "run.log").write_text("Total analysis time (seconds) = 40.5\n")     # wall time: not read as CPU
+    os.utime(duty / "run.log", (1050, 1050))
+    (duty / "run.sp").write_text("* no transient\n")
+    os.utime(duty / "run.sp", (1010, 1010))
+    lines = ci_jobs.schedule([tmp_path / "mdll" / "spec"], cores=1)
+    rows = [line for line in lines if line.startswith("| spec/")]
+    # sorted by start: the loop run (its deck at 1000 s) before the duty sample (1010 s)
+    assert rows[0] == "| spec/loop/tt_nsel_10.0 | 0 | 100 | 100 | 300 |"
+    assert rows[1] == "| spec/duty/tt_sample_1 | 10 | 50 | 40 | not printed |"
+    text = "\n".join(lines)
+    assert "the last to end: spec/loop/tt_nsel_10.0 at 100 s (its decks: d 0-90 s)" in text
+    assert "CPU: 300 s in the 1 runs that print it (not printed by 1: spec/duty/tt_sample_1)" in text
+    assert "at least 300 s" in text
+
+
+def test_schedule_the_larger_bound_is_taken(tmp_path):
+    loop = make_folder(tmp_path)
+    (loop / "command.log").write_text("bench cpu: 300.0 s (1.0 s x, 299.0 s y)\n")
+    other = tmp_path / "mdll" / "spec" / "bands" / "tt_temp_-40"
+    other.mkdir(parents=True)
+    (other / "command.log").write_text("bench cpu: 500.0 s (1.0 s x, 499.0 s y)\n")
+    # one core: the sum (800 s) bounds; eight: the longest run (500 s) does
+    assert "at least 800 s" in "\n".join(ci_jobs.schedule([tmp_path / "mdll" / "spec"], cores=1))
+    assert "at least 500 s" in "\n".join(ci_jobs.schedule([tmp_path / "mdll" / "spec"], cores=8))
+
+
+def test_schedule_garbled_or_missing_cpu(tmp_path):
+    loop = make_folder(tmp_path)
+    (loop / "command.log").write_text("bench cpu: lots\n")
+    with pytest.raises(ci_jobs.JobsError, match="garbled"):
+        ci_jobs.schedule([tmp_path / "mdll" / "spec"], cores=8)
+    (loop / "command.log").write_text("no cpu here\n")
+    text = "\n".join(ci_jobs.schedule([tmp_path / "mdll" / "spec"], cores=8))
+    assert "| not printed |" in text and "not printed by 1: spec/loop/tt_nsel_10.0" in text
+    with pytest.raises(ci_jobs.JobsError, match="cores"):
+        ci_jobs.schedule([tmp_path / "mdll" / "spec"], cores=0)

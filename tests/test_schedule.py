@@ -36,3 +36,9 @@ def test_no_bench_reads_the_load_or_lowers_its_priority():
     hits = [f"{path.name}:{number}" for path in files
             for number, line in enumerate(path.read_text().splitlines(), 1) if words.search(line)]
     assert not hits, hits
+
+
+def test_cpu_line_adds_the_bench_and_its_children():
+    from types import SimpleNamespace
+    line = mb.cpu_line(SimpleNamespace(ru_utime=1.5, ru_stime=0.5), SimpleNamespace(ru_utime=100.0, ru_stime=20.0))
+    assert line == "bench cpu: 122.0 s (2.0 s the bench's own process, 120.0 s its children)"
