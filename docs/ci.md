@@ -1,5 +1,7 @@
 # CI's time: where it goes, and what was cut
 
+*Commits named here that main's history does not hold (9b22ffd) are those of submissions that did not land; their work is on main as commit cf5610c, recovered whole. Their runs are cited as history, not rerun.*
+
 CI (`.ci/run`, on a clean clone, empty HOME) installs what the project uses and runs the README's test command,
 `make test`: the Verilator library of the logic for d_cosim, Verilator lint, the Icarus tests, the reset test, the
 Python unit tests, the ring's GDS, then `make signoff`: `signoff run signoff/mdll.toml` and

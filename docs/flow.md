@@ -1,5 +1,7 @@
 # The stock OpenROAD flow on the logic (bench `flow`)
 
+*Commits named here that main's history does not hold (7037199, ff16eb0) are those of submissions that did not land; their work is on main as commit cf5610c, recovered whole. Their runs are cited as history, not rerun.*
+
 The rows flow_setup, flow_hold, flow_violations and flow_derate judge the logic (rtl/, top mdll_ctrl) through
 the kit's stock flow: OpenROAD-flow-scripts (ORFS, `$FLOW_HOME`), platform sky130hd, RTL to a routed GDS.
 The figures are from the flow's own reports on its routed and extracted layout (OpenRCX), not from a

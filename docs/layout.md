@@ -1,5 +1,7 @@
 # The drawn ring (mdll_ring): floorplan and sign-off state
 
+*Commits named here that main's history does not hold (be2bb22) are those of submissions that did not land; their work is on main as commit cf5610c, recovered whole. Their runs are cited as history, not rerun.*
+
 `layout/ring.py` (one klayout.db script, `make layout`) draws mdll_ring flat in one cell: the injection mux,
 stages 2 and 3, the five-bit MIM band bank, the current generator with its V-to-I resistors and the replica
 string. Devices are drawn shapes (diffusion, poly, contacts, implants, wells; res_high_po and cap_mim_m3_1 in the

@@ -1,5 +1,7 @@
 # lock_typical, attempt 7: a DAC span that does not grow with temperature (VBP from a drive replica)
 
+*Commits named here that main's history does not hold (0ebd5d1, c7a0bb7) are those of submissions that did not land; their work is on main as commit cf5610c, recovered whole. Their runs are cited as history, not rerun.*
+
 Aim (from attempt 6): one DAC LSB is 66-75 ps at the quantizer at tt, 27 C, too coarse for a bang-bang loop
 behind seven to nine samples of delay; the model locks with the DAC's span halved. The span grows with
 temperature (8.7-17.8% of the band's frequency at tt -40 C, 22-37% at tt 125 C, bands bench of commit 0ebd5d1)

@@ -1,5 +1,7 @@
 # CI did not finish within its 7200 s (commit c7a0bb7)
 
+*Commits named here that main's history does not hold (5fd45e6, 0ebd5d1, 2efc978, 9b22ffd, c7a0bb7) are those of submissions that did not land; their work is on main as commit cf5610c, recovered whole. Their runs are cited as history, not rerun.*
+
 What happened: the CI run of commit c7a0bb7 (main with the flow bench, the duty bench and the ring's
 configuration after the IP's) was stopped at CI's limit of 7200 s while `signoff run signoff/mdll.toml` was
 still running; the last green clean-clone run (commit c2fe6d3) had taken 6578 s, the specification's runs 4481

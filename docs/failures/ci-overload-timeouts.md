@@ -1,5 +1,7 @@
 # CI: bench time-outs when the ring's configuration ran beside the IP's
 
+*Commits named here that main's history does not hold (0ebd5d1) are those of submissions that did not land; their work is on main as commit cf5610c, recovered whole. Their runs are cited as history, not rerun.*
+
 **Seen:** `.ci/run` on a clean clone of commit 0ebd5d1 (8 cores, empty HOME), with make signoff starting
 `signoff run signoff/ring.toml` beside `signoff run signoff/mdll.toml` and an OpenROAD flow run (two threads, a
 flow bench tried on another copy) on the same machine for its first 20 minutes: the band bench took 27 to 30

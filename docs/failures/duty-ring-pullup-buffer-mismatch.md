@@ -1,5 +1,7 @@
 # duty: the output duty misses 48-52 % (ring pull-up, buffer mismatch)
 
+*Commits named here that main's history does not hold (1ca6b61) are those of submissions that did not land; their work is on main as commit cf5610c, recovered whole. Their runs are cited as history, not rerun.*
+
 **Seen** (the duty bench, schematic, commit 1ca6b61, 20 mismatch samples per corner):
 
 | corner | CKOUT duty, mean ± 3 sigma | with no mismatch |

@@ -1,5 +1,7 @@
 # flow: the REF domain's count arithmetic in one cycle, 1.62 ns short at the slow corner
 
+*Commits named here that main's history does not hold (7037199, ff16eb0) are those of submissions that did not land; their work is on main as commit cf5610c, recovered whole. Their runs are cited as history, not rerun.*
+
 **Seen:** the stock flow on mdll_ctrl at commit ff16eb0 (`signoff sim signoff/mdll.toml flow`, routed and
 extracted layout): worst setup slack -1.6208 ns at the slow corner (sky130_fd_sc_hd ss_100C_1v60), REF
 domain, 75 failing endpoints: 53 in mdll_bandsearch (band, cs_res, j, kj, wait_cnt, ...; worst -1.52 ns) and
