@@ -17,21 +17,27 @@ The clean-clone runs on record, their wall times and where the time went: the se
   `-j 2` (two ring runs at a time: six at once, 0.64 GB each, left 0.35 GB of the machine's memory free at the
   start of the run of a1f53d3), and is waited for at the end. Each prints into its own log (build/signoff_ring.log
   is printed when it is done).
-- **SIGNOFF_JOBS = 3 x nproc** for the IP's run (24 on 8 cores). signoff starts that many of its 41 specification
-  runs (6 band runs, 7 loop runs, 3 model runs, 3 agreement runs, 20 duty samples, the logic bench, the flow) at
-  once, in the order of the limits' rows, so the closed-loop runs start at once and no core idles while work
-  waits.
-- **The closed-loop runs first.** The loop and agreement runs are CI's longest chains: presets, phase probe and
-  main run one after another, some 1000-2000 CPU s each under load. Under an equal share of the cores they
-  starved: in the run of a1f53d3 their presets ended 35-42 minutes in and their main runs were still running when
-  everything else was done (docs/failures/ci-chains-starved.md). The band and model benches now step aside
-  (mdllbench.step_aside: nice 10, inherited by their ngspice), so the chains get the cores first and those
-  benches the cores the chains leave. The duty samples (decks that signoff runs itself), the flow and the logic
-  bench keep the normal priority: they are short. Measured (the run of 4a6f983): the closed-loop runs ended
-  2527-3712 s in (3228-3968 s in the run of 05d82a5), but their main runs took 27-41 % more CPU for the same time
-  points, and the band and model runs were then the tail: the specification check took 4347 s against 3969 s
-  (with less work: the cuts below), the whole CI 4446 s against 5322 s only because the faults' part fell from
-  1313 s to 37 s. The priority is no clear gain; it stays as measured until a schedule is measured that beats it.
+- **SIGNOFF_JOBS = 3 x the cores** for the IP's run (24 on 8 cores). signoff starts that many of its 41
+  specification runs at once, in the order of the locked limits' rows: the 6 band runs, the 7 loop runs, the 3 model
+  runs, the 3 agreement runs, then the 20 duty samples, the logic bench and the flow. The order is the locked file's
+  and cannot be changed here, so SIGNOFF_JOBS is what decides which runs start at once: at 24 every long chain (the
+  band, loop, model and agreement runs, 19 runs) starts at the first second and five duty samples beside them; the
+  short runs take the places the first finished runs free (the flow, the 41st, starts once 17 runs have ended, the
+  duty samples some ten minutes in). At -j 8 the six band runs and two loop runs would start first, the other five
+  loop runs only as band runs end, and the flow last of all; -j 8 was not run as a whole CI (each session runs one
+  whole CI, and the comparison would take two on the same commit), so the choice rests on that order, not on a
+  measurement of both.
+- **One priority for every process, no choice from the load.** Every bench and every ngspice runs at the same
+  priority, and no bench chooses a parallelism, an order or a span from the machine's load (tests/test_schedule.py
+  holds both): the model bench runs its block simulations BLOCK_JOBS = 2 at a time always (until commit 106261b it
+  took 4 when the one-minute load average left four idle cores, so its schedule moved from run to run), and the
+  band and model benches no longer step aside. Until 106261b they ran at nice 10 beside the closed-loop runs at
+  nice 0 (docs/failures/ci-chains-starved.md gave the reason: the closed-loop chains had starved under an equal share
+  in a stopped run of a1f53d3); on a host some 35 % slower than the developers' (the clean-clone run of 2cc74c2 at
+  design review) those benches then got almost no CPU until the closed-loop runs ended 56-85 minutes in, and four of
+  the six band runs hit their decks' own 85-minute time-out: SIGNOFF FAIL (docs/failures/ci-priority-starved.md).
+  Under one priority a run can be slow on a slow host but not starved, and every run's time-out is the budget
+  below.
 - **Faults on block checks.** signoff's faults' part runs after its specification part. Each circuit fault is now
   caught by a block check of seconds (section "The faults" below), so the part is the watchdog fault's logic
   bench and four short commands; aimed at rows, the band fault reran all six band runs and the capacitor fault
@@ -39,10 +45,19 @@ The clean-clone runs on record, their wall times and where the time went: the se
 - **Memory.** A deck keeps only the vectors it writes (`save` before its transient): ngspice keeps every node and
   branch of the core otherwise, some 0.8 GB for a band deck and 2.2 GB for the loop's main run by the end, and some
   40 ngspice at once would not fit in the machine's 24 GB. With `save`, a band deck peaks at 0.41 GB (tt -40 C).
-- **Budgets.** With every run started at once a heavy bench runs at a fifth to a third of its idle speed until the
-  lighter ones finish, so each bench's `minutes` in signoff/mdll.toml (and each deck's own time-out in the benches)
-  is set to catch a hung run, not a slow one: 90-100 minutes for the simulation benches, 60 for the flow. A run
-  that beside other heavy jobs had passed its old budget (docs/failures/ci-overload-timeouts.md) no longer fails.
+- **Budgets.** Every run shares the cores with some 25 others until near the end of the check, so each bench's
+  `minutes` in signoff/mdll.toml is 100 for the band, loop, agreement and model benches and the flow (until commit
+  0f0d94d: 90, 100, 90, 90 and 60), and a deck's own time-out in the benches (mdllbench.DECK_MINUTES) is 100, never
+  under the bench's budget (85 before, under the band bench's 90: the time-out, not the budget, ended the band runs
+  of the failed run). A budget catches a hung run; the clean-clone run is held to 60 % of it for every run (the
+  runs' table below gives each run's start, end and CPU).
+- **The report whatever the verdicts.** make signoff prints the IP's log as it runs, then the drawn ring's log, both
+  verdict lines and signoff/pending, and only then exits (non-zero unless each verdict is SIGNOFF PASS or OPEN). Until
+  commit bd7c144 a failing `signoff run ... | tee` stopped the recipe under pipefail before any of them was printed.
+- **CPU seconds a run.** Every command bench prints `bench cpu: X s` at its end under signoff (mdllbench.cpu_line:
+  the bench's process and every child it waited for), and `scripts/ci_jobs.py --schedule 8` reads them into the
+  runs' table with each run's start and end from its folder's files; decks that signoff runs itself (the duty
+  samples, the drawn ring's runs) print no CPU seconds (ngspice's own time lines are wall time).
 
 The machine: 8 vCPUs. Two measurements of what they deliver at once, on different decks: the loop bench's probe
 deck (the logic co-simulated), 54 s alone, took 88-94 s each with eight copies at once (docs/loop.md: about 4.8
