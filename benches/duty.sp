@@ -7,22 +7,27 @@
 * pin and 36 fF: its wire and three further clock pins), and carries its other loads as in the core: the select
 * counter's clock buffer (ickb/ickp of mdll_count with about 6 fF and 15 fF of what they drive there), the
 * quantizer mdll_tspc (CLK = REF, D = RING, EARLY into a kit buffer) and the core's 6 fF of wire.
-* Band: near 1.0 GHz at code 16 at this corner and sample. Two probes (bands 15 and 31) give the period's line
+* Band: near 1.0 GHz at code 16 at this corner and sample. Two probes (bands 31, then 15) give the period's line
 * over the band code; the band is the integer next to the line's 1.0 GHz point whose predicted frequency is
-* nearer, within 0..31 (at ss 125 C band 31 is below 1.0 GHz at code 16: band 31).
+* nearer, within 0..31 (at ss 125 C band 31 is below 1.0 GHz at code 16: band 31). Each probe reads one period from
+* 2.5 ns and runs only until that period is complete (band 31 to 5.6 ns, band 15 to a bound from band 31's
+* period), or again to 12 ns when its run holds fewer than two rises after 2.5 ns.
 * Start: every run from RUN = 0 through the operating point, the ring stopped at its fixed phase and the mux's
 * latches released, held by an .ic (a unique DC state; the generator is enabled by EN and settled), RUN rising at
 * 1 ns. A new band is set by a new operating point, never in a running ring (the generator then takes some 20 ns).
-* Measure: from 10 ns (9 ns and some 9 cycles after the start), over 20 whole cycles at VDD/2: the high time of
-* each cycle (its rise to the next fall) summed, over the time of the 20 cycles (rise 1 to rise 21); the edges
-* must alternate, or no figure is printed.
+* Measure: from 9 ns (tmeas: 8 ns and some 8 cycles after the start), over 20 whole cycles at VDD/2: the high time
+* of each cycle (its rise to the next fall) summed, over the time of the 20 cycles (rise 1 to rise 21); the edges
+* must alternate, or no figure is printed. (From 10 ns before: the figure moved by at most 0.007 % at tt, a third
+* of the 18 ps step's own error; from 7 ns it moved by up to 0.027 %, more than that error: docs/duty.md.)
 * Time step: at most 18 ps in the duty run (55 a cycle at 1 GHz; parameter tmax_ps), 10 ps in the probes (50 a
-* cycle up to 2 GHz: they read a frequency to pick the band); against 5 ps a 20 ps step moved the figure by
-* 0.02-0.03 % (the bench's record, Duty bench, Time step). The run's own time points in each cycle read are counted:
-* steps_per_cycle_min, the least over the 20 cycles of CKOUT and RING; under 50 (the step rule) no figure is printed.
+* cycle up to 2 GHz: they read a frequency to pick the band); against 5 ps the 18 ps step reads the figure 0.011-
+* 0.022 % low (tt, samples 1-4: docs/duty.md, Time step). The run's own time points in each cycle read are counted:
+* steps_per_cycle_min, the least over the 20 cycles of CKOUT and RING, and probe_steps_per_cycle_min, the least
+* over the probes' read periods; under 50 (the step rule) either one prints no figure.
 * Prints: duty_pct (the row's figure, CKOUT), duty_ring_pct (RING, the buffer's input, same window), the buffer's
 * share duty_shift_pct, duty_drift_pct (the last 10 cycles' duty less the first 10's), freq_mhz (CKOUT over
-* the window), band, tmax_ps, steps_per_cycle_min; the probes' frequencies and the levels at the start in the log.
+* the window), band, tmax_ps, steps_per_cycle_min, probe_steps_per_cycle_min; the probes' frequencies and the
+* levels at the start in the log.
 * Mismatch: signoff supplies the kit's models with their mismatch and a seed for each sample; a sample keeps its
 * mismatch across the runs of one deck (alter).
 * Run: signoff sim signoff/mdll.toml duty --corner tt --samples 20 -j 2   (make duty; CORNER=ss for another)
@@ -43,6 +48,8 @@ xrefinv refin 0 0 vddb vddb ref sky130_fd_sc_hd__inv_2
 * tmax_ps=5 for the step check
 .param tmax_ps=18
 .csparam tmax_ps_c = {tmax_ps}
+* the supply's value for the script (the band sources' levels; alter takes numbers), without an operating point
+.csparam vdd_c = {vdd}
 v_en en_l 0 {vdd}
 xbuf_en en_l 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 v_sel sel_l 0 0
@@ -116,7 +123,6 @@ let vb1 = 0
 let vb2 = 0
 let vb3 = 0
 let vb4 = 0
-let tps_v = 0
 let fmhz = 0
 let slope = 0
 let breal = 0
@@ -128,9 +134,11 @@ let band = 0
 let fpred = 0
 let tstop = 0
 let fpred_mhz = 0
+let pstop = 0
+let ptry = 0
 * ---- duty measurement, vectors: begin (tests/test_duty_measure.py runs this block and the one below on known edges)
 let vh = 0
-let tmeas = 10e-9
+let tmeas = 9e-9
 let ok = 1
 let ni = 0
 let hsum = 0
@@ -152,24 +160,34 @@ let freq_mhz = 0
 let shift = 0
 let smin = 1e9
 let npts = 0
+let pread = 2.5e-9
+let pstop31 = 5.6e-9
+let pratio = 2.3
+let plong = 12e-9
+let prises = 0
+let pr1v = 0
+let tps_v = 0
+let pnp = 0
+let psmin = 1e9
 * ---- duty measurement, vectors: end
 let vc0 = 0
 let vcn0 = 0
 let tmaxv = tmax_ps_c*1e-12
 let tstepv = tmaxv/4
-* the supply's value, for the band sources' levels (alter takes numbers)
-op
-let vs = v(vdd)
+let vs = vdd_c
 let vh = vs/2
-destroy all
 * ---- the band: the ring's period at code 16 is linear in the band code (the band bank adds equal MIM units on
-* n1 and n2 for each step down; 43.6 and 44.4 ps a band over bands 15-23 and 23-27 at tt), so two probes, bands 15
-* and 31, each a 9 ns run from the stopped ring read over one period from 2.5 ns (the generator is settled by EN
-* before RUN rises: that period is within 1% of the settled one), at most 40 ps steps, give the line; the band is
+* n1 and n2 for each step down; 43.6 and 44.4 ps a band over bands 15-23 and 23-27 at tt), so two probes, bands 31
+* and 15, each a run from the stopped ring read over one period from 2.5 ns (pread; the generator is settled by EN
+* before RUN rises: that period is within 1% of the settled one), at most 10 ps steps, give the line; the band is
 * the one of the two integers around the line's 1.0 GHz point whose predicted frequency is nearer 1.0 GHz, within
 * 0..31. A band is set by a new operating point: the generator takes some 20 ns to settle after a band change in
-* a running ring, so the search does not step the band of a running ring.
-foreach ipr 0 1
+* a running ring, so the search does not step the band of a running ring. Each probe runs only until its read
+* period is complete: band 31 to pstop31 (5.6 ns: two rises after 2.5 ns for a period up to 1.4 ns, the slowest
+* band 31 seen under mismatch, 716 MHz at ss), band 15 to 2.5 ns + 2 pratio (2.3) band 31's period + 0.3 ns (band
+* 15's period is 1.78-1.93 times band 31's at tt); a probe whose run holds fewer than two rises after 2.5 ns is run
+* again to plong (12 ns) from its operating point, the same run further (the read is the same either way).
+foreach ipr 1 0
   let ip = $ipr
   let x = pband[ip]
   let vb0 = (x - 2*floor(x/2))*vs
@@ -185,15 +203,57 @@ foreach ipr 0 1
   alter v_b2 dc = $&vb2
   alter v_b3 dc = $&vb3
   alter v_b4 dc = $&vb4
-  tran 5p 9n 0 10p
-  meas tran tps trig v(ring) val=$&vh td=2.5n rise=1 targ v(ring) val=$&vh td=2.5n rise=2
+  let pstop = pstop31
+  if ip = 0
+    let pstop = pread + 2*pratio*pper[1] + 0.3e-9
+  end
+  let ptry = 0
+  while ptry < 2
+    tran 5p $&pstop 0 10p
+* ---- duty measurement, probe rises: begin
+* RING's rising crossings of vh after pread in the run, counted from samples (a crossing whose sample before it
+* lies at or after pread: never more than the probe's measures find), so that no measure is run that must fail
+    let pab = v(ring) ge vh
+    let pn1 = length(pab) - 1
+    let pn2 = length(pab) - 2
+    let pup = (pab[1,$&pn1] - pab[0,$&pn2]) gt 0
+    let pafter = time[0,$&pn2] ge pread
+    let prises = floor(mean(pup and pafter)*length(pup) + 0.5)
+* ---- duty measurement, probe rises: end
+    let ptry = ptry + 1
+    if prises > 1
+      let ptry = 2
+    else
+      if ptry < 2
+        let x = pband[ip]
+        echo probe band $&x: $&prises rises after 2.5 ns by $&pstop s: run again to $&plong s
+        let pstop = plong
+        destroy all
+      end
+    end
+  end
+* ---- duty measurement, probe read: begin
+* one period of RING from its first rise after pread, and the run's own time points in it (the step rule: psmin is
+* the least over the probes, probe_steps_per_cycle_min; under 50 no figure is printed)
+  let tps = -1
+  let pr1 = -1
+  meas tran tps trig v(ring) val=$&vh td=$&pread rise=1 targ v(ring) val=$&vh td=$&pread rise=2
+  meas tran pr1 when v(ring)=$&vh rise=1 td=$&pread
   let tps_v = tps
+  let pr1v = pr1
+  let inw = (time ge pr1v) and (time lt pr1v + tps_v)
+  let pnp = floor(mean(inw)*length(inw) + 0.5)
+  if pnp < psmin
+    let psmin = pnp
+  end
+* ---- duty measurement, probe read: end
   let pper[ip] = tps_v
   let fmhz = 1e-6/tps_v
   let x = pband[ip]
   echo probe band $&x at code 16: $&fmhz MHz
   destroy all
 end
+echo probe_steps_per_cycle_min = $&psmin
 let slope = (pper[1] - pper[0])/(pband[1] - pband[0])
 let breal = pband[0] + (1/target - pper[0])/slope
 let blo = floor(breal)
@@ -214,7 +274,7 @@ if abs(fhi - target) < abs(flo - target)
 end
 let fpred_mhz = fpred/1e6
 echo band chosen: $&band (predicted $&fpred_mhz MHz, the line's 1.0 GHz point at band $&breal)
-* ---- the duty run at the chosen band: from the stopped ring (RUN rises at 1 ns), 10 ns to settle (tmeas), 20
+* ---- the duty run at the chosen band: from the stopped ring (RUN rises at 1 ns), 9 ns to settle (tmeas), 20
 * cycles and a margin, at most tmax_ps steps
 let x = band
 let vb0 = (x - 2*floor(x/2))*vs
@@ -301,6 +361,10 @@ echo steps_per_cycle_min = $&smin
 if smin < 50
   let ok = 0
   echo duty: $&smin time points in a cycle, under the 50 the step rule needs, so no figure is printed
+end
+if psmin < 50
+  let ok = 0
+  echo duty: $&psmin time points in a probe's read cycle, under the 50 the step rule needs, so no figure is printed
 end
 if ok = 1
   let freq_mhz = 1e-6/per_ckout

@@ -47,7 +47,7 @@ is the multiplication N (8, 9 or 10). Three steps, all at this corner and in thi
    only by lock_typical) the run ends at the standby request's time: lock_cycles (or lock_final_error_ps), and
    the 20 cycles before standby, but no standby, wake or reference-loss figures.
 Time steps (the project's step rules): at least STEP_RULE (50) time points a ring cycle wherever frequency or
-phase is read, and at least DJ_STEP_RULE (200) in the det_jitter window whenever dj_pp_ps is printed. The probe
+phase is read, and at least DJ_STEP_RULE (200) in each output period dj_pp_ps reads whenever it is printed. The probe
 and the main run have a coarse largest step (PACED_TMAX) and step pacers (pacer()): bench-side numerical devices,
 not part of the IP, sources across their own capacitors that drive the truncation-error control. Pacer A runs
 wherever the ring runs (windows from the logic's schedule with PACE_MARGIN reference cycles to spare, checked
@@ -58,7 +58,8 @@ latest injected cycle shows that dj_pp_ps can no longer be printed; while B is o
 reference edge of the window, and B goes off at the first injected cycle there outside 15 ps (dj_pp_ps is then
 not printed either: figures prints it only when every cycle of the window is inside). The bench prints, from the run's own time
 points, steps_per_cycle_min (least points in a ring cycle from the first injection to the end),
-dj_steps_per_cycle_min (in the det_jitter window, when dj_pp_ps is printed), probe_steps_per_cycle_min and
+dj_steps_per_cycle_min (over exactly the CKOUT periods that dj_pp_ps reads, each from its rising edge to the next:
+measure.period_spread gives both, when dj_pp_ps is printed), probe_steps_per_cycle_min and
 presets_steps_per_cycle_min (every window the presets read), and fails when one is below its rule. Each deck's CPU seconds are printed ("cpu <deck>").
 These are noiseless transistor runs: dj_pp_ps is deterministic jitter, never random jitter.
 Run: signoff sim signoff/mdll.toml loop --corner tt --at nsel=10
@@ -665,8 +666,10 @@ def figures(corner, n, wave, t_first, standby, t_loss, lock_only=False):
     dj_from = t_sb - DJ_CYCLES * mb.T_REF
     power = measure.mean_power(time, -wave["i(vip)"], corner.vdd, dj_from, t_sb)
     if locked_at <= dj_from:
-        pp, _ = measure.peak_to_peak_periods(out_rises, dj_from, t_sb)
+        # the spread and its step count over the same CKOUT periods (each from its rising edge to the next)
+        pp, _, points = measure.period_spread(time, out_rises, dj_from, t_sb)
         out["dj_pp_ps"] = pp * 1e12
+        out["dj_steps_per_cycle_min"] = int(points.min())
         out["power_mw"] = power * 1e3
     else:
         print("dj_pp_ps and power_mw not measured: the 20 reference cycles before standby do not all lie after lock")
@@ -952,10 +955,11 @@ def main(corner=None):
     if least < STEP_RULE:
         broken.append(f"{least} time points in a ring cycle where the figures read, fewer than {STEP_RULE}")
     if "dj_pp_ps" in out:
-        dj_least, _ = measure.steps_per_cycle(time, ring, dj_from, t_sb)
-        mb.emit("dj_steps_per_cycle_min", dj_least, "time points a ring cycle, least, in the det_jitter window")
+        dj_least = out["dj_steps_per_cycle_min"]
+        mb.emit("dj_steps_per_cycle_min", dj_least, "time points an output period, least, over the CKOUT periods "
+                "that dj_pp_ps reads")
         if dj_least < DJ_STEP_RULE:
-            broken.append(f"{dj_least} time points in a ring cycle of the det_jitter window, fewer than {DJ_STEP_RULE}"
+            broken.append(f"{dj_least} time points in an output period that dj_pp_ps reads, fewer than {DJ_STEP_RULE}"
                           + ("" if note.get("on") else " (pacer B was off)"))
     draw(corner, n, time, wave, errors, code_trace)
     cover(windows_a, time, wave["v(run)"], half, t_stop)

@@ -85,7 +85,9 @@ SEEK_STOP, SEEK_FROM = 10.0037e-9, 6e-9     # the band search's short runs (thei
 T_MAX_SWEEP = 16e-12        # the operating-point runs: 55 steps a cycle at 1.14 GHz (their frequencies unknown)
 STEP_RULE = 50              # the project's step rule: at least 50 time points a ring cycle where a frequency, a
                             # period or a phase is read, 200 where jitter is (a period spread: no run here reads one)
-ISF_STEP_RULE = STEP_RULE   # the kicked and free runs read each kick's phase shift (the ISF), the rule's 50: at
+ISF_STEP_RULE = STEP_RULE   # the kicked and free runs read each kick's phase shift (the ISF): a phase, the rule's 50
+                            # (the 200 of the shared notes is for jitter read from a transient's edges, a spread
+                            # of periods, which no run of the estimate reads; jitter_ps comes from ISF x .noise); at
                             # 208 points a cycle (ISF_STEPS 210, a pacer) jitter_ps was 24.4822 against 24.4809 at
                             # 99 (10 ps), the same run at tt: the finer step changes no figure
 STEPS_FREQUENCY = 55        # a run at a known frequency f that reads a frequency: largest step 1/(55 f)
@@ -502,6 +504,41 @@ def check_steps(steps, rule, what):
     return steps[name]
 
 
+def figure_line(name, value, note=""):
+    """One figure as signoff reads it, in mdllbench.emit's format: 'name = number', then its note."""
+    return f"{name} = {value:.6g}" + (f"   {note}" if note else "")
+
+
+def step_figures(frequency_steps, isf_steps, log=print):
+    """The step rules' figures of the estimate, printed through `log` and then held to their rules.
+
+    frequency_steps, isf_steps: {run: fewest time points in a ring cycle of its read window}, of the runs that
+    read a frequency (the operating point's, the free run's and the line runs' windows) and of the kicked and
+    free runs over the span the ISF is read from. Their least values are printed as the figures
+    jitter_freq_steps_per_cycle_min and jitter_isf_steps_per_cycle_min (through `log`: the model bench holds
+    the estimate's log and prints it after its block simulations, so a figure printed at once would land among
+    theirs), both before either rule is checked, so that a count under its rule is still printed; then a
+    count under its rule (STEP_RULE, ISF_STEP_RULE: 50 each) fails the estimate (JitterError). An empty count
+    fails too. Returns (the frequency runs' least, the ISF runs' least)."""
+    reads = [("jitter_freq_steps_per_cycle_min", frequency_steps, STEP_RULE, "a frequency is read"),
+             ("jitter_isf_steps_per_cycle_min", isf_steps, ISF_STEP_RULE, "the ISF (each kick's phase shift) is read")]
+    least = []
+    for name, steps, rule, what in reads:
+        if not steps:
+            raise JitterError(f"no time points counted where {what}")
+        try:
+            values = [int(value) for value in steps.values()]
+        except (TypeError, ValueError):
+            raise JitterError(f"a garbled time-point count where {what}: {steps}") from None
+        if any(value < 0 for value in values):
+            raise JitterError(f"a negative time-point count where {what}: {steps}")
+        least.append(min(values))
+        log(figure_line(name, least[-1], f"fewest time points in a ring cycle where {what} (rule: {rule})"))
+    for (_, steps, rule, what) in reads:
+        check_steps(steps, rule, what)
+    return tuple(least)
+
+
 def next_bands(freq, low, high, f0=F0):
     """The bands to probe next in the search for the band whose code-16 frequency lies nearest f0.
 
@@ -808,10 +845,9 @@ def analyse(folder, beta=BETA, f_loop=LOOP_BANDWIDTH, log=print):
     first_kick = min(t for t, _, _ in ordered)
     jitter_steps = {name: measure.points_per_cycle(wave["time"], edges, first_kick, float(edges[-1]))
                     for name, wave, edges in (("kick", kicked_wave, kicked_edges), ("free", free_wave, free_edges))}
-    steps_min = check_steps(frequency_steps, STEP_RULE, "a frequency is read")
-    jitter_steps_min = check_steps(jitter_steps, ISF_STEP_RULE, "the ISF (each kick's phase shift) is read")
     log("time points in a ring cycle, fewest over each run's read window: " +
         ", ".join(f"{k} {v}" for k, v in (frequency_steps | {f"{k} (ISF)": v for k, v in jitter_steps.items()}).items()))
+    steps_min, jitter_steps_min = step_figures(frequency_steps, jitter_steps, log)
     node_of = np.array([node for _, _, node in ordered])
     isf = {node: (phase[node_of == node], gamma[node_of == node]) for node in ring_nodes}
     for node in ring_nodes:
@@ -895,7 +931,8 @@ def analyse(folder, beta=BETA, f_loop=LOOP_BANDWIDTH, log=print):
         "line_gamma": line_gamma,
         "band": band, "code": code, "f_ring_hz": f_base, "period_s": period_base, "hz_per_lsb": hz_per_lsb,
         "beta": beta, "loop_bandwidth_hz": f_loop, "pre_kick_ps": pre_kick_ps,
-        "corner": record["corner"], "steps_per_cycle_min": steps_min, "isf_steps_per_cycle_min": jitter_steps_min,
+        "corner": record["corner"], "jitter_freq_steps_per_cycle_min": steps_min,
+        "jitter_isf_steps_per_cycle_min": jitter_steps_min,
     }
 
 
@@ -1040,10 +1077,6 @@ def main():
         key = "jitter_" + "".join(ch if ch.isalnum() else "_" for ch in name.lower()).strip("_") + "_ps"
         print(f"{key} = {value:.6g}")
     print(f"free_ring_l1mhz_dbc = {result['free_1mhz_dbc']:.6g}")
-    print(f"steps_per_cycle_min = {result['steps_per_cycle_min']}   fewest time points in a ring cycle where a "
-          f"frequency is read (rule: {STEP_RULE})")
-    print(f"isf_steps_per_cycle_min = {result['isf_steps_per_cycle_min']}   fewest in the kicked and free runs, "
-          f"where the ISF is read (rule: {ISF_STEP_RULE})")
     print(f"wall_s = {result['seconds']:.6g}")
     title = (f"Phase noise by source, estimate (ISF + .noise), schematic, {result['corner']}, "
              f"band {result['band']} code {result['code']}, {commit}")

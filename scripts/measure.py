@@ -7,7 +7,8 @@ MeasureError) on a missing, garbled or too short input rather than returning a z
 Definitions follow the specification's limits (signoff/mdll.limits.toml):
 - lock_cycles: reference cycles from the start of the run until the injected cycle's period error
   stays within 15 ps for good.
-- dj_pp_ps: peak-to-peak spread of the output periods over 20 reference cycles after lock.
+- dj_pp_ps: peak-to-peak spread of the output periods over 20 reference cycles after lock (period_spread, which
+  counts the run's time points in each period it reads, for the step rule).
 - power_mw: mean supply power over a window.
 The injected cycle is the output period that begins at the ring's rising edge inside the SEL window:
 the reference edge that the mux passes ends that period, so its length carries the phase error that the
@@ -165,6 +166,34 @@ def peak_to_peak_periods(rises, t_from, t_to):
         raise MeasureError(f"fewer than three edges between {t_from:.4g} s and {t_to:.4g} s")
     periods = np.diff(chosen)
     return float(periods.max() - periods.min()), periods
+
+
+def period_spread(time, rises, t_from, t_to):
+    """The output periods that dj_pp_ps reads, their peak-to-peak spread and the run's time points in each.
+
+    The periods are those between consecutive rising edges that lie within [t_from, t_to] (as
+    peak_to_peak_periods reads them); the points of a period are the run's own time points t with
+    rise_k < t <= rise_k+1, counted over exactly those periods, so that the step rule (at least 200 points a
+    cycle where jitter is read) is held over every period the spread reads and over nothing else: a period
+    whose edges are the output's, not the ring's, is counted however the two are offset. Returns (spread,
+    periods, points). Raises on time points that are not finite or do not rise, rising edges that are not
+    finite or not in increasing order, fewer than three edges in the window, or an edge read outside the run."""
+    time, rises = np.asarray(time, float), np.asarray(rises, float)
+    if time.ndim != 1 or len(time) < 2 or not np.all(np.isfinite(time)) or np.any(np.diff(time) <= 0):
+        raise MeasureError("the time points must be one-dimensional, finite and rising, two or more")
+    if rises.ndim != 1 or not np.all(np.isfinite(rises)) or np.any(np.diff(rises) <= 0):
+        raise MeasureError("the rising edges must be one-dimensional, finite and in increasing order")
+    if not (math.isfinite(t_from) and math.isfinite(t_to)) or t_to <= t_from:
+        raise MeasureError("the read window is empty or not finite")
+    chosen = rises[(rises >= t_from) & (rises <= t_to)]
+    if len(chosen) < 3:
+        raise MeasureError(f"fewer than three edges between {t_from:.4g} s and {t_to:.4g} s")
+    if chosen[0] < time[0] or chosen[-1] > time[-1]:
+        raise MeasureError("an edge of the window lies outside the run's time points")
+    periods = np.diff(chosen)
+    index = np.searchsorted(time, chosen, side="right")      # the first time point after each edge
+    points = np.diff(index)
+    return float(periods.max() - periods.min()), periods, points
 
 
 def mean_power(time, current, volts, t_from, t_to):

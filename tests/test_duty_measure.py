@@ -37,7 +37,7 @@ def pulse(period, high, edge=50e-12, delay=0.3e-9):
     return f"pulse(0 {VDD} {delay:.4e} {edge:.4e} {edge:.4e} {high - edge:.4e} {period:.4e})"
 
 
-def run(tmp_path, ckout, ring, t_stop=40e-9):
+def run(tmp_path, ckout, ring, t_stop=40e-9, before_edges=""):
     deck = "\n".join([
         "* duty measurement test",
         f"vck ckout 0 {ckout}",
@@ -49,6 +49,7 @@ def run(tmp_path, ckout, ring, t_stop=40e-9):
         block("vectors"),
         f"tran 5p {t_stop:.4e} 0 20p",
         f"let vh = {VDD / 2}",
+        before_edges,
         block("edges"),
         ".endc",
         ".end",
@@ -57,6 +58,32 @@ def run(tmp_path, ckout, ring, t_stop=40e-9):
     path.write_text(deck + "\n")
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     return done.stdout + done.stderr
+
+
+def run_probe(tmp_path, ring, t_stop, read=True):
+    """The probe's two blocks on a source named ring, run as the deck runs a probe (5 ps, at most 10 ps steps)."""
+    deck = "\n".join([
+        "* duty probe test",
+        f"vri ring 0 {ring}",
+        "rri ring 0 1k",
+        ".control",
+        "set num_threads=1",
+        block("vectors"),
+        f"let vh = {VDD / 2}",
+        f"tran 5p {t_stop:.4e} 0 10p",
+        block("probe rises"),
+        block("probe read") if read else "",
+        "echo prises = $&prises",
+        "echo tps = $&tps_v",
+        "echo psmin = $&psmin",
+        ".endc",
+        ".end",
+    ])
+    path = tmp_path / "probe_test.sp"
+    path.write_text(deck + "\n")
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    log = done.stdout + done.stderr
+    return {name: float(value) for name, value in re.findall(r"^(prises|tps|psmin) = (\S+)$", log, re.M)}, log
 
 
 def read_figures(log):
@@ -121,3 +148,38 @@ def test_step_rule_counts_points_and_refuses_a_coarse_run(tmp_path):
     assert 24 <= steps <= 26
     with pytest.raises(NoFigure):
         read_figures(log)
+
+
+def sine(f, delay=0.0):
+    return f"sin({VDD / 2} {VDD / 2} {f:.4e} {delay:.4e})"
+
+
+def test_probe_reads_one_period_after_2_5_ns_and_counts_its_points(tmp_path):
+    # 800 MHz rising at 0.1 + 1.25 k ns: after 2.5 ns at 2.6, 3.85, 5.1, 6.35, 7.6 and 8.85 ns; the read period
+    # (2.6 to 3.85 ns) holds 125 points at the 10 ps step (a count over half or two periods: about 62 or 250)
+    got, log = run_probe(tmp_path, sine(800e6, 0.1e-9), 9e-9)
+    assert got["prises"] == 6, log[-1500:]
+    assert got["tps"] == pytest.approx(1.25e-9, rel=1e-3)
+    assert 124 <= got["psmin"] <= 126
+
+
+def test_probe_rises_say_when_the_run_is_too_short_to_read(tmp_path):
+    # stopped at 3.8 ns only one rise lies after 2.5 ns (the deck then runs the probe again, longer); at 4.0 ns two
+    got, _ = run_probe(tmp_path, sine(800e6, 0.1e-9), 3.8e-9, read=False)
+    assert got["prises"] == 1
+    got, _ = run_probe(tmp_path, sine(800e6, 0.1e-9), 4.0e-9)
+    assert got["prises"] == 2 and got["tps"] == pytest.approx(1.25e-9, rel=1e-3)
+    # a ring that does not run: no rise, and a rise before 2.5 ns is not counted
+    got, _ = run_probe(tmp_path, f"pwl(0 0 1n 0 1.02n {VDD})", 9e-9, read=False)
+    assert got["prises"] == 0
+
+
+def test_probe_under_the_step_rule_prints_no_figure(tmp_path):
+    # 2.5 GHz at the probe's 10 ps step: 40 points in the read period, under the rule's 50
+    got, _ = run_probe(tmp_path, sine(2.5e9, 0.1e-9), 9e-9)
+    assert 39 <= got["psmin"] <= 41
+    good = (pulse(1e-9, 0.55e-9), pulse(1e-9, 0.40e-9))
+    with pytest.raises(NoFigure):
+        read_figures(run(tmp_path, *good, before_edges="let psmin = 40"))
+    figures = read_figures(run(tmp_path, *good, before_edges="let psmin = 60"))
+    assert figures["duty_pct"] == pytest.approx(55.0, abs=0.05)

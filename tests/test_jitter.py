@@ -431,3 +431,38 @@ def test_kick_schedule_covers_the_cycle_and_keeps_kicks_apart():
     free = 0.1e-9 + np.arange(200) * 1.02e-9
     kicked = free.copy()
     J.kick_shifts(kicked, free, times)
+
+
+# ---------------------------------------------------------------- the step rules' figures
+
+def test_step_figures_print_both_counts_as_figures_then_hold_their_rules(capsys):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import mdllbench as mb
+    lines = []
+    least = J.step_figures({"op_b27_c16": 61, "free": 58, "line_i_vcn": 60}, {"kick": 99, "free": 101}, lines.append)
+    assert least == (58, 99)                 # each the least of its own runs, not of both (58) or the other's
+    assert [line.split("   ")[0] for line in lines] == ["jitter_freq_steps_per_cycle_min = 58",
+                                                         "jitter_isf_steps_per_cycle_min = 99"]
+    # the line is mdllbench.emit's, so signoff reads it as a figure
+    mb.emit("jitter_isf_steps_per_cycle_min", 99, lines[1].split("   ", 1)[1])
+    assert capsys.readouterr().out == lines[1] + "\n"
+    assert J.ISF_STEP_RULE == J.STEP_RULE == 50
+
+
+@pytest.mark.parametrize("freq, isf", [({"op_b3_c16": 49, "free": 58}, {"kick": 99}),
+                                       ({"op_b3_c16": 61}, {"kick": 99, "free": 49})])
+def test_step_figures_under_a_rule_are_printed_and_fail_the_estimate(freq, isf):
+    lines = []
+    with pytest.raises(J.JitterError, match="fewer than the rule's 50"):
+        J.step_figures(freq, isf, lines.append)
+    # both figures were printed before the estimate failed (the count under its rule among them)
+    assert [line.split(" = ")[0] for line in lines] == ["jitter_freq_steps_per_cycle_min",
+                                                        "jitter_isf_steps_per_cycle_min"]
+    assert any(line.split("   ")[0].endswith(" = 49") for line in lines)
+
+
+def test_step_figures_refuse_missing_or_garbled_counts():
+    for freq, isf in (({}, {"kick": 99}), ({"free": 58}, {}), ({"free": "many"}, {"kick": 99}),
+                      ({"free": None}, {"kick": 99}), ({"free": 58}, {"kick": -1})):
+        with pytest.raises(J.JitterError):
+            J.step_figures(freq, isf, lambda *_: None)

@@ -111,6 +111,123 @@ def test_peak_to_peak_both_orders():
         m.peak_to_peak_periods(rises_a[:2], 0, 1)
 
 
+def test_period_spread_known_answer_and_its_points():
+    # periods of 1.00 and 1.02 ns in turn, edges 1.3 ps off a 5 ps grid: a spread of 20 ps (not 10 or 40), and 200
+    # and 204 time points in each period (rise_k < t <= rise_k+1)
+    time = np.arange(6000) * 5e-12
+    rises = 0.3013e-9 + np.cumsum(np.concatenate([[0.0], np.tile([1.00e-9, 1.02e-9], 10)]))
+    spread, periods, points = m.period_spread(time, rises, 0.0, 25e-9)
+    assert spread == pytest.approx(20e-12, abs=1e-16)
+    assert len(periods) == len(points) == 20
+    assert list(points) == [200, 204] * 10
+    # the window chooses the edges: only those within it, as peak_to_peak_periods reads them
+    spread, periods, points = m.period_spread(time, rises, 1.0e-9, 4.5e-9)
+    assert len(periods) == 3 and spread == pytest.approx(20e-12, abs=1e-16)
+    assert m.peak_to_peak_periods(rises, 1.0e-9, 4.5e-9)[0] == pytest.approx(spread, abs=1e-18)
+
+
+def coarse_output_period(t_from, t_to, delay=0.15e-9, at="end"):
+    """A 5 ps time axis with a coarse span (60 ps) inside one output period of the window [t_from, t_to] that no
+    ring cycle of the window holds: at the end, between the window's last ring rise and the output's next rise;
+    at the start, between the window's first output rise and the ring's next rise (the output lags the ring by
+    `delay`). Returns (time, ring rises, output rises)."""
+    ring = 0.5e-9 + np.arange(30) * 1e-9
+    out = ring + delay
+    if at == "end":
+        r_last = ring[ring <= t_to][-1]
+        span = (r_last + 10e-12, r_last + delay + 20e-12)
+    else:
+        c_first = out[out >= t_from][0]
+        span = (c_first + 10e-12, ring[ring > c_first][0] - 10e-12)
+    fine = np.arange(int(31e-9 / 5e-12)) * 5e-12 + 1.3e-12
+    fine = fine[(fine < span[0]) | (fine > span[1])]
+    time = np.sort(np.concatenate([fine, np.arange(span[0], span[1], 60e-12)]))
+    return time, ring, out
+
+
+@pytest.mark.parametrize("at", ["end", "start"])
+def test_period_spread_counts_an_output_period_that_no_ring_cycle_of_the_window_holds(at):
+    t_from, t_to = 2.55e-9, 22.0e-9
+    time, ring, out = coarse_output_period(t_from, t_to, at=at)
+    # counted over the ring's cycles with both edges in the window, every cycle holds 200 points or more
+    assert m.steps_per_cycle(time, ring, t_from, t_to)[0] >= 200
+    # the output periods that the spread reads: one of them has fewer, and it is the window's last (first)
+    _, periods, points = m.period_spread(time, out, t_from, t_to)
+    assert len(periods) == 19
+    coarse = len(points) - 1 if at == "end" else 0
+    assert points.min() < 200 and int(np.argmin(points)) == coarse
+    edges = out[(out >= t_from) & (out <= t_to)]
+    inside = np.count_nonzero((time > edges[coarse]) & (time <= edges[coarse + 1]))
+    assert points[coarse] == inside
+
+
+def test_period_spread_refuses_edges_out_of_order_and_garbled_input():
+    time = np.arange(6000) * 5e-12
+    rises = 0.3013e-9 + np.arange(20) * 1e-9
+    swapped = rises.copy()
+    swapped[[5, 6]] = swapped[[6, 5]]
+    bad_nan = rises.copy()
+    bad_nan[4] = np.nan
+    for edges in (swapped, rises[::-1], np.concatenate([rises[:5], rises[4:]]), bad_nan, np.array([]),
+                  rises.reshape(4, 5)):
+        with pytest.raises(m.MeasureError):
+            m.period_spread(time, edges, 0.0, 25e-9)
+    garbled_time = time.copy()
+    garbled_time[100] = np.nan
+    for axis in (time[::-1], garbled_time, time[:1], np.concatenate([time[:50], time[49:]])):
+        with pytest.raises(m.MeasureError):
+            m.period_spread(axis, rises, 0.0, 25e-9)
+    with pytest.raises(m.MeasureError):
+        m.period_spread(time, rises, 2.1e-9, 3.5e-9)          # two edges only: one period, no spread
+    with pytest.raises(m.MeasureError):
+        m.period_spread(time, rises, 5e-9, 5e-9)              # an empty window
+    with pytest.raises(m.MeasureError):
+        m.period_spread(time[:3000], rises, 0.0, 25e-9)       # edges after the record's end
+
+
+def test_loop_figures_read_dj_pp_ps_and_its_step_count_over_the_same_output_periods():
+    """The loop bench's figures() on a locked synthetic run (N = 10, 1 ns periods, CKOUT 0.15 ns after the ring):
+    dj_pp_ps is the one 13 ps longer period in the window, and dj_steps_per_cycle_min is the count of the
+    window's last CKOUT period, which a coarse span after the last ring rise thins and no ring cycle of the
+    window holds."""
+    import types
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import loop
+    vdd, t_first, t_sb = 1.8, 10.5e-9, 300e-9
+    k = np.arange(330)
+    ring = 0.5e-9 + k * 1e-9 + np.where(k > 150, 13e-12, 0.0)     # period 150..151 (not an injected one) longer
+    out = ring + 0.15e-9
+    injected = ring[k % 10 == 0]
+
+    def clock(rises, high, edge=20e-12):
+        corners = np.concatenate([rises - edge / 2, rises + edge / 2, rises + high - edge / 2, rises + high + edge / 2])
+        levels = np.concatenate([np.zeros_like(rises), np.full_like(rises, vdd), np.full_like(rises, vdd),
+                                 np.zeros_like(rises)])
+        order = np.argsort(corners)
+        return corners[order], levels[order]
+
+    waves = {"v(xcore.ring)": clock(ring, 0.5e-9), "v(ckout)": clock(out, 0.5e-9),
+             "v(xcore.sel)": clock(injected - 0.3e-9, 0.6e-9)}
+    r_last = ring[ring <= t_sb][-1]
+    fine = np.arange(int(331e-9 / 5e-12)) * 5e-12 + 1.3e-12
+    fine = fine[(fine < r_last + 15e-12) | (fine > r_last + 0.13e-9)]
+    time = np.unique(np.concatenate([fine] + [c for c, _ in waves.values()]))
+    time = time[(time > 0) & (time < 331e-9)]
+    wave = {"time": time, "i(vip)": np.full_like(time, -1e-3)}
+    wave.update({name: np.interp(time, c, v) for name, (c, v) in waves.items()})
+    out_read, errors, locked_at = loop.figures(types.SimpleNamespace(vdd=vdd), 10, wave, t_first, (t_sb, None), None,
+                                              lock_only=True)
+    assert locked_at <= t_sb - loop.DJ_CYCLES * 10e-9
+    assert out_read["dj_pp_ps"] == pytest.approx(13.0, abs=1e-3)
+    assert out_read["power_mw"] == pytest.approx(1.8, rel=1e-9)
+    c = out[(out >= t_sb - 200e-9) & (out <= t_sb)]
+    last = np.count_nonzero((time > c[-2]) & (time <= c[-1]))
+    assert last < 200 and out_read["dj_steps_per_cycle_min"] == last
+    # the ring's cycles with both edges in the window hold 200 points or more: a count over them misses it
+    ring_rises = m.crossings(time, wave["v(xcore.ring)"], vdd / 2, "rise")
+    assert m.steps_per_cycle(time, ring_rises, t_sb - 200e-9, t_sb)[0] >= 200
+
+
 def test_mean_power_known_and_sign():
     time = np.linspace(0, 10e-9, 1001)
     current = np.where(np.mod(time, 2e-9) < 1e-9, 4e-3, 0.0)  # 4 mA half the time: 2 mA mean

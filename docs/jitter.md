@@ -14,8 +14,10 @@ sources_ps (per source), the offsets f and L(f) per source at the output and of 
 L_free, dBc/Hz), the ISF samples, the starving lines' sensitivities, the operating point (band, code,
 f_ring_hz, hz_per_lsb), beta, loop_bandwidth_hz and seconds. `analyse(folder)` recomputes the figures from
 a finished run's data. Alone: `signoff sim signoff/mdll.toml jitter --corner tt` (bench `jitter`,
-command `python3 -m model.jitter`), which prints jitter_ps, jitter_<source>_ps and draws
-phase_noise.png into its run folder.
+command `python3 -m model.jitter`), which prints jitter_ps, jitter_<source>_ps, the step rules' figures
+jitter_freq_steps_per_cycle_min and jitter_isf_steps_per_cycle_min, and draws phase_noise.png into its run
+folder. The model bench (benches/modelbench.py), which runs the same estimate at tt beside its block
+simulations, prints the estimate's log after them, and with it the same two figures.
 
 ## Method
 
@@ -93,6 +95,38 @@ model/jitter_decks.py).
    ring's own noise the figure is an upper bound of this model.
 7. **Jitter**: jitter_ps = sqrt(2 * integral of L(f) over 100 kHz..50 MHz) / (2 pi f0), f0 = 1.0 GHz,
    integrated in log-log segments (exact for power laws).
+
+## The step rules and their figures
+
+The rules (shared notes, toolchain): trap integration; at least 50 time points a ring cycle wherever a
+frequency, a period or a phase is read, and 200 where jitter is read. Each run's time points in every ring cycle
+of its read window are counted (scripts/measure.py points_per_cycle), and model/jitter.py step_figures prints the
+least of each kind as a figure ("name = number", the format of mdllbench.emit), then fails the estimate
+(JitterError: no jitter_ps) when one is under its rule; both figures are printed before the check, so a count
+under its rule is still seen:
+
+| figure | runs | what they read | rule |
+|---|---|---|---|
+| jitter_freq_steps_per_cycle_min | the band search's and the codes' runs (seek_*, op_*), the free run over 6..13 ns, the two line runs | a mean frequency | 50 |
+| jitter_isf_steps_per_cycle_min | the kicked and free runs, from the cycle before the first kick to their ends | each kick's phase shift (the ISF) | 50 |
+
+The ISF runs fall under the rule of 50: they read a phase, each kick's steady shift of the ring's edges
+against the free run, which the notes' rule names with a frequency and a period. The 200 is for jitter read
+from a transient (a spread of its periods, as the loop bench's dj_pp_ps); no run of the estimate reads one: the
+notes give the ISF from charge kicks in a transient and the noise from .noise, and jitter_ps is computed from
+the two, not read from edges. Held to 200 anyway (ISF_STEPS 210, 208 points a cycle at the fewest), the same
+estimate gave jitter_ps 24.4822 against 24.4809 at 99 points (docs/model.md, The block simulations' time steps).
+Before, the counts were held to these rules too, but printed only as a log line in the model bench (the jitter
+bench printed them as steps_per_cycle_min and isf_steps_per_cycle_min).
+
+Run: `signoff sim signoff/mdll.toml jitter --corner tt --out build/signoff/h2_jitter`, tt (1.8 V, 27 C),
+schematic, the working tree with these changes on commit 7fd333f (it printed 'commit 7fd333f (modified)'; no
+commit since 106261b touches the estimate); every figure an estimate:
+jitter_ps = 24.4803 (24.48 in the clean-clone run of 4a6f983; every source's part as in the table of
+commit 3abe291 below, to every printed digit), jitter_freq_steps_per_cycle_min = 58 (the fewest: op_b27_c24;
+seek runs 61-108, the other codes 61 and 65, the free and line runs 98-99), jitter_isf_steps_per_cycle_min = 99
+(kicked and free runs). Operating point band 27, code 14. CPU 735.8 s (user + system, /usr/bin/time), wall 557 s,
+on the shared machine. The model bench, which prints the same figures through its held log, was not run.
 
 ## Results
 
@@ -198,8 +232,8 @@ Figures, before and after (printed by the runs; differences against jitter_ps 24
 | starving lines | 2.565e13, -6.316e12 rad/C | the same (the same 6..13 ns window, byte for byte) | | |
 | ISF gamma rms n1, n2, RING (rad/fC) | 0.00756, 0.00900, 0.00708 | 0.00812, 0.00855, 0.00692 | | |
 | ISF dc n1, n2, RING (rad/fC) | 0.00067, 0.00229, -0.00156 | 0.00103, -0.00037, -0.00007 | | |
-| steps_per_cycle_min (rule 50) | 58 | 58 | | |
-| isf_steps_per_cycle_min (rule 50) | 99 | 99 | | |
+| steps_per_cycle_min (rule 50; now jitter_freq_steps_per_cycle_min) | 58 | 58 | | |
+| isf_steps_per_cycle_min (rule 50; now jitter_isf_steps_per_cycle_min) | 99 | 99 | | |
 
 The estimate's resolution: jitter_ps rests on the VCN line's sensitivity (24.04 of 24.48 ps), whose
 frequency shift read over halves of its window (6..9.5 and 9.5..13 ns) of the run before spreads by

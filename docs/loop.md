@@ -60,8 +60,8 @@ before cycle 57.
 ## Step pacers, the step rules, and the lock-only run at N = 9
 
 The project's step rules: at least 50 time points a ring cycle wherever frequency or phase is read (the lock
-span, the relock span, min_phase's span, holdover's span), and at least 200 in the det_jitter window whenever
-dj_pp_ps is printed. The bench used a fixed largest step T/50 everywhere instead: 51-52 points a ring cycle
+span, the relock span, min_phase's span, holdover's span), and at least 200 in each CKOUT period that dj_pp_ps
+reads, whenever it is printed. The bench used a fixed largest step T/50 everywhere instead: 51-52 points a ring cycle
 where the ring runs, about 51-70 in the det_jitter window, and 23% of the main run's points (18,800 of 80,890)
 spent with the ring stopped (the reset's preamble, standby, the wake's 20-cycle bias settle).
 
@@ -86,7 +86,8 @@ the window and B goes off at the first injected cycle there outside 15 ps. The p
 cycles after RUN's rise and ends there when its record holds what first_injection reads. The bench prints,
 counted from the run's own time points (measure.steps_per_cycle: points between consecutive ring rising edges,
 the least over the span), `steps_per_cycle_min` (from the first injection to the end), `dj_steps_per_cycle_min`
-(whenever dj_pp_ps is printed) and `probe_steps_per_cycle_min`, and fails below the rules. At N = 9, which
+(whenever dj_pp_ps is printed; counted over exactly the CKOUT periods that dj_pp_ps reads, each from its rising
+edge to the next, see below) and `probe_steps_per_cycle_min`, and fails below the rules. At N = 9, which
 only lock_typical reads, the main run ends at the standby request's time (lock figures and the 20 cycles before
 standby; no standby, wake or reference-loss figures).
 
@@ -95,6 +96,20 @@ Pacer B was tested on a slice (tests and build/scratch, not kept): the main() of
 "locked") the checkpoint turned B on, the step fell from 18 ps to 4.1 ps, and the bench printed
 dj_steps_per_cycle_min = 250; with B forced on at the first checkpoint and the real 15 ps rule, the next pause
 turned it off at the first cycle outside 15 ps (+89.9 ps) and the step went back to 18 ps.
+
+The det_jitter count and dj_pp_ps come from one function, scripts/measure.py `period_spread(time, rises, t_from,
+t_to)`: the CKOUT rising edges within the window, their periods (dj_pp_ps is the spread) and the run's time
+points in each of those periods (rise_k < t <= rise_k+1); figures() takes both from it and main() prints the least
+as `dj_steps_per_cycle_min`. Before, the count took the ring's cycles with both rising edges in the window, while
+dj_pp_ps reads CKOUT's edges, which lag the ring's by the output buffer: the window's first CKOUT period starts in
+a ring cycle that begins before the window, and its last ends after the window's last ring rise, so up to two
+periods that dj_pp_ps read were not counted, or only in part. The slice above counted the old way. Not run on the
+loop bench (the loop does not lock, so dj_pp_ps is not printed in any run on record); held by tests/test_measure.py:
+a known answer (periods of 1.00 and 1.02 ns in turn: a spread of 20 ps, 200 and 204 points), a coarse span in the
+window's last (and first) CKOUT period that every ring cycle of the window misses and period_spread counts,
+figures() on a locked synthetic run (a 13 ps longer period: dj_pp_ps 13.0; the last period's thinned count is
+dj_steps_per_cycle_min), edges out of order or doubled, and missing or garbled input, which fail (working tree
+of commit 7fd333f; the unit tests only, the loop bench not run).
 
 The comparison at tt, N = 10 (`signoff sim signoff/mdll.toml loop --corner tt --at nsel=10`, schematic). The
 baseline is commit cf5610c (its own worktree); the variants are the working tree of cf5610c with these changes:
