@@ -76,10 +76,10 @@ rule the bench fails (a command bench exits non-zero; a deck prints no figure).
 
 | bench | read windows | figure printed | rule |
 |---|---|---|---|
-| loop (benches/loop.py) | from the first injection to the end (lock, min_phase, relock, holdover); the probe from RUN's rise; the det_jitter window when dj_pp_ps is printed | steps_per_cycle_min, probe_steps_per_cycle_min, dj_steps_per_cycle_min | 50, 50, 200 |
+| loop (benches/loop.py) | from the first injection to the end (lock, min_phase, relock, holdover); the probe from RUN's rise; the CKOUT periods that dj_pp_ps reads, each from its rising edge to the next (measure.period_spread), when dj_pp_ps is printed | steps_per_cycle_min, probe_steps_per_cycle_min, dj_steps_per_cycle_min | 50, 50, 200 |
 | bands (benches/bands.py) | every band's two windows, both codes | steps_per_cycle_min | 50 |
-| model (benches/modelbench.py, model/jitter.py) | each tune and start deck's windows; the jitter estimate's frequency and ISF runs | steps_per_cycle_min, jitter_freq_steps_per_cycle_min, jitter_isf_steps_per_cycle_min | 50 |
-| duty (benches/duty.sp) | the 20 cycles of CKOUT and RING read | steps_per_cycle_min | 50 |
+| model (benches/modelbench.py, model/jitter.py) | each tune and start deck's windows; the jitter estimate's frequency and ISF runs (the ISF runs read a phase, each kick's edge shift, not a jitter from periods: rule 50) | steps_per_cycle_min, jitter_freq_steps_per_cycle_min, jitter_isf_steps_per_cycle_min (printed as figures; the estimate fails below its rule) | 50 |
+| duty (benches/duty.sp) | the 20 cycles of CKOUT and RING read; each band probe's read period | steps_per_cycle_min, probe_steps_per_cycle_min | 50, 50 |
 | ring (benches/ring_alone.sp, signoff/ring.toml) | the eight periods read | steps_per_cycle_min | 50 |
 
 Before this, the det_jitter window ran at 51-70 points a cycle (it passed only because dj_pp_ps is never printed
@@ -143,6 +143,7 @@ Cut since the run of 05d82a5, each measured on one bench at one corner against t
 | loop presets (docs/loop.md) | a bisection over the bands at code 16 (the same pair of bands as the survey of every fourth band), a step that follows each point's band (at least 50 points a cycle, printed as presets_steps_per_cycle_min; before, 29-51), every point in one interactive ngspice (the kit's models read once) | ff N = 8 338.6 / 272.1 s, ss N = 10 249.7 / 160.1 s | the same band and preset code at all ten (corner, N) pairs; the loop run at tt N = 10 equal to every printed digit |
 | jitter estimate (docs/jitter.md) | a band search of short runs, half the kicks, shorter kicked and free runs, fewer decks | tt: 1151 / 721 s | jitter_ps 24.4816 / 24.4803 |
 | make signoff | the band and model benches step aside for the closed-loop runs; the drawn ring's configuration with -j 2 | (wall time only) | every deck the same |
+| duty (docs/duty.md) | band 31's probe stops at 5.6 ns instead of 9, band 15's after 4.6 of band 31's periods; the settling before the read 9 ns instead of 10; the VDD-only operating point dropped | tt, 4 samples side by side at -j 1: 185.0 / 158.0 s (-14.6 %), 17 % fewer time points | each sample's duty_pct within a third of the step's own error (the unchanged deck at a 5 ps step) |
 
 ### Tried and not taken
 
