@@ -29,6 +29,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import mdllbench  # noqa: E402,F401  (the bench's CPU line at its end under signoff: docs/ci.md)
 
 from model import rtl_loop  # noqa: E402
 from model.params import ParamError  # noqa: E402
@@ -256,6 +258,35 @@ def check_cold(rec, params, nsel, scale):
     return why, info
 
 
+def check_pins(rec):
+    """The outputs that no plant input reads, in every case, at every read (model/rtl_loop.py reads every output
+    1 ps after every clock edge and ends the case on a bit read as X or Z, in reset and after its release): n1 n0
+    the case's N select (00, 01, 10 for N = 8, 9, 10; no register write changes CTRL in these cases); cnt_rstb
+    equal to run; rdata, with the register port idle at address 0 (CTRL), 0 until the REF domain's first edge
+    out of reset (edge rtl_loop.WRITE_FROM + 1), then CTRL's value {standby 0, manual, nsel}. A case that writes a
+    register cannot be judged on rdata here and fails."""
+    why = []
+    case = rec.raw["case"]
+    nsel = int(case["nsel"])
+    manual = 1 if case.get("manual") is not None else 0
+    if any("write" in phase for phase in case.get("phases", [])):
+        return ["rdata cannot be checked: the case writes a register"]
+    for pin, want in (("n0", int(nsel == 1)), ("n1", int(nsel == 2))):
+        bad = [(t, v) for t, v in rec.changes(pin) if v != want]
+        if bad or rec.value_at(pin, math.inf) != want:
+            why.append(f"{pin} not {want} for N = {8 + nsel}: {bad[:3]}")
+    times = sorted({t for t, _ in rec.changes("run")} | {t for t, _ in rec.changes("cnt_rstb")})
+    bad = [t for t in times if rec.value_at("run", t) != rec.value_at("cnt_rstb", t)]
+    if bad:
+        why.append(f"cnt_rstb differs from run at {bad[:3]} ps")
+    ctrl = (manual << 2) | nsel
+    t_out = ps(rtl_loop.WRITE_FROM + 1)
+    bad = [(t, v) for t, v in rec.changes("rdata") if (v != 0 if t < t_out else v != ctrl)]
+    if bad or rec.value_at("rdata", math.inf) != ctrl:
+        why.append(f"rdata not 0 in reset and CTRL's {ctrl:#04x} after it (address 0): {bad[:3]}")
+    return why
+
+
 def check_injected(rec, t_from, info, share=0.9):
     """After t_from the gated windows are injection-locked: at least `share` of them took a reference edge."""
     gated = [w for w in rec.windows if w[0] >= t_from]
@@ -298,8 +329,9 @@ def check_standby(rec, params, nsel):
         why.append("the ring ran during standby")
     if any(rec.col["inj"][k] or rec.col["run"][k] or rec.col["en"][k] for k in range(k0, k1)):
         why.append("INJ, RUN or EN high during standby")
-    if rec.changes("lock", t_inj, t_rel) and rec.value_at("lock", t_en) != 0:
-        why.append("lock still flagged in standby")
+    # lock low from EN's fall to the end of standby (the release)
+    if rec.value_at("lock", t_en) != 0 or any(v for _, v in rec.changes("lock", t_en, t_rel)):
+        why.append("lock flagged in standby (at EN's fall or after it, before the release)")
     info.append(f"codes held: dac {rec.value_at('dac', t_en)}, band {rec.value_at('band', t_en)}")
     return why, info
 
@@ -434,32 +466,137 @@ def detector_blocks(rec, k0, k1, width=16):
     return out
 
 
-BAL, UNBAL = 8, 16         # mdll_lockdet: lock declared at imbalance <= BAL (two blocks), dropped at >= UNBAL
+# mdll_lockdet's rules: lock declared after two blocks of imbalance <= BAL at the final step with the walk's range
+# over both <= RANGE and the DIV count exact over at least CSPAN cycles; dropped at a block of imbalance >= UNBAL
+# or a count error (a slip); both one edge after the block's end (LOCKDET_LAT)
+BAL, UNBAL, RANGE, CSPAN, WIN = 8, 16, 16, 48, 16
+COUNT_SEEN = 2 + COUNT_LAT + 1   # edges from a slip's REF period to the detector's compare: the two-flop synchroniser,
+                                 # the binary count's register (div_cnt), the compare's edge
+# rows from a slip (a reference period with no DIV rising edge, or two) to lock low: the compare, at most the rest
+# of a block (WIN - 1 edges) and the decision's edge
+SLIP_DROP = COUNT_SEEN + (WIN - 1) + LOCKDET_LAT
+STEP_DROP = 2 * WIN + 2 + LOCKDET_LAT    # cycles from a frequency step to lock low: two blocks, the decisions' lag
+
+
+def detector_view(rec):
+    """The lock detector's blocks while the loop is closed, read from its own counters: [(row, imbalance, final,
+    range)] with row the cycle whose REF edge takes the block's last sample (its decision is in row + 2's pins),
+    range the walk's range (decisions -1 early, +1 late, from 0 at the previous block's start) over this block and
+    the one before it (None for the first block after the loop closed). And the slips: the rows (while the loop is
+    closed) whose reference period held no DIV rising edge or two."""
+    n_cyc, n_early, early = rec.col["u_lockdet.n_cyc"], rec.col["u_lockdet.n_early"], rec.col["early"]
+    loop_on, at_final, div_rises = rec.col["loop_on"], rec.col["at_final"], rec.col["div_rises"]
+    blocks, prev_walk = [], None
+    for k in range(len(early)):
+        if n_cyc[k] == WIN - 1 and loop_on[k] and k >= WIN - 1 and all(loop_on[k - WIN + 1:k + 1]):
+            steps = [-1 if early[j] else 1 for j in range(k - WIN + 1, k + 1)]
+            walk = [0]
+            for step in steps:
+                walk.append(walk[-1] + step)
+            imbalance = abs(2 * (n_early[k] + early[k]) - WIN)
+            span = None
+            if prev_walk is not None and prev_walk[0] == k - WIN:
+                both = prev_walk[1] + [prev_walk[1][-1] + w for w in walk[1:]]
+                span = max(both) - min(both)
+            blocks.append((k, imbalance, bool(at_final[k]), span))
+            prev_walk = (k, walk)
+        elif not loop_on[k]:
+            prev_walk = None
+    slips = [k for k in range(1, len(div_rises)) if loop_on[k] and loop_on[k - 1] and div_rises[k] != 1]
+    return blocks, slips
+
+
+def check_lockdet_rules(rec, k_from=0):
+    """What the lock detector must do, judged at every block of the record from row k_from on, whatever the
+    loop's trajectory: lock rises only after two good blocks (imbalance <= BAL at the final step, range <= RANGE)
+    with no slip in the CSPAN cycles before; once the loop has settled (two such blocks, no slip for CSPAN cycles)
+    it is flagged within LOCK_DETECT cycles of the first of them; it drops at the decision after a block of
+    imbalance >= UNBAL and within SLIP_DROP cycles of a slip; it drops for no other reason while the loop stays
+    closed. Returns (why, notes)."""
+    why, notes = [], {"declared": 0, "dropped_unbal": 0, "dropped_slip": 0, "held_between": 0, "settled": 0}
+    lock, loop_on, ref_lost = rec.col["lock"], rec.col["loop_on"], rec.col["ref_lost"]
+    n = len(lock)
+    blocks, slips = detector_view(rec)
+    by_row = {b[0]: b for b in blocks}
+
+    def good(b):
+        return b is not None and b[1] <= BAL and b[2]
+
+    def slip_in(a, b):
+        return any(a <= s <= b for s in slips)
+
+    for r in range(max(k_from, 1), n):
+        if lock[r] and not lock[r - 1]:            # a declaration: decided on the blocks ending at r - 2 and r - 18
+            last, before = by_row.get(r - 2), by_row.get(r - 2 - WIN)
+            if not (good(last) and good(before) and last[3] is not None and last[3] <= RANGE):
+                why.append(f"lock declared at cycle {r} without two good blocks before it ({before}, {last})")
+            elif slip_in(r - CSPAN, r):
+                why.append(f"lock declared at cycle {r} within {CSPAN} cycles of a slip")
+            notes["declared"] += 1
+        if lock[r - 1] and not lock[r] and loop_on[r - 1] and loop_on[r] and not ref_lost[r]:
+            last = by_row.get(r - 2)
+            if last is not None and last[1] >= UNBAL:
+                notes["dropped_unbal"] += 1
+            elif last is not None and slip_in(r - SLIP_DROP, r):
+                notes["dropped_slip"] += 1
+            else:
+                why.append(f"lock dropped at cycle {r} with no block at {UNBAL} and no slip before it")
+    for k, imbalance, final, _ in blocks:
+        if k < k_from or k + 2 >= n or not loop_on[k + 2]:
+            continue
+        if lock[k + 1] and imbalance >= UNBAL and lock[k + 2]:
+            why.append(f"lock held after a block of imbalance {imbalance} (cycle {k})")
+        if lock[k + 1] and BAL < imbalance < UNBAL:
+            notes["held_between"] += int(bool(lock[k + 2]))
+    for s in slips:
+        if s < k_from or not lock[s]:
+            continue
+        end = min(n, s + SLIP_DROP + 1)
+        if all(lock[s:end]) and end == s + SLIP_DROP + 1 and all(loop_on[s:end]):
+            why.append(f"lock still high {SLIP_DROP} cycles after the slip at cycle {s}")
+    # settled: the first of two good blocks in a row (range <= RANGE), no slip from CSPAN cycles before it on
+    for i in range(1, len(blocks)):
+        k, prev = blocks[i][0], blocks[i - 1]
+        if k < k_from or prev[0] != k - WIN or not (good(blocks[i]) and good(prev)) or blocks[i][3] is None \
+                or blocks[i][3] > RANGE:
+            continue
+        settle = k - 2 * WIN + 1
+        # the count's span: the loop closed (and so the count checked) and no slip over CSPAN cycles before it
+        if settle < CSPAN or not all(loop_on[settle - CSPAN:k + 1]) or slip_in(settle - CSPAN, k + 1) \
+                or k + 1 >= n or lock[k + 1]:
+            continue
+        deadline = settle + LOCK_DETECT
+        if deadline >= n or not all(loop_on[settle:deadline + 1]) or slip_in(k, deadline):
+            continue
+        notes["settled"] += 1
+        if not any(lock[settle:deadline + 1]):
+            why.append(f"the loop settled at cycle {settle} (blocks {prev[1]}, {blocks[i][1]} at the final step) and "
+                       f"lock was not flagged within {LOCK_DETECT} cycles")
+    return why[:6], notes
 
 
 def check_lockdet(rec, params, nsel):
+    """The lock detector's case (lockdet_case): the detector's rules at every block (check_lockdet_rules), and the
+    case's three disturbances must exercise them: after the cold start's flag, a slow drift (blocks that lean, lock
+    held while no block reaches UNBAL: hysteresis), a 1% step of the ring's frequency (captured: a block of one sign,
+    lock low within STEP_DROP cycles, then flagged again once the loop has corrected it) and a step outside the
+    capture range (the ring slips: lock low within SLIP_DROP cycles of the first slip, not flagged while it slips)."""
     why, info = [], []
     marks = {m.get("name"): m for m in rec.marks if m.get("name")}
     lock = rec.col["lock"]
     if not rec.mark(0).get("reached"):
         return ["no lock before the disturbances"], info
-    # 1. a slow drift of the ring's frequency: the decisions lean to one side; blocks more unbalanced than the
-    #    declaring threshold (BAL) but under the dropping one (UNBAL) leave lock high (hysteresis)
+    rules, notes = check_lockdet_rules(rec, 0)
+    why += rules
+    blocks, slips = detector_view(rec)
+    # 1. the drift
     m = marks["drift"]
     k0, k1 = m["k"], m["k"] + m["cycles"]
-    blocks = detector_blocks(rec, k0, k1)
-    values = [b for _, b in blocks]
+    values = [b[1] for b in blocks if k0 <= b[0] < k1]
     if not values:
-        return ["no lock-detector block during the drift"], info
-    info.append(f"drift: blocks {values}")
-    if not any(BAL < b < UNBAL for b in values):
-        why.append("no block between the thresholds during the drift: hysteresis not shown")
-    if not all(lock[k] for k in range(k0, k1)):
-        if max(values) < UNBAL:
-            why.append("lock dropped during the drift with every block under the dropping threshold")
-        else:
-            why.append("the drift unbalanced a block past the dropping threshold: not within the hysteresis")
-    # 2. a step of the ring's frequency: the decisions go one way, lock drops at the block that shows it
+        return why + ["no lock-detector block during the drift"], info
+    info.append(f"drift: blocks {values}, lock held through it: {all(lock[k0:k1])}")
+    # 2. the 1% step (captured: no slip, the decisions one way until the loop has corrected it)
     m = marks["step"]
     if not lock[m["k"]]:
         return why + ["lock not high when the frequency step came"], info
@@ -467,18 +604,34 @@ def check_lockdet(rec, params, nsel):
     if drop is None:
         why.append("lock did not drop after the frequency step")
     else:
-        blocks = detector_blocks(rec, m["k"], drop)
-        info.append(f"step: lock dropped {drop - m['k']} cycles after it (blocks {[b for _, b in blocks]})")
-        if drop - m["k"] > 2 * 16 + 2 + LOCKDET_LAT:
-            why.append(f"lock dropped {drop - m['k']} cycles after the step (more than two blocks and the decision's edge)")
-        if not blocks or blocks[-1][1] < UNBAL:
-            why.append("lock dropped without a block at the dropping threshold")
-    # 3. the loop corrects the step: lock again
-    back = next((k for k in range(drop or m["k"], len(lock)) if lock[k]), None)
-    if back is None:
-        why.append("lock not flagged again after the step was corrected")
+        info.append(f"step: lock dropped {drop - m['k']} cycles after it (blocks "
+                    f"{[b[1] for b in blocks if m['k'] <= b[0] < drop]})")
+        if drop - m["k"] > STEP_DROP:
+            why.append(f"lock dropped {drop - m['k']} cycles after the step (more than {STEP_DROP})")
+        back = next((k for k in range(drop, m["k"] + m["cycles"]) if lock[k]), None)
+        if back is None:
+            why.append("lock not flagged again after the step was corrected")
+        else:
+            info.append(f"lock again {back - m['k']} cycles after the step")
+    # 3. the step outside the capture range: the ring slips
+    m = marks["slip"]
+    k0, k1 = m["k"], m["k"] + m["cycles"]
+    if not lock[k0]:
+        why.append("lock not high when the slipping step came")
     else:
-        info.append(f"lock again {back - m['k']} cycles after the step")
+        first = next((s for s in slips if k0 <= s < k1), None)
+        if first is None:
+            why.append("no slip after the step outside the capture range: the count is not exercised")
+        else:
+            low = next((k for k in range(first, k1) if not lock[k]), None)
+            n_slips = sum(1 for s in slips if k0 <= s < k1)
+            info.append(f"slip: first slip {first - k0} cycles after the step, lock low {None if low is None else low - first} "
+                        f"cycles after it ({n_slips} slips)")
+            if low is None or low - first > SLIP_DROP:
+                why.append(f"lock not low within {SLIP_DROP} cycles of the first slip")
+    info.append(f"rules: {notes['declared']} declarations ({notes['settled']} after a settled loop judged), "
+                f"{notes['dropped_unbal']} drops at a block of {UNBAL}, {notes['dropped_slip']} at a slip, "
+                f"{notes['held_between']} blocks between {BAL} and {UNBAL} held")
     return why, info
 
 
@@ -557,10 +710,15 @@ def calfail_case(params, side, nsel):
             "phases": [{"until": "cal_fail", "max": 8000}, {"cycles": 100}]}
 
 
+# the lock detector's case: the last step, the ring's frequency x 0.96, is outside the capture range (its slow edge
+# 0.17 / N = 1.7% at N = 10): the ring slips an edge every 25 cycles or so
+SLIP_STEP = 0.96
+
+
 def lockdet_case(params):
     """The lock detector's case at N = 10, typical: its drift rate is set from the ring's gain at the code that
     holds the target: a tenth of the final step's correction a cycle leans the decisions by about 2 of 16
-    on top of the loop's own limit cycle."""
+    on top of the loop's own limit cycle; then a 1% step (captured) and a step by SLIP_STEP (slipping)."""
     law = RingLaw(params)
     nsel = 2
     # the band the search chooses: the one under the first band whose code 0 reaches K_LOW, or band 31 (the
@@ -573,7 +731,8 @@ def lockdet_case(params):
     return {"params": PARAMS, "scale": 1.0, "nsel": nsel, "settle": SETTLE,
             "phases": [{"until": "lock", "max": COLD_MAX}, {"cycles": 100},
                        {"name": "drift", "ramp": rate, "cycles": 200},
-                       {"name": "step", "disturb_by": 1.01, "cycles": 300}]}
+                       {"name": "step", "disturb_by": 1.01, "cycles": 300},
+                       {"name": "slip", "disturb_by": SLIP_STEP, "cycles": 200}]}
 
 
 def main(argv):
@@ -627,6 +786,7 @@ def main(argv):
             scale = record["case"].get("scale", 1.0)
             try:
                 why, info = check(Rec(record), rtl_loop.load_params(PARAMS, scale), )
+                why = why + check_pins(Rec(record))
             except Exception as error:    # a check that cannot read its record fails
                 why, info = [f"the check could not run: {type(error).__name__}: {error}"], []
             if why:

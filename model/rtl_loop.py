@@ -11,6 +11,9 @@ At each REF rising edge the logic's REF domain clocks; the pins are read 1 ps af
 the plant makes (REF rising and falling, DIV rising and falling) and handed to the plant from then on. The
 quantizer's decision at REF's rising edge k (plant.early) reaches the logic's `early` input EARLY_DELAY
 later (mdll_tspc's clock-to-output), so the logic's flops take it at edge k + 1, as in the core.
+Every output of mdll_ctrl (PINS: the nine the plant and the checks use, and rdata, n0, n1, cnt_rstb) is read
+at each of those instants, from 1 ps after time 0 (in reset) on; a bit read as X or Z ends the case with a
+CaseError (the case then fails: the logic bench's no-X/Z check after the reset's release, and before it).
 
 Driving the logic's inputs: rst_n low from time 0 until RESET_RELEASE (over two REF rising edges),
 straps automatic mode (strap_manual = 0) with the case's settle count and N, or manual mode on the case's
@@ -35,7 +38,13 @@ if str(ROOT) not in sys.path:
 from model import params as mparams  # noqa: E402
 from model.plant import T_REF, Plant, Reference  # noqa: E402
 
-PINS = ("dac", "band", "en", "run", "inj", "lock", "ref_lost", "cal_fail", "state")
+# every output of mdll_ctrl, read after every clock edge; a bit read as X or Z ends the case (CaseError). The first
+# five drive the plant; rdata, n0, n1 and cnt_rstb are read for the bench's checks (benches/logicbench.py)
+PINS = ("dac", "band", "en", "run", "inj", "lock", "ref_lost", "cal_fail", "state", "rdata", "n0", "n1", "cnt_rstb")
+# the plant's columns of each cycle's row, after the pins: the quantizer's decision driven in the cycle, whether
+# the ring runs, VCTRL, the ring's period, the frequency factor of a disturbance, and the DIV rising edges in the
+# reference period that ends at the row's REF rising edge (1 in every period while the ring is injection-locked)
+PLANT = ("early", "running", "vctrl", "period", "disturb", "div_rises")
 # internal nets of mdll_ctrl recorded each cycle (for reading a record, not checked against the pins)
 PROBES = ("loop_on", "at_final", "u_lockdet.n_cyc", "u_lockdet.n_early", "u_lockdet.n_good", "acc")
 EARLY_DELAY = 100e-12          # mdll_tspc's clock-to-output, about 100 ps
@@ -86,7 +95,7 @@ class Loop:
         self.dut, self.plant, self.nsel, self.settle = dut, plant, nsel, settle
         self.k = 0
         self.pins = None
-        self.cycles = []            # per REF cycle: [k, dac, band, en, run, inj, lock, ref_lost, cal_fail, state, early]
+        self.cycles = []            # per REF cycle: [k] + PINS + PLANT + PROBES (the record's "pins" names them)
         self.changes = []           # (t_ps, pin, value)
         self.early = 1
         self.standby = 0
@@ -95,6 +104,7 @@ class Loop:
         self.kick_next = None
         self.write_next = None      # (addr, data) to put on the register port at the next quarter period
         self.writing = False
+        self.div_rises = 0          # DIV rising edges since the last REF rising edge's row
 
     # ------------------------------------------------------------------ simulator time
     async def _wait_until(self, t):
@@ -146,6 +156,8 @@ class Loop:
                 break
             await self._wait_until(event.t)
             self.dut.div_clk.value = 1 if event.kind == "div_rise" else 0
+            if event.kind == "div_rise":
+                self.div_rises += 1
             await self._edge_done()
         await self._wait_until(t)
 
@@ -187,12 +199,13 @@ class Loop:
             dut.ref_clk.value = 1
         await self._edge_done()
         snapshot = [k] + [self.pins[name] for name in PINS]
+        div_rises, self.div_rises = self.div_rises, 0
         await self._to(t_k + EARLY_DELAY)
         if ref.rise_present(k):
             self.early = self.plant.early(t_k)
             dut.early.value = self.early
         snapshot += [self.early, int(self.plant.running), self.plant.vctrl(self.plant.t), self.plant.period,
-                     self.plant.disturb] + [self._probe(name) for name in PROBES]
+                     self.plant.disturb, div_rises] + [self._probe(name) for name in PROBES]
         if self.standby_next is not None or self.kick_next is not None or self.write_next is not None \
                 or self.writing:
             await self._to(t_k + STANDBY_PHASE)
@@ -329,7 +342,7 @@ async def run_case(dut, case):
             raise CaseError(f"phase {index}: unknown phase {phase}")
     return {
         "case": case,
-        "pins": ["k"] + list(PINS) + ["early", "running", "vctrl", "period", "disturb"] + list(PROBES),
+        "pins": ["k"] + list(PINS) + list(PLANT) + list(PROBES),
         "cycles": loop.cycles,
         "changes": loop.changes,
         "windows": [[w.t0, w.error, int(w.injected), int(w.timed_out)] for w in plant.windows],

@@ -1,7 +1,9 @@
 // mdll_ctrl: logic top of the MDLL. Start-up sequencer, band search, integrator and delta-sigma to the
 // DAC, lock detector, loss-of-reference watchdog, standby and wake, register block.
 // Clocks: REF (ref_clk) and DIV (div_clk = RING/N from mdll_count) only, never the ring. Every flop has
-// an asynchronous reset to 0 (reset synchronisers release each domain on its own clock), no latches.
+// an asynchronous reset to a constant: 0, but for the integrator's accumulator ({code 0, 1/2 LSB}, 13'h080)
+// and its gear (6: the 1/4-LSB first step), mdll_integrator; the registers that reset to a value other than
+// 0 hold it XORed (mdll_regs). Reset synchronisers release each domain on its own clock; no latches.
 // docs/logic.md describes the states, the band search, the lock detector, the watchdog, standby and
 // wake, the registers and the co-simulation wrapper's bit map.
 //
@@ -10,9 +12,11 @@
 //   div_clk        DIV = RING/N from mdll_count; clocks the watchdog and the DIV edge counter. It runs
 //                  only while RUN = 1 (the DIV domain is held in reset while RUN = 0)
 //   rst_n          active-low asynchronous reset. While low, and from power-up in a simulator that
-//                  starts flops at 0: en = 1, run = inj = 0, cnt_rstb = 0, dac and band = the strap
-//                  values in manual mode (else 0 and 0), n1 n0 from strap_nsel, status bits 0. The
-//                  REF domain leaves reset on the second REF rising edge after rst_n rises.
+//                  starts flops at 0: en = 1, run = inj = 0, cnt_rstb = 0, dac and band = strap_code
+//                  and strap_band in manual mode (else 0 and 0), n1 n0 from strap_nsel, lock, ref_lost,
+//                  cal_fail 0, state 0 (BIAS), rdata 0 (tests/rtl/tb_reset.sv). The REF domain leaves
+//                  reset on the second REF rising edge after rst_n rises; the DIV domain on the second
+//                  DIV rising edge after both rst_n and run_q (RUN's REF rising-edge flop) are high.
 //   early          the quantizer's decision from mdll_tspc (1 = ring early); read at REF rising edges
 //   standby_req    standby request from the link controller, asynchronous (two-flop synchronised
 //                  inside), ORed with CTRL.standby
@@ -58,7 +62,10 @@
 //   4 CLOSE    injection requested at k (the edge after run rose); INJ = 1 at the pin from REF's
 //              falling edge after k; acquisition from k + 1: the DAC on the base code + BOOST until a run
 //              of 4 early samples (a capture) or 96 samples, then 4 cycles on the base code; the
-//              integrator's first update at the close (at least k + LOOP_DELAY + 8)
+//              integrator's first update at the close (at least k + LOOP_DELAY + 8). On a warm close
+//              (wake, the reference's return) the run counts only from the sample taken ACQ_LAG = 6
+//              cycles after the boost reached the DAC pins (the DAC filter's time constant; below), so
+//              the first update comes at least k + LOOP_DELAY + ACQ_HOLD + 8 = k + 16
 //   5 TRACK    the closed loop; the lock detector runs
 //   6 HOLD     the reference was lost: injection off, integrator and band frozen, DAC on the held code;
 //              when ref_lost clears: back to CLOSE (INJ again, integrator after LOOP_DELAY)
@@ -74,19 +81,24 @@
 //   A standby request is acted on in TRACK (after a cold start or a wake has closed the loop); in
 //   WAKE a new request returns to STANDBY.
 //   What the acquisition assumes of the analog side (the plant's parameters, measured on the schematic
-//   at tt, tests/cases/model_params_tt.json): the injection captures a reference edge from 0.17 of a
-//   ring period before the window's edge to 0.5 ns after it, and resets the phase there (strength 1);
-//   after a restart through the reference the ring's first edge comes 0.52 ns (plus a period) after
-//   the REF edge and its periods start 15% long, decaying in 7.1 ns, so the first window's edge lies
-//   1.3 ns after its reference edge and the later ones 1.5 ns: no window captures, and a loop closed
-//   at once locks the quantizer on the ring edge one period before the window's edge (a balanced,
-//   stable state with no injection). After a reference loss the window's phase is arbitrary. BOOST =
-//   2 LSB makes the ring 1.7 to 3% fast (LSB 0.85 to 1.5% in the bands at 0.8 to 1 GHz), inside the
-//   capture range's fast side (5%), so the window walks 0.17 to 0.3 ns a cycle earlier, less than the
-//   window's width (0.5 ns + 0.17 T), and stops at the first capture; from a restart that takes some
-//   5 to 10 cycles, after a reference loss up to about 55. The acquisition costs at least 8 cycles
-//   after LOOP_DELAY, so it can hardly give a relock within 12 cycles of INJ: that needs the first window
-//   after a restart on its reference edge (the counter's or the mux's start), not logic.
+//   at tt, tests/cases/model_params_tt.json, commit 106261b): the injection captures a reference edge
+//   from 0.17 of a ring period before the window's edge to 0.5 ns after it, and resets the phase there
+//   (strength 1); after a restart through the reference the ring's first edge comes 0.28 ns (plus a
+//   period) after the REF edge and its periods start 2.2% short, decaying in 2.2 ns, so on the logic
+//   bench's plant the first window's edge lies 0.24 ns (N = 10) to 0.26 ns (N = 8) after its reference
+//   edge, the reference edge before the window opens: no window captures at once, and the quantizer
+//   reads late until the boosted ring has walked the window onto the reference (the fourth window on
+//   that plant). With the earlier start parameters (first edge 0.52 ns, periods 15% long decaying in
+//   7.1 ns) the window lay 1.3 to 1.5 ns late, and a loop closed at once locked the quantizer on the
+//   ring edge one period before the window's edge, a balanced state with no injection
+//   (docs/failures/logic-wrong-edge.md). After a reference loss the window's phase is arbitrary. BOOST
+//   = 2 LSB makes the ring 1.7 to 3% fast (LSB 0.85 to 1.5% in the bands at 0.8 to 1 GHz), inside the
+//   capture range's fast side (5%), so once the boost has reached the ring the window walks 0.17 to
+//   0.3 ns a cycle earlier, less than the window's width (0.5 ns + 0.17 T), and stops at the first
+//   capture; after a reference loss that takes up to about 55 cycles. The acquisition costs at least 8
+//   cycles after LOOP_DELAY (16 on a warm close), so it can hardly give a relock within 12 cycles of
+//   INJ: that needs the first window after a restart on its reference edge (the counter's or the mux's
+//   start), not logic.
 //   Why LOOP_DELAY = 3 (first update at k+3, using the sample taken at k+2): the sampler (mdll_tspc)
 //   compares REF with the ring's own feedback edge, the one an injection replaces. INJ reaches the pins
 //   after edge k, so the first injection that is sure to happen is at k+1; the sample taken at k+1 still
@@ -125,11 +137,18 @@
 //   HOLD, takes its injection request down, and acknowledges (ack, synchronised into the DIV domain);
 //   the watchdog clears lost only after that acknowledgement and two DIV periods with REF, so INJ
 //   never pulses on the way back. Then the REF domain sees lost fall and re-closes through CLOSE.
-//   A count that crosses from DIV to REF (the band search's DIV edge count) is gray-coded (and turned to
-//   binary in a REF register of its own after its synchroniser, div_cnt); single
-//   levels cross through two-flop synchronisers (standby_req, lost, tight, ack, the DIV domain's reset
-//   release). Flow notes: the crossings are asynchronous paths (false paths between REF and DIV, with
-//   matched delays on the gray bus); lost reaches inj, dac and lock through one gate each.
+//   Crossings. The two counts that cross are gray-coded, each bit through a two-flop synchroniser: DIV's
+//   edges into REF (10 bits, u_sync_cnt; turned to binary in a REF register of its own, div_cnt, which the
+//   band search and the lock detector read) and REF's rising and falling edges into DIV (4 bits each, the
+//   watchdog's own synchronisers). Single levels cross through two-flop synchronisers: into REF standby_req,
+//   kick and lost (u_sync_stby, u_sync_kick, u_sync_lost); into DIV tight and ack (inside mdll_watchdog).
+//   The resets: rst_n into each domain through mdll_rst_sync (asynchronous assertion, release on the
+//   domain's second edge); the DIV domain's asynchronous reset is rst_n AND run_q, so the REF flop run_q
+//   asserts it at once and its release waits for two DIV edges. lost (DIV) also reaches inj, dac, lock and
+//   ref_lost unsynchronised, through one gate each (above). Flow (flow/constraint.sdc): REF and DIV are
+//   asynchronous clocks; each direction's data paths are bounded by set_max_delay 3.0 ns with the clock
+//   latency left out (under the fastest DIV period, so a gray count's bits reach their first flops in the
+//   order they changed) and have no hold check; lost's paths to the pins have a bound of their own.
 module mdll_ctrl #(
     parameter int LOOP_DELAY = 3,   // REF edges from the injection request to the first integrator update
     parameter int DAC_SETTLE = 32,  // REF cycles for the DAC's filter after the search sets the start code
@@ -437,14 +456,37 @@ module mdll_ctrl #(
   // the 50-cycle lock budget before the first update. With BOOST = 0 the loop closes at once. The samples
   // counted are those the integrator would take (from LOOP_DELAY edges after the request). mdll_ctrl's
   // header gives the analog assumptions.
+  // The warm hold (docs/failures/logic-warm-capture-lag.md). The premise that an uncaptured window reads early
+  // at most three times in a row holds only once the boost has moved the ring, and the boost reaches the ring
+  // through the DAC's RC filter. Without a hold the run counted the samples from the one taken the cycle after
+  // the boost reached the DAC pins: after a reference loss, with the ring still on the held code's frequency
+  // and its window inside REF's high phase (not injected), four early samples of the still-slow ring were
+  // taken for a capture and the loop closed on the wrong edge (the logic bench's reference_return_low_n10 at
+  // commit 106261b). So on a warm close the run counts only from the sample taken ACQ_LAG REF cycles after the
+  // boost reached the DAC pins. ACQ_LAG from the filter's measured time constant (benches/dacfilter.py,
+  // VCTRL's step from code 16 to 30 fitted 10-90 %, docs/ci.md: 51.2 ns at tt, 47.2 ns at ss, 25.6 ns at ff;
+  // the model's loaded tau at tt, tests/cases/model_params_tt.json: 39.9 ns): ACQ_LAG = ceil(51.2 ns / T_REF)
+  // = 6 cycles, at least one time constant at every corner, so the first counted sample's edge sees the ring
+  // with 1 - exp(-6 T_REF / tau) = 69 % (tt), 72 % (ss), 90 % (ff) of its boost (78 % on the model's tau):
+  // 1.2 to 2.1 % fast with the 1.7 to 3 % boost. loop_ready already waits LOOP_DELAY - 2 of those cycles, so
+  // ACQ_HOLD = ACQ_LAG - (LOOP_DELAY - 2) = 5 samples are not counted (they count toward ACQ_MAX). A cold close
+  // has no hold: it follows a restart through the reference whose window lies late of its reference edge and
+  // reads late until the boosted ring has walked it onto the reference, so no early run comes before a capture
+  // (the cold start's sequence, timing and bound stay as derived). A wake is a warm close and takes the hold;
+  // on the logic bench's plant (commit 106261b) its lock flag comes at the same cycle at N = 8 and 10, three
+  // cycles later at N = 9.
   localparam int ACQ_RUN    = 4;
   localparam int ACQ_MAX    = 96;
   localparam int ACQ_SETTLE = 4;
+  localparam int ACQ_LAG    = 6;
+  localparam int ACQ_HOLD   = (ACQ_LAG > LOOP_DELAY - 2) ? ACQ_LAG - (LOOP_DELAY - 2) : 0;
   logic [3:0] acq_run;      // early samples in a row, then the settling cycles
   logic [6:0] acq_t;        // samples taken in acquisition
   logic       acq_cap;      // captured (or timed out): the boost is off
   logic       acq_ok;       // acquisition over: the loop may close
   logic       acq_on;       // the DAC shows the acquisition code
+  logic       acq_hold;     // a warm close's first ACQ_HOLD samples: the boost has not reached the ring yet
+  assign acq_hold = warm && (acq_t < 7'(ACQ_HOLD));
   always_ff @(posedge ref_clk or negedge rst_ref_n) begin
     if (!rst_ref_n) begin
       acq_run <= '0;
@@ -460,8 +502,8 @@ module mdll_ctrl #(
       if (boost == 2'd0) acq_ok <= 1'b1;
       else if (!acq_cap) begin
         acq_t   <= acq_t + 7'd1;
-        acq_run <= early ? acq_run + 4'd1 : 4'd0;
-        if ((early && acq_run == 4'(ACQ_RUN - 1)) || acq_t == 7'(ACQ_MAX - 1)) begin
+        acq_run <= (early && !acq_hold) ? acq_run + 4'd1 : 4'd0;
+        if ((early && !acq_hold && acq_run == 4'(ACQ_RUN - 1)) || acq_t == 7'(ACQ_MAX - 1)) begin
           acq_cap <= 1'b1;
           acq_run <= '0;
         end

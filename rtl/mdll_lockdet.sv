@@ -14,12 +14,25 @@
 //                    every window injected DIV's period is REF's, its edge some 0.6 T after REF's (far
 //                    from the sampling edge), and the two are equal; a ring that slips against REF (not
 //                    injection-locked) gains or loses an edge every 1 / |rho - 1| cycles. An error
-//                    restarts the span and marks the block. The span must reach CSPAN = 48 cycles, so a
-//                    ring 2.1% off or more slips within it. The capture range's slow edge is 2.1% at
-//                    N = 8, 1.9% at N = 9 and 1.7% at N = 10: a ring slow by 1.9 to 2.1% (N = 9) or 1.7
-//                    to 2.1% (N = 10) slips less often than once in 48 cycles and may be flagged between
-//                    two slips; the next slip (within 59 cycles) drops the flag. 64 would close that gap
-//                    at the cost of 16 cycles of every lock time.
+//                    restarts the span and marks the block. The span must reach CSPAN = 48 cycles.
+//   What the count does not catch: any ring whose DIV slips less often than once in about 48 cycles, that
+//   is within about 2.0% of N f_REF, fast or slow, whether injected or not. Such a ring is flagged between
+//   two of its slips, and each slip drops the flag one edge after the block that holds it. Measured
+//   (tests/rtl/tb_units.sv, balanced decisions at the final step, 1024 cycles a rate): a slip every 47.6,
+//   45.5, 40, 20 or 10 cycles (DIV 2.1% to 10% off, slow and fast) never flagged; a slip every 50.0
+//   cycles (2.0% slow) flagged in 48 of 1024 cycles, every 52.6 (1.9%) in 112, every 58.8 (1.7%) in 192,
+//   every 66.7 (1.5%) in 272, every 100 (1.0%, slow or fast) in 512, the longest flag 16 cycles at 1.7 to
+//   2.0% and 64 cycles at 1.0%. Outside the capture range (slow edge 0.17 / N: 2.1% at N = 8, 1.9% at
+//   N = 9, 1.7% at N = 10; fast edge 5%) that leaves the ring 1.7 to 2.0% slow at N = 10 (1.9 to 2.0% at
+//   N = 9) flagged between its slips. Inside the capture range a ring
+//   whose windows take no reference edge (the loop balanced on the ring edge one period before the window's,
+//   docs/failures/logic-wrong-edge.md; 0.8% slow after the false capture of docs/failures/
+//   logic-warm-capture-lag.md, whose slip came 16 cycles after the flag) is flagged likewise: the count
+//   cannot tell it from lock until it slips, and the acquisition (mdll_ctrl) is what keeps the loop off that
+//   state. A longer span would catch more of them at the cost of every lock time: CSPAN = 64 (a ring 1.6%
+//   off slips within it, so every ring outside the capture range) moved the logic bench's lock flag at a
+//   wake from 92.8 to 108.8 cycles after the release (past 1 us) and at the reference's return from 72.5 to
+//   88.5 cycles (commit 106261b with the warm capture hold); a 0.8% ring would need a span of 128.
 //   A block is good when its imbalance <= BAL and the integrator's step is final at its end.
 //     declare lock   two good blocks in a row with the walk's range over both <= RANGE, the count exact
 //                    over at least CSPAN cycles

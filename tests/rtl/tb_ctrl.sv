@@ -201,7 +201,7 @@ module tb_ctrl;
     check(cycles < 2000, $sformatf("N=%0d: cold start within 2000 REF cycles (20 us): %0d", n, cycles));
   endtask
 
-  int  cyc, c2, e0, e_inj_off, e_run_off, e_en_off, e_rel_sb, e_en_on, e_run_on, e_lock2;
+  int  cyc, c2, e0, e_inj_off, e_run_off, e_en_off, e_rel_sb, e_en_on, e_run_on, e_lock2, hold_bad, hold_n;
   logic [4:0] dac_held, band_held;
   bit  held_ok;
   real t_lost, lat;
@@ -270,15 +270,22 @@ module tb_ctrl;
     check(e_run_on - e_en_on == 24 + 1, $sformatf("wake: RUN the settle count after EN (%0d edges)", e_run_on - e_en_on));
     while (!inj) begin @(posedge ref_clk or negedge ref_clk); #0.1; if (dac != dac_held || band != band_held) held_ok = 1'b0; end
     check(!ref_clk && n_ref == e_run_on + 1, "wake: INJ on the falling edge after the request, one edge after RUN");
-    // acquisition: the retained code plus 2 until the capture, then the retained code until the loop closes
+    // acquisition: the retained code plus 2 until the capture, then the retained code until the loop closes; a
+    // warm close counts no early sample into the capture run for the first ACQ_HOLD = 5 samples (the boost's way
+    // through the DAC's filter: ACQ_LAG = 6 cycles from the boost at the pins to the first counted sample)
+    hold_bad = 0; hold_n = 0;
     while (!dut.loop_on) begin
       @(posedge ref_clk); #0.1;
       if (!dut.loop_on && (band != band_held || (dac != dac_held && dac != dac_held + 5'd2))) held_ok = 1'b0;
+      if (dut.acq_hold && dut.loop_ready) begin hold_n++; if (dut.acq_run != 0 || dut.acq_cap) hold_bad++; end
     end
     check(held_ok, "wake: open loop on the retained codes (plus the acquisition's boost) until the loop closes");
+    check(hold_n == 5 && hold_bad == 0,
+          $sformatf("wake: the capture run holds off for 5 samples (%0d, %0d counted)", hold_n, hold_bad));
     @(posedge ref_clk); #0.1;
-    check(n_ref - (e_run_on + 1) >= LOOP_DELAY + 8 && state == 4'd5,
-          $sformatf("wake: the first integrator update after the acquisition (%0d edges after the request)", n_ref - e_run_on - 1));
+    check(n_ref - (e_run_on + 1) >= LOOP_DELAY + 5 + 8 && state == 4'd5,
+          $sformatf("wake: the first integrator update after the acquisition and its hold (%0d edges after the request)",
+                    n_ref - e_run_on - 1));
     while (!lock && n_ref - e_rel_sb < 2000) begin @(posedge ref_clk); #0.1; end
     check(lock, "wake: lock again");
     $display("wake: REF cycles from the release: en %0d, run %0d, inj %0d, lock %0d (%.2f us)",

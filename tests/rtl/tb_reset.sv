@@ -3,8 +3,14 @@
 // counter holds it, early 0, the register port idle, no standby request) and checks every output bit of
 // mdll_ctrl for X or Z: at once after the falling edge (before any clock edge: the asynchronous reset
 // and the strap multiplexers alone), and after each of the next four REF rising edges and at a falling
-// edge, still in reset. It does so twice: with the straps in automatic mode and in manual mode.
-// An output bit counts once if it is unknown at any of these instants. Prints exactly one line,
+// edge, still in reset. Then it releases rst_n between two REF edges and runs the logic for RUN_CYCLES
+// REF cycles, sampling every output bit after every REF rising and falling edge and every DIV edge: DIV
+// toggles at a fixed period while RUN is high (held high while RUN is low, as the stopped counter holds
+// it), early follows a fixed pseudo-random sequence, the read address steps through all 16 addresses (so
+// rdata shows every register's read path), a standby request comes and goes. It does all of this twice:
+// with the straps in automatic mode and in manual mode.
+// An output bit counts once if it is unknown at any of these instants, in reset or after its release.
+// Prints exactly one line,
 //   reset_x = N
 // N being the number of unknown output bits (of 31: rdata 8, dac 5, band 5, state 4, en, run, inj,
 // cnt_rstb, n0, n1, lock, ref_lost, cal_fail), and exits 0; a failure to compile or run is the
@@ -52,13 +58,53 @@ module tb_reset;
     @(negedge ref_clk); #0.1 sample();
   endtask
 
+  // after the release: DIV at a fixed period while RUN is high (10.3 ns: a ring 3% slow of N f_REF, the
+  // logic's DIV domain clocks and leaves its reset), high while RUN is low
+  localparam int RUN_CYCLES = 600;
+  bit running = 1'b0;
+  initial forever begin
+    if (!(running && run)) begin
+      div_clk = 1'b1;
+      @(posedge ref_clk);
+    end else begin
+      #5.15 div_clk = ~div_clk;
+      #0.1 sample();
+    end
+  end
+  // early: a fixed 16-bit LFSR sequence, a new bit 0.1 ns after each REF rising edge (mdll_tspc's Q)
+  logic [15:0] lfsr = 16'hACE1;
+  always @(posedge ref_clk) begin
+    #0.1;
+    if (running) begin
+      lfsr = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
+      early = lfsr[0];
+    end
+  end
+
+  task automatic release_and_run();
+    @(negedge ref_clk); #2.0 rst_n = 1'b1;
+    running = 1'b1;
+    for (int k = 0; k < RUN_CYCLES; k++) begin
+      @(posedge ref_clk); #0.1 sample();
+      addr = 4'(k);                       // the next edge registers this address's register into rdata
+      if (k == RUN_CYCLES / 2) standby_req = 1'b1;
+      if (k == RUN_CYCLES / 2 + 40) standby_req = 1'b0;
+      @(negedge ref_clk); #0.1 sample();
+    end
+    running = 1'b0;
+    addr = 4'd0;
+    early = 1'b0;
+  endtask
+
   int n;
   initial begin
     unknown = '0;
     #1.1;
     reset_and_check();
+    release_and_run();
     strap_manual = 1'b1;
     reset_and_check();
+    release_and_run();
     n = 0;
     for (int i = 0; i < 31; i++) n += int'(unknown[i]);
     $display("reset_x = %0d", n);

@@ -1,11 +1,13 @@
 // tb_units: self-checking Icarus test of the logic's small modules: mdll_sync, mdll_rst_sync,
-// mdll_graycnt, mdll_lockdet (hysteresis, the DIV count, the code range, a limit cycle of three blocks),
+// mdll_graycnt, mdll_lockdet (hysteresis, the DIV count, the code range, a limit cycle of three blocks, the
+// count's reach on DIVs that slip at 14 rates),
 // mdll_watchdog (timing in reference periods, no false flag, the acknowledged clear) and mdll_bandsearch
 // (its band decision and its DAC code search on made-up DIV clocks).
 //   iverilog -g2012 -Wall -Wno-timescale -o build/rtl_tests/tb_units tests/rtl/tb_units.sv rtl/mdll_*.sv
 //   vvp -n build/rtl_tests/tb_units
 // Prints "N passed, M failed" and ends with $fatal on any failure; also prints the watchdog's flag
-// times and the band search's cycle counts it measured.
+// times, the lock detector's reach (cycles flagged at each slip rate) and the band search's cycle counts it
+// measured.
 `timescale 1ns / 1ps
 module tb_units;
   int n_pass = 0, n_fail = 0;
@@ -53,7 +55,8 @@ module tb_units;
   logic ld_en = 1'b0, ld_early = 1'b0, ld_final = 1'b0, ld_lock;
   logic ld_div = 1'b0;
   logic [9:0] ld_gray, ld_gray_s, ld_count;
-  bit   ld_slip = 1'b0;          // DIV free-running 3% slow (a ring that slips), else locked to REF
+  bit   ld_slip = 1'b0;          // DIV free-running at ld_ratio x REF's period (a ring that slips), else locked to REF
+  real  ld_ratio = 1.03;         // DIV's period over REF's while ld_slip (1.03: 3% slow)
   mdll_graycnt #(.W(10)) u_ld_cnt (.clk(ld_div), .rst_n(rst_n), .gray(ld_gray));
   mdll_sync #(.W(10)) u_ld_sync (.clk(ref_clk), .rst_n(rst_n), .d(ld_gray), .q(ld_gray_s));
   // the synchronised gray count to binary in a register, as mdll_ctrl does it (div_cnt)
@@ -71,7 +74,7 @@ module tb_units;
       #(0.6 * T_REF) ld_div = 1'b1;
       #(0.2 * T_REF) ld_div = 1'b0;
     end else begin
-      #(1.03 * T_REF / 2) ld_div = ~ld_div;
+      #(ld_ratio * T_REF / 2) ld_div = ~ld_div;
     end
   end
 
@@ -134,6 +137,12 @@ module tb_units;
 
   real t_flag, lat, lat_max;
   int  k, cyc, exp_band;
+  // the lock detector's reach: DIV periods over REF's (slow, then fast), and what each gave
+  real ld_sweep[14] = '{1.01, 1.015, 1.017, 1.019, 1.020, 1.021, 1.022, 1.025, 1.05, 0.99, 0.979, 0.978, 0.95, 0.90};
+  int  ld_flagged[14], ld_decl[14];
+  bit  ld_was = 1'b0;
+  int  ld_run, ld_runmax;
+  real ld_slips;
   real rho0, thr;
 
   // expected band of the model: the highest k with rho(k, 0) < 125/128 (the decision's own margin)
@@ -262,6 +271,36 @@ module tb_units;
           $sformatf("lockdet: balanced again on a locked DIV: lock (%0d cycles)", cyc));
     ld_en = 1'b0; tick(1);
     check(!ld_lock, "lockdet: en = 0 clears lock");
+    // the count's reach: balanced decisions at the final step on a DIV that slips (free-running at ld_ratio x
+    // REF's period: one edge every 1 / |ld_ratio - 1| cycles), 1024 cycles each; the cycles in which lock is
+    // flagged are counted. A ring that slips at least once in every CSPAN = 48 cycles is never flagged; one that
+    // slips more rarely is flagged between its slips, and each slip drops the flag.
+    for (int i = 0; i < 14; i++) begin
+      ld_ratio = ld_sweep[i];
+      ld_slip = 1'b1;
+      ld_en = 1'b0; tick(2); ld_en = 1'b1;
+      ld_flagged[i] = 0; ld_decl[i] = 0; ld_run = 0; ld_runmax = 0;
+      for (k = 0; k < 1024; k++) begin
+        ld_early = k[0]; tick(1);
+        if (ld_lock) ld_flagged[i]++;
+        if (ld_lock && !ld_was) ld_decl[i]++;
+        ld_run = ld_lock ? ld_run + 1 : 0;
+        if (ld_run > ld_runmax) ld_runmax = ld_run;
+        ld_was = ld_lock;
+      end
+      ld_was = 1'b0;
+      ld_slips = 1.0 / ((ld_ratio > 1.0) ? ld_ratio - 1.0 : 1.0 - ld_ratio);
+      $display("lockdet reach: DIV period %.4f x REF (a slip every %.1f cycles): flagged in %0d of 1024 cycles, declared %0d times, longest flag %0d cycles",
+               ld_ratio, ld_slips, ld_flagged[i], ld_decl[i], ld_runmax);
+      // each slip drops a flag: none outlasts the cycles between two slips
+      check(real'(ld_runmax) <= ld_slips, $sformatf("lockdet: a slip every %.1f cycles drops the flag (longest %0d)",
+                                                    ld_slips, ld_runmax));
+      if (1.0 / ((ld_ratio > 1.0) ? ld_ratio - 1.0 : 1.0 - ld_ratio) < 47.0)
+        check(ld_flagged[i] == 0, $sformatf("lockdet: a ring that slips every %.1f cycles is never flagged",
+                                           1.0 / ((ld_ratio > 1.0) ? ld_ratio - 1.0 : 1.0 - ld_ratio)));
+    end
+    ld_slip = 1'b0; ld_ratio = 1.03;
+    ld_en = 1'b0; tick(1);
 
     // ---------------- mdll_watchdog: the flag's time after the last REF edge, in reference periods
     // DIV locked to REF at phase ph (DIV rising edge ph after REF's rising edge), REF stops high

@@ -43,7 +43,7 @@ ref_lost, cal_fail 0; state 0; rdata 0.
 | 1 | SEARCH | run 1, dac 0 (31 in band 31's top check), band under test; then, in the chosen band, the code search's trial codes | the search is done (run = 0, DACSET) or fails (FAIL) |
 | 2 | DACSET | run 0, band chosen, dac = the start code (the code search's, or ACODE with ACODE.fixed) | 32 cycles (the DAC's RC filter): run = 1, START |
 | 3 | START | run 1, open loop | next edge: injection request, CLOSE |
-| 4 | CLOSE | INJ 1 from the next REF falling edge; acquisition: dac = base code + BOOST from the edge after the request, then the base code | integrator on (after the acquisition, at least LOOP_DELAY + 16 edges after the request): TRACK; ref loss: HOLD |
+| 4 | CLOSE | INJ 1 from the next REF falling edge; acquisition: dac = base code + BOOST from the edge after the request, then the base code | integrator on (after the acquisition, at least LOOP_DELAY + 8 edges after the request, LOOP_DELAY + 13 on a warm close): TRACK; ref loss: HOLD |
 | 5 | TRACK | closed loop, lock detector | ref loss: HOLD; standby request: SB_INJOFF |
 | 6 | HOLD | INJ 0, integrator, band and DAC code frozen | ref_lost clears: CLOSE |
 | 7 | SB_INJOFF | INJ request 0 (pin falls at the next falling edge), DAC on the rounded integrator | next edge: SB_STOP |
@@ -61,18 +61,29 @@ the pin half a cycle later; the acquisition (below) takes the samples from k + 3
 first update comes when it ends.
 
 **Acquisition** (every close: cold start, wake, the reference's return; mdll_ctrl). After a restart through
-the reference the ring's window lies about 1.3 ns (first window) to 1.5 ns (later ones) after its reference
-edge (the plant's first_edge 0.52 ns and the start drift, 15% decaying in 7.1 ns, schematic at tt), outside
-the capture window (0.17 T before the window's edge to 0.5 ns after it): no window captures, and a loop
-closed at once holds the quantizer on the ring edge one period before the window's edge, a balanced state
-with no injection (docs/failures/logic-wrong-edge.md). After a reference loss the window's phase is
-arbitrary. So the loop waits: INJ on, the integrator not enabled, the DAC on the base code (the start code
+the reference the ring's first window lies late of its reference edge: 0.24 ns (N = 10) to 0.26 ns (N = 8) on
+the logic bench's plant (tests/cases/model_params_tt.json at commit 106261b: first edge 0.28 ns after REF's
+edge plus a period, the periods 2.2% short at the start, decaying in 2.2 ns), the reference edge before the
+window opens (0.17 T before the window's edge; the window closes 0.5 ns after it): no window captures at once.
+With the earlier start parameters (first edge 0.52 ns, the periods 15% long decaying in 7.1 ns) the window lay
+1.3 to 1.5 ns late, and a loop closed at once held the quantizer on the ring edge one period before the
+window's edge, a balanced state with no injection (docs/failures/logic-wrong-edge.md). After a reference loss
+the window's phase is arbitrary. So the loop waits: INJ on, the integrator not enabled, the DAC on the base code (the start code
 cold, the held code warm) plus BOOST (ACODE[7:6], 2 LSB by default: the ring 1.7 to 3% fast), so the window
 walks 0.17 to 0.3 ns a cycle earlier (less than the window's width) until a reference edge falls in it;
 captured and fast, the quantizer then reads early at every sample, while walking uncaptured it reads RING's
 level, high for about half a ring period: a run of 4 early samples ends the boost (or 96 samples, whatever
 they are), then 4 cycles on the base code (about one time constant of the DAC's filter) before the integrator
 is enabled; the integrator's step-back at the end of its first slew takes up the rest of the boost's decay.
+On a warm close (a wake, the reference's return) the run counts only from the sample taken ACQ_LAG = 6 cycles
+after the boost reached the DAC pins: the boost reaches the ring through the DAC's filter, whose measured time
+constant (benches/dacfilter.py, 10-90% fit of VCTRL's step, docs/ci.md) is 51.2 ns at tt, 47.2 at ss and 25.6 at
+ff, so ACQ_LAG = ceil(51.2 ns / T_REF) and the ring has 69% (tt) to 90% (ff) of its boost by then; the 5 samples
+before it (ACQ_HOLD, LOOP_DELAY - 2 of the 6 cycles being loop_ready's own wait) are not counted. Without it a
+ring still on the held code's frequency, its window inside REF's high phase, read early four times in a row after
+a reference loss and the loop closed on the wrong edge (docs/failures/logic-warm-capture-lag.md). A cold close
+has no hold: after the restart the samples read late until the boosted ring has walked the window onto the
+reference (three windows on the bench's plant), so no early run precedes a capture.
 BOOST = 0 closes at once (the earlier behaviour). With 8 and 8 cycles, as first built, the acquisition took
 24 to 37 cycles from the request to the close at a cold start on the logic bench's plant, a third of the
 lock row's 50 cycles. It cannot give the specification's relock
@@ -192,9 +203,16 @@ a slipping phase as lock; two 16-cycle blocks at 4 never declared a 48-cycle lim
 imbalance up to 2 R - 16 at the worst alignment and a range of R steps, so 8 and 16 accept runs up to 12 at
 any alignment and a slew (imbalance 16, range 32) never; the N = 9 limit cycle on the logic bench has runs
 of 14 (blocks up to 12), which dropped lock at the earlier threshold of 12 (docs/failures/logic-lockdet-drop-runs.md).
-The count span of 48 cycles catches a ring 2.1% off or more (the capture range's slow edge is 2.1% at N = 8);
-a ring 1.7 to 2.1% slow at N = 10 (1.9 to 2.1% at N = 9) slips less often and may be flagged between two
-slips, the next slip dropping it; 64 would close that gap at 16 cycles of every lock time. The block's decision is
+What the count does not catch (measured in tests/rtl/tb_units.sv: balanced decisions at the final step on a
+DIV that slips, 1024 cycles a rate): a ring whose DIV slips once in 47.6 cycles or more often (2.1% to 10% off,
+slow or fast) is never flagged; one that slips more rarely, within 2.0% of N f_REF, is flagged between its slips
+(48 of 1024 cycles at 2.0% slow, 112 at 1.9%, 192 at 1.7%, 272 at 1.5%, 512 at 1.0%), each slip dropping the flag
+(the longest flag 16 cycles at 1.7 to 2.0%, 64 at 1.0%). Outside the capture range (slow edge 2.1% at N = 8, 1.9%
+at N = 9, 1.7% at N = 10) that is the ring 1.7 to 2.0% slow at N = 10 (1.9 to 2.0% at N = 9); inside it, a ring
+whose windows take no reference edge (the wrong edge, docs/failures/logic-wrong-edge.md: 0.8% slow in the false
+capture of docs/failures/logic-warm-capture-lag.md) is flagged likewise until it slips: the acquisition, not the
+detector, keeps the loop off that state. A span of 64 (a ring 1.6% off slips within it) put the wake's flag at
+108.8 cycles after the release, past 1 us (docs/failures/logic-lockdet-span-wake.md): the span stays 48. The block's decision is
 taken one REF edge after its last sample, from registers (see "Register stages for the flow"): lock is
 declared at the earliest 33 cycles after the step became final (49 with the blocks' alignment), and a
 drop on a block of one sign or a count error comes one edge after that block's end. lock is gated by
@@ -243,7 +261,8 @@ frozen by the absence of their clock. On REF's return the REF domain sees lost t
 synchroniser (up to two integrator updates in between), enters HOLD and acknowledges; lost clears only
 after that acknowledgement and two DIV periods with REF, so INJ never pulses; the loop then re-closes
 through CLOSE. In tests/rtl/tb_ctrl.sv, counting from REF's first returning edge: ref_lost clears
-after 7 cycles, INJ returns after 9, the loop closes after 20, the lock flag after 68 (67 at c7a0bb7).
+after 7 cycles, INJ returns after 9, the loop closes after 25, the lock flag after 73 with the warm close's
+capture hold (20 and 68 at commit 106261b, before it; 67 at c7a0bb7).
 
 ## Standby and wake
 
@@ -252,7 +271,8 @@ edge), then one cycle later RUN = 0, one cycle later EN = 0. Release: EN = 1 two
 the pin falls (its synchroniser), RUN = 1 SETTLE + 1 cycles later on the retained codes, INJ at the
 falling edge after the next rising edge, the acquisition (the held code plus BOOST from the edge after
 the request), the integrator's first update when it ends. tests/rtl/tb_ctrl.sv (SETTLE 24): EN 3, RUN 28,
-INJ 29 cycles after the release, lock flag 88 (0.88 us on that crude ring; 87 at c7a0bb7).
+INJ 29 cycles after the release, lock flag 93 (0.93 us on that crude ring) with the warm close's capture hold
+(88 at commit 106261b, before it; 87 at c7a0bb7).
 
 ## Registers (mdll_regs; REF domain; write on the REF edge with we = 1; rdata registered)
 
@@ -303,6 +323,22 @@ ring. Keep rst_n low over at least one REF rising edge and give d_cosim delay=10
 
 ## How it was checked
 
+With the warm close's capture hold (commit 106261b plus the working-tree changes of this section's runs: the hold
+in rtl/mdll_ctrl.sv, comments of mdll_ctrl.sv and mdll_lockdet.sv, the tests), in this order: `make lint`
+(Verilator 5.046 -Wall, no warning), `make synth` (Yosys generic synth: no latch, `check -assert` clean, 2374
+cells of which 410 flops: the hold is a compare on the acquisition's sample count, no flop), `make rtl-test`
+(Icarus 13: tb_integ_dsm.sv 35 checks, tb_units.sv 137, tb_ctrl.sv 103, all passing; new: the lock detector's
+reach on 14 slip rates, and the wake's 5 held samples), `make reset-test` (`reset_x = 0`, now sampling after the
+release too), `make cosim` (rebuilt, 14 s), the logic bench clean and on a copy with
+tests/faults/watchdog_tight_ignored.patch (Results below), `python3 -m pytest -q tests` (292 passed), the flow
+(docs/flow.md: `signoff sim signoff/mdll.toml flow --out build/signoff/h1_flow`, 555 s wall, 897 s CPU: setup
++0.1268 ns, hold +0.1089 ns, 0 violations, 5% derate, all four rows met; +0.2135 and +0.0867 at commit 7037199;
+the worst setup path is the same one, inj_q on REF's falling edge to the pin inj, which the hold does not touch:
+the difference is the placement's) and the model bench at tt (below).
+tb_units.sv's lock-detector reach: balanced decisions at the final step on a DIV free-running at 1.01 to 1.05
+and 0.90 to 0.99 of REF's period, 1024 cycles each; a slip every 47.6 cycles or more often is never flagged,
+and no flag outlasts the cycles between two slips (the figures in "Lock detector" above).
+
 With the register stages (commit 7037199 and its comment-only follow-up): `make lint` (Verilator 5.046 -Wall,
 no warning), `make rtl-test` (Icarus 13: tb_integ_dsm.sv 35 checks, tb_units.sv 117, tb_ctrl.sv 102, all
 passing), `make reset-test` (`reset_x = 0`), `make synth` (Yosys generic synth: no latch, `check -assert`
@@ -332,21 +368,25 @@ no wrapper) on Icarus 13 through cocotb 2.1 (model/rtl_loop.py), one simulator p
 the plant model/plant.py in the same Python process as cocotb. It is a command bench with no corner (the
 configuration's `no_corners`): it simulates the RTL on one committed parameter set. It prints one line a case
 (pass, or FAIL with every reason), then `failures = N` and `cases = M`, then runs `make reset-test`
-(tests/rtl/tb_reset.sv) and prints its `reset_x = N`. A simulation that cannot run (a compile error, a crash,
+(tests/rtl/tb_reset.sv: every output bit sampled in reset and after its release, 600 cycles in each mode with
+DIV running, a pseudo-random `early`, the read address through all 16 and a standby request; a bit unknown at
+any sample counts) and prints its `reset_x = N`. A simulation that cannot run (a compile error, a crash,
 a cocotb test that raises, a missing record, a pin read as X or Z, the 900 s hang guard) fails every case it
 serves and makes the bench exit 1; so does a reset test that does not run. Every limit is a count of
 reference cycles; the simulations are deterministic (no noise; cocotb's seed is fixed at 1).
 
 **Closing the loop.** REF rises at k x 10 ns and falls 5 ns later (a case may stop it high or low and bring
 it back). The plant runs ring edge by ring edge and stops at each DIV edge, which the bench drives into
-`div_clk`; the pins (dac, band, en, run, inj, and lock, ref_lost, cal_fail, state for the checks) are read 1 ps
-after every clock edge and handed to the plant from then on, so RUN and INJ act from REF's falling edge and a
+`div_clk`; every output of mdll_ctrl (dac, band, en, run, inj for the plant; lock, ref_lost, cal_fail, state,
+rdata, n0, n1 and cnt_rstb for the checks) is read 1 ps after every clock edge, from 1 ps after time 0 (in reset)
+on, a bit read as X or Z ending the case, and the plant's five are handed to it from then on, so RUN and INJ act from REF's falling edge and a
 pin that changes at a DIV edge (INJ and the held code on a reference loss) acts on the ring's next edges. The
 quantizer's decision at REF's rising edge k reaches `early` 100 ps later and is taken by the logic at edge
 k + 1. rst_n is low from 0 to 13 ns (REF rising edges at 0 and 10 ns), the straps are automatic mode with
 SETTLE = 24 (the bias settles in 104 ns at tt) and the case's N, standby_req changes a quarter period after a
 REF rising edge, the register port is idle. Each cycle's pins, every pin change with its time (ps), the gated
-windows (t0, injected-cycle error, injected, timed out) and a few internal nets (loop_on, at_final, the lock
+windows (t0, injected-cycle error, injected, timed out), the DIV rising edges in each reference period
+(`div_rises`: 1 while injection-locked, 0 or 2 at a slip) and a few internal nets (loop_on, at_final, the lock
 detector's counters, the integrator) are recorded in the case's record.json.
 
 **The plant** (docs/model.md) carries today's analog behaviour as named parameters: the ring restarted with
@@ -371,12 +411,21 @@ fastest band at code 31 20% under it.
 | case | scenario | checks |
 |---|---|---|
 | cold_start_{typ,slow,fast}_n{8,9,10} | power-up, until the lock flag (at most 2000 cycles), 200 cycles more | the chosen band holds the target (f(band, code 0) < N f_REF < f(band, code 31) on the plant's static tuning curve); states BIAS SEARCH DACSET START CLOSE TRACK in that order; the lock flag within the bound below and within 2000 cycles (20 us), not falling again; no cal_fail, no ref_lost; at least 90% of the gated windows after the flag take a reference edge (the lock is an injection lock, not a flag on balanced decisions of a slipping phase). A target that lies outside every band (on the tuning curve, by more than 1% past the search's thresholds) must give cal_fail instead, with the failed-calibration checks |
-| standby_n{8,9,10} | locked, 100 cycles, standby requested for 100 cycles | locked in TRACK at the request; INJ falls, then RUN, then EN (strictly in that order, EN within 6 cycles), STANDBY at EN's fall; the DAC code and band do not change from INJ's fall to the release; the ring stopped and INJ, RUN, EN low through standby |
+| standby_n{8,9,10} | locked, 100 cycles, standby requested for 100 cycles | locked in TRACK at the request; INJ falls, then RUN, then EN (strictly in that order, EN within 6 cycles), STANDBY at EN's fall; the DAC code and band do not change from INJ's fall to the release; the ring stopped and INJ, RUN, EN low through standby; lock low from EN's fall to the release (until commit 106261b only a change of lock during standby was caught) |
 | wake_n{8,9,10} | the release after that standby, until the lock flag (at most 400 cycles), 200 more | EN, then RUN, then INJ (EN within 3.5 cycles, RUN at least SETTLE cycles after EN); RUN rises on the retained DAC code and band; no band change after the wake, no DAC change before INJ; the lock flag within the wake bound below; 90% of the windows after it injected |
 | reference_loss_{high,low}_n10 | locked, 100 cycles, REF stopped after a rising (high) or a falling (low) edge for 20 cycles | ref_lost within 4 reference periods of the last edge (the specification's limit); from the flag until REF returns INJ low, lock low, DAC code and band frozen; ref_lost not cleared before REF returns |
 | reference_return_{high,low}_n10 | REF back, until the lock flag (at most 400 cycles), 200 more | ref_lost clears only after REF is back; INJ never rises while ref_lost; HOLD on the way back; INJ again; the lock flag within the reference return's bound below (111 cycles) of REF's first returning edge; 90% of the windows after it injected |
-| lock_detect_n10 | locked, 100 cycles; the ring's frequency drifts at a tenth of the final step's correction rate for 200 cycles; then a 1% step for 300 cycles | read from the detector's own blocks (its counters and the decision it takes): during the drift at least one block lies between the thresholds (imbalance over 8, under 16; until commit 9232b42 over 4, under 12, the detector's thresholds then) and lock stays high (hysteresis); after the step lock drops within two blocks, at a block of imbalance 16 (12 until 9232b42); lock again once the loop has corrected the step |
+| lock_detect_n10 | locked, 100 cycles; the ring's frequency drifts at a tenth of the final step's correction rate for 200 cycles; then a 1% step for 300 cycles (captured); then a step by 0.96 for 200 cycles (outside the capture range: the ring slips) | the detector's rules at every block of the record, read from its own counters, the decisions it takes and the DIV edges of each reference period, whatever the loop's trajectory: lock rises only after two good blocks (imbalance <= 8 at the final step, the walk's range <= 16) with no slip in the 48 cycles before; once the loop has settled (two such blocks, no slip for 48 cycles) lock is flagged within 49 cycles of the first of them; it falls at the decision after a block of imbalance 16 and within 20 cycles of a slip (a reference period with no DIV rising edge, or two), and for no other reason while the loop stays closed (so a block between the thresholds keeps it: hysteresis). And the disturbances must exercise them: after the 1% step lock drops within 2 x 16 + 2 + 1 cycles and is flagged again once the loop has corrected it; after the slipping step a slip comes and lock is low within 20 cycles of the first. Until commit 106261b the case required a block between the thresholds during the drift, which a one-cycle shift of the cold capture removes (docs/failures/logic-lockdet-check-trajectory.md) |
 | cal_fail_reference_{under,over}_every_band | the ring scaled so that the reference lies under band 0 or over every band; until cal_fail (at most 8000 cycles), 100 more | cal_fail, state FAIL, RUN low and the ring stopped after it, INJ and lock never high; under: only band 0 tried; over: the search reached band 31 and its check at code 31 |
+| every case (check_pins) | | no output bit X or Z at any read, in reset and after it (the simulation ends on one); n1 n0 the case's N select at every read; cnt_rstb equal to RUN; rdata 0 in reset, then CTRL's value at address 0 (the register port idle; a case that writes a register fails here) |
+
+tests/test_logic_checks.py gives each of the five scenario checks (check_standby, check_wake, check_cold,
+check_lockdet, check_calfail) and check_pins a made-up record that passes and records that each must reject:
+lock high through standby, a wrong entry order, a moved code, the ring running in standby; RUN before SETTLE, a
+late lock flag, a DAC change before INJ, uninjected windows; a late cold lock, a band that misses the target, a
+wrong state order, a lock that falls again; INJ or the ring on in a failed calibration, a band tried past band 0,
+no check at code 31; a detector that keeps lock after a slip or after a block of 16, does not flag a settled loop,
+or flags without two good blocks; a wrong N select, cnt_rstb off RUN, a wrong rdata, a pin read as X.
 
 **Bounds** (REF cycles, derived from the logic's constants in benches/logicbench.py):
 - Cold start, from power-up to the lock flag: 3 (reset release and its synchroniser) + SETTLE + 1 (BIAS) +
@@ -408,7 +457,42 @@ fastest band at code 31 20% under it.
 
 ### Results
 
-Run: `signoff sim signoff/mdll.toml logic --out /work/runs/flow2_logic` at commit 7037199 (the register
+Run: `signoff sim signoff/mdll.toml logic --out build/signoff/h1_logic` at commit 106261b plus the working-tree
+changes (the warm close's capture hold in rtl/mdll_ctrl.sv; the bench's new lock-detector rules and slipping
+step, standby's lock check, the pin check of all 13 outputs; the reset test after the release), the model's
+plant with tests/cases/model_params_tt.json, 39 s wall, 69 s CPU: **failures = 0, cases = 22, reset_x = 0**;
+logic_failures, logic_cases and reset_unknown met. No bound, limit or case count changed.
+
+| case | result | what the record shows (at commit 106261b, before the hold, in brackets) |
+|---|---|---|
+| cold_start_{typ,slow,fast}_n{8,9,10} | pass | the same bands and lock flags as before (963, 925, 976; 903, 998, 957; 934, 935, 967), every window after the flag injected |
+| standby_n8, _n9, _n10 | pass | INJ 3.25, RUN 4.25, EN 4.75 cycles after the request; lock low from EN's fall to the release |
+| wake_n8, _n9, _n10 | pass | lock flag 92.8, 92.8, 92.8 cycles after the release (92.8, 89.8, 92.8; bound 131); every window injected |
+| reference_loss_high_n10, _low_n10 | pass | ref_lost 3.60 and 3.25 periods after the last edge |
+| reference_return_high_n10 | pass | lock flag 72.5 cycles after REF's return (71.5); 201 of 201 windows injected |
+| reference_return_low_n10 | pass | lock flag 81.0 cycles after REF's return (83.0, with only 176 of 200 windows injected: FAIL); 201 of 201 windows injected |
+| lock_detect_n10 | pass | drift blocks 2, 4, 14, 10, 10, 2, 4, 2, 2, 6, 2, 6, lock held; 1% step: lock dropped 19 cycles after it (block of 16), again 99 cycles after it; slipping step: the first slip 11 cycles after it, lock low 12 cycles after the slip (10 slips); the rules held at every block: 2 declarations (one judged after a settled loop), 1 drop at a block of 16, 1 at a slip |
+| cal_fail_reference_under_every_band, _over_ | pass | cal_fail at 41 and 397 |
+| every case (check_pins) | pass | n1 n0, cnt_rstb and rdata (CTRL = nsel from cycle 4) as they must be; no X or Z read |
+
+**The fault**, on this logic: the project copied to /tmp/h1_fault (build/ left out), `patch -p1 <
+tests/faults/watchdog_tight_ignored.patch`, `python3 benches/logicbench.py` there (37 s wall): failures = 2 of 22,
+reference_loss_high_n10 and reference_loss_low_n10 (ref_lost 6.61 and 6.41 periods after the last edge, past 4),
+while the clean logic fails none: the [[fault]] entry (fails = "spec:logic_failures") can now count as caught.
+
+**The model bench with the hold**: `signoff sim signoff/mdll.toml model --corner tt --out build/signoff/h1_model_tt`
+(commit 106261b plus the working tree of that time, which also held uncommitted changes to benches/modelbench.py,
+model/loop.py, model/jitter.py and scripts/measure.py outside the logic; the model on block parameters from its
+own simulations of the schematic at tt, the RTL through cocotb; 659 s wall, 1828 s CPU): cold_start_us = 9.35
+(worst N = 10; N = 8 9.21, N = 9 8.67) and wake_us = 0.6075 (worst N = 9; N = 8 0.5875, N = 10 0.5775), both rows
+met; jitter 24.48 ps (missed, as before; it does not depend on the logic). Against the README's 9.39-9.48 and
+0.697 us (earlier runs, other block parameters). To separate the logic's part, the model's scenarios alone
+(model/loop.py cold_start_case and wake_case, 3000 cycles and a 400-cycle wake, two at a time, 24 s) were run
+again on that run's params.json with the RTL of commit 106261b: cold 9.210, 8.670, 9.350 us and wake 0.5875,
+0.6675, 0.5775 us at N = 8, 9, 10. So the hold leaves every cold start and the wakes at N = 8 and 10 as they
+were and brings the wake at N = 9 from 0.6675 to 0.6075 us; the rest of the difference is the parameters.
+
+Before the hold: `signoff sim signoff/mdll.toml logic --out /work/runs/flow2_logic` at commit 7037199 (the register
 stages), the model's plant with the parameters measured on the schematic at tt
 (tests/cases/model_params_tt.json), 46 s wall on 8 shared cores: **failures = 1, cases = 22, reset_x = 0**.
 The row logic_failures is missed (one case); logic_cases and reset_unknown are met. The same bench at commit
