@@ -211,10 +211,10 @@ def run_ngspice(deck_lines, folder, name, minutes=30):
 
 
 # A deck's own time-out is never under DECK_MINUTES, which is never under signoff's budget for any bench that
-# runs decks through this module (signoff/mdll.toml minutes, at most 100; tests/test_schedule.py holds the two
+# runs decks through this module (signoff/mdll.toml minutes, at most 110; tests/test_schedule.py holds the two
 # together): the time-out is there to end a hung ngspice, and signoff's budget for the bench is the limit that
 # binds. No bench chooses a time-out, a parallelism or an order from the machine's load (docs/ci.md).
-DECK_MINUTES = 100
+DECK_MINUTES = 110
 
 
 def _run_once(deck_lines, folder, name, minutes):

@@ -46,11 +46,15 @@ The clean-clone runs on record, their wall times and where the time went: the se
   branch of the core otherwise, some 0.8 GB for a band deck and 2.2 GB for the loop's main run by the end, and some
   40 ngspice at once would not fit in the machine's 24 GB. With `save`, a band deck peaks at 0.41 GB (tt -40 C).
 - **Budgets.** Every run shares the cores with some 25 others until near the end of the check, so each bench's
-  `minutes` in signoff/mdll.toml is 100 for the band, loop, agreement and model benches and the flow (until commit
-  0f0d94d: 90, 100, 90, 90 and 60), and a deck's own time-out in the benches (mdllbench.DECK_MINUTES) is 100, never
+  `minutes` in signoff/mdll.toml is 110 for the band, loop, agreement and model benches and the flow (until commit
+  0f0d94d: 90, 100, 90, 90 and 60), and a deck's own time-out in the benches (mdllbench.DECK_MINUTES) is 110, never
   under the bench's budget (85 before, under the band bench's 90: the time-out, not the budget, ended the band runs
-  of the failed run). A budget catches a hung run; the clean-clone run is held to 60 % of it for every run (the
-  runs' table below gives each run's start, end and CPU).
+  of the failed run). A budget turns a hung run into a failed check whose report still prints before CI's own
+  cut-off at 120 minutes (the build before the check and the faults' part after it take a few minutes), and it is
+  as long as that allows, so that a host slower than this one is failed by no time-out while every run shares the
+  cores: the clean-clone run is held to 60 % of it (66 minutes) for every run, so a host 1.67 times slower still
+  ends every run inside its budget (CI's own 7200 s bind first there). The runs' table below gives each run's
+  start, end and CPU.
 - **The report whatever the verdicts.** make signoff prints the IP's log as it runs, then the drawn ring's log, both
   verdict lines and signoff/pending, and only then exits (non-zero unless each verdict is SIGNOFF PASS or OPEN). Until
   commit bd7c144 a failing `signoff run ... | tee` stopped the recipe under pipefail before any of them was printed.

@@ -15,6 +15,6 @@ bench's 90-minute budget. The model bench took 4 or 2 block simulations at a tim
 
 **Fix (commits 106261b, bd7c144, 0f0d94d):** one priority for every process and no choice from the load (the model's
 block simulations two at a time always; tests/test_schedule.py fails on a bench that reads the load or lowers its
-priority); every deck's own time-out 100 minutes, never under a bench's budget (tested against signoff/mdll.toml);
-the band, agreement, model and flow budgets 100 minutes; make signoff prints both logs, both verdicts and
+priority); every deck's own time-out 110 minutes, never under a bench's budget (tested against signoff/mdll.toml);
+the band, loop, agreement, model and flow budgets 110 minutes (0f0d94d: 100, then 110); make signoff prints both logs, both verdicts and
 signoff/pending before it exits. docs/ci.md, How the work is scheduled.
