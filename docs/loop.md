@@ -316,3 +316,16 @@ read), and every figure is the baseline's to its printed digits:
 
 signoff's rows from this one run: lock_typical, lock_corners, relock, det_jitter and power not measured,
 min_phase and standby_power missed, refloss_flag and holdover met; `signoff sim` exits 1 on it.
+
+## The loop bench with the logic's warm-capture lag (commit 2def2a6)
+
+`signoff sim signoff/mdll.toml loop --corner tt --at nsel=10 --out build/signoff/lead_loop_tt10` on the working
+tree of commit 2def2a6 (the logic's warm capture held off ACQ_LAG = 6 reference cycles after the boost: docs/logic.md;
+schematic, the RTL co-simulated through a Verilator library rebuilt by `make cosim`), on the 8-core machine beside
+three to six other one-thread simulations: 29.2 minutes wall, 1747 CPU s (the bench's own `bench cpu` line; 1740 s
+of it in its ngspice). Presets band 27, preset code 14, as before. Not locked before standby (largest injected-cycle
+error over the last 10 cycles 36.47 ps; 36.5 in the design review's clean-clone run of 2cc74c2), relock not
+measured (the error does not stay within 15 ps after wake), min_phase 38.99 % (39.13 % before: the wake's capture
+now starts six cycles later), refloss 3.679 cycles, holdover 0.825 %, standby 189.54 uW, power while unlocked
+2.963 mW; presets_steps_per_cycle_min and probe_steps_per_cycle_min 54. The other nine closed-loop runs were not
+run on this commit outside CI.
