@@ -161,3 +161,109 @@ This is short of the 40 % aimed at. What stands in the way, measured:
 
 Not taken: the 11-16 % of CPU it saves (about 90 s of CI's wall time) came with figures moved by up to 0.3 %
 (more than the step's own error at tt -40 C code 31), and ss and 125 C were not run with it.
+
+## Tried and not taken: cuts of the step, of the tolerances and ngspice's device bypass (CPU time)
+
+The bench is unchanged (benches/bands.py of 106261b). What was measured before any cut, and what each cut did.
+
+Runs: `signoff sim signoff/mdll.toml bands --corner CORNER --at temp=TEMP --out build/signoff/h4_NAME`: the
+unchanged bench (h4_base_*) in a worktree of commit 106261b; each changed one in a worktree of a later commit of
+main (7fd333f for h4_ref80_tt_m40, a674551 for the bypass runs; benches/bands.py, the circuits and the band deck
+as at 106261b: each run's decks differ from h4_base_tt_m40's only by the change named, compared line by line, and
+the netlists and model header are the same files) with that one change to benches/bands.py (none of them is in
+the bench). CPU s: /usr/bin/time's user + system of the whole command (both decks
+side by side, and the Python), one run at a time on the shared machine (load average 3-9 from other jobs, so
+some +-15 % on CPU seconds); iterations, time points and matrix-load seconds are ngspice's own (each deck's
+rusage, both decks added). Schematic, estimated wire loads; no model, no extracted layout.
+
+The unchanged bench:
+
+| corner | CPU s | wall | transient iterations | time points (rejected) | matrix load s | f_low_mhz | f_high_mhz | overlap_pct (bands) | span_margin_pct | lsb_period_ps (min) | steps_per_cycle_min | settling drift % |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt -40 | 594 | 5:12 | 288.8k | 65.7k (5.8k) | 435 | 463.97 | 1376.39 | 6.87576 (0, 1) | 1.99554 | 5.84576 (4.15506) | 56 | -0.053 (band 30, code 0) |
+| ff -40 | 1082 | 9:28 | 384.0k | 88.6k (8.2k) | 816 | 697.545 | 1799.12 | 6.29624 (0, 1) | 1.39528 | 3.75216 (2.92649) | 57 | -0.053 (band 31, code 0) |
+| ss 125 | 668 | 6:04 | 185.6k | 46.0k (3.1k) | 507 | 266.847 | 1050.06 | 24.04 (0, 1) | 19.4918 | 25.3036 (11.5222) | 56 | -0.365 (band 28, code 0) |
+
+Every figure is the one on record for the pacer (the "after" column above), to the printed digit; the
+iterations are those on record too (288k, 384k, 185k).
+
+**The figures' own accuracy** (tt -40 C): the same bench with the step made finer throughout (FINE_POINTS 80
+instead of 54 and COARSE 1.0 instead of 0.6: 80 points a cycle of the bound in the settling and the spare too;
+83 the fewest in a read cycle; 420.2k iterations, 1079 CPU s; h4_ref80_tt_m40) against the unchanged bench: each
+band's frequency within -0.117..+0.063 % at code 0 and -0.021..+0.161 % at code 31 (bands 28-31 the most, read
+0.08-0.12 % lower at code 0 and 0.12-0.16 % higher at code 31); f_low_mhz +0.017 % (464.05), f_high_mhz +0.161 %
+(1378.60), overlap_pct -0.004 points (6.87176, bands 0, 1 as before), the overlap of any adjacent pair within
+0.28 points (bands 30, 31), span_margin_pct -0.004 points, lsb_period_ps +0.35 %, lsb_period_min_ps +1.6 %,
+settling drift -0.058 %. So a band's frequency from this bench is good to about 0.16 % and an adjacent pair's
+overlap to about 0.3 points: more than the step alone gives by the 4-band deck above (its 1377.06, 1377.79 and
+1379.69 MHz at 32, 36 and 60 points a cycle fit f = f_inf (1 - 2.73 / N^2) within 0.05 MHz: 0.08 % at the 58
+points a cycle of the fine step), likely because a finer step also moves the ring's phase at each band change,
+which the later bands remember (docs/failures/bands-dwell-memory.md). A cut had to keep each figure within that of the
+unchanged bench at the same corner, keep steps_per_cycle_min at 50 or more and the settling check as it is.
+
+**Each band's settling, from the unchanged runs' own waveforms**: the time after its change from which the ring's
+frequency over 3 cycles stays within 0.1 % of the band's read (bands other than 24):
+
+| corner | code 0: least / median / most (ns) | code 31 | band 24 (code 0, 31) |
+|---|---|---|---|
+| tt -40 | 5.8 / 8.2 / 10.8 (2 of 31 bands by 6 ns, 14 by 8 ns) | 1.8 / 4.4 / 9.1 (27 by 6 ns) | 66, 67 |
+| ff -40 | 4.3 / 5.6 / 9.7 (22 by 6 ns) | 1.5 / 3.4 / 8.9 (28 by 6 ns) | 67, 68 |
+| ss 125 | 14.0 / 15.1 / 17.0, and bands 2, 3, 8, 26 and 27 not within 0.1 % by the end of their read | 9.7 / 11.6 / 14.1 | 60, 67 |
+
+A band change steps the generator's current (the K(band) legs into VCP1 and VCQ, and at band 24 the extra leg
+through its two series switches), and VCP1's 2.7 pF of long-channel gates settle through its diode's 1/gm with
+some 3 ns at -40 C and 10 ns at 125 C (docs/failures/bands-settling.md): at ss 125 C code 0 the frequency still
+falls by 0.2-0.37 % between the two windows, 16 ns after the change. A shorter slot would read those bands
+earlier on their settling and move them by that much, besides the dwell memory: it was not tried again.
+
+**Where the CPU goes** (decks of the bench cut to its first 4 or 8 bands: its deck() with BANDS cut and the stop
+4 ns after the last window, on the model header and netlists of h4_base_tt_m40's run folder, `ngspice -b` with
+signoff's start-up file, one code):
+device evaluation is about three quarters of the analysis time, and the transient takes 4.4-4.7 Newton
+iterations a time point, which the ring's edges set, not the step:
+
+| change (bands, code) | time points | iterations | note |
+|---|---|---|---|
+| none (0-7, 31) | 6373 | 29734 | |
+| LEAD 1.3 instead of 2.5 (0-7, 31): the fine step from 1.3 periods before the first window to 1.3 after the second | 6009 (-5.7 %) | 29524 (-0.7 %) | the fine step's points take fewer iterations each |
+| none (0-3, 31) | 3310 | 15485 | 253 rejected |
+| COARSE 0.2 and a 100 ps cap: a coarser step where nothing is read (0-3, 31) | 2971 (-10 %) | 16372 (+5.7 %) | 400 rejected |
+| a 20 ps cap (0-3, 31) | 4528 | 17537 (+13 %) | 21 rejected |
+| a 20 ps cap, the pacer's phase frozen (PACER_STEP 1e-3) | 4442 | 17289 | the pacer's sines cost no Newton iterations |
+| a 10 ps cap (0-3, 31) | 8845 | 28994 (+87 %) | |
+| abstol 1e-10 and vntol 1e-5; rshunt 1e12; gmin 1e-10 (0-3, 31) | 3293; 3300; 3336 | 15381; 15720; 15738 | no node holds the Newton iterations back |
+| reltol 2.5e-4 and trtol 28 (0-7, 0) | 5977 against 5949 | 31808 against 31159 | the truncation control scales with trtol x reltol: the same step; each band within -0.035..+0.010 % |
+
+So no step cut saves CPU: the iterations are flat around the bench's step (one point in six fewer saves 0.7 % of
+them) and rise when the step grows. The CPU is set by the ring cycles simulated (the schedule, which the dwell
+memory and the settling hold) and by the devices evaluated in each iteration.
+
+**ngspice's device bypass** (`.option bypass=1`: a MOSFET whose voltages and currents moved by less than reltol
+of their size, plus vntol or abstol, since its last evaluation is not evaluated again; some half of the deck's 468
+MOSFETs do not move while the ring runs: the DAC at its fixed code, 159, the bias, the static logic buffers).
+Full runs at tt -40 C, figures against the unchanged bench's (largest per-band difference; the pair whose overlap
+moved most):
+
+| change | CPU s | iterations | matrix load s | f_low_mhz | f_high_mhz | overlap_pct | each band | any pair's overlap | steps_per_cycle_min | settling drift % |
+|---|---|---|---|---|---|---|---|---|---|---|
+| none (h4_base_tt_m40) | 594 | 288.8k | 435 | 463.97 | 1376.39 | 6.87576 | - | - | 56 | -0.053 |
+| bypass=1 (h4_bypass_tt_m40) | 464 (-22 %) | 288.4k | 305 | 463.88 | 1378.15 | 6.90799 | -0.039..+0.291 % (band 31, code 0; code 0 mostly +0.1..+0.28 %) | 0.20 (bands 20, 21) | 56 | -0.155 (band 26, code 0) |
+| bypass=1 reltol=1e-4 trtol=70 abstol=1e-13 (h4_cut_tt_m40) | 686 (+15 %) | 300.7k | 477 | 464.129 | 1377.99 | 6.87552 | -0.031..+0.176 % (band 30, code 31) | 0.19 (30, 31) | 56 | -0.066 |
+| bypass=1 reltol=1e-4 trtol=70 (h4_cut2_tt_m40) | 613 (+3 %) | 300.2k | 419 | 464.161 | 1378.46 | 6.88141 | -0.022..+0.256 % (band 30, code 0) | 0.22 (29, 30) | 56 | -0.085 |
+| bypass=1 reltol=1e-4 trtol=70 vntol=1e-4 (h4_cut3_tt_m40) | 600 (+1 %) | 286.4k | 404 | 463.951 | 1376.63 | 6.81351 | -0.193..+0.313 % (band 31, code 0) | 0.39 (26, 27) | 56 | -0.207 (band 28, code 0) |
+
+At ngspice's reltol (1e-3) the bypass saves a fifth of the CPU because it also holds ring and generator devices
+that are still moving (by up to reltol of their voltage, 1.8 mV at the rail): the bands then read high, by up to
+0.29 % (code 0) against an accuracy of 0.16 %, and the settling drift triples. With reltol 1e-4 (trtol 70 so
+that the step is the same) it holds moving devices for a tenth of that, but then saves nothing: with abstol at
+1e-13 as well the matrix load an iteration did not fall at all (1.59 against 1.51 ms; the off devices' leakage
+moves by more than 1e-13 A, which their current test then refuses); with abstol at 1e-12 it fell by only 7 %
+while the iterations rose by 4 %; a looser vntol (1e-4) saved no CPU either and moved the bands by up to 0.31 %
+(drift -0.21 %). Even the tighter settings moved the bands by up to 0.18-0.26 %, more than the finer step did. On decks cut to bands
+0-7 (code 0, two decks side by side) the same options had given 25-39 % less CPU, with the bands within
++0.11 %; the full runs did not, so only full runs count. docs/failures/bands-bypass-holds-moving-devices.md.
+
+Not run: any changed bench at ff -40 C or ss 125 C (none kept the figures at tt -40 C); a deck without the static
+logic buffers (DC levels on the DAC's code pins, EN and SEL instead of the logic's kit cells: some 50 of the 468
+MOSFETs, a tenth of the device evaluation, and the bench would no longer drive the IP's inputs as the logic does).
+The band bench costs CI what it did: 594, 1082 and 668 CPU s for the runs above at tt -40, ff -40 and ss 125 C.
