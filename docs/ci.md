@@ -166,6 +166,13 @@ Cut since the run of 05d82a5, each measured on one bench at one corner against t
   simulations' time steps). The tune decks keep their 10 ps.
 - ngspice's device bypass (`.option bypass=1`): 12-19 % faster on the loop deck, but ring edges moved by up to
   24 ps and VCTRL by 2.8 mV within 30 ns (docs/loop.md).
+- The band bench's step, tolerances and device bypass (docs/bands.md, commit 106261b and copies, tt -40 C): a band's
+  frequency is good to about 0.16 % (the unchanged bench against itself at 80 points a cycle); each time point costs
+  4.4-4.7 Newton iterations set by the ring's edges, not by the step, so shorter fine-step margins, a coarser step
+  where nothing is read, whole-period windows and looser tolerances saved no iterations; bypass saved 22 % of the
+  CPU and moved bands by up to 0.29 % (with reltol 1e-4 the saving was gone and bands still moved 0.18-0.31 %);
+  each band's settling at code 0 takes 5.8-10.8 ns at tt -40 C and 14-17 ns at ss 125 C, so shorter slots were
+  not run. The band bench is unchanged: 594, 1082 and 668 CPU s alone at tt -40, ff -40 and ss 125 C.
 - ngspice's trtol kept at 7 with the XSPICE devices (`set xtrtol=7`), and the loop's largest step at T/25: the main
   run stays at its largest step nearly everywhere at T/50, and at T/25 min_phase moved by 4.4 points (docs/loop.md).
 - A pilot deck to learn the bands' frequencies before the band bench's runs: 165 CPU s a code, a quarter of a run,
