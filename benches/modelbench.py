@@ -182,7 +182,8 @@ def start_inputs(vdd, ports, levels, dynamic=()):
 def sweep_deck(corner, ports, code, bands, name=None):
     """The core open loop (INJ = 0, N = 10, the counter counting), the ring started from its stopped phase
     (start_inputs: the generator and the DAC's loaded VCTRL settled at the operating point), the DAC at
-    `code`, the bands switched in turn (band_schedule). Its waveforms go to NAME.txt (sweep_cCODE)."""
+    `code`, the bands switched in turn (band_schedule). Its waveforms go to NAME.txt (sweep_cCODE); ngspice's own
+    account of the run (rusage: its time points and analysis seconds) to its log."""
     vdd = corner.vdd
     nbits = band_bits(ports)
     schedule = band_schedule(bands)
@@ -196,8 +197,16 @@ def sweep_deck(corner, ports, code, bands, name=None):
     t_stop = schedule[-1][3] + SWEEP_TAIL
     control = [".control", "set num_threads=1", mb.OP_CONTROL, "set wr_singlescale", "set wr_vecnames",
                "option numdgt=9", "save v(xcore.ring) v(xcore.vctrl) v(ref)", f"tran 5p {t_stop:.6e} 0 {TUNE_TMAX:.3e}",
-               f"wrdata {name}.txt v(xcore.ring) v(xcore.vctrl) v(ref)", "quit", ".endc"]
+               f"wrdata {name}.txt v(xcore.ring) v(xcore.vctrl) v(ref)", "rusage all", "quit", ".endc"]
     return lines + control, schedule
+
+
+def ngspice_account(log):
+    """(accepted time points, analysis seconds: the operating point and the transient) from a deck's `rusage all`
+    in its log, ngspice's own account; None where not printed."""
+    points = re.search(r"Accepted timepoints\s*=\s*(\d+)", log)
+    cpu = re.search(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", log)
+    return (int(points.group(1)) if points else None), (float(cpu.group(1)) if cpu else None)
 
 
 def start_deck(corner, ports, code, band):
@@ -215,7 +224,7 @@ def start_deck(corner, ports, code, band):
     control = [".control", "set num_threads=1", mb.OP_CONTROL, "set wr_singlescale", "set wr_vecnames",
                "option numdgt=9", "save v(xcore.ring) v(xcore.vctrl) v(run) v(ref)",
                f"tran 5p {START_STOP:.4e} 0 {TUNE_TMAX:.3e}",
-               "wrdata start.txt v(xcore.ring) v(xcore.vctrl) v(run) v(ref)", "quit", ".endc"]
+               "wrdata start.txt v(xcore.ring) v(xcore.vctrl) v(run) v(ref)", "rusage all", "quit", ".endc"]
     return lines + control
 
 
@@ -298,6 +307,7 @@ BIAS_TOLERANCE = 2e-3       # VBN and VBP settled: within 2 mV of their final va
 COLD_SLOTS = 3000           # the cold start runs 30 us
 WAKE_AFTER_SLOTS = 400      # the wake is watched for 4 us after the release
 TARGET_MID = 900e6          # the gain bands: the slowest, the fastest and the one nearest 900 MHz
+SETTLED_CYCLES = 200        # the log sums up each cold start's last 2 us (loop.settled)
 
 
 # The project's step rule: at least STEP_RULE time points a ring cycle where a period is read. Each tune and start
@@ -493,7 +503,7 @@ def extract(corner, drift_optional=False, jobs=BLOCK_JOBS):
     # then codes 0 and 31 in the band nearest TARGET_MID
     if mid_band not in ends:
         more0, more31 = sweep_decks(0, [[mid_band]]), sweep_decks(31, [[mid_band]])
-        batch({name: deck for built in (more0, more31) for name, (deck, _) in built.items()}, jobs)
+        logs |= batch({name: deck for built in (more0, more31) for name, (deck, _) in built.items()}, jobs)
         c0 |= more0
         c31 |= more31
     gain = {16: mid_periods}
@@ -551,6 +561,11 @@ def extract(corner, drift_optional=False, jobs=BLOCK_JOBS):
     mb.emit("dac_pole_mhz", 1e-6 / (2 * math.pi * tau), "the DAC filter's pole, loaded by the ring")
     mb.emit("dac_wake_ns", vctrl_wake * 1e9, "EN rising to VCTRL back within 1 mV of its retained level")
     mb.emit("tspc_offset_ps", offset * 1e12)
+    for name in sorted(logs):
+        points, cpu = ngspice_account(logs[name])
+        if points is not None and cpu is not None:
+            print(f"  deck {name}: {points} time points, {cpu:.1f} s of analysis (ngspice's rusage), "
+                  f"{timing[name]:.0f} s wall")
     print("  time points in a ring cycle, fewest over each deck's read windows: "
           + ", ".join(f"{name} {steps}" for name, steps in sorted(STEPS_READ.items())))
     mb.emit("steps_per_cycle_min", min(STEPS_READ.values()),
@@ -590,6 +605,13 @@ def figures(corner, records, elapsed):
         else:
             print(f"N {n}: cold start locked at {t_lock * 1e6:.3f} us (band {pins['band']}, DAC code {pins['dac']} "
                   f"at the end, lock flag {pins['lock']})")
+        try:
+            acc, (least, most) = loop.settled(record, SETTLED_CYCLES)
+            print(f"N {n}: the cold start's last {SETTLED_CYCLES} REF cycles: "
+                  + ("" if acc is None else f"integrator {acc[0]:.3f} LSB ({acc[1]:.3f} to {acc[2]:.3f}), ")
+                  + f"injected-cycle error {least * 1e12:+.1f} to {most * 1e12:+.1f} ps")
+        except loop.LoopError as error:
+            print(f"N {n}: the cold start's end not summed up: {error}")
         record = records[f"wake_n{n}"]
         t_release = loop.release_time(record)
         if loop.lock_after([w for w in record["windows"] if w[0] < t_release - 500 * mb.T_REF], 0.0) is None:

@@ -37,6 +37,30 @@ def lock_after(windows, t_from):
     return measure.lock_time(chosen, LOCK_TOLERANCE, LOCK_SETTLED)
 
 
+def settled(record, cycles=200):
+    """The end of a record, for the log: (mean, least and greatest of the integrator's value in DAC LSB over the
+    last `cycles` REF cycles, or None when the record does not hold the integrator's probe `acc` or it was
+    unknown (-1) in one of them; least and
+    greatest injected-cycle error (s) of the windows in those cycles). The lock criterion is met only if the
+    errors stay within LOCK_TOLERANCE: near a whole DAC code the delta-sigma's LSB toggles are isolated, each
+    a kick of some 0.2 LSB to the ring's phase (docs/failures/model-lock-code-fraction.md). Raises LoopError on
+    a record with no cycles or no window in them."""
+    rows = record["cycles"][-cycles:]
+    if not rows:
+        raise LoopError("the record holds no REF cycle")
+    t_from = rows[0][0] * T_REF
+    errors = [w[1] for w in record["windows"] if w[0] >= t_from]
+    if not errors:
+        raise LoopError(f"no injected window in the record's last {len(rows)} cycles")
+    acc = None
+    if "acc" in record["pins"]:
+        column = record["pins"].index("acc")
+        values = [row[column] / 256 for row in rows]
+        if min(values) >= 0:
+            acc = (sum(values) / len(values), min(values), max(values))
+    return acc, (min(errors), max(errors))
+
+
 def cold_start_case(params_path, nsel, slots):
     """Power-up (EN from the first cycle, every node at rest) for `slots` reference cycles."""
     return {"params": str(params_path), "nsel": nsel, "settle": SETTLE, "phases": [{"cycles": slots}]}

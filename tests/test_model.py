@@ -369,3 +369,42 @@ def test_the_pacer_sets_its_frequency_from_the_step_and_is_quiet_only_in_its_spa
         assert eval(gate, {"tanh": math.tanh, "time": t}) == pytest.approx(expected, abs=1e-6)
     # a PWL corner just before the span's end restarts ngspice's step there
     assert any(line.startswith("vpace_b pace_b 0 pwl(0 0 9.999000e-09 0 1.000000e-08 1)") for line in lines)
+
+
+# ---------------------------------------------------------------- a record's end (model/loop.py settled)
+
+def test_settled_sums_up_the_last_cycles_of_a_record():
+    from model import loop
+    pins = ["k", "dac", "acc"]
+    cycles = [[k, 11, 256 * 11 - 16 * (k % 2)] for k in range(300)]          # 11.0, 10.9375, 11.0, ...
+    windows = [[k * T_REF + 1e-9, (-19e-12 if k == 250 else 3e-12), 1, 0] for k in range(300)]
+    windows.append([50 * T_REF, 40e-12, 1, 0])                                  # before the last 200 cycles
+    acc, (least, most) = loop.settled({"pins": pins, "cycles": cycles, "windows": windows}, 200)
+    assert acc[0] == pytest.approx(11 - 8 / 256) and acc[1] == 10.9375 and acc[2] == 11.0
+    assert least == pytest.approx(-19e-12) and most == pytest.approx(3e-12)
+    # no integrator probe: its figures are not made up; no cycle or no window fails
+    acc, _ = loop.settled({"pins": ["k", "dac"], "cycles": [row[:2] for row in cycles], "windows": windows}, 200)
+    assert acc is None
+    unknown = [row[:2] + [-1 if row[0] == 299 else row[2]] for row in cycles]       # the probe unresolvable once
+    assert loop.settled({"pins": pins, "cycles": unknown, "windows": windows}, 200)[0] is None
+    with pytest.raises(loop.LoopError):
+        loop.settled({"pins": pins, "cycles": [], "windows": windows})
+    with pytest.raises(loop.LoopError):
+        loop.settled({"pins": pins, "cycles": cycles, "windows": windows[:10]}, 200)
+
+
+def test_one_period_code_toggle_kicks_the_next_slot_by_its_charge():
+    """A DAC code one LSB up for one reference period (an isolated delta-sigma toggle) and back: VCTRL ends the
+    period (1 - a) LSB up, a = exp(-T_REF / tau), and the next period's mean is (1 - a)^2 tau / T_REF LSB up (0.196
+    LSB at tau = 40 ns): the kick that puts an isolated toggle past the lock tolerance."""
+    tau = 40e-9
+    plant = Plant(mparams.validate(table(tau=tau)), v_start=LEVEL0 + 3 * LSB)
+    plant.set_pins(0.0, 3, 1, 1, 0, 0, 2)
+    plant.set_pins(20e-9, 4, 1, 1, 0, 0, 2)
+    plant.set_pins(30e-9, 3, 1, 1, 0, 0, 2)
+    a = math.exp(-T_REF / tau)
+    assert (plant.vctrl(30e-9) - LEVEL0) / LSB - 3 == pytest.approx(1 - a, rel=1e-6)
+    t = np.linspace(30e-9, 40e-9, 2001)
+    mean = np.trapezoid([plant.vctrl(x) for x in t], t) / T_REF
+    assert (mean - LEVEL0) / LSB - 3 == pytest.approx((1 - a) ** 2 * tau / T_REF, rel=1e-4)
+    assert (1 - a) ** 2 * tau / T_REF == pytest.approx(0.196, abs=0.001)

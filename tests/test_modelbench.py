@@ -158,3 +158,11 @@ def test_points_per_cycle_rejects_garbled_or_missing_input():
     with pytest.raises(measure.MeasureError):
         measure.points_per_cycle(np.array([0.0, np.nan, 1e-9]), rises, 1e-9, 5e-9)
 
+
+def test_ngspice_account_reads_the_rusage_lines():
+    # as ngspice 45 prints them
+    log = "No. of Data Rows : 3171\nTotal elapsed time (seconds) = 54.215 \nTransient timepoints = 3173\n" \
+          "Accepted timepoints = 3171\nRejected timepoints = 2\nTotal analysis time (seconds) = 50.7716\n" \
+          "Transient analysis time = 50.2603\n"
+    assert modelbench.ngspice_account(log) == (3171, 50.7716)
+    assert modelbench.ngspice_account("ngspice-45 done\n") == (None, None)

@@ -49,7 +49,12 @@ Lock is the transistor loop bench's own criterion, through the same function (sc
 at least 10 cycles. cold_start_us is the time from power-up (EN from the first slot, every node at rest)
 to lock, band search included, the worst of N = 8, 9, 10, over a 30 us run; wake_us is the time from the
 standby release (after 2 us of standby, 3 us after the cold start's lock) to lock, the worst N, over 4 us.
-A run that does not lock prints its length as a lower bound, as the loop bench does.
+A run that does not lock prints its length as a lower bound, as the loop bench does. The log also sums up each
+cold start's last 2 us (model/loop.py `settled`: the integrator's mean and range in LSB, the injected-cycle
+error's range): a lock code within about 0.1 LSB of a whole code puts isolated delta-sigma toggles of some 20 ps
+past the 15 ps tolerance, and the lock is then met only by chance (docs/failures/model-lock-code-fraction.md).
+Each sweep and start deck ends with `rusage all`, and the bench prints each deck's time points and ngspice's
+analysis seconds.
 
 ## The block simulations' time steps
 
@@ -94,6 +99,70 @@ step: after a breakpoint ngspice restarts its step at a tenth of tmax and double
 b + 1.5 tmax + n tmax after each breakpoint b; at 20 ps the reference's corners 122.05 ns and 127 ns lie 1.5 + 246
 steps apart, the time arrives one rounding error short of 127 ns and the step left (2.5e-23 s) is under ngspice's
 smallest: the 'Timestep too small' that all four code-16 sweeps met at 20 ps.
+
+**Tried again, and not taken (commit 2def2a6 and copies): the step, the cliff and the delta-sigma on both edges.**
+The same step came back with its bound from the end bands' code-31 periods (each code-16 deck at 55 points a cycle at
+a bound on its fastest band, at most 50 ps, lowered until its grid clears the deck's breakpoints), and the cliff was
+looked for first, on saved parameter files in Python (no ngspice): it is neither the band search nor the
+acquisition but the settled loop near a whole DAC code, where the first-order delta-sigma's LSB toggles come one at
+a time and each one-period toggle kicks the injected cycle past the 15 ps tolerance
+(docs/failures/model-lock-code-fraction.md, with the scans). The repair found there, the delta-sigma stepping on
+both REF edges (a toggle half a period long, half the kick), made the model's cold start lock at every corner with
+the new step; but the logic then missed setup in the stock flow by 3.67 ns, and with the kick's sum moved before the
+registers by 2.03 ns: a code launched on REF's falling edge has half a period, less the DAC pins' 2 ns output delay
+and the clock tree's 1.3 ns, to reach the pins (docs/failures/logic-dsm-kick-adder.md). The logic and the code-16
+decks' 10 ps stay as they were; the repair needs the pins' timing for a code on both edges, which the plant's
+redesign of the delta-sigma's timing takes up. The runs:
+
+Runs (schematic blocks, model; `signoff sim signoff/mdll.toml model --corner C --out build/signoff/h3_model_C_...`;
+"before": commit 106261b's model files, unchanged, in a worktree of commit 0f0d94d, whose model, rtl and benches
+are 106261b's; "after": a worktree of commit 7fd333f (model, rtl and benches/modelbench.py those of 106261b; its
+benches/mdllbench.py adds only the bench's closing CPU line) with this step; one run at a time, on a machine shared with other simulations, two
+ngspice at a time, at tt two more for the jitter estimate; CPU from /usr/bin/time: 27 % less at ss):
+
+| | ss before (10 ps) | ss after | tt after | ff after |
+|---|---|---|---|---|
+| code-16 decks' steps | 10 ps | 45.5, 35.6, 26.7, 17.2 ps (bands 0-7, 8-15, 16-23, 24-31) | 31.4, 25.5, 19.5, 13.4 ps | 20.8, 17.3, 13.6, 10.1 ps |
+| code-16 decks' time points | 4 x 13619 = 54476 | 3171 + 3996 + 5259 + 7992 = 20418 | 4509 + 5473 + 7112 + 10247 = 27341 | 6652 + 7966 + 10112 + 13536 = 38266 |
+| code-16 decks' wall (s) | 147 + 150 + 155 + 158 = 610 | 54 + 64 + 77 + 116 = 311 (ngspice's analysis 297 s) | 77 + 88 + 167 + 228 = 560 (545 s), beside the jitter estimate | 160 + 190 + 212 + 270 = 832 (813 s) |
+| the core's block decks' time points (tune, start, dac; the quantizer deck's 87.8k points of one flip-flop aside) | 76404 | 42346 (-45 %) | 49274 (-36 % against 76409 with 10 ps, CI's counts of 4a6f983) | 60200 (-21 %) |
+| steps_per_cycle_min | 94 | 60 | 59 | 55 |
+| block_sim_s, block_wall_s | 929, 499 | 669, 388 | 942, 525 | 1418, 820 |
+| the bench's CPU, wall | 970 s, 8:46 | 705 s, 6:49 | 1692 s, 9:09 (with the jitter estimate) | 1457 s, 14:01 |
+| code-16 periods against the 10 ps run's | | +0.023 to +0.103 % (mean +0.055 %) | +0.016 to +0.080 % (mean +0.044 %) against tests/cases/model_params_tt.json | (no 10 ps run at ff) |
+| cold_start_us (worst N) | 9.41 (N = 10; N = 8 7.07, N = 9 7.06) | not printed: N = 9 not locked in 30 us (cold_start_bound_us 30; N = 8 7.06, N = 10 9.22) | 9.35 (N = 10; N = 8 9.21, N = 9 8.67) | 9.60 (N = 9; N = 8 8.40, N = 10 8.56) |
+| wake_us (worst N) | 1.358 (N = 8; N = 9 0.957, N = 10 1.247) | not printed: N = 9 has no lock to wake from (N = 8 1.068, N = 10 1.237) | 0.667 (N = 9; N = 8 0.587, N = 10 0.578) | 0.498 (N = 9; N = 8 0.377, N = 10 0.478) |
+| jitter_ps | (tt only) | (tt only) | 24.48 | (tt only) |
+
+At tt the 10 ps decks were not rerun: CI's clean-clone run of 4a6f983 gave cold_start_us 9.48 (N = 8 9.21, N = 9
+8.73) and wake_us 0.697 (0.538, 0.687), jitter 24.48, with 13619 points in each code-16 deck, and the committed
+tests/cases/model_params_tt.json gives the same cold and wake figures on the RTL of 106261b. Every parameter but
+the code-16 periods is the same in both runs to 0.14 uV and 0.5 ps (the other decks' steps did not change), and the
+periods' move is within the sweep's own error (it reads bands 0.3-0.45 % fast against settled single-band runs,
+below). The cold start at ss, N = 9, is not: the model's lock is brittle to a 0.07 % period change when the lock
+code lies near a whole DAC code, through the delta-sigma's isolated toggles, not the step
+(docs/failures/model-lock-code-fraction.md, which also gives the logic's repair and its figures in the model).
+The tt and ff runs met their rows (ff: not run with 10 ps here; CI's run of 4a6f983 gave cold_start_us 9.39 and
+wake_us 0.488 at ff); the ss run lost cold_start for that reason. At ff the fastest group's band 31 runs at 1710 MHz
+at code 16 (its bound 1805.6 MHz, 5.6 % over), so its step (10.07 ps) is about the 10 ps of before. The bounds lie
+4.6-6.1 % over each group's fastest band at ff, 6.4-8.3 % at tt and 9.7-11.4 % at ss (the code-16 decks' fewest points a cycle
+57 to 62 against the 55 aimed at).
+
+With the delta-sigma on both REF edges and this step (`signoff sim signoff/mdll.toml model --corner C --out
+build/signoff/lead2_model_C`, the working tree of commit 25ebd9b with rtl/mdll_dsm.sv's dual-edge register and
+model/jitter.py's delta-sigma noise at two steps a period; schematic blocks, model; the three corners side by side
+with a loop and a flow run; CPU the bench's own `bench cpu` line), before the flow's miss:
+
+| corner | cold_start_us (worst N) | wake_us (worst N) | jitter_ps | steps_per_cycle_min | block_sim_s, block_wall_s | bench CPU, wall |
+|---|---|---|---|---|---|---|
+| ss | 9.21 (N = 10), met | 1.357 (N = 10), missed as before | (tt only) | 60 | 1069, 602 | 878 s, 10:24 |
+| tt | 9.29 (N = 10), met | 0.618 (N = 9), met | 24.32 (24.48 before: the delta-sigma's part at two steps a period) | 59 | 1186, 651 | 1706 s, 11:11 (with the jitter estimate) |
+| ff | 9.59 (N = 9), met | 0.528 (N = 10), met | (tt only) | 55 | 1542, 903 | 1377 s, 15:27 |
+
+The same delta-sigma in the transistor loop at tt, N = 10 (`signoff sim signoff/mdll.toml loop --corner tt --at
+nsel=10 --out build/signoff/lead2_loop_tt10`, 33.2 min, 1854 CPU s): not locked, the largest injected-cycle error
+over the last 10 cycles before standby 26.89 ps (36.47 with the delta-sigma as it is), min_phase 39.13 %, refloss
+3.681 cycles, holdover 0.824 %, standby 189.57 uW.
 
 ## Figures
 
