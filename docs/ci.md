@@ -163,7 +163,10 @@ Cut since the run of 05d82a5, each measured on one bench at one corner against t
 - The model bench's tune decks at a step that follows each band (1/(55 f) of the deck's fastest band): 43 % fewer
   time points in its block decks and 13 % less CPU at tt, but the model's cold start at ss moved from 9.41 us
   (met) to 29.84 us: the model's lock is that brittle to a 0.07 % change of its periods (docs/model.md, The block
-  simulations' time steps). The tune decks keep their 10 ps.
+  simulations' time steps). The tune decks keep their 10 ps. Tried again at commit 2def2a6 (docs/model.md, Tried
+  again): the ss bench's CPU 970 against 705 s side by side, and the cliff found (isolated delta-sigma toggles near a
+  whole DAC code, docs/failures/model-lock-code-fraction.md); its repair in the logic, the delta-sigma on both REF
+  edges, missed the stock flow's setup at the DAC pins (docs/failures/logic-dsm-kick-adder.md), so not taken.
 - ngspice's device bypass (`.option bypass=1`): 12-19 % faster on the loop deck, but ring edges moved by up to
   24 ps and VCTRL by 2.8 mV within 30 ns (docs/loop.md).
 - The band bench's step, tolerances and device bypass (docs/bands.md, commit 106261b and copies, tt -40 C): a band's
@@ -353,7 +356,8 @@ lost them at the end to the closed-loop chains, the run of 4a6f983 lost them to 
   (signoff/pending lock_typical, lock_corners), not a change of the benches.
 - The model's tune decks (55,000 of its some 100,000 time points at tt) at a step that follows the band: not taken, as
   the model's cold start at ss moved from 9.41 to 29.84 us on a 0.07 % change of the periods (docs/model.md):
-  the model's lock is that brittle, which is itself a finding for the loop's design.
+  the model's lock is that brittle, which is itself a finding for the loop's design: a lock code near a whole DAC
+  code (docs/failures/model-lock-code-fraction.md); the delta-sigma's repair waits for the DAC pins' timing.
 - Fewer simulations at once where they slow each other: the loop runs' main runs took 27-41 % more CPU for the
   same time points beside the lower-priority benches than in the run of 05d82a5. A schedule with fewer
   simulations at once was not measured.
