@@ -7,6 +7,14 @@ the kit's stock flow: OpenROAD-flow-scripts (ORFS, `$FLOW_HOME`), platform sky13
 The figures are from the flow's own reports on its routed and extracted layout (OpenRCX), not from a
 simulation.
 
+**One RC corner at both Liberty corners.** The final extraction (OpenRCX) uses the platform's one rules file,
+$FLOW_HOME/platforms/sky130hd/rcx_patterns.rules (the platform's config.mk, RCX_RULES), and the earlier stages the
+one set of layer resistances and capacitances of its setRC.tcl: nominal wiring. The same parasitics are applied at
+the slow Liberty corner (ss_100C_1v60) and at the fast (ff_n40C_1v95), so the slow corner is not timed at the
+wiring's maximum RC nor the fast (hold) at its minimum. The stock sky130hd platform offers no other RC corner
+(its folder holds one rules file and one setRC.tcl, read on this machine), so the flow times each Liberty corner on
+nominal wiring; the slack figures below carry that, and the row's worst slack is not a worst-RC figure.
+
 ## What runs
 
 `flow/run.sh [WORK]` (default build/flow; the bench gives it `$SIGNOFF_DIR`) empties WORK's results, reports,
