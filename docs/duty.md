@@ -1,5 +1,7 @@
 # Duty bench: the output duty cycle under mismatch (stretch row duty)
 
+*Commits named here that main's history does not hold (1ca6b61) are those of submissions that did not land; their work is on main as commit cf5610c, recovered whole. Their runs are cited as history, not rerun.*
+
 **The row is missed at every corner.** Its limit is 48 to 52 % for the mean plus and minus three sigma of 20
 mismatch samples (statistic "3sigma"). The schematic gives 41.0-51.7 % at tt, 38.5-53.2 % at ss and 43.1-50.5 % at
 ff. Even with no mismatch the CKOUT duty is only 45.3-46.7 %. The row is stretch, so signoff prints the miss and it

@@ -1,5 +1,7 @@
 # The logic (rtl/): states, band search, lock detector, watchdog, standby and wake, registers
 
+*Commits named here that main's history does not hold (7037199, c7a0bb7) are those of submissions that did not land; their work is on main as commit cf5610c, recovered whole. Their runs are cited as history, not rerun.*
+
 Synthesisable SystemVerilog, one module a file; the top is `mdll_ctrl` (its header gives every port and
 the reasoning behind each timing). Clocks: REF (`ref_clk`, 100 MHz) and DIV (`div_clk` = RING/N from
 mdll_count), never the ring. Every flop resets asynchronously; each domain leaves reset on its own

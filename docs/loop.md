@@ -1,5 +1,7 @@
 # The loop bench's run time
 
+*Commits named here that main's history does not hold (5fd45e6, c7a0bb7) are those of submissions that did not land; their work is on main as commit cf5610c, recovered whole. Their runs are cited as history, not rerun.*
+
 The closed-loop transistor bench (benches/loop.py) spends almost all of its time in ngspice stepping at its
 largest time step, T/50 (20 ps at 1.0 GHz): at tt, N = 10, the phase probe's 332 ns took 14,806 time points
 and the main run's 1.72 us 89,925, some 15 to 22 ms a point with three Newton iterations each (`rusage all` on a

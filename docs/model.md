@@ -1,5 +1,7 @@
 # The time-step model
 
+*Commits named here that main's history does not hold (5fd45e6, 2efc978, 9b22ffd, 7037199) are those of submissions that did not land; their work is on main as commit cf5610c, recovered whole. Their runs are cited as history, not rerun.*
+
 `model/` is a Python model of the MDLL at the reference rate, built as a plant (the analog parts,
 model/plant.py) and a controller (the logic's RTL, through cocotb: model/rtl_loop.py) joined by one
 interface, and closed by model/loop.py. Its parameters come from block simulations of the transistor netlists that the model bench
