@@ -369,25 +369,34 @@ def run_side_by_side(calls, width):
     return {name: futures[name].result() for name in names}
 
 
+CPU_FILE = "bench_cpu.txt"     # in the run folder: the bench's CPU line (scripts/ci_jobs.py reads it)
+
+
 def cpu_line(self_usage, child_usage):
-    """The bench's closing line on CPU: user plus system seconds of the bench's own process and of every child it
-    waited for (ngspice, Icarus, OpenROAD), as resource.getrusage gives them. scripts/ci_jobs.py reads it."""
+    """The bench's line on CPU: user plus system seconds of the bench's own process and of every child it waited
+    for (ngspice, Icarus, OpenROAD), as resource.getrusage gives them. scripts/ci_jobs.py reads it."""
     own = self_usage.ru_utime + self_usage.ru_stime
     children = child_usage.ru_utime + child_usage.ru_stime
     return f"bench cpu: {own + children:.1f} s ({own:.1f} s the bench's own process, {children:.1f} s its children)"
 
 
-def _print_cpu_at_exit():
+def _write_cpu_at_exit(folder):
     import resource
-    print(cpu_line(resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)),
-          flush=True)
+    line = cpu_line(resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN))
+    try:
+        (Path(folder) / CPU_FILE).write_text(line + "\n")
+    except OSError:
+        pass                # a run folder gone at exit: the bench's own outcome stands, its CPU is not written
 
 
 def report_cpu_at_exit():
-    """Under signoff (SIGNOFF_DIR set), print cpu_line when the bench's process ends, whatever its outcome."""
+    """Under signoff (SIGNOFF_DIR set), write cpu_line into CPU_FILE of the run folder when the bench's process
+    ends, whatever its outcome. It goes to a file, not to the bench's output, whose last line on a failure is the
+    bench's own reason (signoff quotes it, and a fault's `says` is read from it)."""
     import atexit
-    if os.environ.get("SIGNOFF_DIR"):
-        atexit.register(_print_cpu_at_exit)
+    folder = os.environ.get("SIGNOFF_DIR")
+    if folder:
+        atexit.register(_write_cpu_at_exit, folder)
 
 
 def proc_cpu_seconds(stat_line, ticks_per_second):
@@ -407,5 +416,5 @@ def emit(name, value, unit_note=""):
     print(f"{name} = {value:.6g}" + (f"   {unit_note}" if unit_note else ""), flush=True)
 
 
-# Every command bench that imports this module prints its CPU line at its end under signoff (docs/ci.md).
+# Every command bench that imports this module writes its CPU line at its end under signoff (docs/ci.md).
 report_cpu_at_exit()

@@ -16,8 +16,9 @@ each ngspice deck there (NAME.sp beside its log NAME.log) gives:
 and for each run folder its wall time (its newest file less its oldest) and the bench's printed step figures
 (`... steps_per_cycle_min = N` lines of command.log). A second table (schedule) gives one row a run folder: its
 start and end (its oldest and newest file, in seconds from the oldest file of every folder read), its wall time
-and its CPU seconds (a command bench's closing `bench cpu: X s` line, mdllbench.cpu_line; a deck that signoff ran
-itself prints none, as ngspice's own time lines are wall time, and is written down as such), then the critical path (the run that ended last, with its
+and its CPU seconds (a command bench's `bench cpu: X s` line in its run folder's bench_cpu.txt, mdllbench.cpu_line;
+a deck that signoff ran itself writes none, as ngspice's own time lines are wall time, and is written down as such),
+then the critical path (the run that ended last, with its
 decks in order) and what an idle machine would take: the CPU seconds over the cores, and the longest run's CPU
 seconds, of which the larger bounds it from below (CPU seconds under load are higher than alone: an upper
 estimate of that bound). It judges nothing: it reads what the run left.
@@ -205,17 +206,22 @@ CPU_LINE = re.compile(r"^bench cpu: ([-+\d.eE]+) s\b", re.M)
 
 
 def folder_cpu(folder):
-    """The run's CPU seconds, or None where it printed none. A garbled or repeated CPU line fails."""
-    command = folder / "command.log"
-    if command.is_file():
-        text = command.read_text(errors="replace")
-        found = CPU_LINE.findall(text)
-        if len(found) > 1:
-            raise JobsError(f"{command} has {len(found)} 'bench cpu' lines")
-        if not found and "bench cpu:" in text:
-            raise JobsError(f"{command} has a garbled 'bench cpu' line")
-        return float(found[0]) if found else None
-    return None           # a deck that signoff ran itself (run.log): ngspice prints no CPU seconds
+    """The run's CPU seconds from its bench_cpu.txt (or, for the runs of commits before it, the `bench cpu` line
+    that the bench then printed at the end of its command.log), or None where the run wrote neither. A file or log
+    with a garbled line, or with more than one, fails."""
+    path = folder / "bench_cpu.txt"
+    if not path.is_file():
+        path = folder / "command.log"
+        if not path.is_file():
+            return None       # a deck that signoff ran itself (run.log): no CPU line
+    text = path.read_text(errors="replace")
+    found = CPU_LINE.findall(text)
+    lines = re.findall(r"^bench cpu:", text, flags=re.M)
+    if path.name == "command.log" and not lines:
+        return None           # a bench that wrote no CPU line
+    if len(found) != 1 or len(lines) != 1:
+        raise JobsError(f"{path} holds {len(found)} readable 'bench cpu' lines, not one")
+    return float(found[0])
 
 
 def folder_span(folder):

@@ -108,8 +108,8 @@ def test_an_interactive_decks_commands_count(tmp_path):
 
 def test_schedule_known_runs(tmp_path):
     loop = make_folder(tmp_path)
-    with open(loop / "command.log", "a") as stream:
-        stream.write("bench cpu: 300.0 s (1.0 s the bench's own process, 299.0 s its children)\n")
+    (loop / "bench_cpu.txt").write_text("bench cpu: 300.0 s (1.0 s the bench's own process, 299.0 s its children)\n")
+    os.utime(loop / "bench_cpu.txt", (1100, 1100))
     os.utime(loop / "command.log", (1100, 1100))
     duty = tmp_path / "mdll" / "spec" / "duty" / "tt_sample_1"
     duty.mkdir(parents=True)
@@ -130,10 +130,11 @@ def test_schedule_known_runs(tmp_path):
 
 def test_schedule_the_larger_bound_is_taken(tmp_path):
     loop = make_folder(tmp_path)
-    (loop / "command.log").write_text("bench cpu: 300.0 s (1.0 s x, 299.0 s y)\n")
+    (loop / "bench_cpu.txt").write_text("bench cpu: 300.0 s (1.0 s x, 299.0 s y)\n")
     other = tmp_path / "mdll" / "spec" / "bands" / "tt_temp_-40"
     other.mkdir(parents=True)
-    (other / "command.log").write_text("bench cpu: 500.0 s (1.0 s x, 499.0 s y)\n")
+    (other / "command.log").write_text("f_low_mhz = 464\n")
+    (other / "bench_cpu.txt").write_text("bench cpu: 500.0 s (1.0 s x, 499.0 s y)\n")
     # one core: the sum (800 s) bounds; eight: the longest run (500 s) does
     assert "at least 800 s" in "\n".join(ci_jobs.schedule([tmp_path / "mdll" / "spec"], cores=1))
     assert "at least 500 s" in "\n".join(ci_jobs.schedule([tmp_path / "mdll" / "spec"], cores=8))
@@ -141,11 +142,22 @@ def test_schedule_the_larger_bound_is_taken(tmp_path):
 
 def test_schedule_garbled_or_missing_cpu(tmp_path):
     loop = make_folder(tmp_path)
-    (loop / "command.log").write_text("bench cpu: lots\n")
-    with pytest.raises(ci_jobs.JobsError, match="garbled"):
+    (loop / "bench_cpu.txt").write_text("bench cpu: lots\n")
+    with pytest.raises(ci_jobs.JobsError, match="not one"):
         ci_jobs.schedule([tmp_path / "mdll" / "spec"], cores=8)
-    (loop / "command.log").write_text("no cpu here\n")
+    (loop / "bench_cpu.txt").unlink()
     text = "\n".join(ci_jobs.schedule([tmp_path / "mdll" / "spec"], cores=8))
     assert "| not printed |" in text and "not printed by 1: spec/loop/tt_nsel_10.0" in text
     with pytest.raises(ci_jobs.JobsError, match="cores"):
         ci_jobs.schedule([tmp_path / "mdll" / "spec"], cores=0)
+
+
+def test_schedule_reads_an_older_runs_cpu_line_from_its_log(tmp_path):
+    loop = make_folder(tmp_path)
+    with open(loop / "command.log", "a") as stream:
+        stream.write("bench cpu: 250.0 s (1.0 s x, 249.0 s y)\n")
+    assert "| 250 |" in "\n".join(ci_jobs.schedule([tmp_path / "mdll" / "spec"], cores=8))
+    with open(loop / "command.log", "a") as stream:
+        stream.write("bench cpu: garbled\n")
+    with pytest.raises(ci_jobs.JobsError, match="not one"):
+        ci_jobs.schedule([tmp_path / "mdll" / "spec"], cores=8)

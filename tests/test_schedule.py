@@ -42,3 +42,10 @@ def test_cpu_line_adds_the_bench_and_its_children():
     from types import SimpleNamespace
     line = mb.cpu_line(SimpleNamespace(ru_utime=1.5, ru_stime=0.5), SimpleNamespace(ru_utime=100.0, ru_stime=20.0))
     assert line == "bench cpu: 122.0 s (2.0 s the bench's own process, 120.0 s its children)"
+
+
+def test_the_cpu_line_goes_to_the_run_folder_not_the_output(tmp_path, capsys):
+    # a failing bench's last output line is its reason, which signoff quotes and a fault's `says` reads
+    mb._write_cpu_at_exit(tmp_path)
+    assert capsys.readouterr().out == ""
+    assert (tmp_path / mb.CPU_FILE).read_text().startswith("bench cpu: ")

@@ -58,10 +58,12 @@ The clean-clone runs on record, their wall times and where the time went: the se
 - **The report whatever the verdicts.** make signoff prints the IP's log as it runs, then the drawn ring's log, both
   verdict lines and signoff/pending, and only then exits (non-zero unless each verdict is SIGNOFF PASS or OPEN). Until
   commit bd7c144 a failing `signoff run ... | tee` stopped the recipe under pipefail before any of them was printed.
-- **CPU seconds a run.** Every command bench prints `bench cpu: X s` at its end under signoff (mdllbench.cpu_line:
-  the bench's process and every child it waited for), and `scripts/ci_jobs.py --schedule 8` reads them into the
-  runs' table with each run's start and end from its folder's files; decks that signoff runs itself (the duty
-  samples, the drawn ring's runs) print no CPU seconds (ngspice's own time lines are wall time).
+- **CPU seconds a run.** Every command bench writes `bench cpu: X s` into its run folder's bench_cpu.txt at its
+  end under signoff (mdllbench.cpu_line: the bench's process and every child it waited for; a file, not the output,
+  whose last line on a failure is the bench's reason: docs/failures/ci-cpu-line-hid-fault-reason.md), and
+  `scripts/ci_jobs.py --schedule 8` reads them into the runs' table with each run's start and end from its folder's
+  files; decks that signoff runs itself (the duty samples, the drawn ring's runs) write no CPU seconds (ngspice's
+  own time lines are wall time).
 
 The machine: 8 vCPUs. Two measurements of what they deliver at once, on different decks: the loop bench's probe
 deck (the logic co-simulated), 54 s alone, took 88-94 s each with eight copies at once (docs/loop.md: about 4.8
