@@ -34,28 +34,30 @@ KLayout deck and in Magic's rules, capacitance extracted, and ring_high judged o
 (docs/layout.md); every other row is judged on the schematic (signoff/mdll.toml), with estimated wire loads.
 Met on the schematic: the band rows (range_low, range_high, band_overlap) at tt, ss and ff, -40 and 125 C, with
 the five-bit band bank ring (docs/bands.md); the reference-loss flag and the holdover in the loop bench; the
-model's cold start at tt, ss and ff (docs/model.md); the logic bench's case count and its reset test. The
+model's cold start at tt, ss and ff and its wake at tt and ff (docs/model.md); the logic bench, every one of its 22
+cases (logic_failures), its case count and its reset test, which samples every output during reset and after its
+release (docs/logic.md). The
 injection is a clean phase reset: the mux's own select latch opens on the ring's fall and closes once the
 reference has taken the mux, and the injected cycle's error at the quantizer's flip is -6.8 ps at tt
 (docs/injection.md). The integrator steps back at the end of each slew and ends at a 1/64-LSB step
 (rtl/mdll_integrator.sv). Not met yet, with the reasons in signoff/pending: the transistor loop does not lock
 within 50 reference cycles (every window is injected, but one DAC LSB is worth some 75 ps at the quantizer at tt
 and the loop's delay is seven to nine samples: docs/attempts/lock_typical-4.md to -7.md), so the rows read after
-lock are unmeasured; min_phase; the model's wake at ss and its jitter estimate; one logic bench case (the return
-of a low reference; docs/attempts/logic_failures-1.md); the drawn ring's ring_high (834.8 MHz at ss -40 C
+lock are unmeasured; min_phase; the model's wake at ss and its jitter estimate; the drawn ring's ring_high (834.8 MHz at ss -40 C
 extracted, 0.80-0.82 of its schematic) and its LVS match, which waits for the leaf files to lose their estimated
 wire loads (the layout matches them without those lines: `make layout-check`). The logic goes through the stock
-OpenROAD flow (flow/run.sh, sky130hd, slow and fast corners, 5% derate) with setup +0.2135 ns and hold +0.0867 ns,
-0 violations and the 5% derate (`signoff sim signoff/mdll.toml flow` at commit 7037199, routed and extracted
-layout; the REF domain's count arithmetic has register stages, docs/flow.md). The stretch row duty (output duty cycle, 48-52 % on three sigma of 20 mismatch samples)
-is missed on the schematic at every corner (`make duty` at each corner, commit 1ca6b61): 41.0-51.7 % at tt,
-38.5-53.2 % at ss and 43.1-50.5 % at ff, and 45.3-46.7 % with no mismatch. The ring's stages pull up more slowly
+OpenROAD flow (flow/run.sh, sky130hd, slow and fast corners on the platform's one nominal RC corner, 5% derate) with
+setup +0.1268 ns and hold +0.1089 ns, 0 violations and the 5% derate (the clean-clone CI run of 407da66, routed and
+extracted layout; the REF domain's count arithmetic has register stages, docs/flow.md). The stretch row duty (output duty cycle, 48-52 % on three sigma of 20 mismatch samples)
+is missed on the schematic: 41.0-51.7 % at tt (the clean-clone CI run of 407da66, 20 samples); 38.5-53.2 % at ss and
+43.1-50.5 % at ff, and 45.3-46.7 % with no mismatch, in `make duty` at each corner at commit 1ca6b61 (not on main:
+its work is in cf5610c), with the duty deck before its shorter probes (not rerun at ss and ff since). The ring's stages pull up more slowly
 than they pull down, and the output buffer's near-minimum first stage adds most of the spread (docs/duty.md).
 
 ## Results
 
 <!-- RESULTS BEGIN (written by scripts/readme_results.py) -->
-Made by `CI=true bash .ci/run on a clean clone (make test, 4446 s)` at commit 4a6f983 (the whole `signoff run signoff/mdll.toml`); every status is
+Made by `CI=true bash .ci/run on a clean clone (make test; the faults' part failed, see below)` at commit 407da66 (the whole `signoff run signoff/mdll.toml`); every status is
 signoff's own. 'schematic' is the transistor netlists of circuits/ with estimated wire loads; no row
 comes from an extracted layout yet; the model rows (cold_start, wake, jitter, model_agreement) come from
 the Python time-step model on this corner's block simulations (jitter: an estimate from device noise).
@@ -69,21 +71,21 @@ the Python time-step model on this corner's block simulations (jitter: an estima
 | lock_corners | the same lock at every corner, at both ends of the multiplication | at most 50 |  | cycles |  |  |  | not measured |
 | relock | reference cycles from injection re-enable after wake until the injected cycle's period error stays within 15 ps | at most 12 |  | cycles |  |  |  | not measured |
 | det_jitter | reference-rate deterministic jitter after lock, before trim: peak-to-peak spread of the output periods over 20 reference cycles | at most 30 |  | ps |  |  |  | not measured |
-| min_phase | shortest high or low phase at the output, as a share of the nominal period, through standby entry, wake and reference loss | at least 40 | 26.421 | % | ss nsel=10 | 26.421 | 45.026 | missed on the schematic |
-| refloss_flag | nominal reference periods from the last reference edge until reference loss is flagged | at most 4 | 3.7017 | cycles | tt nsel=8 | 3.1736 | 3.7017 | met on the schematic |
-| holdover | largest output frequency error on frozen codes after reference loss, as a share of N times the reference | at most 3 | 0.89644 | % | ss nsel=8 | 0.31698 | 0.89644 | met on the schematic |
+| min_phase | shortest high or low phase at the output, as a share of the nominal period, through standby entry, wake and reference loss | at least 40 | 26.421 | % | ss nsel=10 | 26.421 | 45.298 | missed on the schematic |
+| refloss_flag | nominal reference periods from the last reference edge until reference loss is flagged | at most 4 | 3.7005 | cycles | tt nsel=8 | 3.1736 | 3.7005 | met on the schematic |
+| holdover | largest output frequency error on frozen codes after reference loss, as a share of N times the reference | at most 3 | 0.89644 | % | ss nsel=8 | 0.3177 | 0.89644 | met on the schematic |
 | power | supply power while locked at 1.0 GHz, output buffer and logic's analog interface included | at most 12 |  | mW |  |  |  | not measured |
 | standby_power | supply power in standby | at most 50 | 189.54 | uW | tt nsel=10 | 189.54 | 189.54 | missed on the schematic (stretch) |
 | cold_start | power-up to lock, band search included, worst of N = 8, 9 and 10 | at most 20 | 9.48 | us | tt | 9.39 | 9.48 | met on the schematic |
-| wake | standby release to lock on retained codes, worst of N = 8, 9 and 10 | at most 1 | 1.3575 | us | ss | 0.48751 | 1.3575 | missed on the schematic |
+| wake | standby release to lock on retained codes, worst of N = 8, 9 and 10 | at most 1 | 1.3575 | us | ss | 0.53751 | 1.3575 | missed on the schematic |
 | jitter | integrated rms jitter, 100 kHz to 50 MHz, at 1.0 GHz: an estimate from device noise (.noise and impulse-sensitivity runs), not a noise simulation | at most 8 | 24.48 | ps | tt | 24.48 | 24.48 | missed on the schematic |
 | model_agreement | the model's settling time after a phase step against the transistors', as a share of the transistors'; the step is in the quantizer's phase error (the phase the ring gathers over its N-1 free-running cycles), made by a DAC code kick | at most 20 |  | % |  |  |  | not measured |
-| duty | output duty cycle under mismatch, ring and buffer bench | at least 48, at most 52 | 41.022 | % | tt, 3sigma of 20 samples | 41.022 | 51.722 | missed on the schematic (stretch) |
-| logic_failures | failed cases of the self-checking bench that closes the logic's loops around the model, a calibration that can't succeed among them | at most 0 | 1 | cases | tt | 1 | 1 | missed |
+| duty | output duty cycle under mismatch, ring and buffer bench | at least 48, at most 52 | 41.021 | % | tt, 3sigma of 20 samples | 41.021 | 51.729 | missed on the schematic (stretch) |
+| logic_failures | failed cases of the self-checking bench that closes the logic's loops around the model, a calibration that can't succeed among them | at most 0 | 0 | cases | tt | 0 | 0 | met |
 | logic_cases | self-checking cases run: cold start with band search, wake, standby, reference loss, lock detection, a failed calibration | at least 6 | 22 | cases | tt | 22 | 22 | met |
 | reset_unknown | output bits unknown after reset, Icarus reset test | at most 0 | 0 | bits | tt | 0 | 0 | met |
-| flow_setup | worst setup slack of the routed logic at the slow and fast corners, 5% derate | at least 0 | 0.2135 | ns | tt | 0.2135 | 0.2135 | met |
-| flow_hold | worst hold slack of the routed logic at the slow and fast corners, 5% derate | at least 0 | 0.0867 | ns | tt | 0.0867 | 0.0867 | met |
+| flow_setup | worst setup slack of the routed logic at the slow and fast corners, 5% derate | at least 0 | 0.1268 | ns | tt | 0.1268 | 0.1268 | met |
+| flow_hold | worst hold slack of the routed logic at the slow and fast corners, 5% derate | at least 0 | 0.1089 | ns | tt | 0.1089 | 0.1089 | met |
 | flow_violations | detailed-route DRC and antenna violations of the routed logic | at most 0 | 0 | markers | tt | 0 | 0 | met |
 | flow_derate | on-chip derate that the flow's timing applied, early and late, on cells and nets | at least 5 | 5 | % | tt | 5 | 5 | met |
 <!-- RESULTS END -->
@@ -104,15 +106,19 @@ built stand in [signoff/pending](signoff/pending), which every CI run prints.
 
 `make test` is the test command that CI (`.ci/run`) calls. `make signoff` runs the drawn ring's configuration
 beside the IP's (with `-j 2`), and the IP's with `-j` at three times the cores (SIGNOFF_JOBS: 24 of its 41
-specification runs at once); the band and model benches take a lower CPU priority than the closed-loop runs, and
-the circuit faults are caught by block checks of seconds (benches/bank.py, benches/dacfilter.py); decks keep only
-the vectors they write, and every bench counts its own time points a ring cycle and fails under the step rules
-(docs/ci.md). CI's time is set by the sum of its simulations over what this machine's eight busy cores deliver,
-and the ten closed-loop transistor runs are the largest part of it. The clean-clone run of commit 4a6f983
-(`CI=true bash .ci/run`, 8 cores, empty HOME) was green in **4446 s** (74 minutes): the IP's specification check
-OPEN in 4347 s, its faults' part in 37 s (1313 s in the run of 05d82a5, 5322 s in all), the drawn ring's
-configuration beside them (SIGNOFF OPEN), about a minute of install, build and tests; still far over the 2700 s
-this project holds itself to (signoff/pending, ci_time). Where the time goes, deck by deck, and what was cut and
+specification runs at once, every long chain from the start); every process has one priority and no bench chooses
+its parallelism, order or span from the machine's load; each long bench's budget and each deck's own time-out is 110
+minutes; the report (both logs, both verdicts, signoff/pending) is printed whatever the verdicts, then the exit
+status. The circuit faults are caught by block checks of seconds (benches/bank.py, benches/dacfilter.py); decks keep
+only the vectors they write, and every bench counts its own time points a ring cycle and fails under the step rules
+(docs/ci.md). CI's time is set by the sum of its simulations over what this machine's eight busy cores deliver, and
+the ten closed-loop transistor runs are the largest part of it. The clean-clone run of commit 407da66
+(`CI=true bash .ci/run`, 8 cores, empty HOME) took **4752 s** (79 minutes; the IP's signoff run 4696 s) and was red:
+its specification check was OPEN, but its faults' part failed, because the benches' new CPU line, printed last, hid
+the two circuit faults' reasons (mended at fad5f30: the line goes to a file of the run folder; both fault commands
+rerun alone print their reasons; docs/failures/ci-cpu-line-hid-fault-reason.md). No whole CI has run on the mended
+commit. The run of 4a6f983 before it was green in 4446 s. Both are over the 3600 s this project holds itself to
+(signoff/pending, ci_time): the ff loop runs, the longest chains, end last under one priority. Where the time goes, deck by deck, and what was cut and
 tried: docs/ci.md. Other targets: `make bands` (the transistor band
 bench and its tuning curves, `CORNER=ss` for another corner), `make bench-ring` and likewise `bench-tspc`,
 `bench-count`, `bench-dac`, `bench-bias`, `bench-buf` (each block's own bench), `bench-bank` and `bench-dacfilter` (the block checks that catch the circuit faults), `make behavioural` (the loop
@@ -182,7 +188,7 @@ Faults (signoff/mdll.toml and signoff/ring.toml, each a slip a designer could ma
 
 | fault | the slip | the check that must catch it |
 |---|---|---|
-| watchdog_tight_ignored | the watchdog waits for four empty DIV periods in the loop's states too, as in the band search (logic) | logic_failures (caught by the logic bench, but the row fails on the clean logic too, so it stands in signoff/pending) |
+| watchdog_tight_ignored | the watchdog waits for four empty DIV periods in the loop's states too, as in the band search (logic) | logic_failures (the logic bench: reference_loss_high_n10 and _low_n10 fail with it, none on the clean logic) |
 | band_bit4_weight | the band bank's bit 4 with bit 3's weight (circuit) | the band-bank bench (benches/bank.py, seconds): bit 4's switched capacitance 7.22 units against 16; band_overlap misses with it too (-17.1 % at tt -40 C) |
 | dac_filter_cap_small | the DAC's filter capacitor a hundredth of its area, a misplaced decimal point (circuit) | the DAC-filter bench (benches/dacfilter.py, seconds): the filter's time constant 7.97 ns against its 20 ns bound; cold_start misses with it too (the model, on the DAC's measured filter) |
 | ring_layout_tap_missing (signoff/ring.toml) | the n-tap strip under the ring's PMOS sections not drawn (layout) | drc (Magic's n-well tap and latch-up rules) |
