@@ -82,6 +82,21 @@ no figure (tests/test_flowbench.py).
 
 ## Figures
 
+**The clean-clone CI run of commit 407da66** (the logic with the warm capture's lag, commit 2def2a6; the flow's
+run folder build/signoff/mdll/spec/flow/tt of that clone; 1853 s wall beside the rest of CI, 897 CPU s): flow_setup
+**+0.1268 ns** (met; the slow corner, REF, inj_q on REF's falling edge to the pin inj, as before), flow_hold +0.1089 ns
+(the fast corner, asynchronous), 0 violations, 5 % derate; the same figures as the flow run at commit 2def2a6's tree
+(`--out build/signoff/h1_flow`, 555 s). Worst slack of each path group (ns), 6_mdll_corners.rpt:
+
+| corner | check | asynchronous | path delay | DIV | REF |
+|---|---|---|---|---|---|
+| slow | max | 1.8922 | 0.4247 | 0.2612 | 0.1268 |
+| slow | min | 0.3132 | | 0.6098 | 0.5605 |
+| fast | max | 3.1325 | 0.8772 | 2.7409 | 1.9068 |
+| fast | min | 0.1089 | | 0.1480 | 0.1281 |
+
+The figures below are of the earlier runs, kept as history.
+
 Run `signoff sim signoff/mdll.toml flow --out /work/runs/flow2_flow` at commit 7037199 (routed and extracted
 layout; slow and fast Liberty corners; 2 OpenROAD threads, with other simulations on the machine), after the
 RTL's register stages (below, "What missed and what was changed"):
