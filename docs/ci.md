@@ -427,6 +427,15 @@ The run of 4a6f983's deck-by-deck table is in this file's history (git log -p do
 
 ## What stands between this and 2700 s
 
+In the clean-clone run of 407da66 (The runs, above), one priority for every process and every long chain started at
+once: the band, model and agreement runs ended by 3591 s, the loop runs at 3482-4654 s, the last 860 s with fewer than
+eight processes running. Its 21 command runs took 28,741 CPU s under the load (3593 s over eight cores, perfectly
+packed), the seven loop runs 12,745 of them and the three agreement runs 3,324. So neither 3600 s nor 2700 s is in
+reach by the schedule: the closed-loop runs' CPU must come down (their spans following a lock, which the loop does not
+reach yet), and their presets, run at a fifth of a core while some 30 processes share the eight, set when the ff loop
+runs' main runs can start.
+
+
 The specification check's work does not fit in 2700 s on this machine, whatever its order. The run of 4a6f983 kept
 all eight cores busy for most of its 4347 s. Its simulations, each alone on an idle machine, would take roughly
 23,000 CPU s (an estimate from the benches' own CPU lines and the runs on record beside lighter loads in
