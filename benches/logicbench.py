@@ -454,18 +454,6 @@ def block_imbalances(early, k0, k1, width=16):
     return out
 
 
-def detector_blocks(rec, k0, k1, width=16):
-    """The lock detector's own blocks ending in [k0, k1): (cycle, |early - late|), read from its counters
-    (probes u_lockdet.n_cyc and n_early after each REF edge) and the decision the logic takes at the next edge
-    (the early driven in that cycle)."""
-    n_cyc, n_early, early = rec.col["u_lockdet.n_cyc"], rec.col["u_lockdet.n_early"], rec.col["early"]
-    out = []
-    for k in range(max(k0, 0), min(k1, len(early))):
-        if n_cyc[k] == width - 1 and rec.col["loop_on"][k]:
-            out.append((k, abs(2 * (n_early[k] + early[k]) - width)))
-    return out
-
-
 # mdll_lockdet's rules: lock declared after two blocks of imbalance <= BAL at the final step with the walk's range
 # over both <= RANGE and the DIV count exact over at least CSPAN cycles; dropped at a block of imbalance >= UNBAL
 # or a count error (a slip); both one edge after the block's end (LOCKDET_LAT)

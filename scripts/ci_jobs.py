@@ -192,8 +192,8 @@ def run_folders(top):
 
 
 def folder_wall(folder):
-    times = [path.stat().st_mtime for path in folder.iterdir() if path.is_file()]
-    return max(times) - min(times)
+    start, end = folder_span(folder)
+    return end - start
 
 
 def step_figures(folder):

@@ -179,21 +179,16 @@ def period_spread(time, rises, t_from, t_to):
     periods, points). Raises on time points that are not finite or do not rise, rising edges that are not
     finite or not in increasing order, fewer than three edges in the window, or an edge read outside the run."""
     time, rises = np.asarray(time, float), np.asarray(rises, float)
-    if time.ndim != 1 or len(time) < 2 or not np.all(np.isfinite(time)) or np.any(np.diff(time) <= 0):
-        raise MeasureError("the time points must be one-dimensional, finite and rising, two or more")
-    if rises.ndim != 1 or not np.all(np.isfinite(rises)) or np.any(np.diff(rises) <= 0):
-        raise MeasureError("the rising edges must be one-dimensional, finite and in increasing order")
+    if time.ndim != 1 or not np.all(np.isfinite(time)) or rises.ndim != 1 or not np.all(np.isfinite(rises)):
+        raise MeasureError("the time points and the rising edges must be one-dimensional and finite")
     if not (math.isfinite(t_from) and math.isfinite(t_to)) or t_to <= t_from:
         raise MeasureError("the read window is empty or not finite")
+    _, points = steps_per_cycle(time, rises, t_from, t_to)      # checks the order of both
+    spread, periods = peak_to_peak_periods(rises, t_from, t_to)  # the same edges: at least three
     chosen = rises[(rises >= t_from) & (rises <= t_to)]
-    if len(chosen) < 3:
-        raise MeasureError(f"fewer than three edges between {t_from:.4g} s and {t_to:.4g} s")
     if chosen[0] < time[0] or chosen[-1] > time[-1]:
         raise MeasureError("an edge of the window lies outside the run's time points")
-    periods = np.diff(chosen)
-    index = np.searchsorted(time, chosen, side="right")      # the first time point after each edge
-    points = np.diff(index)
-    return float(periods.max() - periods.min()), periods, points
+    return spread, periods, points
 
 
 def mean_power(time, current, volts, t_from, t_to):
