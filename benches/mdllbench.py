@@ -411,9 +411,14 @@ def proc_cpu_seconds(stat_line, ticks_per_second):
     return (int(rest[11]) + int(rest[12])) / ticks_per_second
 
 
+def figure_line(name, value, unit_note=""):
+    """One figure the way signoff reads it: 'name = number', then its note."""
+    return f"{name} = {value:.6g}" + (f"   {unit_note}" if unit_note else "")
+
+
 def emit(name, value, unit_note=""):
-    """Print one figure the way signoff reads it."""
-    print(f"{name} = {value:.6g}" + (f"   {unit_note}" if unit_note else ""), flush=True)
+    """Print one figure the way signoff reads it (figure_line)."""
+    print(figure_line(name, value, unit_note), flush=True)
 
 
 # Every command bench that imports this module writes its CPU line at its end under signoff (docs/ci.md).

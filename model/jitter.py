@@ -505,8 +505,9 @@ def check_steps(steps, rule, what):
 
 
 def figure_line(name, value, note=""):
-    """One figure as signoff reads it, in mdllbench.emit's format: 'name = number', then its note."""
-    return f"{name} = {value:.6g}" + (f"   {note}" if note else "")
+    """One figure as signoff reads it: mdllbench.figure_line, the line mdllbench.emit prints."""
+    import mdllbench as mb
+    return mb.figure_line(name, value, note)
 
 
 def step_figures(frequency_steps, isf_steps, log=print):
