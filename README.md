@@ -116,9 +116,11 @@ the ten closed-loop transistor runs are the largest part of it. The clean-clone 
 (`CI=true bash .ci/run`, 8 cores, empty HOME) took **4752 s** (79 minutes; the IP's signoff run 4696 s) and was red:
 its specification check was OPEN, but its faults' part failed, because the benches' new CPU line, printed last, hid
 the two circuit faults' reasons (mended at fad5f30: the line goes to a file of the run folder; both fault commands
-rerun alone print their reasons; docs/failures/ci-cpu-line-hid-fault-reason.md). No whole CI has run on the mended
-commit. The run of 4a6f983 before it was green in 4446 s. Both are over the 3600 s this project holds itself to
-(signoff/pending, ci_time): the ff loop runs, the longest chains, end last under one priority. Where the time goes, deck by deck, and what was cut and
+rerun alone print their reasons; docs/failures/ci-cpu-line-hid-fault-reason.md). The landing CI of the mended
+commit f51e0f8 was green in 5464 s on its own host; the run of 4a6f983 before them green in 4446 s. All are over
+the 3600 s this project holds itself to (signoff/pending, ci_time, missed after three recorded attempts): some
+30,600 CPU seconds of simulation, half of them the closed-loop transistor runs, on eight cores kept 81 % busy; what
+would bring it down is the plant's (docs/ci.md, What 3600 s needs). Where the time goes, deck by deck, and what was cut and
 tried: docs/ci.md. Other targets: `make bands` (the transistor band
 bench and its tuning curves, `CORNER=ss` for another corner), `make bench-ring` and likewise `bench-tspc`,
 `bench-count`, `bench-dac`, `bench-bias`, `bench-buf` (each block's own bench), `bench-bank` and `bench-dacfilter` (the block checks that catch the circuit faults), `make behavioural` (the loop

@@ -425,37 +425,54 @@ configuration): 5183 s.
 
 The run of 4a6f983's deck-by-deck table is in this file's history (git log -p docs/ci.md).
 
-## What stands between this and 2700 s
+## What 3600 s needs (and 2700 s)
 
-In the clean-clone run of 407da66 (The runs, above), one priority for every process and every long chain started at
-once: the band, model and agreement runs ended by 3591 s, the loop runs at 3482-4654 s, the last 860 s with fewer than
-eight processes running. Its 21 command runs took 28,741 CPU s under the load (3593 s over eight cores, perfectly
-packed), the seven loop runs 12,745 of them and the three agreement runs 3,324. So neither 3600 s nor 2700 s is in
-reach by the schedule: the closed-loop runs' CPU must come down (their spans following a lock, which the loop does not
-reach yet), and their presets, run at a fifth of a core while some 30 processes share the eight, set when the ff loop
-runs' main runs can start.
+The bound is a clean-clone CI green within 3600 s on 8 cores, every run inside 60 % of its budget; three attempts
+are recorded (docs/attempts/ci_time-1.md to -3.md) and the item stays on signoff/pending (ci_time). The CPU seconds
+of the clean-clone run of 407da66, from each command bench's own lines (`cpu <deck>` and `bench cpu` in its run
+folder's command.log), by part:
 
+| part | runs | CPU s | share |
+|---|---|---|---|
+| loop, main runs (146 reference cycles each; 80 at N = 9) | 7 | 9,688 | 32 % |
+| loop, presets and phase probes | 7 | 3,004 | 10 % |
+| agreement, presets and probes | 3 | 1,294 | 4 % |
+| agreement, closed loop to its decision (cycles 48-54) | 3 | 2,009 | 7 % |
+| band bench (two decks a run) | 6 | 6,269 | 20 % |
+| model bench (14 block decks, the model; the jitter estimate at tt) | 3 | 5,437 | 18 % |
+| flow, logic bench | 2 | 969 | 3 % |
+| duty samples (each 61-66 s alone, docs/ci.md above; none printed under signoff) | 20 | about 1,270 | 4 % |
+| the drawn ring's six runs (107 s alone at tt -40 C, below) | 6 | about 640 | 2 % |
+| all | 57 | about 30,600 | |
 
-The specification check's work does not fit in 2700 s on this machine, whatever its order. The run of 4a6f983 kept
-all eight cores busy for most of its 4347 s. Its simulations, each alone on an idle machine, would take roughly
-23,000 CPU s (an estimate from the benches' own CPU lines and the runs on record beside lighter loads in
-docs/loop.md, docs/bands.md, docs/model.md and docs/jitter.md, not a measurement of this run: the
-closed-loop runs about 11,800: seven loop runs of presets 160-390 s, probe some 50 s and a main run of some
-900-1100 s, three agreement runs of some 800 s; the band runs some 5,400; the model runs some 3,400; the duty
-samples, the flow, the logic bench and the drawn ring's runs some 2,500). At the 7-7.8 idle decks' worth that
-eight to twelve duty decks at once get from this machine (How the work is scheduled, above) that is some 50-55
-minutes if perfectly packed, at the 4.8 of the co-simulated probe deck some 80; the run took 72, with its tail
-and the closed-loop main runs' 27-41 % of extra CPU. A perfect schedule of this work would still take some 3000-3300 s. Ordering moves where the idle cores fall (the stopped run of a1f53d3 would have
-lost them at the end to the closed-loop chains, the run of 4a6f983 lost them to the band and model runs), not the sum. What would cut the sum:
-- The closed-loop runs are half of it, and each spends its length on spans a locked loop would not need: 72
-  reference cycles before standby (lock by 50, then the det_jitter window) though six of the seven runs do not lock,
-  so no row reads their last 20 cycles before standby. A loop that locks lets each span follow the lock (the loop bench's
-  checkpoint can move standby earlier once the lock's figure is known); that is the plant's redesign
-  (signoff/pending lock_typical, lock_corners), not a change of the benches.
-- The model's tune decks (55,000 of its some 100,000 time points at tt) at a step that follows the band: not taken, as
-  the model's cold start at ss moved from 9.41 to 29.84 us on a 0.07 % change of the periods (docs/model.md):
-  the model's lock is that brittle, which is itself a finding for the loop's design: a lock code near a whole DAC
-  code (docs/failures/model-lock-code-fraction.md); the delta-sigma's repair waits for the DAC pins' timing.
-- Fewer simulations at once where they slow each other: the loop runs' main runs took 27-41 % more CPU for the
-  same time points beside the lower-priority benches than in the run of 05d82a5. A schedule with fewer
-  simulations at once was not measured.
+The run took 4752 s, so the eight cores delivered some 6.4 CPU seconds a second over it (81 % busy). At that rate
+3600 s holds some 23,200 CPU s (24 % less than today), and on the landing CI's host of f51e0f8 (5464 s for the
+same work, 15 % longer) some 20,100 (34 % less); 2700 s some 15,000-17,000 (half). The cuts that keep every figure
+within its own accuracy are made (docs/attempts/ci_time-3.md); what is left is set by the plant:
+
+- The closed-loop transistor decks with their presets and probes are 52 % of the CPU. Each main loop run spans 146
+  reference cycles at the step rule's 50 points a ring cycle (the pacer holds 51-65), as no run locks and so no span
+  can follow a lock. A lock at cycle 30 and a relock in 8 would let standby follow the det_jitter window and the
+  reference's loss follow the relock: some 40 of the 146 cycles, about 2,600 CPU s. But with a lock the agreement
+  bench goes on past its kick (to 945 ns) and runs the model's block simulations at its corner (1,400-2,300 CPU s
+  a corner in the model bench): some 6,000 CPU s more. A loop that locks makes CI longer, not shorter.
+- A time point's cost is the devices': each costs 4.4-4.7 Newton iterations set by the ring's edges (docs/bands.md),
+  some 72 % of it device evaluation (shared notes, toolchain). The DAC's switch tree is 124 of the loop deck's 626
+  MOSFETs (62 transmission gates), all but its root static; the plant's redesign of the DAC's string (an offset
+  that puts every tap where one device conducts) would halve it, some 10 % off every deck that holds the DAC (the
+  band, loop, model, agreement and duty decks).
+- A plant that settles faster: the band slots and the presets' end points wait 15-22 ns after each change for the
+  generator, VCTRL and the bias (docs/bands.md), and the model's tune decks keep a 10 ps step because the model's
+  lock is brittle near a whole DAC code (docs/failures/model-lock-code-fraction.md).
+- The drawn ring in every run of the IP (not yet: every run of signoff/mdll.toml simulates the schematic ring) would
+  add to every deck. Measured on the extracted deck of the drawn ring's run at tt -40 C of the clean-clone run of
+  407da66 (`ngspice -b run.sp` on a copy of its run folder, alone, with `rusage all`): 106.6 s in all, 90.4 s of
+  transient analysis, 4815 time points and 15,367 iterations, f_high_mhz 1114.29; its mdll_ring holds 452 MOSFETs
+  (Magic extracts every finger as its own device) and 2,215 capacitors. The same deck with the extracted ring's
+  parallel fingers merged into one device each (same nets, model, w and l; m = the count, junction areas and
+  perimeters averaged with the drain and source swapped where a finger is drawn mirrored; 184 MOSFETs; a script on
+  the copy, not in the project): 49.3 s in all, 44.0 s of analysis, the same 4815 points and 15,368 iterations,
+  f_high_mhz 1114.29. The schematic ring's run of the same deck (`signoff sim signoff/ring.toml ring --corner tt
+  --schematic`, f51e0f8): 52 s wall for both temperatures side by side. signoff's `extracted` key takes the
+  project's own netlist where it matches the schematic, so the IP's runs on the drawn ring need the merged netlist
+  to stay near today's cost.
