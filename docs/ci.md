@@ -470,9 +470,13 @@ within its own accuracy are made (docs/attempts/ci_time-3.md); what is left is s
   transient analysis, 4815 time points and 15,367 iterations, f_high_mhz 1114.29; its mdll_ring holds 452 MOSFETs
   (Magic extracts every finger as its own device) and 2,215 capacitors. The same deck with the extracted ring's
   parallel fingers merged into one device each (same nets, model, w and l; m = the count, junction areas and
-  perimeters averaged with the drain and source swapped where a finger is drawn mirrored; 184 MOSFETs; a script on
-  the copy, not in the project): 49.3 s in all, 44.0 s of analysis, the same 4815 points and 15,368 iterations,
-  f_high_mhz 1114.29. The schematic ring's run of the same deck (`signoff sim signoff/ring.toml ring --corner tt
+  perimeters averaged with the drain and source swapped where a finger is drawn mirrored; 184 MOSFETs; the netlist
+  that scripts/merge_parallel.py writes, device for device): 49.3 s in all, 44.0 s of analysis, the same 4815
+  points and 15,368 iterations, f_high_mhz 1114.29. The schematic ring's run of the same deck (`signoff sim signoff/ring.toml ring --corner tt
   --schematic`, f51e0f8): 52 s wall for both temperatures side by side. signoff's `extracted` key takes the
   project's own netlist where it matches the schematic, so the IP's runs on the drawn ring need the merged netlist
-  to stay near today's cost.
+  to stay near today's cost. `make layout-check` (layout/ring_drawn.toml, the leaf files without their estimated
+  wire loads) now signs off on it: Magic's extraction (`signoff extract layout/ring_drawn.toml mdll_ring -D
+  merged=`), merged, as the configuration's `extracted`. Run on a clean worktree of commit 9f94e3a with this
+  change: drc, lvs and pex passed, ring_high 834.76 MHz at ss -40 C and 1445.6 at ff -40 C, as on Magic's own
+  netlist, its six runs in 129 s of signoff's spec part.
