@@ -9,9 +9,11 @@ is the multiplication N (8, 9 or 10). Three steps, all at this corner and in thi
    run, read over SWEEP_FROM..SWEEP_STOP) in the bands a bisection visits (search_pair: band 31 first, then the
    middle of the bracket that holds the target, then the one neighbour that can still take the second place;
    the two bands nearest the target are the pair that a survey of every fourth band and band 31, then of the
-   bracket's bands, finds), then at codes 0, 16 and 31 in those two bands, measured only after the generator,
-   VCTRL and the bias have settled with the ring running (SETTLED_FROM: the log prints the frequency in an
-   early and a late window, so the settling shows). Of those, the band whose interpolated lock code lies
+   bracket's bands, finds), then at code 16 and at the one end of the DAC's range (code 0 or 31) on the
+   target's side of it in those two bands (end_points: the segment of the tuning curve that holds the target),
+   measured only after the generator, VCTRL and the bias have settled with the ring running (SETTLED_FROM: the
+   log prints the frequency in an early and a late window, so the settling shows). Of those, the band whose
+   interpolated lock code lies
    nearest mid-scale is the preset band; the preset DAC code is PRESET_OFFSET LSB above that lock code. Every
    point is its own operating point and transient, all in one interactive ngspice (PresetSession), at a
    largest step of 1/(PRESET_PACE f), f a safe bound on the point's frequency (a faster band surveyed before
@@ -369,21 +371,22 @@ def find_presets(corner, n, target):
             near, mid = search_pair(survey, target)
             print(f"cpu presets_survey: {session.cpu():.1f} s ({len(mid)} points, the deck's load included)", flush=True)
             cpu_before = session.cpu()
-            freq = {}
-            for band in near:
-                for code in SWEEP_CODES:
-                    # a safe bound on the point's frequency: its band's survey frequency (or the nearest faster
-                    # band's), and CODE31_SPAN over it at code 31 (codes 0 and 16 run no faster than code 16)
-                    bound = band_bound(mid, band) * (CODE31_SPAN if code > SEARCH_CODE else 1.0)
-                    t_max = preset_step(bound)
-                    early, late, steps = read_point(session.run(band, code, SETTLED_STOP, t_max), vdd, settled=True)
-                    least.append(steps)
-                    freq[band, code] = late
-                    print(f"preset point band {band} code {code}: {early / 1e6:.2f} MHz at {SWEEP_FROM * 1e9:g}-"
-                          f"{SWEEP_STOP * 1e9:g} ns, {late / 1e6:.2f} MHz settled ({SETTLED_FROM * 1e9:.0f}-"
-                          f"{SETTLED_STOP * 1e9:.0f} ns), step {t_max * 1e12:.2f} ps, {steps} points a cycle",
-                          flush=True)
-            print(f"cpu presets_ends: {session.cpu() - cpu_before:.1f} s (6 points)", flush=True)
+
+            def end_point(band, code):
+                # a safe bound on the point's frequency: its band's survey frequency (or the nearest faster
+                # band's), and CODE31_SPAN over it at code 31 (codes 0 and 16 run no faster than code 16)
+                bound = band_bound(mid, band) * (CODE31_SPAN if code > SEARCH_CODE else 1.0)
+                t_max = preset_step(bound)
+                early, late, steps = read_point(session.run(band, code, SETTLED_STOP, t_max), vdd, settled=True)
+                least.append(steps)
+                print(f"preset point band {band} code {code}: {early / 1e6:.2f} MHz at {SWEEP_FROM * 1e9:g}-"
+                      f"{SWEEP_STOP * 1e9:g} ns, {late / 1e6:.2f} MHz settled ({SETTLED_FROM * 1e9:.0f}-"
+                      f"{SETTLED_STOP * 1e9:.0f} ns), step {t_max * 1e12:.2f} ps, {steps} points a cycle",
+                      flush=True)
+                return late
+
+            freq = end_points(end_point, near, target)
+            print(f"cpu presets_ends: {session.cpu() - cpu_before:.1f} s ({len(freq)} points)", flush=True)
             session.close()
     except BaseException:
         session.abort()
@@ -395,6 +398,21 @@ def find_presets(corner, n, target):
     return choose_presets(freq, target, bands=near)
 
 
+def end_points(end_point, bands, target):
+    """The settled points choose_presets reads, {(band, code): frequency}: in each band, code SEARCH_CODE first,
+    then only the end of the DAC's range on the target's side of it (code 31 when code 16 runs below the target,
+    code 0 otherwise). choose_presets interpolates the tuning curve piecewise linearly between neighbouring codes
+    of SWEEP_CODES, so the lock code in a band reads only the segment that holds the target: the far end's point
+    changes no band or code it chooses, and two of the six end points are not run. end_point(band, code) runs one
+    settled point and gives its frequency."""
+    freq = {}
+    for band in bands:
+        freq[band, SEARCH_CODE] = end_point(band, SEARCH_CODE)
+        code = SWEEP_CODES[-1] if freq[band, SEARCH_CODE] < target else SWEEP_CODES[0]
+        freq[band, code] = end_point(band, code)
+    return freq
+
+
 def choose_presets(freq, target, bands=None):
     """Preset band and code from the open-loop frequencies freq[band, code] (codes SWEEP_CODES).
 
@@ -402,17 +420,21 @@ def choose_presets(freq, target, bands=None):
     The preset band is the one whose lock code lies nearest mid-scale (15.5); the preset code is
     PRESET_OFFSET LSB above the lock code (rounded down first), so the ring starts fast: its edge then
     comes early and the reference late inside the SEL window, the side where the window has more room
-    (the INJ gate delays both window edges). Returns (band, lock_code, preset_code) or raises BenchError
-    when no band reaches the target.
+    (the INJ gate delays both window edges). A band's curve is read over the codes of SWEEP_CODES that freq
+    holds for it (end_points gives code 16 and the one end on the target's side: the segment that holds the
+    target). Returns (band, lock_code, preset_code) or raises BenchError when no band reaches the target.
     """
     best = None
     for band in (range(2 ** mb.BAND_BITS) if bands is None else bands):
-        curve = [freq[band, code] for code in SWEEP_CODES]
+        codes = [code for code in SWEEP_CODES if (band, code) in freq]
+        if len(codes) < 2:
+            raise mb.BenchError(f"band {band} has {len(codes)} tuning point(s), at least two are needed")
+        curve = [freq[band, code] for code in codes]
         if not all(b > a for a, b in zip(curve, curve[1:])):
             continue
         if not curve[0] <= target <= curve[-1]:
             continue
-        code = float(np.interp(target, curve, SWEEP_CODES))
+        code = float(np.interp(target, curve, codes))
         if best is None or abs(code - 15.5) < abs(best[1] - 15.5):
             best = (band, code)
     if best is None:

@@ -355,7 +355,8 @@ def test_choose_presets_band_nearest_mid_scale_and_preset_above_lock():
         freq[band, 0], freq[band, 16], freq[band, 31] = low, low + (high - low) * 16 / 31, high
     band, lock_code, preset = loop.choose_presets(freq, 1000e6)
     assert band == 24 and lock_code == pytest.approx(15.5, abs=1e-6)
-    with pytest.raises(KeyError):
+    # a band without its tuning points fails (every band by default: bands 16-31 are missing here)
+    with pytest.raises(loop.mb.BenchError, match="tuning point"):
         loop.choose_presets({key: value for key, value in freq.items() if key[0] < 16}, 1000e6)
 
 

@@ -158,3 +158,40 @@ def test_read_point_fails_on_a_garbled_or_short_record():
         loop.read_point(wave, 1.8, settled=False)
     with pytest.raises(measure.MeasureError):
         loop.read_point(ring_wave(1.0e9, 20e-12, 14e-9), 1.8, settled=True)     # no settled window in 14 ns
+
+
+# ---- the settled end points: code 16, then only the end on the target's side
+
+def tuning(band, code):
+    """A rising synthetic tuning table: band b at code c, MHz."""
+    return (500 + 20 * band) * (1 + 0.01 * (code - 16)) * 1e6
+
+
+@pytest.mark.parametrize("target", [805e6, 812e6, 820e6, 830e6, 842e6, 851e6, 858e6])
+def test_end_points_give_the_same_presets_as_all_three_codes(target):
+    runs = []
+
+    def end_point(band, code):
+        runs.append((band, code))
+        return tuning(band, code)
+
+    bands = [16, 17]
+    freq = loop.end_points(end_point, bands, target)
+    assert len(runs) == 4 and [code for _, code in runs[::2]] == [16, 16]
+    full = {(band, code): tuning(band, code) for band in bands for code in loop.SWEEP_CODES}
+    assert loop.choose_presets(freq, target, bands=bands) == loop.choose_presets(full, target, bands=bands)
+
+
+def test_end_points_take_the_side_of_the_target():
+    # code 16 runs at 820 MHz in band 16: a target above it needs code 31, one below it code 0 (a swapped side
+    # would give a curve that does not hold the target and no presets)
+    above = loop.end_points(tuning, [16], 830e6)
+    below = loop.end_points(tuning, [16], 810e6)
+    assert set(above) == {(16, 16), (16, 31)} and set(below) == {(16, 0), (16, 16)}
+    assert loop.choose_presets(above, 830e6, bands=[16])[1] == pytest.approx(16 + 10 / 8.2 * 1.0, rel=1e-9)
+    assert 0 < loop.choose_presets(below, 810e6, bands=[16])[1] < 16
+
+
+def test_choose_presets_needs_two_points_a_band():
+    with pytest.raises(mb.BenchError, match="at least two"):
+        loop.choose_presets({(16, 16): 820e6}, 820e6, bands=[16])

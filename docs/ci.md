@@ -149,6 +149,7 @@ Cut since the run of 05d82a5, each measured on one bench at one corner against t
 | loop presets (docs/loop.md) | a bisection over the bands at code 16 (the same pair of bands as the survey of every fourth band), a step that follows each point's band (at least 50 points a cycle, printed as presets_steps_per_cycle_min; before, 29-51), every point in one interactive ngspice (the kit's models read once) | ff N = 8 338.6 / 272.1 s, ss N = 10 249.7 / 160.1 s | the same band and preset code at all ten (corner, N) pairs; the loop run at tt N = 10 equal to every printed digit |
 | jitter estimate (docs/jitter.md) | a band search of short runs, half the kicks, shorter kicked and free runs, fewer decks | tt: 1151 / 721 s | jitter_ps 24.4816 / 24.4803 |
 | make signoff | the band and model benches step aside for the closed-loop runs; the drawn ring's configuration with -j 2 | (wall time only) | every deck the same |
+| loop and agreement presets (docs/loop.md, The presets' end points) | the settled end points at code 16 and the end of the DAC's range on the target's side, four points, not six | ff N = 10 presets_ends: 266.2 s for six (CI's load) / 176.4 s for four (alone beside two runs) | the same points to every printed digit, the same band, lock code and preset code |
 | duty (docs/duty.md) | band 31's probe stops at 5.6 ns instead of 9, band 15's after 4.6 of band 31's periods; the settling before the read 9 ns instead of 10; the VDD-only operating point dropped | tt, 4 samples side by side at -j 1: 185.0 / 158.0 s (-14.6 %), 17 % fewer time points | each sample's duty_pct within a third of the step's own error (the unchanged deck at a 5 ps step) |
 
 ### Tried and not taken

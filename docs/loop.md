@@ -319,6 +319,26 @@ read), and every figure is the baseline's to its printed digits:
 signoff's rows from this one run: lock_typical, lock_corners, relock, det_jitter and power not measured,
 min_phase and standby_power missed, refloss_flag and holdover met; `signoff sim` exits 1 on it.
 
+## The presets' end points: code 16 and the target's side only
+
+choose_presets reads a band's lock code from its tuning curve interpolated piecewise linearly between the codes 0,
+16 and 31, so only the segment that holds the target enters it: with code 16 running below the target the lock code
+lies between 16 and 31 and code 0's point changes nothing; above it, code 31's. The end points (benches/loop.py
+end_points) now run code 16 in each of the two bands, settled, and then only the end on the target's side: four
+points instead of six. The band, lock code and preset code are the same wherever the three-point curve rises (a
+falling curve would have ruled the band out before; the search's own check of a rising frequency is at code 16).
+tests/test_presets.py holds the choice to the three-point one on synthetic tables on both sides of code 16,
+and checks the side taken.
+
+Run: `signoff sim signoff/mdll.toml loop --corner ff --at nsel=10` on a worktree of commit bac9a2f with the change,
+stopped after its presets (the machine shared with two other simulations): every survey and end point equal to
+the clean-clone run of 407da66 to every printed digit (band 15: 992.98 MHz settled at code 16, 1038.44 at 31;
+band 16: 1021.21 at 16, 956.72 at 0), presets band 15, lock code 18.32, preset code 19, presets_steps_per_cycle_min
+55. `cpu presets_ends`: 176.4 s for the four points (44 CPU s a point; 266.2 s for six in the run of 407da66, under
+CI's load). So some 88 CPU s fewer at ff, N = 10, and about a third of the end points' CPU at each of the seven loop
+and three agreement runs: some 750 CPU s of CI's 30,600 (docs/ci.md, What 3600 s needs). Not rerun: the other nine
+pairs' presets (the rule is the same), the loop bench past its presets.
+
 ## The loop bench with the logic's warm-capture lag (commit 2def2a6)
 
 `signoff sim signoff/mdll.toml loop --corner tt --at nsel=10 --out build/signoff/lead_loop_tt10` on the working
