@@ -267,3 +267,23 @@ Not run: any changed bench at ff -40 C or ss 125 C (none kept the figures at tt 
 logic buffers (DC levels on the DAC's code pins, EN and SEL instead of the logic's kit cells: some 50 of the 468
 MOSFETs, a tenth of the device evaluation, and the bench would no longer drive the IP's inputs as the logic does).
 The band bench costs CI what it did: 594, 1082 and 668 CPU s for the runs above at tt -40, ff -40 and ss 125 C.
+
+## A trial on the drawn ring (not the signed-off configuration)
+
+Every run of signoff/mdll.toml simulates the schematic ring. To see what the IP's move to the drawn ring will cost
+and give, the band bench ran once at tt -40 C on the extracted ring, in a scratch worktree of commit 9f94e3a (not in
+the project): the four leaf files of mdll_ring without their cw_* lines, and mdll.toml's mdll_ring given the
+drawn layout and, as its `extracted`, Magic's extraction with its parallel fingers merged (scripts/merge_parallel.py,
+as `make layout-check` now builds it). The schematic beside it: `signoff sim signoff/mdll.toml bands --corner tt
+--at temp=-40` on a worktree of commit bac9a2f. Both alone on the machine but for two or three other simulations.
+
+| ring | f_low_mhz | f_high_mhz | overlap_pct | steps_per_cycle_min | time points (code 0, 31) | iterations | bench CPU s | wall |
+|---|---|---|---|---|---|---|---|---|
+| schematic (estimated wire loads) | 463.97 | 1376.4 | 6.8758 | 56 | 31,115, 34,601 | 288.8k | 874 | 7 min 31 s |
+| drawn, extracted (the drawing of commit ab3b13d), fingers merged | 416.47 | 1107.7 | 6.3960 | 55 | 27,783, 30,596 | 211.0k | 964 | 8 min 24 s |
+
+The drawn ring runs at 0.80 of the schematic at band 31 and 0.90 at band 0, and its band overlap stays above 5 %
+at this corner. Its time points cost more (4.6 ms an iteration against 3.0: the extraction's 2,215 capacitors), in
+fewer points and iterations, so the bench took some 10 % more CPU (the 594 CPU s of the table above came from a quieter
+machine; the iterations match). Not run: the other corners and temperatures on the drawn ring, and range_low at ff
+-40 C, the corner where it binds.

@@ -1,0 +1,19 @@
+# The loop bench's presets on the drawn ring: a start-up period read as the band's frequency
+
+What failed: in a trial of the loop bench at tt, N = 10 on the drawn ring (a scratch worktree of commit 9f94e3a:
+the leaf files of mdll_ring without their estimated wire loads, mdll.toml's mdll_ring on its layout and its merged
+extraction; not the signed-off configuration), the presets failed the step rule, presets_steps_per_cycle_min 45
+against 50. Band 31 at code 16 read 762.99 MHz in the survey window (3-14 ns) and 1012.25 MHz settled (22-30 ns);
+the schematic reads 1252.4 and 1246.5.
+
+Cause, from a rerun of that point with VCTRL and the generator's nodes saved: VCTRL (0.800 V), VCN, VCP, VCP1 and
+na hold their levels from the first nanosecond, and the ring's periods after its first are 960-1020 ps throughout.
+The drawn ring's first period after the start, 2.3 ns, ends inside the survey window (the schematic's before it),
+so the window's mean frequency is low; the end points' step bound is that survey frequency (times CODE31_SPAN at
+code 31), so their steps were too coarse for the settled ring. Beside it, the deck's `.ic` on the mux's latch nodes
+(xcore.xring.xmux.sm and the others) names the schematic's hierarchy, while the flat extracted netlist calls them
+xmux_sm: ngspice warns "IC on non-existent node" and starts the latch from its operating point.
+
+Fix (with the IP's move to the drawn ring, not made yet): the survey read from the ring's second rising edge after
+its start, and the deck's initial conditions named for the netlist in use (or dropped where the operating point
+already gives the stopped phase); the step rule's own check caught it, as it must.
