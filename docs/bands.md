@@ -280,7 +280,7 @@ as `make layout-check` now builds it). The schematic beside it: `signoff sim sig
 | ring | f_low_mhz | f_high_mhz | overlap_pct | steps_per_cycle_min | time points (code 0, 31) | iterations | bench CPU s | wall |
 |---|---|---|---|---|---|---|---|---|
 | schematic (estimated wire loads) | 463.97 | 1376.4 | 6.8758 | 56 | 31,115, 34,601 | 288.8k | 874 | 7 min 31 s |
-| drawn, extracted (the drawing of commit ab3b13d), fingers merged | 416.47 | 1107.7 | 6.3960 | 55 | 27,783, 30,596 | 211.0k | 964 | 8 min 24 s |
+| drawn, extracted (layout/ring.py as of commit cf5610c), fingers merged | 416.47 | 1107.7 | 6.3960 | 55 | 27,783, 30,596 | 211.0k | 964 | 8 min 24 s |
 
 The drawn ring runs at 0.80 of the schematic at band 31 and 0.90 at band 0, and its band overlap stays above 5 %
 at this corner. Its time points cost more (4.6 ms an iteration against 3.0: the extraction's 2,215 capacitors), in
