@@ -8,11 +8,14 @@ the schematic reads 1252.4 and 1246.5.
 
 Cause, from a rerun of that point with VCTRL and the generator's nodes saved: VCTRL (0.800 V), VCN, VCP, VCP1 and
 na hold their levels from the first nanosecond, and the ring's periods after its first are 960-1020 ps throughout.
-The drawn ring's first period after the start, 2.3 ns, ends inside the survey window (the schematic's before it),
+The drawn ring's first rising edge comes at 7.88 ns and its first period is 2.3 ns (the schematic's: 3.16 ns and
+0.78 ns; every survey point of the clean-clone run of 407da66 had its first rise at 2.9-4.6 ns), so that period lies
+inside the survey window,
 so the window's mean frequency is low; the end points' step bound is that survey frequency (times CODE31_SPAN at
 code 31), so their steps were too coarse for the settled ring. Beside it, the deck's `.ic` on the mux's latch nodes
 (xcore.xring.xmux.sm and the others) names the schematic's hierarchy, while the flat extracted netlist calls them
-xmux_sm: ngspice warns "IC on non-existent node" and starts the latch from its operating point.
+xmux_sm: ngspice warns "IC on non-existent node" and starts the latch from its operating point. Which of the two
+delays the start (the latch's state, or the drawn mux itself) was not separated.
 
 Fix (with the IP's move to the drawn ring, not made yet): the survey read from the ring's second rising edge after
 its start, and the deck's initial conditions named for the netlist in use (or dropped where the operating point
