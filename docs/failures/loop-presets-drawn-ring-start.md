@@ -16,8 +16,9 @@ code 31), so their steps were too coarse for the settled ring. Beside it, the de
 (xcore.xring.xmux.sm and the others) names the schematic's hierarchy, while the flat extracted netlist calls them
 xmux_sm: ngspice warns "IC on non-existent node" and starts the latch from its operating point. That is not what
 delays the start: the same point with the `.ic` named for the flat netlist (xcore.xring.xmux_sm and the others; no
-warning) gives the same first edges, 7.88 and 10.18 ns. The drawn mux starts late: its select latch's nets carry
-40-90 fF of wiring in this drawing (docs/layout.md), against 0.5 fF estimated.
+warning) gives the same first edges, 7.88 and 10.18 ns. The drawn ring itself starts late; which of its nets sets
+that delay was not traced (its mux's select-latch nets carry 40-90 fF of wiring in this drawing, against 0.5 fF
+estimated).
 
 Fix (with the IP's move to the drawn ring, not made yet): the survey read from the ring's second rising edge after
 its start, the deck's initial conditions named for the netlist in use, and a drawn latch whose start is as quick as
