@@ -4,7 +4,8 @@
 #   make injection  the injection transfer bench at typical, N = 10 (docs/plots/injection_tt.png)
 #   make bands   the transistor band bench at typical (tuning curves); CORNER=ss for another corner
 #   make bench-BLOCK   one block's own bench at typical (ring tspc count dac bias buf, and the block checks bank and
-#                dacfilter that catch the planted circuit faults); CORNER=ss for another
+#                dacfilter that catch the planted circuit faults); CORNER=ss for another; make bench-bank-drawn the
+#                drawn band bank's bit weights on the drawn ring's extraction
 #   make behavioural   the loop on behavioural stand-ins; REAL="count tspc" takes those blocks as transistors
 #   make model   the model bench (block simulations, then the time-step model) at typical; CORNER=ss for another
 #   make logic   the logic bench: the RTL (cocotb, Icarus) closed around the model's plant; make model-params
@@ -30,7 +31,7 @@ RTL := rtl/mdll_integrator.sv rtl/mdll_dsm.sv rtl/mdll_sync.sv rtl/mdll_rst_sync
 COSIM := build/cosim/mdll_wrap.so
 BLOCKS := ring tspc count dac bias buf bank dacfilter
 
-.PHONY: layout layout-check datasheet duty flow print-rtl all cosim rtl-test reset-test lint synth unit test lock bands model model-params logic agree injection behavioural signoff pending $(addprefix bench-,$(BLOCKS)) clean
+.PHONY: layout layout-check datasheet duty flow print-rtl all cosim rtl-test reset-test lint synth unit test lock bands model model-params logic agree injection behavioural signoff pending $(addprefix bench-,$(BLOCKS)) bench-bank-drawn clean
 
 all: cosim
 
@@ -158,6 +159,10 @@ bands:
 
 $(addprefix bench-,$(BLOCKS)): bench-%:
 	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+# The drawn band bank (benches/bank.py --drawn) on the drawn ring's extraction (signoff/ring.toml)
+bench-bank-drawn: layout
+	signoff sim signoff/ring.toml bank --corner $(CORNER)
 
 model:
 	signoff sim $(CONFIG) model --corner $(CORNER)

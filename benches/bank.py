@@ -21,6 +21,16 @@ switches scaled with them give binary weights to within a few %; the band bench'
 against the specification's 5 %, so a bit 10 % off its weight already eats most of that margin) and prints
 "band bank weights off their binary values", with the bit and its weight.
 Run: signoff sim signoff/mdll.toml bank --corner tt
+
+The drawn bank (--drawn, bench bank of signoff/ring.toml, whose netlist is the drawn ring's extraction): the
+bank is drawn inside mdll_ring and extracted flat with it, so it is measured through the ring's own nodes n1 (the
+bank's NA) and n2 (NB), with the whole ring: EN = 1, RUN = 0 (the ring stopped), SEL = 0, REF high, its bias
+and control from copies of mdll_bias and mdll_dac (code 16) connected as in the core, the same bit levels and
+AC probes at n1 and n2 (each held at VDD / 2, the mux's and stage 2's outputs fighting the probe's DC level: their
+share of the node is the same at every code, so it drops out of every weight and stays in the residual). The
+figures are read and judged as above; unit_ff then includes the switched-out bottom plate's wiring, which the
+drawn bank adds to each bit.
+Run: signoff sim signoff/ring.toml bank --corner tt
 """
 
 from __future__ import annotations
@@ -50,6 +60,32 @@ def deck(corner):
         lines += [f"vb{bit} sb{bit} 0 dc 0", f"rb{bit} sb{bit} b{bit} 1k"]
     lines += [f"vna na 0 dc {vdd / 2:g} ac 1", f"vnb nb 0 dc {vdd / 2:g} ac 1",
               "xbank vdd 0 b0 b1 b2 b3 b4 na nb mdll_band"]
+    return lines + control_lines(vdd)
+
+
+def drawn_deck(corner):
+    """The drawn ring (the extracted mdll_ring) with the bank's nodes n1 and n2 probed, as the module's docstring."""
+    vdd = corner.vdd
+    lines = [f"* drawn band-bank bench at {corner.name}, {vdd} V, {corner.temp} C",
+             f".include {corner.header}", f".include {corner.netlist}", f".include {mb.STDCELLS}",
+             f".include {mb.ROOT / 'circuits/mdll_bias.sp'}", f".include {mb.ROOT / 'circuits/mdll_dac.sp'}",
+             ".option method=trap klu", f"vdd vdd 0 {vdd}"]
+    for bit in range(BITS):
+        lines += [f"vb{bit} sb{bit} 0 dc 0", f"rb{bit} sb{bit} b{bit} 1k"]
+    # EN low (standby: the generator off, so no stage drives n1 or n2 against the probes), RUN and SEL low, REF
+    # high, the DAC at code 16 (D4 high), through kit cells
+    lines += [f"vhi shi 0 {vdd}", "vlo slo 0 0",
+              "xen slo 0 0 vdd vdd en sky130_fd_sc_hd__buf_2", "xref shi 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2",
+              "xrun slo 0 0 vdd vdd run sky130_fd_sc_hd__buf_2", "xsel slo 0 0 vdd vdd sel sky130_fd_sc_hd__buf_2",
+              "xdh shi 0 0 vdd vdd dh sky130_fd_sc_hd__buf_2", "xdl slo 0 0 vdd vdd dl sky130_fd_sc_hd__buf_2",
+              "xbias vdd 0 en vbn vbp mdll_bias", "xdac vdd 0 en dl dl dl dl dh vbp vctrl mdll_dac",
+              "xring vdd 0 ref sel run en vctrl vbn vbp b0 b1 b2 b3 b4 ring mdll_ring",
+              f"vna xring.n1 0 dc {vdd / 2:g} ac 1", f"vnb xring.n2 0 dc {vdd / 2:g} ac 1"]
+    return lines + control_lines(vdd)
+
+
+def control_lines(vdd):
+    """The AC runs at every code of CODES, each node's capacitance echoed as 'cap NODE CODE = VALUE'."""
     control = [".control", "set num_threads=1", "option numdgt=9"]
     for code in CODES:
         for bit in range(BITS):
@@ -59,7 +95,7 @@ def deck(corner):
             control += [f"let c_{node}_{code} = -imag(i(v{node})) / (2 * pi * {F_AC:g})",
                         f"echo cap {node} {code} = $&c_{node}_{code}"]
         control.append("destroy all")
-    return lines + control + ["quit", ".endc"]
+    return control + ["quit", ".endc"]
 
 
 CAP_LINE = re.compile(r"^cap (na|nb) (\d+) = (\S+)\s*$", re.MULTILINE)
@@ -104,9 +140,12 @@ def weight_errors(caps):
     return errors
 
 
-def main():
+def main(argv):
     corner = mb.Corner.from_environment()
-    text = mb.run_ngspice(deck(corner), corner.folder, "bank", minutes=10)
+    drawn = argv[1:] == ["--drawn"]
+    if argv[1:] and not drawn:
+        raise mb.BenchError(f"unknown arguments {argv[1:]} (only --drawn)")
+    text = mb.run_ngspice(drawn_deck(corner) if drawn else deck(corner), corner.folder, "bank", minutes=10)
     caps = read_caps(text)
     for node in NODES:
         unit, bit_weights, residual = weights(caps, node)
@@ -130,7 +169,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv)
     except (mb.BenchError, measure.MeasureError) as error:
         print(f"bank bench failed: {error}", flush=True)
         sys.exit(1)

@@ -76,3 +76,26 @@ def test_the_filter_check_reads_its_step_with_the_models_fit():
     # bounds it holds the time constant to
     assert dacfilter.TAU_MIN_NS == 20.0 and dacfilter.TAU_MAX_NS == 120.0
     assert dacfilter.T_STOP - dacfilter.T_STEP > 6 * dacfilter.TAU_MAX_NS * 1e-9
+
+
+def fake_corner():
+    from types import SimpleNamespace
+    return SimpleNamespace(name="tt", vdd=1.8, temp=27, header=Path("/h.spice"), netlist=Path("/n.spice"))
+
+
+def test_the_drawn_deck_probes_the_rings_own_nodes_with_the_generator_off():
+    lines = bank.drawn_deck(fake_corner())
+    assert "vna xring.n1 0 dc 0.9 ac 1" in lines and "vnb xring.n2 0 dc 0.9 ac 1" in lines
+    # EN from the low source: no stage drives n1 or n2 against the probes
+    assert "xen slo 0 0 vdd vdd en sky130_fd_sc_hd__buf_2" in lines
+    assert any(line.startswith("xring ") and line.endswith(" mdll_ring") for line in lines)
+    # every code of CODES is run and echoed for both nodes, as the schematic deck's
+    for code in bank.CODES:
+        assert f"echo cap na {code} = $&c_na_{code}" in lines and f"echo cap nb {code} = $&c_nb_{code}" in lines
+    assert bank.control_lines(1.8) == bank.deck(fake_corner())[-len(bank.control_lines(1.8)):]
+
+
+def test_the_bench_refuses_an_unknown_argument(monkeypatch, tmp_path):
+    monkeypatch.setattr(bank.mb.Corner, "from_environment", classmethod(lambda cls: fake_corner()))
+    with pytest.raises(bank.mb.BenchError, match="only --drawn"):
+        bank.main(["bank.py", "--drawm"])

@@ -287,3 +287,25 @@ at this corner. Its time points cost more (4.6 ms an iteration against 3.0: the 
 fewer points and iterations, so the bench took some 10 % more CPU (the 594 CPU s of the table above came from a quieter
 machine; the iterations match). Not run: the other corners and temperatures on the drawn ring, and range_low at ff
 -40 C, the corner where it binds.
+
+## The drawn bank's bit weights
+
+The band bank drawn inside mdll_ring is extracted flat with the ring, so benches/bank.py --drawn (bench bank of
+signoff/ring.toml, `make bench-bank-drawn`) measures it through the ring's own nodes n1 (the bank's NA) and n2
+(NB): the extracted ring in standby (EN low: the generator off, so that no stage drives n1 or n2 against the AC
+probes at VDD / 2), its bias and DAC copies connected as in the core, the bits from DC sources, each node's
+capacitance at 1 GHz at the codes 0, 1, 2, 4, 8, 16 and 31. `signoff sim signoff/ring.toml bank --corner tt` on
+a worktree of commit f7c1745 with the bench (the drawing of layout/ring.py as of commit cf5610c, Magic's
+extraction; 16 s):
+
+| node | C at code 0 | unit (bit 0) | bit 1 | bit 2 | bit 3 | bit 4 | residual (code 31) |
+|---|---|---|---|---|---|---|---|
+| n1 (NA) | 282.03 fF | 4.366 fF | 2.334 | 4.989 | 10.578 | 21.718 | 101.36 fF |
+| n2 (NB) | 243.41 fF | 4.819 fF | 2.159 | 4.546 | 9.690 | 19.915 | 60.42 fF |
+
+Bit 4 weighs 21.7 units on n1 against 16 (35.7 % off; the bench's bound is 10 %), so the drawn bank's ladder is
+not binary: each bit's switched-out bottom plate keeps its wiring in series with the plate, a larger share of a
+small bit's capacitance than of a large one's, so the small bits remove less than their share. The schematic's
+bank (the same bench without --drawn, signoff/mdll.toml) is within 0.49 % at tt. A first deck with the ring
+enabled and the probes fighting the stopped ring's outputs at VDD / 2 read n1's bits 1 and 2 as negative (the
+mux's operating point moved with the bits' leakage), so the drawn deck holds the ring in standby.
