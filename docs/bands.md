@@ -295,7 +295,7 @@ signoff/ring.toml, `make bench-bank-drawn`) measures it through the ring's own n
 (NB): the extracted ring in standby (EN low: the generator off, so that no stage drives n1 or n2 against the AC
 probes at VDD / 2), its bias and DAC copies connected as in the core, the bits from DC sources, each node's
 capacitance at 1 GHz at the codes 0, 1, 2, 4, 8, 16 and 31. `signoff sim signoff/ring.toml bank --corner tt` on
-a worktree of commit f7c1745 with the bench (the drawing of layout/ring.py as of commit cf5610c, Magic's
+commit 03a6a44 (the drawing of layout/ring.py as of commit cf5610c, Magic's
 extraction; 16 s):
 
 | node | C at code 0 | unit (bit 0) | bit 1 | bit 2 | bit 3 | bit 4 | residual (code 31) |
