@@ -38,6 +38,10 @@ It prints:
   span_margin_pct  least over bands of (the DAC's span in the band) - (the step to the next band) - 5, in %
   lsb_period_ps, lsb_period_min_ps: the largest and smallest mean ring-period change per DAC LSB over the bands
   steps_per_cycle_min  the fewest time points in a ring cycle over all read windows (the step rule: 50)
+  f_b31_c16_mhz    band 31 at DAC code 16: a third deck beside the two (bands_mid: its operating point at code
+                   16 with band 31's bits static, one slot read as band 0's slot of the code decks, its own drift
+                   and step count held to the same rules), the fastest band with the DAC's upper half-span still
+                   on top
 and, for the datasheet, each band's frequencies, span, step, overlap and mean period change per LSB, VCTRL at
 both codes, the settling drift. It draws the tuning curves into bands.png in its run folder (make bands
 copies them to docs/plots). CPU time: docs/bands.md (the pacer's run against the 20 ps step it replaced).
@@ -103,6 +107,14 @@ LEAD, LEAD_0 = 2.5, 4e-9
 PACER_START = 0.2e-9                   # the pacer off at the operating point, on from here
 T_MAX = 50e-12                         # a cap only: the pacer holds the step
 
+# The mid-scale deck (bands_mid): the fastest band at the DAC's mid-scale code, in a deck of its own, read as band
+# 0's slot of the code decks is (from RUN's rise: SETTLE, then two windows), its pacer's bound MID_BOUND (band 31 at
+# code 16 runs at most 1.71 GHz: ff -40 C, the loop presets' survey). Figure f_b31_c16_mhz: the ring's fastest band
+# with the DAC's upper half-span still on top, which the drawn ring must hold at 1000 MHz at ss.
+MID_BAND, MID_CODE = 31, 16
+MID_BOUND = 2.0e9
+MID_STOP = SLOT
+
 
 def band_start(band):
     """Start of band `band`'s slot: SLOT each, and the EXTRA settling of the bands before and at it."""
@@ -126,13 +138,14 @@ def windows(band):
     return (start, start + WINDOW), (start + WINDOW, start + 2 * WINDOW)
 
 
-def pacer_lines():
-    """The pacer's elements: its bound (GHz), on and off times as DC sources, the phase integrator, the three
-    phases each across its own 1 pF."""
+def pacer_lines(bound=F0_BOUND):
+    """The pacer's elements: its bound (GHz; band 0's, or the mid-scale deck's), on and off times as DC sources
+    (around band 0's slot's windows: the first slot of every deck), the phase integrator, the three phases each
+    across its own 1 pF."""
     (a, _), (_, d) = windows(0)
     rate = f"{PACER_STEP * FINE_POINTS:g}*v(pacer_f)"
     window = "0.5*(tanh((time-v(pacer_on))/20p)-tanh((time-v(pacer_off))/20p))"
-    lines = [f"vpacer_f pacer_f 0 {F0_BOUND / 1e9:g}", f"vpacer_on pacer_on 0 {a - LEAD_0:.6e}",
+    lines = [f"vpacer_f pacer_f 0 {bound / 1e9:g}", f"vpacer_on pacer_on 0 {a - LEAD_0:.6e}",
              f"vpacer_off pacer_off 0 {d + LEAD_0:.6e}",
              f"vpacer_en pacer_en 0 pwl(0 0 {PACER_START:.3e} 0 {PACER_START + 0.1e-9:.3e} 1)",
              # dphi/dt = i / 1 nF: with i in A and the bound in GHz, phi counts the pacer's cycles
@@ -166,8 +179,9 @@ def pacer_script(vdd):
     return lines
 
 
-def deck(corner, code):
-    """The band deck at DAC code `code`: bands 0..31 in one transient, the pacer setting the step."""
+def deck(corner, code, mid=False):
+    """The band deck at DAC code `code`: bands 0..31 in one transient, the pacer setting the step. mid: the
+    mid-scale deck instead, band MID_BAND alone (its bits static) at code `code` over one slot."""
     vdd = corner.vdd
     lines = [f"* transistor band bench at {corner.name}, {vdd} V, {corner.temp} C",
              f".include {corner.header}", f".include {corner.netlist}", f".include {mb.STDCELLS}",
@@ -184,7 +198,8 @@ def deck(corner, code):
     lines += [f"v_run run_l 0 pwl(0 0 {T_SEL:.3e} 0 {T_SEL + SEL_EDGE:.3e} {vdd})",
               "xbuf_run run_l 0 0 vdd vdd run sky130_fd_sc_hd__buf_2"]
     for bit, pin in enumerate(BAND_PINS):
-        lines += [f"v_{pin} {pin}_l 0 {band_pwl(bit, vdd)}",
+        level = f"{vdd if (MID_BAND >> bit) & 1 else 0}" if mid else band_pwl(bit, vdd)
+        lines += [f"v_{pin} {pin}_l 0 {level}",
                   f"xbuf_{pin} {pin}_l 0 0 vdd vdd {pin} sky130_fd_sc_hd__buf_2"]
     lines += ["v_sel sel_l 0 0", "xbuf_sel sel_l 0 0 vdd vdd sel sky130_fd_sc_hd__buf_2",
               mb.stopped_state(vdd).replace("v(xcore.ring)", "v(ring)").replace("v(xcore.", "v(")]
@@ -207,7 +222,7 @@ def deck(corner, code):
     # the logic reads EARLY through a kit buffer; CKOUT's load is the serializer's clock input (four flip-flop
     # clock pins and 30 fF of wire, about 40 fF), as one capacitance: it loads the buffer's output, not the ring
     lines += ["xbuf_early early 0 0 vdd vdd early_l sky130_fd_sc_hd__buf_2", "cl_ckout ckout 0 40f"]
-    lines += pacer_lines()
+    lines += pacer_lines(MID_BOUND) if mid else pacer_lines()
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
     for pin, bit in zip(CODE_PINS, mb.bits(code, 5)):
         control.append(f"alter v_{pin} dc = {vdd if bit else 0}")
@@ -216,8 +231,9 @@ def deck(corner, code):
     # only the probes are kept (the bench reads nothing else after the operating point): a few MB a run, not the
     # near 1 GB of every node and branch over the whole transient
     control += ["save " + " ".join(PROBES)]
-    control += pacer_script(vdd)
-    control += [f"echo code {code}: transient done", f"wrdata code{code}.txt {' '.join(PROBES)}", "rusage all",
+    control += [f"tran 5p {MID_STOP:.4e} 0 {T_MAX:.3e}"] if mid else pacer_script(vdd)
+    record = "mid.txt" if mid else f"code{code}.txt"
+    control += [f"echo code {code}: transient done", f"wrdata {record} {' '.join(PROBES)}", "rusage all",
                 "destroy all"]
     return lines + control + ["quit", ".endc"]
 
@@ -256,14 +272,32 @@ def check_steps(steps):
     return fewest
 
 
-def run_codes(corner, codes=CODES):
-    """One deck a DAC code (bands_cCODE), all at once, each ngspice on one thread: each code's operating point
-    and transient are solved on their own, so running them side by side changes only the wall time. Returns
-    the logs, joined in the order of `codes`; the first failure is raised."""
-    logs = mb.run_side_by_side({code: (lambda code=code: mb.run_ngspice(deck(corner, code), corner.folder,
-                                                                       f"bands_c{code}", minutes=30))
-                                for code in codes}, len(codes))
-    return "".join(logs[code] for code in codes)
+def run_codes(corner, codes=CODES, mid=True):
+    """One deck a DAC code (bands_cCODE), and the mid-scale deck (bands_mid), all at once, each ngspice on one
+    thread: each deck's operating point and transient are solved on their own, so running them side by side
+    changes only the wall time. Returns the logs, joined in the order of `codes`, the mid-scale deck's last; the
+    first failure is raised."""
+    calls = {code: (lambda code=code: mb.run_ngspice(deck(corner, code), corner.folder, f"bands_c{code}",
+                                                     minutes=30))
+             for code in codes}
+    if mid:
+        calls["mid"] = lambda: mb.run_ngspice(deck(corner, MID_CODE, mid=True), corner.folder, "bands_mid",
+                                              minutes=30)
+    logs = mb.run_side_by_side(calls, len(calls))
+    return "".join(logs[key] for key in calls)
+
+
+def measure_mid(corner):
+    """The mid-scale deck's band: (frequency of its second window, drift of the first against it in %, the fewest
+    time points in a ring cycle over both windows), read as measure_points reads band 0's slot."""
+    wave = measure.read_wrdata(corner.folder / "mid.txt", PROBES)
+    rises = measure.crossings(wave["time"], wave["v(ring)"], corner.vdd / 2, "rise")
+    (a, b), (c, d) = windows(0)
+    early = measure.window_frequency(rises, a, b)
+    late = measure.window_frequency(rises, c, d)
+    steps = min(measure.points_per_cycle(wave["time"], rises, a, b),
+                measure.points_per_cycle(wave["time"], rises, c, d))
+    return late, (late - early) / late * 100, steps
 
 
 def check_operating_points(log, codes=CODES):
@@ -291,8 +325,9 @@ def check_operating_points(log, codes=CODES):
 def main():
     corner = mb.Corner.from_environment()
     log = run_codes(corner)
-    check_operating_points(log)
+    check_operating_points(log, CODES + (MID_CODE,))
     freq, drift, vctrl, steps = measure_points(corner)
+    f_mid, drift[MID_BAND, f"{MID_CODE} (mid-scale deck)"], steps[MID_BAND, MID_CODE] = measure_mid(corner)
     check_steps(steps)
     worst = max(drift, key=lambda key: abs(drift[key]))
     print(f"settling: each band's second 4 ns window against its first differs by at most {drift[worst]:+.3f}% "
@@ -320,6 +355,7 @@ def main():
     mb.emit("span_margin_pct", min(margins), "least over bands of the DAC's span less the step to the next band less 5%")
     mb.emit("lsb_period_ps", max(lsb_ps), "largest mean ring-period change per DAC LSB over the bands")
     mb.emit("lsb_period_min_ps", min(lsb_ps), "smallest mean ring-period change per DAC LSB over the bands")
+    mb.emit("f_b31_c16_mhz", f_mid / 1e6, f"band {MID_BAND} at DAC code {MID_CODE} (the mid-scale deck)")
     draw(corner, freq)
 
 

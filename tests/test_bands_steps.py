@@ -107,3 +107,53 @@ def test_windows_end_a_slowest_period_before_the_next_change():
         assert bands.band_start(band) < a < b == c < d
         assert bands.band_start(band + 1) - d >= 3.6e-9
     assert bands.windows(31)[1][1] < bands.T_STOP
+
+
+def test_the_mid_scale_deck_holds_band_31_at_code_16_over_band_0s_slot():
+    from types import SimpleNamespace
+    corner = SimpleNamespace(name="tt", vdd=1.8, temp=27, header=Path("/h.spice"), netlist=Path("/n.spice"))
+    lines = bands.deck(corner, bands.MID_CODE, mid=True)
+    # every band bit high (band 31), static: no PWL on a band pin
+    for pin in bands.BAND_PINS:
+        assert f"v_{pin} {pin}_l 0 1.8" in lines
+    # the code pins at 16: D4 high alone
+    alters = [line for line in lines if line.startswith("alter v_d")]
+    assert alters == ["alter v_d0 dc = 0", "alter v_d1 dc = 0", "alter v_d2 dc = 0", "alter v_d3 dc = 0",
+                      "alter v_d4 dc = 1.8"]
+    # one transient of one slot (no stops), the pacer's bound the mid deck's, its own record
+    assert [line for line in lines if line.startswith("tran")] == [f"tran 5p {bands.SLOT:.4e} 0 {bands.T_MAX:.3e}"]
+    assert not any(line.startswith("stop when") for line in lines)
+    assert f"vpacer_f pacer_f 0 {bands.MID_BOUND / 1e9:g}" in lines
+    assert any(line.startswith("wrdata mid.txt") for line in lines)
+    # the code decks keep band 0's bound and the band schedule
+    assert f"vpacer_f pacer_f 0 {bands.F0_BOUND / 1e9:g}" in bands.deck(corner, 0)
+    assert bands.windows(0)[1][1] < bands.MID_STOP
+
+
+def write_mid(folder, freq, points_per_cycle, chirp=0.0):
+    """A mid-scale record: the ring a sine at freq (plus chirp, a relative rise over the record), VCTRL flat."""
+    t = np.arange(0, bands.MID_STOP, 1 / (freq * points_per_cycle))
+    phase = freq * (t + chirp * t ** 2 / (2 * bands.MID_STOP))
+    ring = 0.9 + 0.9 * np.sin(2 * np.pi * phase)
+    rows = ["time v(ring) v(vctrl)"] + [f"{a:.9e} {b:.6f} 0.8" for a, b in zip(t, ring)]
+    (folder / "mid.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_measure_mid_reads_its_frequency_drift_and_points(tmp_path):
+    from types import SimpleNamespace
+    corner = SimpleNamespace(vdd=1.8, folder=tmp_path)
+    write_mid(tmp_path, 1.25e9, 80)
+    late, drift, steps = bands.measure_mid(corner)
+    assert late == pytest.approx(1.25e9, rel=2e-3) and abs(drift) < 0.2 and steps in (79, 80, 81)
+    # a ring still speeding up shows as a positive drift (the second window faster than the first)
+    write_mid(tmp_path, 1.25e9, 80, chirp=0.2)
+    assert bands.measure_mid(corner)[1] > 1.0
+    # a record at 30 points a cycle counts 30: the step rule's check then fails it
+    write_mid(tmp_path, 1.25e9, 30)
+    assert bands.measure_mid(corner)[2] in (29, 30, 31)
+
+
+def test_measure_mid_fails_without_its_record(tmp_path):
+    from types import SimpleNamespace
+    with pytest.raises(m.MeasureError):
+        bands.measure_mid(SimpleNamespace(vdd=1.8, folder=tmp_path))

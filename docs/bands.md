@@ -309,3 +309,16 @@ small bit's capacitance than of a large one's, so the small bits remove less tha
 bank (the same bench without --drawn, signoff/mdll.toml) is within 0.49 % at tt. A first deck with the ring
 enabled and the probes fighting the stopped ring's outputs at VDD / 2 read n1's bits 1 and 2 as negative (the
 mux's operating point moved with the bits' leakage), so the drawn deck holds the ring in standby.
+
+## Band 31 at the DAC's mid-scale (f_b31_c16_mhz)
+
+range_high reads band 31 at code 31, the DAC's top. The ring's fastest band must also reach the specification's
+1000 MHz with the DAC's upper half-span still on top, whatever span the loop's plant sets, so the bench prints
+band 31 at code 16 as a figure too: a third deck beside the two code decks (bands_mid), its operating point at
+code 16 with band 31's bits static, one slot read as band 0's slot of the code decks (10 ns from RUN's rise, then
+two 4 ns windows within 0.5 % of each other), the pacer's bound 2 GHz, the step rule held on its windows too.
+Run: `signoff sim signoff/mdll.toml bands --corner tt --at temp=-40` on a worktree of commit 4902d9a with the
+change (the schematic): f_b31_c16_mhz 1298.6; every other figure as the unchanged bench's above to the digit
+(f_low_mhz 463.97, f_high_mhz 1376.4, overlap_pct 6.8758, steps_per_cycle_min 56); the mid deck's 2,294 time
+points took 21.4 s of ngspice's analysis against 377.8 s for the code-0 deck (bench CPU 818 s). Not run at the
+other corners; on the drawn ring (docs/layout.md) the figure is read once the IP's runs simulate it.
