@@ -2,95 +2,120 @@
 
 *Commits named here that main's history does not hold (be2bb22) are those of submissions that did not land; their work is on main as commit cf5610c, recovered whole. Their runs are cited as history, not rerun.*
 
-`layout/ring.py` (one klayout.db script, `make layout`) draws mdll_ring flat in one cell: the injection mux,
-stages 2 and 3, the five-bit MIM band bank, the current generator with its V-to-I resistors and the replica
-string. Devices are drawn shapes (diffusion, poly, contacts, implants, wells; res_high_po and cap_mim_m3_1 in the
-kit's layers), wires are explicit rectangles. It writes `build/gds/mdll_ring.gds` (never committed) and
-`docs/plots/ring_layout.png`. `layout/ring.py --test` draws the first rule check: one stage and one MIM unit with its
-switch (cell ring_test, schematic tests/cases/ring_test.sp; `signoff run layout/ring_test.toml --only drc,lvs`:
-DRC clean in both decks and matched at commits 8e13920 and a143c57, the latter with the stage's starve devices
-drawn beside it).
+`layout/ring.py` (one klayout.db script, `make layout`) draws mdll_ring flat in one cell: the injection mux with
+its select and run latch, stages 2 and 3, the five-bit MIM band bank, the current generator with its V-to-I
+resistors and the replica string. Devices are drawn shapes (diffusion, poly, contacts, implants, wells;
+res_high_po and cap_mim_m3_1 in the kit's layers), wires are explicit rectangles. It writes
+`build/gds/mdll_ring.gds` (never committed) and `docs/plots/ring_layout.png`. `layout/ring.py --test` draws the
+first rule check: one stage with its starve devices and one MIM unit with its switch (cell ring_test, schematic
+tests/cases/ring_test.sp), with the same row, channel and bank code as the ring.
+
+Every figure below marked "now" is from the working tree after commit f51e0f8 with layout/ring.py as described
+here (GDS from `make layout`); the older rows are history.
 
 ![layout](plots/ring_layout.png)
 
 ## Floorplan
 
-Size: 752.8 x 68.0 um (x -0.125 .. 752.685, y -9.56 .. 58.43), 51,184 um² (signoff's mdll_ring.area_um2), commit
-be2bb22.
+Size: 419.9 x 51.8 um (x -3.0 .. 416.9, y -15.35 .. 36.49), 21,770 um² (`make layout-check`,
+mdll_ring.area_um2; 51,184 um² before).
 
-- One row of devices on one baseline, in NMOS sections (p-tap and VSS rail under them) and PMOS sections (n-well,
-  n-tap, VDD rail). A device's m units are m fingers on one diffusion; the mux's output stacks, the stages'
-  inverters and the two largest band switches are drawn as two fingers of w/2 on a shared drain (strips S D S:
-  one drain strip a device, its gate strip beside a source), and the starve devices with their VCN/VCP diodes as
-  one finger of 2w for two units, every starve unit alike (the match merges parallel devices: sizes agree). A
-  device with an odd number of fingers is drawn drain first, so that its gate strip never lies beside its own
-  output.
-- The ring core together, the slow parts outside it. Left to right: the mux's logic that no ring node drives;
-  the starve devices (m = 16) of the two output stacks and of stages 2 and 3, in one NMOS and one PMOS section;
-  then the core: node a's band switches (on n1) with their MIM bank above; the mux's two output stacks; the mux's
-  gates on RING and n1; stage 2's inverter pair; stage 3's inverter pair; node b's band switches (on n2) with
-  their MIM bank above; then the bit inverters, the current generator and the replica string (51 res_high_po
-  0.35 x 1.15 um units in a serpentine).
-  Reason: only n1, n2 and RING set the speed; this order keeps each between its driver and its loads and leaves
-  nothing in their spans that does not load them. The starve devices carry only starve nodes (vna, vnb, vpa, vpb,
-  s2.vn .. s3.vp), which no fast edge crosses, so their tracks run long (about 100 um). n1, n2 and RING span 44,
-  13 and 50 um of track (83, 43 and 89 um at commit d1ccfb3).
-- Wiring: one channel in which every net has one metal-2 track, as long as its strips, the lowest track 2 um
-  above the baseline: the tracks run over the devices (metal 2 over their metal-1 strips). A source/drain strip
-  meets its track with a via where the track crosses it, a gate strip runs up or down beside its device to its
-  track, so that the ring nodes' strips hardly leave their diffusion. No two strips share an x, no two tracks a
-  y, so nothing crosses. n1, n2 and RING have the lowest tracks, each with a free track beside it; then the MIM
-  bottom-plate nets, the output stacks' inner nodes, the starve nodes, VCN/VCP and the rest.
-- Symmetry: stages 2 and 3 are drawn alike (device order, fingers, track order), side by side; each stage's
-  inverter pair is an NMOS and a PMOS section next to each other, input and output strips at their border.
-- MIM bank: two banks, one a node, each over its own switches, right above the channel's lowest tracks; one
-  metal-3 bottom plate a bit (2^i units of 1.65 x 1.65 um in a column), the top plates joined by a metal-4 bar at
-  the columns' feet and brought down on one metal-4 lead to n1 (bank a, on the mux's side) or n2 (bank b, on stage
-  3's side). Each bottom plate reaches straight down to its switch's drain track. No other metal 3 within 1.34 um
-  of a MIM.
-- Supplies and control: VSS is a metal-1 bus under the whole row, VDD a metal-2 bus above it fed by vias from
-  every PMOS rail. The V-to-I's six res_high_po 0.35 x 203 um resistors lie horizontal under the buses, below the
-  generator, their terminals (vcs, na, vref, nb) brought up on metal-3 risers. Ports are labelled in the top cell:
-  VSS (metal 1) and VDD (metal 2) on the buses, the others at their tracks' left ends (metal 2); VBN, unused
-  inside, on a short metal-2 piece.
+- **Two rows facing each other.** The NMOS row at the bottom, its p-tap strip, VSS rail and VSS bus under it;
+  the PMOS row above it, drawn mirrored, its n-well, n-tap strip, VDD rail and VDD bus on top. Every block puts
+  its NMOS in the lower row and its PMOS right above them from the same x, so a gate's two halves lie one over
+  the other. A device's m units are m fingers on one diffusion; the stages' inverters, the band switches of
+  bits 1-4 and the run pull-up (xmpr) as fingers on shared drains; the starve devices and the VCN/VCP diodes as
+  one finger of 2w for two units; an odd number of fingers is drawn drain first.
+  Reason: one row of alternating NMOS and PMOS sections was 753 um long, and every net crossed it.
+- **Three local channels, no channel that every net crosses.** The NMOS row's metal-2 tracks run over the NMOS
+  devices, the PMOS row's over the PMOS devices, and between the rows lies the ring channel, which holds only
+  n1, n2 and RING (0.6 um apart). A row track is only as long as its net's strips; nets whose spans do not meet
+  share a track height (left-edge order), so a block's nets stay over that block (the latch's over the latch,
+  the generator's over the generator). A net with strips in both rows is joined by one vertical metal-3 jumper
+  inside its span. Reason: one track a net over the whole row put some forty foreign tracks over every ring
+  node's strips and ran the latch's ringb, outb, t1 and rb 230-280 um.
+- **The ring core**, left to right in the ring's order: the latch's outb gate (on n1), the reference's stack,
+  xmpr, the feedback's stack, stage 2, stage 3, then the latch's gates on RING (ringb, the time-out's first
+  inverter, the close gate xr). Each NMOS lies under its PMOS with the same finger pattern, so a node's NMOS
+  and PMOS drain strips, and a stage's two input pads, stand at the same x and meet on the node's own track in
+  the ring channel: a node's output and its inputs are joined by vertical metal-1 strips and one short track.
+  The core's devices are raised to the rows' inner edges (diffusion tops at 9.5 um in the NMOS row, 13.75 um
+  in the PMOS row's frame), so their strips to the ring channel are 1-2 um long and the row tracks over the
+  core pass under them: a check after packing stops the script if any row track crosses a ring node's strip.
+  n1, n2 and RING span 14, 4 and 11 um (44, 13 and 50 um before).
+  - Each mux stack is one diffusion, S | data | I | select | OUT | select | I' | data | S (`chain()`): the
+    inner node has no strip of its own (one contact at its foot and a short link under the OUT strip join the
+    two halves), so no inner-node metal runs beside n1 (n1's coupling to xa, xb, ya and yb: 8.5 fF before,
+    1.0 fF now).
+  - The core's source strips at the diffusion ends are 0.45 um wide and contacted at their outer edge, which
+    keeps their metal 0.4 um from the drain strips' (0.24 um at 0.29).
+- **The starve devices and their diodes beside each other**: left of the core the starve devices of the two
+  stacks and of stages 2 and 3 (16 units each, NMOS under PMOS), with the VCN diode (xgn), its copy (xgc) and
+  the VCP diode (xgd) right next to them (VCN comes in from the generator's mirror xlb, past the bit
+  inverters); the starve nodes run to the core within the starve block (about 30 um). Farther left the bit
+  inverters, the generator (its V-to-I diodes na, nb and their copies with the sizes and areas of the
+  schematic) and the replica string (51 res_high_po units in a serpentine).
+- **The select and run latch compact beside the mux**: right of the core, from the mux outward: the
+  time-out chain (from its first inverter in the core), the select drivers, the latch's NANDs, the escape's
+  delay chain, the start and run logic, in both rows (about 85 um).
+- **The band bank over bare substrate**: a third row of NMOS, the ten band switches, hangs from the VSS bus,
+  mirrored, sharing it. Each bit's bottom plate (metal 3) lies right under its switch, square-ish (bit 4: 4 x 4
+  units, bit 3: 2 x 4, bit 2: 2 x 2, bit 1: 1 x 2, bit 0: one; units 1.65 x 1.65 um, 0.84 um apart, 1.5 um
+  between plates), with nothing drawn under it; the switch's drain rises on its own strip to a via stack at the
+  plate's foot. Node a's bank (n1) lies left of n1's end, node b's (n2) right of n2's. A bank's top plates are
+  joined by a 0.73 um metal-4 strap up each unit column and one along the first unit row of all five plates
+  (over their own bottom plates, in parallel with the MIMs; bare only across the gaps), and one metal-4 lead
+  rises straight from it to n1's or n2's track (17-19 um). No other metal 3 within 1.34 um of a MIM.
+- **Supplies**: each bus is metal 1 (2.6 um wide, its rail included) strapped along its whole length by a via
+  array to metal 2 (1.4 um), the VSS bus under the NMOS row, the VDD bus over the PMOS row, each with a pin at
+  both ends. A tap strip runs along each of the three rows; tap columns close the core on its left and right in
+  both rows, so the core is ringed by taps on every side but the ring channel's.
+- **The V-to-I's resistors** (6 x res_high_po 0.35 x 203 um) lie horizontal over the VDD bus, their right ends
+  at the starve devices, their terminals (vcs, na, vref, nb) brought down on metal-3 risers to the PMOS row's
+  tracks.
+- Ports are labelled in the top cell: VSS and VDD (metal 1) on their buses at both ends, RING on its
+  ring-channel track, the others at their tracks' left ends (metal 2); VBN, unused inside, on a short metal-2
+  piece.
 
-## What was run and what passed
-
-At commit be2bb22 (layout/ring.py; a143c57 changes only its --test cell), GDS from `make layout`.
+## What was run and what passed (now)
 
 | check | command | result |
 |---|---|---|
-| drc, kit's KLayout deck | `signoff run signoff/ring.toml` | 0 errors |
-| drc, Magic's full rules | same | 0 errors |
-| lvs against circuits/*.sp | same | fails before matching: the four leaf files hold 146 ideal capacitors, the estimated wire loads cw_* ("the schematic holds ideal elements, which can't be drawn") |
-| lvs against the leaf files without their cw_* lines | `make layout-check ONLY=lvs` (layout/ring_drawn.toml) | match, 2 of 2 items |
-| pex | `signoff run signoff/ring.toml` | passes (capacitance only, parasitics "c") |
-| layout fault ring_layout_tap_missing | same (faults) | caught: drc fails on the patched copy (Magic: nwell.4 and LU.3, checked on a scratch copy at commit 3339ec8), passes on the clean branch; faults 1 of 1 |
-| ring bench (ring_high) on the extracted netlist | same (spec) | missed: 834.8 and 869.4 MHz at ss -40 and 125 C against at least 1000 |
-| whole run | `signoff run signoff/ring.toml` | SIGNOFF OPEN (lvs and spec open in signoff/pending; lock, drc, pex, faults pass) |
-| the test cell (`layout/ring.py --test`) | `signoff run layout/ring_test.toml --only drc,lvs` (commit a143c57) | drc 0, lvs matched |
+| drc, kit's KLayout deck and Magic's full rules | `make layout-check ONLY=drc,lvs` (layout/ring_drawn.toml) | 0 errors, 14 s |
+| lvs against the leaf files without their cw_* lines | same | match, 2 of 2 items, 5 s |
+| the test cell (`layout/ring.py --test`) | `signoff run layout/ring_test.toml --only drc,lvs` | drc 0 errors, lvs matched |
+| layout fault ring_layout_tap_missing | on a scratch copy of the tree: `patch -p1 < tests/faults/ring_layout_tap_missing.patch`, `make -B layout`, `signoff run layout/ring_drawn.toml --only drc` | caught: drc fails (Magic: nwell.4, 2; LU.3, 277); the patch now drops the PMOS row's tap strip and the core's n-tap columns |
+| ring bench (ring_high) on the extracted netlist | `signoff sim signoff/ring.toml ring --corner ss --out build/signoff/lay_ring_ss` | met: 1010.5 and 1046.2 MHz at ss -40 and 125 C (at least 1000); 2 min 44 s wall |
+| whole run | `signoff run signoff/ring.toml -j 2` (7 min 5 s wall, 13 min 48 s CPU) | SIGNOFF FAIL: lock, drc, pex and faults pass (faults 1 of 1: ring_layout_tap_missing caught); lvs open (the cw_* lines, below); spec: ring_high met at all six runs (1344.9 / 1310.9 MHz tt -40 / 125 C, 1010.5 / 1046.2 ss, 1739.5 / 1617.9 ff), and its one failure is the pending row ring:spec:ring_high, under which nothing fails any more |
 
-Extracted capacitance of the ring's nodes (`signoff extract signoff/ring.toml mdll_ring`, then
-`python3 scripts/net_caps.py build/extracted/mdll_ring.spice NET`: every capacitor on the net, to ground and
-coupling, including the MIM top plates' metal-4 straps over their own bottom plates; estimated in the leaf files:
-n1 4, n2 4, RING 3 fF, bottom plates 0.3 fF a unit):
+## Extracted capacitance
 
-| net | d1ccfb3 (one row, first channel) | be2bb22 (compact core, low channel) |
+`signoff extract signoff/ring.toml mdll_ring`, then `python3 scripts/net_caps.py build/extracted/mdll_ring.spice
+NET`: every capacitor on the net, to ground and coupling, including the MIM top plates' metal-4 straps over
+their own bottom plates (in parallel with the MIMs, they add little). Estimated in the leaf files: n1 4, n2 4,
+RING 3 fF, bottom plates 0.3 fF a unit.
+
+| net | the drawing of commit f51e0f8 (one row, one channel) | now |
 |---|---|---|
-| n1 | 57.9 fF | 37.8 fF |
-| n2 | 40.0 | 26.2 |
-| RING | 34.2 | 17.3 |
-| bottom plate of bit 4, node a / b (16 units) | 19.9 / 22.0 | 17.2 / 15.6 |
-| bottom plate of bit 0, node a (1 unit) | 5.0 | 4.2 |
-| starve nodes vna, vnb, vpa, vpb | 12.1, 12.1, 17.2, 17.6 | 23.2, 26.2, 27.7, 27.8 |
-| starve nodes s2.vn, s2.vp, s3.vn, s3.vp | 11.6, 15.5, 12.0, 15.8 | 30.9, 32.7, 31.6, 31.8 |
+| n1 | 37.8 fF (13.0 to node a's bottom plates, 8.5 to the stacks' inner nodes) | 26.5 fF (11.9 to node a's bottom plates, 1.0 to the inner nodes, 5.3 to VSS) |
+| n2 | 26.2 (13.1 to node b's bottom plates) | 21.5 (11.9 to node b's bottom plates, 4.2 to VSS) |
+| RING | 17.3 | 9.3 |
+| bottom plate of bit 4, node a / b (16 units) | 17.2 / 15.6 | 11.6 / 11.7 (of it 6.3 / 6.4 to n1 / n2) |
+| bottom plate of bit 0, node a / b (1 unit) | 4.2 / 3.7 | 1.6 / 1.3 |
+| latch: ringb, outb, t1, rb | 75.4, 91.3, 58.2, 65.5 | 31.4, 48.2, 11.5, 27.6 |
+| latch: sb, sm, hb | 68.8, 88.8, 37.3 | 13.5, 19.8, 10.4 |
+| select drivers: smx, smbx, smbr | 45.2, 44.8, 53.4 | 24.1, 17.1, 16.8 |
+| stacks' inner nodes xa, xb, ya, yb | 6.8, 7.0, 9.2, 9.3 | 0.5, 0.6, 0.7, 0.7 |
+| starve nodes vna, vpa, s2.vn, s2.vp | 23.2, 27.7, 30.9, 32.7 | 13.0, 22.6, 14.7, 21.4 |
+| VCN, VCP | 159.2, 126.5 | 79.1, 48.0 |
 
-The starve nodes' tracks now run some 100 um from the starve sections to the core, so they carry about twice
-their former wire (estimated 3 fF each in the leaf files). A starve node is not an edge of the ring: it holds
-the charge that its stage draws at each edge, fed by its starve device, so more capacitance there loads no ring
-node and may even speed the edges; how much of the gain below comes from it was not separated. The wire's
-resistance is not extracted (parasitics "c"): a 100 um metal-2 track of 0.26 um is some 50 ohm, small against
-a starve device.
+What is left on the ring nodes: n1's and n2's couplings to their banks' bottom plates (straps over their own
+plates: parallel with the MIMs), 4-5 fF each to VSS (the metal-4 lead, the strips, the ring track, the top
+plates' straps at the plates' edges), 1-1.6 fF each between neighbouring nodes and to the stages' own source
+strips (s2.vp on n2, s3.vp on RING, 1.2 fF). outb (48 fF) is the latch's longest net: its gate sits at the
+core's left end (on n1), its loads in the latch right of the core.
+
+## ring_high
 
 ring_high (figure ring.f_high_mhz, fastest band, DAC's highest level, RUN = 1, SEL = 0), the bench measuring 8
 periods from 25 ns (benches/ring_alone.sp since commit 3339ec8; the figures of commits d1ccfb3 and before come
@@ -107,19 +132,37 @@ from its deck with the same change, run alone):
 | extracted, commit 3039186 (starve devices out of the core) | 762.6 | 795.7 | same |
 | extracted, commit 441f114 (bottom-plate tracks low; odd-finger devices drain first) | 769.0 | 801.7 | same |
 | extracted, commit ab3b13d (the channel over the devices, 2 um above the baseline) | 834.8 | 869.4 | same |
+| **extracted, now (two facing rows, local channels, the ring channel, the bank over bare substrate)** | **1010.5** | **1046.2** | `signoff sim signoff/ring.toml ring --corner ss --out build/signoff/lay_ring_ss` |
 
-The extracted ring runs at 0.81-0.82 of its schematic at ss (commit ab3b13d; d1ccfb3: 0.60-0.61).
+The extracted ring now runs at 0.98-0.99 of its schematic at ss (0.81-0.82 at commit ab3b13d). The steps on
+the way, each drc-clean and matched, each `signoff sim signoff/ring.toml ring --corner ss --out
+build/signoff/lay_ring_ss` on the working tree after commit f51e0f8 (ss -40 / 125 C): two facing rows with
+local packed channels and the bank under the VSS bus, 883.9 / 914.5 MHz; the latch right of the core and the
+starve devices left of it, the switches folded and their drains straight to their plates, 897.4 / 927.4; the
+core's devices raised to the ring channel, 952.5 / 982.6; the mux stacks on one diffusion and the bank's strap
+on its plates (no bar), 976.4 / 1010.6; a tighter ring channel (and a pad of its own over each end of the
+stacks' outer fingers, undone in the next two steps: docs/failures/ring-layout-stack-split-pads.md), 981.5 /
+1015.9; the switches of bits 1 and 2 and xmpr on shared drains, the feedback stack's bar back, 991.4 / 1026.0;
+narrower top-plate straps, closer plates, the reference stack's bar back, 995.0 / 1029.5; the core lifted over
+the row tracks and its source strips widened, 1005.5 / 1041.0; the same strips for xmpr and the band switches,
+1009.7 / 1045.3; the latch in signal order, 1010.5 / 1046.2.
 
-`signoff run signoff/ring.toml` at commit be2bb22 (5 min 43 s wall, spec 327 s, the six runs side by side; the bench as
-committed, on the extracted netlist): f_high_mhz 1114.3 (tt -40 C), 1091.4 (tt 125 C), 834.8 (ss -40 C), 869.4
-(ss 125 C), 1445.6 (ff -40 C), 1350.2 (ff 125 C); ring supply current 1430 and 1634 uA at tt, 1068 and 1270 uA
-at ss, 1914 and 2104 uA at ff. At commit d1ccfb3 the same run gave 834.9, 817.1, 1089.5 and 1016.9 MHz at tt
-and ff, none at ss (the bench then measured 16 periods).
+At tt and ff (now; `signoff sim signoff/ring.toml ring --corner tt|ff --out build/signoff/lay_ring_tt|ff`):
+1344.9 and 1310.9 MHz at tt -40 and 125 C (2 min 39 s wall), 1739.5 and 1617.9 MHz at ff -40 and 125 C (3 min
+54 s); the whole run above gave the same six figures; at commit be2bb22 the whole run gave 1114.3, 1091.4,
+1445.6 and 1350.2 MHz. The schematic at tt and ff (commit d1ccfb3): 1381.7 and 1337.0 MHz at tt -40 and 125 C,
+1807.4 and 1661.8 MHz at ff -40 and 125 C: the extracted ring runs at 0.97-0.98 of it at tt, 0.96-0.97 at ff.
 
-The schematic at tt and ff (`signoff sim signoff/ring.toml ring --corner tt|ff --schematic`, commit d1ccfb3,
-the bench's 16 periods; at ss 8 and 16 periods read the same within 0.1 MHz): 1381.7 and 1337.0 MHz at tt -40 and
-125 C, 1807.4 and 1661.8 MHz at ff -40 and 125 C. The extracted ring is 0.80-0.82 of its schematic at every
-corner (commit be2bb22).
+## The rails
+
+The extraction is capacitance only (parasitics "c"): the rails' resistance is not in ring_high. Drawn, each
+bus is metal 1 2.6 um wide and metal 2 1.4 um wide in parallel (0.125 ohm/square each), 416.9 um (VSS) and
+416.3 um (VDD) long: 0.048 and 0.089 ohm/um, 0.031 ohm/um together, 13.0 ohm from end to end. Fed at both
+ends, the core (x about 319 um) sees 10.0 ohm to the left pin and 3.1 ohm to the right one, 2.35 ohm in
+parallel, on each rail. What-if (a copy of the bench's deck of the run above, build/lay/whatif/rail12_m40,
+2.35 ohm in series with the ring's VDD and with its VSS, all the ring's current through each, ss -40 C):
+1003.5 MHz against 1010.5 without it (-0.7%); the same what-if at 2.6 ohm on the netlist of an earlier
+step (1005.5 MHz) gave 997.9 (-0.76%): about -0.3% an ohm on each rail.
 
 ## What stays open
 
@@ -129,14 +172,16 @@ corner (commit be2bb22).
   and circuits/mdll_band.sp (cw_bb0..4, cw_m0a..cw_m4b). Nothing else differs: with those lines removed the layout
   matches. The loop's configuration (signoff/mdll.toml) simulates the same files, so it loses the estimates too
   unless it moves to the extracted ring.
-- ring_high: the extracted ring runs at 0.81-0.82 of its schematic at ss (834.8 and 869.4 MHz against at least
-  1000, commit ab3b13d). What is left: n1 37.8, n2 26.2 and RING 17.3 fF of extracted capacitance against 4, 4
-  and 3 fF estimated. Of n1's and n2's, 13 fF each are the MIM top plates' metal-4 straps over their own bottom
-  plates (in series with the switched-out plates, they add little); the rest are the devices' own strips and
-  the tracks (n1's drain strips lie between the output stacks' inner nodes xa, xb, ya and yb: 8.5 fF). The
-  switched-out bottom plates carry 4-17 fF a bit against 0.3 fF a unit estimated (bits 0 and 4 give about
-  0.06 fF per um² of plate, its edge included, and 1 fF of strip and track), and they set the fastest band's
-  residual. The row is now near its one-dimensional best (each ring node spans only its driver, its loads and
-  its band bank's lead); the next steps are the band banks' residual (fewer, squarer plates), output stacks
-  drawn on one diffusion with their inner node between the gates, or a faster schematic.
+- ring_high's margin at ss -40 C is 1% (1010.5 MHz). A schematic change would add more: the band switches at
+  half their width (0.3 um a unit, bit 0 at 0.42 um), their off drains' junctions on the bottom plates halved,
+  measured on a copy of the extracted netlist of the run above (build/lay/whatif/half12_m40: every switch
+  finger's w, ad, as, pd and ps scaled, ss -40 C): 1062.4 MHz against 1010.5, +5.1% (on the netlist of the
+  step at 991.4 MHz: 1041, +5.0%). Its cost: twice the switch's on-resistance (Ron x C about 28 ps a unit);
+  the band steps of the other bands move and must be measured again (docs/bands.md). Not made: circuits/*.sp
+  are unchanged.
+- The rails' resistance (above) and the wires' resistance are not extracted; the stacks' inner nodes carry their
+  current in the diffusion (one contact each), the MIM units' top plates have 2 x 2 via3 each.
+- The guard ring around the core is open on the ring channel's side (tap strips below and above, tap columns
+  left and right).
+- The latch's outb (48 fF) and ringb (31 fF) run from the core to loads 20-60 um into the latch.
 - Not checked by signoff's drawn checks: antennas, density.
