@@ -10,8 +10,8 @@ res_high_po and cap_mim_m3_1 in the kit's layers), wires are explicit rectangles
 first rule check: one stage with its starve devices and one MIM unit with its switch (cell ring_test, schematic
 tests/cases/ring_test.sp), with the same row, channel and bank code as the ring.
 
-Every figure below marked "now" is from the working tree after commit f51e0f8 with layout/ring.py as described
-here (GDS from `make layout`); the older rows are history.
+Every figure below marked "now" is from layout/ring.py as committed at 308a6d9 (GDS from `make layout`), run on the
+working tree after commit f51e0f8 that held the same script; the steps before it and the older rows are history.
 
 ![layout](plots/ring_layout.png)
 
