@@ -29,9 +29,10 @@ SystemVerilog (co-simulated in ngspice through d_cosim and Verilator), the bench
 
 First cut. Every analog block is transistors, the loop's logic is co-simulated, and every locked row is run and
 printed (the results table below is the CI run's). The ring (mdll_ring: mux, stages, band bank and its current
-generator) is drawn by layout/ring.py (klayout.db) and signed off in signoff/ring.toml: DRC clean in the kit's
-KLayout deck and in Magic's rules, capacitance extracted, and ring_high judged on the extracted netlist
-(docs/layout.md); every other row is judged on the schematic (signoff/mdll.toml), with estimated wire loads.
+generator) is drawn by layout/ring.py (klayout.db; two facing rows, 420 x 52 um) and signed off in signoff/ring.toml:
+DRC clean in the kit's KLayout deck and in Magic's rules, capacitance extracted, and ring_high met on the extracted
+netlist, 1010.5 and 1046.2 MHz at ss -40 and 125 C (docs/layout.md); every other row is judged on the schematic
+(signoff/mdll.toml), with estimated wire loads.
 Met on the schematic: the band rows (range_low, range_high, band_overlap) at tt, ss and ff, -40 and 125 C, with
 the five-bit band bank ring (docs/bands.md); the reference-loss flag and the holdover in the loop bench; the
 model's cold start at tt, ss and ff and its wake at tt and ff (docs/model.md); the logic bench, every one of its 22
@@ -43,9 +44,12 @@ reference has taken the mux, and the injected cycle's error at the quantizer's f
 (rtl/mdll_integrator.sv). Not met yet, with the reasons in signoff/pending: the transistor loop does not lock
 within 50 reference cycles (every window is injected, but one DAC LSB is worth some 75 ps at the quantizer at tt
 and the loop's delay is seven to nine samples: docs/attempts/lock_typical-4.md to -7.md), so the rows read after
-lock are unmeasured; min_phase; the model's wake at ss and its jitter estimate; the drawn ring's ring_high (834.8 MHz at ss -40 C
-extracted, 0.80-0.82 of its schematic) and its LVS match, which waits for the leaf files to lose their estimated
-wire loads (the layout matches them without those lines: `make layout-check`). The logic goes through the stock
+lock are unmeasured; min_phase; the model's wake at ss and its jitter estimate; the drawn ring's LVS match, which
+waits for the leaf files to lose their estimated wire loads (the layout matches them without those lines: `make
+layout-check`, which signs off on Magic's extraction with its parallel fingers merged, scripts/merge_parallel.py),
+and with it the IP's runs on the drawn ring; band 31 at DAC code 16 at 1000 MHz at ss (957 MHz at ss 125 C on the
+schematic, bands.f_b31_c16_mhz); the drawn bank's bit weights (bit 4 at 18.4 units against 16 at tt:
+`make bench-bank-drawn`, docs/bands.md). The logic goes through the stock
 OpenROAD flow (flow/run.sh, sky130hd, slow and fast corners on the platform's one nominal RC corner, 5% derate) with
 setup +0.1268 ns and hold +0.1089 ns, 0 violations and the 5% derate (the clean-clone CI run of 407da66, routed and
 extracted layout; the REF domain's count arithmetic has register stages, docs/flow.md). The stretch row duty (output duty cycle, 48-52 % on three sigma of 20 mismatch samples)
@@ -176,10 +180,11 @@ benches), `make reset-test` (prints `reset_x = N`), `make lint` (Verilator -Wall
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, header comments giving topology, ports and sizes |
 | rtl/ | the logic, one module a file |
-| benches/ | block benches (`*.sp`), the command benches (`bands.py`, `loop.py`, `modelbench.py`, `agree.py`, `logicbench.py`, `flowbench.py`, `injection.py`), the block checks `bank.py` (the band bank's binary weights) and `dacfilter.py` (the DAC filter's time constant), the behavioural stand-ins |
+| benches/ | block benches (`*.sp`), the command benches (`bands.py`, `loop.py`, `modelbench.py`, `agree.py`, `logicbench.py`, `flowbench.py`, `injection.py`), the block checks `bank.py` (the band bank's binary weights; `--drawn` on the drawn ring's extraction) and `dacfilter.py` (the DAC filter's time constant), the behavioural stand-ins |
 | scripts/measure.py | the measurements every bench figure comes from (tested in tests/test_measure.py) |
 | layout/ring.py | the ring's layout (klayout.db; `make layout` writes build/gds/mdll_ring.gds and docs/plots/ring_layout.png); layout/ring_drawn.toml and `make layout-check`: the same checks against the leaf files without their estimated wire loads; layout/ring_test.toml: one stage and one MIM unit |
 | scripts/net_caps.py | a net's capacitance in an extracted netlist (tested in tests/test_net_caps.py) |
+| scripts/merge_parallel.py | an extracted netlist's parallel fingers merged into one device with m, for the simulations (tested in tests/test_merge_parallel.py) |
 | scripts/datasheet.py | the datasheet's generator (`make datasheet`): docs/datasheet.md from a whole signoff run's reports of both configurations, every status signoff's (tested in tests/test_datasheet.py) |
 | signoff/ | mdll.toml and ring.toml (the configurations), mdll.limits.toml and ring.limits.toml (the specification's limits, locked), pending |
 | tests/ | unit tests of the measurements and the logic's Icarus test; tests/cases holds the project's own inputs |

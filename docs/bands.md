@@ -302,6 +302,11 @@ extraction; 16 s):
 |---|---|---|---|---|---|---|---|
 | n1 (NA) | 282.03 fF | 4.366 fF | 2.334 | 4.989 | 10.578 | 21.718 | 101.36 fF |
 | n2 (NB) | 243.41 fF | 4.819 fF | 2.159 | 4.546 | 9.690 | 19.915 | 60.42 fF |
+| n1 (NA), the drawing of commit 308a6d9 | 271.88 fF | 5.385 fF | 2.142 | 4.461 | 9.093 | 18.349 | 81.62 fF |
+| n2 (NB), the drawing of commit 308a6d9 | 238.58 fF | 5.377 fF | 2.161 | 4.480 | 9.121 | 18.420 | 47.95 fF |
+
+(The last two rows: `signoff sim signoff/ring.toml bank --corner tt` on the working tree that held layout/ring.py of
+commit 308a6d9 just before it was committed: bit 4 on n2 15.1 % off, still over the bench's 10 %.)
 
 Bit 4 weighs 21.7 units on n1 against 16 (35.7 % off; the bench's bound is 10 %), so the drawn bank's ladder is
 not binary: each bit's switched-out bottom plate keeps its wiring in series with the plate, a larger share of a
