@@ -283,7 +283,17 @@ as `make layout-check` now builds it). The schematic beside it: `signoff sim sig
 | drawn, extracted (layout/ring.py as of commit cf5610c), fingers merged | 416.47 | 1107.7 | 6.3960 | 55 | 27,783, 30,596 | 211.0k | 964 | 8 min 24 s |
 
 The drawn ring runs at 0.80 of the schematic at band 31 and 0.90 at band 0, and its band overlap stays above 5 %
-at this corner. Its time points cost more (4.6 ms an iteration against 3.0: the extraction's 2,215 capacitors), in
+at this corner.
+
+The same trial on the redrawn ring (layout/ring.py of commit 308a6d9; a scratch worktree of commit 6947c70 with the
+leaf files without their cw_* lines and mdll.toml's mdll_ring on the layout and its merged extraction;
+`signoff sim signoff/mdll.toml bands --corner ss`, both temperatures side by side, the mid-scale deck included):
+at ss -40 C f_low_mhz 280.29, f_high_mhz 1004.9, overlap_pct 8.5505, f_b31_c16_mhz 943.9, steps_per_cycle_min 56,
+settling within 0.127 %; at ss 125 C the bench failed its own settling check: band 11 at code 0 read 0.545 % apart
+in its two windows (the bench's bound 0.5 %; the schematic's worst at ss 125 C is 0.365 %, band 28), so the drawn
+ring settles more slowly after a band change when hot, and the band bench's 10 ns slot does not hold it there. The
+IP's move to the drawn ring needs that settling measured and the slot or the ring mended (signoff/pending,
+extracted_loop). Its time points cost more (4.6 ms an iteration against 3.0: the extraction's 2,215 capacitors), in
 fewer points and iterations, so the bench took some 10 % more CPU (the 594 CPU s of the table above came from a quieter
 machine; the iterations match). Not run: the other corners and temperatures on the drawn ring, and range_low at ff
 -40 C, the corner where it binds.
