@@ -61,7 +61,7 @@ than they pull down, and the output buffer's near-minimum first stage adds most 
 ## Results
 
 <!-- RESULTS BEGIN (written by scripts/readme_results.py) -->
-Made by `CI=true bash .ci/run on a clean clone (make test; the faults' part failed, see below)` at commit 407da66 (the whole `signoff run signoff/mdll.toml`); every status is
+Made by `CI=true bash .ci/run on a clean clone (make test)` at commit 16e4d8a (the whole `signoff run signoff/mdll.toml`); every status is
 signoff's own. 'schematic' is the transistor netlists of circuits/ with estimated wire loads; no row
 comes from an extracted layout yet; the model rows (cold_start, wake, jitter, model_agreement) come from
 the Python time-step model on this corner's block simulations (jitter: an estimate from device noise).
@@ -116,15 +116,13 @@ minutes; the report (both logs, both verdicts, signoff/pending) is printed whate
 status. The circuit faults are caught by block checks of seconds (benches/bank.py, benches/dacfilter.py); decks keep
 only the vectors they write, and every bench counts its own time points a ring cycle and fails under the step rules
 (docs/ci.md). CI's time is set by the sum of its simulations over what this machine's eight busy cores deliver, and
-the ten closed-loop transistor runs are the largest part of it. The clean-clone run of commit 407da66
-(`CI=true bash .ci/run`, 8 cores, empty HOME) took **4752 s** (79 minutes; the IP's signoff run 4696 s) and was red:
-its specification check was OPEN, but its faults' part failed, because the benches' new CPU line, printed last, hid
-the two circuit faults' reasons (mended at fad5f30: the line goes to a file of the run folder; both fault commands
-rerun alone print their reasons; docs/failures/ci-cpu-line-hid-fault-reason.md). The landing CI of the mended
-commit f51e0f8 was green in 5464 s on its own host; the run of 4a6f983 before them green in 4446 s. All are over
-the 3600 s this project holds itself to (signoff/pending, ci_time, missed after three recorded attempts): some
-30,600 CPU seconds of simulation, half of them the closed-loop transistor runs, on eight cores kept 81 % busy; what
-would bring it down is the plant's (docs/ci.md, What 3600 s needs). Where the time goes, deck by deck, and what was cut and
+the ten closed-loop transistor runs are the largest part of it. The clean-clone run of commit 16e4d8a
+(`CI=true bash .ci/run`, 8 cores, empty HOME) was green in **5559 s** (93 minutes; the IP's specification check 5473 s),
+both verdicts SIGNOFF OPEN, its faults caught; the same decks took 20-30 % more CPU that day than in the run of
+407da66 (4752 s), and the landing CI of f51e0f8 took 5464 s. All are over the 3600 s this project holds itself to
+(signoff/pending, ci_time, missed after three recorded attempts): some 30,600 CPU seconds of simulation, half of them
+the closed-loop transistor runs, on eight cores kept 81 % busy; what would bring it down is the plant's (docs/ci.md,
+What 3600 s needs). Where the time goes, deck by deck, and what was cut and
 tried: docs/ci.md. Other targets: `make bands` (the transistor band
 bench and its tuning curves, `CORNER=ss` for another corner), `make bench-ring` and likewise `bench-tspc`,
 `bench-count`, `bench-dac`, `bench-bias`, `bench-buf` (each block's own bench), `bench-bank` and `bench-dacfilter` (the block checks that catch the circuit faults), `make behavioural` (the loop

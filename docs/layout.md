@@ -79,6 +79,11 @@ mdll_ring.area_um2; 51,184 um² before).
 
 ## What was run and what passed (now)
 
+The clean-clone CI run of commit 16e4d8a (`CI=true bash .ci/run`, docs/ci.md, The runs) ran signoff/ring.toml whole on
+this drawing: SIGNOFF OPEN, lvs open as listed (the leaf files' cw_* lines), drc, pex and the layout fault passed,
+ring_high met: f_high_mhz 1010.53 and 1046.2 at ss -40 and 125 C, 1344.87 and 1310.86 at tt, 1739.45 and 1617.9 at
+ff, as in the runs below.
+
 | check | command | result |
 |---|---|---|
 | drc, kit's KLayout deck and Magic's full rules | `make layout-check ONLY=drc,lvs` (layout/ring_drawn.toml) | 0 errors, 14 s |
