@@ -94,16 +94,16 @@ STEPS_PER_CYCLE_MIN = 50
 # resumes): band k's bound is STEP_UP times band k-1's frequency, measured there (one period from the start of
 # band k-1's second window, ngspice's meas), since no band at any corner is more than 8.2% faster than the
 # one before it (docs/bands.md); band 0's is F0_BOUND (band 0 is at most 753 MHz: ff -40 C, code 31). The fine step
-# starts LEAD band k-1 periods before the first window and ends LEAD after the second (window_frequency
+# starts MARGIN band k-1 periods before the first window and ends MARGIN after the second (window_frequency
 # interpolates the cycle count between the edges either side of a window; a band slower than the one before
 # it, as with a bank bit of the wrong weight, still has its bracketing edges inside while it is under 2.5 times
-# slower); band 0's lead is LEAD_0.
+# slower); band 0's margin is MARGIN_0.
 PACER_STEP = 0.128
 FINE_POINTS = 54
 COARSE = 0.6                           # the settling's step: 0.3 took as many Newton iterations (the ring's edges)
 STEP_UP = 1.12
 F0_BOUND = 1.0e9
-LEAD, LEAD_0 = 2.5, 4e-9
+MARGIN, MARGIN_0 = 2.5, 4e-9
 PACER_START = 0.2e-9                   # the pacer off at the operating point, on from here
 T_MAX = 50e-12                         # a cap only: the pacer holds the step
 
@@ -145,8 +145,8 @@ def pacer_lines(bound=F0_BOUND):
     (a, _), (_, d) = windows(0)
     rate = f"{PACER_STEP * FINE_POINTS:g}*v(pacer_f)"
     window = "0.5*(tanh((time-v(pacer_on))/20p)-tanh((time-v(pacer_off))/20p))"
-    lines = [f"vpacer_f pacer_f 0 {bound / 1e9:g}", f"vpacer_on pacer_on 0 {a - LEAD_0:.6e}",
-             f"vpacer_off pacer_off 0 {d + LEAD_0:.6e}",
+    lines = [f"vpacer_f pacer_f 0 {bound / 1e9:g}", f"vpacer_on pacer_on 0 {a - MARGIN_0:.6e}",
+             f"vpacer_off pacer_off 0 {d + MARGIN_0:.6e}",
              f"vpacer_en pacer_en 0 pwl(0 0 {PACER_START:.3e} 0 {PACER_START + 0.1e-9:.3e} 1)",
              # dphi/dt = i / 1 nF: with i in A and the bound in GHz, phi counts the pacer's cycles
              f"bpacer_int 0 pacer_phi i = v(pacer_en)*{rate}*({COARSE:g}+{1 - COARSE:g}*{window})",
@@ -167,8 +167,8 @@ def pacer_script(vdd):
         lines += [f"meas tran pacer_t{band - 1} trig v(ring) val={level} rise=1 td={c:.6e} "
                   f"targ v(ring) val={level} rise=2 td={c:.6e}",
                   f"let pacer_fb = {STEP_UP:g} / pacer_t{band - 1} / 1e9",
-                  f"let pacer_ton = {a:.6e} - {LEAD:g} * pacer_t{band - 1}",
-                  f"let pacer_toff = {d:.6e} + {LEAD:g} * pacer_t{band - 1}",
+                  f"let pacer_ton = {a:.6e} - {MARGIN:g} * pacer_t{band - 1}",
+                  f"let pacer_toff = {d:.6e} + {MARGIN:g} * pacer_t{band - 1}",
                   "alter vpacer_f dc = $&pacer_fb", "alter vpacer_on dc = $&pacer_ton",
                   "alter vpacer_off dc = $&pacer_toff",
                   f"echo pacer band {band}: bound $&pacer_fb GHz, fine from $&pacer_ton to $&pacer_toff s",
@@ -246,13 +246,7 @@ def measure_points(corner, codes=CODES):
         wave = measure.read_wrdata(corner.folder / f"code{code}.txt", PROBES)
         rises = measure.crossings(wave["time"], wave["v(ring)"], corner.vdd / 2, "rise")
         for band in BANDS:
-            (a, b), (c, d) = windows(band)
-            early = measure.window_frequency(rises, a, b)
-            late = measure.window_frequency(rises, c, d)
-            freq[band, code] = late
-            drift[band, code] = (late - early) / late * 100
-            steps[band, code] = min(measure.points_per_cycle(wave["time"], rises, a, b),
-                                    measure.points_per_cycle(wave["time"], rises, c, d))
+            freq[band, code], drift[band, code], steps[band, code] = read_slot(wave["time"], rises, band)
         vctrl[code] = float(np.interp(windows(0)[1][1], wave["time"], wave["v(vctrl)"]))
     return freq, drift, vctrl, steps
 
@@ -292,11 +286,16 @@ def measure_mid(corner):
     time points in a ring cycle over both windows), read as measure_points reads band 0's slot."""
     wave = measure.read_wrdata(corner.folder / "mid.txt", PROBES)
     rises = measure.crossings(wave["time"], wave["v(ring)"], corner.vdd / 2, "rise")
-    (a, b), (c, d) = windows(0)
+    return read_slot(wave["time"], rises, 0)
+
+
+def read_slot(time, rises, slot):
+    """One slot's (frequency of its second window, drift of the first against it in %, the fewest time points in a
+    ring cycle over both windows); slot is the band whose slot it is in a code deck (0 for the mid-scale deck)."""
+    (a, b), (c, d) = windows(slot)
     early = measure.window_frequency(rises, a, b)
     late = measure.window_frequency(rises, c, d)
-    steps = min(measure.points_per_cycle(wave["time"], rises, a, b),
-                measure.points_per_cycle(wave["time"], rises, c, d))
+    steps = min(measure.points_per_cycle(time, rises, a, b), measure.points_per_cycle(time, rises, c, d))
     return late, (late - early) / late * 100, steps
 
 

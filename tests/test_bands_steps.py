@@ -82,17 +82,17 @@ def test_pacer_script_stops_at_every_band_change_and_reads_the_band_before():
         td = float(re.search(r"td=(\S+)", meas).group(1))
         assert td == pytest.approx(bands.windows(band - 1)[1][0])
         assert td + 2 * 3.7e-9 < bands.band_start(band)          # two edges of the slowest band before the change
-    # band k's fine step covers its windows with LEAD band k-1 periods either side
+    # band k's fine step covers its windows with MARGIN band k-1 periods either side
     for band in list(bands.BANDS)[1:]:
         (a, _), (_, d) = bands.windows(band)
         ton = next(line for line in lines if line.startswith("let pacer_ton") and f"{a:.6e}" in line)
         toff = next(line for line in lines if line.startswith("let pacer_toff") and f"{d:.6e}" in line)
-        assert f"- {bands.LEAD:g} * pacer_t{band - 1}" in ton and f"+ {bands.LEAD:g} * pacer_t{band - 1}" in toff
-    # band 0's: LEAD_0 either side; the pacer starts at band 0's bound, off at the operating point
+        assert f"- {bands.MARGIN:g} * pacer_t{band - 1}" in ton and f"+ {bands.MARGIN:g} * pacer_t{band - 1}" in toff
+    # band 0's: MARGIN_0 either side; the pacer starts at band 0's bound, off at the operating point
     pacer = "\n".join(bands.pacer_lines())
     (a, _), (_, d) = bands.windows(0)
-    assert float(re.search(r"vpacer_on pacer_on 0 (\S+)", pacer).group(1)) == pytest.approx(a - bands.LEAD_0)
-    assert float(re.search(r"vpacer_off pacer_off 0 (\S+)", pacer).group(1)) == pytest.approx(d + bands.LEAD_0)
+    assert float(re.search(r"vpacer_on pacer_on 0 (\S+)", pacer).group(1)) == pytest.approx(a - bands.MARGIN_0)
+    assert float(re.search(r"vpacer_off pacer_off 0 (\S+)", pacer).group(1)) == pytest.approx(d + bands.MARGIN_0)
     assert float(re.search(r"vpacer_f pacer_f 0 (\S+)", pacer).group(1)) == pytest.approx(bands.F0_BOUND / 1e9)
     assert re.search(r"vpacer_en pacer_en 0 pwl\(0 0 ", pacer)
     rate = float(re.search(r"i = v\(pacer_en\)\*(\S+?)\*v\(pacer_f\)", pacer).group(1))
