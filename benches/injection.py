@@ -34,7 +34,7 @@ import mdllbench as mb
 from mdllbench import measure
 import loop
 
-POINTS = 25                 # x steps over -T/2..+T/2 (the floor is 21)
+POINTS = 25                 # x steps over -T/2..+T/2 (at least 21, for the capture limits and the slope at the flip)
 RUN_AT = 1e-9               # RUN rises here (the ring starts from its stopped phase)
 WINDOW_AFTER = 18e-9        # the bracketed window is the first whose t0 lies after this
 T_MAX_FRACTION = 100        # time step: at most T/100

@@ -408,9 +408,9 @@ def read_dac(corner, log):
         raise mb.BenchError("the DAC deck's EN does not fall and rise once")
     t_wake = float(en_rises[0])
     # the step is read from a settled level: VCTRL still rising from the operating point is no step response
-    lead = abs(float(np.interp(DAC_STEP_AT, time, vctrl)) - float(np.interp(DAC_STEP_AT - 5e-9, time, vctrl)))
-    if lead > 2e-3:
-        raise mb.BenchError(f"VCTRL moves by {lead * 1e3:.1f} mV over the 5 ns before the DAC's code step: it has not "
+    drift = abs(float(np.interp(DAC_STEP_AT, time, vctrl)) - float(np.interp(DAC_STEP_AT - 5e-9, time, vctrl)))
+    if drift > 2e-3:
+        raise mb.BenchError(f"VCTRL moves by {drift * 1e3:.1f} mV over the 5 ns before the DAC's code step: it has not "
                             "settled from the operating point, so the step gives no filter time constant")
     tau_open, _, _ = fit.first_order_step(time, vctrl, DAC_STEP_AT, DAC_STEP_END - 1e-9)
     held = float(np.interp(t_wake, time, vctrl))

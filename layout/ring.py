@@ -41,7 +41,7 @@ Floorplan (x to the right, y up; um; about 420 x 52 um):
     um, 0.84 apart, 1.5 um between plates), with nothing drawn under it; the switch's drain rises on its
     strip to a via stack at the plate's foot. Node a's bank (n1) lies left of n1's end, node b's (n2) right
     of n2's. A bank's top plates: a 0.73 um metal-4 strap up each unit column and one along the first unit
-    row of all five plates (over their own bottom plates, bare only across the gaps); one metal-4 lead
+    row of all five plates (over their own bottom plates, bare only across the gaps); one metal-4 feed
     rises straight from it to n1's or n2's track. No other metal 3 within 1.34 um of a MIM.
   * Supplies: each bus is metal 1 (2.6 um, its rail included) strapped by a via array to metal 2 (1.4 um)
     along the whole row, the VSS bus under the NMOS row, the VDD bus over the PMOS row, each with a pin at
@@ -124,7 +124,7 @@ class Row:
         self.kind = kind
         self.x = 0.6 if kind == "p" else 0.3
         self.stubs = []      # (x, y_from, net, how, y_top)
-        self.extra = {}      # net -> extra x (jumpers, leads, risers, ports)
+        self.extra = {}      # net -> extra x (jumpers, feeds, risers, ports)
         self.floor = {}      # net -> lowest track y allowed
         self.wmax = 0.0
         self.top = YB        # highest shape of a device, for the ring channel's floor
@@ -588,12 +588,12 @@ if not TEST:
     M(P, "n1", "rune", "VDD", 1, 0.15, fold=2, top=YTP, se=SE); align(N, P)
     chain(N, 3.75, 0.2, 0.15, "vnb", "RING", "xb", "smbr", "n1", lvt=True, top=YTN, bar=True)
     chain(P, 7.5, 0.2, 0.15, "vpb", "RING", "yb", "smx", "n1", top=YTP, bar=True); align(N, P)
-    x_n1_lead = N.x - 0.3
+    x_n1_feed = N.x - 0.3
     M(N, "n2", "n1", "s2.vn", 5, 0.2, fold=2, top=YTN, se=SE); M(P, "n2", "n1", "s2.vp", 10, 0.2, fold=2, top=YTP, se=SE)
     align(N, P)
     M(N, "RING", "n2", "s3.vn", 5, 0.2, fold=2, top=YTN, se=SE); M(P, "RING", "n2", "s3.vp", 10, 0.2, fold=2, top=YTP, se=SE)
     align(N, P)
-    x_n2_lead = [s[0] for s in N.stubs if s[2] == "n2"][-1]
+    x_n2_feed = [s[0] for s in N.stubs if s[2] == "n2"][-1]
     for gdevs in (inv("RING", "ringb", 0.65, 1.3), inv("RING", "t1", 0.42, 0.84, 0.5),
                   oai21("REF", "to", "RING", "rb", 1.26, 2.5, "xr.")):
         place_gate(N, P, gdevs, raised=True)
@@ -640,9 +640,9 @@ if not TEST:
     xend = max(xend, xrr + 0.5)
 
     # the band switches (mirrored row under the VSS bus) and their banks
-    lead = {"a": x_n1_lead, "b": x_n2_lead}
+    feed = {"a": x_n1_feed, "b": x_n2_feed}
     bw = bank_width()
-    bank_x = {"a": lead["a"] - bw + 0.5, "b": lead["b"] + 1.0}
+    bank_x = {"a": feed["a"] - bw + 0.5, "b": feed["b"] + 1.0}
     if bank_x["b"] < bank_x["a"] + bw + 3.0:
         bank_x["b"] = bank_x["a"] + bw + 3.0
     plates = {}
@@ -667,7 +667,7 @@ if not TEST:
         xs = [s[0] for s in row.stubs if s[2] == n] + row.extra.get(n, [])
         return (min(xs), max(xs)) if xs else None
 
-    taken = [r[0] for r in risers] + [lead["a"], lead["b"]]
+    taken = [r[0] for r in risers] + [feed["a"], feed["b"]]
     taken += [x for xs in sw_x.values() for x in xs]
     jumpers = []
     pairs = [(N, P), (S, N)]
@@ -698,8 +698,8 @@ if not TEST:
             jumpers.append((best, n, ra, rb))
     # ports at their tracks' left ends
     ports = ("REF", "SEL", "RUN", "EN", "VCTRL", "VBP", "B0", "B1", "B2", "B3", "B4")
-    # the ring channel's extra: the leads
-    mid_extra = {"n1": [lead["a"]], "n2": [lead["b"]], "RING": []}
+    # the ring channel's extra: the feeds
+    mid_extra = {"n1": [feed["a"]], "n2": [feed["b"]], "RING": []}
 
     # ---- heights: pack the row channels, then the ring channel between the rows
     topN = max(pack(N) + TRACK_PITCH, N.top + 0.25)     # the ring channel's lowest track
@@ -783,14 +783,14 @@ if not TEST:
                 box("m3", xd - 0.165, ydv - 0.165, xd + 0.165, yp0 + 0.3)
             xs0 += [pl[0], pl[2]]
         # the bank's strap: metal 4 along the first unit row of every plate (over its own plates, in
-        # parallel with the MIMs), bare only across the gaps between plates; the lead lands on it
+        # parallel with the MIMs), bare only across the gaps between plates; the feed lands on it
         xb1, xb2 = min(xs0) + ENC + SW, max(xs0) - ENC - SW
-        box("m4", min(xb1, lead[nd] - 0.2), yp0 + ENC + SW, max(xb2, lead[nd] + 0.2), yp0 + ENC + U - SW)
-    # the leads: metal 4 from each bank's strap up to its node's track (top cell)
+        box("m4", min(xb1, feed[nd] - 0.2), yp0 + ENC + SW, max(xb2, feed[nd] + 0.2), yp0 + ENC + U - SW)
+    # the feeds: metal 4 from each bank's strap up to its node's track (top cell)
     CUR[0] = top
     ybar = S.gy(yp0 + ENC + U / 2)
     for nd, net in (("a", "n1"), ("b", "n2")):
-        x = lead[nd]
+        x = feed[nd]
         box("m4", x - 0.2, ybar, x + 0.2, ymid[net] + 0.2)
         via_stack_3(x, ymid[net])
         via_stack_2(x, ymid[net])

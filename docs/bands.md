@@ -225,7 +225,7 @@ iterations a time point, which the ring's edges set, not the step:
 | change (bands, code) | time points | iterations | note |
 |---|---|---|---|
 | none (0-7, 31) | 6373 | 29734 | |
-| LEAD 1.3 instead of 2.5 (0-7, 31): the fine step from 1.3 periods before the first window to 1.3 after the second | 6009 (-5.7 %) | 29524 (-0.7 %) | the fine step's points take fewer iterations each |
+| MARGIN 1.3 instead of 2.5 (0-7, 31): the fine step from 1.3 periods before the first window to 1.3 after the second | 6009 (-5.7 %) | 29524 (-0.7 %) | the fine step's points take fewer iterations each |
 | none (0-3, 31) | 3310 | 15485 | 253 rejected |
 | COARSE 0.2 and a 100 ps cap: a coarser step where nothing is read (0-3, 31) | 2971 (-10 %) | 16372 (+5.7 %) | 400 rejected |
 | a 20 ps cap (0-3, 31) | 4528 | 17537 (+13 %) | 21 rejected |

@@ -64,7 +64,7 @@ mdll_ring.area_um2; 51,184 um² before).
   between plates), with nothing drawn under it; the switch's drain rises on its own strip to a via stack at the
   plate's foot. Node a's bank (n1) lies left of n1's end, node b's (n2) right of n2's. A bank's top plates are
   joined by a 0.73 um metal-4 strap up each unit column and one along the first unit row of all five plates
-  (over their own bottom plates, in parallel with the MIMs; bare only across the gaps), and one metal-4 lead
+  (over their own bottom plates, in parallel with the MIMs; bare only across the gaps), and one metal-4 feed
   rises straight from it to n1's or n2's track (17-19 um). No other metal 3 within 1.34 um of a MIM.
 - **Supplies**: each bus is metal 1 (2.6 um wide, its rail included) strapped along its whole length by a via
   array to metal 2 (1.4 um), the VSS bus under the NMOS row, the VDD bus over the PMOS row, each with a pin at
@@ -115,7 +115,7 @@ RING 3 fF, bottom plates 0.3 fF a unit.
 | VCN, VCP | 159.2, 126.5 | 79.1, 48.0 |
 
 What is left on the ring nodes: n1's and n2's couplings to their banks' bottom plates (straps over their own
-plates: parallel with the MIMs), 4-5 fF each to VSS (the metal-4 lead, the strips, the ring track, the top
+plates: parallel with the MIMs), 4-5 fF each to VSS (the metal-4 feed, the strips, the ring track, the top
 plates' straps at the plates' edges), 1-1.6 fF each between neighbouring nodes and to the stages' own source
 strips (s2.vp on n2, s3.vp on RING, 1.2 fF). outb (48 fF) is the latch's longest net: its gate sits at the
 core's left end (on n1), its loads in the latch right of the core.
