@@ -116,7 +116,9 @@ minutes; the report (both logs, both verdicts, signoff/pending) is printed whate
 status. The circuit faults are caught by block checks of seconds (benches/bank.py, benches/dacfilter.py); decks keep
 only the vectors they write, and every bench counts its own time points a ring cycle and fails under the step rules
 (docs/ci.md). CI's time is set by the sum of its simulations over what this machine's eight busy cores deliver, and
-the ten closed-loop transistor runs are the largest part of it. The clean-clone run of commit 16e4d8a
+the ten closed-loop transistor runs are the largest part of it. The clean-clone run of commit 3253da9 was green
+in **4950 s** (both verdicts SIGNOFF OPEN, its faults caught; the loop runs at N = 8 and 10 ended 4005-4852 s in, over
+60 % of their budgets). The clean-clone run of commit 16e4d8a
 (`CI=true bash .ci/run`, 8 cores, empty HOME) was green in **5559 s** (93 minutes; the IP's specification check 5473 s),
 both verdicts SIGNOFF OPEN, its faults caught; the same decks took 20-30 % more CPU that day than in the run of
 407da66 (4752 s), and the landing CI of f51e0f8 took 5464 s. All are over the 3600 s this project holds itself to

@@ -186,6 +186,13 @@ Cut since the run of 05d82a5, each measured on one bench at one corner against t
 
 ## The runs
 
+**Clean-clone run of commit 3253da9** (the same command; started 17:50 UTC on 21 December; the commits after
+16e4d8a renamed words and merged the band bench's slot reading, behaviour unchanged): **green**, 4950 s, the IP's
+specification check 4853 s, both verdicts SIGNOFF OPEN, faults 3 of 3 and 1 of 1. 31,373 CPU s in its 21 command runs
+(`scripts/ci_jobs.py --schedule 8`; an idle machine's bound 3922 s). Over 60 % of their budgets (3960 s): the loop
+runs at tt, N = 8 and 10 (4315, 4399 s), ss (4005, 4157 s) and ff (4803, 4852 s); every other run within it. The
+critical path: the ff, N = 10 loop run, presets 2-1812 s, probe to 2092 s, main run to 4850 s.
+
 **Clean-clone run of commit 16e4d8a** (`CI=true bash .ci/run` in a fresh clone beside a link to shared/, empty HOME,
 8 cores, nothing else on the machine; started 16:11 UTC on 21 December): **green**, 5559 s (`CI wall time: 5559 s`;
 the IP's specification check 5473 s). Both verdicts SIGNOFF OPEN: the IP's specification check 13 of 22 items
