@@ -202,7 +202,7 @@ def deck(corner, code, mid=False):
         lines += [f"v_{pin} {pin}_l 0 {level}",
                   f"xbuf_{pin} {pin}_l 0 0 vdd vdd {pin} sky130_fd_sc_hd__buf_2"]
     lines += ["v_sel sel_l 0 0", "xbuf_sel sel_l 0 0 vdd vdd sel sky130_fd_sc_hd__buf_2",
-              mb.stopped_state(vdd).replace("v(xcore.ring)", "v(ring)").replace("v(xcore.", "v(")]
+              mb.stopped_state(vdd, mb.ring_flat(corner.netlist)).replace("v(xcore.ring)", "v(ring)").replace("v(xcore.", "v(")]
     lines += [
         "xbias vdd 0 en vbn vbp mdll_bias",
         "xdac vdd 0 en d0 d1 d2 d3 d4 vbp vctrl mdll_dac",

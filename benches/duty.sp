@@ -100,10 +100,12 @@ cw_sel sel 0 2f
 cwire_ckout ckout 0 36f
 xload0 ckout 0 0 0 vddb vddb qload0 sky130_fd_sc_hd__dfxtp_1
 
-* the stopped state over the operating point (the ring at its fixed phase, the mux's latches released)
-.ic v(xring.n1)={vdd} v(xring.n2)=0 v(ring)={vdd} v(xring.xmux.sm)=0 v(xring.xmux.hb)={vdd} v(xring.xmux.smx)=0
-+ v(xring.xmux.smi)={vdd} v(xring.xmux.smbx)={vdd} v(xring.xmux.smbr)=0 v(xring.xmux.rune)=0
-+ v(xring.xmux.runeb)={vdd} v(xring.xmux.st)=0 v(xring.xmux.stb)={vdd} v(xring.xmux.outb)=0
+* the stopped state over the operating point (the ring at its fixed phase, the mux's latches released); the mux's
+* nets as the drawn ring's extraction names them (xmux_NAME), the netlist every run simulates (under signoff sim
+* --schematic ngspice warns of those names and starts the latches from the operating point)
+.ic v(xring.n1)={vdd} v(xring.n2)=0 v(ring)={vdd} v(xring.xmux_sm)=0 v(xring.xmux_hb)={vdd} v(xring.xmux_smx)=0
++ v(xring.xmux_smi)={vdd} v(xring.xmux_smbx)={vdd} v(xring.xmux_smbr)=0 v(xring.xmux_rune)=0
++ v(xring.xmux_runeb)={vdd} v(xring.xmux_st)=0 v(xring.xmux_stb)={vdd} v(xring.xmux_outb)=0
 
 .control
 set num_threads=1

@@ -9,6 +9,7 @@ its figures as "name = number". Nothing is cached: each bench measures what it n
 from __future__ import annotations
 
 import os
+import re
 import subprocess
 import sys
 import time
@@ -75,21 +76,37 @@ def deck_head(corner, title):
         f".include {STDCELLS}",
         # KLU: about twice as fast as Sparse 1.3 on the core's transient (measured on the band deck)
         ".option method=trap klu",
-        stopped_state(corner.vdd),
+        stopped_state(corner.vdd, ring_flat(corner.netlist)),
     ]
 
 
-def stopped_state(vdd):
+def ring_flat(netlist):
+    """True when the netlist's mdll_ring is the drawn layout's flat extraction (every run of signoff/mdll.toml),
+    False when it is the schematic's hierarchy (signoff sim --schematic): the extraction has no mdll_mux
+    subcircuit, and names the mux's inner nets xmux_NAME where the schematic has xmux.NAME. A netlist with no
+    mdll_ring at all is an error."""
+    text = Path(netlist).read_text()
+    if not re.search(r"^\.subckt\s+mdll_ring\s", text, re.M | re.I):
+        raise BenchError(f"{netlist} holds no mdll_ring")
+    return not re.search(r"^\.subckt\s+mdll_mux\s", text, re.M | re.I)
+
+
+def mux_net(name, flat):
+    """The mux's inner net NAME inside mdll_ring, as the netlist in use names it (ring_flat)."""
+    return f"xmux_{name}" if flat else f"xmux.{name}"
+
+
+def stopped_state(vdd, flat):
     """An .ic of the core's stopped state (RUN = 0): the ring at its fixed phase (n1 high, n2 low, RING high) and
     the mux's latches released (select latch, run latch and start flag at 0). The operating point is solved with
     these nodes held (.ic without uic), so it is the stopped state and no other: with RUN = 0 the run latch and
     the ring also have a second solution (the latch set, the ring at its mid-rail balance), which the solver
-    found at ff with a .nodeset alone. At t = 0 the nodes are released in a state consistent with RUN = 0."""
-    nodes = {"xcore.xring.n1": vdd, "xcore.xring.n2": 0, "xcore.ring": vdd,
-             "xcore.xring.xmux.sm": 0, "xcore.xring.xmux.hb": vdd, "xcore.xring.xmux.smx": 0,
-             "xcore.xring.xmux.smi": vdd, "xcore.xring.xmux.smbx": vdd, "xcore.xring.xmux.smbr": 0,
-             "xcore.xring.xmux.rune": 0, "xcore.xring.xmux.runeb": vdd, "xcore.xring.xmux.st": 0,
-             "xcore.xring.xmux.stb": vdd, "xcore.xring.xmux.outb": 0}
+    found at ff with a .nodeset alone. At t = 0 the nodes are released in a state consistent with RUN = 0.
+    flat: the mux's nets as the drawn ring's extraction names them (ring_flat), else the schematic's."""
+    mux = {"sm": 0, "hb": vdd, "smx": 0, "smi": vdd, "smbx": vdd, "smbr": 0, "rune": 0, "runeb": vdd, "st": 0,
+           "stb": vdd, "outb": 0}
+    nodes = {"xcore.xring.n1": vdd, "xcore.xring.n2": 0, "xcore.ring": vdd}
+    nodes.update({f"xcore.xring.{mux_net(name, flat)}": value for name, value in mux.items()})
     return ".ic " + " ".join(f"v({node})={value:g}" for node, value in nodes.items())
 
 

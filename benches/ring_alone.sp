@@ -51,8 +51,10 @@ xbrn rens 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 vrun runs 0 pwl(0 0 1n 0 1.05n {vdd})
 xbrun runs 0 0 vdd vdd run sky130_fd_sc_hd__buf_2
 xring vddr 0 ref sel run en vctrl vbn vbp bh bh bh bh bh ring mdll_ring
-* the stopped state over the operating point (the ring at its fixed phase, the mux's latches released)
-.ic v(xring.n1)={vdd} v(xring.n2)=0 v(ring)={vdd} v(xring.xmux.sm)=0 v(xring.xmux.hb)={vdd} v(xring.xmux.rune)=0 v(xring.xmux.runeb)={vdd} v(xring.xmux.st)=0 v(xring.xmux.stb)={vdd}
+* the stopped state over the operating point (the ring at its fixed phase, the mux's latches released); the mux's
+* nets as the drawn ring's extraction names them (xmux_NAME), the netlist every run simulates (under signoff sim
+* --schematic ngspice warns of those names and starts the latches from the operating point)
+.ic v(xring.n1)={vdd} v(xring.n2)=0 v(ring)={vdd} v(xring.xmux_sm)=0 v(xring.xmux_hb)={vdd} v(xring.xmux_rune)=0 v(xring.xmux_runeb)={vdd} v(xring.xmux_st)=0 v(xring.xmux_stb)={vdd}
 * RING's loads as in the core
 xck1 vdd 0 ring ckb mdll_count_inv wn=1.2 wp=2.4
 xck2 vdd 0 ckb ckp mdll_count_inv wn=1.5 wp=3.0

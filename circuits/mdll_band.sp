@@ -18,56 +18,41 @@
 *   the residual load of the fastest band.
 * Bit inverters: nfet 0.42 / pfet 0.84 l=0.15 (static while the ring runs; bit 4 drives 2 x 9.6 um of gate,
 *   about 30 fF, in under 0.3 ns at a band change).
-* Estimated wire loads: 0.3 fF a unit on each bottom plate (its own short strap), 2 fF on each bit's gate line.
+* Wire loads: none in this file; every run of the IP simulates the drawn layout's extraction (layout/ring.py), whose wiring replaces the estimates that stood here.
 .subckt mdll_band VDD VSS B0 B1 B2 B3 B4 NA NB
 * bit 0: weight 1
 xbn0 bb0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbp0 bb0 B0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-cw_bb0 bb0 VSS 2f
 xc0a NA m0a sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65 mf=1 m=1
 xs0a m0a bb0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-cw_m0a m0a VSS 0.3f
 xc0b NB m0b sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65 mf=1 m=1
 xs0b m0b bb0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-cw_m0b m0b VSS 0.3f
 * bit 1: weight 2
 xbn1 bb1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbp1 bb1 B1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-cw_bb1 bb1 VSS 2f
 xc1a NA m1a sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65 mf=2 m=2
 xs1a m1a bb1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-cw_m1a m1a VSS 0.6f
 xc1b NB m1b sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65 mf=2 m=2
 xs1b m1b bb1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-cw_m1b m1b VSS 0.6f
 * bit 2: weight 4
 xbn2 bb2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbp2 bb2 B2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-cw_bb2 bb2 VSS 2f
 xc2a NA m2a sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65 mf=4 m=4
 xs2a m2a bb2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-cw_m2a m2a VSS 1.2f
 xc2b NB m2b sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65 mf=4 m=4
 xs2b m2b bb2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-cw_m2b m2b VSS 1.2f
 * bit 3: weight 8
 xbn3 bb3 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbp3 bb3 B3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-cw_bb3 bb3 VSS 2f
 xc3a NA m3a sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65 mf=8 m=8
 xs3a m3a bb3 VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
-cw_m3a m3a VSS 2.4f
 xc3b NB m3b sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65 mf=8 m=8
 xs3b m3b bb3 VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
-cw_m3b m3b VSS 2.4f
 * bit 4: weight 16
 xbn4 bb4 B4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbp4 bb4 B4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-cw_bb4 bb4 VSS 2f
 xc4a NA m4a sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65 mf=16 m=16
 xs4a m4a bb4 VSS VSS sky130_fd_pr__nfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78
-cw_m4a m4a VSS 4.8f
 xc4b NB m4b sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65 mf=16 m=16
 xs4b m4b bb4 VSS VSS sky130_fd_pr__nfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78
-cw_m4b m4b VSS 4.8f
 .ends mdll_band

@@ -56,6 +56,7 @@
 * 2 fF, FB with about 4 fF and REF with about 5 fF. The select drivers (n 2-3 / p 4-6) drive the select gates,
 * about 35 fF a side with junctions. The time-out and escape delay chains are l=0.5 inverters n 0.42 / p 0.84
 * (slow on purpose).
+* Wire loads: none in this file; every run of the IP simulates the drawn layout's extraction (layout/ring.py), whose wiring replaces the estimates that stood here.
 * --- local gates of the latches (sizes as parameters; junction areas from the widths)
 .subckt mdll_mux_inv VDD VSS A Y wn=0.42 wp=0.84 l=0.15
 xmn Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
@@ -67,7 +68,6 @@ xmna Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29}
 xmnb Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xmpa pm A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xmpb Y B pm VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-cw_pm pm VSS 0.3f
 .ends mdll_mux_nor2
 * NAND2: Y = NOT(A AND B); B next to the output
 .subckt mdll_mux_nand2 VDD VSS A B Y wn=0.84 wp=0.84
@@ -75,7 +75,6 @@ xmnb Y B n1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} 
 xmna n1 A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xmpa Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xmpb Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-cw_n1 n1 VSS 0.3f
 .ends mdll_mux_nand2
 * NAND3: Y = NOT(A AND B AND C); C next to the output (the timing input)
 .subckt mdll_mux_nand3 VDD VSS A B C Y wn=1.26 wp=0.84
@@ -85,8 +84,6 @@ xmna n2 A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29
 xmpa Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xmpb Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xmpc Y C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-cw_n1 n1 VSS 0.3f
-cw_n2 n2 VSS 0.3f
 .ends mdll_mux_nand3
 * AOI21: Y = NOT(A1 AND A2 OR B)
 .subckt mdll_mux_aoi21 VDD VSS A1 A2 B Y wn=0.84 wp=1.68
@@ -96,8 +93,6 @@ xmnb Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn/2} l=0.15 ad={wn*0.145} as={wn*0.
 xmpa1 pm A1 VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xmpa2 pm A2 VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xmpb Y B pm VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-cw_na na VSS 0.3f
-cw_pm pm VSS 0.3f
 .ends mdll_mux_aoi21
 * NAND4: Y = NOT(A AND B AND C AND D); D next to the output (the timing input)
 .subckt mdll_mux_nand4 VDD VSS A B C D Y wn=1.68 wp=0.84
@@ -109,9 +104,6 @@ xmpa Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29}
 xmpb Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xmpc Y C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xmpd Y D VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-cw_n1 n1 VSS 0.3f
-cw_n2 n2 VSS 0.3f
-cw_n3 n3 VSS 0.3f
 .ends mdll_mux_nand4
 * OAI21: Y = NOT((A1 OR A2) AND B)
 .subckt mdll_mux_oai21 VDD VSS A1 A2 B Y wn=0.84 wp=1.68
@@ -121,8 +113,6 @@ xmna3 nm A2 VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.
 xmpb Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp/2} l=0.15 ad={wp*0.145} as={wp*0.145} pd={wp+0.58} ps={wp+0.58}
 xmpa1 pa A1 VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xmpa2 Y A2 pa VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-cw_nm nm VSS 0.3f
-cw_pa pa VSS 0.3f
 .ends mdll_mux_oai21
 
 .subckt mdll_mux VDD VSS REF FB SEL RUN VCN VCP OUT
@@ -198,34 +188,4 @@ xmpb yb FB vpb VDD sky130_fd_pr__pfet_01v8 w=15 l=0.2 ad=4.35 as=4.35 pd=30.58 p
 xmpvb vpb VCP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
 * RUNE=0 holds OUT high (static, not starved)
 xmpr OUT rune VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* estimated wire loads
-cw_vna vna VSS 3.0f
-cw_vnb vnb VSS 3.0f
-cw_vpa vpa VSS 3.0f
-cw_vpb vpb VSS 3.0f
-cw_xa xa VSS 1.0f
-cw_xb xb VSS 1.0f
-cw_ya ya VSS 1.0f
-cw_yb yb VSS 1.0f
-cw_smx smx VSS 3.0f
-cw_smbx smbx VSS 2.0f
-cw_smbr smbr VSS 2.0f
-cw_smi smi VSS 0.5f
-cw_outb outb VSS 0.5f
-cw_refb refb VSS 0.5f
-cw_ringb ringb VSS 0.5f
-cw_sb sb VSS 0.5f
-cw_rb rb VSS 0.5f
-cw_hb hb VSS 0.5f
-cw_sm sm VSS 0.5f
-cw_to to VSS 0.5f
-cw_outd outd VSS 0.5f
-cw_eb eb VSS 0.5f
-cw_rune rune VSS 1.0f
-cw_runeb runeb VSS 0.5f
-cw_rd1 rd1 VSS 0.3f
-cw_runebd runebd VSS 0.5f
-cw_st st VSS 0.5f
-cw_stb stb VSS 0.5f
-cw_sb2 sb2 VSS 0.5f
 .ends mdll_mux

@@ -59,7 +59,8 @@
 *   VCQ diode/copy 12 units w=4 l=1 each: they carry K x I(nb), up to about 200 uA at band 31, and VCQ must stay
 *     high enough (above about 0.4 V at ss) for side b's copies to stay saturated. 
 *   The EN gate (xtn w=1 / xtp w=2, l=0.15) and its inverter (0.42/0.84).
-* Estimated wire loads on every net (cw_*), junction areas ad/as = w x 0.29 um, pd/ps = 2w + 0.58 um.
+* Junction areas ad/as = w x 0.29 um, pd/ps = 2w + 0.58 um.
+* Wire loads: none in this file; every run of the IP simulates the drawn layout's extraction (layout/ring.py), whose wiring replaces the estimates that stood here.
 .subckt mdll_ring VDD VSS REF SEL RUN EN VCTRL VBN VBP B0 B1 B2 B3 B4 RING
 * replica of the DAC's string (current-fed by one VBP unit): vref, the DAC's code-16 level
 xrp rtop VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -176,85 +177,4 @@ xmux VDD VSS REF RING SEL RUN VCN VCP n1 mdll_mux
 xs2 VDD VSS n1 n2 VCN VCP mdll_stage
 xs3 VDD VSS n2 RING VCN VCP mdll_stage
 xband VDD VSS B0 B1 B2 B3 B4 n1 n2 mdll_band
-* estimated wire loads
-cw_n1 n1 VSS 4f
-cw_n2 n2 VSS 4f
-cw_ring RING VSS 3f
-cw_vcp VCP VSS 8f
-cw_vcn VCN VSS 8f
-cw_vcp1 VCP1 VSS 6f
-cw_vcq VCQ VSS 2f
-cw_enb enb VSS 1f
-cw_vcs vcs VSS 1f
-cw_la1 la1 VSS 1f
-cw_la2 la2 VSS 1f
-cw_lb1 lb1 VSS 1f
-cw_lb2 lb2 VSS 1f
-cw_na na VSS 1f
-cw_nb nb VSS 1f
-cw_rtop rtop VSS 1f
-cw_vref vref VSS 2f
-cw_ka0 ka0 VSS 0.5f
-cw_ka1 ka1 VSS 0.5f
-cw_ka2 ka2 VSS 0.5f
-cw_ka3 ka3 VSS 0.5f
-cw_ka4 ka4 VSS 0.5f
-cw_kb0 kb0 VSS 0.5f
-cw_kb1 kb1 VSS 0.5f
-cw_kb2 kb2 VSS 0.5f
-cw_kb3 kb3 VSS 0.5f
-cw_kb4 kb4 VSS 0.5f
-cw_kat kat VSS 0.5f
-cw_kau kau VSS 0.5f
-cw_kbt kbt VSS 0.5f
-cw_kbu kbu VSS 0.5f
-cw_rt1 rt1 VSS 0.5f
-cw_rt2 rt2 VSS 0.5f
-cw_rt3 rt3 VSS 0.5f
-cw_rt4 rt4 VSS 0.5f
-cw_rt5 rt5 VSS 0.5f
-cw_rt6 rt6 VSS 0.5f
-cw_rt7 rt7 VSS 0.5f
-cw_rt8 rt8 VSS 0.5f
-cw_rt9 rt9 VSS 0.5f
-cw_rt10 rt10 VSS 0.5f
-cw_rt11 rt11 VSS 0.5f
-cw_rb1 rb1 VSS 0.5f
-cw_rb2 rb2 VSS 0.5f
-cw_rb3 rb3 VSS 0.5f
-cw_rb4 rb4 VSS 0.5f
-cw_rb5 rb5 VSS 0.5f
-cw_rb6 rb6 VSS 0.5f
-cw_rb7 rb7 VSS 0.5f
-cw_rb8 rb8 VSS 0.5f
-cw_rb9 rb9 VSS 0.5f
-cw_rb10 rb10 VSS 0.5f
-cw_rb11 rb11 VSS 0.5f
-cw_rb12 rb12 VSS 0.5f
-cw_rb13 rb13 VSS 0.5f
-cw_rb14 rb14 VSS 0.5f
-cw_rb15 rb15 VSS 0.5f
-cw_rb16 rb16 VSS 0.5f
-cw_rb17 rb17 VSS 0.5f
-cw_rb18 rb18 VSS 0.5f
-cw_rb19 rb19 VSS 0.5f
-cw_rb20 rb20 VSS 0.5f
-cw_rb21 rb21 VSS 0.5f
-cw_rb22 rb22 VSS 0.5f
-cw_rb23 rb23 VSS 0.5f
-cw_rb24 rb24 VSS 0.5f
-cw_rb25 rb25 VSS 0.5f
-cw_rb26 rb26 VSS 0.5f
-cw_rb27 rb27 VSS 0.5f
-cw_rb28 rb28 VSS 0.5f
-cw_rb29 rb29 VSS 0.5f
-cw_rb30 rb30 VSS 0.5f
-cw_rb31 rb31 VSS 0.5f
-cw_rb32 rb32 VSS 0.5f
-cw_rb33 rb33 VSS 0.5f
-cw_rb34 rb34 VSS 0.5f
-cw_rb35 rb35 VSS 0.5f
-cw_rb36 rb36 VSS 0.5f
-cw_rb37 rb37 VSS 0.5f
-cw_rb38 rb38 VSS 0.5f
 .ends mdll_ring

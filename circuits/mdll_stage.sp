@@ -13,14 +13,11 @@
 *   The whole ring (three stages, generator, replica string) draws 1.0-2.0 mA at band 31, code 31 over the
 *   corners (benches/ring_alone.sp), about half of that in band 0.
 * Junction areas: ad/as = w x 0.29 um, pd/ps = 2w + 0.58 um (each finger its own diffusion).
-* Estimated wire loads: 3 fF on each starve node (the 16-finger strap), 1 fF on the inner nodes.
+* Wire loads: none in this file; every run of the IP simulates the drawn layout's extraction (layout/ring.py), whose wiring replaces the estimates that stood here.
 .subckt mdll_stage VDD VSS IN OUT VCN VCP
 xmn OUT IN vn VSS sky130_fd_pr__nfet_01v8 w=5 l=0.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmp OUT IN vp VDD sky130_fd_pr__pfet_01v8 w=10 l=0.2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * starving mirrors
 xmnv vn VCN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16
 xmpv vp VCP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
-* estimated wire loads
-cw_vn vn VSS 3.0f
-cw_vp vp VSS 3.0f
 .ends mdll_stage

@@ -109,9 +109,11 @@ def test_windows_end_a_slowest_period_before_the_next_change():
     assert bands.windows(31)[1][1] < bands.T_STOP
 
 
-def test_the_mid_scale_deck_holds_band_31_at_code_16_over_band_0s_slot():
+def test_the_mid_scale_deck_holds_band_31_at_code_16_over_band_0s_slot(tmp_path):
     from types import SimpleNamespace
-    corner = SimpleNamespace(name="tt", vdd=1.8, temp=27, header=Path("/h.spice"), netlist=Path("/n.spice"))
+    netlist = tmp_path / "n.spice"    # a stand-in for the drawn ring's flat extraction (its mux nets xmux_NAME)
+    netlist.write_text(".subckt mdll_ring VDD VSS REF SEL RUN EN VCTRL VBN VBP B0 B1 B2 B3 B4 RING\n.ends\n")
+    corner = SimpleNamespace(name="tt", vdd=1.8, temp=27, header=Path("/h.spice"), netlist=netlist)
     lines = bands.deck(corner, bands.MID_CODE, mid=True)
     # every band bit high (band 31), static: no PWL on a band pin
     for pin in bands.BAND_PINS:

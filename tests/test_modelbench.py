@@ -42,9 +42,16 @@ def test_missing_levels_fail(tmp_path):
     assert "not 0..31" not in str(raised.value)
 
 
+def ring_netlist(tmp_path):
+    """A stand-in for the drawn ring's flat extraction: the decks read only whether its mux is flat."""
+    path = tmp_path / "n.spice"
+    path.write_text(".subckt mdll_ring VDD VSS REF SEL RUN EN VCTRL VBN VBP B0 B1 B2 B3 B4 RING\n.ends\n")
+    return path
+
+
 def test_the_deck_holds_the_counter_in_reset_with_en_high(tmp_path):
     corner = SimpleNamespace(name="tt", vdd=1.8, temp=27.0, header=tmp_path / "h.spice",
-                             netlist=tmp_path / "n.spice", folder=tmp_path)
+                             netlist=ring_netlist(tmp_path), folder=tmp_path)
     deck = modelbench.dac_deck(corner, modelbench.core_ports())
     assert "v_rstb rstb_l 0 0" in deck and "v_run run_l 0 0" in deck
     en = next(line for line in deck if line.startswith("v_en "))
@@ -53,7 +60,7 @@ def test_the_deck_holds_the_counter_in_reset_with_en_high(tmp_path):
 
 def test_the_sweep_and_start_decks_release_the_counter_then_raise_run(tmp_path):
     corner = SimpleNamespace(name="tt", vdd=1.8, temp=27.0, header=tmp_path / "h.spice",
-                             netlist=tmp_path / "n.spice", folder=tmp_path)
+                             netlist=ring_netlist(tmp_path), folder=tmp_path)
     ports = modelbench.core_ports()
     sweep, schedule = modelbench.sweep_deck(corner, ports, 16, [24, 25], "sweep_c16_24")
     start = modelbench.start_deck(corner, ports, 16, 25)
@@ -91,7 +98,7 @@ def test_run_side_by_side_returns_every_result_and_raises_the_first_failure():
 
 
 def deck_corner(tmp_path):
-    return SimpleNamespace(name="tt", vdd=1.8, temp=27.0, header=tmp_path / "h.spice", netlist=tmp_path / "n.spice",
+    return SimpleNamespace(name="tt", vdd=1.8, temp=27.0, header=tmp_path / "h.spice", netlist=ring_netlist(tmp_path),
                            folder=tmp_path)
 
 
