@@ -11,6 +11,9 @@
 #   make logic   the logic bench: the RTL (cocotb, Icarus) closed around the model's plant; make model-params
 #                writes its parameter file
 #   make layout  the ring's layout (layout/ring.py, klayout.db): build/gds/mdll_ring.gds and docs/plots/ring_layout.png
+#   make extracted  the drawn ring's extraction, parallel fingers merged (build/extracted/mdll_ring.merged.spice):
+#                the ring's netlist in every bench of both configurations; make layout-check the drawn ring's sign-off
+#                alone (signoff/ring.toml; ONLY=drc,lvs for some checks)
 #   make flow    the stock OpenROAD flow (sky130hd) on the logic, through its bench (slack, violations, derate)
 #   make agree   the agreement bench (the model against the transistors on a DAC code kick, N = 10) at typical
 #   make datasheet  docs/datasheet.md from the last whole signoff run of both configurations (build/signoff/mdll, ring)

@@ -15,6 +15,18 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+# Which netlist each bench's figures come from (the bench is the figure's prefix in the limits); a row of any other
+# bench fails the table, so that no row is written without its source. Every transistor bench of signoff/mdll.toml
+# simulates mdll_ring as its drawn layout's extraction (the cell's `extracted`), the other blocks as their schematics.
+SOURCES = {
+    "bands": "extracted ring",
+    "loop": "extracted ring",
+    "agree": "extracted ring, and the model",
+    "duty": "extracted ring",
+    "model": "model (block simulations with the extracted ring)",
+    "logic": "RTL",
+    "flow": "routed logic",
+}
 BEGIN, END = "<!-- RESULTS BEGIN (written by scripts/readme_results.py) -->", "<!-- RESULTS END -->"
 
 
@@ -47,16 +59,25 @@ def spec_rows(table_text, specs):
     return header, rows
 
 
+def source(spec):
+    """The netlist a row's figures come from, by its bench (SOURCES); fails on a bench it does not know."""
+    bench = spec.get("figure", "").split(".")[0]
+    if bench not in SOURCES:
+        raise ValueError(f"row {spec.get('name')}: no source known for bench {bench!r}")
+    return SOURCES[bench]
+
+
 def render(table_text, limits, command, commit):
     specs = limits["spec"]
     header, rows = spec_rows(table_text, specs)
     out = [f"Made by `{command}` at commit {commit} (the whole `signoff run signoff/mdll.toml`); every status is",
-           "signoff's own. 'schematic' is the transistor netlists of circuits/ with estimated wire loads; no row",
-           "comes from an extracted layout yet; the model rows (cold_start, wake, jitter, model_agreement) come from",
-           "the Python time-step model on this corner's block simulations (jitter: an estimate from device noise).", "",
-           "| row | " + " | ".join(header) + " |", "|---|" + "---|" * len(header)]
+           "signoff's own. 'Netlist': 'extracted ring' is the drawn ring's extraction (mdll_ring: mux, stages, band",
+           "bank and generator, layout/ring.py) with the schematics of the other blocks (circuits/, with their",
+           "estimated wire loads); the model rows come from the Python time-step model on this corner's block",
+           "simulations (jitter: an estimate from device noise); 'RTL' the logic's simulation; 'routed logic' the flow.", "",
+           "| row | " + " | ".join(header) + " | Netlist |", "|---|" + "---|" * (len(header) + 1)]
     for spec, row in zip(specs, rows):
-        out.append(f"| {spec['name']} | " + " | ".join(row) + " |")
+        out.append(f"| {spec['name']} | " + " | ".join(row) + f" | {source(spec)} |")
     return "\n".join(out)
 
 

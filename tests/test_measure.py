@@ -397,13 +397,20 @@ def test_first_injection_places_reference_a_quarter_period_after_the_ring_edge()
 def test_readme_results_keeps_signoffs_rows_and_rejects_a_short_table():
     sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
     import readme_results
-    limits = {"spec": [{"name": "range_low"}, {"name": "power"}]}
+    limits = {"spec": [{"name": "range_low", "figure": "bands.f_low_mhz"}, {"name": "power", "figure": "loop.power_mw"},
+                       {"name": "jitter", "figure": "model.jitter_ps"}]}
     table = ("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
              "| lowest frequency | at most 800 | 700 | MHz | tt | 690 | 700 | met on the schematic |\n"
-             "| power | at most 12 | 13 | mW | tt | 13 | 13 | missed on the schematic |\n")
+             "| power | at most 12 | 13 | mW | tt | 13 | 13 | missed on the schematic |\n"
+             "| jitter | at most 8 | 9 | ps | tt | 9 | 9 | missed |\n")
     text = readme_results.render(table, limits, "make test", "abc123")
-    assert "| range_low | lowest frequency | at most 800 | 700 |" in text
-    assert "| power | power | at most 12 | 13 | mW | tt | 13 | 13 | missed on the schematic |" in text
+    assert "| range_low | lowest frequency | at most 800 | 700 | MHz | tt | 690 | 700 | met on the schematic | extracted ring |" in text
+    assert "| power | power | at most 12 | 13 | mW | tt | 13 | 13 | missed on the schematic | extracted ring |" in text
+    assert "| jitter | jitter | at most 8 | 9 | ps | tt | 9 | 9 | missed | model (block simulations with the extracted ring) |" in text
+    # a row of a bench with no known source fails the table
+    with pytest.raises(ValueError):
+        readme_results.render(table, {"spec": limits["spec"][:2] + [{"name": "jitter", "figure": "noise.jitter_ps"}]},
+                              "make test", "abc123")
     with pytest.raises(ValueError):
         readme_results.render(table, {"spec": [{"name": "range_low"}]}, "make test", "abc123")
     with pytest.raises(ValueError):

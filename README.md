@@ -130,7 +130,7 @@ bench and its tuning curves, `CORNER=ss` for another corner), `make bench-ring` 
 `bench-count`, `bench-dac`, `bench-bias`, `bench-buf` (each block's own bench), `bench-bank` and `bench-dacfilter` (the block checks that catch the circuit faults), `make behavioural` (the loop
 on behavioural stand-ins, `REAL="count tspc"` to take those blocks as transistors; benches/loop_behavioural.py
 writes the deck, the signed-off loop bench's own, into build/behavioural/), `make cosim`, `make unit`,
-`make rtl-test`, `make flow` (the stock OpenROAD flow on the logic, through its bench; docs/flow.md), `make layout` (the ring's GDS and its PNG), `make layout-check`, `make datasheet` (docs/datasheet.md from the last whole run of both configurations), `make duty` (the duty bench: the free ring through the output buffer, 20 mismatch samples,
+`make rtl-test`, `make flow` (the stock OpenROAD flow on the logic, through its bench; docs/flow.md), `make layout` (the ring's GDS and its PNG), `make extracted` (its merged extraction, which every bench simulates), `make layout-check` (signoff/ring.toml alone), `make datasheet` (docs/datasheet.md from the last whole run of both configurations), `make duty` (the duty bench: the free ring through the output buffer, 20 mismatch samples,
 `CORNER=ss` for another; the record Duty bench), `make logic` (the logic bench: the RTL through cocotb on Icarus closed around the model's
 plant, then the reset test; docs/logic.md), `make model-params` (its plant parameters, from the model bench's
 block simulations at tt, into tests/cases/model_params_tt.json), `make agree` (the agreement bench: the model,
@@ -182,7 +182,7 @@ benches), `make reset-test` (prints `reset_x = N`), `make lint` (Verilator -Wall
 | rtl/ | the logic, one module a file |
 | benches/ | block benches (`*.sp`), the command benches (`bands.py`, `loop.py`, `modelbench.py`, `agree.py`, `logicbench.py`, `flowbench.py`, `injection.py`), the block checks `bank.py` (the band bank's binary weights; `--drawn` on the drawn ring's extraction) and `dacfilter.py` (the DAC filter's time constant), the behavioural stand-ins |
 | scripts/measure.py | the measurements every bench figure comes from (tested in tests/test_measure.py) |
-| layout/ring.py | the ring's layout (klayout.db; `make layout` writes build/gds/mdll_ring.gds and docs/plots/ring_layout.png); layout/ring_drawn.toml and `make layout-check`: the same checks against the leaf files without their estimated wire loads; layout/ring_test.toml: one stage and one MIM unit |
+| layout/ring.py | the ring's layout (klayout.db; `make layout` writes build/gds/mdll_ring.gds and docs/plots/ring_layout.png); `make extracted` its extraction with the parallel fingers merged, the ring's netlist in every bench; `make layout-check` signoff/ring.toml alone; layout/ring_test.toml: one stage and one MIM unit |
 | scripts/net_caps.py | a net's capacitance in an extracted netlist (tested in tests/test_net_caps.py) |
 | scripts/merge_parallel.py | an extracted netlist's parallel fingers merged into one device with m, for the simulations (tested in tests/test_merge_parallel.py) |
 | scripts/datasheet.py | the datasheet's generator (`make datasheet`): docs/datasheet.md from a whole signoff run's reports of both configurations, every status signoff's (tested in tests/test_datasheet.py) |
