@@ -4,8 +4,8 @@
 #   make injection  the injection transfer bench at typical, N = 10 (docs/plots/injection_tt.png)
 #   make bands   the transistor band bench at typical (tuning curves); CORNER=ss for another corner
 #   make bench-BLOCK   one block's own bench at typical (ring tspc count dac bias buf, and the block checks bank and
-#                dacfilter that catch the planted circuit faults); CORNER=ss for another; make bench-bank-drawn the
-#                drawn band bank's bit weights on the drawn ring's extraction
+#                dacfilter that catch the planted circuit faults); CORNER=ss for another; bench-bank measures the
+#                drawn band bank on the drawn ring's extraction; make bench-bank-drawn the same in signoff/ring.toml
 #   make behavioural   the loop on behavioural stand-ins; REAL="count tspc" takes those blocks as transistors
 #   make model   the model bench (block simulations, then the time-step model) at typical; CORNER=ss for another
 #   make logic   the logic bench: the RTL (cocotb, Icarus) closed around the model's plant; make model-params
@@ -166,7 +166,7 @@ bands: extracted
 $(addprefix bench-,$(BLOCKS)): bench-%: extracted
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
-# The drawn band bank (benches/bank.py --drawn) on the drawn ring's extraction (signoff/ring.toml)
+# The drawn band bank (benches/bank.py) in the ring's own configuration (signoff/ring.toml)
 bench-bank-drawn: extracted
 	signoff sim signoff/ring.toml bank --corner $(CORNER)
 

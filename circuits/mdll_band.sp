@@ -5,6 +5,14 @@
 * Unit: one cap_mim_m3_1 1.65 x 1.65 um on each of NA and NB (about 6.5 fF at tt; the kit's corners move a MIM by
 *   about +-20% at this size against +-30% at 1 x 1 um, measured 2.0/2.6/3.5 fF and 7.5/9.2/11.2 fF for 1 x 1 and
 *   2 x 2 um at ff/tt/ss); bit i has 2^i units on each node (weights 1, 2, 4, 8, 16: 31 units a node).
+* Bits 0 and 1 on larger units (bit 0: 1.71 x 1.71 um, bit 1: 1.67 x 1.67 um), sized for their fixed bottom-plate
+*   load: switched out, every bit's bottom plate keeps a load besides its units' (its switch's drain strip and via
+*   stack, the riser to the plate, the plate's edge, the gate tracks it crosses), about 1.1-1.2 fF at bit 0
+*   against 0.33 fF a unit at bit 4 (the extraction of layout/ring.py at tt), besides the switch's drain junction.
+*   A larger share of a small bit's capacitance, it made the drawn bank of equal units non-binary: bit 0 removed
+*   5.39 fF, bit 4 some 6.2 fF a unit, and bit 4 weighed 18.4 units (15 % off; benches/bank.py on the drawn ring
+*   at tt). The sizes keep both the drawn bank (the extraction, with that load) and this schematic alone (without
+*   it, bits 0 and 1 then a little heavy) within the bank bench's 10 %: 6.6 % and 6.4 % at tt (docs/bands.md).
 * Why this unit: band 0 (all 62 units in) must stay under 800 MHz at ff with margin (720 MHz at ff -40 C) while
 *   band 31 keeps its residual small; 1.45 um left band 0 at 756 MHz at ff 125 C and 857 MHz at ff -40 C.
 * Why two nodes (n1 = the mux's output, n2 = stage 2's): RING, the third node, carries the counter, quantizer
@@ -20,19 +28,19 @@
 *   about 30 fF, in under 0.3 ns at a band change).
 * Wire loads: none in this file; every run of the IP simulates the drawn layout's extraction (layout/ring.py), whose wiring replaces the estimates that stood here.
 .subckt mdll_band VDD VSS B0 B1 B2 B3 B4 NA NB
-* bit 0: weight 1
+* bit 0: weight 1 (unit 1.71 um: sized for its fixed bottom-plate load, above)
 xbn0 bb0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbp0 bb0 B0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xc0a NA m0a sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65 mf=1 m=1
+xc0a NA m0a sky130_fd_pr__cap_mim_m3_1 w=1.71 l=1.71 mf=1 m=1
 xs0a m0a bb0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xc0b NB m0b sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65 mf=1 m=1
+xc0b NB m0b sky130_fd_pr__cap_mim_m3_1 w=1.71 l=1.71 mf=1 m=1
 xs0b m0b bb0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-* bit 1: weight 2
+* bit 1: weight 2 (units 1.67 um: sized for its fixed bottom-plate load, above)
 xbn1 bb1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbp1 bb1 B1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xc1a NA m1a sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65 mf=2 m=2
+xc1a NA m1a sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67 mf=2 m=2
 xs1a m1a bb1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xc1b NB m1b sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65 mf=2 m=2
+xc1b NB m1b sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67 mf=2 m=2
 xs1b m1b bb1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 * bit 2: weight 4
 xbn2 bb2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -38,7 +38,8 @@ Floorplan (x to the right, y up; um; about 420 x 52 um):
   * The band bank under the VSS bus, over bare substrate: a third row of NMOS (the ten band switches) hangs
     from the VSS bus, mirrored, sharing it; each bit's bottom plate (metal 3) lies right under its switch,
     square-ish (bit 4: 4 x 4 units, bit 3: 2 x 4, bit 2: 2 x 2, bit 1: 1 x 2, bit 0: one; units 1.65 x 1.65
-    um, 0.84 apart, 1.5 um between plates), with nothing drawn under it; the switch's drain rises on its
+    um, bit 1's 1.67 and bit 0's 1.71 um for their fixed bottom-plate load (circuits/mdll_band.sp), 0.84 apart,
+    1.5 um between plates), with nothing drawn under it; the switch's drain rises on its
     strip to a via stack at the plate's foot. Node a's bank (n1) lies left of n1's end, node b's (n2) right
     of n2's. A bank's top plates: a 0.73 um metal-4 strap up each unit column and one along the first unit
     row of all five plates (over their own bottom plates, bare only across the gaps); one metal-4 feed
@@ -391,31 +392,34 @@ U, USP, ENC = 1.65, 0.84, 0.15
 SW = 0.46            # the top-plate strap's inset in a unit: 0.73 um of metal 4 over its 2 x 2 via3 (0.065 around)
 
 
-def plate_size(nc, nr):
-    return (2 * ENC + nc * U + (nc - 1) * USP, 2 * ENC + nr * U + (nr - 1) * USP)
+def plate_size(nc, nr, u=U):
+    return (2 * ENC + nc * u + (nc - 1) * USP, 2 * ENC + nr * u + (nr - 1) * USP)
 
 
-def mim_plate(x, y, nc, nr):
-    """nc x nr units of 1.65 x 1.65 um on one metal-3 bottom plate from (x, y) upward; each unit column's
-    top plates joined by a metal-4 strap up the column (the bank's strap joins the columns' feet)."""
-    pw, ph = plate_size(nc, nr)
+def mim_plate(x, y, nc, nr, u=U):
+    """nc x nr units of u x u um (the bank's 1.65 um unless given) on one metal-3 bottom plate from (x, y)
+    upward; each unit column's top plates joined by a metal-4 strap up the column (the bank's strap joins the
+    columns' feet)."""
+    pw, ph = plate_size(nc, nr, u)
     for i in range(nc):
-        cx = x + ENC + i * (U + USP)
+        cx = x + ENC + i * (u + USP)
         for k in range(nr):
-            cy = y + ENC + k * (U + USP)
-            box("capm", cx, cy, cx + U, cy + U)
-            cuts("via3", cx, cy, cx + U, cy + U, 0.2, 0.2, 0.5)
-        box("m4", cx + SW, y + ENC + SW, cx + U - SW, y + ENC + (nr - 1) * (U + USP) + U - SW)
+            cy = y + ENC + k * (u + USP)
+            box("capm", cx, cy, cx + u, cy + u)
+            cuts("via3", cx, cy, cx + u, cy + u, 0.2, 0.2, 0.5)
+        box("m4", cx + SW, y + ENC + SW, cx + u - SW, y + ENC + (nr - 1) * (u + USP) + u - SW)
     box("m3", x, y, x + pw, y + ph)
     return (x, y, x + pw, y + ph)
 
 
-BANK = [(4, 4, 4), (3, 2, 4), (2, 2, 2), (1, 1, 2), (0, 1, 1)]   # (bit, columns, rows)
+# (bit, columns, rows, unit): bits 0 and 1 on larger units (circuits/mdll_band.sp: sized for the fixed
+# bottom-plate load that every bit's switch, riser and plate edge add, a larger share of a small bit)
+BANK = [(4, 4, 4, U), (3, 2, 4, U), (2, 2, 2, U), (1, 1, 2, 1.67), (0, 1, 1, 1.71)]
 PLATE_GAP = 1.5
 
 
 def bank_width():
-    return sum(plate_size(c, r)[0] for _, c, r in BANK) + PLATE_GAP * (len(BANK) - 1)
+    return sum(plate_size(c, r, u)[0] for _, c, r, u in BANK) + PLATE_GAP * (len(BANK) - 1)
 
 
 # ---------------------------------------------------------------- gates of the latch
@@ -648,14 +652,14 @@ if not TEST:
     plates = {}
     for nd in "ab":
         x = bank_x[nd]
-        for bit, nc, nr in BANK:
-            pw, ph = plate_size(nc, nr)
+        for bit, nc, nr, u in BANK:
+            pw, ph = plate_size(nc, nr, u)
             plates[(nd, bit)] = (x, pw, nc, nr)
             x += pw + PLATE_GAP
     S.x = min(b for b in bank_x.values()) - 1.0
     sw_x = {}
     for nd in "ab":
-        for bit, nc, nr in BANK:
+        for bit, nc, nr, u in BANK:
             x, pw, _, _ = plates[(nd, bit)]
             S.x = max(S.x, x + 0.2)
             M(S, "m%d%s" % (bit, nd), "bb%d" % bit, "VSS", 0.6 * 2 ** bit, 0.15, fold={4: 4, 3: 2, 2: 2, 1: 2}.get(bit, 1),
@@ -774,9 +778,9 @@ if not TEST:
     CUR[0] = S.cell
     for nd in "ab":
         xs0 = []
-        for bit, nc, nr in BANK:
+        for bit, nc, nr, u in BANK:
             x, pw, _, _ = plates[(nd, bit)]
-            pl = mim_plate(x, yp0, nc, nr)
+            pl = mim_plate(x, yp0, nc, nr, u)
             for xd in sw_x[(nd, bit)]:
                 assert pl[0] + 0.2 <= xd <= pl[2] - 0.2, (nd, bit)
                 via_stack_2(xd, ydv)

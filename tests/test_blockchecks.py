@@ -97,5 +97,96 @@ def test_the_drawn_deck_probes_the_rings_own_nodes_with_the_generator_off():
 
 def test_the_bench_refuses_an_unknown_argument(monkeypatch, tmp_path):
     monkeypatch.setattr(bank.mb.Corner, "from_environment", classmethod(lambda cls: fake_corner()))
-    with pytest.raises(bank.mb.BenchError, match="only --drawn"):
-        bank.main(["bank.py", "--drawm"])
+    with pytest.raises(bank.mb.BenchError, match="none taken"):
+        bank.main(["bank.py", "--drawn"])
+
+
+FLAT_RING = (".subckt mdll_ring VDD VSS REF SEL RUN EN VCTRL VBN VBP B0 B1 B2 B3 B4 RING\n"
+             "X0 n1 xband_m0a sky130_fd_pr__cap_mim_m3_1 l=1.71 w=1.71\n.ends\n")
+SCHEMATIC_RING = (".subckt mdll_ring VDD VSS REF SEL RUN EN VCTRL VBN VBP B0 B1 B2 B3 B4 RING\n.ends mdll_ring\n"
+                  ".subckt mdll_mux VDD VSS\n.ends\n.subckt mdll_band VDD VSS B0 B1 B2 B3 B4 NA NB\n.ends mdll_band\n")
+
+
+def corner_with(tmp_path, text):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(text)
+    corner = fake_corner()
+    corner.netlist, corner.folder = netlist, tmp_path
+    return corner
+
+
+def test_the_netlist_sets_the_deck(tmp_path):
+    # the drawn ring's flat extraction: the ring's own nodes probed; the schematic's hierarchy: the bank alone
+    lines, what, drawn = bank.deck_for(corner_with(tmp_path, FLAT_RING))
+    assert "vna xring.n1 0 dc 0.9 ac 1" in lines and not any(line.startswith("xbank ") for line in lines)
+    assert what.startswith("the drawn bank") and drawn
+    lines, what, drawn = bank.deck_for(corner_with(tmp_path, SCHEMATIC_RING))
+    assert "xbank vdd 0 b0 b1 b2 b3 b4 na nb mdll_band" in lines and "vna na 0 dc 0.9 ac 1" in lines
+    assert not any(line.startswith("xring ") for line in lines) and what.startswith("the schematic's bank alone")
+    assert not drawn and not any(line.startswith("echo latch") for line in lines)
+
+
+def test_a_netlist_without_the_ring_or_the_bank_fails(tmp_path):
+    with pytest.raises(bank.mb.BenchError, match="no mdll_ring"):
+        bank.deck_for(corner_with(tmp_path, ".subckt mdll_band VDD VSS B0 B1 B2 B3 B4 NA NB\n.ends\n"))
+    with pytest.raises(bank.mb.BenchError, match="no mdll_band"):
+        bank.deck_for(corner_with(tmp_path, SCHEMATIC_RING.replace("mdll_band", "mdll_bank")))
+
+
+@pytest.mark.parametrize("text, instance", [(FLAT_RING, "xring "), (SCHEMATIC_RING, "xbank ")])
+def test_the_bench_runs_the_netlists_deck_and_judges_it(monkeypatch, tmp_path, capsys, text, instance):
+    corner = corner_with(tmp_path, text)
+    monkeypatch.setattr(bank.mb.Corner, "from_environment", classmethod(lambda cls: corner))
+    decks = []
+
+    def fake_run(lines, folder, name, minutes):
+        decks.append(lines)
+        return log_of(binary_caps(bit4_units=8)) + released_log()
+
+    monkeypatch.setattr(bank.mb, "run_ngspice", fake_run)
+    with pytest.raises(bank.mb.BenchError, match=bank.MISSED + ": bit 4 on na weighs 8.00 units against 16"):
+        bank.main(["bank.py"])
+    assert len(decks) == 1 and any(line.startswith(instance) for line in decks[0])
+    assert "weight_err_pct = 50" in capsys.readouterr().out
+
+
+def released_log(levels=None):
+    levels = levels or {code: 1e-6 for code in bank.CODES}
+    return "".join(f"latch {code} = {value:.6e}\n" for code, value in levels.items())
+
+
+def test_the_drawn_deck_holds_the_mux_latches_released_and_reads_the_run_latch_at_every_code():
+    lines = bank.drawn_deck(fake_corner())
+    nodeset = [line for line in lines if line.startswith(".nodeset ")]
+    assert len(nodeset) == 1 and "v(xring.xmux_rune)=0 " in nodeset[0] and "v(xring.xmux_runeb)=1.8 " in nodeset[0]
+    assert "v(xring.xmux_smbr)=0 " in nodeset[0] and "outb" not in nodeset[0]
+    # the schematic's hierarchy names the same nets xmux.NAME
+    assert "v(xring.xmux.rune)=0 " in [line for line in bank.drawn_deck(fake_corner(), flat=False)
+                                         if line.startswith(".nodeset ")][0]
+    for code in bank.CODES:
+        at = lines.index(f"echo latch {code} = $&v(xring.xmux_rune)")
+        assert lines[at - 1] == "op" and lines[at + 2].startswith("ac lin")
+
+
+def test_a_run_latch_found_set_or_missing_fails():
+    assert bank.read_released(released_log(), 1.8)[16] == pytest.approx(1e-6)
+    levels = {code: 1e-6 for code in bank.CODES}
+    levels[8] = 1.79
+    with pytest.raises(bank.mb.BenchError, match="run latch is set .* at code 8"):
+        bank.read_released(released_log(levels), 1.8)
+    with pytest.raises(bank.mb.BenchError, match="lacks the run latch's level at code 31"):
+        bank.read_released(released_log().replace("latch 31 =", "latch 30 ="), 1.8)
+    with pytest.raises(bank.mb.BenchError, match="twice"):
+        bank.read_released(released_log() + "latch 0 = 0\n", 1.8)
+    with pytest.raises(bank.mb.BenchError, match="unreadable"):
+        bank.read_released(released_log().replace("latch 4 = 1.000000e-06", "latch 4 = 1.0.0"), 1.8)
+
+
+def test_the_drawn_bench_fails_on_a_set_run_latch_before_judging_the_weights(monkeypatch, tmp_path):
+    corner = corner_with(tmp_path, FLAT_RING)
+    monkeypatch.setattr(bank.mb.Corner, "from_environment", classmethod(lambda cls: corner))
+    levels = {code: 1e-6 for code in bank.CODES}
+    levels[31] = 1.8
+    monkeypatch.setattr(bank.mb, "run_ngspice", lambda *args, **kwargs: log_of(binary_caps()) + released_log(levels))
+    with pytest.raises(bank.mb.BenchError, match="run latch is set .* at code 31"):
+        bank.main(["bank.py"])

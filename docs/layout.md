@@ -60,10 +60,14 @@ mdll_ring.area_um2; 51,184 um² before).
   delay chain, the start and run logic, in both rows (about 85 um).
 - **The band bank over bare substrate**: a third row of NMOS, the ten band switches, hangs from the VSS bus,
   mirrored, sharing it. Each bit's bottom plate (metal 3) lies right under its switch, square-ish (bit 4: 4 x 4
-  units, bit 3: 2 x 4, bit 2: 2 x 2, bit 1: 1 x 2, bit 0: one; units 1.65 x 1.65 um, 0.84 um apart, 1.5 um
-  between plates), with nothing drawn under it; the switch's drain rises on its own strip to a via stack at the
-  plate's foot. Node a's bank (n1) lies left of n1's end, node b's (n2) right of n2's. A bank's top plates are
-  joined by a 0.73 um metal-4 strap up each unit column and one along the first unit row of all five plates
+  units, bit 3: 2 x 4, bit 2: 2 x 2, bit 1: 1 x 2, bit 0: one; units 1.65 x 1.65 um, bit 1's 1.67 and bit 0's
+  1.71 um, sized for their plates' fixed load, 0.84 um apart, 1.5 um between plates), with nothing drawn under
+  it; the switch's drain rises on its own strip to a via stack at the plate's foot. With equal units the drawn
+  bank was not binary (bit 4 15 % off at tt); with the larger units of bits 0 and 1 it is within 6.6 %, and
+  ring_high reads 1010.2 / 1045.8 MHz at ss -40 / 125 C against 1010.5 / 1046.2 (docs/bands.md, The drawn bank's
+  bit weights; n1's, n2's and the bottom plates' extracted capacitances below read the same at their digits).
+  Node a's bank (n1) lies left of n1's end, node b's (n2) right of n2's. A bank's top plates are joined by a
+  0.73 um metal-4 strap up each unit column and one along the first unit row of all five plates
   (over their own bottom plates, in parallel with the MIMs; bare only across the gaps), and one metal-4 feed
   rises straight from it to n1's or n2's track (17-19 um). No other metal 3 within 1.34 um of a MIM.
 - **Supplies**: each bus is metal 1 (2.6 um wide, its rail included) strapped along its whole length by a via
