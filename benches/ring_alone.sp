@@ -78,7 +78,8 @@ echo levels: vbn $&lvbn vbp $&lvbp vctrl $&lvc (bias and DAC copies, code 31)
 alter vvbn dc = $&lvbn
 alter vvbp dc = $&lvbp
 alter vvctrl dc = $&lvc
-tran 5p 48n 0 10p
+* largest step 8 ps: at least 60 points a cycle at 2.06 GHz (band 31 at code 31, ff -40 C, the drawn ring)
+tran 5p 48n 0 8p
 let vh = v(vdd)[0]/2
 * eight periods from 25 ns (the ring settled): a figure down to about 350 MHz, so that a slow corner of the
 * extracted ring reads one (sixteen needed 700 MHz and more)

@@ -114,6 +114,7 @@ BUS_MID = (BUS[0] + RAILY[1]) / 2
 # the ring nodes' drain strips: no track crosses n1's, n2's or RING's strips (checked after packing)
 YTN, YTP = 9.5, 13.75
 SE = 0.45        # the core's end (source) strips: 0.45 um, contacted at their outer edge (see mos)
+SE_P = SE + 0.05  # the stages' pfet end strips: their fingers (l=0.15) are 0.05 um shorter than the nfets' (0.2)
 
 
 class Row:
@@ -593,9 +594,11 @@ if not TEST:
     chain(N, 3.75, 0.2, 0.15, "vnb", "RING", "xb", "smbr", "n1", lvt=True, top=YTN, bar=True)
     chain(P, 7.5, 0.2, 0.15, "vpb", "RING", "yb", "smx", "n1", top=YTP, bar=True); align(N, P)
     x_n1_feed = N.x - 0.3
-    M(N, "n2", "n1", "s2.vn", 5, 0.2, fold=2, top=YTN, se=SE); M(P, "n2", "n1", "s2.vp", 10, 0.2, fold=2, top=YTP, se=SE)
+    # the stages' pfets are l=0.15 against the nfets' 0.2: their end strips 0.05 wider (SE_P), so that both
+    # halves keep one footprint (drain strip, input pad and ends at the same x)
+    M(N, "n2", "n1", "s2.vn", 5, 0.2, fold=2, top=YTN, se=SE); M(P, "n2", "n1", "s2.vp", 10, 0.15, fold=2, top=YTP, se=SE_P)
     align(N, P)
-    M(N, "RING", "n2", "s3.vn", 5, 0.2, fold=2, top=YTN, se=SE); M(P, "RING", "n2", "s3.vp", 10, 0.2, fold=2, top=YTP, se=SE)
+    M(N, "RING", "n2", "s3.vn", 5, 0.2, fold=2, top=YTN, se=SE); M(P, "RING", "n2", "s3.vp", 10, 0.15, fold=2, top=YTP, se=SE_P)
     align(N, P)
     x_n2_feed = [s[0] for s in N.stubs if s[2] == "n2"][-1]
     for gdevs in (inv("RING", "ringb", 0.65, 1.3), inv("RING", "t1", 0.42, 0.84, 0.5),
