@@ -42,8 +42,17 @@ PARALLEL = 3                # ngspice processes for the sweep (one thread each)
 FINE_POINTS = 6             # points of the finer sweep across the quantizer's flip
 
 
-PROBES = ["v(xcore.refi)", "v(xcore.ring)", "v(xcore.sel)", "v(early)", "v(xcore.xring.n1)",
-          "v(xcore.xring.xmux.smx)", "v(xcore.xcount.q1)", "v(xcore.xcount.q2)"]
+def select_latch(flat):
+    """The probe of the mux's select latch (its node smx), as the netlist in use names it: xcore.xring.xmux_smx in
+    the drawn ring's flat extraction (every run of signoff/mdll.toml), xcore.xring.xmux.smx in the schematic
+    (mdllbench.ring_flat, mux_net)."""
+    return f"v(xcore.xring.{mb.mux_net('smx', flat)})"
+
+
+def probes_for(flat):
+    """The sweep's probes for the netlist in use (flat: mdllbench.ring_flat of the corner's netlist)."""
+    return ["v(xcore.refi)", "v(xcore.ring)", "v(xcore.sel)", "v(early)", "v(xcore.xring.n1)", select_latch(flat),
+            "v(xcore.xcount.q1)", "v(xcore.xcount.q2)"]
 
 
 def levels(n, band, code):
@@ -83,7 +92,7 @@ def deck(corner, n, band, code, ref_delays, inj_window, t_stop, t_max, prefix):
         rise, fall = inj_window
         lines.append(f"v_inj inj_l 0 pulse(0 {vdd} {rise:.6e} 50p 50p {fall - rise:.6e} 1)")
     lines += mb.core_instance() + mb.logic_loads() + mb.serializer_load()
-    probes = PROBES
+    probes = probes_for(mb.ring_flat(corner.netlist))
     control = [".control", "set num_threads=1", mb.OP_CONTROL, "set wr_singlescale", "set wr_vecnames"]
     for index, delay in enumerate(ref_delays):
         control += [f"alterparam refdel = {delay:.6e}", "reset",
@@ -109,8 +118,9 @@ def free_running_window(wave, half):
     raise mb.BenchError("no counter window (state 10000) found after the start in the free-running run")
 
 
-def classify(wave, half, t0, t_free, t_ref, n):
-    """Measure one point: returns dict with D, e, early, injected, bad (lost/doubled/stalled)."""
+def classify(wave, half, t0, t_free, t_ref, n, latch):
+    """Measure one point: returns dict with D, e, early, injected, bad (lost/doubled/stalled). latch: the select
+    latch's probe in the wave (select_latch)."""
     time = wave["time"]
     ring_r = measure.crossings(time, wave["v(xcore.ring)"], half, "rise")
     ring_f = measure.crossings(time, wave["v(xcore.ring)"], half, "fall")
@@ -133,7 +143,7 @@ def classify(wave, half, t0, t_free, t_ref, n):
     periods = np.diff(np.concatenate([[start[0]], after[: n + 2]]))
     bad = bool(np.any(periods[1:] > 1.5 * t_free) or np.any(periods < 0.6 * t_free) or periods[0] > 1.6 * t_free)
     # injected: the mux's select latch was high when the reference rose (the reference took the mux)
-    sm = wave["v(xcore.xring.xmux.smx)"]
+    sm = wave[latch]
     injected = bool(np.interp(tr, time, sm) > half)
     early_v = float(np.interp(tr + 0.3 * mb.T_REF, time, wave["v(early)"]))
     return {"x": tr - t0, "D": d, "e": e, "early": 1.0 if early_v > half else 0.0, "injected": injected, "bad": bad}
@@ -158,6 +168,9 @@ def main():
     target = n * mb.F_REF
     t_nom = 1 / target
     half = corner.vdd / 2
+    flat = mb.ring_flat(corner.netlist)
+    print(f"netlist: {corner.netlist} (mdll_ring " + ("the drawn ring's flat extraction" if flat else "the schematic")
+          + f"; the select latch probed as {select_latch(flat)})")
     if "INJECTION_PRESET" in os.environ:
         band, code = (int(word) for word in os.environ["INJECTION_PRESET"].split(","))
         print(f"presets given: band {band}, DAC code {code}")
@@ -196,8 +209,8 @@ def main():
         out = []
         for k, chunk in enumerate(chunks):
             for j, _ in enumerate(chunk):
-                wave = measure.read_wrdata(corner.folder / f"{name}{k}_{j}.txt", PROBES)
-                out.append(classify(wave, half, t0, t_free, mb.T_REF, n))
+                wave = measure.read_wrdata(corner.folder / f"{name}{k}_{j}.txt", probes)
+                out.append(classify(wave, half, t0, t_free, mb.T_REF, n, select_latch(flat)))
         return out
 
     rows = sweep(np.linspace(-0.5, 0.5, POINTS) * t_free, "sweep")
@@ -215,6 +228,9 @@ def main():
     for row in rows:
         print(f"  {row['x'] / t_free:+7.3f} {row['x'] * 1e12:9.1f} {row['D'] * 1e12:9.1f} {row['e'] * 1e12:9.1f} "
               f"{(row['e'] - row['x']) * 1e12:8.1f}  {row['early']:5.0f}  {str(row['injected']):8s}  {row['bad']}")
+    # the plot of every point first, so that a run whose checks below fail still shows what it measured; it is
+    # drawn again with the flip once that is known
+    draw(corner, n, rows, t_free, None, flat)
     good = [row for row in rows if row["injected"] and not row["bad"]]
     # the injected range: the longest run of consecutive good points containing the point nearest x = 0
     flags = [row["injected"] and not row["bad"] for row in rows]
@@ -238,10 +254,12 @@ def main():
     e_flip = float(np.interp(x_flip, [row["x"] for row in good], [row["e"] for row in good]))
     mb.emit("x_flip_ps", x_flip * 1e12, "where EARLY flips from 0 to 1")
     mb.emit("e_flip_ps", e_flip * 1e12, "injected cycle's error at the flip (its static error at lock)")
-    draw(corner, n, rows, t_free, x_flip)
+    draw(corner, n, rows, t_free, x_flip, flat)
 
 
-def draw(corner, n, rows, t_free, x_flip):
+def draw(corner, n, rows, t_free, x_flip, flat):
+    """injection.png in the run folder: D, e and EARLY over x, the injected points apart from the others; the
+    quantizer's flip marked when x_flip is known (None: not found)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -259,9 +277,11 @@ def draw(corner, n, rows, t_free, x_flip):
     axes[2].step(x, [row["early"] for row in rows], where="mid")
     axes[2].set_ylabel("EARLY")
     axes[2].set_xlabel("x = reference rise - free-running ring rise t0 (ps)")
-    for ax in axes:
-        ax.axvline(x_flip * 1e12, color="0.6", lw=0.8)
-    axes[0].set_title(f"Injection transfer, schematic, N = {n}, {corner.name} {corner.vdd} V {corner.temp:g} C, "
+    if x_flip is not None:
+        for ax in axes:
+            ax.axvline(x_flip * 1e12, color="0.6", lw=0.8)
+    source = "drawn ring (extracted)" if flat else "schematic"
+    axes[0].set_title(f"Injection transfer, {source}, N = {n}, {corner.name} {corner.vdd} V {corner.temp:g} C, "
                       f"T = {t_free * 1e12:.0f} ps", fontsize=9)
     figure.tight_layout()
     figure.savefig(corner.folder / "injection.png")

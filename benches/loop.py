@@ -6,9 +6,10 @@ through d_cosim and Verilator (build/cosim/mdll_wrap.so, made by `make cosim` fr
 is the multiplication N (8, 9 or 10). Three steps, all at this corner and in this run folder:
 
 1. Presets (open loop): the core with injection off, started from its stopped phase, at DAC code 16 (a short
-   run, read over SWEEP_FROM..SWEEP_STOP) in the bands a bisection visits (search_pair: band 31 first, then the
-   middle of the bracket that holds the target, then the one neighbour that can still take the second place;
-   the two bands nearest the target are the pair that a survey of every fourth band and band 31, then of the
+   run, read from the ring's second rising edge after RUN's rise, or SWEEP_FROM when later, to SWEEP_STOP:
+   survey_from, so that the ring's start-up period is not read as its frequency) in the bands a bisection
+   visits (search_pair: band 31 first, then the middle of the bracket that holds the target, then the one
+   neighbour that can still take the second place; the two bands nearest the target are the pair that a survey of every fourth band and band 31, then of the
    bracket's bands, finds), then at code 16 and at the one end of the DAC's range (code 0 or 31) on the
    target's side of it in those two bands (end_points: the segment of the tuning curve that holds the target),
    measured only after the generator, VCTRL and the bias have settled with the ring running (SETTLED_FROM: the
@@ -103,6 +104,9 @@ SWEEP_CODES = (0, 16, 31)
 MAX_SHIFT = 4.3e-9            # the largest move of the reference edge inside its flat half period
 SEARCH_CODE = 16             # the DAC code at which the presets' search surveys the bands
 SWEEP_FROM, SWEEP_STOP = 3e-9, 14e-9    # mid-code survey window: RUN rises at 1 ns, the ring starts on REF's rise at 2 ns
+                             # (the schematic's first rising edge at 2.9-4.6 ns); the window opens at SWEEP_FROM or at
+                             # the ring's second rising edge after RUN's rise, whichever is later (survey_from)
+RUN_RISE = 1e-9              # RUN's rise in the presets' open-loop deck (mdllbench.open_loop_deck)
 SETTLED_FROM, SETTLED_STOP = 22e-9, 30e-9   # the settled window of the preset's end points
 PRESET_PROBES = ["v(xcore.ring)"]
 PRESET_TMAX = 20e-12         # presets' largest step, never exceeded (the step of every point before the search)
@@ -241,16 +245,41 @@ class PresetSession:
         self.stream.close()
 
 
+def survey_from(rises):
+    """Where a preset point's early window opens: at SWEEP_FROM, or at the ring's second rising edge after RUN's
+    rise (RUN_RISE) when that comes later. The ring's first period after its start need not be its settled
+    period (an earlier drawing of the ring, extracted, at tt, band 31, code 16: first rising edge at 7.88 ns,
+    first period 2.3 ns, the periods after it 0.96-1.02 ns; docs/failures/loop-presets-drawn-ring-start.md); a
+    window that holds it reads a frequency below the ring's, and the step bound
+    of the points that follow would be too coarse. None when the ring made fewer than two rising edges."""
+    rises = np.asarray(rises, float)
+    after = rises[rises > RUN_RISE]
+    if len(after) < 2:
+        return None
+    return max(SWEEP_FROM, float(after[1]))
+
+
+def first_rises(wave, vdd):
+    """The log's note of a preset point's start: its first two rising edges after RUN's rise."""
+    rises = measure.crossings(wave["time"], wave["v(xcore.ring)"], vdd / 2, "rise")
+    after = rises[rises > RUN_RISE][:2]
+    return "first rising edges " + (", ".join(f"{t * 1e9:.2f}" for t in after) + " ns" if len(after) else "none")
+
+
 def read_point(wave, vdd, settled):
     """A preset point's frequencies and the least time points a ring cycle in each window it reads: the early
-    window SWEEP_FROM..SWEEP_STOP (for a ring too slow for three edges there, 0..SWEEP_STOP: the survey only
-    ranks the bands, and a ring that makes fewer than three edges still fails) and, settled, SETTLED_FROM..
-    SETTLED_STOP. Returns (early, settled or None, least points a cycle)."""
+    window from survey_from (SWEEP_FROM, or the ring's second rising edge after RUN's rise when later) to
+    SWEEP_STOP (for a ring too slow for three edges there, 0..SWEEP_STOP: the survey only ranks the bands, and a
+    ring that makes fewer than three edges still fails) and, settled, SETTLED_FROM..SETTLED_STOP. Returns
+    (early, settled or None, least points a cycle, the early window (start, stop))."""
     time_points = wave["time"]
     rises = measure.crossings(time_points, wave["v(xcore.ring)"], vdd / 2, "rise")
+    start = survey_from(rises)
     try:
-        early = measure.mean_frequency(rises, SWEEP_FROM, SWEEP_STOP)
-        windows = [(SWEEP_FROM, SWEEP_STOP)]
+        if start is None or not start < SWEEP_STOP:
+            raise measure.MeasureError(f"the ring makes fewer than two rising edges before {SWEEP_STOP:.4g} s")
+        early = measure.mean_frequency(rises, start, SWEEP_STOP)
+        windows = [(start, SWEEP_STOP)]
     except measure.MeasureError:
         if settled:
             raise
@@ -261,7 +290,7 @@ def read_point(wave, vdd, settled):
         late = measure.mean_frequency(rises, SETTLED_FROM, SETTLED_STOP)
         windows.append((SETTLED_FROM, SETTLED_STOP))
     least = min(measure.steps_per_cycle(time_points, rises, a, b)[0] for a, b in windows)
-    return early, late, least
+    return early, late, least, windows[0]
 
 
 def search_pair(survey, target, count=2 ** mb.BAND_BITS):
@@ -362,10 +391,12 @@ def find_presets(corner, n, target):
         with cpu_account("presets"):
             def survey(band, f_bound):
                 t_max = PRESET_TMAX_FIRST if f_bound is None else preset_step(f_bound)
-                early, _, steps = read_point(session.run(band, SEARCH_CODE, SWEEP_STOP, t_max), vdd, settled=False)
+                wave = session.run(band, SEARCH_CODE, SWEEP_STOP, t_max)
+                early, _, steps, (a, b) = read_point(wave, vdd, settled=False)
                 least.append(steps)
-                print(f"preset survey band {band} code {SEARCH_CODE}: {early / 1e6:.2f} MHz at {SWEEP_FROM * 1e9:g}-"
-                      f"{SWEEP_STOP * 1e9:g} ns, step {t_max * 1e12:.2f} ps, {steps} points a cycle", flush=True)
+                print(f"preset survey band {band} code {SEARCH_CODE}: {early / 1e6:.2f} MHz at {a * 1e9:.2f}-"
+                      f"{b * 1e9:g} ns, step {t_max * 1e12:.2f} ps, {steps} points a cycle ({first_rises(wave, vdd)})",
+                      flush=True)
                 return early
 
             near, mid = search_pair(survey, target)
@@ -377,12 +408,13 @@ def find_presets(corner, n, target):
                 # band's), and CODE31_SPAN over it at code 31 (codes 0 and 16 run no faster than code 16)
                 bound = band_bound(mid, band) * (CODE31_SPAN if code > SEARCH_CODE else 1.0)
                 t_max = preset_step(bound)
-                early, late, steps = read_point(session.run(band, code, SETTLED_STOP, t_max), vdd, settled=True)
+                wave = session.run(band, code, SETTLED_STOP, t_max)
+                early, late, steps, (a, b) = read_point(wave, vdd, settled=True)
                 least.append(steps)
-                print(f"preset point band {band} code {code}: {early / 1e6:.2f} MHz at {SWEEP_FROM * 1e9:g}-"
-                      f"{SWEEP_STOP * 1e9:g} ns, {late / 1e6:.2f} MHz settled ({SETTLED_FROM * 1e9:.0f}-"
-                      f"{SETTLED_STOP * 1e9:.0f} ns), step {t_max * 1e12:.2f} ps, {steps} points a cycle",
-                      flush=True)
+                print(f"preset point band {band} code {code}: {early / 1e6:.2f} MHz at {a * 1e9:.2f}-"
+                      f"{b * 1e9:g} ns, {late / 1e6:.2f} MHz settled ({SETTLED_FROM * 1e9:.0f}-"
+                      f"{SETTLED_STOP * 1e9:.0f} ns), step {t_max * 1e12:.2f} ps, {steps} points a cycle "
+                      f"({first_rises(wave, vdd)})", flush=True)
                 return late
 
             freq = end_points(end_point, near, target)
@@ -1010,7 +1042,8 @@ def draw(corner, n, time, wave, errors, code_trace):
         axes[3].plot(t_us, wave[f"v({name})"] / corner.vdd * 0.8 + 1.2 * offset, lw=0.8)
     axes[3].set_yticks([0.4 + 1.2 * k for k in range(5)], ["EN", "RUN", "INJ", "standby", "ref_lost"], fontsize=7)
     axes[3].set_xlabel("time (us)")
-    axes[0].set_title(f"Lock transient, transistors (schematic), N = {n}, {corner.name} {corner.vdd} V {corner.temp:g} C", fontsize=9)
+    source = "the drawn ring's extraction" if mb.ring_flat(corner.netlist) else "schematic"
+    axes[0].set_title(f"Lock transient, transistors ({source}), N = {n}, {corner.name} {corner.vdd} V {corner.temp:g} C", fontsize=9)
     for ax in axes:
         ax.grid(alpha=0.3)
     figure.tight_layout()

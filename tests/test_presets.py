@@ -1,4 +1,4 @@
-"""The loop bench's presets search (benches/loop.py search_pair, band_bound, preset_step, read_point) on synthetic
+"""The loop bench's presets search (benches/loop.py search_pair, band_bound, preset_step, survey_from, read_point) on synthetic
 frequency tables: the same pair as the full survey's rule (every fourth band and band 31, then the bracket's
 bands, the nearest two surveyed), known answers from the baseline's surveys, and bad input failing."""
 
@@ -142,13 +142,67 @@ def ring_wave(freq, step, t_stop, vdd=1.8, start=2e-9):
 
 def test_read_point_counts_points_in_every_read_window():
     wave = ring_wave(1.0e9, 1 / 55e9, 30e-9)
-    early, late, least = loop.read_point(wave, 1.8, settled=True)
+    early, late, least, window = loop.read_point(wave, 1.8, settled=True)
     assert early == pytest.approx(1.0e9, rel=1e-3)
     assert late == pytest.approx(1.0e9, rel=1e-3)
     assert least in (54, 55, 56)
     # a record too coarse for the rule is counted as such
-    _, _, least = loop.read_point(ring_wave(1.0e9, 25e-12, 14e-9), 1.8, settled=False)
+    _, _, least, _ = loop.read_point(ring_wave(1.0e9, 25e-12, 14e-9), 1.8, settled=False)
     assert least < loop.STEP_RULE
+
+
+def late_start_wave(step, t_stop, first=7.88e-9, slow=2.3e-9, period=1.0e-9, vdd=1.8):
+    """A ring held high until RUN, whose first rising edge comes at `first` and whose first period is `slow`
+    (the drawn ring at tt, band 31, code 16: 7.88 ns and 2.3 ns), then `period`: a phase that rises by one cycle
+    from each edge to the next, the wave's rising crossing at each edge."""
+    edges = [first, first + slow]
+    while edges[-1] < t_stop + period:
+        edges.append(edges[-1] + period)
+    edges = np.array(edges)
+    time = np.arange(0.0, t_stop + step / 2, step)
+    # the wave rises through mid-rail a quarter cycle after its minimum: phase 0.75 at each edge
+    cycles = np.interp(time, np.concatenate([[0.0, 1e-9], edges]),
+                       np.concatenate([[0.0, 0.0], 0.75 + np.arange(len(edges))]))
+    value = np.where(time < 1e-9, vdd, 0.5 * vdd * (1 + np.cos(2 * np.pi * cycles)))
+    return {"time": time, "v(xcore.ring)": value}, edges
+
+
+def test_survey_opens_at_the_second_rising_edge_after_the_start():
+    # the drawn ring's start: the window opens at its second rising edge, 10.18 ns, and reads the
+    # settled 1 GHz, not the 3-14 ns mean with the first period in it (0.8 GHz or so)
+    wave, edges = late_start_wave(1 / 55e9, 14e-9)
+    early, _, least, window = loop.read_point(wave, 1.8, settled=False)
+    assert window[0] == pytest.approx(edges[1], abs=5e-12) and window[1] == loop.SWEEP_STOP
+    assert early == pytest.approx(1.0e9, rel=1e-3)
+    old = measure.mean_frequency(measure.crossings(wave["time"], wave["v(xcore.ring)"], 0.9, "rise"),
+                                 loop.SWEEP_FROM, loop.SWEEP_STOP)
+    assert old < 0.85e9
+    assert least >= loop.STEP_RULE
+    # the schematic's start (first edge 3.16 ns, first period 0.78 ns): from its second edge; a ring whose two
+    # first edges come before SWEEP_FROM keeps SWEEP_FROM
+    assert loop.survey_from([3.16e-9, 3.94e-9, 4.74e-9]) == pytest.approx(3.94e-9)
+    assert loop.survey_from([2.0e-9, 2.5e-9, 3.5e-9, 4.5e-9]) == loop.SWEEP_FROM
+    assert loop.survey_from([0.5e-9, 2.9e-9, 4.2e-9, 5.0e-9]) == pytest.approx(4.2e-9)    # edges after RUN only
+    assert loop.survey_from([7.88e-9, 10.18e-9, 11.2e-9]) == pytest.approx(10.18e-9)
+    assert loop.survey_from([7.88e-9]) is None
+    assert loop.survey_from([]) is None
+
+
+def test_a_settled_point_reads_the_early_window_from_the_second_edge_too():
+    wave, edges = late_start_wave(1 / 55e9, 30e-9)
+    early, late, _, window = loop.read_point(wave, 1.8, settled=True)
+    assert window[0] == pytest.approx(edges[1], abs=5e-12)
+    assert early == pytest.approx(1.0e9, rel=1e-3) and late == pytest.approx(1.0e9, rel=1e-3)
+
+
+def test_a_late_start_too_slow_for_the_window_falls_back_or_fails():
+    # three edges after the second one do not fit before SWEEP_STOP: the survey falls back to 0..SWEEP_STOP (it
+    # only ranks), a settled point fails
+    wave, _ = late_start_wave(1 / 55e9, 30e-9, first=9e-9, slow=2.5e-9, period=2.0e-9)
+    early, _, _, window = loop.read_point(wave, 1.8, settled=False)
+    assert window == (0.0, loop.SWEEP_STOP)
+    with pytest.raises(measure.MeasureError):
+        loop.read_point(wave, 1.8, settled=True)
 
 
 def test_read_point_fails_on_a_garbled_or_short_record():

@@ -1,0 +1,98 @@
+"""The injection bench's reading (benches/injection.py): the select latch's probe named for the netlist in use
+(the drawn ring's flat extraction or the schematic's hierarchy), classify on a synthetic record (a known injected
+cycle's error and the latch's state read from that probe), flip_point's known answer, and bad input failing."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "benches"))
+import injection  # noqa: E402
+import mdllbench as mb  # noqa: E402
+import measure  # noqa: E402
+
+
+def test_select_latch_probe_follows_the_netlist():
+    assert injection.select_latch(True) == "v(xcore.xring.xmux_smx)"
+    assert injection.select_latch(False) == "v(xcore.xring.xmux.smx)"
+    assert injection.select_latch(True) in injection.probes_for(True)
+    assert "v(xcore.xring.xmux.smx)" not in injection.probes_for(True)
+    assert injection.select_latch(False) in injection.probes_for(False)
+
+
+def test_ring_flat_reads_the_netlist(tmp_path):
+    flat = tmp_path / "flat.spice"
+    flat.write_text(".subckt mdll_ring VDD VSS REF SEL RUN EN VCTRL VBN VBP B0 B1 B2 B3 B4 RING\n.ends mdll_ring\n")
+    hier = tmp_path / "hier.spice"
+    hier.write_text(".subckt mdll_mux VDD VSS REF FB SEL RUN VCN VCP OUT\n.ends\n" + flat.read_text())
+    assert mb.ring_flat(flat) is True and mb.ring_flat(hier) is False
+    assert injection.select_latch(mb.ring_flat(flat)) == "v(xcore.xring.xmux_smx)"
+    empty = tmp_path / "none.spice"
+    empty.write_text("* no ring\n")
+    with pytest.raises(mb.BenchError):
+        mb.ring_flat(empty)
+
+
+def square(time, edges, width, vdd=1.8):
+    """A wave high for `width` after each rising edge in `edges` (linear 10 ps edges)."""
+    value = np.zeros_like(time)
+    for edge in edges:
+        value = np.maximum(value, np.clip((time - edge) / 10e-12, 0, 1) * np.clip((edge + width - time) / 10e-12, 0, 1))
+    return value * vdd
+
+
+def record(latch, latch_high, x=30e-12, shorten=20e-12, period=1e-9, n=10, flat=True):
+    """A ring of `period` whose cycle starting at t0 = 20 ns is `shorten` short, a reference rise at t0 + x, the
+    select latch high around the reference edge when latch_high, EARLY high after it."""
+    time = np.arange(0.0, 40e-9, 2e-12)
+    t0 = 20e-9
+    rises = list(np.arange(5e-9, t0 + period / 2, period))
+    rises = [r for r in rises if r <= t0 + 1e-15]
+    t = t0 + period - shorten
+    while t < 40e-9:
+        rises.append(t)
+        t += period
+    wave = {"time": time, "v(xcore.ring)": square(time, rises, period / 2),
+            "v(xcore.refi)": square(time, [t0 + x], 5e-9), "v(early)": square(time, [t0 + x + 0.5e-9], 20e-9),
+            latch: square(time, [t0 + x - 0.3e-9], 0.5e-9) if latch_high else np.zeros_like(time)}
+    return wave, t0 + 5e-12, period       # the ring's mid-rail crossing, half its 10 ps edge after t0
+
+
+def test_classify_reads_the_error_and_the_latch_from_the_named_probe():
+    latch = injection.select_latch(True)
+    wave, t0, period = record(latch, True)
+    row = injection.classify(wave, 0.9, t0, period, mb.T_REF, 10, latch)
+    assert row["x"] == pytest.approx(30e-12, abs=2e-12)
+    assert row["e"] == pytest.approx(-20e-12, abs=2e-12)      # the injected cycle 20 ps short: e negative
+    assert row["injected"] is True and row["bad"] is False and row["early"] == 1.0
+    wave, t0, period = record(latch, False)
+    assert injection.classify(wave, 0.9, t0, period, mb.T_REF, 10, latch)["injected"] is False
+    # the schematic's name is not in a record of the drawn ring: a missing probe fails, never reads as a pass
+    with pytest.raises(KeyError):
+        injection.classify(wave, 0.9, t0, period, mb.T_REF, 10, injection.select_latch(False))
+
+
+def test_flip_point_known_answer_and_bad_steps():
+    assert injection.flip_point([-20e-12, -10e-12, 0.0, 10e-12], [0, 0, 1, 1]) == pytest.approx(-5e-12)
+    assert injection.flip_point([10e-12, -20e-12, 0.0, -10e-12], [1, 0, 1, 0]) == pytest.approx(-5e-12)
+    for bad in ([1, 1, 0, 0], [0, 0, 0, 0], [0, 1, 0, 1]):
+        with pytest.raises(measure.MeasureError):
+            injection.flip_point([-20e-12, -10e-12, 0.0, 10e-12], bad)
+    assert not math.isnan(injection.flip_point([0.0, 1e-12], [0, 1]))
+
+
+def test_draw_writes_the_plot_with_or_without_a_flip(tmp_path):
+    from types import SimpleNamespace
+    corner = SimpleNamespace(folder=tmp_path, name="tt", vdd=1.8, temp=27.0)
+    rows = [{"x": x * 1e-12, "D": 450e-12, "e": (x + 5) * 1e-12, "early": float(x > 0), "injected": x > -100,
+             "bad": False} for x in range(-400, 401, 100)]
+    injection.draw(corner, 10, rows, 1e-9, None, True)
+    assert (tmp_path / "injection.png").stat().st_size > 1000
+    (tmp_path / "injection.png").unlink()
+    injection.draw(corner, 10, rows, 1e-9, -5e-12, False)
+    assert (tmp_path / "injection.png").is_file()

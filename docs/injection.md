@@ -4,7 +4,8 @@ Made by `INJECTION_PRESET=28,14 signoff sim signoff/mdll.toml injection --corner
 finds the presets itself) at commit b62f8ed, tt
 (1.8 V, 27 C), schematic: the whole core in transistors at band 28, DAC code 14 (999.8 MHz free-running), injection
 on for one counter window, the reference's rising edge placed at x = t_ref - t0 over -T/2..+T/2 in 25 steps, then
-6 more across the quantizer's flip. Plot: docs/plots/injection_tt.png.
+6 more across the quantizer's flip. (docs/plots/injection_tt.png was this run's plot until the drawn ring's run
+below replaced it.)
 
 | x (ps) | D (ps) | e (ps) | e - x (ps) | EARLY | injected |
 |---|---|---|---|---|---|
@@ -34,3 +35,59 @@ Against the design targets:
   phase map x' = x - e(x) + delta has slope 1 - de/dx = 1 - 1.7 = -0.7 at the flip: it settles, with alternating
   steps.
 - |e| <= 10 ps at the x where EARLY flips: met, -6.8 ps.
+
+## The drawn ring (extracted), tt, N = 10
+
+`signoff sim signoff/mdll.toml injection --corner tt --at nsel=10 --out build/signoff/h3_inj_tt` on the working
+tree of commit 036cd14 (the bench's select-latch probe now named for the netlist in use: mdllbench.ring_flat and
+mux_net give v(xcore.xring.xmux_smx) on the flat extraction, v(xcore.xring.xmux.smx) on the schematic), tt (1.8 V,
+27 C), mdll_ring on its layout and merged extraction (build/extracted/mdll_ring.merged.spice of 21 December
+20:57 UTC, copied into the run folder's cells.spice; the other cells schematics). The presets found by the bench
+(find_presets, the survey read from the ring's second rising edge: docs/loop.md): band 27, DAC code 18 (lock code
+18.39; band 27 at code 16 987.69 MHz settled, at 31 1064.91 MHz), free-running 1000.7 MHz (t0 21.7780 ns,
+T = 999.3 ps), reference lag 317.2 ps. 11.3 minutes wall, 1368 CPU s (user and system, /usr/bin/time; the sweep
+three decks at once), beside five to seven other one-thread simulations. Plot: docs/plots/injection_tt.png.
+
+The bench failed: "the reference edge at x = 0 is not injected cleanly", so it printed none of its figures, and it
+stopped before its finer sweep across the flip (which needs injected points on both sides of it) and before its
+plot. The plot was drawn afterwards by the bench's own classify() and draw() from that run's records
+(free0.txt, sweep*_*.txt; the same 25 rows as its log), and the bench now draws its plot before its checks, so that
+a failing run leaves one.
+
+| x/T | x (ps) | D (ps) | e (ps) | e - x (ps) | EARLY | injected |
+|---|---|---|---|---|---|---|
+| -0.495 .. -0.386 | -494.6 .. -385.9 | 940-833 | 0.2 | | 1 | no (the ring free-runs) |
+| -0.348 | -347.9 | 802.6 | 6.9 | 354.9 | 0 | no |
+| -0.309 .. -0.047 | -308.6 .. -46.6 | 861-584 | 84.0-147.0 | | 0 | no: the window opens after the reference edge, the cycle stretched |
+| -0.003 | -3.1 | 541.3 | 164.0 | 167.1 | 1 | no, the same |
+| +0.044 .. +0.205 | 43.5 .. 204.9 | 497-378 | 176.6-187.5 | | 1 | no, the same |
+| +0.245 | 244.8 | 388.1 | 194.9 | -49.9 | 1 | yes |
+| +0.286 | 286.0 | 410.0 | 242.9 | -43.1 | 1 | yes |
+| +0.326 | 325.3 | 433.3 | 306.2 | -19.1 | 1 | yes |
+| +0.362 | 362.2 | 448.4 | 361.7 | -0.6 | 1 | yes |
+| +0.397 | 396.8 | 455.9 | 406.1 | 9.2 | 1 | yes |
+| +0.429 | 429.0 | 457.1 | 440.6 | 11.6 | 1 | yes |
+| +0.464 | 463.4 | 453.2 | 471.5 | 8.1 | 1 | yes |
+| +0.502 | 501.8 | 448.7 | 505.3 | 3.5 | 1 | yes |
+
+Against the schematic's run above (commit b62f8ed, with estimated wire loads, band 28, code 14):
+
+| figure | schematic (b62f8ed) | drawn ring, extracted (036cd14) |
+|---|---|---|
+| inj_x_min_pct (earliest cleanly injected reference, share of T) | -12.6 | not printed (x = 0 not injected); the injected points run from +24.5 |
+| inj_x_max_pct (latest) | +50.0 | not printed; +50.2 in the table (the sweep's end) |
+| dd_dx_max over abs(x) <= T/4 | 1.64 | not printed: one injected point (x = +0.245 T) in that span |
+| x_flip_ps (EARLY from 0 to 1) | -9.3 | not printed: EARLY flips between -46.6 and -3.1 ps, where no point is injected |
+| e_flip_ps (the injected cycle's error at the flip) | -6.8 | not printed: 147.0 and 164.0 ps at the two points around the flip, neither injected |
+| slope of the phase map at the flip, 1 - de/dx | -0.7 | no injected point there (de/dx of the stretched cycles there: 0.39) |
+
+So no reference within +0.2 T of the ring's edge is injected: the window's capture lies wholly on the late side,
+from between +0.205 T (not injected) and +0.245 T (injected) to the sweep's end at +0.5 T; at the
+quantizer's flip (x about -25 ps) the reference is not injected, and the cycle there is some 150-165 ps long. That
+is the loop bench's injected-cycle error on the drawn ring, +100 to +190 ps over its whole lock span (docs/loop.md).
+Why, from the same run's point at x = -3.1 ps rerun with the mux's nets saved (a scratch deck, build/signoff/
+h3_trace_inj, not a bench): docs/failures/injection-drawn-latch-slow.md. The design targets (|x| <= 0.4 T
+injected, |dD/dx| <= 0.3 over |x| <= T/4, |e| <= 10 ps at the flip) are all missed on the drawn ring.
+
+Not run on the drawn ring: ss and ff, and any finer sweep.
+

@@ -134,7 +134,7 @@ points are the fairer measure of the simulator's work.
 |---|---|---|---|---|
 | presets (band, lock code, preset code) | 27, 13.76, 14 | 27, 13.76, 14 | 27, 13.76, 14 | (given) |
 | first injected reference edge | 75.4514 ns | 75.4448 ns | 75.4469 ns | 75.4491 ns |
-| start_phase_ps | 250 | 250 | 250 | 250 |
+| start_phase_ps | 250 (b) | 250 | 250 | 250 |
 | lock_final_error_ps (not locked) | 37.3519 | 36.4057 | 36.9595 | 37.3784 |
 | power_unlocked_mw | 2.96389 | 2.96294 | 2.96321 | 2.96289 |
 | standby_uw | 189.500 | 189.496 | 188.835 | 189.487 |
@@ -204,7 +204,9 @@ pre_b*_c*.txt):
   line for each survey point and the step and points a cycle on each line.
 - **Step rule.** `presets_steps_per_cycle_min` is the least number of the run's own time points in a ring
   cycle (measure.steps_per_cycle) over every window the presets read (3-14 ns at every point, or 0-14 ns for a
-  ring too slow for three edges there, and 22-30 ns at the end points); the bench fails below 50. The
+  ring too slow for three edges there, and 22-30 ns at the end points; since the drawn ring, the early window
+  opens at the ring's second rising edge after RUN's rise when that is later than 3 ns: see The drawn ring
+  below); the bench fails below 50. The
   baseline broke the rule: 29 points a cycle at ff band 31 (1.71 GHz at 20 ps), 39 at tt band 31, 45 to 49 at
   the N = 10 end points over 1 GHz.
 - Kept: SWEEP_FROM..SWEEP_STOP = 3-14 ns for the survey reads (the pair's near ties need the same read; a
@@ -303,7 +305,7 @@ read), and every figure is the baseline's to its printed digits:
 | presets (band, lock code, preset code) | 27, 13.76, 14 | 27, 13.74, 14 |
 | presets_steps_per_cycle_min | (not printed; 39 in its records) | 54 |
 | probe_steps_per_cycle_min | 54 | 54 |
-| start_phase_ps | 250 | 250 |
+| start_phase_ps | 250 (b) | 250 |
 | lock_final_error_ps (not locked) | 36.4732 | 36.4732 |
 | power_unlocked_mw | 2.96343 | 2.96343 |
 | standby_uw | 189.539 | 189.539 |
@@ -351,3 +353,75 @@ measured (the error does not stay within 15 ps after wake), min_phase 38.99 % (3
 now starts six cycles later), refloss 3.679 cycles, holdover 0.825 %, standby 189.54 uW, power while unlocked
 2.963 mW; presets_steps_per_cycle_min and probe_steps_per_cycle_min 54. The other nine closed-loop runs were not
 run on this commit outside CI.
+
+## The drawn ring (extracted): the presets' survey and the run at tt, N = 10
+
+Since commit 036cd14 every run of signoff/mdll.toml simulates the drawn ring's merged extraction
+(build/extracted/mdll_ring.merged.spice, `make extracted`) in place of mdll_ring's schematic; the other five
+cells stay schematics.
+
+**The survey reads settled periods.** In a trial on an earlier drawing (commit 9f94e3a's,
+docs/failures/loop-presets-drawn-ring-start.md) the drawn ring's first rising edge came at 7.88 ns and its first
+period was 2.3 ns, inside the survey's 3-14 ns window: band 31 read 763 MHz there and 1012 MHz settled, the end
+points' step bound (the survey's frequency) was too coarse, and the step rule's check failed (45 against 50 points a
+cycle). read_point now opens each point's early window at survey_from: the ring's second rising edge after RUN's
+rise (1 ns), or SWEEP_FROM (3 ns) when that is later, to SWEEP_STOP (14 ns) as before; a ring too slow for three
+edges there still falls back to 0-14 ns in the survey (which only ranks the bands) and fails at a settled point.
+The step rule, PRESET_PACE, CODE31_SPAN and the check are unchanged. Each point's log line names the window it read
+and the ring's first two rising edges (tests/test_presets.py: the trial's start read at 1 GHz from its second
+edge, below 850 MHz over 3-14 ns; edges before RUN not counted; the fallback and the settled point's failure).
+
+**Run.** `signoff sim signoff/mdll.toml loop --corner tt --at nsel=10 --out build/signoff/h3_loop_tt10` on the
+working tree of commit 036cd14 with this change (mdll_ring on its layout and merged extraction, the extraction file
+of 21 December 20:30 UTC; the other cells schematics; the RTL co-simulated through build/cosim/mdll_wrap.so), on
+the 8-core machine beside six to eight other one-thread simulations (load average 7-8): 25.5 minutes wall, 1508 CPU
+s (user and system, /usr/bin/time; the bench's own line: 1499.9 s, 1495.7 s of it in ngspice).
+
+| figure | schematic, with the leaf files' estimated wire loads (commit 2def2a6's run above; figures it did not give from b4dc86d's run above, marked b) | drawn ring, extracted (036cd14) |
+|---|---|---|
+| presets survey (band: MHz at code 16, read from) | (not tabulated here) | 31: 1224.81 (4.46 ns), 15: 627.26 (5.61), 23: 822.41 (5.05), 27: 990.03 (4.75), 29: 1098.31 (4.60), 28: 1050.29 (4.66), 26: 949.90 (4.81) |
+| first rising edges after RUN (survey points) | 2.9-4.6 ns (clean-clone run of 407da66) | 3.65-4.03 ns; the first period within 1 % of the settled one (band 31: 809 against 816 ps) |
+| end points, settled 22-30 ns (MHz) | (not tabulated here) | band 27: 987.97 (code 16), 1065.29 (31); band 26: 948.00 (16), 1022.56 (31) |
+| presets (band, lock code, preset code) | 27, 13.74 (b), 14 | 27, 18.33, 19 |
+| presets_steps_per_cycle_min | 54 | 55 |
+| probe_steps_per_cycle_min | 54 | 53 |
+| start_phase_ps | 250 (b) | 250 |
+| lock_cycles | not printed (not locked) | not printed (not locked) |
+| lock_final_error_ps (largest injected-cycle error, last 10 cycles before standby) | 36.47 | 122.398 |
+| power_unlocked_mw | 2.963 | 3.23986 |
+| standby_uw | 189.54 | 238.833 |
+| relock_cycles, dj_pp_ps, power_mw | not measured (not locked) | not measured (not locked) |
+| min_phase_pct | 38.99 | 44.204 |
+| refloss_cycles | 3.679 | 3.61676 |
+| holdover_pct | 0.825 | 1.47335 |
+| final_code_mean | 12.4731 (b) | 19.8555 |
+| steps_per_cycle_min | 54 (b) | 52 |
+| main run time points | 75,500 (b) | 70,796 |
+| CPU: presets, probe, main run | 312, 50.9, 1,502 s (b) | 250.3, 44.9, 1,200.4 s |
+| whole bench, wall and CPU | 29.2 min, 1,747 CPU s | 25.5 min, 1,508 CPU s |
+
+The survey's old 3-14 ns read, recomputed from this run's own records, gives the same bands within 0.1 % (band 31
+1225.73 MHz, band 26 950.81 MHz) and 54 against 55 points a cycle at its least: on this drawing the late start does
+not recur (its cause, traced on this drawing, is in the failure note). The loop does not lock: the injected cycle's
+error stays at +100 to +190 ps over the whole lock span (+256.8 ps at the first injection, 75.0 ns; +178.6 ps at
+the det_jitter checkpoint, 598.9 ns; pacer B stayed off), where the schematic's largest over the last 10 cycles
+is 36.5 ps. On the drawn ring the mux's select latch opens its window some 0.2 ns after the ring's edge and
+shuts it late: no reference from -0.35 T to +0.2 T of the edge is injected, and the cycle it meets is stretched
+by 84-188 ps (the injection bench on the drawn ring, its extraction of 20:57 UTC, docs/injection.md; the trace in
+docs/failures/injection-drawn-latch-slow.md); its time-out and escape chains do not follow the running ring
+(docs/failures/loop-presets-drawn-ring-start.md).
+
+signoff's rows from this run: lock_typical, lock_corners, relock, det_jitter and power not measured; min_phase,
+refloss_flag and holdover met; standby_power missed (238.8 uW, at most 50); `signoff sim` exits 1 on it.
+
+CPU against the schematic: the drawn ring's main run took 17.0 ms a time point (1200.4 s, 70,796 points), the
+schematic's 20.4 ms in the clean-clone run of 407da66 (1538 s, 75,504 points, CI's load) and 19.9 ms at b4dc86d
+(another load): with the merged extraction the loop deck is no dearer a point, and the whole bench took 14 % less
+CPU than 2def2a6's run. CI's time was not run on the drawn ring; in the clean-clone run of 3253da9 (schematic) the
+loop runs ended 4005-4852 s in (tt, N = 10 at 4399 s) against 60 % of their 110-minute budget, 3960 s. Scaled by
+this run's 14 % less CPU, an estimate only, tt, N = 10 would end near 3800 s and ff, N = 10 (the critical path)
+near 4200 s, still over 3960 s; the band runs' 10 % more CPU on the drawn ring (docs/bands.md) adds to the load
+they share.
+
+Not run on the drawn ring here: the loop bench at the other six (corner, N) pairs, and CI.
+
