@@ -3,7 +3,8 @@
 The specification's row jitter asks for the integrated rms jitter from 100 kHz to 50 MHz at 1.0 GHz as an
 estimate from device noise (.noise and impulse-sensitivity runs), not a noise simulation: ngspice has no
 periodic noise analysis and its devices are silent in transient. Every figure here is such an estimate
-from simulated sensitivities and device noise of the transistor schematics; none is a noise simulation,
+from simulated sensitivities and device noise of the transistor netlists the run is given (in every run of
+signoff/mdll.toml the drawn ring's extraction with the other blocks' schematics); none is a noise simulation,
 and the jitter of a noiseless transient is never used as random jitter.
 
 Method (docs/jitter.md has the equations and assumptions):
@@ -82,6 +83,9 @@ T_MAX = 10e-12              # largest time step of the transients (about T/100 a
 SWEEP_STOP, SWEEP_FROM = 24.0037e-9, 18e-9   # the chosen band's codes: after the start-up's settling
 SEEK_STOP, SEEK_FROM = 10.0037e-9, 6e-9     # the band search's short runs (their period within some 0.1 % of the
                                             # settled one: 993.0..994.2 ps against 994.2 ps at tt)
+SEEK_LONG_STOP = 14.0037e-9  # a band search run with fewer than three rising edges in SEEK_FROM..SEEK_STOP (a band
+                             # slower than 750 MHz may hold two: band 10 at 550 MHz on the drawn ring at tt) is run
+                             # again to here: three edges in SEEK_FROM..SEEK_LONG_STOP down to 375 MHz
 T_MAX_SWEEP = 16e-12        # the operating-point runs: 55 steps a cycle at 1.14 GHz (their frequencies unknown)
 STEP_RULE = 50              # the project's step rule: at least 50 time points a ring cycle where a frequency, a
                             # period or a phase is read, 200 where jitter is (a period spread: no run here reads one)
@@ -375,6 +379,12 @@ def source_of(path, info):
         return "other"
     block = parts[1]
     if block == "xring":
+        groups = getattr(info, "device_groups", None) or {}
+        if groups:
+            # the drawn ring's flat extraction: its devices have no hierarchy (model/jitter_decks.flat_groups)
+            if len(parts) < 3 or parts[2] not in groups:
+                raise JitterError(f"device {path} is not one of the drawn ring's devices")
+            return groups[parts[2]]
         if len(parts) >= 3 and parts[2] in info.stage_instances:
             model = "mdll_mux" if parts[2] == info.stage_instances[0] else "mdll_stage"
             if len(parts) >= 4 and parts[3] in info.starve_devices.get(model, set()):
@@ -398,6 +408,7 @@ class _Names:
     stage_instances: list
     starve_devices: dict
     dac_filter_resistors: list
+    device_groups: dict = None          # the drawn ring's flat extraction: {device: source group}
 
 
 SOURCES = ["stage devices", "starving mirrors", "band bank", "current generator", "bias",
@@ -481,6 +492,13 @@ def _parallel(jobs):
         if errors:
             raise errors[0]
     return results
+
+
+def _rises_within(path, node, vdd, t_from, t_to):
+    """The number of rising edges of `node` at VDD/2 within [t_from, t_to] in a run's data file."""
+    wave = measure.read_wrdata(path, [f"v({node})"])
+    rises = np.asarray(measure.crossings(wave["time"], wave[f"v({node})"], vdd / 2, "rise"), float)
+    return int(np.count_nonzero((rises >= t_from) & (rises <= t_to)))
 
 
 def _frequency(path, node, vdd, t_from, t_to, steps=None):
@@ -633,18 +651,27 @@ def find_operating_point(info, corner, stdcells, folder, log, steps=None):
     codes = 2 ** len(info.code_pins)
     mid = codes // 2
     ring_net = jd.top(info, corner, stdcells, jd.levels_for(info, 0, 0), True, "names")[1].nodes[-1]
+    read_to = {}                # {run tag: the end of its read window}
 
-    def probe(name, prefix, runs, stop, t_from):
-        """runs = [(tag, band, code)] in one deck; returns {tag: frequency}."""
-        t_max, todo, values = T_MAX_SWEEP, list(runs), {}
+    def probe(name, prefix, runs, stop, t_from, longer=None):
+        """runs = [(tag, band, code)] in one deck; returns {tag: frequency}. longer: a later stop for the runs
+        that hold fewer than three rising edges in t_from..stop (a slow band), run again in a deck of their own
+        (name_long) and read over t_from..longer; without it such a run fails the read (no oscillation)."""
+        t_max, todo, values, slow = T_MAX_SWEEP, list(runs), {}, []
+        read_to.update({run[0]: stop for run in runs})
         for attempt in range(2):
             deck = name if attempt == 0 else f"{name}_fine"
             _run_tran(lambda t_stop: jd.sweep_deck(info, corner, stdcells, [(tag, b, c, {}) for tag, b, c in todo],
                                                    t_stop, t_max, prefix)[0], stop, folder, deck, log=log)
             counted, fastest = {}, 0.0
-            for tag, _, _ in todo:
-                values[tag] = _frequency(folder / f"{prefix}{tag}.txt", ring_net, corner.vdd, t_from, stop, counted)
-                fastest = max(fastest, values[tag])
+            for run in list(todo):
+                path = folder / f"{prefix}{run[0]}.txt"
+                if longer is not None and _rises_within(path, ring_net, corner.vdd, t_from, stop) < 3:
+                    slow.append(run)
+                    todo.remove(run)
+                    continue
+                values[run[0]] = _frequency(path, ring_net, corner.vdd, t_from, stop, counted)
+                fastest = max(fastest, values[run[0]])
             short = [run for run in todo if counted[f"{prefix}{run[0]}"] < STEP_RULE]
             for key, value in counted.items():
                 if value >= STEP_RULE or attempt:
@@ -655,6 +682,10 @@ def find_operating_point(info, corner, stdcells, folder, log, steps=None):
                 f" time points in a ring cycle, under the rule's {STEP_RULE}; run again at a step from its frequency")
             t_max = 1 / (STEPS_FREQUENCY * STEP_MARGIN * fastest)
             todo = short
+        if slow:
+            log(f"note: {name}: " + ", ".join(f"{prefix}{run[0]}" for run in slow) + f" fewer than three rising edges "
+                f"in {t_from * 1e9:.0f}..{stop * 1e9:.0f} ns (a slow band); run again to {longer * 1e9:.0f} ns")
+            values |= probe(f"{name}_long", prefix, slow, longer, t_from)
         check_steps({f"{prefix}{tag}": steps[f"{prefix}{tag}"] for tag, _, _ in runs}, STEP_RULE, "a frequency is read")
         return values
 
@@ -662,10 +693,11 @@ def find_operating_point(info, corner, stdcells, folder, log, steps=None):
 
     def read(picks):
         rounds.append(picks)
-        values = probe(f"seek{len(rounds)}", "seek_", [(f"b{b}", b, mid) for b in picks], SEEK_STOP, SEEK_FROM)
+        values = probe(f"seek{len(rounds)}", "seek_", [(f"b{b}", b, mid) for b in picks], SEEK_STOP, SEEK_FROM,
+                       SEEK_LONG_STOP)
         for b in picks:
             log(f"band {b} code {mid}: {values[f'b{b}'] / 1e6:.1f} MHz (open loop, {SEEK_FROM * 1e9:.0f}.."
-                f"{SEEK_STOP * 1e9:.0f} ns after the start)")
+                f"{read_to[f'b{b}'] * 1e9:.0f} ns after the start)")
         return [values[f"b{b}"] for b in picks]
     band, _ = band_search(read, bands)
     # the code: codes 16, 8 and 24 in that band, then piecewise-linear interpolation
@@ -742,6 +774,11 @@ def estimate(corner_env, folder, beta=BETA, f_loop=LOOP_BANDWIDTH, log=print):
         info = jd.ring_info(corner.netlist.read_text(), jd.CORE_FILE.read_text())
     except jd.DeckError as error:
         raise JitterError(str(error)) from None
+    if info.device_groups:
+        log(f"the ring is the drawn ring's flat extraction ({len(info.device_groups)} devices, grouped by their nets); "
+            f"its loop and lines from the schematic: nodes {', '.join(info.nodes)}, lines {', '.join(info.lines)}")
+    else:
+        log("the ring is the schematic's hierarchy (mux and stage instances)")
 
     op_steps = {}
     band, code, hz_per_lsb, f_guess = find_operating_point(info, corner, stdcells, folder, log, op_steps)
@@ -801,7 +838,8 @@ def estimate(corner_env, folder, beta=BETA, f_loop=LOOP_BANDWIDTH, log=print):
               "ring_nodes": ring_nodes, "lines": lines, "kicks": [[t, q, node] for t, q, node in ordered],
               "stage_instances": info.stage_instances,
               "starve_devices": {k: sorted(v) for k, v in info.starve_devices.items()},
-              "dac_filter_resistors": info.dac_filter_resistors, "op_steps": op_steps}
+              "dac_filter_resistors": info.dac_filter_resistors, "op_steps": op_steps,
+              "ring_flat": bool(info.device_groups), "device_groups": info.device_groups}
     (folder / RECORD).write_text(json.dumps(record, indent=1))
     result = analyse(folder, beta, f_loop, log)
     result["seconds"] = time.time() - started
@@ -817,7 +855,7 @@ def analyse(folder, beta=BETA, f_loop=LOOP_BANDWIDTH, log=print):
         ring_nodes, lines = record["ring_nodes"], record["lines"]
         ordered = [(float(t), float(q), str(node)) for t, q, node in record["kicks"]]
         info = _Names(record["stage_instances"], {k: set(v) for k, v in record["starve_devices"].items()},
-                      record["dac_filter_resistors"])
+                      record["dac_filter_resistors"], dict(record.get("device_groups") or {}))
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise JitterError(f"{folder / RECORD}: missing or garbled ({error})") from None
     all_nets = ring_nodes + lines

@@ -143,6 +143,7 @@ class RingInfo:
     starve_devices: dict = field(default_factory=dict)   # {stage model: set of device names on VCN/VCP}
     stage_instances: list = field(default_factory=list)  # names of the mux and stage instances
     dac_filter_resistors: list = field(default_factory=list)  # DAC resistors on its VCTRL port
+    device_groups: dict = field(default_factory=dict)   # flat ring only: {device: noise source group}
 
 
 def bit_pins(ports, letter):
@@ -157,10 +158,80 @@ def bit_pins(ports, letter):
     return [found[index] for index in range(len(found))]
 
 
-def ring_info(cells_text, core_text):
-    """The ring's nodes, starving lines, band and code pins, from the netlists this run simulates."""
+SCHEMATIC_RING = [ROOT / "circuits" / name for name in ("mdll_mux.sp", "mdll_stage.sp", "mdll_band.sp", "mdll_ring.sp")]
+
+
+def ring_is_flat(cells):
+    """True when the cells' mdll_ring is a flat extraction (the drawn ring, every run of signoff/mdll.toml): no
+    subcircuit mdll_mux and no instance of it in mdll_ring (as benches/mdllbench.py ring_flat)."""
+    if "mdll_ring" not in cells:
+        raise DeckError("the cells' netlist has no subcircuit mdll_ring")
+    return "mdll_mux" not in cells and not instances(cells["mdll_ring"], {"mdll_mux"})
+
+
+def element_nets(line):
+    """The nets of an X element line (the words before its model, without parameters)."""
+    plain = [word for word in line.split()[1:] if "=" not in word]
+    return plain[:-1]
+
+
+def flat_groups(ring, stage_instances, lines):
+    """{device (lower case): noise source group} of a flat mdll_ring (the drawn ring's extraction), by the nets
+    the extraction names after the schematic's hierarchy (an inner net NET of instance xs2 is xs2_NET): a device
+    on a net of the band bank (xband_*) is the band bank's; one on a net of the mux or a stage (xmux_*, xs2_*,
+    ...) is a stage device, a starving mirror when its gate is on a starving line; every other device is the
+    current generator's (its diodes, copies, band legs, resistors and switches, on nets of mdll_ring itself)."""
+    prefixes = tuple(f"{name.lower()}_" for name in stage_instances)
+    line_nets = {net.lower() for net in lines}
+    groups = {}
+    for element in ring.body:
+        name = element.split()[0].lower()
+        if not name.startswith("x"):
+            continue                            # the extraction's wire capacitors (C): no noise
+        nets = [net.lower() for net in element_nets(element)]
+        if any(net.startswith("xband_") for net in nets):
+            groups[name] = "band bank"
+        elif any(net.startswith(prefixes) for net in nets):
+            model = [word for word in element.split()[1:] if "=" not in word][-1].lower()
+            mosfet = "fet" in model
+            groups[name] = "starving mirrors" if mosfet and len(nets) == 4 and nets[1] in line_nets else "stage devices"
+        else:
+            groups[name] = "current generator"
+    return groups
+
+
+def ring_info(cells_text, core_text, schematic_text=None):
+    """The ring's nodes, starving lines, band and code pins, from the netlists this run simulates.
+
+    The drawn ring's flat extraction (ring_is_flat) has no mux or stage instances to follow: its loop, lines and
+    stage instances are read from the schematic (schematic_text, default circuits/ SCHEMATIC_RING, the netlist the
+    layout is matched to: make layout-check), every one of those nets must be in the extraction, and its devices
+    are grouped by their nets (flat_groups)."""
     cells = parse_subckts(cells_text)
     core_cells = parse_subckts(core_text)
+    if ring_is_flat(cells):
+        if schematic_text is None:
+            schematic_text = "\n".join(path.read_text() for path in SCHEMATIC_RING)
+        schematic = parse_subckts(schematic_text)
+        if "mdll_dac" not in cells:
+            raise DeckError("the cells' netlist has no subcircuit mdll_dac")
+        if ring_is_flat(schematic):
+            raise DeckError("the schematic's mdll_ring is flat too: no loop to follow")
+        info = ring_info(schematic_text + "\n" + cells_text.replace(".subckt mdll_ring ", ".subckt mdll_ring_drawn ")
+                         .replace(".subckt MDLL_RING ", ".subckt mdll_ring_drawn "), core_text)
+        flat = cells["mdll_ring"]
+        if [port.lower() for port in flat.ports] != [port.lower() for port in info.ring.ports]:
+            raise DeckError(f"the drawn mdll_ring's ports {flat.ports} are not the schematic's {info.ring.ports}")
+        known = {port.lower() for port in flat.ports}
+        for element in flat.body:
+            if element.split()[0].lower().startswith(("x", "c", "r", "m")):
+                known |= {net.lower() for net in element_nets(element)}
+        missing = [net for net in info.nodes + info.lines if net.lower() not in known]
+        if missing:
+            raise DeckError(f"the drawn mdll_ring has no net {', '.join(missing)} (the schematic's ring nodes and lines)")
+        info.ring = flat
+        info.device_groups = flat_groups(flat, info.stage_instances, info.lines)
+        return info
     for name in ("mdll_ring", "mdll_mux", "mdll_stage", "mdll_dac"):
         if name not in cells:
             raise DeckError(f"the cells' netlist has no subcircuit {name}")

@@ -466,3 +466,67 @@ def test_step_figures_refuse_missing_or_garbled_counts():
                       ({"free": None}, {"kick": 99}), ({"free": 58}, {"kick": -1})):
         with pytest.raises(J.JitterError):
             J.step_figures(freq, isf, lambda *_: None)
+
+
+# ---------------------------------------------------------------- the drawn ring's flat extraction
+
+FLAT_RING = """* a drawn ring's flat extraction, as Magic names it (no hierarchy; inner nets INST_NET)
+.subckt mdll_ring VDD VSS REF SEL RUN EN VCTRL VBN VBP B0 B1 B2 B3 B4 RING
+X0 n1 xmux_smx xmux_xa VSS sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 m=2
+X1 xmux_vpb vcp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=8
+X2 VSS vcn xs2_vn VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=8
+X3 n2 n1 xs2_vn VSS sky130_fd_pr__nfet_01v8 w=5 l=0.2
+X4 RING n2 xs3_vp VDD sky130_fd_pr__pfet_01v8 w=10 l=0.2
+X5 n2 xband_m2b sky130_fd_pr__cap_mim_m3_1 l=1.65 w=1.65
+X6 xband_m4a xband_bb4 VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 m=4
+X7 vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2
+X8 vcp vcn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2
+X9 net_25_8_4_3 net_24_8_1_15 VSS sky130_fd_pr__res_high_po_0p35 l=1.15
+Cw0 RING VSS 1.5f
+.ends
+"""
+
+
+def flat_netlists(ring=FLAT_RING):
+    return ring + (ROOT / "circuits" / "mdll_dac.sp").read_text(), (ROOT / "circuits" / "mdll_core.sp").read_text()
+
+
+def test_ring_info_reads_the_flat_ring_through_the_schematic():
+    info = D.ring_info(*flat_netlists())
+    assert [net.lower() for net in info.nodes] == ["n1", "n2", "ring"]        # the schematic's loop order
+    assert [net.upper() for net in info.lines] == ["VCN", "VCP"]
+    assert info.stage_instances == ["xmux", "xs2", "xs3"]
+    assert info.ring.body[0].startswith("X0 ")                                 # the drawn ring's own body
+    assert info.device_groups == {"x0": "stage devices", "x1": "starving mirrors", "x2": "starving mirrors",
+                                  "x3": "stage devices", "x4": "stage devices", "x5": "band bank",
+                                  "x6": "band bank", "x7": "current generator", "x8": "current generator",
+                                  "x9": "current generator"}
+    text, extra_ring, _ = D.exposed_subckts(info)
+    assert [net.lower() for net in extra_ring] == ["n1", "n2", "vcn", "vcp"]
+    assert "Cw0 RING VSS 1.5f" in text and "X3 n2 n1 xs2_vn VSS" in text      # every element kept
+    # the schematic's hierarchy still reads as before, with no device groups
+    assert D.ring_info(*project_netlists()).device_groups == {}
+
+
+def test_source_of_groups_the_flat_ring_by_its_nets_and_refuses_an_unknown_device():
+    info = D.ring_info(*flat_netlists())
+    assert J.source_of("xcore.xring.x1", info) == "starving mirrors"
+    assert J.source_of("xcore.xring.x3", info) == "stage devices"
+    assert J.source_of("xcore.xring.x6", info) == "band bank"
+    assert J.source_of("xcore.xring.x7", info) == "current generator"
+    assert J.source_of("xcore.xbias.xm1", info) == "bias"                    # the other blocks as before
+    names = J._Names(info.stage_instances, info.starve_devices, info.dac_filter_resistors, info.device_groups)
+    assert J.source_of("xcore.xring.x2", names) == "starving mirrors"        # as the run's record rebuilds it
+    with pytest.raises(J.JitterError):
+        J.source_of("xcore.xring.x99", info)
+    with pytest.raises(J.JitterError):
+        J.source_of("xcore.xring.xs2.xmn", info)                              # a schematic path on a flat ring
+
+
+def test_ring_info_rejects_a_flat_ring_without_the_schematic_nets_or_ports():
+    with pytest.raises(D.DeckError):                                          # no n2: the loop is not there
+        D.ring_info(*flat_netlists(FLAT_RING.replace(" n2 ", " nz ")))
+    with pytest.raises(D.DeckError):                                          # a port left out
+        D.ring_info(*flat_netlists(FLAT_RING.replace("B3 B4 RING", "B3 RING")))
+    with pytest.raises(D.DeckError):                                          # no schematic loop to follow
+        D.ring_info(*flat_netlists(), schematic_text=FLAT_RING)

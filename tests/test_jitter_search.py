@@ -151,3 +151,68 @@ def test_run_tran_moves_the_stop_that_failed(monkeypatch, tmp_path):
     monkeypatch.setattr(J, "_run", fake_run)
     assert J._run_tran(lambda a, b: (a, b), (7.3634e-08, 1.30037e-08), tmp_path, "t", log=lambda *x: None) == "ok"
     assert decks[1][0] == 7.3634e-08 and decks[1][1] == pytest.approx(1.30037e-08 + 7.3e-12)
+
+
+# ---------------------------------------------------------------- the band search's reads of slow bands
+
+def fake_simulator(monkeypatch, period_of_band, first_rise=2.2e-9, t_step=10e-12):
+    """_run_tran writing, for every `wrdata` of the deck, a ring whose RING crosses VDD/2 rising at first_rise + k T
+    (T = period_of_band(band), 0.8 % faster a DAC code over 16); returns the list of (deck name, stop)."""
+    runs = []
+
+    def fake(build, t_stop, folder, name, minutes=15, log=print):
+        stop = t_stop[0] if isinstance(t_stop, (tuple, list)) else t_stop
+        runs.append((name, stop))
+        for line in build(stop):
+            if line.startswith("wrdata "):
+                data = line.split()[1]
+                band = int(data.split("_b")[1].split("_")[0].split(".")[0])
+                code = int(data.split("_c")[1].split(".")[0]) if "_c" in data else 16
+                t = np.arange(0.0, stop, t_step)
+                v = 0.9 + 0.9 * np.sin(2 * np.pi * (t - first_rise) / period_of_band(band) * (1 + 0.008 * (code - 16)))
+                table = np.column_stack([t] + [v] * (len(line.split()) - 2))
+                header = "time " + " ".join(line.split()[2:])
+                np.savetxt(Path(folder) / data, table, header=header, comments="")
+        return "ok"
+    monkeypatch.setattr(J, "_run_tran", fake)
+    return runs
+
+
+def project_info():
+    from model import jitter_decks as D
+    cells = "\n".join((ROOT / "circuits" / name).read_text()
+                      for name in ("mdll_mux.sp", "mdll_stage.sp", "mdll_band.sp", "mdll_ring.sp", "mdll_dac.sp"))
+    return D.ring_info(cells, (ROOT / "circuits" / "mdll_core.sp").read_text())
+
+
+def test_a_slow_band_with_two_edges_in_the_short_window_is_read_again_longer(monkeypatch, tmp_path):
+    # band 10 at 550 MHz (1.818 ns) with rises at 2.2 + k T: 7.65 and 9.47 ns only in 6..10 ns, so it is run
+    # again to SEEK_LONG_STOP; a ring 1 GHz at band 27 (period linear in the band)
+    period = ring(period0=2.146e-9, step=(2.146e-9 - 1e-9) / 27)
+    period_of_band = lambda band: 1 / period(band)
+    runs = fake_simulator(monkeypatch, period_of_band)
+    corner = J.CornerEnv("tt", 1.8, 27.0, tmp_path / "h.spice", tmp_path / "c.spice")
+    steps, logs = {}, []
+    band, code, slope, f_code = J.find_operating_point(project_info(), corner, tmp_path / "std.spice", tmp_path,
+                                                       logs.append, steps)
+    assert (band, code) == (27, 16)
+    assert ("seek1_long", J.SEEK_LONG_STOP) in runs              # band 10 alone, to the longer stop
+    assert runs[0] == ("seek1", J.SEEK_STOP)
+    assert min(steps.values()) >= J.STEP_RULE and "seek_b10" in steps
+    assert any(line.startswith("band 10 code 16:") and "6..14 ns" in line for line in logs)     # its own window
+    assert any(line.startswith("band 21 code 16:") and "6..10 ns" in line for line in logs)
+    rises = J._rises_within(tmp_path / "seek_b10.txt", "t_ring", 1.8, J.SEEK_FROM, J.SEEK_LONG_STOP)
+    assert rises >= 3
+
+
+def test_rises_within_counts_a_known_ring_and_the_long_stop_holds_three_edges_at_375_mhz(tmp_path):
+    t = np.arange(0.0, 15e-9, 10e-12)
+    for first in np.linspace(0.0, 2.6e-9, 14):                   # every phase of a 375 MHz ring
+        v = 0.9 + 0.9 * np.sin(2 * np.pi * (t - first) * 375e6)
+        np.savetxt(tmp_path / "r.txt", np.column_stack([t, v]), header="time v(t_ring)", comments="")
+        assert J._rises_within(tmp_path / "r.txt", "t_ring", 1.8, J.SEEK_FROM, J.SEEK_LONG_STOP) >= 3
+    v = 0.9 + 0.9 * np.sin(2 * np.pi * (t - 2.2e-9) / 1.818e-9)
+    np.savetxt(tmp_path / "r.txt", np.column_stack([t, v]), header="time v(t_ring)", comments="")
+    assert J._rises_within(tmp_path / "r.txt", "t_ring", 1.8, J.SEEK_FROM, J.SEEK_STOP) == 2
+    with pytest.raises(Exception):
+        J._rises_within(tmp_path / "missing.txt", "t_ring", 1.8, 0, 1)

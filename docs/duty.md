@@ -5,7 +5,33 @@
 **The row is missed at every corner.** Its limit is 48 to 52 % for the mean plus and minus three sigma of 20
 mismatch samples (statistic "3sigma"). The schematic gives 41.0-51.7 % at tt, 38.5-53.2 % at ss and 43.1-50.5 % at
 ff. Even with no mismatch the CKOUT duty is only 45.3-46.7 %. The row is stretch, so signoff prints the miss and it
-gates nothing.
+gates nothing. On the drawn ring's extraction (every run since commit 036cd14) it is missed by more at tt: 39.96-48.90 %
+(On the drawn ring, below).
+
+## On the drawn ring
+
+Since commit 036cd14 every run of signoff/mdll.toml simulates mdll_ring as the drawn layout's merged extraction
+(build/extracted/mdll_ring.merged.spice, `make extracted`; capacitance only, the parallel fingers merged) and the other
+blocks on their schematics. The deck is the same; its .ic names the mux's inner nets as the extraction does
+(xring.xmux_NAME), and the run's log shows the operating point's stopped state on those nets (xring.xmux_sm at 0 V), with
+no warning of an unknown node.
+
+    signoff sim signoff/mdll.toml duty --corner tt --samples 20 -j 2 --out build/signoff/h6_duty_tt
+
+at commit c4155f1 (the ring stages' pfets at 0.15 um, the band bank's bits 0 and 1 on larger units), the extraction of
+21:16 UTC on 21 December, seeds 1-20 (signoff's), statistics from the 20 samples' run logs, the 3-sigma ends signoff's
+own:
+
+| tt (1.8 V, 27 C) | duty_pct mean | sigma | mean - 3 sigma | mean + 3 sigma | samples' range | RING duty mean (sigma) | buffer's shift mean (sigma) | freq_mhz mean (range) | bands | steps_per_cycle_min | CPU, wall for 20 samples, 2 at a time |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| drawn ring (extracted) | 44.43 | 1.49 | 39.96 | 48.90 | 41.31-47.23 | 43.01 (0.64) | +1.42 (1.28) | 964 (930-1000) | 22-27 | 55 | 792 s, 6:43 |
+| schematic (clean-clone CI of 3253da9: stage pfets 0.2 um, the bank's equal units) | 46.37 | 1.78 | 41.02 | 51.73 | 44.22-49.40 | 44.72 (0.73) | +1.65 (1.45) | 979 (937-1007) | 23-31 | 55 | (under CI's load) |
+
+The drawn ring's RING duty is 1.7 points lower than the schematic's and the buffer adds about as much as before, so
+the mean falls by 1.9 points; the sigma is a little smaller (1.49 against 1.78 %), mostly the buffer's (1.28 against
+1.45 %). Two things differ between the two runs, the drawn wiring (the extraction's capacitance on n1, n2, RING and the
+mux's nets) and commit c4155f1's shorter stage pfets (0.15 um, stronger pull-ups), and these runs do not separate
+them. The pattern of "Why the duty misses" below is not rerun on the drawn ring. ss and ff were not run on it.
 
 ## What the bench is
 

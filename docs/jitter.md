@@ -4,8 +4,11 @@ The specification's row jitter holds the integrated rms jitter from 100 kHz to 5
 typical, to at most 8 ps, as an estimate from device noise (.noise and impulse-sensitivity runs), not a
 noise simulation. ngspice has no periodic noise analysis and its devices are silent in transient, so every
 figure on this page is an **estimate** computed from simulated sensitivities and device noise of the
-transistor **schematics** (circuits/ with estimated wire loads); none is a noise simulation, and the jitter
-of a noiseless transient (the loop bench's dj_pp_ps) is never used as random jitter.
+transistor netlists; none is a noise simulation, and the jitter of a noiseless transient (the loop bench's
+dj_pp_ps) is never used as random jitter. Since commit 036cd14 the ring in every run is the drawn layout's merged
+extraction (build/extracted/mdll_ring.merged.spice, capacitance only) beside the other blocks' schematics: those
+figures are in "Results on the drawn ring" below. Every other figure on this page is of the **schematics**
+(circuits/ with estimated wire loads).
 
 Code: model/jitter.py (the API and the arithmetic), model/jitter_decks.py (the decks), tests/test_jitter.py.
 API: `estimate(corner_env, folder) -> dict` (corner_env a mapping like os.environ holding SIGNOFF_HEADER,
@@ -33,12 +36,29 @@ the band and code pins the core's B<k> and D<k> ports, so 32 bands on B0..B4 nee
 of the IP is added, removed or replaced; the analysis elements are bench elements (listed in the header of
 model/jitter_decks.py).
 
+**The drawn ring.** Its extraction is flat: no mdll_mux or mdll_stage instance to follow (model/jitter_decks.py
+`ring_is_flat`: no subcircuit mdll_mux and no instance of it, as benches/mdllbench.py `ring_flat`). The loop order,
+the starving lines and the instance names are then read from the schematic the layout is matched to
+(circuits/mdll_mux.sp, mdll_stage.sp, mdll_band.sp, mdll_ring.sp: nodes n1, n2, RING, lines VCN, VCP, instances
+xmux, xs2, xs3), every one of those nets must be in the extraction (else the estimate fails), and the copy
+mdll_ring_x is made of the extraction's own body. Its devices have no hierarchy (X0 ... X303), so each is put in
+its noise source group by the nets the extraction names after the schematic's instances (`flat_groups`): a device
+on a net xband_* is the band bank's; one on a net xmux_*, xs2_* or xs3_* is a stage device, a starving mirror when
+it is a MOSFET with its gate on VCN or VCP; every other device (on nets of mdll_ring itself: the V-to-I, its copies,
+the band legs, the resistor strings) is the current generator's. Grouped so, the drawn ring's MOSFET widths (w
+times m) per group equal the schematic's: current generator 647.76 um, stage devices and starving mirrors 635.43
+um (251.43 + 384.0), band bank 43.5 um, in the extractions of 20:30, 20:57 and 21:16 UTC on 21 December. A device
+of the ring that is in no group fails the estimate. tests/test_jitter.py holds a small flat ring with a device of
+each group, one missing net and one missing port.
+
 1. **Operating point.** Short open-loop runs from the stopped ring (RUN rises at 1 ns) at code 16, read 6
-   to 11 ns after the start (the ring's period is then within some 0.1 % of its settled value), bracket the
+   to 10 ns after the start (SEEK_FROM..SEEK_STOP) (the ring's period is then within some 0.1 % of its settled value), bracket the
    band whose frequency lies nearest 1.0 GHz: the bands at a third and two thirds first, then the two bands
    around the linear interpolation of the period in the band (the band's legs add current, so the period
    falls about linearly with the band), the bands of a round in one deck, until two neighbouring bands
-   bracket 1.0 GHz (model/jitter.py band_search, next_bands). Codes 16, 8 and 24 in that band, read 18 to
+   bracket 1.0 GHz (model/jitter.py band_search, next_bands). A band search run with fewer than three rising
+   edges in its window (a band under 750 MHz may hold two in 6..10 ns) is run again alone to 14 ns and read over
+   6..14 ns (SEEK_LONG_STOP; docs/failures/jitter-drawn-ring-slow-seek-band.md). Codes 16, 8 and 24 in that band, read 18 to
    24 ns after the start (docs/failures/ring-start-settling.md), in one deck, then give the code nearest
    1.0 GHz by piecewise-linear interpolation and the frequency step per code (hz_per_lsb; code_for).
 2. **ISF.** Two transients of about 73 ring cycles from the same stopped ring at that point: one with 30
@@ -128,6 +148,42 @@ seek runs 61-108, the other codes 61 and 65, the free and line runs 98-99), jitt
 (kicked and free runs). Operating point band 27, code 14. CPU 735.8 s (user + system, /usr/bin/time), wall 557 s,
 on the shared machine. The model bench, which prints the same figures through its held log, was not run.
 
+## Results on the drawn ring
+
+Runs: the model bench at tt, which runs this estimate beside its block simulations, `signoff sim signoff/mdll.toml
+model --corner tt --out build/signoff/RUN` (docs/model.md, On the drawn ring, for the trees, CPU and wall), tt (1.8 V,
+27 C), the drawn ring's merged extraction with the other blocks' schematics; every figure an estimate. The sources'
+parts are `analyse` on each run's jitter folder (no simulation: the figures of the run's own data, jitter_ps to
+every printed digit); the schematic's column is the clean-clone CI run of 3253da9, analysed alike (the same parts as
+the table of commit 3abe291 below).
+
+| | schematic (CI of 3253da9) | drawn ring A: h6_model_tt (extraction of 20:57 UTC, stage pfets 0.2 um) | drawn ring B: h6_model_tt2 (extraction of 21:32 UTC: stage pfets 0.15 um, the mux's select latch half redrawn, uncommitted) |
+|---|---|---|---|
+| jitter_ps | 24.4803 | 19.3689 | 18.5939 |
+| current generator | 24.0356 | 19.0561 | 18.2730 |
+| bias | 3.4118 | 2.8773 | 2.8693 |
+| delta-sigma quantization | 2.9904 | 1.7074 | 1.6343 |
+| starving mirrors | 0.7661 | 0.6745 | 0.7154 |
+| stage devices | 0.5558 | 0.5560 | 0.5990 |
+| DAC string and switches | 0.2519 | 0.2029 | 0.1910 |
+| DAC filter resistor | 0.1275 | 0.0953 | 0.0864 |
+| bench and logic pins | 0.1057 | 0.0895 | 0.0895 |
+| band bank | 0.0472 | 0.0469 | 0.0663 |
+| ring loads | 0.0080 | 0.0072 | 0.0073 |
+| operating point: band, code; MHz a code | 27, 14; 7.84 | 27, 18; 5.58 | 24, 20; 5.62 |
+| ring at the end of the free run | 1006.27 MHz | 1001.39 MHz | 1005.78 MHz |
+| starving lines VCN, VCP (rad/C) | 2.565e13, -6.316e12 | 2.178e13, -5.734e12 | 2.158e13, -6.945e12 |
+| ISF gamma rms n1, n2, RING (rad/fC) | 0.00812, 0.00855, 0.00692 | 0.00711, 0.00814, 0.00692 | 0.00769, 0.00788, 0.00636 |
+| jitter_freq_ / jitter_isf_steps_per_cycle_min | 58 / 99 | 59 / 99 | 61 / 99 |
+
+The band search on the drawn ring read band 10 (548 MHz) again to 14 ns: its short run held two rising edges in 6..10
+ns (docs/failures/jitter-drawn-ring-slow-seek-band.md); bands 21, 27 and 28 were read as before (in B band 10 ran at
+613 MHz and held three: no run again). The row stays missed
+by more than twice its 8 ps, and the current generator's flicker through VCN still sets it (19.06 of 19.37 ps in A, 18.27 of 18.59 in B):
+the drawn ring's lower VCN sensitivity (-15 %) and its smaller step a code at the operating point (the DAC's
+quantization term -43 %) lower the estimate, the ring's own devices are unchanged (the stage devices 0.556 ps in
+the schematic and in A). Commit c4155f1's own ring (stage pfets 0.15 um with the mux as committed) has no estimate: its extraction was replaced before one ran, and signoff refuses it against the redrawn mux's schematic (docs/model.md, On the drawn ring). Not run on the drawn ring: the jitter bench alone, other corners, mismatch.
+
 ## Results
 
 Run: `signoff sim signoff/mdll.toml jitter --corner tt` at commit 911f5b9, tt (1.8 V, 27 C), schematic;
@@ -178,7 +234,8 @@ Plot: docs/plots/phase_noise_tt.png (L(f) by source at the output, the free ring
   lines' ISF is quasi-static (their dc value), with the line's pole measured at the stopped ring.
 - The ISF is measured from 9 ns to about 73 ns after the start, the ring settled (its period 994.2 ps at
   9 ns, 993.8 ps at the end at tt); aliases beyond |m| = 10 are left out.
-- Other corners, mismatch, and the extracted layout: only tt on the schematic was run.
+- Other corners and mismatch: only tt was run, on the schematic and on the drawn ring's extraction (Results on the drawn
+  ring); the extraction is of capacitance only (no wire resistance).
 - Wall time and CPU: see "The estimate's simulated work" below.
 
 ## The estimate's simulated work (commit 3abe291)

@@ -6,8 +6,11 @@
 model/plant.py) and a controller (the logic's RTL, through cocotb: model/rtl_loop.py) joined by one
 interface, and closed by model/loop.py. Its parameters come from block simulations of the transistor netlists that the model bench
 (benches/modelbench.py, bench `model` in signoff/mdll.toml) runs at the corner, in its own run folder, in the
-same run; nothing is read from another bench or cached. Every figure below comes from the model with
-parameters measured on the schematic (circuits/ with estimated wire loads), not from an extracted layout.
+same run; nothing is read from another bench or cached. Since commit 036cd14 every run of signoff/mdll.toml
+simulates the ring (mdll_ring) as the drawn layout's merged extraction (build/extracted/mdll_ring.merged.spice, `make
+extracted`; capacitance only) and the other blocks on their schematics: those figures are in "On the drawn ring"
+below. Every other figure on this page comes from the model with parameters measured on the schematic (circuits/
+with estimated wire loads), not from an extracted layout.
 
     signoff sim signoff/mdll.toml model --corner tt      # or: make model CORNER=tt
 
@@ -168,6 +171,60 @@ over the last 10 cycles before standby 26.89 ps (36.47 with the delta-sigma as i
 
 ## Figures
 
+### On the drawn ring
+
+The bench reaches no inner net of the ring but through mdllbench.stopped_state (the stopped state's .ic, the mux's
+nets named by mdllbench.mux_net after ring_flat: xmux_NAME in the extraction); the jitter estimate reads the flat
+ring's loop from the schematic and groups its devices by their nets (docs/jitter.md, The drawn ring). Runs, each
+`signoff sim signoff/mdll.toml model --corner tt --out build/signoff/RUN`, tt (1.8 V, 27 C), the model on block
+simulations of the drawn ring's extraction and the other blocks' schematics, under `taskset -c 6,7` (two cores for
+the bench's four ngspice: the block simulations two at a time and the jitter estimate's two beside them) on the
+shared machine, CPU and wall from /usr/bin/time; the schematic's column is the clean-clone CI run of 3253da9 (its
+spec/model/tt: 2469 CPU s, 3133 s wall under CI's load). Column C is commit c4155f1 with no model bench run of its
+own: its block simulations are the model_params bench's (`signoff sim signoff/mdll.toml model_params --corner tt --out
+build/signoff/h6_params2`, the same extract() as the model bench's), and the model's scenarios ran on that run's
+params.json in Python (benches/modelbench.py scenarios() and figures(), in build/signoff/h6_scen_c4155f1): the
+figures the model bench prints, the jitter estimate aside. By the time the estimate could run, the ring's schematic
+had moved on (the mux being redrawn) and signoff refuses that extraction against it. Column B is a working tree with
+the mux's select latch half redrawn, not committed: its figures are of that netlist only.
+
+| | schematic (CI of 3253da9) | drawn ring A: h6_model_tt | drawn ring C: c4155f1 (h6_params2, its scenarios) | drawn ring B: h6_model_tt2 |
+|---|---|---|---|---|
+| tree | 3253da9 | d0bfccc with the band bank's bits 0 and 1 on larger units (committed as 0161d9b) and the jitter estimate's changes below | c4155f1 (the stage pfets at 0.15 um; the model's tune decks at 8 ps) | d0d6bd7 with the mux's select latch being redrawn (circuits/mdll_mux.sp and layout/ring.py uncommitted then) |
+| extraction (build/extracted/mdll_ring.merged.spice) | none (schematic ring, estimated wire loads) | 20:57 UTC, 21 December (stage pfets 0.2 um) | 21:16 UTC | 21:32 UTC |
+| cold_start_us (worst N) | 9.48 (N = 10; N = 8 9.21, N = 9 8.73): met | 8.73 (N = 10; N = 8 8.59, N = 9 6.85): met | 9.15 (N = 8; N = 9 8.53, N = 10 9.03): met | 9.14 (N = 10; N = 8 8.53, N = 9 8.98): met |
+| wake_us (worst N) | 0.747 (N = 9; N = 8 0.538, N = 10 0.697): met | 0.707 (N = 9; N = 8 0.648, N = 10 0.628): met | 0.747 (N = 10; N = 8 0.638, N = 9 0.628): met | 0.717 (N = 9; N = 8 0.568, N = 10 0.687): met |
+| jitter_ps (estimate) | 24.48: missed (at most 8) | 19.37: missed | not run (the jitter estimate is the model bench's; this extraction no longer matched the schematic when it could run) | 18.59: missed |
+| lock bands and codes at the end (N = 8, 9, 10) | 24/4, 26/6, 29/3 | 24/6, 27/5, 29/5 | 20/8, 23/9, 26/4 | 21/6, 24/5, 26/7 |
+| code 16: band 0, band 31 (MHz) | 466.3, 1252.9 (band 10 578.8) | 441.1, 1227.4 (band 10 548.6) | 499.7, 1431.5 | 491.1, 1397.6 (band 10 612.8) |
+| ring start: first edge after the starting reference edge plus a period; drift, its decay | 283 ps; -2.19 %, 2.2 ns | 636 ps; -3.91 %, 1.5 ns | 659 ps; -3.34 %, 1.9 ns | 334 ps; -2.35 %, 2.9 ns |
+| DAC pole, VCTRL back after EN, bias settle | 3.99 MHz, 374 ns, 124.8 ns | 3.94 MHz, 378 ns, 126.3 ns | 3.94 MHz, 378 ns, 126.3 ns | 3.94 MHz, 378 ns, 126.3 ns |
+| steps_per_cycle_min; jitter_freq_, jitter_isf_steps_per_cycle_min | 74; 58, 99 | 76; 59, 99 | 81; - | 83; 61, 99 |
+| block_sim_s, block_wall_s | 5983, 3076 (under CI's load) | 1737, 907 | 1389, 738 (two ngspice, not pinned) | 3201, 1631 |
+| the bench's CPU, wall | 2469 s, 3133 s (CI) | 1758 s, 15:33 (exit 1: the jitter row missed) | model_params 1381 s, 12:24; its scenarios 33 s, 19 s | 2160 s, 27:39 (exit 1: the jitter row missed) |
+
+On the drawn ring the rows stand as on the schematic at tt in every column: cold_start and wake met, jitter
+missed. In A the ring is 2.0 to 5.4 % slower at code 16 than the schematic (bands 31 and 0: its wiring's
+capacitance) with a first edge 350 ps later; c4155f1's shorter stage pfets (C) make it 13 to 17 % faster than A (bands 0 and 31). The
+jitter estimate falls from 24.48 to 19.37 ps in A (18.59 in B): the current generator's part from 24.04 to 19.06 ps (the VCN line's sensitivity 2.178e13
+against 2.565e13 rad/C, the operating point band 27 code 18 at 5.58 MHz a code against band 27 code 14 at 7.84),
+docs/jitter.md, Results on the drawn ring. The first run, at d0bfccc with the extraction of 20:30 (the bank's equal
+units; `--out build/signoff/h6_model_tt`, since emptied by A), stopped in the jitter estimate's band search (docs/failures/jitter-drawn-ring-slow-seek-band.md; its block simulations and scenarios ran,
+1137 CPU s, 10:46 wall). Not run on the drawn ring: ss and ff, and the agreement bench's model side.
+
+The parameter file of the logic bench (tests/cases/model_params_tt.json, `make model-params`) on the drawn ring:
+`signoff sim signoff/mdll.toml model_params --corner tt --out build/signoff/h6_params2` at commit c4155f1 (the stage
+pfets at 0.15 um; the extraction of 21:16 UTC; 1381 CPU s, 12:24 wall), then `python3 scripts/model_params.py
+build/signoff/h6_params2 tests/cases/model_params_tt.json`: band 0 at code 16 499.7 MHz, band 31 1431.5 MHz, first
+edge 659 ps, drift -3.34 % in 1.94 ns, DAC tau 40.4 ns, bias settle 126.3 ns. With it the logic bench (`signoff sim
+signoff/mdll.toml logic --out build/signoff/h6_logic2`, 67.7 CPU s, 36 s wall) misses three cases at N = 10 in its
+lock detector: logic_failures 3, logic_cases 22, reset_unknown 0 (docs/failures/model-params-drawn-ring-lockdet.md).
+With the parameters of the drawn ring of d0bfccc (the extraction of 20:30, stage pfets 0.2 um; `--out
+build/signoff/h6_params`, 1218 CPU s, 10:54 wall) it passed every case: logic_failures 0, logic_cases 22 (`--out
+build/signoff/h6_logic`, 56.5 CPU s, 73 s wall), as with the schematic's (0 and 22 in the CI run of 3253da9).
+
+### On the schematic
+
 With the logic's register stages for the flow (commit 7037199: the DIV count registered, the band search's
 decision and the lock detector's block decision one REF edge later; docs/flow.md), `signoff sim
 signoff/mdll.toml model --corner C` gives (schematic blocks, model): at tt (commit 8c95c85's bench, the
@@ -304,7 +361,7 @@ What the runs show:
   loop-early-reference-stall.md) are not in it.
 - The reference's pull on the ring within a reference period (docs/failures/ring-reference-pull.md): the
   model's ring has one period a slot, the mean over a whole reference period.
-- Noise of any kind (the model is noiseless; jitter_ps comes from model/jitter.py, not in the project yet).
+- Noise of any kind (the model is noiseless; jitter_ps comes from the estimate of model/jitter.py, docs/jitter.md).
 - The ring's duty cycle (RING is taken high for half a period), the counter's and quantizer's delays, the
   band switch's transient, the bias start-up's shape (the ring waits for t_bias), the DAC's droop in
   standby (measured about 0 mV at tt over 1 us, not carried), the DAC's wake after a standby shorter than

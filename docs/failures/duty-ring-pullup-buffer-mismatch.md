@@ -12,6 +12,10 @@
 
 The limit is 48-52 %, so the row fails at every corner (Duty bench, Figures).
 
+**Seen again on the drawn ring** (the same bench on the drawn ring's merged extraction, commit c4155f1, 20 samples at
+tt, `--out build/signoff/h6_duty_tt`): 39.96-48.90 % (mean 44.43 %, sigma 1.49 %), RING's own duty 43.01 % (sigma
+0.64 %), the buffer's shift +1.42 % (sigma 1.28 %): both causes below stand (docs/duty.md, On the drawn ring).
+
 **Cause 1: the ring's pull-ups are slow.** Every stage of the ring pulls up more slowly than it pulls down. The
 mux's feedback stack does so most of all: it pulls down through low-threshold nfets and up through standard pfets,
 and at tt its fall is 130 ps against a 256 ps rise. In a three-stage ring, RING's high time holds the mux's and
