@@ -5,7 +5,7 @@ Usage (make model-params runs both steps):
     python3 scripts/model_params.py build/signoff/mdll.sim.model_params tests/cases/model_params_tt.json
 
 The run is the model bench's own block simulations (benches/modelbench.py --params-only: the same extract()
-as bench model) at tt on the schematic; its params.json is checked (model/params.py) and written with a first
+as bench model) at tt on the drawn ring's extraction and the other blocks' schematics; its params.json is checked (model/params.py) and written with a first
 key "generated" that names the command, the commit and the source. The logic bench has no corner and shares
 no result with another bench's run, so it reads this committed file.
 """
@@ -29,9 +29,9 @@ def commit():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     if head.returncode != 0:
         raise SystemExit("model_params: not in a git work tree")
-    dirty = subprocess.run(["git", "status", "--porcelain", "--", "circuits", "benches", "model"], cwd=ROOT,
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", "circuits", "benches", "model", "layout"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
-    return head.stdout.strip() + (" with uncommitted changes to circuits/, benches/ or model/" if dirty else "")
+    return head.stdout.strip() + (" with uncommitted changes to circuits/, benches/, model/ or layout/" if dirty else "")
 
 
 def main(argv):
@@ -46,8 +46,9 @@ def main(argv):
     if params["corner"] != "tt":
         raise SystemExit(f"model_params: {source} is at corner {params['corner']}, not tt")
     data = {"generated": {"by": COMMAND, "commit": commit(),
-                          "from": "the model bench's block simulations (benches/modelbench.py, extract) on the "
-                                  "schematic at tt; generated file, do not edit"}}
+                          "from": "the model bench's block simulations (benches/modelbench.py, extract) at tt on "
+                                  "the drawn ring's merged extraction (build/extracted/mdll_ring.merged.spice) and "
+                                  "the other blocks' schematics; generated file, do not edit"}}
     data.update(params.data)
     out.write_text(json.dumps(data, indent=1) + "\n")
     print(f"wrote {out} from {source}")
