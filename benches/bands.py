@@ -18,7 +18,8 @@ For each DAC code (0 and 31), in a deck of its own (the two decks run side by si
   2. raises RUN at 1 ns and runs one transient through bands 0..31 in turn, SLOT (22 ns) each: the band
      code steps (through kit buffers, as the band search steps it) at the start of a slot, the ring settles for
      10 ns, two 4 ns windows follow, and 4 ns are left before the next change (a window must end at least one
-     ring period before it: window_frequency interpolates the cycle count up to the next edge);
+     ring period before it: window_frequency interpolates the cycle count up to the next edge); the odd bands
+     and band 16 settle 3 ns longer and band 24 60 ns longer (EXTRA);
   3. takes the second window's mean frequency (measure.window_frequency: the cycles counted over exactly the
      window) as the band's; the two windows must agree within 0.5% (bias, VCTRL and VCN/VCP settled with the
      ring running), else the bench fails.
@@ -69,12 +70,30 @@ CODE_PINS = ("d0", "d1", "d2", "d3", "d4")
 EDGE = 200e-12                          # the band bits through their kit buffers: a band change
 SEL_EDGE = 50e-12
 
-# Band 24 switches in the generator's extra DAC-gain leg (bands 24-31); at 125 C its code-0 frequency settles
-# with a time constant of about 10 ns (docs/failures/bands-settling.md), so its slot is EXTRA longer.
-EXTRA = {24: 60e-9}
+# A band's extra settling, added before its windows (its slot is that much longer). Band 24 switches in the
+# generator's extra DAC-gain leg (bands 24-31); at 125 C its code-0 frequency settles with a time constant of
+# about 10 ns (docs/failures/bands-settling.md): 60 ns. The odd bands (B0 rising: bit 0 switched out) and band 16
+# (every bit toggles: the generator's K legs of bits 0-3 out, bit 4's in): 3 ns. On the drawn ring B0's wire
+# couples 13.4 fF into the generator's nodes (1.8 fF of it into VCQ, most of the rest into the K legs' drains), and
+# its rising edge kicks VCQ up by 3-6 mV; VCP1 and VCN then settle with the generator's own time constants on top
+# of its step: at ss 125 C code 0, 10 ns after the change, the odd bands' windows read 0.43-0.56 % apart (bands
+# 1-23) against 0.11-0.16 % for the even ones (bands 2-22), 0.24-0.34 % for every band 0-12 with B0's coupling to
+# the generator moved to ground. With the odd bands' 3 ns alone band 16 read 0.45 % apart (0.33 % before: its change
+# fell elsewhere in the ring's cycle); with band 16's too, the worst band 0.31-0.33 % apart at ss 125 C
+# (docs/failures/bands-drawn-ring-settling-125c.md).
+SLOW_BANDS = tuple(band for band in BANDS if band % 2 or band == 16)
+SLOW_EXTRA = 3e-9
+EXTRA = {band: SLOW_EXTRA for band in SLOW_BANDS} | {24: 60e-9}
 
 SLOT = 22e-9                           # each band's time: a band change, 10 ns to settle, two 4 ns windows, 4 ns spare
-T_STOP = len(BANDS) * SLOT + 2e-9 + 60e-9   # with band 24's extra settling
+
+
+def band_start(band):
+    """Start of band `band`'s slot: SLOT each, and the EXTRA settling of the bands before it."""
+    return band * SLOT + sum(extra for b, extra in EXTRA.items() if b < band)
+
+
+T_STOP = band_start(len(BANDS)) + 2e-9   # the last band's slot, every band's extra settling, 2 ns
 
 # The step rule: at least 50 time points a ring cycle wherever a frequency is read, counted from the run's own
 # time points over every cycle a read window touches (measure.points_per_cycle), printed as steps_per_cycle_min.
@@ -92,8 +111,9 @@ STEPS_PER_CYCLE_MIN = 50
 # the pacer's on and off times around the read windows, COARSE of that elsewhere (settling). The bound and the
 # times are DC sources the deck's own script alters at each band change (a stop of the transient, which then
 # resumes): band k's bound is STEP_UP times band k-1's frequency, measured there (one period from the start of
-# band k-1's second window, ngspice's meas), since no band at any corner is more than 8.2% faster than the
-# one before it (docs/bands.md); band 0's is F0_BOUND (band 0 is at most 753 MHz: ff -40 C, code 31). The fine step
+# band k-1's second window, ngspice's meas), since no band at any corner is more than 8.5% faster than the
+# one before it (docs/bands.md: 8.2% on the schematic, 8.46% on the drawn ring, ss 125 C, code 31); band 0's is
+# F0_BOUND (band 0 is at most 812 MHz on the drawn ring of commit c4155f1: ff -40 C, code 31). The fine step
 # starts MARGIN band k-1 periods before the first window and ends MARGIN after the second (window_frequency
 # interpolates the cycle count between the edges either side of a window; a band slower than the one before
 # it, as with a bank bit of the wrong weight, still has its bracketing edges inside while it is under 2.5 times
@@ -109,16 +129,12 @@ T_MAX = 50e-12                         # a cap only: the pacer holds the step
 
 # The mid-scale deck (bands_mid): the fastest band at the DAC's mid-scale code, in a deck of its own, read as band
 # 0's slot of the code decks is (from RUN's rise: SETTLE, then two windows), its pacer's bound MID_BOUND (band 31 at
-# code 16 runs at most 1.71 GHz: ff -40 C, the loop presets' survey). Figure f_b31_c16_mhz: the ring's fastest band
-# with the DAC's upper half-span still on top, which the drawn ring must hold at 1000 MHz at ss.
+# code 16 runs at most 1.95 GHz: 1947.5 MHz at ff -40 C on the drawn ring of commit c4155f1, 54 points a cycle;
+# docs/bands.md). Figure f_b31_c16_mhz: the ring's
+# fastest band with the DAC's upper half-span still on top, which the drawn ring must hold at 1000 MHz at ss.
 MID_BAND, MID_CODE = 31, 16
 MID_BOUND = 2.0e9
 MID_STOP = SLOT
-
-
-def band_start(band):
-    """Start of band `band`'s slot: SLOT each, and the EXTRA settling of the bands before and at it."""
-    return band * SLOT + sum(extra for b, extra in EXTRA.items() if b < band)
 
 
 def band_pwl(bit, vdd):
@@ -369,7 +385,8 @@ def draw(corner, freq):
     axes.axhspan(800, 1000, color="0.9", zorder=0, label="800-1000 MHz")
     axes.set_xlabel("DAC code")
     axes.set_ylabel("ring frequency (MHz)")
-    axes.set_title(f"Tuning curves, schematic, {corner.name} {corner.vdd} V {corner.temp:g} C "
+    ring = "drawn ring, extracted" if mb.ring_flat(corner.netlist) else "schematic"
+    axes.set_title(f"Tuning curves, {ring}, {corner.name} {corner.vdd} V {corner.temp:g} C "
                    f"(signoff sim signoff/mdll.toml bands)", fontsize=8)
     axes.legend(fontsize=6, ncol=3, title="band", title_fontsize=6)
     axes.grid(alpha=0.3)

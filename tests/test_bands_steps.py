@@ -97,7 +97,7 @@ def test_pacer_script_stops_at_every_band_change_and_reads_the_band_before():
     assert re.search(r"vpacer_en pacer_en 0 pwl\(0 0 ", pacer)
     rate = float(re.search(r"i = v\(pacer_en\)\*(\S+?)\*v\(pacer_f\)", pacer).group(1))
     assert rate == pytest.approx(bands.PACER_STEP * bands.FINE_POINTS)
-    assert bands.FINE_POINTS * bands.STEP_UP / 1.082 >= 54            # room for the largest band step, 8.2%
+    assert bands.FINE_POINTS * bands.STEP_UP / 1.085 >= 54            # room for the largest band step, 8.5%
     assert pacer.count("sin(6.283185307179586*(v(pacer_phi)+") == 3
 
 
@@ -159,3 +159,42 @@ def test_measure_mid_fails_without_its_record(tmp_path):
     from types import SimpleNamespace
     with pytest.raises(m.MeasureError):
         bands.measure_mid(SimpleNamespace(vdd=1.8, folder=tmp_path))
+
+
+def test_the_odd_bands_and_band_16_settle_3_ns_longer_and_band_24_60_ns():
+    # known answers: band 1 from 22 ns, band 2 from 47 ns (band 1's slot 25 ns), band 17 from 17 slots, the odd
+    # bands 1..15's and band 16's 3 ns: 401 ns; band 25 from 25 slots, the odd bands 1..23, band 16 and band 24's
+    # 60 ns: 649 ns; the run to 817 ns (every band's extra, and 2 ns after the last)
+    assert sorted(bands.SLOW_BANDS) == sorted(list(range(1, 32, 2)) + [16])
+    assert bands.band_start(0) == 0.0
+    assert bands.band_start(1) == pytest.approx(22e-9)
+    assert bands.band_start(2) == pytest.approx(47e-9)
+    assert bands.band_start(3) == pytest.approx(69e-9)
+    assert bands.band_start(16) == pytest.approx(376e-9)
+    assert bands.band_start(17) == pytest.approx(401e-9)
+    assert bands.band_start(25) == pytest.approx(649e-9)
+    assert bands.T_STOP == pytest.approx(817e-9)
+    # band 11's windows 13 ns after its change (257 ns), band 12's 10 ns after its own (282 ns)
+    assert bands.windows(11) == (pytest.approx((270e-9, 274e-9)), pytest.approx((274e-9, 278e-9)))
+    assert bands.windows(12)[0][0] == pytest.approx(292e-9)
+    for band in bands.BANDS:
+        settle = bands.windows(band)[0][0] - bands.band_start(band)
+        expected = bands.SETTLE + (60e-9 if band == 24 else 3e-9 if band % 2 or band == 16 else 0.0)
+        assert settle == pytest.approx(expected), band
+        if band + 1 < len(bands.BANDS):
+            # the spare before the next change stays 4 ns whatever the band's extra settling
+            assert bands.band_start(band + 1) - bands.windows(band)[1][1] == pytest.approx(4e-9), band
+
+
+def test_band_pwl_steps_each_bit_at_its_bands_starts():
+    def edges(pwl):
+        values = [float(word) for word in pwl[len("pwl("):-1].split()]
+        points = list(zip(values[::2], values[1::2]))
+        return [(t0, v1) for (t0, v0), (t1, v1) in zip(points, points[1:]) if v1 != v0]
+    b0 = edges(bands.band_pwl(0, 1.8))
+    # B0 rises at every odd band's start and falls at every even one's (a 200 ps edge after it)
+    assert [t for t, _ in b0] == pytest.approx([bands.band_start(band) for band in list(bands.BANDS)[1:]])
+    assert [v for _, v in b0] == [1.8 if band % 2 else 0.0 for band in list(bands.BANDS)[1:]]
+    assert b0[:3] == [(pytest.approx(22e-9), 1.8), (pytest.approx(47e-9), 0.0), (pytest.approx(69e-9), 1.8)]
+    # B4 once, up at band 16 (its start: 16 slots and the odd bands 1..15's extra, 376 ns)
+    assert edges(bands.band_pwl(4, 1.8)) == [(pytest.approx(376e-9), 1.8)]

@@ -1,4 +1,9 @@
-# Band bench: the ring's range at every corner (schematic)
+# Band bench: the ring's range at every corner
+
+Since commit 036cd14 every run of signoff/mdll.toml simulates the drawn ring's extraction (mdll_ring on its layout,
+Magic's extraction with its parallel fingers merged, build/extracted/mdll_ring.merged.spice): the band rows on it,
+at every corner, are in "The drawn ring: the signed-off configuration" below. The table that follows is the
+schematic's, from before that move.
 
 Figures from the transistor schematics of circuits/ (estimated wire loads and junction areas; no extracted
 layout, no model). Each row is one run of
@@ -53,7 +58,8 @@ second, and near 1/(32 f) in the settling; f is a bound on the band's frequency,
 measured in the same run at each band change (the transient stops there, the deck's script alters the pacer's
 DC sources and resumes); band 0's is 1 GHz. Slots, windows and settling are as before (22 ns a band: 10 ns to
 settle, two 4 ns windows, 4 ns spare; band 24 60 ns more), so the figures are read at the same times after each
-change. The bench counts the time points in every ring cycle that a read window touches
+change. (On the drawn ring the odd bands and band 16 settle 3 ns more: "The drawn ring: the signed-off
+configuration" below.) The bench counts the time points in every ring cycle that a read window touches
 (measure.points_per_cycle, over the run's own wrdata points), prints the least as steps_per_cycle_min and fails
 below 50.
 
@@ -268,62 +274,185 @@ logic buffers (DC levels on the DAC's code pins, EN and SEL instead of the logic
 MOSFETs, a tenth of the device evaluation, and the bench would no longer drive the IP's inputs as the logic does).
 The band bench costs CI what it did: 594, 1082 and 668 CPU s for the runs above at tt -40, ff -40 and ss 125 C.
 
-## A trial on the drawn ring (not the signed-off configuration)
+## The drawn ring: the signed-off configuration
 
-Every run of signoff/mdll.toml simulates the schematic ring. To see what the IP's move to the drawn ring will cost
-and give, the band bench ran once at tt -40 C on the extracted ring, in a scratch worktree of commit 9f94e3a (not in
-the project): the four leaf files of mdll_ring without their cw_* lines, and mdll.toml's mdll_ring given the
-drawn layout and, as its `extracted`, Magic's extraction with its parallel fingers merged (scripts/merge_parallel.py,
-as `make layout-check` now builds it). The schematic beside it: `signoff sim signoff/mdll.toml bands --corner tt
---at temp=-40` on a worktree of commit bac9a2f. Both alone on the machine but for two or three other simulations.
+Since commit 036cd14 every run of signoff/mdll.toml simulates the drawn ring: mdll_ring has its `layout` and
+`extracted = "$merged"`, Magic's extraction of layout/ring.py with its parallel fingers merged
+(build/extracted/mdll_ring.merged.spice, `make extracted`); the ring's leaf files have no estimated wire loads. The
+other blocks of the band deck (DAC, bias, the counter's clock buffer, quantizer, output buffer) are schematics, as
+signoff's last line says. Each row below is one run of
 
-| ring | f_low_mhz | f_high_mhz | overlap_pct | steps_per_cycle_min | time points (code 0, 31) | iterations | bench CPU s | wall |
-|---|---|---|---|---|---|---|---|---|
-| schematic (estimated wire loads) | 463.97 | 1376.4 | 6.8758 | 56 | 31,115, 34,601 | 288.8k | 874 | 7 min 31 s |
-| drawn, extracted (layout/ring.py as of commit cf5610c), fingers merged | 416.47 | 1107.7 | 6.3960 | 55 | 27,783, 30,596 | 211.0k | 964 | 8 min 24 s |
+    signoff sim signoff/mdll.toml bands --corner CORNER --at temp=TEMP --out build/signoff/h2_bands_NAME
 
-The drawn ring runs at 0.80 of the schematic at band 31 and 0.90 at band 0, and its band overlap stays above 5 %
-at this corner.
+on the working tree of main at d0bfccc to d0d6bd7 (no band bench file changed between them; the ring is the
+extraction's, below), with benches/bands.py as now
+(the odd bands and band 16 3 ns more settling, "Settling after a band change" below). Each run simulated the
+extraction that build/extracted held when it started; the ring was being changed the same day, so the runs are on
+eight extractions, each from the extracted layout:
 
-The same trial on the redrawn ring (layout/ring.py of commit 308a6d9; a scratch worktree of commit 6947c70 with the
-leaf files without their cw_* lines and mdll.toml's mdll_ring on the layout and its merged extraction;
-`signoff sim signoff/mdll.toml bands --corner ss`, both temperatures side by side, the mid-scale deck included):
-at ss -40 C f_low_mhz 280.29, f_high_mhz 1004.9, overlap_pct 8.5505, f_b31_c16_mhz 943.9, steps_per_cycle_min 56,
-settling within 0.127 %; at ss 125 C the bench failed its own settling check: band 11 at code 0 read 0.545 % apart
-in its two windows (the bench's bound 0.5 %; the schematic's worst at ss 125 C is 0.365 %, band 28), so the drawn
-ring settles more slowly after a band change when hot, and the band bench's 10 ns slot does not hold it there. The
-IP's move to the drawn ring needs that settling measured and the slot or the ring mended (signoff/pending,
-extracted_loop). Its time points cost more (4.6 ms an iteration against 3.0: the extraction's 2,215 capacitors), in
-fewer points and iterations, so the bench took some 10 % more CPU (the 594 CPU s of the table above came from a quieter
-machine; the iterations match). Not run: the other corners and temperatures on the drawn ring, and range_low at ff
--40 C, the corner where it binds.
+| extraction | written (UTC, 21 December) | md5 | drawing |
+|---|---|---|---|
+| A | 20:30:23 | 8731b6dc | layout/ring.py of 036cd14 |
+| B | 20:57:01 | 50349ab2 | the bank's bits 0 and 1 on larger MIM units (committed as 0161d9b) |
+| C | 21:16:07 | 4f19e847 | B and the stages' inverter pfets at l=0.15 (committed as c4155f1) |
+| D | 21:32:03 | b50ef586 | C and the working tree's uncommitted edits of the mux (circuits/mdll_mux.sp, layout/ring.py) as they stood then, HEAD d0d6bd7 |
+| E | 21:39:49 | 70703f03 | C and those edits as they stood then |
+| F | 21:50:08 | 1a0dd862 | C and those edits as they stood then |
+| G | 21:58:28 | 82e107f9 | C and those edits as they stood then |
+| H | 21:59:05 | b9e2eec3 | C and those edits as they stood then |
+
+The runs went ss and ff on B, tt on C, then ss, ff and tt again on the later ones. The mux's uncommitted edits
+changed from one extraction to the next (band 31 at code 31 at tt -40 C: 1548.35 MHz on C, 1411.32 on G), so the
+rows on D-H are not of one ring, and every corner wants one more run on the drawing that is committed next.
+One temperature a run, its three decks side by side (one ngspice thread each: two cores' worth for the two code
+decks, the mid-scale deck's some 30 s besides), on the shared machine (load average 6-10 from other jobs). CPU s:
+the bench's own line (user + system of the bench and its ngspice, bench_cpu.txt in the run folder); wall:
+/usr/bin/time of the whole command; iterations: the two code decks' transient Newton iterations (ngspice's rusage),
+which do not depend on the load. The rows' limits: range_low (f_low_mhz) at most 800, range_high (f_high_mhz) at
+least 1000, band_overlap (overlap_pct) at least 5, and f_b31_c16_mhz at least 1000 at ss (signoff/pending,
+band31_mid_scale).
+
+| corner | temp (C) | extraction | f_low_mhz | f_high_mhz | overlap_pct (bands) | f_b31_c16_mhz | span_margin_pct | lsb_period_ps (min) | steps_per_cycle_min (band, code) | settling drift (band, code) | operating points by plain Newton | CPU s | wall | iterations | run folder |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss | -40 | B | 279.632 | 1004.97 | 8.42702 (0, 1) | 943.572 | 3.58299 | 11.105 (6.36608) | 55 (31, 0) | +0.084 % (12, 31) | 2 of 3 | 433.0 | 3 min 48 s | 182.6k | h2_bands_ss_m40 |
+| ss | -40 | D | 302.669 | 1123.78 | 8.94192 (0, 1) | 1052.21 | 4.10995 | 10.7944 (6.08146) | 55 (31, 0) | -0.093 % (9, 0) | 3 of 3 | 462.5 | 3 min 55 s | 205.8k | h2_bands_c_ss_m40 |
+| ss | 125 | A | 256.521 | 1038.78 | 23.908 (0, 1) | 948.778 | 19.3394 | 26.0799 (11.1251) | 55 (24, 31) | -0.311 % (13, 0) | 0 of 3 | 445.0 | 4 min 1 s | 169.2k | h2_bands_ss_125 |
+| ss | 125 | B | 255.947 | 1037.26 | 23.7781 (0, 1) | 948.438 | 19.2357 | 26.1835 (11.1718) | 55 (31, 0) | -0.324 % (13, 0) | 0 of 3 | 419.2 | 3 min 52 s | 168.9k | h2_bands_ss_125b |
+| ss | 125 | D | 281.258 | 1161.25 | 24.1579 (0, 1) | 1067.7 | 19.6176 | 24.1356 (9.25964) | 55 (29, 0) | -0.314 % (0, 0) | 0 of 3 | 570.6 | 5 min 4 s | 193.0k | h2_bands_c_ss_125 |
+| ff | -40 | B | 651.778 | 1731.19 | 6.36522 (0, 1) | 1643.96 | 1.46244 | 3.85807 (2.86603) | 56 (24, 31) | -0.043 % (31, 0) | 0 of 3 | 737.5 | 6 min 15 s | 331.7k | h2_bands_ff_m40 |
+| ff | -40 | E | 718.279 | 1910.69 | 6.43889 (0, 1) | 1815.42 | 1.53794 | 3.5583 (2.58664) | 56 (24, 31) | -0.043 % (31, 0) | 0 of 3 | 937.9 | 7 min 55 s | 376.8k | h2_bands_c_ff_m40 |
+| ff | 125 | B | 535.322 | 1606.95 | 19.327 (0, 1) | 1491.69 | 14.6206 | 10.7137 (5.81743) | 56 (31, 0) | -0.203 % (27, 0) | 1 of 3 | 842.4 | 7 min 41 s | 279.3k | h2_bands_ff_125 |
+| ff | 125 | F | 584.272 | 1764.6 | 19.7597 (0, 1) | 1648.63 | 15.0586 | 10.0189 (4.84844) | 56 (30, 0) | -0.203 % (27, 0) | 0 of 3 | 851.1 | 7 min 44 s | 316.3k | h2_bands_c_ff_125 |
+| tt | -40 | C | 490.198 | 1548.35 | 7.09959 (0, 1) | 1467.27 | 2.22143 | 5.57935 (3.42608) | 56 (28, 0) | -0.044 % (31, 0) | 0 of 3 | 698.6 | 6 min 9 s | 274.7k | h2_bands_tt_m40 |
+| tt | -40 | G | 462.528 | 1411.32 | 7.3008 (0, 1) | 1332.35 | 2.42264 | 6.03251 (4.05705) | 56 (29, 0) | -0.049 % (31, 0) | 0 of 3 | 741.2 | 6 min 17 s | 275.5k | h2_bands_d_tt_m40 |
+| tt | 125 | C | 434.499 | 1515.23 | 20.2877 (0, 1) | 1410.57 | 15.6329 | 13.7006 (5.78174) | 55 (24, 31) | -0.251 % (21, 0) | 0 of 3 | 741.8 | 6 min 42 s | 242.8k | h2_bands_tt_125 |
+| tt | 125 | H | 400.906 | 1383.45 | 21.1119 (0, 1) | 1280.32 | 16.4594 | 15.32 (7.08069) | 55 (24, 31) | -0.231 % (27, 0) | 0 of 3 | 646.5 | 5 min 45 s | 242.6k | h2_bands_d_tt_125 |
+
+Each of the three band rows is met on the drawn ring at every corner run: range_low binds at ff -40 C (718.279 MHz
+on extraction E, 651.778 on B, against at most 800), range_high at ss -40 C (1123.78 MHz on D, 1004.97 on B,
+against at least 1000), band_overlap at ff -40 C (6.43889 % on E, 6.36522 on B, bands 0 and 1, against at least
+5). f_b31_c16_mhz at ss: 943.572 and 948.438 MHz at -40 and 125 C on B (under 1000: band31_mid_scale missed
+there), 1052.21 and 1067.7 MHz on D (met). Every run passed the bench's own checks: the step rule (55 points a
+cycle at least), the settling within 0.5 % (worst -0.324 %, ss 125 C, band 13, code 0, on B), the operating points
+checked against the DAC's tap.
+
+The schematic's figures beside them: the clean-clone CI run of 3253da9 (`CI=true bash .ci/run`, the whole
+`signoff run`, the schematic ring with its estimated wire loads, the bench with 22 ns slots throughout; its CPU
+and wall under CI's load, 24 runs at once on 8 cores, so not comparable with the rows above; the iterations are):
+
+| corner | temp (C) | f_low_mhz | f_high_mhz | overlap_pct | f_b31_c16_mhz | settling drift (band, code) | CPU s | wall s | iterations |
+|---|---|---|---|---|---|---|---|---|---|
+| ss | -40 | 293.765 | 1023.44 | 8.47565 | 957.357 | -0.075 % (29, 0) | 892 | 1986 | 211.8k |
+| ss | 125 | 266.847 | 1050.06 | 24.04 | 957.237 | -0.365 % (28, 0) | 801 | 1911 | 185.6k |
+| ff | -40 | 697.545 | 1799.12 | 6.29624 | 1706.4 | -0.053 % (31, 0) | 1607 | 3013 | 384.0k |
+| ff | 125 | 567.954 | 1646.11 | 19.4766 | 1528.03 | -0.238 % (27, 0) | 1313 | 2757 | 311.3k |
+| tt | -40 | 463.97 | 1376.39 | 6.87576 | 1298.64 | -0.053 % (30, 0) | 1204 | 2512 | 288.8k |
+| tt | 125 | 397.581 | 1325.31 | 20.6242 | 1220.15 | -0.258 % (27, 0) | 1029 | 2340 | 243.1k |
+
+On extraction B (the stages' pfets at l=0.2, as the schematic) the drawn ring ran at 0.96-0.99 of the schematic
+at band 31, code 31 (0.98 at ss -40 C, 0.99 at ss 125 C, 0.96 at ff -40 C, 0.98 at ff 125 C) and 0.93-0.96 at band
+0, code 0 (0.95, 0.96, 0.93, 0.94), f_b31_c16_mhz 0.96-0.99, its overlaps within 0.3 points of the schematic's,
+and its code decks took 9-14 % fewer iterations in their 6.7 % longer transients (fewer ring cycles). With the
+l=0.15 pfets (C and later) the ring is faster: on D f_high_mhz 1161.25 against 1037.26 at ss 125 C, f_b31_c16_mhz
+1067.7 against 948.438; range_low at ff -40 C 718.279 MHz on E against 651.778 on B. The CPU of a band run on the
+drawn ring against the schematic at the same load was not measured here (the trial below: some 10 % more, in
+fewer iterations that cost more: 4.6 ms an iteration against 3.0).
+
+### Settling after a band change (ss 125 C)
+
+The unchanged bench (10 ns of settling for every band but 24) failed its own check on the drawn ring at ss 125 C:
+`signoff sim signoff/mdll.toml bands --corner ss --at temp=125 --out build/signoff/h2_bands_ss125` (extraction A,
+working tree of d0bfccc), band 11 at code 0 -0.556 % against the bound's 0.5 % (590.8 user + 3.1 system CPU s of
+the whole command, 5 min 15 s wall). Each band's settling from that run, as measured above for the schematic (the
+time after its change from which the ring's frequency over 3 cycles stays within 0.1 % of the band's read), and
+the drift the check reads (the second window against the first):
+
+| run | code 0: settling least / median / most (ns) | code 0 drift, odd bands | code 0 drift, even bands (not 24) | code 31: settling (ns); drift odd, even | band 24 (code 0, 31) |
+|---|---|---|---|---|---|
+| schematic, CI of 3253da9 (22 ns slots) | 15.1 / 16.0 / 17.8 | -0.18 .. -0.30 % | -0.19 .. -0.37 % | 10.6-14.7; -0.05 .. -0.09, 0.00 .. -0.08 % | 60.7, 67.6 ns |
+| drawn, A, the unchanged bench (h2_bands_ss125) | 14.6 / 16.4 / 18.0 | -0.35 .. -0.56 % | -0.11 .. -0.33 % | 4.3-17.4; -0.08 .. -0.18, +0.04 .. -0.09 % | 63.7, 67.9 ns |
+| drawn, A, the bench as now (h2_bands_ss_125) | 14.9 / 18.5 / 20.8 | -0.21 .. -0.31 % | -0.10 .. -0.28 % | 4.4-19.6; -0.06 .. -0.11, +0.05 .. -0.09 % | 66.5, 67.5 ns |
+| drawn, D, the bench as now (h2_bands_c_ss_125) | 14.1 / 17.9 / 20.9 | -0.23 .. -0.30 % | -0.13 .. -0.31 % | 4.0-18.9; -0.05 .. -0.10, +0.02 .. -0.11 % | 70.8, 67.5 ns |
+
+(With the 3 ns more, an odd band's read is 3 ns later, so its settling to within 0.1 % of that read is later too.)
+On the drawn ring the odd bands settle slowly and the even ones fast: at code 0, bands 1-23, odd -0.43 to -0.56 %,
+even -0.11 to -0.16 %; the schematic has no such split. B0's wire couples 13.4 fF into the ring's current generator
+(1.8 fF into VCQ, most of the rest into the K legs' drains; B1-B4 0.12-0.35 fF each into VCQ), so B0's rising edge
+(an odd band) kicks the generator the way its own step goes, and VCP1 and then VCN (the starve line) settle from
+that with the generator's time constants: 5 ns after an odd change VCN is 2.9-4.7 mV above its settled level, and
+still 0.44-1.46 mV in the middle of the first window (0.02-0.86 mV after an even change). With B0's capacitors to
+the generator moved to ground (a copy of the code-0 deck cut after band 12) every band 0-12 read -0.24 to -0.34 %,
+odd and even alike. The measurements, the test and the cause: docs/failures/bands-drawn-ring-settling-125c.md.
+
+The bench gives the odd bands and band 16 (every bit toggles there) 3 ns more before their windows (benches/bands.py,
+EXTRA; each such slot 25 ns; the windows, their 4 ns spare, the 0.5 % bound, the step rule and every check as
+before; tests/test_bands_steps.py holds the schedule). The odd bands alone first (build/signoff/h2_bands_ss, ss -40
+and 125 C side by side, extraction A): band 16 then read -0.446 % at ss 125 C (-0.332 % in the unchanged bench: its
+change fell elsewhere in the ring's cycle, docs/failures/bands-dwell-memory.md), so band 16 got the 3 ns too. The
+code decks run 817 ns instead of 766 (+6.7 %): at ss 125 C on A 169.2k transient iterations against 160.6k
+(+5.3 %). Routing B0 away from the generator (a layout change of the ring, not made) would take the kick away.
+
+### Before the move (trials, not the signed-off configuration)
+
+Two trials ran the band bench on the drawn ring before commit 036cd14, in scratch worktrees with the leaf files
+without their cw_* lines and mdll.toml's mdll_ring on the layout and its merged extraction. At tt -40 C on the
+drawing of cf5610c (worktree of 9f94e3a): f_low_mhz 416.47, f_high_mhz 1107.7, overlap_pct 6.3960,
+steps_per_cycle_min 55, 211.0k iterations, 964 bench CPU s and 8 min 24 s against the schematic's 463.97, 1376.4,
+6.8758, 56, 288.8k, 874 CPU s and 7 min 31 s beside it (worktree of bac9a2f): the extraction's time points cost
+more (4.6 ms an iteration against 3.0, its 2,215 capacitors) in fewer iterations. On the redrawn ring (308a6d9;
+worktree of 6947c70), `--corner ss`: at -40 C f_low_mhz 280.29, f_high_mhz 1004.9, overlap_pct 8.5505,
+f_b31_c16_mhz 943.9, settling within 0.127 %; at 125 C band 11 at code 0 0.545 % apart in its two windows, the
+failure mended above.
 
 ## The drawn bank's bit weights
 
-The band bank drawn inside mdll_ring is extracted flat with the ring, so benches/bank.py --drawn (bench bank of
-signoff/ring.toml, `make bench-bank-drawn`) measures it through the ring's own nodes n1 (the bank's NA) and n2
-(NB): the extracted ring in standby (EN low: the generator off, so that no stage drives n1 or n2 against the AC
-probes at VDD / 2), its bias and DAC copies connected as in the core, the bits from DC sources, each node's
-capacitance at 1 GHz at the codes 0, 1, 2, 4, 8, 16 and 31. `signoff sim signoff/ring.toml bank --corner tt` on
-commit 03a6a44 (the drawing of layout/ring.py as of commit cf5610c, Magic's
-extraction; 16 s):
+The band bank drawn inside mdll_ring is extracted flat with the ring, so benches/bank.py measures it through the
+ring's own nodes n1 (the bank's NA) and n2 (NB) whenever the netlist is the extraction (every run of
+signoff/mdll.toml and signoff/ring.toml; `make bench-bank`, `make bench-bank-drawn`): the extracted ring in standby
+(EN low: the generator off, so that no stage drives n1 or n2 against the AC probes at VDD / 2), the mux's latches
+released by a .nodeset and the run latch read at every code, its bias and DAC copies connected as in the core, the
+bits from DC sources, each node's capacitance at 1 GHz at the codes 0, 1, 2, 4, 8, 16 and 31. With `--schematic`
+the same bench measures the schematic's mdll_band alone.
 
-| node | C at code 0 | unit (bit 0) | bit 1 | bit 2 | bit 3 | bit 4 | residual (code 31) |
-|---|---|---|---|---|---|---|---|
-| n1 (NA) | 282.03 fF | 4.366 fF | 2.334 | 4.989 | 10.578 | 21.718 | 101.36 fF |
-| n2 (NB) | 243.41 fF | 4.819 fF | 2.159 | 4.546 | 9.690 | 19.915 | 60.42 fF |
-| n1 (NA), the drawing of commit 308a6d9 | 271.88 fF | 5.385 fF | 2.142 | 4.461 | 9.093 | 18.349 | 81.62 fF |
-| n2 (NB), the drawing of commit 308a6d9 | 238.58 fF | 5.377 fF | 2.161 | 4.480 | 9.121 | 18.420 | 47.95 fF |
+With equal units (1.65 um) the drawn bank is not binary: switched out, each bit's bottom plate keeps a load besides
+its units' (its switch's drain strip and via stack, the riser to the plate, the plate's edge, the gate tracks it
+crosses: about 1.1-1.2 fF at bit 0 against 0.33 fF a unit at bit 4 in the extraction, and bit 0's own switch has
+twice the drain junction a unit of bits 1-4's shared drains), a larger share of a small bit, so bit 0 removed
+5.38 fF and bit 4 some 6.2 fF a unit; each bit weighed 2.02-2.14 times the bit below it. The change: bits 0 and 1
+on larger units (bit 0 1.71 x 1.71 um, bit 1 1.67 x 1.67 um), in circuits/mdll_band.sp and layout/ring.py alike
+(drc, lvs and pex pass: `make layout-check ONLY=drc,lvs,pex`). Runs: `make extracted && signoff sim
+signoff/ring.toml bank --corner tt --out build/signoff/h1_bank_tt` (tt 27 C, 11 s wall, 6.9 s CPU), on the extracted
+ring (Magic's extraction, fingers merged); the schematic rows with `signoff sim signoff/mdll.toml bank --corner tt
+--schematic`. "036cd14" is that commit's drawing, "036cd14 + sized" the working tree of 036cd14 with the change,
+both measured with the bench as now (its .nodeset included):
 
-(The last two rows: `signoff sim signoff/ring.toml bank --corner tt` on the working tree that held layout/ring.py of
-commit 308a6d9 just before it was committed: bit 4 on n2 15.1 % off, still over the bench's 10 %.)
+| netlist | node | C at code 0 | unit (bit 0) | bit 1 | bit 2 | bit 3 | bit 4 | residual (code 31) | worst error |
+|---|---|---|---|---|---|---|---|---|---|
+| extracted, 036cd14 | n1 (NA) | 271.87 fF | 5.385 fF | 2.140 | 4.456 | 9.082 | 18.326 | 82.01 fF | |
+| extracted, 036cd14 | n2 (NB) | 238.57 fF | 5.378 fF | 2.159 | 4.475 | 9.131 | 18.394 | 48.10 fF | 15.0 % (bit 4, n2) |
+| extracted, 036cd14 + sized | n1 (NA) | 272.64 fF | 5.808 fF | 2.033 | 4.140 | 8.420 | 17.035 | 81.76 fF | |
+| extracted, 036cd14 + sized | n2 (NB) | 239.33 fF | 5.802 fF | 2.050 | 4.148 | 8.463 | 17.049 | 48.14 fF | 6.6 % (bit 4, n2) |
+| schematic alone, 036cd14 | NA = NB | 200.27 fF | 5.929 fF | 2.006 | 4.017 | 8.039 | 16.079 | 15.66 fF | 0.49 % (bit 4) |
+| schematic alone, 036cd14 + sized | NA = NB | 200.99 fF | 6.359 fF | 1.915 | 3.745 | 7.495 | 14.992 | 15.66 fF | 6.4 % (bit 2) |
 
-Bit 4 weighs 21.7 units on n1 against 16 (35.7 % off; the bench's bound is 10 %), so the drawn bank's ladder is
-not binary: each bit's switched-out bottom plate keeps its wiring in series with the plate, a larger share of a
-small bit's capacitance than of a large one's, so the small bits remove less than their share. The schematic's
-bank (the same bench without --drawn, signoff/mdll.toml) is within 0.49 % at tt. A first deck with the ring
-enabled and the probes fighting the stopped ring's outputs at VDD / 2 read n1's bits 1 and 2 as negative (the
-mux's operating point moved with the bits' leakage), so the drawn deck holds the ring in standby.
+At the other corners (the same commands with `--corner ss` (125 C) and `--corner ff` (-40 C)): the drawn bank of
+036cd14 13.2 % and 17.9 % off, with the change 6.2 % and 8.6 % (bit 4 in both); the schematic alone with the change
+5.3 % and 7.0 %. The sizes are a compromise between the drawn bank and the schematic alone, which has none of the
+wiring: sized for the drawn bank alone (bit 0 1.75 um, bit 1 1.68 um) the drawn bank was within 2.0, 2.2 and 3.0 %
+at tt, ss and ff, and the schematic alone 10.5, 9.1 and 11.4 % off, over the bench's 10 %. The step from band 15
+to band 16 (bit 4's weight less the sum of bits 0-3) is 1.39 units on n2 at tt with the change (1 by design, 1.63
+on 036cd14's drawing). The fastest band keeps its speed: ring_high 1010.2 and 1045.8 MHz at ss -40 and 125 C
+(`signoff sim signoff/ring.toml ring --corner ss -j 1 --out build/signoff/h1_ring_ss`, 1 min 43 s; 1010.5 and
+1046.2 with equal units, docs/layout.md).
+Not run with the change: the band bench (its overlap row) on the drawn ring. The planted fault band_bit4_weight
+(bit 4 drawn with 8 units) reads bit 4 at 7.84 units on n1 at tt (51.0 % off).
+
+Earlier drawings (the bench without its .nodeset): bit 4 at 21.7 units on n1 on the drawing of commit cf5610c,
+18.4 on that of commit 308a6d9 (its figures within 0.2 % of 036cd14's). A first deck with the ring enabled and the
+probes fighting the stopped ring's outputs read n1's bits 1 and 2 as negative
+(docs/failures/bank-drawn-probes-fight-the-ring.md); one without the .nodeset found the mux's run latch set at one
+code at ss 125 C (docs/failures/bank-drawn-run-latch-bistable.md); the equal units:
+docs/failures/bank-drawn-not-binary.md.
 
 ## Band 31 at the DAC's mid-scale (f_b31_c16_mhz)
 
@@ -335,5 +464,9 @@ two 4 ns windows within 0.5 % of each other), the pacer's bound 2 GHz, the step 
 Run: `signoff sim signoff/mdll.toml bands --corner tt --at temp=-40` on a worktree of commit 4902d9a with the
 change (the schematic): f_b31_c16_mhz 1298.6; every other figure as the unchanged bench's above to the digit
 (f_low_mhz 463.97, f_high_mhz 1376.4, overlap_pct 6.8758, steps_per_cycle_min 56); the mid deck's 2,294 time
-points took 21.4 s of ngspice's analysis against 377.8 s for the code-0 deck (bench CPU 818 s). Not run at the
-other corners; on the drawn ring (docs/layout.md) the figure is read once the IP's runs simulate it.
+points took 21.4 s of ngspice's analysis against 377.8 s for the code-0 deck (bench CPU 818 s). On the schematic at
+every corner (the clean-clone CI run of 3253da9): 957.357 and 957.237 MHz at ss -40 and 125 C, under the 1000 MHz
+that band31_mid_scale asks. On the drawn ring, extracted (every run of signoff/mdll.toml since 036cd14; the runs
+of "The drawn ring: the signed-off configuration" above): 943.572 and 948.438 MHz at ss -40 and 125 C with the
+stages' pfets at l=0.2 (extraction B), 1052.21 and 1067.7 MHz with them at l=0.15 and the working tree's mux edits
+(extraction D): met there; 1815.42 MHz at ff -40 C (extraction E), the fastest, under the mid deck's 2 GHz bound.
