@@ -27,21 +27,23 @@
 *          edge (its own path has already begun to pull OUT down), for an early one when the ring's pending RING
 *          rise arrives. Taken from the two inputs, not from OUT, so that the feedback's pull-up is back before
 *          the injected RING fall (closed from OUT's fall, six gates, it held the next OUT rise 51 ps late:
-*          docs/failures/injection-late-close.md). TO is the time-out: FB delayed by eight slow inverters (about
-*          0.5 ns at tt); if RING has been high that long with no reference edge, the window shuts and the
-*          feedback takes over (a reference lost or stuck low costs the ring at most that delay a window, and the
-*          ring never stops).
-*   escape R2 = NOT FB AND NOT OUT AND OUTD (OUTD: NOT OUT delayed about 0.25 ns): a reference edge too soon after
-*          the ring's own OUT rise makes a pulse that stage 2 swallows; RING then never rises and the latch would
+*          docs/failures/injection-late-close.md). TO is the time-out: FB delayed by eight slow inverters (each
+*          about 0.15 ns at tt: Sizes); if RING has been high that long with no reference edge, the window shuts
+*          and the feedback takes over (a reference lost or stuck low costs the ring at most that delay a window,
+*          and the ring never stops).
+*   escape R2 = NOT FB AND NOT OUT AND OUTD (OUTD: NOT OUT delayed by four slow stages): a reference edge too
+*          soon after the ring's own OUT rise makes a pulse that stage 2 swallows; RING then never rises and the latch would
 *          hold OUT low for the reference's high phase. OUT low with RING low that long never happens in a running
 *          ring, so the window shuts and the feedback restarts the ring (docs/failures/injection-window-opening.md).
 *   start  S2 = RUN AND NOT REF AND NOT ST (ST: the ring has made its first edge since RUN rose): a ring restarted
 *          while REF is low (the logic raises RUN on REF's falling edge) makes its first edge on REF's rise, so a
 *          start or a wake begins in phase with the reference.
 *   hold   SM = S OR S2 OR (SM AND NOT R AND NOT R2) (NAND latch).
-*   Measured (docs/injection.md, tt, 1.0 GHz): references from -0.126 T to +0.5 T of t0 injected cleanly; earlier
+*   Measured (docs/injection.md, the schematic, tt, 1.0 GHz): references from -0.126 T to +0.5 T of t0 injected cleanly; earlier
 *   ones make a short pulse that the escape turns into one stretched cycle; at the quantizer's flip the injected
 *   cycle is 6.8 ps short.
+*   On the drawn ring's extraction with the sizes below (docs/injection.md, The drawn ring): -0.095 T to +0.51 T,
+*   the injected cycle 4.4 ps short at the flip.
 *   SMBX = NOT SM through one inverter, SMX = SM through two: the skew does not matter, because the select only
 *   changes while both data inputs ask for the same OUT level.
 *
@@ -52,10 +54,25 @@
 * anyway). RUNE's complement reaches the feedback's select two inverters late, so that at a start through the
 * reference SM rises first.
 *
-* Sizes (um, l=0.15 for the logic): latch gates near minimum (n 0.42-1.26, p 0.84-2.5); they load OUT with about
-* 2 fF, FB with about 4 fF and REF with about 5 fF. The select drivers (n 2-3 / p 4-6) drive the select gates,
-* about 35 fF a side with junctions. The time-out and escape delay chains are l=0.5 inverters n 0.42 / p 0.84
-* (slow on purpose).
+* Sizes (um, l=0.15 for the logic), set for the drawn wiring: layout/ring.py draws the latch beside the mux's
+* stacks, each net on a track in both rows joined by a metal-3 jumper, so a latch net carries 5-52 fF of wiring on
+* the extraction (docs/layout.md, The select latch on the drawing). At near-minimum sizes (n 0.42-1.26, p 0.84-2.5;
+* chains n 0.42 / p 0.84 at l=0.5, sized for about 0.5 fF of wiring) each latch step took 0.15-0.4 ns on the
+* drawing, the window opened about 0.2 ns after t0 and the delay chains stood still
+* (docs/failures/injection-drawn-latch-slow.md). Each gate below drives its drawn load at a fan-out of about
+* three to five, and the window opens some 0.16 ns before t0 on the extraction at tt:
+*   on RING and OUT (their inputs add some 14 um of gate width to RING and 4 um to OUT; the ring runs some 8 %
+*   slower than with the near-minimum latch, at tt): ringb n 3.36 / p 6.72 (36 fF of wiring), outb n 2 / p 4
+*   (52 fF), the close xr n 5 / p 6 (rb, 33 fF; a RING pulse of 125 ps must pull it down);
+*   set and hold: sb (NAND4) n 6.5 / p 2.5 (20 fF), sm (NAND3) n 10 / p 10 (34 fF and the four drivers), hb n 3.36
+*   / p 6.72 (18 fF); start: refb n 1.68 / p 3.36 (14 fF), sb2 n 2.5 / p 2.5 (12 fF); escape: eb n 1.68 / p 1.68;
+*   select drivers: smi n 4 / p 8, smx n 6 / p 10, smbx n 3 / p 6, smbr (NOR2) n 3 / p 8 (the select gates, about
+*   35 fF a side with junctions, and 18-26 fF of wiring);
+*   the time-out (eight) and escape (four) delay chains: inverters n 0.84 / p 1.68 at l=0.35, slow on purpose:
+*   about 0.15 ns a stage into the next stage and 5 fF, as the l=0.5 n 0.42 / p 0.84 stage into its like alone
+*   (0.16 ns; a lone chain at tt), which its 5-14 fF of drawn wiring had slowed until it filtered the ring's
+*   half-periods out (TO and OUTD stood near 1.8 V);
+*   the run latch and start flag (they do not time the window) stay near minimum.
 * Wire loads: none in this file; every run of the IP simulates the drawn layout's extraction (layout/ring.py), whose wiring replaces the estimates that stood here.
 * --- local gates of the latches (sizes as parameters; junction areas from the widths)
 .subckt mdll_mux_inv VDD VSS A Y wn=0.42 wp=0.84 l=0.15
@@ -117,52 +134,52 @@ xmpa2 Y A2 pa VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29
 
 .subckt mdll_mux VDD VSS REF FB SEL RUN VCN VCP OUT
 * ---- select latch: SM = S OR (SM AND NOT R); S = SEL AND NOT REF AND NOT FB AND RUNE; R = FB AND (REF OR TO)
-xirb VDD VSS REF refb mdll_mux_inv wn=0.42 wp=0.84
-xifb VDD VSS FB ringb mdll_mux_inv wn=0.65 wp=1.3
-xiob VDD VSS OUT outb mdll_mux_inv wn=0.65 wp=1.3
-xs VDD VSS rune SEL refb ringb sb mdll_mux_nand4 wn=1.68 wp=0.84
-* time-out TO: FB delayed by eight slow inverters (l=0.5), about 0.5 ns at tt: a window still open that long
+xirb VDD VSS REF refb mdll_mux_inv wn=1.68 wp=3.36
+xifb VDD VSS FB ringb mdll_mux_inv wn=3.36 wp=6.72
+xiob VDD VSS OUT outb mdll_mux_inv wn=2 wp=4
+xs VDD VSS rune SEL refb ringb sb mdll_mux_nand4 wn=6.5 wp=2.5
+* time-out TO: FB delayed by eight slow inverters (l=0.35, about 0.15 ns each at tt): a window still open that long
 * after RING rose gets no reference edge (late beyond reach, or the reference lost): it shuts
-xt1 VDD VSS FB t1 mdll_mux_inv wn=0.42 wp=0.84 l=0.5
-xt2 VDD VSS t1 t2 mdll_mux_inv wn=0.42 wp=0.84 l=0.5
-xt3 VDD VSS t2 t3 mdll_mux_inv wn=0.42 wp=0.84 l=0.5
-xt4 VDD VSS t3 t4 mdll_mux_inv wn=0.42 wp=0.84 l=0.5
-xt5 VDD VSS t4 t5 mdll_mux_inv wn=0.42 wp=0.84 l=0.5
-xt6 VDD VSS t5 t6 mdll_mux_inv wn=0.42 wp=0.84 l=0.5
-xt7 VDD VSS t6 t7 mdll_mux_inv wn=0.42 wp=0.84 l=0.5
-xt8 VDD VSS t7 to mdll_mux_inv wn=0.42 wp=0.84 l=0.5
+xt1 VDD VSS FB t1 mdll_mux_inv wn=0.84 wp=1.68 l=0.35
+xt2 VDD VSS t1 t2 mdll_mux_inv wn=0.84 wp=1.68 l=0.35
+xt3 VDD VSS t2 t3 mdll_mux_inv wn=0.84 wp=1.68 l=0.35
+xt4 VDD VSS t3 t4 mdll_mux_inv wn=0.84 wp=1.68 l=0.35
+xt5 VDD VSS t4 t5 mdll_mux_inv wn=0.84 wp=1.68 l=0.35
+xt6 VDD VSS t5 t6 mdll_mux_inv wn=0.84 wp=1.68 l=0.35
+xt7 VDD VSS t6 t7 mdll_mux_inv wn=0.84 wp=1.68 l=0.35
+xt8 VDD VSS t7 to mdll_mux_inv wn=0.84 wp=1.68 l=0.35
 * T1B = NOT(FB AND (REF OR TO)): the normal close (FB next to the output: an early reference's close follows
 * RING's rise)
-xr VDD VSS REF to FB rb mdll_mux_oai21 wn=1.26 wp=2.5
+xr VDD VSS REF to FB rb mdll_mux_oai21 wn=5 wp=6
 * T2B = NOT(NOT FB AND NOT OUT AND OUTD): the escape. A reference edge too soon after the ring's own OUT rise
 * makes an OUT pulse that stage 2 swallows; RING then never rises, and the latch would hold OUT low (the
-* reference is high for 5 ns). OUTD is NOT OUT delayed by four slow inverters (about 0.25 ns): OUT low with RING
+* reference is high for 5 ns). OUTD is NOT OUT delayed by four slow inverters (about 0.15 ns each): OUT low with RING
 * low for that long never happens in a running ring (it lasts one stage delay), so the window shuts and the
 * feedback restarts the ring.
-xo1 VDD VSS outb o1 mdll_mux_inv wn=0.42 wp=0.84 l=0.5
-xo2 VDD VSS o1 o2 mdll_mux_inv wn=0.42 wp=0.84 l=0.5
-xo3 VDD VSS o2 o3 mdll_mux_inv wn=0.42 wp=0.84 l=0.5
-xo4 VDD VSS o3 outd mdll_mux_inv wn=0.42 wp=0.84 l=0.5
-xe VDD VSS outd outb ringb eb mdll_mux_nand3 wn=0.84 wp=0.84
+xo1 VDD VSS outb o1 mdll_mux_inv wn=0.84 wp=1.68 l=0.35
+xo2 VDD VSS o1 o2 mdll_mux_inv wn=0.84 wp=1.68 l=0.35
+xo3 VDD VSS o2 o3 mdll_mux_inv wn=0.84 wp=1.68 l=0.35
+xo4 VDD VSS o3 outd mdll_mux_inv wn=0.84 wp=1.68 l=0.35
+xe VDD VSS outd outb ringb eb mdll_mux_nand3 wn=1.68 wp=1.68
 * start through the reference: ST = RUN AND (ST OR NOT OUT) marks that the ring has made its first edge since
 * RUN rose; until then, with REF low, SB2 = NAND(RUN, REFB, NOT ST) sets the latch, so a ring restarted
 * while REF is low (the logic raises RUN on REF's falling edge) makes its first edge on REF's rising edge
 xst VDD VSS st outb RUN stb mdll_mux_oai21 wn=0.84 wp=1.68
 xsti VDD VSS stb st mdll_mux_inv wn=0.42 wp=0.84
-xs2 VDD VSS RUN refb stb sb2 mdll_mux_nand3 wn=1.26 wp=0.84
+xs2 VDD VSS RUN refb stb sb2 mdll_mux_nand3 wn=2.5 wp=2.5
 * the latch: SM = NAND(SB, SB2, HB), HB = NAND(SM, T1B, T2B) = NOT(SM AND NOT R)
-xh VDD VSS eb rb sm hb mdll_mux_nand3 wn=1.26 wp=0.84
-xq VDD VSS sb2 sb hb sm mdll_mux_nand3 wn=2.5 wp=2
+xh VDD VSS eb rb sm hb mdll_mux_nand3 wn=3.36 wp=6.72
+xq VDD VSS sb2 sb hb sm mdll_mux_nand3 wn=10 wp=10
 * select drivers: SMBR = NOT SM AND RUNE (the feedback's pull-down select, one stage from SM: it is also the run
 * gate, so no stack holds a run device), SMBX = NOT SM (the reference's pull-up select), SMX = SM (two stages)
 * (RUNE's complement reaches the NOR two inverters late, so that at a start through the reference SM
 * rises before the feedback's select could open)
 xrd1 VDD VSS runeb rd1 mdll_mux_inv wn=0.42 wp=0.84
 xrd2 VDD VSS rd1 runebd mdll_mux_inv wn=0.84 wp=1.68
-xdsr VDD VSS sm runebd smbr mdll_mux_nor2 wn=2 wp=6
-xdsb VDD VSS sm smbx mdll_mux_inv wn=2 wp=4
-xdi VDD VSS sm smi mdll_mux_inv wn=1.5 wp=3
-xds VDD VSS smi smx mdll_mux_inv wn=3 wp=6
+xdsr VDD VSS sm runebd smbr mdll_mux_nor2 wn=3 wp=8
+xdsb VDD VSS sm smbx mdll_mux_inv wn=3 wp=6
+xdi VDD VSS sm smi mdll_mux_inv wn=4 wp=8
+xds VDD VSS smi smx mdll_mux_inv wn=6 wp=10
 * ---- run latch: RUNE = RUN OR (RUNE AND NOT OUT)
 xrl VDD VSS outb rune RUN runeb mdll_mux_aoi21 wn=0.84 wp=1.68
 xre VDD VSS runeb rune mdll_mux_inv wn=1.5 wp=3

@@ -458,39 +458,58 @@ def oai21(a1, a2, b, y, wn, wp, p):
 
 def latch_gates():
     """mdll_mux's select, run and hold logic (its gates as in circuits/mdll_mux.sp; FB = RING, OUT = n1), in
-    signal order from the mux outward; the four gates on RING and n1 are drawn in the core."""
+    signal order from the mux outward; the four gates on RING and n1 are drawn in the core. Order: the
+    time-out chain from t1 (drawn in the core) outward, so t1 and to stay short; the select drivers (their
+    outputs run back to the stacks); the latch's NAND (sm) with its three set and hold inputs beside it: the
+    start's NAND (sb2) with the reference's inverter (refb), the hold NAND (hb), the set NAND (sb), then the
+    escape NAND (eb) and its delay chain, the start flag and the run latch. Sizes: LATCH_SIZES (the drawn
+    wiring's reason in circuits/mdll_mux.sp's header)."""
     t = ["RING", "t1", "t2", "t3", "t4", "t5", "t6", "t7", "to"]
     o = ["outb", "o1", "o2", "o3", "outd"]
+    z = LATCH_SIZES
     g = []
     for k in range(1, 8):                     # the time-out chain from t1 (drawn in the core) outward
-        g.append(inv(t[k], t[k + 1], 0.42, 0.84, 0.5))
-    g.append(inv("smi", "smx", 3, 6))
-    g.append(inv("sm", "smi", 1.5, 3))
-    g.append(inv("sm", "smbx", 2, 4))
-    g.append(nor2("sm", "runebd", "smbr", 2, 6, "xdsr."))
-    g.append(nand3("sb2", "sb", "hb", "sm", 2.5, 2, "xq."))
-    g.append(nand3("eb", "rb", "sm", "hb", 1.26, 0.84, "xh."))
-    g.append(nand4("rune", "SEL", "refb", "ringb", "sb", 1.68, 0.84, "xs."))
-    g.append(nand3("outd", "outb", "ringb", "eb", 0.84, 0.84, "xe."))
+        g.append(inv(t[k], t[k + 1], *z["chain"]))
+    g.append(inv("smi", "smx", *z["xds"]))
+    g.append(inv("sm", "smi", *z["xdi"]))
+    g.append(inv("sm", "smbx", *z["xdsb"]))
+    g.append(nor2("sm", "runebd", "smbr", *z["xdsr"], "xdsr."))
+    g.append(nand3("sb2", "sb", "hb", "sm", *z["xq"], "xq."))
+    g.append(nand3("RUN", "refb", "stb", "sb2", *z["xs2"], "xs2."))
+    g.append(inv("REF", "refb", *z["xirb"]))
+    g.append(nand3("eb", "rb", "sm", "hb", *z["xh"], "xh."))
+    g.append(nand4("rune", "SEL", "refb", "ringb", "sb", *z["xs"], "xs."))
+    g.append(nand3("outd", "outb", "ringb", "eb", *z["xe"], "xe."))
     for k in range(3, -1, -1):                # the escape's delay chain, its output at xe
-        g.append(inv(o[k], o[k + 1], 0.42, 0.84, 0.5))
-    g.append(oai21("st", "outb", "RUN", "stb", 0.84, 1.68, "xst."))
+        g.append(inv(o[k], o[k + 1], *z["chain"]))
     g.append(aoi21("outb", "rune", "RUN", "runeb", 0.84, 1.68, "xrl."))
+    g.append(oai21("st", "outb", "RUN", "stb", 0.84, 1.68, "xst."))
     g.append(inv("stb", "st", 0.42, 0.84))
-    g.append(nand3("RUN", "refb", "stb", "sb2", 1.26, 0.84, "xs2."))
-    g.append(inv("REF", "refb", 0.42, 0.84))
     g.append(inv("runeb", "rune", 1.5, 3))
     g.append(inv("runeb", "rd1", 0.42, 0.84))
     g.append(inv("rd1", "runebd", 0.84, 1.68))
     return g
 
 
+# the latch's gates that drive its drawn wiring (circuits/mdll_mux.sp: the same sizes, wn, wp[, l]); the core's
+# three on n1 and RING: xiob (outb), xifb (ringb), xt1 (t1, the time-out chain's first)
+LATCH_SIZES = {"xiob": (2, 4), "xifb": (3.36, 6.72), "xr": (5, 6), "chain": (0.84, 1.68, 0.35),
+               "xds": (6, 10), "xdi": (4, 8), "xdsb": (3, 6), "xdsr": (3, 8), "xq": (10, 10), "xs2": (2.5, 2.5),
+               "xirb": (1.68, 3.36), "xh": (3.36, 6.72), "xs": (6.5, 2.5), "xe": (1.68, 1.68)}
+
+
 def place_gate(N, P, devs, raised=False):
     """A gate's NMOS in the NMOS row, its PMOS right above; raised: their diffusions' tops at the rows' inner
-    edge (YTN, YTP), next to the ring channel, so that their strips to it are short."""
+    edge (YTN, YTP), next to the ring channel, so that their strips to it are short. An NMOS wider than
+    NFOLD is drawn as two fingers of half its width on a shared drain, so that no latch device stands above
+    the core's (the ring channel's height)."""
     align(N, P)
     for k, a in devs:
-        M(N if k == "n" else P, *a, top=(YTN if k == "n" else YTP) if raised else None)
+        fold = 2 if k == "n" and a[3] > NFOLD else 1
+        M(N if k == "n" else P, *a, fold=fold, top=(YTN if k == "n" else YTP) if raised else None)
+
+
+NFOLD = 8.0
 
 
 def replica(N):
@@ -587,7 +606,7 @@ if not TEST:
     N.x += 1.0; P.x += 1.0
     # the core, in ring order: the latch's outb gate (on n1), the reference's stack, the run pull-up, the
     # feedback's stack (its RING fingers' pad at its right end), stage 2, stage 3, the latch's gates on RING
-    place_gate(N, P, inv("n1", "outb", 0.65, 1.3), raised=True); align(N, P)
+    place_gate(N, P, inv("n1", "outb", *LATCH_SIZES["xiob"]), raised=True); align(N, P)
     chain(N, 3.75, 0.2, 0.15, "vna", "REF", "xa", "smx", "n1", lvt=True, top=YTN, bar=True)
     chain(P, 7.5, 0.2, 0.15, "vpa", "REF", "ya", "smbx", "n1", top=YTP, bar=True); align(N, P)
     M(P, "n1", "rune", "VDD", 1, 0.15, fold=2, top=YTP, se=SE); align(N, P)
@@ -601,8 +620,8 @@ if not TEST:
     M(N, "RING", "n2", "s3.vn", 5, 0.2, fold=2, top=YTN, se=SE); M(P, "RING", "n2", "s3.vp", 10, 0.15, fold=2, top=YTP, se=SE_P)
     align(N, P)
     x_n2_feed = [s[0] for s in N.stubs if s[2] == "n2"][-1]
-    for gdevs in (inv("RING", "ringb", 0.65, 1.3), inv("RING", "t1", 0.42, 0.84, 0.5),
-                  oai21("REF", "to", "RING", "rb", 1.26, 2.5, "xr.")):
+    for gdevs in (inv("RING", "ringb", *LATCH_SIZES["xifb"]), inv("RING", "t1", *LATCH_SIZES["chain"]),
+                  oai21("REF", "to", "RING", "rb", *LATCH_SIZES["xr"], "xr.")):
         place_gate(N, P, gdevs, raised=True)
     align(N, P, gap=0.1)
     x_core_end = N.x

@@ -89,5 +89,60 @@ Why, from the same run's point at x = -3.1 ps rerun with the mux's nets saved (a
 h3_trace_inj, not a bench): docs/failures/injection-drawn-latch-slow.md. The design targets (|x| <= 0.4 T
 injected, |dD/dx| <= 0.3 over |x| <= T/4, |e| <= 10 ps at the flip) are all missed on the drawn ring.
 
-Not run on the drawn ring: ss and ff, and any finer sweep.
+Not run on the drawn ring at 036cd14's drawing: ss and ff, and any finer sweep. The run above was on the select
+latch at the schematic's near-minimum sizes; the next section is the drawn ring with the latch sized for its
+wiring.
 
+### The drawn ring with its select latch sized for the wiring
+
+`signoff sim signoff/mdll.toml injection --corner tt --at nsel=10 --out build/signoff/h8_inj_tt` on the working
+tree after commit d0d6bd7 (HEAD c4155f1's stages with pfets at l = 0.15, plus the latch sized in
+circuits/mdll_mux.sp and layout/ring.py: Sizes in the mux's header; docs/layout.md, The select latch on the
+drawing), tt (1.8 V, 27 C), mdll_ring on its layout and merged extraction (build/extracted/mdll_ring.merged.spice
+of 21 December 21:59 UTC, copied into the run folder's cells.spice; the other cells schematics). Presets found by
+the bench: band 26, DAC code 15 (lock code 15.44), free-running 1001.0 MHz (t0 21.7804 ns, T = 999.0 ps),
+reference lag 303.0 ps. 12 min 12 s wall, 1666 CPU s (/usr/bin/time; the sweep three decks at once), beside four
+to six other one-thread simulations. Plot: the run folder's injection.png.
+
+| x/T | x (ps) | D (ps) | e (ps) | e - x (ps) | EARLY | injected |
+|---|---|---|---|---|---|---|
+| -0.495, -0.458 | -494.6, -458.0 | 920, 884 | 5.3 | | 1 | no (the reference was high when the window would open: the ring free-runs) |
+| -0.420 .. -0.140 | -419.3 .. -139.6 | 1686-1494 | | | | no: a runt, then the escape restarts the ring (one stretched cycle, no stall) |
+| -0.095 | -94.6 | 329.9 | -147.8 | -53.2 | 0 | yes |
+| -0.051 | -50.8 | 405.5 | -91.6 | -40.8 | 0 | yes |
+| -0.011 | -11.4 | 438.8 | -7.7 | 3.7 | 0 | yes |
+| -0.008 | -8.1 | 441.1 | -1.1 | 7.0 | 1 | yes |
+| -0.005 | -5.2 | 443.0 | 4.5 | 9.7 | 1 | yes |
+| +0.001 | 1.0 | 446.8 | 16.0 | 15.0 | 1 | yes |
+| +0.007 .. +0.034 | 7.1 .. 33.5 | 450-461 | 27.0-69.5 | 19.9-36.0 | 1 | yes |
+| +0.075 | 74.8 | 469.4 | 125.1 | 50.2 | 1 | yes |
+| +0.119 | 119.3 | 473.5 | 177.0 | 57.7 | 1 | yes |
+| +0.199 | 199.0 | 485.0 | 266.7 | 67.7 | 1 | yes |
+| +0.319 | 318.5 | 490.2 | 378.9 | 60.4 | 1 | yes |
+| +0.429 | 428.4 | 493.3 | 495.2 | 66.8 | 1 | yes |
+| +0.510 | 509.3 | 494.4 | 578.0 | 68.7 | 1 | yes |
+
+The log has all 31 rows (25 over -T/2..+T/2, 6 across the flip). Figures printed, against the schematic's run
+(commit b62f8ed, with estimated wire loads, band 28, code 14) and the drawn ring before the latch was sized
+(036cd14's drawing, above):
+
+| figure | schematic (b62f8ed) | drawn, latch near minimum (036cd14) | drawn, latch sized (after d0d6bd7) |
+|---|---|---|---|
+| inj_x_min_pct | -12.6 | not printed (x = 0 not injected; injected from +24.5) | -9.46 |
+| inj_x_max_pct | +50.0 | not printed (+50.2 the sweep's end) | +50.98 (the sweep's end) |
+| dd_dx_max over abs(x) <= T/4 | 1.64 | not printed | 1.73 (between -94.6 and -50.8 ps) |
+| x_flip_ps | -9.3 | not printed | -9.73 |
+| e_flip_ps | -6.8 | not printed (147.0 and 164.0 ps around the flip, not injected) | -4.40 |
+| slope of the phase map at the flip, 1 - de/dx | -0.7 | | -0.9 (de/dx 1.85-2.0 between -11.4 and +1.0 ps) |
+
+So the drawn ring injects as the schematic does: x = 0 cleanly, the quantizer's flip at -9.7 ps with the injected
+cycle 4.4 ps short there (|e| <= 10 ps met), every reference from -0.095 T to the sweep's end at +0.51 T
+injected with no lost or stalled cycle. What differs: the early side ends between -0.095 T (injected) and
+-0.140 T (a runt) against the schematic's -0.126 T; on the late side the cycle is 60-69 ps longer than x (the
+schematic's 39-49; not traced: D there is the schematic's, 487-494 ps against 491-501, so the extra time lies
+in the half-cycle after the injected RING fall); the phase map's slope at the flip is -0.9 (within -1: alternating steps that settle, more slowly
+than at -0.7). Against the design targets: |x| <= 0.4 T injected: met on the late side, not on the early side (as
+on the schematic); |dD/dx| <= 0.3 over |x| <= T/4: not met (1.73 on the early side; on the late side D moves
+0.35-0.56 ps a ps from -5 to +34 ps, then at most 0.21); |e| <= 10 ps at the flip: met, -4.4 ps.
+
+Not run on the drawn ring with the sized latch: ss and ff; the loop bench.

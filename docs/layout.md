@@ -56,8 +56,15 @@ mdll_ring.area_um2; 51,184 um² before).
   inverters, the generator (its V-to-I diodes na, nb and their copies with the sizes and areas of the
   schematic) and the replica string (51 res_high_po units in a serpentine).
 - **The select and run latch compact beside the mux**: right of the core, from the mux outward: the
-  time-out chain (from its first inverter in the core), the select drivers, the latch's NANDs, the escape's
-  delay chain, the start and run logic, in both rows (about 85 um).
+  time-out chain (from its first inverter in the core, so that t1 and to stay short), the select drivers, the
+  latch's NAND (sm) with the start's NAND (sb2) and the reference's inverter (refb) beside it, the hold NAND
+  (hb), the set NAND (sb), the escape's NAND (eb) and its delay chain, the run latch and start flag, in both rows
+  (about 85 um). The gates that drive the latch's drawn wiring are sized for it (circuits/mdll_mux.sp, Sizes;
+  layout/ring.py, LATCH_SIZES), and an NMOS wider than 8 um is drawn as two fingers, so no latch device stands
+  above the core's. Reason: at the schematic's near-minimum sizes each latch step took 0.15-0.4 ns on the
+  drawing, the injection window opened after the ring's edge t0 and the delay chains stood still
+  (docs/failures/injection-drawn-latch-slow.md); with the time-out chain at the latch's far end, t1 and to
+  carried 40 and 34 fF and the chain stood still again (docs/failures/ring-layout-latch-timeout-chain-far.md).
 - **The band bank over bare substrate**: a third row of NMOS, the ten band switches, hangs from the VSS bus,
   mirrored, sharing it. Each bit's bottom plate (metal 3) lies right under its switch, square-ish (bit 4: 4 x 4
   units, bit 3: 2 x 4, bit 2: 2 x 2, bit 1: 1 x 2, bit 0: one; units 1.65 x 1.65 um, bit 1's 1.67 and bit 0's
@@ -111,7 +118,7 @@ RING 3 fF, bottom plates 0.3 fF a unit.
 | RING | 17.3 | 9.3 |
 | bottom plate of bit 4, node a / b (16 units) | 17.2 / 15.6 | 11.6 / 11.7 (of it 6.3 / 6.4 to n1 / n2) |
 | bottom plate of bit 0, node a / b (1 unit) | 4.2 / 3.7 | 1.6 / 1.3 |
-| latch: ringb, outb, t1, rb | 75.4, 91.3, 58.2, 65.5 | 31.4, 48.2, 11.5, 27.6 |
+| latch: ringb, outb, t1, rb (the latch at near-minimum sizes; sized: The select latch on the drawing) | 75.4, 91.3, 58.2, 65.5 | 31.4, 48.2, 11.5, 27.6 |
 | latch: sb, sm, hb | 68.8, 88.8, 37.3 | 13.5, 19.8, 10.4 |
 | select drivers: smx, smbx, smbr | 45.2, 44.8, 53.4 | 24.1, 17.1, 16.8 |
 | stacks' inner nodes xa, xb, ya, yb | 6.8, 7.0, 9.2, 9.3 | 0.5, 0.6, 0.7, 0.7 |
@@ -121,7 +128,7 @@ RING 3 fF, bottom plates 0.3 fF a unit.
 What is left on the ring nodes: n1's and n2's couplings to their banks' bottom plates (straps over their own
 plates: parallel with the MIMs), 4-5 fF each to VSS (the metal-4 feed, the strips, the ring track, the top
 plates' straps at the plates' edges), 1-1.6 fF each between neighbouring nodes and to the stages' own source
-strips (s2.vp on n2, s3.vp on RING, 1.2 fF). outb (48 fF) is the latch's longest net: its gate sits at the
+strips (s2.vp on n2, s3.vp on RING, 1.2 fF). outb (48 fF; 52 fF with the sized latch) is the latch's longest net: its gate sits at the
 core's left end (on n1), its loads in the latch right of the core.
 
 ## ring_high
@@ -142,6 +149,7 @@ from its deck with the same change, run alone):
 | extracted, commit 441f114 (bottom-plate tracks low; odd-finger devices drain first) | 769.0 | 801.7 | same |
 | extracted, commit ab3b13d (the channel over the devices, 2 um above the baseline) | 834.8 | 869.4 | same |
 | **extracted, now (two facing rows, local channels, the ring channel, the bank over bare substrate)** | **1010.5** | **1046.2** | `signoff sim signoff/ring.toml ring --corner ss --out build/signoff/lay_ring_ss` |
+| extracted, the stages' pfets at l = 0.15 (c4155f1) and the select latch sized for its wiring (working tree after d0d6bd7) | 1063.7 | 1099.1 | `signoff sim signoff/ring.toml ring --corner ss --out build/signoff/h8_ring_ss` |
 
 The extracted ring now runs at 0.98-0.99 of its schematic at ss (0.81-0.82 at commit ab3b13d). The steps on
 the way, each drc-clean and matched, each `signoff sim signoff/ring.toml ring --corner ss --out
@@ -173,6 +181,48 @@ parallel, on each rail. What-if (a copy of the bench's deck of the run above, bu
 1003.5 MHz against 1010.5 without it (-0.7%); the same what-if at 2.6 ohm on the netlist of an earlier
 step (1005.5 MHz) gave 997.9 (-0.76%): about -0.3% an ohm on each rail.
 
+## The select latch on the drawing
+
+The select latch's gates (circuits/mdll_mux.sp, Sizes in its header; layout/ring.py, LATCH_SIZES) are sized for
+the wiring the drawing gives them, and drawn in a new order (Floorplan, The select and run latch). Every figure
+here is from the working tree after commit d0d6bd7 (HEAD's stages, pfets at l = 0.15), `make layout extracted`,
+then `python3 scripts/net_caps.py build/extracted/mdll_ring.spice NET` (wiring only: to ground and coupling, no
+gate or junction capacitance), against the extraction of HEAD's drawing (latch at the schematic's near-minimum
+sizes, in its older order):
+
+| net (its driver now) | HEAD's drawing | now |
+|---|---|---|
+| ringb (inverter on RING, n 3.36 / p 6.72) | 31.4 fF | 36.4 fF |
+| outb (inverter on n1, n 2 / p 4) | 48.3 | 52.1 |
+| t1, t2, to (time-out chain, n 0.84 / p 1.68, l = 0.35) | 11.5, 8.1, 13.3 | 12.0, 7.9, 13.4 |
+| o1, outd (escape chain, the same) | 5.1, 6.3 | 5.1, 6.3 |
+| rb (the close, OAI21 n 5 / p 6) | 27.6 | 32.5 |
+| sb (set NAND4, n 6.5 / p 2.5), sm (NAND3, n 10 / p 10), hb (n 3.36 / p 6.72) | 13.5, 19.8, 10.4 | 20.4, 33.7, 18.3 |
+| refb (n 1.68 / p 3.36), sb2 (NAND3, n 2.5 / p 2.5) | 21.5, 25.5 | 14.4, 11.5 |
+| REF (port) | 55.2 | 39.2 |
+| smi (n 4 / p 8), smx (n 6 / p 10), smbx (n 3 / p 6), smbr (NOR2, n 3 / p 8) | 8.0, 24.1, 17.1, 16.8 | 8.7, 26.0, 18.1, 18.3 |
+| eb (NAND3, n 1.68 / p 1.68) | 12.5 | 14.4 |
+| rune, runebd, stb (run latch, start flag: near minimum) | 40.7, 30.5, 15.2 | 36.8, 28.2, 25.9 |
+| n1, n2, RING | 26.5, 21.5, 9.3 | 26.5, 21.4, 9.6 |
+
+The new order shortened the start's nets (refb, sb2) and REF; the set and clear nets (sb, sm, hb, rb) grew with
+their larger gates and the NAND's four drivers, and are driven for it. What did not work: the time-out chain at
+the latch's far end (t1 40.4 fF, to 34.1 fF; TO stood still: docs/failures/ring-layout-latch-timeout-chain-far.md).
+The sm NAND's NMOS (w = 10) is drawn as two fingers of 5 um: drawn as one 10 um finger it stood above the core and
+raised the ring channel (n1 27.0, n2 21.8, RING 10.1 fF).
+
+Checks on this drawing: `make layout-check ONLY=drc,lvs,pex`: drc 0 errors, lvs matched (2 of 2), pex passed, area 21,747 um²; the injection bench at tt,
+N = 10 on this extraction (`--out build/signoff/h8_inj_tt`: x = 0 injected, inj_x_min_pct -9.46,
+inj_x_max_pct +50.98, dd_dx_max 1.73, x_flip_ps -9.73, e_flip_ps -4.40; docs/injection.md) and ring_high at ss,
+`signoff sim signoff/ring.toml ring --corner ss --out build/signoff/h8_ring_ss` on this extraction: met, 1063.7
+and 1099.1 MHz at ss -40 and 125 C (2 min wall; HEAD's drawing was not put through the ring bench in this work,
+so the cost of the larger gates at ss is not measured here). The start's release (the start trace of docs/failures/loop-presets-drawn-ring-start.md rerun on this extraction,
+band 31, DAC code 16, tt; scratch deck build/signoff/h8_quick/start): SM falls 0.28 ns before T1B rises (the old
+drawing's -0.02, the schematic's 0.27) and the first rising edge comes at 3.17 ns (3.65 and 3.05); the delay chains
+follow the running ring (TO -0.07..1.73 V, OUTD -0.01..1.97 V). The larger gates on RING and n1 slow the ring: the injection deck's free run at band 27, DAC code 18
+(tt) gave 1157.3 MHz on HEAD's extraction and 1061.7 MHz with the final sizes (scratch deck
+build/signoff/h8_quick/quick.py, not a bench).
+
 ## What stays open
 
 - lvs on signoff/ring.toml: the leaf files' estimated wire loads must go for the drawn ring to match: every line
@@ -192,5 +242,9 @@ step (1005.5 MHz) gave 997.9 (-0.76%): about -0.3% an ohm on each rail.
   current in the diffusion (one contact each), the MIM units' top plates have 2 x 2 via3 each.
 - The guard ring around the core is open on the ring channel's side (tap strips below and above, tap columns
   left and right).
-- The latch's outb (48 fF) and ringb (31 fF) run from the core to loads 20-60 um into the latch.
+- The latch's outb (52 fF) and ringb (36 fF) still run from the core to loads 20-75 um into the latch, every
+  latch net has a track in both rows and a metal-3 jumper between them (5-8 fF for the shortest), and the run
+  latch and start flag lie at the latch's far end (outb, rune, runebd 27-52 fF): their drivers are sized for it
+  (The select latch on the drawing, above) rather than the wiring drawn short. A latch with each gate's NMOS and
+  PMOS on one poly across the rows (no tracks in both rows, no jumpers) is not drawn.
 - Not checked by signoff's drawn checks: antennas, density.

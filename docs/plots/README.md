@@ -11,5 +11,5 @@ device noise (not a noise simulation).
 | lock_tt_n10.png | the loop's lock transient at tt, N = 10: the injected cycle's period error per reference cycle, the DAC code and VCTRL. It does not lock: every other injected cycle is hundreds of ps off (off the plot), the others about -40 ps (docs/attempts/lock_typical-3.md). Made with the four-bit band bank ring, before the ring's redesign | the loop bench of `make test` (.ci/run on a clean clone) at commit 1a38100, tt, N = 10 |
 | bands_CORNER_TEMPC.png (tt, ss, ff at -40 and 125 C) | tuning curves of the five-bit band bank ring: every band (0..31) at DAC codes 0 and 31, with the real bias, DAC and the ring's loads | `signoff sim signoff/mdll.toml bands --corner CORNER --at temp=TEMP`, schematic, at the commit named in docs/bands.md |
 | phase_noise_tt.png | the jitter estimate at tt, 1.0 GHz (band 10, code 15): L(f) by noise source at the output (after the injection and the loop) with each source's rms jitter over 100 kHz..50 MHz, the free ring's total, and the charge-kick ISF of the three ring nodes (docs/jitter.md); an estimate, not a noise simulation | `signoff sim signoff/mdll.toml jitter --corner tt` at commit 911f5b9, tt, schematic |
-| injection_tt.png | the injection's transfer at tt, N = 10 on the drawn ring: the injected edge against the reference's position x in the window; the bench failed its own check there (the reference at x = 0 not injected: docs/injection.md, docs/failures/injection-drawn-latch-slow.md), and the plot was drawn from that run's records with the bench's own classify() and draw() | `signoff sim signoff/mdll.toml injection --corner tt --at nsel=10` at commit 036cd14 with the loop and injection benches' changes of e93ab46, drawn ring |
+| injection_tt.png | the injection's transfer at tt, N = 10 on the drawn ring with the select latch sized for its drawn wiring: the injected edge against the reference's position x in the window; references from -0.095 T to +0.51 T injected, the injected cycle 4.4 ps short at the quantizer's flip (docs/injection.md) | `signoff sim signoff/mdll.toml injection --corner tt --at nsel=10` on the working tree of commit a083769 with the latch's sizes and drawing that the next commit holds, drawn ring |
 | ring_layout.png | the drawn ring (layout/ring.py) | `make layout` (layout/ring.py writes it beside the GDS) |
