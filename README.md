@@ -28,35 +28,28 @@ SystemVerilog (co-simulated in ngspice through d_cosim and Verilator), the bench
 ## Status
 
 First cut. Every analog block is transistors, the loop's logic is co-simulated, and every locked row is run and
-printed (the results table below is the CI run's). The ring (mdll_ring: mux, stages, band bank and its current
-generator) is drawn by layout/ring.py (klayout.db; two facing rows, 420 x 52 um) and signed off in signoff/ring.toml:
-DRC clean in the kit's KLayout deck and in Magic's rules, capacitance extracted, and ring_high met on the extracted
-netlist, 1010.5 and 1046.2 MHz at ss -40 and 125 C (docs/layout.md); every other row is judged on the schematic
-(signoff/mdll.toml), with estimated wire loads.
-Met on the schematic: the band rows (range_low, range_high, band_overlap) at tt, ss and ff, -40 and 125 C, with
-the five-bit band bank ring (docs/bands.md); the reference-loss flag and the holdover in the loop bench; the
-model's cold start at tt, ss and ff and its wake at tt and ff (docs/model.md); the logic bench, every one of its 22
-cases (logic_failures), its case count and its reset test, which samples every output during reset and after its
-release (docs/logic.md). The
-injection is a clean phase reset: the mux's own select latch opens on the ring's fall and closes once the
-reference has taken the mux, and the injected cycle's error at the quantizer's flip is -6.8 ps at tt
-(docs/injection.md). The integrator steps back at the end of each slew and ends at a 1/64-LSB step
-(rtl/mdll_integrator.sv). Not met yet, with the reasons in signoff/pending: the transistor loop does not lock
-within 50 reference cycles (every window is injected, but one DAC LSB is worth some 75 ps at the quantizer at tt
-and the loop's delay is seven to nine samples: docs/attempts/lock_typical-4.md to -7.md), so the rows read after
-lock are unmeasured; min_phase; the model's wake at ss and its jitter estimate; the drawn ring's LVS match, which
-waits for the leaf files to lose their estimated wire loads (the layout matches them without those lines: `make
-layout-check`, which signs off on Magic's extraction with its parallel fingers merged, scripts/merge_parallel.py),
-and with it the IP's runs on the drawn ring; band 31 at DAC code 16 at 1000 MHz at ss (957 MHz at ss 125 C on the
-schematic, bands.f_b31_c16_mhz); the drawn bank's bit weights (bit 4 at 18.4 units against 16 at tt:
-`make bench-bank-drawn`, docs/bands.md). The logic goes through the stock
-OpenROAD flow (flow/run.sh, sky130hd, slow and fast corners on the platform's one nominal RC corner, 5% derate) with
-setup +0.1268 ns and hold +0.1089 ns, 0 violations and the 5% derate (the clean-clone CI run of 407da66, routed and
-extracted layout; the REF domain's count arithmetic has register stages, docs/flow.md). The stretch row duty (output duty cycle, 48-52 % on three sigma of 20 mismatch samples)
-is missed on the schematic: 41.0-51.7 % at tt (the clean-clone CI run of 407da66, 20 samples); 38.5-53.2 % at ss and
-43.1-50.5 % at ff, and 45.3-46.7 % with no mismatch, in `make duty` at each corner at commit 1ca6b61 (not on main:
-its work is in cf5610c), with the duty deck before its shorter probes (not rerun at ss and ff since). The ring's stages pull up more slowly
-than they pull down, and the output buffer's near-minimum first stage adds most of the spread (docs/duty.md).
+printed (the results table below is the CI run's). The ring (mdll_ring: mux with its select and run latches,
+stages, band bank and its current generator) is drawn by layout/ring.py (klayout.db; two facing rows, 420 x 52 um)
+and signed off in signoff/ring.toml: DRC clean in the kit's KLayout deck and in Magic's rules, LVS matched,
+capacitance extracted, ring_high met on the extracted netlist (docs/layout.md). Since commit 036cd14 every run of
+the IP (signoff/mdll.toml: bands, loop, model, agreement, duty and the block checks) simulates that extraction
+(`make extracted`: Magic's netlist with its parallel fingers merged), beside the schematics of the other blocks,
+which keep their estimated wire loads (the Netlist column of Results). On the drawn ring: the band bank is binary
+within the bank bench's 10 % (bits 0 and 1 on larger MIM units for their fixed bottom-plate load: docs/bands.md);
+the stages' pfets at the minimum length and the mux's select latch sized for its drawn wiring, so that the
+reference at the window's centre is injected cleanly again (-0.095 T to +0.51 T at tt, 4.4 ps short at the
+quantizer's flip: docs/injection.md).
+Met: the band rows (range_low, range_high, band_overlap); the reference-loss flag and the holdover in the loop
+bench; the model's cold start; the logic bench's cases, its case count and its reset test (docs/logic.md); the
+flow's rows. The injection is a clean phase reset: the mux's own select latch opens on the ring's fall and closes
+once the reference has taken the mux. Not met yet, with the reasons in signoff/pending: the transistor loop does
+not lock within 50 reference cycles (one DAC LSB is worth some 75 ps at the quantizer at tt and the loop's delay is
+seven to nine samples: docs/attempts/lock_typical-4.md to -7.md), so the rows read after lock are unmeasured;
+min_phase; the model's wake at ss and its jitter estimate (the generator's V-to-I diodes' flicker); band 31 at DAC
+code 16 at 1000 MHz at ss (bands.f_b31_c16_mhz, docs/attempts/band31_mid_scale-1.md and -2.md); CI's time. The
+logic goes through the stock OpenROAD flow (flow/run.sh, sky130hd, slow and fast corners on the platform's one
+nominal RC corner, 5% derate; docs/flow.md). The stretch rows duty (48-52 % on three sigma of 20 mismatch samples)
+and standby_power are missed (docs/duty.md).
 
 ## Results
 
@@ -94,8 +87,9 @@ the Python time-step model on this corner's block simulations (jitter: an estima
 | flow_derate | on-chip derate that the flow's timing applied, early and late, on cells and nets | at least 5 | 5 | % | tt | 5 | 5 | met |
 <!-- RESULTS END -->
 
-Every figure above is printed by `signoff run signoff/mdll.toml` (the CI run named under the table); "schematic"
-means the transistor netlists of circuits/ with estimated wire loads, not an extracted layout. The loop's figures
+Every figure above is printed by `signoff run signoff/mdll.toml` (the CI run named under the table). signoff's
+status says "on the schematic" for every transistor row, as a bench's cells are not all drawn: the ring in them is
+its drawn layout's extraction, the other blocks are schematics (the Netlist column). The loop's figures
 are from noiseless transient runs: dj_pp_ps is deterministic jitter, not random jitter. Rows still unmet or not
 built stand in [signoff/pending](signoff/pending), which every CI run prints.
 
@@ -127,7 +121,7 @@ the closed-loop transistor runs, on eight cores kept 81 % busy; what would bring
 What 3600 s needs). Where the time goes, deck by deck, and what was cut and
 tried: docs/ci.md. Other targets: `make bands` (the transistor band
 bench and its tuning curves, `CORNER=ss` for another corner), `make bench-ring` and likewise `bench-tspc`,
-`bench-count`, `bench-dac`, `bench-bias`, `bench-buf` (each block's own bench), `bench-bank` and `bench-dacfilter` (the block checks that catch the circuit faults), `make behavioural` (the loop
+`bench-count`, `bench-dac`, `bench-bias`, `bench-buf` (each block's own bench), `bench-bank` (the drawn band bank's bit weights on the extraction; `make bench-bank-drawn` the same in signoff/ring.toml) and `bench-dacfilter` (the block checks that catch the circuit faults), `make behavioural` (the loop
 on behavioural stand-ins, `REAL="count tspc"` to take those blocks as transistors; benches/loop_behavioural.py
 writes the deck, the signed-off loop bench's own, into build/behavioural/), `make cosim`, `make unit`,
 `make rtl-test`, `make flow` (the stock OpenROAD flow on the logic, through its bench; docs/flow.md), `make layout` (the ring's GDS and its PNG), `make extracted` (its merged extraction, which every bench simulates), `make layout-check` (signoff/ring.toml alone), `make datasheet` (docs/datasheet.md from the last whole run of both configurations), `make duty` (the duty bench: the free ring through the output buffer, 20 mismatch samples,
@@ -180,7 +174,7 @@ benches), `make reset-test` (prints `reset_x = N`), `make lint` (Verilator -Wall
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, header comments giving topology, ports and sizes |
 | rtl/ | the logic, one module a file |
-| benches/ | block benches (`*.sp`), the command benches (`bands.py`, `loop.py`, `modelbench.py`, `agree.py`, `logicbench.py`, `flowbench.py`, `injection.py`), the block checks `bank.py` (the band bank's binary weights; `--drawn` on the drawn ring's extraction) and `dacfilter.py` (the DAC filter's time constant), the behavioural stand-ins |
+| benches/ | block benches (`*.sp`), the command benches (`bands.py`, `loop.py`, `modelbench.py`, `agree.py`, `logicbench.py`, `flowbench.py`, `injection.py`), the block checks `bank.py` (the band bank's binary weights, through the extracted ring's nodes, or the schematic's bank alone under `--schematic`) and `dacfilter.py` (the DAC filter's time constant), the behavioural stand-ins |
 | scripts/measure.py | the measurements every bench figure comes from (tested in tests/test_measure.py) |
 | layout/ring.py | the ring's layout (klayout.db; `make layout` writes build/gds/mdll_ring.gds and docs/plots/ring_layout.png); `make extracted` its extraction with the parallel fingers merged, the ring's netlist in every bench; `make layout-check` signoff/ring.toml alone; layout/ring_test.toml: one stage and one MIM unit |
 | scripts/net_caps.py | a net's capacitance in an extracted netlist (tested in tests/test_net_caps.py) |
@@ -196,7 +190,7 @@ Faults (signoff/mdll.toml and signoff/ring.toml, each a slip a designer could ma
 | fault | the slip | the check that must catch it |
 |---|---|---|
 | watchdog_tight_ignored | the watchdog waits for four empty DIV periods in the loop's states too, as in the band search (logic) | logic_failures (the logic bench: reference_loss_high_n10 and _low_n10 fail with it, none on the clean logic) |
-| band_bit4_weight | the band bank's bit 4 with bit 3's weight (circuit) | the band-bank bench (benches/bank.py, seconds): bit 4's switched capacitance 7.22 units against 16; band_overlap misses with it too (-17.1 % at tt -40 C) |
+| band_bit4_weight | the band bank's bit 4 drawn with bit 3's number of units, in the schematic and the layout alike (circuit; LVS still matches) | the band-bank bench (benches/bank.py, seconds) on the drawn ring's extraction: bit 4's switched capacitance 7.84 units against 16 at tt |
 | dac_filter_cap_small | the DAC's filter capacitor a hundredth of its area, a misplaced decimal point (circuit) | the DAC-filter bench (benches/dacfilter.py, seconds): the filter's time constant 7.97 ns against its 20 ns bound; cold_start misses with it too (the model, on the DAC's measured filter) |
 | ring_layout_tap_missing (signoff/ring.toml) | the n-tap strip under the ring's PMOS sections not drawn (layout) | drc (Magic's n-well tap and latch-up rules) |
 

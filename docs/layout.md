@@ -90,19 +90,26 @@ mdll_ring.area_um2; 51,184 um² before).
 
 ## What was run and what passed (now)
 
-The clean-clone CI run of commit 16e4d8a (`CI=true bash .ci/run`, docs/ci.md, The runs) ran signoff/ring.toml whole on
-this drawing: SIGNOFF OPEN, lvs open as listed (the leaf files' cw_* lines), drc, pex and the layout fault passed,
-ring_high met: f_high_mhz 1010.53 and 1046.2 at ss -40 and 125 C, 1344.87 and 1310.86 at tt, 1739.45 and 1617.9 at
-ff, as in the runs below.
+Since commit 036cd14 the ring's leaf files hold no estimated wire loads, signoff/ring.toml's lvs matches the drawing
+against them, and both configurations simulate the same extraction (`make extracted`: `signoff extract
+signoff/ring.toml mdll_ring`, then scripts/merge_parallel.py). The clean-clone CI run of commit 16e4d8a
+(`CI=true bash .ci/run`, docs/ci.md, The runs) ran signoff/ring.toml whole on the drawing of commit 308a6d9, with
+lvs then open on the leaf files' cw_* lines: drc, pex and the layout fault passed, ring_high met (f_high_mhz 1010.53
+and 1046.2 at ss -40 and 125 C, 1344.87 and 1310.86 at tt, 1739.45 and 1617.9 at ff). The drawing now (commit
+a647119: the bank's bits 0 and 1 on larger units, the stages' pfets at l = 0.15, the select latch sized for its
+wiring) passes `make layout-check ONLY=drc,lvs,pex` (drc 0 errors, lvs 2 of 2 matched, pex passed, 21,747 um²) and
+reads ring_high 1063.7 and 1099.1 MHz at ss -40 and 125 C (ring_high, below); the whole configuration runs in the
+clean-clone CI (docs/ci.md).
 
 | check | command | result |
 |---|---|---|
-| drc, kit's KLayout deck and Magic's full rules | `make layout-check ONLY=drc,lvs` (layout/ring_drawn.toml) | 0 errors, 14 s |
-| lvs against the leaf files without their cw_* lines | same | match, 2 of 2 items, 5 s |
+| drc, kit's KLayout deck and Magic's full rules (drawing of 308a6d9) | `make layout-check ONLY=drc,lvs` (then against copies of the leaf files without their cw_* lines) | 0 errors, 14 s |
+| lvs (drawing of 308a6d9, the same copies) | same | match, 2 of 2 items, 5 s |
+| drc, lvs, pex (drawing of a647119, signoff/ring.toml against circuits/) | `make layout-check ONLY=drc,lvs,pex` | drc 0 errors, lvs matched (2 of 2), pex passed |
 | the test cell (`layout/ring.py --test`) | `signoff run layout/ring_test.toml --only drc,lvs` | drc 0 errors, lvs matched |
-| layout fault ring_layout_tap_missing | on a scratch copy of the tree: `patch -p1 < tests/faults/ring_layout_tap_missing.patch`, `make -B layout`, `signoff run layout/ring_drawn.toml --only drc` | caught: drc fails (Magic: nwell.4, 2; LU.3, 277); the patch now drops the PMOS row's tap strip and the core's n-tap columns |
+| layout fault ring_layout_tap_missing | on a scratch copy of the tree: `patch -p1 < tests/faults/ring_layout_tap_missing.patch`, `make -B layout`, `signoff run layout/ring_drawn.toml --only drc` (the configuration of that time) | caught: drc fails (Magic: nwell.4, 2; LU.3, 277); the patch now drops the PMOS row's tap strip and the core's n-tap columns |
 | ring bench (ring_high) on the extracted netlist | `signoff sim signoff/ring.toml ring --corner ss --out build/signoff/lay_ring_ss` | met: 1010.5 and 1046.2 MHz at ss -40 and 125 C (at least 1000); 2 min 44 s wall |
-| whole run | `signoff run signoff/ring.toml -j 2` (7 min 5 s wall, 13 min 48 s CPU) | SIGNOFF FAIL: lock, drc, pex and faults pass (faults 1 of 1: ring_layout_tap_missing caught); lvs open (the cw_* lines, below); spec: ring_high met at all six runs (1344.9 / 1310.9 MHz tt -40 / 125 C, 1010.5 / 1046.2 ss, 1739.5 / 1617.9 ff), and its one failure is the pending row ring:spec:ring_high, under which nothing fails any more |
+| whole run, drawing of 308a6d9 | `signoff run signoff/ring.toml -j 2` (7 min 5 s wall, 13 min 48 s CPU) | SIGNOFF FAIL: lock, drc, pex and faults pass (faults 1 of 1: ring_layout_tap_missing caught); lvs open (the cw_* lines of that time); spec: ring_high met at all six runs (1344.9 / 1310.9 MHz tt -40 / 125 C, 1010.5 / 1046.2 ss, 1739.5 / 1617.9 ff), and its one failure is the pending row ring:spec:ring_high, under which nothing fails any more |
 
 ## Extracted capacitance
 
@@ -225,19 +232,16 @@ build/signoff/h8_quick/quick.py, not a bench).
 
 ## What stays open
 
-- lvs on signoff/ring.toml: the leaf files' estimated wire loads must go for the drawn ring to match: every line
-  beginning with `cw_` in circuits/mdll_ring.sp (cw_n1 .. cw_rb38), circuits/mdll_mux.sp (in mdll_mux and in its
-  gate subcircuits mdll_mux_nor2, _nand2, _nand3, _aoi21, _nand4, _oai21), circuits/mdll_stage.sp (cw_vn, cw_vp)
-  and circuits/mdll_band.sp (cw_bb0..4, cw_m0a..cw_m4b). Nothing else differs: with those lines removed the layout
-  matches. The loop's configuration (signoff/mdll.toml) simulates the same files, so it loses the estimates too
-  unless it moves to the extracted ring.
-- ring_high's margin at ss -40 C is 1% (1010.5 MHz). A schematic change would add more: the band switches at
-  half their width (0.3 um a unit, bit 0 at 0.42 um), their off drains' junctions on the bottom plates halved,
-  measured on a copy of the extracted netlist of the run above (build/lay/whatif/half12_m40: every switch
-  finger's w, ad, as, pd and ps scaled, ss -40 C): 1062.4 MHz against 1010.5, +5.1% (on the netlist of the
-  step at 991.4 MHz: 1041, +5.0%). Its cost: twice the switch's on-resistance (Ron x C about 28 ps a unit);
-  the band steps of the other bands move and must be measured again (docs/bands.md). Not made: circuits/*.sp
-  are unchanged.
+- ring_high's margin at ss -40 C is 6.4 % (1063.7 MHz, drawing of a647119); band 31 at DAC code 16 reads 987.93 and
+  995.12 MHz at ss -40 and 125 C in the band bench (docs/attempts/band31_mid_scale-2.md), 1.2 % short of the 1000 the
+  design wants there. An option not taken: the band switches at half their width (0.3 um a unit, bit 0 at 0.42 um),
+  their off drains' junctions on the bottom plates halved: +5.1 % at band 31 on a copy of the extraction of commit
+  308a6d9 (build/lay/whatif/half12_m40, ss -40 C: 1062.4 MHz against 1010.5), at twice the switch's on-resistance
+  (Ron x C about 28 ps a unit), with every band step to be measured again.
+- B0's wire couples 13.4 fF into the generator's nodes (1.8 fF of it into VCQ, most of the rest into the K legs'
+  drains; B1-B4 0.12-0.35 fF each into VCQ): B0's rising edge kicks VCQ by 3-6 mV and the odd bands settle more
+  slowly after a band change (docs/failures/bands-drawn-ring-settling-125c.md; the band bench gives them 3 ns more).
+  B0 routed away from the generator, or shielded, is not drawn.
 - The rails' resistance (above) and the wires' resistance are not extracted; the stacks' inner nodes carry their
   current in the diffusion (one contact each), the MIM units' top plates have 2 x 2 via3 each.
 - The guard ring around the core is open on the ring channel's side (tap strips below and above, tap columns
