@@ -17,8 +17,10 @@
 * Topology: n1 = mdll_mux(REF, RING, SEL, RUN); n2 = mdll_stage(n1); RING = mdll_stage(n2); mdll_band on n1, n2.
 *   Every stage (the mux too) is starved by 16 units a side (nfet w=2 l=0.5 on VCN, pfet w=4 l=0.5 on VCP),
 *   lightly: wide starve devices that need little headroom, so each node swings rail to rail in every band.
-*   The range is the band bank's (3.3-3.5x from band 0 code 0 to band 31 code 31 at tt, 2.8-4.2x over the
-*   corners); the DAC trims 7.5-32% in a band (8.5-16% at tt -40 C, 18.5-26% at tt 125 C; docs/bands.md).
+*   The range is the band bank's; the DAC trims a band by some 7-32 % (on the schematic with its estimated wire
+*   loads, before the ring was drawn: 8.5-16 % at tt -40 C, 18.5-26 % at tt 125 C). On the drawn ring, extracted
+*   (commit a647119, `signoff sim signoff/mdll.toml bands --corner ss`): 267-1087 MHz at ss, band 0 code 0 to
+*   band 31 code 31 (docs/bands.md).
 * Starve current: I_VCN = (46/28) x I_gen into the VCN diode (2 starve units), so a starve unit carries
 *   I_gen x 46/56, and a stage's limit is 16 units, I_gen x 13.1 (46, not 40: with the mux's select latch and
 *   separate stacks the fastest band read 975 MHz at ss -40 C at 40, docs/failures/ring-mux-latch-speed.md).
