@@ -222,6 +222,11 @@ lock detector: logic_failures 3, logic_cases 22, reset_unknown 0 (docs/failures/
 With the parameters of the drawn ring of d0bfccc (the extraction of 20:30, stage pfets 0.2 um; `--out
 build/signoff/h6_params`, 1218 CPU s, 10:54 wall) it passed every case: logic_failures 0, logic_cases 22 (`--out
 build/signoff/h6_logic`, 56.5 CPU s, 73 s wall), as with the schematic's (0 and 22 in the CI run of 3253da9).
+The file committed now is that of commit a647119 (the select latch sized for its drawn wiring: `signoff sim
+signoff/mdll.toml model_params --corner tt --out build/signoff/lead_params` on a worktree of a647119, 1823 s of
+block simulations, 954 s wall beside three other runs, then scripts/model_params.py there): with it the logic bench
+(`signoff sim signoff/mdll.toml logic --out build/signoff/lead_logic`, 39 s wall) passes every case:
+logic_failures 0, logic_cases 22, reset_unknown 0.
 
 ### On the schematic
 

@@ -27,3 +27,8 @@ the schematic's parameters of commit cbf18c8 (the clean-clone CI of 3253da9: 22 
 appears; whether the lock detector's block rules or the plant's gain at that band and code is to change is not
 found yet. Nothing was changed: the parameter file holds the c4155f1 ring's figures and the row logic_failures
 misses with it.
+**Since:** the parameter file of commit a647119's drawn ring (the select latch sized for its drawn wiring, the
+ring some 2-8 % slower than c4155f1's) is the one committed; with it every one of the 22 cases passes (`signoff sim
+signoff/mdll.toml logic --out build/signoff/lead_logic`, docs/model.md). The c4155f1 ring's limit cycle is not
+explained; the lock detector's behaviour near the bottom of the code range stays to be checked when the plant's
+span is reworked.
