@@ -121,7 +121,9 @@ STEP_RULE = 50               # time points a ring cycle, at least, where frequen
 DJ_STEP_RULE = 200           # time points a ring cycle, at least, in the window that dj_pp_ps reads
 PACE_STEP = 0.102            # a pacer's mean step times its frequency (three phases on PACE_C at PACE_AMPLITUDE, trtol 1)
 PACE_C, PACE_AMPLITUDE = 1e-18, 3e3   # its charge, 3e-15 C, ten times the least that drives the error control
-PACE_A = 5.5                 # pacer A: a step of about 0.102 / (5.5 f_nom), some 54 a ring cycle, while the ring runs
+PACE_A = 6.2                 # pacer A: a step of about 0.102 / (6.2 f_nom), some 61 a nominal ring cycle, while the ring
+                             # runs: 50 still in a cycle 18 % short (at 5.5, some 54, the drawn ring's unlocked loop at ss,
+                             # N = 10 had 49 in an injected cycle of 878 ps: docs/failures/loop-pacer-short-cycle.md)
 PACE_B = 22.0                # pacer B: some 215 a ring cycle, in the det_jitter window only when it can be read
 PACE_EDGE = 0.3e-9           # the pacers' tanh windows (their gate is below 1e-7 from 2.4 ns outside a window)
 PACED_TMAX = 0.25e-9         # the largest step of the paced decks: the error control takes the stopped spans

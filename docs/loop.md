@@ -73,7 +73,7 @@ devices, not part of the IP (benches/loop.py pacer()). The runs below (v1 to v3)
 g(t) sin(2 pi f t) and g(t) cos(2 pi f t), each across its own 1 pF to ground and connected to nothing else; the
 truncation-error control then takes a step of about 0.052 / f (at most about 0.067 / f) wherever the gate g is
 not tiny, and the largest step elsewhere, but rejects 27-35 % of its steps (the step follows the sine's phase).
-The bench now has three phases, 3 kV on 1 aF each (PACE_STEP 0.102 / f, PACE_A = 5.5 / T and PACE_B = 22 / T for
+The bench now has three phases, 3 kV on 1 aF each (PACE_STEP 0.102 / f, PACE_A = 5.5 / T (6.2 / T since the drawn ring: docs/failures/loop-pacer-short-cycle.md) and PACE_B = 22 / T for
 the same points a cycle; docs/ci.md, The step pacer): on the paced probe deck at tt, N = 10 (presets given, band 27,
 code 14; scratch harness calling loop.phase_probe) 2552 time points against 2588, the fewest and the median in a
 ring cycle 54 and 55 in both, t0 75.1907 against 75.1991 ns, and 38.9 against 63.1 CPU seconds; on a copy of the
