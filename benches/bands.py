@@ -11,10 +11,11 @@ For each DAC code (0 and 31), in a deck of its own (the two decks run side by si
   1. solves one operating point with RUN = 0 (the ring stopped at its fixed phase, n1 high, n2 low, RING high, the
      mux's latches released: an .ic holds these, so the point has one solution) and EN = 1, so the bias, the
      DAC's string and filter (VCTRL under the ring's DC load) and the ring's generator (enabled by EN) are at
-     their running levels. Source stepping is off; the point is plain
-     Newton or ngspice's gmin stepping (plain Newton does not converge on the DAC at -40 C), never the
-     pseudo-transient (it can end off the DC solution); the bench checks VCTRL against the DAC's own tap and
-     the log says which method converged (docs/failures/bands-op-dac-cold.md);
+     their running levels. The point is plain Newton, ngspice's gmin stepping (plain Newton does not
+     converge on the DAC at -40 C) or its source stepping (the mid-scale deck at ff -40 C on the drawn ring,
+     where both gmin steppings fail), all DC solutions, never the pseudo-transient (it can end off the DC
+     solution); the bench checks VCTRL against the DAC's own tap and the log says which method converged
+     (docs/failures/bands-op-dac-cold.md, bands-op-mid-ff.md);
   2. raises RUN at 1 ns and runs one transient through bands 0..31 in turn, SLOT (22 ns) each: the band
      code steps (through kit buffers, as the band search steps it) at the start of a slot, the ring settles for
      10 ns, two 4 ns windows follow, and 4 ns are left before the next change (a window must end at least one
@@ -201,7 +202,7 @@ def deck(corner, code, mid=False):
     vdd = corner.vdd
     lines = [f"* transistor band bench at {corner.name}, {vdd} V, {corner.temp} C",
              f".include {corner.header}", f".include {corner.netlist}", f".include {mb.STDCELLS}",
-             ".option method=trap klu srcsteps=0"]
+             ".option method=trap klu"]
     lines += mb.supplies(vdd)
     # the reference held high: a DC level behind the source's 50 ohm, squared by the kit inverter
     lines += [f"vrefsrc refsrc 0 0", f"rrefsrc refsrc refin {mb.REF_SOURCE_OHM}",
@@ -316,11 +317,13 @@ def read_slot(time, rises, slot):
 
 
 def check_operating_points(log, codes=CODES):
-    """Each code's operating point: plain Newton, or ngspice's gmin stepping, never the pseudo-transient.
+    """Each code's operating point: plain Newton, ngspice's gmin stepping or its source stepping (DC solutions
+    all), never the pseudo-transient.
 
     The pseudo-transient operating point can end away from the DC solution (a short one left VCTRL at 13 mV
     instead of 0.479 V at ff -40 C, docs/failures/bands-op-dac-cold.md), so it is refused. The DC solution
     is also checked: VCTRL within 30 mV of the DAC's tap (the filter carries only the ring's DC load).
+    Returns (plain Newton, gmin stepping, source stepping) counts over the codes, and prints them.
     """
     done = len(re.findall(r"^code \d+: transient done", log, flags=re.M))
     if done != len(codes):
@@ -331,10 +334,17 @@ def check_operating_points(log, codes=CODES):
                                         log, flags=re.M):
         if abs(float(vctrl) - float(tout)) > 0.03:
             raise mb.BenchError(f"code {code}: VCTRL {vctrl} V against the DAC's tap {tout} V: not a DC solution")
+    printed = len(re.findall(r"^code \d+ operating point:", log, flags=re.M))
+    if printed != len(codes):
+        raise mb.BenchError(f"{printed} of {len(codes)} operating points printed")
     segments = re.split(r"^code \d+ operating point:.*$", log, flags=re.M)[:len(codes)]
-    stepped = sum("gmin stepping" in segment for segment in segments)
-    print(f"operating point: {len(codes) - stepped} of {len(codes)} by plain Newton, {stepped} by ngspice's gmin "
-          "stepping (plain Newton does not converge on the DAC at some corners at -40 C); each checked against the DAC's tap")
+    source = sum("source stepping completed" in segment.lower() for segment in segments)
+    stepped = sum("gmin stepping" in segment.lower() for segment in segments) - source
+    newton = len(codes) - stepped - source
+    print(f"operating point: {newton} of {len(codes)} by plain Newton, {stepped} by ngspice's gmin stepping, "
+          f"{source} by its source stepping (plain Newton does not converge on the DAC at some corners at -40 C); "
+          "each checked against the DAC's tap")
+    return newton, stepped, source
 
 
 def main():

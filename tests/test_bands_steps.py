@@ -198,3 +198,35 @@ def test_band_pwl_steps_each_bit_at_its_bands_starts():
     assert b0[:3] == [(pytest.approx(22e-9), 1.8), (pytest.approx(47e-9), 0.0), (pytest.approx(69e-9), 1.8)]
     # B4 once, up at band 16 (its start: 16 slots and the odd bands 1..15's extra, 376 ns)
     assert edges(bands.band_pwl(4, 1.8)) == [(pytest.approx(376e-9), 1.8)]
+
+
+def op_log(code, notes, vctrl=0.69, tout=0.69):
+    return (notes + f"\ncode {code} operating point: vctrl {vctrl} vbn 0.6 vbp 1.1 tout {tout} vcn 0.5\n"
+            f"code {code}: transient done\n")
+
+
+def test_operating_points_count_newton_gmin_and_source_stepping():
+    newton = ""
+    gmin = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed"
+    source = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+              "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+              "Note: Starting source stepping\nNote: Source stepping completed")
+    log = op_log(0, newton) + op_log(31, gmin) + op_log(16, source)
+    assert bands.check_operating_points(log, (0, 31, 16)) == (1, 1, 1)
+    # the same counts in another order: each deck's notes are its own
+    log = op_log(0, source) + op_log(31, newton) + op_log(16, gmin)
+    assert bands.check_operating_points(log, (0, 31, 16)) == (1, 1, 1)
+
+
+def test_operating_points_refuse_the_pseudo_transient_an_off_tap_vctrl_and_a_missing_point():
+    pseudo = "Warning: True gmin stepping failed\nNote: Transient op started\nNote: Transient op finished successfully"
+    with pytest.raises(bands.mb.BenchError, match="pseudo-transient"):
+        bands.check_operating_points(op_log(0, "") + op_log(31, pseudo), (0, 31))
+    with pytest.raises(bands.mb.BenchError, match="not a DC solution"):
+        bands.check_operating_points(op_log(0, "", vctrl=0.013, tout=0.479) + op_log(31, ""), (0, 31))
+    with pytest.raises(bands.mb.BenchError):
+        bands.check_operating_points(op_log(0, ""), (0, 31))
+    # a deck whose operating point line is missing, though its transient finished
+    garbled = op_log(0, "") + "code 31: transient done\n"
+    with pytest.raises(bands.mb.BenchError, match="operating points printed"):
+        bands.check_operating_points(garbled, (0, 31))
