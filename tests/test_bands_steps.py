@@ -230,3 +230,11 @@ def test_operating_points_refuse_the_pseudo_transient_an_off_tap_vctrl_and_a_mis
     garbled = op_log(0, "") + "code 31: transient done\n"
     with pytest.raises(bands.mb.BenchError, match="operating points printed"):
         bands.check_operating_points(garbled, (0, 31))
+
+
+def test_the_mid_scale_deck_runs_at_ss_only():
+    assert bands.runs_mid("ss") is True
+    assert bands.runs_mid("tt") is False and bands.runs_mid("ff") is False
+    # the operating-point check then expects the two code decks alone
+    log = op_log(0, "") + op_log(31, "")
+    assert bands.check_operating_points(log, bands.CODES) == (2, 0, 0)

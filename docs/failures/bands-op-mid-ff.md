@@ -9,9 +9,15 @@ data pfets at l = 0.15, not taken), then the same operating point alone on a6471
 (VCTRL 0.694147 V against the tap's 0.695519 V).
 **Cause:** not isolated further; band 31 with the latch's larger gates at -40 C, where the DAC already keeps plain
 Newton from converging (docs/failures/bands-op-dac-cold.md).
-**Fix (bench):** source stepping on in the band decks (benches/bands.py): ngspice's sequence is plain Newton, gmin
-stepping, source stepping, then the pseudo-transient, and the bench still refuses the last. On the deck's
-operating point alone (ngspice 45, one thread, the deck's control cut to `op`), source stepping completed with
-VCTRL 0.6946197 V against the tap's 0.6941963 V, the pseudo-transient's own 0.6946178 V. check_operating_points
-counts the three methods, and fails on a missing operating point (tests/test_bands_steps.py). The whole band bench
-at ff -40 C was not rerun with the fix before the clean-clone CI, which runs it at every corner.
+**First fix tried (bench, commit 02cc7e0), not enough:** source stepping on in the band decks. On the deck's
+operating point alone without the run's .spiceinit, source stepping completed (VCTRL 0.6946197 V against the tap's
+0.6941963 V); in the bench (`signoff sim signoff/mdll.toml bands --corner ff --at temp=-40 --out
+build/signoff/lead_ffm40`, commit 02cc7e0) and on the same deck with the run's .spiceinit (ngbehavior=hsa) source
+stepping failed as well, and the run was refused again. Neither more gmin steps (gminsteps=100, spice3 gmin
+stepping), itl1=500, source steps of 20 or 100, rshunt=1e12, nor the Sparse solver in place of KLU converged it;
+nor band 0 or band 16 at code 16 (so it is code 16, the DAC's mid-scale, not band 31). The code decks (codes 0
+and 31) converge by gmin stepping.
+**Fix (bench, for now):** the mid-scale deck runs at ss only (benches/bands.py, MID_CORNERS), where its figure
+is judged; at tt and ff the bench prints that f_b31_c16_mhz is not run, and signoff/pending holds the open item
+(bands_mid_op). Source stepping stays allowed; the pseudo-transient stays refused. Open: an operating point that
+converges at DAC code 16 at ff -40 C with the latch of commit a647119 (the DAC's and the latch's nodes at -40 C).
