@@ -39,7 +39,7 @@ within the bank bench's 10 % (bits 0 and 1 on larger MIM units for their fixed b
 the stages' pfets at the minimum length and the mux's select latch sized for its drawn wiring, so that the
 reference at the window's centre is injected cleanly again (-0.095 T to +0.51 T at tt, 4.4 ps short at the
 quantizer's flip: docs/injection.md).
-Met: the band rows (range_low, range_high, band_overlap); the reference-loss flag and the holdover in the loop
+Met: the band rows (range_low, range_high, band_overlap) at five of the six band runs, not measured at ff -40 C, where the band bench's operating point at DAC code 31 falls back to the pseudo-transient on this drawing (docs/failures/bands-op-mid-ff.md); the reference-loss flag and the holdover in the loop
 bench; the model's cold start; the logic bench's cases, its case count and its reset test (docs/logic.md); the
 flow's rows. The injection is a clean phase reset: the mux's own select latch opens on the ring's fall and closes
 once the reference has taken the mux. Not met yet, with the reasons in signoff/pending: the transistor loop does
@@ -54,37 +54,38 @@ and standby_power are missed (docs/duty.md).
 ## Results
 
 <!-- RESULTS BEGIN (written by scripts/readme_results.py) -->
-Made by `CI=true bash .ci/run on a clean clone (make test)` at commit 16e4d8a (the whole `signoff run signoff/mdll.toml`); every status is
-signoff's own. 'schematic' is the transistor netlists of circuits/ with estimated wire loads; no row
-comes from an extracted layout yet; the model rows (cold_start, wake, jitter, model_agreement) come from
-the Python time-step model on this corner's block simulations (jitter: an estimate from device noise).
+Made by `CI=true bash .ci/run on a clean clone (make test)` at commit f0494cc (the whole `signoff run signoff/mdll.toml`); every status is
+signoff's own. 'Netlist': 'extracted ring' is the drawn ring's extraction (mdll_ring: mux, stages, band
+bank and generator, layout/ring.py) with the schematics of the other blocks (circuits/, with their
+estimated wire loads); the model rows come from the Python time-step model on this corner's block
+simulations (jitter: an estimate from device noise); 'RTL' the logic's simulation; 'routed logic' the flow.
 
-| row | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|---|
-| range_low | lowest frequency: slowest band at the lowest DAC code | at most 800 | 697.54 | MHz | ff temp=-40 | 266.85 | 697.54 | met on the schematic |
-| range_high | highest frequency: fastest band at the highest DAC code | at least 1000 | 1023.4 | MHz | ss temp=-40 | 1023.4 | 1799.1 | met on the schematic |
-| band_overlap | least overlap of any two adjacent bands, (f_max of band k - f_min of band k+1) / f_min of band k+1 | at least 5 | 6.2962 | % | ff temp=-40 | 6.2962 | 24.04 | met on the schematic |
-| lock_typical | reference cycles from the start (preset codes, ring a quarter period off) until the injected cycle's period error stays within 15 ps | at most 50 |  | cycles |  |  |  | not measured |
-| lock_corners | the same lock at every corner, at both ends of the multiplication | at most 50 |  | cycles |  |  |  | not measured |
-| relock | reference cycles from injection re-enable after wake until the injected cycle's period error stays within 15 ps | at most 12 |  | cycles |  |  |  | not measured |
-| det_jitter | reference-rate deterministic jitter after lock, before trim: peak-to-peak spread of the output periods over 20 reference cycles | at most 30 |  | ps |  |  |  | not measured |
-| min_phase | shortest high or low phase at the output, as a share of the nominal period, through standby entry, wake and reference loss | at least 40 | 26.421 | % | ss nsel=10 | 26.421 | 45.298 | missed on the schematic |
-| refloss_flag | nominal reference periods from the last reference edge until reference loss is flagged | at most 4 | 3.7005 | cycles | tt nsel=8 | 3.1736 | 3.7005 | met on the schematic |
-| holdover | largest output frequency error on frozen codes after reference loss, as a share of N times the reference | at most 3 | 0.89644 | % | ss nsel=8 | 0.3177 | 0.89644 | met on the schematic |
-| power | supply power while locked at 1.0 GHz, output buffer and logic's analog interface included | at most 12 |  | mW |  |  |  | not measured |
-| standby_power | supply power in standby | at most 50 | 189.54 | uW | tt nsel=10 | 189.54 | 189.54 | missed on the schematic (stretch) |
-| cold_start | power-up to lock, band search included, worst of N = 8, 9 and 10 | at most 20 | 9.48 | us | tt | 9.39 | 9.48 | met on the schematic |
-| wake | standby release to lock on retained codes, worst of N = 8, 9 and 10 | at most 1 | 1.3575 | us | ss | 0.53751 | 1.3575 | missed on the schematic |
-| jitter | integrated rms jitter, 100 kHz to 50 MHz, at 1.0 GHz: an estimate from device noise (.noise and impulse-sensitivity runs), not a noise simulation | at most 8 | 24.48 | ps | tt | 24.48 | 24.48 | missed on the schematic |
-| model_agreement | the model's settling time after a phase step against the transistors', as a share of the transistors'; the step is in the quantizer's phase error (the phase the ring gathers over its N-1 free-running cycles), made by a DAC code kick | at most 20 |  | % |  |  |  | not measured |
-| duty | output duty cycle under mismatch, ring and buffer bench | at least 48, at most 52 | 41.021 | % | tt, 3sigma of 20 samples | 41.021 | 51.729 | missed on the schematic (stretch) |
-| logic_failures | failed cases of the self-checking bench that closes the logic's loops around the model, a calibration that can't succeed among them | at most 0 | 0 | cases | tt | 0 | 0 | met |
-| logic_cases | self-checking cases run: cold start with band search, wake, standby, reference loss, lock detection, a failed calibration | at least 6 | 22 | cases | tt | 22 | 22 | met |
-| reset_unknown | output bits unknown after reset, Icarus reset test | at most 0 | 0 | bits | tt | 0 | 0 | met |
-| flow_setup | worst setup slack of the routed logic at the slow and fast corners, 5% derate | at least 0 | 0.1268 | ns | tt | 0.1268 | 0.1268 | met |
-| flow_hold | worst hold slack of the routed logic at the slow and fast corners, 5% derate | at least 0 | 0.1089 | ns | tt | 0.1089 | 0.1089 | met |
-| flow_violations | detailed-route DRC and antenna violations of the routed logic | at most 0 | 0 | markers | tt | 0 | 0 | met |
-| flow_derate | on-chip derate that the flow's timing applied, early and late, on cells and nets | at least 5 | 5 | % | tt | 5 | 5 | met |
+| row | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|---|
+| range_low | lowest frequency: slowest band at the lowest DAC code | at most 800 |  | MHz |  |  |  | not measured | extracted ring |
+| range_high | highest frequency: fastest band at the highest DAC code | at least 1000 |  | MHz |  |  |  | not measured | extracted ring |
+| band_overlap | least overlap of any two adjacent bands, (f_max of band k - f_min of band k+1) / f_min of band k+1 | at least 5 |  | % |  |  |  | not measured | extracted ring |
+| lock_typical | reference cycles from the start (preset codes, ring a quarter period off) until the injected cycle's period error stays within 15 ps | at most 50 |  | cycles |  |  |  | not measured | extracted ring |
+| lock_corners | the same lock at every corner, at both ends of the multiplication | at most 50 |  | cycles |  |  |  | not measured | extracted ring |
+| relock | reference cycles from injection re-enable after wake until the injected cycle's period error stays within 15 ps | at most 12 |  | cycles |  |  |  | not measured | extracted ring |
+| det_jitter | reference-rate deterministic jitter after lock, before trim: peak-to-peak spread of the output periods over 20 reference cycles | at most 30 |  | ps |  |  |  | not measured | extracted ring |
+| min_phase | shortest high or low phase at the output, as a share of the nominal period, through standby entry, wake and reference loss | at least 40 | 21.35 | % | ss nsel=10 | 21.35 | 38.765 | missed on the schematic | extracted ring |
+| refloss_flag | nominal reference periods from the last reference edge until reference loss is flagged | at most 4 | 3.7336 | cycles | tt nsel=8 | 3.1216 | 3.7336 | met on the schematic | extracted ring |
+| holdover | largest output frequency error on frozen codes after reference loss, as a share of N times the reference | at most 3 | 1.9499 | % | ss nsel=10 | 0.36763 | 1.9499 | met on the schematic | extracted ring |
+| power | supply power while locked at 1.0 GHz, output buffer and logic's analog interface included | at most 12 |  | mW |  |  |  | not measured | extracted ring |
+| standby_power | supply power in standby | at most 50 | 221.71 | uW | tt nsel=10 | 221.71 | 221.71 | missed on the schematic (stretch) | extracted ring |
+| cold_start | power-up to lock, band search included, worst of N = 8, 9 and 10 | at most 20 | 9.51 | us | tt | 9.16 | 9.51 | met on the schematic | model (block simulations with the extracted ring) |
+| wake | standby release to lock on retained codes, worst of N = 8, 9 and 10 | at most 1 | 1.6075 | us | ss | 0.54751 | 1.6075 | missed on the schematic | model (block simulations with the extracted ring) |
+| jitter | integrated rms jitter, 100 kHz to 50 MHz, at 1.0 GHz: an estimate from device noise (.noise and impulse-sensitivity runs), not a noise simulation | at most 8 | 21.619 | ps | tt | 21.619 | 21.619 | missed on the schematic | model (block simulations with the extracted ring) |
+| model_agreement | the model's settling time after a phase step against the transistors', as a share of the transistors'; the step is in the quantizer's phase error (the phase the ring gathers over its N-1 free-running cycles), made by a DAC code kick | at most 20 |  | % |  |  |  | not measured | extracted ring, and the model |
+| duty | output duty cycle under mismatch, ring and buffer bench | at least 48, at most 52 | 39.071 | % | tt, 3sigma of 20 samples | 39.071 | 47.909 | missed on the schematic (stretch) | extracted ring |
+| logic_failures | failed cases of the self-checking bench that closes the logic's loops around the model, a calibration that can't succeed among them | at most 0 | 0 | cases | tt | 0 | 0 | met | RTL |
+| logic_cases | self-checking cases run: cold start with band search, wake, standby, reference loss, lock detection, a failed calibration | at least 6 | 22 | cases | tt | 22 | 22 | met | RTL |
+| reset_unknown | output bits unknown after reset, Icarus reset test | at most 0 | 0 | bits | tt | 0 | 0 | met | RTL |
+| flow_setup | worst setup slack of the routed logic at the slow and fast corners, 5% derate | at least 0 | 0.1268 | ns | tt | 0.1268 | 0.1268 | met | routed logic |
+| flow_hold | worst hold slack of the routed logic at the slow and fast corners, 5% derate | at least 0 | 0.1089 | ns | tt | 0.1089 | 0.1089 | met | routed logic |
+| flow_violations | detailed-route DRC and antenna violations of the routed logic | at most 0 | 0 | markers | tt | 0 | 0 | met | routed logic |
+| flow_derate | on-chip derate that the flow's timing applied, early and late, on cells and nets | at least 5 | 5 | % | tt | 5 | 5 | met | routed logic |
 <!-- RESULTS END -->
 
 Every figure above is printed by `signoff run signoff/mdll.toml` (the CI run named under the table). signoff's
@@ -110,7 +111,7 @@ minutes; the report (both logs, both verdicts, signoff/pending) is printed whate
 status. The circuit faults are caught by block checks of seconds (benches/bank.py, benches/dacfilter.py); decks keep
 only the vectors they write, and every bench counts its own time points a ring cycle and fails under the step rules
 (docs/ci.md). CI's time is set by the sum of its simulations over what this machine's eight busy cores deliver, and
-the ten closed-loop transistor runs are the largest part of it. The clean-clone run of commit 3253da9 was green
+the ten closed-loop transistor runs are the largest part of it. The clean-clone run of commit f0494cc, the first with every bench on the drawn ring's extraction, took some **4930 s** (the IP's check 4862 s; 31,121 CPU s, as many as on the schematic ring) and was **red**: the band run at ff -40 C was refused (its operating point at DAC code 31), the three band rows' only miss, which signoff/pending has listed since; every other failing row was on the list, the drawn ring's configuration SIGNOFF PASS (docs/ci.md, The runs). The clean-clone run of commit 3253da9 was green
 in **4950 s** (both verdicts SIGNOFF OPEN, its faults caught; the loop runs at N = 8 and 10 ended 4005-4852 s in, over
 60 % of their budgets). The clean-clone run of commit 16e4d8a
 (`CI=true bash .ci/run`, 8 cores, empty HOME) was green in **5559 s** (93 minutes; the IP's specification check 5473 s),
