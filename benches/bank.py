@@ -69,12 +69,12 @@ def deck(corner):
     return lines + control_lines(vdd)
 
 
-# The mux's latches released, as in the stopped ring (mdllbench.stopped_state's levels, in units of VDD), held by a
+# The mux's latches released, as in the stopped ring (mdllbench.MUX_STOPPED, stopped_state's levels, in units of VDD), held by a
 # .nodeset at every code's operating point. outb is left out: it follows n1, which the probe holds at VDD / 2, and
 # sits at about 1.3 V there, high enough that the run latch (runeb = NOT(outb rune + RUN)) keeps either state: in a
 # deck without the nodeset the solver found it set at one code of the run at ss 125 C (rune high, the feedback
 # stack on n1: some 35 fF more on n1 at that code alone).
-RELEASED = {"sm": 0, "hb": 1, "smx": 0, "smi": 1, "smbx": 1, "smbr": 0, "rune": 0, "runeb": 1, "st": 0, "stb": 1}
+RELEASED = {name: level for name, level in mb.MUX_STOPPED.items() if name != "outb"}
 
 
 def released_nodeset(vdd, flat):

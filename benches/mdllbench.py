@@ -96,6 +96,12 @@ def mux_net(name, flat):
     return f"xmux_{name}" if flat else f"xmux.{name}"
 
 
+# The mux's nets in the stopped, released state (RUN = 0, the select latch, run latch and start flag at 0), in
+# units of VDD: stopped_state's .ic, and the band-bank bench's .nodeset (benches/bank.py, without outb).
+MUX_STOPPED = {"sm": 0, "hb": 1, "smx": 0, "smi": 1, "smbx": 1, "smbr": 0, "rune": 0, "runeb": 1, "st": 0, "stb": 1,
+               "outb": 0}
+
+
 def stopped_state(vdd, flat):
     """An .ic of the core's stopped state (RUN = 0): the ring at its fixed phase (n1 high, n2 low, RING high) and
     the mux's latches released (select latch, run latch and start flag at 0). The operating point is solved with
@@ -103,10 +109,8 @@ def stopped_state(vdd, flat):
     the ring also have a second solution (the latch set, the ring at its mid-rail balance), which the solver
     found at ff with a .nodeset alone. At t = 0 the nodes are released in a state consistent with RUN = 0.
     flat: the mux's nets as the drawn ring's extraction names them (ring_flat), else the schematic's."""
-    mux = {"sm": 0, "hb": vdd, "smx": 0, "smi": vdd, "smbx": vdd, "smbr": 0, "rune": 0, "runeb": vdd, "st": 0,
-           "stb": vdd, "outb": 0}
     nodes = {"xcore.xring.n1": vdd, "xcore.xring.n2": 0, "xcore.ring": vdd}
-    nodes.update({f"xcore.xring.{mux_net(name, flat)}": value for name, value in mux.items()})
+    nodes.update({f"xcore.xring.{mux_net(name, flat)}": level * vdd for name, level in MUX_STOPPED.items()})
     return ".ic " + " ".join(f"v({node})={value:g}" for node, value in nodes.items())
 
 
