@@ -97,7 +97,7 @@ run folder build/signoff/mdll/spec/flow/tt of that clone; 1853 s wall beside the
 
 The figures below are of the earlier runs, kept as history.
 
-Run `signoff sim signoff/mdll.toml flow --out /work/runs/flow2_flow` at commit 7037199 (routed and extracted
+Run `signoff sim signoff/mdll.toml flow --out runs/flow2_flow` (runs/: a folder outside the tree) at commit 7037199 (routed and extracted
 layout; slow and fast Liberty corners; 2 OpenROAD threads, with other simulations on the machine), after the
 RTL's register stages (below, "What missed and what was changed"):
 

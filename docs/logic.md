@@ -477,7 +477,7 @@ logic_failures, logic_cases and reset_unknown met. No bound, limit or case count
 | cal_fail_reference_under_every_band, _over_ | pass | cal_fail at 41 and 397 |
 | every case (check_pins) | pass | n1 n0, cnt_rstb and rdata (CTRL = nsel from cycle 4) as they must be; no X or Z read |
 
-**The fault**, on this logic: the project copied to /tmp/h1_fault (build/ left out), `patch -p1 <
+**The fault**, on this logic: the project copied to a scratch folder outside the tree (build/ left out), `patch -p1 <
 tests/faults/watchdog_tight_ignored.patch`, `python3 benches/logicbench.py` there (37 s wall): failures = 2 of 22,
 reference_loss_high_n10 and reference_loss_low_n10 (ref_lost 6.61 and 6.41 periods after the last edge, past 4),
 while the clean logic fails none: the [[fault]] entry (fails = "spec:logic_failures") can now count as caught.
@@ -494,11 +494,11 @@ again on that run's params.json with the RTL of commit 106261b: cold 9.210, 8.67
 0.6675, 0.5775 us at N = 8, 9, 10. So the hold leaves every cold start and the wakes at N = 8 and 10 as they
 were and brings the wake at N = 9 from 0.6675 to 0.6075 us; the rest of the difference is the parameters.
 
-Before the hold: `signoff sim signoff/mdll.toml logic --out /work/runs/flow2_logic` at commit 7037199 (the register
+Before the hold: `signoff sim signoff/mdll.toml logic --out runs/flow2_logic` (runs/: a folder outside the tree) at commit 7037199 (the register
 stages), the model's plant with the parameters measured on the schematic at tt
 (tests/cases/model_params_tt.json), 46 s wall on 8 shared cores: **failures = 1, cases = 22, reset_x = 0**.
 The row logic_failures is missed (one case); logic_cases and reset_unknown are met. The same bench at commit
-c7a0bb7 (before the stages; `--out /work/runs/flow2_logic_base`) also gave failures = 1 of 22, the same case,
+c7a0bb7 (before the stages; `--out runs/flow2_logic_base`) also gave failures = 1 of 22, the same case,
 for another reason (below).
 
 | case | result | what the record shows (at c7a0bb7 in brackets) |
@@ -537,7 +537,7 @@ the flag's time instead. The register stages leave the acquisition and the lock 
 were; the false capture is the acquisition's own weakness after a reference loss, met here at another phase.
 
 **The model bench with the register stages**: `signoff sim signoff/mdll.toml model --corner tt --out
-/work/runs/flow2_model` at commit 7037199 (the model, on block parameters from its own simulations of the
+runs/flow2_model` at commit 7037199 (the model, on block parameters from its own simulations of the
 schematic at tt; the RTL through cocotb; 27 min wall beside the loop bench): cold_start_us = 9.48 (worst
 N = 10; N = 8 9.21, N = 9 8.73) and wake_us = 0.697 (worst N = 10; N = 8 0.538, N = 9 0.687), both rows met,
 against 9.28 and 0.677 us before the stages: 20 and 2 reference cycles later, the search's two cycles a band
@@ -545,7 +545,7 @@ and a code trial, the lock detector's one, and the count's phase in the search's
 (24.48 ps) does not depend on the logic.
 
 **The closed-loop transistor bench with the register stages**: `signoff sim signoff/mdll.toml loop --corner tt
---at nsel=10 --out /work/runs/flow2_loop` at commit 7037199 (schematic, the RTL co-simulated through
+--at nsel=10 --out runs/flow2_loop` at commit 7037199 (schematic, the RTL co-simulated through
 build/cosim/mdll_wrap.so rebuilt from it; 42 min wall beside the model bench): start_phase_ps 250,
 lock_final_error_ps 37.35, power_unlocked_mw 2.964, standby_uw 189.5, min_phase_pct 39.13, refloss_cycles
 3.687, holdover_pct 0.858, final_code_mean 12.55, the same figures as before the stages to the digits
