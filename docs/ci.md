@@ -166,7 +166,7 @@ Cut since the run of 05d82a5, each measured on one bench at one corner against t
 - The model bench's tune decks at a step that follows each band (1/(55 f) of the deck's fastest band): 43 % fewer
   time points in its block decks and 13 % less CPU at tt, but the model's cold start at ss moved from 9.41 us
   (met) to 29.84 us: the model's lock is that brittle to a 0.07 % change of its periods (docs/model.md, The block
-  simulations' time steps). The tune decks keep their 10 ps. Tried again at commit 2def2a6 (docs/model.md, Tried
+  simulations' time steps). The tune decks keep a fixed step (10 ps then; 8 ps since commit c4155f1, benches/modelbench.py TUNE_TMAX). Tried again at commit 2def2a6 (docs/model.md, Tried
   again): the ss bench's CPU 970 against 705 s side by side, and the cliff found (isolated delta-sigma toggles near a
   whole DAC code, docs/failures/model-lock-code-fraction.md); its repair in the logic, the delta-sigma on both REF
   edges, missed the stock flow's setup at the DAC pins (docs/failures/logic-dsm-kick-adder.md), so not taken.
@@ -613,7 +613,7 @@ within its own accuracy are made (docs/attempts/ci_time-3.md); what is left is s
   that puts every tap where one device conducts) would halve it, some 10 % off every deck that holds the DAC (the
   band, loop, model, agreement and duty decks).
 - A plant that settles faster: the band slots and the presets' end points wait 15-22 ns after each change for the
-  generator, VCTRL and the bias (docs/bands.md), and the model's tune decks keep a 10 ps step because the model's
+  generator, VCTRL and the bias (docs/bands.md), and the model's tune decks keep a fixed 8 ps step (TUNE_TMAX) because the model's
   lock is brittle near a whole DAC code (docs/failures/model-lock-code-fraction.md).
 - The drawn ring in every run of the IP (not yet: every run of signoff/mdll.toml simulates the schematic ring) would
   add to every deck. Measured on the extracted deck of the drawn ring's run at tt -40 C of the clean-clone run of

@@ -68,8 +68,8 @@ period or a phase is read, 200 where jitter (a spread of periods) is. What each 
 
 | deck | reads | rule | step |
 |---|---|---|---|
-| `sweep_c16_*`, `sweep_c0_*`, `sweep_c31_*` | mean periods over a reference period | 50 | 10 ps (70 a cycle at 1.4 GHz) |
-| `start` | every period from the start (the drift fit) | 50 | 10 ps |
+| `sweep_c16_*`, `sweep_c0_*`, `sweep_c31_*` | mean periods over a reference period | 50 | 8 ps (benches/modelbench.py TUNE_TMAX, since commit c4155f1: 60 a cycle at 2.06 GHz, band 31 at code 31, ff -40 C; 10 ps before) |
+| `start` | every period from the start (the drift fit) | 50 | 8 ps (TUNE_TMAX; 10 ps before c4155f1) |
 | `dac` | VCTRL, VBN, VBP: no ring cycle (the ring is stopped) | none | 0.5 ns |
 | `tspc` | the flip offset (its own clock, no ring) | none | benches/tspc.sp's own |
 | jitter `op_*` (model/jitter.py) | mean frequency 18-24 ns | 50 | 16 ps (55 a cycle at 1.14 GHz; at 20 ps band 28 at 1.07 GHz had 46) |
@@ -98,7 +98,7 @@ whole lock attempt: at ss the cold start at N = 9 went from 7.06 us (10 ps decks
 10, met) to 29.84 us (cold_start_us 29.84, missed), and at tt the base run's parameters with every period scaled
 by 1 +- 0.0003 or 1 +- 0.0007 give cold_start_us 9.40 to 9.56 and a wake at N = 10 that does not lock within 4 us
 at 1 - 0.0007 (`signoff sim signoff/mdll.toml model --corner ss`, working trees of cf5610c with and without the
-change). A row once met must not be lost to a time step, so the tune decks keep their 10 ps until the model's
+change). A row once met must not be lost to a time step, so the tune decks keep a fixed step (10 ps then; 8 ps since commit c4155f1, for the faster ff corner) until the model's
 lock is less brittle (the plant's and the model's repairs). Found on the way, and kept in mind for any coarser
 step: after a breakpoint ngspice restarts its step at a tenth of tmax and doubles it, so the time points are
 b + 1.5 tmax + n tmax after each breakpoint b; at 20 ps the reference's corners 122.05 ns and 127 ns lie 1.5 + 246
@@ -116,7 +116,7 @@ both REF edges (a toggle half a period long, half the kick), made the model's co
 the new step; but the logic then missed setup in the stock flow by 3.67 ns, and with the kick's sum moved before the
 registers by 2.03 ns: a code launched on REF's falling edge has half a period, less the DAC pins' 2 ns output delay
 and the clock tree's 1.3 ns, to reach the pins (docs/failures/logic-dsm-kick-adder.md). The logic and the code-16
-decks' 10 ps stay as they were; the repair needs the pins' timing for a code on both edges, which the plant's
+decks' fixed step (10 ps then, 8 ps since c4155f1) stay as they were; the repair needs the pins' timing for a code on both edges, which the plant's
 redesign of the delta-sigma's timing takes up. The runs:
 
 Runs (schematic blocks, model; `signoff sim signoff/mdll.toml model --corner C --out build/signoff/h3_model_C_...`;
