@@ -39,14 +39,16 @@ within the bank bench's 10 % (bits 0 and 1 on larger MIM units for their fixed b
 the stages' pfets at the minimum length and the mux's select latch sized for its drawn wiring, so that the
 reference at the window's centre is injected cleanly again (-0.095 T to +0.51 T at tt, 4.4 ps short at the
 quantizer's flip: docs/injection.md).
-Met: the band rows (range_low, range_high, band_overlap) at five of the six band runs, not measured at ff -40 C, where the band bench's operating point at DAC code 31 falls back to the pseudo-transient on this drawing (docs/failures/bands-op-mid-ff.md); the reference-loss flag and the holdover in the loop
+In the clean-clone CI run of f0494cc (the table below), met: the reference-loss flag and the holdover in the loop
 bench; the model's cold start; the logic bench's cases, its case count and its reset test (docs/logic.md); the
-flow's rows. The injection is a clean phase reset: the mux's own select latch opens on the ring's fall and closes
-once the reference has taken the mux. Not met yet, with the reasons in signoff/pending: the transistor loop does
+flow's rows. Not measured there: the band rows (range_low, range_high, band_overlap), as the band run at ff -40 C
+was refused (its operating point at DAC code 31 falls back to the pseudo-transient: docs/failures/bands-op-mid-ff.md);
+at the other five band runs their figures are within the limits. The injection is a clean phase reset: the mux's
+own select latch opens on the ring's fall and closes once the reference has taken the mux. Not met yet, with the reasons in signoff/pending: the transistor loop does
 not lock within 50 reference cycles (one DAC LSB is worth some 75 ps at the quantizer at tt and the loop's delay is
 seven to nine samples: docs/attempts/lock_typical-4.md to -7.md), so the rows read after lock are unmeasured;
 min_phase; the model's wake at ss and its jitter estimate (the generator's V-to-I diodes' flicker); band 31 at DAC
-code 16 at 1000 MHz at ss (bands.f_b31_c16_mhz, docs/attempts/band31_mid_scale-1.md and -2.md); CI's time. The
+code 16 at 1000 MHz at ss (bands.f_b31_c16_mhz, docs/attempts/band31_mid_scale-1.md to -3.md); CI's time. The
 logic goes through the stock OpenROAD flow (flow/run.sh, sky130hd, slow and fast corners on the platform's one
 nominal RC corner, 5% derate; docs/flow.md). The stretch rows duty (48-52 % on three sigma of 20 mismatch samples)
 and standby_power are missed (docs/duty.md).
