@@ -1,5 +1,6 @@
 # agilerelockmdll: build, benches and sign-off.
-#   make lock    the main job: one closed-loop transistor run at typical, N = 10 (figures and lock transient)
+#   make lock    the main job: one closed-loop transistor run at typical, N = 10 (figures and lock transient);
+#                it fails only when the run could not run, not when a row misses
 #   make test    build everything from source, the project's own tests, then signoff run, whole
 #   make injection  the injection transfer bench at typical, N = 10 (docs/plots/injection_tt.png)
 #   make bands   the transistor band bench at typical (tuning curves); CORNER=ss for another corner
@@ -147,10 +148,17 @@ signoff: cosim layout extracted
 
 test: cosim lint rtl-test reset-test unit signoff
 
+# The main job: the loop bench at tt, N = 10 into LOCK_RUN. Whatever its rows, the recipe then prints signoff's table
+# of them (spec/table.md, signoff's status of each, with the row names), copies the run's plot to LOCK_PLOT and says
+# which rows are not met (scripts/lock_report.py). It exits non-zero only when the run could not run: signoff's own
+# error, no table, no figure read, a bench that says it failed, or no plot; a missed row alone exits 0.
+LOCK_RUN ?= build/signoff/lock_tt_n10
+LOCK_PLOT ?= docs/plots/lock_tt_n10.png
 lock: cosim extracted
-	mkdir -p docs/plots
-	signoff sim $(CONFIG) loop --corner tt --at nsel=10
-	cp "$$(find build/signoff/mdll.sim.loop -name loop_n10.png -newer $(COSIM) | head -1)" docs/plots/lock_tt_n10.png
+	status=0
+	signoff sim $(CONFIG) loop --corner tt --at nsel=10 --out $(LOCK_RUN) || status=$$?
+	echo "--- make lock: signoff sim exited with $$status; its rows and plot:"
+	$(PYTHON) scripts/lock_report.py $(LOCK_RUN) --sim-status $$status --plot $(LOCK_PLOT)
 
 # The injection's transfer (reference edge in, injected edge out, over the window) at N = 10; CORNER=ss for another
 injection: extracted
