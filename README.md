@@ -98,46 +98,52 @@ built stand in [signoff/pending](signoff/pending), which every CI run prints.
 
 ## Set-up
 
-    make lock     # the main job: one closed-loop transistor run at typical, N = 10, with its figures and
-                  # the lock transient (docs/plots/lock_tt_n10.png)
-    make test     # builds everything from source (the Verilator library of the logic for d_cosim, the
-                  # ring's GDS), runs the project's own tests, then `signoff run` on signoff/mdll.toml and
-                  # signoff/ring.toml, whole, prints signoff/pending, and fails unless each verdict is
-                  # SIGNOFF PASS or SIGNOFF OPEN
-
-`make test` is the test command that CI (`.ci/run`) calls. `make signoff` runs the drawn ring's configuration
-beside the IP's (with `-j 2`), and the IP's with `-j` at three times the cores (SIGNOFF_JOBS: 24 of its 41
-specification runs at once, every long chain from the start); every process has one priority and no bench chooses
-its parallelism, order or span from the machine's load; each long bench's budget and each deck's own time-out is 110
-minutes; the report (both logs, both verdicts, signoff/pending) is printed whatever the verdicts, then the exit
-status. The circuit faults are caught by block checks of seconds (benches/bank.py, benches/dacfilter.py); decks keep
-only the vectors they write, and every bench counts its own time points a ring cycle and fails under the step rules
-(docs/ci.md). CI's time is set by the sum of its simulations over what this machine's eight busy cores deliver, and
-the ten closed-loop transistor runs are the largest part of it. The clean-clone run of commit f0494cc, the first with every bench on the drawn ring's extraction, took some **4930 s** (the IP's check 4862 s; 31,121 CPU s, as many as on the schematic ring) and was **red**: the band run at ff -40 C was refused (its operating point at DAC code 31), the three band rows' only miss, which signoff/pending has listed since; every other failing row was on the list, the drawn ring's configuration SIGNOFF PASS (docs/ci.md, The runs). The clean-clone run of commit 3253da9 was green
-in **4950 s** (both verdicts SIGNOFF OPEN, its faults caught; the loop runs at N = 8 and 10 ended 4005-4852 s in, over
-60 % of their budgets). The clean-clone run of commit 16e4d8a
-(`CI=true bash .ci/run`, 8 cores, empty HOME) was green in **5559 s** (93 minutes; the IP's specification check 5473 s),
-both verdicts SIGNOFF OPEN, its faults caught; the same decks took 20-30 % more CPU that day than in the run of
-407da66 (4752 s), and the landing CI of f51e0f8 took 5464 s. All are over the 3600 s this project holds itself to
-(signoff/pending, ci_time, missed after three recorded attempts): some 30,600 CPU seconds of simulation, half of them
-the closed-loop transistor runs, on eight cores kept 81 % busy; what would bring it down is the plant's (docs/ci.md,
-What 3600 s needs). Where the time goes, deck by deck, and what was cut and
-tried: docs/ci.md. Other targets: `make bands` (the transistor band
-bench and its tuning curves, `CORNER=ss` for another corner), `make bench-ring` and likewise `bench-tspc`,
-`bench-count`, `bench-dac`, `bench-bias`, `bench-buf` (each block's own bench), `bench-bank` (the drawn band bank's bit weights on the extraction; `make bench-bank-drawn` the same in signoff/ring.toml) and `bench-dacfilter` (the block checks that catch the circuit faults), `make behavioural` (the loop
-on behavioural stand-ins, `REAL="count tspc"` to take those blocks as transistors; benches/loop_behavioural.py
-writes the deck, the signed-off loop bench's own, into build/behavioural/), `make cosim`, `make unit`,
-`make rtl-test`, `make flow` (the stock OpenROAD flow on the logic, through its bench; docs/flow.md), `make layout` (the ring's GDS and its PNG), `make extracted` (its merged extraction, which every bench simulates), `make layout-check` (signoff/ring.toml alone), `make datasheet` (docs/datasheet.md from the last whole run of both configurations), `make duty` (the duty bench: the free ring through the output buffer, 20 mismatch samples,
-`CORNER=ss` for another; the record Duty bench), `make logic` (the logic bench: the RTL through cocotb on Icarus closed around the model's
-plant, then the reset test; docs/logic.md), `make model-params` (its plant parameters, from the model bench's
-block simulations at tt, into tests/cases/model_params_tt.json), `make agree` (the agreement bench: the model,
-on the RTL through cocotb, against the transistors on a DAC code kick at N = 10; docs/model.md).
-
-The project needs these tools, which it does not build: ngspice 45 (with XSPICE d_cosim and vlnggen),
-Verilator, Icarus Verilog, Yosys, the sky130A kit under `PDK_ROOT`, Python 3 with the packages of
-requirements.txt, and **signoff**, the project's sign-off command (`signoff help`). signoff's last line is its
-verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on
+What it needs, which it does not build: ngspice 45 (with XSPICE d_cosim and vlnggen), Verilator, Icarus Verilog,
+Yosys, KLayout's Python module (in `PYTHON_EXE`), the sky130A kit under `PDK_ROOT`, the stock OpenROAD flow under
+`FLOW_HOME` (the flow bench of `make test`), Python 3 with the packages of requirements.txt, the locked limits in
+../shared/lock beside the clone, and **signoff**, the project's sign-off command (`signoff help`). signoff's last
+line is its verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on
 signoff/pending.
+
+    make lock     # the main job: one closed-loop transistor run at typical, N = 10: signoff's table of its rows,
+                  # the lock transient (docs/plots/lock_tt_n10.png) and the rows not met; it fails only when
+                  # the run could not run, not when a row misses
+    make test     # the whole CI (`.ci/run` calls it): builds everything from source, runs the project's own
+                  # tests, then `signoff run` on signoff/mdll.toml and signoff/ring.toml, whole, prints
+                  # signoff/pending, and fails unless each verdict is SIGNOFF PASS or SIGNOFF OPEN
+
+How long they take here (8 cores):
+- `make lock`: one core for some 25-32 minutes: 25.5 minutes wall and 1508 CPU s beside six to eight other
+  simulations (`signoff sim signoff/mdll.toml loop --corner tt --at nsel=10`, working tree of commit 036cd14, drawn
+  ring extracted: docs/loop.md); 1902 CPU s as the tt, N = 10 run of the clean-clone CI run of f0494cc, among its
+  47 runs, 24 at a time (docs/ci.md, The runs). Alone on an idle machine it takes less; that was not timed.
+- `make test`: some 82-93 minutes in the last three clean-clone runs (`CI=true bash .ci/run` in a fresh clone,
+  empty HOME): some 4930 s at commit f0494cc (red: the band run at ff -40 C refused), 4950 s at 3253da9 and 5559 s
+  at 16e4d8a (green, both verdicts SIGNOFF OPEN). That is over the 3600 s this project holds itself to
+  (signoff/pending, ci_time); the runs and where their time goes: docs/ci.md.
+
+The other targets (`CORNER=ss` or `ff` for another corner where a bench takes one; typical by default):
+- `make signoff`: both configurations whole, the drawn ring's beside the IP's, both verdicts and signoff/pending (make test's last step; docs/ci.md, How the work is scheduled)
+- `make unit`: the Python unit tests (pytest on tests/)
+- `make cosim`: the logic's Verilator library for d_cosim (build/cosim/mdll_wrap.so)
+- `make rtl-test`, `make reset-test`, `make lint`, `make synth`: the logic's Icarus tests, its reset test, Verilator lint, Yosys synthesis
+- `make bands`: the transistor band bench and its tuning curves (docs/bands.md)
+- `make bench-ring` (and `bench-tspc`, `bench-count`, `bench-dac`, `bench-bias`, `bench-buf`): one block's own bench
+- `make bench-bank`, `make bench-dacfilter`: the block checks that catch the circuit faults (the drawn band bank's bit weights on the extraction; the DAC filter's time constant)
+- `make bench-bank-drawn`: the band-bank bench in signoff/ring.toml
+- `make injection`: the injection transfer bench at N = 10 (docs/plots/injection_tt.png; docs/injection.md)
+- `make behavioural`: the loop on behavioural stand-ins (`REAL="count tspc"` takes those blocks as transistors; its deck in build/behavioural/)
+- `make model`: the model bench (block simulations, then the time-step model; docs/model.md)
+- `make model-params`: the logic bench's plant parameters from the model bench's block simulations at tt (tests/cases/model_params_tt.json)
+- `make logic`: the logic bench, the RTL through cocotb on Icarus closed around the model's plant, then the reset test (docs/logic.md)
+- `make agree`: the agreement bench, the model against the transistors on a DAC code kick at N = 10 (docs/model.md)
+- `make duty`: the duty bench, the free ring through the output buffer, 20 mismatch samples (docs/duty.md)
+- `make flow`: the stock OpenROAD flow on the logic, through its bench (docs/flow.md)
+- `make layout`: the ring's layout, build/gds/mdll_ring.gds and docs/plots/ring_layout.png
+- `make extracted`: the drawn ring's extraction, parallel fingers merged, which every bench simulates
+- `make layout-check`: the drawn ring's sign-off alone (signoff/ring.toml; `ONLY=drc,lvs` for some checks)
+- `make datasheet`: docs/datasheet.md from the last whole run of both configurations
+- `make pending`: prints signoff/pending; `make clean` removes build/
 
 ## Blocks
 

@@ -186,6 +186,23 @@ Cut since the run of 05d82a5, each measured on one bench at one corner against t
 
 ## The runs
 
+In short, newest first (each run is described below); every one is over the 3600 s this project holds itself to
+(signoff/pending, ci_time, missed after three recorded attempts: docs/attempts/ci_time-1.md to -3.md):
+- f0494cc, the first with every bench on the drawn ring's extraction: some **4930 s**, **red** (the band run at ff
+  -40 C refused, its operating point at DAC code 31: the three band rows' only miss, on signoff/pending since; every
+  other failing row on the list; the drawn ring's configuration SIGNOFF PASS); 31,121 CPU s, as many as on the
+  schematic ring.
+- 3253da9: **4950 s**, green (both verdicts SIGNOFF OPEN, its faults caught); the loop runs at N = 8 and 10 ended
+  4005-4852 s in, over 60 % of their budgets.
+- 16e4d8a: **5559 s** (93 minutes; the IP's specification check 5473 s), green (both verdicts SIGNOFF OPEN, its
+  faults caught); the same decks took 20-30 % more CPU that day than in the run of 407da66.
+- 407da66: 4752 s, red (its faults' part); the landing CI of f51e0f8, on its own host: 5464 s, green
+  (docs/attempts/ci_time-2.md).
+
+CI's time is set by the sum of its simulations over what this machine's eight busy cores deliver: some 30,600 CPU s
+in the run of 407da66, half of them the closed-loop transistor runs, on cores kept 81 % busy; what would bring it
+down is the plant's (What 3600 s needs, below).
+
 **Clean-clone run of commit f0494cc** (`HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone beside a link to
 shared/, 8 cores, nothing else on the machine but for a single loop run of a scratch worktree in its first 30
 minutes; started 23:22 UTC on 21 December, the log's last line 00:44 UTC: some 4,930 s; the IP's `signoff run` 4862 s):
