@@ -121,7 +121,7 @@ Runs: `signoff sim signoff/mdll.toml bands --corner CORNER --at temp=-40 --out b
 CPU s from /usr/bin/time (user + system of the whole command), on the shared machine (load average 4-25: the
 CPU seconds per transient Newton iteration were 3.2-3.5 ms in every run, so the iterations, which do not
 depend on the load, are the fair measure). "before": the bench of 05d82a5 (working tree of 8aefdff, unchanged),
-bandwork_base_*; "after": the working copy at its local commit f9b4307, bandwork_v3_*. Run at tt and ff -40 C only;
+bandwork_base_*; "after": the working copy at its local commit f9b4307 (not in the repository), bandwork_v3_*. Run at tt and ff -40 C only;
 ss and 125 C were not run with the changed bench.
 
 | corner | CPU s before | CPU s after | transient iterations before / after (both decks) | wall s before / after |
@@ -142,7 +142,7 @@ change (0.37 of a cycle after a rising edge, 0.73 before): the same deck with th
 read bands 16-18 -0.03 % (docs/failures/bands-dwell-memory.md). VCTRL is unchanged (0.4469 / 0.8306 V at tt,
 0.4792 / 0.8928 V at ff).
 
-The band fault (tests/faults/band_bit4_weight.patch applied to a copy of the tree at f9b4307, tt -40 C,
+The band fault (tests/faults/band_bit4_weight.patch applied to a copy of the tree at f9b4307 (not in the repository), tt -40 C,
 bandwork_fault_v3_tt_m40): overlap_pct -17.2782 (bands 15, 16: band_overlap missed; before -17.1241),
 steps_per_cycle_min 56, 269k iterations (300k before), exit non-zero.
 
@@ -152,10 +152,10 @@ This is short of the 40 % aimed at. What stands in the way, measured:
   about 10 ns at 125 C (at 125 C, code 0, it still falls by about 0.05 %/ns 16 ns after a change); band 24 at
   -40 C is still 0.2-0.9 % off its read 14 ns after its change. Settling counted in ring cycles would cut the fast
   bands' settling below what they need.
-- **Shorter bands move the frequencies** (docs/failures/bands-dwell-memory.md). Tried, commit f5d30cc (read
+- **Shorter bands move the frequencies** (docs/failures/bands-dwell-memory.md). Tried, commit f5d30cc (not in the repository; read
   10 ns after each change at -40 C, the rest as above): 660 s at tt (-31 %, 201k iterations) and 876 s at ff
   (-30 %, 253k); tt -40 C every band within 0.1 %, but ff -40 C code 0 from band 8 up high, growing to +0.51 %
-  at band 31 (lsb_period_ps 3.66 against 3.75, lsb_period_min_ps 2.82 against 2.93). Tried, commit c441329
+  at band 31 (lsb_period_ps 3.66 against 3.75, lsb_period_min_ps 2.82 against 2.93). Tried, commit c441329 (not in the repository)
   (read 8 ns after each change, two-period windows, the drift guard): 618 s at tt (-36 %, 185k); code 0 up to
   +0.44 %, code 31 down to -0.32 % (lsb_period_min_ps 3.97 against 4.16), the guard moving 20 of 64 reads.
   Neither kept the figures within the step's own error, so that copy kept the read at 16 ns.

@@ -111,7 +111,7 @@ The settling drift (the last 10 cycles against the first 10) is at most 0.29 % o
 ## Time step
 
 The duty run's largest step is the deck's parameter tmax_ps (default 20 then, 18 now). To check it, the bench was
-also run with `--at tmax_ps=5` at commit c2165f4: the same deck before its measurement was split into marked blocks, which gives
+also run with `--at tmax_ps=5` at commit c2165f4 (not in the repository): the same deck before its measurement was split into marked blocks, which gives
 the same figures (tt nominal 46.039 at both commits, and the same 20 tt samples). The runs were:
 
     signoff sim signoff/mdll.toml duty --corner tt --samples 0 --at tmax_ps=5

@@ -141,24 +141,24 @@ core's left end (on n1), its loads in the latch right of the core.
 ## ring_high
 
 ring_high (figure ring.f_high_mhz, fastest band, DAC's highest level, RUN = 1, SEL = 0), the bench measuring 8
-periods from 25 ns (benches/ring_alone.sp since commit 3339ec8; the figures of commits d1ccfb3 and before come
+periods from 25 ns (benches/ring_alone.sp since commit 3339ec8, not in the repository; the figures of commits d1ccfb3 (not in the repository) and before come
 from its deck with the same change, run alone):
 
 | netlist | ss -40 C | ss 125 C | how |
 |---|---|---|---|
-| schematic (estimated wire loads) | 1027.2 MHz | 1060.7 MHz | `signoff sim signoff/ring.toml ring --corner ss --schematic` (commit 809c793) |
-| extracted, first floorplan (commit 1b44526) | 463.9 | 490.1 | the bench's deck from that run, 8 periods |
-| extracted, commit 8f24112 (band switches split by node) | 593.9 | 622.2 | same |
-| extracted, commit 8e13920 (the large devices in two fingers) | 605.6 | 633.9 | same |
-| extracted, commit d1ccfb3 (starve units paired) | 621.3 | 648.2 | same |
-| extracted, commit 9bbdb83 (MIM bar at the columns' feet; folded devices on a shared drain) | 717.2 | 745.8 | `signoff sim signoff/ring.toml ring --corner ss` |
-| extracted, commit 3039186 (starve devices out of the core) | 762.6 | 795.7 | same |
-| extracted, commit 441f114 (bottom-plate tracks low; odd-finger devices drain first) | 769.0 | 801.7 | same |
-| extracted, commit ab3b13d (the channel over the devices, 2 um above the baseline) | 834.8 | 869.4 | same |
+| schematic (estimated wire loads) | 1027.2 MHz | 1060.7 MHz | `signoff sim signoff/ring.toml ring --corner ss --schematic` (commit 809c793, not in the repository) |
+| extracted, first floorplan (commit 1b44526, not in the repository) | 463.9 | 490.1 | the bench's deck from that run, 8 periods |
+| extracted, commit 8f24112, not in the repository (band switches split by node) | 593.9 | 622.2 | same |
+| extracted, commit 8e13920, not in the repository (the large devices in two fingers) | 605.6 | 633.9 | same |
+| extracted, commit d1ccfb3, not in the repository (starve units paired) | 621.3 | 648.2 | same |
+| extracted, commit 9bbdb83, not in the repository (MIM bar at the columns' feet; folded devices on a shared drain) | 717.2 | 745.8 | `signoff sim signoff/ring.toml ring --corner ss` |
+| extracted, commit 3039186, not in the repository (starve devices out of the core) | 762.6 | 795.7 | same |
+| extracted, commit 441f114, not in the repository (bottom-plate tracks low; odd-finger devices drain first) | 769.0 | 801.7 | same |
+| extracted, commit ab3b13d, not in the repository (the channel over the devices, 2 um above the baseline) | 834.8 | 869.4 | same |
 | **extracted, now (two facing rows, local channels, the ring channel, the bank over bare substrate)** | **1010.5** | **1046.2** | `signoff sim signoff/ring.toml ring --corner ss --out build/signoff/lay_ring_ss` |
 | extracted, the stages' pfets at l = 0.15 (c4155f1) and the select latch sized for its wiring (working tree after d0d6bd7) | 1063.7 | 1099.1 | `signoff sim signoff/ring.toml ring --corner ss --out build/signoff/h8_ring_ss` |
 
-The extracted ring now runs at 0.98-0.99 of its schematic at ss (0.81-0.82 at commit ab3b13d). The steps on
+The extracted ring now runs at 0.98-0.99 of its schematic at ss (0.81-0.82 at commit ab3b13d, not in the repository). The steps on
 the way, each drc-clean and matched, each `signoff sim signoff/ring.toml ring --corner ss --out
 build/signoff/lay_ring_ss` on the working tree after commit f51e0f8 (ss -40 / 125 C): two facing rows with
 local packed channels and the bank under the VSS bus, 883.9 / 914.5 MHz; the latch right of the core and the
@@ -174,7 +174,7 @@ the row tracks and its source strips widened, 1005.5 / 1041.0; the same strips f
 At tt and ff (now; `signoff sim signoff/ring.toml ring --corner tt|ff --out build/signoff/lay_ring_tt|ff`):
 1344.9 and 1310.9 MHz at tt -40 and 125 C (2 min 39 s wall), 1739.5 and 1617.9 MHz at ff -40 and 125 C (3 min
 54 s); the whole run above gave the same six figures; at commit be2bb22 the whole run gave 1114.3, 1091.4,
-1445.6 and 1350.2 MHz. The schematic at tt and ff (commit d1ccfb3): 1381.7 and 1337.0 MHz at tt -40 and 125 C,
+1445.6 and 1350.2 MHz. The schematic at tt and ff (commit d1ccfb3, not in the repository): 1381.7 and 1337.0 MHz at tt -40 and 125 C,
 1807.4 and 1661.8 MHz at ff -40 and 125 C: the extracted ring runs at 0.97-0.98 of it at tt, 0.96-0.97 at ff.
 
 ## The rails

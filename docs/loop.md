@@ -13,7 +13,7 @@ simulations beside it.
 |---|---|---|---|---|---|---|
 | commit bf8ccba (bias-settle strap 20 from the start) | 45.4 min (presets 7.3, probe 4.8, main 33) | 38.17 ps | 39.29 % | 3.687 | 0.858 % | 189.55 uW |
 | largest step T/25 in the probe and the main run (a copy of bf8ccba) | probe 2.7 min; main over 35 min, stopped | | | | | |
-| strap 2 until the ring has started, 20 for the wake (commit 66fb522) | 36.1 min (probe 1 min) | 37.35 ps | 39.13 % | 3.687 | 0.858 % | 189.50 uW |
+| strap 2 until the ring has started, 20 for the wake (commit 66fb522, not in the repository) | 36.1 min (probe 1 min) | 37.35 ps | 39.13 % | 3.687 | 0.858 % | 189.50 uW |
 | ngspice's `set xtrtol=7` in the main run (trtol kept at its default of 7 with the XSPICE devices; a copy of c7a0bb7) | 41.5 min (main 32) | 40.23 ps | 38.60 % | 3.687 | 0.876 % | 189.53 uW |
 | `set xtrtol=7` and the largest step T/25 in the main run (a copy of c7a0bb7) | 28.2 min (main 19) | 33.65 ps | 34.76 % | 3.681 | 0.512 % | 189.71 uW |
 
@@ -30,8 +30,8 @@ figure of the run moves by less than 1 ps or 0.2 %, and the bench takes 9 minute
 
 ## Alone and under CI's load; ngspice's device bypass
 
-At commit 4ee5784, `signoff sim signoff/mdll.toml loop --corner tt --at nsel=10` alone on the idle 8-core
-machine took 25.5 minutes (presets 4.1, phase probe 1.5, main run 19.7), with the figures of the 66fb522 row
+At commit 4ee5784 (not in the repository), `signoff sim signoff/mdll.toml loop --corner tt --at nsel=10` alone on the idle 8-core
+machine took 25.5 minutes (presets 4.1, phase probe 1.5, main run 19.7), with the figures of the 66fb522 row (a commit not in the repository)
 above to the digit (37.35 ps, 39.13 %, 3.687, 0.858 %, 189.50 uW). In the clean-clone CI run of commit 5fd45e6
 the same run took 49 minutes and the ff runs 59 and 64 (docs/failures/ci-landing-timeout.md): eight busy
 cores do the work of about 4.8 idle ones on this machine (the phase probe's deck: 54 s alone, 62.6 s with

@@ -232,10 +232,10 @@ logic_failures 0, logic_cases 22, reset_unknown 0.
 
 With the logic's register stages for the flow (commit 7037199: the DIV count registered, the band search's
 decision and the lock detector's block decision one REF edge later; docs/flow.md), `signoff sim
-signoff/mdll.toml model --corner C` gives (schematic blocks, model): at tt (commit 8c95c85's bench, the
+signoff/mdll.toml model --corner C` gives (schematic blocks, model): at tt (commit 8c95c85's bench, not in the repository; the
 logic of 7037199) cold_start_us 9.48 (N = 8 9.21, N = 9 8.73), wake_us 0.697 (0.538, 0.687), jitter_ps 24.48,
 14.9 min wall with the jitter estimate beside the block simulations (27.2 min for the same figures at 7037199,
-the estimate after them); at ff (commit 8c95c85) cold_start_us 9.39 (N = 9; N = 8 9.06, N = 10 6.67), wake_us
+the estimate after them); at ff (commit 8c95c85, not in the repository) cold_start_us 9.39 (N = 9; N = 8 9.06, N = 10 6.67), wake_us
 0.488 (N = 9; 0.377, 0.478), 12.3 min wall with four block simulations at a time. At ss, in the clean-clone
 run of commit 2efc978 (`.ci/run`), cold_start_us 9.41 (N = 10; N = 8 7.07, N = 9 7.06) and wake_us 1.358
 (N = 8; N = 9 0.957, N = 10 1.247): the wake is missed at ss as before (1.217 us at N = 10 with the logic
@@ -401,7 +401,7 @@ model taking its parameters from block simulations made in the same run at the s
    `kick_response` reads the kicked cycle and its code step from the record.
 
 When the transistor loop does not lock before the kick, 2 and 3 are not run: there is nothing to compare
-with, and the model's own figures at the corner are the model bench's. (Until commit ca878ad the block
+with, and the model's own figures at the corner are the model bench's. (Until commit ca878ad, not in the repository, the block
 simulations came first and the transistor run took its presets from their tune sweeps; on CI's loaded
 machine those sweeps alone took 18-27 minutes, so the transistor run started late and set the end of the
 specification's part.)
@@ -448,7 +448,7 @@ so its steps after the pause differ from a run without one: on the phase probe's
 60 ns and resumed, the ring's rising edges moved by at most 4.9 ps against an uninterrupted run, the
 reference's by 1.5 ps, the grid's own scatter. Before the checkpoint each of CI's three agreement runs went
 its whole 30 minutes and was stopped by signoff with no figure; with it, `signoff sim signoff/mdll.toml
-agree --corner tt` (the working tree that became commit ca878ad; only the plot's label and the log's
+agree --corner tt` (the working tree that became commit ca878ad, not in the repository; only the plot's label and the log's
 polling were changed after the run) took 15.0 min wall beside one loop run (27 CPU minutes: block
 simulations 326 s wall, four at a time; the phase probe; the transistor run 537 s to its pause), and
 printed settle_model_cycles 6.26 (model, peak +61.1 ps, back within 15 ps after 24 cycles; locked at

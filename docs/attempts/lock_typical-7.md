@@ -34,7 +34,7 @@ at -40 C where the band overlap is tightest (ff -40 C +6%, tt -40 C +1%, ss -40 
 
 Bands bench on the copy (schematic; `signoff sim signoff/mdll.toml bands --corner C --at temp=T`):
 - tt, 27 C: span 19.2-19.5% in bands 24-31 (25.8-25.9% in bands 26 and 27 today, from the loop bench's preset
-  points of commit 66fb522): 0.75 of today's, so one LSB some 50 ps at the quantizer; f_low 437.2 MHz,
+  points of commit 66fb522, not in the repository): 0.75 of today's, so one LSB some 50 ps at the quantizer; f_low 437.2 MHz,
   f_high 1300.0 MHz, overlap 8.21% (all three rows met); VCTRL 0.397-0.739 V (0.55-1.05 V today).
 - ss, 125 C: f_high_mhz **960.2** (at least 1000; 1049.2 today): range_high missed. overlap 10.43%, f_low
   278.9 MHz met. Band 31 spans 789.6-960.2 MHz (21.6%; 37.6% today).

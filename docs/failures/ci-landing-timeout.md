@@ -35,9 +35,9 @@ part of the time (some 11-13 processes on 8 cores), and those runs took over an 
 holdover were unmeasured there and the run failed. Fix: nothing heavy beside CI, and the loop bench's budget
 75 minutes (its main run's own time-out 70), against its 40-48 minutes under CI's own load.
 
-## The landing run of commit 4ee5784, and what the machine gives under load
+## The landing run of commit 4ee5784 (not in the repository), and what the machine gives under load
 
-**Seen:** CI's run of commit 4ee5784 (with every change above) also stopped at its 7200 s, in the faults'
+**Seen:** CI's run of commit 4ee5784 (not in the repository; with every change above) also stopped at its 7200 s, in the faults'
 part of `signoff run signoff/mdll.toml` (the specification's part had printed its report), so the drawn
 ring's configuration never ran.
 
@@ -46,7 +46,7 @@ The phase probe's deck of the loop bench (tt, N = 10, 112 ns of the closed loop;
 took 54 s alone, 62.6 s each with four copies at once and 88-94 s each with eight (ngspice, one thread each,
 on an otherwise idle machine): eight busy cores do the work of about 4.8 idle ones. The loop bench at tt,
 N = 10 took 25.5 minutes alone (presets 4.1, phase probe 1.5, main run 19.7; `signoff sim signoff/mdll.toml
-loop --corner tt --at nsel=10` at 4ee5784, the same figures as docs/loop.md's run) against 40-48 under CI's
+loop --corner tt --at nsel=10` at 4ee5784 (not in the repository), the same figures as docs/loop.md's run) against 40-48 under CI's
 load. CI's time is therefore set by the sum of its simulations, not by the longest one, and the agreement
 bench spent three runs of its whole 30 minutes on a result known before its kick: the transistor loop not
 locked.

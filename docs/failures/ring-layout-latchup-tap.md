@@ -8,5 +8,5 @@ contacts (nsc).
 Fix: a contacted n-tap column (licons under li) beside every PMOS taller than 12 um, from the tap strip to the
 diffusion's top; DRC clean in both decks.
 
-Since commit 8e13920 the mux's 15 um PMOS are drawn as two 7.5 um fingers, within reach of the tap strip; the
+Since commit 8e13920 (not in the repository) the mux's 15 um PMOS are drawn as two 7.5 um fingers, within reach of the tap strip; the
 columns stay in layout/ring.py for any PMOS taller than 12 um.
