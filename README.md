@@ -113,10 +113,11 @@ signoff/pending.
                   # signoff/pending, and fails unless each verdict is SIGNOFF PASS or SIGNOFF OPEN
 
 How long they take here (8 cores):
-- `make lock`: one core for some 25-32 minutes: 25.5 minutes wall and 1508 CPU s beside six to eight other
-  simulations (`signoff sim signoff/mdll.toml loop --corner tt --at nsel=10`, working tree of commit 036cd14, drawn
-  ring extracted: docs/loop.md); 1902 CPU s as the tt, N = 10 run of the clean-clone CI run of f0494cc, among its
-  47 runs, 24 at a time (docs/ci.md, The runs). Alone on an idle machine it takes less; that was not timed.
+- `make lock`: one core for some 25-32 minutes: 1902 CPU s as the tt, N = 10 run of the clean-clone CI run of
+  f0494cc, among its 47 runs, 24 at a time (docs/ci.md, The runs); 25.5 minutes wall and 1508 CPU s beside six to
+  eight other simulations (`signoff sim signoff/mdll.toml loop --corner tt --at nsel=10`, working tree of commit
+  036cd14, drawn ring extracted: docs/loop.md). Alone on the idle machine it was timed on the schematic ring only
+  (25.5 minutes, docs/loop.md).
 - `make test`: some 82-93 minutes in the last three clean-clone runs (`CI=true bash .ci/run` in a fresh clone,
   empty HOME): some 4930 s at commit f0494cc (red: the band run at ff -40 C refused), 4950 s at 3253da9 and 5559 s
   at 16e4d8a (green, both verdicts SIGNOFF OPEN). That is over the 3600 s this project holds itself to
