@@ -184,6 +184,11 @@ the drawn ring's lower VCN sensitivity (-15 %) and its smaller step a code at th
 quantization term -43 %) lower the estimate, the ring's own devices are unchanged (the stage devices 0.556 ps in
 the schematic and in A). Commit c4155f1's own ring (stage pfets 0.15 um with the mux as committed) has no estimate: its extraction was replaced before one ran, and signoff refuses it against the redrawn mux's schematic (docs/model.md, On the drawn ring). Not run on the drawn ring: the jitter bench alone, other corners, mismatch.
 
+In the clean-clone CI run of f0494cc (`CI=true bash .ci/run`, make test: the model bench at tt, this estimate
+beside its block simulations, on the drawn ring of commit a647119 as its merged extraction, the stages' pfets at
+0.15 um and the select latch sized for its wiring, with the other blocks' schematics; docs/ci.md, The runs): jitter_ps
+21.62 (signoff's 21.619, at most 8: missed), an estimate. Its sources' parts were not analysed.
+
 ## Results
 
 Run: `signoff sim signoff/mdll.toml jitter --corner tt` at commit 911f5b9, tt (1.8 V, 27 C), schematic;

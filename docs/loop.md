@@ -425,3 +425,8 @@ they share.
 
 Not run on the drawn ring here: the loop bench at the other six (corner, N) pairs, and CI.
 
+**The clean-clone CI run of f0494cc** (`CI=true bash .ci/run`, make test; the drawn ring of commit a647119 as its
+merged extraction, the other blocks schematics; docs/ci.md, The runs) ran the loop bench at all seven (corner, N)
+pairs, and none locks. The largest injected-cycle error over the last 10 cycles before standby
+(lock_final_error_ps) was 32.8, 40.3 and 54.6 ps at tt, N = 8, 9 and 10, so lock_typical is not measured (the error
+must stay within 15 ps); on the schematic 26.7, 41.8 and 36.5 ps (the clean-clone CI runs of 407da66 and 16e4d8a).
