@@ -189,6 +189,7 @@ benches), `make reset-test` (prints `reset_x = N`), `make lint` (Verilator -Wall
 | layout/ring.py | the ring's layout (klayout.db; `make layout` writes build/gds/mdll_ring.gds and docs/plots/ring_layout.png); `make extracted` its extraction with the parallel fingers merged, the ring's netlist in every bench; `make layout-check` signoff/ring.toml alone; layout/ring_test.toml: one stage and one MIM unit |
 | scripts/net_caps.py | a net's capacitance in an extracted netlist (tested in tests/test_net_caps.py) |
 | scripts/merge_parallel.py | an extracted netlist's parallel fingers merged into one device with m, for the simulations (tested in tests/test_merge_parallel.py) |
+| scripts/lock_report.py | make lock's report: signoff's table of the loop run's rows, its plot copied, the rows not met, and a failure only when the run could not run (tested in tests/test_lock_report.py) |
 | scripts/datasheet.py | the datasheet's generator (`make datasheet`): docs/datasheet.md from a whole signoff run's reports of both configurations, every status signoff's (tested in tests/test_datasheet.py) |
 | signoff/ | mdll.toml and ring.toml (the configurations), mdll.limits.toml and ring.limits.toml (the specification's limits, locked), pending |
 | tests/ | unit tests of the measurements and the logic's Icarus test; tests/cases holds the project's own inputs |
