@@ -14,8 +14,8 @@ it reads signoff's status of each row.
 
 It exits 1 when the run itself could not run, and says why: signoff sim's exit status above 1 (signoff's own error,
 such as a configuration it can't read), no table or a garbled one, no run folder or more than one, no command.log,
-a command.log whose bench says it failed ("... bench failed: ..."), no figure in values.csv (signoff read none from
-the run), or no plot.
+a command.log whose bench says it failed ("... bench failed: ...") or that holds a Python traceback, no figure in
+values.csv (signoff read none from the run), or no plot.
 """
 
 from __future__ import annotations
@@ -107,9 +107,12 @@ def report(run, sim_status, plot_to, limits_text):
         if not log.is_file():
             failed.append(f"the run left no command.log ({log})")
         else:
-            said = FAILED.findall(log.read_text(errors="replace"))
+            text = log.read_text(errors="replace")
+            said = FAILED.findall(text)
             if said:
                 failed.append(f"the bench failed: {said[-1]}")
+            elif "Traceback (most recent call last):" in text:
+                failed.append(f"the bench crashed (a Python traceback in {log})")
         plot = folder / PLOT
         if plot.is_file():
             plot_to.parent.mkdir(parents=True, exist_ok=True)

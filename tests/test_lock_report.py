@@ -91,6 +91,14 @@ def test_missing_or_garbled_inputs_fail(tmp_path):
     assert any("0 run folders" in reason for reason in failed)
 
 
+def test_a_crashed_bench_fails(tmp_path):
+    run = copy_case(tmp_path, "missed")
+    with open(lock_report.run_folder(run) / "command.log", "a") as log:
+        log.write("Traceback (most recent call last):\n  File \"benches/loop.py\", line 1\nKeyError: 'v(ring)'\n")
+    _, failed = lock_report.report(run, 1, tmp_path / "lock.png", LIMITS)
+    assert failed and "crashed" in failed[0]
+
+
 def test_a_run_without_its_command_log_fails(tmp_path):
     run = copy_case(tmp_path, "missed")
     (lock_report.run_folder(run) / "command.log").unlink()
