@@ -7,10 +7,10 @@ RUN is the folder that `signoff sim signoff/mdll.toml loop --corner tt --at nsel
 command's exit status, DEST where the run's plot (loop_n10.png in its run folder) is copied. `signoff sim` writes no
 report.json (that is `signoff run`'s): it leaves spec/table.md (signoff's table of the bench's rows, with signoff's
 own status of each) and spec/values.csv (the figures it read), and the run folder spec/loop/CONDITION/ with the
-bench's command.log. This script prints the table's rows with their names (the limits' [[spec]] row whose `about`
-is the row's text), copies the plot whatever the rows, says which rows are not met (every status that does not start
-with "met", as signoff wrote it), and exits 0 whether rows are met or not. It judges nothing of what signoff checks:
-it reads signoff's status of each row.
+bench's command.log. This script prints the bench's own figure lines (`name = number` in command.log) and the
+table's rows with their names (the limits' [[spec]] row whose `about` is the row's text), copies the plot whatever
+the rows, says which rows are not met (every status that does not start with "met", as signoff wrote it), and exits
+0 whether rows are met or not. It judges nothing of what signoff checks: it reads signoff's status of each row.
 
 It exits 1 when the run itself could not run, and says why: signoff sim's exit status above 1 (signoff's own error,
 such as a configuration it can't read), no table or a garbled one, no run folder or more than one, no command.log,
@@ -36,6 +36,7 @@ from readme_results import rows_of  # noqa: E402
 
 PLOT = "loop_n10.png"
 FAILED = re.compile(r"^\w+ bench failed: .*$", re.M)
+FIGURE = re.compile(r"^(\w+) = ([-+\d.eE]+|nan|inf)\b", re.M)     # the bench's 'name = number' lines (mdllbench.figure_line)
 
 
 def row_names(limits_text):
@@ -108,6 +109,9 @@ def report(run, sim_status, plot_to, limits_text):
             failed.append(f"the run left no command.log ({log})")
         else:
             text = log.read_text(errors="replace")
+            figures = FIGURE.findall(text)
+            if figures:
+                lines.append("the bench's figures (its command.log): " + ", ".join(f"{k} = {v}" for k, v in figures))
             said = FAILED.findall(text)
             if said:
                 failed.append(f"the bench failed: {said[-1]}")

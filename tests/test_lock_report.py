@@ -44,6 +44,8 @@ def test_missed_rows_are_listed_and_the_run_ran(tmp_path):
                       "standby_power (missed on the schematic (stretch))")
     assert "refloss_flag" not in missed and "holdover" not in missed
     assert "figures signoff read: min_phase 27.5 % at tt nsel=10" in text
+    assert ("the bench's figures (its command.log): lock_final_error_ps = 50, min_phase_pct = 27.5, "
+            "refloss_cycles = 3.5, holdover_pct = 1.5, standby_uw = 220, steps_per_cycle_min = 54") in text
 
 
 def test_every_row_met(tmp_path):
