@@ -688,7 +688,7 @@ def loop_deck(corner, n, band, code, t_stop, t_max, shift_at=None, shift=0.0, pr
 
 
 MAIN_PROBES = ["v(ref)", "v(xcore.ring)", "v(xcore.sel)", "v(ckout)", "v(xcore.vctrl)", "v(inj)", "v(en)",
-               "v(run)", "v(reflost)", "v(stby)", "v(d0)", "v(d1)", "v(d2)", "v(d3)", "v(d4)", "i(vip)"]
+               "v(run)", "v(reflost)", "v(stby)", "v(d0)", "v(d1)", "v(d2)", "v(d3)", "v(d4)", "i(vip)", "v(early)"]
 
 
 def figures(corner, n, wave, t_first, standby, t_loss, lock_only=False):
@@ -1002,6 +1002,7 @@ def main(corner=None):
     code_trace = sum((wave[f"v(d{i})"] > half).astype(int) << i for i in range(5))
     lock_window = (time >= t_sb - DJ_CYCLES * mb.T_REF) & (time < t_sb)
     mb.emit("final_code_mean", float(np.mean(code_trace[lock_window])), "mean DAC code over the 20 cycles before standby")
+    write_trace(corner, n, wave, code, t_sb)
     # the step rules, from the run's own time points: every span that a figure reads (from the first injection to
     # the run's end: lock, min_phase, relock, holdover), and the det_jitter window whenever dj_pp_ps is printed
     ring = measure.crossings(time, wave["v(xcore.ring)"], half, "rise")
@@ -1021,6 +1022,28 @@ def main(corner=None):
     cover(windows_a, time, wave["v(run)"], half, t_stop)
     if broken:
         raise mb.BenchError("the step rules are broken: " + "; ".join(broken))
+
+
+TRACE_NAME = "loop_trace.txt"
+
+
+def write_trace(corner, n, wave, code, t_sb):
+    """The run's per-cycle trace (measure.loop_trace: one row a reference cycle, the REF edge's time, the DAC
+    code, VCTRL, the injected cycle's error, the free cycles' mean error, EARLY) into TRACE_NAME, and the preset
+    code minus the mean code (one value a cycle) over the DJ_CYCLES reference cycles before standby.
+    scripts/loop_trace.py makes the same file from a run folder."""
+    half = corner.vdd / 2
+    rows = measure.loop_trace(wave["time"], wave["v(ref)"], wave["v(xcore.ring)"], wave["v(ckout)"],
+                              wave["v(xcore.sel)"], wave["v(xcore.vctrl)"], [wave[f"v(d{i})"] for i in range(5)],
+                              half, 1 / (n * mb.F_REF), mb.T_REF, wave["v(early)"])
+    final = measure.code_mean_before(rows, t_sb, DJ_CYCLES)
+    measure.write_trace(rows, corner.folder / TRACE_NAME, [
+        f"loop bench trace, N = {n}, {corner.name}, preset DAC code {code}, from loop.txt",
+        "EARLY: v(early) half a reference period after the edge",
+        f"preset_code - final_code_mean = {code - final:.4f} (final: the {DJ_CYCLES} cycles before standby)"])
+    print(f"trace: {len(rows)} reference cycles in {TRACE_NAME}")
+    mb.emit("preset_minus_final_code", code - final, "preset DAC code minus the mean code (one a cycle) over the "
+            "20 cycles before standby")
 
 
 def draw(corner, n, time, wave, errors, code_trace):

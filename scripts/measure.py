@@ -421,3 +421,145 @@ def points_per_cycle(time, rises, t_from, t_to):
         raise MeasureError(f"no whole ring cycle overlaps {t_from:.4g}..{t_to:.4g} s: no points per cycle to count")
     counts = np.searchsorted(time, ends[chosen], "left") - np.searchsorted(time, starts[chosen], "left")
     return int(np.min(counts))
+
+
+# ---------------------------------------------------------------- the loop bench's per-cycle trace
+
+TRACE_COLUMNS = ("t_ref_ns", "code", "vctrl_v", "inj_err_ps", "free_err_ps", "early")
+
+
+def loop_trace(time, ref, ring, ckout, sel, vctrl, bits, level, t_nominal, t_reference=1e-8, early=None,
+               sample_delay=0.0):
+    """The closed loop's record, one row a reference cycle (the cycle from one REF rising edge to the next).
+
+    time: the run's time axis; ref, ring, ckout, sel, vctrl: the reference (REF at the core's pin), the ring
+    node, the output, the mux's SEL and VCTRL; bits: the DAC's pins D0..D4 (D0 first); level: the logic
+    threshold (VDD / 2); t_nominal: the nominal output period; early: the quantizer's EARLY, or None when the
+    record does not hold it. Each row is a dict:
+      t_ref_ns     the REF rising edge that opens the cycle
+      code         the DAC code at the pins half a reference period after that edge (the code over the cycle)
+      vctrl_v      VCTRL's mean over the cycle
+      inj_err_ps   the injected cycle's period error (injected_errors: the output period that begins at the
+                   first output rise after the ring's rise inside a SEL window) of the window whose ring
+                   edge lies nearest this REF edge; nan when no window belongs to the cycle, +inf when its
+                   window held no single ring rise or its output period is not complete
+      free_err_ps  the mean error (period - t_nominal) of the output periods that begin inside the cycle,
+                   the injected one left out; nan when there is none
+      early        EARLY half a reference period after the edge (the quantizer's decision at this edge);
+                   with early=None, derived: the ring's level sample_delay after the REF edge (RING high:
+                   early; sample_delay the delay from REF to the quantizer's clock, the core's buffered REF)
+    Only cycles whose next REF edge lies in the record are rows. Raises MeasureError on mismatched arrays or
+    a record with no whole reference cycle.
+    """
+    if t_nominal <= 0 or t_reference <= 0:
+        raise MeasureError("the nominal and reference periods must be positive")
+    if not 0 <= sample_delay < 0.5 * t_reference:
+        raise MeasureError(f"the quantizer's sample delay {sample_delay:.3g} s is outside 0..T_REF/2")
+    time = np.asarray(time, float)
+    arrays = [ref, ring, ckout, sel, vctrl] + list(bits) + ([] if early is None else [early])
+    if len(bits) != 5:
+        raise MeasureError(f"the DAC has 5 bits, {len(bits)} given")
+    for array in arrays:
+        if np.shape(array) != time.shape:
+            raise MeasureError("every signal of the trace needs one value a time point")
+    refs = crossings(time, ref, level, "rise")
+    if len(refs) < 2:
+        raise MeasureError("the record holds no whole reference cycle")
+    if np.any(np.abs(np.diff(refs) - t_reference) > 0.5 * t_reference):
+        raise MeasureError("the reference's rising edges are not one reference period apart")
+    ring_rises = crossings(time, ring, level, "rise")
+    out_rises = crossings(time, ckout, level, "rise")
+    vctrl = np.asarray(vctrl, float)
+    # the injected cycles: (the ring's edge in the window, the injected period's start, its error)
+    injected = []
+    for start, end in high_windows(time, sel, level):
+        inside = ring_rises[(ring_rises > start) & (ring_rises < end)]
+        if len(inside) != 1:
+            injected.append((0.5 * (start + end), None, math.inf))
+            continue
+        after = out_rises[out_rises > inside[0]]
+        if len(after) < 2:
+            injected.append((float(inside[0]), None, math.inf))
+            continue
+        injected.append((float(inside[0]), float(after[0]), float(after[1] - after[0] - t_nominal)))
+    owner = {}
+    for t0, begin, error in injected:
+        k = int(np.argmin(np.abs(refs - t0)))
+        owner[k] = (begin, error)
+    starts = {begin for begin, _ in owner.values() if begin is not None}
+    rows = []
+    for k in range(len(refs) - 1):
+        t_k, t_next = float(refs[k]), float(refs[k + 1])
+        mid = t_k + 0.5 * t_reference
+        code = sum(int(np.interp(mid, time, np.asarray(b, float)) > level) << i for i, b in enumerate(bits))
+        inside = (time >= t_k) & (time <= t_next)
+        tt, vv = time[inside], vctrl[inside]
+        mean_v = float(np.trapezoid(vv, tt) / (tt[-1] - tt[0])) if len(tt) >= 2 else float(np.interp(mid, time, vctrl))
+        error = owner.get(k, (None, math.nan))[1]
+        free = []
+        for a, b in zip(out_rises[:-1], out_rises[1:]):
+            if t_k <= a < t_next and float(a) not in starts:
+                free.append(b - a - t_nominal)
+        if early is not None:
+            decision = int(np.interp(mid, time, np.asarray(early, float)) > level)
+        else:
+            decision = int(np.interp(t_k + sample_delay, time, np.asarray(ring, float)) > level)
+        rows.append({"t_ref_ns": t_k * 1e9, "code": code, "vctrl_v": mean_v, "inj_err_ps": error * 1e12,
+                     "free_err_ps": float(np.mean(free)) * 1e12 if free else math.nan, "early": decision})
+    return rows
+
+
+def write_trace(rows, path, notes=()):
+    """The trace as text: '#' lines (notes), a header of TRACE_COLUMNS, one row a reference cycle."""
+    if not rows:
+        raise MeasureError("an empty trace is not written")
+    lines = [f"# {note}" for note in notes] + [" ".join(TRACE_COLUMNS)]
+    for row in rows:
+        lines.append(f"{row['t_ref_ns']:.4f} {row['code']:d} {row['vctrl_v']:.5f} {row['inj_err_ps']:.2f} "
+                     f"{row['free_err_ps']:.2f} {row['early']:d}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_trace(path):
+    """A trace written by write_trace: (rows, notes). Raises MeasureError on a missing file, a missing or
+    different header, a row of the wrong length or a value that does not parse, rows out of time order, a code
+    outside 0..31 or an EARLY other than 0 or 1."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no trace file {path}")
+    notes, rows, header = [], [], None
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if line.startswith("#"):
+            notes.append(line[1:].strip())
+            continue
+        words = line.split()
+        if not words:
+            continue
+        if header is None:
+            header = tuple(words)
+            if header != TRACE_COLUMNS:
+                raise MeasureError(f"{path}:{number}: header {' '.join(words)}, not {' '.join(TRACE_COLUMNS)}")
+            continue
+        if len(words) != len(TRACE_COLUMNS):
+            raise MeasureError(f"{path}:{number}: {len(words)} values where the header has {len(TRACE_COLUMNS)}")
+        try:
+            row = {"t_ref_ns": float(words[0]), "code": int(words[1]), "vctrl_v": float(words[2]),
+                   "inj_err_ps": float(words[3]), "free_err_ps": float(words[4]), "early": int(words[5])}
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {line.strip()[:60]}") from None
+        if not 0 <= row["code"] <= 31 or row["early"] not in (0, 1) or not math.isfinite(row["t_ref_ns"]):
+            raise MeasureError(f"{path}:{number}: code, EARLY or time out of range")
+        if rows and row["t_ref_ns"] <= rows[-1]["t_ref_ns"]:
+            raise MeasureError(f"{path}:{number}: the rows are not in time order")
+        rows.append(row)
+    if header is None or not rows:
+        raise MeasureError(f"{path} holds no trace rows")
+    return rows, notes
+
+
+def code_mean_before(rows, t_to, cycles=20):
+    """Mean DAC code over the last `cycles` trace rows that open before t_to (s); raises when fewer lie there."""
+    chosen = [row["code"] for row in rows if row["t_ref_ns"] * 1e-9 < t_to][-cycles:]
+    if len(chosen) < cycles:
+        raise MeasureError(f"{len(chosen)} reference cycles before {t_to * 1e9:.1f} ns, {cycles} needed")
+    return float(np.mean(chosen))
