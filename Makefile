@@ -34,7 +34,7 @@ RTL := rtl/mdll_integrator.sv rtl/mdll_dsm.sv rtl/mdll_sync.sv rtl/mdll_rst_sync
 COSIM := build/cosim/mdll_wrap.so
 BLOCKS := ring tspc count dac bias buf bank dacfilter
 
-.PHONY: layout extracted layout-check datasheet duty flow print-rtl all cosim rtl-test reset-test lint synth unit test lock bands model model-params logic agree injection behavioural signoff pending $(addprefix bench-,$(BLOCKS)) bench-bank-drawn clean
+.PHONY: layout extracted layout-check datasheet duty flow print-rtl all cosim rtl-test reset-test lint synth unit test lock bands model model-params plant-measured model-replay logic agree injection behavioural signoff pending $(addprefix bench-,$(BLOCKS)) bench-bank-drawn clean
 
 all: cosim
 
@@ -179,6 +179,25 @@ model-params: extracted
 	rm -rf build/signoff/mdll.sim.model_params
 	signoff sim $(CONFIG) model_params --corner tt
 	$(PYTHON) scripts/model_params.py build/signoff/mdll.sim.model_params tests/cases/model_params_tt.json
+
+# The measured plant (the "measured" section of tests/cases/model_params_tt.json): the injection bench's table
+# (tests/cases/injection_table_tt_n10.json) and the fits of a transistor loop run at tt, N = 8 (its folder REPLAY_N8,
+# made by `signoff sim signoff/mdll.toml loop --corner tt --at nsel=8 --out build/signoff/loop_tt_n8`), written by
+# scripts/plant_measured.py into tests/cases/plant_measured_tt.json. Commit both files it writes.
+REPLAY_N8 ?= build/signoff/loop_tt_n8
+REPLAY_N10 ?= build/signoff/loop_tt_n10
+REPLAY_RUN ?= signoff sim signoff/mdll.toml loop --corner tt --at nsel=8, commit $(shell git rev-parse --short HEAD)
+plant-measured:
+	$(PYTHON) scripts/loop_trace.py $(REPLAY_N8)
+	$(PYTHON) scripts/plant_measured.py $(REPLAY_N8) "$(REPLAY_RUN)" tests/cases/plant_measured_tt.json
+	$(PYTHON) scripts/model_params.py --measured tests/cases/plant_measured_tt.json tests/cases/model_params_tt.json
+
+# The model against the transistor loop runs at tt, N = 8 and 10 (REPLAY_N8, REPLAY_N10: loop bench run folders),
+# started as the loop bench starts: both sides' figures and the cycle-by-cycle code and error (docs/model.md).
+model-replay:
+	$(PYTHON) scripts/loop_trace.py $(REPLAY_N8)
+	$(PYTHON) scripts/loop_trace.py $(REPLAY_N10)
+	$(PYTHON) -m model.replay $(REPLAY_N8) $(REPLAY_N10)
 
 # The logic bench: the RTL (cocotb on Icarus) closed around the model's plant, then the reset test.
 logic: extracted

@@ -134,3 +134,119 @@ def start_drift(window_means, steady, window):
     tau = -window / math.log(ratio)
     amplitude = m1 * window / (tau * (1 - ratio))
     return float(amplitude), float(tau)
+
+
+# ---------------------------------------------------------------- the measured plant, from a closed-loop record
+
+GRID_STEP = 0.1e-9          # the closed-loop fits resample the record on this grid
+SMOOTH = 1.2e-9             # and average VCTRL over this span (the ring's ripple on it)
+DAC_TAUS = np.arange(15e-9, 61e-9, 1e-9)
+KICK_PEAKS = np.arange(2e-9, 31e-9, 1e-9)
+GEN_TAUS = np.arange(0.0, 41e-9, 1e-9)
+GEN_DELAYS = np.arange(0.0, 10.5e-9, 0.5e-9)
+
+
+def held_lowpass(time, u, tau):
+    """A first-order lag of tau on u (each sample held until the next), from y = u at the first sample."""
+    u = np.asarray(u, float)
+    if tau <= 0:
+        return u.copy()
+    y = np.empty_like(u)
+    y[0] = u[0]
+    a = np.exp(-np.diff(np.asarray(time, float)) / tau)
+    for i in range(1, len(u)):
+        y[i] = u[i - 1] + (y[i - 1] - u[i - 1]) * a[i - 1]
+    return y
+
+
+def carry_pulses(grid, code, peak):
+    """Sum over the changes of the code's bit 4 of -direction (u / peak) exp(1 - u / peak), u the time since the
+    change (direction +1 for a code step up): the top-bit kick's shape with unit size."""
+    code = np.asarray(code, int)
+    out = np.zeros_like(grid)
+    for i in np.nonzero(np.diff((code >> 4) & 1))[0] + 1:
+        u = grid - grid[i]
+        mask = (u > 0) & (u < 20 * peak)
+        out[mask] -= (1 if code[i] > code[i - 1] else -1) * (u[mask] / peak) * np.exp(1 - u[mask] / peak)
+    return out
+
+
+def _resampled(time, vctrl, code_bits_or_code, t_from, t_to, level):
+    time = np.asarray(time, float)
+    if t_to - t_from < 50 * GRID_STEP or t_from < time[0] or t_to > time[-1]:
+        raise FitError("the fit's span is not inside the record, or too short")
+    grid = np.arange(t_from, t_to, GRID_STEP)
+    if isinstance(code_bits_or_code, (list, tuple)):
+        code = sum((np.interp(grid, time, np.asarray(b, float)) > level).astype(int) << i
+                   for i, b in enumerate(code_bits_or_code))
+    else:
+        code = np.rint(np.interp(grid, time, np.asarray(code_bits_or_code, float))).astype(int)
+    width = max(1, int(round(SMOOTH / GRID_STEP)))
+    v = np.interp(grid, time, np.asarray(vctrl, float))
+    smooth = np.convolve(v, np.ones(width) / width, "same")
+    edge = width
+    return grid[edge:-edge], code[edge:-edge], smooth[edge:-edge]
+
+
+def dac_pole_fit(time, vctrl, bits, levels, t_from, t_to, level=0.9, t_settled=None):
+    """The DAC filter's pole with the ring running and the top-bit kick, from a closed-loop record: VCTRL
+    (averaged over SMOOTH) against lowpass(levels[code], tau) + c + A carry_pulses(peak), least squares in c and
+    A for each tau of DAC_TAUS and peak of KICK_PEAKS. bits: D0..D4 waveforms (or one code waveform); levels:
+    VCTRL at each code (the model bench's); the filter runs from t_settled (a time at which VCTRL is settled at
+    its code's level; t_from when None), the fit is scored over [t_from, t_to]. Returns (tau, A, peak, c, rms). Raises FitError when the code
+    does not change in the span (no pole to read) or no bit-4 change is there (no kick to read)."""
+    levels = np.asarray(levels, float)
+    if len(levels) != 32:
+        raise FitError("32 DAC levels are needed")
+    t_settled = t_from if t_settled is None else t_settled
+    if t_settled > t_from:
+        raise FitError("the settled time must not come after the fit's span")
+    grid, code, v = _resampled(time, vctrl, bits, t_settled, t_to, level)
+    scored = grid >= t_from
+    if np.all(code[scored] == code[scored][0]):
+        raise FitError("the DAC code does not change in the fit's span")
+    if not np.any(np.diff(((code >> 4) & 1)[scored])):
+        raise FitError("no change of the code's bit 4 in the fit's span: the top-bit kick can't be read")
+    target = levels[code]
+    best = None
+    pulses = {peak: carry_pulses(grid, code, peak) for peak in KICK_PEAKS}
+    for tau in DAC_TAUS:
+        filtered = held_lowpass(grid, target, tau)
+        for peak, pulse in pulses.items():
+            design = np.vstack([np.ones_like(grid), pulse]).T[scored]
+            y = (v - filtered)[scored]
+            coef = np.linalg.lstsq(design, y, rcond=None)[0]
+            rms = float(np.sqrt(np.mean((design @ coef - y) ** 2)))
+            if best is None or rms < best[-1]:
+                best = (float(tau), float(coef[1]), float(peak), float(coef[0]), rms)
+    return best
+
+
+def generator_lag_fit(time, vctrl, ring_rises, skip, t_from, t_to, t_settled=None):
+    """The current generator's lag from VCTRL to the ring's period, from a closed-loop record: each free ring
+    period (between consecutive rising edges, both in [t_from, t_to], its first edge's index not in `skip`: the
+    injected cycles and their neighbours) against G(t_mid - delay), G VCTRL (averaged over SMOOTH) through a pole
+    tau (run from t_settled, t_from when None); least squares of period = a + b G for each tau of GEN_TAUS and
+    delay of GEN_DELAYS. Returns (tau, delay, a, b, rms). Raises FitError with fewer than 20 free periods."""
+    ring_rises = np.asarray(ring_rises, float)
+    t_settled = t_from if t_settled is None else t_settled
+    if t_settled > t_from:
+        raise FitError("the settled time must not come after the fit's span")
+    grid, _, v = _resampled(time, vctrl, np.zeros_like(np.asarray(time, float)), t_settled, t_to, 0.5)
+    periods = [(0.5 * (a + b), b - a) for i, (a, b) in enumerate(zip(ring_rises[:-1], ring_rises[1:]))
+               if i not in skip and max(t_from, grid[0] + GEN_DELAYS[-1]) <= a and b <= grid[-1]]
+    if len(periods) < 20:
+        raise FitError(f"{len(periods)} free ring periods in the fit's span, 20 needed")
+    mid = np.array([p[0] for p in periods])
+    length = np.array([p[1] for p in periods])
+    best = None
+    for tau in GEN_TAUS:
+        lagged = held_lowpass(grid, v, tau)
+        for delay in GEN_DELAYS:
+            g = np.interp(mid - delay, grid, lagged)
+            design = np.vstack([np.ones_like(g), g]).T
+            coef = np.linalg.lstsq(design, length, rcond=None)[0]
+            rms = float(np.sqrt(np.mean((design @ coef - length) ** 2)))
+            if best is None or rms < best[-1]:
+                best = (float(tau), float(delay), float(coef[0]), float(coef[1]), rms)
+    return best

@@ -54,6 +54,23 @@ SCHEMA = {
 }
 
 
+# The measured plant's figures (optional; model/plant.py Plant(measured=True) needs them), each with the run that
+# measured it:
+#   measured.injection.x, .e       the injection bench's table: reference edge minus the ring's own edge (x), the
+#                                  injected cycle's period error (e), over the cleanly injected range, x increasing
+#   measured.injection.x_flip      x at which the quantizer's EARLY flips from 0 to 1
+#   measured.injection.t_free, .t_nominal   that run's free-running ring period and nominal period
+#   measured.dac_tau               the DAC filter's time constant with the ring running
+#   measured.generator.tau, .delay the current generator's lag from VCTRL to the ring's frequency: a pole, a delay
+#   measured.carry.amplitude, .peak  the top-bit kick: VCTRL's move the wrong way at each change of bit 4 (the
+#                                  15/16 carry), its largest size and the time of that largest move after the change
+MEASURED = {"injection": {"x": [float], "e": [float], "x_flip": float, "t_free": float, "t_nominal": float,
+                          "run": str},
+            "dac_tau": float, "dac_tau_run": str,
+            "generator": {"tau": float, "delay": float, "run": str},
+            "carry": {"amplitude": float, "peak": float, "run": str}}
+
+
 def _check(value, kind, where):
     if isinstance(kind, dict):
         if not isinstance(value, dict):
@@ -101,7 +118,20 @@ class Params:
 
 
 def validate(data):
-    """Check a parameter table (as loaded from JSON); return Params or raise ParamError."""
+    """Check a parameter table (as loaded from JSON); return Params or raise ParamError. The "measured" section
+    is optional (MEASURED); when present it is checked as strictly as the rest."""
+    measured = data.get("measured") if isinstance(data, dict) else None
+    if measured is not None:
+        _check(measured, MEASURED, "measured")
+        inj = measured["injection"]
+        if len(inj["x"]) != len(inj["e"]) or len(inj["x"]) < 2:
+            raise ParamError("measured.injection: x and e must pair up, two points or more")
+        _increasing(inj["x"], "measured.injection.x")
+        if measured["dac_tau"] <= 0 or measured["generator"]["tau"] < 0 or measured["generator"]["delay"] < 0:
+            raise ParamError("measured: dac_tau must be positive, the generator's pole and delay not negative")
+        if measured["carry"]["peak"] <= 0:
+            raise ParamError("measured.carry.peak must be positive")
+        data = {key: value for key, value in data.items() if key != "measured"}
     _check(data, SCHEMA, "")
     ring, dac = data["ring"], data["dac"]
     if ring["bands"] < 2 or len(ring["period_mid"]) != ring["bands"]:
@@ -139,6 +169,8 @@ def validate(data):
         raise ParamError("injection.strength must lie in (0, 1]")
     if not 0 < inj["open_share"] < 0.5 or inj["timeout"] <= 0:
         raise ParamError("injection.open_share must lie in (0, 0.5) and injection.timeout be positive")
+    if measured is not None:
+        data = dict(data, measured=measured)
     return Params(data)
 
 

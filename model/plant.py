@@ -166,6 +166,9 @@ class Window:
     error: float         # the injected cycle's period error (s)
     injected: bool       # a reference edge was injected
     timed_out: bool      # the window stayed open with no reference edge until the time-out
+    x: float = math.nan  # measured plant: the reference edge minus the ring's own edge
+    t_ref: float = None  # measured plant: the window's reference edge
+    early: int = None    # measured plant: the quantizer's decision there (x above the injection bench's flip)
 
 
 @dataclass
@@ -177,7 +180,15 @@ class Event:
 class Plant:
     """The analog core at one corner (params), started powered down: EN = 0, the ring stopped, VCTRL at 0."""
 
-    def __init__(self, params, reference=None, v_start=0.0):
+    def __init__(self, params, reference=None, v_start=0.0, measured=False, start_shift=0.0, settled=False):
+        """measured: the plant of the measured figures (params' "measured" section: the injection's e(x) table
+        and its quantizer flip, the DAC filter's pole, the generator's lag, the top-bit kick), not the
+        parameter set of the injection and the tune-sweep filter; start_shift: the ring's first edge this
+        much later (earlier when negative) than the start law gives, each time the ring starts (the loop bench's
+        start: model/replay.py finds the shift that puts the first injected reference edge a quarter nominal
+        period after the ring's own edge, as the bench moves its reference); settled: the
+        bench's start from a settled operating point (the bias settled at t = 0, VCTRL and the generator at
+        v_start)."""
         self.p = params
         self.law = RingLaw(params)
         self.bands = self.law.bands
@@ -193,6 +204,24 @@ class Plant:
         ring = params["ring"]
         self.first_edge, self.drift, self.drift_tau = ring["first_edge"], ring["drift"], ring["drift_tau"]
         self.ref = reference or Reference()
+        self.meas = None
+        if measured:
+            if "measured" not in params.data:
+                raise ValueError("the parameter set has no measured section (model/params.py MEASURED)")
+            self.meas = params["measured"]
+            self.tau = self.meas["dac_tau"]
+            table = self.meas["injection"]
+            self.inj_x = np.asarray(table["x"], float)
+            self.inj_e = np.asarray(table["e"], float) - (table["t_free"] - table["t_nominal"])
+            self.x_flip = table["x_flip"]
+            self.gen_tau, self.gen_delay = self.meas["generator"]["tau"], self.meas["generator"]["delay"]
+            self.carry_v, self.carry_peak = self.meas["carry"]["amplitude"], self.meas["carry"]["peak"]
+        if settled:
+            self.bias_settle = 0.0
+        self.start_shift = start_shift
+        self.segments = [(-1.0, v_start, None, 0)]   # VCTRL's history: (from, value then, level or None, en)
+        self.kicks = []                    # the top-bit kicks: (time of the change, direction of the code step)
+        self.t_g, self.v_g = 0.0, v_start  # the generator's state (measured plant)
         self.disturb = 1.0
         self.t = 0.0
         # pins
@@ -216,6 +245,8 @@ class Plant:
 
     # ------------------------------------------------------------------ VCTRL
     def vctrl(self, t):
+        if self.meas is not None:
+            return self.vctrl_at(t)
         if not self.en:
             return self.v_v
         level = self.levels[self.dac]
@@ -232,6 +263,50 @@ class Plant:
             self.v_v = level + (self.v_v - level) * math.exp(-(t - self.t_v) / self.tau)
         self.t_v = t
 
+    def _segment(self, t):
+        """Record VCTRL's law from t on (the measured plant reads VCTRL back in time through the generator)."""
+        if self.meas is None:
+            return
+        self._generator(t)
+        self.segments.append((t, self.v_v, float(self.levels[self.dac]) if self.en else None, self.en))
+        horizon = t - 20 * (self.gen_tau + self.gen_delay) - 100e-9
+        while len(self.segments) > 2 and self.segments[1][0] < horizon:
+            self.segments.pop(0)
+        self.kicks = [k for k in self.kicks if k[0] > t - 20 * self.carry_peak]
+
+    def vctrl_at(self, t):
+        """The measured plant's VCTRL at a time t not after the plant's present segment: the filter law of the
+        segment that held then, plus the top-bit kicks (each -direction * amplitude * (u / peak) exp(1 - u / peak),
+        u the time since the carry's code change: the wrong way first)."""
+        index = len(self.segments) - 1
+        while index > 0 and self.segments[index][0] > t:
+            index -= 1
+        t0, v0, level, en = self.segments[index]
+        v = v0 if level is None or t <= t0 else level + (v0 - level) * math.exp(-(t - t0) / self.tau)
+        for t_c, direction in self.kicks:
+            u = t - t_c
+            if 0 < u < 20 * self.carry_peak:
+                v -= direction * self.carry_v * (u / self.carry_peak) * math.exp(1 - u / self.carry_peak)
+        return v
+
+    def _generator(self, t):
+        """Advance the generator's lag (a pole gen_tau after a delay gen_delay on VCTRL) to t."""
+        if t <= self.t_g:
+            return
+        step = max(min(0.25e-9, 0.2 * self.gen_tau), 1e-12)
+        while self.t_g < t:
+            h = min(step, t - self.t_g)
+            u = self.vctrl_at(self.t_g + 0.5 * h - self.gen_delay)
+            self.v_g = u + (self.v_g - u) * (math.exp(-h / self.gen_tau) if self.gen_tau > 0 else 0.0)
+            self.t_g += h
+
+    def v_ring(self, t):
+        """The level that sets the ring's frequency at t: VCTRL, or through the generator's lag (measured)."""
+        if self.meas is None:
+            return self.vctrl(t)
+        self._generator(t)
+        return self.v_g
+
     # ------------------------------------------------------------------ pins
     def set_pins(self, t, dac, band, en, run, inj, nsel):
         """The logic's pins from time t on (t not before the plant's time)."""
@@ -241,6 +316,8 @@ class Plant:
             raise ValueError(f"nsel {nsel} outside 0..3")
         t = max(t, self.t)
         self._rebase(t)
+        if self.meas is not None and en and self.en and (dac ^ self.dac) & 16:
+            self.kicks.append((t, 1 if dac > self.dac else -1))
         if en and not self.en:
             self.t_en = t
             self.wake_from = t if self.bias_powered else None   # a wake, not the first power-up
@@ -248,7 +325,10 @@ class Plant:
             self.bias_powered = True
         if not en:
             self.t_en = None
+        changed = (dac, en) != (self.dac, self.en)
         self.dac, self.band, self.en, self.inj = dac, band, en, inj
+        if changed:
+            self._segment(t)
         self.nsel = 0 if nsel == 3 else nsel      # the counter reads N1 N0 = 11 as 00 (N = 8)
         if (not run or not en) and (self.running or self.start_at is not None):
             self.running = False
@@ -275,7 +355,7 @@ class Plant:
     # ------------------------------------------------------------------ time
     def _ring_period(self, t):
         band = self.band % self.bands      # the core's band bank takes the low band bits only
-        period = 1.0 / (self.law.frequency(band, self.vctrl(t)) * self.disturb)
+        period = 1.0 / (self.law.frequency(band, self.v_ring(t)) * self.disturb)
         if self.t_start is not None and t >= self.t_start:
             period *= 1 + self.drift * math.exp(-(t - self.t_start) / self.drift_tau)
         return period
@@ -292,7 +372,7 @@ class Plant:
                 self.t_start = t
                 self.state = COUNTER_RESET_STATE
                 period = self._ring_period(t)
-                self.next_rise = t + self.first_edge + period
+                self.next_rise = t + self.first_edge + period + self.start_shift
                 self.period = period
                 continue
             if not self.running or self.next_rise is None or self.next_rise > t_stop:
@@ -321,7 +401,20 @@ class Plant:
                     self.windows.append(Window(t0, period - t_nominal, False, False))
                 else:
                     rises = [t for t, level in self.ref.edges(t_open, t0 + self.timeout) if level == 1]
-                    if rises:
+                    if rises and self.meas is not None:
+                        t_r = rises[0]
+                        x = t_r - t0
+                        if x < self.inj_x[0]:
+                            # the bench's early side: not injected cleanly (a runt; the ring free-runs here)
+                            self.windows.append(Window(t0, period - t_nominal, False, False, x, t_r, int(x > self.x_flip)))
+                        else:
+                            e = float(np.interp(x, self.inj_x, self.inj_e))
+                            if x > self.inj_x[-1]:        # past the table's end, on its last slope
+                                slope = (self.inj_e[-1] - self.inj_e[-2]) / (self.inj_x[-1] - self.inj_x[-2])
+                                e = float(self.inj_e[-1] + slope * (x - self.inj_x[-1]))
+                            nxt = t0 + period + e
+                            self.windows.append(Window(t0, nxt - t0 - t_nominal, True, False, x, t_r, int(x > self.x_flip)))
+                    elif rises:
                         t_r = rises[0]
                         x = self.inj_offset + (1 - self.strength) * (t0 - t_r)
                         nxt = t_r + x + period
@@ -350,6 +443,9 @@ class Plant:
             raise ValueError(f"the plant is at {self.t:.4e} s, before the quantizer's sample at {ts:.4e} s")
         if not self.running:
             return 1                     # a stopped ring rests high
+        if self.meas is not None and self.windows and self.windows[-1].t_ref is not None \
+                and abs(self.windows[-1].t_ref - t_ref) < 1e-12:
+            return self.windows[-1].early    # an injected window's edge: the injection bench's flip
         before = [(t, fall) for t, fall in self.rises if t <= ts]
         if not before:
             return 1                     # still in the stopped phase's high level before the first edge

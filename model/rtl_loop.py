@@ -248,6 +248,8 @@ class Loop:
 async def run_case(dut, case):
     """Run one case on the RTL. case: {"params": path, "scale": ring frequency factor, "nsel": 0..2,
     "settle": SETTLE strap, "manual": [band, start code] (optional: the logic's manual mode on the straps),
+    "plant": {"measured": true, "settled": true, "start_shift": s} (optional: the measured plant, the loop
+    bench's settled start at the manual start code, the ring's first edge s later; model/plant.py Plant),
     "phases": [...]} with phases, in order:
       {"cycles": n}                   run n REF cycles
       {"until": "lock", "max": n}     run until the lock pin is high (at most n cycles)
@@ -272,7 +274,17 @@ async def run_case(dut, case):
             raise CaseError(f"manual {manual}: needs [band, start code], each 0..31")
         manual = (int(manual[0]), int(manual[1]))
     reference = Reference()
-    plant = Plant(params, reference=reference)
+    options = case.get("plant", {})
+    unknown = sorted(set(options) - {"measured", "settled", "start_shift"})
+    if unknown:
+        raise CaseError(f"plant options {', '.join(unknown)} unknown (measured, settled, start_shift)")
+    v_start = 0.0
+    if options.get("settled"):
+        if manual is None:
+            raise CaseError("a settled start needs the manual mode's start code")
+        v_start = float(params["dac"]["levels"][manual[1]])
+    plant = Plant(params, reference=reference, v_start=v_start, measured=bool(options.get("measured")),
+                  start_shift=float(options.get("start_shift", 0.0)), settled=bool(options.get("settled")))
     loop = Loop(dut, plant, nsel, settle)
     await loop.start(manual)
     marks = []
@@ -345,7 +357,8 @@ async def run_case(dut, case):
         "pins": ["k"] + list(PINS) + list(PLANT) + list(PROBES),
         "cycles": loop.cycles,
         "changes": loop.changes,
-        "windows": [[w.t0, w.error, int(w.injected), int(w.timed_out)] for w in plant.windows],
+        "windows": [[w.t0, w.error, int(w.injected), int(w.timed_out)] + ([w.x] if plant.meas is not None else [])
+                    for w in plant.windows],
         "marks": marks,
         "gaps": reference.gaps,
         "nominal_period": T_REF / (8 + nsel),

@@ -1,0 +1,183 @@
+"""What lock needs on the plant: the measured plant (model/replay.py's model) with one or more of its figures
+changed, from fixed-seed starts, at N = 8, 9 and 10.
+
+    python3 -m model.study [VARIANT ...]          (make model-study; every variant when none is named)
+
+Each start (SEEDS: random.Random(seed)) takes the loop bench's start (the logic's manual mode, VCTRL and the
+generator settled at the start code's level, model/replay.py) with its own first injected reference edge,
+START_PHASE_SPAN (shares of the nominal period after the ring's own edge, the cleanly injected range on both
+sides of the flip) and its own start code, the bench's preset (benches/loop.py choose_presets on the model's own
+ring law and DAC levels: the band whose lock code lies nearest mid-scale, one LSB above its lock code rounded
+down) plus CODE_OFFSETS. A start is locked when the injected cycle's error stays within 15 ps (the loop bench's
+criterion, measure.lock_cycles, at least 10 cycles) from at most LOCK_BY reference cycles after the first
+injection, and its worst |error| over the last WORST_CYCLES of RUN_CYCLES is at most WORST_PS. The variants:
+  today          the measured plant as it is (tests/cases/model_params_tt.json, section measured)
+  slope_S        the injection map's slope at the flip S (1 - de/dx; today about -0.9): e(x) replaced by the line
+                 through the measured table's value at the flip with de/dx = 1 - S, over the table's range
+  lsb_P          the DAC's LSB worth P ps at the quantizer (N times the ring's period step a code at N = 8, at the
+                 preset; today's printed): the levels scaled about code 16
+  filter_T       the DAC filter's pole T ns (today 29 ns)
+  gen_T          the generator's pole T ns (today 17 ns; its delay kept)
+  delay_T        the generator's delay T ns (today 5.5 ns; its pole kept)
+  nogen          the generator's pole and delay both 0
+Combinations join names with '+'. The delta-sigma's register out of the loop's path is a change of the RTL
+(rtl/mdll_dsm.sv), which this study does not make: it is not run here.
+"""
+
+from __future__ import annotations
+
+import json
+import math
+import random
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import measure  # noqa: E402
+
+from . import loop, params as mparams, replay  # noqa: E402
+from .plant import T_REF, RingLaw  # noqa: E402
+
+SEEDS = range(1, 9)
+NS = (8, 9, 10)
+START_PHASE_SPAN = (-0.05, 0.45)
+CODE_OFFSETS = (-1, 0, 1)
+RUN_CYCLES = 60
+LOCK_BY = 50
+WORST_CYCLES = 10
+WORST_PS = 10.0
+OUT = ROOT / "build/study"
+DEFAULT = ["today", "slope_0", "slope_-0.3", "slope_-0.5", "slope_-0.9", "lsb_29", "filter_35", "gen_4",
+           "slope_-0.3+lsb_29", "slope_-0.3+lsb_29+gen_4", "slope_0+lsb_29+gen_4"]
+
+
+def lsb_at_quantizer(data, n=8):
+    """N times the ring's period step between the preset code and the one below, at the preset band (ps)."""
+    band, lock_code, code = presets(data, n)
+    law = RingLaw(mparams.validate(data))
+    levels = data["dac"]["levels"]
+    return n * (1 / law.frequency(band, levels[code - 1]) - 1 / law.frequency(band, levels[code])) * 1e12
+
+
+def presets(data, n):
+    """The loop bench's preset rule (benches/loop.py choose_presets) on the model's ring law: (band, lock code,
+    preset code)."""
+    params = mparams.validate(data)
+    law = RingLaw(params)
+    levels = params["dac"]["levels"]
+    target = n * 1e8
+    best = None
+    for band in range(law.bands):
+        curve = [law.frequency(band, v) for v in levels]
+        if not all(b > a for a, b in zip(curve, curve[1:])) or not curve[0] <= target <= curve[-1]:
+            continue
+        code = float(np.interp(target, curve, range(32)))
+        if best is None or abs(code - 15.5) < abs(best[1] - 15.5):
+            best = (band, code)
+    if best is None:
+        raise replay.ReplayError(f"no band of the model reaches {target / 1e6:.0f} MHz")
+    return best[0], best[1], min(31, int(math.floor(best[1])) + 1)
+
+
+def variant(base, name):
+    """The parameter set of a variant (names joined by '+')."""
+    data = json.loads(json.dumps(base))
+    data.pop("generated", None)
+    m = data["measured"]
+    for part in name.split("+"):
+        kind, _, value = part.partition("_")
+        if kind == "today":
+            continue
+        if kind == "slope":
+            slope = float(value)
+            inj = m["injection"]
+            x = np.asarray(inj["x"])
+            e_flip = float(np.interp(inj["x_flip"], x, inj["e"]))
+            inj["e"] = [e_flip + (1 - slope) * (xi - inj["x_flip"]) for xi in inj["x"]]
+        elif kind == "lsb":
+            today = lsb_at_quantizer(data)
+            k = float(value) / today
+            levels = data["dac"]["levels"]
+            mid = levels[16]
+            data["dac"]["levels"] = [mid + (v - mid) * k for v in levels]
+        elif kind == "filter":
+            m["dac_tau"] = float(value) * 1e-9
+        elif kind == "gen":
+            m["generator"]["tau"] = float(value) * 1e-9
+        elif kind == "delay":
+            m["generator"]["delay"] = float(value) * 1e-9
+        elif kind == "nogen":
+            m["generator"]["tau"], m["generator"]["delay"] = 0.0, 0.0
+        else:
+            raise replay.ReplayError(f"unknown variant {part}")
+    return data
+
+
+def judge(record, n):
+    """(lock cycles or None, worst |error| over the last WORST_CYCLES in ps, locked by the study's rule)."""
+    errors = [(w[0], w[1]) for w in record["windows"]]
+    if len(errors) < RUN_CYCLES - 2:
+        raise replay.ReplayError(f"{len(errors)} windows in a start's record, {RUN_CYCLES} expected")
+    t_first = errors[0][0]
+    part = [(t, e) for t, e in errors if t < t_first + (RUN_CYCLES - 0.5) * T_REF]
+    cycles = measure.lock_cycles(part, loop.LOCK_TOLERANCE, T_REF, t_start=t_first - 0.5 * T_REF)
+    worst = max(abs(e) for _, e in part[-WORST_CYCLES:]) * 1e12
+    locked = cycles is not None and cycles <= LOCK_BY and worst <= WORST_PS
+    return cycles, worst, locked
+
+
+def run(names):
+    OUT.mkdir(parents=True, exist_ok=True)
+    base = json.loads((ROOT / replay.PARAMS).read_text())
+    results = {}
+    for name in names:
+        data = variant(base, name)
+        path = OUT / f"params_{name}.json"
+        path.write_text(json.dumps(data))
+        starts, probes = {}, {}
+        for n in NS:
+            band, lock_code, preset = presets(data, n)
+            for seed in SEEDS:
+                rng = random.Random(seed * 100 + n)
+                phase = rng.uniform(*START_PHASE_SPAN)
+                code = max(0, min(31, preset + rng.choice(CODE_OFFSETS)))
+                starts[f"n{n}_s{seed}"] = (n, band, code, phase, lock_code)
+                probes.setdefault((n, code), replay.model_case(path, n, band, code, 16)[0])
+        probe_records = loop.run_cases({f"p{n}_{c}": case for (n, c), case in probes.items()}, OUT / name / "probes")
+        cases = {}
+        for key, (n, band, code, phase, _) in starts.items():
+            shift, _, _ = replay.start_shift(probe_records[f"p{n}_{code}"], n, phase)
+            cycles = 12 + RUN_CYCLES
+            cases[key] = replay.model_case(path, n, band, code, cycles, shift)[0]
+        records = loop.run_cases(cases, OUT / name / "starts")
+        rows = {}
+        for key, (n, band, code, phase, lock_code) in starts.items():
+            cycles, worst, locked = judge(records[key], n)
+            rows[key] = {"n": n, "band": band, "code": code, "lock_code": lock_code, "phase": phase,
+                         "lock_cycles": cycles, "worst_ps": worst, "locked": locked}
+        results[name] = {"lsb_ps": lsb_at_quantizer(data), "starts": rows}
+        count = sum(r["locked"] for r in rows.values())
+        by_n = {n: sum(r["locked"] for r in rows.values() if r["n"] == n) for n in NS}
+        worst = {n: max(r["worst_ps"] for r in rows.values() if r["n"] == n) for n in NS}
+        print(f"{name:<28} locked {count:2d} of {len(rows)} (N = 8, 9, 10: {by_n[8]}, {by_n[9]}, {by_n[10]} of "
+              f"{len(SEEDS)}); worst last-{WORST_CYCLES} error {worst[8]:.1f}, {worst[9]:.1f}, {worst[10]:.1f} ps; "
+              f"LSB at the quantizer (N = 8) {results[name]['lsb_ps']:.1f} ps", flush=True)
+    (OUT / "study.json").write_text(json.dumps(results, indent=1))
+    return results
+
+
+def main(argv):
+    try:
+        run(argv or DEFAULT)
+    except (replay.ReplayError, measure.MeasureError, loop.LoopError) as error:
+        print(f"model study failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
