@@ -34,7 +34,7 @@ RTL := rtl/mdll_integrator.sv rtl/mdll_dsm.sv rtl/mdll_sync.sv rtl/mdll_rst_sync
 COSIM := build/cosim/mdll_wrap.so
 BLOCKS := ring tspc count dac bias buf bank dacfilter
 
-.PHONY: layout extracted layout-check datasheet duty flow print-rtl all cosim rtl-test reset-test lint synth unit test lock bands model model-params plant-measured model-replay logic agree injection behavioural signoff pending $(addprefix bench-,$(BLOCKS)) bench-bank-drawn clean
+.PHONY: layout extracted layout-check datasheet duty flow print-rtl all cosim rtl-test reset-test lint synth unit test lock bands model model-params plant-measured model-replay model-study logic agree injection behavioural signoff pending $(addprefix bench-,$(BLOCKS)) bench-bank-drawn clean
 
 all: cosim
 
@@ -198,6 +198,12 @@ model-replay:
 	$(PYTHON) scripts/loop_trace.py $(REPLAY_N8)
 	$(PYTHON) scripts/loop_trace.py $(REPLAY_N10)
 	$(PYTHON) -m model.replay $(REPLAY_N8) $(REPLAY_N10)
+
+# What lock needs on the plant: the measured plant with its figures changed, 8 fixed-seed starts at N = 8, 9, 10
+# (model/study.py; docs/model.md), and the model bench's cold start on the measured plant (--cold).
+model-study:
+	$(PYTHON) -m model.study
+	$(PYTHON) -m model.study --cold
 
 # The logic bench: the RTL (cocotb on Icarus) closed around the model's plant, then the reset test.
 logic: extracted

@@ -2,6 +2,8 @@
 changed, from fixed-seed starts, at N = 8, 9 and 10.
 
     python3 -m model.study [VARIANT ...]          (make model-study; every variant when none is named)
+    python3 -m model.study --cold                 the model bench's cold start on the measured plant and on the
+                                                  parameter-set injection (tt parameters)
 
 Each start (SEEDS: random.Random(seed)) takes the loop bench's start (the logic's manual mode, VCTRL and the
 generator settled at the start code's level, model/replay.py) with its own first injected reference edge,
@@ -124,7 +126,7 @@ def judge(record, n):
         raise replay.ReplayError(f"{len(errors)} windows in a start's record, {RUN_CYCLES} expected")
     t_first = errors[0][0]
     part = [(t, e) for t, e in errors if t < t_first + (RUN_CYCLES - 0.5) * T_REF]
-    cycles = measure.lock_cycles(part, loop.LOCK_TOLERANCE, T_REF, t_start=t_first - 0.5 * T_REF)
+    cycles = measure.lock_cycles(part, loop.LOCK_TOLERANCE, T_REF, t_start=t_first)
     worst = max(abs(e) for _, e in part[-WORST_CYCLES:]) * 1e12
     locked = cycles is not None and cycles <= LOCK_BY and worst <= WORST_PS
     return cycles, worst, locked
@@ -170,7 +172,36 @@ def run(names):
     return results
 
 
+COLD_SLOTS = 3000           # benches/modelbench.py COLD_SLOTS: the cold start runs 30 us
+
+
+def cold_start(measured=True):
+    """The model bench's cold start (power-up, band search, lock: model/loop.py cold_start_case) at N = 8, 9, 10 on
+    the measured plant: {N: lock time in s or None}."""
+    cases = {}
+    for n in NS:
+        case = loop.cold_start_case(ROOT / replay.PARAMS, n - 8, COLD_SLOTS)
+        case["plant"] = {"measured": measured}
+        cases[f"cold_n{n}"] = case
+    records = loop.run_cases(cases, OUT / ("cold_measured" if measured else "cold_parameter_set"))
+    out = {}
+    for n in NS:
+        t_lock = loop.lock_after(records[f"cold_n{n}"]["windows"], 0.0)
+        out[n] = t_lock
+        print(f"cold start, N = {n}, {'measured plant' if measured else 'parameter-set injection'}: "
+              + ("not locked in 30 us" if t_lock is None else f"locked at {t_lock * 1e6:.2f} us"), flush=True)
+    return out
+
+
 def main(argv):
+    if argv == ["--cold"]:
+        try:
+            cold_start(True)
+            cold_start(False)
+        except (replay.ReplayError, loop.LoopError) as error:
+            print(f"model study failed: {error}", file=sys.stderr)
+            return 1
+        return 0
     try:
         run(argv or DEFAULT)
     except (replay.ReplayError, measure.MeasureError, loop.LoopError) as error:

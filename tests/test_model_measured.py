@@ -205,3 +205,39 @@ def test_agreement_shares():
     assert out["alternation_ps"][2] == pytest.approx(1 / 3) and out["first_zero_ns"][3]
     with pytest.raises(replay.ReplayError):
         replay.agreement(model, dict(tran, alternation_ps=0.0))
+
+
+# ---------------------------------------------------------------- the study's variants and judgement
+
+def test_study_variants_known_answers():
+    from model import study
+    base = {"generated": {}, **table(period=1.25e-9), "measured": measured(gen_tau=17e-9, delay=5.5e-9)["measured"]}
+    for slope in (0.0, -0.3, -0.9):
+        inj = study.variant(base, f"slope_{slope}")["measured"]["injection"]
+        x, e = np.asarray(inj["x"]), np.asarray(inj["e"])
+        assert np.allclose(np.diff(e) / np.diff(x), 1 - slope)
+        e_flip = float(np.interp(-10 * PS, [-100 * PS, 0.0, 500 * PS], [-150 * PS, 20 * PS, 560 * PS]))
+        assert float(np.interp(-10 * PS, x, e)) == pytest.approx(e_flip)
+    both = study.variant(base, "gen_4+filter_35")["measured"]
+    assert both["generator"]["tau"] == pytest.approx(4e-9) and both["generator"]["delay"] == pytest.approx(5.5e-9)
+    assert both["dac_tau"] == pytest.approx(35e-9)
+    none = study.variant(base, "nogen")["measured"]["generator"]
+    assert none["tau"] == 0 and none["delay"] == 0
+    today = study.lsb_at_quantizer(study.variant(base, "today"))
+    assert study.lsb_at_quantizer(study.variant(base, f"lsb_{today / 2:.6f}")) == pytest.approx(today / 2, rel=0.02)
+    with pytest.raises(replay.ReplayError):
+        study.variant(base, "wider_3")
+
+
+def test_study_judge():
+    from model import study
+    def record(errors):
+        return {"windows": [[75e-9 + k * T_REF, e * PS, 1, 0] for k, e in enumerate(errors)]}
+    settled = [100.0] * 20 + [5.0] * 40
+    assert study.judge(record(settled), 8) == (20, 5.0, True)
+    late = [100.0] * 52 + [5.0] * 8
+    assert study.judge(record(late), 8)[2] is False          # fewer than 10 cycles inside 15 ps: not locked
+    loose = [100.0] * 20 + [12.0] * 40
+    assert study.judge(record(loose), 8) == (20, 12.0, False)  # locked by 15 ps, worst above 10 ps
+    with pytest.raises(replay.ReplayError):
+        study.judge(record(settled[:30]), 8)

@@ -425,3 +425,44 @@ they share.
 
 Not run on the drawn ring here: the loop bench at the other six (corner, N) pairs, and CI.
 
+
+## The per-cycle trace (loop_trace.txt) and the tt runs of commit de206cc
+
+The bench writes loop_trace.txt into its run folder at the end of each run (measure.loop_trace): one row a
+reference cycle, from REF's rising edge to the next, with the edge's time, the DAC code at the pins half a
+reference period after it, VCTRL's mean over the cycle, the injected cycle's period error (measure.injected_errors'
+cycle of the SEL window whose ring edge lies nearest that REF edge; nan where none), the mean error of the other
+output periods that begin in the cycle, and EARLY half a reference period after the edge (v(early), probed since
+this trace). It prints preset_minus_final_code, the preset DAC code minus the mean of the rows' codes over the
+20 cycles before standby. `python3 scripts/loop_trace.py RUN_FOLDER` makes the same file from an existing run
+(loop.txt, or loop_part.txt up to the checkpoint); with no v(early) in the record it derives EARLY from the ring's
+level at REF plus the REF-to-refi delay of the run's phase probe (refi clocks the quantizer).
+
+Runs: `signoff sim signoff/mdll.toml loop --corner tt --at nsel=8 --out build/signoff/loop_tt_n8` and the same with
+nsel=10 (`--out build/signoff/loop_tt_n10`) at commit de206cc (tt, 1.8 V, 27 C, drawn ring extracted), started
+together, one thread each: 513 s and 557 s wall; their traces made afterwards by scripts/loop_trace.py (EARLY
+derived: 281.5 and 282.7 ps after REF). Neither locks; every figure is the CI run of f0494cc's again
+(lock_final_error_ps 32.8018 and 54.5711).
+
+| figure, read cycle by cycle from the first injection (k = 0 at 75.27 and 75.25 ns) | N = 8 | N = 10 |
+|---|---|---|
+| presets (band, lock code, preset code) | 21, 14.18, 15 | 26, 15.44, 16 |
+| first injected cycle's error | +381.0 ps (start phase 312.5 ps) | +317.6 ps (250 ps) |
+| the code after the first injection | 17 for k = 0-4, 15 from k = 5, 16 at k = 9, 14 from k = 15, 13 from 18, 12 from 23, 11 at 26-28 | 18 for k = 0-4, 16 from 5, 17 at 9, 15 from 15, 14 from 18, 13 from 23, 12 at 26-27 |
+| the error's slow swing | +52 to +182 ps (k = 1-25), first zero crossing 329.7 ns (k = 25-26), overshoot -83.0 ps at k = 31, back up to +41.0 ps at k = 50, then -3.6 to -32.8 ps over k = 62-71 | +12 to +144 ps (k = 1-22), first zero crossing 305.1 ns (k = 22-23), overshoot -123.0 ps at k = 32, then alternating |
+| free cycles' mean error | -12 to -25 ps while the error rises (the ring fast), crossing 0 at k = 25 with the injected error, +11.6 ps at k = 31 | -6.6 to -15.8 ps, crossing 0 at k = 22-23, +13.5 ps at k = 31 |
+| the last 20 cycles before standby | errors -32.8 to +33.8 ps, no alternation (half the median step 2.5 ps), codes 12-14 | errors -54.6 to +13.9 ps, alternating (EARLY 1, 0 in turn from k = 44), half the median step 16.4 ps, codes 14-15 |
+| preset_minus_final_code | 2.20 (final 12.80) | 1.55 (final 14.45) |
+
+So both loops start 1.5-2.2 LSB fast: before its first injection the loop deck's free ring runs 1.1 % (N = 8, code
+15: 814.0 MHz against 805.0 MHz between the presets' settled points at codes 0 and 16) and 0.84 % (N = 10, code 16:
+1013.4 against 1004.95 MHz) faster than the presets' points (not traced; the model's law lies between, 1234.6 and
+990.5 ps). They ride the first injection's +2 LSB
+code for five cycles, and take some 25 cycles to bring the injected cycle's error through zero, overshooting by
+-83 and -123 ps; at N = 10 the error then alternates about a point below the quantizer's flip. The model replays
+these runs (docs/model.md, The replay).
+
+Rerun with v(early) probed, on this branch: `signoff sim signoff/mdll.toml loop --corner tt --at nsel=8 --out
+build/signoff/loop2_tt_n8`, 502 s wall: every injected-cycle error the same as the run above, lock_final_error_ps
+32.8018, final_code_mean 12.7993, preset_minus_final_code = 2.2 printed, and EARLY the derived one's in 134 of 139
+cycles (the 5 others within 7 ps of the flip).

@@ -361,9 +361,11 @@ What the runs show:
 
 ## What the model does not carry
 
-- The injection's transfer is a parameter set (full reset, no offset, a fixed window), not measured; the
-  transistors' late-reference delay and early-reference stall (docs/failures/loop-period-two.md,
-  loop-early-reference-stall.md) are not in it.
+- In the model bench's scenarios (cold_start, wake) and the logic bench, the injection's transfer is a parameter
+  set (full reset, no offset, a fixed window), not measured; the transistors' late-reference delay and
+  early-reference stall (docs/failures/loop-period-two.md, loop-early-reference-stall.md) are not in it. The
+  measured plant (next section) carries the injection bench's table, at tt and N = 10 only, and is used by the
+  replay and the design study, not yet by the model bench's rows.
 - The reference's pull on the ring within a reference period (docs/failures/ring-reference-pull.md): the
   model's ring has one period a slot, the mean over a whole reference period.
 - Noise of any kind (the model is noiseless; jitter_ps comes from the estimate of model/jitter.py, docs/jitter.md).
@@ -374,6 +376,126 @@ What the runs show:
 - The tuning curves between the three measured codes and between the three gain bands are interpolated.
 - The logic's pins reach the plant at once (no cell or wire delay); the quantizer's clock-to-output is taken
   as 100 ps.
+
+## The measured plant, and the replay of the transistor loop
+
+The model bench's plant (above) predicts a loop that the transistors are not: on its parameter-set injection
+(full reset, no offset), one DAC pole and no generator lag it locks, while no closed-loop transistor run on the
+drawn ring locks. The measured plant (model/plant.py `Plant(measured=True)`) takes instead:
+
+| figure | value (tt) | where it comes from |
+|---|---|---|
+| injection e(x) | 14 points, x = -94.6 .. +509.3 ps, interpolated; x below the table: not injected (the ring runs free); past its end, on its last slope, up to the window's time-out | the injection bench's table (docs/injection.md, "The drawn ring with its select latch sized for the wiring": `signoff sim signoff/mdll.toml injection --corner tt --at nsel=10`, extracted ring, T = 999.0 ps free), as committed in tests/cases/injection_table_tt_n10.json; e is taken against that run's free period (e - (T_free - T_nominal)) and added to the model's own period |
+| the quantizer's flip | x = -9.73 ps: EARLY = 1 for x above it at an injected window's reference edge | the same run (x_flip_ps) |
+| DAC filter pole, ring running | 29.0 ns | model/fit.py `dac_pole_fit` on the loop run below (N = 8): VCTRL averaged over 1.2 ns against the first-order filter of the model bench's levels at the run's own codes, 80 ns to 5 ns before the standby request, rms 1.2 mV (30.0 ns on the N = 10 run). The model bench's own DAC deck (ring stopped) reads 40.4 ns |
+| top-bit kick | 18.1 mV the wrong way, its largest 14 ns after each change of bit 4 (the 15/16 carry), shape (u/14 ns) exp(1 - u/14 ns) | the same fit (18.3 mV, 14 ns on the N = 10 run; docs/failures/dac-major-carry-dip.md) |
+| generator lag | a 17 ns pole after a 5.5 ns delay, from VCTRL to the ring's frequency | model/fit.py `generator_lag_fit` on the same run: every free ring period (the injected cycles and their neighbours left out) against VCTRL through the lag, least squares over a grid of poles and delays (16 ns and 6.0 ns on the N = 10 run) |
+| the start | the logic's manual mode on the run's preset band and code, VCTRL, the generator and the bias settled at the preset code's level, the bias-settle strap 2, the first injected reference edge a quarter nominal period after the ring's own edge | the loop bench's start (benches/loop.py): model/replay.py finds, in a probe run, the ring's first window after INJ rises and starts the ring that much earlier or later (Plant `start_shift`), as the bench's phase probe moves its reference |
+
+These figures are the "measured" section of tests/cases/model_params_tt.json (`make plant-measured`:
+scripts/plant_measured.py writes tests/cases/plant_measured_tt.json from the injection table and the N = 8 loop
+run, scripts/model_params.py --measured puts it into the parameter file; a new model_params run keeps it). The
+fit's run: `signoff sim signoff/mdll.toml loop --corner tt --at nsel=8 --out build/signoff/loop_tt_n8` at commit
+de206cc (tt, 1.8 V, 27 C, drawn ring extracted). **The injection table is a committed case of one run at tt,
+N = 10, not measured by the model bench at each corner yet (signoff/pending, model_measured_plant); the model
+bench's rows (cold_start, wake) and the logic bench still run on the parameter-set injection** (`measured` is
+an option of the plant, off in both benches). The ring law is the model bench's, unscaled.
+
+### The replay (make model-replay)
+
+    make model-replay      # scripts/loop_trace.py on both run folders, then python3 -m model.replay
+
+The transistor side is each run's per-cycle trace (docs/loop.md, The per-cycle trace); the model side the RTL
+on Icarus through cocotb closed around the measured plant, started as the loop bench starts (model/replay.py).
+Times from the first injected reference edge. Transistor runs: `signoff sim signoff/mdll.toml loop --corner tt
+--at nsel=8 --out build/signoff/loop_tt_n8` and the same with nsel=10 (`--out build/signoff/loop_tt_n10`), both
+at commit de206cc, tt, drawn ring extracted, started together, one thread each: 513 s and 557 s wall (505 and
+550 CPU s: presets 66 and 74 s, probe 15 and 20 s, main run 424 and 456 s). The model: 2 s for both N (a probe
+and a main run each).
+
+| figure | N = 8 model | N = 8 transistors | share | N = 10 model | N = 10 transistors | share |
+|---|---|---|---|---|---|---|
+| first zero crossing of the injected cycle's error | 245.3 ns | 254.4 ns (329.7 ns in the run) | 3.6 % | 232.6 ns | 229.9 ns (305.1 ns in the run) | 1.2 % |
+| first overshoot (largest error before the next crossing) | -71.0 ps | -83.0 ps | 14.4 % | -93.7 ps | -123.0 ps | 23.8 % |
+| alternation (half the median step over the 20 cycles before standby) | 3.5 ps | 2.5 ps | 40 % (neither alternates) | 1.5 ps | 16.4 ps | **91 %** |
+| mean DAC code, those 20 cycles | 13.25 | 12.80 | | 14.85 | 14.45 | |
+| largest error, last 10 cycles before standby | 16.6 ps | 32.8 ps (lock_final_error_ps) | | 16.3 ps | 54.6 ps | |
+| locked (15 ps, 10 cycles) | no | no | | no | no | |
+
+Cycle by cycle (the replay prints both sides): the DAC code is the transistors' in every cycle from the first
+injection to cycle 26 at N = 8 (the run's 335 ns) and to cycle 25 at N = 10 (325 ns), 48 and 46 of the 72 cycles
+before standby in all; the injected cycle's error is 12 ps (N = 8) and 9 ps (N = 10) above the transistors' on
+average over the first 10 cycles, 3 and 7 ps over cycles 10 to 26. Both sides jump from the preset code to
+preset + 2 at the first injection and hold it five cycles (k = 0-4), then step back to the preset. Met: the first
+zero crossing and the first overshoot within 25 % at both N. Not met: the alternation at N = 10, where the
+transistors' error alternates by +-15-20 ps (EARLY 1 and 0 in turn) from cycle 44 on, about a mean of -15 ps,
+while the model's settles on the flip's early side (+15 to +55 ps, EARLY 1) and does not alternate; at N = 8
+neither side alternates (both under 4 ps) and the share is not a finding. What was tried for the N = 10 alternation, with the figures it gave:
+docs/attempts/model-replay-1.md.
+
+The EARLY of the two runs above is derived (the records hold no v(early)): the ring's level 281.5 and 282.7 ps
+after the REF edge (the REF-to-refi delay in each run's phase probe). The bench now records v(early): its rerun at
+N = 8 on this branch (`signoff sim signoff/mdll.toml loop --corner tt --at nsel=8 --out build/signoff/loop2_tt_n8`,
+502 s wall) gave the same injected-cycle errors in every cycle, lock_final_error_ps 32.8018 and final_code_mean
+12.7993 again, and its EARLY differs from the derived one in 5 of 139 cycles, each within 7 ps of the flip.
+
+### What lock needs on the plant (python3 -m model.study)
+
+The same measured plant, with one or more figures changed, from 8 fixed-seed starts at each N = 8, 9, 10 (seed s
+at N: random.Random(100 s + N): the first injected reference edge uniform over -0.05 .. +0.45 of the nominal
+period after the ring's own edge, the start code the loop bench's preset rule on the model's own ring law and
+levels plus -1, 0 or +1 LSB). A start counts when the injected error stays within 15 ps from at most 50 cycles
+after the first injection (10 cycles at least) and its worst |error| over the last 10 of 60 cycles is at most
+10 ps. Model runs on this branch's plant (tt parameters), not transistor runs.
+
+Made by `python3 -m model.study` and `python3 -m model.study VARIANT ...` (model/study.py; some 25 s a variant)
+on this branch's tests/cases/model_params_tt.json:
+
+| plant (variant) | LSB at the quantizer, N = 8 | locked starts, N = 8, 9, 10 (of 8 each) | worst last-10-cycle error, N = 8, 9, 10 |
+|---|---|---|---|
+| the measured plant (today) | 74.6 ps | 0, 0, 0 | 19.4, 28.0, 57.1 ps |
+| injection map slope 0 at the flip (a full phase reset) | 74.6 ps | 0, 0, 4 | 20.7, 25.2, 63.4 ps |
+| slope -0.3 | 74.6 ps | 0, 0, 0 | 20.7, 27.4, 65.0 ps |
+| slope -0.5 | 74.6 ps | 0, 0, 0 | 21.1, 27.9, 82.6 ps |
+| slope -0.9 (today's at the flip, as a line over the table's range) | 74.6 ps | 0, 2, 0 | 35.9, 27.5, 97.4 ps |
+| LSB 29 ps | 29.2 ps | 5, 2, 4 | 11.4, 13.6, 14.2 ps |
+| DAC filter 35 ns | 74.6 ps | 0, 0, 0 | 28.0, 23.5, 82.0 ps |
+| generator pole 4 ns (its 5.5 ns delay kept) | 74.6 ps | 0, 2, 0 | 30.1, 61.7, 21.6 ps |
+| no generator lag (pole and delay 0) | 74.6 ps | 0, 0, 0 | 12.8, 56.1, 20.2 ps |
+| slope -0.3, LSB 29 ps | 29.2 ps | 7, 1, 4 | 10.7, 12.3, 13.5 ps |
+| slope -0.3, LSB 29 ps, DAC filter 35 ns, generator pole 4 ns | 29.2 ps | 4, 7, 8 | 11.4, 11.9, 9.6 ps |
+| slope -0.3, LSB 27 ps, generator pole 4 ns | 27.3 ps | 6, 8, 8 | 10.6, 9.4, 9.6 ps |
+| slope -0.3, LSB 29 ps, generator pole 4 ns | 29.2 ps | 6, 7, 8 | 11.7, 12.7, 7.9 ps |
+| slope -0.3, LSB 31 ps, generator pole 4 ns | 31.3 ps | 4, 8, 5 | 11.4, 8.4, 13.7 ps |
+| slope -0.5, LSB 29 ps, generator pole 4 ns | 29.2 ps | 5, 8, 8 | 11.8, 9.5, 8.9 ps |
+| slope -0.9, LSB 29 ps, generator pole 4 ns | 29.2 ps | 6, 6, 7 | 13.6, 13.1, 10.2 ps |
+| slope 0, LSB 29 ps, generator pole 4 ns | 29.2 ps | 8, 7, 4 | 9.9, 11.8, 10.4 ps |
+| slope -0.3, LSB 29 ps, generator pole 4 ns and no delay | 29.2 ps | 5, 8, 6 | 12.9, 7.3, 12.8 ps |
+| slope -0.3, LSB 29 ps, generator pole 0 (its delay kept) | 29.2 ps | 5, 8, 8 | 13.5, 8.0, 9.2 ps |
+| slope -0.3, LSB 29 ps, generator delay 0 (its pole kept) | 29.2 ps | 3, 4, 6 | 10.8, 10.2, 11.2 ps |
+| LSB 29 ps, no generator lag | 29.2 ps | 8, 7, 8 | 6.7, 31.4, 9.8 ps |
+| slope 0, LSB 29 ps, no generator lag | 29.2 ps | 5, 8, 8 | 12.3, 5.4, 6.9 ps |
+| slope -0.9, LSB 29 ps, no generator lag | 29.2 ps | 7, 8, 4 | 11.4, 8.6, 14.2 ps |
+| **slope -0.3, LSB 27 ps, no generator lag** | 27.3 ps | **8, 8, 8** | 4.1, 7.7, 7.1 ps |
+| **slope -0.3, LSB 29 ps, no generator lag** | 29.2 ps | **8, 8, 8** | 9.3, 6.4, 7.9 ps |
+| **slope -0.3, LSB 31 ps, no generator lag** | 31.3 ps | **8, 8, 8** | 7.8, 7.5, 7.0 ps |
+
+The design's targets, from these model runs (the plant at tt; not transistor runs): **every start locks only with
+all three of an LSB worth 27-31 ps at the quantizer (today 74.6 ps), the generator's lag out of the loop (today a
+17 ns pole after a 5.5 ns delay; a 4 ns pole with the delay kept locks 21 of 24, and either part alone at 0 leaves
+13-21 of 24) and an injection map slope near -0.3 at the flip (today about -0.9; 0 and -0.9 lock 21 and 19 of 24
+with the other two).** No single change does it: the LSB alone locks 11 of 24, each other change alone at most 4. A
+35 ns filter does not help (19 of 24 against 21 with the rest). The delta-sigma's register out of the path is a
+change of the RTL (rtl/mdll_dsm.sv), not made here: not run. Eight starts a case: counts differ by a start or two
+between neighbouring cases without a trend (the 4 ns pole with no delay locks fewer than with 5.5 ns), so a target is
+read from the cases that lock all 24.
+
+The model bench's cold start (model/loop.py cold_start_case, automatic mode with the band search, 30 us) on the
+same parameters: on the parameter-set injection it locks at 9.34, 9.51 and 9.05 us at N = 8, 9, 10 (the model
+bench's cold_start, 9.16-9.51 us at tt); on the measured plant it locks at N = 10 only (8.61 us), not at N = 8 or 9
+within 30 us (`python3 -m model.study --cold`). The cold_start row stays on the parameter-set plant with the model
+bench's other rows until the model bench measures the injection at each corner; what the row would read on the
+measured plant is this.
 
 ## Agreement with the transistors (bench `agree`, row model_agreement)
 
