@@ -181,15 +181,16 @@ model-params: extracted
 	$(PYTHON) scripts/model_params.py build/signoff/mdll.sim.model_params tests/cases/model_params_tt.json
 
 # The measured plant (the "measured" section of tests/cases/model_params_tt.json): the injection bench's table
-# (tests/cases/injection_table_tt_n10.json) and the fits of a transistor loop run at tt, N = 8 (its folder REPLAY_N8,
-# made by `signoff sim signoff/mdll.toml loop --corner tt --at nsel=8 --out build/signoff/loop_tt_n8`), written by
-# scripts/plant_measured.py into tests/cases/plant_measured_tt.json. Commit both files it writes.
+# (tests/cases/injection_table_tt_n10.json) and the fits of a transistor loop run at tt, N = 8 that records v(early)
+# (its folder PLANT_RUN, made by `signoff sim signoff/mdll.toml loop --corner tt --at nsel=8 --out
+# build/signoff/loop2_tt_n8`; PLANT_NAME names it in the file), written by scripts/plant_measured.py into
+# tests/cases/plant_measured_tt.json. Commit both files it writes.
 REPLAY_N8 ?= build/signoff/loop_tt_n8
 REPLAY_N10 ?= build/signoff/loop_tt_n10
-REPLAY_RUN ?= signoff sim signoff/mdll.toml loop --corner tt --at nsel=8, commit $(shell git rev-parse --short HEAD)
+PLANT_RUN ?= build/signoff/loop2_tt_n8
+PLANT_NAME ?= signoff sim signoff/mdll.toml loop --corner tt --at nsel=8, commit $(shell git rev-parse --short HEAD)
 plant-measured:
-	$(PYTHON) scripts/loop_trace.py $(REPLAY_N8)
-	$(PYTHON) scripts/plant_measured.py $(REPLAY_N8) "$(REPLAY_RUN)" tests/cases/plant_measured_tt.json
+	$(PYTHON) scripts/plant_measured.py $(PLANT_RUN) "$(PLANT_NAME)" tests/cases/plant_measured_tt.json
 	$(PYTHON) scripts/model_params.py --measured tests/cases/plant_measured_tt.json tests/cases/model_params_tt.json
 
 # The model against the transistor loop runs at tt, N = 8 and 10 (REPLAY_N8, REPLAY_N10: loop bench run folders),

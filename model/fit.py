@@ -250,3 +250,32 @@ def generator_lag_fit(time, vctrl, ring_rises, skip, t_from, t_to, t_settled=Non
             if best is None or rms < best[-1]:
                 best = (float(tau), float(delay), float(coef[0]), float(coef[1]), rms)
     return best
+
+
+FLIP_GRID = np.arange(-40e-12, 20.25e-12, 0.5e-12)
+
+
+def loop_flip(rows, x_table, e_table, t_offset):
+    """The quantizer's flip in the closed loop, as the injection table's x: each injected cycle of a loop bench's
+    trace (measure.read_trace rows with a recorded EARLY) is placed at x = e^-1(inj_err - free_err - t_offset)
+    through the table (e increasing in x; t_offset the table's T_free - T_nominal), and the flip is the threshold
+    of FLIP_GRID that the fewest cycles' EARLY contradicts (EARLY = 1 above it), the middle of the best ones.
+    Returns (x_flip, contradicted cycles, cycles). Raises FitError with fewer than 20 cycles, or with no cycle
+    on one side."""
+    x_table, e_table = np.asarray(x_table, float), np.asarray(e_table, float)
+    if len(x_table) != len(e_table) or np.any(np.diff(e_table) <= 0):
+        raise FitError("the injection table must pair x with an increasing e")
+    points = []
+    for row in rows:
+        inj, free = row["inj_err_ps"], row["free_err_ps"]
+        if math.isfinite(inj) and math.isfinite(free):
+            e = (inj - free) * 1e-12 - t_offset
+            if e_table[0] <= e <= e_table[-1]:
+                points.append((float(np.interp(e, e_table, x_table)), row["early"]))
+    if len(points) < 20:
+        raise FitError(f"{len(points)} injected cycles inside the table's range, 20 needed")
+    if all(k for _, k in points) or not any(k for _, k in points):
+        raise FitError("EARLY takes one value only: no flip to read")
+    counts = np.array([sum((x > th) != bool(k) for x, k in points) for th in FLIP_GRID])
+    best = FLIP_GRID[counts == counts.min()]
+    return float(np.median(best)), int(counts.min()), len(points)

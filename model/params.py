@@ -58,14 +58,16 @@ SCHEMA = {
 # measured it:
 #   measured.injection.x, .e       the injection bench's table: reference edge minus the ring's own edge (x), the
 #                                  injected cycle's period error (e), over the cleanly injected range, x increasing
-#   measured.injection.x_flip      x at which the quantizer's EARLY flips from 0 to 1
+#   measured.injection.x_flip      x at which the quantizer's EARLY flips from 0 to 1 in the injection bench
+#   measured.injection.loop_flip   the same flip in the closed loop, at each N of .n (.x; interpolated over N, the
+#                                  plant's flip)
 #   measured.injection.t_free, .t_nominal   that run's free-running ring period and nominal period
 #   measured.dac_tau               the DAC filter's time constant with the ring running
 #   measured.generator.tau, .delay the current generator's lag from VCTRL to the ring's frequency: a pole, a delay
 #   measured.carry.amplitude, .peak  the top-bit kick: VCTRL's move the wrong way at each change of bit 4 (the
 #                                  15/16 carry), its largest size and the time of that largest move after the change
 MEASURED = {"injection": {"x": [float], "e": [float], "x_flip": float, "t_free": float, "t_nominal": float,
-                          "run": str},
+                          "run": str, "loop_flip": {"n": [float], "x": [float]}},
             "dac_tau": float, "dac_tau_run": str,
             "generator": {"tau": float, "delay": float, "run": str},
             "carry": {"amplitude": float, "peak": float, "run": str}}
@@ -127,6 +129,10 @@ def validate(data):
         if len(inj["x"]) != len(inj["e"]) or len(inj["x"]) < 2:
             raise ParamError("measured.injection: x and e must pair up, two points or more")
         _increasing(inj["x"], "measured.injection.x")
+        flip = inj["loop_flip"]
+        if len(flip["n"]) != len(flip["x"]):
+            raise ParamError("measured.injection.loop_flip: n and x must pair up")
+        _increasing(flip["n"], "measured.injection.loop_flip.n")
         if measured["dac_tau"] <= 0 or measured["generator"]["tau"] < 0 or measured["generator"]["delay"] < 0:
             raise ParamError("measured: dac_tau must be positive, the generator's pole and delay not negative")
         if measured["carry"]["peak"] <= 0:

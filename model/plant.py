@@ -213,7 +213,8 @@ class Plant:
             table = self.meas["injection"]
             self.inj_x = np.asarray(table["x"], float)
             self.inj_e = np.asarray(table["e"], float) - (table["t_free"] - table["t_nominal"])
-            self.x_flip = table["x_flip"]
+            self.flip_n, self.flip_x = table["loop_flip"]["n"], table["loop_flip"]["x"]
+            self.x_flip = float(np.interp(8, self.flip_n, self.flip_x))
             self.gen_tau, self.gen_delay = self.meas["generator"]["tau"], self.meas["generator"]["delay"]
             self.carry_v, self.carry_peak = self.meas["carry"]["amplitude"], self.meas["carry"]["peak"]
         if settled:
@@ -330,6 +331,8 @@ class Plant:
         if changed:
             self._segment(t)
         self.nsel = 0 if nsel == 3 else nsel      # the counter reads N1 N0 = 11 as 00 (N = 8)
+        if self.meas is not None:
+            self.x_flip = float(np.interp(8 + self.nsel, self.flip_n, self.flip_x))
         if (not run or not en) and (self.running or self.start_at is not None):
             self.running = False
             self.start_at = None

@@ -14,8 +14,12 @@ down) plus CODE_OFFSETS. A start is locked when the injected cycle's error stays
 criterion, measure.lock_cycles, at least 10 cycles) from at most LOCK_BY reference cycles after the first
 injection, and its worst |error| over the last WORST_CYCLES of RUN_CYCLES is at most WORST_PS. The variants:
   today          the measured plant as it is (tests/cases/model_params_tt.json, section measured)
-  slope_S        the injection map's slope at the flip S (1 - de/dx; today about -0.9): e(x) replaced by the line
-                 through the measured table's value at the flip with de/dx = 1 - S, over the table's range
+  slope_S        the injection map's slope at the flip S (1 - de/dx; today about -0.9 to -1.1): e(x) replaced by
+                 the line through the measured table's value at the loop's flip at N = 9 (middle_flip) with
+                 de/dx = 1 - S, over the table's range
+  flip_X         the quantizer's flip in the loop at x = X ps at every N (today -14.3 ps at N = 8, -28.0 at 10)
+  eflip_V        the injected cycle's error at the flip at N = 9 V ps (the table moved as a whole): applied after
+                 the changes named before it
   lsb_P          the DAC's LSB worth P ps at the quantizer (N times the ring's period step a code at N = 8, at the
                  preset; today's printed): the levels scaled about code 16
   filter_T       the DAC filter's pole T ns (today 29 ns)
@@ -85,6 +89,11 @@ def presets(data, n):
     return best[0], best[1], min(31, int(math.floor(best[1])) + 1)
 
 
+def middle_flip(inj):
+    """The loop's flip at N = 9 (interpolated between the measured N), where slope_S and eflip_V pivot."""
+    return float(np.interp(9, inj["loop_flip"]["n"], inj["loop_flip"]["x"]))
+
+
 def variant(base, name):
     """The parameter set of a variant (names joined by '+')."""
     data = json.loads(json.dumps(base))
@@ -97,9 +106,16 @@ def variant(base, name):
         if kind == "slope":
             slope = float(value)
             inj = m["injection"]
-            x = np.asarray(inj["x"])
-            e_flip = float(np.interp(inj["x_flip"], x, inj["e"]))
-            inj["e"] = [e_flip + (1 - slope) * (xi - inj["x_flip"]) for xi in inj["x"]]
+            x_f = middle_flip(inj)
+            e_flip = float(np.interp(x_f, inj["x"], inj["e"]))
+            inj["e"] = [e_flip + (1 - slope) * (xi - x_f) for xi in inj["x"]]
+        elif kind == "flip":
+            inj = m["injection"]
+            inj["loop_flip"]["x"] = [float(value) * 1e-12 for _ in inj["loop_flip"]["x"]]
+        elif kind == "eflip":
+            inj = m["injection"]
+            shift = float(value) * 1e-12 - float(np.interp(middle_flip(inj), inj["x"], inj["e"]))
+            inj["e"] = [e + shift for e in inj["e"]]
         elif kind == "lsb":
             today = lsb_at_quantizer(data)
             k = float(value) / today

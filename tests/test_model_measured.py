@@ -27,7 +27,8 @@ def measured(dac_tau=30e-9, gen_tau=0.0, delay=0.0, amplitude=0.0, peak=8e-9):
     data = table()
     data["measured"] = {
         "injection": {"x": [-100 * PS, 0.0, 500 * PS], "e": [-150 * PS, 20 * PS, 560 * PS], "x_flip": -10 * PS,
-                      "t_free": 1000 * PS, "t_nominal": 1000 * PS, "run": "test"},
+                      "t_free": 1000 * PS, "t_nominal": 1000 * PS, "run": "test",
+                      "loop_flip": {"n": [8.0, 10.0], "x": [-10 * PS, -10 * PS]}},
         "dac_tau": dac_tau, "dac_tau_run": "test",
         "generator": {"tau": gen_tau, "delay": delay, "run": "test"},
         "carry": {"amplitude": amplitude, "peak": peak, "run": "test"}}
@@ -218,6 +219,9 @@ def test_study_variants_known_answers():
         assert np.allclose(np.diff(e) / np.diff(x), 1 - slope)
         e_flip = float(np.interp(-10 * PS, [-100 * PS, 0.0, 500 * PS], [-150 * PS, 20 * PS, 560 * PS]))
         assert float(np.interp(-10 * PS, x, e)) == pytest.approx(e_flip)
+    moved = study.variant(base, "slope_-0.3+eflip_2")["measured"]["injection"]
+    assert float(np.interp(-10 * PS, moved["x"], moved["e"])) == pytest.approx(2 * PS)
+    assert np.allclose(np.diff(moved["e"]) / np.diff(moved["x"]), 1.3)
     both = study.variant(base, "gen_4+filter_35")["measured"]
     assert both["generator"]["tau"] == pytest.approx(4e-9) and both["generator"]["delay"] == pytest.approx(5.5e-9)
     assert both["dac_tau"] == pytest.approx(35e-9)
@@ -241,3 +245,23 @@ def test_study_judge():
     assert study.judge(record(loose), 8) == (20, 12.0, False)  # locked by 15 ps, worst above 10 ps
     with pytest.raises(replay.ReplayError):
         study.judge(record(settled[:30]), 8)
+
+
+def test_loop_flip_known_answer():
+    x_tab = np.array([-100.0, 0.0, 500.0]) * PS
+    e_tab = np.array([-150.0, 20.0, 560.0]) * PS
+    rows = []
+    for k, x in enumerate(np.linspace(-60, 40, 41)):
+        e = float(np.interp(x * PS, x_tab, e_tab)) / PS
+        rows.append({"inj_err_ps": e + 3.0 - 1.0, "free_err_ps": 3.0, "early": int(x > -14.0)})
+    x_flip, wrong, count = fit.loop_flip(rows, x_tab, e_tab, -1.0 * PS)
+    # the points lie 2.5 ps apart: every threshold between -15 and -12.5 (excluded) separates them
+    assert -15e-12 <= x_flip < -12.5e-12 and wrong == 0 and count == 41
+    rows[10]["early"] = 1 - rows[10]["early"]           # one contradicting cycle far from the flip
+    assert fit.loop_flip(rows, x_tab, e_tab, -1.0 * PS)[1] == 1
+    with pytest.raises(fit.FitError):
+        fit.loop_flip([dict(r, early=1) for r in rows], x_tab, e_tab, -1.0 * PS)
+    with pytest.raises(fit.FitError):
+        fit.loop_flip(rows[:10], x_tab, e_tab, -1.0 * PS)
+    with pytest.raises(fit.FitError):
+        fit.loop_flip(rows, x_tab, e_tab[::-1], -1.0 * PS)

@@ -386,17 +386,19 @@ drawn ring locks. The measured plant (model/plant.py `Plant(measured=True)`) tak
 | figure | value (tt) | where it comes from |
 |---|---|---|
 | injection e(x) | 14 points, x = -94.6 .. +509.3 ps, interpolated; x below the table: not injected (the ring runs free); past its end, on its last slope, up to the window's time-out | the injection bench's table (docs/injection.md, "The drawn ring with its select latch sized for the wiring": `signoff sim signoff/mdll.toml injection --corner tt --at nsel=10`, extracted ring, T = 999.0 ps free), as committed in tests/cases/injection_table_tt_n10.json; e is taken against that run's free period (e - (T_free - T_nominal)) and added to the model's own period |
-| the quantizer's flip | x = -9.73 ps: EARLY = 1 for x above it at an injected window's reference edge | the same run (x_flip_ps) |
-| DAC filter pole, ring running | 29.0 ns | model/fit.py `dac_pole_fit` on the loop run below (N = 8): VCTRL averaged over 1.2 ns against the first-order filter of the model bench's levels at the run's own codes, 80 ns to 5 ns before the standby request, rms 1.2 mV (30.0 ns on the N = 10 run). The model bench's own DAC deck (ring stopped) reads 40.4 ns |
-| top-bit kick | 18.1 mV the wrong way, its largest 14 ns after each change of bit 4 (the 15/16 carry), shape (u/14 ns) exp(1 - u/14 ns) | the same fit (18.3 mV, 14 ns on the N = 10 run; docs/failures/dac-major-carry-dip.md) |
-| generator lag | a 17 ns pole after a 5.5 ns delay, from VCTRL to the ring's frequency | model/fit.py `generator_lag_fit` on the same run: every free ring period (the injected cycles and their neighbours left out) against VCTRL through the lag, least squares over a grid of poles and delays (16 ns and 6.0 ns on the N = 10 run) |
+| the quantizer's flip | x = -14.3 ps: EARLY = 1 for x above it at an injected window's reference edge | model/fit.py `loop_flip` on the loop run below: each injected cycle placed on the table by its error less its free cycles' error, the threshold that the fewest cycles' recorded EARLY (v(early)) contradicts (3 of 73); the injection bench's own flip is -9.73 ps (x_flip_ps), with which the replay's N = 8 overshoot reads -71.0 ps (docs/attempts/model-replay-1.md) |
+| DAC filter pole, ring running | 29.0 ns | model/fit.py `dac_pole_fit` on the loop run below (N = 8): VCTRL averaged over 1.2 ns against the first-order filter of the model bench's levels at the run's own codes, 80 ns to 5 ns before the standby request, rms 1.1 mV (30.0 ns on de206cc's N = 10 run). The model bench's own DAC deck (ring stopped) reads 40.4 ns |
+| top-bit kick | 18.1 mV the wrong way, its largest 14 ns after each change of bit 4 (the 15/16 carry), shape (u/14 ns) exp(1 - u/14 ns) | the same fit (18.3 mV, 14 ns on de206cc's N = 10 run; docs/failures/dac-major-carry-dip.md) |
+| generator lag | a 17 ns pole after a 5.5 ns delay, from VCTRL to the ring's frequency | model/fit.py `generator_lag_fit` on the same run: every free ring period (the injected cycles and their neighbours left out) against VCTRL through the lag, least squares over a grid of poles and delays (16 ns and 6.0 ns on de206cc's N = 10 run) |
 | the start | the logic's manual mode on the run's preset band and code, VCTRL, the generator and the bias settled at the preset code's level, the bias-settle strap 2, the first injected reference edge a quarter nominal period after the ring's own edge | the loop bench's start (benches/loop.py): model/replay.py finds, in a probe run, the ring's first window after INJ rises and starts the ring that much earlier or later (Plant `start_shift`), as the bench's phase probe moves its reference |
 
 These figures are the "measured" section of tests/cases/model_params_tt.json (`make plant-measured`:
 scripts/plant_measured.py writes tests/cases/plant_measured_tt.json from the injection table and the N = 8 loop
 run, scripts/model_params.py --measured puts it into the parameter file; a new model_params run keeps it). The
-fit's run: `signoff sim signoff/mdll.toml loop --corner tt --at nsel=8 --out build/signoff/loop_tt_n8` at commit
-de206cc (tt, 1.8 V, 27 C, drawn ring extracted). **The injection table is a committed case of one run at tt,
+fit's run: `signoff sim signoff/mdll.toml loop --corner tt --at nsel=8 --out build/signoff/loop2_tt_n8` at commit
+8d47505 (de206cc's loop bench with v(early) probed: its injected-cycle errors are those of de206cc's run in every
+cycle; tt, 1.8 V, 27 C, drawn ring extracted; 502 s wall). `make plant-measured PLANT_RUN=... PLANT_NAME=...`
+remakes the file from another run that records v(early). **The injection table is a committed case of one run at tt,
 N = 10, not measured by the model bench at each corner yet (signoff/pending, model_measured_plant); the model
 bench's rows (cold_start, wake) and the logic bench still run on the parameter-set injection** (`measured` is
 an option of the plant, off in both benches). The ring law is the model bench's, unscaled.
@@ -416,22 +418,22 @@ and a main run each).
 | figure | N = 8 model | N = 8 transistors | share | N = 10 model | N = 10 transistors | share |
 |---|---|---|---|---|---|---|
 | first zero crossing of the injected cycle's error | 245.3 ns | 254.4 ns (329.7 ns in the run) | 3.6 % | 232.6 ns | 229.9 ns (305.1 ns in the run) | 1.2 % |
-| first overshoot (largest error before the next crossing) | -71.0 ps | -83.0 ps | 14.4 % | -93.7 ps | -123.0 ps | 23.8 % |
-| alternation (half the median step over the 20 cycles before standby) | 3.5 ps | 2.5 ps | 40 % (neither alternates) | 1.5 ps | 16.4 ps | **91 %** |
-| mean DAC code, those 20 cycles | 13.25 | 12.80 | | 14.85 | 14.45 | |
-| largest error, last 10 cycles before standby | 16.6 ps | 32.8 ps (lock_final_error_ps) | | 16.3 ps | 54.6 ps | |
+| first overshoot (largest error before the next crossing) | -83.1 ps | -83.0 ps | 0.1 % | -93.7 ps | -123.0 ps | 23.8 % |
+| alternation (half the median step over the 20 cycles before standby) | 2.1 ps | 2.5 ps | 16 % | 5.7 ps | 16.4 ps | **65 %** |
+| mean DAC code, those 20 cycles | 12.95 | 12.80 | | 14.60 | 14.45 | |
+| largest error, last 10 cycles before standby | 38.3 ps | 32.8 ps (lock_final_error_ps) | | 30.0 ps | 54.6 ps | |
 | locked (15 ps, 10 cycles) | no | no | | no | no | |
 
 Cycle by cycle (the replay prints both sides): the DAC code is the transistors' in every cycle from the first
-injection to cycle 26 at N = 8 (the run's 335 ns) and to cycle 25 at N = 10 (325 ns), 48 and 46 of the 72 cycles
+injection to cycle 27 at N = 8 (the run's 345 ns) and to cycle 25 at N = 10 (325 ns), 54 and 45 of the 72 cycles
 before standby in all; the injected cycle's error is 12 ps (N = 8) and 9 ps (N = 10) above the transistors' on
 average over the first 10 cycles, 3 and 7 ps over cycles 10 to 26. Both sides jump from the preset code to
 preset + 2 at the first injection and hold it five cycles (k = 0-4), then step back to the preset. Met: the first
-zero crossing and the first overshoot within 25 % at both N. Not met: the alternation at N = 10, where the
-transistors' error alternates by +-15-20 ps (EARLY 1 and 0 in turn) from cycle 44 on, about a mean of -15 ps,
-while the model's settles on the flip's early side (+15 to +55 ps, EARLY 1) and does not alternate; at N = 8
-neither side alternates (both under 4 ps) and the share is not a finding. What was tried for the N = 10 alternation, with the figures it gave:
-docs/attempts/model-replay-1.md.
+zero crossing and the first overshoot within 25 % at both N, and at N = 8 the alternation (neither side
+alternates: 2.1 and 2.5 ps). Not met: the alternation at N = 10, where the transistors' error alternates by
++-15-20 ps (EARLY 1 and 0 in turn) from cycle 44 on, about a mean of -15 ps, while the model's alternates by some
+6 ps only. What was tried for the N = 10 alternation, with the figures it gave:
+docs/attempts/model-replay-1.md and -2.md.
 
 The EARLY of the two runs above is derived (the records hold no v(early)): the ring's level 281.5 and 282.7 ps
 after the REF edge (the REF-to-refi delay in each run's phase probe). The bench now records v(early): its rerun at
