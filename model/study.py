@@ -2,8 +2,8 @@
 changed, from fixed-seed starts, at N = 8, 9 and 10.
 
     python3 -m model.study [VARIANT ...]          (make model-study; every variant when none is named)
-    python3 -m model.study --cold                 the model bench's cold start on the measured plant and on the
-                                                  parameter-set injection (tt parameters)
+    python3 -m model.study --cold [VARIANT ...]   the model bench's cold start on the measured plant (or on the
+                                                  variants named) and on the parameter-set injection (tt parameters)
 
 Each start (SEEDS: random.Random(seed)) takes the loop bench's start (the logic's manual mode, VCTRL and the
 generator settled at the start code's level, model/replay.py) with its own first injected reference edge,
@@ -191,29 +191,36 @@ def run(names):
 COLD_SLOTS = 3000           # benches/modelbench.py COLD_SLOTS: the cold start runs 30 us
 
 
-def cold_start(measured=True):
+def cold_start(measured=True, name="today"):
     """The model bench's cold start (power-up, band search, lock: model/loop.py cold_start_case) at N = 8, 9, 10 on
-    the measured plant: {N: lock time in s or None}."""
+    the measured plant (a variant of it: `name`) or on the parameter-set injection: {N: lock time in s or None}."""
+    path = ROOT / replay.PARAMS
+    if name != "today":
+        OUT.mkdir(parents=True, exist_ok=True)
+        path = OUT / f"params_{name}.json"
+        path.write_text(json.dumps(variant(json.loads((ROOT / replay.PARAMS).read_text()), name)))
     cases = {}
     for n in NS:
-        case = loop.cold_start_case(ROOT / replay.PARAMS, n - 8, COLD_SLOTS)
+        case = loop.cold_start_case(path, n - 8, COLD_SLOTS)
         case["plant"] = {"measured": measured}
         cases[f"cold_n{n}"] = case
-    records = loop.run_cases(cases, OUT / ("cold_measured" if measured else "cold_parameter_set"))
+    records = loop.run_cases(cases, OUT / (f"cold_{name}" if measured else "cold_parameter_set"))
     out = {}
     for n in NS:
         t_lock = loop.lock_after(records[f"cold_n{n}"]["windows"], 0.0)
         out[n] = t_lock
-        print(f"cold start, N = {n}, {'measured plant' if measured else 'parameter-set injection'}: "
+        print(f"cold start, N = {n}, {('measured plant ' + name) if measured else 'parameter-set injection'}: "
               + ("not locked in 30 us" if t_lock is None else f"locked at {t_lock * 1e6:.2f} us"), flush=True)
     return out
 
 
 def main(argv):
-    if argv == ["--cold"]:
+    if argv[:1] == ["--cold"]:
         try:
-            cold_start(True)
-            cold_start(False)
+            for name in argv[1:] or ["today"]:
+                cold_start(True, name)
+            if not argv[1:]:
+                cold_start(False)
         except (replay.ReplayError, loop.LoopError) as error:
             print(f"model study failed: {error}", file=sys.stderr)
             return 1

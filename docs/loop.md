@@ -465,4 +465,7 @@ these runs (docs/model.md, The replay).
 Rerun with v(early) probed, on this branch: `signoff sim signoff/mdll.toml loop --corner tt --at nsel=8 --out
 build/signoff/loop2_tt_n8`, 502 s wall: every injected-cycle error the same as the run above, lock_final_error_ps
 32.8018, final_code_mean 12.7993, preset_minus_final_code = 2.2 printed, and EARLY the derived one's in 134 of 139
-cycles (the 5 others within 7 ps of the flip).
+cycles (the 5 others within 7 ps of the flip). The same at N = 10 (`--at nsel=10 --out build/signoff/loop2_tt_n10`,
+720 s wall beside the model's study runs): every injected-cycle error the same, lock_final_error_ps 54.5711,
+final_code_mean 14.4266, preset_minus_final_code = 1.55; its EARLY differs from the derived one in 18 of 139 cycles
+(the loop's flip lies further from the quantizer's clock edge at N = 10: docs/model.md, The measured plant).

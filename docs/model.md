@@ -386,7 +386,7 @@ drawn ring locks. The measured plant (model/plant.py `Plant(measured=True)`) tak
 | figure | value (tt) | where it comes from |
 |---|---|---|
 | injection e(x) | 14 points, x = -94.6 .. +509.3 ps, interpolated; x below the table: not injected (the ring runs free); past its end, on its last slope, up to the window's time-out | the injection bench's table (docs/injection.md, "The drawn ring with its select latch sized for the wiring": `signoff sim signoff/mdll.toml injection --corner tt --at nsel=10`, extracted ring, T = 999.0 ps free), as committed in tests/cases/injection_table_tt_n10.json; e is taken against that run's free period (e - (T_free - T_nominal)) and added to the model's own period |
-| the quantizer's flip | x = -14.3 ps: EARLY = 1 for x above it at an injected window's reference edge | model/fit.py `loop_flip` on the loop run below: each injected cycle placed on the table by its error less its free cycles' error, the threshold that the fewest cycles' recorded EARLY (v(early)) contradicts (3 of 73); the injection bench's own flip is -9.73 ps (x_flip_ps), with which the replay's N = 8 overshoot reads -71.0 ps (docs/attempts/model-replay-1.md) |
+| the quantizer's flip in the loop | x = -14.3 ps at N = 8, -28.0 ps at N = 10 (interpolated over N: -21.2 ps at N = 9): EARLY = 1 for x above it at an injected window's reference edge | model/fit.py `loop_flip` on the loop runs below (N = 8) and its N = 10 twin (`--at nsel=10 --out build/signoff/loop2_tt_n10`, commit 8d47505, 720 s wall): each injected cycle placed on the table by its error less its free cycles' error, the threshold that the fewest cycles' recorded EARLY (v(early)) contradicts (3 and 4 of 73); the injection bench's own flip is -9.73 ps (x_flip_ps, kept as measured.injection.x_flip), with which the replay's overshoots read -71.0 and -93.7 ps (docs/attempts/model-replay-1.md, -2.md) |
 | DAC filter pole, ring running | 29.0 ns | model/fit.py `dac_pole_fit` on the loop run below (N = 8): VCTRL averaged over 1.2 ns against the first-order filter of the model bench's levels at the run's own codes, 80 ns to 5 ns before the standby request, rms 1.1 mV (30.0 ns on de206cc's N = 10 run). The model bench's own DAC deck (ring stopped) reads 40.4 ns |
 | top-bit kick | 18.1 mV the wrong way, its largest 14 ns after each change of bit 4 (the 15/16 carry), shape (u/14 ns) exp(1 - u/14 ns) | the same fit (18.3 mV, 14 ns on de206cc's N = 10 run; docs/failures/dac-major-carry-dip.md) |
 | generator lag | a 17 ns pole after a 5.5 ns delay, from VCTRL to the ring's frequency | model/fit.py `generator_lag_fit` on the same run: every free ring period (the injected cycles and their neighbours left out) against VCTRL through the lag, least squares over a grid of poles and delays (16 ns and 6.0 ns on de206cc's N = 10 run) |
@@ -418,21 +418,22 @@ and a main run each).
 | figure | N = 8 model | N = 8 transistors | share | N = 10 model | N = 10 transistors | share |
 |---|---|---|---|---|---|---|
 | first zero crossing of the injected cycle's error | 245.3 ns | 254.4 ns (329.7 ns in the run) | 3.6 % | 232.6 ns | 229.9 ns (305.1 ns in the run) | 1.2 % |
-| first overshoot (largest error before the next crossing) | -83.1 ps | -83.0 ps | 0.1 % | -93.7 ps | -123.0 ps | 23.8 % |
-| alternation (half the median step over the 20 cycles before standby) | 2.1 ps | 2.5 ps | 16 % | 5.7 ps | 16.4 ps | **65 %** |
-| mean DAC code, those 20 cycles | 12.95 | 12.80 | | 14.60 | 14.45 | |
-| largest error, last 10 cycles before standby | 38.3 ps | 32.8 ps (lock_final_error_ps) | | 30.0 ps | 54.6 ps | |
+| first overshoot (largest error before the next crossing) | -83.1 ps | -83.0 ps | 0.1 % | -129.0 ps | -123.0 ps | 4.9 % |
+| alternation (half the median step over the 20 cycles before standby) | 2.1 ps | 2.5 ps | 16 % | 8.5 ps | 16.4 ps | **48 %** |
+| mean DAC code, those 20 cycles | 12.95 | 12.80 | | 14.25 | 14.45 | |
+| largest error, last 10 cycles before standby | 38.3 ps | 32.8 ps (lock_final_error_ps) | | 68.2 ps | 54.6 ps | |
 | locked (15 ps, 10 cycles) | no | no | | no | no | |
 
 Cycle by cycle (the replay prints both sides): the DAC code is the transistors' in every cycle from the first
-injection to cycle 27 at N = 8 (the run's 345 ns) and to cycle 25 at N = 10 (325 ns), 54 and 45 of the 72 cycles
+injection to cycle 27 at N = 8 (the run's 345 ns) and to cycle 47 at N = 10 (545 ns), 54 and 61 of the 72 cycles
 before standby in all; the injected cycle's error is 12 ps (N = 8) and 9 ps (N = 10) above the transistors' on
 average over the first 10 cycles, 3 and 7 ps over cycles 10 to 26. Both sides jump from the preset code to
 preset + 2 at the first injection and hold it five cycles (k = 0-4), then step back to the preset. Met: the first
 zero crossing and the first overshoot within 25 % at both N, and at N = 8 the alternation (neither side
 alternates: 2.1 and 2.5 ps). Not met: the alternation at N = 10, where the transistors' error alternates by
-+-15-20 ps (EARLY 1 and 0 in turn) from cycle 44 on, about a mean of -15 ps, while the model's alternates by some
-6 ps only. What was tried for the N = 10 alternation, with the figures it gave:
++-15-20 ps (EARLY 1 and 0 in turn) from cycle 44 on, about a mean of -15 to -30 ps; the model's alternates too,
+about the same mean, but only from cycle 58 on (+-15-20 ps over cycles 64-71), so over the 20 cycles before
+standby its half-step reads 8.5 ps. What was tried for the N = 10 alternation, with the figures it gave:
 docs/attempts/model-replay-1.md and -2.md.
 
 The EARLY of the two runs above is derived (the records hold no v(early)): the ring's level 281.5 and 282.7 ps
@@ -448,56 +449,66 @@ at N: random.Random(100 s + N): the first injected reference edge uniform over -
 period after the ring's own edge, the start code the loop bench's preset rule on the model's own ring law and
 levels plus -1, 0 or +1 LSB). A start counts when the injected error stays within 15 ps from at most 50 cycles
 after the first injection (10 cycles at least) and its worst |error| over the last 10 of 60 cycles is at most
-10 ps. Model runs on this branch's plant (tt parameters), not transistor runs.
-
-Made by `python3 -m model.study` and `python3 -m model.study VARIANT ...` (model/study.py; some 25 s a variant)
-on this branch's tests/cases/model_params_tt.json:
+10 ps. The variants (model/study.py): the quantizer's flip in the loop moved to x (flip; the injected cycle's error
+there is the table's e(x): e(-8 ps) = -0.9 ps, e(-4) = +6.8, e(-12) = -8.9, e(-14.3) = -13.9, e(-28) = -43.0 ps), the
+injection map's slope at the flip (slope: e(x) the line of de/dx = 1 - S through the table at the N = 9 flip), the
+LSB at the quantizer (lsb: the DAC levels scaled about code 16; 74.6 ps today at N = 8), the DAC filter's pole
+(filter, 29 ns today), the generator's pole and delay (gen, delay, nogen; 17 ns and 5.5 ns today). Made by
+`python3 -m model.study VARIANT ...` (some 25 s a variant) on tests/cases/model_params_tt.json of this branch
+(tt): model runs, not transistor runs.
 
 | plant (variant) | LSB at the quantizer, N = 8 | locked starts, N = 8, 9, 10 (of 8 each) | worst last-10-cycle error, N = 8, 9, 10 |
 |---|---|---|---|
-| the measured plant (today) | 74.6 ps | 0, 0, 0 | 19.4, 28.0, 57.1 ps |
-| injection map slope 0 at the flip (a full phase reset) | 74.6 ps | 0, 0, 4 | 20.7, 25.2, 63.4 ps |
-| slope -0.3 | 74.6 ps | 0, 0, 0 | 20.7, 27.4, 65.0 ps |
-| slope -0.5 | 74.6 ps | 0, 0, 0 | 21.1, 27.9, 82.6 ps |
-| slope -0.9 (today's at the flip, as a line over the table's range) | 74.6 ps | 0, 2, 0 | 35.9, 27.5, 97.4 ps |
-| LSB 29 ps | 29.2 ps | 5, 2, 4 | 11.4, 13.6, 14.2 ps |
-| DAC filter 35 ns | 74.6 ps | 0, 0, 0 | 28.0, 23.5, 82.0 ps |
-| generator pole 4 ns (its 5.5 ns delay kept) | 74.6 ps | 0, 2, 0 | 30.1, 61.7, 21.6 ps |
-| no generator lag (pole and delay 0) | 74.6 ps | 0, 0, 0 | 12.8, 56.1, 20.2 ps |
-| slope -0.3, LSB 29 ps | 29.2 ps | 7, 1, 4 | 10.7, 12.3, 13.5 ps |
-| slope -0.3, LSB 29 ps, DAC filter 35 ns, generator pole 4 ns | 29.2 ps | 4, 7, 8 | 11.4, 11.9, 9.6 ps |
-| slope -0.3, LSB 27 ps, generator pole 4 ns | 27.3 ps | 6, 8, 8 | 10.6, 9.4, 9.6 ps |
-| slope -0.3, LSB 29 ps, generator pole 4 ns | 29.2 ps | 6, 7, 8 | 11.7, 12.7, 7.9 ps |
-| slope -0.3, LSB 31 ps, generator pole 4 ns | 31.3 ps | 4, 8, 5 | 11.4, 8.4, 13.7 ps |
-| slope -0.5, LSB 29 ps, generator pole 4 ns | 29.2 ps | 5, 8, 8 | 11.8, 9.5, 8.9 ps |
-| slope -0.9, LSB 29 ps, generator pole 4 ns | 29.2 ps | 6, 6, 7 | 13.6, 13.1, 10.2 ps |
-| slope 0, LSB 29 ps, generator pole 4 ns | 29.2 ps | 8, 7, 4 | 9.9, 11.8, 10.4 ps |
-| slope -0.3, LSB 29 ps, generator pole 4 ns and no delay | 29.2 ps | 5, 8, 6 | 12.9, 7.3, 12.8 ps |
-| slope -0.3, LSB 29 ps, generator pole 0 (its delay kept) | 29.2 ps | 5, 8, 8 | 13.5, 8.0, 9.2 ps |
-| slope -0.3, LSB 29 ps, generator delay 0 (its pole kept) | 29.2 ps | 3, 4, 6 | 10.8, 10.2, 11.2 ps |
-| LSB 29 ps, no generator lag | 29.2 ps | 8, 7, 8 | 6.7, 31.4, 9.8 ps |
-| slope 0, LSB 29 ps, no generator lag | 29.2 ps | 5, 8, 8 | 12.3, 5.4, 6.9 ps |
-| slope -0.9, LSB 29 ps, no generator lag | 29.2 ps | 7, 8, 4 | 11.4, 8.6, 14.2 ps |
-| **slope -0.3, LSB 27 ps, no generator lag** | 27.3 ps | **8, 8, 8** | 4.1, 7.7, 7.1 ps |
-| **slope -0.3, LSB 29 ps, no generator lag** | 29.2 ps | **8, 8, 8** | 9.3, 6.4, 7.9 ps |
-| **slope -0.3, LSB 31 ps, no generator lag** | 31.3 ps | **8, 8, 8** | 7.8, 7.5, 7.0 ps |
+| the measured plant (today: flip -14.3 / -28.0 ps at N = 8 / 10) | 74.6 ps | 0, 0, 0 | 30.9, 95.6, 90.4 ps |
+| slope 0 | 74.6 ps | 0, 6, 4 | 37.6, 44.1, 11.7 ps |
+| slope -0.3 | 74.6 ps | 0, 0, 2 | 38.7, 48.6, 56.1 ps |
+| LSB 29 ps | 29.2 ps | 0, 0, 0 | 39.0, 91.6, 94.9 ps |
+| generator pole 4 ns | 74.6 ps | 0, 0, 0 | 61.2, 94.0, 98.6 ps |
+| no generator lag | 74.6 ps | 0, 0, 0 | 84.6, 92.1, 100.1 ps |
+| flip -8 ps | 74.6 ps | 0, 0, 0 | 19.4, 28.0, 57.1 ps |
+| flip -8 ps, LSB 29 ps | 29.2 ps | 8, 6, 7 | 7.2, 10.2, 10.1 ps |
+| flip -8 ps, LSB 29 ps, generator pole 4 ns | 29.2 ps | 8, 8, 1 | 8.1, 8.1, 20.8 ps |
+| **flip -8 ps, LSB 29 ps, no generator lag** | 29.2 ps | **8, 8, 8** | 5.7, 5.7, 7.7 ps |
+| flip -8 ps, slope -0.3, LSB 29 ps | 29.2 ps | 1, 8, 8 | 11.3, 9.7, 8.6 ps |
+| flip -8 ps, slope -0.3, LSB 29 ps, generator pole 4 ns | 29.2 ps | 8, 8, 7 | 8.0, 6.6, 10.1 ps |
+| **flip -8 ps, slope -0.3, LSB 29 ps, no generator lag** | 29.2 ps | **8, 8, 8** | 4.7, 4.2, 8.9 ps |
+| **flip -8 ps, slope -0.3, LSB 27 ps, no generator lag** | 27.3 ps | **8, 8, 8** | 3.7, 8.2, 3.7 ps |
+| **flip -8 ps, slope -0.3, LSB 31 ps, no generator lag** | 31.3 ps | **8, 8, 8** | 4.3, 5.1, 5.8 ps |
+| **flip -8 ps, slope 0, LSB 29 ps, no generator lag** | 29.2 ps | **8, 8, 8** | 5.0, 3.8, 6.3 ps |
+| **flip -8 ps, slope -0.5, LSB 29 ps, no generator lag** | 29.2 ps | **8, 8, 8** | 4.8, 4.2, 8.7 ps |
+| **flip -8 ps, slope -0.3, LSB 29 ps, generator pole 4 ns, DAC filter 35 ns** | 29.2 ps | **8, 8, 8** | 8.6, 5.8, 9.1 ps |
+| **flip -8 ps, LSB 27 ps, no generator lag** | 27.3 ps | **8, 8, 8** | 4.8, 7.8, 5.5 ps |
+| **flip -8 ps, LSB 31 ps, no generator lag** | 31.3 ps | **8, 8, 8** | 7.0, 9.2, 6.2 ps |
+| flip -8 ps, slope -0.9, LSB 29 ps, no generator lag | 29.2 ps | 8, 8, 7 | 5.3, 6.6, 11.9 ps |
+| flip -8 ps, LSB 29 ps, generator pole 4 ns, generator delay 0 ns | 29.2 ps | 8, 5, 8 | 8.4, 16.9, 9.9 ps |
+| flip -8 ps, LSB 29 ps, generator pole 0 ns | 29.2 ps | 0, 1, 1 | 16.0, 23.1, 45.8 ps |
+| flip -8 ps, LSB 29 ps, generator delay 0 ns | 29.2 ps | 8, 4, 4 | 7.1, 10.1, 12.1 ps |
+| **flip -8 ps, LSB 29 ps, no generator lag, DAC filter 35 ns** | 29.2 ps | **8, 8, 8** | 5.1, 5.7, 6.9 ps |
+| flip -4 ps, LSB 29 ps, no generator lag | 29.2 ps | 7, 7, 0 | 15.3, 13.8, 11.2 ps |
+| flip -12 ps, LSB 29 ps, no generator lag | 29.2 ps | 0, 3, 0 | 17.8, 37.7, 19.0 ps |
+| flip -14.3 ps, LSB 29 ps, no generator lag | 29.2 ps | 0, 0, 0 | 37.0, 58.6, 54.2 ps |
+| flip -8 ps, no generator lag | 74.6 ps | 0, 4, 0 | 14.2, 24.1, 15.7 ps |
+| flip -8 ps, slope 0 | 74.6 ps | 0, 0, 4 | 25.3, 24.9, 66.8 ps |
 
-The design's targets, from these model runs (the plant at tt; not transistor runs): **every start locks only with
-all three of an LSB worth 27-31 ps at the quantizer (today 74.6 ps), the generator's lag out of the loop (today a
-17 ns pole after a 5.5 ns delay; a 4 ns pole with the delay kept locks 21 of 24, and either part alone at 0 leaves
-13-21 of 24) and an injection map slope near -0.3 at the flip (today about -0.9; 0 and -0.9 lock 21 and 19 of 24
-with the other two).** No single change does it: the LSB alone locks 11 of 24, each other change alone at most 4. A
-35 ns filter does not help (19 of 24 against 21 with the rest). The delta-sigma's register out of the path is a
-change of the RTL (rtl/mdll_dsm.sv), not made here: not run. Eight starts a case: counts differ by a start or two
-between neighbouring cases without a trend (the 4 ns pole with no delay locks fewer than with 5.5 ns), so a target is
-read from the cases that lock all 24.
+The design's targets, from these model runs (tt): **every start locks only with (1) the quantizer's flip in the
+loop where the injected cycle's error is near zero (x = -8 ps, e = -0.9 ps; at -4 and -12 ps, e = +6.8 and -8.9 ps,
+14 and 3 of 24 lock; today the loop's flip lies at -14.3 and -28.0 ps, e = -14 and -43 ps), (2) an LSB worth 27-31
+ps at the quantizer (today 74.6 ps) and (3) the generator's lag out of the loop (today a 17 ns pole after 5.5 ns),
+or cut to a 4 ns pole with the injection map's slope near -0.3 at the flip (23 of 24, and 24 with a 35 ns filter;
+17 with today's slope).** With the lag out, the slope does not matter (0, -0.3 and -0.5: 24 of 24; today's -0.9 as
+a line: 23), nor does a 35 ns filter (24). Of the generator's lag, the pole alone at 0 (the delay kept) locks 2 of
+24, the delay alone at 0 16, a 4 ns pole with no delay 21. With (1) or (2) missing at most 4 starts lock. The
+delta-sigma's register out of the path is a change of the RTL (rtl/mdll_dsm.sv), not made here: not run. With eight
+starts a case, neighbouring cases differ by a start or two without a trend, so a target is read from the cases
+that lock all 24.
 
-The model bench's cold start (model/loop.py cold_start_case, automatic mode with the band search, 30 us) on the
-same parameters: on the parameter-set injection it locks at 9.34, 9.51 and 9.05 us at N = 8, 9, 10 (the model
-bench's cold_start, 9.16-9.51 us at tt); on the measured plant it locks at N = 10 only (8.61 us), not at N = 8 or 9
-within 30 us (`python3 -m model.study --cold`). The cold_start row stays on the parameter-set plant with the model
-bench's other rows until the model bench measures the injection at each corner; what the row would read on the
-measured plant is this.
+The model bench's cold start (model/loop.py cold_start_case: automatic mode, the band search, 30 us) on the same
+parameters (`python3 -m model.study --cold [VARIANT ...]`): on the parameter-set injection it locks at 9.34, 9.51
+and 9.05 us at N = 8, 9, 10 (the model bench's cold_start, 9.16-9.51 us at tt); on the measured plant it does not
+lock within 30 us at any N; on the target plants (flip -8 ps, LSB 29 ps, no generator lag; the same with slope
+-0.3) it locks only at 29.1-29.9 us, or not at N = 9: the band search on a DAC span 0.39 of today's is not studied
+here. The cold_start row stays on the parameter-set plant with the model bench's other rows until the model bench
+measures the injection at each corner; what the row would read on the measured plant is this.
 
 ## Agreement with the transistors (bench `agree`, row model_agreement)
 
