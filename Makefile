@@ -183,14 +183,17 @@ model-params: extracted
 # The measured plant (the "measured" section of tests/cases/model_params_tt.json): the injection bench's table
 # (tests/cases/injection_table_tt_n10.json) and the fits of a transistor loop run at tt, N = 8 that records v(early)
 # (its folder PLANT_RUN, made by `signoff sim signoff/mdll.toml loop --corner tt --at nsel=8 --out
-# build/signoff/loop2_tt_n8`; PLANT_NAME names it in the file), written by scripts/plant_measured.py into
+# build/signoff/loop2_tt_n8`; PLANT_NAME names it in the file) and the quantizer's flip of its N = 10 twin too
+# (PLANT_RUN_N10, PLANT_NAME_N10), written by scripts/plant_measured.py into
 # tests/cases/plant_measured_tt.json. Commit both files it writes.
 REPLAY_N8 ?= build/signoff/loop_tt_n8
 REPLAY_N10 ?= build/signoff/loop_tt_n10
 PLANT_RUN ?= build/signoff/loop2_tt_n8
 PLANT_NAME ?= signoff sim signoff/mdll.toml loop --corner tt --at nsel=8, commit $(shell git rev-parse --short HEAD)
+PLANT_RUN_N10 ?= build/signoff/loop2_tt_n10
+PLANT_NAME_N10 ?= signoff sim signoff/mdll.toml loop --corner tt --at nsel=10, commit $(shell git rev-parse --short HEAD)
 plant-measured:
-	$(PYTHON) scripts/plant_measured.py $(PLANT_RUN) "$(PLANT_NAME)" tests/cases/plant_measured_tt.json
+	$(PYTHON) scripts/plant_measured.py tests/cases/plant_measured_tt.json $(PLANT_RUN) "$(PLANT_NAME)" $(PLANT_RUN_N10) "$(PLANT_NAME_N10)"
 	$(PYTHON) scripts/model_params.py --measured tests/cases/plant_measured_tt.json tests/cases/model_params_tt.json
 
 # The model against the transistor loop runs at tt, N = 8 and 10 (REPLAY_N8, REPLAY_N10: loop bench run folders),

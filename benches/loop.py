@@ -46,7 +46,11 @@ is the multiplication N (8, 9 or 10). Three steps, all at this corner and in thi
      refloss_cycles  nominal reference periods from the reference's last edge until ref_lost rises
      holdover_pct    the largest frequency error of CKOUT over groups of N cycles after ref_lost rises, as a
                      share of N f_REF
-   and draws the run into loop_n<N>.png in the run folder (make lock copies it to docs/plots). At N = 9 (read
+   and draws the run into loop_n<N>.png in the run folder (make lock copies it to docs/plots). It writes the
+   run's per-cycle trace, loop_trace.txt (write_trace: one row a reference cycle, the REF edge's time, the DAC code,
+   VCTRL, the injected cycle's error, the free cycles' mean error, EARLY; scripts/loop_trace.py makes it from an
+   existing run folder), and prints preset_minus_final_code, the preset code minus the mean code (one a cycle) over
+   the 20 cycles before standby. At N = 9 (read
    only by lock_typical) the run ends at the standby request's time: lock_cycles (or lock_final_error_ps), and
    the 20 cycles before standby, but no standby, wake or reference-loss figures.
 Time steps (the project's step rules): at least STEP_RULE (50) time points a ring cycle wherever frequency or
