@@ -433,7 +433,10 @@ zero crossing and the first overshoot within 25 % at both N, and at N = 8 the al
 alternates: 2.1 and 2.5 ps). Not met: the alternation at N = 10, where the transistors' error alternates by
 +-15-20 ps (EARLY 1 and 0 in turn) from cycle 44 on, about a mean of -15 to -30 ps; the model's alternates too,
 about the same mean, but only from cycle 58 on (+-15-20 ps over cycles 64-71), so over the 20 cycles before
-standby its half-step reads 8.5 ps. What was tried for the N = 10 alternation, with the figures it gave:
+standby its half-step reads 8.5 ps. The transistors' alternation there is not the quantizer's (their recorded EARLY
+stays 1 over cycles 47-63) but the delta-sigma's period-2 dither (the code toggles 14/15) through the injection
+map's period-2 gain 1 / (1 + S), some 10 at the table's slope S = -0.9: its size follows the slope to a few per
+cent, finer than the table's 14 points resolve (docs/attempts/model-replay-2.md). What was tried for the N = 10 alternation, with the figures it gave:
 docs/attempts/model-replay-1.md and -2.md.
 
 The EARLY of the two runs above is derived (the records hold no v(early)): the ring's level 281.5 and 282.7 ps

@@ -32,3 +32,11 @@ at -3.6 to -32.8 ps, and no loop on this injection can hold the 10 ps of the des
 (docs/model.md, What lock needs on the plant). What stays: the injection table at N = 8 and across the
 flip at finer steps, and why the loop's flip lies 5-18 ps below the injection bench's (the bench injects once
 from a free-running ring; the loop every reference period).
+
+Why the N = 10 alternation is hard to hit: in the N = 10 run with v(early) the transistors' EARLY stays 1 over
+cycles 47-63 while the error alternates by +-20-30 ps, so the alternation is not the quantizer's; the DAC code
+toggles 14/15 nearly every cycle there (the delta-sigma's dither at period 2), and the injection map passes a
+period-2 phase step with a gain of 1 / (1 + S), S its slope (-0.9 from the table near the flip: some 10; -0.95:
+20). The size of the alternation is then set by the slope to a few per cent, finer than the committed table's 14
+points resolve (de/dx 1.85-2.13 between -50.8 and +1.0 ps); an e(x) 5 % and 10 % steeper gave 2.1 and 35.5 ps at
+N = 10 (attempt 1). Over cycles 47-57 the model's error alternates by some +-5-10 ps about the same mean.
