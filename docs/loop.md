@@ -460,7 +460,7 @@ So both loops start 1.5-2.2 LSB fast: before its first injection the loop deck's
 990.5 ps). They ride the first injection's +2 LSB
 code for five cycles, and take some 25 cycles to bring the injected cycle's error through zero, overshooting by
 -83 and -123 ps; at N = 10 the error then alternates about a point below the quantizer's flip. The model replays
-these runs (docs/model.md, The replay).
+these runs (The time-step model, The replay).
 
 Rerun with v(early) probed, on this branch: `signoff sim signoff/mdll.toml loop --corner tt --at nsel=8 --out
 build/signoff/loop2_tt_n8`, 502 s wall: every injected-cycle error the same as the run above, lock_final_error_ps
@@ -468,4 +468,4 @@ build/signoff/loop2_tt_n8`, 502 s wall: every injected-cycle error the same as t
 cycles (the 5 others within 7 ps of the flip). The same at N = 10 (`--at nsel=10 --out build/signoff/loop2_tt_n10`,
 720 s wall beside the model's study runs): every injected-cycle error the same, lock_final_error_ps 54.5711,
 final_code_mean 14.4266, preset_minus_final_code = 1.55; its EARLY differs from the derived one in 18 of 139 cycles
-(the loop's flip lies further from the quantizer's clock edge at N = 10: docs/model.md, The measured plant).
+(the loop's flip lies further from the quantizer's clock edge at N = 10: The time-step model, The measured plant).

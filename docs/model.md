@@ -385,10 +385,10 @@ drawn ring locks. The measured plant (model/plant.py `Plant(measured=True)`) tak
 
 | figure | value (tt) | where it comes from |
 |---|---|---|
-| injection e(x) | 14 points, x = -94.6 .. +509.3 ps, interpolated; x below the table: not injected (the ring runs free); past its end, on its last slope, up to the window's time-out | the injection bench's table (docs/injection.md, "The drawn ring with its select latch sized for the wiring": `signoff sim signoff/mdll.toml injection --corner tt --at nsel=10`, extracted ring, T = 999.0 ps free), as committed in tests/cases/injection_table_tt_n10.json; e is taken against that run's free period (e - (T_free - T_nominal)) and added to the model's own period |
-| the quantizer's flip in the loop | x = -14.3 ps at N = 8, -28.0 ps at N = 10 (interpolated over N: -21.2 ps at N = 9): EARLY = 1 for x above it at an injected window's reference edge | model/fit.py `loop_flip` on the loop runs below (N = 8) and its N = 10 twin (`--at nsel=10 --out build/signoff/loop2_tt_n10`, commit 8d47505, 720 s wall): each injected cycle placed on the table by its error less its free cycles' error, the threshold that the fewest cycles' recorded EARLY (v(early)) contradicts (3 and 4 of 73); the injection bench's own flip is -9.73 ps (x_flip_ps, kept as measured.injection.x_flip), with which the replay's overshoots read -71.0 and -93.7 ps (docs/attempts/model-replay-1.md, -2.md) |
+| injection e(x) | 14 points, x = -94.6 .. +509.3 ps, interpolated; x below the table: not injected (the ring runs free); past its end, on its last slope, up to the window's time-out | the injection bench's table (The injection's transfer, "The drawn ring with its select latch sized for the wiring": `signoff sim signoff/mdll.toml injection --corner tt --at nsel=10`, extracted ring, T = 999.0 ps free), as committed in tests/cases/injection_table_tt_n10.json; e is taken against that run's free period (e - (T_free - T_nominal)) and added to the model's own period |
+| the quantizer's flip in the loop | x = -14.3 ps at N = 8, -28.0 ps at N = 10 (interpolated over N: -21.2 ps at N = 9): EARLY = 1 for x above it at an injected window's reference edge | model/fit.py `loop_flip` on the loop runs below (N = 8) and its N = 10 twin (`--at nsel=10 --out build/signoff/loop2_tt_n10`, commit 8d47505, 720 s wall): each injected cycle placed on the table by its error less its free cycles' error, the threshold that the fewest cycles' recorded EARLY (v(early)) contradicts (3 and 4 of 73); the injection bench's own flip is -9.73 ps (x_flip_ps, kept as measured.injection.x_flip), with which the replay's overshoots read -71.0 and -93.7 ps (the records 'The replay's alternation at N = 10', attempts 1 and 2) |
 | DAC filter pole, ring running | 29.0 ns | model/fit.py `dac_pole_fit` on the loop run below (N = 8): VCTRL averaged over 1.2 ns against the first-order filter of the model bench's levels at the run's own codes, 80 ns to 5 ns before the standby request, rms 1.1 mV (30.0 ns on de206cc's N = 10 run). The model bench's own DAC deck (ring stopped) reads 40.4 ns |
-| top-bit kick | 18.1 mV the wrong way, its largest 14 ns after each change of bit 4 (the 15/16 carry), shape (u/14 ns) exp(1 - u/14 ns) | the same fit (18.3 mV, 14 ns on de206cc's N = 10 run; docs/failures/dac-major-carry-dip.md) |
+| top-bit kick | 18.1 mV the wrong way, its largest 14 ns after each change of bit 4 (the 15/16 carry), shape (u/14 ns) exp(1 - u/14 ns) | the same fit (18.3 mV, 14 ns on de206cc's N = 10 run; the failure note 'dac: VCTRL dips at the code 15 to 16 step in the closed loop') |
 | generator lag | a 17 ns pole after a 5.5 ns delay, from VCTRL to the ring's frequency | model/fit.py `generator_lag_fit` on the same run: every free ring period (the injected cycles and their neighbours left out) against VCTRL through the lag, least squares over a grid of poles and delays (16 ns and 6.0 ns on de206cc's N = 10 run) |
 | the start | the logic's manual mode on the run's preset band and code, VCTRL, the generator and the bias settled at the preset code's level, the bias-settle strap 2, the first injected reference edge a quarter nominal period after the ring's own edge | the loop bench's start (benches/loop.py): model/replay.py finds, in a probe run, the ring's first window after INJ rises and starts the ring that much earlier or later (Plant `start_shift`), as the bench's phase probe moves its reference |
 
@@ -407,7 +407,7 @@ an option of the plant, off in both benches). The ring law is the model bench's,
 
     make model-replay      # scripts/loop_trace.py on both run folders, then python3 -m model.replay
 
-The transistor side is each run's per-cycle trace (docs/loop.md, The per-cycle trace); the model side the RTL
+The transistor side is each run's per-cycle trace (The loop bench's run time, The per-cycle trace); the model side the RTL
 on Icarus through cocotb closed around the measured plant, started as the loop bench starts (model/replay.py).
 Times from the first injected reference edge. Transistor runs: `signoff sim signoff/mdll.toml loop --corner tt
 --at nsel=8 --out build/signoff/loop_tt_n8` and the same with nsel=10 (`--out build/signoff/loop_tt_n10`), both
@@ -436,8 +436,8 @@ about the same mean, but only from cycle 58 on (+-15-20 ps over cycles 64-71), s
 standby its half-step reads 8.5 ps. The transistors' alternation there is not the quantizer's (their recorded EARLY
 stays 1 over cycles 47-63) but the delta-sigma's period-2 dither (the code toggles 14/15) through the injection
 map's period-2 gain 1 / (1 + S), some 10 at the table's slope S = -0.9: its size follows the slope to a few per
-cent, finer than the table's 14 points resolve (docs/attempts/model-replay-2.md). What was tried for the N = 10 alternation, with the figures it gave:
-docs/attempts/model-replay-1.md and -2.md.
+cent, finer than the table's 14 points resolve (the record 'The replay's alternation at N = 10', attempt 2). What was tried for the N = 10 alternation, with the figures it gave:
+the records 'The replay's alternation at N = 10', attempts 1 and 2.
 
 The EARLY of the two runs above is derived (the records hold no v(early)): the ring's level 281.5 and 282.7 ps
 after the REF edge (the REF-to-refi delay in each run's phase probe). The bench now records v(early): its rerun at
@@ -697,7 +697,7 @@ What the run shows:
 - In the transistors the kicked cycle's VCTRL first dips (783 mV against 788), then rises to 793 mV and
   decays over some 10 cycles; the ring runs some 5 ps a period faster for 4 cycles, but no step stands out
   of the injected cycle's -9 to -21 ps and +20 ps pattern. The code 15 to 16 toggle dips VCTRL by some
-  14 mV (docs/failures/dac-major-carry-dip.md). The transistors' injected-cycle error sits near the ring's
+  14 mV (the failure note 'dac: VCTRL dips at the code 15 to 16 step in the closed loop'). The transistors' injected-cycle error sits near the ring's
   own period error (about 985 ps against 1000 ps), which suggests that measure.injected_errors reads the
   cycle after the injected edge rather than the one the reference ends; that is to be checked before the
   transistors' response can be compared with the model's.

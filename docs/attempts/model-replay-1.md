@@ -3,9 +3,9 @@
 **Target:** the model, started as the loop bench starts, reproduces the transistor loop runs at tt, N = 8 and 10
 (`signoff sim signoff/mdll.toml loop --corner tt --at nsel=8` and `nsel=10`, commit de206cc, drawn ring
 extracted): the first zero crossing of the injected cycle's error, the first overshoot and the size of the
-period-2 alternation, each within 25 % (docs/model.md, The replay).
+period-2 alternation, each within 25 % (The time-step model, The replay).
 
-**What was tried:** the measured plant (docs/model.md, The measured plant) with one of its figures changed at a
+**What was tried:** the measured plant (The time-step model, The measured plant) with one of its figures changed at a
 time, each a replay of both runs (`python3 -m model.replay --params FILE build/signoff/loop_tt_n8
 build/signoff/loop_tt_n10`, the file a copy of tests/cases/model_params_tt.json with the one change). These are
 diagnoses on the model, not transistor runs, and none is taken: each changes a measured figure away from its

@@ -1,6 +1,6 @@
 # The replay's alternation at N = 10 (attempt 2: the quantizer's flip in the loop)
 
-**Target:** as attempt 1 (docs/attempts/model-replay-1.md): the model, started as the loop bench starts,
+**Target:** as attempt 1 (the record 'The replay's alternation at N = 10', attempt 1): the model, started as the loop bench starts,
 reproduces the tt loop runs of commit de206cc at N = 8 and 10 within 25 % (first zero crossing, first overshoot,
 the alternation's size).
 
@@ -29,7 +29,7 @@ So N = 8 meets all three (0.1-16 %) and N = 10 the first two (1.2 and 4.9 %); N 
 alternation (48 %): the model's starts some 14 cycles later than the transistors' (cycle 58 against 44). At the loop's flip the
 table's injected error is some -14 ps at N = 8 and -43 ps at N = 10 (e(-14.3 ps), e(-28.0 ps)): the transistors' last 10 cycles before standby at N = 8 sit
 at -3.6 to -32.8 ps, and no loop on this injection can hold the 10 ps of the design targets there
-(docs/model.md, What lock needs on the plant). What stays: the injection table at N = 8 and across the
+(The time-step model, What lock needs on the plant). What stays: the injection table at N = 8 and across the
 flip at finer steps, and why the loop's flip lies 5-18 ps below the injection bench's (the bench injects once
 from a free-running ring; the loop every reference period).
 
