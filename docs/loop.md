@@ -449,9 +449,9 @@ derived: 281.5 and 282.7 ps after REF). Neither locks; every figure is the CI ru
 | presets (band, lock code, preset code) | 21, 14.18, 15 | 26, 15.44, 16 |
 | first injected cycle's error | +381.0 ps (start phase 312.5 ps) | +317.6 ps (250 ps) |
 | the code after the first injection | 17 for k = 0-4, 15 from k = 5, 16 at k = 9, 14 from k = 15, 13 from 18, 12 from 23, 11 at 26-28 | 18 for k = 0-4, 16 from 5, 17 at 9, 15 from 15, 14 from 18, 13 from 23, 12 at 26-27 |
-| the error's slow swing | +52 to +182 ps (k = 1-25), first zero crossing 329.7 ns (k = 25-26), overshoot -83.0 ps at k = 31, back up to +41.0 ps at k = 50, then -3.6 to -32.8 ps over k = 62-71 | +12 to +144 ps (k = 1-22), first zero crossing 305.1 ns (k = 22-23), overshoot -123.0 ps at k = 32, then alternating |
+| the error's slow swing | +52 to +182 ps (k = 1-25), first zero crossing 329.7 ns (k = 25-26), overshoot -83.0 ps at k = 31, back up to +41.0 ps at k = 50, then -3.6 to -32.8 ps over k = 62-71 | +12 to +144 ps (k = 1-22), first zero crossing 305.1 ns (k = 22-23), overshoot -123.0 ps at k = 32, then alternating by +-15-25 ps from k = 44 |
 | free cycles' mean error | -12 to -25 ps while the error rises (the ring fast), crossing 0 at k = 25 with the injected error, +11.6 ps at k = 31 | -6.6 to -15.8 ps, crossing 0 at k = 22-23, +13.5 ps at k = 31 |
-| the last 20 cycles before standby | errors -32.8 to +33.8 ps, no alternation (half the median step 2.5 ps), codes 12-14 | errors -54.6 to +13.9 ps, alternating (EARLY 1, 0 in turn from k = 44), half the median step 16.4 ps, codes 14-15 |
+| the last 20 cycles before standby | errors -32.8 to +33.8 ps, no alternation (half the median step 2.5 ps), codes 12-14 | errors -54.6 to +13.9 ps, alternating from k = 44 (the derived EARLY 1, 0 in turn; the recorded one of the rerun stays 1 over k = 47-63), half the median step 16.4 ps, codes 14-15 |
 | preset_minus_final_code | 2.20 (final 12.80) | 1.55 (final 14.45) |
 
 So both loops start 1.5-2.2 LSB fast: before its first injection the loop deck's free ring runs 1.1 % (N = 8, code

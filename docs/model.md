@@ -431,7 +431,7 @@ average over the first 10 cycles, 3 and 7 ps over cycles 10 to 26. Both sides ju
 preset + 2 at the first injection and hold it five cycles (k = 0-4), then step back to the preset. Met: the first
 zero crossing and the first overshoot within 25 % at both N, and at N = 8 the alternation (neither side
 alternates: 2.1 and 2.5 ps). Not met: the alternation at N = 10, where the transistors' error alternates by
-+-15-20 ps (EARLY 1 and 0 in turn) from cycle 44 on, about a mean of -15 to -30 ps; the model's alternates too,
++-15-20 ps from cycle 44 on, about a mean of -15 to -30 ps; the model's alternates too,
 about the same mean, but only from cycle 58 on (+-15-20 ps over cycles 64-71), so over the 20 cycles before
 standby its half-step reads 8.5 ps. The transistors' alternation there is not the quantizer's (their recorded EARLY
 stays 1 over cycles 47-63) but the delta-sigma's period-2 dither (the code toggles 14/15) through the injection
