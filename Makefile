@@ -35,7 +35,7 @@ RTL := rtl/mdll_integrator.sv rtl/mdll_dsm.sv rtl/mdll_sync.sv rtl/mdll_rst_sync
 COSIM := build/cosim/mdll_wrap.so
 BLOCKS := ring tspc count dac bias buf bank dacfilter
 
-.PHONY: layout extracted layout-check datasheet duty flow print-rtl all cosim rtl-test reset-test lint synth unit test lock bands model model-params logic agree injection behavioural signoff pending $(addprefix bench-,$(BLOCKS)) bench-bank-drawn clean
+.PHONY: layout extracted layout-check datasheet duty flow print-rtl all cosim rtl-test reset-test lint synth unit test lock bands model model-params plant-measured model-replay model-study logic agree injection behavioural signoff pending $(addprefix bench-,$(BLOCKS)) bench-bank-drawn clean
 
 all: cosim
 
@@ -187,6 +187,35 @@ model-params: extracted
 	rm -rf build/signoff/mdll.sim.model_params
 	signoff sim $(CONFIG) model_params --corner tt
 	$(PYTHON) scripts/model_params.py build/signoff/mdll.sim.model_params tests/cases/model_params_tt.json
+
+# The measured plant (the "measured" section of tests/cases/model_params_tt.json): the injection bench's table
+# (tests/cases/injection_table_tt_n10.json) and the fits of a transistor loop run at tt, N = 8 that records v(early)
+# (its folder PLANT_RUN, made by `signoff sim signoff/mdll.toml loop --corner tt --at nsel=8 --out
+# build/signoff/loop2_tt_n8`; PLANT_NAME names it in the file) and the quantizer's flip of its N = 10 twin too
+# (PLANT_RUN_N10, PLANT_NAME_N10), written by scripts/plant_measured.py into
+# tests/cases/plant_measured_tt.json. Commit both files it writes.
+REPLAY_N8 ?= build/signoff/loop_tt_n8
+REPLAY_N10 ?= build/signoff/loop_tt_n10
+PLANT_RUN ?= build/signoff/loop2_tt_n8
+PLANT_NAME ?= signoff sim signoff/mdll.toml loop --corner tt --at nsel=8, commit $(shell git rev-parse --short HEAD)
+PLANT_RUN_N10 ?= build/signoff/loop2_tt_n10
+PLANT_NAME_N10 ?= signoff sim signoff/mdll.toml loop --corner tt --at nsel=10, commit $(shell git rev-parse --short HEAD)
+plant-measured:
+	$(PYTHON) scripts/plant_measured.py tests/cases/plant_measured_tt.json $(PLANT_RUN) "$(PLANT_NAME)" $(PLANT_RUN_N10) "$(PLANT_NAME_N10)"
+	$(PYTHON) scripts/model_params.py --measured tests/cases/plant_measured_tt.json tests/cases/model_params_tt.json
+
+# The model against the transistor loop runs at tt, N = 8 and 10 (REPLAY_N8, REPLAY_N10: loop bench run folders),
+# started as the loop bench starts: both sides' figures and the cycle-by-cycle code and error (docs/model.md).
+model-replay:
+	$(PYTHON) scripts/loop_trace.py $(REPLAY_N8)
+	$(PYTHON) scripts/loop_trace.py $(REPLAY_N10)
+	$(PYTHON) -m model.replay $(REPLAY_N8) $(REPLAY_N10)
+
+# What lock needs on the plant: the measured plant with its figures changed, 8 fixed-seed starts at N = 8, 9, 10
+# (model/study.py; docs/model.md), and the model bench's cold start on the measured plant (--cold).
+model-study:
+	$(PYTHON) -m model.study
+	$(PYTHON) -m model.study --cold
 
 # The logic bench: the RTL (cocotb on Icarus) closed around the model's plant, then the reset test.
 logic: extracted
