@@ -441,7 +441,7 @@ the records 'The replay's alternation at N = 10', attempts 1 and 2.
 
 The EARLY of the two runs above is derived (the records hold no v(early)): the ring's level 281.5 and 282.7 ps
 after the REF edge (the REF-to-refi delay in each run's phase probe). The bench now records v(early): its rerun at
-N = 8 on this branch (`signoff sim signoff/mdll.toml loop --corner tt --at nsel=8 --out build/signoff/loop2_tt_n8`,
+N = 8 at commit 8d47505 (`signoff sim signoff/mdll.toml loop --corner tt --at nsel=8 --out build/signoff/loop2_tt_n8`,
 502 s wall) gave the same injected-cycle errors in every cycle, lock_final_error_ps 32.8018 and final_code_mean
 12.7993 again, and its EARLY differs from the derived one in 5 of 139 cycles, each within 7 ps of the flip.
 
@@ -457,7 +457,7 @@ there is the table's e(x): e(-8 ps) = -0.9 ps, e(-4) = +6.8, e(-12) = -8.9, e(-1
 injection map's slope at the flip (slope: e(x) the line of de/dx = 1 - S through the table at the N = 9 flip), the
 LSB at the quantizer (lsb: the DAC levels scaled about code 16; 74.6 ps today at N = 8), the DAC filter's pole
 (filter, 29 ns today), the generator's pole and delay (gen, delay, nogen; 17 ns and 5.5 ns today). Made by
-`python3 -m model.study VARIANT ...` (some 25 s a variant) on tests/cases/model_params_tt.json of this branch
+`python3 -m model.study VARIANT ...` (some 25 s a variant) on tests/cases/model_params_tt.json of commit ee62ca8
 (tt): model runs, not transistor runs.
 
 | plant (variant) | LSB at the quantizer, N = 8 | locked starts, N = 8, 9, 10 (of 8 each) | worst last-10-cycle error, N = 8, 9, 10 |

@@ -5,7 +5,7 @@ reproduces the tt loop runs of commit de206cc at N = 8 and 10 within 25 % (first
 the alternation's size).
 
 **What was tried:** the quantizer's flip measured in the closed loop instead of taken from the injection bench.
-The loop bench now records v(early); its run at tt, N = 8 on this branch (`signoff sim signoff/mdll.toml loop
+The loop bench now records v(early); its run at tt, N = 8 at commit 8d47505 (`signoff sim signoff/mdll.toml loop
 --corner tt --at nsel=8 --out build/signoff/loop2_tt_n8`, commit 8d47505, 502 s wall, the same injected-cycle
 errors as de206cc's run in every cycle) gives each injected cycle's EARLY. model/fit.py `loop_flip` places each
 cycle on the injection table by its error less its free cycles' mean error and finds the threshold that the
