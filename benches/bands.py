@@ -7,15 +7,18 @@ output buffer mdll_buf (its output into the serializer's clock input, about 40 f
 driven by the bench through a kit buffer (the counter's window in the core) and held low; REF is held high
 (a reference high when the mux's window would open keeps it shut, and RUN rising with REF high starts the ring
 through its feedback at once).
-For each DAC code (0 and 31), in a deck of its own (the two decks run side by side, one ngspice thread each), it:
+For each DAC code (0 and 31), in a deck of its own (the two decks run side by side, one ngspice thread each, then
+the two mid-scale decks, below, side by side), it:
   1. solves one operating point with RUN = 0 (the ring stopped at its fixed phase, n1 high, n2 low, RING high, the
      mux's latches released: an .ic holds these, so the point has one solution) and EN = 1, so the bias, the
      DAC's string and filter (VCTRL under the ring's DC load) and the ring's generator (enabled by EN) are at
-     their running levels. The point is plain Newton, ngspice's gmin stepping (plain Newton does not
-     converge on the DAC at -40 C) or its source stepping (the mid-scale deck at ff -40 C on the drawn ring,
-     where both gmin steppings fail), all DC solutions, never the pseudo-transient (it can end off the DC
-     solution); the bench checks VCTRL against the DAC's own tap and the log says which method converged
-     (docs/failures/bands-op-dac-cold.md, bands-op-mid-ff.md);
+     their running levels. That point is the transient's own: ngspice holds .ic nodes only in a transient's
+     operating point, and a separate `op` (which the bench ran before) solved the stopped ring and its latches
+     free, where Newton, gmin and source stepping all failed at ff -40 C on the drawn ring. The point is plain
+     Newton, ngspice's gmin stepping (plain Newton does not converge on the DAC at -40 C) or its source
+     stepping, all DC solutions, never the pseudo-transient (it can end off the DC solution); the deck prints
+     the point's levels from the transient's first time point, the bench checks VCTRL against the DAC's own tap
+     and the log says which method converged (docs/failures/bands-op-dac-cold.md, bands-op-mid-ff.md);
   2. raises RUN at 1 ns and runs one transient through bands 0..31 in turn, SLOT (22 ns) each: the band
      code steps (through kit buffers, as the band search steps it) at the start of a slot, the ring settles for
      10 ns, two 4 ns windows follow, and 4 ns are left before the next change (a window must end at least one
@@ -40,10 +43,21 @@ It prints:
   span_margin_pct  least over bands of (the DAC's span in the band) - (the step to the next band) - 5, in %
   lsb_period_ps, lsb_period_min_ps: the largest and smallest mean ring-period change per DAC LSB over the bands
   steps_per_cycle_min  the fewest time points in a ring cycle over all read windows (the step rule: 50)
-  f_b31_c16_mhz    band 31 at DAC code 16: a third deck beside the two (bands_mid: its operating point at code
+  f_b31_c16_mhz    band 31 at DAC code 16: a third deck after the two (bands_mid: its operating point at code
                    16 with band 31's bits static, one slot read as band 0's slot of the code decks, its own drift
                    and step count held to the same rules), the fastest band with the DAC's upper half-span still
                    on top
+The plant's figures (no locked row names them; docs/bands.md):
+  span_share_min_pct, span_share_max_pct: the least and the largest over the bands of the DAC's span in a band,
+                   f(code 31) - f(code 0), as a share of the band's mid frequency (f(code 0) + f(code 31)) / 2
+  lsb_q_n10_ps     one DAC LSB at the quantizer at N = 10 near 1 GHz: (N - 1) times the period step of one code,
+                   in the band whose mid frequency is nearest 1 GHz. The bench has that band at codes 0 and 31;
+                   a fourth deck (bands_mid1g, as bands_mid: one slot at code 16, that band's bits static; not
+                   run where that band is band 31, whose code 16 bands_mid has) adds code 16. The step is the
+                   larger of the two half-spans' mean period step a code, (T(0) - T(16)) / 16 and
+                   (T(16) - T(31)) / 15: the largest over the codes as far as three codes resolve it (a single
+                   code's step inside a half-span is not measured)
+  top_step_pct     the top band's step: band 31 over band 30 at code 0, in %
 and, for the datasheet, each band's frequencies, span, step, overlap and mean period change per LSB, VCTRL at
 both codes, the settling drift. It draws the tuning curves into bands.png in its run folder (make bands
 copies them to docs/plots). CPU time: docs/bands.md (the pacer's run against the 20 ps step it replaced).
@@ -134,13 +148,20 @@ T_MAX = 50e-12                         # a cap only: the pacer holds the step
 # docs/bands.md). Figure f_b31_c16_mhz: the ring's
 # fastest band with the DAC's upper half-span still on top, which the drawn ring must hold at 1000 MHz at ss.
 MID_BAND, MID_CODE = 31, 16
-# The corners where the mid-scale deck runs: ss, where its figure is judged (1000 MHz at ss, -40 and 125 C). At
-# ff -40 C its operating point (DAC code 16, RUN = 0) converges by none of plain Newton, gmin stepping and source
-# stepping on the drawing of commit a647119, and the pseudo-transient is refused (docs/failures/bands-op-mid-ff.md),
-# so at tt and ff the figure is not run; signoff/pending says so (bands_mid_op).
-MID_CORNERS = ("ss",)
+# It runs at every corner (its operating point is the transient's own, with the stopped state's .ic held:
+# docs/failures/bands-op-mid-ff.md).
 MID_BOUND = 2.0e9
 MID_STOP = SLOT
+
+# The plant's figures: one DAC LSB at the quantizer at N = LSB_N near LSB_TARGET (the band whose mid frequency is
+# nearest it, measured at codes 0, 16 and 31: its code-16 deck bands_mid1g, bound STEP_UP times its code-31
+# frequency).
+LSB_N = 10
+LSB_TARGET = 1.0e9
+MID1G_RECORD = "mid1g.txt"
+
+# The levels the deck prints at its operating point (the transient's first time point), saved beside PROBES
+OP_LEVELS = {"vctrl": "v(vctrl)", "vbn": "v(vbn)", "vbp": "v(vbp)", "tout": "v(xdac.tout)", "vcn": "v(xring.vcn)"}
 
 
 def band_pwl(bit, vdd):
@@ -201,9 +222,17 @@ def pacer_script(vdd):
     return lines
 
 
-def deck(corner, code, mid=False):
+def op_lines(code):
+    """The operating point's levels, printed after the transient's first part from its first time point (time 0):
+    ngspice solves that point with the .ic nodes held (a separate `op` would solve them free)."""
+    lines = [f"let op_{name} = {vector}[0]" for name, vector in OP_LEVELS.items()]
+    return lines + [f"echo code {code} operating point: " + " ".join(f"{name} $&op_{name}" for name in OP_LEVELS)]
+
+
+def deck(corner, code, mid=False, band=MID_BAND, bound=MID_BOUND, record="mid.txt"):
     """The band deck at DAC code `code`: bands 0..31 in one transient, the pacer setting the step. mid: the
-    mid-scale deck instead, band MID_BAND alone (its bits static) at code `code` over one slot."""
+    mid-scale deck instead, band `band` alone (its bits static) at code `code` over one slot, the pacer's bound
+    `bound`, its waveform into `record`."""
     vdd = corner.vdd
     lines = [f"* transistor band bench at {corner.name}, {vdd} V, {corner.temp} C",
              f".include {corner.header}", f".include {corner.netlist}", f".include {mb.STDCELLS}",
@@ -220,7 +249,7 @@ def deck(corner, code, mid=False):
     lines += [f"v_run run_l 0 pwl(0 0 {T_SEL:.3e} 0 {T_SEL + SEL_EDGE:.3e} {vdd})",
               "xbuf_run run_l 0 0 vdd vdd run sky130_fd_sc_hd__buf_2"]
     for bit, pin in enumerate(BAND_PINS):
-        level = f"{vdd if (MID_BAND >> bit) & 1 else 0}" if mid else band_pwl(bit, vdd)
+        level = f"{vdd if (band >> bit) & 1 else 0}" if mid else band_pwl(bit, vdd)
         lines += [f"v_{pin} {pin}_l 0 {level}",
                   f"xbuf_{pin} {pin}_l 0 0 vdd vdd {pin} sky130_fd_sc_hd__buf_2"]
     lines += ["v_sel sel_l 0 0", "xbuf_sel sel_l 0 0 vdd vdd sel sky130_fd_sc_hd__buf_2",
@@ -244,17 +273,20 @@ def deck(corner, code, mid=False):
     # the logic reads EARLY through a kit buffer; CKOUT's load is the serializer's clock input (four flip-flop
     # clock pins and 30 fF of wire, about 40 fF), as one capacitance: it loads the buffer's output, not the ring
     lines += ["xbuf_early early 0 0 vdd vdd early_l sky130_fd_sc_hd__buf_2", "cl_ckout ckout 0 40f"]
-    lines += pacer_lines(MID_BOUND) if mid else pacer_lines()
+    lines += pacer_lines(bound) if mid else pacer_lines()
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
     for pin, bit in zip(CODE_PINS, mb.bits(code, 5)):
         control.append(f"alter v_{pin} dc = {vdd if bit else 0}")
-    control += ["op", f"echo code {code} operating point: vctrl $&v(vctrl) vbn $&v(vbn) vbp $&v(vbp) "
-                "tout $&v(xdac.tout) vcn $&v(xring.vcn)"]
-    # only the probes are kept (the bench reads nothing else after the operating point): a few MB a run, not the
-    # near 1 GB of every node and branch over the whole transient
-    control += ["save " + " ".join(PROBES)]
-    control += [f"tran 5p {MID_STOP:.4e} 0 {T_MAX:.3e}"] if mid else pacer_script(vdd)
-    record = "mid.txt" if mid else f"code{code}.txt"
+    # only the probes and the operating point's levels are kept (the bench reads nothing else): a few MB a run,
+    # not the near 1 GB of every node and branch over the whole transient. No `op`: the operating point is the
+    # transient's, with the stopped state's .ic held, and its levels are printed from the first time point
+    control += ["save " + " ".join(PROBES + [v for v in OP_LEVELS.values() if v not in PROBES])]
+    if mid:
+        control += [f"tran 5p {MID_STOP:.4e} 0 {T_MAX:.3e}"] + op_lines(code)
+    else:
+        script = pacer_script(vdd)
+        control += script[:2] + op_lines(code) + script[2:]
+    record = record if mid else f"code{code}.txt"
     control += [f"echo code {code}: transient done", f"wrdata {record} {' '.join(PROBES)}", "rusage all",
                 "destroy all"]
     return lines + control + ["quit", ".endc"]
@@ -288,25 +320,38 @@ def check_steps(steps):
     return fewest
 
 
-def run_codes(corner, codes=CODES, mid=True):
-    """One deck a DAC code (bands_cCODE), and the mid-scale deck (bands_mid), all at once, each ngspice on one
-    thread: each deck's operating point and transient are solved on their own, so running them side by side
-    changes only the wall time. Returns the logs, joined in the order of `codes`, the mid-scale deck's last; the
-    first failure is raised."""
+# Decks at once: two (the code decks side by side, then the mid-scale decks side by side), each ngspice on one
+# thread: each deck's operating point and transient are solved on their own, so running them side by side changes
+# only the wall time.
+WIDTH = 2
+
+
+def run_codes(corner, codes=CODES):
+    """One deck a DAC code (bands_cCODE), side by side. Returns the logs, joined in the order of `codes`; the first
+    failure is raised."""
     calls = {code: (lambda code=code: mb.run_ngspice(deck(corner, code), corner.folder, f"bands_c{code}",
                                                      minutes=30))
              for code in codes}
-    if mid:
-        calls["mid"] = lambda: mb.run_ngspice(deck(corner, MID_CODE, mid=True), corner.folder, "bands_mid",
-                                              minutes=30)
-    logs = mb.run_side_by_side(calls, len(calls))
+    logs = mb.run_side_by_side(calls, WIDTH)
     return "".join(logs[key] for key in calls)
 
 
-def measure_mid(corner):
-    """The mid-scale deck's band: (frequency of its second window, drift of the first against it in %, the fewest
+def run_mid(corner, band_1g=None, bound_1g=None):
+    """The mid-scale deck (bands_mid: band MID_BAND at code MID_CODE) and, unless band_1g is None, the same at band
+    band_1g (bands_mid1g, pacer bound bound_1g, record MID1G_RECORD), side by side. Returns their logs, joined."""
+    calls = {"mid": lambda: mb.run_ngspice(deck(corner, MID_CODE, mid=True), corner.folder, "bands_mid",
+                                           minutes=30)}
+    if band_1g is not None:
+        calls["mid1g"] = lambda: mb.run_ngspice(deck(corner, MID_CODE, mid=True, band=band_1g, bound=bound_1g,
+                                                     record=MID1G_RECORD), corner.folder, "bands_mid1g", minutes=30)
+    logs = mb.run_side_by_side(calls, WIDTH)
+    return "".join(logs[key] for key in calls)
+
+
+def measure_mid(corner, record="mid.txt"):
+    """A mid-scale deck's band: (frequency of its second window, drift of the first against it in %, the fewest
     time points in a ring cycle over both windows), read as measure_points reads band 0's slot."""
-    wave = measure.read_wrdata(corner.folder / "mid.txt", PROBES)
+    wave = measure.read_wrdata(corner.folder / record, PROBES)
     rises = measure.crossings(wave["time"], wave["v(ring)"], corner.vdd / 2, "rise")
     return read_slot(wave["time"], rises, 0)
 
@@ -321,9 +366,9 @@ def read_slot(time, rises, slot):
     return late, (late - early) / late * 100, steps
 
 
-def check_operating_points(log, codes=CODES):
-    """Each code's operating point: plain Newton, ngspice's gmin stepping or its source stepping (DC solutions
-    all), never the pseudo-transient.
+def check_operating_points(log, codes=CODES, what="code decks"):
+    """Each deck's operating point (one a deck, of DAC code `codes` in turn): plain Newton, ngspice's gmin stepping
+    or its source stepping (DC solutions all), never the pseudo-transient.
 
     The pseudo-transient operating point can end away from the DC solution (a short one left VCTRL at 13 mV
     instead of 0.479 V at ff -40 C, docs/failures/bands-op-dac-cold.md), so it is refused. The DC solution
@@ -346,36 +391,74 @@ def check_operating_points(log, codes=CODES):
     source = sum("source stepping completed" in segment.lower() for segment in segments)
     stepped = sum("gmin stepping" in segment.lower() for segment in segments) - source
     newton = len(codes) - stepped - source
-    print(f"operating point: {newton} of {len(codes)} by plain Newton, {stepped} by ngspice's gmin stepping, "
-          f"{source} by its source stepping (plain Newton does not converge on the DAC at some corners at -40 C); "
-          "each checked against the DAC's tap")
+    print(f"operating point ({what}): {newton} of {len(codes)} by plain Newton, {stepped} by ngspice's gmin "
+          f"stepping, {source} by its source stepping (plain Newton does not converge on the DAC at some corners "
+          "at -40 C); each checked against the DAC's tap")
     return newton, stepped, source
 
 
-def runs_mid(corner_name):
-    """Whether the mid-scale deck runs at this process corner (MID_CORNERS)."""
-    return corner_name in MID_CORNERS
+def span_shares(f_min, f_max):
+    """Each band's DAC span, f(code 31) - f(code 0), as a share of its mid frequency (f(code 0) + f(code 31)) / 2,
+    in %. Each band needs 0 < f_min < f_max."""
+    f_min, f_max = list(f_min), list(f_max)
+    if not f_min or len(f_min) != len(f_max):
+        raise mb.BenchError("span shares need each band's code-0 and code-31 frequencies")
+    if any(not (0 < low < high) for low, high in zip(f_min, f_max)):
+        raise mb.BenchError("a band's code-31 frequency is not above its code-0 frequency: no span")
+    return [(high - low) / ((high + low) / 2) * 100 for low, high in zip(f_min, f_max)]
+
+
+def band_nearest(f_min, f_max, target=LSB_TARGET):
+    """The band whose mid frequency (f(code 0) + f(code 31)) / 2 is nearest `target` (the lower band on a tie)."""
+    if not f_min or len(f_min) != len(f_max):
+        raise mb.BenchError("the band nearest a frequency needs each band's code-0 and code-31 frequencies")
+    return min(range(len(f_min)), key=lambda band: (abs((f_min[band] + f_max[band]) / 2 - target), band))
+
+
+def lsb_at_quantizer(f0, f16, f31, n=LSB_N):
+    """One DAC LSB at the quantizer, in ps: (n - 1) times the larger of the two half-spans' mean period step a code,
+    (T(0) - T(16)) / 16 and (T(16) - T(31)) / 15, from the band's frequencies at codes 0, 16 and 31 (rising).
+    Returns (ps, the half-span: "0-16" or "16-31")."""
+    low, mid, high = CODES[0], MID_CODE, CODES[-1]
+    if not (0 < f0 < f16 < f31):
+        raise mb.BenchError(f"the band's frequencies at codes {low}, {mid}, {high} do not rise: "
+                            f"{f0:g}, {f16:g}, {f31:g} Hz")
+    lower = (1 / f0 - 1 / f16) / (mid - low)
+    upper = (1 / f16 - 1 / f31) / (high - mid)
+    return (n - 1) * max(lower, upper) * 1e12, (f"{low}-{mid}" if lower >= upper else f"{mid}-{high}")
+
+
+def top_step(f_min):
+    """The top band's step, band 31 over band 30 at code 0, in %."""
+    if len(f_min) < 2 or not (f_min[-2] > 0 and f_min[-1] > 0):
+        raise mb.BenchError("the top band's step needs the two top bands' code-0 frequencies")
+    return (f_min[-1] / f_min[-2] - 1) * 100
 
 
 def main():
     corner = mb.Corner.from_environment()
-    mid = runs_mid(corner.name)
-    log = run_codes(corner, mid=mid)
-    check_operating_points(log, CODES + ((MID_CODE,) if mid else ()))
+    log = run_codes(corner)
+    check_operating_points(log, CODES)
     freq, drift, vctrl, steps = measure_points(corner)
-    if mid:
-        f_mid, drift[MID_BAND, f"{MID_CODE} (mid-scale deck)"], steps[MID_BAND, MID_CODE] = measure_mid(corner)
+    f_min = [freq[band, CODES[0]] for band in BANDS]
+    f_max = [freq[band, CODES[-1]] for band in BANDS]
+    # the mid-scale decks: band 31 at code 16, and the band nearest 1 GHz at code 16 (unless that is band 31)
+    band_1g = band_nearest(f_min, f_max)
+    extra = band_1g != MID_BAND
+    log = run_mid(corner, band_1g if extra else None, STEP_UP * f_max[band_1g])
+    check_operating_points(log, (MID_CODE,) * (2 if extra else 1), "mid-scale decks")
+    f_mid, drift[MID_BAND, f"{MID_CODE} (mid-scale deck)"], steps[MID_BAND, MID_CODE] = measure_mid(corner)
+    if extra:
+        f_1g, drift[band_1g, f"{MID_CODE} (mid-scale deck)"], steps[band_1g, MID_CODE] = \
+            measure_mid(corner, MID1G_RECORD)
     else:
-        print(f"f_b31_c16_mhz not run at {corner.name}: the mid-scale deck runs at {', '.join(MID_CORNERS)} only, "
-              "where the figure is judged (its operating point at ff -40 C: docs/failures/bands-op-mid-ff.md)")
+        f_1g = f_mid
     check_steps(steps)
     worst = max(drift, key=lambda key: abs(drift[key]))
     print(f"settling: each band's second 4 ns window against its first differs by at most {drift[worst]:+.3f}% "
           f"(band {worst[0]}, code {worst[1]}; limit {DRIFT_MAX_PCT}%)")
     if abs(drift[worst]) > DRIFT_MAX_PCT:
         raise mb.BenchError(f"the ring's frequency is still drifting ({drift[worst]:+.3f}%): not settled")
-    f_min = [freq[band, CODES[0]] for band in BANDS]
-    f_max = [freq[band, CODES[-1]] for band in BANDS]
     print("band  code0_MHz  code31_MHz  span_%  step_to_next_%  overlap_%  lsb_ps")
     for band in BANDS:
         f0, f31 = f_min[band], f_max[band]
@@ -395,8 +478,18 @@ def main():
     mb.emit("span_margin_pct", min(margins), "least over bands of the DAC's span less the step to the next band less 5%")
     mb.emit("lsb_period_ps", max(lsb_ps), "largest mean ring-period change per DAC LSB over the bands")
     mb.emit("lsb_period_min_ps", min(lsb_ps), "smallest mean ring-period change per DAC LSB over the bands")
-    if mid:
-        mb.emit("f_b31_c16_mhz", f_mid / 1e6, f"band {MID_BAND} at DAC code {MID_CODE} (the mid-scale deck)")
+    mb.emit("f_b31_c16_mhz", f_mid / 1e6, f"band {MID_BAND} at DAC code {MID_CODE} (the mid-scale deck)")
+    shares = span_shares(f_min, f_max)
+    least, most = min(BANDS, key=lambda b: shares[b]), max(BANDS, key=lambda b: shares[b])
+    mb.emit("span_share_min_pct", shares[least], f"band {least}: the DAC's span f(31) - f(0) over the band's mid "
+            "frequency (f(0) + f(31)) / 2")
+    mb.emit("span_share_max_pct", shares[most], f"band {most}")
+    lsb, half = lsb_at_quantizer(f_min[band_1g], f_1g, f_max[band_1g])
+    print(f"band nearest {LSB_TARGET / 1e9:g} GHz: band {band_1g}, {f_min[band_1g] / 1e6:.2f} / {f_1g / 1e6:.2f} / "
+          f"{f_max[band_1g] / 1e6:.2f} MHz at codes {CODES[0]} / {MID_CODE} / {CODES[-1]}")
+    mb.emit("lsb_q_n10_ps", lsb, f"(N - 1) x the period step of one code at N = {LSB_N}, band {band_1g}, the larger "
+            f"half-span's mean step (codes {half})")
+    mb.emit("top_step_pct", top_step(f_min), f"band {BANDS[-1]} over band {BANDS[-2]} at code {CODES[0]}")
     draw(corner, freq)
 
 

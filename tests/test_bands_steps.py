@@ -232,9 +232,83 @@ def test_operating_points_refuse_the_pseudo_transient_an_off_tap_vctrl_and_a_mis
         bands.check_operating_points(garbled, (0, 31))
 
 
-def test_the_mid_scale_deck_runs_at_ss_only():
-    assert bands.runs_mid("ss") is True
-    assert bands.runs_mid("tt") is False and bands.runs_mid("ff") is False
-    # the operating-point check then expects the two code decks alone
-    log = op_log(0, "") + op_log(31, "")
-    assert bands.check_operating_points(log, bands.CODES) == (2, 0, 0)
+def flat_corner(tmp_path):
+    from types import SimpleNamespace
+    netlist = tmp_path / "n.spice"    # a stand-in for the drawn ring's flat extraction (its mux nets xmux_NAME)
+    netlist.write_text(".subckt mdll_ring VDD VSS REF SEL RUN EN VCTRL VBN VBP B0 B1 B2 B3 B4 RING\n.ends\n")
+    return SimpleNamespace(name="ff", vdd=1.89, temp=-40, header=Path("/h.spice"), netlist=netlist)
+
+
+def test_the_operating_point_is_the_transients_own_with_the_stopped_state_held(tmp_path):
+    corner = flat_corner(tmp_path)
+    for lines in (bands.deck(corner, 31), bands.deck(corner, 16, mid=True)):
+        control = lines[lines.index(".control"):]
+        # no separate op (it would solve the .ic nodes free); the .ic of the stopped state is there
+        assert "op" not in control
+        assert any(line.startswith(".ic ") and "v(ring)=1.89" in line and "v(xring.n1)=1.89" in line
+                   for line in lines)
+        # the point's levels are printed after the first transient command, from its first time point
+        first_tran = next(i for i, line in enumerate(control) if line.startswith("tran "))
+        echo = next(i for i, line in enumerate(control) if " operating point: " in line)
+        assert first_tran < echo
+        assert "let op_vctrl = v(vctrl)[0]" in control and "let op_tout = v(xdac.tout)[0]" in control
+        assert not any(line.startswith(("meas", "resume", "wrdata")) for line in control[first_tran + 1:echo])
+        # the levels are saved beside the probes
+        save = next(line for line in control if line.startswith("save "))
+        assert save.split()[1:] == ["v(ring)", "v(vctrl)", "v(vbn)", "v(vbp)", "v(xdac.tout)", "v(xring.vcn)"]
+
+
+def test_the_mid_scale_deck_at_another_band_has_its_bits_bound_and_record(tmp_path):
+    corner = flat_corner(tmp_path)
+    lines = bands.deck(corner, 16, mid=True, band=21, bound=1.2e9, record=bands.MID1G_RECORD)
+    # band 21 = 10101: B0, B2, B4 high, static
+    assert [f"v_{pin} {pin}_l 0 {'1.89' if (21 >> bit) & 1 else '0'}" in lines
+            for bit, pin in enumerate(bands.BAND_PINS)] == [True] * 5
+    assert "vpacer_f pacer_f 0 1.2" in lines
+    assert any(line.startswith("wrdata mid1g.txt") for line in lines)
+
+
+def test_span_shares_are_the_span_over_the_bands_mid_frequency():
+    # 900..1100 MHz: a span of 200 over a mid of 1000, 20 %; 400..440: 40 over 420, 9.524 %
+    shares = bands.span_shares([900e6, 400e6], [1100e6, 440e6])
+    assert shares == pytest.approx([20.0, 40 / 420 * 100])
+    with pytest.raises(mb.BenchError):
+        bands.span_shares([900e6, 440e6], [1100e6, 400e6])          # a band's code 31 below its code 0
+    with pytest.raises(mb.BenchError):
+        bands.span_shares([900e6], [1100e6, 440e6])                 # lengths differ
+    with pytest.raises(mb.BenchError):
+        bands.span_shares([], [])
+
+
+def test_the_band_nearest_1_ghz_by_its_mid_frequency():
+    f_min = [700e6, 800e6, 900e6, 1000e6]
+    f_max = [800e6, 900e6, 1000e6, 1100e6]                          # mids 750, 850, 950, 1050 MHz
+    assert bands.band_nearest(f_min, f_max) == 2                    # 950 and 1050 tie: the lower band
+    assert bands.band_nearest(f_min, [800e6, 900e6, 1060e6, 1100e6]) == 2     # mid 980 MHz
+    assert bands.band_nearest(f_min, [800e6, 900e6, 960e6, 1100e6]) == 3      # mids 930 and 1050: 1050 nearer
+    assert bands.band_nearest(f_min, f_max, target=800e6) == 0                # 750 and 850 tie: the lower
+    with pytest.raises(mb.BenchError):
+        bands.band_nearest([], [])
+
+
+def test_lsb_at_the_quantizer_is_n_minus_1_times_the_larger_half_span_step():
+    # 900 / 1000 / 1100 MHz: T = 1111.11, 1000, 909.09 ps; steps 111.11 / 16 = 6.944 ps (codes 0-16) and
+    # 90.909 / 15 = 6.061 ps (16-31): 9 x 6.944 = 62.5 ps, from the lower half-span
+    ps, half = bands.lsb_at_quantizer(900e6, 1000e6, 1100e6)
+    assert ps == pytest.approx(62.5, rel=1e-9) and half == "0-16"
+    # the upper half-span larger: 950 / 1000 / 1200 MHz: 52.63 / 16 = 3.29 ps, 166.67 / 15 = 11.11 ps: 100 ps
+    ps, half = bands.lsb_at_quantizer(950e6, 1000e6, 1200e6)
+    assert ps == pytest.approx(9 * (1 / 1000e6 - 1 / 1200e6) / 15 * 1e12) and ps == pytest.approx(100.0)
+    assert half == "16-31"
+    assert bands.lsb_at_quantizer(900e6, 1000e6, 1100e6, n=8)[0] == pytest.approx(62.5 * 7 / 9)
+    for garbled in ((1100e6, 1000e6, 900e6), (900e6, 1200e6, 1100e6), (0, 1000e6, 1100e6)):
+        with pytest.raises(mb.BenchError):
+            bands.lsb_at_quantizer(*garbled)
+
+
+def test_the_top_bands_step_is_band_31_over_band_30():
+    f_min = [500e6 + 10e6 * band for band in range(30)] + [1000e6, 1050e6]
+    assert bands.top_step(f_min) == pytest.approx(5.0)
+    assert bands.top_step([1050e6, 1000e6]) == pytest.approx(-100 / 21)      # a fall shows as negative
+    with pytest.raises(mb.BenchError):
+        bands.top_step([1000e6])
