@@ -140,6 +140,13 @@ STEP_UP = 1.12
 F0_BOUND = 1.0e9
 MARGIN, MARGIN_0 = 2.5, 4e-9
 PACER_START = 0.2e-9                   # the pacer off at the operating point, on from here
+# A breakpoint RESTART_LEAD before each band's first window (a PWL source's corners, the source across its own
+# resistor and connected to nothing else): ngspice restarts its step there (first order, a small step) and the
+# pacer's step control starts afresh before every read. Without it the step once fell into a pattern that the
+# pacer held some 30 % coarser than its rate (ff -40 C, code 0, band 24: 45 points a cycle from about 33 ns into
+# its 60 ns settling until the next band change, against 58 in every other band; docs/failures/bands-pacer-lost.md).
+# RESTART_LEAD is MARGIN_0: before every band's fine step (at most MARGIN band periods of 1.5 ns before its window).
+RESTART_LEAD = MARGIN_0
 T_MAX = 50e-12                         # a cap only: the pacer holds the step
 
 # The mid-scale deck (bands_mid): the fastest band at the DAC's mid-scale code, in a deck of its own, read as band
@@ -197,6 +204,14 @@ def pacer_lines(bound=F0_BOUND):
     for k in range(3):
         lines += [f"bpacer{k} pacer{k} 0 v = sin(6.283185307179586*(v(pacer_phi)+{k}/3))", f"cpacer{k} pacer{k} 0 1p"]
     return lines
+
+
+def restart_line():
+    """The breakpoints' source: a PWL at 0 V with a corner RESTART_LEAD before each band's first window after band
+    0's (band 0's starts from the operating point), across its own resistor."""
+    times = [windows(band)[0][0] - RESTART_LEAD for band in list(BANDS)[1:]]
+    return [f"vpacer_restart pacer_restart 0 pwl(0 0 " + " ".join(f"{t:.6e} 0" for t in times) + ")",
+            "rpacer_restart pacer_restart 0 1k"]
 
 
 def pacer_script(vdd):
@@ -273,7 +288,7 @@ def deck(corner, code, mid=False, band=MID_BAND, bound=MID_BOUND, record="mid.tx
     # the logic reads EARLY through a kit buffer; CKOUT's load is the serializer's clock input (four flip-flop
     # clock pins and 30 fF of wire, about 40 fF), as one capacitance: it loads the buffer's output, not the ring
     lines += ["xbuf_early early 0 0 vdd vdd early_l sky130_fd_sc_hd__buf_2", "cl_ckout ckout 0 40f"]
-    lines += pacer_lines(bound) if mid else pacer_lines()
+    lines += pacer_lines(bound) if mid else pacer_lines() + restart_line()
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
     for pin, bit in zip(CODE_PINS, mb.bits(code, 5)):
         control.append(f"alter v_{pin} dc = {vdd if bit else 0}")

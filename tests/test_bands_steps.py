@@ -312,3 +312,22 @@ def test_the_top_bands_step_is_band_31_over_band_30():
     assert bands.top_step([1050e6, 1000e6]) == pytest.approx(-100 / 21)      # a fall shows as negative
     with pytest.raises(mb.BenchError):
         bands.top_step([1000e6])
+
+
+def test_the_step_restarts_before_every_bands_read_and_not_inside_its_fine_step(tmp_path):
+    source, resistor = bands.restart_line()
+    assert source.startswith("vpacer_restart pacer_restart 0 pwl(0 0 ") and resistor.startswith("rpacer_restart ")
+    values = source[source.index("pwl(") + 4:-1].split()
+    times, levels = [float(t) for t in values[0::2]], [float(v) for v in values[1::2]]
+    assert set(levels) == {0.0}                                        # no level: the corners alone
+    # one corner a band after band 0, RESTART_LEAD before its first window: band 1 at 35 - 4 = 31 ns, band 24's
+    # after its 60 ns settling (637 - 4 = 633 ns)
+    assert times[1:] == pytest.approx([bands.windows(band)[0][0] - bands.RESTART_LEAD for band in list(bands.BANDS)[1:]])
+    assert times[1] == pytest.approx(31e-9) and times[24] == pytest.approx(633e-9)
+    # each after its band's change, and before its fine step (MARGIN periods of the slowest ring, 1.5 ns, before
+    # the window)
+    for band in list(bands.BANDS)[1:]:
+        assert bands.band_start(band) < times[band] < bands.windows(band)[0][0] - bands.MARGIN * 1.5e-9
+    # in the code decks only: the mid-scale deck (one slot from the operating point) has none
+    corner = flat_corner(tmp_path)
+    assert source in bands.deck(corner, 0) and source not in bands.deck(corner, 16, mid=True)

@@ -15,3 +15,8 @@ shows one), and checks the result against the DAC's own tap (VCTRL within 30 mV 
 left out of the band deck (their clock input buffer stays as RING's load): with them plain Newton failed at
 every corner.
 **Open:** a DAC whose operating point converges by plain Newton at -40 C (mdll_dac is another block's).
+
+Update (commit 526575b): the bench's operating point is now the transient's own, with the stopped state's .ic
+held (a separate `op` solved the ring and its latches free: docs/failures/bands-op-mid-ff.md). On the drawn ring
+of de206cc that point still takes dynamic gmin stepping at tt and ff -40 C (codes 0, 16 and 31) and plain Newton
+at ss -40 C and at 125 C; whether the DAC is what keeps Newton from it at -40 C was not run again.
