@@ -2,7 +2,10 @@
 * The ring (mux, stages, band bank, current generator) alone on its own supply source. VBN, VBP and VCTRL come
 * from ideal sources set to the levels that the bias and the DAC deliver at this corner: a copy of mdll_bias and
 * of mdll_dac at code 31 (the DAC's highest level), on their own nets and not connected to the ring, is solved
-* first (op) and the three sources are set to its VBN, VBP and VCTRL. The DAC copy is unloaded: the ring's V-to-I
+* first and the three sources are set to its VBN, VBP and VCTRL. That first solve is the operating point of a 10 ps
+* transient, not an `op`: ngspice holds the .ic nodes (the stopped state, below) only in a transient's operating
+* point, and an `op` solved the stopped ring and its latches free, which at ff -40 C on the drawn ring converged by
+* neither gmin stepping and fell back to the pseudo-transient (docs/failures/ring-op-levels-free-latch.md). The DAC copy is unloaded: the ring's V-to-I
 * draws up to about 1.5 uA from VCTRL in the core, which lowers VCTRL there by up to about 35 mV (the DAC's
 * 20-25 kOhm output), so this VCTRL reads high by that much (under 1% in frequency: the DAC moves it by about 0.3% per 10 mV at tt).
 * Band code 31 (B4..B0 = 11111, the fastest band, all MIM out), SEL = 0, EN = 1, REF held high (RUN rising with
@@ -70,10 +73,11 @@ cw_bh bh 0 3f
 
 .control
 set num_threads=1
-op
-let lvbn = v(vbn_l)
-let lvbp = v(vbp_l)
-let lvc = v(vctrl_l)
+* the levels: the operating point of a 10 ps transient (the .ic held), read at its first time point
+tran 5p 10p
+let lvbn = v(vbn_l)[0]
+let lvbp = v(vbp_l)[0]
+let lvc = v(vctrl_l)[0]
 echo levels: vbn $&lvbn vbp $&lvbp vctrl $&lvc (bias and DAC copies, code 31)
 alter vvbn dc = $&lvbn
 alter vvbp dc = $&lvbp

@@ -1,9 +1,65 @@
 # Band bench: the ring's range at every corner
 
 Since commit 036cd14 every run of signoff/mdll.toml simulates the drawn ring's extraction (mdll_ring on its layout,
-Magic's extraction with its parallel fingers merged, build/extracted/mdll_ring.merged.spice): the band rows on it,
-at every corner, are in "The drawn ring: the signed-off configuration" below. The table that follows is the
-schematic's, from before that move.
+Magic's extraction with its parallel fingers merged, build/extracted/mdll_ring.merged.spice): the band rows on the
+drawing of commit a647119, at every corner, are in "The six band runs at commit 5d18224" just below, the earlier
+drawings' in "The drawn ring: the signed-off configuration". The table after that is the schematic's, from before
+that move.
+
+## The six band runs at commit 5d18224
+
+Each row is one run of
+
+    signoff sim signoff/mdll.toml bands --corner CORNER --at temp=TEMP -j 1 --out build/signoff/bands_CORNER_TEMP
+
+at commit 5d18224, one run at a time on the shared machine (its two decks side by side, then the mid-scale decks),
+on the drawn ring's extraction (`make extracted` of layout/ring.py as at a647119: extraction H of the table in "The
+drawn ring" below, md5 b9e2eec3) with the schematics of the DAC, bias, the counter's clock buffer, quantizer and
+output buffer (signoff: "met on the schematic", as every band row). The bench's operating point is now the
+transient's own, with the stopped state's .ic held (docs/failures/bands-op-mid-ff.md: the separate `op` before
+solved the ring and its latches free and fell to the pseudo-transient at ff -40 C), and a breakpoint 4 ns before
+every band's read restarts the step (docs/failures/bands-pacer-lost.md). The mid-scale deck runs at every corner
+again. The rows' limits: range_low (f_low_mhz) at most 800 MHz, range_high (f_high_mhz) at least 1000 MHz,
+band_overlap (overlap_pct) at least 5 %; f_b31_c16_mhz at least 1000 MHz at ss (signoff/pending, band31_mid_scale).
+
+The plant's figures, new in this bench (no locked row names them):
+- span_share_min_pct, span_share_max_pct: the least and the largest over the bands of the DAC's span in a band,
+  f(code 31) - f(code 0), as a share of **the band's mid frequency** (f(code 0) + f(code 31)) / 2 (the bench has
+  code 16 in two bands only), with the band.
+- lsb_q_n10_ps: one DAC LSB at the quantizer at N = 10 near 1 GHz: 9 times the period step of one code, in the
+  band whose mid frequency is nearest 1 GHz. That band has codes 0 and 31 in the code decks; a fourth deck
+  (bands_mid1g, one slot at code 16 with that band's bits static, as the mid-scale deck; not run where that band
+  is band 31, which bands_mid already has: ss) adds code 16. The step is the larger of the two half-spans' mean
+  step a code, (T(0) - T(16)) / 16 and (T(16) - T(31)) / 15: the largest over the codes only as far as three codes
+  resolve it (a single code's step inside a half-span is not measured; the DAC's string is uniform, so the
+  half-span means are the per-code steps up to the ring's curvature inside each half). The column gives the band,
+  its frequencies at codes 0 / 16 / 31 and the half-span that set it.
+- top_step_pct: the top band's step, band 31 over band 30 at code 0.
+
+Operating points: (plain Newton / gmin stepping / source stepping) of the code decks and of the mid-scale decks;
+none fell back to the pseudo-transient. Wall: /usr/bin/time of the whole command; CPU: the bench's own line.
+
+| corner | temp (C) | f_low_mhz | f_high_mhz | overlap_pct (bands) | f_b31_c16_mhz | span_share_min_pct (band) | span_share_max_pct (band) | lsb_q_n10_ps (band: f at codes 0 / 16 / 31; half-span) | top_step_pct | steps_per_cycle_min (band, code) | settling drift (band, code) | operating points | wall s | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 463.94 | 1424.19 | 7.303 (0, 1) | 1342.38 | 8.69 (0) | 16.82 (28) | 59.91 (band 26: 933.23 / 1036.22 / 1101.98 MHz; 0-16) | 5.745 | 56 (30, 0) | -0.049% (31, 0) | code decks: 0/2/0; mid-scale decks: 0/2/0 | 168 | 305.4 s |
+| tt | 125 | 400.91 | 1383.45 | 21.102 (0, 1) | 1280.32 | 20.71 (0) | 31.21 (24) | 125.93 (band 27: 837.84 / 1031.27 / 1129.64 MHz; 0-16) | 6.537 | 55 (24, 31) | -0.231% (27, 0) | code decks: 2/0/0; mid-scale decks: 2/0/0 | 152 | 265.9 s |
+| ss | -40 | 292.76 | 1061.53 | 9.035 (0, 1) | 987.93 | 10.49 (0) | 20.11 (30) | 78.15 (band 31: 868.69 / 987.93 / 1061.53 MHz; 0-16) | 7.094 | 56 (28, 0) | -0.075% (25, 0) | code decks: 2/0/0; mid-scale decks: 1/0/0 | 125 | 213.6 s |
+| ss | 125 | 267.26 | 1087.33 | 24.579 (0, 1) | 995.12 | 23.72 (0) | 35.62 (24) | 137.24 (band 31: 800.71 / 995.12 / 1087.33 MHz; 0-16) | 7.851 | 55 (31, 0) | -0.349% (15, 0) | code decks: 2/0/0; mid-scale decks: 1/0/0 | 121 | 205.2 s |
+| ff | -40 | 704.37 | 1870.11 | 6.537 (0, 1) | 1775.26 | 7.81 (0) | 14.96 (28) | 37.63 (band 15: 942.35 / 1005.75 / 1052.32 MHz; 0-16) | 4.648 | 56 (24, 31) | -0.046% (31, 0) | code decks: 0/2/0; mid-scale decks: 0/2/0 | 211 | 385.6 s |
+| ff | 125 | 572.83 | 1731.00 | 20.023 (0, 1) | 1615.00 | 19.68 (0) | 29.00 (24) | 105.01 (band 20: 867.28 / 1034.83 / 1126.76 MHz; 0-16) | 5.468 | 56 (31, 0) | -0.209% (27, 0) | code decks: 2/0/0; mid-scale decks: 2/0/0 | 188 | 331.5 s |
+
+All three band rows are met at all six runs (signoff's own lines: "met on the schematic"): range_low binds at ff
+-40 C (704.365 MHz, at most 800), range_high at ss -40 C (1061.53 MHz, at least 1000), band_overlap at ff -40 C
+(6.53736 %, bands 0 and 1, at least 5). f_b31_c16_mhz at ss: 987.93 and 995.12 MHz at -40 and 125 C (under 1000:
+band31_mid_scale, as before the change: the mid-scale deck's figure is the same to the digit as the bench's at
+a647119). What the plant's figures say: the DAC's span is 7.8-15.0 % of a band's mid frequency at ff -40 C and
+23.7-35.6 % at ss 125 C; one LSB at the quantizer at N = 10 near 1 GHz is 37.6 ps at ff -40 C, 59.9 ps at tt -40 C
+and 126-137 ps at 125 C, in every run from the lower half-span (codes 0-16), where the ring's period moves most a
+code; the top band's step is 4.6-7.9 %.
+The first run at ff -40 C (commit 526575b, without the breakpoints) failed the step rule in band 24 at code 0 (45
+points a cycle); the same deck with the breakpoints: docs/failures/bands-pacer-lost.md. The runs at commit 526575b
+at the other five corners (no breakpoints) gave f_low_mhz and f_high_mhz within 0.01 % of these and overlap_pct
+within 0.008 points (tt -40 C 7.2954 against 7.30286 %, ss 125 C 24.571 against 24.5786 %).
 
 Figures from the transistor schematics of circuits/ (estimated wire loads and junction areas; no extracted
 layout, no model). Each row is one run of

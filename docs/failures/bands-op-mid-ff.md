@@ -58,5 +58,8 @@ held, and the deck prints its levels (VCTRL, VBN, VBP, the DAC's tap, VCN) from 
 which the bench checks against the DAC's tap as before; the notes of that one point say which method converged.
 Nothing new is held and no node of the select latch is named by the fix (the .ic is the one the decks already
 had). The pseudo-transient stays refused; source stepping stays allowed. The mid-scale deck runs at every corner
-again (after the two code decks, two decks at a time). The band runs at all six corners on it: docs/bands.md,
-"The six band runs at commit 526575b".
+again (after the two code decks, two decks at a time). With it, at ff -40 C every operating point of the bench
+converged by dynamic gmin stepping (codes 0 and 31, and code 16 in band 31 and in band 15), and the run then failed
+the step rule in one band for a reason of its own (docs/failures/bands-pacer-lost.md, fixed in 5d18224). The six
+band runs at 5d18224: no operating point fell back to the pseudo-transient, every band row met (docs/bands.md,
+"The six band runs at commit 5d18224").

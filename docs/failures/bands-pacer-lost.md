@@ -12,7 +12,7 @@ phase over a sixth of its cycle by 15.5-18.2 ps, against 14.1-14.8 ps in band 23
 **Cause:** not found in ngspice's step control; the step fell into a pattern the pacer's truncation error held
 coarser than its rate, and kept it until the next break in the transient (the band bits' PWL corners at the next
 band's change).
-**Fix (bench, commit of this note):** a breakpoint before every band's read: a PWL source at 0 V across its own
+**Fix (bench, commit 5d18224):** a breakpoint before every band's read: a PWL source at 0 V across its own
 1 kOhm, connected to nothing else, with a corner 4 ns (MARGIN_0) before each band's first window, where the step
 is still the settling's (the fine step starts at most 2.5 periods of 1.5 ns before the window). ngspice restarts
 its step at a corner, so the pacer's control starts afresh before every read. The same run then: band 24 at code 0
