@@ -31,8 +31,8 @@ The plant's figures, new in this bench (no locked row names them):
   (bands_mid1g, one slot at code 16 with that band's bits static, as the mid-scale deck; not run where that band
   is band 31, which bands_mid already has: ss) adds code 16. The step is the larger of the two half-spans' mean
   step a code, (T(0) - T(16)) / 16 and (T(16) - T(31)) / 15: the largest over the codes only as far as three codes
-  resolve it (a single code's step inside a half-span is not measured; the DAC's string is uniform, so the
-  half-span means are the per-code steps up to the ring's curvature inside each half). The column gives the band,
+  resolve it (a single code's step inside a half-span is not measured; the DAC's settled levels are equal
+  steps of its string, so the half-span means are the per-code steps up to the ring's curvature inside each half). The column gives the band,
   its frequencies at codes 0 / 16 / 31 and the half-span that set it.
 - top_step_pct: the top band's step, band 31 over band 30 at code 0.
 

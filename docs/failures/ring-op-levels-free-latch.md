@@ -16,3 +16,7 @@ no pseudo-transient at any corner (dynamic gmin stepping at -40 C, plain Newton 
 levels to the digit (ff -40 C: VBN 0.788027, VBP 0.568835, VCTRL 0.90144 V, as the pseudo-transient's) and the
 same f_high_mhz: 1430.15 / 1396.61 (tt -40 / 125 C), 1063.71 / 1099.11 (ss), 1878.91 / 1745.75 MHz (ff); ring_high
 met (at least 1000), least 1063.71 MHz at ss -40 C.
+benches/ring.sp (signoff/mdll.toml's ring design bench, no row) has no `op` and no .ic: each of its transients
+solves its own operating point with RUN low. Run at ff -40 C (`signoff sim signoff/mdll.toml ring --corner ff --at
+temp=-40`, commit 322c744, the same extraction, 849 s): all 52 of them by true gmin stepping, none by the
+pseudo-transient; left unchanged.
