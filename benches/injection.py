@@ -17,6 +17,13 @@ Figures (design targets in the header of circuits/mdll_mux.sp; none is a locked 
   dd_dx_max    the largest |dD/dx| over |x| <= T/4 (the phase map's slope)
   x_flip_ps    where EARLY flips from 0 to 1 (interpolated)
   e_flip_ps    e at x_flip (the static error of the injected cycle at lock)
+  phase_slope_min, phase_slope_max   the phase map's slope 1 - de/dx between neighbouring injected points within
+               FLIP_SPAN of x_flip, least and greatest (a full phase reset gives 0; the map settles without
+               alternating steps for slopes in 0..1, with alternating ones in -1..0)
+  after3_flip_ps   the worst of the three cycles after the injected one against the same cycles of the run with
+               injection off (the signed period error of largest size), over the injected points within FLIP_SPAN
+               of x_flip
+  after3_range_ps  the same over every cleanly injected point (inj_x_min_pct..inj_x_max_pct)
 It draws injection.png in its run folder (make injection copies it to docs/plots/injection_CORNER.png).
 Run: signoff sim signoff/mdll.toml injection --corner tt --at nsel=10
 """
@@ -40,6 +47,8 @@ WINDOW_AFTER = 18e-9        # the bracketed window is the first whose t0 lies af
 T_MAX_FRACTION = 100        # time step: at most T/100
 PARALLEL = 3                # ngspice processes for the sweep (one thread each)
 FINE_POINTS = 6             # points of the finer sweep across the quantizer's flip
+FLIP_SPAN = 30e-12          # the span about the flip over which the phase map's slope and the cycles after are read
+AFTER_CYCLES = 3            # the cycles after the injected one whose period error after3_* reads
 
 
 def select_latch(flat):
@@ -118,9 +127,26 @@ def free_running_window(wave, half):
     raise mb.BenchError("no counter window (state 10000) found after the start in the free-running run")
 
 
-def classify(wave, half, t0, t_free, t_ref, n, latch):
-    """Measure one point: returns dict with D, e, early, injected, bad (lost/doubled/stalled). latch: the select
-    latch's probe in the wave (select_latch)."""
+def free_cycles(ring, t0, t_free, count=AFTER_CYCLES + 1):
+    """The free-running run's own periods from t0 on (the cycle that starts at t0 first, then the ones after): the
+    free ring's period is not one number, it moves with the counter's state (some 997 and 1004 ps in groups of five
+    at tt, N = 10), so the cycles after an injection are compared with the same cycles of the free run. Raises
+    when the free run has fewer cycles after t0."""
+    ring = np.asarray(ring, float)
+    start = ring[np.abs(ring - t0) < 0.25 * t_free]
+    if len(start) != 1:
+        raise mb.BenchError("the free-running run has no single RING rise at t0")
+    rises = np.concatenate([start, ring[ring > t0 + 0.25 * t_free]])
+    if len(rises) < count + 1:
+        raise mb.BenchError(f"the free-running run has {len(rises) - 1} cycles after t0, not {count}")
+    return np.diff(rises[:count + 1])
+
+
+def classify(wave, half, t0, t_free, t_ref, n, latch, free_periods=None):
+    """Measure one point: returns dict with D, e, early, injected, bad (lost/doubled/stalled), after (the worst
+    of the AFTER_CYCLES cycles after the injected one: the signed period error of largest size against the same
+    cycles of the free run, free_periods from free_cycles, or against t_free when free_periods is None). latch:
+    the select latch's probe in the wave (select_latch)."""
     time = wave["time"]
     ring_r = measure.crossings(time, wave["v(xcore.ring)"], half, "rise")
     ring_f = measure.crossings(time, wave["v(xcore.ring)"], half, "fall")
@@ -138,15 +164,20 @@ def classify(wave, half, t0, t_free, t_ref, n, latch):
     start = ring_r[np.abs(ring_r - t0) < 0.25 * t_free]
     after = ring_r[ring_r > t0 + 0.25 * t_free]
     if len(start) != 1 or len(after) < n + 2:
-        return {"x": tr - t0, "D": d, "e": math.nan, "early": math.nan, "injected": False, "bad": True}
+        return {"x": tr - t0, "D": d, "e": math.nan, "early": math.nan, "injected": False, "bad": True,
+                "after": math.nan}
     e = float(after[0] - start[0] - t_free)
     periods = np.diff(np.concatenate([[start[0]], after[: n + 2]]))
+    reference = t_free if free_periods is None else np.asarray(free_periods, float)[1:1 + AFTER_CYCLES]
+    following = periods[1:1 + AFTER_CYCLES] - reference
+    after_worst = float(following[int(np.argmax(np.abs(following)))])
     bad = bool(np.any(periods[1:] > 1.5 * t_free) or np.any(periods < 0.6 * t_free) or periods[0] > 1.6 * t_free)
     # injected: the mux's select latch was high when the reference rose (the reference took the mux)
     sm = wave[latch]
     injected = bool(np.interp(tr, time, sm) > half)
     early_v = float(np.interp(tr + 0.3 * mb.T_REF, time, wave["v(early)"]))
-    return {"x": tr - t0, "D": d, "e": e, "early": 1.0 if early_v > half else 0.0, "injected": injected, "bad": bad}
+    return {"x": tr - t0, "D": d, "e": e, "early": 1.0 if early_v > half else 0.0, "injected": injected, "bad": bad,
+            "after": after_worst}
 
 
 def flip_point(xs, early):
@@ -160,6 +191,36 @@ def flip_point(xs, early):
     if len(ones) == 0 or len(zeros) == 0 or zeros[-1] > ones[0]:
         raise measure.MeasureError("the quantizer's decisions do not step once from 0 to 1 over x")
     return 0.5 * (xs[zeros[-1]] + xs[ones[0]])
+
+
+def phase_slopes(xs, es, x_flip, span=FLIP_SPAN):
+    """The phase map's slope 1 - de/dx between neighbouring points (x sorted) within `span` of x_flip: returns
+    (least, greatest). xs, es: the injected points' x and e. Raises when fewer than two points lie in the span or
+    an e there is not a number."""
+    xs, es = np.asarray(xs, float), np.asarray(es, float)
+    order = np.argsort(xs)
+    xs, es = xs[order], es[order]
+    inside = np.abs(xs - x_flip) <= span + 1e-15
+    x, e = xs[inside], es[inside]
+    if len(x) < 2:
+        raise measure.MeasureError(f"{len(x)} injected points within {span * 1e12:.0f} ps of the flip, not two")
+    if not np.all(np.isfinite(e)) or np.any(np.diff(x) <= 0):
+        raise measure.MeasureError("the points about the flip have a missing e or a repeated x")
+    slope = 1 - np.diff(e) / np.diff(x)
+    return float(np.min(slope)), float(np.max(slope))
+
+
+def worst_after(rows, x_flip=None, span=FLIP_SPAN):
+    """The signed period error of largest size among the rows' cycles after the injected one ("after"), over the
+    rows within `span` of x_flip (every row when x_flip is None). Raises when no row is left or one's figure is
+    missing."""
+    chosen = [row for row in rows if x_flip is None or abs(row["x"] - x_flip) <= span + 1e-15]
+    if not chosen:
+        raise measure.MeasureError("no injected point to read the cycles after the injection from")
+    values = np.array([row["after"] for row in chosen], float)
+    if not np.all(np.isfinite(values)):
+        raise measure.MeasureError("a point's cycles after the injection are missing")
+    return float(values[int(np.argmax(np.abs(values)))])
 
 
 def main():
@@ -183,11 +244,13 @@ def main():
     lines, probes = deck(corner, n, band, code, [5e-9], None, WINDOW_AFTER + 1.6 * n * t_nom + 2e-9, t_max, "free")
     mb.run_ngspice(lines, corner.folder, "free", minutes=10)
     wave = measure.read_wrdata(corner.folder / "free0.txt", probes)
-    t0, t_free, _ = free_running_window(wave, half)
+    t0, t_free, free_ring = free_running_window(wave, half)
+    free_periods = free_cycles(free_ring, t0, t_free)
     refs = measure.crossings(wave["time"], wave["v(xcore.refi)"], half, "rise")
     lag = float(refs[0] - 5e-9 - mb.T_REF / 2)     # source fall to REF rise (edge and inverter)
     print(f"free-running: t0 {t0 * 1e9:.4f} ns, period {t_free * 1e12:.1f} ps ({1e-6 / t_free:.1f} MHz), "
-          f"reference lag {lag * 1e12:.1f} ps")
+          f"reference lag {lag * 1e12:.1f} ps; its cycles from t0 "
+          + ", ".join(f"{period * 1e12:.1f}" for period in free_periods) + " ps")
     # 2. the sweep: the reference's edge nearest t0 at t0 + x; INJ high for this window only
     t_stop = t0 + (n + 3) * t_free + 1e-9
     inj = (t0 - 0.5 * mb.T_REF, t0 + 0.5 * mb.T_REF)
@@ -210,7 +273,7 @@ def main():
         for k, chunk in enumerate(chunks):
             for j, _ in enumerate(chunk):
                 wave = measure.read_wrdata(corner.folder / f"{name}{k}_{j}.txt", probes)
-                out.append(classify(wave, half, t0, t_free, mb.T_REF, n, select_latch(flat)))
+                out.append(classify(wave, half, t0, t_free, mb.T_REF, n, select_latch(flat), free_periods))
         return out
 
     rows = sweep(np.linspace(-0.5, 0.5, POINTS) * t_free, "sweep")
@@ -224,10 +287,11 @@ def main():
         lo_x, hi_x = max(zeros), min(ones)
         rows += sweep(np.linspace(lo_x, hi_x, FINE_POINTS + 2)[1:-1], "fine")
         rows.sort(key=lambda row: row["x"])
-    print("      x/T     x(ps)     D(ps)     e(ps)  e-x(ps)  early  injected  bad")
+    print("      x/T     x(ps)     D(ps)     e(ps)  e-x(ps)  after(ps)  early  injected  bad")
     for row in rows:
         print(f"  {row['x'] / t_free:+7.3f} {row['x'] * 1e12:9.1f} {row['D'] * 1e12:9.1f} {row['e'] * 1e12:9.1f} "
-              f"{(row['e'] - row['x']) * 1e12:8.1f}  {row['early']:5.0f}  {str(row['injected']):8s}  {row['bad']}")
+              f"{(row['e'] - row['x']) * 1e12:8.1f}  {row['after'] * 1e12:9.1f}  {row['early']:5.0f}  "
+              f"{str(row['injected']):8s}  {row['bad']}")
     # the plot of every point first, so that a run whose checks below fail still shows what it measured; it is
     # drawn again with the flip once that is known
     draw(corner, n, rows, t_free, None, flat)
@@ -254,6 +318,14 @@ def main():
     e_flip = float(np.interp(x_flip, [row["x"] for row in good], [row["e"] for row in good]))
     mb.emit("x_flip_ps", x_flip * 1e12, "where EARLY flips from 0 to 1")
     mb.emit("e_flip_ps", e_flip * 1e12, "injected cycle's error at the flip (its static error at lock)")
+    slope_min, slope_max = phase_slopes([row["x"] for row in good], [row["e"] for row in good], x_flip)
+    mb.emit("phase_slope_min", slope_min, f"least 1 - de/dx within {FLIP_SPAN * 1e12:.0f} ps of the flip")
+    mb.emit("phase_slope_max", slope_max, f"greatest 1 - de/dx within {FLIP_SPAN * 1e12:.0f} ps of the flip")
+    mb.emit("after3_flip_ps", worst_after(good, x_flip) * 1e12,
+            f"worst of the {AFTER_CYCLES} cycles after the injected one against T, within "
+            f"{FLIP_SPAN * 1e12:.0f} ps of the flip")
+    mb.emit("after3_range_ps", worst_after(rows[lo:hi + 1]) * 1e12,
+            f"worst of the {AFTER_CYCLES} cycles after the injected one against T, over the injected range")
     draw(corner, n, rows, t_free, x_flip, flat)
 
 

@@ -96,3 +96,89 @@ def test_draw_writes_the_plot_with_or_without_a_flip(tmp_path):
     (tmp_path / "injection.png").unlink()
     injection.draw(corner, 10, rows, 1e-9, -5e-12, False)
     assert (tmp_path / "injection.png").is_file()
+
+
+def test_phase_slopes_known_answer_and_order():
+    # e = 1.9 x + 3 ps about a flip at -10 ps: the map's slope 1 - de/dx is -0.9 everywhere
+    xs = np.array([-40, -30, -20, -10, 0, 10, 20, 40]) * 1e-12
+    lo, hi = injection.phase_slopes(xs, 1.9 * xs + 3e-12, -10e-12)
+    assert lo == pytest.approx(-0.9) and hi == pytest.approx(-0.9)
+    # a full phase reset (e = x) gives 0; half of one (e = x / 2) gives +0.5: the sign is that of 1 - de/dx
+    assert injection.phase_slopes(xs, xs, -10e-12) == pytest.approx((0.0, 0.0), abs=1e-12)
+    assert injection.phase_slopes(xs, 0.5 * xs, -10e-12) == pytest.approx((0.5, 0.5))
+    # unequal slopes, the points given in both orders: least and greatest come out the same, only points within
+    # 30 ps of the flip count (the one at +40 ps, with de/dx = 5 on its side, is left out)
+    es = np.array([-40, -30, -20, -10, 0, 14, 28, 128]) * 1e-12
+    want = (1 - 1.4, 1 - 1.0)
+    assert injection.phase_slopes(xs, es, -10e-12) == pytest.approx(want)
+    assert injection.phase_slopes(xs[::-1], es[::-1], -10e-12) == pytest.approx(want)
+    # a factor of 2 in x (a ps read as half a ps) is caught: the slope is not the same
+    assert injection.phase_slopes(xs / 2, 1.9 * xs, -5e-12)[0] == pytest.approx(1 - 3.8)
+
+
+def test_phase_slopes_bad_input_fails():
+    with pytest.raises(measure.MeasureError):        # one point only in the span
+        injection.phase_slopes([-100e-12, -5e-12, 100e-12], [0.0, 0.0, 0.0], 0.0)
+    with pytest.raises(measure.MeasureError):        # a missing e
+        injection.phase_slopes([-10e-12, 0.0, 10e-12], [0.0, math.nan, 1e-12], 0.0)
+    with pytest.raises(measure.MeasureError):        # a repeated x
+        injection.phase_slopes([0.0, 0.0, 10e-12], [0.0, 1e-12, 2e-12], 0.0)
+
+
+def test_worst_after_signed_and_in_both_orders():
+    rows = [{"x": -20e-12, "after": 7e-12}, {"x": 0.0, "after": -3e-12}, {"x": 200e-12, "after": -12e-12}]
+    assert injection.worst_after(rows, -5e-12) == pytest.approx(7e-12)
+    assert injection.worst_after(rows[::-1], -5e-12) == pytest.approx(7e-12)
+    assert injection.worst_after(rows) == pytest.approx(-12e-12)         # over every row: the negative one is larger
+    assert injection.worst_after(rows[::-1]) == pytest.approx(-12e-12)
+    with pytest.raises(measure.MeasureError):
+        injection.worst_after(rows, 1e-9)                                    # no row within the span
+    with pytest.raises(measure.MeasureError):
+        injection.worst_after([{"x": 0.0, "after": math.nan}], 0.0)
+
+
+def test_classify_reads_the_cycles_after_the_injection():
+    """A record whose second cycle after the injected one is 6 ps long and third 4 ps short: the worst is +6 ps
+    (the first after is the free period); a cycle 9 ps short there instead is read as -9 ps."""
+    latch = injection.select_latch(True)
+    for third, want in ((-4e-12, 6e-12), (-9e-12, -9e-12)):
+        wave, t0, period = record(latch, True)
+        time = wave["time"]
+        rises = [r for r in np.arange(5e-9, t0, period)] + [20e-9]
+        t = 20e-9 + period - 20e-12                 # the injected cycle 20 ps short
+        for step in (period, period + 6e-12, period + third) + (period,) * 16:
+            rises.append(t)
+            t += step
+        wave["v(xcore.ring)"] = square(time, rises, period / 2)
+        row = injection.classify(wave, 0.9, t0, period, mb.T_REF, 10, latch)
+        assert row["e"] == pytest.approx(-20e-12, abs=2e-12)
+        assert row["after"] == pytest.approx(want, abs=2e-12)
+
+
+def test_free_cycles_and_the_cycles_after_against_the_free_run():
+    """The free run's own cycles from t0 (997 and 1004 ps, as the counter's state moves them): an injected run
+    whose cycles after repeat them reads 0, not the +5 ps they differ from the mean."""
+    t0, period = 20e-9, 1e-9
+    steps = [1004e-12, 1004e-12, 1004e-12, 1004e-12, 997e-12]
+    ring = [t0 - k * period for k in range(5, 0, -1)] + [t0]
+    for step in steps * 3:
+        ring.append(ring[-1] + step)
+    free = injection.free_cycles(ring, t0 + 3e-12, period)
+    assert free == pytest.approx(np.array(steps[:4]))
+    latch = injection.select_latch(True)
+    wave, t0r, _ = record(latch, True)
+    time = wave["time"]
+    rises = [r for r in np.arange(5e-9, 20e-9, period)] + [20e-9]
+    t = 20e-9 + 1004e-12 - 20e-12
+    for step in steps[1:] + steps * 3:
+        rises.append(t)
+        t += step
+    wave["v(xcore.ring)"] = square(time, rises, period / 2)
+    row = injection.classify(wave, 0.9, t0r, period, mb.T_REF, 10, latch, free)
+    assert row["after"] == pytest.approx(0.0, abs=2e-12)
+    row = injection.classify(wave, 0.9, t0r, period, mb.T_REF, 10, latch)      # against the mean: +4 ps
+    assert row["after"] == pytest.approx(4e-12, abs=2e-12)
+    with pytest.raises(mb.BenchError):
+        injection.free_cycles(ring[:8], t0, period)                              # too few cycles after t0
+    with pytest.raises(mb.BenchError):
+        injection.free_cycles(ring, t0 + 0.5e-9, period)                         # no rise at t0
