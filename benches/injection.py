@@ -322,10 +322,11 @@ def main():
     mb.emit("phase_slope_min", slope_min, f"least 1 - de/dx within {FLIP_SPAN * 1e12:.0f} ps of the flip")
     mb.emit("phase_slope_max", slope_max, f"greatest 1 - de/dx within {FLIP_SPAN * 1e12:.0f} ps of the flip")
     mb.emit("after3_flip_ps", worst_after(good, x_flip) * 1e12,
-            f"worst of the {AFTER_CYCLES} cycles after the injected one against T, within "
+            f"worst of the {AFTER_CYCLES} cycles after the injected one against the free run's, within "
             f"{FLIP_SPAN * 1e12:.0f} ps of the flip")
     mb.emit("after3_range_ps", worst_after(rows[lo:hi + 1]) * 1e12,
-            f"worst of the {AFTER_CYCLES} cycles after the injected one against T, over the injected range")
+            f"worst of the {AFTER_CYCLES} cycles after the injected one against the free run's, over the "
+            "injected range")
     draw(corner, n, rows, t_free, x_flip, flat)
 
 

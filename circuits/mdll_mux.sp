@@ -39,11 +39,18 @@
 *          while REF is low (the logic raises RUN on REF's falling edge) makes its first edge on REF's rise, so a
 *          start or a wake begins in phase with the reference.
 *   hold   SM = S OR S2 OR (SM AND NOT R AND NOT R2) (NAND latch).
-*   Measured (docs/injection.md, the schematic, tt, 1.0 GHz): references from -0.126 T to +0.5 T of t0 injected cleanly; earlier
-*   ones make a short pulse that the escape turns into one stretched cycle; at the quantizer's flip the injected
-*   cycle is 6.8 ps short.
-*   On the drawn ring's extraction with the sizes below (docs/injection.md, The drawn ring): -0.095 T to +0.51 T,
-*   the injected cycle 4.4 ps short at the flip.
+*   Measured on the drawn ring's extraction with the sizes below (`make injection CORNER=tt`, ss and ff, at commit
+*   25d8847, N = 10, about 1.0 GHz; docs/injection.md, The phase map at the flip): references cleanly injected from
+*   -0.095 T to +0.51 T at tt, -0.010 T to +0.49 T at ss 125 C (from -0.37 T to -0.05 T the window opens after the
+*   reference's edge), -0.100 T to +0.46 T at ff -40 C; earlier ones make a short pulse that the escape turns into
+*   one stretched cycle. At the quantizer's flip the injected cycle's error e is -4.4 / +27.7 / +2.4 ps (tt / ss /
+*   ff), and the phase map's slope 1 - de/dx within 30 ps of the flip -0.995..-0.635 / -0.249..-0.045 / -0.860..-0.411:
+*   the injection is not a phase reset (that would be 0), as the ring's nodes are still in their transitions when
+*   the reference comes. The three cycles after the injected one stay within 1.9 ps of the free run's.
+*   Design targets (docs/injection.md): the slope within -0.3..+0.3, |e| at most 10 ps at the flip, -0.15 T to +0.4 T
+*   injected, the cycles after within 5 ps; only the last is met at every corner. A matched pair of buffered,
+*   unstarved inputs meets the first three at tt on edited copies of the extraction, at the cost of the ring's
+*   speed (docs/attempts/injection_phase_reset-1.md).
 *   SMBX = NOT SM through one inverter, SMX = SM through two: the skew does not matter, because the select only
 *   changes while both data inputs ask for the same OUT level.
 *

@@ -146,3 +146,86 @@ on the schematic); |dD/dx| <= 0.3 over |x| <= T/4: not met (1.73 on the early si
 0.35-0.56 ps a ps from -5 to +34 ps, then at most 0.21); |e| <= 10 ps at the flip: met, -4.4 ps.
 
 Not run on the drawn ring with the sized latch: ss and ff; the loop bench.
+
+## The phase map at the flip, and the cycles after the injection
+
+The bench prints two more figures since commit 25d8847 (benches/injection.py; their known answers in
+tests/test_injection.py):
+- phase_slope_min, phase_slope_max: the phase map's slope 1 - de/dx between neighbouring injected points within
+  30 ps of the quantizer's flip, least and greatest. A full phase reset (e = x) gives 0; a slope in 0..+1 settles
+  in steps of one sign, in -1..0 in alternating steps, below -1 not at all. Design target: within -0.3..+0.3.
+- after3_flip_ps (within 30 ps of the flip) and after3_range_ps (over the injected range): the worst of the three
+  cycles after the injected one, as the signed period error of largest size, against the same three cycles of the
+  bench's run with injection off. Design target: within 5 ps. Why against the free run's own cycles and not its
+  mean period T: on the drawn ring the free period moves with the counter's state, 997.2 ps and 1004.2 ps in groups of
+  five at tt (the free run below: 1004.2, 1004.1, 1004.1 and 1003.8 ps from t0), so against T every point, even one
+  where nothing is injected, reads about +5 ps. (e itself is still read against T, as before: against the free
+  cycle at t0 it would be 5.2 ps less.)
+
+### The drawn ring as it stands (commit 25d8847), tt
+
+`make injection CORNER=tt` (= `signoff sim signoff/mdll.toml injection --corner tt --at nsel=10`) at commit 25d8847,
+drawing and circuits those of de206cc (layout/ring.py, build/extracted/mdll_ring.merged.spice rebuilt by `make
+extracted`), tt (1.8 V, 27 C), mdll_ring on its merged extraction, the other cells schematics; 5 min 26 s wall, 657
+CPU s (/usr/bin/time; three decks at once). Presets found: band 26, DAC code 15 (lock code 15.44), free-running
+1001.0 MHz (t0 21.7804 ns, T = 999.0 ps). The 31 rows are those of the previous section's run to 0.1 ps, and the
+same figures (inj_x_min_pct -9.46, inj_x_max_pct +50.98, dd_dx_max 1.73, x_flip_ps -9.73, e_flip_ps -4.40), and:
+
+| figure | drawn ring, tt | target |
+|---|---|---|
+| phase_slope_min .. phase_slope_max | -0.995 .. -0.635 | -0.3 .. +0.3: missed |
+| e_flip_ps | -4.40 | within 10: met |
+| inj_x_min_pct .. inj_x_max_pct | -9.46 .. +50.98 | -15 .. +40: missed on the early side |
+| after3_flip_ps | +0.61 | within 5: met |
+| after3_range_ps | -2.84 (at x = +0.51 T) | |
+
+The local slopes (1 - de/dx between neighbouring points, the six pairs within 30 ps of the flip): -0.995 (-11.4..-8.1
+ps), -0.92 (-8.1..-5.2), -0.87 (-5.2..+1.0), -0.80 (+1.0..+7.1), -0.73 (+7.1..+13.3), -0.635 (+13.3..+19.4); outside
+that span -1.13 between -50.8 and -11.4 ps and -0.55 between +19.4 and +33.5 ps.
+
+### ss and ff (the same commit and drawing)
+
+`make injection CORNER=ss` and `make injection CORNER=ff` at commit 25d8847 (the after3 figures' printed notes
+reworded after the ss run; the figures' code the same), mdll_ring on its merged extraction, the other cells
+schematics; ss: 1.71 V, 125 C, 4 min 57 s wall, 608 CPU s; ff: 1.89 V, -40 C, 5 min 36 s wall, 686 CPU s (each
+three decks at once). Plots: docs/plots/injection_ss.png, injection_ff.png (and injection_tt.png from the tt run).
+
+| figure | tt (27 C) | ss (125 C) | ff (-40 C) | target |
+|---|---|---|---|---|
+| presets (the bench's search), free run | band 26 code 15 (lock code 15.44), 1001.0 MHz | band 31 code 17 (16.65), 1008.0 MHz | band 15 code 14 (13.93), 1006.4 MHz | |
+| phase_slope_min .. max | -0.995 .. -0.635 | -0.249 .. -0.045 | -0.860 .. -0.411 | -0.3 .. +0.3 |
+| x_flip_ps | -9.73 | +0.05 | -14.45 | |
+| e_flip_ps | -4.40 | **+27.65** | +2.36 | within 10 |
+| inj_x_min_pct .. inj_x_max_pct | -9.46 .. +50.98 | **-1.05** .. +49.00 | -9.99 .. +46.18 | -15 .. +40 |
+| dd_dx_max | 1.73 | 0.59 | 3.39 | |
+| after3_flip_ps | +0.61 | +1.88 | +0.52 | within 5 |
+| after3_range_ps | -2.84 | -2.11 | -2.53 | |
+
+So on the drawing as it stands only the cycles after the injection meet their target at every corner; the slope
+meets it at ss alone, |e| at the flip at tt and ff, and the injected range nowhere on the early side.
+- ss, the early side: from -0.37 T to -0.05 T the select latch is not yet set when the reference rises (the
+  bench's "injected" reads the latch at the reference's crossing), and the cycle comes out 20-80 ps short, with no
+  bad cycle: the window opens after the reference's edge, so the reference, already high, takes n1 at the opening
+  (the 036cd14 drawing's failure at tt, docs/failures/injection-drawn-latch-slow.md, back at ss 125 C). At the flip
+  the injected cycle is 27.7 ps long: the reference's path (its clkbuf_4 edge slowest at ss) is slower than the
+  feedback's. Not traced further.
+- ff: the early side ends at -0.10 T (runts below, as at tt); the slope at the flip is -0.86..-0.41, between tt's
+  and ss's.
+
+Why the slope is near -1 (the review's trace, and this section's what-ifs on the same extraction, docs/attempts/
+injection_phase_reset-1.md): a three-stage ring at 1 GHz has no node that has settled when the reference comes at
+x near 0. The reference's n1 fall starts from an n1 level that still rises with x (1.58-1.62 V over -11..+19 ps), and
+n2 and RING, still in their own transitions, make the next three delays follow x as well: of de/dx = 1.81 there,
+0.35 is the reference's pull-down of n1, 0.21 n1's fall to RING's fall, 0.19 RING's fall to the next n1 rise (the
+mux's pull-up, the latch closing 42-72 ps before it). Making the mux fast (unstarved, the band bank off n1) only
+moves that memory to n2, which then carries the bank (0.76 there), and a faster close changes little. What
+works, on the extraction's edited copies: both mux inputs unstarved and each data input behind its own two-inverter
+buffer (the reference's from REF, the feedback's from RING), so that n1 falls some 250 ps after its input's edge on
+either path, when the ring's slow nodes have settled; the buffers are fast nodes, and the reference's is driven by a
+node that has settled. With the two buffers sized against each other (W5b: the reference's n 1 / p 2 then n 4 / p 8,
+the feedback's half that) the what-if gives at tt slope -0.27..-0.16, e -4.1 ps at the flip, -0.158 T to +0.437 T
+injected with no bad cycle, the cycles after within 0.6 ps. It is not taken: the two gate delays in every
+half-period and the untuned mux cost band 31 some 16 % of its speed at tt (1305 -> 1095 MHz at code 16) and the DAC
+two thirds of its span in a band, which ring_high and the band rows cannot lose (the attempt's record).
+
+Not run: the loop bench on this drawing since these figures; any what-if at ss or ff.
