@@ -33,6 +33,9 @@ read differ (every figure below is at the x read).
 | W4 | W3, and the FB stacks unstarved with their data gates on RING through the same two inverters | band 27 code 14, 1010.4 MHz | -10.1 | +32.9 | -0.29 .. -0.20 | -0.134 T | +0.4 |
 | W5a | W4, the REF buffer n 3 / p 6, n 12 / p 24 | band 27 code 14, 1010.3 MHz | -13.7 | -3.8 | -0.31 .. -0.22 | -0.168 T (e - x = -69 ps) | +0.5 |
 | W5b | W4, the FB buffer n 0.5 / p 1, n 2 / p 4 | band 29 code 11, 1009.2 MHz | -9.0 | **-4.1** | **-0.27 .. -0.16** | **-0.158 T** (-0.192 T not injected, no bad cycle); late side clean to +0.437 T | **+0.6** |
+| W6 (ss 125 C) | the drawing with the select latch's set path twice as wide (m x 2: sb, sm, smi, smx, smbx, smbr and their stacks; not the gates on RING) | band 31 code 17, 1009.4 MHz | no 1 among the points (the drawing's flip at ss: +0.05 ps) | -2.7 at x = -12.7 ps (the drawing at ss: +16.4 at -10.4) | -0.15 (-44..-29 ps), -0.30 (-29..-13 ps) | -0.045 T (the drawing at ss: between -0.053 T and -0.010 T) | +0.8 |
+| W7 | W4, the FB buffer n 2 / p 4, n 8 / p 16 (faster), the REF buffer's first inverter n 4 / p 1 (a low threshold: it switches early on REF's slow rise), then n 12 / p 24 | band 26 code 15, 1007.0 MHz | -13.2 | -15.7 | -0.34 .. -0.32 | -0.156 T (e - x = -83 ps) | +0.6 |
+| W7b | W7, the REF buffer's first inverter n 2 / p 2 | band 26 code 15 | not bracketed (1 from -7.1 ps, 0 at -155 ps) | +26.7 at x = -7.1 ps | -0.43 (-7..+6 ps) | -0.156 T | +0.5 |
 
 The bench's tuning survey on the same netlists (code 16, tt; the bench's presets log):
 
@@ -42,6 +45,7 @@ The bench's tuning survey on the same netlists (code 16, tt; the bench's presets
 | W1 | 1279.3 MHz | band 25: 902.6 .. 1015.7 MHz (+12.5 %) |
 | W4 | 1173.0 MHz | band 27: 945.8 .. 1009.7 MHz (+6.8 %) |
 | W5b | 1094.5 MHz | band 29: 958.9 .. 1016.7 MHz (+6.0 %) |
+| W7 | 1210.7 MHz | band 26: 937.5 .. 1004.0 MHz (+7.1 %) |
 
 ## What they show
 
@@ -84,9 +88,12 @@ for the cold point; not the band bench):
 |---|---|---|---|
 | drawing | 1093.7 MHz | 1064.4 MHz | 704.5 MHz |
 | W5b | **863.9 MHz** | **878.1 MHz** | 748.9 MHz |
+| W7 | **965.5 MHz** | **976.8 MHz** | not run |
 | limit (range_high, ring_high / range_low) | at least 1000 | at least 1000 | at most 800 |
 
-So W5b loses range_high and ring_high by 12-14 %; at ss 125 C, where the drawing already needs band 31 to make
+So W5b loses range_high and ring_high by 12-14 %, and W7 (its buffers as fast as they go, the REF receiver's low
+threshold making up for REF's slow edge: 7 % slower than the drawing at tt, e at the flip -15.7 ps, which W7b's
+first inverter n 2 / p 2 turns into some +20 ps, so one between the two would give about 0) by 2-3 %; at ss 125 C, where the drawing already needs band 31 to make
 1.0 GHz (the injection bench's preset there: band 31, code 17), it cannot reach 1.0 GHz at all. band_overlap (the
 DAC's span in a band against the band step plus 5 %) was not measured on it; the band and ring benches were not
 run on these netlists. Taking it needs the speed and the tuning given back to stages 2 and 3 (the lost two gate delays, and
