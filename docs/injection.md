@@ -207,8 +207,8 @@ meets it at ss alone, |e| at the flip at tt and ff, and the injected range nowhe
   bench's "injected" reads the latch at the reference's crossing), and the cycle comes out 20-80 ps short, with no
   bad cycle: the window opens after the reference's edge, so the reference, already high, takes n1 at the opening
   (the 036cd14 drawing's failure at tt, docs/failures/injection-drawn-latch-slow.md, back at ss 125 C). At the flip
-  the injected cycle is 27.7 ps long: the reference's path (its clkbuf_4 edge slowest at ss) is slower than the
-  feedback's. Not traced further.
+  the injected cycle is 27.7 ps long: the reference finds its select only just open. Traced in
+  docs/failures/injection-ss-window-late.md (the set path takes 517 ps from RING's fall at ss, 390 at tt).
 - ff: the early side ends at -0.10 T (runts below, as at tt); the slope at the flip is -0.86..-0.41, between tt's
   and ss's.
 
@@ -228,4 +228,5 @@ injected with no bad cycle, the cycles after within 0.6 ps. It is not taken: the
 half-period and the untuned mux cost band 31 some 16 % of its speed at tt (1305 -> 1095 MHz at code 16) and the DAC
 two thirds of its span in a band, which ring_high and the band rows cannot lose (the attempt's record).
 
-Not run: the loop bench on this drawing since these figures; any what-if at ss or ff.
+Not run: the loop bench since these figures; the what-ifs at ss or ff (but W6 at ss, and the range's two ends
+of W5b and W7: the attempt's record); the optional re-alignment of a lost window.

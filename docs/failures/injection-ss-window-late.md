@@ -13,8 +13,9 @@ from t0): RING falls at -563 ps; the counter's SEL is up at -473 (its inverter 9
 at -46: the window opens 517 ps after RING's fall, against 390 ps at tt (smx at -188) and 280 ps at ff (-299). Each
 step is 120-140 ps at ss, each gate on 14-52 fF of drawn wiring. A reference that rises before smx finds its
 pull-down's select still off: n1 falls only when smx rises, partly through the reference, so the cycle is shortened
-by less than x. In the same deck the time-out chain's output (to) makes no crossing in the window at ss 125 C (at tt
-it follows RING): its slow inverters filter the ring's half-period out there, so the time-out does not act at ss.
+by less than x. In the same deck the time-out chain's output (to) sits at -0.11..+0.24 V from 15 ns on (it followed the ring
+during the start, before 15 ns; at tt it follows RING all along, -0.12..1.68 V): its slow inverters filter the
+ring's half-period out at ss 125 C, so the time-out does not act there.
 
 **Fix:** not made. A what-if on the extraction with the set path's gates (sb, sm, smi, smx, smbx, smbr) twice as
 wide opens the window earlier and injects from -0.045 T at ss, with e at x = -12.7 ps -2.7 ps against +16.4 at -10.4
