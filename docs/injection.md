@@ -212,10 +212,10 @@ meets it at ss alone, |e| at the flip at tt and ff, and the injected range nowhe
 - ff: the early side ends at -0.10 T (runts below, as at tt); the slope at the flip is -0.86..-0.41, between tt's
   and ss's.
 
-Why the slope is near -1 (the review's trace, and this section's what-ifs on the same extraction, docs/attempts/
-injection_phase_reset-1.md): a three-stage ring at 1 GHz has no node that has settled when the reference comes at
+Why the slope is near -1 (traced with probes on the bench's own deck at band 26, code 15, and the what-ifs on
+edited copies of the same extraction, docs/attempts/injection_phase_reset-1.md): a three-stage ring at 1 GHz has no node that has settled when the reference comes at
 x near 0. The reference's n1 fall starts from an n1 level that still rises with x (1.58-1.62 V over -11..+19 ps), and
-n2 and RING, still in their own transitions, make the next three delays follow x as well: of de/dx = 1.81 there,
+n2 and RING, still in their own transitions, make the next three delays follow x as well: of de/dx of about 1.8 there,
 0.35 is the reference's pull-down of n1, 0.21 n1's fall to RING's fall, 0.19 RING's fall to the next n1 rise (the
 mux's pull-up, the latch closing 42-72 ps before it). Making the mux fast (unstarved, the band bank off n1) only
 moves that memory to n2, which then carries the bank (0.76 there), and a faster close changes little. What

@@ -60,12 +60,12 @@ Traced on the same records (the delays between mid-rail crossings, at the points
 
 - The memory is where the ring is slow, whichever node that is. W1 makes n1 fast (the mux unstarved, the bank
   off it): the reference-to-n1 delay stops following x (0.14), but n2, now carrying the whole bank, takes it over
-  (0.75 from n1's fall to RING's): the phase map's slope stays at -0.9..-1.0. Moving the bank alone (the design
-  review's what-if) or making the close alone faster (W2) does not move it either.
+  (0.76 from n1's fall to RING's): the phase map's slope stays at -0.9..-1.0. Moving the bank alone (an earlier what-if on
+  the same extraction: de/dx at the flip moved by less than 0.15) or making the close alone faster (W2) does not move it either.
 - The slope comes from when the injected edge reaches the ring, not from how fast the mux is. In W3 the
   reference's stacks are strong (unstarved) but driven through two inverters, so its n1 fall comes some 100 ps
   later than the ring's own (REF to n1 248 ps against 150): the ring's slow nodes (n2, RING) have by then settled,
-  and the three delays after it follow x by 0.08 and less. The slope is -0.3, but the injected cycle is 73 ps long at
+  and the two delays after it follow x by 0.08 and 0.07. The slope is -0.3, but the injected cycle is 73 ps long at
   the flip: the reference's path is now slower than the feedback's.
 - Matching the two paths (W4, W5): the feedback's data gates behind the same kind of buffer, so the free ring's n1
   fall comes as late after RING's rise as the injected one; each path's buffer is fast nodes only (they settle in
