@@ -36,6 +36,7 @@ read differ (every figure below is at the x read).
 | W6 (ss 125 C) | the drawing with the select latch's set path twice as wide (m x 2: sb, sm, smi, smx, smbx, smbr and their stacks; not the gates on RING) | band 31 code 17, 1009.4 MHz | no 1 among the points (the drawing's flip at ss: +0.05 ps) | -2.7 at x = -12.7 ps (the drawing at ss: +16.4 at -10.4) | -0.15 (-44..-29 ps), -0.30 (-29..-13 ps) | -0.045 T (the drawing at ss: between -0.053 T and -0.010 T) | +0.8 |
 | W7 | W4, the FB buffer n 2 / p 4, n 8 / p 16 (faster), the REF buffer's first inverter n 4 / p 1 (a low threshold: it switches early on REF's slow rise), then n 12 / p 24 | band 26 code 15, 1007.0 MHz | -13.2 | -15.7 | -0.34 .. -0.32 | -0.156 T (e - x = -83 ps) | +0.6 |
 | W7b | W7, the REF buffer's first inverter n 2 / p 2 | band 26 code 15 | not bracketed (1 from -7.1 ps, 0 at -155 ps) | +26.7 at x = -7.1 ps | -0.43 (-7..+6 ps) | -0.156 T | +0.5 |
+| W7c | W7, the REF buffer's first inverter n 3 / p 1.5 | band 26 code 15, 1007.0 MHz | -7.1 | +17.3 | -0.40 .. -0.14 | -0.033 T (no point between it and -0.207 T, not injected); late side clean to +0.445 T | +0.6 |
 | W7 at ss 125 C, N = 9 (W7 cannot make 1.0 GHz at ss) | as W7; the ss header of the bench's ss run, 1.71 V | band 31 code 12, 912.5 MHz | -2.2 | -18.0 | -0.40 .. -0.29 | -0.014 T (at -0.166 T not injected: the window opens late, docs/failures/injection-ss-window-late.md) | -4.7 |
 | W7 at ff -40 C | as W7; the ff header, 1.89 V | band 12 code 20, 1006.5 MHz | -9.5 | -15.1 | -0.38 .. -0.37 | -0.059 T (at -0.182 T a runt and a stretched cycle) | +0.8 |
 
@@ -106,11 +107,16 @@ injection bench at tt, ss and ff. Not done in this attempt.
 
 So the matched buffers keep the slope near -0.3..-0.4 over the corners (W7: -0.32 tt, -0.29..-0.40 ss at N = 9,
 -0.37 ff, where the drawing reads -0.64..-1.0 at tt and ff), and e at the flip follows the two buffers' balance
-alike at every corner (-15 to -18 ps for W7's, to be trimmed by the REF receiver's first inverter); the early side
+alike at every corner (-15 to -18 ps for W7's). Trimming it by the REF receiver's threshold is not a design: its first inverter from
+n 4 / p 1 (W7) to n 3 / p 1.5 (W7c) moves e at the flip from -15.7 to +17.3 ps, as the receiver's threshold
+moves on REF's slow edge (the core's refi from its clkbuf_4: 10-90 % rise 423 ps at tt, 535 ps at ss, 367 ps at
+ff, against RING's 246, 301 and 200 ps; the injection bench's runs at 25d8847, one record each), which process
+and mismatch move as well; the early side
 stays short at ss, where the latch opens late whatever the data path.
 
 What the next attempt can start from: the pair of matched, unstarved, buffered inputs (W5b / W7 sizes above), a
-REF receiver between W7's and W7b's (n 3 / p 1.5 first), and the speed it costs given back elsewhere in the ring:
+REF edge at the ring's input fast enough that its receiver's threshold does not set e (the core's REF driver and
+its load, outside mdll_ring), and the speed it costs given back elsewhere in the ring:
 the buffers and the unstarved mux need some 8-14 % more from stages 2 and 3 at ss, and the DAC's span in a band
 needs the generator's gain raised by about 2.4x (the mux's share of the tuning moved to the stages), with the band
 range and overlap re-measured; and, separately, a window that opens earlier at ss (the set path).
