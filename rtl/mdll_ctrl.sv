@@ -23,8 +23,9 @@
 //   kick           test input, asynchronous (two-flop synchronised to REF inside): on its rising edge,
 //                  for exactly one REF cycle while the loop is closed (the integrator enabled), the DAC
 //                  code at the pins is the delta-sigma's code plus KICK.amount LSB, saturating at 31
-//                  (the integrator and the modulator do not see it). The cycle runs from the second
-//                  REF rising edge at which kick is high to the next rising edge. A phase step for the
+//                  (the integrator and the modulator's residue do not see it). The cycle runs from the
+//                  third REF rising edge at which kick is high (the synchroniser's two, then the DAC's
+//                  output register) to the next rising edge. A phase step for the
 //                  loop's step response (the agreement bench); a rise while the loop is open does nothing.
 //   strap_nsel[1:0]   reset value of CTRL.nsel (0, 1, 2 -> N = 8, 9, 10)
 //   strap_manual      reset value of CTRL.manual (1: manual band and start code, no band search)
@@ -109,6 +110,11 @@
 //   The same holds when the loop re-closes after HOLD (the ring free-ran on frozen codes).
 //
 // The integrator and the codes
+//   The DAC pins come from one output register (dac_q), so the code changes once at a REF edge and passes
+//   through no intermediate value; the delta-sigma (mdll_dsm) acts on the integrator's next value, so the sample
+//   used at an edge moves the DAC code at that edge: one REF cycle from the sample's own edge to the code (there
+//   was a second, the modulator's register behind the integrator's). Every other code (the start, held and
+//   acquisition codes, the kick) reaches the pins one edge after it is chosen.
 //   Before the loop first closes (cold) the integrator is preset to {start code, 1/2 LSB}, the DAC shows
 //   the start code itself (plus BOOST in the acquisition) and the band the search's or MBAND. The start
 //   code is the code search's (the first code that reads at or over the target), ACODE with
@@ -422,12 +428,10 @@ module mdll_ctrl #(
     else            inj_q <= inj_r;
   end
 
-  // loop_ready: the request has been high for LOOP_DELAY - 1 edges (falls with it at once); acq_show: the
-  // request has been high for one edge (the acquisition code's window, from the edge after the request)
-  logic loop_ready, acq_show;
+  // loop_ready: the request has been high for LOOP_DELAY - 1 edges (falls with it at once)
+  logic loop_ready;
   if (LOOP_DELAY <= 1) begin : g_no_pipe
     assign loop_ready = inj_r;
-    assign acq_show   = inj_r;
   end else begin : g_pipe
     logic [LOOP_DELAY-2:0] inj_pipe;  // inj_pipe[i] = inj_r delayed by i+1 REF edges
     always_ff @(posedge ref_clk or negedge rst_ref_n) begin
@@ -438,7 +442,6 @@ module mdll_ctrl #(
       end
     end
     assign loop_ready = inj_r && (&inj_pipe);
-    assign acq_show   = inj_r && inj_pipe[0];
   end
 
   // Acquisition (every close: a cold start, a wake, the reference's return): INJ on, the integrator not yet
@@ -484,9 +487,11 @@ module mdll_ctrl #(
   logic [6:0] acq_t;        // samples taken in acquisition
   logic       acq_cap;      // captured (or timed out): the boost is off
   logic       acq_ok;       // acquisition over: the loop may close
-  logic       acq_on;       // the DAC shows the acquisition code
   logic       acq_hold;     // a warm close's first ACQ_HOLD samples: the boost has not reached the ring yet
+  logic       acq_cap_now;  // this edge sets acq_cap
   assign acq_hold = warm && (acq_t < 7'(ACQ_HOLD));
+  assign acq_cap_now = inj_r && loop_ready && !acq_ok && (boost != 2'd0) && !acq_cap &&
+                       ((early && !acq_hold && acq_run == 4'(ACQ_RUN - 1)) || acq_t == 7'(ACQ_MAX - 1));
   always_ff @(posedge ref_clk or negedge rst_ref_n) begin
     if (!rst_ref_n) begin
       acq_run <= '0;
@@ -503,7 +508,7 @@ module mdll_ctrl #(
       else if (!acq_cap) begin
         acq_t   <= acq_t + 7'd1;
         acq_run <= (early && !acq_hold) ? acq_run + 4'd1 : 4'd0;
-        if ((early && !acq_hold && acq_run == 4'(ACQ_RUN - 1)) || acq_t == 7'(ACQ_MAX - 1)) begin
+        if (acq_cap_now) begin
           acq_cap <= 1'b1;
           acq_run <= '0;
         end
@@ -514,7 +519,10 @@ module mdll_ctrl #(
     end
   end
   assign loop_on = loop_ready && acq_ok;
-  assign acq_on  = acq_show && !acq_cap && (boost != 2'd0);
+  // acq_on_d: the DAC's output register takes the acquisition code at edge e (it shows from e) from the edge
+  // after the request to the edge that sets acq_cap (acq_cap_now), while the boost is on
+  logic acq_on_d;
+  assign acq_on_d = inj_r && !acq_cap && !acq_cap_now && (boost != 2'd0);
 
   // To the DIV domain: the watchdog's mode and the acknowledgement of a loss
   always_ff @(posedge ref_clk or negedge rst_ref_n) begin
@@ -529,9 +537,11 @@ module mdll_ctrl #(
   end
 
   // ---------------------------------------------------------------- integrator, delta-sigma, codes
-  logic [12:0] acc;
+  logic [12:0] acc, step;
+  logic [2:0]  nx;
   logic        at_final;
-  logic [4:0]  dsm_code;
+  logic [4:0]  dsm_code;   // the delta-sigma's code for the integrator's next value (with the kick's offset)
+  logic [4:0]  kick_off;
   logic [4:0]  cold_code, cold_band;
   logic [4:0]  hold_code, band_q;
   logic [4:0]  acc_round;
@@ -552,6 +562,8 @@ module mdll_ctrl #(
       .early       (early),
       .gain_final  (gain_final),
       .acc         (acc),
+      .step_o      (step),
+      .nx          (nx),
       .shift       (),
       .at_final    (at_final)
   );
@@ -561,8 +573,12 @@ module mdll_ctrl #(
       .clk   (ref_clk),
       .rst_n (rst_ref_n),
       .freeze(1'b0),
-      .x     (acc),
-      .code  (dsm_code)
+      .acc   (acc),
+      .step  (step),
+      .nx    (nx),
+      .preset(cold_code),
+      .offset(kick_off),
+      .code_d(dsm_code)
   );
 
   // the integrator rounded to an integer code (saturating at 31)
@@ -586,20 +602,43 @@ module mdll_ctrl #(
   assign acq_sum   = {1'b0, base_code} + {4'd0, boost};
   assign acq_code  = acq_sum[5] ? 5'd31 : acq_sum[4:0];
 
-  // the kick (a test input): one REF cycle of the delta-sigma's code plus kick_amount, saturating at 31
+  // the kick (a test input): one REF cycle of the delta-sigma's code plus kick_amount, saturating at 31. The
+  // amount enters the modulator's sum as an offset of whole LSB (mdll_dsm), ahead of the output register: no
+  // adder after the integrator's late path
   logic       kick_s, kick_d, kick_rise;
-  logic [5:0] kick_sum;
-  logic [4:0] loop_code;
   mdll_sync u_sync_kick (.clk(ref_clk), .rst_n(rst_ref_n), .d(kick), .q(kick_s));
   always_ff @(posedge ref_clk or negedge rst_ref_n) begin
     if (!rst_ref_n) kick_d <= 1'b0;
     else            kick_d <= kick_s;
   end
   assign kick_rise = kick_s & ~kick_d;
-  assign kick_sum  = {1'b0, dsm_code} + {1'b0, kick_amount};
-  assign loop_code = !kick_rise ? dsm_code : (kick_sum[5] ? 5'd31 : kick_sum[4:0]);
+  assign kick_off  = kick_rise ? kick_amount : 5'd0;
 
-  assign dac_ref = loop_on ? loop_code : (acq_on ? acq_code : base_code);
+  // The DAC's output register: all five bits in one register clocked by REF, so that the code at the pins changes
+  // once at an edge and never passes through intermediate values (a multiplexer of several registers did, at a
+  // select's change, and the delta-sigma's register behind the integrator's cost the loop a REF cycle). At edge e
+  // it takes what the code is from e: while the loop is closed (loop_on before e: the integrator updates at e) the
+  // delta-sigma's code for the integrator's new value, so the sample used at e moves the DAC at e; otherwise the
+  // acquisition code from the edge after the request to the edge that ends the boost (acq_on_d, as acq_on was),
+  // else the base code. The select of everything but the loop's own code is the one before e: the base and held
+  // codes, a close's first loop code and a kick reach the pins one edge after they are chosen. It resets to 0
+  // and the pins show the cold code (the strap code in manual mode) until its first edge after the REF domain's
+  // reset (dac_on), when it takes that same code. In operation dac_on and lost_div are static, so the gates after
+  // the register only pass its bits.
+  logic [4:0] dac_d, dac_q;
+  logic       dac_on;
+  assign dac_d = loop_on ? dsm_code : (acq_on_d ? acq_code : base_code);
+  always_ff @(posedge ref_clk or negedge rst_ref_n) begin
+    if (!rst_ref_n) begin
+      dac_q  <= 5'd0;
+      dac_on <= 1'b0;
+    end else begin
+      dac_q  <= dac_d;
+      dac_on <= 1'b1;
+    end
+  end
+
+  assign dac_ref = dac_on ? dac_q : cold_code;
   assign dac     = lost_div ? hold_code : dac_ref;
   assign band    = warm ? band_q : cold_band;
 

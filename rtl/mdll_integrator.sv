@@ -64,6 +64,9 @@
 //   early       sampler output (1: ring early); seen one REF cycle after its sample, as expected
 //   gain_final  final step exponent: final step = 2^gain_final / 256 LSB
 //   acc         accumulator, to mdll_dsm
+//   step_o      the step this edge adds or subtracts when enabled (the value of step below), to mdll_dsm
+//   nx          the form of acc's value after this edge (NX_*: held, loaded, acc + step, acc - step, all-ones,
+//               zero), to mdll_dsm, which forms the delta-sigma's code for that value in the same cycle
 //   shift       effective step exponent now (step = 2^shift / 256 LSB), for status and tests
 //   at_final    1 once the step is the final step
 module mdll_integrator (
@@ -78,6 +81,8 @@ module mdll_integrator (
     input  logic        early,
     input  logic [2:0]  gain_final,
     output logic [12:0] acc,
+    output logic [12:0] step_o,
+    output logic [2:0]  nx,
     output logic [2:0]  shift,
     output logic        at_final
 );
@@ -87,6 +92,9 @@ module mdll_integrator (
   localparam logic [1:0]  DWELL       = 2'd2;           // samples after a halving before the next one
   localparam int          RUN_MIN     = 4;              // a slew: at least this many samples of one sign
   localparam int          JUMP_SHIFT  = 2;              // the step-back at a slew's end: 2^2 old steps
+  // nx: the form of acc's next value (mdll_dsm decodes the same numbers)
+  localparam logic [2:0]  NX_HOLD = 3'd0, NX_LOAD = 3'd1, NX_UP = 3'd2, NX_DOWN = 3'd3, NX_MAX = 3'd4,
+                          NX_ZERO = 3'd5;
 
   logic [2:0]  sh_q;        // gear register: 6 down to gain_final
   logic        prev_q;      // previous early sample used
@@ -117,6 +125,17 @@ module mdll_integrator (
   assign acc_next = early      ? ((acc > step) ? acc - step : 13'd0)
                   : sum_up[13] ? ACC_MAX
                   :              sum_up[12:0];
+
+  // The form of the value acc takes at this edge (nx), for the delta-sigma (mdll_dsm), which acts on that
+  // value in the same cycle: it sums each form in parallel from acc and step and selects by nx, so that the
+  // late input early only selects (the DAC code then changes on the edge of the integrator's update).
+  always_comb begin
+    if (load)                         nx = NX_LOAD;
+    else if (regear || freeze || !en) nx = NX_HOLD;
+    else if (early)                   nx = (acc > step) ? NX_DOWN : NX_ZERO;
+    else                              nx = sum_up[13] ? NX_MAX : NX_UP;
+  end
+  assign step_o = step;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -27,22 +27,46 @@ module tb_integ_dsm;
   logic [2:0]  regear_shift;
   logic [4:0]  preset_code;
   logic [2:0]  gain_final;
-  logic [12:0] acc;
+  logic [12:0] acc, step;
+  logic [2:0]  nx;
   logic [2:0]  shift;
   logic        at_final;
   mdll_integrator dut_i (.clk(clk), .rst_n(rst_n), .load(load), .preset_code(preset_code),
                          .regear(regear), .regear_shift(regear_shift), .freeze(freeze), .en(en), .early(early), .gain_final(gain_final),
-                         .acc(acc), .shift(shift), .at_final(at_final));
+                         .acc(acc), .step_o(step), .nx(nx), .shift(shift), .at_final(at_final));
 
-  // delta-sigma behind the integrator (as in mdll_ctrl)
-  logic [4:0] code_i;
-  mdll_dsm dut_di (.clk(clk), .rst_n(rst_n), .freeze(1'b0), .x(acc), .code(code_i));
+  // delta-sigma on the integrator's next value (as in mdll_ctrl), its code into an output register as mdll_ctrl's
+  // DAC register: code_i changes at the edge of the integrator's update
+  logic [4:0] code_i, code_i_d;
+  mdll_dsm dut_di (.clk(clk), .rst_n(rst_n), .freeze(1'b0), .acc(acc), .step(step), .nx(nx), .preset(preset_code),
+                   .offset(5'd0), .code_d(code_i_d));
+  always_ff @(posedge clk or negedge rst_n) code_i <= !rst_n ? 5'd0 : code_i_d;
 
-  // delta-sigma driven directly
+  // the reference: the modulator as first written (a residue and a code register behind the integrator's value),
+  // on the integrator's value after each edge, evaluated at that edge: the code at the pins must equal it at every
+  // edge (no register between the integrator and the code)
+  logic [7:0] ref_res;
+  logic [4:0] ref_code;
+  int         ref_bad = 0, ref_seen = 0;
+  always @(posedge clk or negedge rst_n) begin
+    if (!rst_n) ref_res <= 8'd0;
+    else begin
+      #0.01;                         // after the edge: acc holds its new value
+      ref_code = (acc[12:8] == 5'd31) ? 5'd31 : acc[12:8] + 5'((9'(acc[7:0]) + 9'(ref_res)) >> 8);
+      ref_res  = acc[7:0] + ref_res;
+      ref_seen++;
+      if (code_i !== ref_code) ref_bad++;
+    end
+  end
+
+  // delta-sigma driven directly (its accumulator held: nx = hold), its code registered as above
   logic [12:0] x;
   logic        dfreeze;
-  logic [4:0]  code_d;
-  mdll_dsm dut_d (.clk(clk), .rst_n(rst_n), .freeze(dfreeze), .x(x), .code(code_d));
+  logic [4:0]  doff;
+  logic [4:0]  code_d, code_dd;
+  mdll_dsm dut_d (.clk(clk), .rst_n(rst_n), .freeze(dfreeze), .acc(x), .step(13'd0), .nx(3'd0), .preset(5'd0),
+                  .offset(doff), .code_d(code_dd));
+  always_ff @(posedge clk or negedge rst_n) code_d <= !rst_n ? 5'd0 : code_dd;
 
   // Inputs change on the falling edge, the design samples on the rising edge.
   task automatic tick(input int n = 1);
@@ -64,7 +88,7 @@ module tb_integ_dsm;
   initial begin
     load = 0; freeze = 0; en = 0; early = 0; preset_code = 5'd16; gain_final = 3'd3;
     regear = 0; regear_shift = 3'd5;
-    x = '0; dfreeze = 0;
+    x = '0; dfreeze = 0; doff = 0;
 
     // --- reset: every output defined
     #1;
@@ -192,6 +216,28 @@ module tb_integ_dsm;
     x = 13'h0A80; tick(3); dfreeze = 1; tick(1); k = code_d; tick(4);
     check(code_d == k, "delta-sigma freeze holds the code");
     dfreeze = 0;
+
+    // the offset (the kick): whole LSB on the code, saturating at 31, nothing into the residue
+    x = 13'h0340; tick(3);
+    doff = 5'd4; tick(1);
+    check(code_d == 5'd7 || code_d == 5'd8, $sformatf("offset 4 on 3.25: code 7 or 8 (got %0d)", code_d));
+    doff = 5'd0; x = 13'h1E80; tick(2); doff = 5'd4; tick(1);
+    check(code_d == 5'd31, $sformatf("offset 4 on 30.5: saturates at 31 (got %0d)", code_d));
+    doff = 5'd0; x = 13'h0A40; tick(2);
+    sum = 0;
+    for (k = 0; k < 256; k++) begin
+      doff = (k % 16 == 3) ? 5'd2 : 5'd0;
+      tick(1);
+      sum += code_d - ((k % 16 == 3) ? 2 : 0);
+    end
+    doff = 5'd0;
+    check((sum - 13'h0A40) <= 1 && (13'h0A40 - sum) <= 1,
+          $sformatf("offset pulses leave the residue: mean of 10.25 over 256 cycles (sum %0d)", sum));
+
+    // the code followed the integrator's value at the same edge all along (the reference above)
+    check(ref_seen > 200 && ref_bad == 0,
+          $sformatf("the code is the modulator of the integrator's value at the same edge (%0d of %0d differ)", ref_bad,
+                    ref_seen));
 
     check(no_x_all(), "no X at the end");
 

@@ -1,0 +1,135 @@
+"""The code-step bench's measurements (benches/codestep.py) on signals with known answers: a delayed exponential's
+first effect and 63 % point (a factor of 2 in the time constant, a swapped sign and a missing delay are caught),
+the wrong-way dip before the 63 % point, the centred running mean, the ring's periods, the per-reference-cycle
+means, the steps chosen around the carry, and bad input failing."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "benches"))
+import codestep as cs  # noqa: E402
+import measure  # noqa: E402
+
+T0 = 50e-9          # the step's edge
+
+
+def response(base, final, delay, tau, dip=0.0, dip_at=None, t_end=400e-9, dt=0.1e-9):
+    """base before T0 + delay, then an exponential toward final with time constant tau; dip: a wrong-way bump (in
+    the values' unit, a triangle 4 ns wide) peaking at dip_at."""
+    t = np.arange(0, t_end, dt)
+    x = np.clip(t - T0 - delay, 0, None)
+    v = base + (final - base) * (1 - np.exp(-x / tau))
+    if dip:
+        sign = 1.0 if final > base else -1.0
+        v -= sign * dip * np.clip(1 - np.abs(t - dip_at) / 2e-9, 0, None)
+    return t, v
+
+
+@pytest.mark.parametrize("base,final", [(1000e-12, 990e-12), (990e-12, 1000e-12)])
+def test_step_figures_known_answer(base, final):
+    t, v = response(base, final, 5e-9, 40e-9)
+    f = cs.step_figures(t, v, T0, base, final)
+    assert f["settled"] - T0 == pytest.approx(5e-9 + 40e-9, abs=0.2e-9)
+    # the first effect at 5 % of the step: the delay plus tau ln(1 / 0.95)
+    assert f["first"] - T0 == pytest.approx(5e-9 + 40e-9 * math.log(1 / 0.95), abs=0.2e-9)
+    assert f["dip"] == 0 and f["dip_at"] is None
+
+
+def test_step_figures_tell_the_time_constant_apart():
+    t, v = response(0.5, 0.52, 0.0, 20e-9)
+    short = cs.step_figures(t, v, T0, 0.5, 0.52)["settled"] - T0
+    t, v = response(0.5, 0.52, 0.0, 40e-9)
+    long = cs.step_figures(t, v, T0, 0.5, 0.52)["settled"] - T0
+    assert long / short == pytest.approx(2.0, rel=0.02)
+
+
+def test_step_figures_dip_and_its_sign():
+    t, v = response(0.500, 0.520, 10e-9, 30e-9, dip=0.015, dip_at=T0 + 8e-9)
+    f = cs.step_figures(t, v, T0, 0.500, 0.520)
+    assert f["dip"] == pytest.approx(0.015, abs=0.5e-3)
+    assert f["dip_at"] - T0 == pytest.approx(8e-9, abs=0.2e-9)
+    # the dip is the first effect (a move of more than 5 % of the step, the wrong way)
+    assert f["first"] - T0 < 8e-9
+    # a falling step with its dip upward
+    t, v = response(0.520, 0.500, 10e-9, 30e-9, dip=0.004, dip_at=T0 + 6e-9)
+    f = cs.step_figures(t, v, T0, 0.520, 0.500)
+    assert f["dip"] == pytest.approx(0.004, abs=0.5e-3)
+
+
+def test_step_figures_fail_on_bad_input():
+    t, v = response(1.0, 1.0, 0.0, 10e-9)
+    with pytest.raises(measure.MeasureError):
+        cs.step_figures(t, v, T0, 1.0, 1.0)             # no step
+    t, v = response(0.0, 1.0, 0.0, 10e-9, t_end=60e-9)
+    with pytest.raises(measure.MeasureError):
+        cs.step_figures(t, v, T0, 0.0, 1.0)             # never reaches 63 % within the record
+    with pytest.raises(measure.MeasureError):
+        cs.step_figures(t[:3], v[:3], T0, 0.0, 1.0)     # nothing after the step
+
+
+def test_centred_mean_has_no_lag():
+    t = np.arange(100) * 1.0
+    v = 3.0 * t + 1.0
+    mt, mv = cs.centred_mean(t, v, 10)
+    assert np.allclose(mv, 3.0 * mt + 1.0)
+    assert len(mt) == 91
+    with pytest.raises(measure.MeasureError):
+        cs.centred_mean(t[:5], v[:5], 10)
+
+
+def test_ring_periods_and_reference_means():
+    period = 1e-9
+    t = np.arange(0, 100e-9, 10e-12)
+    ring = 0.9 + 0.9 * np.sin(2 * np.pi * t / period)
+    starts, mids, periods = cs.ring_periods(t, ring, 0.9)
+    assert np.allclose(periods, period, rtol=1e-3)
+    assert np.allclose(mids - starts, period / 2, rtol=1e-3)
+    means = cs.reference_means(starts, periods, 20e-9, 10e-9, 3)
+    assert means == pytest.approx([period] * 3, rel=1e-3)
+    assert math.isnan(cs.reference_means(starts, periods, 200e-9, 10e-9, 1)[0])
+    with pytest.raises(measure.MeasureError):
+        cs.ring_periods(t[:50], ring[:50], 0.9)         # fewer than three rising edges
+
+
+def test_level_fails_on_an_empty_window():
+    assert cs.level([0, 1, 2, 3], [1, 2, 3, 4], 1, 3) == pytest.approx(2.5)
+    with pytest.raises(measure.MeasureError):
+        cs.level([0, 1, 2, 3], [1, 2, 3, 4], 5, 6)
+
+
+def test_steps_around_the_carry():
+    assert cs.steps_for(13) == [("up", 13, 14), ("down", 14, 13), ("carry_up", 15, 16), ("carry_down", 16, 15)]
+    # a lock code between 15 and 16: the plain steps one code lower, the carry on its own
+    assert cs.steps_for(15) == [("up", 14, 15), ("down", 15, 14), ("carry_up", 15, 16), ("carry_down", 16, 15)]
+    # a plain step that is the carry from below is not repeated
+    assert [s[0] for s in cs.steps_for(16)] == ["up", "down", "carry_up", "carry_down"]
+    with pytest.raises(cs.mb.BenchError):
+        cs.steps_for(31)
+
+
+def test_measure_step_on_a_synthetic_record():
+    """The whole step measurement on a made-up record: a ring whose period follows a delayed exponential, VCTRL
+    and na exponentials of their own: the 63 % points and the generator's share come back."""
+    dt, t_end = 5e-12, 300e-9
+    t = np.arange(0, t_end, dt)
+    p0, p1, d_ring, tau_ring = 1000e-12, 990e-12, 8e-9, 45e-9
+    x = np.clip(t - T0 - d_ring, 0, None)
+    period = p0 + (p1 - p0) * (1 - np.exp(-x / tau_ring))
+    phase = np.cumsum(dt / period)
+    ring = 0.9 + 0.9 * np.sin(2 * np.pi * phase)
+    vctrl = 0.77 + 0.02 * (1 - np.exp(-np.clip(t - T0, 0, None) / 30e-9))
+    na = 0.697 + 0.001 * (1 - np.exp(-np.clip(t - T0 - 3e-9, 0, None) / 35e-9))
+    wave = {"time": t, "v(xcore.ring)": ring, "v(xcore.vctrl)": vctrl, "v(xcore.xring.na)": na,
+            "v(xcore.xring.vcp1)": na}
+    r = cs.measure_step(wave, 0.9, 10, T0, t_end, 10e-9)
+    # the ring's 63 %: its delay plus its time constant (the period moves within a cycle's reading)
+    assert r["ring"]["settled"] - T0 == pytest.approx(d_ring + tau_ring, abs=1.5e-9)
+    assert r["vctrl"]["settled"] - T0 == pytest.approx(30e-9, abs=1.0e-9)
+    assert r["na"]["settled"] - T0 == pytest.approx(3e-9 + 35e-9, abs=1.0e-9)
+    assert r["p1"] < r["p0"]
