@@ -565,10 +565,13 @@ def check_lockdet_rules(rec, k_from=0):
 
 def check_lockdet(rec, params, nsel):
     """The lock detector's case (lockdet_case): the detector's rules at every block (check_lockdet_rules), and the
-    case's three disturbances must exercise them: after the cold start's flag, a slow drift (blocks that lean, lock
-    held while no block reaches UNBAL: hysteresis), a 1% step of the ring's frequency (captured: a block of one sign,
-    lock low within STEP_DROP cycles, then flagged again once the loop has corrected it) and a step outside the
-    capture range (the ring slips: lock low within SLIP_DROP cycles of the first slip, not flagged while it slips)."""
+    case's three disturbances must exercise them: after the cold start's flag, a slow drift (blocks that lean; lock
+    held while no block reaches UNBAL shows the hysteresis, and a drop at a block of UNBAL is the rules' to judge), a
+    1% step of the ring's frequency (captured: a block of one sign, lock low within STEP_DROP cycles, then flagged
+    again once the loop has corrected it) and a step outside the capture range (the ring slips: lock low within
+    SLIP_DROP cycles of the first slip, not flagged while it slips). Each step comes when lock is high, whenever that
+    is: the case waits for the flag before it (the phases relock_step and relock_slip, at most RELOCK_MAX cycles),
+    so the check asks the detector's contract of each step, not that one trajectory has the flag up at one cycle."""
     why, info = [], []
     marks = {m.get("name"): m for m in rec.marks if m.get("name")}
     lock = rec.col["lock"]
@@ -584,10 +587,18 @@ def check_lockdet(rec, params, nsel):
     if not values:
         return why + ["no lock-detector block during the drift"], info
     info.append(f"drift: blocks {values}, lock held through it: {all(lock[k0:k1])}")
-    # 2. the 1% step (captured: no slip, the decisions one way until the loop has corrected it)
+    # 2. the 1% step (captured: no slip, the decisions one way until the loop has corrected it), once lock is up
+    for wait in ("relock_step", "relock_slip"):
+        if wait not in marks:
+            return why + [f"the case has no phase {wait} (the wait for the flag before a step)"], info
+    w = marks["relock_step"]
+    if not w.get("reached"):
+        return why + [f"lock not flagged within {w.get('max')} cycles after the drift: the frequency step not "
+                      "exercised"], info
+    info.append(f"before the step: lock flagged {w['k_end'] - w['k']} cycles after the drift")
     m = marks["step"]
-    if not lock[m["k"]]:
-        return why + ["lock not high when the frequency step came"], info
+    if not any(lock[max(0, m["k"] - 1):m["k"] + 1]):
+        return why + [f"lock not high at the step's cycle {m['k']} although its wait ended on the flag"], info
     drop = next((k for k in range(m["k"], m["k"] + m["cycles"]) if not lock[k]), None)
     if drop is None:
         why.append("lock did not drop after the frequency step")
@@ -601,11 +612,14 @@ def check_lockdet(rec, params, nsel):
             why.append("lock not flagged again after the step was corrected")
         else:
             info.append(f"lock again {back - m['k']} cycles after the step")
-    # 3. the step outside the capture range: the ring slips
+    # 3. the step outside the capture range: the ring slips, once lock is up again
+    w = marks["relock_slip"]
     m = marks["slip"]
     k0, k1 = m["k"], m["k"] + m["cycles"]
-    if not lock[k0]:
-        why.append("lock not high when the slipping step came")
+    if not w.get("reached"):
+        why.append(f"lock not flagged within {w.get('max')} cycles after the frequency step: the slip not exercised")
+    elif not any(lock[max(0, k0 - 1):k0 + 1]):
+        why.append(f"lock not high at the slipping step's cycle {k0} although its wait ended on the flag")
     else:
         first = next((s for s in slips if k0 <= s < k1), None)
         if first is None:
@@ -701,12 +715,16 @@ def calfail_case(params, side, nsel):
 # the lock detector's case: the last step, the ring's frequency x 0.96, is outside the capture range (its slow edge
 # 0.17 / N = 1.7% at N = 10): the ring slips an edge every 25 cycles or so
 SLIP_STEP = 0.96
+# the wait for the flag before each step: the rules' LOCK_DETECT once the loop has settled, after the drift's or the
+# 1% step's correction at the final step (one LSB at 1/64 LSB a cycle and the limit cycle): far inside 400 cycles
+RELOCK_MAX = 400
 
 
 def lockdet_case(params):
     """The lock detector's case at N = 10, typical: its drift rate is set from the ring's gain at the code that
     holds the target: a tenth of the final step's correction a cycle leans the decisions by about 2 of 16
-    on top of the loop's own limit cycle; then a 1% step (captured) and a step by SLIP_STEP (slipping)."""
+    on top of the loop's own limit cycle; then, each after a wait for the lock flag (RELOCK_MAX cycles at most), a
+    1% step (captured) and a step by SLIP_STEP (slipping)."""
     law = RingLaw(params)
     nsel = 2
     # the band the search chooses: the one under the first band whose code 0 reaches K_LOW, or band 31 (the
@@ -719,7 +737,9 @@ def lockdet_case(params):
     return {"params": PARAMS, "scale": 1.0, "nsel": nsel, "settle": SETTLE,
             "phases": [{"until": "lock", "max": COLD_MAX}, {"cycles": 100},
                        {"name": "drift", "ramp": rate, "cycles": 200},
+                       {"name": "relock_step", "until": "lock", "max": RELOCK_MAX},
                        {"name": "step", "disturb_by": 1.01, "cycles": 300},
+                       {"name": "relock_slip", "until": "lock", "max": RELOCK_MAX},
                        {"name": "slip", "disturb_by": SLIP_STEP, "cycles": 200}]}
 
 

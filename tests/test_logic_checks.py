@@ -242,6 +242,8 @@ def test_calfail_faults_are_rejected():
 LOOP_ON = 100       # the loop closes here (loop_on from this row)
 FINAL = 140         # the step final from here
 DRIFT, STEP, SLIP = 308, 500, 800     # the drift on two whole blocks (they start at LOOP_ON + 16 m)
+DRIFT_END, DROP_STEP = 484, 540       # drift_drops: one-sided blocks 452..483 (lock low from 485 to 518, at STEP
+                                      # too), the wait from the drift's end, the step at 540
 END = 1000
 
 
@@ -282,11 +284,19 @@ def detector(early, at_final, div_rises, loop_on):
     return lock, n_cyc, n_early
 
 
-def lockdet_record(drop_on_slip=True, drop_on_step=True, relock=True, false_flag=False):
+def lockdet_record(drop_on_slip=True, drop_on_step=True, relock=True, false_flag=False, drift_drops=False,
+                   reached=True):
+    """The lock detector's case: drift, the wait for the flag, the 1% step, the wait, the slipping step. With
+    drift_drops the drift ends in two blocks of one sign (the detector drops, rightly) and the flag is up again only
+    after STEP_LATE's nominal cycle: the wait then ends on the flag, later, and the step comes there."""
+    step = DROP_STEP if drift_drops else STEP
+    wait_from = DRIFT_END if drift_drops else STEP
     early, div_rises = [], []
     for k in range(END):
-        if STEP <= k < STEP + 64:
+        if step <= k < step + 64:
             early.append(1)                       # the 1% step: decisions of one sign until corrected
+        elif drift_drops and DRIFT_END - 32 <= k < DRIFT_END:
+            early.append(1)                       # the drift's end: two blocks of one sign (imbalance 16)
         elif DRIFT <= k < DRIFT + 32:
             early.append(int((k - DRIFT) % 16 < 13))   # the drift: 13 early of 16, blocks of imbalance 10 (held)
         else:
@@ -312,8 +322,11 @@ def lockdet_record(drop_on_slip=True, drop_on_step=True, relock=True, false_flag
     k_lock = lock.index(1)
     marks = [{"k": 0, "until": "lock", "max": lb.COLD_MAX, "reached": True, "k_end": k_lock + 1},
              {"k": k_lock + 1, "cycles": DRIFT - k_lock - 1},
-             {"name": "drift", "k": DRIFT, "ramp": 1e-5, "cycles": STEP - DRIFT},
-             {"name": "step", "k": STEP, "disturb_by": 1.01, "cycles": SLIP - STEP},
+             {"name": "drift", "k": DRIFT, "ramp": 1e-5, "cycles": wait_from - DRIFT},
+             {"name": "relock_step", "k": wait_from, "until": "lock", "max": lb.RELOCK_MAX, "reached": reached,
+              "k_end": step},
+             {"name": "step", "k": step, "disturb_by": 1.01, "cycles": SLIP - step},
+             {"name": "relock_slip", "k": SLIP, "until": "lock", "max": lb.RELOCK_MAX, "reached": True, "k_end": SLIP},
              {"name": "slip", "k": SLIP, "disturb_by": 0.96, "cycles": END - SLIP}]
     cols = {"early": early, "div_rises": div_rises, "loop_on": loop_on, "at_final": at_final,
             "u_lockdet.n_cyc": n_cyc, "u_lockdet.n_early": n_early}
@@ -325,6 +338,28 @@ def test_lockdet_good_record_passes():
     assert why == [], why
     assert any(i.startswith("drift: blocks [") and "lock held through it: True" in i for i in info)
     assert any("slip: first slip 10 cycles after the step" in i for i in info)
+
+
+def test_lockdet_drop_in_the_drift_then_the_step_after_the_wait_passes():
+    # the detector drops at the drift's one-sided blocks (the rules' drop) and flags again later than the nominal
+    # step cycle: the case's wait puts the step after the flag, and the check judges the detector, not the timing
+    rec = lockdet_record(drift_drops=True)
+    assert rec.col["lock"][STEP] == 0 and rec.col["lock"][DROP_STEP] == 1
+    why, info = lb.check_lockdet(rec, None, 2)
+    assert why == [], why
+    assert any(i.startswith("step: lock dropped") for i in info)
+
+
+def test_lockdet_wait_not_reached_is_rejected():
+    why, _ = lb.check_lockdet(lockdet_record(reached=False), None, 2)
+    assert any("lock not flagged within 400 cycles after the drift" in w for w in why)
+
+
+def test_lockdet_case_without_its_waits_is_rejected():
+    rec = lockdet_record()
+    rec.marks = [m for m in rec.marks if m.get("name") != "relock_step"]
+    why, _ = lb.check_lockdet(rec, None, 2)
+    assert any("no phase relock_step" in w for w in why)
 
 
 def test_lockdet_no_drop_after_a_slip_is_rejected():
