@@ -542,6 +542,7 @@ module mdll_ctrl #(
   logic        at_final;
   logic [4:0]  dsm_code;   // the delta-sigma's code for the integrator's next value (with the kick's offset)
   logic [4:0]  kick_off;
+  logic [4:0]  open_code;  // the code while the loop is open: the acquisition code or the base code
   logic [4:0]  cold_code, cold_band;
   logic [4:0]  hold_code, band_q;
   logic [4:0]  acc_round;
@@ -576,8 +577,8 @@ module mdll_ctrl #(
       .acc   (acc),
       .step  (step),
       .nx    (nx),
-      .preset(cold_code),
       .offset(kick_off),
+      .ext   (open_code),
       .code_d(dsm_code)
   );
 
@@ -601,6 +602,7 @@ module mdll_ctrl #(
   assign base_code = warm ? hold_code : cold_code;
   assign acq_sum   = {1'b0, base_code} + {4'd0, boost};
   assign acq_code  = acq_sum[5] ? 5'd31 : acq_sum[4:0];
+  assign open_code = acq_on_d ? acq_code : base_code;
 
   // the kick (a test input): one REF cycle of the delta-sigma's code plus kick_amount, saturating at 31. The
   // amount enters the modulator's sum as an offset of whole LSB (mdll_dsm), ahead of the output register: no
@@ -627,7 +629,9 @@ module mdll_ctrl #(
   // the register only pass its bits.
   logic [4:0] dac_d, dac_q;
   logic       dac_on;
-  assign dac_d = loop_on ? dsm_code : (acq_on_d ? acq_code : base_code);
+  // (the integrator accumulates exactly while loop_on, so the modulator's code_d is its own code then and passes the
+  // open loop's code otherwise: no multiplexer after its late select)
+  assign dac_d = dsm_code;
   always_ff @(posedge ref_clk or negedge rst_ref_n) begin
     if (!rst_ref_n) begin
       dac_q  <= 5'd0;

@@ -18,13 +18,20 @@
 // How x' enters (timing)
 //   x' is not taken as a sum: the integrator gives its accumulator acc, the step it would add or subtract and the
 //   form nx of its next value (hold, load, acc + step, acc - step, all-ones, zero). The modulator forms
-//   s = x' + res + offset*256 for every form in parallel from acc, step, the preset and its own residue (acc +
+//   s = x' + res + offset*256 for every moving form in parallel from acc, step and its own residue (acc +
 //   res + offset*256 needs no late input; adding or subtracting step is the one adder after the step, in
-//   parallel with the integrator's own), and nx selects at the end: the quantizer's sample, the late input, only
-//   selects. The code is s[12:8], or 31 when s reaches 32 LSB or more (bits 13 and 14).
+//   parallel with the integrator's own), saturates each form's code on its own (s[12:8], or 31 when s reaches
+//   32 LSB or more: bits 13 and 14), and nx selects at the end: the quantizer's sample, the late input, only
+//   selects. While the integrator holds or loads (the loop is open: mdll_ctrl enables it exactly while the loop
+//   is closed) the code is ext, the logic's own open-loop code, so no multiplexer follows the select. The
+//   residue keeps running on the held or loaded value, as it did behind the integrator's register.
+//   Measured before the flow (ORFS synthesis alone, OpenSTA at ss 100 C 1.60 V on the unplaced netlist, ideal
+//   clocks): the DAC register's D 2.12 ns of slack, the integrator's own 2.49 (2.37 on the logic before this
+//   change, whose longest REF path ended at the pins dac[4], 1.47).
 //
 // Widths
-//   res is 8 bits, the integrator's fraction. s is 15 bits: acc (13) + res (8) + offset (5 bits at 256) + step.
+//   res is 8 bits, the integrator's fraction. s is 15 bits: acc (13) + res (8) + offset (5 bits at 256) + step;
+//   a load's and all-ones' residues need only their low byte (8'h80 + res, 8'hFF + res).
 //   The code is 5 bits, the DAC: xi' + carry only exceeds 31 when xi' = 31, and then the code saturates at 31.
 //
 // Ports (clock REF only)
@@ -32,9 +39,11 @@
 //   rst_n   active-low asynchronous reset: res = 0
 //   freeze  hold the residue
 //   acc     the integrator's accumulator now; step, nx: its step and the form of its next value (mdll_integrator)
-//   preset  the integrator's load code (its next value is {preset, 8'h80} when nx = load)
 //   offset  LSB added to this edge's code (the kick), saturating at 31
-//   code_d  the code for the integrator's next value: the DAC's output register (mdll_ctrl) takes it at the edge
+//   ext     the code while the integrator holds or loads (nx = hold or load: it does not accumulate, the loop is
+//           open): mdll_ctrl's start, held or acquisition code, passed through
+//   code_d  the code for the integrator's next value while it accumulates, else ext: the DAC's output register
+//           (mdll_ctrl) takes it at the edge
 module mdll_dsm (
     input  logic        clk,
     input  logic        rst_n,
@@ -42,8 +51,8 @@ module mdll_dsm (
     input  logic [12:0] acc,
     input  logic [12:0] step,
     input  logic [2:0]  nx,
-    input  logic [4:0]  preset,
     input  logic [4:0]  offset,
+    input  logic [4:0]  ext,
     output logic [4:0]  code_d
 );
   localparam logic [2:0] NX_HOLD = 3'd0, NX_LOAD = 3'd1, NX_UP = 3'd2, NX_DOWN = 3'd3, NX_MAX = 3'd4,
@@ -51,33 +60,57 @@ module mdll_dsm (
 
   logic [7:0]  res_q;
   logic [14:0] rest;      // res + offset*256: what every form adds to x'
-  logic [14:0] s_hold, s_up, s_down, s_load, s_max, s_zero, s;
+  logic [14:0] s_hold, s_up, s_down, s_zero;
+  logic [7:0]  r_hold, r_up, r_down, r_zero, r_load, r_max;  // each form's new residue (r_load: {preset, 8'h80})
+  logic [7:0]  r_next;    // the new residue: the low byte of x' + res
 
   assign rest   = {2'b00, offset, res_q};
   assign s_hold = {2'b00, acc} + rest;
   assign s_up   = s_hold + {2'b00, step};
   assign s_down = s_hold - {2'b00, step};          // nx = down only when acc > step: no borrow past rest
-  assign s_load = {2'b00, preset, 8'h80} + rest;
-  assign s_max  = 15'h1FFF + rest;
+  assign r_hold = s_hold[7:0];
+  assign r_up   = s_up[7:0];
+  assign r_down = s_down[7:0];
+  assign r_zero = s_zero[7:0];
+  assign r_load = 8'h80 + res_q;
+  assign r_max  = 8'hFF + res_q;
   assign s_zero = rest;
 
   always_comb begin
     case (nx)
-      NX_LOAD: s = s_load;
-      NX_UP:   s = s_up;
-      NX_DOWN: s = s_down;
-      NX_MAX:  s = s_max;
-      NX_ZERO: s = s_zero;
-      NX_HOLD: s = s_hold;
-      default: s = s_hold;   // forms 6 and 7 are never given
+      NX_LOAD: r_next = r_load;
+      NX_UP:   r_next = r_up;
+      NX_DOWN: r_next = r_down;
+      NX_MAX:  r_next = r_max;
+      NX_ZERO: r_next = r_zero;
+      NX_HOLD: r_next = r_hold;
+      default: r_next = r_hold;   // forms 6 and 7 are never given
     endcase
   end
 
-  assign code_d = (s[14] || s[13]) ? 5'd31 : s[12:8];
+  // The code: each moving form's own, saturated in parallel (so that nx, the late select, meets a mux only); while
+  // the integrator holds or loads (the loop is open) the code is ext, the logic's own (mdll_ctrl's start, held or
+  // acquisition code): a form the integrator takes only while it does not accumulate.
+  function automatic logic [4:0] sat31(input logic [6:0] v);   // v = s[14:8], whole LSB
+    return (v[6] || v[5]) ? 5'd31 : v[4:0];
+  endfunction
+  logic [4:0] c_up, c_down, c_zero;
+  assign c_up   = sat31(s_up[14:8]);
+  assign c_down = sat31(s_down[14:8]);
+  assign c_zero = sat31(s_zero[14:8]);
+  always_comb begin
+    case (nx)
+      NX_UP:   code_d = c_up;
+      NX_DOWN: code_d = c_down;
+      NX_MAX:  code_d = 5'd31;       // 31 + carry + offset, saturated
+      NX_ZERO: code_d = c_zero;      // the offset alone
+      default: code_d = ext;         // held or loaded: the loop is open
+    endcase
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)       res_q <= 8'd0;
-    else if (!freeze) res_q <= s[7:0];
+    else if (!freeze) res_q <= r_next;
   end
 
 endmodule

@@ -414,7 +414,14 @@ module tb_ctrl;
     n_kicked = 0; at = -1; value_ok = 1'b1; mid_ok = 1'b1;
     for (c = 0; c < 8; c++) begin
       @(negedge ref_clk); #4.8;            // just before the rising edge: the sum the register takes
-      unk   = dut.u_dsm.s - {2'b00, dut.kick_off, 8'h00};
+      case (dut.nx)
+        3'd2:    unk = dut.u_dsm.s_up;
+        3'd3:    unk = dut.u_dsm.s_down;
+        3'd4:    unk = 15'h1FFF + {2'b00, dut.kick_off, 8'h00};   // all-ones: 31 whatever the residue
+        3'd5:    unk = dut.u_dsm.s_zero;
+        default: unk = dut.u_dsm.s_hold;
+      endcase
+      unk   = unk - {2'b00, dut.kick_off, 8'h00};
       plain = (unk[14] || unk[13]) ? 5'd31 : unk[12:8];
       want  = (int'(plain) + amount > 31) ? 5'd31 : 5'(int'(plain) + amount);
       @(posedge ref_clk); #0.1;

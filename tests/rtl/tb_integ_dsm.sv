@@ -38,8 +38,8 @@ module tb_integ_dsm;
   // delta-sigma on the integrator's next value (as in mdll_ctrl), its code into an output register as mdll_ctrl's
   // DAC register: code_i changes at the edge of the integrator's update
   logic [4:0] code_i, code_i_d;
-  mdll_dsm dut_di (.clk(clk), .rst_n(rst_n), .freeze(1'b0), .acc(acc), .step(step), .nx(nx), .preset(preset_code),
-                   .offset(5'd0), .code_d(code_i_d));
+  mdll_dsm dut_di (.clk(clk), .rst_n(rst_n), .freeze(1'b0), .acc(acc), .step(step), .nx(nx),
+                   .offset(5'd0), .ext(acc[12:8]), .code_d(code_i_d));
   always_ff @(posedge clk or negedge rst_n) code_i <= !rst_n ? 5'd0 : code_i_d;
 
   // the reference: the modulator as first written (a residue and a code register behind the integrator's value),
@@ -48,24 +48,31 @@ module tb_integ_dsm;
   logic [7:0] ref_res;
   logic [4:0] ref_code;
   int         ref_bad = 0, ref_seen = 0;
+  logic [2:0] nx_was;
+  logic [4:0] ext_was;
   always @(posedge clk or negedge rst_n) begin
     if (!rst_n) ref_res <= 8'd0;
     else begin
+      nx_was = nx;                   // the form this edge takes (before the update)
+      ext_was = acc[12:8];           // the ext this bench gives: the integer part before the edge
       #0.01;                         // after the edge: acc holds its new value
       ref_code = (acc[12:8] == 5'd31) ? 5'd31 : acc[12:8] + 5'((9'(acc[7:0]) + 9'(ref_res)) >> 8);
       ref_res  = acc[7:0] + ref_res;
-      ref_seen++;
-      if (code_i !== ref_code) ref_bad++;
+      // while the integrator accumulates the code is the modulator's; holding or loading it passes ext
+      if (nx_was >= 3'd2 && nx_was <= 3'd5) begin
+        ref_seen++;
+        if (code_i !== ref_code) ref_bad++;
+      end else if (code_i !== ext_was) ref_bad++;
     end
   end
 
-  // delta-sigma driven directly (its accumulator held: nx = hold), its code registered as above
+  // delta-sigma driven directly (an accumulating integrator with a zero step: nx = up, step 0), its code registered
   logic [12:0] x;
   logic        dfreeze;
   logic [4:0]  doff;
   logic [4:0]  code_d, code_dd;
-  mdll_dsm dut_d (.clk(clk), .rst_n(rst_n), .freeze(dfreeze), .acc(x), .step(13'd0), .nx(3'd0), .preset(5'd0),
-                  .offset(doff), .code_d(code_dd));
+  mdll_dsm dut_d (.clk(clk), .rst_n(rst_n), .freeze(dfreeze), .acc(x), .step(13'd0), .nx(3'd2),
+                  .offset(doff), .ext(5'd0), .code_d(code_dd));
   always_ff @(posedge clk or negedge rst_n) code_d <= !rst_n ? 5'd0 : code_dd;
 
   // Inputs change on the falling edge, the design samples on the rising edge.
@@ -235,8 +242,8 @@ module tb_integ_dsm;
           $sformatf("offset pulses leave the residue: mean of 10.25 over 256 cycles (sum %0d)", sum));
 
     // the code followed the integrator's value at the same edge all along (the reference above)
-    check(ref_seen > 200 && ref_bad == 0,
-          $sformatf("the code is the modulator of the integrator's value at the same edge (%0d of %0d differ)", ref_bad,
+    check(ref_seen > 80 && ref_bad == 0,
+          $sformatf("the code is the modulator of the integrator's value at the same edge (%0d differ; %0d accumulating edges)", ref_bad,
                     ref_seen));
 
     check(no_x_all(), "no X at the end");
