@@ -11,9 +11,9 @@ in REF cycles unless it says DIV.
 
 | file | module | what |
 |---|---|---|
-| rtl/mdll_ctrl.sv | mdll_ctrl | top: sequencer, code multiplexers, crossings, pins |
+| rtl/mdll_ctrl.sv | mdll_ctrl | top: sequencer, the DAC's output register, crossings, pins |
 | rtl/mdll_integrator.sv | mdll_integrator | gear-shifted bang-bang integrator (5 integer, 8 fractional bits); regear input |
-| rtl/mdll_dsm.sv | mdll_dsm | first-order delta-sigma to the 5-bit DAC code |
+| rtl/mdll_dsm.sv | mdll_dsm | first-order delta-sigma on the integrator's next value, to the 5-bit DAC code |
 | rtl/mdll_bandsearch.sv | mdll_bandsearch | band search, then the DAC code search (REF domain) |
 | rtl/mdll_lockdet.sv | mdll_lockdet | lock detector (decisions, code range, DIV count) |
 | rtl/mdll_watchdog.sv | mdll_watchdog | loss-of-reference watchdog (DIV domain) |
@@ -94,8 +94,9 @@ is the counter's or the mux's start, not the logic.
 Gear: the integrator's step starts at 1/4 LSB and halves at each sign change of the quantizer (at most every
 third sample) down to GAIN.gain_final (1/64 LSB by default; 1/32 LSB until the step-back came). A sign change
 that ends a run of at least 4 samples of one sign (a slew) also steps the code back by 4 of the old steps at
-once: the loop's delay (the delta-sigma's register, the DAC's filter, the sampler) is some five to six
-samples, so at the end of a slew the code is that many steps past the right one (mdll_integrator's header).
+once: the loop's delay (one REF cycle from the sample to the DAC code, then the DAC's filter and the ring's
+current generator, about five cycles more at tt to the ring's 63 %: docs/codestep.md) is some six samples, so
+at the end of a slew the code is that many steps past the right one (mdll_integrator's header).
 Codes: until the loop first closes, the integrator is preset to {start code, 1/2 LSB} and the DAC shows
 the start code; once closed the DAC shows the delta-sigma output while the loop is closed and the held
 code (the integrator rounded, saturating at 31) while it is open. While open after a first close the
@@ -105,18 +106,60 @@ re-close corrects a drift of the held VCTRL before the step halves down to the f
 ## The kick (test input)
 
 `kick` is asynchronous and passes a two-flop synchroniser into the REF domain. On its rising edge, for
-exactly one REF cycle, the one that starts at the second REF rising edge at which `kick` is high, and
-only while the loop is closed (the integrator enabled), the DAC code at the pins is the delta-sigma's
-code plus KICK.amount LSB (register 0x6, reset value the parameter `KICK`, 4), saturating at 31. The
-integrator and the modulator do not see it; holding `kick` high gives one kicked cycle, and a rise while
+exactly one REF cycle, the one that starts at the third REF rising edge at which `kick` is high (the
+synchroniser's two edges, then the DAC's output register), and only while the loop is closed (the
+integrator enabled), the DAC code at the pins is the delta-sigma's code plus KICK.amount LSB (register 0x6,
+reset value the parameter `KICK`, 4), saturating at 31. The amount enters the modulator's sum as an offset of
+whole LSB ahead of the output register (no adder after the integrator's late path). The integrator and the
+modulator's residue do not see it; holding `kick` high gives one kicked cycle, and a rise while
 the loop is open (search, standby, hold) gives none. The extra charge on the DAC's RC filter speeds the
 ring for a few filter time constants: a step in the phase the ring gathers over its N-1 free-running
 cycles, which the loop then removes. The agreement bench (benches/agree.py) kicks the transistor loop
 through the wrapper's din[23], and the model's run of the same RTL (model/rtl_loop.py drives `kick`;
 model/loop.py kick_case) the same way; the logic bench and the model's other scenarios hold `kick` at 0.
 The kick adds to the delta-sigma's code only while the loop is closed: the acquisition's boosted code
-(before the close) is not kicked. tests/rtl/tb_ctrl.sv checks one kicked cycle at the second edge with
-KICK = 4 and 31 (saturating), the register's reset value and write, and no kick in standby.
+(before the close) is not kicked. tests/rtl/tb_ctrl.sv checks one kicked cycle at the third edge with
+KICK = 4 and 31 (saturating), the register's reset value and write, and no kick in standby. (Until the DAC's
+output register came, the kick was a sum after the modulator's register and its cycle began at the second
+edge.)
+
+## The delta-sigma on the integrator's next value; the DAC's output register
+
+The loop's delay was one REF cycle longer than it had to be: the modulator's code was a register after the
+integrator's register, so the sample taken at edge k moved the integrator at k + 1 and the DAC code at k + 2.
+And the DAC pins were a multiplexer of several registers (the modulator's code, the held code, the start and
+acquisition codes, the kick's sum): the transistor loop saw D[4:0] pass through 31 for 15-16 ps at the 15/16
+carry. Now:
+
+- mdll_dsm acts on the integrator's next value. The integrator gives its accumulator, its step and the form
+  of its next value (nx: held, loaded, acc + step, acc - step, all-ones, zero); the modulator sums every
+  moving form with its residue and the kick's offset in parallel, saturates each form's code on its own, and
+  nx (the late input, through the quantizer's sample) only selects. While the integrator holds or loads (the
+  loop is open) the code is mdll_ctrl's open-loop code (start, held or acquisition code), passed through.
+  The residue runs on the held or loaded value as before.
+- mdll_ctrl's output register dac_q takes that code at the edge of the integrator's update: the sample taken
+  at edge k moves the integrator and the DAC code together at k + 1. All five bits come from this one
+  register; after it only gates whose other inputs are static in operation: dac_on (the register's first
+  edge after the REF domain's reset: until then the pins show the cold code, the strap code in manual mode,
+  as before) and lost_div (the reference loss's held code).
+- Every other code reaches the pins one edge after it is chosen, as a register's output must: the
+  acquisition's boosted code from the edge after the request (as before: acq_on_d is acq_on one edge ahead,
+  ending at the edge that sets the capture, acq_cap_now), the base code after the capture, the held code
+  after the loop opens (one edge later than before), a close's first loop code (the first update's code, at
+  the edge of that update: the preset's dither is no longer shown for a cycle), the kick (third edge).
+  LOOP_DELAY (3), the acquisition's counts and ACQ_HOLD are unchanged: the boost reaches the pins at the
+  same edge as before.
+- The path: ORFS synthesis alone with OpenSTA at ss 100 C 1.60 V on the unplaced netlist (ideal clocks,
+  build-time check, not the flow's figure): the DAC register's D has 2.12 ns of slack, the integrator's own
+  2.49 (2.37 before the change); with the multiplexers after the late select (first written) it had -0.23.
+  The flow's figures are in docs/flow.md.
+
+Checked: `make lint` (Verilator 5.046 -Wall, no warning), `make rtl-test` (tb_integ_dsm.sv 39 checks: new, the
+code against the first-written modulator evaluated on the integrator's value after each edge, at every
+accumulating edge, the offset's saturation and its leaving the residue; tb_units.sv 137; tb_ctrl.sv 103, the
+kick at the third edge; all passing), `make reset-test` (`reset_x = 0`), `make cosim` (rebuilt), the logic
+bench (below) and the fault (tests/faults/watchdog_tight_ignored.patch applies and is caught: failures = 2 of
+22).
 
 ## Band search (mdll_bandsearch)
 
@@ -417,7 +460,7 @@ fastest band at code 31 20% under it.
 | wake_n{8,9,10} | the release after that standby, until the lock flag (at most 400 cycles), 200 more | EN, then RUN, then INJ (EN within 3.5 cycles, RUN at least SETTLE cycles after EN); RUN rises on the retained DAC code and band; no band change after the wake, no DAC change before INJ; the lock flag within the wake bound below; 90% of the windows after it injected |
 | reference_loss_{high,low}_n10 | locked, 100 cycles, REF stopped after a rising (high) or a falling (low) edge for 20 cycles | ref_lost within 4 reference periods of the last edge (the specification's limit); from the flag until REF returns INJ low, lock low, DAC code and band frozen; ref_lost not cleared before REF returns |
 | reference_return_{high,low}_n10 | REF back, until the lock flag (at most 400 cycles), 200 more | ref_lost clears only after REF is back; INJ never rises while ref_lost; HOLD on the way back; INJ again; the lock flag within the reference return's bound below (111 cycles) of REF's first returning edge; 90% of the windows after it injected |
-| lock_detect_n10 | locked, 100 cycles; the ring's frequency drifts at a tenth of the final step's correction rate for 200 cycles; then a 1% step for 300 cycles (captured); then a step by 0.96 for 200 cycles (outside the capture range: the ring slips) | the detector's rules at every block of the record, read from its own counters, the decisions it takes and the DIV edges of each reference period, whatever the loop's trajectory: lock rises only after two good blocks (imbalance <= 8 at the final step, the walk's range <= 16) with no slip in the 48 cycles before; once the loop has settled (two such blocks, no slip for 48 cycles) lock is flagged within 49 cycles of the first of them; it falls at the decision after a block of imbalance 16 and within 20 cycles of a slip (a reference period with no DIV rising edge, or two), and for no other reason while the loop stays closed (so a block between the thresholds keeps it: hysteresis). And the disturbances must exercise them: after the 1% step lock drops within 2 x 16 + 2 + 1 cycles and is flagged again once the loop has corrected it; after the slipping step a slip comes and lock is low within 20 cycles of the first. Until commit 106261b the case required a block between the thresholds during the drift, which a one-cycle shift of the cold capture removes (docs/failures/logic-lockdet-check-trajectory.md) |
+| lock_detect_n10 | locked, 100 cycles; the ring's frequency drifts at a tenth of the final step's correction rate for 200 cycles; then, once lock is high (a wait of at most 400 cycles), a 1% step for 300 cycles (captured); then, once lock is high again, a step by 0.96 for 200 cycles (outside the capture range: the ring slips) | the detector's rules at every block of the record, read from its own counters, the decisions it takes and the DIV edges of each reference period, whatever the loop's trajectory: lock rises only after two good blocks (imbalance <= 8 at the final step, the walk's range <= 16) with no slip in the 48 cycles before; once the loop has settled (two such blocks, no slip for 48 cycles) lock is flagged within 49 cycles of the first of them; it falls at the decision after a block of imbalance 16 and within 20 cycles of a slip (a reference period with no DIV rising edge, or two), and for no other reason while the loop stays closed (so a block between the thresholds keeps it: hysteresis). And the disturbances must exercise them, each from a flag that is up: the wait before each step must end on the flag (else the step is not exercised and the case fails); after the 1% step lock drops within 2 x 16 + 2 + 1 cycles and is flagged again once the loop has corrected it; after the slipping step a slip comes and lock is low within 20 cycles of the first. Until the waits came the case required lock high at the cycle the 1% step came, which a drop at the drift's block of 16 (the detector's rule) or a flag a few cycles late fails with the detector doing what it must (docs/failures/logic-lockdet-check-trajectory.md). Until commit 106261b the case required a block between the thresholds during the drift, which a one-cycle shift of the cold capture removes (docs/failures/logic-lockdet-check-trajectory.md) |
 | cal_fail_reference_{under,over}_every_band | the ring scaled so that the reference lies under band 0 or over every band; until cal_fail (at most 8000 cycles), 100 more | cal_fail, state FAIL, RUN low and the ring stopped after it, INJ and lock never high; under: only band 0 tried; over: the search reached band 31 and its check at code 31 |
 | every case (check_pins) | | no output bit X or Z at any read, in reset and after it (the simulation ends on one); n1 n0 the case's N select at every read; cnt_rstb equal to RUN; rdata 0 in reset, then CTRL's value at address 0 (the register port idle; a case that writes a register fails here) |
 
@@ -458,6 +501,21 @@ or flags without two good blocks; a wrong N select, cnt_rstb off RUN, a wrong rd
   step 1/32 LSB).
 
 ### Results
+
+Run: `signoff sim signoff/mdll.toml logic --out build/signoff/logic3` on the tree of commit 007b3bc (the delta-sigma
+on the integrator's next value and the DAC's output register; the lock-detector case's waits for the flag), the
+model's plant with tests/cases/model_params_tt.json, 15.3 s wall, 28.0 s CPU: **failures = 0, cases = 22, reset_x =
+0**; logic_failures, logic_cases and reset_unknown met. Against the same bench on the tree of commit de206cc
+(`python3 benches/logicbench.py` in an export of that commit, 14.7 s wall; failures = 0 there too), in brackets: the cold
+starts' lock flags at cycle 972, 950, 867 (988, 977, 940) for typ N = 8, 9, 10; slow 992, 763, 927 (1014, 886, 937);
+fast 977, 871, 1012 (991, 905, 1031), the same bands; the wakes' flags 93.8, 92.8, 92.8 cycles after the release
+(109.8, 92.8, 108.8; bound 131); the reference's return 72.5 (high) and 80.0 (low) cycles (88.5, 80.0); standby,
+the reference loss, the failed calibrations unchanged; lock_detect_n10 flagged 1 cycle after the drift (the wait
+ends at once), dropped 18 cycles after the 1% step at a block of 16, again 98 cycles after it, the first slip 10
+cycles after the slipping step and lock low 11 cycles after it (drop 19, again 99 at de206cc, where the case had
+no waits). Every window after each flag injected.
+
+The earlier results, as history:
 
 Run: `signoff sim signoff/mdll.toml logic --out build/signoff/h1_logic` at commit 106261b plus the working-tree
 changes (the warm close's capture hold in rtl/mdll_ctrl.sv; the bench's new lock-detector rules and slipping

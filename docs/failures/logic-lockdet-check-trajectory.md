@@ -16,3 +16,11 @@ records); it falls for no other reason while the loop stays closed. The case add
 range (the ring's frequency x 0.96) so that the slip rule is exercised; the 1% step's drop within 35 cycles and
 the lock after its correction stay. The shifted copies pass; copies of the detector that do not drop on a slip,
 do not drop on a block of 16, or declare with the count's span short, fail.
+
+**Seen again:** the same case's step checks asked for lock high at the exact cycle the 1% step came ("lock not high
+when the frequency step came"): bound to where the trajectory has the flag after the drift, not to the detector. A
+drop at a drift's block of 16 (the detector's own rule) or a flag a few cycles after the nominal step cycle fails it.
+**Fix:** the case waits for the flag (at most 400 cycles, phases relock_step and relock_slip) before the 1% step and
+before the slipping step; each step's checks start from there, and a wait that never sees the flag fails. A record
+whose drift drops the flag and whose step comes after the wait passes (tests/test_logic_checks.py); the broken
+detectors still fail.
