@@ -15,6 +15,7 @@
 #                the ring's netlist in every bench of both configurations; make layout-check the drawn ring's sign-off
 #                alone (signoff/ring.toml; ONLY=drc,lvs for some checks)
 #   make flow    the stock OpenROAD flow (sky130hd) on the logic, through its bench (slack, violations, derate)
+#   make codestep  the code-step bench (DAC code steps open loop, the ring's period from the edge) at typical, N = 10
 #   make agree   the agreement bench (the model against the transistors on a DAC code kick, N = 10) at typical
 #   make datasheet  docs/datasheet.md from the last whole signoff run of both configurations (build/signoff/mdll, ring)
 #   make duty    the duty bench (stretch row duty): the free ring through the output buffer, 20 mismatch samples
@@ -34,7 +35,7 @@ RTL := rtl/mdll_integrator.sv rtl/mdll_dsm.sv rtl/mdll_sync.sv rtl/mdll_rst_sync
 COSIM := build/cosim/mdll_wrap.so
 BLOCKS := ring tspc count dac bias buf bank dacfilter
 
-.PHONY: layout extracted layout-check datasheet duty flow print-rtl all cosim rtl-test reset-test lint synth unit test lock bands model model-params logic agree injection behavioural signoff pending $(addprefix bench-,$(BLOCKS)) bench-bank-drawn clean
+.PHONY: codestep layout extracted layout-check datasheet duty flow print-rtl all cosim rtl-test reset-test lint synth unit test lock bands model model-params logic agree injection behavioural signoff pending $(addprefix bench-,$(BLOCKS)) bench-bank-drawn clean
 
 all: cosim
 
@@ -157,6 +158,11 @@ injection: extracted
 	mkdir -p docs/plots
 	signoff sim $(CONFIG) injection --corner $(CORNER) --at nsel=10
 	cp "$$(find build/signoff/mdll.sim.injection -path "*$(CORNER)_nsel_10*" -name injection.png | head -1)" docs/plots/injection_$(CORNER).png
+
+# The code-step bench (benches/codestep.py, docs/codestep.md): DAC code steps at a reference edge, open loop, N = 10,
+# the ring's period and VCTRL from the edge; CORNER=ss for another
+codestep: extracted
+	signoff sim $(CONFIG) codestep --corner $(CORNER) --at nsel=10
 
 bands: extracted
 	mkdir -p docs/plots

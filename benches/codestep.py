@@ -6,11 +6,17 @@ band the presets give for N x 100 MHz (loop.find_presets: the band nearest the t
 ring started from its stopped phase (RUN rises at 1 ns) on an operating point at the step's first code. The DAC
 code bits D4..D0 come from sources through kit buffers (the logic's output cells) that switch together
 STEP_AFTER_REF after one reference edge (a register's clock-to-output), so the code changes at that edge as the
-logic's output register changes it. One deck per step, each from its own operating point:
+logic's output register changes it; the reference stops after that edge and the falling edge that follows it
+(reference_until: a REF edge perturbs the ring's period it falls in, which beats against the ten-cycle mean). One
+deck per step, each from its own operating point:
   up          the lock code c to c + 1         down        c + 1 to c
   carry_up    15 to 16 (every bit changes)     carry_down  16 to 15
-(a step that repeats another is run once; when c is 15 the plain steps are 14 to 15 and back). Each step prints the ring's period cycle by cycle from the step's
-reference edge, the per-reference-cycle mean, and, measured from that edge (step_figures):
+(a step that repeats another is run once; when c is 15 the plain steps are 14 to 15 and back). For each start code
+the same deck also runs with no step (a "still" run): every series measured is the stepped run's less the still
+run's, which takes out the ring's own start-up drift (its period still settles by about 1 ps some 50 ns after RUN,
+an eighth of a step) and is zero before the step. Each step prints the ring's period cycle by cycle from the step's
+reference edge (with the still run's and the difference), the per-reference-cycle mean, and, measured from that
+edge (step_figures, on the differences):
   first    the first effect: where the ring's period (a centred mean over N ring cycles, one counter cycle) leaves
            its value before the step by FIRST_SHARE of the step, either way (ns and reference cycles)
   ring63   where that mean period has made 63 % of its step (ns and reference cycles)
@@ -20,7 +26,8 @@ reference edge, the per-reference-cycle mean, and, measured from that edge (step
   dips     the largest move of VCTRL (mV) and of the mean period (ps) the wrong way (against the step's sign)
            before the 63 % point: the 15/16 carry's glitch through the switch tree
 Figures (design figures; no locked row names them): codestep_STEP_first_ns, _first_cycles, _ring63_ns,
-_ring63_cycles, _vctrl63_ns, _na63_ns, _gen_ns, _vctrl_dip_mv, _period_dip_ps for each step, and
+_ring63_cycles, _vctrl63_ns, _vctrl_first_ns, _na63_ns, _vcp163_ns, _gen_ns, _vctrl_dip_mv, _period_dip_ps,
+_period_step_ps for each step, and
 codestep_ring63_cycles_max, the slowest step's code-to-63 % in reference cycles.
 Run: signoff sim signoff/mdll.toml codestep --corner tt --at nsel=10 (make codestep CORNER=tt);
 CODESTEP_PRESET=band,code skips the preset search (the code is the up step's first code).
@@ -45,7 +52,8 @@ STEP_AFTER_REF = 0.2e-9     # the code sources switch this long after the refere
 SOURCE_EDGE = 50e-12        # the code sources' edges, before the kit buffers
 BASE_FROM = 22e-9           # the period before the step: from here to the step's edge
 AFTER = 350e-9              # the run goes on this long after the step's edge
-FINAL_SPAN = 50e-9          # the period after the step: the run's last FINAL_SPAN
+FINAL_SPAN = 100e-9         # the levels after the step: the run's last FINAL_SPAN (two thirds of the 150 ns beat
+                            # between the ring's ten cycles and REF, whose edge moves single periods by a few ps)
 PRINT_SPAN = 200e-9         # the periods printed cycle by cycle, from the step's edge
 FIRST_SHARE = 0.05          # the first effect: the move that exceeds this share of the step
 SETTLED_SHARE = 1 - math.exp(-1)   # 63 %
@@ -83,7 +91,7 @@ def deck(corner, n, band, code_from, code_to, t_switch, t_stop, t_max, data):
     lv = dict.fromkeys(mb.CORE_INPUTS, 0) | {"en": 1, "rstb": 1, "run": 1, "n0": n0, "n1": n1}
     lv |= {f"b{i}": bit for i, bit in enumerate(mb.bits(band, mb.BAND_BITS))}
     lines = mb.deck_head(corner, f"code step {code_from} -> {code_to}, band {band}, N = {n}") + mb.supplies(vdd)
-    lines += mb.reference(vdd, REF_DELAY)
+    lines += reference_until(vdd, REF_DELAY, STEP_EDGE)
     lines += [line for line in mb.static_inputs(vdd, lv) if not line.startswith(("v_run ", "v_rstb ", "v_d", "xbuf_d"))]
     # the counter is held in reset over the operating point and released before RUN rises
     lines.append(f"v_rstb rstb_l 0 pulse(0 {vdd} {RUN_AT / 2:.3e} 50p 50p 1 2)")
@@ -100,6 +108,23 @@ def deck(corner, n, band, code_from, code_to, t_switch, t_stop, t_max, data):
                "save " + " ".join(probes()), f"tran 5p {t_stop:.6e} 0 {t_max:.3e}",
                f"wrdata {data} {' '.join(probes())}", "quit", ".endc"]
     return lines + control
+
+
+def reference_until(vdd, delay, edges):
+    """The reference as mdllbench.reference builds it (a source with real edges behind 50 ohm, squared by a kit
+    inverter), its source falling (REF rising) at delay + k T_REF for k = 0..edges, then held high from the rise
+    after the last fall: REF's last edges are the step's rising edge and the falling edge half a period after it.
+    A REF edge moves the ring period it falls in by a few ps (through the mux's REF input and the quantizer's
+    clock), and as the ring's ten cycles beat against the reference (some 150 ns at 1 GHz) the mean period wanders
+    by +-0.3 ps, 5 % of a step: with no REF edge after the step both runs' periods are clean."""
+    high = mb.T_REF / 2 - mb.REF_EDGE
+    points = [(0.0, vdd)]
+    for k in range(edges + 1):
+        t = delay + k * mb.T_REF
+        points += [(t, vdd), (t + mb.REF_EDGE, 0.0), (t + mb.REF_EDGE + high, 0.0), (t + 2 * mb.REF_EDGE + high, vdd)]
+    pwl = " ".join(f"{t:.6e} {v:g}" for t, v in points)
+    return [f"vrefsrc refsrc 0 pwl({pwl})", f"rrefsrc refsrc refin {mb.REF_SOURCE_OHM}",
+            "xrefinv refin 0 0 vddb vddb ref sky130_fd_sc_hd__inv_2"]
 
 
 # ---------------------------------------------------------------- measurements (tests/test_codestep.py)
@@ -181,23 +206,38 @@ def reference_means(starts, periods, t_step, t_ref, count):
     return out
 
 
-def measure_step(wave, half, n, t_step, t_end, t_ref):
-    """Every figure of one step from its waveforms (probes()): the period's and the nodes' step figures, in
-    seconds from t_step, and the numbers printed around them."""
+def measure_step(wave, still, half, n, t_step, t_end):
+    """Every figure of one step from its waveforms (probes()) and those of the same deck with no step (`still`: the
+    same start code throughout, from the same operating point): each series is the stepped run's less the still
+    run's, so the ring's own start-up drift (its period still settles by about 1 ps 50 ns after RUN) and whatever
+    else both runs share drop out, and before the step the difference is zero to the solver's precision. Returns
+    the step figures (step_figures, seconds absolute) of the period (a centred mean over n ring cycles, one counter
+    cycle: the counter's 5-and-5 pattern moves single periods by some 7 ps) and of VCTRL, na and VCP1 (centred
+    means over one ring period), with the levels: p0 the still run's period at the step, p1 = p0 plus the
+    difference's mean over the run's last FINAL_SPAN, and each node's v0, v1 likewise."""
     time = wave["time"]
     starts, mids, periods = ring_periods(time, wave["v(xcore.ring)"], half)
+    s_starts, s_mids, s_periods = ring_periods(still["time"], still["v(xcore.ring)"], half)
     pt, pv = centred_mean(mids, periods, n)
+    st, sv = centred_mean(s_mids, s_periods, n)
+    if st[0] > BASE_FROM or st[-1] < t_end - FINAL_SPAN:
+        raise measure.MeasureError("the run with no step does not span the step's record")
+    diff = pv - np.interp(pt, st, sv)
     t_base, t_final = (BASE_FROM, t_step), (t_end - FINAL_SPAN, t_end)
-    p0, p1 = level(pt, pv, *t_base), level(pt, pv, *t_final)
-    ring = step_figures(pt, pv, t_step, p0, p1)
-    out = {"p0": p0, "p1": p1, "ring": ring, "starts": starts, "periods": periods}
+    p0 = float(np.interp(t_step, st, sv))
+    d0, d1 = level(pt, diff, *t_base), level(pt, diff, *t_final)
+    ring = step_figures(pt, diff, t_step, d0, d1)
+    out = {"p0": p0, "p1": p0 + d1 - d0, "base_error": d0, "ring": ring, "starts": starts, "periods": periods,
+           "still_periods": s_periods}
     # the nodes on a uniform grid (the solver's steps are not), each a centred mean over one ring period
     grid = np.arange(BASE_FROM - 5e-9, t_end, 10e-12)
     span = max(1, int(round(p0 / 10e-12)))
     for key, probe in (("vctrl", "v(xcore.vctrl)"), ("na", "v(xcore.xring.na)"), ("vcp1", "v(xcore.xring.vcp1)")):
-        gt, gv = centred_mean(grid, np.interp(grid, time, wave[probe]), span)
-        v0, v1 = level(gt, gv, *t_base), level(gt, gv, *t_final)
-        out[key] = step_figures(gt, gv, t_step, v0, v1) | {"v0": v0, "v1": v1}
+        gt, gv = centred_mean(grid, np.interp(grid, time, wave[probe]) - np.interp(grid, still["time"], still[probe]),
+                              span)
+        v0 = float(np.interp(t_step, still["time"], still[probe]))
+        e0, e1 = level(gt, gv, *t_base), level(gt, gv, *t_final)
+        out[key] = step_figures(gt, gv, t_step, e0, e1) | {"v0": v0, "v1": v0 + e1 - e0}
     return out
 
 
@@ -228,24 +268,31 @@ def main():
     t_switch = source_fall + STEP_AFTER_REF
     t_stop = source_fall + AFTER
     worst = 0.0
+    stills = {}
     for name, a, b in steps_for(code):
+        if a not in stills:         # the same deck with no step, once for each start code
+            data = f"still_c{a}.txt"
+            mb.run_ngspice(deck(corner, n, band, a, a, t_switch, t_stop, t_max, data), corner.folder, f"still_c{a}",
+                           minutes=30)
+            stills[a] = measure.read_wrdata(corner.folder / data, probes())
         data = f"step_{name}.txt"
         mb.run_ngspice(deck(corner, n, band, a, b, t_switch, t_stop, t_max, data), corner.folder, f"step_{name}",
                        minutes=30)
         wave = measure.read_wrdata(corner.folder / data, probes())
         t_step = reference_edge(wave, half, source_fall)
-        r = measure_step(wave, half, n, t_step, t_stop, mb.T_REF)
+        r = measure_step(wave, stills[a], half, n, t_step, t_stop)
         print(f"--- step {name}: code {a} -> {b}, band {band}, N = {n}; the step's REF edge at {t_step * 1e9:.4f} ns "
               f"(the code sources switch {(t_switch - t_step) * 1e12:.0f} ps after it); period {r['p0'] * 1e12:.2f} "
               f"-> {r['p1'] * 1e12:.2f} ps ({1e-6 / r['p0']:.2f} -> {1e-6 / r['p1']:.2f} MHz), VCTRL "
-              f"{r['vctrl']['v0'] * 1e3:.1f} -> {r['vctrl']['v1'] * 1e3:.1f} mV")
-        print("  cycle  start-from-edge(ns)  period(ps)  minus-before(ps)")
-        for k, (s, p) in enumerate(zip(r["starts"], r["periods"])):
-            if t_step - 5e-9 <= s <= t_step + PRINT_SPAN:
-                print(f"  {k:5d}  {(s - t_step) * 1e9:10.3f}  {p * 1e12:10.2f}  {(p - r['p0']) * 1e12:+8.2f}")
+              f"{r['vctrl']['v0'] * 1e3:.1f} -> {r['vctrl']['v1'] * 1e3:.1f} mV; against the run with no step "
+              f"(code {a}), the mean period's difference before the step {r['base_error'] * 1e15:.1f} fs")
+        print("  cycle  start-from-edge(ns)  period(ps)  no-step(ps)  difference(ps)")
+        for k, (s0, p) in enumerate(zip(r["starts"], r["periods"])):
+            if t_step - 5e-9 <= s0 <= t_step + PRINT_SPAN and k < len(r["still_periods"]):
+                q = r["still_periods"][k]
+                print(f"  {k:5d}  {(s0 - t_step) * 1e9:10.3f}  {p * 1e12:10.2f}  {q * 1e12:10.2f}  {(p - q) * 1e12:+8.2f}")
         means = reference_means(r["starts"], r["periods"], t_step, mb.T_REF, int(PRINT_SPAN / mb.T_REF))
-        print("  mean period in each reference cycle from the edge (ps, minus before): "
-              + " ".join(f"{(m - r['p0']) * 1e12:+.2f}" for m in means))
+        print("  mean period in each reference cycle from the edge (ps): " + " ".join(f"{m * 1e12:.2f}" for m in means))
         fig = {"first": r["ring"]["first"], "ring63": r["ring"]["settled"], "vctrl63": r["vctrl"]["settled"],
                "na63": r["na"]["settled"], "vcp163": r["vcp1"]["settled"]}
         for key, value in fig.items():

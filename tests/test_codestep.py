@@ -116,7 +116,7 @@ def test_steps_around_the_carry():
 def test_measure_step_on_a_synthetic_record():
     """The whole step measurement on a made-up record: a ring whose period follows a delayed exponential, VCTRL
     and na exponentials of their own: the 63 % points and the generator's share come back."""
-    dt, t_end = 5e-12, 300e-9
+    dt, t_end = 5e-12, 400e-9
     t = np.arange(0, t_end, dt)
     p0, p1, d_ring, tau_ring = 1000e-12, 990e-12, 8e-9, 45e-9
     x = np.clip(t - T0 - d_ring, 0, None)
@@ -125,11 +125,44 @@ def test_measure_step_on_a_synthetic_record():
     ring = 0.9 + 0.9 * np.sin(2 * np.pi * phase)
     vctrl = 0.77 + 0.02 * (1 - np.exp(-np.clip(t - T0, 0, None) / 30e-9))
     na = 0.697 + 0.001 * (1 - np.exp(-np.clip(t - T0 - 3e-9, 0, None) / 35e-9))
-    wave = {"time": t, "v(xcore.ring)": ring, "v(xcore.vctrl)": vctrl, "v(xcore.xring.na)": na,
-            "v(xcore.xring.vcp1)": na}
-    r = cs.measure_step(wave, 0.9, 10, T0, t_end, 10e-9)
+    # both runs share a start-up drift of the period (2 ps decaying in 60 ns) and of na; the still run has no step
+    drift = 2e-12 * np.exp(-t / 60e-9)
+
+    def run(stepped):
+        per = p0 + drift + (period - p0 if stepped else 0.0)
+        ph = np.cumsum(dt / per)
+        return {"time": t, "v(xcore.ring)": 0.9 + 0.9 * np.sin(2 * np.pi * ph),
+                "v(xcore.vctrl)": vctrl if stepped else np.full_like(t, 0.77),
+                "v(xcore.xring.na)": (na if stepped else np.full_like(t, 0.697)) + 1e-3 * np.exp(-t / 60e-9),
+                "v(xcore.xring.vcp1)": na if stepped else np.full_like(t, 0.697)}
+    r = cs.measure_step(run(True), run(False), 0.9, 10, T0, t_end)
     # the ring's 63 %: its delay plus its time constant (the period moves within a cycle's reading)
-    assert r["ring"]["settled"] - T0 == pytest.approx(d_ring + tau_ring, abs=1.5e-9)
+    assert r["ring"]["settled"] - T0 == pytest.approx(d_ring + tau_ring, abs=1.0e-9)
     assert r["vctrl"]["settled"] - T0 == pytest.approx(30e-9, abs=1.0e-9)
     assert r["na"]["settled"] - T0 == pytest.approx(3e-9 + 35e-9, abs=1.0e-9)
-    assert r["p1"] < r["p0"]
+    assert r["p1"] < r["p0"] and abs(r["base_error"]) < 1e-15
+    # the first effect comes after the ring's own delay (the shared drift does not count)
+    assert d_ring - 1e-9 < r["ring"]["first"] - T0 < d_ring + 0.1 * tau_ring
+    # without the still run's subtraction the drift would have moved the 63 % point: the stepped run against a
+    # still run with no drift reads it late or early by more than the tolerance above
+    flat = run(False)
+    flat["v(xcore.ring)"] = 0.9 + 0.9 * np.sin(2 * np.pi * np.cumsum(dt / np.full_like(t, p0)))
+    biased = cs.measure_step(run(True), flat, 0.9, 10, T0, t_end)
+    assert abs(biased["ring"]["settled"] - r["ring"]["settled"]) > 1.0e-9 or abs(biased["base_error"]) > 1e-14
+    # a still run that does not span the record fails
+    short = {key: value[: len(t) // 3] for key, value in run(False).items()}
+    with pytest.raises(measure.MeasureError):
+        cs.measure_step(run(True), short, 0.9, 10, T0, t_end)
+
+
+def test_reference_stops_after_the_step_edge():
+    lines = cs.reference_until(1.8, 2e-9, 5)
+    words = lines[0][lines[0].index("(") + 1:-1].split()
+    points = [(float(t), float(v)) for t, v in zip(words[::2], words[1::2])]
+    times = [t for t, _ in points]
+    assert times == sorted(times)
+    falls = [points[i + 1][0] for i in range(len(points) - 1) if points[i][1] > 0.9 and points[i + 1][1] < 0.9]
+    # the source falls (REF rises) at 2 ns + k 10 ns, six times, the last at the step's edge (52 ns), and ends high
+    assert falls == pytest.approx([2.05e-9 + k * 1e-8 for k in range(6)], abs=1e-15)
+    assert points[-1][1] == 1.8 and points[-1][0] == pytest.approx(52e-9 + 0.1e-9 + 4.95e-9, abs=1e-15)
+    assert lines[1].startswith("rrefsrc refsrc refin 50") and "sky130_fd_sc_hd__inv_2" in lines[2]
