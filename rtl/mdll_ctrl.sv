@@ -23,9 +23,8 @@
 //   kick           test input, asynchronous (two-flop synchronised to REF inside): on its rising edge,
 //                  for exactly one REF cycle while the loop is closed (the integrator enabled), the DAC
 //                  code at the pins is the delta-sigma's code plus KICK.amount LSB, saturating at 31
-//                  (the integrator and the modulator's residue do not see it). The cycle runs from the
-//                  third REF rising edge at which kick is high (the synchroniser's two, then the DAC's
-//                  output register) to the next rising edge. A phase step for the
+//                  (the integrator and the modulator do not see it). The cycle runs from the second
+//                  REF rising edge at which kick is high to the next rising edge. A phase step for the
 //                  loop's step response (the agreement bench); a rise while the loop is open does nothing.
 //   strap_nsel[1:0]   reset value of CTRL.nsel (0, 1, 2 -> N = 8, 9, 10)
 //   strap_manual      reset value of CTRL.manual (1: manual band and start code, no band search)
@@ -114,7 +113,8 @@
 //   through no intermediate value; the delta-sigma (mdll_dsm) acts on the integrator's next value, so the sample
 //   used at an edge moves the DAC code at that edge: one REF cycle from the sample's own edge to the code (there
 //   was a second, the modulator's register behind the integrator's). Every other code (the start, held and
-//   acquisition codes, the kick) reaches the pins one edge after it is chosen.
+//   acquisition codes) reaches the pins one edge after it is chosen; the kick (a test input) is a sum after
+//   the register, for its one cycle.
 //   Before the loop first closes (cold) the integrator is preset to {start code, 1/2 LSB}, the DAC shows
 //   the start code itself (plus BOOST in the acquisition) and the band the search's or MBAND. The start
 //   code is the code search's (the first code that reads at or over the target), ACODE with
@@ -540,8 +540,7 @@ module mdll_ctrl #(
   logic [12:0] acc, step;
   logic [2:0]  nx;
   logic        at_final;
-  logic [4:0]  dsm_code;   // the delta-sigma's code for the integrator's next value (with the kick's offset)
-  logic [4:0]  kick_off;
+  logic [4:0]  dsm_code;   // the delta-sigma's code for the integrator's next value
   logic [4:0]  open_code;  // the code while the loop is open: the acquisition code or the base code
   logic [4:0]  cold_code, cold_band;
   logic [4:0]  hold_code, band_q;
@@ -577,7 +576,6 @@ module mdll_ctrl #(
       .acc   (acc),
       .step  (step),
       .nx    (nx),
-      .offset(kick_off),
       .ext   (open_code),
       .code_d(dsm_code)
   );
@@ -604,17 +602,22 @@ module mdll_ctrl #(
   assign acq_code  = acq_sum[5] ? 5'd31 : acq_sum[4:0];
   assign open_code = acq_on_d ? acq_code : base_code;
 
-  // the kick (a test input): one REF cycle of the delta-sigma's code plus kick_amount, saturating at 31. The
-  // amount enters the modulator's sum as an offset of whole LSB (mdll_dsm), ahead of the output register: no
-  // adder after the integrator's late path
-  logic       kick_s, kick_d, kick_rise;
+  // the kick (a test input): one REF cycle of the delta-sigma's code plus kick_amount, saturating at 31, from
+  // the second REF edge at which kick is high (kick_rise, after the two-flop synchroniser): a sum after the DAC's
+  // output register, with the whole period (the register's code is static through the cycle). Its select
+  // kick_rise is 0 but in a kicked cycle, so in operation the pins are the register's bits; only a kick's cycle
+  // begins and ends with the sum's settling, as when the sum followed the modulator's register. Ahead of the
+  // register it would have to be known an edge earlier, from the synchroniser's first flop.
+  logic       kick_s, kick_d, kick_rise, kicking;
+  logic [5:0] kick_sum;
+  logic [4:0] kick_code;
   mdll_sync u_sync_kick (.clk(ref_clk), .rst_n(rst_ref_n), .d(kick), .q(kick_s));
   always_ff @(posedge ref_clk or negedge rst_ref_n) begin
     if (!rst_ref_n) kick_d <= 1'b0;
     else            kick_d <= kick_s;
   end
   assign kick_rise = kick_s & ~kick_d;
-  assign kick_off  = kick_rise ? kick_amount : 5'd0;
+  assign kicking   = kick_rise && loop_on;
 
   // The DAC's output register: all five bits in one register clocked by REF, so that the code at the pins changes
   // once at an edge and never passes through intermediate values (a multiplexer of several registers did, at a
@@ -623,10 +626,10 @@ module mdll_ctrl #(
   // delta-sigma's code for the integrator's new value, so the sample used at e moves the DAC at e; otherwise the
   // acquisition code from the edge after the request to the edge that ends the boost (acq_on_d, as acq_on was),
   // else the base code. The select of everything but the loop's own code is the one before e: the base and held
-  // codes, a close's first loop code and a kick reach the pins one edge after they are chosen. It resets to 0
-  // and the pins show the cold code (the strap code in manual mode) until its first edge after the REF domain's
-  // reset (dac_on), when it takes that same code. In operation dac_on and lost_div are static, so the gates after
-  // the register only pass its bits.
+  // codes and a close's first loop code reach the pins one edge after they are chosen. It resets to 0 and the
+  // pins show the cold code (the strap code in manual mode) until its first edge after the REF domain's reset
+  // (dac_on), when it takes that same code. In operation dac_on, kicking and lost_div are static, so the gates
+  // after the register only pass its bits.
   logic [4:0] dac_d, dac_q;
   logic       dac_on;
   // (the integrator accumulates exactly while loop_on, so the modulator's code_d is its own code then and passes the
@@ -642,7 +645,9 @@ module mdll_ctrl #(
     end
   end
 
-  assign dac_ref = dac_on ? dac_q : cold_code;
+  assign kick_sum  = {1'b0, dac_q} + {1'b0, kick_amount};
+  assign kick_code = kick_sum[5] ? 5'd31 : kick_sum[4:0];
+  assign dac_ref   = !dac_on ? cold_code : (kicking ? kick_code : dac_q);
   assign dac     = lost_div ? hold_code : dac_ref;
   assign band    = warm ? band_q : cold_band;
 

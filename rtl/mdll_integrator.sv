@@ -19,13 +19,18 @@
 //   Effective shift is max(shift, gain_final), so gain_final = 7 gives a fixed 1/2-LSB step. at_final = 1
 //   once the step has reached its final value.
 //   The end of a slew: the quantizer reads the frequency error (the injection resets the phase every REF
-//   cycle), so the plant is a gain behind the loop's delay: the delta-sigma's register, the DAC code, the
-//   DAC's RC filter (a 4-5 cycle time constant at tt) and the sampler, some five to six samples in all.
+//   cycle), so the plant is a gain behind the loop's delay: one REF cycle from the sample to the DAC code
+//   (the sample taken at an edge is used at the next, where this update and, through mdll_dsm acting on
+//   the next value, the DAC code change together), then the DAC's RC filter and the ring's current
+//   generator: 5.2 to 5.3 REF cycles from a one-LSB code step to the ring period's 63 % at tt (VCTRL's own
+//   63 % after 2.7 cycles, the generator's V-to-I diode node na 2.1 cycles more; 9.1 to 9.6 cycles across
+//   the 15/16 carry), some six samples in all (the code-step bench on the drawn ring, docs/codestep.md;
+//   seven while the delta-sigma's code was a register behind this one's).
 //   After a run of one sign (a slew) the first sample of the other sign comes when the code is already
 //   about that many steps past the right one, and the error overshoots by as much again while the filter
 //   follows. So a halving that ends a run of at least RUN_MIN samples of one sign (a slew, not the
 //   alternation of a settled loop) also steps back 2^JUMP_SHIFT = 4 of the old steps at once, in the new
-//   direction: four, not the full five or six, so that the correction stays short of the right code over
+//   direction: four, not the full six, so that the correction stays short of the right code over
 //   the corners (the filter's time constant falls to about 2.5 cycles at ff). Measured in the time-step
 //   model (tt parameters, N = 8 to 10, preset one LSB above lock): lock in 30-35 reference cycles after
 //   the first window with the step-back, against 69 cycles and more without it (docs/model.md).

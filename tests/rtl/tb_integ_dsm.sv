@@ -39,7 +39,7 @@ module tb_integ_dsm;
   // DAC register: code_i changes at the edge of the integrator's update
   logic [4:0] code_i, code_i_d;
   mdll_dsm dut_di (.clk(clk), .rst_n(rst_n), .freeze(1'b0), .acc(acc), .step(step), .nx(nx),
-                   .offset(5'd0), .ext(acc[12:8]), .code_d(code_i_d));
+                   .ext(acc[12:8]), .code_d(code_i_d));
   always_ff @(posedge clk or negedge rst_n) code_i <= !rst_n ? 5'd0 : code_i_d;
 
   // the reference: the modulator as first written (a residue and a code register behind the integrator's value),
@@ -69,10 +69,9 @@ module tb_integ_dsm;
   // delta-sigma driven directly (an accumulating integrator with a zero step: nx = up, step 0), its code registered
   logic [12:0] x;
   logic        dfreeze;
-  logic [4:0]  doff;
   logic [4:0]  code_d, code_dd;
   mdll_dsm dut_d (.clk(clk), .rst_n(rst_n), .freeze(dfreeze), .acc(x), .step(13'd0), .nx(3'd2),
-                  .offset(doff), .ext(5'd0), .code_d(code_dd));
+                  .ext(5'd0), .code_d(code_dd));
   always_ff @(posedge clk or negedge rst_n) code_d <= !rst_n ? 5'd0 : code_dd;
 
   // Inputs change on the falling edge, the design samples on the rising edge.
@@ -95,7 +94,7 @@ module tb_integ_dsm;
   initial begin
     load = 0; freeze = 0; en = 0; early = 0; preset_code = 5'd16; gain_final = 3'd3;
     regear = 0; regear_shift = 3'd5;
-    x = '0; dfreeze = 0; doff = 0;
+    x = '0; dfreeze = 0;
 
     // --- reset: every output defined
     #1;
@@ -223,23 +222,6 @@ module tb_integ_dsm;
     x = 13'h0A80; tick(3); dfreeze = 1; tick(1); k = code_d; tick(4);
     check(code_d == k, "delta-sigma freeze holds the code");
     dfreeze = 0;
-
-    // the offset (the kick): whole LSB on the code, saturating at 31, nothing into the residue
-    x = 13'h0340; tick(3);
-    doff = 5'd4; tick(1);
-    check(code_d == 5'd7 || code_d == 5'd8, $sformatf("offset 4 on 3.25: code 7 or 8 (got %0d)", code_d));
-    doff = 5'd0; x = 13'h1E80; tick(2); doff = 5'd4; tick(1);
-    check(code_d == 5'd31, $sformatf("offset 4 on 30.5: saturates at 31 (got %0d)", code_d));
-    doff = 5'd0; x = 13'h0A40; tick(2);
-    sum = 0;
-    for (k = 0; k < 256; k++) begin
-      doff = (k % 16 == 3) ? 5'd2 : 5'd0;
-      tick(1);
-      sum += code_d - ((k % 16 == 3) ? 2 : 0);
-    end
-    doff = 5'd0;
-    check((sum - 13'h0A40) <= 1 && (13'h0A40 - sum) <= 1,
-          $sformatf("offset pulses leave the residue: mean of 10.25 over 256 cycles (sum %0d)", sum));
 
     // the code followed the integrator's value at the same edge all along (the reference above)
     check(ref_seen > 80 && ref_bad == 0,

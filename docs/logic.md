@@ -106,22 +106,22 @@ re-close corrects a drift of the held VCTRL before the step halves down to the f
 ## The kick (test input)
 
 `kick` is asynchronous and passes a two-flop synchroniser into the REF domain. On its rising edge, for
-exactly one REF cycle, the one that starts at the third REF rising edge at which `kick` is high (the
-synchroniser's two edges, then the DAC's output register), and only while the loop is closed (the
-integrator enabled), the DAC code at the pins is the delta-sigma's code plus KICK.amount LSB (register 0x6,
-reset value the parameter `KICK`, 4), saturating at 31. The amount enters the modulator's sum as an offset of
-whole LSB ahead of the output register (no adder after the integrator's late path). The integrator and the
-modulator's residue do not see it; holding `kick` high gives one kicked cycle, and a rise while
+exactly one REF cycle, the one that starts at the second REF rising edge at which `kick` is high, and
+only while the loop is closed (the integrator enabled), the DAC code at the pins is the delta-sigma's
+code (the DAC's output register's) plus KICK.amount LSB (register 0x6, reset value the parameter `KICK`, 4),
+saturating at 31: a sum after the output register, with the whole period, selected only in the kicked cycle
+(ahead of the register it would have to be known an edge earlier, from the synchroniser's first flop). The
+integrator and the modulator do not see it; holding `kick` high gives one kicked cycle, and a rise while
 the loop is open (search, standby, hold) gives none. The extra charge on the DAC's RC filter speeds the
 ring for a few filter time constants: a step in the phase the ring gathers over its N-1 free-running
 cycles, which the loop then removes. The agreement bench (benches/agree.py) kicks the transistor loop
 through the wrapper's din[23], and the model's run of the same RTL (model/rtl_loop.py drives `kick`;
 model/loop.py kick_case) the same way; the logic bench and the model's other scenarios hold `kick` at 0.
 The kick adds to the delta-sigma's code only while the loop is closed: the acquisition's boosted code
-(before the close) is not kicked. tests/rtl/tb_ctrl.sv checks one kicked cycle at the third edge with
-KICK = 4 and 31 (saturating), the register's reset value and write, and no kick in standby. (Until the DAC's
-output register came, the kick was a sum after the modulator's register and its cycle began at the second
-edge.)
+(before the close) is not kicked. tests/rtl/tb_ctrl.sv checks one kicked cycle at the second edge with
+KICK = 4 and 31 (saturating), the register's reset value and write, and no kick in standby. The kicked cycle's
+two edges are the only times the DAC pins pass through a sum's settling; the model (model/loop.py) and the
+agreement bench read the kick at that same second edge.
 
 ## The delta-sigma on the integrator's next value; the DAC's output register
 
@@ -133,7 +133,7 @@ carry. Now:
 
 - mdll_dsm acts on the integrator's next value. The integrator gives its accumulator, its step and the form
   of its next value (nx: held, loaded, acc + step, acc - step, all-ones, zero); the modulator sums every
-  moving form with its residue and the kick's offset in parallel, saturates each form's code on its own, and
+  moving form with its residue in parallel, saturates each form's code on its own, and
   nx (the late input, through the quantizer's sample) only selects. While the integrator holds or loads (the
   loop is open) the code is mdll_ctrl's open-loop code (start, held or acquisition code), passed through.
   The residue runs on the held or loaded value as before.
@@ -141,25 +141,27 @@ carry. Now:
   at edge k moves the integrator and the DAC code together at k + 1. All five bits come from this one
   register; after it only gates whose other inputs are static in operation: dac_on (the register's first
   edge after the REF domain's reset: until then the pins show the cold code, the strap code in manual mode,
-  as before) and lost_div (the reference loss's held code).
+  as before), the kick's select (0 but in a kicked cycle) and lost_div (the reference loss's held code).
 - Every other code reaches the pins one edge after it is chosen, as a register's output must: the
   acquisition's boosted code from the edge after the request (as before: acq_on_d is acq_on one edge ahead,
   ending at the edge that sets the capture, acq_cap_now), the base code after the capture, the held code
   after the loop opens (one edge later than before), a close's first loop code (the first update's code, at
-  the edge of that update: the preset's dither is no longer shown for a cycle), the kick (third edge).
+  the edge of that update: the preset's dither is no longer shown for a cycle). The kick stays a sum after
+  the register, at the second edge as before (above).
   LOOP_DELAY (3), the acquisition's counts and ACQ_HOLD are unchanged: the boost reaches the pins at the
   same edge as before.
 - The path: ORFS synthesis alone with OpenSTA at ss 100 C 1.60 V on the unplaced netlist (ideal clocks,
-  build-time check, not the flow's figure): the DAC register's D has 2.12 ns of slack, the integrator's own
-  2.49 (2.37 before the change); with the multiplexers after the late select (first written) it had -0.23.
+  build-time check, not the flow's figure): the DAC register's D has 2.33 ns of slack, the integrator's own
+  2.49 (2.37 before the change), the pins 1.62 (1.47, the REF domain's worst before); with the multiplexers
+  after the late select (first written) the register's D had -0.23.
   The flow's figures are in docs/flow.md.
 
-Checked: `make lint` (Verilator 5.046 -Wall, no warning), `make rtl-test` (tb_integ_dsm.sv 39 checks: new, the
+Checked: `make lint` (Verilator 5.046 -Wall, no warning), `make rtl-test` (tb_integ_dsm.sv 36 checks: new, the
 code against the first-written modulator evaluated on the integrator's value after each edge, at every
-accumulating edge, the offset's saturation and its leaving the residue; tb_units.sv 137; tb_ctrl.sv 103, the
-kick at the third edge; all passing), `make reset-test` (`reset_x = 0`), `make cosim` (rebuilt), the logic
-bench (below) and the fault (tests/faults/watchdog_tight_ignored.patch applies and is caught: failures = 2 of
-22).
+accumulating edge, and the open loop's code passed through while it holds or loads; tb_units.sv 137;
+tb_ctrl.sv 103, the kick at the second edge read against the output register; all passing), `make
+reset-test` (`reset_x = 0`), `make cosim` (rebuilt), `make unit` (359 passed), the logic bench (below) and the
+fault (tests/faults/watchdog_tight_ignored.patch applies and is caught: failures = 2 of 22).
 
 ## Band search (mdll_bandsearch)
 
@@ -502,9 +504,11 @@ or flags without two good blocks; a wrong N select, cnt_rstb off RUN, a wrong rd
 
 ### Results
 
-Run: `signoff sim signoff/mdll.toml logic --out build/signoff/logic3` on the tree of commit 007b3bc (the delta-sigma
-on the integrator's next value and the DAC's output register; the lock-detector case's waits for the flag), the
-model's plant with tests/cases/model_params_tt.json, 15.3 s wall, 28.0 s CPU: **failures = 0, cases = 22, reset_x =
+Run: `signoff sim signoff/mdll.toml logic --out build/signoff/logic4` on the tree of the commit that brought the
+kick back after the output register (the delta-sigma on the integrator's next value and the DAC's output register;
+the lock-detector case's waits for the flag), the model's plant with tests/cases/model_params_tt.json, 17.2 s wall,
+26.6 s CPU (every case's line the same as on the tree of commit 007b3bc, where the kick entered ahead of the
+register): **failures = 0, cases = 22, reset_x =
 0**; logic_failures, logic_cases and reset_unknown met. Against the same bench on the tree of commit de206cc
 (`python3 benches/logicbench.py` in an export of that commit, 14.7 s wall; failures = 0 there too), in brackets: the cold
 starts' lock flags at cycle 972, 950, 867 (988, 977, 940) for typ N = 8, 9, 10; slow 992, 763, 927 (1014, 886, 937);
