@@ -504,9 +504,9 @@ or flags without two good blocks; a wrong N select, cnt_rstb off RUN, a wrong rd
 
 ### Results
 
-Run: `signoff sim signoff/mdll.toml logic --out build/signoff/logic4` on the tree of the commit that brought the
-kick back after the output register (the delta-sigma on the integrator's next value and the DAC's output register;
-the lock-detector case's waits for the flag), the model's plant with tests/cases/model_params_tt.json, 17.2 s wall,
+Run: `signoff sim signoff/mdll.toml logic --out build/signoff/logic4` on the tree of commit bf9ee24 (the
+delta-sigma on the integrator's next value, the DAC's output register, the kick after it; the lock-detector case's
+waits for the flag), the model's plant with tests/cases/model_params_tt.json, 17.2 s wall,
 26.6 s CPU (every case's line the same as on the tree of commit 007b3bc, where the kick entered ahead of the
 register): **failures = 0, cases = 22, reset_x =
 0**; logic_failures, logic_cases and reset_unknown met. Against the same bench on the tree of commit de206cc
