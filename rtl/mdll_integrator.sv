@@ -31,9 +31,10 @@
 //   follows. So a halving that ends a run of at least RUN_MIN samples of one sign (a slew, not the
 //   alternation of a settled loop) also steps back 2^JUMP_SHIFT = 4 of the old steps at once, in the new
 //   direction: four, not the full six, so that the correction stays short of the right code over
-//   the corners (the filter's time constant falls to about 2.5 cycles at ff). Measured in the time-step
-//   model (tt parameters, N = 8 to 10, preset one LSB above lock): lock in 30-35 reference cycles after
-//   the first window with the step-back, against 69 cycles and more without it (docs/model.md).
+//   the corners (the whole delay falls to some 4.9 cycles at ff, 3.9 of them analog; at ss it is 8.7 to 9).
+//   Measured in the time-step model (tt parameters, N = 8 to 10, preset one LSB above lock, with the
+//   modulator's register still in the path): lock in 30-35 reference cycles after the first window with
+//   the step-back, against 69 cycles and more without it (docs/model.md).
 //   Why 1/64 LSB (gain_final = 2, the register block's default) as the final step: one DAC LSB moves the
 //   ring period by dT (4 to 14 ps over the bands at tt, docs/bands.md); over the N-1 free-running cycles
 //   between injections the ring edge moves by about (N-1)*dT, some 70 ps at the sampler at 1 GHz, N = 10.
