@@ -82,6 +82,30 @@ no figure (tests/test_flowbench.py).
 
 ## Figures
 
+**The run of commit e64ac06** (the delta-sigma on the integrator's next value and the DAC pins from one output
+register, docs/logic.md; `signoff sim signoff/mdll.toml flow --out build/signoff/flow1`, 2 OpenROAD threads, with
+other simulations on the machine; 4 min 24 s wall for the bench, 263 s for the flow itself, 443 CPU s):
+flow_setup **+0.3116 ns** (met; the slow corner, REF, inj_q on REF's falling edge to the pin inj, as before),
+flow_hold **+0.0889 ns** (met; the fast corner, asynchronous: removal at the band search's top flag), 0 violations,
+5 % derate: all four rows met, as at commit 407da66 (+0.1268, +0.1089). Worst slack of each path group (ns),
+6_mdll_corners.rpt:
+
+| corner | check | asynchronous | path delay | DIV | REF |
+|---|---|---|---|---|---|
+| slow | max | 1.8993 | 0.3919 | 0.3158 | 0.3116 |
+| slow | min | 0.2588 | | 0.5976 | 0.5893 |
+| fast | max | 3.1241 | 0.8807 | 2.7703 | 1.9667 |
+| fast | min | 0.0889 | | 0.1443 | 0.1412 |
+
+The new paths, from OpenSTA on that run's final netlist, SDC and SPEF at the slow corner (propagated clocks; not a
+figure of the bench): the DAC's output register's D inputs dac_q[0..4] 0.65 to 0.81 ns (the integrator's step and
+form through the modulator's sums to the register), the integrator's own accumulator 0.80 ns and more (0.89 in the
+run of commit 7037199), the DAC pins from REF 0.64 to 0.79 ns (0.49 to 0.72 before, when the pins were the code
+multiplexers' outputs), and from the DIV domain's lost flag to the pins 0.48 ns and more (path delay group: lost to
+lock 0.39). Design area after synthesis 24,286 um^2 (2733 cells; 22,703 um^2 at commit 7037199).
+
+The figures below are of the earlier runs, kept as history.
+
 **The clean-clone CI run of commit 407da66** (the logic with the warm capture's lag, commit 2def2a6; the flow's
 run folder build/signoff/mdll/spec/flow/tt of that clone; 1853 s wall beside the rest of CI, 897 CPU s): flow_setup
 **+0.1268 ns** (met; the slow corner, REF, inj_q on REF's falling edge to the pin inj, as before), flow_hold +0.1089 ns
@@ -94,8 +118,6 @@ run folder build/signoff/mdll/spec/flow/tt of that clone; 1853 s wall beside the
 | slow | min | 0.3132 | | 0.6098 | 0.5605 |
 | fast | max | 3.1325 | 0.8772 | 2.7409 | 1.9068 |
 | fast | min | 0.1089 | | 0.1480 | 0.1281 |
-
-The figures below are of the earlier runs, kept as history.
 
 Run `signoff sim signoff/mdll.toml flow --out /work/runs/flow2_flow` at commit 7037199 (routed and extracted
 layout; slow and fast Liberty corners; 2 OpenROAD threads, with other simulations on the machine), after the
@@ -171,6 +193,9 @@ REF domain's worst register-to-register slack was -1.61 ns before the stages and
 routed and extracted figures above bear out.
 
 ## Wall time
+
+At commit e64ac06 (the run above): 263 s for the flow itself (the bench's own count), 4 min 24 s for `signoff sim
+signoff/mdll.toml flow`, 443 CPU s, with the 2 OpenROAD threads sharing the machine's 8 cores with other simulations.
 
 At commit 7037199 (the run above): 623 s for the flow itself (the bench's own count), 10 min 25 s for
 `signoff sim signoff/mdll.toml flow`, with the 2 OpenROAD threads sharing the machine's 8 cores with other
