@@ -82,7 +82,7 @@ no figure (tests/test_flowbench.py).
 
 ## Figures
 
-**The run of commit e64ac06** (the delta-sigma on the integrator's next value and the DAC pins from one output
+**The run of the logic of commit bf9ee24** (later commits to rtl/ change comments only; the delta-sigma on the integrator's next value and the DAC pins from one output
 register, docs/logic.md; `signoff sim signoff/mdll.toml flow --out build/signoff/flow1`, 2 OpenROAD threads, with
 other simulations on the machine; 4 min 24 s wall for the bench, 263 s for the flow itself, 443 CPU s):
 flow_setup **+0.3116 ns** (met; the slow corner, REF, inj_q on REF's falling edge to the pin inj, as before),
@@ -194,7 +194,7 @@ routed and extracted figures above bear out.
 
 ## Wall time
 
-At commit e64ac06 (the run above): 263 s for the flow itself (the bench's own count), 4 min 24 s for `signoff sim
+On the logic of commit bf9ee24 (the run above): 263 s for the flow itself (the bench's own count), 4 min 24 s for `signoff sim
 signoff/mdll.toml flow`, 443 CPU s, with the 2 OpenROAD threads sharing the machine's 8 cores with other simulations.
 
 At commit 7037199 (the run above): 623 s for the flow itself (the bench's own count), 10 min 25 s for
