@@ -160,8 +160,10 @@ Checked: `make lint` (Verilator 5.046 -Wall, no warning), `make rtl-test` (tb_in
 code against the first-written modulator evaluated on the integrator's value after each edge, at every
 accumulating edge, and the open loop's code passed through while it holds or loads; tb_units.sv 137;
 tb_ctrl.sv 103, the kick at the second edge read against the output register; all passing), `make
-reset-test` (`reset_x = 0`), `make cosim` (rebuilt), `make unit` (359 passed), the logic bench (below) and the
-fault (tests/faults/watchdog_tight_ignored.patch applies and is caught: failures = 2 of 22).
+reset-test` (`reset_x = 0`), `make cosim` (rebuilt), `make unit` (359 passed), the logic bench (below), the
+fault (tests/faults/watchdog_tight_ignored.patch applies and is caught: failures = 2 of 22) and the flow
+(docs/flow.md: setup +0.3116 ns, hold +0.0889 ns, 0 violations, 5 % derate; the output register's D inputs 0.65 ns
+and more on the routed design). The loop's delay this leaves, measured on the transistors: docs/codestep.md.
 
 ## Band search (mdll_bandsearch)
 
