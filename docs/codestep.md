@@ -90,21 +90,21 @@ The split at tt, one-LSB steps (code to the ring's 63 %, 51.9 and 53.3 ns):
 
 - **The DAC's filter**: VCTRL's own 63 % at 27.4-27.6 ns, 2.7 cycles, about 52 % of the delay. This is the
   filter at codes 14-15 with a one-LSB step (the tap and switch resistance of the tree into the 14 kOhm and 1 pF of
-  circuits/mdll_dac.sp); the DAC-filter bench's 51 ns at tt is its step from code 16 to 30, where the switch
-  resistance near 1 V is higher. At ss (codes 16-17, 125 C) it is 48.3-48.6 ns.
+  circuits/mdll_dac.sp); the DAC-filter bench's 51 ns at tt is a fitted 10-90 % time constant of its step from code 16
+  to 30, where the switch resistance near 1 V is higher. At ss (codes 16-17, 125 C) it is 48.3-48.6 ns.
 - **The generator's V-to-I diode node na** (circuits/mdll_ring.sp: VCTRL through R_L = 3 res_high_po units,
   about 610 kOhm, into the nmos diode xda, w=2 l=1, fed also by a quarter-unit VBP source): na's 63 % comes
-  20.6-20.9 ns after VCTRL's (48.2 ns), about 39 % of the delay. Its capacitance is the diode's and its copies'
+  20.5-20.9 ns after VCTRL's (48.2 ns), about 39 % of the delay. Its capacitance is the diode's and its copies'
   gates: the K0 copies xma (22 x w=2 l=1), the five band legs xka0..xka4 (31 x w=1.5 l=1, on na whatever the
   band code: their switches are in the drains) and the top leg xkat (5 x w=3 l=1), some 108 um^2 of gate, about
   0.9-1 pF; its resistance the diode's 1/gm (some 20 kOhm at the diode's 2.5-3 uA, in moderate inversion) in
   parallel with R_L. nb and its copies (the vref side, through the pmos diode VCQ) do not move in a code step.
 - **VCP1** (the 28-unit pmos diode that sums the fixed and DAC parts) and **the starve mirrors** (VCN, VCP):
-  2.1 ns (VCP1's 63 % at 50.3 ns) and 1.6-3.0 ns more, about 9 %.
+  2.0-2.1 ns (VCP1's 63 % at 50.3 ns) and 1.6-3.0 ns more, about 8 %.
 
 So the filter's RC and the na/nb diodes with their copies set the delay, in that order; VCP1 and the mirrors add
-little. The generator's share (ring 63 % less VCTRL 63 %) is 24-26 ns at tt, 29-32 ns at ss, 20-22 ns at ff; the filter's VCTRL 63 % is 27.4-27.6, 48.3-48.6 and
-18.1-18.4 ns. At ss the filter's share grows to 62 %; at ff, where the whole loop reads 4.9 cycles, the generator's
+little. The generator's share (ring 63 % less VCTRL 63 %) is 24-26 ns at tt, 29-32 ns at ss, 20-22 ns at ff;
+the filter's VCTRL 63 % is 27.4-27.6, 48.3-48.6 and 18.1-18.4 ns. At ss the filter's share grows to 62 %; at ff, where the whole loop reads 4.9 cycles, the generator's
 is 53 %.
 
 **What the generator would need** (the ring's circuit is not changed here; estimates, not simulated): the whole
@@ -121,13 +121,13 @@ other half of the delay.
 
 **The 15/16 carry.** Every bit changes (01111 to 10000). At the core's pins the code bits from the kit buffers
 change 19 ps apart (rises at 259.7 ps after the REF edge, falls at 278.9 ps, tt), so the code passes through 31
-for 19 ps both ways; the DAC's tap node TOUT then dips the wrong way: carry up, 784.7 mV before, a spike to 847.7
-mV (the 31) and then down to 712.6 mV at 0.62 ns, -36 mV at 5 ns, -15.5 mV at 10 ns, back at about 20 ns (the
-still run's subtracted); carry down, a spike to 870.5 mV. Through the filter VCTRL moves 16.5 mV the wrong way at
+for 19 ps both ways; the DAC's tap node TOUT then dips the wrong way: carry up, 784.7 mV before, first up to 847.7
+mV (the order of the bits' changes passes the code through 31 first), then down to 712.6 mV at 0.62 ns, and, the
+still run's subtracted, -36 mV at 5 ns, -15.5 mV at 10 ns, back at about 20 ns; carry down, a spike to 870.5 mV. Through the filter VCTRL moves 16.5 mV the wrong way at
 9.5 ns (carry up) and 14.0 mV at 9.1 ns (carry down), over a one-LSB step of 15.3 mV; the ring's period moves 4.2
 and 3.2 ps the wrong way (of a 6.8 ps step) at 27-28 ns, and its 63 % point comes at 91-96 ns (9.1-9.6 cycles)
-instead of 52-53. At ss: 16.0 and 15.8 mV, 5.6 and 4.5 ps, 13.6-13.8 cycles; at ff: 14.6 and 13.6 mV, 2.0 and 1.65 ps, 6.5-6.8 cycles. The dip is the switch
-tree's transient (docs/failures/dac-major-carry-dip.md): the tap node's wrong-way excursion lasts some 20 ns, far
+instead of 52-53. At ss: 16.0 and 15.8 mV, 5.6 and 4.5 ps, 13.6-13.8 cycles; at ff: 14.6 and
+13.6 mV, 2.0 and 1.65 ps, 6.5-6.8 cycles. The dip is the switch tree's transient (docs/failures/dac-major-carry-dip.md): the tap node's wrong-way excursion lasts some 20 ns, far
 longer than the 19 ps of the intermediate code, so the output register that now drives all five bits (docs/logic.md)
 removes the logic's share of the intermediate values but not the dip; a make-before-break tree or a deglitch in
 circuits/mdll_dac.sp would.
