@@ -166,3 +166,39 @@ def test_reference_stops_after_the_step_edge():
     assert falls == pytest.approx([2.05e-9 + k * 1e-8 for k in range(6)], abs=1e-15)
     assert points[-1][1] == 1.8 and points[-1][0] == pytest.approx(52e-9 + 0.1e-9 + 4.95e-9, abs=1e-15)
     assert lines[1].startswith("rrefsrc refsrc refin 50") and "sky130_fd_sc_hd__inv_2" in lines[2]
+
+
+def test_reference_edge_is_the_nearest_rise():
+    t = np.arange(0, 60e-9, 10e-12)
+    ref = np.where((t % 10e-9) < 5e-9, 1.8, 0.0)           # rises at 0, 10, 20 ... ns
+    wave = {"time": t, "v(ref)": ref}
+    assert cs.reference_edge(wave, 0.9, 52e-9) == pytest.approx(50e-9, abs=20e-12)
+    assert cs.reference_edge(wave, 0.9, 44e-9) == pytest.approx(40e-9, abs=20e-12)
+    with pytest.raises(measure.MeasureError):
+        cs.reference_edge({"time": t, "v(ref)": np.zeros_like(t)}, 0.9, 52e-9)
+
+
+def test_deck_switches_only_the_changing_bits(tmp_path):
+    if not cs.mb.STDCELLS.is_file():
+        pytest.fail(f"the kit's standard cells {cs.mb.STDCELLS} are missing")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt mdll_ring VDD VSS REF SEL RUN EN VCTRL VBN VBP B0 B1 B2 B3 B4 RING\n.ends\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* models\n")
+    corner = cs.mb.Corner("tt", 1.8, 27.0, header, netlist, tmp_path, {})
+    lines = cs.deck(corner, 10, 26, 15, 16, 52.2e-9, 402e-9, 18.87e-12, "step.txt")
+    bits = {line.split()[0]: line for line in lines if line.startswith("v_d")}
+    assert len(bits) == 5
+    # 15 -> 16: every bit changes, each a PWL from its old level to its new one at the switch time
+    assert all("pwl(" in line for line in bits.values())
+    assert "pwl(0 1.8 5.220000e-08 1.8 5.225000e-08 0.0)" in bits["v_d0"]
+    assert "pwl(0 0.0 5.220000e-08 0.0 5.225000e-08 1.8)" in bits["v_d4"]
+    lines = cs.deck(corner, 10, 26, 14, 15, 52.2e-9, 402e-9, 18.87e-12, "step.txt")
+    bits = {line.split()[0]: line for line in lines if line.startswith("v_d")}
+    assert "pwl(" in bits["v_d0"] and bits["v_d1"] == "v_d1 d1_l 0 1.8" and bits["v_d4"] == "v_d4 d4_l 0 0.0"
+    # injection off, N = 10 (n1 high), band 26 = 11010, every pin through one kit buffer, one transient
+    assert "v_inj inj_l 0 0" in lines and "v_n1 n1_l 0 1.8" in lines and "v_n0 n0_l 0 0" in lines
+    assert "v_b1 b1_l 0 1.8" in lines and "v_b0 b0_l 0 0" in lines and "v_b4 b4_l 0 1.8" in lines
+    assert sorted(line.split()[0] for line in lines if line.startswith("xbuf_d")) == [f"xbuf_d{i}" for i in range(5)] + ["xbuf_div"]
+    assert sum(1 for line in lines if line.startswith("tran ")) == 1
+    assert any(line.startswith("vrefsrc refsrc 0 pwl(") for line in lines)
