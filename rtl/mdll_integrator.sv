@@ -19,16 +19,22 @@
 //   Effective shift is max(shift, gain_final), so gain_final = 7 gives a fixed 1/2-LSB step. at_final = 1
 //   once the step has reached its final value.
 //   The end of a slew: the quantizer reads the frequency error (the injection resets the phase every REF
-//   cycle), so the plant is a gain behind the loop's delay: the delta-sigma's register, the DAC code, the
-//   DAC's RC filter (a 4-5 cycle time constant at tt) and the sampler, some five to six samples in all.
+//   cycle), so the plant is a gain behind the loop's delay: one REF cycle from the sample to the DAC code
+//   (the sample taken at an edge is used at the next, where this update and, through mdll_dsm acting on
+//   the next value, the DAC code change together), then the DAC's RC filter and the ring's current
+//   generator: 5.2 to 5.3 REF cycles from a one-LSB code step to the ring period's 63 % at tt (VCTRL's own
+//   63 % after 2.7 cycles, the generator's V-to-I diode node na 2.1 cycles more; 9.1 to 9.6 cycles across
+//   the 15/16 carry), some six samples in all (the code-step bench on the drawn ring, docs/codestep.md;
+//   seven while the delta-sigma's code was a register behind this one's).
 //   After a run of one sign (a slew) the first sample of the other sign comes when the code is already
 //   about that many steps past the right one, and the error overshoots by as much again while the filter
 //   follows. So a halving that ends a run of at least RUN_MIN samples of one sign (a slew, not the
 //   alternation of a settled loop) also steps back 2^JUMP_SHIFT = 4 of the old steps at once, in the new
-//   direction: four, not the full five or six, so that the correction stays short of the right code over
-//   the corners (the filter's time constant falls to about 2.5 cycles at ff). Measured in the time-step
-//   model (tt parameters, N = 8 to 10, preset one LSB above lock): lock in 30-35 reference cycles after
-//   the first window with the step-back, against 69 cycles and more without it (docs/model.md).
+//   direction: four, not the full six, so that the correction stays short of the right code over
+//   the corners (the whole delay falls to some 4.9 cycles at ff, 3.9 of them analog; at ss it is 8.7 to 9).
+//   Measured in the time-step model (tt parameters, N = 8 to 10, preset one LSB above lock, with the
+//   modulator's register still in the path): lock in 30-35 reference cycles after the first window with
+//   the step-back, against 69 cycles and more without it (docs/model.md).
 //   Why 1/64 LSB (gain_final = 2, the register block's default) as the final step: one DAC LSB moves the
 //   ring period by dT (4 to 14 ps over the bands at tt, docs/bands.md); over the N-1 free-running cycles
 //   between injections the ring edge moves by about (N-1)*dT, some 70 ps at the sampler at 1 GHz, N = 10.
@@ -64,6 +70,9 @@
 //   early       sampler output (1: ring early); seen one REF cycle after its sample, as expected
 //   gain_final  final step exponent: final step = 2^gain_final / 256 LSB
 //   acc         accumulator, to mdll_dsm
+//   step_o      the step this edge adds or subtracts when enabled (the value of step below), to mdll_dsm
+//   nx          the form of acc's value after this edge (NX_*: held, loaded, acc + step, acc - step, all-ones,
+//               zero), to mdll_dsm, which forms the delta-sigma's code for that value in the same cycle
 //   shift       effective step exponent now (step = 2^shift / 256 LSB), for status and tests
 //   at_final    1 once the step is the final step
 module mdll_integrator (
@@ -78,6 +87,8 @@ module mdll_integrator (
     input  logic        early,
     input  logic [2:0]  gain_final,
     output logic [12:0] acc,
+    output logic [12:0] step_o,
+    output logic [2:0]  nx,
     output logic [2:0]  shift,
     output logic        at_final
 );
@@ -87,6 +98,9 @@ module mdll_integrator (
   localparam logic [1:0]  DWELL       = 2'd2;           // samples after a halving before the next one
   localparam int          RUN_MIN     = 4;              // a slew: at least this many samples of one sign
   localparam int          JUMP_SHIFT  = 2;              // the step-back at a slew's end: 2^2 old steps
+  // nx: the form of acc's next value (mdll_dsm decodes the same numbers)
+  localparam logic [2:0]  NX_HOLD = 3'd0, NX_LOAD = 3'd1, NX_UP = 3'd2, NX_DOWN = 3'd3, NX_MAX = 3'd4,
+                          NX_ZERO = 3'd5;
 
   logic [2:0]  sh_q;        // gear register: 6 down to gain_final
   logic        prev_q;      // previous early sample used
@@ -117,6 +131,17 @@ module mdll_integrator (
   assign acc_next = early      ? ((acc > step) ? acc - step : 13'd0)
                   : sum_up[13] ? ACC_MAX
                   :              sum_up[12:0];
+
+  // The form of the value acc takes at this edge (nx), for the delta-sigma (mdll_dsm), which acts on that
+  // value in the same cycle: it sums each form in parallel from acc and step and selects by nx, so that the
+  // late input early only selects (the DAC code then changes on the edge of the integrator's update).
+  always_comb begin
+    if (load)                         nx = NX_LOAD;
+    else if (regear || freeze || !en) nx = NX_HOLD;
+    else if (early)                   nx = (acc > step) ? NX_DOWN : NX_ZERO;
+    else                              nx = sum_up[13] ? NX_MAX : NX_UP;
+  end
+  assign step_o = step;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -401,18 +401,18 @@ module tb_ctrl;
   end
 
   // kick: raised at a falling REF edge and held for 8 cycles; exactly one REF cycle, from the second
-  // rising edge on, has the DAC at the delta-sigma's code plus `amount` (saturating at 31)
+  // rising edge on, has the DAC at the delta-sigma's code (the output register's) plus `amount` (saturating at 31)
   task automatic kick_test(input int amount);
     int e_rise, n_kicked, at, c;
     bit value_ok, mid_ok;
     logic [4:0] want;
-    while (!(state == 4'd5 && dut.loop_on && dut.dsm_code + amount <= 31 + 31)) begin @(posedge ref_clk); #0.1; end
+    while (!(state == 4'd5 && dut.loop_on)) begin @(posedge ref_clk); #0.1; end
     @(negedge ref_clk); kick = 1'b1; e_rise = n_ref;
     n_kicked = 0; at = -1; value_ok = 1'b1; mid_ok = 1'b1;
     for (c = 0; c < 8; c++) begin
       @(posedge ref_clk); #0.1;
-      want = (int'(dut.dsm_code) + amount > 31) ? 5'd31 : 5'(int'(dut.dsm_code) + amount);
-      if (dac != dut.dsm_code) begin
+      want = (int'(dut.dac_q) + amount > 31) ? 5'd31 : 5'(int'(dut.dac_q) + amount);
+      if (dac != dut.dac_q) begin
         n_kicked++;
         at = n_ref - e_rise;
         if (dac != want) value_ok = 1'b0;

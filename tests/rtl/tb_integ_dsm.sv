@@ -27,22 +27,52 @@ module tb_integ_dsm;
   logic [2:0]  regear_shift;
   logic [4:0]  preset_code;
   logic [2:0]  gain_final;
-  logic [12:0] acc;
+  logic [12:0] acc, step;
+  logic [2:0]  nx;
   logic [2:0]  shift;
   logic        at_final;
   mdll_integrator dut_i (.clk(clk), .rst_n(rst_n), .load(load), .preset_code(preset_code),
                          .regear(regear), .regear_shift(regear_shift), .freeze(freeze), .en(en), .early(early), .gain_final(gain_final),
-                         .acc(acc), .shift(shift), .at_final(at_final));
+                         .acc(acc), .step_o(step), .nx(nx), .shift(shift), .at_final(at_final));
 
-  // delta-sigma behind the integrator (as in mdll_ctrl)
-  logic [4:0] code_i;
-  mdll_dsm dut_di (.clk(clk), .rst_n(rst_n), .freeze(1'b0), .x(acc), .code(code_i));
+  // delta-sigma on the integrator's next value (as in mdll_ctrl), its code into an output register as mdll_ctrl's
+  // DAC register: code_i changes at the edge of the integrator's update
+  logic [4:0] code_i, code_i_d;
+  mdll_dsm dut_di (.clk(clk), .rst_n(rst_n), .freeze(1'b0), .acc(acc), .step(step), .nx(nx),
+                   .ext(acc[12:8]), .code_d(code_i_d));
+  always_ff @(posedge clk or negedge rst_n) code_i <= !rst_n ? 5'd0 : code_i_d;
 
-  // delta-sigma driven directly
+  // the reference: the modulator as first written (a residue and a code register behind the integrator's value),
+  // on the integrator's value after each edge, evaluated at that edge: the code at the pins must equal it at every
+  // edge (no register between the integrator and the code)
+  logic [7:0] ref_res;
+  logic [4:0] ref_code;
+  int         ref_bad = 0, ref_seen = 0;
+  logic [2:0] nx_was;
+  logic [4:0] ext_was;
+  always @(posedge clk or negedge rst_n) begin
+    if (!rst_n) ref_res <= 8'd0;
+    else begin
+      nx_was = nx;                   // the form this edge takes (before the update)
+      ext_was = acc[12:8];           // the ext this bench gives: the integer part before the edge
+      #0.01;                         // after the edge: acc holds its new value
+      ref_code = (acc[12:8] == 5'd31) ? 5'd31 : acc[12:8] + 5'((9'(acc[7:0]) + 9'(ref_res)) >> 8);
+      ref_res  = acc[7:0] + ref_res;
+      // while the integrator accumulates the code is the modulator's; holding or loading it passes ext
+      if (nx_was >= 3'd2 && nx_was <= 3'd5) begin
+        ref_seen++;
+        if (code_i !== ref_code) ref_bad++;
+      end else if (code_i !== ext_was) ref_bad++;
+    end
+  end
+
+  // delta-sigma driven directly (an accumulating integrator with a zero step: nx = up, step 0), its code registered
   logic [12:0] x;
   logic        dfreeze;
-  logic [4:0]  code_d;
-  mdll_dsm dut_d (.clk(clk), .rst_n(rst_n), .freeze(dfreeze), .x(x), .code(code_d));
+  logic [4:0]  code_d, code_dd;
+  mdll_dsm dut_d (.clk(clk), .rst_n(rst_n), .freeze(dfreeze), .acc(x), .step(13'd0), .nx(3'd2),
+                  .ext(5'd0), .code_d(code_dd));
+  always_ff @(posedge clk or negedge rst_n) code_d <= !rst_n ? 5'd0 : code_dd;
 
   // Inputs change on the falling edge, the design samples on the rising edge.
   task automatic tick(input int n = 1);
@@ -192,6 +222,11 @@ module tb_integ_dsm;
     x = 13'h0A80; tick(3); dfreeze = 1; tick(1); k = code_d; tick(4);
     check(code_d == k, "delta-sigma freeze holds the code");
     dfreeze = 0;
+
+    // the code followed the integrator's value at the same edge all along (the reference above)
+    check(ref_seen > 80 && ref_bad == 0,
+          $sformatf("the code is the modulator of the integrator's value at the same edge (%0d differ; %0d accumulating edges)", ref_bad,
+                    ref_seen));
 
     check(no_x_all(), "no X at the end");
 
