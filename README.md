@@ -42,13 +42,25 @@ quantizer's flip: docs/injection.md).
 In the clean-clone CI run of f0494cc (the table below), met: the reference-loss flag and the holdover in the loop
 bench; the model's cold start; the logic bench's cases, its case count and its reset test (docs/logic.md); the
 flow's rows. Not measured there: the band rows (range_low, range_high, band_overlap), as the band run at ff -40 C
-was refused (its operating point at DAC code 31 falls back to the pseudo-transient: docs/failures/bands-op-mid-ff.md);
-at the other five band runs their figures are within the limits. The injection is a clean phase reset: the mux's
-own select latch opens on the ring's fall and closes once the reference has taken the mux. Not met yet, with the reasons in signoff/pending: the transistor loop does
-not lock within 50 reference cycles (one DAC LSB is worth some 75 ps at the quantizer at tt and the loop's delay is
-seven to nine samples: docs/attempts/lock_typical-4.md to -7.md), so the rows read after lock are unmeasured;
-min_phase; the model's wake at ss and its jitter estimate (the generator's V-to-I diodes' flicker); band 31 at DAC
-code 16 at 1000 MHz at ss (bands.f_b31_c16_mhz, docs/attempts/band31_mid_scale-1.md to -3.md); CI's time. The
+was refused (its operating point at DAC code 31 fell back to the pseudo-transient). Since commit 526575b the band
+bench's operating point is its transient's own, with the ring's stopped state held by its .ic (a separate `op` had
+solved the stopped ring free: docs/failures/bands-op-mid-ff.md), and the three band rows are met at all six band
+runs (`signoff sim signoff/mdll.toml bands`, commit 5d18224: range_low at most 704.37 MHz at ff -40 C, range_high
+at least 1061.53 MHz at ss -40 C, band_overlap at least 6.537 % at ff -40 C; docs/bands.md). Since commit 4a65497
+the delta-sigma modulator acts on the integrator's next value, so a sample moves the DAC code one reference edge
+later, not two (docs/logic.md).
+Not met yet, with the reasons in signoff/pending: the transistor loop does not lock within 50 reference cycles,
+so the rows read after lock are unmeasured. What it lacks, measured on the drawn ring's extraction: the injection
+is not a phase reset (the phase map's slope at the quantizer's flip, 1 - de/dx, is -0.995 to -0.635 at tt, and
+references are injected cleanly only from -0.095 T: docs/injection.md; what-ifs that meet it at tt cost the ring
+its top speed at ss: docs/attempts/injection_phase_reset-1.md); one DAC LSB is 37.6-137 ps at the quantizer at
+N = 10 (the band bench's lsb_q_n10_ps; docs/bands.md); the loop's delay from a sample to the ring's 63 % is 6.2-6.3
+reference cycles at tt (the code-step bench, docs/codestep.md). The time-step model, given the measured injection
+map, DAC pole, generator lag and top-bit kick, replays the transistor runs at tt, N = 8 and 10 (first zero crossing
+and first overshoot within 5 %; the alternation at N = 10 missed: docs/model.md), and shows what lock needs: an LSB
+of some 27-31 ps at the quantizer and the generator's lag out of the loop, together. Also not met: min_phase; the
+model's wake at ss and its jitter estimate (the generator's V-to-I diodes' flicker); band 31 at DAC code 16 at
+1000 MHz at ss (bands.f_b31_c16_mhz, docs/attempts/band31_mid_scale-1.md to -3.md); CI's time. The
 logic goes through the stock OpenROAD flow (flow/run.sh, sky130hd, slow and fast corners on the platform's one
 nominal RC corner, 5% derate; docs/flow.md). The stretch rows duty (48-52 % on three sigma of 20 mismatch samples)
 and standby_power are missed (docs/duty.md).
@@ -113,7 +125,9 @@ signoff/pending.
                   # signoff/pending, and fails unless each verdict is SIGNOFF PASS or SIGNOFF OPEN
 
 How long they take here (8 cores):
-- `make lock`: one core for some 25-32 minutes: 1902 CPU s as the tt, N = 10 run of the clean-clone CI run of
+- `make lock`: one core for some 10-32 minutes: 557 s wall at commit de206cc (`signoff sim signoff/mdll.toml loop
+  --corner tt --at nsel=10`, beside the N = 8 run and four to six other simulations: docs/loop.md, The per-cycle
+  trace); 1902 CPU s as the tt, N = 10 run of the clean-clone CI run of
   f0494cc, among its 47 runs, 24 at a time (docs/ci.md, The runs); 25.5 minutes wall and 1508 CPU s beside six to
   eight other simulations (`signoff sim signoff/mdll.toml loop --corner tt --at nsel=10`, working tree of commit
   036cd14, drawn ring extracted: docs/loop.md). Alone on the idle machine it was timed on the schematic ring only
@@ -133,8 +147,10 @@ The other targets (`CORNER=ss` or `ff` for another corner where a bench takes on
 - `make bench-bank`, `make bench-dacfilter`: the block checks that catch the circuit faults (the drawn band bank's bit weights on the extraction; the DAC filter's time constant)
 - `make bench-bank-drawn`: the band-bank bench in signoff/ring.toml
 - `make injection`: the injection transfer bench at N = 10 (docs/plots/injection_tt.png; docs/injection.md)
+- `make codestep`: the code-step bench, DAC code steps open loop and the ring's period cycle by cycle from the step (docs/codestep.md)
 - `make behavioural`: the loop on behavioural stand-ins (`REAL="count tspc"` takes those blocks as transistors; its deck in build/behavioural/)
 - `make model`: the model bench (block simulations, then the time-step model; docs/model.md)
+- `make model-replay`, `make model-study`, `make plant-measured`: the model on the measured plant: its replay of the tt loop runs, what lock needs, and the measured section of its parameter file (docs/model.md)
 - `make model-params`: the logic bench's plant parameters from the model bench's block simulations at tt (tests/cases/model_params_tt.json)
 - `make logic`: the logic bench, the RTL through cocotb on Icarus closed around the model's plant, then the reset test (docs/logic.md)
 - `make agree`: the agreement bench, the model against the transistors on a DAC code kick at N = 10 (docs/model.md)
