@@ -230,3 +230,11 @@ two thirds of its span in a band, which ring_high and the band rows cannot lose 
 
 Not run: the loop bench since these figures; the what-ifs at ss or ff (but W6 at ss, and the range's two ends
 of W5b and W7: the attempt's record); the optional re-alignment of a lost window.
+
+A second set of what-ifs on the same extraction (injection_phase_reset, attempt 2) gives the range back with the
+mux a tuned stage again (its feedback's stacks starved, both data inputs still buffered), the generator's gain
+x 2.4, stages 2 and 3 m x 1.5 and stage 3 unstarved, and finds what set the slope once the two paths are matched:
+the select latch's clear, which took REF itself while the reference's data gates take it through the buffer. With
+the clear on the buffered reference as well, a four-inverter reference buffer and a clkbuf_16 as the core's
+reference driver, the slope at the flip is -0.03..0.00 at tt; e at the flip and the ends of the clean range are
+in that record, with what was not run (the band, ring and loop benches; ss and ff injection).
