@@ -236,5 +236,6 @@ mux a tuned stage again (its feedback's stacks starved, both data inputs still b
 x 2.4, stages 2 and 3 m x 1.5 and stage 3 unstarved, and finds what set the slope once the two paths are matched:
 the select latch's clear, which took REF itself while the reference's data gates take it through the buffer. With
 the clear on the buffered reference as well, a four-inverter reference buffer and a clkbuf_16 as the core's
-reference driver, the slope at the flip is -0.03..0.00 at tt; e at the flip and the ends of the clean range are
-in that record, with what was not run (the band, ring and loop benches; ss and ff injection).
+reference driver, the slope at the flip is -0.02..+0.02 at tt (Jgc4: e -5.4 ps at the flip), but e at the
+flip is +171.1 ps at ss 125 C and -40.5 ps at ff -40 C, as the reference's unstarved path does not track the
+feedback's starved one; the figures, and what was not run (the band, ring and loop benches), are in that record.

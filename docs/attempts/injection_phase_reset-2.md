@@ -130,6 +130,8 @@ range_high and range_low with 9 % and 12 % margin (1093.7 and 704.5 MHz); 1000 /
 | Jgc3 (clkbuf_16) | band 26 code 16 | -5.4 (-10.5 .. -0.4) | +19.8 | -0.04 .. +0.01 | -0.036 T .. +0.037 T, no bad cycle | -5.3 | +25.2, +25.3 |
 | **Jgc4** (clkbuf_16; Jgc, the chain's third inverter n 0.7 / p 1.4) | band 26 code 16, 1010.5 MHz | **-5.4** (-10.5 .. -0.4) | **-5.4** | **-0.02 .. +0.02** | -0.036 T .. +0.037 T, no bad cycle; at the ends (a second run, three points): -0.119 T injected, -0.158 T classified not injected (e - x -6.9 ps: e follows x), +0.428 T injected (e - x +94.6 ps, after -5.4 ps), no bad cycle | **-4.9** | 0.0, 0.0 |
 | Jgc at the ends (clkbuf_16) | band 26 code 16 | | | | -0.196 T and -0.153 T: classified not injected (no bad cycle; e - x -37.0 and -28.5 ps: e follows x, see below); +0.156, +0.307 and +0.428 T injected, no bad cycle (e - x -19.5, -7.0, +57.3 ps) | -5.9, -6.6, -5.7 at those three | |
+| Jgc4 at ss 125 C (the ss header, 1.71 V; presets by the bench's search) | band 31 code 26, 1013.0 MHz | -4.0 (-11.3 .. +3.2) | **+171.1** | -0.67 .. -0.26 | -0.026 T .. +0.044 T injected, no bad cycle; -0.154 T and -0.057 T not injected (e - x +101 and +137 ps) | -1.0 | +172.2, +178.1 |
+| Jgc4 at ff -40 C (the ff header, 1.89 V; presets by the bench's search) | band 13 code 15, 1004.5 MHz | -7.4 (-15.1 .. +0.3) | -40.5 | -0.15 .. -0.09 | -0.151 T .. +0.043 T, no bad cycle | -5.5 | -33.9, -32.2 |
 
 The clean ranges above are those of the points run (7-9 positions between -0.12 T and +0.1 T); the ends,
 -0.15 T and +0.4 T, were run on Jgc and Jgc4 only (their own rows).
@@ -182,6 +184,11 @@ The clean ranges above are those of the points run (7-9 positions between -0.12 
   low), yet e follows x there (e - x -28.5 and -37.0 ps, no bad cycle): the window opens between REF's crossing and
   the buffered reference's (the chain's delay later, not measured), so the reference is in effect injected. The bench's criterion reads
   the latch at the mux's input, not where the data gates now take the reference.
+- Over the corners Jgc4's e at the flip is -5.4 ps at tt, -40.5 ps at ff -40 C and +171.1 ps at ss 125 C: the
+  reference's path (four unstarved inverters and unstarved stacks) against the feedback's (starved) does not track
+  the corners, and at ss 125 C the select latch's late opening (injection at ss 125 C: the select latch opens after
+  early references) adds to it: e - x rises from +101 to +185 ps over x = -150 .. +44 ps there, and the references
+  at -0.154 T and -0.057 T are not injected. The slope holds at ff (-0.15 .. -0.09), not at ss (-0.67 .. -0.26).
 - The cycles after the injected one are 2.4-5.3 ps short of the free run's near the flip on the variants with the
   reference's stacks unstarved (W8k24s15u3, Ib, Ic, the J variants; W5b's +0.6 ps), within 1.7 ps on those with
   both starved (W9 .. W9d), and 5.4-6.6 ps short on the late side of Jgc and Jgc4: not traced.
@@ -206,22 +213,25 @@ code 0 719.5 / 548.7 MHz at ff -40 / 125 C (10.1 / 31.4 % under 800); spans (PU2
 0 at ff -40 C 19.7 % against a step of 1.0 %, bands 26 and 30 at tt 45.3 and 42.2 % against 3.5 and 4.5 %.
 Against the aims: the injection's targets at tt met near the flip, the three cycles after only just (4.9 ps
 against 5; 5.4 ps at +0.428 T), and the early end not established (-0.158 T read as not injected, above); range_high and range_low met on these points with 3-4 % and 10 % margin; band_overlap's
-condition (span above step + 5 %) met where measured. Missed: band 31 at code 16 at ss (936.5 MHz at 125 C,
+condition (span above step + 5 %) met where measured. Missed: e at the flip at the other corners (+171.1 ps at ss 125 C, -40.5 ps at ff -40 C; the slope at ss
+-0.67 .. -0.26), band 31 at code 16 at ss (936.5 MHz at 125 C,
 band31_mid_scale stays open), and one DAC LSB at the quantizer, some 150 ps at N = 10 in band 26 at tt (9 x 16.7 ps
 a code over codes 0..31) against the ideal 30 and the drawing's 60-137 ps: the gain that gives the range its ratio
 makes the span 42-50 % of a band.
 
 Its cost, not measured: the ring's current (stages m x 1.5, the generator's copies x 2.4), the area (the buffers, the generator's
 copies, the clkbuf_16), the wiring of everything added, mismatch between the two buffers
-(e at the flip moves 27 ps between the third inverter's n 0.7 and n 0.5), and every corner but tt for the injection.
+(e at the flip moves 27 ps between the third inverter's n 0.7 and n 0.5), and the injection's corners (ss 125 C and ff -40 C run once each, above: e at the flip +171.1 and -40.5 ps).
 
 ## What the next attempt should do
 
 1. Run what this record could not, on the same kind of edited copy before any drawing: the band bench (all 32
    bands, both codes, settled; the least span margin and overlap, lsb_q_n10_ps), the ring bench, the injection
-   bench at ss 125 C and ff -40 C (e at the flip follows the feedback's starving while the reference's stacks are
-   unstarved: at ss the feedback is the slower, so e moves; the latch's late opening at ss is untouched), and the
-   loop bench at tt.
+   bench's full sweeps, and the loop bench at tt.
+   Make e track the corners: Jgc4's e at the flip is +171.1 ps at ss 125 C and -40.5 ps at ff -40 C. Both
+   inputs alike (either both starved, with the latch's clear on the buffered reference, not yet tried: W9's slope
+   was measured with the clear on REF itself, or the reference's buffer chain starved from the same VCN / VCP),
+   and the select latch's opening at ss fixed (its set path: the failure's fix, not tried here).
 2. Decide the DAC's gain against the LSB: x 2.4 gives the ratio of the range's two ends (1.44 against 1.25 bare)
    but spans of 42-50 %. Raising the gain of the top bands only (W8t8: the band 24-31 legs x 8 gave band 31 at ss
    928.7 MHz against W8's 876.4, band 0 unchanged) with less on the low bands is the next lever to try, with the
@@ -235,7 +245,7 @@ copies, the clkbuf_16), the wiring of everything added, mismatch between the two
    unstarved; the generator's copies x 2.4; mdll_core: the clkbuf_16), the drawing (layout/ring.py), `make
    extracted`, `make layout-check`, `make bench-bank`, the band, ring, injection and loop benches at every corner.
 
-Not run on any what-if: the band bench, the ring bench, the loop bench, mismatch, the injection at ss or ff, the
+Not run on any what-if: the band bench, the ring bench, the loop bench, mismatch, the injection at ss or ff (but Jgc4's two runs), the
 select latch's opening path at ss (injection at ss 125 C: the select latch opens after early references), the
 injection's early and late ends (-0.15 T, +0.4 T) but on Jgc and Jgc4, the bench's finer sweep across the flip. The speed points are
 single open-loop windows, not the band bench's settled ones.
