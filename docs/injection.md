@@ -238,4 +238,8 @@ the select latch's clear, which took REF itself while the reference's data gates
 the clear on the buffered reference as well, a four-inverter reference buffer and a clkbuf_16 as the core's
 reference driver, the slope at the flip is -0.02..+0.02 at tt (Jgc4: e -5.4 ps at the flip), but e at the
 flip is +171.1 ps at ss 125 C and -40.5 ps at ff -40 C, as the reference's unstarved path does not track the
-feedback's starved one; the figures, and what was not run (the band, ring and loop benches), are in that record.
+feedback's starved one. With both inputs starved and the clear on the buffered reference (W9f) e at the flip is
++4.2 / +32.4 / +4.5 ps at tt / ss 125 C / ff -40 C and the slope -0.30..-0.14 at tt (-0.32..-0.27 at ss and ff),
+band 31 at code 31 1032.7 / 1038.3 MHz at ss 125 / -40 C, band 0 at code 0 713.9 / 541.0 MHz at ff -40 / 125 C
+(open-loop points); the figures, and what was not run (the band, ring and loop benches, the LSB's cost of the
+gain), are in that record.

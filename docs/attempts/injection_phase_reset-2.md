@@ -75,7 +75,8 @@ Edits (each names the variant it starts from):
 | Jgc2 | Jgc, the chain's third inverter n 0.5 / p 1 |
 | Jgc3 | Jgc2, the chain's fourth inverter n 2 / p 4 |
 | Jgc4 | Jgc, the chain's third inverter n 0.7 / p 1.4 |
-
+| W9e | W9c (both inputs starved, the REF buffer n 1 / p 2, n 4 / p 8, the clkbuf_16), the select latch's clear on the REF buffer's output |
+| W9f | W9e, the REF buffer's first inverter n 0.7 / p 1.4 |
 ### Speed and span (open-loop points, MHz)
 
 | | band 31 code 31, ss 125 C | band 31 code 31, ss -40 C | band 0 code 0, ff -40 C | band 0 code 0, ff 125 C | tt: the span in a band, the step to the next | ss 125 / ff -40 |
@@ -102,6 +103,7 @@ Edits (each names the variant it starts from):
 | **PU2** | **1032.8** (code 16: 936.5) | **1040.7** | **719.6** (band 0: 719.6 .. 877.2, 19.7 %, step to band 1 1.0 %) | **548.7** | band 26: 712.3 .. 1129.1, 45.3 %, step 3.5 %; band 30: 835.1 .. 1281.8, 42.2 %, step 4.5 % | 1.44 |
 | TAP | | 1399.3 | **1102.7** | | | 1.27 (ss -40) |
 | W9 | | 1038.5 | | | | |
+| **W9f** (the core's clkbuf_4 in these decks) | **1032.7** | **1038.3** | **713.9** | **541.0** | as PU2 (the same loop devices) | 1.45 |
 | **Jgc4** (the core's clkbuf_4 in these open-loop decks) | **1032.9** | **1040.4** | **719.5** | **548.7** | as PU2 (the loop's devices are PU2's; only the reference's network differs) | 1.44 |
 | limit | at least 1000 | at least 1000 | at most 800 | at most 800 | span above step + 5 % | |
 
@@ -132,6 +134,12 @@ range_high and range_low with 9 % and 12 % margin (1093.7 and 704.5 MHz); 1000 /
 | Jgc at the ends (clkbuf_16) | band 26 code 16 | | | | -0.196 T and -0.153 T: classified not injected (no bad cycle; e - x -37.0 and -28.5 ps: e follows x, see below); +0.156, +0.307 and +0.428 T injected, no bad cycle (e - x -19.5, -7.0, +57.3 ps) | -5.9, -6.6, -5.7 at those three | |
 | Jgc4 at ss 125 C (the ss header, 1.71 V; presets by the bench's search) | band 31 code 26, 1013.0 MHz | -4.0 (-11.3 .. +3.2) | **+171.1** | -0.67 .. -0.26 | -0.026 T .. +0.044 T injected, no bad cycle; -0.154 T and -0.057 T not injected (e - x +101 and +137 ps) | -1.0 | +172.2, +178.1 |
 | Jgc4 at ff -40 C (the ff header, 1.89 V; presets by the bench's search) | band 13 code 15, 1004.5 MHz | -7.4 (-15.1 .. +0.3) | -40.5 | -0.15 .. -0.09 | -0.151 T .. +0.043 T, no bad cycle | -5.5 | -33.9, -32.2 |
+| W9e (clkbuf_16) | band 26 code 16 | -18.2 (-25.6 .. -10.7) | -19.8 | -0.38 .. -0.22 | -0.143 T .. +0.047 T, no bad cycle | +1.1 | -3.7, +0.4 |
+| W9e at ss 125 C (Jgc4's ss presets, not searched again) | band 31 code 26 | -4.0 (-11.3 .. +3.3) | **-4.1** | **-0.22 .. -0.19** | -0.026 T .. +0.018 T, no bad cycle; -0.153 T not injected (e - x -40.7 ps) | +0.9 | -1.5, +1.3 |
+| W9e at ff -40 C (Jgc4's ff presets) | band 13 code 15 | -6.9 (-14.5 .. +0.6) | -13.6 | -0.38 .. -0.30 | -0.149 T .. +0.016 T, no bad cycle (at -0.149 T e - x -134 ps) | +1.9 | -9.1, -4.2 |
+| **W9f** (clkbuf_16) | band 26 code 16 | -18.2 (-25.7 .. -10.8) | **+4.2** | **-0.30 .. -0.14** | -0.143 T .. +0.047 T, no bad cycle | **+0.9** | +21.0, +24.0 |
+| W9f at ss 125 C (Jgc4's ss presets) | band 31 code 26 | -4.0 (-11.3 .. +3.2) | +32.4 | -0.32 .. -0.28 | -0.026 T .. +0.018 T (only these run), no bad cycle | +0.7 | +34.3, +38.6 |
+| W9f at ff -40 C (Jgc4's ff presets) | band 13 code 15 | -6.9 (-14.5 .. +0.6) | +4.5 | -0.38 .. -0.27 | -0.029 T .. +0.016 T (only these run), no bad cycle | +1.6 | +9.1, +13.7 |
 
 The clean ranges above are those of the points run (7-9 positions between -0.12 T and +0.1 T); the ends,
 -0.15 T and +0.4 T, were run on Jgc and Jgc4 only (their own rows).
@@ -189,13 +197,28 @@ The clean ranges above are those of the points run (7-9 positions between -0.12 
   the corners, and at ss 125 C the select latch's late opening (injection at ss 125 C: the select latch opens after
   early references) adds to it: e - x rises from +101 to +185 ps over x = -150 .. +44 ps there, and the references
   at -0.154 T and -0.057 T are not injected. The slope holds at ff (-0.15 .. -0.09), not at ss (-0.67 .. -0.26).
+- Both inputs alike, with the clear on the buffered reference (W9e, W9f: both stacks starved, the REF buffer two
+  inverters): e follows the corners far better than Jgc4's. W9f's e at the flip is +4.2 / +32.4 / +4.5 ps at tt /
+  ss 125 C / ff -40 C (Jgc4: -5.4 / +171.1 / -40.5), the slope -0.30 .. -0.14 / -0.32 .. -0.28 / -0.38 .. -0.27
+  (Jgc4's is flatter at tt, -0.02 .. +0.02, but -0.67 .. -0.26 at ss), and the cycles after within 1.6 ps at every
+  corner (Jgc4: 1.0-5.5 ps). The starved reference's stack keeps some memory, not traced (the slope -0.2 .. -0.4 against
+  Jgc4's 0), but the two paths then share the starving, so e stays within 33 ps over the corners.
 - The cycles after the injected one are 2.4-5.3 ps short of the free run's near the flip on the variants with the
-  reference's stacks unstarved (W8k24s15u3, Ib, Ic, the J variants; W5b's +0.6 ps), within 1.7 ps on those with
-  both starved (W9 .. W9d), and 5.4-6.6 ps short on the late side of Jgc and Jgc4: not traced.
+  reference's stacks unstarved (W8k24s15u3, Ib, Ic, the J variants; W5b's +0.6 ps), within 1.9 ps on those with
+  both starved (W9 .. W9f), and 5.4-6.6 ps short on the late side of Jgc and Jgc4: not traced.
 
-## The best variant: Jgc4
+## The best variants: W9f (over the corners) and Jgc4 (at tt)
 
-On the edited extraction, against the drawing:
+W9f: Jgc4's ring and generator (below), the reference's stacks starved as well (both inputs alike), the REF buffer
+two inverters n 0.7 / p 1.4 then n 4 / p 8, the select latch's clear on its output, the core's clkbuf_16. At tt,
+N = 10, band 26 code 16: x_flip -18.2 ps, e at the flip +4.2 ps, 1 - de/dx -0.30 .. -0.14 within 30 ps of the
+flip (at the target's edge), every point from -0.143 T to +0.047 T injected with no bad cycle (the late end, +0.4
+T, and the early end below -0.143 T not run), the cycles after within 0.9 ps. At ss 125 C (band 31 code 26) e
++32.4 ps, slope -0.32 .. -0.28; at ff -40 C (band 13 code 15) e +4.5 ps, slope -0.38 .. -0.27. Speed: band 31 at
+code 31 1032.7 / 1038.3 MHz at ss 125 / -40 C, band 0 at code 0 713.9 / 541.0 MHz at ff -40 / 125 C. The injection
+targets at tt are met (the slope at its -0.3 edge); at ss e and at ss and ff the slope miss them by a little.
+
+Jgc4, on the edited extraction, against the drawing:
 - the mux: both data inputs behind their own buffers; the feedback's stacks starved (VCP / VCN, as drawn), its
   pull-up's data and select pfets m x 2; the reference's stacks unstarved; the reference's buffer four inverters
   (n 0.5 / p 1, n 2 / p 4, n 0.7 / p 1.4, n 4 / p 8, l = 0.15), the feedback's two (n 2 / p 4, n 8 / p 16, from
@@ -225,6 +248,7 @@ copies, the clkbuf_16), the wiring of everything added, mismatch between the two
 
 ## What the next attempt should do
 
+0. Start from W9f (both inputs alike: e within 33 ps over the corners), not from Jgc4 (flat at tt, e +171 ps at ss).
 1. Run what this record could not, on the same kind of edited copy before any drawing: the band bench (all 32
    bands, both codes, settled; the least span margin and overlap, lsb_q_n10_ps), the ring bench, the injection
    bench's full sweeps, and the loop bench at tt.
