@@ -39,18 +39,18 @@ within the bank bench's 10 % (bits 0 and 1 on larger MIM units for their fixed b
 the stages' pfets at the minimum length and the mux's select latch sized for its drawn wiring, so that the
 reference at the window's centre is injected cleanly again (-0.095 T to +0.51 T at tt, 4.4 ps short at the
 quantizer's flip: docs/injection.md).
-In the clean-clone CI run of f0494cc (the table below), met: the reference-loss flag and the holdover in the loop
-bench; the model's cold start; the logic bench's cases, its case count and its reset test (docs/logic.md); the
-flow's rows. Not measured there: the band rows (range_low, range_high, band_overlap), as the band run at ff -40 C
-was refused (its operating point at DAC code 31 fell back to the pseudo-transient). Since commit 526575b the band
-bench's operating point is its transient's own, with the ring's stopped state held by its .ic (a separate `op` had
-solved the stopped ring free: docs/failures/bands-op-mid-ff.md), and the three band rows are met at all six band
-runs (`signoff sim signoff/mdll.toml bands`, commit 5d18224: range_low at most 704.37 MHz at ff -40 C, range_high
-at least 1061.53 MHz at ss -40 C, band_overlap at least 6.537 % at ff -40 C; docs/bands.md). Since commit 4a65497
-the delta-sigma modulator acts on the integrator's next value, so a sample moves the DAC code one reference edge
-later, not two (docs/logic.md).
-Not met yet, with the reasons in signoff/pending: the transistor loop does not lock within 50 reference cycles,
-so the rows read after lock are unmeasured. What it lacks, measured on the drawn ring's extraction: the injection
+In the clean-clone CI run of 2016c78 (the table below), met: the band rows (range_low, range_high, band_overlap) at
+all six band runs, the band bench's operating point being its transient's own since commit 526575b, with the ring's
+stopped state held by its .ic (a separate `op` had solved the stopped ring free and fallen to the pseudo-transient at
+ff -40 C: docs/failures/bands-op-mid-ff.md); the reference-loss flag and the holdover in the loop bench; the model's
+cold start; the logic bench's cases, its case count and its reset test (docs/logic.md); the flow's rows. Since
+commit 4a65497 the delta-sigma modulator acts on the integrator's next value, so a sample moves the DAC code one
+reference edge later, not two (docs/logic.md, docs/codestep.md); in that run the transistor loop locked at ss, N = 10
+(44 reference cycles; det_jitter 10.7 ps there) and at ff, N = 8 and 10 (55 and 63 cycles, over the 50 of
+lock_corners), but not at tt (the largest injected-cycle error over the last 10 cycles before standby 26.0, 29.8 and
+72.5 ps at N = 8, 9, 10) nor at ss, N = 8 (docs/loop.md, The clean-clone CI run of 2016c78).
+Not met yet, with the reasons in signoff/pending: the transistor loop does not lock within 50 reference cycles at
+every corner, so the rows read after lock are unmeasured there. What it lacks, measured on the drawn ring's extraction: the injection
 is not a phase reset (the phase map's slope at the quantizer's flip, 1 - de/dx, is -0.995 to -0.635 at tt, and
 references are injected cleanly only from -0.095 T: docs/injection.md; what-ifs that meet it at tt cost the ring
 its top speed at ss: docs/attempts/injection_phase_reset-1.md); one DAC LSB is 37.6-137 ps at the quantizer at
@@ -68,7 +68,7 @@ and standby_power are missed (docs/duty.md).
 ## Results
 
 <!-- RESULTS BEGIN (written by scripts/readme_results.py) -->
-Made by `CI=true bash .ci/run on a clean clone (make test)` at commit f0494cc (the whole `signoff run signoff/mdll.toml`); every status is
+Made by `CI=true bash .ci/run on a clean clone (make test)` at commit 2016c78 (the whole `signoff run signoff/mdll.toml`); every status is
 signoff's own. 'Netlist': 'extracted ring' is the drawn ring's extraction (mdll_ring: mux, stages, band
 bank and generator, layout/ring.py) with the schematics of the other blocks (circuits/, with their
 estimated wire loads); the model rows come from the Python time-step model on this corner's block
@@ -76,28 +76,28 @@ simulations (jitter: an estimate from device noise); 'RTL' the logic's simulatio
 
 | row | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|---|
-| range_low | lowest frequency: slowest band at the lowest DAC code | at most 800 |  | MHz |  |  |  | not measured | extracted ring |
-| range_high | highest frequency: fastest band at the highest DAC code | at least 1000 |  | MHz |  |  |  | not measured | extracted ring |
-| band_overlap | least overlap of any two adjacent bands, (f_max of band k - f_min of band k+1) / f_min of band k+1 | at least 5 |  | % |  |  |  | not measured | extracted ring |
+| range_low | lowest frequency: slowest band at the lowest DAC code | at most 800 | 704.37 | MHz | ff temp=-40 | 267.26 | 704.37 | met on the schematic | extracted ring |
+| range_high | highest frequency: fastest band at the highest DAC code | at least 1000 | 1061.5 | MHz | ss temp=-40 | 1061.5 | 1870.1 | met on the schematic | extracted ring |
+| band_overlap | least overlap of any two adjacent bands, (f_max of band k - f_min of band k+1) / f_min of band k+1 | at least 5 | 6.5374 | % | ff temp=-40 | 6.5374 | 24.579 | met on the schematic | extracted ring |
 | lock_typical | reference cycles from the start (preset codes, ring a quarter period off) until the injected cycle's period error stays within 15 ps | at most 50 |  | cycles |  |  |  | not measured | extracted ring |
 | lock_corners | the same lock at every corner, at both ends of the multiplication | at most 50 |  | cycles |  |  |  | not measured | extracted ring |
 | relock | reference cycles from injection re-enable after wake until the injected cycle's period error stays within 15 ps | at most 12 |  | cycles |  |  |  | not measured | extracted ring |
 | det_jitter | reference-rate deterministic jitter after lock, before trim: peak-to-peak spread of the output periods over 20 reference cycles | at most 30 |  | ps |  |  |  | not measured | extracted ring |
-| min_phase | shortest high or low phase at the output, as a share of the nominal period, through standby entry, wake and reference loss | at least 40 | 21.35 | % | ss nsel=10 | 21.35 | 38.765 | missed on the schematic | extracted ring |
-| refloss_flag | nominal reference periods from the last reference edge until reference loss is flagged | at most 4 | 3.7336 | cycles | tt nsel=8 | 3.1216 | 3.7336 | met on the schematic | extracted ring |
-| holdover | largest output frequency error on frozen codes after reference loss, as a share of N times the reference | at most 3 | 1.9499 | % | ss nsel=10 | 0.36763 | 1.9499 | met on the schematic | extracted ring |
+| min_phase | shortest high or low phase at the output, as a share of the nominal period, through standby entry, wake and reference loss | at least 40 | 6.1899 | % | ss nsel=8 | 6.1899 | 41.591 | missed on the schematic | extracted ring |
+| refloss_flag | nominal reference periods from the last reference edge until reference loss is flagged | at most 4 | 3.9401 | cycles | ss nsel=8 | 3.067 | 3.9401 | met on the schematic | extracted ring |
+| holdover | largest output frequency error on frozen codes after reference loss, as a share of N times the reference | at most 3 | 1.3851 | % | tt nsel=8 | 0.1964 | 1.3851 | met on the schematic | extracted ring |
 | power | supply power while locked at 1.0 GHz, output buffer and logic's analog interface included | at most 12 |  | mW |  |  |  | not measured | extracted ring |
-| standby_power | supply power in standby | at most 50 | 221.71 | uW | tt nsel=10 | 221.71 | 221.71 | missed on the schematic (stretch) | extracted ring |
-| cold_start | power-up to lock, band search included, worst of N = 8, 9 and 10 | at most 20 | 9.51 | us | tt | 9.16 | 9.51 | met on the schematic | model (block simulations with the extracted ring) |
-| wake | standby release to lock on retained codes, worst of N = 8, 9 and 10 | at most 1 | 1.6075 | us | ss | 0.54751 | 1.6075 | missed on the schematic | model (block simulations with the extracted ring) |
+| standby_power | supply power in standby | at most 50 | 221.81 | uW | tt nsel=10 | 221.81 | 221.81 | missed on the schematic (stretch) | extracted ring |
+| cold_start | power-up to lock, band search included, worst of N = 8, 9 and 10 | at most 20 | 9.41 | us | tt | 8.41 | 9.41 | met on the schematic | model (block simulations with the extracted ring) |
+| wake | standby release to lock on retained codes, worst of N = 8, 9 and 10 | at most 1 | 1.4675 | us | ss | 0.53751 | 1.4675 | missed on the schematic | model (block simulations with the extracted ring) |
 | jitter | integrated rms jitter, 100 kHz to 50 MHz, at 1.0 GHz: an estimate from device noise (.noise and impulse-sensitivity runs), not a noise simulation | at most 8 | 21.619 | ps | tt | 21.619 | 21.619 | missed on the schematic | model (block simulations with the extracted ring) |
 | model_agreement | the model's settling time after a phase step against the transistors', as a share of the transistors'; the step is in the quantizer's phase error (the phase the ring gathers over its N-1 free-running cycles), made by a DAC code kick | at most 20 |  | % |  |  |  | not measured | extracted ring, and the model |
 | duty | output duty cycle under mismatch, ring and buffer bench | at least 48, at most 52 | 39.071 | % | tt, 3sigma of 20 samples | 39.071 | 47.909 | missed on the schematic (stretch) | extracted ring |
 | logic_failures | failed cases of the self-checking bench that closes the logic's loops around the model, a calibration that can't succeed among them | at most 0 | 0 | cases | tt | 0 | 0 | met | RTL |
 | logic_cases | self-checking cases run: cold start with band search, wake, standby, reference loss, lock detection, a failed calibration | at least 6 | 22 | cases | tt | 22 | 22 | met | RTL |
 | reset_unknown | output bits unknown after reset, Icarus reset test | at most 0 | 0 | bits | tt | 0 | 0 | met | RTL |
-| flow_setup | worst setup slack of the routed logic at the slow and fast corners, 5% derate | at least 0 | 0.1268 | ns | tt | 0.1268 | 0.1268 | met | routed logic |
-| flow_hold | worst hold slack of the routed logic at the slow and fast corners, 5% derate | at least 0 | 0.1089 | ns | tt | 0.1089 | 0.1089 | met | routed logic |
+| flow_setup | worst setup slack of the routed logic at the slow and fast corners, 5% derate | at least 0 | 0.3116 | ns | tt | 0.3116 | 0.3116 | met | routed logic |
+| flow_hold | worst hold slack of the routed logic at the slow and fast corners, 5% derate | at least 0 | 0.0889 | ns | tt | 0.0889 | 0.0889 | met | routed logic |
 | flow_violations | detailed-route DRC and antenna violations of the routed logic | at most 0 | 0 | markers | tt | 0 | 0 | met | routed logic |
 | flow_derate | on-chip derate that the flow's timing applied, early and late, on cells and nets | at least 5 | 5 | % | tt | 5 | 5 | met | routed logic |
 <!-- RESULTS END -->
@@ -132,10 +132,13 @@ How long they take here (8 cores):
   eight other simulations (`signoff sim signoff/mdll.toml loop --corner tt --at nsel=10`, working tree of commit
   036cd14, drawn ring extracted: docs/loop.md). Alone on the idle machine it was timed on the schematic ring only
   (25.5 minutes, docs/loop.md).
-- `make test`: some 82-93 minutes in the last three clean-clone runs (`CI=true bash .ci/run` in a fresh clone,
-  empty HOME): some 4930 s at commit f0494cc (red: the band run at ff -40 C refused), 4950 s at 3253da9 and 5559 s
-  at 16e4d8a (green, both verdicts SIGNOFF OPEN). That is over the 3600 s this project holds itself to
-  (signoff/pending, ci_time); the runs and where their time goes: docs/ci.md.
+- `make test`: 2467 s (41 minutes) in the clean-clone run of 2016c78 (`CI=true bash .ci/run` in a fresh clone,
+  empty HOME, 8 cores; docs/ci.md, The runs), 13,202 CPU s in its 21 command runs; some 82-93 minutes in the three
+  clean-clone runs before it: some 4930 s at commit f0494cc (red: the band run at ff -40 C refused; 31,121 CPU s in
+  the same 21 runs, so that machine gave some 2.4 times fewer simulations a second, or the work was larger there:
+  CPU seconds compare only on one host), 4950 s at 3253da9 and 5559 s at 16e4d8a (green, both verdicts SIGNOFF
+  OPEN). The specification's aim is 1800 s (signoff/pending, ci_time); the runs and where their time goes:
+  docs/ci.md.
 
 The other targets (`CORNER=ss` or `ff` for another corner where a bench takes one; typical by default):
 - `make signoff`: both configurations whole, the drawn ring's beside the IP's, both verdicts and signoff/pending (make test's last step; docs/ci.md, How the work is scheduled)

@@ -474,3 +474,33 @@ cycles (the 5 others within 7 ps of the flip). The same at N = 10 (`--at nsel=10
 720 s wall beside the model's study runs): every injected-cycle error the same, lock_final_error_ps 54.5711,
 final_code_mean 14.4266, preset_minus_final_code = 1.55; its EARLY differs from the derived one in 18 of 139 cycles
 (the loop's flip lies further from the quantizer's clock edge at N = 10: The time-step model, The measured plant).
+
+## The clean-clone CI run of 2016c78
+
+`CI=true bash .ci/run` on a fresh clone of commit 2016c78 (make test; 8 cores, empty HOME; the drawn ring's merged
+extraction, the other blocks schematics; docs/ci.md, The runs). The first whole run with the delta-sigma modulator on
+the integrator's next value (commit 4a65497: a sample moves the DAC code at the next reference edge, one edge sooner
+than before; docs/logic.md) and the per-cycle trace. The loop bench's figures, from each run folder's command.log:
+
+| run | lock_cycles | largest injected-cycle error, last 10 cycles before standby (ps) | dj_pp_ps | min_phase_pct | relock_cycles | refloss_cycles | holdover_pct | preset - final code |
+|---|---|---|---|---|---|---|---|---|
+| tt, N = 8 | not locked | 26.01 | | 39.77 | | 3.731 | 1.385 | 2.25 |
+| tt, N = 9 | not locked | 29.81 | | (not read at N = 9) | | | | 1.5 |
+| tt, N = 10 | not locked | 72.51 | | 27.75 | | 3.705 | 1.013 | 1.85 |
+| ss, N = 8 | not locked | 66.40 | | 6.19 | 12 | 3.940 | 0.196 | 1.25 |
+| ss, N = 10 | 44 | | 10.71 | 16.56 | | 3.067 | 1.102 | 2.0 |
+| ff, N = 8 | 55 | | | 33.07 | | 3.696 | 0.501 | 0.8 |
+| ff, N = 10 | 63 | | | 41.59 | | 3.685 | 0.809 | 1.7 |
+
+Against the clean-clone CI run of f0494cc (the modulator's register still in the path), where no run locked: the
+loop now locks at ss, N = 10 within lock_corners' 50 cycles and at ff, N = 8 and 10 after it; at tt the error over the
+last 10 cycles is smaller at N = 8 and 9 (26.0 and 29.8 against 32.8 and 40.3 ps) and larger at N = 10 (72.5
+against 54.6 ps). power_mw is printed only at ss, N = 10 (3.27 mW; the row is read at tt, N = 10). The agreement
+bench's transistor loop locked before its kick at ss (44 cycles) but the kick's response (a peak of 2.19 ps against a
+baseline spread of 1.11 ps) was too small to be read as a step; at tt and ff it was not locked before the kick.
+
+min_phase at ss, N = 8 fell to 6.19 % (21.69 % in the run of f0494cc): a CKOUT high phase of 77.4 ps at 1206.09 ns,
+four reference cycles after INJ rose again on the wake (INJ at 1170.36 ns): the ring's rise at 1205.709 ns fell again
+at 1206.019 ns, the reference (its source edge at 1205.23 ns) having come on the window's early side, where it takes
+back the RING rise in flight (docs/injection.md; docs/failures/loop-wake-early-reference-runt.md). Read from the run
+folder's loop.txt (CKOUT, RING, REF, EN, RUN, INJ), not traced further.
