@@ -188,6 +188,10 @@ Cut since the run of 05d82a5, each measured on one bench at one corner against t
 
 In short, newest first (each run is described below); every one before 2016c78 is over the 3600 s this project
 holds itself to (signoff/pending, ci_time: docs/attempts/ci_time-1.md to -3.md):
+- daa0e6f (2016c78's code, docs and pending reasons since): **1819 s**, green, on the idle machine (the IP's
+  `signoff run` 1781 s; 12,603 CPU s in its 21 command runs; every run ended by 1761 s, 27 % of its budget); every
+  figure of the loop, band and model runs the same to the digit as 2016c78's; verdicts OPEN and PASS, faults
+  caught.
 - 2016c78: **2467 s**, green (signoff/mdll.toml SIGNOFF OPEN, signoff/ring.toml SIGNOFF PASS, faults 3 of 3 and 1
   of 1); 13,202 CPU s in its 21 command runs, every run ended by 2408 s (37 % of its 6600 s budget). Its time does not
   compare with the runs below: this machine is faster (the loop deck of commit de206cc at tt, N = 10 took 550 CPU s
