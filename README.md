@@ -134,7 +134,7 @@ How long they take here (8 cores):
   (25.5 minutes, docs/loop.md).
 - `make test`: 1819 s (30 minutes) in the clean-clone run of daa0e6f on the idle machine, 2467 s in that of 2016c78
   beside five other simulations (`CI=true bash .ci/run` in a fresh clone,
-  empty HOME, 8 cores; docs/ci.md, The runs), 13,202 CPU s in its 21 command runs; some 82-93 minutes in the three
+  empty HOME, 8 cores; docs/ci.md, The runs; 12,603 and 13,202 CPU s in their 21 command runs); some 82-93 minutes in the three
   clean-clone runs before it: some 4930 s at commit f0494cc (red: the band run at ff -40 C refused; 31,121 CPU s in
   the same 21 runs, so that machine gave some 2.4 times fewer simulations a second, or the work was larger there:
   CPU seconds compare only on one host), 4950 s at 3253da9 and 5559 s at 16e4d8a (green, both verdicts SIGNOFF
