@@ -32,7 +32,8 @@ CORNER ?= tt
 CONFIG := signoff/mdll.toml
 # The logic, every module of mdll_ctrl (one module a file); the wrapper rtl/mdll_wrap.v goes first to vlnggen.
 RTL := rtl/mdll_integrator.sv rtl/mdll_dsm.sv rtl/mdll_sync.sv rtl/mdll_rst_sync.sv rtl/mdll_graycnt.sv \
-       rtl/mdll_watchdog.sv rtl/mdll_lockdet.sv rtl/mdll_bandsearch.sv rtl/mdll_regs.sv rtl/mdll_ctrl.sv
+       rtl/mdll_watchdog.sv rtl/mdll_lockdet.sv rtl/mdll_bandsearch.sv rtl/mdll_regs.sv rtl/mdll_winwatch.sv \
+       rtl/mdll_ctrl.sv
 COSIM := build/cosim/mdll_wrap.so
 BLOCKS := ring tspc count dac bias buf bank dacfilter
 

@@ -70,6 +70,10 @@ RECOVER = 12 + math.ceil(1 / STEP_WAKE) + HALVINGS_WAKE * LIMIT_CYCLE + LOCK_DET
 
 S_BIAS, S_SEARCH, S_DACSET, S_START, S_CLOSE, S_TRACK, S_HOLD = 0, 1, 2, 3, 4, 5, 6
 S_SB_INJOFF, S_SB_STOP, S_STANDBY, S_WAKE, S_FAIL = 7, 8, 9, 10, 11
+S_RE_INJOFF, S_RE_STOP = 12, 13
+MISS_RUN, RESTART_MAX = 2, 2      # mdll_winwatch: misses in a row that restart the ring; restarts before the band search
+RESTOP_CYCLES = 2                 # mdll_ctrl: RUN's low edges in the watch's restart
+FAR_STEP = 0.96                   # window_refind_n10: the ring's frequency step, out of the boost's and the capture's hold
 
 
 class Rec:
@@ -279,12 +283,151 @@ def check_pins(rec):
     bad = [t for t in times if rec.value_at("run", t) != rec.value_at("cnt_rstb", t)]
     if bad:
         why.append(f"cnt_rstb differs from run at {bad[:3]} ps")
+    why += check_watch_quiet(rec)
     ctrl = (manual << 2) | nsel
     t_out = ps(rtl_loop.WRITE_FROM + 1)
     bad = [(t, v) for t, v in rec.changes("rdata") if (v != 0 if t < t_out else v != ctrl)]
     if bad or rec.value_at("rdata", math.inf) != ctrl:
         why.append(f"rdata not 0 in reset and CTRL's {ctrl:#04x} after it (address 0): {bad[:3]}")
     return why
+
+
+def watch_allowed_from(rec):
+    """The first cycle from which the window watch may restart the ring: a phase that can lose the window (the
+    counter's upset, the reference's stop, the lock detector's slipping step, window_refind's step); None when the
+    case has none."""
+    ks = [m["k"] for m in rec.marks
+          if "counter_skip" in m or str(m.get("ref", "")).startswith("stop") or m.get("name") in ("slip", "far")]
+    return min(ks) if ks else None
+
+
+def check_watch_quiet(rec):
+    """The window watch never fires where the window holds the reference: no RE_INJOFF or RE_STOP before a phase
+    that can lose the window (a cold start, a wake, the drift and the captured 1% step among them)."""
+    k_from = watch_allowed_from(rec)
+    fired = [t for t, v in rec.changes("state") if v in (S_RE_INJOFF, S_RE_STOP)]
+    bad = [t for t in fired if k_from is None or t < ps(k_from)]
+    if bad:
+        return [f"the window watch restarted the ring at cycle {cyc(bad[0]):.1f}, where no phase had lost the window"]
+    return []
+
+
+def check_window_lost(rec, params, nsel, locked=True):
+    """The lost window. locked (window_lost_n10): locked, the counter is upset by one state (its window one ring
+    cycle early, the reference edge outside it). Not locked (window_lost_start_n10): the counter is upset by three
+    states at the cold start's injection request, so that the first windows of the acquisition open and close before
+    their reference edges (the transistor case of benches/realign.py). The window-hit samples must miss; the watch
+    restarts the ring at the MISS_RUN-th miss that it reads (RE_INJOFF MISS_RUN cycles after the first missed edge
+    that it watches: from LOOP_DELAY - 1 edges after the request; each sample is read one edge after it is taken),
+    INJ falling before RUN, RUN low for RESTOP_CYCLES edges and rising while REF is low; then INJ again, a window
+    injected again within the restart's own bound (the watch's cycles, RE_INJOFF, RE_STOP, START and the
+    acquisition's bound), the lock flag again, the windows injection-locked after it, and one restart only."""
+    why, info = [], []
+    law = RingLaw(params)
+    m_skip = next(m for m in rec.marks if "counter_skip" in m)
+    m_lock = rec.marks[rec.marks.index(m_skip) + 1]
+    k_s = m_skip["k"]
+    hits = rec.col["hit"]
+    if locked:
+        if not rec.col["lock"][k_s - 1]:
+            return ["not locked when the counter was upset"], info
+        if not all(hits[k_s - 20:k_s]):
+            why.append(f"window-hit misses while locked before the upset: {hits[k_s - 20:k_s]}")
+        k_watch = k_s
+    else:
+        t_req = rec.first("state", S_CLOSE)
+        if t_req is None:
+            return ["no injection request"], info
+        k_watch = max(k_s, int(round(cyc(t_req))) + LOOP_DELAY - 1)
+    k_miss = next((k for k in range(k_watch, len(hits)) if not hits[k]), None)
+    if k_miss is None:
+        return why + ["no window-hit miss after the upset: the case did not lose the window"], info
+    t_re = rec.first("state", S_RE_INJOFF, ps(k_s))
+    if t_re is None:
+        return why + ["the watch did not restart the ring after the window was lost"], info
+    k_re = cyc(t_re)
+    info.append(f"first watched miss at cycle {k_miss} ({k_miss - k_s} after the upset), RE_INJOFF at {k_re:.1f}")
+    if k_re > k_miss + MISS_RUN + 0.01:
+        why.append(f"RE_INJOFF at cycle {k_re:.1f}, more than {MISS_RUN} cycles after the first miss at {k_miss}")
+    if not all(not h for h in hits[k_miss:k_miss + MISS_RUN]):
+        why.append(f"the watch fired without {MISS_RUN} misses in a row: {hits[k_miss:k_miss + MISS_RUN]}")
+    t_inj0 = rec.first("inj", 0, t_re)
+    t_run0 = rec.first("run", 0, t_re)
+    t_run1 = rec.first("run", 1, t_run0) if t_run0 is not None else None
+    t_inj1 = rec.first("inj", 1, t_run1) if t_run1 is not None else None
+    if None in (t_inj0, t_run0, t_run1, t_inj1):
+        return why + [f"the restart's pins did not follow (INJ low {t_inj0}, RUN low {t_run0}, RUN high {t_run1}, "
+                      f"INJ high {t_inj1})"], info
+    if not t_inj0 < t_run0 < t_run1 < t_inj1:
+        why.append("the restart's order is not INJ low, RUN low, RUN high, INJ high")
+    low = cyc(t_run1 - t_run0)
+    info.append(f"RUN low for {low:.2f} cycles")
+    if abs(low - RESTOP_CYCLES) > 0.01:
+        why.append(f"RUN low for {low:.2f} cycles, not {RESTOP_CYCLES}")
+    if round(cyc(t_run1) * 2) % 2 != 1:
+        why.append(f"RUN rose at cycle {cyc(t_run1):.2f}, not on REF's falling edge (REF low)")
+    injected = [w for w in rec.windows if w[0] > t_run1 * 1e-12 and w[2]]
+    if not injected:
+        return why + ["no window injected after the restart"], info
+    k_resume = injected[0][0] / T_REF
+    k_hit = next((k for k in range(int(cyc(t_inj1)) + 1, len(hits)) if hits[k]), None)
+    band = rec.value_at("band", t_re)
+    base = rec.value_at("dac", t_run1)
+    bound = MISS_RUN + 1 + RESTOP_CYCLES + 1 + acquisition_bound(law, params, nsel, band, base)
+    info.append(f"window on the reference again (first hit read) at cycle {k_hit}, {None if k_hit is None else k_hit - k_miss} "
+                f"after the first miss; injection resumes at cycle {k_resume:.1f}, {k_resume - k_miss:.1f} after it "
+                f"(bound {bound})")
+    if k_resume - k_miss > bound:
+        why.append(f"injection resumed {k_resume - k_miss:.1f} cycles after the first miss, past the bound {bound}")
+    restarts = [t for t, v in rec.changes("state", ps(k_s)) if v == S_RE_INJOFF]
+    if len(restarts) != 1:
+        why.append(f"{len(restarts)} restarts after the upset, not one")
+    t_lock = rec.first("lock", 1, t_re)
+    if t_lock is None or not m_lock.get("reached"):
+        return why + [f"no lock flag within {m_lock.get('max')} cycles of the upset"], info
+    info.append(f"lock again at cycle {cyc(t_lock):.1f} ({cyc(t_lock) - k_s:.1f} after the upset)")
+    why += check_injected(rec, t_lock * 1e-12, info)
+    return why, info
+
+
+def check_window_refind(rec, params, nsel):
+    """A window that a restart cannot hold (window_refind_n10): locked, the ring's frequency steps by FAR_STEP, out of
+    what the acquisition's boost and the capture hold, so each restart's window is lost again before the loop closes.
+    The watch restarts the ring RESTART_MAX times, then (at the next loss, the loop not closed since) starts again from
+    the band search (state BIAS, as CTRL.recal), which finds the band and code anew: the lock flag again within the
+    cold start's bound from that restart, the windows injection-locked after it."""
+    why, info = [], []
+    law = RingLaw(params)
+    m_step = next(m for m in rec.marks if m.get("name") == "far")
+    m_lock = rec.marks[rec.marks.index(m_step) + 1]
+    k0 = m_step["k"]
+    if not rec.col["lock"][k0 - 1]:
+        return ["not locked at the step"], info
+    t_bias = rec.first("state", S_BIAS, ps(k0))
+    restarts = [t for t, v in rec.changes("state", ps(k0)) if v == S_RE_INJOFF and (t_bias is None or t < t_bias)]
+    info.append(f"{len(restarts)} restarts at cycles {[round(cyc(t), 1) for t in restarts]}")
+    if len(restarts) != RESTART_MAX:
+        why.append(f"{len(restarts)} restarts before the band search again, not {RESTART_MAX}")
+    if t_bias is None:
+        return why + ["the logic did not start again from the band search"], info
+    k_bias = cyc(t_bias)
+    info.append(f"band search again from cycle {k_bias:.1f} ({k_bias - k0:.1f} after the step)")
+    if restarts and k_bias - cyc(restarts[-1]) > RESTOP_CYCLES + 2 + LOOP_DELAY + MISS_RUN + 8:
+        why.append(f"BIAS {k_bias - cyc(restarts[-1]):.1f} cycles after the last restart: more than its one acquisition's "
+                   "watch")
+    if any(v for t, v in rec.changes("lock", t_bias) if t < t_bias):
+        why.append("lock high at the band search's restart")
+    t_lock = rec.first("lock", 1, t_bias)
+    if t_lock is None or not m_lock.get("reached"):
+        return why + [f"no lock flag within {m_lock.get('max')} cycles of the step"], info
+    band = rec.value_at("band", t_lock)
+    bound = cold_bound(law, params, nsel, band)
+    info.append(f"band {band}; lock again at cycle {cyc(t_lock):.1f}, {cyc(t_lock) - k_bias:.1f} after the band search's "
+                f"restart (bound {bound:.0f})")
+    if cyc(t_lock) - k_bias > bound:
+        why.append(f"lock {cyc(t_lock) - k_bias:.1f} cycles after the band search's restart, past the cold bound {bound:.0f}")
+    why += check_injected(rec, t_lock * 1e-12, info)
+    return why, info
 
 
 def check_injected(rec, t_from, info, share=0.9):
@@ -622,8 +765,20 @@ def check_lockdet(rec, params, nsel):
         why.append(f"lock not high at the slipping step's cycle {k0} although its wait ended on the flag")
     else:
         first = next((s for s in slips if k0 <= s < k1), None)
-        if first is None:
-            why.append("no slip after the step outside the capture range: the count is not exercised")
+        t_watch = rec.first("state", S_RE_INJOFF, ps(k0))
+        k_watch = None if t_watch is None else int(cyc(t_watch))
+        if k_watch is not None and k_watch < k1 and (first is None or k_watch <= first):
+            # the window watch saw the window lose the reference before the DIV count slipped: the ring is
+            # restarted (loop_on falls, and lock with it) before the count can see a slip. The count's rule at
+            # slips is tests/rtl/tb_units.sv's (a DIV that slips at 14 rates), and check_lockdet_rules judges any
+            # slip a record holds.
+            low = next((k for k in range(k0, k1) if not lock[k]), None)
+            info.append(f"slip: the window watch restarted the ring {k_watch - k0} cycles after the step, before any "
+                        f"DIV slip; lock low {None if low is None else low - k0} cycles after the step")
+            if low is None or low > k_watch + 1:
+                why.append(f"lock not low at the window watch's restart (cycle {k_watch})")
+        elif first is None:
+            why.append("no slip and no window-watch restart after the step outside the capture range")
         else:
             low = next((k for k in range(first, k1) if not lock[k]), None)
             n_slips = sum(1 for s in slips if k0 <= s < k1)
@@ -691,6 +846,19 @@ def sims():
                     [(f"reference_loss_{level}_n10", lambda r, p, level=level: check_refloss(r, p, 2, level)),
                      (f"reference_return_{level}_n10", lambda r, p, level=level: check_recovery(r, p, 2, level))]))
     out.append(("lockdet_n10", "lockdet", [("lock_detect_n10", lambda r, p: check_lockdet(r, p, 2))]))
+    case = {"params": PARAMS, "scale": 1.0, "nsel": 2, "settle": SETTLE,
+            "phases": [{"until": "lock", "max": COLD_MAX}, {"cycles": 100}, {"name": "upset", "counter_skip": 1},
+                       {"until": "lock", "max": 400}, {"cycles": AFTER}]}
+    out.append(("window_lost_n10", case, [("window_lost_n10", lambda r, p: check_window_lost(r, p, 2))]))
+    case = {"params": PARAMS, "scale": 1.0, "nsel": 2, "settle": SETTLE,
+            "phases": [{"until": "inj", "max": COLD_MAX}, {"name": "upset", "counter_skip": 3},
+                       {"until": "lock", "max": 400}, {"cycles": AFTER}]}
+    out.append(("window_lost_start_n10", case,
+                [("window_lost_start_n10", lambda r, p: check_window_lost(r, p, 2, locked=False))]))
+    case = {"params": PARAMS, "scale": 1.0, "nsel": 2, "settle": SETTLE,
+            "phases": [{"until": "lock", "max": COLD_MAX}, {"cycles": 100}, {"name": "far", "disturb_by": FAR_STEP, "cycles": 40},
+                       {"until": "lock", "max": COLD_MAX}, {"cycles": AFTER}]}
+    out.append(("window_refind_n10", case, [("window_refind_n10", lambda r, p: check_window_refind(r, p, 2))]))
     for side, nsel in (("under", 0), ("over", 2)):
         out.append((f"calfail_{side}", f"calfail_{side}_{nsel}",
                     [(f"cal_fail_reference_{side}_every_band", lambda r, p, side=side, nsel=nsel: check_calfail(r, p, nsel, side))]))

@@ -640,15 +640,16 @@ def loop_deck(corner, n, band, code, t_stop, t_max, shift_at=None, shift=0.0, pr
     lines += smooth_step("kick", vdd, kick_at)
     # the reset is released between reference edges, smoothly (no source breakpoint)
     lines.append(f"b_rstn rstn 0 v = {vdd / 2:.4f}*(1 + tanh((time - {T_RESET:.6e})/50e-12))")
-    # Analog to digital: the logic's inputs. EARLY and DIV come through kit buffers (their loads).
+    # Analog to digital: the logic's inputs. EARLY, DIV and HIT come through kit buffers (their loads).
     lines += mb.logic_loads()
     din = ["ref", "div_l", "rstn", "early_l", "stby", "nsel0", "nsel1", "manual", "pb0", "pb1", "pb2", "pb3",
-           "pb4", "pc0", "pc1", "pc2", "pc3", "pc4", "ps0", "ps1", "ps2", "ps3", "ps4", "kick"]
-    # d_cosim takes a vector's nodes most significant bit first: din[23] ... din[0]
+           "pb4", "pc0", "pc1", "pc2", "pc3", "pc4", "ps0", "ps1", "ps2", "ps3", "ps4", "kick", "hit_l"]
+    # d_cosim takes a vector's nodes most significant bit first: din[24] ... din[0], dout[23] ... dout[0]
+    msb_in = list(range(len(din) - 1, -1, -1))
     msb = list(range(23, -1, -1))
-    lines.append("a_in [" + " ".join(din[i] for i in msb) + "] [" + " ".join(f"din{i}" for i in msb) + "] adc_in")
+    lines.append("a_in [" + " ".join(din[i] for i in msb_in) + "] [" + " ".join(f"din{i}" for i in msb_in) + "] adc_in")
     lines.append(f".model adc_in adc_bridge(in_low={0.5 * vdd:.4f} in_high={0.5 * vdd:.4f} rise_delay=10e-12 fall_delay=10e-12)")
-    lines.append("a_logic [" + " ".join(f"din{i}" for i in msb) + "] [" + " ".join(f"dout{i}" for i in msb) + "] logic")
+    lines.append("a_logic [" + " ".join(f"din{i}" for i in msb_in) + "] [" + " ".join(f"dout{i}" for i in msb) + "] logic")
     lines.append(f'.model logic d_cosim(simulation="{cosim_library()}" delay=10e-12)')
     lines.append("a_out [" + " ".join(f"dout{i}" for i in msb) + "] [" + " ".join(f"dl{i}" for i in msb) + "] dac_out")
     lines.append(f".model dac_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1e-15 t_rise=50e-12 t_fall=50e-12)")
@@ -969,6 +970,10 @@ def dj_pacer_decision(corner, n, t_first, t_check, dj_from, t_sb):
 def main(corner=None):
     corner = corner or mb.Corner.from_environment()
     n = nsel_from_environment(corner)
+    if corner.params.get("lost"):
+        # the lost-window case (benches/realign.py): the reference starts outside the select window
+        import realign
+        return realign.main(corner, n)
     target = n * mb.F_REF
     t_nom = 1 / target
     folder = corner.folder

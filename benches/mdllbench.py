@@ -170,14 +170,15 @@ def static_inputs(vdd, levels):
 
 def core_instance():
     """The core, with the nets named as the benches probe them (ckout, div and early at this level)."""
-    return ["xcore vdd 0 ref ckout en run inj rstb n0 n1 d0 d1 d2 d3 d4 b0 b1 b2 b3 b4 early div mdll_core"]
+    return ["xcore vdd 0 ref ckout en run inj rstb n0 n1 d0 d1 d2 d3 d4 b0 b1 b2 b3 b4 early div hit mdll_core"]
 
 
 def logic_loads():
-    """The logic reads EARLY and DIV through kit buffers: the same load in open-loop runs."""
+    """The logic reads EARLY, DIV and HIT through kit buffers: the same load in open-loop runs."""
     return [
         "xbuf_early early 0 0 vdd vdd early_l sky130_fd_sc_hd__buf_2",
         "xbuf_div div 0 0 vdd vdd div_l sky130_fd_sc_hd__buf_2",
+        "xbuf_hit hit 0 0 vdd vdd hit_l sky130_fd_sc_hd__buf_2",
     ]
 
 

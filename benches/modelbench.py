@@ -87,7 +87,7 @@ def band_bits(ports):
 
 def core_inputs(ports):
     """The core's digital inputs, the pins a bench drives through kit buffers."""
-    skip = {"VDD", "VSS", "REF", "CKOUT", "EARLY", "DIV"}
+    skip = {"VDD", "VSS", "REF", "CKOUT", "EARLY", "DIV", "HIT"}
     return [port.lower() for port in ports if port.upper() not in skip]
 
 

@@ -11,14 +11,22 @@
 *   mdll_count  RING, RSTB, N1 N0, INJ -> SEL (its state window gated by INJ), DIV (RING/N for the logic)
 *   mdll_tspc   CLK = refi, D = RING -> EARLY (the one-bit phase quantizer)
 *   mdll_buf    RING -> CKOUT (into the serializer's clock input)
+*   xhit        a second mdll_tspc, CLK = refi, D = sel -> HIT: the window-hit sample, 1 when the reference's
+*               rising edge fell inside the counter's SEL window. The logic counts the samples that miss while
+*               injection is on and restarts the ring through the reference when the window has lost it
+*               (rtl/mdll_ctrl.sv, RE_INJOFF and RE_STOP). In lock SEL rises some 0.7 T before the reference
+*               edge and falls some 0.3 ns after the ring edge that the reference makes, so the sample sits far
+*               from both of SEL's edges. Its D is one near-minimum gate pair (about 2 fF on sel), its clock
+*               about 2 fF on refi.
 * INJ enables injection inside the counter (it once gated SEL with a kit and2_4 here, whose 180 ps moved both
 * window edges late: docs/failures/count-inj-gate-delay.md).
 * The core's own nets that benches probe: xcore.ring, xcore.vctrl, xcore.sel (the counter's window), xcore.refi.
-* ngspice names a port by the net outside, so CKOUT, DIV and EARLY are probed at the bench's level.
+* ngspice names a port by the net outside, so CKOUT, DIV, EARLY and HIT are probed at the bench's level.
 *
-* Ports: VDD VSS REF CKOUT EN RUN INJ RSTB N0 N1 D0 D1 D2 D3 D4 B0 B1 B2 B3 B4 EARLY DIV
+* Ports: VDD VSS REF CKOUT EN RUN INJ RSTB N0 N1 D0 D1 D2 D3 D4 B0 B1 B2 B3 B4 EARLY DIV HIT
+*   (HIT added after DIV: the window-hit sample for the logic's window watch)
 * Needs the kit's standard-cell netlist (sky130_fd_sc_hd.spice) and the six leaf blocks.
-.subckt mdll_core VDD VSS REF CKOUT EN RUN INJ RSTB N0 N1 D0 D1 D2 D3 D4 B0 B1 B2 B3 B4 EARLY DIV
+.subckt mdll_core VDD VSS REF CKOUT EN RUN INJ RSTB N0 N1 D0 D1 D2 D3 D4 B0 B1 B2 B3 B4 EARLY DIV HIT
 * the reference's input buffer (kit clkbuf_4): one sharp edge for the mux's reference input (about 35 fF of gate)
 * and the quantizer's clock, so both see the same edge; a bench's inverter straight into the mux gave 300 ps edges
 xrefbuf REF VSS VSS VDD VDD refi sky130_fd_sc_hd__clkbuf_4
@@ -28,6 +36,8 @@ xring VDD VSS refi sel RUN EN vctrl vbn vbp B0 B1 B2 B3 B4 ring mdll_ring
 xcount VDD VSS ring RSTB N0 N1 INJ sel DIV mdll_count
 xtspc VDD VSS refi ring EARLY mdll_tspc
 xbuf VDD VSS ring CKOUT mdll_buf
+* the window-hit sample: SEL at the buffered reference's rising edge
+xhit VDD VSS refi sel HIT mdll_tspc
 * estimated wire loads of the nets that run between blocks
 cw_ring ring VSS 6f
 cw_vctrl vctrl VSS 4f

@@ -50,6 +50,9 @@ set_input_delay -min $in_min -clock REF $data_inputs
 # 0.22 ns (fall) at the ss corner on the schematic (bench tspc, signoff sim ... tspc --corner ss at bf8ccba);
 # twice that for a layout's wiring, and 0.5 ns of wire to the logic, is 1.0 ns late.
 set_input_delay -max 1.0 -clock REF [get_ports early]
+# hit is the Q of a second mdll_tspc in the core (the window-hit sample, clocked by the same buffered reference):
+# the same cell and wiring, the same bound.
+set_input_delay -max 1.0 -clock REF [get_ports hit]
 set_output_delay -max $out_max -clock REF [all_outputs]
 set_output_delay -min $out_min -clock REF [all_outputs]
 # DIV's flag ref_lost reaches inj, dac, lock and ref_lost through one gate each (mdll_ctrl) and must be at the

@@ -364,7 +364,7 @@ def top(info, corner, stdcells, levels, run_step, title, options="method=trap kl
             nets.append("0")
         elif upper == "REF":
             nets.append("ref")
-        elif upper in ("CKOUT", "EARLY", "DIV"):
+        elif upper in ("CKOUT", "EARLY", "DIV", "HIT"):
             nets.append(upper.lower())
         elif upper in inputs:
             if upper not in levels:
@@ -386,11 +386,13 @@ def top(info, corner, stdcells, levels, run_step, title, options="method=trap kl
     for net in extra_core:
         nets.append(probe_of.get(net.lower(), f"t_{net.lower()}"))
     lines.append("xcore " + " ".join(nets) + " mdll_core_x")
-    # loads: the serializer's clock input on CKOUT, the logic's buffers on EARLY and DIV
+    # loads: the serializer's clock input on CKOUT, the logic's buffers on EARLY, DIV and HIT (when the core has it)
     lines += ["cwire_ckout ckout 0 30f"]
     lines += [f"xload{k} ckout 0 0 0 vddb vddb qload{k} sky130_fd_sc_hd__dfxtp_1" for k in range(4)]
     lines += ["xbuf_early early 0 0 vdd vdd early_l sky130_fd_sc_hd__buf_2",
               "xbuf_div div 0 0 vdd vdd div_l sky130_fd_sc_hd__buf_2"]
+    if any(port.upper() == "HIT" for port in info.core.ports):
+        lines += ["xbuf_hit hit 0 0 vdd vdd hit_l sky130_fd_sc_hd__buf_2"]
 
     def top_net(ring_net):
         if ring_net.lower() == info.nodes[-1].lower():

@@ -30,6 +30,10 @@ k T_REF, falling edges at k T_REF + T_REF / 2, each present unless a stop remove
                    the next rising edge at t0 + timeout + T
   injected period  P = (next rising edge) - t0 - T, against T_REF / N (the lock criterion's figure:
                    the injected cycle's period error P + T - T_REF / N)
+  window-hit       mdll_core's HIT flop: 1 when REF's rising edge t_ref falls inside SEL, the window state gated by
+                   INJ, which opens SEL_DELAY after the rising edge that enters state 10000 and closes SEL_DELAY
+                   after the window's edge t0, or after the injected reference edge when that comes later (the
+                   ring's edge then follows the reference); RUN = 0 (the counter's reset) closes it at once
   quantizer        Q = 1 (early) when RING is high at t_ref + offset_q (the D-CLK offset at which Q flips),
                    RING high from each rising edge until half a period before the next one (so a window that
                    waits for a late reference or its time-out keeps RING high the longer); a stopped ring
@@ -50,6 +54,9 @@ LOWEST_RHO = 0.2      # the ring's frequency law is not extrapolated below this 
 # Today's analog behaviour of the ring's mux and the select counter, as named constants
 COUNTER_RESET_STATE = 0b00011     # q1..q5 as bits 0..4: q1 = q2 = 1, q3..q5 = 0 (state 11000)
 START_THROUGH_REFERENCE = True    # RUN rising with REF low: the ring's first edge is REF's next rising edge
+SEL_DELAY = 0.3e-9                # SEL's edges after the RING rising edges that move the counter in and out of its
+                                  # window state (clock buffers, flop, NAND3 and inverter: 0.26 ns to q2's change in
+                                  # the loop bench's phase probe at tt, N = 10, and the gate after it)
 
 
 class RingLaw:
@@ -243,6 +250,8 @@ class Plant:
         self.div = 1                   # DIV = NOT q3: high in the reset state
         self.windows = []
         self.period = math.nan
+        self.sel_open = None           # when the present window state opened SEL (None: not in the window state)
+        self.sel_spans = []            # the last few SEL spans (open, close), INJ aside
 
     # ------------------------------------------------------------------ VCTRL
     def vctrl(self, t):
@@ -340,6 +349,7 @@ class Plant:
             self.rises = []
             self.state = COUNTER_RESET_STATE      # RSTB = RUN: the counter held in reset
             self.period = math.nan
+            self._sel_close(t)
         rising = run and not self.run
         self.run = run
         if run and en and not self.running and (rising or self.start_at is None):
@@ -425,6 +435,14 @@ class Plant:
                     else:
                         nxt = t0 + self.timeout + period
                         self.windows.append(Window(t0, nxt - t0 - t_nominal, False, True))
+        if window:
+            last = self.windows[-1] if self.windows and self.windows[-1].t0 == t0 else None
+            t_r = None
+            if last is not None and last.injected:
+                t_r = last.t_ref if last.t_ref is not None else self._injected_ref(t0)
+            self._sel_close(max(t0, t_r) + SEL_DELAY if t_r is not None else t0 + SEL_DELAY)
+        if is_window(self.state):
+            self.sel_open = t0 + SEL_DELAY
         self.rises.append((t0, nxt - period / 2))      # RING high from t0 until half a period before its next rise
         if len(self.rises) > 4:
             self.rises.pop(0)
@@ -436,6 +454,36 @@ class Plant:
             self.div = 0
             return Event(t0, "div_fall")
         return None
+
+    # ------------------------------------------------------------------ the window-hit sample
+    def _sel_close(self, t):
+        if self.sel_open is not None:
+            self.sel_spans.append((self.sel_open, max(t, self.sel_open)))
+            self.sel_spans = self.sel_spans[-4:]
+        self.sel_open = None
+
+    def _injected_ref(self, t0):
+        rises = [t for t, level in self.ref.edges(t0 - self.open_share * self.period, t0 + self.timeout) if level == 1]
+        return rises[0] if rises else None
+
+    def hit(self, t_ref):
+        """mdll_core's HIT at a reference edge t_ref (the plant advanced past t_ref, as for early): 1 when INJ is on
+        and the edge falls inside a SEL span, or SEL is open since before it."""
+        if not self.inj:
+            return 0
+        if any(a < t_ref < b for a, b in self.sel_spans):
+            return 1
+        return int(self.sel_open is not None and self.sel_open < t_ref)
+
+    def skip(self, states=1):
+        """The select counter moved on by `states` extra states at once (an upset): its window comes that many
+        ring cycles earlier."""
+        for _ in range(int(states)):
+            self.state = counter_next(self.state, self.nsel)
+        if not is_window(self.state):
+            self.sel_open = None
+        elif self.sel_open is None:
+            self.sel_open = self.t
 
     # ------------------------------------------------------------------ the quantizer
     def early(self, t_ref):

@@ -43,8 +43,9 @@ from model.plant import T_REF, Plant, Reference  # noqa: E402
 PINS = ("dac", "band", "en", "run", "inj", "lock", "ref_lost", "cal_fail", "state", "rdata", "n0", "n1", "cnt_rstb")
 # the plant's columns of each cycle's row, after the pins: the quantizer's decision driven in the cycle, whether
 # the ring runs, VCTRL, the ring's period, the frequency factor of a disturbance, and the DIV rising edges in the
-# reference period that ends at the row's REF rising edge (1 in every period while the ring is injection-locked)
-PLANT = ("early", "running", "vctrl", "period", "disturb", "div_rises")
+# reference period that ends at the row's REF rising edge (1 in every period while the ring is injection-locked), and
+# the window-hit sample driven in the cycle (plant.hit)
+PLANT = ("early", "running", "vctrl", "period", "disturb", "div_rises", "hit")
 # internal nets of mdll_ctrl recorded each cycle (for reading a record, not checked against the pins)
 PROBES = ("loop_on", "at_final", "u_lockdet.n_cyc", "u_lockdet.n_early", "u_lockdet.n_good", "acc")
 EARLY_DELAY = 100e-12          # mdll_tspc's clock-to-output, about 100 ps
@@ -55,7 +56,8 @@ WRITE_FROM = 3                 # first cycle whose register write the logic take
                                # at REF's second rising edge after RESET_RELEASE (edge 3); a write driven in
                                # cycle k is taken at edge k + 1
 RTL = ["mdll_integrator.sv", "mdll_dsm.sv", "mdll_sync.sv", "mdll_rst_sync.sv", "mdll_graycnt.sv",
-       "mdll_watchdog.sv", "mdll_lockdet.sv", "mdll_bandsearch.sv", "mdll_regs.sv", "mdll_ctrl.sv"]
+       "mdll_watchdog.sv", "mdll_lockdet.sv", "mdll_bandsearch.sv", "mdll_regs.sv", "mdll_winwatch.sv",
+       "mdll_ctrl.sv"]
 
 
 class CaseError(RuntimeError):
@@ -98,6 +100,7 @@ class Loop:
         self.cycles = []            # per REF cycle: [k] + PINS + PLANT + PROBES (the record's "pins" names them)
         self.changes = []           # (t_ps, pin, value)
         self.early = 1
+        self.hit = 0
         self.standby = 0
         self.standby_next = None
         self.kick = 0
@@ -170,6 +173,7 @@ class Loop:
         dut.ref_clk.value = 0
         dut.div_clk.value = 0
         dut.early.value = 1
+        dut.hit.value = 0
         dut.standby_req.value = 0
         dut.kick.value = 0
         dut.strap_nsel.value = self.nsel
@@ -204,8 +208,10 @@ class Loop:
         if ref.rise_present(k):
             self.early = self.plant.early(t_k)
             dut.early.value = self.early
+            self.hit = self.plant.hit(t_k)
+            dut.hit.value = self.hit
         snapshot += [self.early, int(self.plant.running), self.plant.vctrl(self.plant.t), self.plant.period,
-                     self.plant.disturb, div_rises] + [self._probe(name) for name in PROBES]
+                     self.plant.disturb, div_rises, self.hit] + [self._probe(name) for name in PROBES]
         if self.standby_next is not None or self.kick_next is not None or self.write_next is not None \
                 or self.writing:
             await self._to(t_k + STANDBY_PHASE)
@@ -265,6 +271,8 @@ async def run_case(dut, case):
       {"disturb": f, "cycles": n}     the ring's frequency is multiplied by f from now on (then n cycles)
       {"disturb_by": f, "cycles": n}  the ring's frequency factor is multiplied by f (then n cycles)
       {"ramp": r, "cycles": n}        for n cycles the ring's frequency factor grows by r a cycle
+      {"counter_skip": s}             the select counter moves on by s extra states at once (an upset: its
+                                      window s ring cycles early)
     Returns the record."""
     params = load_params(case["params"], case.get("scale", 1.0))
     nsel, settle = int(case["nsel"]), int(case["settle"])
@@ -302,6 +310,8 @@ async def run_case(dut, case):
                 plant.disturb *= float(phase["disturb_by"])
             for _ in range(int(phase.get("cycles", 0))):
                 await loop.cycle()
+        elif "counter_skip" in phase:
+            plant.skip(int(phase["counter_skip"]))
         elif "cycles" in phase:
             for _ in range(int(phase["cycles"])):
                 await loop.cycle()

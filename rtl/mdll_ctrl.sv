@@ -18,6 +18,9 @@
 //                  reset on the second REF rising edge after rst_n rises; the DIV domain on the second
 //                  DIV rising edge after both rst_n and run_q (RUN's REF rising-edge flop) are high.
 //   early          the quantizer's decision from mdll_tspc (1 = ring early); read at REF rising edges
+//   hit            the window-hit sample from mdll_core's HIT: SEL sampled by a TSPC flop on the buffered
+//                  reference's rising edge (1 = that reference edge fell inside the select window); read at
+//                  REF rising edges, one edge after it is taken, as early is
 //   standby_req    standby request from the link controller, asynchronous (two-flop synchronised
 //                  inside), ORed with CTRL.standby
 //   kick           test input, asynchronous (two-flop synchronised to REF inside): on its rising edge,
@@ -76,6 +79,17 @@
 //  10 WAKE     on release: en = 1, wait SETTLE cycles, then START (run = 1 on the retained codes),
 //              CLOSE and TRACK as above
 //  11 FAIL     cal_fail = 1, run = 0, inj = 0; left by CTRL.recal or reset
+//  12 RE_INJOFF the window was lost (below): injection request off (INJ = 0 at the next falling edge)
+//  13 RE_STOP  run = 0 for RESTOP_CYCLES edges (the ring stops at its fixed phase, the counter is reset), then
+//              START (run = 1 while REF is low: the ring's first edge on REF's rise, the counter's first window
+//              on the next reference edge), CLOSE and TRACK as after a wake, on the retained codes
+//   The window watch (CLOSE and TRACK, while the samples are the integrator's: loop_ready): the hit input
+//   says whether the reference edge fell inside the counter's SEL window. In lock every reference edge is
+//   injected, so inside its window (SEL closes after the ring edge that the reference made). A window that
+//   misses the reference edge MISS_RUN = 2 samples in a row has lost the reference: the ring then runs free,
+//   the quantizer reads the free ring's own edge, and nothing else brings the window back (the bang-bang loop
+//   can balance on a free edge: docs/failures/logic-wrong-edge.md); the sequencer then restarts the ring
+//   through the reference (RE_INJOFF, RE_STOP, START), the path of a wake without the bias's gating.
 //   CTRL.recal (any state) restarts at BIAS with the integrator to be preset again.
 //   Manual mode (CTRL.manual): BIAS -> START directly, band = MBAND, integrator preset to MCODE.
 //   A standby request is acted on in TRACK (after a cold start or a wake has closed the loop); in
@@ -158,12 +172,14 @@
 module mdll_ctrl #(
     parameter int LOOP_DELAY = 3,   // REF edges from the injection request to the first integrator update
     parameter int DAC_SETTLE = 32,  // REF cycles for the DAC's filter after the search sets the start code
-    parameter int KICK = 4          // reset value of KICK.amount: LSB added to the DAC code by a kick
+    parameter int KICK = 4,         // reset value of KICK.amount: LSB added to the DAC code by a kick
+    parameter int RESTOP_CYCLES = 2 // REF edges with run = 0 when the window watch restarts the ring
 ) (
     input  logic       ref_clk,
     input  logic       div_clk,
     input  logic       rst_n,
     input  logic       early,
+    input  logic       hit,
     input  logic       standby_req,
     input  logic       kick,
     input  logic [1:0] strap_nsel,
@@ -200,7 +216,9 @@ module mdll_ctrl #(
     S_SB_STOP   = 4'd8,
     S_STANDBY   = 4'd9,
     S_WAKE      = 4'd10,
-    S_FAIL      = 4'd11
+    S_FAIL      = 4'd11,
+    S_RE_INJOFF = 4'd12,
+    S_RE_STOP   = 4'd13
   } state_t;
 
   // ---------------------------------------------------------------- resets
@@ -301,8 +319,10 @@ module mdll_ctrl #(
   logic       cal_fail_q;
   logic       loop_on;    // the integrator is enabled
   logic       stuck_st;   // a state code that the sequencer never uses
+  logic       realign;    // the window watch: the window has missed the reference MISS_RUN samples in a row
+  logic       refind;     // with realign: RESTART_MAX restarts have not let the loop close (band search again)
 
-  assign stuck_st = (st > S_FAIL);
+  assign stuck_st = (st > S_RE_STOP);
 
   always_ff @(posedge ref_clk or negedge rst_ref_n) begin
     if (!rst_ref_n) begin
@@ -314,7 +334,7 @@ module mdll_ctrl #(
       warm       <= 1'b0;
       cal_fail_q <= 1'b0;
       bs_start   <= 1'b0;
-    end else if (recal || stuck_st) begin
+    end else if (recal || stuck_st || refind) begin
       st         <= S_BIAS;
       cnt        <= 8'd0;
       run_q      <= 1'b0;
@@ -364,6 +384,9 @@ module mdll_ctrl #(
           if (lost_s) begin
             st    <= S_HOLD;
             inj_r <= 1'b0;
+          end else if (realign) begin
+            st    <= S_RE_INJOFF;
+            inj_r <= 1'b0;
           end else if (loop_on) st <= S_TRACK;
         end
         S_TRACK: begin
@@ -373,7 +396,22 @@ module mdll_ctrl #(
           end else if (stby) begin
             st    <= S_SB_INJOFF;
             inj_r <= 1'b0;
+          end else if (realign) begin
+            st    <= S_RE_INJOFF;
+            inj_r <= 1'b0;
           end
+        end
+        S_RE_INJOFF: begin
+          st    <= S_RE_STOP;
+          run_q <= 1'b0;
+          cnt   <= 8'd0;
+        end
+        S_RE_STOP: begin
+          if (cnt >= 8'(RESTOP_CYCLES - 1)) begin
+            st    <= S_START;
+            run_q <= 1'b1;
+            cnt   <= 8'd0;
+          end else cnt <= cnt + 8'd1;
         end
         S_HOLD: begin
           if (!lost_s) begin
@@ -443,6 +481,20 @@ module mdll_ctrl #(
     end
     assign loop_ready = inj_r && (&inj_pipe);
   end
+
+  // The window watch (mdll_winwatch). hit at an edge is the sample of the edge before (as early): with loop_ready
+  // the sample's window lay wholly after INJ reached the pin (INJ rises at the falling edge after the request; the
+  // samples the watch reads are those the integrator takes, from the request's edge + 2). Misses are counted in
+  // CLOSE (the acquisition: a window that the boosted ring walks past its reference, or one that a restart could not
+  // bring onto it) and TRACK, never while the reference is lost (the REF domain does not clock then; lost_s stops
+  // the count when it returns). realign: MISS_RUN misses in a row; refind: with it, RESTART_MAX restarts in a row
+  // that did not let the loop close. In lock every sample is a hit (the injected edge closes SEL after the
+  // reference edge), so the watch never fires there.
+  logic watch;
+  assign watch = loop_ready && !lost_s && ((st == S_CLOSE) || (st == S_TRACK));
+  mdll_winwatch u_winwatch (
+      .clk(ref_clk), .rst_n(rst_ref_n), .en(watch), .hit(hit), .closed(loop_on), .lost(realign), .give_up(refind)
+  );
 
   // Acquisition (every close: a cold start, a wake, the reference's return): INJ on, the integrator not yet
   // enabled, the DAC on the base code (the start code, or the held code once warm) plus BOOST, so that the
@@ -531,7 +583,7 @@ module mdll_ctrl #(
       ack_q   <= 1'b0;
     end else begin
       tight_q <= (st == S_START) || (st == S_CLOSE) || (st == S_TRACK) || (st == S_HOLD) ||
-                 (st == S_SB_INJOFF);
+                 (st == S_SB_INJOFF) || (st == S_RE_INJOFF);
       ack_q   <= lost_s && !inj_r && !inj_q;
     end
   end

@@ -1,16 +1,16 @@
 // mdll_wrap: co-simulation wrapper of mdll_ctrl for ngspice's d_cosim (Verilator, built by vlnggen).
 //
-// Why one input vector and one output vector: vlnggen builds the port table from the Verilated class,
+// Why one input vector (25 bits) and one output vector (24 bits): vlnggen builds the port table from the Verilated class,
 // where Verilator may reorder ports; a single vector each way keeps the bit order fixed.
 // Why a .v file: vlnggen names its library after the first *.v argument, so `make cosim` runs
 //   ngspice vlnggen ../../rtl/mdll_wrap.v ../../rtl/<every module of mdll_ctrl>.sv
 // in build/cosim/ and gets build/cosim/mdll_wrap.so.
 //
-// Node order in the deck: d_cosim's k-th input node drives din[23-k], and its k-th output node is
+// Node order in the deck: d_cosim's k-th input node drives din[24-k], and its k-th output node is
 // dout[23-k] (the shim maps index 0 to the vector's MSB). So a deck lists both vectors MSB first:
-//   a_ctrl [din23 din22 ... din0] [dout23 dout22 ... dout0] mdll_ctrl_model
+//   a_ctrl [din24 din23 ... din0] [dout23 dout22 ... dout0] mdll_ctrl_model
 //
-// din[23:0]
+// din[24:0]
 //   [0]      ref_clk        REF (100 MHz)
 //   [1]      div_clk        DIV from mdll_count
 //   [2]      rst_n          active-low reset
@@ -24,6 +24,7 @@
 //   [23]     kick           test input: on its rising edge (synchronised to REF), for one REF cycle while
 //                           the loop is closed, the DAC code is the delta-sigma's plus KICK.amount LSB
 //                           (4 at reset), saturating at 31 (mdll_ctrl header); 0 in normal use
+//   [24]     hit            the window-hit sample (mdll_core's HIT: SEL at the buffered reference's rising edge)
 // dout[23:0]
 //   [4:0]    dac            DAC code D4..D0
 //   [9:5]    band           B4..B0
@@ -50,7 +51,7 @@
 // reset only acts on the REF edges it sees while rst_n is low). The REF domain leaves reset on the
 // second REF rising edge after rst_n rises; RUN then rises strap_settle + 1 REF edges later.
 module mdll_wrap (
-    input  wire [23:0] din,
+    input  wire [24:0] din,
     output wire [23:0] dout
 );
   wire [4:0] dac, band;
@@ -63,6 +64,7 @@ module mdll_wrap (
       .div_clk     (din[1]),
       .rst_n       (din[2]),
       .early       (din[3]),
+      .hit         (din[24]),
       .standby_req (din[4]),
       .kick        (din[23]),
       .strap_nsel  (din[6:5]),

@@ -60,6 +60,8 @@ CORE_PINS = [
     ("B0..B4", "in", "band code of the switched-MIM band bank (B4 the MSB; band 0 the slowest)"),
     ("EARLY", "out", "the one-bit phase quantizer's decision at REF's rising edge (1: ring early)"),
     ("DIV", "out", "RING divided by N from the select counter: the logic's second clock"),
+    ("HIT", "out", "the window-hit sample at REF's rising edge (1: the edge fell inside the select window); the logic "
+                   "restarts the ring when the window has missed the reference twice in a row"),
 ]
 
 

@@ -563,3 +563,60 @@ def code_mean_before(rows, t_to, cycles=20):
     if len(chosen) < cycles:
         raise MeasureError(f"{len(chosen)} reference cycles before {t_to * 1e9:.1f} ns, {cycles} needed")
     return float(np.mean(chosen))
+
+
+def window_hits(ref_rises, sel_windows):
+    """For each reference rising edge, whether it falls inside a SEL window (start < t < end): the window-hit
+    sample that mdll_core's HIT flop takes. ref_rises and the windows must each be in time order; a window
+    whose end is not after its start is garbled input."""
+    ref_rises = np.asarray(ref_rises, float)
+    if ref_rises.ndim != 1 or np.any(np.diff(ref_rises) <= 0):
+        raise MeasureError("reference edges must be a one-dimensional array in increasing time order")
+    starts = np.asarray([w[0] for w in sel_windows], float)
+    ends = np.asarray([w[1] for w in sel_windows], float)
+    if np.any(ends <= starts) or np.any(np.diff(starts) <= 0) or np.any(starts[1:] < ends[:-1]):
+        raise MeasureError("SEL windows must be (start, end) pairs with end after start, in order, not overlapping")
+    hits = np.zeros(len(ref_rises), bool)
+    if len(starts) == 0:
+        return hits
+    index = np.searchsorted(starts, ref_rises, side="left") - 1     # the last window that starts before the edge
+    valid = index >= 0
+    hits[valid] = ref_rises[valid] < ends[index[valid]]
+    hits[valid] &= ref_rises[valid] > starts[index[valid]]
+    return hits
+
+
+def realign_figures(ref_rises, sel_windows, run_falls, t_from, hold=10):
+    """The lost-window case's figures, from the reference's rising edges, the SEL windows and RUN's falls.
+
+    Cycles are counted on the reference edges from t_from (k = 0 the first edge at or after t_from: the first that
+    a window should hold once injection is on). lost_cycle: the first k whose edge misses every window (None:
+    never lost). realign_cycle: the k of the last reference edge before RUN's first fall after the lost edge (the
+    logic's restart; None: no restart). resume_cycle: the first k after that fall from which `hold` edges in a row
+    each fall inside a window (None: injection did not resume within the record). restarts: RUN's falls after
+    t_from. Returns a dict, with hits (the window-hit of every edge from k = 0)."""
+    if hold < 1:
+        raise MeasureError("hold must be at least one edge")
+    ref_rises = np.asarray(ref_rises, float)
+    edges = ref_rises[ref_rises >= t_from]
+    if len(edges) == 0:
+        raise MeasureError("no reference edge at or after t_from")
+    hits = window_hits(edges, sel_windows)
+    run_falls = np.sort(np.asarray(run_falls, float))
+    out = {"hits": hits, "lost_cycle": None, "realign_cycle": None, "resume_cycle": None,
+           "restarts": int(np.sum(run_falls > t_from))}
+    misses = np.nonzero(~hits)[0]
+    if len(misses) == 0:
+        return out
+    lost = int(misses[0])
+    out["lost_cycle"] = lost
+    falls = run_falls[run_falls > edges[lost]]
+    if len(falls) == 0:
+        return out
+    t_fall = float(falls[0])
+    out["realign_cycle"] = int(np.nonzero(edges < t_fall)[0][-1])
+    for k in range(out["realign_cycle"] + 1, len(edges) - hold + 1):
+        if edges[k] > t_fall and hits[k:k + hold].all():
+            out["resume_cycle"] = k
+            break
+    return out

@@ -522,3 +522,82 @@ def test_dj_window_broken_finds_the_first_known_bad_cycle_in_the_window():
     late = errors[:2] + [(610.5e-9, math.inf)]
     assert loop.dj_window_broken(late, 611.5e-9, dj_from, t_nom) is None
     assert loop.dj_window_broken(late, 614e-9, dj_from, t_nom) == (610.5e-9, math.inf)
+
+
+# ---------------------------------------------------------------- the lost-window case (window_hits, realign_figures)
+
+def test_window_hits_known_answer_and_edges_outside():
+    # windows of 1 ns ending 0.3 ns after each reference edge at k * 10 ns; edge 3 falls before its window opens,
+    # edge 4 after its window has closed
+    refs = np.arange(6) * 10e-9 + 100e-9
+    windows = [(r - 0.7e-9, r + 0.3e-9) for r in refs]
+    windows[3] = (refs[3] + 0.2e-9, refs[3] + 1.2e-9)       # opens after the edge
+    windows[4] = (refs[4] - 1.5e-9, refs[4] - 0.5e-9)       # closed before it
+    hits = m.window_hits(refs, windows)
+    assert hits.tolist() == [True, True, True, False, False, True]
+    # a window edge exactly at the reference edge is not a hit (start < t < end)
+    assert m.window_hits([1e-9], [(1e-9, 2e-9)]).tolist() == [False]
+    assert m.window_hits([1e-9], []).tolist() == [False]
+
+
+def test_window_hits_garbled_input_fails():
+    with pytest.raises(m.MeasureError):
+        m.window_hits([2e-9, 1e-9], [(0.5e-9, 1.5e-9)])              # edges out of order
+    with pytest.raises(m.MeasureError):
+        m.window_hits([1e-9], [(1.5e-9, 0.5e-9)])                    # a window's end before its start
+    with pytest.raises(m.MeasureError):
+        m.window_hits([1e-9], [(0.5e-9, 2e-9), (1e-9, 3e-9)])        # overlapping windows
+
+
+def realign_case(lost_at=2, realign_after=2, down=2, resume_after=3, k_total=30, t_ref=10e-9):
+    """A synthetic run: windows hold the reference edges, lose them from lost_at, RUN falls realign_after edges
+    later, the ring is stopped `down` edges (no window), then windows hold the edges again from resume_after
+    edges after the restart."""
+    refs = 50e-9 + np.arange(k_total) * t_ref
+    windows, falls = [], []
+    k_fall = lost_at + realign_after - 1
+    k_back = k_fall + down + resume_after
+    for k, r in enumerate(refs):
+        if k < lost_at or k >= k_back:
+            windows.append((r - 0.7e-9, r + 0.3e-9))
+        elif k < k_fall + 1:
+            windows.append((r + 2.0e-9, r + 3.0e-9))                 # the window a few ring cycles off
+        elif k >= k_fall + 1 + down:
+            windows.append((r - 3.0e-9, r - 2.0e-9))
+    falls.append(refs[k_fall] + 5e-9)
+    return refs, windows, falls
+
+
+def test_realign_figures_known_answer():
+    refs, windows, falls = realign_case()
+    got = m.realign_figures(refs, windows, falls, refs[0], hold=10)
+    assert got["lost_cycle"] == 2
+    assert got["realign_cycle"] == 3          # RUN falls in the cycle of edge 3
+    assert got["resume_cycle"] == 8
+    assert got["restarts"] == 1
+    # counted from a later t_from the cycles move with it (a swapped origin would not)
+    later = m.realign_figures(refs, windows, falls, refs[1], hold=10)
+    assert later["lost_cycle"] == 1 and later["resume_cycle"] == 7
+
+
+def test_realign_figures_never_lost_no_restart_no_resume():
+    refs = 50e-9 + np.arange(20) * 10e-9
+    held = [(r - 0.7e-9, r + 0.3e-9) for r in refs]
+    got = m.realign_figures(refs, held, [], refs[0])
+    assert got["lost_cycle"] is None and got["realign_cycle"] is None and got["resume_cycle"] is None
+    # lost and never restarted: no realign, no resume
+    lost = held[:5] + [(r + 2e-9, r + 3e-9) for r in refs[5:]]
+    got = m.realign_figures(refs, lost, [], refs[0])
+    assert got["lost_cycle"] == 5 and got["realign_cycle"] is None and got["resume_cycle"] is None
+    # restarted, but the windows come back for fewer edges than hold before the record ends: no resume
+    refs, windows, falls = realign_case(k_total=15)
+    got = m.realign_figures(refs, windows, falls, refs[0], hold=10)
+    assert got["realign_cycle"] == 3 and got["resume_cycle"] is None
+
+
+def test_realign_figures_bad_input_fails():
+    refs, windows, falls = realign_case()
+    with pytest.raises(m.MeasureError):
+        m.realign_figures(refs, windows, falls, refs[-1] + 1e-9)      # no edge after t_from
+    with pytest.raises(m.MeasureError):
+        m.realign_figures(refs, windows, falls, refs[0], hold=0)

@@ -35,7 +35,7 @@ module tb_reset;
   logic [3:0] state;
 
   mdll_ctrl dut (
-      .ref_clk(ref_clk), .div_clk(div_clk), .rst_n(rst_n), .early(early), .standby_req(standby_req), .kick(kick),
+      .ref_clk(ref_clk), .div_clk(div_clk), .rst_n(rst_n), .early(early), .hit(1'b1), .standby_req(standby_req), .kick(kick),
       .strap_nsel(strap_nsel), .strap_manual(strap_manual), .strap_band(strap_band),
       .strap_code(strap_code), .strap_settle(strap_settle), .we(we), .addr(addr), .wdata(wdata),
       .rdata(rdata), .dac(dac), .band(band), .en(en), .run(run), .inj(inj), .cnt_rstb(cnt_rstb),

@@ -67,6 +67,19 @@ Call t0 the RING rising edge, every N-th, that the reference edge lines up with,
 - DIV = RING / N clocks the logic. N1 N0 = 00, 01, 10 give N = 8, 9, 10. RSTB=0 resets the counter. The logic
   raises INJ and RUN on REF's falling edge.
 
+## Window-hit sample (mdll_core's HIT: a second mdll_tspc)
+- CLK = refi (the reference edge the mux and the quantizer see), D = the counter's SEL. HIT = 1 when SEL was high at
+  REF's rising edge: the edge fell inside the window. Q holds for the whole reference period; it feeds the logic
+  through a kit buffer (buf_2), like EARLY, and the logic reads it at the next REF rising edge.
+- In lock SEL rises about 0.7 T before the reference edge (0.3 ns after the ring edge t0 - T, at tt) and falls about
+  0.3 ns after the ring edge that the reference makes, so the sample sits far from both of SEL's edges. A reference
+  edge before SEL opens or after it has closed reads 0; with INJ = 0 SEL is low and HIT reads 0.
+- The logic counts misses while injection is on (CLOSE and TRACK, from the integrator's first sample) and, at the
+  second in a row, restarts the ring: INJ low, RUN low for two reference cycles, RUN high while REF is low (the ring's
+  first edge on REF's rise, the counter's first window on the next reference edge), then the acquisition as after a
+  wake (rtl/mdll_ctrl.sv, RE_INJOFF and RE_STOP).
+- Loads: about 2 fF on SEL (one near-minimum gate pair) and about 2 fF on refi.
+
 ## Phase quantizer (mdll_tspc)
 - CLK = the core's buffered reference refi (the same edge the mux sees), D = RING. Q = 1 when RING was already
   high at REF's rising edge: the ring is early (too fast),
