@@ -14,10 +14,15 @@
 *   xhit        a second mdll_tspc, CLK = refi, D = sel -> HIT: the window-hit sample, 1 when the reference's
 *               rising edge fell inside the counter's SEL window. The logic counts the samples that miss while
 *               injection is on and restarts the ring through the reference when the window has lost it
-*               (rtl/mdll_ctrl.sv, RE_INJOFF and RE_STOP). In lock SEL rises some 0.7 T before the reference
-*               edge and falls some 0.3 ns after the ring edge that the reference makes, so the sample sits far
-*               from both of SEL's edges. Its D is one near-minimum gate pair (about 2 fF on sel), its clock
-*               about 2 fF on refi.
+*               (rtl/mdll_winwatch.sv; rtl/mdll_ctrl.sv, RE_INJOFF and RE_STOP). Why a flop here and not in the
+*               logic: SEL is a one-ring-cycle pulse inside the core, and beside the quantizer the sample sees the
+*               same refi edge. With the window on the reference SEL opens 0.56 to 0.73 ns before refi's rising
+*               edge and closes 0.25 to 0.44 ns after it (the 28 windows after the restart of
+*               `signoff sim signoff/mdll.toml loop --corner tt --at nsel=10 --at lost=1`, benches/realign.py,
+*               drawn ring extracted, commit 546c226), so the sample sits far from both of SEL's edges; the HIT pin
+*               agreed with SEL at refi's edge at all 36 edges of that run. Loads: D one near-minimum gate pair
+*               (mn1 0.42 + mp1 0.84 um, about 2 fF) on sel; CLK 3.6 um of gate (mp2, mp3, mn3, mn4; about
+*               5 fF) on refi, beside the mux's 35 fF.
 * INJ enables injection inside the counter (it once gated SEL with a kit and2_4 here, whose 180 ps moved both
 * window edges late: docs/failures/count-inj-gate-delay.md).
 * The core's own nets that benches probe: xcore.ring, xcore.vctrl, xcore.sel (the counter's window), xcore.refi.

@@ -245,6 +245,7 @@ DRIFT, STEP, SLIP = 308, 500, 800     # the drift on two whole blocks (they star
 DRIFT_END, DROP_STEP = 484, 540       # drift_drops: one-sided blocks 452..483 (lock low from 485 to 518, at STEP
                                       # too), the wait from the drift's end, the step at 540
 END = 1000
+WATCH_AT = 4        # watch: the window watch's restart, cycles after the slipping step
 
 
 def detector(early, at_final, div_rises, loop_on):
@@ -285,10 +286,12 @@ def detector(early, at_final, div_rises, loop_on):
 
 
 def lockdet_record(drop_on_slip=True, drop_on_step=True, relock=True, false_flag=False, drift_drops=False,
-                   reached=True):
+                   reached=True, watch=False, watch_drops=True):
     """The lock detector's case: drift, the wait for the flag, the 1% step, the wait, the slipping step. With
     drift_drops the drift ends in two blocks of one sign (the detector drops, rightly) and the flag is up again only
-    after STEP_LATE's nominal cycle: the wait then ends on the flag, later, and the step comes there."""
+    after STEP_LATE's nominal cycle: the wait then ends on the flag, later, and the step comes there. With watch the
+    window watch restarts the ring WATCH_AT cycles after the slipping step, before any DIV slip (the loop opens there;
+    lock falls with it unless not watch_drops)."""
     step = DROP_STEP if drift_drops else STEP
     wait_from = DRIFT_END if drift_drops else STEP
     early, div_rises = [], []
@@ -301,8 +304,8 @@ def lockdet_record(drop_on_slip=True, drop_on_step=True, relock=True, false_flag
             early.append(int((k - DRIFT) % 16 < 13))   # the drift: 13 early of 16, blocks of imbalance 10 (held)
         else:
             early.append(k % 2)
-        div_rises.append(0 if k >= SLIP + 10 and (k - SLIP - 10) % 25 == 0 else 1)
-    loop_on = [int(k >= LOOP_ON) for k in range(END)]
+        div_rises.append(0 if not watch and k >= SLIP + 10 and (k - SLIP - 10) % 25 == 0 else 1)
+    loop_on = [int(k >= LOOP_ON and not (watch and k >= SLIP + WATCH_AT)) for k in range(END)]
     at_final = [int(k >= FINAL) for k in range(END)]
     lock, n_cyc, n_early = detector(early, at_final, div_rises, loop_on)
     if not drop_on_slip:
@@ -315,7 +318,13 @@ def lockdet_record(drop_on_slip=True, drop_on_step=True, relock=True, false_flag
         lock = [lock[k] if k < SLIP + 5 else 0 for k in range(END)]
     if false_flag:
         lock = [1 if 110 <= k < 120 else v for k, v in enumerate(lock)]
+    if watch:       # mdll_lockdet: en = 0 (the loop open) clears lock, one edge after the restart's
+        lock = [0 if k >= SLIP + WATCH_AT + 1 else v for k, v in enumerate(lock)]
+    if watch and not watch_drops:
+        lock = [1 if SLIP <= k < SLIP + WATCH_AT + 10 else v for k, v in enumerate(lock)]
     ch = [(1, "inj", 1), (1, "run", 1), (1, "state", lb.S_TRACK)]
+    if watch:
+        ch += [((SLIP + WATCH_AT) * P, "state", lb.S_RE_INJOFF), ((SLIP + WATCH_AT + 1) * P, "state", lb.S_RE_STOP)]
     for k in range(1, END):
         if lock[k] != lock[k - 1]:
             ch.append((k * P + 1, "lock", lock[k]))
@@ -383,6 +392,26 @@ def test_lockdet_flag_without_good_blocks_is_rejected():
     assert any("without two good blocks" in w for w in why)
 
 
+def test_lockdet_window_watch_before_any_slip_passes():
+    # the window watch restarts the ring before the DIV count slips: lock falls with the loop's opening
+    why, info = lb.check_lockdet(lockdet_record(watch=True), None, 2)
+    assert why == [], why
+    assert any(f"the window watch restarted the ring {WATCH_AT} cycles after the step, before any DIV slip" in i
+               for i in info)
+
+
+def test_lockdet_window_watch_lock_kept_is_rejected():
+    why, _ = lb.check_lockdet(lockdet_record(watch=True, watch_drops=False), None, 2)
+    assert any("lock not low at the window watch's restart" in w for w in why)
+
+
+def test_lockdet_no_slip_and_no_watch_is_rejected():
+    rec = lockdet_record(watch=True)
+    rec.raw["changes"] = [c for c in rec.raw["changes"] if not (c[1] == "state" and c[2] != lb.S_TRACK)]
+    why, _ = lb.check_lockdet(rec, None, 2)
+    assert any("no slip and no window-watch restart" in w for w in why)
+
+
 def test_lockdet_rules_known_answers():
     blocks, slips = lb.detector_view(lockdet_record())
     assert blocks[0][0] == LOOP_ON + 15 and blocks[0][3] is None     # the first block: no range yet
@@ -447,3 +476,124 @@ def test_a_pin_read_as_unknown_ends_the_case(monkeypatch):
     with pytest.raises(rtl_loop.CaseError, match="pin rdata is .* at 50001 ps"):
         loop._read()
     assert {"rdata", "n0", "n1", "cnt_rstb"} <= set(rtl_loop.PINS)
+
+
+# ---------------------------------------------------------------- check_window_lost, check_window_refind, the quiet watch
+
+PARAMS = rtl_loop.load_params(lb.PARAMS)
+UPSET = 200       # the counter's upset (window_lost): the first missed sample's row
+
+
+def window_lost_record(misses=2, low=2, restarts=1, relock=True, locked=True, rise_half=True):
+    """Locked in TRACK (locked) or closing a cold start (not locked: the request at UPSET - 4); the counter upset at
+    UPSET; the watch restarts the ring at the misses-th miss (RE_INJOFF at UPSET + misses, INJ low half a cycle
+    later, RUN low one cycle after that for `low` cycles, rising half-way through a cycle unless not rise_half),
+    START, CLOSE, the windows on the reference again, lock again at 280 (unless not relock)."""
+    k_re = UPSET + misses
+    t_run0 = (k_re + 1.5) * P
+    t_run1 = t_run0 + low * P - (0 if rise_half else P / 2)
+    k_start = k_re + 1 + low
+    ch = [(1, "run", 1), (1, "inj", 1), (1, "state", lb.S_TRACK if locked else lb.S_CLOSE)]
+    if locked:
+        ch.append((1, "lock", 1))
+    else:
+        ch = [(1, "run", 1), (1, "inj", 0), (1, "state", lb.S_START), ((UPSET - 4) * P, "state", lb.S_CLOSE),
+              ((UPSET - 3.5) * P, "inj", 1)]
+    for r in range(restarts):
+        base = k_re + r * 8
+        ch += [(base * P, "state", lb.S_RE_INJOFF), ((base + 0.5) * P, "inj", 0), ((base + 1) * P, "state", lb.S_RE_STOP),
+               ((base + 1.5) * P, "run", 0), ((base + 1 + low) * P, "state", lb.S_START),
+               ((base + 1.5) * P + low * P - (0 if rise_half else P / 2), "run", 1),
+               ((base + 2 + low) * P, "state", lb.S_CLOSE), ((base + 2.5 + low) * P, "inj", 1)]
+    if locked:
+        ch.append((k_re * P + 1, "lock", 0))
+    if relock:
+        ch += [(250 * P, "state", lb.S_TRACK), (280 * P + 1, "lock", 1)]
+    miss_to = k_start + 3 + 8 * (restarts - 1)
+    hits = [0 if UPSET <= k < miss_to else 1 for k in range(500)]
+    windows = [[k * 1e-8 + 1e-9, 0.0, int(not (UPSET <= k <= miss_to)), 0] for k in range(500)]
+    marks = [{"k": 0, "until": "lock", "reached": True, "k_end": 100}, {"k": 100, "cycles": UPSET - 100},
+             {"name": "upset", "k": UPSET, "counter_skip": 1 if locked else 3},
+             {"k": UPSET, "until": "lock", "max": 400, "reached": relock, "k_end": 281 if relock else 600}]
+    return make(ch, 500, marks, windows=windows, columns={"hit": hits})
+
+
+def test_window_lost_good_record_passes():
+    why, info = lb.check_window_lost(window_lost_record(), PARAMS, 2)
+    assert why == [], why
+    assert any(f"first watched miss at cycle {UPSET} (0 after the upset), RE_INJOFF at {UPSET + 2}.0" in i for i in info)
+    assert any("RUN low for 2.00 cycles" in i for i in info)
+
+
+def test_window_lost_start_good_record_passes():
+    why, info = lb.check_window_lost(window_lost_record(locked=False), PARAMS, 2, locked=False)
+    assert why == [], why
+
+
+@pytest.mark.parametrize("kwargs, words", [
+    ({"misses": 3}, "more than 2 cycles after the first miss"),
+    ({"low": 3}, "RUN low for 3.00 cycles, not 2"),
+    ({"rise_half": False}, "not on REF's falling edge"),
+    ({"restarts": 2}, "2 restarts after the upset, not one"),
+    ({"relock": False}, "no lock flag within 400 cycles"),
+])
+def test_window_lost_faults_are_rejected(kwargs, words):
+    why, _ = lb.check_window_lost(window_lost_record(**kwargs), PARAMS, 2)
+    assert any(words in w for w in why), why
+
+
+def test_window_lost_no_restart_is_rejected():
+    rec = window_lost_record()
+    rec.raw["changes"] = [c for c in rec.raw["changes"] if not (c[1] == "state" and c[2] == lb.S_RE_INJOFF)]
+    why, _ = lb.check_window_lost(rec, PARAMS, 2)
+    assert any("did not restart the ring" in w for w in why)
+    # a case whose windows never miss did not lose the window
+    rec = window_lost_record()
+    rec.raw["cycles"] = [row[:NAMES.index("hit")] + [1] + row[NAMES.index("hit") + 1:] for row in rec.raw["cycles"]]
+    why, _ = lb.check_window_lost(lb.Rec(rec.raw), PARAMS, 2)
+    assert any("did not lose the window" in w for w in why)
+
+
+FAR = 200         # window_refind: the frequency step
+
+
+def window_refind_record(restarts=2, bias=True, lock_at=1100):
+    """Locked; the ring's frequency steps at FAR; the watch restarts the ring `restarts` times (8 cycles apart), then
+    the band search again (BIAS) 8 cycles after the last, lock again at lock_at."""
+    ch = [(1, "run", 1), (1, "inj", 1), (1, "lock", 1), (1, "state", lb.S_TRACK), ((FAR + 4) * P + 1, "lock", 0)]
+    for r in range(restarts):
+        base = FAR + 4 + 8 * r
+        ch += [(base * P, "state", lb.S_RE_INJOFF), ((base + 1) * P, "state", lb.S_RE_STOP),
+               ((base + 3) * P, "state", lb.S_START), ((base + 4) * P, "state", lb.S_CLOSE)]
+    k_bias = FAR + 4 + 8 * restarts
+    if bias:
+        ch += [(k_bias * P, "state", lb.S_BIAS), ((k_bias + 30) * P, "state", lb.S_SEARCH),
+               ((lock_at - 60) * P, "state", lb.S_TRACK)]
+    ch.append((lock_at * P + 1, "lock", 1))
+    marks = [{"k": 0, "until": "lock", "reached": True, "k_end": 100}, {"k": 100, "cycles": FAR - 100},
+             {"name": "far", "k": FAR, "disturb_by": 0.96, "cycles": 40},
+             {"k": FAR + 40, "until": "lock", "max": 2000, "reached": True, "k_end": lock_at + 1}]
+    return make(ch, lock_at + 300, marks)
+
+
+def test_window_refind_good_record_passes():
+    why, info = lb.check_window_refind(window_refind_record(), PARAMS, 2)
+    assert why == [], why
+    assert any(f"band search again from cycle {FAR + 20}.0" in i for i in info)
+
+
+def test_window_refind_faults_are_rejected():
+    why, _ = lb.check_window_refind(window_refind_record(restarts=3), PARAMS, 2)
+    assert any("3 restarts before the band search again, not 2" in w for w in why)
+    why, _ = lb.check_window_refind(window_refind_record(bias=False), PARAMS, 2)
+    assert any("did not start again from the band search" in w for w in why)
+    why, _ = lb.check_window_refind(window_refind_record(lock_at=3000), PARAMS, 2)
+    assert any("past the cold bound" in w for w in why)
+
+
+def test_watch_quiet_rejects_a_restart_with_no_upset():
+    assert lb.check_watch_quiet(standby_record()) == []
+    rec = window_lost_record()
+    assert lb.check_watch_quiet(rec) == []
+    rec.raw["marks"] = [m for m in rec.raw["marks"] if "counter_skip" not in m]
+    assert any("where no phase had lost the window" in w for w in lb.check_watch_quiet(lb.Rec(rec.raw)))

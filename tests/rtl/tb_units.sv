@@ -1,8 +1,9 @@
 // tb_units: self-checking Icarus test of the logic's small modules: mdll_sync, mdll_rst_sync,
 // mdll_graycnt, mdll_lockdet (hysteresis, the DIV count, the code range, a limit cycle of three blocks, the
 // count's reach on DIVs that slip at 14 rates),
-// mdll_watchdog (timing in reference periods, no false flag, the acknowledged clear) and mdll_bandsearch
-// (its band decision and its DAC code search on made-up DIV clocks).
+// mdll_watchdog (timing in reference periods, no false flag, the acknowledged clear), mdll_bandsearch
+// (its band decision and its DAC code search on made-up DIV clocks) and mdll_winwatch (two misses in a row, a
+// single miss ignored, the restart count and its give-up).
 //   iverilog -g2012 -Wall -Wno-timescale -o build/rtl_tests/tb_units tests/rtl/tb_units.sv rtl/mdll_*.sv
 //   vvp -n build/rtl_tests/tb_units
 // Prints "N passed, M failed" and ends with $fatal on any failure; also prints the watchdog's flag
@@ -118,9 +119,22 @@ module tb_units;
     #(T_REF * bs_target / ring_mhz(bs_band, bs_code) / 2.0) bs_div = ~bs_div;
   end
 
+  // ------------------------------------------------------------------ mdll_winwatch
+  logic ww_en = 1'b0, ww_hit = 1'b1, ww_closed = 1'b0, ww_lost, ww_give_up;
+  mdll_winwatch u_ww (.clk(ref_clk), .rst_n(rst_n), .en(ww_en), .hit(ww_hit), .closed(ww_closed), .lost(ww_lost),
+                      .give_up(ww_give_up));
+
   // ------------------------------------------------------------------ helpers
   task automatic tick(input int n = 1);
     repeat (n) @(negedge ref_clk);
+  endtask
+
+  // one mdll_winwatch sample: hit set after a falling edge, lost and give_up read as the next rising edge takes them
+  task automatic ww_sample(input bit h, output bit l, output bit g);
+    ww_hit = h;
+    #0.1 l = ww_lost;
+    g = ww_give_up;
+    tick(1);
   endtask
 
   real wd_phases[7] = '{0.05, 0.25, 0.5, 0.56, 0.62, 0.67, 0.95};
@@ -386,6 +400,41 @@ module tb_units;
     cyc = 0;
     while (bs_busy && cyc < 10000) begin tick(1); cyc++; end
     check(bs_done && bs_band == model_band(), $sformatf("bandsearch: restart keeps the choice (band %0d)", bs_band));
+
+    // ---------------- mdll_winwatch (a sample's inputs set after REF's falling edge; lost and give_up read then, as
+    // the sequencer takes them at the next rising edge)
+    begin : winwatch
+      int fired;
+      bit l, g;
+      ww_en = 1'b1; ww_closed = 1'b1;
+      fired = 0;
+      repeat (8) begin ww_sample(1'b1, l, g); fired += l; end
+      check(fired == 0, "winwatch: no loss while every sample hits");
+      repeat (4) begin ww_sample(1'b0, l, g); fired += l; ww_sample(1'b1, l, g); fired += l; end
+      check(fired == 0, "winwatch: single misses between hits do not fire");
+      // two misses in a row while the loop is closed: lost at the second, no give-up
+      ww_sample(1'b0, l, g); check(!l, "winwatch: not lost at the first miss");
+      ww_sample(1'b0, l, g); check(l && !g, "winwatch: lost at the second miss in a row, no give-up (closed)");
+      // the loop not closed since: the next losses are the second restart and the give-up
+      ww_closed = 1'b0;
+      ww_sample(1'b0, l, g); check(!l, "winwatch: the run starts again after a loss");
+      ww_sample(1'b0, l, g); check(l && !g, "winwatch: the second restart");
+      ww_sample(1'b0, l, g); ww_sample(1'b0, l, g); check(l && g, "winwatch: the third loss without a close gives up");
+      ww_sample(1'b0, l, g); ww_sample(1'b0, l, g);
+      check(l && !g, "winwatch: after the give-up the restarts count from 0");
+      // en = 0 clears the run of misses
+      ww_sample(1'b0, l, g);
+      ww_en = 1'b0; ww_sample(1'b0, l, g); check(!l, "winwatch: no loss while en = 0");
+      ww_en = 1'b1; ww_sample(1'b0, l, g); check(!l, "winwatch: en = 0 cleared the run");
+      ww_sample(1'b0, l, g); check(l, "winwatch: lost two misses after en returns");
+      // a close clears the restart count: two restarts, then the give-up at the third loss
+      ww_closed = 1'b1; ww_sample(1'b1, l, g); ww_sample(1'b1, l, g); ww_closed = 1'b0;
+      fired = 0;
+      repeat (4) begin ww_sample(1'b0, l, g); fired += g; end
+      check(fired == 0, "winwatch: a close clears the restart count (two restarts, no give-up)");
+      ww_sample(1'b0, l, g); ww_sample(1'b0, l, g); check(l && g, "winwatch: the give-up at the third loss after the close");
+      ww_en = 1'b0; ww_hit = 1'b1;
+    end
 
     $display("%0d passed, %0d failed", n_pass, n_fail);
     if (n_fail != 0) $fatal(1, "tb_units: %0d failed", n_fail);

@@ -176,7 +176,7 @@ The other targets (`CORNER=ss` or `ff` for another corner where a bench takes on
 | mdll_dac | circuits/mdll_dac.sp | VDD VSS EN D0 D1 D2 D3 D4 VBP VCTRL | 5-bit res_high_po string DAC, transmission-gate tree, RC filter, EN gating |
 | mdll_bias | circuits/mdll_bias.sp | VDD VSS EN VBN VBP | beta-multiplier bias with start-up, EN gating |
 | mdll_buf | circuits/mdll_buf.sp | VDD VSS IN OUT | inverter-chain output buffer |
-| mdll_core | circuits/mdll_core.sp | VDD VSS REF CKOUT EN RUN INJ RSTB N0 N1 D0..D4 B0..B4 EARLY DIV HIT | the analog top (no leaf); a kit clkbuf_4 drives REF into the mux and the quantizer; B4 (after B3) is the band bank's fifth bit; HIT (added after DIV) is the window-hit sample, a second mdll_tspc clocked by the buffered reference that samples SEL, so that the logic sees a window that has lost the reference and restarts the ring through it (docs/loop.md, The lost window) |
+| mdll_core | circuits/mdll_core.sp | VDD VSS REF CKOUT EN RUN INJ RSTB N0 N1 D0..D4 B0..B4 EARLY DIV HIT | the analog top (no leaf); a kit clkbuf_4 drives REF into the mux and the quantizer; B4 (after B3) is the band bank's fifth bit; HIT (added after DIV) is the window-hit sample, a second mdll_tspc clocked by the buffered reference that samples SEL, so that the logic (rtl/mdll_winwatch.sv) sees a window that has lost the reference and restarts the ring through it (docs/logic.md, The window watch) |
 
 Port changes from the block interface, with their reasons: mdll_ring and mdll_core gained B4, the band bank's fifth
 bit (after B3; the logic drives five band bits); mdll_ring gained EN (after RUN: the generator is gated by the bias's

@@ -71,14 +71,23 @@ Call t0 the RING rising edge, every N-th, that the reference edge lines up with,
 - CLK = refi (the reference edge the mux and the quantizer see), D = the counter's SEL. HIT = 1 when SEL was high at
   REF's rising edge: the edge fell inside the window. Q holds for the whole reference period; it feeds the logic
   through a kit buffer (buf_2), like EARLY, and the logic reads it at the next REF rising edge.
-- In lock SEL rises about 0.7 T before the reference edge (0.3 ns after the ring edge t0 - T, at tt) and falls about
-  0.3 ns after the ring edge that the reference makes, so the sample sits far from both of SEL's edges. A reference
+- With the window on the reference SEL opens 0.56 to 0.73 ns before refi's rising edge and closes 0.25 to 0.44 ns
+  after it (tt, N = 10, the 28 windows after the restart of benches/realign.py's run, commit 546c226; SEL opens about
+  0.3 ns after the ring edge t0 - T and closes about 0.3 ns after the ring edge that the reference makes), so the
+  sample sits far from both of SEL's edges; HIT agreed with SEL at all 36 reference edges of that run. A reference
   edge before SEL opens or after it has closed reads 0; with INJ = 0 SEL is low and HIT reads 0.
-- The logic counts misses while injection is on (CLOSE and TRACK, from the integrator's first sample) and, at the
-  second in a row, restarts the ring: INJ low, RUN low for two reference cycles, RUN high while REF is low (the ring's
-  first edge on REF's rise, the counter's first window on the next reference edge), then the acquisition as after a
-  wake (rtl/mdll_ctrl.sv, RE_INJOFF and RE_STOP).
-- Loads: about 2 fF on SEL (one near-minimum gate pair) and about 2 fF on refi.
+- The logic (rtl/mdll_winwatch.sv, in mdll_ctrl) counts misses while injection is on (CLOSE and TRACK, from the
+  integrator's first sample) and, at the second in a row, restarts the ring: INJ low, RUN low for two reference
+  cycles (cnt_rstb = RUN holds the counter in its reset state 11000), RUN high while REF is low (the ring's first edge
+  on REF's rise, the counter's first window on the next reference edge), then the acquisition as after a wake
+  (rtl/mdll_ctrl.sv, RE_INJOFF and RE_STOP). mdll_count is unchanged: its RSTB is the restart's reset. The third loss
+  in a row with no close of the loop between (two restarts that could not hold the window: a ring out of the boost's
+  and the capture's reach) starts again from the band search, as CTRL.recal does.
+- What the window must hold for the watch to stay quiet: in lock and through an acquisition that captures, REF's
+  rising edge inside SEL (SEL open from about 0.3 ns after the ring edge t0 - T to about 0.3 ns after the injected
+  edge), at every sample. The logic bench's cold starts, wakes, standby and 1 % step never fire it (check_pins).
+- Loads: about 2 fF on SEL (one near-minimum gate pair, mn1 0.42 + mp1 0.84 um) and about 5 fF on refi (3.6 um of
+  gate), beside the mux's 35 fF.
 
 ## Phase quantizer (mdll_tspc)
 - CLK = the core's buffered reference refi (the same edge the mux sees), D = RING. Q = 1 when RING was already

@@ -18,16 +18,18 @@ in REF cycles unless it says DIV.
 | rtl/mdll_lockdet.sv | mdll_lockdet | lock detector (decisions, code range, DIV count) |
 | rtl/mdll_watchdog.sv | mdll_watchdog | loss-of-reference watchdog (DIV domain) |
 | rtl/mdll_regs.sv | mdll_regs | register block with reset-value straps |
+| rtl/mdll_winwatch.sv | mdll_winwatch | the window watch: misses of the window-hit sample in a row, the restarts since the loop closed |
 | rtl/mdll_graycnt.sv | mdll_graycnt | gray-coded edge counter (DIV's edges; REF's rising and falling edges) |
 | rtl/mdll_sync.sv | mdll_sync | two-flop synchroniser |
 | rtl/mdll_rst_sync.sv | mdll_rst_sync | reset synchroniser |
-| rtl/mdll_wrap.v | mdll_wrap | d_cosim wrapper: one 24-bit input vector, one 24-bit output vector |
+| rtl/mdll_wrap.v | mdll_wrap | d_cosim wrapper: one 25-bit input vector, one 24-bit output vector |
 
 ## Ports of mdll_ctrl
 
 Inputs: `ref_clk`, `div_clk`, `rst_n` (active low, asynchronous), `early` (mdll_tspc's Q: 1 = ring
-early), `standby_req` (asynchronous, synchronised inside, ORed with CTRL.standby), `kick` (a test
-input, below), straps
+early), `hit` (the core's window-hit sample, a second mdll_tspc: 1 = REF's rising edge fell inside the
+counter's SEL window; read at the REF edge after the one that took it, as `early`), `standby_req`
+(asynchronous, synchronised inside, ORed with CTRL.standby), `kick` (a test input, below), straps
 `strap_nsel[1:0]`, `strap_manual`, `strap_band[4:0]`, `strap_code[4:0]`, `strap_settle[7:0]`, register
 port `we`, `addr[3:0]`, `wdata[7:0]`.
 Outputs: `rdata[7:0]`, to the core `dac[4:0]` (D4..D0), `band[4:0]` (B4..B0, band 0 the slowest), `en`,
@@ -45,19 +47,23 @@ ref_lost, cal_fail 0; state 0; rdata 0.
 | 1 | SEARCH | run 1, dac 0 (31 in band 31's top check), band under test; then, in the chosen band, the code search's trial codes | the search is done (run = 0, DACSET) or fails (FAIL) |
 | 2 | DACSET | run 0, band chosen, dac = the start code (the code search's, or ACODE with ACODE.fixed) | 32 cycles (the DAC's RC filter): run = 1, START |
 | 3 | START | run 1, open loop | next edge: injection request, CLOSE |
-| 4 | CLOSE | INJ 1 from the next REF falling edge; acquisition: dac = base code + BOOST from the edge after the request, then the base code | integrator on (after the acquisition, at least LOOP_DELAY + 8 edges after the request, LOOP_DELAY + 13 on a warm close): TRACK; ref loss: HOLD |
-| 5 | TRACK | closed loop, lock detector | ref loss: HOLD; standby request: SB_INJOFF |
+| 4 | CLOSE | INJ 1 from the next REF falling edge; acquisition: dac = base code + BOOST from the edge after the request, then the base code | integrator on (after the acquisition, at least LOOP_DELAY + 8 edges after the request, LOOP_DELAY + 13 on a warm close): TRACK; ref loss: HOLD; the window lost (below): RE_INJOFF, or BIAS at the third loss with no close |
+| 5 | TRACK | closed loop, lock detector | ref loss: HOLD; standby request: SB_INJOFF; the window lost: RE_INJOFF |
 | 6 | HOLD | INJ 0, integrator, band and DAC code frozen | ref_lost clears: CLOSE |
 | 7 | SB_INJOFF | INJ request 0 (pin falls at the next falling edge), DAC on the rounded integrator | next edge: SB_STOP |
 | 8 | SB_STOP | run 0 (ring stops at a fixed phase, counter reset) | next edge: STANDBY |
 | 9 | STANDBY | en 0 (bias and DAC gated, VCTRL held on the filter cap) | release: WAKE |
 | 10 | WAKE | en 1, codes retained | SETTLE cycles: run = 1, START; a new request: STANDBY |
 | 11 | FAIL | cal_fail 1, run 0, inj 0 | CTRL.recal or reset |
+| 12 | RE_INJOFF | the window watch's restart: INJ request 0 (pin falls at the next falling edge), DAC on the held code | next edge: RE_STOP |
+| 13 | RE_STOP | run 0 (ring stops at a fixed phase, counter reset) | 2 edges (RESTOP_CYCLES): run = 1 (on REF's falling edge), START |
 
 Cold start in automatic mode: BIAS, SEARCH (band search, then code search), DACSET, START, CLOSE, TRACK.
 The ring is stopped after the search and restarted at a REF edge, so the first injection meets it at the
 same phase as after a preset start or a wake. Manual mode (CTRL.manual, strap_manual): BIAS, START, CLOSE, TRACK on MBAND and
-MCODE. A standby request is acted on in TRACK. CTRL.recal restarts from BIAS in any state.
+MCODE. A standby request is acted on in TRACK. CTRL.recal restarts from BIAS in any state. The window watch
+(below) restarts the ring through the reference when the window has lost it: RE_INJOFF, RE_STOP, START, CLOSE on
+the retained codes, the path of a wake without the bias's gating.
 Loop closing (LOOP_DELAY = 3, the reasoning in mdll_ctrl's header): the request rises at edge k, INJ at
 the pin half a cycle later; the acquisition (below) takes the samples from k + 3 on and the integrator's
 first update comes when it ends.
@@ -102,6 +108,57 @@ the start code; once closed the DAC shows the delta-sigma output while the loop 
 code (the integrator rounded, saturating at 31) while it is open. While open after a first close the
 integrator holds and its gear is set to GAIN.wake_shift (step 2^5/256 = 1/8 LSB by default), so a
 re-close corrects a drift of the held VCTRL before the step halves down to the final one.
+
+## The window watch (mdll_winwatch; mdll_core's HIT)
+
+The injection only acts while REF's rising edge falls inside the counter's SEL window. Nothing else in the logic
+says whether it does: the quantizer compares REF with whichever ring edge is nearest, and a loop whose window has
+lost the reference can balance on a free ring edge, its DIV count exact (a window a few ring cycles off moves DIV by
+a few ring periods and never drops a DIV edge from a reference period). A transistor loop run at ss, N = 10 showed
+it: from 435 ns every window opened after REF's edge, the ring ran 1.1 to 1.9 % slow to the end, TRACK throughout
+(docs/failures/logic-window-lost.md).
+
+- **The sample.** mdll_core's xhit, a second mdll_tspc clocked by the buffered reference refi (the edge the mux and
+  the quantizer see) with SEL on D; its Q leaves the core as HIT and reaches the logic through a kit buf_2, like
+  EARLY (docs/interfaces.md, Window-hit sample). The logic reads the sample of edge k at edge k + 1. A sampler in
+  the logic would need SEL, a one-ring-cycle pulse inside the core, routed out to a flop timed against the
+  reference edge; beside the quantizer it sees the same refi edge, and its D adds about 2 fF to SEL.
+- **The watch** (rtl/mdll_winwatch.sv), enabled in CLOSE and TRACK from loop_ready (the samples the integrator would
+  take: their windows lay wholly after INJ reached the pin) while the reference is present (not lost_s): MISS_RUN =
+  2 samples in a row that miss make `lost`. One miss is left alone (a single reference edge at a window's edge); in
+  lock the reference edge sits about 0.3 ns before SEL's close and 0.7 T after its opening, so no sample misses.
+- **The restart.** At `lost` mdll_ctrl goes to RE_INJOFF (INJ request off; the pin falls at the next falling edge),
+  then RE_STOP (RUN off at the falling edge after, for RESTOP_CYCLES = 2 edges: the ring stops at its fixed phase, the
+  counter is held in its reset state by cnt_rstb = RUN), then START with RUN rising on REF's falling edge (the ring's
+  first edge on REF's next rise, mdll_mux starting through the reference; the counter's first window ends on its N-th
+  edge, next to the reference edge after that), and CLOSE with the warm close's acquisition, on the held code and
+  band. That is a wake's restart without the bias's gating; mdll_count needs no reset path of its own.
+- **The give-up.** A restart brings the window onto the reference; it cannot hold a ring whose frequency lies outside
+  what the boost and the capture hold (some per cent). The watch counts its restarts since the loop was last closed
+  (loop_on): at the third loss in a row with no close between (RESTART_MAX = 2), mdll_ctrl starts again from BIAS, as
+  CTRL.recal does (band search, code search, a cold close). Without it a ring stepped to 0.96 of its frequency was
+  restarted every 8 cycles for as long as the logic bench ran, the integrator never enabled (the failure note).
+- **What it costs.** 4 flops (two 2-bit counts) and their gates: `make synth` 2625 cells, 415 flops, against 2576 and
+  411 without it (main at 15291e2). The watch never fires in the logic bench's cold starts, wakes, standby, 1 % step
+  or drift (check_pins fails any case that restarts the ring before a phase that can lose the window); the cold starts'
+  lock flags are those of main, cycle for cycle.
+
+Figures (the logic bench, this tree; the model's plant with tests/cases/model_params_tt.json, RTL through cocotb on
+Icarus; cycles are reference cycles; "the first hit read" is the first sample after INJ's return that the logic reads
+as a hit):
+
+| case | start | watch fires (RE_INJOFF) | RUN low | window on the reference again | injection again | lock again |
+|---|---|---|---|---|---|---|
+| window_lost_n10: locked, the counter upset by one state (window one ring cycle early) | first miss at the upset's cycle 968 | 970.0 (2 after the first miss) | 2.00 cycles | first hit read at 975 (7 after the first miss) | 978.0 (10 after; bound 23) | 1038.0 (70 after the upset) |
+| window_lost_start_n10: the cold start's request, the counter upset by three states at once (the first windows 3 ring cycles early) | first watched miss at 807 (1 after the upset) | 809.0 (2 after) | 2.00 cycles | 814 (7 after) | 815.0 (8 after; bound 23) | 873.0 (67 after the upset) |
+| window_refind_n10: locked, the ring's frequency stepped to 0.96 | lost 4 cycles after the step | 972.0 and 980.0 (two restarts, each lost again in its acquisition) | 2.00 cycles each | band search again at 988.0 (20 after the step) | | 1972.0 (984 after the band search's restart; cold bound 1411) |
+| lock_detect_n10's slipping step (0.96) | | 4 cycles after the step, before any DIV slip | | (restarts, then the band search, for the case's last 200 cycles) | | lock low 5 cycles after the step |
+
+So a lost window is back on the reference 7 reference cycles after the first sample that misses (the second miss
+read 2 edges after the first was taken, at RE_INJOFF's edge; 1 edge in RE_INJOFF, 2 in RE_STOP, 1 in START; the first
+window at the edge after CLOSE's), and injected again 8 to 10 cycles after it; the lock flag follows in 67 to 70 cycles (the warm close's
+acquisition, the re-close's halvings and the lock detector, as after a wake). The transistor check of the same path
+is benches/realign.py (below).
 
 ## The kick (test input)
 
@@ -343,7 +400,7 @@ A strap acts (also during reset) until its register is first written.
 
 ## The co-simulation wrapper (rtl/mdll_wrap.v)
 
-A deck lists both vectors MSB first (`[din23 ... din0] [dout23 ... dout0]`); `make cosim` builds
+A deck lists both vectors MSB first (`[din24 ... din0] [dout23 ... dout0]`); `make cosim` builds
 build/cosim/mdll_wrap.so. The write port is tied idle.
 
 | din | signal | dout | signal |
@@ -359,7 +416,7 @@ build/cosim/mdll_wrap.so. The write port is tied idle.
 | 17:13 | strap_code | 16 | lock |
 | 22:18 | strap_settle (0..31) | 17 | ref_lost |
 | 23 | kick (test input; 0 in normal use) | 18 | cal_fail |
-| | | 22:19 | state |
+| 24 | hit (mdll_core's HIT, through a kit buf_2) | 22:19 | state |
 | | | 23 | 0 |
 
 A transistor bench drives the straps as DC levels (manual mode with its preset band and code; settle 0
@@ -464,9 +521,12 @@ fastest band at code 31 20% under it.
 | wake_n{8,9,10} | the release after that standby, until the lock flag (at most 400 cycles), 200 more | EN, then RUN, then INJ (EN within 3.5 cycles, RUN at least SETTLE cycles after EN); RUN rises on the retained DAC code and band; no band change after the wake, no DAC change before INJ; the lock flag within the wake bound below; 90% of the windows after it injected |
 | reference_loss_{high,low}_n10 | locked, 100 cycles, REF stopped after a rising (high) or a falling (low) edge for 20 cycles | ref_lost within 4 reference periods of the last edge (the specification's limit); from the flag until REF returns INJ low, lock low, DAC code and band frozen; ref_lost not cleared before REF returns |
 | reference_return_{high,low}_n10 | REF back, until the lock flag (at most 400 cycles), 200 more | ref_lost clears only after REF is back; INJ never rises while ref_lost; HOLD on the way back; INJ again; the lock flag within the reference return's bound below (111 cycles) of REF's first returning edge; 90% of the windows after it injected |
-| lock_detect_n10 | locked, 100 cycles; the ring's frequency drifts at a tenth of the final step's correction rate for 200 cycles; then, once lock is high (a wait of at most 400 cycles), a 1% step for 300 cycles (captured); then, once lock is high again, a step by 0.96 for 200 cycles (outside the capture range: the ring slips) | the detector's rules at every block of the record, read from its own counters, the decisions it takes and the DIV edges of each reference period, whatever the loop's trajectory: lock rises only after two good blocks (imbalance <= 8 at the final step, the walk's range <= 16) with no slip in the 48 cycles before; once the loop has settled (two such blocks, no slip for 48 cycles) lock is flagged within 49 cycles of the first of them; it falls at the decision after a block of imbalance 16 and within 20 cycles of a slip (a reference period with no DIV rising edge, or two), and for no other reason while the loop stays closed (so a block between the thresholds keeps it: hysteresis). And the disturbances must exercise them, each from a flag that is up: the wait before each step must end on the flag (else the step is not exercised and the case fails); after the 1% step lock drops within 2 x 16 + 2 + 1 cycles and is flagged again once the loop has corrected it; after the slipping step a slip comes and lock is low within 20 cycles of the first. Until the waits came the case required lock high at the cycle the 1% step came, which a drop at the drift's block of 16 (the detector's rule) or a flag a few cycles late fails with the detector doing what it must (docs/failures/logic-lockdet-check-trajectory.md). Until commit 106261b the case required a block between the thresholds during the drift, which a one-cycle shift of the cold capture removes (docs/failures/logic-lockdet-check-trajectory.md) |
+| lock_detect_n10 | locked, 100 cycles; the ring's frequency drifts at a tenth of the final step's correction rate for 200 cycles; then, once lock is high (a wait of at most 400 cycles), a 1% step for 300 cycles (captured); then, once lock is high again, a step by 0.96 for 200 cycles (outside the capture range: the ring slips) | the detector's rules at every block of the record, read from its own counters, the decisions it takes and the DIV edges of each reference period, whatever the loop's trajectory: lock rises only after two good blocks (imbalance <= 8 at the final step, the walk's range <= 16) with no slip in the 48 cycles before; once the loop has settled (two such blocks, no slip for 48 cycles) lock is flagged within 49 cycles of the first of them; it falls at the decision after a block of imbalance 16 and within 20 cycles of a slip (a reference period with no DIV rising edge, or two), and for no other reason while the loop stays closed (so a block between the thresholds keeps it: hysteresis). And the disturbances must exercise them, each from a flag that is up: the wait before each step must end on the flag (else the step is not exercised and the case fails); after the 1% step lock drops within 2 x 16 + 2 + 1 cycles and is flagged again once the loop has corrected it; after the slipping step a slip comes and lock is low within 20 cycles of the first, or (since the window watch) the watch restarts the ring before any slip and lock is low at the restart's next edge (the loop opens; the DIV count's rule at slips is tests/rtl/tb_units.sv's, on a DIV that slips at 14 rates, and the rules above judge any slip a record holds). Until the waits came the case required lock high at the cycle the 1% step came, which a drop at the drift's block of 16 (the detector's rule) or a flag a few cycles late fails with the detector doing what it must (docs/failures/logic-lockdet-check-trajectory.md). Until commit 106261b the case required a block between the thresholds during the drift, which a one-cycle shift of the cold capture removes (docs/failures/logic-lockdet-check-trajectory.md) |
+| window_lost_n10 | locked, 100 cycles; the select counter upset by one state (plant.skip: its window one ring cycle early, the reference edge outside it); until the lock flag (at most 400 cycles), 200 more | the window-hit samples all hits for 20 cycles before the upset, then a miss; RE_INJOFF within MISS_RUN = 2 cycles of the first miss, after two misses in a row; INJ low, then RUN low, RUN high, INJ high, in that order; RUN low for exactly RESTOP_CYCLES = 2 cycles and rising on REF's falling edge; a window injected again within 2 + 1 + 2 + 1 + the acquisition's bound of the first miss; one restart only; the lock flag again; 90% of the windows after it injected |
+| window_lost_start_n10 | the cold start until INJ rises, then the counter upset by three states at once (the acquisition's first windows three ring cycles early: the transistor case of benches/realign.py); until the lock flag, 200 more | as window_lost_n10, the first miss counted from the first sample the watch reads (LOOP_DELAY - 1 edges after the request) |
+| window_refind_n10 | locked, 100 cycles; the ring's frequency stepped by 0.96 (out of what the boost and the capture hold), 40 cycles; until the lock flag (at most 2000 cycles), 200 more | RESTART_MAX = 2 restarts, then BIAS (the band search again) within one acquisition's watch of the last restart; lock low there; the lock flag again within the cold start's bound from BIAS; 90% of the windows after it injected |
 | cal_fail_reference_{under,over}_every_band | the ring scaled so that the reference lies under band 0 or over every band; until cal_fail (at most 8000 cycles), 100 more | cal_fail, state FAIL, RUN low and the ring stopped after it, INJ and lock never high; under: only band 0 tried; over: the search reached band 31 and its check at code 31 |
-| every case (check_pins) | | no output bit X or Z at any read, in reset and after it (the simulation ends on one); n1 n0 the case's N select at every read; cnt_rstb equal to RUN; rdata 0 in reset, then CTRL's value at address 0 (the register port idle; a case that writes a register fails here) |
+| every case (check_pins) | | no output bit X or Z at any read, in reset and after it (the simulation ends on one); n1 n0 the case's N select at every read; cnt_rstb equal to RUN; the window watch quiet (no RE_INJOFF or RE_STOP) before a phase that can lose the window (a counter upset, the reference's stop, the slipping step, window_refind's step); rdata 0 in reset, then CTRL's value at address 0 (the register port idle; a case that writes a register fails here) |
 
 tests/test_logic_checks.py gives each of the five scenario checks (check_standby, check_wake, check_cold,
 check_lockdet, check_calfail) and check_pins a made-up record that passes and records that each must reject:
