@@ -1,27 +1,32 @@
 """The lost-window case of the loop bench: the reference starts outside the select window, and the logic's window
 watch must bring the window back onto it (rtl/mdll_ctrl.sv, RE_INJOFF and RE_STOP; mdll_core's HIT flop).
 
-Run: signoff sim signoff/mdll.toml loop --corner tt --at nsel=10 --at lost=1 [--at band=B --at code=C]
-(benches/loop.py hands the run to main() here when the parameter lost is set; band and code give the presets,
-which the loop bench's own search finds otherwise).
+Run: signoff sim signoff/mdll.toml loop --corner tt --at nsel=10 --at lost=1 [--at lost_ring=K] [--at band=B --at code=C]
+(benches/loop.py hands the run to main() here when the parameter lost is set; lost_ring the reference's extra move
+in nominal ring periods, LOST_RING_CYCLES = 3 unless given, negative for a reference edge before the window opens;
+band and code give the presets, which the loop bench's own search finds otherwise).
 
 The same transistor deck as the loop bench's main run (benches/loop.py loop_deck: every analog block in transistors,
 the drawn ring's extraction under signoff, the logic co-simulated) on the preset codes, with one change: the
-reference's move after the phase probe puts the first injected reference edge LOST_RING_CYCLES nominal ring periods
-later than the loop bench's quarter period after the free-running ring's edge t0, so the first windows open and
-close before the reference edge, and no window holds it. The run lasts CASE_CYCLES reference cycles from the first
+reference's move after the phase probe puts the first injected reference edge LOST_RING_CYCLES (or lost_ring) nominal
+ring periods later than the loop bench's quarter period after the free-running ring's edge t0, so the first windows
+open and close before the reference edge (or, moved earlier, open after it), and no window holds it. The run lasts CASE_CYCLES reference cycles from the first
 injection. Printed (cycles counted on the reference's rising edges at the core's buffered refi, k = 0 the first
 after INJ's rise; measure.realign_figures):
   realign_lost_cycle     the first k whose edge falls in no SEL window
-  realign_cycle          the k of the last edge before RUN falls (the logic's restart)
-  realign_resume_cycle   the first k after the restart from which HOLD edges in a row each fall in a SEL window
+  realign_cycle          the k of the last edge before RUN falls (the logic's restart; not printed when the window
+                         came back by itself, before the watch had read two misses in a row)
+  realign_resume_cycle   the first k after the restart (after the loss when there is none) from which HOLD edges in a
+                         row each fall in a SEL window
+  realign_resume_after   realign_resume_cycle - realign_lost_cycle
   realign_restarts       RUN's falls after INJ's rise
   realign_resume_error_ps  the largest injected-cycle error (measure.injected_errors) over the HOLD windows from
                          the resume: whether the windows that hold the reference edge also inject it
   hit_pin_mismatches     reference edges whose HIT (the core's pin, half a reference period after the edge)
                          differs from the window-hit read from SEL and refi
 and writes realign_trace.txt (one row a reference edge: k, its time, the window-hit, HIT, INJ, RUN, the state, the
-DAC code). Fails when the window is not lost at the start, when no restart comes, or when injection does not resume.
+DAC code). Fails when the window is not lost at the start or when it does not come back (no HOLD edges in a row in a
+window by the run's end). The edges within EDGE_TAIL of the record's end are left out (their windows may be cut).
 """
 
 from __future__ import annotations
@@ -38,6 +43,7 @@ HOLD = 10                  # edges in a row inside a window that count as inject
 PROBES = ["v(ref)", "v(xcore.refi)", "v(xcore.ring)", "v(xcore.sel)", "v(ckout)", "v(inj)", "v(run)", "v(hit)",
           "v(early)", "v(st0)", "v(st1)", "v(st2)", "v(st3)", "v(d0)", "v(d1)", "v(d2)", "v(d3)", "v(d4)"]
 TRACE = "realign_trace.txt"
+EDGE_TAIL = 1e-9           # reference edges this close to the record's end are not read (a window may close after it)
 
 
 def presets(corner, n):
@@ -64,14 +70,18 @@ def main(corner, n):
     # the reference's move of the loop bench, LOST_RING_CYCLES nominal ring periods further (the move's time follows
     # its size as in loop.phase_probe: the source sits at a rail before and after it)
     e_m = t_first - shift
-    lost_shift = shift + LOST_RING_CYCLES * t_nom
+    rings = float(corner.params.get("lost_ring", LOST_RING_CYCLES))
+    if rings == 0:
+        raise mb.BenchError("lost_ring 0 does not move the reference out of the window")
+    lost_shift = shift + rings * t_nom
     if abs(lost_shift) > loop.MAX_SHIFT:
         raise mb.BenchError(f"the reference's move {lost_shift * 1e12:.0f} ps exceeds {loop.MAX_SHIFT * 1e12:.0f} ps")
     lost_at = e_m + lost_shift / 2 - mb.T_REF / 4
+    # (the move's centre lies mid-way in the flat half period before both the old and the new edge: loop.phase_probe)
     t_lost = e_m + lost_shift
-    print(f"lost start: the first injected reference edge at {t_lost * 1e9:.4f} ns, {LOST_RING_CYCLES} ring periods "
+    print(f"lost start: the first injected reference edge at {t_lost * 1e9:.4f} ns, {rings:g} ring periods "
           f"after the loop bench's ({t_first * 1e9:.4f} ns); the move at {lost_at * 1e9:.4f} ns")
-    mb.emit("lost_start_phase_ps", (t_nom / 4 + LOST_RING_CYCLES * t_nom) * 1e12,
+    mb.emit("lost_start_phase_ps", (t_nom / 4 + rings * t_nom) * 1e12,
             "first injected reference edge minus the free-running ring edge")
     t_stop = t_lost + CASE_CYCLES * mb.T_REF
     windows_a = [(loop.ring_start(loop.SETTLE_START) - loop.PACE_MARGIN * mb.T_REF, t_stop + 1e-9)]
@@ -89,6 +99,7 @@ def main(corner, n):
 def figures(corner, n, wave, t_nom, half, t_stop):
     time = wave["time"]
     refs = measure.crossings(time, wave["v(xcore.refi)"], half, "rise")
+    refs = refs[refs <= time[-1] - EDGE_TAIL]
     sel = measure.high_windows(time, wave["v(xcore.sel)"], half)
     inj = measure.crossings(time, wave["v(inj)"], half, "rise")
     run_falls = measure.crossings(time, wave["v(run)"], half, "fall")
@@ -118,16 +129,17 @@ def figures(corner, n, wave, t_nom, half, t_stop):
         raise mb.BenchError("the window held every reference edge: the case did not start lost")
     mb.emit("realign_lost_cycle", got["lost_cycle"], "first reference edge in no SEL window (k from INJ's rise)")
     if got["realign_cycle"] is None:
-        raise mb.BenchError("the window was lost and the logic did not restart the ring")
-    mb.emit("realign_cycle", got["realign_cycle"], "last reference edge before RUN falls")
-    falls = run_falls[run_falls > edges[got["lost_cycle"]]]
-    rises = measure.crossings(time, wave["v(run)"], half, "rise")
-    rises = rises[rises > falls[0]]
-    if len(rises):
-        mb.emit("realign_run_low_ns", (rises[0] - falls[0]) * 1e9, "RUN low in the restart")
+        print("no restart: the window came back onto the reference before the watch read two misses in a row")
+    else:
+        mb.emit("realign_cycle", got["realign_cycle"], "last reference edge before RUN falls")
+        falls = run_falls[run_falls > edges[got["lost_cycle"]]]
+        rises = measure.crossings(time, wave["v(run)"], half, "rise")
+        rises = rises[rises > falls[0]]
+        if len(rises):
+            mb.emit("realign_run_low_ns", (rises[0] - falls[0]) * 1e9, "RUN low in the restart")
     if got["resume_cycle"] is None:
-        raise mb.BenchError(f"injection did not resume: no {HOLD} reference edges in a row inside a SEL window "
-                            "after the restart")
+        raise mb.BenchError(f"the window did not come back: no {HOLD} reference edges in a row inside a SEL window "
+                            "after the loss (and the restart, if any)")
     k = got["resume_cycle"]
     mb.emit("realign_resume_cycle", k, f"first reference edge after the restart from which {HOLD} in a row fall in "
             "a SEL window")

@@ -592,9 +592,10 @@ def realign_figures(ref_rises, sel_windows, run_falls, t_from, hold=10):
     Cycles are counted on the reference edges from t_from (k = 0 the first edge at or after t_from: the first that
     a window should hold once injection is on). lost_cycle: the first k whose edge misses every window (None:
     never lost). realign_cycle: the k of the last reference edge before RUN's first fall after the lost edge (the
-    logic's restart; None: no restart). resume_cycle: the first k after that fall from which `hold` edges in a row
-    each fall inside a window (None: injection did not resume within the record). restarts: RUN's falls after
-    t_from. Returns a dict, with hits (the window-hit of every edge from k = 0)."""
+    logic's restart; None: no restart). resume_cycle: the first k after that fall (after the lost edge when there is
+    no restart: a window that came back by itself) from which `hold` edges in a row each fall inside a window
+    (None: not within the record). restarts: RUN's falls after t_from. Returns a dict, with hits (the window-hit of
+    every edge from k = 0)."""
     if hold < 1:
         raise MeasureError("hold must be at least one edge")
     ref_rises = np.asarray(ref_rises, float)
@@ -612,10 +613,12 @@ def realign_figures(ref_rises, sel_windows, run_falls, t_from, hold=10):
     out["lost_cycle"] = lost
     falls = run_falls[run_falls > edges[lost]]
     if len(falls) == 0:
-        return out
-    t_fall = float(falls[0])
-    out["realign_cycle"] = int(np.nonzero(edges < t_fall)[0][-1])
-    for k in range(out["realign_cycle"] + 1, len(edges) - hold + 1):
+        k_from, t_fall = lost + 1, float(edges[lost])
+    else:
+        t_fall = float(falls[0])
+        out["realign_cycle"] = int(np.nonzero(edges < t_fall)[0][-1])
+        k_from = out["realign_cycle"] + 1
+    for k in range(k_from, len(edges) - hold + 1):
         if edges[k] > t_fall and hits[k:k + hold].all():
             out["resume_cycle"] = k
             break

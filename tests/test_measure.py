@@ -589,6 +589,11 @@ def test_realign_figures_never_lost_no_restart_no_resume():
     lost = held[:5] + [(r + 2e-9, r + 3e-9) for r in refs[5:]]
     got = m.realign_figures(refs, lost, [], refs[0])
     assert got["lost_cycle"] == 5 and got["realign_cycle"] is None and got["resume_cycle"] is None
+    # lost for two edges, then back by itself with no restart: resumed from the first edge after the loss that holds
+    back = held[:5] + [(r + 2e-9, r + 3e-9) for r in refs[5:7]] + held[7:]
+    got = m.realign_figures(refs, back, [], refs[0], hold=10)
+    assert got["lost_cycle"] == 5 and got["realign_cycle"] is None and got["resume_cycle"] == 7
+    assert got["restarts"] == 0
     # restarted, but the windows come back for fewer edges than hold before the record ends: no resume
     refs, windows, falls = realign_case(k_total=15)
     got = m.realign_figures(refs, windows, falls, refs[0], hold=10)

@@ -82,6 +82,16 @@ no figure (tests/test_flowbench.py).
 
 ## Figures
 
+**The run of the logic with the window watch** (rtl/mdll_winwatch.sv and the input hit, timed as early:
+flow/constraint.sdc; commit 546c226; `signoff sim signoff/mdll.toml flow --out build/runs/flow`, 2 OpenROAD threads,
+with other simulations on the machine; 5 min 11 s wall for the bench, 311 s for the flow itself, 465 CPU s): flow_setup
+**+0.2166 ns** (met; the slow corner, REF, inj_q on REF's falling edge to the pin inj, as before), flow_hold
+**+0.1202 ns** (met; the fast corner, asynchronous), 0 violations, 5 % derate: all four rows met. Worst slack of each
+path group (ns), 6_mdll_corners.rpt: slow max asynchronous 1.9470, path delay 0.5167, DIV 0.3534, REF 0.2166; slow min
+0.3322, DIV 0.5984, REF 0.5992; fast max 3.1503, 0.8401, 2.7397, 1.9370; fast min 0.1202, DIV 0.1430, REF 0.1461. The
+worst setup path is the same as before; the watch's paths (hit to the sequencer's state) are not among the worst.
+Design area after synthesis 24,136 um^2 (2687 cells).
+
 **The run of the logic of commit bf9ee24** (later commits to rtl/ change comments only; the delta-sigma on the integrator's next value and the DAC pins from one output
 register, docs/logic.md; `signoff sim signoff/mdll.toml flow --out build/signoff/flow1`, 2 OpenROAD threads, with
 other simulations on the machine; 4 min 24 s wall for the bench, 263 s for the flow itself, 443 CPU s):

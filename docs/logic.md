@@ -157,8 +157,23 @@ as a hit):
 So a lost window is back on the reference 7 reference cycles after the first sample that misses (the second miss
 read 2 edges after the first was taken, at RE_INJOFF's edge; 1 edge in RE_INJOFF, 2 in RE_STOP, 1 in START; the first
 window at the edge after CLOSE's), and injected again 8 to 10 cycles after it; the lock flag follows in 67 to 70 cycles (the warm close's
-acquisition, the re-close's halvings and the lock detector, as after a wake). The transistor check of the same path
-is benches/realign.py (below).
+acquisition, the re-close's halvings and the lock detector, as after a wake). On reference_return_low_n10 the
+window's phase after the reference's return missed twice; the watch restarted the ring 13 cycles after REF's
+return and the lock flag came 80.0 cycles after it, as without the watch (the acquisition's walk took as long).
+
+**In transistors** (benches/realign.py: `signoff sim signoff/mdll.toml loop --corner tt --at nsel=10 --at lost=1`,
+the loop bench's deck, every block in transistors, the drawn ring's extraction, the logic co-simulated through
+d_cosim; the loop bench's own presets and phase probe, then the reference moved LOST_RING_CYCLES = 3 ring periods
+further than the loop bench's, so that the first injected reference edge comes 3.25 ring periods after the free
+ring's edge and no window holds it; 36 reference cycles from INJ's rise). Cycles are counted on refi's rising edges,
+k = 0 the first after INJ's rise. At tt, N = 10 (commit 546c226, `--out build/runs/realign_tt`, 4 min 57 s wall,
+171 CPU s for the case's deck, presets band 26, code 16): the first windows end 2.87, 2.01, 1.16 and 0.37 ns before
+REF's edge (each missed window stretched by the mux's time-out); the watch reads the samples of edges 1 and 2 (the first two it reads, from loop_ready) and fires (RE_INJOFF at
+edge 3, RUN falling after edge 4, low 20.02 ns), and from k = 8 every window holds the reference edge, 28 in a row to the run's
+end (realign_resume_after = 8 cycles from the first miss), SEL opening 0.56 to 0.73 ns before refi's edge and closing
+0.25 to 0.44 ns after it; the HIT pin agreed with SEL at all 36 edges (hit_pin_mismatches = 0); realign_restarts = 1.
+The injected-cycle errors over the ten windows from k = 8 are +84.7 to +183.7 ps: the loop's own start at tt (the loop
+bench's runs at tt, N = 10 do not lock, lock_typical), not a lock. realign_trace.txt has the cycle-by-cycle levels.
 
 ## The kick (test input)
 
@@ -429,6 +444,18 @@ ring. Keep rst_n low over at least one REF rising edge and give d_cosim delay=10
 
 ## How it was checked
 
+With the window watch (commit 546c226 and the tests after it): `make lint` (Verilator 5.046 -Wall, no warning), `make
+synth` (Yosys generic synth: no latch, `check -assert` clean, 2625 cells of which 415 flops; 2576 and 411 at main,
+15291e2), `make rtl-test` (Icarus 13: tb_integ_dsm.sv 36 checks, tb_units.sv 150 with mdll_winwatch's 13, tb_ctrl.sv
+103, all passing; tb_ctrl.sv and tb_reset.sv tie hit to 1), `make reset-test` (`reset_x = 0`), `make cosim`
+(rebuilt), `make unit` (all passing, with tests/test_logic_checks.py's records for the three window checks, the
+quiet watch and lock_detect_n10's watch branch), the logic bench clean and with the watchdog fault (Results below),
+the flow (docs/flow.md: `signoff sim signoff/mdll.toml flow --out build/runs/flow`, 5 min 11 s wall: setup +0.2166 ns,
+hold +0.1202 ns, 0 violations, 5 % derate, all four rows met; +0.3116 and +0.0889 at bf9ee24, the worst setup path
+the same one), and the model's cold start alone (model/study.py cold_start on tests/cases/model_params_tt.json,
+parameter-set injection, 7 s): 9.41, 9.18 and 8.41 us at N = 8, 9, 10, the same as main's RTL on the same
+parameters; on the measured plant neither locks, as before, and the watch never fires there.
+
 With the warm close's capture hold (commit 106261b plus the working-tree changes of this section's runs: the hold
 in rtl/mdll_ctrl.sv, comments of mdll_ctrl.sv and mdll_lockdet.sv, the tests), in this order: `make lint`
 (Verilator 5.046 -Wall, no warning), `make synth` (Yosys generic synth: no latch, `check -assert` clean, 2374
@@ -565,6 +592,19 @@ or flags without two good blocks; a wrong N select, cnt_rstb off RUN, a wrong rd
   step 1/32 LSB).
 
 ### Results
+
+Run: `signoff sim signoff/mdll.toml logic --out build/runs/logic2` on this tree (commit 546c226: the window watch,
+rtl/mdll_winwatch.sv, the input hit; the plant's window-hit sample and counter upset, model/plant.py and
+model/rtl_loop.py; the three window cases and lock_detect_n10's watch branch), 18 s wall, 32.8 s CPU: **failures =
+0, cases = 25, reset_x = 0**; logic_failures, logic_cases and reset_unknown met. Every case that was there gives the
+line of the run below (the cold starts, standby, the wakes, the reference's loss and return, the failed calibrations,
+lock_detect_n10 to its slipping step), but for lock_detect_n10's slipping step, where the watch restarts the ring 4
+cycles after the step (before any DIV slip) and lock is low 5 cycles after it. The three new cases: The window watch
+(above). With tests/faults/watchdog_tight_ignored.patch on a copy of the tree (`python3 benches/logicbench.py`, 26 s):
+failures = 2 of 25, reference_loss_high_n10 and _low_n10 (ref_lost 6.60 and 6.40 periods after the last edge, past
+4): the fault is still caught.
+
+The run before the window watch:
 
 Run: `signoff sim signoff/mdll.toml logic --out build/signoff/logic4` on the tree of commit bf9ee24 (the
 delta-sigma on the integrator's next value, the DAC's output register, the kick after it; the lock-detector case's
