@@ -168,12 +168,30 @@ further than the loop bench's, so that the first injected reference edge comes 3
 ring's edge and no window holds it; 36 reference cycles from INJ's rise). Cycles are counted on refi's rising edges,
 k = 0 the first after INJ's rise. At tt, N = 10 (commit 546c226, `--out build/runs/realign_tt`, 4 min 57 s wall,
 171 CPU s for the case's deck, presets band 26, code 16): the first windows end 2.87, 2.01, 1.16 and 0.37 ns before
-REF's edge (each missed window stretched by the mux's time-out); the watch reads the samples of edges 1 and 2 (the first two it reads, from loop_ready) and fires (RE_INJOFF at
+REF's edge (each missed window stretches the ring's next cycle, so the next window comes some 0.85 ns later); the watch reads the samples of edges 1 and 2 (the first two it reads, from loop_ready) and fires (RE_INJOFF at
 edge 3, RUN falling after edge 4, low 20.02 ns), and from k = 8 every window holds the reference edge, 28 in a row to the run's
 end (realign_resume_after = 8 cycles from the first miss), SEL opening 0.56 to 0.73 ns before refi's edge and closing
 0.25 to 0.44 ns after it; the HIT pin agreed with SEL at all 36 edges (hit_pin_mismatches = 0); realign_restarts = 1.
 The injected-cycle errors over the ten windows from k = 8 are +84.7 to +183.7 ps: the loop's own start at tt (the loop
 bench's runs at tt, N = 10 do not lock, lock_typical), not a lock. realign_trace.txt has the cycle-by-cycle levels.
+
+At ss, N = 10 (presets band 31, code 17; commit 7be7652's benches/realign.py, the logic as at 546c226):
+- the reference edge before the window opens, as in the run that lost it (`signoff sim signoff/mdll.toml loop --corner
+  ss --at nsel=10 --at lost=1 --at lost_ring=-3 --out build/runs/realign_ss_early`, 4 min 7 s wall, 143 CPU s for the
+  case's deck): SEL opens 2.24, 2.18, 2.12 and 2.04 ns after REF's edge in the first four windows (the boosted ring
+  walks it back by only some 65 ps a cycle: some 30 cycles to the reference); the watch reads the misses of edges 1
+  and 2, RE_INJOFF at edge 3, RUN low 20.02 ns, and from k = 8 every window holds the reference, 28 in a row to the
+  run's end (realign_resume_after = 8), SEL opening 0.42 to 0.58 ns before refi's edge and closing 0.40 to 0.59 ns
+  after it; hit_pin_mismatches = 0, one restart; injected-cycle errors +91.6 to +153.6 ps over the ten windows from
+  k = 8.
+- the reference edge after the window (lost_ring = 3, the default; `... --corner ss --at nsel=10 --at lost=1 --out
+  build/runs/realign_ss`, 4 min 14 s wall, 166 CPU s, the logic and the deck of 546c226; its figures read again from
+  its record by this tree's benches/realign.py figures()): the first two windows miss and the third holds the
+  reference (a missed window stretches the ring's next cycle, here to 3.44 and 1.96 ns against 0.99 ns: the mux waits
+for a reference edge that does not come, which moves the next window later), so the watch, reading
+  from edge 1, sees one miss and does not fire: no restart, 34 windows in a row from k = 2 (realign_resume_after = 2),
+  injected-cycle errors +30.3 to +132.8 ps. (That run's own benches/realign.py, 546c226's, called a window that comes
+  back without a restart a failure; the bench now prints it.)
 
 ## The kick (test input)
 

@@ -41,6 +41,13 @@ build/runs/logic2`, 18 s wall, 32.8 s CPU): failures = 0 of 25, reset_x = 0.
   the reference (28 in a row to the run's end, SEL opening 0.56 to 0.73 ns before refi's edge and closing 0.25 to
   0.44 ns after it); HIT agreed with SEL at all 36 edges; the injected-cycle errors over the first ten windows
   +84.7 to +183.7 ps, the loop's own start at tt (the loop bench's runs at tt, N = 10 do not lock: lock_typical).
+- Transistors, ss, N = 10, the reference edge before the window opens as in the run that lost it (`--corner ss
+  --at nsel=10 --at lost=1 --at lost_ring=-3 --out build/runs/realign_ss_early`, benches/realign.py of commit 7be7652;
+  4 min 7 s wall, 143 CPU s for the case's deck): SEL opening 2.24 to 2.04 ns after REF's edge in the first four
+  windows, RE_INJOFF at edge 3, RUN low 20.02 ns, every window on the reference from edge 8 (28 in a row), HIT agreeing
+  with SEL at every edge. With the reference after the window instead (lost_ring 3, `--out build/runs/realign_ss`,
+  4 min 14 s wall) the window came back by itself at edge 2 (a missed window stretches the ring's next cycle), the
+  watch saw one miss and did not fire.
 
 Outcome: taken. What it does not do: it restarts the ring, so a relock after a lost window takes the warm close's
 acquisition and the re-close (67 to 70 cycles on the plant), not the 12 cycles of the relock row; the restart is not

@@ -18,8 +18,9 @@ miss in a row mdll_ctrl restarts the ring through the reference (RE_INJOFF: INJ 
 reference cycles, the counter held in reset by cnt_rstb = RUN; START with RUN rising while REF is low, so the ring's
 first edge is REF's next rise and the counter's first window ends on the reference edge after it), then the
 acquisition as after a wake, on the retained codes. The logic bench's window_lost_n10 and window_lost_start_n10
-(docs/logic.md, The window watch) and benches/realign.py at tt show the window back on the reference within a few
-reference cycles.
+(docs/logic.md, The window watch) and benches/realign.py in transistors at tt (the reference after the window) and
+at ss (the reference before it, as in the run above) show the window back on the reference 8 reference cycles after
+its first miss.
 **Met on the way:** a restart cannot help a ring whose frequency is out of what the acquisition's boost and the
 capture hold: on the logic bench's lock_detect_n10 (a step of the ring's frequency by 0.96) the first watch restarted
 the ring every 8 reference cycles for as long as the case ran, each acquisition losing its window before the loop
