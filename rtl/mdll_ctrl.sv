@@ -89,7 +89,10 @@
 //   misses the reference edge MISS_RUN = 2 samples in a row has lost the reference: the ring then runs free,
 //   the quantizer reads the free ring's own edge, and nothing else brings the window back (the bang-bang loop
 //   can balance on a free edge: docs/failures/logic-wrong-edge.md); the sequencer then restarts the ring
-//   through the reference (RE_INJOFF, RE_STOP, START), the path of a wake without the bias's gating.
+//   through the reference (RE_INJOFF, RE_STOP, START), the path of a wake without the bias's gating. The third
+//   loss in a row with no close of the loop between (RESTART_MAX = 2 restarts that could not hold the window: a
+//   ring out of the boost's and the capture's reach) restarts at BIAS, as CTRL.recal does (mdll_winwatch's
+//   give_up; docs/failures/logic-window-lost.md).
 //   CTRL.recal (any state) restarts at BIAS with the integrator to be preset again.
 //   Manual mode (CTRL.manual): BIAS -> START directly, band = MBAND, integrator preset to MCODE.
 //   A standby request is acted on in TRACK (after a cold start or a wake has closed the loop); in
