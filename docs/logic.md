@@ -611,14 +611,16 @@ or flags without two good blocks; a wrong N select, cnt_rstb off RUN, a wrong rd
 
 ### Results
 
-Run: `signoff sim signoff/mdll.toml logic --out build/runs/logic2` on this tree (commit 546c226: the window watch,
+Run: `signoff sim signoff/mdll.toml logic --out build/runs/logic3` on the tree of commit 79e463f (the window watch,
 rtl/mdll_winwatch.sv, the input hit; the plant's window-hit sample and counter upset, model/plant.py and
-model/rtl_loop.py; the three window cases and lock_detect_n10's watch branch), 18 s wall, 32.8 s CPU: **failures =
-0, cases = 25, reset_x = 0**; logic_failures, logic_cases and reset_unknown met. Every case that was there gives the
+model/rtl_loop.py; the three window cases and lock_detect_n10's watch branch), 23.4 s wall, 43.3 s CPU beside a
+model bench's block simulations (18 s and 32.8 s at commit 546c226, the same lines): **failures = 0, cases = 25,
+reset_x = 0**; logic_failures, logic_cases and reset_unknown met. Every case that was there gives the
 line of the run below (the cold starts, standby, the wakes, the reference's loss and return, the failed calibrations,
 lock_detect_n10 to its slipping step), but for lock_detect_n10's slipping step, where the watch restarts the ring 4
 cycles after the step (before any DIV slip) and lock is low 5 cycles after it. The three new cases: The window watch
-(above). With tests/faults/watchdog_tight_ignored.patch on a copy of the tree (`python3 benches/logicbench.py`, 26 s):
+(above). With tests/faults/watchdog_tight_ignored.patch on an export of commit 79e463f (`git archive`, `patch -p1`,
+`python3 benches/logicbench.py` there, 28.5 s wall):
 failures = 2 of 25, reference_loss_high_n10 and _low_n10 (ref_lost 6.60 and 6.40 periods after the last edge, past
 4): the fault is still caught.
 
