@@ -125,8 +125,9 @@ it: from 435 ns every window opened after REF's edge, the ring ran 1.1 to 1.9 % 
   reference edge; beside the quantizer it sees the same refi edge, and its D adds about 2 fF to SEL.
 - **The watch** (rtl/mdll_winwatch.sv), enabled in CLOSE and TRACK from loop_ready (the samples the integrator would
   take: their windows lay wholly after INJ reached the pin) while the reference is present (not lost_s): MISS_RUN =
-  2 samples in a row that miss make `lost`. One miss is left alone (a single reference edge at a window's edge); in
-  lock the reference edge sits about 0.3 ns before SEL's close and 0.7 T after its opening, so no sample misses.
+  2 samples in a row that miss make `lost`. One miss is left alone (a single reference edge at a window's edge); with
+  the window on the reference, refi's edge sits 0.25 to 0.59 ns before SEL's close and 0.42 to 0.73 ns after its
+  opening (benches/realign.py at tt and ss, below), so no sample misses.
 - **The restart.** At `lost` mdll_ctrl goes to RE_INJOFF (INJ request off; the pin falls at the next falling edge),
   then RE_STOP (RUN off at the falling edge after, for RESTOP_CYCLES = 2 edges: the ring stops at its fixed phase, the
   counter is held in its reset state by cnt_rstb = RUN), then START with RUN rising on REF's falling edge (the ring's
@@ -156,8 +157,8 @@ as a hit):
 
 So a lost window is back on the reference 7 reference cycles after the first sample that misses (the second miss
 read 2 edges after the first was taken, at RE_INJOFF's edge; 1 edge in RE_INJOFF, 2 in RE_STOP, 1 in START; the first
-window at the edge after CLOSE's), and injected again 8 to 10 cycles after it; the lock flag follows in 67 to 70 cycles (the warm close's
-acquisition, the re-close's halvings and the lock detector, as after a wake). On reference_return_low_n10 the
+window at the edge after CLOSE's), and injected again 8 to 10 cycles after it; the lock flag follows in 67 to 70
+cycles (the warm close's acquisition, the re-close's halvings and the lock detector, as after a wake). On reference_return_low_n10 the
 window's phase after the reference's return missed twice; the watch restarted the ring 13 cycles after REF's
 return and the lock flag came 80.0 cycles after it, as without the watch (the acquisition's walk took as long).
 
@@ -168,8 +169,9 @@ further than the loop bench's, so that the first injected reference edge comes 3
 ring's edge and no window holds it; 36 reference cycles from INJ's rise). Cycles are counted on refi's rising edges,
 k = 0 the first after INJ's rise. At tt, N = 10 (commit 546c226, `--out build/runs/realign_tt`, 4 min 57 s wall,
 171 CPU s for the case's deck, presets band 26, code 16): the first windows end 2.87, 2.01, 1.16 and 0.37 ns before
-REF's edge (each missed window stretches the ring's next cycle, so the next window comes some 0.85 ns later); the watch reads the samples of edges 1 and 2 (the first two it reads, from loop_ready) and fires (RE_INJOFF at
-edge 3, RUN falling after edge 4, low 20.02 ns), and from k = 8 every window holds the reference edge, 28 in a row to the run's
+REF's edge (each missed window stretches the ring's next cycle, so the next window comes some 0.85 ns later); the
+watch reads the samples of edges 1 and 2 (the first two it reads, from loop_ready) and fires (RE_INJOFF at edge 3, RUN
+falling after edge 4, low 20.02 ns), and from k = 8 every window holds the reference edge, 28 in a row to the run's
 end (realign_resume_after = 8 cycles from the first miss), SEL opening 0.56 to 0.73 ns before refi's edge and closing
 0.25 to 0.44 ns after it; the HIT pin agreed with SEL at all 36 edges (hit_pin_mismatches = 0); realign_restarts = 1.
 The injected-cycle errors over the ten windows from k = 8 are +84.7 to +183.7 ps: the loop's own start at tt (the loop
@@ -188,7 +190,7 @@ At ss, N = 10 (presets band 31, code 17; commit 7be7652's benches/realign.py, th
   build/runs/realign_ss`, 4 min 14 s wall, 166 CPU s, the logic and the deck of 546c226; its figures read again from
   its record by this tree's benches/realign.py figures()): the first two windows miss and the third holds the
   reference (a missed window stretches the ring's next cycle, here to 3.44 and 1.96 ns against 0.99 ns: the mux waits
-for a reference edge that does not come, which moves the next window later), so the watch, reading
+  for a reference edge that does not come, which moves the next window later), so the watch, reading
   from edge 1, sees one miss and does not fire: no restart, 34 windows in a row from k = 2 (realign_resume_after = 2),
   injected-cycle errors +30.3 to +132.8 ps. (That run's own benches/realign.py, 546c226's, called a window that comes
   back without a restart a failure; the bench now prints it.)
