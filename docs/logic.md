@@ -162,6 +162,28 @@ cycles (the warm close's acquisition, the re-close's halvings and the lock detec
 window's phase after the reference's return missed twice; the watch restarted the ring 13 cycles after REF's
 return and the lock flag came 80.0 cycles after it, as without the watch (the acquisition's walk took as long).
 
+**On the model bench's plant** (cold_start and wake, the model's rows): the model bench's block simulations at tt, ss
+and ff on this tree's circuits (mdll_core with xhit), run one ngspice at a time (benches/modelbench.py's
+extract(corner, jobs=1), then its scenarios() and figures(); the jitter estimate left out) by a scratch driver under
+signoff's corner headers and the cells' netlists of a signoff model run, drawn ring extracted, the logic of commit
+79e463f; 10 min 36 s, 9 min 47 s and 10 min 41 s wall. Then the same scenarios with main's RTL (15291e2) on each
+run's params.json (model/loop.py cold_start_case and wake_case):
+
+| corner | cold_start_us, N = 8, 9, 10 (with the watch = main's) | wake_us with the watch, N = 8, 9, 10 | main's RTL | watch restarts |
+|---|---|---|---|---|
+| tt | 9.39, 9.20, 8.78: worst 9.39 (met, at most 20) | 0.528, 0.558, 0.528: 0.558 | the same | none |
+| ss | 8.31, 8.43, 7.50: 8.43 | 0.747, 0.687, 0.908: **0.908** (met, at most 1) | 1.638, 1.347, 0.947: 1.638 | one in each wake, 30 cycles after WAKE |
+| ff | 8.52, 7.87, 9.45: 9.45 | 0.428, 0.528, 0.468: 0.528 | the same | none |
+
+At ss the wake's restart lands the window off the reference on this plant: with main's RTL the loop then closes with
+no window injected (wake_n8: none of the 40 windows from 25 cycles after WAKE) and injection comes only after the
+integrator has walked; with the watch the samples of the first two windows miss, the ring is restarted (RE_INJOFF 30
+cycles after WAKE), every window from 5 cycles later holds the reference (its samples hit), every one from 12 cycles
+after the restart is injected (the boosted ring's walk into the capture range) and the lock flag comes 100 cycles
+after WAKE (189 with main's RTL). So the watch also brings the model's wake at ss under its 1 us (a run of this scratch driver, not of
+signoff; the wake row's pending figure, 1.468 us, is the CI run's). The cold starts and the tt and ff wakes are main's
+to the cycle.
+
 **In transistors** (benches/realign.py: `signoff sim signoff/mdll.toml loop --corner tt --at nsel=10 --at lost=1`,
 the loop bench's deck, every block in transistors, the drawn ring's extraction, the logic co-simulated through
 d_cosim; the loop bench's own presets and phase probe, then the reference moved LOST_RING_CYCLES = 3 ring periods
@@ -472,7 +494,8 @@ synth` (Yosys generic synth: no latch, `check -assert` clean, 2625 cells of whic
 quiet watch and lock_detect_n10's watch branch), the logic bench clean and with the watchdog fault (Results below),
 the flow (docs/flow.md: `signoff sim signoff/mdll.toml flow --out build/runs/flow`, 5 min 11 s wall: setup +0.2166 ns,
 hold +0.1202 ns, 0 violations, 5 % derate, all four rows met; +0.3116 and +0.0889 at bf9ee24, the worst setup path
-the same one), and the model's cold start alone (model/study.py cold_start on tests/cases/model_params_tt.json,
+the same one), the model bench's block simulations and scenarios at tt, ss and ff (The window watch, On the model
+bench's plant: cold_start 9.39, 8.43, 9.45 us, met at every corner), and the model's cold start alone (model/study.py cold_start on tests/cases/model_params_tt.json,
 parameter-set injection, 7 s): 9.41, 9.18 and 8.41 us at N = 8, 9, 10, the same as main's RTL on the same
 parameters; on the measured plant neither locks, as before, and the watch never fires there.
 

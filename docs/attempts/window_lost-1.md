@@ -48,6 +48,11 @@ build/runs/logic2`, 18 s wall, 32.8 s CPU): failures = 0 of 25, reset_x = 0.
   with SEL at every edge. With the reference after the window instead (lost_ring 3, `--out build/runs/realign_ss`,
   4 min 14 s wall) the window came back by itself at edge 2 (a missed window stretches the ring's next cycle), the
   watch saw one miss and did not fire.
+- The model bench's block simulations and scenarios at tt, ss, ff on this tree (one ngspice at a time by a scratch
+  driver of benches/modelbench.py's own functions, no jitter estimate; docs/logic.md, The window watch): cold_start
+  9.39, 8.43, 9.45 us (met; main's RTL on the same parameters the same to the cycle); wake 0.558, 0.908, 0.528 us,
+  where main's RTL gives 0.558, 1.638, 0.528: at ss the wake's restart lands the window off the reference on that
+  plant and the watch's restart brings it back.
 
 Outcome: taken. What it does not do: it restarts the ring, so a relock after a lost window takes the warm close's
 acquisition and the re-close (67 to 70 cycles on the plant), not the 12 cycles of the relock row; the restart is not
