@@ -22,13 +22,20 @@ falls back to ngspice's pseudo-transient fails the bench: it ends 100 ns in, ins
            wake.
   tspc     the quantizer mdll_tspc: the D-CLK offset at which Q flips (a fixed-count bisection).
 
-The injection's transfer (reference edge in, injected edge out, over the window) is not measured here yet:
-the model takes the injection as a parameter set (full phase reset, a static offset, the window's edges) and
-the bench says so. Then the model (model/) runs cold start (power-up, band search, lock) and wake (standby
-release to lock on retained codes) at N = 8, 9, 10, its plant closed by the logic's RTL itself (Icarus through
-cocotb, model/rtl_loop.py), and prints:
-  cold_start_us   power-up to lock, band search included, worst of N = 8, 9, 10
-  wake_us         standby release to lock on retained codes, worst of N = 8, 9, 10
+The rows' plant takes the injection as a parameter set (full phase reset, a static offset, the window's
+edges), and the bench says so. Then the measured plant (benches/modelplant.py, after the block simulations, two
+ngspice at a time): the injection's e(x) over the capture range (the injection bench's decks, a few points, one
+short transient each) and the 15/16 carry step (the code-step bench's deck: the DAC filter's pole with the ring
+running, the top-bit kick, the generator's lag), at N = 10 on the model's own presets, written as
+params_measured.json. The model (model/) runs cold start (power-up, band search, lock) and wake (standby release to
+lock on retained codes) at N = 8, 9, 10, its plant closed by the logic's RTL itself (Icarus through cocotb,
+model/rtl_loop.py), on the parameter-set plant for the rows and again on the measured plant, and prints:
+  cold_start_us   power-up to lock, band search included, worst of N = 8, 9, 10 (the parameter-set plant)
+  wake_us         standby release to lock on retained codes, worst of N = 8, 9, 10 (the parameter-set plant)
+  cold_start_measured_us, wake_measured_us   the same on the measured plant (no row reads them: the rows stay on
+                  the parameter-set plant until the measured plant locks), or *_bound_us when not locked
+  plant_*         the measured plant's figures (its flip, DAC pole, generator lag, top-bit kick; its CPU seconds)
+A failure of the measured plant's measurement is printed and leaves its figures unprinted; the rows run on.
 "Lock" is the transistor bench's: the injected cycle's period error stays within 15 ps (at least 10 cycles).
   jitter_ps       at tt, the integrated-jitter estimate (model/jitter.py), which finds its own operating point:
                   it runs beside the block simulations and the RTL scenarios (its log printed after them)
@@ -41,6 +48,7 @@ import json
 import math
 import os
 import re
+import resource
 import sys
 import threading
 import time
@@ -430,18 +438,18 @@ def read_tspc(log):
     return float(match.group(1)) * 1e-12
 
 
-# ---------------------------------------------------------------- the injection (a parameter set until measured)
+# ---------------------------------------------------------------- the rows' injection (a parameter set)
 
 def injection_parameters(corner):
-    """The injection's transfer from benches/injection.py (measure_transfer) once it is in the project;
-    until then a parameter set, said so: a full phase reset with no static offset, and the select latch's
+    """The rows' injection: a parameter set, said so (the measured plant's e(x) is measured apart, measured_plant,
+    and its figures printed apart until that plant locks): a full phase reset with no static offset, and the select latch's
     capture range as circuits/mdll_mux.sp gives it at tt: reference edges from about 0.17 of a ring period
     before the ring's own edge t0 (the window opens on RING's fall before t0; a reference already high then is
     not injected) up to the time-out about 0.5 ns after t0 (a later reference is not injected, and the ring's
     edge then comes at the time-out)."""
-    if (mb.ROOT / "benches/injection.py").is_file():
-        print("note: benches/injection.py is in the project but the model does not read its transfer yet")
-    print("note: the injection's transfer is not yet measured: the model takes a full phase reset with a "
+    print("note: the rows' plant does not read the injection's measured transfer (the measured plant's figures "
+          "are printed apart: cold_start_measured_us, wake_measured_us)")
+    print("note: the rows' plant takes a full phase reset with a "
           "0 ps static offset, a capture range from 0.17 of a ring period before the ring's edge to a 0.5 ns "
           "time-out after it (a parameter set, not a measurement)")
     return {"measured": False, "strength": 1.0, "offset": 0.0, "open_share": 0.17, "timeout": 0.5e-9}
@@ -575,64 +583,106 @@ def extract(corner, drift_optional=False, jobs=BLOCK_JOBS):
     return params
 
 
-def scenarios(corner):
+def scenarios(corner, measured=False):
     """Cold start and wake at N = 8, 9, 10 simulated: the plant closed by the logic's RTL itself
     (rtl/mdll_ctrl.sv on Icarus through cocotb, model/rtl_loop.py), on this run's parameter file; returns
-    (records, seconds). Prints nothing (it may run beside the jitter estimate)."""
+    (records, seconds). measured: the same six again on the measured plant (params_measured.json, written by
+    measured_plant; model/plant.py measured=True), their records keyed with the suffix _measured. Prints nothing
+    (it may run beside the jitter estimate)."""
     start = time.monotonic()
     params_path = corner.folder / "params.json"
     cases = {}
     for nsel in (0, 1, 2):
         cases[f"cold_n{8 + nsel}"] = loop.cold_start_case(params_path, nsel, COLD_SLOTS)
         cases[f"wake_n{8 + nsel}"] = loop.wake_case(params_path, nsel, COLD_SLOTS, after_slots=WAKE_AFTER_SLOTS)
+    if measured:
+        for name in list(cases):
+            case = json.loads(json.dumps(cases[name]))
+            case["params"] = str(corner.folder / MEASURED_PARAMS)
+            case["plant"] = {"measured": True}
+            cases[f"{name}_measured"] = case
     records = loop.run_cases(cases, corner.folder / "rtl_loop", jobs=2)
     return records, time.monotonic() - start
 
 
-def figures(corner, records, elapsed):
-    """The cold-start and wake figures from the scenarios' records (scenarios)."""
+def figures(corner, records, elapsed, suffix="", label="model"):
+    """The cold-start and wake figures from the scenarios' records (scenarios). suffix: the records' key suffix
+    and the figures' ("_measured": the measured plant's set, printed as cold_start_measured_us and
+    wake_measured_us, which no row reads)."""
     cold, wakes = {}, {}
+    tag = "" if not suffix else " (measured plant)"
     for nsel in (0, 1, 2):
         n = 8 + nsel
-        record = records[f"cold_n{n}"]
+        record = records[f"cold_n{n}{suffix}"]
         last = record["cycles"][-1]
         pins = dict(zip(record["pins"], last))
         t_lock = loop.lock_after(record["windows"], 0.0)
         cold[n] = t_lock
         if t_lock is None:
-            print(f"N {n}: no lock within {len(record['cycles']) * mb.T_REF * 1e6:.0f} us of cold start "
+            print(f"N {n}{tag}: no lock within {len(record['cycles']) * mb.T_REF * 1e6:.0f} us of cold start "
                   f"(band {pins['band']}, state {pins['state']}, cal_fail {pins['cal_fail']}, lock flag {pins['lock']})")
         else:
-            print(f"N {n}: cold start locked at {t_lock * 1e6:.3f} us (band {pins['band']}, DAC code {pins['dac']} "
+            print(f"N {n}{tag}: cold start locked at {t_lock * 1e6:.3f} us (band {pins['band']}, DAC code {pins['dac']} "
                   f"at the end, lock flag {pins['lock']})")
         try:
             acc, (least, most) = loop.settled(record, SETTLED_CYCLES)
-            print(f"N {n}: the cold start's last {SETTLED_CYCLES} REF cycles: "
+            print(f"N {n}{tag}: the cold start's last {SETTLED_CYCLES} REF cycles: "
                   + ("" if acc is None else f"integrator {acc[0]:.3f} LSB ({acc[1]:.3f} to {acc[2]:.3f}), ")
                   + f"injected-cycle error {least * 1e12:+.1f} to {most * 1e12:+.1f} ps")
         except loop.LoopError as error:
-            print(f"N {n}: the cold start's end not summed up: {error}")
-        record = records[f"wake_n{n}"]
+            print(f"N {n}{tag}: the cold start's end not summed up: {error}")
+        record = records[f"wake_n{n}{suffix}"]
         t_release = loop.release_time(record)
         if loop.lock_after([w for w in record["windows"] if w[0] < t_release - 500 * mb.T_REF], 0.0) is None:
             wakes[n] = None
-            print(f"N {n}: wake not measured: no lock to wake from")
+            print(f"N {n}{tag}: wake not measured: no lock to wake from")
             continue
         t_wake = loop.lock_after(record["windows"], t_release)
         wakes[n] = None if t_wake is None else t_wake - t_release
-        print(f"N {n}: wake " + ("did not lock" if t_wake is None else f"locked {(t_wake - t_release) * 1e6:.3f} us after the release"))
+        print(f"N {n}{tag}: wake " + ("did not lock" if t_wake is None else f"locked {(t_wake - t_release) * 1e6:.3f} us after the release"))
     # Not locked within its run: the row's figure is not printed (the row then fails as unmeasured); the run's
     # length is printed under another name, as a lower bound
-    for name, values, bound in (("cold_start_us", cold, COLD_SLOTS * mb.T_REF),
-                                ("wake_us", wakes, WAKE_AFTER_SLOTS * mb.T_REF)):
+    for name, values, bound in ((f"cold_start{suffix}_us", cold, COLD_SLOTS * mb.T_REF),
+                                (f"wake{suffix}_us", wakes, WAKE_AFTER_SLOTS * mb.T_REF)):
         missing = [n for n, value in values.items() if value is None]
         if missing:
             print(f"{name} not printed: not locked within the run at N {', '.join(map(str, missing))}")
-            mb.emit(name.replace("_us", "_bound_us"), bound * 1e6, "lower bound: not locked within the run (model)")
+            mb.emit(name.replace("_us", "_bound_us"), bound * 1e6, f"lower bound: not locked within the run ({label})")
         else:
             worst = max(values, key=values.get)
-            mb.emit(name, values[worst] * 1e6, f"model, worst N {worst}")
-    mb.emit("model_run_s", elapsed, "the model's own run time, every scenario (the RTL through cocotb)")
+            mb.emit(name, values[worst] * 1e6, f"{label}, worst N {worst}")
+    if not suffix:
+        mb.emit("model_run_s", elapsed, "the model's own run time, every scenario (the RTL through cocotb)")
+
+
+MEASURED_PARAMS = "params_measured.json"
+
+
+def measured_plant(corner):
+    """The measured plant at this corner (benches/modelplant.py measure_plant: the injection's e(x) sweep and the
+    carry deck, on the model's own presets), written with this run's parameters as MEASURED_PARAMS. Returns True
+    when written. A failure is printed and leaves the measured set unprinted (no row reads it: the rows run on the
+    parameter-set injection); it does not stop the bench."""
+    import modelplant
+    start = time.monotonic()
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        data = json.loads((corner.folder / "params.json").read_text())
+        section, timing = modelplant.measure_plant(corner, data, jobs=BLOCK_JOBS)
+        data["measured"] = section
+        mparams.save(mparams.validate(data), corner.folder / MEASURED_PARAMS)
+        ok = True
+    except (mb.BenchError, measure.MeasureError, fit.FitError, mparams.ParamError, modelplant.PlantError) as error:
+        print(f"the measured plant's figures not printed: {error}", flush=True)
+        timing, ok = {}, False
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime - usage.ru_utime + after.ru_stime - usage.ru_stime
+    for name in sorted(timing):
+        print(f"  deck {name}: {timing[name]:.0f} s wall")
+    mb.emit("plant_wall_s", time.monotonic() - start, "the measured plant's decks, wall time")
+    mb.emit("plant_cpu_s", cpu, "the measured plant's decks, CPU seconds (ngspice, this process's children; at tt "
+            "the jitter estimate's ngspice runs in a thread beside them and may count here too)")
+    return ok
 
 
 def jitter_estimate(corner, log=print):
@@ -661,8 +711,12 @@ def main(argv=None):
         return
     if corner.name != "tt":
         extract(corner)
+        measured = measured_plant(corner)
         print(f"jitter_ps not estimated at {corner.name}: the specification's row is at typical only")
-        figures(corner, *scenarios(corner))
+        done = scenarios(corner, measured)
+        figures(corner, *done)
+        if measured:
+            figures(corner, *done, suffix="_measured", label="model, measured plant")
         return
     # At tt the jitter estimate runs too, beside the block simulations (it finds its own operating point), its
     # log held and printed after them, so that the bench takes about the block simulations' time rather than
@@ -682,7 +736,8 @@ def main(argv=None):
         print(f"the jitter estimate runs beside the block simulations ({JITTER_CORES} ngspice beside {BLOCK_JOBS})",
               flush=True)
         extract(corner)
-        done = scenarios(corner)
+        measured = measured_plant(corner)
+        done = scenarios(corner, measured)
     finally:
         worker.join()
         for line in held:
@@ -691,7 +746,8 @@ def main(argv=None):
         raise box["error"]
     emit_jitter(box["jitter"])
     figures(corner, *done)
-
+    if measured:
+        figures(corner, *done, suffix="_measured", label="model, measured plant")
 
 if __name__ == "__main__":
     try:
