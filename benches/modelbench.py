@@ -656,6 +656,16 @@ def figures(corner, records, elapsed, suffix="", label="model"):
 
 
 MEASURED_PARAMS = "params_measured.json"
+# The design study on the measured plant (model/study.py): eight fixed-seed starts at N = 8, 9, 10 from the loop
+# bench's start for each candidate: the logic's gear (GAIN.gain_final, reset value 2), its acquisition offset
+# (ACODE.boost, reset value 2) and the DAC filter's pole (scaled from the measured one). The integrator's step-back
+# (rtl/mdll_integrator.sv JUMP_SHIFT) is a localparam no register or parameter reaches: not a candidate.
+DESIGN_LOGIC = ("today", "gain_1", "gain_3", "boost_0", "boost_1")
+DESIGN_FILTER_SCALES = (0.6, 1.5)
+# MDLL_MODEL_JITTER_BESIDE=0: the jitter estimate after the model's scenarios instead of beside the block
+# simulations, so that at most BLOCK_JOBS ngspice run at once on a shared machine (the same figures, a longer wall
+# time); the default (and CI) runs it beside them
+JITTER_BESIDE = os.environ.get("MDLL_MODEL_JITTER_BESIDE", "1") != "0"
 
 
 def measured_plant(corner):
@@ -683,6 +693,66 @@ def measured_plant(corner):
     mb.emit("plant_cpu_s", cpu, "the measured plant's decks, CPU seconds (ngspice, this process's children; at tt "
             "the jitter estimate's ngspice runs in a thread beside them and may count here too)")
     return ok
+
+
+def design_names(data):
+    """The design study's candidates on the measured parameter set `data`: DESIGN_LOGIC, then the DAC filter's
+    pole at each of DESIGN_FILTER_SCALES of the measured one (study variant filter_T, T in ns)."""
+    tau = float(data["measured"]["dac_tau"]) * 1e9
+    return list(DESIGN_LOGIC) + [f"filter_{tau * k:.1f}" for k in DESIGN_FILTER_SCALES]
+
+
+def design_choice(results):
+    """The candidate that locks the most starts of all N, then the one with the least worst last-10-cycle error
+    over N: (name, locked, worst ps). results: {name: (by_n, worst, count)} (model/study.py summary)."""
+    if not results:
+        raise loop.LoopError("the design study has no candidate")
+    name = min(results, key=lambda k: (-results[k][2], max(results[k][1].values())))
+    return name, results[name][2], max(results[name][1].values())
+
+
+def design_study(corner):
+    """Eight fixed-seed starts at N = 8, 9, 10 on this run's measured plant (MEASURED_PARAMS) for each candidate
+    (design_names), from the loop bench's start (model/study.py starts: the logic's manual mode on the model's
+    presets plus -1, 0 or +1 LSB, the first injected reference edge at -0.05 .. +0.45 of the nominal period, the
+    settled start); a start counts as locked within 50 cycles of its first injection with its last-10-cycle worst
+    error at most 10 ps. Prints a line a candidate and the choice; emits the logic's reset values' figures
+    (plant_locked_nN, plant_worst_nN_ps) and the choice's."""
+    from model import replay
+    try:
+        _design_study(corner)
+    except (replay.ReplayError, loop.LoopError, measure.MeasureError, mparams.ParamError) as error:
+        # no row reads these figures: the failure is printed, the rows stand
+        print(f"the design study's figures not printed: {error}", flush=True)
+
+
+def _design_study(corner):
+    from model import study
+    start = time.monotonic()
+    data = json.loads((corner.folder / MEASURED_PARAMS).read_text())
+    out = corner.folder / "design"
+    out.mkdir(exist_ok=True)
+    results = {}
+    for name in design_names(data):
+        rows = study.starts(study.variant(data, name), out / f"params_{name}.json", out / name,
+                            study.register_writes(name))
+        by_n, worst, count = study.summary(rows)
+        results[name] = (by_n, worst, count)
+        print(f"design on the measured plant: {name:<14} locked {by_n[8]}, {by_n[9]}, {by_n[10]} of {len(study.SEEDS)} "
+              f"(N = 8, 9, 10; within {study.LOCK_BY} cycles, last-{study.WORST_CYCLES} error at most "
+              f"{study.WORST_PS:g} ps); worst last-{study.WORST_CYCLES} error {worst[8]:.1f}, {worst[9]:.1f}, "
+              f"{worst[10]:.1f} ps", flush=True)
+    by_n, worst, _ = results["today"]
+    for n in study.NS:
+        mb.emit(f"plant_locked_n{n}", by_n[n], f"measured plant, the logic's reset values: starts locked of "
+                f"{len(study.SEEDS)} (model)")
+        mb.emit(f"plant_worst_n{n}_ps", worst[n], f"measured plant, the logic's reset values: worst last-"
+                f"{study.WORST_CYCLES}-cycle error over the starts (model)")
+    name, count, worst_all = design_choice(results)
+    print(f"design choice on the measured plant: {name} ({count} of {len(study.SEEDS) * len(study.NS)} starts "
+          f"locked, worst last-{study.WORST_CYCLES} error {worst_all:.1f} ps); {time.monotonic() - start:.0f} s")
+    mb.emit("plant_design_locked", count, f"measured plant, the design choice {name}: starts locked of "
+            f"{len(study.SEEDS) * len(study.NS)} (model)")
 
 
 def jitter_estimate(corner, log=print):
@@ -717,6 +787,18 @@ def main(argv=None):
         figures(corner, *done)
         if measured:
             figures(corner, *done, suffix="_measured", label="model, measured plant")
+            design_study(corner)
+        return
+    if not JITTER_BESIDE:
+        print("the jitter estimate runs after the model's scenarios (MDLL_MODEL_JITTER_BESIDE=0)", flush=True)
+        extract(corner)
+        measured = measured_plant(corner)
+        done = scenarios(corner, measured)
+        figures(corner, *done)
+        if measured:
+            figures(corner, *done, suffix="_measured", label="model, measured plant")
+            design_study(corner)
+        emit_jitter(jitter_estimate(corner))
         return
     # At tt the jitter estimate runs too, beside the block simulations (it finds its own operating point), its
     # log held and printed after them, so that the bench takes about the block simulations' time rather than
@@ -748,6 +830,8 @@ def main(argv=None):
     figures(corner, *done)
     if measured:
         figures(corner, *done, suffix="_measured", label="model, measured plant")
+        design_study(corner)
+
 
 if __name__ == "__main__":
     try:

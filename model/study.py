@@ -26,7 +26,11 @@ injection, and its worst |error| over the last WORST_CYCLES of RUN_CYCLES is at 
   gen_T          the generator's pole T ns (today 17 ns; its delay kept)
   delay_T        the generator's delay T ns (today 5.5 ns; its pole kept)
   nogen          the generator's pole and delay both 0
-Combinations join names with '+'. The delta-sigma's register out of the loop's path is a change of the RTL
+  gain_G         the logic's gear: GAIN.gain_final = G (the final step 2^G / 256 LSB; reset value 2), a register
+                 write before the loop closes (wake_shift kept at its reset value 5)
+  boost_B        the logic's acquisition offset: ACODE.boost = B LSB (reset value 2), a register write likewise
+Combinations join names with '+'. The integrator's step-back at a slew's end (rtl/mdll_integrator.sv JUMP_SHIFT)
+is a localparam of the RTL: no register or parameter reaches it, so the study can't choose it. The delta-sigma's register out of the loop's path is a change of the RTL
 (rtl/mdll_dsm.sv), which this study does not make: it is not run here.
 """
 
@@ -130,9 +134,54 @@ def variant(base, name):
             m["generator"]["delay"] = float(value) * 1e-9
         elif kind == "nogen":
             m["generator"]["tau"], m["generator"]["delay"] = 0.0, 0.0
+        elif kind in REGISTER_KINDS:
+            register_writes(part)        # checked here, written by the cases (registers())
         else:
             raise replay.ReplayError(f"unknown variant {part}")
     return data
+
+
+GAIN_ADDR, ACODE_ADDR = 0x1, 0x5       # rtl/mdll_regs.sv's map
+WAKE_SHIFT_RESET, ACODE_RESET_CODE = 5, 16
+REGISTER_KINDS = ("gain", "boost")
+
+
+def register_writes(name):
+    """The register writes of a variant's logic parts (gain_G, boost_B; module docstring), [(addr, data)] in
+    order; [] when it names none. Raises ReplayError on a value outside the field."""
+    writes = []
+    for part in name.split("+"):
+        kind, _, value = part.partition("_")
+        if kind == "gain":
+            g = int(value)
+            if not 0 <= g <= 7:
+                raise replay.ReplayError(f"gain_final {g} outside 0..7")
+            writes.append((GAIN_ADDR, WAKE_SHIFT_RESET << 4 | g))
+        elif kind == "boost":
+            b = int(value)
+            if not 0 <= b <= 3:
+                raise replay.ReplayError(f"boost {b} outside 0..3")
+            writes.append((ACODE_ADDR, b << 6 | ACODE_RESET_CODE))
+    return writes
+
+
+def with_writes(case, writes):
+    """The case with the register writes made at the first cycles the logic takes a write (rtl_loop.WRITE_FROM
+    on, one a cycle, long before the manual mode closes the loop), its cycles kept: the writes' cycles come out
+    of its first phase of cycles."""
+    if not writes:
+        return case
+    from . import rtl_loop
+    case = json.loads(json.dumps(case))
+    phases = case["phases"]
+    if not phases or "cycles" not in phases[0] or int(phases[0]["cycles"]) < rtl_loop.WRITE_FROM + len(writes) + 1:
+        raise replay.ReplayError("a case with register writes needs a first phase of cycles longer than the writes")
+    lead = [{"cycles": rtl_loop.WRITE_FROM}]
+    for addr, data in writes:
+        lead += [{"write": [addr, data]}, {"cycles": 1}]
+    rest = int(phases[0]["cycles"]) - rtl_loop.WRITE_FROM - len(writes)
+    case["phases"] = lead + [dict(phases[0], cycles=rest)] + phases[1:]
+    return case
 
 
 def judge(record, n):
@@ -148,43 +197,59 @@ def judge(record, n):
     return cycles, worst, locked
 
 
-def run(names):
-    OUT.mkdir(parents=True, exist_ok=True)
-    base = json.loads((ROOT / replay.PARAMS).read_text())
+def starts(data, path, out, writes=()):
+    """The eight fixed-seed starts at each N on the parameter set `data` (saved at `path`), with the register
+    `writes` (register_writes) before the loop closes: {key: row} with each start's N, band, code, lock code, phase,
+    lock cycles, worst last-WORST_CYCLES error (ps) and whether it locked (judge). out: the records' folder."""
+    path = Path(path)
+    path.write_text(json.dumps(data))
+    chosen, probes = {}, {}
+    for n in NS:
+        band, lock_code, preset = presets(data, n)
+        for seed in SEEDS:
+            rng = random.Random(seed * 100 + n)
+            phase = rng.uniform(*START_PHASE_SPAN)
+            code = max(0, min(31, preset + rng.choice(CODE_OFFSETS)))
+            chosen[f"n{n}_s{seed}"] = (n, band, code, phase, lock_code)
+            probes.setdefault((n, code), with_writes(replay.model_case(path, n, band, code, 16)[0], writes))
+    probe_records = loop.run_cases({f"p{n}_{c}": case for (n, c), case in probes.items()}, Path(out) / "probes")
+    cases = {}
+    for key, (n, band, code, phase, _) in chosen.items():
+        shift, _, _ = replay.start_shift(probe_records[f"p{n}_{code}"], n, phase)
+        cycles = 12 + RUN_CYCLES
+        cases[key] = with_writes(replay.model_case(path, n, band, code, cycles, shift)[0], writes)
+    records = loop.run_cases(cases, Path(out) / "starts")
+    rows = {}
+    for key, (n, band, code, phase, lock_code) in chosen.items():
+        cycles, worst, locked = judge(records[key], n)
+        rows[key] = {"n": n, "band": band, "code": code, "lock_code": lock_code, "phase": phase,
+                     "lock_cycles": cycles, "worst_ps": worst, "locked": locked}
+    return rows
+
+
+def summary(rows):
+    """({N: starts locked}, {N: worst last-WORST_CYCLES error, ps}, starts locked in all) of starts()' rows."""
+    by_n = {n: sum(r["locked"] for r in rows.values() if r["n"] == n) for n in NS}
+    worst = {n: max(r["worst_ps"] for r in rows.values() if r["n"] == n) for n in NS}
+    return by_n, worst, sum(by_n.values())
+
+
+def run(names, base=None, out=OUT):
+    """Every variant named, on the parameter set `base` (default: tests/cases/model_params_tt.json): prints a line a
+    variant and writes study.json into out; returns {name: {"lsb_ps", "starts"}}."""
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    base = json.loads((ROOT / replay.PARAMS).read_text()) if base is None else base
     results = {}
     for name in names:
         data = variant(base, name)
-        path = OUT / f"params_{name}.json"
-        path.write_text(json.dumps(data))
-        starts, probes = {}, {}
-        for n in NS:
-            band, lock_code, preset = presets(data, n)
-            for seed in SEEDS:
-                rng = random.Random(seed * 100 + n)
-                phase = rng.uniform(*START_PHASE_SPAN)
-                code = max(0, min(31, preset + rng.choice(CODE_OFFSETS)))
-                starts[f"n{n}_s{seed}"] = (n, band, code, phase, lock_code)
-                probes.setdefault((n, code), replay.model_case(path, n, band, code, 16)[0])
-        probe_records = loop.run_cases({f"p{n}_{c}": case for (n, c), case in probes.items()}, OUT / name / "probes")
-        cases = {}
-        for key, (n, band, code, phase, _) in starts.items():
-            shift, _, _ = replay.start_shift(probe_records[f"p{n}_{code}"], n, phase)
-            cycles = 12 + RUN_CYCLES
-            cases[key] = replay.model_case(path, n, band, code, cycles, shift)[0]
-        records = loop.run_cases(cases, OUT / name / "starts")
-        rows = {}
-        for key, (n, band, code, phase, lock_code) in starts.items():
-            cycles, worst, locked = judge(records[key], n)
-            rows[key] = {"n": n, "band": band, "code": code, "lock_code": lock_code, "phase": phase,
-                         "lock_cycles": cycles, "worst_ps": worst, "locked": locked}
+        rows = starts(data, out / f"params_{name}.json", out / name, register_writes(name))
         results[name] = {"lsb_ps": lsb_at_quantizer(data), "starts": rows}
-        count = sum(r["locked"] for r in rows.values())
-        by_n = {n: sum(r["locked"] for r in rows.values() if r["n"] == n) for n in NS}
-        worst = {n: max(r["worst_ps"] for r in rows.values() if r["n"] == n) for n in NS}
+        by_n, worst, count = summary(rows)
         print(f"{name:<28} locked {count:2d} of {len(rows)} (N = 8, 9, 10: {by_n[8]}, {by_n[9]}, {by_n[10]} of "
               f"{len(SEEDS)}); worst last-{WORST_CYCLES} error {worst[8]:.1f}, {worst[9]:.1f}, {worst[10]:.1f} ps; "
               f"LSB at the quantizer (N = 8) {results[name]['lsb_ps']:.1f} ps", flush=True)
-    (OUT / "study.json").write_text(json.dumps(results, indent=1))
+    (out / "study.json").write_text(json.dumps(results, indent=1))
     return results
 
 

@@ -173,3 +173,45 @@ def test_ngspice_account_reads_the_rusage_lines():
           "Transient analysis time = 50.2603\n"
     assert modelbench.ngspice_account(log) == (3171, 50.7716)
     assert modelbench.ngspice_account("ngspice-45 done\n") == (None, None)
+
+
+# ---------------------------------------------------------------- the design study on the measured plant
+
+def test_design_choice_takes_the_most_locked_then_the_least_error_in_any_order():
+    results = {"today": ({8: 2, 9: 1, 10: 0}, {8: 30.0, 9: 40.0, 10: 90.0}, 3),
+               "gain_1": ({8: 8, 9: 7, 10: 6}, {8: 9.0, 9: 20.0, 10: 12.0}, 21),
+               "boost_0": ({8: 7, 9: 7, 10: 7}, {8: 5.0, 9: 6.0, 10: 11.0}, 21),
+               "filter_20.0": ({8: 0, 9: 0, 10: 0}, {8: 1.0, 9: 1.0, 10: 1.0}, 0)}
+    for order in (list(results), list(results)[::-1]):
+        chosen = modelbench.design_choice({k: results[k] for k in order})
+        # 21 starts each: the smaller worst error (11 against 20 ps) wins; a swapped key would take filter's 1 ps
+        assert chosen == ("boost_0", 21, 11.0)
+    with pytest.raises(modelbench.loop.LoopError):
+        modelbench.design_choice({})
+
+
+def test_design_names_scale_the_measured_filter():
+    names = modelbench.design_names({"measured": {"dac_tau": 30e-9}})
+    assert names[:len(modelbench.DESIGN_LOGIC)] == list(modelbench.DESIGN_LOGIC)
+    assert names[len(modelbench.DESIGN_LOGIC):] == ["filter_18.0", "filter_45.0"]
+
+
+def test_study_register_writes_and_their_cases():
+    from model import rtl_loop, study
+    assert study.register_writes("today") == []
+    # GAIN = {wake_shift 5, gain_final}: 0x51 for gain_final 1; ACODE = {boost, fixed 0, code 16}: 0x10 for boost 0
+    assert study.register_writes("gain_1+boost_0") == [(0x1, 0x51), (0x5, 0x10)]
+    assert study.register_writes("boost_3") == [(0x5, 0xD0)]
+    with pytest.raises(study.replay.ReplayError):
+        study.register_writes("gain_8")
+    case = {"params": "p.json", "phases": [{"cycles": 70}, {"standby": 1}]}
+    written = study.with_writes(case, study.register_writes("gain_1+boost_0"))
+    phases = written["phases"]
+    assert phases[0] == {"cycles": rtl_loop.WRITE_FROM}
+    assert [p.get("write") for p in phases if "write" in p] == [[1, 0x51], [5, 0x10]]
+    # the cycles are kept: 70 in all before the standby phase
+    assert sum(p.get("cycles", 0) for p in phases[:-1]) == 70 and phases[-1] == {"standby": 1}
+    assert case["phases"][0] == {"cycles": 70}          # the case given is not changed
+    assert study.with_writes(case, []) is case
+    with pytest.raises(study.replay.ReplayError):
+        study.with_writes({"phases": [{"cycles": 4}]}, [(1, 0x51)])
