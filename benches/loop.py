@@ -425,6 +425,23 @@ def find_presets(corner, n, target):
 
             freq = end_points(end_point, near, target)
             print(f"cpu presets_ends: {session.cpu() - cpu_before:.1f} s ({len(freq)} points)", flush=True)
+            band, coarse, _ = choose_presets(freq, target, bands=near)
+            cpu_before = session.cpu()
+
+            def refine_point(code):
+                bound = band_bound(mid, band) * (CODE31_SPAN if code > SEARCH_CODE else 1.0)
+                t_max = preset_step(bound)
+                wave = session.run(band, code, REFINE_STOP, t_max)
+                rises = measure.crossings(wave["time"], wave["v(xcore.ring)"], vdd / 2, "rise")
+                value = measure.mean_frequency(rises, REFINE_FROM, REFINE_STOP)
+                least.append(measure.steps_per_cycle(wave["time"], rises, REFINE_FROM, REFINE_STOP)[0])
+                print(f"preset refine band {band} code {code}: {value / 1e6:.2f} MHz over {REFINE_FROM * 1e9:.0f}-"
+                      f"{REFINE_STOP * 1e9:.0f} ns (whole reference periods), step {t_max * 1e12:.2f} ps, "
+                      f"{least[-1]} points a cycle", flush=True)
+                return value
+
+            lock_code, codes = refine_lock_code(refine_point, coarse, target)
+            print(f"cpu presets_refine: {session.cpu() - cpu_before:.1f} s ({len(codes)} points)", flush=True)
             session.close()
     except BaseException:
         session.abort()
@@ -433,7 +450,40 @@ def find_presets(corner, n, target):
     if min(least) < STEP_RULE:
         raise mb.BenchError(f"the presets take {min(least)} time points in a ring cycle where they read, fewer than "
                             f"{STEP_RULE}")
-    return choose_presets(freq, target, bands=near)
+    print(f"presets refined: band {band}, lock code {coarse:.2f} from the end points, {lock_code:.2f} between the neighbouring "
+          "codes (refined; the preset follows it)", flush=True)
+    return band, lock_code, min(31, int(math.floor(lock_code)) + PRESET_OFFSET)
+
+
+# The presets' refinement (find_presets): the lock code read between the two whole codes about it in the chosen band,
+# each point settled and read over whole reference periods. The end points' piecewise-linear curve (codes 0, 16, 31)
+# misses the tuning curve's bend by up to 0.5 LSB at tt (band 26: code 14 at 992.2 MHz against 987.2 MHz on the line
+# from code 0 to 16), and their 22-30 ns window, which holds 5 ns of REF high (the ring some 0.7 % slower) and 3 ns
+# of REF low, reads some 0.1-0.15 % below the whole periods after it (docs/loop.md, The presets against the loop's
+# settled code).
+REFINE_FROM, REFINE_STOP = 20e-9, 40e-9
+REFINE_POINTS = 4            # the refinement's points at most (two, and one more for each move of the bracket)
+
+
+def refine_lock_code(point, coarse, target, most=REFINE_POINTS):
+    """The lock code between neighbouring codes: point(code) gives a settled frequency; the bracket starts at
+    floor(coarse) and floor(coarse) + 1 (within 0..31) and moves a code at a time toward the target while the
+    target lies outside it, at most `most` points in all. Returns (lock code, {code: frequency}): the code
+    interpolated linearly inside the bracket, or extrapolated on its slope when the points ran out or the bracket
+    reached code 0 or 31. Raises BenchError when a bracket's two frequencies do not rise with the code."""
+    lo = max(0, min(30, int(math.floor(coarse))))
+    freq = {lo: point(lo), lo + 1: point(lo + 1)}
+    while True:
+        f_lo, f_hi = freq[lo], freq[lo + 1]
+        if not f_hi > f_lo:
+            raise mb.BenchError(f"codes {lo} and {lo + 1} run at {f_lo / 1e6:.2f} and {f_hi / 1e6:.2f} MHz: the "
+                                "frequency does not rise with the code")
+        step = -1 if target < f_lo else (1 if target > f_hi else 0)
+        if step == 0 or len(freq) >= most or not 0 <= lo + step <= 30:
+            return lo + (target - f_lo) / (f_hi - f_lo), freq
+        lo += step
+        new = lo if step < 0 else lo + 1
+        freq[new] = point(new)
 
 
 def end_points(end_point, bands, target):

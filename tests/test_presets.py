@@ -249,3 +249,47 @@ def test_end_points_take_the_side_of_the_target():
 def test_choose_presets_needs_two_points_a_band():
     with pytest.raises(mb.BenchError, match="at least two"):
         loop.choose_presets({(16, 16): 820e6}, 820e6, bands=[16])
+
+
+# ---------------------------------------------------------------- the refinement between neighbouring codes
+
+def curve(code):
+    """A bent tuning curve (MHz per code falls with the code), in Hz."""
+    return (860.0 + 10.0 * code - 0.1 * code * code) * 1e6
+
+
+def test_refine_lock_code_known_answer_on_a_bent_curve():
+    asked = []
+
+    def point(code):
+        asked.append(code)
+        return curve(code)
+
+    target = curve(14) + 0.3 * (curve(15) - curve(14))
+    lock, freq = loop.refine_lock_code(point, 14.9, target)       # the coarse code in the right bracket
+    assert lock == pytest.approx(14.3) and asked == [14, 15] and set(freq) == {14, 15}
+
+
+def test_refine_lock_code_moves_the_bracket_toward_the_target_both_ways():
+    target = curve(12) + 0.5 * (curve(13) - curve(12))
+    asked = []
+    lock, _ = loop.refine_lock_code(lambda c: asked.append(c) or curve(c), 14.2, target)
+    # the line from code 0 to 16 puts the lock code above the bend's: the bracket moves down, 14-15, 13-14, 12-13
+    assert lock == pytest.approx(12.5) and asked == [14, 15, 13, 12]
+    asked.clear()
+    lock, _ = loop.refine_lock_code(lambda c: asked.append(c) or curve(c), 10.5,
+                                    curve(11) + 0.25 * (curve(12) - curve(11)))
+    assert lock == pytest.approx(11.25) and asked == [10, 11, 12]
+
+
+def test_refine_lock_code_stops_at_its_points_and_at_the_range_end():
+    target = curve(9)
+    lock, freq = loop.refine_lock_code(curve, 14.5, target, most=3)
+    assert set(freq) == {13, 14, 15} and lock == pytest.approx(13 + (target - curve(13)) / (curve(14) - curve(13)))
+    lock, freq = loop.refine_lock_code(curve, 0.4, curve(0) - 5e6)
+    assert set(freq) == {0, 1} and lock < 0
+
+
+def test_refine_lock_code_refuses_a_curve_that_does_not_rise():
+    with pytest.raises(mb.BenchError, match="does not rise"):
+        loop.refine_lock_code(lambda c: 1e9 - c * 1e6, 14.5, 1e9)
