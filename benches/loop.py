@@ -15,7 +15,8 @@ is the multiplication N (8, 9 or 10). Three steps, all at this corner and in thi
    measured only after the generator, VCTRL and the bias have settled with the ring running (SETTLED_FROM: the
    log prints the frequency in an early and a late window, so the settling shows). Of those, the band whose
    interpolated lock code lies
-   nearest mid-scale is the preset band; the preset DAC code is PRESET_OFFSET LSB above that lock code. Every
+   nearest mid-scale is the preset band; its lock code is then read again between the two whole codes about it
+   (refine_lock_code, over whole reference periods), and the preset DAC code is PRESET_OFFSET LSB above that. Every
    point is its own operating point and transient, all in one interactive ngspice (PresetSession), at a
    largest step of 1/(PRESET_PACE f), f a safe bound on the point's frequency (a faster band surveyed before
    it; F_CEILING for band 31; CODE31_SPAN over the band's survey at code 31), never over PRESET_TMAX.
@@ -389,7 +390,10 @@ def find_presets(corner, n, target):
     those two bands, settled; every point its own operating point and transient in one interactive ngspice
     (PresetSession), at a largest step that follows its band (preset_step). Prints each point, the least time
     points a ring cycle over every window read (presets_steps_per_cycle_min) and the CPU seconds of the search
-    and of the end points; fails below STEP_RULE. Returns choose_presets' (band, lock_code, preset_code)."""
+    and of the end points; fails below STEP_RULE. choose_presets gives the band and a coarse lock code; the lock code is
+    then refined in that band between the two whole codes about it (refine_lock_code: each point settled and read
+    over REFINE_FROM..REFINE_STOP, whole reference periods). Returns (band, refined lock code, preset code: the
+    refined lock code rounded down plus PRESET_OFFSET)."""
     vdd = corner.vdd
     least = []
     session = PresetSession(corner, n)
@@ -459,8 +463,8 @@ def find_presets(corner, n, target):
 # each point settled and read over whole reference periods. The end points' piecewise-linear curve (codes 0, 16, 31)
 # misses the tuning curve's bend by up to 0.5 LSB at tt (band 26: code 14 at 992.2 MHz against 987.2 MHz on the line
 # from code 0 to 16), and their 22-30 ns window, which holds 5 ns of REF high (the ring some 0.7 % slower) and 3 ns
-# of REF low, reads some 0.1-0.15 % below the whole periods after it (docs/loop.md, The presets against the loop's
-# settled code).
+# of REF low, reads some 0.1-0.15 % below the whole periods after it (docs/model.md, The loop bench's presets against
+# the loop's settled code).
 REFINE_FROM, REFINE_STOP = 20e-9, 40e-9
 REFINE_POINTS = 4            # the refinement's points at most (two, and one more for each move of the bracket)
 

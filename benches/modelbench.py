@@ -742,12 +742,27 @@ def _design_study(corner):
               f"(N = 8, 9, 10; within {study.LOCK_BY} cycles, last-{study.WORST_CYCLES} error at most "
               f"{study.WORST_PS:g} ps); worst last-{study.WORST_CYCLES} error {worst[8]:.1f}, {worst[9]:.1f}, "
               f"{worst[10]:.1f} ps", flush=True)
+    print("note: the measured plant's quantizer flip is the injection sweep's (one injection from a free-running "
+          "ring) at every N; the transistor loop's flip is not measured here (docs/model.md, The model bench's "
+          "measured plant)", flush=True)
     by_n, worst, _ = results["today"]
     for n in study.NS:
         mb.emit(f"plant_locked_n{n}", by_n[n], f"measured plant, the logic's reset values: starts locked of "
                 f"{len(study.SEEDS)} (model)")
         mb.emit(f"plant_worst_n{n}_ps", worst[n], f"measured plant, the logic's reset values: worst last-"
                 f"{study.WORST_CYCLES}-cycle error over the starts (model)")
+    # the second round: the first round's best change of the logic with each filter candidate
+    logic = design_choice({k: v for k, v in results.items() if k in DESIGN_LOGIC})[0]
+    if logic != "today":
+        for name in [k for k in results if k.startswith("filter_")]:
+            both = f"{logic}+{name}"
+            rows = study.starts(study.variant(data, both), out / f"params_{both}.json", out / both,
+                                study.register_writes(both))
+            by_n, worst, count = study.summary(rows)
+            results[both] = (by_n, worst, count)
+            print(f"design on the measured plant: {both:<14} locked {by_n[8]}, {by_n[9]}, {by_n[10]} of "
+                  f"{len(study.SEEDS)} (N = 8, 9, 10); worst last-{study.WORST_CYCLES} error {worst[8]:.1f}, "
+                  f"{worst[9]:.1f}, {worst[10]:.1f} ps", flush=True)
     name, count, worst_all = design_choice(results)
     print(f"design choice on the measured plant: {name} ({count} of {len(study.SEEDS) * len(study.NS)} starts "
           f"locked, worst last-{study.WORST_CYCLES} error {worst_all:.1f} ps); {time.monotonic() - start:.0f} s")

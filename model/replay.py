@@ -12,8 +12,10 @@ bias settled, the bias-settle strap SETTLE_START, and the first injected referen
 after the ring's own edge (a probe run first finds the ring's first window after INJ rises, as the bench's phase
 probe does; the main run then starts the ring that much earlier or later: start_shift). The ring law is the model
 bench's (its tune sweeps, open loop), unscaled: the loop deck's free ring before its first injection runs some
-0.4-0.5 % faster at the preset code (the log prints both periods; a cause not traced), and once the injection runs
-its free cycles are as slow as the model's (the trace's free-cycle errors).
+0.4-0.5 % faster at the preset code (the log prints both periods): it is read 5-15 ns after the ring's start, in
+its start-up transient (the loop deck held at a fixed code with no injection runs at the open-loop presets'
+frequency from 25 ns after the start on; docs/model.md, The loop bench's presets against the loop's settled code),
+and once the injection runs its free cycles are as slow as the model's (the trace's free-cycle errors).
 
 Figures of each side (replay_figures), times from the first injected reference edge:
   first_zero_ns      the first zero crossing of the injected cycle's error (linear between the two cycles)

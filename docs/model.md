@@ -40,7 +40,7 @@ bench (docs/logic.md, "The logic bench").
 | f(b, v) | T = 1 / f(b, vbar), f(b, v) = f_mid[b] rho_b(v) | `ring.period_mid`: decks `sweep_c16_0` to `sweep_c16_3` (8 bands each, two at a time, each from the operating point, so that none crosses the switch of the generator's extra DAC-gain leg at band 24), the core open loop at DAC code 16 with the ring started from its stopped phase (the operating point with EN high: generator and VCTRL settled; the counter released at 0.5 ns, RUN at 1 ns, the ring's start on REF's rise at 2 ns), the bands switched in turn in one transient, each band's mean period over one whole reference period (the reference pulls the ring within its period: docs/failures/ring-reference-pull.md) from 8 ns for the first band and 6 ns after each band change (the generator's VCP1 settles in about 3 ns: docs/failures/bands-settling.md); `ring.gain_period`, `ring.tune_vctrl`: decks `sweep_c0_*`, `sweep_c31_*`, codes 0 and 31 in the slowest band, the fastest and the one nearest 900 MHz, one deck a band; rho_b is the frequency over its code-16 value, piecewise linear in VCTRL, interpolated between those bands |
 | start | RUN rising with REF low (the logic raises RUN on REF's falling edge) starts the ring at REF's next rising edge, the mux starting through the reference (`START_THROUGH_REFERENCE`); RUN rising with REF high starts it at once; never before t_bias after EN | circuits/mdll_mux.sp (logic, no parameter) |
 | first_edge, drift, drift_tau | the first rising edge comes first_edge + T after the start; T(t) = T_ss (1 + drift exp(-(t - t_start) / drift_tau)) | deck `start`: the ring started from its stopped phase (RUN = 0 and EN high at the operating point, the counter held in reset over it) in the band nearest 900 MHz at code 16, RUN rising with REF low; the start is REF's next rising edge; the drift fitted period by period (`fit.start_drift_periods`: ln of each period's deviation from the start run's own settled period, least squares over the periods from the first while the deviation stays over 0.1 %) |
-| e, x | at the window's ring edge t0 with INJ = 1: the select latch opens open_share T before t0; a reference already high then is not injected (the ring runs free); a reference rising edge t_r after the opening and before the time-out t0 + timeout is injected: e = t0 - t_r, x = offset + (1 - strength) e, the next ring edge at t_r + x + T; with no reference edge by the time-out the ring's edge comes at the time-out, the next at t0 + timeout + T | `injection.*`: a parameter set, not measured: full reset (strength 1), offset 0, open_share 0.17, timeout 0.5 ns (circuits/mdll_mux.sp's header at tt). The bench says so in its log. benches/injection.py (measure_transfer) is to replace it |
+| e, x | at the window's ring edge t0 with INJ = 1: the select latch opens open_share T before t0; a reference already high then is not injected (the ring runs free); a reference rising edge t_r after the opening and before the time-out t0 + timeout is injected: e = t0 - t_r, x = offset + (1 - strength) e, the next ring edge at t_r + x + T; with no reference edge by the time-out the ring's edge comes at the time-out, the next at t0 + timeout + T | `injection.*`: for the rows (cold_start, wake), a parameter set, not measured: full reset (strength 1), offset 0, open_share 0.17, timeout 0.5 ns (circuits/mdll_mux.sp's header at tt). The bench says so in its log. The same bench measures the injection's e(x) apart (benches/modelplant.py: The model bench's measured plant, below) and runs the scenarios on it again, printed apart |
 | epsilon | the injected cycle's period error: (next ring edge) - t0 - T_REF / N | the lock criterion's figure |
 | Q | Q = 1 (early) when RING is high at t_r + offset_q, RING high from each rising edge until half a period before the next (a window waiting for a late reference or its time-out keeps RING high the longer); a stopped ring rests high | `tspc.offset`: deck `tspc`, the quantizer's own bench (benches/tspc.sp: a coarse sweep and a fixed-count bisection of the D-CLK offset at which Q flips) run on this run's netlist |
 | counter | mdll_count's five-bit self-correcting Johnson counter, clocked by RING, held in its reset state 11000 while RUN = 0 (`COUNTER_RESET_STATE`), so the first window after a start ends on the ring's N-th rising edge; the window is state 10000 (the next rising edge is t0); DIV = NOT q3 | circuits/mdll_count.sp (logic, no parameter) |
@@ -361,11 +361,13 @@ What the runs show:
 
 ## What the model does not carry
 
-- In the model bench's scenarios (cold_start, wake) and the logic bench, the injection's transfer is a parameter
+- In the model bench's rows (cold_start, wake) and the logic bench, the injection's transfer is a parameter
   set (full reset, no offset, a fixed window), not measured; the transistors' late-reference delay and
   early-reference stall (docs/failures/loop-period-two.md, loop-early-reference-stall.md) are not in it. The
-  measured plant (next section) carries the injection bench's table, at tt and N = 10 only, and is used by the
-  replay and the design study, not yet by the model bench's rows.
+  model bench measures its own plant at its corner (benches/modelplant.py: the injection's e(x) at N = 10, the
+  DAC pole with the ring running, the top-bit kick and the generator's lag) and prints the scenarios on it
+  apart (cold_start_measured_us, wake_measured_us) with the design study, which no row reads; its quantizer flip
+  is the injection sweep's, not the closed loop's (The model bench's measured plant).
 - The reference's pull on the ring within a reference period (docs/failures/ring-reference-pull.md): the
   model's ring has one period a slot, the mean over a whole reference period.
 - Noise of any kind (the model is noiseless; jitter_ps comes from the estimate of model/jitter.py, docs/jitter.md).
@@ -398,10 +400,132 @@ run, scripts/model_params.py --measured puts it into the parameter file; a new m
 fit's run: `signoff sim signoff/mdll.toml loop --corner tt --at nsel=8 --out build/signoff/loop2_tt_n8` at commit
 8d47505 (de206cc's loop bench with v(early) probed: its injected-cycle errors are those of de206cc's run in every
 cycle; tt, 1.8 V, 27 C, drawn ring extracted; 502 s wall). `make plant-measured PLANT_RUN=... PLANT_NAME=...`
-remakes the file from another run that records v(early). **The injection table is a committed case of one run at tt,
-N = 10, not measured by the model bench at each corner yet (signoff/pending, model_measured_plant); the model
-bench's rows (cold_start, wake) and the logic bench still run on the parameter-set injection** (`measured` is
-an option of the plant, off in both benches). The ring law is the model bench's, unscaled.
+remakes the file from another run that records v(early). The committed case (one injection run at tt, N = 10, and
+the loop runs' fits) is what the replay, model/study.py and the logic bench read; the model bench measures its own
+plant at its corner (next section). **The model bench's rows (cold_start, wake) and the logic bench run on the
+parameter-set injection** (`measured` is an option of the plant; the model bench prints its scenarios on its
+measured plant apart). The ring law is the model bench's, unscaled.
+
+### The model bench's measured plant (benches/modelplant.py)
+
+The model bench measures a plant of its own at its corner, in its own run folder, after its block simulations
+(benches/modelplant.py measure_plant, two ngspice at a time; nothing read from another bench or a committed file),
+and writes it with the run's parameters as params_measured.json:
+
+- **presets**: the band and lock code at which the model's own ring law (this run's tune sweeps) and DAC levels
+  reach N x 100 MHz at N = 10, by the loop bench's rule (model/study.py presets);
+- **the injection's e(x)**: the injection bench's decks (benches/injection.py deck, free_running_window,
+  free_cycles, classify) at that band and the lock code rounded: one run with injection off (t0, the free period,
+  the reference inverter's lag), then one short transient a point, the reference's rising edge at -0.12, -0.06,
+  -0.02, +0.03, +0.15 and +0.45 of the free period from t0 (the points land some 0.03 T later: the reference's
+  phase moves the ring's own edge), INJ high for that one window; then two more points inside the bracket of the
+  quantizer's flip (aimed by the first round's landing offset). The table is the longest run of cleanly injected
+  points about x = 0; the quantizer's flip is the injection bench's rule (injection.flip_point) on them;
+- **the code deck**: the code-step bench's deck (benches/codestep.py deck: the core open loop, injection off, the
+  reference stopped after the step's edge) in the same band with two steps, 14 to 15 at a REF edge, then the 15/16
+  carry 100 ns later: model/fit.py dac_pole_fit gives the DAC filter's pole with the ring running and the top-bit
+  kick, generator_lag_fit the generator's pole and delay from VCTRL to the ring's period.
+
+The bench prints the sweep's table and the fits (plant_* figures) and then runs its six scenarios again on this
+plant (cold_start_measured_us, wake_measured_us, or *_bound_us when not locked) and the design study (below); no
+row reads them: the rows stay on the parameter-set plant. **The plant's quantizer flip is the injection sweep's**
+(one injection from a free-running ring), taken at every N: the loop's flip needs a closed-loop transistor run, and
+in the transistor loop runs of this tree it lies 5-18 ps lower (scripts/plant_measured.py's loop_flip on them:
+-11.3 ps at N = 8, -26.5 ps at N = 10, against the sweep's -6.6 ps), where the injected cycle's error is -11 to
+-43 ps rather than about 0.
+
+Run: `MDLL_MODEL_JITTER_BESIDE=0 signoff sim signoff/mdll.toml model --corner tt --out build/signoff/model_tt`
+(this tree, commit 13f6330; tt, 1.8 V, 27 C, drawn ring extracted, the other blocks schematics; the jitter estimate
+after the scenarios so that at most two ngspice ran at once; 17:22 wall, 1532 CPU s from /usr/bin/time).
+The block simulations 525 CPU s (287 s wall); the measured plant's decks 340 CPU s, 206 s wall (the free run 23 s,
+the two first-round decks 69 and 84 s, the two fine points 30 and 29 s, the code deck 121 s, two at a time):
+
+| figure (tt) | the bench's measured plant | the committed case (tests/cases/model_params_tt.json, measured) |
+|---|---|---|
+| presets (model law, N = 10) | band 26, lock code 14.82, the sweep at code 15 | (the injection bench's presets: band 26, code 16) |
+| the sweep's free period | 999.0 ps | 999.0 ps |
+| e(x) (ps at x ps) | -148.0 at -89.2, -39.7 at -26.9, -11.6 at -13.3, +14.5 at +0.2, +38.1 at +13.6, +110.1 at +63.0, +250.6 at +182.9, +527.8 at +460.1 (8 points, every one cleanly injected) | 14 points, -94.6 .. +509.3 ps |
+| the slope near the flip | de/dx 1.93 between -13.3 and +0.2 ps (the map's slope -0.93) | de/dx 1.85-2.13 between -50.8 and +1.0 ps |
+| the quantizer's flip, e there | x = -6.6 ps, e = +1.5 ps (plant_x_flip_ps, plant_e_flip_ps) | the sweep's -9.73 ps; the loop's -14.3 / -28.0 ps at N = 8 / 10 |
+| earliest cleanly injected point | -8.9 % of T (the first point asked) | -9.5 % of T |
+| DAC pole, ring running | 23 ns (the ring-stopped DAC deck: 40.4 ns) | 29.0 ns (the N = 8 loop run's fit) |
+| top-bit kick | 21.5 mV at 15 ns (rms 0.81 mV) | 18.1 mV at 14 ns |
+| generator lag | an 18 ns pole after 4.5 ns (rms 0.11 ps) | 17 ns after 5.5 ns |
+
+On it, the scenarios (the same run): cold start locked at 9.48, 9.07 and 8.36 us at N = 8, 9, 10
+(cold_start_measured_us 9.48, worst N 8; the parameter-set plant's cold_start_us 9.41) and wake 0.647, 0.528 and
+0.668 us (wake_measured_us 0.668; wake_us 0.558): with the sweep's flip, where e is about 0, the cold start locks
+as the design study's targets say it should (What lock needs on the plant). With the loop's flips of this tree's
+transistor runs put into the same parameter file (-11.3 / -26.5 ps; a model run, `model/study.py cold_start` on
+it, 8 s) it locks at N = 8 only, at 29.57 us, and not within 30 us at N = 9 and 10: the measured plant's cold
+start as the transistors' loop runs it does not lock.
+
+### The design study on the measured plant (the model bench)
+
+The bench then runs, on the same params_measured.json, eight fixed-seed starts at N = 8, 9, 10 for each candidate
+(benches/modelbench.py design_study, model/study.py starts: the loop bench's start, the logic's manual mode on the
+model's presets plus -1, 0 or +1 LSB, the first injected reference edge at -0.05 .. +0.45 of the nominal period
+after the ring's own edge, 60 cycles; locked: within 15 ps from at most 50 cycles after the first injection, and
+the last 10 cycles' worst error at most 10 ps). The candidates: the logic's gear (GAIN.gain_final, a register
+write before the loop closes; reset value 2), its acquisition offset (ACODE.boost; reset value 2), the DAC filter's
+pole at 0.6 and 1.5 of the measured one, then the best change of the logic with each filter. The integrator's
+step-back at a slew's end (rtl/mdll_integrator.sv JUMP_SHIFT) is a localparam that no register or parameter
+reaches, so the model can't choose it; a parameter of mdll_ctrl passed down to it would let the study set it
+(the cocotb runner's build parameters). The same run:
+
+| candidate | locked starts, N = 8, 9, 10 (of 8 each) | worst last-10-cycle error, N = 8, 9, 10 (ps) |
+|---|---|---|
+| the logic's reset values (gain_final 2, boost 2), the measured DAC pole 23 ns | 3, 0, 0 | 13.2, 18.5, 64.0 |
+| gain_final 1 | 3, 0, 0 | 13.2, 18.5, 64.0 |
+| gain_final 3 | 3, 0, 0 | 14.2, 18.9, 64.0 |
+| **boost 0** (the choice printed: plant_design_locked 15) | 3, 5, 7 | 12.4, 514.4, 79.2 |
+| boost 1 | 3, 2, 0 | 15.1, 17.1, 87.5 |
+| DAC pole 13.8 ns | 0, 4, 0 | 16.7, 19.4, 14.0 |
+| DAC pole 34.5 ns | 5, 1, 0 | 11.4, 19.7, 89.2 |
+| boost 0, DAC pole 13.8 ns | 5, 5, 1 | 10.5, 17.6, 16.1 |
+| boost 0, DAC pole 34.5 ns | 4, 5, 3 | 13.8, 514.1, 103.3 |
+
+(model, the bench's measured plant with the sweep's flip at every N; 194 s for the first seven candidates.)
+The logic's reset values lock 3 of 24 (plant_locked_n8/n9/n10 3, 0, 0; plant_worst_n8/n9/n10_ps 13.2, 18.5,
+64.0). The gear does not matter within 60 cycles (gain_final 1 and 3 as 2: the step has not come down to its
+final value by then). Dropping the acquisition offset (boost 0) locks the most starts (15 of 24), but one start at N = 9 loses the capture (514 ps over its last 10 cycles) and no candidate locks all eight at any N: the choice the bench prints is the best of these candidates, not a loop that locks. A faster filter (13.8 ns) takes the worst error at N = 10 from 64 to 14-16 ps, a slower one (34.5 ns) helps N = 8 only. DESIGN_LOOPFLIP
+
+### The loop bench's presets against the loop's settled code
+
+The loop bench's presets (benches/loop.py find_presets) read the ring open loop, and the closed loop settles
+1.3-1.45 LSB below the lock code they gave (tt, this tree's runs above: preset_minus_final_code 2.25 and 1.85 at
+N = 8 and 10, lock code 14.18 and 15.44 against the last 20 cycles' mean code 12.75 and 14.15). Traced on the runs'
+per-cycle traces and on open-loop decks of the presets' form (mdllbench.open_loop_deck, band 26 and 21 at tt,
+this tree's extraction; not in the project: build/exp_presets):
+
+| part | N = 8 (band 21) | N = 10 (band 26) |
+|---|---|---|
+| the loop's free ring over the 20 cycles before standby (trace: the free cycles' mean error) | 798.4 MHz (+2.45 ps) at code 12.75 | 995.8 MHz (+4.23 ps) at code 14.15 |
+| the end points' line at that code (codes 0 and 16, 22-30 ns) | 791.3 MHz: 0.90 % below | 988.5 MHz: 0.74 % below |
+| the curve's bend: the whole codes about it, 20-40 ns | 796.1 MHz (codes 12-13 from 13, 14, 15): 0.29 % below | 992.6 MHz (codes 15, 16): 0.32 % below |
+| the 22-30 ns window against whole reference periods | 5 ns of REF high (the ring 0.7 % slower: 996.5 against 989.5 ps at band 26, code 16) and 3 ns of REF low: 1005.18 against 1006.18 MHz over 22-32 ns (-0.1 %) | |
+| the step (18 ps, 55 points a cycle, against 10 ps and 8 ps) | | +0.06 % at 99 points, +0.1 % at 123; trtol 1 at 18 ps: no change |
+| the slow creep after the start (band 26, code 16, whole periods) | | 1006.2 MHz at 22-32 ns, 1006.6 at 42-52, 1007.5 at 192-202 ns (+0.13 %) |
+| the loop deck itself, held at code 15 (its DAC pins from static sources, INJ held low as in the phase probe; RUN at 60.0 ns) | | 1006.8 MHz 5-15 ns after the start (the start-up transient: the probe's free ring before the first injection is read there), 998.8-999.2 at 25-45 ns, 999.4 at 45-55 ns, 1000.0 at 145-155 ns, 1000.2 at 285-295 ns: the open-loop deck's 998.9 (19-39 ns) and 999.5 (41-61 ns) at the same times after the start |
+| the loop's own bias: the injected cycle's mean error over those 20 cycles | -16.9 ps: the free cycles +2.45 ps slow (0.20 %, 0.29 LSB) | -37.5 ps: +4.23 ps (0.42 %, 0.56 LSB) |
+
+So the loop deck runs the ring as the open-loop deck does: its free ring reads 0.8 % fast before the first
+injection only because it is read in the start-up transient, 5-15 ns after the start. Of the 0.74-0.90 % gap
+between the loop's settled free ring and the presets' line, the tuning curve's bend between codes 0 and 16 is
+0.45-0.6 % (0.5-0.7 LSB) and the 22-30 ns window 0.1 %; some 0.3 % stays: the slow creep after the start (0.13 %
+from 20-40 ns to some 290 ns after it, still rising there; the loop's last 20 cycles lie 530-730 ns after the
+start) and what the injection itself does to the free cycles (not separated here; the step is not part of it). The presets now read the lock code again between the two whole codes about it, over
+two whole reference periods (benches/loop.py refine_lock_code, REFINE_FROM..REFINE_STOP = 20-40 ns; 2-4 more points,
+23-31 CPU s): lock code 13.46 at N = 8 (band 21, codes 13-15 read; preset code 14, one lower) and 15.15 at N = 10
+(band 26, codes 15-16; preset code 16), against the settled 12.75 and 14.15: 0.71 and 1.00 LSB above, from 1.43 and
+1.29 (`find_presets` alone on this tree's netlist, tt: 95 and 98 s wall, 94 and 96 CPU s, the two side by side).
+Not within 0.5 LSB: what is left is the loop's own bias (0.29 and 0.56 LSB: the loop settles where the quantizer
+flips, where the injected cycle's error is -17 and -38 ps on average, so its free cycles run that much slow) and
+the remaining 0.3 % of the ring (0.43 LSB at both N): the creep, which a read 20-40 ns after the start does not
+see (a read at 300 ns would cost each point some ten times its CPU), and the injection's own effect. Both belong to the
+closed loop: a preset that lands within 0.5 LSB of the settled code needs the injected cycle's error at the loop's
+flip, which only an injected run gives (the injection sweep above measures it at one injection, the loop flips lower).
+The loop runs with the refined presets have not been run (N = 8 starts one code lower).
 
 ### The replay (make model-replay)
 
@@ -409,7 +533,31 @@ an option of the plant, off in both benches). The ring law is the model bench's,
 
 The transistor side is each run's per-cycle trace (The loop bench's run time, The per-cycle trace); the model side the RTL
 on Icarus through cocotb closed around the measured plant, started as the loop bench starts (model/replay.py).
-Times from the first injected reference edge. Transistor runs: `signoff sim signoff/mdll.toml loop --corner tt
+Times from the first injected reference edge.
+
+**On this tree's runs** (the record 'The replay of the tt loop runs', attempt 3: docs/attempts/model-replay-3.md):
+the transistor runs made again on this tree, whose logic forms the DAC code from the integrator's next value
+(`signoff sim signoff/mdll.toml loop --corner tt --at nsel=8 --out build/signoff/loop_tt_n8` and nsel=10, commit
+d363d12, tt, drawn ring extracted, side by side: 9:31 and 10:34 wall, 533 and 598 CPU s; every printed figure the
+clean-clone CI run of 2016c78's), replayed on the committed measured plant (`make model-replay`, 3 s):
+
+| figure | N = 8 model | N = 8 transistors | share | N = 10 model | N = 10 transistors | share |
+|---|---|---|---|---|---|---|
+| first zero crossing | 232.30 ns | 239.42 ns | 3.0 % | 221.32 ns | 220.20 ns | 0.5 % |
+| first overshoot | -48.63 ps | -45.18 ps | 7.6 % | -88.67 ps | -87.08 ps | 1.8 % |
+| alternation | 1.97 ps | 1.16 ps | **70 %** | 6.47 ps | 6.35 ps | 1.9 % |
+| mean DAC code, the 20 cycles before standby | 13.20 | 12.75 | | 14.35 | 14.15 | |
+| largest error, last 10 cycles before standby | 18.9 ps | 26.0 ps | | 50.7 ps | 72.5 ps | |
+
+Five of the six judged figures are met; the N = 8 alternation is not, where neither side alternates (a half-step
+of 1-2 ps). On the plant refitted to these runs (loop flips -11.3 / -26.5 ps) the N = 10 alternation falls to
+0.94 ps, and on the model bench's own measured plant with those loop flips it reads 2.17 ps (N = 8: 1.48 ps, 28 %);
+with the bench's plant as it is (the sweep's flip, -6.6 ps, at every N) the N = 10 overshoot misses (-56.5
+against -87.1 ps, 35 %). Across these plants the N = 10 alternation takes 0.94 to 22.6 ps for loop flips 3-4 ps
+apart: the figure is not stable in the model at the 25 % level (the attempt's record). The table below is the
+earlier runs' (commit de206cc).
+
+Transistor runs of commit de206cc: `signoff sim signoff/mdll.toml loop --corner tt
 --at nsel=8 --out build/signoff/loop_tt_n8` and the same with nsel=10 (`--out build/signoff/loop_tt_n10`), both
 at commit de206cc, tt, drawn ring extracted, started together, one thread each: 513 s and 557 s wall (505 and
 550 CPU s: presets 66 and 74 s, probe 15 and 20 s, main run 424 and 456 s). The model: 2 s for both N (a probe
