@@ -35,7 +35,12 @@ model/rtl_loop.py), on the parameter-set plant for the rows and again on the mea
   cold_start_measured_us, wake_measured_us   the same on the measured plant (no row reads them: the rows stay on
                   the parameter-set plant until the measured plant locks), or *_bound_us when not locked
   plant_*         the measured plant's figures (its flip, DAC pole, generator lag, top-bit kick; its CPU seconds)
-A failure of the measured plant's measurement is printed and leaves its figures unprinted; the rows run on.
+  plant_locked_nN, plant_worst_nN_ps, plant_design_locked   the design study on the measured plant (design_study:
+                  eight fixed-seed starts at N = 8, 9, 10 from the loop bench's start for the logic's gear, its
+                  acquisition offset and the DAC filter's pole; the logic's reset values' figures and the choice's)
+A failure of the measured plant's measurement is printed and leaves its figures unprinted; the rows run on. The
+measured plant's quantizer flip is the injection sweep's (one injection from a free-running ring), not the
+closed loop's, and the bench says so.
 "Lock" is the transistor bench's: the injected cycle's period error stays within 15 ps (at least 10 cycles).
   jitter_ps       at tt, the integrated-jitter estimate (model/jitter.py), which finds its own operating point:
                   it runs beside the block simulations and the RTL scenarios (its log printed after them)

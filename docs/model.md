@@ -488,7 +488,7 @@ reaches, so the model can't choose it; a parameter of mdll_ctrl passed down to i
 (model, the bench's measured plant with the sweep's flip at every N; 194 s for the first seven candidates.)
 The logic's reset values lock 3 of 24 (plant_locked_n8/n9/n10 3, 0, 0; plant_worst_n8/n9/n10_ps 13.2, 18.5,
 64.0). The gear does not matter within 60 cycles (gain_final 1 and 3 as 2: the step has not come down to its
-final value by then). Dropping the acquisition offset (boost 0) locks the most starts (15 of 24), but one start at N = 9 loses the capture (514 ps over its last 10 cycles) and no candidate locks all eight at any N: the choice the bench prints is the best of these candidates, not a loop that locks. A faster filter (13.8 ns) takes the worst error at N = 10 from 64 to 14-16 ps, a slower one (34.5 ns) helps N = 8 only. DESIGN_LOOPFLIP
+final value by then). Dropping the acquisition offset (boost 0) locks the most starts (15 of 24), but one start at N = 9 loses the capture (514 ps over its last 10 cycles) and no candidate locks all eight at any N: the choice the bench prints is the best of these candidates, not a loop that locks. A faster filter (13.8 ns) takes the worst error at N = 10 from 64 to 14-16 ps, a slower one (34.5 ns) helps N = 8 only. On the same parameter file with this tree's loop flips put in (-11.3 / -26.5 ps: the transistors' operating point; the same design_study on it, build/design_loopflip, a model run of 255 s): the reset values lock 3 of 24 (worst 11.2, 41.0, 54.6 ps), the best candidate, boost 1, 5 of 24 (4, 1, 0), gain_final 1 4 of 24, boost 0 3, either filter none, and boost 1 with either filter 1: on the loop's own flip no choice of the gear, the offset or the filter locks; the plant itself has to change (the flip where e is near zero and a finer LSB: What lock needs on the plant).
 
 ### The loop bench's presets against the loop's settled code
 
