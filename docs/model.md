@@ -525,7 +525,12 @@ the remaining 0.3 % of the ring (0.43 LSB at both N): the creep, which a read 20
 see (a read at 300 ns would cost each point some ten times its CPU), and the injection's own effect. Both belong to the
 closed loop: a preset that lands within 0.5 LSB of the settled code needs the injected cycle's error at the loop's
 flip, which only an injected run gives (the injection sweep above measures it at one injection, the loop flips lower).
-The loop runs with the refined presets have not been run (N = 8 starts one code lower).
+With the refined presets the loop bench at N = 8 starts one code lower (`signoff sim signoff/mdll.toml loop --corner
+tt --at nsel=8 --out build/signoff/loop3_tt_n8`, this tree at commit 13f6330, 12:51 wall beside the model runs,
+695 CPU s, the presets 131.5 of them with the refinement's three points 40.3): it settles at 12.85 (12.75 from
+code 15: the settled code hardly depends on the start), 0.61 LSB below the lock code 13.46 (preset_minus_final_code
+1.15 against 2.25), lock_final_error_ps 23.68 (26.01), min_phase_pct 40.57 (39.77), refloss_cycles 3.730 (3.731),
+holdover_pct 1.385 (1.385); not locked, as before. N = 10 keeps its preset code (16) and was not run again.
 
 ### The replay (make model-replay)
 

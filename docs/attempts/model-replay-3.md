@@ -32,6 +32,11 @@ some 3 s for both N; model runs, not transistor runs):
 | B with the N = 8 flip at -8.0 ps (a diagnosis: not a measured figure) | 232.32, -48.64, 1.21 (4 %), 13.35 | as B |
 
 
+The same replay on the N = 8 run from the refined presets (`signoff sim signoff/mdll.toml loop --corner tt --at
+nsel=8 --out build/signoff/loop3_tt_n8`, commit 13f6330: preset code 14, one lower; the transistors' first zero
+crossing 9.09 ns, overshoot -39.84 ps, alternation 1.54 ps, final code 12.85): plant A 9.62 ns (5.8 %), -15.42 ps
+(61 %), 10.32 ps (572 %); plant D 9.31 ns (2.3 %), -29.50 ps (26 %), 1.50 ps (2.4 %).
+
 **What it gave:** on this tree's runs the first zero crossing (0.3-4.8 %) is met at both N by every plant, and the
 first overshoot (0.3-21 %) by every plant but C at N = 10 (-56.5 against -87.1 ps, 35 %: with the sweep's flip,
 where e is about 0, the loop's swing is damped more than the transistors'; attempt 2 found the same with the
