@@ -434,11 +434,13 @@ in the transistor loop runs of this tree it lies 5-18 ps lower (scripts/plant_me
 -11.3 ps at N = 8, -26.5 ps at N = 10, against the sweep's -6.6 ps), where the injected cycle's error is -11 to
 -43 ps rather than about 0.
 
-Run: `MDLL_MODEL_JITTER_BESIDE=0 signoff sim signoff/mdll.toml model --corner tt --out build/signoff/model_tt`
-(this tree, commit 13f6330; tt, 1.8 V, 27 C, drawn ring extracted, the other blocks schematics; the jitter estimate
-after the scenarios so that at most two ngspice ran at once; 17:22 wall, 1532 CPU s from /usr/bin/time).
-The block simulations 525 CPU s (287 s wall); the measured plant's decks 340 CPU s, 206 s wall (the free run 23 s,
-the two first-round decks 69 and 84 s, the two fine points 30 and 29 s, the code deck 121 s, two at a time):
+Run: `MDLL_MODEL_JITTER_BESIDE=0 signoff sim signoff/mdll.toml model --corner tt --out build/signoff/model2_tt`
+(this tree, commit b1d2988; tt, 1.8 V, 27 C, drawn ring extracted, the other blocks schematics; the jitter estimate
+after the scenarios so that at most two ngspice ran at once; 13:31 wall, 1398 CPU s from /usr/bin/time; exit 1 for
+the jitter row, 21.62 ps, missed as before). The block simulations 536 CPU s (282 s wall); the measured plant's decks
+278 CPU s, 158 s wall (the free run 20 s, the two first-round decks 59 and 58 s, the two fine points 21 and 20 s,
+the code deck 101 s, two at a time). Every figure below is also that of the run before it at commit 13f6330 (`--out
+build/signoff/model_tt`, 17:22 wall, 1532 CPU s, on a busier machine), whose design study lacked the second round:
 
 | figure (tt) | the bench's measured plant | the committed case (tests/cases/model_params_tt.json, measured) |
 |---|---|---|
@@ -485,7 +487,7 @@ reaches, so the model can't choose it; a parameter of mdll_ctrl passed down to i
 | boost 0, DAC pole 13.8 ns | 5, 5, 1 | 10.5, 17.6, 16.1 |
 | boost 0, DAC pole 34.5 ns | 4, 5, 3 | 13.8, 514.1, 103.3 |
 
-(model, the bench's measured plant with the sweep's flip at every N; 194 s for the first seven candidates.)
+(model, the bench's measured plant with the sweep's flip at every N; 157 s for the nine candidates.)
 The logic's reset values lock 3 of 24 (plant_locked_n8/n9/n10 3, 0, 0; plant_worst_n8/n9/n10_ps 13.2, 18.5,
 64.0). The gear does not matter within 60 cycles (gain_final 1 and 3 as 2: the step has not come down to its
 final value by then). Dropping the acquisition offset (boost 0) locks the most starts (15 of 24), but one start at N = 9 loses the capture (514 ps over its last 10 cycles) and no candidate locks all eight at any N: the choice the bench prints is the best of these candidates, not a loop that locks. A faster filter (13.8 ns) takes the worst error at N = 10 from 64 to 14-16 ps, a slower one (34.5 ns) helps N = 8 only. On the same parameter file with this tree's loop flips put in (-11.3 / -26.5 ps: the transistors' operating point; the same design_study on it, build/design_loopflip, a model run of 255 s): the reset values lock 3 of 24 (worst 11.2, 41.0, 54.6 ps), the best candidate, boost 1, 5 of 24 (4, 1, 0), gain_final 1 4 of 24, boost 0 3, either filter none, and boost 1 with either filter 1: on the loop's own flip no choice of the gear, the offset or the filter locks; the plant itself has to change (the flip where e is near zero and a finer LSB: What lock needs on the plant).
@@ -663,8 +665,9 @@ parameters (`python3 -m model.study --cold [VARIANT ...]`): on the parameter-set
 and 9.05 us at N = 8, 9, 10 (the model bench's cold_start, 9.16-9.51 us at tt); on the measured plant it does not
 lock within 30 us at any N; on the target plants (flip -8 ps, LSB 29 ps, no generator lag; the same with slope
 -0.3) it locks only at 29.1-29.9 us, or not at N = 9: the band search on a DAC span 0.39 of today's is not studied
-here. The cold_start row stays on the parameter-set plant with the model bench's other rows until the model bench
-measures the injection at each corner; what the row would read on the measured plant is this.
+here. The cold_start row stays on the parameter-set plant with the model bench's other rows; the model bench now
+measures a plant of its own and prints the cold start on it apart (The model bench's measured plant: it locks there
+with the sweep's flip, and at N = 8 only, at 29.57 us, with the loop's flips).
 
 ## Agreement with the transistors (bench `agree`, row model_agreement)
 
