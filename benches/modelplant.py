@@ -38,8 +38,9 @@ import injection
 PLANT_N = 10                 # the sweep's multiplication (the committed table's, tests/cases/injection_table_tt_n10.json)
 # the sweep's first round of reference edges, as shares of the free period from t0 (the points land some 0.03 T later
 # at tt: aimed): the capture's early side (some -0.1 T at tt and ff, -0.01 T at ss: a point outside it is not
-# injected and is left out), about the quantizer's flip (some -0.01 T), and the late side to the table's end (+0.51 T)
-SWEEP_SHARES = (-0.12, -0.06, -0.02, 0.03, 0.15, 0.45)
+# injected and is left out of the table; -0.18 asks for one there, so that the capture's early edge is bracketed),
+# about the quantizer's flip (some -0.01 T), and the late side to the table's end (+0.51 T)
+SWEEP_SHARES = (-0.18, -0.12, -0.06, -0.02, 0.03, 0.15, 0.45)
 FINE_POINTS = 2              # the second round's points inside the flip's bracket (the first round's last EARLY = 0
                              # and first EARLY = 1)
 STEPS = ((14, 15), (15, 16))  # the code deck's steps: one LSB below the carry (the filter's pole), then the carry
@@ -90,6 +91,15 @@ def injection_table(rows, t_free):
     except measure.MeasureError as error:
         raise PlantError(f"the sweep's quantizer flip: {error}") from None
     return [float(v) for v in x], [float(v) for v in e], float(x_flip)
+
+
+def capture_edge(rows, x_first):
+    """The x of the latest sweep point before the table's first point x_first that is not injected cleanly (not
+    injected, or with a bad cycle), or None when there is none: with x_first, the bracket of the capture's early
+    edge."""
+    before = [row["x"] for row in rows if row["x"] < x_first and not (row["injected"] and not row["bad"])
+              and math.isfinite(row["x"])]
+    return max(before) if before else None
 
 
 def steps_deck(corner, n, band, t_first, t_stop, t_max, data):
@@ -287,6 +297,13 @@ def measure_plant(corner, data, jobs=2):
     mb.emit("plant_x_flip_ps", x_flip * 1e12, "measured plant: the injection sweep's quantizer flip (N = 10)")
     mb.emit("plant_e_flip_ps", float(np.interp(x_flip, x, e)) * 1e12, "measured plant: e at that flip")
     mb.emit("plant_x_min_pct", x[0] / t_free * 100, "measured plant: the earliest cleanly injected sweep point, % of T")
+    edge = capture_edge(rows, x[0])
+    if edge is None:
+        print("  the capture's early edge is not bracketed: every sweep point before the table's first is injected "
+              "cleanly, or there is none", flush=True)
+    else:
+        print(f"  the capture's early edge lies between x = {edge * 1e12:+.1f} ps (not injected cleanly) and the "
+              f"table's first point {x[0] * 1e12:+.1f} ps", flush=True)
     mb.emit("plant_dac_tau_ns", dac[0] * 1e9, "measured plant: the DAC filter's time constant, ring running")
     mb.emit("plant_gen_tau_ns", gen[0] * 1e9, "measured plant: the generator's pole")
     mb.emit("plant_gen_delay_ns", gen[1] * 1e9, "measured plant: the generator's delay")

@@ -171,3 +171,14 @@ def test_aimed_takes_off_the_landing_offset():
     got = [-70 * PS, 33 * PS, 120 * PS]          # each point lands later than asked
     fine = modelplant.aimed([33 * PS, -70 * PS], asked, got)
     assert fine[0] == pytest.approx(0.0, abs=1e-15) and fine[1] == pytest.approx(-100 * PS)
+
+
+def test_capture_edge_brackets_the_early_side():
+    rows = sweep_rows()
+    x, _, _ = modelplant.injection_table(rows, 1000 * PS)
+    # the -450 ps point is not injected: it and the table's first point (-90 ps) bracket the capture's early edge
+    assert modelplant.capture_edge(rows, x[0]) == pytest.approx(-450 * PS)
+    # a bad cycle counts as not clean; the latest such point before the table is taken
+    rows.append(row(-200, -300, 0, bad=True))
+    assert modelplant.capture_edge(rows, x[0]) == pytest.approx(-200 * PS)
+    assert modelplant.capture_edge([r for r in rows if r["injected"] and not r["bad"]], x[0]) is None
