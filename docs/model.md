@@ -416,9 +416,9 @@ and writes it with the run's parameters as params_measured.json:
   reach N x 100 MHz at N = 10, by the loop bench's rule (model/study.py presets);
 - **the injection's e(x)**: the injection bench's decks (benches/injection.py deck, free_running_window,
   free_cycles, classify) at that band and the lock code rounded: one run with injection off (t0, the free period,
-  the reference inverter's lag), then one short transient a point, the reference's rising edge at -0.12, -0.06,
-  -0.02, +0.03, +0.15 and +0.45 of the free period from t0 (the points land some 0.03 T later: the reference's
-  phase moves the ring's own edge), INJ high for that one window; then two more points inside the bracket of the
+  the reference inverter's lag), then one short transient a point, the reference's rising edge at -0.18, -0.12,
+  -0.06, -0.02, +0.03, +0.15 and +0.45 of the free period from t0 (the points land some 0.03 T later: the
+  reference's phase moves the ring's own edge), INJ high for that one window; then two more points inside the bracket of the
   quantizer's flip (aimed by the first round's landing offset). The table is the longest run of cleanly injected
   points about x = 0; the quantizer's flip is the injection bench's rule (injection.flip_point) on them;
 - **the code deck**: the code-step bench's deck (benches/codestep.py deck: the core open loop, injection off, the
@@ -434,13 +434,15 @@ in the transistor loop runs of this tree it lies 5-18 ps lower (scripts/plant_me
 -11.3 ps at N = 8, -26.5 ps at N = 10, against the sweep's -6.6 ps), where the injected cycle's error is -11 to
 -43 ps rather than about 0.
 
-Run: `MDLL_MODEL_JITTER_BESIDE=0 signoff sim signoff/mdll.toml model --corner tt --out build/signoff/model2_tt`
-(this tree, commit b1d2988; tt, 1.8 V, 27 C, drawn ring extracted, the other blocks schematics; the jitter estimate
-after the scenarios so that at most two ngspice ran at once; 13:31 wall, 1398 CPU s from /usr/bin/time; exit 1 for
-the jitter row, 21.62 ps, missed as before). The block simulations 536 CPU s (282 s wall); the measured plant's decks
-278 CPU s, 158 s wall (the free run 20 s, the two first-round decks 59 and 58 s, the two fine points 21 and 20 s,
-the code deck 101 s, two at a time). Every figure below is also that of the run before it at commit 13f6330 (`--out
-build/signoff/model_tt`, 17:22 wall, 1532 CPU s, on a busier machine), whose design study lacked the second round:
+Run: `MDLL_MODEL_JITTER_BESIDE=0 signoff sim signoff/mdll.toml model --corner tt --out build/signoff/model3_tt`
+(this tree, commit 1944884; tt, 1.8 V, 27 C, drawn ring extracted, the other blocks schematics; the jitter estimate
+after the scenarios so that at most two ngspice ran at once; 13:41 wall, 1405 CPU s from /usr/bin/time; exit 1 for
+the jitter row, 21.62 ps, missed as before). The block simulations 516 CPU s (273 s wall); the measured plant's decks
+284 CPU s, 167 s wall (the free run 20 s, the two first-round decks of four and three points 71 and 56 s, the two
+fine points 20 and 19 s, the code deck 99 s, two at a time). Every figure below is also that of the two runs before
+it, without the sweep's -0.18 T point (commit b1d2988, `--out build/signoff/model2_tt`, 13:31 wall, 1398 CPU s;
+commit 13f6330, `--out build/signoff/model_tt`, 17:22 wall, 1532 CPU s on a busier machine, its design study
+without the second round):
 
 | figure (tt) | the bench's measured plant | the committed case (tests/cases/model_params_tt.json, measured) |
 |---|---|---|
@@ -449,7 +451,7 @@ build/signoff/model_tt`, 17:22 wall, 1532 CPU s, on a busier machine), whose des
 | e(x) (ps at x ps) | -148.0 at -89.2, -39.7 at -26.9, -11.6 at -13.3, +14.5 at +0.2, +38.1 at +13.6, +110.1 at +63.0, +250.6 at +182.9, +527.8 at +460.1 (8 points, every one cleanly injected) | 14 points, -94.6 .. +509.3 ps |
 | the slope near the flip | de/dx 1.93 between -13.3 and +0.2 ps (the map's slope -0.93) | de/dx 1.85-2.13 between -50.8 and +1.0 ps |
 | the quantizer's flip, e there | x = -6.6 ps, e = +1.5 ps (plant_x_flip_ps, plant_e_flip_ps) | the sweep's -9.73 ps; the loop's -14.3 / -28.0 ps at N = 8 / 10 |
-| earliest cleanly injected point | -8.9 % of T (the first point asked) | -9.5 % of T |
+| the capture's early edge | between -15.4 % of T (not injected cleanly) and -8.9 % (the table's first point) | -9.5 % of T cleanly injected |
 | DAC pole, ring running | 23 ns (the ring-stopped DAC deck: 40.4 ns) | 29.0 ns (the N = 8 loop run's fit) |
 | top-bit kick | 21.5 mV at 15 ns (rms 0.81 mV) | 18.1 mV at 14 ns |
 | generator lag | an 18 ns pole after 4.5 ns (rms 0.11 ps) | 17 ns after 5.5 ns |
@@ -487,7 +489,7 @@ reaches, so the model can't choose it; a parameter of mdll_ctrl passed down to i
 | boost 0, DAC pole 13.8 ns | 5, 5, 1 | 10.5, 17.6, 16.1 |
 | boost 0, DAC pole 34.5 ns | 4, 5, 3 | 13.8, 514.1, 103.3 |
 
-(model, the bench's measured plant with the sweep's flip at every N; 157 s for the nine candidates.)
+(model, the bench's measured plant with the sweep's flip at every N; 164 s for the nine candidates.)
 The logic's reset values lock 3 of 24 (plant_locked_n8/n9/n10 3, 0, 0; plant_worst_n8/n9/n10_ps 13.2, 18.5,
 64.0). The gear does not matter within 60 cycles (gain_final 1 and 3 as 2: the step has not come down to its
 final value by then). Dropping the acquisition offset (boost 0) locks the most starts (15 of 24), but one start at N = 9 loses the capture (514 ps over its last 10 cycles) and no candidate locks all eight at any N: the choice the bench prints is the best of these candidates, not a loop that locks. A faster filter (13.8 ns) takes the worst error at N = 10 from 64 to 14-16 ps, a slower one (34.5 ns) helps N = 8 only. On the same parameter file with this tree's loop flips put in (-11.3 / -26.5 ps: the transistors' operating point; the same design_study on it, build/design_loopflip, a model run of 255 s): the reset values lock 3 of 24 (worst 11.2, 41.0, 54.6 ps), the best candidate, boost 1, 5 of 24 (4, 1, 0), gain_final 1 4 of 24, boost 0 3, either filter none, and boost 1 with either filter 1: on the loop's own flip no choice of the gear, the offset or the filter locks; the plant itself has to change (the flip where e is near zero and a finer LSB: What lock needs on the plant).
