@@ -23,7 +23,7 @@ some 3 s for both N; model runs, not transistor runs):
 | transistors | 239.42, -45.18, 1.16, 12.75 | 220.20, -87.08, 6.35, 14.15 |
 | A: the committed measured plant (tests/cases/model_params_tt.json: the loop flip -14.3 / -28.0 ps, DAC pole 29.0 ns, top-bit kick 18.1 mV at 14 ns, generator 17 ns after 5.5 ns, from de206cc's and 8d47505's runs) | 232.30 (3.0 %), -48.63 (7.6 %), 1.97 (70 %), 13.20 | 221.32 (0.5 %), -88.67 (1.8 %), 6.47 (1.9 %), 14.35 |
 | B: A refitted on this tree's runs (scripts/plant_measured.py on loop_tt_n8 and loop_tt_n10: the loop flip -11.3 / -26.5 ps, DAC pole 29.0 ns, kick 17.7 mV at 15 ns, generator 17 ns after 5.5 ns) | 232.32 (3.0 %), -48.64 (7.7 %), 2.09 (80 %), 13.25 | 222.23 (0.9 %), -88.29 (1.4 %), 0.94 (85 %), 14.35 |
-| C: the model bench's own measured plant (`MDLL_MODEL_JITTER_BESIDE=0 signoff sim signoff/mdll.toml model --corner tt --out build/signoff/model2_tt`, commit b1d2988: its params_measured.json; the sweep's flip -6.6 ps at every N, DAC pole 23 ns, kick 21.5 mV at 15 ns, generator 18 ns after 4.5 ns) | 227.98 (4.8 %), -45.31 (0.3 %), 2.33 (101 %), 13.35 | 219.54 (0.3 %), -56.51 (35 %), 1.16 (82 %), 14.80 |
+| C: the model bench's own measured plant (`MDLL_MODEL_JITTER_BESIDE=0 signoff sim signoff/mdll.toml model --corner tt --out build/signoff/model3_tt`, commit 1944884, the same in its runs at b1d2988 and 13f6330: its params_measured.json; the sweep's flip -6.6 ps at every N, DAC pole 23 ns, kick 21.5 mV at 15 ns, generator 18 ns after 4.5 ns) | 227.98 (4.8 %), -45.31 (0.3 %), 2.33 (101 %), 13.35 | 219.54 (0.3 %), -56.51 (35 %), 1.16 (82 %), 14.80 |
 | D: C with this tree's loop flips (-11.3 / -26.5 ps) | 227.98 (4.8 %), -54.69 (21 %), 1.48 (28 %), 13.20 | 219.54 (0.3 %), -95.39 (9.5 %), 2.17 (66 %), 14.40 |
 | B with the N = 10 flip at -28.0 ps | as B | 222.23, -88.29, 0.94, 14.35 |
 | B with the N = 10 flip at -30.0 ps | as B | 222.23, -88.29, 13.10 (106 %), 14.25 |
