@@ -431,8 +431,8 @@ plant (cold_start_measured_us, wake_measured_us, or *_bound_us when not locked) 
 row reads them: the rows stay on the parameter-set plant. **The plant's quantizer flip is the injection sweep's**
 (one injection from a free-running ring), taken at every N: the loop's flip needs a closed-loop transistor run, and
 in the transistor loop runs of this tree it lies 5-18 ps lower (scripts/plant_measured.py's loop_flip on them:
--11.3 ps at N = 8, -26.5 ps at N = 10, against the sweep's -6.6 ps), where the injected cycle's error is -11 to
--43 ps rather than about 0.
+-11.3 ps at N = 8, -26.5 ps at N = 10, against the sweep's -6.6 ps), where the sweep's e(x) reads some -8 and -39 ps
+rather than about 0 (the transistor loops' injected cycles average -17 and -38 ps over their last 20 cycles).
 
 Run: `MDLL_MODEL_JITTER_BESIDE=0 signoff sim signoff/mdll.toml model --corner tt --out build/signoff/model3_tt`
 (this tree, commit 1944884; tt, 1.8 V, 27 C, drawn ring extracted, the other blocks schematics; the jitter estimate
