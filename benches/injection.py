@@ -10,7 +10,8 @@ x swept over -T/2..+T/2 of the ring period T. Each point measures, from the wave
   e      the injected cycle's error: the RING period that starts at t0, minus the free-running period T
          (a full phase reset gives e = x; e - x is the injection's own error)
   early  the quantizer's decision (EARLY after the reference edge; 1 = ring early)
-  state  injected / not injected (the mux's select latch never let the reference through), and any lost,
+  state  injected / not injected (the mux's select latch was low when the reference reached the mux's stacks, at
+         the rise of the mux's buffered reference refx), and any lost,
          doubled or stalled ring cycle in the N + 2 periods after the window (a period outside 0.6..1.5 T)
 Figures (design targets in the header of circuits/mdll_mux.sp; none is a locked row):
   inj_x_min_pct, inj_x_max_pct  the injected range of x, as a share of T, with no bad cycle anywhere inside
@@ -45,7 +46,7 @@ POINTS = 25                 # x steps over -T/2..+T/2 (at least 21, for the capt
 RUN_AT = 1e-9               # RUN rises here (the ring starts from its stopped phase)
 WINDOW_AFTER = 18e-9        # the bracketed window is the first whose t0 lies after this
 T_MAX_FRACTION = 100        # time step: at most T/100
-PARALLEL = 3                # ngspice processes for the sweep (one thread each)
+PARALLEL = 3                # ngspice processes for the sweep (one thread each; INJECTION_PARALLEL sets another)
 FINE_POINTS = 6             # points of the finer sweep across the quantizer's flip
 FLIP_SPAN = 30e-12          # the span about the flip over which the phase map's slope and the cycles after are read
 AFTER_CYCLES = 3            # the cycles after the injected one whose period error after3_* reads
@@ -58,10 +59,27 @@ def select_latch(flat):
     return f"v(xcore.xring.{mb.mux_net('smx', flat)})"
 
 
+def reference_taken(flat):
+    """The probe of the net whose edge the mux's reference stacks take (its node refx, the reference through the
+    mux's own two-inverter buffer), as the netlist in use names it: the select latch is read at its crossing."""
+    return f"v(xcore.xring.{mb.mux_net('refx', flat)})"
+
+
 def probes_for(flat):
     """The sweep's probes for the netlist in use (flat: mdllbench.ring_flat of the corner's netlist)."""
     return ["v(xcore.refi)", "v(xcore.ring)", "v(xcore.sel)", "v(early)", "v(xcore.xring.n1)", select_latch(flat),
-            "v(xcore.xcount.q1)", "v(xcore.xcount.q2)"]
+            "v(xcore.xcount.q1)", "v(xcore.xcount.q2)", reference_taken(flat)]
+
+
+def parallel_from_environment(environ=None):
+    """The sweep's ngspice processes: INJECTION_PARALLEL (a whole number from 1 to 8) or PARALLEL. The figures do
+    not depend on it (each deck runs alone, one thread); a garbled value fails."""
+    text = (os.environ if environ is None else environ).get("INJECTION_PARALLEL")
+    if text is None:
+        return PARALLEL
+    if not text.strip().isdigit() or not 1 <= int(text) <= 8:
+        raise mb.BenchError(f"INJECTION_PARALLEL={text!r} is not a whole number from 1 to 8")
+    return int(text)
 
 
 def levels(n, band, code):
@@ -142,11 +160,13 @@ def free_cycles(ring, t0, t_free, count=AFTER_CYCLES + 1):
     return np.diff(rises[:count + 1])
 
 
-def classify(wave, half, t0, t_free, t_ref, n, latch, free_periods=None):
+def classify(wave, half, t0, t_free, t_ref, n, latch, free_periods=None, taken=None):
     """Measure one point: returns dict with D, e, early, injected, bad (lost/doubled/stalled), after (the worst
     of the AFTER_CYCLES cycles after the injected one: the signed period error of largest size against the same
     cycles of the free run, free_periods from free_cycles, or against t_free when free_periods is None). latch:
-    the select latch's probe in the wave (select_latch)."""
+    the select latch's probe in the wave (select_latch); taken: the probe of the net the mux's reference stacks
+    take (reference_taken), whose first rise after the reference's is where the latch is read (None: at the
+    reference's own rise; a record with no such rise within a ring period fails)."""
     time = wave["time"]
     ring_r = measure.crossings(time, wave["v(xcore.ring)"], half, "rise")
     ring_f = measure.crossings(time, wave["v(xcore.ring)"], half, "fall")
@@ -172,9 +192,17 @@ def classify(wave, half, t0, t_free, t_ref, n, latch, free_periods=None):
     following = periods[1:1 + AFTER_CYCLES] - reference
     after_worst = float(following[int(np.argmax(np.abs(following)))])
     bad = bool(np.any(periods[1:] > 1.5 * t_free) or np.any(periods < 0.6 * t_free) or periods[0] > 1.6 * t_free)
-    # injected: the mux's select latch was high when the reference rose (the reference took the mux)
+    # injected: the mux's select latch was high when the reference reached the mux's stacks (the reference took
+    # the mux): at the buffered reference's rise, which comes a buffer's delay after the core's refi
+    t_take = tr
+    if taken is not None:
+        rises = measure.crossings(time, wave[taken], half, "rise")
+        rises = rises[(rises >= tr) & (rises < tr + t_free)]
+        if len(rises) == 0:
+            raise mb.BenchError("the buffered reference does not rise within a ring period of the reference")
+        t_take = float(rises[0])
     sm = wave[latch]
-    injected = bool(np.interp(tr, time, sm) > half)
+    injected = bool(np.interp(t_take, time, sm) > half)
     early_v = float(np.interp(tr + 0.3 * mb.T_REF, time, wave["v(early)"]))
     return {"x": tr - t0, "D": d, "e": e, "early": 1.0 if early_v > half else 0.0, "injected": injected, "bad": bad,
             "after": after_worst}
@@ -240,6 +268,7 @@ def main():
         code = int(round(lock_code))
         print(f"presets: band {band}, DAC code {code} (open-loop lock code {lock_code:.2f})")
     t_max = t_nom / T_MAX_FRACTION
+    parallel = parallel_from_environment()
     # 1. injection off: the free-running t0 and period, and the reference inverter's delay
     lines, probes = deck(corner, n, band, code, [5e-9], None, WINDOW_AFTER + 1.6 * n * t_nom + 2e-9, t_max, "free")
     mb.run_ngspice(lines, corner.folder, "free", minutes=10)
@@ -259,9 +288,9 @@ def main():
         """One transient per x, PARALLEL decks at a time; returns the classified points."""
         # the source's first rise (REF's first fall) at 2..12 ns, so REF is high when RUN rises at RUN_AT
         delays = [2e-9 + math.fmod(t0 + x - lag - mb.T_REF / 2 - 2e-9, mb.T_REF) for x in xs]
-        chunks = [list(range(k, len(xs), PARALLEL)) for k in range(PARALLEL)]
+        chunks = [list(range(k, len(xs), parallel)) for k in range(parallel)]
         chunks = [chunk for chunk in chunks if chunk]
-        with cf.ThreadPoolExecutor(PARALLEL) as pool:
+        with cf.ThreadPoolExecutor(parallel) as pool:
             jobs = []
             for k, chunk in enumerate(chunks):
                 lines, probes = deck(corner, n, band, code, [delays[i] for i in chunk], inj, t_stop, t_max,
@@ -273,7 +302,8 @@ def main():
         for k, chunk in enumerate(chunks):
             for j, _ in enumerate(chunk):
                 wave = measure.read_wrdata(corner.folder / f"{name}{k}_{j}.txt", probes)
-                out.append(classify(wave, half, t0, t_free, mb.T_REF, n, select_latch(flat), free_periods))
+                out.append(classify(wave, half, t0, t_free, mb.T_REF, n, select_latch(flat), free_periods,
+                                    reference_taken(flat)))
         return out
 
     rows = sweep(np.linspace(-0.5, 0.5, POINTS) * t_free, "sweep")

@@ -182,3 +182,33 @@ def test_free_cycles_and_the_cycles_after_against_the_free_run():
         injection.free_cycles(ring[:8], t0, period)                              # too few cycles after t0
     with pytest.raises(mb.BenchError):
         injection.free_cycles(ring, t0 + 0.5e-9, period)                         # no rise at t0
+
+
+def test_classify_reads_the_latch_where_the_buffered_reference_rises():
+    """The latch rises 0.1 ns after the core's reference but before the mux's buffered reference (0.2 ns later):
+    read at the buffered reference's rise the point is injected, at the reference's own rise it is not; a record
+    whose buffered reference never rises fails."""
+    latch = injection.select_latch(True)
+    taken = injection.reference_taken(True)
+    assert taken == "v(xcore.xring.xmux_refx)" and taken in injection.probes_for(True)
+    assert injection.reference_taken(False) == "v(xcore.xring.xmux.refx)"
+    wave, t0, period = record(latch, False)
+    x = 30e-12
+    wave[latch] = square(wave["time"], [t0 + x + 0.1e-9], 2e-9)
+    wave[taken] = square(wave["time"], [t0 + x + 0.2e-9], 5e-9)
+    assert injection.classify(wave, 0.9, t0, period, mb.T_REF, 10, latch, None, taken)["injected"] is True
+    assert injection.classify(wave, 0.9, t0, period, mb.T_REF, 10, latch)["injected"] is False
+    # the buffered reference's rise before the latch's: not injected
+    wave[taken] = square(wave["time"], [t0 + x + 0.05e-9], 5e-9)
+    assert injection.classify(wave, 0.9, t0, period, mb.T_REF, 10, latch, None, taken)["injected"] is False
+    wave[taken] = np.zeros_like(wave["time"])
+    with pytest.raises(mb.BenchError):
+        injection.classify(wave, 0.9, t0, period, mb.T_REF, 10, latch, None, taken)
+
+
+def test_parallel_from_environment():
+    assert injection.parallel_from_environment({}) == injection.PARALLEL
+    assert injection.parallel_from_environment({"INJECTION_PARALLEL": "2"}) == 2
+    for bad in ("0", "9", "two", "", "1.5"):
+        with pytest.raises(mb.BenchError):
+            injection.parallel_from_environment({"INJECTION_PARALLEL": bad})
