@@ -144,7 +144,7 @@ xmpa2 Y A2 pa VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29
 xirb VDD VSS REF refb mdll_mux_inv wn=1.68 wp=3.36
 xifb VDD VSS FB ringb mdll_mux_inv wn=3.36 wp=6.72
 xiob VDD VSS OUT outb mdll_mux_inv wn=2 wp=4
-xs VDD VSS rune SEL refb ringb sb mdll_mux_nand4 wn=6.5 wp=2.5
+xs VDD VSS rune SEL refb ringb sb mdll_mux_nand4 wn=13 wp=5
 * time-out TO: FB delayed by eight slow inverters (l=0.35, about 0.15 ns each at tt): a window still open that long
 * after RING rose gets no reference edge (late beyond reach, or the reference lost): it shuts
 xt1 VDD VSS FB t1 mdll_mux_inv wn=0.84 wp=1.68 l=0.35
@@ -157,7 +157,7 @@ xt7 VDD VSS t6 t7 mdll_mux_inv wn=0.84 wp=1.68 l=0.35
 xt8 VDD VSS t7 to mdll_mux_inv wn=0.84 wp=1.68 l=0.35
 * T1B = NOT(FB AND (REF OR TO)): the normal close (FB next to the output: an early reference's close follows
 * RING's rise)
-xr VDD VSS REF to FB rb mdll_mux_oai21 wn=5 wp=6
+xr VDD VSS refx to FB rb mdll_mux_oai21 wn=5 wp=6
 * T2B = NOT(NOT FB AND NOT OUT AND OUTD): the escape. A reference edge too soon after the ring's own OUT rise
 * makes an OUT pulse that stage 2 swallows; RING then never rises, and the latch would hold OUT low (the
 * reference is high for 5 ns). OUTD is NOT OUT delayed by four slow inverters (about 0.15 ns each): OUT low with RING
@@ -176,17 +176,17 @@ xsti VDD VSS stb st mdll_mux_inv wn=0.42 wp=0.84
 xs2 VDD VSS RUN refb stb sb2 mdll_mux_nand3 wn=2.5 wp=2.5
 * the latch: SM = NAND(SB, SB2, HB), HB = NAND(SM, T1B, T2B) = NOT(SM AND NOT R)
 xh VDD VSS eb rb sm hb mdll_mux_nand3 wn=3.36 wp=6.72
-xq VDD VSS sb2 sb hb sm mdll_mux_nand3 wn=10 wp=10
+xq VDD VSS sb2 sb hb sm mdll_mux_nand3 wn=20 wp=20
 * select drivers: SMBR = NOT SM AND RUNE (the feedback's pull-down select, one stage from SM: it is also the run
 * gate, so no stack holds a run device), SMBX = NOT SM (the reference's pull-up select), SMX = SM (two stages)
 * (RUNE's complement reaches the NOR two inverters late, so that at a start through the reference SM
 * rises before the feedback's select could open)
 xrd1 VDD VSS runeb rd1 mdll_mux_inv wn=0.42 wp=0.84
 xrd2 VDD VSS rd1 runebd mdll_mux_inv wn=0.84 wp=1.68
-xdsr VDD VSS sm runebd smbr mdll_mux_nor2 wn=3 wp=8
-xdsb VDD VSS sm smbx mdll_mux_inv wn=3 wp=6
-xdi VDD VSS sm smi mdll_mux_inv wn=4 wp=8
-xds VDD VSS smi smx mdll_mux_inv wn=6 wp=10
+xdsr VDD VSS sm runebd smbr mdll_mux_nor2 wn=6 wp=16
+xdsb VDD VSS sm smbx mdll_mux_inv wn=6 wp=12
+xdi VDD VSS sm smi mdll_mux_inv wn=8 wp=16
+xds VDD VSS smi smx mdll_mux_inv wn=12 wp=20
 * ---- run latch: RUNE = RUN OR (RUNE AND NOT OUT)
 xrl VDD VSS outb rune RUN runeb mdll_mux_aoi21 wn=0.84 wp=1.68
 xre VDD VSS runeb rune mdll_mux_inv wn=1.5 wp=3
@@ -194,22 +194,34 @@ xre VDD VSS runeb rune mdll_mux_inv wn=1.5 wp=3
 * (and the reference's edges on them) stay off OUT: with a shared stack the ring's period moved 60 ps with REF's
 * level (docs/failures/ring-mux-reference-level.md). Each stack has its own starve mirrors; no stack holds a run
 * device (the feedback's select is the run gate, the reference's select only opens while running).
-* REF pull-down: OUT - select - data - starve
+* the data inputs' buffers: each input's data gates take it through two inverters of their own, so that n1's
+* fall comes some 250 ps after its input's edge on either path, when the ring's slow nodes (n2, RING) have settled
+* (without them the phase map's slope at the quantizer's flip was -0.6 .. -1.0: the reference found n1, n2 and RING
+* still in their transitions; docs/attempts/injection_phase_reset-1.md, -2.md); the two chains are sized against
+* each other, so that the injected cycle's error at the flip is small (the reference's first inverter sets it)
+xrbf1 VDD VSS REF refa mdll_mux_inv wn=2.2 wp=4.4
+xrbf2 VDD VSS refa refx mdll_mux_inv wn=16 wp=32
+xfbf1 VDD VSS FB fba mdll_mux_inv wn=4 wp=8
+xfbf2 VDD VSS fba fbx mdll_mux_inv wn=16 wp=32
+* REF pull-down: OUT - select - data (the buffered reference refx) - starve
 xmnsa OUT smx xa VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xmna xa REF vna VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.2 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmna xa refx vna VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.2 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xmnva vna VCN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16
-* FB pull-down
+* FB pull-down (the buffered feedback fbx)
 xmnsb OUT smbr xb VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xmnb xb FB vnb VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.2 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmnb xb fbx vnb VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.2 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xmnvb vnb VCN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16
 * REF pull-up: OUT - select - data - starve
 xmpsa OUT smbx ya VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xmpa ya REF vpa VDD sky130_fd_pr__pfet_01v8 w=15 l=0.2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xmpa ya refx vpa VDD sky130_fd_pr__pfet_01v8 w=15 l=0.2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xmpva vpa VCP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
-* FB pull-up
+* FB pull-up: two stacks (select - data) on one starve mirror, twice the reference's: n1's rise comes through
+* three series pfets, the ring's slowest edge
 xmpsb OUT smx yb VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xmpb yb FB vpb VDD sky130_fd_pr__pfet_01v8 w=15 l=0.2 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xmpvb vpb VCP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
+xmpb yb fbx vpb VDD sky130_fd_pr__pfet_01v8 w=15 l=0.2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xmpsc OUT smx yc VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xmpc yc fbx vpb VDD sky130_fd_pr__pfet_01v8 w=15 l=0.2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xmpvb vpb VCP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32
 * RUNE=0 holds OUT high (static, not starved)
 xmpr OUT rune VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends mdll_mux
