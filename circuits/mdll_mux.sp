@@ -86,6 +86,11 @@
 xmn Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xmp Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends mdll_mux_inv
+* a skewed inverter: each device its own length (the time-out chain: one edge slow, the other fast)
+.subckt mdll_mux_invk VDD VSS A Y wn=0.84 wp=1.68 ln=0.15 lp=0.15
+xmn Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={ln} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmp Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={lp} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends mdll_mux_invk
 * NOR2: Y = NOT(A OR B)
 .subckt mdll_mux_nor2 VDD VSS A B Y wn=0.84 wp=3.36
 xmna Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
@@ -147,14 +152,14 @@ xiob VDD VSS OUT outb mdll_mux_inv wn=2 wp=4
 xs VDD VSS rune SEL refb ringb sb mdll_mux_nand4 wn=13 wp=5
 * time-out TO: FB delayed by eight slow inverters (l=0.35, about 0.15 ns each at tt): a window still open that long
 * after RING rose gets no reference edge (late beyond reach, or the reference lost): it shuts
-xt1 VDD VSS FB t1 mdll_mux_inv wn=0.84 wp=1.68 l=0.35
-xt2 VDD VSS t1 t2 mdll_mux_inv wn=0.84 wp=1.68 l=0.35
-xt3 VDD VSS t2 t3 mdll_mux_inv wn=0.84 wp=1.68 l=0.35
-xt4 VDD VSS t3 t4 mdll_mux_inv wn=0.84 wp=1.68 l=0.35
-xt5 VDD VSS t4 t5 mdll_mux_inv wn=0.84 wp=1.68 l=0.35
-xt6 VDD VSS t5 t6 mdll_mux_inv wn=0.84 wp=1.68 l=0.35
-xt7 VDD VSS t6 t7 mdll_mux_inv wn=0.84 wp=1.68 l=0.35
-xt8 VDD VSS t7 to mdll_mux_inv wn=0.84 wp=1.68 l=0.35
+xt1 VDD VSS FB t1 mdll_mux_inv wn=0.42 wp=1.68
+xt2 VDD VSS t1 t2 mdll_mux_invk wn=0.84 wp=1.68 ln=0.15 lp=0.4
+xt3 VDD VSS t2 t3 mdll_mux_invk wn=0.84 wp=1.68 ln=0.4 lp=0.15
+xt4 VDD VSS t3 t4 mdll_mux_invk wn=0.84 wp=1.68 ln=0.15 lp=0.4
+xt5 VDD VSS t4 t5 mdll_mux_invk wn=0.84 wp=1.68 ln=0.4 lp=0.15
+xt6 VDD VSS t5 t6 mdll_mux_invk wn=0.84 wp=1.68 ln=0.15 lp=0.4
+xt7 VDD VSS t6 t7 mdll_mux_invk wn=0.84 wp=1.68 ln=0.4 lp=0.15
+xt8 VDD VSS t7 to mdll_mux_invk wn=0.84 wp=1.68 ln=0.15 lp=0.4
 * T1B = NOT(FB AND (REF OR TO)): the normal close (FB next to the output: an early reference's close follows
 * RING's rise)
 xr VDD VSS refx to FB rb mdll_mux_oai21 wn=5 wp=6

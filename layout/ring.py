@@ -429,6 +429,11 @@ def inv(a, y, wn, wp, l=0.15):
     return [("n", (y, a, "VSS", wn, l)), ("p", (y, a, "VDD", wp, l))]
 
 
+def invk(a, y, wn, wp, ln, lp):
+    """A skewed inverter (mdll_mux_invk): each device its own length."""
+    return [("n", (y, a, "VSS", wn, ln)), ("p", (y, a, "VDD", wp, lp))]
+
+
 def nor2(a, b, y, wn, wp, p):
     return [("n", (y, a, "VSS", wn, 0.15)), ("n", (y, b, "VSS", wn, 0.15)),
             ("p", (p + "pm", a, "VDD", wp, 0.15)), ("p", (y, b, p + "pm", wp, 0.15))]
@@ -470,7 +475,7 @@ def latch_gates():
     z = LATCH_SIZES
     g = []
     for k in range(1, 8):                     # the time-out chain from t1 (drawn in the core) outward
-        g.append(inv(t[k], t[k + 1], *z["chain"]))
+        g.append(invk(t[k], t[k + 1], *z["chain_even" if k % 2 else "chain_odd"]))
     g.append(inv("smi", "smx", *z["xds"]))
     g.append(inv("sm", "smi", *z["xdi"]))
     g.append(inv("sm", "smbx", *z["xdsb"]))
@@ -495,6 +500,7 @@ def latch_gates():
 # the latch's gates that drive its drawn wiring (circuits/mdll_mux.sp: the same sizes, wn, wp[, l]); the core's
 # three on n1 and RING: xiob (outb), xifb (ringb), xt1 (t1, the time-out chain's first)
 LATCH_SIZES = {"xiob": (2, 4), "xifb": (3.36, 6.72), "xr": (5, 6), "chain": (0.84, 1.68, 0.35),
+               "chain_odd": (0.84, 1.68, 0.4, 0.15), "chain_even": (0.84, 1.68, 0.15, 0.4), "xt1": (0.42, 1.68),
                "xds": (12, 20), "xdi": (8, 16), "xdsb": (6, 12), "xdsr": (6, 16), "xq": (20, 20), "xs2": (2.5, 2.5),
                "xirb": (1.68, 3.36), "xh": (3.36, 6.72), "xs": (13, 5), "xe": (1.68, 1.68),
                "xrbf1": (2.2, 4.4), "xrbf2": (16, 32), "xfbf1": (4, 8), "xfbf2": (16, 32)}
@@ -642,7 +648,7 @@ if not TEST:
     align(N, P)
     x_n2_feed = [s[0] for s in N.stubs if s[2] == "n2"][-1]
     for gdevs in (inv("RING", "fba", *LATCH_SIZES["xfbf1"]), inv("RING", "ringb", *LATCH_SIZES["xifb"]),
-                  inv("RING", "t1", *LATCH_SIZES["chain"]), oai21("refx", "to", "RING", "rb", *LATCH_SIZES["xr"], "xr."),
+                  inv("RING", "t1", *LATCH_SIZES["xt1"]), oai21("refx", "to", "RING", "rb", *LATCH_SIZES["xr"], "xr."),
                   inv("fba", "fbx", *LATCH_SIZES["xfbf2"])):
         place_gate(N, P, gdevs, raised=True)
     align(N, P, gap=0.1)
