@@ -243,3 +243,62 @@ feedback's starved one. With both inputs starved and the clear on the buffered r
 band 31 at code 31 1032.7 / 1038.3 MHz at ss 125 / -40 C, band 0 at code 0 713.9 / 541.0 MHz at ff -40 / 125 C
 (open-loop points); the figures, and what was not run (the band, ring and loop benches, the LSB's cost of the
 gain), are in that record.
+
+## The injection as a phase reset (this tree)
+
+`make injection CORNER=tt` (ss, ff; `signoff sim signoff/mdll.toml injection --corner CORNER --at nsel=10`) with
+INJECTION_PARALLEL=2, on this tree (branch commit LAST_COMMIT), mdll_ring on its drawn, merged extraction (`make
+extracted`), the other cells schematics; the presets found by the bench's own search. The bench now reads the
+select latch where the mux's reference stacks take the reference (the rise of the buffered reference refx,
+benches/injection.py classify(); its test in tests/test_injection.py), as the stacks no longer take REF itself.
+
+| figure | tt (1.8 V, 27 C) | ss (1.71 V, 125 C) | ff (1.89 V, -40 C) | target |
+|---|---|---|---|---|
+| presets (the bench's search), free run | band 25 code 16 (lock code 15.52), 1019.3 MHz | T = 984 ps (the run's plot; its log was not kept) | band 11 code 15 (15.34), 1003.5 MHz | |
+| phase_slope_min .. max | **-0.226 .. -0.090** | **-0.084 .. -0.031** | -0.534 .. +0.003 | -0.3 .. +0.3 |
+| x_flip_ps | -4.49 | +6.90 | +7.66 | |
+| e_flip_ps | **-9.95** | **+7.70** | -22.68 | within 10 |
+| inj_x_min_pct .. inj_x_max_pct | **-24.63 .. +50.29** | **-20.82 .. +49.90** | **-16.29 .. +50.20** | -15 .. +40 |
+| dd_dx_max | 1.89 | 0.18 | 1.34 | |
+| after3_flip_ps | **-0.32** | **-0.69** | **-1.86** | within 5 |
+| after3_range_ps | -2.34 | -0.90 | -3.65 | |
+| wall time, CPU (user + system) | 411 s, 696 s | 420 s, 689 s | 546 s, 888 s | |
+
+Every target is met at tt and ss; at ff the injected range and the cycles after are met, e at the flip (-22.7 ps)
+and the slope are not. At ff the six injected points within 30 ps of the flip (x = +3.1 .. +36.2 ps, the finer
+sweep's 6 ps steps) give local slopes -0.24, -0.52, -0.02, -0.32, -0.39: e - x rises from -31.5 to -21.7 ps over
+those 33 ps (-0.29 over the span), with the single steps' scatter of a ps or two on e (the bench's time step is
+T/100); at tt e - x runs -9.0 .. -4.1 ps from -25 to +5 ps, at ss the slope is within 0.1 of a full reset. At tt
+e - x stays within 12 ps from -0.04 T to +0.50 T (-41 ps at -0.16 T; the drawing of commit 25d8847: 60-69 ps on
+the late side). The
+injected cycle's error at the flip does not follow the corners: -10 / +8 / -23 ps, as the reference's buffer (unstarved,
+driven by the clkbuf_16's sharp edge) slows and speeds with the process while the loop holds the starved
+feedback path near its tt delay through the band and code (refi to refx 148 / 192 / 118 ps at tt / ss / ff on an
+edited copy of the extraction before the last step, the free ring's RING rise to n1 fall 303 / 321 / 291 ps;
+docs/attempts/injection_phase_reset-3.md). A trim of the reference's first inverter moves all three together, so
+a spread of 30 ps between ss and ff cannot be brought within +-10 ps by it. Plots: docs/plots/injection_tt.png,
+injection_ss.png, injection_ff.png (from these runs).
+
+What was wrong, and what changed (the steps and their what-ifs: docs/attempts/injection_phase_reset-3.md):
+- The ring's nodes were still in their transitions when the reference's edge reached the mux (attempts 1 and 2):
+  each data input now reaches its stacks through two inverters of its own (refx, fbx), both stacks starved
+  alike, so that n1's fall comes some 300 ps after its input's edge on either path, and the select latch's clear
+  takes the buffered reference (attempt 2's W9f, drawn). Drawn as it stood, with the generator's gain as before,
+  it gave at tt a slope of -0.13..-0.07, but e at the flip +49.9 ps (the reference's buffer 218 ps against the
+  feedback's some 155) and band 31 at code 31 865 MHz at ss 125 C.
+- The window opened too late: the set path (ringb, sb, sm, smi, smx, 4-5 gates on 14-52 fF of wiring each) put
+  SMX's rise 366 ps after RING's fall, only 92 ps before t0 at tt, so a reference near t0 found the reference
+  stack's inner nodes and the select drivers still settling (the slope -0.34..-0.26 with the reference's buffer
+  fast enough for e near 0). The set path's gates twice as wide open it earlier and flatten the slope without
+  costing e or speed (docs/failures/injection-ss-window-late.md had asked for it).
+- The time-out stood high on the drawing (docs/failures/injection-timeout-chain-high.md): every window shut at
+  RING's rise, and references from +0.25 T were lost (the cycle 205 ps long). It is now a pulse-shrinking chain
+  (each stage slow for FB's rise, fast for its fall) that a running ring's high phase does not cross.
+- The range: with two fixed gate delays in every half-period, the ratio of the range's two ends fell to 1.19 at
+  the generator's old gain; GEN_K = 10/3 (the V-to-I diodes w = 0.6, the VCQ pair 40 units; the one multiplier
+  of the DAC's gain, circuits/mdll_ring.sp) gives it back, and stages 2 and 3 (w 7.5 / 15, 32 starve units), the
+  feedback buffer's width and its pull-up's 32 starve units give the speed (open-loop points: band 31 at code 31
+  1058.4 MHz at ss 125 C, band 0 at code 0 706.1 MHz at ff -40 C; the band bench below).
+- e at the flip: the reference's first inverter (n 2.2 / p 4.4) trims it; it moves every corner together.
+
+BANDS_SECTION
