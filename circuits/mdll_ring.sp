@@ -136,12 +136,12 @@ xra1 vcs la1 VSS sky130_fd_pr__res_high_po w=0.35 l=203.0
 xra2 la1 la2 VSS sky130_fd_pr__res_high_po w=0.35 l=203.0
 xra3 la2 na VSS sky130_fd_pr__res_high_po w=0.35 l=203.0
 xiba na VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xda na na VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xda na na VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrb1 vref lb1 VSS sky130_fd_pr__res_high_po w=0.35 l=203.0
 xrb2 lb1 lb2 VSS sky130_fd_pr__res_high_po w=0.35 l=203.0
 xrb3 lb2 nb VSS sky130_fd_pr__res_high_po w=0.35 l=203.0
 xibb nb VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdb nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xdb nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * copies (K0 = 22, then the band legs of K(band)): side a sinks from VCP1; side b, through the pmos diode VCQ, sources into VCP1
 xma VCP1 na VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=22
 xmb VCQ nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=22
@@ -171,8 +171,8 @@ xsat4 VCP1 B4 kau VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xkbt kbt nb VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=5
 xsbt3 kbu B3 kbt VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsbt4 VCQ B4 kbu VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgq1 VCQ VCQ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=40
-xgq2 VCP1 VCQ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=40
+xgq1 VCQ VCQ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=29
+xgq2 VCP1 VCQ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=29
 * fixed part: the drive replica (nfet w=0.5 l=1, gate on EN: full drive while enabled, off in standby)
 xmf VCP1 EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1.0 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
 xgp VCP1 VCP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=28

@@ -566,8 +566,8 @@ def replica(N):
 # GEN_K, the generator's DAC gain against its copies (circuits/mdll_ring.sp, K(band)): the two V-to-I diodes
 # w = 2 / GEN_K, so every copy carries GEN_K times its diode's current, and the VCQ pair that carries side b's
 # copies m = 12 x GEN_K
-GEN_K = 10 / 3
-GEN_DIODE_W = round(2 / GEN_K, 2)
+GEN_K = 2.4
+GEN_DIODE_W = 0.84                 # 2 / GEN_K, to the 0.01 um above it
 GEN_VCQ_M = round(12 * GEN_K)
 
 
