@@ -10,9 +10,9 @@ x swept over -T/2..+T/2 of the ring period T. Each point measures, from the wave
   e      the injected cycle's error: the RING period that starts at t0, minus the free-running period T
          (a full phase reset gives e = x; e - x is the injection's own error)
   early  the quantizer's decision (EARLY after the reference edge; 1 = ring early)
-  state  injected / not injected (the mux's select latch was low when the reference reached the mux's stacks, at
-         the rise of the mux's buffered reference refx), and any lost,
-         doubled or stalled ring cycle in the N + 2 periods after the window (a period outside 0.6..1.5 T)
+  state  injected / not injected (the mux's select latch was low when the reference reached the mux's stacks: at
+         the rise of the mux's buffered reference refx where its stacks take one, else at the core's refi), and any
+         lost, doubled or stalled ring cycle in the N + 2 periods after the window (a period outside 0.6..1.5 T)
 Figures (design targets in the header of circuits/mdll_mux.sp; none is a locked row):
   inj_x_min_pct, inj_x_max_pct  the injected range of x, as a share of T, with no bad cycle anywhere inside
   dd_dx_max    the largest |dD/dx| over |x| <= T/4 (the phase map's slope)
@@ -34,7 +34,9 @@ from __future__ import annotations
 import concurrent.futures as cf
 import math
 import os
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -65,10 +67,22 @@ def reference_taken(flat):
     return f"v(xcore.xring.{mb.mux_net('refx', flat)})"
 
 
-def probes_for(flat):
-    """The sweep's probes for the netlist in use (flat: mdllbench.ring_flat of the corner's netlist)."""
-    return ["v(xcore.refi)", "v(xcore.ring)", "v(xcore.sel)", "v(early)", "v(xcore.xring.n1)", select_latch(flat),
-            "v(xcore.xcount.q1)", "v(xcore.xcount.q2)", reference_taken(flat)]
+def takes_buffered_reference(netlist, flat):
+    """True when the netlist's mux takes the reference through a buffer of its own (an inner net refx: the drawn
+    extraction's xmux_refx, or refx inside the schematic's mdll_mux), False when its stacks take REF itself."""
+    text = Path(netlist).read_text()
+    if flat:
+        return re.search(r"(?<![\w.])xmux_refx(?![\w.])", text) is not None
+    body = re.search(r"^\.subckt\s+mdll_mux\s.*?^\.ends", text, re.M | re.S | re.I)
+    return body is not None and re.search(r"(?<![\w.])refx(?![\w.])", body.group(0)) is not None
+
+
+def probes_for(flat, buffered=True):
+    """The sweep's probes for the netlist in use (flat: mdllbench.ring_flat of the corner's netlist; buffered:
+    takes_buffered_reference, which adds the buffered reference's probe)."""
+    probes = ["v(xcore.refi)", "v(xcore.ring)", "v(xcore.sel)", "v(early)", "v(xcore.xring.n1)", select_latch(flat),
+              "v(xcore.xcount.q1)", "v(xcore.xcount.q2)"]
+    return probes + [reference_taken(flat)] if buffered else probes
 
 
 def parallel_from_environment(environ=None):
@@ -119,7 +133,8 @@ def deck(corner, n, band, code, ref_delays, inj_window, t_stop, t_max, prefix):
         rise, fall = inj_window
         lines.append(f"v_inj inj_l 0 pulse(0 {vdd} {rise:.6e} 50p 50p {fall - rise:.6e} 1)")
     lines += mb.core_instance() + mb.logic_loads() + mb.serializer_load()
-    probes = probes_for(mb.ring_flat(corner.netlist))
+    flat = mb.ring_flat(corner.netlist)
+    probes = probes_for(flat, takes_buffered_reference(corner.netlist, flat))
     control = [".control", "set num_threads=1", mb.OP_CONTROL, "set wr_singlescale", "set wr_vecnames"]
     for index, delay in enumerate(ref_delays):
         control += [f"alterparam refdel = {delay:.6e}", "reset",
@@ -258,8 +273,10 @@ def main():
     t_nom = 1 / target
     half = corner.vdd / 2
     flat = mb.ring_flat(corner.netlist)
+    buffered = takes_buffered_reference(corner.netlist, flat)
     print(f"netlist: {corner.netlist} (mdll_ring " + ("the drawn ring's flat extraction" if flat else "the schematic")
-          + f"; the select latch probed as {select_latch(flat)})")
+          + f"; the select latch probed as {select_latch(flat)}, read at the rise of "
+          + (f"the mux's buffered reference {reference_taken(flat)})" if buffered else "the core's refi)"))
     if "INJECTION_PRESET" in os.environ:
         band, code = (int(word) for word in os.environ["INJECTION_PRESET"].split(","))
         print(f"presets given: band {band}, DAC code {code}")
@@ -303,7 +320,7 @@ def main():
             for j, _ in enumerate(chunk):
                 wave = measure.read_wrdata(corner.folder / f"{name}{k}_{j}.txt", probes)
                 out.append(classify(wave, half, t0, t_free, mb.T_REF, n, select_latch(flat), free_periods,
-                                    reference_taken(flat)))
+                                    reference_taken(flat) if buffered else None))
         return out
 
     rows = sweep(np.linspace(-0.5, 0.5, POINTS) * t_free, "sweep")

@@ -15,16 +15,14 @@
 *   B4..B0: band code (B0 the LSB), 0 the slowest band (all MIM in), 31 the fastest (all out).
 *   RING: the feedback node (mux FB input) and the ring's output (counter clock, quantizer D, output buffer).
 * Topology: n1 = mdll_mux(REF, RING, SEL, RUN); n2 = mdll_stage(n1); RING = mdll_stage(n2); mdll_band on n1, n2.
-*   Stages 2 and 3 are starved by 32 units a side (nfet w=2 l=0.5 on VCN, pfet w=4 l=0.5 on VCP), the mux's
-*   stacks by 16 (its feedback's pull-up by 32), lightly: wide starve devices that need little headroom, so each
-*   node swings rail to rail in every band. The mux's two data inputs are buffered (mdll_mux, Data path): two
-*   fixed gate delays in every half-period, which the stages' widths and units and GEN_K below give back.
+*   Every stage (the mux too) is starved by 16 units a side (nfet w=2 l=0.5 on VCN, pfet w=4 l=0.5 on VCP),
+*   lightly: wide starve devices that need little headroom, so each node swings rail to rail in every band.
 *   The range is the band bank's; the DAC trims a band by some 7-32 % (on the schematic with its estimated wire
 *   loads, before the ring was drawn: 8.5-16 % at tt -40 C, 18.5-26 % at tt 125 C). On the drawn ring, extracted
 *   (commit a647119, `signoff sim signoff/mdll.toml bands --corner ss`): 267-1087 MHz at ss, band 0 code 0 to
 *   band 31 code 31 (docs/bands.md).
 * Starve current: I_VCN = (46/28) x I_gen into the VCN diode (2 starve units), so a starve unit carries
-*   I_gen x 46/56, and a stage's limit is 32 units, I_gen x 26.3 (the mux's stacks 16, I_gen x 13.1; 46, not 40: with the mux's select latch and
+*   I_gen x 46/56, and a stage's limit is 16 units, I_gen x 13.1 (46, not 40: with the mux's select latch and
 *   separate stacks the fastest band read 975 MHz at ss -40 C at 40, docs/failures/ring-mux-latch-speed.md).
 *   I_gen = I_rep + K(band) x (VCTRL - vref) / R_L     (the VCP1 diode, 28 pfet units w=4 l=1)
 * Fixed part I_rep: a drive replica, nfet w=0.5 l=1 with its gate on EN (= VDD while enabled) and its drain
@@ -37,18 +35,12 @@
 *   was 2.7x with DAC spans from 3% (ff 125 C) to 12% (ss -40 C) (docs/failures/ring-bias-unit-corners.md).
 * DAC part: resistive V-to-I (an nmos pair has no headroom at the DAC's low end, docs/failures/ring-pair-
 *   headroom.md). VCTRL (through the EN gate xtn/xtp) and vref each drive R_L = 3 x res_high_po w=0.35
-*   l=203 (about 610 kOhm at tt) into an nmos diode (na, nb: w=0.6 l=1, GEN_K below), each also fed by a quarter-unit VBP source
+*   l=203 (about 610 kOhm at tt) into an nmos diode (na, nb: w=2 l=1), each also fed by a quarter-unit VBP source
 *   (pfet w=1 l=1, about 2.5 uA at tt) so that its current stays positive at every code and corner. The diode
 *   currents are copied K times: side a sinks from VCP1, side b through the pmos diode VCQ sources into VCP1,
 *   so the diode VGS and the quarter units cancel and the DAC part is K (VCTRL - vref)/R_L, linear in the code
 *   and zero at mid code (vref = the DAC's code-16 level). Its gain is I_dac R_unit/R_L times K: a multiple of
 *   the bias unit, like the span that the DAC's string gives.
-* GEN_K = 10/3 (layout/ring.py), the one multiplier of the DAC's gain: the V-to-I diodes are w = 2 / GEN_K = 0.6
-*   and the VCQ pair 12 x GEN_K = 40 units, so every copy below (counted in units of w=2) carries GEN_K times its
-*   diode's current. Why: with the mux's inputs buffered the ring's fixed delay grew, and band 31 at code 31 at
-*   ss 125 C / band 0 at code 0 at ff -40 C read 865.2 / 726.1 MHz at GEN_K = 1 (ratio 1.19, under the 1.25 the
-*   range needs whatever the speed), 931.1 / 664.6 at 2.4, 953.2 / 620.4 at 10/3 (open-loop points on this tree's
-*   drawn ring before its stages' last sizes; docs/attempts/injection_phase_reset-3.md).
 * K(band) = 22 + 0.75 x band + 7.5 x B3 x B4, in copies of the diode (w=2 l=1): K0 = 22 copies; band legs
 *   w=1.5 l=1 m = 1, 2, 4, 8, 16 (0.75 copies a band), each through an nfet drain switch w=1 l=0.15 with its
 *   gate on Bi; and 5 x w=3 (7.5 copies) through two series switches on B3 and B4 (bands 24-31 only); both sides
@@ -66,7 +58,7 @@
 *   VCN diode 2 units, VCP diode 2 units (w=4 l=0.5), copy xgc 2 units: unit-matched to the starve devices.
 *   VCP1 diode 28 units w=4 l=1 and 46 band-leg units into VCN: a current gain of 46/28 from I_gen to I_VCN,
 *     so the generator runs at a third of the ring's unit current (its area and power).
-*   VCQ diode/copy 40 units w=4 l=1 each (12 x GEN_K): they carry GEN_K x K x I(nb), and VCQ must stay
+*   VCQ diode/copy 12 units w=4 l=1 each: they carry K x I(nb), up to about 200 uA at band 31, and VCQ must stay
 *     high enough (above about 0.4 V at ss) for side b's copies to stay saturated. 
 *   The EN gate (xtn w=1 / xtp w=2, l=0.15) and its inverter (0.42/0.84).
 * Junction areas ad/as = w x 0.29 um, pd/ps = 2w + 0.58 um.
@@ -136,12 +128,12 @@ xra1 vcs la1 VSS sky130_fd_pr__res_high_po w=0.35 l=203.0
 xra2 la1 la2 VSS sky130_fd_pr__res_high_po w=0.35 l=203.0
 xra3 la2 na VSS sky130_fd_pr__res_high_po w=0.35 l=203.0
 xiba na VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xda na na VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xda na na VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrb1 vref lb1 VSS sky130_fd_pr__res_high_po w=0.35 l=203.0
 xrb2 lb1 lb2 VSS sky130_fd_pr__res_high_po w=0.35 l=203.0
 xrb3 lb2 nb VSS sky130_fd_pr__res_high_po w=0.35 l=203.0
 xibb nb VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdb nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdb nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * copies (K0 = 22, then the band legs of K(band)): side a sinks from VCP1; side b, through the pmos diode VCQ, sources into VCP1
 xma VCP1 na VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=22
 xmb VCQ nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=22
@@ -171,8 +163,8 @@ xsat4 VCP1 B4 kau VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xkbt kbt nb VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=5
 xsbt3 kbu B3 kbt VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsbt4 VCQ B4 kbu VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgq1 VCQ VCQ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=29
-xgq2 VCP1 VCQ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=29
+xgq1 VCQ VCQ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12
+xgq2 VCP1 VCQ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12
 * fixed part: the drive replica (nfet w=0.5 l=1, gate on EN: full drive while enabled, off in standby)
 xmf VCP1 EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1.0 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
 xgp VCP1 VCP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=28

@@ -212,3 +212,26 @@ def test_parallel_from_environment():
     for bad in ("0", "9", "two", "", "1.5"):
         with pytest.raises(mb.BenchError):
             injection.parallel_from_environment({"INJECTION_PARALLEL": bad})
+
+
+def test_takes_buffered_reference_reads_the_netlist(tmp_path):
+    """The mux's own reference buffer is found by its net refx: in the flat extraction as xmux_refx, in the
+    schematic inside mdll_mux only; a ring without it (the stacks on REF) is not buffered, and the probes follow."""
+    flat_yes = tmp_path / "flat_yes.spice"
+    flat_yes.write_text(".subckt mdll_ring VDD VSS REF RING\nX1 xmux_refx xmux_refa VSS VSS nfet w=1 l=1\n.ends\n")
+    flat_no = tmp_path / "flat_no.spice"
+    flat_no.write_text(".subckt mdll_ring VDD VSS REF RING\nX1 xmux_refxb REF VSS VSS nfet w=1 l=1\n.ends\n")
+    sch_yes = tmp_path / "sch_yes.spice"
+    sch_yes.write_text(".subckt mdll_mux VDD VSS REF FB OUT\nxb VDD VSS refa refx inv\n.ends mdll_mux\n"
+                       ".subckt mdll_ring VDD VSS REF RING\nxmux VDD VSS REF RING n1 mdll_mux\n.ends\n")
+    sch_no = tmp_path / "sch_no.spice"
+    sch_no.write_text(".subckt mdll_mux VDD VSS REF FB OUT\nxb VDD VSS REF refb inv\n.ends mdll_mux\n"
+                      ".subckt other VDD refx\n.ends\n.subckt mdll_ring VDD VSS REF RING\n.ends\n")
+    assert injection.takes_buffered_reference(flat_yes, True) is True
+    assert injection.takes_buffered_reference(flat_no, True) is False
+    assert injection.takes_buffered_reference(sch_yes, False) is True
+    assert injection.takes_buffered_reference(sch_no, False) is False
+    assert injection.reference_taken(True) not in injection.probes_for(True, False)
+    assert injection.reference_taken(True) in injection.probes_for(True, True)
+    with pytest.raises(FileNotFoundError):
+        injection.takes_buffered_reference(tmp_path / "missing.spice", True)

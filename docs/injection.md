@@ -244,13 +244,17 @@ band 31 at code 31 1032.7 / 1038.3 MHz at ss 125 / -40 C, band 0 at code 0 713.9
 (open-loop points); the figures, and what was not run (the band, ring and loop benches, the LSB's cost of the
 gain), are in that record.
 
-## The injection as a phase reset (this tree)
+## A drawn phase reset, not taken (injection_phase_reset, attempt 3)
 
 `make injection CORNER=tt` (ss, ff; `signoff sim signoff/mdll.toml injection --corner CORNER --at nsel=10`) with
-INJECTION_PARALLEL=2, on this tree (branch commit LAST_COMMIT), mdll_ring on its drawn, merged extraction (`make
-extracted`), the other cells schematics; the presets found by the bench's own search. The bench now reads the
-select latch where the mux's reference stacks take the reference (the rise of the buffered reference refx,
-benches/injection.py classify(); its test in tests/test_injection.py), as the stacks no longer take REF itself.
+INJECTION_PARALLEL=2, on a drawn variant of the ring in this branch's history (commit e2d324b, circuits and drawing
+of 0fe1ed7), mdll_ring on its drawn, merged extraction (`make extracted`), the other cells schematics; the presets
+found by the bench's own search. The variant is not taken: the band bench does not settle on it at ss
+(docs/failures/bands-settling-buffered-mux.md), and the tree keeps the ring of commit 15291e2, whose figures are
+the sections above. Plots: docs/plots/injection_reset3_tt.png, _ss.png, _ff.png. For it the bench reads the
+select latch where the mux's reference stacks take the reference (the rise of the mux's buffered reference refx,
+where the netlist has one; at the core's refi otherwise, as before: benches/injection.py
+takes_buffered_reference(), classify(); their tests in tests/test_injection.py).
 
 | figure | tt (1.8 V, 27 C) | ss (1.71 V, 125 C) | ff (1.89 V, -40 C) | target |
 |---|---|---|---|---|
@@ -276,29 +280,35 @@ driven by the clkbuf_16's sharp edge) slows and speeds with the process while th
 feedback path near its tt delay through the band and code (refi to refx 148 / 192 / 118 ps at tt / ss / ff on an
 edited copy of the extraction before the last step, the free ring's RING rise to n1 fall 303 / 321 / 291 ps;
 docs/attempts/injection_phase_reset-3.md). A trim of the reference's first inverter moves all three together, so
-a spread of 30 ps between ss and ff cannot be brought within +-10 ps by it. Plots: docs/plots/injection_tt.png,
-injection_ss.png, injection_ff.png (from these runs).
+a spread of 30 ps between ss and ff cannot be brought within +-10 ps by it.
 
-What was wrong, and what changed (the steps and their what-ifs: docs/attempts/injection_phase_reset-3.md):
+What was wrong with the drawing of 15291e2, and what the variant changed (the steps and their what-ifs:
+docs/attempts/injection_phase_reset-3.md):
 - The ring's nodes were still in their transitions when the reference's edge reached the mux (attempts 1 and 2):
-  each data input now reaches its stacks through two inverters of its own (refx, fbx), both stacks starved
+  in the variant each data input reaches its stacks through two inverters of its own (refx, fbx), both stacks starved
   alike, so that n1's fall comes some 300 ps after its input's edge on either path, and the select latch's clear
   takes the buffered reference (attempt 2's W9f, drawn). Drawn as it stood, with the generator's gain as before,
   it gave at tt a slope of -0.13..-0.07, but e at the flip +49.9 ps (the reference's buffer 218 ps against the
   feedback's some 155) and band 31 at code 31 865 MHz at ss 125 C.
-- The window opened too late: the set path (ringb, sb, sm, smi, smx, 4-5 gates on 14-52 fF of wiring each) put
+- The window opened too late (on the variant's step d1; on the drawing of 25d8847 SMX rose 188 ps before t0 at tt):
+  the set path (ringb, sb, sm, smi, smx, 4-5 gates on 14-52 fF of wiring each) put
   SMX's rise 366 ps after RING's fall, only 92 ps before t0 at tt, so a reference near t0 found the reference
   stack's inner nodes and the select drivers still settling (the slope -0.34..-0.26 with the reference's buffer
   fast enough for e near 0). The set path's gates twice as wide open it earlier and flatten the slope without
   costing e or speed (docs/failures/injection-ss-window-late.md had asked for it).
-- The time-out stood high on the drawing (docs/failures/injection-timeout-chain-high.md): every window shut at
-  RING's rise, and references from +0.25 T were lost (the cycle 205 ps long). It is now a pulse-shrinking chain
+- The time-out stood high on the variant's drawing of commit a659af4 (docs/failures/injection-timeout-chain-high.md): every window shut at
+  RING's rise, and references from +0.25 T were lost (the cycle 205 ps long). The variant's is a pulse-shrinking chain
   (each stage slow for FB's rise, fast for its fall) that a running ring's high phase does not cross.
 - The range: with two fixed gate delays in every half-period, the ratio of the range's two ends fell to 1.19 at
   the generator's old gain; GEN_K = 10/3 (the V-to-I diodes w = 0.6, the VCQ pair 40 units; the one multiplier
-  of the DAC's gain, circuits/mdll_ring.sp) gives it back, and stages 2 and 3 (w 7.5 / 15, 32 starve units), the
+  of the DAC's gain in the variant's circuits/mdll_ring.sp) gives it back, and stages 2 and 3 (w 7.5 / 15, 32 starve units), the
   feedback buffer's width and its pull-up's 32 starve units give the speed (open-loop points: band 31 at code 31
-  1058.4 MHz at ss 125 C, band 0 at code 0 706.1 MHz at ff -40 C; the band bench below).
+  1058.4 MHz at ss 125 C, band 0 at code 0 706.1 MHz at ff -40 C).
 - e at the flip: the reference's first inverter (n 2.2 / p 4.4) trims it; it moves every corner together.
 
-BANDS_SECTION
+Why it is not taken: `make bands CORNER=ss` on it fails its settling check at -40 C (-1.216 %, band 29, code 0,
+against 0.5 % between the two 4 ns windows) and stops at the code-0 deck's pacer measure at 125 C; with GEN_K 2.4
+(commit 0b58d7a) the settling fails at both (-0.523 % and -1.127 %). Not traced; the extra starve units on VCN and
+VCP (144 a side against 96), the smaller V-to-I diodes and the larger VCQ pair are the candidates
+(docs/failures/bands-settling-buffered-mux.md). The set path twice as wide and the skewed time-out could be taken
+alone on the unbuffered mux; not run.

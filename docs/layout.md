@@ -39,9 +39,8 @@ mdll_ring.area_um2; 51,184 um² before).
   inverter, the close gate xr). Each NMOS lies under its PMOS with the same finger pattern, so a node's NMOS
   and PMOS drain strips, and a stage's two input pads, stand at the same x and meet on the node's own track in
   the ring channel: a node's output and its inputs are joined by vertical metal-1 strips and one short track.
-  The core's devices are raised to the rows' inner edges (diffusion tops at 10.5 um in the NMOS row, 14.75 um
-  in the PMOS row's frame: raised twice by 0.5 um, for the mux's two data buffers' tracks and stage 3's starve
-  nets over the core, docs/attempts/injection_phase_reset-3.md), so their strips to the ring channel are 1-2 um long and the row tracks over the
+  The core's devices are raised to the rows' inner edges (diffusion tops at 9.5 um in the NMOS row, 13.75 um
+  in the PMOS row's frame), so their strips to the ring channel are 1-2 um long and the row tracks over the
   core pass under them: a check after packing stops the script if any row track crosses a ring node's strip.
   n1, n2 and RING span 14, 4 and 11 um (44, 13 and 50 um before).
   - Each mux stack is one diffusion, S | data | I | select | OUT | select | I' | data | S (`chain()`): the

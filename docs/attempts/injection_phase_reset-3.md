@@ -1,4 +1,4 @@
-# injection_phase_reset, attempt 3: the buffered mux drawn, the window opened earlier, the time-out made a filter
+# injection_phase_reset, attempt 3: the buffered mux drawn, the window opened earlier, the time-out made a filter (not taken)
 
 Aim (the injection's design targets, docs/injection.md): on the drawn ring's extraction, N = 10, at tt, ss and ff,
 the phase map's slope 1 - de/dx within -0.3..+0.3 within 30 ps of the quantizer's flip, |e| at most 10 ps at the
@@ -11,8 +11,10 @@ core's REF driver a clkbuf_16), this time drawn (layout/ring.py) and extracted.
 ## How it was measured
 
 - The benches: `make injection CORNER=tt` (ss, ff) with INJECTION_PARALLEL=2 (two ngspice processes; the figures
-  do not depend on it), on this tree, the drawn ring's merged extraction (`make extracted`), the other cells
-  schematics. `make layout-check ONLY=drc,lvs` after every drawn change (each one passed before it was simulated).
+  do not depend on it) and `make bands CORNER=ss`, on the branch's commits named below (the drawn ring's merged
+  extraction, `make extracted`; the other cells schematics). The tree that holds this record has the ring of
+  commit 15291e2 back (Outcome): every circuit and drawing below is in the branch's history only. `make
+  layout-check ONLY=drc,lvs` after every drawn change (each one passed before it was simulated).
 - The what-ifs: a scratch driver under build/ (not committed) that runs the injection bench's own deck(),
   free_running_window(), free_cycles(), classify() and flip_point() (and loop.find_presets() where named) at
   6-8 reference positions about the flip, two decks at once, on the drawn extraction of the step named, or on an
@@ -23,6 +25,9 @@ core's REF driver a clkbuf_16), this time drawn (layout/ring.py) and extracted.
   changes (10-30 ps apart), so its x_flip and e at the flip are coarser than the bench's.
 
 ## The steps
+
+The drawn steps: W9f, K24, d1 and d5s were working trees (not committed); d6 is the branch's commit a659af4, d7
+its commit 0fe1ed7 (with the headers and figures of e2d324b), d7 with GEN_K 2.4 its commit 0b58d7a.
 
 | step | drawn or edited | change | band 31 c31 ss 125 / ss -40 (MHz) | band 0 c0 ff -40 / ff 125 (MHz) | tt injection: presets, x_flip, e at the flip, 1 - de/dx near the flip |
 |---|---|---|---|---|---|
@@ -84,10 +89,10 @@ the ring as a chain of mdll_stage instances; an unstarved stage 3 (mdll_stage_u)
   the first three stages (t6 and TO stay low) and only a RING high some 1.4 ns (about 0.18 ns a stage, read on
   t1, t2, t4 at tt) sets TO. docs/failures/injection-timeout-chain-high.md.
 
-## The drawing's figures (d7, this tree)
+## The drawing's figures (d7: the branch's commit e2d324b, drawing and circuits of 0fe1ed7)
 
-`make injection CORNER=tt` (ss, ff), INJECTION_PARALLEL=2, on this tree (the drawing of d7; docs/injection.md, The
-injection as a phase reset, has the table and the reading):
+`make injection CORNER=tt` (ss, ff), INJECTION_PARALLEL=2, on the drawing of d7 (docs/injection.md, A drawn
+phase reset, not taken, has the table and the reading; plots docs/plots/injection_reset3_tt.png, _ss, _ff):
 
 | figure | tt | ss 125 C | ff -40 C | target |
 |---|---|---|---|---|
@@ -104,8 +109,34 @@ at tt and ss, the early end at ff, e at the flip met at tt and ss and lost at ff
 
 ## Outcome
 
-OUTCOME_D7
+The band bench does not pass on the drawing: `make bands CORNER=ss` on d7 (GEN_K 10/3) fails at -40 C, "the
+ring's frequency is still drifting (-1.216 %): not settled" (band 29, code 0; the bench's bound 0.5 % between its
+two 4 ns windows), and at 125 C its code-0 deck's pacer measure finds no interval (bands_c0.sp's
+"measure pacer_t2 trig(TARG): out of interval"; not traced); 259 s wall. With GEN_K 2.4 (the branch's commit 0b58d7a, the rest as d7) it fails
+at both temperatures on the settling, -0.523 % (band 28, code 0) at -40 C and -1.127 % (band 8, code 0) at 125 C;
+206 s wall. So range_low, range_high and band_overlap are not measured at ss on it, and a ring change must keep
+them met: the variant is not taken, and this tree has the ring of commit 15291e2 (mux, stages, ring, the core's
+clkbuf_4, layout/ring.py). The failure: docs/failures/bands-settling-buffered-mux.md. The band bench at ff and tt
+was not run on it.
 
-Not run: the loop bench, the ring bench but through `make layout-check`, the band bench at tt (BANDS_NOT_RUN),
+Best figures of the attempt (d7, drawn, extracted): at tt and ss every injection target met (slope -0.226..-0.090
+and -0.084..-0.031, e at the flip -9.95 and +7.70 ps, clean from -0.246 T and -0.208 T to +0.50 T, the cycles
+after within 0.7 ps near the flip); at ff the range and the cycles after met, e at the flip -22.68 ps and the
+slope -0.534..+0.003 (-0.29 over the span) missed. The row injection_phase_reset stays missed after three recorded
+attempts.
+
+What the next attempt needs, from these figures:
+- the generator and the starve lines settled within the band bench's 10 ns at ss with the stages' 32 starve units
+  and the mux's 80 (against 96 in all before) and the larger DAC gain, or the speed found without them: the
+  settling was not traced (candidates: VCN and VCP, their two-unit diodes driving half again as many starve
+  gates; the V-to-I diodes at w = 0.84 or 0.6 against 2, a lower gm on the same gate load; the VCQ pair's 29-40
+  units);
+- a reference path that follows the corners as the starved feedback path does (the reference's buffer is
+  unstarved: -10 / +8 / -23 ps at the flip at tt / ss / ff);
+- the set path twice as wide and the skewed time-out chain can be taken alone, on the unbuffered mux (neither
+  loads a ring node), with the band and injection benches at every corner (not run).
+
+Not run: the loop bench, the ring bench (`make layout-check` only with ONLY=drc,lvs, which passed on every drawn
+step), the band bench at tt and ff,
 the codestep and jitter benches, mismatch; the time-out's delay with a lost reference (estimated from the chain's
 stage delays, not measured); the ring's current with the wider stages.

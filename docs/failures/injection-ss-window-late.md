@@ -23,8 +23,9 @@ ps on the drawing (docs/attempts/injection_phase_reset-1.md, W6): not enough for
 opens from SEL and RING's fall in fewer gates, or one that is already open when RING falls, is what the next
 drawing needs; the time-out chain needs its stages faster at ss.
 
-**Since** (this tree, docs/attempts/injection_phase_reset-3.md): the set path's gates twice as wide (sb n 13 / p 5,
-sm n 20 / p 20, smi n 8 / p 16, smx n 12 / p 20, smbx n 6 / p 12, smbr n 6 / p 16) and the time-out chain skewed
-(docs/failures/injection-timeout-chain-high.md); with the mux's inputs buffered the reference reaches its stacks
-some 150-190 ps after its own crossing, and `make injection CORNER=ss` injects cleanly from -0.208 T (tt -0.246 T,
-ff -0.163 T), e at the flip +7.70 ps.
+**Since:** tried on the branch's drawn variant of injection_phase_reset, attempt 3 (commit 0fe1ed7; not taken:
+its band bench does not settle at ss, docs/failures/bands-settling-buffered-mux.md): the set path's gates twice
+as wide (sb n 13 / p 5, sm n 20 / p 20, smi n 8 / p 16, smx n 12 / p 20, smbx n 6 / p 12, smbr n 6 / p 16), the
+time-out chain skewed (docs/failures/injection-timeout-chain-high.md), both mux inputs buffered (the reference
+reaches its stacks some 150-190 ps after its own crossing): `make injection CORNER=ss` injected cleanly from
+-0.208 T (tt -0.246 T, ff -0.163 T), e at the flip +7.70 ps. The tree's mux is still the one described above.
