@@ -134,7 +134,12 @@ What the next attempt needs, from these figures:
 - a reference path that follows the corners as the starved feedback path does (the reference's buffer is
   unstarved: -10 / +8 / -23 ps at the flip at tt / ss / ff);
 - the set path twice as wide and the skewed time-out chain can be taken alone, on the unbuffered mux (neither
-  loads a ring node), with the band and injection benches at every corner (not run).
+  loads a ring node). One what-if of it (M2: an edited copy of this tree's drawn extraction, 15291e2's ring, with
+  d4a's set path x 2 and d7's chain lengths and t1; tt, band 26 code 15 as the bench's presets of 25d8847, 1011.5
+  MHz, eight points): 1 - de/dx -0.59, -0.48, -0.46, -0.37 between x = +3 and +45 ps (the drawing: -0.995..-0.635
+  about its flip), the flip bracketed between -86 and +3 ps (no finer sweep), the late point +0.285 T injected
+  (e - x +83.8 ps), -0.130 T a runt and a stretched cycle as on the drawing, the cycles after within 1.3 ps.
+  Better, short of the target; the band and injection benches at every corner not run on it.
 
 Not run: the loop bench, the ring bench (`make layout-check` only with ONLY=drc,lvs, which passed on every drawn
 step), the band bench at tt and ff,
