@@ -254,7 +254,10 @@ found by the bench's own search. The variant is not taken: the band bench does n
 the sections above. Plots: docs/plots/injection_reset3_tt.png, _ss.png, _ff.png. For it the bench reads the
 select latch where the mux's reference stacks take the reference (the rise of the mux's buffered reference refx,
 where the netlist has one; at the core's refi otherwise, as before: benches/injection.py
-takes_buffered_reference(), classify(); their tests in tests/test_injection.py).
+takes_buffered_reference(), classify(); their tests in tests/test_injection.py). On this tree's ring (no refx)
+`make injection CORNER=tt` with that bench gives 25d8847's figures again (inj_x_min_pct -9.46, inj_x_max_pct
++50.98, e_flip_ps -4.40, phase_slope -0.995 .. -0.635, after3_flip_ps +0.61, after3_range_ps -2.84; 387 s wall,
+668 CPU s, two processes).
 
 | figure | tt (1.8 V, 27 C) | ss (1.71 V, 125 C) | ff (1.89 V, -40 C) | target |
 |---|---|---|---|---|
