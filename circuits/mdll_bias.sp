@@ -34,8 +34,8 @@ xmn2 PB VBN NR VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 p
 * degeneration resistor, res_high_po w=1 l=36.5 (about 12.6 kOhm; wide for matching): sets I_u
 xr NR VSS VSS sky130_fd_pr__res_high_po w=1 l=36.5
 * output branch: VBP from the reference pfet at I_u
-xmn3 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp3 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn3r VBP EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1.0 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmp3 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * start-up
 * (two l=10 in series for the l=20 device: the kit's pfet model bin for w=0.42 l=20 has a negative Pclm at ss and
 * ngspice stops at its parameter check; docs/failures/bias-start-pfet-bin.md)

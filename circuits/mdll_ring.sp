@@ -124,43 +124,43 @@ xiup enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 xtn VCTRL EN vcs VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtp VCTRL enb vcs VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * resistive V-to-I: VCTRL and vref each through 3 x res_high_po w=0.35 l=203.0 into an nmos diode
-xra1 vcs la1 VSS sky130_fd_pr__res_high_po w=0.35 l=203.0
-xra2 la1 la2 VSS sky130_fd_pr__res_high_po w=0.35 l=203.0
-xra3 la2 na VSS sky130_fd_pr__res_high_po w=0.35 l=203.0
-xiba na VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xda na na VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrb1 vref lb1 VSS sky130_fd_pr__res_high_po w=0.35 l=203.0
-xrb2 lb1 lb2 VSS sky130_fd_pr__res_high_po w=0.35 l=203.0
-xrb3 lb2 nb VSS sky130_fd_pr__res_high_po w=0.35 l=203.0
-xibb nb VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdb nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xra1 vcs la1 VSS sky130_fd_pr__res_high_po w=0.35 l=50.75
+xra2 la1 la2 VSS sky130_fd_pr__res_high_po w=0.35 l=50.75
+xra3 la2 na VSS sky130_fd_pr__res_high_po w=0.35 l=50.75
+xiba na VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xda na na VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xrb1 vref lb1 VSS sky130_fd_pr__res_high_po w=0.35 l=50.75
+xrb2 lb1 lb2 VSS sky130_fd_pr__res_high_po w=0.35 l=50.75
+xrb3 lb2 nb VSS sky130_fd_pr__res_high_po w=0.35 l=50.75
+xibb nb VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdb nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
 * copies (K0 = 22, then the band legs of K(band)): side a sinks from VCP1; side b, through the pmos diode VCQ, sources into VCP1
-xma VCP1 na VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=22
-xmb VCQ nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=22
-xka0 ka0 na VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
+xma VCP1 na VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=25
+xmb VCQ nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=25
+xka0 ka0 na VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=1
 xsa0 VCP1 B0 ka0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkb0 kb0 nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
+xkb0 kb0 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.56 l=0.5 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 m=1
 xsb0 VCQ B0 kb0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xka1 ka1 na VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2
+xka1 ka1 na VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=2
 xsa1 VCP1 B1 ka1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkb1 kb1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=2
+xkb1 kb1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.56 l=0.5 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 m=2
 xsb1 VCQ B1 kb1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xka2 ka2 na VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4
+xka2 ka2 na VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=4
 xsa2 VCP1 B2 ka2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkb2 kb2 nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4
+xkb2 kb2 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.56 l=0.5 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 m=4
 xsb2 VCQ B2 kb2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xka3 ka3 na VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=8
+xka3 ka3 na VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=8
 xsa3 VCP1 B3 ka3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkb3 kb3 nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=8
+xkb3 kb3 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.56 l=0.5 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 m=8
 xsb3 VCQ B3 kb3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xka4 ka4 na VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=16
+xka4 ka4 na VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=16
 xsa4 VCP1 B4 ka4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkb4 kb4 nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=16
+xkb4 kb4 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.56 l=0.5 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 m=16
 xsb4 VCQ B4 kb4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkat kat na VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=5
+xkat kat na VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
 xsat3 kau B3 kat VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsat4 VCP1 B4 kau VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkbt kbt nb VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=5
+xkbt kbt nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4
 xsbt3 kbu B3 kbt VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsbt4 VCQ B4 kbu VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgq1 VCQ VCQ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12

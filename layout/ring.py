@@ -550,6 +550,16 @@ def replica(N):
     N.xmax = max(N.xmax, N.x)
 
 
+# the V-to-I's nfets, all l=0.5 (circuits/mdll_ring.sp): the diodes (w=1, DIODE_M fingers), the K0 copies (w=1,
+# K0 fingers), the band legs (w LEG_WA on side a, LEG_WB on side b, m = 2^i) and the B3-and-B4 legs (TOP_M fingers
+# of TOP_WA / TOP_WB); the two VBP sources (w LEG_Q, l=1: one VBP unit each at w=4); the resistors (3 a side,
+# res_high_po w=0.35, length RL_L)
+DIODE_M, K0 = 4, 25
+LEG_WA, LEG_WB = 0.75, 0.56
+TOP_WA, TOP_WB, TOP_M = 2, 1.5, 4
+LEG_Q, RL_L = 4, 50.75
+
+
 def generator(N, P):
     """mdll_ring's current generator: EN gate, V-to-I diodes and copies, band legs, mirrors, the replica's
     source; NMOS under PMOS."""
@@ -560,19 +570,19 @@ def generator(N, P):
     M(P, "VCTRL", "enb", "vcs", 2, 0.15)
     M(N, "VCP1", "EN", "VSS", 0.5, 1.0)
     align(N, P)
-    M(N, "na", "na", "VSS", 2, 1)
-    M(N, "nb", "nb", "VSS", 2, 1)
-    M(P, "na", "VBP", "VDD", 1, 1)
-    M(P, "nb", "VBP", "VDD", 1, 1)
-    M(N, "VCP1", "na", "VSS", 2, 1, 22)
-    M(N, "VCQ", "nb", "VSS", 2, 1, 22)
+    M(N, "na", "na", "VSS", 1, 0.5, DIODE_M)
+    M(N, "nb", "nb", "VSS", 1, 0.5, DIODE_M)
+    M(P, "na", "VBP", "VDD", LEG_Q, 1)
+    M(P, "nb", "VBP", "VDD", LEG_Q, 1)
+    M(N, "VCP1", "na", "VSS", 1, 0.5, K0)
+    M(N, "VCQ", "nb", "VSS", 1, 0.5, K0)
     for i in range(5):
-        M(N, "ka%d" % i, "na", "VSS", 1.5, 1, 2 ** i)
+        M(N, "ka%d" % i, "na", "VSS", LEG_WA, 0.5, 2 ** i)
         M(N, "VCP1", "B%d" % i, "ka%d" % i, 1, 0.15)
-        M(N, "kb%d" % i, "nb", "VSS", 1.5, 1, 2 ** i)
+        M(N, "kb%d" % i, "nb", "VSS", LEG_WB, 0.5, 2 ** i)
         M(N, "VCQ", "B%d" % i, "kb%d" % i, 1, 0.15)
-    for side, mirror, out in (("a", "na", "VCP1"), ("b", "nb", "VCQ")):
-        M(N, "k%st" % side, mirror, "VSS", 3, 1, 5)
+    for side, mirror, out, w in (("a", "na", "VCP1", TOP_WA), ("b", "nb", "VCQ", TOP_WB)):
+        M(N, "k%st" % side, mirror, "VSS", w, 0.5, TOP_M)
         M(N, "k%su" % side, "B3", "k%st" % side, 1, 0.15)
         M(N, out, "B4", "k%su" % side, 1, 0.15)
     M(P, "VCQ", "VCQ", "VDD", 4, 1, 12)
@@ -636,15 +646,15 @@ if not TEST:
     CUR[0] = P.cell
     risers = []
     ys = [BUS[0] - 1.5 - k * 1.2 for k in range(6)]
-    xv = x_starve_end - 2.0 - (2 * 2.08 + 203.0)
+    xv = x_starve_end - 2.0 - (2 * 2.08 + RL_L)
     for yv in ys:
         w, head = 0.35, 2.08
-        xrr = xv + 2 * head + 203.0
+        xrr = xv + 2 * head + RL_L
         box("poly", xv, yv, xrr, yv + w)
-        box("polyres", xv + head, yv, xv + head + 203.0, yv + w)
-        for x1 in (xv + 0.08, xv + head + 203.0):
+        box("polyres", xv + head, yv, xv + head + RL_L, yv + w)
+        for x1 in (xv + 0.08, xv + head + RL_L):
             box("licon", x1, yv + w / 2 - 0.095, x1 + 2.0, yv + w / 2 + 0.095)
-        for x1, x2 in ((xv, xv + head + 0.08), (xv + head + 203.0 - 0.08, xrr)):
+        for x1, x2 in ((xv, xv + head + 0.08), (xv + head + RL_L - 0.08, xrr)):
             box("li", x1, yv, x2, yv + w)
             cuts("mcon", x1, yv, x2, yv + w, 0.17, 0.19, 0.09)
             box("m1", x1 + 0.03, yv + w / 2 - W1 / 2, x2 - 0.03, yv + w / 2 + W1 / 2)
