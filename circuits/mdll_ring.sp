@@ -9,18 +9,17 @@
 *     period after a restart was 61% long, docs/failures/ring-restart-generator.md). EN is a port added for this
 *     (README block table).
 *   VCTRL: the DAC's filtered level; higher VCTRL -> more starve current -> higher frequency.
-*   VBP: the bias's pfet line; it feeds the replica of the DAC's string (vref) and the two quarter-unit
-*     sources of the V-to-I's diodes. VBN: not used inside (kept for the block interface; the fixed part is a
-*     drive replica, not a VBN mirror, see below).
+*   VBP: the bias's pfet line (mdll_bias: one unit, pfet w=4 l=1, sources I_rep/7, a seventh of a drive replica's
+*     current); it feeds the replica of the DAC's string (vref) and the two one-unit sources of the V-to-I's
+*     diodes. VBN: not used inside (kept for the block interface; the fixed part is a drive replica, not a VBN
+*     mirror, see below).
 *   B4..B0: band code (B0 the LSB), 0 the slowest band (all MIM in), 31 the fastest (all out).
 *   RING: the feedback node (mux FB input) and the ring's output (counter clock, quantizer D, output buffer).
 * Topology: n1 = mdll_mux(REF, RING, SEL, RUN); n2 = mdll_stage(n1); RING = mdll_stage(n2); mdll_band on n1, n2.
 *   Every stage (the mux too) is starved by 16 units a side (nfet w=2 l=0.5 on VCN, pfet w=4 l=0.5 on VCP),
 *   lightly: wide starve devices that need little headroom, so each node swings rail to rail in every band.
-*   The range is the band bank's; the DAC trims a band by some 7-32 % (on the schematic with its estimated wire
-*   loads, before the ring was drawn: 8.5-16 % at tt -40 C, 18.5-26 % at tt 125 C). On the drawn ring, extracted
-*   (commit a647119, `signoff sim signoff/mdll.toml bands --corner ss`): 267-1087 MHz at ss, band 0 code 0 to
-*   band 31 code 31 (docs/bands.md).
+*   The range is the band bank's; the DAC trims a band by some 7-16 % of its frequency (the drawn ring, extracted:
+*   docs/bands.md, the six band runs of the plant's span).
 * Starve current: I_VCN = (46/28) x I_gen into the VCN diode (2 starve units), so a starve unit carries
 *   I_gen x 46/56, and a stage's limit is 16 units, I_gen x 13.1 (46, not 40: with the mux's select latch and
 *   separate stacks the fastest band read 975 MHz at ss -40 C at 40, docs/failures/ring-mux-latch-speed.md).
@@ -28,38 +27,49 @@
 * Fixed part I_rep: a drive replica, nfet w=0.5 l=1 with its gate on EN (= VDD while enabled) and its drain
 *   on VCP1: a device in strong inversion at full gate drive, so its current follows the process, the supply and
 *   the temperature the way the stages' own drive does. That keeps the stages equally starved at every
-*   corner, which keeps the DAC's share of the frequency (its span in a band) closer over the process corners; it
-*   still grows with temperature, as the DAC part follows the bias unit (which rises with it) and the replica falls.
+*   corner, which keeps the DAC's share of the frequency (its span in a band) closer over the process corners.
 *   A bias-unit (VBN) fixed part was tried first: I_u is lowest at ss -40 C and highest at ff 125 C (6.7 and
 *   15.2 uA against 9.9 at tt), the opposite of what the ring needs, and the band-0 spread over the corners
 *   was 2.7x with DAC spans from 3% (ff 125 C) to 12% (ss -40 C) (docs/failures/ring-bias-unit-corners.md).
 * DAC part: resistive V-to-I (an nmos pair has no headroom at the DAC's low end, docs/failures/ring-pair-
-*   headroom.md). VCTRL (through the EN gate xtn/xtp) and vref each drive R_L = 3 x res_high_po w=0.35
-*   l=203 (about 610 kOhm at tt) into an nmos diode (na, nb: w=2 l=1), each also fed by a quarter-unit VBP source
-*   (pfet w=1 l=1, about 2.5 uA at tt) so that its current stays positive at every code and corner. The diode
-*   currents are copied K times: side a sinks from VCP1, side b through the pmos diode VCQ sources into VCP1,
-*   so the diode VGS and the quarter units cancel and the DAC part is K (VCTRL - vref)/R_L, linear in the code
-*   and zero at mid code (vref = the DAC's code-16 level). Its gain is I_dac R_unit/R_L times K: a multiple of
-*   the bias unit, like the span that the DAC's string gives.
-* K(band) = 22 + 0.75 x band + 7.5 x B3 x B4, in copies of the diode (w=2 l=1): K0 = 22 copies; band legs
-*   w=1.5 l=1 m = 1, 2, 4, 8, 16 (0.75 copies a band), each through an nfet drain switch w=1 l=0.15 with its
-*   gate on Bi; and 5 x w=3 (7.5 copies) through two series switches on B3 and B4 (bands 24-31 only); both sides
-*   alike.
-*   Why: a binary bank of equal units steps by one unit against what is left, about 2% at band 0 and 6-8% at
-*   band 31, and the fast bands are the least starved; the DAC's gain grows 2.4x from band 0 to band 31 so that
+*   headroom.md). VCTRL (through the EN gate xtn/xtp) and vref each drive R_L = 3 x res_high_po w=0.35 l=58
+*   (about 190 kOhm at tt) into an nmos diode (na, nb: 4 fingers w=1 l=0.5), each also fed by one VBP unit
+*   (pfet w=4 l=1, about 7.7 uA at tt) so that its current stays positive at every code and corner. The diode
+*   currents are copied: side a sinks from VCP1, side b through the pmos diode VCQ sources into VCP1, so the
+*   diode VGS and the sources cancel and the DAC part is K (VCTRL - vref) / (4 R_L), linear in the code, with K
+*   in copies of one diode finger (w=1 l=0.5). Its gain is I_dac R_unit / R_L times K: the DAC's string, vref
+*   and the sources are VBP units, and VBP is a fixed share of the drive replica's current, so the DAC's share
+*   of I_gen is I_rep-free: it holds within 15.5-19.5 % at band 0 over tt/ss/ff and -40/125 C (the schematic's
+*   generator, an operating-point deck that is not in the project; docs/attempts/lsb_q_n10-1.md). With VBP from
+*   the bias unit I_u (which rises with temperature while I_rep falls) the share grew 2.2x from -40 to 125 C.
+* K(band) = 25 + 0.75 x band + 8 x B3 x B4 on side a: K0 = 25 copies (xma); band legs w=0.75 l=0.5 m = 1, 2, 4,
+*   8, 16 (0.75 copies a band), each through an nfet drain switch w=1 l=0.15 with its gate on Bi; and 4 x w=2
+*   (8 copies) through two series switches on B3 and B4 (bands 24-31 only). Side b alike except its band legs,
+*   w=0.5 (0.5 copies a band): side b then cancels side a's source current only up to 25 + 0.5 x band + 8 B3 B4
+*   copies, and the rest, 0.25 x band copies of a diode finger's standing current, is a fixed part that grows
+*   with the band, some 17 % of I_rep at band 31 (the schematic's generator at mid code, every corner): it lifts
+*   the top band for range_high at ss (docs/attempts/lsb_q_n10-1.md).
+*   Why: a binary bank of equal units steps by one unit against what is left, about 2% at band 0 and 5-7% at
+*   band 31, and the fast bands are the least starved; the DAC's gain grows 2.2x from band 0 to band 31 so that
 *   its span stays above the step plus 5% there too.
+*   Why l=0.5 and one-unit sources: the na node's pole (its 1/gm against the gates of the diode, the copies and
+*   the legs) was some 21 ns with w=2 l=1 copies at a quarter unit; l=0.5 cuts the gate area of a copy to a
+*   quarter and the full unit raises the diode's gm: the pole is 1.7-6.6 ns over the corners, 2.7-3.6 ns at
+*   tt 27 C (extracted, the AC response of V(na) to VCTRL, docs/attempts/lsb_q_n10-1.md), against the loop's
+*   delay target of five reference cycles (50 ns).
 * Replica reference (vref): one VBP unit pfet (w=4 l=1) into 51 res_high_po units w=0.35 l=1.15 (about
 *   2.1 kOhm each, the same head/body share as the DAC's units, so it follows their corner and temperature law);
 *   vref is 39 units up, the DAC's code-16 level.
-* DC load on VCTRL (estimated): (VCTRL - V(na)) / R_L, with V(na) 0.5-0.75 V over the corners: -0.5 .. +1.4 uA (code 0 at
-*   ss -40 C to code 31 at ff 125 C); through the DAC's output (tap, switches and the 14 kOhm filter resistor,
-*   20-25 kOhm) it lowers VCTRL by up to about 35 mV at the top code, a monotonic gain loss of a few %.
+* DC load on VCTRL: (VCTRL - V(na)) / R_L, with V(na) 0.61-0.73 V over the corners: about -1.7 .. +1.0 uA (code 0
+*   at ss -40 C to code 31 at ff -40 C); through the DAC's output (tap, switches and the 14 kOhm filter resistor,
+*   18-36 kOhm) it raises VCTRL over the DAC's tap by up to 26 mV at code 0 (ss -40 C, the schematic's
+*   operating point), a monotonic gain loss of a few %.
 * Sizes and reasons:
 *   VCN diode 2 units, VCP diode 2 units (w=4 l=0.5), copy xgc 2 units: unit-matched to the starve devices.
 *   VCP1 diode 28 units w=4 l=1 and 46 band-leg units into VCN: a current gain of 46/28 from I_gen to I_VCN,
 *     so the generator runs at a third of the ring's unit current (its area and power).
-*   VCQ diode/copy 12 units w=4 l=1 each: they carry K x I(nb), up to about 200 uA at band 31, and VCQ must stay
-*     high enough (above about 0.4 V at ss) for side b's copies to stay saturated. 
+*   VCQ diode/copy 12 units w=4 l=1 each: they carry side b's copies, about 1.3 I_rep at band 31 (60-110 uA), and
+*     VCQ must stay high enough (0.43 V at ss -40 C) for side b's copies to stay saturated.
 *   The EN gate (xtn w=1 / xtp w=2, l=0.15) and its inverter (0.42/0.84).
 * Junction areas ad/as = w x 0.29 um, pd/ps = 2w + 0.58 um.
 * Wire loads: none in this file; every run of the IP simulates the drawn layout's extraction (layout/ring.py), whose wiring replaces the estimates that stood here.
@@ -123,44 +133,44 @@ xiun enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xiup enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xtn VCTRL EN vcs VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtp VCTRL enb vcs VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* resistive V-to-I: VCTRL and vref each through 3 x res_high_po w=0.35 l=203.0 into an nmos diode
-xra1 vcs la1 VSS sky130_fd_pr__res_high_po w=0.35 l=50.75
-xra2 la1 la2 VSS sky130_fd_pr__res_high_po w=0.35 l=50.75
-xra3 la2 na VSS sky130_fd_pr__res_high_po w=0.35 l=50.75
+* resistive V-to-I: VCTRL and vref each through 3 x res_high_po w=0.35 l=58 into an nmos diode (4 fingers w=1 l=0.5)
+xra1 vcs la1 VSS sky130_fd_pr__res_high_po w=0.35 l=58
+xra2 la1 la2 VSS sky130_fd_pr__res_high_po w=0.35 l=58
+xra3 la2 na VSS sky130_fd_pr__res_high_po w=0.35 l=58
 xiba na VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xda na na VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xrb1 vref lb1 VSS sky130_fd_pr__res_high_po w=0.35 l=50.75
-xrb2 lb1 lb2 VSS sky130_fd_pr__res_high_po w=0.35 l=50.75
-xrb3 lb2 nb VSS sky130_fd_pr__res_high_po w=0.35 l=50.75
+xrb1 vref lb1 VSS sky130_fd_pr__res_high_po w=0.35 l=58
+xrb2 lb1 lb2 VSS sky130_fd_pr__res_high_po w=0.35 l=58
+xrb3 lb2 nb VSS sky130_fd_pr__res_high_po w=0.35 l=58
 xibb nb VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdb nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-* copies (K0 = 22, then the band legs of K(band)): side a sinks from VCP1; side b, through the pmos diode VCQ, sources into VCP1
+* copies (K0 = 25, then the band legs of K(band)): side a sinks from VCP1; side b, through the pmos diode VCQ, sources into VCP1
 xma VCP1 na VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=25
 xmb VCQ nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=25
 xka0 ka0 na VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=1
 xsa0 VCP1 B0 ka0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkb0 kb0 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.56 l=0.5 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 m=1
+xkb0 kb0 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
 xsb0 VCQ B0 kb0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xka1 ka1 na VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=2
 xsa1 VCP1 B1 ka1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkb1 kb1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.56 l=0.5 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 m=2
+xkb1 kb1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
 xsb1 VCQ B1 kb1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xka2 ka2 na VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=4
 xsa2 VCP1 B2 ka2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkb2 kb2 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.56 l=0.5 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 m=4
+xkb2 kb2 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
 xsb2 VCQ B2 kb2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xka3 ka3 na VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=8
 xsa3 VCP1 B3 ka3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkb3 kb3 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.56 l=0.5 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 m=8
+xkb3 kb3 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
 xsb3 VCQ B3 kb3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xka4 ka4 na VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=16
 xsa4 VCP1 B4 ka4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkb4 kb4 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.56 l=0.5 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 m=16
+xkb4 kb4 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16
 xsb4 VCQ B4 kb4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkat kat na VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
 xsat3 kau B3 kat VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsat4 VCP1 B4 kau VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkbt kbt nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=4
+xkbt kbt nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
 xsbt3 kbu B3 kbt VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsbt4 VCQ B4 kbu VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgq1 VCQ VCQ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12

@@ -555,9 +555,9 @@ def replica(N):
 # of TOP_WA / TOP_WB); the two VBP sources (w LEG_Q, l=1: one VBP unit each at w=4); the resistors (3 a side,
 # res_high_po w=0.35, length RL_L)
 DIODE_M, K0 = 4, 25
-LEG_WA, LEG_WB = 0.75, 0.56
-TOP_WA, TOP_WB, TOP_M = 2, 1.5, 4
-LEG_Q, RL_L = 4, 50.75
+LEG_WA, LEG_WB = 0.75, 0.5
+TOP_WA, TOP_WB, TOP_M = 2, 2, 4
+LEG_Q, RL_L = 4, 58
 
 
 def generator(N, P):

@@ -10,7 +10,10 @@ VDD = 1.8 V +-5% (1.71 V at ss, 1.89 V at ff), VSS = 0 V. Temperature -40 to 125
 ## Bias (mdll_bias -> VBN, VBP)
 - Unit current I_u = 10 uA at tt (about +-30% over corners is accepted).
 - VBN: the gate voltage at which sky130_fd_pr__nfet_01v8 w=2 l=1 (source at VSS) sinks I_u in saturation.
-- VBP: the gate voltage at which sky130_fd_pr__pfet_01v8 w=4 l=1 (source at VDD) sources I_u in saturation.
+- VBP: the gate voltage at which sky130_fd_pr__pfet_01v8 w=4 l=1 (source at VDD) sources I_rep/7 in saturation,
+  a seventh of a drive replica's current (nfet w=0.5 l=1 at full gate drive, the ring's fixed part): about 7.7 uA
+  at tt 27 C. It follows the ring's fixed part, not I_u, so that the DAC's span (its string is fed from VBP) is a
+  fixed share of the ring's current at every corner and temperature (docs/attempts/lsb_q_n10-1.md).
 - Consumers mirror it with m= or wider devices at l=1.
 - EN=1 runs; EN=0 cuts every branch, pulls VBN to VSS and VBP to VDD (consumers then carry no current).
 - Starts from all nodes at 0 V at every corner; settles within 200 ns of EN rising.
@@ -21,32 +24,32 @@ VDD = 1.8 V +-5% (1.71 V at ss, 1.89 V at ff), VSS = 0 V. Temperature -40 to 125
 - First-order RC filter (res_high_po and cap_mim_m3_1), pole 3 to 5 MHz: it smooths the delta-sigma
   modulator's LSB toggling at the 100 MHz reference rate.
 - EN=0 gates the string current and isolates the filter capacitor, which holds VCTRL for a fast wake.
-- Load: the ring's voltage-to-current stage, a few tens of fF and a DC current of about -0.5 to +1.4 uA
-  (up to about 35 mV at VCTRL at the top code), through a switch that EN opens in standby so that the held
-  VCTRL is not drained.
+- Load: the ring's voltage-to-current stage, a few tens of fF and a DC current of about -1.7 to +1.0 uA
+  (VCTRL up to about 26 mV over the DAC's tap at code 0, ss -40 C), through a switch that EN opens in standby so
+  that the held VCTRL is not drained.
 
 ## Ring (mdll_ring)
 - Higher VCTRL -> more current -> higher frequency. Band code B4..B0: 0 is the slowest band (all MIM switched
   in), 31 the fastest; bit Bi=1 switches out 2^i MIM units on each of the mux's and stage 2's outputs (and,
   through the generator, raises the DAC's gain in that band).
-- The ring is lightly starved: its range (3.3-3.5x at tt, 2.8-4.2x over the corners, band 0 code 0 to band 31
-  code 31) is the band bank's; the DAC trims 7.5-32% within a band over the corners (8.5-16% at tt -40 C,
-  18.5-26% at tt 125 C), against band steps of 1.8-8.2% (docs/bands.md). Every stage and the mux are starved by 16 units a side
-  (nfet w=2 l=0.5 / pfet w=4 l=0.5) from the ring's own generator: I_gen = I_rep + K(band)(VCTRL - vref)/R_L.
-- VCTRL: drives R_L = 3 x res_high_po w=0.35 l=203 (about 610 kOhm) into an nmos diode, through a transmission
+- The ring is lightly starved: its range (band 0 code 0 to band 31 code 31) is the band bank's; the DAC trims
+  7-16% of a band's frequency over the corners (docs/bands.md, the six band runs of the plant's span), against band
+  steps of 1.7-7.2%. Every stage and the mux are starved by 16 units a side (nfet w=2 l=0.5 / pfet w=4 l=0.5) from
+  the ring's own generator: I_gen = I_rep + K(band)(VCTRL - vref)/(4 R_L) plus a fixed part that grows with the band.
+- VCTRL: drives R_L = 3 x res_high_po w=0.35 l=58 (about 190 kOhm) into an nmos diode, through a transmission
   gate that EN opens in standby (open item: the gate closes as soon as EN rises, while the DAC's filter is still
-  isolated by its hold timer, so the held VCTRL sags on wake: docs/failures/dac-wake-ring-load.md). DC load on VCTRL: -0.5 .. +1.4 uA over codes and corners (negative: current
-  out of the ring's input at code 0 when cold), a few tens of fF of gate and wire. Through the DAC's 20-25 kOhm
-  output this lowers VCTRL by up to about 35 mV at the top code (a monotonic gain loss of a few %).
+  isolated by its hold timer, so the held VCTRL sags on wake: docs/failures/dac-wake-ring-load.md). DC load on VCTRL: -1.7 .. +1.0 uA over codes and corners (negative: current
+  out of the ring's input at the low codes), a few tens of fF of gate and wire. Through the DAC's 18-36 kOhm
+  output this raises VCTRL by up to about 26 mV at code 0 (a monotonic gain loss of a few %).
 - VBP: feeds the ring's replica of the DAC's string (one unit pfet, vref = the DAC's code-16 level) and two
-  quarter-unit sources (pfet w=1 l=1); gate load only (about 30 fF).
+  one-unit sources of the V-to-I's diodes (pfet w=4 l=1); gate load only (about 50 fF).
 - VBN: not used inside the ring (a port of the block interface). The fixed part of the current is a drive
   replica (nfet w=0.5 l=1, gate on EN), not a bias-unit mirror: the bias unit moves against the ring's needs
   over the corners (docs/failures/ring-bias-unit-corners.md).
 - EN (the bias's enable, a port added to mdll_ring) gates the ring's generator: with EN=1 and RUN=0 the generator
   runs and the ring restarts at its settled frequency (first periods within 2% of the settled one at tt; with RUN
   gating it they were 60% long, docs/failures/ring-restart-generator.md). EN=0 (standby) leaves only the replica
-  string's and the quarter units' branches, which VBP (the bias off) cuts too.
+  string's and the V-to-I sources' branches, which VBP (the bias off) cuts too.
 - RUN=0 stops the ring at a fixed phase (n1 high, n2 low, RING high) after a whole phase (the mux's run latch).
   RUN rising with REF high restarts it at once through its feedback; RUN rising with REF low (the logic raises RUN
   on REF's falling edge) makes its first edge on REF's next rise (the mux's start through the reference).
