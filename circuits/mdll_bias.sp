@@ -3,7 +3,8 @@
 *   EN=1 runs; EN=0 cuts every branch, pulls VBN to VSS and VBP to VDD.
 *   VBN: gate voltage at which nfet_01v8 w=2 l=1 (source VSS) sinks the unit current I_u.
 *   VBP: gate voltage at which pfet_01v8 w=4 l=1 (source VDD) sources a seventh of a drive replica's current
-*     (nfet w=0.5 l=1 at full gate drive, as mdll_ring's fixed part I_rep): I_rep/7, about 7.7 uA at tt 27 C.
+*     (nfet w=0.5 l=1 at full gate drive, as mdll_ring's fixed part I_rep): I_rep/7, 6.9 uA at tt 27 C into an
+*     nfet diode w=2 l=1 (iu_p_ua of `signoff sim signoff/mdll.toml bias --corner tt`, this tree).
 *   I_u = 10 uA at tt (docs/interfaces.md).
 * Topology
 *   Core (two branches of I_u each): xmn1 (w=2 l=1, diode, drives VBN) is fed by xmp1; xmn2

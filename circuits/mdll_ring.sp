@@ -34,7 +34,7 @@
 * DAC part: resistive V-to-I (an nmos pair has no headroom at the DAC's low end, docs/failures/ring-pair-
 *   headroom.md). VCTRL (through the EN gate xtn/xtp) and vref each drive R_L = 3 x res_high_po w=0.35 l=58
 *   (about 190 kOhm at tt) into an nmos diode (na, nb: 4 fingers w=1 l=0.5), each also fed by one VBP unit
-*   (pfet w=4 l=1, about 7.7 uA at tt) so that its current stays positive at every code and corner. The diode
+*   (pfet w=4 l=1, about 7 uA at tt) so that its current stays positive at every code and corner. The diode
 *   currents are copied: side a sinks from VCP1, side b through the pmos diode VCQ sources into VCP1, so the
 *   diode VGS and the sources cancel and the DAC part is K (VCTRL - vref) / (4 R_L), linear in the code, with K
 *   in copies of one diode finger (w=1 l=0.5). Its gain is I_dac R_unit / R_L times K: the DAC's string, vref

@@ -49,7 +49,7 @@ Floorplan (x to the right, y up; um; about 420 x 52 um):
     both ends (fed from both ends). A tap strip runs along every row, and tap columns close the core on its
     left and right in both rows (with the tap strips the core is ringed by taps on all sides but the ring
     channel's).
-  * The V-to-I's six resistors (res_high_po 0.35 x 203 um, their area as in the schematic) lie horizontal
+  * The V-to-I's six resistors (res_high_po 0.35 x RL_L um, their area as in the schematic) lie horizontal
     over the VDD bus, their right ends at the starve devices, their terminals (vcs, na, vref, nb) brought
     down on metal-3 risers to the PMOS row's tracks.
   * Ports are labelled in the top cell: VSS (metal 1) and VDD (metal 1) on their buses at both ends, RING on

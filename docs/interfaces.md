@@ -11,7 +11,7 @@ VDD = 1.8 V +-5% (1.71 V at ss, 1.89 V at ff), VSS = 0 V. Temperature -40 to 125
 - Unit current I_u = 10 uA at tt (about +-30% over corners is accepted).
 - VBN: the gate voltage at which sky130_fd_pr__nfet_01v8 w=2 l=1 (source at VSS) sinks I_u in saturation.
 - VBP: the gate voltage at which sky130_fd_pr__pfet_01v8 w=4 l=1 (source at VDD) sources I_rep/7 in saturation,
-  a seventh of a drive replica's current (nfet w=0.5 l=1 at full gate drive, the ring's fixed part): about 7.7 uA
+  a seventh of a drive replica's current (nfet w=0.5 l=1 at full gate drive, the ring's fixed part): 6.9 uA
   at tt 27 C. It follows the ring's fixed part, not I_u, so that the DAC's span (its string is fed from VBP) is a
   fixed share of the ring's current at every corner and temperature (docs/attempts/lsb_q_n10-1.md).
 - Consumers mirror it with m= or wider devices at l=1.

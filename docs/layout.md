@@ -17,8 +17,9 @@ working tree after commit f51e0f8 that held the same script; the steps before it
 
 ## Floorplan
 
-Size: 419.9 x 51.8 um (x -3.0 .. 416.9, y -15.35 .. 36.49), 21,770 um² (`make layout-check`,
-mdll_ring.area_um2; 51,184 um² before).
+Size: 368.5 x 51.8 um (x -3.0 .. 365.5, y -15.35 .. 36.49), 19,103 um² (`signoff run signoff/ring.toml -j 2`,
+mdll_ring.area_um2, this tree: the generator of the plant's span, its V-to-I resistors 3.5x shorter; 21,770 um²
+with main's generator, 51,184 um² before).
 
 - **Two rows facing each other.** The NMOS row at the bottom, its p-tap strip, VSS rail and VSS bus under it;
   the PMOS row above it, drawn mirrored, its n-well, n-tap strip, VDD rail and VDD bus on top. Every block puts
@@ -81,7 +82,7 @@ mdll_ring.area_um2; 51,184 um² before).
   array to metal 2 (1.4 um), the VSS bus under the NMOS row, the VDD bus over the PMOS row, each with a pin at
   both ends. A tap strip runs along each of the three rows; tap columns close the core on its left and right in
   both rows, so the core is ringed by taps on every side but the ring channel's.
-- **The V-to-I's resistors** (6 x res_high_po 0.35 x 203 um) lie horizontal over the VDD bus, their right ends
+- **The V-to-I's resistors** (6 x res_high_po 0.35 x 58 um) lie horizontal over the VDD bus, their right ends
   at the starve devices, their terminals (vcs, na, vref, nb) brought down on metal-3 risers to the PMOS row's
   tracks.
 - Ports are labelled in the top cell: VSS and VDD (metal 1) on their buses at both ends, RING on its
