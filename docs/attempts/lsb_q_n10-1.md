@@ -61,7 +61,7 @@ corner (side b's narrower band legs), against main's 1.02-1.25 that grew with te
 
 The na pole (extracted, K; bands 0 and 31, codes 0 and 16): tau 1.7-3.7 ns at -40 C, 2.7-3.6 ns at tt 27 C,
 3.0-6.6 ns at 125 C (the longest at ss 125 C, band 31, code 0); the whole chain to VCN 2.4-8.2 ns. On main's schematic the same measure read 12.8 ns
-at tt 27 C (band 31, code 16), against 3.1 ns for K's schematic.
+at tt 27 C (band 31, code 16), against 1.5 ns for K's schematic (3.1 ns extracted).
 
 ## Outcome
 
