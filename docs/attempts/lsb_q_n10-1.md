@@ -79,6 +79,13 @@ binding bands are elsewhere: ff -40 C's overlap binds at 15/16, tt -40 C's at 29
 - tt (bands 25 and 27): inside the B3-and-B4 legs' bands, whose extra 8 copies serve the top bands' steps.
 - ff -40 C (band 14): 30.18 ps, at the edge.
 
+Why ss stays over 45 ps with five bits: at ss the overlap binds at the top bands at both temperatures (5.77 % at
+-40 C, 7.42 % at 125 C, bands 30/31, against a top step of 7.1-7.2 %), and band 31, the band nearest 1 GHz there,
+has band 30's K. The DAC's share at 125 C can fall by some 12 % before ss 125 C's top overlap reaches 5.5 %; a
+fixed part that rises with the band lowers every share with the mid-code current (side b's band legs at the 0.42
+minimum: +7 % at band 31, mid code, on the generator deck) and takes the top overlap at -40 C under 5 %. Either
+way some 45-48 ps at ss 125 C is the floor of this K law, before the top step is halved.
+
 Next (in this order):
 1. A sixth bank bit B5 (one unit, the present bits shifted up): every step halves at the same range, so the top
    band's span' need falls from some 12.5 % to some 9 % at ss; K's law then flatter (about 22-38 copies over 64
