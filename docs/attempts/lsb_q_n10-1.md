@@ -83,7 +83,7 @@ Why ss stays over 45 ps with five bits: at ss the overlap binds at the top bands
 -40 C, 7.42 % at 125 C, bands 30/31, against a top step of 7.1-7.2 %), and band 31, the band nearest 1 GHz there,
 has band 30's K. The DAC's share at 125 C can fall by some 12 % before ss 125 C's top overlap reaches 5.5 %; a
 fixed part that rises with the band lowers every share with the mid-code current (side b's band legs at the 0.42
-minimum: +7 % at band 31, mid code, on the generator deck) and takes the top overlap at -40 C under 5 %. Either
+minimum: +7 % at band 31, mid code, on the generator deck) and takes the top overlap at -40 C under 5 % (both estimates from the generator deck's shares and the band runs' g, not run). Either
 way some 45-48 ps at ss 125 C is the floor of this K law, before the top step is halved.
 
 Next (in this order):
