@@ -11,14 +11,14 @@
 *   VCTRL: the DAC's filtered level; higher VCTRL -> more starve current -> higher frequency.
 *   VBP: the bias's pfet line (mdll_bias: one unit, pfet w=4 l=1, sources I_rep/7, a seventh of a drive replica's
 *     current); it feeds the replica of the DAC's string (vref) and the two one-unit sources of the V-to-I's
-*     diodes. VBN: not used inside (kept for the block interface; the fixed part is a drive replica, not a VBN
-*     mirror, see below).
+*     diodes. VBN: the bias unit I_u's nfet line; one nfet w=0.84 l=1 on it (0.42 I_u) adds to the fixed part
+*     (below).
 *   B4..B0: band code (B0 the LSB), 0 the slowest band (all MIM in), 31 the fastest (all out).
 *   RING: the feedback node (mux FB input) and the ring's output (counter clock, quantizer D, output buffer).
 * Topology: n1 = mdll_mux(REF, RING, SEL, RUN); n2 = mdll_stage(n1); RING = mdll_stage(n2); mdll_band on n1, n2.
 *   Every stage (the mux too) is starved by 16 units a side (nfet w=2 l=0.5 on VCN, pfet w=4 l=0.5 on VCP),
 *   lightly: wide starve devices that need little headroom, so each node swings rail to rail in every band.
-*   The range is the band bank's; the DAC trims a band by some 7-16 % of its frequency (the drawn ring, extracted:
+*   The range is the band bank's; the DAC trims a band by some 7-15 % of its frequency (the drawn ring, extracted:
 *   docs/bands.md, the six band runs of the plant's span).
 * Starve current: I_VCN = (46/28) x I_gen into the VCN diode (2 starve units), so a starve unit carries
 *   I_gen x 46/56, and a stage's limit is 16 units, I_gen x 13.1 (46, not 40: with the mux's select latch and
@@ -28,6 +28,9 @@
 *   on VCP1: a device in strong inversion at full gate drive, so its current follows the process, the supply and
 *   the temperature the way the stages' own drive does. That keeps the stages equally starved at every
 *   corner, which keeps the DAC's share of the frequency (its span in a band) closer over the process corners.
+*   Beside it xmu, nfet w=0.84 l=1 on VBN: 0.42 I_u, 5-6 % of I_rep at -40 C and 12-13 % at 125 C (I_u rises
+*   with the temperature, I_rep falls): the hot corners' fixed part, where ss 125 C's top band is slowest, and a
+*   smaller DAC share there, where the ring's frequency moves most with its current (docs/attempts/lsb_q_n10-1.md).
 *   A bias-unit (VBN) fixed part was tried first: I_u is lowest at ss -40 C and highest at ff 125 C (6.7 and
 *   15.2 uA against 9.9 at tt), the opposite of what the ring needs, and the band-0 spread over the corners
 *   was 2.7x with DAC spans from 3% (ff 125 C) to 12% (ss -40 C) (docs/failures/ring-bias-unit-corners.md).
@@ -39,16 +42,17 @@
 *   diode VGS and the sources cancel and the DAC part is K (VCTRL - vref) / (4 R_L), linear in the code, with K
 *   in copies of one diode finger (w=1 l=0.5). Its gain is I_dac R_unit / R_L times K: the DAC's string, vref
 *   and the sources are VBP units, and VBP is a fixed share of the drive replica's current, so the DAC's share
-*   of I_gen is I_rep-free: it holds within 15.5-19.5 % at band 0 over tt/ss/ff and -40/125 C (the schematic's
+*   of I_gen is I_rep-free: it holds within 18.5-19.6 % at band 0 over tt/ss/ff and -40/125 C (the schematic's
 *   generator, an operating-point deck that is not in the project; docs/attempts/lsb_q_n10-1.md). With VBP from
 *   the bias unit I_u (which rises with temperature while I_rep falls) the share grew 2.2x from -40 to 125 C.
-* K(band) = 25 + 0.75 x band + 8 x B3 x B4 on side a: K0 = 25 copies (xma); band legs w=0.75 l=0.5 m = 1, 2, 4,
-*   8, 16 (0.75 copies a band), each through an nfet drain switch w=1 l=0.15 with its gate on Bi; and 4 x w=2
-*   (8 copies) through two series switches on B3 and B4 (bands 24-31 only). Side b alike except its band legs,
-*   w=0.5 (0.5 copies a band): side b then cancels side a's source current only up to 25 + 0.5 x band + 8 B3 B4
+* K(band) = 28 + 0.75 x band + 10 x B3 x B4 on side a: K0 = 28 copies (xma); band legs w=0.75 l=0.5 m = 1, 2, 4,
+*   8, 16 (0.75 copies a band), each through an nfet drain switch w=1 l=0.15 with its gate on Bi; and 5 x w=2
+*   (10 copies) through two series switches on B3 and B4 (bands 24-31 only). Side b alike except its band legs,
+*   w=0.5 (0.5 copies a band): side b then cancels side a's source current only up to 28 + 0.5 x band + 10 B3 B4
 *   copies, and the rest, 0.25 x band copies of a diode finger's standing current, is a fixed part that grows
-*   with the band, some 17 % of I_rep at band 31 (the schematic's generator at mid code, every corner): it lifts
-*   the top band for range_high at ss (docs/attempts/lsb_q_n10-1.md).
+*   with the band, some 17 % of I_rep at band 31; with xmu's share I_gen at band 31, code 16, is 1.22-1.30 I_rep
+*   (the schematic's generator, every corner): it lifts the top band for range_high at ss
+*   (docs/attempts/lsb_q_n10-1.md).
 *   Why: a binary bank of equal units steps by one unit against what is left, about 2% at band 0 and 5-7% at
 *   band 31, and the fast bands are the least starved; the DAC's gain grows 2.2x from band 0 to band 31 so that
 *   its span stays above the step plus 5% there too.
@@ -144,9 +148,9 @@ xrb2 lb1 lb2 VSS sky130_fd_pr__res_high_po w=0.35 l=58
 xrb3 lb2 nb VSS sky130_fd_pr__res_high_po w=0.35 l=58
 xibb nb VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdb nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-* copies (K0 = 25, then the band legs of K(band)): side a sinks from VCP1; side b, through the pmos diode VCQ, sources into VCP1
-xma VCP1 na VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=25
-xmb VCQ nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=25
+* copies (K0 = 28, then the band legs of K(band)): side a sinks from VCP1; side b, through the pmos diode VCQ, sources into VCP1
+xma VCP1 na VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=28
+xmb VCQ nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=28
 xka0 ka0 na VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=1
 xsa0 VCP1 B0 ka0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkb0 kb0 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
@@ -167,16 +171,18 @@ xka4 ka4 na VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=
 xsa4 VCP1 B4 ka4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkb4 kb4 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16
 xsb4 VCQ B4 kb4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkat kat na VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+xkat kat na VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5
 xsat3 kau B3 kat VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsat4 VCP1 B4 kau VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkbt kbt nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+xkbt kbt nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5
 xsbt3 kbu B3 kbt VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsbt4 VCQ B4 kbu VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgq1 VCQ VCQ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12
 xgq2 VCP1 VCQ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12
 * fixed part: the drive replica (nfet w=0.5 l=1, gate on EN: full drive while enabled, off in standby)
 xmf VCP1 EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1.0 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
+* and a bias-unit share (nfet w=0.84 l=1 on VBN, 0.42 I_u): a fixed part that rises with the temperature
+xmu VCP1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xgp VCP1 VCP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=28
 * VCP1 mirrored into VCN: 46 units (a gain of 46/28; the band code acts on the DAC's copies above, not here)
 xlb VCN VCP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=46

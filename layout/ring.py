@@ -53,8 +53,7 @@ Floorplan (x to the right, y up; um; about 420 x 52 um):
     over the VDD bus, their right ends at the starve devices, their terminals (vcs, na, vref, nb) brought
     down on metal-3 risers to the PMOS row's tracks.
   * Ports are labelled in the top cell: VSS (metal 1) and VDD (metal 1) on their buses at both ends, RING on
-    its ring-channel track, the others at their tracks' left ends (metal 2); VBN (unused inside) on a short
-    metal-2 piece.
+    its ring-channel track, the others (VBN too) at their tracks' left ends (metal 2).
 """
 import sys, os
 import klayout.db as db
@@ -554,9 +553,9 @@ def replica(N):
 # K0 fingers), the band legs (w LEG_WA on side a, LEG_WB on side b, m = 2^i) and the B3-and-B4 legs (TOP_M fingers
 # of TOP_WA / TOP_WB); the two VBP sources (w LEG_Q, l=1: one VBP unit each at w=4); the resistors (3 a side,
 # res_high_po w=0.35, length RL_L)
-DIODE_M, K0 = 4, 25
+DIODE_M, K0 = 4, 28
 LEG_WA, LEG_WB = 0.75, 0.5
-TOP_WA, TOP_WB, TOP_M = 2, 2, 4
+TOP_WA, TOP_WB, TOP_M = 2, 2, 5
 LEG_Q, RL_L = 4, 58
 
 
@@ -569,6 +568,7 @@ def generator(N, P):
     M(P, "enb", "EN", "VDD", 0.84, 0.15)
     M(P, "VCTRL", "enb", "vcs", 2, 0.15)
     M(N, "VCP1", "EN", "VSS", 0.5, 1.0)
+    M(N, "VCP1", "VBN", "VSS", 0.84, 1)
     align(N, P)
     M(N, "na", "na", "VSS", 1, 0.5, DIODE_M)
     M(N, "nb", "nb", "VSS", 1, 0.5, DIODE_M)
@@ -733,7 +733,7 @@ if not TEST:
             rb.extra.setdefault(n, []).append(best)
             jumpers.append((best, n, ra, rb))
     # ports at their tracks' left ends
-    ports = ("REF", "SEL", "RUN", "EN", "VCTRL", "VBP", "B0", "B1", "B2", "B3", "B4")
+    ports = ("REF", "SEL", "RUN", "EN", "VCTRL", "VBN", "VBP", "B0", "B1", "B2", "B3", "B4")
     # the ring channel's extra: the feeds
     mid_extra = {"n1": [feed["a"]], "n2": [feed["b"]], "RING": []}
 
@@ -830,11 +830,6 @@ if not TEST:
         box("m4", x - 0.2, ybar, x + 0.2, ymid[net] + 0.2)
         via_stack_3(x, ymid[net])
         via_stack_2(x, ymid[net])
-    # VBN: a port of the block interface that is not used inside
-    yv = ymid[order[-1]] + 0.3
-    box("m2", -3.0, yv - 0.15, -2.0, yv + 0.15)
-    box("m2pin", -3.0, yv - 0.15, -2.0, yv + 0.15)
-    label("m2pin", -2.5, yv, "VBN")
     rows = [(N, db.DCplxTrans()), (P, db.DCplxTrans(1.0, 0, True, 0, 2 * YM)),
             (S, db.DCplxTrans(1.0, 0, True, 0, 2 * BUS_MID))]
 

@@ -11,42 +11,38 @@ that move.
 
 Each row is one run of
 
-    signoff sim signoff/mdll.toml bands --corner CORNER --at temp=TEMP -j 1 --out build/signoff/b_K_CORNER_TEMP
+    signoff sim signoff/mdll.toml bands --corner CORNER --at temp=TEMP -j 1 --out build/signoff/b_N3_CORNER_TEMP
 
-on this tree (branch plant; the generator and bias of docs/attempts/lsb_q_n10-1.md, step K), one run at a time on
+on this tree (branch plant; the generator and bias of docs/attempts/lsb_q_n10-1.md, step N3), one run at a time on
 the shared machine beside other simulations, on the drawn ring's extraction (`make extracted` of this tree's
 layout/ring.py; the mux, stages and band bank as main's, the generator redrawn) with the schematics of the DAC,
 bias, the counter's clock buffer, quantizer and output buffer (signoff: "met on the schematic", as every band row).
 What changed in the plant: VBP is a seventh of a drive replica's current (circuits/mdll_bias.sp), so the DAC's
 string, vref and the V-to-I's sources follow the ring's fixed part and not the bias unit; the V-to-I's nfets are
 l=0.5 (the na pole 1.7-6.6 ns, extracted) with one-unit sources and R_L 3.5x shorter than main's (3 x l=58);
-K(band) = 25 + 0.75 band + 8 B3 B4 copies on side a, and side b's band legs two thirds of side a's, a fixed part
-that grows with the band (circuits/mdll_ring.sp). Columns as in the table below; span_margin_pct (the least over
-the bands of the DAC's span less the step to the next band less 5 %): 1.07 (tt -40), 2.66 (tt 125), 1.18 (ss -40),
-2.96 (ss 125), 0.75 (ff -40), 2.99 (ff 125); wall s: /usr/bin/time of the whole command.
+K(band) = 28 + 0.75 band + 10 B3 B4 copies on side a, side b's band legs two thirds of side a's (a fixed part that
+grows with the band), and 0.42 I_u from VBN in the fixed part (circuits/mdll_ring.sp). Columns as in the table
+below, with span_margin_pct (the least over the bands of the DAC's span less the step to the next band less 5 %);
+wall s: /usr/bin/time of the whole command.
 
-| corner | temp (C) | f_low_mhz | f_high_mhz | overlap_pct (bands) | f_b31_c16_mhz | span_share_min_pct (band) | span_share_max_pct (band) | lsb_q_n10_ps (band: f at codes 0 / 16 / 31; half-span) | top_step_pct | steps_per_cycle_min (band, code) | settling drift (band, code) | operating points | wall s |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 464.75 | 1455.06 | 5.821 (29, 30) | 1400.21 | 7.80 (0) | 11.60 (24) | 41.38 (band 25: 957.66 / 1030.24 / 1075.39 MHz; 0-16) | 5.745 | 56 (28, 0) | +0.031% (12, 0) | code decks: 0/2/0; mid-scale decks: 0/2/0 | 207 |
-| tt | 125 | 416.25 | 1317.20 | 7.225 (30, 31) | 1263.36 | 10.23 (0) | 14.17 (24) | 49.95 (band 27: 931.21 / 1015.16 / 1067.29 MHz; 0-16) | 5.947 | 56 (28, 0) | -0.203% (0, 0) | code decks: 2/0/0; mid-scale decks: 2/0/0 | 156 |
-| ss | -40 | 292.93 | 1072.37 | 5.768 (30, 31) | 1026.45 | 8.69 (0) | 12.88 (24) | 45.46 (band 31: 947.83 / 1026.45 / 1072.37 MHz; 0-16) | 7.085 | 56 (28, 0) | -0.061% (0, 0) | code decks: 2/0/0; mid-scale decks: 1/0/0 | 119 |
-| ss | 125 | 277.45 | 1017.57 | 7.425 (30, 31) | 971.39 | 11.12 (0) | 15.89 (24) | 54.23 (band 31: 888.21 / 971.39 / 1017.57 MHz; 0-16) | 7.169 | 55 (31, 31) | -0.281% (0, 0) | code decks: 2/0/0; mid-scale decks: 1/0/0 | 111 |
-| ff | -40 | 706.65 | 1905.10 | 5.555 (15, 16) | 1840.55 | 7.21 (0) | 10.65 (24) | 30.18 (band 14: 953.50 / 1004.92 / 1040.27 MHz; 0-16) | 4.584 | 56 (30, 31) | -0.023% (5, 0) | code decks: 0/2/0; mid-scale decks: 0/2/0 | 228 |
-| ff | 125 | 596.93 | 1649.46 | 7.606 (30, 31) | 1586.36 | 9.70 (0) | 13.59 (24) | 41.64 (band 20: 951.90 / 1024.06 / 1070.30 MHz; 0-16) | 4.980 | 56 (30, 31) | -0.133% (0, 0) | code decks: 2/0/0; mid-scale decks: 2/0/0 | 193 |
+| corner | temp (C) | f_low_mhz | f_high_mhz | overlap_pct (bands) | f_b31_c16_mhz | span_share_min_pct (band) | span_share_max_pct (band) | lsb_q_n10_ps (band: f at codes 0 / 16 / 31; half-span) | top_step_pct | steps_per_cycle_min (band, code) | settling drift (band, code) | operating points | span_margin_pct | wall s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 472.56 | 1472.63 | 5.710 (15, 16) | 1416.39 | 8.04 (0) | 11.75 (24) | 43.07 (band 24: 931.67 / 1003.23 / 1047.98 MHz; 0-16) | 5.673 | 56 (28, 0) | +0.028% (16, 0) | code decks: 0/2/0; mid-scale decks: 0/2/0 | 0.92 | 172 |
+| tt | 125 | 440.92 | 1347.64 | 6.358 (30, 31) | 1297.39 | 9.34 (0) | 13.02 (24) | 47.01 (band 26: 925.66 / 1003.28 / 1051.14 MHz; 0-16) | 5.704 | 56 (30, 0) | -0.147% (0, 0) | code decks: 0/2/0; mid-scale decks: 0/2/0 | 1.72 | 154 |
+| ss | -40 | 298.44 | 1088.33 | 6.427 (30, 31) | 1040.19 | 8.97 (0) | 13.45 (24) | 46.79 (band 31: 957.35 / 1040.19 / 1088.33 MHz; 0-16) | 7.013 | 56 (26, 0) | -0.053% (0, 0) | code decks: 2/0/0; mid-scale decks: 1/0/0 | 1.74 | 124 |
+| ss | 125 | 295.46 | 1042.37 | 6.280 (30, 31) | 1001.68 | 10.21 (0) | 14.36 (24) | 48.42 (band 31: 922.17 / 1001.68 / 1042.37 MHz; 0-16) | 6.881 | 56 (28, 0) | -0.223% (0, 0) | code decks: 0/2/0; mid-scale decks: 0/1/0 | 1.71 | 114 |
+| ff | -40 | 718.32 | 1926.81 | 5.554 (15, 16) | 1861.27 | 7.40 (0) | 10.81 (24) | 29.90 (band 14: 967.63 / 1020.10 / 1055.90 MHz; 0-16) | 4.595 | 56 (24, 31) | -0.018% (10, 0) | code decks: 0/2/0; mid-scale decks: 0/2/0 | 0.75 | 231 |
+| ff | 125 | 632.48 | 1685.14 | 6.157 (30, 31) | 1629.33 | 8.69 (0) | 12.02 (24) | 35.60 (band 18: 943.06 / 1002.92 / 1042.65 MHz; 0-16) | 4.825 | 57 (26, 0) | -0.105% (0, 0) | code decks: 0/2/0; mid-scale decks: 0/2/0 | 1.45 | 194 |
 
-Also at tt 27 C (`--at temp=27`, not a condition of the rows; same tree): f_low_mhz 439.41, f_high_mhz 1381.56,
-overlap_pct 6.972 (bands 29, 30), span_share 8.96-12.94 %, lsb_q_n10_ps 46.56 (band 26: 940.40 / 1019.78 / 1069.33
-MHz), top_step_pct 5.791, span_margin_pct 2.39; 154 s.
-
-All three band rows are met at all six runs: range_low binds at ff -40 C (706.65 MHz, at most 800), range_high at
-ss 125 C (1017.57 MHz, at least 1000), band_overlap at ff -40 C (5.555 %, bands 15 and 16, at least 5; 5.77-5.82 %
-at the top bands at ss and tt -40 C). f_b31_c16_mhz at ss: 1026.45 MHz at -40 C (at least 1000: met there) and
-971.39 MHz at 125 C (band31_mid_scale). One LSB at the quantizer (lsb_q_n10_ps, at most 30) is 30.18-54.23 ps
-against main's 37.63-137.24: missed; the DAC's span covers the step to the next band + 5 % in every band at
-every run. The span share now grows 1.3-1.4x from -40 to 125 C (main's 1.9-2.4x): what is left is the ring's own
-sensitivity of frequency to current, higher when it is slow and hot (docs/attempts/lsb_q_n10-1.md). The tuning
-curves: each run's bands.png in its run folder (build/signoff/b_K_CORNER_TEMP/spec/bands/), not copied here; the
-plots in docs/plots/bands_*.png are main's runs of commit 5d18224.
+All three band rows are met at all six runs: range_low binds at ff -40 C (718.32 MHz, at most 800), range_high at
+ss 125 C (1042.37 MHz, at least 1000), band_overlap at ff -40 C (5.554 %, bands 15 and 16, at least 5; 5.71 % at tt
+-40 C, the same bands). f_b31_c16_mhz at ss: 1040.19 MHz at -40 C and 1001.68 MHz at 125 C, both at least 1000
+(band31_mid_scale). One LSB at the quantizer (lsb_q_n10_ps, at most 30) is 29.90-48.42 ps against main's
+37.63-137.24: met at ff -40 C only; the DAC's span covers the step to the next band + 5 % in every band at every
+run (span_margin_pct 0.75-1.74). The span share grows 1.2-1.4x from -40 to 125 C (main's 1.9-2.4x): what is left is
+the ring's own sensitivity of frequency to current, higher when it is slow and hot (docs/attempts/lsb_q_n10-1.md).
+The tuning curves: each run's bands.png in its run folder (build/signoff/b_N3_CORNER_TEMP/spec/bands/), not copied
+here; the plots in docs/plots/bands_*.png are main's runs of commit 5d18224.
 
 ## The six band runs at commit 5d18224 (main's generator and bias, before the plant's span)
 

@@ -33,8 +33,8 @@ VDD = 1.8 V +-5% (1.71 V at ss, 1.89 V at ff), VSS = 0 V. Temperature -40 to 125
   in), 31 the fastest; bit Bi=1 switches out 2^i MIM units on each of the mux's and stage 2's outputs (and,
   through the generator, raises the DAC's gain in that band).
 - The ring is lightly starved: its range (band 0 code 0 to band 31 code 31) is the band bank's; the DAC trims
-  7-16% of a band's frequency over the corners (docs/bands.md, the six band runs of the plant's span), against band
-  steps of 1.7-7.2%. Every stage and the mux are starved by 16 units a side (nfet w=2 l=0.5 / pfet w=4 l=0.5) from
+  7-15% of a band's frequency over the corners (docs/bands.md, the six band runs of the plant's span), against band
+  steps of 1.6-7.0%. Every stage and the mux are starved by 16 units a side (nfet w=2 l=0.5 / pfet w=4 l=0.5) from
   the ring's own generator: I_gen = I_rep + K(band)(VCTRL - vref)/(4 R_L) plus a fixed part that grows with the band.
 - VCTRL: drives R_L = 3 x res_high_po w=0.35 l=58 (about 190 kOhm) into an nmos diode, through a transmission
   gate that EN opens in standby (open item: the gate closes as soon as EN rises, while the DAC's filter is still
@@ -43,9 +43,10 @@ VDD = 1.8 V +-5% (1.71 V at ss, 1.89 V at ff), VSS = 0 V. Temperature -40 to 125
   output this raises VCTRL by up to about 26 mV at code 0 (a monotonic gain loss of a few %).
 - VBP: feeds the ring's replica of the DAC's string (one unit pfet, vref = the DAC's code-16 level) and two
   one-unit sources of the V-to-I's diodes (pfet w=4 l=1); gate load only (about 50 fF).
-- VBN: not used inside the ring (a port of the block interface). The fixed part of the current is a drive
-  replica (nfet w=0.5 l=1, gate on EN), not a bias-unit mirror: the bias unit moves against the ring's needs
-  over the corners (docs/failures/ring-bias-unit-corners.md).
+- VBN: one nfet w=0.84 l=1 (0.42 I_u) on it adds a share of the bias unit to the ring's fixed part, 5-6 % of it
+  at -40 C and 12-13 % at 125 C; the fixed part itself is a drive replica (nfet w=0.5 l=1, gate on EN), not a
+  bias-unit mirror: the bias unit moves against the ring's needs over the corners
+  (docs/failures/ring-bias-unit-corners.md).
 - EN (the bias's enable, a port added to mdll_ring) gates the ring's generator: with EN=1 and RUN=0 the generator
   runs and the ring restarts at its settled frequency (first periods within 2% of the settled one at tt; with RUN
   gating it they were 60% long, docs/failures/ring-restart-generator.md). EN=0 (standby) leaves only the replica

@@ -17,7 +17,7 @@ working tree after commit f51e0f8 that held the same script; the steps before it
 
 ## Floorplan
 
-Size: 368.5 x 51.8 um (x -3.0 .. 365.5, y -15.35 .. 36.49), 19,103 um² (`signoff run signoff/ring.toml -j 2`,
+Size: 374.7 x 51.8 um (x -0.125 .. 374.56, y -15.35 .. 36.49), 19,424 um² (`signoff run signoff/ring.toml -j 2`,
 mdll_ring.area_um2, this tree: the generator of the plant's span, its V-to-I resistors 3.5x shorter; 21,770 um²
 with main's generator, 51,184 um² before).
 
@@ -86,8 +86,7 @@ with main's generator, 51,184 um² before).
   at the starve devices, their terminals (vcs, na, vref, nb) brought down on metal-3 risers to the PMOS row's
   tracks.
 - Ports are labelled in the top cell: VSS and VDD (metal 1) on their buses at both ends, RING on its
-  ring-channel track, the others at their tracks' left ends (metal 2); VBN, unused inside, on a short metal-2
-  piece.
+  ring-channel track, the others (VBN too) at their tracks' left ends (metal 2).
 
 ## What was run and what passed (now)
 

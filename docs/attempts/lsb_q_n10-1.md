@@ -42,53 +42,61 @@ mean.
 | F | | ss 125 | 275.08 | 1004.35 | 8.481 (23, 24) | 60.05 | met, f_high 0.4 % over |
 | F | | tt -40 | 462.08 | 1443.32 | **4.966** (23, 24) | 42.74 | band_overlap missed at the same jump |
 | F | | ss -40 | - | - | - | - | bench failed its own DC check: VCTRL 31 mV over the DAC's tap at code 0 (the ring's DC load: V(na) 0.72 V against VCTRL 0.38 V through R_L = 163 kOhm) |
-| **K** | F with unit = I_rep/7 (the DAC's levels 0.41-0.71 V at ss -40 C: at I_rep/5 its switch tree cut the levels over about 0.8 V there), R_L 3 x l=58, side b's band legs w=0.5, the B3-and-B4 legs alike on both sides | all six | 292.93 (ss -40) .. 706.65 (ff -40) | 1017.57 (ss 125) .. 1905.10 (ff -40) | 5.555 (ff -40, 15/16) .. 7.606 | 30.18 (ff -40) .. 54.23 (ss 125) | every row met; this tree |
+| K | F with unit = I_rep/7 (the DAC's levels 0.41-0.71 V at ss -40 C: at I_rep/5 its switch tree cut the levels over about 0.8 V there), R_L 3 x l=58, side b's band legs w=0.5, the B3-and-B4 legs alike on both sides | all six | 292.93 (ss -40) .. 706.65 (ff -40) | 1017.57 (ss 125) .. 1905.10 (ff -40) | 5.555 (ff -40, 15/16) .. 7.606 | 30.18 (ff -40) .. 54.23 (ss 125) | every row met; the LSB 30.18 (ff -40) to 54.23 ps (ss 125): band 31 at ss 125 C at code 16 971.39 MHz |
+| N | K with a bias-unit share in the fixed part (nfet w=0.84 l=1 on VBN, 0.42 I_u: 5-6 % of I_rep at -40 C, 12-13 % at 125 C) and K0 27 | ss 125, ff -40, ss -40, tt -40, tt 125 | 296.34 (ss 125) .. 719.77 (ff -40) | 1042.11 (ss 125) .. 1928.24 | 5.185 (tt -40, 29/30) .. 5.961 | 29.10 (ff -40) .. 45.76 (ss 125) | met, band 31 at ss 125 C, code 16: 1004.25 MHz; the top overlaps at -40 C down to 5.19-5.43 % (the DAC's share a little lower there) |
+| **N3** | N with K0 28 and the B3-and-B4 legs 5 x w=2 (10 copies) | all six | see below | | | | every row met; this tree |
 
-K's six runs (the table in docs/bands.md, "The six band runs of the plant's span"):
+N3's six runs (the table in docs/bands.md, "The six band runs of the plant's span"):
 
 | corner | temp (C) | lsb_q_n10_ps (band) | main's | span_share min..max % | main's | span_margin_pct | overlap_pct | f_high_mhz | f_b31_c16_mhz |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 41.38 (25) | 59.91 | 7.80..11.60 | 8.69..16.82 | 1.07 | 5.821 | 1455.06 | 1400.21 |
-| tt | 125 | 49.95 (27) | 125.93 | 10.23..14.17 | 20.71..31.21 | 2.66 | 7.225 | 1317.20 | 1263.36 |
-| ss | -40 | 45.46 (31) | 78.15 | 8.69..12.88 | 10.49..20.11 | 1.18 | 5.768 | 1072.37 | 1026.45 |
-| ss | 125 | 54.23 (31) | 137.24 | 11.12..15.89 | 23.72..35.62 | 2.96 | 7.425 | 1017.57 | 971.39 |
-| ff | -40 | 30.18 (14) | 37.63 | 7.21..10.65 | 7.81..14.96 | 0.75 | 5.555 | 1905.10 | 1840.55 |
-| ff | 125 | 41.64 (20) | 105.01 | 9.70..13.59 | 19.68..29.00 | 2.99 | 7.606 | 1649.46 | 1586.36 |
+| tt | -40 | 43.07 (24) | 59.91 | 8.04..11.75 | 8.69..16.82 | 0.92 | 5.710 | 1472.63 | 1416.39 |
+| tt | 125 | 47.01 (26) | 125.93 | 9.34..13.02 | 20.71..31.21 | 1.72 | 6.358 | 1347.64 | 1297.39 |
+| ss | -40 | 46.79 (31) | 78.15 | 8.97..13.45 | 10.49..20.11 | 1.74 | 6.427 | 1088.33 | 1040.19 |
+| ss | 125 | 48.42 (31) | 137.24 | 10.21..14.36 | 23.72..35.62 | 1.71 | 6.280 | 1042.37 | 1001.68 |
+| ff | -40 | 29.90 (14) | 37.63 | 7.40..10.81 | 7.81..14.96 | 0.75 | 5.554 | 1926.81 | 1861.27 |
+| ff | 125 | 35.60 (18) | 105.01 | 8.69..12.02 | 19.68..29.00 | 1.45 | 6.157 | 1685.14 | 1629.33 |
 
-The DAC's share of I_gen in K (generator deck): 17.3-19.5 % at band 0 and 33-38 % at band 31 over tt/ss/ff at
--40 and 125 C (main: 18.8-43.3 % and 42.5-84.5 %). The fixed part at band 31, mid code: 1.16-1.18 I_rep at every
-corner (side b's narrower band legs), against main's 1.02-1.25 that grew with temperature.
+The DAC's share of I_gen in N3 (generator deck): 18.5-19.6 % at band 0 and 34.8-37.7 % at band 31 over tt/ss/ff
+at -40 and 125 C (main: 18.8-43.3 % and 42.5-84.5 %). I_gen at mid code: 1.02-1.11 I_rep at band 0 and 1.22-1.30
+I_rep at band 31 (side b's narrower band legs and xmu's 0.42 I_u), against main's 1.02-1.25 at band 31 that grew
+with temperature by accident. ring_high (signoff/ring.toml, the drawn ring alone): 1046.02 MHz at ss 125 C, the
+least of its six values 1046.0-1941.8 (`signoff run signoff/ring.toml -j 2`, SIGNOFF PASS).
 
-The na pole (extracted, K; bands 0 and 31, codes 0 and 16): tau 1.7-3.7 ns at -40 C, 2.7-3.6 ns at tt 27 C,
-3.0-6.6 ns at 125 C (the longest at ss 125 C, band 31, code 0); the whole chain to VCN 2.4-8.2 ns. On main's schematic the same measure read 12.8 ns
-at tt 27 C (band 31, code 16), against 1.5 ns for K's schematic (3.1 ns extracted).
+The na pole (extracted, N3; bands 0 and 31, codes 0 and 16): tau 1.7-3.8 ns at -40 C, 2.7-3.6 ns at tt 27 C,
+3.0-6.5 ns at 125 C (the longest at ss 125 C, band 31, code 0); the whole chain to VCN 2.4-7.7 ns. On main's
+schematic the same measure read 12.8 ns at tt 27 C (band 31, code 16), against 1.5 ns for K's schematic (3.1 ns
+extracted, K and N3 alike).
 
 ## Outcome
 
-Not met: lsb_q_n10_ps is 30.2-54.2 ps (at most 30). Every band row is met at all six runs, the span covers the
-step + 5 % in every band at every run (span_margin_pct 0.75-2.99), and the na pole is at most 6.6 ns. The LSB
-fell 1.25x (ff -40 C) to 2.5x (125 C) from main's, since the span no longer grows with temperature through the
-bias; what is left is the ring's own g (1.4x from ff -40 C to ss 125 C) and the steps of five binary bits.
+Not met: lsb_q_n10_ps is 29.90-48.42 ps (at most 30; met at ff -40 C only). Every band row is met at all six runs
+(band_overlap 5.554 % at least, ff -40 C, bands 15/16), the span covers the step + 5 % in every band at every run
+(span_margin_pct 0.75-1.74), band 31 at code 16 is at least 1000 MHz at ss at both temperatures (1040.19 and
+1001.68 MHz: band31_mid_scale met, by 0.17 % at 125 C), and the na pole is at most 6.5 ns. The LSB fell 1.26x
+(ff -40 C) to 2.8x (ss 125 C) from main's, since the span no longer grows with temperature through the bias;
+what is left is the ring's own g (1.4x from ff -40 C to ss 125 C) and the steps of five binary bits.
 
-Where the 30 ps is lost, by run: the band nearest 1 GHz needs span' >= its step + 5 % of the next band (and the
-binding bands are elsewhere: ff -40 C's overlap binds at 15/16, tt -40 C's at 29/30, ss -40 C's at 30/31, all at
-5.6-5.8 %), and one K law serves every corner:
-- ss (band 31 is the 1 GHz band): the top step is 7.1-7.2 %, so band 30's span' must be some 12.5 %, and band
-  31 has nearly the same K; with the upper half compressed, 45-54 ps. range_high at ss 125 C holds by 1.8 %
-  (1017.57 MHz) and needs the fixed part that grows with the band.
-- tt (bands 25 and 27): inside the B3-and-B4 legs' bands, whose extra 8 copies serve the top bands' steps.
-- ff -40 C (band 14): 30.18 ps, at the edge.
+Where the 30 ps is lost, by run: the band nearest 1 GHz needs span' >= its step + 5 % of the next band, the
+binding bands are elsewhere (15/16 at -40 C, 30/31 at 125 C and at ss), and one K law serves every corner:
+- ss (band 31 is the 1 GHz band): the top step is 6.9-7.0 %, so band 30's span' must be some 12 %, and band 31
+  has band 30's K; with the upper half compressed (f at codes 0 / 16 / 31: 922 / 1002 / 1042 MHz at ss 125 C),
+  47-48 ps.
+- tt (bands 24 and 26): inside the B3-and-B4 legs' bands, whose extra 10 copies serve the top bands' steps:
+  43-47 ps.
+- ff (bands 14 and 18): 29.90 and 35.60 ps.
 
-Why ss stays over 45 ps with five bits: at ss the overlap binds at the top bands at both temperatures (5.77 % at
--40 C, 7.42 % at 125 C, bands 30/31, against a top step of 7.1-7.2 %), and band 31, the band nearest 1 GHz there,
-has band 30's K. The DAC's share at 125 C can fall by some 12 % before ss 125 C's top overlap reaches 5.5 %; a
-fixed part that rises with the band lowers every share with the mid-code current (side b's band legs at the 0.42
-minimum: +7 % at band 31, mid code, on the generator deck) and takes the top overlap at -40 C under 5 % (both estimates from the generator deck's shares and the band runs' g, not run). Either
-way some 45-48 ps at ss 125 C is the floor of this K law, before the top step is halved.
+Why ss stays over 45 ps with five bits: at ss the overlap binds at the top bands (6.28-6.43 %, bands 30/31,
+against a top step of 6.9-7.0 %), and band 31, the band nearest 1 GHz there, has band 30's K. A fixed part that
+rises with the band (side b's band legs at the 0.42 minimum: +7 % at band 31, mid code, on the generator deck)
+lowers every share with the mid-code current and takes the top overlaps at -40 C toward 5 % (N's 5.19 % at tt
+-40 C with a smaller one); lowering the hot share further runs into ss 125 C's top overlap (estimates from the
+generator deck's shares and the band runs' g, not run). Some 45 ps at ss is the floor of this K law until the top
+step is halved.
 
 Next (in this order):
 1. A sixth bank bit B5 (one unit, the present bits shifted up): every step halves at the same range, so the top
-   band's span' need falls from some 12.5 % to some 9 % at ss; K's law then flatter (about 22-38 copies over 64
+   band's span' need falls from some 12 % to some 8.5-9 % at ss; K's law then flatter (about 22-38 copies over 64
    bands by the same shares). End to end: band bank and layout, mdll_ring and mdll_core ports, the band search
    and registers, the wrapper's vectors, the benches, tests and docs (design/blocks.md allows it).
 2. The ring's g spread (1.4x): the DAC's share made to fall with temperature against g (a VBP unit of I_rep
