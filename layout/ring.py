@@ -49,12 +49,11 @@ Floorplan (x to the right, y up; um; about 420 x 52 um):
     both ends (fed from both ends). A tap strip runs along every row, and tap columns close the core on its
     left and right in both rows (with the tap strips the core is ringed by taps on all sides but the ring
     channel's).
-  * The V-to-I's six resistors (res_high_po 0.35 x 203 um, their area as in the schematic) lie horizontal
+  * The V-to-I's six resistors (res_high_po 0.35 x RL_L um, their area as in the schematic) lie horizontal
     over the VDD bus, their right ends at the starve devices, their terminals (vcs, na, vref, nb) brought
     down on metal-3 risers to the PMOS row's tracks.
   * Ports are labelled in the top cell: VSS (metal 1) and VDD (metal 1) on their buses at both ends, RING on
-    its ring-channel track, the others at their tracks' left ends (metal 2); VBN (unused inside) on a short
-    metal-2 piece.
+    its ring-channel track, the others (VBN too) at their tracks' left ends (metal 2).
 """
 import sys, os
 import klayout.db as db
@@ -550,6 +549,16 @@ def replica(N):
     N.xmax = max(N.xmax, N.x)
 
 
+# the V-to-I's nfets, all l=0.5 (circuits/mdll_ring.sp): the diodes (w=1, DIODE_M fingers), the K0 copies (w=1,
+# K0 fingers), the band legs (w LEG_WA on side a, LEG_WB on side b, m = 2^i) and the B3-and-B4 legs (TOP_M fingers
+# of TOP_WA / TOP_WB); the two VBP sources (w LEG_Q, l=1: one VBP unit each at w=4); the resistors (3 a side,
+# res_high_po w=0.35, length RL_L)
+DIODE_M, K0 = 4, 28
+LEG_WA, LEG_WB = 0.75, 0.5
+TOP_WA, TOP_WB, TOP_M = 2, 2, 5
+LEG_Q, RL_L = 4, 58
+
+
 def generator(N, P):
     """mdll_ring's current generator: EN gate, V-to-I diodes and copies, band legs, mirrors, the replica's
     source; NMOS under PMOS."""
@@ -559,20 +568,21 @@ def generator(N, P):
     M(P, "enb", "EN", "VDD", 0.84, 0.15)
     M(P, "VCTRL", "enb", "vcs", 2, 0.15)
     M(N, "VCP1", "EN", "VSS", 0.5, 1.0)
+    M(N, "VCP1", "VBN", "VSS", 0.84, 1)
     align(N, P)
-    M(N, "na", "na", "VSS", 2, 1)
-    M(N, "nb", "nb", "VSS", 2, 1)
-    M(P, "na", "VBP", "VDD", 1, 1)
-    M(P, "nb", "VBP", "VDD", 1, 1)
-    M(N, "VCP1", "na", "VSS", 2, 1, 22)
-    M(N, "VCQ", "nb", "VSS", 2, 1, 22)
+    M(N, "na", "na", "VSS", 1, 0.5, DIODE_M)
+    M(N, "nb", "nb", "VSS", 1, 0.5, DIODE_M)
+    M(P, "na", "VBP", "VDD", LEG_Q, 1)
+    M(P, "nb", "VBP", "VDD", LEG_Q, 1)
+    M(N, "VCP1", "na", "VSS", 1, 0.5, K0)
+    M(N, "VCQ", "nb", "VSS", 1, 0.5, K0)
     for i in range(5):
-        M(N, "ka%d" % i, "na", "VSS", 1.5, 1, 2 ** i)
+        M(N, "ka%d" % i, "na", "VSS", LEG_WA, 0.5, 2 ** i)
         M(N, "VCP1", "B%d" % i, "ka%d" % i, 1, 0.15)
-        M(N, "kb%d" % i, "nb", "VSS", 1.5, 1, 2 ** i)
+        M(N, "kb%d" % i, "nb", "VSS", LEG_WB, 0.5, 2 ** i)
         M(N, "VCQ", "B%d" % i, "kb%d" % i, 1, 0.15)
-    for side, mirror, out in (("a", "na", "VCP1"), ("b", "nb", "VCQ")):
-        M(N, "k%st" % side, mirror, "VSS", 3, 1, 5)
+    for side, mirror, out, w in (("a", "na", "VCP1", TOP_WA), ("b", "nb", "VCQ", TOP_WB)):
+        M(N, "k%st" % side, mirror, "VSS", w, 0.5, TOP_M)
         M(N, "k%su" % side, "B3", "k%st" % side, 1, 0.15)
         M(N, out, "B4", "k%su" % side, 1, 0.15)
     M(P, "VCQ", "VCQ", "VDD", 4, 1, 12)
@@ -636,15 +646,15 @@ if not TEST:
     CUR[0] = P.cell
     risers = []
     ys = [BUS[0] - 1.5 - k * 1.2 for k in range(6)]
-    xv = x_starve_end - 2.0 - (2 * 2.08 + 203.0)
+    xv = x_starve_end - 2.0 - (2 * 2.08 + RL_L)
     for yv in ys:
         w, head = 0.35, 2.08
-        xrr = xv + 2 * head + 203.0
+        xrr = xv + 2 * head + RL_L
         box("poly", xv, yv, xrr, yv + w)
-        box("polyres", xv + head, yv, xv + head + 203.0, yv + w)
-        for x1 in (xv + 0.08, xv + head + 203.0):
+        box("polyres", xv + head, yv, xv + head + RL_L, yv + w)
+        for x1 in (xv + 0.08, xv + head + RL_L):
             box("licon", x1, yv + w / 2 - 0.095, x1 + 2.0, yv + w / 2 + 0.095)
-        for x1, x2 in ((xv, xv + head + 0.08), (xv + head + 203.0 - 0.08, xrr)):
+        for x1, x2 in ((xv, xv + head + 0.08), (xv + head + RL_L - 0.08, xrr)):
             box("li", x1, yv, x2, yv + w)
             cuts("mcon", x1, yv, x2, yv + w, 0.17, 0.19, 0.09)
             box("m1", x1 + 0.03, yv + w / 2 - W1 / 2, x2 - 0.03, yv + w / 2 + W1 / 2)
@@ -723,7 +733,7 @@ if not TEST:
             rb.extra.setdefault(n, []).append(best)
             jumpers.append((best, n, ra, rb))
     # ports at their tracks' left ends
-    ports = ("REF", "SEL", "RUN", "EN", "VCTRL", "VBP", "B0", "B1", "B2", "B3", "B4")
+    ports = ("REF", "SEL", "RUN", "EN", "VCTRL", "VBN", "VBP", "B0", "B1", "B2", "B3", "B4")
     # the ring channel's extra: the feeds
     mid_extra = {"n1": [feed["a"]], "n2": [feed["b"]], "RING": []}
 
@@ -820,11 +830,6 @@ if not TEST:
         box("m4", x - 0.2, ybar, x + 0.2, ymid[net] + 0.2)
         via_stack_3(x, ymid[net])
         via_stack_2(x, ymid[net])
-    # VBN: a port of the block interface that is not used inside
-    yv = ymid[order[-1]] + 0.3
-    box("m2", -3.0, yv - 0.15, -2.0, yv + 0.15)
-    box("m2pin", -3.0, yv - 0.15, -2.0, yv + 0.15)
-    label("m2pin", -2.5, yv, "VBN")
     rows = [(N, db.DCplxTrans()), (P, db.DCplxTrans(1.0, 0, True, 0, 2 * YM)),
             (S, db.DCplxTrans(1.0, 0, True, 0, 2 * BUS_MID))]
 
