@@ -73,9 +73,52 @@ def test_missing_duplicate_or_garbled_capacitance_fails():
 
 def test_the_filter_check_reads_its_step_with_the_models_fit():
     # benches/dacfilter.py reads VCTRL's step with model/fit.py first_order_step (tested with the model): the
-    # bounds it holds the time constant to
-    assert dacfilter.TAU_MIN_NS == 20.0 and dacfilter.TAU_MAX_NS == 120.0
+    # bounds it holds the time constant and the ripple to
+    assert dacfilter.TAU_MAX_NS == 120.0
     assert dacfilter.T_STOP - dacfilter.T_STEP > 6 * dacfilter.TAU_MAX_NS * 1e-9
+    # the ripple bound at each corner is the one-pole filter's measured 16/17 ripple there
+    assert dacfilter.RIPPLE_MAX_LSB == {"tt": 0.218, "ss": 0.138, "ff": 0.336}
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_the_filter_check_judges_ripple_and_time_constant(corner):
+    bound = dacfilter.RIPPLE_MAX_LSB[corner]
+    dacfilter.judge(corner, 0.9 * bound, 30.0)
+    with pytest.raises(mb.BenchError, match=dacfilter.MISSED):
+        dacfilter.judge(corner, 1.1 * bound, 30.0)
+    with pytest.raises(mb.BenchError, match=dacfilter.MISSED):
+        dacfilter.judge(corner, 0.5 * bound, 130.0)
+    with pytest.raises(mb.BenchError, match=dacfilter.MISSED):
+        dacfilter.judge(corner, float("nan"), 30.0)
+
+
+def test_the_filter_check_fails_at_a_corner_with_no_bound():
+    with pytest.raises(mb.BenchError, match="no ripple bound"):
+        dacfilter.judge("sf", 0.01, 30.0)
+
+
+def test_the_filter_checks_ripple_deck_toggles_d0_every_reference_cycle():
+    lines = dacfilter.code_lines(1.8, "ripple")
+    d0 = next(line for line in lines if line.startswith("vs0 "))
+    words = d0[d0.index("(") + 1:-1].split()
+    points = [(float(t), float(v)) for t, v in zip(words[::2], words[1::2])]
+    rises = [t for (t, v), (_, before) in zip(points[1:], points) if v > before]
+    falls = [t for (t, v), (_, before) in zip(points[1:], points) if v < before]
+    assert rises[0] == pytest.approx(dacfilter.T_STEP + 100e-12) and falls[0] == pytest.approx(rises[0] + 10e-9)
+    assert points[-1][0] > dacfilter.RIPPLE_STOP            # toggling past the record's end
+    # code 16 otherwise: D4 high, D1..D3 low, as DC levels
+    assert "vs4 s4 0 dc 1.8" in lines and "vs1 s1 0 dc 0.0" in lines
+    step = dacfilter.code_lines(1.8, "step")
+    assert "vs0 s0 0 dc 0.0" in step and any(line.startswith("vs1 s1 0 pwl(") for line in step)
+
+
+def test_the_filter_checks_ripple_reading():
+    import numpy as np
+    t = np.arange(0, 400e-9, 0.1e-9)
+    v = 0.8 + 0.0015 * np.sign(np.sin(2 * np.pi * 50e6 * t))
+    assert dacfilter.ripple_pp(t, v, 220e-9, 320e-9) == pytest.approx(0.003)
+    with pytest.raises(measure.MeasureError):
+        dacfilter.ripple_pp(t, v, 500e-9, 600e-9)
 
 
 def fake_corner():
