@@ -5,7 +5,6 @@ commit both files.
 
 from __future__ import annotations
 
-import os
 import sys
 from pathlib import Path
 
@@ -15,8 +14,8 @@ OUT = ROOT / "circuits" / "mdll_dac.sp"
 UNITS = 65                  # string units; tap j (j = 0..31) sits 34 + j units above VSS
 TAP0 = 34
 RES_UNIT = "w=5.73 l=1.77"
-C1_SIDE = float(os.environ.get("GEN_DAC_C1", 19.0))    # cap_mim_m3_1 side at F (um)
-C2_SIDE = float(os.environ.get("GEN_DAC_C2", 15.5))    # cap_mim_m3_1 side at VCTRL (um)
+C1_SIDE = 19.0              # cap_mim_m3_1 side at F (um): about 0.74 pF (the header gives the reasons)
+C2_SIDE = 15.5              # cap_mim_m3_1 side at VCTRL (um): about 0.49 pF
 RF = "w=1 l=40"             # res_high_po, about 14 kOhm
 
 HEADER = Path(__file__).with_name("gen_dac_header.txt")
