@@ -84,7 +84,19 @@ corner's lock code and the 15/16 carry both ways (VCTRL's 63 % from the sources'
 and TOUT's excursion outside their start and final levels, the pins' skew across the carry). Its tests:
 tests/test_dacstep.py. This tree's netlist, the one-pole DAC's (commit 15291e2, the same bench) in brackets:
 
-DACSTEP_TABLE
+| corner | VCTRL 63 %, one LSB, ns | VCTRL 63 %, 15/16 carry, ns | VCTRL wrong way at the carry, mV | TOUT outside its levels at the carry, mV | ripple, k/k+1 every 10 ns, k = 0, lock code, 30, mV | one-cycle pulse at code 0, mV | levels at codes 0 and 30, mV |
+|---|---|---|---|---|---|---|---|
+| tt | 23.1 (27.2-27.5) | 23.6 (64.4-70.0) | 0.11 (14.0-16.5) | 2.3-3.8 (57 before its 63 %) | 3.80, 2.80, 1.74 (4.35, 3.67, 2.50) | 6.75 (6.16) | 551.9, 1014.7 (552.3, 1008.1) |
+| ss | 35.6-36.3 (48.0-48.3) | 35.7-36.4 (103.1-107.8) | 0.03 (15.8-16.0) | 3.0-6.9 (65-79) | 2.72, 1.72, 1.91 (3.45, 2.50, 3.42) | 5.79 (5.29) | 645.1, 1191.3 (645.3, 1187.7) |
+| ff | 15.7-16.0 (17.9-18.3) | 16.1-16.5 (43.4-46.4) | 0.24 (13.6-14.6) | 2.7-5.6 (87-88) | 4.91, 3.95, 2.94 (5.04, 4.34, 3.98) | 7.54 (6.69) | 478.8, 880.7 (479.2, 879.7) |
+
+The lock codes are 14 (tt), 16 (ss) and 13 (ff). The tt row is the bench's run on this tree (`signoff sim
+signoff/mdll.toml dacstep --corner tt`, 181 s); the ss and ff rows are from its run on the same netlist before its
+toggle count was fixed (docs/failures/dacstep-ripple-after-toggling.md), the ripple read over 200-300 ns of those
+records (194 and 196 s); the one-pole figures from its runs on commit 15291e2's netlist (199, 194 and 210 s). The
+mean delay (the integral of one less the normalised response) of VCTRL on the code-step bench's tt up step is
+23.1 ns, as its 63 % point (a one-pole filter's is its time constant, 27.5 ns); the second pole delays the first
+effect instead (VCTRL's 5 % at 3.8-4.0 ns, 1.3-1.6 before), and the ring's first 5 % comes at 13.8-13.9 ns (11.4-11.7).
 
 So the DAC's filter share falls by 4.2 ns at tt, 12 ns at ss and 2 ns at ff, its ripple at 50 MHz is at or under
 the one-pole filter's at every code and corner (the tightest, ff at code 0/1, 4.91 against 5.04 mV), and the carry
@@ -105,8 +117,8 @@ The split at tt, one-LSB steps (code to the ring's 63 %, 47.4 and 48.0 ns):
   version of this page (the diode's current, its copies' gate area, the band legs' gates).
 - **VCP1 and the starve mirrors**: 2.0 ns (VCP1's 63 % at 45.4-45.5 ns) and 2.0-2.5 ns more.
 
-The generator's share (ring 63 % less VCTRL 63 %) is 24.1-24.9 ns at tt, GEN_SS at ss and GEN_FF at ff, as before
-within a ns: the DAC's change moves only its own share.
+The generator's share (ring 63 % less VCTRL 63 %) is 24.1-24.9 ns at tt, 29.5-31.4 ns at ss and GEN_FF at ff (24.3-26.6,
+29.0-32.1 and 20.3-21.9 ns with the one-pole DAC): the DAC's change moves only its own share.
 
 ## The merged estimate
 
@@ -130,7 +142,7 @@ long-channel inverter delays and off at once, so the old tap's gate opens first 
 later, with no tap selected in between (TOUT held by its own capacitance). The tap switches are one gate per tap,
 so no internal node swings by more than an LSB. On the code-step bench VCTRL moves 0.09 mV the wrong way at most
 across the carry at tt (16.5 and 14.0 mV with the five-level tree), the period 0.001-0.009 ps (4.2 and 3.2 ps), and
-the carry's ring 63 % (4.80-4.86 cycles) is that of a one-LSB step. CARRY_SSFF The old dip's cause is in
+the carry's ring 63 % (4.80-4.86 cycles) is that of a one-LSB step. At ss VCTRL moves 0.02 mV the wrong way at most across the carry (16.0 and 15.8 mV before), the period 0.000-0.002 ps (5.6 and 4.5 ps), the carry's 63 % at 6.62-6.72 cycles (13.6-13.8); at ff FF_CARRY. The old dip's cause is in
 docs/failures/dac-major-carry-dip.md.
 
 ## Runs
@@ -149,5 +161,5 @@ RUNS_TABLE
 
 Seven decks a corner at tt and ss (three still runs and four steps), eight at ff, each 402 ns at a largest step of
 T/53 (18.87 ps at 1 GHz). The final levels are the difference's mean over the run's last 100 ns (250-350 ns after the
-step). The DAC-step bench: DACSTEP_RUNS. Not run: other temperatures, N = 8 and 9, other bands, the schematic ring,
+step). The DAC-step bench: 181 s at tt on this tree (docs above). Not run: other temperatures, N = 8 and 9, other bands, the schematic ring,
 the band bench with this DAC.

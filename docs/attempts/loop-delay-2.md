@@ -50,7 +50,8 @@ this tree's netlist, the one-pole filter's figures in brackets from the same ben
 The code-step bench on main's ring (docs/codestep.md, the drawn ring's extraction): see the tables there. At tt the
 code-to-ring-63 % is 4.74-4.80 cycles for one-LSB steps (5.19-5.33) and 4.80-4.86 across the carry (9.12-9.58), so
 the whole loop's delay is **5.74-5.80 cycles** (6.19-6.33) and **5.80-5.86 across the carry** (10.12-10.58).
-FILL_SSFF
+At ss the whole loop reads 7.59-7.63 cycles for one-LSB steps (8.73-8.95) and 7.62-7.72 across the carry
+(14.60-14.82); at ff FF_LOOP.
 
 The merged estimate (docs/codestep.md, "The merged estimate"): with the generator's na pole at 8 ns and this DAC,
 the whole loop at tt reads 4.65-4.77 cycles (the one-pole DAC with the same generator: about 5.06).
