@@ -13,8 +13,9 @@ ring's V-to-I input (benches/dacstep.py, `signoff sim signoff/mdll.toml dacstep 
 netlist) reads TOUT 57-88 mV outside its start and final levels across the carry and 40-71 mV on a one-LSB step
 (the root level alone), a few hundred ps long, and VCTRL 13.6-16.5 mV the wrong way 9-15 ns later at tt, ss and
 ff: at the carry all 16 leaf nodes of the MSB level move 16 LSB and the nodes of the levels under them 8, 4 and 2
-LSB, some 100 fC drawn from (or returned to) the string's taps around the new one, and while a level's two gate
-lines (one inverter apart) cross, both pmos of each gate pair conduct and short taps 16 LSB apart. The string
+LSB, some 100 fC drawn from (or returned to) the string's taps around the new one; and, by the gates' timing (not
+isolated on its own), while a level's two gate lines (one inverter apart) cross, both gates of a pair conduct and
+short taps 16 LSB apart. The string
 recovers in a few ns, but TOUT's dip in that time moves the filter's capacitor by 14-16 mV, which the filter's
 own 27-48 ns then takes to undo.
 **Fix:** one transmission gate per tap (32 to TOUT) behind a predecoder whose twelve lines are deglitched (a line
