@@ -53,12 +53,27 @@ RTL's one REF cycle plus the code's.
 
 | corner | step | period (ps) | first, ns (cycles) | VCTRL first, ns | **VCTRL 63 %, ns** (before) | na 63 %, ns | VCP1 63 %, ns | **ring 63 %, ns (cycles)** (before) | gen, ns | DAC share | VCTRL wrong way, mV | period wrong way, ps | **loop, cycles** (before) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-TABLE_ROWS
+| tt | up 14->15 (band 26) | 1007.55 -> 1000.39 | 13.9 (1.39) | 3.96 | **23.2** (27.6) | 43.4 | 45.4 | **47.4 (4.74)** (51.9) | 24.1 | 49 % | 0.08 | 0.000 | **5.74** (6.19) |
+| tt | down 15->14 (band 26) | 1000.20 -> 1007.36 | 13.8 (1.38) | 3.76 | **23.2** (27.4) | 43.5 | 45.5 | **48.0 (4.80)** (53.3) | 24.8 | 48 % | 0.00 | 0.000 | **5.80** (6.33) |
+| tt | carry_up 15->16 (band 26) | 1000.20 -> 993.34 | 13.8 (1.38) | 4.03 | **23.7** (70.2) | 44.1 | 45.8 | **48.0 (4.80)** (95.8) | 24.2 | 49 % | 0.09 | 0.001 | **5.80** (10.58) |
+| tt | carry_down 16->15 (band 26) | 993.22 -> 1000.07 | 13.9 (1.39) | 3.82 | **23.7** (64.6) | 43.9 | 45.9 | **48.6 (4.86)** (91.2) | 24.9 | 49 % | 0.00 | 0.009 | **5.86** (10.12) |
+| ss | up 16->17 (band 31) | 1000.31 -> 992.02 | 20.0 (2.00) | 6.16 | **36.4** (48.3) | 61.0 | 63.1 | **65.9 (6.59)** (77.3) | 29.5 | 55 % | 0.00 | 0.000 | **7.59** (8.73) |
+| ss | down 17->16 (band 31) | 992.01 -> 1000.30 | 20.0 (2.00) | 5.83 | **35.7** (48.6) | 60.5 | 63.0 | **66.3 (6.63)** (79.5) | 30.6 | 54 % | 0.03 | 0.009 | **7.63** (8.95) |
+| ss | carry_up 15->16 (band 31) | 1009.34 -> 1000.45 | 20.3 (2.03) | 6.22 | **36.5** (108.6) | 61.4 | 63.5 | **66.2 (6.62)** (138.2) | 29.7 | 55 % | 0.00 | 0.000 | **7.62** (14.82) |
+| ss | carry_down 16->15 (band 31) | 1000.31 -> 1009.19 | 20.2 (2.02) | 5.86 | **35.8** (103.8) | 60.7 | 63.2 | **67.2 (6.72)** (136.0) | 31.4 | 53 % | 0.02 | 0.002 | **7.72** (14.60) |
+| ff | up 13->14 (band 15) | 999.90 -> 996.07 | 9.8 (0.98) | 2.76 | **15.8** (18.4) | 32.3 | 34.0 | **35.8 (3.58)** (38.8) | 20.0 | 44 % | 0.15 | 0.000 | **4.58** (4.88) |
+| ff | down 14->13 (band 15) | 995.67 -> 999.50 | 9.9 (0.99) | 2.53 | **16.2** (18.1) | 32.7 | 34.4 | **36.7 (3.67)** (39.2) | 20.5 | 44 % | 0.00 | 0.001 | **4.67** (4.92) |
+| ff | carry_up 15->16 (band 15) | 992.55 -> 988.92 | 9.6 (0.96) | 2.80 | **16.2** (46.6) | 32.7 | 34.3 | **36.3 (3.63)** (68.0) | 20.1 | 45 % | 0.16 | 0.000 | **4.63** (7.80) |
+| ff | carry_down 16->15 (band 15) | 988.94 -> 992.57 | 9.7 (0.97) | 2.55 | **16.6** (43.5) | 33.1 | 34.6 | **36.9 (3.69)** (65.4) | 20.3 | 45 % | 0.00 | 0.000 | **4.69** (7.54) |
 
 Per corner, the delay from the code's change to the ring's 63 % and the whole loop's (sample to ring's 63 %), against
 the target of at most 5 reference cycles for the whole loop at tt:
 
-SUMMARY_TABLE
+| corner | code to ring 63 %, one-LSB steps (cycles) | whole loop, one-LSB steps (cycles) | across the 15/16 carry: code to 63 % (up / down), whole loop | one-pole DAC (commit 15291e2): one-LSB steps; carry | target at tt |
+|---|---|---|---|---|---|
+| tt (1.8 V, 27 C; band 26) | 4.74 (up), 4.80 (down) | **5.74, 5.80** | 4.80 / 4.86; 5.80 / 5.86 | 5.19, 5.33; 9.58 / 9.12 | at most 5: **missed** on this ring |
+| ss (1.71 V, 125 C; band 31) | 6.59 (up), 6.63 (down) | **7.59, 7.63** | 6.62 / 6.72; 7.62 / 7.72 | 7.73, 7.95; 13.82 / 13.60 | (tt only) |
+| ff (1.89 V, -40 C; band 15) | 3.58 (up), 3.67 (down) | **4.58, 4.67** | 3.63 / 3.69; 4.63 / 4.69 | 3.88, 3.92; 6.80 / 6.54 | (tt only) |
 
 At tt the whole loop's delay is 5.74 to 5.80 reference cycles for a one-LSB step (6.19 to 6.33 with the one-pole
 DAC) and 5.80 to 5.86 across the 15/16 carry (10.12 to 10.58): the target of at most 5 is **missed** on this ring,
@@ -117,7 +132,7 @@ The split at tt, one-LSB steps (code to the ring's 63 %, 47.4 and 48.0 ns):
   version of this page (the diode's current, its copies' gate area, the band legs' gates).
 - **VCP1 and the starve mirrors**: 2.0 ns (VCP1's 63 % at 45.4-45.5 ns) and 2.0-2.5 ns more.
 
-The generator's share (ring 63 % less VCTRL 63 %) is 24.1-24.9 ns at tt, 29.5-31.4 ns at ss and GEN_FF at ff (24.3-26.6,
+The generator's share (ring 63 % less VCTRL 63 %) is 24.1-24.9 ns at tt, 29.5-31.4 ns at ss and 20.0-20.5 ns at ff (24.3-26.6,
 29.0-32.1 and 20.3-21.9 ns with the one-pole DAC): the DAC's change moves only its own share.
 
 ## The merged estimate
@@ -127,9 +142,23 @@ estimated from this run's own records: VCTRL's measured response (the stepped ru
 first-order pole for na, plus the run's own lag from na's 63 % to the ring's (3.9-4.7 ns at tt: VCP1 and the
 mirrors). With the pole at 17.6-17.7 ns this reproduces the run's ring 63 % to 0.1 ns.
 
-MERGED_TABLE
+| corner | step | na pole fitted to the run, ns | lag na to ring, ns | ring 63 % measured, ns (whole loop, cycles) | estimate, na pole 8 ns: ring 63 %, ns (whole loop, cycles) | na pole 4 ns (whole loop, cycles) |
+|---|---|---|---|---|---|---|
+| tt | up | 17.6 | 4.0 | 47.4 (5.74) | 36.5 (**4.65**) | 31.6 (4.16) |
+| tt | down | 17.7 | 4.5 | 48.0 (5.80) | 37.0 (**4.70**) | 32.2 (4.22) |
+| tt | carry_up | 17.7 | 3.9 | 48.0 (5.80) | 36.9 (**4.69**) | 32.0 (4.20) |
+| tt | carry_down | 17.6 | 4.7 | 48.6 (5.86) | 37.7 (**4.77**) | 32.9 (4.29) |
+| ss | up | 21.3 | 4.9 | 65.9 (7.59) | 50.3 (**6.03**) | 45.5 (5.55) |
+| ss | down | 21.4 | 5.8 | 66.3 (7.63) | 50.6 (**6.06**) | 45.8 (5.58) |
+| ss | carry_up | 21.5 | 4.8 | 66.2 (7.62) | 50.4 (**6.04**) | 45.6 (5.56) |
+| ss | carry_down | 21.5 | 6.5 | 67.2 (7.72) | 51.4 (**6.14**) | 46.6 (5.66) |
+| ff | up | 14.5 | 3.5 | 35.8 (4.58) | 28.6 (**3.86**) | 23.9 (3.39) |
+| ff | down | 14.7 | 4.0 | 36.7 (4.67) | 29.5 (**3.95**) | 24.7 (3.47) |
+| ff | carry_up | 14.4 | 3.6 | 36.3 (4.63) | 29.2 (**3.92**) | 24.4 (3.44) |
+| ff | carry_down | 14.6 | 3.8 | 36.9 (4.69) | 29.7 (**3.97**) | 25.0 (3.50) |
 
-So with the na pole at 8 ns the whole loop at tt is estimated at 4.65-4.77 cycles, the target met; with the one-pole
+So with the na pole at 8 ns the whole loop at tt is estimated at 4.65-4.77 cycles, the target met (6.03-6.14 at ss,
+3.86-3.97 at ff); with the one-pole
 DAC and the same generator it would be about 5.06 (two ideal poles, 27.5 and 8 ns: 36.7 ns to 63 %, plus the 4 ns
 lag and the RTL's cycle). An estimate, not a simulation of a merged netlist.
 
@@ -142,7 +171,7 @@ long-channel inverter delays and off at once, so the old tap's gate opens first 
 later, with no tap selected in between (TOUT held by its own capacitance). The tap switches are one gate per tap,
 so no internal node swings by more than an LSB. On the code-step bench VCTRL moves 0.09 mV the wrong way at most
 across the carry at tt (16.5 and 14.0 mV with the five-level tree), the period 0.001-0.009 ps (4.2 and 3.2 ps), and
-the carry's ring 63 % (4.80-4.86 cycles) is that of a one-LSB step. At ss VCTRL moves 0.02 mV the wrong way at most across the carry (16.0 and 15.8 mV before), the period 0.000-0.002 ps (5.6 and 4.5 ps), the carry's 63 % at 6.62-6.72 cycles (13.6-13.8); at ff FF_CARRY. The old dip's cause is in
+the carry's ring 63 % (4.80-4.86 cycles) is that of a one-LSB step. At ss VCTRL moves 0.02 mV the wrong way at most across the carry (16.0 and 15.8 mV before), the period 0.000-0.002 ps (5.6 and 4.5 ps), the carry's 63 % at 6.62-6.72 cycles (13.6-13.8); at ff 0.16 mV (14.6 and 13.6 mV), 0.000 ps (2.0 and 1.65 ps), 3.63-3.69 cycles (6.54-6.80). The old dip's cause is in
 docs/failures/dac-major-carry-dip.md.
 
 ## Runs
@@ -157,9 +186,11 @@ under 1 mV (tt, ff) and 4.3 mV (ss, code 16) with this DAC.
 
 | corner | command | wall | CPU |
 |---|---|---|---|
-RUNS_TABLE
+| tt | `CODESTEP_PRESET=26,15 signoff sim signoff/mdll.toml codestep --corner tt --at nsel=10 --out build/signoff/codestep_tt` | 30 min 7 s | 1800 s |
+| ss | `CODESTEP_PRESET=31,16 signoff sim signoff/mdll.toml codestep --corner ss --at nsel=10 --out build/signoff/codestep_ss` | 26 min 35 s | 1582 s |
+| ff | `CODESTEP_PRESET=15,13 signoff sim signoff/mdll.toml codestep --corner ff --at nsel=10 --out build/signoff/codestep_ff` | 32 min 15 s | 1933 s |
 
 Seven decks a corner at tt and ss (three still runs and four steps), eight at ff, each 402 ns at a largest step of
 T/53 (18.87 ps at 1 GHz). The final levels are the difference's mean over the run's last 100 ns (250-350 ns after the
 step). The DAC-step bench: 181 s at tt on this tree (docs above). Not run: other temperatures, N = 8 and 9, other bands, the schematic ring,
-the band bench with this DAC.
+the band bench with this DAC (a run at ff -40 C was stopped after 256 s unfinished: the bench runs two decks side by side).

@@ -51,7 +51,8 @@ The code-step bench on main's ring (docs/codestep.md, the drawn ring's extractio
 code-to-ring-63 % is 4.74-4.80 cycles for one-LSB steps (5.19-5.33) and 4.80-4.86 across the carry (9.12-9.58), so
 the whole loop's delay is **5.74-5.80 cycles** (6.19-6.33) and **5.80-5.86 across the carry** (10.12-10.58).
 At ss the whole loop reads 7.59-7.63 cycles for one-LSB steps (8.73-8.95) and 7.62-7.72 across the carry
-(14.60-14.82); at ff FF_LOOP.
+(14.60-14.82); at ff 4.58-4.67 (4.88-4.92) and 4.63-4.69 across the carry (7.54-7.80). With the
+na pole at 8 ns the estimate reads 6.03-6.14 cycles at ss and 3.86-3.97 at ff.
 
 The merged estimate (docs/codestep.md, "The merged estimate"): with the generator's na pole at 8 ns and this DAC,
 the whole loop at tt reads 4.65-4.77 cycles (the one-pole DAC with the same generator: about 5.06).
