@@ -34,7 +34,7 @@
 .subckt mdll_core VDD VSS REF CKOUT EN RUN INJ RSTB N0 N1 D0 D1 D2 D3 D4 B0 B1 B2 B3 B4 EARLY DIV HIT
 * the reference's input buffer (kit clkbuf_4): one sharp edge for the mux's reference input (about 35 fF of gate)
 * and the quantizer's clock, so both see the same edge; a bench's inverter straight into the mux gave 300 ps edges
-xrefbuf REF VSS VSS VDD VDD refi sky130_fd_sc_hd__clkbuf_4
+xrefbuf REF VSS VSS VDD VDD refi sky130_fd_sc_hd__clkbuf_16
 xbias VDD VSS EN vbn vbp mdll_bias
 xdac VDD VSS EN D0 D1 D2 D3 D4 vbp vctrl mdll_dac
 xring VDD VSS refi sel RUN EN vctrl vbn vbp B0 B1 B2 B3 B4 ring mdll_ring
