@@ -47,21 +47,26 @@
 *   of I_gen is I_rep-free: it holds within 18.5-19.6 % at band 0 over tt/ss/ff and -40/125 C (the schematic's
 *   generator, an operating-point deck that is not in the project; docs/attempts/lsb_q_n10-1.md). With VBP from
 *   the bias unit I_u (which rises with temperature while I_rep falls) the share grew 2.2x from -40 to 125 C.
-* K(band) = 28 + 0.75 x band + 10 x B3 x B4 on side a: K0 = 28 copies (xma); band legs w=0.75 l=0.5 m = 1, 2, 4,
-*   8, 16 (0.75 copies a band), each through an nfet drain switch w=1 l=0.15 with its gate on Bi; and 5 x w=2
+* K(band) = 34 + 1.6 x band + 10 x B3 x B4 on side a: K0 = 34 copies (xma); band legs w=1.6 l=0.5 m = 1, 2, 4,
+*   8, 16 (1.6 copies a band), each through an nfet drain switch w=1 l=0.15 with its gate on Bi; and 5 x w=2
 *   (10 copies) through two series switches on B3 and B4 (bands 24-31 only). Side b alike except its band legs,
-*   w=0.5 (0.5 copies a band): side b then cancels side a's source current only up to 28 + 0.5 x band + 10 B3 B4
-*   copies, and the rest, 0.25 x band copies of a diode finger's standing current, is a fixed part that grows
-*   with the band, some 17 % of I_rep at band 31; with xmu's share I_gen at band 31, code 16, is 1.22-1.30 I_rep
-*   (the schematic's generator, every corner): it lifts the top band for range_high at ss
-*   (docs/attempts/lsb_q_n10-1.md).
+*   w=0.5 (0.5 copies a band): side b then cancels side a's source current only up to 34 + 0.5 x band + 10 B3 B4
+*   copies, and the rest, 1.1 x band copies of a diode finger's standing current, is a fixed part that grows
+*   with the band: it lifts the top band for range_high at ss (docs/attempts/lsb_q_n10-1.md). K0 34 and side a's
+*   legs w=1.6 (main's 28 and 0.75): with the mux's data inputs buffered (two fixed gate delays a half-period)
+*   band 31 at code 31 read 918.2 MHz at ss 125 C with 28 and 0.75 (`signoff run signoff/ring.toml`, ring_high,
+*   the drawn ring); on edited copies of that extraction at ss 125 C: K0 36 921.99, R_L 3 x l=44 918.45, side a's
+*   legs w=1.0 948.17, 1.5 1007.02, 1.75 1025.24, 1.5 with K0 34 1008.28, 1.75 with K0 34 1026.16 MHz, the VCN
+*   mirror 56 / 80 units 962.85 / 1022.53; K0 34 widens the DAC's span in the low bands against the larger
+*   band step (docs/attempts/injection_phase_reset-4.md).
 *   Why: a binary bank of equal units steps by one unit against what is left, about 2% at band 0 and 5-7% at
-*   band 31, and the fast bands are the least starved; the DAC's gain grows 2.2x from band 0 to band 31 so that
+*   band 31, and the fast bands are the least starved; the DAC's gain grows 2.8x (side a's K) from band 0 to band 31 so that
 *   its span stays above the step plus 5% there too.
 *   Why l=0.5 and one-unit sources: the na node's pole (its 1/gm against the gates of the diode, the copies and
 *   the legs) was some 21 ns with w=2 l=1 copies at a quarter unit; l=0.5 cuts the gate area of a copy to a
 *   quarter and the full unit raises the diode's gm: the pole is 1.7-6.6 ns over the corners, 2.7-3.6 ns at
-*   tt 27 C (extracted, the AC response of V(na) to VCTRL, docs/attempts/lsb_q_n10-1.md), against the loop's
+*   tt 27 C (extracted, the AC response of V(na) to VCTRL, docs/attempts/lsb_q_n10-1.md; with main's K0 28 and
+*   side a's legs w=0.75: not rerun with the 1.5x gate area on na of this netlist), against the loop's
 *   delay target of five reference cycles (50 ns).
 * Replica reference (vref): one VBP unit pfet (w=4 l=1) into 51 res_high_po units w=0.35 l=1.15 (about
 *   2.1 kOhm each, the same head/body share as the DAC's units, so it follows their corner and temperature law);
