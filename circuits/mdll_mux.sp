@@ -51,8 +51,10 @@
 *          while REF is low (the logic raises RUN on REF's falling edge) makes its first edge on REF's rise, so a
 *          start or a wake begins in phase with the reference.
 *   hold   SM = S OR S2 OR (SM AND NOT R AND NOT R2) (NAND latch).
-*   Measured on the drawn ring's extraction with the sizes below (`make injection CORNER=tt`, ss and ff, on this
-*   tree, N = 10, about 1.0 GHz; docs/injection.md, The injection as a phase reset):
+*   Measured on the drawn ring's extraction with the sizes below (`make injection CORNER=tt`, ss and ff, N = 10,
+*   about 1.0 GHz) on the drawing of docs/attempts/injection_phase_reset-3.md (its commit e2d324b, with the
+*   generator before this tree's; docs/injection.md, The injection as a phase reset); not rerun on this tree,
+*   whose band runs miss range_low and band_overlap (docs/attempts/injection_phase_reset-4.md):
 *   references cleanly injected from -0.246 T / -0.208 T / -0.163 T to the sweep's end (+0.50 T) at tt / ss
 *   125 C / ff -40 C (earlier ones make a short pulse that the escape turns into one stretched cycle, or find the
 *   reference high at the opening and free-run); the injected cycle's error at the quantizer's flip -9.95 / +7.70 / -22.68 ps; the phase map's

@@ -4,7 +4,9 @@
 * Inverter: nfet w=7.5 l=0.2 / pfet w=15 l=0.15 (1.5x the first w=5 / w=10: the mux's two data buffers add two
 *   fixed gate delays to every half-period, and the wider stages with the starve units below give the speed
 *   back: band 31 at code 31 1058.4 MHz at ss 125 C, band 0 at code 0 706.1 MHz at ff -40 C, open-loop points
-*   on this tree's drawn ring, docs/attempts/injection_phase_reset-3.md). pfet twice the nfet for about equal edges. l=0.2, not 0.3 (twice
+*   on the drawn ring of docs/attempts/injection_phase_reset-3.md with the former generator (GEN_K 10/3); with
+*   this tree's generator ring_high 1016.6 MHz at ss 125 C (`signoff run signoff/ring.toml`, the drawn ring,
+*   docs/attempts/injection_phase_reset-4.md)). pfet twice the nfet for about equal edges. l=0.2, not 0.3 (twice
 *   minimum): with l=0.3 the bare, unstarved ring ran 1.10-1.17 GHz at ss (125 C / -40 C), no room for the band
 *   bank's residual load, the ring's loads and the layout's wiring (docs/failures/ring-speed-length.md); l=0.2
 *   gives 1.8-1.9 GHz bare at ss. The devices that set the current (the starve mirrors) are the longer ones.
@@ -18,7 +20,7 @@
 *   diodes most of it.
 * Starve: m=32 x (nfet w=2 l=0.5 on VCN | pfet w=4 l=0.5 on VCP), unit-matched to mdll_ring's VCN/VCP diodes
 *   (nfet w=2 l=0.5, pfet w=4 l=0.5); 32, not the first 16 and 24: at 24 band 31 at code 31 read 1027.5 MHz at
-*   ss 125 C on this drawing, at 32 1058.4 MHz (band 0 at code 0 at ff -40 C 659.8 -> 706.1 MHz). Wide on purpose
+*   ss 125 C on that attempt's drawing, at 32 1058.4 MHz (band 0 at code 0 at ff -40 C 659.8 -> 706.1 MHz). Wide on purpose
 *   (light starving): 64 um / 128 um a side, so the starve
 *   device needs little headroom and the stage swings rail to rail at every band; at m=8 the same current left
 *   the fastest band at ss -40 C some 13% slower (1142 against 1306 MHz, exploration with an ideal current).
