@@ -20,8 +20,9 @@
 *   stacks by 16 (its feedback's pull-up by 32), lightly: wide starve devices that need little headroom, so each
 *   node swings rail to rail in every band. The mux's two data inputs are buffered (mdll_mux, Data path): two
 *   fixed gate delays in every half-period, which the stages' widths and starve units give back.
-*   The range is the band bank's; the DAC trims a band by some 7-15 % of its frequency (the drawn ring, extracted:
-*   docs/bands.md, the six band runs of the plant's span).
+*   The range is the band bank's; the DAC trims a band by some 5.5-11.1 % of its frequency (the drawn ring of this
+*   netlist, extracted, the six band runs of docs/attempts/injection_phase_reset-4.md: band_overlap missed at all
+*   six, range_low at ff -40 C).
 * Starve current: I_VCN = (46/28) x I_gen into the VCN diode (2 starve units), so a starve unit carries
 *   I_gen x 46/56, and a stage's limit is 32 units, I_gen x 26.3 (the mux's stacks 16, I_gen x 13.1; 46, not 40: with the mux's select latch and
 *   separate stacks the fastest band read 975 MHz at ss -40 C at 40, docs/failures/ring-mux-latch-speed.md).

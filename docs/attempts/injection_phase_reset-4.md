@@ -55,31 +55,50 @@ schematics.
 4. **The band runs** (`signoff sim signoff/mdll.toml bands --corner C --at temp=T -j 1 --out
    build/signoff/bands_C_T`, two at a time):
 
-BANDS_TABLE
+   | corner | temp (C) | f_low_mhz (at most 800) | f_high_mhz (at least 1000) | overlap_pct (at least 5; bands) | span_margin_pct | span_share_min_pct (band) | f_b31_c16_mhz | lsb_q_n10_ps | settling drift (band, code) | wall, CPU |
+   |---|---|---|---|---|---|---|---|---|---|---|
+   | tt | -40 | 570.60 | 1423.32 | **2.776 (30, 31)** | -2.13 | 5.66 (31) | 1396.45 | 24.59 | -0.119% (1, 0) | 401 s, 762 s |
+   | tt | 125 | 521.04 | 1266.31 | **3.333 (30, 31)** | -1.57 | 5.90 (31) | 1240.99 | 27.90 | -0.191% (0, 0) | 371 s, 670 s |
+   | ss | -40 | 374.03 | 1086.97 | **2.756 (30, 31)** | -2.13 | 6.44 (31) | 1063.67 | 24.01 | -0.377% (2, 0) | 265 s, 507 s |
+   | ss | 125 | 362.58 | 1016.67 | **3.531 (30, 31)** | -1.34 | 6.72 (31) | 993.36 | 25.52 | -0.256% (0, 0) | 300 s, 564 s |
+   | ff | -40 | **835.53** | 1820.18 | **3.188 (30, 31)** | -1.73 | 5.48 (31) | 1787.63 | 27.88 | +0.129% (4, 0) | 527 s, 1039 s |
+   | ff | 125 | 713.00 | 1522.96 | **3.542 (29, 30)** | -1.37 | 5.60 (31) | 1494.00 | 27.64 | +0.166% (4, 0) | 394 s, 752 s |
+
+   Wall: /usr/bin/time of each command (two runs at a time on the shared machine); CPU: the bench's
+   bench_cpu.txt. Settling drift: the largest difference between a band's two 4 ns windows (limit 0.5 %).
+   Every operating point was checked against the DAC's tap by the bench. Main's runs (docs/bands.md, the
+   plant's span): f_low 718.32 MHz at ff -40 C, f_high 1042.37 MHz at ss 125 C, overlap 5.554 % at ff -40 C.
 
 ## Reading
 
-- Every deck settled: the second 4 ns window against the first within the bench's 0.5 % at every run (the worst
-  in the table), where the former generator's ss runs drifted -1.2 % and stopped on a failed pacer
+- Every deck settled: the second 4 ns window against the first within the bench's 0.5 % at every run (worst
+  -0.377 %, ss -40 C band 2), where the former generator's ss runs drifted -1.2 % and stopped on a failed pacer
   (docs/failures/bands-settling-buffered-mux.md). The new generator's fast na node removes that cause on this
   ring.
-- The band rows fail on the ring's starving, not on the settling. The stages' 32 starve units (main's 16) at the
-  same current per unit leave the ring lightly starved: the DAC's span share falls (span_share_min 5.48 % at ff
-  -40 C, 6.72 % at ss 125 C, against main's 7.40 and 10.21 %), so the top bands' spans no longer cover their
-  steps (overlap least between bands 30 and 31: 3.19 % at ff -40 C, 3.53 % at ss 125 C; span_margin_pct -1.73,
-  -1.34), and band 0 at code 0 at ff -40 C runs 835.53 MHz (main's 718.32; at most 800). Attempt 3 paid for the
-  same with GEN_K = 10/3 (band 0 at code 0 at ff -40 C 706.1 MHz there), a DAC gain that this generator takes
-  only from R_L (the VCTRL pin's DC load: R_L = 163 kOhm already failed the bench's DC check at ss -40 C,
-  lsb_q_n10-1.md step F) or from fewer diode fingers (every copy's current and the fixed part's growth with
-  it, and the VCQ pair's headroom).
-- ss 125 C's band 31 at code 16 is 993.36 MHz (band31_mid_scale, at least 1000; main 1001.68).
-- lsb_q_n10_ps improves (25.52 ps at ss 125 C, 27.88 at ff -40 C; at most 30): the smaller span share.
+- The band rows fail at the top bands and, at ff -40 C, at band 0. The overlap is least between bands 30 and 31
+  at every run, and the DAC's span share is least at band 31 (5.48-6.72 % over the six runs; main's least 7.40-10.21 % was at
+  band 0, its top bands 10.8-14.4 %), so that the spans of bands 27-31 no longer cover their steps
+  (span_margin_pct -2.13 .. -1.34 over the six runs). Two causes, not separated by these runs: the fixed part that lifts the top
+  band (side a's legs w=1.6: 1.1 diode fingers' standing current a band against main's 0.25) does not move with
+  the code, so it dilutes the DAC's share of the current most at band 31; and the stages' 32 starve units
+  (main's 16) at the same current per unit leave the ring lightly starved, its frequency moving less with its
+  current (the what-ifs above: +22 % current, +4.9 % at the top). Band 0 at code 0 at ff -40 C runs 835.53 MHz
+  (main's 718.32; at most 800): band 0 has no leg, so this is the stages' light starving with K0 34. Attempt 3
+  paid for both with GEN_K = 10/3 (band 0 at code 0 at ff -40 C 706.1 MHz there), a DAC gain that this
+  generator takes only from R_L (bounded by the VCTRL pin's DC load: R_L = 163 kOhm failed the bench's DC check
+  at ss -40 C, docs/attempts/lsb_q_n10-1.md step F) or from fewer diode fingers (every copy's current grows, the
+  fixed part's growth with it, and the VCQ pair's headroom shrinks).
+- range_high is met at all six (least 1016.67 MHz at ss 125 C); band_overlap is missed at all six (2.756-3.542 %),
+  range_low at ff -40 C. ss 125 C's band 31 at code 16 is 993.36 MHz (band31_mid_scale, at least 1000; main's
+  1001.68): missed as well.
+- lsb_q_n10_ps is met at every run (24.01-27.90 ps; at most 30; main's 29.90-48.42): the smaller span share
+  near 1 GHz, not a gain.
 
 ## Outcome
 
 Not taken. Step 1 failed (ring_high), the one retry (K0 34, side a's legs w=1.6) met it, and the band rows then
-failed at the first two runs (range_low and band_overlap at ff -40 C, band_overlap at ss 125 C); the injection
-bench was not run. The tree's commits hold the variant and the two sizes for the record; main keeps its ring.
+failed: band_overlap at all six runs (2.756-3.542 %), range_low at ff -40 C (835.53 MHz); range_high met at all
+six. The injection bench was not run (step 3 waits on the bands). The tree's commits hold the variant and the two sizes for the record; main keeps its ring.
 Next, in order: a DAC gain of about 2 at the same fixed part (the diodes 2 fingers with side a's legs back near
 w=1.05, so that the fixed part's growth stays 1.1 copies of main's finger a band, and the VCQ pair's headroom
 read at ss -40 C), or the stages back to fewer starve units with the speed taken from the top band's fixed part;
