@@ -52,6 +52,8 @@ schematics.
 3. **K0 34, side a's band legs w=1.6** (two named sizes, layout/ring.py and circuits/mdll_ring.sp; commit
    67e4743, header 2ef8d6e): `make extracted`, `signoff run signoff/ring.toml -j 2` (wall 216.65 s): **SIGNOFF
    PASS**, ring_high 1016.6 MHz at ss 125 C (1088.88 at ss -40, 1427.08 / 1268.79 tt, 1827.67 / 1527.72 ff).
+   Again on the tree that holds this record (headers and docs changed only): SIGNOFF PASS, the same
+   ring_high, wall 181.91 s. `make unit`: 467 passed.
 4. **The band runs** (`signoff sim signoff/mdll.toml bands --corner C --at temp=T -j 1 --out
    build/signoff/bands_C_T`, two at a time):
 
