@@ -1,9 +1,8 @@
 * mdll_core: the analog top of the agilerelockmdll clock multiplier (no leaf: benches .include it).
 *
 * Topology: the blocks of the block table wired together.
-*   xrefbuf     REF -> refi (a kit clkbuf_16): one sharp reference edge for the mux's reference buffer and the
-*               quantizer's clock (the clkbuf_16, not the first clkbuf_4: the injected edge's timing against the
-*               ring, docs/attempts/injection_phase_reset-2.md), so both see the same edge (a bench's inverter straight
+*   xrefbuf     REF -> refi (a kit clkbuf_4): one sharp reference edge for the mux's reference input (about
+*               35 fF of gate) and the quantizer's clock, so both see the same edge (a bench's inverter straight
 *               into the mux gave 300 ps edges, docs/failures/injection-small-swing.md)
 *   mdll_bias   EN -> VBN, VBP (unit current for the ring and the DAC's string)
 *   mdll_dac    D4..D0, EN, VBP -> VCTRL (string DAC with its RC filter)
@@ -33,9 +32,9 @@
 *   (HIT added after DIV: the window-hit sample for the logic's window watch)
 * Needs the kit's standard-cell netlist (sky130_fd_sc_hd.spice) and the six leaf blocks.
 .subckt mdll_core VDD VSS REF CKOUT EN RUN INJ RSTB N0 N1 D0 D1 D2 D3 D4 B0 B1 B2 B3 B4 EARLY DIV HIT
-* the reference's input buffer (kit clkbuf_16, see the header): one sharp edge for the mux's reference buffer
+* the reference's input buffer (kit clkbuf_4): one sharp edge for the mux's reference input (about 35 fF of gate)
 * and the quantizer's clock, so both see the same edge; a bench's inverter straight into the mux gave 300 ps edges
-xrefbuf REF VSS VSS VDD VDD refi sky130_fd_sc_hd__clkbuf_16
+xrefbuf REF VSS VSS VDD VDD refi sky130_fd_sc_hd__clkbuf_4
 xbias VDD VSS EN vbn vbp mdll_bias
 xdac VDD VSS EN D0 D1 D2 D3 D4 vbp vctrl mdll_dac
 xring VDD VSS refi sel RUN EN vctrl vbn vbp B0 B1 B2 B3 B4 ring mdll_ring

@@ -4,8 +4,8 @@
 *   SEL  the counter's window: its state 10000 gated by INJ, one ring cycle from just after the ring's rising edge
 *        t0 - T to just after t0 (t0: the ring's own rising edge that the reference replaces)
 *   RUN  1 runs the ring, 0 stops it at a fixed phase (n1 high, n2 low, RING high)
-*   VCN, VCP  the starving gate lines from mdll_ring's generator (the starve units of mdll_stage: nfet w=2 l=0.5 /
-*        pfet w=4 l=0.5; 16 on each pull-down and on the reference's pull-up, 32 on the feedback's pull-up)
+*   VCN, VCP  the starving gate lines from mdll_ring's generator (identical starving to mdll_stage: 16 units
+*        nfet w=2 l=0.5 / pfet w=4 l=0.5 on each stack)
 *
 * Data path: OUT = NOT( (SM AND REF) OR (NOT SM AND RUNE AND FB) ), inverting, so the ring has three inversions.
 *   Each input has its own stacks, the select device next to OUT and its own starve mirrors, so a deselected
@@ -13,14 +13,7 @@
 *   REF's level, docs/failures/ring-mux-reference-level.md). No stack holds a run device: the feedback's
 *   pull-down select is also its run gate (SMBR = NOT SM AND RUNE), and the reference's select only opens while
 *   running. Select and data nmos lvt w=7.5, pmos w=15 (three high with the starve mirror): 1.5x the stage's
-*   first widths for the extra series switch. The feedback's pull-up is two such stacks on one starve mirror of
-*   32 units: n1's rise comes through three series pfets, the ring's slowest edge.
-*   Each data input is buffered: the data gates take refx (REF through xrbf1, xrbf2) and fbx (FB through xfbf1,
-*   xfbf2), both stacks starved alike, so that n1's fall comes some 300 ps after its input's edge on either path
-*   and the two paths match over the band and code (docs/injection.md, The injection as a phase reset). The
-*   buffers: the feedback's n 4 / p 8 then n 16 / p 32 (its second drives 37.5 um of data gates); the
-*   reference's first n 2.2 / p 4.4 (it sets the injected cycle's error at the flip: n 3 / p 6 gave -13.5 ps and
-*   n 2 / p 4 +26 ps at tt on edited copies of the extraction), then n 16 / p 32.
+*   widths for the extra series switch.
 *
 * Select latch (why: a window with fixed edges cannot serve both sides of t0. A reference edge after t0 needs the
 * window open until it comes; one before t0 needs the window shut before the injected RING falling edge comes
@@ -30,19 +23,14 @@
 *   set    S = SEL AND NOT REF AND NOT FB AND RUNE: the window opens on RING's fall while REF is still low (both
 *          inputs say OUT high). A reference already high at the opening (far too early, or stuck high) does not
 *          open it: the ring free-runs that cycle, no runt, no stall.
-*   clear  R = FB AND (REFX OR TO): once the buffered reference and RING are both high (both say OUT low): for a
-*          late reference at the buffered edge that its data gates take (its own path has begun to pull OUT
-*          down), for an early one when the ring's pending RING rise arrives. Taken from the two inputs, not from
-*          OUT, so that the feedback's pull-up is back before the injected RING fall (closed from OUT's fall, six
-*          gates, it held the next OUT rise 51 ps late: docs/failures/injection-late-close.md); from refx and not
-*          REF, so that the clear does not hand OUT back to the feedback before or while the buffered reference
-*          pulls it down (docs/attempts/injection_phase_reset-2.md). TO is the time-out: FB through eight skewed
-*          inverters, each slow to pass FB's rise and fast to pass its fall (a pulse-shrinking delay: a RING high
-*          phase of a running ring dies in the first stages, TO stays low; RING high some 1.4 ns at tt with no
-*          reference edge sets TO, the window shuts and the feedback takes over: a reference lost or stuck low
-*          costs the ring at most that delay a window, and the ring never stops). A chain of plain slow
-*          inverters stood high on the drawing and shut every window at RING's rise
-*          (docs/failures/injection-timeout-chain-high.md).
+*   clear  R = FB AND (REF OR TO): once REF and RING are both high (both say OUT low): for a late reference at its
+*          edge (its own path has already begun to pull OUT down), for an early one when the ring's pending RING
+*          rise arrives. Taken from the two inputs, not from OUT, so that the feedback's pull-up is back before
+*          the injected RING fall (closed from OUT's fall, six gates, it held the next OUT rise 51 ps late:
+*          docs/failures/injection-late-close.md). TO is the time-out: FB delayed by eight slow inverters (each
+*          about 0.15 ns at tt: Sizes); if RING has been high that long with no reference edge, the window shuts
+*          and the feedback takes over (a reference lost or stuck low costs the ring at most that delay a window,
+*          and the ring never stops).
 *   escape R2 = NOT FB AND NOT OUT AND OUTD (OUTD: NOT OUT delayed by four slow stages): a reference edge too
 *          soon after the ring's own OUT rise makes a pulse that stage 2 swallows; RING then never rises and the latch would
 *          hold OUT low for the reference's high phase. OUT low with RING low that long never happens in a running
@@ -51,19 +39,18 @@
 *          while REF is low (the logic raises RUN on REF's falling edge) makes its first edge on REF's rise, so a
 *          start or a wake begins in phase with the reference.
 *   hold   SM = S OR S2 OR (SM AND NOT R AND NOT R2) (NAND latch).
-*   Measured on the drawn ring's extraction with the sizes below (`make injection CORNER=tt`, ss and ff, N = 10,
-*   about 1.0 GHz) on the drawing of docs/attempts/injection_phase_reset-3.md (its commit e2d324b, with the
-*   generator before this tree's; docs/injection.md, The injection as a phase reset); not rerun on this tree,
-*   whose band runs miss range_low and band_overlap (docs/attempts/injection_phase_reset-4.md):
-*   references cleanly injected from -0.246 T / -0.208 T / -0.163 T to the sweep's end (+0.50 T) at tt / ss
-*   125 C / ff -40 C (earlier ones make a short pulse that the escape turns into one stretched cycle, or find the
-*   reference high at the opening and free-run); the injected cycle's error at the quantizer's flip -9.95 / +7.70 / -22.68 ps; the phase map's
-*   slope 1 - de/dx within 30 ps of the flip -0.226..-0.090 / -0.084..-0.031 / -0.534..+0.003 (at ff the local
-*   values scatter about -0.29, the span's mean); the three cycles after the injected one within 1.9 ps of the
-*   free run's (3.7 ps over the whole injected range).
+*   Measured on the drawn ring's extraction with the sizes below (`make injection CORNER=tt`, ss and ff, at commit
+*   25d8847, N = 10, about 1.0 GHz; docs/injection.md, The phase map at the flip): references cleanly injected from
+*   -0.095 T to +0.51 T at tt, -0.010 T to +0.49 T at ss 125 C (from -0.37 T to -0.05 T the window opens after the
+*   reference's edge), -0.100 T to +0.46 T at ff -40 C; earlier ones make a short pulse that the escape turns into
+*   one stretched cycle. At the quantizer's flip the injected cycle's error e is -4.4 / +27.7 / +2.4 ps (tt / ss /
+*   ff), and the phase map's slope 1 - de/dx within 30 ps of the flip -0.995..-0.635 / -0.249..-0.045 / -0.860..-0.411:
+*   the injection is not a phase reset (that would be 0), as the ring's nodes are still in their transitions when
+*   the reference comes. The three cycles after the injected one stay within 1.9 ps of the free run's.
 *   Design targets (docs/injection.md): the slope within -0.3..+0.3, |e| at most 10 ps at the flip, -0.15 T to +0.4 T
-*   injected, the cycles after within 5 ps. Met at tt and ss; at ff e at the flip and the slope are
-*   not: the reference's buffer is unstarved and does not track the starved feedback path over the corners.
+*   injected, the cycles after within 5 ps; only the last is met at every corner. A matched pair of buffered,
+*   unstarved inputs meets the first three at tt on edited copies of the extraction, at the cost of the ring's
+*   speed (docs/attempts/injection_phase_reset-1.md).
 *   SMBX = NOT SM through one inverter, SMX = SM through two: the skew does not matter, because the select only
 *   changes while both data inputs ask for the same OUT level.
 *
@@ -80,21 +67,18 @@
 * chains n 0.42 / p 0.84 at l=0.5, sized for about 0.5 fF of wiring) each latch step took 0.15-0.4 ns on the
 * drawing, the window opened about 0.2 ns after t0 and the delay chains stood still
 * (docs/failures/injection-drawn-latch-slow.md). Each gate below drives its drawn load at a fan-out of about
-* three to five:
-*   on RING and OUT (their inputs add some 14 um of gate width to RING and 4 um to OUT, besides the feedback
-*   buffer's 12 um on RING): ringb n 3.36 / p 6.72 (36 fF of wiring), outb n 2 / p 4 (52 fF), the close xr
-*   n 5 / p 6 (rb, 33 fF; a RING pulse of 125 ps must pull it down), t1 n 0.42 / p 1.68;
-*   set and hold, twice their first sizes: with sb n 6.5 / p 2.5, sm n 10 / p 10, smi n 4 / p 8, smx n 6 / p 10,
-*   smbx n 3 / p 6, smbr n 3 / p 8 the window opened (SMX's rise) only 92 ps before t0 at tt, 366 ps after RING's
-*   fall, and a reference near t0 found the reference stack's inner nodes still settling (the phase map's slope
-*   -0.34..-0.26 at the flip on an edited copy of the extraction; -0.28..-0.17 with the set path twice as wide):
-*   sb (NAND4) n 13 / p 5, sm (NAND3) n 20 / p 20, hb n 3.36 / p 6.72; start: refb n 1.68 / p 3.36, sb2 n 2.5 /
-*   p 2.5; escape: eb n 1.68 / p 1.68; select drivers: smi n 8 / p 16, smx n 12 / p 20, smbx n 6 / p 12, smbr
-*   (NOR2) n 6 / p 16 (the select gates, 37.5 um of SMX and 22.5 um of SMBX, and 18-26 fF of wiring);
-*   the time-out chain t2 .. TO: inverters n 0.84 / p 1.68, the slow device at l=0.4 and the fast one at l=0.15
-*   (l=0.4 nmos in t3, t5, t7, l=0.4 pfet in t2, t4, t6, TO): about 0.18 ns a stage for FB's rise, some 30 ps
-*   for its fall; the escape chain (four): n 0.84 / p 1.68 at l=0.35, slow on purpose: about 0.15 ns a stage
-*   into the next stage and 5 fF;
+* three to five, and the window opens some 0.16 ns before t0 on the extraction at tt:
+*   on RING and OUT (their inputs add some 14 um of gate width to RING and 4 um to OUT; the ring runs some 8 %
+*   slower than with the near-minimum latch, at tt): ringb n 3.36 / p 6.72 (36 fF of wiring), outb n 2 / p 4
+*   (52 fF), the close xr n 5 / p 6 (rb, 33 fF; a RING pulse of 125 ps must pull it down);
+*   set and hold: sb (NAND4) n 6.5 / p 2.5 (20 fF), sm (NAND3) n 10 / p 10 (34 fF and the four drivers), hb n 3.36
+*   / p 6.72 (18 fF); start: refb n 1.68 / p 3.36 (14 fF), sb2 n 2.5 / p 2.5 (12 fF); escape: eb n 1.68 / p 1.68;
+*   select drivers: smi n 4 / p 8, smx n 6 / p 10, smbx n 3 / p 6, smbr (NOR2) n 3 / p 8 (the select gates, about
+*   35 fF a side with junctions, and 18-26 fF of wiring);
+*   the time-out (eight) and escape (four) delay chains: inverters n 0.84 / p 1.68 at l=0.35, slow on purpose:
+*   about 0.15 ns a stage into the next stage and 5 fF, as the l=0.5 n 0.42 / p 0.84 stage into its like alone
+*   (0.16 ns; a lone chain at tt), which its 5-14 fF of drawn wiring had slowed until it filtered the ring's
+*   half-periods out (TO and OUTD stood near 1.8 V);
 *   the run latch and start flag (they do not time the window) stay near minimum.
 * Wire loads: none in this file; every run of the IP simulates the drawn layout's extraction (layout/ring.py), whose wiring replaces the estimates that stood here.
 * --- local gates of the latches (sizes as parameters; junction areas from the widths)
@@ -102,11 +86,6 @@
 xmn Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xmp Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends mdll_mux_inv
-* a skewed inverter: each device its own length (the time-out chain: one edge slow, the other fast)
-.subckt mdll_mux_invk VDD VSS A Y wn=0.84 wp=1.68 ln=0.15 lp=0.15
-xmn Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={ln} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xmp Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={lp} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-.ends mdll_mux_invk
 * NOR2: Y = NOT(A OR B)
 .subckt mdll_mux_nor2 VDD VSS A B Y wn=0.84 wp=3.36
 xmna Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
@@ -165,22 +144,20 @@ xmpa2 Y A2 pa VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29
 xirb VDD VSS REF refb mdll_mux_inv wn=1.68 wp=3.36
 xifb VDD VSS FB ringb mdll_mux_inv wn=3.36 wp=6.72
 xiob VDD VSS OUT outb mdll_mux_inv wn=2 wp=4
-xs VDD VSS rune SEL refb ringb sb mdll_mux_nand4 wn=13 wp=5
-* time-out TO: FB through eight skewed inverters, slow for FB's rise (l=0.4 on the active device, about 0.18 ns a
-* stage at tt) and fast for its fall (l=0.15), so that a normal RING high phase dies in the chain and only RING
-* high some 1.4 ns (no reference edge: late beyond reach, or the reference lost) sets TO and shuts the window;
-* xt1 on RING a plain inverter with a narrow nmos (its two gates at one x on the drawing)
-xt1 VDD VSS FB t1 mdll_mux_inv wn=0.42 wp=1.68
-xt2 VDD VSS t1 t2 mdll_mux_invk wn=0.84 wp=1.68 ln=0.15 lp=0.4
-xt3 VDD VSS t2 t3 mdll_mux_invk wn=0.84 wp=1.68 ln=0.4 lp=0.15
-xt4 VDD VSS t3 t4 mdll_mux_invk wn=0.84 wp=1.68 ln=0.15 lp=0.4
-xt5 VDD VSS t4 t5 mdll_mux_invk wn=0.84 wp=1.68 ln=0.4 lp=0.15
-xt6 VDD VSS t5 t6 mdll_mux_invk wn=0.84 wp=1.68 ln=0.15 lp=0.4
-xt7 VDD VSS t6 t7 mdll_mux_invk wn=0.84 wp=1.68 ln=0.4 lp=0.15
-xt8 VDD VSS t7 to mdll_mux_invk wn=0.84 wp=1.68 ln=0.15 lp=0.4
-* T1B = NOT(FB AND (REFX OR TO)): the normal close (FB next to the output: an early reference's close follows
-* RING's rise; REFX, the reference as its data gates take it)
-xr VDD VSS refx to FB rb mdll_mux_oai21 wn=5 wp=6
+xs VDD VSS rune SEL refb ringb sb mdll_mux_nand4 wn=6.5 wp=2.5
+* time-out TO: FB delayed by eight slow inverters (l=0.35, about 0.15 ns each at tt): a window still open that long
+* after RING rose gets no reference edge (late beyond reach, or the reference lost): it shuts
+xt1 VDD VSS FB t1 mdll_mux_inv wn=0.84 wp=1.68 l=0.35
+xt2 VDD VSS t1 t2 mdll_mux_inv wn=0.84 wp=1.68 l=0.35
+xt3 VDD VSS t2 t3 mdll_mux_inv wn=0.84 wp=1.68 l=0.35
+xt4 VDD VSS t3 t4 mdll_mux_inv wn=0.84 wp=1.68 l=0.35
+xt5 VDD VSS t4 t5 mdll_mux_inv wn=0.84 wp=1.68 l=0.35
+xt6 VDD VSS t5 t6 mdll_mux_inv wn=0.84 wp=1.68 l=0.35
+xt7 VDD VSS t6 t7 mdll_mux_inv wn=0.84 wp=1.68 l=0.35
+xt8 VDD VSS t7 to mdll_mux_inv wn=0.84 wp=1.68 l=0.35
+* T1B = NOT(FB AND (REF OR TO)): the normal close (FB next to the output: an early reference's close follows
+* RING's rise)
+xr VDD VSS REF to FB rb mdll_mux_oai21 wn=5 wp=6
 * T2B = NOT(NOT FB AND NOT OUT AND OUTD): the escape. A reference edge too soon after the ring's own OUT rise
 * makes an OUT pulse that stage 2 swallows; RING then never rises, and the latch would hold OUT low (the
 * reference is high for 5 ns). OUTD is NOT OUT delayed by four slow inverters (about 0.15 ns each): OUT low with RING
@@ -199,17 +176,17 @@ xsti VDD VSS stb st mdll_mux_inv wn=0.42 wp=0.84
 xs2 VDD VSS RUN refb stb sb2 mdll_mux_nand3 wn=2.5 wp=2.5
 * the latch: SM = NAND(SB, SB2, HB), HB = NAND(SM, T1B, T2B) = NOT(SM AND NOT R)
 xh VDD VSS eb rb sm hb mdll_mux_nand3 wn=3.36 wp=6.72
-xq VDD VSS sb2 sb hb sm mdll_mux_nand3 wn=20 wp=20
+xq VDD VSS sb2 sb hb sm mdll_mux_nand3 wn=10 wp=10
 * select drivers: SMBR = NOT SM AND RUNE (the feedback's pull-down select, one stage from SM: it is also the run
 * gate, so no stack holds a run device), SMBX = NOT SM (the reference's pull-up select), SMX = SM (two stages)
 * (RUNE's complement reaches the NOR two inverters late, so that at a start through the reference SM
 * rises before the feedback's select could open)
 xrd1 VDD VSS runeb rd1 mdll_mux_inv wn=0.42 wp=0.84
 xrd2 VDD VSS rd1 runebd mdll_mux_inv wn=0.84 wp=1.68
-xdsr VDD VSS sm runebd smbr mdll_mux_nor2 wn=6 wp=16
-xdsb VDD VSS sm smbx mdll_mux_inv wn=6 wp=12
-xdi VDD VSS sm smi mdll_mux_inv wn=8 wp=16
-xds VDD VSS smi smx mdll_mux_inv wn=12 wp=20
+xdsr VDD VSS sm runebd smbr mdll_mux_nor2 wn=3 wp=8
+xdsb VDD VSS sm smbx mdll_mux_inv wn=3 wp=6
+xdi VDD VSS sm smi mdll_mux_inv wn=4 wp=8
+xds VDD VSS smi smx mdll_mux_inv wn=6 wp=10
 * ---- run latch: RUNE = RUN OR (RUNE AND NOT OUT)
 xrl VDD VSS outb rune RUN runeb mdll_mux_aoi21 wn=0.84 wp=1.68
 xre VDD VSS runeb rune mdll_mux_inv wn=1.5 wp=3
@@ -217,32 +194,22 @@ xre VDD VSS runeb rune mdll_mux_inv wn=1.5 wp=3
 * (and the reference's edges on them) stay off OUT: with a shared stack the ring's period moved 60 ps with REF's
 * level (docs/failures/ring-mux-reference-level.md). Each stack has its own starve mirrors; no stack holds a run
 * device (the feedback's select is the run gate, the reference's select only opens while running).
-* the data inputs' buffers (Data path in the header): each input's data gates take it through two inverters of
-* their own, so that n1's fall comes some 300 ps after its input's edge on either path; the reference's first
-* inverter sets the injected cycle's error at the flip
-xrbf1 VDD VSS REF refa mdll_mux_inv wn=2.2 wp=4.4
-xrbf2 VDD VSS refa refx mdll_mux_inv wn=16 wp=32
-xfbf1 VDD VSS FB fba mdll_mux_inv wn=4 wp=8
-xfbf2 VDD VSS fba fbx mdll_mux_inv wn=16 wp=32
-* REF pull-down: OUT - select - data (the buffered reference refx) - starve
+* REF pull-down: OUT - select - data - starve
 xmnsa OUT smx xa VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xmna xa refx vna VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.2 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmna xa REF vna VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.2 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xmnva vna VCN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16
-* FB pull-down (the buffered feedback fbx)
+* FB pull-down
 xmnsb OUT smbr xb VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xmnb xb fbx vnb VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.2 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmnb xb FB vnb VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.2 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xmnvb vnb VCN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16
 * REF pull-up: OUT - select - data - starve
 xmpsa OUT smbx ya VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xmpa ya refx vpa VDD sky130_fd_pr__pfet_01v8 w=15 l=0.2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xmpa ya REF vpa VDD sky130_fd_pr__pfet_01v8 w=15 l=0.2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xmpva vpa VCP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
-* FB pull-up: two stacks (select - data) on one starve mirror, twice the reference's: n1's rise comes through
-* three series pfets, the ring's slowest edge
+* FB pull-up
 xmpsb OUT smx yb VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xmpb yb fbx vpb VDD sky130_fd_pr__pfet_01v8 w=15 l=0.2 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xmpsc OUT smx yc VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xmpc yc fbx vpb VDD sky130_fd_pr__pfet_01v8 w=15 l=0.2 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xmpvb vpb VCP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32
+xmpb yb FB vpb VDD sky130_fd_pr__pfet_01v8 w=15 l=0.2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xmpvb vpb VCP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
 * RUNE=0 holds OUT high (static, not starved)
 xmpr OUT rune VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends mdll_mux

@@ -16,15 +16,12 @@
 *   B4..B0: band code (B0 the LSB), 0 the slowest band (all MIM in), 31 the fastest (all out).
 *   RING: the feedback node (mux FB input) and the ring's output (counter clock, quantizer D, output buffer).
 * Topology: n1 = mdll_mux(REF, RING, SEL, RUN); n2 = mdll_stage(n1); RING = mdll_stage(n2); mdll_band on n1, n2.
-*   Stages 2 and 3 are starved by 32 units a side (nfet w=2 l=0.5 on VCN, pfet w=4 l=0.5 on VCP), the mux's
-*   stacks by 16 (its feedback's pull-up by 32), lightly: wide starve devices that need little headroom, so each
-*   node swings rail to rail in every band. The mux's two data inputs are buffered (mdll_mux, Data path): two
-*   fixed gate delays in every half-period, which the stages' widths and starve units give back.
-*   The range is the band bank's; the DAC trims a band by some 5.5-11.1 % of its frequency (the drawn ring of this
-*   netlist, extracted, the six band runs of docs/attempts/injection_phase_reset-4.md: band_overlap missed at all
-*   six, range_low at ff -40 C).
+*   Every stage (the mux too) is starved by 16 units a side (nfet w=2 l=0.5 on VCN, pfet w=4 l=0.5 on VCP),
+*   lightly: wide starve devices that need little headroom, so each node swings rail to rail in every band.
+*   The range is the band bank's; the DAC trims a band by some 7-15 % of its frequency (the drawn ring, extracted:
+*   docs/bands.md, the six band runs of the plant's span).
 * Starve current: I_VCN = (46/28) x I_gen into the VCN diode (2 starve units), so a starve unit carries
-*   I_gen x 46/56, and a stage's limit is 32 units, I_gen x 26.3 (the mux's stacks 16, I_gen x 13.1; 46, not 40: with the mux's select latch and
+*   I_gen x 46/56, and a stage's limit is 16 units, I_gen x 13.1 (46, not 40: with the mux's select latch and
 *   separate stacks the fastest band read 975 MHz at ss -40 C at 40, docs/failures/ring-mux-latch-speed.md).
 *   I_gen = I_rep + K(band) x (VCTRL - vref) / R_L     (the VCP1 diode, 28 pfet units w=4 l=1)
 * Fixed part I_rep: a drive replica, nfet w=0.5 l=1 with its gate on EN (= VDD while enabled) and its drain
@@ -48,26 +45,21 @@
 *   of I_gen is I_rep-free: it holds within 18.5-19.6 % at band 0 over tt/ss/ff and -40/125 C (the schematic's
 *   generator, an operating-point deck that is not in the project; docs/attempts/lsb_q_n10-1.md). With VBP from
 *   the bias unit I_u (which rises with temperature while I_rep falls) the share grew 2.2x from -40 to 125 C.
-* K(band) = 34 + 1.6 x band + 10 x B3 x B4 on side a: K0 = 34 copies (xma); band legs w=1.6 l=0.5 m = 1, 2, 4,
-*   8, 16 (1.6 copies a band), each through an nfet drain switch w=1 l=0.15 with its gate on Bi; and 5 x w=2
+* K(band) = 28 + 0.75 x band + 10 x B3 x B4 on side a: K0 = 28 copies (xma); band legs w=0.75 l=0.5 m = 1, 2, 4,
+*   8, 16 (0.75 copies a band), each through an nfet drain switch w=1 l=0.15 with its gate on Bi; and 5 x w=2
 *   (10 copies) through two series switches on B3 and B4 (bands 24-31 only). Side b alike except its band legs,
-*   w=0.5 (0.5 copies a band): side b then cancels side a's source current only up to 34 + 0.5 x band + 10 B3 B4
-*   copies, and the rest, 1.1 x band copies of a diode finger's standing current, is a fixed part that grows
-*   with the band: it lifts the top band for range_high at ss (docs/attempts/lsb_q_n10-1.md). K0 34 and side a's
-*   legs w=1.6 (main's 28 and 0.75): with the mux's data inputs buffered (two fixed gate delays a half-period)
-*   band 31 at code 31 read 918.2 MHz at ss 125 C with 28 and 0.75 (`signoff run signoff/ring.toml`, ring_high,
-*   the drawn ring); on edited copies of that extraction at ss 125 C: K0 36 921.99, R_L 3 x l=44 918.45, side a's
-*   legs w=1.0 948.17, 1.5 1007.02, 1.75 1025.24, 1.5 with K0 34 1008.28, 1.75 with K0 34 1026.16 MHz, the VCN
-*   mirror 56 / 80 units 962.85 / 1022.53; K0 34 widens the DAC's span in the low bands against the larger
-*   band step (docs/attempts/injection_phase_reset-4.md).
+*   w=0.5 (0.5 copies a band): side b then cancels side a's source current only up to 28 + 0.5 x band + 10 B3 B4
+*   copies, and the rest, 0.25 x band copies of a diode finger's standing current, is a fixed part that grows
+*   with the band, some 17 % of I_rep at band 31; with xmu's share I_gen at band 31, code 16, is 1.22-1.30 I_rep
+*   (the schematic's generator, every corner): it lifts the top band for range_high at ss
+*   (docs/attempts/lsb_q_n10-1.md).
 *   Why: a binary bank of equal units steps by one unit against what is left, about 2% at band 0 and 5-7% at
-*   band 31, and the fast bands are the least starved; the DAC's gain grows 2.8x (side a's K) from band 0 to band 31 so that
+*   band 31, and the fast bands are the least starved; the DAC's gain grows 2.2x from band 0 to band 31 so that
 *   its span stays above the step plus 5% there too.
 *   Why l=0.5 and one-unit sources: the na node's pole (its 1/gm against the gates of the diode, the copies and
 *   the legs) was some 21 ns with w=2 l=1 copies at a quarter unit; l=0.5 cuts the gate area of a copy to a
 *   quarter and the full unit raises the diode's gm: the pole is 1.7-6.6 ns over the corners, 2.7-3.6 ns at
-*   tt 27 C (extracted, the AC response of V(na) to VCTRL, docs/attempts/lsb_q_n10-1.md; with main's K0 28 and
-*   side a's legs w=0.75: not rerun with the 1.5x gate area on na of this netlist), against the loop's
+*   tt 27 C (extracted, the AC response of V(na) to VCTRL, docs/attempts/lsb_q_n10-1.md), against the loop's
 *   delay target of five reference cycles (50 ns).
 * Replica reference (vref): one VBP unit pfet (w=4 l=1) into 51 res_high_po units w=0.35 l=1.15 (about
 *   2.1 kOhm each, the same head/body share as the DAC's units, so it follows their corner and temperature law);
@@ -157,25 +149,25 @@ xrb3 lb2 nb VSS sky130_fd_pr__res_high_po w=0.35 l=58
 xibb nb VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdb nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
 * copies (K0 = 28, then the band legs of K(band)): side a sinks from VCP1; side b, through the pmos diode VCQ, sources into VCP1
-xma VCP1 na VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=34
-xmb VCQ nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=34
-xka0 ka0 na VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1
+xma VCP1 na VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=28
+xmb VCQ nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=28
+xka0 ka0 na VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=1
 xsa0 VCP1 B0 ka0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkb0 kb0 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
 xsb0 VCQ B0 kb0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xka1 ka1 na VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=2
+xka1 ka1 na VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=2
 xsa1 VCP1 B1 ka1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkb1 kb1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
 xsb1 VCQ B1 kb1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xka2 ka2 na VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=4
+xka2 ka2 na VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=4
 xsa2 VCP1 B2 ka2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkb2 kb2 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
 xsb2 VCQ B2 kb2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xka3 ka3 na VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=8
+xka3 ka3 na VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=8
 xsa3 VCP1 B3 ka3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkb3 kb3 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
 xsb3 VCQ B3 kb3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xka4 ka4 na VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=16
+xka4 ka4 na VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=16
 xsa4 VCP1 B4 ka4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkb4 kb4 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16
 xsb4 VCQ B4 kb4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -55,7 +55,7 @@ Floorplan (x to the right, y up; um; about 420 x 52 um):
   * Ports are labelled in the top cell: VSS (metal 1) and VDD (metal 1) on their buses at both ends, RING on
     its ring-channel track, the others (VBN too) at their tracks' left ends (metal 2).
 """
-import math, sys, os
+import sys, os
 import klayout.db as db
 
 TEST = "--test" in sys.argv
@@ -111,10 +111,9 @@ BUS_MID = (BUS[0] + RAILY[1]) / 2
 # the core's diffusion tops (NMOS row, PMOS row's frame), next to the ring channel, and high enough that the
 # row channels' tracks over the core (up to 6.1 um in the NMOS row, 6.5 um in the PMOS row) stay under
 # the ring nodes' drain strips: no track crosses n1's, n2's or RING's strips (checked after packing)
-YTN, YTP = 10.5, 14.75
+YTN, YTP = 9.5, 13.75
 SE = 0.45        # the core's end (source) strips: 0.45 um, contacted at their outer edge (see mos)
-SE_P = SE + 0.025  # the stages' pfets (four fingers of l=0.15 against the nfets' 0.2): end strips 0.025 um and
-SI_P = 0.35        # inner strips 0.05 um wider, so that every strip stands at the nfet's x
+SE_P = SE + 0.05  # the stages' pfet end strips: their fingers (l=0.15) are 0.05 um shorter than the nfets' (0.2)
 
 
 class Row:
@@ -140,15 +139,15 @@ class Row:
 RAIL = {"n": "VSS", "p": "VDD"}
 
 
-def mos(row, w, l, nf, s, g, d, lvt=False, yb=YB, se=0.29, si=0.30):
+def mos(row, w, l, nf, s, g, d, lvt=False, yb=YB, se=0.29):
     """nf fingers of w x l sharing one diffusion at the row's cursor: strips S D S D ..., gate bar on top.
     se: the end strips' width, their contact column at the outer edge (wider: the end strips' metal
-    farther from the next strip); si: the inner strips' width."""
+    farther from the next strip)."""
     CUR[0] = row.cell
     kind = row.kind
     rail = RAIL[kind]
     x = row.x
-    sd_end, sd_in = se, si
+    sd_end, sd_in = se, 0.30
     xs = []
     xp = []
     xx = x + sd_end
@@ -268,17 +267,17 @@ def chain(row, w, lo, lin, s, go, inner, gi, d, lvt=False, top=None, bar=False):
     row.xmax = max(row.xmax, row.x)
 
 
-def M(row, d, g, s, w, l, m=1, lvt=False, fold=1, pair=1, top=None, se=0.29, si=0.30):
+def M(row, d, g, s, w, l, m=1, lvt=False, fold=1, pair=1, top=None, se=0.29):
     """One schematic device line (drain gate source, as in SPICE), its m units as fingers; fold = 2 draws
     each unit as two fingers of w / 2 on a shared drain, pair = 2 two units as one finger of 2 w (parallel
     devices either way, merged by the match). An odd number of fingers is drawn drain first."""
     wf = w / fold if fold > 1 else w * pair
     yb = YB if top is None else top - wf
     if fold > 1:
-        return mos(row, wf, l, m * fold, s, g, d, lvt, yb, se, si)
+        return mos(row, wf, l, m * fold, s, g, d, lvt, yb, se)
     if (m // pair) % 2:
-        return mos(row, wf, l, m // pair, d, g, s, lvt, yb, se, si)
-    return mos(row, wf, l, m // pair, s, g, d, lvt, yb, se, si)
+        return mos(row, wf, l, m // pair, d, g, s, lvt, yb, se)
+    return mos(row, wf, l, m // pair, s, g, d, lvt, yb, se)
 
 
 def align(*rows, gap=0.0):
@@ -428,11 +427,6 @@ def inv(a, y, wn, wp, l=0.15):
     return [("n", (y, a, "VSS", wn, l)), ("p", (y, a, "VDD", wp, l))]
 
 
-def invk(a, y, wn, wp, ln, lp):
-    """A skewed inverter (mdll_mux_invk): each device its own length."""
-    return [("n", (y, a, "VSS", wn, ln)), ("p", (y, a, "VDD", wp, lp))]
-
-
 def nor2(a, b, y, wn, wp, p):
     return [("n", (y, a, "VSS", wn, 0.15)), ("n", (y, b, "VSS", wn, 0.15)),
             ("p", (p + "pm", a, "VDD", wp, 0.15)), ("p", (y, b, p + "pm", wp, 0.15))]
@@ -474,7 +468,7 @@ def latch_gates():
     z = LATCH_SIZES
     g = []
     for k in range(1, 8):                     # the time-out chain from t1 (drawn in the core) outward
-        g.append(invk(t[k], t[k + 1], *z["chain_even" if k % 2 else "chain_odd"]))
+        g.append(inv(t[k], t[k + 1], *z["chain"]))
     g.append(inv("smi", "smx", *z["xds"]))
     g.append(inv("sm", "smi", *z["xdi"]))
     g.append(inv("sm", "smbx", *z["xdsb"]))
@@ -499,10 +493,8 @@ def latch_gates():
 # the latch's gates that drive its drawn wiring (circuits/mdll_mux.sp: the same sizes, wn, wp[, l]); the core's
 # three on n1 and RING: xiob (outb), xifb (ringb), xt1 (t1, the time-out chain's first)
 LATCH_SIZES = {"xiob": (2, 4), "xifb": (3.36, 6.72), "xr": (5, 6), "chain": (0.84, 1.68, 0.35),
-               "chain_odd": (0.84, 1.68, 0.4, 0.15), "chain_even": (0.84, 1.68, 0.15, 0.4), "xt1": (0.42, 1.68),
-               "xds": (12, 20), "xdi": (8, 16), "xdsb": (6, 12), "xdsr": (6, 16), "xq": (20, 20), "xs2": (2.5, 2.5),
-               "xirb": (1.68, 3.36), "xh": (3.36, 6.72), "xs": (13, 5), "xe": (1.68, 1.68),
-               "xrbf1": (2.2, 4.4), "xrbf2": (16, 32), "xfbf1": (4, 8), "xfbf2": (16, 32)}
+               "xds": (6, 10), "xdi": (4, 8), "xdsb": (3, 6), "xdsr": (3, 8), "xq": (10, 10), "xs2": (2.5, 2.5),
+               "xirb": (1.68, 3.36), "xh": (3.36, 6.72), "xs": (6.5, 2.5), "xe": (1.68, 1.68)}
 
 
 def place_gate(N, P, devs, raised=False):
@@ -512,16 +504,11 @@ def place_gate(N, P, devs, raised=False):
     the core's (the ring channel's height)."""
     align(N, P)
     for k, a in devs:
-        fold = 2 if (k == "n" and a[3] > NFOLD) or (k == "p" and a[3] > PFOLD) else 1
-        if a[3] > 2 * NFOLD:
-            fold = math.ceil(a[3] / NFOLD)     # the wide devices: fingers of at most NFOLD, on the 5 nm grid
-            while abs(a[3] / fold / 0.005 - round(a[3] / fold / 0.005)) > 1e-6:
-                fold += 1
+        fold = 2 if k == "n" and a[3] > NFOLD else 1
         M(N if k == "n" else P, *a, fold=fold, top=(YTN if k == "n" else YTP) if raised else None)
 
 
 NFOLD = 8.0
-PFOLD = 10.0
 
 
 def replica(N):
@@ -566,8 +553,8 @@ def replica(N):
 # K0 fingers), the band legs (w LEG_WA on side a, LEG_WB on side b, m = 2^i) and the B3-and-B4 legs (TOP_M fingers
 # of TOP_WA / TOP_WB); the two VBP sources (w LEG_Q, l=1: one VBP unit each at w=4); the resistors (3 a side,
 # res_high_po w=0.35, length RL_L)
-DIODE_M, K0 = 4, 34
-LEG_WA, LEG_WB = 1.6, 0.5
+DIODE_M, K0 = 4, 28
+LEG_WA, LEG_WB = 0.75, 0.5
 TOP_WA, TOP_WB, TOP_M = 2, 2, 5
 LEG_Q, RL_L = 4, 58
 
@@ -621,37 +608,30 @@ if not TEST:
     M(N, "VCP", "VCN", "VSS", 2, 0.5, 2, pair=2)
     M(P, "VCP", "VCP", "VDD", 4, 0.5, 2, pair=2)
     align(N, P)
-    for n, p, mn, mp in (("vna", "vpa", 16, 16), ("s2.vn", "s2.vp", 32, 32), ("s3.vn", "s3.vp", 32, 32),
-                         ("vnb", "vpb", 16, 32)):
-        M(N, n, "VCN", "VSS", 2, 0.5, mn, pair=2); M(P, p, "VCP", "VDD", 4, 0.5, mp, pair=2); align(N, P)
+    for n, p in (("vna", "vpa"), ("s2.vn", "s2.vp"), ("s3.vn", "s3.vp"), ("vnb", "vpb")):
+        M(N, n, "VCN", "VSS", 2, 0.5, 16, pair=2); M(P, p, "VCP", "VDD", 4, 0.5, 16, pair=2); align(N, P)
     align(N, P, gap=0.1)
     x_starve_end = N.x
     tap_column(N, N.x); tap_column(P, P.x)
     N.x += 1.0; P.x += 1.0
     # the core, in ring order: the latch's outb gate (on n1), the reference's stack, the run pull-up, the
     # feedback's stack (its RING fingers' pad at its right end), stage 2, stage 3, the latch's gates on RING
-    # the reference's buffer (its data gates take refx), then the outb gate
-    place_gate(N, P, inv("REF", "refa", *LATCH_SIZES["xrbf1"]), raised=True)
-    place_gate(N, P, inv("refa", "refx", *LATCH_SIZES["xrbf2"]), raised=True)
     place_gate(N, P, inv("n1", "outb", *LATCH_SIZES["xiob"]), raised=True); align(N, P)
-    chain(N, 3.75, 0.2, 0.15, "vna", "refx", "xa", "smx", "n1", lvt=True, top=YTN, bar=True)
-    chain(P, 7.5, 0.2, 0.15, "vpa", "refx", "ya", "smbx", "n1", top=YTP, bar=True); align(N, P)
+    chain(N, 3.75, 0.2, 0.15, "vna", "REF", "xa", "smx", "n1", lvt=True, top=YTN, bar=True)
+    chain(P, 7.5, 0.2, 0.15, "vpa", "REF", "ya", "smbx", "n1", top=YTP, bar=True); align(N, P)
     M(P, "n1", "rune", "VDD", 1, 0.15, fold=2, top=YTP, se=SE); align(N, P)
-    # the feedback's stacks on the buffered feedback fbx: one pull-down, two pull-ups (yb, yc)
-    chain(N, 3.75, 0.2, 0.15, "vnb", "fbx", "xb", "smbr", "n1", lvt=True, top=YTN, bar=True)
-    chain(P, 7.5, 0.2, 0.15, "vpb", "fbx", "yb", "smx", "n1", top=YTP, bar=True)
-    chain(P, 7.5, 0.2, 0.15, "vpb", "fbx", "yc", "smx", "n1", top=YTP, bar=True); align(N, P)
+    chain(N, 3.75, 0.2, 0.15, "vnb", "RING", "xb", "smbr", "n1", lvt=True, top=YTN, bar=True)
+    chain(P, 7.5, 0.2, 0.15, "vpb", "RING", "yb", "smx", "n1", top=YTP, bar=True); align(N, P)
     x_n1_feed = N.x - 0.3
-    # the stages' pfets are l=0.15 against the nfets' 0.2: their strips wider (SE_P, SI_P), so that both
-    # halves keep one footprint (drain strips, input pad and ends at the same x)
-    M(N, "n2", "n1", "s2.vn", 7.5, 0.2, fold=4, top=YTN, se=SE); M(P, "n2", "n1", "s2.vp", 15, 0.15, fold=4, top=YTP, se=SE_P, si=SI_P)
+    # the stages' pfets are l=0.15 against the nfets' 0.2: their end strips 0.05 wider (SE_P), so that both
+    # halves keep one footprint (drain strip, input pad and ends at the same x)
+    M(N, "n2", "n1", "s2.vn", 5, 0.2, fold=2, top=YTN, se=SE); M(P, "n2", "n1", "s2.vp", 10, 0.15, fold=2, top=YTP, se=SE_P)
     align(N, P)
-    M(N, "RING", "n2", "s3.vn", 7.5, 0.2, fold=4, top=YTN, se=SE); M(P, "RING", "n2", "s3.vp", 15, 0.15, fold=4, top=YTP, se=SE_P, si=SI_P)
+    M(N, "RING", "n2", "s3.vn", 5, 0.2, fold=2, top=YTN, se=SE); M(P, "RING", "n2", "s3.vp", 10, 0.15, fold=2, top=YTP, se=SE_P)
     align(N, P)
     x_n2_feed = [s[0] for s in N.stubs if s[2] == "n2"][-1]
-    for gdevs in (inv("RING", "fba", *LATCH_SIZES["xfbf1"]), inv("RING", "ringb", *LATCH_SIZES["xifb"]),
-                  inv("RING", "t1", *LATCH_SIZES["xt1"]), oai21("refx", "to", "RING", "rb", *LATCH_SIZES["xr"], "xr."),
-                  inv("fba", "fbx", *LATCH_SIZES["xfbf2"])):
+    for gdevs in (inv("RING", "ringb", *LATCH_SIZES["xifb"]), inv("RING", "t1", *LATCH_SIZES["chain"]),
+                  oai21("REF", "to", "RING", "rb", *LATCH_SIZES["xr"], "xr.")):
         place_gate(N, P, gdevs, raised=True)
     align(N, P, gap=0.1)
     x_core_end = N.x
@@ -758,10 +738,8 @@ if not TEST:
     mid_extra = {"n1": [feed["a"]], "n2": [feed["b"]], "RING": []}
 
     # ---- heights: pack the row channels, then the ring channel between the rows
-    # the nets that run over the core's ring-node strips take the lowest tracks
-    CORE_PRIO = ("s2.vn", "s2.vp", "s3.vn", "s3.vp", "fbx", "refx")
-    topN = max(pack(N, CORE_PRIO) + TRACK_PITCH, N.top + 0.25)     # the ring channel's lowest track
-    topP = max(pack(P, CORE_PRIO) + TRACK_PITCH, P.top + 0.25)     # its highest, in the PMOS row's frame
+    topN = max(pack(N) + TRACK_PITCH, N.top + 0.25)     # the ring channel's lowest track
+    topP = max(pack(P) + TRACK_PITCH, P.top + 0.25)     # its highest, in the PMOS row's frame
     PLATE_NETS = ["m%d%s" % (b, nd) for b in range(5) for nd in "ab"]
     topS = pack(S, y0=YB + 0.4, skip=PLATE_NETS)
     yp0 = max(topS + 0.9, YB + S.wmax + 0.53 + 0.75)       # the plates' foot, beyond the switches' tracks
