@@ -7,7 +7,26 @@ the drawing of commit a647119 with main's generator in "The six band runs at com
 drawings' in "The drawn ring: the signed-off configuration". The table after that is the schematic's, from before
 that move.
 
-## The six band runs of the plant's span (this tree)
+## The six band runs of commit 8455de0 (the plant's span with the two-pole DAC)
+
+`signoff sim signoff/mdll.toml bands --corner C --at temp=T -j 1` at commit 8455de0 (the plant's generator and bias
+above with the DAC of docs/codestep.md, The DAC alone: one gate a tap, two-pole filter), all six started together
+beside three other simulations, drawn ring extracted, the other blocks their schematics:
+
+| corner | f_low MHz | f_high MHz | overlap % | span_margin % | f_b31_c16 MHz | span share % | lsb_q_n10 ps | top step % | CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt -40 | 472.35 | 1472.0 | 5.965 | 1.180 | 1416.0 | 8.14-11.89 | 43.70 | 5.66 | 827 |
+| tt 125 | 440.54 | 1347.4 | 6.411 | 1.776 | 1296.8 | 9.44-13.11 | 47.41 | 5.70 | 752 |
+| ss -40 | 298.19 | 1088.7 | 6.357 | 1.697 | 1039.3 | 9.02-13.45 | 45.89 | 7.03 | 596 |
+| ss 125 | 295.07 | 1042.0 | 6.614 | 2.068 | 1000.7 | 10.31-14.62 | 50.14 | 6.86 | 554 |
+| ff -40 | 718.06 | 1929.7 | 5.716 | 0.913 | 1861.3 | 7.51-11.11 | 30.12 | 4.58 | 1024 |
+| ff 125 | 632.11 | 1685.9 | 6.324 | 1.628 | 1629.0 | 8.77-12.20 | 36.15 | 4.82 | 899 |
+
+range_low, range_high and band_overlap are met at all six, every deck settled; band 31 at mid-scale (f_b31_c16)
+is at least 1000 MHz at ss at both temperatures (1000.7 MHz at 125 C: a 0.07 % margin); one LSB at the quantizer
+at N = 10 is 30.1-50.1 ps against the 30 ps target (signoff/pending, lsb_q_n10).
+
+## The six band runs of the plant's span (branch plant)
 
 Each row is one run of
 
@@ -564,3 +583,8 @@ that band31_mid_scale asks. On the drawn ring, extracted (every run of signoff/m
 of "The drawn ring: the signed-off configuration" above): 943.572 and 948.438 MHz at ss -40 and 125 C with the
 stages' pfets at l=0.2 (extraction B), 1052.21 and 1067.7 MHz with them at l=0.15 and the working tree's mux edits
 (extraction D): met there; 1815.42 MHz at ff -40 C (extraction E), the fastest, under the mid deck's 2 GHz bound.
+
+At commit 8455de0 (the six band runs of that commit, at the top of this page) band 31 at code 16 is 1039.3 and
+1000.7 MHz at ss -40 and 125 C on the drawn ring, extracted: met at both, with a margin of 0.07 % at 125 C; the
+item left signoff/pending with that run (after three recorded attempts, docs/attempts/band31_mid_scale-1.md to -3.md,
+it was met by the plant's generator of docs/attempts/lsb_q_n10-1.md).

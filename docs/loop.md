@@ -475,6 +475,32 @@ cycles (the 5 others within 7 ps of the flip). The same at N = 10 (`--at nsel=10
 final_code_mean 14.4266, preset_minus_final_code = 1.55; its EARLY differs from the derived one in 18 of 139 cycles
 (the loop's flip lies further from the quantizer's clock edge at N = 10: The time-step model, The measured plant).
 
+## The tt runs of commit 8455de0 (the plant's span, the two-pole DAC, the window watch)
+
+`signoff sim signoff/mdll.toml loop --corner tt --at nsel=N` for N = 8, 9, 10 at commit 8455de0 (the drawn ring
+extracted, the other blocks their schematics), the three started together at 11:20 UTC beside five to twelve
+other one-thread simulations; read from each run's printed figures and its loop_trace.txt:
+
+| N | lock_cycles | last-10 error | final code mean | preset - final | min_phase_pct | wall, CPU |
+|---|---|---|---|---|---|---|
+| 8 | 55 (at most 50) | locked | 8.23 | 0.75 | 42.09 | 19.4 min, 1155 s |
+| 9 | 63 (at most 50) | locked | 11.10 | 1.90 | not printed | 13.5 min, 751 s |
+| 10 | not locked | 28.52 ps | 15.05 | 1.95 | 41.60 | 21.5 min, 1226 s |
+
+What the traces show:
+- The acquisition: from the quarter-period start the injected cycle's error falls from +310..+400 ps to zero in
+  some 20 reference cycles (the code stepping down 2-4 from the preset), then a bang-bang swing of some 25-40
+  cycles about it, as in the runs of de206cc but with a third of their size at N = 8 and 9 (about +-20 ps).
+- At N = 10 the loop settles with the code on 15 for 16 cycles before standby, EARLY mostly 1, the injected cycle
+  -20 to -28 ps and each free cycle 2.7 ps long: the quantizer flips where the injected error is some -25 ps,
+  not at zero (the injection bench's flip, one injection from a free ring, has e = -4.4 ps at tt). Why the loop's
+  flip differs was not traced; one candidate is the ring's cycles after each injection, 7-8 ps longer than the
+  free ring's on the injection bench (docs/injection.md), which the bench's free ring before its one injection
+  does not have. The same offset makes the presets' lock code 1.9-2 codes above the loop's settled code at
+  N = 9 and 10.
+- Each run takes about twice the CPU time of the runs of de206cc (533-598 s at N = 8 and 10): the DAC's 32 tap
+  gates and its predecoder, and the generator's l = 0.5 copies, are more devices in every time step.
+
 ## The clean-clone CI run of 2016c78
 
 `CI=true bash .ci/run` on a fresh clone of commit 2016c78 (make test; 8 cores, empty HOME; the drawn ring's merged
