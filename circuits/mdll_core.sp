@@ -39,10 +39,7 @@ xbias VDD VSS EN vbn vbp mdll_bias
 xdac VDD VSS EN D0 D1 D2 D3 D4 vbp vctrl mdll_dac
 xring VDD VSS refi sel RUN EN vctrl vbn vbp B0 B1 B2 B3 B4 ring mdll_ring
 xcount VDD VSS ring RSTB N0 N1 INJ sel DIV mdll_count
-* the quantizer's data through a kit resistor (res_high_po w=0.35 l=3, about 8.5 ps with the flop's D gates on a
-* 270 ps RING edge): moves the loop's bang-bang flip later on the reference side
-xqr ring ringq VSS sky130_fd_pr__res_high_po w=0.35 l=3
-xtspc VDD VSS refi ringq EARLY mdll_tspc
+xtspc VDD VSS refi ring EARLY mdll_tspc
 xbuf VDD VSS ring CKOUT mdll_buf
 * the window-hit sample: SEL at the buffered reference's rising edge
 xhit VDD VSS refi sel HIT mdll_tspc
