@@ -174,6 +174,24 @@ across the carry at tt (16.5 and 14.0 mV with the five-level tree), the period 0
 the carry's ring 63 % (4.80-4.86 cycles) is that of a one-LSB step. At ss VCTRL moves 0.02 mV the wrong way at most across the carry (16.0 and 15.8 mV before), the period 0.000-0.002 ps (5.6 and 4.5 ps), the carry's 63 % at 6.62-6.72 cycles (13.6-13.8); at ff 0.16 mV (14.6 and 13.6 mV), 0.000 ps (2.0 and 1.65 ps), 3.63-3.69 cycles (6.54-6.80). The old dip's cause is in
 docs/failures/dac-major-carry-dip.md.
 
+## The merged plant at tt (commit 8455de0)
+
+`signoff sim signoff/mdll.toml codestep --corner tt --at nsel=10` at commit 8455de0 (the plant's generator of
+docs/attempts/lsb_q_n10-1.md, its bias, and the two-pole DAC above; the drawn ring extracted, the bench's own preset
+search: band 25, lock code between 16 and 17), one ngspice thread beside six to ten other simulations, 1681 CPU s:
+
+| step | VCTRL 63 % (ns) | generator, ring 63 % - VCTRL 63 % (ns) | code to ring 63 % (cycles) | whole loop (cycles) | VCTRL the wrong way (mV) |
+|---|---|---|---|---|---|
+| one LSB up | 21.15 | 8.45 | 2.96 | 3.96 | 0.098 |
+| one LSB down | 22.00 | 8.77 | 3.08 | 4.08 | 0.0003 |
+| 15/16 carry up | 20.80 | 8.74 | 2.95 | 3.95 | 0.105 |
+| 15/16 carry down | 21.88 | 8.80 | 3.07 | 4.07 | 0.00003 |
+
+The whole loop's delay from a sample to the ring's 63 % is 3.95-4.08 reference cycles at tt: the target of at most
+5 is met on the merged plant (the generator's share 8.4-8.8 ns against 24.1-24.9 ns on the old generator; the
+estimate of The merged estimate above, 4.65-4.77 cycles with an 8 ns pole, was pessimistic by about 0.7 cycle).
+Not run on the merged plant: ss and ff.
+
 ## Runs
 
 All on the drawn ring's merged extraction (build/extracted/mdll_ring.merged.spice, made by `make extracted` from the
