@@ -285,6 +285,10 @@ def dac_deck(corner, ports):
     if [(DAC_STEP_FROM >> i) & 1 for i in (0, 1, 2, 4)] != [(DAC_STEP_TO >> i) & 1 for i in (0, 1, 2, 4)]:
         raise mb.BenchError("the DAC step must change D3 alone")
     lines += core_instance(ports) + mb.logic_loads() + mb.serializer_load()
+    # the operating points below are op analyses, which take no .ic: the same stopped state as a .nodeset, so that
+    # Newton starts there (at ff on the plant of commit 8455de0, 16 of the 32 codes otherwise fell back to the
+    # pseudo-transient, whose ends are not settled levels; with it all 32 converge directly)
+    lines.append(mb.stopped_state(vdd, mb.ring_flat(corner.netlist)).replace(".ic ", ".nodeset ", 1))
     control = [".control", "set num_threads=1", mb.OP_CONTROL, "set wr_singlescale", "set wr_vecnames",
                "option numdgt=9"]
     for code in range(32):
