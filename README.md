@@ -49,18 +49,23 @@ reference edge later, not two (docs/logic.md, docs/codestep.md); in that run the
 (44 reference cycles; det_jitter 10.7 ps there) and at ff, N = 8 and 10 (55 and 63 cycles, over the 50 of
 lock_corners), but not at tt (the largest injected-cycle error over the last 10 cycles before standby 26.0, 29.8 and
 72.5 ps at N = 8, 9, 10) nor at ss, N = 8 (docs/loop.md, The clean-clone CI run of 2016c78).
-Not met yet, with the reasons in signoff/pending: the transistor loop does not lock within 50 reference cycles at
-every corner, so the rows read after lock are unmeasured there. What it lacks, measured on the drawn ring's extraction: the injection
-is not a phase reset (the phase map's slope at the quantizer's flip, 1 - de/dx, is -0.995 to -0.635 at tt, and
-references are injected cleanly only from -0.095 T: docs/injection.md; what-ifs that meet it at tt cost the ring
-its top speed at ss: docs/attempts/injection_phase_reset-1.md); one DAC LSB is 37.6-137 ps at the quantizer at
-N = 10 (the band bench's lsb_q_n10_ps; docs/bands.md); the loop's delay from a sample to the ring's 63 % is 6.2-6.3
-reference cycles at tt (the code-step bench, docs/codestep.md). The time-step model, given the measured injection
-map, DAC pole, generator lag and top-bit kick, replays the transistor runs at tt, N = 8 and 10 (first zero crossing
-and first overshoot within 5 %; the alternation at N = 10 missed: docs/model.md), and shows what lock needs: an LSB
-of some 27-31 ps at the quantizer and the generator's lag out of the loop, together. Also not met: min_phase; the
-model's wake at ss and its jitter estimate (the generator's V-to-I diodes' flicker); band 31 at DAC code 16 at
-1000 MHz at ss (bands.f_b31_c16_mhz, docs/attempts/band31_mid_scale-1.md to -3.md); CI's time. The
+Since that run (the one-bench runs below, drawn ring extracted, each naming its commit; not yet a clean-clone CI
+run, whose table below they do not replace): the plant's current generator (V-to-I nfets at l = 0.5, its na pole
+1.7-6.5 ns) and bias make the DAC's span a fixed share of the band, and the DAC has one gate a tap behind a
+deglitched predecoder and a two-pole filter. At commit 8455de0 (and 3c819f1, the same circuits and
+benches, for the loop at ss and ff and the model at ss): the band rows met at all six band runs (overlap at
+least 5.72 %), band 31 at DAC code 16 at least 1000 MHz at ss (1039.3 and 1000.7 MHz: band31_mid_scale met), one DAC
+LSB at the quantizer 30.1-50.1 ps at N = 10 (target 30, docs/bands.md); the loop's delay from a sample to the
+ring's 63 % 3.95-4.08 reference cycles at tt (target 5: met, docs/codestep.md); the transistor loop locks at tt,
+N = 8 and 9 in 55 and 63 cycles, not at N = 10 (28.5 ps), and at ss, N = 10 and ff, N = 8 and 10 in 53, 42 and 41
+cycles (docs/loop.md); min_phase at least 40 % at tt and ss, 35.6 and 38.3 % at ff. The logic's window watch
+(rtl/mdll_winwatch.sv, the core's HIT sample) restarts a ring whose window has lost the reference (docs/logic.md);
+with it the model's wake at ss is 0.508 us (at most 1; `signoff sim signoff/mdll.toml model --corner ss`, commit
+3c819f1). The model bench measures its own plant (the injection's e(x), the DAC pole, the generator's lag) and
+prints its design study on it (docs/model.md). Not met yet, with the reasons in signoff/pending: the loop within 50
+cycles at every run and the rows read after lock; the injection as a phase reset (injection_phase_reset: four
+recorded attempts; the buffered-mux variant that meets it at tt and ss costs the band rows); one LSB at 30 ps
+(lsb_q_n10); the model's jitter estimate; the replay's alternation at N = 8; CI's time. The
 logic goes through the stock OpenROAD flow (flow/run.sh, sky130hd, slow and fast corners on the platform's one
 nominal RC corner, 5% derate; docs/flow.md). The stretch rows duty (48-52 % on three sigma of 20 mismatch samples)
 and standby_power are missed (docs/duty.md).
