@@ -188,6 +188,12 @@ Cut since the run of 05d82a5, each measured on one bench at one corner against t
 
 In short, newest first (each run is described below); every one before 2016c78 is over the 3600 s this project
 holds itself to (signoff/pending, ci_time: docs/attempts/ci_time-1.md to -3.md):
+- 3ed8e71 (the plant's span, the two-pole DAC, the window watch, the model's measured plant): a clean-clone run
+  (`CI=true bash .ci/run` in a fresh clone) was started at 12:42 UTC and stopped some 20 minutes in, unfinished,
+  when the shell that had started it was restarted: no verdict and no time. Its loop, agreement and model runs
+  had started; none had ended. On this tree each loop run takes some 1.6-2 times the CPU of 2016c78's (709-1226 CPU
+  s at tt against 533-748: the DAC's 32 tap gates and predecoder and the generator's devices, docs/loop.md), so its
+  time is expected above 2016c78's; not measured.
 - daa0e6f (2016c78's code, docs and pending reasons since): **1819 s**, green, on the idle machine (the IP's
   `signoff run` 1781 s; 12,603 CPU s in its 21 command runs; every run ended by 1761 s, 27 % of its budget); every
   figure of the loop, band and model runs the same to the digit as 2016c78's; verdicts OPEN and PASS, faults
