@@ -286,9 +286,14 @@ def dac_deck(corner, ports):
         raise mb.BenchError("the DAC step must change D3 alone")
     lines += core_instance(ports) + mb.logic_loads() + mb.serializer_load()
     # the operating points below are op analyses, which take no .ic: the same stopped state as a .nodeset, so that
-    # Newton starts there (at ff on the plant of commit 8455de0, 16 of the 32 codes otherwise fell back to the
-    # pseudo-transient, whose ends are not settled levels; with it all 32 converge directly)
+    # Newton starts there, and a 1 GOhm shunt on every node (ngspice's rshunt) for gmin stepping: at ff, -40 C on
+    # the plant of commit 8455de0, 16 of the 32 codes otherwise fell back to the pseudo-transient, whose ends are
+    # not settled levels (the .nodeset alone still left some under signoff's ngspice settings); with both, gmin
+    # stepping converged at every code of a standalone run of the deck. The shunt draws under 1 nA from VCTRL
+    # (14 kOhm filter resistor: some 10 uV) and, in standby, discharges the isolated filter capacitor with a time
+    # constant of some 0.5 ms, 0.2 % over the deck's 1 us of standby.
     lines.append(mb.stopped_state(vdd, mb.ring_flat(corner.netlist)).replace(".ic ", ".nodeset ", 1))
+    lines.append(".option rshunt=1e9")
     control = [".control", "set num_threads=1", mb.OP_CONTROL, "set wr_singlescale", "set wr_vecnames",
                "option numdgt=9"]
     for code in range(32):
