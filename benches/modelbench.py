@@ -291,7 +291,7 @@ def dac_deck(corner, ports):
     # not settled levels (the .nodeset alone still left some under signoff's ngspice settings); with both, gmin
     # stepping converged at every code of a standalone run of the deck. The shunt draws under 1 nA from VCTRL
     # (14 kOhm filter resistor: some 10 uV) and, in standby, discharges the isolated filter capacitor with a time
-    # constant of some 0.5 ms, 0.2 % over the deck's 1 us of standby.
+    # constant of about a millisecond (some 1.2 pF), 0.1 % over the deck's 1 us of standby.
     lines.append(mb.stopped_state(vdd, mb.ring_flat(corner.netlist)).replace(".ic ", ".nodeset ", 1))
     lines.append(".option rshunt=1e9")
     control = [".control", "set num_threads=1", mb.OP_CONTROL, "set wr_singlescale", "set wr_vecnames",
