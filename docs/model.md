@@ -863,3 +863,19 @@ What the run shows:
   hand to the 39 ns of the model bench's earlier run (not a figure: the parameter is not this run's): locked
   at 5.90 us, kick code step +3, peak +82.9 ps two cycles after the kick, 1/e settling 4.74 cycles, the
   15 ps criterion never met again for good (the integrator's answer swings the error to -26 ps 15 cycles on).
+
+## The model bench on the merged plant (commits 3c819f1 and 3ed8e71)
+
+`signoff sim signoff/mdll.toml model --corner C` on the plant's generator and bias and the two-pole DAC (drawn ring
+extracted, the other blocks their schematics), one run a corner beside other simulations:
+- ss (commit 3c819f1): cold_start 10.3 us, wake 0.508 us (at most 1: met; 1.468 us in the clean-clone CI run of
+  2016c78); the measured plant: the sweep's flip -3.30 ps with e +5.53 ps, the capture's early edge at -3.9 % of T,
+  the DAC pole 27 ns, the generator 6 ns after 6.5 ns, the carry's kick 0.70 mV; cold_start_measured_us 11.06,
+  wake_measured_us 0.688; the design study: the logic's reset values lock 8, 8 and 0 of 8 fixed-seed starts at
+  N = 8, 9, 10 (worst last-10 errors 9.7, 8.5, 13.4 ps), the chosen candidate 24 of 24.
+- tt (commit 3ed8e71): cold_start 10.92 us, wake 0.457 us, jitter 12.90 ps (at most 8; 21.62 ps before); the
+  measured plant's figures are not printed: the sweep's point at x = -115.6 ps, outside the capture, gave e = +27.8 ps
+  and the table's e does not increase with x there (the bench refuses such a table).
+- ff (commit 3ed8e71): the DAC deck's operating points fell back to the pseudo-transient at 16 of 32 codes and the
+  bench stopped; the deck now starts from the stopped state (.nodeset) with a 1 GOhm node shunt (benches/modelbench.py,
+  dac_deck).
