@@ -879,3 +879,6 @@ extracted, the other blocks their schematics), one run a corner beside other sim
 - ff (commit 3ed8e71): the DAC deck's operating points fell back to the pseudo-transient at 16 of 32 codes and the
   bench stopped; the deck now starts from the stopped state (.nodeset) with a 1 GOhm node shunt (benches/modelbench.py,
   dac_deck).
+  With it (commit 6272d9f, the same circuits): every code converged by gmin stepping, cold_start 10.01 us,
+  wake 0.437 us (both met); the design study's choice locks 0 of 24 starts on the ff measured plant (worst last-10
+  error 38.2 ps).
