@@ -36,6 +36,7 @@ import numpy as np
 import mdllbench as mb
 from mdllbench import measure
 import codestep
+import dacfilter
 
 T_STEP = 20e-9              # the code sources switch here
 SOURCE_EDGE = 50e-12        # the sources' edges, before the kit buffers
@@ -145,11 +146,9 @@ def dc_levels(corner, codes, load):
 
 
 def peak_to_peak(times, values, t_from):
-    times, values = np.asarray(times, float), np.asarray(values, float)
-    inside = times >= t_from
-    if np.count_nonzero(inside) < 10:
-        raise measure.MeasureError(f"fewer than ten samples after {t_from * 1e9:.1f} ns")
-    return float(values[inside].max() - values[inside].min())
+    """Peak to peak of values from t_from to the record's end: the DAC-filter bench's ripple_pp (fails with fewer
+    than ten samples there)."""
+    return dacfilter.ripple_pp(times, values, t_from, math.inf)
 
 
 def run(corner, name, events, t_stop, load):
