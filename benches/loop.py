@@ -1024,10 +1024,6 @@ def dj_pacer_decision(corner, n, t_first, t_check, dj_from, t_sb):
 def main(corner=None):
     corner = corner or mb.Corner.from_environment()
     n = nsel_from_environment(corner)
-    if corner.params.get("lost"):
-        # the lost-window case (benches/realign.py): the reference starts outside the select window
-        import realign
-        return realign.main(corner, n)
     target = n * mb.F_REF
     t_nom = 1 / target
     folder = corner.folder

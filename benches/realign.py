@@ -1,8 +1,9 @@
 """The lost-window case of the loop bench: the reference starts outside the select window, and the logic's window
 watch must bring the window back onto it (rtl/mdll_ctrl.sv, RE_INJOFF and RE_STOP; mdll_core's HIT flop).
 
-Run: signoff sim signoff/mdll.toml loop --corner tt --at nsel=10 --at lost=1 [--at lost_ring=K] [--at band=B --at code=C]
-(benches/loop.py hands the run to main() here when the parameter lost is set; lost_ring the reference's extra move
+Run: signoff sim signoff/mdll.toml realign --corner tt --at nsel=10 [--at lost_ring=K] [--at band=B --at code=C]
+(its own bench in signoff/mdll.toml; the runs recorded in docs/ were made as `loop ... --at lost=1`, when the loop
+bench handed the run here; lost_ring the reference's extra move
 in nominal ring periods, LOST_RING_CYCLES = 3 unless given, negative for a reference edge before the window opens;
 band and code give the presets, which the loop bench's own search finds otherwise).
 
@@ -30,6 +31,8 @@ window by the run's end). The edges within EDGE_TAIL of the record's end are lef
 """
 
 from __future__ import annotations
+
+import sys
 
 import numpy as np
 
@@ -157,3 +160,12 @@ def figures(corner, n, wave, t_nom, half, t_stop):
     mb.emit("realign_steps_per_cycle_min", least, "time points a ring cycle, least, from the first injection")
     if least < loop.STEP_RULE:
         raise mb.BenchError(f"{least} time points in a ring cycle, fewer than {loop.STEP_RULE}")
+
+
+if __name__ == "__main__":
+    try:
+        corner = mb.Corner.from_environment()
+        main(corner, loop.nsel_from_environment(corner))
+    except (mb.BenchError, measure.MeasureError) as error:
+        print(f"realign bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

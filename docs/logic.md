@@ -184,7 +184,7 @@ after WAKE (189 with main's RTL). So the watch also brings the model's wake at s
 signoff; the wake row's pending figure, 1.468 us, is the CI run's). The cold starts and the tt and ff wakes are main's
 to the cycle.
 
-**In transistors** (benches/realign.py: `signoff sim signoff/mdll.toml loop --corner tt --at nsel=10 --at lost=1`,
+**In transistors** (benches/realign.py, now its own bench, `signoff sim signoff/mdll.toml realign --corner tt --at nsel=10`; the runs below were made when the loop bench handed the case to it: `signoff sim signoff/mdll.toml loop --corner tt --at nsel=10 --at lost=1`,
 the loop bench's deck, every block in transistors, the drawn ring's extraction, the logic co-simulated through
 d_cosim; the loop bench's own presets and phase probe, then the reference moved LOST_RING_CYCLES = 3 ring periods
 further than the loop bench's, so that the first injected reference edge comes 3.25 ring periods after the free
