@@ -113,19 +113,24 @@ layout-check: extracted
 
 # Both configurations run at once, each whole, each with its own log: the drawn ring's (DRC, extraction and six
 # short runs) beside the IP's, so that it adds little to CI's time, with -j 2 (its six ring runs at once, 0.64 GB
-# each, left too little memory free beside the IP's runs: docs/ci.md). The IP's run gets SIGNOFF_JOBS = three times
-# the cores: signoff starts that many of its specification runs at once, in the order of the locked limits' rows
-# (the six band runs, the seven loop runs, the three model runs, the three agreement runs, then the duty samples,
-# the logic bench and the flow), so every long chain (band, loop, model and agreement runs) starts at once and the
-# short runs fill the cores as they free; every process has the same priority and no bench reads the machine's
-# load (docs/ci.md, How the work is scheduled). Every run is simulated alone, one ngspice thread each: the
+# each, left too little memory free beside the IP's runs: docs/ci.md). The IP's run gets SIGNOFF_JOBS
+# (scripts/signoff_jobs.py): three times the cores, or fewer where the machine's memory (MemTotal, a capacity, not a
+# load) holds fewer runs of 1.6 GB (a band run's two decks): 13 on this machine's 8 cores and 24 GB, where 24 runs
+# at once thrashed (docs/failures/ci-memory-jobs.md). signoff starts that many of its specification runs at once, in
+# the order of the locked limits' rows (the six band runs, the seven loop runs, the three model runs, the three
+# agreement runs, then the duty samples, the logic bench and the flow), and the short runs fill the places as they
+# free; every process has the same priority and no bench reads the machine's load (docs/ci.md, How the work is
+# scheduled). Every run is simulated alone, one ngspice thread each: the
 # parallelism changes only the wall time, never a figure.
 # The report is printed whatever the verdicts: the IP's log as it runs, then the drawn ring's log, both verdict
 # lines and signoff/pending; only then does the recipe exit, non-zero unless each verdict is SIGNOFF PASS or
 # SIGNOFF OPEN (a missing or empty log is neither).
-# (the cores this process may run on, as signoff itself counts them: nproc would read OMP_NUM_THREADS, set to 1 above)
-SIGNOFF_JOBS ?= $(shell $(PYTHON) -c "import os; print(3 * len(os.sched_getaffinity(0)))")
+# (the cores this process may run on, as signoff itself counts them: nproc would read OMP_NUM_THREADS, set to 1
+# above; an unreadable MemTotal leaves SIGNOFF_JOBS empty, and the recipe then fails before any run)
+SIGNOFF_JOBS ?= $(shell $(PYTHON) scripts/signoff_jobs.py)
 signoff: cosim layout extracted
+	test -n "$(SIGNOFF_JOBS)" || { echo "SIGNOFF_JOBS is empty: scripts/signoff_jobs.py could not read the machine"; exit 1; }
+	echo "SIGNOFF_JOBS = $(SIGNOFF_JOBS) (scripts/signoff_jobs.py)"
 	mkdir -p build
 	rm -f build/signoff_mdll.log build/signoff_ring.log
 	start=$$(date +%s)

@@ -17,16 +17,18 @@ The clean-clone runs on record, their wall times and where the time went: the se
   `-j 2` (two ring runs at a time: six at once, 0.64 GB each, left 0.35 GB of the machine's memory free at the
   start of the run of a1f53d3), and is waited for at the end. Each prints into its own log (build/signoff_ring.log
   is printed when it is done).
-- **SIGNOFF_JOBS = 3 x the cores** for the IP's run (24 on 8 cores). signoff starts that many of its 41
-  specification runs at once, in the order of the locked limits' rows: the 6 band runs, the 7 loop runs, the 3 model
-  runs, the 3 agreement runs, then the 20 duty samples, the logic bench and the flow. The order is the locked file's
-  and cannot be changed here, so SIGNOFF_JOBS is what decides which runs start at once: at 24 every long chain (the
-  band, loop, model and agreement runs, 19 runs) starts at the first second and five duty samples beside them; the
-  short runs take the places the first finished runs free (the flow, the 41st, starts once 17 runs have ended, the
-  duty samples some ten minutes in). At -j 8 the six band runs and two loop runs would start first, the other five
-  loop runs only as band runs end, and the flow last of all; -j 8 was not run as a whole CI (each session runs one
-  whole CI, and the comparison would take two on the same commit), so the choice rests on that order, not on a
-  measurement of both.
+- **SIGNOFF_JOBS: three times the cores, or what the memory holds** (scripts/signoff_jobs.py): the smaller of
+  3 x the cores and (MemTotal - 2.3 GB) / 1.6 GB, 1.6 GB being a band run's two decks side by side (0.80 GB each at
+  the operating point on this tree) and 2.3 GB the drawn ring's run beside and the benches' Python: 13 on this
+  machine's 8 cores and 24 GB. Until this tree it was 3 x the cores (24), chosen when a deck took 0.3-0.4 GB; with
+  the DAC's decoder in every core deck (some 440 transistors, about 1 MB of model cards each) 24 runs were 35
+  ngspice of 0.62-0.78 GB, and the clean-clone run of c7075bf thrashed and was stopped after 65 minutes
+  (docs/failures/ci-memory-jobs.md). signoff starts SIGNOFF_JOBS of its 41 specification runs at once, in the
+  order of the locked limits' rows: the 6 band runs, the 7 loop runs, the 3 model runs, the 3 agreement runs, then
+  the 20 duty samples, the logic bench and the flow. The order is the locked file's and cannot be changed here: at
+  13 the six band runs and the seven loop runs start at the first second, and the model and agreement runs take the
+  places of the band runs as they end; the short runs fill the places the long ones free. MemTotal is a capacity,
+  not a load: the schedule is the same from run to run on one machine.
 - **One priority for every process, no choice from the load.** Every bench and every ngspice runs at the same
   priority, and no bench chooses a parallelism, an order or a span from the machine's load (tests/test_schedule.py
   holds both): the model bench runs its block simulations BLOCK_JOBS = 2 at a time always (until commit 106261b it
@@ -44,7 +46,9 @@ The clean-clone runs on record, their wall times and where the time went: the se
   the three model runs (1313 s in the run of 05d82a5, 2594 s in that of 9b22ffd).
 - **Memory.** A deck keeps only the vectors it writes (`save` before its transient): ngspice keeps every node and
   branch of the core otherwise, some 0.8 GB for a band deck and 2.2 GB for the loop's main run by the end, and some
-  40 ngspice at once would not fit in the machine's 24 GB. With `save`, a band deck peaks at 0.41 GB (tt -40 C).
+  40 ngspice at once would not fit in the machine's 24 GB. With `save`, a band deck peaked at 0.41 GB (tt -40 C)
+  before the DAC's decoder; on this tree it is 0.80 GB at its operating point, most of it the kit's model cards, one
+  copy a transistor instance (docs/failures/ci-memory-jobs.md), so `save` no longer bounds a deck: SIGNOFF_JOBS does.
 - **Budgets.** Every run shares the cores with some 25 others until near the end of the check, so each bench's
   `minutes` in signoff/mdll.toml is 110 for the band, loop, agreement and model benches and the flow (until commit
   0f0d94d: 90, 100, 90, 90 and 60), and a deck's own time-out in the benches (mdllbench.DECK_MINUTES) is 110, never
