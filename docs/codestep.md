@@ -190,7 +190,29 @@ search: band 25, lock code between 16 and 17), one ngspice thread beside six to 
 The whole loop's delay from a sample to the ring's 63 % is 3.95-4.08 reference cycles at tt: the target of at most
 5 is met on the merged plant (the generator's share 8.4-8.8 ns against 24.1-24.9 ns on the old generator; the
 estimate of The merged estimate above, 4.65-4.77 cycles with an 8 ns pole, was pessimistic by about 0.7 cycle).
-Not run on the merged plant: ss and ff.
+
+## The merged plant at ss and ff (commit c7075bf)
+
+`signoff sim signoff/mdll.toml codestep --corner C --at nsel=10 --out build/signoff/codestep_C` at commit c7075bf
+(the circuits of 8455de0 above; drawn ring extracted, the bench's own preset search), ss and ff started together at
+16:17 UTC on 22 December beside four one-thread loop runs and, from 16:37, the clean-clone CI run of 3cb9dea:
+
+| corner | presets | step | VCTRL 63 % (ns) | generator (ns) | code to ring 63 % (cycles) | whole loop (cycles) | VCTRL the wrong way (mV) |
+|---|---|---|---|---|---|---|---|
+| ss | band 31, lock code 15.49 | one LSB up | 27.18 | 11.65 | 3.88 | 4.88 | 0.076 |
+| ss | | one LSB down | 29.01 | 15.01 | 4.40 | 5.40 | 0.0004 |
+| ss | | 15/16 carry up | 27.31 | 12.59 | 3.99 | 4.99 | 0.080 |
+| ss | | 15/16 carry down | 29.56 | 15.63 | 4.52 | 5.52 | 0.0001 |
+| ff | band 13, lock code 16.64 | one LSB up | 16.06 | 6.10 | 2.22 | 3.22 | 0.120 |
+| ff | | one LSB down | 16.33 | 6.06 | 2.24 | 3.24 | 0.0003 |
+| ff | | 15/16 carry up | 15.82 | 5.44 | 2.13 | 3.13 | 0.139 |
+| ff | | 15/16 carry down | 16.19 | 5.79 | 2.20 | 3.20 | 0 |
+
+The whole loop's delay on the merged plant: 3.13-3.24 reference cycles at ff, 3.95-4.08 at tt, 4.88-5.52 at ss
+(the target of at most 5 is tt's; on the old generator ss took 7.59-7.72 and ff 4.58-4.69, commit 4c80a0b). At ss
+the down steps are the slow ones (the generator's share 15.0-15.6 ns against 11.7-12.6 up). VCTRL moves the wrong way
+by 0.14 mV at most at the carry, at every corner. Wall time: 38 minutes at ss (2294 CPU s) and 43 at ff (2633 CPU s),
+beside the other simulations named above.
 
 ## Runs
 

@@ -37,10 +37,30 @@ At N = 10 the loop now locks: after the acquisition (the injected cycle from +31
 bang-bang swing runs between -29 and +7 ps over some 40 cycles and ends within 5 ps, the code on 15-16. The lock
 still comes later than 50 cycles at every N, and at N = 8 later than on 8455de0.
 
+## The other corners
+
+The same change (branch qoff, commit 539b758) at ss and ff, `signoff sim signoff/mdll.toml loop --corner C --at
+nsel=N --out build/signoff/loop_C_nN`, the four started together at 16:11 UTC on 22 December beside two one-thread
+code-step runs, drawn ring extracted, the other blocks their schematics; against main's circuits (commit 3c819f1,
+the same circuits as 8455de0 and c7075bf; docs/loop.md):
+
+| run | lock_cycles (at most 50) | main | last-10-cycle error | min_phase_pct | refloss_cycles | holdover_pct | preset - final code | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| ss, N = 8 | not locked | not locked (15.62 ps) | 24.00 ps | 40.73 | 3.731 | 0.680 | 0.20 | 1152 |
+| ss, N = 10 | not locked | 53 | 20.15 ps | 40.71 | 3.700 | 0.275 | 0.15 | 1339 |
+| ff, N = 8 | not locked | 42 | 17.12 ps | 34.77 | 3.692 | 0.281 | 1.40 | 1381 |
+| ff, N = 10 | 56 | 41 | | 37.85 | 3.679 | 0.656 | 0.85 | 1703 |
+
+Read from the ss, N = 10 run's loop_trace.txt: the quantizer now flips where the injected cycle's error is +15 to
++20 ps (early from 765 ns on with the error at +16.4 to +20.7 ps, the code on 16), against about -25 to +5 ps at tt:
+the resistor's delay, some 8.5 ps at tt, is larger at ss, and the flip it moves moves with it, so the loop settles
+outside the 15 ps of lock_cycles. A fixed delay in the quantizer's data cannot centre the flip at every corner; what
+sets the flip's offset is the injection (the phase map's slope, injection_phase_reset), not the sampler's timing.
+
 ## Outcome
 
-Not taken in this landing: it was run at tt only, and every loop row at ss and ff (min_phase near its 40 % at
-several runs, lock_corners, relock) and the injection bench's flip would change with it, none of which was run. The
-lock time is the slow bang-bang swing of some 40 cycles after the acquisition, which a moved flip does not shorten;
-next: the swing's size and period from the loop's gain and delay on the merged plant (the code-step bench's 3.95-4.08
-cycles at tt, docs/codestep.md) with this flip, in the model first.
+Not taken: it locks at tt, N = 8, 9 and 10 (62, 54 and 59 cycles, none within 50), but loses the lock that main has
+at ss, N = 10 (53 cycles) and at ff, N = 8 and 10 (42 and 41), and its min_phase at ff, N = 8 is lower (34.77 against
+35.60 %). The lock time is the slow bang-bang swing of some 40 cycles after the acquisition, which a moved flip
+does not shorten; the injection's phase map is what moves the flip and makes the swing (docs/injection.md), so the
+next attempt is the injection's (injection_phase_reset), not a delay.
