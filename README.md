@@ -227,7 +227,7 @@ Faults (signoff/mdll.toml and signoff/ring.toml, each a slip a designer could ma
 | fault | the slip | the check that must catch it |
 |---|---|---|
 | watchdog_tight_ignored | the watchdog waits for four empty DIV periods in the loop's states too, as in the band search (logic) | logic_failures (the logic bench: reference_loss_high_n10 and _low_n10 fail with it, none on the clean logic) |
-| band_bit4_weight | the band bank's bit 4 drawn with bit 3's number of units, in the schematic and the layout alike (circuit; LVS still matches) | the band-bank bench (benches/bank.py, seconds) on the drawn ring's extraction: bit 4's switched capacitance 7.84 units against 16 at tt |
+| band_bit4_weight | the band bank's bit 4 drawn with bit 3's number of units, in the schematic and the layout alike (circuit; LVS still matches) | the band-bank bench (benches/bank.py, seconds) on the drawn ring's extraction: bit 4's switched capacitance 7.85 units against 16 at tt |
 | dac_filter_cap_small | the DAC's filter capacitor a hundredth of its area, a misplaced decimal point (circuit) | the DAC-filter bench (benches/dacfilter.py, seconds): the filter's time constant 7.97 ns against its 20 ns bound; cold_start misses with it too (the model, on the DAC's measured filter) |
 | ring_layout_tap_missing (signoff/ring.toml) | the n-tap strip under the ring's PMOS sections not drawn (layout) | drc (Magic's n-well tap and latch-up rules) |
 

@@ -558,7 +558,12 @@ on 036cd14's drawing). The fastest band keeps its speed: ring_high 1010.2 and 10
 (`signoff sim signoff/ring.toml ring --corner ss -j 1 --out build/signoff/h1_ring_ss`, 1 min 43 s; 1010.5 and
 1046.2 with equal units, docs/layout.md).
 Not run with the change: the band bench (its overlap row) on the drawn ring. The planted fault band_bit4_weight
-(bit 4 drawn with 8 units) reads bit 4 at 7.84 units on n1 at tt (51.0 % off).
+(bit 4 drawn with 8 units) reads bit 4 at 7.84 units on n1 at tt (51.0 % off). On the plant of commit 8455de0 its
+2 x 4 plate moved the generator's tracks and the layout script refused the patched drawing ("track s2.vn crosses
+n1's strip"), so the fault's build failed and CI's faults part with it (the clean-clone CI run of 3cb9dea); the
+patch now draws bit 4 as a 4 x 2 plate (its columns kept), and the band-bank bench on the patched copy reads bit 4
+at 7.85 units on na against 16 (50.9 % off; `signoff sim signoff/mdll.toml bank --corner tt` after `make -B layout
+extracted`, 14 s), LVS matching.
 
 Earlier drawings (the bench without its .nodeset): bit 4 at 21.7 units on n1 on the drawing of commit cf5610c,
 18.4 on that of commit 308a6d9 (its figures within 0.2 % of 036cd14's). A first deck with the ring enabled and the
