@@ -39,41 +39,33 @@ within the bank bench's 10 % (bits 0 and 1 on larger MIM units for their fixed b
 the stages' pfets at the minimum length and the mux's select latch sized for its drawn wiring, so that the
 reference at the window's centre is injected cleanly again (-0.095 T to +0.51 T at tt, 4.4 ps short at the
 quantizer's flip: docs/injection.md).
-In the clean-clone CI run of 2016c78 (the table below), met: the band rows (range_low, range_high, band_overlap) at
-all six band runs, the band bench's operating point being its transient's own since commit 526575b, with the ring's
-stopped state held by its .ic (a separate `op` had solved the stopped ring free and fallen to the pseudo-transient at
-ff -40 C: docs/failures/bands-op-mid-ff.md); the reference-loss flag and the holdover in the loop bench; the model's
-cold start; the logic bench's cases, its case count and its reset test (docs/logic.md); the flow's rows. Since
-commit 4a65497 the delta-sigma modulator acts on the integrator's next value, so a sample moves the DAC code one
-reference edge later, not two (docs/logic.md, docs/codestep.md); in that run the transistor loop locked at ss, N = 10
-(44 reference cycles; det_jitter 10.7 ps there) and at ff, N = 8 and 10 (55 and 63 cycles, over the 50 of
-lock_corners), but not at tt (the largest injected-cycle error over the last 10 cycles before standby 26.0, 29.8 and
-72.5 ps at N = 8, 9, 10) nor at ss, N = 8 (docs/loop.md, The clean-clone CI run of 2016c78).
-Since that run (the one-bench runs below, drawn ring extracted, each naming its commit; not yet a clean-clone CI
-run, whose table below they do not replace): the plant's current generator (V-to-I nfets at l = 0.5, its na pole
-1.7-6.5 ns) and bias make the DAC's span a fixed share of the band, and the DAC has one gate a tap behind a
-deglitched predecoder and a two-pole filter. At commit 8455de0 (and 3c819f1, the same circuits and
-benches, for the loop at ss and ff and the model at ss): the band rows met at all six band runs (overlap at
-least 5.72 %), band 31 at DAC code 16 at least 1000 MHz at ss (1039.3 and 1000.7 MHz: band31_mid_scale met), one DAC
-LSB at the quantizer 30.1-50.1 ps at N = 10 (target 30, docs/bands.md); the loop's delay from a sample to the
-ring's 63 % 3.95-4.08 reference cycles at tt (target 5: met, docs/codestep.md); the transistor loop locks at tt,
-N = 8 and 9 in 55 and 63 cycles, not at N = 10 (28.5 ps), and at ss, N = 10 and ff, N = 8 and 10 in 53, 42 and 41
-cycles (docs/loop.md); min_phase at least 40 % at tt and ss, 35.6 and 38.3 % at ff. The logic's window watch
-(rtl/mdll_winwatch.sv, the core's HIT sample) restarts a ring whose window has lost the reference (docs/logic.md);
-with it the model's wake at ss is 0.508 us (at most 1; `signoff sim signoff/mdll.toml model --corner ss`, commit
-3c819f1). The model bench measures its own plant (the injection's e(x), the DAC pole, the generator's lag) and
-prints its design study on it (docs/model.md). Not met yet, with the reasons in signoff/pending: the loop within 50
-cycles at every run and the rows read after lock; the injection as a phase reset (injection_phase_reset: four
+In the clean-clone CI run of 3cb9dea (the table below; `CI=true bash .ci/run`, 8 cores, 24 GB, docs/ci.md, The
+runs), 14 of 22 rows met: the band rows (range_low, range_high, band_overlap: overlap at least 5.716 %) at all six
+band runs; the reference-loss flag (3.74 cycles at most) and the holdover (0.88 %) in the loop bench; the model's
+cold start (10.92 us) and wake (0.508 us); the logic bench's cases, its case count and its reset test
+(docs/logic.md); the flow's rows (setup +0.2166 ns, hold +0.1202 ns). The plant is the merged one: the current
+generator's V-to-I nfets at l = 0.5 (na pole 1.7-6.5 ns) and a bias that make the DAC's span a fixed share of the
+band, the DAC with one gate a tap behind a deglitched predecoder and a two-pole filter, and the logic's window watch
+(rtl/mdll_winwatch.sv, the core's HIT sample), which restarts a ring whose window has lost the reference
+(docs/logic.md). Its loop runs: locked at tt, N = 8 and 9 in 55 and 63 cycles, not at N = 10 (28.5 ps); at ss, N = 10
+in 53 and at ff, N = 8 and 10 in 42 and 41 cycles, not at ss, N = 8 (docs/loop.md); min_phase 35.6 % at ff, N = 8
+(40.8-42.1 % at tt and ss). The loop's delay from a sample to the ring's 63 %: 3.95-4.08 reference cycles at tt
+(target 5: met), 4.88-5.52 at ss, 3.13-3.24 at ff (docs/codestep.md). That run's faults part failed at one fault's
+build (band_bit4_weight: its patched layout was refused on this plant), so its verdict was SIGNOFF FAIL with the
+specification part OPEN and the drawn ring SIGNOFF PASS; the patch is mended since
+(docs/failures/fault-band-bit4-layout-refused.md). Not met yet, with the reasons in signoff/pending: the loop within
+50 cycles at every run and the rows read after lock; the injection as a phase reset (injection_phase_reset: four
 recorded attempts; the buffered-mux variant that meets it at tt and ss costs the band rows); one LSB at 30 ps
-(lsb_q_n10); the model's jitter estimate; the replay's alternation at N = 8; CI's time. The
-logic goes through the stock OpenROAD flow (flow/run.sh, sky130hd, slow and fast corners on the platform's one
-nominal RC corner, 5% derate; docs/flow.md). The stretch rows duty (48-52 % on three sigma of 20 mismatch samples)
-and standby_power are missed (docs/duty.md).
+(lsb_q_n10); the model's jitter estimate (12.90 ps); the model's agreement; CI's time (5523 s for the IP's run on
+this machine, over 3600: the DAC's decoder is half of every core deck's transistors, docs/attempts/ci_time-4.md).
+The logic goes through the stock OpenROAD flow (flow/run.sh, sky130hd, slow and fast corners on the platform's one
+nominal RC corner, 5% derate; docs/flow.md). The stretch rows duty (39.2 % on three sigma of 20 mismatch samples,
+at least 48) and standby_power (84.7 uW, at most 50) are missed (docs/duty.md).
 
 ## Results
 
 <!-- RESULTS BEGIN (written by scripts/readme_results.py) -->
-Made by `CI=true bash .ci/run on a clean clone (make test)` at commit 2016c78 (the whole `signoff run signoff/mdll.toml`); every status is
+Made by `CI=true bash .ci/run on a clean clone (make test)` at commit 3cb9dea (the whole `signoff run signoff/mdll.toml`); every status is
 signoff's own. 'Netlist': 'extracted ring' is the drawn ring's extraction (mdll_ring: mux, stages, band
 bank and generator, layout/ring.py) with the schematics of the other blocks (circuits/, with their
 estimated wire loads); the model rows come from the Python time-step model on this corner's block
@@ -81,28 +73,28 @@ simulations (jitter: an estimate from device noise); 'RTL' the logic's simulatio
 
 | row | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|---|
-| range_low | lowest frequency: slowest band at the lowest DAC code | at most 800 | 704.37 | MHz | ff temp=-40 | 267.26 | 704.37 | met on the schematic | extracted ring |
-| range_high | highest frequency: fastest band at the highest DAC code | at least 1000 | 1061.5 | MHz | ss temp=-40 | 1061.5 | 1870.1 | met on the schematic | extracted ring |
-| band_overlap | least overlap of any two adjacent bands, (f_max of band k - f_min of band k+1) / f_min of band k+1 | at least 5 | 6.5374 | % | ff temp=-40 | 6.5374 | 24.579 | met on the schematic | extracted ring |
+| range_low | lowest frequency: slowest band at the lowest DAC code | at most 800 | 718.06 | MHz | ff temp=-40 | 295.07 | 718.06 | met on the schematic | extracted ring |
+| range_high | highest frequency: fastest band at the highest DAC code | at least 1000 | 1042 | MHz | ss temp=125 | 1042 | 1929.7 | met on the schematic | extracted ring |
+| band_overlap | least overlap of any two adjacent bands, (f_max of band k - f_min of band k+1) / f_min of band k+1 | at least 5 | 5.7163 | % | ff temp=-40 | 5.7163 | 6.6142 | met on the schematic | extracted ring |
 | lock_typical | reference cycles from the start (preset codes, ring a quarter period off) until the injected cycle's period error stays within 15 ps | at most 50 |  | cycles |  |  |  | not measured | extracted ring |
 | lock_corners | the same lock at every corner, at both ends of the multiplication | at most 50 |  | cycles |  |  |  | not measured | extracted ring |
 | relock | reference cycles from injection re-enable after wake until the injected cycle's period error stays within 15 ps | at most 12 |  | cycles |  |  |  | not measured | extracted ring |
 | det_jitter | reference-rate deterministic jitter after lock, before trim: peak-to-peak spread of the output periods over 20 reference cycles | at most 30 |  | ps |  |  |  | not measured | extracted ring |
-| min_phase | shortest high or low phase at the output, as a share of the nominal period, through standby entry, wake and reference loss | at least 40 | 6.1899 | % | ss nsel=8 | 6.1899 | 41.591 | missed on the schematic | extracted ring |
-| refloss_flag | nominal reference periods from the last reference edge until reference loss is flagged | at most 4 | 3.9401 | cycles | ss nsel=8 | 3.067 | 3.9401 | met on the schematic | extracted ring |
-| holdover | largest output frequency error on frozen codes after reference loss, as a share of N times the reference | at most 3 | 1.3851 | % | tt nsel=8 | 0.1964 | 1.3851 | met on the schematic | extracted ring |
+| min_phase | shortest high or low phase at the output, as a share of the nominal period, through standby entry, wake and reference loss | at least 40 | 35.603 | % | ff nsel=8 | 35.603 | 42.087 | missed on the schematic | extracted ring |
+| refloss_flag | nominal reference periods from the last reference edge until reference loss is flagged | at most 4 | 3.7398 | cycles | ss nsel=8 | 3.6863 | 3.7398 | met on the schematic | extracted ring |
+| holdover | largest output frequency error on frozen codes after reference loss, as a share of N times the reference | at most 3 | 0.87717 | % | ff nsel=10 | 0.32201 | 0.87717 | met on the schematic | extracted ring |
 | power | supply power while locked at 1.0 GHz, output buffer and logic's analog interface included | at most 12 |  | mW |  |  |  | not measured | extracted ring |
-| standby_power | supply power in standby | at most 50 | 221.81 | uW | tt nsel=10 | 221.81 | 221.81 | missed on the schematic (stretch) | extracted ring |
-| cold_start | power-up to lock, band search included, worst of N = 8, 9 and 10 | at most 20 | 9.41 | us | tt | 8.41 | 9.41 | met on the schematic | model (block simulations with the extracted ring) |
-| wake | standby release to lock on retained codes, worst of N = 8, 9 and 10 | at most 1 | 1.4675 | us | ss | 0.53751 | 1.4675 | missed on the schematic | model (block simulations with the extracted ring) |
-| jitter | integrated rms jitter, 100 kHz to 50 MHz, at 1.0 GHz: an estimate from device noise (.noise and impulse-sensitivity runs), not a noise simulation | at most 8 | 21.619 | ps | tt | 21.619 | 21.619 | missed on the schematic | model (block simulations with the extracted ring) |
+| standby_power | supply power in standby | at most 50 | 84.726 | uW | tt nsel=10 | 84.726 | 84.726 | missed on the schematic (stretch) | extracted ring |
+| cold_start | power-up to lock, band search included, worst of N = 8, 9 and 10 | at most 20 | 10.92 | us | tt | 10.01 | 10.92 | met on the schematic | model (block simulations with the extracted ring) |
+| wake | standby release to lock on retained codes, worst of N = 8, 9 and 10 | at most 1 | 0.50752 | us | ss | 0.43749 | 0.50752 | met on the schematic | model (block simulations with the extracted ring) |
+| jitter | integrated rms jitter, 100 kHz to 50 MHz, at 1.0 GHz: an estimate from device noise (.noise and impulse-sensitivity runs), not a noise simulation | at most 8 | 12.901 | ps | tt | 12.901 | 12.901 | missed on the schematic | model (block simulations with the extracted ring) |
 | model_agreement | the model's settling time after a phase step against the transistors', as a share of the transistors'; the step is in the quantizer's phase error (the phase the ring gathers over its N-1 free-running cycles), made by a DAC code kick | at most 20 |  | % |  |  |  | not measured | extracted ring, and the model |
-| duty | output duty cycle under mismatch, ring and buffer bench | at least 48, at most 52 | 39.071 | % | tt, 3sigma of 20 samples | 39.071 | 47.909 | missed on the schematic (stretch) | extracted ring |
+| duty | output duty cycle under mismatch, ring and buffer bench | at least 48, at most 52 | 39.176 | % | tt, 3sigma of 20 samples | 39.176 | 48.517 | missed on the schematic (stretch) | extracted ring |
 | logic_failures | failed cases of the self-checking bench that closes the logic's loops around the model, a calibration that can't succeed among them | at most 0 | 0 | cases | tt | 0 | 0 | met | RTL |
-| logic_cases | self-checking cases run: cold start with band search, wake, standby, reference loss, lock detection, a failed calibration | at least 6 | 22 | cases | tt | 22 | 22 | met | RTL |
+| logic_cases | self-checking cases run: cold start with band search, wake, standby, reference loss, lock detection, a failed calibration | at least 6 | 25 | cases | tt | 25 | 25 | met | RTL |
 | reset_unknown | output bits unknown after reset, Icarus reset test | at most 0 | 0 | bits | tt | 0 | 0 | met | RTL |
-| flow_setup | worst setup slack of the routed logic at the slow and fast corners, 5% derate | at least 0 | 0.3116 | ns | tt | 0.3116 | 0.3116 | met | routed logic |
-| flow_hold | worst hold slack of the routed logic at the slow and fast corners, 5% derate | at least 0 | 0.0889 | ns | tt | 0.0889 | 0.0889 | met | routed logic |
+| flow_setup | worst setup slack of the routed logic at the slow and fast corners, 5% derate | at least 0 | 0.2166 | ns | tt | 0.2166 | 0.2166 | met | routed logic |
+| flow_hold | worst hold slack of the routed logic at the slow and fast corners, 5% derate | at least 0 | 0.1202 | ns | tt | 0.1202 | 0.1202 | met | routed logic |
 | flow_violations | detailed-route DRC and antenna violations of the routed logic | at most 0 | 0 | markers | tt | 0 | 0 | met | routed logic |
 | flow_derate | on-chip derate that the flow's timing applied, early and late, on cells and nets | at least 5 | 5 | % | tt | 5 | 5 | met | routed logic |
 <!-- RESULTS END -->
