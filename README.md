@@ -129,7 +129,10 @@ How long they take here (8 cores):
   eight other simulations (`signoff sim signoff/mdll.toml loop --corner tt --at nsel=10`, working tree of commit
   036cd14, drawn ring extracted: docs/loop.md). Alone on the idle machine it was timed on the schematic ring only
   (25.5 minutes, docs/loop.md).
-- `make test`: 1819 s (30 minutes) in the clean-clone run of daa0e6f on the idle machine, 2467 s in that of 2016c78
+- `make test`: 5565 s (93 minutes) in the clean-clone run of 3cb9dea on this tree's plant (red at its faults part;
+  34,511 CPU s; beside four loop and two code-step runs for its first 25 minutes: the DAC's decoder doubled every
+  core deck's cost, docs/attempts/ci_time-4.md); before that plant, 1819 s (30 minutes) in the clean-clone run of
+  daa0e6f on the idle machine, 2467 s in that of 2016c78
   beside five other simulations (`CI=true bash .ci/run` in a fresh clone,
   empty HOME, 8 cores; docs/ci.md, The runs; 12,603 and 13,202 CPU s in their 21 command runs); some 82-93 minutes in the three
   clean-clone runs before it: some 4930 s at commit f0494cc (red: the band run at ff -40 C refused; 31,121 CPU s in
