@@ -864,6 +864,17 @@ What the run shows:
   at 5.90 us, kick code step +3, peak +82.9 ps two cycles after the kick, 1/e settling 4.74 cycles, the
   15 ps criterion never met again for good (the integrator's answer swings the error to -26 ps 15 cycles on).
 
+### The clean-clone CI run of 3cb9dea: the first agreement figure
+
+`signoff run signoff/mdll.toml` in the clean-clone CI run of 3cb9dea (the merged plant of 8455de0, drawn ring
+extracted): at ff, N = 10 the transistor loop locked before the kick (41 cycles), so the bench compared both sides
+for the first time. The kick moved the code at the pins by +4 on both sides; the transistors' error peaked at 49.50
+ps and settled (1/e) in 2.97 cycles, the model's peaked at 30.48 ps and settled in 4.04 cycles: step_err_pct 35.82 %
+(at most 20: missed). Its 15 ps settling took 20 cycles in the transistors and 3 in the model. At tt and ss the run
+stopped before the kick, at cycle 48 (-25.4 ps) and cycle 52 (-16.4 ps): the loop not locked there. The bench's CPU:
+2895 s at ff, 1047 and 1033 s at tt and ss (docs/ci.md, The runs). Not traced yet: why the model's peak is 38 % low
+and its settling a cycle slower at ff (the model bench's measured plant at ff was not compared with it).
+
 ## The model bench on the merged plant (commits 3c819f1 and 3ed8e71)
 
 `signoff sim signoff/mdll.toml model --corner C` on the plant's generator and bias and the two-pole DAC (drawn ring
