@@ -56,8 +56,8 @@ specification part OPEN and the drawn ring SIGNOFF PASS; the patch is mended sin
 (docs/failures/fault-band-bit4-layout-refused.md). Not met yet, with the reasons in signoff/pending: the loop within
 50 cycles at every run and the rows read after lock; the injection as a phase reset (injection_phase_reset: four
 recorded attempts; the buffered-mux variant that meets it at tt and ss costs the band rows); one LSB at 30 ps
-(lsb_q_n10); the model's jitter estimate (12.90 ps); the model's agreement; CI's time (5523 s for the IP's run on
-this machine, over 3600: the DAC's decoder is half of every core deck's transistors, docs/attempts/ci_time-4.md).
+(lsb_q_n10); the model's jitter estimate (12.90 ps); the model's agreement; CI's time (4345 s in the green clean-clone run
+of 6d3f61d, over 3600: the DAC's decoder is half of every core deck's transistors, docs/attempts/ci_time-4.md).
 The logic goes through the stock OpenROAD flow (flow/run.sh, sky130hd, slow and fast corners on the platform's one
 nominal RC corner, 5% derate; docs/flow.md). The stretch rows duty (39.2 % on three sigma of 20 mismatch samples,
 at least 48) and standby_power (84.7 uW, at most 50) are missed (docs/duty.md).
@@ -129,7 +129,8 @@ How long they take here (8 cores):
   eight other simulations (`signoff sim signoff/mdll.toml loop --corner tt --at nsel=10`, working tree of commit
   036cd14, drawn ring extracted: docs/loop.md). Alone on the idle machine it was timed on the schematic ring only
   (25.5 minutes, docs/loop.md).
-- `make test`: 5565 s (93 minutes) in the clean-clone run of 3cb9dea on this tree's plant (red at its faults part;
+- `make test`: 4345 s (72 minutes, green) in the clean-clone run of 6d3f61d on the idle machine (28,740 CPU s); 5565 s
+  in that of 3cb9dea (red at its faults part;
   34,511 CPU s; beside four loop and two code-step runs for its first 25 minutes: the DAC's decoder doubled every
   core deck's cost, docs/attempts/ci_time-4.md); before that plant, 1819 s (30 minutes) in the clean-clone run of
   daa0e6f on the idle machine, 2467 s in that of 2016c78

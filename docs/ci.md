@@ -192,6 +192,13 @@ Cut since the run of 05d82a5, each measured on one bench at one corner against t
 
 In short, newest first (each run is described below); every one before 2016c78 is over the 3600 s this project
 holds itself to (signoff/pending, ci_time: docs/attempts/ci_time-1.md to -3.md):
+- 6d3f61d (3cb9dea with the band_bit4_weight patch mended): **4345 s**, **green**, on the idle machine:
+  signoff/mdll.toml SIGNOFF OPEN (14 of 22 rows met, the same figures as 3cb9dea's), faults 3 of 3;
+  signoff/ring.toml SIGNOFF PASS, its fault caught. The IP's `signoff run` 4307 s; 28,740 CPU s in its 21 command
+  runs; the last loop run (ff, N = 10) ended 3918 s in, 59 % of its 6600 s budget, the agreement run at ff last of
+  all at 4238 s (started 1638 s in, 39 %). Over this project's 3600 s: the cut is the DAC's decoder
+  (docs/attempts/ci_time-4.md). Its runs' table: `python3 scripts/ci_jobs.py --schedule 8 build/signoff/mdll/spec
+  build/signoff/ring/spec` in the clone, not copied here.
 - 3cb9dea (SIGNOFF_JOBS from the memory, 13 here; the merged plant of 8455de0): **5565 s**, **red**: signoff/mdll.toml's
   specification part SIGNOFF OPEN (14 of 22 rows met, every failing row on signoff/pending), the drawn ring SIGNOFF
   PASS, but its faults part failed at band_bit4_weight's build (the patched layout refused on this plant:
