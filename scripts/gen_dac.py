@@ -1,4 +1,4 @@
-"""Writes circuits/mdll_dac.sp (the DAC's netlist: string, one-of-32 tap switches with their deglitched decoder,
+"""Writes circuits/mdll_dac.sp (the DAC's netlist: string, a two-level serpentine switch matrix with its decoder,
 two-pole RC filter). The header text and every size are here; run `python3 scripts/gen_dac.py` after an edit and
 commit both files.
 """
@@ -29,20 +29,27 @@ def fet(name, d, g, s, b, kind, w, l):
 
 def cells():
     out = []
-    out += [".subckt mdll_dac_tg A B C CB VDD VSS", "* transmission gate, on when C=1 (CB=0)",
-            fet("xn", "A", "C", "B", "VSS", "n", 3, 0.15), fet("xp", "A", "CB", "B", "VDD", "p", 6, 0.15),
+    out += [".subckt mdll_dac_tg A B C CB VDD VSS", "* tap (column) transmission gate nfet w=1 / pfet w=2 l=0.15, on when C=1 (CB=0)",
+            fet("xn", "A", "C", "B", "VSS", "n", 1, 0.15), fet("xp", "A", "CB", "B", "VDD", "p", 2, 0.15),
             ".ends mdll_dac_tg"]
     out += [".subckt mdll_dac_inv A Y VDD VSS", "* inverter nfet w=2 / pfet w=4 l=0.15 (the enable and code inputs)",
             fet("xn", "Y", "A", "VSS", "VSS", "n", 2, 0.15), fet("xp", "Y", "A", "VDD", "VDD", "p", 4, 0.15),
             ".ends mdll_dac_inv"]
-    out += [".subckt mdll_dac_invs A Y VDD VSS",
-            "* small inverter nfet w=0.42 / pfet w=0.84 l=0.15 (a select's nmos gate)",
+    out += [".subckt mdll_dac_tgr A B C CB VDD VSS",
+            "* row transmission gate nfet w=3 / pfet w=6 l=0.15, on when C=1 (CB=0): a group node to TOUT",
+            fet("xn", "A", "C", "B", "VSS", "n", 3, 0.15), fet("xp", "A", "CB", "B", "VDD", "p", 6, 0.15),
+            ".ends mdll_dac_tgr"]
+    out += [".subckt mdll_dac_tgs A B C CB VDD VSS",
+            "* small transmission gate nfet w=0.84 / pfet w=1.68 (the column code's exclusive-or)",
+            fet("xn", "A", "C", "B", "VSS", "n", 0.84, 0.15), fet("xp", "A", "CB", "B", "VDD", "p", 1.68, 0.15),
+            ".ends mdll_dac_tgs"]
+    out += [".subckt mdll_dac_invf A Y VDD VSS", "* small inverter nfet w=0.42 / pfet w=0.84 l=0.15 (ahead of a row complement's driver)",
             fet("xn", "Y", "A", "VSS", "VSS", "n", 0.42, 0.15), fet("xp", "Y", "A", "VDD", "VDD", "p", 0.84, 0.15),
-            ".ends mdll_dac_invs"]
-    out += [".subckt mdll_dac_invl A Y VDD VSS",
-            "* long-channel inverter nfet w=0.42 / pfet w=0.84 l=1 (the deglitch delay)",
-            fet("xn", "Y", "A", "VSS", "VSS", "n", 0.42, 1), fet("xp", "Y", "A", "VDD", "VDD", "p", 0.84, 1),
-            ".ends mdll_dac_invl"]
+            ".ends mdll_dac_invf"]
+    out += [".subckt mdll_dac_invq A Y VDD VSS",
+            "* row line driver, slow both ways: nfet w=0.42 / pfet w=0.84 l=0.6 into one row gate (some 0.4 ns edges)",
+            fet("xn", "Y", "A", "VSS", "VSS", "n", 0.42, 0.6), fet("xp", "Y", "A", "VDD", "VDD", "p", 0.84, 0.6),
+            ".ends mdll_dac_invq"]
     out += [".subckt mdll_dac_nand2 A B Y VDD VSS", "* NAND2 nfet w=0.84 (series) / pfet w=0.84 l=0.15",
             fet("xn1", "Y", "A", "m", "VSS", "n", 0.84, 0.15), fet("xn2", "m", "B", "VSS", "VSS", "n", 0.84, 0.15),
             fet("xp1", "Y", "A", "VDD", "VDD", "p", 0.84, 0.15), fet("xp2", "Y", "B", "VDD", "VDD", "p", 0.84, 0.15),
@@ -52,16 +59,6 @@ def cells():
             fet("xn3", "m2", "C", "VSS", "VSS", "n", 1.26, 0.15),
             fet("xp1", "Y", "A", "VDD", "VDD", "p", 0.84, 0.15), fet("xp2", "Y", "B", "VDD", "VDD", "p", 0.84, 0.15),
             fet("xp3", "Y", "C", "VDD", "VDD", "p", 0.84, 0.15), ".ends mdll_dac_nand3"]
-    out += [".subckt mdll_dac_nor2 A B Y VDD VSS", "* NOR2 nfet w=0.84 / pfet w=1.68 (series) l=0.15",
-            fet("xn1", "Y", "A", "VSS", "VSS", "n", 0.84, 0.15), fet("xn2", "Y", "B", "VSS", "VSS", "n", 0.84, 0.15),
-            fet("xp1", "m", "A", "VDD", "VDD", "p", 1.68, 0.15), fet("xp2", "Y", "B", "m", "VDD", "p", 1.68, 0.15),
-            ".ends mdll_dac_nor2"]
-    out += [".subckt mdll_dac_glitch XB Y VDD VSS",
-            "* deglitch: Y = not XB and not XB delayed (two long-channel inverters): Y rises only once XB has been",
-            "* low for the delay, and falls as soon as XB rises",
-            "xd1 XB XD1 VDD VSS mdll_dac_invl", "xd2 XD1 XD2 VDD VSS mdll_dac_invl",
-            "xo XB XD2 Y VDD VSS mdll_dac_nor2", "cw_xd1 XD1 VSS 1f", "cw_xd2 XD2 VSS 1f",
-            ".ends mdll_dac_glitch"]
     return out
 
 
@@ -91,23 +88,33 @@ def body():
     out.append("* code inputs: DBi = not Di, DTi = Di buffered")
     for i in range(5):
         out += [f"xdb{i} D{i} DB{i} VDD VSS mdll_dac_inv", f"xdt{i} DB{i} DT{i} VDD VSS mdll_dac_inv"]
-    out.append("* predecode, active low: PB_a = NAND(D1 = a1, D0 = a0), QB_b = NAND(D4 D3 D2 = b); then each line "
-               "deglitched (P_a, Q_b)")
-    for a in range(4):
-        x0 = "DT0" if a & 1 else "DB0"
-        x1 = "DT1" if a & 2 else "DB1"
-        out += [f"xpd{a} {x1} {x0} PB{a} VDD VSS mdll_dac_nand2", f"xpg{a} PB{a} P{a} VDD VSS mdll_dac_glitch"]
+    out.append("* serpentine column code: odd groups run their taps downwards, so that the column stays put at every "
+               "group boundary")
+    out.append("* XC_i = D_i xor D2 (i = 0, 1) and its complement XCB_i, from pass gates on D2 (D2 = 0 passes DT_i)")
+    for i in range(2):
+        out += [f"xxa{i} DT{i} XC{i} DB2 DT2 VDD VSS mdll_dac_tgs", f"xxb{i} DB{i} XC{i} DT2 DB2 VDD VSS mdll_dac_tgs",
+                f"xxc{i} DB{i} XCB{i} DB2 DT2 VDD VSS mdll_dac_tgs", f"xxd{i} DT{i} XCB{i} DT2 DB2 VDD VSS mdll_dac_tgs"]
+    out.append("* predecode, active low: PB_c = NAND(XC1 XC0 = c), QB_b = NAND(D4 D3 D2 = b); each line driven by a "
+               "slow-rise inverter (P_c, Q_b: on slowly, off at once) and its complement (PN_c, QN_b)")
+    for c in range(4):
+        x0 = "XC0" if c & 1 else "XCB0"
+        x1 = "XC1" if c & 2 else "XCB1"
+        out += [f"xpd{c} {x1} {x0} PB{c} VDD VSS mdll_dac_nand2", f"xpl{c} PB{c} P{c} VDD VSS mdll_dac_inv",
+                f"xpn{c} P{c} PN{c} VDD VSS mdll_dac_inv"]
     for b in range(8):
         x2 = "DT2" if b & 1 else "DB2"
         x3 = "DT3" if b & 2 else "DB3"
         x4 = "DT4" if b & 4 else "DB4"
-        out += [f"xqd{b} {x4} {x3} {x2} QB{b} VDD VSS mdll_dac_nand3", f"xqg{b} QB{b} Q{b} VDD VSS mdll_dac_glitch"]
-    out.append("* tap j = 4b + a: SELB_j = NAND(Q_b, P_a) on the switch's pmos, SEL_j = not SELB_j on its nmos; "
-               "one switch from tap j to TOUT")
+        out += [f"xqd{b} {x4} {x3} {x2} QB{b} VDD VSS mdll_dac_nand3", f"xql{b} QB{b} Q{b} VDD VSS mdll_dac_invq",
+                f"xqf{b} QB{b} QF{b} VDD VSS mdll_dac_invf", f"xqn{b} QF{b} QN{b} VDD VSS mdll_dac_invq"]
+    out.append("* tap j = 4b + a: a column switch from tap j to its group node G_b on column c = a (b even) or 3 - a "
+               "(b odd), and a row switch from each group node to TOUT on Q_b")
     for j in range(32):
         a, b = j & 3, j >> 2
-        out += [f"xsn{j} Q{b} P{a} SELB{j} VDD VSS mdll_dac_nand2", f"xsi{j} SELB{j} SEL{j} VDD VSS mdll_dac_invs",
-                f"xt{j} S{TAP0 + j} TOUT SEL{j} SELB{j} VDD VSS mdll_dac_tg"]
+        c = a if b % 2 == 0 else 3 - a
+        out.append(f"xt{j} S{TAP0 + j} G{b} P{c} PN{c} VDD VSS mdll_dac_tg")
+    for b in range(8):
+        out.append(f"xg{b} G{b} TOUT Q{b} QN{b} VDD VSS mdll_dac_tgr")
     out += ["* isolation gate (same size as a tap switch), first capacitor, filter resistor, second capacitor",
             fet("xisn", "TOUT", "ISO", "F", "VSS", "n", 3, 0.15), fet("xisp", "TOUT", "ISOB", "F", "VDD", "p", 6, 0.15),
             f"xcf1 F VSS sky130_fd_pr__cap_mim_m3_1 w={C1_SIDE:g} l={C1_SIDE:g}",
@@ -121,12 +128,12 @@ def body():
         out.append(f"cw_s{k} S{k} VSS 1f")
     for i in range(5):
         out += [f"cw_db{i} DB{i} VSS 3f", f"cw_dt{i} DT{i} VSS 3f"]
-    for a in range(4):
-        out += [f"cw_pb{a} PB{a} VSS 1f", f"cw_p{a} P{a} VSS 4f"]
+    for i in range(2):
+        out += [f"cw_xc{i} XC{i} VSS 2f", f"cw_xcb{i} XCB{i} VSS 2f"]
+    for c in range(4):
+        out += [f"cw_pb{c} PB{c} VSS 1f", f"cw_p{c} P{c} VSS 6f", f"cw_pn{c} PN{c} VSS 6f"]
     for b in range(8):
-        out += [f"cw_qb{b} QB{b} VSS 1f", f"cw_q{b} Q{b} VSS 3f"]
-    for j in range(32):
-        out += [f"cw_selb{j} SELB{j} VSS 1f", f"cw_sel{j} SEL{j} VSS 1f"]
+        out += [f"cw_qb{b} QB{b} VSS 1f", f"cw_qf{b} QF{b} VSS 1f", f"cw_q{b} Q{b} VSS 3f", f"cw_qn{b} QN{b} VSS 3f", f"cw_g{b} G{b} VSS 3f"]
     out.append(".ends mdll_dac")
     return out
 

@@ -97,7 +97,9 @@ dither's ripple (the code toggling k, k + 1 every reference cycle: the 50 MHz sq
 fraction of one half; VCTRL peak to peak over 100 ns), a single one-cycle pulse of one LSB, one-LSB steps at the
 corner's lock code and the 15/16 carry both ways (VCTRL's 63 % from the sources' edge, its wrong-way move, VCTRL's
 and TOUT's excursion outside their start and final levels, the pins' skew across the carry). Its tests:
-tests/test_dacstep.py. This tree's netlist, the one-pole DAC's (commit 15291e2, the same bench) in brackets:
+tests/test_dacstep.py. The two-pole filter behind the one-gate-a-tap decoder, on the bias before the drive-replica VBP
+(the string's levels then 0.55-1.05 V at tt), the one-pole DAC's (commit 15291e2, the same bench) in brackets; this
+tree's two-level matrix is in The serpentine two-level DAC, below:
 
 | corner | VCTRL 63 %, one LSB, ns | VCTRL 63 %, 15/16 carry, ns | VCTRL wrong way at the carry, mV | TOUT outside its levels at the carry, mV | ripple, k/k+1 every 10 ns, k = 0, lock code, 30, mV | one-cycle pulse at code 0, mV | levels at codes 0 and 30, mV |
 |---|---|---|---|---|---|---|---|
@@ -105,7 +107,7 @@ tests/test_dacstep.py. This tree's netlist, the one-pole DAC's (commit 15291e2, 
 | ss | 35.6-36.3 (48.0-48.3) | 35.7-36.4 (103.1-107.8) | 0.03 (15.8-16.0) | 3.0-6.9 (65-79) | 2.72, 1.72, 1.91 (3.45, 2.50, 3.42) | 5.79 (5.29) | 645.1, 1191.3 (645.3, 1187.7) |
 | ff | 15.7-16.0 (17.9-18.3) | 16.1-16.5 (43.4-46.4) | 0.24 (13.6-14.6) | 2.7-5.6 (87-88) | 4.91, 3.95, 2.94 (5.04, 4.34, 3.98) | 7.54 (6.69) | 478.8, 880.7 (479.2, 879.7) |
 
-The lock codes are 14 (tt), 16 (ss) and 13 (ff). The tt row is the bench's run on this tree (`signoff sim
+The lock codes are 14 (tt), 16 (ss) and 13 (ff). The tt row is the bench's run on that tree (`signoff sim
 signoff/mdll.toml dacstep --corner tt`, 181 s); the ss and ff rows are from its run on the same netlist before its
 toggle count was fixed (docs/failures/dacstep-ripple-after-toggling.md), the ripple read over 200-300 ns of those
 records (194 and 196 s); the one-pole figures from its runs on commit 15291e2's netlist (199, 194 and 210 s). The
@@ -213,6 +215,40 @@ The whole loop's delay on the merged plant: 3.13-3.24 reference cycles at ff, 3.
 the down steps are the slow ones (the generator's share 15.0-15.6 ns against 11.7-12.6 up). VCTRL moves the wrong way
 by 0.14 mV at most at the carry, at every corner. Wall time: 38 minutes at ss (2294 CPU s) and 43 at ff (2633 CPU s),
 beside the other simulations named above.
+
+## The serpentine two-level DAC (the working tree after commit 8d86dab)
+
+circuits/mdll_dac.sp now switches the string through two levels (a column gate from each tap to its group's node, a
+row gate from each of the eight group nodes to TOUT, the columns in serpentine order so that every code step
+switches one level only: its header, and docs/attempts/ci_time-5.md), 259 transistors against the one-gate-a-tap
+decoder's 451. The DAC alone, `signoff sim signoff/mdll.toml dacstep --corner C` on that tree and on commit 8d86dab
+(the one-gate-a-tap decoder) the same day, in brackets:
+
+| corner | VCTRL 63 %, one LSB up / down, ns | 15/16 carry up / down, ns | first 5 %, ns | VCTRL the wrong way, mV | TOUT outside its levels, one LSB / carry, mV | ripple k/k+1, k = 0, lock code, 30, mV | one-cycle pulse, code 0, mV | bench CPU s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 20.25 / 20.12 (20.00 / 20.93) | 20.59 / 20.84 (20.13 / 21.25) | 2.27-2.63 (3.21-3.35) | 0.105 (0.129) | 1.6-1.7 / 5.6-12.0 (3.2-5.5 / 3.8-4.8) | 2.68, 2.11, 1.51 (2.84, 2.21, 1.67) | 4.69 (5.09) | 108.3 (185.4) |
+| ss | 28.03 / 27.90 (27.06 / 28.90) | 27.92 / 28.24 (26.53 / 28.83) | 3.11-3.49 (4.05-4.84) | 0.071 (0.091) | 1.3-2.2 / 4.3-9.4 (3.5-5.0 / 4.2-4.9) | 1.34, 1.08, 0.83 (1.51, 1.14, 0.92) | 2.75 (3.25) | 105.8 (177.4) |
+| ff | 14.73 / 14.75 (14.89 / 15.26) | 15.35 / 15.42 (15.28 / 15.67) | 1.66-2.05 (2.36-2.61) | 0.148 (0.221) | 1.5-2.4 / 6.2-14.6 (3.1-5.8 / 2.7-5.3) | 5.01, 3.95, 2.26 (5.16, 4.08, 2.84) | 7.61 (7.93) | 113.1 (190.1) |
+
+(bench CPU: the bench's bench_cpu.txt; each side's three corners run side by side, beside the other DAC benches.) The four steps' 63 % times lie within 0.7 ns of each other at tt (1.3 ns before), the
+ripple and the one-cycle pulse are lower at every code and corner, and VCTRL's wrong-way move is smaller. TOUT, before
+the filter, moves further at the carry: there the off-going row gate's channel charge lands on TOUT before the new row
+gate closes (a scratch copy of the carry-up deck with every row line saved: the other six rows' lines rise by 30 mV
+at most, so no other group's node reaches TOUT).
+
+The loop's delay on this DAC, `signoff sim signoff/mdll.toml codestep --corner tt --at nsel=10 --out
+build/signoff/codestep_tt` on the same tree (presets: band 25, lock code 16.05), one thread beside a loop run and two
+injection runs for its first 7 minutes, 21 min 18 s wall, 1274 CPU s (1681 for commit 8455de0):
+
+| step | VCTRL 63 % (ns) | generator, ring 63 % - VCTRL 63 % (ns) | code to ring 63 % (cycles) | whole loop (cycles) | VCTRL the wrong way (mV) |
+|---|---|---|---|---|---|
+| one LSB up | 21.35 | 8.37 | 2.97 | 3.97 | 0.0004 |
+| one LSB down | 21.22 | 8.71 | 2.99 | 3.99 | 0.0003 |
+| 15/16 carry up | 21.26 | 8.16 | 2.94 | 3.94 | 0.063 |
+| 15/16 carry down | 21.51 | 8.63 | 3.01 | 4.01 | 0.0003 |
+
+The whole loop: 3.94-4.01 reference cycles at tt (3.95-4.08 with the one-gate-a-tap decoder, The merged plant at tt
+above); ss and ff were not rerun with this DAC.
 
 ## Runs
 

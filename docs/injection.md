@@ -244,6 +244,31 @@ band 31 at code 31 1032.7 / 1038.3 MHz at ss 125 / -40 C, band 0 at code 0 713.9
 (open-loop points); the figures, and what was not run (the band, ring and loop benches, the LSB's cost of the
 gain), are in that record.
 
+### The merged plant at tt, N = 8 and 10, against the loop's own flip
+
+`signoff sim signoff/mdll.toml injection --corner tt --at nsel=N --out build/signoff/inj_tt_nN` on the working tree
+after commit 8d86dab (the merged plant of commit 8455de0, the DAC's two-level matrix of docs/codestep.md, The
+serpentine two-level DAC; the drawn ring extracted, the other cells schematics), N = 8 and 10 started together beside
+a loop and a code-step run; 382 and 409 s wall, 749 and 838 CPU s (the bench's bench_cpu.txt):
+
+| figure | N = 8 (band 20, code 9, 802.5 MHz free) | N = 10 (band 25, code 16, 1002.1 MHz free) | target |
+|---|---|---|---|
+| phase_slope_min .. max | -0.787 .. -0.632 | -1.075 .. -0.701 | -0.3 .. +0.3 |
+| x_flip_ps | -16.23 | -17.04 | |
+| e_flip_ps | +16.76 | -10.30 | within 10 |
+| inj_x_min_pct .. inj_x_max_pct | -8.69 .. +51.57 | -12.10 .. +50.05 | -15 .. +40 |
+| dd_dx_max | 1.22 | 3.61 | |
+| after3_flip_ps, after3_range_ps | +14.31, +14.88 | +0.71, -3.06 | within 5 |
+
+The loop bench on the same tree (`signoff sim signoff/mdll.toml loop --corner tt --at nsel=10`, its
+loop_trace.txt) settles on code 15 with EARLY now 0 and now 1 at the same operating point (the quantizer at its
+flip: 645-715 ns EARLY 0, 725-825 ns EARLY 1, the code on 15 throughout), and there the injected cycle's error is
+-13.7 to -24.6 ps, each free cycle 2.0-2.5 ps long: some 10-15 ps below this bench's e_flip at N = 10. At N = 8 the
+loop runs of commit 8455de0 settled near -10 ps (docs/attempts/lock_typical-8.md), where this bench gives +16.8 ps,
+with the three cycles after the injection 14.3 ps long. So the one-shot bench (one window after a free run) does not
+give the periodically injected loop's flip: in the loop every window starts from the state the last injection left,
+and the cycles after it (after3) are part of the loop's free cycles. Not traced further here.
+
 ## A drawn phase reset, not taken (injection_phase_reset, attempt 3)
 
 `make injection CORNER=tt` (ss, ff; `signoff sim signoff/mdll.toml injection --corner CORNER --at nsel=10`) with
