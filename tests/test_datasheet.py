@@ -61,7 +61,9 @@ def test_known_rows_verdicts_and_sections(shared):
         assert heading in text
     assert "| CKOUT | out |" in text and "| B0..B4 | in |" in text and "added B4" in text
     assert "| rdata[7:0] | output |" in text and "| strap_settle[7:0] | input |" in text
-    assert "| mdll:spec:jitter | estimate at tt 12.90 ps (at most 8)" in text
+    # signoff/pending's rows as they stand, each with its reason whole (the jitter row's reason, read from the list)
+    jitter = dict(datasheet.pending_rows(ROOT))["mdll:spec:jitter"]
+    assert jitter.startswith("estimate at tt ") and f"| mdll:spec:jitter | {jitter}" in text
     release = text.split("## Release", 1)[1]
     assert "| spec:ring_high | fail | mdll_ring has no layout yet; met on the schematic; pending:" in release
     assert "| faults:pending/watchdog_tight_ignored | fail |" in release

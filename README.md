@@ -39,25 +39,24 @@ within the bank bench's 10 % (bits 0 and 1 on larger MIM units for their fixed b
 the stages' pfets at the minimum length and the mux's select latch sized for its drawn wiring, so that the
 reference at the window's centre is injected cleanly again (-0.095 T to +0.51 T at tt, 4.4 ps short at the
 quantizer's flip: docs/injection.md).
-In the clean-clone CI run of 3cb9dea (the table below; `CI=true bash .ci/run`, 8 cores, 24 GB, docs/ci.md, The
-runs), 14 of 22 rows met: the band rows (range_low, range_high, band_overlap: overlap at least 5.716 %) at all six
-band runs; the reference-loss flag (3.74 cycles at most) and the holdover (0.88 %) in the loop bench; the model's
-cold start (10.92 us) and wake (0.508 us); the logic bench's cases, its case count and its reset test
-(docs/logic.md); the flow's rows (setup +0.2166 ns, hold +0.1202 ns). The plant is the merged one: the current
-generator's V-to-I nfets at l = 0.5 (na pole 1.7-6.5 ns) and a bias that make the DAC's span a fixed share of the
-band, the DAC with one gate a tap behind a deglitched predecoder and a two-pole filter, and the logic's window watch
+In the clean-clone CI run of bdc31df (the table below; `CI=true bash .ci/run`, 8 cores, 24 GB, docs/ci.md, The
+runs: green in 3573 s, SIGNOFF OPEN and SIGNOFF PASS, faults 3 of 3 and 1 of 1), 14 of 22 rows met: the band rows
+(range_low, range_high, band_overlap: overlap at least 5.577 %) at all six band runs; the reference-loss flag (3.74
+cycles at most) and the holdover (1.03 %) in the loop bench; the model's cold start (10.86 us) and wake (0.518 us);
+the logic bench's cases, its case count and its reset test (docs/logic.md); the flow's rows. The plant is the
+merged one: the current generator's V-to-I nfets at l = 0.5 (na pole 1.7-6.5 ns) and a bias that make the DAC's span
+a fixed share of the band, the DAC's string through two switch levels in serpentine order (259 transistors; every
+code step switches one level: docs/attempts/ci_time-5.md) with a two-pole filter, and the logic's window watch
 (rtl/mdll_winwatch.sv, the core's HIT sample), which restarts a ring whose window has lost the reference
-(docs/logic.md). Its loop runs: locked at tt, N = 8 and 9 in 55 and 63 cycles, not at N = 10 (28.5 ps); at ss, N = 10
-in 53 and at ff, N = 8 and 10 in 42 and 41 cycles, not at ss, N = 8 (docs/loop.md); min_phase 35.6 % at ff, N = 8
-(40.8-42.1 % at tt and ss). The loop's delay from a sample to the ring's 63 %: 3.95-4.08 reference cycles at tt
-(target 5: met), 4.88-5.52 at ss, 3.13-3.24 at ff (docs/codestep.md). That run's faults part failed at one fault's
-build (band_bit4_weight: its patched layout was refused on this plant), so its verdict was SIGNOFF FAIL with the
-specification part OPEN and the drawn ring SIGNOFF PASS; the patch is mended since
-(docs/failures/fault-band-bit4-layout-refused.md). Not met yet, with the reasons in signoff/pending: the loop within
-50 cycles at every run and the rows read after lock; the injection as a phase reset (injection_phase_reset: four
-recorded attempts; the buffered-mux variant that meets it at tt and ss costs the band rows); one LSB at 30 ps
-(lsb_q_n10); the model's jitter estimate (12.90 ps); the model's agreement; CI's time (4345 s in the green clean-clone run
-of 6d3f61d, over 3600: the DAC's decoder is half of every core deck's transistors, docs/attempts/ci_time-4.md).
+(docs/logic.md). Its loop runs: locked at tt, N = 8 in 49 cycles and N = 9 in 55, not at N = 10 (25.6 ps); at ss,
+N = 10 in 40, at ff, N = 8 in 60 and N = 10 in 41, not at ss, N = 8 (docs/loop.md); min_phase 33.6 % at ff, N = 8
+(40.8-41.5 % at tt and ss). The loop's delay from a sample to the ring's 63 %: 3.94-4.01 reference cycles at tt
+(target 5: met), 4.88-5.52 at ss and 3.13-3.24 at ff on the DAC before (docs/codestep.md). The model's agreement with
+the transistors after a kick: 11.0 % at ff, 25.2 % at ss, not measured at tt (the loop not locked before the kick).
+Not met yet, with the reasons in signoff/pending: the loop within 50 cycles at every run and the rows read after
+lock; the injection as a phase reset (injection_phase_reset: four recorded attempts; the buffered-mux variant that
+meets it at tt and ss costs the band rows); one LSB at 30 ps (lsb_q_n10: 29.9-48.6 ps); the model's jitter estimate
+(12.86 ps); the model's agreement at every corner; CI's time under 2700 s (ci_time).
 The logic goes through the stock OpenROAD flow (flow/run.sh, sky130hd, slow and fast corners on the platform's one
 nominal RC corner, 5% derate; docs/flow.md). The stretch rows duty (39.2 % on three sigma of 20 mismatch samples,
 at least 48) and standby_power (84.7 uW, at most 50) are missed (docs/duty.md).
@@ -65,7 +64,7 @@ at least 48) and standby_power (84.7 uW, at most 50) are missed (docs/duty.md).
 ## Results
 
 <!-- RESULTS BEGIN (written by scripts/readme_results.py) -->
-Made by `CI=true bash .ci/run on a clean clone (make test)` at commit 3cb9dea (the whole `signoff run signoff/mdll.toml`); every status is
+Made by `CI=true bash .ci/run on a clean clone (make test)` at commit bdc31df (the whole `signoff run signoff/mdll.toml`); every status is
 signoff's own. 'Netlist': 'extracted ring' is the drawn ring's extraction (mdll_ring: mux, stages, band
 bank and generator, layout/ring.py) with the schematics of the other blocks (circuits/, with their
 estimated wire loads); the model rows come from the Python time-step model on this corner's block
@@ -73,23 +72,23 @@ simulations (jitter: an estimate from device noise); 'RTL' the logic's simulatio
 
 | row | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|---|
-| range_low | lowest frequency: slowest band at the lowest DAC code | at most 800 | 718.06 | MHz | ff temp=-40 | 295.07 | 718.06 | met on the schematic | extracted ring |
-| range_high | highest frequency: fastest band at the highest DAC code | at least 1000 | 1042 | MHz | ss temp=125 | 1042 | 1929.7 | met on the schematic | extracted ring |
-| band_overlap | least overlap of any two adjacent bands, (f_max of band k - f_min of band k+1) / f_min of band k+1 | at least 5 | 5.7163 | % | ff temp=-40 | 5.7163 | 6.6142 | met on the schematic | extracted ring |
+| range_low | lowest frequency: slowest band at the lowest DAC code | at most 800 | 718.24 | MHz | ff temp=-40 | 295.4 | 718.24 | met on the schematic | extracted ring |
+| range_high | highest frequency: fastest band at the highest DAC code | at least 1000 | 1042.3 | MHz | ss temp=125 | 1042.3 | 1927.3 | met on the schematic | extracted ring |
+| band_overlap | least overlap of any two adjacent bands, (f_max of band k - f_min of band k+1) / f_min of band k+1 | at least 5 | 5.5772 | % | ff temp=-40 | 5.5772 | 6.3422 | met on the schematic | extracted ring |
 | lock_typical | reference cycles from the start (preset codes, ring a quarter period off) until the injected cycle's period error stays within 15 ps | at most 50 |  | cycles |  |  |  | not measured | extracted ring |
 | lock_corners | the same lock at every corner, at both ends of the multiplication | at most 50 |  | cycles |  |  |  | not measured | extracted ring |
 | relock | reference cycles from injection re-enable after wake until the injected cycle's period error stays within 15 ps | at most 12 |  | cycles |  |  |  | not measured | extracted ring |
 | det_jitter | reference-rate deterministic jitter after lock, before trim: peak-to-peak spread of the output periods over 20 reference cycles | at most 30 |  | ps |  |  |  | not measured | extracted ring |
-| min_phase | shortest high or low phase at the output, as a share of the nominal period, through standby entry, wake and reference loss | at least 40 | 35.603 | % | ff nsel=8 | 35.603 | 42.087 | missed on the schematic | extracted ring |
-| refloss_flag | nominal reference periods from the last reference edge until reference loss is flagged | at most 4 | 3.7398 | cycles | ss nsel=8 | 3.6863 | 3.7398 | met on the schematic | extracted ring |
-| holdover | largest output frequency error on frozen codes after reference loss, as a share of N times the reference | at most 3 | 0.87717 | % | ff nsel=10 | 0.32201 | 0.87717 | met on the schematic | extracted ring |
+| min_phase | shortest high or low phase at the output, as a share of the nominal period, through standby entry, wake and reference loss | at least 40 | 33.638 | % | ff nsel=8 | 33.638 | 41.465 | missed on the schematic | extracted ring |
+| refloss_flag | nominal reference periods from the last reference edge until reference loss is flagged | at most 4 | 3.744 | cycles | ss nsel=8 | 3.6867 | 3.744 | met on the schematic | extracted ring |
+| holdover | largest output frequency error on frozen codes after reference loss, as a share of N times the reference | at most 3 | 1.0326 | % | ss nsel=8 | 0.32442 | 1.0326 | met on the schematic | extracted ring |
 | power | supply power while locked at 1.0 GHz, output buffer and logic's analog interface included | at most 12 |  | mW |  |  |  | not measured | extracted ring |
-| standby_power | supply power in standby | at most 50 | 84.726 | uW | tt nsel=10 | 84.726 | 84.726 | missed on the schematic (stretch) | extracted ring |
-| cold_start | power-up to lock, band search included, worst of N = 8, 9 and 10 | at most 20 | 10.92 | us | tt | 10.01 | 10.92 | met on the schematic | model (block simulations with the extracted ring) |
-| wake | standby release to lock on retained codes, worst of N = 8, 9 and 10 | at most 1 | 0.50752 | us | ss | 0.43749 | 0.50752 | met on the schematic | model (block simulations with the extracted ring) |
-| jitter | integrated rms jitter, 100 kHz to 50 MHz, at 1.0 GHz: an estimate from device noise (.noise and impulse-sensitivity runs), not a noise simulation | at most 8 | 12.901 | ps | tt | 12.901 | 12.901 | missed on the schematic | model (block simulations with the extracted ring) |
+| standby_power | supply power in standby | at most 50 | 84.812 | uW | tt nsel=10 | 84.812 | 84.812 | missed on the schematic (stretch) | extracted ring |
+| cold_start | power-up to lock, band search included, worst of N = 8, 9 and 10 | at most 20 | 10.86 | us | tt | 10.27 | 10.86 | met on the schematic | model (block simulations with the extracted ring) |
+| wake | standby release to lock on retained codes, worst of N = 8, 9 and 10 | at most 1 | 0.51751 | us | tt | 0.43749 | 0.51751 | met on the schematic | model (block simulations with the extracted ring) |
+| jitter | integrated rms jitter, 100 kHz to 50 MHz, at 1.0 GHz: an estimate from device noise (.noise and impulse-sensitivity runs), not a noise simulation | at most 8 | 12.856 | ps | tt | 12.856 | 12.856 | missed on the schematic | model (block simulations with the extracted ring) |
 | model_agreement | the model's settling time after a phase step against the transistors', as a share of the transistors'; the step is in the quantizer's phase error (the phase the ring gathers over its N-1 free-running cycles), made by a DAC code kick | at most 20 |  | % |  |  |  | not measured | extracted ring, and the model |
-| duty | output duty cycle under mismatch, ring and buffer bench | at least 48, at most 52 | 39.176 | % | tt, 3sigma of 20 samples | 39.176 | 48.517 | missed on the schematic (stretch) | extracted ring |
+| duty | output duty cycle under mismatch, ring and buffer bench | at least 48, at most 52 | 39.516 | % | tt, 3sigma of 20 samples | 39.516 | 47.558 | missed on the schematic (stretch) | extracted ring |
 | logic_failures | failed cases of the self-checking bench that closes the logic's loops around the model, a calibration that can't succeed among them | at most 0 | 0 | cases | tt | 0 | 0 | met | RTL |
 | logic_cases | self-checking cases run: cold start with band search, wake, standby, reference loss, lock detection, a failed calibration | at least 6 | 25 | cases | tt | 25 | 25 | met | RTL |
 | reset_unknown | output bits unknown after reset, Icarus reset test | at most 0 | 0 | bits | tt | 0 | 0 | met | RTL |
@@ -122,25 +121,12 @@ signoff/pending.
                   # signoff/pending, and fails unless each verdict is SIGNOFF PASS or SIGNOFF OPEN
 
 How long they take here (8 cores):
-- `make lock`: one core for some 10-32 minutes: 557 s wall at commit de206cc (`signoff sim signoff/mdll.toml loop
-  --corner tt --at nsel=10`, beside the N = 8 run and four to six other simulations: docs/loop.md, The per-cycle
-  trace); 1902 CPU s as the tt, N = 10 run of the clean-clone CI run of
-  f0494cc, among its 47 runs, 24 at a time (docs/ci.md, The runs); 25.5 minutes wall and 1508 CPU s beside six to
-  eight other simulations (`signoff sim signoff/mdll.toml loop --corner tt --at nsel=10`, working tree of commit
-  036cd14, drawn ring extracted: docs/loop.md). Alone on the idle machine it was timed on the schematic ring only
-  (25.5 minutes, docs/loop.md).
-- `make test`: 4345 s (72 minutes, green) in the clean-clone run of 6d3f61d on the idle machine (28,740 CPU s); 5565 s
-  in that of 3cb9dea (red at its faults part;
-  34,511 CPU s; beside four loop and two code-step runs for its first 25 minutes: the DAC's decoder doubled every
-  core deck's cost, docs/attempts/ci_time-4.md); before that plant, 1819 s (30 minutes) in the clean-clone run of
-  daa0e6f on the idle machine, 2467 s in that of 2016c78
-  beside five other simulations (`CI=true bash .ci/run` in a fresh clone,
-  empty HOME, 8 cores; docs/ci.md, The runs; 12,603 and 13,202 CPU s in their 21 command runs); some 82-93 minutes in the three
-  clean-clone runs before it: some 4930 s at commit f0494cc (red: the band run at ff -40 C refused; 31,121 CPU s in
-  the same 21 runs, so that machine gave some 2.4 times fewer simulations a second, or the work was larger there:
-  CPU seconds compare only on one host), 4950 s at 3253da9 and 5559 s at 16e4d8a (green, both verdicts SIGNOFF
-  OPEN). The specification's aim is 1800 s (signoff/pending, ci_time); the runs and where their time goes:
-  docs/ci.md.
+- `make lock`: some 12.5 minutes on one core: 749 s wall and 745 CPU s for `signoff sim signoff/mdll.toml loop
+  --corner tt --at nsel=10` on the circuits of commit bdc31df (drawn ring extracted), beside a code-step run and two
+  injection runs for its first 7 minutes (docs/loop.md); 2767 s wall (1288 CPU s) as one of CI's runs, 13 at a time.
+- `make test`: 3573 s (60 minutes, green) in the clean-clone run of bdc31df on the idle machine (`CI=true bash
+  .ci/run` in a fresh clone, empty HOME; 24,323 CPU s in its 21 command runs). The project holds it to 3600 s, then
+  2700 (aim 1800: signoff/pending, ci_time); the earlier runs and where the time goes: docs/ci.md, The runs.
 
 The other targets (`CORNER=ss` or `ff` for another corner where a bench takes one; typical by default):
 - `make signoff`: both configurations whole, the drawn ring's beside the IP's, both verdicts and signoff/pending (make test's last step; docs/ci.md, How the work is scheduled)

@@ -7,6 +7,27 @@ the drawing of commit a647119 with main's generator in "The six band runs at com
 drawings' in "The drawn ring: the signed-off configuration". The table after that is the schematic's, from before
 that move.
 
+## The six band runs of the clean-clone CI run of bdc31df (the DAC's serpentine two-level matrix)
+
+`CI=true bash .ci/run` on a fresh clone of commit bdc31df (the plant of 8455de0 with the DAC's two switch levels,
+docs/attempts/ci_time-5.md; drawn ring extracted, the other blocks schematics), the six band runs among 13 runs at a
+time (docs/ci.md, The runs):
+
+| corner | f_low MHz | f_high MHz | overlap % | span_margin % | f_b31_c16 MHz | span share % | lsb_q_n10 ps | top step % | CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt -40 | 472.53 | 1472.7 | 5.769 | 0.981 | 1416.3 | 8.04-11.84 | 43.58 | 5.68 | 752 |
+| tt 125 | 440.85 | 1347.6 | 6.338 | 1.700 | 1297.3 | 9.36-13.01 | 46.90 | 5.71 | 685 |
+| ss -40 | 298.41 | 1088.0 | 6.342 | 1.696 | 1040.1 | 8.98-13.41 | 46.46 | 7.03 | 541 |
+| ss 125 | 295.40 | 1042.3 | 6.315 | 1.750 | 1001.5 | 10.22-14.40 | 48.62 | 6.88 | 518 |
+| ff -40 | 718.24 | 1927.3 | 5.577 | 0.770 | 1861.2 | 7.40-10.89 | 29.93 | 4.60 | 1002 |
+| ff 125 | 632.42 | 1685.2 | 6.192 | 1.490 | 1629.2 | 8.71-12.04 | 35.70 | 4.82 | 858 |
+
+range_low, range_high and band_overlap are met at all six; the least overlap, ff -40 C, is 5.577 % (5.716 on the
+one-gate-a-tap decoder below): the DAC's top levels at ff sit some 4 mV lower behind the small column gates
+(docs/codestep.md, The serpentine two-level DAC). One LSB at the quantizer at N = 10 is 29.9-48.6 ps (30.1-50.1);
+band 31 at mid-scale is 1001.55 MHz at ss 125 C. The band runs took 518-1002 CPU s under CI's load (780-1492 in the
+clean-clone run of 3cb9dea).
+
 ## The six band runs of commit 8455de0 (the plant's span with the two-pole DAC)
 
 `signoff sim signoff/mdll.toml bands --corner C --at temp=T -j 1` at commit 8455de0 (the plant's generator and bias

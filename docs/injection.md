@@ -262,8 +262,9 @@ a loop and a code-step run; 382 and 409 s wall, 749 and 838 CPU s (the bench's b
 
 The loop bench on the same tree (`signoff sim signoff/mdll.toml loop --corner tt --at nsel=10`, its
 loop_trace.txt) settles on code 15 with EARLY now 0 and now 1 at the same operating point (the quantizer at its
-flip: 645-715 ns EARLY 0, 725-825 ns EARLY 1, the code on 15 throughout), and there the injected cycle's error is
--13.7 to -24.6 ps, each free cycle 2.0-2.5 ps long: some 10-15 ps below this bench's e_flip at N = 10. At N = 8 the
+flip: 645-715 ns EARLY 0, 725-825 ns EARLY 1, the code on 15 but for one cycle), and there the injected cycle's
+error is -3.4 to -29.4 ps (some -20 ps on average), each free cycle 1.2-2.9 ps long: some 10 ps below this bench's
+e_flip at N = 10. At N = 8 the
 loop runs of commit 8455de0 settled near -10 ps (docs/attempts/lock_typical-8.md), where this bench gives +16.8 ps,
 with the three cycles after the injection 14.3 ps long. So the one-shot bench (one window after a free run) does not
 give the periodically injected loop's flip: in the loop every window starts from the state the last injection left,

@@ -475,6 +475,40 @@ cycles (the 5 others within 7 ps of the flip). The same at N = 10 (`--at nsel=10
 final_code_mean 14.4266, preset_minus_final_code = 1.55; its EARLY differs from the derived one in 18 of 139 cycles
 (the loop's flip lies further from the quantizer's clock edge at N = 10: The time-step model, The measured plant).
 
+## The clean-clone CI run of bdc31df (the DAC's serpentine two-level matrix)
+
+`CI=true bash .ci/run` on a fresh clone of commit bdc31df (the plant of 8455de0 with the DAC's string through two
+switch levels in serpentine order, docs/attempts/ci_time-5.md; drawn ring extracted, the other blocks schematics;
+docs/ci.md, The runs), the seven loop runs among 13 runs at a time; figures from each run folder's command.log, the
+clean-clone run of 3cb9dea (the one-gate-a-tap decoder, the same plant otherwise) in brackets:
+
+| run | lock_cycles | last-10 error (ps) | dj_pp_ps | min_phase_pct | refloss_cycles | holdover_pct | preset - final code | power_mw | CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, N = 8 | **49** (55) | | 24.22 | 41.19 | 3.726 | 0.794 | 1.1 | 3.52 | 1375 |
+| tt, N = 9 | 55 (63) | | | | | | 0.95 | | 885 |
+| tt, N = 10 | not locked | 25.57 (28.52) | | 41.47 | 3.700 | 0.996 | 2.0 | (3.89 unlocked) | 1288 |
+| ss, N = 8 | not locked | 20.33 (15.62) | | 40.78 | 3.744 | 1.033 | 0.85 | | 1061 |
+| ss, N = 10 | **40** (53) | | 19.24 | 40.76 | 3.704 | 0.534 | 0.9 | 2.94 | 1395 |
+| ff, N = 8 | 60 (42) | | | 33.64 | 3.695 | 0.324 | 1.45 | | 1374 |
+| ff, N = 10 | 41 (41) | | 19.04 | 38.32 | 3.687 | 0.870 | 1.1 | 5.10 | 1740 |
+
+lock_typical is met at N = 8 (49 cycles) and missed at N = 9 (55) and N = 10 (not locked); lock_corners' 50 cycles
+are met at ss, N = 10 and ff, N = 10, missed at ff, N = 8 (60) and ss, N = 8. The DAC's step responses are the one-gate
+decoder's within 1.4 ns (docs/codestep.md, The serpentine two-level DAC), so what moved is the loop's bang-bang
+trajectory, which the lower ripple and the faster first effect (VCTRL's 5 % at 2.3-3.5 ns against 3.2-4.8) change
+cycle by cycle: ff, N = 8 now settles later, ss, N = 10 sooner.
+
+The tt, N = 10 run, `signoff sim signoff/mdll.toml loop --corner tt --at nsel=10 --out build/signoff/loop_tt_n10` on the
+working tree of the same circuits before the commit (749 s wall, 745 CPU s, beside a code-step run and two injection
+runs for its first 7 minutes), printed the same figures to the digit; read from its loop_trace.txt and loop.txt:
+from 615 to 825 ns the code sits on 15 (one 16 at 705 ns), EARLY 0 from 605 to 715 ns and 1 from 725 to 825 ns, the
+injected cycle's error -3.4 to -41.2 ps (-21.8 ps on average over those 23 cycles) and each free cycle 1.2-3.8 ps
+long: the quantizer is at its flip there
+(the same operating point reads either way), and the flip lies where the injected cycle is some 20 ps short. RING
+(the mux's feedback input, the quantizer's D) rises 285-300 ps after each edge of the bench's REF and falls 270-287 ps
+before it, so the sample is taken on that rise. docs/injection.md (The merged plant at tt, N = 8 and 10) gives the
+one-shot bench's flip on the same tree: e_flip -10.3 ps at N = 10 and +16.8 ps at N = 8.
+
 ## The tt runs of commit 8455de0 (the plant's span, the two-pole DAC, the window watch)
 
 `signoff sim signoff/mdll.toml loop --corner tt --at nsel=N` for N = 8, 9, 10 at commit 8455de0 (the drawn ring

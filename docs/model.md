@@ -875,6 +875,20 @@ stopped before the kick, at cycle 48 (-25.4 ps) and cycle 52 (-16.4 ps): the loo
 2895 s at ff, 1047 and 1033 s at tt and ss (docs/ci.md, The runs). Not traced yet: why the model's peak is 38 % low
 and its settling a cycle slower at ff (the model bench's measured plant at ff was not compared with it).
 
+### The clean-clone CI run of bdc31df: ff and ss
+
+The same bench in the clean-clone CI run of bdc31df (the DAC's serpentine two-level matrix; drawn ring extracted):
+
+| corner | transistors locked before the kick | kick (code at the pins, transistors / model) | peak, transistors / model (ps) | settling to 1/e, transistors / model (cycles) | step_err_pct | CPU s |
+|---|---|---|---|---|---|---|
+| ff, N = 10 | 41 cycles | +4 / +5 | 48.41 / 36.33 | 2.94 / 3.27 | **11.04** (met; 35.82 in the run of 3cb9dea) | 2080 |
+| ss, N = 10 | 40 cycles | +4 / +4 | 34.95 / 46.33 | 7.21 / 5.39 | 25.25 (at most 20) | 1672 |
+| tt, N = 10 | not locked: cycle 48 at -32.0 ps, outside 15 ps; the run stops | | | | not measured | 636 |
+
+The first run in which the ss transistor loop was locked before its kick and the step read. At ff the model's kick
+moved the code by 5 where the transistors' moved it by 4 (the model's integrator sat at 16.30 before the kick); its peak is 25 % low and its settling 11 % slow. At ss the model's peak is 33 %
+high and it settles 25 % sooner than the transistors, whose loop there takes 7.2 cycles to 1/e. Not traced yet.
+
 ## The model bench on the merged plant (commits 3c819f1 and 3ed8e71)
 
 `signoff sim signoff/mdll.toml model --corner C` on the plant's generator and bias and the two-pole DAC (drawn ring
