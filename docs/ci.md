@@ -28,7 +28,9 @@ The clean-clone runs on record, their wall times and where the time went: the se
   the 20 duty samples, the logic bench and the flow. The order is the locked file's and cannot be changed here: at
   13 the six band runs and the seven loop runs start at the first second, and the model and agreement runs take the
   places of the band runs as they end; the short runs fill the places the long ones free. MemTotal is a capacity,
-  not a load: the schedule is the same from run to run on one machine.
+  not a load: the schedule is the same from run to run on one machine. Since commit bdc31df the DAC has 259
+  transistors (451 before): a loop bench's presets deck stood at 0.60 GB resident 35 s into its run (ps, tt, N =
+  10); the 1.6 GB a band run was not measured again and stays.
 - **One priority for every process, no choice from the load.** Every bench and every ngspice runs at the same
   priority, and no bench chooses a parallelism, an order or a span from the machine's load (tests/test_schedule.py
   holds both): the model bench runs its block simulations BLOCK_JOBS = 2 at a time always (until commit 106261b it
