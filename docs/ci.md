@@ -194,6 +194,11 @@ Cut since the run of 05d82a5, each measured on one bench at one corner against t
 
 In short, newest first (each run is described below); every one before 2016c78 is over the 3600 s this project
 holds itself to (signoff/pending, ci_time: docs/attempts/ci_time-1.md to -3.md):
+- 8350c1e (bdc31df's circuits, benches and logic; docs, signoff/pending and the datasheet test since): **3392 s**,
+  **green**, on the idle machine (started 22:52:42 UTC on 22 December, ended 23:49:14): the same verdicts and rows, every
+  loop figure to the digit that of bdc31df, faults 3 of 3 in 45 s; 23,141 CPU s in its 21 command runs; the last run,
+  the agreement bench at ff, ended 3302 s in (started 1258 s in), 50 % of its budget. Its 181 s less than bdc31df's
+  run on the same work were not traced (the same decks, 1182 CPU s less).
 - bdc31df (the DAC's serpentine two-level matrix, 259 transistors against 451: docs/attempts/ci_time-5.md): **3573 s**,
   **green**, on the idle machine: signoff/mdll.toml SIGNOFF OPEN (14 of 22 rows met), faults 3 of 3 in 40 s;
   signoff/ring.toml SIGNOFF PASS, its fault caught. The IP's `signoff run` 3534 s (its specification part 3494 s);
