@@ -27,29 +27,32 @@ def fet(name, d, g, s, b, kind, w, l):
             f"pd={2 * w + 0.58:.4g} ps={2 * w + 0.58:.4g}")
 
 
+def tgate(name, about, wn, wp):
+    """A transmission gate A-B, on when C=1 (CB=0): nfet wn / pfet wp, l=0.15."""
+    return [f".subckt {name} A B C CB VDD VSS", f"* {about}",
+            fet("xn", "A", "C", "B", "VSS", "n", wn, 0.15), fet("xp", "A", "CB", "B", "VDD", "p", wp, 0.15),
+            f".ends {name}"]
+
+
+def inverter(name, about, wn, wp, l=0.15):
+    """An inverter A -> Y: nfet wn / pfet wp at length l."""
+    return [f".subckt {name} A Y VDD VSS", f"* {about}",
+            fet("xn", "Y", "A", "VSS", "VSS", "n", wn, l), fet("xp", "Y", "A", "VDD", "VDD", "p", wp, l),
+            f".ends {name}"]
+
+
 def cells():
     out = []
-    out += [".subckt mdll_dac_tg A B C CB VDD VSS", "* tap (column) transmission gate nfet w=1 / pfet w=2 l=0.15, on when C=1 (CB=0)",
-            fet("xn", "A", "C", "B", "VSS", "n", 1, 0.15), fet("xp", "A", "CB", "B", "VDD", "p", 2, 0.15),
-            ".ends mdll_dac_tg"]
-    out += [".subckt mdll_dac_inv A Y VDD VSS", "* inverter nfet w=2 / pfet w=4 l=0.15 (the enable and code inputs)",
-            fet("xn", "Y", "A", "VSS", "VSS", "n", 2, 0.15), fet("xp", "Y", "A", "VDD", "VDD", "p", 4, 0.15),
-            ".ends mdll_dac_inv"]
-    out += [".subckt mdll_dac_tgr A B C CB VDD VSS",
-            "* row transmission gate nfet w=3 / pfet w=6 l=0.15, on when C=1 (CB=0): a group node to TOUT",
-            fet("xn", "A", "C", "B", "VSS", "n", 3, 0.15), fet("xp", "A", "CB", "B", "VDD", "p", 6, 0.15),
-            ".ends mdll_dac_tgr"]
-    out += [".subckt mdll_dac_tgs A B C CB VDD VSS",
-            "* small transmission gate nfet w=0.84 / pfet w=1.68 (the column code's exclusive-or)",
-            fet("xn", "A", "C", "B", "VSS", "n", 0.84, 0.15), fet("xp", "A", "CB", "B", "VDD", "p", 1.68, 0.15),
-            ".ends mdll_dac_tgs"]
-    out += [".subckt mdll_dac_invf A Y VDD VSS", "* small inverter nfet w=0.42 / pfet w=0.84 l=0.15 (ahead of a row complement's driver)",
-            fet("xn", "Y", "A", "VSS", "VSS", "n", 0.42, 0.15), fet("xp", "Y", "A", "VDD", "VDD", "p", 0.84, 0.15),
-            ".ends mdll_dac_invf"]
-    out += [".subckt mdll_dac_invq A Y VDD VSS",
-            "* row line driver, slow both ways: nfet w=0.42 / pfet w=0.84 l=0.6 into one row gate (some 0.4 ns edges)",
-            fet("xn", "Y", "A", "VSS", "VSS", "n", 0.42, 0.6), fet("xp", "Y", "A", "VDD", "VDD", "p", 0.84, 0.6),
-            ".ends mdll_dac_invq"]
+    out += tgate("mdll_dac_tg", "tap (column) transmission gate nfet w=1 / pfet w=2 l=0.15, on when C=1 (CB=0)", 1, 2)
+    out += inverter("mdll_dac_inv", "inverter nfet w=2 / pfet w=4 l=0.15 (the enable and code inputs)", 2, 4)
+    out += tgate("mdll_dac_tgr", "row transmission gate nfet w=3 / pfet w=6 l=0.15, on when C=1 (CB=0): a group node "
+                 "to TOUT", 3, 6)
+    out += tgate("mdll_dac_tgs", "small transmission gate nfet w=0.84 / pfet w=1.68 (the column code's exclusive-or)",
+                 0.84, 1.68)
+    out += inverter("mdll_dac_invf", "small inverter nfet w=0.42 / pfet w=0.84 l=0.15 (ahead of a row complement's "
+                    "driver)", 0.42, 0.84)
+    out += inverter("mdll_dac_invq", "row line driver, slow both ways: nfet w=0.42 / pfet w=0.84 l=0.6 into one row "
+                    "gate (some 0.4 ns edges)", 0.42, 0.84, 0.6)
     out += [".subckt mdll_dac_nand2 A B Y VDD VSS", "* NAND2 nfet w=0.84 (series) / pfet w=0.84 l=0.15",
             fet("xn1", "Y", "A", "m", "VSS", "n", 0.84, 0.15), fet("xn2", "m", "B", "VSS", "VSS", "n", 0.84, 0.15),
             fet("xp1", "Y", "A", "VDD", "VDD", "p", 0.84, 0.15), fet("xp2", "Y", "B", "VDD", "VDD", "p", 0.84, 0.15),
@@ -92,8 +95,10 @@ def body():
                "group boundary")
     out.append("* XC_i = D_i xor D2 (i = 0, 1) and its complement XCB_i, from pass gates on D2 (D2 = 0 passes DT_i)")
     for i in range(2):
-        out += [f"xxa{i} DT{i} XC{i} DB2 DT2 VDD VSS mdll_dac_tgs", f"xxb{i} DB{i} XC{i} DT2 DB2 VDD VSS mdll_dac_tgs",
-                f"xxc{i} DB{i} XCB{i} DB2 DT2 VDD VSS mdll_dac_tgs", f"xxd{i} DT{i} XCB{i} DT2 DB2 VDD VSS mdll_dac_tgs"]
+        out += [f"xxa{i} DT{i} XC{i} DB2 DT2 VDD VSS mdll_dac_tgs",
+                f"xxb{i} DB{i} XC{i} DT2 DB2 VDD VSS mdll_dac_tgs",
+                f"xxc{i} DB{i} XCB{i} DB2 DT2 VDD VSS mdll_dac_tgs",
+                f"xxd{i} DT{i} XCB{i} DT2 DB2 VDD VSS mdll_dac_tgs"]
     out.append("* predecode, active low: PB_c = NAND(XC1 XC0 = c), QB_b = NAND(D4 D3 D2 = b); each line driven by a "
                "slow-rise inverter (P_c, Q_b: on slowly, off at once) and its complement (PN_c, QN_b)")
     for c in range(4):
@@ -133,7 +138,8 @@ def body():
     for c in range(4):
         out += [f"cw_pb{c} PB{c} VSS 1f", f"cw_p{c} P{c} VSS 6f", f"cw_pn{c} PN{c} VSS 6f"]
     for b in range(8):
-        out += [f"cw_qb{b} QB{b} VSS 1f", f"cw_qf{b} QF{b} VSS 1f", f"cw_q{b} Q{b} VSS 3f", f"cw_qn{b} QN{b} VSS 3f", f"cw_g{b} G{b} VSS 3f"]
+        out += [f"cw_qb{b} QB{b} VSS 1f", f"cw_qf{b} QF{b} VSS 1f", f"cw_q{b} Q{b} VSS 3f", f"cw_qn{b} QN{b} VSS 3f",
+                f"cw_g{b} G{b} VSS 3f"]
     out.append(".ends mdll_dac")
     return out
 

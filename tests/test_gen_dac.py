@@ -36,7 +36,7 @@ def evaluate(text, code):
                 inputs, out = words[1:-4], words[-4]
                 if all(x in nets for x in inputs):
                     nets[out] = 0 if all(nets[x] for x in inputs) else 1
-            elif kind in INVERTERS and words[1] in nets and not words[1].startswith("EN"):
+            elif kind in INVERTERS and words[1] in nets:
                 nets[words[2]] = 1 - nets[words[1]]
     return nets
 
