@@ -125,8 +125,8 @@ How long they take here (8 cores):
   --corner tt --at nsel=10` on the circuits of commit bdc31df (drawn ring extracted), beside a code-step run and two
   injection runs for its first 7 minutes (docs/loop.md); 2767 s wall (1288 CPU s) as one of CI's runs, 13 at a time.
 - `make test`: 3573 s (60 minutes, green) in the clean-clone run of bdc31df on the idle machine (`CI=true bash
-  .ci/run` in a fresh clone, empty HOME; 24,323 CPU s in its 21 command runs), 3392 s in that of 8350c1e (the same
-  work). The project holds it to 3600 s, then
+  .ci/run` in a fresh clone, empty HOME; 24,323 CPU s in its 21 command runs), 3392 s in that of 8350c1e and 3759 s in
+  that of fd87000 (the same work: over the 3600 s bound in that run). The project holds it to 3600 s, then
   2700 (aim 1800: signoff/pending, ci_time); the earlier runs and where the time goes: docs/ci.md, The runs.
 
 The other targets (`CORNER=ss` or `ff` for another corner where a bench takes one; typical by default):

@@ -194,6 +194,12 @@ Cut since the run of 05d82a5, each measured on one bench at one corner against t
 
 In short, newest first (each run is described below); every one before 2016c78 is over the 3600 s this project
 holds itself to (signoff/pending, ci_time: docs/attempts/ci_time-1.md to -3.md):
+- fd87000 (8350c1e with scripts/gen_dac.py's cells from two helpers, the netlist byte for byte the same): **3759 s**,
+  **green** (`CI=true bash .ci/run` in a fresh clone from `git clone -q .`, the shell's own HOME; started 23:51:43 UTC
+  on 22 December, nothing else on the machine): the same verdicts and rows, faults 3 of 3 in 40 s; 25,897 CPU s in its
+  21 command runs (23,141 and 24,323 in the two runs before on the same work); the last run, the agreement bench at
+  ff, ended 3678 s in (started 1322 s in), 56 % of its budget. Over this project's 3600 s: the same work took
+  3392-3759 s in three runs, so the bound does not hold from run to run here (signoff/pending, ci_time).
 - 8350c1e (bdc31df's circuits, benches and logic; docs, signoff/pending and the datasheet test since): **3392 s**,
   **green**, on the idle machine (started 22:52:42 UTC on 22 December, ended 23:49:14): the same verdicts and rows, every
   loop figure to the digit that of bdc31df, faults 3 of 3 in 45 s; 23,141 CPU s in its 21 command runs; the last run,

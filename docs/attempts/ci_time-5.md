@@ -56,7 +56,7 @@ overshoot and the spread of the steps.
 Taken. The clean-clone CI run of bdc31df (this change, `CI=true bash .ci/run` in a fresh clone, empty HOME, 8
 cores, the idle machine): green in **3573 s** (4345 s for 6d3f61d on the one-gate-a-tap decoder), 24,323 CPU s in its
 21 command runs (28,740); the band runs 518-1002 CPU s (780-1492), the loop runs 885-1740 (1270-2523), the model
-runs 1745-2108, the agreement runs 636-2080; the last run ended 3491 s in, 53 % of its budget. That of 8350c1e (the same work) took 3392 s (23,141 CPU s). Within the project's
-3600 s by 27-208 s; the next bound, 2700 s, is not met: the model and agreement benches start after the band runs and
+runs 1745-2108, the agreement runs 636-2080; the last run ended 3491 s in, 53 % of its budget. That of 8350c1e (the same work) took 3392 s (23,141 CPU s), that of fd87000 (the same work) 3759 s
+(25,897 CPU s): the project's 3600 s is not held from run to run; the next bound, 2700 s, is not met: the model and agreement benches start after the band runs and
 the agreement bench at ff, started 1308 s in, ends last (docs/ci.md, The runs). Its rows: docs/loop.md, docs/bands.md,
 docs/model.md, each under the clean-clone CI run of bdc31df.
