@@ -45,7 +45,11 @@
 //                  at a DIV edge when the reference is lost
 //   cnt_rstb       the select counter's reset, active low (= run: the counter restarts with the ring)
 //   n0, n1         N select to the counter: N1 N0 = 00, 01, 10 for N = 8, 9, 10 (nsel 3 gives 00)
-//   lock           lock detector's flag (0 while ref_lost)
+//   lock           lock detector's flag (0 while ref_lost). It rises after the 15 ps lock (the injected
+//                  cycle's period error within 15 ps, the lock that the cold_start and wake rows time):
+//                  93 REF cycles after a wake's release on the logic's RTL bench (tests/rtl/tb_ctrl.sv),
+//                  at most 131 by the logic's bound (The logic, sections Standby and wake, and The logic
+//                  bench, Bounds)
 //   ref_lost       the watchdog's flag (DIV domain, registered)
 //   cal_fail       the band search found no band that holds the target
 //   state[3:0]     the sequencer's state (below)
@@ -147,7 +151,9 @@
 //   synchronises both and
 //   flags ref_lost at the first DIV period with no REF edge (tight, in the loop's states) or the fourth
 //   in a row (band search, where DIV may be far faster than REF). In lock this is 3.6 to 3.7 reference
-//   periods after a last rising edge, 3.1 to 3.2 after a last falling edge (header of mdll_watchdog).
+//   periods after a last rising edge, 3.1 to 3.2 after a last falling edge, for a DIV at REF's rate;
+//   with REF stopped low DIV's periods before the flag are longer by the select windows that the mux's
+//   latch holds open until its time-out, and the flag comes later (header of mdll_watchdog).
 //   While REF is gone the REF domain does not clock, so what must happen then is driven from the DIV
 //   flop lost itself, through gates that are glitch-free because everything else at their inputs is
 //   static (REF-domain flops that no longer clock):

@@ -25,8 +25,12 @@
 //   0.67 of a reference period after REF's rising edge (DIV = NOT q3 of the counter's Johnson state:
 //   5 or 6 ring cycles after t0, circuits/mdll_count.sp) and 0.06 to 0.17 of a period after REF's falling
 //   edge, so the flag comes 3.6 to 3.7 reference periods after a last rising edge (REF stopped high)
-//   and 3.1 to 3.2 after a last falling edge (REF stopped low), with DIV within 3% of REF (holdover);
-//   within the specification's 4 periods. For any other DIV phase the bound is 4 T_div.
+//   and 3.1 to 3.2 after a last falling edge, for a DIV at REF's rate (within 3% of it, as on frozen
+//   codes); within the specification's 4 periods. For any other DIV phase the bound is 4 T_div.
+//   REF stopped low: the 3.1 to 3.2 periods do not hold. Before the flag the select counter's windows
+//   still open, and the mux's select latch (circuits/mdll_mux.sp, its header) opens on RING's fall
+//   while REF is low and holds the window until its time-out, so each DIV period before the flag is
+//   longer by its stretched window, and the flag comes later.
 //   Arming: after reset (and after every ring restart: the DIV domain is reset while RUN = 0) the
 //   synchronisers hold stale or zero values for up to three DIV edges. The watchdog arms only after
 //   ARM consecutive periods with seen = 1, so that a stale pipeline never flags a loss.

@@ -11,7 +11,8 @@ build/signoff_NAME.log), whose last line is the verdict line; without it the dat
 
 It judges nothing: every limit, worst figure, corner and status is signoff's, copied from the report. It fails
 (exit 1, with the reason) on a missing report, table or section, a table row that is not the limits' row, a worst
-figure that its values do not hold at the corner named, or a pending row with no reason, and then writes nothing:
+figure that its values do not hold at the corner named, a pending row with no reason, or a row's note (the README's
+table generator's ROW_NOTES, written under the rows) whose row the limits do not have, and then writes nothing:
 with -o the datasheet is written whole or not at all (use -o rather than a shell redirection, which empties the
 file first).
 """
@@ -31,7 +32,8 @@ from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from readme_results import spec_rows  # noqa: E402  (the README's table generator: one parser of signoff's table)
+from readme_results import check_notes, note_lines, spec_rows  # noqa: E402  (the README's table generator: one
+#   parser of signoff's table, and the notes that stand under both tables)
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -375,10 +377,15 @@ def same_tree(configuration, root):
                              f"{', '.join(changed)}")
 
 
-def render(folders, command, commit, root=ROOT, logs=(), shared=None, check_tree=False):
-    """The datasheet's text from the report folders. shared is the project's ../shared (the block interface)."""
+def render(folders, command, commit, root=ROOT, logs=(), shared=None, check_tree=False, notes=None):
+    """The datasheet's text from the report folders. shared is the project's ../shared (the block interface);
+    notes the rows' notes (readme_results.ROW_NOTES unless given), written under each configuration's rows."""
     shared = Path(shared) if shared else root.parent / "shared"
     configurations = [load_report(folder, root) for folder in folders]
+    try:
+        check_notes([spec["name"] for c in configurations for spec in c["specs"]], notes)
+    except ValueError as error:
+        raise DatasheetError(str(error)) from None
     if check_tree:
         for configuration in configurations:
             same_tree(configuration, root)
@@ -435,6 +442,7 @@ def render(folders, command, commit, root=ROOT, logs=(), shared=None, check_tree
             out.append(f"| {r['spec']['name']} | {cell(r['spec'].get('about', row['Row']))} | {cell(row['Limit'])} "
                        f"| {cell(row['Worst'])} | {cell(row['Unit'])} | {cell(row['Where'])} | {cell(row['Status'])} "
                        f"| {check} | {r['source']} | {run} |")
+        out += note_lines([spec["name"] for spec in c["specs"]], notes)
         out += ["", f"Checks of {c['name']}:", "", "| check | status | notes |", "|---|---|---|"]
         for name, body in c["report"]["checks"].items():
             out.append(f"| {name} | {body.get('status', '?')} | {cell('; '.join(body.get('notes', [])))} |")

@@ -4,7 +4,8 @@
 
 It reads the table that `signoff run` left (its rows in the order of signoff/mdll.limits.toml, with signoff's
 own status of each) and puts each row's name in front of it, with the run that made the figures, between the
-README's RESULTS markers. It judges nothing: every limit, worst figure and status is signoff's.
+README's RESULTS markers, and under the table the notes of ROW_NOTES. It judges nothing: every limit, worst figure
+and status is signoff's.
 """
 
 from __future__ import annotations
@@ -28,6 +29,20 @@ SOURCES = {
     "flow": "routed logic",
 }
 BEGIN, END = "<!-- RESULTS BEGIN (written by scripts/readme_results.py) -->", "<!-- RESULTS END -->"
+# What a reader of a row needs beside its figure, by row name: written under the README's table and under the
+# datasheet's (scripts/datasheet.py). A note whose row the limits do not have fails the table.
+ROW_NOTES = {
+    "holdover": "its figure is measured with the reference stopped high (the loop bench stops it a quarter period "
+                "after a rising edge), from the flag on (ref_lost high: injection off, the DAC on the held code). "
+                "Until the flag (at most 4 reference periods: refloss_flag), a reference that stops low holds each "
+                "select window open until the time-out of the mux's select latch, so one output cycle in each of "
+                "those reference periods is longer by up to that time-out (the header of mdll_mux, the ring's first "
+                "stage, gives that cost for one window); no row bounds the output frequency before the flag.",
+    "wake": "its figure is the model's time to the 15 ps lock (the loop bench's criterion). The lock pin "
+            "(mdll_ctrl's lock, the lock detector's flag) rises after it: 93 REF cycles after a wake's release on "
+            "the logic's RTL bench (tests/rtl/tb_ctrl.sv), at most 131 (1.31 us) by the logic's bound (The logic, "
+            "sections Standby and wake, and The logic bench, Bounds).",
+}
 
 
 def rows_of(table_text):
@@ -67,9 +82,28 @@ def source(spec):
     return SOURCES[bench]
 
 
-def render(table_text, limits, command, commit):
+def note_lines(names, notes=None):
+    """The notes (ROW_NOTES) of the rows named, in the rows' order, as Markdown lines to stand under a table: none
+    if no row has one."""
+    notes = ROW_NOTES if notes is None else notes
+    lines = [f"- {name}: {notes[name]}" for name in names if name in notes]
+    return ["", "Notes on rows:", ""] + lines if lines else []
+
+
+def check_notes(names, notes=None):
+    """Fails on a note whose row is not among the names (a renamed or dropped row would leave it beside none)."""
+    notes = ROW_NOTES if notes is None else notes
+    stray = [name for name in notes if name not in names]
+    if stray:
+        raise ValueError(f"a note stands for {', '.join(stray)}, which the limits do not have")
+
+
+def render(table_text, limits, command, commit, notes=None):
+    """The README's Results: signoff's table with each row's name and netlist, then the notes of its rows
+    (ROW_NOTES, or notes)."""
     specs = limits["spec"]
     header, rows = spec_rows(table_text, specs)
+    check_notes([spec["name"] for spec in specs], notes)
     out = [f"Made by `{command}` at commit {commit} (the whole `signoff run signoff/mdll.toml`); every status is",
            "signoff's own. 'Netlist': 'extracted ring' is the drawn ring's extraction (mdll_ring: mux, stages, band",
            "bank and generator, layout/ring.py) with the schematics of the other blocks (circuits/, with their",
@@ -78,6 +112,7 @@ def render(table_text, limits, command, commit):
            "| row | " + " | ".join(header) + " | Netlist |", "|---|" + "---|" * (len(header) + 1)]
     for spec, row in zip(specs, rows):
         out.append(f"| {spec['name']} | " + " | ".join(row) + f" | {source(spec)} |")
+    out += note_lines([spec["name"] for spec in specs], notes)
     return "\n".join(out)
 
 

@@ -53,8 +53,13 @@ def test_known_rows_verdicts_and_sections(shared):
             "model, a calibration that can't succeed among them | at most 0 | 1 | cases | tt | missed | fail, open "
             "| RTL | mdll at abc1234 |") in text
     assert "| at least 6 | 22 | cases | tt | met | pass | RTL |" in text
-    assert "| cold_start | power-up to lock, band search included, worst of N = 8, 9 and 10 | at most 20 |  | us |  " \
-           "| not measured | fail | model |" in text
+    assert "| cold_start | power-up to lock (the injected cycle's period error within 15 ps), band search included, " \
+           "worst of N = 8, 9 and 10 | at most 20 |  | us |  | not measured | fail | model |" in text
+    # the rows' notes under mdll's rows, in the rows' order (holdover before wake), none under the ring's
+    rows = text.split("### mdll (signoff/mdll.toml)", 1)[1].split("Checks of mdll:", 1)[0]
+    holdover, wake = rows.index("- holdover: its figure is measured with the reference stopped high"), rows.index("- wake: ")
+    assert "Notes on rows:" in rows and holdover < wake and "at most 131 (1.31 us)" in rows[wake:]
+    assert "Notes on rows:" not in text.split("### ring (signoff/ring.toml)", 1)[1].split("## Open items", 1)[0]
     assert "| flow_derate |" in text and "| standby_power |" in text and "stretch (gates nothing)" in text
     for heading in ("## What it is", "## Block diagram", "## Pins", "## Specification rows", "## Open items",
                     "## Plots", "## Release"):
@@ -173,3 +178,12 @@ def test_source_follows_the_netlist_of_the_worst_figure(tmp_path, shared):
     values.write_text(values.read_text().replace(",schematic", ",extracted"))
     text = render([mdll, ring], shared)
     assert RING_ROW.replace("| schematic | ring at", "| extracted layout | ring at") in text
+
+
+def test_a_note_whose_row_the_limits_lack_fails(shared):
+    folders = [str(CASES / "mdll"), str(CASES / "ring")]
+    with pytest.raises(datasheet.DatasheetError, match="a note stands for lock_time"):
+        datasheet.render(folders, "make test", "abc1234", logs=LOGS, shared=shared,
+                         notes={"wake": "a note", "lock_time": "a row that is not there"})
+    text = datasheet.render(folders, "make test", "abc1234", logs=LOGS, shared=shared, notes={})
+    assert "Notes on rows:" not in text

@@ -38,6 +38,7 @@ def test_missed_rows_are_listed_and_the_run_ran(tmp_path):
     # the rows by their limits' names, signoff's status of each; met rows are not listed as missed
     assert "| min_phase | at least 40 | 27.5 | % | tt nsel=10 | missed on the schematic |" in text
     assert "| refloss_flag | at most 4 | 3.5 | cycles | tt nsel=10 | met on the schematic |" in text
+    assert "| holdover | at most 3 | 1.5 | % | tt nsel=10 | met on the schematic |" in text
     [missed] = [line for line in lines if line.startswith("rows not met: ")]
     assert missed == ("rows not met: lock_typical (not measured), lock_corners (not measured), relock (not measured), "
                       "det_jitter (not measured), min_phase (missed on the schematic), power (not measured), "

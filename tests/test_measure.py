@@ -2,6 +2,7 @@
 
 import math
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -403,18 +404,28 @@ def test_readme_results_keeps_signoffs_rows_and_rejects_a_short_table():
              "| lowest frequency | at most 800 | 700 | MHz | tt | 690 | 700 | met on the schematic |\n"
              "| power | at most 12 | 13 | mW | tt | 13 | 13 | missed on the schematic |\n"
              "| jitter | at most 8 | 9 | ps | tt | 9 | 9 | missed |\n")
-    text = readme_results.render(table, limits, "make test", "abc123")
+    text = readme_results.render(table, limits, "make test", "abc123", notes={})
+    assert "Notes on rows:" not in text
     assert "| range_low | lowest frequency | at most 800 | 700 | MHz | tt | 690 | 700 | met on the schematic | extracted ring |" in text
     assert "| power | power | at most 12 | 13 | mW | tt | 13 | 13 | missed on the schematic | extracted ring |" in text
     assert "| jitter | jitter | at most 8 | 9 | ps | tt | 9 | 9 | missed | model (block simulations with the extracted ring) |" in text
     # a row of a bench with no known source fails the table
     with pytest.raises(ValueError):
         readme_results.render(table, {"spec": limits["spec"][:2] + [{"name": "jitter", "figure": "noise.jitter_ps"}]},
-                              "make test", "abc123")
+                              "make test", "abc123", notes={})
     with pytest.raises(ValueError):
-        readme_results.render(table, {"spec": [{"name": "range_low"}]}, "make test", "abc123")
+        readme_results.render(table, {"spec": [{"name": "range_low"}]}, "make test", "abc123", notes={})
     with pytest.raises(ValueError):
-        readme_results.render("no table here", limits, "make test", "abc123")
+        readme_results.render("no table here", limits, "make test", "abc123", notes={})
+    # the notes under the table, in the rows' order whatever the notes' order; a note of a row not there fails
+    text = readme_results.render(table, limits, "make test", "abc123", notes={"jitter": "J.", "range_low": "R."})
+    assert text.endswith("| model (block simulations with the extracted ring) |\n\nNotes on rows:\n\n"
+                         "- range_low: R.\n- jitter: J.")
+    with pytest.raises(ValueError, match="a note stands for holdover"):
+        readme_results.render(table, limits, "make test", "abc123", notes={"holdover": "H."})
+    # the project's own notes name rows of the locked limits
+    rows = tomllib.loads((Path(__file__).resolve().parents[1] / "signoff/mdll.limits.toml").read_text())["spec"]
+    readme_results.check_notes([spec["name"] for spec in rows])
 
 
 def test_phases_and_min_phase_share_known_duty_and_both_orders():

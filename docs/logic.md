@@ -414,9 +414,11 @@ after 4 periods in a row with REF seen; it flags ref_lost at the first empty per
 (START, CLOSE, TRACK, HOLD, SB_INJOFF: DIV within a few percent of REF), at the fourth in a row in the
 others (the band search, where DIV may be far faster). Flag time: d + 3 T_div after the last REF edge, d
 the time to the next DIV rising edge; in lock DIV rises 0.56 to 0.67 of a period after REF's rising
-edge, so 3.6 to 3.7 periods after a last rising edge and 3.1 to 3.2 after a last falling edge
-(tests/rtl/tb_units.sv prints 3.56 to 3.67 and 3.06 to 3.17; 3.73 with DIV 3% slow; 4.00 at most at any
-phase); the specification's limit is 4.
+edge, so 3.6 to 3.7 periods after a last rising edge and 3.1 to 3.2 after a last falling edge, for a DIV
+at REF's rate (tests/rtl/tb_units.sv prints 3.56 to 3.67 and 3.06 to 3.17; 3.73 with DIV 3% slow; 4.00 at
+most at any phase); the specification's limit is 4. With REF stopped low DIV's periods before the flag are
+longer, by the select windows that the mux's latch holds open until its time-out, and the flag comes later
+(mdll_watchdog's header).
 While REF is gone the REF domain does not clock: lost itself drives `inj = inj_q & ~lost`,
 `dac = lost ? held code : ...` and `lock = lock_q & ~lost` (glitch-free: every other input of these
 gates is a REF-domain flop that no longer clocks); the integrator, delta-sigma and band register are

@@ -1,7 +1,10 @@
 # Test inputs of scripts/datasheet.py (tests/test_datasheet.py)
 
 Written by signoff runs in this project at commit bf8ccba (a clean tree), copied from build/signoff/NAME/
-unchanged; they are not sign-off figures.
+unchanged but for one edit; they are not sign-off figures. The edit: in mdll/spec/table.md the Row cells of
+holdover, cold_start and wake were changed to the texts that the locked limits give those rows now (signoff's
+table takes each Row cell from the limits, and the datasheet refuses a table whose Row cell is not the limits'
+text); no limit, figure or status was changed.
 
 | folder or file | written by |
 |---|---|

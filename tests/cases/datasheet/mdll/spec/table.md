@@ -9,11 +9,11 @@
 | reference-rate deterministic jitter after lock, before trim: peak-to-peak spread of the output periods over 20 reference cycles | at most 30 |  | ps |  |  |  | not measured |
 | shortest high or low phase at the output, as a share of the nominal period, through standby entry, wake and reference loss | at least 40 |  | % |  |  |  | not measured |
 | nominal reference periods from the last reference edge until reference loss is flagged | at most 4 |  | cycles |  |  |  | not measured |
-| largest output frequency error on frozen codes after reference loss, as a share of N times the reference | at most 3 |  | % |  |  |  | not measured |
+| largest output frequency error on frozen codes once reference loss is flagged, as a share of N times the reference | at most 3 |  | % |  |  |  | not measured |
 | supply power while locked at 1.0 GHz, output buffer and logic's analog interface included | at most 12 |  | mW |  |  |  | not measured |
 | supply power in standby | at most 50 |  | uW |  |  |  | not measured (stretch) |
-| power-up to lock, band search included, worst of N = 8, 9 and 10 | at most 20 |  | us |  |  |  | not measured |
-| standby release to lock on retained codes, worst of N = 8, 9 and 10 | at most 1 |  | us |  |  |  | not measured |
+| power-up to lock (the injected cycle's period error within 15 ps), band search included, worst of N = 8, 9 and 10 | at most 20 |  | us |  |  |  | not measured |
+| standby release to lock on retained codes (the injected cycle's period error within 15 ps), worst of N = 8, 9 and 10 | at most 1 |  | us |  |  |  | not measured |
 | integrated rms jitter, 100 kHz to 50 MHz, at 1.0 GHz: an estimate from device noise (.noise and impulse-sensitivity runs), not a noise simulation | at most 8 |  | ps |  |  |  | not measured |
 | the model's settling time after a phase step against the transistors', as a share of the transistors'; the step is in the quantizer's phase error (the phase the ring gathers over its N-1 free-running cycles), made by a DAC code kick | at most 20 |  | % |  |  |  | not measured |
 | output duty cycle under mismatch, ring and buffer bench | at least 48, at most 52 |  | % |  |  |  | not measured (stretch) |
