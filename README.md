@@ -39,8 +39,9 @@ within the bank bench's 10 % (bits 0 and 1 on larger MIM units for their fixed b
 the stages' pfets at the minimum length and the mux's select latch sized for its drawn wiring, so that the
 reference at the window's centre is injected cleanly again (-0.095 T to +0.51 T at tt, 4.4 ps short at the
 quantizer's flip: docs/injection.md).
-In the clean-clone CI run of bdc31df (the table below; `CI=true bash .ci/run`, 8 cores, 24 GB, docs/ci.md, The
-runs: green in 3573 s, SIGNOFF OPEN and SIGNOFF PASS, faults 3 of 3 and 1 of 1), 14 of 22 rows met: the band rows
+In the clean-clone CI run of bdc31df (`CI=true bash .ci/run`, 8 cores, 24 GB, docs/ci.md, The runs: green in
+3573 s, SIGNOFF OPEN and SIGNOFF PASS, faults 3 of 3 and 1 of 1; the table below is from the run of 76fca91, the
+same circuits, every figure the same), 14 of 22 rows met: the band rows
 (range_low, range_high, band_overlap: overlap at least 5.577 %) at all six band runs; the reference-loss flag (3.74
 cycles at most) and the holdover (1.03 %) in the loop bench; the model's cold start (10.86 us) and wake (0.518 us);
 the logic bench's cases, its case count and its reset test (docs/logic.md); the flow's rows. The plant is the
@@ -64,7 +65,7 @@ at least 48) and standby_power (84.7 uW, at most 50) are missed (docs/duty.md).
 ## Results
 
 <!-- RESULTS BEGIN (written by scripts/readme_results.py) -->
-Made by `CI=true bash .ci/run on a clean clone (make test)` at commit bdc31df (the whole `signoff run signoff/mdll.toml`); every status is
+Made by `CI=true bash .ci/run on a clean clone (make test)` at commit 76fca91 (the whole `signoff run signoff/mdll.toml`); every status is
 signoff's own. 'Netlist': 'extracted ring' is the drawn ring's extraction (mdll_ring: mux, stages, band
 bank and generator, layout/ring.py) with the schematics of the other blocks (circuits/, with their
 estimated wire loads); the model rows come from the Python time-step model on this corner's block
@@ -81,11 +82,11 @@ simulations (jitter: an estimate from device noise); 'RTL' the logic's simulatio
 | det_jitter | reference-rate deterministic jitter after lock, before trim: peak-to-peak spread of the output periods over 20 reference cycles | at most 30 |  | ps |  |  |  | not measured | extracted ring |
 | min_phase | shortest high or low phase at the output, as a share of the nominal period, through standby entry, wake and reference loss | at least 40 | 33.638 | % | ff nsel=8 | 33.638 | 41.465 | missed on the schematic | extracted ring |
 | refloss_flag | nominal reference periods from the last reference edge until reference loss is flagged | at most 4 | 3.744 | cycles | ss nsel=8 | 3.6867 | 3.744 | met on the schematic | extracted ring |
-| holdover | largest output frequency error on frozen codes after reference loss, as a share of N times the reference | at most 3 | 1.0326 | % | ss nsel=8 | 0.32442 | 1.0326 | met on the schematic | extracted ring |
+| holdover | largest output frequency error on frozen codes once reference loss is flagged, as a share of N times the reference | at most 3 | 1.0326 | % | ss nsel=8 | 0.32442 | 1.0326 | met on the schematic | extracted ring |
 | power | supply power while locked at 1.0 GHz, output buffer and logic's analog interface included | at most 12 |  | mW |  |  |  | not measured | extracted ring |
 | standby_power | supply power in standby | at most 50 | 84.812 | uW | tt nsel=10 | 84.812 | 84.812 | missed on the schematic (stretch) | extracted ring |
-| cold_start | power-up to lock, band search included, worst of N = 8, 9 and 10 | at most 20 | 10.86 | us | tt | 10.27 | 10.86 | met on the schematic | model (block simulations with the extracted ring) |
-| wake | standby release to lock on retained codes, worst of N = 8, 9 and 10 | at most 1 | 0.51751 | us | tt | 0.43749 | 0.51751 | met on the schematic | model (block simulations with the extracted ring) |
+| cold_start | power-up to lock (the injected cycle's period error within 15 ps), band search included, worst of N = 8, 9 and 10 | at most 20 | 10.86 | us | tt | 10.27 | 10.86 | met on the schematic | model (block simulations with the extracted ring) |
+| wake | standby release to lock on retained codes (the injected cycle's period error within 15 ps), worst of N = 8, 9 and 10 | at most 1 | 0.51751 | us | tt | 0.43749 | 0.51751 | met on the schematic | model (block simulations with the extracted ring) |
 | jitter | integrated rms jitter, 100 kHz to 50 MHz, at 1.0 GHz: an estimate from device noise (.noise and impulse-sensitivity runs), not a noise simulation | at most 8 | 12.856 | ps | tt | 12.856 | 12.856 | missed on the schematic | model (block simulations with the extracted ring) |
 | model_agreement | the model's settling time after a phase step against the transistors', as a share of the transistors'; the step is in the quantizer's phase error (the phase the ring gathers over its N-1 free-running cycles), made by a DAC code kick | at most 20 |  | % |  |  |  | not measured | extracted ring, and the model |
 | duty | output duty cycle under mismatch, ring and buffer bench | at least 48, at most 52 | 39.516 | % | tt, 3sigma of 20 samples | 39.516 | 47.558 | missed on the schematic (stretch) | extracted ring |
@@ -96,6 +97,11 @@ simulations (jitter: an estimate from device noise); 'RTL' the logic's simulatio
 | flow_hold | worst hold slack of the routed logic at the slow and fast corners, 5% derate | at least 0 | 0.1202 | ns | tt | 0.1202 | 0.1202 | met | routed logic |
 | flow_violations | detailed-route DRC and antenna violations of the routed logic | at most 0 | 0 | markers | tt | 0 | 0 | met | routed logic |
 | flow_derate | on-chip derate that the flow's timing applied, early and late, on cells and nets | at least 5 | 5 | % | tt | 5 | 5 | met | routed logic |
+
+Notes on rows:
+
+- holdover: its figure is measured with the reference stopped high (the loop bench stops it a quarter period after a rising edge), from the flag on (ref_lost high: injection off, the DAC on the held code). Until the flag (at most 4 reference periods: refloss_flag), a reference that stops low holds each select window open until the time-out of the mux's select latch, so one output cycle in each of those reference periods is longer by up to that time-out (the header of mdll_mux, the ring's first stage, gives that cost for one window); no row bounds the output frequency before the flag.
+- wake: its figure is the model's time to the 15 ps lock (the loop bench's criterion). The lock pin (mdll_ctrl's lock, the lock detector's flag) rises after it: 93 REF cycles after a wake's release on the logic's RTL bench (tests/rtl/tb_ctrl.sv), at most 131 (1.31 us) by the logic's bound (The logic, sections Standby and wake, and The logic bench, Bounds).
 <!-- RESULTS END -->
 
 Every figure above is printed by `signoff run signoff/mdll.toml` (the CI run named under the table). signoff's
@@ -126,7 +132,8 @@ How long they take here (8 cores):
   injection runs for its first 7 minutes (docs/loop.md); 2767 s wall (1288 CPU s) as one of CI's runs, 13 at a time.
 - `make test`: 3573 s (60 minutes, green) in the clean-clone run of bdc31df on the idle machine (`CI=true bash
   .ci/run` in a fresh clone, empty HOME; 24,323 CPU s in its 21 command runs), 3392 s in that of 8350c1e and 3759 s in
-  that of fd87000 (the same work: over the 3600 s bound in that run). The project holds it to 3600 s, then
+  that of fd87000 (the same work: over the 3600 s bound in that run), 2784 s in that of 76fca91 (the same circuits;
+  19,071 CPU s). The project holds it to 3600 s, then
   2700 (aim 1800: signoff/pending, ci_time); the earlier runs and where the time goes: docs/ci.md, The runs.
 
 The other targets (`CORNER=ss` or `ff` for another corner where a bench takes one; typical by default):

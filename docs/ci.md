@@ -194,6 +194,13 @@ Cut since the run of 05d82a5, each measured on one bench at one corner against t
 
 In short, newest first (each run is described below); every one before 2016c78 is over the 3600 s this project
 holds itself to (signoff/pending, ci_time: docs/attempts/ci_time-1.md to -3.md):
+- 76fca91 (fd87000's circuits, benches and logic; the locked limits' new row texts, the row notes of the README's
+  and the datasheet's tables, comments and docs): **2784 s**, **green** (`CI=true bash .ci/run` in a fresh clone
+  from `git clone -q main`, HOME a new empty folder; started 10:16 UTC on 23 December, nothing else on the
+  machine): the same verdicts and rows, every figure of signoff's table to the digit that of bdc31df, faults 3 of 3
+  in 36 s and 1 of 1; 19,071 CPU s in its 21 command runs (25,897 in that of fd87000 on the same decks: not traced);
+  the last run, the agreement bench at ff, ended 2708 s in (started 942 s in), 41 % of its budget. Within this
+  project's 3600 s, over 2700 s by 84 s.
 - fd87000 (8350c1e with scripts/gen_dac.py's cells from two helpers, the netlist byte for byte the same): **3759 s**,
   **green** (`CI=true bash .ci/run` in a fresh clone from `git clone -q .`, the shell's own HOME; started 23:51:43 UTC
   on 22 December, nothing else on the machine): the same verdicts and rows, faults 3 of 3 in 40 s; 25,897 CPU s in its
