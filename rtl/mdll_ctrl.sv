@@ -152,8 +152,7 @@
 //   flags ref_lost at the first DIV period with no REF edge (tight, in the loop's states) or the fourth
 //   in a row (band search, where DIV may be far faster than REF). In lock this is 3.6 to 3.7 reference
 //   periods after a last rising edge, 3.1 to 3.2 after a last falling edge, for a DIV at REF's rate;
-//   with REF stopped low DIV's periods before the flag are longer by the select windows that the mux's
-//   latch holds open until its time-out, and the flag comes later (header of mdll_watchdog).
+//   with REF stopped low the flag comes later (header of mdll_watchdog).
 //   While REF is gone the REF domain does not clock, so what must happen then is driven from the DIV
 //   flop lost itself, through gates that are glitch-free because everything else at their inputs is
 //   static (REF-domain flops that no longer clock):

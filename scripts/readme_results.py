@@ -103,7 +103,8 @@ def render(table_text, limits, command, commit, notes=None):
     (ROW_NOTES, or notes)."""
     specs = limits["spec"]
     header, rows = spec_rows(table_text, specs)
-    check_notes([spec["name"] for spec in specs], notes)
+    names = [spec["name"] for spec in specs]
+    check_notes(names, notes)
     out = [f"Made by `{command}` at commit {commit} (the whole `signoff run signoff/mdll.toml`); every status is",
            "signoff's own. 'Netlist': 'extracted ring' is the drawn ring's extraction (mdll_ring: mux, stages, band",
            "bank and generator, layout/ring.py) with the schematics of the other blocks (circuits/, with their",
@@ -112,7 +113,7 @@ def render(table_text, limits, command, commit, notes=None):
            "| row | " + " | ".join(header) + " | Netlist |", "|---|" + "---|" * (len(header) + 1)]
     for spec, row in zip(specs, rows):
         out.append(f"| {spec['name']} | " + " | ".join(row) + f" | {source(spec)} |")
-    out += note_lines([spec["name"] for spec in specs], notes)
+    out += note_lines(names, notes)
     return "\n".join(out)
 
 

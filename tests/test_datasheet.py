@@ -57,7 +57,8 @@ def test_known_rows_verdicts_and_sections(shared):
            "worst of N = 8, 9 and 10 | at most 20 |  | us |  | not measured | fail | model |" in text
     # the rows' notes under mdll's rows, in the rows' order (holdover before wake), none under the ring's
     rows = text.split("### mdll (signoff/mdll.toml)", 1)[1].split("Checks of mdll:", 1)[0]
-    holdover, wake = rows.index("- holdover: its figure is measured with the reference stopped high"), rows.index("- wake: ")
+    holdover = rows.index("- holdover: its figure is measured with the reference stopped high")
+    wake = rows.index("- wake: ")
     assert "Notes on rows:" in rows and holdover < wake and "at most 131 (1.31 us)" in rows[wake:]
     assert "Notes on rows:" not in text.split("### ring (signoff/ring.toml)", 1)[1].split("## Open items", 1)[0]
     assert "| flow_derate |" in text and "| standby_power |" in text and "stretch (gates nothing)" in text

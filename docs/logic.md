@@ -416,9 +416,8 @@ others (the band search, where DIV may be far faster). Flag time: d + 3 T_div af
 the time to the next DIV rising edge; in lock DIV rises 0.56 to 0.67 of a period after REF's rising
 edge, so 3.6 to 3.7 periods after a last rising edge and 3.1 to 3.2 after a last falling edge, for a DIV
 at REF's rate (tests/rtl/tb_units.sv prints 3.56 to 3.67 and 3.06 to 3.17; 3.73 with DIV 3% slow; 4.00 at
-most at any phase); the specification's limit is 4. With REF stopped low DIV's periods before the flag are
-longer, by the select windows that the mux's latch holds open until its time-out, and the flag comes later
-(mdll_watchdog's header).
+most at any phase); the specification's limit is 4. With REF stopped low the flag comes later (mdll_watchdog's
+header).
 While REF is gone the REF domain does not clock: lost itself drives `inj = inj_q & ~lost`,
 `dac = lost ? held code : ...` and `lock = lock_q & ~lost` (glitch-free: every other input of these
 gates is a REF-domain flop that no longer clocks); the integrator, delta-sigma and band register are
