@@ -133,7 +133,7 @@ How long they take here (8 cores):
 - `make test`: 3573 s (60 minutes, green) in the clean-clone run of bdc31df on the idle machine (`CI=true bash
   .ci/run` in a fresh clone, empty HOME; 24,323 CPU s in its 21 command runs), 3392 s in that of 8350c1e and 3759 s in
   that of fd87000 (the same work: over the 3600 s bound in that run), 2784 s in that of 76fca91 (the same circuits;
-  19,071 CPU s). The project holds it to 3600 s, then
+  19,071 CPU s) and 2600 s in that of e20e604 (17,446 CPU s). The project holds it to 3600 s, then
   2700 (aim 1800: signoff/pending, ci_time); the earlier runs and where the time goes: docs/ci.md, The runs.
 
 The other targets (`CORNER=ss` or `ff` for another corner where a bench takes one; typical by default):

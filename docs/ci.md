@@ -194,6 +194,11 @@ Cut since the run of 05d82a5, each measured on one bench at one corner against t
 
 In short, newest first (each run is described below); every one before 2016c78 is over the 3600 s this project
 holds itself to (signoff/pending, ci_time: docs/attempts/ci_time-1.md to -3.md):
+- e20e604 (76fca91 with the README's Results, the datasheet and this record regenerated from its run): **2600 s**,
+  **green** (`CI=true bash .ci/run` in a fresh clone beside a link to shared/; started 11:12 UTC on 23 December):
+  the same verdicts and every figure of signoff's table, faults 3 of 3 in 38 s and 1 of 1; 17,446 CPU s in its 21
+  command runs; the last run, the agreement bench at ff, ended 2523 s in (started 858 s in). Under 2700 s in this
+  run; the same work took 2600-3759 s over five runs on this machine.
 - 76fca91 (fd87000's circuits, benches and logic; the locked limits' new row texts, the row notes of the README's
   and the datasheet's tables, comments and docs): **2784 s**, **green** (`CI=true bash .ci/run` in a fresh clone
   from `git clone -q main`, HOME a new empty folder; started 10:16 UTC on 23 December, nothing else on the
